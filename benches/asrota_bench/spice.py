@@ -1,0 +1,216 @@
+"""Run ngspice on ASAP7 for Asrota's benches.
+
+A command bench under signoff gets the corner's header (kit models, .temp, .param vdd and the
+corner's params cscale rscale cwire sigvt) in $SIGNOFF_HEADER and the leaf cells in
+$SIGNOFF_NETLIST; it works in $SIGNOFF_DIR.  Outside signoff (make targets, design work) the same
+header is built here from the locked corner table, so a bench runs the same way in both.
+
+Every run gets its own folder with a .spiceinit that loads the kit's BSIM-CMG (OSDI) and sets
+one thread.  A run that ngspice aborts can still exit 0, so the log is scanned and the results
+are required to exist.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+LIMITS = ROOT / "signoff" / "asrota.limits.toml"
+LEAF_CELLS = ["refbuf", "bbpd", "dco_stage", "phbuf", "div16", "phmux", "div23", "rotator",
+              "syncdiv", "outbuf"]
+# Levels above the leaf cells: included by the decks, never listed as cells.
+PARENTS = ["dco_ring", "phdiv"]
+
+BAD_LOG = re.compile(r"^(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted"
+                     r"|doAnalyses: TRAN:  Timestep too small", re.M)
+
+
+class SimError(RuntimeError):
+    """A simulation that failed, aborted or left no results."""
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimError("PDK_ROOT is not set: the ASAP7 kit can't be found")
+    return Path(root)
+
+
+def corner() -> dict:
+    """The corner of this run: from signoff's variables, or SIGNOFF_CORNER looked up in the
+    locked corner table (default tt_0p70_25c) when run outside signoff."""
+    name = os.environ.get("SIGNOFF_CORNER", "tt_0p70_25c")
+    if "SIGNOFF_VDD" in os.environ:
+        env = os.environ
+        return {"name": name, "process": env["SIGNOFF_PROCESS"], "vdd": float(env["SIGNOFF_VDD"]),
+                "temp": float(env["SIGNOFF_TEMP"]), "cscale": float(env["SIGNOFF_CSCALE"]),
+                "rscale": float(env["SIGNOFF_RSCALE"]), "cwire": float(env["SIGNOFF_CWIRE"]),
+                "sigvt": float(env["SIGNOFF_SIGVT"])}
+    table = tomllib.loads(LIMITS.read_text())
+    for c in table["corner"]:
+        if c["name"] == name:
+            return {"name": name, "process": c["process"], "vdd": c["vdd"], "temp": c["temp"],
+                    **c["params"]}
+    raise SimError(f"corner {name} is not in {LIMITS.name}")
+
+
+def header_text(seed: int | None = None) -> str:
+    """The corner's header: signoff's own file when it gave one, else the same lines built here.
+    seed sets ngspice's random seed (agauss for delvtrand in mismatch runs)."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path:
+        text = Path(path).read_text()
+    else:
+        c = corner()
+        model = pdk_root() / "asap7" / "models" / "ngspice" / f"7nm_{c['process'].upper()}.pm"
+        text = (f"* {c['name']}\n.include {model}\n.option seed=1\n.temp {c['temp']}\n"
+                f".param vdd={c['vdd']}\n.param cscale={c['cscale']}\n.param rscale={c['rscale']}\n"
+                f".param cwire={c['cwire']}\n.param sigvt={c['sigvt']}\n")
+    if seed is not None:
+        text = re.sub(r"^\.option seed=\S+", "", text, flags=re.M) + f".option seed={int(seed)}\n"
+    return text
+
+
+def leaf_netlist_text() -> str:
+    """The leaf cells as signoff gives them, else read from circuits/."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        return Path(path).read_text()
+    return "\n".join((ROOT / "circuits" / f"{c}.sp").read_text() for c in LEAF_CELLS
+                     if (ROOT / "circuits" / f"{c}.sp").exists())
+
+
+def parents_text() -> str:
+    """The levels above the leaves (dco_ring, phdiv), included as they are."""
+    return "".join(f".include {ROOT / 'circuits' / (p + '.sp')}\n" for p in PARENTS
+                   if (ROOT / "circuits" / f"{p}.sp").exists())
+
+
+def with_mismatch(netlist: str) -> str:
+    """Give every transistor a threshold offset drawn with sigma sigvt (delvtrand).  agauss in a
+    subcircuit's device line is drawn anew for every instance, from the run's seed."""
+    out = []
+    for line in netlist.splitlines():
+        if re.match(r"^\s*N\S*\s", line, re.I) and "delvtrand" not in line.lower():
+            line = line.rstrip() + " delvtrand={agauss(0,sigvt,1)}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def run_folder(name: str) -> Path:
+    """A folder of its own for one ngspice run, under $SIGNOFF_DIR or build/benches."""
+    base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "benches")
+    folder = base / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def spiceinit() -> str:
+    osdi = pdk_root() / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    return f"set num_threads=1\nosdi {osdi}\n"
+
+
+def run(deck: str, folder: Path, name: str = "deck", minutes: float = 30,
+        needs: list[str] | None = None) -> Path:
+    """Run one deck in batch mode in folder.  Raises SimError when ngspice fails, times out,
+    aborts, prints an error, or leaves any file of needs missing or empty."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    for stale in needs or []:
+        (folder / stale).unlink(missing_ok=True)
+    try:
+        proc = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder,
+                              stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                              stderr=subprocess.STDOUT, timeout=minutes * 60)
+    except FileNotFoundError:
+        raise SimError("ngspice is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise SimError(f"{folder / name}.sp timed out after {minutes} minutes") from None
+    text = log.read_text(errors="replace") if log.exists() else ""
+    text += proc.stdout.decode(errors="replace")
+    bad = BAD_LOG.search(text)
+    if proc.returncode != 0 or bad:
+        why = bad.group(0) if bad else f"exit {proc.returncode}"
+        raise SimError(f"{folder / name}.sp failed ({why}); see {log}")
+    for need in needs or []:
+        path = folder / need
+        if not path.exists() or path.stat().st_size == 0:
+            raise SimError(f"{folder / name}.sp left no {need}; see {log}")
+    return log
+
+
+def jobs() -> int:
+    """Parallel ngspice runs inside one bench: ASROTA_JOBS, else a third of the cores
+    (signoff runs the three corners side by side)."""
+    if os.environ.get("ASROTA_JOBS"):
+        return max(1, int(os.environ["ASROTA_JOBS"]))
+    return max(1, (os.cpu_count() or 2) // 3)
+
+
+def run_many(tasks, workers: int | None = None):
+    """tasks: callables; run them side by side, each its own ngspice (one thread each).
+    Returns their results in order; the first error is raised once all have ended."""
+    with ThreadPoolExecutor(workers or jobs()) as pool:
+        futures = [pool.submit(task) for task in tasks]
+    return [f.result() for f in futures]
+
+
+def read_wrdata(path: Path, names: list[str]) -> dict[str, np.ndarray]:
+    """Read a file written by 'wrdata FILE v(a) v(b) ...' (with 'set wr_singlescale'): a time
+    column then one column for each vector.  Fails on a missing, empty or ragged file."""
+    path = Path(path)
+    if not path.exists():
+        raise SimError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimError(f"{path} can't be read: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != len(names) + 1:
+        raise SimError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows; "
+                       f"expected time and {len(names)} vectors")
+    out = {"time": data[:, 0]}
+    for i, name in enumerate(names):
+        out[name] = data[:, i + 1]
+    if not np.all(np.diff(out["time"]) >= 0):
+        raise SimError(f"{path}: time is not increasing")
+    return out
+
+
+def read_meas(log: Path, names: list[str]) -> dict[str, float]:
+    """Read '.meas' results 'name = value' from an ngspice log; a missing or failed one fails."""
+    text = Path(log).read_text(errors="replace")
+    out = {}
+    for name in names:
+        m = re.search(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text, re.M | re.I)
+        if not m:
+            raise SimError(f"measure {name} is missing from {log}")
+        out[name] = float(m.group(1))
+    return out
+
+
+def emit(name: str, value) -> None:
+    """Print a figure as signoff reads it: 'name = number', or 'name = failed'."""
+    if value is None or (isinstance(value, float) and not np.isfinite(value)):
+        print(f"{name} = failed", flush=True)
+    else:
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}", flush=True)
+
+
+def note(text: str) -> None:
+    """A short plain note on the bench's output (never starting with an error word)."""
+    print(f"note: {text}", flush=True)
+
+
+def fail(text: str) -> None:
+    """Stop a bench whose simulation failed: the reason on stderr, exit non-zero."""
+    print(f"bench stopped: {text}", file=sys.stderr, flush=True)
+    sys.exit(1)

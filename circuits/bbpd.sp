@@ -1,0 +1,3 @@
+* bbpd: not built yet (stub)
+.subckt bbpd a b vdd vss
+.ends

@@ -1,0 +1,3 @@
+* dco_stage: not built yet (stub)
+.subckt dco_stage a b vdd vss
+.ends

@@ -1,0 +1,3 @@
+* div23: not built yet (stub)
+.subckt div23 a b vdd vss
+.ends

@@ -1,0 +1,3 @@
+* outbuf: not built yet (stub)
+.subckt outbuf a b vdd vss
+.ends

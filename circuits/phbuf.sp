@@ -1,0 +1,3 @@
+* phbuf: not built yet (stub)
+.subckt phbuf a b vdd vss
+.ends

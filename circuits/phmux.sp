@@ -1,0 +1,3 @@
+* phmux: not built yet (stub)
+.subckt phmux a b vdd vss
+.ends

@@ -1,0 +1,3 @@
+* refbuf: not built yet (stub)
+.subckt refbuf a b vdd vss
+.ends

@@ -1,0 +1,3 @@
+* rotator: not built yet (stub)
+.subckt rotator a b vdd vss
+.ends

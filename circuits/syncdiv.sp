@@ -1,0 +1,3 @@
+* syncdiv: not built yet (stub)
+.subckt syncdiv a b vdd vss
+.ends

@@ -1,0 +1,79 @@
+# Asrota architecture: the contract between blocks
+
+This page fixes what every block file, bench and the logic agree on. Figures here are design
+targets; the measured ones are in the datasheet, each with the run that made it.
+
+## Frequency plan and loop
+- Reference 250 MHz, DCO 4.0 GHz, feedback by 16 (div16 from phase-bus node `q0`).
+- Bang-bang loop: the StrongARM detector `bbpd` samples `fb` (against `fbb`) on the rising edge
+  of `ref`; its SR latch holds `up` = 1 when `fb` was still low (late), i.e. the DCO must speed up.
+- The logic `asrota_ctrl` is clocked on the falling edge of the reference (its flops are
+  `negedge clk_ref`, with `clk_ref` = `ref`): it takes the detector's decision half a reference
+  cycle after the detector made it, which halves the loop latency.
+- Tuning word: proportional-integral filter on the decision, fine word in fine LSBs with 8
+  fraction bits; integer part to the thermometer `fine[31:0]`, fraction to a first-order
+  delta-sigma modulator whose carry drives one extra fine unit `dsm`.
+- Fine step target: about 0.1 ps of DCO period per fine unit (about 1.6 MHz at 4 GHz), so that
+  a proportional kick of one fine unit moves the detector phase by about 1.6 ps per reference
+  cycle (16 DCO periods) and the locked limit cycle stays near 4 to 5 ps peak to peak
+  (behavioural loop, `make behav`), inside the specification's 8 ps.
+  Default gains: Kp = 1 fine unit, Ki = 1/16 fine unit per reference cycle.
+
+## Widths
+- `NB = 7`: coarse band, binary weighted, on every ring node (128 bands).
+- `NF = 32`: fine thermometer units, one unit per node in turn: `fine[i]` loads ring node
+  `p(i mod 8)`, as its unit number `i div 8` (0..3) on that node. A unit on one node moves the
+  period about an eighth as much as the same unit on every node.
+- `dsm`: one more fine unit, on node `p0`.
+- Vectors are listed MSB first in every port list: `band6 ... band0`, `fine31 ... fine0`,
+  `fc5 ... fc0`.
+
+## Ring (dco_stage, dco_ring)
+- Four pseudo-differential stages. Stage k: `outn = inv(inp)`, `outp = inv(inn)` (main
+  inverters), plus two cross-coupled keeper inverters between `outp` and `outn`.
+- Ring nodes: stage k's `outp` is `p(k)`, its `outn` is `p(k+4)`, k = 0..3. Stage k > 0 takes
+  `inp = p(k-1)`, `inn = p(k+3)`; stage 0 takes `inp = p7`, `inn = p3` (the twist).
+  Phases `p0..p7` are then spaced T/8 in order.
+- `dco_stage` ports: `inp inn outp outn en band6 .. band0 fp3 fp2 fp1 fp0 fn3 fn2 fn1 fn0 dsm vdd vss`
+  (`fp*` fine units on `outp`, `fn*` on `outn`, `dsm` unit on `outp`). In the ring, stage 0
+  gets `en` and `dsm`; stages 1..3 get `en` = vdd and `dsm` = vss, so that all stages are the
+  same cell.
+- `dco_ring` ports: `en band6 .. band0 fine31 .. fine0 dsm p0 p1 p2 p3 p4 p5 p6 p7 vdd vss`.
+- `en` low parks the ring in a defined differential state; rising `en` starts it.
+
+## Phase bus (dco_core)
+- `circuits/dco_core.sp` (a level above the leaves): the ring, eight equal `phbuf` from ring
+  node `p(k)` to phase-bus node `q(k)`, the bus wire loads, and dummy loads on `q1..q7`
+  equal to what `q0` drives besides the multiplexer (div16's clock input and the `clk_4g`
+  outbuf's input), so that all eight buses carry the same load.
+- Ports: `en band6 .. band0 fine31 .. fine0 dsm q0 q1 q2 q3 q4 q5 q6 q7 vdd vss`.
+
+## Phase-switching divider (phdiv)
+- Ports: `p0 p1 p2 p3 p4 p5 p6 p7 fc5 fc4 fc3 fc2 fc1 fc0 rstb clk_fab vdd vss` (its `p` inputs are
+  the phase bus `q`).
+- `fc` fields: `fc[5:4]` = Nsync/2 - 1 (Nsync 2, 4, 6, 8); `fc[3]` = N23 - 2; `fc[2:1]` = nsw
+  (0..3, at most N23); `fc[0]` = nstep - 1.
+- T_fab = T_dco * Nsync * (N23 - nsw * nstep / 8) (the cited dissertation, Section 5.1.2,
+  Eq. 5.1). 33 distinct ratios from 3 to 24; the register map lists one `fc` for each.
+  Ratio 3 is `fc = 0x05`, ratio 24 is `fc = 0x38`.
+- Each phase switch moves the multiplexer to the phase `nstep` eighths earlier, inside the
+  window where the old and new phases are both low, which shortens one multiplexer period
+  by `nstep/8` T. A new `fc` is taken only at the divider's own safe state.
+
+## Logic and co-simulation
+- `asrota_ctrl` ports: `clk_ref rst_n up en_dco div_rstb band[6:0] fine[31:0] dsm fc[5:0]
+  locked lol ovf reg_addr[3:0] reg_wdata[15:0] reg_we reg_rdata[15:0]`.
+- In ngspice the logic runs under `d_cosim` (Verilator), with one input vector and one output
+  vector, through a bench-only wrapper; each output bit goes through a `dac_bridge` with real
+  edges and a source resistance into the analog node, and each input is read by an
+  `adc_bridge` behind a stated pin load.
+
+## Loads
+- Every net carries a wire load to `vss`: `{cwire*cscale}` on a local net (cwire is the
+  corner's 0.15 fF), and a stated multiple on the ring's loop wires (2x), the phase bus (4x)
+  and the clock outputs (8x). Ideal capacitors take `cscale`, ideal resistors `rscale`.
+- Transistors: `N` prefix, `l=20n` (or 40n where stated), `nfin=K`; junction areas are given
+  per device: `adej = asej = K*1.458e-15` (m^2: one fin pitch of 27 nm by one contacted poly
+  pitch of 54 nm of diffusion per fin) and `pdej = psej = K*1.08e-7` (m: two poly pitches of
+  perimeter per fin). The kit's model card sets no junction parameters, so BSIM-CMG's
+  defaults apply to these areas.
