@@ -26,7 +26,7 @@ LIMITS = ROOT / "signoff" / "asrota.limits.toml"
 LEAF_CELLS = ["refbuf", "bbpd", "dco_stage", "phbuf", "div16", "phmux", "div23", "rotator",
               "syncdiv", "outbuf"]
 # Levels above the leaf cells: included by the decks, never listed as cells.
-PARENTS = ["dco_ring", "phdiv"]
+PARENTS = ["dco_ring", "dco_core", "phdiv"]
 
 BAD_LOG = re.compile(r"^(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted"
                      r"|doAnalyses: TRAN:  Timestep too small", re.M)
