@@ -1,0 +1,42 @@
+# Asrota: bang-bang all-digital PLL at 4.0 GHz with an open-loop phase-switching divider (ASAP7).
+# `make help` lists the targets.  Benches under signoff run through `signoff sim`/`signoff run`;
+# these targets run the same scripts at one corner (CORNER, default typical).
+SHELL := bash
+CORNER ?= tt_0p70_25c
+CONFIG := signoff/asrota.toml
+PYTHON ?= python3
+
+.PHONY: help build test loop dco divider signoff sweeps plots clean
+help:
+	@echo "make build     build everything from source (the logic's Verilator model for d_cosim)"
+	@echo "make test      the tests (pytest, RTL lint and reset test)"
+	@echo "make loop      main job: the closed transistor loop at CORNER, and the lock-transient plot"
+	@echo "make dco       the DCO bench at CORNER (band table, gains, phase spacing)"
+	@echo "make divider   the phase-divider bench at CORNER"
+	@echo "make signoff   the whole sign-off run (every bench at every corner)"
+	@echo "make behav     the behavioural loop (ideal DCO, detector and divider around the RTL)"
+	@echo "make plots     the committed PNG plots from the last bench runs"
+	@echo "make clean     remove build/"
+
+include $(wildcard mk/*.mk)
+
+build: cosim
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+loop: build
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) benches/plot_loop.py build/signoff/asrota.sim.loop/spec/loop/$(CORNER)
+
+dco:
+	signoff sim $(CONFIG) dco --corner $(CORNER)
+
+divider:
+	signoff sim $(CONFIG) divider --corner $(CORNER)
+
+signoff: build
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build _obj_dir

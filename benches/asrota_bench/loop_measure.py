@@ -1,0 +1,72 @@
+"""Measurements of the closed loop: the detector's input time error cycle by cycle, the lock
+verdict of the specification's lock rows, and the locked output's deterministic jitter."""
+from __future__ import annotations
+
+import numpy as np
+
+from .measure import MeasureError, tie_pp
+
+
+def detector_errors(ref_edges, fb_edges, ref_period):
+    """For every reference rising edge, the time error of the feedback edge at the detector:
+    t_fb - t_ref for the feedback rising edge nearest to it (positive: feedback late).  A
+    reference edge with no feedback edge within half a reference period gets NaN."""
+    ref = np.asarray(ref_edges, float)
+    fb = np.asarray(fb_edges, float)
+    if ref.size == 0:
+        raise MeasureError("no reference edges")
+    if not ref_period > 0:
+        raise MeasureError("reference period must be positive")
+    out = np.full(ref.size, np.nan)
+    if fb.size == 0:
+        return out
+    idx = np.searchsorted(fb, ref)
+    for i, t in enumerate(ref):
+        cands = [fb[j] for j in (idx[i] - 1, idx[i]) if 0 <= j < fb.size]
+        best = min(cands, key=lambda x: abs(x - t))
+        if abs(best - t) < ref_period / 2:
+            out[i] = best - t
+    return out
+
+
+def levels_at(times, t, v, vdd):
+    """The logic level (1 above vdd/2) of signal v at each of the given times."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.size < 2 or t.shape != v.shape:
+        raise MeasureError("signal and time must have the same length, at least 2")
+    times = np.asarray(times, float)
+    if np.any(times < t[0]) or np.any(times > t[-1]):
+        raise MeasureError("a sample time lies outside the simulated time")
+    return (np.interp(times, t, v) > vdd / 2).astype(int)
+
+
+def lock_verdict(errors, locked, hold_cycles=32, window=20e-12):
+    """The lock rows' figure: 1 when the lock flag has risen and, through the last hold_cycles
+    reference cycles, the flag stays high and every detector time error is within +-window;
+    else 0.  errors and locked are per reference cycle, in order.  Returns (verdict, the
+    first cycle at which the flag is high and stays high to the end, or None)."""
+    e = np.asarray(errors, float)
+    f = np.asarray(locked, int)
+    if e.shape != f.shape:
+        raise MeasureError("errors and lock flags must be given for the same cycles")
+    if e.size < hold_cycles:
+        raise MeasureError(f"{e.size} cycles: fewer than the {hold_cycles} to hold")
+    tail_e, tail_f = e[-hold_cycles:], f[-hold_cycles:]
+    ok = bool(np.all(tail_f == 1) and np.all(np.isfinite(tail_e)) and np.all(np.abs(tail_e) <= window))
+    first = None
+    if f[-1] == 1:
+        low = np.nonzero(f == 0)[0]
+        first = int(low[-1] + 1) if low.size else 0
+    return (1 if ok else 0), first
+
+
+def locked_jitter_pp(out_edges, t_start, t_stop, period):
+    """Peak-to-peak time-interval error of the output's rising edges inside [t_start, t_stop]
+    against an ideal clock of the given period whose phase is fitted to the window."""
+    e = np.asarray(out_edges, float)
+    e = e[(e >= t_start) & (e <= t_stop)]
+    expected = (t_stop - t_start) / period
+    if e.size < 0.9 * expected:
+        raise MeasureError(f"{e.size} output edges in the window where {expected:.0f} were due")
+    return tie_pp(e, period)
