@@ -1,0 +1,96 @@
+// asrota_cosim: bench-only wrapper of asrota_ctrl for ngspice's d_cosim (Verilator).
+// Never part of the IP: it exists so that a transistor bench can run the real logic.
+//
+// d_cosim with a Verilator model lists the top's ports in the order of Verilator's class
+// header, not of this port list, so the wrapper has one input vector and, on the ngspice
+// side, one output vector of 51 nodes.  d_cosim maps a vector MSB first: the first node of
+// the instance's input list drives din[2], the first node of its output list carries
+// dout[50].
+// On the Verilog side the 51 bits are two ports, dout_a = dout[50:25] (26 bits) and
+// dout_b = dout[24:0] (25 bits): ngspice's Verilator shim tests output bits with `1 << i`
+// (an int), which is wrong for bits 32 and up of a 64-bit port.  d_cosim numbers the output
+// nodes across the ports in the order of the shim's outputs.h; build.sh checks that it is
+// dout_a then dout_b, so the 51 nodes follow dout[50] .. dout[0] as listed here.
+//
+//   din[2] = rst_n, din[1] = up, din[0] = clk_ref          -> nodes [rst_n up clk_ref]
+//   dout[50]    en_dco
+//   dout[49]    div_rstb
+//   dout[48:42] band[6:0]    (band6 first)
+//   dout[41:10] fine[31:0]   (fine31 first)
+//   dout[9]     dsm
+//   dout[8:3]   fc[5:0]      (fc5 first)
+//   dout[2]     locked
+//   dout[1]     lol
+//   dout[0]     ovf
+// so the output node list is, in order:
+//   en_dco div_rstb band6 .. band0 fine31 .. fine0 dsm fc5 .. fc0 locked lol ovf (51 nodes)
+//
+// Register writes: at start the wrapper reads `cosim_regs.hex` from ngspice's current
+// folder through a DPI-C function (cosim_regs.cpp: the format and why not $readmemh).  One
+// write a line, in hex, 40 bits:
+//     CCCCAADDDD   cycle[15:0], address[7:0] (only [3:0] used), data[15:0]
+// e.g. `0000000001` sets CTRL.enable at cycle 0.  The cycle count is the number of falling
+// clk_ref edges since rst_n rose; the first such edge is cycle 0.  Lines are performed in file
+// order, one a cycle, each at the first cycle >= its own (lines with equal cycles go on
+// consecutive cycles).  At most 64 lines; no file, no writes.
+module asrota_cosim (
+    input  logic [2:0]  din,
+    output logic [25:0] dout_a,    // dout[50:25]
+    output logic [24:0] dout_b     // dout[24:0]
+);
+    localparam int NW = 64;
+
+    logic        clk_ref, rst_n, up;
+    logic        en_dco, div_rstb, dsm, locked, lol, ovf;
+    logic [6:0]  band;
+    logic [31:0] fine;
+    logic [5:0]  fc;
+    logic [15:0] reg_rdata;
+
+    assign {rst_n, up, clk_ref} = din;
+    logic [50:0] dout;
+    assign dout   = {en_dco, div_rstb, band, fine, dsm, fc, locked, lol, ovf};
+    assign dout_a = dout[50:25];
+    assign dout_b = dout[24:0];
+
+    // ---- register writes from cosim_regs.hex ----
+    logic [39:0] tbl [NW];
+    logic [15:0] cyc;
+    logic [6:0]  ptr;
+    logic [39:0] cur;
+    logic        reg_we;
+
+    import "DPI-C" function longint cosim_regs_entry(input int i);
+
+    // Past the list's end the entries are all ones: cycle 0xFFFF never comes.
+    initial begin
+        longint e;
+        for (int i = 0; i < NW; i++) begin
+            e = cosim_regs_entry(i);
+            tbl[i] = (e < 0) ? 40'hFFFF_FF_FFFF : e[39:0];
+        end
+    end
+
+    assign cur    = tbl[ptr[5:0]];
+    assign reg_we = !ptr[6] && (cur[39:24] != 16'hFFFF) && (cur[39:24] <= cyc);
+
+    always_ff @(negedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            cyc <= 16'd0;
+            ptr <= 7'd0;
+        end else begin
+            if (cyc != 16'hFFFF) cyc <= cyc + 16'd1;
+            if (reg_we) ptr <= ptr + 7'd1;
+        end
+    end
+
+    asrota_ctrl u_ctrl (
+        .clk_ref, .rst_n, .up, .en_dco, .div_rstb, .band, .fine, .dsm, .fc,
+        .locked, .lol, .ovf,
+        .reg_addr(cur[19:16]), .reg_wdata(cur[15:0]), .reg_we, .reg_rdata
+    );
+
+    // reg_rdata and the address's upper bits are not used by the bench
+    logic unused;
+    assign unused = ^{reg_rdata, cur[23:20]};
+endmodule

@@ -1,0 +1,84 @@
+"""Smoke test of the d_cosim model of Asrota's logic (bench-only, never signed off).
+
+Runs benches/cosim/smoke.sp in build/cosim/smoke/ against build/cosim/asrota_cosim.so and
+checks what the start-up sequencer and the filter must do:
+  * en_dco rises at the 2nd falling clk_ref edge after the one that sees enable (22 ns),
+    div_rstb 2 cycles later (30 ns);
+  * the fine thermometer holds the preset (16 units) until the loop closes, drops by the
+    proportional kick (1 unit) at the first update (42 ns), and moves the right way: with
+    up = 1 (DCO must speed up) it unloads units, with up = 0 it loads them; the counts are
+    the filter's exact values for the default gains (40 updates with up = 1: word 12.5;
+    50 more with up = 0: word 17.625);
+  * the thermometer's ones sit at the bottom (fine11 set and fine12 clear at 12 units,
+    fine16 and fine17 at 17: both sides of the wrapper's two output ports);
+  * band is the preset (64); fc is 0x05 until the register write at cycle 60, then 0x38;
+  * locked stays 0 while up never changes and rises once up toggles every cycle;
+    lol and ovf stay 0.
+Exit status non-zero on any miss.  Usage: python3 benches/cosim/smoke.py
+"""
+from __future__ import annotations
+
+import shutil
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+from asrota_bench import spice  # noqa: E402
+
+SO = ROOT / "build" / "cosim" / "asrota_cosim.so"
+RUN = ROOT / "build" / "cosim" / "smoke"
+VDD = 0.7
+# cycle[15:0] addr[7:0] data[15:0]: enable at cycle 0, ratio 24 (fc 0x38) at cycle 60
+REGS = "// cycle addr data\n0000000001\n003C010038\n"
+
+NAMES = ["t_en", "t_rstb", "fine_0", "fine_40", "fine_43", "fine_199", "fine_399", "f11_199", "f12_199", "f16_399", "f17_399", "band_100",
+         "fc_200", "fc_300", "locked_399", "t_lock", "lol_max", "ovf_max"]
+
+
+def main() -> int:
+    if not SO.exists():
+        print(f"smoke: {SO} is missing: run benches/cosim/build.sh first")
+        return 1
+    if RUN.exists():
+        shutil.rmtree(RUN)
+    RUN.mkdir(parents=True)
+    (RUN / "cosim_regs.hex").write_text(REGS)
+    deck = (ROOT / "benches" / "cosim" / "smoke.sp").read_text()
+    try:
+        log = spice.run(deck, RUN, name="smoke", minutes=5)
+        m = spice.read_meas(log, NAMES)
+    except spice.SimError as exc:
+        print(f"smoke: simulation failed: {exc}")
+        return 1
+    checks = [
+        ("en_dco rises at 22 ns", abs(m["t_en"] - 22.0e-9) < 0.1e-9),
+        ("div_rstb rises at 30 ns", abs(m["t_rstb"] - 30.0e-9) < 0.1e-9),
+        ("fine = 16 after reset", abs(m["fine_0"] - 16) < 0.01),
+        ("fine = 16 before the loop closes", abs(m["fine_40"] - 16) < 0.01),
+        ("fine = 15 after the first kick (up = 1)", abs(m["fine_43"] - 15) < 0.01),
+        ("fine = 12 after 40 updates with up = 1", abs(m["fine_199"] - 12) < 0.01),
+        ("fine = 17 after 50 more with up = 0", abs(m["fine_399"] - 17) < 0.01),
+        ("thermometer in place at 12: fine11 = 1, fine12 = 0",
+         m["f11_199"] > VDD / 2 and m["f12_199"] < VDD / 2),
+        ("thermometer in place at 17: fine16 = 1, fine17 = 0",
+         m["f16_399"] > VDD / 2 and m["f17_399"] < VDD / 2),
+        ("band = 64 (preset)", abs(m["band_100"] - 64) < 0.01),
+        ("fc = 0x05 before the write", abs(m["fc_200"] - 5) < 0.01),
+        ("fc = 0x38 after the write", abs(m["fc_300"] - 0x38) < 0.01),
+        ("not locked while up is constant", m["locked_399"] < VDD / 2),
+        ("locked once up toggles", 420e-9 < m["t_lock"] < 600e-9),
+        ("lol stays 0", m["lol_max"] < VDD / 2),
+        ("ovf stays 0", m["ovf_max"] < VDD / 2),
+    ]
+    for name in NAMES:
+        print(f"{name} = {m[name]:.6g}")
+    bad = [text for text, ok in checks if not ok]
+    for text, ok in checks:
+        print(f"{'pass' if ok else 'MISS'}: {text}")
+    print(f"smoke: {len(checks) - len(bad)} of {len(checks)} checks pass")
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
