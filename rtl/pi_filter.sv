@@ -47,7 +47,7 @@ module pi_filter (
     // Signed arithmetic in 16 bits: integral 0..8192, kick up to 255*16 = 4080.
     logic signed [15:0] integ_s, kick_p, kick_i, p_sum, i_sum;
     logic               p_lo, p_hi, i_lo, i_hi;
-    logic [13:0]        preset_c;
+    logic [13:0]        preset_c, p_word, i_word;
 
     assign integ_s = $signed({2'b00, integ_q});
     // e = -1 for up = 1 (unload units: faster), +1 for up = 0 (load units: slower)
@@ -60,6 +60,8 @@ module pi_filter (
     assign i_lo    = i_sum < 0;
     assign i_hi    = i_sum > $signed({2'b00, WORD_MAX});
     assign preset_c = (preset > WORD_MAX) ? WORD_MAX : preset;
+    assign p_word   = p_lo ? 14'd0 : (p_hi ? WORD_MAX : p_sum[13:0]);
+    assign i_word   = i_lo ? 14'd0 : (i_hi ? WORD_MAX : i_sum[13:0]);
 
     always_comb begin
         word_d  = word_q;
@@ -70,8 +72,8 @@ module pi_filter (
             integ_d = preset_c;
             sat_d   = 1'b0;
         end else if (run) begin
-            word_d  = p_lo ? 14'd0 : (p_hi ? WORD_MAX : p_sum[13:0]);
-            integ_d = i_lo ? 14'd0 : (i_hi ? WORD_MAX : i_sum[13:0]);
+            word_d  = p_word;
+            integ_d = i_word;
             sat_d   = p_lo | p_hi | i_lo | i_hi;
         end
     end
