@@ -435,6 +435,24 @@ def test_lock_detect_and_sequencer():
     assert fails == 0, "\n".join(l for l in out.splitlines() if "FAIL" in l)
 
 
+def test_register_map_ratio_table():
+    """The register map's ratio table is the generator's output, 33 ratios from 3 to 24, and
+    agrees with the architecture document's two fixed codes (3: 0x05, 24: 0x38)."""
+    sys.path.insert(0, str(ROOT / "benches" / "cosim"))
+    import ratio_table
+    text = (ROOT / "docs" / "register_map.md").read_text()
+    m = re.search(r"<!-- ratio-table start[^>]*-->\n(.*?)<!-- ratio-table end -->", text, re.S)
+    assert m, "ratio-table markers missing from docs/register_map.md"
+    assert m.group(1) == ratio_table.markdown()
+    rows = ratio_table.table()
+    assert len(rows) == 33 and len({r[0] for r in rows}) == 33
+    assert rows[0][:2] == (3, 0x05) and rows[-1][:2] == (24, 0x38)
+    for ratio, fc, nsync, n23, nsw, nstep in rows:
+        assert (fc >> 4) == nsync // 2 - 1 and ((fc >> 3) & 1) == n23 - 2
+        assert ((fc >> 1) & 3) == nsw <= n23 and (fc & 1) == nstep - 1
+        assert ratio * 8 == nsync * (8 * n23 - nsw * nstep)
+
+
 def main(argv: list[str]) -> int:
     what = argv[1] if len(argv) > 1 else "reset"
     try:
