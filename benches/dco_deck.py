@@ -1,0 +1,121 @@
+"""Deck text for Asrota's DCO benches: dco_core with its loads and code stimulus.
+
+Code bits are bench stimulus (the logic stands outside the analog IP): each bit is a PWL
+voltage source with real edges behind a source resistance, so codes can change inside one
+transient.  The phase bus is loaded as the IP loads it: the phase multiplexer on every bus
+node, div16's clock input and the clk_4g outbuf (into its stated 5 fF) on q0.  While
+circuits/phmux.sp or circuits/div16.sp is a stub, an equivalent MOS gate load stands in for it
+and the deck says so in a comment (see stand_ins()).
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+NB, NF = 7, 32
+T_EDGE = 20e-12      # code and enable edges, 0 to 100 %
+R_SRC = 1e3          # code source resistance (ohm, times rscale)
+
+
+def is_stub(block: str) -> bool:
+    path = ROOT / "circuits" / f"{block}.sp"
+    return (not path.exists()) or "not built yet" in path.read_text()
+
+
+def _dev(name, d, g, s, b, model, nf):
+    a, p = nf * 1.458e-15, nf * 1.08e-7
+    return (f"{name} {d} {g} {s} {b} {model} l=20n nfin={nf} adej={a:.5g} asej={a:.5g} "
+            f"pdej={p:.4g} psej={p:.4g}")
+
+
+def stand_ins() -> list[str]:
+    """Blocks not built yet whose input loads are stood in for by MOS gate loads."""
+    return [b for b in ("phmux", "div16") if is_stub(b)]
+
+
+def _pwl(points):
+    """points: [(t, v)], steps with T_EDGE edges."""
+    out = []
+    for t, v in points:
+        if out:
+            out.append(f"{t:.6g} {out[-1].split()[1]}")
+            out.append(f"{t + T_EDGE:.6g} {v:.6g}")
+        else:
+            out.append(f"0 {v:.6g}")
+    return " ".join(out)
+
+
+def code_bits(band: int, fine: int, dsm: int) -> dict[str, int]:
+    bits = {f"band{k}": (band >> k) & 1 for k in range(NB)}
+    bits.update({f"fine{i}": int(i < fine) for i in range(NF)})
+    bits["dsm"] = int(dsm)
+    return bits
+
+
+def deck(header: str, netlist: str, parents: str, schedule, t_stop: float, t_max: float,
+         nodes=("q0",), out="wave.txt", t_en=50e-12, t_save=0.0) -> str:
+    """schedule: [(t_start, band, fine, dsm)], the code held from t_start on (first at 0).
+    Returns a deck that writes `nodes` against time into `out` from t_save on."""
+    L = [f"* Asrota DCO bench deck (made by benches/dco_deck.py)", header, netlist, parents]
+    L.append("Vdd vdd 0 {vdd}")
+    L.append("Vss vss 0 0")
+    bits_t = [(t, code_bits(b, f, d)) for t, b, f, d in schedule]
+    names = [f"band{k}" for k in range(NB - 1, -1, -1)] + \
+            [f"fine{i}" for i in range(NF - 1, -1, -1)] + ["dsm"]
+    L.append("* code stimulus: PWL sources with real edges through a source resistance")
+    for n in names:
+        pts = [(t, bits[n]) for t, bits in bits_t]
+        # keep only changes
+        keep = [pts[0]] + [p for a, p in zip(pts[:-1], pts[1:]) if p[1] != a[1]]
+        pwl = _pwl([(t, v) for t, v in keep]).split()
+        pairs = " ".join(f"{pwl[i]} {{{pwl[i+1]}*vdd}}" for i in range(0, len(pwl), 2))
+        L.append(f"V{n} s_{n} 0 PWL({pairs})")
+        L.append(f"R{n} s_{n} {n} {{{R_SRC:g}*rscale}}")
+        L.append(f"Cw_{n} {n} 0 {{cwire*cscale}}")
+    L.append(f"Ven s_en 0 PWL(0 0 {t_en:.6g} 0 {t_en + T_EDGE:.6g} {{vdd}})")
+    L.append(f"Ren s_en en {{{R_SRC:g}*rscale}}")
+    L.append("Cw_en en 0 {cwire*cscale}")
+    qs = " ".join(f"q{k}" for k in range(8))
+    L.append(f"Xcore en {' '.join(names[:NB])}")
+    L.append(f"+ {' '.join(names[NB:NB + NF])}")
+    L.append(f"+ dsm {qs} vdd vss dco_core")
+    L.append("* clk_4g output buffer on q0, into its stated 5 fF clock-tree input and 8x wire")
+    L.append("Xob4g q0 clk4g vdd vss outbuf")
+    L.append("Cl_clk4g clk4g vss {5f*cscale}")
+    L.append("Cw_clk4g clk4g vss {8*cwire*cscale}")
+    if is_stub("div16"):
+        L.append("* div16 is not built yet: its clock input stood in for by MOS gates "
+                 "(1 PMOS + 1 NMOS gate, nfin 2)")
+        L.append(_dev("Nd16p", "d16x", "q0", "vdd", "vdd", "pmos_slvt", 2))
+        L.append(_dev("Nd16n", "d16x", "q0", "vss", "vss", "nmos_slvt", 2))
+        L.append("Cw_d16x d16x vss {cwire*cscale}")
+    else:
+        L.append("* div16 on q0; its reset is released after the ring starts (a TSPC chain has no "
+                 "defined operating point when running)")
+        L.append(f"Vrstb s_rstb 0 PWL(0 0 {t_en:.6g} 0 {t_en + T_EDGE:.6g} {{vdd}})")
+        L.append(f"Rrstb s_rstb rstb {{{R_SRC:g}*rscale}}")
+        L.append("Cw_rstb rstb 0 {cwire*cscale}")
+        L.append("Xdiv16 q0 rstb fb fbb vdd vss div16")
+        L.append("Cw_fb fb vss {cwire*cscale}")
+        L.append("Cw_fbb fbb vss {cwire*cscale}")
+    if is_stub("phmux"):
+        L.append("* phmux is not built yet: each bus input stood in for by a tristate "
+                 "inverter input (1 PMOS + 1 NMOS gate, nfin 2)")
+        for k in range(8):
+            L.append(_dev(f"Nmxp{k}", f"mx{k}", f"q{k}", "vdd", "vdd", "pmos_slvt", 2))
+            L.append(_dev(f"Nmxn{k}", f"mx{k}", f"q{k}", "vss", "vss", "nmos_slvt", 2))
+            L.append(f"Cw_mx{k} mx{k} vss {{cwire*cscale}}")
+    else:
+        raise NotImplementedError("phmux is built: wire its ports here")
+    L.append(".option method=trap")
+    # the parked state as a starting guess: without it the operating point fails at ff
+    L.append(".nodeset " + " ".join(f"v(xcore.p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8)))
+    L.append(".nodeset " + " ".join(f"v(q{k})={'{vdd}' if k < 4 else '0'}" for k in range(8)))
+    L.append(".control")
+    L.append("set wr_singlescale")
+    L.append(f"tran {t_max:.4g} {t_stop:.6g} {t_save:.6g} {t_max:.4g}")
+    L.append(f"wrdata {out} " + " ".join(f"v({n})" for n in nodes))
+    L.append("quit")
+    L.append(".endc")
+    L.append(".end")
+    return "\n".join(L) + "\n"
