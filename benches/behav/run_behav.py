@@ -119,6 +119,7 @@ def summary(rows: list[dict]) -> str:
     default = {r["dt"]: r for r in rows if r["kp"] == 16 and r["ki"] == 16}
     kp32 = [r for r in rows if r["kp"] == 32]
     worst_kp32 = max(kp32, key=lambda r: r["tie_pp_ps"])
+    good_dt = [dt for dt in DTS if default[dt]["tie_pp_ps"] <= 8.0]
     lines = [
         f"Rows within the specification's 8 ps (TIE p-p, a transistor row; here the model's "
         f"noiseless figure) and locked at the end: {len(ok)} of {len(rows)}.",
@@ -128,9 +129,13 @@ def summary(rows: list[dict]) -> str:
         + ", ".join(f"{default[dt]['lock_ns']:.0f} ns" for dt in DTS) + ".",
         f"KP = 32 gives the largest limit cycle: up to {worst_kp32['tie_pp_ps']:.2f} ps "
         f"(dT = {worst_kp32['dt']:g} ps, KI = {worst_kp32['ki']}).  KP = 8 halves the "
-        "proportional kick but locks slowest.  The defaults keep the limit cycle inside 8 ps "
-        "up to the dT where the row above says so, and lock well inside the specification's "
-        "2 us (a model row that includes band search, not built yet).",
+        "proportional kick but locks slowest.",
+        "The defaults keep the TIE within 8 ps for dT up to "
+        + (f"{max(good_dt):g} ps per fine unit" if good_dt else "none of the swept steps")
+        + " (the fine-step target is 0.1 ps) and raise the lock flag within "
+        f"{max(default[dt]['lock_ns'] for dt in DTS):.0f} ns of enable, inside the "
+        "specification's 2 us (that row is the model's and includes band search, not built "
+        "yet).",
     ]
     return "\n\n".join(lines) + "\n"
 

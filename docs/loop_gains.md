@@ -56,4 +56,6 @@ Rows within the specification's 8 ps (TIE p-p, a transistor row; here the model'
 
 At the default gains (KP = 16, one fine unit; KI = 16, 1/16 unit): TIE p-p 2.24 ps at dT = 0.05 ps, 3.54 ps at dT = 0.1 ps, 6.74 ps at dT = 0.15 ps, 8.99 ps at dT = 0.2 ps; lock flag 664 ns, 536 ns, 536 ns, 472 ns.
 
-KP = 32 gives the largest limit cycle: up to 21.26 ps (dT = 0.2 ps, KI = 16).  KP = 8 halves the proportional kick but locks slowest.  The defaults keep the limit cycle inside 8 ps up to the dT where the row above says so, and lock well inside the specification's 2 us (a model row that includes band search, not built yet).
+KP = 32 gives the largest limit cycle: up to 21.26 ps (dT = 0.2 ps, KI = 16).  KP = 8 halves the proportional kick but locks slowest.
+
+The defaults keep the TIE within 8 ps for dT up to 0.15 ps per fine unit (the fine-step target is 0.1 ps) and raise the lock flag within 664 ns of enable, inside the specification's 2 us (that row is the model's and includes band search, not built yet).
