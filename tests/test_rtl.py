@@ -453,6 +453,30 @@ def test_register_map_ratio_table():
         assert ratio * 8 == nsync * (8 * n23 - nsw * nstep)
 
 
+def test_cosim_smoke():
+    """The d_cosim model (make cosim builds it; CI's `make build` does) under ngspice: the
+    smoke deck's checks (benches/cosim/smoke.py) all pass."""
+    so = ROOT / "build" / "cosim" / "asrota_cosim.so"
+    assert so.exists(), "build/cosim/asrota_cosim.so is missing: run make cosim"
+    proc = subprocess.run([sys.executable, str(ROOT / "benches" / "cosim" / "smoke.py")],
+                          capture_output=True, text=True, timeout=600)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    assert "smoke: 16 of 16 checks pass" in proc.stdout, proc.stdout
+
+
+def test_behavioural_loop_locks():
+    """The RTL around the ideal DCO, divider and detector (benches/behav) locks from 3 fine
+    units and 40 ps off, with a limit cycle inside 8 ps at the default gains and dT = 0.1 ps.
+    A sign slip in the filter makes the loop run to a rail and fail this."""
+    sys.path.insert(0, str(ROOT / "benches" / "behav"))
+    import run_behav
+    run_behav.build()
+    r = run_behav.run(0.1, 16, 16)
+    assert r["locked_end"] == 1 and r["lol_end"] == 0, r
+    assert 0 < r["tie_pp_ps"] < 8.0, r
+    assert 0 < r["lock_ns"] < 2000.0, r
+
+
 def main(argv: list[str]) -> int:
     what = argv[1] if len(argv) > 1 else "reset"
     try:
