@@ -59,7 +59,13 @@ PRIOR = 150e-12      # fb offset of the setting cycle
 CORNERS = ["tt_0p70_25c", "ss_0p665_100c", "ff_0p735_0c"]
 
 
+# A sizing script may put a candidate cell's text here in place of circuits/<name>.sp.
+CELL_OVERRIDE: dict[str, str] = {}
+
+
 def cell(name: str) -> str:
+    if name in CELL_OVERRIDE:
+        return CELL_OVERRIDE[name]
     return (ROOT / "circuits" / f"{name}.sp").read_text()
 
 
@@ -76,8 +82,8 @@ def pulse_pwl(edges, t_edge, v_first):
     return "PWL(" + " ".join(pts) + ")"
 
 
-def deck(dt_src: float, prior_up: bool, seed: int | None = None, cycles: int = 2,
-         pattern=None) -> str:
+def deck(dt_src: float, prior_up: bool, seed: int | None = None, pattern=None,
+         tmax: str = "2p") -> str:
     """One bench deck.  dt_src: fb source edge minus ref source edge in the test cycle.
     pattern (for power): a list of fb offsets, one for each cycle, instead of prior/test."""
     ref_edges, fb_edges = [], []
@@ -86,7 +92,16 @@ def deck(dt_src: float, prior_up: bool, seed: int | None = None, cycles: int = 2
         tr = T0 + k * TREF
         ref_edges += [tr, tr + TREF / 2]
         fb_edges += [tr + off, tr + off + TREF / 2]
-    tstop = T0 + len(offs) * TREF - 0.3e-9
+    if pattern is None:
+        # decision runs end 0.1 ns before the test cycle's reference falling edge, where the
+        # logic takes the decision
+        tstop = T0 + (len(offs) - 1) * TREF + TREF / 2 - 0.1e-9
+    else:
+        tstop = T0 + len(offs) * TREF - 0.3e-9
+    meas = ""
+    if pattern is not None:
+        meas = (f"meas tran iavg avg i(Vdd) from={T0 + 0.3e-9 + TREF:.6g} "
+                f"to={T0 + 0.3e-9 + (len(offs) - 1) * TREF:.6g}")
     bb = cell("bbpd")
     if seed is not None:
         bb = spice.with_mismatch(bb)
@@ -130,12 +145,12 @@ Cpin_upb upb vss {{0.5f*cscale}}
 Cw_uppin up vss {{cwire*cscale}}
 Cw_upbpin upb vss {{cwire*cscale}}
 .ic v(up)={{vdd/2}}
-.tran 2p {tstop:.6g} 0 10p
+.tran 1p {tstop:.6g} 0 {tmax}
 .option method=trap
 .control
 set wr_singlescale
 run
-meas tran iavg avg i(Vdd) from={T0 + 0.3e-9 + TREF:.6g} to={T0 + 0.3e-9 + (len(offs) - 1) * TREF:.6g}
+{meas}
 wrdata out.txt v(ref) v(fb) v(fbb) v(up) v(upb)
 .endc
 .end
@@ -144,7 +159,15 @@ wrdata out.txt v(ref) v(fb) v(fbb) v(up) v(upb)
 
 def run_point(tag: str, dt_src: float, prior_up: bool, seed=None, pattern=None):
     folder = spice.run_folder(f"bbpd_char/{tag}")
-    log = spice.run(deck(dt_src, prior_up, seed, pattern=pattern), folder, needs=["out.txt"])
+    try:
+        log = spice.run(deck(dt_src, prior_up, seed, pattern=pattern), folder, needs=["out.txt"])
+    except spice.SimError as err:
+        if "Timestep too small" not in str(err):
+            raise
+        # a step-size failure at a source breakpoint has been seen with a 2 ps maximum step;
+        # the same point with a 1 ps maximum step runs (docs/failures/bbpd-timestep.md)
+        log = spice.run(deck(dt_src, prior_up, seed, pattern=pattern, tmax="1p"), folder,
+                        needs=["out.txt"])
     d = spice.read_wrdata(folder / "out.txt", ["ref", "fb", "fbb", "up", "upb"])
     return d, log
 
@@ -154,9 +177,10 @@ def analyse(d, vdd, cycle=1):
     t = d["time"]
     r = measure.edges(t, d["ref"], vdd / 2, True)
     rf = measure.edges(t, d["ref"], vdd / 2, False)
-    if r.size <= cycle or rf.size <= cycle:
+    if r.size <= cycle:
         raise measure.MeasureError("reference edges missing")
-    tr, tsample = r[cycle], rf[cycle]
+    tr = r[cycle]
+    tsample = rf[cycle] if rf.size > cycle else t[-1]
     cross = measure.edges(t, d["fb"] - d["fbb"], 0.0, True)
     near = cross[np.abs(cross - tr) < TREF / 4]
     if near.size != 1:
@@ -174,7 +198,7 @@ def analyse(d, vdd, cycle=1):
     return decision, float(near[0] - tr), delay
 
 
-def find_flip(corner: str, prior_up: bool, seed=None, lo=-12e-12, hi=12e-12, steps=14, tag=""):
+def find_flip(corner: str, prior_up: bool, seed=None, lo=-12e-12, hi=12e-12, steps=12, tag=""):
     """Bisection on the fb source offset for the flip of the test cycle's decision.
     Returns (dt_flip measured at the pins, list of (dt_pins, decision, delay))."""
     vdd = float(spice.corner()["vdd"])
@@ -254,8 +278,14 @@ def mismatch_run(corner: str, seeds) -> None:
     os.environ["SIGNOFF_CORNER"] = corner
     offs = []
     t0 = time.time()
+    # the nominal flip first (source offset), then each seed bisected within +-6 ps of it to
+    # 12 ps / 2^8 = 0.05 ps
+    flip0, s2p, _ = find_flip(corner, False, tag="mm0_", steps=12)
+    centre = flip0 - s2p
+    spice.note(f"nominal offset at {corner}: {flip0 * 1e12:+.4f} ps")
     for k in seeds:
-        flip, _, _ = find_flip(corner, False, seed=k, tag=f"mm{k}_", steps=12)
+        flip, _, _ = find_flip(corner, False, seed=k, tag=f"mm{k}_", steps=8,
+                               lo=centre - 6e-12, hi=centre + 6e-12)
         offs.append(flip)
         spice.note(f"seed {k}: offset {flip * 1e12:+.4f} ps")
     offs = np.array(offs)
