@@ -89,4 +89,3 @@ Cw_sbm sbm vss {cwire*cscale}
 Cw_up up vss {cwire*cscale}
 Cw_upb upb vss {cwire*cscale}
 .ends
-.ends
