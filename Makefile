@@ -40,3 +40,7 @@ signoff: build
 
 clean:
 	rm -rf build _obj_dir
+
+.PHONY: step-check
+step-check:
+	$(PYTHON) benches/step_check.py

@@ -1,0 +1,61 @@
+"""Plot the lock transient of a loop bench run: the fine word (loaded units, thermometer plus
+the delta-sigma unit) and the detector's input time error against time, with the fabric
+ratio change marked.  Reads loop_trace.csv from the run folder (benches/loop.py writes it).
+
+    python3 benches/plot_loop.py RUN_FOLDER [OUT.png]
+
+The plot is from the transistor loop (schematic with estimated wire loads), noiseless.
+"""
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def main() -> None:
+    run = Path(sys.argv[1])
+    trace = run / "loop" / "loop_trace.csv" if (run / "loop").is_dir() else run / "loop_trace.csv"
+    out = Path(sys.argv[2]) if len(sys.argv) > 2 else Path(__file__).resolve().parents[1] / "docs" / "plots" / "lock_transient.png"
+    if not trace.exists():
+        sys.exit(f"plot_loop: {trace} is missing; run the loop bench first")
+    t, err, lock, units, change = [], [], [], [], None
+    with open(trace) as f:
+        for row in csv.reader(f):
+            if not row or row[0] == "t_ref_ns":
+                continue
+            if row[0].startswith("#"):
+                change = float(row[0].split()[-2])
+                continue
+            t.append(float(row[0]))
+            err.append(float(row[1]))
+            lock.append(int(row[2]))
+            units.append(float(row[3]))
+    if not t:
+        sys.exit(f"plot_loop: {trace} holds no cycles")
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True, dpi=90)
+    a1.step(t, units, where="post", color="tab:blue")
+    a1.set_ylabel("fine units loaded")
+    a2.plot(t, err, ".-", ms=3, color="tab:red")
+    a2.axhspan(-20, 20, color="0.9", zorder=0)
+    a2.set_ylabel("detector time error (ps)")
+    a2.set_xlabel("time (ns)")
+    for a in (a1, a2):
+        if change is not None:
+            a.axvline(change, color="k", ls="--", lw=0.8)
+        first = next((i for i in range(len(lock)) if all(lock[i:])), None)
+        if first is not None and lock[-1]:
+            a.axvline(t[first], color="tab:green", ls=":", lw=0.8)
+    if change is not None:
+        a1.text(change, a1.get_ylim()[1], " ratio 3 to 24", va="top", fontsize=8)
+    a1.set_title("Lock transient, transistor loop at %s (noiseless)" % run.name, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out)
+    print(f"plot_loop: wrote {out}")
+
+
+if __name__ == "__main__":
+    main()
