@@ -32,8 +32,8 @@
 *   one fin everywhere also keeps the ck load at four fins of gate.
 *   The reset devices (Nrs*) are nfin 1: they only hold static nodes. Nrs1c (series pmos in
 *   stage 1's latch pull-up) at nfin 1 still passes the 11 GHz point above.
-*   Output inverters No2/No3 nfin 2 drive the bbpd's input gates (nfin 4, see circuits/bbpd.sp)
-*   and the wire; No1 and the transmission gate nfin 1 are matched to each other so that
+*   Output inverters No2/No3 nfin 2 drive the bbpd's inputs (one nfin-1 inverter a side, see
+*   circuits/bbpd.sp) and the wire; No1 and the transmission gate nfin 1 are matched to each other so that
 *   the two paths from q4 have equal delay; the keepers Nk1/Nk2 nfin 1 are half of No2/No3,
 *   weak enough not to slow the edges and strong enough to align them. Measured at tt,
 *   4 GHz (sizing/size_div16.py, candidate "min"): fb's rising edge and fbb's falling edge
