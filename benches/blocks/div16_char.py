@@ -135,7 +135,7 @@ def main() -> None:
         spice.emit("power_4g_tt_uw", -i * vdd * 1e6)
         # rstb release at four phases of the ck period
         counts = []
-        for k, frac in enumerate((0.0, 0.25, 0.5, 0.75)):
+        for k, frac in enumerate((0.0, 0.25, 0.5, 0.75)):  # of the source's period
             trst = 0.3e-9 + frac / f
             d, _ = run_point(f"tt_rst{k}", f, trst)
             t = d["time"]
@@ -145,8 +145,10 @@ def main() -> None:
             first = fr[fr > rs][0]
             n = int(np.sum((ck > rs) & (ck < first)))
             counts.append(n)
-            spice.note(f"rstb rises {frac:.2f} ck period after a ck rising edge: fb's first rise "
-                       f"{(first - rs) * 1e12:.0f} ps later, after {n} ck rising edge(s)")
+            nxt = ck[ck > rs][0]
+            spice.note(f"rstb at vdd/2 {(nxt - rs) * 1e12:.0f} ps before the next ck rising edge: "
+                       f"fb's first rise {(first - rs) * 1e12:.0f} ps after rstb, launched by ck "
+                       f"rising edge number {n} after rstb")
         spice.emit("rstb_to_fb_ck_edges_min", min(counts))
         spice.emit("rstb_to_fb_ck_edges_max", max(counts))
     except (spice.SimError, measure.MeasureError) as err:
