@@ -53,7 +53,7 @@ def code_bits(band: int, fine: int, dsm: int) -> dict[str, int]:
 
 
 def deck(header: str, netlist: str, parents: str, schedule, t_stop: float, t_max: float,
-         nodes=("q0",), out="wave.txt", t_en=50e-12, t_save=0.0) -> str:
+         nodes=("q0",), out="wave.txt", t_en=150e-12, t_save=0.0) -> str:
     """schedule: [(t_start, band, fine, dsm)], the code held from t_start on (first at 0).
     Returns a deck that writes `nodes` against time into `out` from t_save on."""
     L = [f"* Asrota DCO bench deck (made by benches/dco_deck.py)", header, netlist, parents]
@@ -106,14 +106,32 @@ def deck(header: str, netlist: str, parents: str, schedule, t_stop: float, t_max
             L.append(_dev(f"Nmxn{k}", f"mx{k}", f"q{k}", "vss", "vss", "nmos_slvt", 2))
             L.append(f"Cw_mx{k} mx{k} vss {{cwire*cscale}}")
     else:
-        raise NotImplementedError("phmux is built: wire its ports here")
+        L.append("* phase multiplexer on the bus, q0 selected (static one-hot select through a "
+                 "source resistance); its output m into an inverter input (nfin 2), as div23's "
+                 "clock input stands for its next stage")
+        for k in range(8):
+            on = k == 0
+            L.append(f"Vs{k} s_s{k} 0 {{{'vdd' if on else '0'}}}")
+            L.append(f"Rs{k} s_s{k} s{k} {{{R_SRC:g}*rscale}}")
+            L.append(f"Cw_s{k} s{k} 0 {{cwire*cscale}}")
+            L.append(f"Vsb{k} s_sb{k} 0 {{{'0' if on else 'vdd'}}}")
+            L.append(f"Rsb{k} s_sb{k} sb{k} {{{R_SRC:g}*rscale}}")
+            L.append(f"Cw_sb{k} sb{k} 0 {{cwire*cscale}}")
+        L.append(f"Xmux {qs} {' '.join(f's{k}' for k in range(8))}")
+        L.append(f"+ {' '.join(f'sb{k}' for k in range(8))} mxo vdd vss phmux")
+        L.append("Cw_mxo mxo vss {cwire*cscale}")
+        L.append(_dev("Nmxlp", "mxl", "mxo", "vdd", "vdd", "pmos_slvt", 2))
+        L.append(_dev("Nmxln", "mxl", "mxo", "vss", "vss", "nmos_slvt", 2))
+        L.append("Cw_mxl mxl vss {cwire*cscale}")
     L.append(".option method=trap")
-    # the parked state as a starting guess: without it the operating point fails at ff
-    L.append(".nodeset " + " ".join(f"v(xcore.p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8)))
-    L.append(".nodeset " + " ".join(f"v(q{k})={'{vdd}' if k < 4 else '0'}" for k in range(8)))
+    # No operating point: at some codes and corners it fails (NaN in gmin and source stepping)
+    # even with the parked state as a node set.  The transient starts from the parked state
+    # instead (uic), and en and div16's reset rise only after it has settled.
+    L.append(".ic " + " ".join(f"v(xcore.p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8)))
+    L.append(".ic " + " ".join(f"v(q{k})={'{vdd}' if k < 4 else '0'}" for k in range(8)))
     L.append(".control")
     L.append("set wr_singlescale")
-    L.append(f"tran {t_max:.4g} {t_stop:.6g} {t_save:.6g} {t_max:.4g}")
+    L.append(f"tran {t_max:.4g} {t_stop:.6g} {t_save:.6g} {t_max:.4g} uic")
     L.append(f"wrdata {out} " + " ".join(f"v({n})" for n in nodes))
     L.append("quit")
     L.append(".endc")

@@ -128,5 +128,159 @@ def extremes(*corners):
         print(r, flush=True)
 
 
+
+def bits(corner="tt_0p70_25c"):
+    """Measured sensitivity per code: the period step at every major band transition
+    (2^k - 1 to 2^k, k = 0..6, at fine 16) against the LSB, and the fine span at band 48.
+    Binary weights are right when every major step equals one LSB (no gap or fold)."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import dco  # noqa: E402
+    pairs = [(0, 1)] + [((1 << k) - 1, 1 << k) for k in range(1, 7)]
+    codes = []
+    for a, b in pairs:
+        codes += [(a, 16, 0), (b, 16, 0)]
+    codes += [(48, 0, 0), (48, 32, 0), (127, 16, 0)]
+    est = [125e-12 + 2.55e-12 * c[0] for c in codes]
+    os.environ["SIGNOFF_CORNER"] = corner
+    task = dco.code_run("size_bits", header(corner), dco.with_div16(netlist()), codes, est)
+    t0 = time.time()
+    per = task()
+    print(f"run {time.time() - t0:.0f} s")
+    lsb = per[1] - per[0]
+    for i, (a, b) in enumerate(pairs):
+        step = per[2 * i + 1] - per[2 * i]
+        print(f"band {a:3d} -> {b:3d}: step {step * 1e12:7.3f} ps = {step / lsb:6.3f} LSB")
+    span = per[-2] - per[-3]
+    print(f"band 0 {per[0] * 1e12:.2f} ps, band 127 {per[-1] * 1e12:.2f} ps, "
+          f"mean LSB {(per[-1] - per[0]) / 127 * 1e12:.3f} ps")
+    print(f"fine span at band 48: {span * 1e12:.3f} ps = {span / 32 * 1e12:.4f} ps a unit")
+
+
+def _eff(cb, cx):
+    """Change of capacitance on the node when a unit of capacitor cb, whose switch side sees
+    cx to ground when off, is switched on: cb - series(cb, cx) = cb^2 / (cb + cx)."""
+    return cb * cb / (cb + cx)
+
+
+def _solve_cb(target_eff, cx):
+    lo, hi = 1e-3, 100.0
+    for _ in range(80):
+        mid = 0.5 * (lo + hi)
+        lo, hi = (mid, hi) if _eff(mid, cx) < target_eff else (lo, mid)
+    return 0.5 * (lo + hi)
+
+
+def stage_caps():
+    """Band capacitors Cb0..Cb6 and the fine unit (fF) as circuits/dco_stage.sp has them."""
+    text = (ROOT / "circuits" / "dco_stage.sp").read_text()
+    cb = [float(re.search(rf"^Cbp{k} \S+ \S+ \{{([0-9.]+)f\*cscale\}}", text, re.M).group(1))
+          for k in range(7)]
+    cf = float(re.search(r"^Cfp0 \S+ \S+ \{([0-9.]+)f\*cscale\}", text, re.M).group(1))
+    return cb, cf
+
+
+NFIN = [1, 1, 1, 2, 3, 5, 10]     # band switch fins, about one per 0.8 fF (RC 5 ps or less)
+
+
+def calibrate(rounds="2", lsb_ps="2.55", fine_ps="0.115", corner="tt_0p70_25c"):
+    """Per-code calibration at tt: measure the period step of every band bit alone (against
+    band 0, fine 16) and the fine unit at band 48, then resize each capacitor so that bit k
+    steps 2^k band LSBs of lsb_ps and a fine unit steps fine_ps.  Each capacitor's off-state
+    ground capacitance cx is fitted from its own measured step (the sensitivity s in ps per fF
+    of effective capacitance on all eight nodes is taken from the two largest bits, where cx
+    hardly matters), so the sizes come from measured sensitivities, not from a hand estimate.
+    Prints the capacitors of each round; the chosen ones go into circuits/dco_stage.sp."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import dco  # noqa: E402
+    cb, cf = stage_caps()
+    lsb, fine = float(lsb_ps) * 1e-12, float(fine_ps) * 1e-12
+    os.environ["SIGNOFF_CORNER"] = corner
+    for r in range(int(rounds) + 1):
+        caps = {f"Cb[pn]{k}": cb[k] * 1e-15 for k in range(7)}
+        caps.update({"Cf[pn]": cf * 1e-15, "Cd[pn]": cf * 1e-15})
+        st = stage_variant(caps=caps)
+        codes = [(0, 16, 0)] + [(1 << k, 16, 0) for k in range(7)] + [(48, 0, 0), (48, 32, 0)]
+        est = [125e-12 + 2.55e-12 * c[0] for c in codes]
+        task = dco.code_run(f"size_cal{r}", header(corner), dco.with_div16(netlist(st)), codes,
+                            est)
+        per = task()
+        steps = [per[k + 1] - per[0] for k in range(7)]
+        unit = (per[9] - per[8]) / 32
+        print(f"round {r}: Cb = {[round(c, 3) for c in cb]} fF, Cf = {cf:.4f} fF", flush=True)
+        print("  bit steps / (2^k LSB): " +
+              " ".join(f"{s / ((1 << k) * lsb):.3f}" for k, s in enumerate(steps)) +
+              f"; fine unit {unit * 1e12:.4f} ps", flush=True)
+        if r == int(rounds):
+            break
+        # sensitivity from bits 5 and 6 (cx small against cb there, first order in cx)
+        s6 = steps[6] / _eff(cb[6], 0.15 + 0.06 * NFIN[6])
+        s5 = steps[5] / _eff(cb[5], 0.15 + 0.06 * NFIN[5])
+        s = 0.5 * (s5 + s6)                       # s per fF of eff on all eight nodes
+        new = []
+        for k in range(7):
+            e_meas = steps[k] / s
+            # fit cx from the measured step, then solve cb for the wanted step
+            lo, hi = 1e-4, 50.0
+            for _ in range(80):
+                mid = 0.5 * (lo + hi)
+                lo, hi = (mid, hi) if _eff(cb[k], mid) > e_meas else (lo, mid)
+            cx = 0.5 * (lo + hi)
+            new.append(_solve_cb((1 << k) * lsb / s, cx))
+        e_f = unit / (s / 8)                      # one node
+        lo, hi = 1e-4, 50.0
+        for _ in range(80):
+            mid = 0.5 * (lo + hi)
+            lo, hi = (mid, hi) if _eff(cf, mid) > e_f else (lo, mid)
+        cf = _solve_cb(fine / (s / 8), 0.5 * (lo + hi))
+        cb = new
+
+
+def majors(rounds="3", corner="tt_0p70_25c"):
+    """Per-code calibration of the binary band weights at the major transitions, at tt:
+    resize Cb1..Cb6 until the period step from band 2^k - 1 to 2^k equals the local LSB, the
+    step from 2^k to 2^k + 1 (bit 0 switched on there).  The period grows faster than linearly
+    with the load (a single-bit calibration against band 0 left band 63 to 64 folding back by
+    3 LSB), so each weight is set where it acts.  Bit 0 sets the LSB and is kept.
+    Prints each round's capacitors and steps; the chosen ones go into circuits/dco_stage.sp."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import dco  # noqa: E402
+    cb, cf = stage_caps()
+    os.environ["SIGNOFF_CORNER"] = corner
+    for r in range(int(rounds) + 1):
+        caps = {f"Cb[pn]{k}": cb[k] * 1e-15 for k in range(7)}
+        caps.update({"Cf[pn]": cf * 1e-15, "Cd[pn]": cf * 1e-15})
+        st = stage_variant(caps=caps, nfin={f"Nb[pn]{k}": NFIN[k] for k in range(7)})
+        codes = []
+        for k in range(1, 7):
+            codes += [((1 << k) - 1, 16, 0), (1 << k, 16, 0), ((1 << k) + 1, 16, 0)]
+        codes += [(48, 0, 0), (48, 32, 0), (127, 0, 0), (127, 32, 0)]
+        est = [128e-12 + 2.7e-12 * c[0] for c in codes]
+        task = dco.code_run(f"size_major{r}", header(corner), dco.with_div16(netlist(st)),
+                            codes, est)
+        per = task()
+        print(f"round {r}: Cb = {[round(c, 3) for c in cb]} fF, Cf = {cf:.4f} fF", flush=True)
+        ratio = []
+        for i, k in enumerate(range(1, 7)):
+            a, b, c = per[3 * i:3 * i + 3]
+            ratio.append((b - a) / (c - b))
+            print(f"  {(1 << k) - 1:3d} -> {1 << k:3d}: {(b - a) * 1e12:6.3f} ps, local LSB "
+                  f"{(c - b) * 1e12:6.3f} ps, ratio {ratio[-1]:.3f}", flush=True)
+        print(f"  fine unit at band 48 {(per[-3] - per[-4]) / 32 * 1e12:.4f} ps, at band 127 "
+              f"{(per[-1] - per[-2]) / 32 * 1e12:.4f} ps; band 127 fine 32 {per[-1] * 1e12:.1f} ps",
+              flush=True)
+        if r == int(rounds):
+            break
+        # step k = eff_k - sum(eff_i, i < k) in units of the local sensitivity, so a change
+        # d_i of a lower weight also moves every higher step by -d_i: solve bottom up
+        e0 = _eff(cb[0], 0.15 + 0.06 * NFIN[0])
+        below = 0.0
+        for i, k in enumerate(range(1, 7)):
+            cx = 0.15 + 0.06 * NFIN[k]
+            slope = 1 - cx * cx / (cb[k] + cx) ** 2          # d eff / d cb
+            d = (1 - ratio[i]) * e0 + below
+            cb[k] += d / slope
+            below += d
+
+
 if __name__ == "__main__":
     globals()[sys.argv[1]](*sys.argv[2:])

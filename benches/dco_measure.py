@@ -1,0 +1,129 @@
+"""Measurements of Asrota's DCO bench: frequency of the eight phases in a code window, band
+table reductions (lock band, gains per code, code nearest a target), worst phase error over
+seeds.  Each function fails (MeasureError) on input it can't judge.
+"""
+from __future__ import annotations
+
+import numpy as np
+
+from asrota_bench import spice
+from asrota_bench.measure import MeasureError, edges, phase_spacing_error
+
+
+def window_period(t, phases, vdd, t0, t1):
+    """Mean period of an n-phase clock inside [t0, t1].  The rising edges (at vdd/2) of all
+    phases in the window, in time order, follow each other at about T/n, so edge i + n is the
+    same phase one period after edge i; the period is the mean of e[i + n] - e[i].  Needs
+    n + 1 edges in the window (a window a little longer than one period), and phase k + 1's edge
+    must follow phase k's (spacing errors under T/n)."""
+    if not t1 > t0:
+        raise MeasureError("window end must follow its start")
+    n = len(phases)
+    if n == 0:
+        raise MeasureError("no phases")
+    t = np.asarray(t, float)
+    tagged = []
+    for k, v in enumerate(phases):
+        e = edges(t, v, vdd / 2, True)
+        e = e[(e >= t0) & (e <= t1)]
+        tagged += [(x, k) for x in e]
+    tagged.sort()
+    if len(tagged) < n + 1:
+        raise MeasureError(f"{len(tagged)} rising edges of {n} phases in the window; "
+                           f"need {n + 1}")
+    e = np.array([x for x, _ in tagged])
+    k = np.array([p for _, p in tagged])
+    if np.any(k[1:] != (k[:-1] + 1) % n):
+        raise MeasureError("the phases' edges do not follow each other in order in the window")
+    return float(np.mean(e[n:] - e[:-n]))
+
+
+def settle_windows(schedule, t_stop, periods, guard):
+    """schedule: [(t_start, ...)] code changes; periods: expected period of each entry.
+    Window of each entry: from t_start + guard * period to the next change (or t_stop)."""
+    starts = [float(s[0]) for s in schedule]
+    if len(periods) != len(starts):
+        raise MeasureError("one expected period per schedule entry")
+    ends = starts[1:] + [float(t_stop)]
+    win = []
+    for a, b, p in zip(starts, ends, periods):
+        w0 = a + guard * p
+        if not b > w0:
+            raise MeasureError(f"code held from {a:.4g} s ends before its guard")
+        win.append((w0, b))
+    return win
+
+
+def lock_band(table, target):
+    """table: {band: (f_lowest_code, f_mid_code, f_highest_code)}.  The band whose fine range
+    holds target, nearest its middle code; raises when no band holds it."""
+    best, dist = None, np.inf
+    for band in sorted(table):
+        fl, fm, fh = table[band]
+        lo, hi = min(fl, fh), max(fl, fh)
+        if lo <= target <= hi and abs(fm - target) < dist:
+            best, dist = band, abs(fm - target)
+    if best is None:
+        raise MeasureError(f"no band holds {target}")
+    return best
+
+
+def gain_per_code(codes, freqs):
+    """Least-squares slope of frequency against code (frequency units per code step)."""
+    c = np.asarray(codes, float)
+    f = np.asarray(freqs, float)
+    if c.shape != f.shape or c.size < 2 or np.ptp(c) == 0:
+        raise MeasureError("need two or more distinct codes, one frequency each")
+    if not np.all(np.isfinite(f)):
+        raise MeasureError("a frequency is not finite")
+    return float(np.polyfit(c, f, 1)[0])
+
+
+def band_gain(table, band):
+    """Frequency step per band LSB at the middle fine code around band: the centred difference
+    (one-sided at the ends of the table)."""
+    bands = sorted(table)
+    if band not in table or len(bands) < 2:
+        raise MeasureError("band not in the table, or a table of one band")
+    lo = band - 1 if band - 1 in table else band
+    hi = band + 1 if band + 1 in table else band
+    if lo == hi:
+        raise MeasureError("no neighbouring band")
+    return float((table[hi][1] - table[lo][1]) / (hi - lo))
+
+
+def nearest_code(codes, freqs, target):
+    """The code whose frequency is nearest target."""
+    c = list(codes)
+    f = np.asarray(freqs, float)
+    if len(c) != f.size or not c:
+        raise MeasureError("one frequency per code")
+    return c[int(np.argmin(np.abs(f - target)))]
+
+
+def worst(values):
+    """Largest value of a non-empty list of finite numbers."""
+    v = np.asarray(values, float)
+    if v.size == 0 or not np.all(np.isfinite(v)):
+        raise MeasureError("no values, or a value that is not finite")
+    return float(v.max())
+
+
+def periods_from_wave(path, names, vdd, windows):
+    """Mean period of the phases `names` in each window, from a wrdata file (time then one
+    column a phase).  A missing, empty, ragged or short file fails."""
+    w = spice.read_wrdata(path, list(names))
+    ph = [w[n] for n in names]
+    return [window_period(w["time"], ph, vdd, a, b) for a, b in windows]
+
+
+def phase_error_from_wave(path, names, vdd):
+    """Worst deviation of the spacings of phases `names` (in order) from T/8 over the whole
+    file, T being their mean period in it."""
+    w = spice.read_wrdata(path, list(names))
+    t = w["time"]
+    ph = [w[n] for n in names]
+    period = window_period(t, ph, vdd, t[0], t[-1])
+    rises = [edges(t, v, vdd / 2, True) for v in ph]
+    err, _ = phase_spacing_error(rises, period)
+    return err

@@ -1,0 +1,64 @@
+"""Tuning-curve plot of Asrota's DCO from the dco bench's band table.
+
+    python3 benches/plot_dco.py BAND_TABLE.csv [more.csv ...] docs/plots/dco_tuning.png
+
+Each CSV is benches/dco.py's dco_band_table.csv of one corner: frequency against fine code
+for every band (fine 0, 16 and 32) with the lock band's full fine sweep, 4.0 GHz marked.
+"""
+from __future__ import annotations
+
+import csv
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+
+def read_table(path):
+    corner, rows = "", []
+    with open(path) as fh:
+        for row in csv.reader(fh):
+            if not row:
+                continue
+            if row[0].startswith("#"):
+                corner = row[0].split("corner ")[-1].split(",")[0]
+                continue
+            if row[0] == "band":
+                continue
+            rows.append((int(row[0]), int(row[1]), int(row[2]), float(row[3])))
+    if not rows:
+        raise SystemExit(f"{path}: no band table rows")
+    return corner, rows
+
+
+def main(argv):
+    if len(argv) < 2:
+        raise SystemExit(__doc__)
+    tables = [read_table(p) for p in argv[:-1]]
+    fig, axes = plt.subplots(1, len(tables), figsize=(3.6 * len(tables), 3.4), squeeze=False,
+                             sharey=True)
+    for ax, (corner, rows) in zip(axes[0], tables):
+        bands = sorted({b for b, _, _, _ in rows})
+        for b in bands:
+            pts = sorted((f, g) for bb, f, d, g in rows if bb == b and d == 0)
+            ax.plot([p[0] for p in pts], [p[1] for p in pts], lw=0.6,
+                    color=plt.cm.viridis(b / 127))
+        ax.axhline(4.0, color="red", lw=0.8, ls="--")
+        ax.axhspan(3.6, 4.4, color="red", alpha=0.08)
+        ax.set_title(corner, fontsize=9)
+        ax.set_xlabel("fine code")
+        ax.set_ylim(1.5, 12)
+        ax.set_yscale("log")
+        ax.grid(True, lw=0.3)
+    axes[0][0].set_ylabel("frequency (GHz); band 0 top, 127 bottom")
+    fig.tight_layout()
+    out = Path(argv[-1])
+    out.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(out, dpi=80)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -1,0 +1,175 @@
+"""Level 2 (measurement code): the DCO bench's own measurements (benches/dco_measure.py), on
+signals and tables with known answers, and on missing or garbled ngspice output."""
+import numpy as np
+import pytest
+
+import dco_measure as dm
+from asrota_bench.measure import MeasureError
+from asrota_bench.spice import SimError
+
+VDD = 0.7
+
+
+def phases(period, t_end, n=8, step=0.5e-12, tr=10e-12, skew=None):
+    """n clock phases, phase k's rising edge at k*period/n (+ skew[k]), 50 % duty, linear
+    edges of tr."""
+    t = np.arange(0.0, t_end, step)
+    out = []
+    for k in range(n):
+        d = k * period / n + (skew[k] if skew is not None else 0.0)
+        ph = ((t - d) % period) / period
+        r = tr / period
+        v = np.where(ph < 0.5, VDD, 0.0)
+        up = ph < r / 2
+        v[up] = VDD * (0.5 + ph[up] / r)
+        dn = (ph >= 0.5 - r / 2) & (ph < 0.5 + r / 2)
+        v[dn] = VDD * (0.5 - (ph[dn] - 0.5) / r)
+        late = ph >= 1 - r / 2
+        v[late] = VDD * (0.5 - (1 - ph[late]) / r)
+        out.append(v)
+    return t, out
+
+
+def test_window_period_known_and_factor_of_two():
+    t, ph = phases(250e-12, 2e-9)
+    assert dm.window_period(t, ph, VDD, 0.3e-9, 1.0e-9) == pytest.approx(250e-12, abs=0.02e-12)
+    t2, ph2 = phases(500e-12, 4e-9)
+    assert dm.window_period(t2, ph2, VDD, 0.3e-9, 2.0e-9) == pytest.approx(500e-12, abs=0.02e-12)
+
+
+def test_window_period_uses_only_its_window():
+    # 250 ps up to 1 ns, then 200 ps: a window after the change sees 200 ps only
+    t, a = phases(250e-12, 1e-9, n=1)
+    t2, b = phases(200e-12, 1e-9, n=1)
+    tt = np.concatenate([t, t2 + 1e-9])
+    v = np.concatenate([a[0], b[0]])
+    assert dm.window_period(tt, [v], VDD, 1.05e-9, 2e-9) == pytest.approx(200e-12, abs=0.02e-12)
+    assert dm.window_period(tt, [v], VDD, 0.0, 0.99e-9) == pytest.approx(250e-12, abs=0.02e-12)
+
+
+def test_window_period_a_little_over_one_period_is_enough():
+    t, ph = phases(250e-12, 2e-9)
+    assert dm.window_period(t, ph, VDD, 0.30e-9, 0.62e-9) == pytest.approx(250e-12,
+                                                                          abs=0.02e-12)
+
+
+def test_window_period_rejects_phases_out_of_order():
+    t, ph = phases(250e-12, 2e-9)
+    with pytest.raises(MeasureError):
+        dm.window_period(t, [ph[0], ph[2], ph[1]] + ph[3:], VDD, 0.3e-9, 1.5e-9)
+
+
+def test_window_period_needs_enough_edges_and_an_ordered_window():
+    t, ph = phases(250e-12, 2e-9)
+    with pytest.raises(MeasureError):
+        dm.window_period(t, ph, VDD, 0.30e-9, 0.45e-9)
+    with pytest.raises(MeasureError):
+        dm.window_period(t, ph, VDD, 1.0e-9, 0.3e-9)
+    with pytest.raises(MeasureError):
+        dm.window_period(t, [np.zeros_like(t)], VDD, 0.0, 2e-9)
+
+
+def test_settle_windows():
+    sched = [(0.0, 0, 0, 0), (1e-9, 0, 16, 0), (1.5e-9, 0, 32, 0)]
+    w = dm.settle_windows(sched, 2e-9, [200e-12, 250e-12, 100e-12], 0.5)
+    assert w == [(pytest.approx(100e-12), 1e-9), (pytest.approx(1.125e-9), 1.5e-9),
+                 (pytest.approx(1.55e-9), 2e-9)]
+    with pytest.raises(MeasureError):
+        dm.settle_windows(sched, 2e-9, [200e-12, 250e-12, 2e-9], 0.5)
+    with pytest.raises(MeasureError):
+        dm.settle_windows(sched, 2e-9, [200e-12], 0.5)
+
+
+def test_lock_band_picks_nearest_middle_in_both_orders():
+    # bands 5 and 6 both hold 4.0; band 6's middle is nearer
+    a = {5: (4.02, 3.99, 3.96), 6: (4.03, 4.001, 3.97), 7: (3.98, 3.95, 3.92)}
+    assert dm.lock_band(a, 4.0) == 6
+    b = {6: (4.03, 3.99, 3.96), 5: (4.02, 4.001, 3.97), 7: (3.98, 3.95, 3.92)}
+    assert dm.lock_band(b, 4.0) == 5
+    with pytest.raises(MeasureError):
+        dm.lock_band({1: (4.5, 4.4, 4.3), 2: (3.9, 3.8, 3.7)}, 4.0)
+
+
+def test_gain_per_code_sign_and_scale():
+    codes = np.arange(33)
+    f = 4.0e9 - 1.7e6 * codes
+    assert dm.gain_per_code(codes, f) == pytest.approx(-1.7e6, rel=1e-9)
+    assert dm.gain_per_code(codes, 4.0e9 + 3.4e6 * codes) == pytest.approx(3.4e6, rel=1e-9)
+    with pytest.raises(MeasureError):
+        dm.gain_per_code([1, 2], [1.0])
+    with pytest.raises(MeasureError):
+        dm.gain_per_code([1, 1], [1.0, 2.0])
+    with pytest.raises(MeasureError):
+        dm.gain_per_code([1, 2, 3], [1.0, np.nan, 2.0])
+
+
+def test_band_gain_centred_and_at_the_ends():
+    table = {b: (0.0, 5.0e9 - 40e6 * b, 0.0) for b in range(4)}
+    assert dm.band_gain(table, 1) == pytest.approx(-40e6)
+    assert dm.band_gain(table, 0) == pytest.approx(-40e6)
+    assert dm.band_gain(table, 3) == pytest.approx(-40e6)
+    with pytest.raises(MeasureError):
+        dm.band_gain(table, 9)
+    with pytest.raises(MeasureError):
+        dm.band_gain({0: (1, 2, 3)}, 0)
+
+
+def test_nearest_code_and_worst_in_both_orders():
+    assert dm.nearest_code([0, 1, 2], [4.2, 4.01, 3.9], 4.0) == 1
+    assert dm.nearest_code([2, 1, 0], [3.9, 4.01, 4.2], 4.0) == 1
+    assert dm.worst([1.0, 3.0, 2.0]) == 3.0
+    assert dm.worst([3.0, 1.0, 2.0]) == 3.0
+    with pytest.raises(MeasureError):
+        dm.worst([])
+    with pytest.raises(MeasureError):
+        dm.worst([1.0, np.nan])
+
+
+def write_wave(path, t, cols):
+    np.savetxt(path, np.column_stack([t] + list(cols)))
+
+
+def test_phase_error_from_wave_known_skew(tmp_path):
+    period = 250e-12
+    skew = [0.0] * 8
+    skew[3] = 1.5e-12          # phase 3 late by 1.5 ps: spacing 2->3 long, 3->4 short
+    t, ph = phases(period, 1.5e-9, skew=skew)
+    write_wave(tmp_path / "w.txt", t, ph)
+    names = [f"q{k}" for k in range(8)]
+    err = dm.phase_error_from_wave(tmp_path / "w.txt", names, VDD)
+    # the mean period is unchanged; the worst spacing error is the skew
+    assert err == pytest.approx(1.5e-12, abs=0.05e-12)
+    t, ph = phases(period, 1.5e-9)
+    write_wave(tmp_path / "w0.txt", t, ph)
+    assert dm.phase_error_from_wave(tmp_path / "w0.txt", names, VDD) < 0.05e-12
+    # phases in the wrong order can't be judged: it fails
+    write_wave(tmp_path / "wr.txt", t, ph[::-1])
+    with pytest.raises(MeasureError):
+        dm.phase_error_from_wave(tmp_path / "wr.txt", names, VDD)
+
+
+def test_periods_from_wave_known(tmp_path):
+    t, ph = phases(250e-12, 2e-9)
+    write_wave(tmp_path / "w.txt", t, ph)
+    names = [f"q{k}" for k in range(8)]
+    p = dm.periods_from_wave(tmp_path / "w.txt", names, VDD, [(0.2e-9, 1e-9), (1e-9, 2e-9)])
+    assert p == [pytest.approx(250e-12, abs=0.02e-12)] * 2
+
+
+def test_missing_or_garbled_output_fails(tmp_path):
+    names = [f"q{k}" for k in range(8)]
+    with pytest.raises(SimError):
+        dm.periods_from_wave(tmp_path / "none.txt", names, VDD, [(0, 1e-9)])
+    (tmp_path / "garbled.txt").write_text("0 0.1 0.2\n1e-12 x y\n")
+    with pytest.raises(SimError):
+        dm.periods_from_wave(tmp_path / "garbled.txt", ["q0", "q1"], VDD, [(0, 1e-9)])
+    t, ph = phases(250e-12, 2e-9)
+    write_wave(tmp_path / "short.txt", t, ph[:7])       # a column missing
+    with pytest.raises(SimError):
+        dm.phase_error_from_wave(tmp_path / "short.txt", names, VDD)
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises((SimError, MeasureError)):
+        dm.phase_error_from_wave(tmp_path / "empty.txt", names, VDD)
+    write_wave(tmp_path / "flat.txt", t, [np.zeros_like(t)] * 8)   # no oscillation
+    with pytest.raises(MeasureError):
+        dm.phase_error_from_wave(tmp_path / "flat.txt", names, VDD)
