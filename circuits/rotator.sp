@@ -1,3 +1,280 @@
-* rotator: not built yet (stub)
-.subckt rotator a b vdd vss
-.ends
+* rotator: one-hot select of the phase multiplexer, stepping 1 or 2 phases earlier on the
+* multiplexer cycles that the divide-by-2/3 enables (leaf of phdiv)
+*
+* Topology: a ring of eight TSPC flip-flops (true single-phase clock, positive edge) on a gated
+* clock gck.  Slice j holds s<j> (selects phase p<j>) on its stage-3 node, with an output
+* inverter to sb<j> and a weak keeper inverter from sb<j> back to s<j>, so that the select is
+* static while gck is held low (no switching at nsw = 0, for any length of time).  Each slice's
+* input is a transmission-gate 2:1 mux: D<j> = sb<j+1> when st1 (step 1), sb<j+2> when st1b
+* (step 2), indices mod 8; since the stage-3 node inverts, s<j> takes s<j+1> or s<j+2>: the one
+* hot bit moves one or two phases earlier.
+* Clock gate: gck = nor(m, lb), lb = not erot held by a clocked-inverter latch that is open
+* while m is high (nmos clock m, pmos clock ck) and holds while m is low.  gck rises at the mux
+* node's falling edge (the selected phase's rising edge) on an enabled cycle; erot, which the
+* divide-by-2/3 changes only after that edge, reaches the latch once it is closed, and m holds
+* gck low while the latch is open, so gck cannot glitch.
+* Switch order (the switch starts at the old phase's rising edge and must be over before the
+* new phase's next rising edge, T - nstep*T/8 later): the old slice (D = 1) pulls s<k> low
+* through its stage-3 nmos stack one stage after gck (old pull-down off); the new slice (D = 0)
+* raises s<k-n> two stages after gck (new pull-down on) and its output inverter's strong nmos
+* drops sb<k-n> one fast stage later (new pull-up on); the old slice's sb<k> rises through a
+* weak rvt pmos, later still (old pull-up off).  So the pull-down hands over first and the
+* pull-up second, a pull-up is always enabled when m must rise, and no pull-up and pull-down of
+* two drivers whose phases differ are on together.  Timing margins: docs/phdiv.md.
+* Reset: rstb low holds s0 high (pmos on s0) and s1..s7 low (nmos on s<j>, gate rst = not
+* rstb); the divide-by-2/3 holds erot low while reset, so gck stays low and only the weak
+* keepers oppose the reset devices.
+*
+* Ports
+*   m         in   mux node (clock-gate input, latch clock)
+*   ck        in   not m (latch clock), from the divide-by-2/3
+*   erot      in   rotate enable for the next cycle, from the divide-by-2/3
+*   st1 st1b  in   step select: st1 high for a step of 1, st1b high for a step of 2
+*   rstb      in   active-low reset
+*   s0..s7    out  nmos enables of the mux, one-hot
+*   sb0..sb7  out  pmos enables of the mux
+*   vdd vss        supply
+*
+* Sizes (sizing/size_phdiv.py, rotator section): TSPC devices one fin slvt, stage-3 pmos two
+* fins (new pull-down on sooner); output inverter nmos slvt two fins and pmos rvt one fin (the
+* fast fall and slow rise that order the pull-up hand-over); keeper rvt l=40n one fin, the
+* weakest device the kit offers, so that stage 3 overdrives it; gck nor: pmos 4 fins, nmos
+* 2 fins, for 32 one-fin clock gates; reset devices one fin.
+.subckt rotator m ck erot st1 st1b rstb s0 s1 s2 s3 s4 s5 s6 s7
++ sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vdd vss
+* reset inverter: rst = not rstb
+Nrsip rst rstb vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nrsin rst rstb vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_rst rst vss {cwire*cscale}
+* erot latch: clocked inverter, transparent while m is high (ck low), output lb = not erot
+Nlp1 xl1 erot vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nlp2 lb ck xl1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nln2 lb m xl2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nln1 xl2 erot vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_xl1 xl1 vss {cwire*cscale}
+Cw_xl2 xl2 vss {cwire*cscale}
+Cw_lb lb vss {cwire*cscale}
+* clock gate: gck = nor(m, lb); rises at m falling on an enabled cycle
+Ngp1 xg lb vdd vdd pmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
+Ngp2 gck m xg vdd pmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
+Ngn1 gck m vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Ngn2 gck lb vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Cw_xg xg vss {cwire*cscale}
+Cw_gck gck vss {2*cwire*cscale}
+* slice 0: select s0; input sb1 (step 1) or sb2 (step 2)
+Nta0 d0 st1 sb1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Ntap0 d0 st1b sb1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Ntb0 d0 st1b sb2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Ntbp0 d0 st1 sb2 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_d0 d0 vss {cwire*cscale}
+Nf01p f0_x1 d0 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf01c f0_n1 gck f0_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf01n f0_n1 d0 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf02c f0_n2 gck vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf02a f0_n2 f0_n1 f0_x2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf02b f0_x2 gck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf03p s0 f0_n2 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf03c s0 gck f0_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf03a f0_x3 f0_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_f0_x1 f0_x1 vss {cwire*cscale}
+Cw_f0_n1 f0_n1 vss {cwire*cscale}
+Cw_f0_n2 f0_n2 vss {cwire*cscale}
+Cw_f0_x2 f0_x2 vss {cwire*cscale}
+Cw_f0_x3 f0_x3 vss {cwire*cscale}
+Nop0 sb0 s0 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Non0 sb0 s0 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nkp0 s0 sb0 vdd vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nkn0 s0 sb0 vss vss nmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nr0 s0 rstb vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_s0 s0 vss {cwire*cscale}
+Cw_sb0 sb0 vss {cwire*cscale}
+* slice 1: select s1; input sb2 (step 1) or sb3 (step 2)
+Nta1 d1 st1 sb2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Ntap1 d1 st1b sb2 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Ntb1 d1 st1b sb3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Ntbp1 d1 st1 sb3 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_d1 d1 vss {cwire*cscale}
+Nf11p f1_x1 d1 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf11c f1_n1 gck f1_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf11n f1_n1 d1 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf12c f1_n2 gck vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf12a f1_n2 f1_n1 f1_x2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf12b f1_x2 gck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf13p s1 f1_n2 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf13c s1 gck f1_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf13a f1_x3 f1_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_f1_x1 f1_x1 vss {cwire*cscale}
+Cw_f1_n1 f1_n1 vss {cwire*cscale}
+Cw_f1_n2 f1_n2 vss {cwire*cscale}
+Cw_f1_x2 f1_x2 vss {cwire*cscale}
+Cw_f1_x3 f1_x3 vss {cwire*cscale}
+Nop1 sb1 s1 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Non1 sb1 s1 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nkp1 s1 sb1 vdd vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nkn1 s1 sb1 vss vss nmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nr1 s1 rst vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_s1 s1 vss {cwire*cscale}
+Cw_sb1 sb1 vss {cwire*cscale}
+* slice 2: select s2; input sb3 (step 1) or sb4 (step 2)
+Nta2 d2 st1 sb3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Ntap2 d2 st1b sb3 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Ntb2 d2 st1b sb4 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Ntbp2 d2 st1 sb4 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_d2 d2 vss {cwire*cscale}
+Nf21p f2_x1 d2 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf21c f2_n1 gck f2_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf21n f2_n1 d2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf22c f2_n2 gck vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf22a f2_n2 f2_n1 f2_x2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf22b f2_x2 gck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf23p s2 f2_n2 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf23c s2 gck f2_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf23a f2_x3 f2_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_f2_x1 f2_x1 vss {cwire*cscale}
+Cw_f2_n1 f2_n1 vss {cwire*cscale}
+Cw_f2_n2 f2_n2 vss {cwire*cscale}
+Cw_f2_x2 f2_x2 vss {cwire*cscale}
+Cw_f2_x3 f2_x3 vss {cwire*cscale}
+Nop2 sb2 s2 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Non2 sb2 s2 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nkp2 s2 sb2 vdd vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nkn2 s2 sb2 vss vss nmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nr2 s2 rst vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_s2 s2 vss {cwire*cscale}
+Cw_sb2 sb2 vss {cwire*cscale}
+* slice 3: select s3; input sb4 (step 1) or sb5 (step 2)
+Nta3 d3 st1 sb4 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Ntap3 d3 st1b sb4 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Ntb3 d3 st1b sb5 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Ntbp3 d3 st1 sb5 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_d3 d3 vss {cwire*cscale}
+Nf31p f3_x1 d3 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf31c f3_n1 gck f3_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf31n f3_n1 d3 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf32c f3_n2 gck vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf32a f3_n2 f3_n1 f3_x2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf32b f3_x2 gck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf33p s3 f3_n2 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf33c s3 gck f3_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf33a f3_x3 f3_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_f3_x1 f3_x1 vss {cwire*cscale}
+Cw_f3_n1 f3_n1 vss {cwire*cscale}
+Cw_f3_n2 f3_n2 vss {cwire*cscale}
+Cw_f3_x2 f3_x2 vss {cwire*cscale}
+Cw_f3_x3 f3_x3 vss {cwire*cscale}
+Nop3 sb3 s3 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Non3 sb3 s3 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nkp3 s3 sb3 vdd vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nkn3 s3 sb3 vss vss nmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nr3 s3 rst vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_s3 s3 vss {cwire*cscale}
+Cw_sb3 sb3 vss {cwire*cscale}
+* slice 4: select s4; input sb5 (step 1) or sb6 (step 2)
+Nta4 d4 st1 sb5 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Ntap4 d4 st1b sb5 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Ntb4 d4 st1b sb6 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Ntbp4 d4 st1 sb6 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_d4 d4 vss {cwire*cscale}
+Nf41p f4_x1 d4 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf41c f4_n1 gck f4_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf41n f4_n1 d4 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf42c f4_n2 gck vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf42a f4_n2 f4_n1 f4_x2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf42b f4_x2 gck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf43p s4 f4_n2 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf43c s4 gck f4_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf43a f4_x3 f4_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_f4_x1 f4_x1 vss {cwire*cscale}
+Cw_f4_n1 f4_n1 vss {cwire*cscale}
+Cw_f4_n2 f4_n2 vss {cwire*cscale}
+Cw_f4_x2 f4_x2 vss {cwire*cscale}
+Cw_f4_x3 f4_x3 vss {cwire*cscale}
+Nop4 sb4 s4 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Non4 sb4 s4 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nkp4 s4 sb4 vdd vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nkn4 s4 sb4 vss vss nmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nr4 s4 rst vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_s4 s4 vss {cwire*cscale}
+Cw_sb4 sb4 vss {cwire*cscale}
+* slice 5: select s5; input sb6 (step 1) or sb7 (step 2)
+Nta5 d5 st1 sb6 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Ntap5 d5 st1b sb6 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Ntb5 d5 st1b sb7 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Ntbp5 d5 st1 sb7 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_d5 d5 vss {cwire*cscale}
+Nf51p f5_x1 d5 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf51c f5_n1 gck f5_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf51n f5_n1 d5 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf52c f5_n2 gck vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf52a f5_n2 f5_n1 f5_x2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf52b f5_x2 gck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf53p s5 f5_n2 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf53c s5 gck f5_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf53a f5_x3 f5_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_f5_x1 f5_x1 vss {cwire*cscale}
+Cw_f5_n1 f5_n1 vss {cwire*cscale}
+Cw_f5_n2 f5_n2 vss {cwire*cscale}
+Cw_f5_x2 f5_x2 vss {cwire*cscale}
+Cw_f5_x3 f5_x3 vss {cwire*cscale}
+Nop5 sb5 s5 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Non5 sb5 s5 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nkp5 s5 sb5 vdd vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nkn5 s5 sb5 vss vss nmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nr5 s5 rst vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_s5 s5 vss {cwire*cscale}
+Cw_sb5 sb5 vss {cwire*cscale}
+* slice 6: select s6; input sb7 (step 1) or sb0 (step 2)
+Nta6 d6 st1 sb7 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Ntap6 d6 st1b sb7 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Ntb6 d6 st1b sb0 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Ntbp6 d6 st1 sb0 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_d6 d6 vss {cwire*cscale}
+Nf61p f6_x1 d6 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf61c f6_n1 gck f6_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf61n f6_n1 d6 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf62c f6_n2 gck vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf62a f6_n2 f6_n1 f6_x2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf62b f6_x2 gck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf63p s6 f6_n2 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf63c s6 gck f6_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf63a f6_x3 f6_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_f6_x1 f6_x1 vss {cwire*cscale}
+Cw_f6_n1 f6_n1 vss {cwire*cscale}
+Cw_f6_n2 f6_n2 vss {cwire*cscale}
+Cw_f6_x2 f6_x2 vss {cwire*cscale}
+Cw_f6_x3 f6_x3 vss {cwire*cscale}
+Nop6 sb6 s6 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Non6 sb6 s6 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nkp6 s6 sb6 vdd vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nkn6 s6 sb6 vss vss nmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nr6 s6 rst vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_s6 s6 vss {cwire*cscale}
+Cw_sb6 sb6 vss {cwire*cscale}
+* slice 7: select s7; input sb0 (step 1) or sb1 (step 2)
+Nta7 d7 st1 sb0 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Ntap7 d7 st1b sb0 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Ntb7 d7 st1b sb1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Ntbp7 d7 st1 sb1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_d7 d7 vss {cwire*cscale}
+Nf71p f7_x1 d7 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf71c f7_n1 gck f7_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf71n f7_n1 d7 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf72c f7_n2 gck vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf72a f7_n2 f7_n1 f7_x2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf72b f7_x2 gck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf73p s7 f7_n2 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf73c s7 gck f7_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf73a f7_x3 f7_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_f7_x1 f7_x1 vss {cwire*cscale}
+Cw_f7_n1 f7_n1 vss {cwire*cscale}
+Cw_f7_n2 f7_n2 vss {cwire*cscale}
+Cw_f7_x2 f7_x2 vss {cwire*cscale}
+Cw_f7_x3 f7_x3 vss {cwire*cscale}
+Nop7 sb7 s7 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Non7 sb7 s7 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nkp7 s7 sb7 vdd vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nkn7 s7 sb7 vss vss nmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nr7 s7 rst vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_s7 s7 vss {cwire*cscale}
+Cw_sb7 sb7 vss {cwire*cscale}
+.ends rotator
