@@ -47,6 +47,7 @@ DEVICES = [f"{p}_{f}" for p in ("nmos", "pmos") for f in FLAVOURS]
 NFINS = [1, 2, 4, 8]
 LENGTHS_NM = [20, 40]
 VGS_STEP = 0.005          # DC sweep step (V)
+VGS_BELOW = 0.02          # the sweep starts this far below 0 so that gm at VGS = 0 is central
 TABLE_VGS_STEP = 0.025    # gm/ID table row spacing (V)
 VDS_LIN = 0.05
 DVDS = 0.01               # half the VDS difference used for gds
@@ -112,7 +113,7 @@ def dc_deck(device: str) -> tuple[str, list[tuple]]:
                     lines.append(f"N{tag} d{tag} g 0 0 {device} l={l_nm}n {fins(k)}")
                 keys.append((l_nm, k, j))
                 vecs.append(f"i(vd{tag})")
-    sweep = f"dc vg 0 {VDD:.6g} {VGS_STEP:.6g}"
+    sweep = f"dc vg {-VGS_BELOW:.6g} {VDD:.6g} {VGS_STEP:.6g}"
     lines += [".control", "set wr_singlescale", "set numdgt=12", sweep,
               "wrdata dc.txt " + " ".join(vecs), ".endc", ".end", ""]
     return "\n".join(lines), keys
@@ -123,11 +124,7 @@ def run_dc(device: str) -> dict:
     folder = RUNS / f"dc_{device}"
     spice.run(deck, folder, "dc", minutes=1, needs=["dc.txt"])
     data = spice.read_wrdata(folder / "dc.txt", [str(k) for k in keys])
-    vgs = np.abs(data["time"])
-    out = {}
-    for key in keys:
-        out[key] = np.abs(data[str(key)]) / key[1]     # |ID| per fin
-    return {"vgs": vgs, "id": out}
+    return {"vgs": data["time"], "id": {key: np.abs(data[str(key)]) / key[1] for key in keys}}
 
 
 def crossing(x, y, level):
@@ -148,26 +145,29 @@ def dc_tables(results: dict) -> tuple[dict, list]:
     for device in DEVICES:
         r = results[device]
         vgs = r["vgs"]
+        zero = int(np.argmin(np.abs(vgs)))      # VGS = 0: the first table row
+        if abs(vgs[zero]) > 1e-9:
+            raise spice.SimError(f"DC {device}: no sweep point at VGS = 0")
         rows = []
         for l_nm in LENGTHS_NM:
             for k in NFINS:
                 i_mid = r["id"][(l_nm, k, 2)]
-                gm = np.gradient(i_mid, vgs)
+                gm = np.gradient(i_mid, vgs, edge_order=2)
                 gds = (r["id"][(l_nm, k, 3)] - r["id"][(l_nm, k, 1)]) / (2 * DVDS)
-                for n in range(0, vgs.size, stride):
+                for n in range(zero, vgs.size, stride):
                     rows.append([l_nm, k, round(vgs[n], 4), i_mid[n], gm[n], gm[n] / i_mid[n],
                                  gds[n], gm[n] / gds[n] if gds[n] > 0 else float("nan")])
                 i_lin = r["id"][(l_nm, k, 0)]
                 i_sat = r["id"][(l_nm, k, 4)]
-                gm_lin = np.gradient(i_lin, vgs)
+                gm_lin = np.gradient(i_lin, vgs, edge_order=2)
                 m = int(np.argmax(gm_lin))
                 vth_elr = vgs[m] - i_lin[m] / gm_lin[m] - VDS_LIN / 2
                 vth_cc = crossing(vgs, i_sat, 1e-7 * WEFF_FIN_NM / l_nm)
                 # subthreshold slope: smallest mV/decade at vdd over 0..0.2 V
-                lo = vgs <= 0.2
-                slope = np.gradient(np.log10(i_sat[lo]), vgs[lo])
+                lo = (vgs >= 0) & (vgs <= 0.2)
+                slope = np.gradient(np.log10(i_sat[lo]), vgs[lo], edge_order=2)
                 ss = 1e3 / float(np.max(slope))
-                ion, ioff = float(i_sat[-1]), float(i_sat[0])
+                ion, ioff = float(i_sat[-1]), float(i_sat[zero])
                 dev_rows.append([device, l_nm, k, ion * 1e6, ioff * 1e12, ion / ioff,
                                  ion * 1e6 / (WEFF_FIN_NM * 1e-3), vth_elr, vth_cc, ss])
         gm_rows[device] = rows
