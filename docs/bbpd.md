@@ -70,4 +70,25 @@ Seeds 1..30 at tt_0p70_25c, every bbpd transistor with delvtrand of sigma sigvt 
 (spice.with_mismatch on the bbpd cell only; drivers and refbuf nominal), header_text(seed=k);
 offset with the latch previously at up = 0, bisected within +-6 ps of the nominal flip to 0.05 ps.
 Command: `python3 benches/blocks/bbpd_char.py --no-corners --mismatch`.
-Results: see the section below, filled from that run.
+Run once (970 s, one ngspice at a time):
+
+| figure | value |
+|---|---|
+| seeds | 30 (1..30) |
+| nominal offset (same bench, no mismatch) | +2.66 ps |
+| mean offset over the seeds | +2.55 ps |
+| sigma of the offset | 0.84 ps |
+| largest offset | +4.24 ps (seed 15); smallest +0.37 ps (seed 16) |
+
+All 30 offsets are positive, between +0.37 and +4.24 ps; with the systematic part they stay
+inside the +-20 ps lock window by a wide margin. Not included: the mismatch of div16's output
+pair (a skew between fb and fbb) and of refbuf, and mismatch at ss and ff.
+
+## Not done
+- The tail, input pair, latch and SR-latch sizes were not swept; they are the first version's.
+- The detector was not run with the real div16 driving it (the bench uses div16-like inverter
+  pairs), nor inside the loop.
+- The metastable window is bounded on a decade grid, not resolved finer.
+- No improvement of regeneration was tried (for example inverters between the StrongARM and
+  the SR latch), though at ss a dt within 0.01 ps of the flip gave no valid decision at the
+  logic's sampling instant.
