@@ -130,10 +130,15 @@ def deck(sched, t_stop, dco):
     fine = " ".join(f"fine{i}" for i in range(NF - 1, -1, -1))
     qs = " ".join(f"q{k}" for k in range(8))
     L.append(f"Xcore en {band}\n+ {fine}\n+ dsm {qs} vdd vss dco_core")
-    L.append("* q0's other loads, as in the loop: div16's clock input (held in reset) and the "
-             "clk_4g outbuf into its 5 fF")
-    L.append("Xd16 q0 vss fb fbb vdd vss div16")
-    L.append("Cw_fb fb 0 {cwire*cscale}\nCw_fbb fbb 0 {cwire*cscale}")
+    L.append("* q0's other loads, as in the loop: div16's clock input (1 pmos + 2 nmos gates, nfin 2,"
+             " the same devices as dco_core's dummies on q1..q7; div16 is not a cell of this"
+             " bench) and the clk_4g outbuf into its 5 fF")
+    a, p = 2 * 1.458e-15, 2 * 1.08e-7
+    dev = f"l=20n nfin=2 adej={a:.4g} asej={a:.4g} pdej={p:.4g} psej={p:.4g}"
+    L.append(f"Nd16p dd0 q0 vdd vdd pmos_slvt {dev}")
+    L.append(f"Nd16a dd0 q0 vss vss nmos_slvt {dev}")
+    L.append(f"Nd16b dd0 q0 vss vss nmos_slvt {dev}")
+    L.append("Cw_dd0 dd0 0 {cwire*cscale}")
     L.append("Xo4 q0 clk_4g vdd vss outbuf")
     L.append(f"Cl4 clk_4g 0 {{{C_4G:g}*cscale}}")
     L.append("* ratio code: PWL sources with real edges through a source resistance")
