@@ -1,0 +1,135 @@
+"""Tests of the phase-divider bench's measurements (benches/divider_measure.py)."""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import divider_measure as dm  # noqa: E402
+from asrota_bench.measure import MeasureError  # noqa: E402
+
+T = 250e-12
+
+
+def clock(segments, t0=1e-9):
+    """Edges of an ideal 50 % clock: segments [(ratio, n_periods)] back to back from t0.
+    Returns rises, falls and the time each segment starts."""
+    rises, falls, starts = [], [], []
+    t = t0
+    for ratio, n in segments:
+        p = ratio * T
+        starts.append(t)
+        for _ in range(n):
+            rises.append(t)
+            falls.append(t + p / 2)
+            t += p
+    rises.append(t)
+    return np.array(rises), np.array(falls), starts
+
+
+def test_period_error_known_answer():
+    r, f, st = clock([(24, 5), (3, 6), (7.5, 6)])
+    segs = [(24, st[0] - 0.1e-9, 0.0, st[1]), (3, st[1] - 0.1e-9, 0.0, st[2]),
+            (7.5, st[2] - 0.1e-9, 0.0, r[-1] + 1e-12)]
+    errs = dm.period_errors(r, segs, T)
+    assert [e[0] for e in errs] == [24, 3, 7.5]
+    for ratio, p, e in errs:
+        assert p == pytest.approx(ratio * T, rel=1e-9)
+        assert e < 1e-6
+    # a DCO period off by a factor of two is a 50 % error (100 % the other way), not a pass
+    assert dm.worst_period_error(dm.period_errors(r, segs, 2 * T))[0] == pytest.approx(50.0)
+    assert dm.worst_period_error(dm.period_errors(r, segs, T / 2))[0] == pytest.approx(100.0)
+
+
+def test_period_error_small_offset_is_seen():
+    # every period 0.2 % long: the error must read 0.2 %, not zero
+    r, f, st = clock([(4, 6)])
+    r = st[0] + (r - st[0]) * 1.002
+    errs = dm.period_errors(r, [(4, st[0] - 1e-12, 0.0, r[-1] + 1e-12)], T)
+    assert errs[0][2] == pytest.approx(0.2, rel=1e-6)
+
+
+def test_measurement_starts_after_the_wait():
+    # the first new period after the change is 10 % long (a late take): waiting one old period
+    # skips it, so the mean is exact; with no wait the 10 % shows up as 2.5 % over four periods
+    r, f, st = clock([(8, 3), (4, 6)])
+    k = int(np.nonzero(r >= st[1])[0][0])
+    r = r.copy()
+    r[k + 1:] += 0.1 * 4 * T
+    segs_wait = [(4, st[1] - 0.05e-9, 8 * T + 0.1e-9, r[-1] + 1e-12)]
+    segs_now = [(4, st[1] - 0.05e-9, 0.0, r[-1] + 1e-12)]
+    assert dm.period_errors(r, segs_wait, T)[0][2] < 1e-6
+    assert dm.period_errors(r, segs_now, T)[0][2] == pytest.approx(2.5, rel=1e-6)
+
+
+def test_worst_period_error_both_orders():
+    a = [(3.0, 0.0, 0.10), (24.0, 0.0, 0.30)]
+    assert dm.worst_period_error(a) == (0.30, 24.0)
+    assert dm.worst_period_error(a[::-1]) == (0.30, 24.0)
+
+
+def test_change_phase_clean_change_is_half():
+    r, f, st = clock([(24, 3), (3, 3)])
+    share = dm.change_phase_share(r, f, st[1] - 0.2e-9, 0.0)
+    # shortest phase 1.5 T against the shorter period 3 T
+    assert share == pytest.approx(50.0)
+
+
+def test_change_phase_sees_a_runt_and_a_swapped_edge():
+    r, f, st = clock([(24, 3), (3, 3)])
+    # a runt: the high phase of the last full old period (the second-last rise before the
+    # change) cut to 0.9 T, against the shorter period 3 T
+    f2 = f.copy()
+    k = int(np.nonzero(r < st[1])[0][-2])
+    f2[k] = r[k] + 0.9 * T
+    share = dm.change_phase_share(r, f2, st[1] - 0.2e-9, 0.0)
+    assert share == pytest.approx(30.0)
+    # rises and falls swapped: the window moves by half a period, the runt falls outside it
+    swapped = dm.change_phase_share(f2, r[:-1], st[1] - 0.2e-9, 0.0)
+    assert swapped == pytest.approx(50.0)
+
+
+def test_worst_change_phase_both_orders():
+    r, f, st = clock([(6, 3), (3, 3), (12, 3)])
+    f2 = f.copy()
+    k = int(np.nonzero(f < st[2])[0][-1])
+    f2[k] -= 0.3 * T                       # shorten one high before the second change
+    c1 = (st[1] - 0.2e-9, 0.0)
+    c2 = (st[2] - 0.2e-9, 0.0)
+    one = dm.change_phase_share(r, f2, *c1)
+    two = dm.change_phase_share(r, f2, *c2)
+    assert one != pytest.approx(two)
+    assert dm.worst_change_phase(r, f2, [c1, c2]) == pytest.approx(min(one, two))
+    assert dm.worst_change_phase(r, f2, [c2, c1]) == pytest.approx(min(one, two))
+
+
+@pytest.mark.parametrize("bad", [[], [1e-9], [1e-9, np.nan, 2e-9], [2e-9, 1e-9, 3e-9]])
+def test_garbled_edges_fail(bad):
+    with pytest.raises(MeasureError):
+        dm.period_errors(np.array(bad), [(3, 0.0, 0.0, 1.0)], T)
+
+
+def test_missing_periods_fail():
+    r, f, st = clock([(24, 2)])
+    with pytest.raises(MeasureError):       # four periods don't fit
+        dm.period_errors(r, [(24, st[0] - 1e-12, 0.0, 1.0)], T)
+    with pytest.raises(MeasureError):       # nothing after the change
+        dm.period_errors(r, [(24, r[-1] + 1e-9, 0.0, 1.0)], T)
+    with pytest.raises(MeasureError):       # no DCO period
+        dm.period_errors(r, [(24, st[0], 0.0, 1.0)], 0.0)
+    with pytest.raises(MeasureError):       # no change given
+        dm.worst_change_phase(r, f, [])
+    with pytest.raises(MeasureError):       # no ratio measured
+        dm.worst_period_error([])
+
+
+def test_change_phase_double_rise_fails():
+    r, f, st = clock([(24, 3), (3, 3)])
+    f2 = np.delete(f, int(np.nonzero(f < st[1])[0][-1]))   # a fall lost: two rises in a row
+    with pytest.raises(MeasureError):
+        dm.change_phase_share(r, f2, st[1] - 0.2e-9, 0.0)
