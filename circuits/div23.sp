@@ -30,7 +30,7 @@
 *   rsyncb  out  synchronized reset, active high
 *   vdd vss      supply
 *
-* Sizes (sizing/size_phdiv.py, div23 section): TSPC and logic devices one fin slvt; ck inverter
+* Sizes (design runs in docs/phdiv.md, Sizing): TSPC and logic devices one fin slvt; ck inverter
 * 2 fins (it drives 13 one-fin clock gates); c23 inverter 2 fins (12 clock gates of the output
 * divider plus logic).
 .subckt div23 m n3 w1b w0b rstb ck c23 erot rsyncb vdd vss

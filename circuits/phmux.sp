@@ -15,9 +15,11 @@
 *   m        out  mux node, not p<k>; its falling edges (phase rising edges) time the divider
 *   vdd vss       supply
 *
-* Sizes: driver input devices nfin 2, enable devices nfin 1, slvt, from the sweep in
-* sizing/size_phdiv.py (mux section): a one-fin enable halves the sixteen drain loads on m
-* against two fins and loses little drive, so the m edge is faster than with 2/2.
+* Sizes: driver input devices nfin 2, enable devices nfin 1, slvt.  Reason (design runs in
+* docs/phdiv.md, Sizing): with 2/2 and 4/4 fins the mux delay at ss_0p665_100c was 36 and 34 ps,
+* so m is limited by its own sixteen enable drains (about 0.06 fF a fin, measured); one-fin
+* enables halve that load, and two-fin input devices keep the stack from being limited by its
+* rail-side device.
 * Wire loads: m and each stack node carry {cwire*cscale}.
 .subckt phmux p0 p1 p2 p3 p4 p5 p6 p7 s0 s1 s2 s3 s4 s5 s6 s7
 + sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 m vdd vss

@@ -35,7 +35,7 @@
 *   sb0..sb7  out  pmos enables of the mux
 *   vdd vss        supply
 *
-* Sizes (sizing/size_phdiv.py, rotator section): TSPC devices one fin slvt, stage-3 pmos two
+* Sizes (design runs in docs/phdiv.md, Sizing and Switch timing): TSPC devices one fin slvt, stage-3 pmos two
 * fins (new pull-down on sooner); output inverter nmos slvt two fins and pmos rvt one fin (the
 * fast fall and slow rise that order the pull-up hand-over); keeper rvt l=40n one fin, the
 * weakest device the kit offers, so that stage 3 overdrives it; gck nor: pmos 4 fins, nmos

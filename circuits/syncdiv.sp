@@ -32,9 +32,9 @@
 *   clk_fab      out  fabric clock
 *   vdd vss           supply
 *
-* Sizes (sizing/size_phdiv.py, syncdiv section): counter and logic one fin slvt; registers one
+* Sizes (design runs in docs/phdiv.md, Sizing): counter and logic one fin slvt; registers one
 * fin lvt (they hold a code for up to one output period, 6 ns at ratio 24, on dynamic stage-3
-* nodes: lvt leaks about ten times less than slvt, devices table); tq inverter 2 fins (six
+* nodes: lvt leaks about ten times less than slvt, sizing/tables/devices.csv); tq inverter 2 fins (six
 * register clocks); clk_fab inverter 2 fins (the outbuf's input).
 .subckt syncdiv c23 ck fc5 fc4 fc3 fc2 fc1 fc0 rstb rsyncb n3 w1b w0b st1 st1b clk_fab
 + vdd vss
