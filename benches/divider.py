@@ -48,7 +48,6 @@ T_MAX = 5e-12            # time step limit: 50 steps a 250 ps DCO cycle
 C_LOAD = 10e-15          # clk_fab outbuf load (stated)
 C_4G = 5e-15             # clk_4g outbuf load on q0, as in the DCO bench
 FALLBACK_CODES = {"band": 52, "fine": 13}   # DCO bench lock_band / lock_fine, typical corner
-T_NOM = 250e-12          # nominal DCO period, for the schedule only (measurement uses q0)
 
 
 def codes() -> dict:
@@ -66,30 +65,32 @@ def chains() -> list[list[tuple[float, int]]]:
     rows = [(float(r), fc) for r, fc, *_ in ratio_table.table()]
     by = dict(rows)
     mid = [r for r, _ in rows if r not in (3.0, 24.0)]
-    zig = []
-    lo, hi = 0, len(mid) - 1
-    while lo <= hi:
-        zig.append(mid[hi]); hi -= 1
-        if lo <= hi:
-            zig.append(mid[lo]); lo += 1
-    a, b = zig[0::2], zig[1::2]
+    highs, lows = mid[::-1][:(len(mid) + 1) // 2], mid[:len(mid) // 2]
+    a, b = [], []
+    for i, h in enumerate(highs):      # pairs (slow, fast) dealt to the chains in turn
+        pair = [h] + ([lows[i]] if i < len(lows) else [])
+        (a if i % 2 == 0 else b).extend(pair)
     ca = [24.0, 3.0] + a + [3.0]
     cb = [3.0, 24.0] + b + [24.0]
     return [[(r, by[r]) for r in c] for c in (ca, cb)]
 
 
-def schedule(chain):
+def schedule(chain, t_dco):
     """[(t_change, ratio, fc, t_wait, t_end)]: the code changes at t_change (the first at reset
-    release); the new ratio is measured from the first rising edge after t_change + t_wait
-    (the divider takes a code within one old output period); the next change comes once four
-    new periods can have ended."""
+    release).  The divider takes a code at its next output rising edge but one mux cycle, so
+    every rising edge from t_change + t_wait on (t_wait = two DCO periods plus 0.1 ns) starts
+    a period of the new ratio; the first such edge comes at most one old period later.  The
+    next change comes once four new periods can have ended.  t_dco is the DCO period of a
+    short run of the ring alone (pre_run), with 1 % added."""
+    tp = t_dco * 1.01
+    wait = 2 * t_dco + 0.1e-9
     out = []
     t = T_RST
     prev = None
     for k, (ratio, fc) in enumerate(chain):
-        wait = 0.6e-9 if prev is None else prev * T_NOM * 1.02 + 0.3e-9
         last = k == len(chain) - 1
-        dur = wait + (2 if last else 5) * ratio * T_NOM * 1.02 + 0.2e-9
+        old = 0.0 if prev is None else prev * tp
+        dur = wait + old + (2 if last else 4) * ratio * tp + 0.2e-9
         out.append((t, ratio, fc, wait, t + dur))
         t += dur
         prev = ratio
@@ -110,7 +111,7 @@ def _pwl_bit(sched, bit):
     return " ".join(pts)
 
 
-def deck(sched, t_stop, dco):
+def deck(sched, t_stop, dco, divider=True):
     L = ["* Asrota divider bench: dco_core and phdiv at frozen codes (made by benches/divider.py)",
          spice.header_text(), spice.leaf_netlist_text(), spice.parents_text()]
     L.append("Vdd vdd 0 {vdd}")
@@ -141,6 +142,13 @@ def deck(sched, t_stop, dco):
     L.append("Cw_dd0 dd0 0 {cwire*cscale}")
     L.append("Xo4 q0 clk_4g vdd vss outbuf")
     L.append(f"Cl4 clk_4g 0 {{{C_4G:g}*cscale}}")
+    if not divider:
+        L.append(".option method=trap")
+        L.append(".ic " + " ".join(f"v(xcore.p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8)))
+        L.append(".ic " + " ".join(f"v(q{k})={'{vdd}' if k < 4 else '0'}" for k in range(8)))
+        L.append(f".tran {T_MAX:.3g} {t_stop:.6g} 0 {T_MAX:.3g} uic")
+        L.append(".control\nrun\nset wr_singlescale\nwrdata wave.txt v(q0)\n.endc\n.end")
+        return "\n".join(L)
     L.append("* ratio code: PWL sources with real edges through a source resistance")
     for b in range(6):
         L.append(f"Vfc{b} s_fc{b} 0 PWL({_pwl_bit(sched, b)})")
@@ -161,8 +169,19 @@ def deck(sched, t_stop, dco):
     return "\n".join(L)
 
 
-def run_chain(idx, chain, dco):
-    sched = schedule(chain)
+def pre_run(dco, vdd):
+    """DCO period at the frozen codes from a short run of the ring alone (for the schedule;
+    the figures use the DCO period measured in each chain's own run)."""
+    folder = spice.run_folder("divider_dco")
+    spice.run(deck([], 3e-9, dco, divider=False), folder, name="deck", minutes=20,
+              needs=["wave.txt"])
+    w = spice.read_wrdata(folder / "wave.txt", ["q0"])
+    sel = w["time"] > 1e-9
+    return 1.0 / measure.frequency(w["time"][sel], w["q0"][sel], vdd, skip=2)
+
+
+def run_chain(idx, chain, dco, t_dco):
+    sched = schedule(chain, t_dco)
     t_stop = sched[-1][4]
     folder = spice.run_folder(f"divider_chain{idx}")
     t0 = time.time()
@@ -176,12 +195,18 @@ def main() -> int:
     dco = codes()
     spice.note(f"DCO codes band {dco['band']} fine {dco['fine']} ({dco['source']}); "
                f"time step at most {T_MAX * 1e12:.0f} ps")
+    try:
+        t_pre = pre_run(dco, vdd)
+    except (spice.SimError, measure.MeasureError) as error:
+        spice.fail(f"DCO pre-run: {error}")
+        return 1
+    spice.note(f"DCO period at these codes (ring alone, pre-run): {t_pre * 1e12:.2f} ps")
     cs = chains()
     if os.environ.get("DIVIDER_QUICK"):   # design runs only: a short chain of each
         cs = [c[:2] + c[-1:] for c in cs]
         spice.note("short chains (DIVIDER_QUICK): not the full 33 ratios")
     try:
-        results = spice.run_many([lambda i=i, c=c: run_chain(i, c, dco) for i, c in enumerate(cs)],
+        results = spice.run_many([lambda i=i, c=c: run_chain(i, c, dco, t_pre) for i, c in enumerate(cs)],
                                  workers=min(spice.jobs(), len(cs)))
     except spice.SimError as error:
         spice.fail(str(error))
