@@ -44,6 +44,7 @@ T_EDGE = 20e-12          # fc and control edges, 0 to 100 % (about 16 ps 10-90 %
 R_SRC = 1e3              # source resistance of code and control inputs (ohm, times rscale)
 T_EN = 50e-12            # DCO enable
 T_RST = 1.5e-9           # phdiv reset release
+T_RST_LATENCY = 1.5e-9   # allowance for the first clk_fab rising edge after release (0.57 ns seen)
 T_MAX = 5e-12            # time step limit: 50 steps a 250 ps DCO cycle
 C_LOAD = 10e-15          # clk_fab outbuf load (stated)
 C_4G = 5e-15             # clk_4g outbuf load on q0, as in the DCO bench
@@ -80,7 +81,8 @@ def schedule(chain, t_dco):
     release).  The divider takes a code at its next output rising edge but one mux cycle, so
     every rising edge from t_change + t_wait on (t_wait = two DCO periods plus 0.1 ns) starts
     a period of the new ratio; the first such edge comes at most one old period later.  The
-    next change comes once four new periods can have ended.  t_dco is the DCO period of a
+    next change comes once four new periods can have ended (after reset release, the first
+    rising edge is allowed T_RST_LATENCY instead of an old period).  t_dco is the DCO period of a
     short run of the ring alone (pre_run), with 1 % added."""
     tp = t_dco * 1.01
     wait = 2 * t_dco + 0.1e-9
@@ -89,7 +91,7 @@ def schedule(chain, t_dco):
     prev = None
     for k, (ratio, fc) in enumerate(chain):
         last = k == len(chain) - 1
-        old = 0.0 if prev is None else prev * tp
+        old = T_RST_LATENCY if prev is None else prev * tp
         dur = wait + old + (2 if last else 4) * ratio * tp + 0.2e-9
         out.append((t, ratio, fc, wait, t + dur))
         t += dur
