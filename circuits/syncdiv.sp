@@ -19,6 +19,8 @@
 *   c23 edge; rstb low sets the code registers to fc = 0 through one device on each stage-3
 *   node (tq is low then, so stage 3 is off), so tc is true at release and the first c23 edge
 *   after it starts a high phase and takes fc.
+* - Pass gates (the compare xnors, the toggle mux, fc5 xor fc4) pass static inverter outputs
+*   only: a dynamic stage-3 node must never drive one (docs/failures/phdiv-dynamic-pass-gate.md).
 *
 * Ports
 *   c23          in   C23 clock from the divide-by-2/3
@@ -34,8 +36,8 @@
 *
 * Sizes (design runs in docs/phdiv.md, Sizing): counter and logic one fin slvt; registers one
 * fin lvt (they hold a code for up to one output period, 6 ns at ratio 24, on dynamic stage-3
-* nodes: lvt leaks about ten times less than slvt, sizing/tables/devices.csv); tq inverter 2 fins (six
-* register clocks); clk_fab inverter 2 fins (the outbuf's input).
+* nodes: lvt leaks about ten times less than slvt, sizing/tables/devices.csv); tq inverter
+* 2 fins (six register clocks); clk_fab inverter 2 fins (the outbuf's input).
 .subckt syncdiv c23 ck fc5 fc4 fc3 fc2 fc1 fc0 rstb rsyncb n3 w1b w0b st1 st1b clk_fab
 + vdd vss
 * toggle FT: D = dt, stage-3 node tqb; tq = not tqb
