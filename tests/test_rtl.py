@@ -257,8 +257,15 @@ module tb_lock;
     always #2000 clk_ref = ~clk_ref;
     always @(negedge clk_ref) cyc <= cyc + 1;   // falling edges since time 0
     realtime t_wr = 0.0, t_en_r = -1.0, t_rstb_r = -1.0;
+    realtime t_dis = 0.0, t_en_f = -1.0, t_rstb_f = -1.0;
     always @(posedge en_dco) t_en_r = $realtime;
     always @(posedge div_rstb) t_rstb_r = $realtime;
+    always @(negedge en_dco) t_en_f = $realtime;
+    always @(negedge div_rstb) t_rstb_f = $realtime;
+    // the filter's word, by hierarchical reference (reg_addr stays on STATUS)
+    function automatic logic [13:0] u_word();
+        return dut.word_q;
+    endfunction
     always @(posedge locked) if (t_lock < 0) t_lock = cyc;
     always @(posedge lol) t_lol = cyc;
 
@@ -287,22 +294,39 @@ module tb_lock;
         #1 check("fine_default", reg_rdata === 16'h1000, "");
         wr(4'h5, 16'h0d80);                     // fine preset 13.5
         wr(4'h4, 16'h0033);                     // band preset 51
-        // CTRL.enable is written at the falling edge at t_wr; en_dco must rise 2 cycles
-        // later (the sequencer sees enable at the next edge and loads the presets), div_rstb
-        // 2 cycles after en_dco, and the codes are the presets until the loop closes
+        // CTRL.enable is written at the falling edge at t_wr (edge +0).  The sequencer sees
+        // enable at +1 and loads the presets (the last time at +2); div_rstb rises at +2 while
+        // the ring is still parked (en_dco = 0), en_dco one edge later at +3, the loop closes
+        // at +5 and the filter's first update is at +6.  Each sample below is taken half a
+        // cycle after the falling edge it names.  up = 0 here: the first update loads one unit.
         @(posedge clk_ref);
         reg_addr = 4'h0; reg_wdata = 16'h0001; reg_we = 1'b1;
         t_wr = $realtime + 2000.0;
-        @(posedge clk_ref); reg_we = 1'b0;
-        @(posedge clk_ref);
-        @(posedge clk_ref);
-        check("seq_presets", en_dco === 1'b1 && div_rstb === 1'b0 && band === 7'd51 &&
-              fine === 32'h00001fff, $sformatf("band %0d fine %h", band, fine));
-        repeat (6) @(posedge clk_ref);
-        check("seq_en_dco", t_en_r == t_wr + 8000.0,
-              $sformatf("en_dco %0.0f ps after the write", t_en_r - t_wr));
-        check("seq_div_rstb", t_rstb_r == t_en_r + 8000.0,
-              $sformatf("div_rstb %0.0f ps after en_dco", t_rstb_r - t_en_r));
+        @(posedge clk_ref); reg_we = 1'b0; reg_addr = 4'h6;     // after +0
+        @(posedge clk_ref);                                      // after +1
+        check("seq_load_at_1", en_dco === 1'b0 && div_rstb === 1'b0 &&
+              reg_rdata[6:4] === 3'd1, $sformatf("state %0d", reg_rdata[6:4]));
+        @(posedge clk_ref);                                      // after +2
+        check("seq_presets", en_dco === 1'b0 && div_rstb === 1'b1 && band === 7'd51 &&
+              fine === 32'h00001fff && reg_rdata[6:4] === 3'd2,
+              $sformatf("en_dco %b div_rstb %b band %0d fine %h state %0d", en_dco, div_rstb,
+                        band, fine, reg_rdata[6:4]));
+        @(posedge clk_ref);                                      // after +3
+        check("seq_started", en_dco === 1'b1 && div_rstb === 1'b1 && reg_rdata[6:4] === 3'd3,
+              $sformatf("state %0d", reg_rdata[6:4]));
+        @(posedge clk_ref);                                      // after +4
+        @(posedge clk_ref);                                      // after +5
+        check("seq_run_at_5", reg_rdata[6:4] === 3'd4 && fine === 32'h00001fff &&
+              u_word() === 14'h0d80, $sformatf("state %0d fine %h", reg_rdata[6:4], fine));
+        @(posedge clk_ref);                                      // after +6
+        check("seq_first_update_at_6", fine === 32'h00003fff && u_word() === 14'h0e80,
+              $sformatf("fine %h word %h", fine, u_word()));
+        repeat (2) @(posedge clk_ref);
+        check("seq_div_rstb", t_rstb_r == t_wr + 8000.0,
+              $sformatf("div_rstb %0.0f ps after the write", t_rstb_r - t_wr));
+        check("seq_en_dco", t_en_r == t_wr + 12000.0 && t_en_r == t_rstb_r + 4000.0,
+              $sformatf("en_dco %0.0f ps after the write, %0.0f ps after div_rstb",
+                        t_en_r - t_wr, t_en_r - t_rstb_r));
         // up constant: no lock
         up = 1'b0;
         repeat (60) @(posedge clk_ref);
@@ -338,9 +362,16 @@ module tb_lock;
             for (int k = 0; k < 20; k++) begin @(posedge clk_ref); #100 up = 1'b1; end
             check("open_loop_holds", fine === f0 && locked === 1'b0, $sformatf("fine %h", fine));
         end
-        wr(4'h0, 16'h0000);
+        // disable: written at the edge at t_dis, seen at the next one, where en_dco and
+        // div_rstb fall together
+        @(posedge clk_ref); reg_addr = 4'h0; reg_wdata = 16'h0000; reg_we = 1'b1;
+        t_dis = $realtime + 2000.0;
+        @(posedge clk_ref); reg_we = 1'b0;
         @(posedge clk_ref);
         check("disable", en_dco === 1'b0 && div_rstb === 1'b0, "");
+        check("disable_at_once", t_en_f == t_dis + 4000.0 && t_rstb_f == t_en_f,
+              $sformatf("en_dco falls %0.0f ps, div_rstb %0.0f ps after the write",
+                        t_en_f - t_dis, t_rstb_f - t_dis));
         $display("checks = %0d", checks);
         $display("fails = %0d", fails);
         $finish;
@@ -431,7 +462,7 @@ def test_pi_filter_and_dsm():
 
 def test_lock_detect_and_sequencer():
     checks, fails, out = directed("tb_lock")
-    assert checks == 17, out
+    assert checks == 22, out
     assert fails == 0, "\n".join(l for l in out.splitlines() if "FAIL" in l)
 
 

@@ -5,11 +5,15 @@
 //   DCO:      period = T0 + (units loaded - u0) * dT, units loaded = ones(fine) + dsm; a code
 //             change at time t keeps the phase: the rest of the running cycle is stretched by
 //             new/old period.  Runs while en_dco = 1.
-//   divider:  counts DCO rising edges from the falling reference edge that releases div_rstb;
-//             fb rises at edges 8, 24, 40, ... and falls at 16, 32, ... (a ripple divider
-//             reset to 0).  At release the DCO phase is set so that the first fb rising edge
-//             would come phi0 after the next reference rising edge at the start period (the
-//             start phase error).
+//   divider:  released by div_rstb while the DCO is still parked (the sequencer raises
+//             div_rstb one falling reference edge before en_dco), it counts DCO rising edges
+//             from the DCO's very first edge after en_dco; fb rises at edges 8, 24, 40, ...
+//             and falls at 16, 32, ... (a ripple divider reset to 0).  The DCO's start delay
+//             is a fixed, design-set time: when en_dco rises with the divider released, the
+//             first DCO edge is placed so that the first fb rising edge comes phi0 after the
+//             next reference rising edge at the start period (the start phase error).  If
+//             en_dco rose with the divider still in reset, the DCO would start one period
+//             after the falling edge and the divider would not count.
 //   detector: samples fb on the reference rising edge; up = 1 when fb is low (late).
 //   logic:    asrota_ctrl, clocked by clk_ref = 250 MHz; negedge flops see `up` half a cycle
 //             after the detector decided.
@@ -116,25 +120,31 @@ int main(int argc, char **argv)
         } else {
             top.reg_we = 0;
         }
-        const bool was_rel = top.div_rstb;
         top.clk_ref = 0;
         top.eval();
         top.reg_we = 0;
         const double new_period = T0 + (units() - u0) * dT;
+        // the divider: released (count 0) while div_rstb is high, held in reset while low
+        if (top.div_rstb && !released) {
+            released = true;
+            n_since_rel = 0;
+        }
+        if (!top.div_rstb) {
+            released = false;
+            n_since_rel = 0;
+        }
         if (top.en_dco && !running) {
             running = true;
             period = new_period;
-            next_edge = t_fall + period;
+            // first DCO edge: with the divider released, its 8th edge (the first fb rise)
+            // lands phi0 after the next reference rising edge
+            next_edge = released ? t_rise + TREF + phi0 - (NDIV / 2 - 1) * period
+                                 : t_fall + period;
         } else if (running) {
             next_edge = t_fall + (next_edge - t_fall) * new_period / period;
             period = new_period;
         }
         if (!top.en_dco) running = false;
-        if (top.div_rstb && !was_rel) {
-            released = true;
-            n_since_rel = 0;
-            next_edge = t_rise + TREF + phi0 - (NDIV / 2 - 1) * period;
-        }
         if (lock_cycle < 0 && top.locked && enable_edge >= 0) lock_cycle = k - enable_edge;
         std::fprintf(ferr, "%d %.6f %d %d %d\n", k, t_rise, (int)top.up, (int)top.locked,
                      units());

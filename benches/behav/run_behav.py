@@ -2,9 +2,11 @@
 
 Builds benches/behav/behav_loop.cpp with the RTL under Verilator (build/behav/obj/behav_loop):
 the real logic asrota_ctrl closed around an ideal DCO (period T0 + (units loaded - u0) * dT),
-an ideal divide-by-16 and an ideal sampling bang-bang detector.  The run starts 3 fine units
-off lock (FINE preset 0x104D = 16.30 units, u0 = 19.30 units) with the first feedback edge
-40 ps late, and lasts 1000 reference cycles (4 us).  Figures:
+an ideal divide-by-16 and an ideal sampling bang-bang detector.  As in the sequencer, the
+divider is released while the DCO is parked and the DCO starts one falling reference edge
+later, so the divider counts from the DCO's first edge.  The run starts 3 fine units off lock
+(FINE preset 0x104D = 16.30 units, u0 = 19.30 units) with the first feedback edge 40 ps late
+(the DCO's start delay is set to give that), and lasts 1000 reference cycles (4 us).  Figures:
   tie_pp_ps   peak-to-peak time-interval error of the 4 GHz output's rising edges over the
               last 16 reference cycles, against an ideal 4.000 GHz clock whose phase is fitted
               (asrota_bench.measure.tie_pp)
@@ -149,8 +151,10 @@ an ideal divide-by-16 and an ideal sampling bang-bang detector.  It is a model a
 the jitter here is the loop's deterministic limit cycle (including the delta-sigma dither),
 never random jitter, and no figure here is from transistors.
 
-Start: FINE preset 16.30 units, lock point u0 = 19.30 units (3 fine units off lock), first
-feedback edge 40 ps late; 1000 reference cycles (4 us).  TIE: the 4 GHz output's rising edges
+Start: FINE preset 16.30 units, lock point u0 = 19.30 units (3 fine units off lock); the
+divider is released while the DCO is parked (div_rstb one falling reference edge before
+en_dco) and counts from the DCO's first edge, which the harness places so that the first
+feedback edge is 40 ps late; 1000 reference cycles (4 us).  TIE: the 4 GHz output's rising edges
 over the last 16 reference cycles against an ideal 4.000 GHz clock with fitted phase.  Lock
 flag: from the falling edge that writes CTRL.enable, lock window W = 16, M = 4.  Settled: from
 the same edge to the last reference edge where the detector's input time error exceeds 10 ps.

@@ -2,13 +2,14 @@
 
 Runs benches/cosim/smoke.sp in build/cosim/smoke/ against build/cosim/asrota_cosim.so and
 checks what the start-up sequencer and the filter must do:
-  * en_dco rises at the 2nd falling clk_ref edge after the one that sees enable (22 ns),
-    div_rstb 2 cycles later (30 ns);
+  * CTRL.enable is written at the falling clk_ref edge at 14 ns (cycle 0, edge +0);
+    div_rstb rises at +2 (22 ns) while the ring is parked, en_dco one edge later at +3
+    (26 ns); the loop closes at +5 (34 ns);
   * the fine thermometer holds the preset (16 units) until the loop closes, drops by the
-    proportional kick (1 unit) at the first update (42 ns), and moves the right way: with
+    proportional kick (1 unit) at the first update (+6, 38 ns), and moves the right way: with
     up = 1 (DCO must speed up) it unloads units, with up = 0 it loads them; the counts are
-    the filter's exact values for the default gains (40 updates with up = 1: word 12.5;
-    50 more with up = 0: word 17.625);
+    the filter's exact values for the default gains (41 updates with up = 1, 38 to 198 ns:
+    word 12.5; 50 more with up = 0: word 17.5);
   * the thermometer's ones sit at the bottom (fine11 set and fine12 clear at 12 units,
     fine16 and fine17 at 17: both sides of the wrapper's two output ports);
   * band is the preset (64); fc is 0x05 until the register write at cycle 60, then 0x38;
@@ -32,7 +33,7 @@ VDD = 0.7
 # cycle[15:0] addr[7:0] data[15:0]: enable at cycle 0, ratio 24 (fc 0x38) at cycle 60
 REGS = "// cycle addr data\n0000000001\n003C010038\n"
 
-NAMES = ["t_en", "t_rstb", "fine_0", "fine_40", "fine_43", "fine_199", "fine_399", "f11_199", "f12_199", "f16_399", "f17_399", "band_100",
+NAMES = ["t_en", "t_rstb", "fine_0", "fine_36", "fine_39", "fine_199", "fine_399", "f11_199", "f12_199", "f16_399", "f17_399", "band_100",
          "fc_200", "fc_300", "locked_399", "t_lock", "lol_max", "ovf_max"]
 
 
@@ -52,12 +53,12 @@ def main() -> int:
         print(f"smoke: simulation failed: {exc}")
         return 1
     checks = [
-        ("en_dco rises at 22 ns", abs(m["t_en"] - 22.0e-9) < 0.1e-9),
-        ("div_rstb rises at 30 ns", abs(m["t_rstb"] - 30.0e-9) < 0.1e-9),
+        ("div_rstb rises at 22 ns (+2)", abs(m["t_rstb"] - 22.0e-9) < 0.1e-9),
+        ("en_dco rises at 26 ns (+3)", abs(m["t_en"] - 26.0e-9) < 0.1e-9),
         ("fine = 16 after reset", abs(m["fine_0"] - 16) < 0.01),
-        ("fine = 16 before the loop closes", abs(m["fine_40"] - 16) < 0.01),
-        ("fine = 15 after the first kick (up = 1)", abs(m["fine_43"] - 15) < 0.01),
-        ("fine = 12 after 40 updates with up = 1", abs(m["fine_199"] - 12) < 0.01),
+        ("fine = 16 before the first update", abs(m["fine_36"] - 16) < 0.01),
+        ("fine = 15 after the first kick at 38 ns (up = 1)", abs(m["fine_39"] - 15) < 0.01),
+        ("fine = 12 after 41 updates with up = 1", abs(m["fine_199"] - 12) < 0.01),
         ("fine = 17 after 50 more with up = 0", abs(m["fine_399"] - 17) < 0.01),
         ("thermometer in place at 12: fine11 = 1, fine12 = 0",
          m["f11_199"] > VDD / 2 and m["f12_199"] < VDD / 2),

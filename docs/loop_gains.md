@@ -7,55 +7,57 @@ an ideal divide-by-16 and an ideal sampling bang-bang detector.  It is a model a
 the jitter here is the loop's deterministic limit cycle (including the delta-sigma dither),
 never random jitter, and no figure here is from transistors.
 
-Start: FINE preset 16.30 units, lock point u0 = 19.30 units (3 fine units off lock), first
-feedback edge 40 ps late; 1000 reference cycles (4 us).  TIE: the 4 GHz output's rising edges
+Start: FINE preset 16.30 units, lock point u0 = 19.30 units (3 fine units off lock); the
+divider is released while the DCO is parked (div_rstb one falling reference edge before
+en_dco) and counts from the DCO's first edge, which the harness places so that the first
+feedback edge is 40 ps late; 1000 reference cycles (4 us).  TIE: the 4 GHz output's rising edges
 over the last 16 reference cycles against an ideal 4.000 GHz clock with fitted phase.  Lock
 flag: from the falling edge that writes CTRL.enable, lock window W = 16, M = 4.  Settled: from
 the same edge to the last reference edge where the detector's input time error exceeds 10 ps.
 
 | dT (ps/unit) | KP (1/16 unit) | KI (1/256 unit) | TIE p-p, last 16 ref cycles (ps) | detector error p-p, last 32 (ps) | lock flag (ns) | settled to +-10 ps (ns) | locked at end |
 |---|---|---|---|---|---|---|---|
-| 0.05 | 8 | 8 | 1.52 | 1.28 | 1880 | 1636 | 1 |
-| 0.05 | 8 | 16 | 1.68 | 1.53 | 1304 | 1012 | 1 |
-| 0.05 | 8 | 32 | 1.12 | 1.36 | 1240 | 924 | 1 |
-| 0.05 | 16 | 8 | 2.24 | 1.30 | 920 | 660 | 1 |
-| 0.05 | 16 | 16 | 2.24 | 1.34 | 664 | 408 | 1 |
-| 0.05 | 16 | 32 | 2.08 | 1.21 | 536 | 368 | 1 |
-| 0.05 | 32 | 8 | 3.85 | 2.11 | 536 | 364 | 1 |
-| 0.05 | 32 | 16 | 3.68 | 2.08 | 408 | 248 | 1 |
-| 0.05 | 32 | 32 | 3.37 | 2.08 | 344 | 192 | 1 |
-| 0.1 | 8 | 8 | 3.35 | 3.05 | 1624 | 1460 | 1 |
-| 0.1 | 8 | 16 | 3.35 | 3.02 | 1112 | 892 | 1 |
-| 0.1 | 8 | 32 | 3.53 | 3.01 | 1048 | 824 | 1 |
-| 0.1 | 16 | 8 | 4.49 | 2.60 | 792 | 596 | 1 |
-| 0.1 | 16 | 16 | 3.54 | 2.39 | 536 | 344 | 1 |
-| 0.1 | 16 | 32 | 4.49 | 2.60 | 408 | 272 | 1 |
-| 0.1 | 32 | 8 | 7.36 | 4.17 | 472 | 352 | 1 |
-| 0.1 | 32 | 16 | 7.36 | 4.05 | 344 | 224 | 1 |
-| 0.1 | 32 | 32 | 7.70 | 4.17 | 280 | 136 | 1 |
-| 0.15 | 8 | 8 | 5.29 | 4.09 | 1560 | 1416 | 1 |
-| 0.15 | 8 | 16 | 5.29 | 4.12 | 1048 | 844 | 1 |
-| 0.15 | 8 | 32 | 4.57 | 4.12 | 920 | 748 | 1 |
-| 0.15 | 16 | 8 | 6.67 | 3.85 | 792 | 576 | 1 |
-| 0.15 | 16 | 16 | 6.74 | 3.92 | 536 | 324 | 1 |
-| 0.15 | 16 | 32 | 5.75 | 3.64 | 408 | 244 | 1 |
-| 0.15 | 32 | 8 | 11.56 | 6.26 | 472 | 332 | 1 |
-| 0.15 | 32 | 16 | 15.19 | 10.17 | 344 | 200 | 1 |
-| 0.15 | 32 | 32 | 11.56 | 6.26 | 280 | 136 | 1 |
-| 0.2 | 8 | 8 | 7.63 | 6.11 | 1496 | 1344 | 1 |
-| 0.2 | 8 | 16 | 7.05 | 5.53 | 984 | 772 | 1 |
-| 0.2 | 8 | 32 | 6.09 | 5.19 | 792 | 624 | 1 |
-| 0.2 | 16 | 8 | 8.99 | 5.32 | 792 | 568 | 1 |
-| 0.2 | 16 | 16 | 8.99 | 5.24 | 472 | 312 | 1 |
-| 0.2 | 16 | 32 | 8.99 | 5.24 | 344 | 228 | 1 |
-| 0.2 | 32 | 8 | 14.73 | 8.35 | 472 | 316 | 1 |
-| 0.2 | 32 | 16 | 21.26 | 13.90 | 344 | 188 | 1 |
-| 0.2 | 32 | 32 | 15.43 | 8.35 | 280 | 128 | 1 |
+| 0.05 | 8 | 8 | 1.60 | 1.53 | 1876 | 1612 | 1 |
+| 0.05 | 8 | 16 | 1.68 | 1.53 | 1300 | 1008 | 1 |
+| 0.05 | 8 | 32 | 1.68 | 1.60 | 1236 | 932 | 1 |
+| 0.05 | 16 | 8 | 2.24 | 1.30 | 916 | 656 | 1 |
+| 0.05 | 16 | 16 | 2.08 | 1.28 | 660 | 404 | 1 |
+| 0.05 | 16 | 32 | 2.08 | 1.21 | 532 | 364 | 1 |
+| 0.05 | 32 | 8 | 3.85 | 2.13 | 532 | 364 | 1 |
+| 0.05 | 32 | 16 | 3.52 | 2.06 | 404 | 244 | 1 |
+| 0.05 | 32 | 32 | 3.68 | 2.02 | 340 | 188 | 1 |
+| 0.1 | 8 | 8 | 3.35 | 3.05 | 1684 | 1456 | 1 |
+| 0.1 | 8 | 16 | 3.85 | 3.05 | 1172 | 888 | 1 |
+| 0.1 | 8 | 32 | 3.53 | 3.02 | 1044 | 824 | 1 |
+| 0.1 | 16 | 8 | 4.16 | 2.56 | 852 | 592 | 1 |
+| 0.1 | 16 | 16 | 4.16 | 2.56 | 532 | 340 | 1 |
+| 0.1 | 16 | 32 | 4.16 | 2.56 | 404 | 256 | 1 |
+| 0.1 | 32 | 8 | 7.70 | 4.25 | 468 | 320 | 1 |
+| 0.1 | 32 | 16 | 7.36 | 4.17 | 340 | 192 | 1 |
+| 0.1 | 32 | 32 | 7.36 | 4.05 | 276 | 132 | 1 |
+| 0.15 | 8 | 8 | 5.29 | 4.14 | 1556 | 1392 | 1 |
+| 0.15 | 8 | 16 | 5.29 | 4.53 | 1108 | 916 | 1 |
+| 0.15 | 8 | 32 | 3.84 | 3.81 | 852 | 684 | 1 |
+| 0.15 | 16 | 8 | 6.74 | 4.00 | 788 | 624 | 1 |
+| 0.15 | 16 | 16 | 6.67 | 3.85 | 532 | 320 | 1 |
+| 0.15 | 16 | 32 | 6.24 | 3.64 | 404 | 224 | 1 |
+| 0.15 | 32 | 8 | 15.19 | 10.45 | 468 | 328 | 1 |
+| 0.15 | 32 | 16 | 11.04 | 6.25 | 340 | 200 | 1 |
+| 0.15 | 32 | 32 | 15.98 | 10.68 | 276 | 132 | 1 |
+| 0.2 | 8 | 8 | 6.70 | 6.11 | 1492 | 1316 | 1 |
+| 0.2 | 8 | 16 | 6.05 | 5.46 | 980 | 768 | 1 |
+| 0.2 | 8 | 32 | 5.76 | 5.49 | 788 | 620 | 1 |
+| 0.2 | 16 | 8 | 8.99 | 5.32 | 724 | 564 | 1 |
+| 0.2 | 16 | 16 | 8.99 | 5.24 | 532 | 372 | 1 |
+| 0.2 | 16 | 32 | 8.32 | 4.87 | 340 | 224 | 1 |
+| 0.2 | 32 | 8 | 15.16 | 8.35 | 468 | 392 | 1 |
+| 0.2 | 32 | 16 | 14.73 | 8.34 | 340 | 188 | 1 |
+| 0.2 | 32 | 32 | 14.73 | 8.17 | 276 | 124 | 1 |
 
 Rows within the specification's 8 ps (TIE p-p, a transistor row; here the model's noiseless figure) and locked at the end: 27 of 36.
 
-At the default gains (KP = 16, one fine unit; KI = 16, 1/16 unit): TIE p-p 2.24 ps at dT = 0.05 ps, 3.54 ps at dT = 0.1 ps, 6.74 ps at dT = 0.15 ps, 8.99 ps at dT = 0.2 ps; lock flag 664 ns, 536 ns, 536 ns, 472 ns.
+At the default gains (KP = 16, one fine unit; KI = 16, 1/16 unit): TIE p-p 2.08 ps at dT = 0.05 ps, 4.16 ps at dT = 0.1 ps, 6.67 ps at dT = 0.15 ps, 8.99 ps at dT = 0.2 ps; lock flag 660 ns, 532 ns, 532 ns, 532 ns.
 
-KP = 32 gives the largest limit cycle: up to 21.26 ps (dT = 0.2 ps, KI = 16).  KP = 8 halves the proportional kick but locks slowest.
+KP = 32 gives the largest limit cycle: up to 15.98 ps (dT = 0.15 ps, KI = 32).  KP = 8 halves the proportional kick but locks slowest.
 
-The defaults keep the TIE within 8 ps for dT up to 0.15 ps per fine unit (the fine-step target is 0.1 ps) and raise the lock flag within 664 ns of enable, inside the specification's 2 us (that row is the model's and includes band search, not built yet).
+The defaults keep the TIE within 8 ps for dT up to 0.15 ps per fine unit (the fine-step target is 0.1 ps) and raise the lock flag within 660 ns of enable, inside the specification's 2 us (that row is the model's and includes band search, not built yet).

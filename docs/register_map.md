@@ -8,7 +8,7 @@ Unused bits read 0 and ignore writes; addresses 0x9 to 0xF read 0.
 
 | addr | name | access | bits | reset | meaning |
 |---|---|---|---|---|---|
-| 0x0 | CTRL | rw | [0] enable | 0 | 1 starts the sequencer (load presets, start the DCO, release the divider, close the loop); 0 stops the DCO (en_dco = 0, div_rstb = 0) |
+| 0x0 | CTRL | rw | [0] enable | 0 | 1 starts the sequencer (load presets, release the divider while the DCO is parked, start the DCO, close the loop); 0 stops the DCO (en_dco = 0, div_rstb = 0) |
 | | | | [1] open_loop | 0 | 1 holds the codes: the filter and lock detection stop; a write to BAND or FINE then loads that preset into the codes one cycle later |
 | 0x1 | RATIO | rw | [5:0] fc | 0x05 (ratio 3) | drives `fc[5:0]` of the phase divider directly; the divider takes a new code at a safe state of its own. Codes: table below |
 | 0x2 | GAIN | rw | [7:0] KP | 16 (one fine unit) | proportional gain, in 1/16 fine unit per reference cycle |
@@ -21,7 +21,7 @@ Unused bits read 0 and ignore writes; addresses 0x9 to 0xF read 0.
 | | | | [1] lol | 0 | loss of lock, sticky; writing 1 to this bit clears it |
 | | | | [2] ovf | 0 | band search ran off its range; 0 for now (band search is later work) |
 | | | | [3] sat | 0 | the last filter update clamped the word or the integrator at 0 or 32.0 |
-| | | | [6:4] state | 0 | sequencer state: 0 idle, 1 load, 2 DCO started, 3 divider released, 4 loop running |
+| | | | [6:4] state | 0 | sequencer state: 0 idle, 1 load, 2 divider released (DCO parked), 3 DCO started, 4 loop running |
 | 0x7 | TUNE | r | [6:0] band | 64 | coarse band in use (`band[6:0]`) |
 | 0x8 | FINEWORD | r | [13:0] word | 0x1000 | current fine word (integer [13:8], fraction [7:0]) |
 
@@ -46,10 +46,23 @@ cycle while `up` holds.
 
 ## Start-up sequence
 
-Counted in falling reference edges from the one that writes CTRL.enable = 1: the presets are
-loaded (the last time at +2), `en_dco` rises at +2, `div_rstb` at +4, the loop closes at +6 and the first filter
-update is at +7.  Clearing enable returns at once to idle (en_dco = 0, div_rstb = 0, codes
-following the presets).
+Counted in falling reference edges from the one that writes CTRL.enable = 1 (+0; the
+sequencer sees enable at +1):
+
+| edge | what happens | STATUS.state after it |
+|---|---|---|
+| +1 | the sequencer sees enable; presets loaded | 1 load |
+| +2 | presets loaded the last time; `div_rstb` rises while the ring is parked (`en_dco` = 0) | 2 divider released |
+| +3 | `en_dco` rises: the ring starts | 3 DCO started |
+| +5 | the loop closes (pi_filter and lock detection run) | 4 loop running |
+| +6 | first filter update (on the detector's decision at the reference rising edge before it) | 4 |
+
+The divider leaves reset while its clock is static, so it counts from the ring's very first
+edge and the first feedback edge comes a fixed time after the reference edge, set by the
+ring's start and the divider's reset state, not by the ring's phase at the release.  Until
+the first update (+6) the codes are the presets.  Clearing enable returns at once to idle:
+`en_dco` and `div_rstb` fall together at the edge that sees enable = 0, and the codes follow
+the presets.
 
 ## Lock detection
 
