@@ -52,6 +52,7 @@ C_PIN = 0.5e-15         # logic input pin load (F, times cscale)
 T_RSTN = 2.5e-9         # rst_n rises (the supply is up at 1 ns)
 CYCLES = 84             # reference cycles simulated after rst_n
 ENABLE_CYCLE = 2        # the two preset writes go on cycles 0 and 1 (one write a cycle)
+RUN_AFTER = 5           # the sequencer: div_rstb at +2, en_dco at +3, loop closed at +5
 RATIO_CHANGE = 74       # cycle (after rst_n) whose falling edge writes ratio 24
 FINE_OFF = 3            # preset fine word: units off the code nearest 4.0 GHz
 HOLD = 32               # cycles the lock rows hold
@@ -186,17 +187,20 @@ def main() -> None:
     t = w["time"]
     ref_r = m.edges(t, w["ref"], vdd / 2, True)
     fb_r = m.edges(t, w["fb"], vdd / 2, True)
+    # the logic's cycle n is its n-th falling reference edge after rst_n rose
+    cyc = m.edges(t, w["ref"], vdd / 2, False)
+    cyc = cyc[cyc > T_RSTN + T_EDGE]
+    if cyc.size <= RATIO_CHANGE:
+        spice.fail(f"only {cyc.size} reference cycles after reset")
     # The logic takes the detector's decision on the falling edge after it; the sequencer closes
-    # the loop 6 falling edges after the enable write.  Judge every rising edge after that.
-    ref_r = ref_r[ref_r > T_RSTN + (ENABLE_CYCLE + 7) * T_REF]
+    # the loop RUN_AFTER falling edges after the one that writes enable: judge every rising
+    # edge from the one before the first filter update on.
+    ref_r = ref_r[ref_r > cyc[ENABLE_CYCLE + RUN_AFTER]]
     errors = lm.detector_errors(ref_r, fb_r, T_REF)
     # lock flag as the logic drives it, sampled just before each rising edge
     flags = lm.levels_at(ref_r - 0.1e-9, t, w["locked"], vdd)
     verdict, first = lm.lock_verdict(errors, flags, HOLD)
     spice.emit("locked", verdict)
-    # the logic's cycle n is its n-th falling reference edge after rst_n rose
-    cyc = m.edges(t, w["ref"], vdd / 2, False)
-    cyc = cyc[cyc > T_RSTN + T_EDGE]
     t_enable = cyc[ENABLE_CYCLE]
     spice.emit("lock_ns", None if first is None else float((ref_r[first] - t_enable) * 1e9))
     finite = np.nonzero(np.isfinite(errors))[0]
