@@ -2,15 +2,15 @@
 """Sizing sweep for div16, the TSPC divide-by-16 of Asrota's feedback path.
 
 The divider is four true-single-phase-clock divide-by-2 stages (each a 9-transistor TSPC
-flip-flop whose output q feeds its own data input), a reset that parks every stage with q = 0,
-and an output pair fb/fbb (fb through two inverters, fbb through an always-on transmission gate
+flip-flop whose output q feeds its own data input), a reset that parks the chain at q4..q1 =
+0111 (taken with ck high), and an output pair fb/fbb (fb through two inverters, fbb through an always-on transmission gate
 and one inverter, tied by two weak cross-coupled inverters so that the two edges cross
 together).  circuits/div16.sp is the hand-written cell; this script builds the same topology
 with the sizes as parameters and sweeps them.
 
 What it runs (one ngspice at a time), each point a transient with the divider clocked by a
 phase-bus stand-in (a pulse source with 20 ps edges through an inverter of nfin 4 into the bus
-wire load 4x): the maximum input frequency at ss_0p665_100c (the highest clock, in 0.5 GHz
+wire load 4x): the maximum input frequency at ss_0p665_100c (the highest clock, in 1 GHz
 steps, at which fb's period is exactly 16 clock periods over its last two periods) and the
 supply power at 4 GHz at tt_0p70_25c, for each candidate size set.
 
@@ -36,30 +36,34 @@ from asrota_bench import measure, spice  # noqa: E402
 from netgen import dev, inv, wires  # noqa: E402
 
 
-def tspc_stage(k: int, ck: str, q: str, s: dict, reset_a: bool) -> list[str]:
+def tspc_stage(k: int, ck: str, q: str, s: dict, reset_q: int) -> list[str]:
     """One TSPC divide-by-2 stage: q toggles on each rising edge of ck.  s gives nfin of
-    p1 p2 n1 (first, p-latch stage), p3 n2 n3 (precharged stage), p4 n4 n5 (output stage)."""
+    p1 p2 n1 (first, p-latch stage), p3 n2 n3 (precharged stage), p4 n4 n5 (output stage).
+    Reset (taken with ck high, see circuits/div16.sp): reset_q = 1 pulls the precharged node
+    b low (q = 1 through p4, a = 0 through n1); reset_q = 0 pulls a low and b high (q = 0
+    through n4 and n5)."""
     a, a1, b, b1, q1 = f"a{k}", f"a1_{k}", f"b{k}", f"b1_{k}", f"q1_{k}"
-    lines = []
-    if reset_a:
-        # reset of the first stage: a pulled low, its pull-up cut by a series pmos
-        lines += [dev(f"prs{k}", f"r{k}", "rst", "vdd", "p", s["prs"]),
-                  dev(f"p1_{k}", a1, q, f"r{k}", "p", s["p1"]),
-                  dev(f"nra{k}", a, "rst", "vss", "n", 1)]
+    lines = [dev(f"p1_{k}", a1, q, "vdd", "p", s["p1"]),
+             dev(f"p2_{k}", a, ck, a1, "p", s["p2"]),
+             dev(f"n1_{k}", a, q, "vss", "n", s["n1"]),
+             dev(f"p3_{k}", b, ck, "vdd", "p", s["p3"]),
+             dev(f"n2_{k}", b, a, b1, "n", s["n2"]),
+             dev(f"n3_{k}", b1, ck, "vss", "n", s["n3"]),
+             dev(f"p4_{k}", q, b, "vdd", "p", s["p4"]),
+             dev(f"n4_{k}", q, ck, q1, "n", s["n4"]),
+             dev(f"n5_{k}", q1, b, "vss", "n", s["n5"])]
+    if reset_q:
+        lines.append(dev(f"nrb{k}", b, "rst", "vss", "n", 1))
     else:
-        lines += [dev(f"p1_{k}", a1, q, "vdd", "p", s["p1"])]
-    lines += [dev(f"p2_{k}", a, ck, a1, "p", s["p2"]),
-              dev(f"n1_{k}", a, q, "vss", "n", s["n1"]),
-              dev(f"p3_{k}", b, ck, "vdd", "p", s["p3"]),
-              dev(f"n2_{k}", b, a, b1, "n", s["n2"]),
-              dev(f"n3_{k}", b1, ck, "vss", "n", s["n3"]),
-              dev(f"p4_{k}", q, b, "vdd", "p", s["p4"]),
-              dev(f"n4_{k}", q, ck, q1, "n", s["n4"]),
-              dev(f"n5_{k}", q1, b, "vss", "n", s["n5"]),
-              dev(f"nrq{k}", q, "rst", "vss", "n", 1)]
-    nets = [a, a1, b, b1, q, q1] + ([f"r{k}"] if reset_a else [])
-    lines.append(wires(nets))
+        lines += [dev(f"nra{k}", a, "rst", "vss", "n", 1),
+                  dev(f"prb{k}", b, "rstb", "vdd", "p", 1)]
+    lines.append(wires([a, a1, b, b1, q, q1]))
     return lines
+
+
+# Reset value of q1..q4 (q1 the LSB): 7, so that fb's first rise comes at ck's 8th rising edge
+# after the start (the chain counts down; fb rises when the count wraps from 0).
+RESET_Q = (1, 1, 1, 0)
 
 
 def div16_text(st1: dict, st2: dict, st34: dict, out: dict, name: str = "div16x") -> str:
@@ -67,7 +71,7 @@ def div16_text(st1: dict, st2: dict, st34: dict, out: dict, name: str = "div16x"
     clocks = ["ck", "q1", "q2", "q3"]
     for k in range(1, 5):
         s = st1 if k == 1 else st2 if k == 2 else st34
-        lines += tspc_stage(k, clocks[k - 1], f"q{k}", s, reset_a=(k == 1))
+        lines += tspc_stage(k, clocks[k - 1], f"q{k}", s, RESET_Q[k - 1])
     lines += [inv("o1", "x", "q4", out["o1"]),
               inv("o2", "fb", "x", out["o2"]),
               dev("tgn", "y", "vdd", "q4", "n", out["tg"]),
@@ -81,11 +85,11 @@ def div16_text(st1: dict, st2: dict, st34: dict, out: dict, name: str = "div16x"
 
 CANDIDATES = {
     # name: stage-1 sizes, stage-2 sizes, stages 3-4 sizes, output sizes
-    "min": (dict(prs=1, p1=1, p2=1, n1=1, p3=1, n2=1, n3=1, p4=1, n4=1, n5=1),
+    "min": (dict(p1=1, p2=1, n1=1, p3=1, n2=1, n3=1, p4=1, n4=1, n5=1),
             dict(p1=1, p2=1, n1=1, p3=1, n2=1, n3=1, p4=1, n4=1, n5=1),
             dict(p1=1, p2=1, n1=1, p3=1, n2=1, n3=1, p4=1, n4=1, n5=1),
             dict(o1=1, o2=2, tg=1, k=1)),
-    "s1x2": (dict(prs=2, p1=1, p2=1, n1=1, p3=1, n2=2, n3=2, p4=2, n4=1, n5=2),
+    "s1x2": (dict(p1=1, p2=1, n1=1, p3=1, n2=2, n3=2, p4=2, n4=1, n5=2),
              dict(p1=1, p2=1, n1=1, p3=1, n2=1, n3=1, p4=1, n4=1, n5=1),
              dict(p1=1, p2=1, n1=1, p3=1, n2=1, n3=1, p4=1, n4=1, n5=1),
              dict(o1=1, o2=2, tg=1, k=1)),
@@ -94,14 +98,16 @@ CANDIDATES = {
 
 def bench_deck(sub: str, f_ck: float, periods_fb: int = 3, trst: float = 0.3e-9) -> tuple[str, float]:
     tck = 1 / f_ck
-    tstop = trst + 0.05e-9 + periods_fb * 16 * tck + 2 * tck
+    t0 = trst + 0.1e-9
+    tstop = t0 + periods_fb * 16 * tck + 2 * tck
     deck = f"""* div16 sizing point, ck {f_ck/1e9:g} GHz
 {spice.header_text()}
 {sub}
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
-* phase-bus stand-in: pulse with 20 ps edges into an inverter of nfin 4, bus wire 4x
-Vck cks 0 PULSE(0 {{vdd}} 0 20p 20p {tck/2-20e-12:.6g} {tck:.6g})
+* phase-bus stand-in: pulse with 20 ps edges into an inverter of nfin 4, bus wire 4x; ck
+* parked high (as the parked ring holds q0) until 0.1 ns after rstb's rise
+Vck cks 0 PULSE(0 {{vdd}} {t0:.6g} 20p 20p {tck/2-20e-12:.6g} {tck:.6g})
 {inv('drv', 'ck', 'cks', 4)}
 Cbus ck 0 {{4*cwire*cscale}}
 * rstb from a logic-like source: 1 kohm, 30 ps edge
@@ -117,7 +123,7 @@ Xd ck rstb fb fbb vdd vss div16x
 .control
 set wr_singlescale
 run
-meas tran iavg avg i(Vdd) from={trst+2*16*tck:.6g} to={trst+3*16*tck:.6g}
+meas tran iavg avg i(Vdd) from={t0+16*tck:.6g} to={t0+3*16*tck:.6g}
 wrdata out.txt v(ck) v(fb) v(fbb) v(rstb)
 .endc
 .end

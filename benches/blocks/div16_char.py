@@ -17,8 +17,17 @@ Figures:
 - at tt_0p70_25c, 4 GHz: fb period, fb duty, skew of fbb's falling edge against fb's rising
   edge and of fbb's rising edge against fb's falling edge, delay from ck's rising edge to fb's
   rising edge, divider power.
-- rstb release: for rstb rising at four points through a ck period, the number of ck rising
-  edges from rstb's rise to fb's first rising edge (counting the edge that launches it).
+- start_count_tt, _ss, _ff (tt_0p70_25c, ss_0p665_100c, ff_0p735_0c): the aligned start as the
+  loop makes it.  rstb rises while ck is parked high (the parked ring holds q0 high), ck stays
+  high for 4 ns (one reference cycle), then runs at 4 GHz, its first transition a fall.  The
+  count is the number of ck rising edges from that start up to and including the one that
+  launches fb's first rising edge (8 is the aligned start).  Notes give the delay from that ck
+  edge to fb, the next fb period, fbb's edge against fb's, and how far each node that floats
+  while ck is parked (s1b s2b s3b s4a s4b) moved during the 4 ns.
+- start_count_tt_after_run: the same at tt_0p70_25c, with ck running 8 periods while rstb is
+  low and parked high 1.3 ns before rstb rises (the reset state is set once ck is high).
+- The frequency and 4 GHz points also take the reset with ck parked high (0.1 ns after rstb's
+  rise), since the reset state is defined only once ck is high (see the cell's header).
 Run: python3 benches/blocks/div16_char.py [--skip-fmax]
 """
 from __future__ import annotations
@@ -39,10 +48,33 @@ from asrota_bench import measure, spice  # noqa: E402
 from netgen import inv  # noqa: E402
 
 
-def deck(f_ck: float, trst: float, periods_fb: int = 3) -> str:
+# Internal nodes of the divider that float while their stage's clock is high after the
+# release (see the cell's header): stage 1-3 precharged nodes (low), stage 4's latch node (low)
+# and precharged node (high).
+HOLD_NODES = {"s1b": 0, "s2b": 0, "s3b": 0, "s4a": 0, "s4b": 1}
+# ck parked high this long after rstb's rise in the frequency and 4 GHz points, so that the
+# reset is taken with ck high, as in the loop (the start count itself parks it 4 ns)
+T_PARK_SHORT = 0.1e-9
+
+
+def deck(f_ck: float, trst: float, periods_fb: int = 3, t_park: float | None = None,
+         run_in_reset: int = 0) -> str:
+    """t_park None: ck runs from t = 0 (the source's first edge at 0).  t_park set: ck is held
+    high (parked ring) until t_park after rstb's rise, then the source starts, so that ck's
+    first transition is a fall and its first rising edge comes half a period later.
+    run_in_reset > 0: ck also runs that many periods from t = 0 while rstb is low, then parks
+    high before rstb rises (a reset taken while the ring ran)."""
     tck = 1 / f_ck
-    tstop = trst + periods_fb * 16 * tck + 4 * tck
+    t0 = 0.0 if t_park is None else trst + t_park
+    ck_src = f"Vck cks {'ckm' if run_in_reset else '0'} PULSE(0 {{vdd}} {t0:.6g} 20p 20p " \
+             f"{tck / 2 - 20e-12:.6g} {tck:.6g})"
+    if run_in_reset:
+        # a second pulse source in series with the first, its pulse count (NP) limited
+        ck_src += (f"\nVck0 ckm 0 PULSE(0 {{vdd}} 0 20p 20p {tck / 2 - 20e-12:.6g} {tck:.6g} "
+                   f"{run_in_reset})")
+    tstop = (trst if t_park is None else t0) + periods_fb * 16 * tck + 4 * tck
     drv = inv("drv", "ck", "cks", 4).replace(" vdd ", " vdda ")
+    probes = " ".join(f"v(xd.{n})" for n in HOLD_NODES)
     return f"""* div16 characterisation point, ck {f_ck / 1e9:g} GHz
 {spice.header_text()}
 {(ROOT / 'circuits' / 'div16.sp').read_text()}
@@ -50,8 +82,8 @@ def deck(f_ck: float, trst: float, periods_fb: int = 3) -> str:
 Vdd vdd 0 {{vdd}}
 Vdda vdda 0 {{vdd}}
 Vss vss 0 0
-* phase-bus stand-in
-Vck cks 0 PULSE(0 {{vdd}} 0 20p 20p {tck / 2 - 20e-12:.6g} {tck:.6g})
+* phase-bus stand-in (cks low holds ck high, as the parked ring holds q0)
+{ck_src}
 {drv}
 Cbus ck vss {{4*cwire*cscale}}
 * rstb: 1 kohm source, 30 ps edge
@@ -66,18 +98,64 @@ Xpd vss fb fbb up upb vdda vss bbpd
 .control
 set wr_singlescale
 run
-meas tran iavg avg i(Vdd) from={trst + 16 * tck:.6g} to={trst + 3 * 16 * tck:.6g}
-wrdata out.txt v(ck) v(fb) v(fbb) v(rstb)
+meas tran iavg avg i(Vdd) from={t0 + trst + 16 * tck:.6g} to={t0 + trst + 3 * 16 * tck:.6g}
+wrdata out.txt v(ck) v(fb) v(fbb) v(rstb) {probes}
 .endc
 .end
 """
 
 
-def run_point(tag: str, f_ck: float, trst: float = 0.3e-9):
+def run_point(tag: str, f_ck: float, trst: float = 0.3e-9, periods_fb: int = 3,
+              t_park: float | None = None, run_in_reset: int = 0):
     folder = spice.run_folder(f"div16_char/{tag}")
-    log = spice.run(deck(f_ck, trst), folder, needs=["out.txt"])
-    d = spice.read_wrdata(folder / "out.txt", ["ck", "fb", "fbb", "rstb"])
+    t0 = time.time()
+    log = spice.run(deck(f_ck, trst, periods_fb, t_park, run_in_reset), folder,
+                    needs=["out.txt"])
+    d = spice.read_wrdata(folder / "out.txt", ["ck", "fb", "fbb", "rstb", *HOLD_NODES])
+    d["run_s"] = time.time() - t0
     return d, log
+
+
+def start_count(corner: str, f_ck: float = 4e9, t_park: float = 4e-9, run_in_reset: int = 0,
+                figure: str | None = None) -> int:
+    """The aligned start: rstb rises with ck parked high, ck stays high for t_park, then runs.
+    Prints the count (ck rising edges from the start up to and including the one that launches
+    fb's first rising edge), the fb period after it, and how far each floating node moved
+    while ck was parked; returns the count.  run_in_reset: ck periods run while rstb is low
+    (from t = 0, ending 1.3 ns before rstb rises at 4 GHz), before it parks."""
+    os.environ["SIGNOFF_CORNER"] = corner
+    vdd = float(spice.corner()["vdd"])
+    trst = 0.3e-9 + run_in_reset / f_ck + (1e-9 if run_in_reset else 0)
+    d, _ = run_point(f"start_{corner}{'_run' if run_in_reset else ''}", f_ck, trst=trst,
+                     periods_fb=2, t_park=t_park, run_in_reset=run_in_reset)
+    t = d["time"]
+    rs = measure.edges(t, d["rstb"], vdd / 2, True)[0]
+    ck_r = measure.edges(t, d["ck"], vdd / 2, True)
+    ck_f = measure.edges(t, d["ck"], vdd / 2, False)
+    fr = measure.edges(t, d["fb"], vdd / 2, True)
+    bf = measure.edges(t, d["fbb"], vdd / 2, False)
+    start = ck_f[ck_f > rs][0]
+    if fr.size and fr[0] < start:
+        raise measure.MeasureError(f"{corner}: fb rose while ck was parked")
+    if fr.size < 2:
+        raise measure.MeasureError(f"{corner}: fb rose {fr.size} times after the start, not 2")
+    n = int(np.sum((ck_r > start) & (ck_r < fr[0])))
+    launch = ck_r[ck_r < fr[0]][-1]
+    spice.note(f"{corner}: ck parked high {(start - rs) * 1e9:.2f} ns after rstb; fb's first "
+               f"rise {(fr[0] - launch) * 1e12:.0f} ps after ck rising edge number {n}, "
+               f"{(fr[0] - start) * 1e12:.0f} ps after ck's first fall; next fb period "
+               f"{(fr[1] - fr[0]) * f_ck:.2f} ck periods; fbb fell "
+               f"{(bf[np.argmin(np.abs(bf - fr[0]))] - fr[0]) * 1e12:+.1f} ps from fb's first rise "
+               f"({d['run_s']:.0f} s)")
+    win = (t > rs + 0.1e-9) & (t < start - 0.02e-9)   # after the release has settled
+    for node, level in HOLD_NODES.items():
+        v = d[node][win]
+        far = np.max(v) if level == 0 else vdd - np.min(v)   # towards the other rail
+        spice.note(f"{corner}: {node} (floating {'low' if level == 0 else 'high'} while ck is "
+                   f"parked) went from {v[0] * 1e3:.1f} to {v[-1] * 1e3:.1f} mV; its farthest "
+                   f"from its rail towards the other: {far * 1e3:.1f} mV")
+    spice.emit(figure or f"start_count_{corner.split('_')[0]}", n)
+    return n
 
 
 def divides(d, vdd, f_ck) -> bool:
@@ -90,12 +168,18 @@ def main() -> None:
     ap.add_argument("--skip-fmax", action="store_true")
     args = ap.parse_args()
     try:
+        # the aligned start: count 8 at every corner
+        for corner in ("tt_0p70_25c", "ss_0p665_100c", "ff_0p735_0c"):
+            start_count(corner)
+        # a reset taken while ck ran (8 periods at 4 GHz), then parked before the release
+        start_count("tt_0p70_25c", run_in_reset=8, figure="start_count_tt_after_run")
+
         if not args.skip_fmax:
             os.environ["SIGNOFF_CORNER"] = "ss_0p665_100c"
             vdd = float(spice.corner()["vdd"])
             good = None
             for f in [5e9, 6e9, 7e9, 8e9, 9e9, 10e9, 11e9, 12e9, 13e9]:
-                d, _ = run_point(f"ss_{f / 1e9:g}", f)
+                d, _ = run_point(f"ss_{f / 1e9:g}", f, t_park=T_PARK_SHORT)
                 ok = divides(d, vdd, f)
                 spice.note(f"ss_0p665_100c, ck {f / 1e9:g} GHz: divides by 16: {ok}")
                 if not ok:
@@ -103,7 +187,7 @@ def main() -> None:
                 good = f
             if good is not None:
                 for f in good + np.array([0.25e9, 0.5e9, 0.75e9]):
-                    d, _ = run_point(f"ss_{f / 1e9:g}", f)
+                    d, _ = run_point(f"ss_{f / 1e9:g}", f, t_park=T_PARK_SHORT)
                     ok = divides(d, vdd, f)
                     spice.note(f"ss_0p665_100c, ck {f / 1e9:g} GHz: divides by 16: {ok}")
                     if not ok:
@@ -114,7 +198,7 @@ def main() -> None:
         os.environ["SIGNOFF_CORNER"] = "tt_0p70_25c"
         vdd = float(spice.corner()["vdd"])
         f = 4e9
-        d, log = run_point("tt_4g", f)
+        d, log = run_point("tt_4g", f, t_park=T_PARK_SHORT)
         t = d["time"]
         fr = measure.edges(t, d["fb"], vdd / 2, True)
         ff = measure.edges(t, d["fb"], vdd / 2, False)
@@ -133,24 +217,6 @@ def main() -> None:
         spice.emit("ck_to_fb_ps", float((fr[-1] - ck_before) * 1e12))
         i = spice.read_meas(log, ["iavg"])["iavg"]
         spice.emit("power_4g_tt_uw", -i * vdd * 1e6)
-        # rstb release at four phases of the ck period
-        counts = []
-        for k, frac in enumerate((0.0, 0.25, 0.5, 0.75)):  # of the source's period
-            trst = 0.3e-9 + frac / f
-            d, _ = run_point(f"tt_rst{k}", f, trst)
-            t = d["time"]
-            rs = measure.edges(t, d["rstb"], vdd / 2, True)[0]
-            fr = measure.edges(t, d["fb"], vdd / 2, True)
-            ck = measure.edges(t, d["ck"], vdd / 2, True)
-            first = fr[fr > rs][0]
-            n = int(np.sum((ck > rs) & (ck < first)))
-            counts.append(n)
-            nxt = ck[ck > rs][0]
-            spice.note(f"rstb at vdd/2 {(nxt - rs) * 1e12:.0f} ps before the next ck rising edge: "
-                       f"fb's first rise {(first - rs) * 1e12:.0f} ps after rstb, launched by ck "
-                       f"rising edge number {n} after rstb")
-        spice.emit("rstb_to_fb_ck_edges_min", min(counts))
-        spice.emit("rstb_to_fb_ck_edges_max", max(counts))
     except (spice.SimError, measure.MeasureError) as err:
         spice.fail(str(err))
 
