@@ -9,6 +9,7 @@ and the deck says so in a comment (see stand_ins()).
 """
 from __future__ import annotations
 
+import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -137,3 +138,53 @@ def deck(header: str, netlist: str, parents: str, schedule, t_stop: float, t_max
     L.append(".endc")
     L.append(".end")
     return "\n".join(L) + "\n"
+
+
+def merge_parallel(netlist: str) -> str:
+    """For nominal runs: merge transistors drawn as parallel instances (same subcircuit, same
+    drain, gate, source, bulk, model and length, no threshold offset) into one instance with
+    the fins and junction areas summed, which BSIM-CMG scales exactly.  The cells draw wide
+    devices as several one-fin instances so that each draws its own offset in mismatch runs;
+    nominally they are one device, and fewer instances make the long runs faster.  Lines
+    with delvtrand (mismatch runs) and any other element are kept as they are."""
+    out, groups, order = [], {}, []
+
+    def flush():
+        for key in order:
+            lines = groups[key]
+            if len(lines) == 1:
+                out.append(lines[0])
+                continue
+            tot = {k: 0.0 for k in ("nfin", "adej", "asej", "pdej", "psej")}
+            for ln in lines:
+                for k in tot:
+                    m = re.search(rf"\b{k}=([-+0-9.eE]+)", ln)
+                    if not m:
+                        raise ValueError(f"parallel device without {k}: {ln}")
+                    tot[k] += float(m.group(1))
+            ln = lines[0]
+            ln = re.sub(r"\bnfin=\S+", f"nfin={int(round(tot['nfin']))}", ln)
+            for k in ("adej", "asej", "pdej", "psej"):
+                ln = re.sub(rf"\b{k}=\S+", f"{k}={tot[k]:.6g}", ln)
+            out.append(ln)
+        groups.clear()
+        order.clear()
+
+    for line in netlist.splitlines():
+        s = line.strip()
+        is_dev = re.match(r"^N\S*\s", s, re.I) and "delvtrand" not in s.lower() \
+            and "nfin=" in s
+        if is_dev:
+            f = s.split()
+            lm = re.search(r"\bl=(\S+)", s)
+            key = (tuple(f[1:6]), lm.group(1) if lm else "")
+            if key not in groups:
+                groups[key] = []
+                order.append(key)
+            groups[key].append(s)
+            continue
+        if s.lower().startswith((".subckt", ".ends")):
+            flush()
+        out.append(line)
+    flush()
+    return "\n".join(out) + "\n"

@@ -3,11 +3,20 @@
 * Topology: one CMOS inverter (so q(k) is ring node p(k) inverted).  All eight are the same
 * cell and dco_core gives every bus node the same load.
 * Ports: in (in, ring node p(k)), out (out, phase-bus node q(k)), vdd, vss.
-* Sizes: slvt nfin 2 each: drives the bus (4x cwire, the multiplexer input, div16's clock and
-* the clk_4g outbuf, or their dummies, about 1.5 fF) with edges near 10 ps while loading the
-* ring node with only 4 fins of gate (first cut, sizing/size_dco.py extremes runs with it).
+* Sizes: slvt, four parallel one-fin devices a side (nfin 4).  The drive takes the bus (4x
+* cwire, the multiplexer input, div16's clock and the clk_4g outbuf, or their dummies) with
+* fast edges.  Four instances a side because each instance draws its own threshold offset in
+* the mismatch runs and the buffer's input edge is the slow ring node: one instance of nfin 2
+* a side added about 1 ps of spacing spread at the bus, four of nfin 1 about 0.6 ps
+* (sizing runs in docs/failures/dco-phase-spacing-first.md).
 * Its output is the bus, whose 4x wire load is in dco_core.
 .subckt phbuf in out vdd vss
-Np out in vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-7 psej=2.16e-7
-Nn out in vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-7 psej=2.16e-7
+Npa out in vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-7 psej=1.08e-7
+Npb out in vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-7 psej=1.08e-7
+Npc out in vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-7 psej=1.08e-7
+Npd out in vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-7 psej=1.08e-7
+Nna out in vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-7 psej=1.08e-7
+Nnb out in vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-7 psej=1.08e-7
+Nnc out in vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-7 psej=1.08e-7
+Nnd out in vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-7 psej=1.08e-7
 .ends phbuf

@@ -4,7 +4,17 @@ circuits/dco_stage.sp is hand-written; this script reads it and overrides chosen
 element name (nfin of device groups, unit capacitors) to run variants, so the sweeps always
 run the file's own topology.  Runs go to build/sizing/dco/<name>/, at most 3 side by side.
 
-    python3 sizing/size_dco.py drive      # band 0 / band 127 frequency for drive variants
+    python3 sizing/size_dco.py drive       # band 0 / band 127 frequency for drive variants
+    python3 sizing/size_dco.py extremes    # band 0 and band 127 at the three corners
+    python3 sizing/size_dco.py bits        # period step at every major band transition
+    python3 sizing/size_dco.py calibrate   # per-bit sizing against band 0 (superseded)
+    python3 sizing/size_dco.py majors N    # per-bit sizing at the major transitions (used)
+
+History of the sizes in circuits/dco_stage.sp (each step a run of this script at tt):
+drive and extremes set the main, enable and switch sizes; calibrate sized every bit alone
+against band 0, which folded at band 63 to 64 (docs/failures/dco-per-bit-calibration.md);
+majors, from the band capacitors scaled for a smaller LSB, converged in one round to steps
+within 0.99 to 1.02 of the local LSB, and its round-1 capacitors are the file's.
 """
 from __future__ import annotations
 

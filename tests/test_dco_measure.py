@@ -173,3 +173,38 @@ def test_missing_or_garbled_output_fails(tmp_path):
     write_wave(tmp_path / "flat.txt", t, [np.zeros_like(t)] * 8)   # no oscillation
     with pytest.raises(MeasureError):
         dm.phase_error_from_wave(tmp_path / "flat.txt", names, VDD)
+
+
+def test_merge_parallel_sums_fins_and_keeps_the_rest():
+    import dco_deck
+    net = """.subckt a x y vdd vss
+Na1 y x vss vss nmos_slvt l=20n nfin=1 adej=1e-15 asej=1e-15 pdej=1e-7 psej=1e-7
+Na2 y x vss vss nmos_slvt l=20n nfin=2 adej=2e-15 asej=2e-15 pdej=2e-7 psej=2e-7
+Nb1 y x vdd vdd pmos_slvt l=20n nfin=1 adej=1e-15 asej=1e-15 pdej=1e-7 psej=1e-7
+Nc1 y x vss vss nmos_slvt l=40n nfin=1 adej=1e-15 asej=1e-15 pdej=1e-7 psej=1e-7
+Nd1 y x vss vss nmos_slvt l=20n nfin=1 adej=1e-15 asej=1e-15 pdej=1e-7 psej=1e-7 delvtrand=0.01
+Cw y vss 1f
+.ends a
+.subckt b x y vdd vss
+Na1 y x vss vss nmos_slvt l=20n nfin=1 adej=1e-15 asej=1e-15 pdej=1e-7 psej=1e-7
+.ends b
+"""
+    out = dco_deck.merge_parallel(net)
+    lines = [ln for ln in out.splitlines() if ln.startswith("N")]
+    # Na1 + Na2 merged (3 fins, areas summed); the pmos, the 40 nm device, the device with
+    # an offset and the device of another subcircuit stay
+    assert len(lines) == 5
+    merged = [ln for ln in lines if ln.startswith("Na1 y x vss vss nmos_slvt l=20n")][0]
+    assert "nfin=3" in merged and "adej=3e-15" in merged and "psej=3e-07" in merged
+    assert any("delvtrand" in ln for ln in lines)
+    assert any("l=40n" in ln for ln in lines)
+    assert out.count("Cw y vss 1f") == 1
+    b = out[out.index(".subckt b"):]
+    assert "nfin=1" in b
+
+
+def test_merge_parallel_needs_the_areas():
+    import dco_deck
+    net = ".subckt a x y\nNa1 y x 0 0 nmos_slvt l=20n nfin=1\nNa2 y x 0 0 nmos_slvt l=20n nfin=1\n.ends a\n"
+    with pytest.raises(ValueError):
+        dco_deck.merge_parallel(net)

@@ -10,5 +10,14 @@ Cause: every transistor instance draws its own 15 mV threshold offset whatever i
 each ring edge goes through two stacked devices (main and enable) a pull path; a stage delay
 of 31 ps moves by several percent for one sigma.
 
-Fix: see the design notes in docs/dco.md (the q0 dummy was matched first; the ring's device
-groups were then changed as described there).
+Where it came from (six to ten seeds each, spacing standard deviation at the ring nodes and
+at the bus, band 52 at tt, with chosen device groups left without offsets): without offsets
+on the main and enable devices the ring's spread fell from 1.8 to 0.3 ps; without them on the
+keepers, or on the switches, it stayed at 1.8 to 2.0 ps.  The phase buffers added about 1 ps.
+
+Fix: the bench (like the kit) gives each transistor instance its own 15 mV offset whatever
+its size, so a wide device drawn as one instance has the offset of a one-fin device.  The main
+inverters are drawn as six parallel one-fin devices and the enable devices as two of four
+fins (as the fingers of a layout), and each phase buffer side as four one-fin devices: ring
+spread 0.9 ps, bus 1.1 ps, worst of ten seeds 3.1 ps.  Splitting only the main devices in
+three and the buffers in two gave 1.5 ps at the bus; main in three, enable in two, 1.4 ps.

@@ -1,0 +1,121 @@
+# Phase-switching divider (phdiv)
+
+The fabric clock: T_fab = T_dco * Nsync * (N23 - nsw * nstep / 8), after the cited
+dissertation (Clock Generator Circuits for Low-Power Heterogeneous Multiprocessor
+Systems-on-Chip), Section 5.1.2, Eq. 5.1 and Table 5.1, with the field coding of
+docs/architecture.md: fc[5:4] = Nsync/2 - 1, fc[3] = N23 - 2, fc[2:1] = nsw, fc[0] = nstep - 1.
+All figures here are schematic (transistors with estimated wire loads); each names its run.
+
+## Blocks
+
+| leaf | file | transistors | what it does |
+|---|---|---|---|
+| phmux | circuits/phmux.sp | 32 | eight tristate inverters on the mux node m = not p<k> |
+| rotator | circuits/rotator.sp | 154 | one-hot ring of eight TSPC flip-flops with keepers, step-1/step-2 pass-gate muxes, erot latch and clock gate |
+| div23 | circuits/div23.sp | 53 | divide-by-2/3 on ck = not m, rotate enable erot, reset synchronizer |
+| syncdiv | circuits/syncdiv.sp | 160 | half-period counter and toggle on C23 (Nsync 2, 4, 6, 8, 50 % duty), six code registers taken once per output period, retiming flop on ck |
+| phdiv | circuits/phdiv.sp | 399 | the four leaves and the 8x clk_fab wire load |
+
+The device count misses the aim of 200 by a factor of two.  Where it goes: the rotator's eight
+slices need 18 devices each (a 9-device TSPC flip-flop, an output inverter for the
+complementary enable, a 2-device keeper so the select holds while the clock is gated off at
+nsw = 0, a reset device and a 4-device step mux), 144 in all; the control synchronizer needs
+six code registers (60 with their reset devices) plus the counter and compare.  Not done: a
+second version with fewer devices (for example pass-nmos step muxes, or a cheaper compare).
+
+## How it works
+
+- **Mux and edges.**  m = not p<k>; the divide-by-2/3 and the output retiming flop are clocked
+  by ck = not m, so every output edge comes from a phase rising edge through the same driver,
+  inverter and flip-flop, and every period is a whole number of eighths of T_dco.
+- **Switch (rotator).**  A switch from phase k to k - nstep starts at the old phase's rising
+  edge (m falling; gck = nor(m, lb) rises), and is ordered: old nmos enable off (one stage),
+  new nmos enable on (two stages), new pmos enable on (a fast inverter fall), old pmos enable off
+  (a slow inverter rise).  In every part of the cycle, no pull-up and pull-down of two drivers
+  whose phases differ are on together, and some pull-up is always enabled when m must rise.  The
+  switch has to be over before the new phase's next rising edge, T - nstep*T/8 after it starts.
+  **Departure from the stated rule:** the switch does not land inside the both-low window; the
+  pull-up hand-over takes place while m is high, the pull-down hand-over while both phases are
+  high.  Launching the switch at the start of the both-low window was measured too slow at the
+  slow corner (docs/failures/phdiv-switch-window.md).
+- **Divide-by-2/3.**  (A, B): 10 -> 01 -> 00 -> 10 (N23 = 3) or 10 -> 01 -> 10 (N23 = 2);
+  A' = not(A + B*n3), B' = A.  erot = w1*(A + B + w0) + w0*B enables nsw of every N23 cycles;
+  the rotator latches it while m is high and switches at the next m falling edge.
+- **Output divider and control synchronizer (syncdiv).**  tq toggles every K = Nsync/2 C23
+  cycles (Johnson counter compared with K - 1 = fc[5:4] held in Johnson code).  The six code
+  registers are clocked by tq's rising edge, so the whole code is taken at one instant, at the
+  start of a high phase.  The retiming flop delays tq by one mux cycle, which lines the output
+  edge up with the first mux cycle whose rotate enable was made with the new code: the output
+  period that starts there is made with the new code only, the one that ends there with the old
+  code only, and each half period is K C23 cycles of one code, so no ratio change leaves a short
+  phase.  A code that changes less than a mux cycle before that edge is taken one period later.
+- **Reset.**  rstb low: select on p0 (asynchronous), erot low and the counter cleared through the
+  synchronized reset, code registers at fc = 0, clk_fab low; the divide-by-2/3 keeps running.
+  After release the first clk_fab rising edge comes within a few mux cycles and starts a period
+  of the code then applied.
+
+## Ratio codes
+
+The 33 ratios and the code used for each (the output of `python3 benches/cosim/ratio_table.py`,
+the same table as docs/register_map.md; where several codes give a ratio it takes the fewest
+switchings, then the smallest Nsync, then nstep = 1):
+
+| ratio (T_fab / T_dco) | f_fab at 4.0 GHz (MHz) | fc | Nsync | N23 | nsw | nstep |
+|---|---|---|---|---|---|---|
+| 3 | 1333.3 | 0x05 | 2 | 2 | 2 | 2 |
+| 3.5 | 1142.9 | 0x03 | 2 | 2 | 1 | 2 |
+| 3.75 | 1066.7 | 0x02 | 2 | 2 | 1 | 1 |
+| 4 | 1000.0 | 0x00 | 2 | 2 | 0 | 1 |
+| 4.5 | 888.9 | 0x0F | 2 | 3 | 3 | 2 |
+| 5 | 800.0 | 0x0D | 2 | 3 | 2 | 2 |
+| 5.25 | 761.9 | 0x0E | 2 | 3 | 3 | 1 |
+| 5.5 | 727.3 | 0x0B | 2 | 3 | 1 | 2 |
+| 5.75 | 695.7 | 0x0A | 2 | 3 | 1 | 1 |
+| 6 | 666.7 | 0x08 | 2 | 3 | 0 | 1 |
+| 7 | 571.4 | 0x13 | 4 | 2 | 1 | 2 |
+| 7.5 | 533.3 | 0x12 | 4 | 2 | 1 | 1 |
+| 8 | 500.0 | 0x10 | 4 | 2 | 0 | 1 |
+| 9 | 444.4 | 0x25 | 6 | 2 | 2 | 2 |
+| 10 | 400.0 | 0x1D | 4 | 3 | 2 | 2 |
+| 10.5 | 381.0 | 0x23 | 6 | 2 | 1 | 2 |
+| 11 | 363.6 | 0x1B | 4 | 3 | 1 | 2 |
+| 11.25 | 355.6 | 0x22 | 6 | 2 | 1 | 1 |
+| 11.5 | 347.8 | 0x1A | 4 | 3 | 1 | 1 |
+| 12 | 333.3 | 0x18 | 4 | 3 | 0 | 1 |
+| 13.5 | 296.3 | 0x2F | 6 | 3 | 3 | 2 |
+| 14 | 285.7 | 0x33 | 8 | 2 | 1 | 2 |
+| 15 | 266.7 | 0x32 | 8 | 2 | 1 | 1 |
+| 15.75 | 254.0 | 0x2E | 6 | 3 | 3 | 1 |
+| 16 | 250.0 | 0x30 | 8 | 2 | 0 | 1 |
+| 16.5 | 242.4 | 0x2B | 6 | 3 | 1 | 2 |
+| 17.25 | 231.9 | 0x2A | 6 | 3 | 1 | 1 |
+| 18 | 222.2 | 0x28 | 6 | 3 | 0 | 1 |
+| 20 | 200.0 | 0x3D | 8 | 3 | 2 | 2 |
+| 21 | 190.5 | 0x3E | 8 | 3 | 3 | 1 |
+| 22 | 181.8 | 0x3B | 8 | 3 | 1 | 2 |
+| 23 | 173.9 | 0x3A | 8 | 3 | 1 | 1 |
+| 24 | 166.7 | 0x38 | 8 | 3 | 0 | 1 |
+
+## Sizing
+
+Design runs with a bench-only eight-phase source (PULSE sources with 15 ps edges through a
+resistor into a phbuf-like inverter, 4x wire load on each bus node):
+- Mux node: with 2/2 and 4/4 fins in every driver the phase-to-m delay at ss_0p665_100c was 36
+  and 34 ps (tt 26 and 24 ps), 10-90 % edge on m 47 ps at tt: m is limited by its own sixteen
+  enable drains (about 0.06 fF a fin, from an AC run of single devices).  Chosen: one-fin enable
+  devices on m, two-fin input devices.
+- Rotator: a version with the clock gate two inverters behind m and a symmetric output
+  inverter made a runt on m at the slow corner (docs/failures/phdiv-runt-at-slow-corner.md).
+  Chosen: gck = nor(m, lb), stage-3 pmos two fins, output inverter nmos slvt two fins and pmos
+  rvt one fin.  With it, ratios 3, 4.5, 24 and back to 3 came out at 3.000, 4.500, 24.00 and
+  3.000 T at ss_0p665_100c, tt_0p70_25c and ff_0p735_0c (transition periods within 2.5 ps).
+- Registers: lvt (Ioff about 138 pA a fin against 1373 for slvt at tt, sizing/tables/devices.csv),
+  since they hold a code on dynamic stage-3 nodes for up to one output period.
+
+## Switch timing
+
+SWITCH_TIMING
+
+## Bench figures
+
+BENCH_FIGURES
