@@ -32,6 +32,13 @@ module asrota_ctrl (
     logic [6:0]  band_pre;
     logic [13:0] fine_pre, word_d, word_q;
     logic [2:0]  state;
+    logic [7:0]  kp_f, ki_f;       // gains the filter runs at (gear shift)
+    logic [9:0]  kp_x4, ki_x4;
+
+    assign kp_x4 = {kp, 2'b00};
+    assign ki_x4 = {ki, 2'b00};
+    assign kp_f  = locked ? kp : (|kp_x4[9:8] ? 8'hFF : kp_x4[7:0]);
+    assign ki_f  = locked ? ki : (|ki_x4[9:8] ? 8'hFF : ki_x4[7:0]);
 
     assign ovf = 1'b0;   // band search is later work
 
@@ -48,7 +55,7 @@ module asrota_ctrl (
     );
 
     pi_filter u_pi (
-        .clk(clk_ref), .rst_n, .load, .preset(fine_pre), .run, .up, .kp, .ki,
+        .clk(clk_ref), .rst_n, .load, .preset(fine_pre), .run, .up, .kp(kp_f), .ki(ki_f),
         .word_d, .word_q, .sat
     );
 

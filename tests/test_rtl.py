@@ -298,7 +298,8 @@ module tb_lock;
         // enable at +1 and loads the presets (the last time at +2); div_rstb rises at +2 while
         // the ring is still parked (en_dco = 0), en_dco one edge later at +3, the loop closes
         // at +5 and the filter's first update is at +6.  Each sample below is taken half a
-        // cycle after the falling edge it names.  up = 0 here: the first update loads one unit.
+        // cycle after the falling edge it names.  up = 0 here: the first update loads four units
+        // (one unit of KP = 16, times four: the gear shift before lock).
         @(posedge clk_ref);
         reg_addr = 4'h0; reg_wdata = 16'h0001; reg_we = 1'b1;
         t_wr = $realtime + 2000.0;
@@ -319,7 +320,7 @@ module tb_lock;
         check("seq_run_at_5", reg_rdata[6:4] === 3'd4 && fine === 32'h00001fff &&
               u_word() === 14'h0d80, $sformatf("state %0d fine %h", reg_rdata[6:4], fine));
         @(posedge clk_ref);                                      // after +6
-        check("seq_first_update_at_6", fine === 32'h00003fff && u_word() === 14'h0e80,
+        check("seq_first_update_at_6", fine === 32'h0001ffff && u_word() === 14'h1180,
               $sformatf("fine %h word %h", fine, u_word()));
         repeat (2) @(posedge clk_ref);
         check("seq_div_rstb", t_rstb_r == t_wr + 8000.0,

@@ -37,8 +37,9 @@ static int popcount32(unsigned v) { return __builtin_popcount(v); }
 
 int main(int argc, char **argv)
 {
-    if (argc != 9) {
-        std::fprintf(stderr, "usage: %s dT_ps KP KI cycles u0 preset_hex phi0_ps out_prefix\n",
+    if (argc != 9 && argc != 10) {
+        std::fprintf(stderr, "usage: %s dT_ps KP KI cycles u0 preset_hex phi0_ps out_prefix"
+                     " [lockwin_hex]\n",
                      argv[0]);
         return 2;
     }
@@ -50,6 +51,8 @@ int main(int argc, char **argv)
     const unsigned preset = (unsigned)std::strtoul(argv[6], nullptr, 16);
     const double phi0 = std::atof(argv[7]);
     const char *prefix = argv[8];
+    // optional: the LOCKWIN register ((M << 8) | W), default M = 4, W = 16
+    const unsigned lockwin = argc > 9 ? (unsigned)std::strtoul(argv[9], nullptr, 16) : 0x0410u;
 
     const double TREF = 4000.0, T0 = 250.0;
     const int NDIV = 16;
@@ -69,7 +72,7 @@ int main(int argc, char **argv)
     // register writes, one a falling edge, before and at enable
     struct Wr { unsigned addr, data; };
     std::vector<Wr> writes = {{0x2, (unsigned)((ki << 8) | kp)}, {0x5, preset},
-                              {0x3, 0x0410}, {0x0, 0x0001}};
+                              {0x3, lockwin}, {0x0, 0x0001}};
     size_t wi = 0;
     int enable_edge = -1, lock_cycle = -1;
 

@@ -158,6 +158,12 @@ feedback edge is 40 ps late; 1000 reference cycles (4 us).  TIE: the 4 GHz outpu
 over the last 16 reference cycles against an ideal 4.000 GHz clock with fitted phase.  Lock
 flag: from the falling edge that writes CTRL.enable, lock window W = 16, M = 4.  Settled: from
 the same edge to the last reference edge where the detector's input time error exceeds 10 ps.
+KP and KI below are the register's gains, which the loop tracks at once locked; until the lock
+flag rises the logic runs at four times each (the gear shift, rtl/asrota_ctrl.sv).  Runs made
+while choosing the gear (dT 0.08, 0.12 and 0.16 ps; KP 16, KI 32; starts of +-20 to +-80 ps and
++-3 to +-5 units; lock window W = 8, M = 3) gave, for the largest lock-flag time over those
+starts: four times KP and KI 45 to 53 cycles, twice KP and KI 85 to 101, twice KP with four
+times KI 85 to 125; twice KP with eight times KI did not lock.
 
 """
 

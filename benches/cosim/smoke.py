@@ -6,12 +6,13 @@ checks what the start-up sequencer and the filter must do:
     div_rstb rises at +2 (22 ns) while the ring is parked, en_dco one edge later at +3
     (26 ns); the loop closes at +5 (34 ns);
   * the fine thermometer holds the preset (16 units) until the loop closes, drops by the
-    proportional kick (1 unit) at the first update (+6, 38 ns), and moves the right way: with
-    up = 1 (DCO must speed up) it unloads units, with up = 0 it loads them; the counts are
-    the filter's exact values for the default gains (41 updates with up = 1, 38 to 198 ns:
-    word 12.5; 50 more with up = 0: word 17.5);
-  * the thermometer's ones sit at the bottom (fine11 set and fine12 clear at 12 units,
-    fine16 and fine17 at 17: both sides of the wrapper's two output ports);
+    proportional kick at the first update (+6, 38 ns), and moves the right way: with up = 1
+    (DCO must speed up) it unloads units, with up = 0 it loads them; the counts are the
+    filter's exact values for the default gains (KP 16, KI 16) times four, the gear shift
+    before lock (kick 4 units, integral step 1/4 unit): 12 units after the first kick; 41
+    updates with up = 1, 38 to 198 ns: word 2.0; 50 more with up = 0: word 22.0;
+  * the thermometer's ones sit at the bottom (fine1 set and fine2 clear at 2 units, fine21
+    and fine22 at 22: both sides of the wrapper's two output ports);
   * band is the preset (64); fc is 0x05 until the register write at cycle 60, then 0x38;
   * locked stays 0 while up never changes and rises once up toggles every cycle;
     lol and ovf stay 0.
@@ -33,7 +34,7 @@ VDD = 0.7
 # cycle[15:0] addr[7:0] data[15:0]: enable at cycle 0, ratio 24 (fc 0x38) at cycle 60
 REGS = "// cycle addr data\n0000000001\n003C010038\n"
 
-NAMES = ["t_en", "t_rstb", "fine_0", "fine_36", "fine_39", "fine_199", "fine_399", "f11_199", "f12_199", "f16_399", "f17_399", "band_100",
+NAMES = ["t_en", "t_rstb", "fine_0", "fine_36", "fine_39", "fine_199", "fine_399", "f1_199", "f2_199", "f21_399", "f22_399", "band_100",
          "fc_200", "fc_300", "locked_399", "t_lock", "lol_max", "ovf_max"]
 
 
@@ -57,13 +58,13 @@ def main() -> int:
         ("en_dco rises at 26 ns (+3)", abs(m["t_en"] - 26.0e-9) < 0.1e-9),
         ("fine = 16 after reset", abs(m["fine_0"] - 16) < 0.01),
         ("fine = 16 before the first update", abs(m["fine_36"] - 16) < 0.01),
-        ("fine = 15 after the first kick at 38 ns (up = 1)", abs(m["fine_39"] - 15) < 0.01),
-        ("fine = 12 after 41 updates with up = 1", abs(m["fine_199"] - 12) < 0.01),
-        ("fine = 17 after 50 more with up = 0", abs(m["fine_399"] - 17) < 0.01),
-        ("thermometer in place at 12: fine11 = 1, fine12 = 0",
-         m["f11_199"] > VDD / 2 and m["f12_199"] < VDD / 2),
-        ("thermometer in place at 17: fine16 = 1, fine17 = 0",
-         m["f16_399"] > VDD / 2 and m["f17_399"] < VDD / 2),
+        ("fine = 12 after the first kick at 38 ns (up = 1)", abs(m["fine_39"] - 12) < 0.01),
+        ("fine = 2 after 41 updates with up = 1", abs(m["fine_199"] - 2) < 0.01),
+        ("fine = 22 after 50 more with up = 0", abs(m["fine_399"] - 22) < 0.01),
+        ("thermometer in place at 2: fine1 = 1, fine2 = 0",
+         m["f1_199"] > VDD / 2 and m["f2_199"] < VDD / 2),
+        ("thermometer in place at 22: fine21 = 1, fine22 = 0",
+         m["f21_399"] > VDD / 2 and m["f22_399"] < VDD / 2),
         ("band = 64 (preset)", abs(m["band_100"] - 64) < 0.01),
         ("fc = 0x05 before the write", abs(m["fc_200"] - 5) < 0.01),
         ("fc = 0x38 after the write", abs(m["fc_300"] - 0x38) < 0.01),

@@ -73,10 +73,10 @@ Rl3 fcv 0 1meg
 .meas tran fine_39 find v(units) at=39n
 .meas tran fine_199 find v(units) at=199n
 .meas tran fine_399 find v(units) at=399n
-.meas tran f11_199 find v(a_fine11) at=199n
-.meas tran f12_199 find v(a_fine12) at=199n
-.meas tran f16_399 find v(a_fine16) at=399n
-.meas tran f17_399 find v(a_fine17) at=399n
+.meas tran f1_199 find v(a_fine1) at=199n
+.meas tran f2_199 find v(a_fine2) at=199n
+.meas tran f21_399 find v(a_fine21) at=399n
+.meas tran f22_399 find v(a_fine22) at=399n
 .meas tran band_100 find v(bandv) at=100n
 .meas tran fc_200 find v(fcv) at=200n
 .meas tran fc_300 find v(fcv) at=300n

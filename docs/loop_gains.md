@@ -14,50 +14,56 @@ feedback edge is 40 ps late; 1000 reference cycles (4 us).  TIE: the 4 GHz outpu
 over the last 16 reference cycles against an ideal 4.000 GHz clock with fitted phase.  Lock
 flag: from the falling edge that writes CTRL.enable, lock window W = 16, M = 4.  Settled: from
 the same edge to the last reference edge where the detector's input time error exceeds 10 ps.
+KP and KI below are the register's gains, which the loop tracks at once locked; until the lock
+flag rises the logic runs at four times each (the gear shift, rtl/asrota_ctrl.sv).  Runs made
+while choosing the gear (dT 0.08, 0.12 and 0.16 ps; KP 16, KI 32; starts of +-20 to +-80 ps and
++-3 to +-5 units; lock window W = 8, M = 3) gave, for the largest lock-flag time over those
+starts: four times KP and KI 45 to 53 cycles, twice KP and KI 85 to 101, twice KP with four
+times KI 85 to 125; twice KP with eight times KI did not lock.
 
 | dT (ps/unit) | KP (1/16 unit) | KI (1/256 unit) | TIE p-p, last 16 ref cycles (ps) | detector error p-p, last 32 (ps) | lock flag (ns) | settled to +-10 ps (ns) | locked at end |
 |---|---|---|---|---|---|---|---|
-| 0.05 | 8 | 8 | 1.60 | 1.53 | 1876 | 1612 | 1 |
-| 0.05 | 8 | 16 | 1.68 | 1.53 | 1300 | 1008 | 1 |
-| 0.05 | 8 | 32 | 1.68 | 1.60 | 1236 | 932 | 1 |
-| 0.05 | 16 | 8 | 2.24 | 1.30 | 916 | 656 | 1 |
-| 0.05 | 16 | 16 | 2.08 | 1.28 | 660 | 404 | 1 |
-| 0.05 | 16 | 32 | 2.08 | 1.21 | 532 | 364 | 1 |
-| 0.05 | 32 | 8 | 3.85 | 2.13 | 532 | 364 | 1 |
-| 0.05 | 32 | 16 | 3.52 | 2.06 | 404 | 244 | 1 |
-| 0.05 | 32 | 32 | 3.68 | 2.02 | 340 | 188 | 1 |
-| 0.1 | 8 | 8 | 3.35 | 3.05 | 1684 | 1456 | 1 |
-| 0.1 | 8 | 16 | 3.85 | 3.05 | 1172 | 888 | 1 |
-| 0.1 | 8 | 32 | 3.53 | 3.02 | 1044 | 824 | 1 |
-| 0.1 | 16 | 8 | 4.16 | 2.56 | 852 | 592 | 1 |
-| 0.1 | 16 | 16 | 4.16 | 2.56 | 532 | 340 | 1 |
-| 0.1 | 16 | 32 | 4.16 | 2.56 | 404 | 256 | 1 |
-| 0.1 | 32 | 8 | 7.70 | 4.25 | 468 | 320 | 1 |
-| 0.1 | 32 | 16 | 7.36 | 4.17 | 340 | 192 | 1 |
-| 0.1 | 32 | 32 | 7.36 | 4.05 | 276 | 132 | 1 |
-| 0.15 | 8 | 8 | 5.29 | 4.14 | 1556 | 1392 | 1 |
-| 0.15 | 8 | 16 | 5.29 | 4.53 | 1108 | 916 | 1 |
-| 0.15 | 8 | 32 | 3.84 | 3.81 | 852 | 684 | 1 |
-| 0.15 | 16 | 8 | 6.74 | 4.00 | 788 | 624 | 1 |
-| 0.15 | 16 | 16 | 6.67 | 3.85 | 532 | 320 | 1 |
-| 0.15 | 16 | 32 | 6.24 | 3.64 | 404 | 224 | 1 |
-| 0.15 | 32 | 8 | 15.19 | 10.45 | 468 | 328 | 1 |
-| 0.15 | 32 | 16 | 11.04 | 6.25 | 340 | 200 | 1 |
-| 0.15 | 32 | 32 | 15.98 | 10.68 | 276 | 132 | 1 |
-| 0.2 | 8 | 8 | 6.70 | 6.11 | 1492 | 1316 | 1 |
-| 0.2 | 8 | 16 | 6.05 | 5.46 | 980 | 768 | 1 |
-| 0.2 | 8 | 32 | 5.76 | 5.49 | 788 | 620 | 1 |
-| 0.2 | 16 | 8 | 8.99 | 5.32 | 724 | 564 | 1 |
-| 0.2 | 16 | 16 | 8.99 | 5.24 | 532 | 372 | 1 |
-| 0.2 | 16 | 32 | 8.32 | 4.87 | 340 | 224 | 1 |
-| 0.2 | 32 | 8 | 15.16 | 8.35 | 468 | 392 | 1 |
-| 0.2 | 32 | 16 | 14.73 | 8.34 | 340 | 188 | 1 |
-| 0.2 | 32 | 32 | 14.73 | 8.17 | 276 | 124 | 1 |
+| 0.05 | 8 | 8 | 1.68 | 1.53 | 340 | 188 | 1 |
+| 0.05 | 8 | 16 | 1.93 | 1.53 | 276 | 144 | 1 |
+| 0.05 | 8 | 32 | 2.56 | 2.00 | 340 | 196 | 1 |
+| 0.05 | 16 | 8 | 2.24 | 1.34 | 212 | 40 | 1 |
+| 0.05 | 16 | 16 | 2.08 | 1.69 | 212 | 76 | 1 |
+| 0.05 | 16 | 32 | 2.08 | 1.21 | 212 | 40 | 1 |
+| 0.05 | 32 | 8 | 3.85 | 2.11 | 148 | 124 | 1 |
+| 0.05 | 32 | 16 | 3.68 | 2.08 | 212 | 76 | 1 |
+| 0.05 | 32 | 32 | 3.82 | 2.08 | 148 | 52 | 1 |
+| 0.1 | 8 | 8 | 3.52 | 2.73 | 276 | 132 | 1 |
+| 0.1 | 8 | 16 | 3.04 | 2.74 | 276 | 104 | 1 |
+| 0.1 | 8 | 32 | 3.04 | 2.25 | 212 | 92 | 1 |
+| 0.1 | 16 | 8 | 4.16 | 2.56 | 148 | 224 | 1 |
+| 0.1 | 16 | 16 | 4.16 | 2.43 | 148 | 32 | 1 |
+| 0.1 | 16 | 32 | 4.16 | 2.56 | 148 | 32 | 1 |
+| 0.1 | 32 | 8 | 7.70 | 4.25 | 148 | 348 | 1 |
+| 0.1 | 32 | 16 | 7.70 | 4.25 | 148 | 144 | 1 |
+| 0.1 | 32 | 32 | 7.36 | 4.05 | 148 | 164 | 1 |
+| 0.15 | 8 | 8 | 5.03 | 4.53 | 276 | 132 | 1 |
+| 0.15 | 8 | 16 | 5.03 | 4.53 | 212 | 100 | 1 |
+| 0.15 | 8 | 32 | 5.06 | 3.88 | 212 | 84 | 1 |
+| 0.15 | 16 | 8 | 8.84 | 5.71 | 148 | 308 | 1 |
+| 0.15 | 16 | 16 | 6.24 | 3.85 | 148 | 100 | 1 |
+| 0.15 | 16 | 32 | 6.24 | 3.64 | 148 | 108 | 1 |
+| 0.15 | 32 | 8 | 14.67 | 10.45 | 148 | 340 | 1 |
+| 0.15 | 32 | 16 | 11.04 | 6.25 | 148 | 148 | 1 |
+| 0.15 | 32 | 32 | 11.04 | 6.10 | 148 | 172 | 1 |
+| 0.2 | 8 | 8 | 6.05 | 5.46 | 276 | 124 | 1 |
+| 0.2 | 8 | 16 | 7.05 | 6.03 | 212 | 88 | 1 |
+| 0.2 | 8 | 32 | 5.76 | 5.49 | 212 | 84 | 1 |
+| 0.2 | 16 | 8 | 8.99 | 5.13 | 148 | 344 | 1 |
+| 0.2 | 16 | 16 | 9.89 | 7.25 | 148 | 152 | 1 |
+| 0.2 | 16 | 32 | 8.32 | 5.13 | 148 | 92 | 1 |
+| 0.2 | 32 | 8 | 20.27 | 13.90 | 148 | 376 | 1 |
+| 0.2 | 32 | 16 | 14.73 | 13.44 | 148 | 148 | 1 |
+| 0.2 | 32 | 32 | 14.73 | 8.17 | 148 | 156 | 1 |
 
-Rows within the specification's 8 ps (TIE p-p, a transistor row; here the model's noiseless figure) and locked at the end: 27 of 36.
+Rows within the specification's 8 ps (TIE p-p, a transistor row; here the model's noiseless figure) and locked at the end: 26 of 36.
 
-At the default gains (KP = 16, one fine unit; KI = 16, 1/16 unit): TIE p-p 2.08 ps at dT = 0.05 ps, 4.16 ps at dT = 0.1 ps, 6.67 ps at dT = 0.15 ps, 8.99 ps at dT = 0.2 ps; lock flag 660 ns, 532 ns, 532 ns, 532 ns.
+At the default gains (KP = 16, one fine unit; KI = 16, 1/16 unit): TIE p-p 2.08 ps at dT = 0.05 ps, 4.16 ps at dT = 0.1 ps, 6.24 ps at dT = 0.15 ps, 9.89 ps at dT = 0.2 ps; lock flag 212 ns, 148 ns, 148 ns, 148 ns.
 
-KP = 32 gives the largest limit cycle: up to 15.98 ps (dT = 0.15 ps, KI = 32).  KP = 8 halves the proportional kick but locks slowest.
+KP = 32 gives the largest limit cycle: up to 20.27 ps (dT = 0.2 ps, KI = 8).  KP = 8 halves the proportional kick but locks slowest.
 
-The defaults keep the TIE within 8 ps for dT up to 0.15 ps per fine unit (the fine-step target is 0.1 ps) and raise the lock flag within 660 ns of enable, inside the specification's 2 us (that row is the model's and includes band search, not built yet).
+The defaults keep the TIE within 8 ps for dT up to 0.15 ps per fine unit (the fine-step target is 0.1 ps) and raise the lock flag within 212 ns of enable, inside the specification's 2 us (that row is the model's and includes band search, not built yet).

@@ -11,7 +11,7 @@ Unused bits read 0 and ignore writes; addresses 0x9 to 0xF read 0.
 | 0x0 | CTRL | rw | [0] enable | 0 | 1 starts the sequencer (load presets, release the divider while the DCO is parked, start the DCO, close the loop); 0 stops the DCO (en_dco = 0, div_rstb = 0) |
 | | | | [1] open_loop | 0 | 1 holds the codes: the filter and lock detection stop; a write to BAND or FINE then loads that preset into the codes one cycle later |
 | 0x1 | RATIO | rw | [5:0] fc | 0x05 (ratio 3) | drives `fc[5:0]` of the phase divider directly; the divider takes a new code at a safe state of its own. Codes: table below |
-| 0x2 | GAIN | rw | [7:0] KP | 16 (one fine unit) | proportional gain, in 1/16 fine unit per reference cycle |
+| 0x2 | GAIN | rw | [7:0] KP | 16 (one fine unit) | proportional gain, in 1/16 fine unit per reference cycle; until the lock flag rises the filter runs at four times KP and four times KI, each saturated at 255 (gear shift) |
 | | | | [15:8] KI | 16 (1/16 fine unit) | integral gain, in 1/256 fine unit per reference cycle |
 | 0x3 | LOCKWIN | rw | [7:0] W | 16 | lock window in reference cycles (0 means 256) |
 | | | | [15:8] M | 4 | detector transitions a window needs for lock |
