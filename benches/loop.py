@@ -37,6 +37,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from asrota_bench import loop_measure as lm  # noqa: E402
 from asrota_bench import measure as m  # noqa: E402
 from asrota_bench import spice  # noqa: E402
+import dco_deck  # noqa: E402
 
 ROOT = spice.ROOT
 COSIM = ROOT / "build" / "cosim" / "asrota_cosim.so"
@@ -50,10 +51,10 @@ R_LOGIC = 2e3           # logic output driver resistance (ohm, times rscale)
 T_LOGIC = 15e-12        # logic output edges (dac_bridge)
 C_PIN = 0.5e-15         # logic input pin load (F, times cscale)
 T_RSTN = 2.5e-9         # rst_n rises (the supply is up at 1 ns)
-CYCLES = 84             # reference cycles simulated after rst_n
+CYCLES = 88             # reference cycles simulated after rst_n
 ENABLE_CYCLE = 2        # the two preset writes go on cycles 0 and 1 (one write a cycle)
 RUN_AFTER = 5           # the sequencer: div_rstb at +2, en_dco at +3, loop closed at +5
-RATIO_CHANGE = 74       # cycle (after rst_n) whose falling edge writes ratio 24
+RATIO_CHANGE = 78       # cycle (after rst_n) whose falling edge writes ratio 24
 FINE_OFF = 3            # preset fine word: units off the code nearest 4.0 GHz
 HOLD = 32               # cycles the lock rows hold
 JITTER_CYCLES = 16      # cycles of the jitter window
@@ -94,7 +95,8 @@ def regs_hex(band: int, fine_units: int) -> str:
 
 def deck(header: str, t_stop: float) -> str:
     L = ["* Asrota closed loop on transistors, logic under d_cosim (made by benches/loop.py)",
-         header, spice.leaf_netlist_text(), spice.parents_text(),
+         # nominal run: parallel instances merged (exact, benches/dco_deck.py merge_parallel)
+         header, dco_deck.merge_parallel(spice.leaf_netlist_text()), spice.parents_text(),
          ".option method=trap",
          # power-up: the supply ramps in 1 ns and the run starts from all nodes at 0 (uic);
          # an operating point of the mixed deck is not defined before the logic has run
