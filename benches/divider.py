@@ -80,10 +80,13 @@ def schedule(chain, t_dco):
     """[(t_change, ratio, fc, t_wait, t_end)]: the code changes at t_change (the first at reset
     release).  The divider takes a code at its next output rising edge but one mux cycle, so
     every rising edge from t_change + t_wait on (t_wait = two DCO periods plus 0.1 ns) starts
-    a period of the new ratio; the first such edge comes at most one old period later.  The
-    next change comes once four new periods can have ended (after reset release, the first
-    rising edge is allowed T_RST_LATENCY instead of an old period).  t_dco is the DCO period of a
-    short run of the ring alone (pre_run), with 1 % added."""
+    a period of the new ratio.  The divider may take the code before t_change + t_wait, and the
+    measure then starts from the next rising edge, so the first measured edge comes at most the
+    longer of the old and the new period after t_change + t_wait.  The next change comes once
+    four new periods can have ended after that (after reset release, the first rising edge is
+    allowed T_RST_LATENCY instead of an old period).  t_dco is the DCO period of a short run of
+    the ring alone (pre_run), with 1 % added.  (The first cut allowed only the old period and
+    ran out of time at 3 to 23: docs/failures/divider-bench-schedule.md.)"""
     tp = t_dco * 1.01
     wait = 2 * t_dco + 0.1e-9
     out = []
@@ -92,7 +95,7 @@ def schedule(chain, t_dco):
     for k, (ratio, fc) in enumerate(chain):
         last = k == len(chain) - 1
         old = T_RST_LATENCY if prev is None else prev * tp
-        dur = wait + old + (2 if last else 4) * ratio * tp + 0.2e-9
+        dur = wait + max(old, ratio * tp) + (2 if last else 4) * ratio * tp + 0.2e-9
         out.append((t, ratio, fc, wait, t + dur))
         t += dur
         prev = ratio
