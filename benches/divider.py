@@ -190,7 +190,7 @@ def run_chain(idx, chain, dco, t_dco):
     t_stop = sched[-1][4]
     folder = spice.run_folder(f"divider_chain{idx}")
     t0 = time.time()
-    spice.run(deck(sched, t_stop, dco), folder, name="deck", minutes=90, needs=["wave.txt"])
+    spice.run(deck(sched, t_stop, dco), folder, name="deck", minutes=140, needs=["wave.txt"])
     w = spice.read_wrdata(folder / "wave.txt", ["q0", "clk_out"])
     return sched, w, time.time() - t0
 

@@ -156,6 +156,8 @@ def deck(header: str, t_stop: float) -> str:
     L.append("Rl_units units 0 1meg")
     L.append(".control")
     L.append("set wr_singlescale")
+    # keep only what the bench reads: memory of a run stays small (the solution is the same)
+    L.append("save ref fb clk_4g clk_fab locked up units")
     L.append(f"tran {T_STEP:.4g} {t_stop:.6g} 0 {T_STEP:.4g} uic")
     L.append("wrdata loop_wave.txt v(ref) v(fb) v(clk_4g) v(clk_fab) v(locked) v(up) v(units)")
     L.append("quit")
@@ -181,7 +183,7 @@ def main() -> None:
     start = time.time()
     try:
         spice.run(deck(spice.header_text(), t_stop), folder, "loop",
-                  minutes=float(os.environ.get("ASROTA_LOOP_MINUTES", 95)), needs=["loop_wave.txt"])
+                  minutes=float(os.environ.get("ASROTA_LOOP_MINUTES", 145)), needs=["loop_wave.txt"])
         w = spice.read_wrdata(folder / "loop_wave.txt", ["ref", "fb", "clk_4g", "clk_fab", "locked", "up", "units"])
     except spice.SimError as error:
         spice.fail(str(error))

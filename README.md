@@ -25,7 +25,35 @@ Blocks, ports and conventions: docs/architecture.md. Register map: docs/register
 
 ## Results
 
-RESULTS_TABLE
+Schematic figures (transistors with estimated wire loads) from `signoff sim signoff/asrota.toml
+BENCH --corner CORNER` runs of 2026-12-18 at the project state of this README; no figure here
+is from the model or from a layout.  The loop runs are noiseless: their jitter is
+deterministic, never random jitter.  Bench times are wall-clock with other runs on the cores.
+
+| row | figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
+|---|---|---|---|---|---|
+| dco_reaches_low | dco.f_min_ghz (GHz) | 2.67 | 1.38 | **3.98** | at most 3.6 |
+| dco_reaches_high | dco.f_max_ghz (GHz) | 7.42 | 5.22 | 9.86 | at least 4.4 |
+| band_overlap | dco.band_overlap_pct (%) | **-4.6** | **4.7** | **-7.4** | at least 20 |
+| phase_spacing | dco.phase_error_ps (ps) | 3.06 | 3.21 | 2.84 | at most 4 |
+| mismatch_seeds | dco.mismatch_seeds | 30 | 30 | 30 | at least 30 |
+| ratio_period | divider.period_error_pct (%) | 0.064 | 0.083 | 0.022 | at most 0.5 |
+| ratio_count | divider.ratios | 33 | 33 | 33 | at least 33 |
+| ratio_change_phase | divider.min_phase_pct (%) | 48.7 | 48.5 | 49.0 | at least 40 |
+| lock_typical | loop.locked | 1 | (tt only) | (tt only) | 1 |
+| lock_corners | loop.locked | 1 | 1 | **0** | 1 |
+| det_jitter | loop.jitter_pp_ps (ps) | 7.76 | **10.58** | 4.23 | at most 8 |
+| (no row) | loop.lock_ns (ns) | 182 | 182 | 246 | |
+| (no row) | loop.start_error_ps (ps) | 83.9 | 174.5 | 32.0 | |
+| (no row) | dco.kfine_mhz, dco.kband_mhz (MHz a code) | -1.89, -43.0 | -3.00, -59.4 | -1.21, -32.6 | |
+| (no row) | dco.lock_band, dco.lock_fine | 47, 17 | 15, 14 | 95, 12 | |
+
+Bold: missed; it stands in `signoff/pending` with its reason.  Bench times at tt_0p70_25c:
+dco 8.8 min (four runs side by side), divider 49 min (two chains side by side), loop 81 min
+(one ngspice thread).  The rows of the phase-domain model, the power bench, the logic bench
+and the flow are not built yet (signoff/pending).  Plots: docs/plots/dco_tuning.png (tuning
+curves by band, the three DCO bench runs) and docs/plots/lock_transient.png (the loop run at
+tt_0p70_25c).  Details: docs/dco.md, docs/phdiv.md, docs/loop.md.
 
 Each figure names the run that made it and whether it comes from the transistors (schematic
 with estimated wire loads) or the model. Figures not met, and parts not built yet, stand in

@@ -73,3 +73,30 @@ The bench's cell list in signoff/asrota.toml does not name div16, so the bench a
 circuits/div16.sp to its netlist and says so in its output.  The dummies in dco_core and the
 bench's own gate loads carry no offsets in the mismatch runs (they are loads; only the leaf
 cells' transistors get delvtrand).
+
+## Results
+
+DCO bench runs of 2026-12-18 (schematic, `signoff sim signoff/asrota.toml dco --corner ...`;
+8.8 min at tt with four runs side by side, 9.8 and 10.1 min at ss and ff with two):
+
+| figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
+|---|---|---|---|---|
+| f_min_ghz, gap-free range holding 4.0 GHz | 2.67 | 1.38 | 3.98 (missed) | at most 3.6 |
+| f_max_ghz | 7.42 | 5.22 | 9.86 | at least 4.4 |
+| band_overlap_pct, worst adjacent pair | -4.6 (missed) | 4.7 (missed) | -7.4 (missed) | at least 20 |
+| phase_error_ps, 30 seeds, untrimmed | 3.06 | 3.21 | 2.84 | at most 4 |
+| kfine_mhz (fit over the lock band's 33 codes) | -1.89 | -3.00 | -1.21 | |
+| kdsm_mhz (one step) | -2.31 | -5.06 | -6.87 | |
+| kband_mhz | -43.0 | -59.4 | -32.6 | |
+| lock band, lock fine | 47, 17 | 15, 14 | 95, 12 | |
+
+The band overlap misses at every corner, worst at the major carry from band 95 to band 96
+(tt and ss; at ff the same pair's edge codes differ by about 0.1 ps between the band-table run
+and the fine-sweep run, the history of the switched loads); the other worst pairs are the
+major carries too (63, 79, 111, 123) at 11 to 18 %.  The binary weights were calibrated at tt
+(sizing/size_dco.py majors) and the fine span is only about 1.4 band steps, so the carries'
+errors at the other corners eat the overlap; at ff the gap at 95 to 96 is also where the
+gap-free range ends (3.98 GHz).  kdsm, one step of one run, reads larger than kfine at ss and
+ff: the same history of the switched loads (about 0.05 ps) weighs more against a single step.
+Next (not done): sub-binary band weights with margin at every carry over the corners and a
+wider fine span.  docs/plots/dco_tuning.png shows the three band tables.
