@@ -50,7 +50,10 @@ deterministic, never random jitter.  Bench times are wall-clock with other runs 
 
 Bold: missed; it stands in `signoff/pending` with its reason.  Bench times at tt_0p70_25c:
 dco 8.8 min (four runs side by side), divider 49 min (two chains side by side), loop 81 min
-(one ngspice thread).  The rows of the phase-domain model, the power bench, the logic bench
+(one ngspice thread).  In CI (`.ci/run` on a clean clone of the commit that added this table,
+2026-12-19 01:19 to 03:10, every bench at every corner at once on the 8 cores) the benches
+printed the same figures; there the DCO bench took 21 min a corner, the divider chains 50 to
+59 min and the loop 84 to 90 min, and the spec check 6412 s.  The rows of the phase-domain model, the power bench, the logic bench
 and the flow are not built yet (signoff/pending).  Plots: docs/plots/dco_tuning.png (tuning
 curves by band, the three DCO bench runs) and docs/plots/lock_transient.png (the loop run at
 tt_0p70_25c).  Details: docs/dco.md, docs/phdiv.md, docs/loop.md.
