@@ -35,8 +35,9 @@ dco:
 divider:
 	signoff sim $(CONFIG) divider --corner $(CORNER)
 
+# -j 9: every bench at every corner at once, as .ci/run does (docs/failures/ci-over-time.md)
 signoff: build
-	signoff run $(CONFIG)
+	signoff run -j 9 $(CONFIG)
 
 clean:
 	rm -rf build _obj_dir

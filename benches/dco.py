@@ -78,7 +78,7 @@ def code_run(name, header, netlist, codes, periods, steps=50, guard=GUARD):
 
     def task():
         folder = spice.run_folder(name)
-        spice.run(deck, folder, needs=["wave.txt"])
+        spice.run(deck, folder, needs=["wave.txt"], nice=spice.SIDE_NICE)
         return dm.periods_from_wave(folder / "wave.txt", PHASES, vdd, win)
     return task
 
@@ -93,7 +93,7 @@ def phase_run(seed, header, netlist, band, fine, period):
 
     def task():
         folder = spice.run_folder(f"dco_phase_seed{seed}")
-        spice.run(deck, folder, needs=["wave.txt"])
+        spice.run(deck, folder, needs=["wave.txt"], nice=spice.SIDE_NICE)
         return dm.phase_error_from_wave(folder / "wave.txt", PHASES, vdd)
     return task
 
@@ -115,7 +115,7 @@ def main() -> int:
     mism = spice.with_mismatch(netlist)
     # nominal runs: parallel instances merged (exact for BSIM-CMG, 1.5x faster); the mismatch
     # runs keep every instance with its own offset
-    nominal = dco_deck.merge_parallel(netlist)
+    nominal = spice.merge_parallel(netlist)
     for b in dco_deck.stand_ins():
         spice.note(f"{b} is not built yet: an equivalent MOS gate load stands in for its input")
     out_dir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "benches")

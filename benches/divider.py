@@ -3,10 +3,12 @@
 (phdiv) at frozen DCO codes, nominal devices; clk_fab through an outbuf into its stated 10 fF.
 
 The ratio code fc[5:0] comes from bench sources (PWL with real edges behind a source
-resistance).  Two chains of ratio changes (spice.run_many, one ngspice thread each) walk all
-33 ratios of the register map; chain A starts 24 -> 3, chain B starts 3 -> 24, and each chain
-ends by leaving its last measured ratio, so every ratio is entered and left at least once and
-3 -> 24 and 24 -> 3 are both in.
+resistance).  Four chains of ratio changes (spice.run_many, one ngspice thread each) walk all
+33 ratios of the register map; chain 0 starts 24 -> 3, chain 1 starts 3 -> 24, chains 2 and 3
+start from ratio 3, and each chain ends by leaving its last measured ratio, so every ratio is
+entered and left at least once and 3 -> 24 and 24 -> 3 are both in.  Nominal devices:
+parallel one-fin instances are merged into one instance each (exact for BSIM-CMG,
+benches/asrota_bench/spice.py merge_parallel), as in the loop bench.
 
 Figures (benches/divider_measure.py):
   period_error_pct  worst over all 33 ratios of |mean clk_fab period over four output periods -
@@ -61,19 +63,23 @@ def codes() -> dict:
     return {**FALLBACK_CODES, "source": "fallback"}
 
 
-def chains() -> list[list[tuple[float, int]]]:
-    """Two chains of (ratio, fc), zigzag between slow and fast ratios."""
+N_CHAINS = 4
+
+
+def chains(n: int = N_CHAINS) -> list[list[tuple[float, int]]]:
+    """n chains (n >= 2) of (ratio, fc), zigzag between slow and fast ratios.  Chain 0 holds
+    24 -> 3, chain 1 holds 3 -> 24; the others start at ratio 3 (the cheapest start) and end by
+    leaving their last pair for ratio 3."""
     rows = [(float(r), fc) for r, fc, *_ in ratio_table.table()]
     by = dict(rows)
     mid = [r for r, _ in rows if r not in (3.0, 24.0)]
     highs, lows = mid[::-1][:(len(mid) + 1) // 2], mid[:len(mid) // 2]
-    a, b = [], []
+    parts = [[] for _ in range(n)]
     for i, h in enumerate(highs):      # pairs (slow, fast) dealt to the chains in turn
-        pair = [h] + ([lows[i]] if i < len(lows) else [])
-        (a if i % 2 == 0 else b).extend(pair)
-    ca = [24.0, 3.0] + a + [3.0]
-    cb = [3.0, 24.0] + b + [24.0]
-    return [[(r, by[r]) for r in c] for c in (ca, cb)]
+        parts[i % n].extend([h] + ([lows[i]] if i < len(lows) else []))
+    out = [[24.0, 3.0] + parts[0] + [3.0], [3.0, 24.0] + parts[1] + [24.0]]
+    out += [[3.0] + p + [3.0] for p in parts[2:]]
+    return [[(r, by[r]) for r in c] for c in out]
 
 
 def schedule(chain, t_dco):
@@ -118,7 +124,9 @@ def _pwl_bit(sched, bit):
 
 def deck(sched, t_stop, dco, divider=True):
     L = ["* Asrota divider bench: dco_core and phdiv at frozen codes (made by benches/divider.py)",
-         spice.header_text(), spice.leaf_netlist_text(), spice.parents_text()]
+         # nominal run: parallel instances merged (exact, benches/asrota_bench/spice.py merge_parallel)
+         spice.header_text(), spice.merge_parallel(spice.leaf_netlist_text()),
+         spice.parents_text()]
     L.append("Vdd vdd 0 {vdd}")
     L.append("Vss vss 0 0")
     L.append(f"* frozen DCO codes: band {dco['band']}, fine {dco['fine']} ({dco['source']}), dsm 0")
@@ -178,8 +186,8 @@ def pre_run(dco, vdd):
     """DCO period at the frozen codes from a short run of the ring alone (for the schedule;
     the figures use the DCO period measured in each chain's own run)."""
     folder = spice.run_folder("divider_dco")
-    spice.run(deck([], 3e-9, dco, divider=False), folder, name="deck", minutes=20,
-              needs=["wave.txt"])
+    spice.run(deck([], 3e-9, dco, divider=False), folder, name="deck", needs=["wave.txt"],
+              nice=spice.SIDE_NICE)
     w = spice.read_wrdata(folder / "wave.txt", ["q0"])
     sel = w["time"] > 1e-9
     return 1.0 / measure.frequency(w["time"][sel], w["q0"][sel], vdd, skip=2)
@@ -190,7 +198,8 @@ def run_chain(idx, chain, dco, t_dco):
     t_stop = sched[-1][4]
     folder = spice.run_folder(f"divider_chain{idx}")
     t0 = time.time()
-    spice.run(deck(sched, t_stop, dco), folder, name="deck", minutes=140, needs=["wave.txt"])
+    spice.run(deck(sched, t_stop, dco), folder, name="deck", needs=["wave.txt"],
+              nice=spice.SIDE_NICE)
     w = spice.read_wrdata(folder / "wave.txt", ["q0", "clk_out"])
     return sched, w, time.time() - t0
 
@@ -212,7 +221,7 @@ def main() -> int:
         spice.note("short chains (DIVIDER_QUICK): not the full 33 ratios")
     try:
         results = spice.run_many([lambda i=i, c=c: run_chain(i, c, dco, t_pre) for i, c in enumerate(cs)],
-                                 workers=min(spice.jobs(), len(cs)))
+                                 workers=len(cs))   # one ngspice thread a chain
     except spice.SimError as error:
         spice.fail(str(error))
         return 1

@@ -25,7 +25,6 @@ Prints (the row comments of the specification's limits define them):
 from __future__ import annotations
 
 import csv
-import os
 import sys
 import time
 import tomllib
@@ -37,7 +36,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from asrota_bench import loop_measure as lm  # noqa: E402
 from asrota_bench import measure as m  # noqa: E402
 from asrota_bench import spice  # noqa: E402
-import dco_deck  # noqa: E402
 
 ROOT = spice.ROOT
 COSIM = ROOT / "build" / "cosim" / "asrota_cosim.so"
@@ -95,8 +93,8 @@ def regs_hex(band: int, fine_units: int) -> str:
 
 def deck(header: str, t_stop: float) -> str:
     L = ["* Asrota closed loop on transistors, logic under d_cosim (made by benches/loop.py)",
-         # nominal run: parallel instances merged (exact, benches/dco_deck.py merge_parallel)
-         header, dco_deck.merge_parallel(spice.leaf_netlist_text()), spice.parents_text(),
+         # nominal run: parallel instances merged (exact, benches/asrota_bench/spice.py merge_parallel)
+         header, spice.merge_parallel(spice.leaf_netlist_text()), spice.parents_text(),
          ".option method=trap",
          # power-up: the supply ramps in 1 ns and the run starts from all nodes at 0 (uic);
          # an operating point of the mixed deck is not defined before the logic has run
@@ -183,7 +181,7 @@ def main() -> None:
     start = time.time()
     try:
         spice.run(deck(spice.header_text(), t_stop), folder, "loop",
-                  minutes=float(os.environ.get("ASROTA_LOOP_MINUTES", 145)), needs=["loop_wave.txt"])
+                  needs=["loop_wave.txt"])
         w = spice.read_wrdata(folder / "loop_wave.txt", ["ref", "fb", "clk_4g", "clk_fab", "locked", "up", "units"])
     except spice.SimError as error:
         spice.fail(str(error))

@@ -12,7 +12,9 @@ and the new phase's next rising edge (T - nstep*T/8 later).  The order the rotat
   old pull-down off < new pull-up on (order margin a = sb<j> fall - s<k> fall),
   new pull-up on < old pull-up off (b = sb<k> rise - sb<j> fall: no gap in the pull-up),
   old pull-up off and new pull-down on before the new phase rises (c, d),
-and it prints the smallest of each over all switches, with the output periods.
+and it prints the smallest of each over all switches, with the output periods, and the share
+of the time (from 0.5 ns on) with exactly one nmos enable s<k> high and with two: the rotator
+must stay one-hot apart from the hand-overs (docs/failures/phdiv-keeper-two-hot.md).
 
 Run: python3 sizing/size_phdiv.py [corner ...]   (default: the three corners, two at a time)
 Run folders: build/benches/size_phdiv_<corner>_<fc>; nothing there is kept.
@@ -34,6 +36,9 @@ T = 250e-12
 CORNERS = ["ss_0p665_100c", "tt_0p70_25c", "ff_0p735_0c"]
 CASES = {0x05: 2, 0x0E: 1}          # fc: nstep
 T_STOP = 6e-9
+# Switches before T_SKIP are left out: the start, where the reset is released at 0.32 ns
+# and the code registers take fc at the first output edge after it.
+T_SKIP = 1e-9
 
 
 def dev(name, d, g, s, b, model, nf):
@@ -93,7 +98,7 @@ def analyse(w, vdd, nstep):
     for k in range(8):
         j = (k - nstep) % 8
         for tk in s_dn[k]:                       # old slice k turns off at tk
-            if tk < 1e-9:
+            if tk < T_SKIP:
                 continue
             t0 = rise[k][rise[k] < tk]
             if t0.size == 0:
@@ -113,7 +118,11 @@ def analyse(w, vdd, nstep):
     d = min(r["p_new_rise"] - r["s_new_on"] for r in rows)
     late = max(r["sb_old_off"] for r in rows)
     per = np.diff(measure.edges(t, w["clk_out"], h, True))[2:] / T
-    return len(rows), a, b, c, d, late, per
+    sel = t > 0.5e-9
+    n_on = sum((w[f"xdiv.s{k}"][sel] > h).astype(int) for k in range(8))[:-1]
+    dt = np.diff(t[sel])
+    one, two = (float(np.sum(dt[n_on == n]) / np.sum(dt)) for n in (1, 2))
+    return len(rows), a, b, c, d, late, per, one, two
 
 
 def run(corner, fc, text, nodes):
@@ -132,13 +141,13 @@ def main() -> int:
     results = spice.run_many([lambda c=c, fc=fc, d=d: run(c, fc, *d)
                               for (c, fc), d in zip(tasks, decks)], workers=2)
     print("corner fc nstep switches order_a_ps gap_b_ps margin_c_ps margin_d_ps "
-          "last_event_ps periods/T")
+          "last_event_ps one_hot two_hot periods/T")
     for (c, fc), w in zip(tasks, results):
         vdd = next(x["vdd"] for x in __import__("tomllib").loads(spice.LIMITS.read_text())
                    ["corner"] if x["name"] == c)
-        n, a, b, cc, d, late, per = analyse(w, vdd, CASES[fc])
+        n, a, b, cc, d, late, per, one, two = analyse(w, vdd, CASES[fc])
         print(f"{c} 0x{fc:02X} {CASES[fc]} {n} {a * 1e12:.1f} {b * 1e12:.1f} {cc * 1e12:.1f} "
-              f"{d * 1e12:.1f} {late * 1e12:.1f} {np.round(per, 3).tolist()}")
+              f"{d * 1e12:.1f} {late * 1e12:.1f} {one:.3f} {two:.3f} {np.round(per, 3).tolist()}")
     return 0
 
 

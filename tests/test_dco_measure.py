@@ -176,7 +176,7 @@ def test_missing_or_garbled_output_fails(tmp_path):
 
 
 def test_merge_parallel_sums_fins_and_keeps_the_rest():
-    import dco_deck
+    from asrota_bench import spice
     net = """.subckt a x y vdd vss
 Na1 y x vss vss nmos_slvt l=20n nfin=1 adej=1e-15 asej=1e-15 pdej=1e-7 psej=1e-7
 Na2 y x vss vss nmos_slvt l=20n nfin=2 adej=2e-15 asej=2e-15 pdej=2e-7 psej=2e-7
@@ -189,7 +189,7 @@ Cw y vss 1f
 Na1 y x vss vss nmos_slvt l=20n nfin=1 adej=1e-15 asej=1e-15 pdej=1e-7 psej=1e-7
 .ends b
 """
-    out = dco_deck.merge_parallel(net)
+    out = spice.merge_parallel(net)
     lines = [ln for ln in out.splitlines() if ln.startswith("N")]
     # Na1 + Na2 merged (3 fins, areas summed); the pmos, the 40 nm device, the device with
     # an offset and the device of another subcircuit stay
@@ -204,7 +204,7 @@ Na1 y x vss vss nmos_slvt l=20n nfin=1 adej=1e-15 asej=1e-15 pdej=1e-7 psej=1e-7
 
 
 def test_merge_parallel_needs_the_areas():
-    import dco_deck
+    from asrota_bench import spice
     net = ".subckt a x y\nNa1 y x 0 0 nmos_slvt l=20n nfin=1\nNa2 y x 0 0 nmos_slvt l=20n nfin=1\n.ends a\n"
     with pytest.raises(ValueError):
-        dco_deck.merge_parallel(net)
+        spice.merge_parallel(net)

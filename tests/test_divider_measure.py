@@ -133,3 +133,24 @@ def test_change_phase_double_rise_fails():
     f2 = np.delete(f, int(np.nonzero(f < st[1])[0][-1]))   # a fall lost: two rises in a row
     with pytest.raises(MeasureError):
         dm.change_phase_share(r, f2, st[1] - 0.2e-9, 0.0)
+
+
+def test_chains_cover_every_ratio_and_both_big_changes():
+    sys.path.insert(0, str(ROOT / "benches" / "cosim"))
+    import divider
+    import ratio_table
+    every = {float(r) for r, *_ in ratio_table.table()}
+    for n in (2, 4):
+        cs = divider.chains(n)
+        assert len(cs) == n
+        ratios = [[r for r, _ in c] for c in cs]
+        assert {r for c in ratios for r in c} == every
+        steps = {(a, b) for c in ratios for a, b in zip(c[:-1], c[1:])}
+        assert (24.0, 3.0) in steps and (3.0, 24.0) in steps
+        # every ratio is entered from another ratio and left to another one
+        entered = {b for _, b in steps}
+        left = {a for a, _ in steps}
+        assert every <= entered and every <= left
+        # the code of each entry is the register map's for its ratio
+        codes = {float(r): fc for r, fc, *_ in ratio_table.table()}
+        assert all(fc == codes[r] for c in cs for r, fc in c)

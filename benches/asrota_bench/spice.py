@@ -104,6 +104,56 @@ def with_mismatch(netlist: str) -> str:
     return "\n".join(out) + "\n"
 
 
+def merge_parallel(netlist: str) -> str:
+    """For nominal runs: merge transistors drawn as parallel instances (same subcircuit, same
+    drain, gate, source, bulk, model and length, no threshold offset) into one instance with
+    the fins and junction areas summed, which BSIM-CMG scales exactly.  The cells draw wide
+    devices as several one-fin instances so that each draws its own offset in mismatch runs;
+    nominally they are one device, and fewer instances make the long runs faster.  Lines
+    with delvtrand (mismatch runs) and any other element are kept as they are."""
+    out, groups, order = [], {}, []
+
+    def flush():
+        for key in order:
+            lines = groups[key]
+            if len(lines) == 1:
+                out.append(lines[0])
+                continue
+            tot = {k: 0.0 for k in ("nfin", "adej", "asej", "pdej", "psej")}
+            for ln in lines:
+                for k in tot:
+                    m = re.search(rf"\b{k}=([-+0-9.eE]+)", ln)
+                    if not m:
+                        raise ValueError(f"parallel device without {k}: {ln}")
+                    tot[k] += float(m.group(1))
+            ln = lines[0]
+            ln = re.sub(r"\bnfin=\S+", f"nfin={int(round(tot['nfin']))}", ln)
+            for k in ("adej", "asej", "pdej", "psej"):
+                ln = re.sub(rf"\b{k}=\S+", f"{k}={tot[k]:.6g}", ln)
+            out.append(ln)
+        groups.clear()
+        order.clear()
+
+    for line in netlist.splitlines():
+        s = line.strip()
+        is_dev = re.match(r"^N\S*\s", s, re.I) and "delvtrand" not in s.lower() \
+            and "nfin=" in s
+        if is_dev:
+            f = s.split()
+            lm = re.search(r"\bl=(\S+)", s)
+            key = (tuple(f[1:6]), lm.group(1) if lm else "")
+            if key not in groups:
+                groups[key] = []
+                order.append(key)
+            groups[key].append(s)
+            continue
+        if s.lower().startswith((".subckt", ".ends")):
+            flush()
+        out.append(line)
+    flush()
+    return "\n".join(out) + "\n"
+
+
 def run_folder(name: str) -> Path:
     """A folder of its own for one ngspice run, under $SIGNOFF_DIR or build/benches."""
     base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "benches")
@@ -117,10 +167,19 @@ def spiceinit() -> str:
     return f"set num_threads=1\nosdi {osdi}\n"
 
 
-def run(deck: str, folder: Path, name: str = "deck", minutes: float = 30,
-        needs: list[str] | None = None) -> Path:
-    """Run one deck in batch mode in folder.  Raises SimError when ngspice fails, times out,
-    aborts, prints an error, or leaves any file of needs missing or empty."""
+# Niceness of the side runs (the DCO and divider benches' ngspice runs): the loop bench's one
+# long run per corner is the critical path of a whole sign-off run, where every bench runs at
+# every corner at once, so the shorter runs yield the cores to it.  It changes no result.
+SIDE_NICE = 10
+
+
+def run(deck: str, folder: Path, name: str = "deck", minutes: float | None = None,
+        needs: list[str] | None = None, nice: int = 0) -> Path:
+    """Run one deck in batch mode in folder (at the given niceness).  Raises SimError when
+    ngspice fails, aborts, prints an error, or leaves any file of needs missing or empty, and
+    when it runs longer than `minutes` if that is given.  The benches give none: under signoff
+    the bench's own time-out (signoff/asrota.toml) ends a run that hangs, and a wall-clock limit
+    inside would fail a sound run on a slower or busier machine."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / f"{name}.sp").write_text(deck)
@@ -128,9 +187,13 @@ def run(deck: str, folder: Path, name: str = "deck", minutes: float = 30,
     for stale in needs or []:
         (folder / stale).unlink(missing_ok=True)
     try:
-        proc = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"], cwd=folder,
+        argv = ["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"]
+        if nice:
+            argv = ["nice", "-n", str(int(nice))] + argv
+        proc = subprocess.run(argv, cwd=folder,
                               stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, timeout=minutes * 60)
+                              stderr=subprocess.STDOUT,
+                              timeout=None if minutes is None else minutes * 60)
     except FileNotFoundError:
         raise SimError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:

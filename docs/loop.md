@@ -74,3 +74,8 @@ so the flag (and with it the gear change) comes after the last 32 cycles have be
 in signoff/pending with these figures.
 
 ![lock transient](plots/lock_transient.png)
+
+A second start, from a stored lock point (the loop's own settled fine word plus three units),
+was tried on 2026-12-19: ss and ff locked, tt lost lock right after the gear shift; it was not
+adopted (docs/failures/loop-gear-exit-lock-lost.md).  Those runs had the rotator candidate of
+docs/failures/phdiv-keeper-two-hot.md, which is not yet in circuits/rotator.sp.

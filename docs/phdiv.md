@@ -114,8 +114,65 @@ resistor into a phbuf-like inverter, 4x wire load on each bus node):
 
 ## Switch timing
 
-SWITCH_TIMING
+Design runs `python3 sizing/size_phdiv.py` of 2026-12-19 (schematic, phdiv alone, driven by
+the bench-only eight-phase source above).  Times from the old phase's rising edge; a is the
+new pmos enable's fall minus the old nmos enable's fall (pull-down hand-over before pull-up),
+b the old pmos enable's rise minus the new one's fall (no gap in the pull-up), c and d the
+new phase's next rising edge minus the old pmos enable's rise and minus the new nmos
+enable's rise (the switch is over in time); smallest over all switches after the first ns.
+The shares are of the time from 0.5 ns on with one and with two nmos enables high.
+
+circuits/rotator.sp as it is (keeper fed from sb<j>):
+
+| corner | fc (step) | switches | a (ps) | b (ps) | c (ps) | d (ps) | last event (ps) | one on | two on | periods / T |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_0p665_100c | 0x05 (2) | 27 | 8.4 | 48.0 | 49.5 | 107.0 | 138.0 | 100.0 % | 0.0 % | all 3.0 |
+| ss_0p665_100c | 0x0E (1) | 23 | 8.6 | 46.0 | 78.2 | 136.0 | 140.5 | 100.0 % | 0.0 % | all 5.25 |
+| tt_0p70_25c | 0x05 (2) | 27 | 2.0 | 44.6 | 74.3 | 126.1 | 113.2 | 97.0 % | 3.0 % | all 3.0 |
+| tt_0p70_25c | 0x0E (1) | 23 | 2.1 | 44.5 | 105.2 | 157.2 | 113.5 | 97.0 % | 3.0 % | all 5.25 |
+| ff_0p735_0c | 0x05 (2) | 27 | 558.0 | -509.5 | 105.7 | -398.1 | 81.8 | 4.3 % | 90.7 % | all 3.0 |
+| ff_0p735_0c | 0x0E (1) | 23 | -4.2 | 52.9 | 111.5 | 170.5 | 107.2 | 95.5 % | 4.5 % | all 5.25 |
+
+At ff with a step of two the rotator is two-hot (two nmos enables high 90.7 % of the time) and
+the margins of that row are not those of a one-hot switch: the keeper fed from the slowly
+rising sb<j> restores the old select once gck falls (docs/failures/phdiv-keeper-two-hot.md).
+The other rows are one-hot apart from the hand-overs.
+
+The candidate fix (each keeper fed by its own slvt one-fin inverter, s<j> to kb<j>; 170
+devices in the rotator), not yet in circuits/rotator.sp:
+
+| corner | fc (step) | switches | a (ps) | b (ps) | c (ps) | d (ps) | last event (ps) | one on | two on | periods / T |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_0p665_100c | 0x05 (2) | 27 | 7.2 | 30.8 | 66.9 | 106.7 | 120.6 | 99.7 % | 0.3 % | all 3.0 |
+| ss_0p665_100c | 0x0E (1) | 23 | 7.4 | 30.3 | 95.8 | 135.4 | 123.0 | 99.1 % | 0.9 % | all 5.25 |
+| tt_0p70_25c | 0x05 (2) | 27 | 1.0 | 26.1 | 92.8 | 125.3 | 94.7 | 97.4 % | 2.6 % | all 3.0 |
+| tt_0p70_25c | 0x0E (1) | 23 | 1.0 | 25.7 | 123.9 | 156.5 | 94.9 | 97.7 % | 2.3 % | all 5.25 |
+| ff_0p735_0c | 0x05 (2) | 27 | -4.4 | 24.9 | 108.8 | 138.6 | 78.7 | 94.7 % | 5.3 % | all 3.0 |
+| ff_0p735_0c | 0x0E (1) | 23 | -4.4 | 24.5 | 140.0 | 169.8 | 78.8 | 95.5 % | 4.5 % | all 5.25 |
+
+With it every corner and code is one-hot apart from the hand-overs (two on at most 5.3 % of
+the time), every switch ends at least 67 ps before the new phase's next rising edge, and the
+pull-up has no gap (b at least 24 ps).  At ff the order margin a is -4.4 ps (and -4.2 ps with
+the present keeper at a step of one): the new pmos enable turns on 4.4 ps before the old nmos
+enable turns off.  The new phase is then already high (it rose nstep eighths of a period
+earlier), so its pmos input device is off and no current flows from one driver to the other;
+the margin stands as the design rule's, not as a fight on m.
 
 ## Bench figures
 
-BENCH_FIGURES
+Divider bench (`signoff sim signoff/asrota.toml divider --corner CORNER`; schematic with
+estimated wire loads, nominal devices; 33 ratios, time step at most 5 ps).
+
+| figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
+|---|---|---|---|---|
+| period_error_pct (worst over 33 ratios, mean of four periods) | 0.0547 | 0.083 | 0.022 | at most 0.5 |
+| ratios | 33 | 33 | 33 | at least 33 |
+| min_phase_pct (shortest phase across a change, share of the shorter period) | 48.71 | 48.5 | 49.0 | at least 40 |
+
+tt: the bench as it is (parallel devices merged, four chains, the chains 899 to 1269 s with
+seven ngspice runs on the 8 cores), run of 2026-12-19 05:35; ss and ff: its earlier form (two
+chains, unmerged), runs of 2026-12-18.  With the rotator candidate (runs of 2026-12-19 06:01,
+four chains at the three corners side by side, sixteen ngspice runs, the chains niced and
+2341 to 3119 s each): 0.0549 / 0.0811 / 0.0181 %, 33 ratios, 48.71 / 48.42 / 48.98 % (tt / ss
+/ ff).  The two-hot ring at ff does not show in these figures: the two selects rotate
+together, so every period still comes out right.
