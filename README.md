@@ -25,10 +25,11 @@ Blocks, ports and conventions: docs/architecture.md. Register map: docs/register
 
 ## Results
 
-Schematic figures (transistors with estimated wire loads) from `signoff sim signoff/asrota.toml
-BENCH --corner CORNER` runs of 2026-12-18, and at tt of 2026-12-19 for the DCO and divider
-benches, at the circuits and benches of this README; no figure here is from the model or from
-a layout.  The loop runs are noiseless: their jitter is
+Schematic figures (transistors with estimated wire loads) from the whole sign-off run of
+`.ci/run` on a clean clone of commit 9795d17 (2026-12-19 07:20 to 08:37), at the circuits and
+benches of this README; every figure there equals that of the single `signoff sim
+signoff/asrota.toml BENCH --corner CORNER` runs made before it (2026-12-18 and 2026-12-19) where
+such a run exists.  No figure here is from the model or from a layout.  The loop runs are noiseless: their jitter is
 deterministic, never random jitter.  Bench times are wall-clock with other runs on the cores.
 
 | row | figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
@@ -38,9 +39,9 @@ deterministic, never random jitter.  Bench times are wall-clock with other runs 
 | band_overlap | dco.band_overlap_pct (%) | **-4.6** | **4.7** | **-7.4** | at least 20 |
 | phase_spacing | dco.phase_error_ps (ps) | 3.06 | 3.21 | 2.84 | at most 4 |
 | mismatch_seeds | dco.mismatch_seeds | 30 | 30 | 30 | at least 30 |
-| ratio_period | divider.period_error_pct (%) | 0.055 | 0.083 | 0.022 | at most 0.5 |
+| ratio_period | divider.period_error_pct (%) | 0.055 | 0.071 | 0.019 | at most 0.5 |
 | ratio_count | divider.ratios | 33 | 33 | 33 | at least 33 |
-| ratio_change_phase | divider.min_phase_pct (%) | 48.7 | 48.5 | 49.0 | at least 40 |
+| ratio_change_phase | divider.min_phase_pct (%) | 48.7 | 48.4 | 49.0 | at least 40 |
 | lock_typical | loop.locked | 1 | (tt only) | (tt only) | 1 |
 | lock_corners | loop.locked | 1 | 1 | **0** | 1 |
 | det_jitter | loop.jitter_pp_ps (ps) | 7.76 | **10.58** | 4.23 | at most 8 |
@@ -49,15 +50,13 @@ deterministic, never random jitter.  Bench times are wall-clock with other runs 
 | (no row) | dco.kfine_mhz, dco.kband_mhz (MHz a code) | -1.89, -43.0 | -3.00, -59.4 | -1.21, -32.6 | |
 | (no row) | dco.lock_band, dco.lock_fine | 47, 17 | 15, 14 | 95, 12 | |
 
-Bold: missed; it stands in `signoff/pending` with its reason.  The divider figure at tt is
-from the bench as it is now (parallel devices merged, four chains; run of 2026-12-19 05:35,
-0.0547 %, 33 ratios, 48.71 %), those at ss and ff from its earlier form (two chains, unmerged,
-2026-12-18); the DCO bench at tt gave the same figures on 2026-12-19 as on 2026-12-18.  Bench
-times (wall-clock): at tt the DCO bench 8.8 min with few runs beside it and 39 min niced under
-a whole sign-off's load; a divider chain 15 to 21 min with seven ngspice runs on the 8 cores
-and 39 to 52 min niced with sixteen; a loop run 67 to 74 min on a core of its own (the runs of 2026-12-19 with the rotator
-candidate and the second start named below) and 81 min with eight other runs (2026-12-18).  CI: `.ci/run` on a clean clone
-took 111 min on 2026-12-19 (spec check 6412 s), and the project's CI did not finish within its
+Bold: missed; it stands in `signoff/pending` with its reason.  The divider bench now merges
+parallel devices and runs four chains; its earlier form (unmerged, two chains, 2026-12-18) gave
+0.064 / 0.083 / 0.022 % and 48.7 / 48.5 / 49.0 %.  Bench times in that CI run (wall-clock, a
+fourth loop run beside CI's): the DCO bench 59 to 60 min a corner (niced), the divider chains
+57 to 75 min (niced), the loop 64 to 75 min (a core each), the spec check 4521 s, the whole
+`.ci/run` 76 min.  With fewer runs beside them: the DCO bench 8.8 min at tt, a divider chain 15
+to 21 min.  The CI run before (111 min, spec check 6412 s) left the project's CI over its
 7200 s; the cause and the fix (all nine bench runs started at once, side runs niced, the
 divider merged and in four chains) are in docs/failures/ci-over-time.md.  Found and not yet
 mended: the rotator of the phase divider goes two-hot at ff with a step of two, which no row

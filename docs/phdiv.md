@@ -165,13 +165,15 @@ estimated wire loads, nominal devices; 33 ratios, time step at most 5 ps).
 
 | figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
 |---|---|---|---|---|
-| period_error_pct (worst over 33 ratios, mean of four periods) | 0.0547 | 0.083 | 0.022 | at most 0.5 |
+| period_error_pct (worst over 33 ratios, mean of four periods) | 0.0547 | 0.0708 | 0.0192 | at most 0.5 |
 | ratios | 33 | 33 | 33 | at least 33 |
-| min_phase_pct (shortest phase across a change, share of the shorter period) | 48.71 | 48.5 | 49.0 | at least 40 |
+| min_phase_pct (shortest phase across a change, share of the shorter period) | 48.71 | 48.43 | 48.97 | at least 40 |
 
-tt: the bench as it is (parallel devices merged, four chains, the chains 899 to 1269 s with
-seven ngspice runs on the 8 cores), run of 2026-12-19 05:35; ss and ff: its earlier form (two
-chains, unmerged), runs of 2026-12-18.  With the rotator candidate (runs of 2026-12-19 06:01,
+The bench as it is (parallel devices merged, four chains) with circuits/rotator.sp as it is,
+in the whole sign-off run of `.ci/run` on 2026-12-19 (07:20 to 08:37; the chains 3397 to
+4508 s, niced); at tt the single run of 05:35 gave the same figures (the chains 899 to 1269 s
+with seven ngspice runs on the 8 cores).  Its earlier form (two chains, unmerged, runs of
+2026-12-18) gave 0.064 / 0.083 / 0.022 % and 48.7 / 48.5 / 49.0 %.  With the rotator candidate (runs of 2026-12-19 06:01,
 four chains at the three corners side by side, sixteen ngspice runs, the chains niced and
 2341 to 3119 s each): 0.0549 / 0.0811 / 0.0181 %, 33 ratios, 48.71 / 48.42 / 48.98 % (tt / ss
 / ff).  The two-hot ring at ff does not show in these figures: the two selects rotate

@@ -26,8 +26,12 @@ candidate (runs of 2026-12-19, schematic):
   / 0.0181 %, 33 ratios, min_phase_pct 48.71 / 48.42 / 48.98 % (tt / ss / ff), all met;
 - the loop bench at the three corners, but with another start as well (a stored lock point
   as the fine preset, docs/failures/loop-gear-exit-lock-lost.md), so those runs judge the
-  start and not the rotator alone.
-Why not applied yet: the rotator is part of the loop, and the loop bench, 72 to 80 minutes a
-corner, has not been run with the candidate and this project's own start; a change in it needs
-that run at three corners and a CI run, which did not fit before this stop.  It stands in
-signoff/pending (phdiv_two_hot) until then.
+  start and not the rotator alone;
+- the loop bench at tt with this project's start (run of 2026-12-19 07:21, beside the CI run):
+  locked 1, lock flag 182 ns after enable, hold error 6.89 ps p-p, jitter_pp_ps 8.07 (the
+  present rotator gives 7.76 with the same start), fabric ratio 3.00 to 24.00.
+Why not applied yet: with the candidate the deterministic jitter at tt comes out 0.07 ps over
+its 8 ps (the limit cycle's margin was 0.24 ps), and the loop bench at ss and ff has not been
+run with it and this start; applying it needs the jitter margin first (a smaller kick or a
+corner-stable fine unit, det_jitter in signoff/pending), then the loop at three corners and a
+CI run.  It stands in signoff/pending (phdiv_two_hot) until then.
