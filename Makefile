@@ -22,7 +22,9 @@ include $(wildcard mk/*.mk)
 
 build: cosim
 
-test:
+# the tests include the d_cosim smoke deck, so they build the logic's model first: the
+# README's test command passes from a fresh clone
+test: build
 	$(PYTHON) -m pytest -q tests
 
 loop: build

@@ -45,6 +45,58 @@ def test_lock_verdict_cases():
         lm.lock_verdict(errors[:10], flags[:10])
     with pytest.raises(MeasureError):
         lm.lock_verdict(errors, flags[:-1])
+    with pytest.raises(MeasureError):
+        lm.lock_verdict(errors, flags * 2)
+
+
+def test_lock_verdict_pins_the_window_of_20_ps():
+    n = 60
+    flags = np.r_[np.zeros(20, int), np.ones(40, int)]
+    for sign in (1, -1):
+        e = np.full(n, 1e-12); e[-3] = sign * 19.9e-12
+        assert lm.lock_verdict(e, flags)[0] == 1
+        e[-3] = sign * 20.2e-12
+        assert lm.lock_verdict(e, flags)[0] == 0
+        # 40 ps (a window twice as wide) must not pass
+        e[-3] = sign * 40e-12
+        assert lm.lock_verdict(e, flags)[0] == 0
+
+
+def test_lock_verdict_pins_the_32_cycles():
+    n = 60
+    flags = np.r_[np.zeros(20, int), np.ones(40, int)]
+    e = np.full(n, 1e-12)
+    e[-32] = 30e-12            # inside the last 32 cycles: missed
+    assert lm.lock_verdict(e, flags)[0] == 0
+    e[-32] = 1e-12
+    e[-33] = 30e-12            # one cycle before them: not judged
+    assert lm.lock_verdict(e, flags)[0] == 1
+    f = flags.copy(); f[-32] = 0     # flag low in the first of the 32 cycles
+    assert lm.lock_verdict(np.full(n, 1e-12), f)[0] == 0
+    f = np.r_[np.zeros(n - 31, int), np.ones(31, int)]   # flag high for 31 cycles only
+    assert lm.lock_verdict(np.full(n, 1e-12), f)[0] == 0
+    f = np.r_[np.zeros(n - 32, int), np.ones(32, int)]   # exactly 32
+    assert lm.lock_verdict(np.full(n, 1e-12), f)[0] == 1
+
+
+def test_lock_verdict_flag_stuck_high_fails():
+    n = 60
+    e = np.full(n, 1e-12)
+    v, first = lm.lock_verdict(e, np.ones(n, int))
+    assert v == 0 and first == 0
+    # high at the close, a dip, high again: it was already high when the loop closed
+    f = np.ones(n, int); f[5] = 0
+    assert lm.lock_verdict(e, f)[0] == 0
+
+
+def test_ratio_change_ok():
+    assert lm.ratio_change_ok(3.0003, 24.002)
+    assert not lm.ratio_change_ok(24.0, 3.0)          # swapped: the change went the other way
+    assert not lm.ratio_change_ok(3.0, 12.0)          # half the ratio after
+    assert not lm.ratio_change_ok(6.0, 24.0)          # twice the ratio before
+    assert not lm.ratio_change_ok(3.0, 24.0 * 1.03)   # 3 % off
+    assert not lm.ratio_change_ok(None, 24.0)
+    assert not lm.ratio_change_ok(3.0, float("nan"))
 
 
 def test_locked_jitter_known_modulation():

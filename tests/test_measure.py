@@ -138,3 +138,27 @@ def test_mismatch_rewrite_touches_every_transistor_once():
     out = spice.with_mismatch(text)
     assert out.count("delvtrand") == 2
     assert spice.with_mismatch(out).count("delvtrand") == 2
+
+
+# ---- the runner's cost reading (spice.run_cost) ----
+RUSAGE = """Total iterations = 20131
+Transient iterations = 20128
+Transient timepoints = 10065
+Accepted timepoints = 10065
+Rejected timepoints = 7
+Total analysis time (seconds) = 0.0535224
+"""
+
+
+def test_run_cost_reads_rusage():
+    from asrota_bench import spice
+    c = spice.run_cost(RUSAGE)
+    assert c == {"points": 10065, "iterations": 20128, "rejected": 7, "cpu_s": 0.0535224}
+    assert spice.run_cost("no rusage here\n") is None
+
+
+def test_run_cost_partial_fails():
+    import pytest
+    from asrota_bench import spice
+    with pytest.raises(spice.SimError):
+        spice.run_cost(RUSAGE.replace("Transient timepoints = 10065\n", ""))

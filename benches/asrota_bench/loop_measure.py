@@ -42,23 +42,39 @@ def levels_at(times, t, v, vdd):
 
 
 def lock_verdict(errors, locked, hold_cycles=32, window=20e-12):
-    """The lock rows' figure: 1 when the lock flag has risen and, through the last hold_cycles
-    reference cycles, the flag stays high and every detector time error is within +-window;
-    else 0.  errors and locked are per reference cycle, in order.  Returns (verdict, the
-    first cycle at which the flag is high and stays high to the end, or None)."""
+    """The lock rows' figure: 1 when the lock flag, low when the loop closes, rises after it
+    and, through the last hold_cycles reference cycles, stays high with every detector time
+    error within +-window; else 0.  errors and locked are per reference cycle, in order, from
+    the cycle at which the loop closes (a flag already high there, or high throughout, never
+    passes: it would not show that the loop locked).  Returns (verdict, the first cycle at
+    which the flag is high and stays high to the end, or None)."""
     e = np.asarray(errors, float)
     f = np.asarray(locked, int)
     if e.shape != f.shape:
         raise MeasureError("errors and lock flags must be given for the same cycles")
-    if e.size < hold_cycles:
-        raise MeasureError(f"{e.size} cycles: fewer than the {hold_cycles} to hold")
+    if e.size < hold_cycles + 1:
+        raise MeasureError(f"{e.size} cycles: fewer than the {hold_cycles} to hold and the close")
+    if np.any((f != 0) & (f != 1)):
+        raise MeasureError("lock flags must be 0 or 1")
     tail_e, tail_f = e[-hold_cycles:], f[-hold_cycles:]
-    ok = bool(np.all(tail_f == 1) and np.all(np.isfinite(tail_e)) and np.all(np.abs(tail_e) <= window))
     first = None
     if f[-1] == 1:
         low = np.nonzero(f == 0)[0]
         first = int(low[-1] + 1) if low.size else 0
+    rose = first is not None and first > 0 and f[0] == 0
+    ok = bool(rose and np.all(tail_f == 1) and np.all(np.isfinite(tail_e))
+              and np.all(np.abs(tail_e) <= window))
     return (1 if ok else 0), first
+
+
+def ratio_change_ok(before, after, ratio_from=3.0, ratio_to=24.0, tol=0.02):
+    """True when the fabric clock's measured ratio (period over the DCO period) is within a
+    share tol of ratio_from before the change and of ratio_to after it: the jitter window of
+    det_jitter must hold the 3-to-24 change.  A missing ratio (None or NaN) is False."""
+    for value in (before, after):
+        if value is None or not np.isfinite(value):
+            return False
+    return bool(abs(before / ratio_from - 1) <= tol and abs(after / ratio_to - 1) <= tol)
 
 
 def locked_jitter_pp(out_edges, t_start, t_stop, period):

@@ -182,6 +182,9 @@ def run(deck: str, folder: Path, name: str = "deck", minutes: float | None = Non
     inside would fail a sound run on a slower or busier machine."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
+    if "rusage" not in deck and re.search(r"^quit\s*$", deck, re.M):
+        # the run's cost (time points, iterations, CPU) goes to the log: run_cost reads it
+        deck = re.sub(r"^quit\s*$", "rusage all\nquit", deck, count=1, flags=re.M)
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
     for stale in needs or []:
@@ -208,7 +211,45 @@ def run(deck: str, folder: Path, name: str = "deck", minutes: float | None = Non
         path = folder / need
         if not path.exists() or path.stat().st_size == 0:
             raise SimError(f"{folder / name}.sp left no {need}; see {log}")
+    cost = run_cost(text)
+    if cost is not None:
+        COSTS.append(cost)
     return log
+
+
+# The cost of every run of this process (run_cost of its log), for cost_note.
+COSTS: list[dict] = []
+
+_COST_KEYS = {"points": r"Transient timepoints", "iterations": r"Transient iterations",
+              "rejected": r"Rejected timepoints", "cpu_s": r"Total analysis time \(seconds\)"}
+
+
+def run_cost(text: str) -> dict | None:
+    """The cost of one run from the `rusage all` lines of its log: transient time points,
+    transient iterations, rejected time points and analysis CPU seconds.  None when the log
+    has none of them (a deck without rusage); a log with some but not all is an error."""
+    found = {}
+    for key, label in _COST_KEYS.items():
+        m = re.search(rf"^{label}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+        if m:
+            found[key] = float(m.group(1))
+    if not found:
+        return None
+    if len(found) != len(_COST_KEYS):
+        missing = sorted(set(_COST_KEYS) - set(found))
+        raise SimError(f"the run's rusage lines lack {', '.join(missing)}")
+    return found
+
+
+def cost_note() -> None:
+    """Print the summed cost of this process's ngspice runs as a note (ngspice rusage)."""
+    if not COSTS:
+        note("cost: no run reported rusage")
+        return
+    tot = {k: sum(c[k] for c in COSTS) for k in _COST_KEYS}
+    note(f"cost: {len(COSTS)} ngspice runs, {tot['points']:.0f} time points, "
+         f"{tot['iterations']:.0f} iterations, {tot['rejected']:.0f} rejected, "
+         f"{tot['cpu_s'] / 60:.1f} CPU min")
 
 
 def jobs() -> int:
