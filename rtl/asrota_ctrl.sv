@@ -3,11 +3,24 @@
 // Clocked by the reference: every flop is `negedge clk_ref` with an asynchronous active-low
 // reset, so the logic takes the detector's decision `up` (made on ref's rising edge) half a
 // reference cycle later.  Blocks: regs (register block), sequencer (start-up: enable, presets,
-// en_dco, div_rstb, close the loop), pi_filter (proportional-integral filter on `up`), dsm
-// (thermometer of the word's integer part onto fine[31:0] and first-order delta-sigma of its
-// fraction onto dsm), lock_detect (lock and loss of lock from `up` transitions).
+// en_dco, div_rstb, band search, close the loop), band_search (binary search of the band with
+// the detector as frequency comparator, and the overflow flag), pi_filter (proportional-
+// integral filter on `up`), dsm (thermometer of the word's integer part onto fine[31:0] and
+// first-order delta-sigma of its fraction onto dsm), lock_detect (lock and loss of lock from
+// `up` transitions, and the one-way gear).
+//
+// Gains the filter runs at (the cited dissertation, Section 4.1.5.1, gear shifting; the
+// register map's GAIN, GAINACQ and SCHED):
+//     (kp, ki) = trk ? (GAIN.KP, GAIN.KI) : (GAINACQ.KP, GAINACQ.KI)
+//     f        = SCHED.off ? 128 : band + SCHED.B0
+//     kick     = (kp * f) >> 3, istep = (ki * f) >> 7     (1/256 fine unit; pi_filter)
+// i.e. kp_eff = KP (band + B0) / 2^7 sixteenths of a fine unit and ki_eff = KI (band + B0) /
+// 2^7 of 1/256 unit.  The DCO's fine step in frequency at the lock point scales as
+// 1/(B0 + band) over the corners (B0 = 39 fits the DCO bench's fine gains at bands 15, 47 and
+// 95), so the kick's frequency step holds; the defaults KP = 24, KI = 32 give 1.008 fine units
+// and 21/256 unit at band 47.  trk (lock_detect) rises with the first lock and only a new start
+// clears it.
 // fc comes straight from the RATIO register: the phase divider resynchronises it itself.
-// Not built yet: band search (the band is the BAND preset; ovf is tied to 0).
 // Ports as the architecture document gives them.
 module asrota_ctrl (
     input  logic        clk_ref,
@@ -27,36 +40,58 @@ module asrota_ctrl (
     input  logic        reg_we,
     output logic [15:0] reg_rdata
 );
-    logic        enable, open_loop, clr_lol, pre_wr, load, run, sat;
-    logic [7:0]  kp, ki, win, m_thr;
-    logic [6:0]  band_pre;
-    logic [13:0] fine_pre, word_d, word_q;
+    localparam logic [8:0] F_OFF = 9'd128;        // 2^7: scheduling off
+
+    logic        enable, open_loop, preset, restart, clr_lol, wr_band, wr_word, sched_off;
+    logic        load, run, sat, pin, pin_top, trk, loading, abort, bs_start, bs_corr;
+    logic        bs_set, bs_rst, bs_rel, bs_done;
+    logic [7:0]  kp, ki, kpa, kia, win, m_thr, b0, sw;
+    logic [3:0]  ss;
+    logic [6:0]  band_pre, bs_band;
+    logic [13:0] fine_pre, bs_word, word_d, word_q, fval;
     logic [2:0]  state;
-    logic [7:0]  kp_f, ki_f;       // gains the filter runs at (gear shift)
-    logic [9:0]  kp_x4, ki_x4;
+    logic [7:0]  kp_f, ki_f;       // gains the filter runs at (one-way gear)
+    logic [8:0]  f_sched;
 
-    assign kp_x4 = {kp, 2'b00};
-    assign ki_x4 = {ki, 2'b00};
-    assign kp_f  = locked ? kp : (|kp_x4[9:8] ? 8'hFF : kp_x4[7:0]);
-    assign ki_f  = locked ? ki : (|ki_x4[9:8] ? 8'hFF : ki_x4[7:0]);
+    assign kp_f    = trk ? kp : kpa;
+    assign ki_f    = trk ? ki : kia;
+    assign f_sched = sched_off ? F_OFF : ({2'b00, band} + {1'b0, b0});
 
-    assign ovf = 1'b0;   // band search is later work
+    // fine word loads: an open-loop FINEWORD write, the presets (idle, load), a search trial
+    assign load = wr_word || loading || bs_set;
+    logic [13:0] wdata_word;
+    assign wdata_word = reg_wdata[13:0];
+    always_comb begin
+        if (wr_word)                                       fval = wdata_word;
+        else if (state == 3'd0 || (state == 3'd1 && preset)) fval = fine_pre;
+        else if (state == 3'd1)                            fval = 14'h1000;
+        else                                               fval = bs_word;
+    end
 
     regs u_regs (
         .clk(clk_ref), .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-        .locked, .lol, .ovf, .sat, .state, .band, .word(word_q),
-        .enable, .open_loop, .fc, .kp, .ki, .win, .m_thr, .band_pre, .fine_pre,
-        .clr_lol, .pre_wr
+        .locked, .lol, .ovf, .sat, .trk, .state, .band, .word(word_q),
+        .enable, .open_loop, .preset, .restart, .fc, .kp, .ki, .kpa, .kia, .win, .m_thr,
+        .band_pre, .fine_pre, .b0, .sched_off, .sw, .ss, .clr_lol, .wr_band, .wr_word
     );
 
     sequencer u_seq (
-        .clk(clk_ref), .rst_n, .enable, .open_loop, .pre_wr, .band_pre,
-        .en_dco, .div_rstb, .band, .load, .run, .state_o(state)
+        .clk(clk_ref), .rst_n, .enable, .restart, .preset, .open_loop, .band_pre,
+        .wr_band, .wdata_band(reg_wdata[6:0]), .bs_set, .bs_band, .bs_rst, .bs_rel, .bs_done,
+        .bs_corr,
+        .en_dco, .div_rstb, .band, .bs_start, .abort, .loading, .run, .state_o(state)
+    );
+
+    band_search u_bs (
+        .clk(clk_ref), .rst_n, .start(bs_start), .abort, .clr_ovf(state == 3'd1),
+        .hold(open_loop), .up, .sw, .ss, .pin, .pin_top, .band, .trk, .set(bs_set),
+        .corr(bs_corr), .band_o(bs_band),
+        .word_o(bs_word), .rst(bs_rst), .rel(bs_rel), .done(bs_done), .ovf
     );
 
     pi_filter u_pi (
-        .clk(clk_ref), .rst_n, .load, .preset(fine_pre), .run, .up, .kp(kp_f), .ki(ki_f),
-        .word_d, .word_q, .sat
+        .clk(clk_ref), .rst_n, .load, .preset(fval), .run, .up, .kp(kp_f), .ki(ki_f),
+        .f(f_sched), .word_d, .word_q, .sat, .pin, .pin_top
     );
 
     dsm #(.RST_UNITS(6'd16)) u_dsm (
@@ -64,6 +99,7 @@ module asrota_ctrl (
     );
 
     lock_detect u_lock (
-        .clk(clk_ref), .rst_n, .run, .up, .win, .m_thr, .clr_lol, .locked, .lol
+        .clk(clk_ref), .rst_n, .run, .up, .win, .m_thr, .clr_lol, .inhibit(ovf),
+        .clr_gear(loading), .locked, .lol, .trk
     );
 endmodule

@@ -17,7 +17,9 @@
 //   detector: samples fb on the reference rising edge; up = 1 when fb is low (late).
 //   logic:    asrota_ctrl, clocked by clk_ref = 250 MHz; negedge flops see `up` half a cycle
 //             after the detector decided.
-// Register writes before enable: GAIN, FINE preset, LOCKWIN defaults; then CTRL.enable.
+// Register writes before enable: GAIN (tracking KP, KI), GAINACQ (four times each, at most
+// 255: the acquisition gear), SCHED with the gain scheduling off (KP in 1/16 unit, KI in
+// 1/256 unit), FINE preset, LOCKWIN; then CTRL = enable with the preset start (no band search).
 //
 // Usage: behav_loop dT_ps KP KI cycles u0 preset_hex phi0_ps out_prefix
 // Writes out_prefix.edges (DCO rising edges of the last 16 reference cycles, ps),
@@ -71,8 +73,9 @@ int main(int argc, char **argv)
 
     // register writes, one a falling edge, before and at enable
     struct Wr { unsigned addr, data; };
-    std::vector<Wr> writes = {{0x2, (unsigned)((ki << 8) | kp)}, {0x5, preset},
-                              {0x3, lockwin}, {0x0, 0x0001}};
+    auto x4 = [](int g) { return (unsigned)(4 * g > 255 ? 255 : 4 * g); };
+    std::vector<Wr> writes = {{0x2, (unsigned)((ki << 8) | kp)}, {0x9, (x4(ki) << 8) | x4(kp)},
+                              {0xA, 0x0100}, {0x5, preset}, {0x3, lockwin}, {0x0, 0x0005}};
     size_t wi = 0;
     int enable_edge = -1, lock_cycle = -1;
 

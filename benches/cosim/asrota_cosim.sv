@@ -29,8 +29,9 @@
 // folder through a DPI-C function (cosim_regs.cpp: the format and why not $readmemh).  One
 // write a line, in hex, 40 bits:
 //     CCCCAADDDD   cycle[15:0], address[7:0] (only [3:0] used), data[15:0]
-// e.g. `0000000001` sets CTRL.enable at cycle 0.  The cycle count is the number of falling
-// clk_ref edges since rst_n rose; the first such edge is cycle 0.  Lines are performed in file
+// e.g. `0000000005` sets CTRL.enable with the preset start (no band search) at cycle 0.  The
+// cycle count is the number of falling clk_ref edges since rst_n rose; the first such edge is
+// cycle 0.  Lines are performed in file
 // order, one a cycle, each at the first cycle >= its own (lines with equal cycles go on
 // consecutive cycles).  At most 64 lines; no file, no writes.
 module asrota_cosim (

@@ -13,7 +13,7 @@ rm -rf "$WORK"
 mkdir -p "$WORK"
 cd "$WORK"
 SRC=("$ROOT/benches/cosim/asrota_cosim.sv" "$ROOT/benches/cosim/cosim_regs.cpp" "$ROOT/rtl/pi_filter.sv" "$ROOT/rtl/dsm.sv"
-     "$ROOT/rtl/lock_detect.sv" "$ROOT/rtl/sequencer.sv" "$ROOT/rtl/regs.sv"
+     "$ROOT/rtl/lock_detect.sv" "$ROOT/rtl/band_search.sv" "$ROOT/rtl/sequencer.sv" "$ROOT/rtl/regs.sv"
      "$ROOT/rtl/asrota_ctrl.sv")
 # The top is found by Verilator itself (asrota_cosim is the only module not instantiated):
 # ngspice would take an option such as --top-module as its own.

@@ -2,15 +2,17 @@
 
 Runs benches/cosim/smoke.sp in build/cosim/smoke/ against build/cosim/asrota_cosim.so and
 checks what the start-up sequencer and the filter must do:
-  * CTRL.enable is written at the falling clk_ref edge at 14 ns (cycle 0, edge +0);
+  * CTRL is written at the falling clk_ref edge at 14 ns (cycle 0, edge +0) with enable and
+    the preset start (0x0005: no band search, the start the transistor loop bench uses);
     div_rstb rises at +2 (22 ns) while the ring is parked, en_dco one edge later at +3
     (26 ns); the loop closes at +5 (34 ns);
   * the fine thermometer holds the preset (16 units) until the loop closes, drops by the
     proportional kick at the first update (+6, 38 ns), and moves the right way: with up = 1
     (DCO must speed up) it unloads units, with up = 0 it loads them; the counts are the
-    filter's exact values for the default gains (KP 16, KI 16) times four, the gear shift
-    before lock (kick 4 units, integral step 1/4 unit): 12 units after the first kick; 41
-    updates with up = 1, 38 to 198 ns: word 2.0; 50 more with up = 0: word 22.0;
+    filter's exact values for the acquisition gains written at cycles 1 and 2 (GAINACQ KP 64,
+    KI 64 with SCHED's scheduling off: kick 4 units, integral step 1/4 unit; the gear stays
+    at acquisition until the first lock): 12 units after the first kick; 41 updates with
+    up = 1, 38 to 198 ns: word 2.0; 50 more with up = 0: word 22.0;
   * the thermometer's ones sit at the bottom (fine1 set and fine2 clear at 2 units, fine21
     and fine22 at 22: both sides of the wrapper's two output ports);
   * band is the preset (64); fc is 0x05 until the register write at cycle 60, then 0x38;
@@ -31,8 +33,10 @@ from asrota_bench import spice  # noqa: E402
 SO = ROOT / "build" / "cosim" / "asrota_cosim.so"
 RUN = ROOT / "build" / "cosim" / "smoke"
 VDD = 0.7
-# cycle[15:0] addr[7:0] data[15:0]: enable at cycle 0, ratio 24 (fc 0x38) at cycle 60
-REGS = "// cycle addr data\n0000000001\n003C010038\n"
+# cycle[15:0] addr[7:0] data[15:0]: enable with the preset start at cycle 0, acquisition gains
+# KP = KI = 64 and gain scheduling off at cycles 1 and 2 (before the loop closes at cycle 5),
+# ratio 24 (fc 0x38) at cycle 60
+REGS = "// cycle addr data\n0000000005\n0000094040\n00000A0100\n003C010038\n"
 
 NAMES = ["t_en", "t_rstb", "fine_0", "fine_36", "fine_39", "fine_199", "fine_399", "f1_199", "f2_199", "f21_399", "f22_399", "band_100",
          "fc_200", "fc_300", "locked_399", "t_lock", "lol_max", "ovf_max"]
@@ -48,7 +52,7 @@ def main() -> int:
     (RUN / "cosim_regs.hex").write_text(REGS)
     deck = (ROOT / "benches" / "cosim" / "smoke.sp").read_text()
     try:
-        log = spice.run(deck, RUN, name="smoke", minutes=5)
+        log = spice.run(deck, RUN, name="smoke")
         m = spice.read_meas(log, NAMES)
     except spice.SimError as exc:
         print(f"smoke: simulation failed: {exc}")

@@ -3,7 +3,8 @@
 * (build/cosim/asrota_cosim.so, made by benches/cosim/build.sh), reads every output through
 * dac_bridge, and measures the sequencer's edges, the fine thermometer count, fc and locked.
 * Run by benches/cosim/smoke.py (make cosim-smoke), which writes cosim_regs.hex beside it:
-*   cycle 0: CTRL = 1 (enable); cycle 60: RATIO = 0x38 (ratio 24).
+*   cycle 0: CTRL = 0x5 (enable, preset start); cycles 1, 2: GAINACQ = 0x4040, SCHED = 0x100
+*   (scheduling off); cycle 60: RATIO = 0x38 (ratio 24).
 * Stimulus: up = 1 until 200.5 ns, 0 until 400.5 ns, then toggling every reference cycle
 * (changes 0.5 ns after ref's rising edge, as the detector's latch would change).
 * Sequencer edges (falling clk_ref edges from the write at 14 ns): div_rstb at 22 ns,
@@ -84,4 +85,11 @@ Rl3 fcv 0 1meg
 .meas tran t_lock when v(a_locked)={vdd/2} rise=1
 .meas tran lol_max max v(a_lol)
 .meas tran ovf_max max v(a_ovf)
+
+* the run's cost (time points, iterations, CPU) goes to the log
+.control
+run
+rusage all
+quit
+.endc
 .end

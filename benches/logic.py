@@ -1,0 +1,149 @@
+"""Bench `logic`: Asrota's logic (the RTL asrota_ctrl under Icarus, driven by cocotb) closed
+around the phase-domain model's DCO, divider and detector, and the Icarus reset test.
+
+A command bench with no corners: it runs once, and takes the block tables of all three
+corners from tests/cases/blocks_<corner>.json (the model bench's block measurement, written by
+`python3 benches/model.py --write-case`, which the file names).  A missing or garbled table
+stops the bench with every figure printed as failed.
+
+Cases (benches/logic/logic_loop.py; fixed seeds):
+  lock      at each corner's table, band search from enable, for every start of BAND preset
+            0, 64 and 127 and reference phase 0, 1.3 and 2.6 ns (9 a corner, 3.6 us each)
+  offrange  the typical table shifted so that its range misses 4.0 GHz above, and again
+            below (4 us each)
+  unlock    the typical table, locked, then a period step of 3 % (far beyond the fine range)
+            at 3.2 us (5.6 us)
+Figures (model and logic: the RTL around the model; no transistor and no layout figure):
+  lock_us         the worst lock time over the lock cases (enable to the lock flag that
+                  stays up), in us
+  offrange_flag   1 when ovf rises and lock is never claimed in both off-range cases
+  unlock_flag     1 when lol rises after the step in the unlock case
+  reset_unknown   unknown or floating output bits after reset in Icarus (tests/test_rtl.py)
+Prints only figures and `note:` lines; the cocotb and Icarus logs go to $SIGNOFF_DIR (or
+build/logic/ outside signoff).  Exits non-zero when a simulation fails.
+
+  python3 benches/logic.py                 the bench (signoff: `logic`)
+  python3 benches/logic.py --tables DIR    the same with the tables from DIR (design runs)
+"""
+from __future__ import annotations
+
+import argparse
+import contextlib
+import io
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+for path in (str(HERE / "logic"), str(HERE), str(ROOT)):
+    if path not in sys.path:
+        sys.path.insert(0, path)
+
+import logic_loop  # noqa: E402
+from asrota_bench import spice  # noqa: E402
+
+CORNERS = ("tt_0p70_25c", "ss_0p665_100c", "ff_0p735_0c")
+CASES = ROOT / "tests" / "cases"
+RTL = [ROOT / "rtl" / f for f in ("pi_filter.sv", "dsm.sv", "lock_detect.sv", "band_search.sv",
+                                  "sequencer.sv", "regs.sv", "asrota_ctrl.sv")]
+FIGURES = ("lock_us", "offrange_flag", "unlock_flag", "reset_unknown")
+
+
+def work_dir() -> Path:
+    d = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def run_cocotb(cases: list[dict], work: Path) -> list[dict]:
+    """Build the RTL with Icarus and run the cocotb test over the cases; the results, one a
+    case.  Raises RuntimeError when the build or the run fails or a case is missing."""
+    from cocotb_tools.runner import get_runner
+    (work / "logic_cases.json").write_text(json.dumps(cases))
+    results = work / "logic_results.jsonl"
+    results.unlink(missing_ok=True)
+    runner = get_runner("icarus")
+    build = work / "logic_build"
+    log = io.StringIO()
+    with contextlib.redirect_stdout(log), contextlib.redirect_stderr(log):
+        runner.build(sources=RTL, hdl_toplevel="asrota_ctrl", build_dir=build, always=True,
+                     timescale=("1ns", "1ps"), log_file=work / "logic_build.log")
+        runner.test(test_module="logic_cases", hdl_toplevel="asrota_ctrl", build_dir=build,
+                    test_dir=HERE / "logic", results_xml=str(work / "logic_results.xml"),
+                    extra_env={"LOGIC_CASES": str(work / "logic_cases.json"),
+                               "LOGIC_RESULTS": str(results),
+                               "PYTHONPATH": os.pathsep.join([str(HERE / "logic"), str(ROOT)]
+                                                             + [os.environ.get("PYTHONPATH", "")])},
+                    log_file=work / "logic_sim.log")
+    (work / "logic_runner.log").write_text(log.getvalue())
+    xml = (work / "logic_results.xml").read_text() if (work / "logic_results.xml").exists() else ""
+    if "<failure" in xml or "<error" in xml or not xml:
+        raise RuntimeError(f"the cocotb run failed: see {work / 'logic_sim.log'}")
+    if not results.exists():
+        raise RuntimeError("the cocotb run left no results")
+    out = [json.loads(line) for line in results.read_text().splitlines() if line.strip()]
+    if [r["name"] for r in out] != [c["name"] for c in cases]:
+        raise RuntimeError(f"the cocotb run gave {len(out)} of {len(cases)} cases")
+    return out
+
+
+def reset_unknown(work: Path) -> int:
+    os.environ["ASROTA_RTL_WORK"] = str(work / "rtl")
+    sys.path.insert(0, str(ROOT / "tests"))
+    import test_rtl
+    return test_rtl.reset_unknown()
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--tables", type=Path, default=CASES,
+                    help="folder of the blocks_<corner>.json tables (default tests/cases)")
+    args = ap.parse_args(argv)
+    work = work_dir()
+    status = 0
+    figs: dict = dict.fromkeys(FIGURES)
+    try:
+        tables = {c: logic_loop.load_table(args.tables / f"blocks_{c}.json") for c in CORNERS}
+    except logic_loop.CaseError as exc:
+        spice.note(f"block tables: {exc}")
+        tables = None
+        status = 1
+    if tables is not None:
+        start = time.time()
+        try:
+            results = run_cocotb(logic_loop.cases(tables), work)
+        except Exception as exc:      # noqa: BLE001 - a run that cannot finish fails
+            spice.note(f"logic run: {type(exc).__name__}: {str(exc)[:200]}")
+            results = None
+            status = 1
+        if results is not None:
+            worst, name = logic_loop.worst_lock_us(results)
+            figs["lock_us"] = worst
+            if worst is None:
+                spice.note(f"case {name} did not hold lock to its end")
+            else:
+                spice.note(f"worst lock time in case {name}")
+            for corner in CORNERS:
+                mine = [r for r in results if r["kind"] == "lock" and corner in r["name"]]
+                t = [logic_loop.lock_us(r) for r in mine]
+                bands = sorted({r["band"][-1] for r in mine})
+                spice.note(f"{corner}: lock {', '.join('never' if x is None else f'{x:.3f}' for x in t)} us; band {bands}")
+            figs["offrange_flag"] = logic_loop.offrange_flag(results)
+            figs["unlock_flag"] = logic_loop.unlock_flag(results)
+            spice.note(f"{len(results)} cases, {sum(len(r['up']) for r in results)} cycles, "
+                       f"{time.time() - start:.0f} s")
+    try:
+        figs["reset_unknown"] = reset_unknown(work)
+    except Exception as exc:          # noqa: BLE001 - a reset test that cannot run fails
+        spice.note(f"reset test: {type(exc).__name__}: {str(exc)[:160]}")
+        status = 1
+    for name in FIGURES:
+        spice.emit(name, figs[name])
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,274 @@
+"""The logic bench's loop around the RTL: the model's DCO, divider and detector stepped one
+reference cycle at a time, the cases the bench runs and the figures it prints.
+
+Plant (the equations of model/loop.py, the cited dissertation, Section 4.1.3: Eqs. 4.3 to 4.7),
+per reference cycle k, rising edge t_r(k) = k T_ref + j_ref(k), j_ref ~ N(0, ref_jitter), falling edge
+t_f = t_r + T_ref/2:
+  DCO       rising edges t(m+1) = t(m) + T(codes) + w(m), T = model.dco.period_s(p, band,
+            units, dsm) + period_offset (a frequency step of the case), w ~ N(0, sigma_T); a
+            code change at t_f keeps the phase (the running period's rest is stretched by
+            T_new / T_old); en_dco low parks the ring, en_dco rising starts it with its first
+            edge at t_f + start delay + ref_phase + T/2 (model.divider).
+  divider   counts DCO rising edges after div_rstb rose; fb rises at the 8th, 24th, ... edge
+            (model.divider.is_rise) plus div_delay; div_rstb low holds fb low.
+  detector  dt = t_fb - t_r for the feedback rising edge nearest t_r within half a reference
+            period, up = model.detector.decide(p, dt, rng, prev); with no such edge, up is fb's
+            level (1 while low, 0 while high).
+The RTL (cocotb, benches/logic/logic_cases.py) takes up at t_f and gives the codes.
+
+Figures (benches/logic.py prints them):
+  lock_us        the worst, over the lock cases, of the time from the falling edge that writes
+                 CTRL.enable to the first edge from which `locked` stays 1 to the run's end
+  offrange_flag  1 when in both off-range cases ovf rises and `locked` is never 1, else 0
+  unlock_flag    1 when, in the unlock case, the loop was locked before the frequency step,
+                 lol was 0 before it and lol rises after it, else 0
+"""
+from __future__ import annotations
+
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# register map (docs/register_map.md)
+A_CTRL, A_BAND = 0x0, 0x4
+CTRL_ENABLE = 0x0001                 # enable, band search (no preset)
+
+T_TARGET = 250e-12                   # 4.0 GHz
+LOCK_CYCLES = 900                    # a lock case: 3.6 us
+OFFRANGE_CYCLES = 1000               # an off-range case: 4 us
+UNLOCK_CYCLES = 1400                 # the unlock case, with the step at UNLOCK_STEP_CYCLE
+UNLOCK_STEP_CYCLE = 800
+UNLOCK_STEP = 0.03                   # the period step: 3 % of the period, some 30 times the fine
+                                     # range's share of it at the typical corner
+OFFRANGE_MARGIN = 0.05               # the off-range tables miss 4.0 GHz by 5 % of the period
+BAND_PRESETS = (0, 64, 127)          # BAND preset before enable (both ends and the middle)
+REF_PHASES = (0.0, 1.3e-9, 2.6e-9)   # reference phase at the start (model.loop's ref_phase_s)
+ENABLE_CYCLE = 1                     # the BAND write at cycle 0, CTRL.enable at cycle 1
+
+
+class CaseError(ValueError):
+    """A case or a table that is missing or garbled."""
+
+
+# ---- tables ----------------------------------------------------------------------------------
+def load_table(path: Path):
+    """BlockParams from a tests/cases/blocks_<corner>.json (model bench's measurement, its
+    generator named in the file).  A missing file, garbled JSON, no generator or bad
+    parameters raise CaseError."""
+    from model.params import BlockParams, ParamError
+    path = Path(path)
+    if not path.exists():
+        raise CaseError(f"{path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} is "
+                        "missing (written by `python3 benches/model.py --write-case`)")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as exc:
+        raise CaseError(f"{path.name} is not JSON: {exc}") from None
+    if not isinstance(data, dict) or "params" not in data:
+        raise CaseError(f"{path.name} has no block parameters")
+    if "generated" not in data or "benches/model.py" not in str(data["generated"]):
+        raise CaseError(f"{path.name} does not name its generator")
+    try:
+        return BlockParams.from_dict(data["params"])
+    except (ParamError, TypeError) as exc:
+        raise CaseError(f"{path.name}: {exc}") from None
+
+
+def offrange_tables(p):
+    """Two tables from p whose ranges miss 4.0 GHz: "above" (every code faster: the period
+    steps scaled by s = min(1, T (1 - m) / (2 span)), span = T(127, 32) - T(0, 0), and t0 set so
+    that the longest period, band 127 with every fine unit loaded, is m = OFFRANGE_MARGIN short
+    of 250 ps) and "below" (every code slower: t0 set so that the shortest, band 0 with none,
+    is m over it)."""
+    from model import dco
+    span = dco.period_s(p, 127, 32) - dco.period_s(p, 0, 0)
+    s = min(1.0, T_TARGET * (1 - OFFRANGE_MARGIN) / (2 * span))
+    above = p.to_dict() | {"t0_s": T_TARGET * (1 - OFFRANGE_MARGIN) - s * span,
+                           "dt_band_s": [s * x for x in p.dt_band_s],
+                           "dt_fine_s": s * p.dt_fine_s, "dt_dsm_s": s * p.dt_dsm_s}
+    below = p.to_dict() | {"t0_s": T_TARGET * (1 + OFFRANGE_MARGIN)}
+    for t in (above, below):
+        t["source"] = {"derived": "benches/logic/logic_loop.py offrange_tables from the "
+                                  f"{p.corner} table"}
+    return above, below
+
+
+def cases(tables: dict) -> list[dict]:
+    """The bench's cases: for each corner's table the lock cases (BAND_PRESETS x REF_PHASES,
+    seeds fixed by their position), then the two off-range cases and the unlock case from the
+    typical table (or the first one)."""
+    if not tables:
+        raise CaseError("no tables")
+    out = []
+    seed = 1
+    for corner, p in tables.items():
+        for band in BAND_PRESETS:
+            for phase in REF_PHASES:
+                out.append({"name": f"lock_{corner}_b{band}_ph{phase * 1e9:.1f}",
+                            "kind": "lock", "params": p.to_dict(), "cycles": LOCK_CYCLES,
+                            "seed": seed, "ref_phase_s": phase,
+                            "writes": [[0, A_BAND, band], [ENABLE_CYCLE, A_CTRL, CTRL_ENABLE]],
+                            "step": None})
+                seed += 1
+    base = tables.get("tt_0p70_25c") or next(iter(tables.values()))
+    above, below = offrange_tables(base)
+    for name, t in (("offrange_above", above), ("offrange_below", below)):
+        out.append({"name": name, "kind": "offrange", "params": t, "cycles": OFFRANGE_CYCLES,
+                    "seed": seed, "ref_phase_s": REF_PHASES[1],
+                    "writes": [[0, A_BAND, 64], [ENABLE_CYCLE, A_CTRL, CTRL_ENABLE]],
+                    "step": None})
+        seed += 1
+    out.append({"name": "unlock", "kind": "unlock", "params": base.to_dict(),
+                "cycles": UNLOCK_CYCLES, "seed": seed, "ref_phase_s": REF_PHASES[2],
+                "writes": [[0, A_BAND, 64], [ENABLE_CYCLE, A_CTRL, CTRL_ENABLE]],
+                "step": [UNLOCK_STEP_CYCLE, UNLOCK_STEP * T_TARGET]})
+    return out
+
+
+# ---- the plant -------------------------------------------------------------------------------
+@dataclass
+class Plant:
+    """The model's DCO, divider and detector around the logic (module docstring)."""
+    p: object
+    seed: int
+    ref_phase_s: float = 0.0
+    step: tuple | None = None            # (cycle, period offset in s)
+    k: int = 0
+    running: bool = False
+    released: bool = False
+    period: float = 0.0
+    next_edge: float = 0.0
+    count: int = 0
+    rises: list = field(default_factory=list)
+    prev_up: int | None = None
+    last_dt: float = math.nan
+    t_f: float = 0.0
+
+    def __post_init__(self):
+        kids = np.random.default_rng(self.seed).spawn(3)
+        self.g_dco, self.g_ref, self.g_det = kids
+        if not 0.0 <= self.ref_phase_s < self.p.t_ref_s:
+            raise CaseError("ref_phase_s must lie in 0 .. t_ref")
+
+    def _offset(self) -> float:
+        if self.step is not None and self.k >= self.step[0]:
+            return float(self.step[1])
+        return 0.0
+
+    def t_rise(self) -> float:
+        return self.k * self.p.t_ref_s + self.p.ref_jitter_s * float(self.g_ref.standard_normal())
+
+    def rising(self) -> int:
+        """The detector's decision at this cycle's rising reference edge (DCO edges are run
+        up to the falling edge, where the codes change)."""
+        from model import detector, divider
+        p = self.p
+        t_r = self.t_rise()
+        t_f = self.t_f = t_r + p.t_ref_s / 2
+        if self.running:
+            while self.next_edge <= t_f:
+                if self.released:
+                    self.count += 1
+                    if divider.is_rise(self.count, p.n_div):
+                        self.rises.append(self.next_edge + p.div_delay_s)
+                w = p.dco_sigma_period_s * float(self.g_dco.standard_normal())
+                self.next_edge += self.period + w
+        best = None
+        for r in self.rises[-3:]:
+            d = r - t_r
+            if abs(d) < p.t_ref_s / 2 and (best is None or abs(d) < abs(best)):
+                best = d
+        if best is not None:
+            self.last_dt = best
+            up = detector.decide(p, best, self.g_det, prev=self.prev_up)
+        else:
+            self.last_dt = math.nan
+            up = 1
+            if self.released and self.rises and self.rises[-1] <= t_r:
+                up = 0 if (t_r - self.rises[-1]) < p.n_div // 2 * self.period else 1
+        self.prev_up = up
+        return up
+
+    def falling(self, en_dco: int, div_rstb: int, band: int, units: int, dsm: int) -> None:
+        """The codes the logic gave at this cycle's falling edge take effect."""
+        from model import dco, divider
+        p = self.p
+        t_f = self.t_f
+        new = dco.period_s(p, band, units, dsm) + self._offset()
+        if not new > 0:
+            raise CaseError("the DCO period came out non-positive")
+        if not div_rstb:
+            self.released, self.count = False, 0
+            self.rises.clear()
+        elif not self.released:
+            self.released, self.count = True, 0
+        if en_dco and not self.running:
+            self.running, self.period = True, new
+            self.next_edge = (t_f + p.dco_start_delay_s + self.ref_phase_s
+                              + divider.first_edge_after_start_s(new))
+        elif en_dco:
+            self.next_edge = t_f + (self.next_edge - t_f) * new / self.period
+            self.period = new
+        elif self.running:
+            self.running = False
+        self.k += 1
+
+
+# ---- figures ---------------------------------------------------------------------------------
+def lock_cycle(locked) -> int | None:
+    """The first cycle from which `locked` stays 1 to the end (None: 0 at the end)."""
+    v = np.asarray(locked, int)
+    if v.size == 0 or v[-1] != 1:
+        return None
+    low = np.nonzero(v == 0)[0]
+    return int(low[-1] + 1) if low.size else 0
+
+
+def lock_us(result: dict, t_ref_s: float = 4e-9) -> float | None:
+    """Time from the enable write's edge to lock_cycle, in us (None: not locked at the end)."""
+    c = lock_cycle(result["locked"])
+    if c is None:
+        return None
+    return (c - result["enable_cycle"]) * t_ref_s * 1e6
+
+
+def worst_lock_us(results: list[dict]) -> tuple[float | None, str]:
+    """The largest lock_us over the lock cases and the case that gave it; None with the case's
+    name when a case never holds lock to its end."""
+    worst, name = None, ""
+    lock = [r for r in results if r["kind"] == "lock"]
+    if not lock:
+        raise CaseError("no lock case in the results")
+    for r in lock:
+        t = lock_us(r)
+        if t is None:
+            return None, r["name"]
+        if worst is None or t > worst:
+            worst, name = t, r["name"]
+    return worst, name
+
+
+def offrange_flag(results: list[dict]) -> int:
+    """1 when every off-range case (there must be two) raised ovf and never claimed lock."""
+    off = [r for r in results if r["kind"] == "offrange"]
+    if len(off) != 2:
+        raise CaseError(f"{len(off)} off-range cases in the results, not 2")
+    return int(all(max(r["ovf"]) == 1 and max(r["locked"]) == 0 for r in off))
+
+
+def unlock_flag(results: list[dict]) -> int:
+    """1 when the unlock case was locked with lol low before its step and lol rose after."""
+    un = [r for r in results if r["kind"] == "unlock"]
+    if len(un) != 1:
+        raise CaseError(f"{len(un)} unlock cases in the results, not 1")
+    r = un[0]
+    k = int(r["step"][0])
+    before_locked = r["locked"][k - 1] == 1
+    before_lol = max(r["lol"][:k]) if k > 0 else 0
+    after_lol = max(r["lol"][k:])
+    return int(before_locked and before_lol == 0 and after_lol == 1)

@@ -1,0 +1,469 @@
+"""Python twin of Asrota's logic asrota_ctrl (rtl/), bit for bit at its outputs.
+
+AsrotaLogic steps the logic one falling reference edge at a time: every register of the RTL is
+an attribute here, and clock(up) computes what each flop takes at that edge from the values
+before it, exactly as the RTL's always_ff blocks do (nonblocking assignments: every right-hand
+side reads the registers as they were before the edge).  tests/test_logic_twin.py runs the RTL
+and this twin on the same stimulus and compares every output at every edge.
+
+Register port: write(addr, data) presents one write for the next clock(), as reg_we high at
+that falling edge; read(addr) is reg_rdata, combinational from the registers (after the last
+clock).  The map is docs/register_map.md.
+
+Modules and the sections of the cited dissertation (Hoeppner, Clock Generator Circuits for
+Low-Power Heterogeneous Multiprocessor Systems-on-Chip) they follow:
+  regs         the register block
+  sequencer    start-up: presets, divider released while the ring is parked, ring started one
+               edge later (Section 4.1.5.4, restart at a known phase), then band search or the
+               closed loop
+  band_search  binary search of the coarse band with the detector as frequency comparator
+               after an aligned restart of the feedback divider (Sections 4.2.2 and 4.3.2)
+  pi_filter    proportional-integral filter on the decision (Section 4.1.3.1, Eqs. 4.4 and
+               4.5; Section 4.2.1.2), gains scheduled by band, one-way gear (Section 4.1.5.1)
+  dsm          fine thermometer and first-order delta-sigma of the fraction (Section 4.1.3.2,
+               Eqs. 4.8 to 4.10)
+  lock_detect  lock from detector transitions in a window (Section 4.2.1.3), sticky loss of
+               lock, the gear flag
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+# ---- constants shared with the RTL (each is named in the RTL module that uses it) ----------
+WORD_MAX = 8192          # 32.0 fine units, in 1/256 unit
+WORD_MID = 4096          # 16.0: the middle of the fine range
+WORD_Q1 = 2048           # 8.0: a quarter of the range
+WORD_Q3 = 6144           # 24.0: three quarters
+BAND_FIRST = 64          # first trial band of the search (bit 6)
+SCHED_SHIFT = 7          # S of the gain scheduling: kp_eff = KP (band + B0) / 2^S
+N_STEP = 9               # band search: 7 binary steps, the half-band check, the loop's restart
+PIN = 16                 # consecutive clamped integrator updates that raise ovf
+
+# sequencer states (STATUS.state)
+S_IDLE, S_LOAD, S_RELEASE, S_START, S_RUN, S_SEARCH = 0, 1, 2, 3, 4, 5
+
+# register addresses
+A_CTRL, A_RATIO, A_GAIN, A_LOCKWIN, A_BAND, A_FINE = 0x0, 0x1, 0x2, 0x3, 0x4, 0x5
+A_STATUS, A_TUNE, A_FINEWORD, A_GAINACQ, A_SCHED, A_SEARCH = 0x6, 0x7, 0x8, 0x9, 0xA, 0xB
+
+# reset values of the fields
+RESET = {
+    "enable": 0, "open_loop": 0, "preset": 0, "fc": 0x05,
+    "kp": 24, "ki": 32, "kpa": 96, "kia": 128,
+    "win": 16, "m_thr": 4, "band_pre": 64, "fine_pre": 0x1000,
+    "b0": 39, "sched_off": 0, "sw": 16, "ss": 0,
+}
+
+
+def compare(v1: int, l1: int, l2: int, runs: int) -> int:
+    """The band search's frequency comparison from the decisions after an aligned restart:
+    1 = slow (the DCO must speed up), 0 = fast.
+
+    After the restart the detector's phase starts near zero, offset by up to a DCO period
+    (the ring's phase when the divider is released), and moves by the period error every
+    reference cycle (Eq. 4.28 of Section 4.3.2); it wraps at half a reference period.  The
+    decisions thus come as runs: a short offset run (the offset's sign), a long run of the
+    true sign, then equal runs of alternating sign once the phase wraps.  The comparison takes
+    the first run (value v1, length l1) and the second (l2): the second run's value when it is
+    more than twice as long as the first (the first was the offset), else the first run's.
+    One run only: its value."""
+    if runs == 0:
+        return v1
+    return (1 - v1) if l2 > 2 * l1 else v1
+
+
+def sched_factor(band: int, b0: int, off: int) -> int:
+    """F of the gain scheduling: band + B0, or 2^S (128) when scheduling is off."""
+    return (1 << SCHED_SHIFT) if off else band + b0
+
+
+def kick(kp: int, f: int) -> int:
+    """Proportional kick in 1/256 fine unit: kp_eff = KP F / 2^S fine-unit sixteenths, i.e.
+    (KP F) >> 3 in word LSBs (floor).  With F = 2^S it is 16 KP: KP in 1/16 unit."""
+    return (kp * f) >> 3
+
+
+def istep(ki: int, f: int) -> int:
+    """Integral step in 1/256 fine unit: ki_eff = (KI F) >> S (floor); KI in 1/256 unit at
+    F = 2^S."""
+    return (ki * f) >> SCHED_SHIFT
+
+
+@dataclass
+class Outputs:
+    """The logic's outputs after one falling edge (and the twin's view of its state)."""
+    en_dco: int
+    div_rstb: int
+    band: int
+    fine: int          # ones of the thermometer fine[31:0]
+    dsm: int
+    fc: int
+    locked: int
+    lol: int
+    ovf: int
+    state: int
+    word: int          # the fine word, 1/256 unit
+
+    def __getitem__(self, name):
+        return getattr(self, name)
+
+
+class AsrotaLogic:
+    """Bit-exact twin of asrota_ctrl.  reset(), write(addr, data), clock(up), read(addr)."""
+
+    def __init__(self):
+        self.reset()
+
+    # ------------------------------------------------------------------------------------
+    def reset(self) -> None:
+        """rst_n low: every flop at its reset value (the RTL's asynchronous reset)."""
+        for k, v in RESET.items():
+            setattr(self, k, v)
+        self.restart_q = 0
+        # sequencer
+        self.state, self.scnt, self.en_dco, self.div_rstb, self.band = S_IDLE, 0, 0, 0, 64
+        # band search
+        self.bs_act = self.bs_rph = 0
+        self.bs_step = self.bs_cnt = self.bs_res = self.bs_low = 0
+        self.bs_v1 = self.bs_l1 = self.bs_l2 = self.bs_runs = self.bs_prev = 0
+        self.bs_cok = self.bs_cused = self.bs_cdir = 0
+        self.ovf = 0
+        # pi filter
+        self.word = self.integ = WORD_MID
+        self.sat = 0
+        self.pin_cnt = 0
+        # dsm
+        self.acc = 0
+        self.dsm = 0
+        self.fine = 16
+        # lock detect
+        self.up_q = self.win_cnt = self.trans_cnt = self.good_q = self.poor_q = 0
+        self.locked = self.lol = self.trk = 0
+        self._wr = None
+
+    def write(self, addr: int, data: int) -> None:
+        """Present a register write for the next clock() (reg_we high at that edge)."""
+        if not (0 <= addr < 16 and 0 <= data < 1 << 16):
+            raise ValueError(f"write({addr!r}, {data!r}): address 0..15, data 0..65535")
+        self._wr = (addr, data)
+
+    # ------------------------------------------------------------------------------------
+    def read(self, addr: int) -> int:
+        """reg_rdata for reg_addr = addr (docs/register_map.md)."""
+        a = addr & 0xF
+        if a == A_CTRL:
+            return (self.preset << 2) | (self.open_loop << 1) | self.enable
+        if a == A_RATIO:
+            return self.fc
+        if a == A_GAIN:
+            return (self.ki << 8) | self.kp
+        if a == A_LOCKWIN:
+            return (self.m_thr << 8) | self.win
+        if a == A_BAND:
+            return self.band_pre
+        if a == A_FINE:
+            return self.fine_pre
+        if a == A_STATUS:
+            return ((self.trk << 7) | (self.state << 4) | (self.sat << 3) | (self.ovf << 2)
+                    | (self.lol << 1) | self.locked)
+        if a == A_TUNE:
+            return self.band
+        if a == A_FINEWORD:
+            return self.word
+        if a == A_GAINACQ:
+            return (self.kia << 8) | self.kpa
+        if a == A_SCHED:
+            return (self.sched_off << 8) | self.b0
+        if a == A_SEARCH:
+            return (self.ss << 8) | self.sw
+        return 0
+
+    def outputs(self) -> Outputs:
+        return Outputs(self.en_dco, self.div_rstb, self.band, self.fine, self.dsm, self.fc,
+                       self.locked, self.lol, self.ovf, self.state, self.word)
+
+    # ------------------------------------------------------------------------------------
+    def clock(self, up: int) -> Outputs:
+        """One falling edge of clk_ref with the detector's decision `up` (1: feedback late,
+        the DCO must speed up) and the write presented by write(), if any.
+
+        In the order of the code below (each block the RTL module of the same name):
+          sequencer    IDLE -> LOAD -> RELEASE (div_rstb 1, ring parked) -> START (en_dco 1,
+                       2 edges) -> SEARCH or, with CTRL.preset, RUN (Section 4.1.5.4: restart
+                       at a known phase); !enable -> IDLE, a restart -> LOAD, at once.
+          band_search  SAR over 7 bits, trial t = res | 2^(6-i) at word 16.0; an aligned
+                       divider restart before each comparison (Section 4.3.2, Eq. 4.28:
+                       dt(n) = t_offset + n (N T_DCO - T_ref)); compare() on the first two runs
+                       of decisions; the half-band check; closed-loop band corrections (a
+                       second only back the other way).
+          pi_filter    F = band + B0 (or 128), kick = (KP F) >> 3, step = (KI F) >> 7 with the
+                       gear's (KP, KI);  word = integral + e kick, integral += e step,
+                       e = -1 for up = 1 (Section 4.1.3.1, Eqs. 4.4, 4.5), both clamped to
+                       0 .. 32.0; pin after 16 clamped integral updates in a row.
+          dsm          fine = integer part of the next word (thermometer), acc = (acc + frac)
+                       mod 256, dsm = carry (Section 4.1.3.2, Eqs. 4.8 to 4.10).
+          lock_detect  W-cycle windows counting changes of up: two windows in a row with
+                       >= M set locked (and the tracking gear, one way: Section 4.1.5.1), two
+                       in a row with 2 count < M clear it and set the sticky lol (Section
+                       4.2.1.3); ovf inhibits lock."""
+        up = 1 if up else 0
+        if self._wr is None:
+            we, addr, data = 0, 0, 0
+        else:
+            we, (addr, data) = 1, self._wr
+        self._wr = None
+        n = {}                                     # next values of the registers
+
+        # ---- regs: pulses from the write at this edge --------------------------------------
+        clr_lol = we and addr == A_STATUS and (data >> 1) & 1
+        wr_tune = we and addr == A_TUNE and self.open_loop
+        wr_fword = we and addr == A_FINEWORD and self.open_loop
+
+        # ---- sequencer: who drives the codes at this edge ----------------------------------
+        st = self.state
+        abort = (not self.enable) or self.restart_q or st in (S_IDLE, S_LOAD)
+        bs_start = (st == S_START) and self.scnt == 1 and not self.preset and not abort
+        hold = self.open_loop
+
+        # ---- pi_filter combinational (gains: gear and scheduling) --------------------------
+        run = st == S_RUN and not self.open_loop and self.enable and not self.restart_q
+        f = sched_factor(self.band, self.b0, self.sched_off)
+        kp_sel = self.kp if self.trk else self.kpa
+        ki_sel = self.ki if self.trk else self.kia
+        kk, ii = kick(kp_sel, f), istep(ki_sel, f)
+        e = -1 if up else 1
+        p_sum = self.integ + e * kk
+        i_sum = self.integ + e * ii
+        p_clamp = p_sum < 0 or p_sum > WORD_MAX
+        i_clamp = i_sum < 0 or i_sum > WORD_MAX
+        p_word = min(max(p_sum, 0), WORD_MAX)
+        i_word = min(max(i_sum, 0), WORD_MAX)
+        # the integrator's PIN-th clamp in a row (independent of a load at this edge)
+        pin_hit = 1 if (run and i_clamp and self.pin_cnt == PIN - 1) else 0
+        pin_top = 1 if (pin_hit and i_sum > WORD_MAX) else 0
+
+        # ---- band_search combinational --------------------------------------------------
+        step, res = self.bs_step, self.bs_res
+        s_i, w_i = self.ss, max(1, self.sw)
+        counting = self.bs_act and not self.bs_rph
+        k = self.bs_cnt
+        first = k == s_i
+        if k < s_i:
+            v1_n, l1_n, l2_n, runs_n, prev_n = self.bs_v1, 0, 0, 0, self.bs_prev
+        elif first:
+            v1_n, l1_n, l2_n, runs_n, prev_n = up, 1, 0, 0, up
+        else:
+            v1_n, l1_n, l2_n, runs_n, prev_n = self.bs_v1, self.bs_l1, self.bs_l2, \
+                self.bs_runs, up
+            if up != self.bs_prev:
+                runs_n = min(self.bs_runs + 1, 2)
+                if self.bs_runs == 0:
+                    l2_n = 1
+            elif self.bs_runs == 0:
+                l1_n = min(self.bs_l1 + 1, 255)
+            else:
+                l2_n = min(self.bs_l2 + 1, 255)
+        last = counting and k >= s_i and (runs_n == 2 or k == s_i + w_i - 1)
+        slow = compare(v1_n, l1_n, l2_n, runs_n)
+        fast = not slow
+        ovf_set = 0
+        low_n = self.bs_low
+        if step <= 6:
+            t = res | (1 << (6 - step))
+            res_n = t if fast else res
+            if step < 6:
+                nband, nword = res_n | (1 << (5 - step)), WORD_MID
+            else:
+                low_n = 1 if res_n == 0 else 0
+                nband, nword = res_n, (0 if res_n == 0 else WORD_MAX)
+        else:
+            res_n = res
+            if self.bs_low:                    # checked at the fast end of band 0
+                if slow:
+                    ovf_set, nband, nword = 1, 0, WORD_MID
+                else:
+                    nband, nword = 0, WORD_Q1
+            elif fast:                         # checked at the slow end of band res
+                if res == 127:
+                    ovf_set, nband, nword = 1, 127, WORD_MID
+                else:
+                    nband, nword = res + 1, WORD_Q1
+            else:
+                nband, nword = res, WORD_Q3
+        adv = self.bs_act and not hold and not abort
+        bs_rel = adv and self.bs_rph
+        bs_rst = adv and not self.bs_rph and last
+        bs_done = bs_rel and step == N_STEP - 1
+        # band correction after a search, before the first lock: the integrator pinned at the
+        # slow end (top) -> the next band, word 8.0; at the fast end -> the band before, word
+        # 24.0; at band 127 or 0, a third time, or a second time the same way: ovf
+        # (a second correction only back the other way: a transient clamp while the loop
+        # slews from a far start can send the first one the wrong way)
+        corr = (pin_hit and self.bs_cok and not self.trk
+                and (not self.bs_cused or pin_top != self.bs_cdir))
+        corr_go = corr and (self.band != 127 if pin_top else self.band != 0)
+        bs_set = bs_start or bs_rst or corr_go
+        if bs_start:
+            bs_band, bs_word = BAND_FIRST, WORD_MID
+        elif corr_go:
+            bs_band, bs_word = ((self.band + 1, WORD_Q1) if pin_top
+                                else (self.band - 1, WORD_Q3))
+        else:
+            bs_band, bs_word = nband, nword
+
+        fload = wr_fword or st in (S_IDLE, S_LOAD) or bs_set
+        if wr_fword:
+            fval = data & 0x3FFF
+        elif st == S_IDLE or (st == S_LOAD and self.preset):
+            fval = self.fine_pre
+        elif st == S_LOAD:
+            fval = WORD_MID
+        else:
+            fval = bs_word
+        fval = min(fval, WORD_MAX)
+        if fload:
+            word_d, integ_d, sat_d, pin_d = fval, fval, 0, 0
+        elif run:
+            word_d, integ_d = p_word, i_word
+            sat_d = 1 if (p_clamp or i_clamp) else 0
+            if i_clamp:
+                pin_d = min(self.pin_cnt + 1, PIN - 1)
+            else:
+                pin_d = 0
+        else:
+            word_d, integ_d, sat_d, pin_d = self.word, self.integ, self.sat, self.pin_cnt
+        n["word"], n["integ"], n["sat"], n["pin_cnt"] = word_d, integ_d, sat_d, pin_d
+
+        # ---- dsm -------------------------------------------------------------------------
+        s = self.acc + (word_d & 0xFF)
+        n["acc"], n["dsm"], n["fine"] = s & 0xFF, s >> 8, min(word_d >> 8, 32)
+
+        # ---- band_search registers ------------------------------------------------------
+        n["ovf"] = self.ovf
+        clr = dict(bs_cnt=0, bs_v1=0, bs_l1=0, bs_l2=0, bs_runs=0, bs_prev=0)
+        if abort:
+            n.update(bs_act=0, bs_rph=0, bs_step=0, bs_res=0, bs_low=0, bs_cok=0, bs_cused=0,
+                     bs_cdir=0, **clr)
+            if st == S_LOAD:
+                n["ovf"] = 0
+        elif bs_start:
+            n.update(bs_act=1, bs_rph=1, bs_step=0, bs_res=0, bs_low=0, bs_cok=0, bs_cused=0,
+                     bs_cdir=0, **clr)
+        elif corr_go:
+            n.update(bs_act=1, bs_rph=1, bs_step=N_STEP - 1, **clr)
+            if self.bs_cused:
+                n["bs_cok"] = 0
+            else:
+                n.update(bs_cused=1, bs_cdir=pin_top)
+        elif adv:
+            if self.bs_rph:
+                n.update(bs_rph=0, **clr)
+                if step == N_STEP - 1:
+                    n["bs_act"] = 0
+            elif last:
+                n.update(bs_rph=1, bs_step=step + 1, bs_res=res_n, bs_low=low_n)
+                if ovf_set:
+                    n["ovf"] = 1
+                if step == N_STEP - 2:         # the check decided: corrections are allowed
+                    n.update(bs_cok=0 if ovf_set else 1, bs_cused=0)
+            else:
+                n.update(bs_cnt=(k + 1) & 0x1FF, bs_v1=v1_n, bs_l1=l1_n, bs_l2=l2_n,
+                         bs_runs=runs_n, bs_prev=prev_n)
+        if pin_hit and not corr_go:
+            n["ovf"] = 1
+            n["bs_cok"] = 0
+
+        # ---- sequencer registers --------------------------------------------------------
+        if wr_tune:
+            n["band"] = data & 0x7F
+        elif st == S_IDLE or (st == S_LOAD and self.preset):
+            n["band"] = self.band_pre
+        elif st == S_LOAD:
+            n["band"] = BAND_FIRST
+        elif bs_set:
+            n["band"] = bs_band
+        if not self.enable:
+            n.update(state=S_IDLE, scnt=0, en_dco=0, div_rstb=0)
+        elif self.restart_q:
+            n.update(state=S_LOAD, scnt=0, en_dco=0, div_rstb=0)
+        elif st == S_IDLE:
+            n["state"] = S_LOAD
+        elif st == S_LOAD:
+            n.update(state=S_RELEASE, div_rstb=1)
+        elif st == S_RELEASE:
+            n.update(state=S_START, en_dco=1, scnt=0)
+        elif st == S_START:
+            n["scnt"] = self.scnt ^ 1
+            if self.scnt:
+                if self.preset:
+                    n["state"] = S_RUN
+                else:
+                    n.update(state=S_SEARCH, div_rstb=0)
+        elif st == S_SEARCH:
+            if bs_rel:
+                n["div_rstb"] = 1
+            if bs_rst:
+                n["div_rstb"] = 0
+            if bs_done:
+                n["state"] = S_RUN
+        elif st == S_RUN:
+            if corr_go:
+                n.update(state=S_SEARCH, div_rstb=0)
+        else:
+            n.update(state=S_IDLE, en_dco=0, div_rstb=0)
+
+        # ---- lock_detect ----------------------------------------------------------------
+        n["up_q"] = up
+        lol = self.lol
+        if clr_lol:
+            lol = 0
+        if st in (S_IDLE, S_LOAD):
+            n["trk"] = 0
+        cnt_now = self.trans_cnt + 1 if (up != self.up_q and self.trans_cnt != 255) \
+            else self.trans_cnt
+        wlast = self.win_cnt == ((self.win - 1) & 0xFF)
+        if not run:
+            n.update(win_cnt=0, trans_cnt=0, good_q=0, poor_q=0, locked=0)
+        elif self.ovf:
+            n.update(win_cnt=0, trans_cnt=0, good_q=0, poor_q=0, locked=0)
+            if self.locked:
+                lol = 1
+        elif wlast:
+            n.update(win_cnt=0, trans_cnt=0)
+            good, poor = cnt_now >= self.m_thr, 2 * cnt_now < self.m_thr
+            n.update(good_q=int(good), poor_q=int(poor))
+            if good and self.good_q:           # two good windows in a row: lock
+                n.update(locked=1, trk=1)
+            if poor and self.poor_q:           # two poor windows in a row: loss
+                n["locked"] = 0
+                if self.locked:
+                    lol = 1
+        else:
+            n.update(win_cnt=(self.win_cnt + 1) & 0xFF, trans_cnt=cnt_now)
+        n["lol"] = lol
+
+        # ---- regs: fields written at this edge ------------------------------------------
+        n["restart_q"] = 1 if (we and addr == A_CTRL and (data >> 3) & 1) else 0
+        if we:
+            if addr == A_CTRL:
+                n.update(enable=data & 1, open_loop=(data >> 1) & 1, preset=(data >> 2) & 1)
+            elif addr == A_RATIO:
+                n["fc"] = data & 0x3F
+            elif addr == A_GAIN:
+                n.update(kp=data & 0xFF, ki=data >> 8)
+            elif addr == A_LOCKWIN:
+                n.update(win=data & 0xFF, m_thr=data >> 8)
+            elif addr == A_BAND:
+                n["band_pre"] = data & 0x7F
+            elif addr == A_FINE:
+                n["fine_pre"] = data & 0x3FFF
+            elif addr == A_GAINACQ:
+                n.update(kpa=data & 0xFF, kia=data >> 8)
+            elif addr == A_SCHED:
+                n.update(b0=data & 0xFF, sched_off=(data >> 8) & 1)
+            elif addr == A_SEARCH:
+                n.update(sw=data & 0xFF, ss=(data >> 8) & 0xF)
+
+        for k, v in n.items():
+            setattr(self, k, int(v))
+        return self.outputs()

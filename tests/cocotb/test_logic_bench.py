@@ -1,0 +1,160 @@
+"""Tests of the logic bench's code (benches/logic.py, benches/logic/): the figures from known
+traces, the worst picked in both orders, the cases and tables (missing or garbled inputs
+fail), the plant's decisions against a known phase, and one short run of the cocotb bench
+around the RTL (Icarus)."""
+from __future__ import annotations
+
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[2]
+# the project root first: `model` is the model package (benches/model.py is a bench script)
+for p in (str(ROOT / "benches"), str(ROOT / "benches" / "logic"), str(ROOT)):
+    if p in sys.path:
+        sys.path.remove(p)
+    sys.path.insert(0, p)
+
+import logic_loop as ll  # noqa: E402
+from model.params import BlockParams  # noqa: E402
+
+T = 250e-12
+
+
+def table(band=47, fine=17.0, kband_mhz=43.0, kfine_mhz=1.89, corner="tt_0p70_25c"):
+    """A linear table with binary band weights, typed in from the DCO bench's figures at the
+    typical corner (docs/dco.md: lock band 47, kband -43 MHz, kfine -1.89 MHz)."""
+    dtb, dtf = kband_mhz * 1e6 * T * T, kfine_mhz * 1e6 * T * T
+    return BlockParams(corner=corner, t0_s=T - band * dtb - fine * dtf,
+                       dt_band_s=[dtb * 2 ** k for k in range(7)], dt_fine_s=dtf, dt_dsm_s=dtf,
+                       det_offset_s=0.0, det_window_s=0.3e-12, div_delay_s=160e-12,
+                       ref_jitter_s=0.2e-12, dco_sigma_period_s=0.1e-12,
+                       dco_flicker_corner_hz=0.0)
+
+
+def result(kind, locked, lol=None, ovf=None, name="x", enable=1, step=None):
+    n = len(locked)
+    return {"name": name, "kind": kind, "locked": locked, "lol": lol or [0] * n,
+            "ovf": ovf or [0] * n, "enable_cycle": enable, "step": step}
+
+
+def test_lock_cycle_known_answers():
+    assert ll.lock_cycle([0, 0, 1, 1, 1]) == 2
+    assert ll.lock_cycle([1, 0, 1, 0, 1, 1]) == 4       # the last rise counts
+    assert ll.lock_cycle([1, 1, 1]) == 0
+    assert ll.lock_cycle([0, 1, 1, 0]) is None           # low at the end: not locked
+    assert ll.lock_cycle([]) is None
+    # 251 cycles after the enable edge at cycle 1: 251 x 4 ns
+    assert ll.lock_us(result("lock", [0] * 252 + [1] * 10)) == pytest.approx(1.004)
+
+
+def test_worst_lock_in_both_orders():
+    a = result("lock", [0] * 100 + [1] * 20, name="a")
+    b = result("lock", [0] * 300 + [1] * 20, name="b")
+    for order in ([a, b], [b, a]):
+        worst, name = ll.worst_lock_us(order)
+        assert name == "b" and worst == pytest.approx(299 * 4e-3)
+    never = result("lock", [0] * 50 + [1] * 5 + [0], name="never")
+    assert ll.worst_lock_us([a, never, b]) == (None, "never")
+    with pytest.raises(ll.CaseError):
+        ll.worst_lock_us([result("unlock", [1])])
+
+
+def test_offrange_flag():
+    good = result("offrange", [0] * 10, ovf=[0] * 5 + [1] * 5)
+    assert ll.offrange_flag([good, good]) == 1
+    claimed = result("offrange", [0] * 9 + [1], ovf=[0] * 5 + [1] * 5)
+    no_ovf = result("offrange", [0] * 10)
+    assert ll.offrange_flag([good, claimed]) == 0 and ll.offrange_flag([claimed, good]) == 0
+    assert ll.offrange_flag([no_ovf, good]) == 0 and ll.offrange_flag([good, no_ovf]) == 0
+    with pytest.raises(ll.CaseError):
+        ll.offrange_flag([good])
+
+
+def test_unlock_flag():
+    locked = [0] * 3 + [1] * 7
+    ok = result("unlock", locked, lol=[0] * 7 + [1] * 3, step=[6, 1e-12])
+    assert ll.unlock_flag([ok]) == 1
+    early = result("unlock", locked, lol=[0] * 4 + [1] * 6, step=[6, 1e-12])   # lol before
+    never = result("unlock", locked, step=[6, 1e-12])
+    unlocked = result("unlock", [0] * 10, lol=[0] * 7 + [1] * 3, step=[6, 1e-12])
+    assert ll.unlock_flag([early]) == 0 and ll.unlock_flag([never]) == 0
+    assert ll.unlock_flag([unlocked]) == 0
+    with pytest.raises(ll.CaseError):
+        ll.unlock_flag([ok, ok])
+
+
+def test_tables_and_cases(tmp_path):
+    p = table()
+    with pytest.raises(ll.CaseError, match="missing"):
+        ll.load_table(tmp_path / "blocks_tt_0p70_25c.json")
+    bad = tmp_path / "bad.json"
+    bad.write_text("{not json")
+    with pytest.raises(ll.CaseError):
+        ll.load_table(bad)
+    nogen = tmp_path / "nogen.json"
+    nogen.write_text(json.dumps({"params": p.to_dict()}))
+    with pytest.raises(ll.CaseError, match="generator"):
+        ll.load_table(nogen)
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(json.dumps({"generated": "by benches/model.py", "params": {"corner": "x"}}))
+    with pytest.raises(ll.CaseError):
+        ll.load_table(garbled)
+    good = tmp_path / "good.json"
+    good.write_text(json.dumps({"generated": "by `python3 benches/model.py --write-case`",
+                                "params": p.to_dict()}))
+    assert ll.load_table(good).t0_s == pytest.approx(p.t0_s)
+    cs = ll.cases({"tt_0p70_25c": p, "ss_0p665_100c": p})
+    kinds = [c["kind"] for c in cs]
+    assert kinds.count("lock") == 18 and kinds.count("offrange") == 2 and kinds.count("unlock") == 1
+    assert len({c["seed"] for c in cs}) == len(cs)
+    with pytest.raises(ll.CaseError):
+        ll.cases({})
+
+
+def test_offrange_tables_miss_4ghz_on_their_sides():
+    from model import dco
+    p = table()
+    above, below = (BlockParams.from_dict(t) for t in ll.offrange_tables(p))
+    assert dco.period_s(above, 127, 32) == pytest.approx(T * 0.95)     # every code faster
+    assert dco.period_s(below, 0, 0) == pytest.approx(T * 1.05)        # every code slower
+    assert dco.period_s(p, 127, 32) > T > dco.period_s(p, 0, 0)
+
+
+def test_plant_decisions_follow_the_frequency():
+    """A DCO running slow gives up = 1 (speed up) a few cycles after an aligned start, a fast
+    one up = 0; the recorded error grows by about 16 times the period error a cycle."""
+    for fine, want in ((30, 1), (4, 0)):
+        p = table()
+        plant = ll.Plant(p, seed=1)
+        ups, dts = [], []
+        plant.rising()
+        plant.falling(0, 1, 47, fine, 0)          # divider released, ring parked
+        for k in range(8):
+            ups.append(plant.rising())
+            dts.append(plant.last_dt)
+            plant.falling(1, 1, 47, fine, 0)
+        from model import dco
+        dT = dco.period_s(p, 47, fine) - T
+        assert ups[-4:] == [want] * 4, (fine, ups)
+        steps = [b - a for a, b in zip(dts[-5:], dts[-4:])]
+        assert all(abs(s - 16 * dT) < 2e-12 for s in steps), (steps, 16 * dT)
+    with pytest.raises(ll.CaseError):
+        ll.Plant(table(), seed=1, ref_phase_s=5e-9)
+
+
+def test_cocotb_bench_short_run(tmp_path):
+    """The cocotb bench around the RTL: a lock case at the typical table locks and its band
+    is the table's lock band; an off-range case raises ovf and never locks."""
+    import logic as bench
+    p = table()
+    cs = [c for c in ll.cases({"tt_0p70_25c": p}) if c["kind"] != "unlock"]
+    cs = [cs[4], cs[-2]]                           # one lock case, offrange above
+    for c in cs:
+        c["cycles"] = 600
+    res = bench.run_cocotb(cs, tmp_path)
+    lock, off = res
+    assert ll.lock_us(lock) is not None and lock["band"][-1] == 47, lock["band"][-5:]
+    assert max(off["ovf"]) == 1 and max(off["locked"]) == 0

@@ -1,0 +1,343 @@
+"""The logic's Python twin (model/logic_twin.py) against the RTL (rtl/, Icarus), every output at
+every falling reference edge.
+
+The stimulus is made by closing the twin around a small ideal loop (a DCO whose period is
+linear in band and fine units, the divide-by-16 with its aligned restart, a sampling
+detector) with fixed seeds, and adding scripted register writes and stretches of random
+decisions.  It walks through: band search from enable and lock, a frequency step beyond the
+fine range after lock (the integrator pins: ovf, loss of lock), the sticky lol cleared by a
+write, a restart from the presets, open-loop writes of the band and the fine word, gain and
+scheduling writes, a target below and one above the DCO's range (ovf from the search), and
+random decisions with random writes.  The recorded (up, write) sequence then drives the RTL
+under Icarus and a fresh twin; every output (en_dco, div_rstb, band, ones of fine, dsm, fc,
+locked, lol, ovf, the sequencer state and the fine word) and reg_rdata at a rotating address
+must agree at every edge.  A tool that is missing fails the test.
+"""
+from __future__ import annotations
+
+import math
+import random
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model.logic_twin import AsrotaLogic  # noqa: E402
+
+RTL = [ROOT / "rtl" / f for f in ("pi_filter.sv", "dsm.sv", "lock_detect.sv", "band_search.sv",
+                                  "sequencer.sv", "regs.sv", "asrota_ctrl.sv")]
+WORK = ROOT / "build" / "rtl" / "twin"
+FIELDS = ("en_dco", "div_rstb", "band", "fine", "dsm", "fc", "locked", "lol", "ovf", "state",
+          "word", "rdata")
+
+TB = r"""
+`timescale 1ps/1ps
+module tb_twin;
+    logic rst_n;
+    logic clk_ref = 1'b1, up = 1'b0, reg_we = 1'b0;
+    logic [3:0] reg_addr = 4'h0;
+    logic [15:0] reg_wdata = 16'h0;
+    wire en_dco, div_rstb, dsm, locked, lol, ovf;
+    wire [6:0] band;
+    wire [31:0] fine;
+    wire [5:0] fc;
+    wire [15:0] reg_rdata;
+    integer fd, n, u, we, a, d, ra, k, ones;
+
+    asrota_ctrl dut (.clk_ref, .rst_n, .up, .en_dco, .div_rstb, .band, .fine, .dsm, .fc,
+                     .locked, .lol, .ovf, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
+
+    initial begin
+        rst_n = 1'b0;
+        #1000 rst_n = 1'b1;
+        fd = $fopen("stim.txt", "r");
+        if (fd == 0) begin $display("no stim.txt"); $finish; end
+        k = 0;
+        while (!$feof(fd)) begin
+            n = $fscanf(fd, "%d %d %d %d %d\n", u, we, a, d, ra);
+            if (n == 5) begin
+                // inputs set up in the high phase, the falling edge, outputs read after it
+                #1000 up = u[0]; reg_we = we[0]; reg_addr = a[3:0]; reg_wdata = d[15:0];
+                #1000 clk_ref = 1'b0;
+                #1000 reg_we = 1'b0; reg_addr = ra[3:0];
+                #1;
+                ones = 0;
+                for (int i = 0; i < 32; i++) ones += fine[i];
+                $display("O %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", k, en_dco,
+                         div_rstb, band, ones, dsm, fc, locked, lol, ovf, dut.state,
+                         dut.word_q, reg_rdata);
+                #999 clk_ref = 1'b1;
+                k++;
+            end
+        end
+        $display("cycles = %0d", k);
+        $finish;
+    end
+endmodule
+"""
+
+
+class ToolError(RuntimeError):
+    pass
+
+
+# ---- stimulus: the twin closed around a small ideal loop ------------------------------------
+class Plant:
+    """Ideal DCO (period t0 + band db + units df, s), divide-by-16 counting DCO edges after the
+    divider's release (fb rises at the 8th, 24th, ... edge), sampling detector with Gaussian
+    noise; stepped one reference cycle at a time like the model's loop."""
+
+    T_REF = 4e-9
+
+    def __init__(self, t0, db, df, rng):
+        self.t0, self.db, self.df, self.rng = t0, db, df, rng
+        self.running = self.released = False
+        self.next_edge = 0.0
+        self.period = 250e-12
+        self.count = 0
+        self.rises = []
+        self.k = 0
+
+    def decide(self):
+        t_r = self.k * self.T_REF
+        t_f = t_r + self.T_REF / 2
+        if self.running:
+            while self.next_edge <= t_f:
+                if self.released:
+                    self.count += 1
+                    if self.count % 16 == 8:
+                        self.rises.append(self.next_edge + 20e-12)
+                self.next_edge += self.period
+        best = None
+        for r in self.rises[-3:]:
+            dt = r - t_r
+            if abs(dt) < self.T_REF / 2 and (best is None or abs(dt) < abs(best)):
+                best = dt
+        if best is None:
+            up = 1
+            if self.released and self.rises and self.rises[-1] <= t_r:
+                up = 0 if t_r - self.rises[-1] < 8 * self.period else 1
+            return up
+        return 1 if best + 1e-12 * self.rng.gauss(0, 1) > 0 else 0
+
+    def codes(self, out):
+        t_f = self.k * self.T_REF + self.T_REF / 2
+        new = self.t0 + out.band * self.db + (out.fine + out.dsm) * self.df
+        if not out.div_rstb:
+            self.released, self.count = False, 0
+            self.rises.clear()
+        elif not self.released:
+            self.released, self.count = True, 0
+        if out.en_dco and not self.running:
+            self.running, self.period = True, new
+            self.next_edge = t_f + 0.5 * new
+        elif out.en_dco:
+            self.next_edge = t_f + (self.next_edge - t_f) * new / self.period
+            self.period = new
+        elif self.running:
+            self.running = False
+        self.k += 1
+
+
+def make_stimulus(seed: int = 7):
+    """(up, write or None) per cycle, with the scripted events of the module docstring."""
+    rng = random.Random(seed)
+    twin = AsrotaLogic()
+    stim = []
+    T = 250e-12
+
+    def plant_for(lock_band, lock_fine, db=2.7e-12, df=0.12e-12):
+        return Plant(T - lock_band * db - lock_fine * df, db, df, rng)
+
+    def closed(plant, n, writes=None):
+        writes = dict(writes or {})
+        for i in range(n):
+            up = plant.decide()
+            w = writes.get(i)
+            if w is not None:
+                twin.write(*w)
+            out = twin.clock(up)
+            stim.append((up, w))
+            plant.codes(out)
+
+    # 1. search from enable, lock (target band 47, fine 17)
+    p = plant_for(47, 17)
+    closed(p, 700, {2: (0x0, 0x0001)})
+    # 2. a frequency step beyond the fine range after lock: lock is lost (lol)
+    p.t0 += 12e-12
+    closed(p, 150)
+    # 3. clear lol; restart from the presets at band 46, which misses the target by a few
+    #    units: the integrator pins at its end (ovf); then from band 47, fine 14.0: lock again
+    p.t0 -= 12e-12
+    closed(p, 300, {0: (0x6, 0x0002), 2: (0x4, 46), 3: (0x5, 0x1000), 4: (0x0, 0x000D)})
+    closed(p, 400, {2: (0x4, 47), 3: (0x5, 0x0E00), 4: (0x0, 0x000D)})
+    # 4. open-loop writes: band, fine word; gains and scheduling; back to closed loop
+    closed(p, 120, {0: (0x0, 0x0007), 3: (0x7, 46), 5: (0x8, 0x1234), 9: (0x2, 0x3018),
+                    11: (0x9, 0xBF60), 13: (0xA, 0x0130), 15: (0xA, 0x0027), 17: (0x3, 0x0308),
+                    19: (0x0, 0x0005)})
+    # 5. a target faster than band 0 can reach, then slower than band 127: ovf from the search
+    p = plant_for(-6, 16)
+    closed(p, 400, {0: (0xB, 0x0118), 2: (0x0, 0x0009)})
+    p = plant_for(133, 16)
+    closed(p, 400, {2: (0x0, 0x0009)})
+    # 6. a search, then the detector stuck at up = 1 before any lock: the integrator pins at
+    #    0, the band is corrected (band - 1); then stuck at 0: it pins at 32.0, the band goes
+    #    back, pins again: ovf
+    p = plant_for(47, 17)
+    for w in ((0xB, 0x0010), (0x0, 0x0009)):
+        twin.write(*w)
+        up = p.decide()
+        stim.append((up, w))
+        p.codes(twin.clock(up))
+    seen_search = False
+    while not (seen_search and twin.state == 4):
+        up = p.decide()
+        stim.append((up, None))
+        p.codes(twin.clock(up))
+        seen_search = seen_search or twin.state == 5
+    for i in range(320):
+        u = 1 if i < 100 else 0        # pin at 0: band - 1; pin at 32.0: back; again: ovf
+        twin.clock(u)
+        stim.append((u, None))
+    # 7. random decisions with random writes (every address), and reset-free restarts
+    for i in range(1500):
+        up = rng.getrandbits(1) if rng.random() < 0.7 else (i // 7) & 1
+        w = None
+        if rng.random() < 0.03:
+            a = rng.randrange(16)
+            d = rng.getrandbits(16)
+            if a == 0:
+                d = (d & 0xFFF0) | rng.choice((0x1, 0x3, 0x5, 0x9, 0xD, 0x0, 0x7))
+            if a == 0xB:
+                d &= 0x0F1F        # keep windows short so that many searches run
+            w = (a, d)
+        if w is not None:
+            twin.write(*w)
+        twin.clock(up)
+        stim.append((up, w))
+    # 8. searches whose decisions come in random runs (1 to 12 long), restarted now and then:
+    #    every branch of the run comparison
+    twin.write(0x0, 0x0009)
+    twin.clock(0)
+    stim.append((0, (0x0, 0x0009)))
+    up, left = 0, 0
+    for i in range(1500):
+        if left == 0:
+            up, left = 1 - up, rng.randint(1, 12)
+        left -= 1
+        w = (0x0, 0x0009) if i % 300 == 299 else None
+        if w is not None:
+            twin.write(*w)
+        twin.clock(up)
+        stim.append((up, w))
+    return stim
+
+
+def twin_trace(stim):
+    twin = AsrotaLogic()
+    rows = []
+    for k, (up, w) in enumerate(stim):
+        if w is not None:
+            twin.write(*w)
+        o = twin.clock(up)
+        rows.append((o.en_dco, o.div_rstb, o.band, o.fine, o.dsm, o.fc, o.locked, o.lol, o.ovf,
+                     o.state, o.word, twin.read(k % 16)))
+    return rows
+
+
+def rtl_trace(stim):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise ToolError(f"{tool} is not on PATH")
+    WORK.mkdir(parents=True, exist_ok=True)
+    (WORK / "tb_twin.sv").write_text(TB)
+    lines = []
+    for k, (up, w) in enumerate(stim):
+        we, a, d = (1, w[0], w[1]) if w is not None else (0, 0, 0)
+        lines.append(f"{up} {we} {a} {d} {k % 16}")
+    (WORK / "stim.txt").write_text("\n".join(lines) + "\n")
+    comp = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o",
+                           str(WORK / "tb.vvp"), "-s", "tb_twin", str(WORK / "tb_twin.sv"),
+                           *map(str, RTL)], capture_output=True, text=True)
+    (WORK / "iverilog.log").write_text(comp.stdout + comp.stderr)
+    if comp.returncode != 0:
+        raise ToolError(f"iverilog failed: {comp.stderr.strip()}")
+    sim = subprocess.run(["vvp", "-n", str(WORK / "tb.vvp")], capture_output=True, text=True,
+                         cwd=WORK)
+    (WORK / "vvp.log").write_text(sim.stdout + sim.stderr)
+    if sim.returncode != 0:
+        raise ToolError(f"vvp failed: {sim.stderr.strip()}")
+    rows = []
+    for line in sim.stdout.splitlines():
+        if line.startswith("O "):
+            v = [int(x) for x in line.split()[1:]]
+            if v[0] != len(rows):
+                raise ToolError(f"cycle {v[0]} out of order")
+            rows.append(tuple(v[1:]))
+    if len(rows) != len(stim):
+        raise ToolError(f"the RTL gave {len(rows)} cycles for {len(stim)} stimulus lines")
+    return rows
+
+
+def coverage(rows):
+    """What the stimulus reached, from the twin's trace."""
+    idx = {f: i for i, f in enumerate(FIELDS)}
+    col = lambda f: [r[idx[f]] for r in rows]  # noqa: E731
+    ovf, lol, locked, state = col("ovf"), col("lol"), col("locked"), col("state")
+    return {
+        "searches": sum(1 for a, b in zip(state, state[1:]) if a != 5 and b == 5),
+        "preset_runs": sum(1 for a, b in zip(state, state[1:]) if a == 3 and b == 4),
+        "locks": sum(1 for a, b in zip(locked, locked[1:]) if a == 0 and b == 1),
+        "lol_rises": sum(1 for a, b in zip(lol, lol[1:]) if a == 0 and b == 1),
+        "ovf_rises": sum(1 for a, b in zip(ovf, ovf[1:]) if a == 0 and b == 1),
+        "corrections": sum(1 for a, b in zip(state, state[1:]) if a == 4 and b == 5),
+        "bands": len(set(col("band"))),
+    }
+
+
+def test_twin_equals_rtl_every_cycle():
+    stim = make_stimulus(7)
+    assert len(stim) > 3000
+    want = twin_trace(stim)
+    cov = coverage(want)
+    # the stimulus reaches what it is for: searches, locks, a loss of lock and ovf
+    assert cov["searches"] >= 4 and cov["locks"] >= 2 and cov["preset_runs"] >= 2, cov
+    assert cov["lol_rises"] >= 1 and cov["ovf_rises"] >= 4 and cov["corrections"] >= 2, cov
+    got = rtl_trace(stim)
+    for k, (g, w) in enumerate(zip(got, want)):
+        if g != w:
+            diff = {f: (gv, wv) for f, gv, wv in zip(FIELDS, g, w) if gv != wv}
+            raise AssertionError(f"cycle {k}: RTL != twin (RTL, twin): {diff}; "
+                                 f"stimulus {stim[max(0, k - 3):k + 1]}")
+
+
+def test_twin_lock_and_search_equations():
+    """Figures of the twin that follow from its documented equations (not from the RTL)."""
+    from model import logic_twin as lt
+    # scheduling: KP = 24 at band 47 with B0 = 39: 24 * 86 >> 3 = 258 LSBs (1.008 units)
+    assert lt.kick(24, lt.sched_factor(47, 39, 0)) == 258
+    assert lt.istep(24, lt.sched_factor(47, 39, 0)) == 16
+    assert lt.kick(16, lt.sched_factor(47, 39, 1)) == 256      # off: 16 KP
+    assert lt.istep(16, lt.sched_factor(47, 39, 1)) == 16
+    # kick's frequency step over corners: F scales as (band + B0)
+    assert lt.kick(24, lt.sched_factor(95, 39, 0)) * 54 > lt.kick(24, lt.sched_factor(15, 39, 0)) * 133
+    # comparison: an offset run of 2 then a run of 5 of the other value -> the second value
+    assert lt.compare(0, 2, 5, 1) == 1 and lt.compare(0, 3, 5, 1) == 0
+    assert lt.compare(1, 4, 0, 0) == 1
+
+
+def test_twin_rejects_a_garbled_write():
+    twin = AsrotaLogic()
+    for bad in ((16, 0), (0, 1 << 16), (-1, 0)):
+        try:
+            twin.write(*bad)
+        except ValueError:
+            continue
+        raise AssertionError(f"write{bad} was taken")
+
+
+if __name__ == "__main__":
+    s = make_stimulus(7)
+    print(coverage(twin_trace(s)))

@@ -4,28 +4,54 @@ The register block of the logic `asrota_ctrl` (rtl/regs.sv): 16 addresses of 16 
 port `reg_addr[3:0] reg_wdata[15:0] reg_we reg_rdata[15:0]`.  A write takes effect on the
 falling reference edge (`clk_ref`) at which `reg_we` is high; `reg_rdata` is combinational from
 `reg_addr`.  All registers return to their reset values on `rst_n` low (asynchronous).
-Unused bits read 0 and ignore writes; addresses 0x9 to 0xF read 0.
+Unused bits read 0 and ignore writes; addresses 0xC to 0xF read 0 and ignore writes.
 
 | addr | name | access | bits | reset | meaning |
 |---|---|---|---|---|---|
-| 0x0 | CTRL | rw | [0] enable | 0 | 1 starts the sequencer (load presets, release the divider while the DCO is parked, start the DCO, close the loop); 0 stops the DCO (en_dco = 0, div_rstb = 0) |
-| | | | [1] open_loop | 0 | 1 holds the codes: the filter and lock detection stop; a write to BAND or FINE then loads that preset into the codes one cycle later |
+| 0x0 | CTRL | rw | [0] enable | 0 | 1 starts the sequencer (below); 0 stops the DCO at once (en_dco = 0, div_rstb = 0) and returns to idle |
+| | | | [1] open_loop | 0 | 1 holds the codes: the filter, lock detection and the band search stop; TUNE and FINEWORD writes then set the band and the fine word |
+| | | | [2] preset | 0 | 1: start from the BAND and FINE presets, no band search (the start the transistor loop bench uses); 0: band search from enable |
+| | | | [3] restart | 0 | write 1: the start runs again one edge later (ring parked, presets or search, gear back to acquisition, ovf cleared); reads 0 |
 | 0x1 | RATIO | rw | [5:0] fc | 0x05 (ratio 3) | drives `fc[5:0]` of the phase divider directly; the divider takes a new code at a safe state of its own. Codes: table below |
-| 0x2 | GAIN | rw | [7:0] KP | 16 (one fine unit) | proportional gain, in 1/16 fine unit per reference cycle; until the lock flag rises the filter runs at four times KP and four times KI, each saturated at 255 (gear shift) |
-| | | | [15:8] KI | 16 (1/16 fine unit) | integral gain, in 1/256 fine unit per reference cycle |
+| 0x2 | GAIN | rw | [7:0] KP | 24 | tracking proportional gain (after the first lock): kick = (KP F) >> 3 in 1/256 fine unit, F below; 24 is 1.008 fine units at band 47 |
+| | | | [15:8] KI | 32 | tracking integral gain: step = (KI F) >> 7 in 1/256 fine unit; 32 is 21/256 unit at band 47 |
 | 0x3 | LOCKWIN | rw | [7:0] W | 16 | lock window in reference cycles (0 means 256) |
 | | | | [15:8] M | 4 | detector transitions a window needs for lock |
-| 0x4 | BAND | rw | [6:0] band preset | 64 | coarse band loaded at start (band search is later work: the band is this preset) |
-| 0x5 | FINE | rw | [13:8] integer, [7:0] fraction | 0x1000 (16.0 units) | fine word loaded at start, in 1/256 fine unit; values above 32.0 load 32.0 |
+| 0x4 | BAND | rw | [6:0] band preset | 64 | coarse band of a preset start, and the band in idle |
+| 0x5 | FINE | rw | [13:8] integer, [7:0] fraction | 0x1000 (16.0 units) | fine word of a preset start and in idle, in 1/256 unit; values above 32.0 load 32.0 |
 | 0x6 | STATUS | r, w1c | [0] locked | 0 | lock flag (lock detection, below) |
 | | | | [1] lol | 0 | loss of lock, sticky; writing 1 to this bit clears it |
-| | | | [2] ovf | 0 | band search ran off its range; 0 for now (band search is later work) |
+| | | | [2] ovf | 0 | the target lies beyond the DCO's range: the band search ran off band 0 or band 127, or the fine word saturated in its band; sticky until a new start; while set, lock is never claimed |
 | | | | [3] sat | 0 | the last filter update clamped the word or the integrator at 0 or 32.0 |
-| | | | [6:4] state | 0 | sequencer state: 0 idle, 1 load, 2 divider released (DCO parked), 3 DCO started, 4 loop running |
-| 0x7 | TUNE | r | [6:0] band | 64 | coarse band in use (`band[6:0]`) |
-| 0x8 | FINEWORD | r | [13:0] word | 0x1000 | current fine word (integer [13:8], fraction [7:0]) |
+| | | | [6:4] state | 0 | sequencer state: 0 idle, 1 load, 2 divider released (DCO parked), 3 DCO started, 4 loop running, 5 band search |
+| | | | [7] gear | 0 | 1: tracking gains (GAIN), from the first lock until a new start; 0: acquisition gains (GAINACQ) |
+| 0x7 | TUNE | r, w (open loop) | [6:0] band | 64 | coarse band in use (`band[6:0]`); a write in open-loop mode sets it |
+| 0x8 | FINEWORD | r, w (open loop) | [13:0] word | 0x1000 | current fine word (integer [13:8], fraction [7:0]); a write in open-loop mode sets it (values above 32.0 give 32.0) |
+| 0x9 | GAINACQ | rw | [7:0] KP | 96 | acquisition proportional gain (until the first lock), as GAIN.KP; 96 is 4.03 units at band 47 |
+| | | | [15:8] KI | 128 | acquisition integral gain, as GAIN.KI; 128 is 86/256 unit at band 47 |
+| 0xA | SCHED | rw | [7:0] B0 | 39 | gain scheduling offset: F = band + B0 |
+| | | | [8] off | 0 | 1: scheduling off, F = 128 (KP then in 1/16 unit, KI in 1/256 unit) |
+| 0xB | SEARCH | rw | [7:0] W | 16 | band search: decisions a comparison looks at, at most (0 means 1) |
+| | | | [11:8] S | 0 | band search: settle decisions skipped after each restart of the divider (S > 0 shortens the first run that the comparison weighs: keep 0 unless the DCO needs time to settle after a band change) |
 
-## Fine word and its sign
+Reset values of the whole registers (reg_rdata after reset):
+
+| register | reset |
+|---|---|
+| CTRL | 0x0000 |
+| RATIO | 0x0005 |
+| GAIN | 0x2018 |
+| LOCKWIN | 0x0410 |
+| BAND | 0x0040 |
+| FINE | 0x1000 |
+| STATUS | 0x0000 |
+| TUNE | 0x0040 |
+| FINEWORD | 0x1000 |
+| GAINACQ | 0x8060 |
+| SCHED | 0x0027 |
+| SEARCH | 0x0010 |
+
+## Fine word, gains and their sign
 
 The fine word counts **loaded** fine units, in 1/256 unit: integer part 0..32, 8 fraction
 bits, saturating at 0 and 32.0.  The integer part drives the thermometer `fine[31:0]`
@@ -38,39 +64,78 @@ The detector's `up` = 1 says the feedback edge was late (the DCO must speed up),
 **removes** loaded units on `up` = 1 and adds them on `up` = 0:
 
     e = -1 when up = 1, +1 when up = 0
-    word     <= integral + 16 * KP * e      (1/256 unit)
-    integral <= integral + KI * e
+    F        = band + B0            (SCHED.off = 0)       or 128 (SCHED.off = 1)
+    kick     = (KP * F) >> 3        (1/256 unit)
+    step     = (KI * F) >> 7        (1/256 unit)
+    word     <= integral + e * kick
+    integral <= integral + e * step
 
-With the defaults the word steps by one unit for a change of `up` and drifts by 1/16 unit a
-cycle while `up` holds.
+(KP, KI) are GAINACQ's until the first lock and GAIN's after it (the gear, one way: a loss of
+lock does not return to acquisition; a new start does).  The gain scheduling holds the kick's
+frequency step over the corners: the DCO's fine step in frequency at the lock point scales as
+1/(B0 + band) (docs/loop_gains.md).  With the defaults at band 47 the tracking kick is 258/256
+units and the integral step 21/256 units; with SCHED.off the old units hold (KP in 1/16 unit,
+KI in 1/256 unit).
 
 ## Start-up sequence
 
 Counted in falling reference edges from the one that writes CTRL.enable = 1 (+0; the
-sequencer sees enable at +1):
+sequencer sees enable at +1).  A restart (CTRL bit 3) runs the same sequence, counted from its
+write, from any state.
 
 | edge | what happens | STATUS.state after it |
 |---|---|---|
-| +1 | the sequencer sees enable; presets loaded | 1 load |
-| +2 | presets loaded the last time; `div_rstb` rises while the ring is parked (`en_dco` = 0) | 2 divider released |
+| +1 | the sequencer sees enable; en_dco = 0, div_rstb = 0; codes loaded (preset start: BAND and FINE; search: band 64, word 16.0) | 1 load |
+| +2 | codes loaded the last time; gear back to acquisition; ovf cleared; `div_rstb` rises while the ring is parked (`en_dco` = 0) | 2 divider released |
 | +3 | `en_dco` rises: the ring starts | 3 DCO started |
-| +5 | the loop closes (pi_filter and lock detection run) | 4 loop running |
-| +6 | first filter update (on the detector's decision at the reference rising edge before it) | 4 |
+| +5 | preset start: the loop closes (pi_filter and lock detection run); search: the search's first divider restart (`div_rstb` low, band 64, word 16.0) | 4 loop running / 5 band search |
+| +6 | preset start: first filter update (on the detector's decision at the reference rising edge before it); search: `div_rstb` high again | 4 / 5 |
 
 The divider leaves reset while its clock is static, so it counts from the ring's very first
 edge and the first feedback edge comes a fixed time after the reference edge, set by the
 ring's start and the divider's reset state, not by the ring's phase at the release.  Until
-the first update (+6) the codes are the presets.  Clearing enable returns at once to idle:
-`en_dco` and `div_rstb` fall together at the edge that sees enable = 0, and the codes follow
-the presets.
+the first update the codes are those loaded.  Clearing enable returns at once to idle:
+`en_dco` and `div_rstb` fall together at the edge that sees enable = 0, `locked` falls at the
+same edge, and the codes follow the presets.
+
+## Band search
+
+Binary search of the band with the detector as frequency comparator (the cited dissertation,
+Sections 4.2.2 and 4.3.2; rtl/band_search.sv).  Each trial sets its band with the fine word at
+16.0 and restarts the feedback divider aligned to the reference: `div_rstb` low at one falling
+edge (the ring keeps running), high at the next; the detector's phase then starts near zero
+and moves by the period error every reference cycle.  After S settle decisions the comparison
+looks at the runs of equal decisions: the second run's value when it is more than twice as
+long as the first (the first was the start offset), else the first run's.  It ends at the
+second change of the decision or after W decisions.  Trials 64, then 32 or 96, ... (7 bits);
+then a half-band check at the slow end of the band found (word 32.0): still fast, the next
+band with the fine word at 8.0, else the band found with the word at 24.0.  When every trial
+was slow the check is band 0 at its fast end (word 0): still slow, ovf; else band 0, word 8.0.
+At band 127 a check still fast sets ovf.  The last restart (at the band and word found) closes
+the loop.  With the defaults the search takes at most 8 (1 + S + W) + 1 = 137 edges, less when
+the comparisons end early at large frequency errors.
+
+The comparison cannot resolve a few fine units against the restart's phase offset (up to a DCO
+period), so a target close to a band's end may land in the neighbour band.  After a search,
+before the first lock, the closed loop corrects that: when the integrator clamps at an end of
+the fine range on 16 updates in a row, the band steps by one toward that end (clamped at 32.0:
+band + 1 with the word at 8.0; at 0: band - 1 with the word at 24.0), with one more aligned
+restart of the divider (STATUS.state 5 for two edges).  A second correction may only go back
+the other way (a loop slewing from a start far off can clamp for a while and send the first
+one the wrong way); there is no third.
+
+ovf is also set by a clamp of 16 updates in a row that is not corrected: a third one, a second
+one the same way, one at band 127 or 0, one after the first lock, or one after a preset start
+(the fine word saturates at an end of the band found).  Once set, ovf stays until a new start
+and lock is never claimed: `locked` stays 0 (a lock that was set is lost, and lol is set).
 
 ## Lock detection
 
 While the loop runs, each window of W reference cycles counts the changes of `up`.  Two
 windows in a row with at least M changes set `locked`; a window with fewer than M/2 clears it
-and, if it was set, sets the sticky `lol`.  Between M/2 and M `locked` holds.  Open-loop mode
-and idle clear `locked`.  (The cited dissertation, Section 4.2.1.3, counts transitions in a
-window the same way.)
+and, if it was set, sets the sticky `lol`.  Between M/2 and M `locked` holds.  Open-loop mode,
+idle and a restart clear `locked` (without lol).  (The cited dissertation, Section 4.2.1.3,
+counts transitions in a window the same way.)
 
 ## Fabric-clock ratios
 

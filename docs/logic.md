@@ -1,0 +1,142 @@
+# Asrota's logic
+
+`asrota_ctrl` (rtl/) is the digital half of the bang-bang loop: a synthesisable SystemVerilog
+design, one module a file, every flop on the falling edge of the reference (`negedge clk_ref`)
+with an asynchronous active-low reset.  The register map (docs/register_map.md) is its
+programming interface; the gains and their scheduling are in docs/loop_gains.md.
+
+| module | file | what it does |
+|---|---|---|
+| `regs` | rtl/regs.sv | the register block (12 registers) |
+| `sequencer` | rtl/sequencer.sv | start-up: presets or search start, divider released while the ring is parked, ring started one edge later, band search, closed loop; restart, open loop, disable |
+| `band_search` | rtl/band_search.sv | binary search of the band with the detector as frequency comparator after an aligned restart of the divider, half-band check, one closed-loop band correction, the ovf flag |
+| `pi_filter` | rtl/pi_filter.sv | proportional-integral filter on the detector's decision, gains scheduled by band, saturation, the "pinned" flag |
+| `dsm` | rtl/dsm.sv | thermometer of the fine word and first-order delta-sigma of its fraction |
+| `lock_detect` | rtl/lock_detect.sv | lock and sticky loss of lock from the detector's transitions, the one-way gear |
+| `asrota_ctrl` | rtl/asrota_ctrl.sv | the top: gear and scheduling factor, the fine word's load multiplexer |
+
+Each module's header gives its equations and the section of the cited dissertation (Hoeppner,
+Clock Generator Circuits for Low-Power Heterogeneous Multiprocessor Systems-on-Chip) it
+follows: 4.1.3 (filter and delta-sigma), 4.1.5.1 (gear shifting), 4.1.5.4 (restart at a known
+phase), 4.2.1.3 (lock detection), 4.2.2 and 4.3.2 (coarse lock-in by binary frequency
+search with the detector).
+
+## Start and band search
+
+From CTRL.enable (CTRL.preset = 0) the sequencer parks the ring, releases the divider, starts
+the ring one edge later, and hands over to `band_search` at edge +5.  Each trial restarts the
+divider with the ring running (div_rstb low one edge, high the next); the divider's first
+feedback edge then comes about eight DCO periods after the release, near the next rising
+reference edge, offset by up to a DCO period (the ring's phase at the release) plus the
+divider's delay, and the detector's phase moves by 16 times the period error a cycle (the
+dissertation's Eq. 4.28).  Two things shape the comparison:
+
+* **the phase wraps.**  At a large frequency error the detector's phase passes half a
+  reference period within a few cycles and its decisions then alternate in runs of equal
+  length, which carry no sign: a majority over a fixed window is wrong about half the time
+  there (docs/failures/rtl-search-majority-wrap.md).  The comparison therefore weighs the
+  first two runs of decisions only: the second run's value when it is more than twice as long
+  as the first (the first was the start offset), else the first run's; it ends at the second
+  change of the decision or after SEARCH.W decisions.  A large error ends a comparison in two
+  or three cycles.
+* **the offset limits the resolution.**  Against an offset of up to a DCO period the
+  comparison resolves about 0.3 to 1 band in 16 decisions, not a few fine units; a target
+  close to the end of a band's fine range may land in the neighbour band.  After the half-band
+  check (which picks the band and starts the fine word at 8.0 or 24.0) the closed loop
+  corrects that: if the integrator pins at an end of the fine range before the first lock, the
+  band steps by one toward it; a second step may only go back (a slew from a far start can
+  clamp the integrator for a while and send the first step the wrong way)
+  (docs/failures/rtl-search-band-edge.md).
+
+ovf (STATUS bit 2) rises when the search runs off band 0 or band 127, or when the integrator
+pins at an end of the fine range and no correction is left; while it is set, lock is never
+claimed.
+
+## Lock, loss of lock and the gear
+
+Lock detection counts the detector's changes in windows of LOCKWIN.W cycles: two windows in a
+row with at least M set `locked`, two in a row with fewer than M/2 clear it and set the sticky
+`lol`.  The gear is one way: acquisition gains (GAINACQ) until the first lock, tracking gains
+(GAIN) after it, whatever `locked` does, until a new start (the two-way gear lost lock at tt
+right after the shift: docs/failures/loop-gear-exit-lock-lost.md).
+
+Limit of any transition count: a frequency error beyond the loop's reach makes the detector
+beat, with runs of about T_ref / (2 x 16 |period error|) cycles.  Runs longer than about
+W / (M/2) = 8 cycles (a period error under about 3 %) give poor windows and a loss of lock; a
+faster beat gives as many changes as a locked loop and is taken for lock.  A window rule that
+caught an 8 % error also dropped the slow corner's locked limit cycle (runs of 3 to 6)
+(docs/failures/rtl-lol-beat.md).  Not solved: a loop that jumps by more than a few per cent
+after lock keeps its lock flag until the fine word pins (which raises ovf and loss of lock).
+
+## The Python twin
+
+model/logic_twin.py (`AsrotaLogic`) is the same algorithm in Python, bit for bit at the outputs
+each falling edge; the model's loop (model/loop.py) runs it.  tests/test_logic_twin.py drives the
+RTL under Icarus and the twin with 5913 cycles of one stimulus (the twin closed around an
+ideal loop, fixed seed: search and lock, a frequency step and loss of lock, a pinned preset
+start, open-loop writes, both off-range searches, two band corrections and the ovf after them,
+random writes and runs of
+random decisions) and compares every output and reg_rdata at every edge; changing one
+threshold of the comparison in the twin gives 973 to 3721 mismatching edges.
+
+## The logic bench (`logic`)
+
+benches/logic.py runs the RTL under Icarus through cocotb (benches/logic/logic_cases.py),
+closed around the model's DCO, divider and detector (model.dco.period_s, model.divider,
+model.detector.decide; benches/logic/logic_loop.py), one reference cycle at a time, with the
+block tables of all three corners from tests/cases/blocks_<corner>.json (the model bench's
+measurement; the bench fails with every figure printed as failed while they are missing).
+Cases and figures: its docstring.  Outside signoff: `python3 benches/logic.py [--tables DIR]`.
+
+Run of 2026-12-19 13:30 (design run, `--tables build/logic/tables`, 11 s on one core; the
+tables were not the model bench's: tt and ss from the model's typed-in test parameters
+tests/cases/model/params_tt.json and params_ss.json, ff a linear table typed in from the DCO
+bench's ff figures, lock band 95, kband -32.6 MHz, kfine -1.21 MHz; model and logic, no
+transistor figure):
+
+| figure | value |
+|---|---|
+| lock_us (worst of 27 starts: 3 corners x 3 BAND presets x 3 reference phases) | 1.064 (ss); tt 0.752 to 0.888, ff 0.744 to 0.808 |
+| offrange_flag | 1 |
+| unlock_flag | 1 |
+| reset_unknown | 0 |
+
+Run of 2026-12-19 13:31 with the model bench's measured typical table
+(tests/cases/blocks_tt_0p70_25c.json, block runs of 2026-12-19 13:26, schematic) and the trial
+ss and ff tables above (`--tables build/logic/tables2`, 12 s): at tt lock 0.812 to 1.008 us, in
+band 46 every time (the table's gap-free range has a gap of more than a band's fine span at
+one major carry, not near 4.0 GHz); offrange_flag 1 and unlock_flag 1 (both from the measured
+tt table); lock_us 1.064 (the trial ss table); reset_unknown 0.  The measured ss and ff tables
+did not exist yet, so the bench as signoff runs it still stops on them.
+
+The same bench under `signoff sim` (a scratch copy of the configuration with the bench entry
+below and `--tables build/logic/tables`, 2026-12-19 13:24) read the four figures and judged
+the rows logic_lock, logic_offrange, logic_unlock and logic_reset met.  The bench entry:
+
+    [[bench]]
+    name = "logic"
+    command = "python3 benches/logic.py"
+    no_corners = "logic simulation has no process corner: the RTL runs once, closed around the model's block tables of all three corners"
+
+The same twin in the model's loop with those two parameter files, 24 fixed seeds each (three
+BAND presets, eight reference phases, every noise source on): worst lock 232 cycles (0.93 us)
+at tt and 282 (1.13 us) at ss, always in the lock band, no loss of lock and no ovf.  A stress
+run of the twin in the model's loop (40 linear tables with the three corners' gains, lock
+points drawn over bands 5 to 122 and fine 2 to 30, every binary band weight off by 4 % rms,
+divider delays 20 to 200 ps, detector offsets within +-5 ps, three seeds each; 93 runs with a
+reachable target): all locked, within 332 cycles where the table's fine gain follows the band
+scheduling's 1/(B0 + band), and within 424 cycles (1.7 us) where it does not (the fast
+corner's 1.21 MHz a unit put at bands 12 and 21).  These are
+not the signed-off figures: signoff runs the bench on the model bench's tables when they
+exist.
+
+## Open
+
+* The transition count takes a fast beat (a period error over about 3 % after lock) for lock
+  (above).
+* SEARCH.S > 0 shortens the first run the comparison weighs and can turn a large error's
+  decision; keep S = 0 unless the DCO needs settling after a band change.
+* A wrong band far off frequency (a search gone wrong) can show a fast beat that the lock
+  detector takes for lock; the search's comparison was designed to make that rare, not
+  impossible.
+* Start from stored codes (standby) is later work.
