@@ -1,0 +1,97 @@
+# Power: where it goes
+
+Bench `power` (`python3 benches/power.py`), rows `power`, `power_stretch`, `power_analog` and
+`power_logic` of the specification's limits, at `tt_0p70_25c` only.
+
+## What the bench runs
+
+Every analog block on transistors (schematic, nominal devices, parallel fins merged), each on
+a supply source of its own at the same vdd, instanced and loaded as in the loop bench
+(`benches/loop.py`) but without the logic:
+
+- refbuf, fed from a 250 MHz source with 30 ps edges through 1 kohm (times rscale); ref carries
+  the bbpd's clock input, the logic's clock pin (0.5 fF) and its wire load;
+- bbpd, clocked by ref, comparing fb and fbb from div16; up and upb carry the logic's input
+  pin and their wire loads;
+- dco_core: the ring of four dco_stage cells with their band, fine and dsm loads, the eight
+  phbuf phase buffers, the phase bus and its dummy loads;
+- div16 on q0, the clk_4g outbuf on q0 into its stated 5 fF, phdiv (phmux, div23, rotator,
+  syncdiv) on all eight phases, and the clk_fab outbuf into its stated 10 fF, each clock
+  output with its 8x wire load.
+
+The logic's outputs are frozen bench inputs, each a source with the loop's logic-output
+edges (15 ps) behind its 2 kohm (times rscale) and a wire load: band and fine at the lock
+codes of the corner, found by the short DCO runs of `asrota_bench.blocks.find_codes` (the code
+nearest 4.0 GHz), dsm 0, fc 0x05 (ratio 3, fabric clock 1.33 GHz), then div_rstb and en_dco in
+the register map's order (the divider released while the ring is parked, then the ring
+started).  Nothing ideal stands between the analog blocks.
+
+Each block's power is the average of -vdd * i(V) of its own supply source, the current
+integrated by the trapezoidal rule over the simulator's time points, over whole periods of
+the clocks that drive it: refbuf and bbpd over 6 reference periods, dco_core, div16, phdiv
+and the outbufs over 32 fabric periods, which the bench checks are also 96 DCO and 6 feedback
+periods.  At frozen codes the DCO is near 4.0 GHz but not on it, so the two windows differ by
+a fraction of a percent (`benches/asrota_bench/power_measure.py`).  Each window starts two
+reference periods or more after en_dco; the power over its two halves agrees block by block
+within 0.013 % of the analog sum (the bench requires 1 %).
+
+## Table
+
+Run of 2026-12-19, 13:08 to 13:20 UTC, bench `power` at `tt_0p70_25c`, schematic
+(transistors), noiseless, nominal devices; `signoff sim` of the same bench at the same corner
+(13:20 to 13:31 UTC, signoff's header and netlist) printed the same figures to every digit and
+judged `power_analog` at 0.337046 mW.  Lock codes from find_codes: band 47, fine 18
+(3.9995 GHz in its runs); in the power deck the DCO ran at 4.0128 GHz with them, fabric ratio
+3.0000.
+
+| block | power (uW) | share of the analog power |
+|---|---:|---:|
+| dco_core (ring and phase buffers) | 250.54 | 74.3 % |
+| phdiv (phmux, div23, rotator, syncdiv) | 56.03 | 16.6 % |
+| outbuf clk_4g (5 fF load) | 16.71 | 5.0 % |
+| outbuf clk_fab (10 fF load) | 8.87 | 2.6 % |
+| div16 | 3.97 | 1.2 % |
+| bbpd | 0.59 | 0.2 % |
+| refbuf | 0.34 | 0.1 % |
+| analog in all (`analog_mw`) | 337.05 | 100 % |
+| logic (`logic_mw`) | not measured | |
+| total (`total_mw`) | not measured | |
+
+Figures as printed: `analog_mw = 0.337046`, `dco_core_mw = 0.250539`, `phdiv_mw = 0.0560307`,
+`outbuf_clk_4g_mw = 0.0167072`, `outbuf_clk_fab_mw = 0.00887063`, `div16_mw = 0.00396649`,
+`bbpd_mw = 0.000587206`, `refbuf_mw = 0.000344532`, `logic_mw = failed`, `total_mw = failed`.
+
+The logic's power (the digital filter, delta-sigma modulator, lock detection, sequencer and
+register block at 250 MHz) comes from the OpenROAD flow's power report, and the flow is not
+built yet, so `logic_mw` and `total_mw` are printed as failed and the row `power` (at most
+12 mW) stays pending.  The analog blocks alone use 0.34 mW, 2.8 % of that limit.
+
+Cost of the run: find_codes' three DCO runs took 155 s of analysis; the power deck (41.4 ns
+at a 2.5 ps step) 16713 time points (3 rejected), 60355 iterations, 533 s of one core
+(ngspice rusage), niced, beside five to seven other ngspice runs; the whole bench took 11.5
+minutes.  Under `signoff sim`: 147 s and 491 s, 10.7 minutes in all.
+
+## Checks made on the deck
+
+- Time step: the same deck at 1.25 ps (at the loop's preset codes of benches/presets.toml,
+  band 47, fine 17, runs of 2026-12-19 12:56 UTC at both steps) gave the analog sum 0.066 % below the 2.5 ps run (dco_core 0.07 %, outbuf clk_4g
+  0.14 %, bbpd 1 % of its 0.59 uW) and the DCO 0.04 % faster; 847 s of analysis against 494 s.
+- The powers of div16 (3.97 uW) and bbpd (0.59 uW) agree with their block benches' figures
+  (docs/div16.md: 3.89 uW at 4 GHz; docs/bbpd.md: 0.56 uW with a steady decision).
+- The power the reference source gives refbuf's input (0.01 uW) is the clock distribution's
+  and is not counted.
+
+## What is not in these figures
+
+- The logic (above).  Its outputs' switching (the codes, dsm dithering in the locked loop) is
+  the logic's power; here the codes are frozen and dsm is 0, so the fine loads don't switch.
+  A dithered unit changes the ring's load by 0.1 fF of several fF a node.
+- The bbpd's decision toggles about every cycle in the locked loop; here fb drifts slowly
+  against the reference and the decision mostly holds: docs/bbpd.md measures 0.22 uW more
+  when it toggles every cycle.
+- Other ratios: the fabric clock is at ratio 3 (its fastest, 1.33 GHz), as the row says; at
+  slower ratios syncdiv and the clk_fab outbuf switch less.
+- Other corners, mismatch and the doubled wire loads: not run (the rows are at typical only).
+- The frequency at the lock codes: in this deck the DCO ran 0.33 % above the 4.0 GHz that
+  find_codes' own deck gave for the same codes (4.0128 against 3.9995 GHz); power follows
+  frequency about linearly, so this moves the analog sum by about 0.3 %.
