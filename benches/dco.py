@@ -1,30 +1,64 @@
 """DCO sign-off bench (bench "dco" of signoff/asrota.toml): Asrota's ring DCO with its phase
-buffers, the phase bus and its loads (phase multiplexer, div16, clk_4g outbuf).
+buffers, the phase bus and its loads (phase multiplexer, div16, clk_4g outbuf).  Every block
+comes from $SIGNOFF_NETLIST (the bench fails when one is missing: its cell list must name
+dco_stage, phbuf, outbuf, phmux and div16); the levels above the leaves (dco_ring, dco_core)
+are given inline.
 
 Prints, for the corner of the run:
-  f_min_ghz, f_max_ghz   ends of the gap-free tuning range holding 4.0 GHz, over all bands and
-                         fine codes (band intervals from fine code 0 to 32, dsm off)
-  band_overlap_pct       worst overlap of adjacent bands, share of the wider band's fine span
-  kfine_mhz, kdsm_mhz, kband_mhz   frequency change per fine unit, per dsm unit and per band
-                         LSB near 4.0 GHz (negative: a code step up adds capacitance)
-  lock_band, lock_fine   the band holding 4.0 GHz nearest its middle fine code, and the fine
-                         code nearest 4.0 GHz in it
+  f_min_ghz, f_max_ghz   ends of the gap-free tuning range holding 4.0 GHz, over the bands
+                         measured (band intervals from fine code 0 to 32, dsm off); the table
+                         spans the bands from 3.3 to 4.8 GHz and one more at each end, and a
+                         note says when the range reaches the end of the table (the figure is
+                         then where the table ends: the range reaches at least that far)
+  band_overlap_pct       worst overlap of adjacent measured bands, share of the wider band's
+                         fine span
+  kfine_mhz              frequency change per fine unit near 4.0 GHz: fit over fine codes 0,
+                         8, 16, 17, 24 and 32 of the lock band (negative: a code step up adds
+                         capacitance); kfine_unit_mhz one unit, 16 to 17; kdsm_mhz the dsm
+                         unit at fine 16; both between two holds of fine 16
+  kband_mhz              frequency change per band LSB at the lock band (centred difference of
+                         the middle of the band ranges)
+  lock_band, lock_fine   the band holding 4.0 GHz nearest the middle of its range, and the
+                         fine code nearest 4.0 GHz in it (from the fit)
   phase_error_ps         worst deviation of the eight phase spacings at the phase bus from T/8,
-                         band nearest 4.0 GHz, middle fine code, over seeds 1..30, untrimmed
+                         band nearest 4.0 GHz by the calibration, fine 16, over seeds 1..30,
+                         untrimmed, every transistor of the deck drawing its offset
   mismatch_seeds         30
-and writes the band table (every band at fine 0, 16 and 32; every fine code of the lock band,
-and its middle code with dsm on) to $SIGNOFF_DIR/dco_band_table.csv.
+and writes the band table to $SIGNOFF_DIR/dco_band_table.csv and each run's cost (ngspice
+rusage: accepted time points, analysis seconds) to $SIGNOFF_DIR/dco_cost.csv.
 
-Runs (each its own ngspice, in its own folder, spice.jobs() side by side):
-  1. calibration: bands 0, 32, 64, 96, 127 at fine 16, generous holds; gives the expected
-     period of every band, so the next runs hold each code just long enough;
-  2. band table: bands in four runs, codes changed inside each transient by PWL code sources
-     with real edges through a source resistance, each code held 2.35 expected periods, its
-     period measured on all eight bus phases after a guard of 1.1 period; 50 steps a cycle;
-     beside them the 30 mismatch runs (delvtrand on every leaf transistor, header seed k) at
-     the band nearest 4.0 GHz by the calibration, middle fine code, 200 steps a cycle, three
-     periods after en rises skipped and two measured;
-  3. the lock band's fine sweep, in two runs.
+Runs (each its own ngspice, in its own folder, spice.jobs() side by side; every switch node
+of the ring starts at the level of its first code, benches/dco_deck.py switch_ic):
+  1. calibration: bands 0, 32, 64, 96, 127 at fine 16, holds of twice the prior period;
+     gives the expected period of every band, so the next runs hold each code just long
+     enough and the table takes only the bands it needs;
+  2. band table: the bands between 3.3 and 4.8 GHz by the calibration, one more at each end,
+     at fine 0 and 32 in serpentine order, in spice.jobs() runs; codes changed inside each
+     transient by PWL code sources with real edges through a source resistance, each code
+     held 2.35 expected periods and its period measured on all eight bus phases after a
+     guard of 1.1 period; 50 steps a cycle.  Beside them the 30 mismatch runs (header seed k)
+     at the band nearest 4.0 GHz by the calibration, fine 16, 100 steps a cycle, three periods
+     after en rises skipped and 2.2 measured;
+  3. the lock band's unit steps in one run: fine 0, 8, 16, dsm on, 16, 17, 16, 24, 32, each
+     held 5.5 periods and measured over the last four (at 50 steps a cycle one period of one
+     phase scatters by 0.1 to 0.2 ps from the next, as much as a fine unit; four periods of
+     eight phases average it down: docs/failures/dco-dsm-step.md).
+
+Cost (ngspice rusage: accepted time points and analysis seconds of one core; DCO bench runs
+of 2026-12-19, 13:13 to 13:25 UTC, schematic, the three corners side by side, one run at a
+time each):
+  run                 tt_0p70_25c          ss_0p665_100c        ff_0p735_0c
+  calibration         1624 points, 32 s    1614 points, 31 s    1635 points, 30 s
+  band table          40 bands, one run    27 bands             58 bands
+                      12308 points, 190 s  8407 points, 133 s   17576 points, 287 s
+  lock-band units     2720 points, 35 s    2722 points, 49 s    2719 points, 41 s
+  30 mismatch runs    17940 points, 353 s  18000 points, 329 s  17940 points, 346 s
+  in all              10.2 core-min        9.0 core-min         11.7 core-min
+Before (2026-12-18: all 128 bands at fine 0, 16 and 32, two 17-code fine runs, mismatch runs
+at 200 steps a cycle, 1178 points and 26 s each at tt): about 35 core-min a corner.  Under
+load the analysis seconds grow and the time points do not: the ff run under `signoff sim`
+with three runs at a time and 11 ngspice runs on 8 cores (2026-12-19, 13:40 UTC) took 38321
+points and 15.3 core-min.
 """
 from __future__ import annotations
 
@@ -44,33 +78,39 @@ import dco_deck  # noqa: E402
 import dco_measure as dm  # noqa: E402
 
 TARGET = 4.0e9
-FINE = (0, 16, 32)
+F_LO, F_HI = 3.3e9, 4.8e9   # the band table spans the bands from below 3.6 to above 4.4 GHz
+FINE = (0, 32)              # each band's fine range: its two end codes
 SEEDS = range(1, 31)
 T_EN = 150e-12     # en rises after the parked state has settled from the initial condition
 PHASES = tuple(f"q{k}" for k in range(8))
-HOLD, GUARD = 2.35, 1.1         # code hold and measurement guard, in expected periods: a band
-# change settles within the first period after it (a bit switched off clamps its floating
-# node), so the guard skips more than one period
+HOLD, GUARD = 2.35, 1.1         # band table: code hold and measurement guard, in expected
+# periods; a band change settles within the first period after it (every switch node starts
+# from its pull-up's level, so the guard skips more than one period)
+UNIT_HOLD, UNIT_GUARD = 5.5, 1.5   # the lock band's unit steps: windows of four periods
+PH_SKIP, PH_MEAS, PH_STEPS = 3.0, 2.2, 100   # mismatch runs: periods skipped, measured; steps
+# a cycle (100: within 0.01 ps of 200 on seeds 1 to 3 at tt, at half the cost)
+START = 3.0        # periods of the first code before its window (switch nodes start settled)
 # Prior period of band b at tt before calibration (ps), used only to size the calibration run.
 PRIOR = {"tt": 1.0, "ss": 1.45, "ff": 0.75}
+COST = []          # (run, time points, analysis seconds) of every ngspice run of the bench
 
 
-def schedule_for(codes, periods, t_first):
+def schedule_for(codes, periods, t_first, hold=HOLD):
     """codes [(band, fine, dsm)], expected periods: start times, first code from t=0 held
     until t_first plus its hold."""
     sched, t = [], 0.0
     for i, ((b, f, d), p) in enumerate(zip(codes, periods)):
         sched.append((t, b, f, d))
-        t = (t_first if i == 0 else t) + HOLD * p
+        t = (t_first if i == 0 else t) + hold * p
     return sched, t
 
 
-def code_run(name, header, netlist, codes, periods, steps=50, guard=GUARD):
+def code_run(name, header, netlist, codes, periods, steps=50, guard=GUARD, hold=HOLD):
     """One transient through codes; returns a task giving the period of each code."""
-    t_first = T_EN + 6.0 * periods[0]      # start-up: the switched loads settle (fine units: 1 MOhm pull-ups, 0.3 ns)
-    sched, t_stop = schedule_for(codes, periods, t_first)
+    t_first = T_EN + START * periods[0]
+    sched, t_stop = schedule_for(codes, periods, t_first, hold)
     t_max = min(periods) / steps
-    deck = dco_deck.deck(header, netlist, spice.parents_text(), sched, t_stop, t_max,
+    deck = dco_deck.deck(header, netlist, dco_deck.parents_inline(), sched, t_stop, t_max,
                          nodes=PHASES, t_en=T_EN)
     win = dm.settle_windows(sched, t_stop, periods, guard)
     win[0] = (t_first + guard * periods[0], win[0][1])
@@ -78,46 +118,54 @@ def code_run(name, header, netlist, codes, periods, steps=50, guard=GUARD):
 
     def task():
         folder = spice.run_folder(name)
-        spice.run(deck, folder, needs=["wave.txt"], nice=spice.SIDE_NICE)
+        log = spice.run(deck, folder, needs=["wave.txt"], nice=spice.SIDE_NICE)
+        COST.append((name, *dm.read_cost(log)))
         return dm.periods_from_wave(folder / "wave.txt", PHASES, vdd, win)
     return task
 
 
 def phase_run(seed, header, netlist, band, fine, period):
-    """Mismatch run of one seed: start from en, skip 3 periods, measure 2."""
-    t_meas = T_EN + 3.0 * period
-    t_stop = t_meas + 2.2 * period
-    deck = dco_deck.deck(header, netlist, spice.parents_text(), [(0.0, band, fine, 0)], t_stop,
-                         period / 200, nodes=PHASES, t_en=T_EN, t_save=t_meas)
+    """Mismatch run of one seed (every transistor of the deck draws its offset): start from
+    en, skip PH_SKIP periods, measure PH_MEAS."""
+    t_meas = T_EN + PH_SKIP * period
+    t_stop = t_meas + PH_MEAS * period
+    deck = dco_deck.deck(header, netlist, dco_deck.parents_inline(), [(0.0, band, fine, 0)],
+                         t_stop, period / PH_STEPS, nodes=PHASES, t_en=T_EN, t_save=t_meas,
+                         with_mismatch=True)
     vdd = spice.corner()["vdd"]
 
     def task():
         folder = spice.run_folder(f"dco_phase_seed{seed}")
-        spice.run(deck, folder, needs=["wave.txt"], nice=spice.SIDE_NICE)
+        log = spice.run(deck, folder, needs=["wave.txt"], nice=spice.SIDE_NICE)
+        COST.append((f"dco_phase_seed{seed}", *dm.read_cost(log)))
         return dm.phase_error_from_wave(folder / "wave.txt", PHASES, vdd)
     return task
 
 
-def with_div16(netlist: str) -> str:
-    """The bench's cells, plus circuits/div16.sp when built and not among them (the bench's
-    cell list in signoff/asrota.toml does not name div16, whose clock input loads q0)."""
-    if dco_deck.is_stub("div16") or re.search(r"^\.subckt\s+div16\s", netlist, re.M | re.I):
-        return netlist
-    spice.note("div16 is not among the bench's cells: circuits/div16.sp is added to its netlist")
-    return netlist + "\n" + (spice.ROOT / "circuits" / "div16.sp").read_text()
+def need_cells(netlist: str) -> str:
+    """Every block the bench simulates must be in its netlist ($SIGNOFF_NETLIST, the bench's
+    cell list): the DCO's leaves, the phase multiplexer, the outbuf and div16 (on q0)."""
+    for cell in ("dco_stage", "phbuf", "outbuf", "phmux", "div16"):
+        if not re.search(rf"^\.subckt\s+{cell}\s", netlist, re.M | re.I):
+            raise spice.SimError(f"{cell} is not in the bench's netlist (its cell list in "
+                                 f"signoff/asrota.toml)")
+    return netlist
+
+
+def chunks(items, n):
+    """items in n runs of about equal length, in order."""
+    k = -(-len(items) // n)
+    return [items[i:i + k] for i in range(0, len(items), k)]
 
 
 def main() -> int:
     t_start = time.time()
     c = spice.corner()
     header = spice.header_text()
-    netlist = with_div16(spice.leaf_netlist_text())
-    mism = spice.with_mismatch(netlist)
+    netlist = need_cells(spice.leaf_netlist_text())
     # nominal runs: parallel instances merged (exact for BSIM-CMG, 1.5x faster); the mismatch
     # runs keep every instance with its own offset
     nominal = spice.merge_parallel(netlist)
-    for b in dco_deck.stand_ins():
-        spice.note(f"{b} is not built yet: an equivalent MOS gate load stands in for its input")
     out_dir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "benches")
     out_dir.mkdir(parents=True, exist_ok=True)
 
@@ -127,71 +175,86 @@ def main() -> int:
     cal = spice.run_many([code_run("dco_cal", header, nominal, [(b, 16, 0) for b in cal_bands],
                                    [2.0 * p for p in prior], steps=50, guard=1.0)])[0]
     t_est = np.interp(np.arange(128), cal_bands, cal) * 1.05
+    f_est = 1.05 / t_est
 
-    # 2. band table and the mismatch runs, side by side.  The mismatch runs take the band
-    # nearest 4.0 GHz by the calibration (its middle fine code), so they need not wait for
-    # the band table; the lock band from the table is the same or a neighbour.
-    b_ph = int(np.argmin(np.abs(t_est / 1.05 - 1.0 / TARGET)))
-    groups = [range(0, 32), range(32, 64), range(64, 96), range(96, 128)]
+    # 2. band table over the bands from F_LO to F_HI (one more at each end), each band at its
+    # two end fine codes in serpentine order (one of band or fine changes at a time), beside
+    # the 30 mismatch runs at the band nearest 4.0 GHz by the calibration (middle fine code)
+    inside = [b for b in range(128) if F_LO <= f_est[b] <= F_HI]
+    if not inside:
+        raise measure.MeasureError("no band between F_LO and F_HI by the calibration")
+    bands = list(range(max(0, inside[0] - 1), min(127, inside[-1] + 1) + 1))
+    b_ph = int(np.argmin(np.abs(f_est - TARGET)))
     tasks, layout = [], []
-    for g, bands in enumerate(groups):
-        codes = [(b, f, 0) for b in bands for f in FINE]
-        per = [t_est[b] for b, _, _ in codes]
-        tasks.append(code_run(f"dco_bands{g}", header, nominal, codes, per))
+    for g, part in enumerate(chunks(bands, spice.jobs())):
+        codes = []
+        for i, b in enumerate(part):
+            codes += [(b, f, 0) for f in (FINE if i % 2 == 0 else FINE[::-1])]
+        tasks.append(code_run(f"dco_bands{g}", header, nominal, codes,
+                              [t_est[b] for b, _, _ in codes]))
         layout.append(codes)
     for s in SEEDS:
-        tasks.append(phase_run(s, spice.header_text(seed=s), mism, b_ph, 16, t_est[b_ph] / 1.05))
+        tasks.append(phase_run(s, spice.header_text(seed=s), netlist, b_ph, 16,
+                               t_est[b_ph] / 1.05))
     res = spice.run_many(tasks)
-    errs = res[len(groups):]
+    errs = res[len(layout):]
     period = {}
-    for codes, ps in zip(layout, res[:len(groups)]):
+    for codes, ps in zip(layout, res[:len(layout)]):
         for code, p in zip(codes, ps):
             period[code] = p
     freq = {k: 1.0 / p for k, p in period.items()}
-    table = {b: tuple(freq[(b, f, 0)] for f in FINE) for b in range(128)}
-    intervals = [(table[b][0], table[b][2]) for b in range(128)]
+    # a band's entry: lowest fine code, the middle of its range, highest fine code
+    table = {b: (freq[(b, 0, 0)], 0.5 * (freq[(b, 0, 0)] + freq[(b, 32, 0)]), freq[(b, 32, 0)])
+             for b in bands}
+    intervals = [(table[b][0], table[b][2]) for b in bands]
 
     figures = {}
     try:
         lo, hi = measure.gapfree_range(intervals, TARGET)
         figures["f_min_ghz"], figures["f_max_ghz"] = lo / 1e9, hi / 1e9
+        if lo == min(min(iv) for iv in intervals) and bands[-1] < 127:
+            spice.note(f"the gap-free range reaches the last band measured ({bands[-1]}): "
+                       f"f_min_ghz is where the table ends")
+        if hi == max(max(iv) for iv in intervals) and bands[0] > 0:
+            spice.note(f"the gap-free range reaches the first band measured ({bands[0]}): "
+                       f"f_max_ghz is where the table ends")
     except measure.MeasureError as why:
         spice.note(f"gap-free range: {why}")
         figures["f_min_ghz"] = figures["f_max_ghz"] = None
     figures["band_overlap_pct"] = measure.band_overlap_pct(intervals)
     figures["phase_error_ps"] = dm.worst(errs) * 1e12
     figures["mismatch_seeds"] = len(errs)
-    spice.note(f"phase spacing runs at band {b_ph}, fine 16, "
-               f"{1e-9 / period[(b_ph, 16, 0)]:.4f} GHz nominal")
+    spans = dm.fine_span_lsb(period, bands)
+    spice.note(f"bands {bands[0]} to {bands[-1]} measured; fine span {min(spans):.2f} to "
+               f"{max(spans):.2f} band steps; phase spacing runs at band {b_ph}, fine 16")
     try:
         lock = dm.lock_band(table, TARGET)
     except measure.MeasureError as why:
         spice.note(f"lock band: {why}")
         lock = None
 
-    # 3. fine sweep in the lock band, in two runs side by side; the dsm pair first and
-    # adjacent: a code's period depends a little on the codes before it (settling of the
-    # switched loads, about 0.05 ps), so kdsm is one step of one run
+    # 3. the lock band's unit steps in one run, held UNIT_HOLD periods each: fine 0, 8, 16,
+    # 24, 32 for the fine gain, and the dsm unit and one fine unit each between two holds of
+    # fine 16, so a slow drift of the switch nodes cancels from both steps
     if lock is not None:
-        runs = [[(lock, 16, 0), (lock, 16, 1)] + [(lock, f, 0) for f in range(0, 17)],
-                [(lock, f, 0) for f in range(16, 33)]]
-        res = spice.run_many([code_run(f"dco_fine{i}", header, nominal, codes,
-                                       [t_est[lock]] * len(codes))
-                              for i, codes in enumerate(runs)])
-        figures["kdsm_mhz"] = (1.0 / res[0][1] - 1.0 / res[0][0]) / 1e6
-        fine_p = {}
-        for codes, ps in zip(runs, res):
-            for code, p in zip(codes, ps):
-                fine_p.setdefault(code, []).append(p)
-        # fine 16 is measured in both runs (and dsm off twice in the first): their mean
-        for code, ps in fine_p.items():
-            period[code] = float(np.mean(ps))
-            freq[code] = 1.0 / period[code]
-        ff = [freq[(lock, f, 0)] for f in range(33)]
-        figures["kfine_mhz"] = dm.gain_per_code(range(33), ff) / 1e6
+        codes = [(lock, 0, 0), (lock, 8, 0), (lock, 16, 0), (lock, 16, 1), (lock, 16, 0),
+                 (lock, 17, 0), (lock, 16, 0), (lock, 24, 0), (lock, 32, 0)]
+        ps = spice.run_many([code_run("dco_units", header, nominal, codes,
+                                      [t_est[lock]] * len(codes), guard=UNIT_GUARD,
+                                      hold=UNIT_HOLD)])[0]
+        f = [1.0 / p for p in ps]
+        figures["kdsm_mhz"] = (f[3] - 0.5 * (f[2] + f[4])) / 1e6
+        figures["kfine_unit_mhz"] = (f[5] - 0.5 * (f[4] + f[6])) / 1e6
+        fine_codes = [0, 8, 16, 16, 16, 17, 24, 32]
+        fine_f = [f[0], f[1], f[2], f[4], f[6], f[5], f[7], f[8]]
+        figures["kfine_mhz"] = dm.gain_per_code(fine_codes, fine_f) / 1e6
         figures["kband_mhz"] = dm.band_gain(table, lock) / 1e6
         figures["lock_band"] = lock
-        figures["lock_fine"] = dm.nearest_code(range(33), ff, TARGET)
+        fit = np.polyfit(fine_codes, fine_f, 1)
+        figures["lock_fine"] = dm.nearest_code(range(33), np.polyval(fit, np.arange(33)), TARGET)
+        for code, p in zip(codes, ps):
+            period.setdefault(code, p)
+            freq.setdefault(code, 1.0 / p)
 
     with open(out_dir / "dco_band_table.csv", "w", newline="") as fh:
         wr = csv.writer(fh)
@@ -200,11 +263,21 @@ def main() -> int:
         for (b, f, d) in sorted(period):
             wr.writerow([b, f, d, f"{freq[(b, f, d)] / 1e9:.6f}", f"{period[(b, f, d)] * 1e12:.4f}"])
 
-    for name in ("f_min_ghz", "f_max_ghz", "band_overlap_pct", "kfine_mhz", "kdsm_mhz",
-                 "kband_mhz", "lock_band", "lock_fine", "phase_error_ps", "mismatch_seeds"):
+    for name in ("f_min_ghz", "f_max_ghz", "band_overlap_pct", "kfine_mhz", "kfine_unit_mhz",
+                 "kdsm_mhz", "kband_mhz", "lock_band", "lock_fine", "phase_error_ps",
+                 "mismatch_seeds"):
         spice.emit(name, figures.get(name))
-    spice.note(f"band table in {out_dir / 'dco_band_table.csv'}; bench time "
-               f"{(time.time() - t_start) / 60:.1f} min, {spice.jobs()} runs side by side")
+    pts = sum(x[1] for x in COST)
+    cpu = sum(x[2] for x in COST)
+    spice.note(f"cost: {len(COST)} ngspice runs, {pts:.0f} time points, {cpu / 60:.1f} core-min "
+               f"of analysis; bench time {(time.time() - t_start) / 60:.1f} min, "
+               f"{spice.jobs()} runs side by side")
+    with open(out_dir / "dco_cost.csv", "w", newline="") as fh:
+        wr = csv.writer(fh)
+        wr.writerow(["# ngspice cost of each run of the DCO bench (rusage), corner " + c["name"]])
+        wr.writerow(["run", "time_points", "analysis_s"])
+        for row in sorted(COST):
+            wr.writerow([row[0], f"{row[1]:.0f}", f"{row[2]:.2f}"])
     return 0
 
 

@@ -53,10 +53,54 @@ def code_bits(band: int, fine: int, dsm: int) -> dict[str, int]:
     return bits
 
 
+def switch_ic(band: int, fine: int, dsm: int, prefix: str = "xcore.xring.") -> list[str]:
+    """Initial conditions of every switched load's switch node for the first code: 0 where its
+    switch is on, vdd where it is off (the level its pull-up holds), so no run starts with a
+    pull-up still charging a node (up to 8 ns for the largest band unit).  Stage k's fine
+    units: fp_j is fine[8j + k], fn_j is fine[8j + k + 4] (circuits/dco_ring.sp); the dsm unit
+    is on stage 0's outp, the dummy dsm unit on every outn and on stages 1..3 is off."""
+    bits = code_bits(band, fine, dsm)
+    out = []
+    for k in range(4):
+        s = f"{prefix}xs{k}."
+        for j in range(NB):
+            on = bits[f"band{j}"]
+            out += [f"v({s}mbp{j})={'0' if on else '{vdd}'}",
+                    f"v({s}mbn{j})={'0' if on else '{vdd}'}"]
+        for j in range(NF // 8):
+            out.append(f"v({s}mfp{j})={'0' if bits[f'fine{8 * j + k}'] else '{vdd}'}")
+            out.append(f"v({s}mfn{j})={'0' if bits[f'fine{8 * j + k + 4}'] else '{vdd}'}")
+        out.append(f"v({s}mdp)={'0' if (k == 0 and bits['dsm']) else '{vdd}'}")
+        out.append(f"v({s}mdn)={{vdd}}")
+    return out
+
+
+def parents_inline() -> str:
+    """The levels above the leaves as text (not .include), so that a mismatch deck can give
+    their transistors (dco_core's bus dummies) offsets too."""
+    return "\n".join((ROOT / "circuits" / f"{p}.sp").read_text() for p in ("dco_ring", "dco_core")
+                     if (ROOT / "circuits" / f"{p}.sp").exists()) + "\n"
+
+
+def mismatch(deck_text: str) -> str:
+    """The whole deck with a threshold offset on every transistor: the leaf cells', the
+    parents' (inlined) and the bench's own gate loads (spice.with_mismatch on all of it).
+    Fails if a transistor line is left without one."""
+    from asrota_bench import spice
+    out = spice.with_mismatch(deck_text)
+    for line in out.splitlines():
+        if re.match(r"^\s*N\S*\s", line, re.I) and "delvtrand" not in line.lower():
+            raise ValueError(f"transistor without an offset: {line}")
+    if re.search(r"^\s*\.include\s+\S*(dco_ring|dco_core)\.sp", out, re.M | re.I):
+        raise ValueError("a parent netlist is included, not inlined: its devices get no offset")
+    return out
+
+
 def deck(header: str, netlist: str, parents: str, schedule, t_stop: float, t_max: float,
-         nodes=("q0",), out="wave.txt", t_en=150e-12, t_save=0.0) -> str:
+         nodes=("q0",), out="wave.txt", t_en=150e-12, t_save=0.0, with_mismatch=False) -> str:
     """schedule: [(t_start, band, fine, dsm)], the code held from t_start on (first at 0).
-    Returns a deck that writes `nodes` against time into `out` from t_save on."""
+    Returns a deck that writes `nodes` against time into `out` from t_save on.  With
+    with_mismatch, every transistor of the deck draws its offset (parents given inline)."""
     L = [f"* Asrota DCO bench deck (made by benches/dco_deck.py)", header, netlist, parents]
     L.append("Vdd vdd 0 {vdd}")
     L.append("Vss vss 0 0")
@@ -130,11 +174,16 @@ def deck(header: str, netlist: str, parents: str, schedule, t_stop: float, t_max
     # instead (uic), and en and div16's reset rise only after it has settled.
     L.append(".ic " + " ".join(f"v(xcore.p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8)))
     L.append(".ic " + " ".join(f"v(q{k})={'{vdd}' if k < 4 else '0'}" for k in range(8)))
+    ic = switch_ic(*schedule[0][1:4])
+    for i in range(0, len(ic), 8):
+        L.append(".ic " + " ".join(ic[i:i + 8]))
     L.append(".control")
     L.append("set wr_singlescale")
     L.append(f"tran {t_max:.4g} {t_stop:.6g} {t_save:.6g} {t_max:.4g} uic")
     L.append(f"wrdata {out} " + " ".join(f"v({n})" for n in nodes))
+    L.append("rusage all")
     L.append("quit")
     L.append(".endc")
     L.append(".end")
-    return "\n".join(L) + "\n"
+    text = "\n".join(L) + "\n"
+    return mismatch(text) if with_mismatch else text

@@ -4,6 +4,9 @@ seeds.  Each function fails (MeasureError) on input it can't judge.
 """
 from __future__ import annotations
 
+import re
+from pathlib import Path
+
 import numpy as np
 
 from asrota_bench import spice
@@ -127,3 +130,43 @@ def phase_error_from_wave(path, names, vdd):
     rises = [edges(t, v, vdd / 2, True) for v in ph]
     err, _ = phase_spacing_error(rises, period)
     return err
+
+
+COST_LINES = {"points": "Accepted timepoints", "analysis_s": "Total analysis time (seconds)"}
+
+
+def read_cost(log):
+    """(accepted time points, analysis seconds) of one ngspice run, from the output of
+    `rusage all` in its log.  A missing log or a missing or garbled line fails."""
+    path = Path(log)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    text = path.read_text(errors="replace")
+    out = []
+    for label in COST_LINES.values():
+        m = re.search(rf"^\s*{re.escape(label)}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
+        if not m:
+            raise MeasureError(f"{path.name} has no '{label}' line (rusage all)")
+        value = float(m.group(1))
+        if not np.isfinite(value) or value < 0:
+            raise MeasureError(f"{path.name}: '{m.group(1)}' is not a count or a time")
+        out.append(value)
+    return tuple(out)
+
+
+def fine_span_lsb(period, bands):
+    """Fine span of each measured band (period at fine 32 minus fine 0) in units of the
+    median band step of the table (period at fine 0 of band + 1 minus band's, over adjacent
+    measured bands).  period: {(band, fine, dsm): seconds}."""
+    try:
+        spans = [period[(b, 32, 0)] - period[(b, 0, 0)] for b in bands]
+        steps = [period[(b + 1, 0, 0)] - period[(b, 0, 0)] for b in bands
+                 if (b + 1, 0, 0) in period]
+    except KeyError as why:
+        raise MeasureError(f"band table lacks {why}") from None
+    if not steps:
+        raise MeasureError("no two adjacent bands measured")
+    lsb = float(np.median(steps))
+    if not lsb > 0:
+        raise MeasureError("the median band step is not positive")
+    return [s / lsb for s in spans]

@@ -3,7 +3,9 @@
     python3 benches/plot_dco.py BAND_TABLE.csv [more.csv ...] docs/plots/dco_tuning.png
 
 Each CSV is benches/dco.py's dco_band_table.csv of one corner: frequency against fine code
-for every band (fine 0, 16 and 32) with the lock band's full fine sweep, 4.0 GHz marked.
+for every band the bench measured (its fine codes 0 and 32), the lock band with its unit
+steps (fine 0, 8, 16, 17, 24, 32) in black; 4.0 GHz and the specification's 3.6 to 4.4 GHz
+marked.
 """
 from __future__ import annotations
 
@@ -44,16 +46,20 @@ def main(argv):
         bands = sorted({b for b, _, _, _ in rows})
         for b in bands:
             pts = sorted((f, g) for bb, f, d, g in rows if bb == b and d == 0)
-            ax.plot([p[0] for p in pts], [p[1] for p in pts], lw=0.6,
-                    color=plt.cm.viridis(b / 127))
+            lock = len(pts) > 2
+            ax.plot([p[0] for p in pts], [p[1] for p in pts], lw=1.2 if lock else 0.6,
+                    color="black" if lock else plt.cm.viridis(b / 127),
+                    marker="o" if lock else None, ms=2)
+            if lock:
+                ax.annotate(f"lock band {b}", (pts[-1][0], pts[-1][1]), fontsize=7,
+                            xytext=(-60, -12), textcoords="offset points")
         ax.axhline(4.0, color="red", lw=0.8, ls="--")
         ax.axhspan(3.6, 4.4, color="red", alpha=0.08)
-        ax.set_title(corner, fontsize=9)
+        ax.set_title(f"{corner}: bands {bands[0]} to {bands[-1]}", fontsize=9)
         ax.set_xlabel("fine code")
-        ax.set_ylim(1.5, 12)
-        ax.set_yscale("log")
+        ax.set_ylim(3.1, 5.1)
         ax.grid(True, lw=0.3)
-    axes[0][0].set_ylabel("frequency (GHz); band 0 top, 127 bottom")
+    axes[0][0].set_ylabel("frequency (GHz); lower bands on top")
     fig.tight_layout()
     out = Path(argv[-1])
     out.parent.mkdir(parents=True, exist_ok=True)

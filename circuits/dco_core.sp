@@ -13,6 +13,10 @@
 * nfin 2 and nmos nfin 1: with nfin 2 / 2, q0 ran 0.35 ps early against q1..q7, with 1 / 1
 * 0.3 ps late, with 2 / 1 within 0.1 ps (nominal phase-spacing runs at tt, band 50, real
 * div16 and phmux on the bus).  Every bus node carries 4x cwire.
+* The dummies are transistors like the loads they copy, so in the DCO bench's mismatch runs
+* they draw their threshold offsets too (the bench gives this file inline, and every
+* transistor of the deck its offset: benches/dco_deck.py mismatch;
+* docs/failures/dco-mismatch-parents.md).
 .subckt dco_core en band6 band5 band4 band3 band2 band1 band0
 + fine31 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + dsm q0 q1 q2 q3 q4 q5 q6 q7 vdd vss

@@ -7,8 +7,15 @@
 * fine[i] loads node p(i mod 8) as its unit i div 8 (stage k's fp_j = fine[8j + k] on p(k),
 * fn_j = fine[8j + k + 4] on p(k+4)).
 *
-* Ports: en (in, high runs), band6..band0 (in, coarse, binary), fine31..fine0 (in, fine
-* thermometer), dsm (in, dithered unit on p0), p0..p7 (out, ring nodes), vdd, vss.
+* Ports: en (in, high runs), band6..band0 (in, coarse, redundant binary weights: each carry
+* steps between 0 and one band LSB at every corner, so a plain binary search of the code
+* converges; circuits/dco_stage.sp), fine31..fine0 (in, fine thermometer, 32 units spanning
+* about two band steps), dsm (in, dithered unit on p0, one fine unit), p0..p7 (out, ring
+* nodes), vdd, vss.
+* Sizes: none of its own; every device and unit is in the stage (circuits/dco_stage.sp), and
+* the stage's sizes are chosen on this ring in the DCO bench's deck (sizing/size_dco.py).
+* The fine units are spread over all eight nodes (unit i on p(i mod 8)), so a fine step loads
+* the eight phases in turn and the phase spacing moves by at most one unit's delay on one node.
 * Wire loads of the ring nodes (2x cwire) are in the stage, on its outputs.
 .subckt dco_ring en band6 band5 band4 band3 band2 band1 band0
 + fine31 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0

@@ -13,7 +13,9 @@
 *                        and outn to vdd, so the ring parks in a defined differential state;
 *                        on en rising the parked stage switches at once.  Tied to vdd on
 *                        stages 1..3 of the ring (the cell stays one cell for all four).
-*   band6..band0    in   coarse code, binary weighted switched loads on both outputs
+*   band6..band0    in   coarse code: seven redundant (slightly sub-binary) switched loads on
+*                        both outputs; band 0 fastest, band 127 slowest, every step of one
+*                        code a step down in frequency at every corner
 *   fp3..fp0        in   fine thermometer units on outp (one unit each)
 *   fn3..fn0        in   fine thermometer units on outn
 *   dsm             in   the delta-sigma unit on outp (tied to vss on stages 1..3)
@@ -24,8 +26,9 @@
 *   Main inverters NPm/NNm: slvt, six parallel one-fin devices a side (nfin 6 in all), and
 *   their series enable devices NPen/NNen: slvt, two parallel devices of nfin 4 (nfin 8).
 *   The drive puts band 0 near 7.4 GHz and band 127 near 2.2 GHz at tt, so that the slow
-*   corner still reaches 4.4 GHz at band 0 and the fast corner comes down below 3.6 GHz at
-*   band 127 (sizing/size_dco.py extremes; figures per corner in docs/dco.md).  slvt for the
+*   corner still reaches 4.4 GHz at band 0 (5.2 GHz, DCO bench 2026-12-18) and the fast
+*   corner comes down below 3.6 GHz at band 127 (3.32 GHz with the present bank, DCO bench
+*   2026-12-19) (sizing/size_dco.py extremes; figures per corner in docs/dco.md).  slvt for the
 *   larger overdrive: less delay sensitivity to threshold offsets and to the corner.  The
 *   enable devices, wider than the main ones, starve the stage only lightly.  The main and
 *   enable devices are drawn as parallel instances (the fingers of their layout) because
@@ -39,22 +42,47 @@
 *   mirrored off devices Ndum put the same drain load on the other node, so outp and outn
 *   carry equal capacitance.  Enable inverter Nenb (rvt, nfin 1) makes enb.
 *   Switched loads: each an ideal capacitor {C*cscale} in series with an rvt NMOS switch to
-*   vss gated by its code bit; the switch-to-capacitor node carries its wire load.  Switch
-*   fins about one per 0.8 fF keep the on-resistance time constant near 5 ps or less
-*   (5.9 kOhm a fin) while keeping the off capacitance (about 60 aF a fin) small
-*   (sizing/size_dco.py: AC run of one switch; docs/failures/dco-first-cut-slow.md).
-*   Band units Cb0..Cb6: 0.191, 0.314, 0.556, 0.989, 1.866, 3.607, 7.051 fF, switches nfin
-*   1, 1, 1, 2, 3, 5, 10.  Calibrated at tt by measured period steps at every major
-*   transition, 2^k - 1 to 2^k against the local LSB (sizing/size_dco.py majors, round 1:
-*   every ratio 0.99 to 1.02); LSB 2.2 ps of period at the fast end, 2.6 ps at band 64.
-*   Fine units Cf and the dsm unit Cd: 0.1026 fF, switch nfin 1: 0.122 ps of period a unit
-*   at band 48 and at band 127 (same run), 32 units spanning 3.9 ps, so adjacent bands
-*   overlap by about a third.  Each fine and dsm unit's switch node has a 1 MOhm pull-up Rb
-*   to vdd (times rscale): switched off, the node stays near vdd instead of floating below
-*   vss, where the switch conducted at each negative peak and made the unit smaller at slow
-*   bands (docs/failures/dco-floating-fine-node.md); 1 MOhm is ten times the node's
-*   reactance at 4 GHz and settles the node in 0.3 ns.  The band bits have no pull-up: they
-*   would need up to 4 ns, and a band change settles within the first period after it.
+*   vss gated by its code bit; the switch-to-capacitor node carries its wire load and a
+*   1 MOhm pull-up Rb to vdd (times rscale).  Switch fins about one per 0.8 fF keep the
+*   on-resistance time constant near 5 ps or less (5.9 kOhm a fin) while keeping the off
+*   capacitance small: 0.057 to 0.066 fF a fin of drain capacitance at vgs 0 (the kit table
+*   sizing/tables/caps.csv, nmos_rvt cdd; sizing/size_dco.py: AC run of one switch;
+*   docs/failures/dco-first-cut-slow.md).
+*   Pull-ups: switched off, a node without one floats, swings below vss through its capacitor
+*   and the switch conducts at each negative peak, which adds capacitance that depends on the
+*   period and drifts for nanoseconds after a code change (docs/failures/dco-floating-fine-node.md,
+*   docs/failures/dco-band-switch-nodes.md).  With the pull-up the off node sits near vdd and
+*   swings about it, never below vss.  1 MOhm is 5 to 19 times the reactance of the node's
+*   0.21 to 0.75 fF at 4 GHz, so the off capacitance stays the series value.  A pull-up
+*   device gated by the code bit (a PMOS on when the bit is low) would not do: its
+*   on-resistance, about 10 kOhm a fin, is far below that reactance, so the capacitor would
+*   stay connected to an ac ground when off; the kit's off-state leakage (pmos_slvt
+*   1.9 nA a fin, sizing/tables/devices.csv) is too weak and moves with temperature.  Every
+*   bench deck starts each node at the level of its first code (benches/dco_deck.py
+*   switch_ic).  On, a pull-up draws 0.7 uA.
+*   Band units Cb0..Cb6: 0.191, 0.3155, 0.5575, 0.9911, 1.8333, 3.5429, 6.9206 fF, switches
+*   nfin 1, 1, 1, 2, 3, 5, 10.  Redundant weights: bits 1 to 3 binary, bits 4 to 6 each a
+*   little under the sum of the bits below plus one LSB, so that the carry from 2^k - 1 to
+*   2^k steps 0.6 local band step at tt (sizing/size_dco.py subbinary, from the carry
+*   steps that majors measured at tt with the previous binary weights).  A binary
+*   calibration at tt left carries of 1.05 to 1.22 steps at ff and up to about 1.7 at the
+*   carry 95 to 96 (docs/failures/dco-band-carries.md).  Measured with these weights (DCO
+*   bench runs of 2026-12-19) the major carries step 0.5 to 0.65 band step at tt, 0.4 at ss
+*   and 0.7 to 1.0 at ff; the largest step is a carry into bit 2 at ff, about 1.3.  So the
+*   code is monotonic at every corner and adjacent bands overlap by 39 % or more.  Band
+*   search: with every step between 0 and 1.3 band steps, a plain binary search of the band
+*   code (successive approximation, MSB first, the detector comparing at fine 16, keeping a
+*   bit while the DCO is still too fast) converges: a bit wrongly kept or dropped leaves a
+*   residual that the bits below it cover up to the carry's excess over one step (at most
+*   0.3 step), which the fine range (about one band step either side of fine 16) absorbs.
+*   The redundancy costs 2 % of the range (124.2 LSB in all).
+*   Fine units Cf and the dsm unit Cd: 0.129 fF, switch nfin 1: a fine span of about two
+*   band steps at every corner (2.1 to 2.3 at tt and ss, 2.0 to 2.2 at ff over the bands
+*   measured, DCO bench runs of 2026-12-19), so that adjacent bands overlap by half a band
+*   where the carries are exact and by a third or more where they are not; 0.129 fF is the
+*   0.1026 fF of the previous unit (1.4 band steps) scaled by 1.45 in effective capacitance
+*   (cf^2 / (cf + cx), cx = 0.21 fF: sizing/size_dco.py _eff).  The dsm unit is the same unit
+*   on p0 and steps by one fine unit (docs/failures/dco-dsm-step.md).
 *   The outn node carries a dummy dsm unit (gate at vss) so both nodes match.
 *
 * Wire loads: outp and outn are ring loop wires (2x cwire); every other net cwire.
@@ -116,86 +144,100 @@ NNdum outn vss vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=
 Cw_outp outp vss {2*cwire*cscale}
 Cw_outn outn vss {2*cwire*cscale}
 * switched loads on outp: coarse band6..band0 (binary), fine fp3..fp0, dsm unit
-Cbp6 outp mbp6 {7.051f*cscale}
+Cbp6 outp mbp6 {6.9206f*cscale}
 Nbp6 mbp6 band6 vss vss nmos_rvt l=20n nfin=10 adej=1.458e-14 asej=1.458e-14 pdej=1.08e-06 psej=1.08e-06
 Cw_mbp6 mbp6 vss {cwire*cscale}
-Cbp5 outp mbp5 {3.607f*cscale}
+Rb_mbp6 mbp6 vdd {1meg*rscale}
+Cbp5 outp mbp5 {3.5429f*cscale}
 Nbp5 mbp5 band5 vss vss nmos_rvt l=20n nfin=5 adej=7.29e-15 asej=7.29e-15 pdej=5.4e-07 psej=5.4e-07
 Cw_mbp5 mbp5 vss {cwire*cscale}
-Cbp4 outp mbp4 {1.866f*cscale}
+Rb_mbp5 mbp5 vdd {1meg*rscale}
+Cbp4 outp mbp4 {1.8333f*cscale}
 Nbp4 mbp4 band4 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp4 mbp4 vss {cwire*cscale}
-Cbp3 outp mbp3 {0.989f*cscale}
+Rb_mbp4 mbp4 vdd {1meg*rscale}
+Cbp3 outp mbp3 {0.9911f*cscale}
 Nbp3 mbp3 band3 vss vss nmos_rvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_mbp3 mbp3 vss {cwire*cscale}
-Cbp2 outp mbp2 {0.556f*cscale}
+Rb_mbp3 mbp3 vdd {1meg*rscale}
+Cbp2 outp mbp2 {0.5575f*cscale}
 Nbp2 mbp2 band2 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mbp2 mbp2 vss {cwire*cscale}
-Cbp1 outp mbp1 {0.314f*cscale}
+Rb_mbp2 mbp2 vdd {1meg*rscale}
+Cbp1 outp mbp1 {0.3155f*cscale}
 Nbp1 mbp1 band1 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mbp1 mbp1 vss {cwire*cscale}
+Rb_mbp1 mbp1 vdd {1meg*rscale}
 Cbp0 outp mbp0 {0.191f*cscale}
 Nbp0 mbp0 band0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mbp0 mbp0 vss {cwire*cscale}
-Cfp3 outp mfp3 {0.1026f*cscale}
+Rb_mbp0 mbp0 vdd {1meg*rscale}
+Cfp3 outp mfp3 {0.129f*cscale}
 Nfp3 mfp3 fp3 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfp3 mfp3 vss {cwire*cscale}
 Rb_mfp3 mfp3 vdd {1meg*rscale}
-Cfp2 outp mfp2 {0.1026f*cscale}
+Cfp2 outp mfp2 {0.129f*cscale}
 Nfp2 mfp2 fp2 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfp2 mfp2 vss {cwire*cscale}
 Rb_mfp2 mfp2 vdd {1meg*rscale}
-Cfp1 outp mfp1 {0.1026f*cscale}
+Cfp1 outp mfp1 {0.129f*cscale}
 Nfp1 mfp1 fp1 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfp1 mfp1 vss {cwire*cscale}
 Rb_mfp1 mfp1 vdd {1meg*rscale}
-Cfp0 outp mfp0 {0.1026f*cscale}
+Cfp0 outp mfp0 {0.129f*cscale}
 Nfp0 mfp0 fp0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfp0 mfp0 vss {cwire*cscale}
 Rb_mfp0 mfp0 vdd {1meg*rscale}
-Cdp outp mdp {0.1026f*cscale}
+Cdp outp mdp {0.129f*cscale}
 Ndp mdp dsm vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mdp mdp vss {cwire*cscale}
 Rb_mdp mdp vdd {1meg*rscale}
 * switched loads on outn: coarse band6..band0 (binary), fine fn3..fn0, dsm unit
-Cbn6 outn mbn6 {7.051f*cscale}
+Cbn6 outn mbn6 {6.9206f*cscale}
 Nbn6 mbn6 band6 vss vss nmos_rvt l=20n nfin=10 adej=1.458e-14 asej=1.458e-14 pdej=1.08e-06 psej=1.08e-06
 Cw_mbn6 mbn6 vss {cwire*cscale}
-Cbn5 outn mbn5 {3.607f*cscale}
+Rb_mbn6 mbn6 vdd {1meg*rscale}
+Cbn5 outn mbn5 {3.5429f*cscale}
 Nbn5 mbn5 band5 vss vss nmos_rvt l=20n nfin=5 adej=7.29e-15 asej=7.29e-15 pdej=5.4e-07 psej=5.4e-07
 Cw_mbn5 mbn5 vss {cwire*cscale}
-Cbn4 outn mbn4 {1.866f*cscale}
+Rb_mbn5 mbn5 vdd {1meg*rscale}
+Cbn4 outn mbn4 {1.8333f*cscale}
 Nbn4 mbn4 band4 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn4 mbn4 vss {cwire*cscale}
-Cbn3 outn mbn3 {0.989f*cscale}
+Rb_mbn4 mbn4 vdd {1meg*rscale}
+Cbn3 outn mbn3 {0.9911f*cscale}
 Nbn3 mbn3 band3 vss vss nmos_rvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_mbn3 mbn3 vss {cwire*cscale}
-Cbn2 outn mbn2 {0.556f*cscale}
+Rb_mbn3 mbn3 vdd {1meg*rscale}
+Cbn2 outn mbn2 {0.5575f*cscale}
 Nbn2 mbn2 band2 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mbn2 mbn2 vss {cwire*cscale}
-Cbn1 outn mbn1 {0.314f*cscale}
+Rb_mbn2 mbn2 vdd {1meg*rscale}
+Cbn1 outn mbn1 {0.3155f*cscale}
 Nbn1 mbn1 band1 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mbn1 mbn1 vss {cwire*cscale}
+Rb_mbn1 mbn1 vdd {1meg*rscale}
 Cbn0 outn mbn0 {0.191f*cscale}
 Nbn0 mbn0 band0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mbn0 mbn0 vss {cwire*cscale}
-Cfn3 outn mfn3 {0.1026f*cscale}
+Rb_mbn0 mbn0 vdd {1meg*rscale}
+Cfn3 outn mfn3 {0.129f*cscale}
 Nfn3 mfn3 fn3 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfn3 mfn3 vss {cwire*cscale}
 Rb_mfn3 mfn3 vdd {1meg*rscale}
-Cfn2 outn mfn2 {0.1026f*cscale}
+Cfn2 outn mfn2 {0.129f*cscale}
 Nfn2 mfn2 fn2 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfn2 mfn2 vss {cwire*cscale}
 Rb_mfn2 mfn2 vdd {1meg*rscale}
-Cfn1 outn mfn1 {0.1026f*cscale}
+Cfn1 outn mfn1 {0.129f*cscale}
 Nfn1 mfn1 fn1 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfn1 mfn1 vss {cwire*cscale}
 Rb_mfn1 mfn1 vdd {1meg*rscale}
-Cfn0 outn mfn0 {0.1026f*cscale}
+Cfn0 outn mfn0 {0.129f*cscale}
 Nfn0 mfn0 fn0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfn0 mfn0 vss {cwire*cscale}
 Rb_mfn0 mfn0 vdd {1meg*rscale}
-Cdn outn mdn {0.1026f*cscale}
+Cdn outn mdn {0.129f*cscale}
 Ndn mdn vss vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mdn mdn vss {cwire*cscale}
 Rb_mdn mdn vdd {1meg*rscale}

@@ -8,13 +8,21 @@ run the file's own topology.  Runs go to build/sizing/dco/<name>/, at most 3 sid
     python3 sizing/size_dco.py extremes    # band 0 and band 127 at the three corners
     python3 sizing/size_dco.py bits        # period step at every major band transition
     python3 sizing/size_dco.py calibrate   # per-bit sizing against band 0 (superseded)
-    python3 sizing/size_dco.py majors N    # per-bit sizing at the major transitions (used)
+    python3 sizing/size_dco.py majors N    # per-bit sizing at the major transitions (superseded)
+    python3 sizing/size_dco.py subbinary CORNER [RATIOS [CAPS]]  # carry steps at CORNER and
+                                           # the redundant (sub-binary) weights (used)
+    python3 sizing/size_dco.py fineunit SCALE  # fine unit scaled in effective capacitance (used)
 
 History of the sizes in circuits/dco_stage.sp (each step a run of this script at tt):
 drive and extremes set the main, enable and switch sizes; calibrate sized every bit alone
 against band 0, which folded at band 63 to 64 (docs/failures/dco-per-bit-calibration.md);
 majors, from the band capacitors scaled for a smaller LSB, converged in one round to steps
-within 0.99 to 1.02 of the local LSB, and its round-1 capacitors are the file's.
+within 0.99 to 1.02 of the local LSB at tt, but left carries of up to 1.7 band steps at ff
+(docs/failures/dco-band-carries.md); subbinary then made bits 4 to 6 redundant (carries of
+0.6 step at tt) from those binary weights and majors' tt steps, and fineunit scaled the fine
+unit to a span of about two band steps: the file's values, checked by the DCO bench at the
+three corners (docs/dco.md).  Runs at more than one corner need a folder each
+(SIGNOFF_DIR): code_run names its folder by run, not by corner.
 """
 from __future__ import annotations
 
@@ -290,6 +298,64 @@ def majors(rounds="3", corner="tt_0p70_25c"):
             d = (1 - ratio[i]) * e0 + below
             cb[k] += d / slope
             below += d
+
+
+# Carry step wanted at each major transition 2^k - 1 to 2^k (k = 1..6), in local band steps,
+# at tt.  Bits 1 to 3 stay binary (their carries carry few LSBs: 0.95 to 1.16 steps at ff
+# from base 0, majors at ff, and about 1.3 above band 96, within the fine span of two); bits
+# 4 to 6 are redundant, a little under binary: their carries moved by +0.05 to +0.22 step at
+# ff against tt from base 0 and by about +0.7 at 95 to 96, so a carry of 0.6 step at tt keeps
+# them between 0 and one step at all corners (0.4 to 1.0 measured, docs/dco.md).
+CARRY = [1.0, 1.0, 1.0, 0.6, 0.6, 0.6]
+
+
+def subbinary(corner="tt_0p70_25c", ratios=None, caps=None):
+    """Redundant band weights: measure (or take, as six comma-separated ratios) the carry step
+    at each major transition against the local band step at CORNER, then change Cb1..Cb6,
+    bottom up, so that each carry steps CARRY[k - 1] local band steps (the step from
+    2^k - 1 to 2^k is eff_k - sum(eff_i, i < k), so a change of a lower weight moves every
+    higher carry).  caps: the starting Cb0..Cb6 in fF (comma-separated), else the file's.
+    Prints the capacitors; the chosen ones go into circuits/dco_stage.sp.  The file's came
+    from the binary weights and the carry steps that majors measured with them at tt:
+        subbinary tt_0p70_25c 0.986,0.999,1.007,1.002,0.996,1.024 \
+                  0.191,0.314,0.556,0.989,1.866,3.607,7.051"""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import dco  # noqa: E402
+    cb, cf = stage_caps()
+    if caps is not None:
+        cb = [float(x) for x in caps.split(",")]
+    if ratios is None:
+        os.environ["SIGNOFF_CORNER"] = corner
+        scale = {"tt": 1.0, "ss": 1.45, "ff": 0.75}[corner[:2]]
+        codes = []
+        for k in range(1, 7):
+            codes += [((1 << k) - 1, 16, 0), (1 << k, 16, 0), ((1 << k) + 1, 16, 0)]
+        est = [scale * (128e-12 + 2.7e-12 * c[0]) for c in codes]
+        per = dco.code_run(f"size_sub_{corner}", header(corner), netlist(), codes, est)()
+        ratios = [(per[3 * i + 1] - per[3 * i]) / (per[3 * i + 2] - per[3 * i + 1])
+                  for i in range(6)]
+    else:
+        ratios = [float(x) for x in ratios.split(",")]
+    print(f"{corner}: carry steps 1..6 in local band steps: "
+          + " ".join(f"{r:.3f}" for r in ratios), flush=True)
+    e0 = _eff(cb[0], 0.15 + 0.06 * NFIN[0])
+    below = 0.0
+    for i, k in enumerate(range(1, 7)):
+        cx = 0.15 + 0.06 * NFIN[k]
+        slope = 1 - cx * cx / (cb[k] + cx) ** 2
+        d = (CARRY[i] - ratios[i]) * e0 + below
+        cb[k] += d / slope
+        below += d
+    print("Cb0..Cb6 = " + ", ".join(f"{c:.4g}" for c in cb) + " fF", flush=True)
+
+
+def fineunit(scale="1.45", cf="0.1026"):
+    """The fine unit capacitor whose change of effective capacitance, cf^2 / (cf + cx) with
+    cx = 0.21 fF (wire load and one switch fin), is `scale` times that of unit cf (fF).  The
+    file's 0.129 fF is 1.45 times the previous 0.1026 fF, whose fine span was 1.4 band steps
+    at tt: a span of about two band steps."""
+    target = float(scale) * _eff(float(cf), 0.15 + 0.06)
+    print(f"Cf = {_solve_cb(target, 0.15 + 0.06):.4f} fF", flush=True)
 
 
 if __name__ == "__main__":

@@ -208,3 +208,86 @@ def test_merge_parallel_needs_the_areas():
     net = ".subckt a x y\nNa1 y x 0 0 nmos_slvt l=20n nfin=1\nNa2 y x 0 0 nmos_slvt l=20n nfin=1\n.ends a\n"
     with pytest.raises(ValueError):
         spice.merge_parallel(net)
+
+
+def test_read_cost_reads_rusage_and_fails_without_it(tmp_path):
+    log = tmp_path / "deck.log"
+    log.write_text("Total iterations = 6583\nAccepted timepoints = 1624\n"
+                   "Rejected timepoints = 1\nTotal analysis time (seconds) = 22.9355\n")
+    assert dm.read_cost(log) == (1624.0, pytest.approx(22.9355))
+    with pytest.raises(MeasureError):
+        dm.read_cost(tmp_path / "none.log")
+    log.write_text("Accepted timepoints = 1624\n")
+    with pytest.raises(MeasureError):
+        dm.read_cost(log)
+    log.write_text("Accepted timepoints = x\nTotal analysis time (seconds) = 1\n")
+    with pytest.raises(MeasureError):
+        dm.read_cost(log)
+
+
+def test_fine_span_lsb_in_band_steps():
+    # band step 2 ps everywhere, fine span 4 ps: two band steps; a span of 3 ps at band 11
+    period = {}
+    for b in range(10, 14):
+        period[(b, 0, 0)] = 200e-12 + 2e-12 * b
+        period[(b, 32, 0)] = period[(b, 0, 0)] + (3e-12 if b == 11 else 4e-12)
+    spans = dm.fine_span_lsb(period, range(10, 14))
+    assert spans == [pytest.approx(2.0), pytest.approx(1.5), pytest.approx(2.0),
+                     pytest.approx(2.0)]
+    with pytest.raises(MeasureError):
+        dm.fine_span_lsb({(10, 0, 0): 1e-10}, [10])
+
+
+def test_mismatch_deck_gives_every_transistor_an_offset():
+    import dco_deck
+    net = (".subckt dco_stage a b\nNx a b 0 0 nmos_rvt l=20n nfin=1\n.ends dco_stage\n")
+    text = dco_deck.deck("* header\n", net, dco_deck.parents_inline(), [(0.0, 5, 3, 1)], 1e-9,
+                         1e-12, with_mismatch=True)
+    devs = [ln for ln in text.splitlines() if ln.strip()[:1] in ("N", "n")]
+    # the leaf's device, dco_core's bus dummies (parents inline) and the bench's gate loads
+    assert len(devs) >= 1 + 28 + 2
+    assert all("delvtrand" in ln for ln in devs)
+    assert any(ln.startswith("Ndvp1 ") for ln in devs)          # a dco_core dummy
+    assert any(ln.startswith("Nmxlp ") or ln.startswith("Nd16p ") for ln in devs)
+    # a parent brought in by .include would hide its devices from the offsets: refused
+    with pytest.raises(ValueError):
+        dco_deck.mismatch("* x\n.include circuits/dco_core.sp\n")
+    nominal = dco_deck.deck("* header\n", net, dco_deck.parents_inline(), [(0.0, 5, 3, 1)],
+                            1e-9, 1e-12)
+    assert "delvtrand" not in nominal
+
+
+def test_switch_ic_follows_the_first_code():
+    import dco_deck
+    ic = dict(x.split("=") for x in dco_deck.switch_ic(5, 9, 1))
+    # band 5 = bits 0 and 2 on
+    assert ic["v(xcore.xring.xs2.mbp0)"] == "0" and ic["v(xcore.xring.xs2.mbn2)"] == "0"
+    assert ic["v(xcore.xring.xs2.mbp1)"] == "{vdd}"
+    # fine 9: fine[0..8] on; fine[8] is stage 0's fp1, fine[4] stage 0's fn0, fine[12] off
+    assert ic["v(xcore.xring.xs0.mfp1)"] == "0" and ic["v(xcore.xring.xs0.mfn0)"] == "0"
+    assert ic["v(xcore.xring.xs0.mfn1)"] == "{vdd}" and ic["v(xcore.xring.xs1.mfp1)"] == "{vdd}"
+    assert ic["v(xcore.xring.xs0.mdp)"] == "0" and ic["v(xcore.xring.xs1.mdp)"] == "{vdd}"
+    assert len(ic) == 4 * (2 * 7 + 2 * 4 + 2)
+
+
+def _offset_run(tmp_path, seed, name):
+    """Two instances of a one-transistor cell biased near threshold, in a mismatch deck of
+    the DCO bench's kind: their drain voltages show the offsets drawn."""
+    import dco_deck
+    from asrota_bench import spice
+    net = (".subckt cell d g vdd\nNn d g 0 0 nmos_rvt l=20n nfin=1\nR1 vdd d 100k\n"
+           ".ends cell\n")
+    deck = dco_deck.mismatch(
+        spice.header_text(seed=seed) + net + "Xa da g vdd cell\nXb db g vdd cell\n"
+        "Vdd vdd 0 {vdd}\nVg g 0 0.3\n.control\nop\nprint v(da) v(db)\nquit\n.endc\n.end\n")
+    log = spice.run(deck, tmp_path / name)
+    return tuple(spice.read_meas(log, ["v(da)", "v(db)"]).values())
+
+
+def test_offsets_differ_between_seeds_and_repeat_with_one(tmp_path):
+    a1 = _offset_run(tmp_path, 1, "s1")
+    a1b = _offset_run(tmp_path, 1, "s1b")
+    a2 = _offset_run(tmp_path, 2, "s2")
+    assert a1 == a1b                              # one seed, the same offsets
+    assert abs(a1[0] - a2[0]) > 1e-4 or abs(a1[1] - a2[1]) > 1e-4   # two seeds differ
+    assert abs(a1[0] - a1[1]) > 1e-4              # each instance draws its own

@@ -14,7 +14,8 @@ the run that made it; figures are from the schematic, not from a layout.
    p0 ─►inp ┌──────────┐ outn ─► p5        stage k > 0: inp = p(k-1), inn = p(k+3)
    p4 ─►inn │ stage 1  │ outp ─► p1        stage 0:    inp = p7,     inn = p3   (twist)
             └──────────┘   ... stages 2, 3
-   each node p(k):  [Cb_j*cscale]──┤switch nfin├── vss   for band6..band0 (binary)
+   each node p(k):  [Cb_j*cscale]──┤switch nfin├── vss, 1 MOhm to vdd   band6..band0
+                                                       (redundant binary weights)
                     [Cf*cscale]───┤switch├── vss, 1 MOhm to vdd   four fine units (+ dsm on p0)
    p(k) ──►[phbuf]──► q(k)  phase bus, 4x cwire, phmux input on every q, and on q0 also
                             div16's clock and the clk_4g outbuf; q1..q7 carry MOS dummies of those
@@ -22,35 +23,62 @@ the run that made it; figures are from the schematic, not from a layout.
 ```
 
 Files: circuits/dco_stage.sp (leaf), circuits/dco_ring.sp and circuits/dco_core.sp (levels
-above the leaves, included by the decks), circuits/phbuf.sp, circuits/outbuf.sp.  Each header
+above the leaves: included by the other decks, given inline by the DCO bench), circuits/phbuf.sp,
+circuits/outbuf.sp.  Each header
 gives the ports, the device groups and the reason for each size.
 
 ## Transistors and unit capacitors (all l = 20 nm)
 
 | group | devices | why |
 |---|---|---|
-| main inverters | slvt, 6 parallel one-fin instances a side (nfin 6) | drive for 7.4 GHz at band 0 (tt) so the slow corner reaches 4.4 GHz; instances for mismatch averaging |
+| main inverters | slvt, 6 parallel one-fin instances a side (nfin 6) | drive for about 7.4 GHz at band 0 (tt) so the slow corner reaches 4.4 GHz; instances for mismatch averaging |
 | enable (tristate) devices | slvt, 2 instances of nfin 4 a side (nfin 8) | en low cuts stage 0 off; wider than the main devices: light starving |
 | keepers | slvt nfin 1, cross-coupled | a sixth of the main inverters: hold 180 degrees, no regenerative switching |
 | park | rvt nfin 1 (outp to vss by enb, outn to vdd by en) + mirrored off dummies | parked state p0..p3 low, p4..p7 high |
-| band switches | rvt, nfin 1,1,1,2,3,5,10 | about one fin per 0.8 fF: RC under 5 ps, off capacitance 60 aF a fin |
-| band capacitors Cb0..Cb6 | 0.191, 0.314, 0.556, 0.989, 1.866, 3.607, 7.051 fF (x cscale) | calibrated at the major transitions (sizing/size_dco.py majors) |
-| fine / dsm unit | 0.1026 fF (x cscale), switch rvt nfin 1, 1 MOhm pull-up | 0.12 ps a unit at every band (tt) |
+| band switches | rvt, nfin 1,1,1,2,3,5,10 | about one fin per 0.8 fF: RC under 5 ps, off capacitance 0.057 to 0.066 fF a fin (sizing/tables/caps.csv) |
+| band capacitors Cb0..Cb6 | 0.191, 0.3155, 0.5575, 0.9911, 1.8333, 3.5429, 6.9206 fF (x cscale) | bits 1 to 3 binary, bits 4 to 6 redundant: carries of 0.6 band step at tt (sizing/size_dco.py subbinary) |
+| fine / dsm unit | 0.129 fF (x cscale), switch rvt nfin 1 | a fine span of about two band steps at every corner (sizing/size_dco.py fineunit) |
+| switch-node pull-ups | 1 MOhm (x rscale) on every band, fine and dsm node | off nodes sit near vdd, never below vss (docs/failures/dco-band-switch-nodes.md) |
 | phbuf | slvt, 4 one-fin instances a side (nfin 4) | bus edges; instances for mismatch averaging |
 | outbuf | slvt nfin 2 then nfin 6 | taper 3 into 5 fF (clk_4g) or 10 fF (clk_fab) |
 | q1..q7 dummies | inverter pmos nfin 2 / nmos nfin 1 (div16 clock), inverter nfin 2 (outbuf input) | equal bus loads; q0 within 0.1 ps of the others nominally |
 
-The kit has no mismatch model: the bench gives every transistor instance a threshold offset of
-sigma 15 mV (delvtrand), whatever its size.  A device drawn as one wide instance then has the
+The kit has no mismatch model: the bench gives every transistor instance of the deck a
+threshold offset of sigma 15 mV (delvtrand), whatever its size: the leaf cells', dco_core's
+bus dummies and the bench's own gate loads (the parents are given inline;
+docs/failures/dco-mismatch-parents.md).  A device drawn as one wide instance then has the
 offset of a one-fin device; the main, enable and buffer devices are drawn as parallel
 instances (the fingers of their layout), which brought the phase-spacing spread at the bus
 from 1.7 ps to 1.1 ps (docs/failures/dco-phase-spacing-first.md).
 
+### Coarse bank and band search
+
+The period grows with the switched load a little faster than linearly, and a bit's share of
+its own off capacitance (wire load and switch drain, not all of it scaled by cscale) moves
+with the corner; binary weights calibrated at tt gave carries of 0.99 to 1.02 band steps at tt
+but up to about 1.7 at ff (docs/failures/dco-band-carries.md).  The weights are therefore
+redundant: each of bits 4 to 6 is a little under the sum of the bits below plus one LSB, so
+the carry from 2^k - 1 to 2^k steps 0.6 band step at tt.  Over the corners the major carries
+measured lie between 0.4 and 1.0 band step and every step between 0 and 1.3 (the largest, at
+ff, a carry into bit 2; DCO bench runs of 2026-12-19), so the code is monotonic and a plain
+binary search of band[6:0] (successive approximation, MSB first, comparing at fine 16)
+converges: a wrong decision on a bit leaves a residual that the bits below cover up to the
+carry's excess over one step (at most 0.3), which the fine range, about one band step either
+side of fine 16, absorbs.  The redundancy costs 2 % of the range (124.2 LSB in all).
+
 How the sizes were found (sizing/size_dco.py, tt unless stated): `drive` and `extremes`
 (band 0 and band 127 at the three corners) set the drive and the switch sizing; the fine unit
 and every band bit were then sized from measured period steps, first against band 0
-(`calibrate`, superseded: it folded at band 63 to 64) and then at every major transition
-(`majors`, the file's values).  Design failures met on the way are in docs/failures/dco-*.md.
+(`calibrate`, superseded: it folded at band 63 to 64), then at every major transition
+(`majors`, binary, superseded), then `subbinary` from majors' carries at tt and `fineunit`
+(the file's values).  Design failures met on the way are in docs/failures/dco-*.md.
+
+The range can't be cut much: at ff band 127, fine 32 runs at 3.318 GHz, 8 % under the
+specification's 3.6 GHz, and at ss band 0 near 5.2 GHz (2026-12-18), so the range of about
+2.3 to 1 at tt is what the spread of the corners (about 1.9 to 1 between ff and ss at band 0)
+leaves for the rows with margin.  A drive switched by the band code was not tried: a drive
+step changes the period by a factor and a capacitor by a sum, so the carry where it acts could
+not hold a fraction of a band step at every corner.
 
 Not done: twice the minimum length for flicker noise was not tried (the first cut at 20 nm
 was kept); no phase trim (none is allowed).
@@ -58,45 +86,70 @@ was kept); no phase trim (none is allowed).
 ## Bench
 
 benches/dco.py (bench `dco` of signoff/asrota.toml), run by
-`signoff sim signoff/asrota.toml dco --corner NAME`.  It builds each deck from the corner's
-header, the leaf cells and the levels above (benches/dco_deck.py); codes are PWL sources
-with 20 ps edges through 1 kOhm (times rscale), changed inside each transient.  A calibration
-run (five bands) gives each band's expected period; four runs then hold every band at fine
-0, 16 and 32 for 2.35 periods each and measure the period on all eight bus phases after a
-guard of 1.1 periods (50 steps a cycle); beside them 30 mismatch runs (seeds 1..30) at the
-band nearest 4.0 GHz by the calibration measure the eight spacings at the bus (200 steps a
-cycle, untrimmed); last, two runs sweep every fine code of the lock band, with the dsm unit
-as one adjacent step.  Nominal runs merge the parallel instances (exact: same periods to
-0.001 ps, 1.5x faster).  The phase multiplexer (circuits/phmux.sp) sits on the bus with q0
-selected; div16 (circuits/div16.sp) is on q0 with its reset released after the ring starts.
-The bench's cell list in signoff/asrota.toml does not name div16, so the bench adds
-circuits/div16.sp to its netlist and says so in its output.  The dummies in dco_core and the
-bench's own gate loads carry no offsets in the mismatch runs (they are loads; only the leaf
-cells' transistors get delvtrand).
+`signoff sim signoff/asrota.toml dco --corner NAME` once div16 is in the bench's cell list
+(the bench takes every block from $SIGNOFF_NETLIST and fails when one is missing), or by
+the script with SIGNOFF_CORNER set.  It builds each deck from the corner's header, the leaf
+cells and the levels above given inline (benches/dco_deck.py); codes are PWL sources with
+20 ps edges through 1 kOhm (times rscale), changed inside each transient, and every switch node
+starts at the level of the first code.  A calibration run (five bands) gives each band's
+expected period; one band-table run for each of spice.jobs() then holds every band the
+calibration puts between 3.3 and 4.8 GHz (and one more at each end) at fine 0 and 32 for 2.35
+periods each and measures the period on all eight bus phases after a guard of 1.1 periods
+(50 steps a cycle); beside them 30 mismatch runs (seeds 1..30) at the band nearest 4.0 GHz by
+the calibration measure the eight spacings at the bus (100 steps a cycle, untrimmed, every
+transistor with its offset); last, one run holds the lock band at fine 0, 8, 16, dsm on, 16,
+17, 16, 24 and 32 for 5.5 periods each (four measured), so that the dsm unit and one fine unit
+are each read between two holds of fine 16.  Nominal runs merge the parallel instances
+(exact: same periods to 0.001 ps, 1.5x faster).  The phase multiplexer (circuits/phmux.sp)
+sits on the bus with q0 selected; div16 (circuits/div16.sp) is on q0 with its reset released
+after the ring starts.  The range figures are over the bands measured: a note says when the
+gap-free range reaches the end of the table, whose edge the figure then is.
 
 ## Results
 
-DCO bench runs of 2026-12-18 (schematic, `signoff sim signoff/asrota.toml dco --corner ...`;
-8.8 min at tt with four runs side by side, 9.8 and 10.1 min at ss and ff with two):
+DCO bench runs of 2026-12-19, 13:13 to 13:25 UTC (schematic; `python3 benches/dco.py` with
+SIGNOFF_CORNER set, the three corners side by side, one ngspice run at a time each; the
+circuit files are those now in circuits/):
 
 | figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
 |---|---|---|---|---|
-| f_min_ghz, gap-free range holding 4.0 GHz | 2.67 | 1.38 | 3.98 (missed) | at most 3.6 |
-| f_max_ghz | 7.42 | 5.22 | 9.86 | at least 4.4 |
-| band_overlap_pct, worst adjacent pair | -4.6 (missed) | 4.7 (missed) | -7.4 (missed) | at least 20 |
-| phase_error_ps, 30 seeds, untrimmed | 3.06 | 3.21 | 2.84 | at most 4 |
-| kfine_mhz (fit over the lock band's 33 codes) | -1.89 | -3.00 | -1.21 | |
-| kdsm_mhz (one step) | -2.31 | -5.06 | -6.87 | |
-| kband_mhz | -43.0 | -59.4 | -32.6 | |
-| lock band, lock fine | 47, 17 | 15, 14 | 95, 12 | |
+| bands measured | 31 to 70 | 3 to 29 | 70 to 127 | |
+| f_min_ghz, gap-free range holding 4.0 GHz | 3.245 (table end) | 3.235 (table end) | 3.318 (band 127) | at most 3.6 |
+| f_max_ghz | 4.844 (table end) | 4.993 (table end) | 4.843 (table end) | at least 4.4 |
+| band_overlap_pct, worst adjacent pair | 45.1 (51 to 52) | 51.9 (27 to 28) | 39.1 (115 to 116) | at least 20 |
+| phase_error_ps, 30 seeds, untrimmed | 3.16 | 3.47 | 2.83 | at most 4 |
+| fine span, band steps | 2.11 to 2.29 | 2.08 to 2.28 | 2.00 to 2.22 | |
+| kfine_mhz (fit, codes 0 to 32 of the lock band) | -2.66 | -4.22 | -1.68 | |
+| kfine_unit_mhz (16 to 17) | -2.79 | -4.07 | -1.68 | |
+| kdsm_mhz (dsm at fine 16) | -2.74 | -3.92 | -1.65 | |
+| fine period step at the lock band, ps a unit | 0.174 | 0.276 | 0.100 | |
+| kband_mhz | -32.8 | -47.4 | -22.9 | |
+| lock band, lock fine | 48, 15 | 15, 15 | 96, 20 | |
+| cost, core-min (ngspice rusage) | 10.2 | 9.0 | 11.7 | |
 
-The band overlap misses at every corner, worst at the major carry from band 95 to band 96
-(tt and ss; at ff the same pair's edge codes differ by about 0.1 ps between the band-table run
-and the fine-sweep run, the history of the switched loads); the other worst pairs are the
-major carries too (63, 79, 111, 123) at 11 to 18 %.  The binary weights were calibrated at tt
-(sizing/size_dco.py majors) and the fine span is only about 1.4 band steps, so the carries'
-errors at the other corners eat the overlap; at ff the gap at 95 to 96 is also where the
-gap-free range ends (3.98 GHz).  kdsm, one step of one run, reads larger than kfine at ss and
-ff: the same history of the switched loads (about 0.05 ps) weighs more against a single step.
-Next (not done): sub-binary band weights with margin at every carry over the corners and a
-wider fine span.  docs/plots/dco_tuning.png shows the three band tables.
+The major carries step 0.5 to 0.65 band step at tt, 0.4 at ss and 0.7 to 1.0 at ff; the worst
+pairs are at ff the carries into bit 2 (about 1.3 steps) and elsewhere plain steps of bit 0.
+The dsm unit steps by one fine unit within 2 to 4 % (docs/failures/dco-dsm-step.md).  The same
+circuit gave 46.4 % at tt when the band table ran in three runs instead of one (candidate run
+of 2026-12-19): the codes before each one move a pair's overlap by about a point.  The phase
+spacing is a little wider than before at ss (3.47 against 3.21 ps) now that the dummies and
+the bench's loads draw their offsets too.
+
+Fine step against band: the fine unit is 0.17 to 0.18 ps of period over bands 31 to 70 at tt,
+0.26 to 0.28 over 3 to 29 at ss and 0.10 to 0.11 over 70 to 127 at ff (1.45 times the previous
+unit).  At the lock point the fine step in frequency follows A / (B0 + band) across the three
+corners with A = 231 MHz and B0 = 39.7 (within 1.6 %; with B0 = 39, within 1.3 %), so the
+logic's proportional kick KP (band + B0) / 2^S keeps B0 = 39 to 40.  Inside one corner the
+step in frequency falls faster with the band (as the square of the frequency), so B0 is a fit
+at the lock points, not over a corner's band table.
+
+The same bench under `signoff sim` (a copy of signoff/asrota.toml whose dco cell list adds
+div16; 2026-12-19, 13:28 to 13:46 UTC, schematic, one corner after the other, three runs at a
+time) met all five DCO rows at every corner: f_min_ghz 3.242 / 3.232 / 3.315, f_max_ghz
+4.844 / 4.993 / 4.843, band_overlap_pct 46.4 / 50.1 / 40.6, phase_error_ps 3.16 / 3.47 / 2.83
+(tt / ss / ff); the band table in three runs instead of one moves the overlap by one to two
+points.  Its ff run took 38321 time points and 15.3 core-min of analysis with 11 ngspice runs
+on the 8 cores (5.8 min of wall time): the analysis seconds grow with the load, the time
+points do not.
+
+Plot: docs/plots/dco_tuning.png (made by benches/plot_dco.py from the three band tables).

@@ -21,3 +21,6 @@ ps at band 127 (same settling runs).  The band bits keep the plain form: their n
 need 4 ns to settle through such a resistor, longer than a band-search step, and a band
 switch's transient is over within the first period after the change (settling run 64 to 63),
 which the bench's guard skips.
+
+Later: the band bits got the same pull-up, with every deck starting each switch node at the
+level of its first code instead of waiting for it (docs/failures/dco-band-switch-nodes.md).
