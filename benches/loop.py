@@ -1,4 +1,10 @@
-"""Bench `loop`: Asrota's whole closed loop on transistors, its logic co-simulated.
+"""Bench `loop`: Asrota's whole closed loop on transistors, its logic co-simulated, and the
+model's run of the same start and step.
+
+The bench is `benches/model.py --loop`: that script measures the blocks at the corner (the
+model bench's block runs: the DCO's lock code, its steps, the detector, the divider) and then
+calls run_with_model here.  `python3 benches/loop.py --band B --fine F` runs the transistor
+loop alone for design work.
 
 Every analog block is the transistor subcircuit (refbuf, bbpd, dco_core with its ring and
 phase buffers, div16, phdiv, two outbufs); the logic (asrota_ctrl) runs under d_cosim from
@@ -7,39 +13,48 @@ from a source with a real impedance and real edges; each logic output reaches it
 node through a dac_bridge with real edges and a source resistance, and each logic input is
 read behind a stated pin load.  Nothing ideal stands in or between the analog blocks.
 
-The run starts from preset codes off lock: the band that holds 4.0 GHz at this corner and a
-fine word FINE_OFF units off the fine code nearest 4.0 GHz (benches/presets.toml), with the
-reference placed so that the first comparison sees a phase error of some tens of ps.  The
-loop locks and holds lock; inside its last 16 reference cycles the fabric ratio changes from
-3 to 24.  Noiseless: the jitter printed is deterministic, never random jitter.
+The run starts from preset codes off lock: the band and fine code nearest 4.0 GHz that this
+corner's block measurement found, the fine word FINE_OFF units above it (a preset start, no
+band search), with the reference shifted from the first comparison on so that the model
+predicts a start error of START_ERROR at the detector.  The loop locks (acquisition gains
+until the lock flag rises, tracking gains after it: the logic's one-way gear); the reference
+steps REF_STEP later at cycle STEP_CYCLE and the loop settles; the last HOLD reference cycles
+hold lock, and inside their last 16 (the jitter window) the fabric ratio changes from 3 to
+24.  Noiseless: the jitter printed is deterministic, never random jitter.
 
 Prints (the row comments of the specification's limits define them):
-  locked          1 when the lock flag rose and, through the last 32 reference cycles, stays
-                  high with the detector's input time error within +-20 ps; else 0
+  locked          1 when the lock flag, low when the loop closes, rises after it and, through
+                  the last 32 reference cycles, stays high with the detector's input time
+                  error within +-20 ps; else 0
   jitter_pp_ps    peak-to-peak TIE of clk_4g's rising edges against an ideal 4.000 GHz clock
-                  whose phase is fitted to the last 16 reference cycles
+                  whose phase is fitted to the last 16 reference cycles; failed unless the
+                  fabric ratio is 3 before the change and 24 after it (within 2 %)
   lock_ns         from the enable write to the lock flag's last rise
   start_error_ps  the detector's input time error at the first comparison after the loop closed
+  hold_error_pp_ps   that error's spread over the last 32 cycles
   fab_ratio_before, fab_ratio_after   clk_fab's period over the DCO period, either side of the change
+  settle_transistor_ns, settle_model_ns, settle_error_pct   settling after the reference step
+                  (run_with_model's docstring), transistors and model, and their difference
 """
 from __future__ import annotations
 
 import csv
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+# appended, not put first: benches/model.py (the script that runs this bench) puts the project
+# root first so that `model` is the model package, not that script
+if str(Path(__file__).resolve().parent) not in sys.path:
+    sys.path.append(str(Path(__file__).resolve().parent))
 from asrota_bench import loop_measure as lm  # noqa: E402
 from asrota_bench import measure as m  # noqa: E402
 from asrota_bench import spice  # noqa: E402
 
 ROOT = spice.ROOT
 COSIM = ROOT / "build" / "cosim" / "asrota_cosim.so"
-PRESETS = ROOT / "benches" / "presets.toml"
 
 T_REF = 4e-9            # 250 MHz reference
 T_DCO = T_REF / 16      # 4.000 GHz
@@ -50,6 +65,12 @@ T_LOGIC = 15e-12        # logic output edges (dac_bridge)
 C_PIN = 0.5e-15         # logic input pin load (F, times cscale)
 T_RSTN = 2.5e-9         # rst_n rises (the supply is up at 1 ns)
 CYCLES = 88             # reference cycles simulated after rst_n
+STEP_CYCLE = 41         # the reference edge of this cycle and all later ones come REF_STEP later
+REF_STEP = 20e-12       # the reference phase step of the settling figures
+START_CYCLE = 6         # the first comparison's reference edge (the ring starts on cycle 5's
+                        # falling edge): from it on the reference is shifted by the start shift
+START_ERROR = -30e-12   # the start's phase error at the detector (feedback early), aimed at
+                        # by that shift
 ENABLE_CYCLE = 2        # the two preset writes go on cycles 0 and 1 (one write a cycle)
 RUN_AFTER = 5           # the sequencer: div_rstb at +2, en_dco at +3, loop closed at +5
 RATIO_CHANGE = 78       # cycle (after rst_n) whose falling edge writes ratio 24
@@ -62,9 +83,18 @@ T_STEP = 2.5e-12        # 100 time steps a DCO cycle: benches/step_check.py show
                         # 0.05 %, which the loop's integrator takes up
 
 # Register map (docs/register_map.md)
-A_CTRL, A_RATIO, A_GAIN, A_LOCKWIN, A_BAND, A_FINE = 0x0, 0x1, 0x2, 0x3, 0x4, 0x5
-KP, KI = 16, 32         # one fine unit; 1/8 unit per cycle
-LOCK_W, LOCK_M = 8, 3   # lock window of 8 cycles with at least 3 detector transitions
+A_CTRL, A_RATIO, A_GAIN, A_LOCKWIN, A_BAND, A_FINE, A_GAINACQ = 0x0, 0x1, 0x2, 0x3, 0x4, 0x5, 0x9
+CTRL_ENABLE, CTRL_PRESET = 0x1, 0x4
+# Gains with the band scheduling on (SCHED at reset, B0 = 39): kick = (KP (band + B0)) >> 3 and
+# step = (KI (band + B0)) >> 7 in 1/256 fine unit, so at band 47 (F = 86):
+# Chosen on the model (docs/loop.md, "Gains"): the tracking kick of about half a unit holds the
+# locked limit cycle's deterministic jitter near 5.5 ps at tt; acquisition at eight times the
+# kick pulls a start of a few units and some tens of ps in within about 25 cycles; a window
+# of 8 cycles with 2 transitions keeps the flag through the tracking limit cycle (its period
+# is 6 to 8 cycles, too slow for 3 transitions in 8) and through the settling of the step.
+KP, KI = 12, 16         # tracking: kick (12*86)>>3 = 129/256 unit, step (16*86)>>7 = 10/256
+KP_ACQ, KI_ACQ = 96, 128  # acquisition until the first lock: kick 4.0 units, step 1/3 unit
+LOCK_W, LOCK_M = 8, 2   # lock window of 8 cycles with at least 2 detector transitions
 FC_RATIO3, FC_RATIO24 = 0x05, 0x38
 
 DOUT = (["en_dco", "div_rstb"] + [f"band{k}" for k in range(6, -1, -1)]
@@ -72,26 +102,52 @@ DOUT = (["en_dco", "div_rstb"] + [f"band{k}" for k in range(6, -1, -1)]
         + ["locked", "lol", "ovf"])
 
 
-def presets(corner: str) -> dict:
-    if not PRESETS.exists():
-        spice.fail(f"{PRESETS.name} is missing: the loop starts from the DCO bench's codes")
-    table = tomllib.loads(PRESETS.read_text())
-    if corner not in table:
-        spice.fail(f"{PRESETS.name} has no codes for corner {corner}")
-    return table[corner]
+def register_writes(band: int, fine_units: int) -> list[tuple[int, int, int]]:
+    """The run's register writes (cycle, address, data), one a cycle from cycle 0 on: presets,
+    a preset start (no band search: the codes come from this corner's block measurement),
+    tracking and acquisition gains and the lock window after enable and before the loop
+    closes RUN_AFTER edges after it, and ratio 24 on RATIO_CHANGE (the reset ratio is 3).
+    The model runs the same list."""
+    writes = [(0, A_BAND, band), (1, A_FINE, (fine_units & 0x3F) << 8),
+              (ENABLE_CYCLE, A_CTRL, CTRL_ENABLE | CTRL_PRESET),
+              (3, A_GAIN, (KI << 8) | KP), (4, A_GAINACQ, (KI_ACQ << 8) | KP_ACQ),
+              (5, A_LOCKWIN, (LOCK_M << 8) | LOCK_W),
+              (RATIO_CHANGE, A_RATIO, FC_RATIO24)]
+    cycles = [c for c, _, _ in writes]
+    if cycles != sorted(set(cycles)) or max(cycles[:-1]) >= ENABLE_CYCLE + RUN_AFTER:
+        raise ValueError("register writes must come one a cycle, all before the loop closes")
+    return writes
 
 
 def regs_hex(band: int, fine_units: int) -> str:
-    """The register writes of the run, one a cycle (benches/cosim/asrota_cosim.sv)."""
-    # presets before enable (the sequencer loads them on the edge after it); gains and the
-    # lock window before the loop closes, 6 edges after enable; the ratio reset value is 3
-    writes = [(0, A_BAND, band), (0, A_FINE, (fine_units & 0x3F) << 8), (ENABLE_CYCLE, A_CTRL, 1),
-              (0, A_GAIN, (KI << 8) | KP), (0, A_LOCKWIN, (LOCK_M << 8) | LOCK_W),
-              (0, A_RATIO, FC_RATIO3), (RATIO_CHANGE, A_RATIO, FC_RATIO24)]
-    return "".join(f"{c:04X}{a:02X}{d:04X}\n" for c, a, d in writes)
+    """The register writes as benches/cosim/asrota_cosim.sv reads them."""
+    return "".join(f"{c:04X}{a:02X}{d:04X}\n" for c, a, d in register_writes(band, fine_units))
 
 
-def deck(header: str, t_stop: float) -> str:
+def ref_edges(t_stop: float, start_shift: float = 0.0) -> np.ndarray:
+    """Rising edges (0 % points) of the reference source: the edge of logic cycle k at
+    T_REF/4 + k T_REF (rst_n rises between cycle 0's rising and falling edges); from cycle
+    START_CYCLE on start_shift later (it sets the start's phase error at the detector), and
+    from cycle STEP_CYCLE on REF_STEP later still (the reference phase step)."""
+    if abs(start_shift) >= T_REF / 4:
+        raise ValueError(f"start shift {start_shift * 1e12:.0f} ps is not within a quarter period")
+    k = np.arange(int(np.ceil(t_stop / T_REF)) + 1)
+    t = T_REF / 4 + k * T_REF
+    return t + np.where(k >= START_CYCLE, start_shift, 0.0) + np.where(k >= STEP_CYCLE, REF_STEP, 0.0)
+
+
+def ref_pwl(t_stop: float, start_shift: float = 0.0) -> str:
+    """The reference source as PWL pairs: rise and fall of T_EDGE (0 to 100 %), high for half
+    a period, values in terms of the deck's vdd."""
+    pts = ["0 0"]
+    for t in ref_edges(t_stop, start_shift):
+        for dt, v in ((0.0, "0"), (T_EDGE, "{vdd}"), (T_REF / 2, "{vdd}"), (T_REF / 2 + T_EDGE, "0")):
+            if t + dt <= t_stop:
+                pts.append(f"{t + dt:.6e} {v}")
+    return " ".join(pts)
+
+
+def deck(header: str, t_stop: float, start_shift: float = 0.0) -> str:
     L = ["* Asrota closed loop on transistors, logic under d_cosim (made by benches/loop.py)",
          # nominal run: parallel instances merged (exact, benches/asrota_bench/spice.py merge_parallel)
          header, spice.merge_parallel(spice.leaf_netlist_text()), spice.parents_text(),
@@ -99,9 +155,9 @@ def deck(header: str, t_stop: float) -> str:
          # power-up: the supply ramps in 1 ns and the run starts from all nodes at 0 (uic);
          # an operating point of the mixed deck is not defined before the logic has run
          "Vdd vdd 0 PWL(0 0 1n {vdd})", "Vss vss 0 0"]
-    # reference: a real source impedance and real edges into refbuf
-    L.append(f"Vref s_ref 0 PULSE(0 {{vdd}} {T_REF / 4:.6g} {T_EDGE:.3g} {T_EDGE:.3g} "
-             f"{T_REF / 2 - T_EDGE:.6g} {T_REF:.6g})")
+    # reference: a real source impedance and real edges into refbuf; its edges move 20 ps
+    # later from the step on (the phase step the settling figures are measured on)
+    L.append(f"Vref s_ref 0 PWL({ref_pwl(t_stop, start_shift)})")
     L.append(f"Rref s_ref ref_in {{{R_REF:g}*rscale}}")
     L.append("Cw_ref_in ref_in vss {cwire*cscale}")
     L.append("Xrefbuf ref_in ref vdd vss refbuf")
@@ -164,25 +220,24 @@ def deck(header: str, t_stop: float) -> str:
     return "\n".join(L) + "\n"
 
 
-def main() -> None:
+def transistor_loop(band: int, fine: int, start_shift: float = 0.0) -> dict:
+    """Run the closed loop on transistors from band and fine word `fine` (loaded units) at this
+    run's corner and judge it.  Returns the figures (None where a measure failed) and the
+    per-cycle trace: errors (detector input time error, s) and flags from the cycle at which
+    the loop closes, with the index of the step's cycle in them."""
     corner = spice.corner()
     vdd = corner["vdd"]
     if not COSIM.exists():
         spice.fail(f"{COSIM.relative_to(ROOT)} is missing: run `make cosim` first")
-    for block in ("refbuf", "bbpd", "dco_stage", "phbuf", "div16", "outbuf", "phmux", "div23",
-                  "rotator", "syncdiv"):
-        if "not built yet" in (ROOT / "circuits" / f"{block}.sp").read_text():
-            spice.fail(f"circuits/{block}.sp is not built yet")
-    pre = presets(corner["name"])
-    fine0 = int(pre["fine"]) + FINE_OFF
     folder = spice.run_folder("loop")
-    (folder / "cosim_regs.hex").write_text(regs_hex(int(pre["band"]), fine0))
+    (folder / "cosim_regs.hex").write_text(regs_hex(band, fine))
     t_stop = T_RSTN + CYCLES * T_REF
     start = time.time()
     try:
-        spice.run(deck(spice.header_text(), t_stop), folder, "loop",
+        spice.run(deck(spice.header_text(), t_stop, start_shift), folder, "loop",
                   needs=["loop_wave.txt"])
-        w = spice.read_wrdata(folder / "loop_wave.txt", ["ref", "fb", "clk_4g", "clk_fab", "locked", "up", "units"])
+        w = spice.read_wrdata(folder / "loop_wave.txt",
+                              ["ref", "fb", "clk_4g", "clk_fab", "locked", "up", "units"])
     except spice.SimError as error:
         spice.fail(str(error))
     spice.note(f"loop run took {time.time() - start:.0f} s at {corner['name']}")
@@ -201,29 +256,46 @@ def main() -> None:
     errors = lm.detector_errors(ref_r, fb_r, T_REF)
     # lock flag as the logic drives it, sampled just before each rising edge
     flags = lm.levels_at(ref_r - 0.1e-9, t, w["locked"], vdd)
-    verdict, first = lm.lock_verdict(errors, flags, HOLD)
-    spice.emit("locked", verdict)
+    fig = {}
+    fig["locked"], first = lm.lock_verdict(errors, flags, HOLD)
     t_enable = cyc[ENABLE_CYCLE]
-    spice.emit("lock_ns", None if first is None else float((ref_r[first] - t_enable) * 1e9))
+    fig["lock_ns"] = None if first is None else float((ref_r[first] - t_enable) * 1e9)
     finite = np.nonzero(np.isfinite(errors))[0]
-    spice.emit("start_error_ps", float(errors[finite[0]] * 1e12) if finite.size else None)
-    spice.emit("hold_error_pp_ps", float(np.ptp(errors[-HOLD:]) * 1e12) if np.all(np.isfinite(errors[-HOLD:])) else None)
-    out_r = m.edges(t, w["clk_4g"], vdd / 2, True)
+    fig["start_error_ps"] = float(errors[finite[0]] * 1e12) if finite.size else None
+    fig["hold_error_pp_ps"] = (float(np.ptp(errors[-HOLD:]) * 1e12)
+                               if np.all(np.isfinite(errors[-HOLD:])) else None)
+    t_step = T_REF / 4 + STEP_CYCLE * T_REF + start_shift
+    step_index = int(np.searchsorted(ref_r, t_step))
+    # the fabric ratio either side of the change: the jitter window must hold the 3 to 24 change
+    t_change = cyc[RATIO_CHANGE]
     t1 = ref_r[-1]
     t0 = t1 - JITTER_CYCLES * T_REF
-    try:
-        spice.emit("jitter_pp_ps", lm.locked_jitter_pp(out_r, t0, t1, T_DCO) * 1e12)
-    except m.MeasureError as error:
-        spice.note(f"jitter window: {error}")
-        spice.emit("jitter_pp_ps", None)
-    t_change = cyc[RATIO_CHANGE]
     fab_r = m.edges(t, w["clk_fab"], vdd / 2, True)
     before = fab_r[(fab_r > t0 - 2 * T_REF) & (fab_r < t_change)]
     after = fab_r[fab_r > t_change + 2 * T_REF]
     for name, e in (("fab_ratio_before", before), ("fab_ratio_after", after)):
-        spice.emit(name, float(np.mean(np.diff(e[-4:])) / T_DCO) if e.size >= 5 else None)
-    spice.note(f"ratio change written at {t_change * 1e9:.1f} ns; jitter window "
-               f"{t0 * 1e9:.1f} to {t1 * 1e9:.1f} ns")
+        fig[name] = float(np.mean(np.diff(e[-4:])) / T_DCO) if e.size >= 5 else None
+    # the phase divider's first output periods after the start (its reset path in the loop's
+    # start order): shown as a note
+    first_fab = fab_r[fab_r > cyc[ENABLE_CYCLE]][:5]
+    if first_fab.size >= 2:
+        spice.note("first clk_fab periods after enable (DCO periods): "
+                   + " ".join(f"{d / T_DCO:.3f}" for d in np.diff(first_fab)))
+    else:
+        spice.note("clk_fab gave fewer than two edges after enable")
+    out_r = m.edges(t, w["clk_4g"], vdd / 2, True)
+    if not lm.ratio_change_ok(fig["fab_ratio_before"], fig["fab_ratio_after"]):
+        spice.note("jitter window: the fabric ratio is not 3 before and 24 after the change")
+        fig["jitter_pp_ps"] = None
+    else:
+        try:
+            fig["jitter_pp_ps"] = lm.locked_jitter_pp(out_r, t0, t1, T_DCO) * 1e12
+        except m.MeasureError as error:
+            spice.note(f"jitter window: {error}")
+            fig["jitter_pp_ps"] = None
+    spice.note(f"reference step of {REF_STEP * 1e12:.0f} ps at {t_step * 1e9:.1f} ns; ratio "
+               f"change written at {t_change * 1e9:.1f} ns; jitter window {t0 * 1e9:.1f} to "
+               f"{t1 * 1e9:.1f} ns")
     with open(folder / "loop_trace.csv", "w", newline="") as f:
         wr = csv.writer(f)
         wr.writerow(["t_ref_ns", "error_ps", "locked", "fine_units"])
@@ -232,6 +304,100 @@ def main() -> None:
             wr.writerow([f"{tr * 1e9:.4f}", f"{e * 1e12:.3f}" if np.isfinite(e) else "nan", fl,
                          f"{u:.3f}"])
         wr.writerow([f"# ratio change written at {t_change * 1e9:.3f} ns"])
+        wr.writerow([f"# reference step at {t_step * 1e9:.3f} ns"])
+    return {"figures": fig, "errors": errors, "flags": flags, "step_index": step_index,
+            "ref_edges": ref_r}
+
+
+FIGURES = ("locked", "jitter_pp_ps", "lock_ns", "start_error_ps", "hold_error_pp_ps",
+           "fab_ratio_before", "fab_ratio_after")
+
+
+def run_with_model(params, codes: dict) -> int:
+    """The bench `loop` (benches/model.py --loop calls it with its block measurement): the
+    transistor loop from this corner's measured lock code, FINE_OFF units off it, with the
+    start's phase error set near START_ERROR by a shift of the reference that the model
+    computes from the measured blocks; then the model's run of the same start and step, and
+    the settling comparison.
+
+    Settling time (asrota_bench.loop_measure.settle_ns, the same function on both traces):
+    from the reference step to the first time at which the detector's input time error,
+    interpolated between cycles, has taken up 90 % of the step from its mean over the 8
+    cycles before it; it is not quantised to whole cycles.
+    settle_error_pct = |model - transistors| / transistors * 100."""
+    import dataclasses
+
+    from model import dco as md
+    from model import figures as mf
+    from model import loop as ml
+    from model.logic_twin import AsrotaLogic
+    band, fine = int(codes["band"]), int(codes["fine"])
+    # the model's period anchored at the measured lock code: its band steps, measured a few
+    # bands away, leave the absolute period there a few ps off (1 to 2 %, tens of fine units)
+    anchor = float(codes["period_s"]) - md.period_s(params, band, fine)
+    params = dataclasses.replace(params, t0_s=params.t0_s + anchor)
+    spice.note(f"model anchored at the measured lock code (band {band}, fine {fine}): t0 "
+               f"moved by {anchor * 1e12:+.2f} ps")
+    fine += FINE_OFF
+    writes = register_writes(band, fine)
+    # the model's start error with the reference unshifted, and the shift that aims at
+    # START_ERROR (the model's ref_phase_s delays the ring's first start instead: the same
+    # phase relation from the first comparison on)
+    n_probe = START_CYCLE + 6
+    probe = ml.simulate(params, AsrotaLogic(), n_probe, [w for w in writes if w[0] < n_probe],
+                        np.random.default_rng(1), noise=False)
+    e = np.asarray(probe.err_s, float)
+    e = e[np.isfinite(e)]
+    if e.size == 0:
+        spice.fail("the model gives no start error to aim the start's phase error from")
+    base = float(e[0])
+    shift = base - START_ERROR
+    spice.note(f"model: start error {base * 1e12:.1f} ps unshifted; reference shifted by "
+               f"{shift * 1e12:.1f} ps from cycle {START_CYCLE} on")
+    res = transistor_loop(band, fine, shift)
+    fig = res["figures"]
+    model_tr = ml.simulate(params, AsrotaLogic(), CYCLES, writes, np.random.default_rng(1),
+                           ref_phase_s=(START_ERROR - base) % params.t_ref_s,
+                           ref_step=(STEP_CYCLE, REF_STEP), noise=False)
+    settle = {}
+    for name, errors, step in (("transistor", res["errors"], res["step_index"]),
+                               ("model", model_tr.err_s, STEP_CYCLE)):
+        try:
+            settle[name] = lm.settle_ns(errors, step, REF_STEP, T_REF)
+        except m.MeasureError as why:
+            spice.note(f"settling of the {name} run: {why}")
+            settle[name] = None
+    fig["settle_transistor_ns"] = settle["transistor"]
+    fig["settle_model_ns"] = settle["model"]
+    try:
+        fig["settle_error_pct"] = (mf.settle_error_pct(settle["model"], settle["transistor"])
+                                   if None not in settle.values() else None)
+    except mf.FigureError as why:
+        spice.note(f"settle_error_pct: {why}")
+        fig["settle_error_pct"] = None
+    f_model = np.asarray(model_tr.locked)
+    spice.note(f"model of the same run: lock flag first high at cycle "
+               f"{int(np.argmax(f_model == 1)) if f_model.any() else 'never'}, "
+               f"high over the last {HOLD} cycles: {bool(np.all(f_model[-HOLD:] == 1))}")
+    for name in FIGURES + ("settle_transistor_ns", "settle_model_ns", "settle_error_pct"):
+        spice.emit(name, fig[name])
+    spice.cost_note()
+    return 0
+
+
+def main() -> None:
+    """Design runs outside signoff: the transistor loop alone from given codes."""
+    import argparse
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--band", type=int, required=True, help="start band")
+    ap.add_argument("--fine", type=int, required=True, help="start fine word, loaded units")
+    ap.add_argument("--shift-ps", type=float, default=0.0,
+                    help="reference shift from the first comparison on (ps)")
+    args = ap.parse_args()
+    res = transistor_loop(args.band, args.fine, args.shift_ps * 1e-12)
+    for name in FIGURES:
+        spice.emit(name, res["figures"][name])
+    spice.cost_note()
 
 
 if __name__ == "__main__":

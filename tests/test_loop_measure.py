@@ -117,3 +117,43 @@ def test_levels_at_and_outside():
     assert list(lm.levels_at([0.1e-9, 0.9e-9], t, v, 0.7)) == [0, 1]
     with pytest.raises(MeasureError):
         lm.levels_at([2e-9], t, v, 0.7)
+
+
+def test_settle_known_first_order_and_slew():
+    t_ref = 4e-9
+    k = np.arange(200)
+    step = 20e-12
+    # first order, time constant 5 cycles, after a step at cycle 40: 90 % at 5 ln 10 cycles
+    e = np.full(200, 2e-12)
+    e[40:] = 2e-12 - step * np.exp(-(k[40:] - 40) / 5.0)
+    t = lm.settle_ns(e, 40, step, t_ref)
+    assert 5 * np.log(10) * 4 * 0.97 < t < 5 * np.log(10) * 4 * 1.03
+    # twice the time constant: twice the figure (within the interpolation)
+    e2 = np.full(200, 2e-12); e2[40:] = 2e-12 - step * np.exp(-(k[40:] - 40) / 10.0)
+    assert lm.settle_ns(e2, 40, step, t_ref) == pytest.approx(2 * t, rel=0.03)
+    # a slew of 2 ps a cycle from -20 ps: 90 % taken up after 9 cycles, exactly
+    e3 = np.zeros(200); e3[40:50] = -step + 2e-12 * np.arange(10)
+    assert lm.settle_ns(e3, 40, step, t_ref) == pytest.approx(9 * 4, rel=1e-9)
+
+
+def test_settle_sign_and_failures():
+    t_ref = 4e-9
+    step = 20e-12
+    e = np.zeros(200); e[40:50] = -step + 2e-12 * np.arange(10)
+    # a step the other way (reference earlier) moves the error up: the same time
+    assert lm.settle_ns(-e, 40, -step, t_ref) == pytest.approx(36.0)
+    with pytest.raises(MeasureError):
+        lm.settle_ns(-e, 40, step, t_ref)       # swapped sign: the error went the other way
+    never = np.zeros(200); never[40:] = -step
+    with pytest.raises(MeasureError):
+        lm.settle_ns(never, 40, step, t_ref)
+    bad = e.copy(); bad[44] = np.nan
+    with pytest.raises(MeasureError):
+        lm.settle_ns(bad, 40, step, t_ref)
+    bad = e.copy(); bad[35] = np.nan
+    with pytest.raises(MeasureError):
+        lm.settle_ns(bad, 40, step, t_ref)
+    with pytest.raises(MeasureError):
+        lm.settle_ns(e, 3, step, t_ref)
+    with pytest.raises(MeasureError):
+        lm.settle_ns(e, 40, 0.0, t_ref)

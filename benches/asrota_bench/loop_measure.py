@@ -86,3 +86,45 @@ def locked_jitter_pp(out_edges, t_start, t_stop, period):
     if e.size < 0.9 * expected:
         raise MeasureError(f"{e.size} output edges in the window where {expected:.0f} were due")
     return tie_pp(e, period)
+
+
+def settle_ns(errors, step_index, step_s, t_ref, pre=8, fraction=0.9):
+    """Settling time after a reference phase step, from the detector's per-cycle input time
+    error e(k) (seconds, one value a reference cycle; step_index is the first cycle that
+    carries the step; step_s the reference's step, positive when its edges come later, which
+    moves e by -step_s):
+
+        m      = mean of e over the `pre` cycles before the step
+        level  = m - (1 - fraction) * step_s
+        settle = t_ref * (the first time from the step on at which e, interpolated linearly
+                 between cycles, has come back across level)
+
+    the time the loop takes to take up `fraction` of the step (90 %: the step's settling to
+    a tenth of it, 2 ps of 20, about a locked limit cycle's amplitude).  It is not quantised to
+    whole cycles.  In ns.  Fails on a missing value before the crossing or in the pre-step
+    window, a step index too close to either end of the trace, a zero step, or an error that
+    never comes back across the level."""
+    e = np.asarray(errors, float)
+    if not step_s:
+        raise MeasureError("the step must not be zero")
+    if not 0 < fraction < 1:
+        raise MeasureError("the fraction must lie between 0 and 1")
+    if not pre <= step_index < e.size - 1:
+        raise MeasureError("the step lies too close to an end of the trace")
+    before = e[step_index - pre:step_index]
+    if not np.all(np.isfinite(before)):
+        raise MeasureError("a cycle before the step has no feedback edge")
+    m = before.mean()
+    sign = 1.0 if step_s > 0 else -1.0          # the error moves by -step_s
+    level = m - (1 - fraction) * step_s
+    x = sign * (e[step_index:] - level)           # < 0 until the error has come back
+    if not np.isfinite(x[0]):
+        raise MeasureError("the step's cycle has no feedback edge")
+    if x[0] >= 0:
+        raise MeasureError("the error at the step did not move the step's way")
+    for k in range(x.size - 1):
+        if not np.isfinite(x[k + 1]):
+            raise MeasureError("a cycle after the step has no feedback edge")
+        if x[k] < 0 <= x[k + 1]:
+            return float((k + (-x[k]) / (x[k + 1] - x[k])) * t_ref * 1e9)
+    raise MeasureError("the error never came back across the settling level")

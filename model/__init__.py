@@ -1,0 +1,13 @@
+"""Asrota's phase-domain model: NumPy and SciPy, one module a part of the loop.
+
+params      BlockParams: the block benches' numbers at one corner
+dco         the DCO's period from its codes
+detector    the bang-bang decision and its linearised gain
+divider     div16's count and its aligned restart
+noise       noise sources, spectra, the integral of a spectrum
+linear      the linearised loop's z-domain transfers and bandwidth
+loop        the loop stepped one reference cycle at a time around the logic's twin
+figures     the model's figures: lock_us, bandwidth_mhz, jitter_rms_ps, settle_ns
+plots       docs/plots/phase_noise.png and docs/plots/model_lock.png
+logic_twin  the logic's Python twin (AsrotaLogic), written with the RTL
+"""

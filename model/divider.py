@@ -1,0 +1,34 @@
+"""The TSPC divide-by-16 of Asrota's model.
+
+div16 counts the DCO's rising edges.  Reset (div_rstb low) loads count 7, and fb stays low.
+After the release the n-th DCO rising edge (n = 1, 2, ...) moves the count; fb rises at the
+edges n = 8, 24, 40, ... (n mod 16 = 8, the count wrapping) and falls at n = 16, 32, ...
+(docs/div16.md, "Aligned start"): with the release made while the ring is parked, the first
+feedback edge comes a fixed time after the reference edge (the cited dissertation, Section
+4.1.5.4, restart at a known phase).  The feedback edge at the detector is
+
+    t_fb(j) = t_dco(n_j) + div_delay,   n_j = 8 + 16 j,   j = 0, 1, ...
+
+The ring's first rising edge comes half a period after it starts (it parks with its clock
+node high, so its first transition is a fall), which puts the first feedback edge
+7.5 T + div_delay after the start.
+"""
+from __future__ import annotations
+
+FIRST_RISE = 8        # the DCO rising edge after the release that launches fb's first rise
+
+
+def is_rise(n: int, n_div: int = 16) -> bool:
+    """fb rises at the n-th DCO rising edge after the release when n mod n_div = n_div/2."""
+    return n > 0 and n % n_div == n_div // 2
+
+
+def is_fall(n: int, n_div: int = 16) -> bool:
+    """fb falls at the n-th DCO rising edge after the release when n mod n_div = 0."""
+    return n > 0 and n % n_div == 0
+
+
+def first_edge_after_start_s(period_s: float) -> float:
+    """The ring's first rising edge after it starts: half a period (its first transition is a
+    fall)."""
+    return 0.5 * period_s

@@ -1,0 +1,407 @@
+"""The figures of Asrota's model, each defined in its function's docstring.
+
+lock_us         lock time from enable, band search included, worst over a stated set of starts
+bandwidth_mhz   the closed loop's jitter-transfer bandwidth, detector gain linearised at the
+                simulated error
+jitter_rms_ps   rms jitter of the 4 GHz output, 10 kHz to 125 MHz, an estimate from the
+                model's simulated noise sources
+settle_ns       settling time after a reference phase step, from a plain array of per-cycle
+                detector errors (the same function for the model and the transistor loop)
+
+Every figure here is the model's (a phase-domain model with block parameters from the block
+benches), never the transistors'.  The logic in the loop is the logic's Python twin
+(model.logic_twin.AsrotaLogic) unless a factory is given.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from . import detector, linear, loop, noise
+from .dco import lock_code
+from .params import BlockParams
+
+# register map (docs/register_map.md)
+A_CTRL, A_GAIN, A_LOCKWIN, A_BAND, A_FINE = 0x0, 0x2, 0x3, 0x4, 0x5
+CTRL_ENABLE = 0x1                # CTRL.enable: start, with the band search
+CTRL_PRESET = 0x4                # CTRL.preset: start at the BAND and FINE presets, no search
+
+LOCK_BANDS = (0, 64, 127)                         # band presets: both ends and the middle
+LOCK_PHASES_S = (0.0, 1.0e-9, 2.0e-9, 3.0e-9)     # reference phases at the start
+LOCK_SEEDS = (1, 2)
+LOCK_CYCLES = 1000                                # 4 us of reference
+LOCK_HOLD = 32                                    # lock must hold this long at the end
+LOCK_WINDOW_S = 20e-12                            # the lock rows' window on the error
+
+
+class FigureError(ValueError):
+    """A figure that cannot be made from its input (missing, garbled, or not settled)."""
+
+
+def _twin():
+    try:
+        from .logic_twin import AsrotaLogic
+    except ImportError as exc:
+        raise FigureError("model.logic_twin.AsrotaLogic is not there: the model's figures "
+                          "need the logic's twin (or a logic factory)") from exc
+    return AsrotaLogic
+
+
+def start_writes(band: int, fine_word: int = 0x1000, ctrl: int = CTRL_ENABLE,
+                 kp_reg: int | None = None, ki_reg: int | None = None, extra=()) -> list:
+    """Register writes of a start, one a cycle: GAIN when kp_reg and ki_reg are given (else
+    the logic's reset gains stay), the BAND and FINE presets, any extra (addr, data), then
+    CTRL last (enable, and whatever else ctrl holds: CTRL.preset skips the band search)."""
+    regs = [] if kp_reg is None or ki_reg is None else [(A_GAIN, (ki_reg << 8) | kp_reg)]
+    regs += [(A_BAND, band), (A_FINE, fine_word), *extra, (A_CTRL, ctrl)]
+    return [(k, a, d) for k, (a, d) in enumerate(regs)]
+
+
+# ---- lock time -----------------------------------------------------------------------------
+
+def lock_runs(p: BlockParams, logic_factory=None, bands=LOCK_BANDS, phases_s=LOCK_PHASES_S,
+              seeds=LOCK_SEEDS, n_cycles: int = LOCK_CYCLES, ctrl: int = CTRL_ENABLE,
+              fine_word: int = 0x1000, noise=True) -> list[dict]:
+    """One run per start (band preset x reference phase x seed), each with the model's noise
+    on: per run a dict with band, phase_s, seed, lock_us (inf when it did not lock) and
+    ovf.  Lock time of a run: from the falling edge that writes CTRL.enable to the first
+    cycle from which, to the end of the run, both the lock flag stays high and the detector's
+    input time error stays within +-LOCK_WINDOW_S (the window of the lock rows); that must
+    hold for at least LOCK_HOLD cycles at the end, with ovf low; else inf.  (The error's
+    condition keeps a flag raised by the transitions of a slipping loop from counting.)"""
+    factory = logic_factory or _twin()
+    out = []
+    for band in bands:
+        for ph in phases_s:
+            for seed in seeds:
+                tr = loop.simulate(p, factory(), n_cycles,
+                                   start_writes(band, fine_word, ctrl),
+                                   np.random.default_rng(seed), ref_phase_s=ph, noise=noise)
+                lc = lock_cycle(tr)
+                ok = (lc is not None and tr.enable_cycle is not None
+                      and tr.n_cycles - lc >= LOCK_HOLD and tr.ovf[-1] == 0)
+                t = (lc - tr.enable_cycle) * p.t_ref_s * 1e6 if ok else math.inf
+                out.append({"band": band, "phase_s": ph, "seed": seed, "lock_us": t,
+                            "ovf": int(tr.ovf[-1])})
+    return out
+
+
+def lock_cycle(trace, window_s: float = LOCK_WINDOW_S) -> int | None:
+    """The first cycle from which the lock flag is high and |err| <= window_s in every later
+    cycle (a cycle without an error value breaks it); None if the last cycle fails."""
+    ok = (np.asarray(trace.locked) == 1) & (np.abs(np.asarray(trace.err_s)) <= window_s)
+    if ok.size == 0 or not ok[-1]:
+        return None
+    bad = np.nonzero(~ok)[0]
+    return int(bad[-1] + 1) if bad.size else 0
+
+
+def lock_us(p: BlockParams, logic_factory=None, **kw) -> float:
+    """Lock time from enable, band search included: the worst (largest) lock_us of
+    lock_runs over band presets 0, 64 and 127, reference phases 0, 1, 2 and 3 ns and seeds
+    1 and 2, 1000 reference cycles each (inf if any start fails to lock)."""
+    runs = lock_runs(p, logic_factory, **kw)
+    if not runs:
+        raise FigureError("no starts to take the worst of")
+    return max(r["lock_us"] for r in runs)
+
+
+# ---- locked error, loop gains and bandwidth ------------------------------------------------
+
+def locked_trace(p: BlockParams, logic_factory=None, n_cycles: int = 6000, seed: int = 1,
+                 noise=True, record_edges: bool = False, kp_reg=None, ki_reg=None,
+                 ref_pm=None):
+    """A run started at the lock code (model.dco.lock_code: the band and fine word of the
+    locked period) with CTRL.enable and CTRL.preset, so that it locks without a search."""
+    band, units = lock_code(p)
+    word = int(round(units * 256))
+    factory = logic_factory or _twin()
+    return loop.simulate(p, factory(), n_cycles,
+                         start_writes(band, word, CTRL_ENABLE | CTRL_PRESET, kp_reg, ki_reg),
+                         np.random.default_rng(seed), noise=noise, record_edges=record_edges,
+                         ref_pm=ref_pm)
+
+
+def error_sigma_s(trace, skip_cycles: int) -> float:
+    """rms of the detector's input time error over the cycles after skip_cycles (its mean,
+    the detector's offset, taken out); every such cycle must have a feedback edge."""
+    e = np.asarray(trace.err_s, float)[skip_cycles:]
+    if e.size < 100 or not np.all(np.isfinite(e)):
+        raise FigureError("the locked error has missing cycles or fewer than 100")
+    return float(np.std(e))
+
+
+def loop_gains(trace, skip_cycles: int) -> tuple[float, float]:
+    """(Kp, Ki) in fine units, read from the run itself: with e(k) = -1 for up = 1 and +1 for
+    up = 0, the filter's word(k) = integral(k-1) + Kp e(k) and integral(k) = integral(k-1) +
+    Ki e(k) (the cited dissertation, Eqs. 4.4 and 4.5) give
+
+        word(k) - word(k-1) = Ki e(k-1) + Kp (e(k) - e(k-1)),
+
+    solved by least squares over the cycles after skip_cycles.  Whatever the logic's gain
+    registers, gear and scheduling, these are the gains it ran at there.  Fails when the
+    word does not follow that law (residual above 1e-3 unit: clamping, a gear change or a
+    search inside the window)."""
+    up = np.asarray(trace.up, int)[skip_cycles:]
+    w = np.asarray(trace.word_units, float)[skip_cycles:]
+    if up.size < 50:
+        raise FigureError("fewer than 50 cycles to read the loop gains from")
+    e = np.where(up == 1, -1.0, 1.0)
+    dw = np.diff(w)
+    a = np.column_stack([e[:-1], e[1:] - e[:-1]])
+    sol, *_ = np.linalg.lstsq(a, dw, rcond=None)
+    resid = np.max(np.abs(a @ sol - dw))
+    if resid > 1e-3:
+        raise FigureError(f"the fine word does not follow a PI filter on the decisions "
+                          f"(residual {resid:.3g} unit)")
+    ki, kp = float(sol[0]), float(sol[1])
+    if not (kp > 0 and ki >= 0):
+        raise FigureError(f"loop gains read as Kp {kp:.4g}, Ki {ki:.4g}: not a locking loop")
+    return kp, ki
+
+
+@dataclass
+class Linearised:
+    """The linearised loop at a locked run: sigma_e (s), Kbb (1/s), Kp and Ki (units)."""
+    sigma_e_s: float
+    kbb_per_s: float
+    kp_units: float
+    ki_units: float
+
+
+def linearise(p: BlockParams, trace, skip_cycles: int) -> Linearised:
+    """Kbb = sqrt(2/pi) / sqrt(sigma_e^2 + det_window^2) with sigma_e = error_sigma_s, and the
+    gains of loop_gains, all from the locked run's cycles after skip_cycles."""
+    sigma_e = error_sigma_s(trace, skip_cycles)
+    kp, ki = loop_gains(trace, skip_cycles)
+    return Linearised(sigma_e, detector.kbb_per_s(detector.input_sigma_s(p, sigma_e)), kp, ki)
+
+
+def bandwidth_mhz(p: BlockParams, logic_factory=None, sigma_e_s: float | None = None,
+                  kp_units: float | None = None, ki_units: float | None = None,
+                  n_cycles: int = 6000, skip_cycles: int = 2000, seed: int = 1) -> float:
+    """Closed-loop jitter-transfer bandwidth: the -3 dB frequency of |H(f)| = |L / (1 + L)| of
+    the linearised loop (model.linear.bandwidth_hz), L = Kbb C G, with the detector's gain
+    Kbb = sqrt(2/pi) / sqrt(sigma_e^2 + det_window^2) linearised at sigma_e, the rms of the
+    simulated detector input error of a locked run with every noise source on (locked_trace,
+    cycles skip_cycles..n_cycles, seed), and the loop gains Kp, Ki that run ran at
+    (loop_gains).  Any of sigma_e_s, kp_units, ki_units given is used instead of the run's
+    (with all three given no run is made).  In MHz."""
+    if sigma_e_s is None or kp_units is None or ki_units is None:
+        tr = locked_trace(p, logic_factory, n_cycles, seed, True)
+        lin = linearise(p, tr, skip_cycles)
+        sigma_e_s = lin.sigma_e_s if sigma_e_s is None else sigma_e_s
+        kp_units = lin.kp_units if kp_units is None else kp_units
+        ki_units = lin.ki_units if ki_units is None else ki_units
+    kbb = detector.kbb_per_s(detector.input_sigma_s(p, sigma_e_s))
+    return linear.bandwidth_hz(p, kbb, kp_units, ki_units) / 1e6
+
+
+def transfer_td(p: BlockParams, logic_factory, f_hz: float, amp_s: float,
+                n_cycles: int = 8000, skip_cycles: int = 2000, seed: int = 1) -> complex:
+    """Jitter transfer at f measured in the time-domain model (every noise source on): the
+    reference edges are phase-modulated by amp sin(2 pi f t); the feedback's excess time
+    x_fb(k) = err(k) + (t_ref(k) - k T_ref) is projected on exp(-j 2 pi f k T_ref) over the
+    cycles after skip_cycles and divided by the same projection of the modulation.  A check
+    of bandwidth_mhz's linearised |H|."""
+    tr = locked_trace(p, logic_factory, n_cycles, seed, True, ref_pm=(f_hz, amp_s))
+    k = np.arange(n_cycles)[skip_cycles:]
+    e = tr.err_s[skip_cycles:]
+    if not np.all(np.isfinite(e)):
+        raise FigureError("missing feedback edges in the modulated run")
+    x_fb = e + (tr.t_ref_s[skip_cycles:] - k * p.t_ref_s)
+    ref = amp_s * np.sin(2 * math.pi * f_hz * k * p.t_ref_s)
+    ph = np.exp(-2j * math.pi * f_hz * k * p.t_ref_s)
+    return complex(np.sum((x_fb - x_fb.mean()) * ph) / np.sum(ref * ph))
+
+
+# ---- jitter --------------------------------------------------------------------------------
+
+@dataclass
+class JitterEstimate:
+    """The integrated jitter of one model run and its linearised breakdown (all in ps rms,
+    f_lo..f_hi).  total_ps: from the run's own output spectrum; linear_ps: the sum of the
+    linearised sources; by_source_ps: each source alone."""
+    total_ps: float
+    linear_ps: float
+    by_source_ps: dict
+    linearised: "Linearised"
+    f_lo_hz: float
+    f_hi_hz: float
+    f_run_hz: np.ndarray = field(repr=False)
+    s_run: np.ndarray = field(repr=False)
+    f_lin_hz: np.ndarray = field(repr=False)
+    s_lin: dict = field(repr=False)
+    corner: str = ""
+
+
+def tie_s(edges_s, t_out_s: float) -> np.ndarray:
+    """Time-interval error of successive edges against an ideal clock of period t_out:
+    x(m) = t(m) - t(0) - m t_out (a fixed offset and slope drop out of the spectrum)."""
+    e = np.asarray(edges_s, float)
+    if e.ndim != 1 or e.size < 16 or not np.all(np.diff(e) > 0):
+        raise FigureError("edges must be an increasing sequence of at least 16 times")
+    return e - e[0] - np.arange(e.size) * t_out_s
+
+
+def jitter_breakdown(p: BlockParams, logic_factory=None, n_cycles: int = 2 ** 17,
+                     skip_cycles: int = 2000, seed: int = 1, f_lo_hz: float = 1e4,
+                     f_hi_hz: float = 125e6, nperseg: int = 2 ** 20) -> JitterEstimate:
+    """Integrated jitter of the 4 GHz output from f_lo to f_hi, an estimate from simulated
+    noise (model):
+      run      a locked run (locked_trace) with every noise source on (DCO white and flicker,
+               reference, detector; the delta-sigma and bang-bang quantisation are in the loop);
+               the output's TIE x(m) at every DCO rising edge after skip_cycles; its
+               one-sided spectrum S_x (model.noise.psd, Welch, sampled at f0 = 4 GHz);
+               total = sqrt(integral_{f_lo}^{f_hi} S_x df)
+      sources  the linearised loop (model.linear.output_psds) with Kbb and the gains of the
+               run itself (linearise, as in bandwidth_mhz): each source's integral alone, and
+               their sum, which holds no limit cycle and is a check of the run.
+    """
+    tr = locked_trace(p, logic_factory, n_cycles, seed, True, True)
+    lin = linearise(p, tr, skip_cycles)
+    edges = tr.edges_s[tr.edges_s >= tr.t_ref_s[skip_cycles]]
+    x = tie_s(edges, p.t_out_s)
+    if x.size < nperseg:
+        raise FigureError(f"{x.size} output edges after the skip: fewer than one segment of "
+                          f"{nperseg}")
+    f_run, s_run = noise.psd(x, p.f0_hz, nperseg)
+    if f_run[0] > f_lo_hz:
+        raise FigureError(f"the spectrum starts at {f_run[0]:.3g} Hz, above {f_lo_hz:g} Hz")
+    total = math.sqrt(noise.integrate(f_run, s_run, f_lo_hz, f_hi_hz))
+    f_lin = noise.log_grid(f_lo_hz, f_hi_hz)
+    s_lin = linear.output_psds(f_lin, p, lin.kbb_per_s, lin.kp_units, lin.ki_units)
+    by = {k: math.sqrt(noise.integrate(f_lin, v, f_lo_hz, f_hi_hz)) * 1e12
+          for k, v in s_lin.items()}
+    lin_ps = math.sqrt(sum(v ** 2 for v in by.values()))
+    return JitterEstimate(total * 1e12, lin_ps, by, lin, f_lo_hz, f_hi_hz,
+                          f_run, s_run, f_lin, s_lin, p.corner)
+
+
+def jitter_rms_ps(p: BlockParams, logic_factory=None, **kw) -> float:
+    """rms jitter of the 4 GHz output integrated from 10 kHz to 125 MHz of the output's
+    phase-noise spectrum of the model run with its noise sources (jitter_breakdown's total),
+    an estimate from simulated noise, in ps."""
+    return jitter_breakdown(p, logic_factory, **kw).total_ps
+
+
+# ---- settling after a phase step -------------------------------------------------------------
+
+SETTLE_PRE = 32          # cycles before the step that set the band
+SETTLE_MARGIN_S = 1e-12  # added to the pre-step peak deviation
+SETTLE_HOLD = 16         # cycles the error must stay inside at the end of the trace
+
+
+def settle_ns(errors, step_cycle: int, t_ref_s: float = 4e-9, pre_cycles: int = SETTLE_PRE,
+              margin_s: float = SETTLE_MARGIN_S, hold_cycles: int = SETTLE_HOLD) -> float:
+    """Settling time after a reference phase step, from the detector's per-cycle input time
+    error e(k) (a plain array, seconds, one value a reference cycle; or a model Trace):
+
+      m    = mean of e over the pre_cycles cycles before step_cycle
+      band = max |e - m| over those cycles + margin_s
+      j    = the first cycle >= step_cycle from which |e(k) - m| <= band for every later k
+      settle = (j - step_cycle) * t_ref, in ns
+
+    step_cycle is the first reference edge that carries the step.  A cycle without a value
+    (NaN) counts as outside the band.  Fails (FigureError) when the pre-step window is short
+    or has gaps, when the error never leaves the band after the step (no step response to
+    time), or when it is inside the band for fewer than hold_cycles cycles at the end (not
+    settled within the trace)."""
+    if hasattr(errors, "err_s"):
+        t_ref_s = errors.params.t_ref_s
+        errors = errors.err_s
+    try:
+        e = np.asarray(errors, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise FigureError("errors must be numbers, one a reference cycle") from exc
+    if e.ndim != 1:
+        raise FigureError("errors must be a 1-D array, one value a reference cycle")
+    if isinstance(step_cycle, bool) or int(step_cycle) != step_cycle:
+        raise FigureError("step_cycle must be an integer")
+    step_cycle = int(step_cycle)
+    if not (t_ref_s > 0 and margin_s >= 0 and pre_cycles >= 2 and hold_cycles >= 1):
+        raise FigureError("t_ref must be positive, margin not negative, pre >= 2, hold >= 1")
+    if step_cycle < pre_cycles or step_cycle >= e.size:
+        raise FigureError(f"step at cycle {step_cycle} leaves no {pre_cycles} cycles before "
+                          f"it or none after it in {e.size}")
+    pre = e[step_cycle - pre_cycles:step_cycle]
+    if not np.all(np.isfinite(pre)):
+        raise FigureError("the pre-step window has cycles without an error value")
+    m = pre.mean()
+    band = np.max(np.abs(pre - m)) + margin_s
+    post = e[step_cycle:]
+    outside = ~(np.abs(post - m) <= band)
+    if not outside.any():
+        raise FigureError("the error never left its band after the step: no step response")
+    j = int(np.nonzero(outside)[0][-1]) + 1
+    if post.size - j < hold_cycles:
+        raise FigureError(f"not settled: inside the band for {post.size - j} cycles at the "
+                          f"end, fewer than {hold_cycles}")
+    return j * t_ref_s * 1e9
+
+
+def settle_error_pct(model_ns: float, transistor_ns: float) -> float:
+    """loop.settle_error_pct = |model - transistors| / transistors * 100."""
+    if not (math.isfinite(model_ns) and math.isfinite(transistor_ns) and transistor_ns > 0
+            and model_ns >= 0):
+        raise FigureError("settling times must be finite, the transistors' positive")
+    return abs(model_ns - transistor_ns) / transistor_ns * 100
+
+
+def step_trace(p: BlockParams, logic, writes, n_cycles: int, step_cycle: int,
+               step_s: float = 20e-12, noise=False, seed: int = 1, ref_phase_s: float = 0.0):
+    """The model's run for the settling comparison: the given start (the same register
+    writes as the transistor loop), a reference step of step_s at step_cycle, noiseless by
+    default like the transistor run (its devices are silent in transient)."""
+    return loop.simulate(p, logic, n_cycles, writes, np.random.default_rng(seed),
+                         ref_phase_s=ref_phase_s, ref_step=(step_cycle, step_s), noise=noise)
+
+
+def model_settle_ns(p: BlockParams, writes, n_cycles: int, step_cycle: int,
+                    step_s: float = 20e-12, logic_factory=None, noise=False, seed: int = 1,
+                    ref_phase_s: float = 0.0) -> float:
+    """settle_ns of the model's step_trace: the model's side of loop.settle_error_pct, from the
+    same register writes, cycle count and step cycle as the transistor run."""
+    factory = logic_factory or _twin()
+    tr = step_trace(p, factory(), writes, n_cycles, step_cycle, step_s, noise, seed, ref_phase_s)
+    return settle_ns(tr, step_cycle)
+
+
+def main(argv=None) -> int:
+    """python3 -m model.figures PARAMS.json [...]: each file's figures as NAME = value lines
+    (lock_us, bandwidth_mhz, jitter_rms_ps; `failed` with a note when one cannot be made)."""
+    import argparse
+    import sys
+    from .params import ParamError, load
+    ap = argparse.ArgumentParser(description="the model's figures from block parameters")
+    ap.add_argument("params", nargs="+", help="BlockParams JSON files")
+    args = ap.parse_args(argv)
+    status = 0
+    for path in args.params:
+        try:
+            p = load(path)
+        except ParamError as exc:
+            print(f"note: {path}: {exc}")
+            status = 1
+            continue
+        print(f"note: model, corner {p.corner}, parameters {path}")
+        for name, fn in (("lock_us", lock_us), ("bandwidth_mhz", bandwidth_mhz),
+                         ("jitter_rms_ps", jitter_rms_ps)):
+            try:
+                v = fn(p)
+                print(f"{name} = {v:.4g}" if math.isfinite(v) else f"{name} = failed")
+                if not math.isfinite(v):
+                    print(f"note: {name}: a start did not lock")
+                    status = 1
+            except (FigureError, ValueError, RuntimeError) as exc:
+                print(f"{name} = failed")
+                print(f"note: {name}: {exc}")
+                status = 1
+        sys.stdout.flush()
+    return status
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,120 @@
+"""The linearised loop of Asrota's model: z-domain transfer functions per reference cycle.
+
+The bang-bang loop is made linear by the detector's equivalent gain Kbb at the simulated
+error (model.detector; the cited dissertation, Section 4.1.2 and Fig. 4.4, noise transfer of
+the linearised loop; the EECS251B lecture on clocks, slides "Phase Noise at the PLL Input",
+"VCO Phase Noise - Noise Transfer Function" and "Digital PLL Analysis").  One step of the
+discrete loop is one reference cycle, z = exp(j 2 pi f / f_ref).
+
+Filter (the cited dissertation, Section 4.1.3.1, Eqs. 4.4 and 4.5; rtl/pi_filter.sv):
+    word(k) = integral(k-1) + Kp e(k),  integral(k) = integral(k-1) + Ki e(k),  e = -d
+    C(z) = Kp + Ki z^-1 / (1 - z^-1)                                   [fine units]
+
+DCO and divider (Eqs. 4.6 and 4.7): the code made at the logic's falling edge, a share a = 1/2
+of a cycle after the reference edge, sets the period of the feedback cycle's remaining
+share; 16 periods make a feedback cycle, so
+    t_fb(k+1) - t_fb(k) - T_ref = N K_t [(1 - a) u(k) + a u(k-1)]
+    G(z) = N K_t ((1 - a) z^-1 + a z^-2) / (1 - z^-1)                   [s per fine unit]
+
+Open loop, closed loop and the noise transfers to the output's time error x:
+    L(z) = Kbb C(z) G(z)
+    reference (and the detector's input noise):   H(z) = L / (1 + L)
+    DCO phase noise:                              1 / (1 + L)
+    bang-bang quantisation q (per decision):      C G / (1 + L)
+    delta-sigma quantisation (1 - z^-1) Q_dsm:    (K_dsm / K_t) G (1 - z^-1) / (1 + L)
+"""
+from __future__ import annotations
+
+import math
+
+import numpy as np
+from scipy import optimize
+
+from . import noise
+from .detector import QUANTISATION_VARIANCE
+from .params import BlockParams
+
+CODE_SHARE = 0.5      # a: the code changes half a reference cycle after the detector's edge
+
+
+def zinv(f_hz, f_ref_hz: float):
+    """z^-1 = exp(-j 2 pi f / f_ref)."""
+    return np.exp(-2j * math.pi * np.asarray(f_hz, float) / f_ref_hz)
+
+
+def filter_c(f_hz, p: BlockParams, kp_units: float, ki_units: float):
+    """C(z) = Kp + Ki z^-1 / (1 - z^-1)."""
+    zi = zinv(f_hz, 1 / p.t_ref_s)
+    return kp_units + ki_units * zi / (1 - zi)
+
+
+def dco_g(f_hz, p: BlockParams, k_t_s: float | None = None, a: float = CODE_SHARE):
+    """G(z) = N K_t ((1 - a) z^-1 + a z^-2) / (1 - z^-1), K_t = dt_fine unless given."""
+    zi = zinv(f_hz, 1 / p.t_ref_s)
+    k_t = p.dt_fine_s if k_t_s is None else k_t_s
+    return p.n_div * k_t * ((1 - a) * zi + a * zi ** 2) / (1 - zi)
+
+
+def open_loop(f_hz, p: BlockParams, kbb_per_s: float, kp_units: float, ki_units: float):
+    """L(z) = Kbb C(z) G(z)."""
+    return kbb_per_s * filter_c(f_hz, p, kp_units, ki_units) * dco_g(f_hz, p)
+
+
+def jitter_transfer(f_hz, p, kbb_per_s, kp_units, ki_units):
+    """H(z) = L / (1 + L): reference edge time to output edge time."""
+    lz = open_loop(f_hz, p, kbb_per_s, kp_units, ki_units)
+    return lz / (1 + lz)
+
+
+def bandwidth_hz(p: BlockParams, kbb_per_s: float, kp_units: float, ki_units: float) -> float:
+    """The -3 dB frequency of |H|: the first frequency above |H|'s peak at which |H| falls
+    to 1/sqrt(2), found on a log grid from f_ref/1e6 to f_ref/2 and refined by root finding.
+    Raises when |H| stays above 1/sqrt(2) up to f_ref/2 (the loop has no bandwidth below
+    the Nyquist frequency of its sampling)."""
+    if not (kbb_per_s > 0 and kp_units >= 0 and ki_units >= 0 and kp_units + ki_units > 0):
+        raise ValueError("Kbb must be positive and the gains not negative")
+    f_ref = 1 / p.t_ref_s
+    f = np.geomspace(f_ref * 1e-6, f_ref / 2, 3000)
+    mag = np.abs(jitter_transfer(f, p, kbb_per_s, kp_units, ki_units))
+    ipk = int(np.argmax(mag))
+    below = np.nonzero(mag[ipk:] < 1 / math.sqrt(2))[0]
+    if below.size == 0:
+        raise ValueError("|H| stays above -3 dB up to f_ref/2: no bandwidth below Nyquist")
+    i = ipk + int(below[0])
+    if i == 0:
+        raise ValueError("|H| is below -3 dB at the lowest frequency: the loop does not track")
+    g = lambda x: abs(jitter_transfer(x, p, kbb_per_s, kp_units, ki_units)) - 1 / math.sqrt(2)
+    return float(optimize.brentq(g, f[i - 1], f[i], xtol=1e-6 * f[i]))
+
+
+SOURCES = ("dco_white", "dco_flicker", "ref", "det", "dsm", "bb")
+
+
+def output_psds(f_hz, p: BlockParams, kbb_per_s: float, kp_units: float, ki_units: float) -> dict:
+    """The output time error's one-sided spectrum by source (s^2/Hz) on 0 < f < f_ref/2:
+        dco_white, dco_flicker   S_x,dco |1 / (1 + L)|^2                 (model.noise.dco_sx)
+        ref                      2 sigma_ref^2 / f_ref |H|^2
+        det                      2 det_window^2 / f_ref |H|^2
+        dsm                      2 (1/12) / f_ref |(dt_dsm/dt_fine) G (1 - z^-1) / (1 + L)|^2
+        bb                       2 (1 - 2/pi) / f_ref |C G / (1 + L)|^2
+    The DCO's noise above f_ref/2, which the sampling detector folds back, is left out: the
+    loop's correction of it is small while the bandwidth is far below f_ref/2."""
+    f = np.asarray(f_hz, float)
+    f_ref = 1 / p.t_ref_s
+    if np.any(f <= 0) or np.any(f >= f_ref / 2 * (1 + 1e-12)):
+        raise ValueError("frequencies must lie in 0 < f <= f_ref/2")
+    c = filter_c(f, p, kp_units, ki_units)
+    g = dco_g(f, p)
+    lz = kbb_per_s * c * g
+    s_high = np.abs(1 / (1 + lz)) ** 2
+    h2 = np.abs(lz / (1 + lz)) ** 2
+    zi = zinv(f, f_ref)
+    return {
+        "dco_white": noise.dco_sx(p, f, white=True, flicker=False) * s_high,
+        "dco_flicker": noise.dco_sx(p, f, white=False, flicker=True) * s_high,
+        "ref": noise.white_sx(p.ref_jitter_s, f_ref) * h2,
+        "det": noise.white_sx(p.det_window_s, f_ref) * h2,
+        "dsm": 2 * (1 / 12) / f_ref
+               * np.abs(p.dt_dsm_s / p.dt_fine_s * g * (1 - zi) / (1 + lz)) ** 2,
+        "bb": 2 * QUANTISATION_VARIANCE / f_ref * np.abs(c * g / (1 + lz)) ** 2,
+    }

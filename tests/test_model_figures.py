@@ -1,0 +1,222 @@
+"""Level 5 (model): the model's figures on known answers: settling time of a made-up trace,
+the bandwidth of a loop with a known linear bandwidth, the loop gains read from a run, the
+worst lock time in both orders, the jitter estimate's parts, and missing or garbled input."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import figures, linear, params  # noqa: E402
+from model.figures import FigureError  # noqa: E402
+from test_model_standin import StandinLogic  # noqa: E402
+
+CASES = Path(__file__).parent / "cases" / "model"
+
+
+def approx(value, rel=1e-6, abs=0.0):
+    """pytest.approx without its default absolute tolerance of 1e-12, which would pass any
+    two values in seconds."""
+    return pytest.approx(value, rel=rel, abs=abs)
+T = 4e-9
+
+
+@pytest.fixture
+def p():
+    return params.load(CASES / "params_tt.json")
+
+
+def made_up_step(settle_at=10, n=80, step=100, offset=3e-12, lc=2e-12):
+    """Limit cycle +-lc around offset; at cycle `step` the error jumps by -20 ps and climbs
+    back linearly, entering the band at step + settle_at."""
+    k = np.arange(n)
+    e = offset + lc * np.where(k % 2, 1.0, -1.0)
+    e = np.r_[np.full(step - 40, offset), e[:40], np.zeros(n)]
+    for i in range(n):
+        j = step + i
+        e[j] = offset + lc * (1 if i % 2 else -1)
+        if i < settle_at:
+            e[j] = offset - 20e-12 * (1 - i / settle_at) - 3.5e-12
+    return e
+
+
+def test_settle_known_answer():
+    e = made_up_step(settle_at=10)
+    assert figures.settle_ns(e, 100) == approx(10 * 4.0)
+    assert figures.settle_ns(made_up_step(settle_at=20), 100) == approx(80.0)
+    assert figures.settle_ns(e, 100, t_ref_s=2 * T) == approx(80.0)
+    # a step of the other sign settles the same
+    assert figures.settle_ns(2 * 3e-12 - e, 100) == approx(40.0)
+
+
+def test_settle_band_is_pre_peak_plus_margin():
+    e = made_up_step(settle_at=10)
+    e[130] = 3e-12 + 2e-12 + 0.9e-12          # inside peak + 1 ps margin
+    assert figures.settle_ns(e, 100) == approx(40.0)
+    e[130] = 3e-12 + 2e-12 + 1.1e-12          # outside: settles only after cycle 130
+    assert figures.settle_ns(e, 100) == approx(31 * 4.0)
+    e[130] = np.nan                           # a missing value counts as outside
+    assert figures.settle_ns(e, 100) == approx(31 * 4.0)
+
+
+def test_settle_fails_on_bad_input():
+    e = made_up_step()
+    with pytest.raises(FigureError, match="not settled"):
+        figures.settle_ns(e[:112], 100)                  # ends before 16 cycles inside
+    with pytest.raises(FigureError, match="never left"):
+        figures.settle_ns(np.r_[e[:100], e[60:100], e[60:100]], 100)
+    with pytest.raises(FigureError):
+        figures.settle_ns(e, 10)                         # fewer than 32 cycles before
+    g = e.copy(); g[90] = np.nan
+    with pytest.raises(FigureError, match="pre-step"):
+        figures.settle_ns(g, 100)
+    with pytest.raises(FigureError):
+        figures.settle_ns(["a", "b"] * 60, 100)
+    with pytest.raises(FigureError):
+        figures.settle_ns(e.reshape(-1, 2), 50)
+
+
+def test_settle_error_pct_order():
+    assert figures.settle_error_pct(44.0, 40.0) == approx(10.0)
+    assert figures.settle_error_pct(40.0, 44.0) == approx(100 * 4 / 44)
+    assert figures.settle_error_pct(36.0, 40.0) == approx(10.0)
+    with pytest.raises(FigureError):
+        figures.settle_error_pct(40.0, 0.0)
+    with pytest.raises(FigureError):
+        figures.settle_error_pct(math.inf, 40.0)
+
+
+def test_model_step_settles(p):
+    writes = figures.start_writes(47, int(16.36 * 256), figures.CTRL_ENABLE | figures.CTRL_PRESET)
+    tr = figures.step_trace(p, StandinLogic(), writes, 400, 300)
+    assert tr.err_s[300] - tr.err_s[299] < -15e-12      # the reference came 20 ps later
+    t = figures.settle_ns(tr, 300)
+    # the proportional kick moves the feedback by 16 dt_fine (1.9 ps) a cycle, the integral
+    # adds: 20 ps take some 5 to 12 cycles
+    assert 15 <= t <= 60
+
+
+def test_bandwidth_known_linear_answer(p):
+    """Kbb Kp N dt_fine = 0.004 with Ki = 0 is a first-order loop of 159.2 kHz; sigma_e is
+    set to give that Kbb (the detector's 0.3 ps window adds in quadrature)."""
+    kbb = 0.004 / (p.n_div * p.dt_fine_s)
+    sigma = math.sqrt((math.sqrt(2 / math.pi) / kbb) ** 2 - p.det_window_s ** 2)
+    bw = figures.bandwidth_mhz(p, sigma_e_s=sigma, kp_units=1.0, ki_units=0.0)
+    assert bw == approx(0.15915, rel=0.015)
+    assert figures.bandwidth_mhz(p, sigma_e_s=sigma / 2, kp_units=1.0, ki_units=0.0) == \
+        approx(2 * 0.15915, rel=0.015)
+
+
+def test_loop_gains_read_from_the_run(p):
+    tr = figures.locked_trace(p, StandinLogic, 3000)
+    kp, ki = figures.loop_gains(tr, 1000)
+    assert kp == approx(1.0, abs=1e-9) and ki == approx(1 / 16, abs=1e-9)
+    tr = figures.locked_trace(p, StandinLogic, 3000, kp_reg=32, ki_reg=8)
+    assert np.all(tr.locked[1000:] == 1)
+    kp, ki = figures.loop_gains(tr, 1000)
+    assert kp == approx(2.0, abs=1e-9) and ki == approx(1 / 32, abs=1e-9)
+    tr.word_units[1500] += 0.5
+    with pytest.raises(FigureError, match="PI filter"):
+        figures.loop_gains(tr, 1000)
+
+
+def test_bandwidth_of_a_run_agrees_with_the_time_domain_transfer(p):
+    lin = figures.linearise(p, figures.locked_trace(p, StandinLogic, 6000), 2000)
+    for f in (2e6, 10e6):
+        h_td = figures.transfer_td(p, StandinLogic, f, 2e-12)
+        h_lin = abs(linear.jitter_transfer(f, p, lin.kbb_per_s, lin.kp_units, lin.ki_units))
+        assert abs(h_td) == approx(h_lin, rel=0.1)
+    bw = figures.bandwidth_mhz(p, StandinLogic)
+    assert 10 < bw < 125
+
+
+def test_lock_us_takes_the_worst_in_both_orders(p, monkeypatch):
+    for runs in ([{"lock_us": 0.4}, {"lock_us": 1.3}], [{"lock_us": 1.3}, {"lock_us": 0.4}]):
+        monkeypatch.setattr(figures, "lock_runs", lambda *a, _r=runs, **k: _r)
+        assert figures.lock_us(p) == 1.3
+    monkeypatch.setattr(figures, "lock_runs", lambda *a, **k: [{"lock_us": 0.4},
+                                                                 {"lock_us": math.inf}])
+    assert figures.lock_us(p) == math.inf
+    monkeypatch.setattr(figures, "lock_runs", lambda *a, **k: [])
+    with pytest.raises(FigureError):
+        figures.lock_us(p)
+
+
+def test_lock_runs_from_every_start(p):
+    runs = figures.lock_runs(p, StandinLogic, phases_s=(0.0, 2e-9), seeds=(1,))
+    assert len(runs) == 3 * 2
+    assert {r["band"] for r in runs} == {0, 64, 127}
+    assert all(0.1 < r["lock_us"] < 4 for r in runs)
+    # a start the fine word cannot pull in (band 64, no search) gives inf, not a number,
+    # though the slipping loop's transitions raise the flag
+    never = figures.lock_runs(p, StandinLogic, bands=(64,), phases_s=(0.0,), seeds=(1,),
+                              fine_word=0, ctrl=figures.CTRL_ENABLE | figures.CTRL_PRESET)
+    assert never[0]["lock_us"] == math.inf
+
+
+def test_lock_cycle_needs_flag_and_error():
+    from types import SimpleNamespace
+    n = 60
+    flag = np.r_[np.zeros(20, int), np.ones(40, int)]
+    err = np.r_[np.full(30, 50e-12), np.full(30, 3e-12)]
+    tr = SimpleNamespace(locked=flag, err_s=err)
+    assert figures.lock_cycle(tr) == 30                  # the error enters later: it counts
+    tr = SimpleNamespace(locked=flag, err_s=np.full(n, 3e-12))
+    assert figures.lock_cycle(tr) == 20                  # the flag rises later: it counts
+    err2 = np.full(n, 3e-12); err2[-1] = -21e-12
+    assert figures.lock_cycle(SimpleNamespace(locked=flag, err_s=err2)) is None
+    err2[-1] = np.nan
+    assert figures.lock_cycle(SimpleNamespace(locked=flag, err_s=err2)) is None
+
+
+def test_jitter_estimate_parts(p):
+    j = figures.jitter_breakdown(p, StandinLogic, n_cycles=2 ** 14, skip_cycles=1000,
+                                 f_lo_hz=1e5, nperseg=2 ** 17)
+    assert set(j.by_source_ps) == set(linear.SOURCES)
+    assert all(v > 0 for v in j.by_source_ps.values())
+    assert j.linear_ps == approx(math.sqrt(sum(v ** 2 for v in j.by_source_ps.values())))
+    # the run's own spectrum and the linearised sum agree within the limit cycle's share
+    assert 0.7 < j.total_ps / j.linear_ps < 1.6
+    with pytest.raises(FigureError, match="starts at"):
+        figures.jitter_breakdown(p, StandinLogic, n_cycles=2 ** 14, skip_cycles=1000,
+                                 f_lo_hz=1e4, nperseg=2 ** 17)
+    with pytest.raises(FigureError, match="fewer than one segment"):
+        figures.jitter_breakdown(p, StandinLogic, n_cycles=2 ** 12, skip_cycles=1000,
+                                 f_lo_hz=1e5, nperseg=2 ** 17)
+
+
+def test_missing_twin_fails(p, monkeypatch):
+    monkeypatch.setitem(sys.modules, "model.logic_twin", None)
+    with pytest.raises(FigureError, match="twin"):
+        figures.lock_us(p)
+
+
+def test_model_settle_ns_is_settle_of_the_step_trace(p):
+    writes = figures.start_writes(47, int(16.36 * 256), figures.CTRL_ENABLE | figures.CTRL_PRESET)
+    t = figures.model_settle_ns(p, writes, 400, 300, logic_factory=StandinLogic)
+    tr = figures.step_trace(p, StandinLogic(), writes, 400, 300)
+    assert t == figures.settle_ns(tr.err_s, 300)
+    # a step twice as large takes longer to slew back
+    assert figures.model_settle_ns(p, writes, 400, 300, 40e-12, StandinLogic) > t
+
+
+def test_jitter_of_a_reference_dominated_loop_matches_its_linearisation(p):
+    """With a 3 ps reference jitter alone the detector's error is near Gaussian and the
+    linearised loop holds: the run's integral and the linearised sum agree within 20 %
+    (a factor of 2 in a spectrum would be 41 % in the rms)."""
+    q = params.BlockParams.from_dict(dict(p.to_dict(), ref_jitter_s=3e-12,
+                                          dco_sigma_period_s=0.0, det_window_s=0.0))
+    j = figures.jitter_breakdown(q, StandinLogic, n_cycles=2 ** 15, skip_cycles=1000,
+                                 f_lo_hz=1e5, nperseg=2 ** 18)
+    assert j.by_source_ps["dco_white"] == 0.0 and j.by_source_ps["det"] == 0.0
+    assert j.total_ps == approx(j.linear_ps, rel=0.2)
+    assert j.by_source_ps["ref"] > 1.0
+
+
+def test_figures_command_fails_on_a_garbled_file(tmp_path, capsys):
+    bad = tmp_path / "bad.json"
+    bad.write_text("{not json")
+    assert figures.main([str(bad)]) == 1
+    assert "not JSON" in capsys.readouterr().out

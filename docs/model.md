@@ -1,0 +1,177 @@
+# Asrota's phase-domain model
+
+`model/` is a phase-domain model of Asrota's bang-bang loop in NumPy and SciPy.  It steps the
+loop one reference cycle at a time around the logic's Python twin (`model/logic_twin.py`,
+bit for bit the RTL), takes the DCO's period steps, the detector's offset and window and the
+divider's delay from block benches on the transistors, and the DCO's phase noise from .noise
+and the impulse sensitivity function.  Every figure it gives is the model's, never the
+transistors'; its jitter is an estimate from simulated noise sources.
+
+Documents cited: the dissertation *Clock Generator Circuits for Low-Power Heterogeneous
+Multiprocessor Systems-on-Chip* (Höppner; Sections 4.1.2 to 4.1.5, Appendix A.1) and the
+EECS251B lecture *Clocks* (Nikolić; slides on noise transfer and digital PLLs).
+
+## Modules and their equations
+
+| module | what | equations (source) |
+|---|---|---|
+| `params.py` | `BlockParams`, one corner's numbers; `from_dict`, `to_dict`, `save`, `load(path)` (JSON; a missing, unknown or garbled field fails) | |
+| `dco.py` | `period_s(p, band, units, dsm=0)`, `frequency_hz`, `band_table(p)` (rows band, T(b,0), T(b,32)), `band_overlap(p)`, `lock_code(p)` | T = t0 + Σ_k bit_k(band) dt_band[k] + units dt_fine + dsm dt_dsm: a period linear in the switched load (Section 3.1; Section 4.1.5.3, Eq. 4.12) |
+| `detector.py` | `decide(p, dt_s, rng, prev=None)`, `kbb_per_s(sigma)`, `input_sigma_s`, `QUANTISATION_VARIANCE` | up = [dt − offset + n > 0], dt = t_fb − t_ref, n ~ N(0, det_window) (Eq. 4.4); Kbb = sqrt(2/π)/σ, var(q) = 1 − 2/π (lecture, "Digital PLL Analysis"; Section 4.1.2) |
+| `divider.py` | `is_rise`, `is_fall`, `first_edge_after_start_s` | fb rises at the 8th, 24th, ... DCO rising edge after the release, falls at the 16th, 32nd, ...; the parked ring's first rising edge comes T/2 after its start (Section 4.1.5.4; docs/div16.md) |
+| `noise.py` | `dco_sx`, `l_from_sx`, `dbc`, `sigma_period_from_l`, `l_white_from_isf`, `flicker_corner_from_isf`, `white_sx`, `flicker_sequence`, `psd`, `integrate`, `log_grid` | S_x,dco = σ_T²/(2π² f² T0)(1 + fc/f), L = f0³ σ_T²/f² (1 + fc/f); L = Σ Γ_rms² S_i/(2 q_max² (2πf)²), fc = f_1/f (Γ_dc/Γ_rms)²; jitter² = ∫ S_x df (Appendix A.1, Eqs. A.3, A.4) |
+| `linear.py` | `filter_c`, `dco_g`, `open_loop`, `jitter_transfer`, `bandwidth_hz`, `output_psds` | C = Kp + Ki z⁻¹/(1 − z⁻¹) (Eqs. 4.4, 4.5); G = N K_t ((1 − a) z⁻¹ + a z⁻²)/(1 − z⁻¹), a = 1/2 (Eqs. 4.6, 4.7); L = Kbb C G; H = L/(1 + L), DCO 1/(1 + L) (Section 4.1.2, Fig. 4.4; lecture, "Phase Noise at the PLL Input", "VCO Phase Noise – Noise Transfer Function") |
+| `loop.py` | `simulate(...)` → `Trace`; `Plant` (the analog side stepped by hand: `detect()` → up, `apply(outputs)`, `trace()`), for a logic that runs outside Python, e.g. the RTL under cocotb | the event model of Eqs. 4.3 to 4.7 with the logic's DSM (Eqs. 4.8 to 4.10), below |
+| `figures.py` | `lock_us`, `bandwidth_mhz`, `jitter_rms_ps`, `settle_ns`, `settle_error_pct` and the functions behind them | definitions below |
+| `plots.py` | `python3 -m model.plots --noise-params P --lock-params P [--out docs/plots]` | |
+| (command) | `python3 -m model.figures P.json ...` prints each file's lock_us, bandwidth_mhz, jitter_rms_ps as `NAME = value` (or `failed` with a note) | |
+
+### The loop, one reference cycle k (`loop.simulate`)
+
+- Reference: t_r(k) = k T_ref + step(k) + a sin(2π f_m k T_ref) + j_ref(k), j_ref ~ N(0,
+  ref_jitter); the logic's falling edge t_f(k) = t_r(k) + T_ref/2 (Eq. 4.3).
+- DCO: rising edges t(m+1) = t(m) + T(code)(1 + y(k)) + w(m), T from `dco.period_s` at the codes
+  in force, y the flicker frequency noise held over a reference cycle (one-sided
+  S_y = 2 σ_T² f0 fc / f), w ~ N(0, σ_T) the white period jitter (Eq. 4.6).  A code change at
+  t_f keeps the phase (the running period's rest is stretched by T_new/T_old).  en_dco low
+  parks the ring; on en_dco rising its first edge comes at t_f + start delay + T/2, at the
+  run's first start `ref_phase_s` later.
+- Divider: counts DCO rising edges after div_rstb rose; t_fb = t_dco(8 + 16 j) + div_delay;
+  div_rstb low holds fb low (Eq. 4.7).
+- Detector: dt(k) = t_fb − t_r(k) for the feedback rising edge nearest t_r(k) within half a
+  reference period (the rule of `benches/asrota_bench/loop_measure.detector_errors`, so model
+  and transistor traces are read alike); up(k) = `detector.decide`.  With no such edge, up is
+  fb's level (1 while low) and dt is NaN (Eq. 4.4).
+- Logic: at t_f(k) `logic.clock(up(k))` gives band, fine (ones of the thermometer), dsm,
+  en_dco, div_rstb, locked, lol, ovf, word, which act from t_f(k) (Eqs. 4.4, 4.5, 4.8 to 4.10).
+
+Noise sources `dco_white`, `dco_flicker`, `ref`, `det` (on with `noise=True`, off with
+`False`, or a list); each draws from its own child generator of `rng`, so switching one off
+leaves the others' draws unchanged.  The delta-sigma and bang-bang quantisation always act.
+
+`simulate(p, logic, n_cycles, writes=(), rng=None, *, ref_phase_s=0, ref_step=None,
+ref_pm=None, period_offset_s=0, noise=True, record_edges=False)`: `writes` are
+(cycle, addr, data), one a cycle, presented for that cycle's falling edge; `ref_step` is
+(cycle, step_s); `ref_pm` is (f_hz, amp_s); `period_offset_s` shifts every DCO period (a DCO
+off its measured table).  The `Trace` holds per cycle t_ref_s, err_s, up, band, fine, dsm,
+word_units, locked, lol, ovf, en_dco, div_rstb, with enable_cycle and, when asked, every DCO
+rising edge (the 4 GHz output) in edges_s.
+
+## Parameters and where they come from
+
+| field | meaning | from |
+|---|---|---|
+| corner | corner name | the bench's corner |
+| t_ref_s, n_div | 4 ns, 16 | the frequency plan |
+| t0_s | period at band 0, no unit loaded | DCO block runs (benches/model.py, benches/asrota_bench/blocks.py) |
+| dt_band_s[k] | period step of band[k], k = 0..6 | DCO block runs, steps at every band line near the lock band |
+| dt_fine_s, dt_dsm_s | period step of one fine unit, of the dsm unit | DCO block runs |
+| dco_start_delay_s | from en_dco's edge to the ring's first transition | DCO block runs |
+| div_delay_s | launching DCO edge to fb at the detector | DCO block runs (div16 on the bus) |
+| det_offset_s, det_hyst_s | dt of half the decisions up; its change with the latch's last state | bbpd block runs (bisection after up = 0 and up = 1) |
+| det_window_s | rms of the detector's equivalent input noise | bbpd block runs: the input chains' edge jitter from .noise and the probed metastable span, an estimate |
+| dco_sigma_period_s, dco_flicker_corner_hz | white FM as rms period jitter at f0 (L = f0³ σ²/f²), 1/f³ corner | ISF (charge kicks) and .noise of a stage at the cycle's bias points, through `noise.l_white_from_isf` relations: an estimate |
+| ref_jitter_s | rms reference edge jitter | refbuf's edge jitter from .noise, an estimate (the reference source itself taken as noiseless) |
+| source | which runs made them | the bench |
+
+Until the block bench's numbers are committed, the tests use typed-in cases,
+`tests/cases/model/params_tt.json` and `params_ss.json`: t0, the band LSB (binary weights)
+and the fine step from the DCO bench figures of docs/dco.md (band 0 frequency, lock band and
+fine code, kfine), the detector's offset and hysteresis from docs/bbpd.md and the divider's
+delay from docs/div16.md; the detector's noise, the reference jitter and the DCO noise in those
+cases are placeholders, not measurements.
+
+## The figures (`model/figures.py`)
+
+- **lock_us**: lock time from enable, band search included, the worst over `lock_runs`'s
+  starts: band presets 0, 64 and 127 × reference phases 0, 1, 2, 3 ns (`ref_phase_s`, the
+  first start's phase error) × seeds 1 and 2, each 1000 reference cycles with every noise
+  source on and CTRL.enable alone (the band search runs).  A run's lock time is from the
+  falling edge that writes CTRL.enable to the first cycle from which, to the end, the lock
+  flag stays high and the detector's error stays within ±20 ps (the lock rows' window); at
+  least 32 such cycles at the end and ovf low, else inf.
+- **bandwidth_mhz**: the −3 dB frequency of |H(f)| = |L/(1 + L)| of the linearised loop,
+  with Kbb = sqrt(2/π)/sqrt(σ_e² + det_window²), σ_e the rms of the simulated detector error
+  of a locked run (started at `dco.lock_code` with CTRL.preset, every noise source on, cycles
+  2000 to 6000, seed 1), and Kp, Ki read from that run's own fine word:
+  word(k) − word(k−1) = Ki e(k−1) + Kp (e(k) − e(k−1)), e = −1 for up, +1 for down (least
+  squares; it fails if the word does not follow that law).  `transfer_td` measures H(f) in
+  the time-domain model by a sinusoidal reference modulation, a check of the linearised one.
+- **jitter_rms_ps**: the 4 GHz output's rms jitter, 10 kHz to 125 MHz: the time-interval
+  error of every DCO rising edge of a locked run of 2^17 reference cycles (524 µs) with every
+  noise source on, after 2000 cycles, its one-sided spectrum (Welch, Hann, segments of 2^20
+  edges, half overlap, linear detrend, sampled at 4 GHz), integrated over the band.  An
+  estimate from simulated noise.  `jitter_breakdown` also gives each source's share through
+  the linearised loop (DCO white and flicker, reference, detector, delta-sigma and bang-bang
+  quantisation) and their sum, which holds no limit cycle.
+- **settle_ns(errors, step_cycle, t_ref_s=4e-9)**: on a plain array of per-cycle detector
+  errors (or a model Trace): m and the peak |e − m| over the 32 cycles before the step; the
+  band is that peak plus 1 ps; the settling time is from the step's cycle to the first cycle
+  from which every later error is within m ± band (NaN counts as outside), times T_ref.  It
+  fails when the error never leaves the band, is inside it for fewer than 16 cycles at the
+  end, or the pre-step window is short or has gaps.  The same function reads the transistor
+  loop's trace (from `detector_errors`) and the model's; `step_trace` runs the model's step,
+  noiseless like the transistor run.  **settle_error_pct** = |model − transistors| /
+  transistors × 100.
+
+## Tests
+
+`tests/test_model_blocks.py`, `test_model_noise.py`, `test_model_loop.py`,
+`test_model_figures.py`; `tests/test_model_standin.py` holds a minimal stand-in of the logic
+for these tests only (never imported by the package), so that the model's tests do not move
+with the twin.  Known answers: period sums per bit; the decision's sign at ±1 fs of the offset
+and its noise at one rms (P = 0.841); Kbb against a regression of sign(e) on a Gaussian e;
+the one-sided PSD of white noise integrating to σ²; a 1/f sequence's band integral s1 ln 100;
+the open loop's first error 7.5 T + div_delay + phase − T_ref/2 and drift 16 T − T_ref; a
+20 ps reference step moving the error by −20 ps; the divider's restart counting from the
+release; white period jitter and flicker noise injected with their spectra; a first-order
+loop's bandwidth K f_ref/(2π); gains read back from a run; settling of a made-up trace; the
+worst lock time in both orders; and failing input throughout.
+
+## Results so far (model)
+
+Runs of 2026-12-19 13:54 UTC: `python3 -m model.figures FILE ...` and `python3 -m model.plots
+--noise-params tests/cases/blocks_ss_0p665_100c.json --lock-params
+tests/cases/blocks_tt_0p70_25c.json`, with the logic's twin as it stood then.  Every figure is
+the model's; none is from transistors.  `params.load` reads a block bench's case file (the
+parameters under "params", its run beside them) as well as a plain parameter file.
+
+From the block bench's cases (tests/cases/blocks_*.json, written by `benches/model.py
+--write-case` from schematic block runs of 2026-12-19 13:45 (tt) and 13:49 (ss); the file
+records that the circuits had changed since the commit it names; the DCO's noise is an
+estimate from the ISF and .noise, the reference jitter that file's own figure):
+
+| figure | tt_0p70_25c | ss_0p665_100c | limit (the specification's) |
+|---|---|---|---|
+| lock_us (worst of 24 starts) | 1.004 | 1.164 | at most 2 |
+| bandwidth_mhz | 62.7 | 55.6 | at most 25 |
+| jitter_rms_ps, 10 kHz to 125 MHz (estimate) | 2.63 | 3.12 | at most 5 at ss (stretch 3.5) |
+| jitter, linearised sum of the sources (ps) | 2.19 | 2.60 | |
+| sigma_e, Kp, Ki of the locked run | 2.54 ps, 0.996, 0.082 units | 3.00 ps, 0.633, 0.051 units | |
+
+At ss the largest shares of the jitter are the bang-bang quantisation (1.84 ps), the DCO's
+white noise (1.39 ps) and the delta-sigma quantisation (1.15 ps); the detector's noise, the
+DCO's flicker noise and the reference give 0.25, 0.18 and 0.11 ps.
+
+From the typed-in cases of the tests (tests/cases/model/params_*.json: DCO steps, detector
+offset and divider delay from the docs' transistor figures; detector noise, reference jitter
+and DCO noise placeholders):
+
+| figure | tt_0p70_25c | ss_0p665_100c |
+|---|---|---|
+| lock_us | 1.02 | 1.064 |
+| bandwidth_mhz | 61.5 | 48.9 |
+| jitter_rms_ps (estimate) | 1.84 | 2.28 |
+
+The bandwidth is that of a bang-bang loop whose error is mostly its own limit cycle: the
+loop gain per cycle Kbb Kp N dt_fine is 0.85 (typed-in tt case, Kp = 1.008 units, sigma_e
+1.77 ps) and 0.63 (typed-in ss case), and |H| peaks at 1.2 to 1.5 between 10 and 30 MHz; in
+those cases the time-domain modulation (`transfer_td`, 2 ps at 1, 10 and 30 MHz) gives |H|
+within 5 % of the linearised one at 1 and 10 MHz and within 11 % at 30 MHz.  A smaller
+proportional gain shrinks the limit cycle and sigma_e with it, so the bandwidth falls more
+slowly than Kp: with the stand-in logic of the tests at the typed-in tt case, KP = 8 (half a
+unit) gave 43.7 MHz against 62.1 MHz at KP = 16.
+
+![phase noise](plots/phase_noise.png)
+
+![model lock](plots/model_lock.png)
