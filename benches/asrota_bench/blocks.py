@@ -1,0 +1,1324 @@
+"""Block measurements behind Asrota's phase-domain model, at the corner of the run.
+
+Each simulation function runs short ngspice decks built from the corner's header
+(spice.header_text()), the leaf cells as signoff gives them (spice.leaf_netlist_text()) and the
+levels above (spice.parents_text()).  Every block is simulated with its real loads: the DCO core
+(ring, phase buffers, bus) with the phase multiplexer on the bus (q0 selected), div16 on q0
+(its fb/fbb into a bbpd held in precharge) and the clk_4g outbuf into its stated 5 fF; code,
+enable and reset inputs come from PWL sources with 20 ps edges through 1 kOhm * rscale.
+Nominal devices: parallel one-fin instances are merged (spice.merge_parallel, exact for
+BSIM-CMG).  Trap integration, one thread, fixed seeds (the header's).
+
+Functions (simulation):
+  find_codes(target_hz)   band and fine code nearest the target, by its own runs
+  dco_steps(...)          t0, the period step of each band line, of a fine unit and of the dsm
+                          unit around the lock point (returned by find_codes too)
+  div_delay(steps)        div16 clock-to-fb delay (from dco_steps' run: q0 rising to fb
+                          crossing fbb, with div16's real output load, the bbpd's inputs)
+  detector()              bbpd flip points (offset, hysteresis) and metastable window
+  edge_noise(slews)       refbuf's and the bbpd input chains' edge jitter (an estimate)
+  dco_noise(codes)        ISF from charge kicks, device noise from .noise, phase-noise
+                          coefficients (an estimate, see its docstring)
+Pure measurements (tested in tests/test_blocks.py on synthetic inputs): window_period,
+sandwich_steps, band_model_search, div_delays, decision_at, flip_bracket, sigmoid_fit,
+kick_steps, isf_phases, isf_from_steps, read_noise_raw, device_noise,
+phase_noise_coefficients.
+
+Every run's cost is read from ngspice's `rusage all` (analysis time, time points, iterations)
+and kept in COSTS.  Measured (total analysis time of one thread; the runs niced on a shared
+machine with other benches running, two or three ngspice of these side by side; the block
+runs of tests/cases/blocks_<corner>.json, 2026-12-19, schematic at commit a72c1a1):
+
+| run | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c |
+|---|---|---|---|
+| calibration (blocks_cal) | 17 s, 1330 points | 27 s, 1899 points | 15 s, 1015 points |
+| steps: fine run | 56 s, 2619 points | 49 s, 2618 points | 45 s, 2610 points |
+| steps: base and 7 band runs | 112 s, 5713 points | 108 s, 6510 points | 85 s, 5231 points |
+| verifying runs | 51 s, 3517 points (2) | 21 s, 1566 points (1) | 39 s, 3462 points (2) |
+| detector: ends of the bracket | 12 s, 13968 points | 8 s, 7075 points | 5 s, 7101 points |
+| detector: bisection | 53 s, 48748 pts (14) | 48 s, 39989 pts (12) | 43 s, 46950 pts (14) |
+| detector: metastable probes | 30 s, 28656 points | 30 s, 28649 points | 24 s, 28660 points |
+| edge noise (.noise) | 1 s | 1 s | 1 s |
+| ISF kicks | 89 s, 5791 points | 79 s, 5791 points | 62 s, 5790 points |
+| stage noise (.noise) | 2 s | 2 s | 1 s |
+| all block runs | 421 s (7.0 min), 249 s wall | 372 s (6.2 min), 213 s wall | 319 s, 184 s wall |
+
+A DCO deck costs about 14 ms of one core a time point on an idle machine (330 transistors
+after merging), 20 to 30 ms with the machine loaded; the detector deck about 0.9 ms.  The
+tt detector's first run needed the 1 ps retry (13968 points).
+Each function fails (MeasureError, SimError) on input it can't judge rather than guessing.
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import spice
+from .measure import MeasureError, edges
+
+NB, NF = 7, 32
+T_REF = 4e-9
+N_DIV = 16
+TARGET_HZ = 4.0e9
+R_SRC = 1e3          # code, enable and reset source resistance (ohm, times rscale)
+T_EDGE = 20e-12      # code, enable and reset source edges, 0 to 100 %
+T_RSTB = 50e-12      # div16's reset released while the ring is parked (q0 high)
+T_EN = 150e-12       # the ring starts; div16's first fb rise follows q0's 8th rising edge
+FIRST_FB_EDGE = 8    # div16 resets to count 7: the 8th q0 rising edge launches fb's first rise
+PHASES = tuple(f"q{k}" for k in range(8))
+# Phases whose edges give the ring's period.  q0 is left out: div16's clock input load on q0
+# changes with the divider's state, which moves q0's edges by up to about 0.25 ps with a
+# pattern of 16 periods (seen at tt_0p70_25c, band 47: q0's period spread 0.12 ps rms against
+# 0.01 ps on q1..q7); the ring's own period is the same on every node.
+PERIOD_PHASES = PHASES[1:]
+T_STEP = 5e-12       # DCO runs: 50 steps a 4 GHz cycle (edge steps within 0.005 ps of a
+                     # 2.5 ps step's, docs/failures/model-bench-dsm-step.md)
+NICE = spice.SIDE_NICE
+# Prior period (s) of band b before any run of the corner, only to size the first run's holds:
+# the DCO bench's prior, widened by 1.3.
+PRIOR = {"tt": 1.0, "ss": 1.45, "ff": 0.75}
+
+
+def prior_period(band: int, process: str) -> float:
+    return 1.3 * PRIOR.get(process, 1.45) * (120e-12 + 2.6e-12 * band)
+
+
+# ------------------------------------------------------------------------------------------
+# run costs
+
+@dataclass
+class RunCost:
+    name: str
+    cpu_s: float          # ngspice's total analysis time (one thread)
+    points: int           # transient time points (0 for .noise runs)
+    iterations: int       # transient iterations
+
+    def line(self) -> str:
+        return (f"{self.name}: {self.cpu_s:.1f} s, {self.points} points, "
+                f"{self.iterations} iterations")
+
+
+COSTS: list[RunCost] = []
+
+
+def run_cost(name: str, log: Path) -> RunCost:
+    """The cost of one run from `rusage all` in its log; a log without it fails."""
+    text = Path(log).read_text(errors="replace")
+    m = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
+    if not m:
+        raise spice.SimError(f"{log}: no rusage analysis time")
+    pts = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
+    its = re.search(r"Transient iterations\s*=\s*(\d+)", text)
+    return RunCost(name, float(m.group(1)), int(pts.group(1)) if pts else 0,
+                   int(its.group(1)) if its else 0)
+
+
+def _run(deck: str, name: str, needs: list[str]) -> Path:
+    folder = spice.run_folder(name)
+    log = spice.run(deck, folder, needs=needs, nice=NICE)
+    COSTS.append(run_cost(name, log))
+    return folder
+
+
+# ------------------------------------------------------------------------------------------
+# DCO decks
+
+def code_bits(band: int, fine: int, dsm: int) -> dict[str, int]:
+    if not (0 <= band < 2 ** NB and 0 <= fine <= NF and dsm in (0, 1)):
+        raise MeasureError(f"code band {band} fine {fine} dsm {dsm} is out of range")
+    bits = {f"band{k}": (band >> k) & 1 for k in range(NB)}
+    bits.update({f"fine{i}": int(i < fine) for i in range(NF)})
+    bits["dsm"] = int(dsm)
+    return bits
+
+
+def _pwl(points) -> str:
+    """points [(t, level 0 or 1)] of a step signal: real edges of T_EDGE, levels times vdd."""
+    out = [f"0 {{{points[0][1]}*vdd}}"]
+    last = points[0][1]
+    for t, v in points[1:]:
+        if v == last:
+            continue
+        out.append(f"{t:.6g} {{{last}*vdd}} {t + T_EDGE:.6g} {{{v}*vdd}}")
+        last = v
+    return "PWL(" + " ".join(out) + ")"
+
+
+def _inv(name, out, inp, nfin, sup="vdd", flavour="rvt") -> str:
+    a, p = nfin * 1.458e-15, nfin * 1.08e-7
+    geo = f"l=20n nfin={nfin} adej={a:.4g} asej={a:.4g} pdej={p:.4g} psej={p:.4g}"
+    return (f"N{name}p {out} {inp} {sup} {sup} pmos_{flavour} {geo}\n"
+            f"N{name}n {out} {inp} vss vss nmos_{flavour} {geo}")
+
+
+C_OFF_FIN = 0.06e-15   # off capacitance of a switch, per fin (circuits/dco_stage.sp header)
+
+
+def switch_loads(netlist: str) -> dict:
+    """{switch node: (capacitance to its ring node in F at cscale 1, switch fins)} of
+    dco_stage's switched loads, read from the cell's text."""
+    m = re.search(r"^\.subckt\s+dco_stage\b.*?^\.ends", netlist, re.M | re.S | re.I)
+    if not m:
+        raise MeasureError("dco_stage is not in the netlist")
+    body = m.group(0)
+    caps = {n: float(v) * 1e-15 for n, v in re.findall(
+        r"^C\w+\s+out[pn]\s+(m\w+)\s+\{([0-9.]+)f\*cscale\}", body, re.M)}
+    fins = {n: int(f) for n, f in re.findall(
+        r"^N\w+\s+(m\w+)\s+\S+\s+vss\s+vss\s+nmos_\w+\s.*?\bnfin=(\d+)", body, re.M)}
+    if not caps or set(caps) != set(fins):
+        raise MeasureError("dco_stage's switched loads can't be read (capacitor or switch missing)")
+    return {n: (caps[n], fins[n]) for n in caps}
+
+
+def switch_node_ic(band: int, fine: int, dsm: int, netlist: str | None = None) -> str:
+    """.ic of every switched load's switch node at the code: 0 where the switch is on; where it
+    is off, the level it settles at while the ring runs: a mean of vdd (the fine and dsm units
+    through their 1 MOhm pull-ups within about 1 ns; the band units, which have none, over tens
+    of ns) with the ring node's swing coupled by k = C / (C + C_node), C_node the switch's off
+    capacitance (60 aF a fin) and the node's wire load, so at the parked ring node's level
+    v_ring: vdd + k (v_ring - vdd / 2).  Started from 0 V instead (uic), the node of band6 at
+    ss_0p665_100c, band 15, rose from 0.33 to 0.58 V in 15 ns and the period fell by 2.1 ps
+    (docs/failures/model-bench-band-node-settling.md)."""
+    c = spice.corner()
+    loads = switch_loads(netlist if netlist is not None else spice.leaf_netlist_text())
+    bits = code_bits(band, fine, dsm)
+    vdd = float(c["vdd"])
+    ic = []
+    for k in range(4):
+        pre = f"xcore.xring.xs{k}"
+        on = {}
+        for j in range(NB):
+            on[f"mbp{j}"] = on[f"mbn{j}"] = bits[f"band{j}"]
+        for j in range(4):
+            on[f"mfp{j}"] = bits[f"fine{8 * j + k}"]
+            on[f"mfn{j}"] = bits[f"fine{8 * j + k + 4}"]
+        on["mdp"] = bits["dsm"] if k == 0 else 0
+        on["mdn"] = 0
+        for node, (cap, nfin) in loads.items():
+            if node not in on:
+                raise MeasureError(f"switch node {node} has no code bit")
+            if on[node]:
+                ic.append(f"v({pre}.{node})=0")
+                continue
+            cc = cap * c["cscale"]
+            kc = cc / (cc + nfin * C_OFF_FIN + c["cwire"] * c["cscale"])
+            # m<kind><side><j>: side p loads outp (parked low), side n loads outn (parked high)
+            v_ring = 0.0 if node[2] == "p" else vdd
+            ic.append(f"v({pre}.{node})={vdd + kc * (v_ring - vdd / 2):.4f}")
+    return ".ic " + " ".join(ic)
+
+
+def dco_deck(schedule, t_stop, t_step=T_STEP, nodes=PHASES + ("fb", "fbb"), t_save=0.0,
+             extra="", out="wave.txt") -> str:
+    """The DCO core with its loads as in the loop, codes from `schedule` [(t_start, band, fine,
+    dsm)] (the first at 0), writing `nodes` against time into `out` from t_save on.
+
+    Loads: the phase multiplexer on q0..q7 (q0 selected by static one-hot select sources
+    through 1 kOhm, its output into an inverter input of nfin 2 standing for div23's and the
+    rotator's clock inputs), div16 on q0 with fb/fbb (2x wire, as in the loop) into the bbpd's
+    inputs (the bbpd's ref held low through 1 kOhm: it stays in precharge and loads fb and fbb
+    by its input inverters), clk_4g outbuf into 5 fF plus 8x wire.  div16's reset rises at
+    T_RSTB while the ring is parked, the ring's en at T_EN.  The transient starts from the parked
+    state (uic), as the DCO bench does: an operating point fails at some codes and corners."""
+    names = [f"band{k}" for k in range(NB - 1, -1, -1)] + \
+            [f"fine{i}" for i in range(NF - 1, -1, -1)] + ["dsm"]
+    bits_t = [(t, code_bits(b, f, d)) for t, b, f, d in schedule]
+    L = ["* Asrota block measurement: DCO core with its phase-bus loads "
+         "(made by benches/asrota_bench/blocks.py)",
+         spice.header_text(), spice.merge_parallel(spice.leaf_netlist_text()),
+         spice.parents_text(), "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+         "* code stimulus: PWL sources with real edges through a source resistance"]
+    for n in names:
+        L.append(f"V{n} s_{n} 0 {_pwl([(t, bits[n]) for t, bits in bits_t])}")
+        L.append(f"R{n} s_{n} {n} {{{R_SRC:g}*rscale}}")
+        L.append(f"Cw_{n} {n} 0 {{cwire*cscale}}")
+    for n, t in (("en", T_EN), ("rstb", T_RSTB)):
+        L.append(f"V{n} s_{n} 0 PWL(0 0 {t:.6g} 0 {t + T_EDGE:.6g} {{vdd}})")
+        L.append(f"R{n} s_{n} {n} {{{R_SRC:g}*rscale}}")
+        L.append(f"Cw_{n} {n} 0 {{cwire*cscale}}")
+    qs = " ".join(PHASES)
+    L.append(f"Xcore en {' '.join(names[:NB])}")
+    L.append(f"+ {' '.join(names[NB:NB + NF])}")
+    L.append(f"+ dsm {qs} vdd vss dco_core")
+    L.append("* clk_4g output buffer on q0, into its stated 5 fF and 8x wire")
+    L.append("Xob4g q0 clk4g vdd vss outbuf")
+    L.append("Cl_clk4g clk4g vss {5f*cscale}")
+    L.append("Cw_clk4g clk4g vss {8*cwire*cscale}")
+    L.append("* div16 on q0; fb and fbb into the detector's inputs")
+    L.append("Xdiv16 q0 rstb fb fbb vdd vss div16")
+    L.append("Cw_fb fb vss {2*cwire*cscale}")
+    L.append("Cw_fbb fbb vss {2*cwire*cscale}")
+    L.append("Vrefl s_refl 0 0")
+    L.append(f"Rrefl s_refl refl {{{R_SRC:g}*rscale}}")
+    L.append("Cw_refl refl vss {cwire*cscale}")
+    L.append("Xpd refl fb fbb up upb vdd vss bbpd")
+    L.append("Cpin_up up vss {0.5f*cscale}")
+    L.append("Cw_up up vss {cwire*cscale}")
+    L.append("Cw_upb upb vss {cwire*cscale}")
+    L.append("* phase multiplexer on the bus, q0 selected")
+    for k in range(8):
+        for nm, lvl in ((f"s{k}", k == 0), (f"sb{k}", k != 0)):
+            L.append(f"V{nm} s_{nm} 0 {{{'vdd' if lvl else '0'}}}")
+            L.append(f"R{nm} s_{nm} {nm} {{{R_SRC:g}*rscale}}")
+            L.append(f"Cw_{nm} {nm} 0 {{cwire*cscale}}")
+    L.append(f"Xmux {qs} {' '.join(f's{k}' for k in range(8))}")
+    L.append(f"+ {' '.join(f'sb{k}' for k in range(8))} mxo vdd vss phmux")
+    L.append("Cw_mxo mxo vss {cwire*cscale}")
+    L.append(_inv("mxl", "mxl", "mxo", 2, flavour="slvt"))
+    L.append("Cw_mxl mxl vss {cwire*cscale}")
+    if extra:
+        L.append(extra)
+    L.append(".option method=trap")
+    L.append(switch_node_ic(*schedule[0][1:]))
+    L.append(".ic " + " ".join(f"v(xcore.p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8)))
+    L.append(".ic " + " ".join(f"v(q{k})={'{vdd}' if k < 4 else '0'}" for k in range(8)))
+    L.append(".control")
+    L.append("set wr_singlescale")
+    L.append("save " + " ".join(nodes))
+    L.append(f"tran {t_step:.4g} {t_stop:.6g} {t_save:.6g} {t_step:.4g} uic")
+    L.append(f"wrdata {out} " + " ".join(f"v({n})" for n in nodes))
+    L.append("rusage all")
+    L.append("quit")
+    L.append(".endc")
+    L.append(".end")
+    return "\n".join(L) + "\n"
+
+
+# ------------------------------------------------------------------------------------------
+# pure DCO measurements
+
+def window_period(edge_lists, t0, t1, min_periods=2):
+    """Mean period inside [t0, t1] of several phases of one clock: for each phase, the
+    least-squares slope of its rising-edge times against their index (edges in the window,
+    at least min_periods + 1 of them, none missing or doubled); the mean over the phases.
+    Fails when a phase has too few edges, an edge is missing or doubled, or the phases'
+    periods disagree by more than 1 %."""
+    if not t1 > t0:
+        raise MeasureError("window end must follow its start")
+    if len(edge_lists) == 0:
+        raise MeasureError("no phases")
+    per = []
+    for k, e in enumerate(edge_lists):
+        e = np.asarray(e, float)
+        if not np.all(np.isfinite(e)):
+            raise MeasureError(f"phase {k}: an edge time is not finite")
+        e = e[(e >= t0) & (e <= t1)]
+        if e.size < min_periods + 1:
+            raise MeasureError(f"phase {k}: {e.size} edges in the window, need {min_periods + 1}")
+        d = np.diff(e)
+        if np.any(d <= 0) or d.max() > 1.2 * np.median(d) or d.min() < 0.8 * np.median(d):
+            raise MeasureError(f"phase {k}: an edge is missing or doubled in the window")
+        n = np.arange(e.size)
+        per.append(float(np.polyfit(n, e, 1)[0]))
+    per = np.array(per)
+    if per.max() > 1.01 * per.min():
+        raise MeasureError("the phases' periods disagree by more than 1 %")
+    return float(per.mean())
+
+
+def sandwich_steps(labels, periods, base="base"):
+    """labels and periods of consecutive windows in which every variant window sits between
+    two base windows.  Returns {variant label: period of the variant minus the mean of the
+    base windows either side}, which cancels a linear drift of the period."""
+    if len(labels) != len(periods):
+        raise MeasureError("one period per window label")
+    p = np.asarray(periods, float)
+    if not np.all(np.isfinite(p)) or np.any(p <= 0):
+        raise MeasureError("a window period is not a positive number")
+    out = {}
+    for i, lab in enumerate(labels):
+        if lab == base:
+            continue
+        if i == 0 or i == len(labels) - 1 or labels[i - 1] != base or labels[i + 1] != base:
+            raise MeasureError(f"variant {lab} is not between two base windows")
+        if lab in out:
+            raise MeasureError(f"variant {lab} appears twice")
+        out[lab] = float(p[i] - 0.5 * (p[i - 1] + p[i + 1]))
+    return out
+
+
+def band_model_search(t_base, band_base, dt_band, t_target):
+    """Binary search on the band with the local model of the period,
+    T(b) = t_base + sum_k (bit_k(b) - bit_k(band_base)) * dt_band[k] (dt_band[k]: the period
+    step of setting band line k, measured around band_base), successive approximation from
+    the MSB: line k is set when the period with it set is still at or below t_target (a higher
+    band is slower).  Returns (band, modelled period)."""
+    dt = np.asarray(dt_band, float)
+    if dt.shape != (NB,) or not np.all(np.isfinite(dt)) or np.any(dt <= 0):
+        raise MeasureError(f"need {NB} positive band steps, got {dt_band}")
+    if not (0 <= band_base < 2 ** NB):
+        raise MeasureError(f"base band {band_base} out of range")
+    bits0 = [(band_base >> k) & 1 for k in range(NB)]
+    t_zero = t_base - sum(b * d for b, d in zip(bits0, dt))   # the model at band 0
+
+    def model(b):
+        return t_zero + sum(((b >> k) & 1) * dt[k] for k in range(NB))
+
+    band = 0
+    for k in range(NB - 1, -1, -1):
+        trial = band | (1 << k)
+        if model(trial) <= t_target:
+            band = trial
+    # the search leaves the largest band at or below the target: its neighbour above may be
+    # nearer
+    if band + 1 < 2 ** NB and abs(model(band + 1) - t_target) < abs(model(band) - t_target):
+        band += 1
+    return band, float(model(band))
+
+
+def div_delays(q0_rises, fb_rises, t_start, first=FIRST_FB_EDGE, n_div=N_DIV):
+    """div16's clock-to-output delay of every fb rising edge: fb's j-th rise (0-based) after
+    t_start is launched by q0's (first + n_div * j)-th rising edge after t_start.  Returns
+    [(launching q0 edge time, delay)]; fails when an edge is missing or a delay is not between
+    zero and two q0 periods."""
+    q = np.asarray(q0_rises, float)
+    f = np.asarray(fb_rises, float)
+    q, f = q[q > t_start], f[f > t_start]
+    if f.size == 0:
+        raise MeasureError("no fb rising edge after the start")
+    if q.size < 2:
+        raise MeasureError("fewer than two q0 rising edges")
+    out = []
+    for j, tf in enumerate(f):
+        i = first - 1 + n_div * j
+        if i >= q.size:
+            raise MeasureError(f"fb rise {j} has no launching q0 edge (q0 edge {i + 1})")
+        tq = q[i]
+        per = q[i + 1] - q[i] if i + 1 < q.size else q[i] - q[i - 1]
+        d = tf - tq
+        if not 0 < d < 2 * per:
+            raise MeasureError(f"fb rise {j}: delay {d * 1e12:.1f} ps from its launching edge "
+                               f"is not within two periods")
+        out.append((float(tq), float(d)))
+    return out
+
+
+# ------------------------------------------------------------------------------------------
+# DCO runs
+
+@dataclass
+class Window:
+    label: str
+    band: int
+    fine: int
+    dsm: int
+    period: float          # expected period (s), sizes the hold
+    guard: float = 2.0     # periods skipped after the change
+    meas: float = 3.0      # periods measured
+
+
+def start_delay(t, en, q0, vdd):
+    """From en crossing vdd/2 (rising) to q0's first falling crossing after it: the parked
+    ring (q0 high) starts with a fall of q0."""
+    e = edges(t, en, vdd / 2, True)
+    if e.size != 1:
+        raise MeasureError(f"en rises {e.size} times, not once")
+    f = edges(t, q0, vdd / 2, False)
+    f = f[f > e[0]]
+    if f.size == 0:
+        raise MeasureError("q0 never falls after en rises: the ring did not start")
+    return float(f[0] - e[0])
+
+
+def _dco_run(name: str, windows: list[Window], extra_nodes=()):
+    """One transient through the windows' codes.  Returns (measured period of each window,
+    the waveform dict, the windows' measured intervals)."""
+    sched, ivals = [], []
+    t = 0.0
+    t_first = T_EN + 6.0 * windows[0].period     # start-up from the parked state
+    for i, w in enumerate(windows):
+        sched.append((t, w.band, w.fine, w.dsm))
+        start = t_first if i == 0 else t
+        hold = (w.guard + w.meas + 1.0) * w.period
+        ivals.append((start + w.guard * w.period, start + hold))
+        t = start + hold
+    t_stop = t
+    nodes = PHASES + ("fb", "fbb", "en") + tuple(extra_nodes)
+    folder = _run(dco_deck(sched, t_stop, nodes=nodes), name, ["wave.txt"])
+    names = list(PHASES) + ["fb", "fbb", "en"] + [n.split(".")[-1] for n in extra_nodes]
+    w = spice.read_wrdata(folder / "wave.txt", names)
+    vdd = float(spice.corner()["vdd"])
+    rises = [edges(w["time"], w[p], vdd / 2, True) for p in PERIOD_PHASES]
+    periods = [window_period(rises, a, b) for a, b in ivals]
+    return periods, w, ivals
+
+
+@dataclass
+class Codes:
+    band: int
+    fine: int
+    period: float           # measured period at (band, fine), dsm off
+    freq: float
+    runs: list = field(default_factory=list)
+
+
+def _prior_windows(process):
+    return [Window("t0", 0, 0, 0, prior_period(0, process), guard=2.0, meas=3.0),
+            Window("b0", 0, 16, 0, prior_period(0, process), guard=2.0, meas=3.0),
+            Window("b127", 127, 16, 0, prior_period(127, process), guard=2.0, meas=3.0)]
+
+
+def dco_steps(band: int, fine: int, t_band=None, name="blocks_dco_steps"):
+    """Period steps around the code (band, fine).  Every run starts from the switch nodes'
+    settled levels at its first code (switch_node_ic); what remains is a slow drift of the
+    period (about -0.016 ps a ns at ss_0p665_100c, docs/failures/model-bench-band-node-settling.md).
+      fine run   base (band, fine), fine + 1, base, fine - 1, base, dsm on, base: each variant
+                 between two base windows, whose mean cancels a linear drift
+                 (sandwich_steps); the fine and dsm units' pull-ups settle a unit switched
+                 off within a period or two; 2 periods skipped after each change, 3 measured
+      band runs  one run for each code (band with line k toggled, fine), k = 0..6, and one
+                 for (band, fine), each measured over 3 periods after 8 periods from the
+                 start: a band unit switched off inside a run would settle through its
+                 1 MOhm pull-up for up to 8 ns, so no run switches one off; the base run has
+                 the same timing, so the start's drift cancels in the differences
+    Periods from q1..q7 (window_period).  The runs go two side by side.
+
+    Returns dt_band_s (period step of setting line k, the other lines as in `band`: the
+    toggled run's period minus the base run's, or the base's minus it when line k is set in
+    `band`), dt_fine_s (mean of the steps fine -> fine + 1 and fine - 1 -> fine), dt_fine_up_s,
+    dt_fine_down_s, dt_dsm_s (dsm unit on p0), t_base_s (the fine run's base windows), the
+    div16 delays of the fine run and the runs' names.  t_band(b): expected period of band b
+    (sizes the holds), else the prior.
+    Cost (module table): the fine run 45 to 56 s, the eight band runs 85 to 112 s a corner."""
+    proc = spice.corner()["process"]
+    if t_band is None:
+        t_band = lambda b: prior_period(b, proc)   # noqa: E731
+    if not (1 <= fine <= NF - 1):
+        raise MeasureError(f"fine code {fine}: the steps need fine - 1 and fine + 1")
+    tb = t_band(band)
+    fine_w = [Window("base", band, fine, 0, tb, guard=2.0, meas=3.0)]
+    for lab, f, d in (("up", fine + 1, 0), ("down", fine - 1, 0), ("dsm", fine, 1)):
+        fine_w += [Window(lab, band, f, d, tb, guard=2.0, meas=3.0),
+                   Window("base", band, fine, 0, tb, guard=2.0, meas=3.0)]
+    names = [f"{name}_fine", f"{name}_base"] + [f"{name}_band{k}" for k in range(NB)]
+    tasks = [lambda: _dco_run(names[0], fine_w),
+             lambda: _dco_run(names[1], [Window("base", band, fine, 0, tb, 2.0, 3.0)])]
+    for k in range(NB):
+        b = band ^ (1 << k)
+        w = [Window(f"band{k}", b, fine, 0, t_band(b), guard=2.0, meas=3.0)]
+        tasks.append(lambda w=w, n=names[k + 2]: _dco_run(n, w))
+    res = spice.run_many(tasks, workers=2)
+    periods, w, ivals = res[0]
+    steps = sandwich_steps([x.label for x in fine_w], periods)
+    p_base1 = res[1][0][0]
+    dt_band = []
+    for k in range(NB):
+        p_k = res[k + 2][0][0]
+        dt_band.append(p_base1 - p_k if (band >> k) & 1 else p_k - p_base1)
+    vdd = float(spice.corner()["vdd"])
+    q0r = edges(w["time"], w["q0"], vdd / 2, True)
+    fbx = edges(w["time"], w["fb"] - w["fbb"], 0.0, True)
+    delays = div_delays(q0r, fbx, T_EN)
+    base_iv = [iv for x, iv in zip(fine_w, ivals) if x.label == "base"]
+    in_base = [d for tq, d in delays if any(a - tb <= tq <= b for a, b in base_iv)]
+    base_p = [p for x, p in zip(fine_w, periods) if x.label == "base"]
+    return {"dt_band_s": dt_band,
+            "dt_fine_up_s": steps["up"], "dt_fine_down_s": -steps["down"],
+            "dt_fine_s": 0.5 * (steps["up"] - steps["down"]),
+            "dt_dsm_s": steps["dsm"],
+            "t_base_s": float(np.mean(base_p)), "t_base_spread_s": float(np.ptp(base_p)),
+            "t_base_band_run_s": p_base1,
+            "div_delays_s": [d for _, d in delays], "div_delays_base_s": in_base,
+            "runs": names}
+
+
+MAX_VERIFY = 4       # verifying runs at most (find_codes)
+
+
+def div_delay(steps) -> float:
+    """div16's clock-to-fb delay from a dco_steps result: the mean delay from q0's launching
+    rising edge (vdd/2) to fb crossing fbb, over the fb edges launched in the base windows
+    (all of the run's when none is)."""
+    d = steps["div_delays_base_s"] or steps["div_delays_s"]
+    if not d:
+        raise MeasureError("no div16 delay in the run")
+    return float(np.mean(d))
+
+
+def find_codes(target_hz: float = TARGET_HZ, name="blocks"):
+    """The band and fine code nearest target_hz at this corner, by its own runs:
+      1. calibration: band 0 at fine 0 (t0, no fine unit loaded) and fine 16, band 127 at
+         fine 16; the band nearest the target by a straight line between them;
+      2. the steps around that band (dco_steps at fine 16);
+      3. binary search on the band with the local model from the steps (band_model_search), the
+         fine code from the fine step; one verifying run at (band, fine - 1), (band, fine),
+         (band, fine + 1) (ascending: each change turns a unit on) picks the measured
+         nearest; while that is an end of the codes measured, one more run (up to MAX_VERIFY
+         in all) at the code the measured fine slope predicts and its neighbours.
+    Fails when the target is outside band 0 .. band 127 at fine 16 or the fine code needed is
+    outside 0..32 ("a missing code").  Returns (Codes, info dict with t0_s, the steps, the
+    verification periods, the ring's start delay and the runs' names).
+    Cost (module table): 190 to 240 s of ngspice a corner, calibration, steps and verifying
+    runs together."""
+    proc = spice.corner()["process"]
+    t_target = 1.0 / target_hz
+    cal = _prior_windows(proc)
+    cal[0].guard = 2.0
+    p_cal, _, _ = _dco_run(f"{name}_cal", cal)
+    t0, tb0, tb127 = p_cal
+    if not tb0 <= t_target <= tb127:
+        raise MeasureError(f"target period {t_target * 1e12:.2f} ps is outside band 0 "
+                           f"({tb0 * 1e12:.2f} ps) to band 127 ({tb127 * 1e12:.2f} ps) at fine 16")
+
+    def t_band(b):      # straight line between the calibrated ends, 5 % margin for the holds
+        return 1.05 * (tb0 + (tb127 - tb0) * b / 127.0)
+
+    b_est = int(round(127.0 * (t_target - tb0) / (tb127 - tb0)))
+    b_est = min(max(b_est, 0), 127)
+    steps = dco_steps(b_est, 16, t_band, name=f"{name}_steps")
+    band, t_model = band_model_search(steps["t_base_band_run_s"], b_est, steps["dt_band_s"],
+                                      t_target)
+    dtf = steps["dt_fine_s"]
+    if not dtf > 0:
+        raise MeasureError(f"fine step {dtf * 1e12:.4f} ps is not positive")
+    fine = 16 + int(round((t_target - t_model) / dtf))
+    if not 0 <= fine <= NF:
+        raise MeasureError(f"band {band} needs fine code {fine} for {target_hz / 1e9:.4f} GHz: "
+                           f"outside 0..{NF}")
+    verified = {}
+    runs = [f"{name}_cal"] + steps["runs"]
+
+    starts = {}
+
+    def verify(codes_f, tag):
+        wins = [Window(f"f{f}", band, f, 0, t_band(band), guard=2.0, meas=4.0) for f in codes_f]
+        wins[0].guard = 3.0
+        p, w, _ = _dco_run(f"{name}_{tag}", wins)
+        runs.append(f"{name}_{tag}")
+        verified.update(dict(zip(codes_f, p)))
+        starts[tag] = start_delay(w["time"], w["en"], w["q0"], float(spice.corner()["vdd"]))
+
+    verify([f for f in (fine - 1, fine, fine + 1) if 0 <= f <= NF], "verify0")
+    for attempt in range(1, MAX_VERIFY):
+        best = min(verified, key=lambda f: abs(verified[f] - t_target))
+        if all(f in verified for f in (best - 1, best + 1) if 0 <= f <= NF):
+            break
+        # the nearest is an end of those measured: jump by the measured fine slope to the
+        # code it predicts, and measure that code and its neighbours not yet measured
+        cs = sorted(verified)
+        slope = np.polyfit(cs, [verified[c] for c in cs], 1)[0] if len(cs) > 1 else dtf
+        if not slope > 0:
+            raise MeasureError(f"the verified periods do not rise with the fine code (band {band})")
+        pred = int(round(best + (t_target - verified[best]) / slope))
+        pred = min(max(pred, 0), NF)
+        todo = sorted(f for f in (pred - 1, pred, pred + 1, best - 1, best + 1)
+                      if 0 <= f <= NF and f not in verified)
+        verify(todo, f"verify{attempt}")
+    best = min(verified, key=lambda f: abs(verified[f] - t_target))
+    if any(0 <= f <= NF and f not in verified for f in (best - 1, best + 1)):
+        raise MeasureError(f"no fine code converged on {target_hz / 1e9:.4f} GHz in "
+                           f"{MAX_VERIFY} verifying runs (band {band}, nearest fine {best})")
+    codes = Codes(band, best, verified[best], 1.0 / verified[best], runs)
+    info = {"t0_s": t0, "t_band0_fine16_s": tb0, "t_band127_fine16_s": tb127,
+            "band_estimate": b_est, "band_model_period_s": t_model, "steps": steps,
+            "verified_periods_s": {int(k): float(v) for k, v in sorted(verified.items())},
+            "start_delay_s": starts["verify0"],
+            "runs": runs}
+    return codes, info
+
+
+# ------------------------------------------------------------------------------------------
+# detector
+
+T_REF_EDGE = 30e-12   # reference source edges into refbuf, 0 to 100 %
+T_FB_EDGE = 20e-12    # fb / fbb source edges into their drivers
+T_DECIDE = 1.9e-9     # the decision is read this long after ref's rising edge at the pins: the
+                      # logic takes it on ref's falling edge, 2 ns after the rising one
+T_PAIR = 3.5e-9       # one test: a setting edge, 1 ns later the test edge, 2 ns high, 0.5 low
+LO_DT, HI_DT = -25e-12, 35e-12   # first bracket of the fb source offset
+BISECT_STEPS = 14     # 60 ps / 2^14 = 3.7 fs
+DET_EXTRA = ("xrb.rb", "xpd.d1_1", "xpd.g1", "xpd.d2_1", "xpd.g2")   # edge-path nodes
+META_PROBES = (3e-13, 1e-13, 3e-14, 1e-14)   # |dt - flip| probed for the metastable window
+
+
+def _sq_pwl(edge_times, t_edge, start_low=True) -> str:
+    pts = ["0", "0" if start_low else "{vdd}"]
+    low = start_low
+    for t in edge_times:
+        a, b = ("0", "{vdd}") if low else ("{vdd}", "0")
+        pts += [f"{t:.6g}", a, f"{t + t_edge:.6g}", b]
+        low = not low
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def detector_deck(tests, t_step=2e-12, out="det.txt") -> str:
+    """tests: [(prior_up, dt_src)], one after the other, T_PAIR apart.  Each test: ref (source)
+    rises at t, fb 150 ps early (prior_up False: sets up = 0) or late (True: up = 1), ref falls
+    0.5 ns later; the test edge 1 ns after the first, fb dt_src after it, held 2 ns.  The
+    setting cycle is shortened (0.5 ns high, 0.5 ns low against 2 ns and 2 ns at 250 MHz): it
+    only has to leave the SR latch in a known state and the StrongARM precharged, which takes
+    tens of ps; the test cycle has the loop's 2 ns high phase before the decision is read.
+
+    Bench: ref from a PWL source with 30 ps edges through 1 kOhm * rscale into refbuf, whose
+    output drives the bbpd and the logic's clock pin (0.5 fF) plus 2x wire, as in the loop; fb
+    and fbb from PWL sources with 20 ps edges through 1 kOhm * rscale into inverter pairs of
+    div16's output sizes (nfin 1, then nfin 2) with div16's weak cross-coupled pair (nfin 1)
+    between fb and fbb (the method of benches/blocks/bbpd_char.py); up and upb into the
+    logic's input pin (0.5 fF) plus wire.  The drivers and refbuf run on a supply of their own."""
+    ref_e, fb_e = [], []
+    for i, (prior_up, dt) in enumerate(tests):
+        t = 0.3e-9 + i * T_PAIR
+        op = 150e-12 if prior_up else -150e-12
+        ref_e += [t, t + 0.5e-9, t + 1.0e-9, t + 3.0e-9]
+        fb_e += [t + op, t + op + 0.5e-9, t + 1.0e-9 + dt, t + 3.0e-9 + dt]
+    t_stop = 0.3e-9 + (len(tests) - 1) * T_PAIR + 1.0e-9 + T_DECIDE + 0.08e-9
+    L = ["* Asrota block measurement: bbpd with refbuf and fb/fbb drivers "
+         "(made by benches/asrota_bench/blocks.py)",
+         spice.header_text(), spice.leaf_netlist_text(),
+         "Vdd vdd 0 {vdd}", "Vdda vdda 0 {vdd}", "Vss vss 0 0",
+         f"Vref refs 0 {_sq_pwl(ref_e, T_REF_EDGE)}",
+         f"Rref refs refin {{{R_SRC:g}*rscale}}", "Cw_refin refin vss {cwire*cscale}",
+         "Xrb refin ref vdda vss refbuf", "Cw_ref ref vss {2*cwire*cscale}",
+         "Cpin_ref ref vss {0.5f*cscale}",
+         f"Vfb fbs 0 {_sq_pwl(fb_e, T_FB_EDGE, True)}",
+         f"Vfbb fbbs 0 {_sq_pwl(fb_e, T_FB_EDGE, False)}",
+         f"Rfb fbs fbin {{{R_SRC:g}*rscale}}", f"Rfbb fbbs fbbin {{{R_SRC:g}*rscale}}",
+         "Cw_fbin fbin vss {cwire*cscale}", "Cw_fbbin fbbin vss {cwire*cscale}",
+         _inv("fa", "fbm", "fbin", 1, "vdda"), _inv("fb", "fb", "fbm", 2, "vdda"),
+         _inv("ga", "fbbm", "fbbin", 1, "vdda"), _inv("gb", "fbb", "fbbm", 2, "vdda"),
+         "Cw_fbm fbm vss {cwire*cscale}", "Cw_fbbm fbbm vss {cwire*cscale}",
+         _inv("k1", "fb", "fbb", 1, "vdda"), _inv("k2", "fbb", "fb", 1, "vdda"),
+         "Cw_fb fb vss {2*cwire*cscale}", "Cw_fbb fbb vss {2*cwire*cscale}",
+         "Xpd ref fb fbb up upb vdd vss bbpd",
+         "Cpin_up up vss {0.5f*cscale}", "Cw_up up vss {cwire*cscale}",
+         "Cw_upb upb vss {cwire*cscale}",
+         ".ic v(up)={vdd/2}",
+         ".option method=trap",
+         ".control", "set wr_singlescale",
+         "save ref fb fbb up upb xpd.om xpd.op " + " ".join(DET_EXTRA),
+         f"tran {t_step:.4g} {t_stop:.6g} 0 {t_step:.4g}",
+         f"wrdata {out} v(ref) v(fb) v(fbb) v(up) v(upb) v(xpd.om) v(xpd.op) "
+         + " ".join(f"v({n})" for n in DET_EXTRA), "rusage all",
+         "quit", ".endc", ".end"]
+    return "\n".join(L) + "\n"
+
+
+def decision_at(t, up, upb, vdd, t_sample):
+    """The latch's decision at t_sample: True (up) or False when one output is below 0.2 vdd
+    and the other above 0.8 vdd, else None (no valid decision)."""
+    t = np.asarray(t, float)
+    if not t[0] <= t_sample <= t[-1]:
+        raise MeasureError("the sampling instant lies outside the simulated time")
+    a = float(np.interp(t_sample, t, up))
+    b = float(np.interp(t_sample, t, upb))
+    if min(a, b) < 0.2 * vdd and max(a, b) > 0.8 * vdd:
+        return a > b
+    return None
+
+
+def resolve_time(t, up, upb, vdd, t_edge, t_end):
+    """First time after t_edge at which |up - upb| exceeds 0.6 vdd, minus t_edge; None if it
+    doesn't before t_end."""
+    t = np.asarray(t, float)
+    sel = (t > t_edge) & (t <= t_end)
+    d = np.abs(np.asarray(up)[sel] - np.asarray(upb)[sel])
+    idx = np.nonzero(d > 0.6 * vdd)[0]
+    return None if idx.size == 0 else float(t[sel][idx[0]] - t_edge)
+
+
+def flip_bracket(points):
+    """points [(dt, decision)]: decision True (up: fb late) or False, in any order.  Returns
+    (largest dt read False, smallest dt read True).  Fails when a decision is missing (None),
+    a side is missing, or the decisions are not monotone in dt (a False above a True)."""
+    pts = sorted(points, key=lambda p: p[0])
+    if any(d is None for _, d in pts):
+        raise MeasureError("a decision is not valid: can't bracket the flip")
+    lows = [x for x, d in pts if d is False]
+    highs = [x for x, d in pts if d is True]
+    if not lows or not highs:
+        raise MeasureError("the decisions do not change sign over the points")
+    if max(lows) >= min(highs):
+        raise MeasureError("the decisions are not monotone in dt")
+    return max(lows), min(highs)
+
+
+def _analyse_tests(w, tests, vdd):
+    """Per test: (decision, dt at the pins, src-to-pin offset, resolve time)."""
+    t = w["time"]
+    ref_r = edges(t, w["ref"], vdd / 2, True)
+    cross = edges(t, w["fb"] - w["fbb"], 0.0, True)
+    out = []
+    for i, (_, dt_src) in enumerate(tests):
+        t_src = 0.3e-9 + i * T_PAIR + 1.0e-9
+        near = ref_r[np.abs(ref_r - t_src) < 0.2e-9]
+        if near.size != 1:
+            raise MeasureError(f"test {i}: no single reference edge at the pins")
+        tr = float(near[0])
+        c = cross[np.abs(cross - tr) < 0.5e-9]
+        if c.size != 1:
+            raise MeasureError(f"test {i}: no single fb/fbb crossing near the reference edge")
+        dt_pin = float(c[0] - tr)
+        dec = decision_at(t, w["up"], w["upb"], vdd, tr + T_DECIDE)
+        # the StrongARM's own outputs resolve every cycle (the SR latch only changes when the
+        # decision does): their split times the regeneration
+        out.append((dec, dt_pin, dt_pin - dt_src, resolve_time(t, w["om"], w["op"], vdd, tr,
+                                                               tr + T_DECIDE)))
+    return out
+
+
+def _det_run(name, tests):
+    try:
+        folder = _run(detector_deck(tests), name, ["det.txt"])
+    except spice.SimError as err:
+        if "Timestep too small" not in str(err):
+            raise
+        # a step-size failure at a source breakpoint, seen with a 2 ps maximum step; the same
+        # deck runs with 1 ps (as in docs/failures/bbpd-timestep.md)
+        folder = _run(detector_deck(tests, t_step=1e-12), name, ["det.txt"])
+    w = spice.read_wrdata(folder / "det.txt", ["ref", "fb", "fbb", "up", "upb", "om", "op"]
+                          + list(DET_EXTRA))
+    vdd = float(spice.corner()["vdd"])
+    res = _analyse_tests(w, tests, vdd)
+    # slews of the edge-path nodes at the first test edge (for the edge-noise estimate)
+    t_near = 0.3e-9 + 1.0e-9 + tests[0][1]
+    slews = {st: slew_at(w["time"], w[node], vdd, rising, t_near)
+             for st, (node, rising) in EDGE_NODES.items()}
+    return res, slews
+
+
+def sigmoid_fit(dt, p_up):
+    """Fit P(up) = Phi((dt - offset) / width) to fractions of up decisions p_up at input time
+    differences dt (any order): probit regression on the points strictly between 0 and 1,
+    with the points at 0 and 1 bounding it.  Returns (offset, width).  Fails on fewer than two
+    interior points, fractions outside [0, 1], a fraction that falls with dt, or NaN."""
+    from statistics import NormalDist
+    x = np.asarray(dt, float)
+    p = np.asarray(p_up, float)
+    if x.shape != p.shape or x.size < 2:
+        raise MeasureError("one fraction per dt, at least two")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(p))):
+        raise MeasureError("dt or fraction holds NaN")
+    if np.any(p < 0) or np.any(p > 1):
+        raise MeasureError("a fraction of up decisions is outside [0, 1]")
+    o = np.argsort(x)
+    x, p = x[o], p[o]
+    if np.any(np.diff(p) < -1e-9):
+        raise MeasureError("the fraction of up decisions falls as fb gets later")
+    inner = (p > 1e-6) & (p < 1 - 1e-6)
+    if inner.sum() < 2:
+        raise MeasureError("fewer than two points between all-down and all-up")
+    z = np.array([NormalDist().inv_cdf(v) for v in p[inner]])
+    slope, icpt = np.polyfit(x[inner], z, 1)
+    if not slope > 0:
+        raise MeasureError("no rising sigmoid in the points")
+    return float(-icpt / slope), float(1.0 / slope)
+
+
+def detector(name="blocks_det"):
+    """The bbpd's flip points at this corner, for both prior latch states, by bisection on the
+    fb source offset: one run tests both ends of the first bracket (-25 to +35 ps) for both
+    priors, then BISECT_STEPS runs each test the midpoint of each prior's bracket (3.7 fs
+    resolution in source time); a midpoint with no valid decision 1.9 ns after the edge lies in
+    the metastable window and ends that prior's bisection as its flip point.  dt is measured at
+    the detector's pins: fb crossing fbb minus ref crossing vdd/2.  Then one run probes each
+    flip at +-0.3, 0.1, 0.03 and 0.01 ps (source time about the bisected flip: the pins' dt
+    carries about 20 fs of time-step noise) for a valid decision T_DECIDE (1.9 ns) after the
+    edge, where the logic takes it.  The first run also gives the slews of the edge-path nodes
+    (for edge_noise).
+
+    Returns flip_after_down_s, flip_after_up_s (dt at the pins at which the decision flips
+    with the latch previously at up = 0 / up = 1), offset_s (their mean: the detector decides
+    half up there when its previous decision is equally likely either way), hysteresis_s
+    (after down minus after up), meta_window_s (the largest probed |dt - flip| whose decision
+    1.9 ns after the edge is missing or wrong; 0 when every probe and every bisection point
+    decided: then the window is below the smallest probe, 0.01 ps; that probe when only a
+    bisection point failed), unresolved_window_s (the largest probed
+    |dt - flip| at which the StrongARM's outputs om and op have not split by 0.6 vdd 1.9 ns
+    after the edge, though the SR latch may already hold a decision) and the probes.
+
+    Near the flip the StrongARM can sit for more than a nanosecond half-resolved (one output
+    near a third of vdd, the other near two thirds), and its decision can reverse after the
+    SR latch has taken it (seen at tt_0p70_25c, 0.1 ps before the flip: up at 0.4 ns, down
+    from 0.8 ns): the decision only counts as right when it is valid and on the right side at
+    1.9 ns, where the logic takes it (docs/failures/model-bench-bbpd-half-resolved.md).
+    Cost (module table): 72 to 95 s a corner, 14 to 16 runs one after the other."""
+    tests = [(False, LO_DT), (False, HI_DT), (True, LO_DT), (True, HI_DT)]
+    res, slews = _det_run(f"{name}_ends", tests)
+    pts = {False: [], True: []}
+    s2p = []
+    for (prior, dt), (dec, dtp, off, _) in zip(tests, res):
+        pts[prior].append((dt, dec))
+        s2p.append(off)
+    br = {}
+    for prior in (False, True):
+        lo, hi = flip_bracket(pts[prior])
+        br[prior] = [lo, hi]
+    pin = {False: {}, True: {}}
+    for (prior, dt), (dec, dtp, _, _) in zip(tests, res):
+        pin[prior][dt] = dtp
+    # a midpoint with no valid decision at 1.9 ns lies inside the metastable window: its
+    # prior's bisection stops there and takes it as the flip (the probes below then measure
+    # the window around it)
+    stopped = {False: None, True: None}
+    runs = [f"{name}_ends"]
+    for step in range(BISECT_STEPS):
+        tests = [(p, 0.5 * (br[p][0] + br[p][1])) for p in (False, True) if stopped[p] is None]
+        if not tests:
+            break
+        res, _ = _det_run(f"{name}_b{step:02d}", tests)
+        runs.append(f"{name}_b{step:02d}")
+        for (prior, dt), (dec, dtp, off, _) in zip(tests, res):
+            s2p.append(off)
+            pin[prior][dt] = dtp
+            if dec is None:
+                stopped[prior] = {"step": step, "bracket_s": br[prior][1] - br[prior][0]}
+                br[prior] = [dt, dt]
+                continue
+            br[prior][1 if dec else 0] = dt
+    flips = {p: 0.5 * (pin[p][br[p][0]] + pin[p][br[p][1]]) for p in (False, True)}
+    src_flip = {p: 0.5 * (br[p][0] + br[p][1]) for p in (False, True)}
+    # metastable window probes, in source time about each prior's flip (the bisection's own
+    # coordinate: the pins' dt carries about 20 fs of time-step noise)
+    probes = [(p, src_flip[p] + s * d) for p in (False, True) for d in META_PROBES for s in (1, -1)]
+    res, _ = _det_run(f"{name}_meta", probes)
+    meta, unresolved, rtimes = 0.0, 0.0, []
+    for (prior, dt), (dec, dtp, _, tres) in zip(probes, res):
+        d = dt - src_flip[prior]
+        ok = dec is not None and dec == (d > 0)
+        rtimes.append({"prior_up": prior, "dt_minus_flip_s": d, "decision": dec,
+                       "right": ok, "resolve_s": tres})
+        if not ok:
+            meta = max(meta, abs(d))
+        if tres is None:
+            unresolved = max(unresolved, abs(d))
+    if meta == 0.0 and any(v is not None for v in stopped.values()):
+        # only the flip point itself had no valid decision: the window is narrower than the
+        # smallest probe, which bounds it
+        meta = min(META_PROBES)
+    return {"flip_after_down_s": flips[False], "flip_after_up_s": flips[True],
+            "offset_s": 0.5 * (flips[False] + flips[True]),
+            "hysteresis_s": flips[False] - flips[True],
+            "resolution_s": max((br[p][1] - br[p][0]) if stopped[p] is None
+                                else stopped[p]["bracket_s"] / 2 for p in (False, True)),
+            "bisection_stopped": {str(k): v for k, v in stopped.items()},
+            "src_to_pin_s": float(np.median(s2p)),
+            "meta_window_s": meta, "unresolved_window_s": unresolved, "meta_probes": rtimes,
+            "slews_v_s": slews,
+            "runs": runs + [f"{name}_meta"]}
+
+
+# ------------------------------------------------------------------------------------------
+# DCO noise: impulse sensitivity function from charge kicks, device noise from .noise
+
+N_KICK = 24          # kicks in the ISF transient
+KICK_SPACING = 4     # periods between kicks
+KICK_SKIP = 2.0      # periods after a kick whose edges are left out (amplitude transient)
+KICK_Q = 0.1e-15     # charge of one kick (C): a triangle of 4 ps base into ring node p0
+KICK_W = 4e-12
+RING_NODES = 8       # noise sources of every ring node; the ring is symmetric, so each node's
+                     # ISF is p0's shifted by a multiple of T/8 and its devices' noise the same
+F_FLICKER = 1e6      # the flicker part K/f is read at 1 MHz (inside 10 kHz .. 125 MHz); the
+                     # white part at the carrier, 1/T
+
+
+def isf_phases(p0_rises, t_kicks):
+    """Phase (0..1) of each kick centre in the cycle of ring node p0: the time since the last
+    rising edge of p0 before it over that cycle's period.  Fails when a kick has no edge before
+    and after it."""
+    e = np.asarray(p0_rises, float)
+    out = []
+    for tk in t_kicks:
+        i = np.searchsorted(e, tk) - 1
+        if i < 0 or i + 1 >= e.size:
+            raise MeasureError(f"kick at {tk:.4g} s has no p0 rising edge before and after it")
+        out.append(float((tk - e[i]) / (e[i + 1] - e[i])))
+    return np.array(out)
+
+
+def kick_steps(edge_lists, t_kicks, period, skip=KICK_SKIP):
+    """Edge-time steps left by kicks in one transient.  Every phase's rising edges e are fitted
+    jointly by least squares as e = a_phase + n * T + c * (n / 100)^2 + sum over earlier kicks
+    of delta_k (n: the edge's period index, T: the period, c: a slow drift), leaving out the
+    edges less than `skip` periods after a kick (the amplitude transient).  Returns (delta_k
+    for each kick in s, positive: later edges, fitted period T).  Fails on too few edges between
+    two kicks or an edge missing."""
+    tk = np.sort(np.asarray(t_kicks, float))
+    if tk.size == 0:
+        raise MeasureError("no kicks")
+    if not period > 0:
+        raise MeasureError("period must be positive")
+    rows, ys = [], []
+    nph = len(edge_lists)
+    t_ref = None
+    for e in edge_lists:
+        e = np.asarray(e, float)
+        if e.size:
+            t_ref = e[0] if t_ref is None else min(t_ref, e[0])
+    if t_ref is None:
+        raise MeasureError("no edges")
+    for k, e in enumerate(edge_lists):
+        e = np.asarray(e, float)
+        if e.size < 3:
+            raise MeasureError(f"phase {k}: too few edges")
+        d = np.diff(e)
+        if np.any(d < 0.5 * period) or np.any(d > 1.5 * period):
+            raise MeasureError(f"phase {k}: an edge is missing or doubled")
+        n = np.round((e - e[0]) / period)
+        if np.any(np.diff(n) != 1):
+            raise MeasureError(f"phase {k}: an edge is missing or doubled")
+        for x, ni in zip(e, n):
+            since = x - tk[tk < x]
+            if since.size and since.min() < skip * period:
+                continue
+            row = np.zeros(nph + 2 + tk.size)
+            row[k] = 1.0
+            row[nph] = ni
+            row[nph + 1] = (ni / 100.0) ** 2
+            row[nph + 2:] = (tk < x).astype(float)
+            rows.append(row)
+            ys.append(x - t_ref)
+    A, y = np.array(rows), np.array(ys)
+    counts = A[:, nph + 2:].sum(0)
+    seg = -np.diff(np.concatenate([counts, [0]]))      # edges between kick k and k+1
+    if np.any(seg < nph):
+        raise MeasureError("too few edges between two kicks")
+    sol, *_ = np.linalg.lstsq(A, y, rcond=None)
+    return sol[nph + 2:], float(sol[nph])
+
+
+def isf_from_steps(delta, period, q):
+    """h = dphi/dq (rad/C) of each kick from its edge step delta (s, positive: later edges):
+    a delay delta is a phase change -2 pi delta / T, for a kick of charge q."""
+    d = np.asarray(delta, float)
+    if not (period > 0 and q != 0) or not np.all(np.isfinite(d)):
+        raise MeasureError("need a positive period, a non-zero charge and finite steps")
+    return -2 * math.pi * d / (period * q)
+
+
+NOISE_PARTS = ("_1overf", "_corl", "_id", "_igb", "_igbd", "_igbs", "_igd", "_igs", "_rd", "_rg",
+               "_rs", "_thermal", "_shot")
+
+
+def read_noise_raw(path):
+    """Read an ASCII rawfile of a noise spectrum plot (ngspice `write` with filetype=ascii):
+    returns (frequency array, {vector name: values}).  Fails on a missing file, a plot that
+    is not a noise spectrum, or a point count that doesn't match."""
+    path = Path(path)
+    if not path.exists():
+        raise spice.SimError(f"{path} is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        if not any(ln.startswith("Plotname: Noise Spectral Density") for ln in lines[:8]):
+            raise MeasureError(f"{path}: not a noise spectrum plot")
+        nvar = int(next(ln for ln in lines if ln.startswith("No. Variables:")).split(":")[1])
+        npts = int(next(ln for ln in lines if ln.startswith("No. Points:")).split(":")[1])
+        iv = lines.index("Variables:")
+        names = [lines[iv + 1 + i].split()[1] for i in range(nvar)]
+        ix = lines.index("Values:")
+        vals = []
+        for ln in lines[ix + 1:]:
+            parts = ln.split()
+            if parts:
+                vals.append(float(parts[-1]))
+        data = np.array(vals).reshape(npts, nvar)
+    except (StopIteration, ValueError, IndexError) as why:
+        raise MeasureError(f"{path} can't be read as a noise rawfile: {why}") from None
+    if names[0] != "frequency":
+        raise MeasureError(f"{path}: the first vector is {names[0]}, not frequency")
+    return data[:, 0], {n: data[:, i] for i, n in enumerate(names) if i > 0}
+
+
+def device_noise(freq, vectors, f_white, f_flicker):
+    """Per noise source (device) of a spectrum plot whose output is a current (A/sqrt(Hz) as
+    V/sqrt(Hz) through 1 V/A): S_w, its density without the flicker part at f_white (A^2/Hz,
+    log-log interpolation), and K = its flicker part at f_flicker times f_flicker (A^2).
+    Sources are the vectors onoise_<kind>.<path> without a component suffix; their flicker
+    part is the `_1overf` component (zero when there is none).  Fails when f_white or
+    f_flicker is outside the spectrum or no source is found."""
+    f = np.asarray(freq, float)
+    if not (f[0] <= f_flicker <= f[-1] and f[0] <= f_white <= f[-1]):
+        raise MeasureError("the white or flicker frequency is outside the noise spectrum")
+
+    def at(v, x):
+        v = np.maximum(np.asarray(v, float) ** 2, 1e-60)
+        return float(np.exp(np.interp(np.log(x), np.log(f), np.log(v))))
+
+    out = {}
+    for name, v in vectors.items():
+        if not name.startswith("onoise_") or name == "onoise_spectrum":
+            continue
+        if name.endswith(NOISE_PARTS):
+            continue
+        fl = vectors.get(name + "_1overf")
+        tot_w = at(v, f_white)
+        fl_w = at(fl, f_white) if fl is not None else 0.0
+        k = at(fl, f_flicker) * f_flicker if fl is not None else 0.0
+        out[name.split(".", 1)[1] if "." in name else name] = (max(tot_w - fl_w, 0.0), k)
+    if not out:
+        raise MeasureError("no noise source in the spectrum")
+    return out
+
+
+def phase_noise_coefficients(h, s_white, k_flicker, n_nodes=RING_NODES):
+    """Phase noise of a ring from its impulse sensitivity and its cyclostationary device noise,
+    after the time-variant (impulse sensitivity function) phase-noise model of an oscillator:
+    h(x) = dphi/dq (rad/C) of a node at phase x of the cycle; for each noise source d, S_w,d(x)
+    (A^2/Hz) and K_d(x) (A^2, its flicker part K/f), the single-sided noise current densities
+    into the node at the cycle's bias points, sampled at the same phases x (uniform over the
+    cycle).  s_white and k_flicker: arrays (sources, phases), or one row.  Sources are
+    independent: white noise adds its power at every phase; a source's flicker noise is one slow
+    process modulated over the cycle, so it up-converts through mean(h sqrt(K_d)), and sources
+    add as powers.  Each of the n_nodes nodes adds the same.
+      L(f) = a_w / f^2 + a_f / f^3  (single-sideband, 1/Hz)
+      a_w = n_nodes * sum_d mean(h^2 S_w,d) / (8 pi^2)
+      a_f = n_nodes * sum_d mean(h sqrt(K_d))^2 / (8 pi^2)
+    Returns (a_w in Hz, a_f in Hz^2)."""
+    h = np.asarray(h, float)
+    sw = np.atleast_2d(np.asarray(s_white, float))
+    kf = np.atleast_2d(np.asarray(k_flicker, float))
+    if h.ndim != 1 or h.size < 4 or sw.shape != kf.shape or sw.shape[1] != h.size:
+        raise MeasureError("need the ISF and each source's noise at the same phases, four or more")
+    if not (np.all(np.isfinite(h)) and np.all(np.isfinite(sw)) and np.all(np.isfinite(kf))):
+        raise MeasureError("ISF or noise holds NaN")
+    if np.any(sw < 0) or np.any(kf < 0):
+        raise MeasureError("a noise density is negative")
+    a_w = n_nodes * float(np.sum(np.mean(h * h * sw, axis=1))) / (8 * math.pi ** 2)
+    a_f = n_nodes * float(np.sum(np.mean(h * np.sqrt(kf), axis=1) ** 2)) / (8 * math.pi ** 2)
+    return a_w, a_f
+
+
+def _kick_pwl(t_kicks, q=KICK_Q, width=KICK_W) -> str:
+    peak = 2 * q / width
+    pts = ["0 0"]
+    for t in t_kicks:
+        pts.append(f"{t:.6g} 0 {t + width / 2:.6g} {peak:.6g} {t + width:.6g} 0")
+    return "PWL(" + " ".join(pts) + ")"
+
+
+def noise_deck(bias, band, fine, out_prefix="nz") -> str:
+    """One dco_stage (stage 0 of the ring: its fine units fine0, 8, 16, 24 on outp and fine4,
+    12, 20, 28 on outn, the dsm unit off) with its inputs inp, inn and outputs outp, outn held
+    by DC sources at each bias point in turn (bias: [(v_inp, v_inn, v_outp, v_outn)]), band and
+    fine bits as DC levels.  A .noise analysis at each point gives the short-circuit noise
+    current into outp (ring node p0) from every device on it, read through a noiseless
+    current-controlled voltage source of 1 V/A.  Sparse solver (KLU breaks .noise)."""
+    bits = code_bits(band, fine, 0)
+    fp = [bits[f"fine{8 * j}"] for j in (3, 2, 1, 0)]
+    fn = [bits[f"fine{8 * j + 4}"] for j in (3, 2, 1, 0)]
+    bb = [bits[f"band{k}"] for k in range(NB - 1, -1, -1)]
+    ins = [f"bb{k}" for k in range(NB - 1, -1, -1)] + [f"fp{j}" for j in (3, 2, 1, 0)] + \
+          [f"fn{j}" for j in (3, 2, 1, 0)]
+    lv = bb + fp + fn
+    v0 = bias[0]
+    L = ["* Asrota block measurement: device noise of a DCO stage at the cycle's bias points "
+         "(made by benches/asrota_bench/blocks.py)",
+         spice.header_text(), spice.merge_parallel(spice.leaf_netlist_text()),
+         ".option sparse", "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+         f"Vinp inp 0 dc {v0[0]:.6g}", f"Vinn inn 0 dc {v0[1]:.6g}",
+         f"Vop outp 0 dc {v0[2]:.6g} ac 1", f"Von outn 0 dc {v0[3]:.6g}"]
+    for n, v in zip(ins, lv):
+        L.append(f"V{n} {n} 0 {{{v}*vdd}}")
+    L.append(f"Xs inp inn outp outn vdd {' '.join(ins[:NB])}")
+    L.append(f"+ {' '.join(ins[NB:])} vss vdd vss dco_stage")
+    L.append("Hnz nzo 0 Vop 1")
+    L.append("Rnz nzo 0 1g noisy=0")
+    L.append(".control")
+    L.append("set filetype=ascii")
+    for j, (a, b, c, d) in enumerate(bias):
+        L.append(f"alter Vinp dc = {a:.6g}")
+        L.append(f"alter Vinn dc = {b:.6g}")
+        L.append(f"alter Vop dc = {c:.6g}")
+        L.append(f"alter Von dc = {d:.6g}")
+        # the last argument keeps every source's contribution in the spectrum plot
+        L.append("noise v(nzo) Vop dec 4 1k 10g 1")
+        L.append(f"setplot noise{2 * j + 1}")
+        L.append(f"write {out_prefix}{j}.raw")
+    L.append("rusage all")
+    L.append("quit")
+    L.append(".endc")
+    L.append(".end")
+    return "\n".join(L) + "\n"
+
+
+def dco_noise(codes: Codes, name="blocks_noise"):
+    """DCO phase-noise coefficients at the code (codes.band, codes.fine): an estimate from the
+    impulse sensitivity function and device noise, not a noise transient (ngspice's devices
+    are silent in transient).
+      1. ISF: one transient of the DCO core with its loads at the code, N_KICK (24) charge
+         kicks of KICK_Q (0.1 fC, a 4 ps triangle) into ring node p0, KICK_SPACING (4) periods
+         apart, at phases spread over the cycle; kick_steps fits every bus phase's edges (q1..q7)
+         jointly and gives each kick's edge step delta; h = dphi/dq = -2 pi delta / (T q).
+         The kicks are small (edge steps under about 0.3 ps) so the response is linear.
+      2. Device noise: the node voltages of stage 0 (p7, p3 in; p0, p4 out) at each kick's phase,
+         from the cycle before the first kick, set the bias points of a .noise run of one stage
+         (noise_deck): the short-circuit noise current into p0.  Quasi-static: the noise
+         density at each instant is that of the DC bias point with the same terminal
+         voltages.  Per noise source
+         (device) the white density at the carrier (1/T) and the flicker part at 1 MHz
+         (device_noise).
+      3. phase_noise_coefficients: L(f) = a_w / f^2 + a_f / f^3, all eight ring nodes.
+    Left out: the phase buffers' and the bus's own noise, and the noise of the code sources.
+    Returns a_w_hz, a_f_hz2, L at 1 and 10 MHz (dBc/Hz), the flicker corner, the per-second
+    timing variance growth (white) and the ISF and noise samples.
+    Cost (module table): the ISF transient 62 to 89 s, the .noise run 1 to 2 s a corner."""
+    band, fine = codes.band, codes.fine
+    T = codes.period
+    t_first = T_EN + 8.0 * T
+    x_nom = (np.arange(N_KICK) + 0.5) / N_KICK
+    t_kicks = [t_first + (KICK_SPACING * (j + 1) + x_nom[j]) * T for j in range(N_KICK)]
+    t_stop = t_first + (KICK_SPACING * (N_KICK + 1) + 1.0) * T
+    ring = ("xcore.p0", "xcore.p4", "xcore.p7", "xcore.p3")
+    nodes = PHASES + ring
+    deck = dco_deck([(0.0, band, fine, 0)], t_stop, nodes=nodes,
+                    extra=f"* charge kicks into ring node p0 (ISF)\nIkick 0 xcore.p0 "
+                          f"{_kick_pwl(t_kicks)}")
+    folder = _run(deck, f"{name}_isf", ["wave.txt"])
+    names = list(PHASES) + ["p0", "p4", "p7", "p3"]
+    w = spice.read_wrdata(folder / "wave.txt", names)
+    vdd = float(spice.corner()["vdd"])
+    t = w["time"]
+    t_mid = np.array(t_kicks) + KICK_W / 2
+    rises = [edges(t, w[p], vdd / 2, True) for p in PERIOD_PHASES]
+    rises = [e[e > t_first] for e in rises]
+    delta, _ = kick_steps(rises, t_mid, T)
+    p0r = edges(t, w["p0"], vdd / 2, True)
+    x = isf_phases(p0r, t_mid)
+    h = isf_from_steps(delta, T, KICK_Q)
+    # bias points: the cycle of p0 that starts at the last p0 rising edge more than one period
+    # before the first kick, sampled at the kicks' phases
+    e0 = p0r[p0r < t_kicks[0] - 1.2 * T]
+    if e0.size == 0:
+        raise MeasureError("no p0 cycle before the first kick")
+    c0, c1 = e0[-1], p0r[np.searchsorted(p0r, e0[-1]) + 1]
+    ts = c0 + x * (c1 - c0)
+    bias = [tuple(float(np.interp(tt, t, w[n])) for n in ("p7", "p3", "p0", "p4")) for tt in ts]
+    nfolder = _run(noise_deck(bias, band, fine), f"{name}_dev",
+                   [f"nz{j}.raw" for j in range(len(bias))])
+    per = []
+    for j in range(len(bias)):
+        f, vec = read_noise_raw(nfolder / f"nz{j}.raw")
+        per.append(device_noise(f, vec, 1.0 / T, F_FLICKER))
+    devs = sorted(per[0])
+    if any(sorted(p) != devs for p in per):
+        raise MeasureError("the noise sources differ between bias points")
+    sw = np.array([[p[d][0] for p in per] for d in devs])
+    kf = np.array([[p[d][1] for p in per] for d in devs])
+    a_w, a_f = phase_noise_coefficients(h, sw, kf)
+    share_w = np.mean(h * h * sw, axis=1)
+    share_f = np.mean(h * np.sqrt(kf), axis=1) ** 2
+    top_w = [(devs[i], float(share_w[i] / share_w.sum())) for i in np.argsort(-share_w)[:4]]
+    top_f = [(devs[i], float(share_f[i] / share_f.sum())) for i in np.argsort(-share_f)[:4]]
+    f0 = 1.0 / T
+    return {"a_w_hz": a_w, "a_f_hz2": a_f,
+            "L_1mhz_dbc": 10 * math.log10(a_w / 1e12 + a_f / 1e18),
+            "L_10mhz_dbc": 10 * math.log10(a_w / 1e14 + a_f / 1e21),
+            "flicker_corner_hz": a_f / a_w if a_w > 0 else None,
+            "timing_var_per_s": a_w / f0 ** 2,
+            "isf_phase": x.tolist(), "isf_rad_per_c": h.tolist(),
+            "isf_rms_rad_per_c": float(np.sqrt(np.mean(h * h))),
+            "isf_dc_rad_per_c": float(np.mean(h)),
+            "s_white_total_a2_hz": sw.sum(0).tolist(), "k_flicker_total_a2": kf.sum(0).tolist(),
+            "white_sources": top_w, "flicker_sources": top_f,
+            "runs": [f"{name}_isf", f"{name}_dev"]}
+
+
+# ------------------------------------------------------------------------------------------
+# edge jitter of the reference buffer and the detector's input chains (an estimate)
+
+# (name, instance lines, held node, inputs) of each stage whose output edge times the
+# reference's or the feedback's rising edge at the StrongARM; the stage's input is at its
+# final level and its output is held at vdd/2, so the held source carries the stage's
+# switching current and its devices' noise.
+EDGE_STAGES = {
+    # refbuf: ref rises -> rb falls (nmos of the first inverter), then ref rises (pmos)
+    "refbuf_a": ("Xea ina_ refa_ vdd vss refbuf\nVina_ ina_ 0 {vdd}", "xea.rb", "ref"),
+    "refbuf_b": ("Xeb inb_ refb_ vdd vss refbuf\nVinb_ inb_ 0 {vdd}", "refb_", "ref"),
+    # bbpd's fb chain: fb rises -> d1_1 falls -> g1 rises; fbb chain: fbb falls -> d2_1 rises
+    # -> g2 falls (ref held low: the StrongARM precharged)
+    "fb_1": ("Xec 0 vdd 0 upc_ upbc_ vdd vss bbpd", "xec.d1_1", "fb"),
+    "fb_2": ("Xed 0 vdd 0 upd_ upbd_ vdd vss bbpd", "xed.g1", "fb"),
+    "fbb_1": ("Xee 0 vdd 0 upe_ upbe_ vdd vss bbpd", "xee.d2_1", "fbb"),
+    "fbb_2": ("Xef 0 vdd 0 upf_ upbf_ vdd vss bbpd", "xef.g2", "fbb"),
+}
+# the node each stage drives, in the detector bench's deck, for its slew
+EDGE_NODES = {"refbuf_a": ("xrb.rb", False), "refbuf_b": ("ref", True),
+              "fb_1": ("xpd.d1_1", False), "fb_2": ("xpd.g1", True),
+              "fbb_1": ("xpd.d2_1", True), "fbb_2": ("xpd.g2", False)}
+F_EDGE_WHITE = 1e9   # white density of a switching stage read at 1 GHz
+
+
+def edge_jitter(s_i, current, slew, vdd):
+    """rms time error of one switching edge from the white noise current of the stage that
+    drives it: the node integrates the noise charge over the time the edge takes to reach its
+    mid-swing, dt_e = (vdd / 2) / slew, and the crossing moves by that charge over the stage's
+    current: sigma^2 = (S_i / 2) dt_e / I^2 (S_i one-sided, A^2/Hz; I the current with the
+    output at vdd / 2; slew in V/s at the crossing).  An estimate of a single stage's edge
+    jitter, leaving out the noise of the stage before it."""
+    if not (s_i >= 0 and abs(current) > 0 and slew > 0 and vdd > 0):
+        raise MeasureError("need a non-negative noise density, a current, a slew and a supply")
+    dt_e = (vdd / 2) / slew
+    return math.sqrt(s_i * dt_e / 2) / abs(current)
+
+
+def slew_at(t, v, vdd, rising, t_near, span=0.3e-9):
+    """|dv/dt| at the vdd/2 crossing of v (rising or falling) nearest t_near within span, from
+    the samples either side of it."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    e = edges(t, v, vdd / 2, rising)
+    e = e[np.abs(e - t_near) < span]
+    if e.size == 0:
+        raise MeasureError("no crossing near the edge")
+    i = np.searchsorted(t, e[0])
+    lo, hi = max(i - 2, 0), min(i + 1, t.size - 1)
+    if hi <= lo or t[hi] <= t[lo]:
+        raise MeasureError("too few samples at the crossing")
+    return abs(float((v[hi] - v[lo]) / (t[hi] - t[lo])))
+
+
+def edge_noise_deck(out_prefix="en") -> str:
+    """Each stage of EDGE_STAGES as a copy of its cell, output held at vdd/2 by a source whose
+    current, through a noiseless 1 V/A current-controlled source, is the .noise output."""
+    L = ["* Asrota block measurement: edge noise of refbuf and the bbpd input chains "
+         "(made by benches/asrota_bench/blocks.py)",
+         spice.header_text(), spice.leaf_netlist_text(), ".option sparse",
+         "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
+    for k, (name, (inst, node, _)) in enumerate(EDGE_STAGES.items()):
+        L.append(inst)
+        L.append(f"Vh{k} {node} 0 dc {{vdd/2}} ac 1")
+        L.append(f"Hn{k} nz{k} 0 Vh{k} 1")
+        L.append(f"Rn{k} nz{k} 0 1g noisy=0")
+    L.append(".control")
+    L.append("set wr_singlescale")
+    L.append("op")
+    L.append("print " + " ".join(f"i(Vh{k})" for k in range(len(EDGE_STAGES))))
+    for k in range(len(EDGE_STAGES)):
+        L.append(f"noise v(nz{k}) Vh{k} dec 4 1e8 1e10")
+        L.append(f"wrdata {out_prefix}{k}.txt noise{2 * k + 1}.onoise_spectrum")
+    L.append("rusage all")
+    L.append("quit")
+    L.append(".endc")
+    L.append(".end")
+    return "\n".join(L) + "\n"
+
+
+def edge_noise(slews, name="blocks_edges"):
+    """Edge jitter of refbuf's two stages (the reference's rising edge) and of the bbpd's input
+    chains (fb's rising and fbb's falling edge up to the StrongARM's input pair), each by
+    edge_jitter from the stage's current and white noise (.noise with its output held at
+    vdd/2) and the slew of its node in the detector bench (slews: {stage: V/s}).  Returns
+    ref_jitter_s (refbuf, both stages), det_noise_s (both input chains), per stage values.
+    An estimate: the StrongARM's own input-referred noise and div16's output stages are left
+    out, and the reference source is taken as noiseless.  Cost: about 1 s (one .noise run)."""
+    vdd = float(spice.corner()["vdd"])
+    folder = _run(edge_noise_deck(), name, [f"en{k}.txt" for k in range(len(EDGE_STAGES))])
+    log = (folder / "deck.log").read_text(errors="replace")
+    out = {}
+    for k, st in enumerate(EDGE_STAGES):
+        m = re.search(rf"^\s*i\(vh{k}\)\s*=\s*([-+0-9.eE]+)", log, re.M | re.I)
+        if not m:
+            raise spice.SimError(f"{folder}: the current of stage {st} is missing")
+        cur = float(m.group(1))
+        d = np.loadtxt(folder / f"en{k}.txt", ndmin=2)
+        if d.shape[1] < 2 or d.shape[0] < 2:
+            raise MeasureError(f"edge noise spectrum of {st} has no values")
+        s_i = float(np.interp(math.log(F_EDGE_WHITE), np.log(d[:, 0]), d[:, 1] ** 2))
+        out[st] = {"current_a": cur, "s_white_a2_hz": s_i, "slew_v_s": slews[st],
+                   "sigma_s": edge_jitter(s_i, cur, slews[st], vdd)}
+    ref = math.sqrt(sum(out[s]["sigma_s"] ** 2 for s in ("refbuf_a", "refbuf_b")))
+    det = math.sqrt(sum(out[s]["sigma_s"] ** 2 for s in ("fb_1", "fb_2", "fbb_1", "fbb_2")))
+    return {"ref_jitter_s": ref, "det_noise_s": det, "stages": out, "runs": [name]}

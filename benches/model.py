@@ -1,0 +1,293 @@
+#!/usr/bin/env python3
+"""Bench `model`: Asrota's block parameters measured on the transistors at the corner of the
+run, then the phase-domain model's figures from them.
+
+Block runs (benches/asrota_bench/blocks.py, each its own ngspice in its own folder under
+$SIGNOFF_DIR, niced, at most three side by side):
+  DCO     find_codes: calibration (band 0 and 127), the steps around the estimated lock band
+          (a fine run for a fine unit and the dsm unit, one run for each band line and one
+          for the base), one to four verifying runs at the lock code; div16's clock-to-fb
+          delay and the ring's start delay from the same runs
+  bbpd    detector: flip points after up = 0 and up = 1 by bisection, metastable window;
+          edge_noise: refbuf's and the bbpd input chains' edge jitter (an estimate)
+  noise   dco_noise: ISF from 24 charge kicks at the lock code, .noise of a stage at the
+          cycle's bias points; phase noise and the per-period jitter (an estimate)
+Cost: 5.3 to 7.0 min of ngspice (one thread) a corner, 3 to 4 min wall (the table in
+benches/asrota_bench/blocks.py).
+Every block these runs simulate: dco_stage, phbuf, outbuf, phmux, div16, bbpd, refbuf (the
+levels above, dco_ring and dco_core, are included from circuits/).
+
+Prints (model figures, rows model.*): lock_us, bandwidth_mhz, jitter_rms_ps; and the measured
+block parameters (schematic, this corner): lock_band, lock_fine, f_lock_ghz, t0_ps,
+dt_band0_ps .. dt_band6_ps, dt_fine_ps, dt_dsm_ps, kfine_mhz, kdsm_mhz, det_offset_ps,
+det_hyst_ps, det_window_ps, det_meta_window_ps, det_unresolved_ps, det_equiv_window_ps,
+div_delay_ps, dco_start_delay_ps, dco_l1mhz_dbc, dco_sigma_period_fs, dco_flicker_corner_mhz,
+ref_jitter_fs, block_core_s (ngspice analysis time of every block run).  Exits non-zero when a
+simulation or a block measurement fails.
+
+  python3 benches/model.py                 the bench (signoff: `model`)
+  python3 benches/model.py --loop          the same, then the transistor loop (bench `loop`)
+  python3 benches/model.py --write-case [--corners a,b]   writes tests/cases/blocks_<corner>.json
+                                           from a run at each corner (outside signoff)
+"""
+from __future__ import annotations
+
+import argparse
+import datetime
+import json
+import math
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT))
+import numpy as np  # noqa: E402
+from scipy.stats import norm  # noqa: E402
+
+from asrota_bench import blocks, spice  # noqa: E402
+from asrota_bench.measure import MeasureError  # noqa: E402
+
+CORNERS = ["tt_0p70_25c", "ss_0p665_100c", "ff_0p735_0c"]
+CASES = ROOT / "tests" / "cases"
+CELLS = ["dco_stage", "phbuf", "outbuf", "phmux", "div16", "bbpd", "refbuf"]
+
+
+def _set_corner(corner: str | None) -> str:
+    """The corner of the run: signoff's (SIGNOFF_CORNER with its variables), or `corner` when
+    run outside signoff."""
+    if corner is None:
+        return spice.corner()["name"]
+    if "SIGNOFF_VDD" in os.environ and os.environ.get("SIGNOFF_CORNER") != corner:
+        raise spice.SimError(f"signoff runs corner {os.environ.get('SIGNOFF_CORNER')}, "
+                             f"not {corner}")
+    os.environ["SIGNOFF_CORNER"] = corner
+    return spice.corner()["name"]
+
+
+def run_blocks(name: str = "blocks") -> dict:
+    """The block runs at the corner of the run: find_codes and then dco_noise in one chain
+    (its step runs two side by side), detector and then edge_noise in the other; at most
+    three ngspice at a time."""
+    blocks.COSTS.clear()
+    t_start = time.time()
+    schematic = schematic_id()
+    with ThreadPoolExecutor(2) as pool:
+        det_f = pool.submit(blocks.detector, f"{name}_det")
+        codes_f = pool.submit(blocks.find_codes, blocks.TARGET_HZ, name)
+        codes, info = codes_f.result()
+        noise_f = pool.submit(blocks.dco_noise, codes, f"{name}_noise")
+        det = det_f.result()
+        edge = blocks.edge_noise(det["slews_v_s"], f"{name}_edges")
+        nz = noise_f.result()
+    return {"codes": codes, "info": info, "det": det, "edge": edge, "noise": nz,
+            "costs": [vars(c) for c in blocks.COSTS], "wall_s": time.time() - t_start,
+            "schematic": schematic}
+
+
+def build_params(corner: str, raw: dict, when: str | None = None):
+    """The model's BlockParams from the block runs' results (run_blocks), and the codes dict:
+    band, fine, period_s, freq_hz and every measured detail."""
+    from model.params import BlockParams
+    codes, info, det, edge, nz = (raw[k] for k in ("codes", "info", "det", "edge", "noise"))
+    steps = info["steps"]
+    f0 = blocks.N_DIV / blocks.T_REF
+    # white frequency noise as the rms jitter of one period: L(f) = a_w / f^2 = f0^3 sigma^2 / f^2
+    sigma_period = math.sqrt(nz["a_w_hz"] / f0 ** 3)
+    # a single sigmoid for a model without the latch's memory: the decision averaged over an
+    # equally likely previous decision, with the input noise, fitted as one Phi((dt-x)/w)
+    xd, xu = det["flip_after_down_s"], det["flip_after_up_s"]
+    sig = max(edge["det_noise_s"], 1e-15)
+    grid = np.linspace(min(xd, xu) - 4 * sig, max(xd, xu) + 4 * sig, 81)
+    p_up = 0.5 * (norm.cdf((grid - xd) / sig) + norm.cdf((grid - xu) / sig))
+    eq_offset, eq_window = blocks.sigmoid_fit(grid, np.clip(p_up, 1e-9, 1 - 1e-9))
+    # the detector's equivalent input noise: the edge jitter of its input chains (an estimate
+    # from .noise) and its metastable span (the largest probed |dt - flip| without a right
+    # decision 1.9 ns after the edge), added as powers
+    window = math.hypot(edge["det_noise_s"], det["meta_window_s"])
+    when = when or datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
+    params = BlockParams(
+        corner=corner, t0_s=info["t0_s"], dt_band_s=steps["dt_band_s"],
+        dt_fine_s=steps["dt_fine_s"], dt_dsm_s=steps["dt_dsm_s"],
+        det_offset_s=det["offset_s"], det_window_s=window,
+        div_delay_s=blocks.div_delay(steps), ref_jitter_s=edge["ref_jitter_s"],
+        dco_sigma_period_s=sigma_period,
+        dco_flicker_corner_hz=nz["flicker_corner_hz"] or 0.0,
+        t_ref_s=blocks.T_REF, n_div=blocks.N_DIV, det_hyst_s=det["hysteresis_s"],
+        dco_start_delay_s=info["start_delay_s"],
+        source={"made_by": "benches/model.py (benches/asrota_bench/blocks.py)",
+                "from": "schematic", "corner": corner, "date_utc": when,
+                "runs": info["runs"] + det["runs"] + edge["runs"] + nz["runs"],
+                "steps_at": {"band": info["band_estimate"], "fine": 16},
+                "lock_code": {"band": codes.band, "fine": codes.fine,
+                              "period_s": codes.period},
+                "det_equivalent": {"offset_s": eq_offset, "window_s": eq_window,
+                                   "note": "one sigmoid fitted to the decision averaged over "
+                                           "the previous decision, for a model without "
+                                           "det_hyst_s"},
+                "noise": "estimate from the ISF and .noise, not a noise transient",
+                "ref_jitter": "estimate: refbuf's two stages' edge jitter from .noise; the "
+                              "reference source itself taken as noiseless",
+                "det_window": "estimate: the bbpd input chains' edge jitter from .noise and "
+                              "the probed metastable span, as powers; the StrongARM's own "
+                              "noise left out"})
+    out = {"band": codes.band, "fine": codes.fine, "period_s": codes.period,
+           "freq_hz": codes.freq, "find_codes": info, "detector": det, "edges": edge,
+           "noise": nz, "costs": raw["costs"], "wall_s": raw["wall_s"],
+           "schematic": raw.get("schematic", {})}
+    return params, out
+
+
+def measure(corner: str | None = None, name: str = "blocks"):
+    """Measure the blocks at the corner (signoff's, or `corner` outside signoff) and build the
+    model's BlockParams.  Returns (params, codes) with codes a dict: band, fine, period_s,
+    freq_hz, the runs and every measured detail.  Raises SimError or MeasureError when a
+    simulation or a measurement fails."""
+    corner = _set_corner(corner)
+    return build_params(corner, run_blocks(name))
+
+
+def figures(params, codes) -> dict:
+    """The printed figures: measured parameters, then the model's."""
+    p = params
+    f = codes["freq_hz"]
+    fig = {"lock_band": codes["band"], "lock_fine": codes["fine"], "f_lock_ghz": f / 1e9,
+           "t0_ps": p.t0_s * 1e12}
+    for k, d in enumerate(p.dt_band_s):
+        fig[f"dt_band{k}_ps"] = d * 1e12
+    fig.update({"dt_fine_ps": p.dt_fine_s * 1e12, "dt_dsm_ps": p.dt_dsm_s * 1e12,
+                "kfine_mhz": -p.dt_fine_s * f * f / 1e6, "kdsm_mhz": -p.dt_dsm_s * f * f / 1e6,
+                "det_offset_ps": p.det_offset_s * 1e12, "det_hyst_ps": p.det_hyst_s * 1e12,
+                "det_window_ps": p.det_window_s * 1e12, "div_delay_ps": p.div_delay_s * 1e12,
+                "dco_start_delay_ps": p.dco_start_delay_s * 1e12,
+                "dco_l1mhz_dbc": codes["noise"]["L_1mhz_dbc"],
+                "dco_sigma_period_fs": p.dco_sigma_period_s * 1e15,
+                "dco_flicker_corner_mhz": p.dco_flicker_corner_hz / 1e6,
+                "ref_jitter_fs": p.ref_jitter_s * 1e15,
+                "det_meta_window_ps": codes["detector"]["meta_window_s"] * 1e12,
+                "det_unresolved_ps": codes["detector"]["unresolved_window_s"] * 1e12,
+                "det_equiv_window_ps": p.source["det_equivalent"]["window_s"] * 1e12,
+                "block_core_s": sum(c["cpu_s"] for c in codes["costs"])})
+    return fig
+
+
+def model_figures(params) -> dict:
+    """lock_us, bandwidth_mhz, jitter_rms_ps from model/figures.py; None (printed as failed,
+    with a note) when the model can't make one."""
+    out = {}
+    try:
+        from model import figures as mf
+    except ImportError as why:
+        spice.note(f"model/figures.py can't be imported ({why}): the model's figures fail")
+        return {k: None for k in ("lock_us", "bandwidth_mhz", "jitter_rms_ps")}
+    for name in ("lock_us", "bandwidth_mhz", "jitter_rms_ps"):
+        try:
+            out[name] = float(getattr(mf, name)(params))
+        except Exception as why:       # noqa: BLE001 - any failure of the model is a failed figure
+            spice.note(f"model figure {name}: {type(why).__name__}: {str(why)[:160]}")
+            out[name] = None
+    return out
+
+
+def schematic_id() -> dict:
+    """Which schematic the runs simulated: the project's commit, whether circuits/ differs from
+    it, and a hash of the netlist text the decks read (leaf cells and the levels above)."""
+    import hashlib
+    import subprocess
+    text = spice.leaf_netlist_text() + "".join(
+        (ROOT / "circuits" / f"{p}.sp").read_text() for p in spice.PARENTS
+        if (ROOT / "circuits" / f"{p}.sp").exists())
+    out = {"netlist_sha256": hashlib.sha256(text.encode()).hexdigest()[:16]}
+    try:
+        out["commit"] = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                                       capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "circuits"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+        out["circuits_changed_since_commit"] = bool(dirty)
+    except (OSError, subprocess.CalledProcessError):
+        out["commit"] = "unknown (no git)"
+    return out
+
+
+def _rel(path: Path) -> str:
+    """A path relative to the project root when it lies inside it (no machine paths in the
+    committed case files)."""
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        return Path(path).name
+
+
+def write_case(corner: str) -> Path:
+    """Run the blocks at the corner and write tests/cases/blocks_<corner>.json.  The runs go
+    to a folder of the corner's own (under $SIGNOFF_DIR, else build/model_cases)."""
+    base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model_cases")
+    os.environ["SIGNOFF_DIR"] = str(base / corner)
+    try:
+        params, codes = measure(corner)
+    finally:
+        os.environ["SIGNOFF_DIR"] = str(base)
+    when = params.source["date_utc"]
+    case = {"generated": "by `python3 benches/model.py --write-case` from the block runs "
+                         "named in run; do not edit by hand",
+            "run": {"date_utc": when, "bench": "model (block runs)", "corner": corner,
+                    "from": "schematic", "schematic": codes["schematic"],
+                    "folder": _rel(base / corner),
+                    "runs": params.source["runs"], "wall_s": codes["wall_s"]},
+            "params": params.to_dict(),
+            "codes": {"band": codes["band"], "fine": codes["fine"],
+                      "period_s": codes["period_s"], "freq_hz": codes["freq_hz"]},
+            "costs": codes["costs"]}
+    CASES.mkdir(parents=True, exist_ok=True)
+    path = CASES / f"blocks_{corner}.json"
+    path.write_text(json.dumps(case, indent=1) + "\n")
+    return path
+
+
+def run_loop(params, codes) -> int:
+    """The transistor loop at the measured codes and its comparison with the model (bench
+    `loop`): benches/loop.py's run_with_model."""
+    import loop
+    return loop.run_with_model(params, codes)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--loop", action="store_true", help="go on to the transistor loop")
+    ap.add_argument("--write-case", action="store_true",
+                    help="write tests/cases/blocks_<corner>.json at each corner")
+    ap.add_argument("--corners", default=",".join(CORNERS))
+    args = ap.parse_args(argv)
+    if args.write_case:
+        for c in args.corners.split(","):
+            path = write_case(c)
+            spice.note(f"wrote {path.relative_to(ROOT)}")
+        return 0
+    params, codes = measure()
+    for name, value in figures(params, codes).items():
+        spice.emit(name, value)
+    if not args.loop:
+        # bench `model`; bench `loop` (the same block runs) prints the loop's figures instead
+        spice.note("lock_us, bandwidth_mhz, jitter_rms_ps: the model's, from this run's block "
+                   "parameters (schematic, this corner); noise figures are estimates")
+        for name, value in model_figures(params).items():
+            spice.emit(name, value)
+    for c in blocks.COSTS:
+        spice.note(c.line())
+    spice.note(f"block runs {codes['wall_s'] / 60:.1f} min wall, at most three ngspice side "
+               f"by side")
+    if args.loop:
+        return run_loop(params, codes)
+    return 0
+
+
+if __name__ == "__main__":
+    from model.params import ParamError
+    try:
+        sys.exit(main())
+    except (spice.SimError, MeasureError, ParamError) as why:
+        spice.fail(str(why))

@@ -1,0 +1,492 @@
+"""Tests of the block measurements behind the model (benches/asrota_bench/blocks.py), on
+synthetic inputs with known answers: period steps from known edge trains, the band search on
+a known binary model, div16's delay, the detector's decision, flip bracket and sigmoid, the
+ISF from a known kick response, the noise fit and the phase-noise coefficients.  Each in both
+orders where it picks or compares, and garbled input fails."""
+from __future__ import annotations
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.stats import norm
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from asrota_bench import blocks as B  # noqa: E402
+from asrota_bench import spice  # noqa: E402
+from asrota_bench.measure import MeasureError  # noqa: E402
+
+T = 250e-12
+VDD = 0.7
+
+
+def edge_train(t0, period, n, phases=7):
+    """Rising edges of `phases` phases spaced T/8, n periods from t0."""
+    return [t0 + k * period / 8 + period * np.arange(n) for k in range(phases)]
+
+
+# ---- window_period, sandwich_steps ------------------------------------------------------
+
+def test_window_period_known():
+    e = edge_train(1e-9, T, 12)
+    assert B.window_period(e, 1.5e-9, 3.5e-9) == pytest.approx(T, rel=1e-9)
+
+
+def test_window_period_steps_apart():
+    a = B.window_period(edge_train(0.0, T, 12), 0.5e-9, 2.8e-9)
+    b = B.window_period(edge_train(0.0, T + 0.12e-12, 12), 0.5e-9, 2.8e-9)
+    assert b - a == pytest.approx(0.12e-12, rel=1e-6)
+
+
+def test_window_period_missing_edge_fails():
+    e = edge_train(0.0, T, 12)
+    e[3] = np.delete(e[3], 5)
+    with pytest.raises(MeasureError):
+        B.window_period(e, 0.1e-9, 2.9e-9)
+
+
+def test_window_period_too_few_edges_fails():
+    with pytest.raises(MeasureError):
+        B.window_period(edge_train(0.0, T, 12), 0.3e-9, 0.6e-9)
+
+
+def test_window_period_disagreeing_phases_fail():
+    e = edge_train(0.0, T, 12)
+    e[2] = e[2][0] + 1.05 * T * np.arange(12)
+    with pytest.raises(MeasureError):
+        B.window_period(e, 0.1e-9, 2.7e-9)
+
+
+def test_window_period_nan_fails():
+    e = edge_train(0.0, T, 12)
+    e[0][4] = np.nan
+    with pytest.raises(MeasureError):
+        B.window_period(e, 0.1e-9, 2.9e-9)
+
+
+def test_sandwich_steps_cancel_linear_drift():
+    labels = ["base", "up", "base", "down", "base"]
+    drift = 0.01e-12 * np.arange(5)
+    true = np.array([T, T + 0.12e-12, T, T - 0.10e-12, T]) + drift
+    s = B.sandwich_steps(labels, true)
+    assert s["up"] == pytest.approx(0.12e-12, abs=1e-18)
+    assert s["down"] == pytest.approx(-0.10e-12, abs=1e-18)
+
+
+def test_sandwich_steps_need_bases_either_side():
+    with pytest.raises(MeasureError):
+        B.sandwich_steps(["base", "up", "down", "base"], [T] * 4)
+    with pytest.raises(MeasureError):
+        B.sandwich_steps(["up", "base"], [T] * 2)
+    with pytest.raises(MeasureError):
+        B.sandwich_steps(["base", "up", "base"], [T, float("nan"), T])
+
+
+# ---- band search --------------------------------------------------------------------------
+
+DT_BAND = [2.4e-12 * 2 ** k * (1 + 0.02 * k) for k in range(7)]
+T_ZERO = 137e-12
+
+
+def model(b):
+    return T_ZERO + sum(((b >> k) & 1) * d for k, d in enumerate(DT_BAND))
+
+
+@pytest.mark.parametrize("base", [0, 45, 47, 100])
+def test_band_search_finds_known_band(base):
+    target = model(47) + 0.3e-12
+    band, t = B.band_model_search(model(base), base, DT_BAND, target)
+    assert band == 47
+    assert t == pytest.approx(model(47), rel=1e-12)
+
+
+def test_band_search_picks_nearer_of_two_both_orders():
+    lo, hi = model(47), model(48)
+    assert B.band_model_search(model(47), 47, DT_BAND, lo + 0.3 * (hi - lo))[0] == 47
+    assert B.band_model_search(model(47), 47, DT_BAND, lo + 0.7 * (hi - lo))[0] == 48
+
+
+def test_band_search_garbled_steps_fail():
+    with pytest.raises(MeasureError):
+        B.band_model_search(model(47), 47, DT_BAND[:6], 250e-12)
+    with pytest.raises(MeasureError):
+        B.band_model_search(model(47), 47, [-x for x in DT_BAND], 250e-12)
+
+
+# ---- div16 delay, start delay ---------------------------------------------------------------
+
+def test_div_delays_known():
+    q0 = 0.3e-9 + T * np.arange(60)
+    fb = np.array([q0[7] + 166e-12, q0[23] + 167e-12, q0[39] + 165e-12])
+    d = B.div_delays(q0, fb, 0.2e-9)
+    assert [x for _, x in d] == pytest.approx([166e-12, 167e-12, 165e-12], abs=1e-18)
+    assert d[1][0] == pytest.approx(q0[23])
+
+
+def test_div_delays_delay_near_a_period_keeps_its_edge():
+    # a delay of 0.97 period (slow corner) is still taken from the launching edge
+    q0 = 0.3e-9 + T * np.arange(40)
+    fb = np.array([q0[7] + 0.97 * T, q0[23] + 0.97 * T])
+    assert [x for _, x in B.div_delays(q0, fb, 0.2e-9)] == pytest.approx([0.97 * T] * 2)
+
+
+def test_div_delays_garbled_fail():
+    q0 = 0.3e-9 + T * np.arange(20)
+    with pytest.raises(MeasureError):
+        B.div_delays(q0, np.array([q0[7] + 3 * T]), 0.2e-9)     # more than two periods
+    with pytest.raises(MeasureError):
+        B.div_delays(q0, np.array([]), 0.2e-9)
+    with pytest.raises(MeasureError):
+        B.div_delays(q0, np.array([q0[7] + 1e-10, q0[19] + 1e-10]), 0.2e-9)  # edge 24 missing
+
+
+def ramp(t, t_edge, rise, tr=20e-12):
+    x = np.clip((t - t_edge) / tr + 0.5, 0, 1)
+    return VDD * (x if rise else 1 - x)
+
+
+def test_start_delay_known():
+    t = np.arange(0, 1e-9, 1e-13)
+    en = ramp(t, 0.16e-9, True)
+    q0 = VDD - ramp(t, 0.19e-9, True) + ramp(t, 0.32e-9, True)
+    assert B.start_delay(t, en, q0, VDD) == pytest.approx(30e-12, abs=2e-14)
+    with pytest.raises(MeasureError):
+        B.start_delay(t, en, np.full_like(t, VDD), VDD)
+
+
+# ---- detector -------------------------------------------------------------------------------
+
+def test_decision_at_levels():
+    t = np.linspace(0, 3e-9, 301)
+    up = ramp(t, 1.5e-9, True)
+    assert B.decision_at(t, up, VDD - up, VDD, 2.9e-9) is True
+    assert B.decision_at(t, VDD - up, up, VDD, 2.9e-9) is False
+    assert B.decision_at(t, up, VDD - up, VDD, 0.5e-9) is False
+    half = np.full_like(t, VDD / 2)
+    assert B.decision_at(t, half, VDD - half, VDD, 2.9e-9) is None
+    with pytest.raises(MeasureError):
+        B.decision_at(t, up, VDD - up, VDD, 4e-9)
+
+
+def test_resolve_time_known():
+    t = np.linspace(0, 1e-9, 10001)
+    om = np.full_like(t, VDD)
+    op = VDD - ramp(t, 0.3e-9, True, 40e-12)
+    # |om - op| reaches 0.6 vdd at 0.3 ns + 0.1 * 40 ps
+    assert B.resolve_time(t, om, op, VDD, 0.2e-9, 0.9e-9) == pytest.approx(0.104e-9, abs=2e-13)
+    assert B.resolve_time(t, om, om, VDD, 0.2e-9, 0.9e-9) is None
+
+
+def test_flip_bracket_both_orders():
+    pts = [(-5e-12, False), (1e-12, False), (2e-12, True), (9e-12, True)]
+    assert B.flip_bracket(pts) == (1e-12, 2e-12)
+    assert B.flip_bracket(pts[::-1]) == (1e-12, 2e-12)
+
+
+def test_flip_bracket_garbled_fails():
+    with pytest.raises(MeasureError):
+        B.flip_bracket([(-1e-12, True), (1e-12, False)])          # reversed sense
+    with pytest.raises(MeasureError):
+        B.flip_bracket([(-1e-12, False), (1e-12, None)])           # no valid decision
+    with pytest.raises(MeasureError):
+        B.flip_bracket([(-1e-12, False), (1e-12, False)])          # one side only
+    with pytest.raises(MeasureError):
+        B.flip_bracket([(0, False), (1e-12, True), (2e-12, False)])  # not monotone
+
+
+def test_sigmoid_fit_known_both_orders():
+    dt = np.linspace(-1e-12, 4e-12, 41)
+    p = norm.cdf((dt - 1.55e-12) / 0.3e-12)
+    off, w = B.sigmoid_fit(dt, p)
+    assert off == pytest.approx(1.55e-12, abs=1e-16)
+    assert w == pytest.approx(0.3e-12, rel=1e-6)
+    off2, w2 = B.sigmoid_fit(dt[::-1], p[::-1])
+    assert (off2, w2) == pytest.approx((off, w))
+    # a width twice as large is read as such
+    assert B.sigmoid_fit(dt, norm.cdf((dt - 1.55e-12) / 0.6e-12))[1] == pytest.approx(0.6e-12,
+                                                                                    rel=1e-6)
+
+
+def test_sigmoid_fit_garbled_fails():
+    dt = np.linspace(-1e-12, 1e-12, 9)
+    with pytest.raises(MeasureError):
+        B.sigmoid_fit(dt, 1 - norm.cdf(dt / 0.3e-12))              # falling
+    with pytest.raises(MeasureError):
+        B.sigmoid_fit(dt, np.where(dt > 0, 1.0, 0.0))              # a step: no width
+    with pytest.raises(MeasureError):
+        B.sigmoid_fit(dt, np.full(9, 1.2))
+    with pytest.raises(MeasureError):
+        B.sigmoid_fit(dt[:3], [0.2, float("nan"), 0.8])
+
+
+# ---- ISF from kicks ------------------------------------------------------------------------
+
+def kicked_edges(t0, period, n, kicks, steps, phases=7, transient=0.2e-12):
+    """Edges that step by steps[k] after kick k (times kicks[k]); the first period after each
+    kick carries an extra transient error, which the fit must leave out."""
+    out = []
+    for k in range(phases):
+        e = t0 + k * period / 8 + period * np.arange(n)
+        shift = np.zeros_like(e)
+        for tk, d in zip(kicks, steps):
+            shift += np.where(e > tk, d, 0.0)
+            shift += np.where((e > tk) & (e < tk + period), transient, 0.0)
+        out.append(e + shift)
+    return out
+
+
+def isf_shape(x):
+    return 2e14 * np.sin(2 * math.pi * x) + 0.3e14
+
+
+def test_isf_from_known_kick_response():
+    n_k, spacing = 12, 4
+    t0 = 1e-9
+    x = (np.arange(n_k) + 0.5) / n_k
+    kicks = t0 + (spacing * (np.arange(n_k) + 1) + x) * T
+    q = 0.1e-15
+    h_true = isf_shape(x)
+    steps = -h_true * T * q / (2 * math.pi)        # edge delay of each kick
+    e = kicked_edges(t0, T, spacing * (n_k + 2), kicks, steps)
+    delta, per = B.kick_steps(e, kicks, T)
+    assert per == pytest.approx(T, rel=1e-9)
+    h = B.isf_from_steps(delta, T, q)
+    assert h == pytest.approx(h_true, rel=1e-6)
+    # the phase of each kick in the cycle of a node whose rising edges are at t0 + m T
+    p0 = t0 + T * np.arange(spacing * (n_k + 2))
+    assert B.isf_phases(p0, kicks) == pytest.approx(x, abs=1e-9)
+
+
+def test_kick_steps_sign_both_ways():
+    kicks = 1e-9 + np.array([4.3, 8.7]) * T
+    e = kicked_edges(1e-9, T, 16, kicks, [0.3e-12, -0.2e-12], transient=0.0)
+    delta, _ = B.kick_steps(e, kicks, T)
+    assert delta == pytest.approx([0.3e-12, -0.2e-12], abs=1e-18)
+
+
+def test_kick_steps_garbled_fail():
+    kicks = 1e-9 + np.array([4.3, 4.9]) * T       # no whole period between them
+    e = kicked_edges(1e-9, T, 12, kicks, [0.3e-12, 0.1e-12])
+    with pytest.raises(MeasureError):
+        B.kick_steps(e, kicks, T)
+    e = kicked_edges(1e-9, T, 16, kicks[:1], [0.3e-12])
+    e[2] = np.delete(e[2], 7)
+    with pytest.raises(MeasureError):
+        B.kick_steps(e, kicks[:1], T)
+    with pytest.raises(MeasureError):
+        B.isf_from_steps([0.1e-12], T, 0.0)
+    with pytest.raises(MeasureError):
+        B.isf_phases(1e-9 + T * np.arange(4), [2e-9])            # after the last edge
+
+
+# ---- noise -------------------------------------------------------------------------------
+
+RAW = """Title: * test
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 5
+No. Points: 3
+Variables:
+	0	frequency	frequency grid=3
+	1	onoise_spectrum	voltage-density
+	2	onoise_n.xs.nnm_pa	voltage-density
+	3	onoise_n.xs.nnm_pa_1overf	voltage-density
+	4	onoise_r.xs.rb_mfp0	voltage-density
+Values:
+"""
+
+
+def raw_text(freqs, white, k):
+    """A spectrum with one device of white density `white` plus flicker k/f, and a resistor
+    of white density white/4."""
+    out = RAW
+    for i, f in enumerate(freqs):
+        dev = math.sqrt(white + k / f)
+        res = math.sqrt(white / 4)
+        out += f" {i}\t{f:.12e}\n\t{math.sqrt(dev ** 2 + res ** 2):.12e}\n\t{dev:.12e}\n" \
+               f"\t{math.sqrt(k / f):.12e}\n\t{res:.12e}\n"
+    return out
+
+
+def test_read_noise_raw_and_device_noise(tmp_path):
+    path = tmp_path / "nz0.raw"
+    path.write_text(raw_text([1e3, 1e6, 1e10], 2e-24, 5e-18))
+    f, vec = B.read_noise_raw(path)
+    assert f == pytest.approx([1e3, 1e6, 1e10])
+    dn = B.device_noise(f, vec, 4e9, 1e6)
+    assert set(dn) == {"xs.nnm_pa", "xs.rb_mfp0"}
+    assert dn["xs.nnm_pa"][0] == pytest.approx(2e-24, rel=1e-6)
+    assert dn["xs.nnm_pa"][1] == pytest.approx(5e-18, rel=1e-6)
+    assert dn["xs.rb_mfp0"] == pytest.approx((0.5e-24, 0.0), rel=1e-6)
+
+
+def test_read_noise_raw_garbled_fails(tmp_path):
+    path = tmp_path / "nz0.raw"
+    path.write_text(raw_text([1e3, 1e6, 1e10], 2e-24, 5e-18).replace("No. Points: 3",
+                                                                    "No. Points: 4"))
+    with pytest.raises(MeasureError):
+        B.read_noise_raw(path)
+    path.write_text(raw_text([1e3, 1e6], 2e-24, 5e-18).replace("Noise Spectral Density Curves",
+                                                              "Integrated Noise"))
+    with pytest.raises(MeasureError):
+        B.read_noise_raw(path)
+    with pytest.raises(spice.SimError):
+        B.read_noise_raw(tmp_path / "none.raw")
+    path.write_text(raw_text([1e3, 1e6, 1e10], 2e-24, 5e-18))
+    f, vec = B.read_noise_raw(path)
+    with pytest.raises(MeasureError):
+        B.device_noise(f, vec, 4e11, 1e6)        # white frequency beyond the spectrum
+    with pytest.raises(MeasureError):
+        B.device_noise(f, {"onoise_spectrum": vec["onoise_spectrum"]}, 4e9, 1e6)  # no source
+
+
+def test_phase_noise_coefficients_known():
+    x = (np.arange(24) + 0.5) / 24
+    h = isf_shape(x)
+    sw = np.full(24, 2e-24)
+    kf = np.full(24, 1e-17)
+    a_w, a_f = B.phase_noise_coefficients(h, sw, kf, n_nodes=8)
+    assert a_w == pytest.approx(8 * np.mean(h ** 2) * 2e-24 / (8 * math.pi ** 2), rel=1e-12)
+    # flicker up-converts only through the ISF's mean: 0.3e14 here
+    assert a_f == pytest.approx(8 * (0.3e14 * math.sqrt(1e-17)) ** 2 / (8 * math.pi ** 2),
+                                rel=1e-9)
+    # twice the ISF gives four times the noise
+    assert B.phase_noise_coefficients(2 * h, sw, kf)[0] == pytest.approx(4 * a_w)
+    # noise only where the ISF is zero adds none
+    h4 = np.array([0.0, 1e14, 0.0, -1e14])
+    assert B.phase_noise_coefficients(h4, np.array([1e-24, 0, 1e-24, 0]), np.zeros(4))[0] == 0.0
+
+
+def test_flicker_of_two_sources_adds_as_powers():
+    # a pull-up's flicker acting while h > 0 and a pull-down's while h < 0: as one source they
+    # would cancel; as the two independent sources they are, they add
+    h = np.array([1e14, 1e14, -1e14, -1e14])
+    kp = np.array([1e-17, 1e-17, 0, 0])
+    kn = np.array([0, 0, 1e-17, 1e-17])
+    z = np.zeros(4)
+    _, a_f = B.phase_noise_coefficients(h, np.stack([z, z]), np.stack([kp, kn]), n_nodes=1)
+    one = (0.5e14 * math.sqrt(1e-17)) ** 2 / (8 * math.pi ** 2)
+    assert a_f == pytest.approx(2 * one, rel=1e-12)
+    _, a_one = B.phase_noise_coefficients(h, z, kp + kn, n_nodes=1)
+    assert a_one == pytest.approx(0.0, abs=1e-30)
+
+
+def test_phase_noise_coefficients_garbled_fail():
+    with pytest.raises(MeasureError):
+        B.phase_noise_coefficients(np.ones(8), np.ones(7), np.ones(8))
+    with pytest.raises(MeasureError):
+        B.phase_noise_coefficients(np.ones(8), -np.ones(8), np.ones(8))
+    with pytest.raises(MeasureError):
+        B.phase_noise_coefficients(np.full(8, np.nan), np.ones(8), np.ones(8))
+
+
+# ---- codes, deck and costs -------------------------------------------------------------------
+
+def test_code_bits_thermometer_and_range():
+    bits = B.code_bits(47, 18, 1)
+    assert [bits[f"band{k}"] for k in range(7)] == [1, 1, 1, 1, 0, 1, 0]
+    assert sum(bits[f"fine{i}"] for i in range(32)) == 18 and bits["fine17"] == 1
+    assert bits["fine18"] == 0 and bits["dsm"] == 1
+    for bad in ((128, 0, 0), (0, 33, 0), (0, 0, 2), (-1, 0, 0)):
+        with pytest.raises(MeasureError):
+            B.code_bits(*bad)
+
+
+def test_run_cost_read_and_missing(tmp_path):
+    log = tmp_path / "deck.log"
+    log.write_text("Total analysis time (seconds) = 12.5\nTransient timepoints = 3482\n"
+                   "Transient iterations = 7707\n")
+    c = B.run_cost("x", log)
+    assert (c.cpu_s, c.points, c.iterations) == (12.5, 3482, 7707)
+    log.write_text("no rusage here\n")
+    with pytest.raises(spice.SimError):
+        B.run_cost("x", log)
+
+
+# ---- edge jitter ------------------------------------------------------------------------------
+
+def test_edge_jitter_known():
+    # S_i = 2e-24 A^2/Hz, I = 30 uA, slew 0.7 V / 15 ps: dt_e = 7.5 ps
+    s = B.edge_jitter(2e-24, 30e-6, 0.7 / 15e-12, 0.7)
+    assert s == pytest.approx(math.sqrt(2e-24 * 7.5e-12 / 2) / 30e-6, rel=1e-12)
+    # a pull-up's negative current is the same stage; four times the noise doubles the jitter
+    assert B.edge_jitter(2e-24, -30e-6, 0.7 / 15e-12, 0.7) == pytest.approx(s)
+    assert B.edge_jitter(8e-24, 30e-6, 0.7 / 15e-12, 0.7) == pytest.approx(2 * s)
+    with pytest.raises(MeasureError):
+        B.edge_jitter(2e-24, 0.0, 1e10, 0.7)
+    with pytest.raises(MeasureError):
+        B.edge_jitter(-1.0, 30e-6, 1e10, 0.7)
+
+
+def test_slew_at_both_directions():
+    t = np.linspace(0, 1e-9, 2001)
+    up = ramp(t, 0.5e-9, True, 20e-12)
+    assert B.slew_at(t, up, VDD, True, 0.5e-9) == pytest.approx(VDD / 20e-12, rel=1e-6)
+    assert B.slew_at(t, VDD - up, VDD, False, 0.5e-9) == pytest.approx(VDD / 20e-12, rel=1e-6)
+    with pytest.raises(MeasureError):
+        B.slew_at(t, up, VDD, False, 0.5e-9)          # no falling crossing
+
+
+# ---- the bench's assembly of the model's parameters -----------------------------------------
+
+def _bench():
+    import importlib.util
+    sys.path.insert(0, str(ROOT))
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def _raw(a_w=2900.0):
+    steps = {"dt_band_s": [2.4e-12 * 2 ** k for k in range(7)], "dt_fine_s": 0.118e-12,
+             "dt_dsm_s": 0.117e-12, "div_delays_base_s": [166e-12, 168e-12],
+             "div_delays_s": [150e-12, 166e-12, 168e-12]}
+    info = {"t0_s": 135.5e-12, "steps": steps, "runs": ["c"], "band_estimate": 45,
+            "start_delay_s": 48e-12}
+    det = {"flip_after_down_s": 2.15e-12, "flip_after_up_s": 0.95e-12, "offset_s": 1.55e-12,
+           "hysteresis_s": 1.2e-12, "meta_window_s": 0.0, "unresolved_window_s": 0.3e-12,
+           "runs": ["d"]}
+    edge = {"det_noise_s": 0.2e-12, "ref_jitter_s": 0.09e-12, "runs": ["e"]}
+    nz = {"a_w_hz": a_w, "flicker_corner_hz": 5e5, "L_1mhz_dbc": -83.8, "runs": ["n"]}
+    return {"codes": B.Codes(47, 18, 250e-12, 4e9), "info": info, "det": det, "edge": edge,
+            "noise": nz, "costs": [{"name": "c", "cpu_s": 20.0}, {"name": "d", "cpu_s": 3.0}],
+            "wall_s": 100.0}
+
+
+def test_bench_params_units_and_signs():
+    mb = _bench()
+    p, codes = mb.build_params("tt_0p70_25c", _raw(), when="2026-12-19 13:00")
+    assert p.dco_sigma_period_s == pytest.approx(math.sqrt(2900.0 / 4e9 ** 3), rel=1e-12)
+    assert p.det_window_s == pytest.approx(0.2e-12, rel=1e-12)
+    assert p.div_delay_s == pytest.approx(167e-12, rel=1e-12)      # the base windows' edges
+    assert p.det_hyst_s == pytest.approx(1.2e-12)
+    fig = mb.figures(p, codes)
+    assert fig["kfine_mhz"] == pytest.approx(-0.118e-12 * 16e18 / 1e6, rel=1e-9)
+    assert fig["dt_band6_ps"] == pytest.approx(153.6, rel=1e-9)
+    assert fig["block_core_s"] == pytest.approx(23.0)
+    # the single-sigmoid equivalent sits between the two flips and is wider than the noise
+    eq = p.source["det_equivalent"]
+    assert 0.95e-12 < eq["offset_s"] < 2.15e-12 and eq["window_s"] > 0.2e-12
+    # four times the white noise doubles the period jitter
+    p4, _ = mb.build_params("tt_0p70_25c", _raw(4 * 2900.0))
+    assert p4.dco_sigma_period_s == pytest.approx(2 * p.dco_sigma_period_s)
+
+
+def test_bench_params_garbled_fail():
+    mb = _bench()
+    raw = _raw()
+    raw["info"]["steps"]["dt_band_s"] = raw["info"]["steps"]["dt_band_s"][:6]
+    from model.params import ParamError
+    with pytest.raises(ParamError):
+        mb.build_params("tt_0p70_25c", raw)
+    raw = _raw()
+    raw["info"]["steps"]["div_delays_base_s"] = []
+    raw["info"]["steps"]["div_delays_s"] = []
+    with pytest.raises(MeasureError):
+        mb.build_params("tt_0p70_25c", raw)
