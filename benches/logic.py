@@ -13,6 +13,10 @@ Cases (benches/logic/logic_loop.py; fixed seeds):
             below (4 us each)
   unlock    the typical table, locked, then a period step of 3 % (far beyond the fine range)
             at 3.2 us (5.6 us)
+  deadstart the typical table, band search from enable with the ring latched at its first
+            start (no feedback edge) and alive from the second (4.8 us): the logic's retry
+            must start it again and lock; outside the figures, a `note:` line gives its
+            starts, lock time and ovf
 Figures (model and logic: the RTL around the model; no transistor and no layout figure):
   lock_us         the worst lock time over the lock cases (enable to the lock flag that
                   stays up), in us
@@ -114,7 +118,8 @@ def main(argv=None) -> int:
     if tables is not None:
         start = time.time()
         try:
-            results = run_cocotb(logic_loop.cases(tables), work)
+            results = run_cocotb(logic_loop.cases(tables) + logic_loop.deadstart_cases(tables),
+                                 work)
         except Exception as exc:      # noqa: BLE001 - a run that cannot finish fails
             spice.note(f"logic run: {type(exc).__name__}: {str(exc)[:200]}")
             results = None
@@ -133,6 +138,12 @@ def main(argv=None) -> int:
                 spice.note(f"{corner}: lock {', '.join('never' if x is None else f'{x:.3f}' for x in t)} us; band {bands}")
             figs["offrange_flag"] = logic_loop.offrange_flag(results)
             figs["unlock_flag"] = logic_loop.unlock_flag(results)
+            for r in (r for r in results if r["kind"] == "deadstart"):
+                en = r["en_dco"]
+                starts = sum(1 for a, b in zip([0] + en, en) if b and not a)
+                t = logic_loop.lock_us(r)
+                spice.note(f"{r['name']}: {starts} starts, lock "
+                           f"{'never' if t is None else f'{t:.3f} us'}, ovf {max(r['ovf'])}")
             spice.note(f"{len(results)} cases, {sum(len(r['up']) for r in results)} cycles, "
                        f"{time.time() - start:.0f} s")
     try:

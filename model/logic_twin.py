@@ -15,7 +15,8 @@ Low-Power Heterogeneous Multiprocessor Systems-on-Chip) they follow:
   regs         the register block
   sequencer    start-up: presets, divider released while the ring is parked, ring started one
                edge later (Section 4.1.5.4, restart at a known phase), then band search or the
-               closed loop
+               closed loop; a start that finds the ring dead parks it and runs again, up to
+               SEARCH.R times
   band_search  binary search of the coarse band with the detector as frequency comparator
                after an aligned restart of the feedback divider (Sections 4.2.2 and 4.3.2)
   pi_filter    proportional-integral filter on the decision (Section 4.1.3.1, Eqs. 4.4 and
@@ -40,7 +41,7 @@ N_STEP = 9               # band search: 7 binary steps, the half-band check, the
 PIN = 16                 # consecutive clamped integrator updates that raise ovf
 
 # sequencer states (STATUS.state)
-S_IDLE, S_LOAD, S_RELEASE, S_START, S_RUN, S_SEARCH = 0, 1, 2, 3, 4, 5
+S_IDLE, S_LOAD, S_RELEASE, S_START, S_RUN, S_SEARCH, S_PARK = 0, 1, 2, 3, 4, 5, 6
 
 # register addresses
 A_CTRL, A_RATIO, A_GAIN, A_LOCKWIN, A_BAND, A_FINE = 0x0, 0x1, 0x2, 0x3, 0x4, 0x5
@@ -51,7 +52,7 @@ RESET = {
     "enable": 0, "open_loop": 0, "preset": 0, "fc": 0x05,
     "kp": 24, "ki": 32, "kpa": 96, "kia": 128,
     "win": 16, "m_thr": 4, "band_pre": 64, "fine_pre": 0x1000,
-    "b0": 39, "sched_off": 0, "sw": 16, "ss": 0,
+    "b0": 39, "sched_off": 0, "sw": 16, "ss": 0, "rmax": 1,
 }
 
 
@@ -122,6 +123,7 @@ class AsrotaLogic:
         self.restart_q = 0
         # sequencer
         self.state, self.scnt, self.en_dco, self.div_rstb, self.band = S_IDLE, 0, 0, 0, 64
+        self.srch = self.tries = 0
         # band search
         self.bs_act = self.bs_rph = 0
         self.bs_step = self.bs_cnt = self.bs_res = self.bs_low = 0
@@ -164,8 +166,8 @@ class AsrotaLogic:
         if a == A_FINE:
             return self.fine_pre
         if a == A_STATUS:
-            return ((self.trk << 7) | (self.state << 4) | (self.sat << 3) | (self.ovf << 2)
-                    | (self.lol << 1) | self.locked)
+            return ((self.tries << 8) | (self.trk << 7) | (self.state << 4) | (self.sat << 3)
+                    | (self.ovf << 2) | (self.lol << 1) | self.locked)
         if a == A_TUNE:
             return self.band
         if a == A_FINEWORD:
@@ -175,7 +177,7 @@ class AsrotaLogic:
         if a == A_SCHED:
             return (self.sched_off << 8) | self.b0
         if a == A_SEARCH:
-            return (self.ss << 8) | self.sw
+            return (self.rmax << 12) | (self.ss << 8) | self.sw
         return 0
 
     def outputs(self) -> Outputs:
@@ -190,7 +192,10 @@ class AsrotaLogic:
         In the order of the code below (each block the RTL module of the same name):
           sequencer    IDLE -> LOAD -> RELEASE (div_rstb 1, ring parked) -> START (en_dco 1,
                        2 edges) -> SEARCH or, with CTRL.preset, RUN (Section 4.1.5.4: restart
-                       at a known phase); !enable -> IDLE, a restart -> LOAD, at once.
+                       at a known phase); !enable -> IDLE, a restart -> LOAD, at once; a dead
+                       start (every trial slow and band 0's fast end still slow, or a preset
+                       start pinned at word 0 before any lock) -> PARK (en_dco 0, div_rstb 0)
+                       -> LOAD while fewer than SEARCH.R retries were used, else ovf.
           band_search  SAR over 7 bits, trial t = res | 2^(6-i) at word 16.0; an aligned
                        divider restart before each comparison (Section 4.3.2, Eq. 4.28:
                        dt(n) = t_offset + n (N T_DCO - T_ref)); compare() on the first two runs
@@ -221,7 +226,7 @@ class AsrotaLogic:
 
         # ---- sequencer: who drives the codes at this edge ----------------------------------
         st = self.state
-        abort = (not self.enable) or self.restart_q or st in (S_IDLE, S_LOAD)
+        abort = (not self.enable) or self.restart_q or st in (S_IDLE, S_LOAD, S_PARK)
         bs_start = (st == S_START) and self.scnt == 1 and not self.preset and not abort
         hold = self.open_loop
 
@@ -294,6 +299,13 @@ class AsrotaLogic:
         bs_rel = adv and self.bs_rph
         bs_rst = adv and not self.bs_rph and last
         bs_done = bs_rel and step == N_STEP - 1
+        # a dead start: the search's check at band 0's fast end still slow after every trial
+        # was slow, or a preset start's integrator pinned at 0 before any lock and any ovf; a
+        # retry while fewer than SEARCH.R were used (no ovf at that edge)
+        bs_dead = bs_rst and step == N_STEP - 2 and self.bs_low and slow
+        retry = ((bs_dead or (pin_hit and not pin_top and not self.trk and not self.srch
+                              and not self.ovf))
+                 and self.tries < self.rmax)
         # band correction after a search, before the first lock: the integrator pinned at the
         # slow end (top) -> the next band, word 8.0; at the fast end -> the band before, word
         # 24.0; at band 127 or 0, a third time, or a second time the same way: ovf
@@ -362,7 +374,7 @@ class AsrotaLogic:
                     n["bs_act"] = 0
             elif last:
                 n.update(bs_rph=1, bs_step=step + 1, bs_res=res_n, bs_low=low_n)
-                if ovf_set:
+                if ovf_set and not retry:
                     n["ovf"] = 1
                 if step == N_STEP - 2:         # the check decided: corrections are allowed
                     n.update(bs_cok=0 if ovf_set else 1, bs_cused=0)
@@ -370,7 +382,8 @@ class AsrotaLogic:
                 n.update(bs_cnt=(k + 1) & 0x1FF, bs_v1=v1_n, bs_l1=l1_n, bs_l2=l2_n,
                          bs_runs=runs_n, bs_prev=prev_n)
         if pin_hit and not corr_go:
-            n["ovf"] = 1
+            if not retry:
+                n["ovf"] = 1
             n["bs_cok"] = 0
 
         # ---- sequencer registers --------------------------------------------------------
@@ -385,11 +398,15 @@ class AsrotaLogic:
         if not self.enable:
             n.update(state=S_IDLE, scnt=0, en_dco=0, div_rstb=0)
         elif self.restart_q:
-            n.update(state=S_LOAD, scnt=0, en_dco=0, div_rstb=0)
+            n.update(state=S_LOAD, scnt=0, en_dco=0, div_rstb=0, tries=0)
+        elif retry:
+            n.update(state=S_PARK, scnt=0, en_dco=0, div_rstb=0, tries=self.tries + 1)
         elif st == S_IDLE:
+            n.update(state=S_LOAD, tries=0)
+        elif st == S_PARK:
             n["state"] = S_LOAD
         elif st == S_LOAD:
-            n.update(state=S_RELEASE, div_rstb=1)
+            n.update(state=S_RELEASE, div_rstb=1, srch=0)
         elif st == S_RELEASE:
             n.update(state=S_START, en_dco=1, scnt=0)
         elif st == S_START:
@@ -398,7 +415,7 @@ class AsrotaLogic:
                 if self.preset:
                     n["state"] = S_RUN
                 else:
-                    n.update(state=S_SEARCH, div_rstb=0)
+                    n.update(state=S_SEARCH, div_rstb=0, srch=1)
         elif st == S_SEARCH:
             if bs_rel:
                 n["div_rstb"] = 1
@@ -462,7 +479,7 @@ class AsrotaLogic:
             elif addr == A_SCHED:
                 n.update(b0=data & 0xFF, sched_off=(data >> 8) & 1)
             elif addr == A_SEARCH:
-                n.update(sw=data & 0xFF, ss=(data >> 8) & 0xF)
+                n.update(sw=data & 0xFF, ss=(data >> 8) & 0xF, rmax=(data >> 12) & 3)
 
         for k, v in n.items():
             setattr(self, k, int(v))

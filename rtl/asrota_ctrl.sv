@@ -20,6 +20,9 @@
 // 95), so the kick's frequency step holds; the defaults KP = 24, KI = 32 give 1.008 fine units
 // and 21/256 unit at band 47.  trk (lock_detect) rises with the first lock and only a new start
 // clears it.
+// A start that finds the DCO dead (band search: every trial slow and band 0's fast end still
+// slow; preset start: the fine word pinned at its fast end before any lock) parks the ring and
+// runs again, up to SEARCH.R times (sequencer: `retry`, STATUS.retries); ovf only after that.
 // fc comes straight from the RATIO register: the phase divider resynchronises it itself.
 // Ports as the architecture document gives them.
 module asrota_ctrl (
@@ -44,7 +47,8 @@ module asrota_ctrl (
 
     logic        enable, open_loop, preset, restart, clr_lol, wr_band, wr_word, sched_off;
     logic        load, run, sat, pin, pin_top, trk, loading, abort, bs_start, bs_corr;
-    logic        bs_set, bs_rst, bs_rel, bs_done;
+    logic        bs_set, bs_rst, bs_rel, bs_done, bs_dead, retry;
+    logic [1:0]  rmax, tries;
     logic [7:0]  kp, ki, kpa, kia, win, m_thr, b0, sw;
     logic [3:0]  ss;
     logic [6:0]  band_pre, bs_band;
@@ -70,23 +74,24 @@ module asrota_ctrl (
 
     regs u_regs (
         .clk(clk_ref), .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-        .locked, .lol, .ovf, .sat, .trk, .state, .band, .word(word_q),
+        .locked, .lol, .ovf, .sat, .trk, .state, .tries, .band, .word(word_q),
         .enable, .open_loop, .preset, .restart, .fc, .kp, .ki, .kpa, .kia, .win, .m_thr,
-        .band_pre, .fine_pre, .b0, .sched_off, .sw, .ss, .clr_lol, .wr_band, .wr_word
+        .band_pre, .fine_pre, .b0, .sched_off, .sw, .ss, .rmax, .clr_lol, .wr_band, .wr_word
     );
 
     sequencer u_seq (
         .clk(clk_ref), .rst_n, .enable, .restart, .preset, .open_loop, .band_pre,
         .wr_band, .wdata_band(reg_wdata[6:0]), .bs_set, .bs_band, .bs_rst, .bs_rel, .bs_done,
-        .bs_corr,
-        .en_dco, .div_rstb, .band, .bs_start, .abort, .loading, .run, .state_o(state)
+        .bs_corr, .bs_dead, .pin, .pin_top, .trk, .ovf, .rmax,
+        .en_dco, .div_rstb, .band, .bs_start, .abort, .loading, .run, .retry, .tries_o(tries),
+        .state_o(state)
     );
 
     band_search u_bs (
         .clk(clk_ref), .rst_n, .start(bs_start), .abort, .clr_ovf(state == 3'd1),
-        .hold(open_loop), .up, .sw, .ss, .pin, .pin_top, .band, .trk, .set(bs_set),
+        .hold(open_loop), .up, .sw, .ss, .pin, .pin_top, .band, .trk, .retry, .set(bs_set),
         .corr(bs_corr), .band_o(bs_band),
-        .word_o(bs_word), .rst(bs_rst), .rel(bs_rel), .done(bs_done), .ovf
+        .word_o(bs_word), .rst(bs_rst), .rel(bs_rel), .done(bs_done), .dead(bs_dead), .ovf
     );
 
     pi_filter u_pi (

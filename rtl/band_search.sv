@@ -45,6 +45,14 @@
 // second one the same way, one at band 127 or 0, after the first lock, or after a preset
 // start): the fine word saturates at an end of the band found.  `hold` (open-loop mode)
 // freezes the search.
+//
+// Retry of a dead start (the sequencer's): `dead` marks the edge where the check at the fast
+// end of band 0 is still slow after every trial was slow, the signature of a ring that never
+// started (its divider gives no feedback edge, so the detector says "late" every cycle;
+// docs/failures/dco-ring-latched-start.md) as well as of a target above the DCO's range.
+// When the sequencer takes a retry at that edge (`retry`: retries left), or at the edge of a
+// preset start's pin at the fast end, ovf is not set: the start runs again from a parked ring,
+// and ovf rises only when the retries are spent.
 module band_search (
     input  logic        clk,        // clk_ref: flops on its falling edge
     input  logic        rst_n,      // asynchronous, active low
@@ -59,6 +67,7 @@ module band_search (
     input  logic        pin_top,    // ... at its slow end (32.0)
     input  logic [6:0]  band,       // the band in use
     input  logic        trk,        // lock_detect: locked once (tracking gear)
+    input  logic        retry,      // the sequencer parks the ring and starts again: no ovf
     output logic        set,        // this edge sets band and word to band_o, word_o
     output logic        corr,       // this edge starts the band correction
     output logic [6:0]  band_o,
@@ -66,6 +75,7 @@ module band_search (
     output logic        rst,        // this edge pulls div_rstb low
     output logic        rel,        // this edge releases div_rstb
     output logic        done,       // this edge releases the divider for the closed loop
+    output logic        dead,       // every trial slow and band 0's fast end still slow
     output logic        ovf
 );
     localparam logic [13:0] WORD_MAX = 14'd8192, WORD_MID = 14'd4096,
@@ -151,6 +161,7 @@ module band_search (
     assign rel    = adv && rph;
     assign rst    = adv && !rph && last;
     assign done   = rel && (step == N_STEP - 4'd1);
+    assign dead   = rst && (step == N_STEP - 4'd2) && low && slow;
     // the correction: allowed after a search (cok), before the first lock, not off either end;
     // a second one only back the other way
     assign corr   = pin && cok && !trk && (!cused || (pin_top != cdir)) &&
@@ -198,7 +209,7 @@ module band_search (
                     step <= step + 4'd1;
                     res  <= res_n;
                     low  <= low_n;
-                    if (ovf_set) ovf <= 1'b1;
+                    if (ovf_set && !retry) ovf <= 1'b1;
                     // the check decided: corrections are allowed
                     if (step == N_STEP - 4'd2) begin
                         cok   <= !ovf_set;
@@ -210,7 +221,7 @@ module band_search (
                 end
             end
             if (pin && !corr) begin
-                ovf <= 1'b1;
+                if (!retry) ovf <= 1'b1;
                 cok <= 1'b0;
             end
         end

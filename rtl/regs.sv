@@ -10,13 +10,15 @@
 //   0x4 BAND     [6:0] band preset                                         reset 0x0040
 //   0x5 FINE     [13:0] fine preset, integer [13:8], fraction [7:0]        reset 0x1000
 //   0x6 STATUS   read: [0] locked, [1] lol, [2] ovf, [3] sat, [6:4] sequencer state,
-//                [7] gear (1 = tracking); write 1 to bit 1 clears lol
+//                [7] gear (1 = tracking), [9:8] retries used by this start; write 1 to
+//                bit 1 clears lol
 //   0x7 TUNE     read: [6:0] band in use; write in open-loop mode: sets the band
 //   0x8 FINEWORD read: [13:0] fine word; write in open-loop mode: sets the fine word
 //   0x9 GAINACQ  acquisition gains: [7:0] KP, [15:8] KI                     reset 0x8060
 //   0xA SCHED    [7:0] B0, [8] off (1: gain scheduling off)                 reset 0x0027
 //   0xB SEARCH   [7:0] W (decisions a comparison looks at most, 0 = 1), [11:8] S (settle
-//                decisions after the divider's release)                     reset 0x0010
+//                decisions after the divider's release), [13:12] R (retries of a dead
+//                start)                                                     reset 0x1010
 // Other addresses read 0 and ignore writes.  Read-only bits read back as listed, unused
 // bits read 0.  The TUNE and FINEWORD writes act in the sequencer and pi_filter (wr_band,
 // wr_word, at the write's own edge); `restart` is registered (the sequencer sees it at the
@@ -35,6 +37,7 @@ module regs (
     input  logic        sat,
     input  logic        trk,
     input  logic [2:0]  state,
+    input  logic [1:0]  tries,
     input  logic [6:0]  band,
     input  logic [13:0] word,
     // fields
@@ -55,6 +58,7 @@ module regs (
     output logic        sched_off,
     output logic [7:0]  sw,
     output logic [3:0]  ss,
+    output logic [1:0]  rmax,
     output logic        clr_lol,    // pulse: STATUS written with bit 1 set
     output logic        wr_band,    // pulse: TUNE written in open-loop mode
     output logic        wr_word     // pulse: FINEWORD written in open-loop mode
@@ -87,6 +91,7 @@ module regs (
             sched_off <= 1'b0;
             ss        <= 4'd0;
             sw        <= 8'd16;
+            rmax      <= 2'd1;
         end else begin
             restart <= reg_we && (reg_addr == A_CTRL) && reg_wdata[3];
             if (reg_we) begin
@@ -99,7 +104,7 @@ module regs (
                     A_FINE:    fine_pre <= reg_wdata[13:0];
                     A_GAINACQ: {kia, kpa} <= reg_wdata;
                     A_SCHED:   {sched_off, b0} <= reg_wdata[8:0];
-                    A_SEARCH:  {ss, sw} <= reg_wdata[11:0];
+                    A_SEARCH:  {rmax, ss, sw} <= reg_wdata[13:0];
                     default: ;
                 endcase
             end
@@ -114,12 +119,12 @@ module regs (
             A_LOCKWIN:  reg_rdata = {m_thr, win};
             A_BAND:     reg_rdata = {9'd0, band_pre};
             A_FINE:     reg_rdata = {2'd0, fine_pre};
-            A_STATUS:   reg_rdata = {8'd0, trk, state, sat, ovf, lol, locked};
+            A_STATUS:   reg_rdata = {6'd0, tries, trk, state, sat, ovf, lol, locked};
             A_TUNE:     reg_rdata = {9'd0, band};
             A_FINEWORD: reg_rdata = {2'd0, word};
             A_GAINACQ:  reg_rdata = {kia, kpa};
             A_SCHED:    reg_rdata = {7'd0, sched_off, b0};
-            A_SEARCH:   reg_rdata = {4'd0, ss, sw};
+            A_SEARCH:   reg_rdata = {2'd0, rmax, ss, sw};
             default:    reg_rdata = 16'd0;
         endcase
     end

@@ -28,10 +28,29 @@
 // Clearing enable returns to IDLE from any state, with en_dco and div_rstb low at once.
 // CTRL.restart (seen one edge after its write, like enable) goes to LOAD from any state:
 // the ring is parked and the start runs again.
+// Retry of a dead start: a ring latched in its common-mode state never starts while en_dco
+// is high (docs/failures/dco-ring-latched-start.md); the divider then gives no feedback edge
+// and the detector says "late" every cycle.  A search start then ends with every trial slow
+// and the check at band 0's fast end still slow (band_search's `dead`); a preset start's
+// integrator runs to the fast end (word 0) and pins there (`pin` with `pin_top` low, before
+// the first lock, the start not a search (`srch` low), ovf not yet set: a start that has
+// ended in ovf, at the slow end say, is not retried).  Either, while fewer than SEARCH.R
+// retries were used (`tries`), is a retry (`retry`, combinational: band_search sets no ovf
+// at that edge):
+//   PARK   : en_dco = 0, div_rstb = 0 from the retry's edge, one cycle; then LOAD, RELEASE
+//            and START as above, the codes loaded again.  The ring is parked for three
+//            reference cycles (en_dco low at the retry's edge, rising three edges later) and
+//            the divider held in reset for two, more than the 1 ns park that the design-time
+//            study found to restart the ring at every corner and band.
+// When the retries are spent the start ends as without them (ovf; lock never claimed).
+// `tries` (STATUS.retries) is cleared by a new start (enable seen in IDLE, CTRL.restart) and
+// counts the retries of this one; a target above the DCO's range gives the same signature
+// and so costs SEARCH.R extra starts before its ovf.  SEARCH.R = 0: no retry, the start of
+// the logic before the retry, edge for edge.
 // Open-loop mode: the filter, lock detection and the search hold; a TUNE write sets the band
 // (wr_band) and a FINEWORD write the fine word (pi_filter), at the write's edge.
 // STATUS.state: 0 idle, 1 load, 2 divider released (DCO parked), 3 DCO started, 4 running,
-// 5 band search.
+// 5 band search, 6 parked for a retry.
 module sequencer (
     input  logic       clk,        // clk_ref: flops on its falling edge
     input  logic       rst_n,      // asynchronous, active low
@@ -48,6 +67,12 @@ module sequencer (
     input  logic       bs_rel,     // band_search releases div_rstb at this edge
     input  logic       bs_done,    // band_search's last release: close the loop
     input  logic       bs_corr,    // band_search's band correction: restart the divider
+    input  logic       bs_dead,    // band_search: every trial slow, band 0's fast end slow
+    input  logic       pin,        // pi_filter: the integrator pinned at an end ...
+    input  logic       pin_top,    // ... at its slow end (32.0); low: at the fast end (0)
+    input  logic       trk,        // lock_detect: locked once since the start
+    input  logic       ovf,        // band_search: this start already ended in ovf
+    input  logic [1:0] rmax,       // SEARCH.R: retries a start may use
     output logic       en_dco,
     output logic       div_rstb,
     output logic [6:0] band,
@@ -55,11 +80,13 @@ module sequencer (
     output logic       abort,      // to band_search: not searching
     output logic       loading,    // IDLE or LOAD: codes from the presets, gear and ovf cleared
     output logic       run,        // loop closed
+    output logic       retry,      // this edge parks the ring and starts again
+    output logic [1:0] tries_o,    // retries used by this start (STATUS readback)
     output logic [2:0] state_o     // for STATUS readback
 );
     typedef enum logic [2:0] {
         S_IDLE = 3'd0, S_LOAD = 3'd1, S_RELEASE = 3'd2, S_START = 3'd3, S_RUN = 3'd4,
-        S_SEARCH = 3'd5
+        S_SEARCH = 3'd5, S_PARK = 3'd6
     } state_t;
 
     localparam logic [6:0] BAND_RST = 7'd64;   // the BAND preset's default
@@ -67,9 +94,16 @@ module sequencer (
 
     state_t state;
     logic   cnt;    // two cycles in START
+    logic   srch;   // this start is a band search (set when the search begins, cleared in LOAD)
+    logic [1:0] tries;
 
     assign loading  = (state == S_IDLE) || (state == S_LOAD);
-    assign abort    = !enable || restart || loading;
+    assign abort    = !enable || restart || loading || (state == S_PARK);
+    // a dead start: the search's signature, or a preset start pinned at the fast end before
+    // any lock and any ovf; a retry while retries are left
+    assign retry    = (bs_dead || (pin && !pin_top && !trk && !srch && !ovf)) &&
+                      (tries < rmax);
+    assign tries_o  = tries;
     assign bs_start = (state == S_START) && cnt && !preset && !abort;
     assign run      = (state == S_RUN) && !open_loop && enable && !restart;
     assign state_o  = state;
@@ -81,6 +115,8 @@ module sequencer (
             en_dco   <= 1'b0;
             div_rstb <= 1'b0;
             band     <= BAND_RST;
+            srch     <= 1'b0;
+            tries    <= 2'd0;
         end else begin
             if (wr_band)                              band <= wdata_band;
             else if (state == S_IDLE || (state == S_LOAD && preset)) band <= band_pre;
@@ -96,10 +132,23 @@ module sequencer (
                 cnt      <= 1'b0;
                 en_dco   <= 1'b0;
                 div_rstb <= 1'b0;
+                tries    <= 2'd0;
+            end else if (retry) begin
+                // park the ring and the divider, then the start again from LOAD
+                state    <= S_PARK;
+                cnt      <= 1'b0;
+                en_dco   <= 1'b0;
+                div_rstb <= 1'b0;
+                tries    <= tries + 2'd1;
             end else begin
                 case (state)
-                    S_IDLE: state <= S_LOAD;
+                    S_IDLE: begin
+                        state <= S_LOAD;
+                        tries <= 2'd0;
+                    end
+                    S_PARK: state <= S_LOAD;
                     S_LOAD: begin
+                        srch     <= 1'b0;
                         // release the divider while the ring is parked
                         state    <= S_RELEASE;
                         div_rstb <= 1'b1;
@@ -118,6 +167,7 @@ module sequencer (
                                 // the search's first trial: divider reset, ring running
                                 state    <= S_SEARCH;
                                 div_rstb <= 1'b0;
+                                srch     <= 1'b1;
                             end
                         end
                     end

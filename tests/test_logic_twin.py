@@ -7,8 +7,10 @@ detector) with fixed seeds, and adding scripted register writes and stretches of
 decisions.  It walks through: band search from enable and lock, a frequency step beyond the
 fine range after lock (the integrator pins: ovf, loss of lock), the sticky lol cleared by a
 write, a restart from the presets, open-loop writes of the band and the fine word, gain and
-scheduling writes, a target below and one above the DCO's range (ovf from the search), and
-random decisions with random writes.  The recorded (up, write) sequence then drives the RTL
+scheduling writes, a target below and one above the DCO's range (ovf from the search),
+random decisions with random writes, and a dead ring (latched: no feedback edge, so up = 1
+every cycle) at a search start and at a preset start, once (one retry, then lock) and for good
+(ovf after SEARCH.R retries).  The recorded (up, write) sequence then drives the RTL
 under Icarus and a fresh twin; every output (en_dco, div_rstb, band, ones of fine, dsm, fc,
 locked, lol, ovf, the sequencer state and the fine word) and reg_rdata at a rotating address
 must agree at every edge.  A tool that is missing fails the test.
@@ -99,11 +101,13 @@ class Plant:
         self.count = 0
         self.rises = []
         self.k = 0
+        self.dead_starts = 0       # starts of the ring that latch (no edge while en_dco is high)
+        self.latched = False
 
     def decide(self):
         t_r = self.k * self.T_REF
         t_f = t_r + self.T_REF / 2
-        if self.running:
+        if self.running and not self.latched:
             while self.next_edge <= t_f:
                 if self.released:
                     self.count += 1
@@ -133,6 +137,8 @@ class Plant:
         if out.en_dco and not self.running:
             self.running, self.period = True, new
             self.next_edge = t_f + 0.5 * new
+            self.latched = self.dead_starts > 0
+            self.dead_starts = max(0, self.dead_starts - 1)
         elif out.en_dco:
             self.next_edge = t_f + (self.next_edge - t_f) * new / self.period
             self.period = new
@@ -211,7 +217,7 @@ def make_stimulus(seed: int = 7):
             if a == 0:
                 d = (d & 0xFFF0) | rng.choice((0x1, 0x3, 0x5, 0x9, 0xD, 0x0, 0x7))
             if a == 0xB:
-                d &= 0x0F1F        # keep windows short so that many searches run
+                d &= 0x3F1F        # keep windows short so that many searches run
             w = (a, d)
         if w is not None:
             twin.write(*w)
@@ -232,6 +238,20 @@ def make_stimulus(seed: int = 7):
             twin.write(*w)
         twin.clock(up)
         stim.append((up, w))
+    # 9. a dead ring (latched: no feedback edge, up = 1 every cycle): a search start dead at
+    #    its first start, then alive (one retry, lock); dead for good with SEARCH.R = 2 (ovf
+    #    after two retries); a preset start dead once (the word pins at 0: one retry, lock);
+    #    a preset start dead for good with R = 1 (ovf after the retry)
+    p = plant_for(47, 17)
+    closed(p, 4, {0: (0x0, 0x0000), 1: (0xB, 0x1010)})      # disabled: the ring parked
+    p.dead_starts = 1
+    closed(p, 900, {0: (0x0, 0x0001)})
+    p.dead_starts = 100
+    closed(p, 600, {0: (0xB, 0x2010), 2: (0x0, 0x0009)})
+    p.dead_starts = 1
+    closed(p, 900, {0: (0xB, 0x1010), 1: (0x4, 47), 2: (0x5, 0x1000), 3: (0x0, 0x000D)})
+    p.dead_starts = 100
+    closed(p, 500, {2: (0x0, 0x000D)})
     return stim
 
 
@@ -293,6 +313,7 @@ def coverage(rows):
         "lol_rises": sum(1 for a, b in zip(lol, lol[1:]) if a == 0 and b == 1),
         "ovf_rises": sum(1 for a, b in zip(ovf, ovf[1:]) if a == 0 and b == 1),
         "corrections": sum(1 for a, b in zip(state, state[1:]) if a == 4 and b == 5),
+        "retries": sum(1 for a, b in zip(state, state[1:]) if a != 6 and b == 6),
         "bands": len(set(col("band"))),
     }
 
@@ -305,6 +326,7 @@ def test_twin_equals_rtl_every_cycle():
     # the stimulus reaches what it is for: searches, locks, a loss of lock and ovf
     assert cov["searches"] >= 4 and cov["locks"] >= 2 and cov["preset_runs"] >= 2, cov
     assert cov["lol_rises"] >= 1 and cov["ovf_rises"] >= 4 and cov["corrections"] >= 2, cov
+    assert cov["retries"] >= 5, cov
     got = rtl_trace(stim)
     for k, (g, w) in enumerate(zip(got, want)):
         if g != w:

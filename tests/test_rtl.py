@@ -4,7 +4,8 @@ every module: pi_filter (gains, scheduling, saturation, the pin flag) and dsm; b
 the run comparison, hold, its cycle count); lock_detect (lock, hysteresis, sticky loss of lock
 cleared by a write, the one-way gear, ovf inhibiting lock); the sequencer (preset start and
 search start in order, restart, open loop, disable); regs (reset values, fields, read-back);
-and the scheduling equation at the top.
+the scheduling equation at the top; and the retry of a dead start (band_search's `dead`; the
+whole logic around a small ideal loop whose ring is dead at its first starts).
 
 Each simulation is an Icarus (iverilog -g2012) run of a small testbench written below; it
 prints one `CHECK <name> pass|FAIL <detail>` line for each check and a `checks = N` line, and
@@ -281,24 +282,25 @@ SEARCH_TB = r"""
 module tb_search;
     logic rst_n;
     logic clk = 1'b0, start = 1'b0, abort = 1'b0, clr_ovf = 1'b0, hold = 1'b0, up = 1'b0;
-    logic pin = 1'b0, pin_top = 1'b0, trk = 1'b0;
+    logic pin = 1'b0, pin_top = 1'b0, trk = 1'b0, retry = 1'b0;
     logic [7:0] sw = 8'd4;
     logic [3:0] ss = 4'd1;
-    wire set, rst, rel, done, ovf, corr;
+    wire set, rst, rel, done, ovf, corr, dead;
     wire [6:0] band_o;
     wire [13:0] word_o;
     logic [6:0]  band_t = 7'd0;
     logic [13:0] word_t = 14'd0;
 """ + CHECK_TASK + r"""
     band_search dut (.clk, .rst_n, .start, .abort, .clr_ovf, .hold, .up, .sw, .ss, .pin,
-                     .pin_top, .band(band_t), .trk, .set, .corr, .band_o, .word_o, .rst, .rel,
-                     .done, .ovf);
+                     .pin_top, .band(band_t), .trk, .retry, .set, .corr, .band_o, .word_o, .rst,
+                     .rel, .done, .dead, .ovf);
 
     always #2000 clk = ~clk;
 
     // the codes band_search drives, and the divider's reset
     logic        rstb_t = 1'b1;
-    int          since_rel = 0;
+    int          since_rel = 0, ndead = 0;
+    always @(negedge clk) if (dead) ndead++;
     always @(negedge clk) begin
         if (set) begin band_t <= band_o; word_t <= word_o; end
         if (rst) rstb_t <= 1'b0;
@@ -493,6 +495,32 @@ module tb_search;
         case_p("second_run_twice_not_more", "0011110", 96, 6);
         ss = 4'd2;
         case_p("settle_skips_two", "1100000", 96, 17);
+        // dead: one edge, the check at band 0's fast end still slow after every trial was
+        // slow (a dead ring, a target above the range); with retry high there, no ovf
+        sw = 8'd4; ss = 4'd1;
+        target = -256; ndead = 0; retry = 1'b1;
+        search(e1, 0, 0);
+        retry = 1'b0;
+        check("dead_at_band0_retry_no_ovf", ndead == 1 && ovf === 1'b0 && band_t == 0 &&
+              word_t == 4096, $sformatf("%0d dead edges, ovf %b", ndead, ovf));
+        clear();
+        target = -256; ndead = 0;
+        search(e1, 0, 0);
+        check("dead_without_retry_ovf", ndead == 1 && ovf === 1'b1, "");
+        clear();
+        target = 3*256 + 128; ndead = 0; retry = 1'b1;
+        search(e1, 0, 0);
+        check("no_dead_inside_band0", ndead == 0 && ovf === 1'b0 && band_t == 0 &&
+              word_t == 2048, "");
+        clear();
+        retry = 1'b0;
+        target = 127*24*256 + 33*256; ndead = 0;    // beyond band 127: ovf, not dead
+        search(e1, 0, 0);
+        check("no_dead_beyond_band127", ndead == 0 && ovf === 1'b1, "");
+        clear();
+        @(posedge clk); #2 pin = 1'b1; retry = 1'b1;  // a pin taken as a retry: no ovf
+        @(posedge clk); #2 pin = 1'b0; retry = 1'b0;
+        check("pin_with_retry_no_ovf", ovf === 1'b0, "");
         $display("checks = %0d", checks);
         $display("fails = %0d", fails);
         $finish;
@@ -573,7 +601,7 @@ module tb_lock;
         // ---- regs: reset values of every address, field masks, read-only and unused ----
         want[0] = 16'h0000; want[1] = 16'h0005; want[2] = 16'h2018; want[3] = 16'h0410;
         want[4] = 16'h0040; want[5] = 16'h1000; want[6] = 16'h0000; want[7] = 16'h0040;
-        want[8] = 16'h1000; want[9] = 16'h8060; want[10] = 16'h0027; want[11] = 16'h0010;
+        want[8] = 16'h1000; want[9] = 16'h8060; want[10] = 16'h0027; want[11] = 16'h1010;
         for (int a = 12; a < 16; a++) want[a] = 16'h0000;
         ok = 1;
         for (int a = 0; a < 16; a++) begin
@@ -584,7 +612,7 @@ module tb_lock;
         end
         check("reg_reset_values", ok == 1, "");
         mask[1] = 16'h003F; mask[2] = 16'hFFFF; mask[3] = 16'hFFFF; mask[4] = 16'h007F;
-        mask[5] = 16'h3FFF; mask[9] = 16'hFFFF; mask[10] = 16'h01FF; mask[11] = 16'h0FFF;
+        mask[5] = 16'h3FFF; mask[9] = 16'hFFFF; mask[10] = 16'h01FF; mask[11] = 16'h3FFF;
         ok = 1;
         for (int a = 1; a < 12; a++) if (a != 6 && a != 7 && a != 8) begin
             wr(a[3:0], 16'hFFFF);
@@ -604,6 +632,9 @@ module tb_lock;
         rd(4'h7, v); rd(4'h8, v2);
         check("reg_fields_and_unused", ok == 1 && v === 16'h0040 && v2 === 16'h1000 &&
               band === 7'd64, "");
+        // SEARCH.R = 0: no retry of a dead start, so the starts below (the pinned preset start,
+        // the all-slow search) end in ovf as without the retry; tb_retry tests the retry
+        wr(4'hB, 16'h0010);
         wr(4'h0, 16'h0008);                      // restart without enable: stays idle
         rd(4'h0, v);
         check("reg_ctrl_restart_reads_0", v === 16'h0000 && st() == 0, "");
@@ -773,6 +804,201 @@ endmodule
 """
 
 
+# ---------------------------------------------------------------------------------------------
+# The retry of a dead start, through asrota_ctrl around a small ideal loop: a DCO of period
+# P = T0 + DB band + DF units (ps; units = ones of fine + dsm), the divide-by-16 whose phase
+# error at the detector starts at DT0 when the divider leaves reset and moves by 16 P - T_ref
+# a reference cycle (wrapped to +-T_ref/2), and a detector with up = (error > 0).  A start
+# whose ring is dead (the first `dead_left` rising edges of en_dco) gives no feedback edge:
+# up = 1 every cycle, as the latched ring does.  Cases: a search start dead once, then alive
+# (locks after one retry); dead for good with SEARCH.R = 2 (ovf after two retries, three
+# starts); a target above the DCO's range with the reset R = 1 (ovf after one retry); a preset
+# start dead once (its word pins at 0: one retry, then lock); a preset start dead for good
+# (ovf after the retry); a pin at the slow end and one after a lock (ovf, no retry); the park's
+# timing; STATUS.retries cleared by a restart.
+RETRY_TB = r"""
+`timescale 1ps/1ps
+module tb_retry;
+    logic rst_n;
+    logic clk_ref = 1'b0, up = 1'b1, reg_we = 1'b0;
+    logic [3:0] reg_addr = 4'h6;
+    logic [15:0] reg_wdata = 16'h0;
+    wire en_dco, div_rstb, dsm, locked, lol, ovf;
+    wire [6:0] band;
+    wire [31:0] fine;
+    wire [5:0] fc;
+    wire [15:0] reg_rdata;
+    int cyc = 0;
+""" + CHECK_TASK + r"""
+    asrota_ctrl dut (.clk_ref, .rst_n, .up, .en_dco, .div_rstb, .band, .fine, .dsm, .fc,
+                     .locked, .lol, .ovf, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
+
+    always #2000 clk_ref = ~clk_ref;
+    always @(negedge clk_ref) cyc <= cyc + 1;
+
+    function automatic int ones(input logic [31:0] v);
+        int n = 0;
+        for (int i = 0; i < 32; i++) n += v[i];
+        return n;
+    endfunction
+
+    // ---- the plant ----
+    // a band is 22.5 fine units, the fine range 32: bands overlap; the whole range (57 ps,
+    // 914 ps of phase a cycle) keeps a trial's phase from aliasing past a whole period
+    real t0 = 250.0 - 47 * 0.45 - 17.5 * 0.02, db = 0.45, df = 0.02, dt = 0.0, p;
+    real dt0 = 3.0;
+    int  c0 = 0, dead_left = 0, starts = 0, nlocked = 0, t_ovf = -1, t_lock = -1, n_park = 0;
+    int  en_low_run = 0, en_low_max = 0, rstb_low_run = 0, rstb_low_park = 0;
+    bit  alive = 1'b0, en_pend = 1'b0, rstb_pend = 1'b0;
+    always @(posedge en_dco) begin
+        starts++;
+        if (dead_left > 0) begin alive = 1'b0; dead_left--; end
+        else alive = 1'b1;
+    end
+    always @(posedge clk_ref) begin              // the detector's decision
+        #1 up = (!en_dco || !alive || !div_rstb) ? 1'b1 : (dt > 0.0);
+    end
+    always @(negedge clk_ref) begin              // the codes of this edge take effect
+        #1;
+        p = t0 + db * band + df * (ones(fine) + dsm);
+        if (!div_rstb || !en_dco) dt = dt0;
+        else begin
+            dt = dt + 16.0 * p - 4000.0;
+            while (dt > 2000.0) dt = dt - 4000.0;
+            while (dt <= -2000.0) dt = dt + 4000.0;
+        end
+        nlocked += locked;
+        if (locked && t_lock < 0) t_lock = cyc;
+        if (ovf && t_ovf < 0) t_ovf = cyc;
+        if (dut.state == 3'd6) n_park++;
+        // the park: the edges en_dco and div_rstb stay low for, counted when they rise again
+        // after a PARK
+        if (dut.state == 3'd6) begin en_pend = 1'b1; rstb_pend = 1'b1; end
+        if (!en_dco) en_low_run++;
+        else begin
+            if (en_pend && en_low_run > 0) begin en_low_max = en_low_run; en_pend = 1'b0; end
+            en_low_run = 0;
+        end
+        if (!div_rstb) rstb_low_run++;
+        else begin
+            if (rstb_pend && rstb_low_run > 0) begin
+                rstb_low_park = rstb_low_run; rstb_pend = 1'b0;
+            end
+            rstb_low_run = 0;
+        end
+    end
+
+    task automatic wr(input logic [3:0] a, input logic [15:0] d);
+        @(posedge clk_ref); #100 reg_addr = a; reg_wdata = d; reg_we = 1'b1;
+        @(posedge clk_ref); #100 reg_we = 1'b0; reg_addr = 4'h6;
+    endtask
+
+    // a start: CTRL written at edge +0 (ring dead for the first `dead` starts); the counts
+    // from there (lock and ovf from +2 on, where the last start's flags are cleared)
+    task automatic start(input logic [15:0] ctrl, input int dead);
+        dead_left = dead; starts = 0; n_park = 0; en_low_max = 0; rstb_low_park = 0;
+        c0 = cyc;
+        wr(4'h0, ctrl);
+        repeat (2) @(posedge clk_ref);
+        nlocked = 0; t_ovf = -1; t_lock = -1;
+    endtask
+
+    // run n edges, stop early once locked for 100 edges
+    task automatic run(input int n);
+        for (int k = 0; k < n; k++) @(posedge clk_ref);
+    endtask
+
+    logic [15:0] v;
+    initial begin
+        rst_n = 1'b0;
+        #500 rst_n = 1'b1;
+        // ---- search start, the ring dead at the first start: one retry, then lock ----
+        start(16'h0001, 1);
+        run(1500);
+        #1 v = reg_rdata;
+        check("search_dead_once_locks", locked === 1'b1 && ovf === 1'b0 && starts == 2 &&
+              n_park == 1 && v[9:8] == 2'd1 && v[2] == 1'b0 && t_lock > 0,
+              $sformatf("starts %0d parks %0d locked %b at edge %0d ovf %b retries %0d", starts,
+                        n_park, locked, t_lock - c0, ovf, v[9:8]));
+        check("park_timing", en_low_max == 3 && rstb_low_park == 2,
+              $sformatf("en_dco low %0d cycles, div_rstb low %0d cycles", en_low_max,
+                        rstb_low_park));
+        // ---- the same with SEARCH.R = 0: no retry, ovf at the first search's end ----
+        wr(4'hB, 16'h0010);
+        start(16'h0009, 1);
+        run(600);
+        #1 v = reg_rdata;
+        check("search_dead_no_retries_ovf", ovf === 1'b1 && nlocked == 0 && starts == 1 &&
+              n_park == 0 && v[9:8] == 2'd0, $sformatf("starts %0d ovf %b", starts, ovf));
+        // ---- dead for good, SEARCH.R = 2: ovf after two retries (three starts) ----
+        wr(4'hB, 16'h2010);
+        start(16'h0009, 100);
+        run(1200);
+        #1 v = reg_rdata;
+        check("search_dead_for_good_ovf_after_retries", ovf === 1'b1 && nlocked == 0 &&
+              starts == 3 && n_park == 2 && v[9:8] == 2'd2 && t_ovf - c0 > 3 * 137,
+              $sformatf("starts %0d parks %0d ovf at edge %0d retries %0d", starts, n_park,
+                        t_ovf - c0, v[9:8]));
+        // ---- a target above the DCO's range (every code slower), R = 1: ovf after the
+        //      retry; a target below it (every code faster): ovf, no retry ----
+        wr(4'hB, 16'h1010);
+        t0 = 250.5;
+        start(16'h0009, 0);
+        run(800);
+        #1 v = reg_rdata;
+        check("target_above_ovf_after_retry", ovf === 1'b1 && nlocked == 0 && starts == 2 &&
+              n_park == 1 && v[9:8] == 2'd1, $sformatf("starts %0d ovf %b", starts, ovf));
+        t0 = 250.0 - 127 * 0.45 - 40.0 * 0.02;
+        start(16'h0009, 0);
+        run(600);
+        #1 v = reg_rdata;
+        check("target_below_ovf_no_retry", ovf === 1'b1 && nlocked == 0 && starts == 1 &&
+              n_park == 0 && v[9:8] == 2'd0 && band === 7'd127,
+              $sformatf("starts %0d ovf %b band %0d", starts, ovf, band));
+        // ---- preset start (band 47, fine 16.0), the ring dead at the first start: the word
+        //      pins at 0, one retry, then lock ----
+        t0 = 250.0 - 47 * 0.45 - 17.5 * 0.02;
+        wr(4'h4, 16'h002F);
+        wr(4'h5, 16'h1000);
+        start(16'h000D, 1);
+        run(1000);
+        #1 v = reg_rdata;
+        check("preset_dead_once_locks", locked === 1'b1 && ovf === 1'b0 && starts == 2 &&
+              n_park == 1 && v[9:8] == 2'd1 && band === 7'd47,
+              $sformatf("starts %0d parks %0d locked %b at edge %0d ovf %b", starts, n_park,
+                        locked, t_lock - c0, ovf));
+        // ---- the ring dies after the lock: the word pins at 0, ovf, no retry ----
+        starts = 0; n_park = 0; t_ovf = -1;
+        alive = 1'b0;
+        run(300);
+        check("no_retry_after_lock", ovf === 1'b1 && locked === 1'b0 && lol === 1'b1 &&
+              starts == 0 && n_park == 0, $sformatf("starts %0d parks %0d", starts, n_park));
+        // ---- a restart clears STATUS.retries ----
+        start(16'h000D, 0);
+        run(2);
+        #1 v = reg_rdata;
+        check("restart_clears_retries", v[9:8] == 2'd0 && starts == 1, $sformatf("%h", v));
+        // ---- preset start dead for good, R = 1: ovf after the retry, never locked ----
+        start(16'h000D, 100);
+        run(400);
+        #1 v = reg_rdata;
+        check("preset_dead_for_good_ovf_after_retry", ovf === 1'b1 && nlocked == 0 &&
+              starts == 2 && n_park == 1 && v[9:8] == 2'd1, $sformatf("starts %0d", starts));
+        // ---- a preset start pinned at the slow end (32.0) is no retry: ovf at once ----
+        t0 = 250.0 - 47 * 0.45 - 60.0 * 0.02;        // needs 60 units in band 47
+        start(16'h000D, 0);
+        run(400);
+        #1 v = reg_rdata;
+        check("preset_pin_slow_end_no_retry", ovf === 1'b1 && starts == 1 && n_park == 0 &&
+              v[9:8] == 2'd0, $sformatf("starts %0d", starts));
+        $display("checks = %0d", checks);
+        $display("fails = %0d", fails);
+        $finish;
+    end
+endmodule
+"""
+
+
 class ToolError(RuntimeError):
     """A tool that is missing or failed."""
 
@@ -822,7 +1048,8 @@ def reset_unknown(broken: bool = False) -> int:
     return _figure(out, "reset_unknown")
 
 
-BENCHES = {"tb_directed": DIRECTED_TB, "tb_search": SEARCH_TB, "tb_lock": LOCK_TB}
+BENCHES = {"tb_directed": DIRECTED_TB, "tb_search": SEARCH_TB, "tb_lock": LOCK_TB,
+           "tb_retry": RETRY_TB}
 
 
 def directed(top: str) -> tuple[int, int, str]:
@@ -863,13 +1090,19 @@ def test_pi_filter_and_dsm():
 
 def test_band_search():
     checks, fails, out = directed("tb_search")
-    assert checks == 32, out
+    assert checks == 37, out
     assert fails == 0, _fails(out)
 
 
 def test_regs_sequencer_lock_gear_ovf():
     checks, fails, out = directed("tb_lock")
     assert checks == 38, out
+    assert fails == 0, _fails(out)
+
+
+def test_retry_of_a_dead_start():
+    checks, fails, out = directed("tb_retry")
+    assert checks == 11, out
     assert fails == 0, _fails(out)
 
 

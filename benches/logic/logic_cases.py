@@ -51,7 +51,8 @@ async def _reset(dut):
 async def _run_case(dut, case: dict) -> dict:
     p = BlockParams.from_dict(case["params"])
     step = tuple(case["step"]) if case["step"] else None
-    plant = logic_loop.Plant(p, int(case["seed"]), float(case["ref_phase_s"]), step)
+    plant = logic_loop.Plant(p, int(case["seed"]), float(case["ref_phase_s"]), step,
+                             dead_starts=int(case.get("dead_starts", 0)))
     writes = {int(c): (int(a), int(d)) for c, a, d in case["writes"]}
     enable = [c for c, (a, d) in writes.items() if a == logic_loop.A_CTRL and d & 1]
     if len(enable) != 1:

@@ -8,7 +8,9 @@ t_f = t_r + T_ref/2:
             units, dsm) + period_offset (a frequency step of the case), w ~ N(0, sigma_T); a
             code change at t_f keeps the phase (the running period's rest is stretched by
             T_new / T_old); en_dco low parks the ring, en_dco rising starts it with its first
-            edge at t_f + start delay + ref_phase + T/2 (model.divider).
+            edge at t_f + start delay + ref_phase + T/2 (model.divider); the first
+            `dead_starts` starts latch (the ring's common-mode state,
+            docs/failures/dco-ring-latched-start.md): no edge until en_dco falls again.
   divider   counts DCO rising edges after div_rstb rose; fb rises at the 8th, 24th, ... edge
             (model.divider.is_rise) plus div_delay; div_rstb low holds fb low.
   detector  dt = t_fb - t_r for the feedback rising edge nearest t_r within half a reference
@@ -49,6 +51,8 @@ OFFRANGE_MARGIN = 0.05               # the off-range tables miss 4.0 GHz by 5 % 
 BAND_PRESETS = (0, 64, 127)          # BAND preset before enable (both ends and the middle)
 REF_PHASES = (0.0, 1.3e-9, 2.6e-9)   # reference phase at the start (model.loop's ref_phase_s)
 ENABLE_CYCLE = 1                     # the BAND write at cycle 0, CTRL.enable at cycle 1
+DEADSTART_CYCLES = 1200              # the dead-start case: a dead first start, then the retry
+DEADSTART_SEED = 101                 # apart from the seeds of cases() (1 up)
 
 
 class CaseError(ValueError):
@@ -130,6 +134,20 @@ def cases(tables: dict) -> list[dict]:
     return out
 
 
+def deadstart_cases(tables: dict) -> list[dict]:
+    """The dead-start case (outside the figures: benches/logic.py prints a note): the typical
+    table (or the first one), band search from enable at BAND preset 64, the ring latched at
+    its first start and alive from the second, which the logic's retry (SEARCH.R, reset 1)
+    must reach."""
+    if not tables:
+        raise CaseError("no tables")
+    base = tables.get("tt_0p70_25c") or next(iter(tables.values()))
+    return [{"name": "deadstart_search", "kind": "deadstart", "params": base.to_dict(),
+             "cycles": DEADSTART_CYCLES, "seed": DEADSTART_SEED, "ref_phase_s": REF_PHASES[1],
+             "writes": [[0, A_BAND, 64], [ENABLE_CYCLE, A_CTRL, CTRL_ENABLE]], "step": None,
+             "dead_starts": 1}]
+
+
 # ---- the plant -------------------------------------------------------------------------------
 @dataclass
 class Plant:
@@ -148,6 +166,8 @@ class Plant:
     prev_up: int | None = None
     last_dt: float = math.nan
     t_f: float = 0.0
+    dead_starts: int = 0                 # starts of the ring that latch (no edge)
+    latched: bool = False
 
     def __post_init__(self):
         kids = np.random.default_rng(self.seed).spawn(3)
@@ -170,7 +190,7 @@ class Plant:
         p = self.p
         t_r = self.t_rise()
         t_f = self.t_f = t_r + p.t_ref_s / 2
-        if self.running:
+        if self.running and not self.latched:
             while self.next_edge <= t_f:
                 if self.released:
                     self.count += 1
@@ -211,6 +231,8 @@ class Plant:
             self.running, self.period = True, new
             self.next_edge = (t_f + p.dco_start_delay_s + self.ref_phase_s
                               + divider.first_edge_after_start_s(new))
+            self.latched = self.dead_starts > 0
+            self.dead_starts = max(0, self.dead_starts - 1)
         elif en_dco:
             self.next_edge = t_f + (self.next_edge - t_f) * new / self.period
             self.period = new

@@ -8,7 +8,7 @@ programming interface; the gains and their scheduling are in docs/loop_gains.md.
 | module | file | what it does |
 |---|---|---|
 | `regs` | rtl/regs.sv | the register block (12 registers) |
-| `sequencer` | rtl/sequencer.sv | start-up: presets or search start, divider released while the ring is parked, ring started one edge later, band search, closed loop; restart, open loop, disable |
+| `sequencer` | rtl/sequencer.sv | start-up: presets or search start, divider released while the ring is parked, ring started one edge later, band search, closed loop; retry of a dead start; restart, open loop, disable |
 | `band_search` | rtl/band_search.sv | binary search of the band with the detector as frequency comparator after an aligned restart of the divider, half-band check, one closed-loop band correction, the ovf flag |
 | `pi_filter` | rtl/pi_filter.sv | proportional-integral filter on the detector's decision, gains scheduled by band, saturation, the "pinned" flag |
 | `dsm` | rtl/dsm.sv | thermometer of the fine word and first-order delta-sigma of its fraction |
@@ -50,7 +50,38 @@ dissertation's Eq. 4.28).  Two things shape the comparison:
 
 ovf (STATUS bit 2) rises when the search runs off band 0 or band 127, or when the integrator
 pins at an end of the fine range and no correction is left; while it is set, lock is never
-claimed.
+claimed.  Off band 0 and a preset start's pin at word 0 raise it only after the retries
+(below).
+
+## Retry of a dead start
+
+The ring can latch in its common-mode state, p(k) = p(k + 4), and it then stays there while
+en_dco is high, at every corner and band (docs/failures/dco-ring-latched-start.md); parking it
+(en_dco low, 1 ns or more) and starting it again always started it in that study.  The logic
+sees only `up`: a latched ring gives no feedback edge, fb stays low and the detector says
+"late" every cycle.  That shows as
+
+* a search start whose every trial is slow and whose check at band 0's fast end (word 0) is
+  still slow (band_search's `dead`), or
+* a preset start whose integrator runs to the fast end (word 0) and pins there (16 clamped
+  updates), before the first lock and before any ovf.
+
+Each of these, while fewer than SEARCH.R (reset 1, 0 to 3) retries were used, is a retry: the
+sequencer sets no ovf, drops en_dco and div_rstb at that edge, parks one edge (STATUS.state 6)
+and runs the start again from LOAD: the codes loaded again, div_rstb up with the ring parked,
+en_dco one edge later, so the ring is parked for three reference cycles (12 ns) and the
+divider held in reset for two.  STATUS.retries (bits 9:8) counts the retries of this start; a
+new start (enable, CTRL.restart) clears it.  When the retries are spent the start ends as it
+did before: ovf, lock never claimed.  A target above the DCO's range gives the same signature
+as a dead ring and costs R more starts (some 140 edges each for a search) before its ovf; a
+target below it sets ovf at once; a pin at the slow end (32.0), a pin after a lock and the
+band corrections are as before.  With SEARCH.R = 0 the logic is edge for edge the one without
+the retry; the transistor loop bench's preset start never pins at word 0 and is the same
+with the reset R = 1.
+
+Not covered: a ring that latches while it runs (after a lock the pin at word 0 still raises
+ovf, with no retry; the design-time study found no disturbance that reaches the latched state
+from a running ring), and a dead ring in open-loop mode (nothing runs there).
 
 ## Lock, loss of lock and the gear
 
@@ -72,12 +103,14 @@ after lock keeps its lock flag until the fine word pins (which raises ovf and lo
 
 model/logic_twin.py (`AsrotaLogic`) is the same algorithm in Python, bit for bit at the outputs
 each falling edge; the model's loop (model/loop.py) runs it.  tests/test_logic_twin.py drives the
-RTL under Icarus and the twin with 5913 cycles of one stimulus (the twin closed around an
+RTL under Icarus and the twin with 8817 cycles of one stimulus (the twin closed around an
 ideal loop, fixed seed: search and lock, a frequency step and loss of lock, a pinned preset
 start, open-loop writes, both off-range searches, two band corrections and the ovf after them,
-random writes and runs of
-random decisions) and compares every output and reg_rdata at every edge; changing one
-threshold of the comparison in the twin gives 973 to 3721 mismatching edges.
+random writes and runs of random decisions, and a dead ring: a search start and a preset start
+dead once, then alive and locked after a retry, and dead for good, ovf after two retries and
+after one) and compares every output and reg_rdata at every edge; changing one threshold of
+the comparison in the twin (l2 > 2 l1 to l2 >= 2 l1, l2 > l1 or l2 > 3 l1) gives 2092 to 6147
+mismatching edges, and a reset SEARCH.R of 2 in the twin alone 104 (run of 2026-12-19).
 
 ## The logic bench (`logic`)
 
@@ -87,6 +120,14 @@ model.detector.decide; benches/logic/logic_loop.py), one reference cycle at a ti
 block tables of all three corners from tests/cases/blocks_<corner>.json (the model bench's
 measurement; the bench fails with every figure printed as failed while they are missing).
 Cases and figures: its docstring.  Outside signoff: `python3 benches/logic.py [--tables DIR]`.
+The plant can latch the ring at its first starts (no feedback edge until en_dco falls): the
+dead-start case (typical table, search from enable, the first start latched) is outside the
+figures and prints a note.  Run of 2026-12-19 14:13 (`--tables tests/cases`, the model bench's
+tables there at the time, 11 s, model and logic): `deadstart_search: 2 starts, lock 1.316 us,
+ovf 0`; the four figures lock_us 1.096 (ss), offrange_flag 1, unlock_flag 1, reset_unknown 0;
+every lock case and the unlock case started once (no retry), so their traces are those of the
+logic without the retry; offrange_above (every code faster) started once, offrange_below (every
+code slower: the target above the range) twice, ovf at the end of the second search.
 
 Run of 2026-12-19 13:30 (design run, `--tables build/logic/tables`, 11 s on one core; the
 tables were not the model bench's: tt and ss from the model's typed-in test parameters

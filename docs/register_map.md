@@ -21,10 +21,11 @@ Unused bits read 0 and ignore writes; addresses 0xC to 0xF read 0 and ignore wri
 | 0x5 | FINE | rw | [13:8] integer, [7:0] fraction | 0x1000 (16.0 units) | fine word of a preset start and in idle, in 1/256 unit; values above 32.0 load 32.0 |
 | 0x6 | STATUS | r, w1c | [0] locked | 0 | lock flag (lock detection, below) |
 | | | | [1] lol | 0 | loss of lock, sticky; writing 1 to this bit clears it |
-| | | | [2] ovf | 0 | the target lies beyond the DCO's range: the band search ran off band 0 or band 127, or the fine word saturated in its band; sticky until a new start; while set, lock is never claimed |
+| | | | [2] ovf | 0 | the target lies beyond the DCO's range: the band search ran off band 0 or band 127, or the fine word saturated in its band (off band 0's fast end, and a preset start's word pinned at 0, only once SEARCH.R retries are spent: below); sticky until a new start; while set, lock is never claimed |
 | | | | [3] sat | 0 | the last filter update clamped the word or the integrator at 0 or 32.0 |
-| | | | [6:4] state | 0 | sequencer state: 0 idle, 1 load, 2 divider released (DCO parked), 3 DCO started, 4 loop running, 5 band search |
+| | | | [6:4] state | 0 | sequencer state: 0 idle, 1 load, 2 divider released (DCO parked), 3 DCO started, 4 loop running, 5 band search, 6 parked for a retry |
 | | | | [7] gear | 0 | 1: tracking gains (GAIN), from the first lock until a new start; 0: acquisition gains (GAINACQ) |
+| | | | [9:8] retries | 0 | retries of a dead start used by this start (below); cleared by a new start (enable, CTRL.restart) |
 | 0x7 | TUNE | r, w (open loop) | [6:0] band | 64 | coarse band in use (`band[6:0]`); a write in open-loop mode sets it |
 | 0x8 | FINEWORD | r, w (open loop) | [13:0] word | 0x1000 | current fine word (integer [13:8], fraction [7:0]); a write in open-loop mode sets it (values above 32.0 give 32.0) |
 | 0x9 | GAINACQ | rw | [7:0] KP | 96 | acquisition proportional gain (until the first lock), as GAIN.KP; 96 is 4.03 units at band 47 |
@@ -33,6 +34,7 @@ Unused bits read 0 and ignore writes; addresses 0xC to 0xF read 0 and ignore wri
 | | | | [8] off | 0 | 1: scheduling off, F = 128 (KP then in 1/16 unit, KI in 1/256 unit) |
 | 0xB | SEARCH | rw | [7:0] W | 16 | band search: decisions a comparison looks at, at most (0 means 1) |
 | | | | [11:8] S | 0 | band search: settle decisions skipped after each restart of the divider (S > 0 shortens the first run that the comparison weighs: keep 0 unless the DCO needs time to settle after a band change) |
+| | | | [13:12] R | 1 | retries of a dead start (0 to 3): a start that finds the DCO dead or off its range parks the ring and runs again up to R times before ovf (below); 0: no retry |
 
 Reset values of the whole registers (reg_rdata after reset):
 
@@ -49,7 +51,7 @@ Reset values of the whole registers (reg_rdata after reset):
 | FINEWORD | 0x1000 |
 | GAINACQ | 0x8060 |
 | SCHED | 0x0027 |
-| SEARCH | 0x0010 |
+| SEARCH | 0x1010 |
 
 ## Fine word, gains and their sign
 
@@ -110,7 +112,8 @@ long as the first (the first was the start offset), else the first run's.  It en
 second change of the decision or after W decisions.  Trials 64, then 32 or 96, ... (7 bits);
 then a half-band check at the slow end of the band found (word 32.0): still fast, the next
 band with the fine word at 8.0, else the band found with the word at 24.0.  When every trial
-was slow the check is band 0 at its fast end (word 0): still slow, ovf; else band 0, word 8.0.
+was slow the check is band 0 at its fast end (word 0): still slow, a retry of the start while
+SEARCH.R allows one (below), else ovf; else band 0, word 8.0.
 At band 127 a check still fast sets ovf.  The last restart (at the band and word found) closes
 the loop.  With the defaults the search takes at most 8 (1 + S + W) + 1 = 137 edges, less when
 the comparisons end early at large frequency errors.
@@ -126,8 +129,31 @@ one the wrong way); there is no third.
 
 ovf is also set by a clamp of 16 updates in a row that is not corrected: a third one, a second
 one the same way, one at band 127 or 0, one after the first lock, or one after a preset start
-(the fine word saturates at an end of the band found).  Once set, ovf stays until a new start
+(the fine word saturates at an end of the band found; a preset start's clamp at 0 before any
+lock is first a retry, below).  Once set, ovf stays until a new start
 and lock is never claimed: `locked` stays 0 (a lock that was set is lost, and lol is set).
+
+## Retry of a dead start
+
+A ring latched in its common-mode state never starts while `en_dco` is high
+(docs/failures/dco-ring-latched-start.md): the divider gives no feedback edge, the detector
+says "late" (`up` = 1) at every reference edge.  A search start then ends with every trial
+slow and the check at band 0's fast end still slow; a preset start's integrator runs to the
+fast end (word 0) and clamps there for 16 updates.  Either, when it would set ovf and fewer
+than SEARCH.R retries were used (the preset start's clamp only before the first lock and
+before any ovf), is a retry instead: at that edge `en_dco` and `div_rstb` fall, STATUS.state
+reads 6 (parked) for one edge and STATUS.retries counts one more, and the start runs again
+from load (+1 of the start-up table, counted from the retry's edge): codes loaded, `div_rstb`
+rises at +2 with the ring parked, `en_dco` at +3.  The ring is parked for three reference
+cycles and the divider held in reset for two (the study found 1 ns of park enough at every
+corner and band).  When the retries are spent the start ends as it did before: ovf, lock never
+claimed.  No ovf is set at a retry's edge; ovf and the gear are cleared at its load.
+
+A target above the DCO's range (faster than band 0 at word 0) gives the same signature as a
+dead ring, so it costs R more searches (with the defaults 137 edges and a few more each) before
+ovf; a target below the range (slower than band 127) sets ovf at the first search.  With
+SEARCH.R = 0 the logic starts edge for edge as it did without the retry.  A preset start that
+never pins at word 0 (the transistor loop bench's) is not changed by it.
 
 ## Lock detection
 
