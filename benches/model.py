@@ -184,9 +184,14 @@ def model_figures(params) -> dict:
     except ImportError as why:
         spice.note(f"model/figures.py can't be imported ({why}): the model's figures fail")
         return {k: None for k in ("lock_us", "bandwidth_mhz", "jitter_rms_ps")}
+    # the tracking gains the transistor loop runs at (benches/loop.py), written to GAIN in the
+    # model's locked runs; lock_us runs the logic's own start (search, acquisition gains)
+    import loop
+    gains = {"lock_us": {}, "bandwidth_mhz": {"kp_reg": loop.KP, "ki_reg": loop.KI},
+             "jitter_rms_ps": {"kp_reg": loop.KP, "ki_reg": loop.KI}}
     for name in ("lock_us", "bandwidth_mhz", "jitter_rms_ps"):
         try:
-            out[name] = float(getattr(mf, name)(params))
+            out[name] = float(getattr(mf, name)(params, **gains[name]))
         except Exception as why:       # noqa: BLE001 - any failure of the model is a failed figure
             spice.note(f"model figure {name}: {type(why).__name__}: {str(why)[:160]}")
             out[name] = None

@@ -181,16 +181,18 @@ def linearise(p: BlockParams, trace, skip_cycles: int) -> Linearised:
 
 def bandwidth_mhz(p: BlockParams, logic_factory=None, sigma_e_s: float | None = None,
                   kp_units: float | None = None, ki_units: float | None = None,
-                  n_cycles: int = 6000, skip_cycles: int = 2000, seed: int = 1) -> float:
+                  n_cycles: int = 6000, skip_cycles: int = 2000, seed: int = 1,
+                  kp_reg: int | None = None, ki_reg: int | None = None) -> float:
     """Closed-loop jitter-transfer bandwidth: the -3 dB frequency of |H(f)| = |L / (1 + L)| of
     the linearised loop (model.linear.bandwidth_hz), L = Kbb C G, with the detector's gain
     Kbb = sqrt(2/pi) / sqrt(sigma_e^2 + det_window^2) linearised at sigma_e, the rms of the
     simulated detector input error of a locked run with every noise source on (locked_trace,
     cycles skip_cycles..n_cycles, seed), and the loop gains Kp, Ki that run ran at
     (loop_gains).  Any of sigma_e_s, kp_units, ki_units given is used instead of the run's
-    (with all three given no run is made).  In MHz."""
+    (with all three given no run is made).  kp_reg and ki_reg, when given, are the GAIN
+    register's tracking gains of the run (else the logic's reset gains).  In MHz."""
     if sigma_e_s is None or kp_units is None or ki_units is None:
-        tr = locked_trace(p, logic_factory, n_cycles, seed, True)
+        tr = locked_trace(p, logic_factory, n_cycles, seed, True, kp_reg=kp_reg, ki_reg=ki_reg)
         lin = linearise(p, tr, skip_cycles)
         sigma_e_s = lin.sigma_e_s if sigma_e_s is None else sigma_e_s
         kp_units = lin.kp_units if kp_units is None else kp_units
@@ -248,7 +250,8 @@ def tie_s(edges_s, t_out_s: float) -> np.ndarray:
 
 def jitter_breakdown(p: BlockParams, logic_factory=None, n_cycles: int = 2 ** 17,
                      skip_cycles: int = 2000, seed: int = 1, f_lo_hz: float = 1e4,
-                     f_hi_hz: float = 125e6, nperseg: int = 2 ** 20) -> JitterEstimate:
+                     f_hi_hz: float = 125e6, nperseg: int = 2 ** 20,
+                     kp_reg: int | None = None, ki_reg: int | None = None) -> JitterEstimate:
     """Integrated jitter of the 4 GHz output from f_lo to f_hi, an estimate from simulated
     noise (model):
       run      a locked run (locked_trace) with every noise source on (DCO white and flicker,
@@ -259,8 +262,9 @@ def jitter_breakdown(p: BlockParams, logic_factory=None, n_cycles: int = 2 ** 17
       sources  the linearised loop (model.linear.output_psds) with Kbb and the gains of the
                run itself (linearise, as in bandwidth_mhz): each source's integral alone, and
                their sum, which holds no limit cycle and is a check of the run.
+    kp_reg and ki_reg, when given, are the GAIN register's tracking gains of the run.
     """
-    tr = locked_trace(p, logic_factory, n_cycles, seed, True, True)
+    tr = locked_trace(p, logic_factory, n_cycles, seed, True, True, kp_reg=kp_reg, ki_reg=ki_reg)
     lin = linearise(p, tr, skip_cycles)
     edges = tr.edges_s[tr.edges_s >= tr.t_ref_s[skip_cycles]]
     x = tie_s(edges, p.t_out_s)
