@@ -20,7 +20,8 @@ The RTL (cocotb, benches/logic/logic_cases.py) takes up at t_f and gives the cod
 
 Figures (benches/logic.py prints them):
   lock_us        the worst, over the lock cases, of the time from the falling edge that writes
-                 CTRL.enable to the first edge from which `locked` stays 1 to the run's end
+                 CTRL.enable to the first edge from which `locked` stays 1 and the detector's
+                 input time error stays within +-20 ps to the run's end
   offrange_flag  1 when in both off-range cases ovf rises and `locked` is never 1, else 0
   unlock_flag    1 when, in the unlock case, the loop was locked before the frequency step,
                  lol was 0 before it and lol rises after it, else 0
@@ -242,18 +243,30 @@ class Plant:
 
 
 # ---- figures ---------------------------------------------------------------------------------
-def lock_cycle(locked) -> int | None:
-    """The first cycle from which `locked` stays 1 to the end (None: 0 at the end)."""
+LOCK_WINDOW_PS = 20.0    # the lock rows' window on the detector's input time error
+
+
+def lock_cycle(locked, dt_ps=None) -> int | None:
+    """The first cycle from which `locked` stays 1 to the end and, when dt_ps (the detector's
+    input time error each cycle, ps, None where no feedback edge came) is given, the error
+    stays within +-LOCK_WINDOW_PS too: a lock flag raised by the transitions of a loop that
+    slips cycles (a beat) does not count (None: not locked at the end)."""
     v = np.asarray(locked, int)
-    if v.size == 0 or v[-1] != 1:
+    ok = v == 1
+    if dt_ps is not None:
+        if len(dt_ps) != v.size:
+            raise CaseError("lock flags and errors must be given for the same cycles")
+        ok &= np.array([d is not None and abs(d) <= LOCK_WINDOW_PS for d in dt_ps], bool)
+    if v.size == 0 or not ok[-1]:
         return None
-    low = np.nonzero(v == 0)[0]
+    low = np.nonzero(~ok)[0]
     return int(low[-1] + 1) if low.size else 0
 
 
 def lock_us(result: dict, t_ref_s: float = 4e-9) -> float | None:
-    """Time from the enable write's edge to lock_cycle, in us (None: not locked at the end)."""
-    c = lock_cycle(result["locked"])
+    """Time from the enable write's edge to lock_cycle (flag and error), in us (None: not
+    locked at the end)."""
+    c = lock_cycle(result["locked"], result["dt_ps"])
     if c is None:
         return None
     return (c - result["enable_cycle"]) * t_ref_s * 1e6

@@ -34,10 +34,11 @@ def table(band=47, fine=17.0, kband_mhz=43.0, kfine_mhz=1.89, corner="tt_0p70_25
                        dco_flicker_corner_hz=0.0)
 
 
-def result(kind, locked, lol=None, ovf=None, name="x", enable=1, step=None):
+def result(kind, locked, lol=None, ovf=None, name="x", enable=1, step=None, dt=None):
     n = len(locked)
     return {"name": name, "kind": kind, "locked": locked, "lol": lol or [0] * n,
-            "ovf": ovf or [0] * n, "enable_cycle": enable, "step": step}
+            "ovf": ovf or [0] * n, "enable_cycle": enable, "step": step,
+            "dt_ps": dt if dt is not None else [1.0] * n}
 
 
 def test_lock_cycle_known_answers():
@@ -48,6 +49,18 @@ def test_lock_cycle_known_answers():
     assert ll.lock_cycle([]) is None
     # 251 cycles after the enable edge at cycle 1: 251 x 4 ns
     assert ll.lock_us(result("lock", [0] * 252 + [1] * 10)) == pytest.approx(1.004)
+
+
+def test_lock_cycle_needs_the_error_within_20_ps():
+    flags = [0, 1, 1, 1, 1, 1]
+    assert ll.lock_cycle(flags, [50, 1, 2, -3, 1, 0]) == 1
+    assert ll.lock_cycle(flags, [50, 1, 25, -3, 1, 0]) == 3       # 25 ps: too far
+    assert ll.lock_cycle(flags, [50, 1, 2, -25, 1, 0]) == 4       # either sign
+    assert ll.lock_cycle(flags, [50, 1, 2, 19.9, -19.9, 0]) == 1
+    assert ll.lock_cycle(flags, [50, 1, 2, 3, 1, None]) is None   # no feedback edge at the end
+    assert ll.lock_cycle(flags, [50, 1, 2, 3, 1, 40]) is None     # a beat keeps the flag up
+    with pytest.raises(ll.CaseError):
+        ll.lock_cycle(flags, [1, 2])
 
 
 def test_worst_lock_in_both_orders():
