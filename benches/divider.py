@@ -19,16 +19,15 @@ Figures (benches/divider_measure.py):
                     the shorter of the two periods either side of it, worst over all changes
 
 Time step: at most 5 ps (50 steps a 4 GHz DCO cycle), trap integration.
-DCO codes: benches/presets.toml's [CORNER] band and fine when that file exists; otherwise the
-fallback below, the DCO bench's lock_band and lock_fine at the typical corner (its run of the
-DCO first cut), and the DCO period is measured in the same run either way.
+DCO codes: the band and fine code nearest 4.0 GHz at this corner, found by the bench's own
+short runs (asrota_bench.blocks.find_codes, the model bench's code search; a code it can't
+find fails the bench); the DCO period is measured in the same run as the ratios.
 """
 from __future__ import annotations
 
 import os
 import sys
 import time
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -50,17 +49,12 @@ T_RST_LATENCY = 1.5e-9   # allowance for the first clk_fab rising edge after rel
 T_MAX = 5e-12            # time step limit: 50 steps a 250 ps DCO cycle
 C_LOAD = 10e-15          # clk_fab outbuf load (stated)
 C_4G = 5e-15             # clk_4g outbuf load on q0, as in the DCO bench
-FALLBACK_CODES = {"band": 52, "fine": 13}   # DCO bench lock_band / lock_fine, typical corner
-
-
 def codes() -> dict:
-    path = ROOT / "benches" / "presets.toml"
-    if path.exists():
-        table = tomllib.loads(path.read_text())
-        entry = table.get(spice.corner()["name"], table)
-        if "band" in entry and "fine" in entry:
-            return {"band": int(entry["band"]), "fine": int(entry["fine"]), "source": path.name}
-    return {**FALLBACK_CODES, "source": "fallback"}
+    """The band and fine code nearest 4.0 GHz at this corner, by the bench's own runs."""
+    from asrota_bench import blocks
+    found, _ = blocks.find_codes(4.0e9, name="divider_codes")
+    return {"band": int(found.band), "fine": int(found.fine),
+            "source": f"found at this corner, {found.freq / 1e9:.4f} GHz"}
 
 
 N_CHAINS = 4
@@ -206,7 +200,11 @@ def run_chain(idx, chain, dco, t_dco):
 
 def main() -> int:
     vdd = float(spice.corner()["vdd"])
-    dco = codes()
+    try:
+        dco = codes()
+    except (spice.SimError, measure.MeasureError) as error:
+        spice.fail(f"DCO codes: {error}")
+        return 1
     spice.note(f"DCO codes band {dco['band']} fine {dco['fine']} ({dco['source']}); "
                f"time step at most {T_MAX * 1e12:.0f} ps")
     try:
