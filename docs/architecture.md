@@ -13,14 +13,17 @@ targets; the measured ones are in the datasheet, each with the run that made it.
 - Tuning word: proportional-integral filter on the decision, fine word in fine LSBs with 8
   fraction bits; integer part to the thermometer `fine[31:0]`, fraction to a first-order
   delta-sigma modulator whose carry drives one extra fine unit `dsm`.
-- Fine step target: about 0.1 ps of DCO period per fine unit (about 1.6 MHz at 4 GHz), so that
-  a proportional kick of one fine unit moves the detector phase by about 1.6 ps per reference
-  cycle (16 DCO periods) and the locked limit cycle stays near 4 to 5 ps peak to peak
-  (behavioural loop, `make behav`), inside the specification's 8 ps.
-  Default gains: Kp = 1 fine unit, Ki = 1/16 fine unit per reference cycle.
+- Fine step: 0.17 / 0.27 / 0.10 ps of DCO period per fine unit at the lock band at tt / ss /
+  ff (2.8 / 4.1 / 1.7 MHz at 4 GHz; docs/dco.md), the fine span two band steps.  The filter's
+  gains are scheduled by band (kick and step times band + B0, docs/loop_gains.md) so that the
+  kick's frequency step holds over the corners; acquisition gains until the first lock,
+  tracking gains after it (one way).  Register defaults and the gains the transistor loop
+  bench writes: docs/register_map.md and benches/loop.py.
 
 ## Widths
-- `NB = 7`: coarse band, binary weighted, on every ring node (128 bands).
+- `NB = 7`: coarse band on every ring node (128 bands): bits 0 to 3 binary, bits 4 to 6
+  slightly under binary, so that every code step is a step down in frequency of 0 to 1.3
+  band steps at every corner (docs/dco.md).
 - `NF = 32`: fine thermometer units, one unit per node in turn: `fine[i]` loads ring node
   `p(i mod 8)`, as its unit number `i div 8` (0..3) on that node. A unit on one node moves the
   period about an eighth as much as the same unit on every node.
