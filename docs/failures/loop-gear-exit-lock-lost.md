@@ -33,3 +33,7 @@ Fix: not made yet; this start was not adopted (benches/presets.toml and benches/
 the DCO bench's lock fine code plus three units, with which tt and ss lock).  Next: leave the
 acquisition gear once (a tracking state that only a new run clears), or step the gains down
 in two stages, and judge the lock flag in the tracking gear; then both starts at every corner.
+
+Fix, later (2026-12-19): the gear is now one way in the logic (rtl/lock_detect.sv and
+docs/logic.md): acquisition gains until the first lock, tracking gains after it until a new
+start, whatever the lock flag does (docs/failures/rtl-gear-one-way.md).
