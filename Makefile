@@ -6,13 +6,17 @@ CORNER ?= tt_0p70_25c
 CONFIG := signoff/asrota.toml
 PYTHON ?= python3
 
-.PHONY: help build test loop dco divider signoff sweeps plots clean
+.PHONY: help build test loop dco divider model power logic model-plots signoff sweeps plots clean
 help:
 	@echo "make build     build everything from source (the logic's Verilator model for d_cosim)"
 	@echo "make test      the tests (pytest, RTL lint and reset test)"
 	@echo "make loop      main job: the closed transistor loop at CORNER, and the lock-transient plot"
 	@echo "make dco       the DCO bench at CORNER (band table, gains, phase spacing)"
 	@echo "make divider   the phase-divider bench at CORNER"
+	@echo "make model     the model bench at CORNER (block runs, then the model's figures)"
+	@echo "make power     the power bench at typical"
+	@echo "make logic     the logic bench (cocotb around the model, Icarus reset test)"
+	@echo "make model-plots  the model's phase-noise and lock plots from tests/cases"
 	@echo "make signoff   the whole sign-off run (every bench at every corner)"
 	@echo "make behav     the behavioural loop (ideal DCO, detector and divider around the RTL)"
 	@echo "make plots     the committed PNG plots from the last bench runs"
@@ -37,9 +41,21 @@ dco:
 divider:
 	signoff sim $(CONFIG) divider --corner $(CORNER)
 
-# -j 9: every bench at every corner at once, as .ci/run does (docs/failures/ci-over-time.md)
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+power:
+	signoff sim $(CONFIG) power --corner tt_0p70_25c
+
+logic: build
+	signoff sim $(CONFIG) logic
+
+model-plots:
+	$(PYTHON) -m model.plots --noise-params tests/cases/blocks_ss_0p665_100c.json --lock-params tests/cases/blocks_tt_0p70_25c.json
+
+# -j 16: every bench run at once, as .ci/run does (docs/failures/ci-over-time.md)
 signoff: build
-	signoff run -j 9 $(CONFIG)
+	signoff run -j 16 $(CONFIG)
 
 clean:
 	rm -rf build _obj_dir
