@@ -4,7 +4,8 @@ ratio change marked.  Reads loop_trace.csv from the run folder (benches/loop.py 
 
     python3 benches/plot_loop.py RUN_FOLDER [OUT.png]
 
-The plot is from the transistor loop (schematic with estimated wire loads), noiseless.
+The plot is from the transistor loop (schematic with estimated wire loads), noiseless; it
+marks the reference step, the fabric ratio change written and the lock flag's last rise.
 """
 import csv
 import sys
@@ -22,13 +23,19 @@ def main() -> None:
     out = Path(sys.argv[2]) if len(sys.argv) > 2 else Path(__file__).resolve().parents[1] / "docs" / "plots" / "lock_transient.png"
     if not trace.exists():
         sys.exit(f"plot_loop: {trace} is missing; run the loop bench first")
-    t, err, lock, units, change = [], [], [], [], None
+    t, err, lock, units, change, step = [], [], [], [], None, None
     with open(trace) as f:
         for row in csv.reader(f):
             if not row or row[0] == "t_ref_ns":
                 continue
             if row[0].startswith("#"):
-                change = float(row[0].split()[-2])
+                when = float(row[0].split()[-2])
+                if "reference step" in row[0]:
+                    step = when
+                elif "ratio change" in row[0]:
+                    change = when
+                else:
+                    sys.exit(f"plot_loop: {trace}: a comment row it can't read: {row[0]}")
                 continue
             t.append(float(row[0]))
             err.append(float(row[1]))
@@ -46,11 +53,15 @@ def main() -> None:
     for a in (a1, a2):
         if change is not None:
             a.axvline(change, color="k", ls="--", lw=0.8)
+        if step is not None:
+            a.axvline(step, color="tab:purple", ls="-.", lw=0.8)
         first = next((i for i in range(len(lock)) if all(lock[i:])), None)
         if first is not None and lock[-1]:
             a.axvline(t[first], color="tab:green", ls=":", lw=0.8)
     if change is not None:
-        a1.text(change, a1.get_ylim()[1], " ratio 3 to 24", va="top", fontsize=8)
+        a1.text(change, a1.get_ylim()[1], " ratio change", va="top", fontsize=8)
+    if step is not None:
+        a1.text(step, a1.get_ylim()[1], " 20 ps step", va="top", fontsize=8)
     a1.set_title("Lock transient, transistor loop at %s (noiseless)" % run.name, fontsize=9)
     fig.tight_layout()
     fig.savefig(out)

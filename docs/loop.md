@@ -1,81 +1,87 @@
 # Asrota closed loop on transistors
 
-The bench `loop` of signoff/asrota.toml (benches/loop.py) closes Asrota's whole loop on
-transistors: refbuf, bbpd, the DCO core (four dco_stage cells, eight phbuf), div16, the phase
-divider phdiv with its four leaves, and the two outbufs, with the logic (rtl/asrota_ctrl.sv)
-co-simulated under ngspice's d_cosim from its Verilator model.  Schematic level with
-estimated wire loads; noiseless, so every jitter figure here is deterministic, never random
-jitter.  Run with `signoff sim signoff/asrota.toml loop --corner CORNER`, or `make loop`.
+The bench `loop` of signoff/asrota.toml (`python3 benches/model.py --loop`, which calls
+benches/loop.py run_with_model) closes Asrota's whole loop on transistors: refbuf, bbpd, the
+DCO core (four dco_stage cells, eight phbuf), div16, the phase divider phdiv with its four
+leaves, and the two outbufs, with the logic (rtl/asrota_ctrl.sv) co-simulated under
+ngspice's d_cosim from its Verilator model.  Schematic level with estimated wire loads;
+noiseless, so every jitter figure here is deterministic, never random jitter.  Run with
+`signoff sim signoff/asrota.toml loop --corner CORNER`, or `make loop`.
 
 ## What the run does
 
+- First the model bench's block runs at the corner (benches/asrota_bench/blocks.py, about 3
+  minutes): the band and fine code nearest 4.0 GHz with the DCO loaded as in the loop, the
+  band, fine and dsm steps, the detector's offset and window, div16's delay.  Benches share
+  no results: the loop finds its own codes.
+- The model (model/, anchored at the measured lock code's period) gives the start's phase
+  error with the reference unshifted; from the first comparison on (cycle 6) the reference is
+  shifted so that the start error is about START_ERROR = -30 ps.
 - The supply ramps from 0 to vdd in 1 ns and the transient starts from all nodes at 0 (uic:
   docs/failures/loop-operating-point.md).  rst_n rises at 2.5 ns.
-- The reference is a 250 MHz pulse source with 30 ps edges through 1 kOhm (times rscale)
-  into refbuf.  Each logic output reaches its analog node through a dac_bridge with 15 ps
-  edges and 2 kOhm (times rscale); each logic input carries a 0.5 fF pin load.
-- Register writes (one a reference cycle, benches/cosim/asrota_cosim.sv): the band and fine
-  presets of benches/presets.toml (the DCO bench's lock band and lock fine code at the
-  corner, fine word FINE_OFF = 3 units above it), gains KP = 16 (one fine unit) and KI = 32
-  (1/8 unit), lock window W = 8 cycles with M = 3 transitions, and CTRL.enable on cycle 2.
-  The sequencer releases div16 while the ring is parked, starts the ring one reference edge
-  later and closes the loop two edges after that.  Until the lock flag rises the filter runs
-  at four times KP and KI (gear shift, docs/loop_gains.md).
-- Ratio 3 (fc 0x05) from reset; ratio 24 (fc 0x38) written on cycle 78 of 88, inside the last
-  16 reference cycles, which are the jitter window.
-- Trap integration, time step at most 2.5 ps (benches/step_check.py: the TIE residual at this
-  step equals that at 0.625 ps within 0.002 ps).  Parallel transistor instances are merged
-  for this nominal run (exact for BSIM-CMG: benches/dco_deck.py merge_parallel).
+- The reference is a 250 MHz PWL source with 30 ps edges through 1 kOhm (times rscale) into
+  refbuf; from cycle STEP_CYCLE = 41 on its edges come 20 ps later (the reference phase step
+  of the settling figures).  Each logic output reaches its analog node through a dac_bridge
+  with 15 ps edges and 2 kOhm (times rscale); each logic input carries a 0.5 fF pin load.
+- Register writes, one a reference cycle (benches/loop.py register_writes): the band and fine
+  presets (the measured lock code, the fine word FINE_OFF = 3 units above it), CTRL.enable
+  with CTRL.preset (no band search) on cycle 2, tracking gains KP 12 / KI 16, acquisition
+  gains KP 96 / KI 128 (both scheduled by band, docs/loop_gains.md), a lock window of 8 cycles
+  with 2 transitions; ratio 24 (fc 0x38) on cycle 78 of 88, inside the last 16 reference
+  cycles, which are the jitter window.  The sequencer releases the dividers while the ring is
+  parked, starts the ring one edge later and closes the loop two edges after that.
+- Trap integration, time step at most 2.5 ps (benches/step_check.py).  Parallel transistor
+  instances are merged for this nominal run (exact for BSIM-CMG: spice.merge_parallel).
+- The model then runs the same writes, start and step (noiseless), and both traces give the
+  settling time: from the step to the first time the detector's error, interpolated between
+  cycles, has taken up 90 % of the step (asrota_bench.loop_measure.settle_ns).
+
+## Gains
+
+Chosen on the model (runs of 2026-12-19 with the block parameters of tests/cases, noiseless,
+the transistor run's start and step): tracking KP 12 / KI 16 (a kick of 0.51 unit at tt) and
+acquisition KP 96 / KI 128, with a window of 8 cycles and 2 transitions, held lock through
+the last 32 cycles at all three corners, with a TIE of about 6.7 / 7.8 / 4.5 ps peak to
+peak over the last 16 cycles at tt / ss / ff.  A window of 3 transitions in 8 cycles lost
+the flag after the gear change: the tracking limit cycle's period is 6 to 8 cycles
+(docs/failures/loop-lock-window-tracking.md).  Smaller tracking gains, which the bandwidth
+row needs, slow that limit cycle further (docs/failures/loop-bandwidth-limit-cycle.md).
+At ss the delta-sigma unit's step (0.27 ps of period, 16 periods a reference cycle) sets a
+floor of about 8 ps on the noiseless TIE: every dithered cycle moves the phase by 4.4 ps.
 
 ## Results
 
-Run of 2026-12-18 23:33, tt_0p70_25c (schematic, `signoff sim ... loop --corner
-tt_0p70_25c`), 4872 s of one ngspice thread with eight other ngspice runs on the 8 cores:
+Loop bench runs of 2026-12-19 14:31 to 15:33 (`signoff sim signoff/asrota.toml loop --corner
+CORNER`, schematic, noiseless; the model of the same start and step beside it):
 
-| figure | value | limit |
-|---|---|---|
-| locked (lock_typical) | 1 | 1 |
-| jitter_pp_ps (det_jitter): TIE p-p of clk_4g, last 16 reference cycles, ratio change inside | 7.76 ps | at most 8 ps |
-| lock_ns: enable write to the lock flag | 182 ns | (lock_time is the model's row) |
-| start_error_ps: detector input time error at the first comparison | 83.9 ps | |
-| hold_error_pp_ps: detector input time error p-p over the last 32 cycles | 6.74 ps | within +-20 ps |
-| fab_ratio_before / fab_ratio_after | 3.0003 / 24.002 | |
+| figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
+|---|---|---|---|---|
+| locked (lock_typical, lock_corners) | 1 | 0 (missed) | 1 | 1 |
+| jitter_pp_ps (det_jitter) | failed: ratio 4 before the change | failed | failed | at most 8 |
+| settle_error_pct (model_agreement) | 49.2 (missed) | 70.7 (missed) | 38.7 (missed) | at most 20 |
+| settle_transistor_ns / settle_model_ns | 52.5 / 26.7 | 44.2 / 75.5 | 53.8 / 33.0 | |
+| lock_ns | 118 | flag lost | 86 | |
+| start_error_ps (aimed at -30) | -13.6 | -5.5 | -20.0 | |
+| hold_error_pp_ps, last 32 cycles | 6.78 | 9.11 | 4.73 | within +-20 ps |
+| fab_ratio_before / after | 4.00 / 24.00 | 4.00 / 24.00 | 4.00 / 24.00 | 3 / 24 |
+| first clk_fab periods after enable (DCO periods) | 4.00 | 4.01 | 4.00 | |
+| ngspice runs, time points, CPU min (block runs and loop) | 32, 253393, 60.7 | 29, 237165, 56.2 | 32, 243861, 61.9 | |
 
-The fine word settles at 24.6 units on average over the last 32 cycles (23 to 26), 7.6 units
-above the DCO bench's lock fine code (17 at band 47): in the loop the ring also drives the
-real div16 and the phase divider's mux, and the preset therefore started 4.6 units below the
-lock point rather than 3 above it.  The detector's time error over the last 32 cycles runs
-from -1.5 to +5.3 ps, centred near the detector's +2.7 ps offset (docs/bbpd.md).  The ratio
-change at 315 ns leaves no mark on the error or on the fine word (docs/plots/lock_transient.png).
+The phase divider takes its reset code (ratio 4) after the parked start and keeps it with
+code 0x05 (ratio 3) until the code changes; the change to 24 is taken.  So the jitter window
+holds a 4-to-24 change and the bench prints jitter_pp_ps as failed; the TIE of clk_4g over
+the same 16 cycles at tt is 6.77 ps (not the row's figure).  The divider's reset path is one
+of the repairs of docs/failures/phdiv-repairs.md.
 
-The deterministic jitter meets its row with 0.24 ps to spare: the limit cycle of the locked
-bang-bang loop (the proportional kick of one fine unit, about 0.12 ps of period for 16 DCO
-periods) takes most of it.  Not done yet: a smaller kick (KP 12) or a smaller fine unit for
-margin, and a run of the same start from the other side of lock.
+At ss the flag rose 40 cycles after reset and fell after the step: the error sat near +12 ps,
+the detector's flip point in the loop (its block run gives an offset of 2.6 ps), with runs
+of one decision long enough to leave windows without a transition.  At tt and ff the loop
+locked before the step and held lock through the last 32 cycles (error spread 6.8 and 4.7 ps).
+The model of the same run held lock at all three corners and settled faster at tt and ff
+(docs/failures/loop-model-agreement.md).
 
-Slow and fast corners (runs of 2026-12-18 23:53, the same bench for the lock_corners row;
-schematic, noiseless):
-
-| figure | ss_0p665_100c | ff_0p735_0c |
-|---|---|---|
-| locked | 1 | 0 (missed) |
-| jitter_pp_ps | 10.58 (missed) | 4.23 |
-| lock_ns | 182 | 246 |
-| start_error_ps | 174.5 | 32.0 |
-| hold_error_pp_ps | 8.50 | 9.50 |
-| fab_ratio_before / after | 2.9993 / 23.999 | 3.000 / 24.003 |
-| run time | 4622 s | 5026 s |
-
-At ss the limit cycle is larger because the fine unit is larger (kfine 3.0 MHz a code against
-1.9 at tt, docs/dco.md) at the same KP of one unit.  At ff the loop settles within +-12 ps by
-150 ns, but the lock flag rises only at 246 ns after enable: at four times the gains the limit
-cycle runs several cycles of one sign and gives fewer than M = 3 transitions in a window of 8,
-so the flag (and with it the gear change) comes after the last 32 cycles have begun.  Both stand
-in signoff/pending with these figures.
+An earlier set of runs (13:26 to 14:40, the logic with a window of 3 transitions in 8 cycles,
+tracking KP 18 / KI 36, acquisition KP 48 / KI 96, no start shift) locked at no corner
+(docs/failures/loop-lock-window-tracking.md).
 
 ![lock transient](plots/lock_transient.png)
-
-A second start, from a stored lock point (the loop's own settled fine word plus three units),
-was tried on 2026-12-19: ss and ff locked, tt lost lock right after the gear shift; it was not
-adopted (docs/failures/loop-gear-exit-lock-lost.md).  Those runs had the rotator candidate of
-docs/failures/phdiv-keeper-two-hot.md, which is not yet in circuits/rotator.sp.
