@@ -149,8 +149,14 @@ def deck(sched, t_stop, dco, divider=True):
     L.append("Cw_dd0 dd0 0 {cwire*cscale}")
     L.append("Xo4 q0 clk_4g vdd vss outbuf")
     L.append(f"Cl4 clk_4g 0 {{{C_4G:g}*cscale}}")
+    # every switched load's switch node starts at the level it settles at while the ring runs
+    # (blocks.switch_node_ic): from 0 V the band units' nodes charge through their 1 MOhm
+    # pull-ups over tens of ns and the DCO period drifts through the first ratios
+    from asrota_bench import blocks
+    switch_ic = blocks.switch_node_ic(dco["band"], dco["fine"], 0)
     if not divider:
         L.append(".option method=trap")
+        L.append(switch_ic)
         L.append(".ic " + " ".join(f"v(xcore.p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8)))
         L.append(".ic " + " ".join(f"v(q{k})={'{vdd}' if k < 4 else '0'}" for k in range(8)))
         L.append(f".tran {T_MAX:.3g} {t_stop:.6g} 0 {T_MAX:.3g} uic")
@@ -169,6 +175,7 @@ def deck(sched, t_stop, dco, divider=True):
     L.append(f"Cload clk_out 0 {{{C_LOAD:g}*cscale}}")
     L.append(".option method=trap")
     # No operating point: the ring's DC solution is not unique; start from its parked state.
+    L.append(switch_ic)
     L.append(".ic " + " ".join(f"v(xcore.p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8)))
     L.append(".ic " + " ".join(f"v(q{k})={'{vdd}' if k < 4 else '0'}" for k in range(8)))
     L.append(f".tran {T_MAX:.3g} {t_stop:.6g} 0 {T_MAX:.3g} uic")
