@@ -42,9 +42,12 @@ from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent
+# the project root first, whatever the caller's path holds: `model` must be the model package,
+# not the bench script benches/model.py (a fault copy under signoff found the script first)
 for path in (str(HERE / "logic"), str(HERE), str(ROOT)):
-    if path not in sys.path:
-        sys.path.insert(0, path)
+    while path in sys.path:
+        sys.path.remove(path)
+    sys.path.insert(0, path)
 
 import logic_loop  # noqa: E402
 from asrota_bench import spice  # noqa: E402

@@ -21,9 +21,11 @@ from cocotb.triggers import Timer
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
+# the project root first: `model` is the model package, never the bench script benches/model.py
 for path in (str(HERE), str(ROOT)):
-    if path not in sys.path:
-        sys.path.insert(0, path)
+    while path in sys.path:
+        sys.path.remove(path)
+    sys.path.insert(0, path)
 
 import logic_loop  # noqa: E402
 from model.params import BlockParams  # noqa: E402
