@@ -41,9 +41,9 @@ this README unless said otherwise.
 | band_overlap | dco.band_overlap_pct (%) | schematic, same runs | 46.4 | 50.1 | 40.6 | at least 20 |
 | phase_spacing | dco.phase_error_ps (ps) | schematic, same runs, 30 seeds | 3.16 | 3.47 | 2.83 | at most 4 |
 | mismatch_seeds | dco.mismatch_seeds | schematic | 30 | 30 | 30 | at least 30 |
-| ratio_period | divider.period_error_pct (%) | schematic, divider bench 15:00-15:41, before the switch-node fix | 0.281 | **0.605** | 0.0096 | at most 0.5 |
-| ratio_count | divider.ratios | schematic, same runs | 33 | 33 | 33 | at least 33 |
-| ratio_change_phase | divider.min_phase_pct (%) | schematic, same runs | 48.7 | 48.4 | 49.0 | at least 40 |
+| ratio_period | divider.period_error_pct (%) | schematic, divider bench in the .ci/run of 6db8332 (15:44-17:09) | 0.030 | 0.063 | 0.0049 | at most 0.5 |
+| ratio_count | divider.ratios | schematic, same run | 33 | 33 | 33 | at least 33 |
+| ratio_change_phase | divider.min_phase_pct (%) | schematic, same run | 48.8 | 48.4 | 49.0 | at least 40 |
 | lock_typical | loop.locked | schematic, loop bench 14:31-15:33 | 1 | (tt only) | (tt only) | 1 |
 | lock_corners | loop.locked | schematic, same runs | 1 | **0** | 1 | 1 |
 | det_jitter | loop.jitter_pp_ps (ps) | schematic, same runs | **failed** | **failed** | **failed** | at most 8 |
@@ -60,6 +60,12 @@ this README unless said otherwise.
 | power_analog | power.analog_mw (mW) | schematic, power bench 13:08, fabric clock 1.33 GHz | 0.337 | (tt only) | (tt only) | printed |
 | power | power.total_mw (mW) | schematic and flow | **failed**: the flow is not built | | | at most 12 |
 
+The divider's single runs of 15:00 to 15:41, before its deck started the DCO's switch nodes
+at their settled level, gave 0.281 / 0.605 / 0.0096 % (docs/failures/divider-switch-node-drift.md).
+Every other figure of this table was printed the same by the whole sign-off run of `.ci/run`
+on a clean clone of 6db8332 (2026-12-19 15:44 to 17:09, 85 minutes, spec check 4813 s,
+SIGNOFF FAIL only on the faults check: the planted logic fault's copy crashed on an import
+path, mended in beb7f4a; the DCO bench there gave band overlaps of 44.3 / 48.6 / 36.8 %).
 Bold: missed; it stands in `signoff/pending` with its reason.  det_jitter is printed as
 failed because the phase divider stays at ratio 4 after the loop's parked start (code 0x05 is
 ratio 3), so the run's change is 4 to 24, not the row's 3 to 24; the TIE over the same last
