@@ -18,8 +18,8 @@ Cases (benches/logic/logic_loop.py; fixed seeds):
             must start it again and lock; outside the figures, a `note:` line gives its
             starts, lock time and ovf
 Figures (model and logic: the RTL around the model; no transistor and no layout figure):
-  lock_us         the worst lock time over the lock cases (enable to the lock flag that
-                  stays up), in us
+  lock_us         the worst lock time over the lock cases (enable to the cycle from which the
+                  lock flag stays up and the detector's error stays within +-20 ps), in us
   offrange_flag   1 when ovf rises and lock is never claimed in both off-range cases
   unlock_flag     1 when lol rises after the step in the unlock case
   reset_unknown   unknown or floating output bits after reset in Icarus (tests/test_rtl.py)
