@@ -72,7 +72,8 @@ START_CYCLE = 6         # the first comparison's reference edge (the ring starts
 START_ERROR = -30e-12   # the start's phase error at the detector (feedback early), aimed at
                         # by that shift
 ENABLE_CYCLE = 2        # the two preset writes go on cycles 0 and 1 (one write a cycle)
-RUN_AFTER = 5           # the sequencer: div_rstb at +2, en_dco at +3, loop closed at +5
+RUN_AFTER = 6           # the sequencer: div_rstb at +2, en_dco at +3, div_rstb low at +5 (aligned
+                        # restart with the ring running), loop closed at +6
 RATIO_CHANGE = 78       # cycle (after rst_n) whose falling edge writes ratio 24
 FINE_OFF = 3            # preset fine word: units off the code nearest 4.0 GHz
 HOLD = 32               # cycles the lock rows hold

@@ -1,7 +1,7 @@
 """Time-step check for the loop bench (make step-check; a design-time run, not signed off).
 
 Runs the DCO core at one frozen code (band 52, fine 16: near 4.0 GHz at typical) for 12 ns
-at maximum time steps of 0.625, 1.25 and 2.5 ps, and compares q0's rising-edge times with
+at maximum time steps of 0.625, 1.25, 2.5 and 5 ps, and compares q0's rising-edge times with
 the finest run: the largest difference, the change of period, and the peak-to-peak residual
 after a straight-line fit, which is what a time-interval error against a fitted clock sees.
 """
@@ -15,7 +15,7 @@ import dco_deck  # noqa: E402
 from asrota_bench import measure as m  # noqa: E402
 from asrota_bench import spice  # noqa: E402
 
-STEPS = (0.625e-12, 1.25e-12, 2.5e-12)
+STEPS = (0.625e-12, 1.25e-12, 2.5e-12, 5e-12)
 
 
 def job(step):
@@ -30,7 +30,7 @@ def job(step):
 
 
 def main():
-    edges = spice.run_many([job(s) for s in STEPS], 3)
+    edges = spice.run_many([job(s) for s in STEPS], 2)
     ref = edges[0]
     n = min(len(e) for e in edges)
     for step, e in zip(STEPS[1:], edges[1:]):

@@ -14,7 +14,8 @@ Modules and the sections of the cited dissertation (Hoeppner, Clock Generator Ci
 Low-Power Heterogeneous Multiprocessor Systems-on-Chip) they follow:
   regs         the register block
   sequencer    start-up: presets, divider released while the ring is parked, ring started one
-               edge later (Section 4.1.5.4, restart at a known phase), then band search or the
+               edge later, then band search or (preset start) one aligned divider restart
+               with the ring running (Section 4.1.5.4, restart at a known phase) and the
                closed loop; a start that finds the ring dead parks it and runs again, up to
                SEARCH.R times
   band_search  binary search of the coarse band with the detector as frequency comparator
@@ -41,7 +42,7 @@ N_STEP = 9               # band search: 7 binary steps, the half-band check, the
 PIN = 16                 # consecutive clamped integrator updates that raise ovf
 
 # sequencer states (STATUS.state)
-S_IDLE, S_LOAD, S_RELEASE, S_START, S_RUN, S_SEARCH, S_PARK = 0, 1, 2, 3, 4, 5, 6
+S_IDLE, S_LOAD, S_RELEASE, S_START, S_RUN, S_SEARCH, S_PARK, S_ALIGN = 0, 1, 2, 3, 4, 5, 6, 7
 
 # register addresses
 A_CTRL, A_RATIO, A_GAIN, A_LOCKWIN, A_BAND, A_FINE = 0x0, 0x1, 0x2, 0x3, 0x4, 0x5
@@ -191,8 +192,8 @@ class AsrotaLogic:
 
         In the order of the code below (each block the RTL module of the same name):
           sequencer    IDLE -> LOAD -> RELEASE (div_rstb 1, ring parked) -> START (en_dco 1,
-                       2 edges) -> SEARCH or, with CTRL.preset, RUN (Section 4.1.5.4: restart
-                       at a known phase); !enable -> IDLE, a restart -> LOAD, at once; a dead
+                       2 edges) -> SEARCH or, with CTRL.preset, ALIGN (div_rstb 0 one edge,
+                       the ring running) -> RUN (Section 4.1.5.4: restart at a known phase); !enable -> IDLE, a restart -> LOAD, at once; a dead
                        start (every trial slow and band 0's fast end still slow, or a preset
                        start pinned at word 0 before any lock) -> PARK (en_dco 0, div_rstb 0)
                        -> LOAD while fewer than SEARCH.R retries were used, else ovf.
@@ -413,9 +414,11 @@ class AsrotaLogic:
             n["scnt"] = self.scnt ^ 1
             if self.scnt:
                 if self.preset:
-                    n["state"] = S_RUN
+                    n.update(state=S_ALIGN, div_rstb=0)
                 else:
                     n.update(state=S_SEARCH, div_rstb=0, srch=1)
+        elif st == S_ALIGN:
+            n.update(state=S_RUN, div_rstb=1)
         elif st == S_SEARCH:
             if bs_rel:
                 n["div_rstb"] = 1

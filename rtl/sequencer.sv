@@ -9,9 +9,15 @@
 //            leaves reset with its clock static, so it is released at a known ring state,
 //            not at an arbitrary ring phase; 1 cycle;
 //   START  : en_dco = 1 (the ring starts, one falling edge after the release), held 2
-//            cycles: the divider counts from the ring's very first edge, so the first
-//            feedback edge lands a fixed time after the reference edge, set by the ring's
-//            start and the divider's reset state;
+//            cycles;
+//   ALIGN  : (CTRL.preset) the divider restarted with the ring running, as the search's
+//            trials restart it: div_rstb low at the edge that ends START, high at the next,
+//            which goes to RUN.  Held in reset while its clocks run, every divider state is
+//            reset (the phase divider's reset flop takes it on a clock edge: released while
+//            the ring is parked, the phase divider kept its power-up ratio until a code
+//            change, docs/failures/phdiv-parked-reset.md); released at a falling reference
+//            edge with the ring running, the first feedback edge lands a fixed time after
+//            it, set by the DCO period and the divider's delay;
 //   SEARCH : (unless CTRL.preset) band_search sets band and fine word for each trial and
 //            restarts the divider (div_rstb low one edge, high the next; the ring keeps
 //            running); its last restart, at the band found, goes on to RUN; a band
@@ -22,8 +28,9 @@
 //            enable low or a restart, so `locked` falls with en_dco.
 // Falling reference edges counted from the one that writes CTRL.enable (the register map's
 // count; this module sees enable one edge later, at +1, and goes to LOAD): presets loaded
-// the last time at +2, div_rstb rises at +2, en_dco at +3, RUN at +5 (preset start) or the
-// search's first restart at +5 (div_rstb low), first filter update at +6 (preset start).
+// the last time at +2, div_rstb rises at +2, en_dco at +3; at +5 div_rstb falls (the preset
+// start's ALIGN restart, or the search's first restart); a preset start releases it at +6
+// and runs from there (RUN at +6), its first filter update at +7.
 // Counted from the edge that sees enable: +1, +2, +4 and +5.
 // Clearing enable returns to IDLE from any state, with en_dco and div_rstb low at once.
 // CTRL.restart (seen one edge after its write, like enable) goes to LOAD from any state:
@@ -50,7 +57,7 @@
 // Open-loop mode: the filter, lock detection and the search hold; a TUNE write sets the band
 // (wr_band) and a FINEWORD write the fine word (pi_filter), at the write's edge.
 // STATUS.state: 0 idle, 1 load, 2 divider released (DCO parked), 3 DCO started, 4 running,
-// 5 band search, 6 parked for a retry.
+// 5 band search, 6 parked for a retry, 7 divider restarted for a preset start (ALIGN).
 module sequencer (
     input  logic       clk,        // clk_ref: flops on its falling edge
     input  logic       rst_n,      // asynchronous, active low
@@ -86,7 +93,7 @@ module sequencer (
 );
     typedef enum logic [2:0] {
         S_IDLE = 3'd0, S_LOAD = 3'd1, S_RELEASE = 3'd2, S_START = 3'd3, S_RUN = 3'd4,
-        S_SEARCH = 3'd5, S_PARK = 3'd6
+        S_SEARCH = 3'd5, S_PARK = 3'd6, S_ALIGN = 3'd7
     } state_t;
 
     localparam logic [6:0] BAND_RST = 7'd64;   // the BAND preset's default
@@ -162,14 +169,19 @@ module sequencer (
                     S_START: begin
                         cnt <= ~cnt;
                         if (cnt) begin
-                            if (preset) state <= S_RUN;
+                            div_rstb <= 1'b0;
+                            if (preset) state <= S_ALIGN;
                             else begin
                                 // the search's first trial: divider reset, ring running
                                 state    <= S_SEARCH;
-                                div_rstb <= 1'b0;
                                 srch     <= 1'b1;
                             end
                         end
+                    end
+                    S_ALIGN: begin
+                        // the preset start's restart: released with the ring running
+                        state    <= S_RUN;
+                        div_rstb <= 1'b1;
                     end
                     S_SEARCH: begin
                         if (bs_rel) div_rstb <= 1'b1;

@@ -308,7 +308,7 @@ def coverage(rows):
     ovf, lol, locked, state = col("ovf"), col("lol"), col("locked"), col("state")
     return {
         "searches": sum(1 for a, b in zip(state, state[1:]) if a != 5 and b == 5),
-        "preset_runs": sum(1 for a, b in zip(state, state[1:]) if a == 3 and b == 4),
+        "preset_runs": sum(1 for a, b in zip(state, state[1:]) if a == 7 and b == 4),  # ALIGN -> RUN
         "locks": sum(1 for a, b in zip(locked, locked[1:]) if a == 0 and b == 1),
         "lol_rises": sum(1 for a, b in zip(lol, lol[1:]) if a == 0 and b == 1),
         "ovf_rises": sum(1 for a, b in zip(ovf, ovf[1:]) if a == 0 and b == 1),

@@ -549,7 +549,7 @@ module tb_lock;
 
     always #2000 clk_ref = ~clk_ref;
     always @(negedge clk_ref) cyc <= cyc + 1;   // falling edges since time 0
-    realtime t_wr = 0.0, t_en_r = -1.0, t_rstb_r = -1.0;
+    realtime t_wr = 0.0, t_en_r = -1.0, t_rstb_r = -1.0, t_rstb_first = -1.0;
     realtime t_dis = 0.0, t_en_f = -1.0, t_rstb_f = -1.0;
     always @(posedge en_dco) t_en_r = $realtime;
     always @(posedge div_rstb) t_rstb_r = $realtime;
@@ -644,8 +644,9 @@ module tb_lock;
         wr(4'h4, 16'h0033);                      // band preset 51
         // CTRL = 0x5 (enable, preset start) at edge +0; the sequencer sees it at +1 and loads
         // the presets (the last time at +2); div_rstb rises at +2 with the ring parked, en_dco
-        // at +3, the loop closes at +5, the first update is at +6.  Each sample below is
-        // taken half a cycle after the edge it names.
+        // at +3; div_rstb falls at +5 (the aligned restart, ring running) and rises at +6,
+        // where the loop closes; the first update is at +7.  Each sample below is taken half
+        // a cycle after the edge it names.
         up = 1'b0;
         wr(4'h0, 16'h0005);                                      // after +0
         @(posedge clk_ref);                                      // after +1
@@ -659,19 +660,25 @@ module tb_lock;
         @(posedge clk_ref);                                      // after +3
         check("seq_started", en_dco === 1'b1 && div_rstb === 1'b1 && st() == 3,
               $sformatf("state %0d", st()));
+        t_rstb_first = t_rstb_r;
         @(posedge clk_ref);                                      // after +4
         @(posedge clk_ref);                                      // after +5
-        check("seq_run_at_5", st() == 4 && fine === 32'h00001fff && dut.word_q === 14'h0d80,
-              $sformatf("state %0d fine %h", st(), fine));
+        check("seq_align_at_5", st() == 7 && en_dco === 1'b1 && div_rstb === 1'b0 &&
+              dut.word_q === 14'h0d80, $sformatf("state %0d div_rstb %b", st(), div_rstb));
         @(posedge clk_ref);                                      // after +6
+        check("seq_run_at_6", st() == 4 && en_dco === 1'b1 && div_rstb === 1'b1 &&
+              fine === 32'h00001fff && dut.word_q === 14'h0d80,
+              $sformatf("state %0d fine %h", st(), fine));
+        @(posedge clk_ref);                                      // after +7
         // acquisition gear: GAINACQ.KP = 96 at f = 51 + 39 = 90: kick 96 * 90 >> 3 = 1080
         check("sched_first_kick", dut.word_q === 14'h0d80 + 14'd1080 && ones(fine) == 17 &&
               gear() == 0, $sformatf("word %h", dut.word_q));
-        check("seq_div_rstb", t_rstb_r == t_wr + 8000.0,
-              $sformatf("div_rstb %0.0f ps after the write", t_rstb_r - t_wr));
-        check("seq_en_dco", t_en_r == t_wr + 12000.0 && t_en_r == t_rstb_r + 4000.0,
+        check("seq_div_rstb", t_rstb_first == t_wr + 8000.0 && t_rstb_r == t_wr + 24000.0,
+              $sformatf("div_rstb %0.0f and %0.0f ps after the write", t_rstb_first - t_wr,
+                        t_rstb_r - t_wr));
+        check("seq_en_dco", t_en_r == t_wr + 12000.0 && t_en_r == t_rstb_first + 4000.0,
               $sformatf("en_dco %0.0f ps after the write, %0.0f ps after div_rstb",
-                        t_en_r - t_wr, t_en_r - t_rstb_r));
+                        t_en_r - t_wr, t_en_r - t_rstb_first));
         // ---- lock detection and the one-way gear ----
         repeat (40) @(posedge clk_ref);          // up constant: no lock
         check("no_lock_without_transitions", locked === 1'b0 && t_lock < 0 && gear() == 0 &&
@@ -738,11 +745,11 @@ module tb_lock;
         c0 = cyc;
         wr(4'h0, 16'h000D);
         repeat (40) @(posedge clk_ref);
-        // the loop runs from +5; the integral (step 128 * 90 >> 7 = 90) clamps at 0 from the
-        // 3rd update (+8) on, the 16th clamp in a row is at edge +23
+        // the loop runs from +6; the integral (step 128 * 90 >> 7 = 90) clamps at 0 from the
+        // 3rd update (+9) on, the 16th clamp in a row is at edge +24
         // (c0 + 2: the count after the write's edge)
         rd(4'h6, v);
-        check("ovf_from_pin", ovf === 1'b1 && t_ovf - (c0 + 2) >= 22 && t_ovf - (c0 + 2) <= 24 &&
+        check("ovf_from_pin", ovf === 1'b1 && t_ovf - (c0 + 2) >= 23 && t_ovf - (c0 + 2) <= 25 &&
               v[2] === 1'b1,
               $sformatf("ovf %0d edges after the write", t_ovf - (c0 + 2)));
         nlock = 0;
@@ -1096,7 +1103,7 @@ def test_band_search():
 
 def test_regs_sequencer_lock_gear_ovf():
     checks, fails, out = directed("tb_lock")
-    assert checks == 38, out
+    assert checks == 39, out
     assert fails == 0, _fails(out)
 
 
@@ -1154,7 +1161,7 @@ def test_cosim_smoke():
     proc = subprocess.run([sys.executable, str(ROOT / "benches" / "cosim" / "smoke.py")],
                           capture_output=True, text=True)
     assert proc.returncode == 0, proc.stdout + proc.stderr
-    assert "smoke: 16 of 16 checks pass" in proc.stdout, proc.stdout
+    assert "smoke: 18 of 18 checks pass" in proc.stdout, proc.stdout
 
 
 def main(argv: list[str]) -> int:

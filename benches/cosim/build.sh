@@ -33,5 +33,8 @@ got_out=$(sed -n 's/^VL_DATA([0-9]*,\(.*\))$/\1/p' _obj_dir/outputs.h)
 g++ --shared _obj_dir/verilator_shim.o _obj_dir/cosim_regs.o _obj_dir/verilated.o _obj_dir/verilated_threads.o \
     _obj_dir/Vlng__ALL.a -pthread -lpthread -o asrota_cosim.so > link.log 2>&1 \
   || { echo "cosim build: link failed, see $WORK/link.log"; exit 1; }
-cp asrota_cosim.so "$OUT/asrota_cosim.so"
+# replaced by a rename, never rewritten in place: an ngspice run that has the old one loaded
+# keeps its copy
+cp asrota_cosim.so "$OUT/asrota_cosim.so.new"
+mv -f "$OUT/asrota_cosim.so.new" "$OUT/asrota_cosim.so"
 echo "cosim build: $OUT/asrota_cosim.so"

@@ -5,14 +5,15 @@ checks what the start-up sequencer and the filter must do:
   * CTRL is written at the falling clk_ref edge at 14 ns (cycle 0, edge +0) with enable and
     the preset start (0x0005: no band search, the start the transistor loop bench uses);
     div_rstb rises at +2 (22 ns) while the ring is parked, en_dco one edge later at +3
-    (26 ns); the loop closes at +5 (34 ns);
+    (26 ns); div_rstb falls at +5 (34 ns) and rises at +6 (38 ns), the preset start's aligned
+    restart of the divider with the ring running, and the loop closes at +6;
   * the fine thermometer holds the preset (16 units) until the loop closes, drops by the
-    proportional kick at the first update (+6, 38 ns), and moves the right way: with up = 1
+    proportional kick at the first update (+7, 42 ns), and moves the right way: with up = 1
     (DCO must speed up) it unloads units, with up = 0 it loads them; the counts are the
     filter's exact values for the acquisition gains written at cycles 1 and 2 (GAINACQ KP 64,
     KI 64 with SCHED's scheduling off: kick 4 units, integral step 1/4 unit; the gear stays
-    at acquisition until the first lock): 12 units after the first kick; 41 updates with
-    up = 1, 38 to 198 ns: word 2.0; 50 more with up = 0: word 22.0;
+    at acquisition until the first lock): 12 units after the first kick; 40 updates with
+    up = 1, 42 to 198 ns: 2 units (word 6.0 less the kick); 50 more with up = 0: 22 units
   * the thermometer's ones sit at the bottom (fine1 set and fine2 clear at 2 units, fine21
     and fine22 at 22: both sides of the wrapper's two output ports);
   * band is the preset (64); fc is 0x05 until the register write at cycle 60, then 0x38;
@@ -34,11 +35,11 @@ SO = ROOT / "build" / "cosim" / "asrota_cosim.so"
 RUN = ROOT / "build" / "cosim" / "smoke"
 VDD = 0.7
 # cycle[15:0] addr[7:0] data[15:0]: enable with the preset start at cycle 0, acquisition gains
-# KP = KI = 64 and gain scheduling off at cycles 1 and 2 (before the loop closes at cycle 5),
+# KP = KI = 64 and gain scheduling off at cycles 1 and 2 (before the loop closes at cycle 6),
 # ratio 24 (fc 0x38) at cycle 60
 REGS = "// cycle addr data\n0000000005\n0000094040\n00000A0100\n003C010038\n"
 
-NAMES = ["t_en", "t_rstb", "fine_0", "fine_36", "fine_39", "fine_199", "fine_399", "f1_199", "f2_199", "f21_399", "f22_399", "band_100",
+NAMES = ["t_en", "t_rstb", "t_rstb_low", "t_rstb2", "fine_0", "fine_40", "fine_43", "fine_199", "fine_399", "f1_199", "f2_199", "f21_399", "f22_399", "band_100",
          "fc_200", "fc_300", "locked_399", "t_lock", "lol_max", "ovf_max"]
 
 
@@ -60,10 +61,12 @@ def main() -> int:
     checks = [
         ("div_rstb rises at 22 ns (+2)", abs(m["t_rstb"] - 22.0e-9) < 0.1e-9),
         ("en_dco rises at 26 ns (+3)", abs(m["t_en"] - 26.0e-9) < 0.1e-9),
+        ("div_rstb falls at 34 ns (+5)", abs(m["t_rstb_low"] - 34.0e-9) < 0.1e-9),
+        ("div_rstb rises again at 38 ns (+6)", abs(m["t_rstb2"] - 38.0e-9) < 0.1e-9),
         ("fine = 16 after reset", abs(m["fine_0"] - 16) < 0.01),
-        ("fine = 16 before the first update", abs(m["fine_36"] - 16) < 0.01),
-        ("fine = 12 after the first kick at 38 ns (up = 1)", abs(m["fine_39"] - 12) < 0.01),
-        ("fine = 2 after 41 updates with up = 1", abs(m["fine_199"] - 2) < 0.01),
+        ("fine = 16 before the first update", abs(m["fine_40"] - 16) < 0.01),
+        ("fine = 12 after the first kick at 42 ns (up = 1)", abs(m["fine_43"] - 12) < 0.01),
+        ("fine = 2 after 40 updates with up = 1", abs(m["fine_199"] - 2) < 0.01),
         ("fine = 22 after 50 more with up = 0", abs(m["fine_399"] - 22) < 0.01),
         ("thermometer in place at 2: fine1 = 1, fine2 = 0",
          m["f1_199"] > VDD / 2 and m["f2_199"] < VDD / 2),

@@ -8,7 +8,8 @@
 * Stimulus: up = 1 until 200.5 ns, 0 until 400.5 ns, then toggling every reference cycle
 * (changes 0.5 ns after ref's rising edge, as the detector's latch would change).
 * Sequencer edges (falling clk_ref edges from the write at 14 ns): div_rstb at 22 ns,
-* en_dco at 26 ns, loop closed at 34 ns, first filter update at 38 ns (fine_36, fine_39).
+* en_dco at 26 ns, div_rstb low at 34 ns and high at 38 ns (the preset start's aligned restart),
+* loop closed at 38 ns, first filter update at 42 ns (fine_40, fine_43).
 .param vdd=0.7 tref=4n trise=20p tbr=1p
 .param trst=11n tup0=200.5n tup1=400.5n
 
@@ -69,9 +70,11 @@ Rl3 fcv 0 1meg
 
 .meas tran t_en when v(a_en_dco)={vdd/2} rise=1
 .meas tran t_rstb when v(a_div_rstb)={vdd/2} rise=1
+.meas tran t_rstb_low when v(a_div_rstb)={vdd/2} fall=1
+.meas tran t_rstb2 when v(a_div_rstb)={vdd/2} rise=2
 .meas tran fine_0 find v(units) at=5n
-.meas tran fine_36 find v(units) at=36n
-.meas tran fine_39 find v(units) at=39n
+.meas tran fine_40 find v(units) at=40n
+.meas tran fine_43 find v(units) at=43n
 .meas tran fine_199 find v(units) at=199n
 .meas tran fine_399 find v(units) at=399n
 .meas tran f1_199 find v(a_fine1) at=199n

@@ -23,7 +23,7 @@ Unused bits read 0 and ignore writes; addresses 0xC to 0xF read 0 and ignore wri
 | | | | [1] lol | 0 | loss of lock, sticky; writing 1 to this bit clears it |
 | | | | [2] ovf | 0 | the target lies beyond the DCO's range: the band search ran off band 0 or band 127, or the fine word saturated in its band (off band 0's fast end, and a preset start's word pinned at 0, only once SEARCH.R retries are spent: below); sticky until a new start; while set, lock is never claimed |
 | | | | [3] sat | 0 | the last filter update clamped the word or the integrator at 0 or 32.0 |
-| | | | [6:4] state | 0 | sequencer state: 0 idle, 1 load, 2 divider released (DCO parked), 3 DCO started, 4 loop running, 5 band search, 6 parked for a retry |
+| | | | [6:4] state | 0 | sequencer state: 0 idle, 1 load, 2 divider released (DCO parked), 3 DCO started, 4 loop running, 5 band search, 6 parked for a retry, 7 divider restarted for a preset start |
 | | | | [7] gear | 0 | 1: tracking gains (GAIN), from the first lock until a new start; 0: acquisition gains (GAINACQ) |
 | | | | [9:8] retries | 0 | retries of a dead start used by this start (below); cleared by a new start (enable, CTRL.restart) |
 | 0x7 | TUNE | r, w (open loop) | [6:0] band | 64 | coarse band in use (`band[6:0]`); a write in open-loop mode sets it |
@@ -90,13 +90,17 @@ write, from any state.
 | +1 | the sequencer sees enable; en_dco = 0, div_rstb = 0; codes loaded (preset start: BAND and FINE; search: band 64, word 16.0) | 1 load |
 | +2 | codes loaded the last time; gear back to acquisition; ovf cleared; `div_rstb` rises while the ring is parked (`en_dco` = 0) | 2 divider released |
 | +3 | `en_dco` rises: the ring starts | 3 DCO started |
-| +5 | preset start: the loop closes (pi_filter and lock detection run); search: the search's first divider restart (`div_rstb` low, band 64, word 16.0) | 4 loop running / 5 band search |
-| +6 | preset start: first filter update (on the detector's decision at the reference rising edge before it); search: `div_rstb` high again | 4 / 5 |
+| +5 | `div_rstb` falls with the ring running: preset start, its one aligned divider restart; search, the search's first divider restart (band 64, word 16.0) | 7 divider restarted / 5 band search |
+| +6 | `div_rstb` high again; preset start: the loop closes (pi_filter and lock detection run) | 4 loop running / 5 band search |
+| +7 | preset start: first filter update (on the detector's decision at the reference rising edge before it) | 4 |
 
-The divider leaves reset while its clock is static, so it counts from the ring's very first
-edge and the first feedback edge comes a fixed time after the reference edge, set by the
-ring's start and the divider's reset state, not by the ring's phase at the release.  Until
-the first update the codes are those loaded.  Clearing enable returns at once to idle:
+The divider first leaves reset while its clock is static (+2), then is held in reset for
+one reference cycle while the ring runs (+5 to +6): the phase divider's reset flop acts only
+on a clock edge, and released while the ring was parked it kept its power-up ratio until the
+first code change (docs/failures/phdiv-parked-reset.md).  Released at +6 with the ring
+running, the first feedback edge comes a fixed time after that reference edge, set by the
+DCO period and the divider's delay, as after every search trial.  Until the first update the
+codes are those loaded.  Clearing enable returns at once to idle:
 `en_dco` and `div_rstb` fall together at the edge that sees enable = 0, `locked` falls at the
 same edge, and the codes follow the presets.
 
