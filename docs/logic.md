@@ -8,7 +8,7 @@ programming interface; the gains and their scheduling are in docs/loop_gains.md.
 | module | file | what it does |
 |---|---|---|
 | `regs` | rtl/regs.sv | the register block (12 registers) |
-| `sequencer` | rtl/sequencer.sv | start-up: presets or search start, divider released while the ring is parked, ring started one edge later, band search, closed loop; retry of a dead start; restart, open loop, disable |
+| `sequencer` | rtl/sequencer.sv | start-up: presets or search start, divider released while the ring is parked, ring started one edge later, band search or (preset start) one divider restart with the ring running, closed loop; retry of a dead start; restart, open loop, disable |
 | `band_search` | rtl/band_search.sv | binary search of the band with the detector as frequency comparator after an aligned restart of the divider, half-band check, one closed-loop band correction, the ovf flag |
 | `pi_filter` | rtl/pi_filter.sv | proportional-integral filter on the detector's decision, gains scheduled by band, saturation, the "pinned" flag |
 | `dsm` | rtl/dsm.sv | thermometer of the fine word and first-order delta-sigma of its fraction |
@@ -24,7 +24,11 @@ search with the detector).
 ## Start and band search
 
 From CTRL.enable (CTRL.preset = 0) the sequencer parks the ring, releases the divider, starts
-the ring one edge later, and hands over to `band_search` at edge +5.  Each trial restarts the
+the ring one edge later, and hands over to `band_search` at edge +5.  A preset start
+(CTRL.preset = 1) instead restarts the divider once with the ring running at +5 (div_rstb low,
+STATUS.state 7) and closes the loop at +6, where div_rstb rises again: the phase divider's
+reset acts on clock edges, so a divider released only while the ring was parked kept its
+power-up ratio (docs/failures/phdiv-parked-reset.md).  Each trial restarts the
 divider with the ring running (div_rstb low one edge, high the next); the divider's first
 feedback edge then comes about eight DCO periods after the release, near the next rising
 reference edge, offset by up to a DCO period (the ring's phase at the release) plus the
