@@ -69,8 +69,12 @@ STEP_CYCLE = 41         # the reference edge of this cycle and all later ones co
 REF_STEP = 20e-12       # the reference phase step of the settling figures
 START_CYCLE = 6         # the first comparison's reference edge (the ring starts on cycle 5's
                         # falling edge): from it on the reference is shifted by the start shift
-START_ERROR = -30e-12   # the start's phase error at the detector (feedback early), aimed at
-                        # by that shift
+START_ERROR = 30e-12    # the start's phase error at the detector (feedback late), aimed at
+                        # by that shift.  After the preset start's divider restart the first
+                        # feedback edge comes 8 DCO edges after the release edge plus div16's
+                        # delay d, so the error can only lie in (d - T_dco, d]: d is 120 to
+                        # 250 ps over the corners, and an early start (-30 ps) is out of reach
+                        # at ss (d about 247 ps); a late one of 30 ps is in reach at all three
 ENABLE_CYCLE = 2        # the two preset writes go on cycles 0 and 1 (one write a cycle)
 RUN_AFTER = 6           # the sequencer: div_rstb at +2, en_dco at +3, div_rstb low at +5 (aligned
                         # restart with the ring running), loop closed at +6
@@ -90,12 +94,16 @@ CTRL_ENABLE, CTRL_PRESET = 0x1, 0x4
 # step = (KI (band + B0)) >> 7 in 1/256 fine unit, so at band 47 (F = 86):
 # Chosen on the model (docs/loop.md, "Gains"): the tracking kick of about half a unit holds the
 # locked limit cycle's deterministic jitter near 5.5 ps at tt; acquisition at eight times the
-# kick pulls a start of a few units and some tens of ps in within about 25 cycles; a window
-# of 8 cycles with 2 transitions keeps the flag through the tracking limit cycle (its period
-# is 6 to 8 cycles, too slow for 3 transitions in 8) and through the settling of the step.
+# kick pulls a start of a few units and some tens of ps in within about 25 cycles; after the
+# first lock the gains halve at each lock window's end down to the tracking gains (the
+# logic's gear, rtl/lock_detect.sv).  A window of 10 cycles with 2 transitions: in the model's
+# runs of this start and step (2026-12-19, block parameters of tests/cases, noiseless) from
+# -3 and +3 units and start errors of 0, 30 and 60 ps at the three corners, windows of 8 held
+# the flag in 13 of 18 runs, 10 in 17 and 12 in 17 (the one start that failed each: ss, +3
+# units, 0 ps, flag at cycle 68); 10 gives the flag earliest of the two.
 KP, KI = 12, 16         # tracking: kick (12*86)>>3 = 129/256 unit, step (16*86)>>7 = 10/256
 KP_ACQ, KI_ACQ = 96, 128  # acquisition until the first lock: kick 4.0 units, step 1/3 unit
-LOCK_W, LOCK_M = 8, 2   # lock window of 8 cycles with at least 2 detector transitions
+LOCK_W, LOCK_M = 10, 2  # lock window of 10 cycles with at least 2 detector transitions
 FC_RATIO3, FC_RATIO24 = 0x05, 0x38
 
 DOUT = (["en_dco", "div_rstb"] + [f"band{k}" for k in range(6, -1, -1)]
@@ -344,10 +352,13 @@ def run_with_model(params, codes: dict) -> int:
     # the model's start error with the reference unshifted, and the shift that aims at
     # START_ERROR (the model's ref_phase_s delays the ring's first start instead: the same
     # phase relation from the first comparison on)
-    n_probe = START_CYCLE + 6
+    # the first comparison after the loop closes (the preset start's divider restart at
+    # ENABLE_CYCLE + RUN_AFTER - 1 sets it; errors before it belong to the parked start's count)
+    closed = ENABLE_CYCLE + RUN_AFTER
+    n_probe = closed + 6
     probe = ml.simulate(params, AsrotaLogic(), n_probe, [w for w in writes if w[0] < n_probe],
                         np.random.default_rng(1), noise=False)
-    e = np.asarray(probe.err_s, float)
+    e = np.asarray(probe.err_s, float)[closed:]
     e = e[np.isfinite(e)]
     if e.size == 0:
         spice.fail("the model gives no start error to aim the start's phase error from")

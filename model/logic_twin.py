@@ -135,6 +135,7 @@ class AsrotaLogic:
         self.word = self.integ = WORD_MID
         self.sat = 0
         self.pin_cnt = 0
+        self.gstage = 1
         # dsm
         self.acc = 0
         self.dsm = 0
@@ -234,8 +235,13 @@ class AsrotaLogic:
         # ---- pi_filter combinational (gains: gear and scheduling) --------------------------
         run = st == S_RUN and not self.open_loop and self.enable and not self.restart_q
         f = sched_factor(self.band, self.b0, self.sched_off)
-        kp_sel = self.kp if self.trk else self.kpa
-        ki_sel = self.ki if self.trk else self.kia
+        # the gear: acquisition gains until the first lock, then halved at every lock window's
+        # end (gstage 1 .. 7) down to the tracking gains
+        if self.trk:
+            kp_sel = max(self.kp, self.kpa >> self.gstage)
+            ki_sel = max(self.ki, self.kia >> self.gstage)
+        else:
+            kp_sel, ki_sel = self.kpa, self.kia
         kk, ii = kick(kp_sel, f), istep(ki_sel, f)
         e = -1 if up else 1
         p_sum = self.integ + e * kk
@@ -439,6 +445,9 @@ class AsrotaLogic:
             lol = 0
         if st in (S_IDLE, S_LOAD):
             n["trk"] = 0
+            n["gstage"] = 1
+        elif run and not self.ovf and self.trk and self.win_cnt == ((self.win - 1) & 0xFF):
+            n["gstage"] = min(self.gstage + 1, 7)
         cnt_now = self.trans_cnt + 1 if (up != self.up_q and self.trans_cnt != 255) \
             else self.trans_cnt
         wlast = self.win_cnt == ((self.win - 1) & 0xFF)

@@ -11,7 +11,10 @@
 //
 // Gains the filter runs at (the cited dissertation, Section 4.1.5.1, gear shifting; the
 // register map's GAIN, GAINACQ and SCHED):
-//     (kp, ki) = trk ? (GAIN.KP, GAIN.KI) : (GAINACQ.KP, GAINACQ.KI)
+//     (kp, ki) = trk ? (max(GAIN.KP, GAINACQ.KP >> g), max(GAIN.KI, GAINACQ.KI >> g))
+//                    : (GAINACQ.KP, GAINACQ.KI)
+// with g = lock_detect's gstage: 1 at the first lock, one more at each lock window's end after
+// it (up to 7), so the gains halve a window at a time down to the tracking gains
 //     f        = SCHED.off ? 128 : band + SCHED.B0
 //     kick     = (kp * f) >> 3, istep = (ki * f) >> 7     (1/256 fine unit; pi_filter)
 // i.e. kp_eff = KP (band + B0) / 2^7 sixteenths of a fine unit and ki_eff = KI (band + B0) /
@@ -57,8 +60,12 @@ module asrota_ctrl (
     logic [7:0]  kp_f, ki_f;       // gains the filter runs at (one-way gear)
     logic [8:0]  f_sched;
 
-    assign kp_f    = trk ? kp : kpa;
-    assign ki_f    = trk ? ki : kia;
+    logic [2:0]  gstage;
+    logic [7:0]  kpa_g, kia_g;     // acquisition gains halved gstage times
+    assign kpa_g   = kpa >> gstage;
+    assign kia_g   = kia >> gstage;
+    assign kp_f    = trk ? ((kpa_g > kp) ? kpa_g : kp) : kpa;
+    assign ki_f    = trk ? ((kia_g > ki) ? kia_g : ki) : kia;
     assign f_sched = sched_off ? F_OFF : ({2'b00, band} + {1'b0, b0});
 
     // fine word loads: an open-loop FINEWORD write, the presets (idle, load), a search trial
@@ -105,6 +112,6 @@ module asrota_ctrl (
 
     lock_detect u_lock (
         .clk(clk_ref), .rst_n, .run, .up, .win, .m_thr, .clr_lol, .inhibit(ovf),
-        .clr_gear(loading), .locked, .lol, .trk
+        .clr_gear(loading), .locked, .lol, .trk, .gstage
     );
 endmodule

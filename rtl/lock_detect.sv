@@ -21,7 +21,16 @@
 // Gear (the cited dissertation, Section 4.1.5.1, gear shifting loop filter): `trk` rises with
 // the first `locked` and stays high, whatever `locked` does after, until `clr_gear` (the
 // sequencer loading a new start): acquisition gains until the first lock, tracking gains after,
-// one way only.
+// one way only.  Between the two the gains step down a window at a time (`gstage`, below).
+// gstage: 1 from the start; at every window's end after the first lock (trk high, not
+// inhibited) it counts up to 7, and asrota_ctrl runs the filter at max(tracking gain,
+// acquisition gain >> gstage): the gains halve at each window end until the tracking gains
+// take over.  A single switch from the acquisition gains to eight times smaller tracking gains
+// left the integral up to a fine unit off the lock word (the acquisition limit cycle is
+// asymmetric), which the small tracking step took tens of cycles to pull back, with runs of
+// one decision long enough to lose the flag (model runs of 2026-12-19,
+// docs/failures/loop-gear-shift-bias.md); halving the gains a window at a time halves that
+// offset at each stage while each stage's integral step still pulls it in.
 module lock_detect (
     input  logic       clk,        // clk_ref: flops on its falling edge
     input  logic       rst_n,      // asynchronous, active low
@@ -34,7 +43,8 @@ module lock_detect (
     input  logic       clr_gear,   // a new start: back to the acquisition gear
     output logic       locked,
     output logic       lol,
-    output logic       trk         // tracking gear (one way)
+    output logic       trk,        // tracking gear (one way)
+    output logic [2:0] gstage      // gain stage after the first lock: 1 .. 7
 );
     logic       up_q;
     logic [7:0] win_cnt, trans_cnt, cnt_now;
@@ -58,10 +68,13 @@ module lock_detect (
             locked    <= 1'b0;
             lol       <= 1'b0;
             trk       <= 1'b0;
+            gstage    <= 3'd1;
         end else begin
             up_q <= up;
             if (clr_lol) lol <= 1'b0;
             if (clr_gear) trk <= 1'b0;
+            if (clr_gear) gstage <= 3'd1;
+            else if (run && !inhibit && last && trk && gstage != 3'd7) gstage <= gstage + 3'd1;
             if (!run) begin
                 win_cnt   <= 8'd0;
                 trans_cnt <= 8'd0;
