@@ -17,7 +17,7 @@ targets; the measured ones are in the datasheet, each with the run that made it.
   ff (2.8 / 4.1 / 1.7 MHz at 4 GHz; docs/dco.md), the fine span two band steps.  The filter's
   gains are scheduled by band (kick and step times band + B0, docs/loop_gains.md) so that the
   kick's frequency step holds over the corners; acquisition gains until the first lock,
-  tracking gains after it (one way).  Register defaults and the gains the transistor loop
+  then halved at every lock window's end down to the tracking gains (one way).  Register defaults and the gains the transistor loop
   bench writes: docs/register_map.md and benches/loop.py.
 
 ## Widths

@@ -12,7 +12,7 @@ programming interface; the gains and their scheduling are in docs/loop_gains.md.
 | `band_search` | rtl/band_search.sv | binary search of the band with the detector as frequency comparator after an aligned restart of the divider, half-band check, one closed-loop band correction, the ovf flag |
 | `pi_filter` | rtl/pi_filter.sv | proportional-integral filter on the detector's decision, gains scheduled by band, saturation, the "pinned" flag |
 | `dsm` | rtl/dsm.sv | thermometer of the fine word and first-order delta-sigma of its fraction |
-| `lock_detect` | rtl/lock_detect.sv | lock and sticky loss of lock from the detector's transitions, the one-way gear |
+| `lock_detect` | rtl/lock_detect.sv | lock and sticky loss of lock from the detector's transitions, the one-way gear and its stages |
 | `asrota_ctrl` | rtl/asrota_ctrl.sv | the top: gear and scheduling factor, the fine word's load multiplexer |
 
 Each module's header gives its equations and the section of the cited dissertation (Hoeppner,
@@ -91,9 +91,11 @@ from a running ring), and a dead ring in open-loop mode (nothing runs there).
 
 Lock detection counts the detector's changes in windows of LOCKWIN.W cycles: two windows in a
 row with at least M set `locked`, two in a row with fewer than M/2 clear it and set the sticky
-`lol`.  The gear is one way: acquisition gains (GAINACQ) until the first lock, tracking gains
-(GAIN) after it, whatever `locked` does, until a new start (the two-way gear lost lock at tt
-right after the shift: docs/failures/loop-gear-exit-lock-lost.md).
+`lol`.  The gear is one way: acquisition gains (GAINACQ) until the first lock; from it the
+gains halve at every window's end (max(GAIN, GAINACQ >> g), g = 1 at the lock, up to 7) down to
+the tracking gains (GAIN), whatever `locked` does, until a new start (the two-way gear lost
+lock at tt right after the shift: docs/failures/loop-gear-exit-lock-lost.md; a single step
+from acquisition to tracking left the integral up to a unit off: docs/failures/loop-gear-shift-bias.md).
 
 Limit of any transition count: a frequency error beyond the loop's reach makes the detector
 beat, with runs of about T_ref / (2 x 16 |period error|) cycles.  Runs longer than about

@@ -19,9 +19,11 @@ so that the kick's frequency step kp_eff kfine = KP F kfine / 2^S is the same at
 S = 7 with the reset KP = 24 gives 24 x 86 / 128 = 16.1 sixteenths, 1.008 fine units, at band
 47 (258 word LSBs), 0.63 units at band 15 and 1.57 units at band 95: 1.9 MHz of DCO frequency a
 kick at all three.  KI = 32 gives 21/256 unit a cycle at band 47.  The acquisition gains
-(GAINACQ, reset KP = 96, KI = 128) are four times those; the gear leaves them at the first lock
-and does not return to them before a new start (one-way gear shifting, the cited dissertation,
-Section 4.1.5.1).  These resets were chosen on the logic's twin in the model's loop
+(GAINACQ, reset KP = 96, KI = 128) are four times those; the gear leaves them at the first lock,
+halving them at every lock window's end down to the tracking gains (max(GAIN, GAINACQ >> g),
+g = 1 at the lock and one more a window), and does not return to them before a new start
+(one-way gear shifting, the cited dissertation, Section 4.1.5.1; the stages:
+docs/failures/loop-gear-shift-bias.md).  These resets were chosen on the logic's twin in the model's loop
 (model/loop.py) with block parameters typed in from the DCO bench's figures at the three
 corners (kband -43, -59.4 and -32.6 MHz a band, kfine -1.89, -3.00 and -1.21 MHz a unit at
 bands 47, 15 and 95, binary band weights), twelve fixed seeds each: among tracking/acquisition

@@ -24,7 +24,7 @@ Unused bits read 0 and ignore writes; addresses 0xC to 0xF read 0 and ignore wri
 | | | | [2] ovf | 0 | the target lies beyond the DCO's range: the band search ran off band 0 or band 127, or the fine word saturated in its band (off band 0's fast end, and a preset start's word pinned at 0, only once SEARCH.R retries are spent: below); sticky until a new start; while set, lock is never claimed |
 | | | | [3] sat | 0 | the last filter update clamped the word or the integrator at 0 or 32.0 |
 | | | | [6:4] state | 0 | sequencer state: 0 idle, 1 load, 2 divider released (DCO parked), 3 DCO started, 4 loop running, 5 band search, 6 parked for a retry, 7 divider restarted for a preset start |
-| | | | [7] gear | 0 | 1: tracking gains (GAIN), from the first lock until a new start; 0: acquisition gains (GAINACQ) |
+| | | | [7] gear | 0 | 1: from the first lock until a new start, the gains step down a window at a time to the tracking gains (GAIN); 0: acquisition gains (GAINACQ) |
 | | | | [9:8] retries | 0 | retries of a dead start used by this start (below); cleared by a new start (enable, CTRL.restart) |
 | 0x7 | TUNE | r, w (open loop) | [6:0] band | 64 | coarse band in use (`band[6:0]`); a write in open-loop mode sets it |
 | 0x8 | FINEWORD | r, w (open loop) | [13:0] word | 0x1000 | current fine word (integer [13:8], fraction [7:0]); a write in open-loop mode sets it (values above 32.0 give 32.0) |
@@ -72,8 +72,10 @@ The detector's `up` = 1 says the feedback edge was late (the DCO must speed up),
     word     <= integral + e * kick
     integral <= integral + e * step
 
-(KP, KI) are GAINACQ's until the first lock and GAIN's after it (the gear, one way: a loss of
-lock does not return to acquisition; a new start does).  The gain scheduling holds the kick's
+(KP, KI) are GAINACQ's until the first lock, then max(GAIN, GAINACQ >> g) with g = 1 at the
+first lock and one more at every lock window's end (up to 7): the gains halve a window at a
+time down to GAIN's (the gear, one way: a loss of lock does not return to acquisition; a new
+start does).  The gain scheduling holds the kick's
 frequency step over the corners: the DCO's fine step in frequency at the lock point scales as
 1/(B0 + band) (docs/loop_gains.md).  With the defaults at band 47 the tracking kick is 258/256
 units and the integral step 21/256 units; with SCHED.off the old units hold (KP in 1/16 unit,
