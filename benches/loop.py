@@ -101,7 +101,14 @@ CTRL_ENABLE, CTRL_PRESET = 0x1, 0x4
 # -3 and +3 units and start errors of 0, 30 and 60 ps at the three corners, windows of 8 held
 # the flag in 13 of 18 runs, 10 in 17 and 12 in 17 (the one start that failed each: ss, +3
 # units, 0 ps, flag at cycle 68); 10 gives the flag earliest of the two.
-KP, KI = 12, 16         # tracking: kick (12*86)>>3 = 129/256 unit, step (16*86)>>7 = 10/256
+# Tracking gains KP 5, KI 4 (reached through the gear's stages, 96 >> 5 = 3 and 128 >> 5 = 4,
+# five windows after the first lock): the model's jitter-transfer bandwidth at them is 14.8 /
+# 9.2 / 17.2 MHz at tt / ss / ff with integrated jitter 2.82 ps at ss (block parameters of
+# tests/cases, 2026-12-19); KP 12, KI 16 gave 45.1 / 33.4 / 49.1 MHz and 2.54 ps, KP 6, KI 4
+# 19.6 / 11.9 / 23.9 MHz, too little margin at ff (docs/failures/loop-bandwidth-limit-cycle.md).
+# The model's noiseless runs of this start and step held the flag through 400 cycles from all
+# 18 starts with either set.
+KP, KI = 5, 4           # tracking: kick (5*86)>>3 = 53/256 unit, step (4*86)>>7 = 2/256
 KP_ACQ, KI_ACQ = 96, 128  # acquisition until the first lock: kick 4.0 units, step 1/3 unit
 LOCK_W, LOCK_M = 10, 2  # lock window of 10 cycles with at least 2 detector transitions
 FC_RATIO3, FC_RATIO24 = 0x05, 0x38
@@ -307,11 +314,14 @@ def transistor_loop(band: int, fine: int, start_shift: float = 0.0) -> dict:
                f"{t1 * 1e9:.1f} ns")
     with open(folder / "loop_trace.csv", "w", newline="") as f:
         wr = csv.writer(f)
-        wr.writerow(["t_ref_ns", "error_ps", "locked", "fine_units"])
+        wr.writerow(["t_ref_ns", "error_ps", "locked", "fine_units", "up"])
         units = np.interp(ref_r - 0.1e-9, t, w["units"])
-        for tr, e, fl, u in zip(ref_r, errors, flags, units):
+        # the decision where the logic takes it: just before the falling edge after the rise
+        t_up = np.minimum(ref_r + T_REF / 2 - 0.1e-9, t[-1])
+        ups = lm.levels_at(t_up, t, w["up"], vdd)
+        for tr, e, fl, u, d in zip(ref_r, errors, flags, units, ups):
             wr.writerow([f"{tr * 1e9:.4f}", f"{e * 1e12:.3f}" if np.isfinite(e) else "nan", fl,
-                         f"{u:.3f}"])
+                         f"{u:.3f}", d])
         wr.writerow([f"# ratio change written at {t_change * 1e9:.3f} ns"])
         wr.writerow([f"# reference step at {t_step * 1e9:.3f} ns"])
     return {"figures": fig, "errors": errors, "flags": flags, "step_index": step_index,
@@ -371,6 +381,18 @@ def run_with_model(params, codes: dict) -> int:
     model_tr = ml.simulate(params, AsrotaLogic(), CYCLES, writes, np.random.default_rng(1),
                            ref_phase_s=(START_ERROR - base) % params.t_ref_s,
                            ref_step=(STEP_CYCLE, REF_STEP), noise=False)
+    # the model's run beside the transistors' trace (loop/loop_trace.csv), for the comparison
+    # plots and reading: per cycle the error, the decision, the flag and the fine word
+    folder = spice.run_folder("loop")
+    params.save(folder / "model_params.json")
+    with open(folder / "model_trace.csv", "w", newline="") as f:
+        wr = csv.writer(f)
+        wr.writerow(["cycle", "t_ref_ns", "error_ps", "up", "locked", "word_units"])
+        for k in range(model_tr.n_cycles):
+            err = model_tr.err_s[k]
+            wr.writerow([k, f"{model_tr.t_ref_s[k] * 1e9:.4f}",
+                         f"{err * 1e12:.3f}" if np.isfinite(err) else "nan", model_tr.up[k],
+                         model_tr.locked[k], f"{model_tr.word_units[k]:.4f}"])
     settle = {}
     for name, errors, step in (("transistor", res["errors"], res["step_index"]),
                                ("model", model_tr.err_s, STEP_CYCLE)):

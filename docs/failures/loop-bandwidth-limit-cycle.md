@@ -24,3 +24,13 @@ Next: a third gear after the lock with a smaller kick and a lock detector that d
 count transitions (for example the integral's excursion over a window), so that the
 bandwidth can fall to about 15 MHz without losing the flag; the transistor loop's window
 then has to reach into that gear.
+
+Attempt 2 (model, 2026-12-19 evening, block parameters of tests/cases/blocks_*.json): with
+the gear's stages (the gains halve at every lock window's end after the first lock,
+docs/failures/loop-gear-shift-bias.md) the tracking gains no longer have to pull in the
+acquisition's offset, so they can be small.  Bandwidth tt / ss / ff and integrated jitter at
+ss: KP 12 / KI 16 45.1 / 33.4 / 49.1 MHz, 2.54 ps; KP 8 / KI 8 29.6 / 18.6 / 34.7 MHz,
+2.52 ps; KP 6 / KI 4 19.6 / 11.9 / 23.9 MHz, 2.58 ps; KP 5 / KI 4 14.8 / 9.2 / 17.2 MHz,
+2.82 ps; KP 4 / KI 4 9.9 / 6.5 / 12.1 MHz, 3.14 ps.  The noiseless model of the loop bench's
+start and step held the flag over 400 cycles from 18 starts at KP 5 / KI 4 as at 12 / 16.
+The loop bench now writes KP 5 / KI 4; the transistor loop's run with them is the check.
