@@ -15,7 +15,8 @@ Functions (simulation):
                           unit around the lock point (returned by find_codes too)
   div_delay(steps)        div16 clock-to-fb delay (from dco_steps' run: q0 rising to fb
                           crossing fbb, with div16's real output load, the bbpd's inputs)
-  detector()              bbpd flip points (offset, hysteresis) and metastable window
+  detector()              bbpd flip points (offset, hysteresis) and metastable window, in the
+                          loop's drive (refbuf on ref, the real div16 on fb/fbb)
   edge_noise(slews)       refbuf's and the bbpd input chains' edge jitter (an estimate)
   dco_noise(codes)        ISF from charge kicks, device noise from .noise, phase-noise
                           coefficients (an estimate, see its docstring)
@@ -43,8 +44,13 @@ runs of tests/cases/blocks_<corner>.json, 2026-12-19, schematic at commit a72c1a
 | stage noise (.noise) | 2 s | 2 s | 1 s |
 | all block runs | 421 s (7.0 min), 249 s wall | 372 s (6.2 min), 213 s wall | 319 s, 184 s wall |
 
+The detector rows are the earlier PWL-driven deck's; the detector in the loop's drive costs
+326 to 374 s a corner, 13 runs, about 113000 points at about 3 ms a point (runs of
+2026-12-19 19:34 to 19:47, two ngspice side by side on a loaded machine, docs/bbpd.md): ends
+43 to 46 s, bisection 11 runs of 15 to 30 s, metastable probes 74 to 78 s.
+
 A DCO deck costs about 14 ms of one core a time point on an idle machine (330 transistors
-after merging), 20 to 30 ms with the machine loaded; the detector deck about 0.9 ms.  The
+after merging), 20 to 30 ms with the machine loaded; the earlier detector deck about 0.9 ms.  The
 tt detector's first run needed the 1 ps retry (13968 points).
 Each function fails (MeasureError, SimError) on input it can't judge rather than guessing.
 """
@@ -622,17 +628,30 @@ def find_codes(target_hz: float = TARGET_HZ, name="blocks"):
 
 
 # ------------------------------------------------------------------------------------------
-# detector
+# detector, measured in the loop's drive
 
-T_REF_EDGE = 30e-12   # reference source edges into refbuf, 0 to 100 %
-T_FB_EDGE = 20e-12    # fb / fbb source edges into their drivers
+T_REF_EDGE = 30e-12   # reference source edges into refbuf, 0 to 100 % (as benches/loop.py)
+T_CK = T_REF / N_DIV  # the DCO period at lock: div16's clock
+T_CK_EDGE = 30e-12    # clock source edges into the phase buffer, 0 to 100 % (a ring node's)
+R_RSTB = 2e3          # div16's reset from the logic: its output resistance (ohm, times rscale)
 T_DECIDE = 1.9e-9     # the decision is read this long after ref's rising edge at the pins: the
                       # logic takes it on ref's falling edge, 2 ns after the rising one
-T_PAIR = 3.5e-9       # one test: a setting edge, 1 ns later the test edge, 2 ns high, 0.5 low
-LO_DT, HI_DT = -25e-12, 35e-12   # first bracket of the fb source offset
-BISECT_STEPS = 14     # 60 ps / 2^14 = 3.7 fs
+T_HIGH = T_REF / 2    # a test's reference pulse: high for half a period, as in the loop
+T_SET_UP = 1.4e-9     # up-setting pulse: rises this long before the test's fb edge (fb low)
+T_SET_DOWN = 0.7e-9   # down-setting pulse: rises this long after the fb edge of the period
+                      # before the test's (fb high)
+T_SET_W = 0.5e-9      # setting pulses: high this long (the SR latch takes them in tens of ps)
+# fb's first rise after div16's release, estimated: the 8th q0 rising edge of the clock that
+# starts at T_EN, then the phase buffer and div16's ripple (docs/div16.md: 162 / 242 / 116 ps
+# at tt / ss / ff); only the first bracket uses it, the later runs take the measured edges
+DIV_PRIOR = {"tt": 175e-12, "ss": 260e-12, "ff": 127e-12}
+D_REF_EST = 40e-12    # reference source edge (0 %) to ref at vdd/2 on the pins, estimated
+LO_DT, HI_DT = -30e-12, 45e-12   # first bracket of dt at the pins (estimated)
+WIDEN_DT = 60e-12     # the bracket's widening when its ends do not straddle the flip
+BISECT_STEPS = 11     # 75 ps / 2^11 = 37 fs: the flips to 0.02 ps
 DET_EXTRA = ("xrb.rb", "xpd.d1_1", "xpd.g1", "xpd.d2_1", "xpd.g2")   # edge-path nodes
-META_PROBES = (3e-13, 1e-13, 3e-14, 1e-14)   # |dt - flip| probed for the metastable window
+META_PROBES = (3e-13, 1e-13)   # |dt - flip| probed for the metastable window (each probe costs
+                               # one to two 4 ns periods of div16; finer ones: sizing/size_bbpd.py)
 
 
 def _sq_pwl(edge_times, t_edge, start_low=True) -> str:
@@ -645,43 +664,99 @@ def _sq_pwl(edge_times, t_edge, start_low=True) -> str:
     return "PWL(" + " ".join(pts) + ")"
 
 
-def detector_deck(tests, t_step=2e-12, out="det.txt") -> str:
-    """tests: [(prior_up, dt_src)], one after the other, T_PAIR apart.  Each test: ref (source)
-    rises at t, fb 150 ps early (prior_up False: sets up = 0) or late (True: up = 1), ref falls
-    0.5 ns later; the test edge 1 ns after the first, fb dt_src after it, held 2 ns.  The
-    setting cycle is shortened (0.5 ns high, 0.5 ns low against 2 ns and 2 ns at 250 MHz): it
-    only has to leave the SR latch in a known state and the StrongARM precharged, which takes
-    tens of ps; the test cycle has the loop's 2 ns high phase before the decision is read.
+def fb_rise_estimate(k, process):
+    """fb's k-th rising edge at the pins after div16's release (k = 0 the first), estimated."""
+    return T_EN + T_CK / 2 + (FIRST_FB_EDGE - 1) * T_CK + DIV_PRIOR.get(process, 260e-12) \
+        + k * T_REF
 
-    Bench: ref from a PWL source with 30 ps edges through 1 kOhm * rscale into refbuf, whose
-    output drives the bbpd and the logic's clock pin (0.5 fF) plus 2x wire, as in the loop; fb
-    and fbb from PWL sources with 20 ps edges through 1 kOhm * rscale into inverter pairs of
-    div16's output sizes (nfin 1, then nfin 2) with div16's weak cross-coupled pair (nfin 1)
-    between fb and fbb (the method of benches/blocks/bbpd_char.py); up and upb into the
-    logic's input pin (0.5 fF) plus wire.  The drivers and refbuf run on a supply of their own."""
-    ref_e, fb_e = [], []
-    for i, (prior_up, dt) in enumerate(tests):
-        t = 0.3e-9 + i * T_PAIR
-        op = 150e-12 if prior_up else -150e-12
-        ref_e += [t, t + 0.5e-9, t + 1.0e-9, t + 3.0e-9]
-        fb_e += [t + op, t + op + 0.5e-9, t + 1.0e-9 + dt, t + 3.0e-9 + dt]
-    t_stop = 0.3e-9 + (len(tests) - 1) * T_PAIR + 1.0e-9 + T_DECIDE + 0.08e-9
-    L = ["* Asrota block measurement: bbpd with refbuf and fb/fbb drivers "
-         "(made by benches/asrota_bench/blocks.py)",
-         spice.header_text(), spice.leaf_netlist_text(),
-         "Vdd vdd 0 {vdd}", "Vdda vdda 0 {vdd}", "Vss vss 0 0",
+
+def fb_rise(k, measured=None, process="tt"):
+    """fb's k-th rise: the measured one when given (a list from an earlier run of the same
+    clock), beyond its end the last measured one plus whole reference periods (div16 divides
+    an exact 4 GHz clock by 16), else the estimate."""
+    if measured is not None and len(measured):
+        if k < len(measured):
+            return float(measured[k])
+        return float(measured[-1]) + (k - len(measured) + 1) * T_REF
+    return fb_rise_estimate(k, process)
+
+
+def det_schedule(tests, fb_times):
+    """tests: [(prior_up, x)], x = fb's rise at the pins minus the reference source's rising
+    edge (0 %) of the test; fb_times(k): fb's k-th rise.  Places each test on a period of
+    div16's fb, in order: a test with prior up = 1 takes one period (its setting pulse in the
+    low half of fb before its edge), one with prior up = 0 two (its setting pulse in the high
+    half of fb one period before: fb is high only while the test before it still evaluates).
+    Returns (ref source edges, alternately rising and falling, [period of each test],
+    [reference source rising edge of each test], t_stop: T_DECIDE after the last test's
+    edge at the pins plus a margin)."""
+    if not tests:
+        raise MeasureError("no tests to place")
+    edges_, periods_, t_tests = [], [], []
+    k = 0
+    for prior_up, x in tests:
+        if abs(x) > 0.4e-9:
+            raise MeasureError(f"test offset {x * 1e12:.0f} ps is not within 0.4 ns of fb")
+        if prior_up:
+            t_set = fb_times(k) - T_SET_UP
+        else:
+            t_set = fb_times(k) + T_SET_DOWN
+            k += 1
+        t_ref = fb_times(k) - x
+        edges_ += [t_set, t_set + T_SET_W, t_ref, t_ref + T_HIGH]
+        periods_.append(k)
+        t_tests.append(t_ref)
+        k += 1
+    if edges_[0] <= T_RSTB + T_EDGE:
+        raise MeasureError("the first setting pulse comes before div16's release")
+    if np.any(np.diff(edges_) <= 0):
+        raise MeasureError("the reference pulses overlap")
+    t_stop = t_tests[-1] + D_REF_EST + T_DECIDE + 0.08e-9
+    return edges_, periods_, t_tests, t_stop
+
+
+def detector_deck(tests, t_step=2e-12, out="det.txt", fb_measured=None, bbpd=None) -> str:
+    """The bbpd in the loop's drive (benches/loop.py), tests [(prior_up, x)] placed on div16's
+    fb periods by det_schedule (fb_measured: fb's rises from an earlier run of this clock, else
+    estimated).  bbpd: a candidate cell's text in place of the netlist's (sizing scripts).
+
+    Bench: the reference from a PWL source with 30 ps edges through 1 kOhm * rscale (and a
+    wire) into refbuf, whose output `ref` carries the bbpd, 2x wire and the logic's clock pin
+    (0.5 fF); fb and fbb from the real div16, clocked on q0 by the phase buffer (phbuf) from a
+    4 GHz PWL source with 30 ps edges through 1 kOhm * rscale (a ring node's edges), q0 with
+    its 4x wire; div16's reset from a PWL source through 2 kOhm * rscale (the logic's output)
+    released at T_RSTB while q0 is parked high, the clock running from T_EN, its first
+    transition a fall, as in the loop's aligned start; fb and fbb each with 2x wire into the
+    bbpd; up into the logic's pin (0.5 fF) plus a wire, upb a wire, as in the loop.  One
+    supply.  Not here: the phase multiplexer, outbuf and phdiv on q0 (they load q0, which only
+    moves fb's edge in time, not its shape at the bbpd)."""
+    process = spice.corner()["process"]
+    fbt = (lambda k: fb_rise(k, fb_measured, process))
+    ref_e, _, _, t_stop = det_schedule(tests, fbt)
+    n_ck = int(math.ceil((t_stop - T_EN) / (T_CK / 2))) + 1
+    ck_e = [T_EN + j * T_CK / 2 for j in range(n_ck)]
+    netlist = spice.leaf_netlist_text()
+    if bbpd is not None:
+        netlist = re.sub(r"^\.subckt bbpd .*?^\.ends[^\n]*\n", lambda _: bbpd, netlist,
+                         count=1, flags=re.M | re.S)
+        if bbpd not in netlist:
+            raise MeasureError("no bbpd subcircuit in the netlist to replace")
+    L = ["* Asrota block measurement: bbpd in the loop's drive, refbuf on ref and div16 on "
+         "fb/fbb (made by benches/asrota_bench/blocks.py)",
+         # nominal run: parallel instances merged (exact, spice.merge_parallel)
+         spice.header_text(), spice.merge_parallel(netlist),
+         "Vdd vdd 0 {vdd}", "Vss vss 0 0",
          f"Vref refs 0 {_sq_pwl(ref_e, T_REF_EDGE)}",
          f"Rref refs refin {{{R_SRC:g}*rscale}}", "Cw_refin refin vss {cwire*cscale}",
-         "Xrb refin ref vdda vss refbuf", "Cw_ref ref vss {2*cwire*cscale}",
+         "Xrb refin ref vdd vss refbuf", "Cw_ref ref vss {2*cwire*cscale}",
          "Cpin_ref ref vss {0.5f*cscale}",
-         f"Vfb fbs 0 {_sq_pwl(fb_e, T_FB_EDGE, True)}",
-         f"Vfbb fbbs 0 {_sq_pwl(fb_e, T_FB_EDGE, False)}",
-         f"Rfb fbs fbin {{{R_SRC:g}*rscale}}", f"Rfbb fbbs fbbin {{{R_SRC:g}*rscale}}",
-         "Cw_fbin fbin vss {cwire*cscale}", "Cw_fbbin fbbin vss {cwire*cscale}",
-         _inv("fa", "fbm", "fbin", 1, "vdda"), _inv("fb", "fb", "fbm", 2, "vdda"),
-         _inv("ga", "fbbm", "fbbin", 1, "vdda"), _inv("gb", "fbb", "fbbm", 2, "vdda"),
-         "Cw_fbm fbm vss {cwire*cscale}", "Cw_fbbm fbbm vss {cwire*cscale}",
-         _inv("k1", "fb", "fbb", 1, "vdda"), _inv("k2", "fbb", "fb", 1, "vdda"),
+         # the clock: q0 parked high (phase buffer input low), then 4 GHz, first a fall
+         f"Vck cks 0 {_sq_pwl(ck_e, T_CK_EDGE)}",
+         f"Rck cks ckin {{{R_SRC:g}*rscale}}", "Cw_ckin ckin vss {cwire*cscale}",
+         "Xpb ckin q0 vdd vss phbuf", "Cw_q0 q0 vss {4*cwire*cscale}",
+         f"Vrstb rsts 0 PWL(0 0 {T_RSTB:.6g} 0 {T_RSTB + T_EDGE:.6g} {{vdd}})",
+         f"Rrstb rsts div_rstb {{{R_RSTB:g}*rscale}}", "Cw_rstb div_rstb vss {cwire*cscale}",
+         "Xdiv q0 div_rstb fb fbb vdd vss div16",
          "Cw_fb fb vss {2*cwire*cscale}", "Cw_fbb fbb vss {2*cwire*cscale}",
          "Xpd ref fb fbb up upb vdd vss bbpd",
          "Cpin_up up vss {0.5f*cscale}", "Cw_up up vss {cwire*cscale}",
@@ -736,48 +811,65 @@ def flip_bracket(points):
     return max(lows), min(highs)
 
 
-def _analyse_tests(w, tests, vdd):
-    """Per test: (decision, dt at the pins, src-to-pin offset, resolve time)."""
+def _one(found, what, i):
+    if found.size != 1:
+        raise MeasureError(f"test {i}: {found.size} {what} where one was due")
+    return float(found[0])
+
+
+def _analyse_tests(w, t_tests, vdd):
+    """Per test (its reference source edge in t_tests): a dict of the decision T_DECIDE after
+    ref's rise at the pins, dt (fb rising through vdd/2 minus ref rising through vdd/2, both
+    at the pins: the loop bench's detector error), dt_cross (fb crossing fbb minus ref: the
+    earlier block definition), x (fb's rise minus the reference source edge: the bisection's
+    coordinate), t_fb (fb's rise), the StrongARM's resolve time (om and op split by 0.6 vdd)
+    and clock-to-up (ref at vdd/2 to up through vdd/2 either way, None when up did not
+    cross)."""
     t = w["time"]
     ref_r = edges(t, w["ref"], vdd / 2, True)
+    fb_r = edges(t, w["fb"], vdd / 2, True)
     cross = edges(t, w["fb"] - w["fbb"], 0.0, True)
+    up_r = edges(t, w["up"], vdd / 2, True)
+    up_f = edges(t, w["up"], vdd / 2, False)
     out = []
-    for i, (_, dt_src) in enumerate(tests):
-        t_src = 0.3e-9 + i * T_PAIR + 1.0e-9
-        near = ref_r[np.abs(ref_r - t_src) < 0.2e-9]
-        if near.size != 1:
-            raise MeasureError(f"test {i}: no single reference edge at the pins")
-        tr = float(near[0])
-        c = cross[np.abs(cross - tr) < 0.5e-9]
-        if c.size != 1:
-            raise MeasureError(f"test {i}: no single fb/fbb crossing near the reference edge")
-        dt_pin = float(c[0] - tr)
+    for i, t_src in enumerate(t_tests):
+        tr = _one(ref_r[(ref_r > t_src) & (ref_r < t_src + 0.2e-9)], "reference edges", i)
+        tf = _one(fb_r[np.abs(fb_r - tr) < 0.5e-9], "fb rises near ref", i)
+        tc = _one(cross[np.abs(cross - tr) < 0.5e-9], "fb/fbb crossings near ref", i)
         dec = decision_at(t, w["up"], w["upb"], vdd, tr + T_DECIDE)
-        # the StrongARM's own outputs resolve every cycle (the SR latch only changes when the
-        # decision does): their split times the regeneration
-        out.append((dec, dt_pin, dt_pin - dt_src, resolve_time(t, w["om"], w["op"], vdd, tr,
-                                                               tr + T_DECIDE)))
+        sw = [e for e in np.concatenate([up_r, up_f]) if tr < e <= tr + T_DECIDE]
+        out.append({"decision": dec, "dt": tf - tr, "dt_cross": tc - tr, "x": tf - t_src,
+                    "t_fb": tf, "ref_src_to_pin": tr - t_src,
+                    "resolve": resolve_time(t, w["om"], w["op"], vdd, tr, tr + T_DECIDE),
+                    "clk_to_up": (max(sw) - tr) if sw else None})
     return out
 
 
-def _det_run(name, tests):
+def _det_run(name, tests, fb_measured=None, bbpd=None):
+    """One detector run: (per-test results of _analyse_tests, slews of the edge-path nodes at
+    the first test, fb's rises at the pins over the run)."""
+    fbt = (lambda k: fb_rise(k, fb_measured, spice.corner()["process"]))
+    _, _, t_tests, _ = det_schedule(tests, fbt)
     try:
-        folder = _run(detector_deck(tests), name, ["det.txt"])
+        folder = _run(detector_deck(tests, fb_measured=fb_measured, bbpd=bbpd), name,
+                      ["det.txt"])
     except spice.SimError as err:
         if "Timestep too small" not in str(err):
             raise
         # a step-size failure at a source breakpoint, seen with a 2 ps maximum step; the same
         # deck runs with 1 ps (as in docs/failures/bbpd-timestep.md)
-        folder = _run(detector_deck(tests, t_step=1e-12), name, ["det.txt"])
+        folder = _run(detector_deck(tests, t_step=1e-12, fb_measured=fb_measured, bbpd=bbpd),
+                      name, ["det.txt"])
     w = spice.read_wrdata(folder / "det.txt", ["ref", "fb", "fbb", "up", "upb", "om", "op"]
                           + list(DET_EXTRA))
     vdd = float(spice.corner()["vdd"])
-    res = _analyse_tests(w, tests, vdd)
-    # slews of the edge-path nodes at the first test edge (for the edge-noise estimate)
-    t_near = 0.3e-9 + 1.0e-9 + tests[0][1]
+    res = _analyse_tests(w, t_tests, vdd)
+    # slews of the edge-path nodes at the first test's edges (for the edge-noise estimate)
+    t_near = res[0]["t_fb"]
     slews = {st: slew_at(w["time"], w[node], vdd, rising, t_near)
              for st, (node, rising) in EDGE_NODES.items()}
-    return res, slews
+    fb_all = edges(w["time"], w["fb"], vdd / 2, True)
+    return res, slews, [float(v) for v in fb_all]
 
 
 def sigmoid_fit(dt, p_up):
@@ -808,82 +900,113 @@ def sigmoid_fit(dt, p_up):
     return float(-icpt / slope), float(1.0 / slope)
 
 
-def detector(name="blocks_det"):
-    """The bbpd's flip points at this corner, for both prior latch states, by bisection on the
-    fb source offset: one run tests both ends of the first bracket (-25 to +35 ps) for both
-    priors, then BISECT_STEPS runs each test the midpoint of each prior's bracket (3.7 fs
-    resolution in source time); a midpoint with no valid decision 1.9 ns after the edge lies in
-    the metastable window and ends that prior's bisection as its flip point.  dt is measured at
-    the detector's pins: fb crossing fbb minus ref crossing vdd/2.  Then one run probes each
-    flip at +-0.3, 0.1, 0.03 and 0.01 ps (source time about the bisected flip: the pins' dt
-    carries about 20 fs of time-step noise) for a valid decision T_DECIDE (1.9 ns) after the
-    edge, where the logic takes it.  The first run also gives the slews of the edge-path nodes
-    (for edge_noise).
+def detector(name="blocks_det", bbpd=None):
+    """The bbpd's flip points at this corner in the loop's drive (detector_deck: refbuf on ref,
+    the real div16 on fb and fbb), for both prior latch states, by bisection: one run tests
+    both ends of the first bracket (dt at the pins from LO_DT to HI_DT, placed on fb's
+    estimated edges; widened and run again on the measured edges if the flip is not inside),
+    then BISECT_STEPS runs each test the midpoint of each prior's bracket (37 fs); a midpoint
+    with no valid decision 1.9 ns after the edge lies in the metastable window and ends that
+    prior's bisection as its flip point.  dt is the loop bench's detector error
+    (benches/asrota_bench/loop_measure.py detector_errors): fb rising through vdd/2 minus ref
+    rising through vdd/2, both at the bbpd's pins.  The bisection's coordinate is x, fb's rise
+    minus the reference source edge, each run placing the reference on fb's edges measured in
+    the first run (dt = x minus the reference path's delay, to about 20 fs of time-step noise).
+    Then one run probes each flip at +-0.3 and 0.1 ps in x for a valid decision
+    T_DECIDE (1.9 ns) after the edge, where the logic takes it.  The first run also gives the
+    slews of the edge-path nodes (for edge_noise) and the clock-to-up delays at its ends.
 
     Returns flip_after_down_s, flip_after_up_s (dt at the pins at which the decision flips
     with the latch previously at up = 0 / up = 1), offset_s (their mean: the detector decides
     half up there when its previous decision is equally likely either way), hysteresis_s
-    (after down minus after up), meta_window_s (the largest probed |dt - flip| whose decision
-    1.9 ns after the edge is missing or wrong; 0 when every probe and every bisection point
-    decided: then the window is below the smallest probe, 0.01 ps; that probe when only a
-    bisection point failed), unresolved_window_s (the largest probed
-    |dt - flip| at which the StrongARM's outputs om and op have not split by 0.6 vdd 1.9 ns
-    after the edge, though the SR latch may already hold a decision) and the probes.
+    (after down minus after up), the same flips in the earlier definition (fb crossing fbb
+    minus ref: flip_after_down_cross_s, flip_after_up_cross_s), fb_fbb_skew_s (fb/fbb crossing
+    minus fb's mid-swing, median over the tests), meta_window_s (the largest probed |dt - flip|
+    whose decision 1.9 ns after the edge is missing or wrong; 0 when every probe and every
+    bisection point decided: then the window is below the smallest probe, 0.1 ps; that probe
+    when only a bisection point failed), unresolved_window_s (the largest probed |dt - flip| at
+    which the StrongARM's outputs om and op have not split by 0.6 vdd 1.9 ns after the edge,
+    though the SR latch may already hold a decision), clk_to_up_rise_s / clk_to_up_fall_s (ref
+    to up through vdd/2 at the bracket's ends, LO_DT and HI_DT: up rising with fb late, falling
+    with fb early), src_to_pin_s (dt minus x: minus the reference path's delay), the probes and
+    the runs.
 
-    Near the flip the StrongARM can sit for more than a nanosecond half-resolved (one output
-    near a third of vdd, the other near two thirds), and its decision can reverse after the
-    SR latch has taken it (seen at tt_0p70_25c, 0.1 ps before the flip: up at 0.4 ns, down
-    from 0.8 ns): the decision only counts as right when it is valid and on the right side at
-    1.9 ns, where the logic takes it (docs/failures/model-bench-bbpd-half-resolved.md).
-    Cost (module table): 72 to 95 s a corner, 14 to 16 runs one after the other."""
-    tests = [(False, LO_DT), (False, HI_DT), (True, LO_DT), (True, HI_DT)]
-    res, slews = _det_run(f"{name}_ends", tests)
+    Near the flip the StrongARM can sit for more than a nanosecond half-resolved, and its
+    decision can reverse after the SR latch has taken it: the decision only counts as right
+    when it is valid and on the right side at 1.9 ns, where the logic takes it
+    (docs/failures/model-bench-bbpd-half-resolved.md).  The earlier version of this bench drove
+    fb and fbb from PWL sources and took dt as fb crossing fbb, which does not see the loop's
+    drive (docs/failures/bbpd-block-drive.md).  Cost: module table (13 to 14 runs one after
+    the other)."""
+    process = spice.corner()["process"]
+    runs = []
+    lo, hi = LO_DT + D_REF_EST, HI_DT + D_REF_EST
+    fb_meas = None
     pts = {False: [], True: []}
-    s2p = []
-    for (prior, dt), (dec, dtp, off, _) in zip(tests, res):
-        pts[prior].append((dt, dec))
-        s2p.append(off)
+    pin, cross = {False: {}, True: {}}, {False: {}, True: {}}
+    s2p, skew, c2u = [], [], {}
+    slews = None
     br = {}
-    for prior in (False, True):
-        lo, hi = flip_bracket(pts[prior])
-        br[prior] = [lo, hi]
-    pin = {False: {}, True: {}}
-    for (prior, dt), (dec, dtp, _, _) in zip(tests, res):
-        pin[prior][dt] = dtp
-    # a midpoint with no valid decision at 1.9 ns lies inside the metastable window: its
-    # prior's bisection stops there and takes it as the flip (the probes below then measure
-    # the window around it)
+    for attempt in range(3):
+        tests = [(False, lo), (False, hi), (True, lo), (True, hi)]
+        tag = f"{name}_ends" if attempt == 0 else f"{name}_ends{attempt}"
+        res, sl, fb_all = _det_run(tag, tests, fb_meas, bbpd)
+        runs.append(tag)
+        if fb_meas is None:
+            fb_meas, slews = fb_all, sl
+        for (prior, _), r in zip(tests, res):
+            pts[prior].append((r["x"], r["decision"]))
+            pin[prior][r["x"]] = r["dt"]
+            cross[prior][r["x"]] = r["dt_cross"]
+            s2p.append(r["dt"] - r["x"])
+            skew.append(r["dt_cross"] - r["dt"])
+        # clock-to-up: up rises at the late end after a down, falls at the early end after an up
+        c2u.setdefault("rise", res[1]["clk_to_up"])
+        c2u.setdefault("fall", res[2]["clk_to_up"])
+        try:
+            for prior in (False, True):
+                br[prior] = list(flip_bracket(pts[prior]))
+            break
+        except MeasureError:
+            if attempt == 2:
+                raise
+            # the first bracket missed the flip (fb's edge estimate off): widen it on the
+            # measured edges
+            d = float(np.median(s2p))
+            lo, hi = LO_DT - WIDEN_DT - d, HI_DT + WIDEN_DT - d
     stopped = {False: None, True: None}
-    runs = [f"{name}_ends"]
     for step in range(BISECT_STEPS):
         tests = [(p, 0.5 * (br[p][0] + br[p][1])) for p in (False, True) if stopped[p] is None]
         if not tests:
             break
-        res, _ = _det_run(f"{name}_b{step:02d}", tests)
+        res, _, _ = _det_run(f"{name}_b{step:02d}", tests, fb_meas, bbpd)
         runs.append(f"{name}_b{step:02d}")
-        for (prior, dt), (dec, dtp, off, _) in zip(tests, res):
-            s2p.append(off)
-            pin[prior][dt] = dtp
-            if dec is None:
+        for (prior, x), r in zip(tests, res):
+            s2p.append(r["dt"] - r["x"])
+            skew.append(r["dt_cross"] - r["dt"])
+            pin[prior][x] = r["dt"]
+            cross[prior][x] = r["dt_cross"]
+            if r["decision"] is None:
                 stopped[prior] = {"step": step, "bracket_s": br[prior][1] - br[prior][0]}
-                br[prior] = [dt, dt]
+                br[prior] = [x, x]
                 continue
-            br[prior][1 if dec else 0] = dt
+            br[prior][1 if r["decision"] else 0] = x
     flips = {p: 0.5 * (pin[p][br[p][0]] + pin[p][br[p][1]]) for p in (False, True)}
-    src_flip = {p: 0.5 * (br[p][0] + br[p][1]) for p in (False, True)}
-    # metastable window probes, in source time about each prior's flip (the bisection's own
-    # coordinate: the pins' dt carries about 20 fs of time-step noise)
-    probes = [(p, src_flip[p] + s * d) for p in (False, True) for d in META_PROBES for s in (1, -1)]
-    res, _ = _det_run(f"{name}_meta", probes)
+    flips_c = {p: 0.5 * (cross[p][br[p][0]] + cross[p][br[p][1]]) for p in (False, True)}
+    x_flip = {p: 0.5 * (br[p][0] + br[p][1]) for p in (False, True)}
+    probes = [(p, x_flip[p] + s * d) for p in (False, True) for d in META_PROBES for s in (1, -1)]
+    res, _, _ = _det_run(f"{name}_meta", probes, fb_meas, bbpd)
+    runs.append(f"{name}_meta")
     meta, unresolved, rtimes = 0.0, 0.0, []
-    for (prior, dt), (dec, dtp, _, tres) in zip(probes, res):
-        d = dt - src_flip[prior]
+    for (prior, x), r in zip(probes, res):
+        d = x - x_flip[prior]
+        dec = r["decision"]
         ok = dec is not None and dec == (d > 0)
         rtimes.append({"prior_up": prior, "dt_minus_flip_s": d, "decision": dec,
-                       "right": ok, "resolve_s": tres})
+                       "right": ok, "resolve_s": r["resolve"], "clk_to_up_s": r["clk_to_up"]})
         if not ok:
             meta = max(meta, abs(d))
-        if tres is None:
+        if r["resolve"] is None:
             unresolved = max(unresolved, abs(d))
     if meta == 0.0 and any(v is not None for v in stopped.values()):
         # only the flip point itself had no valid decision: the window is narrower than the
@@ -892,13 +1015,16 @@ def detector(name="blocks_det"):
     return {"flip_after_down_s": flips[False], "flip_after_up_s": flips[True],
             "offset_s": 0.5 * (flips[False] + flips[True]),
             "hysteresis_s": flips[False] - flips[True],
+            "flip_after_down_cross_s": flips_c[False], "flip_after_up_cross_s": flips_c[True],
+            "fb_fbb_skew_s": float(np.median(skew)),
             "resolution_s": max((br[p][1] - br[p][0]) if stopped[p] is None
                                 else stopped[p]["bracket_s"] / 2 for p in (False, True)),
             "bisection_stopped": {str(k): v for k, v in stopped.items()},
             "src_to_pin_s": float(np.median(s2p)),
+            "clk_to_up_rise_s": c2u.get("rise"), "clk_to_up_fall_s": c2u.get("fall"),
             "meta_window_s": meta, "unresolved_window_s": unresolved, "meta_probes": rtimes,
-            "slews_v_s": slews,
-            "runs": runs + [f"{name}_meta"]}
+            "slews_v_s": slews, "fb_rises_s": fb_meas[:4],
+            "runs": runs}
 
 
 # ------------------------------------------------------------------------------------------
