@@ -4,9 +4,13 @@
 
 The ratio code fc[5:0] comes from bench sources (PWL with real edges behind a source
 resistance).  Four chains of ratio changes (spice.run_many, one ngspice thread each) walk all
-33 ratios of the register map; chain 0 starts 24 -> 3, chain 1 starts 3 -> 24, chains 2 and 3
-start from ratio 3, and each chain ends by leaving its last measured ratio, so every ratio is
-entered and left at least once and 3 -> 24 and 24 -> 3 are both in.  Nominal devices:
+33 ratios of the register map.  Chain 0 starts 3 -> 24 -> 3; every chain starts at ratio 3,
+climbs through its share of the others and ends by leaving its highest ratio for ratio 3, so
+every ratio is entered and left at least once and 3 -> 24 and 24 -> 3 are both in (chains()).
+The changes are placed on predicted output edges (schedule(), from a pre-run of the chains'
+own deck up to their first change): each ratio costs five of its own periods, the four
+measured ones and the one during which the next code is applied.  Cost and the schedules
+tried: docs/phdiv.md, bench cost.  Nominal devices:
 parallel one-fin instances are merged into one instance each (exact for BSIM-CMG,
 benches/asrota_bench/spice.py merge_parallel), as in the loop bench.
 
@@ -61,51 +65,87 @@ N_CHAINS = 4
 
 
 def chains(n: int = N_CHAINS) -> list[list[tuple[float, int]]]:
-    """n chains (n >= 2) of (ratio, fc), zigzag between slow and fast ratios.  Chain 0 holds
-    24 -> 3, chain 1 holds 3 -> 24; the others start at ratio 3 (the cheapest start) and end by
-    leaving their last pair for ratio 3."""
+    """n chains (n >= 2) of (ratio, fc).  Chain 0 is 3 -> 24 -> 3 and then a share of the
+    other 31 ratios in ascending order; chains 1 to n-1 are 3 and a share in ascending order;
+    each chain ends by leaving its highest ratio for ratio 3 (its last code).  Every chain
+    starts with the same code, so that one pre-run predicts the first edges of all (pre_run,
+    schedule()).  A predicted ratio costs five of its periods whatever the order; ascending
+    puts the small ratios, whose hand-over windows are the narrowest (ratio * T_dco - t_wait),
+    early, where the prediction has had the least time to drift.  The shares are dealt from the
+    highest ratio down, each to the chain whose schedule (at a nominal 250 ps DCO period) is
+    then the shortest, so the chains end at about the same simulated time."""
     rows = [(float(r), fc) for r, fc, *_ in ratio_table.table()]
     by = dict(rows)
-    mid = [r for r, _ in rows if r not in (3.0, 24.0)]
-    highs, lows = mid[::-1][:(len(mid) + 1) // 2], mid[:len(mid) // 2]
+    lo, hi = min(by), max(by)
+    mid = sorted((r for r in by if r not in (lo, hi)), reverse=True)
+    heads = [[lo, hi, lo]] + [[lo] for _ in range(n - 1)]
     parts = [[] for _ in range(n)]
-    for i, h in enumerate(highs):      # pairs (slow, fast) dealt to the chains in turn
-        parts[i % n].extend([h] + ([lows[i]] if i < len(lows) else []))
-    out = [[24.0, 3.0] + parts[0] + [3.0], [3.0, 24.0] + parts[1] + [24.0]]
-    out += [[3.0] + p + [3.0] for p in parts[2:]]
-    return [[(r, by[r]) for r in c] for c in out]
+
+    def length(i, part):
+        c = heads[i] + sorted(part) + [lo]
+        return schedule([(r, by[r]) for r in c], 250e-12)[-1][4]
+
+    for r in mid:
+        i = min(range(n), key=lambda i: (length(i, parts[i] + [r]), i))
+        parts[i].append(r)
+    return [[(r, by[r]) for r in heads[i] + sorted(parts[i]) + [lo]] for i in range(n)]
 
 
-def schedule(chain, t_dco):
-    """[(t_change, ratio, fc, t_wait, t_end)]: the code changes at t_change (the first at reset
-    release).  The divider takes a code at its next output rising edge but one mux cycle, so
-    every rising edge from t_change + t_wait on (t_wait = two DCO periods plus 0.1 ns) starts
-    a period of the new ratio.  The divider may take the code before t_change + t_wait, and the
-    measure then starts from the next rising edge, so the first measured edge comes at most the
-    longer of the old and the new period after t_change + t_wait.  The next change comes once
-    four new periods can have ended after that (after reset release, the first rising edge is
-    allowed T_RST_LATENCY instead of an old period).  t_dco is the DCO period of a short run of
-    the ring alone (pre_run), with 1 % added.  (The first cut allowed only the old period and
-    ran out of time at 3 to 23: docs/failures/divider-bench-schedule.md.)"""
-    tp = t_dco * 1.01
+E0_NOMINAL = T_RST + 0.57e-9   # first clk_fab rising edge after release (tt), for chains() only
+
+
+def schedule(chain, t_dco, e0=E0_NOMINAL):
+    """[(t_change, ratio, fc, t_wait, t_end, t_start)]: the code changes at t_change (the
+    first at reset release; the first code is applied from time 0) and is measured from the
+    first rising edge at or after t_change + t_wait; t_end is the next change; t_start is the
+    edge the schedule expects the measure to start from.
+
+    The output edges are predicted: e0 is the first clk_out rising edge after reset release
+    and t_dco the DCO period, both from the pre-run (pre_run: the same deck with the first
+    code held, so its waveform is the chains' own up to their first change), and each period
+    of a ratio is the ratio times t_dco.  The divider takes a code at its next output rising
+    edge but one mux cycle, so every rising edge from t_change + t_wait on (t_wait = two DCO
+    periods plus 0.1 ns) starts a period of the new ratio.  A ratio measured from edge S (edges
+    e_k = S + k ratio t_dco, B = divider_measure.BEFORE_CHANGE = 4) hands over to the next code
+    at the middle of the window from e_B to e_(B+1) - t_wait: after the four measured periods
+    have ended, and at least t_wait before e_(B+1), which takes the next code and starts its
+    measure.  Each ratio costs five of its own periods, in any order.  The window is
+    ratio t_dco - t_wait wide (150 ps at ratio 3), so a prediction may be off by half of it,
+    at least 75 ps, at every change; off by more, the measure fails (four periods that don't
+    end before the next change, or too few edges), it never measures a wrong period.  The
+    first ratio is measured from the first edge after e0 whose half period before lies after
+    t_change + t_wait (no edge falls near that limit); the last code is held for two of its
+    periods (the change's phase needs one full new period), with 1 % and 0.2 ns added.  (The
+    first cut allowed only the old period and ran out of time at 3 to 23:
+    docs/failures/divider-bench-schedule.md; the bench before this one held every ratio for
+    the wait, the longer of the two periods and four new periods, unpredicted.)"""
     wait = 2 * t_dco + 0.1e-9
     out = []
-    t = T_RST
-    prev = None
+    r0 = chain[0][0]
+    m = 0
+    while e0 + (m - 0.5) * r0 * t_dco < T_RST + wait:
+        m += 1
+    start = e0 + m * r0 * t_dco
+    t, t_wait = T_RST, start - 0.5 * r0 * t_dco - T_RST
     for k, (ratio, fc) in enumerate(chain):
-        last = k == len(chain) - 1
-        old = T_RST_LATENCY if prev is None else prev * tp
-        dur = wait + max(old, ratio * tp) + (2 if last else 4) * ratio * tp + 0.2e-9
-        out.append((t, ratio, fc, wait, t + dur))
-        t += dur
-        prev = ratio
+        p = ratio * t_dco
+        if k == len(chain) - 1:
+            t_end = start + 2 * p * 1.01 + 0.2e-9
+        else:
+            # the next code between edge BEFORE_CHANGE and a wait before the edge after it
+            e_b, e_take = start + dm.BEFORE_CHANGE * p, start + (dm.BEFORE_CHANGE + 1) * p
+            t_end = 0.5 * (e_b + e_take - wait)
+        out.append((t, ratio, fc, t_wait, t_end, start))
+        if k < len(chain) - 1:
+            start = start + (dm.BEFORE_CHANGE + 1) * p
+        t, t_wait = t_end, wait
     return out
 
 
 def _pwl_bit(sched, bit):
     pts = []
     last = None
-    for t, _, fc, _, _ in sched:
+    for t, _, fc, *_ in sched:
         v = (fc >> bit) & 1
         if last is None:
             pts.append(f"0 {{{v}*vdd}}")
@@ -116,7 +156,7 @@ def _pwl_bit(sched, bit):
     return " ".join(pts)
 
 
-def deck(sched, t_stop, dco, divider=True):
+def deck(sched, t_stop, dco):
     L = ["* Asrota divider bench: dco_core and phdiv at frozen codes (made by benches/divider.py)",
          # nominal run: parallel instances merged (exact, benches/asrota_bench/spice.py merge_parallel)
          spice.header_text(), spice.merge_parallel(spice.leaf_netlist_text()),
@@ -154,14 +194,6 @@ def deck(sched, t_stop, dco, divider=True):
     # pull-ups over tens of ns and the DCO period drifts through the first ratios
     from asrota_bench import blocks
     switch_ic = blocks.switch_node_ic(dco["band"], dco["fine"], 0)
-    if not divider:
-        L.append(".option method=trap")
-        L.append(switch_ic)
-        L.append(".ic " + " ".join(f"v(xcore.p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8)))
-        L.append(".ic " + " ".join(f"v(q{k})={'{vdd}' if k < 4 else '0'}" for k in range(8)))
-        L.append(f".tran {T_MAX:.3g} {t_stop:.6g} 0 {T_MAX:.3g} uic")
-        L.append(".control\nrun\nset wr_singlescale\nwrdata wave.txt v(q0)\n.endc\n.end")
-        return "\n".join(L)
     L.append("* ratio code: PWL sources with real edges through a source resistance")
     for b in range(6):
         L.append(f"Vfc{b} s_fc{b} 0 PWL({_pwl_bit(sched, b)})")
@@ -174,35 +206,55 @@ def deck(sched, t_stop, dco, divider=True):
     L.append("Xob clk_fab clk_out vdd vss outbuf")
     L.append(f"Cload clk_out 0 {{{C_LOAD:g}*cscale}}")
     L.append(".option method=trap")
+    # only the two waveforms the measure reads are kept (the solution is the same; without it
+    # every node is kept, about 400 MB a chain)
+    L.append(".save v(q0) v(clk_out)")
     # No operating point: the ring's DC solution is not unique; start from its parked state.
     L.append(switch_ic)
     L.append(".ic " + " ".join(f"v(xcore.p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8)))
     L.append(".ic " + " ".join(f"v(q{k})={'{vdd}' if k < 4 else '0'}" for k in range(8)))
     L.append(f".tran {T_MAX:.3g} {t_stop:.6g} 0 {T_MAX:.3g} uic")
-    L.append(".control\nrun\nset wr_singlescale\nwrdata wave.txt v(q0) v(clk_out)\n.endc\n.end")
+    # rusage: the run's time points, iterations and CPU seconds in the log (spice.run_cost)
+    L.append(".control\nrun\nset wr_singlescale\nwrdata wave.txt v(q0) v(clk_out)\nrusage all\n"
+             ".endc\n.end")
     return "\n".join(L)
 
 
-def pre_run(dco, vdd):
-    """DCO period at the frozen codes from a short run of the ring alone (for the schedule;
-    the figures use the DCO period measured in each chain's own run)."""
-    folder = spice.run_folder("divider_dco")
-    spice.run(deck([], 3e-9, dco, divider=False), folder, name="deck", needs=["wave.txt"],
-              nice=spice.SIDE_NICE)
-    w = spice.read_wrdata(folder / "wave.txt", ["q0"])
-    sel = w["time"] > 1e-9
-    return 1.0 / measure.frequency(w["time"][sel], w["q0"][sel], vdd, skip=2)
-
-
-def run_chain(idx, chain, dco, t_dco):
-    sched = schedule(chain, t_dco)
-    t_stop = sched[-1][4]
-    folder = spice.run_folder(f"divider_chain{idx}")
-    t0 = time.time()
+def pre_run(dco, vdd, first):
+    """DCO period and clk_out rising edges from a short run of the chains' deck with their
+    first code (ratio, fc) held (for the schedule; the figures use the DCO period measured in
+    each chain's own run).  Up to the chains' first change this is their own waveform.  Fails
+    unless the edges after reset release come at the ratio times the DCO period."""
+    ratio, fc = first
+    t_stop = T_RST + T_RST_LATENCY + 4 * ratio * 260e-12
+    sched = [(T_RST, ratio, fc, 0.0, t_stop)]
+    folder = spice.run_folder("divider_pre")
     spice.run(deck(sched, t_stop, dco), folder, name="deck", needs=["wave.txt"],
               nice=spice.SIDE_NICE)
     w = spice.read_wrdata(folder / "wave.txt", ["q0", "clk_out"])
-    return sched, w, time.time() - t0
+    sel = w["time"] > 1e-9
+    t_dco = 1.0 / measure.frequency(w["time"][sel], w["q0"][sel], vdd, skip=2)
+    rises = measure.edges(w["time"], w["clk_out"], vdd / 2, True)
+    rises = rises[rises > T_RST]
+    if rises.size < 3:
+        raise measure.MeasureError(f"pre-run: {rises.size} clk_out rising edges after reset "
+                                   "release; need 3")
+    per = np.diff(rises) / (ratio * t_dco)
+    if np.max(np.abs(per - 1)) > 0.01:
+        raise measure.MeasureError(f"pre-run: clk_out periods {per} of ratio {ratio:g} times "
+                                   "the DCO period")
+    return t_dco, float(rises[0])
+
+
+def run_chain(idx, chain, dco, t_dco, e0):
+    sched = schedule(chain, t_dco, e0)
+    t_stop = sched[-1][4]
+    folder = spice.run_folder(f"divider_chain{idx}")
+    t0 = time.time()
+    log = spice.run(deck(sched, t_stop, dco), folder, name="deck", needs=["wave.txt"],
+                    nice=spice.SIDE_NICE)
+    w = spice.read_wrdata(folder / "wave.txt", ["q0", "clk_out"])
+    return sched, w, time.time() - t0, spice.run_cost(log.read_text(errors="replace"))
 
 
 def main() -> int:
@@ -214,36 +266,48 @@ def main() -> int:
         return 1
     spice.note(f"DCO codes band {dco['band']} fine {dco['fine']} ({dco['source']}); "
                f"time step at most {T_MAX * 1e12:.0f} ps")
-    try:
-        t_pre = pre_run(dco, vdd)
-    except (spice.SimError, measure.MeasureError) as error:
-        spice.fail(f"DCO pre-run: {error}")
-        return 1
-    spice.note(f"DCO period at these codes (ring alone, pre-run): {t_pre * 1e12:.2f} ps")
     cs = chains()
+    if len({c[0] for c in cs}) != 1:
+        spice.fail("the chains do not start with the same code: one pre-run can't predict them")
+        return 1
+    try:
+        t_pre, e0 = pre_run(dco, vdd, cs[0][0])
+    except (spice.SimError, measure.MeasureError) as error:
+        spice.fail(f"pre-run: {error}")
+        return 1
+    spice.note(f"pre-run (ratio {cs[0][0][0]:g} held): DCO period {t_pre * 1e12:.3f} ps, first "
+               f"clk_out rising edge {e0 * 1e9:.4f} ns")
     if os.environ.get("DIVIDER_QUICK"):   # design runs only: a short chain of each
         cs = [c[:2] + c[-1:] for c in cs]
         spice.note("short chains (DIVIDER_QUICK): not the full 33 ratios")
     try:
-        results = spice.run_many([lambda i=i, c=c: run_chain(i, c, dco, t_pre) for i, c in enumerate(cs)],
+        results = spice.run_many([lambda i=i, c=c: run_chain(i, c, dco, t_pre, e0) for i, c in enumerate(cs)],
                                  workers=len(cs))   # one ngspice thread a chain
     except spice.SimError as error:
         spice.fail(str(error))
         return 1
     errors, changes_ok, shares = [], True, []
     try:
-        for sched, w, secs in results:
+        for sched, w, secs, cost in results:
             t, q0, clk = w["time"], w["q0"], w["clk_out"]
             sel = t > T_RST
             t_dco = 1.0 / measure.frequency(t[sel], q0[sel], vdd, skip=4)
             rises = measure.edges(t, clk, vdd / 2, True)
             falls = measure.edges(t, clk, vdd / 2, False)
-            segs = [(r, tc, wait, tend) for tc, r, _, wait, tend in sched[:-1]]
+            segs = [(r, tc, wait, tend) for tc, r, _, wait, tend, _ in sched[:-1]]
             errors += dm.period_errors(rises, segs, t_dco)
-            chg = [(tc, wait) for tc, _, _, wait, _ in sched[1:]]
+            chg = [(tc, wait) for tc, _, _, wait, _, _ in sched[1:]]
+            # how far the measured starts came from the predicted ones (the schedule allows
+            # half of old ratio * T_dco - t_wait at each change, 75 ps after ratio 3)
+            dev = max(abs(rises[dm.ratio_start(rises, tc, wait)] - ts)
+                      for tc, _, _, wait, _, ts in sched)
+            spice.note(f"chain of {len(sched)} codes: starts within {dev * 1e12:.1f} ps of "
+                       "the predicted edges")
             shares.append(dm.worst_change_phase(rises, falls, chg))
             spice.note(f"chain of {len(sched)} codes: T_dco {t_dco * 1e12:.2f} ps, "
-                       f"{secs:.0f} s of simulation")
+                       f"{sched[-1][4] * 1e9:.1f} ns simulated, {secs:.0f} s wall"
+                       + (f", {cost['points']:.0f} time points, {cost['iterations']:.0f} "
+                          f"iterations, {cost['cpu_s']:.0f} s CPU" if cost else ""))
         worst, at = dm.worst_period_error(errors)
     except measure.MeasureError as error:
         spice.note(f"measurement could not be made: {error}")
@@ -255,6 +319,7 @@ def main() -> int:
     spice.emit("ratios", len({round(r, 4) for r, _, _ in errors}))
     spice.emit("min_phase_pct", min(shares))
     spice.note(f"worst period error at ratio {at:g}")
+    spice.cost_note()
     return 0
 
 

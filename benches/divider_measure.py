@@ -12,6 +12,14 @@ import numpy as np
 from asrota_bench.measure import MeasureError
 
 PERIODS = 4   # output periods averaged for a ratio's mean period (the specification's four)
+# The next code may be applied once this many of the four measured periods have ended: all
+# four, so the code stays unchanged to the end of the fourth period.  3 was tried (the next
+# code applied during the fourth, which the divider still makes with the old code, since its
+# code registers take a code once a period): it saves a period of every ratio in the bench,
+# but the fourth period then ends at the edge where the next code is taken, whose delay moves
+# with the hand-over by about 1 to 2 ps at tt, and the worst error at tt read 0.046 % instead
+# of 0.030 % (docs/phdiv.md, bench cost).
+BEFORE_CHANGE = 4
 
 
 def _edges(x, name):
@@ -44,8 +52,9 @@ def mean_period(rises, start, count=PERIODS):
 
 def period_errors(rises, segments, t_dco):
     """segments: [(ratio, t_change, t_wait, t_end)], a ratio applied at t_change and measured
-    from the first rising edge after t_change + t_wait; its four periods must end by t_end (the
-    next change).  Returns [(ratio, mean period, error in %)] with error
+    over four periods from the first rising edge after t_change + t_wait; the first
+    BEFORE_CHANGE of them must end by t_end (the next change), so that all four are made with
+    this ratio's code.  Returns [(ratio, mean period, error in %)] with error
     |mean - ratio*t_dco| / (ratio*t_dco) * 100."""
     if not t_dco > 0:
         raise MeasureError("DCO period must be positive")
@@ -55,9 +64,12 @@ def period_errors(rises, segments, t_dco):
         if not ratio > 0:
             raise MeasureError(f"ratio {ratio} is not positive")
         s = ratio_start(r, t_change, t_wait)
-        if s + PERIODS >= r.size or r[s + PERIODS] > t_end:
-            raise MeasureError(f"ratio {ratio}: four periods after {r[s]:.4g} s do not end "
-                               f"before {t_end:.4g} s")
+        if s + PERIODS >= r.size:
+            raise MeasureError(f"ratio {ratio}: four periods after {r[s]:.4g} s need edge "
+                               f"{s + PERIODS}; there are {r.size}")
+        if r[s + BEFORE_CHANGE] > t_end:
+            raise MeasureError(f"ratio {ratio}: {BEFORE_CHANGE} periods after {r[s]:.4g} s do "
+                               f"not end before the next change at {t_end:.4g} s")
         p = mean_period(r, s)
         ideal = ratio * t_dco
         out.append((ratio, p, 100.0 * abs(p - ideal) / ideal))

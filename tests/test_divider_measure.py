@@ -67,6 +67,18 @@ def test_measurement_starts_after_the_wait():
     assert dm.period_errors(r, segs_now, T)[0][2] == pytest.approx(2.5, rel=1e-6)
 
 
+def test_next_code_only_after_the_fourth_period():
+    # four periods of ratio 4 from the change on; the next change just after the fourth
+    # period has ended passes, one just before it (within the four) fails
+    r, f, st = clock([(4, 6)])
+    t_change = st[0] - 1e-12
+    ok = [(4, t_change, 0.0, r[dm.BEFORE_CHANGE] + 1e-12)]
+    assert dm.period_errors(r, ok, T)[0][2] < 1e-6
+    with pytest.raises(MeasureError):
+        dm.period_errors(r, [(4, t_change, 0.0, r[dm.BEFORE_CHANGE] - 1e-12)], T)
+    assert dm.BEFORE_CHANGE == 4 and dm.PERIODS == 4
+
+
 def test_worst_period_error_both_orders():
     a = [(3.0, 0.0, 0.10), (24.0, 0.0, 0.30)]
     assert dm.worst_period_error(a) == (0.30, 24.0)
@@ -154,3 +166,114 @@ def test_chains_cover_every_ratio_and_both_big_changes():
         # the code of each entry is the register map's for its ratio
         codes = {float(r): fc for r, fc, *_ in ratio_table.table()}
         assert all(fc == codes[r] for c in cs for r, fc in c)
+
+
+# ---- the bench's schedule against an ideal divider ----
+
+def _divider_edges(sched, t_dco, e0, take):
+    """Rising and falling edges of an ideal divider run by the bench's schedule: the first
+    rising edge after reset release at e0, then each period is the ratio of the code in force
+    `take` before the edge that starts it (the code registers take the code a mux cycle and a
+    setup before the output edge; the schedule must hold for any take up to its wait).  Each
+    code is in force from its t_change (the first from time 0), 50 % duty."""
+    changes = [(tc, r) for tc, r, *_ in sched]
+    t_stop = sched[-1][4]
+
+    def ratio_at(t):
+        r = changes[0][1]
+        for tc, rr in changes:
+            if tc <= t:
+                r = rr
+        return r
+
+    rises, falls = [], []
+    e = e0
+    while e <= t_stop:
+        p = ratio_at(e - take) * t_dco
+        rises.append(e)
+        if e + p / 2 <= t_stop:
+            falls.append(e + p / 2)
+        e += p
+    return np.array(rises), np.array(falls)
+
+
+def _measure(sched, rises, falls, t_dco):
+    segs = [(r, tc, wait, tend) for tc, r, _, wait, tend, _ in sched[:-1]]
+    errs = dm.period_errors(rises, segs, t_dco)
+    chg = [(tc, wait) for tc, _, _, wait, _, _ in sched[1:]]
+    return errs, dm.worst_change_phase(rises, falls, chg)
+
+
+T_PRE, E0 = 250e-12, 2.06e-9
+
+
+def _cases(wait):
+    # the pre-run's prediction off by up to 40 ps at the first edge and 3e-4 in the DCO
+    # period (3e-4 of the 118 ns of a chain is 35 ps), any take delay up to the wait
+    for t_dco in (T_PRE * (1 - 3e-4), T_PRE, T_PRE * (1 + 3e-4)):
+        for e0 in (E0 - 40e-12, E0, E0 + 40e-12):
+            for take in (1e-12, 0.5 * wait, 0.999 * wait):
+                yield t_dco, e0, take
+
+
+def _chains():
+    sys.path.insert(0, str(ROOT / "benches" / "cosim"))
+    import divider
+    return divider, divider.chains()
+
+
+def test_schedule_holds_four_new_periods_near_the_prediction():
+    # every chain of the bench, predicted from E0 and T_PRE, run by an ideal divider whose
+    # first edge and period are off the prediction: each ratio's four periods are all of
+    # that ratio and end before the next change, no change is missed
+    divider, cs = _chains()
+    for chain in cs:
+        sched = divider.schedule(chain, T_PRE, E0)
+        for t_dco, e0, take in _cases(sched[1][3]):
+            rises, falls = _divider_edges(sched, t_dco, e0, take)
+            errs, share = _measure(sched, rises, falls, t_dco)
+            assert [e[0] for e in errs] == [r for r, _ in chain[:-1]]
+            assert max(e[2] for e in errs) < 1e-6
+            assert share == pytest.approx(50.0)
+        # with the prediction exact, every measure starts at its predicted edge
+        rises, falls = _divider_edges(sched, T_PRE, E0, 0.5 * sched[1][3])
+        for tc, _, _, wait, _, ts in sched:
+            assert rises[dm.ratio_start(rises, tc, wait)] == pytest.approx(ts, abs=1e-15)
+
+
+def test_a_schedule_short_of_four_new_periods_is_caught(monkeypatch):
+    # the same harness with the schedule made for three periods: it must fail, so the test
+    # above would catch a schedule that ends before four new periods; so must a prediction off
+    # by more than the window allows
+    divider, cs = _chains()
+    for chain in cs:
+        with monkeypatch.context() as m:
+            m.setattr(dm, "PERIODS", dm.PERIODS - 1)
+            m.setattr(dm, "BEFORE_CHANGE", dm.BEFORE_CHANGE - 1)
+            short = divider.schedule(chain, T_PRE, E0)
+        rises, falls = _divider_edges(short, T_PRE, E0, 0.5 * short[1][3])
+        with pytest.raises(MeasureError):
+            _measure(short, rises, falls, T_PRE)
+    sched = divider.schedule(cs[0], T_PRE, E0)
+    for e0 in (E0 - 0.2e-9, E0 + 0.2e-9):
+        rises, falls = _divider_edges(sched, T_PRE, e0, 0.5 * sched[1][3])
+        with pytest.raises(MeasureError):
+            _measure(sched, rises, falls, T_PRE)
+
+
+def test_chains_ascend_and_cost():
+    # each chain steps down only after its first code and at its last: 3 -> 24 -> 3 in
+    # chain 0, then ascending (the small ratios, whose windows are narrow, come early, where
+    # the prediction has had little time to drift), then down to 3; the four chains'
+    # simulated time at a 250 ps DCO period is five periods of each ratio, 3 and 24 twice in
+    # chain 0, and the starts and ends (508 ns in all, 127 ns the longest)
+    divider, cs = _chains()
+    assert [r for r, _ in cs[0][:3]] == [3.0, 24.0, 3.0]
+    for i, c in enumerate(cs):
+        rs = [r for r, _ in c]
+        body = rs[2:-1] if i == 0 else rs[:-1]
+        assert body == sorted(body) and rs[-1] == 3.0
+    ends = [divider.schedule(c, 250e-12)[-1][4] for c in cs]
+    assert max(ends) < 130e-9 and sum(ends) < 515e-9
+    # the bench before (zigzag order, unpredicted) took 637 ns in all, 190 ns the longest chain
+    assert sum(ends) < 0.81 * 637e-9

@@ -178,3 +178,77 @@ four chains at the three corners side by side, sixteen ngspice runs, the chains 
 2341 to 3119 s each): 0.0549 / 0.0811 / 0.0181 %, 33 ratios, 48.71 / 48.42 / 48.98 % (tt / ss
 / ff).  The two-hot ring at ff does not show in these figures: the two selects rotate
 together, so every period still comes out right.
+
+## Bench cost
+
+All runs below are schematic (transistors with estimated wire loads), nominal devices,
+2026-12-19, on the shared 8-core machine with other people's ngspice runs beside them (7 to
+15 ngspice processes at once); each chain had a core (its CPU time equals its wall time), but
+the time an iteration takes rose with the load (7.9 to 8.9 ms).
+
+**Where the time goes.**  Chain 0 of the bench as it was, cut at 12 ns, by hand at
+tt_0p70_25c (build/divider_task/probe, 18:58): 2425 time points (the 5 ps limit binds: 200 a
+ns), 10334 Newton iterations (4.3 a point), 78.0 s of CPU, of which 70.2 s matrix load (the
+BSIM-CMG evaluation of 622 instances, 11 us each), 4.3 s factor and 1.2 s solve.  The same
+at ss_0p665_100c: 9859 iterations, 86 s.  The whole of the old chain 3 at tt (124.9 ns, by
+hand, 19:03 to 19:17): 25049 points, 107555 iterations, 853 s of CPU and wall, so 6.8 s of
+core time a simulated ns.  What did not lower the cost of a ns (same 12 ns, tt): saving only
+v(q0) and v(clk_out) (the same points, iterations and edges; 25 instead of 58 MB, about
+400 MB a chain otherwise: kept, for the memory); reltol 2e-3, vntol 10 uV and abstol 0.1 nA
+(2 to 4 % fewer iterations, edges moved by up to 0.04 ps: not kept); KLU (factor and solve
+are 7 % of the time); a 10 ps step (half the points but 7.6 iterations a point, the same CPU,
+and the DCO period 0.6 % long: kept at 5 ps).  So the cost is the simulated time.
+
+**Schedule.**  The bench before held each ratio for the wait (two DCO periods and 0.1 ns),
+the longer of the old and the new period (the phase of the output at the change was not
+known) and four new periods; its zigzag order (slow, fast, slow, ...) made the longer period
+the slow one at every change: 637 ns a corner (chains of 181, 190, 141 and 125 ns at 250 ps),
+about 72 CPU minutes at 6.8 s a ns, 22 minutes the longest chain.  Now the output edges are
+predicted from a pre-run of the chains' own deck (the first code held, 6.1 ns, 44 s of CPU)
+and every change is placed in the middle of the window from the end of the fourth measured
+period to a wait before the next edge, so the next ratio starts at that edge: each ratio
+costs five of its own periods (four measured, one during which the next code is applied).
+All chains start at ratio 3 (one pre-run predicts them all) and climb, so the narrow windows
+(old ratio times T_dco less the wait: 150 ps after ratio 3) come early in a chain, where
+the prediction has had the least time to drift.  Simulated time a corner, four chains at a
+250 ps DCO period (benches/divider.py chains() and schedule(), computed):
+
+| schedule | in all (ns) | longest chain (ns) |
+|---|---|---|
+| before: zigzag, not predicted, code held to the end of the fourth period | 637 | 190 |
+| ascending, not predicted, code held to the end of the fourth period | 569 | 143 |
+| ascending, predicted, code held to the end of the fourth period (the bench now) | 508 | 127 |
+| ascending, predicted, next code applied during the fourth period | 410 | 103 |
+| least: four periods of each of the 33 ratios, nothing else | 380 | |
+
+The fourth row was run and not kept.  Its run at tt_0p70_25c (`signoff sim
+signoff/asrota.toml divider --corner tt_0p70_25c --out build/signoff/divider_task_tt`,
+19:14 to 19:31): 0.0460 % (at ratio 3.5), 33 ratios, 48.77 %; chains of 102.5 ns, 20580
+time points, 88.2 to 88.6 thousand iterations and 782 to 807 s each; 57.1 CPU minutes in
+all with the code search (3.5 min) and the pre-run.  The fourth period then ends at the
+edge that takes the next code, and that edge moves with the hand-over: the last period
+before a change read 2.9962 T at ratio 3 (3.0008 to 3.0010 before it) and 3.5077 T at ratio
+3.5, so the hand-over's 1 to 2 ps entered every mean and the worst error rose from 0.030 %
+(the sign-off run before) to 0.046 %.  With the code held to the end of the fourth period the
+measured periods end one period before the hand-over, as before.  The measured starts came
+within 1.2 to 29 ps of the predicted edges (at most 9 % of the half window at any change; the
+DCO ran 0.03 % faster in the chains than in the pre-run, which is most of it).  Taking that
+hand-over into the four periods is a choice for the specification's figure, not the
+bench's: it would save a fifth of the bench's time.
+
+The bench now, at tt_0p70_25c (`signoff sim signoff/asrota.toml divider --corner
+tt_0p70_25c --out build/signoff/divider_task_tt_strict`, 19:34 to 19:53): 0.0293 % (at
+ratio 3, its first four periods after reset, 3.0008 to 3.0010 T while the DCO still runs
+0.03 % slow), 33 ratios, 48.77 %, against 0.030 %, 33 and 48.8 % in the sign-off run before;
+chains of 127.0 ns, 25480 time points, 109.3 to 109.7 thousand iterations and 922 to 939 s
+each (7.3 s a ns on the loaded machine); 66.6 CPU minutes in all (ngspice rusage, the code
+search and the pre-run included), 19 minutes of wall time for the bench.  The measured
+starts came within 1.3 to 37 ps of the predicted edges, at most 13 % of the half window at
+any change.  The bench before would take 637 ns, about 78 CPU minutes at the same 7.3 s a
+ns, and 23 minutes its longest chain (computed from its schedule, not run whole here).
+
+The measure is unchanged in what it accepts: a change before four periods have ended, or a
+prediction off by more than half the window, fails the bench (tests/test_divider_measure.py
+runs every chain's schedule against an ideal divider with the first edge off by 40 ps, the
+period off by 3e-4 and any take delay up to the wait, and checks that a schedule made for
+three periods, or a prediction 0.2 ns off, is caught).
