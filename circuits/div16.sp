@@ -15,8 +15,10 @@
 *   ck    in   clock, the phase-bus node q0 (4.0 GHz), driven by a phbuf. High while the ring
 *              is parked (the parked ring holds p0 low, the phase buffer inverts it). Load: the
 *              gates of Np2_1, Np3_1 (pmos nfin 1) and Nn3_1, Nn4_1 (nmos nfin 1), four fins of
-*              gate in all, less than two inverter inputs of nfin 2 (a dummy of one nmos and
-*              one pmos of nfin 2, gates on the bus, mirrors it). The reset adds no gate on ck.
+*              gate in all (two pmos, two nmos). dco_core's dummy for it on q1..q7 is an
+*              inverter of pmos nfin 2 and nmos nfin 1 (three fins: one nmos fin short of
+*              this load; the phase-spacing row is measured with it). The reset adds no gate
+*              on ck.
 *   rstb  in   active-low reset from the logic, taken while ck is high (the ring parked).
 *              Reset state: q4 q3 q2 q1 = 0 1 1 1, count 7, fb low and fbb high.
 *              Stages 1 to 3 (q = 1): Nrs1b, Nrs2b, Nrs3b pull the precharged node s(k)b

@@ -13,9 +13,10 @@ Design (55 transistors, all rvt, l = 20 nm, all nfin 1 except the output inverte
 - output pair: fb = q4 through two inverters (nfin 1, nfin 2), fbb = q4 through an always-on
   transmission gate (nfin 1) and an inverter (nfin 2), two weak cross-coupled inverters (nfin 1)
   between fb and fbb: 12 devices.
-- ck load: four fins of gate (two pmos, two nmos, nfin 1), less than two inverter inputs of
-  nfin 2; a dummy of one nmos and one pmos of nfin 2 on each other bus mirrors it. The reset
-  adds no gate on ck.
+- ck load: four fins of gate (two pmos, two nmos, nfin 1).  dco_core's dummy for it on each
+  other bus node is an inverter of pmos nfin 2 and nmos nfin 1: three fins, one nmos fin short
+  of this load (the DCO bench's phase-spacing figures are measured with it).  The reset adds
+  no gate on ck.
 
 ## Aligned start
 The logic releases rstb while the ring is parked (ck = q0 static high), keeps it parked for one
