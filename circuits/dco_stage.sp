@@ -69,7 +69,8 @@
 *   carry 95 to 96 (docs/failures/dco-band-carries.md).  Measured with these weights (DCO
 *   bench runs of 2026-12-19) the major carries step 0.5 to 0.65 band step at tt, 0.4 at ss
 *   and 0.7 to 1.0 at ff; the largest step is a carry into bit 2 at ff, about 1.3.  So the
-*   code is monotonic at every corner and adjacent bands overlap by 39 % or more.  Band
+*   code is monotonic at every corner; adjacent bands overlap by 44.3 / 48.6 / 36.8 % or
+*   more at tt / ss / ff (the DCO bench in the sign-off run of 2026-12-19 15:44).  Band
 *   search: with every step between 0 and 1.3 band steps, a plain binary search of the band
 *   code (successive approximation, MSB first, the detector comparing at fine 16, keeping a
 *   bit while the DCO is still too fast) converges: a bit wrongly kept or dropped leaves a
