@@ -10,13 +10,18 @@ noiseless, so every jitter figure here is deterministic, never random jitter.  R
 
 ## What the run does
 
-- First the model bench's block runs at the corner (benches/asrota_bench/blocks.py, about 3
+- First the model bench's block runs at the corner (benches/asrota_bench/blocks.py, about 5
   minutes): the band and fine code nearest 4.0 GHz with the DCO loaded as in the loop, the
-  band, fine and dsm steps, the detector's offset and window, div16's delay.  Benches share
-  no results: the loop finds its own codes.
-- The model (model/, anchored at the measured lock code's period) gives the start's phase
-  error with the reference unshifted; from the first comparison on (cycle 6) the reference is
-  shifted so that the start error is about START_ERROR = -30 ps.
+  band, fine and dsm steps, the detector's flip points in the loop's own drive (refbuf on ref,
+  the real div16 on fb and fbb, docs/bbpd.md), div16's delay.  Benches share no results: the
+  loop finds its own codes.
+- The model (model/, anchored at the measured lock code's period) gives the error at the
+  first comparison after the loop closes with the reference unshifted; from cycle 6 on the
+  reference is shifted so that this start error is about START_ERROR = +30 ps (feedback
+  late).  After the preset start's divider restart the first feedback edge comes eight DCO
+  edges after the release plus div16's delay d, so the start error can only lie in (d - T_dco,
+  d]: with d of 120 to 250 ps over the corners, an early start (the earlier -30 ps) is out of
+  reach at ss, a late one of 30 ps is in reach at all three.
 - The supply ramps from 0 to vdd in 1 ns and the transient starts from all nodes at 0 (uic:
   docs/failures/loop-operating-point.md).  rst_n rises at 2.5 ns.
 - The reference is a 250 MHz PWL source with 30 ps edges through 1 kOhm (times rscale) into
@@ -25,11 +30,14 @@ noiseless, so every jitter figure here is deterministic, never random jitter.  R
   with 15 ps edges and 2 kOhm (times rscale); each logic input carries a 0.5 fF pin load.
 - Register writes, one a reference cycle (benches/loop.py register_writes): the band and fine
   presets (the measured lock code, the fine word FINE_OFF = 3 units above it), CTRL.enable
-  with CTRL.preset (no band search) on cycle 2, tracking gains KP 12 / KI 16, acquisition
-  gains KP 96 / KI 128 (both scheduled by band, docs/loop_gains.md), a lock window of 8 cycles
-  with 2 transitions; ratio 24 (fc 0x38) on cycle 78 of 88, inside the last 16 reference
-  cycles, which are the jitter window.  The sequencer releases the dividers while the ring is
-  parked, starts the ring one edge later and closes the loop two edges after that.
+  with CTRL.preset (no band search) on cycle 2, tracking gains KP 5 / KI 4, acquisition
+  gains KP 96 / KI 128 (both scheduled by band, docs/loop_gains.md; after the first lock the
+  gains halve at every lock window's end down to the tracking gains), a lock window of 10
+  cycles with 2 transitions; ratio 24 (fc 0x38) on cycle 78 of 88, inside the last 16
+  reference cycles, which are the jitter window.  The sequencer releases the dividers while
+  the ring is parked, starts the ring one edge later, restarts the dividers with the ring
+  running two edges after that (div_rstb low for one cycle) and closes the loop at the
+  release.
 - Trap integration, time step at most 2.5 ps (benches/step_check.py).  Parallel transistor
   instances are merged for this nominal run (exact for BSIM-CMG: spice.merge_parallel).
 - The model then runs the same writes, start and step (noiseless), and both traces give the
@@ -38,11 +46,17 @@ noiseless, so every jitter figure here is deterministic, never random jitter.  R
 
 ## Gains
 
-Chosen on the model (runs of 2026-12-19 with the block parameters of tests/cases, noiseless,
-the transistor run's start and step): tracking KP 12 / KI 16 (a kick of 0.51 unit at tt) and
-acquisition KP 96 / KI 128, with a window of 8 cycles and 2 transitions, held lock through
-the last 32 cycles at all three corners, with a TIE of about 6.7 / 7.8 / 4.5 ps peak to
-peak over the last 16 cycles at tt / ss / ff.  A window of 3 transitions in 8 cycles lost
+Chosen on the model (runs of 2026-12-19 evening with the block parameters of tests/cases,
+noiseless, the transistor run's start and step, 18 starts: three corners, -3 and +3 units, 0,
+30 and 60 ps): acquisition KP 96 / KI 128, then the gear's stages (48 / 64, 24 / 32, 12 / 16,
+6 / 8, then the tracking KP 5 / KI 4), with a window of 10 cycles and 2 transitions, held
+lock through the last 32 cycles from 17 of the 18 starts (13 with a window of 8; without the
+stages fewer: docs/failures/loop-gear-shift-bias.md) and over 400 cycles from all 18.  The
+tracking gains set the model's bandwidth, 14.8 / 9.2 / 17.2 MHz at tt / ss / ff, with
+integrated jitter 2.82 ps at ss (docs/failures/loop-bandwidth-limit-cycle.md).  The last 32
+cycles of the 88-cycle transistor run lie in the stages from 12 / 16 down to the tracking
+gains, so the jitter window sees the last stages.  Before this (tracking KP 12 / KI 16 reached
+in one step, a window of 8): at tt a TIE of about 6.7 ps over the last 16 cycles.  A window of 3 transitions in 8 cycles lost
 the flag after the gear change: the tracking limit cycle's period is 6 to 8 cycles
 (docs/failures/loop-lock-window-tracking.md).  Smaller tracking gains, which the bandwidth
 row needs, slow that limit cycle further (docs/failures/loop-bandwidth-limit-cycle.md).
