@@ -63,7 +63,15 @@ R_REF = 1e3             # reference source resistance (ohm, times rscale): an on
 R_LOGIC = 2e3           # logic output driver resistance (ohm, times rscale)
 T_LOGIC = 15e-12        # logic output edges (dac_bridge)
 C_PIN = 0.5e-15         # logic input pin load (F, times cscale)
-T_RSTN = 2.5e-9         # rst_n rises (the supply is up at 1 ns)
+PRE = 2                 # reference cycles before the logic's cycle 0: rst_n stays low over
+                        # PRE falling reference edges, so every flop of the logic (all
+                        # `negedge clk_ref or negedge rst_n`) takes its reset at a clock edge.
+                        # With rst_n low from t = 0 and rising before the first falling edge
+                        # the reset branch never ran and the co-simulated logic kept its zero
+                        # start values (RATIO 0x00, BAND preset 0, SCHED.B0 0, SEARCH 0) in
+                        # every earlier loop run (docs/failures/loop-logic-never-reset.md)
+T_RSTN = 2.5e-9 + PRE * 4e-9  # rst_n rises between the logic's cycle 0's rising and falling
+                        # reference edges (the supply is up at 1 ns)
 CYCLES = 88             # reference cycles simulated after rst_n
 STEP_CYCLE = 41         # the reference edge of this cycle and all later ones come REF_STEP later
 REF_STEP = 20e-12       # the reference phase step of the settling figures
@@ -142,13 +150,15 @@ def regs_hex(band: int, fine_units: int) -> str:
 
 def ref_edges(t_stop: float, start_shift: float = 0.0) -> np.ndarray:
     """Rising edges (0 % points) of the reference source: the edge of logic cycle k at
-    T_REF/4 + k T_REF (rst_n rises between cycle 0's rising and falling edges); from cycle
+    T_REF/4 + (k + PRE) T_REF (rst_n rises between cycle 0's rising and falling edges; PRE
+    cycles of the reference come before it, with rst_n low); from cycle
     START_CYCLE on start_shift later (it sets the start's phase error at the detector), and
     from cycle STEP_CYCLE on REF_STEP later still (the reference phase step)."""
     if abs(start_shift) >= T_REF / 4:
         raise ValueError(f"start shift {start_shift * 1e12:.0f} ps is not within a quarter period")
-    k = np.arange(int(np.ceil(t_stop / T_REF)) + 1)
-    t = T_REF / 4 + k * T_REF
+    m = np.arange(int(np.ceil(t_stop / T_REF)) + 1)   # source edges from t = 0
+    k = m - PRE                                       # the logic's cycle of each edge
+    t = T_REF / 4 + m * T_REF
     return t + np.where(k >= START_CYCLE, start_shift, 0.0) + np.where(k >= STEP_CYCLE, REF_STEP, 0.0)
 
 
@@ -280,7 +290,7 @@ def transistor_loop(band: int, fine: int, start_shift: float = 0.0) -> dict:
     fig["start_error_ps"] = float(errors[finite[0]] * 1e12) if finite.size else None
     fig["hold_error_pp_ps"] = (float(np.ptp(errors[-HOLD:]) * 1e12)
                                if np.all(np.isfinite(errors[-HOLD:])) else None)
-    t_step = T_REF / 4 + STEP_CYCLE * T_REF + start_shift
+    t_step = T_REF / 4 + (STEP_CYCLE + PRE) * T_REF + start_shift
     step_index = int(np.searchsorted(ref_r, t_step))
     # the fabric ratio either side of the change: the jitter window must hold the 3 to 24 change
     t_change = cyc[RATIO_CHANGE]

@@ -12,12 +12,11 @@
 //            cycles;
 //   ALIGN  : (CTRL.preset) the divider restarted with the ring running, as the search's
 //            trials restart it: div_rstb low at the edge that ends START, high at the next,
-//            which goes to RUN.  Held in reset while its clocks run, every divider state is
-//            reset (the phase divider's reset flop takes it on a clock edge: released while
-//            the ring is parked, the phase divider kept its power-up ratio until a code
-//            change, docs/failures/phdiv-parked-reset.md); released at a falling reference
-//            edge with the ring running, the first feedback edge lands a fixed time after
-//            it, set by the DCO period and the divider's delay;
+//            which goes to RUN.  Released at a falling reference edge with the ring
+//            running, the first feedback edge lands a fixed time after it, set by the ring's
+//            phase at the release, the DCO period and the divider's delay, as after every
+//            search trial, and no longer by the ring's start transient
+//            (docs/failures/phdiv-parked-reset.md);
 //   SEARCH : (unless CTRL.preset) band_search sets band and fine word for each trial and
 //            restarts the divider (div_rstb low one edge, high the next; the ring keeps
 //            running); its last restart, at the band found, goes on to RUN; a band

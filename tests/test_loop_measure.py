@@ -157,3 +157,26 @@ def test_settle_sign_and_failures():
         lm.settle_ns(e, 3, step, t_ref)
     with pytest.raises(MeasureError):
         lm.settle_ns(e, 40, 0.0, t_ref)
+
+
+def test_loop_deck_resets_the_logic_at_a_clock_edge():
+    """Every flop of the logic is `negedge clk_ref or negedge rst_n`: the loop deck's rst_n
+    must stay low over at least one falling reference edge, else the co-simulated logic keeps
+    its zero start values (docs/failures/loop-logic-never-reset.md)."""
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parents[1] / "benches" / "loop.py"
+    spec = importlib.util.spec_from_file_location("loop_bench", path)
+    loop = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(loop)
+    first_fall = loop.T_REF / 4 + loop.T_REF / 2 + loop.T_EDGE     # the source's first fall
+    assert loop.T_RSTN > first_fall + loop.T_EDGE
+    edges = loop.ref_edges(loop.T_RSTN + loop.CYCLES * loop.T_REF)
+    falls_before = np.sum(edges + loop.T_REF / 2 + loop.T_EDGE < loop.T_RSTN)
+    assert falls_before >= 1
+    # the logic's cycle 0: the first falling edge after rst_n rises comes PRE source cycles in
+    assert edges[loop.PRE] < loop.T_RSTN < edges[loop.PRE] + loop.T_REF / 2
+    # the step lands on the logic's cycle STEP_CYCLE
+    unstepped = loop.T_REF / 4 + (loop.STEP_CYCLE + loop.PRE) * loop.T_REF
+    assert edges[loop.STEP_CYCLE + loop.PRE] - unstepped == pytest.approx(loop.REF_STEP)
+    assert edges[loop.STEP_CYCLE + loop.PRE - 1] - (unstepped - loop.T_REF) == pytest.approx(0)

@@ -1,0 +1,213 @@
+#!/usr/bin/env python3
+"""Design-time check of the phase divider's start in the loop's order (not a signed-off bench:
+it prints figures and notes; docs/failures/phdiv-loop-start-ratio.md records its runs).
+
+Deck: dco_core at a frozen code near 4 GHz (the loop runs' band and fine at the corner, or
+--band/--fine), its switch nodes started where they settle (blocks.switch_node_ic), q0 loaded
+as in the divider bench (div16's clock input and the clk_4g outbuf into 5 fF); phdiv with
+fc[5:0] static (default 0x05, ratio 3) from sources through 1 kohm * rscale; clk_fab through an
+outbuf into 10 fF; en_dco and the divider's rstb from 2 kohm * rscale sources with 15 ps
+edges, as the loop's logic drives them.  Nominal devices, parallel instances merged
+(spice.merge_parallel).  Time step at most 5 ps, trap.
+
+Supply: by default it ramps 0 -> vdd in 1 ns and every node starts at 0 (uic), as in the loop
+bench; --dc starts at vdd from the ring's parked state (the divider bench's start).
+Order (times in ns, the loop's sequencer at 4 ns reference cycles): rstb rises at T_RST1
+(ring parked), en_dco at T_EN, rstb falls at T_RST2 and rises at T_RST3 (ring running).
+--order bench instead runs the ring from the start and releases rstb once at T_RST3.
+--shift moves all four times later (8.5 ns gives the loop bench's own times: 19.0, 23.0, 31.0
+and 35.0 ns); --fc-fixed drives fc at its level from t = 0 through 2 kohm, as the loop's
+dac_bridge does; --step sets the time step limit (the loop bench uses 2.5 ps).
+
+Prints: the clk_fab periods (in DCO periods, T_dco measured on q0 in the same run) after
+T_RST3 and the levels of the divider's state nodes at chosen times (the code registers'
+stage-3 nodes, tq, rsyncb, the counter, the rotator's selects).
+Run: SIGNOFF_CORNER=tt_0p70_25c python3 benches/blocks/phdiv_start.py --out NAME [--dc]
+     [--fc-fixed] [--shift 8.5e-9] [--fc 0x05] [--step 5e-12]   (about 4 CPU minutes a run)
+Measure: periods_after (tests/test_phdiv_start.py).
+"""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+
+from asrota_bench import blocks, measure, spice  # noqa: E402
+
+NB, NF = 7, 32
+# band and fine nearest 4.0 GHz, from the loop runs (2026-12-19) at each corner
+CODES = {"tt_0p70_25c": (48, 15), "ss_0p665_100c": (15, 20), "ff_0p735_0c": (96, 15)}
+R_SRC = 1e3        # bench sources of fc (ohm, times rscale)
+R_LOGIC = 2e3      # logic output drivers of en_dco and rstb, as benches/loop.py
+T_LOGIC = 15e-12   # logic output edges
+T_RST1 = 10.5e-9   # rstb rises, ring parked
+T_EN = 14.5e-9     # en_dco rises
+T_RST2 = 22.5e-9   # rstb falls, ring running
+T_RST3 = 26.5e-9   # rstb rises again
+T_AFTER = 10e-9    # simulated after T_RST3
+T_MAX = 5e-12
+
+PROBES = ["xdiv.rsyncb", "xdiv.xsd.tq", "xdiv.c23", "xdiv.erot", "xdiv.n3", "xdiv.w1b",
+          "xdiv.w0b", "xdiv.st1", "xdiv.xsd.j1b", "xdiv.xsd.j0b", "xdiv.xsd.tc",
+          "xdiv.xsd.c0", "xdiv.xsd.c1", "xdiv.xrot.gck", "xdiv.xrot.lb"] + \
+         [f"xdiv.s{k}" for k in range(8)]
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.6g} {v}" for t, v in points) + ")"
+
+
+def deck(band, fine, fc, dc, order, t_stop, fc_fixed=False, t_max=T_MAX):
+    L = ["* phdiv start in the loop's order (benches/blocks/phdiv_start.py)",
+         spice.header_text(), spice.merge_parallel(spice.leaf_netlist_text()),
+         spice.parents_text()]
+    L.append("Vdd vdd 0 {vdd}" if dc else "Vdd vdd 0 PWL(0 0 1n {vdd})")
+    L.append("Vss vss 0 0")
+    bits = {f"band{k}": (band >> k) & 1 for k in range(NB)}
+    bits.update({f"fine{i}": int(i < fine) for i in range(NF)})
+    bits["dsm"] = 0
+    for n, v in bits.items():
+        # code inputs follow the supply (a logic output at a level of its own supply)
+        L.append(f"V{n} s_{n} 0 {{{v}*vdd}}" if dc else
+                 f"V{n} s_{n} 0 PWL(0 0 1n {{{v}*vdd}})")
+        L.append(f"R{n} s_{n} {n} {{{R_SRC:g}*rscale}}")
+        L.append(f"Cw_{n} {n} 0 {{cwire*cscale}}")
+    e = T_LOGIC
+    if order == "loop":
+        en = [(0, 0), (T_EN, 0), (T_EN + e, "{vdd}")]
+        rst = [(0, 0), (T_RST1, 0), (T_RST1 + e, "{vdd}"), (T_RST2, "{vdd}"),
+               (T_RST2 + e, 0), (T_RST3, 0), (T_RST3 + e, "{vdd}")]
+    else:
+        en = [(0, 0), (1.0e-9, 0), (1.0e-9 + e, "{vdd}")]
+        rst = [(0, 0), (T_RST3, 0), (T_RST3 + e, "{vdd}")]
+    L.append(f"Ven s_en 0 {pwl(en)}")
+    L.append(f"Ren s_en en {{{R_LOGIC:g}*rscale}}")
+    L.append("Cw_en en 0 {cwire*cscale}")
+    L.append(f"Vrst s_rstb 0 {pwl(rst)}")
+    L.append(f"Rrst s_rstb rstb {{{R_LOGIC:g}*rscale}}")
+    L.append("Cw_rstb rstb 0 {cwire*cscale}")
+    for b in range(6):
+        v = (fc >> b) & 1
+        # --fc-fixed: at its level from t = 0 through the logic's 2 kohm, as the loop's
+        # dac_bridge drives it (its level does not follow the supply ramp)
+        L.append(f"Vfc{b} s_fc{b} 0 {{{v}*vdd}}" if dc or fc_fixed else
+                 f"Vfc{b} s_fc{b} 0 PWL(0 0 1n {{{v}*vdd}})")
+        L.append(f"Rfc{b} s_fc{b} fc{b} {{{(R_LOGIC if fc_fixed else R_SRC):g}*rscale}}")
+        L.append(f"Cw_fc{b} fc{b} 0 {{cwire*cscale}}")
+    band_s = " ".join(f"band{k}" for k in range(NB - 1, -1, -1))
+    fine_s = " ".join(f"fine{i}" for i in range(NF - 1, -1, -1))
+    qs = " ".join(f"q{k}" for k in range(8))
+    L.append(f"Xcore en {band_s}\n+ {fine_s}\n+ dsm {qs} vdd vss dco_core")
+    a, p = 2 * 1.458e-15, 2 * 1.08e-7
+    dev = f"l=20n nfin=2 adej={a:.4g} asej={a:.4g} pdej={p:.4g} psej={p:.4g}"
+    L.append(f"Nd16p dd0 q0 vdd vdd pmos_slvt {dev}")
+    L.append(f"Nd16a dd0 q0 vss vss nmos_slvt {dev}")
+    L.append(f"Nd16b dd0 q0 vss vss nmos_slvt {dev}")
+    L.append("Cw_dd0 dd0 0 {cwire*cscale}")
+    L.append("Xo4 q0 clk_4g vdd vss outbuf")
+    L.append("Cl4 clk_4g 0 {5f*cscale}")
+    L.append(f"Xdiv {qs} fc5 fc4 fc3 fc2 fc1 fc0 rstb fab vdd vss phdiv")
+    L.append("Cw_fab fab vss {cwire*cscale}")
+    L.append("Xob fab clk_fab vdd vss outbuf")
+    L.append("Cload clk_fab 0 {10f*cscale}")
+    L.append("Cw_clk_fab clk_fab vss {8*cwire*cscale}")
+    L.append(".option method=trap")
+    L.append(blocks.switch_node_ic(band, fine, 0))
+    if dc:
+        L.append(".ic " + " ".join(f"v(xcore.p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8)))
+        L.append(".ic " + " ".join(f"v(q{k})={'{vdd}' if k < 4 else '0'}" for k in range(8)))
+    sv = ["v(q0)", "v(clk_fab)", "v(rstb)", "v(en)"] + [f"v({n})" for n in PROBES]
+    L.append(".control\nset wr_singlescale\nsave " + " ".join(s[2:-1] for s in sv))
+    L.append(f"tran {t_max:.3g} {t_stop:.6g} 0 {t_max:.3g} uic")
+    L.append("wrdata wave.txt " + " ".join(sv))
+    L.append("rusage all\nquit\n.endc\n.end")
+    return "\n".join(L) + "\n"
+
+
+def periods_after(t, clk, q0, vdd, t_rel):
+    """clk_fab periods after t_rel in DCO periods, T_dco from q0's rising edges after t_rel
+    (measure.frequency).  Returns (t_dco, rising edges of clk after t_rel, periods).  Fails
+    (MeasureError) on a waveform with fewer than three clk_fab rising edges after t_rel, on
+    arrays of unequal length or with anything not finite."""
+    t, clk, q0 = (np.asarray(x, dtype=float) for x in (t, clk, q0))
+    if not (t.shape == clk.shape == q0.shape) or t.size < 3:
+        raise measure.MeasureError("time, clk_fab and q0 must be arrays of one length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(clk)) and np.all(np.isfinite(q0))):
+        raise measure.MeasureError("waveform holds a value that is not finite")
+    sel = t > t_rel
+    t_dco = 1.0 / measure.frequency(t[sel], q0[sel], vdd, skip=4)
+    rises = measure.edges(t, clk, vdd / 2, True)
+    after = rises[rises > t_rel]
+    if after.size < 3:
+        raise measure.MeasureError(f"{after.size} clk_fab rising edges after release; need 3")
+    return t_dco, after, np.diff(after) / t_dco
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--out", required=True, help="run folder name under build/phdiv_task/")
+    ap.add_argument("--dc", action="store_true", help="DC supply from t=0 (ring parked state)")
+    ap.add_argument("--order", choices=["loop", "bench"], default="loop")
+    ap.add_argument("--fc", type=lambda s: int(s, 0), default=0x05)
+    ap.add_argument("--fc-fixed", action="store_true",
+                    help="fc at its level from t = 0 through 2 kohm (the loop's logic drive)")
+    ap.add_argument("--step", type=float, default=T_MAX, help="time step limit (s)")
+    ap.add_argument("--shift", type=float, default=0.0,
+                    help="move T_RST1, T_EN, T_RST2, T_RST3 later by this (s)")
+    ap.add_argument("--band", type=int)
+    ap.add_argument("--fine", type=int)
+    args = ap.parse_args()
+    c = spice.corner()
+    vdd = float(c["vdd"])
+    band, fine = CODES.get(c["name"], (None, None))
+    band = args.band if args.band is not None else band
+    fine = args.fine if args.fine is not None else fine
+    if band is None or fine is None:
+        print(f"error: no band/fine for corner {c['name']}: give --band and --fine")
+        return 1
+    global T_RST1, T_EN, T_RST2, T_RST3
+    T_RST1, T_EN, T_RST2, T_RST3 = (x + args.shift for x in (T_RST1, T_EN, T_RST2, T_RST3))
+    t_stop = T_RST3 + T_AFTER
+    folder = ROOT / "build" / "phdiv_task" / args.out
+    t0 = time.time()
+    log = spice.run(deck(band, fine, args.fc, args.dc, args.order, t_stop,
+                         args.fc_fixed, args.step), folder,
+                    needs=["wave.txt"])
+    names = ["q0", "clk_fab", "rstb", "en"] + PROBES
+    w = spice.read_wrdata(folder / "wave.txt", names)
+    t = w["time"]
+    cost = spice.run_cost(log.read_text(errors="replace"))
+    rises = measure.edges(t, w["clk_fab"], vdd / 2, True)
+    try:
+        t_dco, after, per = periods_after(t, w["clk_fab"], w["q0"], vdd, T_RST3)
+    except measure.MeasureError as error:
+        print(f"periods = failed ({error})")
+        return 1
+    print(f"corner {c['name']} band {band} fine {fine} fc 0x{args.fc:02x} "
+          f"supply {'dc' if args.dc else 'ramp'} order {args.order} fc_fixed {args.fc_fixed} "
+          f"step {args.step:g} shift {args.shift:g}")
+    print(f"T_dco = {t_dco * 1e12:.3f} ps; wall {time.time() - t0:.0f} s; cost {cost}")
+    print("clk_fab rising edges before T_RST3 (ns): "
+          + " ".join(f"{x * 1e9:.3f}" for x in rises[rises <= T_RST3][:8]) + " ... "
+          + " ".join(f"{x * 1e9:.3f}" for x in rises[rises <= T_RST3][-4:]))
+    print(f"first clk_fab rising edge after release: {(after[0] - T_RST3) * 1e9:.3f} ns")
+    print("clk_fab periods after release (T_dco): " + " ".join(f"{d:.4f}" for d in per))
+
+    def lev(name, tt):
+        return float(np.interp(tt, t, w[name])) / vdd
+    times = [T_RST1 - 0.2e-9, T_EN - 0.2e-9, T_RST2 - 0.2e-9, T_RST3 - 0.2e-9,
+             T_RST3 + 2e-9, t_stop - 0.1e-9]
+    print("levels / vdd at t (ns) = " + " ".join(f"{x * 1e9:.1f}" for x in times))
+    for n in PROBES:
+        print(f"  {n:16s} " + " ".join(f"{lev(n, x):5.2f}" for x in times))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,64 @@
+"""Tests of the start check's period measure (benches/blocks/phdiv_start.py periods_after)."""
+from __future__ import annotations
+
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+
+import phdiv_start as ps  # noqa: E402
+from asrota_bench.measure import MeasureError  # noqa: E402
+
+VDD = 0.7
+T = 250e-12
+
+
+def square(t, period, t0=0.0):
+    """Square wave 0 / VDD with 10 ps edges, rising at t0 + k period."""
+    ph = np.mod(t - t0, period) / period
+    return np.where(t < t0, 0.0, np.where(ph < 0.5, VDD, 0.0))
+
+
+def waves(ratio_before, ratio_after, t_rel=5e-9, t_stop=15e-9):
+    t = np.arange(0.0, t_stop, 1e-12)
+    q0 = square(t, T)
+    # the output: ratio_before up to t_rel, held low 1 ns, then ratio_after from t_rel + 0.5 ns
+    clk = np.where(t < t_rel - 1e-9, square(t, ratio_before * T),
+                   np.where(t < t_rel + 0.5e-9, 0.0, square(t, ratio_after * T, t_rel + 0.5e-9)))
+    return t, clk, q0, t_rel
+
+
+def test_ratio_three_after_four():
+    t, clk, q0, t_rel = waves(4, 3)
+    t_dco, after, per = ps.periods_after(t, clk, q0, VDD, t_rel)
+    assert t_dco == pytest.approx(T, rel=1e-3)
+    assert after[0] == pytest.approx(t_rel + 0.5e-9, abs=2e-12)
+    assert np.allclose(per, 3.0, atol=0.01)
+
+
+def test_ratio_four_is_not_three():
+    t, clk, q0, t_rel = waves(3, 4)
+    _, _, per = ps.periods_after(t, clk, q0, VDD, t_rel)
+    assert np.allclose(per, 4.0, atol=0.01) and not np.any(np.abs(per - 3.0) < 0.5)
+
+
+def test_no_clock_after_release_fails():
+    t, clk, q0, t_rel = waves(3, 3)
+    clk = np.where(t > t_rel, 0.0, clk)
+    with pytest.raises(MeasureError):
+        ps.periods_after(t, clk, q0, VDD, t_rel)
+
+
+def test_garbled_input_fails():
+    t, clk, q0, t_rel = waves(3, 3)
+    with pytest.raises(MeasureError):
+        ps.periods_after(t, clk[:-5], q0, VDD, t_rel)
+    bad = clk.copy()
+    bad[100] = np.nan
+    with pytest.raises(MeasureError):
+        ps.periods_after(t, bad, q0, VDD, t_rel)

@@ -26,9 +26,9 @@ search with the detector).
 From CTRL.enable (CTRL.preset = 0) the sequencer parks the ring, releases the divider, starts
 the ring one edge later, and hands over to `band_search` at edge +5.  A preset start
 (CTRL.preset = 1) instead restarts the divider once with the ring running at +5 (div_rstb low,
-STATUS.state 7) and closes the loop at +6, where div_rstb rises again: the phase divider's
-reset acts on clock edges, so a divider released only while the ring was parked kept its
-power-up ratio (docs/failures/phdiv-parked-reset.md).  Each trial restarts the
+STATUS.state 7) and closes the loop at +6, where div_rstb rises again, so that the first
+feedback edge comes from a running ring as after every search trial, not from the ring's start
+transient (docs/failures/phdiv-parked-reset.md).  Each trial restarts the
 divider with the ring running (div_rstb low one edge, high the next); the divider's first
 feedback edge then comes about eight DCO periods after the release, near the next rising
 reference edge, offset by up to a DCO period (the ring's phase at the release) plus the

@@ -53,6 +53,14 @@ second version with fewer devices (for example pass-nmos step muxes, or a cheape
   synchronized reset, code registers at fc = 0, clk_fab low; the divide-by-2/3 keeps running.
   After release the first clk_fab rising edge comes within a few mux cycles and starts a period
   of the code then applied.
+- **Start in the loop's order.**  Checked with benches/blocks/phdiv_start.py (dco_core and
+  phdiv alone: supply ramp from all nodes at 0, rstb released with the ring parked, the ring
+  started, rstb low and high again with the ring running, fc static at 0x05): the first
+  clk_fab periods after the second release are 3.000 DCO periods at tt, ss and ff (2.9927 for
+  the first one at ss), and so are those after the parked release; the runs and figures are
+  in docs/failures/phdiv-loop-start-ratio.md.  The ratio 4 that the loop bench showed came from
+  code 0x00 at the pins (the logic's reset was never taken in that deck), not from this
+  reset path.
 
 ## Ratio codes
 

@@ -97,10 +97,8 @@ write, from any state.
 | +7 | preset start: first filter update (on the detector's decision at the reference rising edge before it) | 4 |
 
 The divider first leaves reset while its clock is static (+2), then is held in reset for
-one reference cycle while the ring runs (+5 to +6): the phase divider's reset flop acts only
-on a clock edge, and released while the ring was parked it kept its power-up ratio until the
-first code change (docs/failures/phdiv-parked-reset.md).  Released at +6 with the ring
-running, the first feedback edge comes a fixed time after that reference edge, set by the
+one reference cycle while the ring runs (+5 to +6; docs/failures/phdiv-parked-reset.md).
+Released at +6 with the ring running, the first feedback edge comes a fixed time after that reference edge, set by the
 DCO period and the divider's delay, as after every search trial.  Until the first update the
 codes are those loaded.  Clearing enable returns at once to idle:
 `en_dco` and `div_rstb` fall together at the edge that sees enable = 0, `locked` falls at the
