@@ -24,3 +24,15 @@ Attempt 1 of 3.  Next: measure the detector's flip point and hysteresis in the l
 (the block deck with div16's real output stage and refbuf on ref), take the start error the
 transistors give instead of the model's, and compare the settling over several steps at
 different phases of the limit cycle in one run.
+
+Attempt 2 (loop bench runs of 2026-12-19 20:51 to 22:23 on commit 2d37dfd, schematic and
+model, noiseless).  Two causes found and mended before it: the co-simulated logic had never
+been reset (docs/failures/loop-logic-never-reset.md), so the transistor loop ran with the gain
+schedule's B0 = 0, its kick and integral step 0.55 / 0.28 / 0.71 of the model's at tt / ss /
+ff; and the detector is now measured in the loop's own drive with the loop's definition of the
+error (docs/failures/bbpd-block-drive.md).  With the gear's stages (docs/failures/
+loop-gear-shift-bias.md) the step lands in a settled loop.  At tt: settling 24.0 ns on
+transistors and 20.2 ns in the model, 15.8 % (met).  At ss the start error came out one DCO
+period off the aim (docs/failures/loop-start-error-wrap.md) and the step fell inside the
+pull-in, so there was no settled level to measure from (184223 %).  ff: the sign-off run's
+figure (README).
