@@ -65,37 +65,31 @@ floor of about 8 ps on the noiseless TIE: every dithered cycle moves the phase b
 
 ## Results
 
-Loop bench runs of 2026-12-19 14:31 to 15:33 (`signoff sim signoff/asrota.toml loop --corner
-CORNER`, schematic, noiseless; the model of the same start and step beside it):
+Loop bench runs of 2026-12-19 20:51 to 22:23 on commit 2d37dfd (`signoff sim
+signoff/asrota.toml loop --corner CORNER`, schematic, noiseless; the model of the same start
+and step beside it), the first with the logic taking its reset (docs/failures/
+loop-logic-never-reset.md).  The ff run was stopped to give its core to the sign-off run; its
+figures are those of the sign-off run (README).
 
-| figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
-|---|---|---|---|---|
-| locked (lock_typical, lock_corners) | 1 | 0 (missed) | 1 | 1 |
-| jitter_pp_ps (det_jitter) | failed: ratio 4 before the change | failed | failed | at most 8 |
-| settle_error_pct (model_agreement) | 49.2 (missed) | 70.7 (missed) | 38.7 (missed) | at most 20 |
-| settle_transistor_ns / settle_model_ns | 52.5 / 26.7 | 44.2 / 75.5 | 53.8 / 33.0 | |
-| lock_ns | 118 | flag lost | 86 | |
-| start_error_ps (aimed at -30) | -13.6 | -5.5 | -20.0 | |
-| hold_error_pp_ps, last 32 cycles | 6.78 | 9.11 | 4.73 | within +-20 ps |
-| fab_ratio_before / after | 4.00 / 24.00 | 4.00 / 24.00 | 4.00 / 24.00 | 3 / 24 |
-| first clk_fab periods after enable (DCO periods) | 4.00 | 4.01 | 4.00 | |
-| ngspice runs, time points, CPU min (block runs and loop) | 32, 253393, 60.7 | 29, 237165, 56.2 | 32, 243861, 61.9 | |
+| figure | tt_0p70_25c | ss_0p665_100c | limit |
+|---|---|---|---|
+| locked (lock_typical, lock_corners) | 1 | 0 (flag 2 cycles late) | 1 |
+| jitter_pp_ps (det_jitter), deterministic | 5.06 | 8.37 (missed) | at most 8 |
+| settle_error_pct (model_agreement) | 15.8 | 184223 (no settled level before the step) | at most 20 |
+| settle_transistor_ns / settle_model_ns | 24.0 / 20.2 | 0.008 / 14.8 | |
+| lock_ns | 106 | 226 | |
+| start_error_ps (aimed at +30) | +28.0 | +284 (wrapped by a DCO period) | |
+| hold_error_pp_ps, last 32 cycles | 4.68 | 12.9 | within +-20 ps |
+| fab_ratio_before / after | 3.000 / 24.00 | 3.003 / 24.00 | 3 / 24 |
+| first clk_fab periods after enable (DCO periods) | 3.002 3.003 3.002 3.002 | 3.002 3.008 3.009 3.007 | |
+| ngspice runs, time points, CPU min (block runs and loop) | 29, 278629, 97.6 | 28, 278592, 91.6 | |
 
-The phase divider takes its reset code (ratio 4) after the parked start and keeps it with
-code 0x05 (ratio 3) until the code changes; the change to 24 is taken.  So the jitter window
-holds a 4-to-24 change and the bench prints jitter_pp_ps as failed; the TIE of clk_4g over
-the same 16 cycles at tt is 6.77 ps (not the row's figure).  The divider's reset path is one
-of the repairs of docs/failures/phdiv-repairs.md.
+At ss the start came out at +284 ps instead of +30 (docs/failures/loop-start-error-wrap.md):
+the flag rose two cycles into the hold window and the step fell inside the pull-in; from
+cycle 37 after the close on the error stayed within +-6 ps.  The CPU minutes were spent with
+up to 20 other ngspice runs on the machine (the uncontended loop run is about 55 minutes).
 
-At ss the flag rose 40 cycles after reset and fell after the step: the error sat near +12 ps,
-the detector's flip point in the loop (its block run gives an offset of 2.6 ps), with runs
-of one decision long enough to leave windows without a transition.  At tt and ff the loop
-locked before the step and held lock through the last 32 cycles (error spread 6.8 and 4.7 ps).
-The model of the same run held lock at all three corners and settled faster at tt and ff
-(docs/failures/loop-model-agreement.md).
-
-An earlier set of runs (13:26 to 14:40, the logic with a window of 3 transitions in 8 cycles,
-tracking KP 18 / KI 36, acquisition KP 48 / KI 96, no start shift) locked at no corner
-(docs/failures/loop-lock-window-tracking.md).
+Earlier runs (2026-12-19 14:31 to 15:33 and 18:49 to 20:16) ran the logic without its reset:
+ratio 4, the gain schedule's B0 = 0; their figures are in docs/failures/.
 
 ![lock transient](plots/lock_transient.png)
