@@ -130,6 +130,14 @@ worst lock time in both orders; and failing input throughout.
 
 ## Results so far (model)
 
+Latest (model bench, `signoff sim signoff/asrota.toml model --corner C` at the three corners,
+2026-12-19 20:31 to 20:44 on commit 6d4b906: the gear's stages, tracking gains KP 5 / KI 4, the
+detector measured in the loop's own drive, each corner's own block runs; every figure the
+model's, with block parameters from the schematic): lock_us 0.988 / 1.096 / 0.824 us,
+bandwidth_mhz 15.55 / 9.37 / 19.31 MHz, jitter_rms_ps 1.76 / 2.70 / 1.45 ps at tt / ss / ff (an
+estimate from simulated noise).  The comparison with the transistor loop: docs/loop.md.
+The paragraphs below are the earlier runs, kept with their dates.
+
 Runs of 2026-12-19 13:54 UTC: `python3 -m model.figures FILE ...` and `python3 -m model.plots
 --noise-params tests/cases/blocks_ss_0p665_100c.json --lock-params
 tests/cases/blocks_tt_0p70_25c.json`, with the logic's twin as it stood then.  Every figure is
