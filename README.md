@@ -57,11 +57,12 @@ otherwise; the commit each ran on is named.
 | loop_bandwidth | model.bandwidth_mhz (MHz) | model, tracking KP 5, KI 4; same runs | 15.55 | 9.37 | 19.31 | at most 25 |
 | jitter_rms | model.jitter_rms_ps (ps), 10 kHz to 125 MHz | model, an estimate from simulated noise; same runs | 1.76 | 2.70 | 1.45 | at most 5 at ss (stretch 3.5) |
 | logic_lock, logic_offrange, logic_unlock, logic_reset | logic.lock_us (us), offrange_flag, unlock_flag, reset_unknown | logic (cocotb and Icarus around the model's tables of all corners), 20:30 on 6d4b906 | 1.096, 1, 1, 0 | | | at most 2, 1, 1, 0 |
-| power_analog | power.analog_mw (mW) | schematic, power bench, fabric clock 1.33 GHz | 0.345 (power bench 15:00-15:26 on f941736's tree, the first bbpd; the sign-off run prints this tree's) | (tt only) | (tt only) | printed |
+| power_analog | power.analog_mw (mW) | schematic, power bench, fabric clock 1.33 GHz | 0.345 (the final sign-off run on 2d37dfd: DCO core with phase buffers 0.259, phdiv 0.056, outbufs 0.025, div16 0.004, bbpd 0.0008, refbuf 0.0004) | (tt only) | (tt only) | printed |
 | power | power.total_mw (mW) | schematic and flow | **failed**: the flow is not built | | | at most 12 |
 
-Bold: missed; it stands in `signoff/pending` with its reason.  The ff loop run on 2d37dfd was stopped at 22:23 to give its core to the
-final sign-off run, so its figures come only from that run, which had not ended when this was
+Bold: missed; it stands in `signoff/pending` with its reason.  The final sign-off run on a clean clone of 2d37dfd (.ci/run, started 21:58) printed every
+DCO, divider, model, logic and power figure of this table the same as the single runs named
+in it.  The ff loop run on 2d37dfd was stopped at 22:23 to give its core to that run, so its figures come only from that run, which had not ended when this was
 written (the closing note says what it printed, if it ended in the session).  At ss the
 loop's start error came out one DCO period off its aim (+284 ps for +30:
 docs/failures/loop-start-error-wrap.md), so its flag rose two cycles into the hold window and
