@@ -46,13 +46,13 @@ otherwise; the commit each ran on is named.
 | ratio_count | divider.ratios | schematic, same runs | 33 | 33 | 33 | at least 33 |
 | ratio_change_phase | divider.min_phase_pct (%) | schematic, same runs | 48.77 | 48.53 | 49.00 | at least 40 |
 | lock_typical | loop.locked | schematic, loop bench 20:51-22:23 on 2d37dfd | 1 | (tt only) | (tt only) | 1 |
-| lock_corners | loop.locked | schematic, same runs | 1 | **0** | (not run to the end: see below) | 1 |
-| det_jitter | loop.jitter_pp_ps (ps), deterministic | schematic, same runs | 5.06 | **8.37** | (not run to the end: see below) | at most 8 |
-| model_agreement | loop.settle_error_pct (%) | model and schematic, same runs | 15.8 | **184223** | (not run to the end: see below) | at most 20 |
-| (no row) | loop.settle_transistor_ns, settle_model_ns (ns) | schematic; model | 24.0, 20.2 | 0.008, 14.8 | (not run to the end: see below) | |
-| (no row) | loop.lock_ns (ns), enable to the lock flag's last rise | schematic | 106 | 226 | (not run to the end: see below) | |
-| (no row) | loop.start_error_ps (ps), aimed at +30 | schematic | +28.0 | +284 | (not run to the end: see below) | |
-| (no row) | loop.fab_ratio_before, after | schematic | 3.000, 24.00 | 3.003, 24.00 | (not run to the end: see below) | 3, 24 |
+| lock_corners | loop.locked | schematic, same runs | 1 | **0** | 1 | 1 |
+| det_jitter | loop.jitter_pp_ps (ps), deterministic | schematic, same runs | 5.06 | **8.37** | 2.59 | at most 8 |
+| model_agreement | loop.settle_error_pct (%) | model and schematic, same runs | 15.8 | **184223** | **36.6** | at most 20 |
+| (no row) | loop.settle_transistor_ns, settle_model_ns (ns) | schematic; model | 24.0, 20.2 | 0.008, 14.8 | 20.1, 27.5 | |
+| (no row) | loop.lock_ns (ns), enable to the lock flag's last rise | schematic | 106 | 226 | 106 | |
+| (no row) | loop.start_error_ps (ps), aimed at +30 | schematic | +28.0 | +284 | +24.9 | |
+| (no row) | loop.fab_ratio_before, after | schematic | 3.000, 24.00 | 3.003, 24.00 | 3.000, 24.00 | 3, 24 |
 | lock_time | model.lock_us (us) | model, worst of 24 starts with band search; model bench 20:31-20:44 on 6d4b906 | 0.988 | 1.096 | 0.824 | at most 2 |
 | loop_bandwidth | model.bandwidth_mhz (MHz) | model, tracking KP 5, KI 4; same runs | 15.55 | 9.37 | 19.31 | at most 25 |
 | jitter_rms | model.jitter_rms_ps (ps), 10 kHz to 125 MHz | model, an estimate from simulated noise; same runs | 1.76 | 2.70 | 1.45 | at most 5 at ss (stretch 3.5) |

@@ -69,20 +69,21 @@ Loop bench runs of 2026-12-19 20:51 to 22:23 on commit 2d37dfd (`signoff sim
 signoff/asrota.toml loop --corner CORNER`, schematic, noiseless; the model of the same start
 and step beside it), the first with the logic taking its reset (docs/failures/
 loop-logic-never-reset.md).  The ff run was stopped to give its core to the sign-off run; its
-figures are those of the sign-off run (README).
+figures are those of the sign-off run of .ci/run on 2d37dfd (21:58 to 23:55), whose tt and ss
+loop figures equal these bit for bit.
 
-| figure | tt_0p70_25c | ss_0p665_100c | limit |
-|---|---|---|---|
-| locked (lock_typical, lock_corners) | 1 | 0 (flag 2 cycles late) | 1 |
-| jitter_pp_ps (det_jitter), deterministic | 5.06 | 8.37 (missed) | at most 8 |
-| settle_error_pct (model_agreement) | 15.8 | 184223 (no settled level before the step) | at most 20 |
-| settle_transistor_ns / settle_model_ns | 24.0 / 20.2 | 0.008 / 14.8 | |
-| lock_ns | 106 | 226 | |
-| start_error_ps (aimed at +30) | +28.0 | +284 (wrapped by a DCO period) | |
-| hold_error_pp_ps, last 32 cycles | 4.68 | 12.9 | within +-20 ps |
-| fab_ratio_before / after | 3.000 / 24.00 | 3.003 / 24.00 | 3 / 24 |
-| first clk_fab periods after enable (DCO periods) | 3.002 3.003 3.002 3.002 | 3.002 3.008 3.009 3.007 | |
-| ngspice runs, time points, CPU min (block runs and loop) | 29, 278629, 97.6 | 28, 278592, 91.6 | |
+| figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c (sign-off run) | limit |
+|---|---|---|---|---|
+| locked (lock_typical, lock_corners) | 1 | 0 (flag 2 cycles late) | 1 | 1 |
+| jitter_pp_ps (det_jitter), deterministic | 5.06 | 8.37 (missed) | 2.59 | at most 8 |
+| settle_error_pct (model_agreement) | 15.8 | 184223 (no settled level before the step) | 36.6 (missed) | at most 20 |
+| settle_transistor_ns / settle_model_ns | 24.0 / 20.2 | 0.008 / 14.8 | 20.1 / 27.5 | |
+| lock_ns | 106 | 226 | 106 | |
+| start_error_ps (aimed at +30) | +28.0 | +284 (wrapped by a DCO period) | +24.9 | |
+| hold_error_pp_ps, last 32 cycles | 4.68 | 12.9 | 2.24 | within +-20 ps |
+| fab_ratio_before / after | 3.000 / 24.00 | 3.003 / 24.00 | 3.000 / 24.00 | 3 / 24 |
+| first clk_fab periods after enable (DCO periods) | 3.002 3.003 3.002 3.002 | 3.002 3.008 3.009 3.007 | | |
+| ngspice runs, time points, CPU min (block runs and loop) | 29, 278629, 97.6 | 28, 278592, 91.6 | 29, 277390, 141.1 | |
 
 At ss the start came out at +284 ps instead of +30 (docs/failures/loop-start-error-wrap.md):
 the flag rose two cycles into the hold window and the step fell inside the pull-in; from
