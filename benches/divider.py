@@ -1,6 +1,11 @@
 #!/usr/bin/env python3
 """Phase-divider bench (command bench "divider"): the ring (dco_core) and the phase divider
-(phdiv) at frozen DCO codes, nominal devices; clk_fab through an outbuf into its stated 10 fF.
+(phdiv) at frozen DCO codes, nominal devices, every block loaded as in the loop
+(asrota_bench.blocks.q0_side_loads and fab_output): q0 also drives the real div16 (its reset
+shared with phdiv's, as the logic's div_rstb drives both) and the clk_4g outbuf into its 5 fF;
+phdiv's output carries its wire and the clk_fab outbuf into its stated 10 fF with the 8x
+clock-output wire.  (Until 2026-12-19 evening a three-transistor stand-in took div16's place
+and the clk_fab wires were missing.)
 
 The ratio code fc[5:0] comes from bench sources (PWL with real edges behind a source
 resistance).  Four chains of ratio changes (spice.run_many, one ngspice thread each) walk all
@@ -51,8 +56,6 @@ T_EN = 50e-12            # DCO enable
 T_RST = 1.5e-9           # phdiv reset release
 T_RST_LATENCY = 1.5e-9   # allowance for the first clk_fab rising edge after release (0.57 ns seen)
 T_MAX = 5e-12            # time step limit: 50 steps a 250 ps DCO cycle
-C_LOAD = 10e-15          # clk_fab outbuf load (stated)
-C_4G = 5e-15             # clk_4g outbuf load on q0, as in the DCO bench
 def codes() -> dict:
     """The band and fine code nearest 4.0 GHz at this corner, by the bench's own runs."""
     from asrota_bench import blocks
@@ -164,13 +167,8 @@ def deck(sched, t_stop, dco):
     L.append("Vdd vdd 0 {vdd}")
     L.append("Vss vss 0 0")
     L.append(f"* frozen DCO codes: band {dco['band']}, fine {dco['fine']} ({dco['source']}), dsm 0")
-    bits = {f"band{k}": (dco["band"] >> k) & 1 for k in range(NB)}
-    bits.update({f"fine{i}": int(i < dco["fine"]) for i in range(NF)})
-    bits["dsm"] = 0
-    for n, v in bits.items():
-        L.append(f"V{n} s_{n} 0 {{{v}*vdd}}")
-        L.append(f"R{n} s_{n} {n} {{{R_SRC:g}*rscale}}")
-        L.append(f"Cw_{n} {n} 0 {{cwire*cscale}}")
+    from asrota_bench import blocks
+    L += blocks.code_sources(dco["band"], dco["fine"], 0, R_SRC)
     L.append(f"Ven s_en 0 PWL(0 0 {T_EN:.6g} 0 {T_EN + T_EDGE:.6g} {{vdd}})")
     L.append(f"Ren s_en en {{{R_SRC:g}*rscale}}")
     L.append("Cw_en en 0 {cwire*cscale}")
@@ -178,21 +176,9 @@ def deck(sched, t_stop, dco):
     fine = " ".join(f"fine{i}" for i in range(NF - 1, -1, -1))
     qs = " ".join(f"q{k}" for k in range(8))
     L.append(f"Xcore en {band}\n+ {fine}\n+ dsm {qs} vdd vss dco_core")
-    L.append("* q0's other loads, as in the loop: div16's clock input (1 pmos + 2 nmos gates, nfin 2,"
-             " the same devices as dco_core's dummies on q1..q7; div16 is not a cell of this"
-             " bench) and the clk_4g outbuf into its 5 fF")
-    a, p = 2 * 1.458e-15, 2 * 1.08e-7
-    dev = f"l=20n nfin=2 adej={a:.4g} asej={a:.4g} pdej={p:.4g} psej={p:.4g}"
-    L.append(f"Nd16p dd0 q0 vdd vdd pmos_slvt {dev}")
-    L.append(f"Nd16a dd0 q0 vss vss nmos_slvt {dev}")
-    L.append(f"Nd16b dd0 q0 vss vss nmos_slvt {dev}")
-    L.append("Cw_dd0 dd0 0 {cwire*cscale}")
-    L.append("Xo4 q0 clk_4g vdd vss outbuf")
-    L.append(f"Cl4 clk_4g 0 {{{C_4G:g}*cscale}}")
     # every switched load's switch node starts at the level it settles at while the ring runs
     # (blocks.switch_node_ic): from 0 V the band units' nodes charge through their 1 MOhm
     # pull-ups over tens of ns and the DCO period drifts through the first ratios
-    from asrota_bench import blocks
     switch_ic = blocks.switch_node_ic(dco["band"], dco["fine"], 0)
     L.append("* ratio code: PWL sources with real edges through a source resistance")
     for b in range(6):
@@ -202,9 +188,9 @@ def deck(sched, t_stop, dco):
     L.append(f"Vrst s_rstb 0 PWL(0 0 {T_RST - T_EDGE:.6g} 0 {T_RST:.6g} {{vdd}})")
     L.append(f"Rrst s_rstb rstb {{{R_SRC:g}*rscale}}")
     L.append("Cw_rstb rstb 0 {cwire*cscale}")
+    L += blocks.q0_side_loads("rstb")
     L.append(f"Xdiv {qs} fc5 fc4 fc3 fc2 fc1 fc0 rstb clk_fab vdd vss phdiv")
-    L.append("Xob clk_fab clk_out vdd vss outbuf")
-    L.append(f"Cload clk_out 0 {{{C_LOAD:g}*cscale}}")
+    L += blocks.fab_output("clk_fab", "clk_out")
     L.append(".option method=trap")
     # only the two waveforms the measure reads are kept (the solution is the same; without it
     # every node is kept, about 400 MB a chain)

@@ -490,3 +490,23 @@ def test_bench_params_garbled_fail():
     raw["info"]["steps"]["div_delays_s"] = []
     with pytest.raises(MeasureError):
         mb.build_params("tt_0p70_25c", raw)
+
+
+def test_shared_deck_loads():
+    """The loads the divider and phdiv-start decks share with the loop: the real div16 on q0
+    with the divider's reset, the clk_4g outbuf with 5 fF and 8x wire, the fabric output's 10 fF
+    and wires; the code sources hold the code's bits and follow a ramp when asked."""
+    q0 = B.q0_side_loads("div_rstb")
+    assert "Xd16 q0 div_rstb d16_fb d16_fbb vdd vss div16" in q0
+    assert "Cl_clk_4g clk_4g vss {5f*cscale}" in q0 and "Cw_clk_4g clk_4g vss {8*cwire*cscale}" in q0
+    fab = B.fab_output("fab", "clk_fab")
+    assert "Xobfab fab clk_fab vdd vss outbuf" in fab
+    assert "Cl_clk_fab clk_fab vss {10f*cscale}" in fab and "Cw_fab fab vss {cwire*cscale}" in fab
+    src = B.code_sources(5, 3, 1, 2e3)
+    assert "Vband0 s_band0 0 {1*vdd}" in src and "Vband1 s_band1 0 {0*vdd}" in src
+    assert "Vfine2 s_fine2 0 {1*vdd}" in src and "Vfine3 s_fine3 0 {0*vdd}" in src
+    assert "Vdsm s_dsm 0 {1*vdd}" in src and "Rdsm s_dsm dsm {2000*rscale}" in src
+    assert len(src) == 3 * (7 + 32 + 1)
+    assert "Vband0 s_band0 0 PWL(0 0 1e-09 {1*vdd})" in B.code_sources(5, 3, 0, 1e3, 1e-9)
+    with pytest.raises(MeasureError):
+        B.code_sources(128, 0)

@@ -142,6 +142,42 @@ def code_bits(band: int, fine: int, dsm: int) -> dict[str, int]:
     return bits
 
 
+def code_sources(band: int, fine: int, dsm: int = 0, r_ohm: float = 1e3,
+                 ramp_s: float | None = None) -> list[str]:
+    """Deck lines that hold the DCO's code inputs at band, fine (thermometer) and dsm: a
+    source for each bit behind r_ohm * rscale with a wire load on the pin.  ramp_s: the
+    sources follow a supply ramp from 0 over that time (a logic output at the level of its
+    own supply) instead of standing at their level from t = 0."""
+    lines = []
+    for n, v in code_bits(band, fine, dsm).items():
+        lines.append(f"V{n} s_{n} 0 {{{v}*vdd}}" if ramp_s is None else
+                     f"V{n} s_{n} 0 PWL(0 0 {ramp_s:.6g} {{{v}*vdd}})")
+        lines.append(f"R{n} s_{n} {n} {{{r_ohm:g}*rscale}}")
+        lines.append(f"Cw_{n} {n} vss {{cwire*cscale}}")
+    return lines
+
+
+def q0_side_loads(rstb: str) -> list[str]:
+    """Deck lines for q0's loads other than the phase multiplexer, as in the loop
+    (benches/loop.py): the real div16 clocked on q0, its reset on the same node as the phase
+    divider's (the logic's div_rstb drives both), fb and fbb each with their 2x wire load; the
+    clk_4g outbuf into its stated 5 fF with the 8x clock-output wire load.  div16 and outbuf
+    must be cells of the bench that uses them."""
+    return ["* q0's other loads, as in the loop: div16 (its reset shared with phdiv's) and the "
+            "clk_4g outbuf",
+            f"Xd16 q0 {rstb} d16_fb d16_fbb vdd vss div16",
+            "Cw_d16_fb d16_fb vss {2*cwire*cscale}", "Cw_d16_fbb d16_fbb vss {2*cwire*cscale}",
+            "Xo4 q0 clk_4g vdd vss outbuf",
+            "Cl_clk_4g clk_4g vss {5f*cscale}", "Cw_clk_4g clk_4g vss {8*cwire*cscale}"]
+
+
+def fab_output(fab: str = "fab", out: str = "clk_fab") -> list[str]:
+    """Deck lines for the phase divider's output as in the loop: its wire load, the clk_fab
+    outbuf into the stated 10 fF with the 8x clock-output wire load."""
+    return [f"Cw_{fab} {fab} vss {{cwire*cscale}}", f"Xobfab {fab} {out} vdd vss outbuf",
+            f"Cl_{out} {out} vss {{10f*cscale}}", f"Cw_{out} {out} vss {{8*cwire*cscale}}"]
+
+
 def _pwl(points) -> str:
     """points [(t, level 0 or 1)] of a step signal: real edges of T_EDGE, levels times vdd."""
     out = [f"0 {{{points[0][1]}*vdd}}"]

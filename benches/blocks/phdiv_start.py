@@ -4,7 +4,8 @@ it prints figures and notes; docs/failures/phdiv-loop-start-ratio.md records its
 
 Deck: dco_core at a frozen code near 4 GHz (the loop runs' band and fine at the corner, or
 --band/--fine), its switch nodes started where they settle (blocks.switch_node_ic), q0 loaded
-as in the divider bench (div16's clock input and the clk_4g outbuf into 5 fF); phdiv with
+as in the loop and the divider bench (asrota_bench.blocks.q0_side_loads: the real div16 and the
+clk_4g outbuf into 5 fF); phdiv with
 fc[5:0] static (default 0x05, ratio 3) from sources through 1 kohm * rscale; clk_fab through an
 outbuf into 10 fF; en_dco and the divider's rstb from 2 kohm * rscale sources with 15 ps
 edges, as the loop's logic drives them.  Nominal devices, parallel instances merged
@@ -69,15 +70,8 @@ def deck(band, fine, fc, dc, order, t_stop, fc_fixed=False, t_max=T_MAX):
          spice.parents_text()]
     L.append("Vdd vdd 0 {vdd}" if dc else "Vdd vdd 0 PWL(0 0 1n {vdd})")
     L.append("Vss vss 0 0")
-    bits = {f"band{k}": (band >> k) & 1 for k in range(NB)}
-    bits.update({f"fine{i}": int(i < fine) for i in range(NF)})
-    bits["dsm"] = 0
-    for n, v in bits.items():
-        # code inputs follow the supply (a logic output at a level of its own supply)
-        L.append(f"V{n} s_{n} 0 {{{v}*vdd}}" if dc else
-                 f"V{n} s_{n} 0 PWL(0 0 1n {{{v}*vdd}})")
-        L.append(f"R{n} s_{n} {n} {{{R_SRC:g}*rscale}}")
-        L.append(f"Cw_{n} {n} 0 {{cwire*cscale}}")
+    # code inputs follow the supply (a logic output at a level of its own supply)
+    L += blocks.code_sources(band, fine, 0, R_SRC, None if dc else 1e-9)
     e = T_LOGIC
     if order == "loop":
         en = [(0, 0), (T_EN, 0), (T_EN + e, "{vdd}")]
@@ -104,19 +98,9 @@ def deck(band, fine, fc, dc, order, t_stop, fc_fixed=False, t_max=T_MAX):
     fine_s = " ".join(f"fine{i}" for i in range(NF - 1, -1, -1))
     qs = " ".join(f"q{k}" for k in range(8))
     L.append(f"Xcore en {band_s}\n+ {fine_s}\n+ dsm {qs} vdd vss dco_core")
-    a, p = 2 * 1.458e-15, 2 * 1.08e-7
-    dev = f"l=20n nfin=2 adej={a:.4g} asej={a:.4g} pdej={p:.4g} psej={p:.4g}"
-    L.append(f"Nd16p dd0 q0 vdd vdd pmos_slvt {dev}")
-    L.append(f"Nd16a dd0 q0 vss vss nmos_slvt {dev}")
-    L.append(f"Nd16b dd0 q0 vss vss nmos_slvt {dev}")
-    L.append("Cw_dd0 dd0 0 {cwire*cscale}")
-    L.append("Xo4 q0 clk_4g vdd vss outbuf")
-    L.append("Cl4 clk_4g 0 {5f*cscale}")
+    L += blocks.q0_side_loads("rstb")
     L.append(f"Xdiv {qs} fc5 fc4 fc3 fc2 fc1 fc0 rstb fab vdd vss phdiv")
-    L.append("Cw_fab fab vss {cwire*cscale}")
-    L.append("Xob fab clk_fab vdd vss outbuf")
-    L.append("Cload clk_fab 0 {10f*cscale}")
-    L.append("Cw_clk_fab clk_fab vss {8*cwire*cscale}")
+    L += blocks.fab_output("fab", "clk_fab")
     L.append(".option method=trap")
     L.append(blocks.switch_node_ic(band, fine, 0))
     if dc:
