@@ -83,6 +83,12 @@ START_ERROR = 30e-12    # the start's phase error at the detector (feedback late
                         # delay d, so the error can only lie in (d - T_dco, d]: d is 120 to
                         # 250 ps over the corners, and an early start (-30 ps) is out of reach
                         # at ss (d about 247 ps); a late one of 30 ps is in reach at all three
+START_MARGIN = 60e-12   # ... but the aim keeps this far above the lower end of that range as
+                        # the model finds it (aim_start): near that end the release comes just
+                        # before a q0 edge, and at ss the transistors' end lay 29 to 64 ps above
+                        # the model's (runs of 2026-12-20 01:42, ss, 12 cycles: a shift of 190.2 ps
+                        # aimed at +30 gave 284.3 ps, one DCO period wrapped; 154 ps gave 70.0
+                        # ps against 66 predicted): the aim there is the end plus 60 ps
 ENABLE_CYCLE = 2        # the two preset writes go on cycles 0 and 1 (one write a cycle)
 RUN_AFTER = 6           # the sequencer: div_rstb at +2, en_dco at +3, div_rstb low at +5 (aligned
                         # restart with the ring running), loop closed at +6
@@ -90,10 +96,16 @@ RATIO_CHANGE = 78       # cycle (after rst_n) whose falling edge writes ratio 24
 FINE_OFF = 3            # preset fine word: units off the code nearest 4.0 GHz
 HOLD = 32               # cycles the lock rows hold
 JITTER_CYCLES = 16      # cycles of the jitter window
-T_STEP = 2.5e-12        # 100 time steps a DCO cycle: benches/step_check.py shows the edge
-                        # times' residual after a linear fit (what the TIE sees) equal within
-                        # 0.01 ps to a 0.625 ps step; the step only lengthens the period by
-                        # 0.05 %, which the loop's integrator takes up
+T_STEP = 5e-12          # 5 ps, 50 time steps a DCO cycle: the step of the block runs that the
+                        # model's parameters come from (blocks.T_STEP; a test holds them equal).
+                        # With 2.5 ps here and 5 ps there the ring ran about 0.38 ps a period
+                        # faster in the loop than in the block runs (the step's numerical
+                        # lengthening of the period, benches/step_check.py at tt: 0.12 ps at
+                        # 2.5 ps, 0.50 ps at 5 ps against a 0.625 ps step), and the loop locked
+                        # 1.9 to 3.9 fine units above the model's word
+                        # (docs/failures/loop-time-step-anchor.md).  At 5 ps the edge times'
+                        # residual after a linear fit (what the TIE sees) is 0.085 ps p-p
+                        # against 0.011 ps at 2.5 ps (step_check, 12 ns, tt)
 
 # Register map (docs/register_map.md)
 A_CTRL, A_RATIO, A_GAIN, A_LOCKWIN, A_BAND, A_FINE, A_GAINACQ = 0x0, 0x1, 0x2, 0x3, 0x4, 0x5, 0x9
@@ -342,6 +354,40 @@ FIGURES = ("locked", "jitter_pp_ps", "lock_ns", "start_error_ps", "hold_error_pp
            "fab_ratio_before", "fab_ratio_after")
 
 
+def aim_start(params, writes, n_phase: int = 24):
+    """The start's aim, from the model (no transistor run): the error at the first comparison
+    after the loop closes with the reference unshifted (base), and over n_phase ring phases
+    (the model's ref_phase_s, which delays the ring's first start, stepped across one DCO period)
+    the lowest and highest error reachable (lo, hi).  The target is START_ERROR, or lo +
+    START_MARGIN where that is higher (the release kept away from a q0 edge).  Fails when the
+    model gives no error or the target lies above hi - START_MARGIN (no start in reach).
+    Returns (base, target, (lo, hi)), in seconds."""
+    from model import loop as ml
+    from model.logic_twin import AsrotaLogic
+    closed = ENABLE_CYCLE + RUN_AFTER
+    n_probe = closed + 6
+    probe_writes = [w for w in writes if w[0] < n_probe]
+    t_dco = params.t_ref_s / params.n_div          # the DCO period at lock: the sweep's span
+
+    def first_error(phase):
+        run = ml.simulate(params, AsrotaLogic(), n_probe, probe_writes, np.random.default_rng(1),
+                          ref_phase_s=phase, noise=False)
+        e = np.asarray(run.err_s, float)[closed:]
+        e = e[np.isfinite(e)]
+        if e.size == 0:
+            spice.fail("the model gives no start error to aim the start's phase error from")
+        return float(e[0])
+
+    base = first_error(0.0)
+    errs = [first_error(j * t_dco / n_phase) for j in range(n_phase)]
+    lo, hi = min(errs), max(errs)
+    target = max(START_ERROR, lo + START_MARGIN)
+    if target > hi - START_MARGIN:
+        spice.fail(f"no start in reach: the model's errors span {lo * 1e12:.1f} to "
+                   f"{hi * 1e12:.1f} ps")
+    return base, target, (lo, hi)
+
+
 def run_with_model(params, codes: dict) -> int:
     """The bench `loop` (benches/model.py --loop calls it with its block measurement): the
     transistor loop from this corner's measured lock code, FINE_OFF units off it, with the
@@ -369,27 +415,16 @@ def run_with_model(params, codes: dict) -> int:
                f"moved by {anchor * 1e12:+.2f} ps")
     fine += FINE_OFF
     writes = register_writes(band, fine)
-    # the model's start error with the reference unshifted, and the shift that aims at
-    # START_ERROR (the model's ref_phase_s delays the ring's first start instead: the same
-    # phase relation from the first comparison on)
-    # the first comparison after the loop closes (the preset start's divider restart at
-    # ENABLE_CYCLE + RUN_AFTER - 1 sets it; errors before it belong to the parked start's count)
-    closed = ENABLE_CYCLE + RUN_AFTER
-    n_probe = closed + 6
-    probe = ml.simulate(params, AsrotaLogic(), n_probe, [w for w in writes if w[0] < n_probe],
-                        np.random.default_rng(1), noise=False)
-    e = np.asarray(probe.err_s, float)[closed:]
-    e = e[np.isfinite(e)]
-    if e.size == 0:
-        spice.fail("the model gives no start error to aim the start's phase error from")
-    base = float(e[0])
-    shift = base - START_ERROR
-    spice.note(f"model: start error {base * 1e12:.1f} ps unshifted; reference shifted by "
-               f"{shift * 1e12:.1f} ps from cycle {START_CYCLE} on")
+    base, target, (lo, hi) = aim_start(params, writes)
+    shift = base - target
+    spice.note(f"model: first comparison's error {base * 1e12:.1f} ps unshifted, reachable "
+               f"{lo * 1e12:.1f} to {hi * 1e12:.1f} ps over the ring's phase; aimed at "
+               f"{target * 1e12:+.1f} ps: reference shifted by {shift * 1e12:.1f} ps from "
+               f"cycle {START_CYCLE} on")
     res = transistor_loop(band, fine, shift)
     fig = res["figures"]
     model_tr = ml.simulate(params, AsrotaLogic(), CYCLES, writes, np.random.default_rng(1),
-                           ref_phase_s=(START_ERROR - base) % params.t_ref_s,
+                           ref_phase_s=(target - base) % params.t_ref_s,
                            ref_step=(STEP_CYCLE, REF_STEP), noise=False)
     # the model's run beside the transistors' trace (loop/loop_trace.csv), for the comparison
     # plots and reading: per cycle the error, the decision, the flag and the fine word

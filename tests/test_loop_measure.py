@@ -180,3 +180,19 @@ def test_loop_deck_resets_the_logic_at_a_clock_edge():
     unstepped = loop.T_REF / 4 + (loop.STEP_CYCLE + loop.PRE) * loop.T_REF
     assert edges[loop.STEP_CYCLE + loop.PRE] - unstepped == pytest.approx(loop.REF_STEP)
     assert edges[loop.STEP_CYCLE + loop.PRE - 1] - (unstepped - loop.T_REF) == pytest.approx(0)
+
+
+def test_loop_steps_as_the_block_runs():
+    """The model's DCO parameters (its anchor at the lock code) come from block runs at
+    blocks.T_STEP; the transistor loop must run at the same maximum step, else the step's
+    numerical lengthening of the period moves the loop's lock word away from the model's
+    (docs/failures/loop-time-step-anchor.md)."""
+    import importlib.util
+    from pathlib import Path
+    from asrota_bench import blocks
+    path = Path(__file__).resolve().parents[1] / "benches" / "loop.py"
+    spec = importlib.util.spec_from_file_location("loop_bench_step", path)
+    loop = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(loop)
+    assert loop.T_STEP == blocks.T_STEP
+    assert f"tran {loop.T_STEP:.4g} " in loop.deck("* header", 10e-9)
