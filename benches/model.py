@@ -23,7 +23,9 @@ dt_band0_ps .. dt_band6_ps, dt_fine_ps, dt_dsm_ps, kfine_mhz, kdsm_mhz, det_offs
 det_hyst_ps, det_window_ps, det_meta_window_ps, det_unresolved_ps, det_equiv_window_ps,
 div_delay_ps, dco_start_delay_ps, dco_l1mhz_dbc, dco_sigma_period_fs, dco_flicker_corner_mhz,
 ref_jitter_fs, block_core_s (ngspice analysis time of every block run).  Exits non-zero when a
-simulation or a block measurement fails.
+simulation or a block measurement fails.  Bench `loop` makes the same block runs but the noise
+runs (dco_noise, edge_noise): its model runs are noiseless, so its noise parameters are zero
+(the source says so) and it prints no noise figure.
 
   python3 benches/model.py                 the bench (signoff: `model`)
   python3 benches/model.py --loop          the same, then the transistor loop (bench `loop`)
@@ -69,21 +71,25 @@ def _set_corner(corner: str | None) -> str:
     return spice.corner()["name"]
 
 
-def run_blocks(name: str = "blocks") -> dict:
+def run_blocks(name: str = "blocks", noise: bool = True) -> dict:
     """The block runs at the corner of the run: find_codes and then dco_noise in one chain
     (its step runs two side by side), detector and then edge_noise in the other; at most
-    three ngspice at a time."""
+    three ngspice at a time.  noise False leaves out dco_noise and edge_noise (bench `loop`:
+    its model runs are noiseless and read no noise parameter)."""
     blocks.COSTS.clear()
     t_start = time.time()
     schematic = schematic_id()
+    edge = nz = None
     with ThreadPoolExecutor(2) as pool:
         det_f = pool.submit(blocks.detector, f"{name}_det")
         codes_f = pool.submit(blocks.find_codes, blocks.TARGET_HZ, name)
         codes, info = codes_f.result()
-        noise_f = pool.submit(blocks.dco_noise, codes, f"{name}_noise")
+        if noise:
+            noise_f = pool.submit(blocks.dco_noise, codes, f"{name}_noise")
         det = det_f.result()
-        edge = blocks.edge_noise(det["slews_v_s"], f"{name}_edges")
-        nz = noise_f.result()
+        if noise:
+            edge = blocks.edge_noise(det["slews_v_s"], f"{name}_edges")
+            nz = noise_f.result()
     return {"codes": codes, "info": info, "det": det, "edge": edge, "noise": nz,
             "costs": [vars(c) for c in blocks.COSTS], "wall_s": time.time() - t_start,
             "schematic": schematic}
@@ -96,15 +102,29 @@ def build_params(corner: str, raw: dict, when: str | None = None):
     codes, info, det, edge, nz = (raw[k] for k in ("codes", "info", "det", "edge", "noise"))
     steps = info["steps"]
     f0 = blocks.N_DIV / blocks.T_REF
+    if (nz is None) != (edge is None):
+        raise MeasureError("the block runs hold one noise run without the other")
+    noiseless = nz is None
+    if noiseless:
+        # bench loop: no noise runs (its model runs are noiseless); the noise parameters are
+        # zero and the source says so
+        nz = {"a_w_hz": 0.0, "flicker_corner_hz": 0.0, "runs": [], "L_1mhz_dbc": None}
+        edge = {"det_noise_s": 0.0, "ref_jitter_s": 0.0, "runs": []}
     # white frequency noise as the rms jitter of one period: L(f) = a_w / f^2 = f0^3 sigma^2 / f^2
     sigma_period = math.sqrt(nz["a_w_hz"] / f0 ** 3)
     # a single sigmoid for a model without the latch's memory: the decision averaged over an
     # equally likely previous decision, with the input noise, fitted as one Phi((dt-x)/w)
     xd, xu = det["flip_after_down_s"], det["flip_after_up_s"]
-    sig = max(edge["det_noise_s"], 1e-15)
-    grid = np.linspace(min(xd, xu) - 4 * sig, max(xd, xu) + 4 * sig, 81)
-    p_up = 0.5 * (norm.cdf((grid - xd) / sig) + norm.cdf((grid - xu) / sig))
-    eq_offset, eq_window = blocks.sigmoid_fit(grid, np.clip(p_up, 1e-9, 1 - 1e-9))
+    if noiseless:
+        equivalent = {"note": "not fitted: no edge-noise run (bench loop)"}
+    else:
+        sig = max(edge["det_noise_s"], 1e-15)
+        grid = np.linspace(min(xd, xu) - 4 * sig, max(xd, xu) + 4 * sig, 81)
+        p_up = 0.5 * (norm.cdf((grid - xd) / sig) + norm.cdf((grid - xu) / sig))
+        eq_offset, eq_window = blocks.sigmoid_fit(grid, np.clip(p_up, 1e-9, 1 - 1e-9))
+        equivalent = {"offset_s": eq_offset, "window_s": eq_window,
+                      "note": "one sigmoid fitted to the decision averaged over the previous "
+                              "decision, for a model without det_hyst_s"}
     # the detector's equivalent input noise: the edge jitter of its input chains (an estimate
     # from .noise) and its metastable span (the largest probed |dt - flip| without a right
     # decision 1.9 ns after the edge), added as powers
@@ -125,11 +145,9 @@ def build_params(corner: str, raw: dict, when: str | None = None):
                 "steps_at": {"band": info["band_estimate"], "fine": 16},
                 "lock_code": {"band": codes.band, "fine": codes.fine,
                               "period_s": codes.period},
-                "det_equivalent": {"offset_s": eq_offset, "window_s": eq_window,
-                                   "note": "one sigmoid fitted to the decision averaged over "
-                                           "the previous decision, for a model without "
-                                           "det_hyst_s"},
-                "noise": "estimate from the ISF and .noise, not a noise transient",
+                "det_equivalent": equivalent,
+                "noise": ("not measured: zero (bench loop, noiseless model runs)" if noiseless
+                          else "estimate from the ISF and .noise, not a noise transient"),
                 "ref_jitter": "estimate: refbuf's two stages' edge jitter from .noise; the "
                               "reference source itself taken as noiseless",
                 "det_window": "estimate: the bbpd input chains' edge jitter from .noise and "
@@ -142,13 +160,13 @@ def build_params(corner: str, raw: dict, when: str | None = None):
     return params, out
 
 
-def measure(corner: str | None = None, name: str = "blocks"):
+def measure(corner: str | None = None, name: str = "blocks", noise: bool = True):
     """Measure the blocks at the corner (signoff's, or `corner` outside signoff) and build the
     model's BlockParams.  Returns (params, codes) with codes a dict: band, fine, period_s,
     freq_hz, the runs and every measured detail.  Raises SimError or MeasureError when a
     simulation or a measurement fails."""
     corner = _set_corner(corner)
-    return build_params(corner, run_blocks(name))
+    return build_params(corner, run_blocks(name, noise))
 
 
 def figures(params, codes) -> dict:
@@ -164,14 +182,15 @@ def figures(params, codes) -> dict:
                 "det_offset_ps": p.det_offset_s * 1e12, "det_hyst_ps": p.det_hyst_s * 1e12,
                 "det_window_ps": p.det_window_s * 1e12, "div_delay_ps": p.div_delay_s * 1e12,
                 "dco_start_delay_ps": p.dco_start_delay_s * 1e12,
-                "dco_l1mhz_dbc": codes["noise"]["L_1mhz_dbc"],
-                "dco_sigma_period_fs": p.dco_sigma_period_s * 1e15,
-                "dco_flicker_corner_mhz": p.dco_flicker_corner_hz / 1e6,
-                "ref_jitter_fs": p.ref_jitter_s * 1e15,
                 "det_meta_window_ps": codes["detector"]["meta_window_s"] * 1e12,
                 "det_unresolved_ps": codes["detector"]["unresolved_window_s"] * 1e12,
-                "det_equiv_window_ps": p.source["det_equivalent"]["window_s"] * 1e12,
                 "block_core_s": sum(c["cpu_s"] for c in codes["costs"])})
+    if codes["noise"]["L_1mhz_dbc"] is not None:      # noise runs made (bench model)
+        fig.update({"det_equiv_window_ps": p.source["det_equivalent"]["window_s"] * 1e12,
+                    "dco_l1mhz_dbc": codes["noise"]["L_1mhz_dbc"],
+                    "dco_sigma_period_fs": p.dco_sigma_period_s * 1e15,
+                    "dco_flicker_corner_mhz": p.dco_flicker_corner_hz / 1e6,
+                    "ref_jitter_fs": p.ref_jitter_s * 1e15})
     return fig
 
 
@@ -272,7 +291,8 @@ def main(argv=None) -> int:
             path = write_case(c)
             spice.note(f"wrote {path.relative_to(ROOT)}")
         return 0
-    params, codes = measure()
+    # bench loop: no noise runs (its model runs are noiseless)
+    params, codes = measure(noise=not args.loop)
     for name, value in figures(params, codes).items():
         spice.emit(name, value)
     if not args.loop:

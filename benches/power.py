@@ -51,8 +51,8 @@ the power the reference source gives refbuf's input (not the IP's), and the run'
 Noiseless, nominal devices (parallel instances merged: spice.merge_parallel).  find_codes'
 short DCO runs, then one ngspice run of the deck, one at a time, niced like the other side
 runs (spice.SIDE_NICE): the loop bench's run is the critical path of a whole sign-off run.
-Time step 2.5 ps as the loop: the deck at 1.25 ps gave the analog sum 0.07 % lower
-(docs/power.md).
+Time step 5 ps as the loop and the block runs (until 2026-12-20 2.5 ps: the deck at 1.25 ps
+gave the analog sum 0.07 % lower than at 2.5 ps, docs/power.md; 5 ps is not compared yet).
 """
 from __future__ import annotations
 
@@ -83,7 +83,7 @@ T_RSTB = 2e-9                    # div_rstb rises while the ring is parked
 T_EN = 3e-9                      # en_dco rises: the ring starts
 T_SETTLE = 11e-9                 # two reference periods after en_dco, and then some
 N_REF = 6                        # reference periods measured (24 ns: 32 fabric periods at ratio 3)
-T_STEP = loop_bench.T_STEP       # 2.5 ps, 100 steps a DCO cycle, as the loop
+T_STEP = loop_bench.T_STEP       # 5 ps, 50 steps a DCO cycle, as the loop and the block runs
 FC_RATIO3 = 0x05                 # register map: ratio 3
 TOL = 0.05                       # whole periods: within 0.05 of one period
 SETTLE_PCT = 1.0                 # halves of a window: each block within 1 % of the analog sum

@@ -510,3 +510,102 @@ def test_shared_deck_loads():
     assert "Vband0 s_band0 0 PWL(0 0 1e-09 {1*vdd})" in B.code_sources(5, 3, 0, 1e3, 1e-9)
     with pytest.raises(MeasureError):
         B.code_sources(128, 0)
+
+
+
+# ---- find_codes on a stand-in ring --------------------------------------------------------
+
+def _fake_period(band, fine, dsm):
+    """A linear stand-in ring: 120 ps + 2.6 ps a band + 0.17 ps a fine or dsm unit."""
+    return 120e-12 + 2.6e-12 * band + 0.17e-12 * fine + 0.17e-12 * dsm
+
+
+def _fake_find_codes(monkeypatch, offset=0.0):
+    """find_codes' runs replaced by the stand-in ring; the verifying runs' periods `offset`
+    longer than the model its steps give (a ring whose absolute period the steps miss)."""
+    calls = []
+
+    def dco_run(name, windows, extra_nodes=()):
+        calls.append((name, [(w.band, w.fine) for w in windows], windows[0].guard * windows[0].period))
+        add = offset if "verify" in name else 0.0
+        w = {"time": None, "en": None, "q0": None}
+        return [_fake_period(x.band, x.fine, x.dsm) + add for x in windows], w, []
+
+    def steps(band, fine, t_band=None, name="x"):
+        return {"t_base_band_run_s": _fake_period(band, fine, 0),
+                "dt_band_s": [2.6e-12 * 2 ** k for k in range(B.NB)],
+                "dt_fine_s": 0.17e-12, "runs": [f"{name}_fine"]}
+
+    monkeypatch.setattr(B, "_dco_run", dco_run)
+    monkeypatch.setattr(B, "dco_steps", steps)
+    monkeypatch.setattr(B, "start_delay", lambda *a: 50e-12)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_0p70_25c")
+    return calls
+
+
+def test_find_codes_known_lock_code(monkeypatch):
+    """Band 49 at fine 16 is nearest 250 ps (250.12 ps against band 48's 247.52); fine 15
+    gives 249.95 ps, the nearest: the lock code and its period are the verifying run's."""
+    calls = _fake_find_codes(monkeypatch)
+    codes, info = B.find_codes(4.0e9, name="t")
+    assert (codes.band, codes.fine) == (49, 15)
+    assert codes.period == pytest.approx(_fake_period(49, 15, 0), abs=1e-18)
+    assert [c[0] for c in calls if "verify" in c[0]] == ["t_verify0"]
+    assert info["verified_periods_s"][14] < codes.period < info["verified_periods_s"][16]
+    # every verifying run holds its first code while the band units' switch nodes settle
+    assert all(c[2] >= B.VERIFY_SETTLE_S for c in calls if "verify" in c[0])
+    assert B.VERIFY_SETTLE_S >= 10e-9
+
+
+def test_find_codes_follows_the_verifying_runs(monkeypatch):
+    """Verifying runs 0.5 ps shorter than the steps' model (about 3 units): the search moves
+    on to the code they measure, fine 18 (250.01 ps), not the model's fine 15."""
+    calls = _fake_find_codes(monkeypatch, offset=-0.5e-12)
+    codes, _ = B.find_codes(4.0e9, name="t")
+    assert (codes.band, codes.fine) == (49, 18)
+    assert codes.period == pytest.approx(_fake_period(49, 18, 0) - 0.5e-12, abs=1e-18)
+    assert len([c for c in calls if "verify" in c[0]]) >= 2
+
+
+def test_find_codes_target_out_of_range_fails(monkeypatch):
+    _fake_find_codes(monkeypatch)
+    with pytest.raises(MeasureError):
+        B.find_codes(20e9, name="t")
+
+
+def test_dco_deck_time_step(monkeypatch):
+    """dco_deck writes its step as the transient's step and maximum step: T_STEP, the step
+    the loop bench runs at too (tests/test_loop_measure.py), unless given another."""
+    monkeypatch.setattr(spice, "header_text", lambda seed=None: "* header")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_0p70_25c")
+    assert B.T_STEP == 5e-12
+    assert "tran 5e-12 5e-09 0 5e-12 uic" in B.dco_deck([(0.0, 48, 18, 0)], 5e-9)
+    assert "tran 2.5e-12 5e-09 0 2.5e-12 uic" in B.dco_deck([(0.0, 48, 18, 0)], 5e-9,
+                                                              t_step=2.5e-12)
+    with pytest.raises(MeasureError):
+        B.dco_deck([(0.0, 48, 33, 0)], 5e-9)
+
+
+def test_bench_params_without_noise_runs():
+    """Bench loop leaves out the noise runs: the parameters its noiseless model reads are the
+    same as with them, the noise parameters are zero with the source saying so, no noise
+    figure is printed, and one noise run without the other fails."""
+    mb = _bench()
+    full, codes_full = mb.build_params("tt_0p70_25c", _raw(), when="2026-12-19 13:00")
+    raw = _raw()
+    raw["noise"] = raw["edge"] = None
+    bare, codes_bare = mb.build_params("tt_0p70_25c", raw, when="2026-12-19 13:00")
+    for name in ("t0_s", "dt_band_s", "dt_fine_s", "dt_dsm_s", "det_offset_s", "det_hyst_s",
+                 "div_delay_s", "dco_start_delay_s"):
+        assert getattr(bare, name) == getattr(full, name)
+    assert bare.dco_sigma_period_s == 0.0 and bare.ref_jitter_s == 0.0
+    assert bare.dco_flicker_corner_hz == 0.0
+    assert bare.det_window_s == pytest.approx(0.0)          # meta window 0, no edge noise
+    assert "not measured" in bare.source["noise"]
+    fig = mb.figures(bare, codes_bare)
+    assert "dco_l1mhz_dbc" not in fig and "ref_jitter_fs" not in fig
+    assert "dco_l1mhz_dbc" in mb.figures(full, codes_full)
+    raw = _raw()
+    raw["noise"] = None
+    with pytest.raises(MeasureError):
+        mb.build_params("tt_0p70_25c", raw)

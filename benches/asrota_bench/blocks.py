@@ -569,6 +569,22 @@ def dco_steps(band: int, fine: int, t_band=None, name="blocks_dco_steps"):
 
 
 MAX_VERIFY = 4       # verifying runs at most (find_codes)
+# The verifying runs hold the ring this long at their first code before the first measured
+# window (find_codes).  The off band units' switch nodes, though started at their estimated
+# levels (switch_node_ic), come out of the ring's start 0.02 to 0.08 V below their settled mean
+# and settle through their 1 MOhm pull-ups with R (C + C_node), about 8 ns for band6; the period
+# falls with them.  DCO core at the loop's lock code, 5 ps step, 2.5 ns windows from 3 ns
+# (runs build/anchor/<corner>/long_* of 2026-12-20 01:56, schematic):
+#   tt_0p70_25c band 48 fine 18 (phdiv on the bus): 250.470 at 3 ns, 250.406 at 15.5 ns,
+#                                                   250.395 ps from 28 ns on
+#   ss_0p665_100c band 15 fine 17:                  250.509, 250.401, 250.374 ps at 35.5 ns
+#   ff_0p735_0c band 96 fine 24:                    250.378, flat within 0.005 ps to 28 ns
+# The loop locks hundreds of ns after its start, on the settled ring: measured 4 to 7 ns
+# after the start, the anchor read 0.075 / 0.137 ps (0.4 / 0.5 fine unit) above it at tt / ss
+# (docs/failures/model-lock-word-offset.md).  With the hold (runs verify_settle_b*, 02:02 to
+# 02:06): lock word 15.62 / 15.54 / 20.47 at tt / ss / ff against 15.68 / 15.63 / 20.40 from
+# the settled long runs; about 2360 time points more a verifying run (3931 against 1571).
+VERIFY_SETTLE_S = 12e-9
 
 
 def div_delay(steps) -> float:
@@ -590,12 +606,15 @@ def find_codes(target_hz: float = TARGET_HZ, name="blocks"):
          fine code from the fine step; one verifying run at (band, fine - 1), (band, fine),
          (band, fine + 1) (ascending: each change turns a unit on) picks the measured
          nearest; while that is an end of the codes measured, one more run (up to MAX_VERIFY
-         in all) at the code the measured fine slope predicts and its neighbours.
+         in all) at the code the measured fine slope predicts and its neighbours.  Each
+         verifying run holds its first code VERIFY_SETTLE_S longer before measuring, so that
+         the lock code's period, the model's anchor, is the settled ring's, as the loop's.
     Fails when the target is outside band 0 .. band 127 at fine 16 or the fine code needed is
     outside 0..32 ("a missing code").  Returns (Codes, info dict with t0_s, the steps, the
     verification periods, the ring's start delay and the runs' names).
     Cost (module table): 190 to 240 s of ngspice a corner, calibration, steps and verifying
-    runs together."""
+    runs together, before the settling hold; the hold adds about 2400 time points (12 ns at
+    5 ps) to each verifying run, about 35 s of one core on an idle machine."""
     proc = spice.corner()["process"]
     t_target = 1.0 / target_hz
     cal = _prior_windows(proc)
@@ -628,7 +647,7 @@ def find_codes(target_hz: float = TARGET_HZ, name="blocks"):
 
     def verify(codes_f, tag):
         wins = [Window(f"f{f}", band, f, 0, t_band(band), guard=2.0, meas=4.0) for f in codes_f]
-        wins[0].guard = 3.0
+        wins[0].guard = 3.0 + VERIFY_SETTLE_S / wins[0].period   # the band nodes settle
         p, w, _ = _dco_run(f"{name}_{tag}", wins)
         runs.append(f"{name}_{tag}")
         verified.update(dict(zip(codes_f, p)))

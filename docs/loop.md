@@ -11,17 +11,21 @@ noiseless, so every jitter figure here is deterministic, never random jitter.  R
 ## What the run does
 
 - First the model bench's block runs at the corner (benches/asrota_bench/blocks.py, about 5
-  minutes): the band and fine code nearest 4.0 GHz with the DCO loaded as in the loop, the
-  band, fine and dsm steps, the detector's flip points in the loop's own drive (refbuf on ref,
-  the real div16 on fb and fbb, docs/bbpd.md), div16's delay.  Benches share no results: the
-  loop finds its own codes.
+  minutes), without its noise runs (the model runs of this bench are noiseless): the band and
+  fine code nearest 4.0 GHz with the DCO loaded as in the loop, the band, fine and dsm steps,
+  the detector's flip points in the loop's own drive (refbuf on ref, the real div16 on fb and
+  fbb, docs/bbpd.md), div16's delay.  Benches share no results: the loop finds its own codes.
 - The model (model/, anchored at the measured lock code's period) gives the error at the
-  first comparison after the loop closes with the reference unshifted; from cycle 6 on the
-  reference is shifted so that this start error is about START_ERROR = +30 ps (feedback
-  late).  After the preset start's divider restart the first feedback edge comes eight DCO
-  edges after the release plus div16's delay d, so the start error can only lie in (d - T_dco,
-  d]: with d of 120 to 250 ps over the corners, an early start (the earlier -30 ps) is out of
-  reach at ss, a late one of 30 ps is in reach at all three.
+  first comparison after the loop closes with the reference unshifted, and over 24 phases of
+  the ring across one DCO period the lowest and highest error reachable (benches/loop.py
+  aim_start); from cycle 6 on the reference is shifted so that the start error is START_ERROR
+  = +30 ps (feedback late), or 60 ps above the lowest reachable error where that is higher
+  (at ss: +71 ps).  After the preset start's divider restart the first feedback edge comes
+  eight DCO edges after the release plus div16's delay d, so the start error can only lie in
+  (d - T_dco, d]; near its lower end the release comes just before a q0 edge, and at ss the
+  transistors' end lay 29 to 64 ps above the model's (two 12-cycle runs of 2026-12-20 01:42:
+  a shift aimed at +30 ps gave 284.3 ps, one DCO period wrapped, as in the run of 2d37dfd;
+  one aimed at +66 ps gave 70.0 ps).
 - The supply ramps from 0 to vdd in 1 ns and the transient starts from all nodes at 0 (uic:
   docs/failures/loop-operating-point.md).  rst_n rises at 2.5 ns.
 - The reference is a 250 MHz PWL source with 30 ps edges through 1 kOhm (times rscale) into
@@ -38,7 +42,11 @@ noiseless, so every jitter figure here is deterministic, never random jitter.  R
   the ring is parked, starts the ring one edge later, restarts the dividers with the ring
   running two edges after that (div_rstb low for one cycle) and closes the loop at the
   release.
-- Trap integration, time step at most 2.5 ps (benches/step_check.py).  Parallel transistor
+- Trap integration, time step at most 5 ps, the block runs' step, so that the model's anchor
+  and the loop share the step's numerical lengthening of the period (benches/step_check.py:
+  0.50 ps at 5 ps, 0.12 ps at 2.5 ps against 0.625 ps; the TIE's residual after a linear fit
+  0.085 ps p-p at 5 ps; docs/failures/loop-time-step-anchor.md).  Until 2026-12-20 the loop
+  ran at 2.5 ps and locked 1.9 to 3.9 units above the model's word.  Parallel transistor
   instances are merged for this nominal run (exact for BSIM-CMG: spice.merge_parallel).
 - The model then runs the same writes, start and step (noiseless), and both traces give the
   settling time: from the step to the first time the detector's error, interpolated between

@@ -73,6 +73,10 @@ minutes.  Under `signoff sim`: 147 s and 491 s, 10.7 minutes in all.
 
 ## Checks made on the deck
 
+- From 2026-12-20 the deck runs at a 5 ps step, the loop's and the block runs' (benches/loop.py,
+  T_STEP): the checks below were made at 1.25 and 2.5 ps; the deck was not rerun at 2.5 ps
+  against 5 ps.
+
 - Time step: the same deck at 1.25 ps (at the loop's preset codes of benches/presets.toml,
   band 47, fine 17, runs of 2026-12-19 12:56 UTC at both steps) gave the analog sum 0.066 % below the 2.5 ps run (dco_core 0.07 %, outbuf clk_4g
   0.14 %, bbpd 1 % of its 0.59 uW) and the DCO 0.04 % faster; 847 s of analysis against 494 s.
