@@ -13,16 +13,35 @@ resistance).  Four chains of ratio changes (spice.run_many, one ngspice thread e
 climbs through its share of the others and ends by leaving its highest ratio for ratio 3, so
 every ratio is entered and left at least once and 3 -> 24 and 24 -> 3 are both in (chains()).
 The changes are placed on predicted output edges (schedule(), from a pre-run of the chains'
-own deck up to their first change): each ratio costs five of its own periods, the four
-measured ones and the one during which the next code is applied.  Cost and the schedules
-tried: docs/phdiv.md, bench cost.  Nominal devices:
+own deck up to their first change): each ratio costs four of its own periods, the four
+measured ones, since the next code is applied during the fourth and taken at the edge that
+ends it (divider_measure.BEFORE_CHANGE = 3; until 2026-12-20 the code was held to the end of
+the fourth period and each ratio cost five periods, 508 ns a corner against 407 ns now).
+Why four and not fewer: the specification's figure is the mean over four output periods, and
+four is also the count at which the mean's first and last edges come from the same ring
+phase at every ratio (each output period moves the selected phase by Nsync * nsw * nstep
+eighths, an even number, so four periods move it by a multiple of eight): the mean then holds
+no phase-spacing error of the ring.  Over two periods the ratios whose move is 2 mod 4
+eighths (3.75, 5.25, 5.75, 11.25, 15.75, 17.25) end on the complementary phase; in the tt run
+of 2026-12-19 23:40 (five periods a ratio) the two-period means differed from the four-period
+ones by up to 0.007 points of % (0.0312 against 0.0279 % worst), small against the 0.5 %
+limit but not the specification's figure (a design run with two periods a ratio at tt,
+2026-12-20 02:35, read 0.0885 % with about half the iterations: docs/phdiv.md).  Measured cost (schematic, `signoff sim
+signoff/asrota.toml divider --corner CORNER`, 2026-12-20, one corner at a time, ngspice
+rusage of all the bench's runs): tt_0p70_25c 01:44, 96156 time points, 411310 iterations,
+56.6 CPU min; ss_0p665_100c 02:01, 95608, 385512, 54.9; ff_0p735_0c 02:17, 100078, 475839,
+54.5; chains of 101.8 ns, about 20430 points and 730 to 780 s each.  At tt the five-period
+bench took 116360 points, 498156 iterations and 59.9 CPU min (2026-12-19 23:40): 17 % fewer
+iterations, but only 5.5 % less CPU, as an iteration's matrix load took 8.0 instead of
+6.8 ms on the more loaded machine.  Cost and the schedules tried: docs/phdiv.md, bench cost.  Nominal devices:
 parallel one-fin instances are merged into one instance each (exact for BSIM-CMG,
 benches/asrota_bench/spice.py merge_parallel), as in the loop bench.
 
 Figures (benches/divider_measure.py):
   period_error_pct  worst over all 33 ratios of |mean clk_fab period over four output periods -
                     ratio * T_dco| / (ratio * T_dco), in %, with T_dco measured on q0 in the
-                    same run
+                    same run; the four periods run from the edge that takes the ratio's code
+                    to the edge that takes the next code
   ratios            distinct ratios measured
   min_phase_pct     shortest high or low phase of clk_fab across a ratio change, as a share of
                     the shorter of the two periods either side of it, worst over all changes
@@ -72,7 +91,7 @@ def chains(n: int = N_CHAINS) -> list[list[tuple[float, int]]]:
     other 31 ratios in ascending order; chains 1 to n-1 are 3 and a share in ascending order;
     each chain ends by leaving its highest ratio for ratio 3 (its last code).  Every chain
     starts with the same code, so that one pre-run predicts the first edges of all (pre_run,
-    schedule()).  A predicted ratio costs five of its periods whatever the order; ascending
+    schedule()).  A predicted ratio costs four of its periods whatever the order; ascending
     puts the small ratios, whose hand-over windows are the narrowest (ratio * T_dco - t_wait),
     early, where the prediction has had the least time to drift.  The shares are dealt from the
     highest ratio down, each to the chain whose schedule (at a nominal 250 ps DCO period) is
@@ -109,19 +128,22 @@ def schedule(chain, t_dco, e0=E0_NOMINAL):
     of a ratio is the ratio times t_dco.  The divider takes a code at its next output rising
     edge but one mux cycle, so every rising edge from t_change + t_wait on (t_wait = two DCO
     periods plus 0.1 ns) starts a period of the new ratio.  A ratio measured from edge S (edges
-    e_k = S + k ratio t_dco, B = divider_measure.BEFORE_CHANGE = 4) hands over to the next code
-    at the middle of the window from e_B to e_(B+1) - t_wait: after the four measured periods
-    have ended, and at least t_wait before e_(B+1), which takes the next code and starts its
-    measure.  Each ratio costs five of its own periods, in any order.  The window is
-    ratio t_dco - t_wait wide (150 ps at ratio 3), so a prediction may be off by half of it,
-    at least 75 ps, at every change; off by more, the measure fails (four periods that don't
-    end before the next change, or too few edges), it never measures a wrong period.  The
+    e_k = S + k ratio t_dco, B = divider_measure.BEFORE_CHANGE = 3) hands over to the next code
+    at the middle of the window from e_B to e_(B+1) - t_wait: after three of the four
+    measured periods have ended, and at least t_wait before e_(B+1) = e_4, the edge that ends
+    the fourth, takes the next code and starts its measure.  So the four periods measured are
+    the four the code makes, and each ratio costs four of its own periods, in any order.  The
+    window is ratio t_dco - t_wait wide (150 ps at ratio 3), so a prediction may be off by half
+    of it, at least 75 ps, at every change; off by more, the measure fails (a change before
+    the third period has ended, or too few edges), it never measures a wrong period.  The
     first ratio is measured from the first edge after e0 whose half period before lies after
-    t_change + t_wait (no edge falls near that limit); the last code is held for two of its
+    t_change + t_wait (no edge falls near that limit); the last code is held for one of its
     periods (the change's phase needs one full new period), with 1 % and 0.2 ns added.  (The
     first cut allowed only the old period and ran out of time at 3 to 23:
-    docs/failures/divider-bench-schedule.md; the bench before this one held every ratio for
-    the wait, the longer of the two periods and four new periods, unpredicted.)"""
+    docs/failures/divider-bench-schedule.md; until 2026-12-20 the code was held to the end of
+    the fourth period, five periods a ratio, and the last code for two periods; before that
+    every ratio was held for the wait, the longer of the two periods and four new periods,
+    unpredicted.)"""
     wait = 2 * t_dco + 0.1e-9
     out = []
     r0 = chain[0][0]
@@ -133,7 +155,7 @@ def schedule(chain, t_dco, e0=E0_NOMINAL):
     for k, (ratio, fc) in enumerate(chain):
         p = ratio * t_dco
         if k == len(chain) - 1:
-            t_end = start + 2 * p * 1.01 + 0.2e-9
+            t_end = start + p * 1.01 + 0.2e-9
         else:
             # the next code between edge BEFORE_CHANGE and a wait before the edge after it
             e_b, e_take = start + dm.BEFORE_CHANGE * p, start + (dm.BEFORE_CHANGE + 1) * p

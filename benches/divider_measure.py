@@ -12,14 +12,17 @@ import numpy as np
 from asrota_bench.measure import MeasureError
 
 PERIODS = 4   # output periods averaged for a ratio's mean period (the specification's four)
-# The next code may be applied once this many of the four measured periods have ended: all
-# four, so the code stays unchanged to the end of the fourth period.  3 was tried (the next
-# code applied during the fourth, which the divider still makes with the old code, since its
-# code registers take a code once a period): it saves a period of every ratio in the bench,
-# but the fourth period then ends at the edge where the next code is taken, whose delay moves
-# with the hand-over by about 1 to 2 ps at tt, and the worst error at tt read 0.046 % instead
-# of 0.030 % (docs/phdiv.md, bench cost).
-BEFORE_CHANGE = 4
+# The next code may be applied once this many of the four measured periods have ended: three,
+# so the next code arrives during the fourth period and is taken at the edge that ends it.
+# The four periods a code makes, from the edge that takes it to the edge that takes the next
+# one, are then the four measured, and each ratio costs four of its periods in the bench
+# instead of five.  Both ends of the mean are hand-over edges (the start already was one), so
+# the hand-over's 1 to 2 ps enters the mean twice instead of once: at tt the worst error read
+# 0.0498 % (schematic, 2026-12-20 01:44) against 0.0279 % with the code held to the end of the
+# fourth period (2026-12-19 23:40; runs in docs/phdiv.md, bench cost).  The figure is the
+# stricter of the two, not a kinder one, and stays the mean over four output periods of each
+# ratio that the specification asks for.
+BEFORE_CHANGE = 3
 
 
 def _edges(x, name):
@@ -53,8 +56,10 @@ def mean_period(rises, start, count=PERIODS):
 def period_errors(rises, segments, t_dco):
     """segments: [(ratio, t_change, t_wait, t_end)], a ratio applied at t_change and measured
     over four periods from the first rising edge after t_change + t_wait; the first
-    BEFORE_CHANGE of them must end by t_end (the next change), so that all four are made with
-    this ratio's code.  Returns [(ratio, mean period, error in %)] with error
+    BEFORE_CHANGE (three) of them must end by t_end (the next change), so that all four are
+    made with this ratio's code: a code applied during the fourth period is taken at the edge
+    that ends it (the code registers take a code once a period, a mux cycle before the output
+    edge).  Returns [(ratio, mean period, error in %)] with error
     |mean - ratio*t_dco| / (ratio*t_dco) * 100."""
     if not t_dco > 0:
         raise MeasureError("DCO period must be positive")

@@ -67,16 +67,28 @@ def test_measurement_starts_after_the_wait():
     assert dm.period_errors(r, segs_now, T)[0][2] == pytest.approx(2.5, rel=1e-6)
 
 
-def test_next_code_only_after_the_fourth_period():
-    # four periods of ratio 4 from the change on; the next change just after the fourth
-    # period has ended passes, one just before it (within the four) fails
+def test_next_code_only_after_the_third_period():
+    # four periods of ratio 4 from the change on; the next code may come once three of them
+    # have ended (it is taken at the edge that ends the fourth): a change just after the third
+    # period passes, one just before it (within the first three) fails
     r, f, st = clock([(4, 6)])
     t_change = st[0] - 1e-12
     ok = [(4, t_change, 0.0, r[dm.BEFORE_CHANGE] + 1e-12)]
     assert dm.period_errors(r, ok, T)[0][2] < 1e-6
     with pytest.raises(MeasureError):
         dm.period_errors(r, [(4, t_change, 0.0, r[dm.BEFORE_CHANGE] - 1e-12)], T)
-    assert dm.BEFORE_CHANGE == 4 and dm.PERIODS == 4
+    assert dm.BEFORE_CHANGE == 3 and dm.PERIODS == 4
+
+
+def test_mean_is_over_four_periods_ending_at_the_take_edge():
+    # the fourth period (the one during which the next code arrives) 2 % long: it is in the
+    # mean, as 0.5 %; a mean over two periods would read 0, over eight 0.25 %
+    r, f, st = clock([(4, 8)])
+    r = r.copy()
+    r[4:] += 0.02 * 4 * T
+    errs = dm.period_errors(r, [(4, st[0] - 1e-12, 0.0, r[3] + 1e-12)], T)
+    assert errs[0][1] == pytest.approx(4 * T * 1.005, rel=1e-9)
+    assert errs[0][2] == pytest.approx(0.5, rel=1e-6)
 
 
 def test_worst_period_error_both_orders():
@@ -225,7 +237,7 @@ def _chains():
 def test_schedule_holds_four_new_periods_near_the_prediction():
     # every chain of the bench, predicted from E0 and T_PRE, run by an ideal divider whose
     # first edge and period are off the prediction: each ratio's four periods are all of
-    # that ratio and end before the next change, no change is missed
+    # that ratio, the first three end before the next change, no change is missed
     divider, cs = _chains()
     for chain in cs:
         sched = divider.schedule(chain, T_PRE, E0)
@@ -265,8 +277,8 @@ def test_chains_ascend_and_cost():
     # each chain steps down only after its first code and at its last: 3 -> 24 -> 3 in
     # chain 0, then ascending (the small ratios, whose windows are narrow, come early, where
     # the prediction has had little time to drift), then down to 3; the four chains'
-    # simulated time at a 250 ps DCO period is five periods of each ratio, 3 and 24 twice in
-    # chain 0, and the starts and ends (508 ns in all, 127 ns the longest)
+    # simulated time at a 250 ps DCO period is four periods of each ratio, 3 and 24 twice in
+    # chain 0, and the starts and ends (407 ns in all, 102 ns the longest)
     divider, cs = _chains()
     assert [r for r, _ in cs[0][:3]] == [3.0, 24.0, 3.0]
     for i, c in enumerate(cs):
@@ -274,6 +286,23 @@ def test_chains_ascend_and_cost():
         body = rs[2:-1] if i == 0 else rs[:-1]
         assert body == sorted(body) and rs[-1] == 3.0
     ends = [divider.schedule(c, 250e-12)[-1][4] for c in cs]
-    assert max(ends) < 130e-9 and sum(ends) < 515e-9
-    # the bench before (zigzag order, unpredicted) took 637 ns in all, 190 ns the longest chain
-    assert sum(ends) < 0.81 * 637e-9
+    assert max(ends) < 104e-9 and sum(ends) < 410e-9
+    # five periods a ratio (the schedule until 2026-12-20) took 508 ns, 127 ns the longest
+    assert sum(ends) < 0.81 * 508e-9
+
+
+def test_each_ratio_costs_four_of_its_periods():
+    # known answer: from one measured start to the next, four periods of the ratio measured
+    # (3 ns at ratio 3 and 250 ps, 24 ns at ratio 24); the change sits in the middle of the
+    # window from the end of the third period to the wait before the fourth's end
+    divider, cs = _chains()
+    sched = divider.schedule(cs[0], T_PRE, E0)
+    for (tc, ratio, _, _, t_end, ts), nxt in zip(sched[:-1], sched[1:]):
+        p = ratio * T_PRE
+        assert nxt[5] - ts == pytest.approx(4 * p, rel=1e-12)
+        wait = nxt[3]
+        assert t_end == pytest.approx(ts + 0.5 * (3 * p + 4 * p - wait), rel=1e-12)
+    assert sched[1][5] - sched[0][5] == pytest.approx(3e-9, rel=1e-12)
+    assert sched[2][5] - sched[1][5] == pytest.approx(24e-9, rel=1e-12)
+    # the last code is held for one of its periods, 1 % and 0.2 ns
+    assert sched[-1][4] - sched[-1][5] == pytest.approx(1.01 * 3 * T_PRE + 0.2e-9, rel=1e-12)

@@ -173,11 +173,17 @@ estimated wire loads, nominal devices; 33 ratios, time step at most 5 ps).
 
 | figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
 |---|---|---|---|---|
-| period_error_pct (worst over 33 ratios, mean of four periods) | 0.0547 | 0.0708 | 0.0192 | at most 0.5 |
+| period_error_pct (worst over 33 ratios, mean of four periods) | 0.0498 | 0.1056 | 0.0369 | at most 0.5 |
 | ratios | 33 | 33 | 33 | at least 33 |
-| min_phase_pct (shortest phase across a change, share of the shorter period) | 48.71 | 48.43 | 48.97 | at least 40 |
+| min_phase_pct (shortest phase across a change, share of the shorter period) | 48.67 | 48.51 | 48.90 | at least 40 |
 
-The bench as it is (parallel devices merged, four chains) with circuits/rotator.sp as it is,
+The bench as it is (four periods a ratio from the edge that takes its code to the edge that
+takes the next, div16 on q0 and the clk_fab wires), runs of 2026-12-20 01:44 to 02:35, one
+corner at a time (bench cost, below).  Before, with the code held to the end of the fourth
+period: 0.0279 % and 48.70 % at tt (2026-12-19 23:40), 0.0677 % and 48.53 % at ss (19:56,
+before div16 and the clk_fab wires were in).  The bench with parallel devices merged, four
+chains, the code held to the end of the fourth period and the stand-in on q0, with
+circuits/rotator.sp as it is, gave 0.0547 / 0.0708 / 0.0192 % and 48.71 / 48.43 / 48.97 %
 in the whole sign-off run of `.ci/run` on 2026-12-19 (07:20 to 08:37; the chains 3397 to
 4508 s, niced); at tt the single run of 05:35 gave the same figures (the chains 899 to 1269 s
 with seven ngspice runs on the 8 cores).  Its earlier form (two chains, unmerged, runs of
@@ -190,7 +196,7 @@ together, so every period still comes out right.
 ## Bench cost
 
 All runs below are schematic (transistors with estimated wire loads), nominal devices,
-2026-12-19, on the shared 8-core machine with other people's ngspice runs beside them (7 to
+2026-12-19 and 20, on the shared 8-core machine with other people's ngspice runs beside them (7 to
 15 ngspice processes at once); each chain had a core (its CPU time equals its wall time), but
 the time an iteration takes rose with the load (7.9 to 8.9 ms).
 
@@ -207,56 +213,97 @@ v(q0) and v(clk_out) (the same points, iterations and edges; 25 instead of 58 MB
 are 7 % of the time); a 10 ps step (half the points but 7.6 iterations a point, the same CPU,
 and the DCO period 0.6 % long: kept at 5 ps).  So the cost is the simulated time.
 
-**Schedule.**  The bench before held each ratio for the wait (two DCO periods and 0.1 ns),
-the longer of the old and the new period (the phase of the output at the change was not
-known) and four new periods; its zigzag order (slow, fast, slow, ...) made the longer period
-the slow one at every change: 637 ns a corner (chains of 181, 190, 141 and 125 ns at 250 ps),
-about 72 CPU minutes at 6.8 s a ns, 22 minutes the longest chain.  Now the output edges are
-predicted from a pre-run of the chains' own deck (the first code held, 6.1 ns, 44 s of CPU)
-and every change is placed in the middle of the window from the end of the fourth measured
-period to a wait before the next edge, so the next ratio starts at that edge: each ratio
-costs five of its own periods (four measured, one during which the next code is applied).
-All chains start at ratio 3 (one pre-run predicts them all) and climb, so the narrow windows
-(old ratio times T_dco less the wait: 150 ps after ratio 3) come early in a chain, where
-the prediction has had the least time to drift.  Simulated time a corner, four chains at a
-250 ps DCO period (benches/divider.py chains() and schedule(), computed):
+**Schedule.**  The bench of 2026-12-18 held each ratio for the wait (two DCO periods and
+0.1 ns), the longer of the old and the new period (the phase of the output at the change was
+not known) and four new periods; its zigzag order (slow, fast, slow, ...) made the longer
+period the slow one at every change: 637 ns a corner (chains of 181, 190, 141 and 125 ns at
+250 ps).  Since 2026-12-19 the output edges are predicted from a pre-run of the chains' own
+deck (the first code held, 6.1 ns, 35 to 50 s of CPU) and every change is placed in the
+middle of a window before a predicted edge, so the next ratio starts at that edge.  All
+chains start at ratio 3 (one pre-run predicts them all) and climb, so the narrow windows (old
+ratio times T_dco less the wait: 150 ps after ratio 3) come early in a chain, where the
+prediction has had the least time to drift.  Until 2026-12-20 the window ran from the end of
+the fourth measured period to a wait before the next edge (five periods a ratio: four
+measured, one during which the next code is applied).  Now it runs from the end of the third
+to a wait before the end of the fourth (benches/divider_measure.py BEFORE_CHANGE = 3): the
+next code arrives during the fourth measured period and is taken at the edge that ends it, so
+each ratio costs the four periods it is measured over, and the last code is held for one of
+its periods (the change's phase needs one) instead of two.  Simulated time a corner, four
+chains at a 250 ps DCO period (benches/divider.py chains() and schedule(), computed):
 
 | schedule | in all (ns) | longest chain (ns) |
 |---|---|---|
-| before: zigzag, not predicted, code held to the end of the fourth period | 637 | 190 |
+| 2026-12-18: zigzag, not predicted, code held to the end of the fourth period | 637 | 190 |
 | ascending, not predicted, code held to the end of the fourth period | 569 | 143 |
-| ascending, predicted, code held to the end of the fourth period (the bench now) | 508 | 127 |
-| ascending, predicted, next code applied during the fourth period | 410 | 103 |
+| ascending, predicted, code held to the end of the fourth period (to 2026-12-20) | 508 | 127 |
+| ascending, predicted, next code taken at the end of the fourth period (the bench now) | 407 | 102 |
 | least: four periods of each of the 33 ratios, nothing else | 380 | |
+| two measured periods a ratio, next code taken at the end of the second (not the figure) | 211 | 53 |
+| two measured periods a ratio and one for the change (not the figure) | 309 | 77 |
 
-The fourth row was run and not kept.  Its run at tt_0p70_25c (`signoff sim
-signoff/asrota.toml divider --corner tt_0p70_25c --out build/signoff/divider_task_tt`,
-19:14 to 19:31): 0.0460 % (at ratio 3.5), 33 ratios, 48.77 %; chains of 102.5 ns, 20580
-time points, 88.2 to 88.6 thousand iterations and 782 to 807 s each; 57.1 CPU minutes in
-all with the code search (3.5 min) and the pre-run.  The fourth period then ends at the
-edge that takes the next code, and that edge moves with the hand-over: the last period
-before a change read 2.9962 T at ratio 3 (3.0008 to 3.0010 before it) and 3.5077 T at ratio
-3.5, so the hand-over's 1 to 2 ps entered every mean and the worst error rose from 0.030 %
-(the sign-off run before) to 0.046 %.  With the code held to the end of the fourth period the
-measured periods end one period before the hand-over, as before.  The measured starts came
-within 1.2 to 29 ps of the predicted edges (at most 9 % of the half window at any change; the
-DCO ran 0.03 % faster in the chains than in the pre-run, which is most of it).  Taking that
-hand-over into the four periods is a choice for the specification's figure, not the
-bench's: it would save a fifth of the bench's time.
+**Why four periods.**  The specification's figure is the mean over four output periods, and
+four is also the count at which a mean's first and last edges come from the same ring phase
+at every ratio: each output period moves the selected phase by Nsync * nsw * nstep eighths of
+T_dco, an even number, so four periods move it by a multiple of eight and the mean holds no
+phase-spacing error of the ring.  Over two periods the six quarter ratios (3.75, 5.25, 5.75,
+11.25, 15.75, 17.25: a move of 2 mod 4 eighths) end on the complementary phase.  In the tt
+run of 2026-12-19 23:40 (build/signoff/divider_mend_tt, five periods a ratio) the mean over
+the first two periods differed from the mean over four by up to 0.007 points of % (worst
+0.0312 against 0.0279 %); the two-period schedules above are costed, and one was run as a
+design run (below), but neither gives the specification's figure, so the bench keeps four.
+With four periods the bench cannot go below 380 ns a corner (a quarter under the five-period
+schedule) at the 5 ps step, so the cut of 35 % asked of this bench is not reached by its
+schedule.
 
-The bench now, at tt_0p70_25c (`signoff sim signoff/asrota.toml divider --corner
-tt_0p70_25c --out build/signoff/divider_task_tt_strict`, 19:34 to 19:53): 0.0293 % (at
-ratio 3, its first four periods after reset, 3.0008 to 3.0010 T while the DCO still runs
-0.03 % slow), 33 ratios, 48.77 %, against 0.030 %, 33 and 48.8 % in the sign-off run before;
-chains of 127.0 ns, 25480 time points, 109.3 to 109.7 thousand iterations and 922 to 939 s
-each (7.3 s a ns on the loaded machine); 66.6 CPU minutes in all (ngspice rusage, the code
-search and the pre-run included), 19 minutes of wall time for the bench.  The measured
-starts came within 1.3 to 37 ps of the predicted edges, at most 13 % of the half window at
-any change.  The bench before would take 637 ns, about 78 CPU minutes at the same 7.3 s a
-ns, and 23 minutes its longest chain (computed from its schedule, not run whole here).
+**The bench now** (`signoff sim signoff/asrota.toml divider --corner CORNER --out
+build/signoff/divcut_CORNER`, 2026-12-20, one corner at a time with ASROTA_JOBS=4; schematic
+with estimated wire loads, nominal devices; the cost is ngspice's rusage of all the bench's
+runs, the code search and the pre-run included):
 
-The measure is unchanged in what it accepts: a change before four periods have ended, or a
-prediction off by more than half the window, fails the bench (tests/test_divider_measure.py
-runs every chain's schedule against an ideal divider with the first edge off by 40 ps, the
-period off by 3e-4 and any take delay up to the wait, and checks that a schedule made for
-three periods, or a prediction 0.2 ns off, is caught).
+| corner | run | period_error_pct (at ratio) | ratios | min_phase_pct | time points | iterations | CPU min | starts off the prediction (share of the half window) |
+|---|---|---|---|---|---|---|---|---|
+| tt_0p70_25c | 01:44 to 02:01 | 0.0498 (3.75) | 33 | 48.67 | 96156 | 411310 | 56.6 | 32 ps (11 %) |
+| ss_0p665_100c | 02:01 to 02:17 | 0.1056 (3.75) | 33 | 48.51 | 95608 | 385512 | 54.9 | 56 ps (21 %) |
+| ff_0p735_0c | 02:17 to 02:35 | 0.0369 (3) | 33 | 48.90 | 100078 | 475839 | 54.5 | 4 ps (1 %) |
+
+Each chain: 101.7 to 101.8 ns, 20423 to 20447 time points, 725 to 780 s of CPU and wall.
+Before, with five periods a ratio: tt (build/signoff/divider_mend_tt, 2026-12-19 23:40 to
+23:57) 0.0279 %, 33, 48.70 %, 116360 points, 498156 iterations, 59.9 CPU min; ss
+(build/signoff/divider_task_ss_strict, 2026-12-19 19:56 to 20:15) 0.0677 %, 33, 48.53 %,
+115827 points, 469173 iterations, 65.1 CPU min (its deck had the three-transistor stand-in on
+q0 instead of div16, so it is not the same deck); ff has no five-period run of this deck with
+a cost note on this machine.  So the time points and the iterations fell by 17 to
+18 % (the chains' by 20 %), and the CPU minutes by 5.5 % at tt and 16 % at ss: the matrix
+load of an iteration took 8.0 ms in the new tt chains against 6.8 ms in the old ones (8.9
+against 7.6 ms in all), since the machine ran at a load average of 8 to 10 on its 8 cores
+during the new runs; the iterations are the measure that
+does not move with the load.  The longest chain fell from 127 to 102 ns, about 13 minutes of
+wall time; the bench took 16 to 18 minutes of wall time with the code search (3.5 to 5 CPU
+minutes, asrota_bench.blocks.find_codes, unchanged) and the pre-run (17 minutes before at tt,
+on a less loaded machine).
+
+The period error rose, as it did in the run of 2026-12-19 19:14 with the same hand-over
+(0.0460 %): the fourth period now ends at the edge that takes the next code, whose delay moves
+with the hand-over by 1 to 2 ps (at tt the fourth period read 1.0012 to 1.0013 ratio T at
+3.5 and 3.75 and 0.9985 at 3, against 0.9998 to 1.0005 for the three before it; the first period, from the
+edge that took the code, already held the hand-over at its start).  Both ends of the mean are
+now hand-over edges: the figure is the stricter one, about a fifth of the limit at ss.
+
+**A design run with two periods a ratio** (not the bench, not the specification's figure:
+build/divcut/two_periods.py, benches/divider.py with PERIODS = 2 and BEFORE_CHANGE = 1, the tt
+codes of the run above, so no code search, 2026-12-20 02:35 to 02:43, tt_0p70_25c, outside
+signoff with that run's header and netlist, output in build/divcut/two_tt): 0.0885 % (at
+ratio 3.75), 33 ratios, 48.67 %; chains of 52.8 ns, 10631 to 10639 time points and 351 to
+373 s each; 43781 time points, 187564 iterations and 25.2 CPU min with the pre-run.  With the
+code search of the tt run above (13179 points, 55221 iterations) that would be about 57000
+points and 243000 iterations a corner, half of the five-period bench's.  The period error is
+larger than with four (0.0885 against 0.0498 %) since the two hand-over edges weigh on two
+periods instead of four; it is not the figure the specification asks for, so it is recorded
+here only as the cost of that option.
+
+The measure is unchanged in what it accepts, with the hand-over one period earlier: a change
+before three of the four periods have ended, or a prediction off by more than half the
+window, fails the bench (tests/test_divider_measure.py runs every chain's schedule against an
+ideal divider with the first edge off by 40 ps, the period off by 3e-4 and any take delay up
+to the wait, checks that a schedule made for three periods, or a prediction 0.2 ns off, is
+caught, and pins four periods of each ratio between one measured start and the next).
