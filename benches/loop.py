@@ -388,12 +388,52 @@ def aim_start(params, writes, n_phase: int = 24):
     return base, target, (lo, hi)
 
 
+def start_phase_for(params, writes, error_s: float, tol_s: float = 0.5e-12) -> float:
+    """The model's reference phase (ref_phase_s, which delays the ring's first start) at which
+    the model's first comparison after the loop closes has the error error_s: the transistors'
+    measured start, so that the model runs from the same start.  The first error rises with
+    the phase and wraps by one DCO period (aim_start); the phase is searched on a 1 ps grid over
+    the whole reference period and refined on a 0.01 ps grid within +-1 ps of the best.
+    Fails when no phase comes within tol_s of error_s (a start the model can't reach)."""
+    from model import loop as ml
+    from model.logic_twin import AsrotaLogic
+    closed = ENABLE_CYCLE + RUN_AFTER
+    n_probe = closed + 3
+    probe_writes = [w for w in writes if w[0] < n_probe]
+
+    def first_error(phase):
+        run = ml.simulate(params, AsrotaLogic(), n_probe, probe_writes, np.random.default_rng(1),
+                          ref_phase_s=phase, noise=False)
+        e = np.asarray(run.err_s, float)[closed:]
+        e = e[np.isfinite(e)]
+        return float(e[0]) if e.size else np.nan
+
+    if not np.isfinite(error_s):
+        spice.fail("no transistor start error to start the model from")
+    t_ref = params.t_ref_s
+    coarse = np.arange(0.0, t_ref - 0.5e-12, 1e-12)
+    miss = np.abs(np.array([first_error(ph) for ph in coarse]) - error_s)
+    if not np.any(np.isfinite(miss)):
+        spice.fail("the model gives no start error at any reference phase")
+    best = float(coarse[np.nanargmin(miss)])
+    fine = np.clip(best + np.arange(-1e-12, 1.0001e-12, 0.01e-12), 0.0, t_ref * (1 - 1e-9))
+    miss = np.abs(np.array([first_error(ph) for ph in fine]) - error_s)
+    k = int(np.nanargmin(miss))
+    if not miss[k] <= tol_s:
+        spice.fail(f"the model reaches no start error within {tol_s * 1e12:.1f} ps of the "
+                   f"transistors' {error_s * 1e12:.1f} ps")
+    return float(fine[k])
+
+
 def run_with_model(params, codes: dict) -> int:
     """The bench `loop` (benches/model.py --loop calls it with its block measurement): the
     transistor loop from this corner's measured lock code, FINE_OFF units off it, with the
     start's phase error set near START_ERROR by a shift of the reference that the model
-    computes from the measured blocks; then the model's run of the same start and step, and
-    the settling comparison.
+    computes from the measured blocks (aim_start); then the model's run of the same start and
+    step, and the settling comparison.  The model starts from the transistors' measured error
+    at the first comparison (start_phase_for): its own prediction of that error misses by
+    10 to 40 ps, and a start error that far off moves the first lock by a lock window, the
+    gear's stage at the step with it, and so the settling (runs of 2026-12-20 on ab37e8f).
 
     Settling time (asrota_bench.loop_measure.settle_ns, the same function on both traces):
     from the reference step to the first time at which the detector's input time error,
@@ -423,9 +463,16 @@ def run_with_model(params, codes: dict) -> int:
                f"cycle {START_CYCLE} on")
     res = transistor_loop(band, fine, shift)
     fig = res["figures"]
+    # the model's run of the same start: from the transistors' measured first error (the
+    # model's prediction of the start misses it by 10 to 40 ps, which moves the first lock by
+    # a window and with it the gear's stage at the step: docs/failures/loop-model-agreement.md)
+    phase = start_phase_for(params, writes, res["errors"][np.isfinite(res["errors"])][0]
+                            if np.any(np.isfinite(res["errors"])) else np.nan)
+    spice.note(f"model run started from the transistors' first error "
+               f"{fig['start_error_ps']:.1f} ps (ring start {phase * 1e12:.2f} ps later; "
+               f"aimed at {target * 1e12:+.1f} ps, the model's prediction of the start)")
     model_tr = ml.simulate(params, AsrotaLogic(), CYCLES, writes, np.random.default_rng(1),
-                           ref_phase_s=(target - base) % params.t_ref_s,
-                           ref_step=(STEP_CYCLE, REF_STEP), noise=False)
+                           ref_phase_s=phase, ref_step=(STEP_CYCLE, REF_STEP), noise=False)
     # the model's run beside the transistors' trace (loop/loop_trace.csv), for the comparison
     # plots and reading: per cycle the error, the decision, the flag and the fine word
     folder = spice.run_folder("loop")

@@ -196,3 +196,41 @@ def test_loop_steps_as_the_block_runs():
     spec.loader.exec_module(loop)
     assert loop.T_STEP == blocks.T_STEP
     assert f"tran {loop.T_STEP:.4g} " in loop.deck("* header", 10e-9)
+
+
+def _loop_bench():
+    import importlib.util
+    import sys
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[1]
+    sys.path.insert(0, str(root))                 # the model package before benches/model.py
+    if "model" in sys.modules and not hasattr(sys.modules["model"], "__path__"):
+        del sys.modules["model"]
+    spec = importlib.util.spec_from_file_location("loop_bench_start", root / "benches" / "loop.py")
+    loop = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(loop)
+    return loop, root
+
+
+def test_model_start_matches_a_given_first_error():
+    """start_phase_for puts the model's first comparison on the transistors' measured error
+    (known answer: the model's own first error at the phase found), for a late and an early
+    start in reach, and fails on a start out of reach or missing."""
+    loop, root = _loop_bench()
+    from model.params import load
+    p = load(root / "tests" / "cases" / "blocks_tt_0p70_25c.json")
+    writes = loop.register_writes(48, 18)
+    from model import loop as ml
+    from model.logic_twin import AsrotaLogic
+    closed = loop.ENABLE_CYCLE + loop.RUN_AFTER
+    n = closed + 3
+    for target in (49.5e-12, -40e-12):
+        ph = loop.start_phase_for(p, writes, target)
+        run = ml.simulate(p, AsrotaLogic(), n, [w for w in writes if w[0] < n],
+                          np.random.default_rng(1), ref_phase_s=ph, noise=False)
+        e = np.asarray(run.err_s, float)[closed:]
+        assert e[np.isfinite(e)][0] == pytest.approx(target, abs=0.05e-12)
+    with pytest.raises(SystemExit):
+        loop.start_phase_for(p, writes, 1e-9)          # beyond the divider's delay: no start
+    with pytest.raises(SystemExit):
+        loop.start_phase_for(p, writes, float("nan"))
