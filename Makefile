@@ -63,3 +63,9 @@ clean:
 .PHONY: step-check
 step-check:
 	$(PYTHON) benches/step_check.py
+
+# Design run: how far the loop bench's settling figure moves under small model errors, from a
+# finished loop bench run (LOOP_RUN = its `signoff sim ... --out` folder); not signed off.
+.PHONY: agreement-sensitivity
+agreement-sensitivity:
+	$(PYTHON) benches/agreement_sensitivity.py $(LOOP_RUN)

@@ -291,6 +291,11 @@ def main(argv=None) -> int:
             path = write_case(c)
             spice.note(f"wrote {path.relative_to(ROOT)}")
         return 0
+    if args.loop:
+        # bench loop: its block runs come before its one long run, the critical path of a
+        # whole sign-off run, so they are not niced as the other benches' side runs are
+        # (priority only, no result changes)
+        blocks.NICE = 0
     # bench loop: no noise runs (its model runs are noiseless)
     params, codes = measure(noise=not args.loop)
     for name, value in figures(params, codes).items():

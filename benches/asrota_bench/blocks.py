@@ -83,7 +83,8 @@ PHASES = tuple(f"q{k}" for k in range(8))
 PERIOD_PHASES = PHASES[1:]
 T_STEP = 5e-12       # DCO runs: 50 steps a 4 GHz cycle (edge steps within 0.005 ps of a
                      # 2.5 ps step's, docs/failures/model-bench-dsm-step.md)
-NICE = spice.SIDE_NICE
+NICE = spice.SIDE_NICE  # the block runs yield the cores as side runs; bench loop sets 0, its
+                        # block runs lie on a whole sign-off run's critical path
 # Prior period (s) of band b before any run of the corner, only to size the first run's holds:
 # the DCO bench's prior, widened by 1.3.
 PRIOR = {"tt": 1.0, "ss": 1.45, "ff": 0.75}

@@ -32,71 +32,90 @@ a layout: nothing analog is drawn on this kit.  The transistor loop runs are noi
 jitter is deterministic, never random jitter; the model's integrated jitter is an estimate
 from simulated noise sources (.noise and the impulse sensitivity function).
 
-Runs of 2026-12-19, each `signoff sim signoff/asrota.toml BENCH --corner CORNER` unless said
-otherwise; the commit each ran on is named.
+All figures below are those of the sign-off run of `.ci/run` on a clean clone of 0168605
+with an empty HOME (2026-12-20, started 03:26), which ran every bench at every corner; the
+loop figures equal the single loop runs on 14d2d6e (02:10 to 03:25, deterministic, the same
+transistor decks) with the model's settling of 9ae9547.
 
-| row | figure | source, run | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
+| row | figure | source | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
 |---|---|---|---|---|---|---|
-| dco_reaches_low | dco.f_min_ghz (GHz) | schematic, DCO bench in the .ci/run of 6db8332 (15:44-17:09; the DCO's circuits have changed only in comments since) | 3.243 | 3.233 | 3.317 | at most 3.6 |
-| dco_reaches_high | dco.f_max_ghz (GHz) | schematic, same run | 4.844 | 4.993 | 4.843 | at least 4.4 |
-| band_overlap | dco.band_overlap_pct (%) | schematic, same run | 44.3 | 48.6 | 36.8 | at least 20 |
-| phase_spacing | dco.phase_error_ps (ps) | schematic, same run, 30 seeds | 3.16 | 3.47 | 2.83 | at most 4 |
-| mismatch_seeds | dco.mismatch_seeds | schematic, same run | 30 | 30 | 30 | at least 30 |
-| ratio_period | divider.period_error_pct (%) | schematic, divider bench with its tighter schedule: tt 19:34-19:53, ss 19:56-20:15 (working tree of f5638d7), ff 20:45-21:13 on 6d4b906 | 0.0293 | 0.0677 | 0.0051 | at most 0.5 |
-| ratio_count | divider.ratios | schematic, same runs | 33 | 33 | 33 | at least 33 |
-| ratio_change_phase | divider.min_phase_pct (%) | schematic, same runs | 48.77 | 48.53 | 49.00 | at least 40 |
-| lock_typical | loop.locked | schematic, loop bench 20:51-22:23 on 2d37dfd | 1 | (tt only) | (tt only) | 1 |
-| lock_corners | loop.locked | schematic, same runs | 1 | **0** | 1 | 1 |
-| det_jitter | loop.jitter_pp_ps (ps), deterministic | schematic, same runs | 5.06 | **8.37** | 2.59 | at most 8 |
-| model_agreement | loop.settle_error_pct (%) | model and schematic, same runs | 15.8 | **184223** | **36.6** | at most 20 |
-| (no row) | loop.settle_transistor_ns, settle_model_ns (ns) | schematic; model | 24.0, 20.2 | 0.008, 14.8 | 20.1, 27.5 | |
-| (no row) | loop.lock_ns (ns), enable to the lock flag's last rise | schematic | 106 | 226 | 106 | |
-| (no row) | loop.start_error_ps (ps), aimed at +30 | schematic | +28.0 | +284 | +24.9 | |
-| (no row) | loop.fab_ratio_before, after | schematic | 3.000, 24.00 | 3.003, 24.00 | 3.000, 24.00 | 3, 24 |
-| lock_time | model.lock_us (us) | model, worst of 24 starts with band search; model bench 20:31-20:44 on 6d4b906 | 0.988 | 1.096 | 0.824 | at most 2 |
-| loop_bandwidth | model.bandwidth_mhz (MHz) | model, tracking KP 5, KI 4; same runs | 15.55 | 9.37 | 19.31 | at most 25 |
-| jitter_rms | model.jitter_rms_ps (ps), 10 kHz to 125 MHz | model, an estimate from simulated noise; same runs | 1.76 | 2.70 | 1.45 | at most 5 at ss (stretch 3.5) |
-| logic_lock, logic_offrange, logic_unlock, logic_reset | logic.lock_us (us), offrange_flag, unlock_flag, reset_unknown | logic (cocotb and Icarus around the model's tables of all corners), 20:30 on 6d4b906 | 1.096, 1, 1, 0 | | | at most 2, 1, 1, 0 |
-| power_analog | power.analog_mw (mW) | schematic, power bench, fabric clock 1.33 GHz | 0.345 (the final sign-off run on 2d37dfd: DCO core with phase buffers 0.259, phdiv 0.056, outbufs 0.025, div16 0.004, bbpd 0.0008, refbuf 0.0004) | (tt only) | (tt only) | printed |
+| dco_reaches_low | dco.f_min_ghz (GHz) | schematic | 3.243 | 3.233 | 3.317 | at most 3.6 |
+| dco_reaches_high | dco.f_max_ghz (GHz) | schematic | 4.844 | 4.993 | 4.843 | at least 4.4 |
+| band_overlap | dco.band_overlap_pct (%) | schematic | 44.3 | 48.6 | 36.8 | at least 20 |
+| phase_spacing | dco.phase_error_ps (ps) | schematic, 30 seeds | 3.16 | 3.47 | 2.83 | at most 4 |
+| mismatch_seeds | dco.mismatch_seeds | schematic | 30 | 30 | 30 | at least 30 |
+| ratio_period | divider.period_error_pct (%), four periods a ratio, the next code applied in the fourth | schematic | 0.0516 | 0.1062 | 0.0369 | at most 0.5 |
+| ratio_count | divider.ratios | schematic | 33 | 33 | 33 | at least 33 |
+| ratio_change_phase | divider.min_phase_pct (%) | schematic | 48.66 | 48.49 | 48.90 | at least 40 |
+| lock_typical | loop.locked | schematic | 1 | (tt only) | (tt only) | 1 |
+| lock_corners | loop.locked | schematic | 1 | 1 | 1 | 1 |
+| det_jitter | loop.jitter_pp_ps (ps), deterministic | schematic | 4.57 | 7.05 | 2.13 | at most 8 |
+| model_agreement | loop.settle_error_pct (%) | model and schematic | **49.9** | **249.8** | **64.0** | at most 20 |
+| (no row) | loop.settle_transistor_ns, settle_model_ns (ns) | schematic; model | 11.26, 5.64 | 2.73, 9.56 | 15.84, 25.98 | |
+| (no row) | loop.lock_ns (ns), enable to the lock flag's last rise | schematic | 146 | 186 | 146 | |
+| (no row) | loop.start_error_ps (ps), aimed at +30 / +70 / +30 | schematic | +52.7 | +103.6 | +49.0 | |
+| (no row) | loop.hold_error_pp_ps (ps), last 32 cycles | schematic | 4.90 | 8.61 | 5.70 | within +-20 ps |
+| (no row) | loop.fab_ratio_before, after | schematic | 3.001, 24.00 | 3.001, 24.00 | 2.999, 24.00 | 3, 24 |
+| lock_time | model.lock_us (us) | model, worst of 24 starts with band search | 0.988 | 1.096 | 0.824 | at most 2 |
+| loop_bandwidth | model.bandwidth_mhz (MHz) | model, tracking KP 5, KI 4 | 16.08 | 8.80 | 18.62 | at most 25 |
+| jitter_rms | model.jitter_rms_ps (ps), 10 kHz to 125 MHz | model, an estimate from simulated noise | 1.75 | 2.79 | 1.45 | at most 5 at ss (stretch 3.5) |
+| logic_lock, logic_offrange, logic_unlock, logic_reset | logic.lock_us (us), offrange_flag, unlock_flag, reset_unknown | logic (cocotb and Icarus around the model's tables of all corners) | 1.096, 1, 1, 0 | | | at most 2, 1, 1, 0 |
+| power_analog | power.analog_mw (mW) | schematic, power bench, fabric clock 1.33 GHz, 5 ps step | 0.347 (DCO core with phase buffers 0.260, phdiv 0.056, outbufs 0.026, div16 0.004, bbpd 0.0008, refbuf 0.0004) | (tt only) | (tt only) | printed |
 | power | power.total_mw (mW) | schematic and flow | **failed**: the flow is not built | | | at most 12 |
 
-Bold: missed; it stands in `signoff/pending` with its reason.  The final sign-off run on a clean clone of 2d37dfd (.ci/run, started 21:58) printed every
-DCO, divider, model, logic and power figure of this table the same as the single runs named
-in it.  The ff loop run on 2d37dfd was stopped at 22:23 to give its core to that run, so its figures come only from that run, which had not ended when this was
-written (the closing note says what it printed, if it ended in the session).  At ss the
-loop's start error came out one DCO period off its aim (+284 ps for +30:
-docs/failures/loop-start-error-wrap.md), so its flag rose two cycles into the hold window and
-its step fell inside the pull-in; at tt the loop locked in 106 ns, held its error within a
-4.7 ps spread, changed ratio 3 to 24 within the jitter window (5.06 ps p-p, deterministic) and
-settled after the 20 ps step in 24.0 ns against the model's 20.2 ns.  These are the first loop
-runs in which the co-simulated logic took its reset: every earlier run had RATIO 0x00 (ratio
-4) and the gain schedule's B0 = 0 (docs/failures/loop-logic-never-reset.md).  The model rows
-come from each corner's own block runs in the model bench; tests/cases/blocks_*.json (the
-logic bench's tables) were written by `python3 benches/model.py --write-case` at 20:18-20:29.
-Where the power goes: docs/power.md.  Details: docs/dco.md, docs/phdiv.md, docs/loop.md,
+Bold: missed; it stands in `signoff/pending` with its reason.  The sign-off run judged 18 of
+the 26 specification rows met (its spec check 4370 s); the 8 open are model_agreement, the
+power total (no flow yet) and the six flow rows.  The loop locks and holds at every corner
+with its start 30 (tt, ff) or 70 (ss) ps late aimed and 49 to 104 ps seen; the 3-to-24 ratio
+change lies in every jitter window.  The model's settling after the 20 ps step disagrees with
+the transistors' at every corner: the figure is ill-conditioned for this loop's windowed gear
+(docs/failures/loop-model-agreement.md, attempt 3, with the sensitivity runs of
+benches/agreement_sensitivity.py).  The model rows come from each corner's own block runs in
+the model bench; tests/cases/blocks_*.json (the logic bench's tables) were written by `python3
+benches/model.py --write-case` on 2026-12-19 20:18-20:29.  Where the power goes:
+docs/power.md (at the 5 ps step of 2026-12-20 the analog sum is 0.3466 mW against 0.345 at
+2.5 ps in the sign-off run of 2026-12-19).  Details: docs/dco.md, docs/phdiv.md, docs/loop.md,
 docs/model.md, docs/logic.md, docs/bbpd.md.  Plots: docs/plots/dco_tuning.png (tuning curves
-by band), docs/plots/lock_transient.png (the transistor loop at tt, run 20:51-22:23, made by
-benches/plot_loop.py), docs/plots/model_lock.png (the model's lock with band search),
-docs/plots/phase_noise.png (phase noise by source at ss, model, an estimate).
+by band), docs/plots/lock_transient.png (the transistor loop at tt, the run of 2026-12-20 on
+14d2d6e, made by benches/plot_loop.py), docs/plots/model_lock.png (the model's lock with band
+search), docs/plots/phase_noise.png (phase noise by source at ss, model, an estimate).
 
-Cost of each bench a corner (ngspice rusage where the bench prints it; CPU minutes with up
-to 20 other ngspice runs on the 8 cores, which slows each by up to half):
+Cost of each bench a corner in that sign-off run (made by `python3 benches/ci_cost.py` from
+its run folder; every bench at every corner ran at once on the 8 cores).  The analysis time
+is ngspice's own clock of each run, which counts the time a run waits for a core (all runs'
+times add up to more than 8 cores could give in the run's 73 minutes), so it is no CPU time;
+the time points and Newton iterations are the work whatever the load.
 
-| bench | corner | ngspice runs | time points | CPU min | wall min |
-|---|---|---|---|---|---|
-| loop (block runs, then the transistor loop, 90 reference cycles) | tt / ss | 29 / 28 | 278629 / 278592 | 97.6 / 91.6 | 92 / 87 |
-| model (block runs, then the model) | tt / ss / ff | about 30 | (not summed) | about 16 (the detector in the loop's drive: 5.5 to 6 CPU min of it) | 8 to 13 |
-| dco | tt / ss / ff | (not summed) | (not summed) | 10.2 / 9.0 / 11.7 (.ci/run of 6db8332) | 12 to 18 |
-| divider (four chains of 127 ns, codes, pre-run) | tt / ss | 4 chains | about 25500 a chain | 66.6 / 65.1 | 19 |
-| power | tt | 29 | 16709 in the power deck (.ci/run of 6db8332) | 26.5 | 26 |
-| logic (cocotb, Icarus) | none | none | | 0.3 | 0.3 |
+| bench | corner | ngspice runs | time points | iterations | analysis min (ngspice's clock) | wall min |
+|---|---|---|---|---|---|---|
+| dco | ff_0p735_0c | 34 | 38421 | 156896 | 36.1 | 20.0 |
+| dco | ss_0p665_100c | 34 | 30083 | 107462 | 26.5 | 15.0 |
+| dco | tt_0p70_25c | 34 | 33545 | 129298 | 30.9 | 17.3 |
+| divider | ff_0p735_0c | 17 | 100075 | 475839 | 158.6 | 50.7 |
+| divider | ss_0p665_100c | 17 | 101659 | 410075 | 149.9 | 47.3 |
+| divider | tt_0p70_25c | 17 | 100994 | 431955 | 153.5 | 48.7 |
+| logic | tt_0p70_25c | 0 | 0 | 0 | 0.0 | 0.3 |
+| loop | ff_0p735_0c | 26 | 203933 | 774049 | 91.4 | 72.8 |
+| loop | ss_0p665_100c | 26 | 206240 | 695927 | 83.2 | 65.9 |
+| loop | tt_0p70_25c | 26 | 205162 | 714460 | 85.3 | 67.3 |
+| model | ff_0p735_0c | 28 | 135895 | 466911 | 45.0 | 21.0 |
+| model | ss_0p665_100c | 28 | 138237 | 436450 | 41.5 | 19.7 |
+| model | tt_0p70_25c | 28 | 137118 | 441446 | 41.7 | 19.3 |
+| power | tt_0p70_25c | 13 | 26398 | 111098 | 33.4 | 28.9 |
+| all | | | | 5351866 | | |
 
-The whole `.ci/run` is not within the 45 minutes aimed at: the loop bench at one corner is
-about 55 CPU minutes uncontended and 90 under the sign-off run's load, its block runs wait
-behind the niced side runs, and the divider's twelve chains and the model, DCO and power
-benches fill the other cores.  The final run on a clean clone of 2d37dfd started at 21:58 and
-its loop runs started at 22:25 (the three loop benches' processes were reniced by hand during
-that run so that they would not wait behind the side runs: priority only, no figure changes).
+The whole `.ci/run` took 79 (03:26:33 to 04:45:55, a clean clone, empty HOME; install, lock check, build and tests about 4, the spec check 73, the faults 5.4) minutes, not the 45 aimed at.  It is bound by the work:
+5.35 million iterations at about 6.5 ms each fill the 8 cores for the 73 minutes of the spec
+check.  Of the work, the block runs of the model and loop benches (the same measurements at
+each corner in both benches, which share no results; the detector's bisection in the loop's
+drive, eleven runs one after the other at a 2 ps step, is most of it) are about half, the
+divider's chains a quarter, the three transistor loops (73800 time points each at the 5 ps
+step, 287000 to 339000 iterations) a sixth.  Cut this stage: the loop at the block runs' 5 ps
+step (half its points; docs/failures/loop-time-step-anchor.md), no noise runs in the loop
+bench, four periods a ratio in the divider (17 % fewer points).  Next: a detector search with
+fewer runs (a bracket from the first run's measured edges, then a secant search).  In the
+commit after 0168605 the loop bench's block runs are no longer niced (benches/model.py: they lie on the critical
+path; priority only): the closing note says whether a whole sign-off run measured its effect.
 
 What this stage built: the band search with the detector as frequency comparator and its
 overflow flag, a one-way gear whose gains halve at every lock window's end after the first
@@ -113,10 +132,11 @@ reference step and its settling compared with the model, its logic now reset at 
 (docs/failures/loop-logic-never-reset.md); two planted faults (tests/faults/: a circuit slip
 caught by the model's jitter row, a logic slip caught by the logic bench).  There is no layout
 on this kit, so there is no layout fault.
-Open (signoff/pending): lock_corners and det_jitter (missed at ss), model_agreement (ss),
-the power total and the flow rows; the phase divider's remaining repairs (a measured
-candidate, not adopted), the ring's latched state while running, div16's retiming, doubled
-wire loads, the bring-up code, the datasheet and standby.
+Open (signoff/pending): model_agreement (missed at every corner, attempt 3), the power total
+and the flow rows; the phase divider's remaining repairs (a measured candidate, not adopted),
+the ring's latched state while running, div16's retiming, doubled wire loads, the bring-up
+code, the datasheet and standby.  Met since the last stage: lock_corners and det_jitter at
+every corner.
 
 ## Commands
 

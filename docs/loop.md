@@ -73,32 +73,39 @@ floor of about 8 ps on the noiseless TIE: every dithered cycle moves the phase b
 
 ## Results
 
-Loop bench runs of 2026-12-19 20:51 to 22:23 on commit 2d37dfd (`signoff sim
-signoff/asrota.toml loop --corner CORNER`, schematic, noiseless; the model of the same start
-and step beside it), the first with the logic taking its reset (docs/failures/
-loop-logic-never-reset.md).  The ff run was stopped to give its core to the sign-off run; its
-figures are those of the sign-off run of .ci/run on 2d37dfd (21:58 to 23:55), whose tt and ss
-loop figures equal these bit for bit.
+Loop bench runs of 2026-12-20 02:10 to 03:25 on commit 14d2d6e (`signoff sim
+signoff/asrota.toml loop --corner CORNER --out build/signoff/loop_CORNER` in a worktree,
+schematic, noiseless; the model of the same start and step beside it).  The transistor runs
+are deterministic, and the commits after 14d2d6e change only the model's side of the bench
+(its start taken from the transistors', 9ae9547): the sign-off run of .ci/run on a clean
+clone of 0168605 (2026-12-20 03:26 to 04:46) printed the same transistor figures, and the
+model's settling below is that run's.
 
-| figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c (sign-off run) | limit |
+| figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
 |---|---|---|---|---|
-| locked (lock_typical, lock_corners) | 1 | 0 (flag 2 cycles late) | 1 | 1 |
-| jitter_pp_ps (det_jitter), deterministic | 5.06 | 8.37 (missed) | 2.59 | at most 8 |
-| settle_error_pct (model_agreement) | 15.8 | 184223 (no settled level before the step) | 36.6 (missed) | at most 20 |
-| settle_transistor_ns / settle_model_ns | 24.0 / 20.2 | 0.008 / 14.8 | 20.1 / 27.5 | |
-| lock_ns | 106 | 226 | 106 | |
-| start_error_ps (aimed at +30) | +28.0 | +284 (wrapped by a DCO period) | +24.9 | |
-| hold_error_pp_ps, last 32 cycles | 4.68 | 12.9 | 2.24 | within +-20 ps |
-| fab_ratio_before / after | 3.000 / 24.00 | 3.003 / 24.00 | 3.000 / 24.00 | 3 / 24 |
-| first clk_fab periods after enable (DCO periods) | 3.002 3.003 3.002 3.002 | 3.002 3.008 3.009 3.007 | | |
-| ngspice runs, time points, CPU min (block runs and loop) | 29, 278629, 97.6 | 28, 278592, 91.6 | 29, 277390, 141.1 | |
+| locked (lock_typical, lock_corners) | 1 | 1 | 1 | 1 |
+| jitter_pp_ps (det_jitter), deterministic | 4.57 | 7.05 | 2.13 | at most 8 |
+| settle_error_pct (model_agreement), model started from the transistors' start | 49.9 (missed) | 249.8 (missed) | 64.0 (missed) | at most 20 |
+| settle_transistor_ns / settle_model_ns | 11.26 / 5.64 | 2.73 / 9.56 | 15.84 / 25.98 | |
+| settle_model_ns with the model's own start (14d2d6e) | 20.9 | 6.9 | 27.3 | |
+| lock_ns | 146 | 186 | 146 | |
+| start_error_ps (aimed at +30 / +71 / +30) | +52.7 | +103.6 | +49.0 | |
+| hold_error_pp_ps, last 32 cycles | 4.90 | 8.61 | 5.70 | within +-20 ps |
+| fab_ratio_before / after | 3.001 / 24.00 | 3.001 / 24.00 | 2.999 / 24.00 | 3 / 24 |
+| transistor loop run: time points, iterations, analysis s (ngspice's clock, counts waiting) | 73793, 286856, 2595 | 73834, 302091, 2727 | 73828, 338665, 3087 | |
 
-At ss the start came out at +284 ps instead of +30 (docs/failures/loop-start-error-wrap.md):
-the flag rose two cycles into the hold window and the step fell inside the pull-in; from
-cycle 37 after the close on the error stayed within +-6 ps.  The CPU minutes were spent with
-up to 20 other ngspice runs on the machine (the uncontended loop run is about 55 minutes).
+Those seconds are ngspice's clock of runs made beside five to nine other ngspice runs (two loop runs a corner
+and a divider bench at once).  The transistors' start errors lay 20 to 33 ps above the aim:
+the model's prediction of the start after the divider restart is that far short at a 5 ps
+step, which is why the model's run now starts from the transistors' start.  The lock words
+agree within about half a unit (tt: 15.7 units on transistors, 15.2 in the model before the
+settled-ring read of 14d2d6e).  Why the settling figure still misses and what was tried:
+docs/failures/loop-model-agreement.md (attempt 3).
 
-Earlier runs (2026-12-19 14:31 to 15:33 and 18:49 to 20:16) ran the logic without its reset:
-ratio 4, the gain schedule's B0 = 0; their figures are in docs/failures/.
+Earlier: the runs of 2026-12-19 on 2d37dfd (2.5 ps step, start aimed at +30 ps everywhere):
+locked 1 / 0 / 1, jitter 5.06 / 8.37 / 2.59 ps, settling error 15.8 / 184223 / 36.6 %
+(docs/failures/loop-start-error-wrap.md, loop-time-step-anchor.md); earlier still the logic
+ran without its reset (docs/failures/loop-logic-never-reset.md).
 
-![lock transient](plots/lock_transient.png)
+![lock transient](plots/lock_transient.png) (tt, the run of 2026-12-20 on 14d2d6e, made by
+benches/plot_loop.py)

@@ -260,6 +260,11 @@ build/signoff/divcut_CORNER`, 2026-12-20, one corner at a time with ASROTA_JOBS=
 with estimated wire loads, nominal devices; the cost is ngspice's rusage of all the bench's
 runs, the code search and the pre-run included):
 
+(The "CPU min" here are ngspice's "Total analysis time", which is the run's own clock and
+counts the time a run waits for a core: the sign-off run of 2026-12-20 on 0168605 showed the
+sum of all runs' analysis times far above what 8 cores could give, README, bench cost.  The
+time points and iterations are the load-free measure.)
+
 | corner | run | period_error_pct (at ratio) | ratios | min_phase_pct | time points | iterations | CPU min | starts off the prediction (share of the half window) |
 |---|---|---|---|---|---|---|---|---|
 | tt_0p70_25c | 01:44 to 02:01 | 0.0498 (3.75) | 33 | 48.67 | 96156 | 411310 | 56.6 | 32 ps (11 %) |

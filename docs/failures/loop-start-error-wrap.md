@@ -15,6 +15,12 @@ from its lower end.  The transistors' release (the logic output's bridge and RC,
 reset taken on q0) came that much later than the model's against the ring's edges, the
 release caught one DCO edge later, and the error wrapped to 30 + 250 ps.
 
-Fix (next): aim the start error at the middle of the reachable range at each corner
-(d - T_dco / 2), or at a fixed distance from its ends, and model the release's delay to the
-divider; not run yet.
+Fix: the aim keeps 60 ps above the lower end of the reachable range as the model finds it
+over 24 ring phases (benches/loop.py aim_start, START_MARGIN): +30 ps at tt and ff, +71 ps at
+ss.  The middle of the range (d - T_dco / 2) was tried in the model first and dropped: at ss
+it is a start of about 120 ps, whose pull-in moved the first lock to cycle 48, past the step.
+Two 12-cycle transistor runs at ss (2026-12-20 01:42, 2.5 ps step) showed the transistors'
+lower end 29 to 64 ps above the model's: a shift aimed at +30 ps gave 284.3 ps (wrapped, as
+on 2d37dfd), one aimed at +66 ps gave 70.0 ps.  The loop runs of 2026-12-20 on 14d2d6e started
+at +52.7 / +103.6 / +49.0 ps and locked at every corner.  The release's delay to the divider
+is not modelled; the model's run now starts from the transistors' measured start instead.
