@@ -130,7 +130,15 @@ worst lock time in both orders; and failing input throughout.
 
 ## Results so far (model)
 
-Latest (model bench, `signoff sim signoff/asrota.toml model --corner C` at the three corners,
+Latest (the model bench in the sign-off run of .ci/run on a clean clone of 0168605,
+2026-12-20 03:26 to 04:46; each corner's own block runs, the lock code read on the settled
+ring, docs/failures/model-lock-word-offset.md; every figure the model's, with block
+parameters from the schematic): lock_us 0.988 / 1.096 / 0.824 us, bandwidth_mhz 16.08 / 8.80 /
+18.62 MHz, jitter_rms_ps 1.75 / 2.79 / 1.45 ps at tt / ss / ff (an estimate from simulated
+noise).  The model in the loop bench now starts from the transistors' measured start
+(benches/loop.py start_phase_for); its settling still disagrees (docs/loop.md).
+
+Before (model bench, `signoff sim signoff/asrota.toml model --corner C` at the three corners,
 2026-12-19 20:31 to 20:44 on commit 6d4b906: the gear's stages, tracking gains KP 5 / KI 4, the
 detector measured in the loop's own drive, each corner's own block runs; every figure the
 model's, with block parameters from the schematic): lock_us 0.988 / 1.096 / 0.824 us,
