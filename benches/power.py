@@ -52,7 +52,8 @@ Noiseless, nominal devices (parallel instances merged: spice.merge_parallel).  f
 short DCO runs, then one ngspice run of the deck, one at a time, niced like the other side
 runs (spice.SIDE_NICE): the loop bench's run is the critical path of a whole sign-off run.
 Time step 5 ps as the loop and the block runs (until 2026-12-20 2.5 ps: the deck at 1.25 ps
-gave the analog sum 0.07 % lower than at 2.5 ps, docs/power.md; 5 ps is not compared yet).
+gave the analog sum 0.07 % lower than at 2.5 ps, docs/power.md; the sign-off runs at 2.5 ps on
+2d37dfd and at 5 ps on 0168605 gave 0.345 and 0.3466 mW, with lock codes found anew in each).
 """
 from __future__ import annotations
 

@@ -18,7 +18,7 @@ Order (times in ns, the loop's sequencer at 4 ns reference cycles): rstb rises a
 --order bench instead runs the ring from the start and releases rstb once at T_RST3.
 --shift moves all four times later (8.5 ns gives the loop bench's own times: 19.0, 23.0, 31.0
 and 35.0 ns); --fc-fixed drives fc at its level from t = 0 through 2 kohm, as the loop's
-dac_bridge does; --step sets the time step limit (the loop bench uses 2.5 ps).
+dac_bridge does; --step sets the time step limit (the loop bench uses 5 ps since 2026-12-20, 2.5 ps before).
 
 Prints: the clk_fab periods (in DCO periods, T_dco measured on q0 in the same run) after
 T_RST3 and the levels of the divider's state nodes at chosen times (the code registers'

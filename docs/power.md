@@ -74,8 +74,10 @@ minutes.  Under `signoff sim`: 147 s and 491 s, 10.7 minutes in all.
 ## Checks made on the deck
 
 - From 2026-12-20 the deck runs at a 5 ps step, the loop's and the block runs' (benches/loop.py,
-  T_STEP): the checks below were made at 1.25 and 2.5 ps; the deck was not rerun at 2.5 ps
-  against 5 ps.
+  T_STEP): the checks below were made at 1.25 and 2.5 ps.  The sign-off runs of .ci/run at
+  2.5 ps (2d37dfd, 2026-12-19) and at 5 ps (0168605, 2026-12-20) gave an analog sum of 0.345
+  and 0.3466 mW (+0.5 %); each found its lock codes anew (fine 16 at 5 ps), so this is not a
+  comparison at one code.
 
 - Time step: the same deck at 1.25 ps (at the loop's preset codes of benches/presets.toml,
   band 47, fine 17, runs of 2026-12-19 12:56 UTC at both steps) gave the analog sum 0.066 % below the 2.5 ps run (dco_core 0.07 %, outbuf clk_4g
