@@ -113,9 +113,12 @@ divider's chains a quarter, the three transistor loops (73800 time points each a
 step, 287000 to 339000 iterations) a sixth.  Cut this stage: the loop at the block runs' 5 ps
 step (half its points; docs/failures/loop-time-step-anchor.md), no noise runs in the loop
 bench, four periods a ratio in the divider (17 % fewer points).  Next: a detector search with
-fewer runs (a bracket from the first run's measured edges, then a secant search).  In the
-commit after 0168605 the loop bench's block runs are no longer niced (benches/model.py: they lie on the critical
-path; priority only): the closing note says whether a whole sign-off run measured its effect.
+fewer runs (a bracket from the first run's measured edges, then a secant search).  In
+0b209e2 the loop bench's block runs are no longer niced (benches/model.py: they lie on the
+critical path; priority only): the second sign-off run, .ci/run on a clean clone of 0b209e2
+(2026-12-20 04:50:41 to 05:51:06, empty HOME), took 60 minutes with the same work and the same
+verdict (SIGNOFF OPEN, 18 of 26 rows, spec check 3153 s, faults 404 s), the loop benches 46 to
+53 minutes of wall time against 66 to 73.
 
 What this stage built: the band search with the detector as frequency comparator and its
 overflow flag, a one-way gear whose gains halve at every lock window's end after the first
