@@ -59,8 +59,12 @@ only band4 and the small units off).
    Cost: about 2360 time points more a verifying run (3931 against 1571), 68 / 63 s of one core
    for the whole run on a loaded machine; one or two verifying runs a corner.
 
-**Not done.** The transistor loop has not been rerun at 5 ps here, so the new anchor is
-compared with the block deck's settled ring, not with a loop run.  At 5 ps both the model and
+**Since.** The transistor loop at 5 ps on 14d2d6e (loop bench runs of 2026-12-20 02:10 to
+03:25, and the same figures in the sign-off runs on 0168605 and 0b209e2) locked with a mean
+loaded unit count of about 15.7 at tt (the round before, on ab37e8f without the hold); the
+model's words with the hold are those above.  ss and ff were not compared unit by unit.
+
+**Not done.**  At 5 ps both the model and
 the loop carry the step's lengthening of the period (about 0.5 ps against a 1.25 ps step, 0.2 %):
 they agree with each other, not with a converged simulation.  Why the band nodes start low
 (the ring node's mean during the start) was not looked into; a better switch_node_ic would
