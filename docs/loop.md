@@ -98,8 +98,8 @@ Those seconds are ngspice's clock of runs made beside five to nine other ngspice
 and a divider bench at once).  The transistors' start errors lay 20 to 33 ps above the aim:
 the model's prediction of the start after the divider restart is that far short at a 5 ps
 step, which is why the model's run now starts from the transistors' start.  The lock words
-agree within about half a unit (tt: 15.7 units on transistors, 15.2 in the model before the
-settled-ring read of 14d2d6e).  Why the settling figure still misses and what was tried:
+agree within 0.2 unit (15.80 / 15.67 / 20.50 on transistors, 15.62 / 15.61 / 20.37 in the
+model, the last 30 cycles).  Why the settling figure still misses and what was tried:
 docs/failures/loop-model-agreement.md (attempt 3).
 
 Earlier: the runs of 2026-12-19 on 2d37dfd (2.5 ps step, start aimed at +30 ps everywhere):

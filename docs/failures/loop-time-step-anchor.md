@@ -27,6 +27,6 @@ residual after a straight-line fit (what the TIE sees) is 0.085 ps p-p against 0
 absolute DCO frequencies of every bench carry the 0.2 % lengthening alike.  The loop's cost
 halves with it.
 
-Checked since: the loop at 5 ps (runs of 2026-12-20 on ab37e8f) locked at about 15.7 units
-at tt against the model's 15.2 (15.6 with the settled-ring read of 14d2d6e,
-docs/failures/model-lock-word-offset.md), and at 73800 time points a corner instead of 146300.
+Checked since: the loop at 5 ps locked at 15.80 / 15.67 / 20.50 units at tt / ss / ff against
+the model's 15.62 / 15.61 / 20.37 (runs of 2026-12-20 on 14d2d6e, with the settled-ring read of
+docs/failures/model-lock-word-offset.md), at 73800 time points a corner instead of 146300.

@@ -59,10 +59,12 @@ only band4 and the small units off).
    Cost: about 2360 time points more a verifying run (3931 against 1571), 68 / 63 s of one core
    for the whole run on a loaded machine; one or two verifying runs a corner.
 
-**Since.** The transistor loop at 5 ps on 14d2d6e (loop bench runs of 2026-12-20 02:10 to
-03:25, and the same figures in the sign-off runs on 0168605 and 0b209e2) locked with a mean
-loaded unit count of about 15.7 at tt (the round before, on ab37e8f without the hold); the
-model's words with the hold are those above.  ss and ff were not compared unit by unit.
+**Since.** The transistor loop at 5 ps, mean loaded units over the last 30 cycles against the
+model's word of the same run (loop/loop_trace.csv and model_trace.csv): on ab37e8f, without
+the hold, 15.77 / 15.67 / 20.50 against 15.24 / 15.19 / 20.39 at tt / ss / ff; on 14d2d6e,
+with it, 15.80 / 15.67 / 20.50 against 15.62 / 15.61 / 20.37 (within 0.2 unit; loop bench runs
+of 2026-12-20 01:56 to 03:25, schematic; the sign-off runs on 0168605 and 0b209e2 ran the same
+transistor decks).
 
 **Not done.**  At 5 ps both the model and
 the loop carry the step's lengthening of the period (about 0.5 ps against a 1.25 ps step, 0.2 %):
