@@ -31,9 +31,19 @@ build: cosim
 test: build
 	$(PYTHON) -m pytest -q tests
 
+# The main job: the loop bench at CORNER (its block runs, then the transistor loop), its progress
+# printed every minute while it runs, then the lock-transient plot and the verdict whatever the
+# rows say; the exit status is signoff's (non-zero when a row of the bench is missed) or the
+# plot's when signoff's was 0.
+LOOP_RUN := build/signoff/asrota.sim.loop
 loop: build
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) benches/plot_loop.py build/signoff/asrota.sim.loop/spec/loop/$(CORNER)
+	@$(PYTHON) benches/loop_progress.py $(LOOP_RUN) 88 & watcher=$$!; \
+	status=0; signoff sim $(CONFIG) loop --corner $(CORNER) || status=$$?; \
+	kill $$watcher 2>/dev/null; \
+	$(PYTHON) benches/plot_loop.py $(LOOP_RUN)/spec/loop/$(CORNER) || { [ $$status -ne 0 ] || status=1; }; \
+	if [ $$status -eq 0 ]; then echo "make loop: every row of the loop bench met at $(CORNER)"; \
+	else echo "make loop: signoff sim or the plot exited with $$status: a row of the loop bench is missed at $(CORNER) (its figures above; signoff/pending says which rows are open)"; fi; \
+	exit $$status
 
 dco:
 	signoff sim $(CONFIG) dco --corner $(CORNER)

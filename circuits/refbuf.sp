@@ -4,7 +4,8 @@
 * Ports:
 *   in    in   reference from the chip's clock distribution (benches: 1 kohm * rscale source,
 *              30 ps edges)
-*   out   out  squared reference: the bbpd's ref (its Nt nfin 4 and four precharge pmos
+*   out   out  squared reference: the bbpd's ref (10 fins of gate: its tail Nt nfin 4, four
+*              precharge pmos nfin 1 and the first inverter of its regeneration delay, n and p
 *              nfin 1) and the logic's clock pin (0.5 fF plus a wire load)
 *   vdd, vss   supply and ground
 *
@@ -19,7 +20,7 @@
 * 35.9 and 31.9 uA at tt, sizing/tables/devices.csv):
 *   Na* nfin 2: its input is 4 fins of gate, so the 1 kohm source's RC is a fraction of a
 *     picosecond against its 30 ps edge.
-*   Nb* nfin 4, fan-out 2 from Na*: drives the bbpd's 8 fins of gate, the logic's 0.5 fF pin and
+*   Nb* nfin 4, fan-out 2 from Na*: drives the bbpd's 10 fins of gate, the logic's 0.5 fF pin and
 *     the wires. ref rises in 12.5 ps (10-90 %) at tt at the bbpd (benches/blocks/bbpd_char.py
 *     bench, run recorded in docs/bbpd.md), well under the source's 30 ps. Not swept: no
 *     figure of the loop depends on ref's edge beyond the detector's offset, which that

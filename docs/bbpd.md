@@ -160,6 +160,13 @@ ref's falling edge), and the decision is valid at 1.9 ns at every probe. A flop 
 cycle of loop latency for a window below what these runs resolve. Not simulated: noise,
 mismatch, supply noise.
 
+## In the closed loop
+
+This version (commit 63070ec) is the detector of every transistor loop run since: the loop bench
+runs on 2d37dfd and 14d2d6e (2026-12-19 and 20) and the sign-off runs of .ci/run on 0168605 and
+0b209e2 (2026-12-20), where the loop locked and held lock at all three corners (README, results
+table; schematic, noiseless).
+
 ## Mismatch
 
 Not rerun on this version. The first version's run (seeds 1..30 at tt_0p70_25c, every bbpd
@@ -169,8 +176,6 @@ input pair and the input chains are unchanged; the sigma of this version is not 
 
 ## Not done
 - Mismatch of this version, and of div16's output pair (a skew between fb and fbb) and refbuf.
-- The bbpd inside the closed transistor loop with this version (the loop runs of 2026-12-19
-  used the first version).
 - Power of this version (benches/blocks/bbpd_char.py still measures with its PWL-driven
   bench; its figures in earlier versions of this page were 0.56 to 0.85 uW).
 - A fb-only comparison (both chains from fb, insensitive to a fb/fbb skew) is in

@@ -105,5 +105,7 @@ Cost (ngspice rusage, one thread each, 111 runs, 45 core-minutes in all): 1018 t
 points and 5 to 33 s a run for the nominal 5 ns cases, 1018 to 1182 points and 11 to 16 s
 with mismatch, 5021 to 5841 points and 48 to 107 s for the 20 ns ramps, 21021 to 24463 points
 and 147 to 256 s for the 100 ns ramps.  Open: microsecond ramps, a disturbance that reaches
-the latched state from a running ring, mismatch with the stronger keepers, and the sequencer
-check itself (not written).
+the latched state from a running ring, mismatch with the stronger keepers, and a check of a ring
+that latches while running.  The sequencer's check of a start was written after these runs: a
+start that finds the ring dead is parked and started again, up to SEARCH.R times
+(rtl/sequencer.sv, docs/logic.md).
