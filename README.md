@@ -171,5 +171,6 @@ SciPy, Matplotlib, pytest and cocotb.
 `circuits/` one subcircuit a file; `rtl/` the logic; `model/` the phase-domain model; `benches/` the ngspice decks and bench
 scripts (with the measurement library `benches/asrota_bench/`); `sizing/` kit sweeps and
 sizing scripts; `signoff/` the configuration, the locked limits and the pending list;
-`tests/` pytest (`tests/cases/` own inputs, `tests/fixtures/` outside files, `tests/faults/`
-planted-bug patches); `docs/` design notes, register map, failure notes and plots.
+`tests/` pytest (`tests/cases/` the project's own inputs, `tests/faults/` planted-bug
+patches; every test input is the project's own, so there is no `tests/fixtures/` of outside
+files); `docs/` design notes, register map, failure notes and plots.
