@@ -10,7 +10,7 @@
 #                     Icarus reset test (benches/logic.py; needs tests/cases/blocks_*.json)
 #   make behav        behavioural loop: the RTL around an ideal DCO, divider and detector
 #   make behav-doc    the same sweep, written into docs/loop_gains.md
-RTL_SRC := rtl/pi_filter.sv rtl/dsm.sv rtl/lock_detect.sv rtl/band_search.sv rtl/sequencer.sv rtl/regs.sv \
+RTL_SRC := rtl/pi_filter.sv rtl/dsm.sv rtl/fb_count.sv rtl/lock_detect.sv rtl/band_search.sv rtl/sequencer.sv rtl/regs.sv \
            rtl/asrota_ctrl.sv
 COSIM_SRC := benches/cosim/asrota_cosim.sv benches/cosim/cosim_regs.cpp
 PYTHON ?= python3

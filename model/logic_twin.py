@@ -8,7 +8,12 @@ and this twin on the same stimulus and compares every output at every edge.
 
 Register port: write(addr, data) presents one write for the next clock(), as reg_we high at
 that falling edge; read(addr) is reg_rdata, combinational from the registers (after the last
-clock).  The map is docs/register_map.md.
+clock).  The map is docs/register_map.md; its addresses and reset values come from
+model/register_map.py, the one table of the project.
+
+The feedback clock: clock(up, fb) takes the number of fb rising edges since the last falling
+edge (1 a cycle in lock; 0 or 2 in a cycle where the loop slips a period; 0 while the divider
+is held or the ring is dead), which fb_count's Gray counter holds at the sampling edge.
 
 Modules and the sections of the cited dissertation (Hoeppner, Clock Generator Circuits for
 Low-Power Heterogeneous Multiprocessor Systems-on-Chip) they follow:
@@ -25,11 +30,14 @@ Low-Power Heterogeneous Multiprocessor Systems-on-Chip) they follow:
   dsm          fine thermometer and first-order delta-sigma of the fraction (Section 4.1.3.2,
                Eqs. 4.8 to 4.10)
   lock_detect  lock from detector transitions in a window (Section 4.2.1.3), sticky loss of
-               lock, the gear flag
+               lock, the gear flag, and the frequency check on fb (fb_count: a slip of a
+               feedback period drops lock; no feedback edge over a window restarts the ring)
 """
 from __future__ import annotations
 
 from dataclasses import dataclass
+
+from . import register_map as rm
 
 # ---- constants shared with the RTL (each is named in the RTL module that uses it) ----------
 WORD_MAX = 8192          # 32.0 fine units, in 1/256 unit
@@ -44,16 +52,24 @@ PIN = 16                 # consecutive clamped integrator updates that raise ovf
 # sequencer states (STATUS.state)
 S_IDLE, S_LOAD, S_RELEASE, S_START, S_RUN, S_SEARCH, S_PARK, S_ALIGN = 0, 1, 2, 3, 4, 5, 6, 7
 
-# register addresses
-A_CTRL, A_RATIO, A_GAIN, A_LOCKWIN, A_BAND, A_FINE = 0x0, 0x1, 0x2, 0x3, 0x4, 0x5
-A_STATUS, A_TUNE, A_FINEWORD, A_GAINACQ, A_SCHED, A_SEARCH = 0x6, 0x7, 0x8, 0x9, 0xA, 0xB
+# register addresses (model/register_map.py)
+A_CTRL, A_RATIO, A_GAIN, A_LOCKWIN, A_BAND, A_FINE = (rm.A_CTRL, rm.A_RATIO, rm.A_GAIN,
+                                                      rm.A_LOCKWIN, rm.A_BAND, rm.A_FINE)
+A_STATUS, A_TUNE, A_FINEWORD, A_GAINACQ, A_SCHED, A_SEARCH = (rm.A_STATUS, rm.A_TUNE,
+                                                              rm.A_FINEWORD, rm.A_GAINACQ,
+                                                              rm.A_SCHED, rm.A_SEARCH)
+FC_HOLD = rm.FC_HOLD     # reference cycles fc and fc_req hold after a toggle
 
-# reset values of the fields
+# reset values of the fields (the twin's names for them)
+_v = rm.reset_value
 RESET = {
-    "enable": 0, "open_loop": 0, "preset": 0, "fc": 0x05,
-    "kp": 24, "ki": 32, "kpa": 96, "kia": 128,
-    "win": 16, "m_thr": 4, "band_pre": 64, "fine_pre": 0x1000,
-    "b0": 39, "sched_off": 0, "sw": 16, "ss": 0, "rmax": 1,
+    "enable": _v("CTRL", "enable"), "open_loop": _v("CTRL", "open_loop"),
+    "preset": _v("CTRL", "preset"), "ratio": _v("RATIO", "fc"),
+    "kp": _v("GAIN", "KP"), "ki": _v("GAIN", "KI"),
+    "kpa": _v("GAINACQ", "KP"), "kia": _v("GAINACQ", "KI"),
+    "win": _v("LOCKWIN", "W"), "m_thr": _v("LOCKWIN", "M"), "band_pre": _v("BAND", "band"),
+    "fine_pre": _v("FINE", "fine"), "b0": _v("SCHED", "B0"), "sched_off": _v("SCHED", "off"),
+    "sw": _v("SEARCH", "W"), "ss": _v("SEARCH", "S"), "rmax": _v("SEARCH", "R"),
 }
 
 
@@ -100,6 +116,7 @@ class Outputs:
     fine: int          # ones of the thermometer fine[31:0]
     dsm: int
     fc: int
+    fc_req: int
     locked: int
     lol: int
     ovf: int
@@ -108,6 +125,11 @@ class Outputs:
 
     def __getitem__(self, name):
         return getattr(self, name)
+
+    @property
+    def fine_bits(self) -> int:
+        """fine[31:0] as the register map defines it: fine[i] = 1 for i below the ones."""
+        return (1 << self.fine) - 1
 
 
 class AsrotaLogic:
@@ -143,6 +165,12 @@ class AsrotaLogic:
         # lock detect
         self.up_q = self.win_cnt = self.trans_cnt = self.good_q = self.poor_q = 0
         self.locked = self.lol = self.trk = 0
+        # frequency check: fb_count (the fb edge count, two synchroniser flops, the last
+        # count) and lock_detect's slip count
+        self.fb_n = self.s1 = self.s2 = self.fb_last = 0
+        self.age = self.slip = self.slipw = self.zcnt = 0
+        # fc handshake
+        self.fc, self.fc_req, self.fc_pend, self.fc_hold = rm.FC_RESET, 0, 0, 0
         self._wr = None
 
     def write(self, addr: int, data: int) -> None:
@@ -158,7 +186,7 @@ class AsrotaLogic:
         if a == A_CTRL:
             return (self.preset << 2) | (self.open_loop << 1) | self.enable
         if a == A_RATIO:
-            return self.fc
+            return self.ratio
         if a == A_GAIN:
             return (self.ki << 8) | self.kp
         if a == A_LOCKWIN:
@@ -184,12 +212,13 @@ class AsrotaLogic:
 
     def outputs(self) -> Outputs:
         return Outputs(self.en_dco, self.div_rstb, self.band, self.fine, self.dsm, self.fc,
-                       self.locked, self.lol, self.ovf, self.state, self.word)
+                       self.fc_req, self.locked, self.lol, self.ovf, self.state, self.word)
 
     # ------------------------------------------------------------------------------------
-    def clock(self, up: int) -> Outputs:
+    def clock(self, up: int, fb: int) -> Outputs:
         """One falling edge of clk_ref with the detector's decision `up` (1: feedback late,
-        the DCO must speed up) and the write presented by write(), if any.
+        the DCO must speed up), `fb` the feedback clock's rising edges since the last falling
+        edge (0 to 7), and the write presented by write(), if any.
 
         In the order of the code below (each block the RTL module of the same name):
           sequencer    IDLE -> LOAD -> RELEASE (div_rstb 1, ring parked) -> START (en_dco 1,
@@ -212,8 +241,17 @@ class AsrotaLogic:
           lock_detect  W-cycle windows counting changes of up: two windows in a row with
                        >= M set locked (and the tracking gear, one way: Section 4.1.5.1), two
                        in a row with 2 count < M clear it and set the sticky lol (Section
-                       4.2.1.3); ovf inhibits lock."""
+                       4.2.1.3); ovf inhibits lock.  The frequency check: from run's third
+                       edge the slip count D += edges - 1 (edges: fb_count's synchronised
+                       count of one cycle); |D| = 2 is a trip: lock lost at once (lol), before
+                       lock the window spoilt and, if the count alone was good, lol (a beat
+                       taken for lock); W edges in a row without an fb edge: fb_dead, a retry.
+          regs         fields written at this edge; fc takes a RATIO value at an edge with no
+                       handshake under way, fc_req toggles at the next, then both hold
+                       FC_HOLD cycles."""
         up = 1 if up else 0
+        if isinstance(fb, bool) or not isinstance(fb, int) or not 0 <= fb <= 7:
+            raise ValueError(f"fb must be the feedback edges of one cycle, 0..7, got {fb!r}")
         if self._wr is None:
             we, addr, data = 0, 0, 0
         else:
@@ -226,6 +264,11 @@ class AsrotaLogic:
         wr_tune = we and addr == A_TUNE and self.open_loop
         wr_fword = we and addr == A_FINEWORD and self.open_loop
 
+        # ---- fb_count: the synchronised count, its edges of one cycle (values before the edge)
+        fb_edges = (self.s2 - self.fb_last) & 7
+        n["fb_n"] = (self.fb_n + fb) & 7
+        n["s1"], n["s2"], n["fb_last"] = n["fb_n"], self.s1, self.s2
+
         # ---- sequencer: who drives the codes at this edge ----------------------------------
         st = self.state
         abort = (not self.enable) or self.restart_q or st in (S_IDLE, S_LOAD, S_PARK)
@@ -234,6 +277,12 @@ class AsrotaLogic:
 
         # ---- pi_filter combinational (gains: gear and scheduling) --------------------------
         run = st == S_RUN and not self.open_loop and self.enable and not self.restart_q
+        # ---- lock_detect combinational: the frequency check ------------------------------
+        armed = run and not self.ovf and self.age == 2
+        slip_d = self.slip + fb_edges - 1
+        trip = armed and abs(slip_d) >= 2
+        zero = armed and fb_edges == 0
+        fb_dead = zero and self.zcnt == ((self.win - 1) & 0xFF)
         f = sched_factor(self.band, self.b0, self.sched_off)
         # the gear: acquisition gains until the first lock, then halved at every lock window's
         # end (gstage 1 .. 7) down to the tracking gains
@@ -310,8 +359,8 @@ class AsrotaLogic:
         # was slow, or a preset start's integrator pinned at 0 before any lock and any ovf; a
         # retry while fewer than SEARCH.R were used (no ovf at that edge)
         bs_dead = bs_rst and step == N_STEP - 2 and self.bs_low and slow
-        retry = ((bs_dead or (pin_hit and not pin_top and not self.trk and not self.srch
-                              and not self.ovf))
+        retry = ((bs_dead or fb_dead or (pin_hit and not pin_top and not self.trk
+                                         and not self.srch and not self.ovf))
                  and self.tries < self.rmax)
         # band correction after a search, before the first lock: the integrator pinned at the
         # slow end (top) -> the next band, word 8.0; at the fast end -> the band before, word
@@ -451,33 +500,59 @@ class AsrotaLogic:
         cnt_now = self.trans_cnt + 1 if (up != self.up_q and self.trans_cnt != 255) \
             else self.trans_cnt
         wlast = self.win_cnt == ((self.win - 1) & 0xFF)
+        if not run or self.ovf:
+            n.update(age=0, slip=0, zcnt=0)
+        else:
+            n["age"] = min(self.age + 1, 2)
+            n["slip"] = 0 if (not armed or trip) else slip_d
+            n["zcnt"] = 0 if not zero else min(self.zcnt + 1, 255)
+        slipw_now = self.slipw or trip
         if not run:
-            n.update(win_cnt=0, trans_cnt=0, good_q=0, poor_q=0, locked=0)
+            n.update(win_cnt=0, trans_cnt=0, good_q=0, poor_q=0, locked=0, slipw=0)
         elif self.ovf:
-            n.update(win_cnt=0, trans_cnt=0, good_q=0, poor_q=0, locked=0)
+            n.update(win_cnt=0, trans_cnt=0, good_q=0, poor_q=0, locked=0, slipw=0)
             if self.locked:
                 lol = 1
-        elif wlast:
-            n.update(win_cnt=0, trans_cnt=0)
-            good, poor = cnt_now >= self.m_thr, 2 * cnt_now < self.m_thr
-            n.update(good_q=int(good), poor_q=int(poor))
-            if good and self.good_q:           # two good windows in a row: lock
-                n.update(locked=1, trk=1)
-            if poor and self.poor_q:           # two poor windows in a row: loss
+        else:
+            if wlast:
+                n.update(win_cnt=0, trans_cnt=0, slipw=0)
+                count_good = cnt_now >= self.m_thr
+                good, poor = count_good and not slipw_now, 2 * cnt_now < self.m_thr
+                n.update(good_q=int(good), poor_q=int(poor))
+                if good and self.good_q:       # two good windows in a row: lock
+                    n.update(locked=1, trk=1)
+                if poor and self.poor_q:       # two poor windows in a row: loss
+                    n["locked"] = 0
+                    if self.locked:
+                        lol = 1
+                if count_good and slipw_now:   # a beat taken for lock
+                    lol = 1
+            else:
+                n.update(win_cnt=(self.win_cnt + 1) & 0xFF, trans_cnt=cnt_now,
+                         slipw=int(slipw_now))
+                if trip:
+                    n["good_q"] = 0
+            if trip:                           # a slip: lock lost at once
                 n["locked"] = 0
                 if self.locked:
                     lol = 1
-        else:
-            n.update(win_cnt=(self.win_cnt + 1) & 0xFF, trans_cnt=cnt_now)
         n["lol"] = lol
 
         # ---- regs: fields written at this edge ------------------------------------------
         n["restart_q"] = 1 if (we and addr == A_CTRL and (data >> 3) & 1) else 0
+        # fc handshake: the value RATIO holds after this edge goes out when no handshake runs
+        ratio_d = (data & 0x3F) if (we and addr == A_RATIO) else self.ratio
+        if self.fc_pend:
+            n.update(fc_req=self.fc_req ^ 1, fc_pend=0, fc_hold=FC_HOLD - 1)
+        elif self.fc_hold:
+            n["fc_hold"] = self.fc_hold - 1
+        elif ratio_d != self.fc:
+            n.update(fc=ratio_d, fc_pend=1)
         if we:
             if addr == A_CTRL:
                 n.update(enable=data & 1, open_loop=(data >> 1) & 1, preset=(data >> 2) & 1)
             elif addr == A_RATIO:
-                n["fc"] = data & 0x3F
+                n["ratio"] = data & 0x3F
             elif addr == A_GAIN:
                 n.update(kp=data & 0xFF, ki=data >> 8)
             elif addr == A_LOCKWIN:

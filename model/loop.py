@@ -22,8 +22,12 @@ Per reference cycle k (rising edge t_r(k), falling edge t_f(k) = t_r(k) + T_ref/
              benches/asrota_bench/loop_measure.detector_errors); up(k) = model.detector.decide.
              With no such edge, up(k) is read from fb's level: 1 while fb is low (late, or the
              divider in reset), 0 while high; dt(k) is then NaN.                (Eq. 4.4)
-  logic      at t_f(k) the logic takes up(k) (logic.clock(up)) and gives the new codes,
-             en_dco and div_rstb, which act from t_f(k).                   (Eqs. 4.4, 4.5)
+  feedback   fb(k): fb's rising edges in (t_f(k-1), t_f(k)], from the same edge times: 1 a
+             cycle while the loop holds its phase, 0 or 2 in a cycle where it slips a period,
+             0 while the divider is held or the ring parked (a rise still in flight when
+             div_rstb falls is dropped, as the divider's reset holds fb low)
+  logic      at t_f(k) the logic takes up(k) and fb(k) (logic.clock(up, fb)) and gives the
+             new codes, en_dco and div_rstb, which act from t_f(k).        (Eqs. 4.4, 4.5)
 
 simulate() closes the loop around a Python logic (the twin); Plant is the same analog side
 stepped by hand, detect() then apply() each cycle, for a logic that runs elsewhere.
@@ -53,7 +57,8 @@ class Trace:
     """Per reference cycle k (arrays of n_cycles): t_ref_s (rising edge), err_s (detector
     input time error t_fb - t_ref, NaN without a feedback edge within half a cycle), up, and
     the logic's outputs after that cycle's falling edge: band, fine (ones of the
-    thermometer), dsm, word_units (fine word / 256), locked, lol, ovf, en_dco, div_rstb.
+    thermometer), dsm, word_units (fine word / 256), locked, lol, ovf, en_dco, div_rstb; fb,
+    the feedback's rising edges in the cycle (the logic's fb input).
     enable_cycle: the cycle whose falling edge wrote CTRL.enable (None if never).
     edges_s: every DCO rising edge (the 4 GHz output) when asked for, else None."""
     t_ref_s: np.ndarray
@@ -68,6 +73,7 @@ class Trace:
     ovf: np.ndarray
     en_dco: np.ndarray
     div_rstb: np.ndarray
+    fb: np.ndarray
     enable_cycle: int | None
     edges_s: np.ndarray | None
     params: BlockParams
@@ -140,7 +146,8 @@ class Plant:
     """The loop's analog side one reference cycle at a time: reference, DCO, divider and
     detector (module docstring), for a logic outside Python's reach as well (a cocotb bench
     driving the RTL): per cycle k call detect() for up(k) at t_r(k), clock the logic at the
-    falling edge with it, then apply(outputs) with the logic's outputs after that edge.
+    falling edge with it and fb_edges (the feedback's rising edges of the cycle; fb_times the
+    times of those edges), then apply(outputs) with the logic's outputs after that edge.
     Arguments as simulate's; trace() gives the Trace of the cycles applied so far (the
     logic's own outputs as given to apply).  enable_cycle is the caller's to set."""
 
@@ -183,7 +190,7 @@ class Plant:
         # records
         self.rec = {k: np.zeros(n_cycles, int) for k in ("up", "band", "fine", "dsm",
                                                           "locked", "lol", "ovf", "en_dco",
-                                                          "div_rstb")}
+                                                          "div_rstb", "fb")}
         self.word_units = np.zeros(n_cycles)
         self.t_refs = np.zeros(n_cycles)
         self.errs = np.full(n_cycles, np.nan)
@@ -195,6 +202,9 @@ class Plant:
         self.period = self.next_edge = 0.0
         self.count = self.wi = 0
         self.rises: list[float] = []
+        self.fb_pending: list[float] = []     # feedback rises not yet given to the logic
+        self.fb_edges = 0
+        self.fb_times: list[float] = []
         self.up_prev = None
         self.start_delay = p.dco_start_delay_s + ref_phase_s
         self.t_f = 0.0
@@ -223,6 +233,7 @@ class Plant:
                     count += 1
                     if count % n_div == half_div:
                         rises.append(next_edge + div_delay)
+                        self.fb_pending.append(next_edge + div_delay)
                 if edges is not None:
                     edges.append(next_edge)
                 if white is not None:
@@ -249,6 +260,11 @@ class Plant:
             if self.released and self.rises and self.rises[-1] <= t_r:
                 up = 0 if (t_r - self.rises[-1]) < n_div // 2 * self.period else 1
         self.up_prev = up
+        # the feedback's rising edges of this cycle, up to the logic's sampling edge t_f
+        self.fb_times = [t for t in self.fb_pending if t <= t_f]
+        self.fb_pending = [t for t in self.fb_pending if t > t_f]
+        self.fb_edges = len(self.fb_times)
+        self.rec["fb"][k] = self.fb_edges
         self.t_refs[k], self.errs[k], self.rec["up"][k] = t_r, dt, up
         self.t_f = t_f
         self._detected = True
@@ -272,6 +288,7 @@ class Plant:
         if not rstb:
             self.released, self.count = False, 0
             self.rises.clear()
+            self.fb_pending.clear()
         elif not self.released:
             self.released, self.count = True, 0
         if en and not self.running:
@@ -307,7 +324,8 @@ def simulate(p: BlockParams, logic, n_cycles: int, writes=(), rng=None, *,
              period_offset_s: float = 0.0, noise=True, record_edges: bool = False) -> Trace:
     """Run the loop for n_cycles reference cycles (module docstring for the equations).
 
-    logic          an object with reset(), write(addr, data) and clock(up) -> outputs
+    logic          an object with reset(), write(addr, data) and clock(up, fb) -> outputs
+                   (fb: the feedback's rising edges of the cycle, Plant.fb_edges)
                    (attributes or keys en_dco, div_rstb, band, fine = ones of the
                    thermometer, dsm, fc, locked, lol, ovf, word), e.g.
                    model.logic_twin.AsrotaLogic(); reset() is called first.
@@ -338,5 +356,5 @@ def simulate(p: BlockParams, logic, n_cycles: int, writes=(), rng=None, *,
             logic.write(addr, data)
             if addr == 0 and data & 1 and plant.enable_cycle is None:
                 plant.enable_cycle = k
-        plant.apply(logic.clock(up))
+        plant.apply(logic.clock(up, plant.fb_edges))
     return plant.trace()

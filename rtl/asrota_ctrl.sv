@@ -20,24 +20,31 @@
 // i.e. kp_eff = KP (band + B0) / 2^7 sixteenths of a fine unit and ki_eff = KI (band + B0) /
 // 2^7 of 1/256 unit.  The DCO's fine step in frequency at the lock point scales as
 // 1/(B0 + band) over the corners (B0 = 39 fits the DCO bench's fine gains at bands 15, 47 and
-// 95), so the kick's frequency step holds; the defaults KP = 24, KI = 32 give 1.008 fine units
-// and 21/256 unit at band 47.  trk (lock_detect) rises with the first lock and only a new start
-// clears it.
+// 95), so the kick's frequency step holds; the tracking defaults KP = 5, KI = 4 (the gains the
+// transistor loop bench signs off) give 53/256 and 2/256 unit at band 47, the acquisition
+// defaults KP = 96, KI = 128 4.03 units and 86/256 unit.  trk (lock_detect) rises with the
+// first lock and only a new start clears it.
 // A start that finds the DCO dead (band search: every trial slow and band 0's fast end still
 // slow; preset start: the fine word pinned at its fast end before any lock) parks the ring and
 // runs again, up to SEARCH.R times (sequencer: `retry`, STATUS.retries); ovf only after that.
-// fc comes straight from the RATIO register: the phase divider resynchronises it itself.
+// fc reaches the phase divider as one synchronised load (regs: fc, then fc_req toggled one edge
+// later, both held FC_HOLD = 8 cycles; the divider synchronises fc_req on its own clock).
+// fb, div16's feedback clock, feeds the frequency check of lock_detect through fb_count (a Gray
+// counter on fb, two synchroniser flops): a slip of a feedback period drops lock (lol), and a
+// ring that stops is restarted by the sequencer like a dead start.
 // Ports as the architecture document gives them.
 module asrota_ctrl (
     input  logic        clk_ref,
     input  logic        rst_n,
     input  logic        up,          // detector: 1 = feedback late, DCO must speed up
+    input  logic        fb,          // feedback clock (div16), for the frequency check
     output logic        en_dco,
     output logic        div_rstb,
     output logic [6:0]  band,
     output logic [31:0] fine,        // 1 = fine unit loaded (slower)
     output logic        dsm,         // dithered extra fine unit (1 = loaded)
     output logic [5:0]  fc,
+    output logic        fc_req,      // toggles when fc has taken a new value (one edge later)
     output logic        locked,
     output logic        lol,
     output logic        ovf,
@@ -61,6 +68,8 @@ module asrota_ctrl (
     logic [8:0]  f_sched;
 
     logic [2:0]  gstage;
+    logic [2:0]  fb_edges;         // feedback edges of one reference cycle (fb_count)
+    logic        fb_dead;          // no feedback edge over a lock window (lock_detect)
     logic [7:0]  kpa_g, kia_g;     // acquisition gains halved gstage times
     assign kpa_g   = kpa >> gstage;
     assign kia_g   = kia >> gstage;
@@ -82,14 +91,14 @@ module asrota_ctrl (
     regs u_regs (
         .clk(clk_ref), .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
         .locked, .lol, .ovf, .sat, .trk, .state, .tries, .band, .word(word_q),
-        .enable, .open_loop, .preset, .restart, .fc, .kp, .ki, .kpa, .kia, .win, .m_thr,
+        .enable, .open_loop, .preset, .restart, .fc, .fc_req, .kp, .ki, .kpa, .kia, .win, .m_thr,
         .band_pre, .fine_pre, .b0, .sched_off, .sw, .ss, .rmax, .clr_lol, .wr_band, .wr_word
     );
 
     sequencer u_seq (
         .clk(clk_ref), .rst_n, .enable, .restart, .preset, .open_loop, .band_pre,
         .wr_band, .wdata_band(reg_wdata[6:0]), .bs_set, .bs_band, .bs_rst, .bs_rel, .bs_done,
-        .bs_corr, .bs_dead, .pin, .pin_top, .trk, .ovf, .rmax,
+        .bs_corr, .bs_dead, .pin, .pin_top, .trk, .ovf, .rmax, .fb_dead,
         .en_dco, .div_rstb, .band, .bs_start, .abort, .loading, .run, .retry, .tries_o(tries),
         .state_o(state)
     );
@@ -112,6 +121,10 @@ module asrota_ctrl (
 
     lock_detect u_lock (
         .clk(clk_ref), .rst_n, .run, .up, .win, .m_thr, .clr_lol, .inhibit(ovf),
-        .clr_gear(loading), .locked, .lol, .trk, .gstage
+        .clr_gear(loading), .fb_edges, .locked, .lol, .trk, .gstage, .fb_dead
+    );
+
+    fb_count u_fb (
+        .clk(clk_ref), .rst_n, .fb, .edges(fb_edges)
     );
 endmodule

@@ -30,7 +30,22 @@
 // asymmetric), which the small tracking step took tens of cycles to pull back, with runs of
 // one decision long enough to lose the flag (model runs of 2026-12-19,
 // docs/failures/loop-gear-shift-bias.md); halving the gains a window at a time halves that
-// offset at each stage while each stage's integral step still pulls it in.
+// offset at each stage while each stage's integral step still pulls it in.//
+// Frequency check (besides the transition count, which takes a beat faster than about
+// M / (2 W) of the period for lock and holds a lock through one slower than about M / (4 W)):
+// fb_count gives `fb_edges`, the feedback edges of each reference cycle.  From the third edge
+// of `run` on (the first two see the count from before the divider's release), each edge adds
+// fb_edges - 1 to a slip count D: the feedback periods gained on the reference.  A loop whose
+// phase error stays within a reference period never slips a whole period, so |D| <= 1 (one
+// for an edge that falls either side of a sampling edge); |D| = 2 is a slip (`trip`), and D
+// starts again from 0.  A period error e gives a trip within 2 / |e| + 2 cycles.  A trip
+//   * while `locked`: `locked` falls and `lol` rises at once;
+//   * before lock: the window it falls in is never good and the good window before it no
+//     longer counts, so `locked` is never claimed while the check fails; and a window that
+//     the transition count alone would call good (count >= M) with a trip in it is a beat
+//     taken for lock: `lol` rises (a band far off frequency).
+// fb_dead: no feedback edge on W edges in a row (from the third edge of `run`): a ring that
+// stopped; the sequencer restarts it while SEARCH.R allows (a pulse on the W-th such edge).
 module lock_detect (
     input  logic       clk,        // clk_ref: flops on its falling edge
     input  logic       rst_n,      // asynchronous, active low
@@ -41,10 +56,12 @@ module lock_detect (
     input  logic       clr_lol,    // clear the sticky loss-of-lock flag
     input  logic       inhibit,    // ovf: never claim lock
     input  logic       clr_gear,   // a new start: back to the acquisition gear
+    input  logic [2:0] fb_edges,   // fb_count: feedback edges in one reference cycle
     output logic       locked,
     output logic       lol,
     output logic       trk,        // tracking gear (one way)
-    output logic [2:0] gstage      // gain stage after the first lock: 1 .. 7
+    output logic [2:0] gstage,     // gain stage after the first lock: 1 .. 7
+    output logic       fb_dead     // no feedback edge on W edges in a row: the ring stopped
 );
     logic       up_q;
     logic [7:0] win_cnt, trans_cnt, cnt_now;
@@ -58,6 +75,22 @@ module lock_detect (
     logic poor;
     assign poor    = {1'b0, cnt_now, 1'b0} < {1'b0, 1'b0, m_thr};
 
+    // frequency check: slip count D (-1, 0 or 1 between edges), armed from run's third edge
+    logic [1:0] age;               // run edges seen, up to 2
+    logic signed [1:0] slip_q;     // D
+    logic       slipw;             // a trip earlier in this window
+    logic [7:0] zcnt;              // edges in a row without a feedback edge, saturating
+    logic       armed, trip, zero, slipw_now, good, beat;
+    logic signed [4:0] slip_d;
+    assign armed     = run && !inhibit && (age == 2'd2);
+    assign slip_d    = 5'(slip_q) + $signed({2'b00, fb_edges}) - 5'sd1;
+    assign trip      = armed && (slip_d >= 5'sd2 || slip_d <= -5'sd2);
+    assign zero      = armed && (fb_edges == 3'd0);
+    assign fb_dead   = zero && (zcnt == win - 8'd1);
+    assign slipw_now = slipw || trip;
+    assign good      = (cnt_now >= m_thr) && !slipw_now;
+    assign beat      = (cnt_now >= m_thr) && slipw_now;
+
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             up_q      <= 1'b0;
@@ -69,7 +102,22 @@ module lock_detect (
             lol       <= 1'b0;
             trk       <= 1'b0;
             gstage    <= 3'd1;
+            age       <= 2'd0;
+            slip_q    <= 2'sd0;
+            slipw     <= 1'b0;
+            zcnt      <= 8'd0;
         end else begin
+            // the frequency check's registers
+            if (!run || inhibit) begin
+                age    <= 2'd0;
+                slip_q <= 2'sd0;
+                zcnt   <= 8'd0;
+            end else begin
+                if (age != 2'd2) age <= age + 2'd1;
+                slip_q <= (!armed || trip) ? 2'sd0 : slip_d[1:0];
+                if (!zero) zcnt <= 8'd0;
+                else if (zcnt != 8'hff) zcnt <= zcnt + 8'd1;
+            end
             up_q <= up;
             if (clr_lol) lol <= 1'b0;
             if (clr_gear) trk <= 1'b0;
@@ -81,29 +129,42 @@ module lock_detect (
                 good_q    <= 1'b0;
                 poor_q    <= 1'b0;
                 locked    <= 1'b0;
+                slipw     <= 1'b0;
             end else if (inhibit) begin
                 win_cnt   <= 8'd0;
                 trans_cnt <= 8'd0;
                 good_q    <= 1'b0;
                 poor_q    <= 1'b0;
                 locked    <= 1'b0;
+                slipw     <= 1'b0;
                 if (locked) lol <= 1'b1;
-            end else if (last) begin
-                win_cnt   <= 8'd0;
-                trans_cnt <= 8'd0;
-                good_q <= (cnt_now >= m_thr);
-                poor_q <= poor;
-                if (cnt_now >= m_thr && good_q) begin
-                    locked <= 1'b1;
-                    trk    <= 1'b1;
+            end else begin
+                if (last) begin
+                    win_cnt   <= 8'd0;
+                    trans_cnt <= 8'd0;
+                    slipw     <= 1'b0;
+                    good_q    <= good;
+                    poor_q    <= poor;
+                    if (good && good_q) begin
+                        locked <= 1'b1;
+                        trk    <= 1'b1;
+                    end
+                    if (poor && poor_q) begin
+                        locked <= 1'b0;
+                        if (locked) lol <= 1'b1;
+                    end
+                    if (beat) lol <= 1'b1;
+                end else begin
+                    win_cnt   <= win_cnt + 8'd1;
+                    trans_cnt <= cnt_now;
+                    slipw     <= slipw_now;
+                    if (trip) good_q <= 1'b0;
                 end
-                if (poor && poor_q) begin
+                // a slip: never locked while the check fails; a lock is lost at once
+                if (trip) begin
                     locked <= 1'b0;
                     if (locked) lol <= 1'b1;
                 end
-            end else begin
-                win_cnt   <= win_cnt + 8'd1;
-                trans_cnt <= cnt_now;
             end
         end
     end

@@ -4,9 +4,9 @@
 // combinational from reg_addr.  Addresses:
 //   0x0 CTRL     [0] enable, [1] open_loop, [2] preset (start from the BAND and FINE presets,
 //                no band search), [3] restart (write 1: start again; reads 0)   reset 0x0000
-//   0x1 RATIO    [5:0] fc (phase-divider control)                          reset 0x0005
-//   0x2 GAIN     tracking gains: [7:0] KP, [15:8] KI                        reset 0x2018
-//   0x3 LOCKWIN  [7:0] W (reference cycles, 0 = 256), [15:8] M (transitions) reset 0x0410
+//   0x1 RATIO    [5:0] fc (phase-divider control; reads back what was written)  reset 0x0005
+//   0x2 GAIN     tracking gains: [7:0] KP, [15:8] KI                        reset 0x0405
+//   0x3 LOCKWIN  [7:0] W (reference cycles, 0 = 256), [15:8] M (transitions) reset 0x0420
 //   0x4 BAND     [6:0] band preset                                         reset 0x0040
 //   0x5 FINE     [13:0] fine preset, integer [13:8], fraction [7:0]        reset 0x1000
 //   0x6 STATUS   read: [0] locked, [1] lol, [2] ovf, [3] sat, [6:4] sequencer state,
@@ -23,6 +23,13 @@
 // bits read 0.  The TUNE and FINEWORD writes act in the sequencer and pi_filter (wr_band,
 // wr_word, at the write's own edge); `restart` is registered (the sequencer sees it at the
 // next edge, as it sees enable).
+// fc to the phase divider, one synchronised load (the architecture document's handshake): a
+// RATIO value other than fc's, written at this edge or kept in the register, goes to fc at an
+// edge where no handshake is under way (cycle n); fc_req toggles at the next edge (n + 1), with
+// fc steady for that whole cycle; then fc and fc_req stay as they are for FC_HOLD = 8 cycles
+// (the divider loads within them), and a RATIO write inside the hold waits in the register and
+// goes out at the hold's end (the last value written gets through, never a torn one).  Reset:
+// fc = 0x05, fc_req = 0.
 module regs (
     input  logic        clk,        // clk_ref: flops on its falling edge
     input  logic        rst_n,      // asynchronous, active low
@@ -46,6 +53,7 @@ module regs (
     output logic        preset,
     output logic        restart,    // one edge after a CTRL write with bit 3 set
     output logic [5:0]  fc,
+    output logic        fc_req,     // toggles one edge after fc takes a new value
     output logic [7:0]  kp,
     output logic [7:0]  ki,
     output logic [7:0]  kpa,
@@ -68,6 +76,31 @@ module regs (
                            A_FINEWORD = 4'h8, A_GAINACQ = 4'h9, A_SCHED = 4'hA,
                            A_SEARCH = 4'hB;
 
+    localparam logic [3:0] FC_HOLD = 4'd8;   // reference cycles fc and fc_req hold after a toggle
+
+    logic [5:0] ratio, ratio_d;     // RATIO as written; its value after this edge
+    logic       fc_pend;            // fc changed at the last edge: fc_req toggles at this one
+    logic [3:0] fc_hold;            // edges left of the hold after a toggle
+    assign ratio_d = (reg_we && reg_addr == A_RATIO) ? reg_wdata[5:0] : ratio;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            fc      <= 6'h05;
+            fc_req  <= 1'b0;
+            fc_pend <= 1'b0;
+            fc_hold <= 4'd0;
+        end else if (fc_pend) begin
+            fc_req  <= ~fc_req;
+            fc_pend <= 1'b0;
+            fc_hold <= FC_HOLD - 4'd1;
+        end else if (fc_hold != 4'd0) begin
+            fc_hold <= fc_hold - 4'd1;
+        end else if (ratio_d != fc) begin
+            fc      <= ratio_d;
+            fc_pend <= 1'b1;
+        end
+    end
+
     assign clr_lol = reg_we && (reg_addr == A_STATUS) && reg_wdata[1];
     assign wr_band = reg_we && (reg_addr == A_TUNE) && open_loop;
     assign wr_word = reg_we && (reg_addr == A_FINEWORD) && open_loop;
@@ -78,13 +111,13 @@ module regs (
             open_loop <= 1'b0;
             preset    <= 1'b0;
             restart   <= 1'b0;
-            fc        <= 6'h05;
-            ki        <= 8'd32;
-            kp        <= 8'd24;
+            ratio     <= 6'h05;
+            ki        <= 8'd4;
+            kp        <= 8'd5;
             kia       <= 8'd128;
             kpa       <= 8'd96;
             m_thr     <= 8'd4;
-            win       <= 8'd16;
+            win       <= 8'd32;
             band_pre  <= 7'd64;
             fine_pre  <= 14'h1000;
             b0        <= 8'd39;
@@ -97,7 +130,7 @@ module regs (
             if (reg_we) begin
                 case (reg_addr)
                     A_CTRL:    {preset, open_loop, enable} <= reg_wdata[2:0];
-                    A_RATIO:   fc <= reg_wdata[5:0];
+                    A_RATIO:   ratio <= reg_wdata[5:0];
                     A_GAIN:    {ki, kp} <= reg_wdata;
                     A_LOCKWIN: {m_thr, win} <= reg_wdata;
                     A_BAND:    band_pre <= reg_wdata[6:0];
@@ -114,7 +147,7 @@ module regs (
     always_comb begin
         case (reg_addr)
             A_CTRL:     reg_rdata = {13'd0, preset, open_loop, enable};
-            A_RATIO:    reg_rdata = {10'd0, fc};
+            A_RATIO:    reg_rdata = {10'd0, ratio};
             A_GAIN:     reg_rdata = {ki, kp};
             A_LOCKWIN:  reg_rdata = {m_thr, win};
             A_BAND:     reg_rdata = {9'd0, band_pre};

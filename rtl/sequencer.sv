@@ -48,6 +48,9 @@
 //            reference cycles (en_dco low at the retry's edge, rising three edges later) and
 //            the divider held in reset for two, more than the 1 ns park that the design-time
 //            study found to restart the ring at every corner and band.
+// A ring that stops while the loop runs (after a lock too) shows as no feedback edge on a whole
+// lock window (lock_detect's `fb_dead`; a lock is lost, lol set, within a few edges of the
+// stop): the same retry while retries are left.
 // When the retries are spent the start ends as without them (ovf; lock never claimed).
 // `tries` (STATUS.retries) is cleared by a new start (enable seen in IDLE, CTRL.restart) and
 // counts the retries of this one; a target above the DCO's range gives the same signature
@@ -79,6 +82,7 @@ module sequencer (
     input  logic       trk,        // lock_detect: locked once since the start
     input  logic       ovf,        // band_search: this start already ended in ovf
     input  logic [1:0] rmax,       // SEARCH.R: retries a start may use
+    input  logic       fb_dead,    // lock_detect: no feedback edge over a lock window (RUN)
     output logic       en_dco,
     output logic       div_rstb,
     output logic [6:0] band,
@@ -107,7 +111,7 @@ module sequencer (
     assign abort    = !enable || restart || loading || (state == S_PARK);
     // a dead start: the search's signature, or a preset start pinned at the fast end before
     // any lock and any ovf; a retry while retries are left
-    assign retry    = (bs_dead || (pin && !pin_top && !trk && !srch && !ovf)) &&
+    assign retry    = (bs_dead || fb_dead || (pin && !pin_top && !trk && !srch && !ovf)) &&
                       (tries < rmax);
     assign tries_o  = tries;
     assign bs_start = (state == S_START) && cnt && !preset && !abort;

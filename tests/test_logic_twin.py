@@ -10,10 +10,13 @@ write, a restart from the presets, open-loop writes of the band and the fine wor
 scheduling writes, a target below and one above the DCO's range (ovf from the search),
 random decisions with random writes, and a dead ring (latched: no feedback edge, so up = 1
 every cycle) at a search start and at a preset start, once (one retry, then lock) and for good
-(ovf after SEARCH.R retries).  The recorded (up, write) sequence then drives the RTL
-under Icarus and a fresh twin; every output (en_dco, div_rstb, band, ones of fine, dsm, fc,
-locked, lol, ovf, the sequencer state and the fine word) and reg_rdata at a rotating address
-must agree at every edge.  A tool that is missing fails the test.
+(ovf after SEARCH.R retries).  The plant gives the feedback's rising edges of each cycle too
+(fb, 0 while the divider is held or the ring dead); the random stretch adds cycles of none or
+two or three (slips).  The recorded (up, fb, write) sequence then drives the RTL under Icarus
+(fb as pulses after the rising reference edge) and a fresh twin; every output (en_dco,
+div_rstb, band, fine[31:0] bit by bit against the register map's thermometer, dsm, fc,
+fc_req, locked, lol, ovf, the sequencer state and the fine word) and reg_rdata at all 16
+addresses must agree at every edge.  A tool that is missing fails the test.
 """
 from __future__ import annotations
 
@@ -28,28 +31,29 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model.logic_twin import AsrotaLogic  # noqa: E402
 
-RTL = [ROOT / "rtl" / f for f in ("pi_filter.sv", "dsm.sv", "lock_detect.sv", "band_search.sv",
-                                  "sequencer.sv", "regs.sv", "asrota_ctrl.sv")]
+RTL = [ROOT / "rtl" / f for f in ("pi_filter.sv", "dsm.sv", "fb_count.sv", "lock_detect.sv",
+                                  "band_search.sv", "sequencer.sv", "regs.sv", "asrota_ctrl.sv")]
 WORK = ROOT / "build" / "rtl" / "twin"
-FIELDS = ("en_dco", "div_rstb", "band", "fine", "dsm", "fc", "locked", "lol", "ovf", "state",
-          "word", "rdata")
+FIELDS = ("en_dco", "div_rstb", "band", "fine", "dsm", "fc", "fc_req", "locked", "lol", "ovf",
+          "state", "word") + tuple(f"rdata{a:X}" for a in range(16))
 
 TB = r"""
 `timescale 1ps/1ps
 module tb_twin;
     logic rst_n;
-    logic clk_ref = 1'b1, up = 1'b0, reg_we = 1'b0;
+    logic clk_ref = 1'b1, up = 1'b0, reg_we = 1'b0, fb = 1'b0;
     logic [3:0] reg_addr = 4'h0;
     logic [15:0] reg_wdata = 16'h0;
-    wire en_dco, div_rstb, dsm, locked, lol, ovf;
+    wire en_dco, div_rstb, dsm, fc_req, locked, lol, ovf;
     wire [6:0] band;
     wire [31:0] fine;
     wire [5:0] fc;
     wire [15:0] reg_rdata;
-    integer fd, n, u, we, a, d, ra, k, ones;
+    integer fd, n, u, nf, we, a, d, k;
+    logic [15:0] rd [16];
 
-    asrota_ctrl dut (.clk_ref, .rst_n, .up, .en_dco, .div_rstb, .band, .fine, .dsm, .fc,
-                     .locked, .lol, .ovf, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
+    asrota_ctrl dut (.clk_ref, .rst_n, .up, .fb, .en_dco, .div_rstb, .band, .fine, .dsm, .fc,
+                     .fc_req, .locked, .lol, .ovf, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
 
     initial begin
         rst_n = 1'b0;
@@ -58,19 +62,22 @@ module tb_twin;
         if (fd == 0) begin $display("no stim.txt"); $finish; end
         k = 0;
         while (!$feof(fd)) begin
-            n = $fscanf(fd, "%d %d %d %d %d\n", u, we, a, d, ra);
+            n = $fscanf(fd, "%d %d %d %d %d\n", u, nf, we, a, d);
             if (n == 5) begin
-                // inputs set up in the high phase, the falling edge, outputs read after it
-                #1000 up = u[0]; reg_we = we[0]; reg_addr = a[3:0]; reg_wdata = d[15:0];
+                // the cycle's feedback edges (fb rising nf times after the rising reference
+                // edge), inputs set up in the high phase, the falling edge, outputs read after
+                // it: every port bit, and reg_rdata at all 16 addresses
+                for (int i = 0; i < nf; i++) begin #60 fb = 1'b1; #60 fb = 1'b0; end
+                #(1000 - 120 * nf) up = u[0]; reg_we = we[0]; reg_addr = a[3:0];
+                reg_wdata = d[15:0];
                 #1000 clk_ref = 1'b0;
-                #1000 reg_we = 1'b0; reg_addr = ra[3:0];
-                #1;
-                ones = 0;
-                for (int i = 0; i < 32; i++) ones += fine[i];
-                $display("O %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", k, en_dco,
-                         div_rstb, band, ones, dsm, fc, locked, lol, ovf, dut.state,
-                         dut.word_q, reg_rdata);
-                #999 clk_ref = 1'b1;
+                #1000 reg_we = 1'b0;
+                for (int i = 0; i < 16; i++) begin reg_addr = i[3:0]; #1 rd[i] = reg_rdata; end
+                $display("O %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+                         k, en_dco, div_rstb, band, fine, dsm, fc, fc_req, locked, lol, ovf,
+                         dut.state, dut.word_q, rd[0], rd[1], rd[2], rd[3], rd[4], rd[5], rd[6],
+                         rd[7], rd[8], rd[9], rd[10], rd[11], rd[12], rd[13], rd[14], rd[15]);
+                #984 clk_ref = 1'b1;
                 k++;
             end
         end
@@ -103,6 +110,8 @@ class Plant:
         self.k = 0
         self.dead_starts = 0       # starts of the ring that latch (no edge while en_dco is high)
         self.latched = False
+        self.pending = []          # feedback rises not yet counted at a falling edge
+        self.fb = 0                # feedback rises of the last cycle, up to its falling edge
 
     def decide(self):
         t_r = self.k * self.T_REF
@@ -113,7 +122,10 @@ class Plant:
                     self.count += 1
                     if self.count % 16 == 8:
                         self.rises.append(self.next_edge + 20e-12)
+                        self.pending.append(self.next_edge + 20e-12)
                 self.next_edge += self.period
+        self.fb = sum(1 for t in self.pending if t <= t_f)
+        self.pending = [t for t in self.pending if t > t_f]
         best = None
         for r in self.rises[-3:]:
             dt = r - t_r
@@ -132,6 +144,7 @@ class Plant:
         if not out.div_rstb:
             self.released, self.count = False, 0
             self.rises.clear()
+            self.pending.clear()
         elif not self.released:
             self.released, self.count = True, 0
         if out.en_dco and not self.running:
@@ -148,7 +161,8 @@ class Plant:
 
 
 def make_stimulus(seed: int = 7):
-    """(up, write or None) per cycle, with the scripted events of the module docstring."""
+    """(up, fb, write or None) per cycle, with the scripted events of the module docstring
+    (fb: the feedback's rising edges in the cycle)."""
     rng = random.Random(seed)
     twin = AsrotaLogic()
     stim = []
@@ -164,8 +178,8 @@ def make_stimulus(seed: int = 7):
             w = writes.get(i)
             if w is not None:
                 twin.write(*w)
-            out = twin.clock(up)
-            stim.append((up, w))
+            out = twin.clock(up, plant.fb)
+            stim.append((up, plant.fb, w))
             plant.codes(out)
 
     # 1. search from enable, lock (target band 47, fine 17)
@@ -195,18 +209,18 @@ def make_stimulus(seed: int = 7):
     for w in ((0xB, 0x0010), (0x0, 0x0009)):
         twin.write(*w)
         up = p.decide()
-        stim.append((up, w))
-        p.codes(twin.clock(up))
+        stim.append((up, p.fb, w))
+        p.codes(twin.clock(up, p.fb))
     seen_search = False
     while not (seen_search and twin.state == 4):
         up = p.decide()
-        stim.append((up, None))
-        p.codes(twin.clock(up))
+        stim.append((up, p.fb, None))
+        p.codes(twin.clock(up, p.fb))
         seen_search = seen_search or twin.state == 5
     for i in range(320):
         u = 1 if i < 100 else 0        # pin at 0: band - 1; pin at 32.0: back; again: ovf
-        twin.clock(u)
-        stim.append((u, None))
+        twin.clock(u, 1)
+        stim.append((u, 1, None))
     # 7. random decisions with random writes (every address), and reset-free restarts
     for i in range(1500):
         up = rng.getrandbits(1) if rng.random() < 0.7 else (i // 7) & 1
@@ -219,15 +233,17 @@ def make_stimulus(seed: int = 7):
             if a == 0xB:
                 d &= 0x3F1F        # keep windows short so that many searches run
             w = (a, d)
+        # feedback edges: one a cycle, now and then none or two (a slip)
+        nf = 1 if rng.random() < 0.9 else rng.choice((0, 2, 3))
         if w is not None:
             twin.write(*w)
-        twin.clock(up)
-        stim.append((up, w))
+        twin.clock(up, nf)
+        stim.append((up, nf, w))
     # 8. searches whose decisions come in random runs (1 to 12 long), restarted now and then:
     #    every branch of the run comparison
     twin.write(0x0, 0x0009)
-    twin.clock(0)
-    stim.append((0, (0x0, 0x0009)))
+    twin.clock(0, 1)
+    stim.append((0, 1, (0x0, 0x0009)))
     up, left = 0, 0
     for i in range(1500):
         if left == 0:
@@ -236,8 +252,8 @@ def make_stimulus(seed: int = 7):
         w = (0x0, 0x0009) if i % 300 == 299 else None
         if w is not None:
             twin.write(*w)
-        twin.clock(up)
-        stim.append((up, w))
+        twin.clock(up, 1)
+        stim.append((up, 1, w))
     # 9. a dead ring (latched: no feedback edge, up = 1 every cycle): a search start dead at
     #    its first start, then alive (one retry, lock); dead for good with SEARCH.R = 2 (ovf
     #    after two retries); a preset start dead once (the word pins at 0: one retry, lock);
@@ -258,12 +274,13 @@ def make_stimulus(seed: int = 7):
 def twin_trace(stim):
     twin = AsrotaLogic()
     rows = []
-    for k, (up, w) in enumerate(stim):
+    for up, nf, w in stim:
         if w is not None:
             twin.write(*w)
-        o = twin.clock(up)
-        rows.append((o.en_dco, o.div_rstb, o.band, o.fine, o.dsm, o.fc, o.locked, o.lol, o.ovf,
-                     o.state, o.word, twin.read(k % 16)))
+        o = twin.clock(up, nf)
+        rows.append((o.en_dco, o.div_rstb, o.band, o.fine_bits, o.dsm, o.fc, o.fc_req,
+                     o.locked, o.lol, o.ovf, o.state, o.word)
+                    + tuple(twin.read(a) for a in range(16)))
     return rows
 
 
@@ -274,9 +291,9 @@ def rtl_trace(stim):
     WORK.mkdir(parents=True, exist_ok=True)
     (WORK / "tb_twin.sv").write_text(TB)
     lines = []
-    for k, (up, w) in enumerate(stim):
+    for up, nf, w in stim:
         we, a, d = (1, w[0], w[1]) if w is not None else (0, 0, 0)
-        lines.append(f"{up} {we} {a} {d} {k % 16}")
+        lines.append(f"{up} {nf} {we} {a} {d}")
     (WORK / "stim.txt").write_text("\n".join(lines) + "\n")
     comp = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o",
                            str(WORK / "tb.vvp"), "-s", "tb_twin", str(WORK / "tb_twin.sv"),

@@ -45,7 +45,7 @@ class Scripted:
     def write(self, addr, data):
         pass
 
-    def clock(self, up):
+    def clock(self, up, fb=1):
         self.state = self.script.get(self.k, self.state)
         self.k += 1
         en, rstb = self.state
@@ -166,15 +166,15 @@ def test_bad_input_fails(p):
         loop.simulate(p, lg, 0, (), None, noise=False)
 
     class Wide(Scripted):
-        def clock(self, up):
-            o = super().clock(up)
+        def clock(self, up, fb=1):
+            o = super().clock(up, fb)
             o.fine = 40
             return o
     with pytest.raises(ValueError, match="fine"):
         loop.simulate(p, Wide({0: (1, 1)}), 5, (), None, noise=False)
 
     class Missing(Scripted):
-        def clock(self, up):
+        def clock(self, up, fb=1):
             return SimpleNamespace(en_dco=1, div_rstb=1)
     with pytest.raises(TypeError, match="band"):
         loop.simulate(p, Missing({}), 5, (), None, noise=False)
@@ -201,7 +201,7 @@ def test_plant_stepped_by_hand_is_simulate(p):
         up = plant.detect()
         if k in w:
             lg.write(*w[k])
-        plant.apply(lg.clock(up))
+        plant.apply(lg.clock(up, plant.fb_edges))
     tr = plant.trace()
     assert np.array_equal(tr.up, ref.up) and np.array_equal(tr.word_units, ref.word_units)
     assert np.allclose(tr.err_s, ref.err_s, equal_nan=True, rtol=0, atol=0)
@@ -209,4 +209,4 @@ def test_plant_stepped_by_hand_is_simulate(p):
         plant.detect()                      # made for 300 cycles
     fresh = loop.Plant(p, 10, None, noise=False)
     with pytest.raises(RuntimeError):
-        fresh.apply(lg.clock(0))            # apply before detect
+        fresh.apply(lg.clock(0, 0))          # apply before detect

@@ -63,7 +63,7 @@ class StandinLogic:
         elif addr == 0x5:
             self.fine_pre = data & 0x3FFF
 
-    def clock(self, up):
+    def clock(self, up, fb=1):
         up = int(up)
         state, enable = self.state, self.enable        # values before the edge
         load = state in ("idle", "load")
