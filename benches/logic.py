@@ -54,7 +54,7 @@ from asrota_bench import spice  # noqa: E402
 
 CORNERS = ("tt_0p70_25c", "ss_0p665_100c", "ff_0p735_0c")
 CASES = ROOT / "tests" / "cases"
-RTL = [ROOT / "rtl" / f for f in ("pi_filter.sv", "dsm.sv", "lock_detect.sv", "band_search.sv",
+RTL = [ROOT / "rtl" / f for f in ("pi_filter.sv", "dsm.sv", "fb_count.sv", "lock_detect.sv", "band_search.sv",
                                   "sequencer.sv", "regs.sv", "asrota_ctrl.sv")]
 FIGURES = ("lock_us", "offrange_flag", "unlock_flag", "reset_unknown")
 

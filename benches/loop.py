@@ -107,9 +107,21 @@ T_STEP = 5e-12          # 5 ps, 50 time steps a DCO cycle: the step of the block
                         # residual after a linear fit (what the TIE sees) is 0.085 ps p-p
                         # against 0.011 ps at 2.5 ps (step_check, 12 ns, tt)
 
-# Register map (docs/register_map.md)
-A_CTRL, A_RATIO, A_GAIN, A_LOCKWIN, A_BAND, A_FINE, A_GAINACQ = 0x0, 0x1, 0x2, 0x3, 0x4, 0x5, 0x9
-CTRL_ENABLE, CTRL_PRESET = 0x1, 0x4
+# Register map (docs/register_map.md; its one table, model/register_map.py, is loaded from its
+# file: this script's folder holds a script named model.py, so `import model` could find that)
+def _register_map():
+    import importlib.util
+    path = ROOT / "model" / "register_map.py"
+    spec = importlib.util.spec_from_file_location("asrota_register_map", path)
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules[spec.name] = mod          # its dataclasses look their module up there
+    spec.loader.exec_module(mod)
+    return mod
+
+
+RM = _register_map()
+A_CTRL, A_RATIO, A_LOCKWIN, A_BAND, A_FINE = RM.A_CTRL, RM.A_RATIO, RM.A_LOCKWIN, RM.A_BAND, RM.A_FINE
+CTRL_ENABLE, CTRL_PRESET = RM.CTRL_ENABLE, RM.CTRL_PRESET
 # Gains with the band scheduling on (SCHED at reset, B0 = 39): kick = (KP (band + B0)) >> 3 and
 # step = (KI (band + B0)) >> 7 in 1/256 fine unit, so at band 47 (F = 86):
 # Chosen on the model (docs/loop.md, "Gains"): the tracking kick of about half a unit holds the
@@ -121,32 +133,32 @@ CTRL_ENABLE, CTRL_PRESET = 0x1, 0x4
 # -3 and +3 units and start errors of 0, 30 and 60 ps at the three corners, windows of 8 held
 # the flag in 13 of 18 runs, 10 in 17 and 12 in 17 (the one start that failed each: ss, +3
 # units, 0 ps, flag at cycle 68); 10 gives the flag earliest of the two.
-# Tracking gains KP 5, KI 4 (reached through the gear's stages, 96 >> 5 = 3 and 128 >> 5 = 4,
+# Tracking gains KP 5, KI 4, GAIN's reset values (reached through the gear's stages, 96 >> 5 = 3 and 128 >> 5 = 4,
 # five windows after the first lock): the model's jitter-transfer bandwidth at them is 14.8 /
 # 9.2 / 17.2 MHz at tt / ss / ff with integrated jitter 2.82 ps at ss (block parameters of
 # tests/cases, 2026-12-19); KP 12, KI 16 gave 45.1 / 33.4 / 49.1 MHz and 2.54 ps, KP 6, KI 4
 # 19.6 / 11.9 / 23.9 MHz, too little margin at ff (docs/failures/loop-bandwidth-limit-cycle.md).
 # The model's noiseless runs of this start and step held the flag through 400 cycles from all
 # 18 starts with either set.
-KP, KI = 5, 4           # tracking: kick (5*86)>>3 = 53/256 unit, step (4*86)>>7 = 2/256
-KP_ACQ, KI_ACQ = 96, 128  # acquisition until the first lock: kick 4.0 units, step 1/3 unit
+# The loop runs at the registers' reset gains (GAIN, GAINACQ): no gain writes
+KP, KI = RM.KP_TRACK, RM.KI_TRACK       # tracking: kick (5*86)>>3 = 53/256 unit, step (4*86)>>7 = 2/256
+KP_ACQ, KI_ACQ = RM.KP_ACQ, RM.KI_ACQ   # acquisition until the first lock: kick 4.0 units, step 1/3 unit
 LOCK_W, LOCK_M = 10, 2  # lock window of 10 cycles with at least 2 detector transitions
 FC_RATIO3, FC_RATIO24 = 0x05, 0x38
 
 DOUT = (["en_dco", "div_rstb"] + [f"band{k}" for k in range(6, -1, -1)]
         + [f"fine{i}" for i in range(31, -1, -1)] + ["dsm"] + [f"fc{k}" for k in range(5, -1, -1)]
-        + ["locked", "lol", "ovf"])
+        + ["fc_req", "locked", "lol", "ovf"])
 
 
 def register_writes(band: int, fine_units: int) -> list[tuple[int, int, int]]:
     """The run's register writes (cycle, address, data), one a cycle from cycle 0 on: presets,
     a preset start (no band search: the codes come from this corner's block measurement),
-    tracking and acquisition gains and the lock window after enable and before the loop
-    closes RUN_AFTER edges after it, and ratio 24 on RATIO_CHANGE (the reset ratio is 3).
-    The model runs the same list."""
+    the lock window after enable and before the loop closes RUN_AFTER edges after it, and
+    ratio 24 on RATIO_CHANGE (the reset ratio is 3).  The gains are the registers' reset
+    values (GAIN: KP 5, KI 4; GAINACQ: KP 96, KI 128).  The model runs the same list."""
     writes = [(0, A_BAND, band), (1, A_FINE, (fine_units & 0x3F) << 8),
               (ENABLE_CYCLE, A_CTRL, CTRL_ENABLE | CTRL_PRESET),
-              (3, A_GAIN, (KI << 8) | KP), (4, A_GAINACQ, (KI_ACQ << 8) | KP_ACQ),
               (5, A_LOCKWIN, (LOCK_M << 8) | LOCK_W),
               (RATIO_CHANGE, A_RATIO, FC_RATIO24)]
     cycles = [c for c, _, _ in writes]
@@ -210,10 +222,12 @@ def deck(header: str, t_stop: float, start_shift: float = 0.0) -> str:
     L.append(f"Cpin_up up vss {{{C_PIN:g}*cscale}}")
     L.append("Cw_up up vss {cwire*cscale}")
     L.append("Cw_upb upb vss {cwire*cscale}")
-    # logic under d_cosim: din = [rst_n up clk_ref] (MSB first), 51 outputs
-    L.append("Ain [rst_n up ref] [d_rst_n d_up d_clk] abr")
+    # the logic's fb input reads div16's fb behind the logic pin load
+    L.append(f"Cpin_fb fb vss {{{C_PIN:g}*cscale}}")
+    # logic under d_cosim: din = [rst_n fb up clk_ref] (MSB first), 52 outputs
+    L.append("Ain [rst_n fb up ref] [d_rst_n d_fb d_up d_clk] abr")
     L.append(".model abr adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)")
-    L.append("Actrl [d_rst_n d_up d_clk] [" + " ".join(f"d_{n}" for n in DOUT) + "] null asrota_logic")
+    L.append("Actrl [d_rst_n d_fb d_up d_clk] [" + " ".join(f"d_{n}" for n in DOUT) + "] null asrota_logic")
     L.append(f'.model asrota_logic d_cosim simulation="{COSIM}" delay=10p')
     L.append("Aout [" + " ".join(f"d_{n}" for n in DOUT) + "] [" + " ".join(f"s_{n}" for n in DOUT) + "] dbr")
     L.append(f".model dbr dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} "
@@ -238,7 +252,7 @@ def deck(header: str, t_stop: float, start_shift: float = 0.0) -> str:
     L.append("Cw_clk_4g clk_4g vss {8*cwire*cscale}")
     # phase-switching divider and the fabric clock output
     fcs = " ".join(f"fc{k}" for k in range(5, -1, -1))
-    L.append(f"Xphdiv {qs} {fcs} div_rstb fab vdd vss phdiv")
+    L.append(f"Xphdiv {qs} {fcs} fc_req div_rstb fab vdd vss phdiv")
     L.append("Cw_fab fab vss {cwire*cscale}")
     L.append("Xobfab fab clk_fab vdd vss outbuf")
     L.append("Cl_clk_fab clk_fab vss {10f*cscale}")

@@ -210,6 +210,13 @@ class AsrotaLogic:
             return (self.rmax << 12) | (self.ss << 8) | self.sw
         return 0
 
+    def gains(self) -> tuple[int, int]:
+        """(KP, KI) the filter runs at from the registers now (asrota_ctrl's kp_f, ki_f): the
+        acquisition gains until the first lock, then max(GAIN, GAINACQ >> gstage)."""
+        if self.trk:
+            return (max(self.kp, self.kpa >> self.gstage), max(self.ki, self.kia >> self.gstage))
+        return self.kpa, self.kia
+
     def outputs(self) -> Outputs:
         return Outputs(self.en_dco, self.div_rstb, self.band, self.fine, self.dsm, self.fc,
                        self.fc_req, self.locked, self.lol, self.ovf, self.state, self.word)
@@ -286,11 +293,7 @@ class AsrotaLogic:
         f = sched_factor(self.band, self.b0, self.sched_off)
         # the gear: acquisition gains until the first lock, then halved at every lock window's
         # end (gstage 1 .. 7) down to the tracking gains
-        if self.trk:
-            kp_sel = max(self.kp, self.kpa >> self.gstage)
-            ki_sel = max(self.ki, self.kia >> self.gstage)
-        else:
-            kp_sel, ki_sel = self.kpa, self.kia
+        kp_sel, ki_sel = self.gains()
         kk, ii = kick(kp_sel, f), istep(ki_sel, f)
         e = -1 if up else 1
         p_sum = self.integ + e * kk

@@ -35,7 +35,7 @@ RTL = [ROOT / "rtl" / f for f in ("pi_filter.sv", "dsm.sv", "fb_count.sv", "lock
                                   "band_search.sv", "sequencer.sv", "regs.sv", "asrota_ctrl.sv")]
 WORK = ROOT / "build" / "rtl" / "twin"
 FIELDS = ("en_dco", "div_rstb", "band", "fine", "dsm", "fc", "fc_req", "locked", "lol", "ovf",
-          "state", "word") + tuple(f"rdata{a:X}" for a in range(16))
+          "state", "word", "kp_f", "ki_f") + tuple(f"rdata{a:X}" for a in range(16))
 
 TB = r"""
 `timescale 1ps/1ps
@@ -73,9 +73,9 @@ module tb_twin;
                 #1000 clk_ref = 1'b0;
                 #1000 reg_we = 1'b0;
                 for (int i = 0; i < 16; i++) begin reg_addr = i[3:0]; #1 rd[i] = reg_rdata; end
-                $display("O %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+                $display("O %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
                          k, en_dco, div_rstb, band, fine, dsm, fc, fc_req, locked, lol, ovf,
-                         dut.state, dut.word_q, rd[0], rd[1], rd[2], rd[3], rd[4], rd[5], rd[6],
+                         dut.state, dut.word_q, dut.kp_f, dut.ki_f, rd[0], rd[1], rd[2], rd[3], rd[4], rd[5], rd[6],
                          rd[7], rd[8], rd[9], rd[10], rd[11], rd[12], rd[13], rd[14], rd[15]);
                 #984 clk_ref = 1'b1;
                 k++;
@@ -279,7 +279,7 @@ def twin_trace(stim):
             twin.write(*w)
         o = twin.clock(up, nf)
         rows.append((o.en_dco, o.div_rstb, o.band, o.fine_bits, o.dsm, o.fc, o.fc_req,
-                     o.locked, o.lol, o.ovf, o.state, o.word)
+                     o.locked, o.lol, o.ovf, o.state, o.word) + twin.gains()
                     + tuple(twin.read(a) for a in range(16)))
     return rows
 
@@ -380,3 +380,99 @@ def test_twin_rejects_a_garbled_write():
 if __name__ == "__main__":
     s = make_stimulus(7)
     print(coverage(twin_trace(s)))
+
+
+# ---- known answers: expectations written from the register map and the RTL's documented
+# ---- equations, not from the twin; each scenario runs on the RTL and on the twin ----------
+def _both(stim):
+    """The scenario's rows on the RTL and on the twin, as dicts of FIELDS per cycle; the two
+    must be equal (the twin is bit for bit), and the checks below run on the RTL's rows."""
+    want = twin_trace(stim)
+    got = rtl_trace(stim)
+    assert got == want, "RTL and twin differ on a known-answer scenario"
+    return [dict(zip(FIELDS, r)) for r in got]
+
+
+def _preset_start_locked(n_after=260):
+    """A preset start (BAND 47, FINE 16.0) with up toggling every cycle and one feedback edge
+    a cycle: CTRL written at cycle 2 (edge +0), the loop runs from edge +7 (cycle 9), windows
+    of the reset W = 32 edges end at cycles 40, 72, 104, ...; two good windows: locked after
+    cycle 72."""
+    stim = [(0, 1, (0x4, 47)), (1, 1, (0x5, 0x1000)), (0, 1, (0x0, 0x0005))]
+    for k in range(3, 3 + n_after):
+        stim.append((k & 1, 1, None))
+    return stim
+
+
+def test_known_gear_stages_and_lock_cycle():
+    rows = _both(_preset_start_locked())
+    lock = next(k for k, r in enumerate(rows) if r["locked"])
+    assert lock == 72, lock
+    assert all(r["lol"] == 0 for r in rows)
+    # acquisition gains (GAINACQ reset: KP 96, KI 128) until the lock, then halved at each
+    # window's end (cycles 104, 136, ...) down to GAIN's reset (KP 5, KI 4)
+    assert (rows[71]["kp_f"], rows[71]["ki_f"]) == (96, 128)
+    want = {72: (48, 64), 103: (48, 64), 104: (24, 32), 136: (12, 16), 168: (6, 8),
+            200: (5, 4), 232: (5, 4), 262: (5, 4)}
+    for k, g in want.items():
+        assert (rows[k]["kp_f"], rows[k]["ki_f"]) == g, (k, rows[k]["kp_f"], rows[k]["ki_f"])
+    # the reset values of every register, read at all 16 addresses before the first write
+    reset = {0x0: 0x0000, 0x1: 0x0005, 0x2: 0x0405, 0x3: 0x0420, 0x4: 0x0040, 0x5: 0x1000,
+             0x6: 0x0000, 0x7: 0x0040, 0x8: 0x1000, 0x9: 0x8060, 0xA: 0x0027, 0xB: 0x1010}
+    first = _both([(0, 0, None)])[0]
+    for a in range(16):
+        assert first[f"rdata{a:X}"] == reset.get(a, 0), hex(a)
+
+
+def test_known_fine_thermometer_bits():
+    """fine[31:0] against the register map: fine[i] = 1 for i below the word's integer part
+    (a reversed thermometer, or a count of ones, fails)."""
+    stim = [(0, 0, (0x0, 0x0003)), (0, 0, None), (0, 0, (0x8, 0x0A40)), (0, 0, None),
+            (0, 0, (0x8, 0x1F00)), (0, 0, None), (0, 0, (0x8, 0x0100)), (0, 0, None)]
+    rows = _both(stim)
+    assert rows[2]["word"] == 0x0A40 and rows[2]["fine"] == 0x000003FF     # 10 units
+    assert rows[4]["fine"] == 0x7FFFFFFF                                 # 31 units
+    assert rows[6]["fine"] == 0x00000001                                 # 1 unit: fine[0]
+
+
+def test_known_fc_handshake():
+    """RATIO 0x38 written at cycle 2: fc 0x38 after that edge, fc_req toggles one edge later
+    (cycle 3) and both hold for FC_HOLD = 8 cycles; writes at cycles 5, 6 and 7 (inside the
+    hold) read back at once and the last (0x2B) goes out at cycle 11, fc_req at 12."""
+    stim = [(0, 0, None), (0, 0, None), (0, 0, (0x1, 0x38)), (0, 0, None), (0, 0, None),
+            (0, 0, (0x1, 0x10)), (0, 0, (0x1, 0x22)), (0, 0, (0x1, 0x2B))]
+    stim += [(0, 0, None)] * 24
+    rows = _both(stim)
+    fc = [r["fc"] for r in rows]
+    req = [r["fc_req"] for r in rows]
+    assert fc[:2] == [0x05, 0x05] and req[:3] == [0, 0, 0]
+    assert fc[2:11] == [0x38] * 9 and req[3:12] == [1] * 9
+    assert fc[11:] == [0x2B] * (len(rows) - 11) and req[12:] == [0] * (len(rows) - 12)
+    assert [r["rdata1"] for r in rows[4:8]] == [0x38, 0x10, 0x22, 0x2B]
+    # fc changes only where fc_req does not, and fc_req toggles one edge after each change
+    for k in range(1, len(rows)):
+        if fc[k] != fc[k - 1]:
+            assert req[k] == req[k - 1] and req[k + 1] != req[k], k
+
+
+def test_known_frequency_check():
+    """After the lock of _preset_start_locked (cycle 72): feedback counts of 0 then 2 (an edge
+    moving across the sampling edge) never trip; a missing feedback edge at cycle 150 is a
+    slip count of -1, a second at 160 makes it -2: lock lost and lol set at cycle 162 (two
+    synchroniser edges later).  A ring that stops (no feedback edge from cycle 200) is seen
+    after a window of W = 32 empty edges (cycles 202 to 233) and restarted: PARK at 233."""
+    stim = _preset_start_locked(260)
+    for k in (100, 120, 140):
+        stim[k] = (stim[k][0], 0, None)
+        stim[k + 1] = (stim[k + 1][0], 2, None)
+    for k in (150, 160):
+        stim[k] = (stim[k][0], 0, None)
+    for k in range(200, len(stim)):
+        stim[k] = (1, 0, None)
+    rows = _both(stim)
+    assert all(r["locked"] == 1 and r["lol"] == 0 for r in rows[72:162]), \
+        [(k, r["locked"], r["lol"]) for k, r in enumerate(rows) if 72 <= k < 162 and not r["locked"]][:3]
+    assert rows[162]["locked"] == 0 and rows[162]["lol"] == 1
+    assert [r["state"] for r in rows[231:236]] == [4, 4, 6, 1, 2], [r["state"] for r in rows[228:238]]
+    assert rows[234]["rdata6"] >> 8 & 3 == 1          # STATUS.retries
+    assert all(r["ovf"] == 0 for r in rows)

@@ -27,7 +27,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = [ROOT / "rtl" / f for f in ("pi_filter.sv", "dsm.sv", "lock_detect.sv", "band_search.sv",
+RTL = [ROOT / "rtl" / f for f in ("pi_filter.sv", "dsm.sv", "fb_count.sv", "lock_detect.sv", "band_search.sv",
                                   "sequencer.sv", "regs.sv", "asrota_ctrl.sv")]
 # work files: build/rtl/, or ASROTA_RTL_WORK (the logic bench runs the reset test in its own folder)
 WORK = Path(os.environ.get("ASROTA_RTL_WORK") or ROOT / "build" / "rtl")
@@ -42,15 +42,16 @@ module tb_reset;
     logic clk_ref = 1'b0, rst_n, up = 1'b0, reg_we = 1'b0;
     logic [3:0]  reg_addr = 4'h0;
     logic [15:0] reg_wdata = 16'h0;
-    wire en_dco, div_rstb, dsm, locked, lol, ovf;
+    wire en_dco, div_rstb, dsm, fc_req, locked, lol, ovf;
     wire [6:0] band;
     wire [31:0] fine;
     wire [5:0] fc;
     wire [15:0] reg_rdata;
     int unknown = 0, samples = 0;
+    wire fb = clk_ref;                  // the feedback clock: an edge every reference cycle
 
-    asrota_ctrl dut (.clk_ref, .rst_n, .up, .en_dco, .div_rstb, .band, .fine, .dsm, .fc,
-                     .locked, .lol, .ovf, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
+    asrota_ctrl dut (.clk_ref, .rst_n, .up, .fb, .en_dco, .div_rstb, .band, .fine, .dsm, .fc,
+                     .fc_req, .locked, .lol, .ovf, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
 
     function automatic int count_xz(input logic [127:0] v);
         int n = 0;
@@ -62,7 +63,7 @@ module tb_reset;
         logic [127:0] v;
         int n;
         v = '0;
-        v[50:0] = {en_dco, div_rstb, band, fine, dsm, fc, locked, lol, ovf};
+        v[51:0] = {en_dco, div_rstb, band, fine, dsm, fc, fc_req, locked, lol, ovf};
         n = count_xz(v);
         // reg_rdata at every address (combinational from reg_addr)
         for (int a = 0; a < 16; a++) begin
@@ -105,18 +106,18 @@ endmodule
 # must count it (a check that cannot fail is no check).
 BROKEN_CTRL = r"""
 module asrota_ctrl (
-    input  logic clk_ref, rst_n, up,
+    input  logic clk_ref, rst_n, up, fb,
     output logic en_dco, div_rstb, output logic [6:0] band, output logic [31:0] fine,
-    output logic dsm, output logic [5:0] fc, output logic locked, lol, ovf,
+    output logic dsm, output logic [5:0] fc, output logic fc_req, locked, lol, ovf,
     input  logic [3:0] reg_addr, input logic [15:0] reg_wdata, input logic reg_we,
     output logic [15:0] reg_rdata
 );
     // deliberate test bug: `lol` has no reset
     always_ff @(negedge clk_ref) lol <= lol | (up & reg_we);
-    assign {en_dco, div_rstb, band, fine, dsm, fc, locked, ovf} = '0;
+    assign {en_dco, div_rstb, band, fine, dsm, fc, fc_req, locked, ovf} = '0;
     assign reg_rdata = {reg_wdata[15:4], reg_addr} & 16'h0;
     logic unused;
-    assign unused = rst_n;
+    assign unused = rst_n ^ fb;
 endmodule
 """
 
@@ -537,15 +538,16 @@ module tb_lock;
     logic clk_ref = 1'b0, up = 1'b0, reg_we = 1'b0;
     logic [3:0] reg_addr = 4'h0;
     logic [15:0] reg_wdata = 16'h0;
-    wire en_dco, div_rstb, dsm, locked, lol, ovf;
+    wire en_dco, div_rstb, dsm, fc_req, locked, lol, ovf;
     wire [6:0] band;
     wire [31:0] fine;
     wire [5:0] fc;
     wire [15:0] reg_rdata;
     int cyc = 0, t_lock = -1, t_lol = -1, t_ovf = -1;
+    wire fb = clk_ref;      // the feedback clock: one edge a reference cycle, never a slip
 """ + CHECK_TASK + r"""
-    asrota_ctrl dut (.clk_ref, .rst_n, .up, .en_dco, .div_rstb, .band, .fine, .dsm, .fc,
-                     .locked, .lol, .ovf, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
+    asrota_ctrl dut (.clk_ref, .rst_n, .up, .fb, .en_dco, .div_rstb, .band, .fine, .dsm, .fc,
+                     .fc_req, .locked, .lol, .ovf, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
 
     always #2000 clk_ref = ~clk_ref;
     always @(negedge clk_ref) cyc <= cyc + 1;   // falling edges since time 0
@@ -599,7 +601,7 @@ module tb_lock;
         rst_n = 1'b0;
         #500 rst_n = 1'b1;
         // ---- regs: reset values of every address, field masks, read-only and unused ----
-        want[0] = 16'h0000; want[1] = 16'h0005; want[2] = 16'h2018; want[3] = 16'h0410;
+        want[0] = 16'h0000; want[1] = 16'h0005; want[2] = 16'h0405; want[3] = 16'h0420;
         want[4] = 16'h0040; want[5] = 16'h1000; want[6] = 16'h0000; want[7] = 16'h0040;
         want[8] = 16'h1000; want[9] = 16'h8060; want[10] = 16'h0027; want[11] = 16'h1010;
         for (int a = 12; a < 16; a++) want[a] = 16'h0000;
@@ -632,6 +634,10 @@ module tb_lock;
         rd(4'h7, v); rd(4'h8, v2);
         check("reg_fields_and_unused", ok == 1 && v === 16'h0040 && v2 === 16'h1000 &&
               band === 7'd64, "");
+        // the directed checks below were written for a window of 16 with M = 4 and tracking
+        // gains KP 24, KI 32 (their edge counts and kicks): set them
+        wr(4'h2, 16'h2018);
+        wr(4'h3, 16'h0410);
         // SEARCH.R = 0: no retry of a dead start, so the starts below (the pinned preset start,
         // the all-slow search) end in ovf as without the retry; tb_retry tests the retry
         wr(4'hB, 16'h0010);
@@ -827,18 +833,18 @@ RETRY_TB = r"""
 `timescale 1ps/1ps
 module tb_retry;
     logic rst_n;
-    logic clk_ref = 1'b0, up = 1'b1, reg_we = 1'b0;
+    logic clk_ref = 1'b0, up = 1'b1, reg_we = 1'b0, fb = 1'b0;
     logic [3:0] reg_addr = 4'h6;
     logic [15:0] reg_wdata = 16'h0;
-    wire en_dco, div_rstb, dsm, locked, lol, ovf;
+    wire en_dco, div_rstb, dsm, fc_req, locked, lol, ovf;
     wire [6:0] band;
     wire [31:0] fine;
     wire [5:0] fc;
     wire [15:0] reg_rdata;
     int cyc = 0;
 """ + CHECK_TASK + r"""
-    asrota_ctrl dut (.clk_ref, .rst_n, .up, .en_dco, .div_rstb, .band, .fine, .dsm, .fc,
-                     .locked, .lol, .ovf, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
+    asrota_ctrl dut (.clk_ref, .rst_n, .up, .fb, .en_dco, .div_rstb, .band, .fine, .dsm, .fc,
+                     .fc_req, .locked, .lol, .ovf, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
 
     always #2000 clk_ref = ~clk_ref;
     always @(negedge clk_ref) cyc <= cyc + 1;
@@ -862,17 +868,23 @@ module tb_retry;
         if (dead_left > 0) begin alive = 1'b0; dead_left--; end
         else alive = 1'b1;
     end
-    always @(posedge clk_ref) begin              // the detector's decision
+    // the feedback's rising edges of the coming cycle: one, none where the phase error wraps
+    // past +T_ref/2 (the slow DCO lost a period), two where it wraps past -T_ref/2; none while
+    // the divider is held or the ring parked or dead
+    int nfb = 0;
+    always @(posedge clk_ref) begin              // the detector's decision, then fb's edges
         #1 up = (!en_dco || !alive || !div_rstb) ? 1'b1 : (dt > 0.0);
+        for (int i = 0; i < nfb; i++) begin #100 fb = 1'b1; #100 fb = 1'b0; end
     end
     always @(negedge clk_ref) begin              // the codes of this edge take effect
         #1;
         p = t0 + db * band + df * (ones(fine) + dsm);
-        if (!div_rstb || !en_dco) dt = dt0;
+        if (!div_rstb || !en_dco) begin dt = dt0; nfb = 0; end
         else begin
+            nfb = alive ? 1 : 0;
             dt = dt + 16.0 * p - 4000.0;
-            while (dt > 2000.0) dt = dt - 4000.0;
-            while (dt <= -2000.0) dt = dt + 4000.0;
+            while (dt > 2000.0) begin dt = dt - 4000.0; if (nfb > 0) nfb--; end
+            while (dt <= -2000.0) begin dt = dt + 4000.0; if (alive) nfb++; end
         end
         nlocked += locked;
         if (locked && t_lock < 0) t_lock = cyc;
@@ -919,6 +931,10 @@ module tb_retry;
     initial begin
         rst_n = 1'b0;
         #500 rst_n = 1'b1;
+        // the counts below were written for the tracking gains KP 24, KI 32 and a lock window
+        // of 16 with M = 4 (the pin after a lock within 300 edges): set them
+        wr(4'h2, 16'h2018);
+        wr(4'h3, 16'h0410);
         // ---- search start, the ring dead at the first start: one retry, then lock ----
         start(16'h0001, 1);
         run(1500);
@@ -998,6 +1014,25 @@ module tb_retry;
         #1 v = reg_rdata;
         check("preset_pin_slow_end_no_retry", ovf === 1'b1 && starts == 1 && n_park == 0 &&
               v[9:8] == 2'd0, $sformatf("starts %0d", starts));
+        // ---- a ring that stops while locked, a retry left (R = 1, none used): the slip
+        //      drops the lock at once (lol), the empty window restarts it, it locks again ----
+        t0 = 250.0 - 47 * 0.45 - 17.5 * 0.02;
+        start(16'h000D, 0);
+        wr(4'h6, 16'h0002);                      // lol of the earlier cases cleared
+        run(600);
+        check("stop_while_locked_setup", locked === 1'b1 && lol === 1'b0 && starts == 1,
+              $sformatf("locked %b lol %b ovf %b starts %0d state %0d band %0d", locked, lol, ovf, starts, dut.state, band));
+        starts = 0; n_park = 0; t_lock = -1;
+        c0 = cyc;
+        alive = 1'b0;
+        run(3);
+        nlocked = 0;
+        run(997);
+        #1 v = reg_rdata;
+        check("stop_while_locked_restarted", lol === 1'b1 && n_park == 1 && starts == 1 &&
+              v[9:8] == 2'd1 && locked === 1'b1 && ovf === 1'b0 && t_lock > c0,
+              $sformatf("lol %b parks %0d starts %0d retries %0d locked %b ovf %b", lol, n_park,
+                        starts, v[9:8], locked, ovf));
         $display("checks = %0d", checks);
         $display("fails = %0d", fails);
         $finish;
@@ -1109,7 +1144,7 @@ def test_regs_sequencer_lock_gear_ovf():
 
 def test_retry_of_a_dead_start():
     checks, fails, out = directed("tb_retry")
-    assert checks == 11, out
+    assert checks == 13, out
     assert fails == 0, _fails(out)
 
 
@@ -1161,7 +1196,7 @@ def test_cosim_smoke():
     proc = subprocess.run([sys.executable, str(ROOT / "benches" / "cosim" / "smoke.py")],
                           capture_output=True, text=True)
     assert proc.returncode == 0, proc.stdout + proc.stderr
-    assert "smoke: 18 of 18 checks pass" in proc.stdout, proc.stdout
+    assert "smoke: 21 of 21 checks pass" in proc.stdout, proc.stdout
 
 
 def main(argv: list[str]) -> int:

@@ -64,6 +64,7 @@ int main(int argc, char **argv)
     top.clk_ref = 1;
     top.rst_n = 0;
     top.up = 0;
+    top.fb = 0;
     top.reg_we = 0;
     top.reg_addr = 0;
     top.reg_wdata = 0;
@@ -83,6 +84,7 @@ int main(int argc, char **argv)
     double period = T0, next_edge = 0.0;
     long n_since_rel = 0;                  // DCO rising edges since the divider's release
     std::vector<double> fb_rise;           // fb rising edges
+    size_t fb_seen = 0;                    // of them, given to the logic's fb input
     std::vector<double> tail;              // DCO rising edges in the last 16 reference cycles
     const double t_tail = (cycles - 16) * TREF;
 
@@ -125,6 +127,14 @@ int main(int argc, char **argv)
             ++wi;
         } else {
             top.reg_we = 0;
+        }
+        // the feedback clock: one pulse on fb for each fb rising edge since the last falling
+        // edge (the logic's frequency check counts them)
+        for (; fb_seen < fb_rise.size(); ++fb_seen) {
+            top.fb = 1;
+            top.eval();
+            top.fb = 0;
+            top.eval();
         }
         top.clk_ref = 0;
         top.eval();

@@ -35,7 +35,7 @@ from asrota_bench import loop_measure, measure  # noqa: E402
 
 BUILD = ROOT / "build" / "behav"
 EXE = BUILD / "obj" / "behav_loop"
-RTL = [ROOT / "rtl" / f for f in ("pi_filter.sv", "dsm.sv", "lock_detect.sv", "band_search.sv",
+RTL = [ROOT / "rtl" / f for f in ("pi_filter.sv", "dsm.sv", "fb_count.sv", "lock_detect.sv", "band_search.sv",
                                   "sequencer.sv", "regs.sv", "asrota_ctrl.sv")]
 HARNESS = ROOT / "benches" / "behav" / "behav_loop.cpp"
 

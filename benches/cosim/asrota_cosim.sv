@@ -2,28 +2,31 @@
 // Never part of the IP: it exists so that a transistor bench can run the real logic.
 //
 // d_cosim with a Verilator model lists the top's ports in the order of Verilator's class
-// header, not of this port list, so the wrapper has one input vector and, on the ngspice
-// side, one output vector of 51 nodes.  d_cosim maps a vector MSB first: the first node of
-// the instance's input list drives din[2], the first node of its output list carries
-// dout[50].
-// On the Verilog side the 51 bits are two ports, dout_a = dout[50:25] (26 bits) and
-// dout_b = dout[24:0] (25 bits): ngspice's Verilator shim tests output bits with `1 << i`
+// header, not of this port list, so the wrapper has one input vector of 4 nodes and, on the
+// ngspice side, one output vector of 52 nodes.  d_cosim maps a vector MSB first: the first
+// node of the instance's input list drives din[3], the first node of its output list carries
+// dout[51].
+// On the Verilog side the 52 bits are two ports, dout_a = dout[51:26] (26 bits) and
+// dout_b = dout[25:0] (26 bits): ngspice's Verilator shim tests output bits with `1 << i`
 // (an int), which is wrong for bits 32 and up of a 64-bit port.  d_cosim numbers the output
 // nodes across the ports in the order of the shim's outputs.h; build.sh checks that it is
-// dout_a then dout_b, so the 51 nodes follow dout[50] .. dout[0] as listed here.
+// dout_a then dout_b, so the 52 nodes follow dout[51] .. dout[0] as listed here.
 //
-//   din[2] = rst_n, din[1] = up, din[0] = clk_ref          -> nodes [rst_n up clk_ref]
-//   dout[50]    en_dco
-//   dout[49]    div_rstb
-//   dout[48:42] band[6:0]    (band6 first)
-//   dout[41:10] fine[31:0]   (fine31 first)
-//   dout[9]     dsm
-//   dout[8:3]   fc[5:0]      (fc5 first)
+//   din[3] = rst_n, din[2] = fb, din[1] = up, din[0] = clk_ref
+//                                              -> nodes [rst_n fb up clk_ref]
+//   dout[51]    en_dco
+//   dout[50]    div_rstb
+//   dout[49:43] band[6:0]    (band6 first)
+//   dout[42:11] fine[31:0]   (fine31 first)
+//   dout[10]    dsm
+//   dout[9:4]   fc[5:0]      (fc5 first)
+//   dout[3]     fc_req
 //   dout[2]     locked
 //   dout[1]     lol
 //   dout[0]     ovf
 // so the output node list is, in order:
-//   en_dco div_rstb band6 .. band0 fine31 .. fine0 dsm fc5 .. fc0 locked lol ovf (51 nodes)
+//   en_dco div_rstb band6 .. band0 fine31 .. fine0 dsm fc5 .. fc0 fc_req locked lol ovf
+//   (52 nodes)
 //
 // Register writes: at start the wrapper reads `cosim_regs.hex` from ngspice's current
 // folder through a DPI-C function (cosim_regs.cpp: the format and why not $readmemh).  One
@@ -35,24 +38,24 @@
 // order, one a cycle, each at the first cycle >= its own (lines with equal cycles go on
 // consecutive cycles).  At most 64 lines; no file, no writes.
 module asrota_cosim (
-    input  logic [2:0]  din,
-    output logic [25:0] dout_a,    // dout[50:25]
-    output logic [24:0] dout_b     // dout[24:0]
+    input  logic [3:0]  din,
+    output logic [25:0] dout_a,    // dout[51:26]
+    output logic [25:0] dout_b     // dout[25:0]
 );
     localparam int NW = 64;
 
-    logic        clk_ref, rst_n, up;
-    logic        en_dco, div_rstb, dsm, locked, lol, ovf;
+    logic        clk_ref, rst_n, up, fb;
+    logic        en_dco, div_rstb, dsm, fc_req, locked, lol, ovf;
     logic [6:0]  band;
     logic [31:0] fine;
     logic [5:0]  fc;
     logic [15:0] reg_rdata;
 
-    assign {rst_n, up, clk_ref} = din;
-    logic [50:0] dout;
-    assign dout   = {en_dco, div_rstb, band, fine, dsm, fc, locked, lol, ovf};
-    assign dout_a = dout[50:25];
-    assign dout_b = dout[24:0];
+    assign {rst_n, fb, up, clk_ref} = din;
+    logic [51:0] dout;
+    assign dout   = {en_dco, div_rstb, band, fine, dsm, fc, fc_req, locked, lol, ovf};
+    assign dout_a = dout[51:26];
+    assign dout_b = dout[25:0];
 
     // ---- register writes from cosim_regs.hex ----
     logic [39:0] tbl [NW];
@@ -86,7 +89,7 @@ module asrota_cosim (
     end
 
     asrota_ctrl u_ctrl (
-        .clk_ref, .rst_n, .up, .en_dco, .div_rstb, .band, .fine, .dsm, .fc,
+        .clk_ref, .rst_n, .up, .fb, .en_dco, .div_rstb, .band, .fine, .dsm, .fc, .fc_req,
         .locked, .lol, .ovf,
         .reg_addr(cur[19:16]), .reg_wdata(cur[15:0]), .reg_we, .reg_rdata
     );

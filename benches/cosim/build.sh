@@ -12,7 +12,7 @@ WORK=$OUT/work
 rm -rf "$WORK"
 mkdir -p "$WORK"
 cd "$WORK"
-SRC=("$ROOT/benches/cosim/asrota_cosim.sv" "$ROOT/benches/cosim/cosim_regs.cpp" "$ROOT/rtl/pi_filter.sv" "$ROOT/rtl/dsm.sv"
+SRC=("$ROOT/benches/cosim/asrota_cosim.sv" "$ROOT/benches/cosim/cosim_regs.cpp" "$ROOT/rtl/pi_filter.sv" "$ROOT/rtl/dsm.sv" "$ROOT/rtl/fb_count.sv"
      "$ROOT/rtl/lock_detect.sv" "$ROOT/rtl/band_search.sv" "$ROOT/rtl/sequencer.sv" "$ROOT/rtl/regs.sv"
      "$ROOT/rtl/asrota_ctrl.sv")
 # The top is found by Verilator itself (asrota_cosim is the only module not instantiated):
@@ -23,8 +23,8 @@ for f in verilator_shim.o cosim_regs.o verilated.o verilated_threads.o Vlng__ALL
 done
 # The node order on the ngspice side is the order of these lines: check it.
 # (the size field is the Verilator macro's suffix: 8 for din, empty for a 32-bit port)
-expect_in='din,2,0'
-expect_out=$'dout_a,25,0\ndout_b,24,0'
+expect_in='din,3,0'
+expect_out=$'dout_a,25,0\ndout_b,25,0'
 got_in=$(sed -n 's/^VL_DATA([0-9]*,\(.*\))$/\1/p' _obj_dir/inputs.h)
 got_out=$(sed -n 's/^VL_DATA([0-9]*,\(.*\))$/\1/p' _obj_dir/outputs.h)
 [ "$got_in" = "$expect_in" ] || { echo "cosim build: unexpected inputs.h: $got_in"; exit 1; }

@@ -16,7 +16,8 @@ checks what the start-up sequencer and the filter must do:
     up = 1, 42 to 198 ns: 2 units (word 6.0 less the kick); 50 more with up = 0: 22 units
   * the thermometer's ones sit at the bottom (fine1 set and fine2 clear at 2 units, fine21
     and fine22 at 22: both sides of the wrapper's two output ports);
-  * band is the preset (64); fc is 0x05 until the register write at cycle 60, then 0x38;
+  * band is the preset (64); fc is 0x05 until the register write at cycle 60, then 0x38:
+    fc changes at that write's edge (254 ns) and fc_req rises one edge later (258 ns), once;
   * locked stays 0 while up never changes and rises once up toggles every cycle;
     lol and ovf stay 0.
 Exit status non-zero on any miss.  Usage: python3 benches/cosim/smoke.py
@@ -36,11 +37,12 @@ RUN = ROOT / "build" / "cosim" / "smoke"
 VDD = 0.7
 # cycle[15:0] addr[7:0] data[15:0]: enable with the preset start at cycle 0, acquisition gains
 # KP = KI = 64 and gain scheduling off at cycles 1 and 2 (before the loop closes at cycle 6),
-# ratio 24 (fc 0x38) at cycle 60
-REGS = "// cycle addr data\n0000000005\n0000094040\n00000A0100\n003C010038\n"
+# the lock window of 16 with M = 4 at cycle 3, ratio 24 (fc 0x38) at cycle 60
+REGS = "// cycle addr data\n0000000005\n0000094040\n00000A0100\n0003030410\n003C010038\n"
 
 NAMES = ["t_en", "t_rstb", "t_rstb_low", "t_rstb2", "fine_0", "fine_40", "fine_43", "fine_199", "fine_399", "f1_199", "f2_199", "f21_399", "f22_399", "band_100",
-         "fc_200", "fc_300", "locked_399", "t_lock", "lol_max", "ovf_max"]
+         "fc_200", "fc_300", "t_fc5", "t_req", "req_max", "locked_399", "t_lock", "lol_max",
+         "ovf_max"]
 
 
 def main() -> int:
@@ -75,6 +77,9 @@ def main() -> int:
         ("band = 64 (preset)", abs(m["band_100"] - 64) < 0.01),
         ("fc = 0x05 before the write", abs(m["fc_200"] - 5) < 0.01),
         ("fc = 0x38 after the write", abs(m["fc_300"] - 0x38) < 0.01),
+        ("fc changes at the write's edge, 254 ns", abs(m["t_fc5"] - 254.0e-9) < 0.1e-9),
+        ("fc_req rises one edge later, 258 ns", abs(m["t_req"] - 258.0e-9) < 0.1e-9),
+        ("fc_req high after it", m["req_max"] > VDD / 2),
         ("not locked while up is constant", m["locked_399"] < VDD / 2),
         ("locked once up toggles", 420e-9 < m["t_lock"] < 600e-9),
         ("lol stays 0", m["lol_max"] < VDD / 2),
