@@ -11,8 +11,10 @@ Cases (benches/logic/logic_loop.py; fixed seeds):
             0, 64 and 127 and reference phase 0, 1.3 and 2.6 ns (9 a corner, 3.6 us each)
   offrange  the typical table shifted so that its range misses 4.0 GHz above, and again
             below (4 us each)
-  unlock    the typical table, locked, then a period step of 3 % (far beyond the fine range)
-            at 3.2 us (5.6 us)
+  unlock    the typical table, locked, then a frequency step of the DCO at 3.2 us (4.4 us
+            each): 3, 8 and 20 %, up and down (3 % is about 1.4 times the fine range's share
+            of the period at the typical corner, beyond the loop's reach); and a wrong band: a
+            preset start at band 0 (some 20 % fast), 1.6 us
   deadstart the typical table, band search from enable with the ring latched at its first
             start (no feedback edge) and alive from the second (4.8 us): the logic's retry
             must start it again and lock; outside the figures, a `note:` line gives its
@@ -21,7 +23,10 @@ Figures (model and logic: the RTL around the model; no transistor and no layout 
   lock_us         the worst lock time over the lock cases (enable to the cycle from which the
                   lock flag stays up and the detector's error stays within +-20 ps), in us
   offrange_flag   1 when ovf rises and lock is never claimed in both off-range cases
-  unlock_flag     1 when lol rises after the step in the unlock case
+  unlock_flag     1 when lol rises in every unlock case (the worst case): after the step, the
+                  loop locked with lol low before it; in the wrong band, with lock never
+                  claimed; a `note:` line a case gives the cycles from the step (or enable)
+                  to lol, and the worst
   reset_unknown   unknown or floating output bits after reset in Icarus (tests/test_rtl.py)
 Prints only figures and `note:` lines; the cocotb and Icarus logs go to $SIGNOFF_DIR (or
 build/logic/ outside signoff).  Exits non-zero when a simulation fails.
@@ -141,6 +146,18 @@ def main(argv=None) -> int:
                 spice.note(f"{corner}: lock {', '.join('never' if x is None else f'{x:.3f}' for x in t)} us; band {bands}")
             figs["offrange_flag"] = logic_loop.offrange_flag(results)
             figs["unlock_flag"] = logic_loop.unlock_flag(results)
+            worst_lol = None
+            for r in (r for r in results if r["kind"] == "unlock"):
+                ok, dk = logic_loop.unlock_case(r)
+                since = "the step" if r["step"] is not None else "enable"
+                spice.note(f"{r['name']}: {'lol' if ok else 'MISS'}, lol "
+                           f"{'never' if dk is None else f'{dk} cycles after {since}'}, locked "
+                           f"{max(r['locked'])} at most, ovf {max(r['ovf'])}")
+                if r["step"] is not None and dk is not None:
+                    worst_lol = dk if worst_lol is None else max(worst_lol, dk)
+            if worst_lol is not None:
+                spice.note(f"worst step to lol: {worst_lol} cycles "
+                           f"({worst_lol * 4e-3:.3f} us)")
             for r in (r for r in results if r["kind"] == "deadstart"):
                 en = r["en_dco"]
                 starts = sum(1 for a, b in zip([0] + en, en) if b and not a)

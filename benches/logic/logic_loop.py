@@ -16,6 +16,9 @@ t_f = t_r + T_ref/2:
   detector  dt = t_fb - t_r for the feedback rising edge nearest t_r within half a reference
             period, up = model.detector.decide(p, dt, rng, prev); with no such edge, up is fb's
             level (1 while low, 0 while high).
+  feedback  fb_times: fb's rising edges in (t_f(k-1), t_f(k)], each high for n_div/2 DCO
+            periods (fb_high_s); the cocotb bench drives the RTL's fb input with them as a
+            clock, at these times against the logic's falling edge.
 The RTL (cocotb, benches/logic/logic_cases.py) takes up at t_f and gives the codes.
 
 Figures (benches/logic.py prints them):
@@ -23,8 +26,10 @@ Figures (benches/logic.py prints them):
                  CTRL.enable to the first edge from which `locked` stays 1 and the detector's
                  input time error stays within +-20 ps to the run's end
   offrange_flag  1 when in both off-range cases ovf rises and `locked` is never 1, else 0
-  unlock_flag    1 when, in the unlock case, the loop was locked before the frequency step,
-                 lol was 0 before it and lol rises after it, else 0
+  unlock_flag    1 when every unlock case passes (the worst case): a frequency step case
+                 (3, 8 and 20 %, up and down, after lock) when the loop was locked before the
+                 step, lol was 0 before it and lol rises after it; the wrong-band case (a
+                 preset start far off frequency) when lol rises and `locked` is never 1
 """
 from __future__ import annotations
 
@@ -37,17 +42,23 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[2]
 
-# register map (docs/register_map.md)
-A_CTRL, A_BAND = 0x0, 0x4
-CTRL_ENABLE = 0x0001                 # enable, band search (no preset)
+from model import register_map as rm  # noqa: E402  (the one register-map table)
+
+A_CTRL, A_BAND, A_FINE = rm.A_CTRL, rm.A_BAND, rm.A_FINE
+CTRL_ENABLE = rm.CTRL_ENABLE         # enable, band search (no preset)
+CTRL_PRESET = rm.CTRL_PRESET
 
 T_TARGET = 250e-12                   # 4.0 GHz
 LOCK_CYCLES = 900                    # a lock case: 3.6 us
 OFFRANGE_CYCLES = 1000               # an off-range case: 4 us
-UNLOCK_CYCLES = 1400                 # the unlock case, with the step at UNLOCK_STEP_CYCLE
+UNLOCK_CYCLES = 1100                 # an unlock step case, with the step at UNLOCK_STEP_CYCLE
 UNLOCK_STEP_CYCLE = 800
-UNLOCK_STEP = 0.03                   # the period step: 3 % of the period, some 30 times the fine
-                                     # range's share of it at the typical corner
+UNLOCK_STEPS = (0.03, -0.03, 0.08, -0.08, 0.20, -0.20)
+                                     # frequency steps of the DCO after lock (+: faster): the
+                                     # period times 1 / (1 + step); 3 % is about 1.4 times the
+                                     # fine range's share of the period at the typical corner
+WRONGBAND_CYCLES = 400               # the wrong-band case: a preset start at band WRONG_BAND
+WRONG_BAND = 0                       # (the fastest: some 20 % above 4.0 GHz at tt)
 OFFRANGE_MARGIN = 0.05               # the off-range tables miss 4.0 GHz by 5 % of the period
 BAND_PRESETS = (0, 64, 127)          # BAND preset before enable (both ends and the middle)
 REF_PHASES = (0.0, 1.3e-9, 2.6e-9)   # reference phase at the start (model.loop's ref_phase_s)
@@ -128,11 +139,26 @@ def cases(tables: dict) -> list[dict]:
                     "writes": [[0, A_BAND, 64], [ENABLE_CYCLE, A_CTRL, CTRL_ENABLE]],
                     "step": None})
         seed += 1
-    out.append({"name": "unlock", "kind": "unlock", "params": base.to_dict(),
-                "cycles": UNLOCK_CYCLES, "seed": seed, "ref_phase_s": REF_PHASES[2],
-                "writes": [[0, A_BAND, 64], [ENABLE_CYCLE, A_CTRL, CTRL_ENABLE]],
-                "step": [UNLOCK_STEP_CYCLE, UNLOCK_STEP * T_TARGET]})
+    for f in UNLOCK_STEPS:
+        out.append({"name": f"unlock_{'up' if f > 0 else 'down'}{abs(f) * 100:.0f}",
+                    "kind": "unlock", "params": base.to_dict(), "cycles": UNLOCK_CYCLES,
+                    "seed": seed, "ref_phase_s": REF_PHASES[2],
+                    "writes": [[0, A_BAND, 64], [ENABLE_CYCLE, A_CTRL, CTRL_ENABLE]],
+                    "step": [UNLOCK_STEP_CYCLE, step_offset_s(f)]})
+        seed += 1
+    out.append({"name": "unlock_wrongband", "kind": "unlock", "params": base.to_dict(),
+                "cycles": WRONGBAND_CYCLES, "seed": seed, "ref_phase_s": REF_PHASES[2],
+                "writes": [[0, A_BAND, WRONG_BAND], [1, A_FINE, 0x1000],
+                           [ENABLE_CYCLE + 1, A_CTRL, CTRL_ENABLE | CTRL_PRESET]],
+                "step": None})
     return out
+
+
+def step_offset_s(f: float) -> float:
+    """The period offset of a frequency step f (+: faster) at 4.0 GHz: T / (1 + f) - T."""
+    if not -0.5 < f < 1.0:
+        raise CaseError(f"frequency step {f!r} out of range")
+    return T_TARGET / (1.0 + f) - T_TARGET
 
 
 def deadstart_cases(tables: dict) -> list[dict]:
@@ -169,6 +195,8 @@ class Plant:
     t_f: float = 0.0
     dead_starts: int = 0                 # starts of the ring that latch (no edge)
     latched: bool = False
+    fb_pending: list = field(default_factory=list)   # fb rises not yet given to the logic
+    fb_times: list = field(default_factory=list)     # fb rises of this cycle, up to t_f
 
     def __post_init__(self):
         kids = np.random.default_rng(self.seed).spawn(3)
@@ -197,6 +225,7 @@ class Plant:
                     self.count += 1
                     if divider.is_rise(self.count, p.n_div):
                         self.rises.append(self.next_edge + p.div_delay_s)
+                        self.fb_pending.append(self.next_edge + p.div_delay_s)
                 w = p.dco_sigma_period_s * float(self.g_dco.standard_normal())
                 self.next_edge += self.period + w
         best = None
@@ -213,7 +242,14 @@ class Plant:
             if self.released and self.rises and self.rises[-1] <= t_r:
                 up = 0 if (t_r - self.rises[-1]) < p.n_div // 2 * self.period else 1
         self.prev_up = up
+        self.fb_times = [t for t in self.fb_pending if t <= t_f]
+        self.fb_pending = [t for t in self.fb_pending if t > t_f]
         return up
+
+    @property
+    def fb_high_s(self) -> float:
+        """How long fb stays high after a rise: n_div / 2 DCO periods."""
+        return self.p.n_div // 2 * (self.period or self.p.t_out_s)
 
     def falling(self, en_dco: int, div_rstb: int, band: int, units: int, dsm: int) -> None:
         """The codes the logic gave at this cycle's falling edge take effect."""
@@ -226,6 +262,7 @@ class Plant:
         if not div_rstb:
             self.released, self.count = False, 0
             self.rises.clear()
+            self.fb_pending.clear()
         elif not self.released:
             self.released, self.count = True, 0
         if en_dco and not self.running:
@@ -296,14 +333,29 @@ def offrange_flag(results: list[dict]) -> int:
     return int(all(max(r["ovf"]) == 1 and max(r["locked"]) == 0 for r in off))
 
 
-def unlock_flag(results: list[dict]) -> int:
-    """1 when the unlock case was locked with lol low before its step and lol rose after."""
-    un = [r for r in results if r["kind"] == "unlock"]
-    if len(un) != 1:
-        raise CaseError(f"{len(un)} unlock cases in the results, not 1")
-    r = un[0]
+def unlock_case(r: dict) -> tuple[bool, int | None]:
+    """(passed, cycles from the step, or from enable for the wrong band, to lol's rise; None
+    when lol never rose).  A step case passes when it was locked with lol low before its step
+    and lol rose after; the wrong-band case (no step) when lol rose and `locked` never did."""
+    lol = list(r["lol"])
+    rise = next((k for k in range(len(lol)) if lol[k] == 1), None)
+    if r["step"] is None:
+        k0 = int(r["enable_cycle"])
+        ok = rise is not None and max(r["locked"]) == 0
+        return ok, None if rise is None else rise - k0
     k = int(r["step"][0])
+    if not 0 < k < len(lol):
+        raise CaseError(f"case {r['name']}: step at cycle {k} outside its {len(lol)} cycles")
     before_locked = r["locked"][k - 1] == 1
-    before_lol = max(r["lol"][:k]) if k > 0 else 0
-    after_lol = max(r["lol"][k:])
-    return int(before_locked and before_lol == 0 and after_lol == 1)
+    ok = before_locked and max(lol[:k]) == 0 and max(lol[k:]) == 1
+    return ok, None if rise is None or rise < k else rise - k
+
+
+def unlock_flag(results: list[dict]) -> int:
+    """1 when every unlock case passes (unlock_case): the worst case decides.  There must be
+    one case for each of UNLOCK_STEPS and the wrong-band case."""
+    un = [r for r in results if r["kind"] == "unlock"]
+    if len(un) != len(UNLOCK_STEPS) + 1 or sum(r["step"] is None for r in un) != 1:
+        raise CaseError(f"{len(un)} unlock cases in the results, not {len(UNLOCK_STEPS)} steps "
+                        "and the wrong band")
+    return int(all(unlock_case(r)[0] for r in un))

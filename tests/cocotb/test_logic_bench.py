@@ -86,17 +86,78 @@ def test_offrange_flag():
         ll.offrange_flag([good])
 
 
-def test_unlock_flag():
+def _unlock_set(bad=None):
+    """The unlock cases as the bench makes them (six steps at cycle 6, the wrong band), each
+    passing; `bad` names one case made to miss."""
+    out = []
+    for f in ll.UNLOCK_STEPS:
+        name = f"unlock_{f}"
+        lol = [0] * 7 + [1] * 3 if name != bad else [0] * 10
+        out.append(result("unlock", [0] * 3 + [1] * 7, lol=lol, step=[6, ll.step_offset_s(f)],
+                          name=name))
+    wl = [0] * 8 + [1] * 2 if bad != "wrong" else [0] * 10
+    wlocked = [0] * 10 if bad != "wrong_locked" else [0] * 5 + [1] + [0] * 4
+    out.append(result("unlock", wlocked, lol=wl, step=None, name="wrong"))
+    return out
+
+
+def test_unlock_case_and_flag():
     locked = [0] * 3 + [1] * 7
     ok = result("unlock", locked, lol=[0] * 7 + [1] * 3, step=[6, 1e-12])
-    assert ll.unlock_flag([ok]) == 1
+    assert ll.unlock_case(ok) == (True, 1)
     early = result("unlock", locked, lol=[0] * 4 + [1] * 6, step=[6, 1e-12])   # lol before
     never = result("unlock", locked, step=[6, 1e-12])
     unlocked = result("unlock", [0] * 10, lol=[0] * 7 + [1] * 3, step=[6, 1e-12])
-    assert ll.unlock_flag([early]) == 0 and ll.unlock_flag([never]) == 0
-    assert ll.unlock_flag([unlocked]) == 0
+    assert ll.unlock_case(early)[0] is False and ll.unlock_case(never) == (False, None)
+    assert ll.unlock_case(unlocked)[0] is False
+    wrong = result("unlock", [0] * 10, lol=[0] * 8 + [1] * 2, step=None, enable=1)
+    assert ll.unlock_case(wrong) == (True, 7)
+    assert ll.unlock_flag(_unlock_set()) == 1
+    # one miss anywhere (first, last, the wrong band, a lock claimed in it) gives 0
+    for bad in (f"unlock_{ll.UNLOCK_STEPS[0]}", f"unlock_{ll.UNLOCK_STEPS[-1]}", "wrong",
+                "wrong_locked"):
+        cs = _unlock_set(bad)
+        assert ll.unlock_flag(cs) == 0 and ll.unlock_flag(cs[::-1]) == 0, bad
     with pytest.raises(ll.CaseError):
-        ll.unlock_flag([ok, ok])
+        ll.unlock_flag(_unlock_set()[:-1])                 # the wrong band missing
+    with pytest.raises(ll.CaseError):
+        ll.unlock_flag(_unlock_set() + [ok])
+    with pytest.raises(ll.CaseError):
+        ll.unlock_case(result("unlock", locked, step=[20, 1e-12]))   # step outside the run
+
+
+def test_step_offsets():
+    # a frequency step f: the period times 1 / (1 + f)
+    assert ll.step_offset_s(0.25) == pytest.approx(-50e-12)
+    assert ll.step_offset_s(-0.20) == pytest.approx(62.5e-12)
+    assert sorted(ll.UNLOCK_STEPS) == [-0.20, -0.08, -0.03, 0.03, 0.08, 0.20]
+    with pytest.raises(ll.CaseError):
+        ll.step_offset_s(-0.6)
+
+
+def test_plant_feedback_edges():
+    """One feedback rise a cycle at the locked period; a period 3 % long loses a rise once in
+    about 1 / (16 x 0.03 x 250 / 250) = 33 cycles (none in that cycle), 3 % short gains one
+    (two in a cycle); each rise lies in the cycle (t_f(k-1), t_f(k)]."""
+    from model import dco
+    p = table()
+    for fine, step, want0, want2 in ((17, None, 0, 0), (17, (0, 0.03 * T), 1, 0),
+                                     (17, (0, -0.03 * T), 0, 1)):
+        plant = ll.Plant(p, seed=1, step=step)
+        plant.rising()
+        plant.falling(0, 1, 47, fine, 0)          # divider released, ring parked
+        counts, t_prev = [], plant.t_f
+        for k in range(80):
+            plant.rising()
+            assert all(t_prev < t <= plant.t_f for t in plant.fb_times)
+            t_prev = plant.t_f
+            counts.append(len(plant.fb_times))
+            plant.falling(1, 1, 47, fine, 0)
+        tail = counts[5:]
+        assert tail.count(0) in ((1, 2) if want0 else (0,)), (step, counts)
+        assert tail.count(2) in ((1, 2) if want2 else (0,)), (step, counts)
+        assert set(tail) <= {0, 1, 2}
+    assert dco.period_s(p, 47, 17) == pytest.approx(T, abs=1e-15)
 
 
 def test_tables_and_cases(tmp_path):
@@ -121,7 +182,7 @@ def test_tables_and_cases(tmp_path):
     assert ll.load_table(good).t0_s == pytest.approx(p.t0_s)
     cs = ll.cases({"tt_0p70_25c": p, "ss_0p665_100c": p})
     kinds = [c["kind"] for c in cs]
-    assert kinds.count("lock") == 18 and kinds.count("offrange") == 2 and kinds.count("unlock") == 1
+    assert kinds.count("lock") == 18 and kinds.count("offrange") == 2 and kinds.count("unlock") == 7
     assert len({c["seed"] for c in cs}) == len(cs)
     with pytest.raises(ll.CaseError):
         ll.cases({})
