@@ -10,4 +10,5 @@ loop        the loop stepped one reference cycle at a time around the logic's tw
 figures     the model's figures: lock_us, bandwidth_mhz, jitter_rms_ps, settle_ns
 plots       docs/plots/phase_noise.png and docs/plots/model_lock.png
 logic_twin  the logic's Python twin (AsrotaLogic), written with the RTL
+register_map  the logic's register map: the one table the model, benches and tests read
 """

@@ -20,13 +20,14 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from . import detector, linear, loop, noise
+from . import register_map as rm
 from .dco import lock_code
 from .params import BlockParams
 
-# register map (docs/register_map.md)
-A_CTRL, A_GAIN, A_LOCKWIN, A_BAND, A_FINE = 0x0, 0x2, 0x3, 0x4, 0x5
-CTRL_ENABLE = 0x1                # CTRL.enable: start, with the band search
-CTRL_PRESET = 0x4                # CTRL.preset: start at the BAND and FINE presets, no search
+# register map (docs/register_map.md; the one table, model/register_map.py)
+A_CTRL, A_GAIN, A_LOCKWIN, A_BAND, A_FINE = rm.A_CTRL, rm.A_GAIN, rm.A_LOCKWIN, rm.A_BAND, rm.A_FINE
+CTRL_ENABLE = rm.CTRL_ENABLE     # CTRL.enable: start, with the band search
+CTRL_PRESET = rm.CTRL_PRESET     # CTRL.preset: start at the BAND and FINE presets, no search
 
 LOCK_BANDS = (0, 64, 127)                         # band presets: both ends and the middle
 LOCK_PHASES_S = (0.0, 1.0e-9, 2.0e-9, 3.0e-9)     # reference phases at the start

@@ -1166,26 +1166,114 @@ def test_register_map_ratio_table():
         assert ratio * 8 == nsync * (8 * n23 - nsw * nstep)
 
 
-def test_register_map_lists_the_rtl_fields():
-    """Every address of rtl/regs.sv is in docs/register_map.md's table, with its reset value,
-    and the table lists no address the RTL lacks."""
-    rtl = (ROOT / "rtl" / "regs.sv").read_text()
-    addrs = {int(a, 16): n for n, a in re.findall(r"A_(\w+)\s*=\s*4'h([0-9A-F])", rtl)}
+def _register_map():
+    sys.path.insert(0, str(ROOT))
+    from model import register_map
+    return register_map
+
+
+def _doc_fields():
+    """docs/register_map.md's register table: {addr: (name, {field: (lsb, width, reset)})}."""
     doc = (ROOT / "docs" / "register_map.md").read_text()
-    rows = re.findall(r"^\| 0x([0-9A-F]) \| (\w+) \|", doc, re.M)
-    assert {int(a, 16): n for a, n in rows} == addrs
-    header = rtl.split("module regs")[0]
-    resets = {}
-    for block in re.split(r"^//\s+(?=0x[0-9A-F] )", header, flags=re.M)[1:]:
-        m = re.match(r"0x[0-9A-F] (\w+)", block)
-        r = re.search(r"reset (0x[0-9A-F]{4})", block)
-        if m and r:
-            resets[m.group(1)] = r.group(1)
-    assert len(resets) == 9, resets
+    regs, cur = {}, None
+    for line in doc.splitlines():
+        m = re.match(r"^\| (0x[0-9A-F])? ?\| (\w+)? ?\| [^|]*\| \[(\d+)(?::(\d+))?\] (\w+)[^|]*\| "
+                     r"(0x[0-9A-Fa-f]+|\d+)\b[^|]*\|", line)
+        if not m:
+            continue
+        addr, name, hi, lo, field, reset = m.groups()
+        if addr:
+            cur = int(addr, 16)
+            regs[cur] = (name, {})
+        elif cur is None:
+            raise AssertionError(f"a field row before any register: {line}")
+        hi = int(hi)
+        lo = hi if lo is None else int(lo)
+        regs[cur][1][field] = (lo, hi - lo + 1, int(reset, 0))
+    return regs, doc
+
+
+def test_register_map_document_is_the_table():
+    """Every register and field of model/register_map.py is in docs/register_map.md's table
+    with its bits and reset value, the table lists nothing else, and the reset table gives
+    each register's reset value."""
+    rm = _register_map()
+    regs, doc = _doc_fields()
+    want = {r.addr: (r.name, {f.name: (f.lsb, f.width, f.reset) for f in r.fields})
+            for r in rm.REGISTERS}
+    assert regs == want
     table = dict(re.findall(r"^\| (\w+) \| (0x[0-9A-F]{4}) \|$", doc, re.M))
-    assert set(table) == set(addrs.values()), table
-    for name, value in resets.items():
-        assert table[name] == value, f"{name}: RTL reset {value}, register map {table[name]}"
+    assert table == {r.name: f"0x{r.reset:04X}" for r in rm.REGISTERS}
+    # the ones that the design chose: tracking and acquisition gains of the loop bench
+    assert rm.reset_value("GAIN") == 0x0405 and rm.reset_value("GAINACQ") == 0x8060
+
+
+def test_register_map_rtl_is_the_table():
+    """The RTL after reset reads every address's reset value from the table, and a write of
+    ones reads back the table's read-write bits (unused and read-only bits 0, addresses 0xC
+    to 0xF 0); rtl/regs.sv's header states the same reset values."""
+    rm = _register_map()
+    reset = [rm.BY_ADDR[a].reset if a in rm.BY_ADDR else 0 for a in range(16)]
+    masks = {r.addr: r.rw_mask for r in rm.REGISTERS if r.addr not in (0x0, 0x6, 0x7, 0x8)}
+    masks.update({a: 0 for a in range(12, 16)})
+    lines = [f"        want[{a}] = 16'h{v:04X};" for a, v in enumerate(reset)]
+    wr = []
+    for a, m in masks.items():
+        wr.append(f"        wr(4'h{a:X}, 16'hFFFF); rd(4'h{a:X}, v); "
+                  f"check(\"rw_{a:X}\", v === 16'h{m:04X}, $sformatf(\"%h\", v)); "
+                  f"wr(4'h{a:X}, 16'h{reset[a]:04X});")
+    tb = r"""
+`timescale 1ps/1ps
+module tb_map;
+    logic rst_n;
+    logic clk_ref = 1'b0, up = 1'b0, reg_we = 1'b0;
+    logic [3:0] reg_addr = 4'h0;
+    logic [15:0] reg_wdata = 16'h0;
+    wire en_dco, div_rstb, dsm, fc_req, locked, lol, ovf;
+    wire [6:0] band;
+    wire [31:0] fine;
+    wire [5:0] fc;
+    wire [15:0] reg_rdata;
+    wire fb = clk_ref;
+""" + CHECK_TASK + r"""
+    asrota_ctrl dut (.clk_ref, .rst_n, .up, .fb, .en_dco, .div_rstb, .band, .fine, .dsm, .fc,
+                     .fc_req, .locked, .lol, .ovf, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
+    always #2000 clk_ref = ~clk_ref;
+    task automatic wr(input logic [3:0] a, input logic [15:0] d);
+        @(posedge clk_ref); reg_addr = a; reg_wdata = d; reg_we = 1'b1;
+        @(posedge clk_ref); reg_we = 1'b0;
+    endtask
+    task automatic rd(input logic [3:0] a, output logic [15:0] v);
+        reg_addr = a;
+        #1 v = reg_rdata;
+    endtask
+    logic [15:0] want [16];
+    logic [15:0] v;
+    initial begin
+        rst_n = 1'b0;
+        #500 rst_n = 1'b1;
+""" + "\n".join(lines) + r"""
+        for (int a = 0; a < 16; a++) begin
+            rd(a[3:0], v);
+            check($sformatf("reset_%0h", a), v === want[a], $sformatf("%h, table %h", v, want[a]));
+        end
+""" + "\n".join(wr) + r"""
+        $display("checks = %0d", checks);
+        $display("fails = %0d", fails);
+        $finish;
+    end
+endmodule
+"""
+    out = _icarus("register_map", tb, "tb_map", RTL)
+    assert _figure(out, "checks") == 16 + len(masks), out
+    assert _figure(out, "fails") == 0, _fails(out)
+    header = (ROOT / "rtl" / "regs.sv").read_text().split("module regs")[0]
+    stated = {n: v for n, v in re.findall(r"^//\s+0x[0-9A-F] (\w+)\s[^\n]*?reset (0x[0-9A-F]{4})",
+                                          header, re.M)}
+    for r in rm.REGISTERS:
+        if r.name in stated:
+            assert stated[r.name] == f"0x{r.reset:04X}", r.name
+    assert len(stated) >= 6, stated
 
 
 def test_cosim_smoke():

@@ -5,6 +5,9 @@ port `reg_addr[3:0] reg_wdata[15:0] reg_we reg_rdata[15:0]`.  A write takes effe
 falling reference edge (`clk_ref`) at which `reg_we` is high; `reg_rdata` is combinational from
 `reg_addr`.  All registers return to their reset values on `rst_n` low (asynchronous).
 Unused bits read 0 and ignore writes; addresses 0xC to 0xF read 0 and ignore writes.
+The table below is the one in `model/register_map.py`, which the model, the benches and the
+tests read; tests/test_rtl.py holds this document and the RTL to it (every register and field,
+its bits and its reset value).
 
 | addr | name | access | bits | reset | meaning |
 |---|---|---|---|---|---|
@@ -12,23 +15,23 @@ Unused bits read 0 and ignore writes; addresses 0xC to 0xF read 0 and ignore wri
 | | | | [1] open_loop | 0 | 1 holds the codes: the filter, lock detection and the band search stop; TUNE and FINEWORD writes then set the band and the fine word |
 | | | | [2] preset | 0 | 1: start from the BAND and FINE presets, no band search (the start the transistor loop bench uses); 0: band search from enable |
 | | | | [3] restart | 0 | write 1: the start runs again one edge later (ring parked, presets or search, gear back to acquisition, ovf cleared); reads 0 |
-| 0x1 | RATIO | rw | [5:0] fc | 0x05 (ratio 3) | drives `fc[5:0]` of the phase divider directly; the divider takes a new code at a safe state of its own. Codes: table below |
-| 0x2 | GAIN | rw | [7:0] KP | 24 | tracking proportional gain (after the first lock): kick = (KP F) >> 3 in 1/256 fine unit, F below; 24 is 1.008 fine units at band 47 |
-| | | | [15:8] KI | 32 | tracking integral gain: step = (KI F) >> 7 in 1/256 fine unit; 32 is 21/256 unit at band 47 |
-| 0x3 | LOCKWIN | rw | [7:0] W | 16 | lock window in reference cycles (0 means 256) |
+| 0x1 | RATIO | rw | [5:0] fc | 0x05 (ratio 3) | the fabric ratio's code: reads back what was written at once; reaches `fc[5:0]` of the phase divider as one synchronised load with `fc_req` (below, "fc to the phase divider"). Codes: table below |
+| 0x2 | GAIN | rw | [7:0] KP | 5 | tracking proportional gain (reached a window at a time after the first lock): kick = (KP F) >> 3 in 1/256 fine unit, F below; 5 is 53/256 fine unit at band 47, the tracking gain the transistor loop bench signs off |
+| | | | [15:8] KI | 4 | tracking integral gain: step = (KI F) >> 7 in 1/256 fine unit; 4 is 2/256 unit at band 47 |
+| 0x3 | LOCKWIN | rw | [7:0] W | 32 | lock window in reference cycles (0 means 256); also the frequency check's empty window (a ring that stopped) |
 | | | | [15:8] M | 4 | detector transitions a window needs for lock |
-| 0x4 | BAND | rw | [6:0] band preset | 64 | coarse band of a preset start, and the band in idle |
-| 0x5 | FINE | rw | [13:8] integer, [7:0] fraction | 0x1000 (16.0 units) | fine word of a preset start and in idle, in 1/256 unit; values above 32.0 load 32.0 |
+| 0x4 | BAND | rw | [6:0] band | 64 | band preset: coarse band of a preset start, and the band in idle |
+| 0x5 | FINE | rw | [13:0] fine | 0x1000 (16.0 units) | fine preset (integer [13:8], fraction [7:0]): fine word of a preset start and in idle, in 1/256 unit; values above 32.0 load 32.0 |
 | 0x6 | STATUS | r, w1c | [0] locked | 0 | lock flag (lock detection, below) |
-| | | | [1] lol | 0 | loss of lock, sticky; writing 1 to this bit clears it |
+| | | | [1] lol | 0 | loss of lock, sticky (lock detection, below: two poor windows in a row after a lock, a slip of the frequency check while locked, or a beat taken for lock); writing 1 to this bit clears it |
 | | | | [2] ovf | 0 | the target lies beyond the DCO's range: the band search ran off band 0 or band 127, or the fine word saturated in its band (off band 0's fast end, and a preset start's word pinned at 0, only once SEARCH.R retries are spent: below); sticky until a new start; while set, lock is never claimed |
 | | | | [3] sat | 0 | the last filter update clamped the word or the integrator at 0 or 32.0 |
 | | | | [6:4] state | 0 | sequencer state: 0 idle, 1 load, 2 divider released (DCO parked), 3 DCO started, 4 loop running, 5 band search, 6 parked for a retry, 7 divider restarted for a preset start |
 | | | | [7] gear | 0 | 1: from the first lock until a new start, the gains step down a window at a time to the tracking gains (GAIN); 0: acquisition gains (GAINACQ) |
-| | | | [9:8] retries | 0 | retries of a dead start used by this start (below); cleared by a new start (enable, CTRL.restart) |
+| | | | [9:8] retries | 0 | retries of a dead start, or of a ring that stopped while the loop ran, used by this start (below); cleared by a new start (enable, CTRL.restart) |
 | 0x7 | TUNE | r, w (open loop) | [6:0] band | 64 | coarse band in use (`band[6:0]`); a write in open-loop mode sets it |
 | 0x8 | FINEWORD | r, w (open loop) | [13:0] word | 0x1000 | current fine word (integer [13:8], fraction [7:0]); a write in open-loop mode sets it (values above 32.0 give 32.0) |
-| 0x9 | GAINACQ | rw | [7:0] KP | 96 | acquisition proportional gain (until the first lock), as GAIN.KP; 96 is 4.03 units at band 47 |
+| 0x9 | GAINACQ | rw | [7:0] KP | 96 | acquisition proportional gain (until the first lock), as GAIN.KP; 96 is 4.03 units at band 47, the acquisition gain the transistor loop bench signs off |
 | | | | [15:8] KI | 128 | acquisition integral gain, as GAIN.KI; 128 is 86/256 unit at band 47 |
 | 0xA | SCHED | rw | [7:0] B0 | 39 | gain scheduling offset: F = band + B0 |
 | | | | [8] off | 0 | 1: scheduling off, F = 128 (KP then in 1/16 unit, KI in 1/256 unit) |
@@ -42,8 +45,8 @@ Reset values of the whole registers (reg_rdata after reset):
 |---|---|
 | CTRL | 0x0000 |
 | RATIO | 0x0005 |
-| GAIN | 0x2018 |
-| LOCKWIN | 0x0410 |
+| GAIN | 0x0405 |
+| LOCKWIN | 0x0420 |
 | BAND | 0x0040 |
 | FINE | 0x1000 |
 | STATUS | 0x0000 |
@@ -75,11 +78,18 @@ The detector's `up` = 1 says the feedback edge was late (the DCO must speed up),
 (KP, KI) are GAINACQ's until the first lock, then max(GAIN, GAINACQ >> g) with g = 1 at the
 first lock and one more at every lock window's end (up to 7): the gains halve a window at a
 time down to GAIN's (the gear, one way: a loss of lock does not return to acquisition; a new
-start does).  The gain scheduling holds the kick's
+start does).  With the reset values: (96, 128) until the lock, then (48, 64), (24, 32),
+(12, 16), (6, 8) and from the fifth window's end (5, 4).  The gain scheduling holds the kick's
 frequency step over the corners: the DCO's fine step in frequency at the lock point scales as
-1/(B0 + band) (docs/loop_gains.md).  With the defaults at band 47 the tracking kick is 258/256
-units and the integral step 21/256 units; with SCHED.off the old units hold (KP in 1/16 unit,
-KI in 1/256 unit).
+1/(B0 + band) (docs/loop_gains.md).  With the defaults at band 47 the tracking kick is 53/256
+unit and the integral step 2/256 unit; with SCHED.off the old units hold (KP in 1/16 unit,
+KI in 1/256 unit).  The reset gains are the gains the transistor loop bench signs off, at
+which the model's loop bandwidth lies under the specification's 25 MHz: 16.1 / 9.1 / 19.3 MHz
+at tt / ss / ff against 65.2 / 60.2 / 68.9 MHz at GAIN's earlier reset (KP 24, KI 32) (model,
+model.figures.bandwidth_mhz on the block parameters of tests/cases/blocks_*.json, run of
+2026-12-20).  The lock window's reset (W 32, M 4) holds the lock of the tracking gains' slower
+limit cycle: with W 16 the model's lock runs lost it by the transition count
+(docs/failures/rtl-lock-window-tracking-gains.md).
 
 ## Start-up sequence
 
@@ -161,11 +171,51 @@ never pins at word 0 (the transistor loop bench's) is not changed by it.
 
 ## Lock detection
 
-While the loop runs, each window of W reference cycles counts the changes of `up`.  Two
-windows in a row with at least M changes set `locked`; a window with fewer than M/2 clears it
-and, if it was set, sets the sticky `lol`.  Between M/2 and M `locked` holds.  Open-loop mode,
-idle and a restart clear `locked` (without lol).  (The cited dissertation, Section 4.2.1.3,
-counts transitions in a window the same way.)
+While the loop runs, each window of W reference cycles counts the changes of `up` (the cited
+dissertation, Section 4.2.1.3, counts transitions in a window the same way).  A window is
+good with at least M changes and no slip (below), poor with fewer than M/2.  Two good windows
+in a row set `locked`; two poor windows in a row clear it and, if it was set, set the sticky
+`lol`; a single poor window between others, and a window between M/2 and M, hold it.
+Open-loop mode, idle and a restart clear `locked` (without lol).
+
+A transition count alone takes a beat faster than about M / (2 W) of the period (runs of
+equal decisions shorter than W / M cycles) for lock.  So a frequency check runs beside it, on
+the feedback clock `fb`: a 3-bit Gray counter of fb's rising edges, in fb's own domain, is
+synchronised into the reference's by two flops, and the difference of successive samples is
+the number of feedback edges in a reference cycle.  From the third edge of a closed loop on,
+a slip count D adds (edges - 1) at every edge.  A locked loop keeps its feedback edge next to
+the reference's rising edge, half a cycle from the sampling edge, and never slips a whole
+period: D stays 0 (at most 1 while an edge sits at the sampling edge).  |D| = 2 is a slip: a
+phase drift of 1.5 to 2 feedback periods, which a period error e reaches within about
+1.5 / |e| + 2 cycles (3 %: 53 cycles; 8 %: 21; 20 %: 10, logic bench).  A slip
+
+* while `locked`: `locked` falls and `lol` rises at that edge;
+* before lock: its window and the good window before it do not count, so `locked` is never
+  claimed while the check fails; a window that the count alone would call good with a slip in
+  it is a beat taken for lock (a band far off frequency): `lol` rises.
+
+A ring that stops while the loop runs gives no feedback edge: W edges in a row without one
+(a lock is lost two edges after the stop, by the slip count) are a retry of the start while
+SEARCH.R allows (as a dead start, below); once the retries are spent, the pin of the fine word
+raises ovf as before.
+
+## fc to the phase divider
+
+`fc[5:0]` crosses to the phase divider's clock as one synchronised load with a request
+`fc_req` (all on falling reference edges):
+
+* after reset fc = 0x05 (RATIO's reset), fc_req = 0;
+* a RATIO value other than fc's reaches fc at an edge where no handshake runs (the write's
+  own edge when the last one is over: cycle n); fc_req toggles at the next edge (n + 1), with
+  fc steady for the whole cycle before it;
+* fc and fc_req then hold for FC_HOLD = 8 reference cycles (32 ns), within which the divider
+  loads the new code; the earliest next change of fc is 8 cycles after the toggle;
+* a RATIO write inside that time is kept in the register (RATIO reads it back at once) and
+  taken to fc when the hold ends: the last value written always gets through, and fc never
+  changes while a load may be under way.
+
+The divider synchronises fc_req through two static flops on its own clock and loads all six
+bits at once at its own safe state (the architecture document).
 
 ## Fabric-clock ratios
 
