@@ -64,12 +64,36 @@ targets; the measured ones are in the datasheet, each with the run that made it.
   by `nstep/8` T. A new `fc` is taken only at the divider's own safe state.
 
 ## Logic and co-simulation
-- `asrota_ctrl` ports: `clk_ref rst_n up en_dco div_rstb band[6:0] fine[31:0] dsm fc[5:0]
-  locked lol ovf reg_addr[3:0] reg_wdata[15:0] reg_we reg_rdata[15:0]`.
+- `asrota_ctrl` ports: `clk_ref rst_n up fb en_dco div_rstb band[6:0] fine[31:0] dsm fc[5:0]
+  fc_req locked lol ovf reg_addr[3:0] reg_wdata[15:0] reg_we reg_rdata[15:0]`.  `fb` is
+  div16's feedback clock (about 250 MHz), for the logic's frequency check: the logic counts its
+  rising edges in a 3-bit Gray counter on fb and synchronises the count into clk_ref's domain
+  by two flops (docs/logic.md).
 - In ngspice the logic runs under `d_cosim` (Verilator), with one input vector and one output
-  vector, through a bench-only wrapper; each output bit goes through a `dac_bridge` with real
-  edges and a source resistance into the analog node, and each input is read by an
-  `adc_bridge` behind a stated pin load.
+  vector, through a bench-only wrapper (benches/cosim/asrota_cosim.sv): inputs
+  `[rst_n fb up clk_ref]` (MSB first), 52 outputs `en_dco div_rstb band6 .. band0 fine31 ..
+  fine0 dsm fc5 .. fc0 fc_req locked lol ovf`, split over two Verilog ports of 26 bits; each
+  output bit goes through a `dac_bridge` with real edges and a source resistance into the
+  analog node, and each input (fb included) is read by an `adc_bridge` behind a stated pin load.
+
+## fc handshake (logic to phase divider)
+`fc[5:0]` crosses from the reference's clock to the divider's as one synchronised load.  All
+logic edges are falling `clk_ref` edges (T_ref = 4 ns):
+- after reset: `fc` = 0x05 (RATIO's reset, ratio 3), `fc_req` = 0;
+- cycle n: a new RATIO value reaches `fc` (at the write's own edge when no handshake runs);
+- cycle n + 1: `fc_req` toggles, so `fc` has been steady for a whole 4 ns before the toggle;
+- cycles n + 1 to n + 9: `fc` and `fc_req` hold for FC_HOLD = 8 reference cycles (32 ns) after
+  the toggle; the earliest next change of `fc` is at n + 9;
+- a RATIO write inside that time is kept in the register (it reads back at once) and taken to
+  `fc` when the hold ends: the last value written always gets through, never a torn one.
+- The divider passes `fc_req` through two static flops on its own clock; an edge of the
+  synchronised request (against a flop holding the last request taken) loads all six `fc`
+  bits at once into static storage at the divider's own safe state, within FC_HOLD (32 ns) of
+  the toggle at the slowest ratio (24: 6 ns output periods).  `rstb` low clears the
+  synchroniser and the code registers take `fc` (or the divider's own fixed code, documented
+  in its file); at most one harmless reload of the same code follows the release.
+- Benches that freeze `fc` tie `fc_req` to a static level through the same kind of source as
+  `fc` (a real source resistance), and say so.
 
 ## Loads
 - Every net carries a wire load to `vss`: `{cwire*cscale}` on a local net (cwire is the
