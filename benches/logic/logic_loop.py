@@ -57,6 +57,7 @@ UNLOCK_STEPS = (0.03, -0.03, 0.08, -0.08, 0.20, -0.20)
                                      # frequency steps of the DCO after lock (+: faster): the
                                      # period times 1 / (1 + step); 3 % is about 1.4 times the
                                      # fine range's share of the period at the typical corner
+                                     # (32 units of the typical table of tests/cases: 2.2 %)
 WRONGBAND_CYCLES = 400               # the wrong-band case: a preset start at band WRONG_BAND
 WRONG_BAND = 0                       # (the fastest: some 20 % above 4.0 GHz at tt)
 OFFRANGE_MARGIN = 0.05               # the off-range tables miss 4.0 GHz by 5 % of the period

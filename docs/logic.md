@@ -7,12 +7,13 @@ programming interface; the gains and their scheduling are in docs/loop_gains.md.
 
 | module | file | what it does |
 |---|---|---|
-| `regs` | rtl/regs.sv | the register block (12 registers) |
+| `regs` | rtl/regs.sv | the register block (12 registers) and the fc handshake to the phase divider (fc, fc_req, FC_HOLD) |
 | `sequencer` | rtl/sequencer.sv | start-up: presets or search start, divider released while the ring is parked, ring started one edge later, band search or (preset start) one divider restart with the ring running, closed loop; retry of a dead start; restart, open loop, disable |
 | `band_search` | rtl/band_search.sv | binary search of the band with the detector as frequency comparator after an aligned restart of the divider, half-band check, one closed-loop band correction, the ovf flag |
 | `pi_filter` | rtl/pi_filter.sv | proportional-integral filter on the detector's decision, gains scheduled by band, saturation, the "pinned" flag |
 | `dsm` | rtl/dsm.sv | thermometer of the fine word and first-order delta-sigma of its fraction |
-| `lock_detect` | rtl/lock_detect.sv | lock and sticky loss of lock from the detector's transitions, the one-way gear and its stages |
+| `fb_count` | rtl/fb_count.sv | the feedback clock's rising edges: a 3-bit Gray counter on fb, two synchroniser flops on clk_ref, the edges of each reference cycle |
+| `lock_detect` | rtl/lock_detect.sv | lock and sticky loss of lock from the detector's transitions and the frequency check (slip count on fb's edges, a stopped ring), the one-way gear and its stages |
 | `asrota_ctrl` | rtl/asrota_ctrl.sv | the top: gear and scheduling factor, the fine word's load multiplexer |
 
 Each module's header gives its equations and the section of the cited dissertation (Hoeppner,
@@ -83,40 +84,80 @@ band corrections are as before.  With SEARCH.R = 0 the logic is edge for edge th
 the retry; the transistor loop bench's preset start never pins at word 0 and is the same
 with the reset R = 1.
 
-Not covered: a ring that latches while it runs (after a lock the pin at word 0 still raises
-ovf, with no retry; the design-time study found no disturbance that reaches the latched state
-from a running ring), and a dead ring in open-loop mode (nothing runs there).
+A ring that stops while the loop runs (after a lock as well) is seen on the feedback clock
+`fb`: no feedback edge on a whole lock window (LOCKWIN.W edges, from the third edge of the
+closed loop) is the same retry while retries are left (the lock is lost, lol set, two edges
+after the stop by the frequency check, below).  The preset start's dead ring is seen this way
+too, W + 2 edges after the loop closes, before its integrator pins.  Once the retries are
+spent a stopped ring ends as before: the pin at word 0 raises ovf.  Not covered: a dead ring
+in open-loop mode (nothing runs there).
 
 ## Lock, loss of lock and the gear
 
-Lock detection counts the detector's changes in windows of LOCKWIN.W cycles: two windows in a
-row with at least M set `locked`, two in a row with fewer than M/2 clear it and set the sticky
-`lol`.  The gear is one way: acquisition gains (GAINACQ) until the first lock; from it the
+Lock detection counts the detector's changes in windows of LOCKWIN.W cycles (reset 32): two
+windows in a row with at least M (reset 4) and no slip set `locked`, two in a row with fewer
+than M/2 clear it and set the sticky `lol`.  The gear is one way: acquisition gains (GAINACQ) until the first lock; from it the
 gains halve at every window's end (max(GAIN, GAINACQ >> g), g = 1 at the lock, up to 7) down to
 the tracking gains (GAIN), whatever `locked` does, until a new start (the two-way gear lost
 lock at tt right after the shift: docs/failures/loop-gear-exit-lock-lost.md; a single step
 from acquisition to tracking left the integral up to a unit off: docs/failures/loop-gear-shift-bias.md).
 
-Limit of any transition count: a frequency error beyond the loop's reach makes the detector
-beat, with runs of about T_ref / (2 x 16 |period error|) cycles.  Runs longer than about
-W / (M/2) = 8 cycles (a period error under about 3 %) give poor windows and a loss of lock; a
-faster beat gives as many changes as a locked loop and is taken for lock.  A window rule that
-caught an 8 % error also dropped the slow corner's locked limit cycle (runs of 3 to 6)
-(docs/failures/rtl-lol-beat.md).  Not solved: a loop that jumps by more than a few per cent
-after lock keeps its lock flag until the fine word pins (which raises ovf and loss of lock).
+Limit of any transition count: a frequency error e beyond the loop's reach makes the detector
+beat, with runs of about 1 / (2 |e|) cycles (e the DCO's relative period error).  Runs longer
+than about W / (M/2) cycles give poor windows and a loss of lock; a faster beat gives as many
+changes as a locked loop and is taken for lock (docs/failures/rtl-lol-beat.md).  So a
+frequency check runs beside the count, on the feedback clock `fb` (div16's output):
+
+* `fb_count`: a 3-bit Gray counter of fb's rising edges in fb's own domain, two flops on the
+  falling reference edge (a sample that meets a change is the old or the new count), and the
+  last count: the difference is the feedback edges of one reference cycle, two cycles late.
+* the slip count D (lock_detect): from the third edge of a closed loop (the first two see the
+  count from before the divider's release), D += edges - 1 each edge.  A locked loop keeps its
+  feedback edge next to the reference's rising edge, half a cycle from the sampling edge, so
+  every cycle has one edge and D stays 0; an edge at the sampling edge (a phase error of half
+  a period) makes it +-1 for a while.  |D| = 2 is a trip (D starts again from 0): the phase has
+  moved by 1.5 to 2 feedback periods, which a locked loop never does.  There is no window: a
+  period error e trips within about 1.5 / |e| + 2 cycles, whatever its size.
+* a trip while `locked` drops it and sets lol at that edge; before the lock it spoils its
+  window and the good window before it (the claim needs two fresh good windows), so `locked`
+  is never claimed while the check fails; and where the transition count alone would have
+  called that window good (a beat taken for lock, as in a band far off frequency) lol rises.
+* no feedback edge on W edges in a row: `fb_dead`, a retry of the start (above).
+
+In the logic bench (run below) a frequency step after lock raises lol 53 cycles (3 %, up and
+down), 21 (8 %) and 10 (20 %) after the step, and a preset start at band 0 (some 20 % fast)
+38 cycles after enable, lock never claimed; the model's lock runs (model.figures.lock_runs, 24
+starts a corner, every noise source on, the tables of tests/cases, twin runs of 2026-12-20)
+never set lol at any corner.  The lock window's reset is 32 with M 4:
+with the tracking gains' slower limit cycle a window of 16 lost the lock by the transition
+count (docs/failures/rtl-lock-window-tracking-gains.md).
 
 ## The Python twin
 
 model/logic_twin.py (`AsrotaLogic`) is the same algorithm in Python, bit for bit at the outputs
-each falling edge; the model's loop (model/loop.py) runs it.  tests/test_logic_twin.py drives the
-RTL under Icarus and the twin with 8817 cycles of one stimulus (the twin closed around an
-ideal loop, fixed seed: search and lock, a frequency step and loss of lock, a pinned preset
-start, open-loop writes, both off-range searches, two band corrections and the ovf after them,
-random writes and runs of random decisions, and a dead ring: a search start and a preset start
-dead once, then alive and locked after a retry, and dead for good, ovf after two retries and
-after one) and compares every output and reg_rdata at every edge; changing one threshold of
-the comparison in the twin (l2 > 2 l1 to l2 >= 2 l1, l2 > l1 or l2 > 3 l1) gives 2092 to 6147
-mismatching edges, and a reset SEARCH.R of 2 in the twin alone 104 (run of 2026-12-19).
+each falling edge; the model's loop (model/loop.py) runs it, giving it at each falling edge the
+feedback's rising edges of the cycle from the model's own edge times (`clock(up, fb)`: 1 a
+cycle while the phase holds, 0 or 2 in a cycle where the loop slips a period, 0 while the
+divider is held).  Its register addresses and reset values come from model/register_map.py,
+the one register-map table that the benches and tests read too.  tests/test_logic_twin.py
+drives the RTL under Icarus and the twin with one stimulus (the twin closed around an ideal
+loop, fixed seed: search and lock, a frequency step and loss of lock, a pinned preset start,
+open-loop writes, both off-range searches, two band corrections and the ovf after them, random
+writes, random feedback counts of 0, 2 and 3 and runs of random decisions, and a dead ring: a
+search start and a preset start dead once, then alive and locked after a retry, and dead for
+good) and compares every output (fine[31:0] bit by bit, fc_req, the gains the filter runs at)
+and reg_rdata at all 16 addresses at every edge.  Beside that, known answers written from the
+register map and the RTL's equations, not from the twin, each checked on the RTL's trace and
+the twin's: the reset value of every address; the gear's gains at each lock window's end
+(96/128 to the lock at cycle 72, then 48/64, 24/32, 12/16, 6/8, 5/4); `fine` bit by bit
+against the thermometer (10, 31 and 1 units); the handshake (fc at the write's edge, fc_req one
+edge later, both steady through the hold, writes inside it read back at once and the last one
+out at the hold's end); the frequency check (counts of 0 then 2 never trip, two missing edges
+ten cycles apart drop the lock two edges after the second, a stopped ring retried after an
+empty window).  The same error made in the RTL and the twin alike (run of 2026-12-20, each
+undone after): a gear that drops to the tracking gains in one step, a reversed thermometer, a
+hold of 7 cycles and a slip threshold of 3 each fail their known-answer test while the
+RTL-against-twin test still passes.
 
 ## The logic bench (`logic`)
 
@@ -128,7 +169,27 @@ measurement; the bench fails with every figure printed as failed while they are 
 Cases and figures: its docstring.  Outside signoff: `python3 benches/logic.py [--tables DIR]`.
 The plant can latch the ring at its first starts (no feedback edge until en_dco falls): the
 dead-start case (typical table, search from enable, the first start latched) is outside the
-figures and prints a note.  Run of 2026-12-19 14:13 (`--tables tests/cases`, the model bench's
+figures and prints a note.  The RTL's fb input is driven as a clock with the model's feedback
+edge times (each rise at its time against the logic's falling edge, high for eight DCO
+periods); simulator time follows the model's (4 ns a reference cycle).
+
+Run of 2026-12-20 (`signoff sim signoff/asrota.toml logic --out build/signoff/logic`, the
+tables of tests/cases, 37 cases, 34500 cycles, 25 s on one core; model and logic, no
+transistor figure), with the frequency check, the handshake and the reset gains KP 5, KI 4
+and lock window 32 / 4: the four rows met.
+
+| figure | value |
+|---|---|
+| lock_us (worst of 27 starts: 3 corners x 3 BAND presets x 3 reference phases) | 1.224 (ss, band preset 0, phase 2.6 ns); tt 0.880 to 1.068, ss 0.696 to 1.224, ff 0.760 to 0.892; bands 46, 14 or 15, 93 |
+| offrange_flag | 1 |
+| unlock_flag (the worst of 7 cases) | 1: lol 53 cycles after a 3 % step up and down, 21 after 8 %, 10 after 20 %; the wrong band (preset start at band 0) lol 38 cycles after enable, never locked; worst from a step to lol 53 cycles (0.212 us) |
+| reset_unknown | 0 |
+
+`deadstart_search: 2 starts, lock 1.444 us, ovf 0` (the same run, outside the figures).
+
+The runs below were made with the logic before the frequency check, with GAIN's reset at
+KP 24, KI 32 and a lock window of 16 / 4, and the single unlock case of a 3 % period step.
+Run of 2026-12-19 14:13 (`--tables tests/cases`, the model bench's
 tables there at the time, 11 s, model and logic): `deadstart_search: 2 starts, lock 1.316 us,
 ovf 0`; the four figures lock_us 1.096 (ss), offrange_flag 1, unlock_flag 1, reset_unknown 0;
 every lock case and the unlock case started once (no retry), so their traces are those of the
@@ -179,11 +240,11 @@ exist.
 
 ## Open
 
-* The transition count takes a fast beat (a period error over about 3 % after lock) for lock
-  (above).
+* The frequency check has not run in the transistor loop: its deck (benches/loop.py) feeds fb
+  to the logic through d_cosim, but the loop runs only with the phase divider that takes
+  fc_req, built elsewhere.
 * SEARCH.S > 0 shortens the first run the comparison weighs and can turn a large error's
   decision; keep S = 0 unless the DCO needs settling after a band change.
-* A wrong band far off frequency (a search gone wrong) can show a fast beat that the lock
-  detector takes for lock; the search's comparison was designed to make that rare, not
-  impossible.
+* A wrong band far off frequency is not taken for lock (the frequency check) and raises lol,
+  but nothing moves the loop out of it: the band search does not run again by itself.
 * Start from stored codes (standby) is later work.
