@@ -34,14 +34,17 @@ noiseless, so every jitter figure here is deterministic, never random jitter.  R
   with 15 ps edges and 2 kOhm (times rscale); each logic input carries a 0.5 fF pin load.
 - Register writes, one a reference cycle (benches/loop.py register_writes): the band and fine
   presets (the measured lock code, the fine word FINE_OFF = 3 units above it), CTRL.enable
-  with CTRL.preset (no band search) on cycle 2, tracking gains KP 5 / KI 4, acquisition
-  gains KP 96 / KI 128 (both scheduled by band, docs/loop_gains.md; after the first lock the
-  gains halve at every lock window's end down to the tracking gains), a lock window of 10
-  cycles with 2 transitions; ratio 24 (fc 0x38) on cycle 78 of 88, inside the last 16
+  with CTRL.preset (no band search) on cycle 2, a lock window of 10 cycles with 2
+  transitions; the gains are the registers' reset values, tracking KP 5 / KI 4 and
+  acquisition KP 96 / KI 128 (both scheduled by band, docs/loop_gains.md; after the first lock
+  the gains halve at every lock window's end down to the tracking gains; the runs reported
+  here wrote the same values to GAIN and GAINACQ); ratio 24 (fc 0x38) on cycle 78 of 88, inside the last 16
   reference cycles, which are the jitter window.  The sequencer releases the dividers while
   the ring is parked, starts the ring one edge later, restarts the dividers with the ring
   running two edges after that (div_rstb low for one cycle) and closes the loop at the
-  release.
+  release.  The logic's fb input reads div16's fb behind the same 0.5 fF pin load (its
+  frequency check), and fc_req goes to the phase divider with fc (the fc handshake of the
+  architecture document); no loop run has been made with them yet.
 - Trap integration, time step at most 5 ps, the block runs' step, so that the model's anchor
   and the loop share the step's numerical lengthening of the period (benches/step_check.py:
   0.50 ps at 5 ps, 0.12 ps at 2.5 ps against 0.625 ps; the TIE's residual after a linear fit

@@ -16,7 +16,8 @@ rtl/pi_filter.sv; the register map's GAIN, GAINACQ and SCHED):
     ki_eff = KI F / 2^S             in 1/256 fine unit:       step = (KI F) >> 7
 
 so that the kick's frequency step kp_eff kfine = KP F kfine / 2^S is the same at every corner.
-S = 7 with the reset KP = 24 gives 24 x 86 / 128 = 16.1 sixteenths, 1.008 fine units, at band
+S = 7 with KP = 24 (GAIN's reset before 2026-12-20; it now resets to KP 5, KI 4, the
+tracking gains of the transistor loop bench) gives 24 x 86 / 128 = 16.1 sixteenths, 1.008 fine units, at band
 47 (258 word LSBs), 0.63 units at band 15 and 1.57 units at band 95: 1.9 MHz of DCO frequency a
 kick at all three.  KI = 32 gives 21/256 unit a cycle at band 47.  The acquisition gains
 (GAINACQ, reset KP = 96, KI = 128) are four times those; the gear leaves them at the first lock,

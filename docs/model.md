@@ -42,8 +42,12 @@ EECS251B lecture *Clocks* (Nikolić; slides on noise transfer and digital PLLs).
   reference period (the rule of `benches/asrota_bench/loop_measure.detector_errors`, so model
   and transistor traces are read alike); up(k) = `detector.decide`.  With no such edge, up is
   fb's level (1 while low) and dt is NaN (Eq. 4.4).
-- Logic: at t_f(k) `logic.clock(up(k))` gives band, fine (ones of the thermometer), dsm,
-  en_dco, div_rstb, locked, lol, ovf, word, which act from t_f(k) (Eqs. 4.4, 4.5, 4.8 to 4.10).
+- Feedback: fb(k), the feedback's rising edges in (t_f(k-1), t_f(k)] from the same edge times
+  (1 a cycle while the phase holds, 0 or 2 in a cycle where the loop slips a period, 0 while
+  the divider is held; a rise still in flight when div_rstb falls is dropped).
+- Logic: at t_f(k) `logic.clock(up(k), fb(k))` gives band, fine (ones of the thermometer),
+  dsm, en_dco, div_rstb, locked, lol, ovf, word, which act from t_f(k) (Eqs. 4.4, 4.5, 4.8 to
+  4.10).
 
 Noise sources `dco_white`, `dco_flicker`, `ref`, `det` (on with `noise=True`, off with
 `False`, or a list); each draws from its own child generator of `rng`, so switching one off
@@ -54,7 +58,7 @@ ref_pm=None, period_offset_s=0, noise=True, record_edges=False)`: `writes` are
 (cycle, addr, data), one a cycle, presented for that cycle's falling edge; `ref_step` is
 (cycle, step_s); `ref_pm` is (f_hz, amp_s); `period_offset_s` shifts every DCO period (a DCO
 off its measured table).  The `Trace` holds per cycle t_ref_s, err_s, up, band, fine, dsm,
-word_units, locked, lol, ovf, en_dco, div_rstb, with enable_cycle and, when asked, every DCO
+word_units, locked, lol, ovf, en_dco, div_rstb, fb, with enable_cycle and, when asked, every DCO
 rising edge (the 4 GHz output) in edges_s.
 
 ## Parameters and where they come from
