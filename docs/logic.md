@@ -128,7 +128,10 @@ In the logic bench (run below) a frequency step after lock raises lol 53 cycles 
 down), 21 (8 %) and 10 (20 %) after the step, and a preset start at band 0 (some 20 % fast)
 38 cycles after enable, lock never claimed; the model's lock runs (model.figures.lock_runs, 24
 starts a corner, every noise source on, the tables of tests/cases, twin runs of 2026-12-20)
-never set lol at any corner.  The lock window's reset is 32 with M 4:
+never set lol at any corner.  The model's runs of the transistor loop bench's start and step
+(its register writes, noiseless, 400 cycles, three ring phases a corner, the tables of
+tests/cases, 2026-12-20) give the lock flag and the fine word of the logic before the check
+edge for edge: the check never trips in them.  The lock window's reset is 32 with M 4:
 with the tracking gains' slower limit cycle a window of 16 lost the lock by the transition
 count (docs/failures/rtl-lock-window-tracking-gains.md).
 
