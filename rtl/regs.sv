@@ -90,6 +90,8 @@ module regs (
             fc_pend <= 1'b0;
             fc_hold <= 4'd0;
         end else if (fc_pend) begin
+            // the toggle at edge t; the hold counts edges t+1 .. t+7 down, so fc may change
+            // again at t+8 at the earliest: FC_HOLD = 8 cycles (32 ns) after the toggle
             fc_req  <= ~fc_req;
             fc_pend <= 1'b0;
             fc_hold <= FC_HOLD - 4'd1;
