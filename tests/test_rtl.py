@@ -27,7 +27,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = [ROOT / "rtl" / f for f in ("pi_filter.sv", "dsm.sv", "lock_detect.sv", "band_search.sv",
+RTL = [ROOT / "rtl" / f for f in ("pi_filter.sv", "dsm.sv", "fb_count.sv", "lock_detect.sv", "band_search.sv",
                                   "sequencer.sv", "regs.sv", "asrota_ctrl.sv")]
 # work files: build/rtl/, or ASROTA_RTL_WORK (the logic bench runs the reset test in its own folder)
 WORK = Path(os.environ.get("ASROTA_RTL_WORK") or ROOT / "build" / "rtl")
@@ -42,15 +42,16 @@ module tb_reset;
     logic clk_ref = 1'b0, rst_n, up = 1'b0, reg_we = 1'b0;
     logic [3:0]  reg_addr = 4'h0;
     logic [15:0] reg_wdata = 16'h0;
-    wire en_dco, div_rstb, dsm, locked, lol, ovf;
+    wire en_dco, div_rstb, dsm, fc_req, locked, lol, ovf;
     wire [6:0] band;
     wire [31:0] fine;
     wire [5:0] fc;
     wire [15:0] reg_rdata;
     int unknown = 0, samples = 0;
+    wire fb = clk_ref;                  // the feedback clock: an edge every reference cycle
 
-    asrota_ctrl dut (.clk_ref, .rst_n, .up, .en_dco, .div_rstb, .band, .fine, .dsm, .fc,
-                     .locked, .lol, .ovf, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
+    asrota_ctrl dut (.clk_ref, .rst_n, .up, .fb, .en_dco, .div_rstb, .band, .fine, .dsm, .fc,
+                     .fc_req, .locked, .lol, .ovf, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
 
     function automatic int count_xz(input logic [127:0] v);
         int n = 0;
@@ -62,7 +63,7 @@ module tb_reset;
         logic [127:0] v;
         int n;
         v = '0;
-        v[50:0] = {en_dco, div_rstb, band, fine, dsm, fc, locked, lol, ovf};
+        v[51:0] = {en_dco, div_rstb, band, fine, dsm, fc, fc_req, locked, lol, ovf};
         n = count_xz(v);
         // reg_rdata at every address (combinational from reg_addr)
         for (int a = 0; a < 16; a++) begin
@@ -105,18 +106,18 @@ endmodule
 # must count it (a check that cannot fail is no check).
 BROKEN_CTRL = r"""
 module asrota_ctrl (
-    input  logic clk_ref, rst_n, up,
+    input  logic clk_ref, rst_n, up, fb,
     output logic en_dco, div_rstb, output logic [6:0] band, output logic [31:0] fine,
-    output logic dsm, output logic [5:0] fc, output logic locked, lol, ovf,
+    output logic dsm, output logic [5:0] fc, output logic fc_req, locked, lol, ovf,
     input  logic [3:0] reg_addr, input logic [15:0] reg_wdata, input logic reg_we,
     output logic [15:0] reg_rdata
 );
     // deliberate test bug: `lol` has no reset
     always_ff @(negedge clk_ref) lol <= lol | (up & reg_we);
-    assign {en_dco, div_rstb, band, fine, dsm, fc, locked, ovf} = '0;
+    assign {en_dco, div_rstb, band, fine, dsm, fc, fc_req, locked, ovf} = '0;
     assign reg_rdata = {reg_wdata[15:4], reg_addr} & 16'h0;
     logic unused;
-    assign unused = rst_n;
+    assign unused = rst_n ^ fb;
 endmodule
 """
 
@@ -537,15 +538,16 @@ module tb_lock;
     logic clk_ref = 1'b0, up = 1'b0, reg_we = 1'b0;
     logic [3:0] reg_addr = 4'h0;
     logic [15:0] reg_wdata = 16'h0;
-    wire en_dco, div_rstb, dsm, locked, lol, ovf;
+    wire en_dco, div_rstb, dsm, fc_req, locked, lol, ovf;
     wire [6:0] band;
     wire [31:0] fine;
     wire [5:0] fc;
     wire [15:0] reg_rdata;
     int cyc = 0, t_lock = -1, t_lol = -1, t_ovf = -1;
+    wire fb = clk_ref;      // the feedback clock: one edge a reference cycle, never a slip
 """ + CHECK_TASK + r"""
-    asrota_ctrl dut (.clk_ref, .rst_n, .up, .en_dco, .div_rstb, .band, .fine, .dsm, .fc,
-                     .locked, .lol, .ovf, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
+    asrota_ctrl dut (.clk_ref, .rst_n, .up, .fb, .en_dco, .div_rstb, .band, .fine, .dsm, .fc,
+                     .fc_req, .locked, .lol, .ovf, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
 
     always #2000 clk_ref = ~clk_ref;
     always @(negedge clk_ref) cyc <= cyc + 1;   // falling edges since time 0
@@ -599,7 +601,7 @@ module tb_lock;
         rst_n = 1'b0;
         #500 rst_n = 1'b1;
         // ---- regs: reset values of every address, field masks, read-only and unused ----
-        want[0] = 16'h0000; want[1] = 16'h0005; want[2] = 16'h2018; want[3] = 16'h0410;
+        want[0] = 16'h0000; want[1] = 16'h0005; want[2] = 16'h0405; want[3] = 16'h0420;
         want[4] = 16'h0040; want[5] = 16'h1000; want[6] = 16'h0000; want[7] = 16'h0040;
         want[8] = 16'h1000; want[9] = 16'h8060; want[10] = 16'h0027; want[11] = 16'h1010;
         for (int a = 12; a < 16; a++) want[a] = 16'h0000;
@@ -632,6 +634,10 @@ module tb_lock;
         rd(4'h7, v); rd(4'h8, v2);
         check("reg_fields_and_unused", ok == 1 && v === 16'h0040 && v2 === 16'h1000 &&
               band === 7'd64, "");
+        // the directed checks below were written for a window of 16 with M = 4 and tracking
+        // gains KP 24, KI 32 (their edge counts and kicks): set them
+        wr(4'h2, 16'h2018);
+        wr(4'h3, 16'h0410);
         // SEARCH.R = 0: no retry of a dead start, so the starts below (the pinned preset start,
         // the all-slow search) end in ovf as without the retry; tb_retry tests the retry
         wr(4'hB, 16'h0010);
@@ -827,18 +833,18 @@ RETRY_TB = r"""
 `timescale 1ps/1ps
 module tb_retry;
     logic rst_n;
-    logic clk_ref = 1'b0, up = 1'b1, reg_we = 1'b0;
+    logic clk_ref = 1'b0, up = 1'b1, reg_we = 1'b0, fb = 1'b0;
     logic [3:0] reg_addr = 4'h6;
     logic [15:0] reg_wdata = 16'h0;
-    wire en_dco, div_rstb, dsm, locked, lol, ovf;
+    wire en_dco, div_rstb, dsm, fc_req, locked, lol, ovf;
     wire [6:0] band;
     wire [31:0] fine;
     wire [5:0] fc;
     wire [15:0] reg_rdata;
     int cyc = 0;
 """ + CHECK_TASK + r"""
-    asrota_ctrl dut (.clk_ref, .rst_n, .up, .en_dco, .div_rstb, .band, .fine, .dsm, .fc,
-                     .locked, .lol, .ovf, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
+    asrota_ctrl dut (.clk_ref, .rst_n, .up, .fb, .en_dco, .div_rstb, .band, .fine, .dsm, .fc,
+                     .fc_req, .locked, .lol, .ovf, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
 
     always #2000 clk_ref = ~clk_ref;
     always @(negedge clk_ref) cyc <= cyc + 1;
@@ -862,17 +868,23 @@ module tb_retry;
         if (dead_left > 0) begin alive = 1'b0; dead_left--; end
         else alive = 1'b1;
     end
-    always @(posedge clk_ref) begin              // the detector's decision
+    // the feedback's rising edges of the coming cycle: one, none where the phase error wraps
+    // past +T_ref/2 (the slow DCO lost a period), two where it wraps past -T_ref/2; none while
+    // the divider is held or the ring parked or dead
+    int nfb = 0;
+    always @(posedge clk_ref) begin              // the detector's decision, then fb's edges
         #1 up = (!en_dco || !alive || !div_rstb) ? 1'b1 : (dt > 0.0);
+        for (int i = 0; i < nfb; i++) begin #100 fb = 1'b1; #100 fb = 1'b0; end
     end
     always @(negedge clk_ref) begin              // the codes of this edge take effect
         #1;
         p = t0 + db * band + df * (ones(fine) + dsm);
-        if (!div_rstb || !en_dco) dt = dt0;
+        if (!div_rstb || !en_dco) begin dt = dt0; nfb = 0; end
         else begin
+            nfb = alive ? 1 : 0;
             dt = dt + 16.0 * p - 4000.0;
-            while (dt > 2000.0) dt = dt - 4000.0;
-            while (dt <= -2000.0) dt = dt + 4000.0;
+            while (dt > 2000.0) begin dt = dt - 4000.0; if (nfb > 0) nfb--; end
+            while (dt <= -2000.0) begin dt = dt + 4000.0; if (alive) nfb++; end
         end
         nlocked += locked;
         if (locked && t_lock < 0) t_lock = cyc;
@@ -919,6 +931,10 @@ module tb_retry;
     initial begin
         rst_n = 1'b0;
         #500 rst_n = 1'b1;
+        // the counts below were written for the tracking gains KP 24, KI 32 and a lock window
+        // of 16 with M = 4 (the pin after a lock within 300 edges): set them
+        wr(4'h2, 16'h2018);
+        wr(4'h3, 16'h0410);
         // ---- search start, the ring dead at the first start: one retry, then lock ----
         start(16'h0001, 1);
         run(1500);
@@ -998,6 +1014,25 @@ module tb_retry;
         #1 v = reg_rdata;
         check("preset_pin_slow_end_no_retry", ovf === 1'b1 && starts == 1 && n_park == 0 &&
               v[9:8] == 2'd0, $sformatf("starts %0d", starts));
+        // ---- a ring that stops while locked, a retry left (R = 1, none used): the slip
+        //      drops the lock at once (lol), the empty window restarts it, it locks again ----
+        t0 = 250.0 - 47 * 0.45 - 17.5 * 0.02;
+        start(16'h000D, 0);
+        wr(4'h6, 16'h0002);                      // lol of the earlier cases cleared
+        run(600);
+        check("stop_while_locked_setup", locked === 1'b1 && lol === 1'b0 && starts == 1,
+              $sformatf("locked %b lol %b ovf %b starts %0d state %0d band %0d", locked, lol, ovf, starts, dut.state, band));
+        starts = 0; n_park = 0; t_lock = -1;
+        c0 = cyc;
+        alive = 1'b0;
+        run(3);
+        nlocked = 0;
+        run(997);
+        #1 v = reg_rdata;
+        check("stop_while_locked_restarted", lol === 1'b1 && n_park == 1 && starts == 1 &&
+              v[9:8] == 2'd1 && locked === 1'b1 && ovf === 1'b0 && t_lock > c0,
+              $sformatf("lol %b parks %0d starts %0d retries %0d locked %b ovf %b", lol, n_park,
+                        starts, v[9:8], locked, ovf));
         $display("checks = %0d", checks);
         $display("fails = %0d", fails);
         $finish;
@@ -1109,7 +1144,7 @@ def test_regs_sequencer_lock_gear_ovf():
 
 def test_retry_of_a_dead_start():
     checks, fails, out = directed("tb_retry")
-    assert checks == 11, out
+    assert checks == 13, out
     assert fails == 0, _fails(out)
 
 
@@ -1131,26 +1166,114 @@ def test_register_map_ratio_table():
         assert ratio * 8 == nsync * (8 * n23 - nsw * nstep)
 
 
-def test_register_map_lists_the_rtl_fields():
-    """Every address of rtl/regs.sv is in docs/register_map.md's table, with its reset value,
-    and the table lists no address the RTL lacks."""
-    rtl = (ROOT / "rtl" / "regs.sv").read_text()
-    addrs = {int(a, 16): n for n, a in re.findall(r"A_(\w+)\s*=\s*4'h([0-9A-F])", rtl)}
+def _register_map():
+    sys.path.insert(0, str(ROOT))
+    from model import register_map
+    return register_map
+
+
+def _doc_fields():
+    """docs/register_map.md's register table: {addr: (name, {field: (lsb, width, reset)})}."""
     doc = (ROOT / "docs" / "register_map.md").read_text()
-    rows = re.findall(r"^\| 0x([0-9A-F]) \| (\w+) \|", doc, re.M)
-    assert {int(a, 16): n for a, n in rows} == addrs
-    header = rtl.split("module regs")[0]
-    resets = {}
-    for block in re.split(r"^//\s+(?=0x[0-9A-F] )", header, flags=re.M)[1:]:
-        m = re.match(r"0x[0-9A-F] (\w+)", block)
-        r = re.search(r"reset (0x[0-9A-F]{4})", block)
-        if m and r:
-            resets[m.group(1)] = r.group(1)
-    assert len(resets) == 9, resets
+    regs, cur = {}, None
+    for line in doc.splitlines():
+        m = re.match(r"^\| (0x[0-9A-F])? ?\| (\w+)? ?\| [^|]*\| \[(\d+)(?::(\d+))?\] (\w+)[^|]*\| "
+                     r"(0x[0-9A-Fa-f]+|\d+)\b[^|]*\|", line)
+        if not m:
+            continue
+        addr, name, hi, lo, field, reset = m.groups()
+        if addr:
+            cur = int(addr, 16)
+            regs[cur] = (name, {})
+        elif cur is None:
+            raise AssertionError(f"a field row before any register: {line}")
+        hi = int(hi)
+        lo = hi if lo is None else int(lo)
+        regs[cur][1][field] = (lo, hi - lo + 1, int(reset, 0))
+    return regs, doc
+
+
+def test_register_map_document_is_the_table():
+    """Every register and field of model/register_map.py is in docs/register_map.md's table
+    with its bits and reset value, the table lists nothing else, and the reset table gives
+    each register's reset value."""
+    rm = _register_map()
+    regs, doc = _doc_fields()
+    want = {r.addr: (r.name, {f.name: (f.lsb, f.width, f.reset) for f in r.fields})
+            for r in rm.REGISTERS}
+    assert regs == want
     table = dict(re.findall(r"^\| (\w+) \| (0x[0-9A-F]{4}) \|$", doc, re.M))
-    assert set(table) == set(addrs.values()), table
-    for name, value in resets.items():
-        assert table[name] == value, f"{name}: RTL reset {value}, register map {table[name]}"
+    assert table == {r.name: f"0x{r.reset:04X}" for r in rm.REGISTERS}
+    # the ones that the design chose: tracking and acquisition gains of the loop bench
+    assert rm.reset_value("GAIN") == 0x0405 and rm.reset_value("GAINACQ") == 0x8060
+
+
+def test_register_map_rtl_is_the_table():
+    """The RTL after reset reads every address's reset value from the table, and a write of
+    ones reads back the table's read-write bits (unused and read-only bits 0, addresses 0xC
+    to 0xF 0); rtl/regs.sv's header states the same reset values."""
+    rm = _register_map()
+    reset = [rm.BY_ADDR[a].reset if a in rm.BY_ADDR else 0 for a in range(16)]
+    masks = {r.addr: r.rw_mask for r in rm.REGISTERS if r.addr not in (0x0, 0x6, 0x7, 0x8)}
+    masks.update({a: 0 for a in range(12, 16)})
+    lines = [f"        want[{a}] = 16'h{v:04X};" for a, v in enumerate(reset)]
+    wr = []
+    for a, m in masks.items():
+        wr.append(f"        wr(4'h{a:X}, 16'hFFFF); rd(4'h{a:X}, v); "
+                  f"check(\"rw_{a:X}\", v === 16'h{m:04X}, $sformatf(\"%h\", v)); "
+                  f"wr(4'h{a:X}, 16'h{reset[a]:04X});")
+    tb = r"""
+`timescale 1ps/1ps
+module tb_map;
+    logic rst_n;
+    logic clk_ref = 1'b0, up = 1'b0, reg_we = 1'b0;
+    logic [3:0] reg_addr = 4'h0;
+    logic [15:0] reg_wdata = 16'h0;
+    wire en_dco, div_rstb, dsm, fc_req, locked, lol, ovf;
+    wire [6:0] band;
+    wire [31:0] fine;
+    wire [5:0] fc;
+    wire [15:0] reg_rdata;
+    wire fb = clk_ref;
+""" + CHECK_TASK + r"""
+    asrota_ctrl dut (.clk_ref, .rst_n, .up, .fb, .en_dco, .div_rstb, .band, .fine, .dsm, .fc,
+                     .fc_req, .locked, .lol, .ovf, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
+    always #2000 clk_ref = ~clk_ref;
+    task automatic wr(input logic [3:0] a, input logic [15:0] d);
+        @(posedge clk_ref); reg_addr = a; reg_wdata = d; reg_we = 1'b1;
+        @(posedge clk_ref); reg_we = 1'b0;
+    endtask
+    task automatic rd(input logic [3:0] a, output logic [15:0] v);
+        reg_addr = a;
+        #1 v = reg_rdata;
+    endtask
+    logic [15:0] want [16];
+    logic [15:0] v;
+    initial begin
+        rst_n = 1'b0;
+        #500 rst_n = 1'b1;
+""" + "\n".join(lines) + r"""
+        for (int a = 0; a < 16; a++) begin
+            rd(a[3:0], v);
+            check($sformatf("reset_%0h", a), v === want[a], $sformatf("%h, table %h", v, want[a]));
+        end
+""" + "\n".join(wr) + r"""
+        $display("checks = %0d", checks);
+        $display("fails = %0d", fails);
+        $finish;
+    end
+endmodule
+"""
+    out = _icarus("register_map", tb, "tb_map", RTL)
+    assert _figure(out, "checks") == 16 + len(masks), out
+    assert _figure(out, "fails") == 0, _fails(out)
+    header = (ROOT / "rtl" / "regs.sv").read_text().split("module regs")[0]
+    stated = {n: v for n, v in re.findall(r"^//\s+0x[0-9A-F] (\w+)\s[^\n]*?reset (0x[0-9A-F]{4})",
+                                          header, re.M)}
+    for r in rm.REGISTERS:
+        if r.name in stated:
+            assert stated[r.name] == f"0x{r.reset:04X}", r.name
+    assert len(stated) >= 6, stated
 
 
 def test_cosim_smoke():
@@ -1161,7 +1284,7 @@ def test_cosim_smoke():
     proc = subprocess.run([sys.executable, str(ROOT / "benches" / "cosim" / "smoke.py")],
                           capture_output=True, text=True)
     assert proc.returncode == 0, proc.stdout + proc.stderr
-    assert "smoke: 18 of 18 checks pass" in proc.stdout, proc.stdout
+    assert "smoke: 21 of 21 checks pass" in proc.stdout, proc.stdout
 
 
 def main(argv: list[str]) -> int:
