@@ -85,8 +85,14 @@ module asrota_cosim (
         end else begin
             if (cyc != 16'hFFFF) cyc <= cyc + 16'd1;
             if (reg_we) ptr <= ptr + 7'd1;
+            if (cyc[2:0] == 3'd0) cosim_progress({16'd0, cyc});
         end
     end
+
+    // Progress of a long run for the main job (benches/loop_progress.py reads it): every eighth
+    // cycle the cycle reached goes to cosim_cycle.txt in ngspice's current folder, through
+    // DPI-C (cosim_regs.cpp: Verilator's own file functions fail under ngspice's shim).
+    import "DPI-C" function void cosim_progress(input int cycle);
 
     asrota_ctrl u_ctrl (
         .clk_ref, .rst_n, .up, .fb, .en_dco, .div_rstb, .band, .fine, .dsm, .fc, .fc_req,

@@ -1,4 +1,5 @@
-// Register-write list of the bench-only d_cosim wrapper asrota_cosim (DPI-C).
+// DPI-C helpers of the bench-only d_cosim wrapper asrota_cosim: its register-write list and
+// its progress file.
 //
 // Reads `cosim_regs.hex` from the current folder (ngspice's run folder) with plain C stdio.
 // The wrapper cannot use $fopen/$readmemh: ngspice's Verilator shim frees its
@@ -59,4 +60,14 @@ extern "C" long long cosim_regs_entry(int i)
     if (n_entries < 0) load();
     if (i < 0 || i >= n_entries) return -1;
     return entries[i];
+}
+
+// Progress of a long run (benches/loop_progress.py): the cycle reached, rewritten whole in
+// cosim_cycle.txt of the current folder (a reader may find it empty for a moment).
+extern "C" void cosim_progress(int cycle)
+{
+    FILE *fp = std::fopen("cosim_cycle.txt", "w");
+    if (!fp) return;
+    std::fprintf(fp, "%d\n", cycle);
+    std::fclose(fp);
 }
