@@ -315,9 +315,27 @@ def main(argv=None) -> int:
     return 0
 
 
+def write_process_cpu(t_start: float) -> None:
+    """The bench's whole CPU time from the operating system, written to bench.cpu.json in its
+    folder (benches/ci_cost.py reads it): this process (Python: the model's runs, the
+    measurements) and its reaped children (every ngspice run), user plus system seconds."""
+    import resource
+    me = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "benches")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bench.cpu.json").write_text(json.dumps({
+        "self_cpu_s": round(me.ru_utime + me.ru_stime, 3),
+        "children_cpu_s": round(kids.ru_utime + kids.ru_stime, 3),
+        "wall_s": round(time.time() - t_start, 3)}) + "\n")
+
+
 if __name__ == "__main__":
     from model.params import ParamError
+    T_START = time.time()
     try:
-        sys.exit(main())
+        code = main()
     except (spice.SimError, MeasureError, ParamError) as why:
         spice.fail(str(why))
+    write_process_cpu(T_START)
+    sys.exit(code)

@@ -100,12 +100,13 @@ def prior_period(band: int, process: str) -> float:
 @dataclass
 class RunCost:
     name: str
-    cpu_s: float          # ngspice's total analysis time (one thread)
+    cpu_s: float          # CPU seconds of the ngspice process (its rusage: user plus system)
     points: int           # transient time points (0 for .noise runs)
     iterations: int       # transient iterations
+    analysis_s: float = 0.0   # ngspice's total analysis time (wall time of the analysis)
 
     def line(self) -> str:
-        return (f"{self.name}: {self.cpu_s:.1f} s, {self.points} points, "
+        return (f"{self.name}: {self.cpu_s:.1f} CPU s, {self.points} points, "
                 f"{self.iterations} iterations")
 
 
@@ -113,15 +114,12 @@ COSTS: list[RunCost] = []
 
 
 def run_cost(name: str, log: Path) -> RunCost:
-    """The cost of one run from `rusage all` in its log; a log without it fails."""
-    text = Path(log).read_text(errors="replace")
-    m = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", text)
-    if not m:
-        raise spice.SimError(f"{log}: no rusage analysis time")
-    pts = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
-    its = re.search(r"Transient iterations\s*=\s*(\d+)", text)
-    return RunCost(name, float(m.group(1)), int(pts.group(1)) if pts else 0,
-                   int(its.group(1)) if its else 0)
+    """The cost of one run: its CPU record beside the log (spice.run writes it from the
+    child's rusage) with the time points and iterations of `rusage all`; a missing or garbled
+    record fails."""
+    log = Path(log)
+    rec = spice.read_cpu_record(log.with_name(log.stem + spice.CPU_SUFFIX))
+    return RunCost(name, rec["cpu_s"], rec["points"], rec["iterations"], rec["analysis_s"])
 
 
 def _run(deck: str, name: str, needs: list[str]) -> Path:

@@ -11,10 +11,14 @@ are required to exist.
 """
 from __future__ import annotations
 
+import json
+import math
 import os
 import re
 import subprocess
 import sys
+import threading
+import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -189,20 +193,32 @@ def run(deck: str, folder: Path, name: str = "deck", minutes: float | None = Non
     log = folder / f"{name}.log"
     for stale in needs or []:
         (folder / stale).unlink(missing_ok=True)
+    argv = ["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"]
+    if nice:
+        argv = ["nice", "-n", str(int(nice))] + argv
+    out_path = folder / f"{name}.out"
+    t_start = time.time()
     try:
-        argv = ["ngspice", "-b", f"{name}.sp", "-o", f"{name}.log"]
-        if nice:
-            argv = ["nice", "-n", str(int(nice))] + argv
-        proc = subprocess.run(argv, cwd=folder,
-                              stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT,
-                              timeout=None if minutes is None else minutes * 60)
+        with open(out_path, "wb") as out:
+            proc = subprocess.Popen(argv, cwd=folder, stdin=subprocess.DEVNULL, stdout=out,
+                                    stderr=subprocess.STDOUT)
     except FileNotFoundError:
         raise SimError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise SimError(f"{folder / name}.sp timed out after {minutes} minutes") from None
+    timer = None
+    if minutes is not None:
+        timer = threading.Timer(minutes * 60, proc.kill)
+        timer.start()
+    # os.wait4 reaps the child and gives its own rusage: the run's CPU time from the operating
+    # system, whatever else runs beside it (threads of run_many each wait for their own child)
+    _, status, usage = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    t_end = time.time()
+    if timer is not None:
+        timer.cancel()
+        if proc.returncode < 0:
+            raise SimError(f"{folder / name}.sp timed out after {minutes} minutes")
     text = log.read_text(errors="replace") if log.exists() else ""
-    text += proc.stdout.decode(errors="replace")
+    text += out_path.read_bytes().decode(errors="replace")
     bad = BAD_LOG.search(text)
     if proc.returncode != 0 or bad:
         why = bad.group(0) if bad else f"exit {proc.returncode}"
@@ -212,9 +228,54 @@ def run(deck: str, folder: Path, name: str = "deck", minutes: float | None = Non
         if not path.exists() or path.stat().st_size == 0:
             raise SimError(f"{folder / name}.sp left no {need}; see {log}")
     cost = run_cost(text)
+    record = cpu_record(name, usage, t_start, t_end, cost)
+    write_cpu_record(folder / f"{name}{CPU_SUFFIX}", record)
     if cost is not None:
-        COSTS.append(cost)
+        COSTS.append({**cost, "cpu_os_s": record["cpu_s"]})
     return log
+
+
+# The CPU record of one run, beside its log: <name>.cpu.json
+CPU_SUFFIX = ".cpu.json"
+CPU_KEYS = ("deck", "user_s", "sys_s", "cpu_s", "start_unix", "end_unix", "points",
+            "iterations", "rejected", "analysis_s")
+
+
+def cpu_record(name: str, usage, t_start: float, t_end: float, cost: dict | None) -> dict:
+    """One run's cost: CPU seconds from the child's rusage (user, system, their sum), its
+    start and end (Unix seconds, for the order of runs) and the work from its rusage lines
+    (time points, iterations, rejected points; zero for a run without a transient) with
+    ngspice's analysis clock beside them (wall time of the analysis, not CPU)."""
+    c = cost or {"points": 0.0, "iterations": 0.0, "rejected": 0.0, "cpu_s": 0.0}
+    return {"deck": name, "user_s": round(usage.ru_utime, 3), "sys_s": round(usage.ru_stime, 3),
+            "cpu_s": round(usage.ru_utime + usage.ru_stime, 3),
+            "start_unix": round(t_start, 3), "end_unix": round(t_end, 3),
+            "points": int(c["points"]), "iterations": int(c["iterations"]),
+            "rejected": int(c["rejected"]), "analysis_s": float(c["cpu_s"])}
+
+
+def write_cpu_record(path: Path, record: dict) -> None:
+    Path(path).write_text(json.dumps(record) + "\n")
+
+
+def read_cpu_record(path: Path) -> dict:
+    """Read one run's CPU record; a missing, unreadable or incomplete file fails."""
+    path = Path(path)
+    if not path.exists():
+        raise SimError(f"{path} is missing")
+    try:
+        rec = json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError) as why:
+        raise SimError(f"{path} can't be read: {why}") from None
+    if not isinstance(rec, dict) or set(rec) != set(CPU_KEYS):
+        raise SimError(f"{path}: expected the fields {', '.join(CPU_KEYS)}")
+    for key in CPU_KEYS[1:]:
+        v = rec[key]
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or v < 0:
+            raise SimError(f"{path}: {key} is not a number of at least 0")
+    if abs(rec["user_s"] + rec["sys_s"] - rec["cpu_s"]) > 0.01 or rec["end_unix"] < rec["start_unix"]:
+        raise SimError(f"{path}: its times do not add up")
+    return rec
 
 
 # The cost of every run of this process (run_cost of its log), for cost_note.
