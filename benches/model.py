@@ -298,6 +298,8 @@ def main(argv=None) -> int:
         blocks.NICE = 0
     # bench loop: no noise runs (its model runs are noiseless)
     params, codes = measure(noise=not args.loop)
+    # the parameters the model's figures come from, beside the runs (for reading them again)
+    params.save(spice.run_folder("model") / "block_params.json")
     for name, value in figures(params, codes).items():
         spice.emit(name, value)
     if not args.loop:

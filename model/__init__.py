@@ -7,7 +7,7 @@ divider     div16's count and its aligned restart
 noise       noise sources, spectra, the integral of a spectrum
 linear      the linearised loop's z-domain transfers and bandwidth
 loop        the loop stepped one reference cycle at a time around the logic's twin
-figures     the model's figures: lock_us, bandwidth_mhz, jitter_rms_ps, settle_ns
+figures     the model's figures: lock_us, bandwidth_mhz, jitter_rms_ps, settle_error_pct
 plots       docs/plots/phase_noise.png and docs/plots/model_lock.png
 logic_twin  the logic's Python twin (AsrotaLogic), written with the RTL
 """

@@ -5,8 +5,9 @@ bandwidth_mhz   the closed loop's jitter-transfer bandwidth, detector gain linea
                 simulated error
 jitter_rms_ps   rms jitter of the 4 GHz output, 10 kHz to 125 MHz, an estimate from the
                 model's simulated noise sources
-settle_ns       settling time after a reference phase step, from a plain array of per-cycle
-                detector errors (the same function for the model and the transistor loop)
+settle_error_pct  the model's settling against the transistors' (the settling time itself:
+                benches/asrota_bench/loop_measure.settle_ns, for both traces alike)
+step_trace      the model's run of a reference phase step
 
 Every figure here is the model's (a phase-domain model with block parameters from the block
 benches), never the transistors'.  The logic in the loop is the logic's Python twin
@@ -292,59 +293,8 @@ def jitter_rms_ps(p: BlockParams, logic_factory=None, **kw) -> float:
 
 
 # ---- settling after a phase step -------------------------------------------------------------
-
-SETTLE_PRE = 32          # cycles before the step that set the band
-SETTLE_MARGIN_S = 1e-12  # added to the pre-step peak deviation
-SETTLE_HOLD = 16         # cycles the error must stay inside at the end of the trace
-
-
-def settle_ns(errors, step_cycle: int, t_ref_s: float = 4e-9, pre_cycles: int = SETTLE_PRE,
-              margin_s: float = SETTLE_MARGIN_S, hold_cycles: int = SETTLE_HOLD) -> float:
-    """Settling time after a reference phase step, from the detector's per-cycle input time
-    error e(k) (a plain array, seconds, one value a reference cycle; or a model Trace):
-
-      m    = mean of e over the pre_cycles cycles before step_cycle
-      band = max |e - m| over those cycles + margin_s
-      j    = the first cycle >= step_cycle from which |e(k) - m| <= band for every later k
-      settle = (j - step_cycle) * t_ref, in ns
-
-    step_cycle is the first reference edge that carries the step.  A cycle without a value
-    (NaN) counts as outside the band.  Fails (FigureError) when the pre-step window is short
-    or has gaps, when the error never leaves the band after the step (no step response to
-    time), or when it is inside the band for fewer than hold_cycles cycles at the end (not
-    settled within the trace)."""
-    if hasattr(errors, "err_s"):
-        t_ref_s = errors.params.t_ref_s
-        errors = errors.err_s
-    try:
-        e = np.asarray(errors, dtype=float)
-    except (TypeError, ValueError) as exc:
-        raise FigureError("errors must be numbers, one a reference cycle") from exc
-    if e.ndim != 1:
-        raise FigureError("errors must be a 1-D array, one value a reference cycle")
-    if isinstance(step_cycle, bool) or int(step_cycle) != step_cycle:
-        raise FigureError("step_cycle must be an integer")
-    step_cycle = int(step_cycle)
-    if not (t_ref_s > 0 and margin_s >= 0 and pre_cycles >= 2 and hold_cycles >= 1):
-        raise FigureError("t_ref must be positive, margin not negative, pre >= 2, hold >= 1")
-    if step_cycle < pre_cycles or step_cycle >= e.size:
-        raise FigureError(f"step at cycle {step_cycle} leaves no {pre_cycles} cycles before "
-                          f"it or none after it in {e.size}")
-    pre = e[step_cycle - pre_cycles:step_cycle]
-    if not np.all(np.isfinite(pre)):
-        raise FigureError("the pre-step window has cycles without an error value")
-    m = pre.mean()
-    band = np.max(np.abs(pre - m)) + margin_s
-    post = e[step_cycle:]
-    outside = ~(np.abs(post - m) <= band)
-    if not outside.any():
-        raise FigureError("the error never left its band after the step: no step response")
-    j = int(np.nonzero(outside)[0][-1]) + 1
-    if post.size - j < hold_cycles:
-        raise FigureError(f"not settled: inside the band for {post.size - j} cycles at the "
-                          f"end, fewer than {hold_cycles}")
-    return j * t_ref_s * 1e9
-
+# The settling time itself is benches/asrota_bench/loop_measure.settle_ns, the one function that
+# reads the transistor loop's trace and the model's alike (benches/loop.py run_with_model).
 
 def settle_error_pct(model_ns: float, transistor_ns: float) -> float:
     """loop.settle_error_pct = |model - transistors| / transistors * 100."""
@@ -361,16 +311,6 @@ def step_trace(p: BlockParams, logic, writes, n_cycles: int, step_cycle: int,
     default like the transistor run (its devices are silent in transient)."""
     return loop.simulate(p, logic, n_cycles, writes, np.random.default_rng(seed),
                          ref_phase_s=ref_phase_s, ref_step=(step_cycle, step_s), noise=noise)
-
-
-def model_settle_ns(p: BlockParams, writes, n_cycles: int, step_cycle: int,
-                    step_s: float = 20e-12, logic_factory=None, noise=False, seed: int = 1,
-                    ref_phase_s: float = 0.0) -> float:
-    """settle_ns of the model's step_trace: the model's side of loop.settle_error_pct, from the
-    same register writes, cycle count and step cycle as the transistor run."""
-    factory = logic_factory or _twin()
-    tr = step_trace(p, factory(), writes, n_cycles, step_cycle, step_s, noise, seed, ref_phase_s)
-    return settle_ns(tr, step_cycle)
 
 
 def main(argv=None) -> int:

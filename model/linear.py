@@ -10,9 +10,11 @@ Filter (the cited dissertation, Section 4.1.3.1, Eqs. 4.4 and 4.5; rtl/pi_filter
     word(k) = integral(k-1) + Kp e(k),  integral(k) = integral(k-1) + Ki e(k),  e = -d
     C(z) = Kp + Ki z^-1 / (1 - z^-1)                                   [fine units]
 
-DCO and divider (Eqs. 4.6 and 4.7): the code made at the logic's falling edge, a share a = 1/2
-of a cycle after the reference edge, sets the period of the feedback cycle's remaining
-share; 16 periods make a feedback cycle, so
+DCO and divider (Eqs. 4.6 and 4.7): the 16 DCO periods of feedback cycle k run from the DCO
+edge that launched fb(k), t_div (the divider's delay) before fb(k) at the detector, to the
+one that launches fb(k+1).  The code u(k), made at the logic's falling edge T_ref/2 after the
+reference edge (near fb(k) once locked), sets the periods from then on, so the cycle's first
+share a = (T_ref/2 + t_div)/T_ref = 1/2 + t_div/T_ref still runs at u(k-1):
     t_fb(k+1) - t_fb(k) - T_ref = N K_t [(1 - a) u(k) + a u(k-1)]
     G(z) = N K_t ((1 - a) z^-1 + a z^-2) / (1 - z^-1)                   [s per fine unit]
 
@@ -34,7 +36,14 @@ from . import noise
 from .detector import QUANTISATION_VARIANCE
 from .params import BlockParams
 
-CODE_SHARE = 0.5      # a: the code changes half a reference cycle after the detector's edge
+def code_share(p: BlockParams) -> float:
+    """a = 1/2 + t_div/T_ref: the share of a feedback cycle that still runs at the previous code
+    (module docstring).  Fails outside 0 <= a < 1."""
+    a = 0.5 + p.div_delay_s / p.t_ref_s
+    if not 0.0 <= a < 1.0:
+        raise ValueError(f"code share a = {a:.4g} from div_delay {p.div_delay_s:.4g} s is not "
+                         f"in [0, 1)")
+    return a
 
 
 def zinv(f_hz, f_ref_hz: float):
@@ -48,10 +57,12 @@ def filter_c(f_hz, p: BlockParams, kp_units: float, ki_units: float):
     return kp_units + ki_units * zi / (1 - zi)
 
 
-def dco_g(f_hz, p: BlockParams, k_t_s: float | None = None, a: float = CODE_SHARE):
-    """G(z) = N K_t ((1 - a) z^-1 + a z^-2) / (1 - z^-1), K_t = dt_fine unless given."""
+def dco_g(f_hz, p: BlockParams, k_t_s: float | None = None, a: float | None = None):
+    """G(z) = N K_t ((1 - a) z^-1 + a z^-2) / (1 - z^-1), K_t = dt_fine and a = code_share(p)
+    unless given."""
     zi = zinv(f_hz, 1 / p.t_ref_s)
     k_t = p.dt_fine_s if k_t_s is None else k_t_s
+    a = code_share(p) if a is None else a
     return p.n_div * k_t * ((1 - a) * zi + a * zi ** 2) / (1 - zi)
 
 

@@ -1,4 +1,4 @@
-"""Level 5 (model): the model's figures on known answers: settling time of a made-up trace,
+"""Level 5 (model): the model's figures on known answers: the settling of a model step run,
 the bandwidth of a loop with a known linear bandwidth, the loop gains read from a run, the
 worst lock time in both orders, the jitter estimate's parts, and missing or garbled input."""
 import math
@@ -12,6 +12,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import figures, linear, params  # noqa: E402
 from model.figures import FigureError  # noqa: E402
 from test_model_standin import StandinLogic  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+from asrota_bench import loop_measure as lm  # noqa: E402
 
 CASES = Path(__file__).parent / "cases" / "model"
 
@@ -28,56 +31,6 @@ def p():
     return params.load(CASES / "params_tt.json")
 
 
-def made_up_step(settle_at=10, n=80, step=100, offset=3e-12, lc=2e-12):
-    """Limit cycle +-lc around offset; at cycle `step` the error jumps by -20 ps and climbs
-    back linearly, entering the band at step + settle_at."""
-    k = np.arange(n)
-    e = offset + lc * np.where(k % 2, 1.0, -1.0)
-    e = np.r_[np.full(step - 40, offset), e[:40], np.zeros(n)]
-    for i in range(n):
-        j = step + i
-        e[j] = offset + lc * (1 if i % 2 else -1)
-        if i < settle_at:
-            e[j] = offset - 20e-12 * (1 - i / settle_at) - 3.5e-12
-    return e
-
-
-def test_settle_known_answer():
-    e = made_up_step(settle_at=10)
-    assert figures.settle_ns(e, 100) == approx(10 * 4.0)
-    assert figures.settle_ns(made_up_step(settle_at=20), 100) == approx(80.0)
-    assert figures.settle_ns(e, 100, t_ref_s=2 * T) == approx(80.0)
-    # a step of the other sign settles the same
-    assert figures.settle_ns(2 * 3e-12 - e, 100) == approx(40.0)
-
-
-def test_settle_band_is_pre_peak_plus_margin():
-    e = made_up_step(settle_at=10)
-    e[130] = 3e-12 + 2e-12 + 0.9e-12          # inside peak + 1 ps margin
-    assert figures.settle_ns(e, 100) == approx(40.0)
-    e[130] = 3e-12 + 2e-12 + 1.1e-12          # outside: settles only after cycle 130
-    assert figures.settle_ns(e, 100) == approx(31 * 4.0)
-    e[130] = np.nan                           # a missing value counts as outside
-    assert figures.settle_ns(e, 100) == approx(31 * 4.0)
-
-
-def test_settle_fails_on_bad_input():
-    e = made_up_step()
-    with pytest.raises(FigureError, match="not settled"):
-        figures.settle_ns(e[:112], 100)                  # ends before 16 cycles inside
-    with pytest.raises(FigureError, match="never left"):
-        figures.settle_ns(np.r_[e[:100], e[60:100], e[60:100]], 100)
-    with pytest.raises(FigureError):
-        figures.settle_ns(e, 10)                         # fewer than 32 cycles before
-    g = e.copy(); g[90] = np.nan
-    with pytest.raises(FigureError, match="pre-step"):
-        figures.settle_ns(g, 100)
-    with pytest.raises(FigureError):
-        figures.settle_ns(["a", "b"] * 60, 100)
-    with pytest.raises(FigureError):
-        figures.settle_ns(e.reshape(-1, 2), 50)
-
-
 def test_settle_error_pct_order():
     assert figures.settle_error_pct(44.0, 40.0) == approx(10.0)
     assert figures.settle_error_pct(40.0, 44.0) == approx(100 * 4 / 44)
@@ -92,7 +45,7 @@ def test_model_step_settles(p):
     writes = figures.start_writes(47, int(16.36 * 256), figures.CTRL_ENABLE | figures.CTRL_PRESET)
     tr = figures.step_trace(p, StandinLogic(), writes, 400, 300)
     assert tr.err_s[300] - tr.err_s[299] < -15e-12      # the reference came 20 ps later
-    t = figures.settle_ns(tr, 300)
+    t = lm.settle_ns(tr.err_s, 300, 20e-12, T)
     # the proportional kick moves the feedback by 16 dt_fine (1.9 ps) a cycle, the integral
     # adds: 20 ps take some 5 to 12 cycles
     assert 15 <= t <= 60
@@ -191,15 +144,6 @@ def test_missing_twin_fails(p, monkeypatch):
     monkeypatch.setitem(sys.modules, "model.logic_twin", None)
     with pytest.raises(FigureError, match="twin"):
         figures.lock_us(p)
-
-
-def test_model_settle_ns_is_settle_of_the_step_trace(p):
-    writes = figures.start_writes(47, int(16.36 * 256), figures.CTRL_ENABLE | figures.CTRL_PRESET)
-    t = figures.model_settle_ns(p, writes, 400, 300, logic_factory=StandinLogic)
-    tr = figures.step_trace(p, StandinLogic(), writes, 400, 300)
-    assert t == figures.settle_ns(tr.err_s, 300)
-    # a step twice as large takes longer to slew back
-    assert figures.model_settle_ns(p, writes, 400, 300, 40e-12, StandinLogic) > t
 
 
 def test_jitter_of_a_reference_dominated_loop_matches_its_linearisation(p):

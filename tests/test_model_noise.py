@@ -112,3 +112,21 @@ def test_noise_transfers_limits(p):
     assert all(np.all(v >= 0) for v in s.values())
     with pytest.raises(ValueError):
         linear.output_psds([130e6], p, kbb, kp, ki)
+
+
+def test_code_share_includes_the_divider_delay(p):
+    """a = 1/2 + t_div/T_ref: 0.55 for t_div = 0.2 ns at T_ref = 4 ns (0.6 for twice the delay,
+    0.5 for none); G(z) (1 - z^-1) / (N K_t) = (1 - a) z^-1 + a z^-2, the new code's share
+    first; a delay that puts a outside [0, 1) fails."""
+    import dataclasses
+    for t_div, a in ((0.2e-9, 0.55), (0.4e-9, 0.60), (0.0, 0.5)):
+        q = dataclasses.replace(p, div_delay_s=t_div)
+        assert linear.code_share(q) == approx(a, rel=1e-12)
+        f = np.array([1e6, 30e6, 100e6])
+        zi = linear.zinv(f, 1 / q.t_ref_s)
+        g = linear.dco_g(f, q) * (1 - zi) / (q.n_div * q.dt_fine_s)
+        assert np.allclose(g, (1 - a) * zi + a * zi ** 2, rtol=1e-12, atol=0)
+        assert not np.allclose(g, a * zi + (1 - a) * zi ** 2, rtol=1e-6, atol=0) or a == 0.5
+    for bad in (2.0e-9, -2.1e-9):
+        with pytest.raises(ValueError):
+            linear.code_share(dataclasses.replace(p, div_delay_s=bad))
