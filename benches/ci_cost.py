@@ -1,74 +1,325 @@
 #!/usr/bin/env python3
-"""The cost of each bench of a whole sign-off run, bench by bench and corner by corner, as a
-Markdown table: ngspice runs, transient time points, Newton iterations, ngspice's analysis
-time and the bench's wall minutes.
+"""The cost of a sign-off run, bench by bench and corner by corner, in CPU minutes, and the
+figures of the run against those of the README's results table.
 
-    python3 benches/ci_cost.py [RUN_DIR]      (default build/signoff/asrota)
+    python3 benches/ci_cost.py [RUN_DIR ...]                 the cost table and the 2-core estimate
+    python3 benches/ci_cost.py RUN_DIR ... --doc docs/ci_cost.md [--cost-before RUN_DIR ...]
+                                                             writes docs/ci_cost.md
 
-Read from the run's folders (RUN_DIR/spec/<bench>/<corner>/): every ngspice log below a
-corner's folder that holds `rusage all` lines is one run; its time points are "Accepted
-timepoints", its iterations "Total iterations", its analysis time "Total analysis time".
-That time is ngspice's own clock of the run, which counts the time the run waits for a core:
-in the sign-off run of 2026-12-20 the analysis times of all runs added up to 977 minutes in
-73 minutes on 8 cores, so it is no measure of CPU time under load; the time points and
-iterations are the work, whatever the load.  The wall minutes are
-the time from the bench's command file (command.log.cmd, written when signoff starts the
-bench) to the last write of its command.log.  A bench folder without a command log fails."""
+RUN_DIR defaults to build/signoff/asrota (a whole `signoff run`); folders of `signoff sim`
+runs (build/signoff/NAME) are read alike, several at once, each bench and corner once.
+
+Read from RUN_DIR/spec/<bench>/<corner>/:
+- every ngspice run: a log below the corner's folder that holds `rusage all` lines, with the
+  CPU record that benches/asrota_bench/spice.py's runner writes beside it (<deck>.cpu.json:
+  the child's user and system seconds from os.wait4, its start and end, its time points,
+  iterations and ngspice's analysis clock).  A run log without its record, or a garbled
+  record, fails: a cost that can't be read is no zero.
+- bench.cpu.json, where the bench writes it (benches/model.py, benches `model` and `loop`):
+  the bench process's own CPU (Python: the model's runs and the measurements) and that of its
+  reaped children.  Where it is missing the bench's CPU is its ngspice runs' alone (the table
+  says so).
+- command.log.cmd and command.log: the bench's wall time (signoff writes the first when it
+  starts the bench; the last write of the second ends it).  A corner folder without them fails.
+- the figures: each `NAME = value` line of command.log (a figure printed as `failed` is kept
+  as such).
+
+CPU minutes are the operating system's (user plus system), not ngspice's "Total analysis
+time", which is the analysis's wall time and counts the time a run waits for a core.
+
+A bench's path is the CPU time of its longest chain of ngspice runs that followed one
+another (no run of the chain overlapping the next in time), plus the bench's own Python CPU
+where recorded: the least time the bench takes with a core of its own.  On a machine of C
+cores the spec check takes at least max(W / C, P), W the CPU minutes of all benches and P the
+longest path; a schedule that never leaves a core idle while work waits ends by W / C +
+(1 - 1/C) P (Graham's bound for list scheduling)."""
+from __future__ import annotations
+
+import argparse
+import json
+import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+BEFORE = Path(__file__).resolve().with_name("ci_cost_before.toml")
+CORNERS = ("tt_0p70_25c", "ss_0p665_100c", "ff_0p735_0c")
+RUSAGE = re.compile(r"^(Transient timepoints|Transient iterations|Accepted timepoints|"
+                    r"Total iterations|Total analysis time)", re.M)
+CPU_SUFFIX = ".cpu.json"
+CPU_KEYS = ("deck", "user_s", "sys_s", "cpu_s", "start_unix", "end_unix", "points",
+            "iterations", "rejected", "analysis_s")
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$", re.M)
 
 
-def log_cost(text: str):
-    """(time points, analysis s, iterations) of one ngspice log, None when it has no rusage
-    lines; a log with some of the three lines but not all is garbled and fails."""
-    pts = re.findall(r"^Accepted timepoints\s*=\s*(\d+)", text, re.M)
-    cpu = re.findall(r"^Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", text, re.M)
-    its = re.findall(r"^Total iterations\s*=\s*(\d+)", text, re.M)
-    if not pts and not cpu and not its:
+def stop(text: str):
+    raise SystemExit(f"ci_cost: {text}")
+
+
+def read_record(path: Path) -> dict:
+    """One run's CPU record (spice.py's cpu_record); missing, unreadable, incomplete or
+    inconsistent fails."""
+    if not path.exists():
+        stop(f"{path} is missing: the run's CPU time is not known")
+    try:
+        rec = json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError) as why:
+        stop(f"{path} can't be read: {why}")
+    if not isinstance(rec, dict) or set(rec) != set(CPU_KEYS):
+        stop(f"{path}: expected the fields {', '.join(CPU_KEYS)}")
+    for key in CPU_KEYS[1:]:
+        v = rec[key]
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) \
+                or v < 0:
+            stop(f"{path}: {key} is not a number of at least 0")
+    if abs(rec["user_s"] + rec["sys_s"] - rec["cpu_s"]) > 0.01:
+        stop(f"{path}: user plus system is not its CPU time")
+    if rec["end_unix"] < rec["start_unix"]:
+        stop(f"{path}: the run ends before it starts")
+    return rec
+
+
+def read_bench_cpu(path: Path) -> dict | None:
+    """bench.cpu.json: {self_cpu_s, children_cpu_s, wall_s}; None when the bench wrote none,
+    garbled fails."""
+    if not path.exists():
         return None
-    if not pts or not cpu or not its:
-        raise SystemExit("a log holds only part of ngspice's rusage lines")
-    return sum(int(p) for p in pts), sum(float(c) for c in cpu), sum(int(i) for i in its)
+    try:
+        rec = json.loads(path.read_text())
+    except (ValueError, UnicodeDecodeError) as why:
+        stop(f"{path} can't be read: {why}")
+    keys = ("self_cpu_s", "children_cpu_s", "wall_s")
+    if not isinstance(rec, dict) or set(rec) != set(keys):
+        stop(f"{path}: expected the fields {', '.join(keys)}")
+    for k in keys:
+        v = rec[k]
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) \
+                or v < 0:
+            stop(f"{path}: {k} is not a number of at least 0")
+    return rec
+
+
+def runs_of(folder: Path) -> list[dict]:
+    """The CPU records of every ngspice run below a corner's folder: one for each log that
+    holds rusage lines (command.log, the bench's own output, excepted)."""
+    out = []
+    for log in sorted(folder.rglob("*.log")):
+        if log.parent == folder and log.name == "command.log":
+            continue
+        if not RUSAGE.search(log.read_text(errors="replace")):
+            continue
+        rec = read_record(log.with_name(log.stem + CPU_SUFFIX))
+        rec["folder"] = str(log.parent.relative_to(folder))
+        out.append(rec)
+    return out
+
+
+def longest_chain_s(runs: list[dict]) -> float:
+    """CPU seconds of the heaviest chain of runs each starting after the one before ended."""
+    rs = sorted(runs, key=lambda r: r["end_unix"])
+    best = []
+    for i, r in enumerate(rs):
+        prev = [best[j] for j in range(i) if rs[j]["end_unix"] <= r["start_unix"]]
+        best.append(r["cpu_s"] + (max(prev) if prev else 0.0))
+    return max(best, default=0.0)
+
+
+def figures_of(text: str) -> dict:
+    """The printed figures of a bench's output: NAME -> float, or the string 'failed'."""
+    out = {}
+    for name, value in FIGURE.findall(text):
+        try:
+            out[name] = float(value)
+        except ValueError:
+            out[name] = "failed" if value == "failed" else value
+    return out
 
 
 def corner_cost(folder: Path) -> dict:
     cmd, log = folder / "command.log.cmd", folder / "command.log"
     if not cmd.exists() or not log.exists():
-        raise SystemExit(f"{folder}: no command log")
-    runs = pts = its = 0
-    cpu = 0.0
-    for path in sorted(folder.rglob("*.log")):
-        if path == log:
-            continue
-        c = log_cost(path.read_text(errors="replace"))
-        if c is not None:
-            runs += 1
-            pts += c[0]
-            cpu += c[1]
-            its += c[2]
-    return {"runs": runs, "points": pts, "iterations": its, "analysis_min": cpu / 60,
-            "wall_min": (log.stat().st_mtime - cmd.stat().st_mtime) / 60}
+        stop(f"{folder}: no command log")
+    runs = runs_of(folder)
+    spice_s = sum(r["cpu_s"] for r in runs)
+    bench = read_bench_cpu(folder / "bench.cpu.json")
+    if bench is not None:
+        cpu_s = bench["self_cpu_s"] + bench["children_cpu_s"]
+        if bench["children_cpu_s"] + 1.0 < spice_s * 0.99:
+            stop(f"{folder}: the bench's children took less CPU than its ngspice runs")
+        path_s = longest_chain_s(runs) + bench["self_cpu_s"]
+    else:
+        cpu_s, path_s = spice_s, longest_chain_s(runs)
+    return {"runs": len(runs), "points": sum(r["points"] for r in runs),
+            "iterations": sum(r["iterations"] for r in runs),
+            "spice_cpu_min": spice_s / 60, "cpu_min": cpu_s / 60,
+            "python_recorded": bench is not None, "path_min": path_s / 60,
+            "wall_min": (log.stat().st_mtime - cmd.stat().st_mtime) / 60,
+            "by_run": runs, "figures": figures_of(log.read_text(errors="replace"))}
 
 
-def table(run_dir: Path) -> str:
-    spec = run_dir / "spec"
-    if not spec.is_dir():
-        raise SystemExit(f"{spec} is missing")
-    lines = ["| bench | corner | ngspice runs | time points | iterations | analysis min "
-             "(ngspice's clock) | wall min |", "|---|---|---|---|---|---|---|"]
-    total = 0
-    for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
-        for corner in sorted(p for p in bench.iterdir() if p.is_dir()):
-            c = corner_cost(corner)
-            total += c["iterations"]
-            lines.append(f"| {bench.name} | {corner.name} | {c['runs']} | {c['points']} | "
-                         f"{c['iterations']} | {c['analysis_min']:.1f} | {c['wall_min']:.1f} |")
-    lines.append(f"| all | | | | {total} | | |")
+def collect(run_dirs) -> dict:
+    """(bench, corner) -> corner_cost over the run folders; a bench and corner found twice
+    fails."""
+    out = {}
+    for run_dir in map(Path, run_dirs):
+        spec = run_dir / "spec"
+        if not spec.is_dir():
+            stop(f"{spec} is missing")
+        for bench in sorted(p for p in spec.iterdir() if p.is_dir()):
+            for corner in sorted(p for p in bench.iterdir() if p.is_dir()):
+                key = (bench.name, corner.name)
+                if key in out:
+                    stop(f"{bench.name} at {corner.name} is in two run folders")
+                out[key] = corner_cost(corner)
+    if not out:
+        stop("no bench in the run folders")
+    return out
+
+
+def table(costs: dict) -> str:
+    lines = ["| bench | corner | ngspice runs | time points | iterations | ngspice CPU min | "
+             "bench CPU min | path CPU min | wall min |", "|---|---|---|---|---|---|---|---|---|"]
+    for (bench, corner), c in sorted(costs.items()):
+        star = "" if c["python_recorded"] else " (ngspice only)"
+        lines.append(f"| {bench} | {corner} | {c['runs']} | {c['points']} | {c['iterations']} | "
+                     f"{c['spice_cpu_min']:.1f} | {c['cpu_min']:.1f}{star} | "
+                     f"{c['path_min']:.1f} | {c['wall_min']:.1f} |")
+    tot = {k: sum(c[k] for c in costs.values())
+           for k in ("runs", "points", "iterations", "spice_cpu_min", "cpu_min")}
+    lines.append(f"| all | | {tot['runs']} | {tot['points']} | {tot['iterations']} | "
+                 f"{tot['spice_cpu_min']:.1f} | {tot['cpu_min']:.1f} | | |")
     return "\n".join(lines)
 
 
+def estimate(costs: dict, cores: int = 2) -> dict:
+    """W (CPU min of all benches), P (longest path), the floor max(W / C, P) and Graham's
+    bound W / C + (1 - 1 / C) P for C cores."""
+    if cores < 1:
+        stop("cores must be at least 1")
+    w = sum(c["cpu_min"] for c in costs.values())
+    key, c = max(costs.items(), key=lambda kv: kv[1]["path_min"])
+    p = c["path_min"]
+    return {"cores": cores, "cpu_min": w, "path_min": p, "path_of": f"{key[0]} at {key[1]}",
+            "floor_min": max(w / cores, p), "bound_min": w / cores + (1 - 1 / cores) * p}
+
+
+def estimate_text(costs: dict) -> str:
+    lines = []
+    for cores in (2, 8):
+        e = estimate(costs, cores)
+        lines.append(f"On {cores} cores: the benches' {e['cpu_min']:.1f} CPU minutes take at "
+                     f"least {e['floor_min']:.1f} minutes (W / {cores} = "
+                     f"{e['cpu_min'] / cores:.1f}; the longest path {e['path_min']:.1f}, "
+                     f"{e['path_of']}) and at most {e['bound_min']:.1f} with no core left idle "
+                     f"while work waits (W / {cores} + {1 - 1 / cores:.3g} P).")
+    return "\n".join(lines)
+
+
+def load_before(path: Path = BEFORE) -> dict:
+    """The typed-in figures of the README's results table: {'source': text, 'figures':
+    {'bench.name': {corner: value}}}; a missing, garbled or incomplete file fails."""
+    if not path.exists():
+        stop(f"{path} is missing")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as why:
+        stop(f"{path} can't be read: {why}")
+    if not isinstance(data.get("source"), str) or not isinstance(data.get("figure"), list):
+        stop(f"{path}: needs source and [[figure]] entries")
+    figs = {}
+    for f in data["figure"]:
+        name = f.get("name")
+        if not isinstance(name, str) or "." not in name or name in figs:
+            stop(f"{path}: a figure without a bench.name, or twice: {name!r}")
+        vals = {k: v for k, v in f.items() if k in CORNERS}
+        if set(f) - set(CORNERS) - {"name", "source"} or not vals:
+            stop(f"{path}: {name}: unknown keys or no corner")
+        for k, v in vals.items():
+            if isinstance(v, bool) or not (isinstance(v, (int, float)) or v == "failed"):
+                stop(f"{path}: {name} at {k} is not a number or 'failed'")
+        figs[name] = {"values": vals, "source": f.get("source", "")}
+    return {"source": data["source"], "figures": figs}
+
+
+def _fmt(v) -> str:
+    if v is None:
+        return "(not run)"
+    if isinstance(v, str):
+        return v
+    return f"{v:.4g}"
+
+
+def figure_table(costs: dict, before: dict) -> str:
+    """Every figure of the before file at every corner, before and after (the run folders'),
+    with the change; then the run folders' other figures of benches model and loop."""
+    lines = ["| figure | corner | before | after | change |", "|---|---|---|---|---|"]
+    for name, f in before["figures"].items():
+        bench, fig = name.split(".", 1)
+        for corner in CORNERS:
+            if corner not in f["values"]:
+                continue
+            b = f["values"][corner]
+            c = costs.get((bench, corner))
+            a = None if c is None else c["figures"].get(fig, "(not printed)")
+            ch = ""
+            if isinstance(a, float) and isinstance(b, (int, float)):
+                ch = f"{a - b:+.4g}"
+            lines.append(f"| {name} | {corner} | {_fmt(b)} | {_fmt(a)} | {ch} |")
+    return "\n".join(lines)
+
+
+def doc(costs: dict, before: dict, run_dirs, costs_before: dict | None = None,
+        before_dirs=()) -> str:
+    rel = ", ".join(_rel(d) for d in run_dirs)
+    out = ["# The cost of the sign-off", "",
+           "Generated by `python3 benches/ci_cost.py " + " ".join(_rel(d) for d in run_dirs)
+           + " --doc docs/ci_cost.md" + (" --cost-before " + " ".join(_rel(d) for d in before_dirs)
+                                        if before_dirs else "")
+           + "`; do not edit by hand.  CPU minutes are the operating system's (user plus "
+             "system of each ngspice run from its rusage, and of the bench's Python where the "
+             "bench records it); ngspice's analysis clock is not used.  The path is a bench's "
+             "longest chain of ngspice runs one after the other plus its Python: the least "
+             "time it takes on a core of its own.", "",
+           f"## Cost by bench and corner ({rel})", "", table(costs), "", estimate_text(costs),
+           ""]
+    if costs_before:
+        out += [f"## Cost before the cut ({', '.join(_rel(d) for d in before_dirs)})", "",
+                table(costs_before), ""]
+    out += ["## Figures before and after", "",
+            f"Before: {before['source']}  After: the run folders above.  A bench not in them "
+            "reads (not run).", "", figure_table(costs, before), ""]
+    return "\n".join(out)
+
+
+def _rel(path) -> str:
+    try:
+        return str(Path(path).resolve().relative_to(ROOT))
+    except ValueError:
+        return Path(path).name
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("run_dirs", nargs="*", default=[str(ROOT / "build" / "signoff" / "asrota")])
+    ap.add_argument("--doc", help="write this Markdown file")
+    ap.add_argument("--cost-before", nargs="*", default=[],
+                    help="run folders of the runs before the cut (their cost table)")
+    ap.add_argument("--before", default=str(BEFORE), help="the typed-in figures")
+    args = ap.parse_args(argv)
+    costs = collect(args.run_dirs)
+    if args.doc:
+        cb = collect(args.cost_before) if args.cost_before else None
+        Path(args.doc).write_text(doc(costs, load_before(Path(args.before)), args.run_dirs,
+                                      cb, args.cost_before))
+        print(f"wrote {args.doc}")
+    else:
+        print(table(costs))
+        print()
+        print(estimate_text(costs))
+    return 0
+
+
 if __name__ == "__main__":
-    print(table(Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "asrota"))
+    sys.exit(main())
