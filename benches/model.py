@@ -81,7 +81,8 @@ def run_blocks(name: str = "blocks", noise: bool = True) -> dict:
     schematic = schematic_id()
     edge = nz = None
     with ThreadPoolExecutor(2) as pool:
-        det_f = pool.submit(blocks.detector, f"{name}_det")
+        # the metastable probes only where the window is read (bench model's noise figures)
+        det_f = pool.submit(blocks.detector, f"{name}_det", None, noise)
         codes_f = pool.submit(blocks.find_codes, blocks.TARGET_HZ, name)
         codes, info = codes_f.result()
         if noise:
@@ -128,7 +129,7 @@ def build_params(corner: str, raw: dict, when: str | None = None):
     # the detector's equivalent input noise: the edge jitter of its input chains (an estimate
     # from .noise) and its metastable span (the largest probed |dt - flip| without a right
     # decision 1.9 ns after the edge), added as powers
-    window = math.hypot(edge["det_noise_s"], det["meta_window_s"])
+    window = math.hypot(edge["det_noise_s"], det["meta_window_s"] or 0.0)
     when = when or datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
     params = BlockParams(
         corner=corner, t0_s=info["t0_s"], dt_band_s=steps["dt_band_s"],
@@ -150,9 +151,11 @@ def build_params(corner: str, raw: dict, when: str | None = None):
                           else "estimate from the ISF and .noise, not a noise transient"),
                 "ref_jitter": "estimate: refbuf's two stages' edge jitter from .noise; the "
                               "reference source itself taken as noiseless",
-                "det_window": "estimate: the bbpd input chains' edge jitter from .noise and "
-                              "the probed metastable span, as powers; the StrongARM's own "
-                              "noise left out"})
+                "det_window": ("not measured: zero (bench loop, noiseless model runs; no "
+                               "edge-noise run and no metastable probes)" if noiseless else
+                               "estimate: the bbpd input chains' edge jitter from .noise and "
+                               "the probed metastable span, as powers; the StrongARM's own "
+                               "noise left out")})
     out = {"band": codes.band, "fine": codes.fine, "period_s": codes.period,
            "freq_hz": codes.freq, "find_codes": info, "detector": det, "edges": edge,
            "noise": nz, "costs": raw["costs"], "wall_s": raw["wall_s"],
@@ -182,9 +185,10 @@ def figures(params, codes) -> dict:
                 "det_offset_ps": p.det_offset_s * 1e12, "det_hyst_ps": p.det_hyst_s * 1e12,
                 "det_window_ps": p.det_window_s * 1e12, "div_delay_ps": p.div_delay_s * 1e12,
                 "dco_start_delay_ps": p.dco_start_delay_s * 1e12,
-                "det_meta_window_ps": codes["detector"]["meta_window_s"] * 1e12,
-                "det_unresolved_ps": codes["detector"]["unresolved_window_s"] * 1e12,
                 "block_core_s": sum(c["cpu_s"] for c in codes["costs"])})
+    if codes["detector"]["meta_window_s"] is not None:   # probed (bench model)
+        fig.update({"det_meta_window_ps": codes["detector"]["meta_window_s"] * 1e12,
+                    "det_unresolved_ps": codes["detector"]["unresolved_window_s"] * 1e12})
     if codes["noise"]["L_1mhz_dbc"] is not None:      # noise runs made (bench model)
         fig.update({"det_equiv_window_ps": p.source["det_equivalent"]["window_s"] * 1e12,
                     "dco_l1mhz_dbc": codes["noise"]["L_1mhz_dbc"],

@@ -398,14 +398,81 @@ def test_code_bits_thermometer_and_range():
 
 
 def test_run_cost_read_and_missing(tmp_path):
+    """run_cost reads the CPU record that spice.run writes beside the log (the child's
+    rusage), not ngspice's analysis clock; a missing or garbled record fails."""
+    import json
     log = tmp_path / "deck.log"
     log.write_text("Total analysis time (seconds) = 12.5\nTransient timepoints = 3482\n"
                    "Transient iterations = 7707\n")
+    rec = {"deck": "deck", "user_s": 6.0, "sys_s": 0.25, "cpu_s": 6.25, "start_unix": 10.0,
+           "end_unix": 30.0, "points": 3482, "iterations": 7707, "rejected": 2,
+           "analysis_s": 12.5}
+    (tmp_path / "deck.cpu.json").write_text(json.dumps(rec))
     c = B.run_cost("x", log)
-    assert (c.cpu_s, c.points, c.iterations) == (12.5, 3482, 7707)
-    log.write_text("no rusage here\n")
+    assert (c.cpu_s, c.points, c.iterations, c.analysis_s) == (6.25, 3482, 7707, 12.5)
+    for bad in ("{", json.dumps({**rec, "cpu_s": 12.5}), json.dumps({**rec, "points": "many"}),
+                json.dumps({k: v for k, v in rec.items() if k != "sys_s"})):
+        (tmp_path / "deck.cpu.json").write_text(bad)
+        with pytest.raises(spice.SimError):
+            B.run_cost("x", log)
+    (tmp_path / "deck.cpu.json").unlink()
     with pytest.raises(spice.SimError):
         B.run_cost("x", log)
+
+
+def _search(flip, guess=0.0, lo0=-13e-12, hi0=62e-12, meta=None, flip_of=None):
+    """Drive next_flip_test with a made-up detector that reads up for x > flip (None within
+    meta of it): points after a first run at lo0 (after down) or hi0."""
+    read = flip_of or (lambda x: None if meta and abs(x - flip) < meta else x > flip)
+    pts = [(lo0, read(lo0))]
+    runs = 0
+    while True:
+        x = B.next_flip_test(pts, guess)
+        if x is None:
+            return pts, runs
+        pts.append((x, read(x)))
+        runs += 1
+        assert runs < 40
+
+
+@pytest.mark.parametrize("flip", [-0.49e-12, -0.81e-12, 0.3e-12, 2.6e-12, -7.3e-12, 20.1e-12,
+                                  -25.3e-12])
+def test_flip_search_known_answers(flip):
+    pts, runs = _search(flip)
+    lo, hi = B.flip_bracket(pts)
+    assert lo < flip < hi and hi - lo <= B.FLIP_RESOLUTION
+    if abs(flip) < 1e-12:
+        assert runs == 7          # the guess, one step, five halvings of 1 ps
+    assert runs <= B.MAX_FLIP_RUNS
+
+
+def test_flip_search_guess_step_and_doubling():
+    # from the first point (after down, read down) the guess; then 1 ps, 2 ps, 4 ps steps
+    pts = [(-13e-12, False)]
+    assert B.next_flip_test(pts, 0.0) == 0.0
+    pts.append((0.0, True))
+    assert B.next_flip_test(pts, 0.0) == pytest.approx(-1e-12, abs=1e-18)
+    pts.append((-1e-12, True))
+    assert B.next_flip_test(pts, 0.0) == pytest.approx(-3e-12, abs=1e-18)
+    pts.append((-3e-12, True))
+    # the doubled step (4 ps) is capped at half the way to the far end (-13 ps): 5 ps
+    assert B.next_flip_test(pts, 0.0) == pytest.approx(-7e-12, abs=1e-18)
+    pts.append((-7e-12, False))
+    assert B.next_flip_test(pts, 0.0) == pytest.approx(-5e-12, abs=1e-18)   # the midpoint
+    # the other way: the guess read down, the flip above it
+    up = [(62e-12, True), (0.0, False)]
+    assert B.next_flip_test(up, 0.0) == pytest.approx(1e-12, abs=1e-18)
+
+
+def test_flip_search_stops_and_fails():
+    assert B.next_flip_test([(0.0, False), (30e-15, True)], 0.0) is None      # resolved
+    assert B.next_flip_test([(0.0, False), (0.5e-12, None)], 0.0) is None     # metastable
+    pts, _ = _search(-0.4e-12, meta=5e-15 + 1e-18, flip_of=None)
+    assert any(d is None for _, d in pts) or B.flip_bracket(pts)
+    with pytest.raises(MeasureError):
+        B.next_flip_test([(0.0, True), (1e-12, False)], 0.0)                  # not monotone
+    with pytest.raises(MeasureError):
+        B.next_flip_test([], 0.0)
 
 
 # ---- edge jitter ------------------------------------------------------------------------------

@@ -700,9 +700,16 @@ T_SET_W = 0.5e-9      # setting pulses: high this long (the SR latch takes them 
 # at tt / ss / ff); only the first bracket uses it, the later runs take the measured edges
 DIV_PRIOR = {"tt": 175e-12, "ss": 260e-12, "ff": 127e-12}
 D_REF_EST = 40e-12    # reference source edge (0 %) to ref at vdd/2 on the pins, estimated
-LO_DT, HI_DT = -30e-12, 45e-12   # first bracket of dt at the pins (estimated)
-WIDEN_DT = 60e-12     # the bracket's widening when its ends do not straddle the flip
-BISECT_STEPS = 11     # 75 ps / 2^11 = 37 fs: the flips to 0.02 ps
+LO_DT, HI_DT = -30e-12, 45e-12   # the first run's tests: dt at the pins (estimated), after
+                                 # down at LO_DT and after up at HI_DT
+FLIP_GUESS_DT = 0.0   # the search's first guess of each flip: dt = 0 at the pins, placed on the
+                      # first run's measured edges (the flips lie within 1 ps of it at every
+                      # corner: -0.49 / -0.81 ps after down / up at tt, docs/ci_cost.md)
+FLIP_STEP = 1e-12     # the search's first step away from the guess, doubled while it does not
+                      # cross the flip
+FLIP_RESOLUTION = 40e-15   # a flip's bracket ends this narrow (a 1 ps bracket halved five
+                           # times: 31 fs; the bisection before it ended at 37 fs)
+MAX_FLIP_RUNS = 16    # search runs at most (a 1 ps start needs 7)
 DET_EXTRA = ("xrb.rb", "xpd.d1_1", "xpd.g1", "xpd.d2_1", "xpd.g2")   # edge-path nodes
 META_PROBES = (3e-13, 1e-13)   # |dt - flip| probed for the metastable window (each probe costs
                                # one to two 4 ns periods of div16; finer ones: sizing/size_bbpd.py)
@@ -954,21 +961,69 @@ def sigmoid_fit(dt, p_up):
     return float(-icpt / slope), float(1.0 / slope)
 
 
-def detector(name="blocks_det", bbpd=None):
+def next_flip_test(points, guess, step=FLIP_STEP, resolution=FLIP_RESOLUTION):
+    """The next x to test in one prior's search for its flip point, or None when the search is
+    done.  points: [(x, decision)] tested so far (True: up, fb late; False; None: no valid
+    decision, which ends the search at that point).  A bracketing search from a guess:
+      - the guess, while it is untested and inside the bracket (lo, hi): lo the largest x read
+        False, hi the smallest read True, either missing (unbounded) before a point is on that
+        side;
+      - else from the end e of the bracket nearest the guess toward the other end o: a step
+        w = step * 2^j (j the points tested on e's side between the guess and e, less one),
+        at most half the way to o (so a bisection once the bracket is narrower than 2 w);
+      - done when hi - lo <= resolution, or a point read None.
+    Fails (MeasureError) when the decisions are not monotone in x (a False at or above a True)
+    or there is no point yet."""
+    if not points:
+        raise MeasureError("no tested point to search from")
+    if any(d is None for _, d in points):
+        return None
+    lows = [x for x, d in points if d is False]
+    highs = [x for x, d in points if d is True]
+    lo = max(lows) if lows else -math.inf
+    hi = min(highs) if highs else math.inf
+    if lo >= hi:
+        raise MeasureError("the decisions are not monotone in dt")
+    if hi - lo <= resolution:
+        return None
+    tested = {x for x, _ in points}
+    if guess not in tested and lo < guess < hi:
+        return float(guess)
+    ends = [v for v in (lo, hi) if math.isfinite(v)]
+    e = min(ends, key=lambda v: abs(v - guess))
+    o = hi if e == lo else lo
+    side = e == hi                       # the decision on e's side
+    a, b = sorted((guess, e))
+    j = sum(1 for x, d in points if d is side and a <= x <= b) - 1
+    w = step * 2.0 ** max(j, 0)
+    direction = 1.0 if o > e else -1.0
+    if math.isfinite(o):
+        w = min(w, 0.5 * abs(o - e))
+    return float(e + direction * w)
+
+
+def detector(name="blocks_det", bbpd=None, want_probes=True):
     """The bbpd's flip points at this corner in the loop's drive (detector_deck: refbuf on ref,
-    the real div16 on fb and fbb), for both prior latch states, by bisection: one run tests
-    both ends of the first bracket (dt at the pins from LO_DT to HI_DT, placed on fb's
-    estimated edges; widened and run again on the measured edges if the flip is not inside),
-    then BISECT_STEPS runs each test the midpoint of each prior's bracket (37 fs); a midpoint
-    with no valid decision 1.9 ns after the edge lies in the metastable window and ends that
-    prior's bisection as its flip point.  dt is the loop bench's detector error
+    the real div16 on fb and fbb), for both prior latch states, by a bracketing search: one run
+    on fb's estimated edges tests after down at LO_DT and after up at HI_DT (dt at the pins) and
+    measures fb's edges and the reference path's delay; then each run tests, for each prior
+    whose bracket is still wider than FLIP_RESOLUTION, the point next_flip_test gives: first
+    the guess dt = FLIP_GUESS_DT on the measured edges, then steps of FLIP_STEP away from it,
+    doubled until one crosses the flip, then the bracket's midpoint (at most MAX_FLIP_RUNS
+    runs).  A point with no valid decision 1.9 ns after the edge lies in the metastable window
+    and ends that prior's search as its flip point.  dt is the loop bench's detector error
     (benches/asrota_bench/loop_measure.py detector_errors): fb rising through vdd/2 minus ref
-    rising through vdd/2, both at the bbpd's pins.  The bisection's coordinate is x, fb's rise
+    rising through vdd/2, both at the bbpd's pins.  The search's coordinate is x, fb's rise
     minus the reference source edge, each run placing the reference on fb's edges measured in
     the first run (dt = x minus the reference path's delay, to about 20 fs of time-step noise).
-    Then one run probes each flip at +-0.3 and 0.1 ps in x for a valid decision
+    Then, unless want_probes is False (bench loop, whose model runs are noiseless and read no
+    window), one run probes each flip at +-0.3 and 0.1 ps in x for a valid decision
     T_DECIDE (1.9 ns) after the edge, where the logic takes it.  The first run also gives the
-    slews of the edge-path nodes (for edge_noise) and the clock-to-up delays at its ends.
+    slews of the edge-path nodes (for edge_noise).
+
+    The search before this one bisected a 75 ps bracket in eleven runs (37 fs) after a first
+    run of four tests; at tt_0p70_25c it found the same flips within its resolution
+    (docs/ci_cost.md) in 7 runs after a first run of two tests.
 
     Returns flip_after_down_s, flip_after_up_s (dt at the pins at which the decision flips
     with the latch previously at up = 0 / up = 1), offset_s (their mean: the detector decides
@@ -980,78 +1035,85 @@ def detector(name="blocks_det", bbpd=None):
     bisection point decided: then the window is below the smallest probe, 0.1 ps; that probe
     when only a bisection point failed), unresolved_window_s (the largest probed |dt - flip| at
     which the StrongARM's outputs om and op have not split by 0.6 vdd 1.9 ns after the edge,
-    though the SR latch may already hold a decision), clk_to_up_rise_s / clk_to_up_fall_s (ref
-    to up through vdd/2 at the bracket's ends, LO_DT and HI_DT: up rising with fb late, falling
-    with fb early), src_to_pin_s (dt minus x: minus the reference path's delay), the probes and
-    the runs.
+    though the SR latch may already hold a decision; both None without probes),
+    clk_to_up_rise_s / clk_to_up_fall_s (ref to up through vdd/2 at the first test that moved
+    the latch up after a down, down after an up; None when none did), src_to_pin_s (dt minus
+    x: minus the reference path's delay), the probes and the runs.
 
     Near the flip the StrongARM can sit for more than a nanosecond half-resolved, and its
     decision can reverse after the SR latch has taken it: the decision only counts as right
     when it is valid and on the right side at 1.9 ns, where the logic takes it
     (docs/failures/model-bench-bbpd-half-resolved.md).  The earlier version of this bench drove
     fb and fbb from PWL sources and took dt as fb crossing fbb, which does not see the loop's
-    drive (docs/failures/bbpd-block-drive.md).  Cost: module table (13 to 14 runs one after
-    the other)."""
-    process = spice.corner()["process"]
+    drive (docs/failures/bbpd-block-drive.md).  Cost: docs/ci_cost.md (8 to 9 runs one after
+    the other, 7 to 8 without the probes)."""
     runs = []
-    lo, hi = LO_DT + D_REF_EST, HI_DT + D_REF_EST
-    fb_meas = None
     pts = {False: [], True: []}
     pin, cross = {False: {}, True: {}}, {False: {}, True: {}}
     s2p, skew, c2u = [], [], {}
-    slews = None
-    br = {}
-    for attempt in range(3):
-        tests = [(False, lo), (False, hi), (True, lo), (True, hi)]
-        tag = f"{name}_ends" if attempt == 0 else f"{name}_ends{attempt}"
-        res, sl, fb_all = _det_run(tag, tests, fb_meas, bbpd)
-        runs.append(tag)
-        if fb_meas is None:
-            fb_meas, slews = fb_all, sl
-        for (prior, _), r in zip(tests, res):
-            pts[prior].append((r["x"], r["decision"]))
-            pin[prior][r["x"]] = r["dt"]
-            cross[prior][r["x"]] = r["dt_cross"]
-            s2p.append(r["dt"] - r["x"])
-            skew.append(r["dt_cross"] - r["dt"])
-        # clock-to-up: up rises at the late end after a down, falls at the early end after an up
-        c2u.setdefault("rise", res[1]["clk_to_up"])
-        c2u.setdefault("fall", res[2]["clk_to_up"])
-        try:
-            for prior in (False, True):
-                br[prior] = list(flip_bracket(pts[prior]))
-            break
-        except MeasureError:
-            if attempt == 2:
-                raise
-            # the first bracket missed the flip (fb's edge estimate off): widen it on the
-            # measured edges
-            d = float(np.median(s2p))
-            lo, hi = LO_DT - WIDEN_DT - d, HI_DT + WIDEN_DT - d
-    stopped = {False: None, True: None}
-    for step in range(BISECT_STEPS):
-        tests = [(p, 0.5 * (br[p][0] + br[p][1])) for p in (False, True) if stopped[p] is None]
-        if not tests:
-            break
-        res, _, _ = _det_run(f"{name}_b{step:02d}", tests, fb_meas, bbpd)
-        runs.append(f"{name}_b{step:02d}")
+
+    def take(tests, res):
         for (prior, x), r in zip(tests, res):
-            s2p.append(r["dt"] - r["x"])
-            skew.append(r["dt_cross"] - r["dt"])
+            pts[prior].append((x, r["decision"]))
             pin[prior][x] = r["dt"]
             cross[prior][x] = r["dt_cross"]
-            if r["decision"] is None:
-                stopped[prior] = {"step": step, "bracket_s": br[prior][1] - br[prior][0]}
-                br[prior] = [x, x]
-                continue
-            br[prior][1 if r["decision"] else 0] = x
+            s2p.append(r["dt"] - r["x"])
+            skew.append(r["dt_cross"] - r["dt"])
+            # clock-to-up: up rises where a test after a down reads up, falls where one after
+            # an up reads down (the first such test of the search)
+            if prior is False and r["decision"] is True:
+                c2u.setdefault("rise", r["clk_to_up"])
+            if prior is True and r["decision"] is False:
+                c2u.setdefault("fall", r["clk_to_up"])
+
+    # the first run, on fb's estimated edges: after down at LO_DT, after up at HI_DT (as the
+    # first bracket's ends before); it measures fb's edges, on which every later run places
+    # its tests, the reference path's delay and the edge-path slews
+    tests = [(False, LO_DT + D_REF_EST), (True, HI_DT + D_REF_EST)]
+    res, slews, fb_meas = _det_run(f"{name}_ends", tests, None, bbpd)
+    runs.append(f"{name}_ends")
+    take([(p, r["x"]) for (p, _), r in zip(tests, res)], res)
+    guess = FLIP_GUESS_DT - float(np.median(s2p))       # x at dt = FLIP_GUESS_DT
+    stopped = {False: None, True: None}
+    for step in range(MAX_FLIP_RUNS + 1):
+        tests = []
+        for p in (False, True):
+            x = next_flip_test(pts[p], guess)
+            if x is not None:
+                tests.append((p, x))
+        if not tests:
+            break
+        if step == MAX_FLIP_RUNS:
+            raise MeasureError(f"the flip search did not close in {MAX_FLIP_RUNS} runs")
+        res, _, _ = _det_run(f"{name}_b{step:02d}", tests, fb_meas, bbpd)
+        runs.append(f"{name}_b{step:02d}")
+        take(tests, res)
+    br = {}
+    for p in (False, True):
+        none = [x for x, d in pts[p] if d is None]
+        if none:
+            # no valid decision 1.9 ns after the edge: that point is the flip (the metastable
+            # window), its bracket the search's last one around it
+            x = none[0]
+            lows = [v for v, d in pts[p] if d is False and v < x]
+            highs = [v for v, d in pts[p] if d is True and v > x]
+            stopped[p] = {"x_s": x, "bracket_s":
+                          (min(highs) if highs else x) - (max(lows) if lows else x)}
+            br[p] = [x, x]
+        else:
+            br[p] = list(flip_bracket(pts[p]))
     flips = {p: 0.5 * (pin[p][br[p][0]] + pin[p][br[p][1]]) for p in (False, True)}
     flips_c = {p: 0.5 * (cross[p][br[p][0]] + cross[p][br[p][1]]) for p in (False, True)}
     x_flip = {p: 0.5 * (br[p][0] + br[p][1]) for p in (False, True)}
     probes = [(p, x_flip[p] + s * d) for p in (False, True) for d in META_PROBES for s in (1, -1)]
-    res, _, _ = _det_run(f"{name}_meta", probes, fb_meas, bbpd)
-    runs.append(f"{name}_meta")
     meta, unresolved, rtimes = 0.0, 0.0, []
+    if not want_probes:
+        # bench loop: its model runs are noiseless and read no detector window
+        probes, res = [], []
+        meta = unresolved = None
+    else:
+        res, _, _ = _det_run(f"{name}_meta", probes, fb_meas, bbpd)
+        runs.append(f"{name}_meta")
     for (prior, x), r in zip(probes, res):
         d = x - x_flip[prior]
         dec = r["decision"]
@@ -1062,7 +1124,7 @@ def detector(name="blocks_det", bbpd=None):
             meta = max(meta, abs(d))
         if r["resolve"] is None:
             unresolved = max(unresolved, abs(d))
-    if meta == 0.0 and any(v is not None for v in stopped.values()):
+    if meta is not None and meta == 0.0 and any(v is not None for v in stopped.values()):
         # only the flip point itself had no valid decision: the window is narrower than the
         # smallest probe, which bounds it
         meta = min(META_PROBES)

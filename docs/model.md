@@ -20,9 +20,9 @@ EECS251B lecture *Clocks* (Nikolić; slides on noise transfer and digital PLLs).
 | `detector.py` | `decide(p, dt_s, rng, prev=None)`, `kbb_per_s(sigma)`, `input_sigma_s`, `QUANTISATION_VARIANCE` | up = [dt − offset + n > 0], dt = t_fb − t_ref, n ~ N(0, det_window) (Eq. 4.4); Kbb = sqrt(2/π)/σ, var(q) = 1 − 2/π (lecture, "Digital PLL Analysis"; Section 4.1.2) |
 | `divider.py` | `is_rise`, `is_fall`, `first_edge_after_start_s` | fb rises at the 8th, 24th, ... DCO rising edge after the release, falls at the 16th, 32nd, ...; the parked ring's first rising edge comes T/2 after its start (Section 4.1.5.4; docs/div16.md) |
 | `noise.py` | `dco_sx`, `l_from_sx`, `dbc`, `sigma_period_from_l`, `l_white_from_isf`, `flicker_corner_from_isf`, `white_sx`, `flicker_sequence`, `psd`, `integrate`, `log_grid` | S_x,dco = σ_T²/(2π² f² T0)(1 + fc/f), L = f0³ σ_T²/f² (1 + fc/f); L = Σ Γ_rms² S_i/(2 q_max² (2πf)²), fc = f_1/f (Γ_dc/Γ_rms)²; jitter² = ∫ S_x df (Appendix A.1, Eqs. A.3, A.4) |
-| `linear.py` | `filter_c`, `dco_g`, `open_loop`, `jitter_transfer`, `bandwidth_hz`, `output_psds` | C = Kp + Ki z⁻¹/(1 − z⁻¹) (Eqs. 4.4, 4.5); G = N K_t ((1 − a) z⁻¹ + a z⁻²)/(1 − z⁻¹), a = 1/2 (Eqs. 4.6, 4.7); L = Kbb C G; H = L/(1 + L), DCO 1/(1 + L) (Section 4.1.2, Fig. 4.4; lecture, "Phase Noise at the PLL Input", "VCO Phase Noise – Noise Transfer Function") |
+| `linear.py` | `filter_c`, `dco_g`, `open_loop`, `jitter_transfer`, `bandwidth_hz`, `output_psds` | C = Kp + Ki z⁻¹/(1 − z⁻¹) (Eqs. 4.4, 4.5); G = N K_t ((1 − a) z⁻¹ + a z⁻²)/(1 − z⁻¹), a = 1/2 + t_div/T_ref (`code_share`: the share of a feedback cycle, from the DCO edge that launched fb to the logic's falling edge, still at the previous code) (Eqs. 4.6, 4.7); L = Kbb C G; H = L/(1 + L), DCO 1/(1 + L) (Section 4.1.2, Fig. 4.4; lecture, "Phase Noise at the PLL Input", "VCO Phase Noise – Noise Transfer Function") |
 | `loop.py` | `simulate(...)` → `Trace`; `Plant` (the analog side stepped by hand: `detect()` → up, `apply(outputs)`, `trace()`), for a logic that runs outside Python, e.g. the RTL under cocotb | the event model of Eqs. 4.3 to 4.7 with the logic's DSM (Eqs. 4.8 to 4.10), below |
-| `figures.py` | `lock_us`, `bandwidth_mhz`, `jitter_rms_ps`, `settle_ns`, `settle_error_pct` and the functions behind them | definitions below |
+| `figures.py` | `lock_us`, `bandwidth_mhz`, `jitter_rms_ps`, `settle_error_pct`, `step_trace` and the functions behind them | definitions below; the settling time itself is `benches/asrota_bench/loop_measure.settle_ns` |
 | `plots.py` | `python3 -m model.plots --noise-params P --lock-params P [--out docs/plots]` | |
 | (command) | `python3 -m model.figures P.json ...` prints each file's lock_us, bandwidth_mhz, jitter_rms_ps as `NAME = value` (or `failed` with a note) | |
 
@@ -104,15 +104,18 @@ cases are placeholders, not measurements.
   estimate from simulated noise.  `jitter_breakdown` also gives each source's share through
   the linearised loop (DCO white and flicker, reference, detector, delta-sigma and bang-bang
   quantisation) and their sum, which holds no limit cycle.
-- **settle_ns(errors, step_cycle, t_ref_s=4e-9)**: on a plain array of per-cycle detector
-  errors (or a model Trace): m and the peak |e − m| over the 32 cycles before the step; the
-  band is that peak plus 1 ps; the settling time is from the step's cycle to the first cycle
-  from which every later error is within m ± band (NaN counts as outside), times T_ref.  It
-  fails when the error never leaves the band, is inside it for fewer than 16 cycles at the
-  end, or the pre-step window is short or has gaps.  The same function reads the transistor
-  loop's trace (from `detector_errors`) and the model's; `step_trace` runs the model's step,
+- **settling** (`benches/asrota_bench/loop_measure.settle_ns(errors, step_index, step_s,
+  t_ref, pre=8, fraction=0.9)`, the one function that benches/loop.py applies to the
+  transistor loop's trace, from `detector_errors`, and to the model's run of the same start
+  and step): m, the mean error over the 8 cycles before the step; the level m − 0.1 step_s;
+  the settling time is from the step's cycle to the first time at which the error,
+  interpolated linearly between cycles, has come back across that level (90 % of the step
+  taken up), times T_ref, not quantised to whole cycles.  It fails on a missing value before
+  the crossing or in the pre-step window, a step too near either end of the trace, a zero
+  step, or an error that never comes back.  `figures.step_trace` runs the model's step,
   noiseless like the transistor run.  **settle_error_pct** = |model − transistors| /
-  transistors × 100.
+  transistors × 100 (`figures.settle_error_pct`).  (An earlier `figures.settle_ns`, a band
+  of the pre-step peak plus 1 ps over 32 cycles, was used by no bench and is gone.)
 
 ## Tests
 
@@ -125,8 +128,10 @@ the one-sided PSD of white noise integrating to σ²; a 1/f sequence's band inte
 the open loop's first error 7.5 T + div_delay + phase − T_ref/2 and drift 16 T − T_ref; a
 20 ps reference step moving the error by −20 ps; the divider's restart counting from the
 release; white period jitter and flicker noise injected with their spectra; a first-order
-loop's bandwidth K f_ref/(2π); gains read back from a run; settling of a made-up trace; the
-worst lock time in both orders; and failing input throughout.
+loop's bandwidth K f_ref/(2π); gains read back from a run; a model step run settling (the
+bench's settle_ns); the worst lock time in both orders; the code share a = 1/2 + t_div/T_ref
+in G(z) (0.55 at t_div = 0.2 ns, 0.6 at twice that, the new code's share first); and failing
+input throughout.
 
 ## Results so far (model)
 
