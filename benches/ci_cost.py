@@ -270,6 +270,48 @@ def figure_table(costs: dict, before: dict) -> str:
     return "\n".join(lines)
 
 
+# The kinds of block run (benches/asrota_bench/blocks.py), by the run folder's name
+RUN_KINDS = (("detector", re.compile(r"_det_")), ("noise", re.compile(r"_noise_|_edges$")),
+             ("DCO", re.compile(r"_cal$|_steps_|_verify\d+$")), ("transistor loop", re.compile(r"^loop$")))
+
+
+def run_kind(folder: str) -> str:
+    name = Path(folder).name
+    for kind, pattern in RUN_KINDS:
+        if pattern.search(name):
+            return kind
+    return "other"
+
+
+def kind_table(costs: dict) -> str:
+    """Each bench and corner's ngspice runs by kind: runs, time points, iterations, CPU min."""
+    lines = ["| bench | corner | runs of | ngspice runs | time points | iterations | CPU min |",
+             "|---|---|---|---|---|---|---|"]
+    for (bench, corner), c in sorted(costs.items()):
+        kinds = {}
+        for r in c["by_run"]:
+            k = kinds.setdefault(run_kind(r["folder"]), [0, 0, 0, 0.0])
+            k[0] += 1
+            k[1] += r["points"]
+            k[2] += r["iterations"]
+            k[3] += r["cpu_s"]
+        for kind, (n, pts, its, cpu) in sorted(kinds.items()):
+            lines.append(f"| {bench} | {corner} | {kind} | {n} | {pts} | {its} | {cpu / 60:.2f} |")
+    return "\n".join(lines)
+
+
+def printed_table(before: dict, after: dict) -> str:
+    """Every figure printed in both the before and the after run of a bench and corner."""
+    lines = ["| bench | corner | figure | before | after | change |", "|---|---|---|---|---|---|"]
+    for key in sorted(set(before) & set(after)):
+        fb, fa = before[key]["figures"], after[key]["figures"]
+        for name in [n for n in fb if n in fa]:
+            b, a = fb[name], fa[name]
+            ch = f"{a - b:+.4g}" if isinstance(a, float) and isinstance(b, float) else ""
+            lines.append(f"| {key[0]} | {key[1]} | {name} | {_fmt(b)} | {_fmt(a)} | {ch} |")
+    return "\n".join(lines)
+
+
 def doc(costs: dict, before: dict, run_dirs, costs_before: dict | None = None,
         before_dirs=()) -> str:
     rel = ", ".join(_rel(d) for d in run_dirs)
@@ -283,13 +325,17 @@ def doc(costs: dict, before: dict, run_dirs, costs_before: dict | None = None,
              "longest chain of ngspice runs one after the other plus its Python: the least "
              "time it takes on a core of its own.", "",
            f"## Cost by bench and corner ({rel})", "", table(costs), "", estimate_text(costs),
-           ""]
+           "", "By kind of run:", "", kind_table(costs), ""]
     if costs_before:
-        out += [f"## Cost before the cut ({', '.join(_rel(d) for d in before_dirs)})", "",
-                table(costs_before), ""]
+        brel = ", ".join(_rel(d) for d in before_dirs)
+        out += [f"## Cost before the cut ({brel})", "", table(costs_before), "",
+                kind_table(costs_before), ""]
     out += ["## Figures before and after", "",
             f"Before: {before['source']}  After: the run folders above.  A bench not in them "
             "reads (not run).", "", figure_table(costs, before), ""]
+    if costs_before:
+        out += [f"## Every printed figure, before ({brel}) and after", "",
+                printed_table(costs_before, costs), ""]
     return "\n".join(out)
 
 

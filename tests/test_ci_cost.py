@@ -173,3 +173,21 @@ def test_agreement_sensitivity_inputs_missing_fail(tmp_path):
     (d / "loop" / "loop_trace.csv").write_text("t_ref_ns,error_ps,locked,fine_units,up\n45.0,52.5,0,18,1\n")
     p, writes, start = mod.corner_inputs(tmp_path, "tt_0p70_25c")
     assert start == pytest.approx(52.5e-12) and writes[0][0] == 0
+
+
+def test_runs_by_kind_and_printed_figures(tmp_path):
+    d = _corner(tmp_path, [(60.0, 500, 0.0, 60.0), (30.0, 100, 0.0, 30.0)], bench="model",
+                figures="det_offset_ps = -0.65\n", root="after")
+    (d / "r0").rename(d / "blocks_det_b00")
+    (d / "r1").rename(d / "blocks_verify1")
+    b = _corner(tmp_path, [(90.0, 800, 0.0, 90.0)], bench="model",
+                figures="det_offset_ps = -0.6459\n", root="before")
+    (b / "r0").rename(b / "blocks_noise_isf")
+    after = ci_cost.collect([tmp_path / "after"])
+    t = ci_cost.kind_table(after)
+    assert "| model | tt_0p70_25c | detector | 1 | 500 | 1500 | 1.00 |" in t
+    assert "| model | tt_0p70_25c | DCO | 1 | 100 | 300 | 0.50 |" in t
+    assert ci_cost.run_kind("blocks_noise_isf") == "noise" and ci_cost.run_kind("loop") == \
+        "transistor loop" and ci_cost.run_kind("x") == "other"
+    p = ci_cost.printed_table(ci_cost.collect([tmp_path / "before"]), after)
+    assert "| model | tt_0p70_25c | det_offset_ps | -0.6459 | -0.65 | -0.0041 |" in p
