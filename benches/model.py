@@ -8,12 +8,15 @@ $SIGNOFF_DIR, niced, at most three side by side):
           (a fine run for a fine unit and the dsm unit, one run for each band line and one
           for the base), one to four verifying runs at the lock code; div16's clock-to-fb
           delay and the ring's start delay from the same runs
-  bbpd    detector: flip points after up = 0 and up = 1 by bisection, metastable window;
+  bbpd    detector: flip points after up = 0 and up = 1 by a bracketing search from dt = 0
+          on the first run's measured edges, metastable window (probes; not in bench loop);
           edge_noise: refbuf's and the bbpd input chains' edge jitter (an estimate)
   noise   dco_noise: ISF from 24 charge kicks at the lock code, .noise of a stage at the
           cycle's bias points; phase noise and the per-period jitter (an estimate)
-Cost: 5.3 to 7.0 min of ngspice (one thread) a corner, 3 to 4 min wall (the table in
-benches/asrota_bench/blocks.py).
+Cost: 24 to 26 ngspice runs, 0.33 to 0.35 million iterations a corner, 8 to 9.5 CPU minutes
+(the children's rusage) and 4.5 to 5 min wall on a shared machine (2026-12-20; docs/ci_cost.md,
+docs/model.md, Cost of the block runs).  Each run's CPU record is <deck>.cpu.json in its
+folder, the bench's own (Python and children) bench.cpu.json.
 Every block these runs simulate: dco_stage, phbuf, outbuf, phmux, div16, bbpd, refbuf (the
 levels above, dco_ring and dco_core, are included from circuits/).
 
@@ -22,10 +25,11 @@ block parameters (schematic, this corner): lock_band, lock_fine, f_lock_ghz, t0_
 dt_band0_ps .. dt_band6_ps, dt_fine_ps, dt_dsm_ps, kfine_mhz, kdsm_mhz, det_offset_ps,
 det_hyst_ps, det_window_ps, det_meta_window_ps, det_unresolved_ps, det_equiv_window_ps,
 div_delay_ps, dco_start_delay_ps, dco_l1mhz_dbc, dco_sigma_period_fs, dco_flicker_corner_mhz,
-ref_jitter_fs, block_core_s (ngspice analysis time of every block run).  Exits non-zero when a
+ref_jitter_fs, block_core_s (CPU seconds of every block run, from the children's rusage).  Exits non-zero when a
 simulation or a block measurement fails.  Bench `loop` makes the same block runs but the noise
-runs (dco_noise, edge_noise): its model runs are noiseless, so its noise parameters are zero
-(the source says so) and it prints no noise figure.
+runs (dco_noise, edge_noise) and the detector's metastable probes: its model runs are
+noiseless and read no noise parameter and no detector window, so those are zero (the source
+says so) and it prints no noise figure and no det_meta_window_ps or det_unresolved_ps.
 
   python3 benches/model.py                 the bench (signoff: `model`)
   python3 benches/model.py --loop          the same, then the transistor loop (bench `loop`)

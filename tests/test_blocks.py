@@ -545,6 +545,25 @@ def test_bench_params_units_and_signs():
     assert p4.dco_sigma_period_s == pytest.approx(2 * p.dco_sigma_period_s)
 
 
+def test_bench_loop_params_without_noise_or_probes():
+    """Bench loop: no noise runs and no metastable probes; the window and the noise parameters
+    are zero and say so, the detector's flips are kept, and no window figure is printed."""
+    mb = _bench()
+    raw = _raw()
+    raw["edge"] = raw["noise"] = None
+    raw["det"]["meta_window_s"] = raw["det"]["unresolved_window_s"] = None
+    p, codes = mb.build_params("tt_0p70_25c", raw)
+    assert p.det_window_s == 0.0 and p.ref_jitter_s == 0.0 and p.dco_sigma_period_s == 0.0
+    assert p.det_offset_s == pytest.approx(1.55e-12) and p.det_hyst_s == pytest.approx(1.2e-12)
+    assert "not measured" in p.source["det_window"] and "not measured" in p.source["noise"]
+    fig = mb.figures(p, codes)
+    assert "det_meta_window_ps" not in fig and "det_unresolved_ps" not in fig
+    assert "dco_l1mhz_dbc" not in fig and fig["det_offset_ps"] == pytest.approx(1.55)
+    # bench model prints the probed windows
+    p2, codes2 = mb.build_params("tt_0p70_25c", _raw())
+    assert mb.figures(p2, codes2)["det_unresolved_ps"] == pytest.approx(0.3)
+
+
 def test_bench_params_garbled_fail():
     mb = _bench()
     raw = _raw()

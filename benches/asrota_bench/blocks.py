@@ -25,10 +25,18 @@ sandwich_steps, band_model_search, div_delays, decision_at, flip_bracket, sigmoi
 kick_steps, isf_phases, isf_from_steps, read_noise_raw, device_noise,
 phase_noise_coefficients.
 
-Every run's cost is read from ngspice's `rusage all` (analysis time, time points, iterations)
-and kept in COSTS.  Measured (total analysis time of one thread; the runs niced on a shared
-machine with other benches running, two or three ngspice of these side by side; the block
-runs of tests/cases/blocks_<corner>.json, 2026-12-19, schematic at commit a72c1a1):
+Every run's cost goes to COSTS: its CPU seconds from the operating system (the ngspice child's
+rusage, which spice.run writes to <deck>.cpu.json beside the log) with the time points and
+iterations of ngspice's `rusage all`.  Measured costs by kind of run, before and after the
+detector's bracketing search: docs/ci_cost.md (made by benches/ci_cost.py) and docs/model.md
+(Cost of the block runs).  At tt_0p70_25c (bench model, 2026-12-20, CPU minutes of the child
+processes on a machine shared with other work): DCO runs 12, 17979 points, 75758 iterations,
+4.2 to 5.6 min; detector 13 runs, 113360 points, 331047 iterations, 6.2 min before, 9 runs,
+79993 points, 233648 iterations, 3.4 min after; noise runs 5791 points, 24241 iterations,
+1.7 to 1.8 min.  An iteration of the detector deck costs about a quarter of a DCO deck's.
+
+The table below is the block runs of tests/cases/blocks_<corner>.json (2026-12-19, schematic
+at commit a72c1a1) on ngspice's analysis clock, which counts the time a run waits for a core:
 
 | run | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c |
 |---|---|---|---|
@@ -36,18 +44,9 @@ runs of tests/cases/blocks_<corner>.json, 2026-12-19, schematic at commit a72c1a
 | steps: fine run | 56 s, 2619 points | 49 s, 2618 points | 45 s, 2610 points |
 | steps: base and 7 band runs | 112 s, 5713 points | 108 s, 6510 points | 85 s, 5231 points |
 | verifying runs | 51 s, 3517 points (2) | 21 s, 1566 points (1) | 39 s, 3462 points (2) |
-| detector: ends of the bracket | 12 s, 13968 points | 8 s, 7075 points | 5 s, 7101 points |
-| detector: bisection | 53 s, 48748 pts (14) | 48 s, 39989 pts (12) | 43 s, 46950 pts (14) |
-| detector: metastable probes | 30 s, 28656 points | 30 s, 28649 points | 24 s, 28660 points |
 | edge noise (.noise) | 1 s | 1 s | 1 s |
 | ISF kicks | 89 s, 5791 points | 79 s, 5791 points | 62 s, 5790 points |
 | stage noise (.noise) | 2 s | 2 s | 1 s |
-| all block runs | 421 s (7.0 min), 249 s wall | 372 s (6.2 min), 213 s wall | 319 s, 184 s wall |
-
-The detector rows are the earlier PWL-driven deck's; the detector in the loop's drive costs
-326 to 374 s a corner, 13 runs, about 113000 points at about 3 ms a point (runs of
-2026-12-19 19:34 to 19:47, two ngspice side by side on a loaded machine, docs/bbpd.md): ends
-43 to 46 s, bisection 11 runs of 15 to 30 s, metastable probes 74 to 78 s.
 
 A DCO deck costs about 14 ms of one core a time point on an idle machine (330 transistors
 after merging), 20 to 30 ms with the machine loaded; the earlier detector deck about 0.9 ms.  The
