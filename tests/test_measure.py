@@ -162,3 +162,50 @@ def test_run_cost_partial_fails():
     from asrota_bench import spice
     with pytest.raises(spice.SimError):
         spice.run_cost(RUSAGE.replace("Transient timepoints = 10065\n", ""))
+
+
+# ---- the runner's CPU record (spice.cpu_record, read_cpu_record, run) ----
+
+def test_cpu_record_known_answer_and_garbled(tmp_path):
+    import json
+    from types import SimpleNamespace
+
+    import pytest
+    from asrota_bench import spice
+    rec = spice.cpu_record("deck", SimpleNamespace(ru_utime=1.5, ru_stime=0.25), 100.0, 103.0,
+                           spice.run_cost(RUSAGE))
+    assert rec["cpu_s"] == 1.75 and rec["user_s"] == 1.5 and rec["sys_s"] == 0.25
+    assert (rec["points"], rec["iterations"], rec["rejected"]) == (10065, 20128, 7)
+    assert rec["analysis_s"] == 0.0535224        # ngspice's clock kept beside, not as CPU
+    path = tmp_path / "deck.cpu.json"
+    spice.write_cpu_record(path, rec)
+    assert spice.read_cpu_record(path) == rec
+    noise_run = spice.cpu_record("nz", SimpleNamespace(ru_utime=0.5, ru_stime=0.0), 1.0, 2.0, None)
+    assert noise_run["points"] == 0 and noise_run["cpu_s"] == 0.5
+    for bad in ("", "[1, 2]", json.dumps({**rec, "cpu_s": 3.5}), json.dumps({**rec, "end_unix": 50.0}),
+                json.dumps({**rec, "iterations": -1}), json.dumps({**rec, "extra": 1})):
+        path.write_text(bad)
+        with pytest.raises(spice.SimError):
+            spice.read_cpu_record(path)
+    with pytest.raises(spice.SimError):
+        spice.read_cpu_record(tmp_path / "absent.cpu.json")
+
+
+def test_run_writes_the_childs_cpu(tmp_path):
+    """A real ngspice run: its record holds the child's CPU (user plus system, at most its wall
+    time, one thread) and the time points and iterations of its rusage lines."""
+    import os
+    import shutil
+
+    import pytest
+    from asrota_bench import spice
+    if not os.environ.get("PDK_ROOT") or shutil.which("ngspice") is None:
+        pytest.fail("the runner test needs ngspice and PDK_ROOT")
+    deck = ("* rc\nv1 a 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n.tran 10p 200n\n"
+            ".control\nrun\nwrdata out.txt v(b)\nquit\n.endc\n.end\n")
+    log = spice.run(deck, tmp_path / "rc", needs=["out.txt"])
+    rec = spice.read_cpu_record(log.with_name("deck" + spice.CPU_SUFFIX))
+    cost = spice.run_cost(log.read_text())
+    assert rec["points"] == cost["points"] > 20000 and rec["iterations"] == cost["iterations"]
+    assert 0 < rec["cpu_s"] <= rec["end_unix"] - rec["start_unix"] + 0.05
+    assert spice.COSTS[-1]["cpu_os_s"] == rec["cpu_s"]
