@@ -324,7 +324,10 @@ def doc(costs: dict, before: dict, run_dirs, costs_before: dict | None = None,
              "bench records it); ngspice's analysis clock is not used.  The path is a bench's "
              "longest chain of ngspice runs one after the other plus its Python: the least "
              "time it takes on a core of its own.", "",
-           f"## Cost by bench and corner ({rel})", "", table(costs), "", estimate_text(costs),
+           f"## Cost by bench and corner ({rel})", "",
+           "Benches in these run folders: " + ", ".join(sorted({b for b, _ in costs}))
+           + " (a whole sign-off run has dco, divider, logic, loop, model and power); the "
+             "estimate below is for them alone.", "", table(costs), "", estimate_text(costs),
            "", "By kind of run:", "", kind_table(costs), ""]
     if costs_before:
         brel = ", ".join(_rel(d) for d in before_dirs)

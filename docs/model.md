@@ -133,6 +133,74 @@ bench's settle_ns); the worst lock time in both orders; the code share a = 1/2 +
 in G(z) (0.55 at t_div = 0.2 ns, 0.6 at twice that, the new code's share first); and failing
 input throughout.
 
+## Cost of the block runs
+
+Runs of 2026-12-20 on this branch: `signoff sim signoff/asrota.toml model --corner C`, one
+corner at a time on a machine shared with other work (schematic; every figure of the model
+bench the model's, with block parameters from the schematic at the same corner).  CPU
+minutes are the ngspice children's own (rusage, each run's `<deck>.cpu.json`); the tables by
+run and corner are in docs/ci_cost.md (made by benches/ci_cost.py from those run folders).
+The same DCO runs took 5.63 and 4.16 CPU minutes at tt in two runs of the same deck: on this
+machine a run's CPU time moves by a third with the load beside it, its time points and
+iterations do not.
+
+| corner | runs of | before: runs, time points, iterations, CPU min | after |
+|---|---|---|---|
+| tt_0p70_25c | detector | 13, 113360, 331047, 6.19 | 9, 79993, 233648, 3.43 |
+| ss_0p665_100c | detector | 13, 113888, 330600, 6.20 | 11, 85065, 246951, 3.57 |
+| ff_0p735_0c | detector | 13, 112986, 334789, 6.70 | 9, 79739, 236279, 4.48 |
+| tt_0p70_25c | DCO (find_codes, unchanged) | 12, 17979, 75758, 5.63 | the same runs, 4.16 |
+| tt_0p70_25c | noise (unchanged) | 3, 5791, 24241, 1.80 | the same runs, 1.65 |
+| tt_0p70_25c | bench model, all | 28, 137130, 431046, 13.6 (13.9 with Python) | 24, 103763, 333647, 9.2 (9.5) |
+| tt_0p70_25c | bench loop's block runs (no noise runs; after: no probes) | 25, 131339, 406805, 11.8 | 20, 71541, 232052, 6.3 |
+
+The detector rows before at ss and ff are the search as it stood at 7aa5a2c, run alone on the
+after runs' header and netlist (design runs, not signed off); at tt the bench's own run.  Bench loop's block runs are those of bench model without its noise
+runs (and, after, without the metastable probes), the same decks, so its rows are read from
+the model bench's runs.
+
+What changed:
+- The detector's flips are found by a bracketing search (blocks.next_flip_test): after the
+  first run (now two tests: after down at the first bracket's low end, after up at its high
+  end; the first test, and so the edge-path slews and the edge-noise estimate, as before), the
+  guess dt = 0 on the measured edges, steps of 1 ps away from it doubling until one crosses,
+  then midpoints down to 40 fs: 7 runs at tt and ff and 9 at ss where the bisection took 11
+  runs after a first run of four tests.
+- Bench loop makes no metastable probes (its model runs are noiseless; the window is read
+  only by the noise source `det`).
+- Tried and not taken: the detector deck at a 5 ps step instead of 2 ps (half the points):
+  at tt the flips moved to −0.283 / −0.669 ps after down / up against −0.496 / −0.806 ps,
+  the offset by +0.17 ps and the hysteresis by +0.08 ps, and the edge-path slews by 15 to
+  25 %, beyond the search's resolution.
+
+Block parameters, before and after (ps; the DCO's steps and the divider's delay come from
+the same, unchanged runs: equal to every printed digit at tt, and at ss and ff given once,
+from the after runs, as no bench run before was made there; the edge-path slews of
+the first detector run are equal to every digit at ss and ff, so the detector window, whose
+probed metastable part is 0 before and after at every corner, is too):
+
+| corner | det_offset before, after | det_hyst before, after | det_window | dt_fine, dt_dsm | div_delay |
+|---|---|---|---|---|---|
+| tt_0p70_25c | −0.6459, −0.6508 | 0.3203, 0.3104 | 0.1861 | 0.1701, 0.1729 | 166.52 |
+| ss_0p665_100c | −0.8711, −0.8717 | 0.5338, 0.5051 | 0.3128 | 0.2722, 0.2693 | 247.29 |
+| ff_0p735_0c | −0.4007, −0.4033 | 0.1669, 0.1617 | 0.1216 | 0.1038, 0.1102 | 119.79 |
+
+Each flip moved by less than the resolution of the two searches (37 fs before, 31 to 40 fs
+after); the offset by at most 5 fs, the hysteresis by at most 29 fs.
+
+The model's figures, their measurement noise, and the code share: the bang-bang loop's
+figures move chaotically with its parameters.  With each corner's after parameters and the
+detector offset moved by −10, −5, +5 and +10 fs (far below its resolution), lock_us stays at
+0.988 / 1.096 / 0.824 us at tt / ss / ff, bandwidth_mhz spans 15.82 to 16.55, 8.88 to 9.13
+and 18.41 to 19.13, jitter_rms_ps 1.752 to 1.761, 2.784 to 2.822 and 1.435 to 1.451.  The
+code share a = 1/2 + t_div/T_ref (0.542 / 0.562 / 0.530) raises the bandwidth by about 1 %
+over a = 1/2 (ss, nine offsets from −12 to +12 fs: 8.77 to 9.01 MHz at a = 1/2, 8.88 to 9.13
+at the code share); it leaves lock_us and jitter_rms_ps, which come from the time-domain
+model, as they are.  Against the sign-off run of 0168605 (README): lock_us 0.988 / 1.096 /
+0.824 before and after; bandwidth_mhz 16.08 / 8.80 / 18.62 before, 16.09 / 9.12 / 19.05 after
+(with the code share); jitter_rms_ps 1.75 / 2.79 / 1.45 before, 1.760 / 2.822 / 1.441 after:
+every change within the spread above.
+
 ## Results so far (model)
 
 Latest (the model bench in the sign-off run of .ci/run on a clean clone of 0168605,
