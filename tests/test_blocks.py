@@ -467,8 +467,11 @@ def test_flip_search_guess_step_and_doubling():
 def test_flip_search_stops_and_fails():
     assert B.next_flip_test([(0.0, False), (30e-15, True)], 0.0) is None      # resolved
     assert B.next_flip_test([(0.0, False), (0.5e-12, None)], 0.0) is None     # metastable
-    pts, _ = _search(-0.4e-12, meta=5e-15 + 1e-18, flip_of=None)
-    assert any(d is None for _, d in pts) or B.flip_bracket(pts)
+    # a made-up detector with no valid decision within 0.2 ps of its flip: the search ends
+    # at the first such point, within 0.2 ps of the flip, and tests nothing after it
+    pts, runs = _search(-0.4e-12, meta=0.2e-12)
+    assert pts[-1][1] is None and abs(pts[-1][0] + 0.4e-12) < 0.2e-12
+    assert sum(d is None for _, d in pts) == 1 and runs <= 4
     with pytest.raises(MeasureError):
         B.next_flip_test([(0.0, True), (1e-12, False)], 0.0)                  # not monotone
     with pytest.raises(MeasureError):
