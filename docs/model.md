@@ -152,12 +152,14 @@ iterations do not.
 | tt_0p70_25c | DCO (find_codes, unchanged) | 12, 17979, 75758, 5.63 | the same runs, 4.16 |
 | tt_0p70_25c | noise (unchanged) | 3, 5791, 24241, 1.80 | the same runs, 1.65 |
 | tt_0p70_25c | bench model, all | 28, 137130, 431046, 13.6 (13.9 with Python) | 24, 103763, 333647, 9.2 (9.5) |
-| tt_0p70_25c | bench loop's block runs (no noise runs; after: no probes) | 25, 131339, 406805, 11.8 | 20, 71541, 232052, 6.3 |
+| tt_0p70_25c | bench loop's block runs (no noise runs; after: no probes) | 25, 131339, 406805, 11.8 | 20, 71541, 232052, 6.3 (7.5 run alone in the loop bench's mode) |
 
 The detector rows before at ss and ff are the search as it stood at 7aa5a2c, run alone on the
 after runs' header and netlist (design runs, not signed off); at tt the bench's own run.  Bench loop's block runs are those of bench model without its noise
 runs (and, after, without the metastable probes), the same decks, so its rows are read from
-the model bench's runs.
+the model bench's runs; the loop bench's block runs made alone at tt (benches/model.py's
+`measure(noise=False)`, 2026-12-20, not the whole bench) gave the same runs, time points and
+iterations, the same detector offset and hysteresis (−0.6508, 0.3104 ps) and a window of 0.
 
 What changed:
 - The detector's flips are found by a bracketing search (blocks.next_flip_test): after the
