@@ -8,12 +8,15 @@ $SIGNOFF_DIR, niced, at most three side by side):
           (a fine run for a fine unit and the dsm unit, one run for each band line and one
           for the base), one to four verifying runs at the lock code; div16's clock-to-fb
           delay and the ring's start delay from the same runs
-  bbpd    detector: flip points after up = 0 and up = 1 by bisection, metastable window;
+  bbpd    detector: flip points after up = 0 and up = 1 by a bracketing search from dt = 0
+          on the first run's measured edges, metastable window (probes; not in bench loop);
           edge_noise: refbuf's and the bbpd input chains' edge jitter (an estimate)
   noise   dco_noise: ISF from 24 charge kicks at the lock code, .noise of a stage at the
           cycle's bias points; phase noise and the per-period jitter (an estimate)
-Cost: 5.3 to 7.0 min of ngspice (one thread) a corner, 3 to 4 min wall (the table in
-benches/asrota_bench/blocks.py).
+Cost: 24 to 26 ngspice runs, 0.33 to 0.35 million iterations a corner, 8 to 9.5 CPU minutes
+(the children's rusage) and 4.5 to 5 min wall on a shared machine (2026-12-20; docs/ci_cost.md,
+docs/model.md, Cost of the block runs).  Each run's CPU record is <deck>.cpu.json in its
+folder, the bench's own (Python and children) bench.cpu.json.
 Every block these runs simulate: dco_stage, phbuf, outbuf, phmux, div16, bbpd, refbuf (the
 levels above, dco_ring and dco_core, are included from circuits/).
 
@@ -22,10 +25,11 @@ block parameters (schematic, this corner): lock_band, lock_fine, f_lock_ghz, t0_
 dt_band0_ps .. dt_band6_ps, dt_fine_ps, dt_dsm_ps, kfine_mhz, kdsm_mhz, det_offset_ps,
 det_hyst_ps, det_window_ps, det_meta_window_ps, det_unresolved_ps, det_equiv_window_ps,
 div_delay_ps, dco_start_delay_ps, dco_l1mhz_dbc, dco_sigma_period_fs, dco_flicker_corner_mhz,
-ref_jitter_fs, block_core_s (ngspice analysis time of every block run).  Exits non-zero when a
+ref_jitter_fs, block_core_s (CPU seconds of every block run, from the children's rusage).  Exits non-zero when a
 simulation or a block measurement fails.  Bench `loop` makes the same block runs but the noise
-runs (dco_noise, edge_noise): its model runs are noiseless, so its noise parameters are zero
-(the source says so) and it prints no noise figure.
+runs (dco_noise, edge_noise) and the detector's metastable probes: its model runs are
+noiseless and read no noise parameter and no detector window, so those are zero (the source
+says so) and it prints no noise figure and no det_meta_window_ps or det_unresolved_ps.
 
   python3 benches/model.py                 the bench (signoff: `model`)
   python3 benches/model.py --loop          the same, then the transistor loop (bench `loop`)
@@ -81,7 +85,8 @@ def run_blocks(name: str = "blocks", noise: bool = True) -> dict:
     schematic = schematic_id()
     edge = nz = None
     with ThreadPoolExecutor(2) as pool:
-        det_f = pool.submit(blocks.detector, f"{name}_det")
+        # the metastable probes only where the window is read (bench model's noise figures)
+        det_f = pool.submit(blocks.detector, f"{name}_det", None, noise)
         codes_f = pool.submit(blocks.find_codes, blocks.TARGET_HZ, name)
         codes, info = codes_f.result()
         if noise:
@@ -128,7 +133,7 @@ def build_params(corner: str, raw: dict, when: str | None = None):
     # the detector's equivalent input noise: the edge jitter of its input chains (an estimate
     # from .noise) and its metastable span (the largest probed |dt - flip| without a right
     # decision 1.9 ns after the edge), added as powers
-    window = math.hypot(edge["det_noise_s"], det["meta_window_s"])
+    window = math.hypot(edge["det_noise_s"], det["meta_window_s"] or 0.0)
     when = when or datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
     params = BlockParams(
         corner=corner, t0_s=info["t0_s"], dt_band_s=steps["dt_band_s"],
@@ -150,9 +155,11 @@ def build_params(corner: str, raw: dict, when: str | None = None):
                           else "estimate from the ISF and .noise, not a noise transient"),
                 "ref_jitter": "estimate: refbuf's two stages' edge jitter from .noise; the "
                               "reference source itself taken as noiseless",
-                "det_window": "estimate: the bbpd input chains' edge jitter from .noise and "
-                              "the probed metastable span, as powers; the StrongARM's own "
-                              "noise left out"})
+                "det_window": ("not measured: zero (bench loop, noiseless model runs; no "
+                               "edge-noise run and no metastable probes)" if noiseless else
+                               "estimate: the bbpd input chains' edge jitter from .noise and "
+                               "the probed metastable span, as powers; the StrongARM's own "
+                               "noise left out")})
     out = {"band": codes.band, "fine": codes.fine, "period_s": codes.period,
            "freq_hz": codes.freq, "find_codes": info, "detector": det, "edges": edge,
            "noise": nz, "costs": raw["costs"], "wall_s": raw["wall_s"],
@@ -182,9 +189,10 @@ def figures(params, codes) -> dict:
                 "det_offset_ps": p.det_offset_s * 1e12, "det_hyst_ps": p.det_hyst_s * 1e12,
                 "det_window_ps": p.det_window_s * 1e12, "div_delay_ps": p.div_delay_s * 1e12,
                 "dco_start_delay_ps": p.dco_start_delay_s * 1e12,
-                "det_meta_window_ps": codes["detector"]["meta_window_s"] * 1e12,
-                "det_unresolved_ps": codes["detector"]["unresolved_window_s"] * 1e12,
                 "block_core_s": sum(c["cpu_s"] for c in codes["costs"])})
+    if codes["detector"]["meta_window_s"] is not None:   # probed (bench model)
+        fig.update({"det_meta_window_ps": codes["detector"]["meta_window_s"] * 1e12,
+                    "det_unresolved_ps": codes["detector"]["unresolved_window_s"] * 1e12})
     if codes["noise"]["L_1mhz_dbc"] is not None:      # noise runs made (bench model)
         fig.update({"det_equiv_window_ps": p.source["det_equivalent"]["window_s"] * 1e12,
                     "dco_l1mhz_dbc": codes["noise"]["L_1mhz_dbc"],
@@ -298,6 +306,8 @@ def main(argv=None) -> int:
         blocks.NICE = 0
     # bench loop: no noise runs (its model runs are noiseless)
     params, codes = measure(noise=not args.loop)
+    # the parameters the model's figures come from, beside the runs (for reading them again)
+    params.save(spice.run_folder("model") / "block_params.json")
     for name, value in figures(params, codes).items():
         spice.emit(name, value)
     if not args.loop:
@@ -315,9 +325,27 @@ def main(argv=None) -> int:
     return 0
 
 
+def write_process_cpu(t_start: float) -> None:
+    """The bench's whole CPU time from the operating system, written to bench.cpu.json in its
+    folder (benches/ci_cost.py reads it): this process (Python: the model's runs, the
+    measurements) and its reaped children (every ngspice run), user plus system seconds."""
+    import resource
+    me = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "benches")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "bench.cpu.json").write_text(json.dumps({
+        "self_cpu_s": round(me.ru_utime + me.ru_stime, 3),
+        "children_cpu_s": round(kids.ru_utime + kids.ru_stime, 3),
+        "wall_s": round(time.time() - t_start, 3)}) + "\n")
+
+
 if __name__ == "__main__":
     from model.params import ParamError
+    T_START = time.time()
     try:
-        sys.exit(main())
+        code = main()
     except (spice.SimError, MeasureError, ParamError) as why:
         spice.fail(str(why))
+    write_process_cpu(T_START)
+    sys.exit(code)
