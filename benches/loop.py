@@ -243,8 +243,9 @@ def deck(header: str, t_stop: float, start_shift: float = 0.0) -> str:
     L.append("Xobfab fab clk_fab vdd vss outbuf")
     L.append("Cl_clk_fab clk_fab vss {10f*cscale}")
     L.append("Cw_clk_fab clk_fab vss {8*cwire*cscale}")
-    # readout only (no load on the circuit): loaded fine units, thermometer plus dsm
-    L.append("Bunits units 0 V = (" + " + ".join(f"v(fine{i})" for i in range(32)) + " + v(dsm)) / {vdd}")
+    # readout only (no load on the circuit): loaded fine units, thermometer plus the dsm unit's
+    # half (circuits/dco_stage.sp)
+    L.append("Bunits units 0 V = (" + " + ".join(f"v(fine{i})" for i in range(32)) + " + 0.5 * v(dsm)) / {vdd}")
     L.append("Rl_units units 0 1meg")
     L.append(".control")
     L.append("set wr_singlescale")

@@ -22,8 +22,8 @@ Low-Power Heterogeneous Multiprocessor Systems-on-Chip) they follow:
                after an aligned restart of the feedback divider (Sections 4.2.2 and 4.3.2)
   pi_filter    proportional-integral filter on the decision (Section 4.1.3.1, Eqs. 4.4 and
                4.5; Section 4.2.1.2), gains scheduled by band, one-way gear (Section 4.1.5.1)
-  dsm          fine thermometer and first-order delta-sigma of the fraction (Section 4.1.3.2,
-               Eqs. 4.8 to 4.10)
+  dsm          first-order delta-sigma of the word in half units, split into the fine
+               thermometer and the half-unit dsm bit (Section 4.1.3.2, Eqs. 4.8 to 4.10)
   lock_detect  lock from detector transitions in a window (Section 4.2.1.3), sticky loss of
                lock, the gear flag
 """
@@ -207,8 +207,9 @@ class AsrotaLogic:
                        gear's (KP, KI);  word = integral + e kick, integral += e step,
                        e = -1 for up = 1 (Section 4.1.3.1, Eqs. 4.4, 4.5), both clamped to
                        0 .. 32.0; pin after 16 clamped integral updates in a row.
-          dsm          fine = integer part of the next word (thermometer), acc = (acc + frac)
-                       mod 256, dsm = carry (Section 4.1.3.2, Eqs. 4.8 to 4.10).
+          dsm          on the word in half units (the dsm unit is half a fine unit):
+                       acc = (acc + word_d[6:0]) mod 128, L = word_d[13:7] + carry, fine = L >> 1
+                       (thermometer), dsm = L & 1 (Section 4.1.3.2, Eqs. 4.8 to 4.10).
           lock_detect  W-cycle windows counting changes of up: two windows in a row with
                        >= M set locked (and the tracking gear, one way: Section 4.1.5.1), two
                        in a row with 2 count < M clear it and set the sticky lol (Section
@@ -354,8 +355,11 @@ class AsrotaLogic:
         n["word"], n["integ"], n["sat"], n["pin_cnt"] = word_d, integ_d, sat_d, pin_d
 
         # ---- dsm -------------------------------------------------------------------------
-        s = self.acc + (word_d & 0xFF)
-        n["acc"], n["dsm"], n["fine"] = s & 0xFF, s >> 8, min(word_d >> 8, 32)
+        # first-order modulator of the word in half units (the dsm unit is half a fine unit):
+        # L = word_d[13:7] + carry of (acc + word_d[6:0]) mod 128, thermometer L >> 1, dsm L & 1
+        s = self.acc + (word_d & 0x7F)
+        lvl = (word_d >> 7) + (s >> 7)
+        n["acc"], n["dsm"], n["fine"] = s & 0x7F, lvl & 1, min(lvl >> 1, 32)
 
         # ---- band_search registers ------------------------------------------------------
         n["ovf"] = self.ovf

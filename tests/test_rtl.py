@@ -185,24 +185,40 @@ module tb_directed;
                 if (bad < 4) $display("  %s cycle %0d: word %0d expected %0d", name, k,
                                       word_q, expect_w);
             end
-            if (ones(fine) != expect_w / 256) bad++;
+            // the encoder's level in half units: the word's, or one more by the carry
+            if (2 * ones(fine) + dsm_out < expect_w / 128 ||
+                2 * ones(fine) + dsm_out > expect_w / 128 + 1) bad++;
         end
         run = 1'b0;
         check(name, bad == 0, $sformatf("%0d cycles from %0d, kick %0d, step %0d, last word %0d",
                                          n, w0, kk, ii, word_q));
     endtask
 
-    // dsm bit density over 256 cycles at a held word with fraction fr
+    // The encoder over 256 cycles at a held word 16 + fr/256: the loaded capacitance in half
+    // units, L = 2 ones(fine) + dsm (the dsm unit is half a fine unit), sums to 256 x 2 x word
+    // = 8192 + 2 fr within one half unit (a first-order modulator's accumulator bound); the
+    // thermometer stays at 16 (fr below 128: L 32 or 33) or 16 and 17 (L 33 or 34), and the
+    // dsm bit's density is 2 fr / 256 below a half unit, 2 - 2 fr / 256 above it.
     task automatic density(input logic [7:0] fr);
-        int n = 0, lo, hi;
+        int n = 0, sl = 0, lo_u = 99, hi_u = 0, u, want_lo, want_hi, nd_want;
         do_load({6'd16, fr});
         for (int k = 0; k < 256; k++) begin
             @(posedge clk);
             n += dsm_out;
+            u = ones(fine);
+            sl += 2 * u + dsm_out;
+            if (u < lo_u) lo_u = u;
+            if (u > hi_u) hi_u = u;
         end
-        lo = fr - 4; hi = fr + 4;         // within 1/64 of the fraction over 256 cycles
-        check($sformatf("dsm_density_%02x", fr), n >= lo && n <= hi && ones(fine) == 16,
-              $sformatf("%0d ones in 256 cycles, fraction %0d/256", n, fr));
+        want_lo = 16;
+        want_hi = (fr < 8'h80) ? 16 : 17;
+        nd_want = (fr < 8'h80) ? 2 * fr : 512 - 2 * fr;
+        check($sformatf("dsm_density_%02x", fr),
+              sl >= 8192 + 2 * fr - 1 && sl <= 8192 + 2 * fr + 1
+              && n >= nd_want - 2 && n <= nd_want + 2
+              && lo_u >= want_lo && hi_u <= want_hi,
+              $sformatf("sum of L %0d (want %0d), %0d dsm ones, thermometer %0d..%0d, fraction %0d/256",
+                        sl, 8192 + 2 * fr, n, lo_u, hi_u, fr));
     endtask
 
     task automatic therm(input logic [13:0] w, input logic [31:0] want, input string name);
