@@ -15,9 +15,13 @@ Prints, for the corner of the run:
   kfine_mhz              frequency change per fine unit near 4.0 GHz: fit over fine codes 0,
                          8, 16, 17, 24 and 32 of the lock band (negative: a code step up adds
                          capacitance); kfine_unit_mhz one unit, 16 to 17; kdsm_mhz the dsm
-                         unit at fine 16; both between two holds of fine 16
-  kband_mhz              frequency change per band LSB at the lock band (centred difference of
-                         the middle of the band ranges)
+                         half unit at fine 16; each twice between two holds of fine 16;
+                         dsm_unit_share kdsm over kfine_unit (0.5 by design), dsm_step_ps and
+                         fine_step_ps their period steps
+  kband_mhz              frequency change per band LSB near the lock band: the median of the
+                         plain steps (no carry into bit 3 or above) within four bands of it, at
+                         the middle of the band ranges (a centred difference at the lock band
+                         took a major carry at tt and ff: 48 and 96 are carries)
   lock_band, lock_fine   the band holding 4.0 GHz nearest the middle of its range, and the
                          fine code nearest 4.0 GHz in it (from the fit)
   phase_error_ps         worst deviation of the eight phase spacings at the phase bus from T/8,
@@ -28,7 +32,7 @@ and writes the band table to $SIGNOFF_DIR/dco_band_table.csv and each run's cost
 rusage: accepted time points, analysis seconds) to $SIGNOFF_DIR/dco_cost.csv.
 
 Runs (each its own ngspice, in its own folder, spice.jobs() side by side; every switch node
-of the ring starts at the level of its first code, benches/dco_deck.py switch_ic):
+of the ring starts at the level it settles at for its first code, benches/dco_deck.py switch_ic):
   1. calibration: bands 0, 32, 64, 96, 127 at fine 16, holds of twice the prior period;
      gives the expected period of every band, so the next runs hold each code just long
      enough and the table takes only the bands it needs;
@@ -36,13 +40,16 @@ of the ring starts at the level of its first code, benches/dco_deck.py switch_ic
      at fine 0 and 32 in serpentine order, in spice.jobs() runs; codes changed inside each
      transient by PWL code sources with real edges through a source resistance, each code
      held 2.35 expected periods and its period measured on all eight bus phases after a
-     guard of 1.1 period; 50 steps a cycle.  Beside them the 30 mismatch runs (header seed k)
-     at the band nearest 4.0 GHz by the calibration, fine 16, 100 steps a cycle, three periods
-     after en rises skipped and 2.2 measured;
-  3. the lock band's unit steps in one run: fine 0, 8, 16, dsm on, 16, 17, 16, 24, 32, each
-     held 5.5 periods and measured over the last four (at 50 steps a cycle one period of one
-     phase scatters by 0.1 to 0.2 ps from the next, as much as a fine unit; four periods of
-     eight phases average it down: docs/failures/dco-dsm-step.md).
+     guard of 1.1 period, and after a band change that turns band bits off, that guard plus
+     the settling of the bits turned off (band_settle_s: 0.57 to 7.5 ns at ss, by the bit's
+     time constant and fins); 50 steps a cycle.  Beside them the 30 mismatch runs (header
+     seed k) at the band nearest 4.0 GHz by the calibration, fine 16, 100 steps a cycle, three
+     periods after en rises skipped and 2.2 measured;
+  3. the lock band's unit steps in one run (UNIT_CODES): fine 0, 8, 16, dsm on, 16, 17, 16,
+     dsm on, 16, 17, 16, 24, 32, each held 11 periods and measured over the last eight on
+     q1..q7 (q0's period carries div16's pattern; at 50 steps a cycle one period of one phase
+     scatters by 0.1 to 0.2 ps from the next; the dsm half unit steps 0.05 ps at ff:
+     docs/failures/dco-dsm-step.md).
 
 Cost (ngspice rusage: accepted time points and analysis seconds of one core; DCO bench runs
 of 2026-12-19, 13:13 to 13:25 UTC, schematic, the three corners side by side, one run at a
@@ -86,7 +93,22 @@ PHASES = tuple(f"q{k}" for k in range(8))
 HOLD, GUARD = 2.35, 1.1         # band table: code hold and measurement guard, in expected
 # periods; a band change settles within the first period after it (every switch node starts
 # from its pull-up's level, so the guard skips more than one period)
-UNIT_HOLD, UNIT_GUARD = 5.5, 1.5   # the lock band's unit steps: windows of four periods
+# The lock band's unit steps, on q1..q7 (q0's period moves with div16's state by 0.12 ps rms
+# in a 16-period pattern: docs/failures/model-bench-dsm-step.md), windows of eight periods
+# after a guard of three (a fine or dsm unit's node settles with 0.3 to 0.45 ns when it turns
+# off); the dsm unit and one fine unit each twice between two holds of fine 16.
+UNIT_HOLD, UNIT_GUARD = 11.0, 3.0
+UNIT_PHASES = tuple(f"q{k}" for k in range(1, 8))
+UNIT_CODES = [("f0", (0, 0)), ("f8", (8, 0)), ("base", (16, 0)), ("dsm", (16, 1)),
+              ("base", (16, 0)), ("fine17", (17, 0)), ("base", (16, 0)), ("dsm", (16, 1)),
+              ("base", (16, 0)), ("fine17", (17, 0)), ("base", (16, 0)), ("f24", (24, 0)),
+              ("f32", (32, 0))]
+# A band bit's switch node, after its switch turns off, settles to its divider's level with
+# its time constant tau (asrota_bench.blocks.switch_time_constants); the period's drift starts
+# at about DRIFT_FIN of a fin of the switch (0.6 ps for band6's ten at ss_0p665_100c, design run
+# of 2026-12-20, circuits/dco_stage.sp) and is waited for until RESIDUAL is left:
+# tau ln(nfin DRIFT_FIN / RESIDUAL), added to the guard of the code after the change.
+DRIFT_FIN, RESIDUAL = 0.06e-12, 0.02e-12
 PH_SKIP, PH_MEAS, PH_STEPS = 3.0, 2.2, 100   # mismatch runs: periods skipped, measured; steps
 # a cycle (100: within 0.01 ps of 200 on seeds 1 to 3 at tt, at half the cost)
 START = 3.0        # periods of the first code before its window (switch nodes start settled)
@@ -97,30 +119,44 @@ COST = []          # (run, time points, analysis seconds) of every ngspice run o
 
 def schedule_for(codes, periods, t_first, hold=HOLD):
     """codes [(band, fine, dsm)], expected periods: start times, first code from t=0 held
-    until t_first plus its hold."""
+    until t_first plus its hold; hold in periods, one number or one for each code."""
+    holds = list(hold) if np.ndim(hold) else [hold] * len(codes)
     sched, t = [], 0.0
-    for i, ((b, f, d), p) in enumerate(zip(codes, periods)):
+    for i, ((b, f, d), p, h) in enumerate(zip(codes, periods, holds)):
         sched.append((t, b, f, d))
-        t = (t_first if i == 0 else t) + hold * p
+        t = (t_first if i == 0 else t) + h * p
     return sched, t
 
 
-def code_run(name, header, netlist, codes, periods, steps=50, guard=GUARD, hold=HOLD):
-    """One transient through codes; returns a task giving the period of each code."""
+def band_guards(codes, periods, settle_s, guard=GUARD):
+    """Guard of each code of a run, in periods: `guard`, plus the settling of the band bits
+    that the change into the code turns off (dco_measure.band_off_settle) in periods."""
+    out = [guard]
+    for (b0, _, _), (b1, _, _), p in zip(codes[:-1], codes[1:], periods[1:]):
+        out.append(guard + dm.band_off_settle(b0, b1, settle_s) / p)
+    return out
+
+
+def code_run(name, header, netlist, codes, periods, steps=50, guard=GUARD, hold=HOLD,
+             phases=PHASES):
+    """One transient through codes; returns a task giving the period of each code (on
+    `phases`).  guard and hold in periods: one number, or one for each code."""
     t_first = T_EN + START * periods[0]
-    sched, t_stop = schedule_for(codes, periods, t_first, hold)
+    guards = list(guard) if np.ndim(guard) else [guard] * len(codes)
+    holds = list(hold) if np.ndim(hold) else [hold] * len(codes)
+    sched, t_stop = schedule_for(codes, periods, t_first, holds)
     t_max = min(periods) / steps
     deck = dco_deck.deck(header, netlist, dco_deck.parents_inline(), sched, t_stop, t_max,
-                         nodes=PHASES, t_en=T_EN)
-    win = dm.settle_windows(sched, t_stop, periods, guard)
-    win[0] = (t_first + guard * periods[0], win[0][1])
+                         nodes=phases, t_en=T_EN)
+    win = dm.settle_windows(sched, t_stop, periods, guards)
+    win[0] = (t_first + guards[0] * periods[0], win[0][1])
     vdd = spice.corner()["vdd"]
 
     def task():
         folder = spice.run_folder(name)
         log = spice.run(deck, folder, needs=["wave.txt"], nice=spice.SIDE_NICE)
         COST.append((name, *dm.read_cost(log)))
-        return dm.periods_from_wave(folder / "wave.txt", PHASES, vdd, win)
+        return dm.periods_from_wave(folder / "wave.txt", phases, vdd, win)
     return task
 
 
@@ -140,6 +176,22 @@ def phase_run(seed, header, netlist, band, fine, period):
         COST.append((f"dco_phase_seed{seed}", *dm.read_cost(log)))
         return dm.phase_error_from_wave(folder / "wave.txt", PHASES, vdd)
     return task
+
+
+def band_settle_s(netlist: str) -> list[float]:
+    """Settling time of each band bit's switch node after it turns off, bit 0 first (see
+    DRIFT_FIN): tau ln(max(1, nfin DRIFT_FIN / RESIDUAL)), from dco_stage's text."""
+    from asrota_bench import blocks
+    taus = blocks.switch_time_constants(netlist)
+    loads = blocks.switch_loads(netlist)
+    out = []
+    for k in range(dco_deck.NB):
+        node = f"mbp{k}"
+        if node not in taus:
+            raise measure.MeasureError(f"no switch node {node} in dco_stage")
+        nfin = loads[node][1]
+        out.append(taus[node] * max(0.0, float(np.log(nfin * DRIFT_FIN / RESIDUAL))))
+    return out
 
 
 def need_cells(netlist: str) -> str:
@@ -186,12 +238,17 @@ def main() -> int:
     bands = list(range(max(0, inside[0] - 1), min(127, inside[-1] + 1) + 1))
     b_ph = int(np.argmin(np.abs(f_est - TARGET)))
     tasks, layout = [], []
+    settle_s = band_settle_s(nominal)
+    spice.note("band bits' settling after turning off (ns): "
+               + ", ".join(f"{x * 1e9:.2f}" for x in settle_s))
     for g, part in enumerate(chunks(bands, spice.jobs())):
         codes = []
         for i, b in enumerate(part):
             codes += [(b, f, 0) for f in (FINE if i % 2 == 0 else FINE[::-1])]
-        tasks.append(code_run(f"dco_bands{g}", header, nominal, codes,
-                              [t_est[b] for b, _, _ in codes]))
+        ps = [t_est[b] for b, _, _ in codes]
+        guards = band_guards(codes, ps, settle_s)
+        tasks.append(code_run(f"dco_bands{g}", header, nominal, codes, ps, guard=guards,
+                              hold=[g_ + HOLD - GUARD for g_ in guards]))
         layout.append(codes)
     for s in SEEDS:
         tasks.append(phase_run(s, spice.header_text(seed=s), netlist, b_ph, 16,
@@ -233,22 +290,27 @@ def main() -> int:
         spice.note(f"lock band: {why}")
         lock = None
 
-    # 3. the lock band's unit steps in one run, held UNIT_HOLD periods each: fine 0, 8, 16,
-    # 24, 32 for the fine gain, and the dsm unit and one fine unit each between two holds of
-    # fine 16, so a slow drift of the switch nodes cancels from both steps
+    # 3. the lock band's unit steps in one run, held UNIT_HOLD periods each (UNIT_CODES):
+    # fine 0, 8, 16, 17, 24, 32 for the fine gain, and the dsm half unit and one fine unit each
+    # twice between two holds of fine 16, so a slow drift of the switch nodes cancels from both
+    # steps; periods on q1..q7
     if lock is not None:
-        codes = [(lock, 0, 0), (lock, 8, 0), (lock, 16, 0), (lock, 16, 1), (lock, 16, 0),
-                 (lock, 17, 0), (lock, 16, 0), (lock, 24, 0), (lock, 32, 0)]
+        labels = [c for c, _ in UNIT_CODES]
+        codes = [(lock, f, d) for _, (f, d) in UNIT_CODES]
         ps = spice.run_many([code_run("dco_units", header, nominal, codes,
                                       [t_est[lock]] * len(codes), guard=UNIT_GUARD,
-                                      hold=UNIT_HOLD)])[0]
+                                      hold=UNIT_HOLD, phases=UNIT_PHASES)])[0]
         f = [1.0 / p for p in ps]
-        figures["kdsm_mhz"] = (f[3] - 0.5 * (f[2] + f[4])) / 1e6
-        figures["kfine_unit_mhz"] = (f[5] - 0.5 * (f[4] + f[6])) / 1e6
-        fine_codes = [0, 8, 16, 16, 16, 17, 24, 32]
-        fine_f = [f[0], f[1], f[2], f[4], f[6], f[5], f[7], f[8]]
+        figures["kdsm_mhz"] = dm.unit_step(f, labels, "dsm") / 1e6
+        figures["kfine_unit_mhz"] = dm.unit_step(f, labels, "fine17") / 1e6
+        figures["dsm_unit_share"] = figures["kdsm_mhz"] / figures["kfine_unit_mhz"]
+        figures["dsm_step_ps"] = 1e12 * dm.unit_step(ps, labels, "dsm")
+        figures["fine_step_ps"] = 1e12 * dm.unit_step(ps, labels, "fine17")
+        sel = [i for i, (_, (ff, d)) in enumerate(UNIT_CODES) if d == 0]
+        fine_codes = [UNIT_CODES[i][1][0] for i in sel]
+        fine_f = [f[i] for i in sel]
         figures["kfine_mhz"] = dm.gain_per_code(fine_codes, fine_f) / 1e6
-        figures["kband_mhz"] = dm.band_gain(table, lock) / 1e6
+        figures["kband_mhz"] = dm.band_lsb_gain(table, lock) / 1e6
         figures["lock_band"] = lock
         fit = np.polyfit(fine_codes, fine_f, 1)
         figures["lock_fine"] = dm.nearest_code(range(33), np.polyval(fit, np.arange(33)), TARGET)
@@ -264,7 +326,8 @@ def main() -> int:
             wr.writerow([b, f, d, f"{freq[(b, f, d)] / 1e9:.6f}", f"{period[(b, f, d)] * 1e12:.4f}"])
 
     for name in ("f_min_ghz", "f_max_ghz", "band_overlap_pct", "kfine_mhz", "kfine_unit_mhz",
-                 "kdsm_mhz", "kband_mhz", "lock_band", "lock_fine", "phase_error_ps",
+                 "kdsm_mhz", "dsm_unit_share", "dsm_step_ps", "fine_step_ps", "kband_mhz",
+                 "lock_band", "lock_fine", "phase_error_ps",
                  "mismatch_seeds"):
         spice.emit(name, figures.get(name))
     pts = sum(x[1] for x in COST)

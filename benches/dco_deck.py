@@ -53,25 +53,24 @@ def code_bits(band: int, fine: int, dsm: int) -> dict[str, int]:
     return bits
 
 
-def switch_ic(band: int, fine: int, dsm: int, prefix: str = "xcore.xring.") -> list[str]:
+def switch_ic(band: int, fine: int, dsm: int, prefix: str = "xcore.xring.",
+              netlist: str | None = None) -> list[str]:
     """Initial conditions of every switched load's switch node for the first code: 0 where its
-    switch is on, vdd where it is off (the level its pull-up holds), so no run starts with a
-    pull-up still charging a node (up to 8 ns for the largest band unit).  Stage k's fine
-    units: fp_j is fine[8j + k], fn_j is fine[8j + k + 4] (circuits/dco_ring.sp); the dsm unit
-    is on stage 0's outp, the dummy dsm unit on every outn and on stages 1..3 is off."""
-    bits = code_bits(band, fine, dsm)
-    out = []
-    for k in range(4):
-        s = f"{prefix}xs{k}."
-        for j in range(NB):
-            on = bits[f"band{j}"]
-            out += [f"v({s}mbp{j})={'0' if on else '{vdd}'}",
-                    f"v({s}mbn{j})={'0' if on else '{vdd}'}"]
-        for j in range(NF // 8):
-            out.append(f"v({s}mfp{j})={'0' if bits[f'fine{8 * j + k}'] else '{vdd}'}")
-            out.append(f"v({s}mfn{j})={'0' if bits[f'fine{8 * j + k + 4}'] else '{vdd}'}")
-        out.append(f"v({s}mdp)={'0' if (k == 0 and bits['dsm']) else '{vdd}'}")
-        out.append(f"v({s}mdn)={{vdd}}")
+    switch is on; where it is off, the mean it settles at while the ring runs, the level its
+    resistors hold (2/3 vdd for the band units' dividers, vdd for the fine and dsm units'
+    pull-ups) shifted by the ring node's parked level through the unit's coupling
+    (asrota_bench.blocks.switch_node_ic, the block runs' own initial condition), so no run starts
+    with a node still settling.  netlist: the leaf cells (dco_stage's resistors and units are
+    read from it), else circuits/.  Stage k's fine units: fp_j is fine[8j + k], fn_j is
+    fine[8j + k + 4] (circuits/dco_ring.sp); the dsm unit is on stage 0's outp, the dummy dsm
+    unit on every outn and on stages 1..3 is off."""
+    from asrota_bench import blocks
+    text = blocks.switch_node_ic(band, fine, dsm, netlist)
+    out = text.split()[1:]
+    if prefix != "xcore.xring.":
+        out = [x.replace("v(xcore.xring.", f"v({prefix}", 1) for x in out]
+    if len(out) != 4 * (2 * NB + 2 * (NF // 8) + 2):
+        raise ValueError(f"{len(out)} switch nodes; expected {4 * (2 * NB + 2 * (NF // 8) + 2)}")
     return out
 
 
@@ -174,7 +173,7 @@ def deck(header: str, netlist: str, parents: str, schedule, t_stop: float, t_max
     # instead (uic), and en and div16's reset rise only after it has settled.
     L.append(".ic " + " ".join(f"v(xcore.p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8)))
     L.append(".ic " + " ".join(f"v(q{k})={'{vdd}' if k < 4 else '0'}" for k in range(8)))
-    ic = switch_ic(*schedule[0][1:4])
+    ic = switch_ic(*schedule[0][1:4], netlist=netlist)
     for i in range(0, len(ic), 8):
         L.append(".ic " + " ".join(ic[i:i + 8]))
     L.append(".control")

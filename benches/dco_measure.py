@@ -42,19 +42,54 @@ def window_period(t, phases, vdd, t0, t1):
 
 
 def settle_windows(schedule, t_stop, periods, guard):
-    """schedule: [(t_start, ...)] code changes; periods: expected period of each entry.
+    """schedule: [(t_start, ...)] code changes; periods: expected period of each entry; guard:
+    periods skipped after each change, one number for all or one for each entry.
     Window of each entry: from t_start + guard * period to the next change (or t_stop)."""
     starts = [float(s[0]) for s in schedule]
     if len(periods) != len(starts):
         raise MeasureError("one expected period per schedule entry")
+    guards = list(guard) if np.ndim(guard) else [float(guard)] * len(starts)
+    if len(guards) != len(starts):
+        raise MeasureError("one guard per schedule entry")
     ends = starts[1:] + [float(t_stop)]
     win = []
-    for a, b, p in zip(starts, ends, periods):
-        w0 = a + guard * p
+    for a, b, p, g in zip(starts, ends, periods, guards):
+        w0 = a + g * p
         if not b > w0:
             raise MeasureError(f"code held from {a:.4g} s ends before its guard")
         win.append((w0, b))
     return win
+
+
+def band_off_settle(prev_band, band, settle_s):
+    """Time the ring needs after a band change from prev_band to band: the longest of
+    settle_s[k] over the band bits k that the change turns off (their switch nodes settle to
+    their level through their resistors), 0 when it turns none off.  settle_s: one time for
+    each band bit, bit 0 first."""
+    if not (0 <= prev_band < 2 ** len(settle_s) and 0 <= band < 2 ** len(settle_s)):
+        raise MeasureError(f"band {prev_band} or {band} is outside the code")
+    off = prev_band & ~band
+    return max([float(settle_s[k]) for k in range(len(settle_s)) if (off >> k) & 1] or [0.0])
+
+
+def unit_step(freqs, labels, variant, base="base"):
+    """Mean step of `variant` against its neighbours: for every window labelled variant, its
+    frequency minus the mean of the windows either side, which must both be labelled base
+    (a linear drift cancels); the mean over all such windows."""
+    if len(freqs) != len(labels):
+        raise MeasureError("one frequency per label")
+    steps = []
+    for i, lab in enumerate(labels):
+        if lab != variant:
+            continue
+        if i == 0 or i == len(labels) - 1 or labels[i - 1] != base or labels[i + 1] != base:
+            raise MeasureError(f"window {i} ({variant}) is not between two {base} windows")
+        steps.append(freqs[i] - 0.5 * (freqs[i - 1] + freqs[i + 1]))
+    if not steps:
+        raise MeasureError(f"no {variant} window")
+    if not np.all(np.isfinite(steps)):
+        raise MeasureError("a frequency is not finite")
+    return float(np.mean(steps))
 
 
 def lock_band(table, target):
@@ -93,6 +128,19 @@ def band_gain(table, band):
     if lo == hi:
         raise MeasureError("no neighbouring band")
     return float((table[hi][1] - table[lo][1]) / (hi - lo))
+
+
+def band_lsb_gain(table, band, span=4):
+    """Frequency step of one band LSB near band: the median of the steps between adjacent
+    measured bands b, b + 1 (middle fine code) within span bands either side, leaving out the
+    carries into bit 3 and above ((b + 1) mod 8 = 0), whose redundant weights step 0.4 to 1.3
+    LSB (circuits/dco_stage.sp), so the figure is the plain LSB, not a carry.  Fails with no
+    such step."""
+    steps = [table[b + 1][1] - table[b][1] for b in range(band - span, band + span)
+             if b in table and b + 1 in table and (b + 1) % 8 != 0]
+    if not steps:
+        raise MeasureError(f"no plain band step within {span} bands of {band}")
+    return float(np.median(steps))
 
 
 def nearest_code(codes, freqs, target):

@@ -7,11 +7,12 @@
 * fine[i] loads node p(i mod 8) as its unit i div 8 (stage k's fp_j = fine[8j + k] on p(k),
 * fn_j = fine[8j + k + 4] on p(k+4)).
 *
-* Ports: en (in, high runs), band6..band0 (in, coarse, redundant binary weights: each carry
-* steps between 0 and one band LSB at every corner, so a plain binary search of the code
-* converges; circuits/dco_stage.sp), fine31..fine0 (in, fine thermometer, 32 units spanning
-* about two band steps), dsm (in, dithered unit on p0, one fine unit), p0..p7 (out, ring
-* nodes), vdd, vss.
+* Ports: en (in, high runs), band6..band0 (in, coarse, redundant (slightly sub-binary)
+* weights: every step of one code, carries included, lies between 0 and 1.3 band LSB at every
+* corner, so the code is monotonic and a plain binary search of it converges with the fine
+* range absorbing a carry's excess; circuits/dco_stage.sp), fine31..fine0 (in, fine
+* thermometer, 32 units spanning about two band steps), dsm (in, dithered half unit on p0:
+* half a fine unit's step, circuits/dco_stage.sp), p0..p7 (out, ring nodes), vdd, vss.
 * Sizes: none of its own; every device and unit is in the stage (circuits/dco_stage.sp), and
 * the stage's sizes are chosen on this ring in the DCO bench's deck (sizing/size_dco.py).
 * The fine units are spread over all eight nodes (unit i on p(i mod 8)), so a fine step loads

@@ -18,7 +18,7 @@
 *                        code a step down in frequency at every corner
 *   fp3..fp0        in   fine thermometer units on outp (one unit each)
 *   fn3..fn0        in   fine thermometer units on outn
-*   dsm             in   the delta-sigma unit on outp (tied to vss on stages 1..3)
+*   dsm             in   the dithered half unit on outp (tied to vss on stages 1..3)
 *   vdd, vss             supply and ground
 *   A code bit high connects its capacitor: a higher code means a lower frequency.
 *
@@ -42,24 +42,42 @@
 *   mirrored off devices Ndum put the same drain load on the other node, so outp and outn
 *   carry equal capacitance.  Enable inverter Nenb (rvt, nfin 1) makes enb.
 *   Switched loads: each an ideal capacitor {C*cscale} in series with an rvt NMOS switch to
-*   vss gated by its code bit; the switch-to-capacitor node carries its wire load and a
-*   1 MOhm pull-up Rb to vdd (times rscale).  Switch fins about one per 0.8 fF keep the
+*   vss gated by its code bit; the switch-to-capacitor node carries its wire load and its
+*   resistors (times rscale): a band unit's a divider, Rb to vdd and Rd to vss; a fine or dsm
+*   unit's a 1 MOhm pull-up Rb to vdd.  Switch fins about one per 0.8 fF keep the
 *   on-resistance time constant near 5 ps or less (5.9 kOhm a fin) while keeping the off
 *   capacitance small: 0.057 to 0.066 fF a fin of drain capacitance at vgs 0 (the kit table
 *   sizing/tables/caps.csv, nmos_rvt cdd; sizing/size_dco.py: AC run of one switch;
 *   docs/failures/dco-first-cut-slow.md).
-*   Pull-ups: switched off, a node without one floats, swings below vss through its capacitor
-*   and the switch conducts at each negative peak, which adds capacitance that depends on the
-*   period and drifts for nanoseconds after a code change (docs/failures/dco-floating-fine-node.md,
-*   docs/failures/dco-band-switch-nodes.md).  With the pull-up the off node sits near vdd and
-*   swings about it, never below vss.  1 MOhm is 5 to 19 times the reactance of the node's
-*   0.21 to 0.75 fF at 4 GHz, so the off capacitance stays the series value.  A pull-up
-*   device gated by the code bit (a PMOS on when the bit is low) would not do: its
-*   on-resistance, about 10 kOhm a fin, is far below that reactance, so the capacitor would
-*   stay connected to an ac ground when off; the kit's off-state leakage (pmos_slvt
-*   1.9 nA a fin, sizing/tables/devices.csv) is too weak and moves with temperature.  Every
-*   bench deck starts each node at the level of its first code (benches/dco_deck.py
-*   switch_ic).  On, a pull-up draws 0.7 uA.
+*   Switch-node resistors: switched off, a node without any floats, swings below vss through
+*   its capacitor and the switch conducts at each negative peak, which adds capacitance that
+*   depends on the period and drifts for nanoseconds after a code change
+*   (docs/failures/dco-floating-fine-node.md, docs/failures/dco-band-switch-nodes.md).  Held
+*   at a DC level, the off node swings about it by k vdd / 2 (k = C / (C + C_node), 0.48 for
+*   band0 to 0.9 for band6, C_node the switch's drain and the wire) and stays above vss.
+*   Band units: dividers Rb to vdd and Rd = 2 Rb to vss, so the off node sits at 2/3 vdd
+*   and swings between about 0.16 V and a peak of 0.78 / 0.75 / @FFPK@ V at tt / ss / ff (band6,
+*   design runs of 2026-12-20, build/bandnode: switch node means 0.465 / 0.443 V at tt / ss);
+*   with 1 MOhm pull-ups to vdd they swung about vdd, to 0.94 to 0.97 V settled at ss and
+*   1.0 to 1.07 V at the corners, over the 0.7 V devices' rating, and settled with up to
+*   10 ns (the period drifted by 1.9 to 2.1 ps over 15 to 40 ns after a band change:
+*   docs/failures/dco-band-node-drift.md).  The divider's Thevenin resistance R_th sets the
+*   node's time constant R_th (C + C_node) once its switch turns off: R_th 220 k, 400 k,
+*   800 k for band6, band5, band4 (Rb 330 k, 600 k, 1.2 MOhm) and 1 MOhm for band3..band0
+*   (Rb 1.5 MOhm) give 2.2 / 2.1 / 2.3 ns and 1.65 to 0.52 ns at ss (sizing/size_dco.py
+*   pullups: the R_th for 2.2 ns at ss, rounded, capped at the fine units' 1 MOhm), 0.72 of
+*   that at ff; R_th stays 4.9 (band6) to 8.5 times the node's reactance at 4 GHz, so the off
+*   unit stays the series capacitance (the fine units' 1 MOhm is 5 times their 0.21 fF's).
+*   Measured after band6 turns off (ss, band 79 to 15, fine 16): the period is 0.60 ps
+*   above its settled value 1 ns after the change, 0.14 ps after 4 ns and within 0.03 ps
+*   from 8 ns on; at tt (band 112 to 48) 0.46, 0.08 and 0.03 ps.  A band-search comparison
+*   (2 to 16 reference cycles of 4 ns after the divider's restart) so sees a phase of about
+*   5 ps summed over the drift, against about 46 ps a reference cycle for one band step at ss.
+*   A pull-up device gated by the code bit was not used: on when the bit is low, a PMOS of
+*   one fin (about 10 kOhm) would hold the node at an ac ground and leave the capacitor
+*   connected.  Every bench deck starts each node at its settled level for the first code
+*   (benches/dco_deck.py switch_ic).  A divider draws vdd / (3 Rb) with its switch off and
+*   vdd / Rb with it on: 8 nodes of band6 on, 17 uA; a fine or dsm pull-up on, 0.7 uA.
 *   Band units Cb0..Cb6: 0.191, 0.3155, 0.5575, 0.9911, 1.8333, 3.5429, 6.9206 fF, switches
 *   nfin 1, 1, 1, 2, 3, 5, 10.  Redundant weights: bits 1 to 3 binary, bits 4 to 6 each a
 *   little under the sum of the bits below plus one LSB, so that the carry from 2^k - 1 to
@@ -69,22 +87,34 @@
 *   carry 95 to 96 (docs/failures/dco-band-carries.md).  Measured with these weights (DCO
 *   bench runs of 2026-12-19) the major carries step 0.5 to 0.65 band step at tt, 0.4 at ss
 *   and 0.7 to 1.0 at ff; the largest step is a carry into bit 2 at ff, about 1.3.  So the
-*   code is monotonic at every corner; adjacent bands overlap by 44.3 / 48.6 / 36.8 % or
-*   more at tt / ss / ff (the DCO bench in the sign-off run of 2026-12-19 15:44).  Band
+*   code is monotonic at every corner; adjacent bands overlap by @OVL@ % or
+*   more at tt / ss / ff (@OVLRUN@).  Band
 *   search: with every step between 0 and 1.3 band steps, a plain binary search of the band
 *   code (successive approximation, MSB first, the detector comparing at fine 16, keeping a
 *   bit while the DCO is still too fast) converges: a bit wrongly kept or dropped leaves a
 *   residual that the bits below it cover up to the carry's excess over one step (at most
 *   0.3 step), which the fine range (about one band step either side of fine 16) absorbs.
 *   The redundancy costs 2 % of the range (124.2 LSB in all).
-*   Fine units Cf and the dsm unit Cd: 0.129 fF, switch nfin 1: a fine span of about two
+*   Fine units Cf: 0.129 fF, switch nfin 1: a fine span of about two
 *   band steps at every corner (2.1 to 2.3 at tt and ss, 2.0 to 2.2 at ff over the bands
 *   measured, DCO bench runs of 2026-12-19), so that adjacent bands overlap by half a band
 *   where the carries are exact and by a third or more where they are not; 0.129 fF is the
 *   0.1026 fF of the previous unit (1.4 band steps) scaled by 1.45 in effective capacitance
-*   (cf^2 / (cf + cx), cx = 0.21 fF: sizing/size_dco.py _eff).  The dsm unit is the same unit
-*   on p0 and steps by one fine unit (docs/failures/dco-dsm-step.md).
-*   The outn node carries a dummy dsm unit (gate at vss) so both nodes match.
+*   (cf^2 / (cf + cx), cx = 0.21 fF: sizing/size_dco.py _eff).
+*   The dsm unit Cd: half a fine unit, 0.0851 fF with the fine unit's switch (nfin 1), wire
+*   and 1 MOhm pull-up, on p0: its change of effective capacitance is half the fine unit's
+*   (0.502 / 0.498 of it at ss / ff, the wire scaled and the drain not: sizing/size_dco.py
+*   dsmunit 0.5).  Half, not a whole unit: the dither's period step is what the locked loop
+*   accumulates over the 16 DCO cycles of a reference cycle (a whole unit at ss, 0.276 ps,
+*   made 4.4 ps of phase a dithered cycle and most of the 7.05 ps peak-to-peak deterministic
+*   jitter of the transistor loop at ss); half of it halves that phase step and the
+*   dither's quantisation noise by four in power.  Not a quarter: with one bit, the levels
+*   a quarter unit and the thermometer can make (n, n + 1/4, n + 1, ...) are not evenly
+*   spaced, so no modulator could spread the word's fraction on them with a quarter's step;
+*   a half unit with the thermometer makes every half unit, and the modulator (rtl/dsm.sv)
+*   dithers the word in half units, thermometer L >> 1 and dsm L & 1.  Measured: @DSM@.
+*   The outn node carries a dummy dsm unit (the same 0.0851 fF, gate at vss) so both nodes
+*   match.
 *
 * Wire loads: outp and outn are ring loop wires (2x cwire); every other net cwire.
 .subckt dco_stage inp inn outp outn en band6 band5 band4 band3 band2 band1 band0
@@ -144,35 +174,42 @@ NNdum outn vss vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=
 * loop wire loads (2x)
 Cw_outp outp vss {2*cwire*cscale}
 Cw_outn outn vss {2*cwire*cscale}
-* switched loads on outp: coarse band6..band0 (binary), fine fp3..fp0, dsm unit
+* switched loads on outp: coarse band6..band0 (redundant weights), fine fp3..fp0, dsm half unit
 Cbp6 outp mbp6 {6.9206f*cscale}
 Nbp6 mbp6 band6 vss vss nmos_rvt l=20n nfin=10 adej=1.458e-14 asej=1.458e-14 pdej=1.08e-06 psej=1.08e-06
 Cw_mbp6 mbp6 vss {cwire*cscale}
-Rb_mbp6 mbp6 vdd {1meg*rscale}
+Rb_mbp6 mbp6 vdd {330k*rscale}
+Rd_mbp6 mbp6 vss {660k*rscale}
 Cbp5 outp mbp5 {3.5429f*cscale}
 Nbp5 mbp5 band5 vss vss nmos_rvt l=20n nfin=5 adej=7.29e-15 asej=7.29e-15 pdej=5.4e-07 psej=5.4e-07
 Cw_mbp5 mbp5 vss {cwire*cscale}
-Rb_mbp5 mbp5 vdd {1meg*rscale}
+Rb_mbp5 mbp5 vdd {600k*rscale}
+Rd_mbp5 mbp5 vss {1.2meg*rscale}
 Cbp4 outp mbp4 {1.8333f*cscale}
 Nbp4 mbp4 band4 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp4 mbp4 vss {cwire*cscale}
-Rb_mbp4 mbp4 vdd {1meg*rscale}
+Rb_mbp4 mbp4 vdd {1.2meg*rscale}
+Rd_mbp4 mbp4 vss {2.4meg*rscale}
 Cbp3 outp mbp3 {0.9911f*cscale}
 Nbp3 mbp3 band3 vss vss nmos_rvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_mbp3 mbp3 vss {cwire*cscale}
-Rb_mbp3 mbp3 vdd {1meg*rscale}
+Rb_mbp3 mbp3 vdd {1.5meg*rscale}
+Rd_mbp3 mbp3 vss {3meg*rscale}
 Cbp2 outp mbp2 {0.5575f*cscale}
 Nbp2 mbp2 band2 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mbp2 mbp2 vss {cwire*cscale}
-Rb_mbp2 mbp2 vdd {1meg*rscale}
+Rb_mbp2 mbp2 vdd {1.5meg*rscale}
+Rd_mbp2 mbp2 vss {3meg*rscale}
 Cbp1 outp mbp1 {0.3155f*cscale}
 Nbp1 mbp1 band1 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mbp1 mbp1 vss {cwire*cscale}
-Rb_mbp1 mbp1 vdd {1meg*rscale}
+Rb_mbp1 mbp1 vdd {1.5meg*rscale}
+Rd_mbp1 mbp1 vss {3meg*rscale}
 Cbp0 outp mbp0 {0.191f*cscale}
 Nbp0 mbp0 band0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mbp0 mbp0 vss {cwire*cscale}
-Rb_mbp0 mbp0 vdd {1meg*rscale}
+Rb_mbp0 mbp0 vdd {1.5meg*rscale}
+Rd_mbp0 mbp0 vss {3meg*rscale}
 Cfp3 outp mfp3 {0.129f*cscale}
 Nfp3 mfp3 fp3 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfp3 mfp3 vss {cwire*cscale}
@@ -189,39 +226,46 @@ Cfp0 outp mfp0 {0.129f*cscale}
 Nfp0 mfp0 fp0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfp0 mfp0 vss {cwire*cscale}
 Rb_mfp0 mfp0 vdd {1meg*rscale}
-Cdp outp mdp {0.129f*cscale}
+Cdp outp mdp {0.0851f*cscale}
 Ndp mdp dsm vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mdp mdp vss {cwire*cscale}
 Rb_mdp mdp vdd {1meg*rscale}
-* switched loads on outn: coarse band6..band0 (binary), fine fn3..fn0, dsm unit
+* switched loads on outn: coarse band6..band0 (redundant weights), fine fn3..fn0, dummy dsm half unit
 Cbn6 outn mbn6 {6.9206f*cscale}
 Nbn6 mbn6 band6 vss vss nmos_rvt l=20n nfin=10 adej=1.458e-14 asej=1.458e-14 pdej=1.08e-06 psej=1.08e-06
 Cw_mbn6 mbn6 vss {cwire*cscale}
-Rb_mbn6 mbn6 vdd {1meg*rscale}
+Rb_mbn6 mbn6 vdd {330k*rscale}
+Rd_mbn6 mbn6 vss {660k*rscale}
 Cbn5 outn mbn5 {3.5429f*cscale}
 Nbn5 mbn5 band5 vss vss nmos_rvt l=20n nfin=5 adej=7.29e-15 asej=7.29e-15 pdej=5.4e-07 psej=5.4e-07
 Cw_mbn5 mbn5 vss {cwire*cscale}
-Rb_mbn5 mbn5 vdd {1meg*rscale}
+Rb_mbn5 mbn5 vdd {600k*rscale}
+Rd_mbn5 mbn5 vss {1.2meg*rscale}
 Cbn4 outn mbn4 {1.8333f*cscale}
 Nbn4 mbn4 band4 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn4 mbn4 vss {cwire*cscale}
-Rb_mbn4 mbn4 vdd {1meg*rscale}
+Rb_mbn4 mbn4 vdd {1.2meg*rscale}
+Rd_mbn4 mbn4 vss {2.4meg*rscale}
 Cbn3 outn mbn3 {0.9911f*cscale}
 Nbn3 mbn3 band3 vss vss nmos_rvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_mbn3 mbn3 vss {cwire*cscale}
-Rb_mbn3 mbn3 vdd {1meg*rscale}
+Rb_mbn3 mbn3 vdd {1.5meg*rscale}
+Rd_mbn3 mbn3 vss {3meg*rscale}
 Cbn2 outn mbn2 {0.5575f*cscale}
 Nbn2 mbn2 band2 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mbn2 mbn2 vss {cwire*cscale}
-Rb_mbn2 mbn2 vdd {1meg*rscale}
+Rb_mbn2 mbn2 vdd {1.5meg*rscale}
+Rd_mbn2 mbn2 vss {3meg*rscale}
 Cbn1 outn mbn1 {0.3155f*cscale}
 Nbn1 mbn1 band1 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mbn1 mbn1 vss {cwire*cscale}
-Rb_mbn1 mbn1 vdd {1meg*rscale}
+Rb_mbn1 mbn1 vdd {1.5meg*rscale}
+Rd_mbn1 mbn1 vss {3meg*rscale}
 Cbn0 outn mbn0 {0.191f*cscale}
 Nbn0 mbn0 band0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mbn0 mbn0 vss {cwire*cscale}
-Rb_mbn0 mbn0 vdd {1meg*rscale}
+Rb_mbn0 mbn0 vdd {1.5meg*rscale}
+Rd_mbn0 mbn0 vss {3meg*rscale}
 Cfn3 outn mfn3 {0.129f*cscale}
 Nfn3 mfn3 fn3 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfn3 mfn3 vss {cwire*cscale}
@@ -238,7 +282,7 @@ Cfn0 outn mfn0 {0.129f*cscale}
 Nfn0 mfn0 fn0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfn0 mfn0 vss {cwire*cscale}
 Rb_mfn0 mfn0 vdd {1meg*rscale}
-Cdn outn mdn {0.129f*cscale}
+Cdn outn mdn {0.0851f*cscale}
 Ndn mdn vss vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mdn mdn vss {cwire*cscale}
 Rb_mdn mdn vdd {1meg*rscale}

@@ -12,6 +12,8 @@ run the file's own topology.  Runs go to build/sizing/dco/<name>/, at most 3 sid
     python3 sizing/size_dco.py subbinary CORNER [RATIOS [CAPS]]  # carry steps at CORNER and
                                            # the redundant (sub-binary) weights (used)
     python3 sizing/size_dco.py fineunit SCALE  # fine unit scaled in effective capacitance (used)
+    python3 sizing/size_dco.py dsmunit SHARE   # dsm unit a share of the fine unit's step (used)
+    python3 sizing/size_dco.py pullups TAU     # band switch nodes' dividers against a time constant (used)
 
 History of the sizes in circuits/dco_stage.sp (each step a run of this script at tt):
 drive and extremes set the main, enable and switch sizes; calibrate sized every bit alone
@@ -356,6 +358,49 @@ def fineunit(scale="1.45", cf="0.1026"):
     at tt: a span of about two band steps."""
     target = float(scale) * _eff(float(cf), 0.15 + 0.06)
     print(f"Cf = {_solve_cb(target, 0.15 + 0.06):.4f} fF", flush=True)
+
+
+def dsmunit(share="0.5", cf=None):
+    """The dsm unit capacitor whose change of effective capacitance, cd^2 / (cd + cx) with the
+    same switch (nfin 1) and wire load (cx = 0.21 fF), is `share` of the fine unit's (the
+    file's, or cf fF), and that share at the slow and fast corners' cscale (the wire load is
+    scaled, the switch's drain is not).  0.5 gives the file's 0.0851 fF."""
+    cf = float(cf) if cf is not None else stage_caps()[1]
+    cd = _solve_cb(float(share) * _eff(cf, 0.15 + 0.06), 0.15 + 0.06)
+    print(f"Cd = {cd:.4f} fF", flush=True)
+    for name, cs in (("ss", 1.15), ("ff", 0.85)):
+        cx = 0.15 * cs + 0.06
+        print(f"  share at {name}: {_eff(cd * cs, cx) / _eff(cf * cs, cx):.4f}", flush=True)
+
+
+def pullups(tau_ns="2.2", corner_rc="1.15"):
+    """Band switch nodes' dividers: for each band bit, the Thevenin resistance R_th that settles
+    its off node with tau_ns at the slow corner (rscale = cscale = corner_rc):
+    R_th rc (C rc + C_node) = tau, C_node one switch fin's 0.06 fF each and the wire's
+    0.15 fF x rc, capped at the fine units' 1 MOhm; then the file's dividers (Rb_mbp<k> to
+    vdd, Rd_mbp<k> to vss), their R_th, the share of vdd they hold, their time constant at
+    the slow corner and R_th over the node's reactance at 4 GHz (at least about 5, so that
+    the off unit stays the series capacitance: docs/dco.md)."""
+    import math
+    cb, _ = stage_caps()
+    rc = float(corner_rc)
+    text = (ROOT / "circuits" / "dco_stage.sp").read_text()
+
+    def ohm(v):
+        m = re.fullmatch(r"([0-9.]+)(meg|k)?", v.lower())
+        return float(m.group(1)) * {"meg": 1e6, "k": 1e3, None: 1.0}[m.group(2)]
+    for k in range(7):
+        cnode = 0.06 * NFIN[k] + 0.15 * rc
+        want = min(1e6, float(tau_ns) * 1e-9 / (rc * (rc * cb[k] + cnode) * 1e-15))
+        up = ohm(re.search(rf"^Rb_mbp{k} \S+ vdd \{{(\S+)\*rscale\}}", text, re.M).group(1))
+        dn = ohm(re.search(rf"^Rd_mbp{k} \S+ vss \{{(\S+)\*rscale\}}", text, re.M).group(1))
+        r_th = up * dn / (up + dn)
+        tau = rc * r_th * (rc * cb[k] + cnode) * 1e-15
+        x = 1 / (2 * math.pi * 4e9 * cnode * 1e-15)
+        print(f"band{k}: R_th for {tau_ns} ns {want / 1e3:.0f} k; the file's {up / 1e3:.0f} k up, "
+              f"{dn / 1e3:.0f} k down: R_th {r_th / 1e3:.0f} k, {dn / (up + dn):.3f} vdd, "
+              f"tau {tau * 1e9:.2f} ns at the slow corner, R_th / X(4 GHz) {rc * r_th / x:.1f}",
+              flush=True)
 
 
 if __name__ == "__main__":

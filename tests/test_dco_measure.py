@@ -240,7 +240,8 @@ def test_fine_span_lsb_in_band_steps():
 
 def test_mismatch_deck_gives_every_transistor_an_offset():
     import dco_deck
-    net = (".subckt dco_stage a b\nNx a b 0 0 nmos_rvt l=20n nfin=1\n.ends dco_stage\n")
+    # the leaf as it is: the deck reads its switched loads for the switch nodes' start
+    net = (dco_deck.ROOT / "circuits" / "dco_stage.sp").read_text()
     text = dco_deck.deck("* header\n", net, dco_deck.parents_inline(), [(0.0, 5, 3, 1)], 1e-9,
                          1e-12, with_mismatch=True)
     devs = [ln for ln in text.splitlines() if ln.strip()[:1] in ("N", "n")]
@@ -259,15 +260,33 @@ def test_mismatch_deck_gives_every_transistor_an_offset():
 
 def test_switch_ic_follows_the_first_code():
     import dco_deck
-    ic = dict(x.split("=") for x in dco_deck.switch_ic(5, 9, 1))
+    from asrota_bench import spice
+    vdd = spice.corner()["vdd"]
+    ic = {k: float(v) for k, v in (x.split("=") for x in dco_deck.switch_ic(5, 9, 1))}
     # band 5 = bits 0 and 2 on
-    assert ic["v(xcore.xring.xs2.mbp0)"] == "0" and ic["v(xcore.xring.xs2.mbn2)"] == "0"
-    assert ic["v(xcore.xring.xs2.mbp1)"] == "{vdd}"
+    assert ic["v(xcore.xring.xs2.mbp0)"] == 0 and ic["v(xcore.xring.xs2.mbn2)"] == 0
+    # an off band unit sits at its divider's 2/3 vdd, shifted by k (v_ring - vdd / 2): below it
+    # on outp (parked low), above it on outn (parked high), by under vdd / 2
+    lo, hi = ic["v(xcore.xring.xs2.mbp1)"], ic["v(xcore.xring.xs2.mbn1)"]
+    assert 2 / 3 * vdd - vdd / 2 < lo < 2 / 3 * vdd < hi < 2 / 3 * vdd + vdd / 2
+    assert hi - 2 / 3 * vdd == pytest.approx(2 / 3 * vdd - lo, rel=1e-3)
     # fine 9: fine[0..8] on; fine[8] is stage 0's fp1, fine[4] stage 0's fn0, fine[12] off
-    assert ic["v(xcore.xring.xs0.mfp1)"] == "0" and ic["v(xcore.xring.xs0.mfn0)"] == "0"
-    assert ic["v(xcore.xring.xs0.mfn1)"] == "{vdd}" and ic["v(xcore.xring.xs1.mfp1)"] == "{vdd}"
-    assert ic["v(xcore.xring.xs0.mdp)"] == "0" and ic["v(xcore.xring.xs1.mdp)"] == "{vdd}"
+    assert ic["v(xcore.xring.xs0.mfp1)"] == 0 and ic["v(xcore.xring.xs0.mfn0)"] == 0
+    # an off fine unit about its pull-up's vdd
+    assert vdd < ic["v(xcore.xring.xs0.mfn1)"] < 1.5 * vdd
+    assert 0.5 * vdd < ic["v(xcore.xring.xs1.mfp1)"] < vdd
+    assert ic["v(xcore.xring.xs0.mdp)"] == 0 and ic["v(xcore.xring.xs1.mdp)"] > 0.5 * vdd
     assert len(ic) == 4 * (2 * 7 + 2 * 4 + 2)
+
+
+def test_switch_ic_fails_without_the_pull_ups():
+    import dco_deck
+    net = (dco_deck.ROOT / "circuits" / "dco_stage.sp").read_text()
+    no_rb = "\n".join(ln for ln in net.splitlines() if not ln.startswith("Rb_mbp3 "))
+    with pytest.raises(MeasureError):
+        dco_deck.switch_ic(5, 9, 1, netlist=no_rb)
+    with pytest.raises(MeasureError):
+        dco_deck.switch_ic(5, 9, 1, netlist="* no dco_stage here\n")
 
 
 def _offset_run(tmp_path, seed, name):
@@ -291,3 +310,102 @@ def test_offsets_differ_between_seeds_and_repeat_with_one(tmp_path):
     assert a1 == a1b                              # one seed, the same offsets
     assert abs(a1[0] - a2[0]) > 1e-4 or abs(a1[1] - a2[1]) > 1e-4   # two seeds differ
     assert abs(a1[0] - a1[1]) > 1e-4              # each instance draws its own
+
+
+def test_settle_windows_one_guard_for_each_entry():
+    sched = [(0.0, 0, 0, 0), (1e-9, 0, 16, 0), (2e-9, 0, 32, 0)]
+    w = dm.settle_windows(sched, 3e-9, [200e-12, 250e-12, 100e-12], [0.5, 2.0, 1.0])
+    assert w[0][0] == pytest.approx(100e-12) and w[1][0] == pytest.approx(1.5e-9)
+    assert w[2][0] == pytest.approx(2.1e-9)
+    with pytest.raises(MeasureError):
+        dm.settle_windows(sched, 3e-9, [200e-12, 250e-12, 100e-12], [0.5, 2.0])
+
+
+def test_band_off_settle_takes_the_bits_turned_off():
+    settle = [1e-9, 2e-9, 3e-9, 4e-9, 5e-9, 6e-9, 7e-9]
+    assert dm.band_off_settle(15, 16, settle) == pytest.approx(4e-9)    # bits 0..3 off
+    assert dm.band_off_settle(16, 15, settle) == pytest.approx(5e-9)    # bit 4 off
+    assert dm.band_off_settle(79, 15, settle) == pytest.approx(7e-9)    # bit 6 off
+    assert dm.band_off_settle(15, 79, settle) == 0.0                    # bit 6 on only
+    assert dm.band_off_settle(3, 2, settle) == pytest.approx(1e-9)
+    with pytest.raises(MeasureError):
+        dm.band_off_settle(128, 0, settle)
+
+
+def test_unit_step_needs_base_either_side_and_cancels_a_drift():
+    labels = ["base", "dsm", "base", "u", "base"]
+    # a linear drift of 1 a window plus steps of 5 (dsm) and 10 (u)
+    f = [0.0, 1.0 + 5.0, 2.0, 3.0 + 10.0, 4.0]
+    assert dm.unit_step(f, labels, "dsm") == pytest.approx(5.0)
+    assert dm.unit_step(f, labels, "u") == pytest.approx(10.0)
+    with pytest.raises(MeasureError):
+        dm.unit_step(f, ["dsm", "base", "base", "u", "base"], "dsm")
+    with pytest.raises(MeasureError):
+        dm.unit_step(f, labels, "missing")
+    with pytest.raises(MeasureError):
+        dm.unit_step(f[:4], labels, "dsm")
+
+
+def _coded_phases(periods_by_window, n_per, phases_n=8, step=5e-12, tr=15e-12, jitter=0.0,
+                  seed=1):
+    """Eight phases whose period is periods_by_window[i] through window i (n_per periods
+    each), linear edges of tr, sampled every `step` (the bench's 50 steps a cycle), each
+    edge moved by a seeded gaussian of sigma `jitter`.  Returns t, the phases and the
+    windows' (start, end)."""
+    rng = np.random.default_rng(seed)
+    rises, t, wins = [], 0.0, []
+    for p in periods_by_window:
+        t0 = t
+        for _ in range(n_per):
+            rises.append((t, p))
+            t += p
+        wins.append((t0, t))
+    t_grid = np.arange(0.0, t, step)
+    out = []
+    for k in range(phases_n):
+        xs, ys = [], []
+        for r, p in rises:
+            e_up = r + k * p / phases_n + rng.normal(0, jitter)
+            e_dn = e_up + p / 2 + rng.normal(0, jitter)
+            xs += [e_up - tr / 2, e_up + tr / 2, e_dn - tr / 2, e_dn + tr / 2]
+            ys += [0.0, VDD, VDD, 0.0]
+        out.append(np.interp(t_grid, xs, ys))
+    return t_grid, out, wins
+
+
+def test_the_bench_resolves_a_half_unit_step_at_ff():
+    # the ff corner's fine unit is 0.100 ps of period at 250 ps, the dsm half unit 0.050 ps:
+    # windows of 11 periods read over the last 8 after a guard of 3 on q1..q7 at 5 ps steps,
+    # edges scattered by 0.01 ps rms and a drift of 0.002 ps a window, as the bench runs them
+    base, fine, half = 250e-12, 0.100e-12, 0.050e-12
+    labels = ["base", "dsm", "base", "fine17", "base", "dsm", "base", "fine17", "base"]
+    step = {"base": 0.0, "dsm": half, "fine17": fine}
+    per = [base + step[lab] + 0.002e-12 * i for i, lab in enumerate(labels)]
+    t, ph, wins = _coded_phases(per, 11, jitter=0.01e-12)
+    q = ph[1:]
+    ps = [dm.window_period(t, q, VDD, a + 3 * p, b) for (a, b), p in zip(wins, per)]
+    f = [1 / p for p in ps]
+    kd, kf = dm.unit_step(f, labels, "dsm"), dm.unit_step(f, labels, "fine17")
+    assert 1e12 * dm.unit_step(ps, labels, "dsm") == pytest.approx(0.050, abs=0.005)
+    assert 1e12 * dm.unit_step(ps, labels, "fine17") == pytest.approx(0.100, abs=0.005)
+    assert kd / kf == pytest.approx(0.5, abs=0.05)
+    assert kd < 0 and kf < 0                       # a loaded unit slows the ring
+    # a whole unit on the dsm line reads as a whole unit: a factor of two is seen
+    per2 = [base + (fine if lab != "base" else 0.0) for lab in labels]
+    t2, ph2, wins2 = _coded_phases(per2, 11, jitter=0.01e-12)
+    ps2 = [dm.window_period(t2, ph2[1:], VDD, a + 3 * p, b) for (a, b), p in zip(wins2, per2)]
+    assert 1e12 * dm.unit_step(ps2, labels, "dsm") == pytest.approx(0.100, abs=0.005)
+
+
+def test_band_lsb_gain_leaves_out_the_carries():
+    # plain steps of -30 MHz, carries into bit 3 and up (into 48 and 40) of -15: the median
+    # of the plain steps around band 48 is -30 whichever way round
+    table = {}
+    f = 4.4e9
+    for b in range(40, 57):
+        f += -15e6 if b % 8 == 0 else -30e6
+        table[b] = (f + 50e6, f, f - 50e6)
+    assert dm.band_lsb_gain(table, 48) == pytest.approx(-30e6)
+    assert dm.band_gain(table, 48) == pytest.approx(-22.5e6)     # the centred difference
+    with pytest.raises(MeasureError):
+        dm.band_lsb_gain({47: (1, 1, 1), 48: (1, 1, 1)}, 48)

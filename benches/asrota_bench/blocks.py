@@ -217,17 +217,75 @@ def switch_loads(netlist: str) -> dict:
     return {n: (caps[n], fins[n]) for n in caps}
 
 
+def switch_levels(netlist: str) -> dict:
+    """{switch node: the share of vdd its resistors hold it at when its switch is off} of
+    dco_stage's switched loads, read from the cell's text: a pull-up Rb_<node> to vdd alone
+    gives 1; with a pull-down Rd_<node> to vss as well (the band units' dividers), Rd / (Rb + Rd).
+    Fails when a switch node has no pull-up."""
+    m = re.search(r"^\.subckt\s+dco_stage\b.*?^\.ends", netlist, re.M | re.S | re.I)
+    if not m:
+        raise MeasureError("dco_stage is not in the netlist")
+    body = m.group(0)
+
+    def ohm(text):
+        m2 = re.fullmatch(r"([0-9.]+)(meg|k)?", text.strip().lower())
+        if not m2:
+            raise MeasureError(f"resistor value {text!r} can't be read")
+        return float(m2.group(1)) * {"meg": 1e6, "k": 1e3, None: 1.0}[m2.group(2)]
+    up = {n: ohm(v) for n, v in re.findall(
+        r"^Rb_\w+\s+(m\w+)\s+vdd\s+\{([0-9.]+(?:meg|k)?)\*rscale\}", body, re.M | re.I)}
+    dn = {n: ohm(v) for n, v in re.findall(
+        r"^Rd_\w+\s+(m\w+)\s+vss\s+\{([0-9.]+(?:meg|k)?)\*rscale\}", body, re.M | re.I)}
+    nodes = switch_loads(netlist)
+    missing = sorted(set(nodes) - set(up))
+    if missing:
+        raise MeasureError(f"switch nodes without a pull-up: {', '.join(missing)}")
+    return {n: (dn[n] / (up[n] + dn[n]) if n in dn else 1.0) for n in nodes}
+
+
+def switch_time_constants(netlist: str) -> dict:
+    """{switch node: the time constant (s) at this corner with which it settles to its level
+    once its switch turns off}: the resistors' Thevenin resistance (times rscale) against the
+    unit's capacitor and the node's own capacitance (switch fins at C_OFF_FIN, wire load), all
+    times cscale but the switch's.  Read from dco_stage's text (switch_loads, resistors)."""
+    c = spice.corner()
+    m = re.search(r"^\.subckt\s+dco_stage\b.*?^\.ends", netlist, re.M | re.S | re.I)
+    if not m:
+        raise MeasureError("dco_stage is not in the netlist")
+    body = m.group(0)
+
+    def ohm(text):
+        m2 = re.fullmatch(r"([0-9.]+)(meg|k)?", text.strip().lower())
+        return float(m2.group(1)) * {"meg": 1e6, "k": 1e3, None: 1.0}[m2.group(2)]
+    res = {}
+    for kind, node, val in re.findall(
+            r"^R([bd])_\w+\s+(m\w+)\s+(?:vdd|vss)\s+\{([0-9.]+(?:meg|k)?)\*rscale\}", body,
+            re.M | re.I):
+        res.setdefault(node, []).append(ohm(val))
+    out = {}
+    for node, (cap, nfin) in switch_loads(netlist).items():
+        if node not in res:
+            raise MeasureError(f"switch node {node} has no pull-up")
+        r_th = 1.0 / sum(1.0 / r for r in res[node]) * c["rscale"]
+        c_all = cap * c["cscale"] + nfin * C_OFF_FIN + c["cwire"] * c["cscale"]
+        out[node] = r_th * c_all
+    return out
+
+
 def switch_node_ic(band: int, fine: int, dsm: int, netlist: str | None = None) -> str:
     """.ic of every switched load's switch node at the code: 0 where the switch is on; where it
-    is off, the level it settles at while the ring runs: a mean of vdd (the fine and dsm units
-    through their 1 MOhm pull-ups within about 1 ns; the band units, which have none, over tens
-    of ns) with the ring node's swing coupled by k = C / (C + C_node), C_node the switch's off
-    capacitance (60 aF a fin) and the node's wire load, so at the parked ring node's level
-    v_ring: vdd + k (v_ring - vdd / 2).  Started from 0 V instead (uic), the node of band6 at
-    ss_0p665_100c, band 15, rose from 0.33 to 0.58 V in 15 ns and the period fell by 2.1 ps
-    (docs/failures/model-bench-band-node-settling.md)."""
+    is off, the level it settles at while the ring runs: a mean of the level its resistors hold
+    (switch_levels: 2/3 vdd for the band units' dividers, vdd for the fine and dsm units'
+    pull-ups) with the ring node's swing coupled by k = C / (C + C_node), C_node the switch's
+    off capacitance (60 aF a fin) and the node's wire load, so at the parked ring node's level
+    v_ring: level + k (v_ring - vdd / 2).  Started from 0 V instead (uic), the node of band6 at
+    ss_0p665_100c, band 15, with the earlier 1 MOhm pull-ups rose from 0.33 to 0.58 V in 15 ns
+    and the period fell by 2.1 ps (docs/failures/model-bench-band-node-settling.md); the
+    dividers settle it with a time constant of 1.2 to 2.2 ns (circuits/dco_stage.sp)."""
     c = spice.corner()
-    loads = switch_loads(netlist if netlist is not None else spice.leaf_netlist_text())
+    text = netlist if netlist is not None else spice.leaf_netlist_text()
+    loads = switch_loads(text)
+    levels = switch_levels(text)
     bits = code_bits(band, fine, dsm)
     vdd = float(c["vdd"])
     ic = []
@@ -251,7 +309,7 @@ def switch_node_ic(band: int, fine: int, dsm: int, netlist: str | None = None) -
             kc = cc / (cc + nfin * C_OFF_FIN + c["cwire"] * c["cscale"])
             # m<kind><side><j>: side p loads outp (parked low), side n loads outn (parked high)
             v_ring = 0.0 if node[2] == "p" else vdd
-            ic.append(f"v({pre}.{node})={vdd + kc * (v_ring - vdd / 2):.4f}")
+            ic.append(f"v({pre}.{node})={levels[node] * vdd + kc * (v_ring - vdd / 2):.4f}")
     return ".ic " + " ".join(ic)
 
 
@@ -516,8 +574,9 @@ def dco_steps(band: int, fine: int, t_band=None, name="blocks_dco_steps"):
       band runs  one run for each code (band with line k toggled, fine), k = 0..6, and one
                  for (band, fine), each measured over 3 periods after 8 periods from the
                  start: a band unit switched off inside a run would settle through its
-                 1 MOhm pull-up for up to 8 ns, so no run switches one off; the base run has
-                 the same timing, so the start's drift cancels in the differences
+                 divider with up to 2.3 ns at ss (circuits/dco_stage.sp), so no run switches
+                 one off; the base run has the same timing, so the start's drift cancels in
+                 the differences
     Periods from q1..q7 (window_period).  The runs go two side by side.
 
     Returns dt_band_s (period step of setting line k, the other lines as in `band`: the

@@ -14,9 +14,10 @@ the run that made it; figures are from the schematic, not from a layout.
    p0 ─►inp ┌──────────┐ outn ─► p5        stage k > 0: inp = p(k-1), inn = p(k+3)
    p4 ─►inn │ stage 1  │ outp ─► p1        stage 0:    inp = p7,     inn = p3   (twist)
             └──────────┘   ... stages 2, 3
-   each node p(k):  [Cb_j*cscale]──┤switch nfin├── vss, 1 MOhm to vdd   band6..band0
-                                                       (redundant binary weights)
-                    [Cf*cscale]───┤switch├── vss, 1 MOhm to vdd   four fine units (+ dsm on p0)
+   each node p(k):  [Cb_j*cscale]──┤switch nfin├── vss, divider to 2/3 vdd   band6..band0
+                                                       (redundant, slightly sub-binary weights)
+                    [Cf*cscale]───┤switch├── vss, 1 MOhm to vdd   four fine units
+                    [Cd*cscale]───┤switch├── vss, 1 MOhm to vdd   the dsm half unit (p0 only)
    p(k) ──►[phbuf]──► q(k)  phase bus, 4x cwire, phmux input on every q, and on q0 also
                             div16's clock and the clk_4g outbuf; q1..q7 carry MOS dummies of those
    q0 ──►[outbuf]──► clk_4g (5 fF clock-tree input + 8x cwire, stated in circuits/outbuf.sp)
@@ -37,8 +38,10 @@ gives the ports, the device groups and the reason for each size.
 | park | rvt nfin 1 (outp to vss by enb, outn to vdd by en) + mirrored off dummies | parked state p0..p3 low, p4..p7 high |
 | band switches | rvt, nfin 1,1,1,2,3,5,10 | about one fin per 0.8 fF: RC under 5 ps, off capacitance 0.057 to 0.066 fF a fin (sizing/tables/caps.csv) |
 | band capacitors Cb0..Cb6 | 0.191, 0.3155, 0.5575, 0.9911, 1.8333, 3.5429, 6.9206 fF (x cscale) | bits 1 to 3 binary, bits 4 to 6 redundant: carries of 0.6 band step at tt (sizing/size_dco.py subbinary) |
-| fine / dsm unit | 0.129 fF (x cscale), switch rvt nfin 1 | a fine span of about two band steps at every corner (sizing/size_dco.py fineunit) |
-| switch-node pull-ups | 1 MOhm (x rscale) on every band, fine and dsm node | off nodes sit near vdd, never below vss (docs/failures/dco-band-switch-nodes.md) |
+| fine unit | 0.129 fF (x cscale), switch rvt nfin 1 | a fine span of about two band steps at every corner (sizing/size_dco.py fineunit) |
+| dsm unit | 0.0851 fF (x cscale), switch rvt nfin 1, on p0; a dummy on every outn | half a fine unit's step (0.502 / 0.498 of it at ss / ff by the effective capacitance: sizing/size_dco.py dsmunit 0.5); see "The dithered half unit" |
+| band switch-node dividers | Rb to vdd and Rd = 2 Rb to vss (x rscale): R_th 220 k, 400 k, 800 k for band6, 5, 4, 1 MOhm for band3..0 | off nodes at 2/3 vdd, never below vss, peak 0.78 / 0.75 / 0.82 V at tt / ss / ff; time constant at most 2.3 ns at ss; R_th 4.9 to 8.5 times the node's reactance at 4 GHz (sizing/size_dco.py pullups; docs/failures/dco-band-node-drift.md) |
+| fine and dsm pull-ups | 1 MOhm (x rscale) to vdd | off nodes near vdd, never below vss; time constant 0.3 to 0.45 ns (docs/failures/dco-floating-fine-node.md) |
 | phbuf | slvt, 4 one-fin instances a side (nfin 4) | bus edges; instances for mismatch averaging |
 | outbuf | slvt nfin 2 then nfin 6 | taper 3 into 5 fF (clk_4g) or 10 fF (clk_fab) |
 | q1..q7 dummies | inverter pmos nfin 2 / nmos nfin 1 (div16 clock), inverter nfin 2 (outbuf input) | equal bus loads; q0 within 0.1 ps of the others nominally |
@@ -65,6 +68,65 @@ binary search of band[6:0] (successive approximation, MSB first, comparing at fi
 converges: a wrong decision on a bit leaves a residual that the bits below cover up to the
 carry's excess over one step (at most 0.3), which the fine range, about one band step either
 side of fine 16, absorbs.  The redundancy costs 2 % of the range (124.2 LSB in all).
+
+### Band switch nodes
+
+Switched off, a band unit's switch node is coupled to its ring node through the unit's
+capacitor and swings about its DC level by k vdd / 2 (k = C / (C + C_node), 0.48 for band0 to
+0.9 for band6).  With 1 MOhm pull-ups to vdd that level was vdd, so the node peaked at about
+1.45 vdd (0.94 to 0.97 V settled at ss, 1.0 to 1.07 V at the corners, on 0.7 V devices), and its
+time constant of up to 10 ns let the period drift by 1.9 to 2.1 ps over 15 to 40 ns after a band
+change (docs/failures/dco-band-node-drift.md).  Each band node now has a divider, Rb to vdd and
+Rd = 2 Rb to vss, at 2/3 vdd, whose Thevenin resistance sets a time constant of about 2.2 ns
+at ss for the large units and less for the small ones (sizing/size_dco.py pullups):
+
+| band bit | 6 | 5 | 4 | 3 | 2 | 1 | 0 |
+|---|---|---|---|---|---|---|---|
+| Rb, Rd (x rscale) | 330 k, 660 k | 600 k, 1.2 M | 1.2 M, 2.4 M | 1.5 M, 3 M | 1.5 M, 3 M | 1.5 M, 3 M | 1.5 M, 3 M |
+| time constant at ss (ns) | 2.21 | 2.09 | 2.26 | 1.65 | 1.00 | 0.68 | 0.52 |
+| R_th over the node's reactance at 4 GHz | 4.9 | 5.5 | 8.2 | 8.5 | 6.7 | 6.7 | 6.7 |
+
+Design runs of 2026-12-20 (schematic; the DCO bench's deck, codes held at fine 16, the band
+changed so that band6 turns off, nodes started at their settled levels, 5 ps step; each run
+7630 to 7731 time points, 119 to 138 s of one core):
+
+| corner | change | period above its settled value after 1 / 4 / 8 ns | band6 node, settled: low, mean, peak | before (1 MOhm to vdd) |
+|---|---|---|---|---|
+| tt_0p70_25c | band 112 to 48 | 0.46 / 0.08 / 0.03 ps | 0.17, 0.47, 0.78 V | |
+| ss_0p665_100c | band 79 to 15 | 0.60 / 0.14 / 0.02 ps | 0.16, 0.44, 0.75 V | 1.57 ps at 1 ns and still falling at 29 ns; 0.33, 0.63, 0.94 V (band5 0.97 V) |
+| ff_0p735_0c | band 96 to 32 | 0.29 / 0.01 / 0.02 ps | 0.18, 0.49, 0.82 V | |
+
+The peak voltage on the band switches is so 0.78 / 0.75 / 0.82 V at tt / ss / ff (band6's
+drain; the smaller units' lower, band0 about 0.63 V at tt), 0.05 to 0.08 V over the supply.
+Summed over the whole drift, a band-search comparison (2 to 16 reference cycles after the
+divider's restart) sees about 5 ps of phase at ss, a tenth of one band step's 46 ps a
+reference cycle: the search needs no wait and the model no drift term.  The fine and dsm units
+keep 1 MOhm pull-ups to vdd: their nodes (0.21 fF) settle with 0.3 to 0.45 ns and, with
+k = 0.38, peak near vdd (1 + k / 2), 0.83 V at tt (from k; not measured here).  A divider draws vdd / (3 Rb) with its switch off
+and vdd / Rb on (band6 on: 17 uA for the eight nodes at tt).
+
+### The dithered half unit
+
+The dsm unit is half a fine unit (0.0851 fF: the same switch, wire and pull-up as a fine unit,
+sized for half its change of effective capacitance).  The locked loop accumulates a period step
+over the 16 DCO cycles of a reference cycle: with a whole unit (0.276 ps of period at ss) every
+dithered cycle moved the output's phase by 4.4 ps, most of the transistor loop's 7.05 ps
+peak-to-peak deterministic jitter at ss (docs/failures/dco-dsm-whole-unit-jitter.md).  The
+modulator (rtl/dsm.sv, the twin's dsm) is a first-order delta-sigma on the word in half units:
+L = word[13:7] plus the carry of a 7-bit accumulator of word[6:0], thermometer L >> 1 and dsm
+L & 1, so the loaded capacitance L / 2 fine units has the word's mean.  A quarter unit was not
+taken: with one bit its levels and the thermometer's are not evenly spaced (n, n + 1/4, n + 1,
+...), so no modulator could dither the word with a quarter's step; two bits would change the
+interface.
+
+Model estimate (not a transistor figure): the model with the block parameters of tests/cases
+(the circuit before these changes, with the dsm step set to half the fine step), the loop's
+tracking gains (KP 5, KI 4) and the logic's twin, noiseless, started locked, worst peak-to-peak
+error of the 4 GHz edges against an ideal 4.000 GHz clock over 60 windows of 16 reference
+cycles (design runs of 2026-12-20): whole unit 5.08 / 7.61 / 4.20 ps, half unit 2.91 / 4.26 /
+2.76 ps at tt / ss / ff.  The model's lock_us with the half unit and its twin: 1.004 / 1.096 /
+0.824 us, jitter_rms_ps 1.58 / 2.48 / 1.36 ps (the model's noise estimate).  The transistor
+loop with the half unit has not been run here.
 
 How the sizes were found (sizing/size_dco.py, tt unless stated): `drive` and `extremes`
 (band 0 and band 127 at the three corners) set the drive and the switch sizing; the fine unit
