@@ -56,7 +56,7 @@
 *   at a DC level, the off node swings about it by k vdd / 2 (k = C / (C + C_node), 0.48 for
 *   band0 to 0.9 for band6, C_node the switch's drain and the wire) and stays above vss.
 *   Band units: dividers Rb to vdd and Rd = 2 Rb to vss, so the off node sits at 2/3 vdd
-*   and swings between about 0.16 V and a peak of 0.78 / 0.75 / @FFPK@ V at tt / ss / ff (band6,
+*   and swings between about 0.16 V and a peak of 0.78 / 0.75 / 0.82 V at tt / ss / ff (band6,
 *   design runs of 2026-12-20, build/bandnode: switch node means 0.465 / 0.443 V at tt / ss);
 *   with 1 MOhm pull-ups to vdd they swung about vdd, to 0.94 to 0.97 V settled at ss and
 *   1.0 to 1.07 V at the corners, over the 0.7 V devices' rating, and settled with up to

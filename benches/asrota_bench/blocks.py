@@ -630,21 +630,21 @@ def dco_steps(band: int, fine: int, t_band=None, name="blocks_dco_steps"):
 
 MAX_VERIFY = 4       # verifying runs at most (find_codes)
 # The verifying runs hold the ring this long at their first code before the first measured
-# window (find_codes).  The off band units' switch nodes, though started at their estimated
-# levels (switch_node_ic), come out of the ring's start 0.02 to 0.08 V below their settled mean
-# and settle through their 1 MOhm pull-ups with R (C + C_node), about 8 ns for band6; the period
-# falls with them.  DCO core at the loop's lock code, 5 ps step, 2.5 ns windows from 3 ns
-# (runs build/anchor/<corner>/long_* of 2026-12-20 01:56, schematic):
-#   tt_0p70_25c band 48 fine 18 (phdiv on the bus): 250.470 at 3 ns, 250.406 at 15.5 ns,
-#                                                   250.395 ps from 28 ns on
-#   ss_0p665_100c band 15 fine 17:                  250.509, 250.401, 250.374 ps at 35.5 ns
-#   ff_0p735_0c band 96 fine 24:                    250.378, flat within 0.005 ps to 28 ns
-# The loop locks hundreds of ns after its start, on the settled ring: measured 4 to 7 ns
-# after the start, the anchor read 0.075 / 0.137 ps (0.4 / 0.5 fine unit) above it at tt / ss
-# (docs/failures/model-lock-word-offset.md).  With the hold (runs verify_settle_b*, 02:02 to
-# 02:06): lock word 15.62 / 15.54 / 20.47 at tt / ss / ff against 15.68 / 15.63 / 20.40 from
-# the settled long runs; about 2360 time points more a verifying run (3931 against 1571).
-VERIFY_SETTLE_S = 12e-9
+# window (find_codes), so that the lock code's period is the settled ring's, as the loop's (it
+# locks hundreds of ns after its start; docs/failures/model-lock-word-offset.md).  The off band
+# units' switch nodes, though started at their estimated levels (switch_node_ic), come out of
+# the ring's start a little off their settled mean and settle through their dividers with at
+# most 2.3 ns at ss (circuits/dco_stage.sp); the period falls with them.  This deck at
+# ss_0p665_100c, band 16, fine 13, 5 ps step, windows of 8 periods (design run of 2026-12-20,
+# schematic, 4629 time points): 249.856 ps at 1.8 to 4.0 ns, 249.823 at 4.2 to 6.4,
+# 249.813 at 6.5 to 8.8, 249.810 at 8.9 to 11.2 and 249.808 from 11.3 to 23 ns; so 6 ns of hold
+# (the first window from about 8.4 ns) leaves about 0.004 ps, 0.015 of a fine unit.  With the
+# earlier 1 MOhm pull-ups (time constants up to 10 ns) the hold was 12 ns: 250.509 ps at 3 ns,
+# 250.401 at 15.5, 250.374 at 35.5 ns (ss, band 15, fine 17, runs build/anchor/<corner>/long_*
+# of 2026-12-20 01:56), and its lock word came to within 0.1 unit of the settled long runs'.
+# The cut saves about 1200 time points a verifying run.  Not rerun here through the model
+# bench (benches/model.py): its next run is the check.
+VERIFY_SETTLE_S = 6e-9
 
 
 def div_delay(steps) -> float:
@@ -673,8 +673,8 @@ def find_codes(target_hz: float = TARGET_HZ, name="blocks"):
     outside 0..32 ("a missing code").  Returns (Codes, info dict with t0_s, the steps, the
     verification periods, the ring's start delay and the runs' names).
     Cost (module table): 190 to 240 s of ngspice a corner, calibration, steps and verifying
-    runs together, before the settling hold; the hold adds about 2400 time points (12 ns at
-    5 ps) to each verifying run, about 35 s of one core on an idle machine."""
+    runs together, before the settling hold; the hold adds about 1200 time points (6 ns at
+    5 ps) to each verifying run, about 18 s of one core on an idle machine."""
     proc = spice.corner()["process"]
     t_target = 1.0 / target_hz
     cal = _prior_windows(proc)

@@ -153,15 +153,20 @@ benches/dco.py (bench `dco` of signoff/asrota.toml), run by
 the script with SIGNOFF_CORNER set.  It builds each deck from the corner's header, the leaf
 cells and the levels above given inline (benches/dco_deck.py); codes are PWL sources with
 20 ps edges through 1 kOhm (times rscale), changed inside each transient, and every switch node
-starts at the level of the first code.  A calibration run (five bands) gives each band's
+starts at the level it settles at for the first code (its divider's or pull-up's level shifted
+by the coupled ring node's).  A calibration run (five bands) gives each band's
 expected period; one band-table run for each of spice.jobs() then holds every band the
 calibration puts between 3.3 and 4.8 GHz (and one more at each end) at fine 0 and 32 for 2.35
 periods each and measures the period on all eight bus phases after a guard of 1.1 periods
-(50 steps a cycle); beside them 30 mismatch runs (seeds 1..30) at the band nearest 4.0 GHz by
-the calibration measure the eight spacings at the bus (100 steps a cycle, untrimmed, every
+(50 steps a cycle); where a band change turns band bits off, the guard and hold grow by the
+settling of those bits (their time constant times ln(nfin x 0.06 ps / 0.02 ps): 0.57 ns for
+bit 0 to 7.5 ns for bit 6 at ss, so what is left of the drift is about 0.02 ps); beside them 30
+mismatch runs (seeds 1..30) at the band nearest 4.0 GHz by the
+calibration measure the eight spacings at the bus (100 steps a cycle, untrimmed, every
 transistor with its offset); last, one run holds the lock band at fine 0, 8, 16, dsm on, 16,
-17, 16, 24 and 32 for 5.5 periods each (four measured), so that the dsm unit and one fine unit
-are each read between two holds of fine 16.  Nominal runs merge the parallel instances
+17, 16, dsm on, 16, 17, 16, 24 and 32 for 11 periods each, read over the last eight on q1..q7
+(q0's period carries div16's pattern), so that the dsm half unit and one fine unit are each
+read twice between two holds of fine 16.  Nominal runs merge the parallel instances
 (exact: same periods to 0.001 ps, 1.5x faster).  The phase multiplexer (circuits/phmux.sp)
 sits on the bus with q0 selected; div16 (circuits/div16.sp) is on q0 with its reset released
 after the ring starts.  The range figures are over the bands measured: a note says when the

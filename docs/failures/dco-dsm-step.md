@@ -29,3 +29,11 @@ codes 0 to 32: tt -2.74 / -2.79 / -2.66 MHz, ss -3.92 / -4.07 / -4.22, ff -1.65 
 -1.68.  The dither steps by one fine unit within 2 to 4 %, the rest being q0's
 div16 pattern, which the eight-phase window still takes in (reading q1..q7 only, as the
 model bench does, would remove it; not done).
+
+Later (2026-12-20): the dsm unit is half a fine unit (0.05 ps of period at ff,
+docs/failures/dco-dsm-whole-unit-jitter.md), so the bench reads it on q1..q7 only (no div16
+pattern), in windows of eight periods after a guard of three, twice between holds of fine 16,
+and one fine unit the same way (benches/dco.py UNIT_CODES, dco_measure.unit_step).  On
+synthetic eight-phase waves at the bench's 5 ps step with edges scattered by 0.01 ps rms and a
+drift, that estimator reads a 0.050 ps step within 0.005 ps and tells it from a whole unit
+(tests/test_dco_measure.py, test_the_bench_resolves_a_half_unit_step_at_ff).

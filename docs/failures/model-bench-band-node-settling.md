@@ -36,3 +36,7 @@ or two).  The remaining drift, 0.016 ps a ns at ss, still biases the absolute pe
 read 2 to 4 ns after the start by about 0.1 ps against its settled value (less than half a
 fine unit at ss); it was not removed.  Benches that start from 0 V (the transistor loop) see
 the full drift in their first nanoseconds.
+
+**Later (2026-12-20).** The band units' nodes now sit on dividers to 2/3 vdd with time
+constants of at most 2.3 ns at ss (docs/failures/dco-band-node-drift.md); switch_node_ic starts
+them at that level plus the coupled ring level.
