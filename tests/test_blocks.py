@@ -554,7 +554,19 @@ def test_find_codes_known_lock_code(monkeypatch):
     assert info["verified_periods_s"][14] < codes.period < info["verified_periods_s"][16]
     # every verifying run holds its first code while the band units' switch nodes settle
     assert all(c[2] >= B.VERIFY_SETTLE_S for c in calls if "verify" in c[0])
-    assert B.VERIFY_SETTLE_S >= 10e-9
+
+
+def test_verify_hold_covers_the_band_nodes_settling(monkeypatch):
+    """The verifying runs' hold is at least 2.5 time constants of the slowest band switch node
+    at the slow corner (its divider against its unit, circuits/dco_stage.sp)."""
+    import os
+    from asrota_bench import spice
+    for key in [k for k in os.environ if k.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(key)          # the corner's values and cells from circuits/
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_0p665_100c")
+    taus = B.switch_time_constants(spice.leaf_netlist_text())
+    assert 2.0e-9 < max(taus.values()) < 2.4e-9
+    assert B.VERIFY_SETTLE_S >= 2.5 * max(taus.values())
 
 
 def test_find_codes_follows_the_verifying_runs(monkeypatch):
