@@ -409,3 +409,25 @@ def test_band_lsb_gain_leaves_out_the_carries():
     assert dm.band_gain(table, 48) == pytest.approx(-22.5e6)     # the centred difference
     with pytest.raises(MeasureError):
         dm.band_lsb_gain({47: (1, 1, 1), 48: (1, 1, 1)}, 48)
+
+
+def test_switch_levels_and_time_constants_of_the_cell(monkeypatch):
+    import os
+    from asrota_bench import blocks
+    for key in [k for k in os.environ if k.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(key)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_0p70_25c")
+    import dco_deck
+    net = (dco_deck.ROOT / "circuits" / "dco_stage.sp").read_text()
+    lv = blocks.switch_levels(net)
+    assert lv["mbp6"] == pytest.approx(2 / 3) and lv["mbn0"] == pytest.approx(2 / 3)
+    assert lv["mfp0"] == 1.0 and lv["mdp"] == 1.0
+    tau = blocks.switch_time_constants(net)
+    # band6: R_th 330 k || 660 k = 220 k against 6.9206 fF + 10 fins x 0.06 fF + 0.15 fF wire
+    assert tau["mbp6"] == pytest.approx(220e3 * (6.9206 + 0.6 + 0.15) * 1e-15, rel=1e-3)
+    # a fine unit: 1 MOhm against 0.129 + 0.06 + 0.15 fF
+    assert tau["mfp0"] == pytest.approx(1e6 * 0.339e-15, rel=1e-3)
+    assert tau["mbp6"] > tau["mbp0"]
+    with pytest.raises(MeasureError):
+        blocks.switch_time_constants(net.replace("Rb_mbp2 ", "* Rb_mbp2 ").replace(
+            "Rd_mbp2 ", "* Rd_mbp2 "))
