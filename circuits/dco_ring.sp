@@ -8,9 +8,10 @@
 * fn_j = fine[8j + k + 4] on p(k+4)).
 *
 * Ports: en (in, high runs), band6..band0 (in, coarse, redundant (slightly sub-binary)
-* weights: every step of one code, carries included, lies between 0 and 1.3 band LSB at every
-* corner, so the code is monotonic and a plain binary search of it converges with the fine
-* range absorbing a carry's excess; circuits/dco_stage.sp), fine31..fine0 (in, fine
+* weights: every step of one code, carries included, lies between 0.46 and 1.34 band LSB at
+* the three corners (not 0 to 1: the carries into bit 2 exceed one LSB at ff), so the code is
+* monotonic and a plain binary search of it converges with the fine range absorbing a carry's
+* excess; circuits/dco_stage.sp), fine31..fine0 (in, fine
 * thermometer, 32 units spanning about two band steps), dsm (in, dithered half unit on p0:
 * half a fine unit's step, circuits/dco_stage.sp), p0..p7 (out, ring nodes), vdd, vss.
 * Sizes: none of its own; every device and unit is in the stage (circuits/dco_stage.sp), and

@@ -85,19 +85,21 @@
 *   steps that majors measured at tt with the previous binary weights).  A binary
 *   calibration at tt left carries of 1.05 to 1.22 steps at ff and up to about 1.7 at the
 *   carry 95 to 96 (docs/failures/dco-band-carries.md).  Measured with these weights (DCO
-*   bench runs of 2026-12-19) the major carries step 0.5 to 0.65 band step at tt, 0.4 at ss
-*   and 0.7 to 1.0 at ff; the largest step is a carry into bit 2 at ff, about 1.3.  So the
-*   code is monotonic at every corner; adjacent bands overlap by @OVL@ % or
-*   more at tt / ss / ff (@OVLRUN@).  Band
-*   search: with every step between 0 and 1.3 band steps, a plain binary search of the band
+*   bench under signoff sim, runs of 2026-12-20 09:47 to 10:21 UTC, schematic, folders
+*   build/signoff/dco_<corner>, ss the second run) the carries into bits 4 to 6 step 0.46 to
+*   0.68 band step at tt, 0.50 at ss and 0.77 to 1.02 at ff, and every step of one code lies
+*   between 0.46 and 1.34 band steps, the largest a carry into bit 2 at ff.  So the code is
+*   monotonic at every corner; adjacent bands overlap by 44.7 / 51.1 / 38.0 % or more at tt /
+*   ss / ff (the same runs).  Band
+*   search: with every step between 0 and 1.35 band steps, a plain binary search of the band
 *   code (successive approximation, MSB first, the detector comparing at fine 16, keeping a
 *   bit while the DCO is still too fast) converges: a bit wrongly kept or dropped leaves a
 *   residual that the bits below it cover up to the carry's excess over one step (at most
-*   0.3 step), which the fine range (about one band step either side of fine 16) absorbs.
+*   0.35 step), which the fine range (about one band step either side of fine 16) absorbs.
 *   The redundancy costs 2 % of the range (124.2 LSB in all).
 *   Fine units Cf: 0.129 fF, switch nfin 1: a fine span of about two
-*   band steps at every corner (2.1 to 2.3 at tt and ss, 2.0 to 2.2 at ff over the bands
-*   measured, DCO bench runs of 2026-12-19), so that adjacent bands overlap by half a band
+*   band steps at every corner (2.12 to 2.22 at tt, 2.13 to 2.30 at ss, 2.03 to 2.21 at ff
+*   over the bands measured, the same runs), so that adjacent bands overlap by half a band
 *   where the carries are exact and by a third or more where they are not; 0.129 fF is the
 *   0.1026 fF of the previous unit (1.4 band steps) scaled by 1.45 in effective capacitance
 *   (cf^2 / (cf + cx), cx = 0.21 fF: sizing/size_dco.py _eff).
@@ -112,7 +114,10 @@
 *   a quarter unit and the thermometer can make (n, n + 1/4, n + 1, ...) are not evenly
 *   spaced, so no modulator could spread the word's fraction on them with a quarter's step;
 *   a half unit with the thermometer makes every half unit, and the modulator (rtl/dsm.sv)
-*   dithers the word in half units, thermometer L >> 1 and dsm L & 1.  Measured: @DSM@.
+*   dithers the word in half units, thermometer L >> 1 and dsm L & 1.  Measured (the same
+*   runs, at the lock band, fine 16): the dsm step is 0.503 / 0.502 / 0.464 of one fine
+*   unit's at tt / ss / ff (0.086 / 0.138 / 0.048 ps of period against 0.170 / 0.274 /
+*   0.104 ps).
 *   The outn node carries a dummy dsm unit (the same 0.0851 fF, gate at vss) so both nodes
 *   match.
 *

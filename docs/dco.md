@@ -61,13 +61,13 @@ its own off capacitance (wire load and switch drain, not all of it scaled by csc
 with the corner; binary weights calibrated at tt gave carries of 0.99 to 1.02 band steps at tt
 but up to about 1.7 at ff (docs/failures/dco-band-carries.md).  The weights are therefore
 redundant: each of bits 4 to 6 is a little under the sum of the bits below plus one LSB, so
-the carry from 2^k - 1 to 2^k steps 0.6 band step at tt.  Over the corners the major carries
-measured lie between 0.4 and 1.0 band step and every step between 0 and 1.3 (the largest, at
-ff, a carry into bit 2; DCO bench runs of 2026-12-19), so the code is monotonic and a plain
-binary search of band[6:0] (successive approximation, MSB first, comparing at fine 16)
-converges: a wrong decision on a bit leaves a residual that the bits below cover up to the
-carry's excess over one step (at most 0.3), which the fine range, about one band step either
-side of fine 16, absorbs.  The redundancy costs 2 % of the range (124.2 LSB in all).
+the carry from 2^k - 1 to 2^k steps 0.6 band step at tt.  Over the corners the carries into
+bits 4 to 6 measured lie between 0.46 and 1.02 band step and every step of one code between
+0.46 and 1.34 (the largest, at ff, carries into bit 2; DCO bench runs of 2026-12-20, Results),
+so the code is monotonic and a plain binary search of band[6:0] (successive approximation,
+MSB first, comparing at fine 16) converges: a wrong decision on a bit leaves a residual that
+the bits below cover up to the carry's excess over one step (at most 0.35), which the fine
+range, about one band step either side of fine 16, absorbs.  The redundancy costs 2 % of the range (124.2 LSB in all).
 
 ### Band switch nodes
 
@@ -133,7 +133,7 @@ How the sizes were found (sizing/size_dco.py, tt unless stated): `drive` and `ex
 and every band bit were then sized from measured period steps, first against band 0
 (`calibrate`, superseded: it folded at band 63 to 64), then at every major transition
 (`majors`, binary, superseded), then `subbinary` from majors' carries at tt and `fineunit`
-(the file's values).  Design failures met on the way are in docs/failures/dco-*.md.
+(the file's values); `dsmunit` sized the dsm half unit and `pullups` the band nodes' dividers.  Design failures met on the way are in docs/failures/dco-*.md.
 
 The range can't be cut much: at ff band 127, fine 32 runs at 3.318 GHz, 8 % under the
 specification's 3.6 GHz, and at ss band 0 near 5.2 GHz (2026-12-18), so the range of about
@@ -174,49 +174,55 @@ gap-free range reaches the end of the table, whose edge the figure then is.
 
 ## Results
 
-DCO bench runs of 2026-12-19, 13:13 to 13:25 UTC (schematic; `python3 benches/dco.py` with
-SIGNOFF_CORNER set, the three corners side by side, one ngspice run at a time each; the
-circuit files are those now in circuits/):
+DCO bench under `signoff sim signoff/asrota.toml dco --corner NAME` (schematic, 2026-12-20,
+ASROTA_JOBS=1: one ngspice run at a time a corner, two corners side by side on a machine
+shared with other work; run folders build/signoff/dco_tt_0p70_25c (09:50 to 10:02 UTC),
+dco_ss_0p665_100c_r2 (10:05 to 10:16) and dco_ff_0p735_0c (09:57 to 10:10); the circuit files
+those now in circuits/).  The first ss run (dco_ss_0p665_100c, 09:47 to 09:56) gave the same
+figures but kband, which it still took as the centred difference across the carry into band
+16 (-46.2 MHz).
 
 | figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
 |---|---|---|---|---|
-| bands measured | 31 to 70 | 3 to 29 | 70 to 127 | |
-| f_min_ghz, gap-free range holding 4.0 GHz | 3.245 (table end) | 3.235 (table end) | 3.318 (band 127) | at most 3.6 |
-| f_max_ghz | 4.844 (table end) | 4.993 (table end) | 4.843 (table end) | at least 4.4 |
-| band_overlap_pct, worst adjacent pair | 45.1 (51 to 52) | 51.9 (27 to 28) | 39.1 (115 to 116) | at least 20 |
-| phase_error_ps, 30 seeds, untrimmed | 3.16 | 3.47 | 2.83 | at most 4 |
-| fine span, band steps | 2.11 to 2.29 | 2.08 to 2.28 | 2.00 to 2.22 | |
-| kfine_mhz (fit, codes 0 to 32 of the lock band) | -2.66 | -4.22 | -1.68 | |
-| kfine_unit_mhz (16 to 17) | -2.79 | -4.07 | -1.68 | |
-| kdsm_mhz (dsm at fine 16) | -2.74 | -3.92 | -1.65 | |
-| fine period step at the lock band, ps a unit | 0.174 | 0.276 | 0.100 | |
-| kband_mhz | -32.8 | -47.4 | -22.9 | |
-| lock band, lock fine | 48, 15 | 15, 15 | 96, 20 | |
-| cost, core-min (ngspice rusage) | 10.2 | 9.0 | 11.7 | |
+| bands measured | 31 to 70 | 4 to 30 | 70 to 127 | |
+| f_min_ghz, gap-free range holding 4.0 GHz | 3.252 (table end) | 3.211 (table end) | 3.320 (band 127) | at most 3.6 |
+| f_max_ghz | 4.868 (table end) | 4.937 (table end) | 4.851 (table end) | at least 4.4 |
+| band_overlap_pct, worst adjacent pair | 44.7 | 51.1 | 38.0 | at least 20 |
+| phase_error_ps, 30 seeds, untrimmed | 3.05 | 3.21 | 2.81 | at most 4 |
+| mismatch_seeds | 30 | 30 | 30 | at least 30 |
+| fine span, band steps | 2.12 to 2.22 | 2.13 to 2.30 | 2.03 to 2.21 | |
+| kfine_mhz (fit, codes 0 to 32 of the lock band) | -2.731 | -4.332 | -1.685 | |
+| kfine_unit_mhz (16 to 17, twice) | -2.740 | -4.359 | -1.670 | |
+| kdsm_mhz (dsm half unit at fine 16, twice) | -1.379 | -2.188 | -0.775 | |
+| dsm_unit_share (kdsm / kfine_unit) | 0.503 | 0.502 | 0.464 | |
+| dsm and fine period steps, ps | 0.086, 0.170 | 0.138, 0.274 | 0.048, 0.104 | |
+| kband_mhz (plain band steps near the lock band) | -40.15 | -61.89 | -25.96 | |
+| lock band, lock fine | 48, 20 | 16, 13 | 96, 21 | |
+| steps of one band code, band steps (carries included) | 0.46 to 1.19 | 0.50 to 1.10 | 0.77 to 1.34 | |
+| time points; core-min (ngspice's analysis clock) | 43743; 11.4 | 37963; 9.4 | 48234; 12.6 | |
 
-The major carries step 0.5 to 0.65 band step at tt, 0.4 at ss and 0.7 to 1.0 at ff; the worst
-pairs are at ff the carries into bit 2 (about 1.3 steps) and elsewhere plain steps of bit 0.
-The dsm unit steps by one fine unit within 2 to 4 % (docs/failures/dco-dsm-step.md).  The same
-circuit gave 46.4 % at tt when the band table ran in three runs instead of one (candidate run
-of 2026-12-19): the codes before each one move a pair's overlap by about a point.  The phase
-spacing is a little wider than before at ss (3.47 against 3.21 ps) now that the dummies and
-the bench's loads draw their offsets too.
+Before these changes (the sign-off run on 0168605, 2026-12-20): f_min 3.243 / 3.233 / 3.317,
+f_max 4.844 / 4.993 / 4.843 GHz, overlap 44.3 / 48.6 / 36.8 %, phase error 3.16 / 3.47 /
+2.83 ps; kband was then the centred difference at the lock band, which at tt (48) and ff (96)
+and now at ss (16) straddles a carry into bit 4 or 5 (0.5 to 1.0 step), so it read -32.8 /
+-47.4 / -22.9 MHz against the plain LSB's -40 / -62 / -26.  The carries into bits 4 to 6
+step 0.46 to 0.68 band step at tt, 0.50 at ss and 0.77 to 1.02 at ff; the largest steps are
+carries into bit 2 at ff (1.25 to 1.34).  The band table's cost grew by 21 to 36 % (12308 to
+16762 points at tt, 8407 to 10991 at ss, 17576 to 21266 at ff) with the guards after the band
+bits that turn off; the lock-band unit run by 2.7 times (2720 to 7418 points) with its longer
+windows and repeats.  The dsm share at ff, 0.464, is under the 0.498 that the effective
+capacitance gives; the bench reads a half-unit step within about 0.005 ps (10 % at ff:
+tests/test_dco_measure.py), so part of that is the measurement.
 
-Fine step against band: the fine unit is 0.17 to 0.18 ps of period over bands 31 to 70 at tt,
-0.26 to 0.28 over 3 to 29 at ss and 0.10 to 0.11 over 70 to 127 at ff (1.45 times the previous
-unit).  At the lock point the fine step in frequency follows A / (B0 + band) across the three
-corners with A = 231 MHz and B0 = 39.7 (within 1.6 %; with B0 = 39, within 1.3 %), so the
+Fine step against band (runs of 2026-12-19 before these changes): the fine unit is 0.17 to
+0.18 ps of period over bands 31 to 70 at tt, 0.26 to 0.28 over 3 to 29 at ss and 0.10 to 0.11
+over 70 to 127 at ff (1.45 times the previous unit).  At the lock point the fine step in
+frequency follows A / (B0 + band) across the three corners with A = 231 MHz and B0 = 39.7
+(within 1.6 %; with B0 = 39, within 1.3 %; from the runs of 2026-12-20 above, kfine_unit at
+bands 48, 16 and 96: A = 225 MHz, B0 = 35.6, within 2.6 %; with B0 = 39 and A = 234 MHz, within 4 %), so the
 logic's proportional kick KP (band + B0) / 2^S keeps B0 = 39 to 40.  Inside one corner the
 step in frequency falls faster with the band (as the square of the frequency), so B0 is a fit
 at the lock points, not over a corner's band table.
 
-The same bench under `signoff sim` (a copy of signoff/asrota.toml whose dco cell list adds
-div16; 2026-12-19, 13:28 to 13:46 UTC, schematic, one corner after the other, three runs at a
-time) met all five DCO rows at every corner: f_min_ghz 3.242 / 3.232 / 3.315, f_max_ghz
-4.844 / 4.993 / 4.843, band_overlap_pct 46.4 / 50.1 / 40.6, phase_error_ps 3.16 / 3.47 / 2.83
-(tt / ss / ff); the band table in three runs instead of one moves the overlap by one to two
-points.  Its ff run took 38321 time points and 15.3 core-min of analysis with 11 ngspice runs
-on the 8 cores (5.8 min of wall time): the analysis seconds grow with the load, the time
-points do not.
-
-Plot: docs/plots/dco_tuning.png (made by benches/plot_dco.py from the three band tables).
+Plot: docs/plots/dco_tuning.png (made by benches/plot_dco.py from the three band tables of the
+runs of 2026-12-19, before these changes; not remade).
