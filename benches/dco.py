@@ -51,16 +51,19 @@ of the ring starts at the level it settles at for its first code, benches/dco_de
      scatters by 0.1 to 0.2 ps from the next; the dsm half unit steps 0.05 ps at ff:
      docs/failures/dco-dsm-step.md).
 
-Cost (ngspice rusage: accepted time points and analysis seconds of one core; DCO bench runs
-of 2026-12-19, 13:13 to 13:25 UTC, schematic, the three corners side by side, one run at a
-time each):
+Cost (ngspice rusage: accepted time points and ngspice's analysis seconds, which count the
+time a run waits for a core; DCO bench under signoff sim, 2026-12-20 09:47 to 10:17 UTC,
+schematic, ASROTA_JOBS=1, two corners side by side on a shared machine; ss the first run):
   run                 tt_0p70_25c          ss_0p665_100c        ff_0p735_0c
-  calibration         1624 points, 32 s    1614 points, 31 s    1635 points, 30 s
+  calibration         1622 points, 27 s    1614 points, 21 s    1640 points, 20 s
   band table          40 bands, one run    27 bands             58 bands
-                      12308 points, 190 s  8407 points, 133 s   17576 points, 287 s
-  lock-band units     2720 points, 35 s    2722 points, 49 s    2719 points, 41 s
-  30 mismatch runs    17940 points, 353 s  18000 points, 329 s  17940 points, 346 s
-  in all              10.2 core-min        9.0 core-min         11.7 core-min
+                      16762 points, 226 s  10991 points, 141 s  21266 points, 286 s
+  lock-band units     7419 points, 93 s    7418 points, 87 s    7418 points, 113 s
+  30 mismatch runs    17940 points, 336 s  17940 points, 318 s  17910 points, 336 s
+  in all              11.4 core-min        9.4 core-min         12.6 core-min
+The band table's guards after band bits turn off added 21 to 36 % to its points, the unit
+run's longer windows and repeats 2.7 times (runs of 2026-12-19: 12308 / 8407 / 17576 and
+2720 points, 10.2 / 9.0 / 11.7 core-min in all).
 Before (2026-12-18: all 128 bands at fine 0, 16 and 32, two 17-code fine runs, mismatch runs
 at 200 steps a cycle, 1178 points and 26 s each at tt): about 35 core-min a corner.  Under
 load the analysis seconds grow and the time points do not: the ff run under `signoff sim`

@@ -85,7 +85,7 @@
 *   steps that majors measured at tt with the previous binary weights).  A binary
 *   calibration at tt left carries of 1.05 to 1.22 steps at ff and up to about 1.7 at the
 *   carry 95 to 96 (docs/failures/dco-band-carries.md).  Measured with these weights (DCO
-*   bench under signoff sim, runs of 2026-12-20 09:47 to 10:21 UTC, schematic, folders
+*   bench under signoff sim, runs of 2026-12-20 09:47 to 10:17 UTC, schematic, folders
 *   build/signoff/dco_<corner>, ss the second run) the carries into bits 4 to 6 step 0.46 to
 *   0.68 band step at tt, 0.50 at ss and 0.77 to 1.02 at ff, and every step of one code lies
 *   between 0.46 and 1.34 band steps, the largest a carry into bit 2 at ff.  So the code is

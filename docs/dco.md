@@ -177,7 +177,7 @@ gap-free range reaches the end of the table, whose edge the figure then is.
 DCO bench under `signoff sim signoff/asrota.toml dco --corner NAME` (schematic, 2026-12-20,
 ASROTA_JOBS=1: one ngspice run at a time a corner, two corners side by side on a machine
 shared with other work; run folders build/signoff/dco_tt_0p70_25c (09:50 to 10:02 UTC),
-dco_ss_0p665_100c_r2 (10:05 to 10:16) and dco_ff_0p735_0c (09:57 to 10:10); the circuit files
+dco_ss_0p665_100c_r2 (10:06 to 10:17) and dco_ff_0p735_0c (09:57 to 10:10); the circuit files
 those now in circuits/).  The first ss run (dco_ss_0p665_100c, 09:47 to 09:56) gave the same
 figures but kband, which it still took as the centred difference across the carry into band
 16 (-46.2 MHz).
@@ -199,7 +199,7 @@ figures but kband, which it still took as the centred difference across the carr
 | kband_mhz (plain band steps near the lock band) | -40.15 | -61.89 | -25.96 | |
 | lock band, lock fine | 48, 20 | 16, 13 | 96, 21 | |
 | steps of one band code, band steps (carries included) | 0.46 to 1.19 | 0.50 to 1.10 | 0.77 to 1.34 | |
-| time points; core-min (ngspice's analysis clock) | 43743; 11.4 | 37963; 9.4 | 48234; 12.6 | |
+| time points; core-min (ngspice's analysis clock) | 43743; 11.4 | 37963; 10.9 (the first run 9.4) | 48234; 12.6 | |
 
 Before these changes (the sign-off run on 0168605, 2026-12-20): f_min 3.243 / 3.233 / 3.317,
 f_max 4.844 / 4.993 / 4.843 GHz, overlap 44.3 / 48.6 / 36.8 %, phase error 3.16 / 3.47 /
