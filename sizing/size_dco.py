@@ -14,6 +14,9 @@ run the file's own topology.  Runs go to build/sizing/dco/<name>/, at most 3 sid
     python3 sizing/size_dco.py fineunit SCALE  # fine unit scaled in effective capacitance (used)
     python3 sizing/size_dco.py dsmunit SHARE   # dsm unit a share of the fine unit's step (used)
     python3 sizing/size_dco.py pullups TAU     # band switch nodes' dividers against a time constant (used)
+    python3 sizing/size_dco.py bandnode CORNER BAND WITH  # period and switch nodes after a band
+                                           # change that turns bits off (WITH to BAND)
+    python3 sizing/size_dco.py startsettle CORNER BAND FINE  # the period from the start at a code
 
 History of the sizes in circuits/dco_stage.sp (each step a run of this script at tt):
 drive and extremes set the main, enable and switch sizes; calibrate sized every bit alone
@@ -401,6 +404,66 @@ def pullups(tau_ns="2.2", corner_rc="1.15"):
               f"{dn / 1e3:.0f} k down: R_th {r_th / 1e3:.0f} k, {dn / (up + dn):.3f} vdd, "
               f"tau {tau * 1e9:.2f} ns at the slow corner, R_th / X(4 GHz) {rc * r_th / x:.1f}",
               flush=True)
+
+
+def bandnode(corner="ss_0p665_100c", band="15", with_band="79", hold_ns="30"):
+    """A band change that turns bits off: the DCO bench's deck (the circuit files, nominal
+    devices, every switch node started at its settled level) at `band`, fine 16, for 3 ns,
+    then `with_band` (band with more bits set: their switches turn on) for 5 ns, then `band`
+    again for hold_ns (the extra bits' switches turn off); 5 ps step.  Prints the period
+    (q1..q7, a window a period, averaged over 1.2 ns) at 0.5 to 25 ns after the last change
+    and the band6, band5, band4, band0 and fine switch nodes of stage 0: their lowest, mean and
+    highest level over the last 3 ns, and their lowest after the change.  Run folder
+    build/sizing/dco/bandnode_<corner>_<band>_<with>."""
+    import numpy as np
+    import dco_measure
+    os.environ["SIGNOFF_CORNER"] = corner
+    b1, b2, hold3 = int(band), int(with_band), float(hold_ns) * 1e-9
+    t1, t2 = 3e-9, 5e-9
+    sched = [(0.0, b1, 16, 0), (t1, b2, 16, 0), (t1 + t2, b1, 16, 0)]
+    t_stop = t1 + t2 + hold3
+    sw = [f"xcore.xring.xs0.{n}" for n in ("mbp6", "mbn6", "mbp5", "mbn5", "mbp4", "mbp0",
+                                             "mfp0", "mfn0")]
+    nodes = tuple(f"q{k}" for k in range(8)) + tuple(sw)
+    net = spice.merge_parallel(netlist())
+    d = dco_deck.deck(header(corner), net, dco_deck.parents_inline(), sched, t_stop, 5e-12,
+                      nodes=nodes)
+    folder = OUT / f"bandnode_{corner}_{b1}_{b2}"
+    log = spice.run(d, folder, needs=["wave.txt"])
+    w = spice.read_wrdata(folder / "wave.txt", list(nodes))
+    t, vdd = w["time"], VDD[corner[:2]]
+    q = [w[f"q{k}"] for k in range(1, 8)]
+    rise = measure.edges(t, w["q1"], vdd / 2, True)
+    per = np.array([(a, dco_measure.window_period(t, q, vdd, a, b + 1e-14))
+                    for a, b in zip(rise[:-1], rise[1:]) if a > 0.5e-9])
+    t_off = t1 + t2
+    for dt in (0.5, 1, 2, 4, 8, 12, 16, 20, 25):
+        if dt * 1e-9 + 0.6e-9 > hold3:
+            break
+        m = (per[:, 0] > t_off + dt * 1e-9 - 0.6e-9) & (per[:, 0] < t_off + dt * 1e-9 + 0.6e-9)
+        print(f"{dt:5.1f} ns after the change: period {per[m, 1].mean() * 1e12:.3f} ps", flush=True)
+    late = t > t_stop - 3e-9
+    for n in sw:
+        v = w[n]
+        print(f"{n.split('.')[-1]}: last 3 ns low {v[late].min():.3f} mean {v[late].mean():.3f} "
+              f"high {v[late].max():.3f} V; lowest after the change "
+              f"{v[t > t_off + 0.2e-9].min():.3f} V", flush=True)
+    print(spice.run_cost(log.read_text()), flush=True)
+
+
+def startsettle(corner="ss_0p665_100c", band="16", fine="13"):
+    """The period from the start at one code in the model bench's deck
+    (asrota_bench.blocks._dco_run: the loop's loads, switch nodes started by switch_node_ic),
+    nine windows of 8 periods after half a period each, about 23 ns."""
+    os.environ["SIGNOFF_CORNER"] = corner
+    os.environ["SIGNOFF_DIR"] = str(OUT / f"startsettle_{corner}_{band}_{fine}")
+    from asrota_bench import blocks
+    wins = [blocks.Window(f"w{i}", int(band), int(fine), 0, 250e-12, guard=0.5, meas=8.0)
+            for i in range(9)]
+    p, _, iv = blocks._dco_run("startsettle", wins)
+    for (a, b), x in zip(iv, p):
+        print(f"{a * 1e9:6.2f} to {b * 1e9:6.2f} ns: {x * 1e12:.3f} ps", flush=True)
+    print(spice.COSTS[-1] if spice.COSTS else "", flush=True)
 
 
 if __name__ == "__main__":
