@@ -57,7 +57,8 @@
 *   band0 to 0.9 for band6, C_node the switch's drain and the wire) and stays above vss.
 *   Band units: dividers Rb to vdd and Rd = 2 Rb to vss, so the off node sits at 2/3 vdd
 *   and swings between about 0.16 V and a peak of 0.78 / 0.75 / 0.82 V at tt / ss / ff (band6,
-*   design runs of 2026-12-20, build/bandnode: switch node means 0.465 / 0.443 V at tt / ss);
+*   sizing/size_dco.py bandnode runs of 2026-12-20: switch node means 0.465 / 0.443 V at tt /
+*   ss);
 *   with 1 MOhm pull-ups to vdd they swung about vdd, to 0.94 to 0.97 V settled at ss and
 *   1.0 to 1.07 V at the corners, over the 0.7 V devices' rating, and settled with up to
 *   10 ns (the period drifted by 1.9 to 2.1 ps over 15 to 40 ns after a band change:
@@ -68,7 +69,7 @@
 *   pullups: the R_th for 2.2 ns at ss, rounded, capped at the fine units' 1 MOhm), 0.72 of
 *   that at ff; R_th stays 4.9 (band6) to 8.5 times the node's reactance at 4 GHz, so the off
 *   unit stays the series capacitance (the fine units' 1 MOhm is 5 times their 0.21 fF's).
-*   Measured after band6 turns off (ss, band 79 to 15, fine 16): the period is 0.60 ps
+*   Measured after band6 turns off (the same runs; ss, band 79 to 15, fine 16): the period is 0.60 ps
 *   above its settled value 1 ns after the change, 0.14 ps after 4 ns and within 0.03 ps
 *   from 8 ns on; at tt (band 112 to 48) 0.46, 0.08 and 0.03 ps.  A band-search comparison
 *   (2 to 16 reference cycles of 4 ns after the divider's restart) so sees a phase of about

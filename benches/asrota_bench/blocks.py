@@ -635,8 +635,8 @@ MAX_VERIFY = 4       # verifying runs at most (find_codes)
 # units' switch nodes, though started at their estimated levels (switch_node_ic), come out of
 # the ring's start a little off their settled mean and settle through their dividers with at
 # most 2.3 ns at ss (circuits/dco_stage.sp); the period falls with them.  This deck at
-# ss_0p665_100c, band 16, fine 13, 5 ps step, windows of 8 periods (design run of 2026-12-20,
-# schematic, 4629 time points): 249.856 ps at 1.8 to 4.0 ns, 249.823 at 4.2 to 6.4,
+# ss_0p665_100c, band 16, fine 13, 5 ps step, windows of 8 periods (`python3 sizing/size_dco.py
+# startsettle ss_0p665_100c 16 13`, 2026-12-20, schematic, 4629 time points): 249.856 ps at 1.8 to 4.0 ns, 249.823 at 4.2 to 6.4,
 # 249.813 at 6.5 to 8.8, 249.810 at 8.9 to 11.2 and 249.808 from 11.3 to 23 ns; so 6 ns of hold
 # (the first window from about 8.4 ns) leaves about 0.004 ps, 0.015 of a fine unit.  With the
 # earlier 1 MOhm pull-ups (time constants up to 10 ns) the hold was 12 ns: 250.509 ps at 3 ns,

@@ -86,9 +86,11 @@ at ss for the large units and less for the small ones (sizing/size_dco.py pullup
 | time constant at ss (ns) | 2.21 | 2.09 | 2.26 | 1.65 | 1.00 | 0.68 | 0.52 |
 | R_th over the node's reactance at 4 GHz | 4.9 | 5.5 | 8.2 | 8.5 | 6.7 | 6.7 | 6.7 |
 
-Design runs of 2026-12-20 (schematic; the DCO bench's deck, codes held at fine 16, the band
-changed so that band6 turns off, nodes started at their settled levels, 5 ps step; each run
-7630 to 7731 time points, 119 to 138 s of one core):
+Design runs of 2026-12-20 (`python3 sizing/size_dco.py bandnode CORNER BAND WITH`, schematic;
+the DCO bench's deck, codes held at fine 16, the band changed so that band6 turns off, nodes
+started at their settled levels, 5 ps step; each run 7630 to 7731 time points, 109 to 138 s
+of ngspice's analysis clock; the column before: a design run of 09:37 with the same schedule
+on the circuit and DCO bench deck of 7aa5a2c, off nodes started at vdd):
 
 | corner | change | period above its settled value after 1 / 4 / 8 ns | band6 node, settled: low, mean, peak | before (1 MOhm to vdd) |
 |---|---|---|---|---|
@@ -119,11 +121,12 @@ taken: with one bit its levels and the thermometer's are not evenly spaced (n, n
 ...), so no modulator could dither the word with a quarter's step; two bits would change the
 interface.
 
-Model estimate (not a transistor figure): the model with the block parameters of tests/cases
-(the circuit before these changes, with the dsm step set to half the fine step), the loop's
-tracking gains (KP 5, KI 4) and the logic's twin, noiseless, started locked, worst peak-to-peak
-error of the 4 GHz edges against an ideal 4.000 GHz clock over 60 windows of 16 reference
-cycles (design runs of 2026-12-20): whole unit 5.08 / 7.61 / 4.20 ps, half unit 2.91 / 4.26 /
+Model estimate (not a transistor figure; benches/dsm_jitter_estimate.py, runs of 2026-12-20):
+the model with the block parameters of tests/cases (the circuit before these changes), the
+loop's tracking gains (KP 5, KI 4) and the logic's twin, noiseless, started locked, worst
+peak-to-peak error of the 4 GHz edges against an ideal 4.000 GHz clock over 60 windows of 16
+reference cycles: with the whole unit and the landed twin (7aa5a2c) 5.08 / 7.61 / 4.20 ps,
+with the dsm step set to half the fine step and this twin (`--share 0.5`) 2.91 / 4.26 /
 2.76 ps at tt / ss / ff.  The model's lock_us with the half unit and its twin: 1.004 / 1.096 /
 0.824 us, jitter_rms_ps 1.58 / 2.48 / 1.36 ps (the model's noise estimate).  The transistor
 loop with the half unit has not been run here.

@@ -4,8 +4,9 @@ What was seen: each band unit's switch node was held by a 1 MOhm pull-up to vdd 
 rscale; docs/failures/dco-band-switch-nodes.md).  After a band change the DCO period drifted by
 1.9 to 2.1 ps (about 0.7 band step at ss_0p665_100c) over 15 to 40 ns, while the band search
 compares over a few reference cycles after each change and the model behind lock_time and the
-logic rows has no such drift.  In a design run at ss (DCO bench deck, band 15 to 79 and back to
-15 at fine 16, so that band6 turns off; 2026-12-20, schematic) the period was 1.57 ps above its
+logic rows has no such drift.  In a design run at ss (2026-12-20 09:37, schematic, the circuit and
+DCO bench deck of 7aa5a2c, off nodes started at vdd: band 15 to 79 and back to 15 at fine 16,
+so that band6 turns off; the schedule of sizing/size_dco.py bandnode) the period was 1.57 ps above its
 value at 29 ns one ns after the change and still falling; band6's node swung 0.23 V below vss
 in the first cycles (its switch conducting) and, settled, between 0.33 and 0.94 V, band5's to
 0.97 V, on a supply of 0.665 V: 0.7 V devices with 1.0 to 1.07 V on their drains at the corners.
@@ -20,7 +21,7 @@ Fix (circuits/dco_stage.sp): every band unit's node has a divider, Rb to vdd and
 vss, holding it at 2/3 vdd, whose Thevenin resistance gives a time constant of about 2.2 ns at
 ss (R_th 220 k, 400 k and 800 k for band6, band5 and band4, 1 MOhm for the rest:
 sizing/size_dco.py pullups) and stays 4.9 to 8.5 times the node's reactance at 4 GHz.  The same
-design run with the dividers: the period 0.60 ps above its settled value 1 ns after band6 turns
+schedule with the dividers (`sizing/size_dco.py bandnode`, runs of 2026-12-20): the period 0.60 ps above its settled value 1 ns after band6 turns
 off, 0.14 ps after 4 ns, within 0.03 ps from 8 ns on (tt, band 112 to 48: 0.46, 0.08, 0.03 ps;
 ff, band 96 to 32: 0.28 ps at 1 ns, settled by 4 ns).  Settled, band6's node swings between
 0.17 and 0.78 V at tt, 0.16 and 0.75 V at ss, 0.18 and 0.82 V at ff, never below vss.  A band
