@@ -94,8 +94,10 @@ SEEDS = range(1, 31)
 T_EN = 150e-12     # en rises after the parked state has settled from the initial condition
 PHASES = tuple(f"q{k}" for k in range(8))
 HOLD, GUARD = 2.35, 1.1         # band table: code hold and measurement guard, in expected
-# periods; a band change settles within the first period after it (every switch node starts
-# from its pull-up's level, so the guard skips more than one period)
+# periods; a change that turns no band bit off settles within the first period after it (a
+# unit switched on discharges its node at once, and every switch node starts at its settled
+# level), so the guard skips more than one period; one that turns bits off waits for their
+# nodes as well (band_guards, DRIFT_FIN below)
 # The lock band's unit steps, on q1..q7 (q0's period moves with div16's state by 0.12 ps rms
 # in a 16-period pattern: docs/failures/model-bench-dsm-step.md), windows of eight periods
 # after a guard of three (a fine or dsm unit's node settles with 0.3 to 0.45 ns when it turns

@@ -26,3 +26,7 @@ scatter of the measurement over its three holds, and the dsm step equal to a fin
 (kdsm -2.74, kfine_unit -2.79 MHz; DCO bench candidate run of 2026-12-19, schematic).
 Open: the loop, divider and power decks still start these nodes at 0 V; they settle there in
 the first nanoseconds after the start (dco_deck.switch_ic gives their initial conditions).
+
+Later (2026-12-20): the 1 MOhm pull-ups held the off nodes at vdd, so they peaked at up to
+1.07 V and settled with up to 10 ns; the band units now have dividers to 2/3 vdd with time
+constants of at most 2.3 ns at ss (docs/failures/dco-band-node-drift.md).
