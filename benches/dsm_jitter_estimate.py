@@ -48,10 +48,12 @@ def measured(p, corner):
     os.environ["SIGNOFF_CORNER"] = corner
     os.environ["SIGNOFF_DIR"] = str(ROOT / "build" / "dsm_jitter" / corner)
     from asrota_bench import blocks, spice
+    first = len(spice.COSTS)
     codes, info = blocks.find_codes(blocks.TARGET_HZ, name="dj")
     st = info["steps"]
-    pts = sum(c["points"] for c in spice.COSTS)
-    cpu = sum(c["cpu_s"] for c in spice.COSTS)
+    runs = spice.COSTS[first:]
+    pts = sum(c["points"] for c in runs)
+    cpu = sum(c["cpu_s"] for c in runs)
     print(f"note: {corner}: lock code band {codes.band} fine {codes.fine}, fine step "
           f"{st['dt_fine_s'] * 1e12:.4f} ps, dsm step {st['dt_dsm_s'] * 1e12:.4f} ps; "
           f"{len(spice.COSTS)} ngspice runs, {pts:.0f} time points, {cpu:.0f} s", flush=True)

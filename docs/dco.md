@@ -127,9 +127,17 @@ loop's tracking gains (KP 5, KI 4) and the logic's twin, noiseless, started lock
 peak-to-peak error of the 4 GHz edges against an ideal 4.000 GHz clock over 60 windows of 16
 reference cycles: with the whole unit and the landed twin (7aa5a2c) 5.08 / 7.61 / 4.20 ps,
 with the dsm step set to half the fine step and this twin (`--share 0.5`) 2.91 / 4.26 /
-2.76 ps at tt / ss / ff.  The model's lock_us with the half unit and its twin: 1.004 / 1.096 /
-0.824 us, jitter_rms_ps 1.58 / 2.48 / 1.36 ps (the model's noise estimate).  The transistor
-loop with the half unit has not been run here.
+2.76 ps at tt / ss / ff.  With the DCO's parameters measured anew on this circuit
+(`--measure`: blocks.find_codes, the model bench's DCO runs, 2026-12-20 10:30 to 10:42;
+lock codes band 48 / 15 / 96, fine 20 / 21 / 22; fine step 0.169 / 0.269 / 0.107 ps, dsm
+step 0.086 / 0.137 / 0.053 ps, shares 0.51 / 0.51 / 0.50; 15175 / 16124 / 14732 time points;
+the detector's and noise parameters kept from tests/cases): 2.41 / 4.23 / 2.14 ps, the
+model's lock_us 1.188 / 0.820 / 0.888 us (worst of its 24 starts with band search; at most 2)
+and jitter_rms_ps 1.60 / 2.47 / 1.34 ps (the model's noise estimate).  With the tests/cases
+parameters and `--share 0.5`: lock_us 1.004 / 1.096 / 0.824 us, jitter_rms_ps 1.58 / 2.48 /
+1.36 ps.  So the estimate of the transistor loop's det_jitter is about 4.3 ps at ss against
+the 8 ps limit (the transistor figure at ss, 7.05 ps, was 0.6 ps under the model's 7.61 with
+the whole unit).  The transistor loop with the half unit has not been run here.
 
 How the sizes were found (sizing/size_dco.py, tt unless stated): `drive` and `extremes`
 (band 0 and band 127 at the three corners) set the drive and the switch sizing; the fine unit
