@@ -56,7 +56,7 @@ def measured(p, corner):
     cpu = sum(c["cpu_s"] for c in runs)
     print(f"note: {corner}: lock code band {codes.band} fine {codes.fine}, fine step "
           f"{st['dt_fine_s'] * 1e12:.4f} ps, dsm step {st['dt_dsm_s'] * 1e12:.4f} ps; "
-          f"{len(spice.COSTS)} ngspice runs, {pts:.0f} time points, {cpu:.0f} s", flush=True)
+          f"{len(runs)} ngspice runs, {pts:.0f} time points, {cpu:.0f} s", flush=True)
     return dataclasses.replace(p, t0_s=info["t0_s"], dt_band_s=st["dt_band_s"],
                                dt_fine_s=st["dt_fine_s"], dt_dsm_s=st["dt_dsm_s"],
                                div_delay_s=blocks.div_delay(st),
