@@ -105,7 +105,9 @@ divider's restart) sees about 5 ps of phase at ss, a tenth of one band step's 46
 reference cycle: the search needs no wait and the model no drift term.  The fine and dsm units
 keep 1 MOhm pull-ups to vdd: their nodes (0.21 fF) settle with 0.3 to 0.45 ns and, with
 k = 0.38, peak near vdd (1 + k / 2), 0.83 V at tt (from k; not measured here).  A divider draws vdd / (3 Rb) with its switch off
-and vdd / Rb on (band6 on: 17 uA for the eight nodes at tt).
+and vdd / Rb on (band6 on: 17 uA for the eight nodes at tt).  At the tt lock band 48 (bits 4
+and 5 on) the dividers draw about 25 uA, 17 uW, against about 11 uA with the 1 MOhm pull-ups
+(from the resistor values; the power bench has not been rerun here).
 
 ### The dithered half unit
 
@@ -137,7 +139,11 @@ and jitter_rms_ps 1.60 / 2.47 / 1.34 ps (the model's noise estimate).  With the 
 parameters and `--share 0.5`: lock_us 1.004 / 1.096 / 0.824 us, jitter_rms_ps 1.58 / 2.48 /
 1.36 ps.  So the estimate of the transistor loop's det_jitter is about 4.3 ps at ss against
 the 8 ps limit (the transistor figure at ss, 7.05 ps, was 0.6 ps under the model's 7.61 with
-the whole unit).  The transistor loop with the half unit has not been run here.
+the whole unit).  The logic bench (`signoff sim signoff/asrota.toml logic`,
+2026-12-20 10:44, the RTL with the half-unit modulator around the model's tables of
+tests/cases, which still hold the whole unit's measured dsm step) met its rows: lock_us 1.16 us,
+the off-range and unlock flags 1, reset_unknown 0.  The transistor loop with the half unit has
+not been run here.
 
 How the sizes were found (sizing/size_dco.py, tt unless stated): `drive` and `extremes`
 (band 0 and band 127 at the three corners) set the drive and the switch sizing; the fine unit
