@@ -60,7 +60,7 @@
 *   sizing/size_dco.py bandnode runs of 2026-12-20: switch node means 0.465 / 0.443 V at tt /
 *   ss);
 *   with 1 MOhm pull-ups to vdd they swung about vdd, to 0.94 to 0.97 V settled at ss and
-*   1.0 to 1.07 V at the corners, over the 0.7 V devices' rating, and settled with up to
+*   1.02 / 1.07 V at tt / ff by vdd (1 + k / 2), over the 0.7 V devices' rating, and settled with up to
 *   10 ns (the period drifted by 1.9 to 2.1 ps over 15 to 40 ns after a band change:
 *   docs/failures/dco-band-node-drift.md).  The divider's Thevenin resistance R_th sets the
 *   node's time constant R_th (C + C_node) once its switch turns off: R_th 220 k, 400 k,

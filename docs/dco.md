@@ -74,7 +74,8 @@ range, about one band step either side of fine 16, absorbs.  The redundancy cost
 Switched off, a band unit's switch node is coupled to its ring node through the unit's
 capacitor and swings about its DC level by k vdd / 2 (k = C / (C + C_node), 0.48 for band0 to
 0.9 for band6).  With 1 MOhm pull-ups to vdd that level was vdd, so the node peaked at about
-1.45 vdd (0.94 to 0.97 V settled at ss, 1.0 to 1.07 V at the corners, on 0.7 V devices), and its
+1.45 vdd (0.94 to 0.97 V settled at ss, measured; 1.02 V at tt and 1.07 V at ff by
+vdd (1 + k / 2); on 0.7 V devices), and its
 time constant of up to 10 ns let the period drift by 1.9 to 2.1 ps over 15 to 40 ns after a band
 change (docs/failures/dco-band-node-drift.md).  Each band node now has a divider, Rb to vdd and
 Rd = 2 Rb to vss, at 2/3 vdd, whose Thevenin resistance sets a time constant of about 2.2 ns
@@ -99,7 +100,8 @@ on the circuit and DCO bench deck of 7aa5a2c, off nodes started at vdd):
 | ff_0p735_0c | band 96 to 32 | 0.29 / 0.01 / 0.02 ps | 0.18, 0.49, 0.82 V | |
 
 The peak voltage on the band switches is so 0.78 / 0.75 / 0.82 V at tt / ss / ff (band6's
-drain; the smaller units' lower, band0 about 0.63 V at tt), 0.05 to 0.08 V over the supply.
+drain; the smaller units' lower, band0 about 0.63 V at tt), about 0.08 V over the supply at
+every corner.
 Summed over the whole drift, a band-search comparison (2 to 16 reference cycles after the
 divider's restart) sees about 5 ps of phase at ss, a tenth of one band step's 46 ps a
 reference cycle: the search needs no wait and the model no drift term.  The fine and dsm units

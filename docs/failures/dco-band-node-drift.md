@@ -9,7 +9,8 @@ DCO bench deck of 7aa5a2c, off nodes started at vdd: band 15 to 79 and back to 1
 so that band6 turns off; the schedule of sizing/size_dco.py bandnode) the period was 1.57 ps above its
 value at 29 ns one ns after the change and still falling; band6's node swung 0.23 V below vss
 in the first cycles (its switch conducting) and, settled, between 0.33 and 0.94 V, band5's to
-0.97 V, on a supply of 0.665 V: 0.7 V devices with 1.0 to 1.07 V on their drains at the corners.
+0.97 V, on a supply of 0.665 V; by vdd (1 + k / 2) 1.02 V at tt and 1.07 V at ff: 0.7 V devices
+with up to 1.07 V on their drains.
 
 Cause: a pull-up to vdd holds the off node's mean at vdd, so its swing (k vdd / 2 either side,
 k = C / (C + C_node) up to 0.9) reaches 1.45 vdd; and its time constant R (C + C_node) is up to
