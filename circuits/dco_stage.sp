@@ -60,8 +60,8 @@
 *   sizing/size_dco.py bandnode runs of 2026-12-20: switch node means 0.465 / 0.443 V at tt /
 *   ss);
 *   with 1 MOhm pull-ups to vdd they swung about vdd, to 0.94 to 0.97 V settled at ss and
-*   1.02 / 1.07 V at tt / ff by vdd (1 + k / 2), over the 0.7 V devices' rating, and settled with up to
-*   10 ns (the period drifted by 1.9 to 2.1 ps over 15 to 40 ns after a band change:
+*   1.02 / 1.07 V at tt / ff by vdd (1 + k / 2), over the 0.7 V devices' rating, and
+*   settled with up to 10 ns (the period drifted by 1.9 to 2.1 ps over 15 to 40 ns after a band change:
 *   docs/failures/dco-band-node-drift.md).  The divider's Thevenin resistance R_th sets the
 *   node's time constant R_th (C + C_node) once its switch turns off: R_th 220 k, 400 k,
 *   800 k for band6, band5, band4 (Rb 330 k, 600 k, 1.2 MOhm) and 1 MOhm for band3..band0
@@ -69,9 +69,10 @@
 *   pullups: the R_th for 2.2 ns at ss, rounded, capped at the fine units' 1 MOhm), 0.72 of
 *   that at ff; R_th stays 4.9 (band6) to 8.5 times the node's reactance at 4 GHz, so the off
 *   unit stays the series capacitance (the fine units' 1 MOhm is 5 times their 0.21 fF's).
-*   Measured after band6 turns off (the same runs; ss, band 79 to 15, fine 16): the period is 0.60 ps
-*   above its settled value 1 ns after the change, 0.14 ps after 4 ns and within 0.03 ps
-*   from 8 ns on; at tt (band 112 to 48) 0.46, 0.08 and 0.03 ps.  A band-search comparison
+*   Measured after band6 turns off (the same runs; ss, band 79 to 15, fine 16): the period
+*   is 0.60 ps above its settled value 1 ns after the change, 0.14 ps after 4 ns and within
+*   0.03 ps from 8 ns on; at tt (band 112 to 48) 0.46, 0.08 and 0.03 ps; at ff (band 96 to
+*   32) 0.29 ps at 1 ns and within 0.02 ps from 4 ns on.  A band-search comparison
 *   (2 to 16 reference cycles of 4 ns after the divider's restart) so sees a phase of about
 *   5 ps summed over the drift, against about 46 ps a reference cycle for one band step at ss.
 *   A pull-up device gated by the code bit was not used: on when the bit is low, a PMOS of
