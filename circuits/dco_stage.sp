@@ -61,8 +61,8 @@
 *   ss);
 *   with 1 MOhm pull-ups to vdd they swung about vdd, to 0.94 to 0.97 V settled at ss and
 *   1.02 / 1.07 V at tt / ff by vdd (1 + k / 2), over the 0.7 V devices' rating, and
-*   settled with up to 10 ns (the period drifted by 1.9 to 2.1 ps over 15 to 40 ns after a band change:
-*   docs/failures/dco-band-node-drift.md).  The divider's Thevenin resistance R_th sets the
+*   settled with up to 10 ns (the period drifted by 1.9 to 2.1 ps over 15 to 40 ns after a
+*   band change: docs/failures/dco-band-node-drift.md).  The divider's Thevenin resistance R_th sets the
 *   node's time constant R_th (C + C_node) once its switch turns off: R_th 220 k, 400 k,
 *   800 k for band6, band5, band4 (Rb 330 k, 600 k, 1.2 MOhm) and 1 MOhm for band3..band0
 *   (Rb 1.5 MOhm) give 2.2 / 2.1 / 2.3 ns and 1.65 to 0.52 ns at ss (sizing/size_dco.py
