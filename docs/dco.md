@@ -14,9 +14,10 @@ the run that made it; figures are from the schematic, not from a layout.
    p0 ─►inp ┌──────────┐ outn ─► p5        stage k > 0: inp = p(k-1), inn = p(k+3)
    p4 ─►inn │ stage 1  │ outp ─► p1        stage 0:    inp = p7,     inn = p3   (twist)
             └──────────┘   ... stages 2, 3
-   each node p(k):  [Cb_j*cscale]──┤switch nfin├── vss, 1 MOhm to vdd   band6..band0
-                                                       (redundant binary weights)
-                    [Cf*cscale]───┤switch├── vss, 1 MOhm to vdd   four fine units (+ dsm on p0)
+   each node p(k):  [Cb_j*cscale]──┤switch nfin├── vss, divider to 2/3 vdd   band6..band0
+                                                       (redundant, slightly sub-binary weights)
+                    [Cf*cscale]───┤switch├── vss, 1 MOhm to vdd   four fine units
+                    [Cd*cscale]───┤switch├── vss, 1 MOhm to vdd   the dsm half unit (p0 only)
    p(k) ──►[phbuf]──► q(k)  phase bus, 4x cwire, phmux input on every q, and on q0 also
                             div16's clock and the clk_4g outbuf; q1..q7 carry MOS dummies of those
    q0 ──►[outbuf]──► clk_4g (5 fF clock-tree input + 8x cwire, stated in circuits/outbuf.sp)
@@ -37,8 +38,10 @@ gives the ports, the device groups and the reason for each size.
 | park | rvt nfin 1 (outp to vss by enb, outn to vdd by en) + mirrored off dummies | parked state p0..p3 low, p4..p7 high |
 | band switches | rvt, nfin 1,1,1,2,3,5,10 | about one fin per 0.8 fF: RC under 5 ps, off capacitance 0.057 to 0.066 fF a fin (sizing/tables/caps.csv) |
 | band capacitors Cb0..Cb6 | 0.191, 0.3155, 0.5575, 0.9911, 1.8333, 3.5429, 6.9206 fF (x cscale) | bits 1 to 3 binary, bits 4 to 6 redundant: carries of 0.6 band step at tt (sizing/size_dco.py subbinary) |
-| fine / dsm unit | 0.129 fF (x cscale), switch rvt nfin 1 | a fine span of about two band steps at every corner (sizing/size_dco.py fineunit) |
-| switch-node pull-ups | 1 MOhm (x rscale) on every band, fine and dsm node | off nodes sit near vdd, never below vss (docs/failures/dco-band-switch-nodes.md) |
+| fine unit | 0.129 fF (x cscale), switch rvt nfin 1 | a fine span of about two band steps at every corner (sizing/size_dco.py fineunit) |
+| dsm unit | 0.0851 fF (x cscale), switch rvt nfin 1, on p0; a dummy on every outn | half a fine unit's step (0.502 / 0.498 of it at ss / ff by the effective capacitance: sizing/size_dco.py dsmunit 0.5); see "The dithered half unit" |
+| band switch-node dividers | Rb to vdd and Rd = 2 Rb to vss (x rscale): R_th 220 k, 400 k, 800 k for band6, 5, 4, 1 MOhm for band3..0 | off nodes at 2/3 vdd, never below vss, peak 0.78 / 0.75 / 0.82 V at tt / ss / ff; time constant at most 2.3 ns at ss; R_th 4.9 to 8.5 times the node's reactance at 4 GHz (sizing/size_dco.py pullups; docs/failures/dco-band-node-drift.md) |
+| fine and dsm pull-ups | 1 MOhm (x rscale) to vdd | off nodes near vdd, never below vss; time constant 0.3 to 0.45 ns (docs/failures/dco-floating-fine-node.md) |
 | phbuf | slvt, 4 one-fin instances a side (nfin 4) | bus edges; instances for mismatch averaging |
 | outbuf | slvt nfin 2 then nfin 6 | taper 3 into 5 fF (clk_4g) or 10 fF (clk_fab) |
 | q1..q7 dummies | inverter pmos nfin 2 / nmos nfin 1 (div16 clock), inverter nfin 2 (outbuf input) | equal bus loads; q0 within 0.1 ps of the others nominally |
@@ -58,20 +61,98 @@ its own off capacitance (wire load and switch drain, not all of it scaled by csc
 with the corner; binary weights calibrated at tt gave carries of 0.99 to 1.02 band steps at tt
 but up to about 1.7 at ff (docs/failures/dco-band-carries.md).  The weights are therefore
 redundant: each of bits 4 to 6 is a little under the sum of the bits below plus one LSB, so
-the carry from 2^k - 1 to 2^k steps 0.6 band step at tt.  Over the corners the major carries
-measured lie between 0.4 and 1.0 band step and every step between 0 and 1.3 (the largest, at
-ff, a carry into bit 2; DCO bench runs of 2026-12-19), so the code is monotonic and a plain
-binary search of band[6:0] (successive approximation, MSB first, comparing at fine 16)
-converges: a wrong decision on a bit leaves a residual that the bits below cover up to the
-carry's excess over one step (at most 0.3), which the fine range, about one band step either
-side of fine 16, absorbs.  The redundancy costs 2 % of the range (124.2 LSB in all).
+the carry from 2^k - 1 to 2^k steps 0.6 band step at tt.  Over the corners the carries into
+bits 4 to 6 measured lie between 0.46 and 1.02 band step and every step of one code between
+0.46 and 1.34 (the largest, at ff, carries into bit 2; DCO bench runs of 2026-12-20, Results),
+so the code is monotonic and a plain binary search of band[6:0] (successive approximation,
+MSB first, comparing at fine 16) converges: a wrong decision on a bit leaves a residual that
+the bits below cover up to the carry's excess over one step (at most 0.35), which the fine
+range, about one band step either side of fine 16, absorbs.  The redundancy costs 2 % of the range (124.2 LSB in all).
+
+### Band switch nodes
+
+Switched off, a band unit's switch node is coupled to its ring node through the unit's
+capacitor and swings about its DC level by k vdd / 2 (k = C / (C + C_node), 0.48 for band0 to
+0.9 for band6).  With 1 MOhm pull-ups to vdd that level was vdd, so the node peaked at about
+1.45 vdd (0.94 to 0.97 V settled at ss, measured; 1.02 V at tt and 1.07 V at ff by
+vdd (1 + k / 2); on 0.7 V devices), and its
+time constant of up to 10 ns let the period drift by 1.9 to 2.1 ps over 15 to 40 ns after a band
+change (docs/failures/dco-band-node-drift.md).  Each band node now has a divider, Rb to vdd and
+Rd = 2 Rb to vss, at 2/3 vdd, whose Thevenin resistance sets a time constant of about 2.2 ns
+at ss for the large units and less for the small ones (sizing/size_dco.py pullups):
+
+| band bit | 6 | 5 | 4 | 3 | 2 | 1 | 0 |
+|---|---|---|---|---|---|---|---|
+| Rb, Rd (x rscale) | 330 k, 660 k | 600 k, 1.2 M | 1.2 M, 2.4 M | 1.5 M, 3 M | 1.5 M, 3 M | 1.5 M, 3 M | 1.5 M, 3 M |
+| time constant at ss (ns) | 2.21 | 2.09 | 2.26 | 1.65 | 1.00 | 0.68 | 0.52 |
+| R_th over the node's reactance at 4 GHz | 4.9 | 5.5 | 8.2 | 8.5 | 6.7 | 6.7 | 6.7 |
+
+Design runs of 2026-12-20 (`python3 sizing/size_dco.py bandnode CORNER BAND WITH`, schematic;
+the DCO bench's deck, codes held at fine 16, the band changed so that band6 turns off, nodes
+started at their settled levels, 5 ps step; each run 7630 to 7731 time points, 109 to 138 s
+of ngspice's analysis clock; the column before: a design run of 09:37 with the same schedule
+on the circuit and DCO bench deck of 7aa5a2c, off nodes started at vdd):
+
+| corner | change | period above its settled value after 1 / 4 / 8 ns | band6 node, settled: low, mean, peak | before (1 MOhm to vdd) |
+|---|---|---|---|---|
+| tt_0p70_25c | band 112 to 48 | 0.46 / 0.08 / 0.03 ps | 0.17, 0.47, 0.78 V | |
+| ss_0p665_100c | band 79 to 15 | 0.60 / 0.14 / 0.02 ps | 0.16, 0.44, 0.75 V | 1.57 ps at 1 ns and still falling at 29 ns; 0.33, 0.63, 0.94 V (band5 0.97 V) |
+| ff_0p735_0c | band 96 to 32 | 0.29 / 0.01 / 0.02 ps | 0.18, 0.49, 0.82 V | |
+
+The peak voltage on the band switches is so 0.78 / 0.75 / 0.82 V at tt / ss / ff (band6's
+drain; the smaller units' lower, band0 about 0.63 V at tt), about 0.08 V over the supply at
+every corner.
+Summed over the whole drift, a band-search comparison (2 to 16 reference cycles after the
+divider's restart) sees about 5 ps of phase at ss, a tenth of one band step's 46 ps a
+reference cycle: the search needs no wait and the model no drift term.  The fine and dsm units
+keep 1 MOhm pull-ups to vdd: their nodes (0.21 fF) settle with 0.3 to 0.45 ns and, with
+k = 0.38, peak near vdd (1 + k / 2), 0.83 V at tt (from k; not measured here).  A divider draws vdd / (3 Rb) with its switch off
+and vdd / Rb on (band6 on: 17 uA for the eight nodes at tt).  At the tt lock band 48 (bits 4
+and 5 on) the dividers draw about 25 uA, 17 uW, against about 11 uA with the 1 MOhm pull-ups
+(from the resistor values; the power bench has not been rerun here).
+
+### The dithered half unit
+
+The dsm unit is half a fine unit (0.0851 fF: the same switch, wire and pull-up as a fine unit,
+sized for half its change of effective capacitance).  The locked loop accumulates a period step
+over the 16 DCO cycles of a reference cycle: with a whole unit (0.276 ps of period at ss) every
+dithered cycle moved the output's phase by 4.4 ps, most of the transistor loop's 7.05 ps
+peak-to-peak deterministic jitter at ss (docs/failures/dco-dsm-whole-unit-jitter.md).  The
+modulator (rtl/dsm.sv, the twin's dsm) is a first-order delta-sigma on the word in half units:
+L = word[13:7] plus the carry of a 7-bit accumulator of word[6:0], thermometer L >> 1 and dsm
+L & 1, so the loaded capacitance L / 2 fine units has the word's mean.  A quarter unit was not
+taken: with one bit its levels and the thermometer's are not evenly spaced (n, n + 1/4, n + 1,
+...), so no modulator could dither the word with a quarter's step; two bits would change the
+interface.
+
+Model estimate (not a transistor figure; benches/dsm_jitter_estimate.py, runs of 2026-12-20):
+the model with the block parameters of tests/cases (the circuit before these changes), the
+loop's tracking gains (KP 5, KI 4) and the logic's twin, noiseless, started locked, worst
+peak-to-peak error of the 4 GHz edges against an ideal 4.000 GHz clock over 60 windows of 16
+reference cycles: with the whole unit and the landed twin (7aa5a2c) 5.08 / 7.61 / 4.20 ps,
+with the dsm step set to half the fine step and this twin (`--share 0.5`) 2.91 / 4.26 /
+2.76 ps at tt / ss / ff.  With the DCO's parameters measured anew on this circuit
+(`--measure`: blocks.find_codes, the model bench's DCO runs, 2026-12-20 10:30 to 10:42;
+lock codes band 48 / 15 / 96, fine 20 / 21 / 22; fine step 0.169 / 0.269 / 0.107 ps, dsm
+step 0.086 / 0.137 / 0.053 ps, shares 0.51 / 0.51 / 0.50; 15175 / 16124 / 14732 time points;
+the detector's and noise parameters kept from tests/cases): 2.41 / 4.23 / 2.14 ps, the
+model's lock_us 1.188 / 0.820 / 0.888 us (worst of its 24 starts with band search; at most 2)
+and jitter_rms_ps 1.60 / 2.47 / 1.34 ps (the model's noise estimate).  With the tests/cases
+parameters and `--share 0.5`: lock_us 1.004 / 1.096 / 0.824 us, jitter_rms_ps 1.58 / 2.48 /
+1.36 ps.  So the estimate of the transistor loop's det_jitter is about 4.3 ps at ss against
+the 8 ps limit (the transistor figure at ss, 7.05 ps, was 0.6 ps under the model's 7.61 with
+the whole unit).  The logic bench (`signoff sim signoff/asrota.toml logic`,
+2026-12-20 10:44, the RTL with the half-unit modulator around the model's tables of
+tests/cases, which still hold the whole unit's measured dsm step) met its rows: lock_us 1.16 us,
+the off-range and unlock flags 1, reset_unknown 0.  The transistor loop with the half unit has
+not been run here.
 
 How the sizes were found (sizing/size_dco.py, tt unless stated): `drive` and `extremes`
 (band 0 and band 127 at the three corners) set the drive and the switch sizing; the fine unit
 and every band bit were then sized from measured period steps, first against band 0
 (`calibrate`, superseded: it folded at band 63 to 64), then at every major transition
 (`majors`, binary, superseded), then `subbinary` from majors' carries at tt and `fineunit`
-(the file's values).  Design failures met on the way are in docs/failures/dco-*.md.
+(the file's values); `dsmunit` sized the dsm half unit and `pullups` the band nodes' dividers.  Design failures met on the way are in docs/failures/dco-*.md.
 
 The range can't be cut much: at ff band 127, fine 32 runs at 3.318 GHz, 8 % under the
 specification's 3.6 GHz, and at ss band 0 near 5.2 GHz (2026-12-18), so the range of about
@@ -91,15 +172,20 @@ benches/dco.py (bench `dco` of signoff/asrota.toml), run by
 the script with SIGNOFF_CORNER set.  It builds each deck from the corner's header, the leaf
 cells and the levels above given inline (benches/dco_deck.py); codes are PWL sources with
 20 ps edges through 1 kOhm (times rscale), changed inside each transient, and every switch node
-starts at the level of the first code.  A calibration run (five bands) gives each band's
+starts at the level it settles at for the first code (its divider's or pull-up's level shifted
+by the coupled ring node's).  A calibration run (five bands) gives each band's
 expected period; one band-table run for each of spice.jobs() then holds every band the
 calibration puts between 3.3 and 4.8 GHz (and one more at each end) at fine 0 and 32 for 2.35
 periods each and measures the period on all eight bus phases after a guard of 1.1 periods
-(50 steps a cycle); beside them 30 mismatch runs (seeds 1..30) at the band nearest 4.0 GHz by
-the calibration measure the eight spacings at the bus (100 steps a cycle, untrimmed, every
+(50 steps a cycle); where a band change turns band bits off, the guard and hold grow by the
+settling of those bits (their time constant times ln(nfin x 0.06 ps / 0.02 ps): 0.57 ns for
+bit 0 to 7.5 ns for bit 6 at ss, so what is left of the drift is about 0.02 ps); beside them 30
+mismatch runs (seeds 1..30) at the band nearest 4.0 GHz by the
+calibration measure the eight spacings at the bus (100 steps a cycle, untrimmed, every
 transistor with its offset); last, one run holds the lock band at fine 0, 8, 16, dsm on, 16,
-17, 16, 24 and 32 for 5.5 periods each (four measured), so that the dsm unit and one fine unit
-are each read between two holds of fine 16.  Nominal runs merge the parallel instances
+17, 16, dsm on, 16, 17, 16, 24 and 32 for 11 periods each, read over the last eight on q1..q7
+(q0's period carries div16's pattern), so that the dsm half unit and one fine unit are each
+read twice between two holds of fine 16.  Nominal runs merge the parallel instances
 (exact: same periods to 0.001 ps, 1.5x faster).  The phase multiplexer (circuits/phmux.sp)
 sits on the bus with q0 selected; div16 (circuits/div16.sp) is on q0 with its reset released
 after the ring starts.  The range figures are over the bands measured: a note says when the
@@ -107,49 +193,55 @@ gap-free range reaches the end of the table, whose edge the figure then is.
 
 ## Results
 
-DCO bench runs of 2026-12-19, 13:13 to 13:25 UTC (schematic; `python3 benches/dco.py` with
-SIGNOFF_CORNER set, the three corners side by side, one ngspice run at a time each; the
-circuit files are those now in circuits/):
+DCO bench under `signoff sim signoff/asrota.toml dco --corner NAME` (schematic, 2026-12-20,
+ASROTA_JOBS=1: one ngspice run at a time a corner, two corners side by side on a machine
+shared with other work; run folders build/signoff/dco_tt_0p70_25c (09:50 to 10:02 UTC),
+dco_ss_0p665_100c_r2 (10:06 to 10:17) and dco_ff_0p735_0c (09:57 to 10:10); the circuit files
+those now in circuits/).  The first ss run (dco_ss_0p665_100c, 09:47 to 09:56) gave the same
+figures but kband, which it still took as the centred difference across the carry into band
+16 (-46.2 MHz).
 
 | figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
 |---|---|---|---|---|
-| bands measured | 31 to 70 | 3 to 29 | 70 to 127 | |
-| f_min_ghz, gap-free range holding 4.0 GHz | 3.245 (table end) | 3.235 (table end) | 3.318 (band 127) | at most 3.6 |
-| f_max_ghz | 4.844 (table end) | 4.993 (table end) | 4.843 (table end) | at least 4.4 |
-| band_overlap_pct, worst adjacent pair | 45.1 (51 to 52) | 51.9 (27 to 28) | 39.1 (115 to 116) | at least 20 |
-| phase_error_ps, 30 seeds, untrimmed | 3.16 | 3.47 | 2.83 | at most 4 |
-| fine span, band steps | 2.11 to 2.29 | 2.08 to 2.28 | 2.00 to 2.22 | |
-| kfine_mhz (fit, codes 0 to 32 of the lock band) | -2.66 | -4.22 | -1.68 | |
-| kfine_unit_mhz (16 to 17) | -2.79 | -4.07 | -1.68 | |
-| kdsm_mhz (dsm at fine 16) | -2.74 | -3.92 | -1.65 | |
-| fine period step at the lock band, ps a unit | 0.174 | 0.276 | 0.100 | |
-| kband_mhz | -32.8 | -47.4 | -22.9 | |
-| lock band, lock fine | 48, 15 | 15, 15 | 96, 20 | |
-| cost, core-min (ngspice rusage) | 10.2 | 9.0 | 11.7 | |
+| bands measured | 31 to 70 | 4 to 30 | 70 to 127 | |
+| f_min_ghz, gap-free range holding 4.0 GHz | 3.252 (table end) | 3.211 (table end) | 3.320 (band 127) | at most 3.6 |
+| f_max_ghz | 4.868 (table end) | 4.937 (table end) | 4.851 (table end) | at least 4.4 |
+| band_overlap_pct, worst adjacent pair | 44.7 | 51.1 | 38.0 | at least 20 |
+| phase_error_ps, 30 seeds, untrimmed | 3.05 | 3.21 | 2.81 | at most 4 |
+| mismatch_seeds | 30 | 30 | 30 | at least 30 |
+| fine span, band steps | 2.12 to 2.22 | 2.13 to 2.30 | 2.03 to 2.21 | |
+| kfine_mhz (fit, codes 0 to 32 of the lock band) | -2.731 | -4.332 | -1.685 | |
+| kfine_unit_mhz (16 to 17, twice) | -2.740 | -4.359 | -1.670 | |
+| kdsm_mhz (dsm half unit at fine 16, twice) | -1.379 | -2.188 | -0.775 | |
+| dsm_unit_share (kdsm / kfine_unit) | 0.503 | 0.502 | 0.464 | |
+| dsm and fine period steps, ps | 0.086, 0.170 | 0.138, 0.274 | 0.048, 0.104 | |
+| kband_mhz (plain band steps near the lock band) | -40.15 | -61.89 | -25.96 | |
+| lock band, lock fine | 48, 20 | 16, 13 | 96, 21 | |
+| steps of one band code, band steps (carries included) | 0.46 to 1.19 | 0.50 to 1.10 | 0.77 to 1.34 | |
+| time points; core-min (ngspice's analysis clock) | 43743; 11.4 | 37963; 10.9 (the first run 9.4) | 48234; 12.6 | |
 
-The major carries step 0.5 to 0.65 band step at tt, 0.4 at ss and 0.7 to 1.0 at ff; the worst
-pairs are at ff the carries into bit 2 (about 1.3 steps) and elsewhere plain steps of bit 0.
-The dsm unit steps by one fine unit within 2 to 4 % (docs/failures/dco-dsm-step.md).  The same
-circuit gave 46.4 % at tt when the band table ran in three runs instead of one (candidate run
-of 2026-12-19): the codes before each one move a pair's overlap by about a point.  The phase
-spacing is a little wider than before at ss (3.47 against 3.21 ps) now that the dummies and
-the bench's loads draw their offsets too.
+Before these changes (the sign-off run on 0168605, 2026-12-20): f_min 3.243 / 3.233 / 3.317,
+f_max 4.844 / 4.993 / 4.843 GHz, overlap 44.3 / 48.6 / 36.8 %, phase error 3.16 / 3.47 /
+2.83 ps; kband was then the centred difference at the lock band, which at tt (48) and ff (96)
+and now at ss (16) straddles a carry into bit 4 or 5 (0.5 to 1.0 step), so it read -32.8 /
+-47.4 / -22.9 MHz against the plain LSB's -40 / -62 / -26.  The carries into bits 4 to 6
+step 0.46 to 0.68 band step at tt, 0.50 at ss and 0.77 to 1.02 at ff; the largest steps are
+carries into bit 2 at ff (1.25 to 1.34).  The band table's cost grew by 21 to 36 % (12308 to
+16762 points at tt, 8407 to 10991 at ss, 17576 to 21266 at ff) with the guards after the band
+bits that turn off; the lock-band unit run by 2.7 times (2720 to 7418 points) with its longer
+windows and repeats.  The dsm share at ff, 0.464, is under the 0.498 that the effective
+capacitance gives; the bench reads a half-unit step within about 0.005 ps (10 % at ff:
+tests/test_dco_measure.py), so part of that is the measurement.
 
-Fine step against band: the fine unit is 0.17 to 0.18 ps of period over bands 31 to 70 at tt,
-0.26 to 0.28 over 3 to 29 at ss and 0.10 to 0.11 over 70 to 127 at ff (1.45 times the previous
-unit).  At the lock point the fine step in frequency follows A / (B0 + band) across the three
-corners with A = 231 MHz and B0 = 39.7 (within 1.6 %; with B0 = 39, within 1.3 %), so the
+Fine step against band (runs of 2026-12-19 before these changes): the fine unit is 0.17 to
+0.18 ps of period over bands 31 to 70 at tt, 0.26 to 0.28 over 3 to 29 at ss and 0.10 to 0.11
+over 70 to 127 at ff (1.45 times the previous unit).  At the lock point the fine step in
+frequency follows A / (B0 + band) across the three corners with A = 231 MHz and B0 = 39.7
+(within 1.6 %; with B0 = 39, within 1.3 %; from the runs of 2026-12-20 above, kfine_unit at
+bands 48, 16 and 96: A = 225 MHz, B0 = 35.6, within 2.6 %; with B0 = 39 and A = 234 MHz, within 4 %), so the
 logic's proportional kick KP (band + B0) / 2^S keeps B0 = 39 to 40.  Inside one corner the
 step in frequency falls faster with the band (as the square of the frequency), so B0 is a fit
 at the lock points, not over a corner's band table.
 
-The same bench under `signoff sim` (a copy of signoff/asrota.toml whose dco cell list adds
-div16; 2026-12-19, 13:28 to 13:46 UTC, schematic, one corner after the other, three runs at a
-time) met all five DCO rows at every corner: f_min_ghz 3.242 / 3.232 / 3.315, f_max_ghz
-4.844 / 4.993 / 4.843, band_overlap_pct 46.4 / 50.1 / 40.6, phase_error_ps 3.16 / 3.47 / 2.83
-(tt / ss / ff); the band table in three runs instead of one moves the overlap by one to two
-points.  Its ff run took 38321 time points and 15.3 core-min of analysis with 11 ngspice runs
-on the 8 cores (5.8 min of wall time): the analysis seconds grow with the load, the time
-points do not.
-
-Plot: docs/plots/dco_tuning.png (made by benches/plot_dco.py from the three band tables).
+Plot: docs/plots/dco_tuning.png (made by benches/plot_dco.py from the three band tables of the
+runs of 2026-12-19, before these changes; not remade).
