@@ -11,8 +11,9 @@ targets; the measured ones are in the datasheet, each with the run that made it.
   `negedge clk_ref`, with `clk_ref` = `ref`): it takes the detector's decision half a reference
   cycle after the detector made it, which halves the loop latency.
 - Tuning word: proportional-integral filter on the decision, fine word in fine LSBs with 8
-  fraction bits; integer part to the thermometer `fine[31:0]`, fraction to a first-order
-  delta-sigma modulator whose carry drives one extra fine unit `dsm`.
+  fraction bits; a first-order delta-sigma modulator of the word in half units (rtl/dsm.sv)
+  gives a level L = 2 x word dithered to whole half units, split as the thermometer
+  `fine[31:0]` = L >> 1 and the dithered half unit `dsm` = L & 1.
 - Fine step: 0.17 / 0.27 / 0.10 ps of DCO period per fine unit at the lock band at tt / ss /
   ff (2.8 / 4.1 / 1.7 MHz at 4 GHz; docs/dco.md), the fine span two band steps.  The filter's
   gains are scheduled by band (kick and step times band + B0, docs/loop_gains.md) so that the
@@ -27,7 +28,7 @@ targets; the measured ones are in the datasheet, each with the run that made it.
 - `NF = 32`: fine thermometer units, one unit per node in turn: `fine[i]` loads ring node
   `p(i mod 8)`, as its unit number `i div 8` (0..3) on that node. A unit on one node moves the
   period about an eighth as much as the same unit on every node.
-- `dsm`: one more fine unit, on node `p0`.
+- `dsm`: the dithered unit, half a fine unit (circuits/dco_stage.sp), on node `p0`.
 - Vectors are listed MSB first in every port list: `band6 ... band0`, `fine31 ... fine0`,
   `fc5 ... fc0`.
 

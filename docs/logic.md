@@ -11,7 +11,7 @@ programming interface; the gains and their scheduling are in docs/loop_gains.md.
 | `sequencer` | rtl/sequencer.sv | start-up: presets or search start, divider released while the ring is parked, ring started one edge later, band search or (preset start) one divider restart with the ring running, closed loop; retry of a dead start; restart, open loop, disable |
 | `band_search` | rtl/band_search.sv | binary search of the band with the detector as frequency comparator after an aligned restart of the divider, half-band check, one closed-loop band correction, the ovf flag |
 | `pi_filter` | rtl/pi_filter.sv | proportional-integral filter on the detector's decision, gains scheduled by band, saturation, the "pinned" flag |
-| `dsm` | rtl/dsm.sv | thermometer of the fine word and first-order delta-sigma of its fraction |
+| `dsm` | rtl/dsm.sv | first-order delta-sigma of the fine word in half units: thermometer L >> 1 and the dithered half unit L & 1 |
 | `fb_count` | rtl/fb_count.sv | the feedback clock's rising edges: a 3-bit Gray counter on fb, two synchroniser flops on clk_ref, the edges of each reference cycle |
 | `lock_detect` | rtl/lock_detect.sv | lock and sticky loss of lock from the detector's transitions and the frequency check (slip count on fb's edges, a stopped ring), the one-way gear and its stages |
 | `asrota_ctrl` | rtl/asrota_ctrl.sv | the top: gear and scheduling factor, the fine word's load multiplexer |

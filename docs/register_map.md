@@ -59,11 +59,13 @@ Reset values of the whole registers (reg_rdata after reset):
 ## Fine word, gains and their sign
 
 The fine word counts **loaded** fine units, in 1/256 unit: integer part 0..32, 8 fraction
-bits, saturating at 0 and 32.0.  The integer part drives the thermometer `fine[31:0]`
-(`fine[i] = 1` for i below the integer part); `fine[i] = 1` switches unit i's capacitor on, and
-a loaded unit slows the ring, so **a larger word is a lower DCO frequency**.  The fraction
-drives a first-order delta-sigma modulator whose carry `dsm` loads one more unit, with a
-density of fraction/256.  Units loaded = ones in `fine` + `dsm`.
+bits, saturating at 0 and 32.0.  A first-order
+delta-sigma modulator (rtl/dsm.sv) quantises twice the word to whole half units L (its
+fraction word[6:0] is accumulated and the carry adds one half unit); the thermometer
+`fine[31:0]` takes L >> 1 (`fine[i] = 1` for i below it) and the dithered half unit `dsm`
+takes L & 1.  `fine[i] = 1` switches unit i's capacitor on, and a loaded unit slows the ring,
+so **a larger word is a lower DCO frequency**.  Units loaded = ones in `fine` + `dsm` / 2,
+whose mean is word / 256.
 
 The detector's `up` = 1 says the feedback edge was late (the DCO must speed up), so the filter
 **removes** loaded units on `up` = 1 and adds them on `up` = 0:
