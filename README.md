@@ -10,17 +10,17 @@ simulated with estimated wire loads; nothing analog is drawn on this kit.
 
 ```
  ref_in -[refbuf]- ref --> [bbpd: StrongARM + SR latch] -- up --> logic (SystemVerilog, clocked at the reference):
-                              ^ fb, fbb                          band search, PI filter scheduled by band, delta-sigma, lock detect,
-                              |                                  sequencer, registers
-                         [div16 TSPC]                                 | band[6:0] fine[31:0] dsm en_dco fc[5:0]
-                              ^ q0                                    v
+                              ^ fb, fbb         fb (frequency check) --> band search, PI filter scheduled by band,
+                              |                                  delta-sigma in half units, lock and loss of lock,
+                         [div16 TSPC]                            sequencer, registers
+                              ^ q0                                    | band[6:0] fine[31:0] dsm en_dco fc[5:0] fc_req
+                              |                                       v
    [dco_ring: 4 pseudo-differential stages, cross-coupled keepers, switched-capacitor
-    coarse (binary) and fine (thermometer) loads] -- p0..p7 --[phbuf x8]-- q0..q7 (phase bus)
+    coarse (sub-binary upper bits) and fine (thermometer, half-unit dsm) loads] -- p0..p7 --[phbuf x8]-- q0..q7
         q0 --[outbuf]--> clk_4g
-        q0..q7 --[phdiv: 8:1 tristate phase mux, divide-by-2/3, rotator, even divider and
-                  control synchronizer]--[outbuf]--> clk_fab
+        q0..q7 --[phdiv: 8:1 tristate phase mux, divide-by-2/3, rotator, even divider, fc loaded
+                  whole on a synchronised request]--[outbuf]--> clk_fab
 ```
-
 Blocks, ports and conventions: docs/architecture.md. Register map: docs/register_map.md.
 
 ## Results
