@@ -140,7 +140,7 @@ class Plant:
 
     def codes(self, out):
         t_f = self.k * self.T_REF + self.T_REF / 2
-        new = self.t0 + out.band * self.db + (out.fine + out.dsm) * self.df
+        new = self.t0 + out.band * self.db + (out.fine + out.dsm / 2) * self.df
         if not out.div_rstb:
             self.released, self.count = False, 0
             self.rises.clear()

@@ -835,7 +835,8 @@ endmodule
 
 # ---------------------------------------------------------------------------------------------
 # The retry of a dead start, through asrota_ctrl around a small ideal loop: a DCO of period
-# P = T0 + DB band + DF units (ps; units = ones of fine + dsm), the divide-by-16 whose phase
+# P = T0 + DB band + DF units (ps; units = ones of fine + dsm / 2: the dsm unit is half a
+# fine unit), the divide-by-16 whose phase
 # error at the detector starts at DT0 when the divider leaves reset and moves by 16 P - T_ref
 # a reference cycle (wrapped to +-T_ref/2), and a detector with up = (error > 0).  A start
 # whose ring is dead (the first `dead_left` rising edges of en_dco) gives no feedback edge:
@@ -894,7 +895,7 @@ module tb_retry;
     end
     always @(negedge clk_ref) begin              // the codes of this edge take effect
         #1;
-        p = t0 + db * band + df * (ones(fine) + dsm);
+        p = t0 + db * band + df * (ones(fine) + 0.5 * dsm);
         if (!div_rstb || !en_dco) begin dt = dt0; nfb = 0; end
         else begin
             nfb = alive ? 1 : 0;

@@ -28,7 +28,7 @@ def table(band=47, fine=17.0, kband_mhz=43.0, kfine_mhz=1.89, corner="tt_0p70_25
     typical corner (docs/dco.md: lock band 47, kband -43 MHz, kfine -1.89 MHz)."""
     dtb, dtf = kband_mhz * 1e6 * T * T, kfine_mhz * 1e6 * T * T
     return BlockParams(corner=corner, t0_s=T - band * dtb - fine * dtf,
-                       dt_band_s=[dtb * 2 ** k for k in range(7)], dt_fine_s=dtf, dt_dsm_s=dtf,
+                       dt_band_s=[dtb * 2 ** k for k in range(7)], dt_fine_s=dtf, dt_dsm_s=dtf / 2,
                        det_offset_s=0.0, det_window_s=0.3e-12, div_delay_s=160e-12,
                        ref_jitter_s=0.2e-12, dco_sigma_period_s=0.1e-12,
                        dco_flicker_corner_hz=0.0)
