@@ -7,47 +7,69 @@
 *   A' = not(A + B*n3)  (aoi21),   B' = A.
 * FA's stage-3 node is ab = not A; c23 = not ab (the C23 clock of the output divider, rising on
 * entry to state 10); FB takes ab, so its stage-3 node is B.  The 11 state leads to 01, so the
-* counter starts by itself after power-up.
+* counter starts by itself after power-up, from any state, without a reset.
 * Rotate enable (one complex gate): erot = rsync * [w1*(A + B + w0) + w0*B], computed from the
 * state of this cycle; the rotator latches it and switches at the next mux falling edge.  Over
 * one C23 cycle the states 01, 10, 00 enable nsw >= 1, nsw >= 2 and nsw = 3 in turn, so any
 * N23 consecutive cycles hold nsw switches (nsw = 3 with N23 = 2 acts as 2; those codes are
 * not valid in the register map).  It is built as erot = not(g + rsyncb) with
 *   g = (w1b + ab*bb*w0b) * (w0b + bb),
-* so the registers' stage-3 outputs w1b, w0b drive it directly.
-* Reset synchronizer: FR samples rstb on ck; its stage-3 node rsyncb (high while reset) holds
-* erot low and resets the output divider synchronously, and it releases only on a clock edge,
-* so the rotator's clock gate never sees an asynchronous edge.
+* so the code registers' static outputs w1b, w0b drive it directly.
+* Reset synchronizer: two static flip-flops FR1, FR2 on c23 (transmission-gate master-slave,
+* each latch held by a clocked feedback inverter), cleared asynchronously by rstb; FR1 takes vdd,
+* FR2 takes FR1, and rsyncb = not FR2 (static, high while reset).  So rsyncb rises at once
+* when rstb falls, with no clock (the loop's sequencer holds div_rstb low and releases it while
+* the ring is parked: the clock is static then), holds while the clock is static, and falls
+* only after the second c23 rising edge after rstb has risen, once the ring runs.  The c23
+* edges up to that one, while rsyncb is still high, clear the output divider's counter and
+* toggle synchronously (circuits/syncdiv.sp); from any state of A, B the first c23 edge comes
+* within two mux cycles (fc = 0 in reset: N23 = 2).  rsyncb holds erot low and releases on a
+* c23 edge, so the rotator's clock gate never sees an asynchronous edge; FR1 may go
+* metastable when rstb rises near a c23 edge, and has one C23 cycle (at least two mux
+* cycles) to settle before FR2 takes it.
 *
 * Ports
 *   m       in   mux node
-*   n3      in   N23 = 3 (registered fc[3])
-*   w1b w0b in   complement of registered nsw bits fc[2], fc[1]
+*   n3      in   N23 = 3 (registered fc[3], static)
+*   w1b w0b in   complement of registered nsw bits fc[2], fc[1] (static)
 *   rstb    in   active-low reset (asynchronous; synchronized here)
 *   ck      out  not m, clock of this block and of the output retiming flop
 *   c23     out  C23 clock to the output divider (A)
 *   erot    out  rotate enable to the rotator
-*   rsyncb  out  synchronized reset, active high
+*   rsyncb  out  synchronized reset, active high (asserted asynchronously, released on c23)
 *   vdd vss      supply
 *
-* Sizes (design runs in docs/phdiv.md, Sizing): TSPC and logic devices one fin slvt; ck inverter
-* 2 fins (it drives 13 one-fin clock gates); c23 inverter 2 fins (12 clock gates of the output
-* divider plus logic).
+* Sizes (design runs in docs/phdiv.md, Sizing and Switch timing): TSPC and logic devices one
+* fin slvt, but FA's stage-2 nmos pair two fins and its stage 3 with the clock device at the
+* bottom: the held high level of ab dips less at a clock edge (its precharged stage-2 node
+* falls sooner, and no node under ab is discharged before the edge; the stack node then
+* shares charge with ab at the precharge instead: docs/phdiv.md, TSPC holds); ck inverter
+* 2 fins (it drives 13 clock gates, 15 fins: FA, FB and syncdiv's retiming flop FO four each,
+* FA's and FO's stage-2 clock devices two fins, and the rotator's latch one); c23 inverter
+* 2 fins (18 gates, 20 fins: syncdiv's counter, 12 one-fin gates and its 2-fin c23b inverter,
+* this block's c23n inverter and the aoi21); the reset flip-flops one fin slvt with clocked
+* feedback (no ratio fight: docs/failures/phdiv-weak-keeper-flop.md), on their own clock pair
+* c23n = not c23, c23r = not c23n (1 fin each, 8 one-fin gates each), so that they add one
+* inverter's load to c23; rsyncb inverter 2 fins (the erot gate, the counter's three reset
+* gates, clk_fab's nor).
+* Wire loads: {cwire*cscale} on each local net; the nets that reach other leaves carry one
+* cwire for each leaf: ck 3x (this block, the rotator's latch, syncdiv's FO), c23 and rsyncb
+* 2x (syncdiv), erot 2x (the rotator).
 .subckt div23 m n3 w1b w0b rstb ck c23 erot rsyncb vdd vss
 * clock inverter: ck = not m
 Nckp ck m vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nckn ck m vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
-Cw_ck ck vss {2*cwire*cscale}
+Cw_ck ck vss {3*cwire*cscale}
 * FA: D = da, stage-3 node ab = not A
 Nfa1p fa_x1 da vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfa1c fa_n1 ck fa_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfa1n fa_n1 da vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfa2c fa_n2 ck vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nfa2a fa_n2 fa_n1 fa_x2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nfa2b fa_x2 ck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfa2a fa_n2 fa_n1 fa_x2 vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nfa2b fa_x2 ck vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nfa3p ab fa_n2 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nfa3c ab ck fa_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nfa3a fa_x3 fa_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfa3c ab fa_n2 fa_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfa3a fa_x3 ck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_fa_x1 fa_x1 vss {cwire*cscale}
 Cw_fa_n1 fa_n1 vss {cwire*cscale}
 Cw_fa_n2 fa_n2 vss {cwire*cscale}
@@ -87,7 +109,7 @@ Cw_da da vss {cwire*cscale}
 Cw_ab ab vss {cwire*cscale}
 Cw_b b vss {cwire*cscale}
 Cw_bb bb vss {cwire*cscale}
-Cw_c23 c23 vss {cwire*cscale}
+Cw_c23 c23 vss {2*cwire*cscale}
 * rotate enable: erot = not(g + rsyncb), g = (w1b + ab*bb*w0b)*(w0b + bb)
 * pull-down: [w1b || (ab-bb-w0b)] in series with [w0b || bb], in parallel with rsyncb
 Ne1 erot w1b ng1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -111,21 +133,81 @@ Cw_ng3 ng3 vss {cwire*cscale}
 Cw_pr pr vss {cwire*cscale}
 Cw_pa pa vss {cwire*cscale}
 Cw_pb pb vss {cwire*cscale}
-Cw_erot erot vss {cwire*cscale}
-* reset synchronizer: D = rstb, stage-3 node rsyncb
-Nfr1p fr_x1 rstb vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nfr1c fr_n1 ck fr_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nfr1n fr_n1 rstb vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nfr2c fr_n2 ck vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nfr2a fr_n2 fr_n1 fr_x2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nfr2b fr_x2 ck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nfr3p rsyncb fr_n2 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nfr3c rsyncb ck fr_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nfr3a fr_x3 fr_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_fr_x1 fr_x1 vss {cwire*cscale}
-Cw_fr_n1 fr_n1 vss {cwire*cscale}
-Cw_fr_n2 fr_n2 vss {cwire*cscale}
-Cw_fr_x2 fr_x2 vss {cwire*cscale}
-Cw_fr_x3 fr_x3 vss {cwire*cscale}
-Cw_rsyncb rsyncb vss {cwire*cscale}
+Cw_erot erot vss {2*cwire*cscale}
+* reset synchronizer clocks and reset polarity: c23n = not c23, c23r = not c23n, rst = not rstb
+Nc2np c23n c23 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nc2nn c23n c23 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nc2rp c23r c23n vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nc2rn c23r c23n vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nrsip rst rstb vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nrsin rst rstb vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_c23n c23n vss {2*cwire*cscale}
+Cw_c23r c23r vss {2*cwire*cscale}
+Cw_rst rst vss {cwire*cscale}
+* fr1: static flop, D = vdd, Q = rq1, clock c23r (rising), async clear
+Nfr1tmn fr1_mi c23n vdd vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr1tmp fr1_mi c23r vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr1g1a fr1_mo fr1_mi vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr1g1b fr1_mo rstb vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr1g1c fr1_mo fr1_mi fr1_x1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr1g1d fr1_x1 rstb vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr1fma fr1_x2 fr1_mo vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr1fmb fr1_mi c23n fr1_x2 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr1fmc fr1_mi c23r fr1_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr1fmd fr1_x3 fr1_mo vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr1tsn fr1_si c23r fr1_mo vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr1tsp fr1_si c23n fr1_mo vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr1g2a fr1_x4 rst vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr1g2b rq1 fr1_si fr1_x4 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr1g2c rq1 fr1_si vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr1g2d rq1 rst vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr1fsa fr1_x5 rq1 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr1fsb fr1_si c23r fr1_x5 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr1fsc fr1_si c23n fr1_x6 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr1fsd fr1_x6 rq1 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_fr1_mi fr1_mi vss {cwire*cscale}
+Cw_fr1_mo fr1_mo vss {cwire*cscale}
+Cw_fr1_si fr1_si vss {cwire*cscale}
+Cw_fr1_x1 fr1_x1 vss {cwire*cscale}
+Cw_fr1_x2 fr1_x2 vss {cwire*cscale}
+Cw_fr1_x3 fr1_x3 vss {cwire*cscale}
+Cw_fr1_x4 fr1_x4 vss {cwire*cscale}
+Cw_fr1_x5 fr1_x5 vss {cwire*cscale}
+Cw_fr1_x6 fr1_x6 vss {cwire*cscale}
+* fr2: static flop, D = rq1, Q = rq2, clock c23r (rising), async clear
+Nfr2tmn fr2_mi c23n rq1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr2tmp fr2_mi c23r rq1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr2g1a fr2_mo fr2_mi vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr2g1b fr2_mo rstb vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr2g1c fr2_mo fr2_mi fr2_x1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr2g1d fr2_x1 rstb vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr2fma fr2_x2 fr2_mo vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr2fmb fr2_mi c23n fr2_x2 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr2fmc fr2_mi c23r fr2_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr2fmd fr2_x3 fr2_mo vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr2tsn fr2_si c23r fr2_mo vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr2tsp fr2_si c23n fr2_mo vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr2g2a fr2_x4 rst vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr2g2b rq2 fr2_si fr2_x4 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr2g2c rq2 fr2_si vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr2g2d rq2 rst vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr2fsa fr2_x5 rq2 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr2fsb fr2_si c23r fr2_x5 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr2fsc fr2_si c23n fr2_x6 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfr2fsd fr2_x6 rq2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_fr2_mi fr2_mi vss {cwire*cscale}
+Cw_fr2_mo fr2_mo vss {cwire*cscale}
+Cw_fr2_si fr2_si vss {cwire*cscale}
+Cw_fr2_x1 fr2_x1 vss {cwire*cscale}
+Cw_fr2_x2 fr2_x2 vss {cwire*cscale}
+Cw_fr2_x3 fr2_x3 vss {cwire*cscale}
+Cw_fr2_x4 fr2_x4 vss {cwire*cscale}
+Cw_fr2_x5 fr2_x5 vss {cwire*cscale}
+Cw_fr2_x6 fr2_x6 vss {cwire*cscale}
+Cw_rq1 rq1 vss {cwire*cscale}
+Cw_rq2 rq2 vss {cwire*cscale}
+* rsyncb = not FR2 (static)
+Nrsbp rsyncb rq2 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nrsbn rsyncb rq2 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Cw_rsyncb rsyncb vss {2*cwire*cscale}
 .ends div23

@@ -20,7 +20,9 @@
 * so m is limited by its own sixteen enable drains (about 0.06 fF a fin, measured); one-fin
 * enables halve that load, and two-fin input devices keep the stack from being limited by its
 * rail-side device.
-* Wire loads: m and each stack node carry {cwire*cscale}.
+* Wire loads: each stack node carries {cwire*cscale}; m carries {3*cwire*cscale}, one local
+* wire for each leaf it reaches (this mux, the rotator's clock gate and latch, the
+* divide-by-2/3's clock inverter).
 .subckt phmux p0 p1 p2 p3 p4 p5 p6 p7 s0 s1 s2 s3 s4 s5 s6 s7
 + sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 m vdd vss
 * driver 0: input p0, enables s0 and sb0
@@ -79,6 +81,6 @@ Nne7 m s7 xn7 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08
 Nni7 xn7 p7 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_xp7 xp7 vss {cwire*cscale}
 Cw_xn7 xn7 vss {cwire*cscale}
-* mux node wire load
-Cw_m m vss {cwire*cscale}
+* mux node wire load: it reaches three leaves (phmux, rotator, div23)
+Cw_m m vss {3*cwire*cscale}
 .ends phmux

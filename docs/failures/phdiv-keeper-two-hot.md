@@ -15,23 +15,20 @@ design (a one-fin rvt pmos, which orders the pull-up hand-over).  When gck fell,
 go before sb0 had risen, and the keeper, still seeing sb0 low, pulled s0 back up (at 745 ps):
 a second hot bit, which the one-hot ring then kept.
 
-Fix (found, not yet in circuits/rotator.sp): each slice's keeper fed by its own fast inverter
-(s<j> to kb<j>, slvt one fin), so that it follows s<j> within one gate delay while sb<j> keeps
-its slow rise for the hand-over (16 devices more, 170 in the rotator).  Measured on that
-candidate (runs of 2026-12-19, schematic):
-- the same design run: at every corner and both codes one nmos enable high at least 94.7 % of
-  the time and never none, two only during the hand-overs (at most 5.3 %, ff at a step of 2);
-  switch margins in docs/phdiv.md;
-- the divider bench at the three corners (four chains each): period_error_pct 0.0549 / 0.0811
-  / 0.0181 %, 33 ratios, min_phase_pct 48.71 / 48.42 / 48.98 % (tt / ss / ff), all met;
-- the loop bench at the three corners, but with another start as well (a stored lock point
-  as the fine preset, docs/failures/loop-gear-exit-lock-lost.md), so those runs judge the
-  start and not the rotator alone;
-- the loop bench at tt with this project's start (run of 2026-12-19 07:21, beside the CI run):
-  locked 1, lock flag 182 ns after enable, hold error 6.89 ps p-p, jitter_pp_ps 8.07 (the
-  present rotator gives 7.76 with the same start), fabric ratio 3.00 to 24.00.
-Why not applied yet: with the candidate the deterministic jitter at tt comes out 0.07 ps over
-its 8 ps (the limit cycle's margin was 0.24 ps), and the loop bench at ss and ff has not been
-run with it and this start; applying it needs the jitter margin first (a smaller kick or a
-corner-stable fine unit, det_jitter in signoff/pending), then the loop at three corners and a
-CI run.  It stands in signoff/pending (phdiv_two_hot) until then.
+Fix (in circuits/rotator.sp): each slice's keeper is fed by its own fast inverter (s<j> to
+kb<j>, slvt one fin), so that it follows s<j> within one gate delay while sb<j> keeps its slow
+rise for the hand-over.  The ring also corrects itself now: the bit that wraps round from
+slice 0 is nor(s1..s7), so a second hot bit is dropped when it leaves slice 0 while another is
+hot (191 devices in the rotator with the detector).
+
+Measured before it went in, on a candidate with the fast keeper feed alone (runs of
+2026-12-19, schematic): the same design run one-hot at every corner and both codes; the
+divider bench at the three corners met (0.0549 / 0.0811 / 0.0181 %, 33 ratios, 48.71 / 48.42 /
+48.98 %); the loop bench at tt with the project's start locked with jitter_pp_ps 8.07 against
+7.76 with the old rotator (the limit is 8: the limit cycle's margin was 0.24 ps, det_jitter in
+signoff/pending).  The loop bench has not been run with the rotator as it is now.
+
+Measured with it in place (sizing/size_phdiv.py, 2026-12-19, schematic, phdiv alone on the
+bench-only phase source): see docs/phdiv.md, Switch timing: one nmos enable high at least
+94.5 % of the time at every corner and code, two only during the hand-overs, never none, and
+the same with mismatch at ff and ss.
