@@ -16,7 +16,7 @@ $SIGNOFF_NETLIST, instanced and loaded as in the loop:
 Nothing ideal stands between the analog blocks.  Each block has a supply source of its own,
 all at the same vdd, so that each block's supply current is its own.  The logic's outputs
 are frozen bench inputs here: band, fine, dsm (0), fc (0x05, ratio 3 in the register map),
-en_dco and div_rstb, each a source with the loop's logic-output edges behind the loop's
+fc_req (0: the divider keeps the code it took while div_rstb was low), en_dco and div_rstb, each a source with the loop's logic-output edges behind the loop's
 logic-output resistance and a wire load.  The band and fine codes are the lock codes of this
 corner, found by the short DCO runs of asrota_bench.blocks.find_codes (the code nearest
 4.0 GHz).  Start as the register map's sequence: supplies up in 1 ns from 0 (no operating
@@ -108,13 +108,17 @@ WAVES = ([f"i({src})" for _, src, _, _ in BLOCKS] + ["i(Vref)", "v(s_ref)"]
 
 def code_bits(band: int, fine: int) -> dict[str, int]:
     """Frozen logic outputs: band (binary), fine (thermometer: fine[i] = 1 for i < fine),
-    dsm 0, fc = ratio 3."""
+    dsm 0, fc = ratio 3, fc_req 0 (no load request: the divider keeps the code it took in
+    reset)."""
     if not (0 <= band < 2 ** NB and 0 <= fine <= NF):
         raise ValueError(f"codes band {band} fine {fine} are out of range")
     bits = {f"band{k}": (band >> k) & 1 for k in range(NB)}
     bits.update({f"fine{i}": int(i < fine) for i in range(NF)})
     bits["dsm"] = 0
     bits.update({f"fc{k}": (FC_RATIO3 >> k) & 1 for k in range(6)})
+    # fc frozen: its load request fc_req stays at its level after reset (0), through the same
+    # kind of source as fc; the code is the one the divider takes while div_rstb is low
+    bits["fc_req"] = 0
     return bits
 
 
@@ -167,7 +171,7 @@ def deck(header: str, band: int, fine: int, t_stop: float, t_step: float = T_STE
     L.append("Cw_clk_4g clk_4g vss {8*cwire*cscale}")
     # phase-switching divider and the fabric clock output into its stated load
     fcs = " ".join(f"fc{k}" for k in range(5, -1, -1))
-    L.append(f"Xphdiv {qs} {fcs} div_rstb fab vdd_phdiv vss phdiv")
+    L.append(f"Xphdiv {qs} {fcs} fc_req div_rstb fab vdd_phdiv vss phdiv")
     L.append("Cw_fab fab vss {cwire*cscale}")
     L.append("Xobfab fab clk_fab vdd_obfab vss outbuf")
     L.append("Cl_clk_fab clk_fab vss {10f*cscale}")

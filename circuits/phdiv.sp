@@ -6,33 +6,55 @@
 *
 * Topology (leaves, each documented in its own file):
 *   phmux   8-to-1 tristate-inverter mux: m = not p<k> for the one-hot select s/sb
-*   rotator one-hot TSPC ring on a clock gated by erot; steps the select 1 or 2 phases
-*           earlier, starting at m's falling edge, pull-down enables before pull-up enables
+*   rotator one-hot TSPC ring on a clock gated by erot, each select held by a keeper fed
+*           from its own fast inverter, with a wrap corrector that drops a second hot bit;
+*           steps the select 1 or 2 phases earlier, starting at m's falling edge, pull-down
+*           enables before pull-up enables
 *   div23   divide-by-2/3 on ck = not m (m's falling edges), rotate enable erot for nsw of
-*           every N23 cycles, reset synchronizer
-*   syncdiv half-period counter on c23 (Nsync = 2, 4, 6, 8, 50 % duty), the fc registers
-*           taken once per output period at the start of a high phase, retiming flop on ck
-*           giving clk_fab
+*           every N23 cycles, static reset synchronizer (asserted at once, released on c23)
+*   syncdiv half-period counter on c23 (Nsync = 2, 4, 6, 8, 50 % duty, static flip-flops),
+*           fc_req synchronized by two static flip-flops on the divider's own clock tq and
+*           all six fc bits loaded at once into static latches at the start of an output
+*           high phase, retiming flop on ck giving clk_fab
 * Every output edge comes from a mux falling edge (a phase rising edge) through ck and the
 * retiming flop, so periods are whole multiples of T/8 of the phase bus.
 *
 * Ports
 *   p0..p7    in   phase bus q0..q7 (p<k> T/8 later than p<k-1>)
-*   fc5..fc0  in   ratio code (MSB first); a new code is taken at the divider's own safe
-*                  state, the start of an output high phase
-*   rstb      in   active-low reset: holds the select on p0, clk_fab low, the code registers
-*                  at fc = 0; the first output high phase starts a few mux cycles after release
+*   fc5..fc0  in   ratio code (MSB first), from the reference-clocked logic; steady from one
+*                  reference cycle before a toggle of fc_req to 32 ns after it (the logic's
+*                  protocol, docs/architecture.md)
+*   fc_req    in   load request: each toggle loads all six bits of fc at once, at the
+*                  divider's own safe state (the start of an output high phase), after two
+*                  static synchronizing flip-flops on the divider's clock.  Latency from the
+*                  toggle to the load: one to two output periods (12 ns at ratio 24, 6 ns
+*                  periods) plus gate delays, against the logic's 32 ns hold; the new ratio's
+*                  first output edge follows the load by one mux cycle.  Measured in the
+*                  divider bench (docs/phdiv.md, bench figures).
+*   rstb      in   active-low reset, asynchronous: with or without a clock it holds the select
+*                  on p0, the clock gate off, clk_fab low, the request synchronizer cleared and
+*                  the code latches open (they take fc, the logic's reset code); after release
+*                  the synchronized reset lets go at the second c23 edge once the ring runs,
+*                  and the first output high phase follows within a few mux cycles
 *   clk_fab   out  fabric clock (to an outbuf)
 *   vdd vss        supply
 *
-* Wire loads: nets inside the leaves carry theirs; clk_fab, a clock output, carries 8x.
-* Device count: 399 transistors (phmux 32, rotator 154, div23 53, syncdiv 160).
-.subckt phdiv p0 p1 p2 p3 p4 p5 p6 p7 fc5 fc4 fc3 fc2 fc1 fc0 rstb clk_fab vdd vss
+* Wire loads: a net carries one {cwire*cscale} for each leaf it reaches, put in the leaf that
+* drives it: m 3x (phmux, rotator, div23), ck 3x (div23, rotator, syncdiv), s<k> and sb<k>
+* 2x (rotator, phmux), erot 2x (div23, rotator), c23 and rsyncb 2x (div23, syncdiv), n3,
+* w1b, w0b 2x (syncdiv, div23), st1 and st1b 2x (syncdiv, rotator); rstb, an input that
+* reaches rotator, div23 and syncdiv, carries 3x here; clk_fab, a clock output, carries 8x.
+* Device count: 556 transistors (phmux 32, rotator 191, div23 92, syncdiv 241); 399 before
+* the rotator's keeper feeds and wrap corrector, the static reset synchronizer and the
+* one-word code load.
+.subckt phdiv p0 p1 p2 p3 p4 p5 p6 p7 fc5 fc4 fc3 fc2 fc1 fc0 fc_req rstb clk_fab vdd vss
 Xmux p0 p1 p2 p3 p4 p5 p6 p7 s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 m
 + vdd vss phmux
 Xrot m ck erot st1 st1b rstb s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7
 + vdd vss rotator
 Xd23 m n3 w1b w0b rstb ck c23 erot rsyncb vdd vss div23
-Xsd c23 ck fc5 fc4 fc3 fc2 fc1 fc0 rstb rsyncb n3 w1b w0b st1 st1b clk_fab vdd vss syncdiv
+Xsd c23 ck fc5 fc4 fc3 fc2 fc1 fc0 fc_req rstb rsyncb n3 w1b w0b st1 st1b clk_fab vdd vss
++ syncdiv
+Cw_rstb rstb vss {3*cwire*cscale}
 Cw_clk_fab clk_fab vss {8*cwire*cscale}
 .ends phdiv

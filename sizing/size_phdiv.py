@@ -13,11 +13,39 @@ and the new phase's next rising edge (T - nstep*T/8 later).  The order the rotat
   new pull-up on < old pull-up off (b = sb<k> rise - sb<j> fall: no gap in the pull-up),
   old pull-up off and new pull-down on before the new phase rises (c, d),
 and it prints the smallest of each over all switches, with the output periods, and the share
-of the time (from 0.5 ns on) with exactly one nmos enable s<k> high and with two: the rotator
+of the time (from T_SKIP on) with exactly one nmos enable s<k> high and with two: the rotator
 must stay one-hot apart from the hand-overs (docs/failures/phdiv-keeper-two-hot.md).
 
-Run: python3 sizing/size_phdiv.py [corner ...]   (default: the three corners, two at a time)
-Run folders: build/benches/size_phdiv_<corner>_<fc>; nothing there is kept.
+It also checks the two TSPC nodes left that hold a high level on a dynamic stage-3 node
+through clock edges (the stage-2 node precharged and discharged under it, and its stack node
+sharing charge with it): FA's ab in the divide-by-2/3 and the retiming flop FO's ob in
+syncdiv (the counter's flip-flops are static).  It prints the lowest level each reaches
+inside its high phases (40 ps after each rise to 40 ps before the next fall, from T_SKIP on)
+as a share of vdd (hold_ab, hold_ob; a dip below one half would be a false edge on c23 or
+clk_fab), and the c23 rising edges in that time against the ck edges divided by N23
+(c23_edges, c23_expected; the two windows differ by up to one edge).  fc_req is tied to 0
+through 1 kohm: the code is the one the latches take while rstb is low.
+
+A start-order run (--start) releases the reset while the phases are parked (q0..q3 high,
+q4..q7 low, as the ring parks with en low) and starts them 1 ns later, as the loop's sequencer
+does (rtl/sequencer.sv): it prints clk_out's highest level before the phases start, whether
+the select stays one-hot on p0 while parked, and the output periods (fc 0x05: ratio 3 from
+the first period, the code the latches take in reset).
+
+A code-load run (--load) changes fc from the reset code to LOAD_SEQ's codes, each with a
+toggle of fc_req T_LEAD (4 ns) later, as the logic does: it prints, for each load, when the
+load gate ld rises and when the last loaded output (n3, w1b, w0b, st1, st1b) settles, from the
+mux node's falling edge before it and to the next one (the rotate enable and the
+divide-by-2/3's next state must see the new code by then), the latency from each toggle to
+the new ratio's first output edge, and the output periods.
+
+Run: python3 sizing/size_phdiv.py [--seeds N] [--fc 05,0E,3E] [corner ...] (default: the
+three corners, fc 0x05 and 0x0E, nominal); python3 sizing/size_phdiv.py --start [corner ...];
+python3 sizing/size_phdiv.py --load [corner ...].
+--seeds N runs seeds 1..N with mismatch: delvtrand drawn with sigma sigvt on every transistor
+(benches/asrota_bench/spice.py with_mismatch; the header's seed), unmerged.
+Three ngspice runs at a time, niced.
+Run folders: build/benches/size_phdiv_<corner>_<fc>[_s<seed>]; nothing there is kept.
 """
 from __future__ import annotations
 
@@ -34,11 +62,16 @@ from asrota_bench import measure, spice  # noqa: E402
 
 T = 250e-12
 CORNERS = ["ss_0p665_100c", "tt_0p70_25c", "ff_0p735_0c"]
-CASES = {0x05: 2, 0x0E: 1}          # fc: nstep
-T_STOP = 6e-9
-# Switches before T_SKIP are left out: the start, where the reset is released at 0.32 ns
-# and the code registers take fc at the first output edge after it.
-T_SKIP = 1e-9
+# fc: nstep.  0x05 (ratio 3) steps 2 every mux cycle; 0x0E (5.25) steps 1 every cycle; 0x3E
+# (21: Nsync 8, N23 3, nsw 3, step 1) also holds FA's ab high through a ck edge in every C23
+# cycle and FO's ob through the ck edges of each low half period (12 mux cycles).
+CASES = {0x05: 2, 0x0E: 1, 0x3E: 1}
+DEFAULT_CASES = (0x05, 0x0E)
+T_STOP = 7e-9
+# Switches before T_SKIP are left out: the start, where the reset is released at 0.32 ns, the
+# synchronized reset at the second c23 edge after it (about 1 ns) and the first output
+# periods after it.
+T_SKIP = 2.6e-9
 
 
 def dev(name, d, g, s, b, model, nf):
@@ -47,35 +80,72 @@ def dev(name, d, g, s, b, model, nf):
             f"pdej={p:.4g} psej={p:.4g}")
 
 
-def deck(header: str, fc: int) -> tuple[str, list[str]]:
+T_PARK = 2.0e-9     # start-order run: phases held parked until here, reset released at 1 ns
+# Code-load run (--load): fc from the reset code 0x05 to each code at its time, fc_req
+# toggling T_LEAD later (the logic's protocol): 3 -> 4.5 -> 3 -> 5.25, each load into a code
+# that switches on the mux cycle after the load (step 2, 2, 1).
+# fc changes only once the load before has surely happened and its latches have closed
+# (at most two old periods, a mux cycle and half a new period after the toggle).
+LOAD_SEQ = [(2e-9, 0x0F), (10e-9, 0x05), (17.5e-9, 0x0E)]
+T_LEAD = 4e-9
+T_STOP_LOAD = 26e-9
+
+
+def _pwl(points):
+    out = [f"0 {{{points[0][1]}*vdd}}"]
+    last = points[0][1]
+    for tt, v in points[1:]:
+        if v != last:
+            out.append(f"{tt:.6g} {{{last}*vdd}} {tt + 20e-12:.6g} {{{v}*vdd}}")
+            last = v
+    return "PWL(" + " ".join(out) + ")"
+
+
+def deck(header: str, fc: int, mismatch: bool = False, start: bool = False,
+         load: bool = False) -> tuple[str, list[str]]:
     cells = "\n".join((ROOT / "circuits" / f"{c}.sp").read_text()
                       for c in ("phmux", "rotator", "div23", "syncdiv", "outbuf"))
+    if mismatch:
+        cells = spice.with_mismatch(cells)
     L = ["* phdiv hand-over timing (made by sizing/size_phdiv.py; bench-only phase source)",
          header, cells, f".include {ROOT / 'circuits' / 'phdiv.sp'}",
          "Vdd vdd 0 {vdd}", "Vss vss 0 0"]
     for k in range(8):
-        td = 100e-12 + k * T / 8
-        L.append(f"Vp{k} pr{k} 0 PULSE({{vdd}} 0 {td:.5g} 18.75p 18.75p {T / 2 - 18.75e-12:.5g} "
-                 f"{T:.5g})")
+        td = (T_PARK if start else 100e-12) + k * T / 8
+        if start and k < 4:     # parked high (q0..q3, as the ring parks), same waveform after
+            L.append(f"Vp{k} pr{k} 0 PULSE(0 {{vdd}} {td + T / 2:.5g} 18.75p 18.75p "
+                     f"{T / 2 - 18.75e-12:.5g} {T:.5g})")
+        else:
+            L.append(f"Vp{k} pr{k} 0 PULSE({{vdd}} 0 {td:.5g} 18.75p 18.75p "
+                     f"{T / 2 - 18.75e-12:.5g} {T:.5g})")
         L.append(f"Rp{k} pr{k} pi{k} {{200*rscale}}")
         L.append(f"Cpi{k} pi{k} 0 {{cwire*cscale}}")
         L.append(dev(f"Npbp{k}", f"q{k}", f"pi{k}", "vdd", "vdd", "pmos_slvt", 2))
         L.append(dev(f"Npbn{k}", f"q{k}", f"pi{k}", "vss", "vss", "nmos_slvt", 2))
         L.append(f"Cq{k} q{k} 0 {{4*cwire*cscale}}")
+    seq = [(0.0, fc)] + (LOAD_SEQ if load else [])
     for b in range(6):
-        L.append(f"Vfc{b} sfc{b} 0 {{{(fc >> b) & 1}*vdd}}")
+        L.append(f"Vfc{b} sfc{b} 0 {_pwl([(tt, (c >> b) & 1) for tt, c in seq])}")
         L.append(f"Rfc{b} sfc{b} fc{b} {{1k*rscale}}")
         L.append(f"Cfc{b} fc{b} 0 {{cwire*cscale}}")
-    L.append("Vrst srst 0 PWL(0 0 0.3n 0 0.32n {vdd})\nRrst srst rstb {1k*rscale}\n"
+    req = [(0.0, 0)] + [(tt + T_LEAD, (k + 1) % 2) for k, (tt, _) in enumerate(seq[1:])]
+    L.append(f"Vfc_req sfc_req 0 {_pwl(req)}\nRfc_req sfc_req fc_req {{1k*rscale}}\n"
+             "Cfc_req fc_req 0 {cwire*cscale}")
+    rel = "0.98n 0 1n" if start else "0.3n 0 0.32n"
+    L.append(f"Vrst srst 0 PWL(0 0 {rel} {{vdd}})\nRrst srst rstb {{1k*rscale}}\n"
              "Crst rstb 0 {cwire*cscale}")
     qs = " ".join(f"q{k}" for k in range(8))
-    L.append(f"Xdiv {qs} fc5 fc4 fc3 fc2 fc1 fc0 rstb clk_fab vdd vss phdiv")
+    L.append(f"Xdiv {qs} fc5 fc4 fc3 fc2 fc1 fc0 fc_req rstb clk_fab vdd vss phdiv")
     L.append("Xob clk_fab clk_out vdd vss outbuf\nCload clk_out 0 {10f*cscale}")
     L.append(".option method=trap")
-    L.append(f".tran 1p {T_STOP:.4g} 0 2p uic")
-    nodes = ([f"q{k}" for k in range(8)] + ["xdiv.m", "xdiv.xrot.gck", "clk_out"]
-             + [f"xdiv.s{k}" for k in range(8)] + [f"xdiv.sb{k}" for k in range(8)])
-    L.append(".control\nrun\nset wr_singlescale\nwrdata wave.txt "
+    t_stop = T_STOP_LOAD if load else T_STOP + (T_PARK if start else 0)
+    L.append(f".tran 1p {t_stop:.4g} 0 2p uic")
+    nodes = ([f"q{k}" for k in range(8)] + ["xdiv.m", "xdiv.xrot.gck", "clk_out", "xdiv.ck",
+                                            "xdiv.xd23.ab", "xdiv.c23", "xdiv.xsd.ob"]
+             + [f"xdiv.s{k}" for k in range(8)] + [f"xdiv.sb{k}" for k in range(8)]
+             + (["xdiv.xsd.ld", "xdiv.xsd.tq", "xdiv.n3", "xdiv.w1b", "xdiv.w0b", "xdiv.st1",
+                 "xdiv.st1b"] if load else []))
+    L.append(".control\nrun\nrusage all\nset wr_singlescale\nwrdata wave.txt "
              + " ".join(f"v({n})" for n in nodes) + "\n.endc\n.end")
     return "\n".join(L), nodes
 
@@ -85,7 +155,23 @@ def first_after(edges, t):
     return float(e[0]) if e.size else np.nan
 
 
-def analyse(w, vdd, nstep):
+def hold_low(t, node, vdd, guard=40e-12):
+    """Lowest level of a node inside its high phases (guard after each rise at vdd/2 to guard
+    before the next fall, from T_SKIP on), as a share of vdd; 1.0 when it has no high phase
+    long enough."""
+    rises = measure.edges(t, node, vdd / 2, True)
+    falls = measure.edges(t, node, vdd / 2, False)
+    lows = []
+    for a in rises[rises > T_SKIP]:
+        nxt = falls[falls > a]
+        b = float(nxt[0]) if nxt.size else float(t[-1])
+        sel = (t > a + guard) & (t < b - guard)
+        if np.any(sel):
+            lows.append(float(np.min(node[sel])))
+    return (min(lows) / vdd) if lows else 1.0
+
+
+def analyse(w, vdd, nstep, n23):
     t = w["time"]
     h = vdd / 2
     rise = {k: measure.edges(t, w[f"q{k}"], h, True) for k in range(8)}
@@ -118,36 +204,145 @@ def analyse(w, vdd, nstep):
     d = min(r["p_new_rise"] - r["s_new_on"] for r in rows)
     late = max(r["sb_old_off"] for r in rows)
     per = np.diff(measure.edges(t, w["clk_out"], h, True))[2:] / T
-    sel = t > 0.5e-9
+    sel = t > T_SKIP
     n_on = sum((w[f"xdiv.s{k}"][sel] > h).astype(int) for k in range(8))[:-1]
     dt = np.diff(t[sel])
     one, two = (float(np.sum(dt[n_on == n]) / np.sum(dt)) for n in (1, 2))
-    return len(rows), a, b, c, d, late, per, one, two
+    zero = float(np.sum(dt[n_on == 0]) / np.sum(dt))
+    hab = hold_low(t, w["xdiv.xd23.ab"], vdd)
+    htq = hold_low(t, w["xdiv.xsd.ob"], vdd)
+    win = t > T_SKIP
+    n_ck = measure.edges(t[win], w["xdiv.ck"][win], vdd / 2, True).size
+    n_c23 = measure.edges(t[win], w["xdiv.c23"][win], vdd / 2, True).size
+    return len(rows), a, b, c, d, late, per, one, two, zero, hab, htq, n_c23, n_ck / n23
 
 
-def run(corner, fc, text, nodes):
-    folder = spice.run_folder(f"size_phdiv_{corner}_{fc:02x}")
-    spice.run(text, folder, needs=["wave.txt"], minutes=30)
+def run(corner, fc, seed, text, nodes):
+    folder = spice.run_folder(f"size_phdiv_{corner}_{fc:02x}" + (f"_s{seed}" if seed else ""))
+    spice.run(text, folder, needs=["wave.txt"], nice=spice.SIDE_NICE)
     return spice.read_wrdata(folder / "wave.txt", nodes)
 
 
+def start_check(w, vdd):
+    """Start-order run: the reset is released while the phases are parked and they start at
+    T_PARK.  Returns the highest clk_out level before the first phase edge plus 0.3 ns (a
+    pulse there is a runt out of reset), the share of the parked time with exactly one select
+    high, whether that one is s0, and the output periods after the start, in T."""
+    t = w["time"]
+    h = vdd / 2
+    pre = t < T_PARK + 0.3e-9
+    park = (t > 0.1e-9) & (t < T_PARK)
+    n_on = sum((w[f"xdiv.s{k}"][park] > h).astype(int) for k in range(8))
+    s0 = bool(np.all(w["xdiv.s0"][park] > h))
+    per = np.diff(measure.edges(t, w["clk_out"], h, True)) / T
+    return float(np.max(w["clk_out"][pre]) / vdd), float(np.mean(n_on == 1)), s0, per
+
+
+def load_check(w, vdd):
+    """Code-load run: for each load (ld rising after reset), the time from the mux node's
+    falling edge before it to ld's rise and to the last of the loaded outputs (n3, w1b, w0b,
+    st1, st1b) that changes, and the margin from that to the next mux falling edge (the
+    rotate enable and the divide-by-2/3's next state must see the new code by then); the
+    latency from each toggle to the first rising edge of the new ratio; the output periods."""
+    t = w["time"]
+    h = vdd / 2
+    mf = measure.edges(t, w["xdiv.m"], h, False)
+    lds = measure.edges(t, w["xdiv.xsd.ld"], h, True)
+    lds = lds[lds > 0.5e-9]
+    rows = []
+    for x in lds:
+        m0 = float(mf[mf < x][-1])
+        ch = []
+        for n in ("xdiv.n3", "xdiv.w1b", "xdiv.w0b", "xdiv.st1", "xdiv.st1b"):
+            e = np.concatenate([measure.edges(t, w[n], h, True), measure.edges(t, w[n], h, False)])
+            e = e[(e > x - 50e-12) & (e < x + 300e-12)]
+            if e.size:
+                ch.append(float(e.max()))
+        last = max(ch) if ch else np.nan
+        m1 = first_after(mf, last) if ch else np.nan
+        rows.append((x, x - m0, last - m0, m1 - last))
+    rises = measure.edges(t, w["clk_out"], h, True)
+    per = np.diff(rises) / T
+    lat = []
+    for tt, code in LOAD_SEQ:
+        tr = tt + T_LEAD
+        after = [i for i in range(len(per)) if rises[i] > tr and abs(per[i] - ratio_of(code)) < 0.01]
+        lat.append(rises[after[0]] - tr if after else np.nan)
+    return rows, lat, rises, per
+
+
+def ratio_of(code):
+    nsync = 2 * ((code >> 4) + 1)
+    n23 = 2 + ((code >> 3) & 1)
+    nsw = (code >> 1) & 3
+    nstep = (code & 1) + 1
+    return nsync * (n23 - min(nsw, n23) * nstep / 8)
+
+
 def main() -> int:
-    corners = sys.argv[1:] or CORNERS
-    tasks = [(c, fc) for c in corners for fc in CASES]
+    args = sys.argv[1:]
+    if args[:1] == ["--load"]:
+        corners = args[1:] or CORNERS
+        decks = []
+        for c in corners:
+            os.environ["SIGNOFF_CORNER"] = c
+            decks.append(deck(spice.header_text(), 0x05, load=True))
+        results = spice.run_many([lambda c=c, d=d: run(c, 0x05, "load", *d)
+                                  for c, d in zip(corners, decks)], workers=3)
+        for c, w in zip(corners, results):
+            vdd = next(x["vdd"] for x in __import__("tomllib").loads(spice.LIMITS.read_text())
+                       ["corner"] if x["name"] == c)
+            rows, lat, rises, per = load_check(w, vdd)
+            for x, a, b, m in rows:
+                print(f"{c} load at {x * 1e9:.3f} ns: ld {a * 1e12:.0f} ps and the last code "
+                      f"output {b * 1e12:.0f} ps after the mux falling edge, {m * 1e12:.0f} ps "
+                      f"before the next")
+            print(f"{c} latency toggle to the new ratio's first edge (ns): "
+                  f"{[round(x * 1e9, 3) for x in lat]}")
+            print(f"{c} periods/T: {np.round(per, 4).tolist()}")
+        return 0
+    if args[:1] == ["--start"]:
+        corners = args[1:] or CORNERS
+        decks = []
+        for c in corners:
+            os.environ["SIGNOFF_CORNER"] = c
+            decks.append(deck(spice.header_text(), 0x05, start=True))
+        results = spice.run_many([lambda c=c, d=d: run(c, 0x05, "start", *d)
+                                  for c, d in zip(corners, decks)], workers=3)
+        print("corner clk_out_max_before_start/vdd one_hot_parked s0_parked periods/T")
+        for c, w in zip(corners, results):
+            vdd = next(x["vdd"] for x in __import__("tomllib").loads(spice.LIMITS.read_text())
+                       ["corner"] if x["name"] == c)
+            hi, one, s0, per = start_check(w, vdd)
+            print(f"{c} {hi:.3f} {one:.3f} {s0} {np.round(per, 3).tolist()}")
+        return 0
+    seeds = [0]
+    if args[:1] == ["--seeds"]:
+        seeds = list(range(1, int(args[1]) + 1))
+        args = args[2:]
+    cases = DEFAULT_CASES
+    if args[:1] == ["--fc"]:
+        cases = tuple(int(x, 16) for x in args[1].split(","))
+        args = args[2:]
+    corners = args or CORNERS
+    tasks = [(c, fc, s) for c in corners for fc in cases for s in seeds]
     decks = []
-    for c, fc in tasks:                       # headers built one corner at a time
+    for c, fc, s in tasks:                    # headers built one corner at a time
         os.environ["SIGNOFF_CORNER"] = c
-        decks.append(deck(spice.header_text(), fc))
-    results = spice.run_many([lambda c=c, fc=fc, d=d: run(c, fc, *d)
-                              for (c, fc), d in zip(tasks, decks)], workers=2)
-    print("corner fc nstep switches order_a_ps gap_b_ps margin_c_ps margin_d_ps "
-          "last_event_ps one_hot two_hot periods/T")
-    for (c, fc), w in zip(tasks, results):
+        decks.append(deck(spice.header_text(seed=s or None), fc, mismatch=bool(s)))
+    results = spice.run_many([lambda c=c, fc=fc, s=s, d=d: run(c, fc, s, *d)
+                              for (c, fc, s), d in zip(tasks, decks)], workers=3)
+    print("corner fc seed switches order_a_ps gap_b_ps margin_c_ps margin_d_ps last_event_ps "
+          "one_hot two_hot none hold_ab hold_ob c23_edges c23_expected periods/T")
+    for (c, fc, s), w in zip(tasks, results):
         vdd = next(x["vdd"] for x in __import__("tomllib").loads(spice.LIMITS.read_text())
                    ["corner"] if x["name"] == c)
-        n, a, b, cc, d, late, per, one, two = analyse(w, vdd, CASES[fc])
-        print(f"{c} 0x{fc:02X} {CASES[fc]} {n} {a * 1e12:.1f} {b * 1e12:.1f} {cc * 1e12:.1f} "
-              f"{d * 1e12:.1f} {late * 1e12:.1f} {one:.3f} {two:.3f} {np.round(per, 3).tolist()}")
+        n23 = 3 if fc & 0x08 else 2
+        n, a, b, cc, d, late, per, one, two, zero, hab, htq, n_c23, exp = analyse(
+            w, vdd, CASES[fc], n23)
+        print(f"{c} 0x{fc:02X} {s} {n} {a * 1e12:.1f} {b * 1e12:.1f} {cc * 1e12:.1f} "
+              f"{d * 1e12:.1f} {late * 1e12:.1f} {one:.3f} {two:.3f} {zero:.3f} {hab:.3f} "
+              f"{htq:.3f} {n_c23} {exp:.1f} {np.round(per, 3).tolist()}")
     return 0
 
 

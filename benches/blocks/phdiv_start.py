@@ -7,7 +7,9 @@ Deck: dco_core at a frozen code near 4 GHz (the loop runs' band and fine at the 
 as in the loop and the divider bench (asrota_bench.blocks.q0_side_loads: the real div16 and the
 clk_4g outbuf into 5 fF); phdiv with
 fc[5:0] static (default 0x05, ratio 3) from sources through 1 kohm * rscale; clk_fab through an
-outbuf into 10 fF; en_dco and the divider's rstb from 2 kohm * rscale sources with 15 ps
+outbuf into 10 fF; fc_req, the load request, tied to 0 (its level after reset) through the
+same kind of source as fc (fc is frozen: the divider keeps the code it takes while rstb is
+low); en_dco and the divider's rstb from 2 kohm * rscale sources with 15 ps
 edges, as the loop's logic drives them.  Nominal devices, parallel instances merged
 (spice.merge_parallel).  Time step at most 5 ps, trap.
 
@@ -21,8 +23,8 @@ and 35.0 ns); --fc-fixed drives fc at its level from t = 0 through 2 kohm, as th
 dac_bridge does; --step sets the time step limit (the loop bench uses 5 ps since 2026-12-20, 2.5 ps before).
 
 Prints: the clk_fab periods (in DCO periods, T_dco measured on q0 in the same run) after
-T_RST3 and the levels of the divider's state nodes at chosen times (the code registers'
-stage-3 nodes, tq, rsyncb, the counter, the rotator's selects).
+T_RST3 and the levels of the divider's state nodes at chosen times (the code latches'
+outputs and load gate, tq, rsyncb, the counter, the rotator's selects).
 Run: SIGNOFF_CORNER=tt_0p70_25c python3 benches/blocks/phdiv_start.py --out NAME [--dc]
      [--fc-fixed] [--shift 8.5e-9] [--fc 0x05] [--step 5e-12]   (about 4 CPU minutes a run)
 Measure: periods_after (tests/test_phdiv_start.py).
@@ -55,7 +57,7 @@ T_AFTER = 10e-9    # simulated after T_RST3
 T_MAX = 5e-12
 
 PROBES = ["xdiv.rsyncb", "xdiv.xsd.tq", "xdiv.c23", "xdiv.erot", "xdiv.n3", "xdiv.w1b",
-          "xdiv.w0b", "xdiv.st1", "xdiv.xsd.j1b", "xdiv.xsd.j0b", "xdiv.xsd.tc",
+          "xdiv.w0b", "xdiv.st1", "xdiv.xsd.j1s", "xdiv.xsd.j0s", "xdiv.xsd.tc", "xdiv.xsd.ld",
           "xdiv.xsd.c0", "xdiv.xsd.c1", "xdiv.xrot.gck", "xdiv.xrot.lb"] + \
          [f"xdiv.s{k}" for k in range(8)]
 
@@ -94,12 +96,17 @@ def deck(band, fine, fc, dc, order, t_stop, fc_fixed=False, t_max=T_MAX):
                  f"Vfc{b} s_fc{b} 0 PWL(0 0 1n {{{v}*vdd}})")
         L.append(f"Rfc{b} s_fc{b} fc{b} {{{(R_LOGIC if fc_fixed else R_SRC):g}*rscale}}")
         L.append(f"Cw_fc{b} fc{b} 0 {{cwire*cscale}}")
+    # fc_req, the load request, tied to its level after reset (0) through the same kind of
+    # source as fc: fc is frozen, and the divider keeps the code it takes while rstb is low
+    L.append("Vfc_req s_fc_req 0 0")
+    L.append(f"Rfc_req s_fc_req fc_req {{{(R_LOGIC if fc_fixed else R_SRC):g}*rscale}}")
+    L.append("Cw_fc_req fc_req 0 {cwire*cscale}")
     band_s = " ".join(f"band{k}" for k in range(NB - 1, -1, -1))
     fine_s = " ".join(f"fine{i}" for i in range(NF - 1, -1, -1))
     qs = " ".join(f"q{k}" for k in range(8))
     L.append(f"Xcore en {band_s}\n+ {fine_s}\n+ dsm {qs} vdd vss dco_core")
     L += blocks.q0_side_loads("rstb")
-    L.append(f"Xdiv {qs} fc5 fc4 fc3 fc2 fc1 fc0 rstb fab vdd vss phdiv")
+    L.append(f"Xdiv {qs} fc5 fc4 fc3 fc2 fc1 fc0 fc_req rstb fab vdd vss phdiv")
     L += blocks.fab_output("fab", "clk_fab")
     L.append(".option method=trap")
     L.append(blocks.switch_node_ic(band, fine, 0))

@@ -52,16 +52,24 @@ targets; the measured ones are in the datasheet, each with the run that made it.
 - Ports: `en band6 .. band0 fine31 .. fine0 dsm q0 q1 q2 q3 q4 q5 q6 q7 vdd vss`.
 
 ## Phase-switching divider (phdiv)
-- Ports: `p0 p1 p2 p3 p4 p5 p6 p7 fc5 fc4 fc3 fc2 fc1 fc0 rstb clk_fab vdd vss` (its `p` inputs are
-  the phase bus `q`).
+- Ports: `p0 p1 p2 p3 p4 p5 p6 p7 fc5 fc4 fc3 fc2 fc1 fc0 fc_req rstb clk_fab vdd vss` (its `p` inputs
+  are the phase bus `q`).
 - `fc` fields: `fc[5:4]` = Nsync/2 - 1 (Nsync 2, 4, 6, 8); `fc[3]` = N23 - 2; `fc[2:1]` = nsw
   (0..3, at most N23); `fc[0]` = nstep - 1.
 - T_fab = T_dco * Nsync * (N23 - nsw * nstep / 8) (the cited dissertation, Section 5.1.2,
   Eq. 5.1). 33 distinct ratios from 3 to 24; the register map lists one `fc` for each.
   Ratio 3 is `fc = 0x05`, ratio 24 is `fc = 0x38`.
-- Each phase switch moves the multiplexer to the phase `nstep` eighths earlier, inside the
-  window where the old and new phases are both low, which shortens one multiplexer period
-  by `nstep/8` T. A new `fc` is taken only at the divider's own safe state.
+- Each phase switch moves the multiplexer to the phase `nstep` eighths earlier, which shortens
+  one multiplexer period by `nstep/8` T.  The switch starts at the old phase's rising edge and
+  is over before the new phase's next rising edge: the pull-down enables hand over while both
+  phases are high and the pull-up enables while the mux node is high, not inside the window
+  where both phases are low (docs/phdiv.md, How it works; a switch launched in that window was
+  too slow at the slow corner, docs/failures/phdiv-switch-window.md).
+- `fc` crosses from the reference clock as one word: the logic sets `fc`, toggles `fc_req` one
+  reference cycle later and holds both for 8 reference cycles (32 ns); the divider synchronises
+  `fc_req` through two static flip-flops on its own clock and loads all six bits of `fc` at
+  once into static latches at its own safe state, the start of an output high phase (latency
+  and figures: docs/phdiv.md).
 
 ## Logic and co-simulation
 - `asrota_ctrl` ports: `clk_ref rst_n up en_dco div_rstb band[6:0] fine[31:0] dsm fc[5:0]
