@@ -4,56 +4,80 @@
 (asrota_bench.blocks.q0_side_loads and fab_output): q0 also drives the real div16 (its reset
 shared with phdiv's, as the logic's div_rstb drives both) and the clk_4g outbuf into its 5 fF;
 phdiv's output carries its wire and the clk_fab outbuf into its stated 10 fF with the 8x
-clock-output wire.  (Until 2026-12-19 evening a three-transistor stand-in took div16's place
-and the clk_fab wires were missing.)
+clock-output wire.
 
-The ratio code fc[5:0] comes from bench sources (PWL with real edges behind a source
-resistance).  Four chains of ratio changes (spice.run_many, one ngspice thread each) walk all
-33 ratios of the register map.  Chain 0 starts 3 -> 24 -> 3; every chain starts at ratio 3,
-climbs through its share of the others and ends by leaving its highest ratio for ratio 3, so
-every ratio is entered and left at least once and 3 -> 24 and 24 -> 3 are both in (chains()).
-The changes are placed on predicted output edges (schedule(), from a pre-run of the chains'
-own deck up to their first change): each ratio costs four of its own periods, the four
-measured ones, since the next code is applied during the fourth and taken at the edge that
-ends it (divider_measure.BEFORE_CHANGE = 3; until 2026-12-20 the code was held to the end of
-the fourth period and each ratio cost five periods, 508 ns a corner against 407 ns now).
-Why four and not fewer: the specification's figure is the mean over four output periods, and
-four is also the count at which the mean's first and last edges come from the same ring
-phase at every ratio (each output period moves the selected phase by Nsync * nsw * nstep
-eighths, an even number, so four periods move it by a multiple of eight): the mean then holds
-no phase-spacing error of the ring.  Over two periods the ratios whose move is 2 mod 4
-eighths (3.75, 5.25, 5.75, 11.25, 15.75, 17.25) end on the complementary phase; in the tt run
-of 2026-12-19 23:40 (five periods a ratio) the two-period means differed from the four-period
-ones by up to 0.007 points of % (0.0312 against 0.0279 % worst), small against the 0.5 %
-limit but not the specification's figure (a design run with two periods a ratio at tt,
-2026-12-20 02:35, read 0.0885 % with about half the iterations: docs/phdiv.md).  Measured cost (schematic, `signoff sim
-signoff/asrota.toml divider --corner CORNER`, 2026-12-20, one corner at a time, ngspice
-rusage of all the bench's runs): tt_0p70_25c 01:44, 96156 time points, 411310 iterations,
-56.6 CPU min; ss_0p665_100c 02:01, 95608, 385512, 54.9; ff_0p735_0c 02:17, 100078, 475839,
-54.5; chains of 101.8 ns, about 20430 points and 730 to 780 s each.  At tt the five-period
-bench took 116360 points, 498156 iterations and 59.9 CPU min (2026-12-19 23:40): 17 % fewer
-iterations, but only 5.5 % less CPU, as an iteration's matrix load took 8.0 instead of
-6.8 ms on the more loaded machine.  Cost and the schedules tried: docs/phdiv.md, bench cost.  Nominal devices:
-parallel one-fin instances are merged into one instance each (exact for BSIM-CMG,
-benches/asrota_bench/spice.py merge_parallel), as in the loop bench.
+Ratio changes as the logic makes them (the specification's interface: fc as one synchronised
+load): bench sources with real edges (T_EDGE) behind a source resistance (R_SRC) drive fc[5:0]
+and fc_req; for every change fc takes the new code and fc_req toggles T_LEAD = 4 ns later (one
+reference cycle).  fc then stays steady until the divider's code latches have surely closed
+after the load (they are open for the high phase that starts at the load: half a new period
+after the new ratio's first output edge, by the schedule's bound on that edge) and M_FC more;
+that is shorter than the logic's 32 ns hold, which the divider does not need (its load is
+measured in time: latency below).  Four chains of changes (spice.run_many, one ngspice thread each) walk all
+33 ratios of the register map; every chain starts with the reset code (ratio 3, fc 0x05, the
+RATIO register's reset value, taken while rstb is low) and ends by leaving its last ratio for
+ratio 3; chain 0 holds 3 -> 24 -> 3, so every ratio is entered and left, and 3 -> 24 and
+24 -> 3 are both in (chains()).
 
-Figures (benches/divider_measure.py):
+Two kinds of change:
+  predicted  (chains 1 to 3, and chain 0): fc_req toggles in the middle of the window from
+             which the divider takes the code at a chosen output edge.  The divider's edges
+             are predicted from a pre-run of the chains' own deck (the reset code held), and
+             its request path takes a toggle at the first tq rising edge after it (tq: the
+             divider's output before retiming, DELTA ahead of clk_out's rising edge) and loads
+             at the tq rising edge one output period later; the window is one output period
+             wide, so a prediction off by up to a quarter of it still gives the chosen edge.
+             The next code is taken at the edge that ends the ratio's fourth period, or later
+             where fc's 4 ns lead and the latches' open half period need more time (ratios
+             up to 8).
+  fixed      (chain FIXED_CHAIN, the fast ratios, at least eight changes): fc_req toggles at
+             instants the bench does not take from the divider's edges: on the grid of the
+             old ratio's nominal output period (ratio * 250 ps) counted from reset release,
+             plus the fixed offset FIXED_OFFSETS[i] = i/8 of that period for the chain's i-th
+             change (i mod 8), at the first such instant that the bounds allow.  Such a toggle
+             may come at any phase of the divider's own clocks, near its synchronizer's
+             sampling edge included; the schedule holds each code for the latest take the
+             request path allows (two output periods and DELTA_MAX after the toggle) plus four
+             periods.  The toggles' measured phases (the toggle's time after the last rising
+             edge of clk_out, as a share of the old period) are printed.
+Every change counts in every figure.
+
+Figures (benches/divider_measure.py; the edge from which a code is in force is found in the
+waveform, never taken from the schedule):
   period_error_pct  worst over all 33 ratios of |mean clk_fab period over four output periods -
                     ratio * T_dco| / (ratio * T_dco), in %, with T_dco measured on q0 in the
-                    same run; the four periods run from the edge that takes the ratio's code
-                    to the edge that takes the next code
+                    same run; for each ratio the worse of its first four periods (from the edge
+                    that starts its first period) and its last four (to the edge that starts
+                    the next code's)
   ratios            distinct ratios measured
   min_phase_pct     shortest high or low phase of clk_fab across a ratio change, as a share of
                     the shorter of the two periods either side of it, worst over all changes
+  two_hot_cycles    output cycles in which more than one select (s0..s7, the mux's nmos
+                    enables, above vdd/2) is on, sampled once a cycle at a fixed instant away
+                    from the switch: T_GUARD (20 ps) before the last falling edge of the mux
+                    node m before each clk_out rising edge (the end of a mux cycle: a switch
+                    starts at m's falling edge and is over before the next one), every cycle
+                    from T_SAMPLE on; the hand-over's own overlap of a few ps is never sampled
+  torn_changes      changes after which some output period (from the toggle to the next one)
+                    is neither the old ratio nor the new one within divider_measure.TOL, or the
+                    old ratio comes back after the new one; a change the divider never takes,
+                    or whose ratios can't be told apart, fails the measure
+  (printed notes: the latency from each toggle to the new ratio's first clk_out edge, worst
+  overall and worst out of ratio 24, against the logic's 32 ns hold; cycles with no select on;
+  the fixed toggles' phases; each chain's cost)
 
 Time step: at most 5 ps (50 steps a 4 GHz DCO cycle), trap integration.
 DCO codes: the band and fine code nearest 4.0 GHz at this corner, found by the bench's own
 short runs (asrota_bench.blocks.find_codes, the model bench's code search; a code it can't
 find fails the bench); the DCO period is measured in the same run as the ratios.
+Cost: every run's time points, iterations and the CPU time of its process (the children's
+rusage, resource.getrusage(RUSAGE_CHILDREN)), printed as notes; measured figures in
+docs/phdiv.md, bench cost.
 """
 from __future__ import annotations
 
 import os
+import resource
 import sys
 import time
 from pathlib import Path
@@ -69,12 +93,30 @@ import divider_measure as dm  # noqa: E402
 import ratio_table  # noqa: E402
 
 NB, NF = 7, 32
-T_EDGE = 20e-12          # fc and control edges, 0 to 100 % (about 16 ps 10-90 %)
+T_EDGE = 20e-12          # fc, fc_req and control edges, 0 to 100 % (about 16 ps 10-90 %)
 R_SRC = 1e3              # source resistance of code and control inputs (ohm, times rscale)
 T_EN = 50e-12            # DCO enable
 T_RST = 1.5e-9           # phdiv reset release
-T_RST_LATENCY = 1.5e-9   # allowance for the first clk_fab rising edge after release (0.57 ns seen)
+T_RST_LATENCY = 2.0e-9   # allowance for the first clk_fab rising edge after release (1.44 ns seen at tt)
+E0_NOMINAL = 1.45e-9     # first clk_out rising edge after release (tt pre-run), chains() only
 T_MAX = 5e-12            # time step limit: 50 steps a 250 ps DCO cycle
+T_NOM = 250e-12          # nominal DCO period: the fixed toggles' grid and the chains' balance
+T_LEAD = 4e-9            # fc changes this long before fc_req toggles (one reference cycle)
+M_FC = 0.15e-9           # fc changes at least this long after the old code's first edge
+# tq's rising edge (where the request path samples and loads) comes this long before the
+# clk_out rising edge it makes: one mux cycle (a DCO period, less a step's eighth) and the
+# retiming flop, the nor and the outbuf.  DELTA places the predicted toggles; DELTA_MIN and
+# DELTA_MAX bound the fixed ones.  Measured in the design runs of docs/phdiv.md (code load).
+DELTA, DELTA_MIN, DELTA_MAX = 0.20e-9, 0.05e-9, 0.45e-9
+T_GUARD = 20e-12         # select sample: this long before the mux node's falling edge
+T_SAMPLE = T_RST + 1.0e-9  # selects sampled from here on (the reset's release is over)
+T_SETTLE = T_RST + T_RST_LATENCY  # reset code's periods checked from here on
+FIXED_CHAIN = 3
+FIXED_OFFSETS = tuple(i / 8 for i in range(8))   # of the old ratio's nominal period
+N_CHAINS = 4
+RESET_FC = 0x05          # the RATIO register's reset code: ratio 3
+
+
 def codes() -> dict:
     """The band and fine code nearest 4.0 GHz at this corner, by the bench's own runs."""
     from asrota_bench import blocks
@@ -83,105 +125,113 @@ def codes() -> dict:
             "source": f"found at this corner, {found.freq / 1e9:.4f} GHz"}
 
 
-N_CHAINS = 4
+def ratio_rows():
+    return [(float(r), fc) for r, fc, *_ in ratio_table.table()]
 
 
 def chains(n: int = N_CHAINS) -> list[list[tuple[float, int]]]:
-    """n chains (n >= 2) of (ratio, fc).  Chain 0 is 3 -> 24 -> 3 and then a share of the
-    other 31 ratios in ascending order; chains 1 to n-1 are 3 and a share in ascending order;
-    each chain ends by leaving its highest ratio for ratio 3 (its last code).  Every chain
-    starts with the same code, so that one pre-run predicts the first edges of all (pre_run,
-    schedule()).  A predicted ratio costs four of its periods whatever the order; ascending
-    puts the small ratios, whose hand-over windows are the narrowest (ratio * T_dco - t_wait),
-    early, where the prediction has had the least time to drift.  The shares are dealt from the
-    highest ratio down, each to the chain whose schedule (at a nominal 250 ps DCO period) is
-    then the shortest, so the chains end at about the same simulated time."""
-    rows = [(float(r), fc) for r, fc, *_ in ratio_table.table()]
-    by = dict(rows)
+    """n chains (n >= 2) of (ratio, fc), each starting with the reset code (ratio 3) and
+    ending with ratio 3.  Chain 0 is 3 -> 24 -> 3 and then a share of the others ascending;
+    chain FIXED_CHAIN takes the fast ratios (up to 7, the ones whose hold fc's 4 ns lead sets
+    anyway, so that toggles at fixed instants cost little more); the others are dealt from the
+    highest down, each to the chain whose schedule (at a nominal 250 ps DCO period) is then
+    the shortest; every chain's share is in ascending order."""
+    by = dict(ratio_rows())
     lo, hi = min(by), max(by)
-    mid = sorted((r for r in by if r not in (lo, hi)), reverse=True)
-    heads = [[lo, hi, lo]] + [[lo] for _ in range(n - 1)]
-    parts = [[] for _ in range(n)]
+    fast = sorted(r for r in by if lo < r <= 7.0)
+    rest = sorted((r for r in by if r not in (lo, hi) and r not in fast), reverse=True)
+    heads = {0: [lo, hi, lo]}
+    parts = {i: ([] if i != FIXED_CHAIN else list(fast)) for i in range(n)}
+
+    def chain(i, part):
+        head = heads.get(i, [lo])
+        return [(r, by[r]) for r in head + sorted(part) + [lo]]
 
     def length(i, part):
-        c = heads[i] + sorted(part) + [lo]
-        return schedule([(r, by[r]) for r in c], 250e-12)[-1][4]
+        return schedule(chain(i, part), T_NOM, T_RST + E0_NOMINAL, fixed=(i == FIXED_CHAIN))[1]
 
-    for r in mid:
-        i = min(range(n), key=lambda i: (length(i, parts[i] + [r]), i))
+    for r in rest:
+        i = min(parts, key=lambda i: (length(i, parts[i] + [r]), i))
         parts[i].append(r)
-    return [[(r, by[r]) for r in heads[i] + sorted(parts[i]) + [lo]] for i in range(n)]
+    return [chain(i, parts[i]) for i in range(n)]
 
 
-E0_NOMINAL = T_RST + 0.57e-9   # first clk_fab rising edge after release (tt), for chains() only
+def schedule(chain, t_dco, e0, fixed=False):
+    """([(ratio, fc, t_req, measured)], t_stop) for one chain: the first code is the reset
+    code (t_req None), in force from reset release, whose first output edge is e0 (predicted
+    chains: the pre-run's; its edges e0 + k ratio t_dco); every next code gets fc at
+    t_req - T_LEAD and its toggle at t_req.
 
+    Predicted: the request path takes a toggle at the first tq rising edge after it and loads
+    one output period later, and tq rises DELTA before clk_out; so a toggle in the window from
+    e_(j-2) - DELTA to e_(j-1) - DELTA (e: the old ratio's predicted clk_out edges) is taken
+    at e_j.  The toggle goes in the middle of that window, half an output period from either
+    end.  e_j is the first edge that ends at least four of the old ratio's periods and leaves
+    fc's change (T_LEAD before the toggle) M_FC after the old code's latches closed (half an
+    old period after its own first edge).
 
-def schedule(chain, t_dco, e0=E0_NOMINAL):
-    """[(t_change, ratio, fc, t_wait, t_end, t_start)]: the code changes at t_change (the
-    first at reset release; the first code is applied from time 0) and is measured from the
-    first rising edge at or after t_change + t_wait; t_end is the next change; t_start is the
-    edge the schedule expects the measure to start from.
+    Fixed: the toggle at the first instant T_RST + k P + FIXED_OFFSETS[i mod 8] P (P the old
+    ratio's nominal period, ratio * T_NOM, k whole) that is at least four old periods after
+    the old code's latest possible first edge less the request path's shortest latency
+    (P + DELTA_MIN) and leaves fc's change M_FC after the latches' latest close (half an old
+    period after that latest edge); the new code's
+    latest first edge is then two old periods and DELTA_MAX after the toggle.
 
-    The output edges are predicted: e0 is the first clk_out rising edge after reset release
-    and t_dco the DCO period, both from the pre-run (pre_run: the same deck with the first
-    code held, so its waveform is the chains' own up to their first change), and each period
-    of a ratio is the ratio times t_dco.  The divider takes a code at its next output rising
-    edge but one mux cycle, so every rising edge from t_change + t_wait on (t_wait = two DCO
-    periods plus 0.1 ns) starts a period of the new ratio.  A ratio measured from edge S (edges
-    e_k = S + k ratio t_dco, B = divider_measure.BEFORE_CHANGE = 3) hands over to the next code
-    at the middle of the window from e_B to e_(B+1) - t_wait: after three of the four
-    measured periods have ended, and at least t_wait before e_(B+1) = e_4, the edge that ends
-    the fourth, takes the next code and starts its measure.  So the four periods measured are
-    the four the code makes, and each ratio costs four of its own periods, in any order.  The
-    window is ratio t_dco - t_wait wide (150 ps at ratio 3), so a prediction may be off by half
-    of it, at least 75 ps, at every change; off by more, the measure fails (a change before
-    the third period has ended, or too few edges), it never measures a wrong period.  The
-    first ratio is measured from the first edge after e0 whose half period before lies after
-    t_change + t_wait (no edge falls near that limit); the last code is held for one of its
-    periods (the change's phase needs one full new period), with 1 % and 0.2 ns added.  (The
-    first cut allowed only the old period and ran out of time at 3 to 23:
-    docs/failures/divider-bench-schedule.md; until 2026-12-20 the code was held to the end of
-    the fourth period, five periods a ratio, and the last code for two periods; before that
-    every ratio was held for the wait, the longer of the two periods and four new periods,
-    unpredicted.)"""
-    wait = 2 * t_dco + 0.1e-9
-    out = []
-    r0 = chain[0][0]
-    m = 0
-    while e0 + (m - 0.5) * r0 * t_dco < T_RST + wait:
-        m += 1
-    start = e0 + m * r0 * t_dco
-    t, t_wait = T_RST, start - 0.5 * r0 * t_dco - T_RST
-    for k, (ratio, fc) in enumerate(chain):
-        p = ratio * t_dco
-        if k == len(chain) - 1:
-            t_end = start + p * 1.01 + 0.2e-9
+    The last code is held for one of its periods after its (latest) first edge, with 1 % and
+    0.3 ns added.  Every code but the first and the last is measured."""
+    tp = t_dco * 1.01
+    out = [(chain[0][0], chain[0][1], None, False)]
+    # predicted first edge, and its latest bound (the fixed toggles take nothing from the
+    # prediction: their first bound is T_RST_LATENCY after reset release)
+    e_take, late = e0, (T_RST + T_RST_LATENCY if fixed else e0)
+    i_fixed = 0
+    for k in range(1, len(chain)):
+        ratio, fc = chain[k]
+        old = chain[k - 1][0]
+        if not fixed:
+            p = old * t_dco
+            j = 4
+            while True:
+                e_j = e_take + j * p
+                t_req = e_j - 1.5 * p - DELTA
+                if (t_req - T_LEAD >= e_take + 0.5 * p + M_FC
+                        and t_req - T_LEAD >= T_RST + M_FC):
+                    break
+                j += 1
+            e_take = late = e_j
         else:
-            # the next code between edge BEFORE_CHANGE and a wait before the edge after it
-            e_b, e_take = start + dm.BEFORE_CHANGE * p, start + (dm.BEFORE_CHANGE + 1) * p
-            t_end = 0.5 * (e_b + e_take - wait)
-        out.append((t, ratio, fc, t_wait, t_end, start))
-        if k < len(chain) - 1:
-            start = start + (dm.BEFORE_CHANGE + 1) * p
-        t, t_wait = t_end, wait
-    return out
+            pn = old * T_NOM
+            po = old * tp
+            t_min = max(late + 4 * po - (po + DELTA_MIN), late + 0.5 * po + M_FC + T_LEAD,
+                        T_RST + M_FC + T_LEAD)
+            off = FIXED_OFFSETS[i_fixed % len(FIXED_OFFSETS)] * pn
+            i_fixed += 1
+            kk = int(np.ceil((t_min - off - T_RST) / pn))
+            t_req = T_RST + kk * pn + off
+            late = t_req + 2 * po + DELTA_MAX
+        out.append((ratio, fc, t_req, 0 < k < len(chain) - 1))
+    t_stop = late + chain[-1][0] * tp + 0.3e-9
+    return out, t_stop
 
 
-def _pwl_bit(sched, bit):
-    pts = []
-    last = None
-    for t, _, fc, *_ in sched:
-        v = (fc >> bit) & 1
-        if last is None:
-            pts.append(f"0 {{{v}*vdd}}")
-        elif v != last:
-            t0 = max(t - T_EDGE, 0)
-            pts.append(f"{t0:.6g} {{{last}*vdd}} {t0 + T_EDGE:.6g} {{{v}*vdd}}")
-        last = v
-    return " ".join(pts)
+def _pwl(points):
+    """points [(t, level 0/1)], the first at 0: a step signal with real edges of T_EDGE
+    centred on each t."""
+    out = [f"0 {{{points[0][1]}*vdd}}"]
+    last = points[0][1]
+    for t, v in points[1:]:
+        if v != last:
+            t0 = max(t - T_EDGE / 2, 0)
+            out.append(f"{t0:.6g} {{{last}*vdd}} {t0 + T_EDGE:.6g} {{{v}*vdd}}")
+            last = v
+    return "PWL(" + " ".join(out) + ")"
+
+
+NODES = ["q0", "clk_out", "xdiv.m"] + [f"xdiv.s{k}" for k in range(8)]
 
 
 def deck(sched, t_stop, dco):
+    from asrota_bench import blocks
     L = ["* Asrota divider bench: dco_core and phdiv at frozen codes (made by benches/divider.py)",
          # nominal run: parallel instances merged (exact, benches/asrota_bench/spice.py merge_parallel)
          spice.header_text(), spice.merge_parallel(spice.leaf_netlist_text()),
@@ -189,7 +239,6 @@ def deck(sched, t_stop, dco):
     L.append("Vdd vdd 0 {vdd}")
     L.append("Vss vss 0 0")
     L.append(f"* frozen DCO codes: band {dco['band']}, fine {dco['fine']} ({dco['source']}), dsm 0")
-    from asrota_bench import blocks
     L += blocks.code_sources(dco["band"], dco["fine"], 0, R_SRC)
     L.append(f"Ven s_en 0 PWL(0 0 {T_EN:.6g} 0 {T_EN + T_EDGE:.6g} {{vdd}})")
     L.append(f"Ren s_en en {{{R_SRC:g}*rscale}}")
@@ -202,44 +251,50 @@ def deck(sched, t_stop, dco):
     # (blocks.switch_node_ic): from 0 V the band units' nodes charge through their 1 MOhm
     # pull-ups over tens of ns and the DCO period drifts through the first ratios
     switch_ic = blocks.switch_node_ic(dco["band"], dco["fine"], 0)
-    L.append("* ratio code: PWL sources with real edges through a source resistance")
+    L.append("* ratio code and load request: PWL sources with real edges through a source "
+             "resistance; fc changes T_LEAD before each toggle of fc_req")
+    fcs = [(0.0, sched[0][1])] + [(t - T_LEAD, fc) for _, fc, t, _ in sched[1:]]
     for b in range(6):
-        L.append(f"Vfc{b} s_fc{b} 0 PWL({_pwl_bit(sched, b)})")
+        L.append(f"Vfc{b} s_fc{b} 0 {_pwl([(t, (fc >> b) & 1) for t, fc in fcs])}")
         L.append(f"Rfc{b} s_fc{b} fc{b} {{{R_SRC:g}*rscale}}")
         L.append(f"Cw_fc{b} fc{b} 0 {{cwire*cscale}}")
+    req = [(0.0, 0)] + [(t, (k + 1) % 2) for k, (_, _, t, _) in enumerate(sched[1:])]
+    L.append(f"Vfc_req s_fc_req 0 {_pwl(req)}")
+    L.append(f"Rfc_req s_fc_req fc_req {{{R_SRC:g}*rscale}}")
+    L.append("Cw_fc_req fc_req 0 {cwire*cscale}")
     L.append(f"Vrst s_rstb 0 PWL(0 0 {T_RST - T_EDGE:.6g} 0 {T_RST:.6g} {{vdd}})")
     L.append(f"Rrst s_rstb rstb {{{R_SRC:g}*rscale}}")
     L.append("Cw_rstb rstb 0 {cwire*cscale}")
     L += blocks.q0_side_loads("rstb")
-    L.append(f"Xdiv {qs} fc5 fc4 fc3 fc2 fc1 fc0 rstb clk_fab vdd vss phdiv")
+    L.append(f"Xdiv {qs} fc5 fc4 fc3 fc2 fc1 fc0 fc_req rstb clk_fab vdd vss phdiv")
     L += blocks.fab_output("clk_fab", "clk_out")
     L.append(".option method=trap")
-    # only the two waveforms the measure reads are kept (the solution is the same; without it
-    # every node is kept, about 400 MB a chain)
-    L.append(".save v(q0) v(clk_out)")
+    # only the waveforms the measure reads are kept (the solution is the same)
+    L.append(".save " + " ".join(f"v({n})" for n in NODES))
     # No operating point: the ring's DC solution is not unique; start from its parked state.
     L.append(switch_ic)
     L.append(".ic " + " ".join(f"v(xcore.p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8)))
     L.append(".ic " + " ".join(f"v(q{k})={'{vdd}' if k < 4 else '0'}" for k in range(8)))
     L.append(f".tran {T_MAX:.3g} {t_stop:.6g} 0 {T_MAX:.3g} uic")
-    # rusage: the run's time points, iterations and CPU seconds in the log (spice.run_cost)
-    L.append(".control\nrun\nset wr_singlescale\nwrdata wave.txt v(q0) v(clk_out)\nrusage all\n"
-             ".endc\n.end")
+    # rusage: the run's time points and iterations in the log (spice.run_cost)
+    L.append(".control\nrun\nset wr_singlescale\nwrdata wave.txt "
+             + " ".join(f"v({n})" for n in NODES) + "\nrusage all\n.endc\n.end")
     return "\n".join(L)
 
 
 def pre_run(dco, vdd, first):
-    """DCO period and clk_out rising edges from a short run of the chains' deck with their
-    first code (ratio, fc) held (for the schedule; the figures use the DCO period measured in
-    each chain's own run).  Up to the chains' first change this is their own waveform.  Fails
-    unless the edges after reset release come at the ratio times the DCO period."""
+    """DCO period and the first clk_out rising edge after reset release from a short run of
+    the chains' deck with their reset code held (for the schedule only; the figures use the
+    DCO period measured in each chain's own run).  Up to the chains' first toggle this is
+    their own waveform.  Fails unless the edges after reset release come at the ratio times
+    the DCO period."""
     ratio, fc = first
-    t_stop = T_RST + T_RST_LATENCY + 4 * ratio * 260e-12
-    sched = [(T_RST, ratio, fc, 0.0, t_stop)]
+    t_stop = T_RST + T_RST_LATENCY + 3 * ratio * 260e-12
+    sched = [(ratio, fc, None, False)]
     folder = spice.run_folder("divider_pre")
     spice.run(deck(sched, t_stop, dco), folder, name="deck", needs=["wave.txt"],
               nice=spice.SIDE_NICE)
-    w = spice.read_wrdata(folder / "wave.txt", ["q0", "clk_out"])
+    w = spice.read_wrdata(folder / "wave.txt", NODES)
     sel = w["time"] > 1e-9
     t_dco = 1.0 / measure.frequency(w["time"][sel], w["q0"][sel], vdd, skip=2)
     rises = measure.edges(w["time"], w["clk_out"], vdd / 2, True)
@@ -255,18 +310,47 @@ def pre_run(dco, vdd, first):
 
 
 def run_chain(idx, chain, dco, t_dco, e0):
-    sched = schedule(chain, t_dco, e0)
-    t_stop = sched[-1][4]
+    sched, t_stop = schedule(chain, t_dco, e0, fixed=(idx == FIXED_CHAIN))
     folder = spice.run_folder(f"divider_chain{idx}")
     t0 = time.time()
     log = spice.run(deck(sched, t_stop, dco), folder, name="deck", needs=["wave.txt"],
                     nice=spice.SIDE_NICE)
-    w = spice.read_wrdata(folder / "wave.txt", ["q0", "clk_out"])
-    return sched, w, time.time() - t0, spice.run_cost(log.read_text(errors="replace"))
+    w = spice.read_wrdata(folder / "wave.txt", NODES)
+    return sched, t_stop, w, time.time() - t0, spice.run_cost(log.read_text(errors="replace"))
+
+
+def analyse(idx, sched, w, vdd):
+    """One chain's figures (divider_measure.chain_figures and select_counts) and notes."""
+    t, q0, clk = w["time"], w["q0"], w["clk_out"]
+    sel = t > T_RST
+    t_dco = 1.0 / measure.frequency(t[sel], q0[sel], vdd, skip=4)
+    rises = measure.edges(t, clk, vdd / 2, True)
+    falls = measure.edges(t, clk, vdd / 2, False)
+    rises = rises[rises > T_RST]
+    falls = falls[falls > rises[0]] if rises.size else falls
+    ratios = [r for r, _ in ratio_rows()]
+    codes = [(r, t_req, meas) for r, _, t_req, meas in sched]
+    fig = dm.chain_figures(rises, falls, codes, t_dco, ratios, T_SETTLE)
+    keep = t >= T_SAMPLE - 0.5e-9
+    counts = dm.select_counts(t[keep], [w[f"xdiv.s{k}"][keep] for k in range(8)],
+                              w["xdiv.m"][keep], rises[rises > T_SAMPLE], vdd, T_GUARD)
+    fig["two_hot"] = int(np.sum(counts > 1))
+    fig["no_select"] = int(np.sum(counts == 0))
+    fig["cycles"] = int(counts.size)
+    fig["t_dco"] = t_dco
+    phases = []
+    if idx == FIXED_CHAIN:
+        for _, _, t_req, _ in sched[1:]:
+            before = rises[rises <= t_req]
+            if before.size >= 2:
+                phases.append((t_req - before[-1]) / (before[-1] - before[-2]))
+    fig["phases"] = phases
+    return fig
 
 
 def main() -> int:
     vdd = float(spice.corner()["vdd"])
+    ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         dco = codes()
     except (spice.SimError, measure.MeasureError) as error:
@@ -275,8 +359,8 @@ def main() -> int:
     spice.note(f"DCO codes band {dco['band']} fine {dco['fine']} ({dco['source']}); "
                f"time step at most {T_MAX * 1e12:.0f} ps")
     cs = chains()
-    if len({c[0] for c in cs}) != 1:
-        spice.fail("the chains do not start with the same code: one pre-run can't predict them")
+    if len({c[0] for c in cs}) != 1 or cs[0][0] != (3.0, RESET_FC):
+        spice.fail("the chains do not all start with the reset code: one pre-run can't predict them")
         return 1
     try:
         t_pre, e0 = pre_run(dco, vdd, cs[0][0])
@@ -286,48 +370,60 @@ def main() -> int:
     spice.note(f"pre-run (ratio {cs[0][0][0]:g} held): DCO period {t_pre * 1e12:.3f} ps, first "
                f"clk_out rising edge {e0 * 1e9:.4f} ns")
     if os.environ.get("DIVIDER_QUICK"):   # design runs only: a short chain of each
-        cs = [c[:2] + c[-1:] for c in cs]
+        cs = [c[:3] + (c[-1:] if c[2][0] != c[-1][0] else []) for c in cs]
         spice.note("short chains (DIVIDER_QUICK): not the full 33 ratios")
     try:
-        results = spice.run_many([lambda i=i, c=c: run_chain(i, c, dco, t_pre, e0) for i, c in enumerate(cs)],
-                                 workers=len(cs))   # one ngspice thread a chain
+        results = spice.run_many([lambda i=i, c=c: run_chain(i, c, dco, t_pre, e0)
+                                  for i, c in enumerate(cs)], workers=len(cs))
     except spice.SimError as error:
         spice.fail(str(error))
         return 1
-    errors, changes_ok, shares = [], True, []
+    names = ("period_error_pct", "ratios", "min_phase_pct", "two_hot_cycles", "torn_changes")
+    errors, shares, torn, two_hot, none, cycles, lat, phases = [], [], 0, 0, 0, 0, [], []
     try:
-        for sched, w, secs, cost in results:
-            t, q0, clk = w["time"], w["q0"], w["clk_out"]
-            sel = t > T_RST
-            t_dco = 1.0 / measure.frequency(t[sel], q0[sel], vdd, skip=4)
-            rises = measure.edges(t, clk, vdd / 2, True)
-            falls = measure.edges(t, clk, vdd / 2, False)
-            segs = [(r, tc, wait, tend) for tc, r, _, wait, tend, _ in sched[:-1]]
-            errors += dm.period_errors(rises, segs, t_dco)
-            chg = [(tc, wait) for tc, _, _, wait, _, _ in sched[1:]]
-            # how far the measured starts came from the predicted ones (the schedule allows
-            # half of old ratio * T_dco - t_wait at each change, 75 ps after ratio 3)
-            dev = max(abs(rises[dm.ratio_start(rises, tc, wait)] - ts)
-                      for tc, _, _, wait, _, ts in sched)
-            spice.note(f"chain of {len(sched)} codes: starts within {dev * 1e12:.1f} ps of "
-                       "the predicted edges")
-            shares.append(dm.worst_change_phase(rises, falls, chg))
-            spice.note(f"chain of {len(sched)} codes: T_dco {t_dco * 1e12:.2f} ps, "
-                       f"{sched[-1][4] * 1e9:.1f} ns simulated, {secs:.0f} s wall"
+        for idx, (sched, t_stop, w, secs, cost) in enumerate(results):
+            fig = analyse(idx, sched, w, vdd)
+            errors += fig["errors"]
+            shares += fig["shares"]
+            torn += fig["torn"]
+            two_hot += fig["two_hot"]
+            none += fig["no_select"]
+            cycles += fig["cycles"]
+            lat += fig["latency"]
+            phases += fig["phases"]
+            spice.note(f"chain {idx} ({'fixed' if idx == FIXED_CHAIN else 'predicted'} "
+                       f"toggles): {len(sched)} codes, T_dco {fig['t_dco'] * 1e12:.2f} ps, "
+                       f"{t_stop * 1e9:.1f} ns simulated, {secs:.0f} s wall"
                        + (f", {cost['points']:.0f} time points, {cost['iterations']:.0f} "
-                          f"iterations, {cost['cpu_s']:.0f} s CPU" if cost else ""))
+                          f"iterations" if cost else ""))
         worst, at = dm.worst_period_error(errors)
+        if len(phases) < 8 and not os.environ.get("DIVIDER_QUICK"):
+            raise measure.MeasureError(f"{len(phases)} toggles at fixed instants; at least 8")
     except measure.MeasureError as error:
         spice.note(f"measurement could not be made: {error}")
-        spice.emit("period_error_pct", None)
-        spice.emit("ratios", None)
-        spice.emit("min_phase_pct", None)
+        for name in names:
+            spice.emit(name, None)
         return 1
     spice.emit("period_error_pct", worst)
     spice.emit("ratios", len({round(r, 4) for r, _, _ in errors}))
     spice.emit("min_phase_pct", min(shares))
-    spice.note(f"worst period error at ratio {at:g}")
+    spice.emit("two_hot_cycles", two_hot)
+    spice.emit("torn_changes", torn)
+    spice.note(f"worst period error at ratio {at:g}; {len(shares)} changes, "
+               f"{len(phases)} of them at fixed instants; {cycles} output cycles sampled, "
+               f"{none} with no select on")
+    spice.note("fixed toggles' phases in the old period: "
+               + " ".join(f"{p:.3f}" for p in sorted(phases)))
+    worst_lat = max(lat, key=lambda x: x[2])
+    from24 = [x for x in lat if x[0] == 24.0]
+    spice.note(f"latency toggle to the new ratio's first clk_out edge: worst {worst_lat[2] * 1e9:.3f} ns "
+               f"({worst_lat[0]:g} -> {worst_lat[1]:g}); out of ratio 24: "
+               + ", ".join(f"{x[2] * 1e9:.3f} ns (to {x[1]:g})" for x in from24)
+               + "; the logic holds fc for 32 ns")
+    ru1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (ru1.ru_utime - ru0.ru_utime) + (ru1.ru_stime - ru0.ru_stime)
     spice.cost_note()
+    spice.note(f"CPU of the bench's ngspice runs (children's rusage): {cpu / 60:.1f} min")
     return 0
 
 

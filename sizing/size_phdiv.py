@@ -44,7 +44,7 @@ three corners, fc 0x05 and 0x0E, nominal); python3 sizing/size_phdiv.py --start 
 python3 sizing/size_phdiv.py --load [corner ...].
 --seeds N runs seeds 1..N with mismatch: delvtrand drawn with sigma sigvt on every transistor
 (benches/asrota_bench/spice.py with_mismatch; the header's seed), unmerged.
-Three ngspice runs at a time, niced.
+Three ngspice runs at a time (ASROTA_JOBS sets another count), niced.
 Run folders: build/benches/size_phdiv_<corner>_<fc>[_s<seed>]; nothing there is kept.
 """
 from __future__ import annotations
@@ -62,6 +62,7 @@ from asrota_bench import measure, spice  # noqa: E402
 
 T = 250e-12
 CORNERS = ["ss_0p665_100c", "tt_0p70_25c", "ff_0p735_0c"]
+JOBS = int(os.environ.get("ASROTA_JOBS", "3"))   # ngspice runs at a time
 # fc: nstep.  0x05 (ratio 3) steps 2 every mux cycle; 0x0E (5.25) steps 1 every cycle; 0x3E
 # (21: Nsync 8, N23 3, nsw 3, step 1) also holds FA's ab high through a ck edge in every C23
 # cycle and FO's ob through the ck edges of each low half period (12 mux cycles).
@@ -288,7 +289,7 @@ def main() -> int:
             os.environ["SIGNOFF_CORNER"] = c
             decks.append(deck(spice.header_text(), 0x05, load=True))
         results = spice.run_many([lambda c=c, d=d: run(c, 0x05, "load", *d)
-                                  for c, d in zip(corners, decks)], workers=3)
+                                  for c, d in zip(corners, decks)], workers=JOBS)
         for c, w in zip(corners, results):
             vdd = next(x["vdd"] for x in __import__("tomllib").loads(spice.LIMITS.read_text())
                        ["corner"] if x["name"] == c)
@@ -308,7 +309,7 @@ def main() -> int:
             os.environ["SIGNOFF_CORNER"] = c
             decks.append(deck(spice.header_text(), 0x05, start=True))
         results = spice.run_many([lambda c=c, d=d: run(c, 0x05, "start", *d)
-                                  for c, d in zip(corners, decks)], workers=3)
+                                  for c, d in zip(corners, decks)], workers=JOBS)
         print("corner clk_out_max_before_start/vdd one_hot_parked s0_parked periods/T")
         for c, w in zip(corners, results):
             vdd = next(x["vdd"] for x in __import__("tomllib").loads(spice.LIMITS.read_text())
@@ -331,7 +332,7 @@ def main() -> int:
         os.environ["SIGNOFF_CORNER"] = c
         decks.append(deck(spice.header_text(seed=s or None), fc, mismatch=bool(s)))
     results = spice.run_many([lambda c=c, fc=fc, s=s, d=d: run(c, fc, s, *d)
-                              for (c, fc, s), d in zip(tasks, decks)], workers=3)
+                              for (c, fc, s), d in zip(tasks, decks)], workers=JOBS)
     print("corner fc seed switches order_a_ps gap_b_ps margin_c_ps margin_d_ps last_event_ps "
           "one_hot two_hot none hold_ab hold_ob c23_edges c23_expected periods/T")
     for (c, fc, s), w in zip(tasks, results):
