@@ -42,8 +42,9 @@ the new ratio's first output edge, and the output periods.
 Run: python3 sizing/size_phdiv.py [--seeds N] [--fc 05,0E,3E] [corner ...] (default: the
 three corners, fc 0x05 and 0x0E, nominal); python3 sizing/size_phdiv.py --start [corner ...];
 python3 sizing/size_phdiv.py --load [corner ...].
---seeds N runs seeds 1..N with mismatch: delvtrand drawn with sigma sigvt on every transistor
-(benches/asrota_bench/spice.py with_mismatch; the header's seed), unmerged.
+--seeds N runs seeds 1..N (--seeds A-B: seeds A..B) with mismatch: delvtrand drawn with
+sigma sigvt on every transistor (benches/asrota_bench/spice.py with_mismatch; the header's
+seed), unmerged.
 Three ngspice runs at a time (ASROTA_JOBS sets another count), niced.
 Run folders: build/benches/size_phdiv_<corner>_<fc>[_s<seed>]; nothing there is kept.
 """
@@ -318,8 +319,9 @@ def main() -> int:
             print(f"{c} {hi:.3f} {one:.3f} {s0} {np.round(per, 3).tolist()}")
         return 0
     seeds = [0]
-    if args[:1] == ["--seeds"]:
-        seeds = list(range(1, int(args[1]) + 1))
+    if args[:1] == ["--seeds"]:            # N: seeds 1..N; A-B: seeds A..B
+        lo, _, hi = args[1].partition("-")
+        seeds = list(range(int(lo), int(hi) + 1)) if hi else list(range(1, int(lo) + 1))
         args = args[2:]
     cases = DEFAULT_CASES
     if args[:1] == ["--fc"]:

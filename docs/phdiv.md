@@ -8,20 +8,30 @@ All figures here are schematic (transistors with estimated wire loads); each nam
 
 ## Blocks
 
-| leaf | file | transistors | what it does |
+| leaf | file | transistors (before) | what it does |
 |---|---|---|---|
-| phmux | circuits/phmux.sp | 32 | eight tristate inverters on the mux node m = not p<k> |
-| rotator | circuits/rotator.sp | 154 | one-hot ring of eight TSPC flip-flops with keepers, step-1/step-2 pass-gate muxes, erot latch and clock gate |
-| div23 | circuits/div23.sp | 53 | divide-by-2/3 on ck = not m, rotate enable erot, reset synchronizer |
-| syncdiv | circuits/syncdiv.sp | 160 | half-period counter and toggle on C23 (Nsync 2, 4, 6, 8, 50 % duty), six code registers taken once per output period, retiming flop on ck |
-| phdiv | circuits/phdiv.sp | 399 | the four leaves and the 8x clk_fab wire load |
+| phmux | circuits/phmux.sp | 32 (32) | eight tristate inverters on the mux node m = not p<k> |
+| rotator | circuits/rotator.sp | 191 (154) | one-hot ring of eight TSPC flip-flops, each select held by a keeper fed from its own fast inverter, a wrap corrector (the bit that wraps round from slice 0 is nor(s1..s7)), step-1/step-2 pass-gate muxes, erot latch with a reset device, clock gate |
+| div23 | circuits/div23.sp | 92 (53) | divide-by-2/3 on ck = not m, rotate enable erot, static reset synchronizer (two flip-flops on c23, cleared at once by rstb) |
+| syncdiv | circuits/syncdiv.sp | 241 (160) | half-period counter and toggle on c23 (static flip-flops), fc_req synchronizer (two static flip-flops on tq and the request last taken), six static code latches loaded at once, retiming flop on ck, clk_fab = nor(ob, rsyncb) |
+| phdiv | circuits/phdiv.sp | 556 (399) | the four leaves, rstb's 3x and clk_fab's 8x wire loads |
 
-The device count misses the aim of 200 by a factor of two.  Where it goes: the rotator's eight
-slices need 18 devices each (a 9-device TSPC flip-flop, an output inverter for the
-complementary enable, a 2-device keeper so the select holds while the clock is gated off at
-nsw = 0, a reset device and a 4-device step mux), 144 in all; the control synchronizer needs
-six code registers (60 with their reset devices) plus the counter and compare.  Not done: a
-second version with fewer devices (for example pass-nmos step muxes, or a cheaper compare).
+"Before" is the divider of 7aa5a2c.  Where the 157 devices went: the rotator's keeper feed
+inverters (16), the wrap detector with s0's matching gate load (20) and the latch's reset
+device (1); div23's static reset synchronizer (two 20-device flip-flops with clear, their
+clock pair c23n/c23r, rst and the rsyncb inverter: 48, against the 9-device TSPC flip-flop it
+replaces); syncdiv's request synchronizer (three 20-device flip-flops, the xnor and the load
+gate: 78 with the rst inverter), its static counter (three 16-device flip-flops and c23b: 50,
+against 33 for the TSPC ones and their inverters) and the static latches with their output
+inverters (56, against 64 for the dynamic registers, their reset devices and inverters).
+The count misses the aim of 200 by a factor of 2.8; not done: a version with fewer devices
+(pass-nmos step muxes, a cheaper compare, dynamic latches for the code, which the review
+asked to be static).
+
+Wire loads: a net carries one {cwire*cscale} for each leaf it reaches (circuits/phdiv.sp):
+m and ck 3x, s<k>, sb<k>, erot, c23, rsyncb, n3, w1b, w0b, st1 and st1b 2x, rstb 3x; clk_fab
+8x (a clock output); every other net 1x.  Before, the nets that reach two or three leaves
+carried 1x (ck 2x).
 
 ## How it works
 
@@ -38,29 +48,53 @@ second version with fewer devices (for example pass-nmos step muxes, or a cheape
   pull-up hand-over takes place while m is high, the pull-down hand-over while both phases are
   high.  Launching the switch at the start of the both-low window was measured too slow at the
   slow corner (docs/failures/phdiv-switch-window.md).
+- **One hot select.**  Each select s<j> is held between switches by a keeper fed from its own
+  fast inverter (not from sb<j>, whose rise is slow by design: a keeper fed from it restored
+  an old select after a short gck pulse at ff and left two selects on for 90.7 % of the time,
+  docs/failures/phdiv-keeper-two-hot.md).  The bit that wraps round from slice 0 is
+  z = nor(s1..s7), so a second hot bit is dropped when it leaves slice 0 while another is on,
+  and an empty ring gets a hot bit at its next enabled cycle; two odd hot bits at a step of two
+  (which never pass slice 0) stay until a code with a step of one.  The reset sets s0 alone.
+  The divider bench counts the output cycles with more than one select on (two_hot_cycles).
 - **Divide-by-2/3.**  (A, B): 10 -> 01 -> 00 -> 10 (N23 = 3) or 10 -> 01 -> 10 (N23 = 2);
   A' = not(A + B*n3), B' = A.  erot = w1*(A + B + w0) + w0*B enables nsw of every N23 cycles;
   the rotator latches it while m is high and switches at the next m falling edge.
-- **Output divider and control synchronizer (syncdiv).**  tq toggles every K = Nsync/2 C23
-  cycles (Johnson counter compared with K - 1 = fc[5:4] held in Johnson code).  The six code
-  registers are clocked by tq's rising edge, so the whole code is taken at one instant, at the
-  start of a high phase.  The retiming flop delays tq by one mux cycle, which lines the output
-  edge up with the first mux cycle whose rotate enable was made with the new code: the output
-  period that starts there is made with the new code only, the one that ends there with the old
-  code only, and each half period is K C23 cycles of one code, so no ratio change leaves a short
-  phase.  A code that changes less than a mux cycle before that edge is taken one period later.
-- **Reset.**  rstb low: select on p0 (asynchronous), erot low and the counter cleared through the
-  synchronized reset, code registers at fc = 0, clk_fab low; the divide-by-2/3 keeps running.
-  After release the first clk_fab rising edge comes within a few mux cycles and starts a period
-  of the code then applied.
-- **Start in the loop's order.**  Checked with benches/blocks/phdiv_start.py (dco_core and
-  phdiv alone: supply ramp from all nodes at 0, rstb released with the ring parked, the ring
-  started, rstb low and high again with the ring running, fc static at 0x05): the first
-  clk_fab periods after the second release are 3.000 DCO periods at tt, ss and ff (2.9927 for
-  the first one at ss), and so are those after the parked release; the runs and figures are
-  in docs/failures/phdiv-loop-start-ratio.md.  The ratio 4 that the loop bench showed came from
-  code 0x00 at the pins (the logic's reset was never taken in that deck), not from this
-  reset path.
+- **Output divider.**  tq toggles every K = Nsync/2 C23 cycles (Johnson counter compared with
+  K - 1 = fc[5:4] held in Johnson code), in static flip-flops on c23.  The retiming flop delays
+  tq by one mux cycle, which lines the output edge up with the first mux cycle whose rotate
+  enable was made with the new code: the output period that starts there is made with the new
+  code only, the one that ends there with the old code only, and each half period is K C23
+  cycles of one code, so no ratio change leaves a short phase.
+- **Code load (fc as one synchronised load).**  The logic sets fc, toggles fc_req one reference
+  cycle (4 ns) later and holds both for 8 reference cycles (32 ns).  S1 takes fc_req at tq's
+  rising edge; S2 takes S1 at tq's falling edge, half an output period later (at least 375 ps
+  for S1 to settle from a metastable capture), and S3, the request last taken, takes S2 at the
+  same edge.  en = S2 xor S3 is static and changes only at tq's falling edges, so it is true for
+  one output period after each toggle; ld = tq * en opens six static latches for that period's
+  high phase, which take all six bits of fc at once at tq's rising edge (the start of an output
+  high phase, the divider's safe state) and hold them through clocked feedback.  Every gate and
+  pass gate downstream (the rotator's step-select pass gates, the rotate-enable gate, the
+  compare) is driven by a static gate output.  **Latency** from the toggle to the load: S1's
+  capture comes up to one output period after the toggle, the load one period after that, so
+  one to two output periods plus the gate delays, and the new ratio's first output edge follows
+  the load by one mux cycle (the retiming flop and the output buffers: 0.19 to 0.26 ns in the
+  code-load runs).  At ratio 24 (6 ns periods) that is at most about 12.3 ns, against the
+  logic's 32 ns hold of fc and fc_req; fc must stay steady until the latches close, half a new
+  period after the load (15 ns after the toggle at most, out of ratio 24 into 24).  Measured in
+  the divider bench: bench figures below.
+- **Reset.**  rstb low, with or without a clock: select on p0 and the rotator's clock gate held
+  off (asynchronous), the request synchronizer cleared, the code latches open (they take fc,
+  the logic's reset code 0x05), rsyncb high at once (div23's static synchronizer), which holds
+  erot low and clk_fab low (clk_fab = nor(ob, rsyncb)) and clears the counter and the toggle at
+  each c23 edge.  After the release rsyncb falls at the second c23 edge once the ring runs, and
+  the first clk_fab rising edge follows (1.44 ns after the release at tt in the divider
+  bench's pre-run, the ring running at 4 GHz): the first period is the code taken in reset.
+  A request already toggled at the release reloads the same code once.
+- **Start in the loop's order.**  The start-order runs of phdiv alone
+  (`python3 sizing/size_phdiv.py --start`, reset released with the phases parked) and of the
+  ring with phdiv (benches/blocks/phdiv_start.py) are those of the earlier divider
+  (docs/failures/phdiv-loop-start-ratio.md, docs/failures/phdiv-reset-parked-clock.md); they
+  were not rerun with this one.
 
 ## Ratio codes
 
@@ -117,198 +151,135 @@ resistor into a phbuf-like inverter, 4x wire load on each bus node):
   Chosen: gck = nor(m, lb), stage-3 pmos two fins, output inverter nmos slvt two fins and pmos
   rvt one fin.  With it, ratios 3, 4.5, 24 and back to 3 came out at 3.000, 4.500, 24.00 and
   3.000 T at ss_0p665_100c, tt_0p70_25c and ff_0p735_0c (transition periods within 2.5 ps).
-- Registers: lvt (Ioff about 138 pA a fin against 1373 for slvt at tt, sizing/tables/devices.csv),
-  since they hold a code on dynamic stage-3 nodes for up to one output period.
+- Code storage: static latches and flip-flops of one-fin slvt devices (until 7aa5a2c the code
+  sat on dynamic stage-3 nodes of lvt registers, Ioff about 138 pA a fin against 1373 for slvt
+  at tt, sizing/tables/devices.csv, for up to one output period; static storage has no such
+  limit).  Each latch holds through a clocked feedback inverter that is off while it is
+  written (docs/failures/phdiv-weak-keeper-flop.md).
+- Load gate: ld = not((tqb + enb) * rstb), fed from tqb, the toggle flip-flop's static slave
+  node, one inverter ahead of tq; 2 fins (12 latch gates).  The loaded code must reach div23's
+  rotate-enable gate and aoi21 before the next mux falling edge, 187.5 ps after the one before
+  the load at a step of two.  In code-load design runs at ss_0p665_100c (phdiv alone on the
+  bench-only phase source, 2026-12-20 09:41 and 10:03, the deck of `python3 sizing/size_phdiv.py
+  --load` with an earlier sequence) the last loaded bit (n3) settled 154 ps after that edge and
+  36 ps before the next with the gate fed from tqn, two inverters after tq; fed from tqb the
+  loads came out right at ss and ff (periods 3 -> 4.5 -> 5.25 of the ratios asked), but the
+  margin with tqb was not measured again: open.
 
 ## Switch timing
 
-Design runs `python3 sizing/size_phdiv.py` of 2026-12-19 (schematic, phdiv alone, driven by
-the bench-only eight-phase source above).  Times from the old phase's rising edge; a is the
-new pmos enable's fall minus the old nmos enable's fall (pull-down hand-over before pull-up),
-b the old pmos enable's rise minus the new one's fall (no gap in the pull-up), c and d the
-new phase's next rising edge minus the old pmos enable's rise and minus the new nmos
-enable's rise (the switch is over in time); smallest over all switches after the first ns.
-The shares are of the time from 0.5 ns on with one and with two nmos enables high.
+Design runs of `python3 sizing/size_phdiv.py` (schematic, phdiv alone, driven by the
+bench-only eight-phase source above).  Times from the old phase's rising edge; a is the new
+pmos enable's fall minus the old nmos enable's fall (pull-down hand-over before pull-up), b the
+old pmos enable's rise minus the new one's fall (no gap in the pull-up), c and d the new
+phase's next rising edge minus the old pmos enable's rise and minus the new nmos enable's rise
+(the switch is over in time); smallest over all switches after T_SKIP (2.6 ns).  The shares are
+of the time from T_SKIP on with one, two and no nmos enables high.  hold ab and hold ob: the
+lowest level of FA's ab and the retiming flop FO's ob inside their high phases, as a share of
+vdd (TSPC holds, below).
 
-circuits/rotator.sp as it is (keeper fed from sb<j>):
+The divider as it is, with mismatch (delvtrand with sigma sigvt = 15 mV on every transistor,
+the header's seed; `ASROTA_JOBS=2 python3 sizing/size_phdiv.py --seeds 1 --fc 05,3E
+ff_0p735_0c`, 2026-12-20 10:23 to 10:26, and `--seeds 2-2`, 10:48 to 10:51):
 
-| corner | fc (step) | switches | a (ps) | b (ps) | c (ps) | d (ps) | last event (ps) | one on | two on | periods / T |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss_0p665_100c | 0x05 (2) | 27 | 8.4 | 48.0 | 49.5 | 107.0 | 138.0 | 100.0 % | 0.0 % | all 3.0 |
-| ss_0p665_100c | 0x0E (1) | 23 | 8.6 | 46.0 | 78.2 | 136.0 | 140.5 | 100.0 % | 0.0 % | all 5.25 |
-| tt_0p70_25c | 0x05 (2) | 27 | 2.0 | 44.6 | 74.3 | 126.1 | 113.2 | 97.0 % | 3.0 % | all 3.0 |
-| tt_0p70_25c | 0x0E (1) | 23 | 2.1 | 44.5 | 105.2 | 157.2 | 113.5 | 97.0 % | 3.0 % | all 5.25 |
-| ff_0p735_0c | 0x05 (2) | 27 | 558.0 | -509.5 | 105.7 | -398.1 | 81.8 | 4.3 % | 90.7 % | all 3.0 |
-| ff_0p735_0c | 0x0E (1) | 23 | -4.2 | 52.9 | 111.5 | 170.5 | 107.2 | 95.5 % | 4.5 % | all 5.25 |
+| corner | fc (step) | seed | switches | a (ps) | b (ps) | c (ps) | d (ps) | last event (ps) | one on | two on | none | hold ab | hold ob | periods / T |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_0p735_0c | 0x05 (2) | 1 | 24 | -8.6 | 24.2 | 97.0 | 132.8 | 90.5 | 93.8 % | 6.2 % | 0 | 0.750 | 0.631 | all 3.0 |
+| ff_0p735_0c | 0x3E (1) | 1 | 20 | -8.2 | 24.2 | 127.7 | 163.1 | 91.0 | 94.9 % | 5.1 % | 0 | 0.710 | 0.630 | (7 ns: no whole period of 21) |
+| ff_0p735_0c | 0x05 (2) | 2 | 24 | -10.6 | 21.8 | 94.4 | 134.0 | 93.1 | 93.2 % | 6.8 % | 0 | 0.746 | 0.628 | all 3.0 |
+| ff_0p735_0c | 0x3E (1) | 2 | 20 | -9.5 | 19.3 | 125.7 | 163.5 | 93.1 | 94.7 % | 5.3 % | 0 | 0.606 | (no whole high phase after T_SKIP) | (no whole period) |
+One select on apart from the hand-overs (two on at most 6.8 % of the time, never none), every
+switch over at least 94 ps before the new phase's next rising edge, no gap in the pull-up
+(b at least 19 ps).  The order margin a is negative at ff (-10.6 ps): the new pmos enable turns
+on before the old nmos enable turns off.  The new phase is then already high (it rose nstep
+eighths of a period earlier), so its pmos input device is off and no current flows from one
+driver to the other; the margin stands as the design rule's, not as a fight on m.
 
-At ff with a step of two the rotator is two-hot (two nmos enables high 90.7 % of the time) and
-the margins of that row are not those of a one-hot switch: the keeper fed from the slowly
-rising sb<j> restores the old select once gck falls (docs/failures/phdiv-keeper-two-hot.md).
-The other rows are one-hot apart from the hand-overs.
+**TSPC holds.**  Two dynamic stage-3 nodes hold a high level over a clock edge: FA's ab (into
+c23, the counter's clock) and FO's ob (into clk_fab); both have the data device on the output
+side of stage 3, the clock device at the bottom and a two-fin stage-2 nmos pair, so no node
+under the held output is discharged before the edge (docs/failures/phdiv-tspc-hold-dip.md).
+The toggle and the counter, which held tqb, c0b and c1b the same way, are static flip-flops
+now.  With mismatch at ff (seeds 1 and 2 above) ab stayed at or above 0.606 vdd and ob at or
+above 0.628 vdd inside their high phases, 74 mV and more above one half; a dip below one half
+would be a false edge.  Not run with
+this divider: ss with mismatch (the candidate's FA, the same circuit, came down to 0.547 vdd
+at ss with its seed 2, runs of 2026-12-19), and the nominal hand-over table at the three
+corners.
 
-The candidate fix (each keeper fed by its own slvt one-fin inverter, s<j> to kb<j>; 170
-devices in the rotator), not yet in circuits/rotator.sp:
-
-| corner | fc (step) | switches | a (ps) | b (ps) | c (ps) | d (ps) | last event (ps) | one on | two on | periods / T |
-|---|---|---|---|---|---|---|---|---|---|---|
-| ss_0p665_100c | 0x05 (2) | 27 | 7.2 | 30.8 | 66.9 | 106.7 | 120.6 | 99.7 % | 0.3 % | all 3.0 |
-| ss_0p665_100c | 0x0E (1) | 23 | 7.4 | 30.3 | 95.8 | 135.4 | 123.0 | 99.1 % | 0.9 % | all 5.25 |
-| tt_0p70_25c | 0x05 (2) | 27 | 1.0 | 26.1 | 92.8 | 125.3 | 94.7 | 97.4 % | 2.6 % | all 3.0 |
-| tt_0p70_25c | 0x0E (1) | 23 | 1.0 | 25.7 | 123.9 | 156.5 | 94.9 | 97.7 % | 2.3 % | all 5.25 |
-| ff_0p735_0c | 0x05 (2) | 27 | -4.4 | 24.9 | 108.8 | 138.6 | 78.7 | 94.7 % | 5.3 % | all 3.0 |
-| ff_0p735_0c | 0x0E (1) | 23 | -4.4 | 24.5 | 140.0 | 169.8 | 78.8 | 95.5 % | 4.5 % | all 5.25 |
-
-With it every corner and code is one-hot apart from the hand-overs (two on at most 5.3 % of
-the time), every switch ends at least 67 ps before the new phase's next rising edge, and the
-pull-up has no gap (b at least 24 ps).  At ff the order margin a is -4.4 ps (and -4.2 ps with
-the present keeper at a step of one): the new pmos enable turns on 4.4 ps before the old nmos
-enable turns off.  The new phase is then already high (it rose nstep eighths of a period
-earlier), so its pmos input device is off and no current flows from one driver to the other;
-the margin stands as the design rule's, not as a fight on m.
+Earlier rotators (runs of 2026-12-19, the divider of 7aa5a2c): with the keeper fed from
+sb<j> the ring was two-hot at ff with a step of two (two nmos enables high 90.7 % of the time;
+a = 558 ps and b = -509.5 ps, margins of no one-hot switch), one-hot elsewhere (two on at most
+4.5 %, a -4.2 to 8.6 ps, b at least 44.5 ps, c at least 49.5 ps); with the keeper feed alone
+(170 devices, no wrap corrector) one-hot at every corner (two on at most 5.3 %, a -4.4 to
+7.4 ps, b at least 24.5 ps, c at least 66.9 ps).
 
 ## Bench figures
 
-Divider bench (`signoff sim signoff/asrota.toml divider --corner CORNER`; schematic with
-estimated wire loads, nominal devices; 33 ratios, time step at most 5 ps).
+Divider bench (`signoff sim signoff/asrota.toml divider --corner CORNER --out
+build/signoff/divider_CORNER`; schematic with estimated wire loads, nominal devices; the ring
+and the divider with div16 on q0 and the clk_fab outbuf, as in the loop; 33 ratios, four
+chains of changes, time step at most 5 ps; benches/divider.py).  fc and fc_req come from bench
+sources with 20 ps edges behind 1 kohm: fc changes, fc_req toggles 4 ns later, fc holds until
+the divider's latches have surely closed after the load.  Chains 0 to 2 place each toggle in
+the middle of the window that loads the code at a predicted output edge; chain 3 (ratios 3.5
+to 7, eleven changes) toggles at fixed instants, on the grid of the old ratio's nominal
+period counted from reset release plus i/8 of it for its i-th change, whatever the divider's
+edges.  Every change counts in every figure; the edge from which a code is in force is found in
+the waveform.
 
 | figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
 |---|---|---|---|---|
-| period_error_pct (worst over 33 ratios, mean of four periods) | 0.0498 | 0.1056 | 0.0369 | at most 0.5 |
-| ratios | 33 | 33 | 33 | at least 33 |
-| min_phase_pct (shortest phase across a change, share of the shorter period) | 48.67 | 48.51 | 48.90 | at least 40 |
+| period_error_pct (worst over 33 ratios, the worse of the first and the last four periods) | 0.0351 (at 3) | {SS_PE} | {FF_PE} | at most 0.5 |
+| ratios | 33 | {SS_R} | {FF_R} | at least 33 |
+| min_phase_pct (shortest phase across a change, share of the shorter period) | 48.97 | {SS_MP} | {FF_MP} | at least 40 |
+| two_hot_cycles (output cycles with two selects on, sampled 20 ps before the last mux falling edge before each output edge) | 0 of 213 | {SS_TH} | {FF_TH} | 0 |
+| torn_changes (changes with an output period of neither the old nor the new ratio) | 0 of 37 | {SS_TC} | {FF_TC} | 0 |
+| latency, toggle to the new ratio's first clk_out edge: worst; out of ratio 24 | 9.198 ns (24 -> 3); 9.198 ns | {SS_LAT} | {FF_LAT} | load within 32 ns |
+| fixed toggles' phases in the old period (12 changes) | 0.038 to 0.997 | {SS_PH} | {FF_PH} | |
+| run folder | build/signoff/divider_tt_0p70_25c, 10:22 to 10:47 | build/signoff/divider_ss_0p665_100c, {SS_TIME} | build/signoff/divider_ff_0p735_0c, {FF_TIME} | |
 
-The bench as it is (four periods a ratio from the edge that takes its code to the edge that
-takes the next, div16 on q0 and the clk_fab wires), runs of 2026-12-20 01:44 to 02:35, one
-corner at a time (bench cost, below).  Before, with the code held to the end of the fourth
-period: 0.0279 % and 48.70 % at tt (2026-12-19 23:40), 0.0677 % and 48.53 % at ss (19:56,
-before div16 and the clk_fab wires were in).  The bench with parallel devices merged, four
-chains, the code held to the end of the fourth period and the stand-in on q0, with
-circuits/rotator.sp as it is, gave 0.0547 / 0.0708 / 0.0192 % and 48.71 / 48.43 / 48.97 %
-in the whole sign-off run of `.ci/run` on 2026-12-19 (07:20 to 08:37; the chains 3397 to
-4508 s, niced); at tt the single run of 05:35 gave the same figures (the chains 899 to 1269 s
-with seven ngspice runs on the 8 cores).  Its earlier form (two chains, unmerged, runs of
-2026-12-18) gave 0.064 / 0.083 / 0.022 % and 48.7 / 48.5 / 49.0 %.  With the rotator candidate (runs of 2026-12-19 06:01,
-four chains at the three corners side by side, sixteen ngspice runs, the chains niced and
-2341 to 3119 s each): 0.0549 / 0.0811 / 0.0181 %, 33 ratios, 48.71 / 48.42 / 48.98 % (tt / ss
-/ ff).  The two-hot ring at ff does not show in these figures: the two selects rotate
-together, so every period still comes out right.
+Runs of 2026-12-20, one corner at a time, of the circuits and the bench of commit ae9fda7.
+Every change of the 37 (33 ratios entered, and each chain's change back to 3 at its end) came
+out whole: each output period from a toggle to the next is the old ratio or the new one.  The latency out of ratio 24 is that of a
+predicted toggle, placed in the middle of its one-period window: 1.5 periods and the mux
+cycle; a toggle just after tq's rising edge waits up to two periods and the mux cycle (12.3 ns
+at ratio 24), still within the 32 ns hold.  The fixed toggles' phases are measured from the
+last clk_out rising edge before each toggle, as a share of the old period: they cover the
+period, so the synchronizer's sampling edge (tq's rising edge, about 0.2 ns before clk_out's)
+was met at every phase of it.  Before (the divider of 7aa5a2c, the bench that placed every
+change in a safe window with fc straight into dynamic registers, runs of 2026-12-20 01:44 to
+02:35): 0.0498 / 0.1056 / 0.0369 %, 33 ratios, 48.67 / 48.51 / 48.90 % at tt / ss / ff, with
+no count of selects or of torn changes (the two-hot ring at ff did not show in those figures:
+the two selects rotated together).
 
 ## Bench cost
 
-All runs below are schematic (transistors with estimated wire loads), nominal devices,
-2026-12-19 and 20, on the shared 8-core machine with other people's ngspice runs beside them (7 to
-15 ngspice processes at once); each chain had a core (its CPU time equals its wall time), but
-the time an iteration takes rose with the load (7.9 to 8.9 ms).
+Children's rusage of the bench's ngspice runs (resource.getrusage(RUSAGE_CHILDREN), the
+code search and the pre-run included), with ngspice's rusage of the same runs for the time
+points and iterations; one corner at a time, the shared 8-core machine at a load average of 4
+to 5:
 
-**Where the time goes.**  Chain 0 of the bench as it was, cut at 12 ns, by hand at
-tt_0p70_25c (build/divider_task/probe, 18:58): 2425 time points (the 5 ps limit binds: 200 a
-ns), 10334 Newton iterations (4.3 a point), 78.0 s of CPU, of which 70.2 s matrix load (the
-BSIM-CMG evaluation of 622 instances, 11 us each), 4.3 s factor and 1.2 s solve.  The same
-at ss_0p665_100c: 9859 iterations, 86 s.  The whole of the old chain 3 at tt (124.9 ns, by
-hand, 19:03 to 19:17): 25049 points, 107555 iterations, 853 s of CPU and wall, so 6.8 s of
-core time a simulated ns.  What did not lower the cost of a ns (same 12 ns, tt): saving only
-v(q0) and v(clk_out) (the same points, iterations and edges; 25 instead of 58 MB, about
-400 MB a chain otherwise: kept, for the memory); reltol 2e-3, vntol 10 uV and abstol 0.1 nA
-(2 to 4 % fewer iterations, edges moved by up to 0.04 ps: not kept); KLU (factor and solve
-are 7 % of the time); a 10 ps step (half the points but 7.6 iterations a point, the same CPU,
-and the DCO period 0.6 % long: kept at 5 ps).  So the cost is the simulated time.
+| corner | ngspice runs | time points | iterations | CPU min | chains (ns simulated) |
+|---|---|---|---|---|---|
+| tt_0p70_25c | 17 | 113491 | 486071 | 69.6 | 119.4, 117.6, 119.8, 111.5 |
+| ss_0p665_100c | {SS_RUNS} | {SS_PTS} | {SS_IT} | {SS_CPU} | {SS_CH} |
+| ff_0p735_0c | {FF_RUNS} | {FF_PTS} | {FF_IT} | {FF_CPU} | {FF_CH} |
 
-**Schedule.**  The bench of 2026-12-18 held each ratio for the wait (two DCO periods and
-0.1 ns), the longer of the old and the new period (the phase of the output at the change was
-not known) and four new periods; its zigzag order (slow, fast, slow, ...) made the longer
-period the slow one at every change: 637 ns a corner (chains of 181, 190, 141 and 125 ns at
-250 ps).  Since 2026-12-19 the output edges are predicted from a pre-run of the chains' own
-deck (the first code held, 6.1 ns, 35 to 50 s of CPU) and every change is placed in the
-middle of a window before a predicted edge, so the next ratio starts at that edge.  All
-chains start at ratio 3 (one pre-run predicts them all) and climb, so the narrow windows (old
-ratio times T_dco less the wait: 150 ps after ratio 3) come early in a chain, where the
-prediction has had the least time to drift.  Until 2026-12-20 the window ran from the end of
-the fourth measured period to a wait before the next edge (five periods a ratio: four
-measured, one during which the next code is applied).  Now it runs from the end of the third
-to a wait before the end of the fourth (benches/divider_measure.py BEFORE_CHANGE = 3): the
-next code arrives during the fourth measured period and is taken at the edge that ends it, so
-each ratio costs the four periods it is measured over, and the last code is held for one of
-its periods (the change's phase needs one) instead of two.  Simulated time a corner, four
-chains at a 250 ps DCO period (benches/divider.py chains() and schedule(), computed):
-
-| schedule | in all (ns) | longest chain (ns) |
-|---|---|---|
-| 2026-12-18: zigzag, not predicted, code held to the end of the fourth period | 637 | 190 |
-| ascending, not predicted, code held to the end of the fourth period | 569 | 143 |
-| ascending, predicted, code held to the end of the fourth period (to 2026-12-20) | 508 | 127 |
-| ascending, predicted, next code taken at the end of the fourth period (the bench now) | 407 | 102 |
-| least: four periods of each of the 33 ratios, nothing else | 380 | |
-| two measured periods a ratio, next code taken at the end of the second (not the figure) | 211 | 53 |
-| two measured periods a ratio and one for the change (not the figure) | 309 | 77 |
-
-**Why four periods.**  The specification's figure is the mean over four output periods, and
-four is also the count at which a mean's first and last edges come from the same ring phase
-at every ratio: each output period moves the selected phase by Nsync * nsw * nstep eighths of
-T_dco, an even number, so four periods move it by a multiple of eight and the mean holds no
-phase-spacing error of the ring.  Over two periods the six quarter ratios (3.75, 5.25, 5.75,
-11.25, 15.75, 17.25: a move of 2 mod 4 eighths) end on the complementary phase.  In the tt
-run of 2026-12-19 23:40 (build/signoff/divider_mend_tt, five periods a ratio) the mean over
-the first two periods differed from the mean over four by up to 0.007 points of % (worst
-0.0312 against 0.0279 %); the two-period schedules above are costed, and one was run as a
-design run (below), but neither gives the specification's figure, so the bench keeps four.
-With four periods the bench cannot go below 380 ns a corner (a quarter under the five-period
-schedule) at the 5 ps step, so the cut of 35 % asked of this bench is not reached by its
-schedule.
-
-**The bench now** (`signoff sim signoff/asrota.toml divider --corner CORNER --out
-build/signoff/divcut_CORNER`, 2026-12-20, one corner at a time with ASROTA_JOBS=4; schematic
-with estimated wire loads, nominal devices; the cost is ngspice's rusage of all the bench's
-runs, the code search and the pre-run included):
-
-(The "CPU min" here are ngspice's "Total analysis time", which is the run's own clock and
-counts the time a run waits for a core: the sign-off run of 2026-12-20 on 0168605 showed the
-sum of all runs' analysis times far above what 8 cores could give, README, bench cost.  The
-time points and iterations are the load-free measure.)
-
-| corner | run | period_error_pct (at ratio) | ratios | min_phase_pct | time points | iterations | CPU min | starts off the prediction (share of the half window) |
-|---|---|---|---|---|---|---|---|---|
-| tt_0p70_25c | 01:44 to 02:01 | 0.0498 (3.75) | 33 | 48.67 | 96156 | 411310 | 56.6 | 32 ps (11 %) |
-| ss_0p665_100c | 02:01 to 02:17 | 0.1056 (3.75) | 33 | 48.51 | 95608 | 385512 | 54.9 | 56 ps (21 %) |
-| ff_0p735_0c | 02:17 to 02:35 | 0.0369 (3) | 33 | 48.90 | 100078 | 475839 | 54.5 | 4 ps (1 %) |
-
-Each chain: 101.7 to 101.8 ns, 20423 to 20447 time points, 725 to 780 s of CPU and wall.
-Before, with five periods a ratio: tt (build/signoff/divider_mend_tt, 2026-12-19 23:40 to
-23:57) 0.0279 %, 33, 48.70 %, 116360 points, 498156 iterations, 59.9 CPU min; ss
-(build/signoff/divider_task_ss_strict, 2026-12-19 19:56 to 20:15) 0.0677 %, 33, 48.53 %,
-115827 points, 469173 iterations, 65.1 CPU min (its deck had the three-transistor stand-in on
-q0 instead of div16, so it is not the same deck); ff has no five-period run of this deck with
-a cost note on this machine.  So the time points and the iterations fell by 17 to
-18 % (the chains' by 20 %), and the CPU minutes by 5.5 % at tt and 16 % at ss: the matrix
-load of an iteration took 8.0 ms in the new tt chains against 6.8 ms in the old ones (8.9
-against 7.6 ms in all), since the machine ran at a load average of 8 to 10 on its 8 cores
-during the new runs; the iterations are the measure that
-does not move with the load.  The longest chain fell from 127 to 102 ns, about 13 minutes of
-wall time; the bench took 16 to 18 minutes of wall time with the code search (3.5 to 5 CPU
-minutes, asrota_bench.blocks.find_codes, unchanged) and the pre-run (17 minutes before at tt,
-on a less loaded machine).
-
-The period error rose, as it did in the run of 2026-12-19 19:14 with the same hand-over
-(0.0460 %): the fourth period now ends at the edge that takes the next code, whose delay moves
-with the hand-over by 1 to 2 ps (at tt the fourth period read 1.0012 to 1.0013 ratio T at
-3.5 and 3.75 and 0.9985 at 3, against 0.9998 to 1.0005 for the three before it; the first period, from the
-edge that took the code, already held the hand-over at its start).  Both ends of the mean are
-now hand-over edges: the figure is the stricter one, about a fifth of the limit at ss.
-
-**A design run with two periods a ratio** (not the bench, not the specification's figure:
-build/divcut/two_periods.py, benches/divider.py with PERIODS = 2 and BEFORE_CHANGE = 1, the tt
-codes of the run above, so no code search, 2026-12-20 02:35 to 02:43, tt_0p70_25c, outside
-signoff with that run's header and netlist, output in build/divcut/two_tt): 0.0885 % (at
-ratio 3.75), 33 ratios, 48.67 %; chains of 52.8 ns, 10631 to 10639 time points and 351 to
-373 s each; 43781 time points, 187564 iterations and 25.2 CPU min with the pre-run.  With the
-code search of the tt run above (13179 points, 55221 iterations) that would be about 57000
-points and 243000 iterations a corner, half of the five-period bench's.  The period error is
-larger than with four (0.0885 against 0.0498 %) since the two hand-over edges weigh on two
-periods instead of four; it is not the figure the specification asks for, so it is recorded
-here only as the cost of that option.
-
-The measure is unchanged in what it accepts, with the hand-over one period earlier: a change
-before three of the four periods have ended, or a prediction off by more than half the
-window, fails the bench (tests/test_divider_measure.py runs every chain's schedule against an
-ideal divider with the first edge off by 40 ps, the period off by 3e-4 and any take delay up
-to the wait, checks that a schedule made for three periods, or a prediction 0.2 ns off, is
-caught, and pins four periods of each ratio between one measured start and the next).
+Against the bench of 7aa5a2c (about 101000 time points, 430000 iterations and 37 core-minutes
+a corner): 12 % more time points and 13 % more iterations, and about 8.6 ms of CPU an
+iteration against 5 to 7 ms, so the bench is not kept at its cost.  Where it went:
+- the divider: 556 transistors against 399, about 780 BSIM-CMG instances in the deck against
+  622 (25 % more work an iteration);
+- the simulated time: 468 ns a corner against 407 (benches/divider.py chains() and schedule()
+  at a 250 ps DCO period): every chain's first change waits for fc's 4 ns lead after reset
+  release (about 4.5 ns a chain), and the ratios up to 8 hold five to eight periods instead of
+  four, since the next fc may change only 4 ns before its toggle and after the latches close
+  (about 25 ns); the fixed toggles cost about 1.5 ns more a change than predicted ones (the
+  latest take is two periods after the toggle, not one and a half);
+- the code search (asrota_bench.blocks.find_codes, unchanged, not this block's file): 19172
+  time points and 80852 iterations at tt with the pre-run, 17 % of the bench, most of it the
+  verifying runs' 12 ns settling hold, which serves the model's anchor, not this bench.
+Not done: a cheaper code search for this bench (it needs a code near 4 GHz only: every
+figure is relative to the DCO period of the same run), and a shorter reset start (T_RST
+1.5 ns, the first change at about 7 ns).

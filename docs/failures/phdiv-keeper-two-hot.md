@@ -28,7 +28,12 @@ divider bench at the three corners met (0.0549 / 0.0811 / 0.0181 %, 33 ratios, 4
 7.76 with the old rotator (the limit is 8: the limit cycle's margin was 0.24 ps, det_jitter in
 signoff/pending).  The loop bench has not been run with the rotator as it is now.
 
-Measured with it in place (sizing/size_phdiv.py, 2026-12-19, schematic, phdiv alone on the
-bench-only phase source): see docs/phdiv.md, Switch timing: one nmos enable high at least
-94.5 % of the time at every corner and code, two only during the hand-overs, never none, and
-the same with mismatch at ff and ss.
+Measured with it in place: in the candidate of 2026-12-19 (the same rotator, another code
+synchronizer; sizing/size_phdiv.py, phdiv alone on the bench-only phase source) one nmos enable
+high at least 94.5 % of the time at every corner and code, two only during the hand-overs,
+never none, and the same with mismatch at ff and ss.  In the divider of commit 56f4fea and
+after (adopted; docs/phdiv.md, Switch timing and Bench figures): with mismatch at ff (seed 1)
+two on at most 6.2 % of the time, never none; the divider bench counts the output cycles with
+more than one select on at a sampled instant away from the switch (two_hot_cycles) at every
+corner.  The loop bench has not been run with this rotator (it is the integrator's: the loop
+deck's phdiv line needs fc_req).

@@ -10,14 +10,18 @@ fight their stage 3 (the header's "tq is low then" held only when the ring ran d
 as in the divider bench).  The divider bench never showed it: its ring starts 50 ps into the
 run, long before the reset is released.
 
-Fix (circuits/div23.sp, circuits/syncdiv.sp, circuits/rotator.sp): the reset synchronizer is
-two static flip-flops on c23 cleared asynchronously by rstb, so rsyncb is high at once with no
-clock, holds while the clock is static and is released at the second c23 edge once the ring
-runs; the c23 edges before that clear the counter and the toggle.  clk_fab = nor(ob, rsyncb)
-is low while rsyncb is high, the fc synchronizer is cleared asynchronously, and the rotator's
-clock gate is held off by a pmos on lb while rstb is low.  Checked in the loop's start order
-(`python3 sizing/size_phdiv.py --start`, 2026-12-19, phdiv alone on the bench-only phase
-source: reset released with the phases parked, phases started 1 ns later): at ss, tt and ff
-clk_out stayed below 0.07 vdd until the phases ran, the select stayed on p0 alone, and the
-first periods were 4.0 T (the reset code) and then the code's 3.0 T.  Not run: the loop bench
-with this divider.
+Fix (circuits/div23.sp, circuits/rotator.sp in commit 56f4fea; circuits/syncdiv.sp in
+11f24bf): the reset synchronizer is two static flip-flops on c23 cleared asynchronously by
+rstb, so rsyncb is high at once with no clock, holds while the clock is static and is released
+at the second c23 edge once the ring runs; the c23 edges before that clear the counter and the
+toggle.  clk_fab = nor(ob, rsyncb) is low while rsyncb is high, the request synchronizer is
+cleared asynchronously and the code latches are open (they take fc), and the rotator's clock
+gate is held off by a pmos on lb while rstb is low.  Checked in the loop's start order on the
+candidate of 2026-12-19 (the same div23 and rotator, another code synchronizer; `python3
+sizing/size_phdiv.py --start`, phdiv alone on the bench-only phase source: reset released with
+the phases parked, phases started 1 ns later): at ss, tt and ff clk_out stayed below 0.07 vdd
+until the phases ran, the select stayed on p0 alone, and the first periods were 4.0 T (that
+candidate's reset code) and then the code's 3.0 T.  Not rerun with the divider as it is (whose
+latches take fc itself in reset, so its first period is the code's); the divider bench starts
+with the ring running (first clk_out edge 1.44 ns after the release at tt).  Not run: the loop
+bench with this divider.

@@ -12,15 +12,21 @@ it.  While the clock was low, the node between them was discharged; at the clock
 shared charge with the held output, and the output also conducted to ground until the
 precharged stage-2 node fell, which took as long as the output's own fall would.
 
-Fix (circuits/div23.sp, circuits/syncdiv.sp, in FA, FT, the counter FC0, FC1 and the retiming
-flop FO): stage 3 has the data device on the output side and the clock device at the bottom,
-and stage 2's nmos pair two fins, so the precharged node falls sooner.  Nominal after it: ab
-at least 0.631 vdd (ss) and 0.680 (ff), tqb 0.638 and 0.707 (fc 0x3E).  The stack node now
-shares its charge with the output at the precharge instead of at the edge, which is what is
-left of the dip.
+Fix, first part (the candidate of 2026-12-19, adopted in commit 56f4fea for FA and in
+11f24bf for FO): stage 3 has the data device on the output side and the clock device at the
+bottom, and stage 2's nmos pair two fins, so the precharged node falls sooner.  Nominal after
+it, in the candidate: ab at least 0.631 vdd (ss) and 0.680 (ff), tqb 0.638 and 0.707 (fc
+0x3E).  The stack node now shares its charge with the output at the precharge instead of at
+the edge, which is what is left of the dip.  With mismatch (seeds 1 and 2) the candidate's ab
+came down to 0.547 vdd at ss (seed 2) and 0.610 at ff: 30 mV of margin at ss.
 
-Still open: with mismatch (seeds 1 and 2) ab came down to 0.547 vdd at ss (seed 2) and 0.610
-at ff; no false c23 edge came of it, but 30 mV is no margin.  Next: a static FA (its clock
-is ck, which every output edge goes through, so a static flip-flop's delay and clock load
-have to be measured on the switch timing first), or a weak keeper on ab switched off while
-stage 3 pulls down.
+Fix, second part (commit 11f24bf): syncdiv's toggle FT and counter FC0, FC1 are static
+flip-flops on c23 (their clock, at least 375 ps a cycle, leaves time for a static
+flip-flop's delay), so tq, c0 and c1 hold over no dynamic node.  Two TSPC holds are left: FA's
+ab (its clock is ck, at the mux rate, every output edge goes through it: a static FA's delay and
+clock load would first have to be measured on the switch timing) and the retiming flop FO's
+ob (on ck too, into clk_fab).  Shown with mismatch at ff (sizing/size_phdiv.py --seeds 1 and
+--seeds 2-2, --fc 05,3E ff_0p735_0c, 2026-12-20 10:23 to 10:51, delvtrand with sigma sigvt on
+every transistor): ab at least 0.606 vdd and ob at least 0.628 vdd inside their high phases,
+periods right.  Still open: ss with mismatch on this divider (the 0.547 vdd above is the candidate's,
+the same FA), more seeds, and a static FA or a keeper on ab that does not slow its fall.
