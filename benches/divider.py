@@ -248,8 +248,10 @@ def deck(sched, t_stop, dco):
     qs = " ".join(f"q{k}" for k in range(8))
     L.append(f"Xcore en {band}\n+ {fine}\n+ dsm {qs} vdd vss dco_core")
     # every switched load's switch node starts at the level it settles at while the ring runs
-    # (blocks.switch_node_ic): from 0 V the band units' nodes charge through their 1 MOhm
-    # pull-ups over tens of ns and the DCO period drifts through the first ratios
+    # (blocks.switch_node_ic): from 0 V the switch nodes charge through their holding
+    # resistors (time constants of up to 2.3 ns on the band nodes, about 1 MOhm times the node
+    # on the fine units; circuits/dco_stage.sp) and the DCO period would drift through the
+    # first ratios
     switch_ic = blocks.switch_node_ic(dco["band"], dco["fine"], 0)
     L.append("* ratio code and load request: PWL sources with real edges through a source "
              "resistance; fc changes T_LEAD before each toggle of fc_req")
