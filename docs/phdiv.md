@@ -75,13 +75,14 @@ carried 1x (ck 2x).
   high phase, the divider's safe state) and hold them through clocked feedback.  Every gate and
   pass gate downstream (the rotator's step-select pass gates, the rotate-enable gate, the
   compare) is driven by a static gate output.  **Latency** from the toggle to the load: S1's
-  capture comes up to one output period after the toggle, the load one period after that, so
-  one to two output periods plus the gate delays, and the new ratio's first output edge follows
-  the load by one mux cycle (the retiming flop and the output buffers: 0.19 to 0.26 ns in the
-  code-load runs).  At ratio 24 (6 ns periods) that is at most about 12.3 ns, against the
-  logic's 32 ns hold of fc and fc_req; fc must stay steady until the latches close, half a new
-  period after the load (15 ns after the toggle at most, out of ratio 24 into 24).  Measured in
-  the divider bench: bench figures below.
+  capture comes up to one output period after the toggle, the load one period after that, so one
+  to two output periods plus the gate delays, and the new ratio's first output edge follows the
+  load by one mux cycle (tq's rising edge to clk_out's: 0.19 to 0.26 ns in design runs of phdiv
+  alone on the bench-only phase source of sizing/size_phdiv.py, 2026-12-20 09:41 to 09:56, tt
+  and ss, fc changed 3 -> 4.5 -> 24 -> 3 -> 5.25 with toggles 4 ns after each).  At ratio 24 (6
+  ns periods) that is at most about 12.3 ns, against the logic's 32 ns hold of fc and fc_req; fc
+  must stay steady until the latches close, half a new period after the load (15 ns after the
+  toggle at most, out of ratio 24 into 24).  Measured in the divider bench: bench figures below.
 - **Reset.**  rstb low, with or without a clock: select on p0 and the rotator's clock gate held
   off (asynchronous), the request synchronizer cleared, the code latches open (they take fc,
   the logic's reset code 0x05), rsyncb high at once (div23's static synchronizer), which holds
@@ -159,12 +160,13 @@ resistor into a phbuf-like inverter, 4x wire load on each bus node):
 - Load gate: ld = not((tqb + enb) * rstb), fed from tqb, the toggle flip-flop's static slave
   node, one inverter ahead of tq; 2 fins (12 latch gates).  The loaded code must reach div23's
   rotate-enable gate and aoi21 before the next mux falling edge, 187.5 ps after the one before
-  the load at a step of two.  In code-load design runs at ss_0p665_100c (phdiv alone on the
-  bench-only phase source, 2026-12-20 09:41 and 10:03, the deck of `python3 sizing/size_phdiv.py
-  --load` with an earlier sequence) the last loaded bit (n3) settled 154 ps after that edge and
-  36 ps before the next with the gate fed from tqn, two inverters after tq; fed from tqb the
-  loads came out right at ss and ff (periods 3 -> 4.5 -> 5.25 of the ratios asked), but the
-  margin with tqb was not measured again: open.
+  the load at a step of two.  Code-load runs at ss_0p665_100c (phdiv alone on the bench-only
+  phase source): with the gate fed from tqn, two inverters after tq, the last loaded bit (n3)
+  settled 154 ps after that edge and 36 ps before the next (2026-12-20 09:41, a deck like
+  `--load` with another sequence); fed from tqb (`ASROTA_JOBS=1 python3 sizing/size_phdiv.py
+  --load ss_0p665_100c`, 11:12 to 11:19) the last loaded output settled 126 to 131 ps after it
+  and 58 to 63 ps before the next, at each of the three loads (into 4.5, 3 and 5.25, periods
+  as asked), with the toggle-to-edge latencies 1.61, 1.49 and 2.80 ns.
 
 ## Switch timing
 
@@ -180,7 +182,8 @@ vdd (TSPC holds, below).
 
 The divider as it is, with mismatch (delvtrand with sigma sigvt = 15 mV on every transistor,
 the header's seed; `ASROTA_JOBS=2 python3 sizing/size_phdiv.py --seeds 1 --fc 05,3E
-ff_0p735_0c`, 2026-12-20 10:23 to 10:26, and `--seeds 2-2`, 10:48 to 10:51):
+ff_0p735_0c`, 2026-12-20 10:23 to 10:26, `--seeds 2-2`, 10:48 to 10:51, and `--seeds 3-3
+--fc 3E`, 11:12 to 11:15):
 
 | corner | fc (step) | seed | switches | a (ps) | b (ps) | c (ps) | d (ps) | last event (ps) | one on | two on | none | hold ab | hold ob | periods / T |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -188,6 +191,7 @@ ff_0p735_0c`, 2026-12-20 10:23 to 10:26, and `--seeds 2-2`, 10:48 to 10:51):
 | ff_0p735_0c | 0x3E (1) | 1 | 20 | -8.2 | 24.2 | 127.7 | 163.1 | 91.0 | 94.9 % | 5.1 % | 0 | 0.710 | 0.630 | (7 ns: no whole period of 21) |
 | ff_0p735_0c | 0x05 (2) | 2 | 24 | -10.6 | 21.8 | 94.4 | 134.0 | 93.1 | 93.2 % | 6.8 % | 0 | 0.746 | 0.628 | all 3.0 |
 | ff_0p735_0c | 0x3E (1) | 2 | 20 | -9.5 | 19.3 | 125.7 | 163.5 | 93.1 | 94.7 % | 5.3 % | 0 | 0.606 | (no whole high phase after T_SKIP) | (no whole period) |
+| ff_0p735_0c | 0x3E (1) | 3 | 20 | -10.7 | 24.5 | 124.9 | 165.8 | 93.8 | 94.3 % | 5.7 % | 0 | 0.663 | 0.638 | (no whole period) |
 One select on apart from the hand-overs (two on at most 6.8 % of the time, never none), every
 switch over at least 94 ps before the new phase's next rising edge, no gap in the pull-up
 (b at least 19 ps).  The order margin a is negative at ff (-10.6 ps): the new pmos enable turns
@@ -200,7 +204,7 @@ c23, the counter's clock) and FO's ob (into clk_fab); both have the data device 
 side of stage 3, the clock device at the bottom and a two-fin stage-2 nmos pair, so no node
 under the held output is discharged before the edge (docs/failures/phdiv-tspc-hold-dip.md).
 The toggle and the counter, which held tqb, c0b and c1b the same way, are static flip-flops
-now.  With mismatch at ff (seeds 1 and 2 above) ab stayed at or above 0.606 vdd and ob at or
+now.  With mismatch at ff (seeds 1 to 3 above) ab stayed at or above 0.606 vdd and ob at or
 above 0.628 vdd inside their high phases, 74 mV and more above one half; a dip below one half
 would be a false edge.  Not run with
 this divider: ss with mismatch (the candidate's FA, the same circuit, came down to 0.547 vdd
@@ -223,21 +227,21 @@ chains of changes, time step at most 5 ps; benches/divider.py).  fc and fc_req c
 sources with 20 ps edges behind 1 kohm: fc changes, fc_req toggles 4 ns later, fc holds until
 the divider's latches have surely closed after the load.  Chains 0 to 2 place each toggle in
 the middle of the window that loads the code at a predicted output edge; chain 3 (ratios 3.5
-to 7, eleven changes) toggles at fixed instants, on the grid of the old ratio's nominal
+to 7 and 10, twelve changes) toggles at fixed instants, on the grid of the old ratio's nominal
 period counted from reset release plus i/8 of it for its i-th change, whatever the divider's
 edges.  Every change counts in every figure; the edge from which a code is in force is found in
 the waveform.
 
 | figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
 |---|---|---|---|---|
-| period_error_pct (worst over 33 ratios, the worse of the first and the last four periods) | 0.0351 (at 3) | {SS_PE} | {FF_PE} | at most 0.5 |
-| ratios | 33 | {SS_R} | {FF_R} | at least 33 |
-| min_phase_pct (shortest phase across a change, share of the shorter period) | 48.97 | {SS_MP} | {FF_MP} | at least 40 |
-| two_hot_cycles (output cycles with two selects on, sampled 20 ps before the last mux falling edge before each output edge) | 0 of 213 | {SS_TH} | {FF_TH} | 0 |
-| torn_changes (changes with an output period of neither the old nor the new ratio) | 0 of 37 | {SS_TC} | {FF_TC} | 0 |
-| latency, toggle to the new ratio's first clk_out edge: worst; out of ratio 24 | 9.198 ns (24 -> 3); 9.198 ns | {SS_LAT} | {FF_LAT} | load within 32 ns |
-| fixed toggles' phases in the old period (12 changes) | 0.038 to 0.997 | {SS_PH} | {FF_PH} | |
-| run folder | build/signoff/divider_tt_0p70_25c, 10:22 to 10:47 | build/signoff/divider_ss_0p665_100c, {SS_TIME} | build/signoff/divider_ff_0p735_0c, {FF_TIME} | |
+| period_error_pct (worst over 33 ratios, the worse of the first and the last four periods) | 0.0351 (at 3) | 0.1633 (at 3) | {FF_PE} | at most 0.5 |
+| ratios | 33 | 33 | {FF_R} | at least 33 |
+| min_phase_pct (shortest phase across a change, share of the shorter period) | 48.97 | 48.67 | {FF_MP} | at least 40 |
+| two_hot_cycles (output cycles with two selects on, sampled 20 ps before the last mux falling edge before each output edge) | 0 of 213 | 0 of 213 | {FF_TH} | 0 |
+| torn_changes (changes with an output period of neither the old nor the new ratio) | 0 of 37 | 0 of 37 | {FF_TC} | 0 |
+| latency, toggle to the new ratio's first clk_out edge: worst; out of ratio 24 | 9.198 ns (24 -> 3); 9.198 ns | 9.201 ns (24 -> 3); 9.201 ns | {FF_LAT} | load within 32 ns |
+| fixed toggles' phases in the old period (12 changes) | 0.038 to 0.997 | 0.022 to 0.988 | {FF_PH} | |
+| run folder | build/signoff/divider_tt_0p70_25c, 10:22 to 10:47 | build/signoff/divider_ss_0p665_100c, 10:48 to 11:12 | build/signoff/divider_ff_0p735_0c, {FF_TIME} | |
 
 Runs of 2026-12-20, one corner at a time, of the circuits and the bench of commit ae9fda7.
 Every change of the 37 (33 ratios entered, and each chain's change back to 3 at its end) came
@@ -247,7 +251,12 @@ cycle; a toggle just after tq's rising edge waits up to two periods and the mux 
 at ratio 24), still within the 32 ns hold.  The fixed toggles' phases are measured from the
 last clk_out rising edge before each toggle, as a share of the old period: they cover the
 period, so the synchronizer's sampling edge (tq's rising edge, about 0.2 ns before clk_out's)
-was met at every phase of it.  Before (the divider of 7aa5a2c, the bench that placed every
+was met at every phase of it.  The worst period error at ss is ratio 3 after 24 (chain 0):
+the first period after that change read 2.9803 DCO periods (5 ps short, the first switches
+after 6 ns without one) and the first four 0.163 % short; the first period after 3 -> 24 read
+24.0231 (6 ps long).  At tt the same change read 0.0351 %.  Such a first period lies within
+divider_measure.TOL (0.7 %) of its ratio, but not by much at ss: open, the hand-over's first
+edge after a long idle.  Before (the divider of 7aa5a2c, the bench that placed every
 change in a safe window with fc straight into dynamic registers, runs of 2026-12-20 01:44 to
 02:35): 0.0498 / 0.1056 / 0.0369 %, 33 ratios, 48.67 / 48.51 / 48.90 % at tt / ss / ff, with
 no count of selects or of torn changes (the two-hot ring at ff did not show in those figures:
@@ -263,7 +272,7 @@ to 5:
 | corner | ngspice runs | time points | iterations | CPU min | chains (ns simulated) |
 |---|---|---|---|---|---|
 | tt_0p70_25c | 17 | 113491 | 486071 | 69.6 | 119.4, 117.6, 119.8, 111.5 |
-| ss_0p665_100c | {SS_RUNS} | {SS_PTS} | {SS_IT} | {SS_CPU} | {SS_CH} |
+| ss_0p665_100c | 17 | 114077 | 460206 | 68.8 | 119.5, 117.6, 119.9, 111.5 |
 | ff_0p735_0c | {FF_RUNS} | {FF_PTS} | {FF_IT} | {FF_CPU} | {FF_CH} |
 
 Against the bench of 7aa5a2c (about 101000 time points, 430000 iterations and 37 core-minutes

@@ -25,8 +25,8 @@ flip-flops on c23 (their clock, at least 375 ps a cycle, leaves time for a stati
 flip-flop's delay), so tq, c0 and c1 hold over no dynamic node.  Two TSPC holds are left: FA's
 ab (its clock is ck, at the mux rate, every output edge goes through it: a static FA's delay and
 clock load would first have to be measured on the switch timing) and the retiming flop FO's
-ob (on ck too, into clk_fab).  Shown with mismatch at ff (sizing/size_phdiv.py --seeds 1 and
---seeds 2-2, --fc 05,3E ff_0p735_0c, 2026-12-20 10:23 to 10:51, delvtrand with sigma sigvt on
-every transistor): ab at least 0.606 vdd and ob at least 0.628 vdd inside their high phases,
-periods right.  Still open: ss with mismatch on this divider (the 0.547 vdd above is the candidate's,
+ob (on ck too, into clk_fab).  Shown with mismatch at ff (sizing/size_phdiv.py, seeds 1 and 2
+with fc 0x05 and 0x3E, seed 3 with 0x3E, ff_0p735_0c, 2026-12-20 10:23 to 11:15, delvtrand
+with sigma sigvt on every transistor): ab at least 0.606 vdd and ob at least 0.628 vdd inside
+their high phases, periods right.  Still open: ss with mismatch on this divider (the 0.547 vdd above is the candidate's,
 the same FA), more seeds, and a static FA or a keeper on ab that does not slow its fall.
