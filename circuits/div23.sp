@@ -14,7 +14,7 @@
 * N23 consecutive cycles hold nsw switches (nsw = 3 with N23 = 2 acts as 2; those codes are
 * not valid in the register map).  It is built as erot = not(g + rsyncb) with
 *   g = (w1b + ab*bb*w0b) * (w0b + bb),
-* so the code registers' static outputs w1b, w0b drive it directly.
+* so the code latches' static outputs w1b, w0b drive it directly.
 * Reset synchronizer: two static flip-flops FR1, FR2 on c23 (transmission-gate master-slave,
 * each latch held by a clocked feedback inverter), cleared asynchronously by rstb; FR1 takes vdd,
 * FR2 takes FR1, and rsyncb = not FR2 (static, high while reset).  So rsyncb rises at once
@@ -23,7 +23,8 @@
 * only after the second c23 rising edge after rstb has risen, once the ring runs.  The c23
 * edges up to that one, while rsyncb is still high, clear the output divider's counter and
 * toggle synchronously (circuits/syncdiv.sp); from any state of A, B the first c23 edge comes
-* within two mux cycles (fc = 0 in reset: N23 = 2).  rsyncb holds erot low and releases on a
+* within three mux cycles (two for the logic's reset code 0x05, N23 = 2, which the code
+* latches take in reset).  rsyncb holds erot low and releases on a
 * c23 edge, so the rotator's clock gate never sees an asynchronous edge; FR1 may go
 * metastable when rstb rises near a c23 edge, and has one C23 cycle (at least two mux
 * cycles) to settle before FR2 takes it.

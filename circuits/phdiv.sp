@@ -30,7 +30,9 @@
 *                  toggle to the load: one to two output periods (12 ns at ratio 24, 6 ns
 *                  periods) plus gate delays, against the logic's 32 ns hold; the new ratio's
 *                  first output edge follows the load by one mux cycle.  Measured in the
-*                  divider bench (docs/phdiv.md, bench figures).
+*                  divider bench (docs/phdiv.md, bench figures): 9.2 ns from a toggle out of
+*                  ratio 24 to the new ratio's first edge at tt, ss and ff (a toggle in the
+*                  middle of its window), the loads whole at every tested instant.
 *   rstb      in   active-low reset, asynchronous: with or without a clock it holds the select
 *                  on p0, the clock gate off, clk_fab low, the request synchronizer cleared and
 *                  the code latches open (they take fc, the logic's reset code); after release

@@ -234,16 +234,17 @@ the waveform.
 
 | figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
 |---|---|---|---|---|
-| period_error_pct (worst over 33 ratios, the worse of the first and the last four periods) | 0.0351 (at 3) | 0.1633 (at 3) | {FF_PE} | at most 0.5 |
-| ratios | 33 | 33 | {FF_R} | at least 33 |
-| min_phase_pct (shortest phase across a change, share of the shorter period) | 48.97 | 48.67 | {FF_MP} | at least 40 |
-| two_hot_cycles (output cycles with two selects on, sampled 20 ps before the last mux falling edge before each output edge) | 0 of 213 | 0 of 213 | {FF_TH} | 0 |
-| torn_changes (changes with an output period of neither the old nor the new ratio) | 0 of 37 | 0 of 37 | {FF_TC} | 0 |
-| latency, toggle to the new ratio's first clk_out edge: worst; out of ratio 24 | 9.198 ns (24 -> 3); 9.198 ns | 9.201 ns (24 -> 3); 9.201 ns | {FF_LAT} | load within 32 ns |
-| fixed toggles' phases in the old period (12 changes) | 0.038 to 0.997 | 0.022 to 0.988 | {FF_PH} | |
-| run folder | build/signoff/divider_tt_0p70_25c, 10:22 to 10:47 | build/signoff/divider_ss_0p665_100c, 10:48 to 11:12 | build/signoff/divider_ff_0p735_0c, {FF_TIME} | |
+| period_error_pct (worst over 33 ratios, the worse of the first and the last four periods) | 0.0351 (at 3) | 0.1633 (at 3) | 0.0415 (at 3) | at most 0.5 |
+| ratios | 33 | 33 | 33 | at least 33 |
+| min_phase_pct (shortest phase across a change, share of the shorter period) | 48.97 | 48.67 | 49.12 | at least 40 |
+| two_hot_cycles (output cycles with two selects on, sampled 20 ps before the last mux falling edge before each output edge) | 0 of 213 | 0 of 213 | 0 of 214 | 0 |
+| torn_changes (changes with an output period of neither the old nor the new ratio) | 0 of 37 | 0 of 37 | 0 of 37 | 0 |
+| latency, toggle to the new ratio's first clk_out edge: worst; out of ratio 24 | 9.198 ns (24 -> 3); 9.198 ns | 9.201 ns (24 -> 3); 9.201 ns | 9.198 ns (24 -> 3); 9.198 ns | load within 32 ns |
+| fixed toggles' phases in the old period (12 changes) | 0.038 to 0.997 | 0.022 to 0.988 | 0.061 to 0.892 | |
+| run folder | build/signoff/divider_tt_0p70_25c, 10:22 to 10:47 | build/signoff/divider_ss_0p665_100c, 10:48 to 11:12 | build/signoff/divider_ff_0p735_0c, 11:12 to 11:40 | |
 
-Runs of 2026-12-20, one corner at a time, of the circuits and the bench of commit ae9fda7.
+Runs of 2026-12-20, one corner at a time, of the circuits and the bench of commit ae9fda7
+(later commits change comments of the circuits only).
 Every change of the 37 (33 ratios entered, and each chain's change back to 3 at its end) came
 out whole: each output period from a toggle to the next is the old ratio or the new one.  The latency out of ratio 24 is that of a
 predicted toggle, placed in the middle of its one-period window: 1.5 periods and the mux
@@ -267,17 +268,18 @@ the two selects rotated together).
 Children's rusage of the bench's ngspice runs (resource.getrusage(RUSAGE_CHILDREN), the
 code search and the pre-run included), with ngspice's rusage of the same runs for the time
 points and iterations; one corner at a time, the shared 8-core machine at a load average of 4
-to 5:
+to 5 (at ff a code-load design run of this block overlapped the chains' first two minutes):
 
 | corner | ngspice runs | time points | iterations | CPU min | chains (ns simulated) |
 |---|---|---|---|---|---|
 | tt_0p70_25c | 17 | 113491 | 486071 | 69.6 | 119.4, 117.6, 119.8, 111.5 |
 | ss_0p665_100c | 17 | 114077 | 460206 | 68.8 | 119.5, 117.6, 119.9, 111.5 |
-| ff_0p735_0c | {FF_RUNS} | {FF_PTS} | {FF_IT} | {FF_CPU} | {FF_CH} |
+| ff_0p735_0c | 17 | 112506 | 532613 | 90.5 | 119.3, 117.5, 119.7, 111.5 |
 
 Against the bench of 7aa5a2c (about 101000 time points, 430000 iterations and 37 core-minutes
-a corner): 12 % more time points and 13 % more iterations, and about 8.6 ms of CPU an
-iteration against 5 to 7 ms, so the bench is not kept at its cost.  Where it went:
+a corner): 11 to 13 % more time points, 7 to 24 % more iterations, and 8.6 to 10.2 ms of CPU
+an iteration against 5 to 7 ms, so 69 to 91 CPU minutes a corner: the bench is not kept at its
+cost.  Where it went:
 - the divider: 556 transistors against 399, about 780 BSIM-CMG instances in the deck against
   622 (25 % more work an iteration);
 - the simulated time: 468 ns a corner against 407 (benches/divider.py chains() and schedule()
