@@ -68,7 +68,7 @@ REGISTERS = (
        ("preset", 2, 1, 0, "rw"), ("restart", 3, 1, 0, "w1p")),
     _r(0x1, "RATIO", ("fc", 0, 6, FC_RESET, "rw")),
     _r(0x2, "GAIN", ("KP", 0, 8, KP_TRACK, "rw"), ("KI", 8, 8, KI_TRACK, "rw")),
-    _r(0x3, "LOCKWIN", ("W", 0, 8, 32, "rw"), ("M", 8, 8, 4, "rw")),
+    _r(0x3, "LOCKWIN", ("W", 0, 8, 64, "rw"), ("M", 8, 8, 4, "rw")),
     _r(0x4, "BAND", ("band", 0, 7, 64, "rw")),
     _r(0x5, "FINE", ("fine", 0, 14, 0x1000, "rw")),
     _r(0x6, "STATUS", ("locked", 0, 1, 0, "r"), ("lol", 1, 1, 0, "w1c"), ("ovf", 2, 1, 0, "r"),

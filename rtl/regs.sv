@@ -6,7 +6,7 @@
 //                no band search), [3] restart (write 1: start again; reads 0)   reset 0x0000
 //   0x1 RATIO    [5:0] fc (phase-divider control; reads back what was written)  reset 0x0005
 //   0x2 GAIN     tracking gains: [7:0] KP, [15:8] KI                        reset 0x0405
-//   0x3 LOCKWIN  [7:0] W (reference cycles, 0 = 256), [15:8] M (transitions) reset 0x0420
+//   0x3 LOCKWIN  [7:0] W (reference cycles, 0 = 256), [15:8] M (transitions) reset 0x0440
 //   0x4 BAND     [6:0] band preset                                         reset 0x0040
 //   0x5 FINE     [13:0] fine preset, integer [13:8], fraction [7:0]        reset 0x1000
 //   0x6 STATUS   read: [0] locked, [1] lol, [2] ovf, [3] sat, [6:4] sequencer state,
@@ -119,7 +119,7 @@ module regs (
             kia       <= 8'd128;
             kpa       <= 8'd96;
             m_thr     <= 8'd4;
-            win       <= 8'd32;
+            win       <= 8'd64;
             band_pre  <= 7'd64;
             fine_pre  <= 14'h1000;
             b0        <= 8'd39;

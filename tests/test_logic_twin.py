@@ -393,11 +393,11 @@ def _both(stim):
     return [dict(zip(FIELDS, r)) for r in got]
 
 
-def _preset_start_locked(n_after=260):
+def _preset_start_locked(n_after=460):
     """A preset start (BAND 47, FINE 16.0) with up toggling every cycle and one feedback edge
     a cycle: CTRL written at cycle 2 (edge +0), the loop runs from edge +7 (cycle 9), windows
-    of the reset W = 32 edges end at cycles 40, 72, 104, ...; two good windows: locked after
-    cycle 72."""
+    of the reset W = 64 edges end at cycles 72, 136, 200, ...; two good windows: locked after
+    cycle 136."""
     stim = [(0, 1, (0x4, 47)), (1, 1, (0x5, 0x1000)), (0, 1, (0x0, 0x0005))]
     for k in range(3, 3 + n_after):
         stim.append((k & 1, 1, None))
@@ -407,17 +407,17 @@ def _preset_start_locked(n_after=260):
 def test_known_gear_stages_and_lock_cycle():
     rows = _both(_preset_start_locked())
     lock = next(k for k, r in enumerate(rows) if r["locked"])
-    assert lock == 72, lock
+    assert lock == 136, lock
     assert all(r["lol"] == 0 for r in rows)
     # acquisition gains (GAINACQ reset: KP 96, KI 128) until the lock, then halved at each
-    # window's end (cycles 104, 136, ...) down to GAIN's reset (KP 5, KI 4)
-    assert (rows[71]["kp_f"], rows[71]["ki_f"]) == (96, 128)
-    want = {72: (48, 64), 103: (48, 64), 104: (24, 32), 136: (12, 16), 168: (6, 8),
-            200: (5, 4), 232: (5, 4), 262: (5, 4)}
+    # window's end (cycles 200, 264, ...) down to GAIN's reset (KP 5, KI 4)
+    assert (rows[135]["kp_f"], rows[135]["ki_f"]) == (96, 128)
+    want = {136: (48, 64), 199: (48, 64), 200: (24, 32), 264: (12, 16), 328: (6, 8),
+            392: (5, 4), 456: (5, 4), 462: (5, 4)}
     for k, g in want.items():
         assert (rows[k]["kp_f"], rows[k]["ki_f"]) == g, (k, rows[k]["kp_f"], rows[k]["ki_f"])
     # the reset values of every register, read at all 16 addresses before the first write
-    reset = {0x0: 0x0000, 0x1: 0x0005, 0x2: 0x0405, 0x3: 0x0420, 0x4: 0x0040, 0x5: 0x1000,
+    reset = {0x0: 0x0000, 0x1: 0x0005, 0x2: 0x0405, 0x3: 0x0440, 0x4: 0x0040, 0x5: 0x1000,
              0x6: 0x0000, 0x7: 0x0040, 0x8: 0x1000, 0x9: 0x8060, 0xA: 0x0027, 0xB: 0x1010}
     first = _both([(0, 0, None)])[0]
     for a in range(16):
@@ -456,12 +456,13 @@ def test_known_fc_handshake():
 
 
 def test_known_frequency_check():
-    """After the lock of _preset_start_locked (cycle 72): feedback counts of 0 then 2 (an edge
-    moving across the sampling edge) never trip; a missing feedback edge at cycle 150 is a
-    slip count of -1, a second at 160 makes it -2: lock lost and lol set at cycle 162 (two
-    synchroniser edges later).  A ring that stops (no feedback edge from cycle 200) is seen
-    after a window of W = 32 empty edges (cycles 202 to 233) and restarted: PARK at 233."""
-    stim = _preset_start_locked(260)
+    """After the lock of _preset_start_locked (cycle 136): feedback counts of 0 then 2 (an
+    edge moving across the sampling edge, at cycles 100, 120 and 140) never trip; a missing
+    feedback edge at cycle 150 is a slip count of -1, a second at 160 makes it -2: lock lost
+    and lol set at cycle 162 (two synchroniser edges later).  A ring that stops (no feedback
+    edge from cycle 200) is seen after a window of W = 64 empty edges (cycles 202 to 265) and
+    restarted: PARK at 265."""
+    stim = _preset_start_locked(280)
     for k in (100, 120, 140):
         stim[k] = (stim[k][0], 0, None)
         stim[k + 1] = (stim[k + 1][0], 2, None)
@@ -470,9 +471,9 @@ def test_known_frequency_check():
     for k in range(200, len(stim)):
         stim[k] = (1, 0, None)
     rows = _both(stim)
-    assert all(r["locked"] == 1 and r["lol"] == 0 for r in rows[72:162]), \
-        [(k, r["locked"], r["lol"]) for k, r in enumerate(rows) if 72 <= k < 162 and not r["locked"]][:3]
+    assert all(r["locked"] == 1 and r["lol"] == 0 for r in rows[136:162]), \
+        [(k, r["locked"], r["lol"]) for k, r in enumerate(rows) if 136 <= k < 162 and not r["locked"]][:3]
     assert rows[162]["locked"] == 0 and rows[162]["lol"] == 1
-    assert [r["state"] for r in rows[231:236]] == [4, 4, 6, 1, 2], [r["state"] for r in rows[228:238]]
-    assert rows[234]["rdata6"] >> 8 & 3 == 1          # STATUS.retries
+    assert [r["state"] for r in rows[263:268]] == [4, 4, 6, 1, 2], [r["state"] for r in rows[260:270]]
+    assert rows[266]["rdata6"] >> 8 & 3 == 1          # STATUS.retries
     assert all(r["ovf"] == 0 for r in rows)

@@ -18,7 +18,7 @@ its bits and its reset value).
 | 0x1 | RATIO | rw | [5:0] fc | 0x05 (ratio 3) | the fabric ratio's code: reads back what was written at once; reaches `fc[5:0]` of the phase divider as one synchronised load with `fc_req` (below, "fc to the phase divider"). Codes: table below |
 | 0x2 | GAIN | rw | [7:0] KP | 5 | tracking proportional gain (reached a window at a time after the first lock): kick = (KP F) >> 3 in 1/256 fine unit, F below; 5 is 53/256 fine unit at band 47, the tracking gain the transistor loop bench signs off |
 | | | | [15:8] KI | 4 | tracking integral gain: step = (KI F) >> 7 in 1/256 fine unit; 4 is 2/256 unit at band 47 |
-| 0x3 | LOCKWIN | rw | [7:0] W | 32 | lock window in reference cycles (0 means 256); also the frequency check's empty window (a ring that stopped) |
+| 0x3 | LOCKWIN | rw | [7:0] W | 64 | lock window in reference cycles (0 means 256); also the frequency check's empty window (a ring that stopped) |
 | | | | [15:8] M | 4 | detector transitions a window needs for lock |
 | 0x4 | BAND | rw | [6:0] band | 64 | band preset: coarse band of a preset start, and the band in idle |
 | 0x5 | FINE | rw | [13:0] fine | 0x1000 (16.0 units) | fine preset (integer [13:8], fraction [7:0]): fine word of a preset start and in idle, in 1/256 unit; values above 32.0 load 32.0 |
@@ -46,7 +46,7 @@ Reset values of the whole registers (reg_rdata after reset):
 | CTRL | 0x0000 |
 | RATIO | 0x0005 |
 | GAIN | 0x0405 |
-| LOCKWIN | 0x0420 |
+| LOCKWIN | 0x0440 |
 | BAND | 0x0040 |
 | FINE | 0x1000 |
 | STATUS | 0x0000 |
@@ -89,9 +89,9 @@ KI in 1/256 unit).  The reset gains are the gains the transistor loop bench sign
 which the model's loop bandwidth lies under the specification's 25 MHz: 16.1 / 9.1 / 19.3 MHz
 at tt / ss / ff against 65.2 / 60.2 / 68.9 MHz at GAIN's earlier reset (KP 24, KI 32) (model,
 model.figures.bandwidth_mhz on the block parameters of tests/cases/blocks_*.json, run of
-2026-12-20).  The lock window's reset (W 32, M 4) holds the lock of the tracking gains' slower
-limit cycle: with W 16 the model's lock runs lost it by the transition count
-(docs/failures/rtl-lock-window-tracking-gains.md).
+2026-12-20).  The lock window's reset (W 64, M 4) holds the lock of the tracking gains' slow,
+noise-driven wander: with W 16, and at ss with W 32, the model's lock runs lost it by the
+transition count (docs/failures/rtl-lock-window-tracking-gains.md).
 
 ## Start-up sequence
 

@@ -23,3 +23,19 @@ count slower to see a slow beat (a poor window now needs runs of 16 and more, a 
 under about 3 %); the frequency check on fb sees any slip instead, within about 1.5 / |e| + 2
 cycles of a period error e (docs/logic.md).  The transistor loop bench writes its own window
 (W 10, M 2) and is not changed by this.
+
+**Second failure, W 32.**  With the DCO's half-unit dithered unit and the band nodes' dividers
+(the merged tree of 2026-12-20: model bench at ss, `signoff sim ... model --corner
+ss_0p665_100c`, 11:10 to 11:40), one of the bench's 24 starts (band preset 0, 64 or 127,
+reference phase 1 ns, seed 1) lost the flag at cycle 527 by the transition count, and
+lock_time came out 2.356 us against the specification's 2 us.  The locked error wandered
+within 10 ps with runs of 16 to 30 equal decisions (two windows of 32 with one change each).
+A wider check on those block parameters (model runs, band 64, four reference phases, seeds
+1 to 20, the window written at the start): W 32, M 4 lost the flag in 10 of 80 starts at ss
+(worst 3.76 us), W 48 and W 64 (M 4) in none at tt, ss and ff; worst lock 1.444 / 1.204 /
+1.272 us at W 64 against 1.444 / 1.028 / 1.140 at W 48.
+
+**Fix.**  LOCKWIN resets to W 64, M 4 (the wider margin, for the doubled wire loads to come):
+a poor window now needs fewer than two changes in 64 cycles.  The model bench's lock_time on
+those parameters: 1.444 / 0.964 / 1.272 us at tt / ss / ff; the logic bench 1.272 us with
+every row met (2026-12-20).  A stopped ring is now seen after 64 empty edges.
