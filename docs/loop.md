@@ -76,39 +76,52 @@ floor of about 8 ps on the noiseless TIE: every dithered cycle moves the phase b
 
 ## Results
 
-Loop bench runs of 2026-12-20 02:10 to 03:25 on commit 14d2d6e (`signoff sim
-signoff/asrota.toml loop --corner CORNER --out build/signoff/loop_CORNER` in a worktree,
-schematic, noiseless; the model of the same start and step beside it).  The transistor runs
-are deterministic, and the commits after 14d2d6e change only the model's side of the bench
-(its start taken from the transistors', 9ae9547): the sign-off run of .ci/run on a clean
-clone of 0168605 (2026-12-20 03:26 to 04:46) printed the same transistor figures, and the
-model's settling below is that run's.
+Loop bench runs of 2026-12-20 11:10 to 12:22 on the merged tree of this stage (commit
+f1518e5: the mended phase divider with its fc_req load, the logic with its frequency check on
+fb and the fc handshake, the DCO with the half-unit dithered unit and the band nodes'
+dividers; `signoff sim signoff/asrota.toml loop --corner CORNER --out
+build/signoff/int_loop_CORNER`, ASROTA_JOBS=2, schematic, noiseless; the model of the same
+start and step beside it).  The commits after f1518e5 that reached the sign-off run change no
+circuit and nothing the loop bench's run reads (LOCKWIN's reset value: the bench writes its own
+window, W 10, M 2, before the loop closes).
 
 | figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
 |---|---|---|---|---|
 | locked (lock_typical, lock_corners) | 1 | 1 | 1 | 1 |
-| jitter_pp_ps (det_jitter), deterministic | 4.57 | 7.05 | 2.13 | at most 8 |
-| settle_error_pct (model_agreement), model started from the transistors' start | 49.9 (missed) | 249.8 (missed) | 64.0 (missed) | at most 20 |
-| settle_transistor_ns / settle_model_ns | 11.26 / 5.64 | 2.73 / 9.56 | 15.84 / 25.98 | |
-| settle_model_ns with the model's own start (14d2d6e) | 20.9 | 6.9 | 27.3 | |
-| lock_ns | 146 | 186 | 146 | |
-| start_error_ps (aimed at +30 / +71 / +30) | +52.7 | +103.6 | +49.0 | |
-| hold_error_pp_ps, last 32 cycles | 4.90 | 8.61 | 5.70 | within +-20 ps |
-| fab_ratio_before / after | 3.001 / 24.00 | 3.001 / 24.00 | 2.999 / 24.00 | 3 / 24 |
-| transistor loop run: time points, iterations, analysis s (ngspice's clock, counts waiting) | 73793, 286856, 2595 | 73834, 302091, 2727 | 73828, 338665, 3087 | |
+| jitter_pp_ps (det_jitter), deterministic | 1.866 | 2.847 | 1.917 | at most 8 |
+| settle_error_pct (model_agreement), model started from the transistors' start | 50.4 (missed) | 16.0 | 24.6 (missed) | at most 20 |
+| settle_transistor_ns / settle_model_ns | 21.68 / 10.74 | 10.63 / 8.92 | 27.70 / 34.52 | |
+| lock_ns | 146.1 | 186.2 | 106.0 | |
+| start_error_ps (aimed at +30 / +70 / +30) | +49.7 | +96.9 | +48.9 | |
+| hold_error_pp_ps, last 32 cycles | 2.76 | 6.31 | 3.40 | within +-20 ps |
+| fab_ratio_before / after | 3.000 / 24.001 | 3.000 / 23.998 | 3.000 / 23.999 | 3 / 24 |
+| first clk_fab periods after enable (DCO periods) | 3.006 3.006 3.005 3.005 | 3.012 3.013 3.012 3.012 | 3.005 3.003 3.004 3.005 | |
+| transistor loop run: time points, iterations, CPU min (child's rusage) | 73811, 303500, 58.7 | 73772, 285641, 55.6 | 73835, 336610, 63.5 | |
+| whole bench: ngspice runs, CPU min | 21, 68.5 | 23, 65.8 | 21, 73.8 | |
 
-Those seconds are ngspice's clock of runs made beside five to nine other ngspice runs (two loop runs a corner
-and a divider bench at once).  The transistors' start errors lay 20 to 33 ps above the aim:
-the model's prediction of the start after the divider restart is that far short at a 5 ps
-step, which is why the model's run now starts from the transistors' start.  The lock words
-agree within 0.2 unit (15.80 / 15.67 / 20.50 on transistors, 15.62 / 15.61 / 20.37 in the
-model, the last 30 cycles).  Why the settling figure still misses and what was tried:
-docs/failures/loop-model-agreement.md (attempt 3).
+What moved, against the runs on 14d2d6e below: det_jitter fell from 4.57 / 7.05 / 2.13 ps to
+1.87 / 2.85 / 1.92 ps, because the dithered unit is now half a fine unit (each dithered cycle
+moves the output phase half as far; docs/dco.md, the dithered half unit).  The transistor
+loop costs about 60 % more CPU a time point than before (58.7 against about 37 CPU minutes at
+tt): the phase divider grew from 399 to 556 transistors (docs/phdiv.md) and the runs shared
+the machine with two to six others.  The detector's offset in the loop's drive moved from
+-0.65 / -0.87 / -0.40 to +0.58 / +1.24 / +0.32 ps: fb now also drives the
+logic's fb pin (0.5 fF) and fbb does not, a skew between the detector's two inputs; it shifts
+the locked phase by about a picosecond and no row; a matching dummy load on fbb is the next
+step.  Why the settling figure still misses at tt and ff: docs/failures/loop-model-agreement.md
+(attempt 3; met at ss in this run, 16.0 %).
+
+The runs on 14d2d6e (2026-12-20 02:10 to 03:25, the tree before this stage, equal to the
+sign-off run on 0168605): locked 1 / 1 / 1, jitter 4.57 / 7.05 / 2.13 ps, settling error 49.9 /
+249.8 / 64.0 % (settling 11.26 / 2.73 / 15.84 ns on transistors, 5.64 / 9.56 / 25.98 ns in the
+model), lock 146 / 186 / 146 ns, start error +52.7 / +103.6 / +49.0 ps, hold spread 4.90 / 8.61
+/ 5.70 ps, transistor loop 73793 / 73834 / 73828 time points and 286856 / 302091 / 338665
+iterations.
 
 Earlier: the runs of 2026-12-19 on 2d37dfd (2.5 ps step, start aimed at +30 ps everywhere):
 locked 1 / 0 / 1, jitter 5.06 / 8.37 / 2.59 ps, settling error 15.8 / 184223 / 36.6 %
 (docs/failures/loop-start-error-wrap.md, loop-time-step-anchor.md); earlier still the logic
 ran without its reset (docs/failures/loop-logic-never-reset.md).
 
-![lock transient](plots/lock_transient.png) (tt, the run of 2026-12-20 on 14d2d6e, made by
+![lock transient](plots/lock_transient.png) (tt, the loop bench run of 2026-12-20 11:10 on f1518e5, made by
 benches/plot_loop.py)
