@@ -143,8 +143,11 @@ every corner.
 
 ## Commands
 
-Set-up and main job (the closed transistor loop at the typical corner, writing the
-lock-transient plot docs/plots/lock_transient.png):
+Set-up and main job (the loop bench at the typical corner: its block runs, then the closed
+transistor loop, about an hour of one core; it prints the co-simulated logic's cycle every
+minute, then the bench's figures, writes the lock-transient plot docs/plots/lock_transient.png
+and prints its verdict whatever the rows say; its exit status is non-zero when a row of the
+bench is missed, as model_agreement is at tt today):
 
     make build && make loop
 
