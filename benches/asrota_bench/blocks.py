@@ -215,24 +215,31 @@ def switch_loads(netlist: str) -> dict:
     return {n: (caps[n], fins[n]) for n in caps}
 
 
+def _stage_body(netlist: str) -> str:
+    """dco_stage's subcircuit text from a netlist; fails when it is not there."""
+    m = re.search(r"^\.subckt\s+dco_stage\b.*?^\.ends", netlist, re.M | re.S | re.I)
+    if not m:
+        raise MeasureError("dco_stage is not in the netlist")
+    return m.group(0)
+
+
+def _ohm(text: str) -> float:
+    """A resistor value as the cells write it (1meg, 220k, 470): ohms; fails on anything else."""
+    m = re.fullmatch(r"([0-9.]+)(meg|k)?", text.strip().lower())
+    if not m:
+        raise MeasureError(f"resistor value {text!r} can't be read")
+    return float(m.group(1)) * {"meg": 1e6, "k": 1e3, None: 1.0}[m.group(2)]
+
+
 def switch_levels(netlist: str) -> dict:
     """{switch node: the share of vdd its resistors hold it at when its switch is off} of
     dco_stage's switched loads, read from the cell's text: a pull-up Rb_<node> to vdd alone
     gives 1; with a pull-down Rd_<node> to vss as well (the band units' dividers), Rd / (Rb + Rd).
     Fails when a switch node has no pull-up."""
-    m = re.search(r"^\.subckt\s+dco_stage\b.*?^\.ends", netlist, re.M | re.S | re.I)
-    if not m:
-        raise MeasureError("dco_stage is not in the netlist")
-    body = m.group(0)
-
-    def ohm(text):
-        m2 = re.fullmatch(r"([0-9.]+)(meg|k)?", text.strip().lower())
-        if not m2:
-            raise MeasureError(f"resistor value {text!r} can't be read")
-        return float(m2.group(1)) * {"meg": 1e6, "k": 1e3, None: 1.0}[m2.group(2)]
-    up = {n: ohm(v) for n, v in re.findall(
+    body = _stage_body(netlist)
+    up = {n: _ohm(v) for n, v in re.findall(
         r"^Rb_\w+\s+(m\w+)\s+vdd\s+\{([0-9.]+(?:meg|k)?)\*rscale\}", body, re.M | re.I)}
-    dn = {n: ohm(v) for n, v in re.findall(
+    dn = {n: _ohm(v) for n, v in re.findall(
         r"^Rd_\w+\s+(m\w+)\s+vss\s+\{([0-9.]+(?:meg|k)?)\*rscale\}", body, re.M | re.I)}
     nodes = switch_loads(netlist)
     missing = sorted(set(nodes) - set(up))
@@ -247,19 +254,12 @@ def switch_time_constants(netlist: str) -> dict:
     unit's capacitor and the node's own capacitance (switch fins at C_OFF_FIN, wire load), all
     times cscale but the switch's.  Read from dco_stage's text (switch_loads, resistors)."""
     c = spice.corner()
-    m = re.search(r"^\.subckt\s+dco_stage\b.*?^\.ends", netlist, re.M | re.S | re.I)
-    if not m:
-        raise MeasureError("dco_stage is not in the netlist")
-    body = m.group(0)
-
-    def ohm(text):
-        m2 = re.fullmatch(r"([0-9.]+)(meg|k)?", text.strip().lower())
-        return float(m2.group(1)) * {"meg": 1e6, "k": 1e3, None: 1.0}[m2.group(2)]
+    body = _stage_body(netlist)
     res = {}
     for kind, node, val in re.findall(
             r"^R([bd])_\w+\s+(m\w+)\s+(?:vdd|vss)\s+\{([0-9.]+(?:meg|k)?)\*rscale\}", body,
             re.M | re.I):
-        res.setdefault(node, []).append(ohm(val))
+        res.setdefault(node, []).append(_ohm(val))
     out = {}
     for node, (cap, nfin) in switch_loads(netlist).items():
         if node not in res:
