@@ -32,114 +32,124 @@ a layout: nothing analog is drawn on this kit.  The transistor loop runs are noi
 jitter is deterministic, never random jitter; the model's integrated jitter is an estimate
 from simulated noise sources (.noise and the impulse sensitivity function).
 
-All figures below are those of the sign-off run of `.ci/run` on a clean clone of 0168605
-with an empty HOME (2026-12-20, started 03:26), which ran every bench at every corner; the
-loop figures equal the single loop runs on 14d2d6e (02:10 to 03:25, deterministic, the same
-transistor decks) with the model's settling of 9ae9547.
+All figures below are those of the sign-off run of `.ci/run` on a clean clone of b3e6d39 with
+an empty HOME (2026-12-20, started 12:23), which ran every bench at every corner; the commits
+after b3e6d39 change docs, comments and one refactor of a measurement helper whose tests
+pass (no circuit, bench deck or limit).  The column "before" is the sign-off run on 0168605
+(docs/ci_cost.md has every figure before and after).
 
-| row | figure | source | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
-|---|---|---|---|---|---|---|
-| dco_reaches_low | dco.f_min_ghz (GHz) | schematic | 3.243 | 3.233 | 3.317 | at most 3.6 |
-| dco_reaches_high | dco.f_max_ghz (GHz) | schematic | 4.844 | 4.993 | 4.843 | at least 4.4 |
-| band_overlap | dco.band_overlap_pct (%) | schematic | 44.3 | 48.6 | 36.8 | at least 20 |
-| phase_spacing | dco.phase_error_ps (ps) | schematic, 30 seeds | 3.16 | 3.47 | 2.83 | at most 4 |
-| mismatch_seeds | dco.mismatch_seeds | schematic | 30 | 30 | 30 | at least 30 |
-| ratio_period | divider.period_error_pct (%), four periods a ratio, the next code applied in the fourth | schematic | 0.0516 | 0.1062 | 0.0369 | at most 0.5 |
-| ratio_count | divider.ratios | schematic | 33 | 33 | 33 | at least 33 |
-| ratio_change_phase | divider.min_phase_pct (%) | schematic | 48.66 | 48.49 | 48.90 | at least 40 |
-| lock_typical | loop.locked | schematic | 1 | (tt only) | (tt only) | 1 |
-| lock_corners | loop.locked | schematic | 1 | 1 | 1 | 1 |
-| det_jitter | loop.jitter_pp_ps (ps), deterministic | schematic | 4.57 | 7.05 | 2.13 | at most 8 |
-| model_agreement | loop.settle_error_pct (%) | model and schematic | **49.9** | **249.8** | **64.0** | at most 20 |
-| (no row) | loop.settle_transistor_ns, settle_model_ns (ns) | schematic; model | 11.26, 5.64 | 2.73, 9.56 | 15.84, 25.98 | |
-| (no row) | loop.lock_ns (ns), enable to the lock flag's last rise | schematic | 146 | 186 | 146 | |
-| (no row) | loop.start_error_ps (ps), aimed at +30 / +70 / +30 | schematic | +52.7 | +103.6 | +49.0 | |
-| (no row) | loop.hold_error_pp_ps (ps), last 32 cycles | schematic | 4.90 | 8.61 | 5.70 | within +-20 ps |
-| (no row) | loop.fab_ratio_before, after | schematic | 3.001, 24.00 | 3.001, 24.00 | 2.999, 24.00 | 3, 24 |
-| lock_time | model.lock_us (us) | model, worst of 24 starts with band search | 0.988 | 1.096 | 0.824 | at most 2 |
-| loop_bandwidth | model.bandwidth_mhz (MHz) | model, tracking KP 5, KI 4 | 16.08 | 8.80 | 18.62 | at most 25 |
-| jitter_rms | model.jitter_rms_ps (ps), 10 kHz to 125 MHz | model, an estimate from simulated noise | 1.75 | 2.79 | 1.45 | at most 5 at ss (stretch 3.5) |
-| logic_lock, logic_offrange, logic_unlock, logic_reset | logic.lock_us (us), offrange_flag, unlock_flag, reset_unknown | logic (cocotb and Icarus around the model's tables of all corners) | 1.096, 1, 1, 0 | | | at most 2, 1, 1, 0 |
-| power_analog | power.analog_mw (mW) | schematic, power bench, fabric clock 1.33 GHz, 5 ps step | 0.347 (DCO core with phase buffers 0.260, phdiv 0.056, outbufs 0.026, div16 0.004, bbpd 0.0008, refbuf 0.0004) | (tt only) | (tt only) | printed |
-| power | power.total_mw (mW) | schematic and flow | **failed**: the flow is not built | | | at most 12 |
+| row | figure | source | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit | before (tt / ss / ff) |
+|---|---|---|---|---|---|---|---|
+| dco_reaches_low | dco.f_min_ghz (GHz) | schematic | 3.249 | 3.209 | 3.321 | at most 3.6 | 3.243 / 3.233 / 3.317 |
+| dco_reaches_high | dco.f_max_ghz (GHz) | schematic | 4.868 | 4.937 | 4.851 | at least 4.4 | 4.844 / 4.993 / 4.843 |
+| band_overlap | dco.band_overlap_pct (%) | schematic | 45.4 | 48.5 | 38.0 | at least 20 | 44.3 / 48.6 / 36.8 |
+| phase_spacing | dco.phase_error_ps (ps) | schematic, 30 seeds | 3.05 | 3.21 | 2.81 | at most 4 | 3.16 / 3.47 / 2.83 |
+| mismatch_seeds | dco.mismatch_seeds | schematic | 30 | 30 | 30 | at least 30 | 30 |
+| ratio_period | divider.period_error_pct (%), four periods a ratio | schematic | 0.0304 | 0.1601 | 0.0421 | at most 0.5 | 0.0516 / 0.1062 / 0.0369 |
+| ratio_count | divider.ratios | schematic | 33 | 33 | 33 | at least 33 | 33 |
+| ratio_change_phase | divider.min_phase_pct (%), every change counted, 12 at fixed instants | schematic | 48.94 | 48.66 | 49.12 | at least 40 | 48.66 / 48.49 / 48.90 |
+| (no row) | divider.two_hot_cycles, torn_changes | schematic | 0, 0 | 0, 0 | 0, 0 | 0, 0 | not measured |
+| lock_typical | loop.locked | schematic | 1 | (tt only) | (tt only) | 1 | 1 |
+| lock_corners | loop.locked | schematic | 1 | 1 | 1 | 1 | 1 / 1 / 1 |
+| det_jitter | loop.jitter_pp_ps (ps), deterministic | schematic | 1.87 | 2.85 | 1.92 | at most 8 | 4.57 / 7.05 / 2.13 |
+| model_agreement | loop.settle_error_pct (%) | model and schematic | **50.4** | 16.0 | **24.6** | at most 20 | 49.9 / 249.8 / 64.0 |
+| (no row) | loop.settle_transistor_ns, settle_model_ns (ns) | schematic; model | 21.68, 10.74 | 10.63, 8.92 | 27.70, 34.52 |  | 11.26, 5.64 / 2.73, 9.56 / 15.84, 25.98 |
+| (no row) | loop.lock_ns (ns), enable to the lock flag's last rise | schematic | 146.1 | 186.2 | 106.0 |  | 146 / 186 / 146 |
+| (no row) | loop.start_error_ps (ps), aimed at +30 / +70 / +30 | schematic | +49.7 | +96.9 | +48.9 |  | +52.7 / +103.6 / +49.0 |
+| (no row) | loop.hold_error_pp_ps (ps), last 32 cycles | schematic | 2.76 | 6.31 | 3.40 | within +-20 ps | 4.90 / 8.61 / 5.70 |
+| (no row) | loop.fab_ratio_before, after | schematic | 3.000, 24.00 | 3.000, 24.00 | 3.000, 24.00 | 3, 24 | 3.00, 24.00 |
+| lock_time | model.lock_us (us) | model, worst of 24 starts with band search, reset registers | 1.444 | 0.964 | 1.272 | at most 2 | 0.988 / 1.096 / 0.824 |
+| loop_bandwidth | model.bandwidth_mhz (MHz) | model, the reset gains KP 5, KI 4 | 16.37 | 8.57 | 22.70 | at most 25 | 16.08 / 8.80 / 18.62 |
+| jitter_rms | model.jitter_rms_ps (ps), 10 kHz to 125 MHz | model, an estimate from simulated noise | 1.74 | 2.91 | 1.32 | at most 5 at ss (stretch 3.5) | 1.75 / 2.79 / 1.45 |
+| logic_lock, logic_offrange, logic_unlock, logic_reset | logic.lock_us (us), offrange_flag, unlock_flag, reset_unknown | logic (cocotb and Icarus around the model's tables of all corners; unlock: steps of 3, 8, 20 % up and down and a wrong band) | 1.272, 1, 1, 0 |  |  | at most 2, 1, 1, 0 | 1.096, 1, 1, 0 (unlock: one 3 % step) |
+| power_analog | power.analog_mw (mW) | schematic, power bench, fabric clock 1.33 GHz | 0.3634 (DCO core with phase buffers 0.2728, phdiv 0.0597, outbufs 0.0257, div16 0.0040, bbpd 0.0008, refbuf 0.0004) | (tt only) | (tt only) | printed | 0.3466 |
+| power | power.total_mw (mW) | schematic and flow | **failed**: the flow is not built |  |  | at most 12 | failed |
 
 Bold: missed; it stands in `signoff/pending` with its reason.  The sign-off run judged 18 of
-the 26 specification rows met (its spec check 4370 s); the 8 open are model_agreement, the
-power total (no flow yet) and the six flow rows.  The loop locks and holds at every corner
-with its start 30 (tt, ff) or 70 (ss) ps late aimed and 49 to 104 ps seen; the 3-to-24 ratio
-change lies in every jitter window.  The model's settling after the 20 ps step disagrees with
-the transistors' at every corner: the figure is ill-conditioned for this loop's windowed gear
-(docs/failures/loop-model-agreement.md, attempt 3, with the sensitivity runs of
-benches/agreement_sensitivity.py).  The model rows come from each corner's own block runs in
-the model bench; tests/cases/blocks_*.json (the logic bench's tables) were written by `python3
-benches/model.py --write-case` on 2026-12-19 20:18-20:29.  Where the power goes:
-docs/power.md (at the 5 ps step of 2026-12-20 the analog sum is 0.3466 mW against 0.345 at
-2.5 ps in the sign-off run of 2026-12-19).  Details: docs/dco.md, docs/phdiv.md, docs/loop.md,
-docs/model.md, docs/logic.md, docs/bbpd.md.  Plots: docs/plots/dco_tuning.png (tuning curves
-by band), docs/plots/lock_transient.png (the transistor loop at tt, the run of 2026-12-20 on
-14d2d6e, made by benches/plot_loop.py), docs/plots/model_lock.png (the model's lock with band
-search), docs/plots/phase_noise.png (phase noise by source at ss, model, an estimate).
+the 26 specification rows met (spec check 3486 s) and caught both planted faults (191 s):
+SIGNOFF OPEN, the 8 open being model_agreement (missed at tt and ff, met at ss; attempt 3,
+docs/failures/loop-model-agreement.md), the power total (no flow yet) and the six flow rows.
+Every row met before is met.  What moved and why: det_jitter fell by 2.7 / 4.2 / 0.2 ps because
+the dithered unit is half a fine unit (a dithered cycle moves the output phase half as far);
+lock_time rose at tt and ff and fell at ss because the registers' reset values now hold the
+tracking gains and a lock window of 64 cycles (the flag after two good windows; at W 32 the
+tracking gains' wander lost it, docs/failures/rtl-lock-window-tracking-gains.md); the bandwidth
+at ff rose 4.1 MHz with the new DCO's fine gain there (-1.69 MHz a unit against -1.21), leaving
+2.3 MHz of margin; the DCO's range and overlap moved by under 0.06 GHz and 1.2 points with the
+band nodes' dividers; the divider's period error at ss rose 0.054 points (its worst at ratio 3
+in the mended divider) and stays a third of the limit; power rose 0.017 mW (the band dividers'
+current and the larger divider).  The loop locks and holds at every corner with its start 30
+(tt, ff) or 70 (ss) ps late aimed and 49 to 97 ps seen; the fabric ratio is 3.000 before and
+24.00 after the change in every jitter window; the divider's first periods after enable are
+3.003 to 3.013 DCO periods.  The model rows come from each corner's own block runs in the model
+bench; tests/cases/blocks_*.json (the logic bench's tables) were written by `python3
+benches/model.py --write-case` on 2026-12-20 10:47 to 10:52 on this stage's DCO.  Where the
+power goes: docs/power.md.  Details: docs/dco.md, docs/phdiv.md, docs/loop.md, docs/model.md,
+docs/logic.md, docs/bbpd.md.  Plots: docs/plots/dco_tuning.png (tuning curves by band, from the
+DCO bench before this stage's band-node change: not remade), docs/plots/lock_transient.png (the
+transistor loop at tt, the loop bench run of 2026-12-20 11:10 on f1518e5, made by
+benches/plot_loop.py), docs/plots/model_lock.png (the model's lock with band search) and
+docs/plots/phase_noise.png (phase noise by source at ss, model, an estimate), both from the
+tables before this stage: not remade.
 
-Cost of each bench a corner in that sign-off run (made by `python3 benches/ci_cost.py` from
-its run folder; every bench at every corner ran at once on the 8 cores).  The analysis time
-is ngspice's own clock of each run, which counts the time a run waits for a core (all runs'
-times add up to more than 8 cores could give in the run's 73 minutes), so it is no CPU time;
-the time points and Newton iterations are the work whatever the load.
 
-| bench | corner | ngspice runs | time points | iterations | analysis min (ngspice's clock) | wall min |
-|---|---|---|---|---|---|---|
-| dco | ff_0p735_0c | 34 | 38421 | 156896 | 36.1 | 20.0 |
-| dco | ss_0p665_100c | 34 | 30083 | 107462 | 26.5 | 15.0 |
-| dco | tt_0p70_25c | 34 | 33545 | 129298 | 30.9 | 17.3 |
-| divider | ff_0p735_0c | 17 | 100075 | 475839 | 158.6 | 50.7 |
-| divider | ss_0p665_100c | 17 | 101659 | 410075 | 149.9 | 47.3 |
-| divider | tt_0p70_25c | 17 | 100994 | 431955 | 153.5 | 48.7 |
-| logic | tt_0p70_25c | 0 | 0 | 0 | 0.0 | 0.3 |
-| loop | ff_0p735_0c | 26 | 203933 | 774049 | 91.4 | 72.8 |
-| loop | ss_0p665_100c | 26 | 206240 | 695927 | 83.2 | 65.9 |
-| loop | tt_0p70_25c | 26 | 205162 | 714460 | 85.3 | 67.3 |
-| model | ff_0p735_0c | 28 | 135895 | 466911 | 45.0 | 21.0 |
-| model | ss_0p665_100c | 28 | 138237 | 436450 | 41.5 | 19.7 |
-| model | tt_0p70_25c | 28 | 137118 | 441446 | 41.7 | 19.3 |
-| power | tt_0p70_25c | 13 | 26398 | 111098 | 33.4 | 28.9 |
-| all | | | | 5351866 | | |
+Cost of each bench a corner in that sign-off run: docs/ci_cost.md (generated by `python3
+benches/ci_cost.py build/signoff/asrota --doc docs/ci_cost.md` from the run folder; CPU
+minutes are each ngspice run's own from the operating system, not ngspice's analysis clock,
+which counts waiting).  The benches took 447 CPU minutes: the divider 186.5 (42 %; 58 to 67
+a corner, its 556-transistor phase divider in four chains of 111000 time points a corner), the
+loop 172.8 (39 %; the transistor loop 45 to 52 of it a corner, 73800 time points), the DCO
+38.6, the model 37.7, power 10.7.  The whole `.ci/run` (12:23 to 13:26, a clean clone, empty
+HOME) took 62.6 minutes of wall time and 457.2 CPU core-minutes (user 455.6, sys 1.5, from
+`/usr/bin/time`), against 67 and 456 before: the cheaper detector search and the loop bench's
+block runs (about 21 core-minutes less) were spent again by the larger phase divider (the
+divider bench 186 CPU minutes against some 110 estimated from its iterations before, the
+transistor loops 45 to 52 CPU minutes against about 37, a third more a time point).  It is not the 300 core-minutes aimed at: a 2-core machine would need at least 224 minutes for
+the benches alone, beyond CI's 120.  Where the rest must come from: the phase divider's device
+count (phdiv is about half of the divider and of the loop deck's instances), the divider's
+time points (its four chains) and the transistor loop's length.
 
-The whole `.ci/run` took 79 (03:26:33 to 04:45:55, a clean clone, empty HOME; install, lock check, build and tests about 4, the spec check 73, the faults 5.4) minutes, not the 45 aimed at.  It is bound by the work:
-5.35 million iterations at about 6.5 ms each fill the 8 cores for the 73 minutes of the spec
-check.  Of the work, the block runs of the model and loop benches (the same measurements at
-each corner in both benches, which share no results; the detector's bisection in the loop's
-drive, eleven runs one after the other at a 2 ps step, is most of it) are about half, the
-divider's chains a quarter, the three transistor loops (73800 time points each at the 5 ps
-step, 287000 to 339000 iterations) a sixth.  Cut this stage: the loop at the block runs' 5 ps
-step (half its points; docs/failures/loop-time-step-anchor.md), no noise runs in the loop
-bench, four periods a ratio in the divider (17 % fewer points).  Next: a detector search with
-fewer runs (a bracket from the first run's measured edges, then a secant search).  In
-0b209e2 the loop bench's block runs are no longer niced (benches/model.py: they lie on the
-critical path; priority only): the second sign-off run, .ci/run on a clean clone of 0b209e2
-(2026-12-20 04:50:41 to 05:51:06, empty HOME), took 60 minutes with the same work and the same
-verdict (SIGNOFF OPEN, 18 of 26 rows, spec check 3153 s, faults 404 s), the loop benches 46 to
-53 minutes of wall time against 66 to 73.
+What this stage built (the phase divider mended, loss of lock that sees any step, the
+dithered half unit, and the cost of the sign-off measured by the operating system):
+- Phase divider (circuits/phmux, rotator, div23, syncdiv, phdiv; docs/phdiv.md): the rotator's
+  keeper fed by its own fast inverter, a wrap corrector that brings the ring of selects back to
+  one-hot and a latch reset device; div23's static reset synchroniser; fc loaded whole: the
+  logic toggles `fc_req` one reference cycle after it sets `fc` and holds both for 8 reference
+  cycles, the divider takes the request through static flops on its own clock and loads all
+  six bits into static latches at the start of a high phase (9.2 ns from a toggle out of ratio
+  24 to the new ratio's first edge, at every corner); every net that reaches several leaves
+  carries its fanout's wire load; 556 transistors (399 before).  The divider bench changes
+  ratio at 12 fixed instants spread over an output period besides its 25 predicted ones, and
+  counts two-hot cycles and torn loads (0 and 0 at every corner).
+- Logic (rtl/, docs/logic.md, docs/register_map.md): a frequency check on the feedback clock
+  (`fb` into the logic: a Gray counter on fb read on the reference clock, a slip count that
+  trips at two feedback periods gained or lost), beside the transition count: lol rises for
+  steps of 3, 8 and 20 % up and down and for a wrong band; a ring that stops is restarted;
+  GAIN resets to the tracking gains KP 5 / KI 4 (the bandwidth row holds at the reset values),
+  GAINACQ to KP 96 / KI 128, LOCKWIN to W 64 / M 4 (at W 32 the tracking gains' noise-driven
+  wander lost the flag in 10 of 80 model starts at ss: docs/failures/rtl-lock-window-tracking-gains.md);
+  the fc handshake; one register-map table (model/register_map.py) for the model, the benches
+  and the logic bench; known-answer tests of the twin (the gear's stages, the thermometer bit
+  by bit, every register address, the handshake, the frequency check).
+- DCO (circuits/dco_stage.sp, docs/dco.md): the dithered unit is half a fine unit, with a
+  modulator in half units (thermometer L >> 1, dsm L & 1), so each dithered cycle moves the
+  output phase half as far; band switch nodes held by dividers at 2/3 vdd that settle within
+  2.3 ns (the 1 MOhm pull-ups drifted for 15 to 40 ns), with their peak voltage stated
+  (0.78 / 0.75 / 0.82 V at tt / ss / ff); the lock code's settling hold cut from 12 to 6 ns.
+- Cost (benches/asrota_bench/spice.py, benches/ci_cost.py, docs/ci_cost.md): each ngspice run's
+  CPU time from the child's rusage; the detector's flip points by a bracketing search (7 to 9
+  runs instead of 13), no metastable probes in the loop bench; the cost table and the
+  before-and-after figures generated from the sign-off run folder.
+- Main job: `make loop` prints the loop's progress every minute (the co-simulated logic's cycle),
+  writes the lock-transient plot and prints its verdict whatever the rows say.
 
-What this stage built: the band search with the detector as frequency comparator and its
-overflow flag, a one-way gear whose gains halve at every lock window's end after the first
-lock down to the tracking gains, gains scheduled by band so that the proportional kick holds
-over the corners, sticky loss of lock, a restart of a start that finds the ring dead, a preset
-start that restarts the divider once with the ring running, the register block (rtl/,
-docs/register_map.md); the logic's Python twin, held bit for bit to the RTL; the phase-domain
-model (model/) with its parameters from block benches at the same corner (benches/model.py,
-benches/asrota_bench/blocks.py), the detector measured in the loop's own drive; the cocotb
-logic bench; the power bench; a DCO with sub-binary upper band bits and a fine span of two
-band steps (band overlap and range met at every corner); a detector with regeneration devices,
-a buffered NOR latch and equal output loads (docs/bbpd.md); the transistor loop with a 20 ps
-reference step and its settling compared with the model, its logic now reset at a clock edge
-(docs/failures/loop-logic-never-reset.md); two planted faults (tests/faults/: a circuit slip
-caught by the model's jitter row, a logic slip caught by the logic bench).  There is no layout
-on this kit, so there is no layout fault.
-Open (signoff/pending): model_agreement (missed at every corner, attempt 3), the power total
-and the flow rows; the phase divider's remaining repairs (a measured candidate, not adopted),
-the ring's latched state while running, div16's retiming, doubled wire loads, the bring-up
-code, the datasheet and standby.  Met since the last stage: lock_corners and det_jitter at
-every corner.
+Open (signoff/pending): model_agreement (missed at tt and ff, attempt 3), the power total and
+the flow rows; the phase divider's remaining checks (TSPC holds with mismatch at ss, its
+start-order deck with the code latches, its size and cost); the latched ring's restart (built
+in the logic, not run on transistors); div16's retiming; doubled wire loads; the bring-up
+code; the datasheet; standby.  Also open, with no row: the detector's offset moved by about a
+picosecond because fb drives the logic's fb pin and fbb drives no such load (a matching dummy
+on fbb is next, docs/loop.md); the sign-off's cost (above).
 
 ## Commands
 
