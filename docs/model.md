@@ -209,7 +209,22 @@ every change within the spread above.
 
 ## Results so far (model)
 
-Latest (the model bench in the sign-off run of .ci/run on a clean clone of 0168605,
+Latest (the model bench in the sign-off run of .ci/run on a clean clone of b3e6d39,
+2026-12-20 12:23 to 13:26: the DCO with the half-unit dithered unit and the band nodes'
+dividers, the logic's reset registers GAIN KP 5 / KI 4, GAINACQ KP 96 / KI 128, LOCKWIN W 64 /
+M 4, the detector found by the bracketing search with the logic's fb pin on div16's fb; each
+corner's own block runs; every figure the model's, with block parameters from the schematic):
+lock_us 1.444 / 0.964 / 1.272 us, bandwidth_mhz 16.37 / 8.57 / 22.70 MHz, jitter_rms_ps 1.74 /
+2.91 / 1.32 ps at tt / ss / ff (an estimate from simulated noise).  The block parameters of
+the loop bench in that run: fine step 0.169 / 0.269 / 0.107 ps of period and the dithered half
+unit 0.086 / 0.137 / 0.053 ps (kfine -2.71 / -4.30 / -1.71 MHz), detector offset +0.58 / +1.24 /
++0.32 ps (fb loaded by the logic's pin, fbb not), divider delay 168.2 / 249.9 / 120.7 ps.  The
+bandwidth at ff is 2.3 MHz inside the specification's 25 MHz: the fine gain at ff is 40 % above
+the earlier DCO's.  The model of the loop bench's start and step settles within 20 % of the
+transistors at ss only (docs/loop.md).
+
+Before this stage (the sign-off run on 0168605):
+(the model bench in the sign-off run of .ci/run on a clean clone of 0168605,
 2026-12-20 03:26 to 04:46; each corner's own block runs, the lock code read on the settled
 ring, docs/failures/model-lock-word-offset.md; every figure the model's, with block
 parameters from the schematic): lock_us 0.988 / 1.096 / 0.824 us, bandwidth_mhz 16.08 / 8.80 /
