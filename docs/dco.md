@@ -244,4 +244,5 @@ step in frequency falls faster with the band (as the square of the frequency), s
 at the lock points, not over a corner's band table.
 
 Plot: docs/plots/dco_tuning.png (made by benches/plot_dco.py from the three band tables of the
-runs of 2026-12-19, before these changes; not remade).
+DCO bench in the sign-off run of .ci/run on b3e6d39, 2026-12-20 12:23, this circuit;
+schematic).

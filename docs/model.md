@@ -282,6 +282,11 @@ proportional gain shrinks the limit cycle and sigma_e with it, so the bandwidth 
 slowly than Kp: with the stand-in logic of the tests at the typed-in tt case, KP = 8 (half a
 unit) gave 43.7 MHz against 62.1 MHz at KP = 16.
 
+The two plots below were made by `make model-plots` on 2026-12-20 13:28 from
+tests/cases/blocks_*.json (block runs of 10:47 to 10:52 on this stage's DCO) with the logic's
+twin at its reset registers; at ss the delta-sigma quantisation's share is 0.48 ps against
+1.15 ps with the whole dithered unit (model, an estimate from simulated noise).
+
 ![phase noise](plots/phase_noise.png)
 
 ![model lock](plots/model_lock.png)
