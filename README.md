@@ -108,7 +108,8 @@ block runs (about 21 core-minutes less) were spent again by the larger phase div
 divider bench 186 CPU minutes against some 110 estimated from its iterations before, the
 transistor loops 45 to 52 CPU minutes against about 37, a third more a time point).  It is not the 300 core-minutes aimed at: a 2-core machine would need at least 224 minutes for
 the benches alone, beyond CI's 120.  Where the rest must come from: the phase divider's device
-count (phdiv is about half of the divider and of the loop deck's instances), the divider's
+count (phdiv is 556 of the loop deck's 876 device instances, 63 %, and most of the divider
+bench's), the divider's
 time points (its four chains) and the transistor loop's length.
 
 What this stage built (the phase divider mended, loss of lock that sees any step, the
