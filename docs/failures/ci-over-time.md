@@ -25,3 +25,27 @@ Fix:
   splits its 33 ratios into four chains instead of two, so that no chain outlasts a loop run.
 
 The times after the fix are in README.md (CI run times).
+
+## Again, 2026-12-20: the mended phase divider spent what the cheaper detector search saved
+
+The sign-off run of .ci/run on a clean clone of b3e6d39 (2026-12-20 12:23 to 13:26) took 62.6
+minutes and 457.2 CPU core-minutes, as the run before this stage did (67 and 456), against the
+300 aimed at (docs/ci_cost.md).  The detector's bracketing search and the loop bench's fewer
+block runs saved about 21 core-minutes; the mended phase divider (556 transistors, 399 before;
+556 of the loop deck's 876 device instances, none of them parallel, so merge_parallel leaves
+them) made the divider bench 186 CPU minutes (58 to 67 a corner) and each transistor loop 45
+to 52 (about 37 before).  On a machine of two cores the benches alone would need at least 224
+minutes.
+
+A candidate measured, not adopted: the divider's chains at a 10 ps time-step limit (50 steps
+a cycle at 5 ps, 25 at 10 ps), `signoff sim signoff/asrota.toml divider --corner tt_0p70_25c`
+on a scratch copy of 519035b, 2026-12-20 13:29 to 13:48 on a machine with no other run: the
+chains' time points fell from 94205 to 48128 and their iterations from 404498 to 353657
+(13 %), the bench 44.0 CPU minutes (17 runs; not comparable with the sign-off run's 61.1 on a
+loaded machine); period_error_pct 0.0745 % against 0.0304 % at 5 ps (its worst ratio's error
+doubled, still 15 % of the specification's 0.5 %), min_phase_pct 48.66 against 48.94 %,
+two_hot_cycles 0 and torn_changes 0; the ring ran at 251.50 ps against 249.92 (trap's
+numerical lengthening, which the row's ratio to the same run's DCO period cancels).  A 13 %
+cut in iterations for a figure that moves beyond its noise is not taken.  Where the rest must
+come from: the phase divider's device count (its static latches and flops), the divider's
+chains, and the transistor loop's length.
