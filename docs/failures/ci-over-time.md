@@ -39,7 +39,7 @@ minutes.
 
 A candidate measured, not adopted: the divider's chains at a 10 ps time-step limit (50 steps
 a cycle at 5 ps, 25 at 10 ps), `signoff sim signoff/asrota.toml divider --corner tt_0p70_25c`
-on a scratch copy of 519035b, 2026-12-20 13:29 to 13:48 on a machine with no other run: the
+on a scratch copy of 2ffbcfa, 2026-12-20 13:29 to 13:48 on a machine with no other run: the
 chains' time points fell from 94205 to 48128 and their iterations from 404498 to 353657
 (13 %), the bench 44.0 CPU minutes (17 runs; not comparable with the sign-off run's 61.1 on a
 loaded machine); period_error_pct 0.0745 % against 0.0304 % at 5 ps (its worst ratio's error
