@@ -281,19 +281,23 @@ def ratio_of(code):
     return nsync * (n23 - min(nsw, n23) * nstep / 8)
 
 
+def _mode_runs(kind: str, corners, **deck_kw):
+    """One design run of `kind` (the --load or --start deck, fc 0x05) a corner: [(corner, vdd,
+    waves)].  Headers and supplies are read one corner at a time (spice.corner)."""
+    decks, vdds = [], []
+    for c in corners:
+        os.environ["SIGNOFF_CORNER"] = c
+        decks.append(deck(spice.header_text(), 0x05, **deck_kw))
+        vdds.append(float(spice.corner()["vdd"]))
+    results = spice.run_many([lambda c=c, d=d: run(c, 0x05, kind, *d)
+                              for c, d in zip(corners, decks)], workers=JOBS)
+    return list(zip(corners, vdds, results))
+
+
 def main() -> int:
     args = sys.argv[1:]
     if args[:1] == ["--load"]:
-        corners = args[1:] or CORNERS
-        decks = []
-        for c in corners:
-            os.environ["SIGNOFF_CORNER"] = c
-            decks.append(deck(spice.header_text(), 0x05, load=True))
-        results = spice.run_many([lambda c=c, d=d: run(c, 0x05, "load", *d)
-                                  for c, d in zip(corners, decks)], workers=JOBS)
-        for c, w in zip(corners, results):
-            vdd = next(x["vdd"] for x in __import__("tomllib").loads(spice.LIMITS.read_text())
-                       ["corner"] if x["name"] == c)
+        for c, vdd, w in _mode_runs("load", args[1:] or CORNERS, load=True):
             rows, lat, rises, per = load_check(w, vdd)
             for x, a, b, m in rows:
                 print(f"{c} load at {x * 1e9:.3f} ns: ld {a * 1e12:.0f} ps and the last code "
@@ -304,17 +308,8 @@ def main() -> int:
             print(f"{c} periods/T: {np.round(per, 4).tolist()}")
         return 0
     if args[:1] == ["--start"]:
-        corners = args[1:] or CORNERS
-        decks = []
-        for c in corners:
-            os.environ["SIGNOFF_CORNER"] = c
-            decks.append(deck(spice.header_text(), 0x05, start=True))
-        results = spice.run_many([lambda c=c, d=d: run(c, 0x05, "start", *d)
-                                  for c, d in zip(corners, decks)], workers=JOBS)
         print("corner clk_out_max_before_start/vdd one_hot_parked s0_parked periods/T")
-        for c, w in zip(corners, results):
-            vdd = next(x["vdd"] for x in __import__("tomllib").loads(spice.LIMITS.read_text())
-                       ["corner"] if x["name"] == c)
+        for c, vdd, w in _mode_runs("start", args[1:] or CORNERS, start=True):
             hi, one, s0, per = start_check(w, vdd)
             print(f"{c} {hi:.3f} {one:.3f} {s0} {np.round(per, 3).tolist()}")
         return 0
@@ -338,8 +333,8 @@ def main() -> int:
     print("corner fc seed switches order_a_ps gap_b_ps margin_c_ps margin_d_ps last_event_ps "
           "one_hot two_hot none hold_ab hold_ob c23_edges c23_expected periods/T")
     for (c, fc, s), w in zip(tasks, results):
-        vdd = next(x["vdd"] for x in __import__("tomllib").loads(spice.LIMITS.read_text())
-                   ["corner"] if x["name"] == c)
+        os.environ["SIGNOFF_CORNER"] = c
+        vdd = float(spice.corner()["vdd"])
         n23 = 3 if fc & 0x08 else 2
         n, a, b, cc, d, late, per, one, two, zero, hab, htq, n_c23, exp = analyse(
             w, vdd, CASES[fc], n23)
