@@ -224,6 +224,10 @@ def deck(header: str, t_stop: float, start_shift: float = 0.0) -> str:
     L.append("Cw_upb upb vss {cwire*cscale}")
     # the logic's fb input reads div16's fb behind the logic pin load
     L.append(f"Cpin_fb fb vss {{{C_PIN:g}*cscale}}")
+    # the IP's dummy load on fbb, equal to the logic's pin on fb: the detector's two inputs
+    # carry the same load (with the pin on fb alone the detector's offset moved by +0.3 to
+    # +1.2 ps: docs/failures/detector-fb-pin-imbalance.md)
+    L.append(f"Cdum_fbb fbb vss {{{C_PIN:g}*cscale}}")
     # logic under d_cosim: din = [rst_n fb up clk_ref] (MSB first), 52 outputs
     L.append("Ain [rst_n fb up ref] [d_rst_n d_fb d_up d_clk] abr")
     L.append(".model abr adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)")

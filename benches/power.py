@@ -165,6 +165,7 @@ def deck(header: str, band: int, fine: int, t_stop: float, t_step: float = T_STE
     L.append("Xdiv16 q0 div_rstb fb fbb vdd_div16 vss div16")
     L.append("Cw_fb fb vss {2*cwire*cscale}")
     L.append("Cpin_fb fb vss {0.5f*cscale}")   # the logic's fb pin, as in the loop
+    L.append("Cdum_fbb fbb vss {0.5f*cscale}")  # its dummy on fbb, as in the loop
     L.append("Cw_fbb fbb vss {2*cwire*cscale}")
     # 4 GHz output into its stated load
     L.append("Xob4g q0 clk_4g vdd_ob4g vss outbuf")

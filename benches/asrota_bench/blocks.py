@@ -165,7 +165,7 @@ def q0_side_loads(rstb: str) -> list[str]:
             "clk_4g outbuf",
             f"Xd16 q0 {rstb} d16_fb d16_fbb vdd vss div16",
             "Cw_d16_fb d16_fb vss {2*cwire*cscale}", "Cw_d16_fbb d16_fbb vss {2*cwire*cscale}",
-            "Cpin_d16_fb d16_fb vss {0.5f*cscale}",
+            "Cpin_d16_fb d16_fb vss {0.5f*cscale}", "Cdum_d16_fbb d16_fbb vss {0.5f*cscale}",
             "Xo4 q0 clk_4g vdd vss outbuf",
             "Cl_clk_4g clk_4g vss {5f*cscale}", "Cw_clk_4g clk_4g vss {8*cwire*cscale}"]
 
@@ -352,6 +352,7 @@ def dco_deck(schedule, t_stop, t_step=T_STEP, nodes=PHASES + ("fb", "fbb"), t_sa
     L.append("Cw_fb fb vss {2*cwire*cscale}")
     L.append("Cw_fbb fbb vss {2*cwire*cscale}")
     L.append("Cpin_fb fb vss {0.5f*cscale}")   # the logic's fb pin, as in the loop
+    L.append("Cdum_fbb fbb vss {0.5f*cscale}")  # its dummy on fbb, as in the loop
     L.append("Vrefl s_refl 0 0")
     L.append(f"Rrefl s_refl refl {{{R_SRC:g}*rscale}}")
     L.append("Cw_refl refl vss {cwire*cscale}")
@@ -880,6 +881,7 @@ def detector_deck(tests, t_step=2e-12, out="det.txt", fb_measured=None, bbpd=Non
          "Xdiv q0 div_rstb fb fbb vdd vss div16",
          "Cw_fb fb vss {2*cwire*cscale}", "Cw_fbb fbb vss {2*cwire*cscale}",
          "Cpin_fb fb vss {0.5f*cscale}",          # the logic's fb pin, as in the loop
+         "Cdum_fbb fbb vss {0.5f*cscale}",        # its dummy on fbb, as in the loop
          "Xpd ref fb fbb up upb vdd vss bbpd",
          "Cpin_up up vss {0.5f*cscale}", "Cw_up up vss {cwire*cscale}",
          "Cw_upb upb vss {cwire*cscale}",
