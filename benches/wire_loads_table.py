@@ -1,0 +1,584 @@
+#!/usr/bin/env python3
+"""The wire-load table: every specification row at every corner with the estimated wire loads
+(1x) and with every wire load doubled (2x), written to docs/wire_loads.md.
+
+    python3 benches/wire_loads_table.py [REPORT_1X [REPORT_2X]] [--out docs/wire_loads.md]
+    python3 benches/wire_loads_table.py ... --readme-column     also prints the 2x column that
+                                                                the README's results table takes
+
+The specification reruns every corner with every wire load doubled and asks for a table of
+how each row moves; on this kit nothing analog is drawn, so the doubled loads are the layout
+step.  The two runs are the sign-off configuration's two variants:
+
+    signoff run signoff/asrota.toml                  -> build/signoff/asrota-w1/report.json
+    signoff run signoff/asrota.toml -D wires=2       -> build/signoff/asrota-w2/report.json
+
+REPORT_1X and REPORT_2X default to those two files; each may be given as a report.json or as
+the run folder that holds it.  Read from each run:
+- report.json: the report's name (asrota-w1, asrota-w2: pending keys narrowed to a variant
+  apply to that report alone), its format version, verdict and spec figures, and its date
+  and commit where it has such fields (signoff's format 1.4 has none: the file's time is
+  given instead, and says so);
+- spec/values.csv beside it (row, where, value, unit, netlist): each row's figure at each
+  corner.  Every spec figure of report.json must be one of its row's values there, so a
+  values file of another run is caught.
+Read from the project: the rows, limits, units and corners from signoff/asrota.limits.toml
+(tomllib), the pending reasons from signoff/pending, and the hand-written section "Why each
+figure moves" from docs/wire_loads_notes.md, carried over whole so the generated file never
+loses it.
+
+A row or corner that a run has no value for reads "not run", never a number.  A missing or
+garbled report, values file, limits file, pending file or notes file stops the script with
+a message and exit status 1; nothing is written then.
+
+What this script does not do: it runs no simulation and judges nothing for the sign-off.
+Its met/missed per corner is the value against the row's limit, for the table; the verdict
+is the report's own and is quoted as such."""
+from __future__ import annotations
+
+import argparse
+import csv
+import datetime
+import fnmatch
+import io
+import json
+import math
+import re
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+REPORT_1X = Path("build/signoff/asrota-w1/report.json")
+REPORT_2X = Path("build/signoff/asrota-w2/report.json")
+LIMITS = Path("signoff/asrota.limits.toml")
+PENDING = Path("signoff/pending")
+NOTES = Path("docs/wire_loads_notes.md")
+OUT = Path("docs/wire_loads.md")
+VALUES = Path("spec/values.csv")
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+# top-level report fields that date a run or name its commit, if a report has them
+DATE_KEYS = ("date", "started", "finished", "time")
+COMMIT_KEYS = ("commit", "git_commit", "revision")
+NOTES_TITLE = "Why each figure moves"
+NOT_RUN = "not run"
+DASH = "-"
+VARIANT = re.compile(r"-w(\d+)$")
+
+
+class TableError(Exception):
+    """An input that can't be read: the script stops and writes nothing."""
+
+
+def stop(text: str):
+    raise TableError(text)
+
+
+def shown(path: Path) -> str:
+    """A path as the doc may print it: relative to the project, never a machine path."""
+    p = Path(path)
+    try:
+        return p.resolve().relative_to(ROOT).as_posix()
+    except ValueError:
+        pass
+    if not p.is_absolute():
+        return p.as_posix()
+    return "(outside the project)/" + "/".join(p.parts[1:][-3:])
+
+
+def project_path(path: Path) -> Path:
+    """Defaults are the project's paths; a path given on the command line is the caller's."""
+    return path if path.is_absolute() else ROOT / path
+
+
+# ---------------------------------------------------------------- limits
+
+@dataclass
+class Row:
+    name: str
+    figure: str
+    unit: str
+    corners: list
+    about: str
+    stretch: bool
+    min: float | None = None
+    max: float | None = None
+
+    def limit_text(self) -> str:
+        unit = f" {self.unit}" if self.unit else ""
+        parts = []
+        if self.min is not None:
+            parts.append(f"at least {num(self.min)}{unit}")
+        if self.max is not None:
+            parts.append(f"at most {num(self.max)}{unit}")
+        text = " and ".join(parts) if parts else "no limit" + (f" ({self.unit})" if self.unit else "")
+        return text + (" (stretch)" if self.stretch else "")
+
+
+def load_limits(path: Path):
+    """(corner names in the file's order, rows in the file's order)."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except FileNotFoundError:
+        stop(f"no limits file {shown(path)}")
+    except tomllib.TOMLDecodeError as e:
+        stop(f"limits file {shown(path)} is not TOML: {e}")
+    corners = [c.get("name") for c in data.get("corner", [])]
+    if not corners or not all(isinstance(c, str) for c in corners):
+        stop(f"limits file {shown(path)} has no [[corner]] with a name")
+    rows = []
+    for spec in data.get("spec", []):
+        try:
+            name, figure = spec["name"], spec["figure"]
+        except KeyError as e:
+            stop(f"limits file {shown(path)}: a [[spec]] row has no {e.args[0]}")
+        row_corners = spec.get("corners", corners)
+        unknown = [c for c in row_corners if c not in corners]
+        if unknown:
+            stop(f"limits file {shown(path)}: row {name} names unknown corners {unknown}")
+        bounds = {}
+        for key in ("min", "max"):
+            if key in spec:
+                if isinstance(spec[key], bool) or not isinstance(spec[key], (int, float)):
+                    stop(f"limits file {shown(path)}: row {name}'s {key} is not a number")
+                bounds[key] = float(spec[key])
+        rows.append(Row(name=name, figure=figure, unit=spec.get("unit", ""),
+                        corners=list(row_corners), about=spec.get("about", ""),
+                        stretch=bool(spec.get("stretch", False)), **bounds))
+    if not rows:
+        stop(f"limits file {shown(path)} has no [[spec]] row")
+    names = [r.name for r in rows]
+    if len(set(names)) != len(names):
+        stop(f"limits file {shown(path)} names a row twice")
+    return corners, rows
+
+
+# ---------------------------------------------------------------- reports
+
+@dataclass
+class Report:
+    path: Path
+    name: str
+    version: str
+    verdict: str
+    dated: list            # (field, value) of the report's own date and commit fields
+    written: str           # the file's time, UTC
+    inputs: dict
+    values: dict = field(default_factory=dict)   # (row, corner) -> (value, netlist)
+
+
+def report_file(arg: Path) -> Path:
+    return arg / "report.json" if arg.is_dir() else arg
+
+
+def load_report(arg: Path, rows: list) -> Report:
+    path = report_file(Path(arg))
+    label = shown(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        stop(f"no report {label}: run the sign-off variant first, or give the report's path")
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as e:
+        stop(f"report {label} is not JSON: {e}")
+    if not isinstance(data, dict):
+        stop(f"report {label} is not a JSON object")
+    for key, kind in (("name", str), ("verdict", str), ("figures", dict), ("checks", dict)):
+        if not isinstance(data.get(key), kind):
+            stop(f"report {label} has no {key} of type {kind.__name__}")
+    spec = data["checks"].get("spec")
+    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
+        stop(f"report {label} has no spec check with items")
+    dated = [(k, str(data[k])) for k in DATE_KEYS + COMMIT_KEYS
+             if isinstance(data.get(k), (str, int, float)) and not isinstance(data.get(k), bool)]
+    written = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
+    inputs = data.get("inputs", {})
+    if not isinstance(inputs, dict):
+        stop(f"report {label}: inputs is not an object")
+    rep = Report(path=path, name=data["name"], version=str(data.get("version", "unknown")),
+                 verdict=data["verdict"], dated=dated,
+                 written=written.strftime("%Y-%m-%d %H:%M UTC"), inputs=inputs)
+    rep.values = load_values(path.parent / VALUES, rows)
+    figures = data["figures"]
+    by_name = {r.name: r for r in rows}
+    for key, value in figures.items():
+        if not key.startswith("spec."):
+            continue
+        row = key[len("spec."):]
+        if row not in by_name:
+            stop(f"report {label}: figure {key} is no row of the limits file")
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            stop(f"report {label}: figure {key} is not a finite number: {value!r}")
+        seen = [v for (r, _), (v, _) in rep.values.items() if r == row]
+        if not any(math.isclose(value, v, rel_tol=1e-5, abs_tol=1e-12) for v in seen):
+            stop(f"report {label}: figure {key} = {value} is none of the row's values in "
+                 f"{shown(path.parent / VALUES)} ({seen or 'none'}): the values file is not this run's")
+    for (row, _) in rep.values:
+        if f"spec.{row}" not in figures:
+            stop(f"report {label} has no figure spec.{row}, which {shown(path.parent / VALUES)} "
+                 "holds: the values file is not this run's")
+    return rep
+
+
+def load_values(path: Path, rows: list) -> dict:
+    label = shown(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        stop(f"no values file {label} beside the report: the run left no per-corner figures")
+    reader = csv.reader(io.StringIO(text))
+    header = next(reader, None)
+    if header != VALUES_HEADER:
+        stop(f"values file {label}: header {header} is not {','.join(VALUES_HEADER)}")
+    by_name = {r.name: r for r in rows}
+    values = {}
+    for n, line in enumerate(reader, start=2):
+        if not line:
+            continue
+        if len(line) != len(VALUES_HEADER):
+            stop(f"values file {label} line {n}: {len(line)} fields, not {len(VALUES_HEADER)}")
+        row, where, value, unit, netlist = line
+        if row not in by_name:
+            stop(f"values file {label} line {n}: {row!r} is no row of the limits file")
+        if where not in by_name[row].corners:
+            stop(f"values file {label} line {n}: {where!r} is no corner of row {row}")
+        if (row, where) in values:
+            stop(f"values file {label} line {n}: {row} at {where} a second time")
+        if unit != by_name[row].unit:
+            stop(f"values file {label} line {n}: unit {unit!r} of {row} is not the limits' "
+                 f"{by_name[row].unit!r}")
+        try:
+            v = float(value)
+        except ValueError:
+            stop(f"values file {label} line {n}: value {value!r} of {row} is not a number")
+        if not math.isfinite(v):
+            stop(f"values file {label} line {n}: value {value!r} of {row} is not finite")
+        if not netlist:
+            stop(f"values file {label} line {n}: {row} at {where} names no netlist")
+        values[(row, where)] = (v, netlist)
+    return values
+
+
+def check_loads(rep1: Report, rep2: Report):
+    """A report named for a variant must be the load it is given as (no swapped arguments)."""
+    for rep, wires in ((rep1, 1), (rep2, 2)):
+        m = VARIANT.search(rep.name)
+        if m and int(m.group(1)) != wires:
+            stop(f"report {shown(rep.path)} is named {rep.name}, given as the {wires}x run")
+    if report_file(rep1.path).resolve() == report_file(rep2.path).resolve():
+        stop("the 1x and 2x reports are the same file")
+
+
+# ---------------------------------------------------------------- pending
+
+def load_pending(path: Path) -> list:
+    """(key, reason) of every row whose key has a colon (signoff's); the project's own rows
+    (keys with no colon) are not about a run."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        stop(f"no pending file {shown(path)}")
+    rows = []
+    for n, line in enumerate(text.splitlines(), start=1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        key = parts[0]
+        if ":" not in key:
+            continue
+        if len(parts) < 2 or not parts[1].strip():
+            stop(f"pending file {shown(path)} line {n}: key {key} has no reason")
+        rows.append((key, parts[1].strip()))
+    return rows
+
+
+def pending_for(pending: list, report_name: str, row: str):
+    """The pending row that covers spec row ROW in the report named REPORT_NAME, or None.
+    A key is NAME:CHECK or NAME:CHECK:ITEM, * allowed in NAME and ITEM; the configuration's
+    name covers all its variants (asrota covers asrota-w2), NAME-VARIANT only that variant.
+    Of several, the one named most narrowly wins (the report's own name, then a pattern, then
+    the configuration's name)."""
+    best, best_rank = None, -1
+    for key, reason in pending:
+        parts = key.split(":")
+        if len(parts) not in (2, 3) or parts[1] != "spec":
+            continue
+        name, item = parts[0], (parts[2] if len(parts) == 3 else "*")
+        if not fnmatch.fnmatchcase(row, item):
+            continue
+        if name == report_name:
+            rank = 3
+        elif "*" in name and fnmatch.fnmatchcase(report_name, name):
+            rank = 2
+        elif report_name.startswith(name + "-"):
+            rank = 1
+        else:
+            continue
+        rank = 2 * rank + (item != "*")
+        if rank > best_rank:
+            best, best_rank = (key, reason), rank
+    return best
+
+
+# ---------------------------------------------------------------- figures
+
+def meets(row: Row, value: float) -> bool:
+    return (row.min is None or value >= row.min) and (row.max is None or value <= row.max)
+
+
+def margin(row: Row, value: float):
+    """(margin left in the row's unit, as a share of the limit in %, or None), the nearer
+    bound for a row with both; None for a row with no limit.  Negative: the limit is missed."""
+    left = []
+    if row.min is not None:
+        left.append((value - row.min, row.min))
+    if row.max is not None:
+        left.append((row.max - value, row.max))
+    if not left:
+        return None
+    m, limit = min(left, key=lambda t: t[0])
+    return m, (100.0 * m / abs(limit) if limit != 0 else None)
+
+
+def change(row: Row, v1: float, v2: float):
+    """(2x minus 1x in the row's unit, relative to 1x in %, or None where that means nothing:
+    a 1x of zero, or a count or flag with no unit)."""
+    d = v2 - v1
+    rel = 100.0 * d / abs(v1) if (v1 != 0 and row.unit) else None
+    return d, rel
+
+
+def num(x: float) -> str:
+    return f"{x:.6g}"
+
+
+def signed(x: float, digits: int = 4) -> str:
+    s = f"{x:+.{digits}g}"
+    return "0" if float(s) == 0 else s
+
+
+def state(row: Row, value, pend, refs: dict) -> tuple:
+    """(kind, text): kind is met, missed, measured (a row with no limit) or not run; the text
+    adds the pending row that covers a miss or a figure not run, by its note number."""
+    if value is None:
+        kind = NOT_RUN
+    elif row.min is None and row.max is None:
+        kind = "measured"
+    else:
+        kind = "met" if meets(row, value) else "missed"
+    text = "measured (no limit)" if kind == "measured" else kind
+    if pend is not None and kind in ("missed", NOT_RUN):
+        if pend not in refs:
+            refs[pend] = f"P{len(refs) + 1}"
+        text += f", pending ({refs[pend]})"
+    if row.stretch and value is not None:
+        text += " (stretch)"
+    return kind, text
+
+
+# ---------------------------------------------------------------- the document
+
+def notes_section(path: Path) -> str:
+    """The hand-written notes below their own title, each heading one level down."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        stop(f"no notes file {shown(path)}: the section '{NOTES_TITLE}' would be lost")
+    lines = text.splitlines()
+    if lines and lines[0].startswith("# "):
+        lines = lines[1:]
+    out, fenced = [], False
+    for line in lines:
+        if line.lstrip().startswith("```"):
+            fenced = not fenced
+        if not fenced and re.match(r"#{1,5} ", line):
+            line = "#" + line
+        out.append(line)
+    body = "\n".join(out).strip()
+    if not body:
+        stop(f"notes file {shown(path)} is empty")
+    return body
+
+
+def cell(text: str) -> str:
+    return text.replace("|", "\\|")
+
+
+def table_rows(corners, rows, rep1, rep2, pending, refs, tally):
+    out = []
+    for row in rows:
+        p1 = pending_for(pending, rep1.name, row.name)
+        p2 = pending_for(pending, rep2.name, row.name)
+        for corner in [c for c in corners if c in row.corners]:
+            e1 = rep1.values.get((row.name, corner))
+            e2 = rep2.values.get((row.name, corner))
+            v1 = e1[0] if e1 else None
+            v2 = e2[0] if e2 else None
+            k1, s1 = state(row, v1, p1, refs)
+            k2, s2 = state(row, v2, p2, refs)
+            for load, kind in (("1x", k1), ("2x", k2)):
+                tally[load][kind] = tally[load].get(kind, 0) + 1
+            if v1 is not None and v2 is not None:
+                d, rel = change(row, v1, v2)
+                ch, chp = signed(d), (f"{signed(rel, 3)} %" if rel is not None else DASH)
+            else:
+                ch = chp = NOT_RUN
+            if v2 is None:
+                mg = mgp = NOT_RUN
+            else:
+                m = margin(row, v2)
+                if m is None:
+                    mg = mgp = "no limit"
+                else:
+                    mg = signed(m[0])
+                    mgp = f"{signed(m[1], 3)} %" if m[1] is not None else "limit 0"
+            netlists = sorted({e[1] for e in (e1, e2) if e})
+            out.append("| " + " | ".join(cell(t) for t in (
+                row.name, row.figure, corner, row.limit_text(),
+                num(v1) if v1 is not None else NOT_RUN,
+                num(v2) if v2 is not None else NOT_RUN,
+                ch, chp, mg, mgp, s1, s2, " / ".join(netlists) or DASH)) + " |")
+    return out
+
+
+def run_lines(label: str, rep: Report) -> list:
+    own = "; ".join(f"{k} {v}" for k, v in rep.dated)
+    when = (f"the report's own fields: {own}" if own else
+            f"the report holds no date or commit field; the file was written {rep.written}")
+    return [f"- {label}: `{shown(rep.path)}` and its `{VALUES.as_posix()}`, configuration name "
+            f"{rep.name}, report format {rep.version}, signoff's verdict SIGNOFF {rep.verdict}; "
+            f"{when}."]
+
+
+def inputs_note(rep1: Report, rep2: Report) -> str:
+    if not rep1.inputs and not rep2.inputs:
+        return "Neither report lists the digests of its input files."
+    keys = sorted(set(rep1.inputs) | set(rep2.inputs))
+    differ = [k for k in keys if rep1.inputs.get(k) != rep2.inputs.get(k)]
+    if differ:
+        return ("The two runs' input files differ (sha256 in each report's inputs): "
+                + ", ".join(f"`{k}`" for k in differ)
+                + ".  A figure that moves between the columns may move with them, not only "
+                "with the wire loads.")
+    return (f"The two runs read the same {len(keys)} input files (equal sha256 in each report's "
+            "inputs).")
+
+
+def render(corners, rows, rep1, rep2, pending, notes: str, paths: dict, command: str) -> str:
+    """paths: how the doc names the limits, pending and notes files it read."""
+    refs, tally = {}, {"1x": {}, "2x": {}}
+    body = table_rows(corners, rows, rep1, rep2, pending, refs, tally)
+    lines = [
+        "# Wire loads doubled: how each row moves",
+        "",
+        f"Generated by `{command}`; do not edit by hand.  The section \"{NOTES_TITLE}\" is "
+        f"carried over from `{paths['notes']}`: edit it there and run the script again.",
+        "",
+        "The specification reruns every corner with every wire load doubled and asks how each "
+        "row moves.  Nothing analog is drawn on this kit, so the doubled wire loads are the "
+        "layout step: both columns are simulated on the schematic (transistors with estimated "
+        "wire loads), the model or the logic, as each row's name says; the netlist column is "
+        "the one the values file names.  No figure here comes from an extracted layout.",
+        "",
+        "The two runs are the sign-off configuration's variants, `signoff run "
+        "signoff/asrota.toml` (wires = 1) and `signoff run signoff/asrota.toml -D wires=2`:",
+        "",
+        *run_lines("1x (the estimated wire loads)", rep1),
+        *run_lines("2x (every wire load doubled)", rep2),
+        "",
+        inputs_note(rep1, rep2),
+        "",
+        f"Limits, units and corners are the specification's, from `{paths['limits']}`; "
+        f"pending reasons are those of `{paths['pending']}` as it stands when this file is "
+        "generated.  "
+        "Change is 2x minus 1x in the row's unit, and as a share of the 1x figure where that "
+        "means something (not for a 1x of zero, nor for a count or flag).  Margin is what the "
+        "2x figure leaves to the limit in the row's unit (negative: missed), and as a share of "
+        "the limit (not for a limit of zero).  A row or corner a run has no value for reads "
+        f"\"{NOT_RUN}\".  Met or missed is each corner's value against the row's limit; the "
+        "sign-off's verdict is the report's own.",
+        "",
+        "| row | figure | corner | limit | 1x | 2x | change | change, share of 1x | margin at 2x "
+        "| margin, share of limit | state 1x | state 2x | netlist |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        *body,
+        "",
+    ]
+    for load in ("1x", "2x"):
+        counts = ", ".join(f"{k} {v}" for k, v in sorted(tally[load].items()))
+        lines.append(f"- {load}: {counts} (rows at corners).")
+    lines.append("")
+    if refs:
+        lines += ["## Pending reasons", ""]
+        for (key, reason), ref in sorted(refs.items(), key=lambda t: int(t[1][1:])):
+            lines.append(f"- {ref}, `{key}`: {reason}")
+        lines.append("")
+    lines += ["## Rows", ""]
+    lines += [f"- {r.name} ({r.figure}): {r.about or 'no description'}" for r in rows]
+    lines += ["", f"## {NOTES_TITLE}", "", notes, ""]
+    return "\n".join(lines)
+
+
+def readme_column(corners, rows, rep2) -> str:
+    """A compact column for the README's results table: each row's 2x figure at its corners."""
+    short = " / ".join(c.split("_")[0] for c in corners)
+    out = [f"| row | wire loads doubled ({short}) |", "|---|---|"]
+    for row in rows:
+        vals = []
+        for c in [c for c in corners if c in row.corners]:
+            e = rep2.values.get((row.name, c))
+            vals.append(f"{e[0]:.4g}" if e else NOT_RUN)
+        text = " / ".join(vals)
+        if len(row.corners) < len(corners):
+            text += " (" + ", ".join(c.split("_")[0] for c in row.corners) + " only)"
+        out.append(f"| {row.name} | {text} |")
+    return "\n".join(out)
+
+
+def build(report1: Path, report2: Path, limits: Path, pending: Path, notes: Path,
+          command: str) -> tuple:
+    corners, rows = load_limits(limits)
+    rep1 = load_report(report1, rows)
+    rep2 = load_report(report2, rows)
+    check_loads(rep1, rep2)
+    paths = {"limits": shown(limits), "pending": shown(pending), "notes": shown(notes)}
+    text = render(corners, rows, rep1, rep2, load_pending(pending), notes_section(notes),
+                  paths, command)
+    return text, readme_column(corners, rows, rep2)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("report_1x", nargs="?", type=Path, help=f"default {REPORT_1X}")
+    ap.add_argument("report_2x", nargs="?", type=Path, help=f"default {REPORT_2X}")
+    ap.add_argument("--limits", type=Path, help=f"default {LIMITS}")
+    ap.add_argument("--pending", type=Path, help=f"default {PENDING}")
+    ap.add_argument("--notes", type=Path, help=f"default {NOTES}")
+    ap.add_argument("--out", type=Path, help=f"default {OUT}")
+    ap.add_argument("--readme-column", action="store_true",
+                    help="also print the 2x column for the README's results table")
+    a = ap.parse_args(argv)
+    given = [shown(p) for p in (a.report_1x, a.report_2x) if p is not None]
+    command = " ".join(["python3 benches/wire_loads_table.py", *given])
+    try:
+        text, column = build(a.report_1x or project_path(REPORT_1X),
+                             a.report_2x or project_path(REPORT_2X),
+                             a.limits or project_path(LIMITS),
+                             a.pending or project_path(PENDING),
+                             a.notes or project_path(NOTES), command)
+    except TableError as e:
+        print(f"wire_loads_table: {e}", file=sys.stderr)
+        return 1
+    out = a.out or project_path(OUT)
+    out.write_text(text)
+    print(f"wrote {shown(out)}")
+    if a.readme_column:
+        print(column)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

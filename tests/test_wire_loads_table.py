@@ -1,0 +1,216 @@
+"""benches/wire_loads_table.py: the table of every specification row at 1x and 2x wire loads,
+read from two sign-off reports (hand-made test inputs in tests/cases/wire_loads/, made-up
+figures) and the specification's limits file."""
+import json
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import wire_loads_table as wlt  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "wire_loads"
+LIMITS = ROOT / "signoff" / "asrota.limits.toml"
+
+
+def _build(w1=CASES / "w1", w2=CASES / "w2", pending=CASES / "pending", notes=CASES / "notes.md"):
+    return wlt.build(w1, w2, LIMITS, pending, notes, "python3 benches/wire_loads_table.py")
+
+
+def _line(text, row, corner):
+    hits = [ln for ln in text.splitlines() if ln.startswith(f"| {row} | ") and f" | {corner} | " in ln]
+    assert len(hits) == 1, (row, corner, hits)
+    cells = [c.strip() for c in hits[0].strip("|").split(" | ")]
+    keys = ["row", "figure", "corner", "limit", "1x", "2x", "change", "change_pct", "margin",
+            "margin_pct", "state1", "state2", "netlist"]
+    assert len(cells) == len(keys)
+    return dict(zip(keys, cells))
+
+
+def _copy(tmp_path, run="w2"):
+    dst = tmp_path / run
+    shutil.copytree(CASES / run, dst)
+    return dst
+
+
+def test_max_row_change_and_margin_known_answer():
+    # det_jitter, at most 8 ps: 2.0 ps at 1x, 3.0 ps at 2x (tt)
+    text, _ = _build()
+    r = _line(text, "det_jitter", "tt_0p70_25c")
+    assert (r["1x"], r["2x"]) == ("2", "3")
+    assert r["change"] == "+1" and r["change_pct"] == "+50 %"       # 2x minus 1x, not 1x minus 2x
+    assert r["margin"] == "+5" and r["margin_pct"] == "+62.5 %"     # 8 - 3, of 8
+    assert r["limit"] == "at most 8 ps" and r["state1"] == "met" and r["state2"] == "met"
+    # at ss the 2x figure 9 ps misses by 1 ps: a negative margin, and no pending row covers it
+    # (asrota-w1:spec:det_jitter is narrowed to the 1x run)
+    r = _line(text, "det_jitter", "ss_0p665_100c")
+    assert r["change"] == "+6" and r["change_pct"] == "+200 %"
+    assert r["margin"] == "-1" and r["margin_pct"] == "-12.5 %"
+    assert r["state2"] == "missed"
+
+
+def test_min_row_change_and_margin_known_answer():
+    # band_overlap, at least 20 %: 40 at 1x, 30 at 2x (tt); 36 and 24 at ff
+    text, _ = _build()
+    r = _line(text, "band_overlap", "tt_0p70_25c")
+    assert r["change"] == "-10" and r["change_pct"] == "-25 %"
+    assert r["margin"] == "+10" and r["margin_pct"] == "+50 %"      # 30 - 20, of 20
+    r = _line(text, "band_overlap", "ff_0p735_0c")
+    assert r["change"] == "-12" and r["change_pct"] == "-33.3 %"
+    assert r["margin"] == "+4" and r["margin_pct"] == "+20 %"
+    assert r["limit"] == "at least 20 %"
+
+
+def test_margin_takes_the_nearer_bound_in_either_order():
+    row = wlt.Row(name="x", figure="b.x", unit="ps", corners=["tt"], about="", stretch=False,
+                  min=10.0, max=30.0)
+    assert wlt.margin(row, 12.0) == pytest.approx((2.0, 20.0))      # 2 above the min of 10
+    assert wlt.margin(row, 27.0) == pytest.approx((3.0, 10.0))      # 3 below the max of 30
+    assert wlt.margin(row, 35.0) == pytest.approx((-5.0, -100.0 / 6))
+    zero = wlt.Row(name="z", figure="b.z", unit="ns", corners=["tt"], about="", stretch=False,
+                   min=0.0)
+    assert wlt.margin(zero, -0.25) == (-0.25, None)                 # no share of a zero limit
+    flag = wlt.Row(name="f", figure="b.f", unit="", corners=["tt"], about="", stretch=False,
+                   min=1.0)
+    assert wlt.change(flag, 1.0, 0.0) == (-1.0, None)               # no % for a flag
+
+
+def test_row_and_corner_missing_from_2x_read_not_run():
+    text, column = _build()
+    for corner in ("tt_0p70_25c", "ss_0p665_100c", "ff_0p735_0c"):
+        r = _line(text, "phase_spacing", corner)                   # the whole row is missing
+        assert r["2x"] == "not run" and r["change"] == "not run" and r["margin"] == "not run"
+        assert r["state1"] == "met" and r["state2"].startswith("not run")
+    r = _line(text, "det_jitter", "ff_0p735_0c")                   # one corner is missing
+    assert r["1x"] == "2.5" and r["2x"] == "not run"
+    assert r["change"] == r["change_pct"] == r["margin"] == r["margin_pct"] == "not run"
+    assert r["state2"] == "not run"
+    assert "| det_jitter | 3 / 9 / not run |" in column
+    assert "| phase_spacing | not run / not run / not run |" in column
+    assert "| lock_typical | 1 (tt only) |" in column
+
+
+def test_pending_reasons_carried_over_with_narrowed_keys():
+    text, _ = _build()
+    refs = {ln.split(",")[0][2:]: ln for ln in text.splitlines() if ln.startswith("- P")}
+    r = _line(text, "phase_spacing", "tt_0p70_25c")
+    assert r["state1"] == "met"                                     # 1x: the narrowed key is not its
+    ref = r["state2"].split("(")[1].rstrip(")")
+    assert "`asrota-w2:spec:phase_spacing`: made-up reason C" in refs[ref]
+    r = _line(text, "model_agreement", "tt_0p70_25c")               # asrota: covers both variants
+    assert r["state1"] == r["state2"] and r["state1"].startswith("missed, pending (P")
+    ref = r["state1"].split("(")[1].rstrip(")")
+    assert "made-up reason A" in refs[ref]
+    assert _line(text, "model_agreement", "ss_0p665_100c")["state2"] == "met"
+    r = _line(text, "power", "tt_0p70_25c")
+    assert r["state1"].startswith("not run, pending") and r["1x"] == "not run"
+    assert "made-up reason B" in text
+    assert "made-up reason D" not in text                           # covers nothing that misses
+    assert "wire_loads_doubled" not in text
+
+
+def test_pending_key_matching():
+    pend = [("asrota:spec:model_agreement", "general"),
+            ("asrota-w2:spec:model_agreement", "narrowed"),
+            ("asrota-w1:spec:lock_time", "w1 only"),
+            ("asrota*:spec:flow_*", "pattern"),
+            ("other:spec:lock_time", "another design")]
+    assert wlt.pending_for(pend, "asrota-w2", "model_agreement")[1] == "narrowed"
+    assert wlt.pending_for(pend, "asrota-w1", "model_agreement")[1] == "general"
+    assert wlt.pending_for(pend, "asrota", "model_agreement")[1] == "general"
+    assert wlt.pending_for(pend, "asrota-w2", "lock_time") is None
+    assert wlt.pending_for(pend, "asrota-w1", "lock_time")[1] == "w1 only"
+    assert wlt.pending_for(pend, "asrota-w2", "flow_derate")[1] == "pattern"
+    assert wlt.pending_for(pend, "asrotax-w2", "model_agreement") is None
+
+
+def test_header_names_each_run_and_notes_are_carried_over():
+    text, _ = _build()
+    assert text.startswith("# Wire loads doubled: how each row moves\n")
+    assert "Generated by `python3 benches/wire_loads_table.py`" in text
+    assert "`tests/cases/wire_loads/w1/report.json`" in text
+    assert "configuration name asrota-w2" in text and "SIGNOFF FAIL" in text
+    assert "the report holds no date or commit field" in text
+    notes = text.split("## Why each figure moves\n", 1)[1]
+    assert "### Ring frequency" in notes and "Made-up note that the table must carry over" in notes
+    assert "## a fenced line stays as it is" in notes and "# Test notes" not in notes
+    assert str(ROOT) not in text                                    # no machine path
+
+
+def test_report_date_and_commit_fields_are_quoted(tmp_path):
+    w2 = _copy(tmp_path)
+    rep = json.loads((w2 / "report.json").read_text())
+    rep["date"] = "2026-12-21 09:00"
+    rep["commit"] = "0123abc"
+    (w2 / "report.json").write_text(json.dumps(rep))
+    text, _ = _build(w2=w2)
+    assert "the report's own fields: date 2026-12-21 09:00; commit 0123abc" in text
+
+
+def test_project_notes_file_has_its_headings():
+    text = wlt.notes_section(ROOT / "docs" / "wire_loads_notes.md")
+    for heading in ("Ring frequency", "DCO gain per code", "Loop bandwidth", "Lock time",
+                    "Jitter", "Power"):
+        assert f"\n### {heading}\n" in f"\n{text}\n"
+    assert "To be written from the 2x run." in text
+
+
+def test_main_writes_the_file_and_fails_without_writing(tmp_path, capsys):
+    out = tmp_path / "wire_loads.md"
+    args = [str(CASES / "w1"), str(CASES / "w2"), "--pending", str(CASES / "pending"),
+            "--notes", str(CASES / "notes.md"), "--out", str(out), "--readme-column"]
+    assert wlt.main(args) == 0
+    assert "| band_overlap | 30 / 33 / 24 |" in capsys.readouterr().out
+    assert "| band_overlap | dco.band_overlap_pct | tt_0p70_25c |" in out.read_text()
+    out.unlink()
+    assert wlt.main([str(tmp_path / "none"), *args[1:]]) == 1
+    assert "no report" in capsys.readouterr().err and not out.exists()
+
+
+@pytest.mark.parametrize("damage, says", [
+    (lambda d: (d / "report.json").unlink(), "no report"),
+    (lambda d: (d / "report.json").write_text('{"version": "1.4", "name": "asrota-w2",'),
+     "is not JSON"),
+    (lambda d: (d / "report.json").write_text('{"version": "1.4", "name": "asrota-w2"}'),
+     "has no verdict"),
+    (lambda d: (d / "spec" / "values.csv").unlink(), "no values file"),
+    (lambda d: (d / "spec" / "values.csv").write_text("row;where;value\n"), "header"),
+    (lambda d: _edit_values(d, "30.0,%", "thirty,%"), "is not a number"),
+    (lambda d: _edit_values(d, "30.0,%", "nan,%"), "is not finite"),
+    (lambda d: _edit_values(d, "30.0,%", "30.0,ps"), "unit"),
+    (lambda d: _edit_values(d, "band_overlap,tt", "band_ovrlap,tt"), "no row of the limits"),
+    (lambda d: _edit_values(d, "jitter_rms,ss_0p665_100c", "jitter_rms,tt_0p70_25c"),
+     "no corner of row jitter_rms"),
+    (lambda d: _edit_values(d, "24.0,%", "25.0,%"), "not this run's"),   # report's worst is 24
+    (lambda d: _edit_values(d, "30.0,%,schematic", "30.0,%,schematic,x"), "fields"),
+])
+def test_garbled_or_missing_report_fails(tmp_path, damage, says):
+    w2 = _copy(tmp_path)
+    damage(w2)
+    with pytest.raises(wlt.TableError, match=says):
+        _build(w2=w2)
+
+
+def _edit_values(d, old, new):
+    path = d / "spec" / "values.csv"
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+def test_swapped_reports_fail():
+    with pytest.raises(wlt.TableError, match="named asrota-w2, given as the 1x run"):
+        _build(w1=CASES / "w2", w2=CASES / "w1")
+
+
+def test_missing_notes_or_pending_file_fails(tmp_path):
+    with pytest.raises(wlt.TableError, match="no notes file"):
+        _build(notes=tmp_path / "notes.md")
+    with pytest.raises(wlt.TableError, match="no pending file"):
+        _build(pending=tmp_path / "pending")
+    (tmp_path / "pending").write_text("asrota:spec:power\n")
+    with pytest.raises(wlt.TableError, match="has no reason"):
+        _build(pending=tmp_path / "pending")
