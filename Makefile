@@ -1,12 +1,17 @@
 # Asrota: bang-bang all-digital PLL at 4.0 GHz with an open-loop phase-switching divider (ASAP7).
 # `make help` lists the targets.  Benches under signoff run through `signoff sim`/`signoff run`;
-# these targets run the same scripts at one corner (CORNER, default typical).
+# these targets run the same scripts at one corner (CORNER, default typical) and wire-load
+# scale (WIRES, default 1: the stated wire loads; 2 doubles every wire load, the
+# configuration's variant asrota-w2: `signoff sim ... -D wires=2`).
 SHELL := bash
 CORNER ?= tt_0p70_25c
+WIRES ?= 1
 CONFIG := signoff/asrota.toml
+SIM := signoff sim $(CONFIG) -D wires=$(WIRES)
 PYTHON ?= python3
 
-.PHONY: help build test loop dco divider model power logic model-plots signoff sweeps plots clean
+.PHONY: help build test loop dco divider model power logic model-plots signoff signoff-w2 \
+	loop-w2 dco-w2 divider-w2 model-w2 power-w2 sweeps plots clean
 help:
 	@echo "make build     build everything from source (the logic's Verilator model for d_cosim)"
 	@echo "make test      the tests (pytest, RTL lint and reset test)"
@@ -17,7 +22,11 @@ help:
 	@echo "make power     the power bench at typical"
 	@echo "make logic     the logic bench (cocotb around the model, Icarus reset test)"
 	@echo "make model-plots  the model's phase-noise and lock plots from tests/cases"
-	@echo "make signoff   the whole sign-off run (every bench at every corner)"
+	@echo "make signoff   the whole sign-off run (every bench at every corner), report in"
+	@echo "               build/signoff/asrota-w1"
+	@echo "make signoff-w2  the same with every wire load doubled, report in build/signoff/asrota-w2"
+	@echo "make dco-w2 (divider-w2, model-w2, loop-w2, power-w2)  one bench at CORNER with every"
+	@echo "               wire load doubled (as make dco WIRES=2)"
 	@echo "make behav     the behavioural loop (ideal DCO, detector and divider around the RTL)"
 	@echo "make plots     the committed PNG plots from the last bench runs"
 	@echo "make clean     remove build/"
@@ -35,10 +44,10 @@ test: build
 # printed every minute while it runs, then the lock-transient plot and the verdict whatever the
 # rows say; the exit status is signoff's (non-zero when a row of the bench is missed) or the
 # plot's when signoff's was 0.
-LOOP_RUN := build/signoff/asrota.sim.loop
+LOOP_RUN := build/signoff/asrota-w$(WIRES).sim.loop
 loop: build
 	@$(PYTHON) benches/loop_progress.py $(LOOP_RUN) 88 & watcher=$$!; \
-	status=0; signoff sim $(CONFIG) loop --corner $(CORNER) || status=$$?; \
+	status=0; $(SIM) loop --corner $(CORNER) || status=$$?; \
 	kill $$watcher 2>/dev/null; \
 	$(PYTHON) benches/plot_loop.py $(LOOP_RUN)/spec/loop/$(CORNER) || { [ $$status -ne 0 ] || status=1; }; \
 	if [ $$status -eq 0 ]; then echo "make loop: every row of the loop bench met at $(CORNER)"; \
@@ -46,26 +55,39 @@ loop: build
 	exit $$status
 
 dco:
-	signoff sim $(CONFIG) dco --corner $(CORNER)
+	$(SIM) dco --corner $(CORNER)
 
 divider:
-	signoff sim $(CONFIG) divider --corner $(CORNER)
+	$(SIM) divider --corner $(CORNER)
 
 model:
-	signoff sim $(CONFIG) model --corner $(CORNER)
+	$(SIM) model --corner $(CORNER)
 
 power:
-	signoff sim $(CONFIG) power --corner tt_0p70_25c
+	$(SIM) power --corner tt_0p70_25c
 
 logic: build
-	signoff sim $(CONFIG) logic
+	$(SIM) logic
+
+# One bench with every wire load doubled (the configuration's variable wires, -D wires=2):
+# folders build/signoff/asrota-w2.sim.BENCH
+loop-w2 dco-w2 divider-w2 model-w2 power-w2:
+	$(MAKE) $(@:-w2=) WIRES=2
 
 model-plots:
 	$(PYTHON) -m model.plots --noise-params tests/cases/blocks_ss_0p665_100c.json --lock-params tests/cases/blocks_tt_0p70_25c.json
 
-# -j 16: every bench run at once, as .ci/run does (docs/failures/ci-over-time.md)
+# -j 16: every bench run at once, as .ci/run does (docs/failures/ci-over-time.md).  The report:
+# build/signoff/asrota-w1 (the configuration's name holds the wire-load scale)
 signoff: build
-	signoff run -j 16 $(CONFIG)
+	signoff run -j 16 $(CONFIG) -D wires=1
+
+# The whole sign-off run with every wire load doubled (the specification's rerun of every
+# corner): report build/signoff/asrota-w2/report.json, its printed verdict kept in
+# build/asrota-w2.signoff.txt.  Not part of .ci/run.
+signoff-w2: build
+	mkdir -p build
+	set -o pipefail; signoff run -j 16 $(CONFIG) -D wires=2 2>&1 | tee build/asrota-w2.signoff.txt
 
 clean:
 	rm -rf build _obj_dir

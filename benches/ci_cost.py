@@ -6,8 +6,10 @@ figures of the run against those of the README's results table.
     python3 benches/ci_cost.py RUN_DIR ... --doc docs/ci_cost.md [--cost-before RUN_DIR ...]
                                                              writes docs/ci_cost.md
 
-RUN_DIR defaults to build/signoff/asrota (a whole `signoff run`); folders of `signoff sim`
-runs (build/signoff/NAME) are read alike, several at once, each bench and corner once.
+RUN_DIR defaults to build/signoff/asrota-w1 (a whole `signoff run` at the stated wire loads;
+build/signoff/asrota-w2 holds the run with every wire load doubled, and runs made before the
+configuration's wire-load variants wrote build/signoff/asrota); folders of `signoff sim` runs
+(build/signoff/NAME) are read alike, several at once, each bench and corner once.
 
 Read from RUN_DIR/spec/<bench>/<corner>/:
 - every ngspice run: a log below the corner's folder that holds `rusage all` lines, with the
@@ -351,7 +353,7 @@ def _rel(path) -> str:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("run_dirs", nargs="*", default=[str(ROOT / "build" / "signoff" / "asrota")])
+    ap.add_argument("run_dirs", nargs="*", default=[str(ROOT / "build" / "signoff" / "asrota-w1")])
     ap.add_argument("--doc", help="write this Markdown file")
     ap.add_argument("--cost-before", nargs="*", default=[],
                     help="run folders of the runs before the cut (their cost table)")

@@ -30,6 +30,8 @@ Prints, for the corner of the run:
   mismatch_seeds         30
 and writes the band table to $SIGNOFF_DIR/dco_band_table.csv and each run's cost (ngspice
 rusage: accepted time points, analysis seconds) to $SIGNOFF_DIR/dco_cost.csv.
+Command line: --wires N, the wire-load scale (required; signoff/asrota.toml passes
+`--wires $wires`): every stated wire load of the deck times N (asrota_bench.spice).
 
 Runs (each its own ngspice, in its own folder, spice.jobs() side by side; every switch node
 of the ring starts at the level it settles at for its first code, benches/dco_deck.py switch_ic):
@@ -72,6 +74,7 @@ points and 15.3 core-min.
 """
 from __future__ import annotations
 
+import argparse
 import csv
 import os
 import re
@@ -215,9 +218,14 @@ def chunks(items, n):
     return [items[i:i + k] for i in range(0, len(items), k)]
 
 
-def main() -> int:
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    spice.add_wires_option(ap)
+    args = ap.parse_args(argv)
+    spice.set_wires(args.wires)
     t_start = time.time()
     c = spice.corner()
+    spice.note(f"wire loads at {spice.wires():g} times the stated ones")
     header = spice.header_text()
     netlist = need_cells(spice.leaf_netlist_text())
     # nominal runs: parallel instances merged (exact for BSIM-CMG, 1.5x faster); the mismatch

@@ -115,10 +115,10 @@ def deck(header: str, netlist: str, parents: str, schedule, t_stop: float, t_max
         pairs = " ".join(f"{pwl[i]} {{{pwl[i+1]}*vdd}}" for i in range(0, len(pwl), 2))
         L.append(f"V{n} s_{n} 0 PWL({pairs})")
         L.append(f"R{n} s_{n} {n} {{{R_SRC:g}*rscale}}")
-        L.append(f"Cw_{n} {n} 0 {{cwire*cscale}}")
+        L.append(f"Cw_{n} {n} 0 {{wires*cwire*cscale}}")
     L.append(f"Ven s_en 0 PWL(0 0 {t_en:.6g} 0 {t_en + T_EDGE:.6g} {{vdd}})")
     L.append(f"Ren s_en en {{{R_SRC:g}*rscale}}")
-    L.append("Cw_en en 0 {cwire*cscale}")
+    L.append("Cw_en en 0 {wires*cwire*cscale}")
     qs = " ".join(f"q{k}" for k in range(8))
     L.append(f"Xcore en {' '.join(names[:NB])}")
     L.append(f"+ {' '.join(names[NB:NB + NF])}")
@@ -126,29 +126,29 @@ def deck(header: str, netlist: str, parents: str, schedule, t_stop: float, t_max
     L.append("* clk_4g output buffer on q0, into its stated 5 fF clock-tree input and 8x wire")
     L.append("Xob4g q0 clk4g vdd vss outbuf")
     L.append("Cl_clk4g clk4g vss {5f*cscale}")
-    L.append("Cw_clk4g clk4g vss {8*cwire*cscale}")
+    L.append("Cw_clk4g clk4g vss {8*wires*cwire*cscale}")
     if is_stub("div16"):
         L.append("* div16 is not built yet: its clock input stood in for by MOS gates "
                  "(1 PMOS + 1 NMOS gate, nfin 2)")
         L.append(_dev("Nd16p", "d16x", "q0", "vdd", "vdd", "pmos_slvt", 2))
         L.append(_dev("Nd16n", "d16x", "q0", "vss", "vss", "nmos_slvt", 2))
-        L.append("Cw_d16x d16x vss {cwire*cscale}")
+        L.append("Cw_d16x d16x vss {wires*cwire*cscale}")
     else:
         L.append("* div16 on q0; its reset is released after the ring starts (a TSPC chain has no "
                  "defined operating point when running)")
         L.append(f"Vrstb s_rstb 0 PWL(0 0 {t_en:.6g} 0 {t_en + T_EDGE:.6g} {{vdd}})")
         L.append(f"Rrstb s_rstb rstb {{{R_SRC:g}*rscale}}")
-        L.append("Cw_rstb rstb 0 {cwire*cscale}")
+        L.append("Cw_rstb rstb 0 {wires*cwire*cscale}")
         L.append("Xdiv16 q0 rstb fb fbb vdd vss div16")
-        L.append("Cw_fb fb vss {cwire*cscale}")
-        L.append("Cw_fbb fbb vss {cwire*cscale}")
+        L.append("Cw_fb fb vss {wires*cwire*cscale}")
+        L.append("Cw_fbb fbb vss {wires*cwire*cscale}")
     if is_stub("phmux"):
         L.append("* phmux is not built yet: each bus input stood in for by a tristate "
                  "inverter input (1 PMOS + 1 NMOS gate, nfin 2)")
         for k in range(8):
             L.append(_dev(f"Nmxp{k}", f"mx{k}", f"q{k}", "vdd", "vdd", "pmos_slvt", 2))
             L.append(_dev(f"Nmxn{k}", f"mx{k}", f"q{k}", "vss", "vss", "nmos_slvt", 2))
-            L.append(f"Cw_mx{k} mx{k} vss {{cwire*cscale}}")
+            L.append(f"Cw_mx{k} mx{k} vss {{wires*cwire*cscale}}")
     else:
         L.append("* phase multiplexer on the bus, q0 selected (static one-hot select through a "
                  "source resistance); its output m into an inverter input (nfin 2), as div23's "
@@ -157,16 +157,16 @@ def deck(header: str, netlist: str, parents: str, schedule, t_stop: float, t_max
             on = k == 0
             L.append(f"Vs{k} s_s{k} 0 {{{'vdd' if on else '0'}}}")
             L.append(f"Rs{k} s_s{k} s{k} {{{R_SRC:g}*rscale}}")
-            L.append(f"Cw_s{k} s{k} 0 {{cwire*cscale}}")
+            L.append(f"Cw_s{k} s{k} 0 {{wires*cwire*cscale}}")
             L.append(f"Vsb{k} s_sb{k} 0 {{{'0' if on else 'vdd'}}}")
             L.append(f"Rsb{k} s_sb{k} sb{k} {{{R_SRC:g}*rscale}}")
-            L.append(f"Cw_sb{k} sb{k} 0 {{cwire*cscale}}")
+            L.append(f"Cw_sb{k} sb{k} 0 {{wires*cwire*cscale}}")
         L.append(f"Xmux {qs} {' '.join(f's{k}' for k in range(8))}")
         L.append(f"+ {' '.join(f'sb{k}' for k in range(8))} mxo vdd vss phmux")
-        L.append("Cw_mxo mxo vss {cwire*cscale}")
+        L.append("Cw_mxo mxo vss {wires*cwire*cscale}")
         L.append(_dev("Nmxlp", "mxl", "mxo", "vdd", "vdd", "pmos_slvt", 2))
         L.append(_dev("Nmxln", "mxl", "mxo", "vss", "vss", "nmos_slvt", 2))
-        L.append("Cw_mxl mxl vss {cwire*cscale}")
+        L.append("Cw_mxl mxl vss {wires*cwire*cscale}")
     L.append(".option method=trap")
     # No operating point: at some codes and corners it fails (NaN in gmin and source stepping)
     # even with the parked state as a node set.  The transient starts from the parked state

@@ -73,9 +73,12 @@ find fails the bench); the DCO period is measured in the same run as the ratios.
 Cost: every run's time points, iterations and the CPU time of its process (the children's
 rusage, resource.getrusage(RUSAGE_CHILDREN)), printed as notes; measured figures in
 docs/phdiv.md, bench cost.
+Command line: --wires N, the wire-load scale (required; signoff/asrota.toml passes
+`--wires $wires`): every stated wire load of the deck times N (asrota_bench.spice).
 """
 from __future__ import annotations
 
+import argparse
 import os
 import resource
 import sys
@@ -242,7 +245,7 @@ def deck(sched, t_stop, dco):
     L += blocks.code_sources(dco["band"], dco["fine"], 0, R_SRC)
     L.append(f"Ven s_en 0 PWL(0 0 {T_EN:.6g} 0 {T_EN + T_EDGE:.6g} {{vdd}})")
     L.append(f"Ren s_en en {{{R_SRC:g}*rscale}}")
-    L.append("Cw_en en 0 {cwire*cscale}")
+    L.append("Cw_en en 0 {wires*cwire*cscale}")
     band = " ".join(f"band{k}" for k in range(NB - 1, -1, -1))
     fine = " ".join(f"fine{i}" for i in range(NF - 1, -1, -1))
     qs = " ".join(f"q{k}" for k in range(8))
@@ -259,14 +262,14 @@ def deck(sched, t_stop, dco):
     for b in range(6):
         L.append(f"Vfc{b} s_fc{b} 0 {_pwl([(t, (fc >> b) & 1) for t, fc in fcs])}")
         L.append(f"Rfc{b} s_fc{b} fc{b} {{{R_SRC:g}*rscale}}")
-        L.append(f"Cw_fc{b} fc{b} 0 {{cwire*cscale}}")
+        L.append(f"Cw_fc{b} fc{b} 0 {{wires*cwire*cscale}}")
     req = [(0.0, 0)] + [(t, (k + 1) % 2) for k, (_, _, t, _) in enumerate(sched[1:])]
     L.append(f"Vfc_req s_fc_req 0 {_pwl(req)}")
     L.append(f"Rfc_req s_fc_req fc_req {{{R_SRC:g}*rscale}}")
-    L.append("Cw_fc_req fc_req 0 {cwire*cscale}")
+    L.append("Cw_fc_req fc_req 0 {wires*cwire*cscale}")
     L.append(f"Vrst s_rstb 0 PWL(0 0 {T_RST - T_EDGE:.6g} 0 {T_RST:.6g} {{vdd}})")
     L.append(f"Rrst s_rstb rstb {{{R_SRC:g}*rscale}}")
-    L.append("Cw_rstb rstb 0 {cwire*cscale}")
+    L.append("Cw_rstb rstb 0 {wires*cwire*cscale}")
     L += blocks.q0_side_loads("rstb")
     L.append(f"Xdiv {qs} fc5 fc4 fc3 fc2 fc1 fc0 fc_req rstb clk_fab vdd vss phdiv")
     L += blocks.fab_output("clk_fab", "clk_out")
@@ -350,7 +353,11 @@ def analyse(idx, sched, w, vdd):
     return fig
 
 
-def main() -> int:
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    spice.add_wires_option(ap)
+    spice.set_wires(ap.parse_args(argv).wires)
+    spice.note(f"wire loads at {spice.wires():g} times the stated ones")
     vdd = float(spice.corner()["vdd"])
     ru0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:

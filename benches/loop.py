@@ -3,8 +3,9 @@ model's run of the same start and step.
 
 The bench is `benches/model.py --loop`: that script measures the blocks at the corner (the
 model bench's block runs: the DCO's lock code, its steps, the detector, the divider) and then
-calls run_with_model here.  `python3 benches/loop.py --band B --fine F` runs the transistor
-loop alone for design work.
+calls run_with_model here.  `python3 benches/loop.py --band B --fine F --wires N` runs the
+transistor loop alone for design work (N the wire-load scale, 1 for the stated wire loads;
+bench `loop` takes model.py's --wires).
 
 Every analog block is the transistor subcircuit (refbuf, bbpd, dco_core with its ring and
 phase buffers, div16, phdiv, two outbufs); the logic (asrota_ctrl) runs under d_cosim from
@@ -209,9 +210,9 @@ def deck(header: str, t_stop: float, start_shift: float = 0.0) -> str:
     # later from the step on (the phase step the settling figures are measured on)
     L.append(f"Vref s_ref 0 PWL({ref_pwl(t_stop, start_shift)})")
     L.append(f"Rref s_ref ref_in {{{R_REF:g}*rscale}}")
-    L.append("Cw_ref_in ref_in vss {cwire*cscale}")
+    L.append("Cw_ref_in ref_in vss {wires*cwire*cscale}")
     L.append("Xrefbuf ref_in ref vdd vss refbuf")
-    L.append("Cw_ref ref vss {2*cwire*cscale}")
+    L.append("Cw_ref ref vss {2*wires*cwire*cscale}")
     L.append(f"Cpin_clk ref vss {{{C_PIN:g}*cscale}}")
     # reset of the logic: a bench source with a real edge through a resistance
     L.append(f"Vrst s_rst 0 PWL(0 0 {T_RSTN:.6g} 0 {T_RSTN + T_EDGE:.6g} {{vdd}})")
@@ -220,8 +221,8 @@ def deck(header: str, t_stop: float, start_shift: float = 0.0) -> str:
     # detector
     L.append("Xbbpd ref fb fbb up upb vdd vss bbpd")
     L.append(f"Cpin_up up vss {{{C_PIN:g}*cscale}}")
-    L.append("Cw_up up vss {cwire*cscale}")
-    L.append("Cw_upb upb vss {cwire*cscale}")
+    L.append("Cw_up up vss {wires*cwire*cscale}")
+    L.append("Cw_upb upb vss {wires*cwire*cscale}")
     # the logic's fb input reads div16's fb behind the logic pin load
     L.append(f"Cpin_fb fb vss {{{C_PIN:g}*cscale}}")
     # the IP's dummy load on fbb, equal to the logic's pin on fb: the detector's two inputs
@@ -238,7 +239,7 @@ def deck(header: str, t_stop: float, start_shift: float = 0.0) -> str:
              f"t_rise={T_LOGIC:.3g} t_fall={T_LOGIC:.3g})")
     for n in DOUT:
         L.append(f"Rl_{n} s_{n} {n} {{{R_LOGIC:g}*rscale}}")
-        L.append(f"Cw_{n} {n} vss {{cwire*cscale}}")
+        L.append(f"Cw_{n} {n} vss {{wires*cwire*cscale}}")
     # DCO core: ring, phase buffers, phase bus
     bands = " ".join(f"band{k}" for k in range(6, -1, -1))
     fines = " ".join(f"fine{i}" for i in range(31, -1, -1))
@@ -248,19 +249,19 @@ def deck(header: str, t_stop: float, start_shift: float = 0.0) -> str:
     L.append(f"+ dsm {qs} vdd vss dco_core")
     # feedback divider from q0
     L.append("Xdiv16 q0 div_rstb fb fbb vdd vss div16")
-    L.append("Cw_fb fb vss {2*cwire*cscale}")
-    L.append("Cw_fbb fbb vss {2*cwire*cscale}")
+    L.append("Cw_fb fb vss {2*wires*cwire*cscale}")
+    L.append("Cw_fbb fbb vss {2*wires*cwire*cscale}")
     # 4 GHz output
     L.append("Xob4g q0 clk_4g vdd vss outbuf")
     L.append("Cl_clk_4g clk_4g vss {5f*cscale}")
-    L.append("Cw_clk_4g clk_4g vss {8*cwire*cscale}")
+    L.append("Cw_clk_4g clk_4g vss {8*wires*cwire*cscale}")
     # phase-switching divider and the fabric clock output
     fcs = " ".join(f"fc{k}" for k in range(5, -1, -1))
     L.append(f"Xphdiv {qs} {fcs} fc_req div_rstb fab vdd vss phdiv")
-    L.append("Cw_fab fab vss {cwire*cscale}")
+    L.append("Cw_fab fab vss {wires*cwire*cscale}")
     L.append("Xobfab fab clk_fab vdd vss outbuf")
     L.append("Cl_clk_fab clk_fab vss {10f*cscale}")
-    L.append("Cw_clk_fab clk_fab vss {8*cwire*cscale}")
+    L.append("Cw_clk_fab clk_fab vss {8*wires*cwire*cscale}")
     # readout only (no load on the circuit): loaded fine units, thermometer plus the dsm unit's
     # half (circuits/dco_stage.sp)
     L.append("Bunits units 0 V = (" + " + ".join(f"v(fine{i})" for i in range(32)) + " + 0.5 * v(dsm)) / {vdd}")
@@ -530,7 +531,7 @@ def run_with_model(params, codes: dict) -> int:
     return 0
 
 
-def main() -> None:
+def main(argv=None) -> None:
     """Design runs outside signoff: the transistor loop alone from given codes."""
     import argparse
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
@@ -538,7 +539,10 @@ def main() -> None:
     ap.add_argument("--fine", type=int, required=True, help="start fine word, loaded units")
     ap.add_argument("--shift-ps", type=float, default=0.0,
                     help="reference shift from the first comparison on (ps)")
-    args = ap.parse_args()
+    spice.add_wires_option(ap)
+    args = ap.parse_args(argv)
+    spice.set_wires(args.wires)
+    spice.note(f"wire loads at {spice.wires():g} times the stated ones")
     res = transistor_loop(args.band, args.fine, args.shift_ps * 1e-12)
     for name in FIGURES:
         spice.emit(name, res["figures"][name])

@@ -31,10 +31,13 @@ runs (dco_noise, edge_noise) and the detector's metastable probes: its model run
 noiseless and read no noise parameter and no detector window, so those are zero (the source
 says so) and it prints no noise figure and no det_meta_window_ps or det_unresolved_ps.
 
-  python3 benches/model.py                 the bench (signoff: `model`)
-  python3 benches/model.py --loop          the same, then the transistor loop (bench `loop`)
-  python3 benches/model.py --write-case [--corners a,b]   writes tests/cases/blocks_<corner>.json
-                                           from a run at each corner (outside signoff)
+  python3 benches/model.py --wires N       the bench (signoff: `model`)
+  python3 benches/model.py --loop --wires N   the same, then the transistor loop (bench `loop`)
+  python3 benches/model.py --write-case --wires 1 [--corners a,b]   writes
+                                           tests/cases/blocks_<corner>.json from a run at each
+                                           corner (outside signoff; the stated wire loads only)
+--wires N is the wire-load scale (required; signoff/asrota.toml passes `--wires $wires`): every
+stated wire load of every deck times N (asrota_bench.spice).
 """
 from __future__ import annotations
 
@@ -293,8 +296,15 @@ def main(argv=None) -> int:
     ap.add_argument("--write-case", action="store_true",
                     help="write tests/cases/blocks_<corner>.json at each corner")
     ap.add_argument("--corners", default=",".join(CORNERS))
+    spice.add_wires_option(ap)
     args = ap.parse_args(argv)
+    spice.set_wires(args.wires)
+    spice.note(f"wire loads at {spice.wires():g} times the stated ones")
     if args.write_case:
+        if spice.wires() != 1:
+            # the committed cases are the stated wire loads' (the logic bench reads them)
+            raise spice.SimError("--write-case writes the cases of the stated wire loads: "
+                                 "--wires 1")
         for c in args.corners.split(","):
             path = write_case(c)
             spice.note(f"wrote {path.relative_to(ROOT)}")

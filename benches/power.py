@@ -54,9 +54,12 @@ runs (spice.SIDE_NICE): the loop bench's run is the critical path of a whole sig
 Time step 5 ps as the loop and the block runs (until 2026-12-20 2.5 ps: the deck at 1.25 ps
 gave the analog sum 0.07 % lower than at 2.5 ps, docs/power.md; the sign-off runs at 2.5 ps on
 2d37dfd and at 5 ps on 0168605 gave 0.345 and 0.3466 mW, with lock codes found anew in each).
+Command line: --wires N, the wire-load scale (required; signoff/asrota.toml passes
+`--wires $wires`): every stated wire load of the deck times N (asrota_bench.spice).
 """
 from __future__ import annotations
 
+import argparse
 import sys
 import time
 from pathlib import Path
@@ -136,25 +139,25 @@ def deck(header: str, band: int, fine: int, t_stop: float, t_step: float = T_STE
     L.append(f"Vref s_ref 0 PULSE(0 {{vdd}} {T_REF / 4:.6g} {T_EDGE:.3g} {T_EDGE:.3g} "
              f"{T_REF / 2 - T_EDGE:.6g} {T_REF:.6g})")
     L.append(f"Rref s_ref ref_in {{{R_REF:g}*rscale}}")
-    L.append("Cw_ref_in ref_in vss {cwire*cscale}")
+    L.append("Cw_ref_in ref_in vss {wires*cwire*cscale}")
     L.append("Xrefbuf ref_in ref vdd_refbuf vss refbuf")
-    L.append("Cw_ref ref vss {2*cwire*cscale}")
+    L.append("Cw_ref ref vss {2*wires*cwire*cscale}")
     L.append(f"Cpin_clk ref vss {{{C_PIN:g}*cscale}}")
     # detector: clocked by ref, fed fb and fbb from div16; up and upb into the logic's pin
     L.append("Xbbpd ref fb fbb up upb vdd_bbpd vss bbpd")
     L.append(f"Cpin_up up vss {{{C_PIN:g}*cscale}}")
-    L.append("Cw_up up vss {cwire*cscale}")
-    L.append("Cw_upb upb vss {cwire*cscale}")
+    L.append("Cw_up up vss {wires*cwire*cscale}")
+    L.append("Cw_upb upb vss {wires*cwire*cscale}")
     # frozen codes: bench sources behind the logic's output resistance, levels up with the supply
     L.append(f"* frozen codes: band {band}, fine {fine}, dsm 0, fc 0x{FC_RATIO3:02X} (ratio 3)")
     for n, v in code_bits(band, fine).items():
         L.append(f"V{n} s_{n} 0 PWL(0 0 {T_SUPPLY:.3g} {{{v}*vdd}})")
         L.append(f"Rl_{n} s_{n} {n} {{{R_LOGIC:g}*rscale}}")
-        L.append(f"Cw_{n} {n} vss {{cwire*cscale}}")
+        L.append(f"Cw_{n} {n} vss {{wires*cwire*cscale}}")
     for n, t in (("div_rstb", T_RSTB), ("en_dco", T_EN)):
         L.append(f"V{n} s_{n} 0 PWL(0 0 {t:.6g} 0 {t + T_LOGIC:.6g} {{vdd}})")
         L.append(f"Rl_{n} s_{n} {n} {{{R_LOGIC:g}*rscale}}")
-        L.append(f"Cw_{n} {n} vss {{cwire*cscale}}")
+        L.append(f"Cw_{n} {n} vss {{wires*cwire*cscale}}")
     bands = " ".join(f"band{k}" for k in range(NB - 1, -1, -1))
     fines = " ".join(f"fine{i}" for i in range(NF - 1, -1, -1))
     qs = " ".join(f"q{k}" for k in range(8))
@@ -163,21 +166,21 @@ def deck(header: str, band: int, fine: int, t_stop: float, t_step: float = T_STE
     L.append(f"+ dsm {qs} vdd_dco vss dco_core")
     # feedback divider from q0
     L.append("Xdiv16 q0 div_rstb fb fbb vdd_div16 vss div16")
-    L.append("Cw_fb fb vss {2*cwire*cscale}")
+    L.append("Cw_fb fb vss {2*wires*cwire*cscale}")
     L.append("Cpin_fb fb vss {0.5f*cscale}")   # the logic's fb pin, as in the loop
     L.append("Cdum_fbb fbb vss {0.5f*cscale}")  # its dummy on fbb, as in the loop
-    L.append("Cw_fbb fbb vss {2*cwire*cscale}")
+    L.append("Cw_fbb fbb vss {2*wires*cwire*cscale}")
     # 4 GHz output into its stated load
     L.append("Xob4g q0 clk_4g vdd_ob4g vss outbuf")
     L.append("Cl_clk_4g clk_4g vss {5f*cscale}")
-    L.append("Cw_clk_4g clk_4g vss {8*cwire*cscale}")
+    L.append("Cw_clk_4g clk_4g vss {8*wires*cwire*cscale}")
     # phase-switching divider and the fabric clock output into its stated load
     fcs = " ".join(f"fc{k}" for k in range(5, -1, -1))
     L.append(f"Xphdiv {qs} {fcs} fc_req div_rstb fab vdd_phdiv vss phdiv")
-    L.append("Cw_fab fab vss {cwire*cscale}")
+    L.append("Cw_fab fab vss {wires*cwire*cscale}")
     L.append("Xobfab fab clk_fab vdd_obfab vss outbuf")
     L.append("Cl_clk_fab clk_fab vss {10f*cscale}")
-    L.append("Cw_clk_fab clk_fab vss {8*cwire*cscale}")
+    L.append("Cw_clk_fab clk_fab vss {8*wires*cwire*cscale}")
     L.append(".control")
     L.append("set wr_singlescale")
     L.append("save " + " ".join(WAVES))
@@ -247,7 +250,11 @@ def measure(w: dict, vdd: float) -> dict:
             "spread": (worst, spread[worst]), "p_ref": p_ref}
 
 
-def main() -> int:
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    spice.add_wires_option(ap)
+    spice.set_wires(ap.parse_args(argv).wires)
+    spice.note(f"wire loads at {spice.wires():g} times the stated ones")
     corner = spice.corner()
     vdd = float(corner["vdd"])
     for block in ("refbuf", "bbpd", "dco_stage", "phbuf", "div16", "outbuf", "phmux", "div23",

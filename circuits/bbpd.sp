@@ -29,7 +29,7 @@
 * output inverter (Nou* / Nob*), so the SR latch's two outputs la and lb each carry one inverter
 * of the same size whatever hangs on the pins.
 *
-* Wire loads: every net of the cell, outputs included, carries {cwire*cscale} to vss.
+* Wire loads: every net of the cell, outputs included, carries {wires*cwire*cscale} to vss.
 *
 * Sizes (nmos_rvt / pmos_rvt, l = 20 nm), from sizing/size_bbpd.py in the loop's drive (the
 * model bench's detector deck: refbuf on ref, the real div16 on fb and fbb; dt = fb rising
@@ -62,6 +62,7 @@
 *     ff_0p735_0c (the first version: +2.41 / +0.95, +3.77 / +1.67, +2.06 / +0.87 ps).
 *   Device count: 8 (input chains) + 11 (StrongARM) + 6 (regeneration) + 4 (buffers) + 8 (SR
 *     latch) + 4 (output inverters) = 41.
+* Wire-loaded ports: up upb
 .subckt bbpd ref fb fbb up upb vdd vss
 * input delay chains, two inverters a side: g1 = fb and g2 = fbb, each delayed by about the
 * StrongARM's aperture delay (ref mid-swing to the instant the latch commits)
@@ -116,23 +117,23 @@ Noun up lb vss vss nmos_rvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16
 Nobp upb la vdd vdd pmos_rvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nobn upb la vss vss nmos_rvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 * wire loads (local nets)
-Cw_d1_1 d1_1 vss {cwire*cscale}
-Cw_g1 g1 vss {cwire*cscale}
-Cw_d2_1 d2_1 vss {cwire*cscale}
-Cw_g2 g2 vss {cwire*cscale}
-Cw_tl tl vss {cwire*cscale}
-Cw_x1 x1 vss {cwire*cscale}
-Cw_x2 x2 vss {cwire*cscale}
-Cw_om om vss {cwire*cscale}
-Cw_op op vss {cwire*cscale}
-Cw_refd1 refd1 vss {cwire*cscale}
-Cw_refd refd vss {cwire*cscale}
-Cw_dn dn vss {cwire*cscale}
-Cw_upset upset vss {cwire*cscale}
-Cw_sam sam vss {cwire*cscale}
-Cw_sbm sbm vss {cwire*cscale}
-Cw_la la vss {cwire*cscale}
-Cw_lb lb vss {cwire*cscale}
-Cw_up up vss {cwire*cscale}
-Cw_upb upb vss {cwire*cscale}
+Cw_d1_1 d1_1 vss {wires*cwire*cscale}
+Cw_g1 g1 vss {wires*cwire*cscale}
+Cw_d2_1 d2_1 vss {wires*cwire*cscale}
+Cw_g2 g2 vss {wires*cwire*cscale}
+Cw_tl tl vss {wires*cwire*cscale}
+Cw_x1 x1 vss {wires*cwire*cscale}
+Cw_x2 x2 vss {wires*cwire*cscale}
+Cw_om om vss {wires*cwire*cscale}
+Cw_op op vss {wires*cwire*cscale}
+Cw_refd1 refd1 vss {wires*cwire*cscale}
+Cw_refd refd vss {wires*cwire*cscale}
+Cw_dn dn vss {wires*cwire*cscale}
+Cw_upset upset vss {wires*cwire*cscale}
+Cw_sam sam vss {wires*cwire*cscale}
+Cw_sbm sbm vss {wires*cwire*cscale}
+Cw_la la vss {wires*cwire*cscale}
+Cw_lb lb vss {wires*cwire*cscale}
+Cw_up up vss {wires*cwire*cscale}
+Cw_upb upb vss {wires*cwire*cscale}
 .ends

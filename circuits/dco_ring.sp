@@ -19,6 +19,7 @@
 * The fine units are spread over all eight nodes (unit i on p(i mod 8)), so a fine step loads
 * the eight phases in turn and the phase spacing moves by at most one unit's delay on one node.
 * Wire loads of the ring nodes (2x cwire) are in the stage, on its outputs.
+* Wire-loaded ports: p0 p1 p2 p3 p4 p5 p6 p7
 .subckt dco_ring en band6 band5 band4 band3 band2 band1 band0
 + fine31 fine30 fine29 fine28 fine27 fine26 fine25 fine24 fine23 fine22 fine21 fine20 fine19 fine18 fine17 fine16 fine15 fine14 fine13 fine12 fine11 fine10 fine9 fine8 fine7 fine6 fine5 fine4 fine3 fine2 fine1 fine0
 + dsm p0 p1 p2 p3 p4 p5 p6 p7 vdd vss

@@ -124,12 +124,13 @@
 *   match.
 *
 * Wire loads: outp and outn are ring loop wires (2x cwire); every other net cwire.
+* Wire-loaded ports: outp outn
 .subckt dco_stage inp inn outp outn en band6 band5 band4 band3 band2 band1 band0
 + fp3 fp2 fp1 fp0 fn3 fn2 fn1 fn0 dsm vdd vss
 * enable inverter
 Nenbp enb en vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-7 psej=1.08e-7
 Nenbn enb en vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-7 psej=1.08e-7
-Cw_enb enb vss {cwire*cscale}
+Cw_enb enb vss {wires*cwire*cscale}
 * main inverter outn = inv(inp), tristate by en
 NPen_na xpn enb vdd vdd pmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
 NPen_nb xpn enb vdd vdd pmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
@@ -147,8 +148,8 @@ NNm_ne outn inp xnn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pde
 NNm_nf outn inp xnn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NNen_na xnn en vss vss nmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
 NNen_nb xnn en vss vss nmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
-Cw_xpn xpn vss {cwire*cscale}
-Cw_xnn xnn vss {cwire*cscale}
+Cw_xpn xpn vss {wires*cwire*cscale}
+Cw_xnn xnn vss {wires*cwire*cscale}
 * main inverter outp = inv(inn), tristate by en
 NPen_pa xpp enb vdd vdd pmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
 NPen_pb xpp enb vdd vdd pmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
@@ -166,8 +167,8 @@ NNm_pe outp inn xnp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pde
 NNm_pf outp inn xnp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NNen_pa xnp en vss vss nmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
 NNen_pb xnp en vss vss nmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
-Cw_xpp xpp vss {cwire*cscale}
-Cw_xnp xnp vss {cwire*cscale}
+Cw_xpp xpp vss {wires*cwire*cscale}
+Cw_xnp xnp vss {wires*cwire*cscale}
 * keepers: cross-coupled inverters
 NPk_n outn outp vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-7 psej=1.08e-7
 NNk_n outn outp vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-7 psej=1.08e-7
@@ -179,118 +180,118 @@ NPpark outn en vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=
 NPdum outp vdd vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-7 psej=1.08e-7
 NNdum outn vss vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-7 psej=1.08e-7
 * loop wire loads (2x)
-Cw_outp outp vss {2*cwire*cscale}
-Cw_outn outn vss {2*cwire*cscale}
+Cw_outp outp vss {2*wires*cwire*cscale}
+Cw_outn outn vss {2*wires*cwire*cscale}
 * switched loads on outp: coarse band6..band0 (redundant weights), fine fp3..fp0, dsm half unit
 Cbp6 outp mbp6 {6.9206f*cscale}
 Nbp6 mbp6 band6 vss vss nmos_rvt l=20n nfin=10 adej=1.458e-14 asej=1.458e-14 pdej=1.08e-06 psej=1.08e-06
-Cw_mbp6 mbp6 vss {cwire*cscale}
+Cw_mbp6 mbp6 vss {wires*cwire*cscale}
 Rb_mbp6 mbp6 vdd {330k*rscale}
 Rd_mbp6 mbp6 vss {660k*rscale}
 Cbp5 outp mbp5 {3.5429f*cscale}
 Nbp5 mbp5 band5 vss vss nmos_rvt l=20n nfin=5 adej=7.29e-15 asej=7.29e-15 pdej=5.4e-07 psej=5.4e-07
-Cw_mbp5 mbp5 vss {cwire*cscale}
+Cw_mbp5 mbp5 vss {wires*cwire*cscale}
 Rb_mbp5 mbp5 vdd {600k*rscale}
 Rd_mbp5 mbp5 vss {1.2meg*rscale}
 Cbp4 outp mbp4 {1.8333f*cscale}
 Nbp4 mbp4 band4 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
-Cw_mbp4 mbp4 vss {cwire*cscale}
+Cw_mbp4 mbp4 vss {wires*cwire*cscale}
 Rb_mbp4 mbp4 vdd {1.2meg*rscale}
 Rd_mbp4 mbp4 vss {2.4meg*rscale}
 Cbp3 outp mbp3 {0.9911f*cscale}
 Nbp3 mbp3 band3 vss vss nmos_rvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
-Cw_mbp3 mbp3 vss {cwire*cscale}
+Cw_mbp3 mbp3 vss {wires*cwire*cscale}
 Rb_mbp3 mbp3 vdd {1.5meg*rscale}
 Rd_mbp3 mbp3 vss {3meg*rscale}
 Cbp2 outp mbp2 {0.5575f*cscale}
 Nbp2 mbp2 band2 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_mbp2 mbp2 vss {cwire*cscale}
+Cw_mbp2 mbp2 vss {wires*cwire*cscale}
 Rb_mbp2 mbp2 vdd {1.5meg*rscale}
 Rd_mbp2 mbp2 vss {3meg*rscale}
 Cbp1 outp mbp1 {0.3155f*cscale}
 Nbp1 mbp1 band1 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_mbp1 mbp1 vss {cwire*cscale}
+Cw_mbp1 mbp1 vss {wires*cwire*cscale}
 Rb_mbp1 mbp1 vdd {1.5meg*rscale}
 Rd_mbp1 mbp1 vss {3meg*rscale}
 Cbp0 outp mbp0 {0.191f*cscale}
 Nbp0 mbp0 band0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_mbp0 mbp0 vss {cwire*cscale}
+Cw_mbp0 mbp0 vss {wires*cwire*cscale}
 Rb_mbp0 mbp0 vdd {1.5meg*rscale}
 Rd_mbp0 mbp0 vss {3meg*rscale}
 Cfp3 outp mfp3 {0.129f*cscale}
 Nfp3 mfp3 fp3 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_mfp3 mfp3 vss {cwire*cscale}
+Cw_mfp3 mfp3 vss {wires*cwire*cscale}
 Rb_mfp3 mfp3 vdd {1meg*rscale}
 Cfp2 outp mfp2 {0.129f*cscale}
 Nfp2 mfp2 fp2 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_mfp2 mfp2 vss {cwire*cscale}
+Cw_mfp2 mfp2 vss {wires*cwire*cscale}
 Rb_mfp2 mfp2 vdd {1meg*rscale}
 Cfp1 outp mfp1 {0.129f*cscale}
 Nfp1 mfp1 fp1 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_mfp1 mfp1 vss {cwire*cscale}
+Cw_mfp1 mfp1 vss {wires*cwire*cscale}
 Rb_mfp1 mfp1 vdd {1meg*rscale}
 Cfp0 outp mfp0 {0.129f*cscale}
 Nfp0 mfp0 fp0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_mfp0 mfp0 vss {cwire*cscale}
+Cw_mfp0 mfp0 vss {wires*cwire*cscale}
 Rb_mfp0 mfp0 vdd {1meg*rscale}
 Cdp outp mdp {0.0851f*cscale}
 Ndp mdp dsm vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_mdp mdp vss {cwire*cscale}
+Cw_mdp mdp vss {wires*cwire*cscale}
 Rb_mdp mdp vdd {1meg*rscale}
 * switched loads on outn: coarse band6..band0 (redundant weights), fine fn3..fn0, dummy dsm half unit
 Cbn6 outn mbn6 {6.9206f*cscale}
 Nbn6 mbn6 band6 vss vss nmos_rvt l=20n nfin=10 adej=1.458e-14 asej=1.458e-14 pdej=1.08e-06 psej=1.08e-06
-Cw_mbn6 mbn6 vss {cwire*cscale}
+Cw_mbn6 mbn6 vss {wires*cwire*cscale}
 Rb_mbn6 mbn6 vdd {330k*rscale}
 Rd_mbn6 mbn6 vss {660k*rscale}
 Cbn5 outn mbn5 {3.5429f*cscale}
 Nbn5 mbn5 band5 vss vss nmos_rvt l=20n nfin=5 adej=7.29e-15 asej=7.29e-15 pdej=5.4e-07 psej=5.4e-07
-Cw_mbn5 mbn5 vss {cwire*cscale}
+Cw_mbn5 mbn5 vss {wires*cwire*cscale}
 Rb_mbn5 mbn5 vdd {600k*rscale}
 Rd_mbn5 mbn5 vss {1.2meg*rscale}
 Cbn4 outn mbn4 {1.8333f*cscale}
 Nbn4 mbn4 band4 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
-Cw_mbn4 mbn4 vss {cwire*cscale}
+Cw_mbn4 mbn4 vss {wires*cwire*cscale}
 Rb_mbn4 mbn4 vdd {1.2meg*rscale}
 Rd_mbn4 mbn4 vss {2.4meg*rscale}
 Cbn3 outn mbn3 {0.9911f*cscale}
 Nbn3 mbn3 band3 vss vss nmos_rvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
-Cw_mbn3 mbn3 vss {cwire*cscale}
+Cw_mbn3 mbn3 vss {wires*cwire*cscale}
 Rb_mbn3 mbn3 vdd {1.5meg*rscale}
 Rd_mbn3 mbn3 vss {3meg*rscale}
 Cbn2 outn mbn2 {0.5575f*cscale}
 Nbn2 mbn2 band2 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_mbn2 mbn2 vss {cwire*cscale}
+Cw_mbn2 mbn2 vss {wires*cwire*cscale}
 Rb_mbn2 mbn2 vdd {1.5meg*rscale}
 Rd_mbn2 mbn2 vss {3meg*rscale}
 Cbn1 outn mbn1 {0.3155f*cscale}
 Nbn1 mbn1 band1 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_mbn1 mbn1 vss {cwire*cscale}
+Cw_mbn1 mbn1 vss {wires*cwire*cscale}
 Rb_mbn1 mbn1 vdd {1.5meg*rscale}
 Rd_mbn1 mbn1 vss {3meg*rscale}
 Cbn0 outn mbn0 {0.191f*cscale}
 Nbn0 mbn0 band0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_mbn0 mbn0 vss {cwire*cscale}
+Cw_mbn0 mbn0 vss {wires*cwire*cscale}
 Rb_mbn0 mbn0 vdd {1.5meg*rscale}
 Rd_mbn0 mbn0 vss {3meg*rscale}
 Cfn3 outn mfn3 {0.129f*cscale}
 Nfn3 mfn3 fn3 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_mfn3 mfn3 vss {cwire*cscale}
+Cw_mfn3 mfn3 vss {wires*cwire*cscale}
 Rb_mfn3 mfn3 vdd {1meg*rscale}
 Cfn2 outn mfn2 {0.129f*cscale}
 Nfn2 mfn2 fn2 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_mfn2 mfn2 vss {cwire*cscale}
+Cw_mfn2 mfn2 vss {wires*cwire*cscale}
 Rb_mfn2 mfn2 vdd {1meg*rscale}
 Cfn1 outn mfn1 {0.129f*cscale}
 Nfn1 mfn1 fn1 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_mfn1 mfn1 vss {cwire*cscale}
+Cw_mfn1 mfn1 vss {wires*cwire*cscale}
 Rb_mfn1 mfn1 vdd {1meg*rscale}
 Cfn0 outn mfn0 {0.129f*cscale}
 Nfn0 mfn0 fn0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_mfn0 mfn0 vss {cwire*cscale}
+Cw_mfn0 mfn0 vss {wires*cwire*cscale}
 Rb_mfn0 mfn0 vdd {1meg*rscale}
 Cdn outn mdn {0.0851f*cscale}
 Ndn mdn vss vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_mdn mdn vss {cwire*cscale}
+Cw_mdn mdn vss {wires*cwire*cscale}
 Rb_mdn mdn vdd {1meg*rscale}
 .ends dco_stage

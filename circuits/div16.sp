@@ -75,13 +75,14 @@
 *   tt, 4 GHz (benches/blocks/div16_char.py): fbb's falling edge -0.93 ps from fb's rising
 *   edge, fbb's rising edge +0.38 ps from fb's falling edge, duty 49.7 %.
 *
-* Wire loads: every internal net and each output carries {cwire*cscale} to vss (local nets).
+* Wire loads: every internal net and each output carries {wires*cwire*cscale} to vss (local nets).
 * The input ck is the phase bus, whose 4x wire load is the dco_core's.
+* Wire-loaded ports: fb fbb
 .subckt div16 ck rstb fb fbb vdd vss
 * reset inverter: rst = not rstb (gates the reset nmos)
 Nrip rst rstb vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nrin rst rstb vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_rst rst vss {cwire*cscale}
+Cw_rst rst vss {wires*cwire*cscale}
 * stage 1: q1 toggles on each rising edge of ck; reset to q1 = 1
 * input p-latch (transparent while ck is low: s1a = not q1)
 Np1_1 s1pa q1 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -97,12 +98,12 @@ Nrs1b s1b rst vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1
 Np4_1 q1 s1b vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nn4_1 q1 ck s1nq vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nn5_1 s1nq s1b vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_s1a s1a vss {cwire*cscale}
-Cw_s1pa s1pa vss {cwire*cscale}
-Cw_s1b s1b vss {cwire*cscale}
-Cw_s1nb s1nb vss {cwire*cscale}
-Cw_q1 q1 vss {cwire*cscale}
-Cw_s1nq s1nq vss {cwire*cscale}
+Cw_s1a s1a vss {wires*cwire*cscale}
+Cw_s1pa s1pa vss {wires*cwire*cscale}
+Cw_s1b s1b vss {wires*cwire*cscale}
+Cw_s1nb s1nb vss {wires*cwire*cscale}
+Cw_q1 q1 vss {wires*cwire*cscale}
+Cw_s1nq s1nq vss {wires*cwire*cscale}
 * stage 2: q2 toggles on each rising edge of q1; reset to q2 = 1
 * input p-latch (transparent while q1 is low: s2a = not q2)
 Np1_2 s2pa q2 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -118,12 +119,12 @@ Nrs2b s2b rst vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1
 Np4_2 q2 s2b vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nn4_2 q2 q1 s2nq vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nn5_2 s2nq s2b vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_s2a s2a vss {cwire*cscale}
-Cw_s2pa s2pa vss {cwire*cscale}
-Cw_s2b s2b vss {cwire*cscale}
-Cw_s2nb s2nb vss {cwire*cscale}
-Cw_q2 q2 vss {cwire*cscale}
-Cw_s2nq s2nq vss {cwire*cscale}
+Cw_s2a s2a vss {wires*cwire*cscale}
+Cw_s2pa s2pa vss {wires*cwire*cscale}
+Cw_s2b s2b vss {wires*cwire*cscale}
+Cw_s2nb s2nb vss {wires*cwire*cscale}
+Cw_q2 q2 vss {wires*cwire*cscale}
+Cw_s2nq s2nq vss {wires*cwire*cscale}
 * stage 3: q3 toggles on each rising edge of q2; reset to q3 = 1
 * input p-latch (transparent while q2 is low: s3a = not q3)
 Np1_3 s3pa q3 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -139,12 +140,12 @@ Nrs3b s3b rst vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1
 Np4_3 q3 s3b vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nn4_3 q3 q2 s3nq vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nn5_3 s3nq s3b vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_s3a s3a vss {cwire*cscale}
-Cw_s3pa s3pa vss {cwire*cscale}
-Cw_s3b s3b vss {cwire*cscale}
-Cw_s3nb s3nb vss {cwire*cscale}
-Cw_q3 q3 vss {cwire*cscale}
-Cw_s3nq s3nq vss {cwire*cscale}
+Cw_s3a s3a vss {wires*cwire*cscale}
+Cw_s3pa s3pa vss {wires*cwire*cscale}
+Cw_s3b s3b vss {wires*cwire*cscale}
+Cw_s3nb s3nb vss {wires*cwire*cscale}
+Cw_q3 q3 vss {wires*cwire*cscale}
+Cw_s3nq s3nq vss {wires*cwire*cscale}
 * stage 4: q4 toggles on each rising edge of q3; reset to q4 = 0
 * input p-latch (transparent while q3 is low: s4a = not q4); reset: Nrs4a pulls s4a low
 Np1_4 s4pa q4 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -161,12 +162,12 @@ Nrs4b s4b rstb vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=
 Np4_4 q4 s4b vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nn4_4 q4 q3 s4nq vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nn5_4 s4nq s4b vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_s4a s4a vss {cwire*cscale}
-Cw_s4pa s4pa vss {cwire*cscale}
-Cw_s4b s4b vss {cwire*cscale}
-Cw_s4nb s4nb vss {cwire*cscale}
-Cw_q4 q4 vss {cwire*cscale}
-Cw_s4nq s4nq vss {cwire*cscale}
+Cw_s4a s4a vss {wires*cwire*cscale}
+Cw_s4pa s4pa vss {wires*cwire*cscale}
+Cw_s4b s4b vss {wires*cwire*cscale}
+Cw_s4nb s4nb vss {wires*cwire*cscale}
+Cw_q4 q4 vss {wires*cwire*cscale}
+Cw_s4nq s4nq vss {wires*cwire*cscale}
 * output pair: fb = q4 through two inverters (No1, No2); fbb = not q4 through an always-on
 * transmission gate (Ntg, standing in for No1's delay) and one inverter (No3)
 No1p x q4 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -182,8 +183,8 @@ Nk1p fb fbb vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.0
 Nk1n fb fbb vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nk2p fbb fb vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nk2n fbb fb vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_x x vss {cwire*cscale}
-Cw_y y vss {cwire*cscale}
-Cw_fb fb vss {cwire*cscale}
-Cw_fbb fbb vss {cwire*cscale}
+Cw_x x vss {wires*cwire*cscale}
+Cw_y y vss {wires*cwire*cscale}
+Cw_fb fb vss {wires*cwire*cscale}
+Cw_fbb fbb vss {wires*cwire*cscale}
 .ends

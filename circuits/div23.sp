@@ -53,14 +53,15 @@
 * c23n = not c23, c23r = not c23n (1 fin each, 8 one-fin gates each), so that they add one
 * inverter's load to c23; rsyncb inverter 2 fins (the erot gate, the counter's three reset
 * gates, clk_fab's nor).
-* Wire loads: {cwire*cscale} on each local net; the nets that reach other leaves carry one
+* Wire loads: {wires*cwire*cscale} on each local net; the nets that reach other leaves carry one
 * cwire for each leaf: ck 3x (this block, the rotator's latch, syncdiv's FO), c23 and rsyncb
 * 2x (syncdiv), erot 2x (the rotator).
+* Wire-loaded ports: ck c23 erot rsyncb
 .subckt div23 m n3 w1b w0b rstb ck c23 erot rsyncb vdd vss
 * clock inverter: ck = not m
 Nckp ck m vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nckn ck m vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
-Cw_ck ck vss {3*cwire*cscale}
+Cw_ck ck vss {3*wires*cwire*cscale}
 * FA: D = da, stage-3 node ab = not A
 Nfa1p fa_x1 da vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfa1c fa_n1 ck fa_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -71,11 +72,11 @@ Nfa2b fa_x2 ck vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej
 Nfa3p ab fa_n2 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfa3c ab fa_n2 fa_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfa3a fa_x3 ck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_fa_x1 fa_x1 vss {cwire*cscale}
-Cw_fa_n1 fa_n1 vss {cwire*cscale}
-Cw_fa_n2 fa_n2 vss {cwire*cscale}
-Cw_fa_x2 fa_x2 vss {cwire*cscale}
-Cw_fa_x3 fa_x3 vss {cwire*cscale}
+Cw_fa_x1 fa_x1 vss {wires*cwire*cscale}
+Cw_fa_n1 fa_n1 vss {wires*cwire*cscale}
+Cw_fa_n2 fa_n2 vss {wires*cwire*cscale}
+Cw_fa_x2 fa_x2 vss {wires*cwire*cscale}
+Cw_fa_x3 fa_x3 vss {wires*cwire*cscale}
 * FB: D = ab, stage-3 node b = B (one cycle after A)
 Nfb1p fb_x1 ab vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfb1c fb_n1 ck fb_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -86,11 +87,11 @@ Nfb2b fb_x2 ck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej
 Nfb3p b fb_n2 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfb3c b ck fb_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfb3a fb_x3 fb_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_fb_x1 fb_x1 vss {cwire*cscale}
-Cw_fb_n1 fb_n1 vss {cwire*cscale}
-Cw_fb_n2 fb_n2 vss {cwire*cscale}
-Cw_fb_x2 fb_x2 vss {cwire*cscale}
-Cw_fb_x3 fb_x3 vss {cwire*cscale}
+Cw_fb_x1 fb_x1 vss {wires*cwire*cscale}
+Cw_fb_n1 fb_n1 vss {wires*cwire*cscale}
+Cw_fb_n2 fb_n2 vss {wires*cwire*cscale}
+Cw_fb_x2 fb_x2 vss {wires*cwire*cscale}
+Cw_fb_x3 fb_x3 vss {wires*cwire*cscale}
 * c23 = A
 Ncap c23 ab vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Ncan c23 ab vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
@@ -104,13 +105,13 @@ Nap3 da n3 xa vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08
 Nan1 da c23 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nan2 da b xna vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nan3 xna n3 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_xa xa vss {cwire*cscale}
-Cw_xna xna vss {cwire*cscale}
-Cw_da da vss {cwire*cscale}
-Cw_ab ab vss {cwire*cscale}
-Cw_b b vss {cwire*cscale}
-Cw_bb bb vss {cwire*cscale}
-Cw_c23 c23 vss {2*cwire*cscale}
+Cw_xa xa vss {wires*cwire*cscale}
+Cw_xna xna vss {wires*cwire*cscale}
+Cw_da da vss {wires*cwire*cscale}
+Cw_ab ab vss {wires*cwire*cscale}
+Cw_b b vss {wires*cwire*cscale}
+Cw_bb bb vss {wires*cwire*cscale}
+Cw_c23 c23 vss {2*wires*cwire*cscale}
 * rotate enable: erot = not(g + rsyncb), g = (w1b + ab*bb*w0b)*(w0b + bb)
 * pull-down: [w1b || (ab-bb-w0b)] in series with [w0b || bb], in parallel with rsyncb
 Ne1 erot w1b ng1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -128,13 +129,13 @@ Nq4 erot bb pa vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.0
 Nq5 erot w0b pa vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nq6 pb w0b pr vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nq7 erot bb pb vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_ng1 ng1 vss {cwire*cscale}
-Cw_ng2 ng2 vss {cwire*cscale}
-Cw_ng3 ng3 vss {cwire*cscale}
-Cw_pr pr vss {cwire*cscale}
-Cw_pa pa vss {cwire*cscale}
-Cw_pb pb vss {cwire*cscale}
-Cw_erot erot vss {2*cwire*cscale}
+Cw_ng1 ng1 vss {wires*cwire*cscale}
+Cw_ng2 ng2 vss {wires*cwire*cscale}
+Cw_ng3 ng3 vss {wires*cwire*cscale}
+Cw_pr pr vss {wires*cwire*cscale}
+Cw_pa pa vss {wires*cwire*cscale}
+Cw_pb pb vss {wires*cwire*cscale}
+Cw_erot erot vss {2*wires*cwire*cscale}
 * reset synchronizer clocks and reset polarity: c23n = not c23, c23r = not c23n, rst = not rstb
 Nc2np c23n c23 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nc2nn c23n c23 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -142,9 +143,9 @@ Nc2rp c23r c23n vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pde
 Nc2rn c23r c23n vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nrsip rst rstb vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nrsin rst rstb vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_c23n c23n vss {2*cwire*cscale}
-Cw_c23r c23r vss {2*cwire*cscale}
-Cw_rst rst vss {cwire*cscale}
+Cw_c23n c23n vss {2*wires*cwire*cscale}
+Cw_c23r c23r vss {2*wires*cwire*cscale}
+Cw_rst rst vss {wires*cwire*cscale}
 * fr1: static flop, D = vdd, Q = rq1, clock c23r (rising), async clear
 Nfr1tmn fr1_mi c23n vdd vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfr1tmp fr1_mi c23r vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -166,15 +167,15 @@ Nfr1fsa fr1_x5 rq1 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 
 Nfr1fsb fr1_si c23r fr1_x5 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfr1fsc fr1_si c23n fr1_x6 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfr1fsd fr1_x6 rq1 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_fr1_mi fr1_mi vss {cwire*cscale}
-Cw_fr1_mo fr1_mo vss {cwire*cscale}
-Cw_fr1_si fr1_si vss {cwire*cscale}
-Cw_fr1_x1 fr1_x1 vss {cwire*cscale}
-Cw_fr1_x2 fr1_x2 vss {cwire*cscale}
-Cw_fr1_x3 fr1_x3 vss {cwire*cscale}
-Cw_fr1_x4 fr1_x4 vss {cwire*cscale}
-Cw_fr1_x5 fr1_x5 vss {cwire*cscale}
-Cw_fr1_x6 fr1_x6 vss {cwire*cscale}
+Cw_fr1_mi fr1_mi vss {wires*cwire*cscale}
+Cw_fr1_mo fr1_mo vss {wires*cwire*cscale}
+Cw_fr1_si fr1_si vss {wires*cwire*cscale}
+Cw_fr1_x1 fr1_x1 vss {wires*cwire*cscale}
+Cw_fr1_x2 fr1_x2 vss {wires*cwire*cscale}
+Cw_fr1_x3 fr1_x3 vss {wires*cwire*cscale}
+Cw_fr1_x4 fr1_x4 vss {wires*cwire*cscale}
+Cw_fr1_x5 fr1_x5 vss {wires*cwire*cscale}
+Cw_fr1_x6 fr1_x6 vss {wires*cwire*cscale}
 * fr2: static flop, D = rq1, Q = rq2, clock c23r (rising), async clear
 Nfr2tmn fr2_mi c23n rq1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfr2tmp fr2_mi c23r rq1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -196,19 +197,19 @@ Nfr2fsa fr2_x5 rq2 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 
 Nfr2fsb fr2_si c23r fr2_x5 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfr2fsc fr2_si c23n fr2_x6 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfr2fsd fr2_x6 rq2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_fr2_mi fr2_mi vss {cwire*cscale}
-Cw_fr2_mo fr2_mo vss {cwire*cscale}
-Cw_fr2_si fr2_si vss {cwire*cscale}
-Cw_fr2_x1 fr2_x1 vss {cwire*cscale}
-Cw_fr2_x2 fr2_x2 vss {cwire*cscale}
-Cw_fr2_x3 fr2_x3 vss {cwire*cscale}
-Cw_fr2_x4 fr2_x4 vss {cwire*cscale}
-Cw_fr2_x5 fr2_x5 vss {cwire*cscale}
-Cw_fr2_x6 fr2_x6 vss {cwire*cscale}
-Cw_rq1 rq1 vss {cwire*cscale}
-Cw_rq2 rq2 vss {cwire*cscale}
+Cw_fr2_mi fr2_mi vss {wires*cwire*cscale}
+Cw_fr2_mo fr2_mo vss {wires*cwire*cscale}
+Cw_fr2_si fr2_si vss {wires*cwire*cscale}
+Cw_fr2_x1 fr2_x1 vss {wires*cwire*cscale}
+Cw_fr2_x2 fr2_x2 vss {wires*cwire*cscale}
+Cw_fr2_x3 fr2_x3 vss {wires*cwire*cscale}
+Cw_fr2_x4 fr2_x4 vss {wires*cwire*cscale}
+Cw_fr2_x5 fr2_x5 vss {wires*cwire*cscale}
+Cw_fr2_x6 fr2_x6 vss {wires*cwire*cscale}
+Cw_rq1 rq1 vss {wires*cwire*cscale}
+Cw_rq2 rq2 vss {wires*cwire*cscale}
 * rsyncb = not FR2 (static)
 Nrsbp rsyncb rq2 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nrsbn rsyncb rq2 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
-Cw_rsyncb rsyncb vss {2*cwire*cscale}
+Cw_rsyncb rsyncb vss {2*wires*cwire*cscale}
 .ends div23

@@ -16,6 +16,7 @@
 * bench drawing its offset, the worst spacing of 30 seeds stays under the specification's
 * 4 ps (docs/dco.md).
 * Its output is the bus, whose 4x wire load is in dco_core.
+* Wire-loaded ports: none
 .subckt phbuf in out vdd vss
 Npa out in vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-7 psej=1.08e-7
 Npb out in vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-7 psej=1.08e-7

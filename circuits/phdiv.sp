@@ -41,7 +41,7 @@
 *   clk_fab   out  fabric clock (to an outbuf)
 *   vdd vss        supply
 *
-* Wire loads: a net carries one {cwire*cscale} for each leaf it reaches, put in the leaf that
+* Wire loads: a net carries one {wires*cwire*cscale} for each leaf it reaches, put in the leaf that
 * drives it: m 3x (phmux, rotator, div23), ck 3x (div23, rotator, syncdiv), s<k> and sb<k>
 * 2x (rotator, phmux), erot 2x (div23, rotator), c23 and rsyncb 2x (div23, syncdiv), n3,
 * w1b, w0b 2x (syncdiv, div23), st1 and st1b 2x (syncdiv, rotator); rstb, an input that
@@ -49,6 +49,7 @@
 * Device count: 556 transistors (phmux 32, rotator 191, div23 92, syncdiv 241); 399 before
 * the rotator's keeper feeds and wrap corrector, the static reset synchronizer and the
 * one-word code load.
+* Wire-loaded ports: rstb clk_fab
 .subckt phdiv p0 p1 p2 p3 p4 p5 p6 p7 fc5 fc4 fc3 fc2 fc1 fc0 fc_req rstb clk_fab vdd vss
 Xmux p0 p1 p2 p3 p4 p5 p6 p7 s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 m
 + vdd vss phmux
@@ -57,6 +58,6 @@ Xrot m ck erot st1 st1b rstb s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6
 Xd23 m n3 w1b w0b rstb ck c23 erot rsyncb vdd vss div23
 Xsd c23 ck fc5 fc4 fc3 fc2 fc1 fc0 fc_req rstb rsyncb n3 w1b w0b st1 st1b clk_fab vdd vss
 + syncdiv
-Cw_rstb rstb vss {3*cwire*cscale}
-Cw_clk_fab clk_fab vss {8*cwire*cscale}
+Cw_rstb rstb vss {3*wires*cwire*cscale}
+Cw_clk_fab clk_fab vss {8*wires*cwire*cscale}
 .ends phdiv

@@ -9,7 +9,7 @@
 *              nfin 1) and the logic's clock pin (0.5 fF plus a wire load)
 *   vdd, vss   supply and ground
 *
-* Wire loads: rb and out carry {cwire*cscale} to vss (local nets).
+* Wire loads: rb and out carry {wires*cwire*cscale} to vss (local nets).
 *
 * Source assumed by the benches: 1 kohm * rscale with 30 ps edges, the output of an on-chip
 * reference distribution's last inverter of about ten fins (rvt Ion is about 36 uA a fin at vdd,
@@ -26,6 +26,7 @@
 *     figure of the loop depends on ref's edge beyond the detector's offset, which that
 *     bench measures with this buffer in place.
 *   Device count: 4.
+* Wire-loaded ports: out
 .subckt refbuf in out vdd vss
 * first inverter: squares up the slow input edge
 Nap rb in vdd vdd pmos_rvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
@@ -34,6 +35,6 @@ Nan rb in vss vss nmos_rvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e
 Nbp out rb vdd vdd pmos_rvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
 Nbn out rb vss vss nmos_rvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
 * wire loads (local nets)
-Cw_rb rb vss {cwire*cscale}
-Cw_out out vss {cwire*cscale}
+Cw_rb rb vss {wires*cwire*cscale}
+Cw_out out vss {wires*cwire*cscale}
 .ends

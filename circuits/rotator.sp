@@ -65,14 +65,15 @@
 * must follow s<j> within one gate delay, docs/failures/phdiv-keeper-two-hot.md); detector
 * gates one fin slvt (settled within a mux cycle after a switch, measured in the hand-over
 * runs); gck nor: pmos 4 fins, nmos 2 fins, for 32 one-fin clock gates; reset devices one fin.
-* Wire loads: {cwire*cscale} on each local net; s<k> and sb<k>, which reach the phase mux as
+* Wire loads: {wires*cwire*cscale} on each local net; s<k> and sb<k>, which reach the phase mux as
 * well, one cwire for each of the two leaves (2x); gck, the gated clock, 2x.
+* Wire-loaded ports: s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7
 .subckt rotator m ck erot st1 st1b rstb s0 s1 s2 s3 s4 s5 s6 s7
 + sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7 vdd vss
 * reset inverter: rst = not rstb
 Nrsip rst rstb vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nrsin rst rstb vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_rst rst vss {cwire*cscale}
+Cw_rst rst vss {wires*cwire*cscale}
 * erot latch: clocked inverter, transparent while m is high (ck low), output lb = not erot
 Nlp1 xl1 erot vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nlp2 lb ck xl1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -80,16 +81,16 @@ Nln2 lb m xl2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08
 Nln1 xl2 erot vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 * reset: lb high while rstb is low (gck held low)
 Nlr lb rstb vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_xl1 xl1 vss {cwire*cscale}
-Cw_xl2 xl2 vss {cwire*cscale}
-Cw_lb lb vss {cwire*cscale}
+Cw_xl1 xl1 vss {wires*cwire*cscale}
+Cw_xl2 xl2 vss {wires*cwire*cscale}
+Cw_lb lb vss {wires*cwire*cscale}
 * clock gate: gck = nor(m, lb); rises at m falling on an enabled cycle
 Ngp1 xg lb vdd vdd pmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
 Ngp2 gck m xg vdd pmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
 Ngn1 gck m vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Ngn2 gck lb vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
-Cw_xg xg vss {cwire*cscale}
-Cw_gck gck vss {2*cwire*cscale}
+Cw_xg xg vss {wires*cwire*cscale}
+Cw_gck gck vss {2*wires*cwire*cscale}
 * wrap detector: a = nor(s1, s2, s3), b = nor(s4, s5, s6, s7), zb = nand(a, b) = not nor(s1..s7)
 Nda1 da1 s1 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nda2 da2 s2 da1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -112,22 +113,22 @@ Ndz4 dz1 b vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.0
 * s0's matching gate load (the detector loads s1..s7 with one gate pair each)
 Nddp sdum s0 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nddn sdum s0 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_da1 da1 vss {cwire*cscale}
-Cw_da2 da2 vss {cwire*cscale}
-Cw_a a vss {cwire*cscale}
-Cw_db1 db1 vss {cwire*cscale}
-Cw_db2 db2 vss {cwire*cscale}
-Cw_db3 db3 vss {cwire*cscale}
-Cw_b b vss {cwire*cscale}
-Cw_zb zb vss {cwire*cscale}
-Cw_dz1 dz1 vss {cwire*cscale}
-Cw_sdum sdum vss {cwire*cscale}
+Cw_da1 da1 vss {wires*cwire*cscale}
+Cw_da2 da2 vss {wires*cwire*cscale}
+Cw_a a vss {wires*cwire*cscale}
+Cw_db1 db1 vss {wires*cwire*cscale}
+Cw_db2 db2 vss {wires*cwire*cscale}
+Cw_db3 db3 vss {wires*cwire*cscale}
+Cw_b b vss {wires*cwire*cscale}
+Cw_zb zb vss {wires*cwire*cscale}
+Cw_dz1 dz1 vss {wires*cwire*cscale}
+Cw_sdum sdum vss {wires*cwire*cscale}
 * slice 0: select s0; input sb1 (step 1) or sb2 (step 2)
 Nta0 d0 st1 sb1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntap0 d0 st1b sb1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntb0 d0 st1b sb2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntbp0 d0 st1 sb2 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_d0 d0 vss {cwire*cscale}
+Cw_d0 d0 vss {wires*cwire*cscale}
 Nf01p f0_x1 d0 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf01c f0_n1 gck f0_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf01n f0_n1 d0 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -137,11 +138,11 @@ Nf02b f0_x2 gck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pde
 Nf03p s0 f0_n2 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nf03c s0 gck f0_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf03a f0_x3 f0_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_f0_x1 f0_x1 vss {cwire*cscale}
-Cw_f0_n1 f0_n1 vss {cwire*cscale}
-Cw_f0_n2 f0_n2 vss {cwire*cscale}
-Cw_f0_x2 f0_x2 vss {cwire*cscale}
-Cw_f0_x3 f0_x3 vss {cwire*cscale}
+Cw_f0_x1 f0_x1 vss {wires*cwire*cscale}
+Cw_f0_n1 f0_n1 vss {wires*cwire*cscale}
+Cw_f0_n2 f0_n2 vss {wires*cwire*cscale}
+Cw_f0_x2 f0_x2 vss {wires*cwire*cscale}
+Cw_f0_x3 f0_x3 vss {wires*cwire*cscale}
 Nop0 sb0 s0 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Non0 sb0 s0 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nkip0 kb0 s0 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -149,15 +150,15 @@ Nkin0 kb0 s0 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1
 Nkp0 s0 kb0 vdd vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nkn0 s0 kb0 vss vss nmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nr0 s0 rstb vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_s0 s0 vss {2*cwire*cscale}
-Cw_sb0 sb0 vss {2*cwire*cscale}
-Cw_kb0 kb0 vss {cwire*cscale}
+Cw_s0 s0 vss {2*wires*cwire*cscale}
+Cw_sb0 sb0 vss {2*wires*cwire*cscale}
+Cw_kb0 kb0 vss {wires*cwire*cscale}
 * slice 1: select s1; input sb2 (step 1) or sb3 (step 2)
 Nta1 d1 st1 sb2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntap1 d1 st1b sb2 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntb1 d1 st1b sb3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntbp1 d1 st1 sb3 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_d1 d1 vss {cwire*cscale}
+Cw_d1 d1 vss {wires*cwire*cscale}
 Nf11p f1_x1 d1 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf11c f1_n1 gck f1_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf11n f1_n1 d1 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -167,11 +168,11 @@ Nf12b f1_x2 gck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pde
 Nf13p s1 f1_n2 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nf13c s1 gck f1_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf13a f1_x3 f1_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_f1_x1 f1_x1 vss {cwire*cscale}
-Cw_f1_n1 f1_n1 vss {cwire*cscale}
-Cw_f1_n2 f1_n2 vss {cwire*cscale}
-Cw_f1_x2 f1_x2 vss {cwire*cscale}
-Cw_f1_x3 f1_x3 vss {cwire*cscale}
+Cw_f1_x1 f1_x1 vss {wires*cwire*cscale}
+Cw_f1_n1 f1_n1 vss {wires*cwire*cscale}
+Cw_f1_n2 f1_n2 vss {wires*cwire*cscale}
+Cw_f1_x2 f1_x2 vss {wires*cwire*cscale}
+Cw_f1_x3 f1_x3 vss {wires*cwire*cscale}
 Nop1 sb1 s1 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Non1 sb1 s1 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nkip1 kb1 s1 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -179,15 +180,15 @@ Nkin1 kb1 s1 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1
 Nkp1 s1 kb1 vdd vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nkn1 s1 kb1 vss vss nmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nr1 s1 rst vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_s1 s1 vss {2*cwire*cscale}
-Cw_sb1 sb1 vss {2*cwire*cscale}
-Cw_kb1 kb1 vss {cwire*cscale}
+Cw_s1 s1 vss {2*wires*cwire*cscale}
+Cw_sb1 sb1 vss {2*wires*cwire*cscale}
+Cw_kb1 kb1 vss {wires*cwire*cscale}
 * slice 2: select s2; input sb3 (step 1) or sb4 (step 2)
 Nta2 d2 st1 sb3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntap2 d2 st1b sb3 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntb2 d2 st1b sb4 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntbp2 d2 st1 sb4 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_d2 d2 vss {cwire*cscale}
+Cw_d2 d2 vss {wires*cwire*cscale}
 Nf21p f2_x1 d2 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf21c f2_n1 gck f2_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf21n f2_n1 d2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -197,11 +198,11 @@ Nf22b f2_x2 gck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pde
 Nf23p s2 f2_n2 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nf23c s2 gck f2_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf23a f2_x3 f2_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_f2_x1 f2_x1 vss {cwire*cscale}
-Cw_f2_n1 f2_n1 vss {cwire*cscale}
-Cw_f2_n2 f2_n2 vss {cwire*cscale}
-Cw_f2_x2 f2_x2 vss {cwire*cscale}
-Cw_f2_x3 f2_x3 vss {cwire*cscale}
+Cw_f2_x1 f2_x1 vss {wires*cwire*cscale}
+Cw_f2_n1 f2_n1 vss {wires*cwire*cscale}
+Cw_f2_n2 f2_n2 vss {wires*cwire*cscale}
+Cw_f2_x2 f2_x2 vss {wires*cwire*cscale}
+Cw_f2_x3 f2_x3 vss {wires*cwire*cscale}
 Nop2 sb2 s2 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Non2 sb2 s2 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nkip2 kb2 s2 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -209,15 +210,15 @@ Nkin2 kb2 s2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1
 Nkp2 s2 kb2 vdd vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nkn2 s2 kb2 vss vss nmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nr2 s2 rst vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_s2 s2 vss {2*cwire*cscale}
-Cw_sb2 sb2 vss {2*cwire*cscale}
-Cw_kb2 kb2 vss {cwire*cscale}
+Cw_s2 s2 vss {2*wires*cwire*cscale}
+Cw_sb2 sb2 vss {2*wires*cwire*cscale}
+Cw_kb2 kb2 vss {wires*cwire*cscale}
 * slice 3: select s3; input sb4 (step 1) or sb5 (step 2)
 Nta3 d3 st1 sb4 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntap3 d3 st1b sb4 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntb3 d3 st1b sb5 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntbp3 d3 st1 sb5 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_d3 d3 vss {cwire*cscale}
+Cw_d3 d3 vss {wires*cwire*cscale}
 Nf31p f3_x1 d3 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf31c f3_n1 gck f3_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf31n f3_n1 d3 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -227,11 +228,11 @@ Nf32b f3_x2 gck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pde
 Nf33p s3 f3_n2 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nf33c s3 gck f3_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf33a f3_x3 f3_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_f3_x1 f3_x1 vss {cwire*cscale}
-Cw_f3_n1 f3_n1 vss {cwire*cscale}
-Cw_f3_n2 f3_n2 vss {cwire*cscale}
-Cw_f3_x2 f3_x2 vss {cwire*cscale}
-Cw_f3_x3 f3_x3 vss {cwire*cscale}
+Cw_f3_x1 f3_x1 vss {wires*cwire*cscale}
+Cw_f3_n1 f3_n1 vss {wires*cwire*cscale}
+Cw_f3_n2 f3_n2 vss {wires*cwire*cscale}
+Cw_f3_x2 f3_x2 vss {wires*cwire*cscale}
+Cw_f3_x3 f3_x3 vss {wires*cwire*cscale}
 Nop3 sb3 s3 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Non3 sb3 s3 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nkip3 kb3 s3 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -239,15 +240,15 @@ Nkin3 kb3 s3 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1
 Nkp3 s3 kb3 vdd vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nkn3 s3 kb3 vss vss nmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nr3 s3 rst vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_s3 s3 vss {2*cwire*cscale}
-Cw_sb3 sb3 vss {2*cwire*cscale}
-Cw_kb3 kb3 vss {cwire*cscale}
+Cw_s3 s3 vss {2*wires*cwire*cscale}
+Cw_sb3 sb3 vss {2*wires*cwire*cscale}
+Cw_kb3 kb3 vss {wires*cwire*cscale}
 * slice 4: select s4; input sb5 (step 1) or sb6 (step 2)
 Nta4 d4 st1 sb5 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntap4 d4 st1b sb5 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntb4 d4 st1b sb6 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntbp4 d4 st1 sb6 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_d4 d4 vss {cwire*cscale}
+Cw_d4 d4 vss {wires*cwire*cscale}
 Nf41p f4_x1 d4 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf41c f4_n1 gck f4_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf41n f4_n1 d4 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -257,11 +258,11 @@ Nf42b f4_x2 gck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pde
 Nf43p s4 f4_n2 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nf43c s4 gck f4_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf43a f4_x3 f4_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_f4_x1 f4_x1 vss {cwire*cscale}
-Cw_f4_n1 f4_n1 vss {cwire*cscale}
-Cw_f4_n2 f4_n2 vss {cwire*cscale}
-Cw_f4_x2 f4_x2 vss {cwire*cscale}
-Cw_f4_x3 f4_x3 vss {cwire*cscale}
+Cw_f4_x1 f4_x1 vss {wires*cwire*cscale}
+Cw_f4_n1 f4_n1 vss {wires*cwire*cscale}
+Cw_f4_n2 f4_n2 vss {wires*cwire*cscale}
+Cw_f4_x2 f4_x2 vss {wires*cwire*cscale}
+Cw_f4_x3 f4_x3 vss {wires*cwire*cscale}
 Nop4 sb4 s4 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Non4 sb4 s4 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nkip4 kb4 s4 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -269,15 +270,15 @@ Nkin4 kb4 s4 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1
 Nkp4 s4 kb4 vdd vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nkn4 s4 kb4 vss vss nmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nr4 s4 rst vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_s4 s4 vss {2*cwire*cscale}
-Cw_sb4 sb4 vss {2*cwire*cscale}
-Cw_kb4 kb4 vss {cwire*cscale}
+Cw_s4 s4 vss {2*wires*cwire*cscale}
+Cw_sb4 sb4 vss {2*wires*cwire*cscale}
+Cw_kb4 kb4 vss {wires*cwire*cscale}
 * slice 5: select s5; input sb6 (step 1) or sb7 (step 2)
 Nta5 d5 st1 sb6 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntap5 d5 st1b sb6 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntb5 d5 st1b sb7 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntbp5 d5 st1 sb7 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_d5 d5 vss {cwire*cscale}
+Cw_d5 d5 vss {wires*cwire*cscale}
 Nf51p f5_x1 d5 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf51c f5_n1 gck f5_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf51n f5_n1 d5 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -287,11 +288,11 @@ Nf52b f5_x2 gck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pde
 Nf53p s5 f5_n2 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nf53c s5 gck f5_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf53a f5_x3 f5_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_f5_x1 f5_x1 vss {cwire*cscale}
-Cw_f5_n1 f5_n1 vss {cwire*cscale}
-Cw_f5_n2 f5_n2 vss {cwire*cscale}
-Cw_f5_x2 f5_x2 vss {cwire*cscale}
-Cw_f5_x3 f5_x3 vss {cwire*cscale}
+Cw_f5_x1 f5_x1 vss {wires*cwire*cscale}
+Cw_f5_n1 f5_n1 vss {wires*cwire*cscale}
+Cw_f5_n2 f5_n2 vss {wires*cwire*cscale}
+Cw_f5_x2 f5_x2 vss {wires*cwire*cscale}
+Cw_f5_x3 f5_x3 vss {wires*cwire*cscale}
 Nop5 sb5 s5 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Non5 sb5 s5 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nkip5 kb5 s5 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -299,15 +300,15 @@ Nkin5 kb5 s5 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1
 Nkp5 s5 kb5 vdd vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nkn5 s5 kb5 vss vss nmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nr5 s5 rst vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_s5 s5 vss {2*cwire*cscale}
-Cw_sb5 sb5 vss {2*cwire*cscale}
-Cw_kb5 kb5 vss {cwire*cscale}
+Cw_s5 s5 vss {2*wires*cwire*cscale}
+Cw_sb5 sb5 vss {2*wires*cwire*cscale}
+Cw_kb5 kb5 vss {wires*cwire*cscale}
 * slice 6: select s6; input sb7 (step 1) or zb (step 2)
 Nta6 d6 st1 sb7 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntap6 d6 st1b sb7 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntb6 d6 st1b zb vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntbp6 d6 st1 zb vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_d6 d6 vss {cwire*cscale}
+Cw_d6 d6 vss {wires*cwire*cscale}
 Nf61p f6_x1 d6 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf61c f6_n1 gck f6_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf61n f6_n1 d6 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -317,11 +318,11 @@ Nf62b f6_x2 gck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pde
 Nf63p s6 f6_n2 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nf63c s6 gck f6_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf63a f6_x3 f6_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_f6_x1 f6_x1 vss {cwire*cscale}
-Cw_f6_n1 f6_n1 vss {cwire*cscale}
-Cw_f6_n2 f6_n2 vss {cwire*cscale}
-Cw_f6_x2 f6_x2 vss {cwire*cscale}
-Cw_f6_x3 f6_x3 vss {cwire*cscale}
+Cw_f6_x1 f6_x1 vss {wires*cwire*cscale}
+Cw_f6_n1 f6_n1 vss {wires*cwire*cscale}
+Cw_f6_n2 f6_n2 vss {wires*cwire*cscale}
+Cw_f6_x2 f6_x2 vss {wires*cwire*cscale}
+Cw_f6_x3 f6_x3 vss {wires*cwire*cscale}
 Nop6 sb6 s6 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Non6 sb6 s6 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nkip6 kb6 s6 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -329,15 +330,15 @@ Nkin6 kb6 s6 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1
 Nkp6 s6 kb6 vdd vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nkn6 s6 kb6 vss vss nmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nr6 s6 rst vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_s6 s6 vss {2*cwire*cscale}
-Cw_sb6 sb6 vss {2*cwire*cscale}
-Cw_kb6 kb6 vss {cwire*cscale}
+Cw_s6 s6 vss {2*wires*cwire*cscale}
+Cw_sb6 sb6 vss {2*wires*cwire*cscale}
+Cw_kb6 kb6 vss {wires*cwire*cscale}
 * slice 7: select s7; input zb (step 1) or sb1 (step 2)
 Nta7 d7 st1 zb vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntap7 d7 st1b zb vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntb7 d7 st1b sb1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntbp7 d7 st1 sb1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_d7 d7 vss {cwire*cscale}
+Cw_d7 d7 vss {wires*cwire*cscale}
 Nf71p f7_x1 d7 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf71c f7_n1 gck f7_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf71n f7_n1 d7 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -347,11 +348,11 @@ Nf72b f7_x2 gck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pde
 Nf73p s7 f7_n2 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nf73c s7 gck f7_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf73a f7_x3 f7_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_f7_x1 f7_x1 vss {cwire*cscale}
-Cw_f7_n1 f7_n1 vss {cwire*cscale}
-Cw_f7_n2 f7_n2 vss {cwire*cscale}
-Cw_f7_x2 f7_x2 vss {cwire*cscale}
-Cw_f7_x3 f7_x3 vss {cwire*cscale}
+Cw_f7_x1 f7_x1 vss {wires*cwire*cscale}
+Cw_f7_n1 f7_n1 vss {wires*cwire*cscale}
+Cw_f7_n2 f7_n2 vss {wires*cwire*cscale}
+Cw_f7_x2 f7_x2 vss {wires*cwire*cscale}
+Cw_f7_x3 f7_x3 vss {wires*cwire*cscale}
 Nop7 sb7 s7 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Non7 sb7 s7 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nkip7 kb7 s7 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -359,7 +360,7 @@ Nkin7 kb7 s7 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1
 Nkp7 s7 kb7 vdd vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nkn7 s7 kb7 vss vss nmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nr7 s7 rst vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_s7 s7 vss {2*cwire*cscale}
-Cw_sb7 sb7 vss {2*cwire*cscale}
-Cw_kb7 kb7 vss {cwire*cscale}
+Cw_s7 s7 vss {2*wires*cwire*cscale}
+Cw_sb7 sb7 vss {2*wires*cwire*cscale}
+Cw_kb7 kb7 vss {wires*cwire*cscale}
 .ends rotator

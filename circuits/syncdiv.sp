@@ -71,18 +71,19 @@
 * fed from tqn, two inverters later); st1 (the fc0 latch's inverter) and st1b inverters 2 fins
 * (16 rotator pass-gate gates each); clk_fab nor: nmos 2 fins, pmos 4 fins in series (the
 * drive of the 2-fin inverter before it, into the outbuf's input).
-* Wire loads: {cwire*cscale} on each local net; the nets that reach another leaf carry one
+* Wire loads: {wires*cwire*cscale} on each local net; the nets that reach another leaf carry one
 * cwire for each leaf: n3, w1b, w0b (div23) and st1, st1b (rotator) 2x; tq 2x (a clock).
+* Wire-loaded ports: n3 w1b w0b st1 st1b
 .subckt syncdiv c23 ck fc5 fc4 fc3 fc2 fc1 fc0 fc_req rstb rsyncb n3 w1b w0b st1 st1b
 + clk_fab vdd vss
 * clock complement for the counter's static flip-flops: c23b = not c23
 Nc2bp c23b c23 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nc2bn c23b c23 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
-Cw_c23b c23b vss {cwire*cscale}
+Cw_c23b c23b vss {wires*cwire*cscale}
 * reset polarity: rst = not rstb (the request synchronizer's clear)
 Nrsip rst rstb vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nrsin rst rstb vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_rst rst vss {cwire*cscale}
+Cw_rst rst vss {wires*cwire*cscale}
 * toggle FT: static flip-flop on c23, D = dt, Q = tq (2-fin output), tqb its slave node
 Nfttmn ft_mi c23b dt vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfttmp ft_mi c23 dt vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -100,12 +101,12 @@ Nftfsa ft_x5 tq vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pde
 Nftfsb tqb c23 ft_x5 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nftfsc tqb c23b ft_x6 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nftfsd ft_x6 tq vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_ft_mi ft_mi vss {cwire*cscale}
-Cw_ft_mo ft_mo vss {cwire*cscale}
-Cw_ft_x2 ft_x2 vss {cwire*cscale}
-Cw_ft_x3 ft_x3 vss {cwire*cscale}
-Cw_ft_x5 ft_x5 vss {cwire*cscale}
-Cw_ft_x6 ft_x6 vss {cwire*cscale}
+Cw_ft_mi ft_mi vss {wires*cwire*cscale}
+Cw_ft_mo ft_mo vss {wires*cwire*cscale}
+Cw_ft_x2 ft_x2 vss {wires*cwire*cscale}
+Cw_ft_x3 ft_x3 vss {wires*cwire*cscale}
+Cw_ft_x5 ft_x5 vss {wires*cwire*cscale}
+Cw_ft_x6 ft_x6 vss {wires*cwire*cscale}
 * tqn = not tq
 Ntqip tqn tq vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Ntqin tqn tq vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
@@ -126,12 +127,12 @@ Nfc0fsa fc0_x5 c0 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 p
 Nfc0fsb c0b c23 fc0_x5 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfc0fsc c0b c23b fc0_x6 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfc0fsd fc0_x6 c0 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_fc0_mi fc0_mi vss {cwire*cscale}
-Cw_fc0_mo fc0_mo vss {cwire*cscale}
-Cw_fc0_x2 fc0_x2 vss {cwire*cscale}
-Cw_fc0_x3 fc0_x3 vss {cwire*cscale}
-Cw_fc0_x5 fc0_x5 vss {cwire*cscale}
-Cw_fc0_x6 fc0_x6 vss {cwire*cscale}
+Cw_fc0_mi fc0_mi vss {wires*cwire*cscale}
+Cw_fc0_mo fc0_mo vss {wires*cwire*cscale}
+Cw_fc0_x2 fc0_x2 vss {wires*cwire*cscale}
+Cw_fc0_x3 fc0_x3 vss {wires*cwire*cscale}
+Cw_fc0_x5 fc0_x5 vss {wires*cwire*cscale}
+Cw_fc0_x6 fc0_x6 vss {wires*cwire*cscale}
 Nfc1tmn fc1_mi c23b dc1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfc1tmp fc1_mi c23 dc1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfc1g1p fc1_mo fc1_mi vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -148,12 +149,12 @@ Nfc1fsa fc1_x5 c1 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 p
 Nfc1fsb c1b c23 fc1_x5 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfc1fsc c1b c23b fc1_x6 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfc1fsd fc1_x6 c1 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_fc1_mi fc1_mi vss {cwire*cscale}
-Cw_fc1_mo fc1_mo vss {cwire*cscale}
-Cw_fc1_x2 fc1_x2 vss {cwire*cscale}
-Cw_fc1_x3 fc1_x3 vss {cwire*cscale}
-Cw_fc1_x5 fc1_x5 vss {cwire*cscale}
-Cw_fc1_x6 fc1_x6 vss {cwire*cscale}
+Cw_fc1_mi fc1_mi vss {wires*cwire*cscale}
+Cw_fc1_mo fc1_mo vss {wires*cwire*cscale}
+Cw_fc1_x2 fc1_x2 vss {wires*cwire*cscale}
+Cw_fc1_x3 fc1_x3 vss {wires*cwire*cscale}
+Cw_fc1_x5 fc1_x5 vss {wires*cwire*cscale}
+Cw_fc1_x6 fc1_x6 vss {wires*cwire*cscale}
 * compare: x1 = xnor(c1, j1) (j1 when c1, j1s = not j1 when not), x0 likewise; tc = x1*x0
 Nx1an x1 c1 j1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nx1ap x1 c1b j1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -164,7 +165,7 @@ Nx0ap x0 c0b j0 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.
 Nx0bn x0 c0b j0s vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nx0bp x0 c0 j0s vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntcnn0 tcn_s0 x1 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_tcn_s0 tcn_s0 vss {cwire*cscale}
+Cw_tcn_s0 tcn_s0 vss {wires*cwire*cscale}
 Ntcnn1 tcb x0 tcn_s0 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntcnp0 tcb x1 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ntcnp1 tcb x0 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -172,17 +173,17 @@ Ntcip tc tcb vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1
 Ntcin tc tcb vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 * next state: dc0 = nor(c1, tc, rsyncb), dc1 = nor(c0b, tc, rsyncb)
 Nn0p0 n0_s0 rsyncb vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_n0_s0 n0_s0 vss {cwire*cscale}
+Cw_n0_s0 n0_s0 vss {wires*cwire*cscale}
 Nn0p1 n0_s1 tc n0_s0 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_n0_s1 n0_s1 vss {cwire*cscale}
+Cw_n0_s1 n0_s1 vss {wires*cwire*cscale}
 Nn0p2 dc0 c1 n0_s1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nn0n0 dc0 rsyncb vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nn0n1 dc0 tc vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nn0n2 dc0 c1 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nn1p0 n1_s0 rsyncb vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_n1_s0 n1_s0 vss {cwire*cscale}
+Cw_n1_s0 n1_s0 vss {wires*cwire*cscale}
 Nn1p1 n1_s1 tc n1_s0 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_n1_s1 n1_s1 vss {cwire*cscale}
+Cw_n1_s1 n1_s1 vss {wires*cwire*cscale}
 Nn1p2 dc1 c0b n1_s1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nn1n0 dc1 rsyncb vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nn1n1 dc1 tc vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -193,7 +194,7 @@ Nmap mb tcb tq vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.0
 Nmbn mb tcb tqn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nmbp mb tc tqn vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nntp0 nt_s0 rsyncb vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_nt_s0 nt_s0 vss {cwire*cscale}
+Cw_nt_s0 nt_s0 vss {wires*cwire*cscale}
 Nntp1 dt mb nt_s0 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nntn0 dt rsyncb vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nntn1 dt mb vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -206,9 +207,9 @@ Nxan j0in fc5b fc4 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej
 Nxap j0in fc5 fc4 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nxbn j0in fc5 fc4b vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nxbp j0in fc5b fc4b vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_fc5b fc5b vss {cwire*cscale}
-Cw_fc4b fc4b vss {cwire*cscale}
-Cw_j0in j0in vss {cwire*cscale}
+Cw_fc5b fc5b vss {wires*cwire*cscale}
+Cw_fc4b fc4b vss {wires*cwire*cscale}
+Cw_j0in j0in vss {wires*cwire*cscale}
 * code latches, transparent while ld is high (X = the code bit, Y = its complement)
 Nl5tn j1x ld fc5 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nl5tp j1x ldb fc5 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -220,11 +221,11 @@ Nl5fc j1x ldb l5_xn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pde
 Nl5fd l5_xn j1s vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nj1ip j1 j1s vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nj1in j1 j1s vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_j1x j1x vss {cwire*cscale}
-Cw_l5_xp l5_xp vss {cwire*cscale}
-Cw_l5_xn l5_xn vss {cwire*cscale}
-Cw_j1s j1s vss {cwire*cscale}
-Cw_j1 j1 vss {cwire*cscale}
+Cw_j1x j1x vss {wires*cwire*cscale}
+Cw_l5_xp l5_xp vss {wires*cwire*cscale}
+Cw_l5_xn l5_xn vss {wires*cwire*cscale}
+Cw_j1s j1s vss {wires*cwire*cscale}
+Cw_j1 j1 vss {wires*cwire*cscale}
 Nl4tn j0x ld j0in vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nl4tp j0x ldb j0in vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nl4ip j0s j0x vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -235,11 +236,11 @@ Nl4fc j0x ldb l4_xn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pde
 Nl4fd l4_xn j0s vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nj0ip j0 j0s vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nj0in j0 j0s vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_j0x j0x vss {cwire*cscale}
-Cw_l4_xp l4_xp vss {cwire*cscale}
-Cw_l4_xn l4_xn vss {cwire*cscale}
-Cw_j0s j0s vss {cwire*cscale}
-Cw_j0 j0 vss {cwire*cscale}
+Cw_j0x j0x vss {wires*cwire*cscale}
+Cw_l4_xp l4_xp vss {wires*cwire*cscale}
+Cw_l4_xn l4_xn vss {wires*cwire*cscale}
+Cw_j0s j0s vss {wires*cwire*cscale}
+Cw_j0 j0 vss {wires*cwire*cscale}
 Nl3tn n3x ld fc3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nl3tp n3x ldb fc3 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nl3ip n3b n3x vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -250,11 +251,11 @@ Nl3fc n3x ldb l3_xn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pde
 Nl3fd l3_xn n3b vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nn3ip n3 n3b vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nn3in n3 n3b vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_n3x n3x vss {cwire*cscale}
-Cw_l3_xp l3_xp vss {cwire*cscale}
-Cw_l3_xn l3_xn vss {cwire*cscale}
-Cw_n3b n3b vss {cwire*cscale}
-Cw_n3 n3 vss {2*cwire*cscale}
+Cw_n3x n3x vss {wires*cwire*cscale}
+Cw_l3_xp l3_xp vss {wires*cwire*cscale}
+Cw_l3_xn l3_xn vss {wires*cwire*cscale}
+Cw_n3b n3b vss {wires*cwire*cscale}
+Cw_n3 n3 vss {2*wires*cwire*cscale}
 Nl2tn w1x ld fc2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nl2tp w1x ldb fc2 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nl2ip w1b w1x vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -263,10 +264,10 @@ Nl2fa l2_xp w1b vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pde
 Nl2fb w1x ld l2_xp vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nl2fc w1x ldb l2_xn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nl2fd l2_xn w1b vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_w1x w1x vss {cwire*cscale}
-Cw_l2_xp l2_xp vss {cwire*cscale}
-Cw_l2_xn l2_xn vss {cwire*cscale}
-Cw_w1b w1b vss {2*cwire*cscale}
+Cw_w1x w1x vss {wires*cwire*cscale}
+Cw_l2_xp l2_xp vss {wires*cwire*cscale}
+Cw_l2_xn l2_xn vss {wires*cwire*cscale}
+Cw_w1b w1b vss {2*wires*cwire*cscale}
 Nl1tn w0x ld fc1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nl1tp w0x ldb fc1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nl1ip w0b w0x vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -275,10 +276,10 @@ Nl1fa l1_xp w0b vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pde
 Nl1fb w0x ld l1_xp vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nl1fc w0x ldb l1_xn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nl1fd l1_xn w0b vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_w0x w0x vss {cwire*cscale}
-Cw_l1_xp l1_xp vss {cwire*cscale}
-Cw_l1_xn l1_xn vss {cwire*cscale}
-Cw_w0b w0b vss {2*cwire*cscale}
+Cw_w0x w0x vss {wires*cwire*cscale}
+Cw_l1_xp l1_xp vss {wires*cwire*cscale}
+Cw_l1_xn l1_xn vss {wires*cwire*cscale}
+Cw_w0b w0b vss {2*wires*cwire*cscale}
 Nl0tn s1x ld fc0 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nl0tp s1x ldb fc0 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nl0ip st1 s1x vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
@@ -289,11 +290,11 @@ Nl0fc s1x ldb l0_xn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pde
 Nl0fd l0_xn st1 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ns1ip st1b st1 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Ns1in st1b st1 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
-Cw_s1x s1x vss {cwire*cscale}
-Cw_l0_xp l0_xp vss {cwire*cscale}
-Cw_l0_xn l0_xn vss {cwire*cscale}
-Cw_st1 st1 vss {2*cwire*cscale}
-Cw_st1b st1b vss {2*cwire*cscale}
+Cw_s1x s1x vss {wires*cwire*cscale}
+Cw_l0_xp l0_xp vss {wires*cwire*cscale}
+Cw_l0_xn l0_xn vss {wires*cwire*cscale}
+Cw_st1 st1 vss {2*wires*cwire*cscale}
+Cw_st1b st1b vss {2*wires*cwire*cscale}
 * request synchronizer: S1 takes fc_req at tq rising, S2 takes S1 and S3 takes S2 at tq falling
 Nsatmn sa_mi tqn fc_req vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsatmp sa_mi tq fc_req vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -315,16 +316,16 @@ Nsafsa sa_x5 q1 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pde
 Nsafsb sa_si tq sa_x5 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsafsc sa_si tqn sa_x6 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsafsd sa_x6 q1 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_sa_mi sa_mi vss {cwire*cscale}
-Cw_sa_mo sa_mo vss {cwire*cscale}
-Cw_sa_x2 sa_x2 vss {cwire*cscale}
-Cw_sa_x3 sa_x3 vss {cwire*cscale}
-Cw_sa_x5 sa_x5 vss {cwire*cscale}
-Cw_sa_x6 sa_x6 vss {cwire*cscale}
-Cw_sa_x1 sa_x1 vss {cwire*cscale}
-Cw_sa_x4 sa_x4 vss {cwire*cscale}
-Cw_sa_si sa_si vss {cwire*cscale}
-Cw_q1 q1 vss {cwire*cscale}
+Cw_sa_mi sa_mi vss {wires*cwire*cscale}
+Cw_sa_mo sa_mo vss {wires*cwire*cscale}
+Cw_sa_x2 sa_x2 vss {wires*cwire*cscale}
+Cw_sa_x3 sa_x3 vss {wires*cwire*cscale}
+Cw_sa_x5 sa_x5 vss {wires*cwire*cscale}
+Cw_sa_x6 sa_x6 vss {wires*cwire*cscale}
+Cw_sa_x1 sa_x1 vss {wires*cwire*cscale}
+Cw_sa_x4 sa_x4 vss {wires*cwire*cscale}
+Cw_sa_si sa_si vss {wires*cwire*cscale}
+Cw_q1 q1 vss {wires*cwire*cscale}
 Nsbtmn sb_mi tq q1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsbtmp sb_mi tqn q1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsbg1a sb_mo sb_mi vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -345,16 +346,16 @@ Nsbfsa sb_x5 q2 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pde
 Nsbfsb q2b tqn sb_x5 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsbfsc q2b tq sb_x6 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsbfsd sb_x6 q2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_sb_mi sb_mi vss {cwire*cscale}
-Cw_sb_mo sb_mo vss {cwire*cscale}
-Cw_sb_x2 sb_x2 vss {cwire*cscale}
-Cw_sb_x3 sb_x3 vss {cwire*cscale}
-Cw_sb_x5 sb_x5 vss {cwire*cscale}
-Cw_sb_x6 sb_x6 vss {cwire*cscale}
-Cw_sb_x1 sb_x1 vss {cwire*cscale}
-Cw_sb_x4 sb_x4 vss {cwire*cscale}
-Cw_q2 q2 vss {cwire*cscale}
-Cw_q2b q2b vss {cwire*cscale}
+Cw_sb_mi sb_mi vss {wires*cwire*cscale}
+Cw_sb_mo sb_mo vss {wires*cwire*cscale}
+Cw_sb_x2 sb_x2 vss {wires*cwire*cscale}
+Cw_sb_x3 sb_x3 vss {wires*cwire*cscale}
+Cw_sb_x5 sb_x5 vss {wires*cwire*cscale}
+Cw_sb_x6 sb_x6 vss {wires*cwire*cscale}
+Cw_sb_x1 sb_x1 vss {wires*cwire*cscale}
+Cw_sb_x4 sb_x4 vss {wires*cwire*cscale}
+Cw_q2 q2 vss {wires*cwire*cscale}
+Cw_q2b q2b vss {wires*cwire*cscale}
 Nsctmn sc_mi tq q2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsctmp sc_mi tqn q2 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nscg1a sc_mo sc_mi vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -375,16 +376,16 @@ Nscfsa sc_x5 q3 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pde
 Nscfsb q3b tqn sc_x5 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nscfsc q3b tq sc_x6 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nscfsd sc_x6 q3 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_sc_mi sc_mi vss {cwire*cscale}
-Cw_sc_mo sc_mo vss {cwire*cscale}
-Cw_sc_x2 sc_x2 vss {cwire*cscale}
-Cw_sc_x3 sc_x3 vss {cwire*cscale}
-Cw_sc_x5 sc_x5 vss {cwire*cscale}
-Cw_sc_x6 sc_x6 vss {cwire*cscale}
-Cw_sc_x1 sc_x1 vss {cwire*cscale}
-Cw_sc_x4 sc_x4 vss {cwire*cscale}
-Cw_q3 q3 vss {cwire*cscale}
-Cw_q3b q3b vss {cwire*cscale}
+Cw_sc_mi sc_mi vss {wires*cwire*cscale}
+Cw_sc_mo sc_mo vss {wires*cwire*cscale}
+Cw_sc_x2 sc_x2 vss {wires*cwire*cscale}
+Cw_sc_x3 sc_x3 vss {wires*cwire*cscale}
+Cw_sc_x5 sc_x5 vss {wires*cwire*cscale}
+Cw_sc_x6 sc_x6 vss {wires*cwire*cscale}
+Cw_sc_x1 sc_x1 vss {wires*cwire*cscale}
+Cw_sc_x4 sc_x4 vss {wires*cwire*cscale}
+Cw_q3 q3 vss {wires*cwire*cscale}
+Cw_q3b q3b vss {wires*cwire*cscale}
 * enb = xnor(q2, q3) = not(q2*q3b + q2b*q3) (aoi22)
 Nena1 en_a q2 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nena2 en_a q3b vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -394,10 +395,10 @@ Nenn1 enb q2 en_b vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=
 Nenn2 en_b q3b vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nenn3 enb q2b en_c vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nenn4 en_c q3 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_en_a en_a vss {cwire*cscale}
-Cw_en_b en_b vss {cwire*cscale}
-Cw_en_c en_c vss {cwire*cscale}
-Cw_enb enb vss {cwire*cscale}
+Cw_en_a en_a vss {wires*cwire*cscale}
+Cw_en_b en_b vss {wires*cwire*cscale}
+Cw_en_c en_c vss {wires*cwire*cscale}
+Cw_enb enb vss {wires*cwire*cscale}
 * ld = not((tqb + enb) * rstb) (oai21): tq high (tqb, FT's static slave node, low) and a pending
 * request, or reset; ldb = not ld
 Nldn1 ld rstb ld_x vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
@@ -408,10 +409,10 @@ Nldp2 ld tqb ld_y vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=
 Nldp3 ld_y enb vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nldip ldb ld vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nldin ldb ld vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
-Cw_ld_x ld_x vss {cwire*cscale}
-Cw_ld_y ld_y vss {cwire*cscale}
-Cw_ld ld vss {cwire*cscale}
-Cw_ldb ldb vss {cwire*cscale}
+Cw_ld_x ld_x vss {wires*cwire*cscale}
+Cw_ld_y ld_y vss {wires*cwire*cscale}
+Cw_ld ld vss {wires*cwire*cscale}
+Cw_ldb ldb vss {wires*cwire*cscale}
 * output retiming flop FO on ck (TSPC, clock device at the bottom of stage 3): D = tq, stage-3 node ob
 Nfo1p fo_x1 tq vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfo1c fo_n1 ck fo_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -422,31 +423,31 @@ Nfo2b fo_x2 ck vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej
 Nfo3p ob fo_n2 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfo3c ob fo_n2 fo_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfo3a fo_x3 ck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Cw_fo_x1 fo_x1 vss {cwire*cscale}
-Cw_fo_n1 fo_n1 vss {cwire*cscale}
-Cw_fo_n2 fo_n2 vss {cwire*cscale}
-Cw_fo_x2 fo_x2 vss {cwire*cscale}
-Cw_fo_x3 fo_x3 vss {cwire*cscale}
+Cw_fo_x1 fo_x1 vss {wires*cwire*cscale}
+Cw_fo_n1 fo_n1 vss {wires*cwire*cscale}
+Cw_fo_n2 fo_n2 vss {wires*cwire*cscale}
+Cw_fo_x2 fo_x2 vss {wires*cwire*cscale}
+Cw_fo_x3 fo_x3 vss {wires*cwire*cscale}
 * clk_fab = nor(ob, rsyncb): low while the synchronized reset is high, with or without a clock
 Non1 clk_fab ob vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Non2 clk_fab rsyncb vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nop1 o_x rsyncb vdd vdd pmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
 Nop2 clk_fab ob o_x vdd pmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
-Cw_o_x o_x vss {cwire*cscale}
-Cw_ob ob vss {cwire*cscale}
-Cw_tq tq vss {2*cwire*cscale}
-Cw_tqb tqb vss {cwire*cscale}
-Cw_tqn tqn vss {cwire*cscale}
-Cw_c0 c0 vss {cwire*cscale}
-Cw_c1 c1 vss {cwire*cscale}
-Cw_c0b c0b vss {cwire*cscale}
-Cw_c1b c1b vss {cwire*cscale}
-Cw_dt dt vss {cwire*cscale}
-Cw_dc0 dc0 vss {cwire*cscale}
-Cw_dc1 dc1 vss {cwire*cscale}
-Cw_x1 x1 vss {cwire*cscale}
-Cw_x0 x0 vss {cwire*cscale}
-Cw_tcb tcb vss {cwire*cscale}
-Cw_tc tc vss {cwire*cscale}
-Cw_mb mb vss {cwire*cscale}
+Cw_o_x o_x vss {wires*cwire*cscale}
+Cw_ob ob vss {wires*cwire*cscale}
+Cw_tq tq vss {2*wires*cwire*cscale}
+Cw_tqb tqb vss {wires*cwire*cscale}
+Cw_tqn tqn vss {wires*cwire*cscale}
+Cw_c0 c0 vss {wires*cwire*cscale}
+Cw_c1 c1 vss {wires*cwire*cscale}
+Cw_c0b c0b vss {wires*cwire*cscale}
+Cw_c1b c1b vss {wires*cwire*cscale}
+Cw_dt dt vss {wires*cwire*cscale}
+Cw_dc0 dc0 vss {wires*cwire*cscale}
+Cw_dc1 dc1 vss {wires*cwire*cscale}
+Cw_x1 x1 vss {wires*cwire*cscale}
+Cw_x0 x0 vss {wires*cwire*cscale}
+Cw_tcb tcb vss {wires*cwire*cscale}
+Cw_tc tc vss {wires*cwire*cscale}
+Cw_mb mb vss {wires*cwire*cscale}
 .ends syncdiv

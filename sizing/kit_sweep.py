@@ -339,7 +339,7 @@ def ring_deck(wire: bool) -> str:
     for s in range(RING_STAGES):
         lines.append(f"Xr{s} r{s} r{(s + 1) % RING_STAGES} vdd 0 {inv}")
         if wire:
-            lines.append(f"Cw{s} r{s} 0 {{cwire*cscale}}")
+            lines.append(f"Cw{s} r{s} 0 {{wires*cwire*cscale}}")
     # start from a set state (uic): two neighbouring nodes low and high, the rest at 0
     lines.append(".ic v(r0)=0 v(r1)={vdd}")
     lines += [".control", "set wr_singlescale", "tran 0.1p 1.5n 0 0.25p uic",

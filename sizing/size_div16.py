@@ -109,11 +109,11 @@ Vss vss 0 0
 * parked high (as the parked ring holds q0) until 0.1 ns after rstb's rise
 Vck cks 0 PULSE(0 {{vdd}} {t0:.6g} 20p 20p {tck/2-20e-12:.6g} {tck:.6g})
 {inv('drv', 'ck', 'cks', 4)}
-Cbus ck 0 {{4*cwire*cscale}}
+Cbus ck 0 {{4*wires*cwire*cscale}}
 * rstb from a logic-like source: 1 kohm, 30 ps edge
 Vrs rsts 0 PWL(0 0 {trst:.6g} 0 {trst+30e-12:.6g} {{vdd}})
 Rrs rsts rstb {{1k*rscale}}
-Crs rstb 0 {{cwire*cscale}}
+Crs rstb 0 {{wires*cwire*cscale}}
 Xd ck rstb fb fbb vdd vss div16x
 * next stage: the bbpd's input pair (nfin 4) stand-in
 {dev('lfb', 'lx1', 'fb', 'vss', 'n', 4)}

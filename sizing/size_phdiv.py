@@ -121,21 +121,21 @@ def deck(header: str, fc: int, mismatch: bool = False, start: bool = False,
             L.append(f"Vp{k} pr{k} 0 PULSE({{vdd}} 0 {td:.5g} 18.75p 18.75p "
                      f"{T / 2 - 18.75e-12:.5g} {T:.5g})")
         L.append(f"Rp{k} pr{k} pi{k} {{200*rscale}}")
-        L.append(f"Cpi{k} pi{k} 0 {{cwire*cscale}}")
+        L.append(f"Cpi{k} pi{k} 0 {{wires*cwire*cscale}}")
         L.append(dev(f"Npbp{k}", f"q{k}", f"pi{k}", "vdd", "vdd", "pmos_slvt", 2))
         L.append(dev(f"Npbn{k}", f"q{k}", f"pi{k}", "vss", "vss", "nmos_slvt", 2))
-        L.append(f"Cq{k} q{k} 0 {{4*cwire*cscale}}")
+        L.append(f"Cq{k} q{k} 0 {{4*wires*cwire*cscale}}")
     seq = [(0.0, fc)] + (LOAD_SEQ if load else [])
     for b in range(6):
         L.append(f"Vfc{b} sfc{b} 0 {_pwl([(tt, (c >> b) & 1) for tt, c in seq])}")
         L.append(f"Rfc{b} sfc{b} fc{b} {{1k*rscale}}")
-        L.append(f"Cfc{b} fc{b} 0 {{cwire*cscale}}")
+        L.append(f"Cfc{b} fc{b} 0 {{wires*cwire*cscale}}")
     req = [(0.0, 0)] + [(tt + T_LEAD, (k + 1) % 2) for k, (tt, _) in enumerate(seq[1:])]
     L.append(f"Vfc_req sfc_req 0 {_pwl(req)}\nRfc_req sfc_req fc_req {{1k*rscale}}\n"
-             "Cfc_req fc_req 0 {cwire*cscale}")
+             "Cfc_req fc_req 0 {wires*cwire*cscale}")
     rel = "0.98n 0 1n" if start else "0.3n 0 0.32n"
     L.append(f"Vrst srst 0 PWL(0 0 {rel} {{vdd}})\nRrst srst rstb {{1k*rscale}}\n"
-             "Crst rstb 0 {cwire*cscale}")
+             "Crst rstb 0 {wires*cwire*cscale}")
     qs = " ".join(f"q{k}" for k in range(8))
     L.append(f"Xdiv {qs} fc5 fc4 fc3 fc2 fc1 fc0 fc_req rstb clk_fab vdd vss phdiv")
     L.append("Xob clk_fab clk_out vdd vss outbuf\nCload clk_out 0 {10f*cscale}")

@@ -587,10 +587,12 @@ def test_shared_deck_loads():
     and wires; the code sources hold the code's bits and follow a ramp when asked."""
     q0 = B.q0_side_loads("div_rstb")
     assert "Xd16 q0 div_rstb d16_fb d16_fbb vdd vss div16" in q0
-    assert "Cl_clk_4g clk_4g vss {5f*cscale}" in q0 and "Cw_clk_4g clk_4g vss {8*cwire*cscale}" in q0
+    assert "Cl_clk_4g clk_4g vss {5f*cscale}" in q0
+    assert "Cw_clk_4g clk_4g vss {8*wires*cwire*cscale}" in q0
     fab = B.fab_output("fab", "clk_fab")
     assert "Xobfab fab clk_fab vdd vss outbuf" in fab
-    assert "Cl_clk_fab clk_fab vss {10f*cscale}" in fab and "Cw_fab fab vss {cwire*cscale}" in fab
+    assert "Cl_clk_fab clk_fab vss {10f*cscale}" in fab
+    assert "Cw_fab fab vss {wires*cwire*cscale}" in fab
     src = B.code_sources(5, 3, 1, 2e3)
     assert "Vband0 s_band0 0 {1*vdd}" in src and "Vband1 s_band1 0 {0*vdd}" in src
     assert "Vfine2 s_fine2 0 {1*vdd}" in src and "Vfine3 s_fine3 0 {0*vdd}" in src

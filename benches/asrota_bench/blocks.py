@@ -62,7 +62,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import spice, wire_loads
 from .measure import MeasureError, edges
 
 NB, NF = 7, 32
@@ -151,7 +151,7 @@ def code_sources(band: int, fine: int, dsm: int = 0, r_ohm: float = 1e3,
         lines.append(f"V{n} s_{n} 0 {{{v}*vdd}}" if ramp_s is None else
                      f"V{n} s_{n} 0 PWL(0 0 {ramp_s:.6g} {{{v}*vdd}})")
         lines.append(f"R{n} s_{n} {n} {{{r_ohm:g}*rscale}}")
-        lines.append(f"Cw_{n} {n} vss {{cwire*cscale}}")
+        lines.append(f"Cw_{n} {n} vss {{wires*cwire*cscale}}")
     return lines
 
 
@@ -164,17 +164,18 @@ def q0_side_loads(rstb: str) -> list[str]:
     return ["* q0's other loads, as in the loop: div16 (its reset shared with phdiv's) and the "
             "clk_4g outbuf",
             f"Xd16 q0 {rstb} d16_fb d16_fbb vdd vss div16",
-            "Cw_d16_fb d16_fb vss {2*cwire*cscale}", "Cw_d16_fbb d16_fbb vss {2*cwire*cscale}",
+            "Cw_d16_fb d16_fb vss {2*wires*cwire*cscale}",
+            "Cw_d16_fbb d16_fbb vss {2*wires*cwire*cscale}",
             "Cpin_d16_fb d16_fb vss {0.5f*cscale}", "Cdum_d16_fbb d16_fbb vss {0.5f*cscale}",
             "Xo4 q0 clk_4g vdd vss outbuf",
-            "Cl_clk_4g clk_4g vss {5f*cscale}", "Cw_clk_4g clk_4g vss {8*cwire*cscale}"]
+            "Cl_clk_4g clk_4g vss {5f*cscale}", "Cw_clk_4g clk_4g vss {8*wires*cwire*cscale}"]
 
 
 def fab_output(fab: str = "fab", out: str = "clk_fab") -> list[str]:
     """Deck lines for the phase divider's output as in the loop: its wire load, the clk_fab
     outbuf into the stated 10 fF with the 8x clock-output wire load."""
-    return [f"Cw_{fab} {fab} vss {{cwire*cscale}}", f"Xobfab {fab} {out} vdd vss outbuf",
-            f"Cl_{out} {out} vss {{10f*cscale}}", f"Cw_{out} {out} vss {{8*cwire*cscale}}"]
+    return [f"Cw_{fab} {fab} vss {{wires*cwire*cscale}}", f"Xobfab {fab} {out} vdd vss outbuf",
+            f"Cl_{out} {out} vss {{10f*cscale}}", f"Cw_{out} {out} vss {{8*wires*cwire*cscale}}"]
 
 
 def _pwl(points) -> str:
@@ -248,13 +249,33 @@ def switch_levels(netlist: str) -> dict:
     return {n: (dn[n] / (up[n] + dn[n]) if n in dn else 1.0) for n in nodes}
 
 
+def switch_wires(netlist: str) -> dict:
+    """{switch node: its wire load (F) in this run}: the node's Cw_ capacitor in dco_stage's
+    text, its multiple of {wires*cwire*cscale} at this corner and wire-load scale
+    (spice.wires()).  Fails when a switch node has none or one of another form."""
+    c = spice.corner()
+    body = _stage_body(netlist)
+    out = {}
+    for node in switch_loads(netlist):
+        found = [v for _, n, v in re.findall(r"^(Cw_\w+)\s+(\w+)\s+vss\s+(\S+)\s*$", body, re.M)
+                 if n == node]
+        k = wire_loads.multiple(found[0]) if len(found) == 1 else None
+        if k is None:
+            raise MeasureError(f"switch node {node} has no wire load of the form "
+                               f"{{K*wires*cwire*cscale}} in dco_stage")
+        out[node] = k * spice.wires() * c["cwire"] * c["cscale"]
+    return out
+
+
 def switch_time_constants(netlist: str) -> dict:
     """{switch node: the time constant (s) at this corner with which it settles to its level
     once its switch turns off}: the resistors' Thevenin resistance (times rscale) against the
-    unit's capacitor and the node's own capacitance (switch fins at C_OFF_FIN, wire load), all
-    times cscale but the switch's.  Read from dco_stage's text (switch_loads, resistors)."""
+    unit's capacitor and the node's own capacitance (switch fins at C_OFF_FIN, wire load at the
+    run's scale, switch_wires), all times cscale but the switch's.  Read from dco_stage's text
+    (switch_loads, resistors)."""
     c = spice.corner()
     body = _stage_body(netlist)
+    wire = switch_wires(netlist)
     res = {}
     for kind, node, val in re.findall(
             r"^R([bd])_\w+\s+(m\w+)\s+(?:vdd|vss)\s+\{([0-9.]+(?:meg|k)?)\*rscale\}", body,
@@ -265,7 +286,7 @@ def switch_time_constants(netlist: str) -> dict:
         if node not in res:
             raise MeasureError(f"switch node {node} has no pull-up")
         r_th = 1.0 / sum(1.0 / r for r in res[node]) * c["rscale"]
-        c_all = cap * c["cscale"] + nfin * C_OFF_FIN + c["cwire"] * c["cscale"]
+        c_all = cap * c["cscale"] + nfin * C_OFF_FIN + wire[node]
         out[node] = r_th * c_all
     return out
 
@@ -284,6 +305,7 @@ def switch_node_ic(band: int, fine: int, dsm: int, netlist: str | None = None) -
     text = netlist if netlist is not None else spice.leaf_netlist_text()
     loads = switch_loads(text)
     levels = switch_levels(text)
+    wire = switch_wires(text)
     bits = code_bits(band, fine, dsm)
     vdd = float(c["vdd"])
     ic = []
@@ -304,7 +326,7 @@ def switch_node_ic(band: int, fine: int, dsm: int, netlist: str | None = None) -
                 ic.append(f"v({pre}.{node})=0")
                 continue
             cc = cap * c["cscale"]
-            kc = cc / (cc + nfin * C_OFF_FIN + c["cwire"] * c["cscale"])
+            kc = cc / (cc + nfin * C_OFF_FIN + wire[node])
             # m<kind><side><j>: side p loads outp (parked low), side n loads outn (parked high)
             v_ring = 0.0 if node[2] == "p" else vdd
             ic.append(f"v({pre}.{node})={levels[node] * vdd + kc * (v_ring - vdd / 2):.4f}")
@@ -334,11 +356,11 @@ def dco_deck(schedule, t_stop, t_step=T_STEP, nodes=PHASES + ("fb", "fbb"), t_sa
     for n in names:
         L.append(f"V{n} s_{n} 0 {_pwl([(t, bits[n]) for t, bits in bits_t])}")
         L.append(f"R{n} s_{n} {n} {{{R_SRC:g}*rscale}}")
-        L.append(f"Cw_{n} {n} 0 {{cwire*cscale}}")
+        L.append(f"Cw_{n} {n} 0 {{wires*cwire*cscale}}")
     for n, t in (("en", T_EN), ("rstb", T_RSTB)):
         L.append(f"V{n} s_{n} 0 PWL(0 0 {t:.6g} 0 {t + T_EDGE:.6g} {{vdd}})")
         L.append(f"R{n} s_{n} {n} {{{R_SRC:g}*rscale}}")
-        L.append(f"Cw_{n} {n} 0 {{cwire*cscale}}")
+        L.append(f"Cw_{n} {n} 0 {{wires*cwire*cscale}}")
     qs = " ".join(PHASES)
     L.append(f"Xcore en {' '.join(names[:NB])}")
     L.append(f"+ {' '.join(names[NB:NB + NF])}")
@@ -346,31 +368,31 @@ def dco_deck(schedule, t_stop, t_step=T_STEP, nodes=PHASES + ("fb", "fbb"), t_sa
     L.append("* clk_4g output buffer on q0, into its stated 5 fF and 8x wire")
     L.append("Xob4g q0 clk4g vdd vss outbuf")
     L.append("Cl_clk4g clk4g vss {5f*cscale}")
-    L.append("Cw_clk4g clk4g vss {8*cwire*cscale}")
+    L.append("Cw_clk4g clk4g vss {8*wires*cwire*cscale}")
     L.append("* div16 on q0; fb and fbb into the detector's inputs")
     L.append("Xdiv16 q0 rstb fb fbb vdd vss div16")
-    L.append("Cw_fb fb vss {2*cwire*cscale}")
-    L.append("Cw_fbb fbb vss {2*cwire*cscale}")
+    L.append("Cw_fb fb vss {2*wires*cwire*cscale}")
+    L.append("Cw_fbb fbb vss {2*wires*cwire*cscale}")
     L.append("Cpin_fb fb vss {0.5f*cscale}")   # the logic's fb pin, as in the loop
     L.append("Cdum_fbb fbb vss {0.5f*cscale}")  # its dummy on fbb, as in the loop
     L.append("Vrefl s_refl 0 0")
     L.append(f"Rrefl s_refl refl {{{R_SRC:g}*rscale}}")
-    L.append("Cw_refl refl vss {cwire*cscale}")
+    L.append("Cw_refl refl vss {wires*cwire*cscale}")
     L.append("Xpd refl fb fbb up upb vdd vss bbpd")
     L.append("Cpin_up up vss {0.5f*cscale}")
-    L.append("Cw_up up vss {cwire*cscale}")
-    L.append("Cw_upb upb vss {cwire*cscale}")
+    L.append("Cw_up up vss {wires*cwire*cscale}")
+    L.append("Cw_upb upb vss {wires*cwire*cscale}")
     L.append("* phase multiplexer on the bus, q0 selected")
     for k in range(8):
         for nm, lvl in ((f"s{k}", k == 0), (f"sb{k}", k != 0)):
             L.append(f"V{nm} s_{nm} 0 {{{'vdd' if lvl else '0'}}}")
             L.append(f"R{nm} s_{nm} {nm} {{{R_SRC:g}*rscale}}")
-            L.append(f"Cw_{nm} {nm} 0 {{cwire*cscale}}")
+            L.append(f"Cw_{nm} {nm} 0 {{wires*cwire*cscale}}")
     L.append(f"Xmux {qs} {' '.join(f's{k}' for k in range(8))}")
     L.append(f"+ {' '.join(f'sb{k}' for k in range(8))} mxo vdd vss phmux")
-    L.append("Cw_mxo mxo vss {cwire*cscale}")
+    L.append("Cw_mxo mxo vss {wires*cwire*cscale}")
     L.append(_inv("mxl", "mxl", "mxo", 2, flavour="slvt"))
-    L.append("Cw_mxl mxl vss {cwire*cscale}")
+    L.append("Cw_mxl mxl vss {wires*cwire*cscale}")
     if extra:
         L.append(extra)
     L.append(".option method=trap")
@@ -869,22 +891,22 @@ def detector_deck(tests, t_step=2e-12, out="det.txt", fb_measured=None, bbpd=Non
          spice.header_text(), spice.merge_parallel(netlist),
          "Vdd vdd 0 {vdd}", "Vss vss 0 0",
          f"Vref refs 0 {_sq_pwl(ref_e, T_REF_EDGE)}",
-         f"Rref refs refin {{{R_SRC:g}*rscale}}", "Cw_refin refin vss {cwire*cscale}",
-         "Xrb refin ref vdd vss refbuf", "Cw_ref ref vss {2*cwire*cscale}",
+         f"Rref refs refin {{{R_SRC:g}*rscale}}", "Cw_refin refin vss {wires*cwire*cscale}",
+         "Xrb refin ref vdd vss refbuf", "Cw_ref ref vss {2*wires*cwire*cscale}",
          "Cpin_ref ref vss {0.5f*cscale}",
          # the clock: q0 parked high (phase buffer input low), then 4 GHz, first a fall
          f"Vck cks 0 {_sq_pwl(ck_e, T_CK_EDGE)}",
-         f"Rck cks ckin {{{R_SRC:g}*rscale}}", "Cw_ckin ckin vss {cwire*cscale}",
-         "Xpb ckin q0 vdd vss phbuf", "Cw_q0 q0 vss {4*cwire*cscale}",
+         f"Rck cks ckin {{{R_SRC:g}*rscale}}", "Cw_ckin ckin vss {wires*cwire*cscale}",
+         "Xpb ckin q0 vdd vss phbuf", "Cw_q0 q0 vss {4*wires*cwire*cscale}",
          f"Vrstb rsts 0 PWL(0 0 {T_RSTB:.6g} 0 {T_RSTB + T_EDGE:.6g} {{vdd}})",
-         f"Rrstb rsts div_rstb {{{R_RSTB:g}*rscale}}", "Cw_rstb div_rstb vss {cwire*cscale}",
+         f"Rrstb rsts div_rstb {{{R_RSTB:g}*rscale}}", "Cw_rstb div_rstb vss {wires*cwire*cscale}",
          "Xdiv q0 div_rstb fb fbb vdd vss div16",
-         "Cw_fb fb vss {2*cwire*cscale}", "Cw_fbb fbb vss {2*cwire*cscale}",
+         "Cw_fb fb vss {2*wires*cwire*cscale}", "Cw_fbb fbb vss {2*wires*cwire*cscale}",
          "Cpin_fb fb vss {0.5f*cscale}",          # the logic's fb pin, as in the loop
          "Cdum_fbb fbb vss {0.5f*cscale}",        # its dummy on fbb, as in the loop
          "Xpd ref fb fbb up upb vdd vss bbpd",
-         "Cpin_up up vss {0.5f*cscale}", "Cw_up up vss {cwire*cscale}",
-         "Cw_upb upb vss {cwire*cscale}",
+         "Cpin_up up vss {0.5f*cscale}", "Cw_up up vss {wires*cwire*cscale}",
+         "Cw_upb upb vss {wires*cwire*cscale}",
          ".ic v(up)={vdd/2}",
          ".option method=trap",
          ".control", "set wr_singlescale",

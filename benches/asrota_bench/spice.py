@@ -5,12 +5,20 @@ corner's params cscale rscale cwire sigvt) in $SIGNOFF_HEADER and the leaf cells
 $SIGNOFF_NETLIST; it works in $SIGNOFF_DIR.  Outside signoff (make targets, design work) the same
 header is built here from the locked corner table, so a bench runs the same way in both.
 
+The wire-load scale lives here, in one place: every stated wire load in circuits/ and in the
+decks the benches write is its multiple of {wires*cwire*cscale}, and header_text() defines
+`.param wires` once in every deck, from the bench's command line (--wires N; signoff's
+[vars] wires, signoff/asrota.toml).  A deck that uses a wire load and lacks the parameter
+makes ngspice stop ("Undefined parameter [wires]").  Pin loads, stated output loads and
+device capacitors carry no scale.  tests/test_wire_loads.py checks every wire load for it.
+
 Every run gets its own folder with a .spiceinit that loads the kit's BSIM-CMG (OSDI) and sets
 one thread.  A run that ngspice aborts can still exit 0, so the log is scanned and the results
 are required to exist.
 """
 from __future__ import annotations
 
+import argparse
 import json
 import math
 import os
@@ -65,9 +73,67 @@ def corner() -> dict:
     raise SimError(f"corner {name} is not in {LIMITS.name}")
 
 
+# The wire-load scale of this process's decks (set_wires); None until a bench sets it.
+_WIRES: float | None = None
+# Design runs outside signoff (sizing/, benches/blocks/, make step-check) that give no scale
+# run at the stated wire loads.
+DESIGN_WIRES = 1.0
+
+
+def wires_value(text) -> float:
+    """A wire-load scale from the command line: a finite number above 0 (1 the stated loads,
+    2 every wire load doubled).  Raises ValueError on anything else."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise ValueError(f"wire-load scale {text!r} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"wire-load scale {text!r} is not a number above 0")
+    return value
+
+
+def add_wires_option(parser, required: bool = True) -> None:
+    """--wires N on a bench's command line (signoff/asrota.toml passes `--wires $wires`).
+    Required for the signed-off benches, so a configuration that leaves it out fails."""
+    def parse(text):
+        try:
+            return wires_value(text)
+        except ValueError as why:
+            raise argparse.ArgumentTypeError(str(why)) from None
+    parser.add_argument("--wires", type=parse, required=required,
+                        default=None if required else DESIGN_WIRES,
+                        help="wire-load scale: every stated wire load times this (1 as "
+                             "stated, 2 doubled)")
+
+
+def set_wires(value) -> float:
+    """Set the wire-load scale of every deck this process builds (header_text); returns it."""
+    global _WIRES
+    _WIRES = wires_value(value)
+    return _WIRES
+
+
+def wires() -> float:
+    """The wire-load scale of this process's decks.  Under signoff (SIGNOFF_HEADER set) a bench
+    must have set it from its --wires (SimError otherwise: a variant's scale is never left to a
+    default); outside signoff a design run that set none runs at DESIGN_WIRES."""
+    if _WIRES is not None:
+        return _WIRES
+    if os.environ.get("SIGNOFF_HEADER"):
+        raise SimError("the wire-load scale is not set: the bench needs --wires N "
+                       "(signoff/asrota.toml: --wires $wires)")
+    return DESIGN_WIRES
+
+
+def wires_line() -> str:
+    """The deck's one definition of the wire-load scale."""
+    return f".param wires={wires():.12g}\n"
+
+
 def header_text(seed: int | None = None) -> str:
-    """The corner's header: signoff's own file when it gave one, else the same lines built here.
-    seed sets ngspice's random seed (agauss for delvtrand in mismatch runs)."""
+    """The corner's header: signoff's own file when it gave one, else the same lines built here,
+    then the wire-load scale (.param wires, wires()).  seed sets ngspice's random seed (agauss
+    for delvtrand in mismatch runs)."""
     path = os.environ.get("SIGNOFF_HEADER")
     if path:
         text = Path(path).read_text()
@@ -77,6 +143,12 @@ def header_text(seed: int | None = None) -> str:
         text = (f"* {c['name']}\n.include {model}\n.option seed=1\n.temp {c['temp']}\n"
                 f".param vdd={c['vdd']}\n.param cscale={c['cscale']}\n.param rscale={c['rscale']}\n"
                 f".param cwire={c['cwire']}\n.param sigvt={c['sigvt']}\n")
+    if re.search(r"^\s*\.param\s+wires\b", text, re.M | re.I):
+        raise SimError("the corner's header already defines wires: the scale is defined once, "
+                       "here")
+    if not text.endswith("\n"):
+        text += "\n"
+    text += wires_line()
     if seed is not None:
         text = re.sub(r"^\.option seed=\S+", "", text, flags=re.M) + f".option seed={int(seed)}\n"
     return text

@@ -118,8 +118,8 @@ Vref refs 0 {pulse_pwl(ref_edges, TR_REF, '0')}
 Rref refs refin {{1k*rscale}}
 Xrb refin ref vdda vss refbuf
 Cpin_ref ref vss {{0.5f*cscale}}
-Cw_refpin ref vss {{cwire*cscale}}
-Cw_refin refin vss {{cwire*cscale}}
+Cw_refpin ref vss {{wires*cwire*cscale}}
+Cw_refin refin vss {{wires*cwire*cscale}}
 * fb and fbb: div16-like output pairs from pulse sources through 1 kohm
 Vfb fbs 0 {pulse_pwl(fb_edges, TR_FB, '0')}
 Vfbb fbbs 0 {pulse_pwl(fb_edges, TR_FB, '{vdd}')}
@@ -128,22 +128,22 @@ Rfbb fbbs fbbin {{1k*rscale}}
 .subckt drvpair in out vdd vss
 {inv('a', 'mid', 'in', 1)}
 {inv('b', 'out', 'mid', 2)}
-Cw_mid mid vss {{cwire*cscale}}
+Cw_mid mid vss {{wires*cwire*cscale}}
 .ends
 Xd1 fbin fb vdda vss drvpair
 Xd2 fbbin fbb vdda vss drvpair
 {inv('k1', 'fb', 'fbb', 1).replace(' vdd ', ' vdda ')}
 {inv('k2', 'fbb', 'fb', 1).replace(' vdd ', ' vdda ')}
-Cw_fb fb vss {{cwire*cscale}}
-Cw_fbb fbb vss {{cwire*cscale}}
-Cw_fbin fbin vss {{cwire*cscale}}
-Cw_fbbin fbbin vss {{cwire*cscale}}
+Cw_fb fb vss {{wires*cwire*cscale}}
+Cw_fbb fbb vss {{wires*cwire*cscale}}
+Cw_fbin fbin vss {{wires*cwire*cscale}}
+Cw_fbbin fbbin vss {{wires*cwire*cscale}}
 * detector, its outputs into the logic's input pins (0.5 fF each) plus wire
 Xpd ref fb fbb up upb vdd vss bbpd
 Cpin_up up vss {{0.5f*cscale}}
 Cpin_upb upb vss {{0.5f*cscale}}
-Cw_uppin up vss {{cwire*cscale}}
-Cw_upbpin upb vss {{cwire*cscale}}
+Cw_uppin up vss {{wires*cwire*cscale}}
+Cw_upbpin upb vss {{wires*cwire*cscale}}
 .ic v(up)={{vdd/2}}
 .tran 1p {tstop:.6g} 0 {tmax}
 .option method=trap

@@ -85,11 +85,11 @@ Vss vss 0 0
 * phase-bus stand-in (cks low holds ck high, as the parked ring holds q0)
 {ck_src}
 {drv}
-Cbus ck vss {{4*cwire*cscale}}
+Cbus ck vss {{4*wires*cwire*cscale}}
 * rstb: 1 kohm source, 30 ps edge
 Vrs rsts 0 PWL(0 0 {trst:.6g} 0 {trst + 30e-12:.6g} {{vdd}})
 Rrs rsts rstb {{1k*rscale}}
-Cw_rstb rstb vss {{cwire*cscale}}
+Cw_rstb rstb vss {{wires*cwire*cscale}}
 Xd ck rstb fb fbb vdd vss div16
 * next stage: the detector, held in precharge (ref low), on the drivers' supply
 Xpd vss fb fbb up upb vdda vss bbpd

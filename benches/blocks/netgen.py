@@ -22,9 +22,9 @@ def dev(name: str, d: str, g: str, s: str, typ: str, nfin: int, flavour: str = "
 
 
 def wires(nets, mult: float = 1) -> str:
-    """One wire load to vss on each net: {cwire*cscale}, or a stated multiple."""
+    """One wire load to vss on each net: {wires*cwire*cscale}, or a stated multiple."""
     k = "" if mult == 1 else f"{mult:g}*"
-    return "\n".join(f"Cw_{n} {n} vss {{{k}cwire*cscale}}" for n in nets)
+    return "\n".join(f"Cw_{n} {n} vss {{{k}wires*cwire*cscale}}" for n in nets)
 
 
 def inv(name: str, out: str, inp: str, nfin_n: int, nfin_p: int | None = None) -> str:

@@ -84,10 +84,10 @@ def deck(band, fine, fc, dc, order, t_stop, fc_fixed=False, t_max=T_MAX):
         rst = [(0, 0), (T_RST3, 0), (T_RST3 + e, "{vdd}")]
     L.append(f"Ven s_en 0 {pwl(en)}")
     L.append(f"Ren s_en en {{{R_LOGIC:g}*rscale}}")
-    L.append("Cw_en en 0 {cwire*cscale}")
+    L.append("Cw_en en 0 {wires*cwire*cscale}")
     L.append(f"Vrst s_rstb 0 {pwl(rst)}")
     L.append(f"Rrst s_rstb rstb {{{R_LOGIC:g}*rscale}}")
-    L.append("Cw_rstb rstb 0 {cwire*cscale}")
+    L.append("Cw_rstb rstb 0 {wires*cwire*cscale}")
     for b in range(6):
         v = (fc >> b) & 1
         # --fc-fixed: at its level from t = 0 through the logic's 2 kohm, as the loop's
@@ -95,12 +95,12 @@ def deck(band, fine, fc, dc, order, t_stop, fc_fixed=False, t_max=T_MAX):
         L.append(f"Vfc{b} s_fc{b} 0 {{{v}*vdd}}" if dc or fc_fixed else
                  f"Vfc{b} s_fc{b} 0 PWL(0 0 1n {{{v}*vdd}})")
         L.append(f"Rfc{b} s_fc{b} fc{b} {{{(R_LOGIC if fc_fixed else R_SRC):g}*rscale}}")
-        L.append(f"Cw_fc{b} fc{b} 0 {{cwire*cscale}}")
+        L.append(f"Cw_fc{b} fc{b} 0 {{wires*cwire*cscale}}")
     # fc_req, the load request, tied to its level after reset (0) through the same kind of
     # source as fc: fc is frozen, and the divider keeps the code it takes while rstb is low
     L.append("Vfc_req s_fc_req 0 0")
     L.append(f"Rfc_req s_fc_req fc_req {{{(R_LOGIC if fc_fixed else R_SRC):g}*rscale}}")
-    L.append("Cw_fc_req fc_req 0 {cwire*cscale}")
+    L.append("Cw_fc_req fc_req 0 {wires*cwire*cscale}")
     band_s = " ".join(f"band{k}" for k in range(NB - 1, -1, -1))
     fine_s = " ".join(f"fine{i}" for i in range(NF - 1, -1, -1))
     qs = " ".join(f"q{k}" for k in range(8))

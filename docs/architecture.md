@@ -105,9 +105,17 @@ logic edges are falling `clk_ref` edges (T_ref = 4 ns):
   `fc` (a real source resistance), and say so.
 
 ## Loads
-- Every net carries a wire load to `vss`: `{cwire*cscale}` on a local net (cwire is the
+- Every net carries a wire load to `vss`: `{wires*cwire*cscale}` on a local net (cwire is the
   corner's 0.15 fF), and a stated multiple on the ring's loop wires (2x), the phase bus (4x)
-  and the clock outputs (8x). Ideal capacitors take `cscale`, ideal resistors `rscale`.
+  and the clock outputs (8x), written `{K*wires*cwire*cscale}`. `wires` is the wire-load
+  scale: defined once in every deck by the header code of benches/asrota_bench/spice.py from
+  the bench's `--wires N` (signoff/asrota.toml: `[vars] wires`, 1; `-D wires=2` doubles every
+  wire load, the variant asrota-w2). Pin loads (`Cpin_*`, `Cdum_fbb`), stated output loads
+  (`Cl_*`) and the cells' own capacitors carry no `wires`. Each cell's header states, in a line
+  `* Wire-loaded ports: ...` just before its `.subckt`, the ports whose net it loads (itself
+  or through a cell it instantiates); a bench or parent loads every other port's net.
+  tests/test_wire_loads.py checks all of this. Ideal capacitors take `cscale`, ideal
+  resistors `rscale`.
 - Transistors: `N` prefix, `l=20n` (or 40n where stated), `nfin=K`; junction areas are given
   per device: `adej = asej = K*1.458e-15` (m^2: one fin pitch of 27 nm by one contacted poly
   pitch of 54 nm of diffusion per fin) and `pdej = psej = K*1.08e-7` (m: two poly pitches of
