@@ -52,7 +52,10 @@ All figures below are those of the sign-off run of `.ci/run` on a clean clone of
 an empty HOME (2026-12-20, started 12:23), which ran every bench at every corner; the commits
 after b3e6d39 change docs, comments and one refactor of a measurement helper whose tests
 pass (no circuit, bench deck or limit).  The column "before" is the sign-off run on 0168605
-(docs/ci_cost.md has every figure before and after).
+(docs/ci_cost.md has every figure before and after).  The wire-load scale came later
+(docs/wire_loads.md): it rewrote every wire load as its multiple of `{wires*cwire*cscale}`,
+which gives every capacitor of every deck the same value to the bit at wires = 1 (checked on
+the decks of each bench, no bench rerun), so these are the figures of the variant asrota-w1.
 
 | row | figure | source | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit | before (tt / ss / ff) |
 |---|---|---|---|---|---|---|---|
@@ -169,7 +172,8 @@ the flow rows; the phase divider's remaining checks (TSPC holds with mismatch at
 start-order deck with the code latches, its size and cost); the latched ring's restart (built
 in the logic, not run on transistors); div16's retiming; the rerun of every corner with
 wire loads doubled and its table (the scale is built; only the DCO bench at tt has run at 2x,
-docs/wire_loads.md); the bring-up
+where the band table opens gaps at the carries into bits 3 to 5: docs/wire_loads.md); the
+bring-up
 code; the datasheet; standby.  Also open, with no row: the detector's offset moved by about a
 picosecond because fb drives the logic's fb pin and fbb drives no such load (a matching dummy
 on fbb is next, docs/loop.md); the sign-off's cost (above).
