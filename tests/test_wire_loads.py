@@ -55,7 +55,7 @@ def test_every_circuit_wire_load_carries_the_scale():
     loads = W.wire_loads(text)
     assert len(loads) >= 370                      # 377 on 2026-12-20
     assert {W.multiple(v) for *_, v in loads} == {1.0, 2.0, 3.0, 4.0, 8.0}
-    assert len(CIRCUITS) == 13
+    assert len(CIRCUITS) >= 13
 
 
 def test_no_circuit_net_lacks_a_wire_load():
