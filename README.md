@@ -53,7 +53,7 @@ an empty HOME (2026-12-20, started 12:23), which ran every bench at every corner
 after b3e6d39 change docs, comments and one refactor of a measurement helper whose tests
 pass (no circuit, bench deck or limit).  The column "before" is the sign-off run on 0168605
 (docs/ci_cost.md has every figure before and after).  The wire-load scale came later
-(docs/wire_loads.md): it rewrote every wire load as its multiple of `{wires*cwire*cscale}`,
+(docs/wire_scale.md): it rewrote every wire load as its multiple of `{wires*cwire*cscale}`,
 which gives every capacitor of every deck the same value to the bit at wires = 1 (checked on
 the decks of each bench, no bench rerun), so these are the figures of the variant asrota-w1.
 
@@ -172,7 +172,7 @@ the flow rows; the phase divider's remaining checks (TSPC holds with mismatch at
 start-order deck with the code latches, its size and cost); the latched ring's restart (built
 in the logic, not run on transistors); div16's retiming; the rerun of every corner with
 wire loads doubled and its table (the scale is built; only the DCO bench at tt has run at 2x,
-where the band table opens gaps at the carries into bits 3 to 5: docs/wire_loads.md); the
+where the band table opens gaps at the carries into bits 3 to 5: docs/wire_scale.md); the
 bring-up
 code; the datasheet; standby.  Also open, with no row: the detector's offset moved by about a
 picosecond because fb drives the logic's fb pin and fbb drives no such load (a matching dummy

@@ -1,4 +1,4 @@
-# Wire loads and their doubling
+# The wire-load scale
 
 On ASAP7 nothing analog is drawn: wire loads stand in for the layout, and the specification's
 layout step is a rerun of every corner with every wire load doubled, with a table of how each
