@@ -49,3 +49,32 @@ numerical lengthening, which the row's ratio to the same run's DCO period cancel
 cut in iterations for a figure that moves beyond its noise is not taken.  Where the rest must
 come from: the phase divider's device count (its static latches and flops), the divider's
 chains, and the transistor loop's length.
+
+## The floor of this design's sign-off (analysis, 2026-12-20)
+
+Read from the sign-off run of .ci/run on b3e6d39 (docs/ci_cost.md) and the rows' definitions
+in the specification's limits; nothing new was simulated for this section.
+
+- The divider bench: the row ratio_period takes the mean of four output periods at each of
+  the 33 ratios, so the chains must hold at least 4 x ratio x 250 ps summed over the ratios,
+  380 ns a corner, of the 468 ns they simulate (81 %; the rest is fc's one-reference-cycle
+  lead before each request, the request's latency of one to two output periods, and each
+  chain's reset).  At the step the period figure needs (5 ps: at 10 ps the worst error doubled,
+  above) and with this deck (803 device instances, 556 of them the phase divider's), that is
+  at least 0.81 x 186.5 = 151 CPU minutes for the three corners.
+- The transistor loop: the lock flag rises 186 ns after the enable write at ss (cycle 49 of
+  88), and the rows lock_typical and lock_corners hold it over the last 32 reference cycles,
+  so at most 7 cycles (8 %) could go at ss: at least about 134 of the 146 CPU minutes of the
+  three loops.
+- Everything else the rows read: the DCO bench 38.6, the model bench 37.7, the loop bench's
+  block runs 26.6, the power bench 10.7 (less the lean code search of the divider and power
+  benches, about 12), and the build and tests, about 10 CPU minutes.
+
+So this design's sign-off costs at least about 400 CPU core-minutes however its benches are
+arranged: 300 needs the two long decks about a third cheaper each, which only a phase divider
+of about half its 556 transistors gives (it is 69 % of the divider deck's device instances
+and 63 % of the loop deck's; device evaluation is 90 % of every run).  The wall time on 8
+cores is bounded below by one transistor loop, 45 to 52 CPU minutes a corner, so 45 minutes
+needs the same.  Not done here: a phase divider of fewer devices is a redesign of a block
+whose repairs have just been signed off at every corner; it is the next lever, with the loop
+and divider decks rerun at every corner at both wire-load scales.
