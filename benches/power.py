@@ -18,7 +18,7 @@ all at the same vdd, so that each block's supply current is its own.  The logic'
 are frozen bench inputs here: band, fine, dsm (0), fc (0x05, ratio 3 in the register map),
 fc_req (0: the divider keeps the code it took while div_rstb was low), en_dco and div_rstb, each a source with the loop's logic-output edges behind the loop's
 logic-output resistance and a wire load.  The band and fine codes are the lock codes of this
-corner, found by the short DCO runs of asrota_bench.blocks.find_codes (the code nearest
+corner, found by the short DCO runs of asrota_bench.blocks.find_lock_code (the code nearest
 4.0 GHz).  Start as the register map's sequence: supplies up in 1 ns from 0 (no operating
 point: the parked ring's DC solution is not unique, so the run starts from 0, uic), div_rstb
 rises while the ring is parked, then en_dco.
@@ -48,9 +48,10 @@ Prints (figures in mW; the row comments of the specification's limits define the
 and notes: the codes, the windows, the DCO frequency and fabric ratio, the halves' spread,
 the power the reference source gives refbuf's input (not the IP's), and the run's cost
 (ngspice rusage).
-Noiseless, nominal devices (parallel instances merged: spice.merge_parallel).  find_codes'
-short DCO runs, then one ngspice run of the deck, one at a time, niced like the other side
-runs (spice.SIDE_NICE): the loop bench's run is the critical path of a whole sign-off run.
+Noiseless, nominal devices (parallel instances merged: spice.merge_parallel).
+find_lock_code's short DCO runs (two side by side), then one ngspice run of the deck, niced
+like the other side runs (spice.SIDE_NICE): the loop bench's run is the critical path of a
+whole sign-off run.
 Time step 5 ps as the loop and the block runs (until 2026-12-20 2.5 ps: the deck at 1.25 ps
 gave the analog sum 0.07 % lower than at 2.5 ps, docs/power.md; the sign-off runs at 2.5 ps on
 2d37dfd and at 5 ps on 0168605 gave 0.345 and 0.3466 mW, with lock codes found anew in each).
@@ -192,11 +193,10 @@ def deck(header: str, band: int, fine: int, t_stop: float, t_step: float = T_STE
 
 def lock_codes() -> tuple[int, int, float]:
     """The band and fine code nearest 4.0 GHz at this corner and the frequency measured there,
-    from the short DCO runs of asrota_bench.blocks.find_codes."""
-    if not hasattr(blocks, "find_codes"):
-        spice.fail("asrota_bench.blocks has no find_codes: the lock codes can't be found")
+    from the short DCO runs of asrota_bench.blocks.find_lock_code (the code alone: this bench
+    reads none of the steps that find_codes measures for the model)."""
     try:
-        codes, _ = blocks.find_codes(target_hz=TARGET_HZ)
+        codes, _ = blocks.find_lock_code(target_hz=TARGET_HZ, name="power_codes")
     except (spice.SimError, m.MeasureError) as error:
         spice.fail(f"lock codes: {error}")
     return int(codes.band), int(codes.fine), float(codes.freq)
@@ -256,10 +256,12 @@ def main() -> int:
             spice.fail(f"circuits/{block}.sp is not built yet")
     start = time.time()
     band, fine, f_codes = lock_codes()
-    code_cpu = sum(c.cpu_s for c in getattr(blocks, "COSTS", []))
+    code_cpu = sum(c.cpu_s for c in blocks.COSTS)
     spice.note(f"lock codes at {corner['name']}: band {band}, fine {fine}, "
-               f"{f_codes / 1e9:.4f} GHz in find_codes' runs ({time.time() - start:.0f} s wall, "
-               f"{code_cpu:.0f} s analysis); dsm 0, fc 0x{FC_RATIO3:02X} (ratio 3)")
+               f"{f_codes / 1e9:.4f} GHz in find_lock_code's runs ({time.time() - start:.0f} s "
+               f"wall; {len(blocks.COSTS)} runs, {sum(c.points for c in blocks.COSTS)} points, "
+               f"{sum(c.iterations for c in blocks.COSTS)} iterations, {code_cpu:.0f} CPU s); "
+               f"dsm 0, fc 0x{FC_RATIO3:02X} (ratio 3)")
     folder = spice.run_folder("power")
     start = time.time()
     try:

@@ -674,6 +674,190 @@ def test_find_codes_target_out_of_range_fails(monkeypatch):
         B.find_codes(20e9, name="t")
 
 
+# ---- the lock code alone (lock_code_search, find_lock_code) on synthetic period tables ----
+
+def _table_runs(table, verify_offset=0.0):
+    """Runs that read each code's period from table(band, fine) (the verifying runs'
+    verify_offset longer); every run is logged, and one whose codes switch a unit off fails."""
+    log = []
+
+    def run(tag, codes, settle):
+        assert B.turns_units_on(codes), (tag, codes)
+        log.append((tag, list(codes), settle))
+        return [table(b, f) + (verify_offset if settle else 0.0) for b, f in codes]
+    return run, log
+
+
+def _fine(band, fine):
+    return _fake_period(band, fine, 0)
+
+
+def _carry_table(band, fine):
+    """The stand-in ring with a carry into band 32 that falls: 3 ps taken off from band 32 on,
+    so band 32 at fine 16 (202.92 ps) is faster than band 31 (203.32 ps)."""
+    return _fake_period(band, fine, 0) - (3e-12 if band >= 32 else 0.0)
+
+
+def _subbinary(carry=0.6, curv=1.6e-3):
+    """A ring with sub-binary band weights (bits 4 to 6 each `carry` LSB over the sum of the
+    bits below, as the DCO's), a period that grows faster than linearly with the load (curv
+    ps a squared LSB) and a fine unit of 0.068 LSB: 136 ps at band 0, about 452 ps at 127."""
+    w = [1.0, 2.0, 4.0, 8.0]
+    for _ in range(3):
+        w.append(sum(w) + carry)
+
+    def table(band, fine):
+        c = sum(w[k] for k in range(B.NB) if (band >> k) & 1) + 0.068 * (fine - 16)
+        return (135.6 + 2.3 * c + curv * c * c) * 1e-12
+    return table
+
+
+def test_lock_code_search_known_answer():
+    """Stand-in ring (120 ps + 2.6 ps a band + 0.17 ps a fine unit): bands 48 (247.52 ps) and
+    49 (250.12 ps) at fine 16 enclose 250 ps, band 49 the nearer; its fine code by the fine
+    slope is 15 (249.95 ps).  Three runs: the calibration, one probe (48, 49, and 49 at fine
+    24) and one verifying run (fine 14, 15, 16)."""
+    run, log = _table_runs(_fine)
+    band, fine, period, info = B.lock_code_search(250e-12, run)
+    assert (band, fine) == (49, 15)
+    assert period == pytest.approx(249.95e-12, abs=1e-18)
+    assert info["pairs"] == [(48, 49)]
+    assert info["fine_slope_s"] == pytest.approx(0.17e-12, rel=1e-9)
+    assert info["fine_estimate"] == 15
+    assert [t for t, _, _ in log] == ["cal", "probe0", "verify0"]
+    assert log[0][1] == [(0, 16), (64, 16), (127, 16)] and not log[0][2]
+    assert log[1][1] == [(48, 16), (49, 16), (49, 24)] and not log[1][2]
+    assert log[2][1] == [(49, 14), (49, 15), (49, 16)] and log[2][2]
+
+
+def test_lock_code_search_picks_the_nearer_band_either_way():
+    """The same pair: at 248.5 ps band 48 (0.98 ps away at fine 16) is nearer than band 49
+    (1.62 ps), fine 22 (248.54 ps); at 249.0 ps band 49 (1.12 ps against 1.48), fine 9
+    (248.93 ps)."""
+    run, _ = _table_runs(_fine)
+    assert B.lock_code_search(248.5e-12, run)[:2] == (48, 22)
+    run, _ = _table_runs(_fine)
+    assert B.lock_code_search(249.0e-12, run)[:2] == (49, 9)
+
+
+def test_lock_code_search_subbinary_ring():
+    """Sub-binary bands at carries of 0.46 and 1.0 LSB and a curved period: at each target
+    the band is the one of the adjacent pair enclosing it at fine 16 that is nearer there,
+    the code the nearest of that band's, found in at most five runs, none switching a unit
+    off."""
+    for carry in (0.46, 1.0):
+        table = _subbinary(carry)
+        for target in np.arange(240e-12, 262e-12, 1.3e-12):
+            run, log = _table_runs(table)
+            band, fine, period, info = B.lock_code_search(target, run)
+            (lo, hi), = info["pairs"]
+            t_lo, t_hi = table(lo, B.FINE_MID), table(hi, B.FINE_MID)
+            assert hi == lo + 1 and min(t_lo, t_hi) <= target <= max(t_lo, t_hi)
+            assert band == (lo if abs(t_lo - target) <= abs(t_hi - target) else hi)
+            best = min(range(B.NF + 1), key=lambda f: abs(table(band, f) - target))
+            assert fine == best and period == table(band, best)
+            assert len(log) <= 5
+
+
+def test_lock_code_search_non_monotone_carry():
+    """A carry whose period falls (band 31 at fine 16 203.32 ps, band 32 202.92 ps): 203.05 ps
+    lies between them, and between bands 30 and 31 and bands 32 and 33 too.  The search takes
+    the falling pair 31, 32 as measured, band 32 the nearer (0.13 ps against 0.27), and gives
+    fine 17 (203.09 ps); the pair's two bands are in two runs (31 to 32 switches units off)."""
+    run, log = _table_runs(_carry_table)
+    band, fine, period, info = B.lock_code_search(203.05e-12, run)
+    assert (band, fine) == (32, 17)
+    assert period == pytest.approx(203.09e-12, abs=1e-18)
+    assert info["pairs"] == [(31, 32)]
+    assert info["band_periods_s"][31] > info["band_periods_s"][32]
+    probes = [c for t, c, _ in log if t.startswith("probe")]
+    assert all(B.turns_units_on(c) for c in probes) and len(probes) == 2
+    assert sorted(b for c in probes for b, f in c if f == 16) == [31, 32]
+
+
+def test_lock_code_search_out_of_range_fails():
+    """Targets outside band 0 (122.72 ps) to band 127 (452.92 ps) at fine 16 fail after the
+    calibration run alone."""
+    for target in (100e-12, 500e-12):
+        run, log = _table_runs(_fine)
+        with pytest.raises(MeasureError, match="outside band 0"):
+            B.lock_code_search(target, run)
+        assert [t for t, _, _ in log] == ["cal"]
+
+
+def test_lock_code_search_no_convergence_fails():
+    """A band search that needs two probe runs (the carry's pair) with one allowed fails, and
+    so do verifying runs whose nearest is still an end after the runs allowed (verifying runs
+    2 ps, 12 fine units, faster than the probes)."""
+    run, _ = _table_runs(_carry_table)
+    with pytest.raises(MeasureError, match="did not converge"):
+        B.lock_code_search(203.05e-12, run, max_probe_runs=1)
+    run, _ = _table_runs(_fine, verify_offset=-2e-12)
+    with pytest.raises(MeasureError, match="converged"):
+        B.lock_code_search(250e-12, run, max_verify=1)
+    # allowed more runs, the same verifying offset converges on the code it measures
+    run, _ = _table_runs(_fine, verify_offset=-2e-12)
+    band, fine, period, _ = B.lock_code_search(250e-12, run, max_verify=3)
+    assert abs(period - 250e-12) <= 0.085e-12
+
+
+def test_lock_code_search_garbled_runs_fail():
+    """A run giving too few periods, or a period that is not a number, fails; so does a fine
+    unit too small for either band to reach the target (a code outside 0..32)."""
+    with pytest.raises(MeasureError):
+        B.lock_code_search(250e-12, lambda tag, codes, settle: [250e-12] * (len(codes) - 1))
+    with pytest.raises(MeasureError):
+        B.lock_code_search(250e-12, lambda tag, codes, settle:
+                           [float("nan")] + [_fine(b, f) for b, f in codes[1:]])
+    # bands 49 (247.416 ps) and 50 (250.016 ps) at fine 16 with 1 fs a fine unit: 249 ps needs
+    # fine 1600 in band 49 and -1000 in band 50
+    run, _ = _table_runs(lambda b, f: 120e-12 + 2.6e-12 * b + 0.001e-12 * f)
+    with pytest.raises(MeasureError, match="outside 0..32"):
+        B.lock_code_search(249e-12, run)
+
+
+def test_lock_search_helpers():
+    assert B.turns_units_on([(48, 16), (49, 16), (49, 24)])
+    assert not B.turns_units_on([(47, 16), (48, 16)])      # the carry switches bits 0..3 off
+    assert not B.turns_units_on([(48, 24), (49, 16)])      # fine units off
+    chains = B.on_chains([47, 48, 49])
+    assert sorted(sorted(c) for c in chains) == [[47], [48, 49]]
+    assert all(B.turns_units_on([(b, 16) for b in c]) for c in chains)
+    assert B.on_chains([0, 64, 127]) == [[0, 64, 127]]
+    pts = {10: 1.0, 11: 3.0, 12: 2.0, 13: 4.0}
+    assert B.crossing_pairs(pts, 2.5) == [(10, 11), (11, 12), (12, 13)]
+    assert B.crossing_pairs(pts, 0.5) == []
+    lin = lambda b: 100.0 + b                              # noqa: E731
+    assert B.band_estimate(150.0, {0: 100.0, 100: 200.0}, 0, 100, lin) == pytest.approx(50.0)
+    # offsets of +2 at 0 and -2 at 100 from the shape, between them in a straight line: the
+    # curve 102 + 0.96 b, 150 at 50 still and 149 at 47 / 0.96 = 48.96
+    assert B.band_estimate(150.0, {0: 102.0, 100: 198.0}, 0, 100, lin) == pytest.approx(50.0)
+    assert B.band_estimate(149.0, {0: 102.0, 100: 198.0}, 0, 100, lin) == pytest.approx(
+        47.0 / 0.96)
+    assert B.band_estimate(2.5, pts, 11, 12, lambda b: 0.0) == pytest.approx(11.5)
+    with pytest.raises(MeasureError):
+        B.band_estimate(5.0, pts, 10, 11, lin)
+    assert B.probe_bands(48.12, 0, 64, {0: 1, 64: 2}) == [48, 49]
+    assert B.probe_bands(63.9, 0, 64, {0: 1, 64: 2}) == [63]
+
+
+def test_find_lock_code_runs(monkeypatch):
+    """find_lock_code on the stand-in ring: the lock code of lock_code_search, the calibration
+    run's holds from the prior, the verifying run's first code held VERIFY_SETTLE_S, the
+    probe's not; three runs."""
+    calls = _fake_find_codes(monkeypatch)
+    codes, info = B.find_lock_code(4.0e9, name="t")
+    assert (codes.band, codes.fine) == (49, 15)
+    assert codes.period == pytest.approx(249.95e-12, abs=1e-18)
+    assert [c[0] for c in calls] == ["t_cal", "t_probe0", "t_verify0"]
+    assert sorted(codes.runs) == sorted(c[0] for c in calls)
+    for name, wins, hold in calls:
+        assert (hold >= B.VERIFY_SETTLE_S) == ("verify" in name)
+    cal = next(c for c in calls if c[0] == "t_cal")
+    assert cal[1] == [(0, 16), (64, 16), (127, 16)]
+    assert cal[2] == pytest.approx(2.0 * B.prior_period(0, "tt"))
+
+
 def test_dco_deck_time_step(monkeypatch):
     """dco_deck writes its step as the transient's step and maximum step: T_STEP, the step
     the loop bench runs at too (tests/test_loop_measure.py), unless given another."""

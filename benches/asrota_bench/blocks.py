@@ -10,7 +10,10 @@ Nominal devices: parallel one-fin instances are merged (spice.merge_parallel, ex
 BSIM-CMG).  Trap integration, one thread, fixed seeds (the header's).
 
 Functions (simulation):
-  find_codes(target_hz)   band and fine code nearest the target, by its own runs
+  find_codes(target_hz)   band and fine code nearest the target, by its own runs, with the
+                          steps the model needs (bench model)
+  find_lock_code(target_hz)  the code nearest the target alone, in fewer runs (benches
+                          divider and power)
   dco_steps(...)          t0, the period step of each band line, of a fine unit and of the dsm
                           unit around the lock point (returned by find_codes too)
   div_delay(steps)        div16 clock-to-fb delay (from dco_steps' run: q0 rising to fb
@@ -21,8 +24,9 @@ Functions (simulation):
   dco_noise(codes)        ISF from charge kicks, device noise from .noise, phase-noise
                           coefficients (an estimate, see its docstring)
 Pure measurements (tested in tests/test_blocks.py on synthetic inputs): window_period,
-sandwich_steps, band_model_search, div_delays, decision_at, flip_bracket, sigmoid_fit,
-kick_steps, isf_phases, isf_from_steps, read_noise_raw, device_noise,
+sandwich_steps, band_model_search, fine_search, lock_code_search (with turns_units_on,
+on_chains, crossing_pairs, band_estimate, probe_bands), div_delays, decision_at, flip_bracket,
+sigmoid_fit, kick_steps, isf_phases, isf_from_steps, read_noise_raw, device_noise,
 phase_noise_coefficients.
 
 Every run's cost goes to COSTS: its CPU seconds from the operating system (the ngspice child's
@@ -657,6 +661,66 @@ def div_delay(steps) -> float:
     return float(np.mean(d))
 
 
+def fine_search(t_target, fine, dtf, verify, max_runs=MAX_VERIFY, band=None):
+    """The fine code nearest t_target in one band, by verifying runs (find_codes' step 3, pure:
+    tested on synthetic periods).  verify(codes, attempt) runs the fine codes `codes` (ascending,
+    so that each change turns a unit on) in verifying run number `attempt` (0, 1, ...) and
+    returns their periods.  The first run takes fine - 1, fine, fine + 1 (those within 0..NF);
+    while the nearest measured is an end of those measured ("the nearest is an end"), one more
+    run at the code the measured fine slope predicts (a straight-line fit over every code
+    measured; dtf while only one is) and its neighbours not yet measured, up to max_runs in all.
+    Fails when the periods do not rise with the code, or when the nearest is still an end after
+    max_runs runs.  Returns (nearest fine code, {fine code: period})."""
+    if not 0 <= fine <= NF:
+        raise MeasureError(f"fine code {fine} is outside 0..{NF}")
+    verified = {}
+
+    def measure(codes_f, attempt):
+        p = list(verify(codes_f, attempt))
+        if len(p) != len(codes_f):
+            raise MeasureError(f"verifying run {attempt}: {len(p)} periods for "
+                               f"{len(codes_f)} codes")
+        verified.update(dict(zip(codes_f, p)))
+
+    measure([f for f in (fine - 1, fine, fine + 1) if 0 <= f <= NF], 0)
+    for attempt in range(1, max_runs):
+        best = min(verified, key=lambda f: abs(verified[f] - t_target))
+        if all(f in verified for f in (best - 1, best + 1) if 0 <= f <= NF):
+            break
+        # the nearest is an end of those measured: jump by the measured fine slope to the
+        # code it predicts, and measure that code and its neighbours not yet measured
+        cs = sorted(verified)
+        slope = np.polyfit(cs, [verified[c] for c in cs], 1)[0] if len(cs) > 1 else dtf
+        if not slope > 0:
+            raise MeasureError(f"the verified periods do not rise with the fine code (band {band})")
+        pred = int(round(best + (t_target - verified[best]) / slope))
+        pred = min(max(pred, 0), NF)
+        todo = sorted(f for f in (pred - 1, pred, pred + 1, best - 1, best + 1)
+                      if 0 <= f <= NF and f not in verified)
+        measure(todo, attempt)
+    best = min(verified, key=lambda f: abs(verified[f] - t_target))
+    if any(0 <= f <= NF and f not in verified for f in (best - 1, best + 1)):
+        raise MeasureError(f"no fine code converged on {1e-9 / t_target:.4f} GHz in "
+                           f"{max_runs} verifying runs (band {band}, nearest fine {best})")
+    return best, verified
+
+
+def _verifier(name, band, t_band, runs, starts):
+    """find_codes' verifying run as a callable for fine_search: the fine codes at `band`, each
+    window 2 periods of guard and 4 measured, the first held VERIFY_SETTLE_S longer while the
+    band units' switch nodes settle; appends the run's name to runs and the ring's start delay
+    to starts[tag]."""
+    def verify(codes_f, attempt):
+        tag = f"verify{attempt}"
+        wins = [Window(f"f{f}", band, f, 0, t_band(band), guard=2.0, meas=4.0) for f in codes_f]
+        wins[0].guard = 3.0 + VERIFY_SETTLE_S / wins[0].period   # the band nodes settle
+        p, w, _ = _dco_run(f"{name}_{tag}", wins)
+        runs.append(f"{name}_{tag}")
+        starts[tag] = start_delay(w["time"], w["en"], w["q0"], float(spice.corner()["vdd"]))
+        return p
+    return verify
+
+
 def find_codes(target_hz: float = TARGET_HZ, name="blocks"):
     """The band and fine code nearest target_hz at this corner, by its own runs:
       1. calibration: band 0 at fine 0 (t0, no fine unit loaded) and fine 16, band 127 at
@@ -700,39 +764,11 @@ def find_codes(target_hz: float = TARGET_HZ, name="blocks"):
     if not 0 <= fine <= NF:
         raise MeasureError(f"band {band} needs fine code {fine} for {target_hz / 1e9:.4f} GHz: "
                            f"outside 0..{NF}")
-    verified = {}
     runs = [f"{name}_cal"] + steps["runs"]
-
     starts = {}
-
-    def verify(codes_f, tag):
-        wins = [Window(f"f{f}", band, f, 0, t_band(band), guard=2.0, meas=4.0) for f in codes_f]
-        wins[0].guard = 3.0 + VERIFY_SETTLE_S / wins[0].period   # the band nodes settle
-        p, w, _ = _dco_run(f"{name}_{tag}", wins)
-        runs.append(f"{name}_{tag}")
-        verified.update(dict(zip(codes_f, p)))
-        starts[tag] = start_delay(w["time"], w["en"], w["q0"], float(spice.corner()["vdd"]))
-
-    verify([f for f in (fine - 1, fine, fine + 1) if 0 <= f <= NF], "verify0")
-    for attempt in range(1, MAX_VERIFY):
-        best = min(verified, key=lambda f: abs(verified[f] - t_target))
-        if all(f in verified for f in (best - 1, best + 1) if 0 <= f <= NF):
-            break
-        # the nearest is an end of those measured: jump by the measured fine slope to the
-        # code it predicts, and measure that code and its neighbours not yet measured
-        cs = sorted(verified)
-        slope = np.polyfit(cs, [verified[c] for c in cs], 1)[0] if len(cs) > 1 else dtf
-        if not slope > 0:
-            raise MeasureError(f"the verified periods do not rise with the fine code (band {band})")
-        pred = int(round(best + (t_target - verified[best]) / slope))
-        pred = min(max(pred, 0), NF)
-        todo = sorted(f for f in (pred - 1, pred, pred + 1, best - 1, best + 1)
-                      if 0 <= f <= NF and f not in verified)
-        verify(todo, f"verify{attempt}")
-    best = min(verified, key=lambda f: abs(verified[f] - t_target))
-    if any(0 <= f <= NF and f not in verified for f in (best - 1, best + 1)):
-        raise MeasureError(f"no fine code converged on {target_hz / 1e9:.4f} GHz in "
-                           f"{MAX_VERIFY} verifying runs (band {band}, nearest fine {best})")
+    best, verified = fine_search(t_target, fine, dtf,
+                                 _verifier(name, band, t_band, runs, starts), MAX_VERIFY,
+                                 band)
     codes = Codes(band, best, verified[best], 1.0 / verified[best], runs)
     info = {"t0_s": t0, "t_band0_fine16_s": tb0, "t_band127_fine16_s": tb127,
             "band_estimate": b_est, "band_model_period_s": t_model, "steps": steps,
@@ -740,6 +776,255 @@ def find_codes(target_hz: float = TARGET_HZ, name="blocks"):
             "start_delay_s": starts["verify0"],
             "runs": runs}
     return codes, info
+
+
+# ------------------------------------------------------------------------------------------
+# the lock code alone (benches that need no steps)
+
+LOCK_CAL_BANDS = (0, 64, 127)   # calibration run of find_lock_code, at fine FINE_MID: each
+                                # band a superset of the one before (units only turn on)
+FINE_MID = 16
+FINE_PROBE = 8        # the fine slope: one window at fine FINE_MID + FINE_PROBE after FINE_MID
+MAX_PROBE_RUNS = 4    # probe runs at most (find_lock_code), after the calibration run
+MAX_LOCK_VERIFY = 3   # verifying runs at most (find_lock_code): at most 8 runs in all
+
+
+def turns_units_on(codes) -> bool:
+    """True when every change in the sequence of codes [(band, fine)] only turns units on: each
+    band holds every band bit of the one before (a bitwise superset) and each fine code is at
+    least the one before.  A unit switched off inside a run settles through its divider (up to
+    2.3 ns at ss: circuits/dco_stage.sp), so the probe runs switch units on only."""
+    for (b0, f0), (b1, f1) in zip(codes, codes[1:]):
+        if (b1 & b0) != b0 or f1 < f0:
+            return False
+    return True
+
+
+def on_chains(bands) -> list[list[int]]:
+    """Split distinct bands into few sequences in each of which every band is a bitwise
+    superset of the one before (so one run can hold a sequence, turning units on only):
+    greedy, in order of the number of bits set, each band after the last band of the first
+    sequence it is a superset of, else a sequence of its own."""
+    chains: list[list[int]] = []
+    for b in sorted(set(bands), key=lambda b: (bin(b).count("1"), b)):
+        for c in chains:
+            if (b & c[-1]) == c[-1]:
+                c.append(b)
+                break
+        else:
+            chains.append([b])
+    return chains
+
+
+def crossing_pairs(points, t_target):
+    """points {band: period}: the pairs of bands next to each other in band order whose periods
+    enclose t_target (one at or below it, the other at or above), as (lower band, higher band).
+    Periods need not rise with the band: a pair whose period falls across a carry encloses the
+    target too."""
+    bs = sorted(points)
+    return [(a, b) for a, b in zip(bs, bs[1:])
+            if min(points[a], points[b]) <= t_target <= max(points[a], points[b])]
+
+
+def band_estimate(t_target, points, lo, hi, shape):
+    """The band (a real number in [lo, hi]) at which t_target is expected: the shape's curve
+    (shape(b): a smooth period against band, the calibration's quadratic) through the measured
+    periods at lo and hi, its offset from them interpolated linearly between the two, solved
+    by bisection (the curve meets t_target between lo and hi, whose periods enclose it)."""
+    if not (hi > lo and min(points[lo], points[hi]) <= t_target <= max(points[lo], points[hi])):
+        raise MeasureError(f"bands {lo} and {hi} do not enclose the target")
+    off_lo, off_hi = points[lo] - shape(lo), points[hi] - shape(hi)
+
+    def m(b):
+        return shape(b) + off_lo + (off_hi - off_lo) * (b - lo) / (hi - lo)
+
+    rising = points[hi] >= points[lo]
+    a, b = float(lo), float(hi)
+    for _ in range(60):
+        c = 0.5 * (a + b)
+        if (m(c) < t_target) == rising:
+            a = c
+        else:
+            b = c
+    return 0.5 * (a + b)
+
+
+def probe_bands(x, lo, hi, measured):
+    """The bands a probe round measures for the estimate x in the bracket [lo, hi]: the two
+    next to each other that enclose x, less those measured already."""
+    f = min(max(int(math.floor(x)), lo), hi - 1)
+    return [b for b in (f, f + 1) if b not in measured]
+
+
+def _sequential(tasks):
+    return [t() for t in tasks]
+
+
+def lock_code_search(t_target, run, parallel=_sequential, max_probe_runs=MAX_PROBE_RUNS,
+                     max_verify=MAX_LOCK_VERIFY):
+    """The band and fine code nearest the target period (pure: the runs come from `run`;
+    tested on synthetic period tables).
+
+    run(tag, codes, settle): one run through the codes [(band, fine)] in order, returning one
+    period for each; settle False: a probe (2 periods of guard and 3 measured a code); True:
+    find_codes' verifying run (2 periods of guard and 4 measured a code, the first code held
+    VERIFY_SETTLE_S longer).  Every run's codes only turn units on (turns_units_on).
+    parallel(tasks): the callables' results, the runs made side by side.
+      1. calibration: one run, bands LOCK_CAL_BANDS at fine FINE_MID; fails when the target is
+         outside band 0 .. band 127 there.  The quadratic through the three is the curve's
+         shape for the estimates.
+      2. probes: of the pairs of measured bands next to each other in band order whose
+         periods enclose the target (crossing_pairs: a pair whose period falls across a carry
+         counts as it is measured), the narrowest; band_estimate puts the target inside it; a
+         round measures the two adjacent bands that enclose the estimate (probe_bands), in as
+         few runs as on_chains allows (one, or two side by side across a carry).  The first
+         round adds a window at fine FINE_MID + FINE_PROBE to the run that ends nearest the
+         estimate: the fine slope.  Until two adjacent bands enclose the target; fails when
+         that would take more than max_probe_runs runs.
+      3. the band: of those adjacent bands, the one whose period is nearest the target (the
+         lower on a tie, as band_model_search; the next when its code falls outside 0..NF);
+         its fine code FINE_MID + round((target - band's period) / slope), then fine_search
+         (find_codes' verifying runs and "nearest is an end" rule, at most max_verify runs).
+    Fails when no band's fine code is inside 0..NF or the slope is not positive.
+    Returns (band, fine, period at the code, info dict)."""
+    def make(tag, codes, settle):
+        if not codes or not turns_units_on(codes):
+            raise MeasureError(f"run {tag}: its codes {codes} would switch a unit off")
+        p = list(run(tag, codes, settle))
+        if len(p) != len(codes) or not all(np.isfinite(x) and x > 0 for x in p):
+            raise MeasureError(f"run {tag}: {len(p)} periods for {len(codes)} codes, or one "
+                               "is not a positive number")
+        return p
+
+    periods = make("cal", [(b, FINE_MID) for b in LOCK_CAL_BANDS], False)
+    points = dict(zip(LOCK_CAL_BANDS, periods))
+    if not points[0] <= t_target <= points[127]:
+        raise MeasureError(f"target period {t_target * 1e12:.2f} ps is outside band 0 "
+                           f"({points[0] * 1e12:.2f} ps) to band 127 ({points[127] * 1e12:.2f} "
+                           f"ps) at fine {FINE_MID}")
+    quad = np.polyfit(LOCK_CAL_BANDS, periods, 2)
+
+    def shape(b):
+        return float(np.polyval(quad, b))
+
+    dtf, fine_at = None, None
+    probe_runs, estimates = 0, []
+    while True:
+        pairs = crossing_pairs(points, t_target)
+        if not pairs:
+            raise MeasureError("no two bands measured enclose the target")
+        adjacent = [q for q in pairs if q[1] - q[0] == 1]
+        if adjacent:
+            break
+        lo, hi = min(pairs, key=lambda q: q[1] - q[0])
+        x = band_estimate(t_target, points, lo, hi, shape)
+        estimates.append(x)
+        want = probe_bands(x, lo, hi, points)
+        if not want:
+            raise MeasureError(f"no band left to probe between {lo} and {hi}")
+        chains = on_chains(want)
+        if probe_runs + len(chains) > max_probe_runs:
+            raise MeasureError(f"the band search did not converge in {max_probe_runs} probe "
+                               f"runs (bands {lo} to {hi} enclose the target)")
+        codes = [[(b, FINE_MID) for b in c] for c in chains]
+        if dtf is None:
+            near = min(range(len(chains)), key=lambda i: (abs(chains[i][-1] - x), i))
+            fine_at = chains[near][-1]
+            codes[near].append((fine_at, FINE_MID + FINE_PROBE))
+        tags = [f"probe{probe_runs + i}" for i in range(len(codes))]
+        probe_runs += len(codes)
+        results = parallel([lambda t=t, c=c: make(t, c, False) for t, c in zip(tags, codes)])
+        for c, p in zip(codes, results):
+            for (b, f), per in zip(c, p):
+                if f == FINE_MID:
+                    points[b] = per
+                else:
+                    dtf = (per - points[b]) / FINE_PROBE
+    if dtf is None or not dtf > 0:
+        raise MeasureError(f"the fine slope ({dtf}) is not a positive measured step")
+    # the band nearest the target at FINE_MID of the ends of the adjacent enclosing pairs (the
+    # lower on a tie, as band_model_search); the next when its fine code is out of range
+    ends = sorted({b for q in adjacent for b in q},
+                  key=lambda b: (abs(points[b] - t_target), b))
+    fines = {b: FINE_MID + int(round((t_target - points[b]) / dtf)) for b in ends}
+    band = next((b for b in ends if 0 <= fines[b] <= NF), None)
+    if band is None:
+        raise MeasureError(f"bands {ends} need fine codes {[fines[b] for b in ends]} for "
+                           f"{1e-9 / t_target:.4f} GHz: outside 0..{NF}")
+    verify_runs = []
+
+    def verify(codes_f, attempt):
+        verify_runs.append(attempt)
+        return make(f"verify{attempt}", [(band, f) for f in codes_f], True)
+
+    fine, verified = fine_search(t_target, fines[band], dtf, verify, max_verify, band)
+    info = {"band_periods_s": {int(b): float(v) for b, v in sorted(points.items())},
+            "pairs": [tuple(int(v) for v in q) for q in adjacent],
+            "band_estimates": [float(x) for x in estimates],
+            "fine_slope_s": float(dtf), "fine_slope_band": int(fine_at),
+            "fine_estimate": int(fines[band]),
+            "verified_periods_s": {int(k): float(v) for k, v in sorted(verified.items())},
+            "probe_runs": probe_runs, "verify_runs": len(verify_runs)}
+    return band, fine, verified[fine], info
+
+
+def find_lock_code(target_hz: float = TARGET_HZ, name="lock"):
+    """The band and fine code nearest target_hz at this corner, by lock_code_search on this
+    corner's DCO runs (_dco_run: the DCO core with its loads as in the loop), for benches that
+    need the code alone and none of the steps (find_codes makes those for the model).  The
+    calibration run's holds come from the prior (prior_period), the probes' and the verifying
+    runs' from the straight line between the calibrated ends with 5 % added (find_codes'
+    t_band), so its verifying runs are find_codes' windows.  Two runs side by side.
+    Returns (Codes, info dict of lock_code_search with the runs' names).
+
+    Measured against find_codes, both through bench divider's code search alone
+    (`DIVIDER_CODES_ONLY=1 signoff sim signoff/asrota.toml divider --corner C`, and
+    DIVIDER_CODES_ONLY=find_codes for find_codes; schematic, 2026-12-20 14:55 to 15:17 UTC, a
+    corner at a time on the shared 8-core machine; runs, time points, iterations and CPU
+    seconds summed from each run's deck.cpu.json; the code, its period from the verifying run):
+      corner          find_codes                        find_lock_code
+      tt_0p70_25c     12, 15175, 63752, 257.3 s         3, 5716, 23966, 73.8 s
+                      band 48 fine 20, 249.9205 ps      band 48 fine 20, 249.9202 ps
+      ss_0p665_100c   12, 16124, 63551, 260.2 s         5, 9175, 36183, 132.2 s
+                      band 15 fine 21, 250.1241 ps      band 16 fine 14, 250.0820 ps
+      ff_0p735_0c     12, 14732, 69031, 271.7 s         3, 5311, 25309, 95.2 s
+                      band 96 fine 22, 250.0130 ps      band 96 fine 22, 250.0129 ps
+    At ss band 16 is the nearer at fine 16 (250.68 ps against band 15's 248.82, probe
+    periods); find_codes' model, additive from the steps around band 14, put band 16 at
+    253.29 ps (a carry of 4.47 ps from band 15 where the probes measured 1.86).  There the
+    probe's period of band 16 was 0.046 ps (0.17 fine unit) above the verified ring's (a
+    probe is read 2 to 4 ns after the start, a verifying run after the 6 ns hold), its fine
+    estimate 13 fell on the far side of the rounding and the nearest verified, 14, was an end:
+    a second verifying run (runs 4 and 5).  The calibration run costs 1228 to 2275 points
+    (its holds are the prior's), the probe runs 1338 to 1727 in all, a verifying run 2391 to
+    2767."""
+    proc = spice.corner()["process"]
+    ends = {}
+    runs = []
+
+    def t_band(b):
+        return 1.05 * (ends[0] + (ends[127] - ends[0]) * b / 127.0)
+
+    def run(tag, codes, settle):
+        if tag == "cal":
+            wins = [Window(f"b{b}", b, f, 0, prior_period(b, proc), guard=2.0, meas=3.0)
+                    for b, f in codes]
+        elif settle:
+            wins = [Window(f"f{f}", b, f, 0, t_band(b), guard=2.0, meas=4.0) for b, f in codes]
+            wins[0].guard = 3.0 + VERIFY_SETTLE_S / wins[0].period   # the band nodes settle
+        else:
+            wins = [Window(f"b{b}f{f}", b, f, 0, t_band(b), guard=2.0, meas=3.0)
+                    for b, f in codes]
+        p, _, _ = _dco_run(f"{name}_{tag}", wins)
+        runs.append(f"{name}_{tag}")
+        if tag == "cal":
+            ends.update({codes[0][0]: p[0], codes[-1][0]: p[-1]})
+        return p
+
+    band, fine, period, info = lock_code_search(
+        1.0 / target_hz, run, parallel=lambda tasks: spice.run_many(tasks, workers=2))
+    info["runs"] = list(runs)
+    return Codes(band, fine, period, 1.0 / period, list(runs)), info
 
 
 # ------------------------------------------------------------------------------------------

@@ -291,6 +291,21 @@ cost.  Where it went:
 - the code search (asrota_bench.blocks.find_codes, unchanged, not this block's file): 19172
   time points and 80852 iterations at tt with the pre-run, 17 % of the bench, most of it the
   verifying runs' 12 ns settling hold, which serves the model's anchor, not this bench.
-Not done: a cheaper code search for this bench (it needs a code near 4 GHz only: every
-figure is relative to the DCO period of the same run), and a shorter reset start (T_RST
-1.5 ns, the first change at about 7 ns).
+Not done: a shorter reset start (T_RST 1.5 ns, the first change at about 7 ns).
+
+A cheaper code search: the bench needs a code near 4 GHz only (every figure is relative to
+the DCO period of the same run), so from 2026-12-20 it finds it with
+asrota_bench.blocks.find_lock_code (a calibration run, one or two probe runs, find_codes'
+verifying run), not find_codes.  The code search alone
+(`DIVIDER_CODES_ONLY=1 signoff sim signoff/asrota.toml divider --corner C`, and
+`DIVIDER_CODES_ONLY=find_codes` for the earlier search; schematic, 2026-12-20 14:55 to 15:17
+UTC, CPU seconds from each run's deck.cpu.json):
+
+| corner | find_codes: runs, points, iterations, CPU s, code | find_lock_code: the same |
+|---|---|---|
+| tt_0p70_25c | 12, 15175, 63752, 257.3, band 48 fine 20 (249.9205 ps) | 3, 5716, 23966, 73.8, band 48 fine 20 (249.9202 ps) |
+| ss_0p665_100c | 12, 16124, 63551, 260.2, band 15 fine 21 (250.1241 ps) | 5, 9175, 36183, 132.2, band 16 fine 14 (250.0820 ps) |
+| ff_0p735_0c | 12, 14732, 69031, 271.7, band 96 fine 22 (250.0130 ps) | 3, 5311, 25309, 95.2, band 96 fine 22 (250.0129 ps) |
+
+The bench's figures were not rerun with it: the chains and the pre-run are as before, at
+the same codes at tt and ff.

@@ -21,10 +21,11 @@ a supply source of its own at the same vdd, instanced and loaded as in the loop 
 
 The logic's outputs are frozen bench inputs, each a source with the loop's logic-output
 edges (15 ps) behind its 2 kohm (times rscale) and a wire load: band and fine at the lock
-codes of the corner, found by the short DCO runs of `asrota_bench.blocks.find_codes` (the code
-nearest 4.0 GHz), dsm 0, fc 0x05 (ratio 3, fabric clock 1.33 GHz), then div_rstb and en_dco in
-the register map's order (the divider released while the ring is parked, then the ring
-started).  Nothing ideal stands between the analog blocks.
+codes of the corner, found by the short DCO runs of `asrota_bench.blocks.find_lock_code` (the
+code nearest 4.0 GHz; until 2026-12-20 `find_codes`, which also measures the model's steps),
+dsm 0, fc 0x05 (ratio 3, fabric clock 1.33 GHz), then div_rstb and en_dco in the register
+map's order (the divider released while the ring is parked, then the ring started).
+Nothing ideal stands between the analog blocks.
 
 Each block's power is the average of -vdd * i(V) of its own supply source, the current
 integrated by the trapezoidal rule over the simulator's time points, over whole periods of
@@ -70,6 +71,13 @@ Cost of the run: find_codes' three DCO runs took 155 s of analysis; the power de
 at a 2.5 ps step) 16713 time points (3 rejected), 60355 iterations, 533 s of one core
 (ngspice rusage), niced, beside five to seven other ngspice runs; the whole bench took 11.5
 minutes.  Under `signoff sim`: 147 s and 491 s, 10.7 minutes in all.
+
+With find_lock_code (`signoff sim signoff/asrota.toml power --corner tt_0p70_25c`,
+2026-12-20 15:17 to 15:25 UTC, schematic): the code search 3 runs, 5716 time points, 23966
+iterations and 91 CPU s (the children's rusage of each run, deck.cpu.json), against 12 runs and
+15175 points of find_codes at the same corner the same day (docs/phdiv.md, bench cost); the
+same lock code, band 48, fine 20; the power deck 8427 time points, 35358 iterations, 385 CPU
+s; `analog_mw = 0.363417`.
 
 ## Checks made on the deck
 
