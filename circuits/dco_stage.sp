@@ -99,6 +99,17 @@
 *   residual that the bits below it cover up to the carry's excess over one step (at most
 *   0.35 step), which the fine range (about one band step either side of fine 16) absorbs.
 *   The redundancy costs 2 % of the range (124.2 LSB in all).
+*   These weights hold at the stated wire loads only.  At twice the wire loads (the layout
+*   step) every unit's switch node gains the same 0.15 fF, which takes k^2 x 0.15 fF from its
+*   step, far more of a small unit's than of a large one's, so each carry grows by
+*   0.15 fF x (sum of k_i^2 below it - its own k^2) against a plain step 0.73 times as large:
+*   design runs at tt (sizing/size_dco.py carries at 1x and 2x, 2026-12-20 15:36 to 15:39,
+*   schematic) measured the carries into bits 1 to 6 at 1.04, 0.96, 0.96, 0.52, 0.59, 0.56
+*   band steps at 1x and 1.13, 1.52, 2.23, 2.80, 4.11, 5.53 at 2x (the first-order model,
+*   sizing/size_dco.py swing, within 0.2 step of every change), and the DCO bench at 2x has
+*   gaps at those carries.  No choice of the seven capacitors or their fins holds both
+*   scales; what does costs more drive, a larger LSB and a larger fine unit
+*   (docs/failures/dco-band-gaps-at-2x.md), so the weights are unchanged.
 *   Fine units Cf: 0.129 fF, switch nfin 1: a fine span of about two
 *   band steps at every corner (2.12 to 2.22 at tt, 2.13 to 2.30 at ss, 2.03 to 2.21 at ff
 *   over the bands measured, the same runs), so that adjacent bands overlap by half a band

@@ -2,7 +2,13 @@
 
 circuits/dco_stage.sp is hand-written; this script reads it and overrides chosen values by
 element name (nfin of device groups, unit capacitors) to run variants, so the sweeps always
-run the file's own topology.  Runs go to build/sizing/dco/<name>/, at most 3 side by side.
+run the file's own topology.  Runs go to build/sizing/dco/<name>/, at most SIDE (2) side by
+side.  Every run takes the wire-load scale from an optional first argument `--wires N`
+(spice.set_wires: the decks' .param wires; 1, the stated wire loads, when it is left out;
+2 the layout step's doubled wire loads), and a run at a scale other than 1 gets its folder's
+name suffixed _w<N>:
+
+    python3 sizing/size_dco.py --wires 2 extremes ss_0p665_100c
 
     python3 sizing/size_dco.py drive       # band 0 / band 127 frequency for drive variants
     python3 sizing/size_dco.py extremes    # band 0 and band 127 at the three corners
@@ -17,6 +23,12 @@ run the file's own topology.  Runs go to build/sizing/dco/<name>/, at most 3 sid
     python3 sizing/size_dco.py bandnode CORNER BAND WITH  # period and switch nodes after a band
                                            # change that turns bits off (WITH to BAND)
     python3 sizing/size_dco.py startsettle CORNER BAND FINE  # the period from the start at a code
+    python3 sizing/size_dco.py carries CORNER [TAG [FINS]]  # every major carry against the
+                                           # plain step, fine spans and ends, measured
+    python3 sizing/size_dco.py swing CORNER [FINS]  # first-order change of the carries from
+                                           # 1x to 2x wire loads (bank_steps, carry_steps)
+    python3 sizing/size_dco.py frontier [LIMITS]  # first-order cost of weights that hold at
+                                           # both wire scales (drive, LSB, fine unit)
 
 History of the sizes in circuits/dco_stage.sp (each step a run of this script at tt):
 drive and extremes set the main, enable and switch sizes; calibrate sized every bit alone
@@ -26,8 +38,10 @@ within 0.99 to 1.02 of the local LSB at tt, but left carries of up to 1.7 band s
 (docs/failures/dco-band-carries.md); subbinary then made bits 4 to 6 redundant (carries of
 0.6 step at tt) from those binary weights and majors' tt steps, and fineunit scaled the fine
 unit to a span of about two band steps: the file's values, checked by the DCO bench at the
-three corners (docs/dco.md).  Runs at more than one corner need a folder each
-(SIGNOFF_DIR): code_run names its folder by run, not by corner.
+three corners (docs/dco.md).  At twice the wire loads those weights open gaps: carries
+(measured at 1x and 2x), swing and frontier (the first-order model) are the runs behind
+docs/failures/dco-band-gaps-at-2x.md; no bank was changed.  Runs at more than one corner
+need a folder each (SIGNOFF_DIR): code_run names its folder by run, not by corner.
 """
 from __future__ import annotations
 
@@ -43,6 +57,7 @@ from asrota_bench import measure, spice  # noqa: E402
 import dco_deck  # noqa: E402
 
 OUT = ROOT / "build" / "sizing" / "dco"
+SIDE = 2           # ngspice runs side by side at most
 VDD = {"tt": 0.70, "ss": 0.665, "ff": 0.735}
 
 
@@ -135,7 +150,7 @@ def drive():
         sched = [(0, 0, 16, 0), (1.5e-9, 127, 16, 0)]
         tasks.append(freq_run(f"drive_{v}", "tt_0p70_25c", sched, 4e-9, 2e-12, st,
                               seg=[(0.3e-9, 1.5e-9), (2.0e-9, 4e-9)]))
-    for r in spice.run_many(tasks, 3):
+    for r in spice.run_many(tasks, SIDE):
         print(r, flush=True)
 
 
@@ -147,7 +162,7 @@ def extremes(*corners):
         sched = [(0, 0, 0, 0), (1.2e-9, 127, 32, 0)]
         tasks.append(freq_run(f"ext_{c}", c, sched, 4.0e-9, 1.5e-12,
                               seg=[(0.3e-9, 1.2e-9), (1.6e-9, 4.0e-9)]))
-    for r in spice.run_many(tasks, 3):
+    for r in spice.run_many(tasks, SIDE):
         print(r, flush=True)
 
 
@@ -466,5 +481,315 @@ def startsettle(corner="ss_0p665_100c", band="16", fine="13"):
     print(spice.COSTS[-1] if spice.COSTS else "", flush=True)
 
 
+def carry_codes():
+    """The codes of `carries`, in the order of its run: band 0 at fine 0; for k = 1..6 the
+    bands 2^k - 1, 2^k and 2^k + 1 at fine 16 (the carry into bit k and the plain step after
+    it), with fine 0 and 32 of band 17 and of band 65 after their triples; band 127 at fine 32
+    last.  In this order no change turns a band bit off but the carries themselves, which
+    turn off only bits below the one they set."""
+    codes = [(0, 0, 0)]
+    for k in range(1, 7):
+        codes += [((1 << k) - 1, 16, 0), (1 << k, 16, 0), ((1 << k) + 1, 16, 0)]
+        if k in (4, 6):
+            codes += [((1 << k) + 1, 0, 0), ((1 << k) + 1, 32, 0)]
+    return codes + [(127, 32, 0)]
+
+
+def carry_table(codes, per):
+    """From the periods of carry_codes(): rows (k, carry step, the plain step after it, their
+    ratio) for k = 1..6, the fine spans (band, span over that plain step), and the band 0
+    fine 0 and band 127 fine 32 frequencies.  Raises ValueError on a step that is not
+    positive where it must be (the plain steps) or a code missing."""
+    p = dict(zip(codes, per))
+    rows = []
+    for k in range(1, 7):
+        lo, c, hi = ((1 << k) - 1, 16, 0), (1 << k, 16, 0), ((1 << k) + 1, 16, 0)
+        carry, lsb = p[c] - p[lo], p[hi] - p[c]
+        if not lsb > 0:
+            raise ValueError(f"the plain step at band {1 << k} is not positive")
+        rows.append((k, carry, lsb, carry / lsb))
+    spans = []
+    for k in (4, 6):
+        b = (1 << k) + 1
+        lsb = p[(b, 16, 0)] - p[(1 << k, 16, 0)]
+        spans.append((b, (p[(b, 32, 0)] - p[(b, 0, 0)]) / lsb))
+    return rows, spans, 1 / p[(0, 0, 0)], 1 / p[(127, 32, 0)]
+
+
+def parse_fins(spec: str | None) -> dict[str, int]:
+    """A fin override for stage_variant from `NAME=N,NAME=N` (element-name regexes, e.g.
+    `Nb[pn]0=8,Nb[pn]1=8`); '' or None gives none.  Fails on a malformed entry or a count
+    that is not a whole number of 1 or more."""
+    out = {}
+    for item in (spec or "").split(","):
+        if not item.strip():
+            continue
+        name, sep, count = item.partition("=")
+        if not sep or not name.strip() or not count.strip().isdigit() or int(count) < 1:
+            raise ValueError(f"fin override {item!r} is not NAME=N with N a whole number >= 1")
+        out[name.strip()] = int(count)
+    return out
+
+
+def carries(corner="tt_0p70_25c", tag="", fins=""):
+    """Measured carries of the band code at CORNER and this run's wire-load scale (--wires):
+    the period step of every major carry 2^k - 1 to 2^k (k = 1..6) against the plain step
+    after it (2^k to 2^k + 1), both at fine 16, the fine span (fine 0 to 32) at bands 17 and
+    65 in the same plain steps, and the ends band 0 fine 0 and band 127 fine 32: the DCO
+    bench's deck (circuits/ as they are, nominal devices, parallel instances merged, every
+    switch node started settled), one calibration run (bands 0, 32, 64, 96, 127) for the
+    expected periods, then one run through carry_codes() with the bench's guards (1.1 period,
+    plus the settling of the band bits a carry turns off), 50 steps a cycle.  Folder
+    build/sizing/dco[_w<N>]/carries_<corner><tag>.  fins: a fin override of the switches
+    (parse_fins) run on a variant of the cell, the file's capacitors kept."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import numpy as np
+    import dco  # noqa: E402
+    os.environ["SIGNOFF_CORNER"] = corner
+    hdr = header(corner)
+    over = parse_fins(fins)
+    net = spice.merge_parallel(netlist(stage_variant(nfin=over) if over else None))
+    cal_bands = [0, 32, 64, 96, 127]
+    prior = [dco.PRIOR[corner[:2]] * (1 + 0.2 * (spice.wires() - 1)) *
+             (120e-12 + 2.6e-12 * b) for b in cal_bands]
+    name = f"carries_{corner}{tag}"
+    cal = dco.code_run(f"{name}_cal", hdr, net, [(b, 16, 0) for b in cal_bands],
+                       [2.0 * x for x in prior], guard=1.0)()
+    t_est = np.interp(np.arange(128), cal_bands, cal) * 1.05
+    codes = carry_codes()
+    ps = [t_est[b] for b, _, _ in codes]
+    guards = dco.band_guards(codes, ps, dco.band_settle_s(net))
+    t0 = time.time()
+    per = dco.code_run(name, hdr, net, codes, ps, guard=guards,
+                       hold=[g + dco.HOLD - dco.GUARD for g in guards])()
+    rows, spans, f0, f127 = carry_table(codes, per)
+    print(f"{corner} wires {spice.wires():g}{tag}: run {time.time() - t0:.0f} s", flush=True)
+    for k, carry, lsb, r in rows:
+        print(f"  carry into bit {k} ({(1 << k) - 1:3d} -> {1 << k:3d}): {carry * 1e12:7.3f} ps, "
+              f"plain step {lsb * 1e12:6.3f} ps, {r:6.3f} band steps", flush=True)
+    for b, s in spans:
+        print(f"  fine span at band {b}: {s:.3f} band steps", flush=True)
+    print(f"  band 0 fine 0 {f0 / 1e9:.4f} GHz, band 127 fine 32 {f127 / 1e9:.4f} GHz", flush=True)
+    for c, x in zip(codes, per):
+        print(f"  period {c}: {x * 1e12:.4f} ps", flush=True)
+    print("  " + "; ".join(f"{n} {pts:.0f} points {s:.0f} s" for n, pts, s in dco.COST[-2:]),
+          flush=True)
+
+
+def bank_steps(caps, fins, cscale=1.0, wire=0.15, c_fin=0.06):
+    """First-order steps of the band units (fF, bit 0 first): a unit of capacitor C whose
+    switch node carries its switch's off capacitance (c_fin a fin, not scaled with the corner)
+    and its wire load (`wire`, the wire-load scale times cwire; both the capacitor and the
+    wire times cscale) adds C^2 / (C + C_node) to its ring node when its switch turns on
+    (_eff).  caps in fF at cscale 1."""
+    if len(caps) != len(fins) or not caps:
+        raise ValueError("one fin count for each capacitor")
+    return [_eff(c * cscale, wire * cscale + n * c_fin) for c, n in zip(caps, fins)]
+
+
+def carry_steps(steps):
+    """The carry into each bit k >= 1 (band 2^k - 1 to 2^k) in units of bit 0's step, from
+    the steps of the bits (a period step taken as proportional to the load step, first
+    order): (e_k - sum(e_i, i < k)) / e_0."""
+    if len(steps) < 2 or not steps[0] > 0:
+        raise ValueError("at least two steps, the first positive")
+    return [(steps[k] - sum(steps[:k])) / steps[0] for k in range(1, len(steps))]
+
+
+def swing(corner="tt_0p70_25c", fins=""):
+    """First-order change of every carry (in plain band steps) when the wire loads double,
+    for the file's band bank (or with a fin override, parse_fins) at CORNER's cscale:
+    carry_steps at wire scale 2 minus at 1 (bank_steps).  Measured against the DCO's own
+    carries (`carries` at both scales) this is the part of the 2x carries that the
+    switch nodes' wire explains."""
+    from asrota_bench import blocks
+    cb, _ = stage_caps()
+    loads = blocks.switch_loads(stage_variant(nfin=parse_fins(fins)))
+    nf = [loads[f"mbp{k}"][1] for k in range(7)]
+    os.environ["SIGNOFF_CORNER"] = corner
+    cs = spice.corner()["cscale"]
+    one = carry_steps(bank_steps(cb, nf, cs, 0.15))
+    two = carry_steps(bank_steps(cb, nf, cs, 0.30))
+    print(f"{corner}, fins {nf}: carries at 1x " + " ".join(f"{x:.2f}" for x in one)
+          + "; at 2x " + " ".join(f"{x:.2f}" for x in two) + "; change "
+          + " ".join(f"{b - a:+.2f}" for a, b in zip(one, two)), flush=True)
+    return one, two
+
+
+# Measured ends of the ring (ps): band 0 at fine 0 and band 127 at fine 32, the file's cell at
+# 2026-12-20 (schematic): tt from `carries tt_0p70_25c` at 1x and 2x (15:38), ss and ff from
+# `extremes` at 1x (15:26) and 2x (15:25); ss's band 127 was not read there (None).
+RING_ENDS = {("tt", 1): (132.49, 454.63), ("tt", 2): (156.65, 462.67),
+             ("ss", 1): (187.6, None), ("ss", 2): (227.3, None),
+             ("ff", 1): (99.72, 300.81), ("ff", 2): (114.64, 305.88)}
+CSCALE = {"tt": 1.0, "ss": 1.15, "ff": 0.85}
+
+
+def _solve_unit(e, cn):
+    """The capacitor whose step C^2 / (C + cn) is e (fF)."""
+    return 0.5 * (e + (e * e + 4 * e * cn) ** 0.5)
+
+
+def bank_design(lsb=0.0910, units=(1,) * 7, cnode=(0.0,) * 7, fins=None, fine=0.0494,
+                fine_cnode=0.0):
+    """A band bank for the first-order model: bit k of 2^k steps of `lsb` fF (at 1x, tt) made
+    of units[k] equal units, each with its own switch node carrying the wire (0.15 fF),
+    fins[k] switch fins (default: one per 1.2 fF of its capacitor) and an added node
+    capacitor cnode[k] (fF, with the corner's cscale); the fine unit of step `fine` with an
+    added node capacitor fine_cnode; the dsm unit half of it.  0.0910 and 0.0494 are the
+    file's band 0 and fine unit by the model."""
+    caps, nf = [], []
+    for k in range(7):
+        e = lsb * 2 ** k / units[k]
+        n = fins[k] if fins else 1
+        c = _solve_unit(e, 0.15 + cnode[k] + n * 0.06)
+        if not fins:
+            n = max(1, -(-c // 1.2))
+            c = _solve_unit(e, 0.15 + cnode[k] + n * 0.06)
+        caps.append(c)
+        nf.append(int(n))
+    cf = _solve_unit(fine, 0.15 + fine_cnode + 0.06)
+    cd = _solve_unit(fine / 2, 0.15 + fine_cnode + 0.06)
+    return {"C": caps, "m": list(units), "cx": list(cnode), "nf": nf, "Cf": cf, "Cd": cd,
+            "cxf": fine_cnode}
+
+
+def file_bank():
+    """The file's bank in bank_design's form."""
+    cb, cf = stage_caps()
+    from asrota_bench import blocks
+    loads = blocks.switch_loads((ROOT / "circuits" / "dco_stage.sp").read_text())
+    return {"C": cb, "m": [1] * 7, "cx": [0.0] * 7, "nf": [loads[f"mbp{k}"][1] for k in range(7)],
+            "Cf": cf, "Cd": stage_caps_dsm(), "cxf": 0.0}
+
+
+def stage_caps_dsm():
+    text = (ROOT / "circuits" / "dco_stage.sp").read_text()
+    return float(re.search(r"^Cdp \S+ \S+ \{([0-9.]+)f\*cscale\}", text, re.M).group(1))
+
+
+def node_load(d, band, fine, wires, cs):
+    """First-order load of one ring node (fF): its loop wire (2 cwire) and its switched units,
+    on (C) or off (C in series with the switch node: its wire, added capacitor and fins)."""
+    load = 2 * 0.15 * wires * cs
+    for k in range(7):
+        c = d["C"][k] * cs
+        cn = (wires * 0.15 + d["cx"][k]) * cs + d["nf"][k] * 0.06
+        load += d["m"][k] * (c if (band >> k) & 1 else c * cn / (c + cn))
+    cn = (wires * 0.15 + d["cxf"]) * cs + 0.06
+    cf, on = d["Cf"] * cs, fine / 8.0
+    load += on * cf + (4 - on) * cf * cn / (cf + cn)
+    cd = d["Cd"] * cs
+    return load + cd * cn / (cd + cn)
+
+
+def ring_fit():
+    """Per corner (b, a) of the linear ring T = b + a * node_load, least squares on
+    RING_ENDS with the file's bank; at ss (band 0 only) b / a is tt's times cscale."""
+    import numpy as np
+    d, fit = file_bank(), {}
+    for c in ("tt", "ff", "ss"):
+        rows, ys = [], []
+        for w in (1, 2):
+            for band, fine, t in ((0, 0, RING_ENDS[(c, w)][0]), (127, 32, RING_ENDS[(c, w)][1])):
+                if t is not None:
+                    rows.append(node_load(d, band, fine, w, CSCALE[c]))
+                    ys.append(t)
+        if c == "ss":
+            x = fit["tt"][0] / fit["tt"][1] * CSCALE[c]
+            a = float(np.mean([y / (x + r) for r, y in zip(rows, ys)]))
+            fit[c] = (a * x, a)
+        else:
+            a, b = np.polyfit(rows, ys, 1)
+            fit[c] = (float(b), float(a))
+    return fit
+
+
+def bank_figures(d, drive=1.0, fit=None, rho=0.8):
+    """First-order figures of bank d: the carries' spread (largest change of a carry over the
+    wire scales 1, 2 and the corners' cscale, in plain band steps), the band 0 fine 0 frequency
+    at ss and 2x and the band 127 fine 32 one at ff and 1x (GHz) with the ring's drive times
+    `drive` (rho of its own load grows with it), and the 2x fine span over the 1x one."""
+    import numpy as np
+    fit = fit or ring_fit()
+    table, spans = [], {}
+    for w in (1, 2):
+        for c, cs in CSCALE.items():
+            e = [d["m"][k] * _eff(d["C"][k] * cs, (w * 0.15 + d["cx"][k]) * cs
+                                  + d["nf"][k] * 0.06) for k in range(7)]
+            table.append(carry_steps(e))
+            ef = _eff(d["Cf"] * cs, (w * 0.15 + d["cxf"]) * cs + 0.06)
+            spans[(w, c)] = 4 * ef / e[0]
+    spread = float((np.max(table, 0) - np.min(table, 0)).max())
+
+    def period(c, band, fine, w):
+        b, a = fit[c]
+        return (b * (rho * drive + 1 - rho) + a * node_load(d, band, fine, w, CSCALE[c])) / drive
+    return (spread, 1e3 / period("ss", 0, 0, 2), 1e3 / period("ff", 127, 32, 1),
+            min(spans[(2, c)] / spans[(1, c)] for c in CSCALE))
+
+
+def frontier(limits="0.8,1.0,1.3"):
+    """What band weights that hold at both wire scales cost, by the first-order model: over
+    banks of LSB 1 to 1.5 times the file's, bit 6 (and 5) drawn as 1, 2 or 4 units with their
+    own switch nodes, added node capacitors on bits 0 to 4 and on the fine units, the fine unit
+    scaled to keep a 2x span of 2.3 band steps, and the ring's drive raised until band 0 at
+    ss and 2x reaches 4.55 GHz: the cheapest banks (least drive, then fine) whose carries
+    spread by at most each limit and whose band 127 at ff and 1x stays at or under
+    3.48 GHz: for each limit the one of least drive and the one of least fine unit.  Prints
+    the file's bank first."""
+    import itertools
+    fit = ring_fit()
+    s, fmax, fmin, sr = bank_figures(file_bank(), 1.0, fit)
+    print(f"file's bank: carry spread {s:.2f} band steps, ss 2x band 0 {fmax:.3f} GHz, "
+          f"ff 1x band 127 {fmin:.3f} GHz, 2x/1x fine span {sr:.3f}", flush=True)
+    grid, found = (0.0, 0.2, 0.45, 0.8, 1.2), []
+    for r in (1.0, 1.15, 1.3, 1.5):
+        for units in ((1,) * 7, (1, 1, 1, 1, 1, 1, 2), (1, 1, 1, 1, 1, 2, 4)):
+            for cx in itertools.product(grid, grid, grid, grid, (0.0, 0.2)):
+                for cxf in (0.0, 0.45):
+                    d = bank_design(0.091 * r, units, cx + (0.0, 0.0), None, 0.0494 * r, cxf)
+                    s, _, _, sr = bank_figures(d, 1.0, fit)
+                    if s > max(float(x) for x in limits.split(",")):
+                        continue
+                    fs = max(1.0, 2.3 / (2.16 * sr))
+                    d = bank_design(0.091 * r, units, cx + (0.0, 0.0), None, 0.0494 * r * fs, cxf)
+                    lo, hi = 0.8, 2.5
+                    for _ in range(25):
+                        mid = 0.5 * (lo + hi)
+                        lo, hi = (lo, mid) if bank_figures(d, mid, fit)[1] >= 4.55 else (mid, hi)
+                    s, fmax, fmin, sr = bank_figures(d, hi, fit)
+                    if fmin <= 3.48:
+                        found.append((s, hi, r * fs, r, units, cx, cxf))
+    for lim in (float(x) for x in limits.split(",")):
+        ok = [f for f in found if f[0] <= lim]
+        best = (sorted(ok, key=lambda f: (f[1], f[2]))[:1]
+                + sorted(ok, key=lambda f: (f[2], f[1]))[:1])
+        for s, drive, fine, r, units, cx, cxf in best:
+            print(f"spread <= {lim}: spread {s:.2f}, drive x{drive:.2f}, LSB x{r:.2f}, fine unit "
+                  f"x{fine:.2f}, units {units}, node capacitors {cx} fF, fine node {cxf} fF",
+                  flush=True)
+        if not best:
+            print(f"spread <= {lim}: none in the grid", flush=True)
+
+
+def _suffix() -> str:
+    """Folder-name suffix of the run's wire-load scale: '' at 1, else _w<N>."""
+    w = spice.wires()
+    return "" if w == 1.0 else f"_w{w:g}"
+
+
+def main(argv: list[str]) -> None:
+    global OUT
+    if argv[:1] == ["--wires"]:
+        spice.set_wires(argv[1])
+        argv = argv[2:]
+    else:
+        spice.set_wires(spice.DESIGN_WIRES)
+    OUT = OUT.with_name(OUT.name + _suffix()) if _suffix() else OUT
+    os.environ.setdefault("SIGNOFF_DIR", str(OUT))   # code_run folders under OUT
+    globals()[argv[0]](*argv[1:])
+
+
 if __name__ == "__main__":
-    globals()[sys.argv[1]](*sys.argv[2:])
+    main(sys.argv[1:])

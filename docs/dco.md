@@ -246,3 +246,57 @@ at the lock points, not over a corner's band table.
 Plot: docs/plots/dco_tuning.png (made by benches/plot_dco.py from the three band tables of the
 DCO bench in the sign-off run of .ci/run on b3e6d39, 2026-12-20 12:23, this circuit;
 schematic).
+
+## At twice the wire loads
+
+The layout step of this kit reruns every corner with every wire load doubled (`-D wires=2`).
+The circuit is unchanged here: its band weights do not hold at 2x, and the switched loads
+alone cannot make them (docs/failures/dco-band-gaps-at-2x.md).
+
+DCO bench at 2x (schematic, the circuit of this document; `signoff sim signoff/asrota.toml
+-D wires=2 dco --corner C --out build/signoff/dco2x_w2_C`, 2026-12-20, ASROTA_JOBS=1, the two
+corners side by side on a machine shared with a whole sign-off run; CPU from the ngspice runs'
+rusage, benches/ci_cost.py): ss 15:51 to 16:02 (9.4 CPU min, 35492 time points), ff 15:51 to
+16:09 (15.6 CPU min, 52448 points).  tt at 2x: the run of 15:03 (the 2x section of the wire-load
+document).  1x: the Results above (not rerun here; the circuit's values are the same at
+wires = 1).
+
+| figure | tt 1x | tt 2x | ss 1x | ss 2x | ff 1x | ff 2x | limit |
+|---|---|---|---|---|---|---|---|
+| bands measured | 31 to 70 | 22 to 62 | 4 to 30 | 0 to 20 | 70 to 127 | 62 to 126 | |
+| f_min_ghz | 3.252 | 3.780 | 3.211 | 3.940 | 3.320 | 3.901 | at most 3.6 |
+| f_max_ghz | 4.868 | 4.055 | 4.937 | 4.387 (band 0) | 4.851 | 4.082 | at least 4.4 |
+| band_overlap_pct | 44.7 | -100.5 | 51.1 | -28.4 | 38.0 | -177.2 | at least 20 |
+| phase_error_ps | 3.05 | 3.06 | 3.21 | 3.22 | 2.81 | 2.79 | at most 4 |
+| mismatch_seeds | 30 | 30 | 30 | 30 | 30 | 30 | at least 30 |
+| fine span, band steps | 2.12 to 2.22 | 1.77 to 1.90 | 2.13 to 2.30 | 1.90 to 2.08 | 2.03 to 2.21 | 1.77 to 1.93 | |
+| kfine_unit_mhz | -2.740 | -1.806 | -4.359 | -2.798 | -1.670 | -1.166 | |
+| dsm_unit_share | 0.503 | 0.476 | 0.502 | 0.481 | 0.464 | 0.505 | |
+| lock band, fine | 48, 20 | 41, 13 | 16, 13 | 7, 10 | 96, 21 | 91, 18 | |
+
+Gaps at 2x (adjacent bands overlapping by less than 0 %, from each run's band table): ss 7 to
+8 (-5.7 %) and 15 to 16 (-28.4 %); ff 63 to 64 (-177.2 %), 95 to 96 (-118.4 %), 79 to 80
+(-37.3 %), 111 to 112 (-39.1 %) and 71, 87, 103, 119 to the next band (-0.5 to -4.9 %), with the
+carries into bit 2 at 11 to 17 %; tt as in the wire-load document.  At ss the whole DCO stays
+under 4.4 GHz: band 0 at fine 0 is the table's end, 4.387 GHz.  Met at 2x: phase_spacing and
+mismatch_seeds at every corner.
+
+Design runs behind the diagnosis (`python3 sizing/size_dco.py [--wires 2] CMD`, schematic,
+nominal devices, the DCO bench's deck; folders build/sizing/dco and build/sizing/dco_w2):
+`carries tt_0p70_25c` at 1x and 2x (15:36 to 15:39, 103 / 98 s of ngspice's clock) measured
+every major carry against the plain step after it (1x: 1.04, 0.96, 0.96, 0.52, 0.59, 0.56
+band steps into bits 1 to 6; 2x: 1.13, 1.52, 2.23, 2.80, 4.11, 5.53), which the first-order
+model `swing` (each unit's step C^2 / (C + C_node), C_node its switch's drain and its wire)
+gives within 0.2 step, and the ends at tt: band 0 fine 0 at 7.548 / 6.384 GHz, band 127
+fine 32 at 2.200 / 2.161 GHz at 1x / 2x; `extremes ss_0p665_100c ff_0p735_0c` at 1x and 2x
+(15:25 to 15:26): band 0 fine 0 at 5.330 / 4.399 GHz at ss and 10.028 / 8.723 GHz at ff, band
+127 fine 32 at 3.324 / 3.269 GHz at ff (at ss its window gave no reading); `carries
+tt_0p70_25c _bigfins Nb[pn]4=2,Nb[pn]5=3,Nb[pn]6=5` (band4 to band6 on 2, 3, 5 fins, 15:48 to
+15:51): band 0 fine 0 at 8.205 / 6.818 GHz, the carries' growth at 2x cut by only 0.3 to 0.4
+step.
+`frontier` (the first-order model with the ring fitted to those ends; model, not transistors)
+puts weights that hold at both scales at a ring drive 1.35 to 1.47 times, a band LSB 1.5 times
+and a fine unit 1.5 to 2.1 times the present ones; see the failure note.
+
+Not run: the DCO bench with a changed bank (none was chosen), the model, loop and power benches
+at 2x.
