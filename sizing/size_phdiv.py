@@ -21,10 +21,15 @@ through clock edges (the stage-2 node precharged and discharged under it, and it
 sharing charge with it): FA's ab in the divide-by-2/3 and the retiming flop FO's ob in
 syncdiv (the counter's flip-flops are static).  It prints the lowest level each reaches
 inside its high phases (40 ps after each rise to 40 ps before the next fall, from T_SKIP on)
-as a share of vdd (hold_ab, hold_ob; a dip below one half would be a false edge on c23 or
-clk_fab), and the c23 rising edges in that time against the ck edges divided by N23
-(c23_edges, c23_expected; the two windows differ by up to one edge).  fc_req is tied to 0
-through 1 kohm: the code is the one the latches take while rstb is low.
+as a share of vdd (hold_ab, hold_ob; none when no such phase is in the record), the highest
+level the next stage's output (c23 for ab, clk_fab for ob; low while the held node is high)
+reaches in the same windows (c23_peak, clk_fab_peak: how much of a dip carried on), and the
+c23 rising edges in that time against the ck edges divided by N23 (c23_edges, c23_expected;
+the two windows differ by up to one edge).  A threshold run (--vm) gives those next stages'
+DC switching thresholds (the input level at which the output crosses vdd/2: c23's inverter,
+and clk_fab's nor with rsyncb low), nominal and over N_VM copies with mismatch, at each
+corner: a held level above the highest of them can't switch the next stage even at DC.
+fc_req is tied to 0 through 1 kohm: the code is the one the latches take while rstb is low.
 
 A start-order run (--start) releases the reset while the phases are parked (q0..q3 high,
 q4..q7 low, as the ring parks with en low) and starts them 1 ns later, as the loop's sequencer
@@ -37,11 +42,20 @@ toggle of fc_req T_LEAD (4 ns) later, as the logic does: it prints, for each loa
 load gate ld rises and when the last loaded output (n3, w1b, w0b, st1, st1b) settles, from the
 mux node's falling edge before it and to the next one (the rotate enable and the
 divide-by-2/3's next state must see the new code by then), the latency from each toggle to
-the new ratio's first output edge, and the output periods.
+the new ratio's first output edge, and the output periods; and for every output rising edge
+where it comes from (edge_path): the phase in use, the delay from its rising edge to the mux
+node's fall, from there to the retiming flop's ob falling, from ob to clk_out, and ob's level
+where its fall starts.  --seq T:FC,... replaces LOAD_SEQ (fc changes at T seconds to code FC
+in hex, each toggle T_LEAD later) and --stop T the record's end.
 
-Run: python3 sizing/size_phdiv.py [--seeds N] [--fc 05,0E,3E] [corner ...] (default: the
-three corners, fc 0x05 and 0x0E, nominal); python3 sizing/size_phdiv.py --start [corner ...];
-python3 sizing/size_phdiv.py --load [corner ...].
+Run: python3 sizing/size_phdiv.py [--seeds N] [--fc 05,0E,3E] [--stop T] [corner ...]
+(default: the three corners, fc 0x05 and 0x0E, nominal, T_STOP 7 ns; --stop T simulates to
+T seconds: a ratio-21 record of 12 ns holds a whole low half period of clk_fab, FO's longest
+hold of ob, after T_SKIP); python3 sizing/size_phdiv.py --start [corner ...];
+python3 sizing/size_phdiv.py --load [--seq T:FC,...] [--stop T] [corner ...];
+python3 sizing/size_phdiv.py --vm [corner ...];
+python3 sizing/size_phdiv.py --reuse [--seeds N] [--fc ...] [corner ...] analyses the run
+folders' waves of an earlier run again (no simulation).
 --seeds N runs seeds 1..N (--seeds A-B: seeds A..B) with mismatch: delvtrand drawn with
 sigma sigvt on every transistor (benches/asrota_bench/spice.py with_mismatch; the header's
 seed), unmerged.
@@ -60,6 +74,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 from asrota_bench import measure, spice  # noqa: E402
+from asrota_bench.measure import MeasureError  # noqa: E402
 
 T = 250e-12
 CORNERS = ["ss_0p665_100c", "tt_0p70_25c", "ff_0p735_0c"]
@@ -104,7 +119,7 @@ def _pwl(points):
 
 
 def deck(header: str, fc: int, mismatch: bool = False, start: bool = False,
-         load: bool = False) -> tuple[str, list[str]]:
+         load: bool = False, t_stop: float | None = None) -> tuple[str, list[str]]:
     cells = "\n".join((ROOT / "circuits" / f"{c}.sp").read_text()
                       for c in ("phmux", "rotator", "div23", "syncdiv", "outbuf"))
     if mismatch:
@@ -125,7 +140,8 @@ def deck(header: str, fc: int, mismatch: bool = False, start: bool = False,
         L.append(dev(f"Npbp{k}", f"q{k}", f"pi{k}", "vdd", "vdd", "pmos_slvt", 2))
         L.append(dev(f"Npbn{k}", f"q{k}", f"pi{k}", "vss", "vss", "nmos_slvt", 2))
         L.append(f"Cq{k} q{k} 0 {{4*cwire*cscale}}")
-    seq = [(0.0, fc)] + (LOAD_SEQ if load else [])
+    seq = [(0.0, fc)] + (list(load) if isinstance(load, (list, tuple)) else
+                         LOAD_SEQ if load else [])
     for b in range(6):
         L.append(f"Vfc{b} sfc{b} 0 {_pwl([(tt, (c >> b) & 1) for tt, c in seq])}")
         L.append(f"Rfc{b} sfc{b} fc{b} {{1k*rscale}}")
@@ -140,10 +156,12 @@ def deck(header: str, fc: int, mismatch: bool = False, start: bool = False,
     L.append(f"Xdiv {qs} fc5 fc4 fc3 fc2 fc1 fc0 fc_req rstb clk_fab vdd vss phdiv")
     L.append("Xob clk_fab clk_out vdd vss outbuf\nCload clk_out 0 {10f*cscale}")
     L.append(".option method=trap")
-    t_stop = T_STOP_LOAD if load else T_STOP + (T_PARK if start else 0)
+    if t_stop is None:
+        t_stop = T_STOP_LOAD if load else T_STOP + (T_PARK if start else 0)
     L.append(f".tran 1p {t_stop:.4g} 0 2p uic")
     nodes = ([f"q{k}" for k in range(8)] + ["xdiv.m", "xdiv.xrot.gck", "clk_out", "xdiv.ck",
-                                            "xdiv.xd23.ab", "xdiv.c23", "xdiv.xsd.ob"]
+                                            "xdiv.xd23.ab", "xdiv.c23", "xdiv.xsd.ob",
+                                            "clk_fab"]
              + [f"xdiv.s{k}" for k in range(8)] + [f"xdiv.sb{k}" for k in range(8)]
              + (["xdiv.xsd.ld", "xdiv.xsd.tq", "xdiv.n3", "xdiv.w1b", "xdiv.w0b", "xdiv.st1",
                  "xdiv.st1b"] if load else []))
@@ -157,20 +175,61 @@ def first_after(edges, t):
     return float(e[0]) if e.size else np.nan
 
 
-def hold_low(t, node, vdd, guard=40e-12):
-    """Lowest level of a node inside its high phases (guard after each rise at vdd/2 to guard
-    before the next fall, from T_SKIP on), as a share of vdd; 1.0 when it has no high phase
-    long enough."""
+def high_windows(t, node, vdd, guard=40e-12, t_skip=T_SKIP):
+    """The high phases of a node from t_skip on: [(a + guard, b - guard)] for each rise a at
+    vdd/2 after t_skip and the next fall b (the record's end when it does not fall again); a
+    phase no longer than two guards gives no window.  Fails (MeasureError) on a garbled waveform."""
+    t, node = measure._check(t, node)
     rises = measure.edges(t, node, vdd / 2, True)
     falls = measure.edges(t, node, vdd / 2, False)
-    lows = []
-    for a in rises[rises > T_SKIP]:
+    out = []
+    for a in rises[rises > t_skip]:
         nxt = falls[falls > a]
         b = float(nxt[0]) if nxt.size else float(t[-1])
-        sel = (t > a + guard) & (t < b - guard)
+        if b - guard > a + guard:
+            out.append((float(a) + guard, b - guard))
+    return out
+
+
+def _levels_in(t, x, windows):
+    t, x = measure._check(t, x)
+    vals = []
+    for a, b in windows:
+        sel = (t > a) & (t < b)
         if np.any(sel):
-            lows.append(float(np.min(node[sel])))
-    return (min(lows) / vdd) if lows else 1.0
+            vals.append(x[sel])
+    return vals
+
+
+def hold_low(t, node, vdd, guard=40e-12):
+    """Lowest level of a node inside its high phases (high_windows: guard after each rise at
+    vdd/2 to guard before the next fall, from T_SKIP on), as a share of vdd; nan when it has no
+    high phase long enough (printed as none: nothing was measured)."""
+    vals = _levels_in(t, node, high_windows(t, node, vdd, guard))
+    return float(min(v.min() for v in vals) / vdd) if vals else float("nan")
+
+
+def peak_in(t, held, out, vdd, guard=40e-12):
+    """Highest level of `out`, the next stage's output (low while `held` is high), inside the
+    high phases of `held` (the windows of hold_low), as a share of vdd: how far a dip of the
+    held node carried into the next stage.  nan when `held` has no high phase long enough."""
+    t, held = measure._check(t, held)
+    vals = _levels_in(t, out, high_windows(t, held, vdd, guard))
+    return float(max(v.max() for v in vals) / vdd) if vals else float("nan")
+
+
+def switch_point(vin, vout, vdd):
+    """The input level at which an inverting gate's DC transfer curve crosses vdd/2 (its
+    switching threshold), by linear interpolation; vin a rising sweep.  Fails (MeasureError)
+    unless the output starts above vdd/2, ends below it and crosses it once."""
+    vin, vout = measure._check(vin, vout)
+    if np.any(np.diff(vin) <= 0):
+        raise MeasureError("the input sweep must rise")
+    fall = measure.edges(vin, vout, vdd / 2, False)
+    rise = measure.edges(vin, vout, vdd / 2, True)
+    if not (vout[0] > vdd / 2 > vout[-1]) or fall.size != 1 or rise.size:
+        raise MeasureError("the transfer curve does not fall through vdd/2 once")
+    return float(fall[0])
 
 
 def analyse(w, vdd, nstep, n23):
@@ -213,10 +272,13 @@ def analyse(w, vdd, nstep, n23):
     zero = float(np.sum(dt[n_on == 0]) / np.sum(dt))
     hab = hold_low(t, w["xdiv.xd23.ab"], vdd)
     htq = hold_low(t, w["xdiv.xsd.ob"], vdd)
+    pab = peak_in(t, w["xdiv.xd23.ab"], w["xdiv.c23"], vdd)
+    pob = peak_in(t, w["xdiv.xsd.ob"], w["clk_fab"], vdd)
     win = t > T_SKIP
     n_ck = measure.edges(t[win], w["xdiv.ck"][win], vdd / 2, True).size
     n_c23 = measure.edges(t[win], w["xdiv.c23"][win], vdd / 2, True).size
-    return len(rows), a, b, c, d, late, per, one, two, zero, hab, htq, n_c23, n_ck / n23
+    return (len(rows), a, b, c, d, late, per, one, two, zero, hab, htq, pab, pob, n_c23,
+            n_ck / n23)
 
 
 def run(corner, fc, seed, text, nodes):
@@ -240,7 +302,7 @@ def start_check(w, vdd):
     return float(np.max(w["clk_out"][pre]) / vdd), float(np.mean(n_on == 1)), s0, per
 
 
-def load_check(w, vdd):
+def load_check(w, vdd, seq=None):
     """Code-load run: for each load (ld rising after reset), the time from the mux node's
     falling edge before it to ld's rise and to the last of the loaded outputs (n3, w1b, w0b,
     st1, st1b) that changes, and the margin from that to the next mux falling edge (the
@@ -266,11 +328,53 @@ def load_check(w, vdd):
     rises = measure.edges(t, w["clk_out"], h, True)
     per = np.diff(rises) / T
     lat = []
-    for tt, code in LOAD_SEQ:
+    for tt, code in (LOAD_SEQ if seq is None else seq):
         tr = tt + T_LEAD
         after = [i for i in range(len(per)) if rises[i] > tr and abs(per[i] - ratio_of(code)) < 0.01]
         lat.append(rises[after[0]] - tr if after else np.nan)
     return rows, lat, rises, per
+
+
+def edge_path(t, phases, selects, m, ob, out, vdd):
+    """Where each rising edge of the output `out` comes from: the mux node's last falling edge
+    m_f before it (the phase edge that times it, through ck and the retiming flop), the one
+    select high at m_f (the phase k in use), the last rising edge of phase k before m_f, and
+    ob's last falling edge before the output edge.  Returns a list of dicts, one an output
+    edge after the first mux falling edge: t (the output edge), k, phase_to_m (m_f minus the
+    phase edge), m_to_ob (ob's fall minus m_f), ob_to_out (the output edge minus ob's fall),
+    ob_start (ob's level as a share of vdd at m_f: where its fall starts).  A cycle with no
+    select or more than one high at m_f gets k None and phase_to_m nan.  Fails (MeasureError)
+    on garbled waveforms or when m never falls."""
+    t, m = measure._check(t, m)
+    if len(phases) != 8 or len(selects) != 8:
+        raise MeasureError("eight phases and eight selects are needed")
+    phases = [measure._check(t, q)[1] for q in phases]
+    selects = [measure._check(t, x)[1] for x in selects]
+    ob = measure._check(t, ob)[1]
+    out = measure._check(t, out)[1]
+    h = vdd / 2
+    mf = measure.edges(t, m, h, False)
+    if mf.size == 0:
+        raise MeasureError("the mux node never falls")
+    q_up = [measure.edges(t, q, h, True) for q in phases]
+    ob_dn = measure.edges(t, ob, h, False)
+    rows = []
+    for r in measure.edges(t, out, h, True):
+        before = mf[mf < r]
+        if before.size == 0:
+            continue
+        x = float(before[-1])
+        on = [k for k in range(8) if np.interp(x, t, selects[k]) > h]
+        k = on[0] if len(on) == 1 else None
+        pm = np.nan
+        if k is not None:
+            e = q_up[k][q_up[k] < x]
+            pm = float(x - e[-1]) if e.size else np.nan
+        fo = ob_dn[(ob_dn > x) & (ob_dn < r)]
+        f = float(fo[-1]) if fo.size else np.nan
+        rows.append({"t": float(r), "k": k, "phase_to_m": pm, "m_to_ob": f - x,
+                     "ob_to_out": float(r) - f, "ob_start": float(np.interp(x, t, ob)) / vdd})
+    return rows
 
 
 def ratio_of(code):
@@ -294,11 +398,102 @@ def _mode_runs(kind: str, corners, **deck_kw):
     return list(zip(corners, vdds, results))
 
 
+# The next stages of the two TSPC holds (--vm): FA's ab drives div23's c23 inverter (a dip
+# of ab below its switching threshold is a false c23 edge), FO's ob drives syncdiv's clk_fab
+# nor, whose other input rsyncb is low while the divider runs.  Device lines are taken from
+# the circuits, their nodes renamed: (file, devices, {node: new node}).
+NEXT_STAGES = {
+    "c23_inv": ("div23", ("Ncap", "Ncan"), {"ab": "in", "c23": "out"}),
+    "fab_nor": ("syncdiv", ("Non1", "Non2", "Nop1", "Nop2"),
+                {"ob": "in", "clk_fab": "out", "rsyncb": "vss", "o_x": "x"}),
+}
+N_VM = 20     # mismatch copies of each next stage in one --vm run (agauss drawn per instance)
+VM_SEED = 1
+
+
+def stage_subckt(name: str) -> str:
+    """The next stage `name` of NEXT_STAGES as a subcircuit (in out vdd vss), its device lines
+    copied from the circuit file with their nodes renamed; fails when a device is missing."""
+    cell, devs, nodes = NEXT_STAGES[name]
+    lines = {}
+    for line in (ROOT / "circuits" / f"{cell}.sp").read_text().splitlines():
+        tok = line.split()
+        if tok and tok[0] in devs:
+            tok[1:5] = [nodes.get(x, x) for x in tok[1:5]]
+            lines[tok[0]] = " ".join(tok)
+    missing = [d for d in devs if d not in lines]
+    if missing:
+        raise MeasureError(f"{cell}.sp holds no {', '.join(missing)}")
+    return "\n".join([f".subckt {name} in out vdd vss"] + [lines[d] for d in devs]
+                      + [f".ends {name}"])
+
+
+def vm_deck(header: str, vdd: float, copies: int, mismatch: bool) -> tuple[str, list[str]]:
+    """DC transfer curves of `copies` instances of each next stage (nominal or with
+    delvtrand drawn with sigma sigvt on every transistor), the input swept 0 to vdd in 1 mV."""
+    cells = "\n".join(stage_subckt(n) for n in NEXT_STAGES)
+    if mismatch:
+        cells = spice.with_mismatch(cells)
+    L = ["* next stages of the TSPC holds: DC switching thresholds (made by "
+         "sizing/size_phdiv.py --vm)", header, cells, "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+         "Vin in 0 0"]
+    outs = []
+    for n in NEXT_STAGES:
+        for k in range(copies):
+            L.append(f"X{n}_{k} in o_{n}_{k} vdd vss {n}")
+            outs.append(f"o_{n}_{k}")
+    L.append(f".dc Vin 0 {vdd:.4g} 1m")
+    L.append(".control\nrun\nset wr_singlescale\nwrdata vm.txt "
+             + " ".join(f"v({o})" for o in outs) + "\n.endc\n.end")
+    return "\n".join(L), outs
+
+
+def vm_runs(corners):
+    """--vm: each next stage's switching threshold as a share of vdd at each corner, nominal
+    and over N_VM mismatch copies (seed VM_SEED): {(corner, stage): (nominal, lowest,
+    highest)}."""
+    tasks = []
+    for c in corners:
+        os.environ["SIGNOFF_CORNER"] = c
+        vdd = float(spice.corner()["vdd"])
+        for mm in (False, True):
+            text, outs = vm_deck(spice.header_text(seed=VM_SEED if mm else None), vdd,
+                                 N_VM if mm else 1, mm)
+            tasks.append((c, vdd, mm, text, outs))
+
+    def one(c, mm, text, outs):
+        folder = spice.run_folder(f"size_phdiv_vm_{c}" + ("_mm" if mm else ""))
+        spice.run(text, folder, needs=["vm.txt"], nice=spice.SIDE_NICE)
+        return spice.read_wrdata(folder / "vm.txt", outs)
+    waves = spice.run_many([lambda c=c, mm=mm, t=t, o=o: one(c, mm, t, o)
+                            for c, _, mm, t, o in tasks], workers=JOBS)
+    res = {}
+    for (c, vdd, mm, _, outs), w in zip(tasks, waves):
+        for n in NEXT_STAGES:
+            vm = [switch_point(w["time"], w[o], vdd) / vdd for o in outs if o.startswith(f"o_{n}_")]
+            nom, lo, hi = res.get((c, n), (np.nan, np.nan, np.nan))
+            res[(c, n)] = (nom, min(vm), max(vm)) if mm else (vm[0], lo, hi)
+    return res
+
+
+def _f(x):
+    return "none" if not np.isfinite(x) else f"{x:.3f}"
+
+
 def main() -> int:
     args = sys.argv[1:]
     if args[:1] == ["--load"]:
-        for c, vdd, w in _mode_runs("load", args[1:] or CORNERS, load=True):
-            rows, lat, rises, per = load_check(w, vdd)
+        args, seq, kw = args[1:], None, {}
+        if args[:1] == ["--seq"]:          # T:FC,T:FC,...: fc changes (s, hex code)
+            seq = [(float(a), int(b, 16)) for a, b in
+                   (x.split(":") for x in args[1].split(","))]
+            args = args[2:]
+        if args[:1] == ["--stop"]:
+            kw["t_stop"] = float(args[1])
+            args = args[2:]
+        kind = "load" + ("_" + "_".join(f"{c:02x}" for _, c in seq) if seq else "")
+        for c, vdd, w in _mode_runs(kind, args or CORNERS, load=seq or True, **kw):
+            rows, lat, rises, per = load_check(w, vdd, seq)
             for x, a, b, m in rows:
                 print(f"{c} load at {x * 1e9:.3f} ns: ld {a * 1e12:.0f} ps and the last code "
                       f"output {b * 1e12:.0f} ps after the mux falling edge, {m * 1e12:.0f} ps "
@@ -306,6 +501,16 @@ def main() -> int:
             print(f"{c} latency toggle to the new ratio's first edge (ns): "
                   f"{[round(x * 1e9, 3) for x in lat]}")
             print(f"{c} periods/T: {np.round(per, 4).tolist()}")
+            print(f"{c} output edges: t_ns period_before/T phase k, phase_to_m_ps m_to_ob_ps "
+                  "ob_to_out_ps ob_start/vdd")
+            path = edge_path(w["time"], [w[f"q{k}"] for k in range(8)],
+                             [w[f"xdiv.s{k}"] for k in range(8)], w["xdiv.m"],
+                             w["xdiv.xsd.ob"], w["clk_out"], vdd)
+            for i, e in enumerate(path):
+                pb = (e["t"] - path[i - 1]["t"]) / T if i else np.nan
+                print(f"  {e['t'] * 1e9:.4f} {pb:.4f} {e['k']} {e['phase_to_m'] * 1e12:.2f} "
+                      f"{e['m_to_ob'] * 1e12:.2f} {e['ob_to_out'] * 1e12:.2f} "
+                      f"{e['ob_start']:.3f}")
         return 0
     if args[:1] == ["--start"]:
         print("corner clk_out_max_before_start/vdd one_hot_parked s0_parked periods/T")
@@ -313,6 +518,15 @@ def main() -> int:
             hi, one, s0, per = start_check(w, vdd)
             print(f"{c} {hi:.3f} {one:.3f} {s0} {np.round(per, 3).tolist()}")
         return 0
+    if args[:1] == ["--vm"]:
+        print(f"corner stage vm_nominal/vdd vm_lowest/vdd vm_highest/vdd (of {N_VM} mismatch "
+              f"copies, seed {VM_SEED})")
+        for (c, n), (nom, lo, hi) in vm_runs(args[1:] or CORNERS).items():
+            print(f"{c} {n} {nom:.3f} {lo:.3f} {hi:.3f}")
+        return 0
+    reuse = args[:1] == ["--reuse"]        # analyse the run folders' waves again, no run
+    if reuse:
+        args = args[1:]
     seeds = [0]
     if args[:1] == ["--seeds"]:            # N: seeds 1..N; A-B: seeds A..B
         lo, _, hi = args[1].partition("-")
@@ -322,25 +536,36 @@ def main() -> int:
     if args[:1] == ["--fc"]:
         cases = tuple(int(x, 16) for x in args[1].split(","))
         args = args[2:]
+    t_stop = T_STOP
+    if args[:1] == ["--stop"]:             # a longer record (s): more holds in it
+        t_stop = float(args[1])
+        args = args[2:]
     corners = args or CORNERS
     tasks = [(c, fc, s) for c in corners for fc in cases for s in seeds]
     decks = []
     for c, fc, s in tasks:                    # headers built one corner at a time
         os.environ["SIGNOFF_CORNER"] = c
-        decks.append(deck(spice.header_text(seed=s or None), fc, mismatch=bool(s)))
-    results = spice.run_many([lambda c=c, fc=fc, s=s, d=d: run(c, fc, s, *d)
-                              for (c, fc, s), d in zip(tasks, decks)], workers=JOBS)
+        decks.append(deck(spice.header_text(seed=s or None), fc, mismatch=bool(s),
+                          t_stop=t_stop))
+    if reuse:
+        results = [spice.read_wrdata(spice.run_folder(
+            f"size_phdiv_{c}_{fc:02x}" + (f"_s{s}" if s else "")) / "wave.txt", d[1])
+            for (c, fc, s), d in zip(tasks, decks)]
+    else:
+        results = spice.run_many([lambda c=c, fc=fc, s=s, d=d: run(c, fc, s, *d)
+                                  for (c, fc, s), d in zip(tasks, decks)], workers=JOBS)
     print("corner fc seed switches order_a_ps gap_b_ps margin_c_ps margin_d_ps last_event_ps "
-          "one_hot two_hot none hold_ab hold_ob c23_edges c23_expected periods/T")
+          "one_hot two_hot none hold_ab c23_peak hold_ob clk_fab_peak c23_edges c23_expected "
+          "periods/T")
     for (c, fc, s), w in zip(tasks, results):
         os.environ["SIGNOFF_CORNER"] = c
         vdd = float(spice.corner()["vdd"])
         n23 = 3 if fc & 0x08 else 2
-        n, a, b, cc, d, late, per, one, two, zero, hab, htq, n_c23, exp = analyse(
+        n, a, b, cc, d, late, per, one, two, zero, hab, htq, pab, pob, n_c23, exp = analyse(
             w, vdd, CASES[fc], n23)
         print(f"{c} 0x{fc:02X} {s} {n} {a * 1e12:.1f} {b * 1e12:.1f} {cc * 1e12:.1f} "
-              f"{d * 1e12:.1f} {late * 1e12:.1f} {one:.3f} {two:.3f} {zero:.3f} {hab:.3f} "
-              f"{htq:.3f} {n_c23} {exp:.1f} {np.round(per, 3).tolist()}")
+              f"{d * 1e12:.1f} {late * 1e12:.1f} {one:.3f} {two:.3f} {zero:.3f} {_f(hab)} "
+              f"{_f(pab)} {_f(htq)} {_f(pob)} {n_c23} {exp:.1f} {np.round(per, 3).tolist()}")
     return 0
 
 

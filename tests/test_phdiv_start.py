@@ -62,3 +62,17 @@ def test_garbled_input_fails():
     bad[100] = np.nan
     with pytest.raises(MeasureError):
         ps.periods_after(t, bad, q0, VDD, t_rel)
+
+
+def test_span_ends_at_t_end():
+    # ratio 4 up to 10 ns, then ratio 3: with t_end at 10 ns only the ratio-4 periods count
+    t = np.arange(0.0, 20e-9, 1e-12)
+    q0 = square(t, T)
+    clk = np.where(t < 10e-9, square(t, 4 * T, 1e-9), square(t, 3 * T, 10e-9))
+    _, after, per = ps.periods_after(t, clk, q0, VDD, 1.5e-9, 10e-9)
+    assert after[-1] < 10e-9
+    assert np.allclose(per, 4.0, atol=0.01)
+    _, _, per3 = ps.periods_after(t, clk, q0, VDD, 10.5e-9)
+    assert np.allclose(per3, 3.0, atol=0.01)
+    with pytest.raises(MeasureError):
+        ps.periods_after(t, clk, q0, VDD, 1.5e-9, 3.5e-9)   # one edge in the span

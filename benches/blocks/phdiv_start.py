@@ -1,16 +1,18 @@
 #!/usr/bin/env python3
 """Design-time check of the phase divider's start in the loop's order (not a signed-off bench:
-it prints figures and notes; docs/failures/phdiv-loop-start-ratio.md records its runs).
+it prints figures and notes; docs/failures/phdiv-loop-start-ratio.md and docs/phdiv.md, start
+in the loop's order, record its runs).
 
-Deck: dco_core at a frozen code near 4 GHz (the loop runs' band and fine at the corner, or
+Deck: dco_core at a frozen code near 4 GHz (the DCO's lock codes at the corner, CODES, or
 --band/--fine), its switch nodes started where they settle (blocks.switch_node_ic), q0 loaded
 as in the loop and the divider bench (asrota_bench.blocks.q0_side_loads: the real div16 and the
 clk_4g outbuf into 5 fF); phdiv with
 fc[5:0] static (default 0x05, ratio 3) from sources through 1 kohm * rscale; clk_fab through an
-outbuf into 10 fF; fc_req, the load request, tied to 0 (its level after reset) through the
-same kind of source as fc (fc is frozen: the divider keeps the code it takes while rstb is
-low); en_dco and the divider's rstb from 2 kohm * rscale sources with 15 ps
-edges, as the loop's logic drives them.  Nominal devices, parallel instances merged
+outbuf into 10 fF; fc_req, the load request, tied to a static level through the same kind of
+source as fc (fc is frozen): 0 (its level after reset: the divider keeps the code it takes
+while rstb is low) or, with --fc-req 1, high (a request toggled before the release, which
+reloads the same code once); en_dco and the divider's rstb from 2 kohm * rscale sources with
+15 ps edges, as the loop's logic drives them.  Nominal devices, parallel instances merged
 (spice.merge_parallel).  Time step at most 5 ps, trap.
 
 Supply: by default it ramps 0 -> vdd in 1 ns and every node starts at 0 (uic), as in the loop
@@ -23,10 +25,14 @@ and 35.0 ns); --fc-fixed drives fc at its level from t = 0 through 2 kohm, as th
 dac_bridge does; --step sets the time step limit (the loop bench uses 5 ps since 2026-12-20, 2.5 ps before).
 
 Prints: the clk_fab periods (in DCO periods, T_dco measured on q0 in the same run) after
-T_RST3 and the levels of the divider's state nodes at chosen times (the code latches'
-outputs and load gate, tq, rsyncb, the counter, the rotator's selects).
+T_RST3 and (order loop) from en_dco to T_RST2, the start after a release with the ring
+parked; clk_fab's highest level before en_dco (in reset and released, the ring parked); and
+the levels of the divider's state nodes at chosen times (the code latches' outputs and load
+gate, the request synchronizer S1..S3 and its enable, tq, rsyncb, the counter, the rotator's
+selects).
 Run: SIGNOFF_CORNER=tt_0p70_25c python3 benches/blocks/phdiv_start.py --out NAME [--dc]
-     [--fc-fixed] [--shift 8.5e-9] [--fc 0x05] [--step 5e-12]   (about 4 CPU minutes a run)
+     [--fc-fixed] [--shift 8.5e-9] [--fc 0x05] [--step 5e-12] [--fc-req 1]
+     (4.3 to 5.3 CPU minutes a run, 2026-12-20)
 Measure: periods_after (tests/test_phdiv_start.py).
 """
 from __future__ import annotations
@@ -44,8 +50,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 from asrota_bench import blocks, measure, spice  # noqa: E402
 
 NB, NF = 7, 32
-# band and fine nearest 4.0 GHz, from the loop runs (2026-12-19) at each corner
-CODES = {"tt_0p70_25c": (48, 15), "ss_0p665_100c": (15, 20), "ff_0p735_0c": (96, 15)}
+# band and fine nearest 4.0 GHz at each corner: the lock codes blocks.find_codes gave on the
+# DCO as it is (the model bench's DCO runs of 2026-12-20, docs/dco.md); T_dco is measured in
+# the same run, so a code near 4 GHz is all the check needs
+CODES = {"tt_0p70_25c": (48, 20), "ss_0p665_100c": (15, 21), "ff_0p735_0c": (96, 22)}
 R_SRC = 1e3        # bench sources of fc (ohm, times rscale)
 R_LOGIC = 2e3      # logic output drivers of en_dco and rstb, as benches/loop.py
 T_LOGIC = 15e-12   # logic output edges
@@ -58,7 +66,8 @@ T_MAX = 5e-12
 
 PROBES = ["xdiv.rsyncb", "xdiv.xsd.tq", "xdiv.c23", "xdiv.erot", "xdiv.n3", "xdiv.w1b",
           "xdiv.w0b", "xdiv.st1", "xdiv.xsd.j1s", "xdiv.xsd.j0s", "xdiv.xsd.tc", "xdiv.xsd.ld",
-          "xdiv.xsd.c0", "xdiv.xsd.c1", "xdiv.xrot.gck", "xdiv.xrot.lb"] + \
+          "xdiv.xsd.c0", "xdiv.xsd.c1", "xdiv.xsd.q1", "xdiv.xsd.q2", "xdiv.xsd.q3",
+          "xdiv.xsd.enb", "xdiv.xrot.gck", "xdiv.xrot.lb"] + \
          [f"xdiv.s{k}" for k in range(8)]
 
 
@@ -66,7 +75,7 @@ def pwl(points):
     return "PWL(" + " ".join(f"{t:.6g} {v}" for t, v in points) + ")"
 
 
-def deck(band, fine, fc, dc, order, t_stop, fc_fixed=False, t_max=T_MAX):
+def deck(band, fine, fc, dc, order, t_stop, fc_fixed=False, t_max=T_MAX, fc_req=0):
     L = ["* phdiv start in the loop's order (benches/blocks/phdiv_start.py)",
          spice.header_text(), spice.merge_parallel(spice.leaf_netlist_text()),
          spice.parents_text()]
@@ -96,9 +105,12 @@ def deck(band, fine, fc, dc, order, t_stop, fc_fixed=False, t_max=T_MAX):
                  f"Vfc{b} s_fc{b} 0 PWL(0 0 1n {{{v}*vdd}})")
         L.append(f"Rfc{b} s_fc{b} fc{b} {{{(R_LOGIC if fc_fixed else R_SRC):g}*rscale}}")
         L.append(f"Cw_fc{b} fc{b} 0 {{cwire*cscale}}")
-    # fc_req, the load request, tied to its level after reset (0) through the same kind of
-    # source as fc: fc is frozen, and the divider keeps the code it takes while rstb is low
-    L.append("Vfc_req s_fc_req 0 0")
+    # fc_req, the load request, tied to a static level through the same kind of source as fc
+    # (fc is frozen): 0, its level after reset, so the divider keeps the code it takes while
+    # rstb is low; or 1 (--fc-req 1), a request toggled before the release, which reloads
+    # the same code once
+    L.append(f"Vfc_req s_fc_req 0 {{{fc_req}*vdd}}" if dc or fc_fixed else
+             f"Vfc_req s_fc_req 0 PWL(0 0 1n {{{fc_req}*vdd}})")
     L.append(f"Rfc_req s_fc_req fc_req {{{(R_LOGIC if fc_fixed else R_SRC):g}*rscale}}")
     L.append("Cw_fc_req fc_req 0 {cwire*cscale}")
     band_s = " ".join(f"band{k}" for k in range(NB - 1, -1, -1))
@@ -121,20 +133,22 @@ def deck(band, fine, fc, dc, order, t_stop, fc_fixed=False, t_max=T_MAX):
     return "\n".join(L) + "\n"
 
 
-def periods_after(t, clk, q0, vdd, t_rel):
-    """clk_fab periods after t_rel in DCO periods, T_dco from q0's rising edges after t_rel
-    (measure.frequency).  Returns (t_dco, rising edges of clk after t_rel, periods).  Fails
-    (MeasureError) on a waveform with fewer than three clk_fab rising edges after t_rel, on
-    arrays of unequal length or with anything not finite."""
+def periods_after(t, clk, q0, vdd, t_rel, t_end=None):
+    """clk_fab periods after t_rel (and before t_end, when given) in DCO periods, T_dco from
+    q0's rising edges in the same span (measure.frequency).  Returns (t_dco, rising edges of
+    clk in the span, periods).  Fails (MeasureError) on a waveform with fewer than three
+    clk_fab rising edges in the span, on arrays of unequal length or with anything not
+    finite."""
     t, clk, q0 = (np.asarray(x, dtype=float) for x in (t, clk, q0))
     if not (t.shape == clk.shape == q0.shape) or t.size < 3:
         raise measure.MeasureError("time, clk_fab and q0 must be arrays of one length")
     if not (np.all(np.isfinite(t)) and np.all(np.isfinite(clk)) and np.all(np.isfinite(q0))):
         raise measure.MeasureError("waveform holds a value that is not finite")
-    sel = t > t_rel
+    hi = np.inf if t_end is None else t_end
+    sel = (t > t_rel) & (t < hi)
     t_dco = 1.0 / measure.frequency(t[sel], q0[sel], vdd, skip=4)
     rises = measure.edges(t, clk, vdd / 2, True)
-    after = rises[rises > t_rel]
+    after = rises[(rises > t_rel) & (rises < hi)]
     if after.size < 3:
         raise measure.MeasureError(f"{after.size} clk_fab rising edges after release; need 3")
     return t_dco, after, np.diff(after) / t_dco
@@ -149,6 +163,8 @@ def main() -> int:
     ap.add_argument("--fc-fixed", action="store_true",
                     help="fc at its level from t = 0 through 2 kohm (the loop's logic drive)")
     ap.add_argument("--step", type=float, default=T_MAX, help="time step limit (s)")
+    ap.add_argument("--fc-req", type=int, choices=[0, 1], default=0,
+                    help="fc_req's static level (1: a request toggled before the release)")
     ap.add_argument("--shift", type=float, default=0.0,
                     help="move T_RST1, T_EN, T_RST2, T_RST3 later by this (s)")
     ap.add_argument("--band", type=int)
@@ -168,7 +184,7 @@ def main() -> int:
     folder = ROOT / "build" / "phdiv_task" / args.out
     t0 = time.time()
     log = spice.run(deck(band, fine, args.fc, args.dc, args.order, t_stop,
-                         args.fc_fixed, args.step), folder,
+                         args.fc_fixed, args.step, args.fc_req), folder,
                     needs=["wave.txt"])
     names = ["q0", "clk_fab", "rstb", "en"] + PROBES
     w = spice.read_wrdata(folder / "wave.txt", names)
@@ -182,13 +198,30 @@ def main() -> int:
         return 1
     print(f"corner {c['name']} band {band} fine {fine} fc 0x{args.fc:02x} "
           f"supply {'dc' if args.dc else 'ramp'} order {args.order} fc_fixed {args.fc_fixed} "
-          f"step {args.step:g} shift {args.shift:g}")
+          f"step {args.step:g} shift {args.shift:g} fc_req {args.fc_req}")
     print(f"T_dco = {t_dco * 1e12:.3f} ps; wall {time.time() - t0:.0f} s; cost {cost}")
     print("clk_fab rising edges before T_RST3 (ns): "
           + " ".join(f"{x * 1e9:.3f}" for x in rises[rises <= T_RST3][:8]) + " ... "
           + " ".join(f"{x * 1e9:.3f}" for x in rises[rises <= T_RST3][-4:]))
     print(f"first clk_fab rising edge after release: {(after[0] - T_RST3) * 1e9:.3f} ns")
     print("clk_fab periods after release (T_dco): " + " ".join(f"{d:.4f}" for d in per))
+    if args.order == "loop":
+        # the start with rstb released while the ring is parked: the periods once the ring
+        # runs (from en_dco to the restart), and clk_fab's highest level before the ring ran
+        try:
+            t_d1, after1, per1 = periods_after(t, w["clk_fab"], w["q0"], vdd, T_EN, T_RST2)
+        except measure.MeasureError as error:
+            print(f"periods_parked_release = failed ({error})")
+            return 1
+        print(f"first clk_fab rising edge after en_dco: {(after1[0] - T_EN) * 1e9:.3f} ns "
+              f"(T_dco {t_d1 * 1e12:.3f} ps)")
+        print("clk_fab periods after the parked release (T_dco): "
+              + " ".join(f"{d:.4f}" for d in per1))
+        for a, b, what in ((1.0e-9, T_RST1, "in reset, ring parked"),
+                           (T_RST1, T_EN, "released, ring parked")):
+            sel = (t > a) & (t < b)
+            print(f"clk_fab highest level {what} ({a * 1e9:.1f} to {b * 1e9:.1f} ns): "
+                  f"{float(np.max(w['clk_fab'][sel])) / vdd:.3f} vdd")
 
     def lev(name, tt):
         return float(np.interp(tt, t, w[name])) / vdd

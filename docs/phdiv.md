@@ -91,11 +91,38 @@ carried 1x (ck 2x).
   the first clk_fab rising edge follows (1.44 ns after the release at tt in the divider
   bench's pre-run, the ring running at 4 GHz): the first period is the code taken in reset.
   A request already toggled at the release reloads the same code once.
-- **Start in the loop's order.**  The start-order runs of phdiv alone
-  (`python3 sizing/size_phdiv.py --start`, reset released with the phases parked) and of the
-  ring with phdiv (benches/blocks/phdiv_start.py) are those of the earlier divider
-  (docs/failures/phdiv-loop-start-ratio.md, docs/failures/phdiv-reset-parked-clock.md); they
-  were not rerun with this one.
+- **Start in the loop's order.**  Rerun with this divider (the code latches, fc_req) on
+  2026-12-20, schematic, nominal devices.  phdiv alone on the bench-only phase source, reset
+  released with the phases parked and the phases started 1 ns later (`ASROTA_JOBS=2 python3
+  sizing/size_phdiv.py --start`, 16:23 to 16:27, 2.1 to 2.4 CPU minutes a corner): clk_out
+  stayed at or below 0.056 / 0.060 / 0.070 vdd (ss / tt / ff) until the phases ran, the select
+  stayed on p0 alone while parked, and every period from the first was 3.0 T (2.999 T first at
+  ss), the code the latches took in reset.  The ring (dco_core) with phdiv, q0 and clk_fab
+  loaded as in the loop, in the loop's own order and times (supply ramp 0 -> vdd in 1 ns from
+  all nodes at 0, uic; rstb up at 19.0 ns with the ring parked, en_dco at 23.0 ns, rstb low at
+  31.0 ns and up at 35.0 ns; fc at 0x05 and fc_req at 0, each from 2 kohm at a fixed level, as
+  the loop's dac_bridge drives them; 5 ps step; `SIGNOFF_CORNER=CORNER python3
+  benches/blocks/phdiv_start.py --out start_CORNER --fc-fixed --shift 8.5e-9`, 15:33 to 15:42,
+  band and fine the DCO's lock codes, docs/dco.md):
+
+  | corner | band / fine | T_dco (ps) | first clk_fab periods after the release at 35 ns (T_dco) | its first edge after | periods after the parked release, from en_dco (T_dco) | first edge after en_dco | clk_fab before en_dco | CPU |
+  |---|---|---|---|---|---|---|---|---|
+  | tt_0p70_25c | 48 / 20 | 249.919 | 3.0000 3.0000 3.0001 3.0001 3.0001 3.0001 | 1.638 ns | 3.0010 3.0006 3.0004 3.0003 3.0001 3.0001 3.0000 3.0000 | 1.392 ns | at most 0.000 vdd | 258 s |
+  | ss_0p665_100c | 15 / 21 | 250.124 | 2.9988 2.9999 3.0000 2.9999 3.0000 2.9999 | 1.188 ns | 3.0010 3.0013 3.0008 3.0005 3.0002 3.0002 3.0000 3.0000 | 1.431 ns | at most 0.001 vdd | 258 s |
+  | ff_0p735_0c | 96 / 22 | 250.013 | 2.9999 2.9999 2.9999 2.9999 2.9999 2.9999 | 1.616 ns | 3.0002 3.0001 3.0000 3.0000 3.0000 3.0000 3.0000 3.0000 | 1.366 ns | at most 0.000 vdd | 283 s |
+
+  Ratio 3 from the first period after either release, at every corner; while rstb is low the
+  latches are open (ld high), the request synchronizer is cleared (S1 to S3 low) and the
+  select is s0 alone.  The periods after the parked release are measured against the mean DCO
+  period from en_dco to 31 ns; the ring's first periods are longer (251.3 ps at ss, settling to
+  250.0 / 250.2 ps, alternating), and the excess of the first clk_fab periods (at most 0.0013
+  T, 0.3 ps) fades within eight periods; not traced further.  With fc_req tied high instead
+  (`--fc-req 1`, tt, 15:56 to 16:01, 315 s; a request toggled before the release) the
+  synchronizer took it after each release (S1, S2 and S3 high at 30.8 ns; all low while
+  rstb was low; at 37.0 ns S1 and S2 high and S3 low, a load pending; all three high at
+  44.9 ns) and reloaded the same code: the periods were the same to the digit.  Earlier
+  runs of the earlier divider: docs/failures/phdiv-loop-start-ratio.md,
+  docs/failures/phdiv-reset-parked-clock.md.
 
 ## Ratio codes
 
@@ -177,24 +204,73 @@ old pmos enable's rise minus the new one's fall (no gap in the pull-up), c and d
 phase's next rising edge minus the old pmos enable's rise and minus the new nmos enable's rise
 (the switch is over in time); smallest over all switches after T_SKIP (2.6 ns).  The shares are
 of the time from T_SKIP on with one, two and no nmos enables high.  hold ab and hold ob: the
-lowest level of FA's ab and the retiming flop FO's ob inside their high phases, as a share of
-vdd (TSPC holds, below).
+lowest level of FA's ab and the retiming flop FO's ob inside their high phases (40 ps after
+each rise to 40 ps before the next fall, from T_SKIP on), as a share of vdd; c23 peak and
+clk_fab peak: the highest level of the next stage's output (low while the held node is high)
+in the same windows (TSPC holds, below).
 
-The divider as it is, with mismatch (delvtrand with sigma sigvt = 15 mV on every transistor,
-the header's seed; `ASROTA_JOBS=2 python3 sizing/size_phdiv.py --seeds 1 --fc 05,3E
-ff_0p735_0c`, 2026-12-20 10:23 to 10:26, `--seeds 2-2`, 10:48 to 10:51, and `--seeds 3-3
---fc 3E`, 11:12 to 11:15):
+The divider as it is, nominal and with mismatch (delvtrand with sigma sigvt = 15 mV on every
+transistor, drawn from the header's seed, fixed seeds 1 to 3, at ss also 4 to 10), runs of
+2026-12-20 (commands with ASROTA_JOBS=2, one ngspice thread each):
+- ss, fc 0x05, seeds 1 to 3, 7 ns records: `python3 sizing/size_phdiv.py --seeds 3 --fc 05,3E
+  ss_0p665_100c`, 14:55 to 14:59 (its 7 ns 0x3E records gave the same switch and ab figures
+  as the 12 ns ones below, and no whole ob high phase at seeds 2 and 3); the peak columns from
+  the same waves by `--reuse`;
+- fc 0x3E, seeds 1 to 3, 12 ns records (a whole low half period of clk_fab, FO's longest hold,
+  after T_SKIP): `--seeds 3 --fc 3E --stop 12e-9 ss_0p665_100c tt_0p70_25c ff_0p735_0c`,
+  15:01 to 15:14;
+- tt and ff, fc 0x05, seeds 1 to 3: `--seeds 3 --fc 05 tt_0p70_25c ff_0p735_0c`, 15:14 to
+  15:19 (the ff rows repeat the runs of 10:23 to 11:15 to the digit);
+- ss, fc 0x3E, seeds 4 to 10: `--seeds 4-10 --fc 3E --stop 12e-9 ss_0p665_100c`, 15:19 to 15:31;
+- nominal, fc 0x05, 0x0E and 0x3E, 12 ns: `--fc 05,0E,3E --stop 12e-9`, 16:04 to 16:20.
+The 37 runs took 92 CPU minutes (each run's own rusage, its run folder's cpu record: 1.5 to
+1.9 minutes a 7 ns run, 2.3 to 3.5 a 12 ns run).  0x0E and 0x3E switch alike (N23 3, nsw 3,
+step 1); they differ in Nsync only.  A ratio-21 record of 12 ns holds fewer than four output
+periods, so no period is printed for 0x3E.
 
-| corner | fc (step) | seed | switches | a (ps) | b (ps) | c (ps) | d (ps) | last event (ps) | one on | two on | none | hold ab | hold ob | periods / T |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ff_0p735_0c | 0x05 (2) | 1 | 24 | -8.6 | 24.2 | 97.0 | 132.8 | 90.5 | 93.8 % | 6.2 % | 0 | 0.750 | 0.631 | all 3.0 |
-| ff_0p735_0c | 0x3E (1) | 1 | 20 | -8.2 | 24.2 | 127.7 | 163.1 | 91.0 | 94.9 % | 5.1 % | 0 | 0.710 | 0.630 | (7 ns: no whole period of 21) |
-| ff_0p735_0c | 0x05 (2) | 2 | 24 | -10.6 | 21.8 | 94.4 | 134.0 | 93.1 | 93.2 % | 6.8 % | 0 | 0.746 | 0.628 | all 3.0 |
-| ff_0p735_0c | 0x3E (1) | 2 | 20 | -9.5 | 19.3 | 125.7 | 163.5 | 93.1 | 94.7 % | 5.3 % | 0 | 0.606 | (no whole high phase after T_SKIP) | (no whole period) |
-| ff_0p735_0c | 0x3E (1) | 3 | 20 | -10.7 | 24.5 | 124.9 | 165.8 | 93.8 | 94.3 % | 5.7 % | 0 | 0.663 | 0.638 | (no whole period) |
-One select on apart from the hand-overs (two on at most 6.8 % of the time, never none), every
-switch over at least 94 ps before the new phase's next rising edge, no gap in the pull-up
-(b at least 19 ps).  The order margin a is negative at ff (-10.6 ps): the new pmos enable turns
+| corner | fc (step) | seed | record (ns) | switches | a (ps) | b (ps) | c (ps) | d (ps) | last event (ps) | one on | two on | none | hold ab | c23 peak | hold ob | clk_fab peak | periods / T |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_0p665_100c | 0x05 (2) | nom. | 12 | 50 | -0.2 | 27.5 | 51.9 | 101.4 | 135.6 | 96.7 % | 3.3 % | 0.0 % | 0.707 | 0.020 | 0.595 | 0.066 | all 3.0 |
+| ss_0p665_100c | 0x05 (2) | 1 | 7 | 23 | 1.6 | 27.7 | 49.7 | 98.8 | 137.8 | 97.2 % | 2.8 % | 0.0 % | 0.709 | 0.016 | 0.591 | 0.081 | all 3.0 |
+| ss_0p665_100c | 0x05 (2) | 2 | 7 | 23 | 0.1 | 25.5 | 48.3 | 100.4 | 139.2 | 96.5 % | 3.5 % | 0.0 % | 0.701 | 0.030 | 0.586 | 0.066 | all 3.0 |
+| ss_0p665_100c | 0x05 (2) | 3 | 7 | 23 | -1.3 | 25.9 | 48.1 | 102.1 | 139.4 | 97.0 % | 3.0 % | 0.0 % | 0.709 | 0.016 | 0.603 | 0.052 | all 3.0 |
+| ss_0p665_100c | 0x0E (1) | nom. | 12 | 43 | -0.1 | 26.9 | 78.7 | 128.5 | 140.1 | 97.0 % | 3.0 % | 0.0 % | 0.631 | 0.036 | 0.586 | 0.070 | 5.246 to 5.254 |
+| ss_0p665_100c | 0x3E (1) | nom. | 12 | 43 | -0.1 | 26.9 | 78.7 | 128.5 | 140.1 | 97.0 % | 3.0 % | 0.0 % | 0.631 | 0.036 | 0.586 | 0.070 | - |
+| ss_0p665_100c | 0x3E (1) | 1 | 12 | 43 | 1.6 | 27.5 | 75.3 | 122.4 | 143.5 | 97.6 % | 2.3 % | 0.1 % | 0.665 | 0.025 | 0.580 | 0.087 | - |
+| ss_0p665_100c | 0x3E (1) | 2 | 12 | 42 | 0.7 | 20.3 | 71.5 | 123.4 | 147.3 | 97.3 % | 2.7 % | 0.0 % | 0.541 | 0.093 | 0.573 | 0.072 | - |
+| ss_0p665_100c | 0x3E (1) | 3 | 12 | 43 | -0.4 | 26.9 | 72.5 | 127.6 | 146.3 | 97.1 % | 2.9 % | 0.0 % | 0.611 | 0.037 | 0.591 | 0.056 | - |
+| ss_0p665_100c | 0x3E (1) | 4 | 12 | 43 | -0.9 | 29.5 | 77.5 | 128.7 | 141.3 | 97.0 % | 3.0 % | 0.0 % | 0.631 | 0.036 | 0.575 | 0.061 | - |
+| ss_0p665_100c | 0x3E (1) | 5 | 12 | 43 | 1.7 | 25.3 | 76.9 | 125.5 | 141.8 | 97.4 % | 2.6 % | 0.0 % | 0.667 | 0.020 | 0.523 | 0.084 | - |
+| ss_0p665_100c | 0x3E (1) | 6 | 12 | 43 | 2.7 | 28.8 | 71.2 | 124.7 | 147.5 | 97.1 % | 2.9 % | 0.0 % | 0.617 | 0.037 | 0.581 | 0.077 | - |
+| ss_0p665_100c | 0x3E (1) | 7 | 12 | 43 | 0.7 | 29.3 | 79.9 | 127.5 | 138.9 | 97.4 % | 2.6 % | 0.0 % | 0.604 | 0.055 | 0.552 | 0.074 | - |
+| ss_0p665_100c | 0x3E (1) | 8 | 12 | 43 | 1.1 | 24.8 | 74.0 | 127.5 | 144.7 | 97.3 % | 2.7 % | 0.0 % | 0.624 | 0.032 | 0.606 | 0.058 | - |
+| ss_0p665_100c | 0x3E (1) | 9 | 12 | 43 | -1.8 | 18.6 | 73.3 | 123.8 | 145.5 | 97.3 % | 2.7 % | 0.0 % | 0.664 | 0.039 | 0.601 | 0.072 | - |
+| ss_0p665_100c | 0x3E (1) | 10 | 12 | 43 | 0.1 | 22.6 | 68.7 | 123.0 | 150.0 | 97.5 % | 2.5 % | 0.0 % | 0.648 | 0.034 | 0.608 | 0.079 | - |
+| tt_0p70_25c | 0x05 (2) | nom. | 12 | 50 | -5.2 | 24.4 | 79.8 | 120.4 | 107.7 | 95.6 % | 4.4 % | 0.0 % | 0.723 | 0.009 | 0.605 | 0.044 | all 3.0 |
+| tt_0p70_25c | 0x05 (2) | 1 | 7 | 23 | -3.4 | 24.2 | 77.6 | 117.5 | 109.9 | 95.4 % | 4.6 % | 0.0 % | 0.720 | 0.008 | 0.600 | 0.054 | all 3.0 |
+| tt_0p70_25c | 0x05 (2) | 2 | 7 | 23 | -5.2 | 22.1 | 76.0 | 119.3 | 111.6 | 95.1 % | 4.9 % | 0.0 % | 0.718 | 0.016 | 0.597 | 0.046 | all 3.0 |
+| tt_0p70_25c | 0x05 (2) | 3 | 7 | 23 | -5.9 | 23.3 | 76.7 | 120.4 | 110.8 | 95.6 % | 4.4 % | 0.0 % | 0.724 | 0.007 | 0.608 | 0.034 | all 3.0 |
+| tt_0p70_25c | 0x0E (1) | nom. | 12 | 43 | -5.2 | 24.3 | 110.6 | 151.3 | 108.2 | 96.2 % | 3.8 % | 0.0 % | 0.648 | 0.020 | 0.602 | 0.044 | all 5.25 |
+| tt_0p70_25c | 0x3E (1) | nom. | 12 | 43 | -5.2 | 24.3 | 110.6 | 151.3 | 108.2 | 96.2 % | 3.8 % | 0.0 % | 0.648 | 0.020 | 0.601 | 0.045 | - |
+| tt_0p70_25c | 0x3E (1) | 1 | 12 | 43 | -3.5 | 24.3 | 108.0 | 146.9 | 110.7 | 96.2 % | 3.8 % | 0.0 % | 0.679 | 0.013 | 0.597 | 0.055 | - |
+| tt_0p70_25c | 0x3E (1) | 2 | 12 | 43 | -4.4 | 18.7 | 106.5 | 147.5 | 112.3 | 95.9 % | 4.1 % | 0.0 % | 0.571 | 0.058 | 0.588 | 0.049 | - |
+| tt_0p70_25c | 0x3E (1) | 3 | 12 | 43 | -5.4 | 24.2 | 105.5 | 150.8 | 113.3 | 95.6 % | 4.4 % | 0.0 % | 0.629 | 0.020 | 0.605 | 0.034 | - |
+| ff_0p735_0c | 0x05 (2) | nom. | 12 | 50 | -10.0 | 24.6 | 98.7 | 135.0 | 88.8 | 93.6 % | 6.4 % | 0.0 % | 0.752 | 0.005 | 0.639 | 0.033 | all 3.0 |
+| ff_0p735_0c | 0x05 (2) | 1 | 7 | 24 | -8.6 | 24.2 | 97.0 | 132.8 | 90.5 | 93.8 % | 6.2 % | 0.0 % | 0.750 | 0.004 | 0.631 | 0.039 | all 3.0 |
+| ff_0p735_0c | 0x05 (2) | 2 | 7 | 24 | -10.6 | 21.8 | 94.4 | 134.0 | 93.1 | 93.2 % | 6.8 % | 0.0 % | 0.746 | 0.010 | 0.628 | 0.035 | all 3.0 |
+| ff_0p735_0c | 0x05 (2) | 3 | 7 | 24 | -10.7 | 23.9 | 95.9 | 134.9 | 91.6 | 93.7 % | 6.3 % | 0.0 % | 0.754 | 0.003 | 0.637 | 0.025 | all 3.0 |
+| ff_0p735_0c | 0x0E (1) | nom. | 12 | 43 | -10.1 | 24.6 | 129.9 | 166.2 | 88.9 | 94.6 % | 5.4 % | 0.0 % | 0.682 | 0.013 | 0.636 | 0.033 | all 5.25 |
+| ff_0p735_0c | 0x3E (1) | nom. | 12 | 43 | -10.1 | 24.6 | 129.9 | 166.2 | 88.9 | 94.6 % | 5.4 % | 0.0 % | 0.682 | 0.013 | 0.634 | 0.033 | - |
+| ff_0p735_0c | 0x3E (1) | 1 | 12 | 43 | -8.2 | 24.2 | 127.7 | 163.1 | 91.0 | 94.9 % | 5.1 % | 0.0 % | 0.710 | 0.009 | 0.628 | 0.041 | - |
+| ff_0p735_0c | 0x3E (1) | 2 | 12 | 43 | -9.5 | 19.3 | 125.7 | 163.5 | 93.1 | 94.6 % | 5.4 % | 0.0 % | 0.606 | 0.041 | 0.622 | 0.037 | - |
+| ff_0p735_0c | 0x3E (1) | 3 | 12 | 43 | -10.7 | 24.5 | 124.9 | 165.8 | 93.8 | 94.3 % | 5.7 % | 0.0 % | 0.663 | 0.013 | 0.637 | 0.025 | - |
+
+One select on apart from the hand-overs (two on at most 6.8 % of the time), every switch over
+at least 48 ps before the new phase's next rising edge (c, ss with a step of two), no gap in
+the pull-up (b at least 18.6 ps).  At ss with seed 1 and fc 0x3E no nmos enable was above
+vdd/2 for 0.1 % of the record (about 9 ps in all, inside hand-overs): the pull-down is needed
+only at the new phase's rising edge, at least 122 ps later (d).  The order margin a is
+negative at ff (-10.7 ps): the new pmos enable turns
 on before the old nmos enable turns off.  The new phase is then already high (it rose nstep
 eighths of a period earlier), so its pmos input device is off and no current flows from one
 driver to the other; the margin stands as the design rule's, not as a fight on m.
@@ -204,12 +280,47 @@ c23, the counter's clock) and FO's ob (into clk_fab); both have the data device 
 side of stage 3, the clock device at the bottom and a two-fin stage-2 nmos pair, so no node
 under the held output is discharged before the edge (docs/failures/phdiv-tspc-hold-dip.md).
 The toggle and the counter, which held tqb, c0b and c1b the same way, are static flip-flops
-now.  With mismatch at ff (seeds 1 to 3 above) ab stayed at or above 0.606 vdd and ob at or
-above 0.628 vdd inside their high phases, 74 mV and more above one half; a dip below one half
-would be a false edge.  Not run with
-this divider: ss with mismatch (the candidate's FA, the same circuit, came down to 0.547 vdd
-at ss with its seed 2, runs of 2026-12-19), and the nominal hand-over table at the three
-corners.
+now.  What is left of the dip comes about 10 ps after ck's rising edge (ss, seeds 2 and 5,
+every window): stage 3's clocked pull-down opens while the precharged stage-2 node has not
+yet fallen.  The next stages' DC switching thresholds (the input level at which the output
+crosses vdd/2; `python3 sizing/size_phdiv.py --vm`, 2026-12-20 15:01, seconds of CPU: c23's
+inverter and clk_fab's nor with rsyncb low, their device lines copied from the circuits,
+nominal and over 20 copies with mismatch, seed 1):
+
+| corner | c23 inverter: nominal (lowest to highest of 20) | clk_fab nor: nominal (lowest to highest of 20) |
+|---|---|---|
+| ss_0p665_100c | 0.477 vdd (0.442 to 0.500) | 0.508 vdd (0.473 to 0.538) |
+| tt_0p70_25c | 0.473 vdd (0.442 to 0.495) | 0.499 vdd (0.464 to 0.527) |
+| ff_0p735_0c | 0.472 vdd (0.443 to 0.493) | 0.494 vdd (0.461 to 0.521) |
+
+Worst held levels (table above) and their margins against those thresholds:
+
+| corner (seeds) | ab lowest | above the inverter's nominal / highest threshold | c23 peak | ob lowest | above the nor's nominal / highest threshold | clk_fab peak |
+|---|---|---|---|---|---|---|
+| ss (1 to 3) | 0.541 vdd (seed 2, 0x3E) | 43 mV / 27 mV | 0.093 vdd | 0.573 vdd (seed 2, 0x3E) | 43 mV / 23 mV | 0.087 vdd |
+| ss (4 to 10, 0x3E) | 0.604 vdd (seed 7) | 84 mV / 69 mV | 0.055 vdd | 0.523 vdd (seed 5) | 10 mV / -10 mV | 0.084 vdd |
+| tt (1 to 3) | 0.571 vdd (seed 2, 0x3E) | 69 mV / 53 mV | 0.058 vdd | 0.588 vdd (seed 2, 0x3E) | 62 mV / 43 mV | 0.055 vdd |
+| ff (1 to 3) | 0.606 vdd (seed 2, 0x3E) | 98 mV / 83 mV | 0.041 vdd | 0.622 vdd (seed 2, 0x3E) | 94 mV / 74 mV | 0.041 vdd |
+| nominal devices, worst corner (ss) | 0.631 vdd | 102 mV / - | 0.036 vdd | 0.586 vdd | 52 mV / - | 0.070 vdd |
+
+So both holds held at every corner and every seed run (1 to 3 at each corner, 1 to 10 at ss): no
+false edge, the next stage's output rose to at most 0.093 vdd, the c23 edges counted as the ck
+edges divided by N23, the periods as asked.  The margin is thin at ss: against the nominal
+thresholds 43 mV (ab) and 43 mV (ob) at seeds 1 to 3, and ob's 10 mV at seed 5 of 10, whose dip
+(below 0.6 vdd for about 10 ps, below 0.7 vdd for 65 ps) went 10 mV below the highest of the 20
+drawn nor thresholds; over the ten ss seeds (fc 0x3E) ob's lowest level spread from 0.523 to
+0.608 vdd (mean 0.579, sample standard deviation 0.026 vdd, 17 mV; mean less three of them 0.501
+vdd), ab's from 0.541 to 0.667 vdd (mean 0.627, 0.038 vdd; less three 0.512 vdd).  Ten seeds are
+a small sample; on those figures a three-sigma FO would reach the nor's nominal DC threshold
+(0.508 vdd) at the bottom of its dip, not yet a false edge (the nor must also pull clk_fab past
+vdd/2 through its series pmos in that time), but the DC margin is not kept at ss.  Not changed
+here: the smallest repair proposed is a one-fin half keeper on each held node (a pmos from vdd
+to ob gated by clk_fab, which is low exactly while ob is held high and rsyncb is low; a pmos to
+ab gated by c23), which holds the node through the race but fights its intended fall (a slower
+ob fall adds a fixed delay to every output edge, a slower ab fall delays c23): it has to be
+measured on the switch timing, the holds and the code load at the three corners before it goes
+in.  The other repair, clocking stage 3's bottom device from a delayed ck so that the stage-2
+node has fallen first, costs more devices and output delay.
 
 Earlier rotators (runs of 2026-12-19, the divider of 7aa5a2c): with the keeper fed from
 sb<j> the ring was two-hot at ff with a step of two (two nmos enables high 90.7 % of the time;
@@ -253,15 +364,52 @@ at ratio 24), still within the 32 ns hold.  The fixed toggles' phases are measur
 last clk_out rising edge before each toggle, as a share of the old period: they cover the
 period, so the synchronizer's sampling edge (tq's rising edge, about 0.2 ns before clk_out's)
 was met at every phase of it.  The worst period error at ss is ratio 3 after 24 (chain 0):
-the first period after that change read 2.9803 DCO periods (5 ps short, the first switches
-after 6 ns without one) and the first four 0.163 % short; the first period after 3 -> 24 read
-24.0231 (6 ps long).  At tt the same change read 0.0351 %.  Such a first period lies within
-divider_measure.TOL (0.7 %) of its ratio, but not by much at ss: open, the hand-over's first
-edge after a long idle.  Before (the divider of 7aa5a2c, the bench that placed every
+the first period after that change read 2.9803 DCO periods (5 ps short) and the first four
+0.163 % short; the first period after 3 -> 24 read 24.0231 (6 ps long).  At tt the same
+change read 0.0351 %.  Such a first period lies within divider_measure.TOL (0.7 %) of its
+ratio, but not by much at ss (0.66 % against 0.7 %); where it comes from is below (first
+period after a change).  Before (the divider of 7aa5a2c, the bench that placed every
 change in a safe window with fc straight into dynamic registers, runs of 2026-12-20 01:44 to
 02:35): 0.0498 / 0.1056 / 0.0369 %, 33 ratios, 48.67 / 48.51 / 48.90 % at tt / ss / ff, with
 no count of selects or of torn changes (the two-hot ring at ff did not show in those figures:
 the two selects rotated together).
+
+**First period after a change between a switching and a non-switching ratio.**  It is the
+divider's, not the DCO's, and it is not a first switch after a long idle: the mux node's
+falling edge comes later after a phase edge when no switch came before it.  Shown in design
+runs of phdiv alone on the bench-only phase source (ideal 250 ps PULSE phases, no DCO; `python3
+sizing/size_phdiv.py --load --seq 2e-9:38,22e-9:05 --stop 42e-9 CORNER`, one corner a run,
+2026-12-20 15:37 to 16:03, 10.6 / 9.4 / 11.7 CPU minutes at tt / ss / ff; fc 3 -> 24 -> 3
+with toggles 4 ns after each change; every output edge traced back to the phase in use,
+sizing/size_phdiv.py edge_path):
+
+| corner | first period 3 -> 24 (T) | first period 24 -> 3 (T) | phase to m fall, ratio 3 edges | ratio 24 edges | m at the phase edge, ratio 3 / 24 | m's high phase, ratio 3 / 24 |
+|---|---|---|---|---|---|---|
+| ss_0p665_100c | 24.0185 (+4.6 ps) | 2.9811 (-4.7 ps) | 28.44 ps | 32.38 ps | 0.862 / 0.952 vdd | 82.1 / 114.9 ps |
+| tt_0p70_25c | 24.0014 (+0.4 ps) | 2.9987 (-0.3 ps) | 25.46 ps | 25.00 ps | 0.985 / 0.995 vdd | 108.0 / 120.5 ps |
+| ff_0p735_0c | 24.0003 (+0.1 ps) | 3.0000 | 20.18 ps | 19.37 ps | 1.000 / 1.000 vdd | 122.1 / 122.8 ps |
+
+The delays after m (m to ob's fall, ob to clk_out) differ by at most 0.4 ps between the two
+kinds of edge.  At ratio 3 (a step of two every mux cycle) the mux node rises after each switch
+only once the new pull-up is enabled (the new pmos enable, last but one in the hand-over's
+order, crossed vdd/2 about 35 ps after the new phase's fall at ss), so m rose 29 ps later after
+the phase's fall than at ratio 24 (no switch: m rises at the phase's fall), its high phase was
+33 ps shorter and, at ss, where m's 10-90 % rise takes about 95 ps, it started its fall from
+0.86 vdd instead of 0.95 and crossed vdd/2 3.9 ps sooner.  A change's first period starts at an
+edge of the old code's kind and ends at one of the new code's: 24 -> 3 is short by that
+difference (4.7 ps with the load's own edge 0.8 ps later still), 3 -> 24 long by it (4.6 ps),
+every later period is whole.  At tt and ff m settles within its high phase either way and the
+difference is under 1 ps.  The divider bench's 2.9803 / 24.0231 at ss (4.9 ps short, 5.8 ps long
+against the chain's mean DCO period) are the same effect; a drift of the DCO period would
+lengthen or shorten the four periods alike, not the first alone.  Within a ratio the rising
+edges all come from the same kind of mux cycle (every Nsync C23 cycles), so no period inside a
+ratio alternates by it; the 0x0E design run at ss shows 5.246 to 5.254 T, a 1 ps alternation of
+another cause, not traced.  The hand-over moves an edge by up to 4.9 ps here, more than the 1 to
+2 ps that divider_measure.TOL's comment allows for; with TOL at 0.7 % (5.25 ps of a 750 ps
+period) the measure still tells the ratios apart, but at ss the first period of 24 -> 3 is 0.66
+% off.  Not changed: a faster pull-up hand-over (the new pmos enable earlier after the switch
+starts) would cut it, at the price of the hand-over order margins; it would have to be measured
+on the switch timing at the three corners.
 
 ## Bench cost
 

@@ -58,3 +58,9 @@ At ss the first period is 1.8 ps short (2.9927 T) against T_dco, the mean DCO pe
 0.0005 T from the first period on: DC supply and supply ramp with fc from 1 kohm following the
 supply, with every time 8.5 ns earlier (release at 26.5 ns); the loop's fc drive with a
 2.5 ps step.
+
+Rerun on the divider with the code latches and fc_req (fc_req tied to 0 through the same 2
+kohm as fc; band and fine the DCO's lock codes of 2026-12-20; the loop's times; 2026-12-20
+15:33 to 15:42): first periods after the release at +6 2.9988 to 3.0001 DCO periods at every
+corner (ss 2.9988, 0.3 ps short, against the 2.9927 above), and 3.0000 to 3.0013 after the
+parked release; table and notes in docs/phdiv.md (start in the loop's order).

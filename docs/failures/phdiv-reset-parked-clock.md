@@ -21,7 +21,11 @@ candidate of 2026-12-19 (the same div23 and rotator, another code synchronizer; 
 sizing/size_phdiv.py --start`, phdiv alone on the bench-only phase source: reset released with
 the phases parked, phases started 1 ns later): at ss, tt and ff clk_out stayed below 0.07 vdd
 until the phases ran, the select stayed on p0 alone, and the first periods were 4.0 T (that
-candidate's reset code) and then the code's 3.0 T.  Not rerun with the divider as it is (whose
-latches take fc itself in reset, so its first period is the code's); the divider bench starts
-with the ring running (first clk_out edge 1.44 ns after the release at tt).  Not run: the loop
-bench with this divider.
+candidate's reset code) and then the code's 3.0 T.  Rerun with the divider as it is (whose
+latches take fc itself in reset, so its first period is the code's; the same command,
+2026-12-20 16:23 to 16:27): clk_out at most 0.056 / 0.060 / 0.070 vdd at ss / tt / ff before
+the phases ran, the select on p0 alone, every period 3.0 T from the first; and with the ring,
+in the loop's order and times (benches/blocks/phdiv_start.py, 15:33 to 15:42): ratio 3 from
+the first period after both releases at every corner (docs/phdiv.md, start in the loop's
+order).  The divider bench starts with the ring running (first clk_out edge 1.44 ns after the
+release at tt); the loop bench has run with this divider since (docs/loop.md).

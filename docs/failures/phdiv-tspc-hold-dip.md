@@ -28,5 +28,17 @@ clock load would first have to be measured on the switch timing) and the retimin
 ob (on ck too, into clk_fab).  Shown with mismatch at ff (sizing/size_phdiv.py, seeds 1 and 2
 with fc 0x05 and 0x3E, seed 3 with 0x3E, ff_0p735_0c, 2026-12-20 10:23 to 11:15, delvtrand
 with sigma sigvt on every transistor): ab at least 0.606 vdd and ob at least 0.628 vdd inside
-their high phases, periods right.  Still open: ss with mismatch on this divider (the 0.547 vdd above is the candidate's,
-the same FA), more seeds, and a static FA or a keeper on ab that does not slow its fall.
+their high phases, periods right.
+
+At ss and tt with mismatch (the same command with fixed seeds 1 to 3, and 4 to 10 at ss with
+fc 0x3E in 12 ns records, 2026-12-20 14:55 to 15:31; docs/phdiv.md, switch timing and TSPC
+holds): no false edge at any seed, the next stage's output (c23, clk_fab) at most 0.093 vdd;
+ab at least 0.541 vdd (ss, seed 2), 27 to 43 mV above the c23 inverter's switching threshold
+(the highest of 20 mismatch draws and the nominal one); ob at least 0.573 vdd at seeds 1 to 3
+(ss), but 0.523 vdd at ss with seed 5: 10 mV above the clk_fab nor's nominal threshold and 10
+mV below the highest of its 20 draws.  The dip is stage 3's race at the clock edge (about
+10 ps after ck rises, before the precharged stage-2 node has fallen).  Still open: the DC
+margin of ob (and, less, of ab) at ss; proposed, not measured: a one-fin half keeper on each
+held node (on ob a pmos gated by clk_fab, on ab one gated by c23), or stage 3's clock device
+on a delayed ck; either must be measured on the switch timing, the holds and the code load at
+the three corners before it goes in.  Not run: more than ten seeds; not built: a static FA.
