@@ -166,6 +166,7 @@ class Report:
     written: str           # the file's time, UTC
     inputs: dict
     values: dict = field(default_factory=dict)   # (row, corner) -> (value, netlist)
+    logged: dict = field(default_factory=dict)   # (row, corner) -> (value, note), bench logs
 
 
 def report_file(arg: Path) -> Path:
@@ -202,6 +203,7 @@ def load_report(arg: Path, rows: list) -> Report:
                  written=written.strftime("%Y-%m-%d %H:%M UTC"), inputs=inputs)
     rep.values = load_values(path.parent / VALUES, rows)
     figures = data["figures"]
+    rep.logged = load_logged(path.parent, rows, rep.values)
     by_name = {r.name: r for r in rows}
     for key, value in figures.items():
         if not key.startswith("spec."):
@@ -259,6 +261,41 @@ def load_values(path: Path, rows: list) -> dict:
             stop(f"values file {label} line {n}: {row} at {where} names no netlist")
         values[(row, where)] = (v, netlist)
     return values
+
+
+LOG_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$", re.M)
+LOGGED_NOTE = "schematic, from the bench's log"
+
+
+def load_logged(folder: Path, rows: list, values: dict) -> dict:
+    """Figures that the values file leaves out: signoff writes no value of a row when one of
+    its runs gave none (an error at another corner), though the other corners' benches printed
+    theirs.  Each such (row, corner) is read from the run's own bench log,
+    spec/BENCH/CORNER/command.log, line `NAME = VALUE` for the row's figure BENCH.NAME, and is
+    marked as taken from the log.  A printed `failed` or a missing log leaves it not run; a
+    value that is not a number stops the script."""
+    out = {}
+    for row in rows:
+        bench, _, name = row.figure.partition(".")
+        if not name:
+            stop(f"row {row.name}: figure {row.figure!r} is not BENCH.NAME")
+        for corner in row.corners:
+            if (row.name, corner) in values:
+                continue
+            log = folder / "spec" / bench / corner / "command.log"
+            if not log.is_file():
+                continue
+            found = [v for k, v in LOG_LINE.findall(log.read_text(errors="replace")) if k == name]
+            if not found or found[-1] in ("failed", "none"):
+                continue
+            try:
+                v = float(found[-1])
+            except ValueError:
+                stop(f"bench log {shown(log)}: {name} = {found[-1]!r} is not a number")
+            if not math.isfinite(v):
+                stop(f"bench log {shown(log)}: {name} = {found[-1]!r} is not finite")
+            out[(row.name, corner)] = (v, LOGGED_NOTE)
+    return out
 
 
 def check_loads(rep1: Report, rep2: Report):
@@ -407,14 +444,19 @@ def cell(text: str) -> str:
     return text.replace("|", "\\|")
 
 
+def entry(rep: Report, row: str, corner: str):
+    """(value, netlist or note) of a row at a corner: the values file's, else the bench log's."""
+    return rep.values.get((row, corner)) or rep.logged.get((row, corner))
+
+
 def table_rows(corners, rows, rep1, rep2, pending, refs, tally):
     out = []
     for row in rows:
         p1 = pending_for(pending, rep1.name, row.name)
         p2 = pending_for(pending, rep2.name, row.name)
         for corner in [c for c in corners if c in row.corners]:
-            e1 = rep1.values.get((row.name, corner))
-            e2 = rep2.values.get((row.name, corner))
+            e1 = entry(rep1, row.name, corner)
+            e2 = entry(rep2, row.name, corner)
             v1 = e1[0] if e1 else None
             v2 = e2[0] if e2 else None
             k1, s1 = state(row, v1, p1, refs)
@@ -435,7 +477,8 @@ def table_rows(corners, rows, rep1, rep2, pending, refs, tally):
                 else:
                     mg = signed(m[0])
                     mgp = f"{signed(m[1], 3)} %" if m[1] is not None else "limit 0"
-            netlists = sorted({e[1] for e in (e1, e2) if e})
+            netlists = list(dict.fromkeys(f"{e[1]} ({load})" if e1 and e2 and e1[1] != e2[1] else e[1]
+                                          for e, load in ((e1, "1x"), (e2, "2x")) if e))
             out.append("| " + " | ".join(cell(t) for t in (
                 row.name, row.figure, corner, row.limit_text(),
                 num(v1) if v1 is not None else NOT_RUN,
@@ -529,7 +572,7 @@ def readme_column(corners, rows, rep2) -> str:
     for row in rows:
         vals = []
         for c in [c for c in corners if c in row.corners]:
-            e = rep2.values.get((row.name, c))
+            e = entry(rep2, row.name, c)
             vals.append(f"{e[0]:.4g}" if e else NOT_RUN)
         text = " / ".join(vals)
         if len(row.corners) < len(corners):

@@ -155,7 +155,9 @@ def test_project_notes_file_has_its_headings():
     for heading in ("Ring frequency", "DCO gain per code", "Loop bandwidth", "Lock time",
                     "Jitter", "Power"):
         assert f"\n### {heading}\n" in f"\n{text}\n"
-    assert "To be written from the 2x run." in text
+    # every heading has a paragraph under it (the notes are written from the 2x run)
+    parts = text.split("\n### ")[1:]
+    assert len(parts) >= 6 and all(len(p.split("\n", 1)[1].strip()) > 40 for p in parts)
 
 
 def test_main_writes_the_file_and_fails_without_writing(tmp_path, capsys):
@@ -214,3 +216,33 @@ def test_missing_notes_or_pending_file_fails(tmp_path):
     (tmp_path / "pending").write_text("asrota:spec:power\n")
     with pytest.raises(wlt.TableError, match="has no reason"):
         _build(pending=tmp_path / "pending")
+
+
+def _log(d, bench, corner, text):
+    folder = d / "spec" / bench / corner
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "command.log").write_text(text)
+
+
+def test_a_row_the_values_file_leaves_out_is_read_from_the_bench_log(tmp_path):
+    # signoff writes no value of a row one of whose runs errored: the 2x case leaves out
+    # det_jitter at ff; the loop bench's own log there printed 4.5 ps
+    w2 = _copy(tmp_path)
+    _log(w2, "loop", "ff_0p735_0c", "note: x = 1\nlocked = 1\njitter_pp_ps = 4.5\n")
+    text, _ = _build(w2=w2)
+    r = _line(text, "det_jitter", "ff_0p735_0c")
+    assert r["1x"] == "2.5" and r["2x"] == "4.5"
+    assert r["change"] == "+2" and r["margin"] == "+3.5"            # 4.5 - 2.5; 8 - 4.5
+    assert r["netlist"] == "schematic (1x) / schematic, from the bench's log (2x)"
+    # a value the values file has is never replaced by the log's
+    _log(w2, "loop", "tt_0p70_25c", "jitter_pp_ps = 7.0\n")
+    assert _line(_build(w2=w2)[0], "det_jitter", "tt_0p70_25c")["2x"] == "3"
+
+
+def test_a_failed_or_garbled_figure_in_the_bench_log(tmp_path):
+    w2 = _copy(tmp_path)
+    _log(w2, "loop", "ff_0p735_0c", "jitter_pp_ps = failed\n")
+    assert _line(_build(w2=w2)[0], "det_jitter", "ff_0p735_0c")["2x"] == "not run"
+    _log(w2, "loop", "ff_0p735_0c", "jitter_pp_ps = 4.5ps\n")
+    with pytest.raises(wlt.TableError, match="is not a number"):
+        _build(w2=w2)
