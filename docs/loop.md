@@ -107,9 +107,14 @@ tt): the phase divider grew from 399 to 556 transistors (docs/phdiv.md) and the 
 the machine with two to six others.  The detector's offset in the loop's drive moved from
 -0.65 / -0.87 / -0.40 to +0.58 / +1.24 / +0.32 ps: fb now also drives the
 logic's fb pin (0.5 fF) and fbb does not, a skew between the detector's two inputs; it shifts
-the locked phase by about a picosecond and no row; a matching dummy load on fbb is the next
-step.  Why the settling figure still misses at tt and ff: docs/failures/loop-model-agreement.md
-(attempt 3; met at ss in this run, 16.0 %).
+the locked phase by about a picosecond and no row.  A matching dummy load on fbb came next
+(docs/failures/detector-fb-pin-imbalance.md): in the sign-off run of .ci/run on 5116867
+(2026-12-20 16:37, schematic, noiseless) the loop locks at every corner with det_jitter
+1.79 / 3.68 / 2.32 ps, the flag 146.1 / 186.2 / 146.0 ns after enable and a settling error of
+18.1 / 17.0 / 103.1 % (met at tt and ss, missed at ff; settling 12.02 / 9.50 / 7.17 ns on
+transistors against 9.85 / 7.89 / 14.56 ns in the model).  Why the settling figure is
+ill-conditioned: docs/failures/loop-model-agreement.md (attempt 3).  The loop at doubled wire
+loads: docs/wire_loads.md.
 
 The runs on 14d2d6e (2026-12-20 02:10 to 03:25, the tree before this stage, equal to the
 sign-off run on 0168605): locked 1 / 1 / 1, jitter 4.57 / 7.05 / 2.13 ps, settling error 49.9 /
