@@ -82,3 +82,19 @@ monotonic code (a radix under 2, whose carries may be negative at 1x).  The wire
 in for each net's layout; a switch node whose real parasitic grows with its capacitor's size
 (a bottom plate) would scale the units alike, which the stand-in of one cwire a net does not
 model.
+
+## Attempt 2: band units built of equal cells (design study, not in circuits/)
+
+A study on a separate branch (2026-12-20 18:12 to 19:06, DCO bench under `signoff sim`,
+schematic; docs/dco-band-cells.md has every size and run): band0..band3 one cell each and
+band4, band5, band6 one, two and four equal cells of 15.6 LSB, every cell with its own
+capacitor, switch (nfin 3), divider and wire, the small cells with a drawn node capacitor so
+that every cell has the same total capacitance on its switch node; the LSB 2.4 times the old
+one and the ring's main inverters 13 fins a side (6 before) for 4.4 GHz at ss 2x.  Its carries
+move by at most 0.06 band step from 1x to 2x (the old cell's by up to 4.97), and at the two
+binding corners it meets the DCO rows: ss 2x f_max 4.549 GHz, f_min 3.244 GHz, overlap 49.2 %,
+phase error 3.33 ps; ff 1x f_min 3.464 GHz, f_max 4.839 GHz, overlap 54.5 %, phase error
+2.99 ps.  Its cost: about 1.85 times the ring's power at 4 GHz (584.7 against 314.4 uW on the
+DCO bench's deck at tt 2x) and 50 merged device instances a stage against 42.  Not run on it:
+the DCO bench at tt, at ss 1x and at ff 2x, and every other bench (the loop's gains and jitter
+move with its larger fine and dsm units).  It is the candidate for the next design step.
