@@ -70,10 +70,7 @@ Time step: at most 5 ps (50 steps a 4 GHz DCO cycle), trap integration.
 DCO codes: the band and fine code nearest 4.0 GHz at this corner, found by the bench's own
 short runs (asrota_bench.blocks.find_lock_code: the code alone, without the model's steps,
 in three to five runs a corner in its design runs of 2026-12-20; a code it can't find fails
-the bench); the DCO period is measured in the same run as the ratios.  Design runs only:
-DIVIDER_CODES_ONLY=1 stops after the code search and prints its result and runs (every
-figure failed), DIVIDER_CODES_ONLY=find_codes does so with the model bench's search
-(asrota_bench.blocks.find_codes), for a comparison.
+the bench); the DCO period is measured in the same run as the ratios.
 Cost: every run's time points, iterations and the CPU time of its process (the children's
 rusage, resource.getrusage(RUSAGE_CHILDREN)), printed as notes; measured figures in
 docs/phdiv.md, bench cost.
@@ -127,36 +124,9 @@ RESET_FC = 0x05          # the RATIO register's reset code: ratio 3
 def codes() -> dict:
     """The band and fine code nearest 4.0 GHz at this corner, by the bench's own runs."""
     from asrota_bench import blocks
-    if os.environ.get("DIVIDER_CODES_ONLY") == "find_codes":   # design runs only: the
-        # model bench's search, for a comparison
-        found, info = blocks.find_codes(4.0e9, name="divider_codes")
-    else:
-        found, info = blocks.find_lock_code(4.0e9, name="divider_codes")
+    found, info = blocks.find_lock_code(4.0e9, name="divider_codes")
     return {"band": int(found.band), "fine": int(found.fine),
             "source": f"found at this corner, {found.freq / 1e9:.4f} GHz", "info": info}
-
-
-def codes_only(dco) -> int:
-    """Design runs only (DIVIDER_CODES_ONLY set): print the code search's result, its runs and
-    their cost, then fail every figure, so that such a run can never stand for the bench."""
-    import json
-    from asrota_bench import blocks
-    info = {k: v for k, v in dco["info"].items() if k not in ("steps", "runs")}
-    steps = dco["info"].get("steps") or {}
-    info.update({f"steps_{k}": steps[k] for k in ("t_base_band_run_s", "dt_fine_s", "dt_band_s")
-                 if k in steps})
-    spice.note("code search: " + json.dumps(info, default=str))
-    for c in blocks.COSTS:
-        spice.note(f"code run {c.line()}")
-    spice.note(f"code search: {len(blocks.COSTS)} runs, "
-               f"{sum(c.points for c in blocks.COSTS)} points, "
-               f"{sum(c.iterations for c in blocks.COSTS)} iterations, "
-               f"{sum(c.cpu_s for c in blocks.COSTS):.1f} CPU s")
-    spice.note("codes only (DIVIDER_CODES_ONLY): no figure measured")
-    for name in ("period_error_pct", "ratios", "min_phase_pct", "two_hot_cycles",
-                 "torn_changes"):
-        spice.emit(name, None)
-    return 1
 
 
 def ratio_rows():
@@ -398,8 +368,6 @@ def main(argv=None) -> int:
         return 1
     spice.note(f"DCO codes band {dco['band']} fine {dco['fine']} ({dco['source']}); "
                f"time step at most {T_MAX * 1e12:.0f} ps")
-    if os.environ.get("DIVIDER_CODES_ONLY"):   # design runs only: the code search's runs alone
-        return codes_only(dco)
     cs = chains()
     if len({c[0] for c in cs}) != 1 or cs[0][0] != (3.0, RESET_FC):
         spice.fail("the chains do not all start with the reset code: one pre-run can't predict them")

@@ -108,8 +108,10 @@
 *   band steps at 1x and 1.13, 1.52, 2.23, 2.80, 4.11, 5.53 at 2x (the first-order model,
 *   sizing/size_dco.py swing, within 0.2 step of every change), and the DCO bench at 2x has
 *   gaps at those carries.  No choice of the seven capacitors or their fins holds both
-*   scales; what does costs more drive, a larger LSB and a larger fine unit
-*   (docs/failures/dco-band-gaps-at-2x.md), so the weights are unchanged.
+*   scales (docs/failures/dco-band-gaps-at-2x.md).  A design study of band units built of
+*   equal cells, each with its own switch node, wire and a drawn node capacitor, with the
+*   main inverters at 13 fins, holds both (docs/dco-band-cells.md: met at ss 2x and ff 1x,
+*   1.85 times the ring's power); it is not adopted here yet, so the weights are unchanged.
 *   Fine units Cf: 0.129 fF, switch nfin 1: a fine span of about two
 *   band steps at every corner (2.12 to 2.22 at tt, 2.13 to 2.30 at ss, 2.03 to 2.21 at ff
 *   over the bands measured, the same runs), so that adjacent bands overlap by half a band

@@ -727,6 +727,15 @@ def fine_search(t_target, fine, dtf, verify, max_runs=MAX_VERIFY, band=None):
     return best, verified
 
 
+def verify_windows(band, codes_f, t_band):
+    """The windows of a verifying run (find_codes and find_lock_code): the fine codes at
+    `band`, each 2 periods of guard and 4 measured, the first held VERIFY_SETTLE_S longer while
+    the band units' switch nodes settle."""
+    wins = [Window(f"f{f}", band, f, 0, t_band(band), guard=2.0, meas=4.0) for f in codes_f]
+    wins[0].guard = 3.0 + VERIFY_SETTLE_S / wins[0].period   # the band nodes settle
+    return wins
+
+
 def _verifier(name, band, t_band, runs, starts):
     """find_codes' verifying run as a callable for fine_search: the fine codes at `band`, each
     window 2 periods of guard and 4 measured, the first held VERIFY_SETTLE_S longer while the
@@ -734,9 +743,7 @@ def _verifier(name, band, t_band, runs, starts):
     to starts[tag]."""
     def verify(codes_f, attempt):
         tag = f"verify{attempt}"
-        wins = [Window(f"f{f}", band, f, 0, t_band(band), guard=2.0, meas=4.0) for f in codes_f]
-        wins[0].guard = 3.0 + VERIFY_SETTLE_S / wins[0].period   # the band nodes settle
-        p, w, _ = _dco_run(f"{name}_{tag}", wins)
+        p, w, _ = _dco_run(f"{name}_{tag}", verify_windows(band, codes_f, t_band))
         runs.append(f"{name}_{tag}")
         starts[tag] = start_delay(w["time"], w["en"], w["q0"], float(spice.corner()["vdd"]))
         return p
@@ -999,9 +1006,9 @@ def find_lock_code(target_hz: float = TARGET_HZ, name="lock"):
     t_band), so its verifying runs are find_codes' windows.  Two runs side by side.
     Returns (Codes, info dict of lock_code_search with the runs' names).
 
-    Measured against find_codes, both through bench divider's code search alone
-    (`DIVIDER_CODES_ONLY=1 signoff sim signoff/asrota.toml divider --corner C`, and
-    DIVIDER_CODES_ONLY=find_codes for find_codes; schematic, 2026-12-20 14:55 to 15:17 UTC, a
+    Measured against find_codes, both through bench divider's code search alone (a
+    design-run mode of the bench, `signoff sim signoff/asrota.toml divider --corner C` stopped
+    after the codes, since removed from the bench; schematic, 2026-12-20 14:55 to 15:17 UTC, a
     corner at a time on the shared 8-core machine; runs, time points, iterations and CPU
     seconds summed from each run's deck.cpu.json; the code, its period from the verifying run):
       corner          find_codes                        find_lock_code
@@ -1032,8 +1039,9 @@ def find_lock_code(target_hz: float = TARGET_HZ, name="lock"):
             wins = [Window(f"b{b}", b, f, 0, prior_period(b, proc), guard=2.0, meas=3.0)
                     for b, f in codes]
         elif settle:
-            wins = [Window(f"f{f}", b, f, 0, t_band(b), guard=2.0, meas=4.0) for b, f in codes]
-            wins[0].guard = 3.0 + VERIFY_SETTLE_S / wins[0].period   # the band nodes settle
+            if len({b for b, _ in codes}) != 1:
+                raise MeasureError(f"verifying run {tag}: more than one band in {codes}")
+            wins = verify_windows(codes[0][0], [f for _, f in codes], t_band)
         else:
             wins = [Window(f"b{b}f{f}", b, f, 0, t_band(b), guard=2.0, meas=3.0)
                     for b, f in codes]

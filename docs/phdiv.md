@@ -445,8 +445,8 @@ A cheaper code search: the bench needs a code near 4 GHz only (every figure is r
 the DCO period of the same run), so from 2026-12-20 it finds it with
 asrota_bench.blocks.find_lock_code (a calibration run, one or two probe runs, find_codes'
 verifying run), not find_codes.  The code search alone
-(`DIVIDER_CODES_ONLY=1 signoff sim signoff/asrota.toml divider --corner C`, and
-`DIVIDER_CODES_ONLY=find_codes` for the earlier search; schematic, 2026-12-20 14:55 to 15:17
+(`signoff sim signoff/asrota.toml divider --corner C` in a design-run mode of the bench that
+stopped after the codes, with either search, since removed from the bench; schematic, 2026-12-20 14:55 to 15:17
 UTC, CPU seconds from each run's deck.cpu.json):
 
 | corner | find_codes: runs, points, iterations, CPU s, code | find_lock_code: the same |
