@@ -194,11 +194,14 @@ def band_settle_s(netlist: str) -> list[float]:
     loads = blocks.switch_loads(netlist)
     out = []
     for k in range(dco_deck.NB):
-        node = f"mbp{k}"
-        if node not in taus:
-            raise measure.MeasureError(f"no switch node {node} in dco_stage")
-        nfin = loads[node][1]
-        out.append(taus[node] * max(0.0, float(np.log(nfin * DRIFT_FIN / RESIDUAL))))
+        cells = [n for n in taus if n.startswith("mbp") and blocks.switch_bit(n) == f"band{k}"]
+        if not cells:
+            raise measure.MeasureError(f"no switch node of band{k} (mbp{k}) in dco_stage")
+        # a band drawn as several cells: they settle side by side, so the slowest time
+        # constant against the drift of all their fins together
+        nfin = sum(loads[n][1] for n in cells)
+        tau = max(taus[n] for n in cells)
+        out.append(tau * max(0.0, float(np.log(nfin * DRIFT_FIN / RESIDUAL))))
     return out
 
 

@@ -69,8 +69,11 @@ def switch_ic(band: int, fine: int, dsm: int, prefix: str = "xcore.xring.",
     out = text.split()[1:]
     if prefix != "xcore.xring.":
         out = [x.replace("v(xcore.xring.", f"v({prefix}", 1) for x in out]
-    if len(out) != 4 * (2 * NB + 2 * (NF // 8) + 2):
-        raise ValueError(f"{len(out)} switch nodes; expected {4 * (2 * NB + 2 * (NF // 8) + 2)}")
+    from asrota_bench import spice
+    n_nodes = len(blocks.switch_loads(netlist if netlist is not None
+                                      else spice.leaf_netlist_text()))
+    if len(out) != 4 * n_nodes:
+        raise ValueError(f"{len(out)} switch nodes; expected {4 * n_nodes}")
     return out
 
 

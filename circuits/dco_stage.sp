@@ -22,7 +22,45 @@
 *   vdd, vss             supply and ground
 *   A code bit high connects its capacitor: a higher code means a lower frequency.
 *
-* Device groups and sizes (l = 20 nm; twice the minimum length was not tried):
+* Device groups and sizes: a DESIGN STUDY of band units built of cells (not signed off; the
+* sizes of this block replace those of the paragraphs after it, which give the history of the
+* previous sizes and why they were chosen; docs/dco-band-cells.md has the runs).
+*   Why: with one switch node and one wire a unit, doubling the wire loads took the same
+*   capacitance from every unit's step whatever its weight, and the upper carries opened gaps
+*   (docs/failures/dco-band-gaps-at-2x.md).  Here every band unit is built of cells, each with
+*   its own capacitor Cb, its own rvt switch and its own switch node with its own wire load
+*   (and its own divider): band0..band3 one cell each, band4, band5, band6 one, two and four
+*   equal cells of 15.6 LSB.  Every cell has the same capacitance in all on its ring node's
+*   side at tt and 1x, S' = Cb + Cx + 3 fins x 0.06 fF + 0.15 fF = 3.751 fF: the 15.6-LSB cells
+*   have no node capacitor and set S', the smaller cells a drawn node capacitor Cx to vss.
+*   A cell steps Cb^2 / (S' + dw) when its switch turns on, so every cell's share of the
+*   whole stays the same at any wire load dw (and any cscale, the fins' 0.18 fF apart), and
+*   the carries hold at both scales (sizing/size_dco.py cellbank 0.20 15.6 3,3,3,3,3).
+*   All switches have the same fins (3) so that every cell's on-state time constant
+*   R_on S' is the same: with nfin 1 on the small cells and 2 on the large ones (a first cut)
+*   the small cells, whose node capacitor R_on must discharge within an edge, gave 0.4 of
+*   their step at ss and the carries into bit 3 rose to 3 to 7 band steps
+*   (docs/failures/dco-band-cells-unequal-fins.md).  With 4 fins (the second cut) the steps
+*   were exact but the fins' drain, which the large cells' off capacitance follows, slowed
+*   band 0 by 7 % at ss; 3 fins keep the steps equal and cost less.
+*   Band cells (fF, times cscale): Cb0..Cb3 0.8661, 1.2249, 1.7323, 2.4498 with Cx 2.5548,
+*   2.1961, 1.6887, 0.9712; the 15.6-LSB cell 3.421 (no Cx); switches nfin 3 each.  LSB step
+*   0.20 fF at 1x by the first-order model (the file's previous 0.091 fF times 2.2): the drive
+*   below raises band 127 at ff, which a larger range brings back under 3.6 GHz.  Carries into
+*   bits 4 to 6: 16 - 15.6 = 0.4 LSB short of one step, so 0.6 step, as before.
+*   Dividers: every cell Rb 645 k to vdd and Rd 1.29 MOhm to vss (R_th 430 k, 2/3 vdd): tau
+*   R_th S' = 2.2 ns at ss and 2x (sizing/size_dco.py cellbank).
+*   Fine units Cf 0.214 fF and the dsm half unit Cd 0.1369 fF (and its dummy on outn), nfin 1,
+*   1 MOhm pull-ups, no node capacitor, as before: the fine step 0.54 LSB (a fine span of
+*   about 2.16 band steps at 1x), the dsm unit half of it (_solve_unit with the 0.21 fF node).
+*   Main inverters: 13 parallel one-fin slvt devices a side (nfin 13, 2.17 times the previous
+*   6), enable devices 3 x nfin 6 (18), keepers nfin 2, enable inverter nfin 2: the larger
+*   off capacitance of the cells (every ring node carries 13 cells' series capacitance)
+*   needs more drive for 4.4 GHz at ss and 2x (band 0, fine 0).
+*   Device count: 106 instances a stage (74 in the inverters, keepers, park and enable
+*   devices; 32 switches: 11 band cells, 4 fine and 1 dsm a side), 50 once parallel devices
+*   are merged; the previous cell had 66 and 42.
+* Previous sizes (history; l = 20 nm; twice the minimum length was not tried):
 *   Main inverters NPm/NNm: slvt, six parallel one-fin devices a side (nfin 6 in all), and
 *   their series enable devices NPen/NNen: slvt, two parallel devices of nfin 4 (nfin 8).
 *   The drive puts band 0 near 7.4 GHz and band 127 near 2.2 GHz at tt, so that the slow
@@ -139,52 +177,84 @@
 .subckt dco_stage inp inn outp outn en band6 band5 band4 band3 band2 band1 band0
 + fp3 fp2 fp1 fp0 fn3 fn2 fn1 fn0 dsm vdd vss
 * enable inverter
-Nenbp enb en vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-7 psej=1.08e-7
-Nenbn enb en vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-7 psej=1.08e-7
+Nenbp enb en vdd vdd pmos_rvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nenbn enb en vss vss nmos_rvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_enb enb vss {wires*cwire*cscale}
 * main inverter outn = inv(inp), tristate by en
-NPen_na xpn enb vdd vdd pmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
-NPen_nb xpn enb vdd vdd pmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
+NPen_na xpn enb vdd vdd pmos_slvt l=20n nfin=6 adej=8.748e-15 asej=8.748e-15 pdej=6.48e-07 psej=6.48e-07
+NPen_nb xpn enb vdd vdd pmos_slvt l=20n nfin=6 adej=8.748e-15 asej=8.748e-15 pdej=6.48e-07 psej=6.48e-07
+NPen_nc xpn enb vdd vdd pmos_slvt l=20n nfin=6 adej=8.748e-15 asej=8.748e-15 pdej=6.48e-07 psej=6.48e-07
 NPm_na outn inp xpn vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NPm_nb outn inp xpn vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NPm_nc outn inp xpn vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NPm_nd outn inp xpn vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NPm_ne outn inp xpn vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NPm_nf outn inp xpn vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NPm_ng outn inp xpn vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NPm_nh outn inp xpn vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NPm_ni outn inp xpn vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NPm_nj outn inp xpn vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NPm_nk outn inp xpn vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NPm_nl outn inp xpn vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NPm_nm outn inp xpn vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NNm_na outn inp xnn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NNm_nb outn inp xnn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NNm_nc outn inp xnn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NNm_nd outn inp xnn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NNm_ne outn inp xnn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NNm_nf outn inp xnn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-NNen_na xnn en vss vss nmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
-NNen_nb xnn en vss vss nmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
+NNm_ng outn inp xnn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NNm_nh outn inp xnn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NNm_ni outn inp xnn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NNm_nj outn inp xnn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NNm_nk outn inp xnn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NNm_nl outn inp xnn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NNm_nm outn inp xnn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NNen_na xnn en vss vss nmos_slvt l=20n nfin=6 adej=8.748e-15 asej=8.748e-15 pdej=6.48e-07 psej=6.48e-07
+NNen_nb xnn en vss vss nmos_slvt l=20n nfin=6 adej=8.748e-15 asej=8.748e-15 pdej=6.48e-07 psej=6.48e-07
+NNen_nc xnn en vss vss nmos_slvt l=20n nfin=6 adej=8.748e-15 asej=8.748e-15 pdej=6.48e-07 psej=6.48e-07
 Cw_xpn xpn vss {wires*cwire*cscale}
 Cw_xnn xnn vss {wires*cwire*cscale}
 * main inverter outp = inv(inn), tristate by en
-NPen_pa xpp enb vdd vdd pmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
-NPen_pb xpp enb vdd vdd pmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
+NPen_pa xpp enb vdd vdd pmos_slvt l=20n nfin=6 adej=8.748e-15 asej=8.748e-15 pdej=6.48e-07 psej=6.48e-07
+NPen_pb xpp enb vdd vdd pmos_slvt l=20n nfin=6 adej=8.748e-15 asej=8.748e-15 pdej=6.48e-07 psej=6.48e-07
+NPen_pc xpp enb vdd vdd pmos_slvt l=20n nfin=6 adej=8.748e-15 asej=8.748e-15 pdej=6.48e-07 psej=6.48e-07
 NPm_pa outp inn xpp vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NPm_pb outp inn xpp vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NPm_pc outp inn xpp vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NPm_pd outp inn xpp vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NPm_pe outp inn xpp vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NPm_pf outp inn xpp vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NPm_pg outp inn xpp vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NPm_ph outp inn xpp vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NPm_pi outp inn xpp vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NPm_pj outp inn xpp vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NPm_pk outp inn xpp vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NPm_pl outp inn xpp vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NPm_pm outp inn xpp vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NNm_pa outp inn xnp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NNm_pb outp inn xnp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NNm_pc outp inn xnp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NNm_pd outp inn xnp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NNm_pe outp inn xnp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NNm_pf outp inn xnp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-NNen_pa xnp en vss vss nmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
-NNen_pb xnp en vss vss nmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
+NNm_pg outp inn xnp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NNm_ph outp inn xnp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NNm_pi outp inn xnp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NNm_pj outp inn xnp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NNm_pk outp inn xnp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NNm_pl outp inn xnp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NNm_pm outp inn xnp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NNen_pa xnp en vss vss nmos_slvt l=20n nfin=6 adej=8.748e-15 asej=8.748e-15 pdej=6.48e-07 psej=6.48e-07
+NNen_pb xnp en vss vss nmos_slvt l=20n nfin=6 adej=8.748e-15 asej=8.748e-15 pdej=6.48e-07 psej=6.48e-07
+NNen_pc xnp en vss vss nmos_slvt l=20n nfin=6 adej=8.748e-15 asej=8.748e-15 pdej=6.48e-07 psej=6.48e-07
 Cw_xpp xpp vss {wires*cwire*cscale}
 Cw_xnp xnp vss {wires*cwire*cscale}
 * keepers: cross-coupled inverters
-NPk_n outn outp vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-7 psej=1.08e-7
-NNk_n outn outp vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-7 psej=1.08e-7
-NPk_p outp outn vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-7 psej=1.08e-7
-NNk_p outp outn vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-7 psej=1.08e-7
+NPk_n outn outp vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+NNk_n outn outp vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+NPk_p outp outn vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+NNk_p outp outn vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 * park: en low pulls outp to vss and outn to vdd; mirrored off devices keep both nodes equal
 NNpark outp enb vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-7 psej=1.08e-7
 NPpark outn en vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-7 psej=1.08e-7
@@ -194,114 +264,162 @@ NNdum outn vss vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=
 Cw_outp outp vss {2*wires*cwire*cscale}
 Cw_outn outn vss {2*wires*cwire*cscale}
 * switched loads on outp: coarse band6..band0 (redundant weights), fine fp3..fp0, dsm half unit
-Cbp6 outp mbp6 {6.9206f*cscale}
-Nbp6 mbp6 band6 vss vss nmos_rvt l=20n nfin=10 adej=1.458e-14 asej=1.458e-14 pdej=1.08e-06 psej=1.08e-06
-Cw_mbp6 mbp6 vss {wires*cwire*cscale}
-Rb_mbp6 mbp6 vdd {330k*rscale}
-Rd_mbp6 mbp6 vss {660k*rscale}
-Cbp5 outp mbp5 {3.5429f*cscale}
-Nbp5 mbp5 band5 vss vss nmos_rvt l=20n nfin=5 adej=7.29e-15 asej=7.29e-15 pdej=5.4e-07 psej=5.4e-07
-Cw_mbp5 mbp5 vss {wires*cwire*cscale}
-Rb_mbp5 mbp5 vdd {600k*rscale}
-Rd_mbp5 mbp5 vss {1.2meg*rscale}
-Cbp4 outp mbp4 {1.8333f*cscale}
+Cbp6a outp mbp6a {3.421f*cscale}
+Nbp6a mbp6a band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Cw_mbp6a mbp6a vss {wires*cwire*cscale}
+Rb_mbp6a mbp6a vdd {645k*rscale}
+Rd_mbp6a mbp6a vss {1.29meg*rscale}
+Cbp6b outp mbp6b {3.421f*cscale}
+Nbp6b mbp6b band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Cw_mbp6b mbp6b vss {wires*cwire*cscale}
+Rb_mbp6b mbp6b vdd {645k*rscale}
+Rd_mbp6b mbp6b vss {1.29meg*rscale}
+Cbp6c outp mbp6c {3.421f*cscale}
+Nbp6c mbp6c band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Cw_mbp6c mbp6c vss {wires*cwire*cscale}
+Rb_mbp6c mbp6c vdd {645k*rscale}
+Rd_mbp6c mbp6c vss {1.29meg*rscale}
+Cbp6d outp mbp6d {3.421f*cscale}
+Nbp6d mbp6d band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Cw_mbp6d mbp6d vss {wires*cwire*cscale}
+Rb_mbp6d mbp6d vdd {645k*rscale}
+Rd_mbp6d mbp6d vss {1.29meg*rscale}
+Cbp5a outp mbp5a {3.421f*cscale}
+Nbp5a mbp5a band5 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Cw_mbp5a mbp5a vss {wires*cwire*cscale}
+Rb_mbp5a mbp5a vdd {645k*rscale}
+Rd_mbp5a mbp5a vss {1.29meg*rscale}
+Cbp5b outp mbp5b {3.421f*cscale}
+Nbp5b mbp5b band5 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Cw_mbp5b mbp5b vss {wires*cwire*cscale}
+Rb_mbp5b mbp5b vdd {645k*rscale}
+Rd_mbp5b mbp5b vss {1.29meg*rscale}
+Cbp4 outp mbp4 {3.421f*cscale}
 Nbp4 mbp4 band4 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp4 mbp4 vss {wires*cwire*cscale}
-Rb_mbp4 mbp4 vdd {1.2meg*rscale}
-Rd_mbp4 mbp4 vss {2.4meg*rscale}
-Cbp3 outp mbp3 {0.9911f*cscale}
-Nbp3 mbp3 band3 vss vss nmos_rvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Rb_mbp4 mbp4 vdd {645k*rscale}
+Rd_mbp4 mbp4 vss {1.29meg*rscale}
+Cbp3 outp mbp3 {2.4498f*cscale}
+Nbp3 mbp3 band3 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp3 mbp3 vss {wires*cwire*cscale}
-Rb_mbp3 mbp3 vdd {1.5meg*rscale}
-Rd_mbp3 mbp3 vss {3meg*rscale}
-Cbp2 outp mbp2 {0.5575f*cscale}
-Nbp2 mbp2 band2 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cx_mbp3 mbp3 vss {0.9712f*cscale}
+Rb_mbp3 mbp3 vdd {645k*rscale}
+Rd_mbp3 mbp3 vss {1.29meg*rscale}
+Cbp2 outp mbp2 {1.7323f*cscale}
+Nbp2 mbp2 band2 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp2 mbp2 vss {wires*cwire*cscale}
-Rb_mbp2 mbp2 vdd {1.5meg*rscale}
-Rd_mbp2 mbp2 vss {3meg*rscale}
-Cbp1 outp mbp1 {0.3155f*cscale}
-Nbp1 mbp1 band1 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cx_mbp2 mbp2 vss {1.6887f*cscale}
+Rb_mbp2 mbp2 vdd {645k*rscale}
+Rd_mbp2 mbp2 vss {1.29meg*rscale}
+Cbp1 outp mbp1 {1.2249f*cscale}
+Nbp1 mbp1 band1 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp1 mbp1 vss {wires*cwire*cscale}
-Rb_mbp1 mbp1 vdd {1.5meg*rscale}
-Rd_mbp1 mbp1 vss {3meg*rscale}
-Cbp0 outp mbp0 {0.191f*cscale}
-Nbp0 mbp0 band0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cx_mbp1 mbp1 vss {2.1961f*cscale}
+Rb_mbp1 mbp1 vdd {645k*rscale}
+Rd_mbp1 mbp1 vss {1.29meg*rscale}
+Cbp0 outp mbp0 {0.8661f*cscale}
+Nbp0 mbp0 band0 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp0 mbp0 vss {wires*cwire*cscale}
-Rb_mbp0 mbp0 vdd {1.5meg*rscale}
-Rd_mbp0 mbp0 vss {3meg*rscale}
-Cfp3 outp mfp3 {0.129f*cscale}
+Cx_mbp0 mbp0 vss {2.5548f*cscale}
+Rb_mbp0 mbp0 vdd {645k*rscale}
+Rd_mbp0 mbp0 vss {1.29meg*rscale}
+Cfp3 outp mfp3 {0.214f*cscale}
 Nfp3 mfp3 fp3 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfp3 mfp3 vss {wires*cwire*cscale}
 Rb_mfp3 mfp3 vdd {1meg*rscale}
-Cfp2 outp mfp2 {0.129f*cscale}
+Cfp2 outp mfp2 {0.214f*cscale}
 Nfp2 mfp2 fp2 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfp2 mfp2 vss {wires*cwire*cscale}
 Rb_mfp2 mfp2 vdd {1meg*rscale}
-Cfp1 outp mfp1 {0.129f*cscale}
+Cfp1 outp mfp1 {0.214f*cscale}
 Nfp1 mfp1 fp1 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfp1 mfp1 vss {wires*cwire*cscale}
 Rb_mfp1 mfp1 vdd {1meg*rscale}
-Cfp0 outp mfp0 {0.129f*cscale}
+Cfp0 outp mfp0 {0.214f*cscale}
 Nfp0 mfp0 fp0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfp0 mfp0 vss {wires*cwire*cscale}
 Rb_mfp0 mfp0 vdd {1meg*rscale}
-Cdp outp mdp {0.0851f*cscale}
+Cdp outp mdp {0.1369f*cscale}
 Ndp mdp dsm vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mdp mdp vss {wires*cwire*cscale}
 Rb_mdp mdp vdd {1meg*rscale}
 * switched loads on outn: coarse band6..band0 (redundant weights), fine fn3..fn0, dummy dsm half unit
-Cbn6 outn mbn6 {6.9206f*cscale}
-Nbn6 mbn6 band6 vss vss nmos_rvt l=20n nfin=10 adej=1.458e-14 asej=1.458e-14 pdej=1.08e-06 psej=1.08e-06
-Cw_mbn6 mbn6 vss {wires*cwire*cscale}
-Rb_mbn6 mbn6 vdd {330k*rscale}
-Rd_mbn6 mbn6 vss {660k*rscale}
-Cbn5 outn mbn5 {3.5429f*cscale}
-Nbn5 mbn5 band5 vss vss nmos_rvt l=20n nfin=5 adej=7.29e-15 asej=7.29e-15 pdej=5.4e-07 psej=5.4e-07
-Cw_mbn5 mbn5 vss {wires*cwire*cscale}
-Rb_mbn5 mbn5 vdd {600k*rscale}
-Rd_mbn5 mbn5 vss {1.2meg*rscale}
-Cbn4 outn mbn4 {1.8333f*cscale}
+Cbn6a outn mbn6a {3.421f*cscale}
+Nbn6a mbn6a band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Cw_mbn6a mbn6a vss {wires*cwire*cscale}
+Rb_mbn6a mbn6a vdd {645k*rscale}
+Rd_mbn6a mbn6a vss {1.29meg*rscale}
+Cbn6b outn mbn6b {3.421f*cscale}
+Nbn6b mbn6b band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Cw_mbn6b mbn6b vss {wires*cwire*cscale}
+Rb_mbn6b mbn6b vdd {645k*rscale}
+Rd_mbn6b mbn6b vss {1.29meg*rscale}
+Cbn6c outn mbn6c {3.421f*cscale}
+Nbn6c mbn6c band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Cw_mbn6c mbn6c vss {wires*cwire*cscale}
+Rb_mbn6c mbn6c vdd {645k*rscale}
+Rd_mbn6c mbn6c vss {1.29meg*rscale}
+Cbn6d outn mbn6d {3.421f*cscale}
+Nbn6d mbn6d band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Cw_mbn6d mbn6d vss {wires*cwire*cscale}
+Rb_mbn6d mbn6d vdd {645k*rscale}
+Rd_mbn6d mbn6d vss {1.29meg*rscale}
+Cbn5a outn mbn5a {3.421f*cscale}
+Nbn5a mbn5a band5 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Cw_mbn5a mbn5a vss {wires*cwire*cscale}
+Rb_mbn5a mbn5a vdd {645k*rscale}
+Rd_mbn5a mbn5a vss {1.29meg*rscale}
+Cbn5b outn mbn5b {3.421f*cscale}
+Nbn5b mbn5b band5 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Cw_mbn5b mbn5b vss {wires*cwire*cscale}
+Rb_mbn5b mbn5b vdd {645k*rscale}
+Rd_mbn5b mbn5b vss {1.29meg*rscale}
+Cbn4 outn mbn4 {3.421f*cscale}
 Nbn4 mbn4 band4 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn4 mbn4 vss {wires*cwire*cscale}
-Rb_mbn4 mbn4 vdd {1.2meg*rscale}
-Rd_mbn4 mbn4 vss {2.4meg*rscale}
-Cbn3 outn mbn3 {0.9911f*cscale}
-Nbn3 mbn3 band3 vss vss nmos_rvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Rb_mbn4 mbn4 vdd {645k*rscale}
+Rd_mbn4 mbn4 vss {1.29meg*rscale}
+Cbn3 outn mbn3 {2.4498f*cscale}
+Nbn3 mbn3 band3 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn3 mbn3 vss {wires*cwire*cscale}
-Rb_mbn3 mbn3 vdd {1.5meg*rscale}
-Rd_mbn3 mbn3 vss {3meg*rscale}
-Cbn2 outn mbn2 {0.5575f*cscale}
-Nbn2 mbn2 band2 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cx_mbn3 mbn3 vss {0.9712f*cscale}
+Rb_mbn3 mbn3 vdd {645k*rscale}
+Rd_mbn3 mbn3 vss {1.29meg*rscale}
+Cbn2 outn mbn2 {1.7323f*cscale}
+Nbn2 mbn2 band2 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn2 mbn2 vss {wires*cwire*cscale}
-Rb_mbn2 mbn2 vdd {1.5meg*rscale}
-Rd_mbn2 mbn2 vss {3meg*rscale}
-Cbn1 outn mbn1 {0.3155f*cscale}
-Nbn1 mbn1 band1 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cx_mbn2 mbn2 vss {1.6887f*cscale}
+Rb_mbn2 mbn2 vdd {645k*rscale}
+Rd_mbn2 mbn2 vss {1.29meg*rscale}
+Cbn1 outn mbn1 {1.2249f*cscale}
+Nbn1 mbn1 band1 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn1 mbn1 vss {wires*cwire*cscale}
-Rb_mbn1 mbn1 vdd {1.5meg*rscale}
-Rd_mbn1 mbn1 vss {3meg*rscale}
-Cbn0 outn mbn0 {0.191f*cscale}
-Nbn0 mbn0 band0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cx_mbn1 mbn1 vss {2.1961f*cscale}
+Rb_mbn1 mbn1 vdd {645k*rscale}
+Rd_mbn1 mbn1 vss {1.29meg*rscale}
+Cbn0 outn mbn0 {0.8661f*cscale}
+Nbn0 mbn0 band0 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn0 mbn0 vss {wires*cwire*cscale}
-Rb_mbn0 mbn0 vdd {1.5meg*rscale}
-Rd_mbn0 mbn0 vss {3meg*rscale}
-Cfn3 outn mfn3 {0.129f*cscale}
+Cx_mbn0 mbn0 vss {2.5548f*cscale}
+Rb_mbn0 mbn0 vdd {645k*rscale}
+Rd_mbn0 mbn0 vss {1.29meg*rscale}
+Cfn3 outn mfn3 {0.214f*cscale}
 Nfn3 mfn3 fn3 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfn3 mfn3 vss {wires*cwire*cscale}
 Rb_mfn3 mfn3 vdd {1meg*rscale}
-Cfn2 outn mfn2 {0.129f*cscale}
+Cfn2 outn mfn2 {0.214f*cscale}
 Nfn2 mfn2 fn2 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfn2 mfn2 vss {wires*cwire*cscale}
 Rb_mfn2 mfn2 vdd {1meg*rscale}
-Cfn1 outn mfn1 {0.129f*cscale}
+Cfn1 outn mfn1 {0.214f*cscale}
 Nfn1 mfn1 fn1 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfn1 mfn1 vss {wires*cwire*cscale}
 Rb_mfn1 mfn1 vdd {1meg*rscale}
-Cfn0 outn mfn0 {0.129f*cscale}
+Cfn0 outn mfn0 {0.214f*cscale}
 Nfn0 mfn0 fn0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfn0 mfn0 vss {wires*cwire*cscale}
 Rb_mfn0 mfn0 vdd {1meg*rscale}
-Cdn outn mdn {0.0851f*cscale}
+Cdn outn mdn {0.1369f*cscale}
 Ndn mdn vss vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mdn mdn vss {wires*cwire*cscale}
 Rb_mdn mdn vdd {1meg*rscale}

@@ -773,6 +773,77 @@ def frontier(limits="0.8,1.0,1.3"):
             print(f"spread <= {lim}: none in the grid", flush=True)
 
 
+def cellbank(lsb="0.16", cell_weight="15.6", fins="1,1,1,2,2", fine_ratio="0.54", tau_ns="2.2"):
+    """A band bank of cells whose steps scale alike with the wire load (first order): bits 0 to
+    3 one cell each, bits 4, 5, 6 one, two and four equal cells of `cell_weight` LSB (a little
+    under 16, so that every carry into bits 4 to 6 is 16 - cell_weight band steps short of one
+    step of overshoot: 1 - (16 - cell_weight) step), each cell with its own capacitor, switch
+    (fins: bits 0 to 3 and the 16-LSB cell) and switch node with its own wire.  Every cell gets
+    the same capacitance in all at tt and 1x, S' = C + C_node (capacitor, switch drain 0.06 fF a
+    fin, wire 0.15 fF, and a drawn node capacitor Cx on the smaller cells), so each cell's
+    step C^2 / (S' + dw) keeps its share at any wire load dw: the 16-LSB cell's node has no Cx
+    and sets S'.  Prints each cell's capacitor, node capacitor, fins, its divider (R_th for
+    tau_ns at ss and 2x, Rb = 1.5 R_th, Rd = 3 R_th) and the fine and dsm units of the same
+    construction as the file's (the fine step fine_ratio LSB: the file's 0.54, a fine span of
+    2.16 band steps at 1x; the dsm half of it)."""
+    lsb, w, fr = float(lsb), float(cell_weight), float(fine_ratio)
+    nf = [int(x) for x in fins.split(",")]
+    if len(nf) != 5 or min(nf) < 1:
+        raise ValueError("five fin counts: bits 0 to 3 and the 16-LSB cell")
+    cn = nf[4] * 0.06 + 0.15
+    cbig = _solve_unit(w * lsb, cn)
+    sp = cbig + cn
+    rows = []
+    for k in range(7):
+        wk = 2 ** k if k < 4 else w
+        n = nf[k] if k < 4 else nf[4]
+        c = (wk * lsb * sp) ** 0.5
+        cx = sp - c - n * 0.06 - 0.15
+        count = 1 if k < 4 else 2 ** (k - 4)
+        c_ss2 = 1.15 * (c + cx) + n * 0.06 + 1.15 * 0.30
+        r_th = float(tau_ns) * 1e-9 / (1.15 * c_ss2 * 1e-15)
+        rows.append((k, count, c, cx, n, r_th))
+        print(f"band{k}: {count} cell(s) of {c:.4f} fF, node capacitor {max(cx, 0):.4f} fF, "
+              f"switch nfin {n}, step {c * c / sp:.4f} fF at 1x ({c * c / (sp + 0.15):.4f} at 2x), "
+              f"R_th {r_th / 1e3:.0f} k for {tau_ns} ns at ss and 2x", flush=True)
+    cf = _solve_unit(fr * lsb, 0.21)
+    cd = _solve_unit(fr * lsb / 2, 0.21)
+    print(f"S' {sp:.4f} fF; fine unit {cf:.4f} fF, dsm unit {cd:.4f} fF (nfin 1, no node "
+          f"capacitor, as the file's)", flush=True)
+    return rows, cf, cd
+
+
+def supply(corner="tt_0p70_25c", band="0", fine="0", stage_file="", tag=""):
+    """Mean supply current and power of the DCO bench's deck (the four stages, eight phbuf,
+    the phase multiplexer, div16 and the clk_4g outbuf, nominal devices) at one code and this
+    run's wire-load scale, with q0's frequency over the same window (2 to 6 ns): the ring's
+    share is what changes between two cells.  stage_file: another dco_stage cell to run (a
+    file), else circuits/.  Folder build/sizing/dco[_w<N>]/supply_<corner>_<band>_<fine><tag>;
+    fails when the measure is missing from the log."""
+    import numpy as np
+    os.environ["SIGNOFF_CORNER"] = corner
+    stage = Path(stage_file).read_text() if stage_file else None
+    net = spice.merge_parallel(netlist(stage))
+    t0, t1 = 2e-9, 6e-9
+    d = dco_deck.deck(header(corner), net, spice.parents_text(),
+                      [(0.0, int(band), int(fine), 0)], t1, 1e-12, nodes=("q0",))
+    d = d.replace(".control", f".meas tran iavg avg i(vdd) from={t0:g} to={t1:g}\n.control", 1)
+    folder = OUT / f"supply_{corner}_{band}_{fine}{tag}"
+    spice.run(d, folder, needs=["wave.txt"])
+    m = re.search(r"^iavg\s*=\s*([-+0-9.eE]+)", (folder / "deck.log").read_text(), re.M)
+    if not m:
+        raise measure.MeasureError(f"no supply current in {folder / 'deck.log'}")
+    w = spice.read_wrdata(folder / "wave.txt", ["q0"])
+    sel = (w["time"] >= t0) & (w["time"] <= t1)
+    vdd = VDD[corner[:2]]
+    f = measure.frequency(w["time"][sel], w["q0"][sel], vdd, skip=1)
+    i = -float(m.group(1))
+    print(f"{corner} wires {spice.wires():g} band {band} fine {fine}{tag}: {f / 1e9:.4f} GHz, "
+          f"supply {i * 1e6:.1f} uA, {i * vdd * 1e6:.1f} uW, {i * vdd / f * 1e15:.1f} fJ a cycle",
+          flush=True)
+    return f, i
+
+
 def _suffix() -> str:
     """Folder-name suffix of the run's wire-load scale: '' at 1, else _w<N>."""
     w = spice.wires()

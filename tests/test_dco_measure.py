@@ -276,7 +276,53 @@ def test_switch_ic_follows_the_first_code():
     assert vdd < ic["v(xcore.xring.xs0.mfn1)"] < 1.5 * vdd
     assert 0.5 * vdd < ic["v(xcore.xring.xs1.mfp1)"] < vdd
     assert ic["v(xcore.xring.xs0.mdp)"] == 0 and ic["v(xcore.xring.xs1.mdp)"] > 0.5 * vdd
-    assert len(ic) == 4 * (2 * 7 + 2 * 4 + 2)
+    # band 5 = bits 0 and 2 on; bit 6's four cells and bit 5's two off, each its own node
+    for cell in "abcd":
+        assert ic[f"v(xcore.xring.xs1.mbp6{cell})"] > 0
+    assert ic["v(xcore.xring.xs1.mbn5b)"] > 2 / 3 * vdd
+    # 11 band cells (bits 0 to 3, one of bit 4, two of bit 5, four of bit 6), 4 fine and the
+    # dsm (or its dummy) on each side, 4 stages
+    assert len(ic) == 4 * (2 * 11 + 2 * 4 + 2)
+
+
+def test_switch_bit_and_node_caps():
+    from asrota_bench import blocks
+    assert blocks.switch_bit("mbp6c") == "band6" and blocks.switch_bit("mbn0") == "band0"
+    assert blocks.switch_bit("mfp3") is None and blocks.switch_bit("mdp") is None
+    assert blocks.switch_bit("mbp6cc") is None
+    import dco_deck
+    net = (dco_deck.ROOT / "circuits" / "dco_stage.sp").read_text()
+    cx = blocks.switch_node_caps(net)
+    assert cx["mbp0"] == pytest.approx(2.5548e-15) and cx["mbn3"] == pytest.approx(0.9712e-15)
+    assert cx["mbp6a"] == 0.0 and cx["mfp0"] == 0.0
+    assert cx["mbp0"] > cx["mbp1"] > cx["mbp2"] > cx["mbp3"] > 0
+    with pytest.raises(MeasureError):     # a node capacitor on a net that is no switch node
+        blocks.switch_node_caps(net.replace("Cx_mbp0 mbp0 ", "Cx_mbp0 mbq0 "))
+
+
+def test_band_settle_takes_every_cell_of_a_bit(monkeypatch):
+    """A band drawn as cells: its settling is the cells' time constant against all their fins
+    (band6: four cells of three fins, twelve in all)."""
+    import importlib.util
+    import os
+    import numpy as np
+    import dco_deck
+    from asrota_bench import blocks
+    spec = importlib.util.spec_from_file_location("dco_bench",
+                                                  dco_deck.ROOT / "benches" / "dco.py")
+    dco = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(dco)
+    for key in [k for k in os.environ if k.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(key)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_0p70_25c")
+    net = (dco_deck.ROOT / "circuits" / "dco_stage.sp").read_text()
+    tau = blocks.switch_time_constants(net)
+    s = dco.band_settle_s(net)
+    assert s[6] == pytest.approx(tau["mbp6a"] * np.log(12 * dco.DRIFT_FIN / dco.RESIDUAL))
+    assert s[5] == pytest.approx(tau["mbp5a"] * np.log(6 * dco.DRIFT_FIN / dco.RESIDUAL))
+    assert s[6] > s[5] > s[4]
+    with pytest.raises(MeasureError):
+        dco.band_settle_s(net.replace("mbp4", "mzp4"))
 
 
 def test_switch_ic_fails_without_the_pull_ups():
@@ -420,14 +466,18 @@ def test_switch_levels_and_time_constants_of_the_cell(monkeypatch):
     import dco_deck
     net = (dco_deck.ROOT / "circuits" / "dco_stage.sp").read_text()
     lv = blocks.switch_levels(net)
-    assert lv["mbp6"] == pytest.approx(2 / 3) and lv["mbn0"] == pytest.approx(2 / 3)
+    assert lv["mbp6a"] == pytest.approx(2 / 3) and lv["mbn0"] == pytest.approx(2 / 3)
     assert lv["mfp0"] == 1.0 and lv["mdp"] == 1.0
     tau = blocks.switch_time_constants(net)
-    # band6: R_th 330 k || 660 k = 220 k against 6.9206 fF + 10 fins x 0.06 fF + 0.15 fF wire
-    assert tau["mbp6"] == pytest.approx(220e3 * (6.9206 + 0.6 + 0.15) * 1e-15, rel=1e-3)
-    # a fine unit: 1 MOhm against 0.129 + 0.06 + 0.15 fF
-    assert tau["mfp0"] == pytest.approx(1e6 * 0.339e-15, rel=1e-3)
-    assert tau["mbp6"] > tau["mbp0"]
+    # a cell of band6: R_th 645 k || 1.29 M = 430 k against 3.421 fF + 3 fins x 0.06 fF +
+    # 0.15 fF wire
+    assert tau["mbp6d"] == pytest.approx(430e3 * (3.421 + 0.18 + 0.15) * 1e-15, rel=1e-3)
+    # band0's cell: its node capacitor 2.5548 fF counts, so the same 3.75 fF in all
+    assert tau["mbp0"] == pytest.approx(430e3 * (0.8661 + 2.5548 + 0.18 + 0.15) * 1e-15,
+                                        rel=1e-3)
+    # a fine unit: 1 MOhm against 0.214 + 0.06 + 0.15 fF
+    assert tau["mfp0"] == pytest.approx(1e6 * 0.424e-15, rel=1e-3)
+    assert tau["mbp0"] > 3 * tau["mfp0"]
     with pytest.raises(MeasureError):
         blocks.switch_time_constants(net.replace("Rb_mbp2 ", "* Rb_mbp2 ").replace(
             "Rd_mbp2 ", "* Rd_mbp2 "))

@@ -236,6 +236,30 @@ def _ohm(text: str) -> float:
     return float(m.group(1)) * {"meg": 1e6, "k": 1e3, None: 1.0}[m.group(2)]
 
 
+def switch_node_caps(netlist: str) -> dict:
+    """{switch node: its drawn node capacitor to vss (F at cscale 1)} of dco_stage's switched
+    loads, read from the cell's text (`Cx_<node> <node> vss {Xf*cscale}`); a node without one
+    is 0.  A band cell's node capacitor gives every cell the same capacitance in all (its
+    capacitor, its switch's drain, its node capacitor), so that every cell's step scales alike
+    with the wire load (circuits/dco_stage.sp)."""
+    body = _stage_body(netlist)
+    nodes = switch_loads(netlist)
+    out = {n: 0.0 for n in nodes}
+    for n, v in re.findall(r"^Cx_\w+\s+(m\w+)\s+vss\s+\{([0-9.]+)f\*cscale\}", body, re.M):
+        if n not in out:
+            raise MeasureError(f"node capacitor on {n}, which is not a switch node")
+        out[n] += float(v) * 1e-15
+    return out
+
+
+def switch_bit(node: str) -> str | None:
+    """The code bit of a band cell's switch node: mbp<k> or mbp<k><letter> (a cell of band k
+    drawn as several cells, each with its own switch node) -> 'band<k>'; None for any other
+    node."""
+    m = re.fullmatch(r"mb[pn](\d)[a-z]?", node)
+    return f"band{m.group(1)}" if m else None
+
+
 def switch_levels(netlist: str) -> dict:
     """{switch node: the share of vdd its resistors hold it at when its switch is off} of
     dco_stage's switched loads, read from the cell's text: a pull-up Rb_<node> to vdd alone
@@ -280,6 +304,7 @@ def switch_time_constants(netlist: str) -> dict:
     c = spice.corner()
     body = _stage_body(netlist)
     wire = switch_wires(netlist)
+    extra = switch_node_caps(netlist)
     res = {}
     for kind, node, val in re.findall(
             r"^R([bd])_\w+\s+(m\w+)\s+(?:vdd|vss)\s+\{([0-9.]+(?:meg|k)?)\*rscale\}", body,
@@ -290,7 +315,7 @@ def switch_time_constants(netlist: str) -> dict:
         if node not in res:
             raise MeasureError(f"switch node {node} has no pull-up")
         r_th = 1.0 / sum(1.0 / r for r in res[node]) * c["rscale"]
-        c_all = cap * c["cscale"] + nfin * C_OFF_FIN + wire[node]
+        c_all = (cap + extra[node]) * c["cscale"] + nfin * C_OFF_FIN + wire[node]
         out[node] = r_th * c_all
     return out
 
@@ -310,14 +335,16 @@ def switch_node_ic(band: int, fine: int, dsm: int, netlist: str | None = None) -
     loads = switch_loads(text)
     levels = switch_levels(text)
     wire = switch_wires(text)
+    extra = switch_node_caps(text)
     bits = code_bits(band, fine, dsm)
     vdd = float(c["vdd"])
     ic = []
     for k in range(4):
         pre = f"xcore.xring.xs{k}"
         on = {}
-        for j in range(NB):
-            on[f"mbp{j}"] = on[f"mbn{j}"] = bits[f"band{j}"]
+        for node in loads:
+            if switch_bit(node):
+                on[node] = bits[switch_bit(node)]
         for j in range(4):
             on[f"mfp{j}"] = bits[f"fine{8 * j + k}"]
             on[f"mfn{j}"] = bits[f"fine{8 * j + k + 4}"]
@@ -330,7 +357,7 @@ def switch_node_ic(band: int, fine: int, dsm: int, netlist: str | None = None) -
                 ic.append(f"v({pre}.{node})=0")
                 continue
             cc = cap * c["cscale"]
-            kc = cc / (cc + nfin * C_OFF_FIN + wire[node])
+            kc = cc / (cc + extra[node] * c["cscale"] + nfin * C_OFF_FIN + wire[node])
             # m<kind><side><j>: side p loads outp (parked low), side n loads outn (parked high)
             v_ring = 0.0 if node[2] == "p" else vdd
             ic.append(f"v({pre}.{node})={levels[node] * vdd + kc * (v_ring - vdd / 2):.4f}")
