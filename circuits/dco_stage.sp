@@ -31,11 +31,11 @@
 *   its own capacitor Cb, its own rvt switch and its own switch node with its own wire load
 *   (and its own divider): band0..band3 one cell each, band4, band5, band6 one, two and four
 *   equal cells of 15.6 LSB.  Every cell has the same capacitance in all on its ring node's
-*   side at tt and 1x, S' = Cb + Cx + 3 fins x 0.06 fF + 0.15 fF = 3.751 fF: the 15.6-LSB cells
+*   side at tt and 1x, S' = Cb + Cx + 3 fins x 0.06 fF + 0.15 fF = 4.065 fF: the 15.6-LSB cells
 *   have no node capacitor and set S', the smaller cells a drawn node capacitor Cx to vss.
 *   A cell steps Cb^2 / (S' + dw) when its switch turns on, so every cell's share of the
 *   whole stays the same at any wire load dw (and any cscale, the fins' 0.18 fF apart), and
-*   the carries hold at both scales (sizing/size_dco.py cellbank 0.20 15.6 3,3,3,3,3).
+*   the carries hold at both scales (sizing/size_dco.py cellbank 0.22 15.6 3,3,3,3,3).
 *   All switches have the same fins (3) so that every cell's on-state time constant
 *   R_on S' is the same: with nfin 1 on the small cells and 2 on the large ones (a first cut)
 *   the small cells, whose node capacitor R_on must discharge within an edge, gave 0.4 of
@@ -43,14 +43,15 @@
 *   (docs/failures/dco-band-cells-unequal-fins.md).  With 4 fins (the second cut) the steps
 *   were exact but the fins' drain, which the large cells' off capacitance follows, slowed
 *   band 0 by 7 % at ss; 3 fins keep the steps equal and cost less.
-*   Band cells (fF, times cscale): Cb0..Cb3 0.8661, 1.2249, 1.7323, 2.4498 with Cx 2.5548,
-*   2.1961, 1.6887, 0.9712; the 15.6-LSB cell 3.421 (no Cx); switches nfin 3 each.  LSB step
-*   0.20 fF at 1x by the first-order model (the file's previous 0.091 fF times 2.2): the drive
-*   below raises band 127 at ff, which a larger range brings back under 3.6 GHz.  Carries into
+*   Band cells (fF, times cscale): Cb0..Cb3 0.9457, 1.3374, 1.8914, 2.6748 with Cx 2.7895,
+*   2.3978, 1.8438, 1.0604; the 15.6-LSB cell 3.7352 (no Cx); switches nfin 3 each.  LSB step
+*   0.22 fF at 1x by the first-order model (the file's previous 0.091 fF times 2.4): the drive
+*   below raises band 127 at ff, which a larger range brings back under 3.6 GHz (with 0.20 fF,
+*   cut C, band 127 at fine 16 ran at 3.745 GHz at ff and 1x).  Carries into
 *   bits 4 to 6: 16 - 15.6 = 0.4 LSB short of one step, so 0.6 step, as before.
-*   Dividers: every cell Rb 645 k to vdd and Rd 1.29 MOhm to vss (R_th 430 k, 2/3 vdd): tau
+*   Dividers: every cell Rb 595 k to vdd and Rd 1.19 MOhm to vss (R_th 397 k, 2/3 vdd): tau
 *   R_th S' = 2.2 ns at ss and 2x (sizing/size_dco.py cellbank).
-*   Fine units Cf 0.214 fF and the dsm half unit Cd 0.1369 fF (and its dummy on outn), nfin 1,
+*   Fine units Cf 0.2281 fF and the dsm half unit Cd 0.1453 fF (and its dummy on outn), nfin 1,
 *   1 MOhm pull-ups, no node capacitor, as before: the fine step 0.54 LSB (a fine span of
 *   about 2.16 band steps at 1x), the dsm unit half of it (_solve_unit with the 0.21 fF node).
 *   Main inverters: 13 parallel one-fin slvt devices a side (nfin 13, 2.17 times the previous
@@ -264,162 +265,162 @@ NNdum outn vss vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=
 Cw_outp outp vss {2*wires*cwire*cscale}
 Cw_outn outn vss {2*wires*cwire*cscale}
 * switched loads on outp: coarse band6..band0 (redundant weights), fine fp3..fp0, dsm half unit
-Cbp6a outp mbp6a {3.421f*cscale}
+Cbp6a outp mbp6a {3.7352f*cscale}
 Nbp6a mbp6a band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp6a mbp6a vss {wires*cwire*cscale}
-Rb_mbp6a mbp6a vdd {645k*rscale}
-Rd_mbp6a mbp6a vss {1.29meg*rscale}
-Cbp6b outp mbp6b {3.421f*cscale}
+Rb_mbp6a mbp6a vdd {595k*rscale}
+Rd_mbp6a mbp6a vss {1.19meg*rscale}
+Cbp6b outp mbp6b {3.7352f*cscale}
 Nbp6b mbp6b band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp6b mbp6b vss {wires*cwire*cscale}
-Rb_mbp6b mbp6b vdd {645k*rscale}
-Rd_mbp6b mbp6b vss {1.29meg*rscale}
-Cbp6c outp mbp6c {3.421f*cscale}
+Rb_mbp6b mbp6b vdd {595k*rscale}
+Rd_mbp6b mbp6b vss {1.19meg*rscale}
+Cbp6c outp mbp6c {3.7352f*cscale}
 Nbp6c mbp6c band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp6c mbp6c vss {wires*cwire*cscale}
-Rb_mbp6c mbp6c vdd {645k*rscale}
-Rd_mbp6c mbp6c vss {1.29meg*rscale}
-Cbp6d outp mbp6d {3.421f*cscale}
+Rb_mbp6c mbp6c vdd {595k*rscale}
+Rd_mbp6c mbp6c vss {1.19meg*rscale}
+Cbp6d outp mbp6d {3.7352f*cscale}
 Nbp6d mbp6d band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp6d mbp6d vss {wires*cwire*cscale}
-Rb_mbp6d mbp6d vdd {645k*rscale}
-Rd_mbp6d mbp6d vss {1.29meg*rscale}
-Cbp5a outp mbp5a {3.421f*cscale}
+Rb_mbp6d mbp6d vdd {595k*rscale}
+Rd_mbp6d mbp6d vss {1.19meg*rscale}
+Cbp5a outp mbp5a {3.7352f*cscale}
 Nbp5a mbp5a band5 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp5a mbp5a vss {wires*cwire*cscale}
-Rb_mbp5a mbp5a vdd {645k*rscale}
-Rd_mbp5a mbp5a vss {1.29meg*rscale}
-Cbp5b outp mbp5b {3.421f*cscale}
+Rb_mbp5a mbp5a vdd {595k*rscale}
+Rd_mbp5a mbp5a vss {1.19meg*rscale}
+Cbp5b outp mbp5b {3.7352f*cscale}
 Nbp5b mbp5b band5 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp5b mbp5b vss {wires*cwire*cscale}
-Rb_mbp5b mbp5b vdd {645k*rscale}
-Rd_mbp5b mbp5b vss {1.29meg*rscale}
-Cbp4 outp mbp4 {3.421f*cscale}
+Rb_mbp5b mbp5b vdd {595k*rscale}
+Rd_mbp5b mbp5b vss {1.19meg*rscale}
+Cbp4 outp mbp4 {3.7352f*cscale}
 Nbp4 mbp4 band4 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp4 mbp4 vss {wires*cwire*cscale}
-Rb_mbp4 mbp4 vdd {645k*rscale}
-Rd_mbp4 mbp4 vss {1.29meg*rscale}
-Cbp3 outp mbp3 {2.4498f*cscale}
+Rb_mbp4 mbp4 vdd {595k*rscale}
+Rd_mbp4 mbp4 vss {1.19meg*rscale}
+Cbp3 outp mbp3 {2.6748f*cscale}
 Nbp3 mbp3 band3 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp3 mbp3 vss {wires*cwire*cscale}
-Cx_mbp3 mbp3 vss {0.9712f*cscale}
-Rb_mbp3 mbp3 vdd {645k*rscale}
-Rd_mbp3 mbp3 vss {1.29meg*rscale}
-Cbp2 outp mbp2 {1.7323f*cscale}
+Cx_mbp3 mbp3 vss {1.0604f*cscale}
+Rb_mbp3 mbp3 vdd {595k*rscale}
+Rd_mbp3 mbp3 vss {1.19meg*rscale}
+Cbp2 outp mbp2 {1.8914f*cscale}
 Nbp2 mbp2 band2 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp2 mbp2 vss {wires*cwire*cscale}
-Cx_mbp2 mbp2 vss {1.6887f*cscale}
-Rb_mbp2 mbp2 vdd {645k*rscale}
-Rd_mbp2 mbp2 vss {1.29meg*rscale}
-Cbp1 outp mbp1 {1.2249f*cscale}
+Cx_mbp2 mbp2 vss {1.8438f*cscale}
+Rb_mbp2 mbp2 vdd {595k*rscale}
+Rd_mbp2 mbp2 vss {1.19meg*rscale}
+Cbp1 outp mbp1 {1.3374f*cscale}
 Nbp1 mbp1 band1 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp1 mbp1 vss {wires*cwire*cscale}
-Cx_mbp1 mbp1 vss {2.1961f*cscale}
-Rb_mbp1 mbp1 vdd {645k*rscale}
-Rd_mbp1 mbp1 vss {1.29meg*rscale}
-Cbp0 outp mbp0 {0.8661f*cscale}
+Cx_mbp1 mbp1 vss {2.3978f*cscale}
+Rb_mbp1 mbp1 vdd {595k*rscale}
+Rd_mbp1 mbp1 vss {1.19meg*rscale}
+Cbp0 outp mbp0 {0.9457f*cscale}
 Nbp0 mbp0 band0 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp0 mbp0 vss {wires*cwire*cscale}
-Cx_mbp0 mbp0 vss {2.5548f*cscale}
-Rb_mbp0 mbp0 vdd {645k*rscale}
-Rd_mbp0 mbp0 vss {1.29meg*rscale}
-Cfp3 outp mfp3 {0.214f*cscale}
+Cx_mbp0 mbp0 vss {2.7895f*cscale}
+Rb_mbp0 mbp0 vdd {595k*rscale}
+Rd_mbp0 mbp0 vss {1.19meg*rscale}
+Cfp3 outp mfp3 {0.2281f*cscale}
 Nfp3 mfp3 fp3 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfp3 mfp3 vss {wires*cwire*cscale}
 Rb_mfp3 mfp3 vdd {1meg*rscale}
-Cfp2 outp mfp2 {0.214f*cscale}
+Cfp2 outp mfp2 {0.2281f*cscale}
 Nfp2 mfp2 fp2 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfp2 mfp2 vss {wires*cwire*cscale}
 Rb_mfp2 mfp2 vdd {1meg*rscale}
-Cfp1 outp mfp1 {0.214f*cscale}
+Cfp1 outp mfp1 {0.2281f*cscale}
 Nfp1 mfp1 fp1 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfp1 mfp1 vss {wires*cwire*cscale}
 Rb_mfp1 mfp1 vdd {1meg*rscale}
-Cfp0 outp mfp0 {0.214f*cscale}
+Cfp0 outp mfp0 {0.2281f*cscale}
 Nfp0 mfp0 fp0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfp0 mfp0 vss {wires*cwire*cscale}
 Rb_mfp0 mfp0 vdd {1meg*rscale}
-Cdp outp mdp {0.1369f*cscale}
+Cdp outp mdp {0.1453f*cscale}
 Ndp mdp dsm vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mdp mdp vss {wires*cwire*cscale}
 Rb_mdp mdp vdd {1meg*rscale}
 * switched loads on outn: coarse band6..band0 (redundant weights), fine fn3..fn0, dummy dsm half unit
-Cbn6a outn mbn6a {3.421f*cscale}
+Cbn6a outn mbn6a {3.7352f*cscale}
 Nbn6a mbn6a band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn6a mbn6a vss {wires*cwire*cscale}
-Rb_mbn6a mbn6a vdd {645k*rscale}
-Rd_mbn6a mbn6a vss {1.29meg*rscale}
-Cbn6b outn mbn6b {3.421f*cscale}
+Rb_mbn6a mbn6a vdd {595k*rscale}
+Rd_mbn6a mbn6a vss {1.19meg*rscale}
+Cbn6b outn mbn6b {3.7352f*cscale}
 Nbn6b mbn6b band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn6b mbn6b vss {wires*cwire*cscale}
-Rb_mbn6b mbn6b vdd {645k*rscale}
-Rd_mbn6b mbn6b vss {1.29meg*rscale}
-Cbn6c outn mbn6c {3.421f*cscale}
+Rb_mbn6b mbn6b vdd {595k*rscale}
+Rd_mbn6b mbn6b vss {1.19meg*rscale}
+Cbn6c outn mbn6c {3.7352f*cscale}
 Nbn6c mbn6c band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn6c mbn6c vss {wires*cwire*cscale}
-Rb_mbn6c mbn6c vdd {645k*rscale}
-Rd_mbn6c mbn6c vss {1.29meg*rscale}
-Cbn6d outn mbn6d {3.421f*cscale}
+Rb_mbn6c mbn6c vdd {595k*rscale}
+Rd_mbn6c mbn6c vss {1.19meg*rscale}
+Cbn6d outn mbn6d {3.7352f*cscale}
 Nbn6d mbn6d band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn6d mbn6d vss {wires*cwire*cscale}
-Rb_mbn6d mbn6d vdd {645k*rscale}
-Rd_mbn6d mbn6d vss {1.29meg*rscale}
-Cbn5a outn mbn5a {3.421f*cscale}
+Rb_mbn6d mbn6d vdd {595k*rscale}
+Rd_mbn6d mbn6d vss {1.19meg*rscale}
+Cbn5a outn mbn5a {3.7352f*cscale}
 Nbn5a mbn5a band5 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn5a mbn5a vss {wires*cwire*cscale}
-Rb_mbn5a mbn5a vdd {645k*rscale}
-Rd_mbn5a mbn5a vss {1.29meg*rscale}
-Cbn5b outn mbn5b {3.421f*cscale}
+Rb_mbn5a mbn5a vdd {595k*rscale}
+Rd_mbn5a mbn5a vss {1.19meg*rscale}
+Cbn5b outn mbn5b {3.7352f*cscale}
 Nbn5b mbn5b band5 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn5b mbn5b vss {wires*cwire*cscale}
-Rb_mbn5b mbn5b vdd {645k*rscale}
-Rd_mbn5b mbn5b vss {1.29meg*rscale}
-Cbn4 outn mbn4 {3.421f*cscale}
+Rb_mbn5b mbn5b vdd {595k*rscale}
+Rd_mbn5b mbn5b vss {1.19meg*rscale}
+Cbn4 outn mbn4 {3.7352f*cscale}
 Nbn4 mbn4 band4 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn4 mbn4 vss {wires*cwire*cscale}
-Rb_mbn4 mbn4 vdd {645k*rscale}
-Rd_mbn4 mbn4 vss {1.29meg*rscale}
-Cbn3 outn mbn3 {2.4498f*cscale}
+Rb_mbn4 mbn4 vdd {595k*rscale}
+Rd_mbn4 mbn4 vss {1.19meg*rscale}
+Cbn3 outn mbn3 {2.6748f*cscale}
 Nbn3 mbn3 band3 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn3 mbn3 vss {wires*cwire*cscale}
-Cx_mbn3 mbn3 vss {0.9712f*cscale}
-Rb_mbn3 mbn3 vdd {645k*rscale}
-Rd_mbn3 mbn3 vss {1.29meg*rscale}
-Cbn2 outn mbn2 {1.7323f*cscale}
+Cx_mbn3 mbn3 vss {1.0604f*cscale}
+Rb_mbn3 mbn3 vdd {595k*rscale}
+Rd_mbn3 mbn3 vss {1.19meg*rscale}
+Cbn2 outn mbn2 {1.8914f*cscale}
 Nbn2 mbn2 band2 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn2 mbn2 vss {wires*cwire*cscale}
-Cx_mbn2 mbn2 vss {1.6887f*cscale}
-Rb_mbn2 mbn2 vdd {645k*rscale}
-Rd_mbn2 mbn2 vss {1.29meg*rscale}
-Cbn1 outn mbn1 {1.2249f*cscale}
+Cx_mbn2 mbn2 vss {1.8438f*cscale}
+Rb_mbn2 mbn2 vdd {595k*rscale}
+Rd_mbn2 mbn2 vss {1.19meg*rscale}
+Cbn1 outn mbn1 {1.3374f*cscale}
 Nbn1 mbn1 band1 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn1 mbn1 vss {wires*cwire*cscale}
-Cx_mbn1 mbn1 vss {2.1961f*cscale}
-Rb_mbn1 mbn1 vdd {645k*rscale}
-Rd_mbn1 mbn1 vss {1.29meg*rscale}
-Cbn0 outn mbn0 {0.8661f*cscale}
+Cx_mbn1 mbn1 vss {2.3978f*cscale}
+Rb_mbn1 mbn1 vdd {595k*rscale}
+Rd_mbn1 mbn1 vss {1.19meg*rscale}
+Cbn0 outn mbn0 {0.9457f*cscale}
 Nbn0 mbn0 band0 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn0 mbn0 vss {wires*cwire*cscale}
-Cx_mbn0 mbn0 vss {2.5548f*cscale}
-Rb_mbn0 mbn0 vdd {645k*rscale}
-Rd_mbn0 mbn0 vss {1.29meg*rscale}
-Cfn3 outn mfn3 {0.214f*cscale}
+Cx_mbn0 mbn0 vss {2.7895f*cscale}
+Rb_mbn0 mbn0 vdd {595k*rscale}
+Rd_mbn0 mbn0 vss {1.19meg*rscale}
+Cfn3 outn mfn3 {0.2281f*cscale}
 Nfn3 mfn3 fn3 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfn3 mfn3 vss {wires*cwire*cscale}
 Rb_mfn3 mfn3 vdd {1meg*rscale}
-Cfn2 outn mfn2 {0.214f*cscale}
+Cfn2 outn mfn2 {0.2281f*cscale}
 Nfn2 mfn2 fn2 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfn2 mfn2 vss {wires*cwire*cscale}
 Rb_mfn2 mfn2 vdd {1meg*rscale}
-Cfn1 outn mfn1 {0.214f*cscale}
+Cfn1 outn mfn1 {0.2281f*cscale}
 Nfn1 mfn1 fn1 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfn1 mfn1 vss {wires*cwire*cscale}
 Rb_mfn1 mfn1 vdd {1meg*rscale}
-Cfn0 outn mfn0 {0.214f*cscale}
+Cfn0 outn mfn0 {0.2281f*cscale}
 Nfn0 mfn0 fn0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfn0 mfn0 vss {wires*cwire*cscale}
 Rb_mfn0 mfn0 vdd {1meg*rscale}
-Cdn outn mdn {0.1369f*cscale}
+Cdn outn mdn {0.1453f*cscale}
 Ndn mdn vss vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mdn mdn vss {wires*cwire*cscale}
 Rb_mdn mdn vdd {1meg*rscale}

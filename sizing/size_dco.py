@@ -29,6 +29,10 @@ name suffixed _w<N>:
                                            # 1x to 2x wire loads (bank_steps, carry_steps)
     python3 sizing/size_dco.py frontier [LIMITS]  # first-order cost of weights that hold at
                                            # both wire scales (drive, LSB, fine unit)
+    python3 sizing/size_dco.py cellbank LSB WEIGHT FINS  # band cells of equal capacitance in
+                                           # all (the design study's sizes, docs/dco-band-cells.md)
+    python3 sizing/size_dco.py supply CORNER BAND FINE [STAGE [TAG]]  # mean supply current and
+                                           # power of the DCO deck at one code
 
 History of the sizes in circuits/dco_stage.sp (each step a run of this script at tt):
 drive and extremes set the main, enable and switch sizes; calibrate sized every bit alone
@@ -40,7 +44,9 @@ within 0.99 to 1.02 of the local LSB at tt, but left carries of up to 1.7 band s
 unit to a span of about two band steps: the file's values, checked by the DCO bench at the
 three corners (docs/dco.md).  At twice the wire loads those weights open gaps: carries
 (measured at 1x and 2x), swing and frontier (the first-order model) are the runs behind
-docs/failures/dco-band-gaps-at-2x.md; no bank was changed.  Runs at more than one corner
+docs/failures/dco-band-gaps-at-2x.md.  The design study of band cells (cellbank, supply;
+docs/dco-band-cells.md) changed the bank to cells: stage_caps, file_bank, swing, pullups and
+frontier read the previous one-unit-a-bit cell's names (Cbp<k>) and do not run on it.  Runs at more than one corner
 need a folder each (SIGNOFF_DIR): code_run names its folder by run, not by corner.
 """
 from __future__ import annotations

@@ -293,7 +293,7 @@ def test_switch_bit_and_node_caps():
     import dco_deck
     net = (dco_deck.ROOT / "circuits" / "dco_stage.sp").read_text()
     cx = blocks.switch_node_caps(net)
-    assert cx["mbp0"] == pytest.approx(2.5548e-15) and cx["mbn3"] == pytest.approx(0.9712e-15)
+    assert cx["mbp0"] == pytest.approx(2.7895e-15) and cx["mbn3"] == pytest.approx(1.0604e-15)
     assert cx["mbp6a"] == 0.0 and cx["mfp0"] == 0.0
     assert cx["mbp0"] > cx["mbp1"] > cx["mbp2"] > cx["mbp3"] > 0
     with pytest.raises(MeasureError):     # a node capacitor on a net that is no switch node
@@ -469,14 +469,14 @@ def test_switch_levels_and_time_constants_of_the_cell(monkeypatch):
     assert lv["mbp6a"] == pytest.approx(2 / 3) and lv["mbn0"] == pytest.approx(2 / 3)
     assert lv["mfp0"] == 1.0 and lv["mdp"] == 1.0
     tau = blocks.switch_time_constants(net)
-    # a cell of band6: R_th 645 k || 1.29 M = 430 k against 3.421 fF + 3 fins x 0.06 fF +
+    # a cell of band6: R_th 595 k || 1.19 M = 397 k against 3.7352 fF + 3 fins x 0.06 fF +
     # 0.15 fF wire
-    assert tau["mbp6d"] == pytest.approx(430e3 * (3.421 + 0.18 + 0.15) * 1e-15, rel=1e-3)
-    # band0's cell: its node capacitor 2.5548 fF counts, so the same 3.75 fF in all
-    assert tau["mbp0"] == pytest.approx(430e3 * (0.8661 + 2.5548 + 0.18 + 0.15) * 1e-15,
+    assert tau["mbp6d"] == pytest.approx(396.67e3 * (3.7352 + 0.18 + 0.15) * 1e-15, rel=1e-3)
+    # band0's cell: its node capacitor 2.7895 fF counts, so the same 4.07 fF in all
+    assert tau["mbp0"] == pytest.approx(396.67e3 * (0.9457 + 2.7895 + 0.18 + 0.15) * 1e-15,
                                         rel=1e-3)
-    # a fine unit: 1 MOhm against 0.214 + 0.06 + 0.15 fF
-    assert tau["mfp0"] == pytest.approx(1e6 * 0.424e-15, rel=1e-3)
+    # a fine unit: 1 MOhm against 0.2281 + 0.06 + 0.15 fF
+    assert tau["mfp0"] == pytest.approx(1e6 * 0.4381e-15, rel=1e-3)
     assert tau["mbp0"] > 3 * tau["mfp0"]
     with pytest.raises(MeasureError):
         blocks.switch_time_constants(net.replace("Rb_mbp2 ", "* Rb_mbp2 ").replace(

@@ -3,7 +3,7 @@
 A study of the fix a layout designer would draw for the band code's gaps at twice the wire
 loads (docs/failures/dco-band-gaps-at-2x.md): band units built of cells, each cell with its
 own capacitor, its own switch and its own switch node with its own wire load.  This branch
-changes circuits/dco_stage.sp to the last cut (C) below; it is a study and not a signed-off
+changes circuits/dco_stage.sp to the last cut (D) below; it is a study and not a signed-off
 design.  Every figure here is schematic (transistors), from the DCO bench under `signoff sim`
 (`signoff sim signoff/asrota.toml -D wires=W dco --corner C --out build/signoff/<cut>_wW_C`,
 ASROTA_JOBS=1, 2026-12-20, at most four runs side by side on an otherwise idle 8-core
@@ -32,33 +32,78 @@ the large cell).
 
 ## Cuts measured
 
-| | cut A | cut B | cut C (the file) |
-|---|---|---|---|
-| LSB step (model, fF at 1x) | 0.16 | 0.16 | 0.20 |
-| switch fins, band0..3 / large cell | 1, 1, 1, 2 / 2 | 4 / 4 | 3 / 3 |
-| S' (tt, 1x) | 3.012 fF | 3.229 fF | 3.751 fF |
-| Cb0..Cb3 (fF) | 0.6942, 0.9817, 1.3884, 1.9634 | 0.7188, 1.0165, 1.4375, 2.0330 | 0.8661, 1.2249, 1.7323, 2.4498 |
-| Cx0..Cx3 (fF) | 2.1076, 1.8201, 1.4134, 0.7784 | 2.1201, 1.8224, 1.4014, 0.8059 | 2.5548, 2.1961, 1.6887, 0.9712 |
-| large cell Cb (x1, x2, x4 on band4, 5, 6) | 2.7418 | 2.8389 | 3.421 |
-| dividers Rb / Rd (every cell) | 790 k / 1.58 M | 745 k / 1.49 M | 645 k / 1.29 M |
-| fine unit Cf / dsm unit Cd (fF) | 0.1847 / 0.1193 | 0.1847 / 0.1193 | 0.214 / 0.1369 |
-| main inverter fins a side / enable | 11 / 3 x 5 | 11 / 3 x 5 | 13 / 3 x 6 |
-| keepers, enable inverter (nfin) | 2, 2 | 2, 2 | 2, 2 |
-| devices a stage (merged) | 98 (50) | 98 (50) | 106 (50) |
+| | cut A | cut B | cut C | cut D (the file) |
+|---|---|---|---|---|
+| LSB step (model, fF at 1x) | 0.16 | 0.16 | 0.20 | 0.22 |
+| switch fins, band0..3 / large cell | 1, 1, 1, 2 / 2 | 4 / 4 | 3 / 3 | 3 / 3 |
+| S' (tt, 1x) | 3.012 fF | 3.229 fF | 3.751 fF | 4.065 fF |
+| Cb0..Cb3 (fF) | 0.6942, 0.9817, 1.3884, 1.9634 | 0.7188, 1.0165, 1.4375, 2.0330 | 0.8661, 1.2249, 1.7323, 2.4498 | 0.9457, 1.3374, 1.8914, 2.6748 |
+| Cx0..Cx3 (fF) | 2.1076, 1.8201, 1.4134, 0.7784 | 2.1201, 1.8224, 1.4014, 0.8059 | 2.5548, 2.1961, 1.6887, 0.9712 | 2.7895, 2.3978, 1.8438, 1.0604 |
+| large cell Cb (x1, x2, x4 on band4, 5, 6; no Cx) | 2.7418 | 2.8389 | 3.421 | 3.7352 |
+| dividers Rb / Rd (every cell) | 790 k / 1.58 M | 745 k / 1.49 M | 645 k / 1.29 M | 595 k / 1.19 M |
+| fine unit Cf / dsm unit Cd (fF) | 0.1847 / 0.1193 | 0.1847 / 0.1193 | 0.214 / 0.1369 | 0.2281 / 0.1453 |
+| main inverter fins a side / enable | 11 / 3 x 5 | 11 / 3 x 5 | 13 / 3 x 6 | 13 / 3 x 6 |
+| keepers, enable inverter (nfin) | 2, 2 | 2, 2 | 2, 2 | 2, 2 |
+| devices a stage (merged) | 98 (50) | 98 (50) | 106 (50) | 106 (50) |
 
 The previous cell: band units 0.191 to 6.9206 fF on one switch each (nfin 1 to 10), fine
 0.129 fF, dsm 0.0851 fF, main 6 fins, enable 2 x 4, keepers 1, 66 devices (42 merged).
 Every cell's divider gives R_th S' = 2.2 ns at ss and 2x (tau at most 2.3 ns as before);
-R_th 527 k / 497 k / 430 k.  Fine and dsm units keep their construction (nfin 1, 1 MOhm
+R_th 527 k / 497 k / 430 k / 397 k.  Fine and dsm units keep their construction (nfin 1, 1 MOhm
 pull-up, no node capacitor): the fine step 0.54 LSB by the model, the dsm half of it.
 Separate instances: every cell is its own capacitor, switch, wire load, divider and (on the
 small cells) node capacitor in the netlist; no cell is merged into an N-times instance.
 
 Cut A failed (the small cells' one-fin switches could not hold their large node capacitance
 at vss within an edge; docs/failures/dco-band-cells-unequal-fins.md).  Cut B made every step
-equal but reached only 4.19 GHz at ss and 2x.  Cut C raised the drive and the LSB.
+equal but reached only 4.19 GHz at ss and 2x.  Cut C raised the drive (13 main fins) and the
+LSB (0.20 fF) and reached 4.68 GHz there, but band 127 ran at 3.745 GHz at ff and 1x (fine
+16).  Cut D raises the LSB to 0.22 fF at the same drive (a local fit of cuts B and C:
+band 0 at ss 2x falls about 0.27 % a 1 % of LSB, band 127 at ff 1x about 0.74 %).
 
-RESULTS_TABLE
+## Results (DCO bench, schematic)
+
+Folders build/signoff/<cut>_w<W>_<corner> (cut A: `cells`, B: `cellsB`, C: `cellsC`, D:
+`cellsD`); runs of 2026-12-20 18:12 to 19:1x UTC, each 13.7 to 19.2 core-minutes of ngspice
+analysis by the bench's own cost line (33 ngspice runs each).  Carries: the period step of
+each carry 2^k - 1 to 2^k at fine 0 over the median plain step (an odd band's step) of the
+run's band table (build/ tool, not committed; the bench's own figure is band_overlap_pct).
+
+| run | bands measured | f_min_ghz | f_max_ghz | band_overlap_pct | phase_error_ps | kfine_unit_mhz | kband_mhz | lock band, fine | plain step | carries into bits 1 / 2 / 3 | into bits 4, 5, 6 | fine span (plain steps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| A tt 1x | 43-89 | 3.258 | 4.330 | -6.3 | 2.91 | -2.792 | -27.35 | 64, 15 | 1.755 ps | 0.86-1.03 / 0.76-0.98 / 2.95-3.44 | 2.46-2.89 | 3.14-3.28 |
+| A tt 2x | 35-84 | 3.835 | 4.067 | -48.4 | 2.84 | -1.977 | -24.73 | 57, 19 | 1.597 ps | 0.83-1.07 / 0.79-1.05 / 3.29-3.66 | 2.61-2.94 | 2.41-2.53 |
+| A ss 2x | 0-31 | 3.886 | 4.151 | -70.6 | 2.88 | -2.916 | -24.13 | 12, 18 | 1.634 ps | 0.75-1.22 / 0.68-1.11 / 6.05-6.27 | 5.0 | 3.27-3.94 |
+| A ff 1x | 91-127 | 3.877 | 4.871 | 14.4 | 2.63 | -1.786 | -19.82 | 122, 13 | 1.226 ps | 0.89-1.04 / 0.96-1.07 / 2.36-2.38 | 1.91-2.09 | 2.72-2.91 |
+| B tt 1x | 31-76 | 3.257 | 4.876 | 54.7 | 2.69 | -2.539 | -35.14 | 51, 18 | 2.216 ps | 0.95-1.06 / 0.97-1.00 / 0.98-1.00 | 0.60, 0.57, 0.57 | 2.23-2.38 |
+| B tt 2x | 23-71 | 3.266 | 4.881 | 39.3 | 2.71 | -1.771 | -33.52 | 45, 6 | 2.074 ps | 0.97-1.04 / 0.96-1.02 / 0.92-1.02 | 0.60, 0.56, 0.57 | 1.69-1.81 |
+| B ss 2x | 0-20 | 3.275 | 4.192 (band 0) | 42.0 | 2.81 | -2.753 | -48.31 | 3, 15 | 3.058 ps | 0.97-1.07 / 0.99-1.06 / 1.01 | 0.61 | 1.76-1.91 |
+| B ff 1x | 78-127 | 3.597 (band 127) | 4.834 | 52.6 | 2.52 | -1.571 | -22.81 | 108, 17 | 1.433 ps | 0.92-1.02 / 0.97-1.05 / 0.92-1.04 | 0.60-0.64, 0.64 | 2.17-2.33 |
+| C ss 2x | 0-30 | 3.249 | 4.680 (band 0) | 48.0 | 3.35 | -3.062 | -47.43 | 12, 17 | 2.922 ps | 0.91-1.13 / 0.92-1.10 / 0.87-1.08 | 0.38 | 1.92-2.26 |
+D_ROWS
+
+B's dsm_unit_share 0.517 / 0.475 / 0.473 / 0.464 at tt 1x / tt 2x / ss 2x / ff 1x; C's at
+ss 2x 0.486 (the dsm half unit holds).  Cut C at ff and 1x was stopped after its calibration
+(band 127 at fine 16 at 3.745 GHz, band 0 at 10.49 GHz: f_min over 3.6 GHz), to run cut D.
+
+What the runs show:
+
+- Cells of equal S' hold the carries at both wire loads: cut B's carries into bits 4 to 6
+  are 0.56 to 0.64 step at tt 1x, tt 2x, ss 2x and ff 1x, every other step 0.92 to 1.07, and
+  the plain step falls only from 2.216 to 2.074 ps (0.94) from 1x to 2x at tt (the previous
+  cell: 0.73).  The fine span falls from 2.23-2.38 to 1.69-1.81 steps at tt (the fine units
+  keep one wire on a small node, so they lose more); band_overlap stays 39 % or more.
+- The ring's drive must rise: with the cells' off capacitance (band 0 carries every cell
+  off, 5.2 fF a node in cut B by the first-order model against 1.95 fF before) and 11 main
+  fins, band 0 at fine 0 ran at 4.19 GHz at ss and 2x; 13 fins (cut C) gave 4.68 GHz.
+- The drive raises band 127 at ff: a larger LSB brings it back (cut D).
+- Power (design runs `python3 sizing/size_dco.py --wires 2 supply tt_0p70_25c BAND FINE
+  STAGE`, the DCO bench's deck: four stages, eight phbuf, phmux, div16, outbuf; nominal
+  devices; mean supply current 2 to 6 ns): the previous cell at band 41 fine 13 (its tt 2x
+  lock code) 4.0095 GHz, 449.2 uA, 314.4 uW, 78.4 fJ a cycle; cut D at band 47 fine 16
+  4.0436 GHz, 835.2 uA, 584.7 uW, 144.6 fJ a cycle (at band 36 fine 16: 4.5125 GHz, 581.2
+  uW).  So the deck's power at 4 GHz rises by about 1.85 times (+270 uW at tt and 2x), most
+  of it the ring's drive and the larger switched capacitance it charges.
 
 ## What is still open
 
