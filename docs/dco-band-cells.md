@@ -64,7 +64,7 @@ band 0 at ss 2x falls about 0.27 % a 1 % of LSB, band 127 at ff 1x about 0.74 %)
 ## Results (DCO bench, schematic)
 
 Folders build/signoff/<cut>_w<W>_<corner> (cut A: `cells`, B: `cellsB`, C: `cellsC`, D:
-`cellsD`); runs of 2026-12-20 18:12 to 19:1x UTC, each 13.7 to 19.2 core-minutes of ngspice
+`cellsD`); runs of 2026-12-20 18:12 to 19:06 UTC, each 12.8 to 19.2 core-minutes of ngspice
 analysis by the bench's own cost line (33 ngspice runs each).  Carries: the period step of
 each carry 2^k - 1 to 2^k at fine 0 over the median plain step (an odd band's step) of the
 run's band table (build/ tool, not committed; the bench's own figure is band_overlap_pct).
@@ -80,10 +80,28 @@ run's band table (build/ tool, not committed; the bench's own figure is band_ove
 | B ss 2x | 0-20 | 3.275 | 4.192 (band 0) | 42.0 | 2.81 | -2.753 | -48.31 | 3, 15 | 3.058 ps | 0.97-1.07 / 0.99-1.06 / 1.01 | 0.61 | 1.76-1.91 |
 | B ff 1x | 78-127 | 3.597 (band 127) | 4.834 | 52.6 | 2.52 | -1.571 | -22.81 | 108, 17 | 1.433 ps | 0.92-1.02 / 0.97-1.05 / 0.92-1.04 | 0.60-0.64, 0.64 | 2.17-2.33 |
 | C ss 2x | 0-30 | 3.249 | 4.680 (band 0) | 48.0 | 3.35 | -3.062 | -47.43 | 12, 17 | 2.922 ps | 0.91-1.13 / 0.92-1.10 / 0.87-1.08 | 0.38 | 1.92-2.26 |
-D_ROWS
+| D ss 2x | 0-26 | 3.244 | 4.549 | 49.2 | 3.33 | -3.331 | -50.72 | 9, 18 | 3.238 ps | 0.87-1.13 / 0.89-1.08 / 0.87-1.06 | 0.34 | 1.91-2.24 |
+| D ff 1x | 78-127 | 3.464 | 4.839 | 54.5 | 2.99 | -2.018 | -26.74 | 104, 19 | 1.647 ps | 0.92-1.04 / 0.98-1.03 / 0.97-1.0 | 0.55-0.57, 0.57 | 2.27-2.38 |
+
+Cut D at tt, design runs (`python3 sizing/size_dco.py [--wires 2] carries tt_0p70_25c _D`,
+2026-12-20 18:56 to 19:01 UTC, schematic, nominal devices, the DCO bench's deck; 173 / 185 s
+of ngspice's clock at 1x / 2x; the carry 2^k - 1 to 2^k at fine 16 over the plain step after
+it; not the DCO bench):
+
+| carry into bit | 1 | 2 | 3 | 4 | 5 | 6 | fine span at band 17 / 65 | band 0 fine 0 | band 127 fine 32 |
+|---|---|---|---|---|---|---|---|---|---|
+| 1x, band steps | 0.974 | 0.918 | 0.887 | 0.285 | 0.406 | 0.508 | 2.744 / 2.386 | 7.6166 GHz | 2.2766 GHz |
+| 2x, band steps | 0.998 | 0.936 | 0.889 | 0.349 | 0.446 | 0.542 | 1.992 / 1.870 | 6.7507 GHz | 2.2572 GHz |
+| change | +0.02 | +0.02 | +0.00 | +0.06 | +0.04 | +0.03 | | | |
+| previous cell, change | +0.10 | +0.56 | +1.27 | +2.28 | +3.53 | +4.97 | | | |
+
+The plain step at band 16 to 17 is 2.159 ps at 1x and 2.111 ps at 2x (0.98 of it).  The
+carries into bits 4 to 6 are 0.29 to 0.54 step, under the 0.6 aimed at (the 15.6-LSB cell
+is a little weaker than the first-order model makes it); a cell weight of about 15.8 LSB
+would bring them to about 0.6 (not run).  The DCO bench at tt was not run on cut D.
 
 B's dsm_unit_share 0.517 / 0.475 / 0.473 / 0.464 at tt 1x / tt 2x / ss 2x / ff 1x; C's at
-ss 2x 0.486 (the dsm half unit holds).  Cut C at ff and 1x was stopped after its calibration
+ss 2x 0.486; D's 0.485 / 0.475 at ss 2x / ff 1x (the dsm half unit holds).  Cut C at ff and 1x was stopped after its calibration
 (band 127 at fine 16 at 3.745 GHz, band 0 at 10.49 GHz: f_min over 3.6 GHz), to run cut D.
 
 What the runs show:
@@ -96,7 +114,11 @@ What the runs show:
 - The ring's drive must rise: with the cells' off capacitance (band 0 carries every cell
   off, 5.2 fF a node in cut B by the first-order model against 1.95 fF before) and 11 main
   fins, band 0 at fine 0 ran at 4.19 GHz at ss and 2x; 13 fins (cut C) gave 4.68 GHz.
-- The drive raises band 127 at ff: a larger LSB brings it back (cut D).
+- The drive raises band 127 at ff: a larger LSB brings it back.  Cut D meets both ends
+  where they bind: band 0 fine 0 at 4.549 GHz at ss and 2x (at least 4.4), band 127 fine 32
+  at 3.464 GHz at ff and 1x (at most 3.6), band_overlap 49.2 / 54.5 %, phase_error 3.33 /
+  2.99 ps (at most 4; up from 2.81 / 2.52 in cut B with the larger drive and units).
+  Not run on cut D: the DCO bench at tt (1x, 2x), at ss 1x and ff 2x.
 - Power (design runs `python3 sizing/size_dco.py --wires 2 supply tt_0p70_25c BAND FINE
   STAGE`, the DCO bench's deck: four stages, eight phbuf, phmux, div16, outbuf; nominal
   devices; mean supply current 2 to 6 ns): the previous cell at band 41 fine 13 (its tt 2x
