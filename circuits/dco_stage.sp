@@ -22,158 +22,120 @@
 *   vdd, vss             supply and ground
 *   A code bit high connects its capacitor: a higher code means a lower frequency.
 *
-* Device groups and sizes: a DESIGN STUDY of band units built of cells (not signed off; the
-* sizes of this block replace those of the paragraphs after it, which give the history of the
-* previous sizes and why they were chosen; docs/dco-band-cells.md has the runs).
-*   Why: with one switch node and one wire a unit, doubling the wire loads took the same
-*   capacitance from every unit's step whatever its weight, and the upper carries opened gaps
-*   (docs/failures/dco-band-gaps-at-2x.md).  Here every band unit is built of cells, each with
-*   its own capacitor Cb, its own rvt switch and its own switch node with its own wire load
-*   (and its own divider): band0..band3 one cell each, band4, band5, band6 one, two and four
-*   equal cells of 15.6 LSB.  Every cell has the same capacitance in all on its ring node's
-*   side at tt and 1x, S' = Cb + Cx + 3 fins x 0.06 fF + 0.15 fF = 4.065 fF: the 15.6-LSB cells
-*   have no node capacitor and set S', the smaller cells a drawn node capacitor Cx to vss.
-*   A cell steps Cb^2 / (S' + dw) when its switch turns on, so every cell's share of the
-*   whole stays the same at any wire load dw (and any cscale, the fins' 0.18 fF apart), and
-*   the carries hold at both scales (sizing/size_dco.py cellbank 0.22 15.6 3,3,3,3,3).
-*   All switches have the same fins (3) so that every cell's on-state time constant
-*   R_on S' is the same: with nfin 1 on the small cells and 2 on the large ones (a first cut)
-*   the small cells, whose node capacitor R_on must discharge within an edge, gave 0.4 of
-*   their step at ss and the carries into bit 3 rose to 3 to 7 band steps
-*   (docs/failures/dco-band-cells-unequal-fins.md).  With 4 fins (the second cut) the steps
-*   were exact but the fins' drain, which the large cells' off capacitance follows, slowed
-*   band 0 by 7 % at ss; 3 fins keep the steps equal and cost less.
-*   Band cells (fF, times cscale): Cb0..Cb3 0.9457, 1.3374, 1.8914, 2.6748 with Cx 2.7895,
-*   2.3978, 1.8438, 1.0604; the 15.6-LSB cell 3.7352 (no Cx); switches nfin 3 each.  LSB step
-*   0.22 fF at 1x by the first-order model (the file's previous 0.091 fF times 2.4): the drive
-*   below raises band 127 at ff, which a larger range brings back under 3.6 GHz (with 0.20 fF,
-*   cut C, band 127 at fine 16 ran at 3.745 GHz at ff and 1x).  Carries into
-*   bits 4 to 6: 16 - 15.6 = 0.4 LSB short of one step, so 0.6 step, as before.
-*   Dividers: every cell Rb 595 k to vdd and Rd 1.19 MOhm to vss (R_th 397 k, 2/3 vdd): tau
-*   R_th S' = 2.2 ns at ss and 2x (sizing/size_dco.py cellbank).
-*   Fine units Cf 0.2281 fF and the dsm half unit Cd 0.1453 fF (and its dummy on outn), nfin 1,
-*   1 MOhm pull-ups, no node capacitor, as before: the fine step 0.54 LSB (a fine span of
-*   about 2.16 band steps at 1x), the dsm unit half of it (_solve_unit with the 0.21 fF node).
-*   Main inverters: 13 parallel one-fin slvt devices a side (nfin 13, 2.17 times the previous
-*   6), enable devices 3 x nfin 6 (18), keepers nfin 2, enable inverter nfin 2: the larger
-*   off capacitance of the cells (every ring node carries 13 cells' series capacitance)
-*   needs more drive for 4.4 GHz at ss and 2x (band 0, fine 0).
+* Device groups and sizes (l = 20 nm everywhere; twice the minimum length was not tried).
+* The band units are built of cells (docs/dco-band-cells.md: the design study, cut D), sized
+* by `python3 sizing/size_dco.py cellbank 0.22 15.6 3,3,3,3,3`; the figures measured with
+* these sizes are at the end of this header, the previous sizes in the history paragraph
+* after them.
+*   Why cells: with one switch node and one wire a band unit (the previous cell), doubling
+*   the wire loads took the same capacitance from every unit's step whatever its weight, and
+*   the carries into the upper bits opened gaps (docs/failures/dco-band-gaps-at-2x.md).  Here
+*   every band unit is built of cells, each with its own capacitor Cb, its own rvt switch and
+*   its own switch node with its own wire load and divider: band0..band3 one cell each (1, 2,
+*   4, 8 LSB), band4, band5, band6 one, two and four equal cells of 15.6 LSB.  Every cell has
+*   the same capacitance in all on its switch-node side at tt and 1x,
+*   S' = Cb + Cx + 3 fins x 0.06 fF + 0.15 fF (wire) = 4.065 fF: the 15.6-LSB cells have no
+*   node capacitor and set S', the smaller cells a drawn node capacitor Cx to vss.  An off
+*   cell adds Cb (S' - Cb) / S' to its ring node and an on cell Cb, so a cell steps Cb^2 / S',
+*   Cb^2 / (S' + dw) at a wire load dw more: every cell's share of the whole stays the same
+*   at any wire load and any cscale (the fins' 0.18 fF apart), and the carries hold at both
+*   wire scales.
+*   Band cells (fF, times cscale): Cb0..Cb3 0.9457, 1.3374, 1.8914, 2.6748 with Cx0..Cx3
+*   2.7895, 2.3978, 1.8438, 1.0604; the 15.6-LSB cell 3.7352 (no Cx).  LSB 0.22 fF at 1x by
+*   the first-order model (2.4 times the previous 0.091 fF): the cells' off capacitance
+*   (every ring node carries 13 cells' series capacitance) needs the larger drive below,
+*   which raises band 127 at ff, and the larger range brings it back under 3.6 GHz (with
+*   0.20 fF, cut C, band 127 at fine 16 ran at 3.745 GHz at ff and 1x).  15.6 rather than
+*   16 LSB: a carry into bits 4 to 6 falls 0.4 LSB short of one step (about 0.6 band step by
+*   the model; measured 0.22 to 0.57, below), the redundancy the band search uses.
+*   Band switches: rvt nfin 3 on every cell, so that every cell's on-state time constant
+*   R_on S' is the same and every step loses the same share of its capacitor: with nfin 1
+*   on the small cells and 2 on the large ones (cut A) the small cells, whose node capacitor
+*   R_on must discharge within an edge, gave 0.4 of their step at ss and the carries into
+*   bit 3 rose to 3 to 7 band steps (docs/failures/dco-band-cells-unequal-fins.md); with
+*   4 fins (cut B) the steps were exact but the fins' drain, which the off capacitance
+*   follows, slowed band 0 by 7 % at ss; 3 fins keep the steps equal and cost less.
+*   Switch-node dividers: every cell Rb 595 k to vdd and Rd 1.19 MOhm to vss (times rscale;
+*   R_th 397 k), so an off node sits at 2/3 vdd and swings about it by k vdd / 2
+*   (k = Cb / S'): it never falls below vss, where the switch would conduct at each negative
+*   peak and the period drift for nanoseconds (docs/failures/dco-floating-fine-node.md,
+*   docs/failures/dco-band-switch-nodes.md), nor rises far over vdd as with 1 MOhm pull-ups
+*   to vdd (0.94 to 1.07 V, a drift of 2 ps over 15 to 40 ns:
+*   docs/failures/dco-band-node-drift.md).  tau = R_th S' = 2.2 ns at ss and 2x
+*   (sizing/size_dco.py cellbank).  A divider draws vdd / (3 Rb) with its switch off and
+*   vdd / Rb with it on.  A pull-up gated by the code bit was not used: on while the bit is
+*   low, it would hold the node at an ac ground and leave the capacitor connected.
+*   Fine units Cf 0.2281 fF and the dsm half unit Cd 0.1453 fF (and its dummy on outn, gate
+*   at vss, so both nodes match), rvt nfin 1, 1 MOhm pull-ups to vdd, no node capacitor:
+*   the fine step 0.54 LSB by the model, a fine span of about 2.16 band steps at 1x, so that
+*   adjacent bands overlap by about half a band; Cd sized for half the fine unit's change of
+*   effective capacitance (sizing/size_dco.py _solve_unit, 0.21 fF node).  A fine unit keeps
+*   one wire on a small node, so it loses more at 2x than the band cells do: the fine span
+*   falls to 1.7 to 2.0 band steps (measured below).  Half a unit for the dither, not a whole
+*   one: the locked loop accumulates the dither's period step over the 16 DCO cycles of a
+*   reference cycle (docs/failures/dco-dsm-whole-unit-jitter.md); not a quarter: with one
+*   bit its levels and the thermometer's would not be evenly spaced.
+*   Main inverters: 13 parallel one-fin slvt devices a side (nfin 13), their series enable
+*   devices slvt, 3 parallel devices of nfin 6 a side (18, wider than the main ones: light
+*   starving): the drive for band 0 at fine 0 over 4.4 GHz at ss and 2x against the cells'
+*   off capacitance (11 fins, cut B, gave 4.19 GHz there).  slvt for the larger overdrive:
+*   less delay sensitivity to threshold offsets and to the corner.  Drawn as parallel
+*   instances (the fingers of their layout), each drawing its own threshold offset in the
+*   mismatch runs: with one instance a side the eight-phase spacing spread was 1.7 ps, with
+*   the split 1.1 ps (docs/failures/dco-phase-spacing-first.md).
+*   Keepers NPk/NNk: cross-coupled slvt nfin 2, about a sixth of the main inverters as in
+*   the previous cell, weaker than the third the dissertation's Section 3.2.1 chooses, so
+*   they hold the 180 degree relation without regenerative switching.  Enable inverter Nenb
+*   rvt nfin 2 (enb drives 18 fins of enable devices).  Park devices Npark rvt nfin 1 pull
+*   outp low and outn high while en is low; the mirrored off devices Ndum put the same drain
+*   load on the other node, so outp and outn carry equal capacitance.
+*   Band search: every step of one band code measured lies between 0.22 and 1.13 band steps
+*   (below), so the code is monotonic and a plain binary search of band[6:0] (successive
+*   approximation, MSB first, comparing at fine 16) converges: a bit wrongly kept or dropped
+*   leaves a residual that the bits below cover up to a carry's excess over one step (at most
+*   0.13 step), which the fine range, about one band step either side of fine 16 at 2x,
+*   absorbs.
 *   Device count: 106 instances a stage (74 in the inverters, keepers, park and enable
 *   devices; 32 switches: 11 band cells, 4 fine and 1 dsm a side), 50 once parallel devices
-*   are merged; the previous cell had 66 and 42.
-* Previous sizes (history; l = 20 nm; twice the minimum length was not tried):
-*   Main inverters NPm/NNm: slvt, six parallel one-fin devices a side (nfin 6 in all), and
-*   their series enable devices NPen/NNen: slvt, two parallel devices of nfin 4 (nfin 8).
-*   The drive puts band 0 near 7.4 GHz and band 127 near 2.2 GHz at tt, so that the slow
-*   corner still reaches 4.4 GHz at band 0 (5.2 GHz, DCO bench 2026-12-18) and the fast
-*   corner comes down below 3.6 GHz at band 127 (3.32 GHz with the present bank, DCO bench
-*   2026-12-19) (sizing/size_dco.py extremes; figures per corner in docs/dco.md).  slvt for the
-*   larger overdrive: less delay sensitivity to threshold offsets and to the corner.  The
-*   enable devices, wider than the main ones, starve the stage only lightly.  The main and
-*   enable devices are drawn as parallel instances (the fingers of their layout) because
-*   each instance draws its own threshold offset in the mismatch runs: with one instance a
-*   side the eight-phase spacing spread was 1.7 ps at the bus, with this split 1.1 ps
-*   (docs/failures/dco-phase-spacing-first.md).
-*   Keepers NPk/NNk: slvt nfin 1, a sixth of the main inverters, weaker than the third the
-*   dissertation's Section 3.2.1 chooses, so they hold the differential relation without
-*   regenerative switching; taking their offsets away did not change the spacing spread.
-*   Park devices Npark (rvt, nfin 1) pull outp low and outn high while en is low; the
-*   mirrored off devices Ndum put the same drain load on the other node, so outp and outn
-*   carry equal capacitance.  Enable inverter Nenb (rvt, nfin 1) makes enb.
-*   Switched loads: each an ideal capacitor {C*cscale} in series with an rvt NMOS switch to
-*   vss gated by its code bit; the switch-to-capacitor node carries its wire load and its
-*   resistors (times rscale): a band unit's a divider, Rb to vdd and Rd to vss; a fine or dsm
-*   unit's a 1 MOhm pull-up Rb to vdd.  Switch fins about one per 0.8 fF keep the
-*   on-resistance time constant near 5 ps or less (5.9 kOhm a fin) while keeping the off
-*   capacitance small: 0.057 to 0.066 fF a fin of drain capacitance at vgs 0 (the kit table
-*   sizing/tables/caps.csv, nmos_rvt cdd; sizing/size_dco.py: AC run of one switch;
-*   docs/failures/dco-first-cut-slow.md).
-*   Switch-node resistors: switched off, a node without any floats, swings below vss through
-*   its capacitor and the switch conducts at each negative peak, which adds capacitance that
-*   depends on the period and drifts for nanoseconds after a code change
-*   (docs/failures/dco-floating-fine-node.md, docs/failures/dco-band-switch-nodes.md).  Held
-*   at a DC level, the off node swings about it by k vdd / 2 (k = C / (C + C_node), 0.48 for
-*   band0 to 0.9 for band6, C_node the switch's drain and the wire) and stays above vss.
-*   Band units: dividers Rb to vdd and Rd = 2 Rb to vss, so the off node sits at 2/3 vdd
-*   and swings between about 0.16 V and a peak of 0.78 / 0.75 / 0.82 V at tt / ss / ff (band6,
-*   sizing/size_dco.py bandnode runs of 2026-12-20: switch node means 0.465 / 0.443 V at tt /
-*   ss);
-*   with 1 MOhm pull-ups to vdd they swung about vdd, to 0.94 to 0.97 V settled at ss and
-*   1.02 / 1.07 V at tt / ff by vdd (1 + k / 2), over the 0.7 V devices' rating, and
-*   settled with up to 10 ns (the period drifted by 1.9 to 2.1 ps over 15 to 40 ns after a
-*   band change: docs/failures/dco-band-node-drift.md).  The divider's Thevenin resistance R_th sets the
-*   node's time constant R_th (C + C_node) once its switch turns off: R_th 220 k, 400 k,
-*   800 k for band6, band5, band4 (Rb 330 k, 600 k, 1.2 MOhm) and 1 MOhm for band3..band0
-*   (Rb 1.5 MOhm) give 2.2 / 2.1 / 2.3 ns and 1.65 to 0.52 ns at ss (sizing/size_dco.py
-*   pullups: the R_th for 2.2 ns at ss, rounded, capped at the fine units' 1 MOhm), 0.72 of
-*   that at ff; R_th stays 4.9 (band6) to 8.5 times the node's reactance at 4 GHz, so the off
-*   unit stays the series capacitance (the fine units' 1 MOhm is 5 times their 0.21 fF's).
-*   Measured after band6 turns off (the same runs; ss, band 79 to 15, fine 16): the period
-*   is 0.60 ps above its settled value 1 ns after the change, 0.14 ps after 4 ns and within
-*   0.03 ps from 8 ns on; at tt (band 112 to 48) 0.46, 0.08 and 0.03 ps; at ff (band 96 to
-*   32) 0.29 ps at 1 ns and within 0.02 ps from 4 ns on.  A band-search comparison
-*   (2 to 16 reference cycles of 4 ns after the divider's restart) so sees a phase of about
-*   5 ps summed over the drift, against about 46 ps a reference cycle for one band step at ss.
-*   A pull-up device gated by the code bit was not used: on when the bit is low, a PMOS of
-*   one fin (about 10 kOhm) would hold the node at an ac ground and leave the capacitor
-*   connected.  Every bench deck starts each node at its settled level for the first code
-*   (benches/dco_deck.py switch_ic).  A divider draws vdd / (3 Rb) with its switch off and
-*   vdd / Rb with it on: 8 nodes of band6 on, 17 uA; a fine or dsm pull-up on, 0.7 uA.
-*   Band units Cb0..Cb6: 0.191, 0.3155, 0.5575, 0.9911, 1.8333, 3.5429, 6.9206 fF, switches
-*   nfin 1, 1, 1, 2, 3, 5, 10.  Redundant weights: bits 1 to 3 binary, bits 4 to 6 each a
-*   little under the sum of the bits below plus one LSB, so that the carry from 2^k - 1 to
-*   2^k steps 0.6 local band step at tt (sizing/size_dco.py subbinary, from the carry
-*   steps that majors measured at tt with the previous binary weights).  A binary
-*   calibration at tt left carries of 1.05 to 1.22 steps at ff and up to about 1.7 at the
-*   carry 95 to 96 (docs/failures/dco-band-carries.md).  Measured with these weights (DCO
-*   bench under signoff sim, runs of 2026-12-20 09:47 to 10:17 UTC, schematic, folders
-*   build/signoff/dco_<corner>, ss the second run) the carries into bits 4 to 6 step 0.46 to
-*   0.68 band step at tt, 0.50 at ss and 0.77 to 1.02 at ff, and every step of one code lies
-*   between 0.46 and 1.34 band steps, the largest a carry into bit 2 at ff.  So the code is
-*   monotonic at every corner; adjacent bands overlap by 44.7 / 51.1 / 38.0 % or more at tt /
-*   ss / ff (the same runs).  Band
-*   search: with every step between 0 and 1.35 band steps, a plain binary search of the band
-*   code (successive approximation, MSB first, the detector comparing at fine 16, keeping a
-*   bit while the DCO is still too fast) converges: a bit wrongly kept or dropped leaves a
-*   residual that the bits below it cover up to the carry's excess over one step (at most
-*   0.35 step), which the fine range (about one band step either side of fine 16) absorbs.
-*   The redundancy costs 2 % of the range (124.2 LSB in all).
-*   These weights hold at the stated wire loads only.  At twice the wire loads (the layout
-*   step) every unit's switch node gains the same 0.15 fF, which takes k^2 x 0.15 fF from its
-*   step, far more of a small unit's than of a large one's, so each carry grows by
-*   0.15 fF x (sum of k_i^2 below it - its own k^2) against a plain step 0.73 times as large:
-*   design runs at tt (sizing/size_dco.py carries at 1x and 2x, 2026-12-20 15:36 to 15:39,
-*   schematic) measured the carries into bits 1 to 6 at 1.04, 0.96, 0.96, 0.52, 0.59, 0.56
-*   band steps at 1x and 1.13, 1.52, 2.23, 2.80, 4.11, 5.53 at 2x (the first-order model,
-*   sizing/size_dco.py swing, within 0.2 step of every change), and the DCO bench at 2x has
-*   gaps at those carries.  No choice of the seven capacitors or their fins holds both
-*   scales (docs/failures/dco-band-gaps-at-2x.md).  A design study of band units built of
-*   equal cells, each with its own switch node, wire and a drawn node capacitor, with the
-*   main inverters at 13 fins, holds both (docs/dco-band-cells.md: met at ss 2x and ff 1x,
-*   1.85 times the ring's power); it is not adopted here yet, so the weights are unchanged.
-*   Fine units Cf: 0.129 fF, switch nfin 1: a fine span of about two
-*   band steps at every corner (2.12 to 2.22 at tt, 2.13 to 2.30 at ss, 2.03 to 2.21 at ff
-*   over the bands measured, the same runs), so that adjacent bands overlap by half a band
-*   where the carries are exact and by a third or more where they are not; 0.129 fF is the
-*   0.1026 fF of the previous unit (1.4 band steps) scaled by 1.45 in effective capacitance
-*   (cf^2 / (cf + cx), cx = 0.21 fF: sizing/size_dco.py _eff).
-*   The dsm unit Cd: half a fine unit, 0.0851 fF with the fine unit's switch (nfin 1), wire
-*   and 1 MOhm pull-up, on p0: its change of effective capacitance is half the fine unit's
-*   (0.502 / 0.498 of it at ss / ff, the wire scaled and the drain not: sizing/size_dco.py
-*   dsmunit 0.5).  Half, not a whole unit: the dither's period step is what the locked loop
-*   accumulates over the 16 DCO cycles of a reference cycle (a whole unit at ss, 0.276 ps,
-*   made 4.4 ps of phase a dithered cycle and most of the 7.05 ps peak-to-peak deterministic
-*   jitter of the transistor loop at ss); half of it halves that phase step and the
-*   dither's quantisation noise by four in power.  Not a quarter: with one bit, the levels
-*   a quarter unit and the thermometer can make (n, n + 1/4, n + 1, ...) are not evenly
-*   spaced, so no modulator could spread the word's fraction on them with a quarter's step;
-*   a half unit with the thermometer makes every half unit, and the modulator (rtl/dsm.sv)
-*   dithers the word in half units, thermometer L >> 1 and dsm L & 1.  Measured (the same
-*   runs, at the lock band, fine 16): the dsm step is 0.503 / 0.502 / 0.464 of one fine
-*   unit's at tt / ss / ff (0.086 / 0.138 / 0.048 ps of period against 0.170 / 0.274 /
-*   0.104 ps).
-*   The outn node carries a dummy dsm unit (the same 0.0851 fF, gate at vss) so both nodes
-*   match.
+*   are merged.
+* Measured with these sizes (DCO bench, schematic: `signoff sim signoff/asrota.toml
+* [-D wires=2] dco --corner C`, ASROTA_JOBS=1, 2026-12-20; tt 1x, tt 2x, ss 1x, ff 2x: runs of
+* 21:03 to 21:48 UTC, folders build/signoff/dcoD_w<W>_<corner>, three or four side by side on
+* a machine shared with other benches; ss 2x and ff 1x: the study's runs of 18:12 to 19:06 UTC,
+* build/signoff/cellsD_w<W>_<corner>, on these sizes).  Every row of the DCO bench is met in
+* every run; "end": the gap-free range reaches the end of the bands measured, which the
+* figure then is; b0, b127: band 0 at fine 0, band 127 at fine 32.
+*   run    bands   f_min GHz   f_max GHz   overlap  phase error  kband   kfine_unit  lock band, fine
+*   tt 1x  36-76   3.235 end   4.881 end   57.6 %   3.22 ps      -40.03  -3.060      54, 10
+*   tt 2x  29-71   3.270 end   4.873 end   44.7 %   3.27 ps      -39.05  -2.267      48, 23
+*   ss 1x  3-33    3.232 end   4.981 end   60.9 %   3.34 ps      -56.16  -4.892      18, 13
+*   ss 2x  0-26    3.244       4.549 b0    49.2 %   3.33 ps      -50.72  -3.331      9, 18
+*   ff 1x  78-127  3.464 b127  4.839       54.5 %   2.99 ps      -26.74  -2.018      104, 19
+*   ff 2x  74-127  3.436 b127  4.832 end   40.8 %   3.04 ps      -25.14  -1.320      102, 6
+*   kband and kfine_unit in MHz a code (plain band steps near the lock band; one fine unit,
+*   16 to 17); dsm_unit_share 0.512 / 0.482 / 0.513 / 0.485 / 0.475 / 0.418 in the same
+*   order.  Carries into bits 4 to 6 (the period step of 2^k - 1 to 2^k at fine 0 over the
+*   run's median plain step, from its band table): 0.48 to 0.53 / 0.44 to 0.54 / 0.22 to
+*   0.44 / 0.34 / 0.55 to 0.57 / 0.48 to 0.56 in the same order; the carries into bits 1 to 3
+*   0.75 to 1.13, every step measured 0.22 to 1.13.  Fine span (the bench's note, over the
+*   median step) 2.44 to 2.53 / 1.84 to 1.97 / 2.55 to 2.98 at tt 1x / tt 2x / ss 1x and
+*   1.72 to 1.85 band steps at ff 2x.
+*   Not run with these sizes: the model, loop, divider and power benches; mismatch at the
+*   band carries (the bench's 30 seeds are at one code).  Power of the DCO bench's deck at tt
+*   and 2x near 4 GHz (sizing/size_dco.py supply, nominal devices, the study): 584.7 uW, 1.85
+*   times the previous cell's.
+* History (previous sizes): one band unit a bit, Cb0..Cb6 0.191, 0.3155, 0.5575, 0.9911, 1.8333,
+* 3.5429, 6.9206 fF on rvt switches of nfin 1, 1, 1, 2, 3, 5, 10 (about one fin per 0.8 fF),
+* dividers of R_th 220 k to 1 MOhm (at most 2.3 ns at ss), bits 4 to 6 sub-binary for carries of
+* 0.6 step at tt (sizing/size_dco.py subbinary; binary weights left carries of up to 1.7 steps
+* at ff: docs/failures/dco-band-carries.md); fine unit 0.129 fF, dsm unit 0.0851 fF; main
+* inverters nfin 6, enable devices 2 x nfin 4, keepers and enable inverter nfin 1; 66 devices a
+* stage (42 merged).  It met every DCO row at 1x (DCO bench, 2026-12-20 09:47 to 10:17 UTC: f_min
+* 3.21 to 3.32 GHz, f_max 4.85 to 4.94 GHz, overlap 38.0 % or more, phase error at most 3.21 ps)
+* but at 2x its carries grew by up to 5 band steps and opened gaps (overlap -28 to -177 %, band
+* 0 at ss 4.387 GHz; docs/dco.md), which no choice of its seven capacitors or their fins avoided
+* (docs/failures/dco-band-gaps-at-2x.md).  The study's cuts A to C (docs/dco-band-cells.md) led
+* to the sizes above.
 *
 * Wire loads: outp and outn are ring loop wires (2x cwire); every other net cwire.
 * Wire-loaded ports: outp outn

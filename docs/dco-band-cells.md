@@ -1,17 +1,17 @@
-# DCO band units built of cells (design study, not signed off)
+# DCO band units built of cells (the design study behind circuits/dco_stage.sp)
 
 A study of the fix a layout designer would draw for the band code's gaps at twice the wire
 loads (docs/failures/dco-band-gaps-at-2x.md): band units built of cells, each cell with its
-own capacitor, its own switch and its own switch node with its own wire load.  The study ran on
-a separate branch that changed circuits/dco_stage.sp to the last cut (D) below, with the
-design runs `cellbank` and `supply` in sizing/size_dco.py and the benches' support for cells
-and node capacitors; none of that is in this tree's circuits/, sizing/ or benches/ (it was not
-run through the whole sign-off), so the commands named below do not run here.  This page keeps
-the study's sizes and measured figures for the design step that adopts them; the signed-off
-cell is still the one of circuits/dco_stage.sp.  Every figure here is schematic (transistors), from the DCO bench under `signoff sim`
+own capacitor, its own switch and its own switch node with its own wire load.  The study's
+last cut (D, below) is the adopted design: it is circuits/dco_stage.sp, with the design runs
+`cellbank` and `supply` in sizing/size_dco.py and the benches' support for cells and node
+capacitors, so the commands named below run in this tree.  The study ran the DCO bench on
+cut D at ss 2x and ff 1x; the other four combinations (tt 1x, tt 2x, ss 1x, ff 2x) ran on the
+same cell in circuits/ afterwards (Results, the rows "D ... (circuits/)").  Every figure here
+is schematic (transistors), from the DCO bench under `signoff sim`
 (`signoff sim signoff/asrota.toml -D wires=W dco --corner C --out build/signoff/<cut>_wW_C`,
-ASROTA_JOBS=1, 2026-12-20, at most four runs side by side on an otherwise idle 8-core
-machine), unless it says model.
+ASROTA_JOBS=1, 2026-12-20, at most four runs side by side), unless it says model.  The whole
+sign-off has not been run on this cell.
 
 ## The idea, and why cells alone are not enough
 
@@ -86,6 +86,18 @@ run's band table (build/ tool, not committed; the bench's own figure is band_ove
 | C ss 2x | 0-30 | 3.249 | 4.680 (band 0) | 48.0 | 3.35 | -3.062 | -47.43 | 12, 17 | 2.922 ps | 0.91-1.13 / 0.92-1.10 / 0.87-1.08 | 0.38 | 1.92-2.26 |
 | D ss 2x | 0-26 | 3.244 | 4.549 | 49.2 | 3.33 | -3.331 | -50.72 | 9, 18 | 3.238 ps | 0.87-1.13 / 0.89-1.08 / 0.87-1.06 | 0.34 | 1.91-2.24 |
 | D ff 1x | 78-127 | 3.464 | 4.839 | 54.5 | 2.99 | -2.018 | -26.74 | 104, 19 | 1.647 ps | 0.92-1.04 / 0.98-1.03 / 0.97-1.0 | 0.55-0.57, 0.57 | 2.27-2.38 |
+| D tt 1x (circuits/) | 36-76 | 3.235 | 4.881 | 57.6 | 3.22 | -3.060 | -40.03 | 54, 10 | 2.518 ps | 0.93-1.05 / 0.97-1.03 / 0.89-0.99 | 0.48, -, 0.53 | 2.43-2.52 |
+| D tt 2x (circuits/) | 29-71 | 3.270 | 4.873 | 44.7 | 3.27 | -2.267 | -39.05 | 48, 23 | 2.401 ps | 0.93-1.04 / 0.95-1.02 / 0.95-0.96 | 0.49, 0.44, 0.54 | 1.81-1.94 |
+| D ss 1x (circuits/) | 3-33 | 3.232 | 4.981 | 60.9 | 3.34 | -4.892 | -56.16 | 18, 13 | 3.638 ps | 0.83-1.01 / 0.75-1.01 / 0.75-0.95 | 0.22, 0.44, - | 2.42-2.83 |
+| D ff 2x (circuits/) | 74-127 | 3.436 | 4.832 | 40.8 | 3.04 | -1.320 | -25.14 | 102, 6 | 1.583 ps | 0.94-1.02 / 0.94-1.05 / 0.99-1.07 | 0.48-0.55, 0.56, - | 1.72-1.85 |
+
+The rows "(circuits/)": the DCO bench on circuits/dco_stage.sp (these sizes), folders
+build/signoff/dcoD_w<W>_<corner>, runs of 2026-12-20 21:03 to 21:48 UTC (tt 1x, tt 2x, ss 1x
+side by side, then ff 2x; the machine shared with other benches, load 10 to 12 on 8 cores);
+16.3 to 18.6 CPU minutes each (the ngspice runs' rusage), 19.1 to 27.4 core-minutes of
+ngspice's analysis clock by the bench's cost line; carries and spans by the same build/ tool.
+Every row of the DCO bench is met in all six runs of cut D.  dsm_unit_share 0.512 / 0.482 /
+0.513 / 0.418 at tt 1x / tt 2x / ss 1x / ff 2x.
 
 Cut D at tt, design runs (`python3 sizing/size_dco.py [--wires 2] carries tt_0p70_25c _D`,
 2026-12-20 18:56 to 19:01 UTC, schematic, nominal devices, the DCO bench's deck; 173 / 185 s
@@ -102,7 +114,8 @@ it; not the DCO bench):
 The plain step at band 16 to 17 is 2.159 ps at 1x and 2.111 ps at 2x (0.98 of it).  The
 carries into bits 4 to 6 are 0.29 to 0.54 step, under the 0.6 aimed at (the 15.6-LSB cell
 is a little weaker than the first-order model makes it); a cell weight of about 15.8 LSB
-would bring them to about 0.6 (not run).  The DCO bench at tt was not run on cut D.
+would bring them to about 0.6 (not run: the DCO bench's rows are met with 15.6, the
+bench's carries into bits 4 to 6 lie between 0.22 and 0.57 step, above).
 
 B's dsm_unit_share 0.517 / 0.475 / 0.473 / 0.464 at tt 1x / tt 2x / ss 2x / ff 1x; C's at
 ss 2x 0.486; D's 0.485 / 0.475 at ss 2x / ff 1x (the dsm half unit holds).  Cut C at ff and 1x was stopped after its calibration
@@ -122,7 +135,9 @@ What the runs show:
   where they bind: band 0 fine 0 at 4.549 GHz at ss and 2x (at least 4.4), band 127 fine 32
   at 3.464 GHz at ff and 1x (at most 3.6), band_overlap 49.2 / 54.5 %, phase_error 3.33 /
   2.99 ps (at most 4; up from 2.81 / 2.52 in cut B with the larger drive and units).
-  Not run on cut D: the DCO bench at tt (1x, 2x), at ss 1x and ff 2x.
+  The other four combinations (tt 1x and 2x, ss 1x, ff 2x) met every row as well (the rows
+  "(circuits/)"; of these four the tightest: overlap 40.8 % and f_min 3.436 GHz, both at
+  ff 2x).
 - Power (design runs `python3 sizing/size_dco.py --wires 2 supply tt_0p70_25c BAND FINE
   STAGE`, the DCO bench's deck: four stages, eight phbuf, phmux, div16, outbuf; nominal
   devices; mean supply current 2 to 6 ns): the previous cell at band 41 fine 13 (its tt 2x

@@ -14,8 +14,9 @@ the run that made it; figures are from the schematic, not from a layout.
    p0 ─►inp ┌──────────┐ outn ─► p5        stage k > 0: inp = p(k-1), inn = p(k+3)
    p4 ─►inn │ stage 1  │ outp ─► p1        stage 0:    inp = p7,     inn = p3   (twist)
             └──────────┘   ... stages 2, 3
-   each node p(k):  [Cb_j*cscale]──┤switch nfin├── vss, divider to 2/3 vdd   band6..band0
-                                                       (redundant, slightly sub-binary weights)
+   each node p(k):  [Cb*cscale]──┬──┤switch nfin 3├── vss   one band cell; band0..band3 one
+                                 ├─ [Cx*cscale] to vss    cell each (1, 2, 4, 8 LSB, with Cx),
+                                 └─ divider to 2/3 vdd    band4..band6 1, 2, 4 cells of 15.6 LSB
                     [Cf*cscale]───┤switch├── vss, 1 MOhm to vdd   four fine units
                     [Cd*cscale]───┤switch├── vss, 1 MOhm to vdd   the dsm half unit (p0 only)
    p(k) ──►[phbuf]──► q(k)  phase bus, 4x cwire, phmux input on every q, and on q0 also
@@ -32,15 +33,16 @@ gives the ports, the device groups and the reason for each size.
 
 | group | devices | why |
 |---|---|---|
-| main inverters | slvt, 6 parallel one-fin instances a side (nfin 6) | drive for about 7.4 GHz at band 0 (tt) so the slow corner reaches 4.4 GHz; instances for mismatch averaging |
-| enable (tristate) devices | slvt, 2 instances of nfin 4 a side (nfin 8) | en low cuts stage 0 off; wider than the main devices: light starving |
-| keepers | slvt nfin 1, cross-coupled | a sixth of the main inverters: hold 180 degrees, no regenerative switching |
+| main inverters | slvt, 13 parallel one-fin instances a side (nfin 13) | band 0 at fine 0 over 4.4 GHz at ss and 2x against the band cells' off capacitance; instances for mismatch averaging |
+| enable (tristate) devices | slvt, 3 instances of nfin 6 a side (nfin 18) | en low cuts stage 0 off; wider than the main devices: light starving |
+| keepers | slvt nfin 2, cross-coupled | about a sixth of the main inverters: hold 180 degrees, no regenerative switching |
+| enable inverter | rvt nfin 2 | drives the 18 enable fins |
 | park | rvt nfin 1 (outp to vss by enb, outn to vdd by en) + mirrored off dummies | parked state p0..p3 low, p4..p7 high |
-| band switches | rvt, nfin 1,1,1,2,3,5,10 | about one fin per 0.8 fF: RC under 5 ps, off capacitance 0.057 to 0.066 fF a fin (sizing/tables/caps.csv) |
-| band capacitors Cb0..Cb6 | 0.191, 0.3155, 0.5575, 0.9911, 1.8333, 3.5429, 6.9206 fF (x cscale) | bits 1 to 3 binary, bits 4 to 6 redundant: carries of 0.6 band step at tt (sizing/size_dco.py subbinary) |
-| fine unit | 0.129 fF (x cscale), switch rvt nfin 1 | a fine span of about two band steps at every corner (sizing/size_dco.py fineunit) |
-| dsm unit | 0.0851 fF (x cscale), switch rvt nfin 1, on p0; a dummy on every outn | half a fine unit's step (0.502 / 0.498 of it at ss / ff by the effective capacitance: sizing/size_dco.py dsmunit 0.5); see "The dithered half unit" |
-| band switch-node dividers | Rb to vdd and Rd = 2 Rb to vss (x rscale): R_th 220 k, 400 k, 800 k for band6, 5, 4, 1 MOhm for band3..0 | off nodes at 2/3 vdd, never below vss, peak 0.78 / 0.75 / 0.82 V at tt / ss / ff; time constant at most 2.3 ns at ss; R_th 4.9 to 8.5 times the node's reactance at 4 GHz (sizing/size_dco.py pullups; docs/failures/dco-band-node-drift.md) |
+| band cells | band0..band3 one cell each, Cb 0.9457, 1.3374, 1.8914, 2.6748 fF with node capacitors Cx 2.7895, 2.3978, 1.8438, 1.0604 fF; band4, band5, band6 one, two, four cells of Cb 3.7352 fF (no Cx); all x cscale | every cell the same S' = 4.065 fF on its switch-node side at tt and 1x, so every step C^2 / (S' + dw) keeps its share at any wire load; 15.6-LSB cells: carries of about 0.6 step into bits 4 to 6 (sizing/size_dco.py cellbank 0.22 15.6 3,3,3,3,3; docs/dco-band-cells.md) |
+| band switches | rvt nfin 3 on every cell | the same R_on S' on every cell (unequal fins made the small cells weak: docs/failures/dco-band-cells-unequal-fins.md) |
+| fine unit | 0.2281 fF (x cscale), switch rvt nfin 1 | fine step 0.54 LSB by the model: a span of 2.3 to 3.0 band steps at 1x, 1.7 to 2.0 at 2x (Results) |
+| dsm unit | 0.1453 fF (x cscale), switch rvt nfin 1, on p0; a dummy on every outn | half a fine unit's change of effective capacitance (sizing/size_dco.py _solve_unit); see "The dithered half unit" |
+| band switch-node dividers | every cell Rb 595 k to vdd and Rd 1.19 MOhm to vss (x rscale), R_th 397 k | off nodes at 2/3 vdd; tau R_th S' = 2.2 ns at ss and 2x (sizing/size_dco.py cellbank) |
 | fine and dsm pull-ups | 1 MOhm (x rscale) to vdd | off nodes near vdd, never below vss; time constant 0.3 to 0.45 ns (docs/failures/dco-floating-fine-node.md) |
 | phbuf | slvt, 4 one-fin instances a side (nfin 4) | bus edges; instances for mismatch averaging |
 | outbuf | slvt nfin 2 then nfin 6 | taper 3 into 5 fF (clk_4g) or 10 fF (clk_fab) |
@@ -56,20 +58,32 @@ from 1.7 ps to 1.1 ps (docs/failures/dco-phase-spacing-first.md).
 
 ### Coarse bank and band search
 
-The period grows with the switched load a little faster than linearly, and a bit's share of
-its own off capacitance (wire load and switch drain, not all of it scaled by cscale) moves
-with the corner; binary weights calibrated at tt gave carries of 0.99 to 1.02 band steps at tt
-but up to about 1.7 at ff (docs/failures/dco-band-carries.md).  The weights are therefore
-redundant: each of bits 4 to 6 is a little under the sum of the bits below plus one LSB, so
-the carry from 2^k - 1 to 2^k steps 0.6 band step at tt.  Over the corners the carries into
-bits 4 to 6 measured lie between 0.46 and 1.02 band step and every step of one code between
-0.46 and 1.34 (the largest, at ff, carries into bit 2; DCO bench runs of 2026-12-20, Results),
-so the code is monotonic and a plain binary search of band[6:0] (successive approximation,
-MSB first, comparing at fine 16) converges: a wrong decision on a bit leaves a residual that
-the bits below cover up to the carry's excess over one step (at most 0.35), which the fine
-range, about one band step either side of fine 16, absorbs.  The redundancy costs 2 % of the range (124.2 LSB in all).
+Band cells (circuits/dco_stage.sp; docs/dco-band-cells.md): every band unit is built of
+cells, each with its own capacitor, rvt switch of 3 fins, switch node, wire load and divider,
+and every cell has the same capacitance S' on its switch-node side (the smaller cells a drawn
+node capacitor Cx), so that a cell's step Cb^2 / (S' + dw) keeps its share of the whole at
+any wire load dw and any cscale.  band0..band3 are one cell each (1, 2, 4, 8 LSB), band4 to
+band6 one, two and four cells of 15.6 LSB, so the carry from 2^k - 1 to 2^k into bits 4 to 6
+falls 0.4 LSB short of one step: the redundancy the band search uses (it costs 2 % of the
+range, 124.2 LSB in all).  The earlier bank of one unit a bit with sub-binary weights held
+at 1x (carries into bits 4 to 6 of 0.46 to 1.02 band step over the corners; a binary
+calibration had left up to 1.7 at ff: docs/failures/dco-band-carries.md) but its carries grew
+by up to 5 band steps at twice the wire loads (docs/failures/dco-band-gaps-at-2x.md).
+
+Measured on the cells (DCO bench band tables, Results; the period step of 2^k - 1 to 2^k at
+fine 0 over the run's median plain step): every step of one band code lies between 0.22 and
+1.13 band steps at both wire loads and every corner, the carries into bits 4 to 6
+between 0.22 and 0.57.  So the code is monotonic and a plain binary search of band[6:0]
+(successive approximation, MSB first, comparing at fine 16) converges: a wrong decision on a
+bit leaves a residual that the bits below cover up to a carry's excess over one step (at most
+0.13), which the fine range, about one band step either side of fine 16, absorbs.
 
 ### Band switch nodes
+
+The band cells' dividers: every cell Rb 595 k to vdd and Rd 1.19 MOhm to vss (R_th 397 k),
+off nodes at 2/3 vdd, R_th S' = 2.2 ns at ss and 2x (sizing/size_dco.py cellbank); the
+node swing and drift runs below were made on the previous cell (one unit a bit, the dividers
+of the table below) and have not been rerun on the cells.
 
 Switched off, a band unit's switch node is coupled to its ring node through the unit's
 capacitor and swings about its DC level by k vdd / 2 (k = C / (C + C_node), 0.48 for band0 to
@@ -113,7 +127,9 @@ and 5 on) the dividers draw about 25 uA, 17 uW, against about 11 uA with the 1 M
 
 ### The dithered half unit
 
-The dsm unit is half a fine unit (0.0851 fF: the same switch, wire and pull-up as a fine unit,
+The present cell's dsm unit is 0.1453 fF, half of its 0.2281 fF fine unit's step by the same
+construction (measured shares 0.418 to 0.513, Results); the sizes, runs and estimates of this
+section were made on the previous cell.  There the dsm unit was half a fine unit (0.0851 fF: the same switch, wire and pull-up as a fine unit,
 sized for half its change of effective capacitance).  The locked loop accumulates a period step
 over the 16 DCO cycles of a reference cycle: with a whole unit (0.276 ps of period at ss) every
 dithered cycle moved the output's phase by 4.4 ps, most of the transistor loop's 7.05 ps
@@ -131,7 +147,7 @@ loop's tracking gains (KP 5, KI 4) and the logic's twin, noiseless, started lock
 peak-to-peak error of the 4 GHz edges against an ideal 4.000 GHz clock over 60 windows of 16
 reference cycles: with the whole unit and the landed twin (7aa5a2c) 5.08 / 7.61 / 4.20 ps,
 with the dsm step set to half the fine step and this twin (`--share 0.5`) 2.91 / 4.26 /
-2.76 ps at tt / ss / ff.  With the DCO's parameters measured anew on this circuit
+2.76 ps at tt / ss / ff.  With the DCO's parameters measured anew on the previous cell
 (`--measure`: blocks.find_codes, the model bench's DCO runs, 2026-12-20 10:30 to 10:42;
 lock codes band 48 / 15 / 96, fine 20 / 21 / 22; fine step 0.169 / 0.269 / 0.107 ps, dsm
 step 0.086 / 0.137 / 0.053 ps, shares 0.51 / 0.51 / 0.50; 15175 / 16124 / 14732 time points;
@@ -147,17 +163,18 @@ tests/cases, which still hold the whole unit's measured dsm step) met its rows: 
 the off-range and unlock flags 1, reset_unknown 0.  The transistor loop with the half unit has
 not been run here.
 
-How the sizes were found (sizing/size_dco.py, tt unless stated): `drive` and `extremes`
+How the sizes were found (sizing/size_dco.py): the band cells, their dividers, the fine and
+dsm units and the drive of the present cell come from `cellbank 0.22 15.6 3,3,3,3,3` and the
+study's four cuts (docs/dco-band-cells.md).  The previous cell's (history; tt unless stated): `drive` and `extremes`
 (band 0 and band 127 at the three corners) set the drive and the switch sizing; the fine unit
 and every band bit were then sized from measured period steps, first against band 0
 (`calibrate`, superseded: it folded at band 63 to 64), then at every major transition
 (`majors`, binary, superseded), then `subbinary` from majors' carries at tt and `fineunit`
 (the file's values); `dsmunit` sized the dsm half unit and `pullups` the band nodes' dividers.  Design failures met on the way are in docs/failures/dco-*.md.
 
-The range can't be cut much: at ff band 127, fine 32 runs at 3.318 GHz, 8 % under the
-specification's 3.6 GHz, and at ss band 0 near 5.2 GHz (2026-12-18), so the range of about
-2.3 to 1 at tt is what the spread of the corners (about 1.9 to 1 between ff and ss at band 0)
-leaves for the rows with margin.  A drive switched by the band code was not tried: a drive
+The range can't be cut much: the ends bind at ss and 2x (band 0 at fine 0 at 4.549 GHz
+against at least 4.4) and at ff and 1x (band 127 at fine 32 at 3.464 GHz against at most 3.6;
+the study's DCO bench runs, Results), a margin of 3.4 % and 3.8 %.  A drive switched by the band code was not tried: a drive
 step changes the period by a factor and a capacitor by a sum, so the carry where it acts could
 not hold a fraction of a band step at every corner.
 
@@ -193,11 +210,55 @@ gap-free range reaches the end of the table, whose edge the figure then is.
 
 ## Results
 
+DCO bench on the band-cell design of circuits/dco_stage.sp (schematic, transistors), every
+corner at both wire loads: `signoff sim signoff/asrota.toml [-D wires=2] dco --corner C --out
+build/signoff/dcoD_w<W>_<C>`, ASROTA_JOBS=1 (one ngspice run at a time a corner), 2026-12-20:
+tt 1x, tt 2x and ss 1x side by side from 21:03 UTC (ended 21:31, 21:31, 21:28), ff 2x 21:29
+to 21:48, on a machine shared with three loop benches and other work (load 10 to 12 on 8
+cores); ss 2x and ff 1x: the band-cell study's runs of 18:12 to 19:06 UTC on the same sizes
+(folders build/signoff/cellsD_w2_ss_0p665_100c and cellsD_w1_ff_0p735_0c;
+docs/dco-band-cells.md).  "end": the gap-free range holding 4.0 GHz reaches the end of the
+bands measured, and the figure is where the table ends (the range reaches at least that far).
+
+| figure | tt 1x | tt 2x | ss 1x | ss 2x (study) | ff 1x (study) | ff 2x | limit |
+|---|---|---|---|---|---|---|---|
+| bands measured | 36 to 76 | 29 to 71 | 3 to 33 | 0 to 26 | 78 to 127 | 74 to 127 | |
+| f_min_ghz | 3.235 (end) | 3.270 (end) | 3.232 (end) | 3.244 | 3.464 (band 127) | 3.436 (band 127) | at most 3.6 |
+| f_max_ghz | 4.881 (end) | 4.873 (end) | 4.981 (end) | 4.549 (band 0) | 4.839 | 4.832 (end) | at least 4.4 |
+| band_overlap_pct, worst adjacent pair | 57.6 | 44.7 | 60.9 | 49.2 | 54.5 | 40.8 | at least 20 |
+| phase_error_ps, 30 seeds, untrimmed | 3.22 | 3.27 | 3.34 | 3.33 | 2.99 | 3.04 | at most 4 |
+| mismatch_seeds | 30 | 30 | 30 | 30 | 30 | 30 | at least 30 |
+| kband_mhz (plain band steps near the lock band) | -40.03 | -39.05 | -56.16 | -50.72 | -26.74 | -25.14 | |
+| kfine_unit_mhz (16 to 17, twice) | -3.060 | -2.267 | -4.892 | -3.331 | -2.018 | -1.320 | |
+| kfine_mhz (fit, codes 0 to 32) | -3.089 | -2.268 | -4.904 | | | -1.398 | |
+| dsm_unit_share (kdsm / kfine_unit) | 0.512 | 0.482 | 0.513 | 0.485 | 0.475 | 0.418 | |
+| dsm and fine period steps, ps | 0.099, 0.193 | 0.068, 0.141 | 0.158, 0.309 | | | 0.035, 0.083 | |
+| lock band, lock fine | 54, 10 | 48, 23 | 18, 13 | 9, 18 | 104, 19 | 102, 6 | |
+| fine span, band steps (the bench's note: over the median step) | 2.44 to 2.53 | 1.84 to 1.97 | 2.55 to 2.98 | | | 1.72 to 1.85 | |
+| carries into bits 4, 5, 6, plain steps (from the band table) | 0.48 (48); -; 0.53 (64) | 0.49 (48); 0.44 (32); 0.54 (64) | 0.22 (16); 0.44 (32); - | 0.34 | 0.55 to 0.57, 0.57 | 0.48 (80), 0.55 (112); 0.56 (96); - | |
+| carries into bits 1 to 3, plain steps | 0.89 to 1.05 | 0.93 to 1.04 | 0.75 to 1.01 | 0.87 to 1.13 | 0.92 to 1.04 | 0.94 to 1.07 | |
+| every step of one code measured, plain steps | 0.48 to 1.05 | 0.44 to 1.06 | 0.22 to 1.08 | | | 0.48 to 1.07 | |
+| cost line: time points; core-min of analysis | 56046; 27.4 | 58146; 26.8 | 52629; 24.3 | | | 58935; 19.1 | |
+| CPU minutes (rusage of the 33 ngspice runs) | 18.6 | 18.1 | 16.3 | | | 18.4 | |
+
+Every row of the DCO bench is met in all six runs.  Carries and plain steps: the period step
+of 2^k - 1 to 2^k at fine 0 over the median plain step (into an odd band) of each run's band
+table (dco_band_table.csv; a build/ tool, not committed); the band in brackets; "-" where the
+table holds no such carry.  The cost line's core-minutes are ngspice's analysis clock, which
+counts the time a run waits for a core; the CPU minutes are the runs' rusage (deck.cpu.json);
+the study's runs took 12.8 to 19.2 core-minutes of analysis each.  The dsm half unit's share
+at ff and 2x, 0.418, is under the 0.475 to 0.513 of the other runs: its step there is
+0.035 ps, and the bench reads a half-unit step within about 0.005 ps (tests/test_dco_measure.py),
+so part of it may be the measurement; it was not looked into further here (no row reads it).
+Not run on this cell here: the model, loop, divider and power benches, the whole sign-off.
+
+### Results of the previous cell (history)
+
 DCO bench under `signoff sim signoff/asrota.toml dco --corner NAME` (schematic, 2026-12-20,
 ASROTA_JOBS=1: one ngspice run at a time a corner, two corners side by side on a machine
 shared with other work; run folders build/signoff/dco_tt_0p70_25c (09:50 to 10:02 UTC),
-dco_ss_0p665_100c_r2 (10:06 to 10:17) and dco_ff_0p735_0c (09:57 to 10:10); the circuit files
-those now in circuits/).  The first ss run (dco_ss_0p665_100c, 09:47 to 09:56) gave the same
+dco_ss_0p665_100c_r2 (10:06 to 10:17) and dco_ff_0p735_0c (09:57 to 10:10); the previous
+cell, one band unit a bit: the history paragraph of circuits/dco_stage.sp).  The first ss run (dco_ss_0p665_100c, 09:47 to 09:56) gave the same
 figures but kband, which it still took as the centred difference across the carry into band
 16 (-46.2 MHz).
 
@@ -244,14 +305,15 @@ step in frequency falls faster with the band (as the square of the frequency), s
 at the lock points, not over a corner's band table.
 
 Plot: docs/plots/dco_tuning.png (made by benches/plot_dco.py from the three band tables of the
-DCO bench in the sign-off run of .ci/run on b3e6d39, 2026-12-20 12:23, this circuit;
+DCO bench in the sign-off run of .ci/run on b3e6d39, 2026-12-20 12:23, the previous cell;
 schematic).
 
-## At twice the wire loads
+## The previous cell at twice the wire loads (history)
 
 The layout step of this kit reruns every corner with every wire load doubled (`-D wires=2`).
-The circuit is unchanged here: its band weights do not hold at 2x, and the switched loads
-alone cannot make them (docs/failures/dco-band-gaps-at-2x.md).
+The previous cell's band weights (one unit a bit) did not hold at 2x, and its switched loads
+alone could not make them (docs/failures/dco-band-gaps-at-2x.md); the band cells of the
+present cell hold at both loads (Results).  This section's figures are the previous cell's.
 
 DCO bench at 2x (schematic, the circuit of this document; `signoff sim signoff/asrota.toml
 -D wires=2 dco --corner C --out build/signoff/dco2x_w2_C`, 2026-12-20, ASROTA_JOBS=1, the two
@@ -298,5 +360,5 @@ step.
 puts weights that hold at both scales at a ring drive 1.35 to 1.47 times, a band LSB 1.5 times
 and a fine unit 1.5 to 2.1 times the present ones; see the failure note.
 
-Not run: the DCO bench with a changed bank (none was chosen), the model, loop and power benches
-at 2x.
+Not run then: the DCO bench with a changed bank (none was chosen then), the model, loop and
+power benches at 2x.

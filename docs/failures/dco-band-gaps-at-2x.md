@@ -2,8 +2,10 @@
 
 Rows: band_overlap (at least 20 %), dco_reaches_low (at most 3.6 GHz) and dco_reaches_high
 (at least 4.4 GHz), DCO bench, at twice the wire loads (the layout step of the specification's
-section on doubled wire loads: every corner rerun with every wire load doubled).  Status: not
-fixed; the circuit is unchanged.  What a fix costs is below.
+section on doubled wire loads: every corner rerun with every wire load doubled).  Status: fixed
+by band units built of cells (attempt 2 below, now circuits/dco_stage.sp): the DCO rows are
+met at every corner and both wire loads.  The sections before attempt 2 are the previous
+cell's.
 
 ## What was seen
 
@@ -83,7 +85,7 @@ in for each net's layout; a switch node whose real parasitic grows with its capa
 (a bottom plate) would scale the units alike, which the stand-in of one cwire a net does not
 model.
 
-## Attempt 2: band units built of equal cells (design study, not in circuits/)
+## Attempt 2: band units built of equal cells (the fix, now in circuits/)
 
 A study on a separate branch (2026-12-20 18:12 to 19:06, DCO bench under `signoff sim`,
 schematic; docs/dco-band-cells.md has every size and run): band0..band3 one cell each and
@@ -95,6 +97,10 @@ move by at most 0.06 band step from 1x to 2x (the old cell's by up to 4.97), and
 binding corners it meets the DCO rows: ss 2x f_max 4.549 GHz, f_min 3.244 GHz, overlap 49.2 %,
 phase error 3.33 ps; ff 1x f_min 3.464 GHz, f_max 4.839 GHz, overlap 54.5 %, phase error
 2.99 ps.  Its cost: about 1.85 times the ring's power at 4 GHz (584.7 against 314.4 uW on the
-DCO bench's deck at tt 2x) and 50 merged device instances a stage against 42.  Not run on it:
-the DCO bench at tt, at ss 1x and at ff 2x, and every other bench (the loop's gains and jitter
-move with its larger fine and dsm units).  It is the candidate for the next design step.
+DCO bench's deck at tt 2x) and 50 merged device instances a stage against 42.  The DCO bench on
+circuits/dco_stage.sp with these sizes at the other four combinations (2026-12-20 21:03 to
+21:48 UTC, schematic, folders build/signoff/dcoD_w<W>_<corner>) met every row as well: tt 1x
+f_min 3.235 / f_max 4.881 GHz / overlap 57.6 % / phase error 3.22 ps, tt 2x 3.270 / 4.873 /
+44.7 / 3.27, ss 1x 3.232 / 4.981 / 60.9 / 3.34, ff 2x 3.436 / 4.832 / 40.8 / 3.04 (docs/dco.md,
+Results).  Not run on it here: every other bench (the loop's gains and jitter move with its
+larger fine and dsm units).
