@@ -19,16 +19,18 @@ name suffixed _w<N>:
                                            # the redundant (sub-binary) weights (used)
     python3 sizing/size_dco.py fineunit SCALE  # fine unit scaled in effective capacitance (used)
     python3 sizing/size_dco.py dsmunit SHARE   # dsm unit a share of the fine unit's step (used)
-    python3 sizing/size_dco.py pullups TAU     # band switch nodes' dividers against a time constant (used)
+    python3 sizing/size_dco.py pullups TAU [RC [WIRES]]  # every band cell's divider against a
+                                           # time constant (used)
     python3 sizing/size_dco.py bandnode CORNER BAND WITH  # period and switch nodes after a band
                                            # change that turns bits off (WITH to BAND)
     python3 sizing/size_dco.py startsettle CORNER BAND FINE  # the period from the start at a code
     python3 sizing/size_dco.py carries CORNER [TAG [FINS]]  # every major carry against the
                                            # plain step, fine spans and ends, measured
     python3 sizing/size_dco.py swing CORNER [FINS]  # first-order change of the carries from
-                                           # 1x to 2x wire loads (bank_steps, carry_steps)
+                                           # 1x to 2x wire loads (band_steps, carry_steps)
     python3 sizing/size_dco.py frontier [LIMITS]  # first-order cost of weights that hold at
-                                           # both wire scales (drive, LSB, fine unit)
+                                           # both wire scales (drive, LSB, fine unit; on
+                                           # the previous cell, history)
     python3 sizing/size_dco.py cellbank LSB WEIGHT FINS  # band cells of equal capacitance in
                                            # all (the design study's sizes, docs/dco-band-cells.md)
     python3 sizing/size_dco.py supply CORNER BAND FINE [STAGE [TAG]]  # mean supply current and
@@ -41,13 +43,19 @@ majors, from the band capacitors scaled for a smaller LSB, converged in one roun
 within 0.99 to 1.02 of the local LSB at tt, but left carries of up to 1.7 band steps at ff
 (docs/failures/dco-band-carries.md); subbinary then made bits 4 to 6 redundant (carries of
 0.6 step at tt) from those binary weights and majors' tt steps, and fineunit scaled the fine
-unit to a span of about two band steps: the file's values, checked by the DCO bench at the
-three corners (docs/dco.md).  At twice the wire loads those weights open gaps: carries
+unit to a span of about two band steps: the previous cell's values, checked by the DCO bench
+at the three corners (docs/dco.md).  At twice the wire loads those weights open gaps: carries
 (measured at 1x and 2x), swing and frontier (the first-order model) are the runs behind
 docs/failures/dco-band-gaps-at-2x.md.  The design study of band cells (cellbank, supply;
-docs/dco-band-cells.md) changed the bank to cells: stage_caps, file_bank, swing, pullups and
-frontier read the previous one-unit-a-bit cell's names (Cbp<k>) and do not run on it.  Runs at more than one corner
-need a folder each (SIGNOFF_DIR): code_run names its folder by run, not by corner.
+docs/dco-band-cells.md) changed the bank to cells, the file's present values.  read_bank
+reads the present cell's switched loads (every band unit as its cells, each with its
+capacitor, node capacitor, switch fins, wire load and divider; fine and dsm units) and
+fails on any such line it can't read; file_bank, swing, pullups, dsmunit and the ring fit
+(ring_fit on RING_ENDS, the present cell's measured ends) run on it.  calibrate, majors and
+subbinary size one unit a bit (stage_caps, NFIN): they are the previous cell's history and
+refuse the present cell; frontier ran on the previous cell (PREVIOUS_BANK, its ring fit from
+PREVIOUS_RING_ENDS) and stays as that history.  Runs at more than one corner need a folder
+each (SIGNOFF_DIR): code_run names its folder by run, not by corner.
 """
 from __future__ import annotations
 
@@ -214,16 +222,146 @@ def _solve_cb(target_eff, cx):
     return 0.5 * (lo + hi)
 
 
-def stage_caps():
-    """Band capacitors Cb0..Cb6 and the fine unit (fF) as circuits/dco_stage.sp has them."""
-    text = (ROOT / "circuits" / "dco_stage.sp").read_text()
-    cb = [float(re.search(rf"^Cbp{k} \S+ \S+ \{{([0-9.]+)f\*cscale\}}", text, re.M).group(1))
-          for k in range(7)]
-    cf = float(re.search(r"^Cfp0 \S+ \S+ \{([0-9.]+)f\*cscale\}", text, re.M).group(1))
-    return cb, cf
+STAGE = ROOT / "circuits" / "dco_stage.sp"
+C_FIN = 0.06      # fF: a switch fin's off drain on its switch node (not scaled with the corner)
+CWIRE = 0.15      # fF: the stated wire load of a local net (cwire) at wire scale 1
+
+_NUM = r"([0-9]*\.?[0-9]+)"
+_LOAD_LINES = (   # (kind, element-name pattern, the whole line's pattern)
+    ("wire", r"Cw_m\w*", rf"Cw_(m\w+)\s+(m\w+)\s+vss\s+\{{(?:{_NUM}\*)?wires\*cwire\*cscale\}}"),
+    ("cx", r"Cx_\w*", rf"Cx_(m\w+)\s+(m\w+)\s+vss\s+\{{{_NUM}f\*cscale\}}"),
+    ("res", r"R[bd]_\w*",
+     rf"R([bd])_(m\w+)\s+(m\w+)\s+(vdd|vss)\s+\{{({_NUM[1:-1]}(?:meg|k)?)\*rscale\}}"),
+    ("cap", r"C[bfd][pn]\w*", rf"(C[bfd][pn]\w*)\s+(out[pn])\s+(m\w+)\s+\{{{_NUM}f\*cscale\}}"),
+    ("switch", r"N[bfd][pn]\w*",
+     r"(N[bfd][pn]\w*)\s+(m\w+)\s+(\w+)\s+vss\s+vss\s+nmos_\w+\s+l=\S+\s+nfin=(\d+)(?:\s+.*)?"),
+)
 
 
-NFIN = [1, 1, 1, 2, 3, 5, 10]     # band switch fins, about one per 0.8 fF (RC 5 ps or less)
+def _ohms(v: str) -> float:
+    m = re.fullmatch(r"([0-9]*\.?[0-9]+)(meg|k)?", v.lower())
+    if not m:
+        raise ValueError(f"resistor value {v!r} can't be read")
+    return float(m.group(1)) * {"meg": 1e6, "k": 1e3, None: 1.0}[m.group(2)]
+
+
+def read_bank(text: str | None = None) -> dict:
+    """The switched loads of dco_stage as the cell's text has them (circuits/dco_stage.sp
+    unless `text`): {"bits": for band0..band6 the list of its cells, "fine": the four fine
+    units, "dsm": the dsm half unit}, all of the outp side, each cell a dict of its switch node
+    ("node"), capacitor to the ring node "C" (fF, times cscale), drawn node capacitor "cx" (fF,
+    times cscale; 0 without one), switch fins "nf", wire load "wire" (its multiple of
+    {wires*cwire*cscale}) and divider "rb" (to vdd) and "rd" (to vss, None without one), in
+    ohms times rscale.  A band cell is every switch node mb<side><k>[letter]
+    (blocks.switch_bit).  Raises ValueError on any switched-load line (C[bfd][pn]..., N[bfd][pn]...,
+    Cw_m..., Cx_..., R[bd]_...) that does not read in full, on a cell without its capacitor,
+    switch, wire load or pull-up, on an element twice, on a switch whose gate is not its
+    cell's code bit, on a band bit without cells, on a fine side that is not four units, and
+    on an outn side that differs from the outp side."""
+    text = STAGE.read_text() if text is None else text
+    m = re.search(r"^\.subckt\s+dco_stage\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not m:
+        raise ValueError("dco_stage is not in the text")
+    nodes: dict[str, dict] = {}
+
+    def put(node, key, value, line):
+        cell = nodes.setdefault(node, {"node": node})
+        if key in cell:
+            raise ValueError(f"{key} of {node} twice: {line!r}")
+        cell[key] = value
+    for line in m.group(0).splitlines():
+        name = line.split()[0] if line.strip() else ""
+        for kind, head, pattern in _LOAD_LINES:
+            if not re.fullmatch(head, name):
+                continue
+            g = re.fullmatch(pattern, line.strip())
+            if not g:
+                raise ValueError(f"switched-load line can't be read: {line!r}")
+            if kind == "wire":
+                if g.group(1) != g.group(2):
+                    raise ValueError(f"wire load not on its own node: {line!r}")
+                put(g.group(2), "wire", float(g.group(3) or 1.0), line)
+            elif kind == "cx":
+                if g.group(1) != g.group(2):
+                    raise ValueError(f"node capacitor not on its own node: {line!r}")
+                put(g.group(2), "cx", float(g.group(3)), line)
+            elif kind == "res":
+                if g.group(2) != g.group(3) or g.group(4) != {"b": "vdd", "d": "vss"}[g.group(1)]:
+                    raise ValueError(f"divider not from its node to its rail: {line!r}")
+                put(g.group(3), "r" + g.group(1), _ohms(g.group(5)), line)
+            elif kind == "cap":
+                if g.group(3) != "m" + g.group(1)[1:] or g.group(2) != "out" + g.group(1)[2]:
+                    raise ValueError(f"capacitor between the wrong nodes: {line!r}")
+                put(g.group(3), "C", float(g.group(4)), line)
+            else:
+                if g.group(2) != "m" + g.group(1)[1:]:
+                    raise ValueError(f"switch on the wrong node: {line!r}")
+                put(g.group(2), "gate", g.group(3), line)
+                put(g.group(2), "nf", int(g.group(4)), line)
+            break
+    for node, cell in nodes.items():
+        missing = [k for k in ("C", "nf", "wire", "rb") if k not in cell]
+        if missing:
+            raise ValueError(f"switch node {node} has no {', '.join(missing)}")
+        if not (cell["C"] > 0 and cell["nf"] >= 1 and cell["wire"] > 0):
+            raise ValueError(f"switch node {node}: a capacitor, fin count or wire load of 0")
+        cell.setdefault("cx", 0.0)
+        cell.setdefault("rd", None)
+    sides = {}
+    for side in "pn":
+        bits = [[] for _ in range(7)]
+        fine, dsm = [], []
+        for node in sorted(nodes):
+            cell, gate = nodes[node], nodes[node]["gate"]
+            b = re.fullmatch(rf"mb{side}([0-6])[a-z]?", node)
+            f = re.fullmatch(rf"mf{side}([0-3])", node)
+            if b:
+                want = f"band{b.group(1)}"
+                bits[int(b.group(1))].append(cell)
+            elif f:
+                want = f"f{side}{f.group(1)}"
+                fine.append(cell)
+            elif node == f"md{side}":
+                want = "dsm" if side == "p" else "vss"
+                dsm.append(cell)
+            elif re.fullmatch(r"m[bfd][pn]\w*", node):
+                continue          # the other side's node (or an unknown one, below)
+            else:
+                raise ValueError(f"switch node {node} is not a band, fine or dsm unit")
+            if gate != want:
+                raise ValueError(f"switch of {node} is driven by {gate}, not {want}")
+        if not all(bits):
+            raise ValueError(f"outp/outn side {side}: a band bit has no cells")
+        if len(fine) != 4 or len(dsm) != 1:
+            raise ValueError(f"side {side}: {len(fine)} fine units and {len(dsm)} dsm units")
+        sides[side] = {"bits": bits, "fine": fine, "dsm": dsm[0]}
+    known = {c["node"] for s in sides.values() for b in s["bits"] for c in b}
+    known |= {c["node"] for s in sides.values() for c in s["fine"] + [s["dsm"]]}
+    if known != set(nodes):
+        raise ValueError(f"switch nodes of no unit: {sorted(set(nodes) - known)}")
+
+    def same(a, b):
+        return [(c["C"], c["cx"], c["nf"], c["wire"], c["rb"], c["rd"]) for c in a] == \
+               [(c["C"], c["cx"], c["nf"], c["wire"], c["rb"], c["rd"]) for c in b]
+    p, n = sides["p"], sides["n"]
+    if not (all(same(a, b) for a, b in zip(p["bits"], n["bits"])) and same(p["fine"], n["fine"])
+            and same([p["dsm"]], [n["dsm"]])):
+        raise ValueError("the outn side's switched loads differ from the outp side's")
+    return p
+
+
+def stage_caps(text: str | None = None):
+    """Band capacitors Cb0..Cb6 and the fine unit (fF) of a cell of one band unit a bit and no
+    node capacitors (the previous cell, for which calibrate, majors and subbinary were
+    written); raises ValueError on a cell of band cells, such as circuits/dco_stage.sp now."""
+    bank = read_bank(text)
+    if any(len(b) != 1 or b[0]["cx"] for b in bank["bits"]):
+        raise ValueError("the cell's band units are built of cells: stage_caps reads the "
+                         "previous cell's form (one unit a bit); use read_bank or file_bank")
+    return [b[0]["C"] for b in bank["bits"]], bank["fine"][0]["C"]
+
+
+NFIN = [1, 1, 1, 2, 3, 5, 10]     # the previous cell's band switch fins (about one per 0.8 fF)
 
 
 def calibrate(rounds="2", lsb_ps="2.55", fine_ps="0.115", corner="tt_0p70_25c"):
@@ -388,8 +526,9 @@ def dsmunit(share="0.5", cf=None):
     """The dsm unit capacitor whose change of effective capacitance, cd^2 / (cd + cx) with the
     same switch (nfin 1) and wire load (cx = 0.21 fF), is `share` of the fine unit's (the
     file's, or cf fF), and that share at the slow and fast corners' cscale (the wire load is
-    scaled, the switch's drain is not).  0.5 gives the file's 0.0851 fF."""
-    cf = float(cf) if cf is not None else stage_caps()[1]
+    scaled, the switch's drain is not).  0.5 gave the previous cell's 0.0851 fF from its
+    0.129 fF fine unit."""
+    cf = float(cf) if cf is not None else read_bank()["fine"][0]["C"]
     cd = _solve_cb(float(share) * _eff(cf, 0.15 + 0.06), 0.15 + 0.06)
     print(f"Cd = {cd:.4f} fF", flush=True)
     for name, cs in (("ss", 1.15), ("ff", 0.85)):
@@ -397,34 +536,32 @@ def dsmunit(share="0.5", cf=None):
         print(f"  share at {name}: {_eff(cd * cs, cx) / _eff(cf * cs, cx):.4f}", flush=True)
 
 
-def pullups(tau_ns="2.2", corner_rc="1.15"):
-    """Band switch nodes' dividers: for each band bit, the Thevenin resistance R_th that settles
-    its off node with tau_ns at the slow corner (rscale = cscale = corner_rc):
-    R_th rc (C rc + C_node) = tau, C_node one switch fin's 0.06 fF each and the wire's
-    0.15 fF x rc, capped at the fine units' 1 MOhm; then the file's dividers (Rb_mbp<k> to
-    vdd, Rd_mbp<k> to vss), their R_th, the share of vdd they hold, their time constant at
-    the slow corner and R_th over the node's reactance at 4 GHz (at least about 5, so that
-    the off unit stays the series capacitance: docs/dco.md)."""
+def pullups(tau_ns="2.2", corner_rc="1.15", wires="1"):
+    """Band switch nodes' dividers: for each band cell (read_bank, outp side), the Thevenin
+    resistance R_th that settles its off node with tau_ns at the slow corner (rscale = cscale =
+    corner_rc) and wire-load scale `wires`: R_th rc (C_all) = tau, C_all its capacitor, node
+    capacitor and wire times rc and its fins' 0.06 fF each, capped at the fine units' 1 MOhm;
+    then the file's divider (Rb to vdd, Rd to vss), its R_th, the share of vdd it holds, its
+    time constant at the slow corner and R_th over the node's reactance at 4 GHz (at least
+    about 5, so that the off cell stays the series capacitance: docs/dco.md).  The file's
+    dividers were sized for 2.2 ns at ss and 2x (cellbank; `pullups 2.2 1.15 2`)."""
     import math
-    cb, _ = stage_caps()
-    rc = float(corner_rc)
-    text = (ROOT / "circuits" / "dco_stage.sp").read_text()
-
-    def ohm(v):
-        m = re.fullmatch(r"([0-9.]+)(meg|k)?", v.lower())
-        return float(m.group(1)) * {"meg": 1e6, "k": 1e3, None: 1.0}[m.group(2)]
-    for k in range(7):
-        cnode = 0.06 * NFIN[k] + 0.15 * rc
-        want = min(1e6, float(tau_ns) * 1e-9 / (rc * (rc * cb[k] + cnode) * 1e-15))
-        up = ohm(re.search(rf"^Rb_mbp{k} \S+ vdd \{{(\S+)\*rscale\}}", text, re.M).group(1))
-        dn = ohm(re.search(rf"^Rd_mbp{k} \S+ vss \{{(\S+)\*rscale\}}", text, re.M).group(1))
-        r_th = up * dn / (up + dn)
-        tau = rc * r_th * (rc * cb[k] + cnode) * 1e-15
-        x = 1 / (2 * math.pi * 4e9 * cnode * 1e-15)
-        print(f"band{k}: R_th for {tau_ns} ns {want / 1e3:.0f} k; the file's {up / 1e3:.0f} k up, "
-              f"{dn / 1e3:.0f} k down: R_th {r_th / 1e3:.0f} k, {dn / (up + dn):.3f} vdd, "
-              f"tau {tau * 1e9:.2f} ns at the slow corner, R_th / X(4 GHz) {rc * r_th / x:.1f}",
-              flush=True)
+    rc, w = float(corner_rc), float(wires)
+    for k, cells in enumerate(read_bank()["bits"]):
+        for c in cells:
+            cnode = C_FIN * c["nf"] + (CWIRE * c["wire"] * w + c["cx"]) * rc
+            c_all = rc * c["C"] + cnode
+            want = min(1e6, float(tau_ns) * 1e-9 / (rc * c_all * 1e-15))
+            up, dn = c["rb"], c["rd"]
+            r_th = up if dn is None else up * dn / (up + dn)
+            share = 1.0 if dn is None else dn / (up + dn)
+            tau = rc * r_th * c_all * 1e-15
+            x = 1 / (2 * math.pi * 4e9 * cnode * 1e-15)
+            print(f"band{k} {c['node']}: R_th for {tau_ns} ns {want / 1e3:.0f} k; the file's "
+                  f"{up / 1e3:.0f} k up, " + ("no divider down" if dn is None else
+                                              f"{dn / 1e3:.0f} k down")
+                  + f": R_th {r_th / 1e3:.0f} k, {share:.3f} vdd, tau {tau * 1e9:.2f} ns at the "
+                  f"slow corner, R_th / X(4 GHz) {rc * r_th / x:.1f}", flush=True)
 
 
 def bandnode(corner="ss_0p665_100c", band="15", with_band="79", hold_ns="30"):
@@ -605,30 +742,49 @@ def carry_steps(steps):
 def swing(corner="tt_0p70_25c", fins=""):
     """First-order change of every carry (in plain band steps) when the wire loads double,
     for the file's band bank (or with a fin override, parse_fins) at CORNER's cscale:
-    carry_steps at wire scale 2 minus at 1 (bank_steps).  Measured against the DCO's own
-    carries (`carries` at both scales) this is the part of the 2x carries that the
-    switch nodes' wire explains."""
-    from asrota_bench import blocks
-    cb, _ = stage_caps()
-    loads = blocks.switch_loads(stage_variant(nfin=parse_fins(fins)))
-    nf = [loads[f"mbp{k}"][1] for k in range(7)]
+    carry_steps of band_steps at wire scale 2 minus at 1, every cell of a band unit with its
+    own capacitor, node capacitor, fins and wire (read_bank).  Measured against the DCO's own
+    carries (`carries` at both scales) this is the part of the 2x carries that the switch
+    nodes' wire explains."""
+    d = file_bank(stage_variant(nfin=parse_fins(fins)))
+    nf = [[c[2] for c in cells] for cells in d["cells"]]
     os.environ["SIGNOFF_CORNER"] = corner
     cs = spice.corner()["cscale"]
-    one = carry_steps(bank_steps(cb, nf, cs, 0.15))
-    two = carry_steps(bank_steps(cb, nf, cs, 0.30))
+    one = carry_steps(band_steps(d, 1, cs))
+    two = carry_steps(band_steps(d, 2, cs))
     print(f"{corner}, fins {nf}: carries at 1x " + " ".join(f"{x:.2f}" for x in one)
           + "; at 2x " + " ".join(f"{x:.2f}" for x in two) + "; change "
           + " ".join(f"{b - a:+.2f}" for a, b in zip(one, two)), flush=True)
     return one, two
 
 
-# Measured ends of the ring (ps): band 0 at fine 0 and band 127 at fine 32, the file's cell at
-# 2026-12-20 (schematic): tt from `carries tt_0p70_25c` at 1x and 2x (15:38), ss and ff from
-# `extremes` at 1x (15:26) and 2x (15:25); ss's band 127 was not read there (None).
-RING_ENDS = {("tt", 1): (132.49, 454.63), ("tt", 2): (156.65, 462.67),
-             ("ss", 1): (187.6, None), ("ss", 2): (227.3, None),
-             ("ff", 1): (99.72, 300.81), ("ff", 2): (114.64, 305.88)}
 CSCALE = {"tt": 1.0, "ss": 1.15, "ff": 0.85}
+
+# Measured ends of the ring with the file's cell (circuits/dco_stage.sp, band cells), periods
+# in ps at (corner, wire scale): band 0 at fine 0 and band 127 at fine 32, schematic, nominal
+# devices, the DCO bench's deck, 2026-12-20.  tt: the design runs `carries tt_0p70_25c _D` at
+# 1x and 2x (18:56 to 19:01 UTC; 7.6166 / 2.2766 GHz at 1x, 6.7507 / 2.2572 GHz at 2x); ss 2x
+# band 0 (4.549 GHz) and ff band 127 (3.464 GHz at 1x, 3.436 at 2x): the DCO bench's f_max and
+# f_min where they are those ends (`signoff sim signoff/asrota.toml [-D wires=2] dco`; ss 2x
+# and ff 1x 18:12 to 19:06 UTC, ff 2x 21:03 to 21:48 UTC; the cell's header).  None: not
+# measured.
+RING_ENDS = {("tt", 1): (1e3 / 7.6166, 1e3 / 2.2766), ("tt", 2): (1e3 / 6.7507, 1e3 / 2.2572),
+             ("ss", 2): (1e3 / 4.549, None),
+             ("ff", 1): (None, 1e3 / 3.464), ("ff", 2): (None, 1e3 / 3.436)}
+
+# History: the previous cell (one band unit a bit on one switch node each, no node
+# capacitors; its sizes in the history paragraph of circuits/dco_stage.sp's header) in
+# bank_design's form, and its measured ends (ps), schematic, 2026-12-20: tt from `carries
+# tt_0p70_25c` at 1x and 2x (15:38), ss and ff from `extremes` at 1x (15:26) and 2x (15:25);
+# ss's band 127 was not read there (None).  `frontier`, the study that led to the band cells
+# (docs/failures/dco-band-gaps-at-2x.md), ran on these: its drive and LSB are relative to
+# that cell.
+PREVIOUS_BANK = {"C": [0.191, 0.3155, 0.5575, 0.9911, 1.8333, 3.5429, 6.9206], "m": [1] * 7,
+                 "cx": [0.0] * 7, "nf": [1, 1, 1, 2, 3, 5, 10], "Cf": 0.129, "Cd": 0.0851,
+                 "cxf": 0.0}
+PREVIOUS_RING_ENDS = {("tt", 1): (132.49, 454.63), ("tt", 2): (156.65, 462.67),
+                      ("ss", 1): (187.6, None), ("ss", 2): (227.3, None),
+                      ("ff", 1): (99.72, 300.81), ("ff", 2): (114.64, 305.88)}
 
 
 def _solve_unit(e, cn):
@@ -643,7 +799,7 @@ def bank_design(lsb=0.0910, units=(1,) * 7, cnode=(0.0,) * 7, fins=None, fine=0.
     fins[k] switch fins (default: one per 1.2 fF of its capacitor) and an added node
     capacitor cnode[k] (fF, with the corner's cscale); the fine unit of step `fine` with an
     added node capacitor fine_cnode; the dsm unit half of it.  0.0910 and 0.0494 are the
-    file's band 0 and fine unit by the model."""
+    previous cell's band 0 and fine unit by the model (frontier's starting point)."""
     caps, nf = [], []
     for k in range(7):
         e = lsb * 2 ** k / units[k]
@@ -660,54 +816,93 @@ def bank_design(lsb=0.0910, units=(1,) * 7, cnode=(0.0,) * 7, fins=None, fine=0.
             "cxf": fine_cnode}
 
 
-def file_bank():
-    """The file's bank in bank_design's form."""
-    cb, cf = stage_caps()
-    from asrota_bench import blocks
-    loads = blocks.switch_loads((ROOT / "circuits" / "dco_stage.sp").read_text())
-    return {"C": cb, "m": [1] * 7, "cx": [0.0] * 7, "nf": [loads[f"mbp{k}"][1] for k in range(7)],
-            "Cf": cf, "Cd": stage_caps_dsm(), "cxf": 0.0}
+def bank_cells(d):
+    """A bank in the cells form of the first-order model: {"cells": for bits 0..6 the list of
+    its cells, "fine": the fine unit, "dsm": the dsm unit}, each cell (C, cx, nf, wire): its
+    capacitor and node capacitor (fF at cscale 1), its switch fins and its wire load's
+    multiple of cwire.  A bank in bank_design's form (m[k] equal units of C[k]) is turned into
+    it; a bank in it is returned as it is."""
+    if "cells" in d:
+        return d
+    return {"cells": [[(d["C"][k], d["cx"][k], d["nf"][k], 1.0)] * d["m"][k] for k in range(7)],
+            "fine": (d["Cf"], d["cxf"], 1, 1.0), "dsm": (d["Cd"], d["cxf"], 1, 1.0)}
 
 
-def stage_caps_dsm():
-    text = (ROOT / "circuits" / "dco_stage.sp").read_text()
-    return float(re.search(r"^Cdp \S+ \S+ \{([0-9.]+)f\*cscale\}", text, re.M).group(1))
+def file_bank(text: str | None = None):
+    """The file's bank (read_bank of circuits/dco_stage.sp, or of `text`) in the cells form."""
+    b = read_bank(text)
+
+    def cell(c):
+        return (c["C"], c["cx"], c["nf"], c["wire"])
+    return {"cells": [[cell(c) for c in cells] for cells in b["bits"]],
+            "fine": cell(b["fine"][0]), "dsm": cell(b["dsm"])}
+
+
+def _cell_node(cell, wires, cs):
+    """A cell's switch-node capacitance when its switch is off (fF): its wire load and node
+    capacitor times cscale and its switch's fins."""
+    _, cx, nf, w = cell
+    return (w * wires * CWIRE + cx) * cs + nf * C_FIN
+
+
+def cell_step(cell, wires=1, cs=1.0):
+    """The load a cell adds to its ring node when its switch turns on (fF): C^2 / (C + C_node)
+    (_eff), C times cscale."""
+    return _eff(cell[0] * cs, _cell_node(cell, wires, cs))
+
+
+def band_steps(d, wires=1, cs=1.0):
+    """The first-order step of each band unit (fF, bit 0 first): the sum of its cells' steps."""
+    d = bank_cells(d)
+    return [sum(cell_step(c, wires, cs) for c in cells) for cells in d["cells"]]
 
 
 def node_load(d, band, fine, wires, cs):
-    """First-order load of one ring node (fF): its loop wire (2 cwire) and its switched units,
-    on (C) or off (C in series with the switch node: its wire, added capacitor and fins)."""
-    load = 2 * 0.15 * wires * cs
+    """First-order load of one ring node (fF): its loop wire (2 cwire) and its switched cells,
+    on (C) or off (C in series with the switch node: its wire, node capacitor and fins); the
+    fine units fine / 8 on, the dsm unit off."""
+    d = bank_cells(d)
+    load = 2 * CWIRE * wires * cs
+
+    def off(c):
+        cap, cn = c[0] * cs, _cell_node(c, wires, cs)
+        return cap * cn / (cap + cn)
     for k in range(7):
-        c = d["C"][k] * cs
-        cn = (wires * 0.15 + d["cx"][k]) * cs + d["nf"][k] * 0.06
-        load += d["m"][k] * (c if (band >> k) & 1 else c * cn / (c + cn))
-    cn = (wires * 0.15 + d["cxf"]) * cs + 0.06
-    cf, on = d["Cf"] * cs, fine / 8.0
-    load += on * cf + (4 - on) * cf * cn / (cf + cn)
-    cd = d["Cd"] * cs
-    return load + cd * cn / (cd + cn)
+        for c in d["cells"][k]:
+            load += c[0] * cs if (band >> k) & 1 else off(c)
+    on = fine / 8.0
+    return load + on * d["fine"][0] * cs + (4 - on) * off(d["fine"]) + off(d["dsm"])
 
 
-def ring_fit():
-    """Per corner (b, a) of the linear ring T = b + a * node_load, least squares on
-    RING_ENDS with the file's bank; at ss (band 0 only) b / a is tt's times cscale."""
+def ring_fit(ends=None, bank=None):
+    """Per corner (b, a) of the linear ring T = b + a * node_load (ps, fF): at a corner with
+    both ends measured, least squares on them; at a corner with one end only (ss and ff of
+    RING_ENDS, ss of PREVIOUS_RING_ENDS), b / a is tt's times cscale and a the mean fit.
+    ends: {(corner, wire scale): (band 0 fine 0, band 127 fine 32)} (RING_ENDS by default,
+    with the file's bank; the previous cell's with PREVIOUS_BANK); bank: the bank whose
+    node_load the ends were measured on (the file's by default).  Raises ValueError when tt
+    lacks both ends."""
     import numpy as np
-    d, fit = file_bank(), {}
-    for c in ("tt", "ff", "ss"):
-        rows, ys = [], []
-        for w in (1, 2):
-            for band, fine, t in ((0, 0, RING_ENDS[(c, w)][0]), (127, 32, RING_ENDS[(c, w)][1])):
-                if t is not None:
-                    rows.append(node_load(d, band, fine, w, CSCALE[c]))
-                    ys.append(t)
-        if c == "ss":
+    ends = RING_ENDS if ends is None else ends
+    d = file_bank() if bank is None else bank
+    pts = {}
+    for (c, w), pair in ends.items():
+        for band, fine, t in ((0, 0, pair[0]), (127, 32, pair[1])):
+            if t is not None:
+                pts.setdefault(c, []).append((band, node_load(d, band, fine, w, CSCALE[c]), t))
+    if len({b for b, _, _ in pts.get("tt", [])}) < 2:
+        raise ValueError("the ring fit needs both ends at tt")
+    fit = {}
+    for c in sorted(pts, key=lambda c: c != "tt"):
+        rows = [r for _, r, _ in pts[c]]
+        ys = [t for _, _, t in pts[c]]
+        if len({b for b, _, _ in pts[c]}) == 2:
+            a, b = np.polyfit(rows, ys, 1)
+            fit[c] = (float(b), float(a))
+        else:
             x = fit["tt"][0] / fit["tt"][1] * CSCALE[c]
             a = float(np.mean([y / (x + r) for r, y in zip(rows, ys)]))
             fit[c] = (a * x, a)
-        else:
-            a, b = np.polyfit(rows, ys, 1)
-            fit[c] = (float(b), float(a))
     return fit
 
 
@@ -715,17 +910,19 @@ def bank_figures(d, drive=1.0, fit=None, rho=0.8):
     """First-order figures of bank d: the carries' spread (largest change of a carry over the
     wire scales 1, 2 and the corners' cscale, in plain band steps), the band 0 fine 0 frequency
     at ss and 2x and the band 127 fine 32 one at ff and 1x (GHz) with the ring's drive times
-    `drive` (rho of its own load grows with it), and the 2x fine span over the 1x one."""
+    `drive` (rho of its own load grows with it), and the 2x fine span over the 1x one.  fit:
+    ring_fit's (the file's cell's by default; frontier passes the previous cell's)."""
     import numpy as np
+    d = bank_cells(d)
     fit = fit or ring_fit()
+    if not {"ss", "ff"} <= set(fit):
+        raise ValueError("the ring fit has no ss or no ff")
     table, spans = [], {}
     for w in (1, 2):
         for c, cs in CSCALE.items():
-            e = [d["m"][k] * _eff(d["C"][k] * cs, (w * 0.15 + d["cx"][k]) * cs
-                                  + d["nf"][k] * 0.06) for k in range(7)]
+            e = band_steps(d, w, cs)
             table.append(carry_steps(e))
-            ef = _eff(d["Cf"] * cs, (w * 0.15 + d["cxf"]) * cs + 0.06)
-            spans[(w, c)] = 4 * ef / e[0]
+            spans[(w, c)] = 4 * cell_step(d["fine"], w, cs) / e[0]
     spread = float((np.max(table, 0) - np.min(table, 0)).max())
 
     def period(c, band, fine, w):
@@ -737,17 +934,18 @@ def bank_figures(d, drive=1.0, fit=None, rho=0.8):
 
 def frontier(limits="0.8,1.0,1.3"):
     """What band weights that hold at both wire scales cost, by the first-order model: over
-    banks of LSB 1 to 1.5 times the file's, bit 6 (and 5) drawn as 1, 2 or 4 units with their
-    own switch nodes, added node capacitors on bits 0 to 4 and on the fine units, the fine unit
-    scaled to keep a 2x span of 2.3 band steps, and the ring's drive raised until band 0 at
-    ss and 2x reaches 4.55 GHz: the cheapest banks (least drive, then fine) whose carries
-    spread by at most each limit and whose band 127 at ff and 1x stays at or under
-    3.48 GHz: for each limit the one of least drive and the one of least fine unit.  Prints
-    the file's bank first."""
+    banks of LSB 1 to 1.5 times the previous cell's, bit 6 (and 5) drawn as 1, 2 or 4 units
+    with their own switch nodes, added node capacitors on bits 0 to 4 and on the fine units, the
+    fine unit scaled to keep a 2x span of 2.3 band steps, and the ring's drive raised until
+    band 0 at ss and 2x reaches 4.55 GHz: the cheapest banks (least drive, then fine) whose
+    carries spread by at most each limit and whose band 127 at ff and 1x stays at or under
+    3.48 GHz: for each limit the one of least drive and the one of least fine unit.  History:
+    the study that led to the band cells, on the previous cell (PREVIOUS_BANK, its ring fit
+    from PREVIOUS_RING_ENDS; drive and LSB relative to that cell).  Prints that bank first."""
     import itertools
-    fit = ring_fit()
-    s, fmax, fmin, sr = bank_figures(file_bank(), 1.0, fit)
-    print(f"file's bank: carry spread {s:.2f} band steps, ss 2x band 0 {fmax:.3f} GHz, "
+    fit = ring_fit(PREVIOUS_RING_ENDS, PREVIOUS_BANK)
+    s, fmax, fmin, sr = bank_figures(PREVIOUS_BANK, 1.0, fit)
+    print(f"previous cell's bank: carry spread {s:.2f} band steps, ss 2x band 0 {fmax:.3f} GHz, "
           f"ff 1x band 127 {fmin:.3f} GHz, 2x/1x fine span {sr:.3f}", flush=True)
     grid, found = (0.0, 0.2, 0.45, 0.8, 1.2), []
     for r in (1.0, 1.15, 1.3, 1.5):
