@@ -196,8 +196,8 @@ Open (signoff/pending): model_agreement (met at tt and ss, missed at ff, attempt
 total and the flow rows; the phase divider's remaining items (the retiming flop's hold margin
 at ss, its size and cost); the latched ring's restart (built in the logic, not run on
 transistors); div16's retiming; the doubled wire loads (the DCO's band code, the loop's start
-at ss and the divider's start check at 2x; above); the bring-up code; the datasheet; a second
-planted circuit fault; standby.  The sign-off's cost: 586.6 CPU core-minutes in the last run
+at ss and the divider's start check at 2x; above); the bring-up code; the datasheet;
+standby.  The sign-off's cost: 586.6 CPU core-minutes in the last run
 (the same work as 457.2 before, on a slower machine), not the 300 aimed at; its floor with this
 phase divider is about 400 (above).
 
