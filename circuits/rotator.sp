@@ -64,7 +64,14 @@
 * stage 3 overdrives it; keeper feed inverter slvt one fin (it
 * must follow s<j> within one gate delay, docs/failures/phdiv-keeper-two-hot.md); detector
 * gates one fin slvt (settled within a mux cycle after a switch, measured in the hand-over
-* runs); gck nor: pmos 4 fins, nmos 2 fins, for 32 one-fin clock gates; reset devices one fin.
+* runs); gck nor: pmos 4 fins, nmos 2 fins on lb and 4 fins on m, for 32 one-fin clock gates:
+* gck's low phase after a switch with a step of two is m's short high phase (from the end of
+* the hand-over to the new phase's rising edge, about 50 ps at ss with doubled wire loads)
+* less gck's fall delay, and in it the slice that has just turned hot must precharge its
+* stage-2 node, or it stays hot at the next enabled cycle (two hot bits for a cycle, the first
+* output period after reset 1.11 times ratio 3 at ss 2x with a 2-fin pull-down on m: gck low
+* for 18 ps after the first switch; 4 fins: 56 ps, docs/failures/phdiv-gck-low-phase.md);
+* reset devices one fin.
 * Wire loads: {wires*cwire*cscale} on each local net; s<k> and sb<k>, which reach the phase mux as
 * well, one cwire for each of the two leaves (2x); gck, the gated clock, 2x.
 * Wire-loaded ports: s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7
@@ -87,7 +94,7 @@ Cw_lb lb vss {wires*cwire*cscale}
 * clock gate: gck = nor(m, lb); rises at m falling on an enabled cycle
 Ngp1 xg lb vdd vdd pmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
 Ngp2 gck m xg vdd pmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
-Ngn1 gck m vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Ngn1 gck m vss vss nmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
 Ngn2 gck lb vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_xg xg vss {wires*cwire*cscale}
 Cw_gck gck vss {2*wires*cwire*cscale}

@@ -48,7 +48,14 @@ node's fall, from there to the retiming flop's ob falling, from ob to clk_out, a
 where its fall starts.  --seq T:FC,... replaces LOAD_SEQ (fc changes at T seconds to code FC
 in hex, each toggle T_LEAD later) and --stop T the record's end.
 
-Run: python3 sizing/size_phdiv.py [--seeds N] [--fc 05,0E,3E] [--stop T] [corner ...]
+It also prints, for the rotator's gated clock gck, its shortest low phase before an enabled
+edge (gck_low_ps: after a switch with a step of two it is m's short high phase, from the end
+of the hand-over to the new phase's rising edge, less gck's fall) and the lowest level of a
+hot slice's stage-2 node at such an edge (hot_stage2: the slice that must drop precharges that
+node in gck's low phase; docs/failures/phdiv-gck-low-phase.md).
+--wires N (first on the command line) sets the wire-load scale of every deck (default 1, the
+stated loads; 2 doubles them).
+Run: python3 sizing/size_phdiv.py [--wires N] [--seeds N] [--fc 05,0E,3E] [--stop T] [corner ...]
 (default: the three corners, fc 0x05 and 0x0E, nominal, T_STOP 7 ns; --stop T simulates to
 T seconds: a ratio-21 record of 12 ns holds a whole low half period of clk_fab, FO's longest
 hold of ob, after T_SKIP); python3 sizing/size_phdiv.py --start [corner ...];
@@ -72,8 +79,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
 from asrota_bench import measure, spice  # noqa: E402
+from phdiv_start import precharge_after  # noqa: E402
 from asrota_bench.measure import MeasureError  # noqa: E402
 
 T = 250e-12
@@ -163,6 +172,7 @@ def deck(header: str, fc: int, mismatch: bool = False, start: bool = False,
                                             "xdiv.xd23.ab", "xdiv.c23", "xdiv.xsd.ob",
                                             "clk_fab"]
              + [f"xdiv.s{k}" for k in range(8)] + [f"xdiv.sb{k}" for k in range(8)]
+             + [f"xdiv.xrot.f{k}_n2" for k in range(8)]
              + (["xdiv.xsd.ld", "xdiv.xsd.tq", "xdiv.n3", "xdiv.w1b", "xdiv.w0b", "xdiv.st1",
                  "xdiv.st1b"] if load else []))
     L.append(".control\nrun\nrusage all\nset wr_singlescale\nwrdata wave.txt "
@@ -277,8 +287,15 @@ def analyse(w, vdd, nstep, n23):
     win = t > T_SKIP
     n_ck = measure.edges(t[win], w["xdiv.ck"][win], vdd / 2, True).size
     n_c23 = measure.edges(t[win], w["xdiv.c23"][win], vdd / 2, True).size
+    # the gated clock's low phase before each enabled edge, and the hot slice's stage-2 node
+    # at that edge (it must be precharged, or the slice stays hot: phdiv_start.precharge_after)
+    pre = precharge_after(t, w["xdiv.xrot.gck"], [w[f"xdiv.s{k}"] for k in range(8)],
+                          [w[f"xdiv.xrot.f{k}_n2"] for k in range(8)], vdd, T_SKIP)
+    g_low = min(x[1] for x in pre)
+    hot = [x[2] for x in pre if np.isfinite(x[2])]
+    n2_hot = min(hot) if hot else float("nan")
     return (len(rows), a, b, c, d, late, per, one, two, zero, hab, htq, pab, pob, n_c23,
-            n_ck / n23)
+            n_ck / n23, g_low, n2_hot)
 
 
 def run(corner, fc, seed, text, nodes):
@@ -482,6 +499,10 @@ def _f(x):
 
 def main() -> int:
     args = sys.argv[1:]
+    spice.set_wires(spice.DESIGN_WIRES)
+    if args[:1] == ["--wires"]:            # wire-load scale of every deck (default 1)
+        spice.set_wires(args[1])
+        args = args[2:]
     if args[:1] == ["--load"]:
         args, seq, kw = args[1:], None, {}
         if args[:1] == ["--seq"]:          # T:FC,T:FC,...: fc changes (s, hex code)
@@ -556,16 +577,17 @@ def main() -> int:
                                   for (c, fc, s), d in zip(tasks, decks)], workers=JOBS)
     print("corner fc seed switches order_a_ps gap_b_ps margin_c_ps margin_d_ps last_event_ps "
           "one_hot two_hot none hold_ab c23_peak hold_ob clk_fab_peak c23_edges c23_expected "
-          "periods/T")
+          f"gck_low_ps hot_stage2/vdd periods/T (wires {spice.wires():g})")
     for (c, fc, s), w in zip(tasks, results):
         os.environ["SIGNOFF_CORNER"] = c
         vdd = float(spice.corner()["vdd"])
         n23 = 3 if fc & 0x08 else 2
-        n, a, b, cc, d, late, per, one, two, zero, hab, htq, pab, pob, n_c23, exp = analyse(
-            w, vdd, CASES[fc], n23)
+        (n, a, b, cc, d, late, per, one, two, zero, hab, htq, pab, pob, n_c23, exp, g_low,
+         n2_hot) = analyse(w, vdd, CASES[fc], n23)
         print(f"{c} 0x{fc:02X} {s} {n} {a * 1e12:.1f} {b * 1e12:.1f} {cc * 1e12:.1f} "
               f"{d * 1e12:.1f} {late * 1e12:.1f} {one:.3f} {two:.3f} {zero:.3f} {_f(hab)} "
-              f"{_f(pab)} {_f(htq)} {_f(pob)} {n_c23} {exp:.1f} {np.round(per, 3).tolist()}")
+              f"{_f(pab)} {_f(htq)} {_f(pob)} {n_c23} {exp:.1f} {g_low * 1e12:.1f} "
+              f"{_f(n2_hot)} {np.round(per, 3).tolist()}")
     return 0
 
 

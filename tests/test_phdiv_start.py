@@ -76,3 +76,47 @@ def test_span_ends_at_t_end():
     assert np.allclose(per3, 3.0, atol=0.01)
     with pytest.raises(MeasureError):
         ps.periods_after(t, clk, q0, VDD, 1.5e-9, 3.5e-9)   # one edge in the span
+
+
+def gated(t, highs):
+    """A gck-like wave: high in each (start, end) window, 5 ps edges."""
+    v = np.zeros_like(t)
+    for a, b in highs:
+        v = np.maximum(v, np.clip(np.minimum((t - a) / 5e-12, (b - t) / 5e-12) + 0.5, 0, 1))
+    return v * VDD
+
+
+def test_precharge_low_time_and_hot_level():
+    t = np.arange(0.0, 1e-9, 0.5e-12)
+    # gck high 100-200 ps and 230-330 ps (low 30 ps before the second edge), 500-600 ps
+    # (low 170 ps before the third)
+    gck = gated(t, [(100e-12, 200e-12), (230e-12, 330e-12), (500e-12, 600e-12)])
+    s_hot = np.where(t < 400e-12, VDD, 0.0)      # slice A hot up to 400 ps
+    s_cold = np.where(t >= 400e-12, VDD, 0.0)    # slice B hot from 400 ps
+    n2_a = np.where(t < 230e-12, VDD, 0.4 * VDD)  # A's stage-2 node at 0.4 vdd from 230 ps
+    n2_b = np.full_like(t, 0.9 * VDD)
+    out = ps.precharge_after(t, gck, [s_hot, s_cold], [n2_a, n2_b], VDD, 0.0)
+    assert [round(r * 1e12) for r, _, _ in out] == [230, 500]
+    assert out[0][1] == pytest.approx(30e-12, abs=1e-12)
+    assert out[1][1] == pytest.approx(170e-12, abs=1e-12)
+    assert out[0][2] == pytest.approx(0.4, abs=1e-3)   # A hot at 230 ps: its low node
+    assert out[1][2] == pytest.approx(0.9, abs=1e-3)   # B hot at 500 ps
+    # the same with the slices' order swapped
+    out2 = ps.precharge_after(t, gck, [s_cold, s_hot], [n2_b, n2_a], VDD, 0.0)
+    assert [x[2] for x in out2] == pytest.approx([x[2] for x in out], abs=1e-9)
+
+
+def test_precharge_bad_inputs_fail():
+    t = np.arange(0.0, 1e-9, 0.5e-12)
+    gck = gated(t, [(100e-12, 200e-12), (300e-12, 400e-12)])
+    s = np.full_like(t, VDD)
+    with pytest.raises(MeasureError):
+        ps.precharge_after(t, gck, [s], [], VDD, 0.0)
+    with pytest.raises(MeasureError):
+        ps.precharge_after(t, gck[:-3], [s], [s], VDD, 0.0)
+    with pytest.raises(MeasureError):
+        ps.precharge_after(t, np.zeros_like(t), [s], [s], VDD, 0.0)
+    bad = s.copy()
+    bad[10] = np.nan
+    with pytest.raises(MeasureError):
+        ps.precharge_after(t, gck, [s], [bad], VDD, 0.0)

@@ -30,14 +30,27 @@ parked; clk_fab's highest level before en_dco (in reset and released, the ring p
 the levels of the divider's state nodes at chosen times (the code latches' outputs and load
 gate, the request synchronizer S1..S3 and its enable, tq, rsyncb, the counter, the rotator's
 selects).
+--order divider runs the divider bench's own pre-run deck instead (benches/divider.py deck:
+the ring from its parked state at a DC supply, en at 50 ps, rstb from 1 kohm * rscale with
+20 ps edges released at 1.5 ns, the reset code held, fc_req low), with the rotator's clock
+gate, selects and stage-2 nodes saved; it prints the clk_fab periods after the release as a
+share of ratio 3 times T_dco (the bench's start check allows 1 %) and, for every rising edge of
+the gated clock gck after the release, how long gck was low before it and the lowest level of
+the stage-2 node of a slice that is hot at that edge (it must have precharged, or the slice
+stays hot: precharge_after).  --wires N sets the wire-load scale (default 1, the stated
+loads); the codes at each corner and scale are CODES_BY_WIRES (the band-cell DCO) or --band/--fine
+or --find-code (blocks.find_lock_code, the divider bench's search, 1.5 to 2 CPU minutes).
 Run: SIGNOFF_CORNER=tt_0p70_25c python3 benches/blocks/phdiv_start.py --out NAME [--dc]
      [--fc-fixed] [--shift 8.5e-9] [--fc 0x05] [--step 5e-12] [--fc-req 1]
      (4.3 to 5.3 CPU minutes a run, 2026-12-20)
-Measure: periods_after (tests/test_phdiv_start.py).
+     SIGNOFF_CORNER=ss_0p665_100c python3 benches/blocks/phdiv_start.py --out NAME
+     --order divider --wires 2 (about 50 s of CPU a run, 2026-12-20)
+Measure: periods_after, precharge_after (tests/test_phdiv_start.py).
 """
 from __future__ import annotations
 
 import argparse
+import os
 import sys
 import time
 from pathlib import Path
@@ -54,6 +67,12 @@ NB, NF = 7, 32
 # DCO as it is (the model bench's DCO runs of 2026-12-20, docs/dco.md); T_dco is measured in
 # the same run, so a code near 4 GHz is all the check needs
 CODES = {"tt_0p70_25c": (48, 20), "ss_0p665_100c": (15, 21), "ff_0p735_0c": (96, 22)}
+# order divider: the codes nearest 4.0 GHz on the band-cell DCO at each corner and wire scale,
+# by blocks.find_lock_code (the divider bench's search) in the runs of 2026-12-20 21:05 to
+# 21:35 UTC recorded in docs/failures/phdiv-gck-low-phase.md (their frequencies are there)
+CODES_BY_WIRES = {("tt_0p70_25c", 1.0): (54, 10), ("ss_0p665_100c", 1.0): (18, 13),
+                  ("ff_0p735_0c", 1.0): (104, 19), ("tt_0p70_25c", 2.0): (48, 23),
+                  ("ss_0p665_100c", 2.0): (9, 18), ("ff_0p735_0c", 2.0): (101, 25)}
 R_SRC = 1e3        # bench sources of fc (ohm, times rscale)
 R_LOGIC = 2e3      # logic output drivers of en_dco and rstb, as benches/loop.py
 T_LOGIC = 15e-12   # logic output edges
@@ -133,6 +152,56 @@ def deck(band, fine, fc, dc, order, t_stop, fc_fixed=False, t_max=T_MAX, fc_req=
     return "\n".join(L) + "\n"
 
 
+def divider_deck(band, fine, t_stop):
+    """The divider bench's pre-run deck (benches/divider.py deck, the reset code held) with
+    the rotator's clock gate, selects and stage-2 nodes saved as well."""
+    sys.path.insert(0, str(ROOT / "benches" / "cosim"))
+    import divider
+    extra = [n for n in DIVIDER_PROBES if n not in divider.NODES]
+    nodes, divider.NODES = divider.NODES, divider.NODES + extra
+    try:
+        text = divider.deck([(3.0, divider.RESET_FC, None, False)], t_stop,
+                            {"band": band, "fine": fine, "source": "phdiv_start"})
+    finally:
+        divider.NODES = nodes
+    return text, nodes + extra, divider.T_RST
+
+
+DIVIDER_PROBES = (["xdiv.xrot.gck", "clk_fab", "rstb", "xdiv.rsyncb", "xdiv.ck"]
+                  + [f"xdiv.s{k}" for k in range(8)] + [f"xdiv.xrot.f{k}_n2" for k in range(8)])
+
+
+def precharge_after(t, gck, selects, stage2, vdd, t_from):
+    """For each rising edge of gck (vdd/2) after t_from that follows a falling edge: (edge
+    time, time gck was low before it, lowest stage-2 level over the slices whose select is
+    above vdd/2 at the edge, in vdd; nan where none is).  Every gck edge is an enabled cycle,
+    at which the hot slice (D = 1) must have its precharged stage-2 node high.  Fails
+    (MeasureError) on unequal lengths, non-finite values, unequal numbers of selects and
+    stage-2 nodes, or no such gck edge."""
+    t, gck = np.asarray(t, float), np.asarray(gck, float)
+    selects = [np.asarray(x, float) for x in selects]
+    stage2 = [np.asarray(x, float) for x in stage2]
+    if len(selects) != len(stage2) or not selects:
+        raise measure.MeasureError("one stage-2 node for each select")
+    if any(x.shape != t.shape for x in [gck] + selects + stage2) or t.size < 3:
+        raise measure.MeasureError("waveforms must be arrays of one length")
+    if not all(np.all(np.isfinite(x)) for x in [t, gck] + selects + stage2):
+        raise measure.MeasureError("waveform holds a value that is not finite")
+    rises = measure.edges(t, gck, vdd / 2, True)
+    falls = measure.edges(t, gck, vdd / 2, False)
+    out = []
+    for r in rises[rises > t_from]:
+        before = falls[falls < r]
+        if not before.size:
+            continue
+        hot = [np.interp(r, t, n2) / vdd for s, n2 in zip(selects, stage2)
+               if np.interp(r, t, s) > vdd / 2]
+        out.append((float(r), float(r - before[-1]), min(hot) if hot else float("nan")))
+    if not out:
+        raise measure.MeasureError("no gck rising edge after a falling one")
+    return out
+
+
 def periods_after(t, clk, q0, vdd, t_rel, t_end=None):
     """clk_fab periods after t_rel (and before t_end, when given) in DCO periods, T_dco from
     q0's rising edges in the same span (measure.frequency).  Returns (t_dco, rising edges of
@@ -158,7 +227,10 @@ def main() -> int:
     ap = argparse.ArgumentParser()
     ap.add_argument("--out", required=True, help="run folder name under build/phdiv_task/")
     ap.add_argument("--dc", action="store_true", help="DC supply from t=0 (ring parked state)")
-    ap.add_argument("--order", choices=["loop", "bench"], default="loop")
+    ap.add_argument("--order", choices=["loop", "bench", "divider"], default="loop")
+    spice.add_wires_option(ap, required=False)
+    ap.add_argument("--find-code", action="store_true",
+                    help="codes by blocks.find_lock_code at this corner and scale")
     ap.add_argument("--fc", type=lambda s: int(s, 0), default=0x05)
     ap.add_argument("--fc-fixed", action="store_true",
                     help="fc at its level from t = 0 through 2 kohm (the loop's logic drive)")
@@ -170,8 +242,11 @@ def main() -> int:
     ap.add_argument("--band", type=int)
     ap.add_argument("--fine", type=int)
     args = ap.parse_args()
+    spice.set_wires(args.wires)
     c = spice.corner()
     vdd = float(c["vdd"])
+    if args.order == "divider":
+        return divider_order(args, c, vdd)
     band, fine = CODES.get(c["name"], (None, None))
     band = args.band if args.band is not None else band
     fine = args.fine if args.fine is not None else fine
@@ -230,6 +305,50 @@ def main() -> int:
     print("levels / vdd at t (ns) = " + " ".join(f"{x * 1e9:.1f}" for x in times))
     for n in PROBES:
         print(f"  {n:16s} " + " ".join(f"{lev(n, x):5.2f}" for x in times))
+    return 0
+
+
+def divider_order(args, c, vdd) -> int:
+    """--order divider: the divider bench's pre-run deck (divider_deck)."""
+    folder = ROOT / "build" / "phdiv_task" / args.out
+    band, fine = CODES_BY_WIRES.get((c["name"], float(spice.wires())), (None, None))
+    if args.find_code:
+        os.environ["SIGNOFF_DIR"] = str(folder)
+        found, _ = blocks.find_lock_code(4.0e9, name="codes")
+        band, fine = int(found.band), int(found.fine)
+        print(f"find_lock_code: band {band} fine {fine}, {found.freq / 1e9:.4f} GHz")
+    band = args.band if args.band is not None else band
+    fine = args.fine if args.fine is not None else fine
+    if band is None or fine is None:
+        print(f"error: no band/fine for corner {c['name']} at wires {spice.wires():g}: "
+              "give --band and --fine or --find-code")
+        return 1
+    t_rst = 1.5e-9
+    text, names, t_rst = divider_deck(band, fine, t_rst + 2.0e-9 + 3 * 3 * 260e-12)
+    t0 = time.time()
+    log = spice.run(text, folder, needs=["wave.txt"])
+    cpu = spice.read_cpu_record(folder / f"deck{spice.CPU_SUFFIX}")
+    w = spice.read_wrdata(folder / "wave.txt", names)
+    t = w["time"]
+    try:
+        t_dco, after, per = periods_after(t, w["clk_out"], w["q0"], vdd, t_rst)
+        pre = precharge_after(t, w["xdiv.xrot.gck"], [w[f"xdiv.s{k}"] for k in range(8)],
+                              [w[f"xdiv.xrot.f{k}_n2"] for k in range(8)], vdd, t_rst)
+    except measure.MeasureError as error:
+        print(f"periods = failed ({error})")
+        return 1
+    print(f"corner {c['name']} wires {spice.wires():g} band {band} fine {fine} order divider")
+    print(f"T_dco = {t_dco * 1e12:.3f} ps; wall {time.time() - t0:.0f} s; CPU "
+          f"{cpu.get('cpu_s', float('nan')):.1f} s; cost {spice.run_cost(log.read_text(errors='replace'))}")
+    print(f"first clk_out rising edge after release: {(after[0] - t_rst) * 1e9:.3f} ns")
+    print("clk_out periods after release / (3 T_dco): " + " ".join(f"{d / 3:.4f}" for d in per))
+    print(f"start check (each within 1 %): {'met' if np.max(np.abs(per / 3 - 1)) <= 0.01 else 'missed'}")
+    lows = [x[1] for x in pre]
+    hot = [x[2] for x in pre if np.isfinite(x[2])]
+    print(f"gck low before an edge: shortest {min(lows) * 1e12:.1f} ps; hot slice's stage-2 "
+          f"node at the edge: lowest {min(hot):.3f} vdd ({len(pre)} edges)")
+    for r, low, n2 in pre[:6]:
+        print(f"  gck edge {r * 1e9:.3f} ns: low {low * 1e12:5.1f} ps before, hot stage-2 {n2:.3f} vdd")
     return 0
 
 
