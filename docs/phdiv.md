@@ -123,6 +123,19 @@ carried 1x (ck 2x).
   44.9 ns) and reloaded the same code: the periods were the same to the digit.  Earlier
   runs of the earlier divider: docs/failures/phdiv-loop-start-ratio.md,
   docs/failures/phdiv-reset-parked-clock.md.
+- **Start at doubled wire loads (the divider bench's pre-run).**  At ss with `-D wires=2` the
+  first switch out of reset left two selects on for a cycle and the first clk_fab period came
+  out 1.109 times ratio 3: the rotator's gated clock was low for only 18 ps after that switch,
+  too short for the slice just turned hot to precharge its stage-2 node.  The gck nor's
+  pull-down on m is now four fins (docs/failures/phdiv-gck-low-phase.md, cause, fix and the
+  figures).  The bench's own pre-run deck at block level (`SIGNOFF_CORNER=C python3
+  benches/blocks/phdiv_start.py --out NAME --order divider --wires W --band B --fine F`, the
+  band-cell DCO at the codes its search finds, 2026-12-20 21:14 to 21:33, schematic, nominal,
+  49 to 67 s of CPU a run) gives, as a share of ratio 3 times T_dco, the first three periods
+  after the release 1.0000 1.0000 1.0000 / 0.9998 1.0000 1.0000 (tt 1x / 2x), 0.9996 1.0000
+  1.0000 / 1.0075 0.9997 1.0002 (ss), 1.0000 1.0000 1.0000 at ff at both loads; gck low for at
+  least 55.6 ps before every enabled edge (ss 2x) and every hot slice's stage-2 node at 1.005
+  vdd or more at its edge.
 
 ## Ratio codes
 
@@ -177,7 +190,10 @@ resistor into a phbuf-like inverter, 4x wire load on each bus node):
 - Rotator: a version with the clock gate two inverters behind m and a symmetric output
   inverter made a runt on m at the slow corner (docs/failures/phdiv-runt-at-slow-corner.md).
   Chosen: gck = nor(m, lb), stage-3 pmos two fins, output inverter nmos slvt two fins and pmos
-  rvt one fin.  With it, ratios 3, 4.5, 24 and back to 3 came out at 3.000, 4.500, 24.00 and
+  rvt one fin; the nor's pull-down on m four fins (two until 2026-12-20: gck's low phase after
+  a switch with a step of two, m's short high phase less gck's fall, was 18 ps after the first
+  switch at ss 2x, and the hot slice's stage-2 node did not precharge in it,
+  docs/failures/phdiv-gck-low-phase.md).  With it, ratios 3, 4.5, 24 and back to 3 came out at 3.000, 4.500, 24.00 and
   3.000 T at ss_0p665_100c, tt_0p70_25c and ff_0p735_0c (transition periods within 2.5 ps).
 - Code storage: static latches and flip-flops of one-fin slvt devices (until 7aa5a2c the code
   sat on dynamic stage-3 nodes of lvt registers, Ioff about 138 pA a fin against 1373 for slvt
