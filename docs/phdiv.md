@@ -372,6 +372,13 @@ the waveform.
 
 Runs of 2026-12-20, one corner at a time, of the circuits and the bench of commit ae9fda7
 (later commits change comments of the circuits only).
+
+At ss with doubled wire loads (`-D wires=2`), on the band-cell DCO and the rotator's 4-fin gck
+pull-down (2026-12-20 21:33 to 22:05, 70.3 CPU minutes, build/signoff/divstart_w2_ss): the
+pre-run start check passed, but no figure could be measured (every figure `failed`): in
+chains 0 to 2 the change back into ratio 3 was not in force before the record's end, and
+chain 3 had 5 torn changes; the first switches after a ratio change miss their mux cycle at
+ss 2x (docs/failures/phdiv-gck-low-phase.md, the bench after the fix).  Open.
 Every change of the 37 (33 ratios entered, and each chain's change back to 3 at its end) came
 out whole: each output period from a toggle to the next is the old ratio or the new one.  The latency out of ratio 24 is that of a
 predicted toggle, placed in the middle of its one-period window: 1.5 periods and the mux

@@ -61,5 +61,36 @@ for only 42 ps (50 ps in later cycles), and ck = not m crossed vdd/2 19 ps after
 against 24 ps later on (m's fall from a lower peak); the later periods are 0.9997 and 1.0002.
 The bench's period figure counts from 2 ns after the release on, after these edges.
 
+**The divider bench at ss 2x after the fix** (`signoff sim signoff/asrota.toml -D wires=2
+divider --corner ss_0p665_100c --out build/signoff/divstart_w2_ss`, 2026-12-20 21:33 to 22:05
+UTC, schematic, 70.3 CPU minutes (user 4220.5 s, sys 6.1 s, `time -v` of the whole command)
+on the shared machine): the pre-run start check passed (band 9 fine 18, 4.0016 GHz, DCO
+period 249.904 ps, first clk_out rising edge 3.0523 ns, as in the block run), but the
+measurement could not be made and every figure printed `failed`: in chains 0, 1 and 2 the last
+change, into ratio 3, was not in force before the record's end ("code of ratio 3 requested at
+111.4 / 107.7 / 110.3 ns is not in force before the next request").  Read from the chains'
+waves (not a figure of the bench): the first periods after those changes were 3.208 (23 -> 3)
+and 2.954 (22 -> 3) T_dco, and after 18 -> 3 the new select s6 rose 130 ps after its gck edge
+and m stayed low for 346 ps, so no ratio-3 edge came before the end; chain 3 (fixed toggles,
+3 -> 3.5 -> ... -> 10 -> 3) was measured with 5 torn changes (first periods 3.291 after
+3 -> 3.5, 5.727 after 4 -> 4.5, 6.952 after 6 -> 7, 10.302 after 7 -> 10, 2.956 after
+10 -> 3), no two-hot cycle, shortest phase 47.8 %.  So at ss 2x the first switches after a
+ratio change miss their mux cycle: the switch out of a static select (the same compressed
+first hand-over as at the start) against the wrap detector's settling (s0 turned hot from s2,
+then slice 6 takes zb = not nor(s1..s7) one mux cycle later) and the code load's race to the
+rotate enable and the step-select pass gates.  Not fixed here; open.
+
+The design runs at ss 2x on this fix (phdiv alone on the bench-only phase source, schematic,
+nominal, 2026-12-20 22:09 to 22:16, one ngspice run at a time) show how little is left there:
+`python3 sizing/size_phdiv.py --wires 2 --fc 05,0E ss_0p665_100c`: at a step of two the switch
+is over 14.6 ps before the new phase's next rising edge (margin c; 51.9 ps at 1x, Switch
+timing in docs/phdiv.md) and its last event comes 172.9 ps after the old phase's rising edge
+of the 187.5 ps; d 80.3 ps, a 3.7 ps, b 38.5 ps; gck low at least 68.8 ps, hot stage-2 node at
+least 1.007 vdd; two selects on 4.0 % of the time; hold ab 0.671, hold ob 0.558 vdd with
+clk_fab peaking at 0.188 vdd; periods 3.0 (fc 0x0E: c 36.0 ps, 5.25).
+`python3 sizing/size_phdiv.py --wires 2 --load ss_0p665_100c`: the last loaded code output
+settles 160 to 164 ps after the mux falling edge before the load and 16 to 28 ps before the
+next one (58 to 63 ps at 1x), the loads into 4.5, 3 and 5.25 as asked on that source.
+
 **What was not run:** mismatch at the start (the bench is nominal); the loop bench, whose
-start has the same first switch.
+start has the same first switch; the divider bench at tt and ff at 2x and at 1x on this fix.
