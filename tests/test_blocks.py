@@ -670,6 +670,38 @@ def test_find_codes_follows_the_verifying_runs(monkeypatch):
     assert len([c for c in calls if "verify" in c[0]]) >= 2
 
 
+def test_find_codes_moves_a_band_off_the_top_of_the_fine_range(monkeypatch):
+    """Verifying runs 2.38 ps shorter than the steps' model: band 49 needs fine 29, within
+    FINE_ROOM of the top, so the search moves one band slower and finds band 50 at fine 14
+    (250.0 - 2.38 + 0.17 * 14 = 250.00 ps); the second band's runs have names of their own."""
+    calls = _fake_find_codes(monkeypatch, offset=-2.38e-12)
+    codes, info = B.find_codes(4.0e9, name="t")
+    assert (codes.band, codes.fine) == (50, 14)
+    assert [m["band"] for m in info["band_moves"]] == [49]
+    assert info["band_moves"][0]["fine"] == 29
+    names = [c[0] for c in calls if "verify" in c[0]]
+    assert len(names) == len(set(names)) and len(names) >= 2
+    assert {b for c in calls if "verify" in c[0] for b, _ in c[1]} == {49, 50}
+
+
+def test_find_codes_moves_a_band_off_the_bottom_of_the_fine_range(monkeypatch):
+    """The other way: verifying runs 2.38 ps longer, band 49 needs fine 1, so the search moves
+    one band faster, band 48 at fine 17 (244.8 + 2.38 + 2.89 = 250.07 ps, against fine 16's
+    249.90)."""
+    _fake_find_codes(monkeypatch, offset=2.38e-12)
+    codes, info = B.find_codes(4.0e9, name="t")
+    assert (codes.band, codes.fine) == (48, 17)
+    assert [m["band"] for m in info["band_moves"]] == [49]
+
+
+def test_find_codes_no_room_after_the_band_moves_fails(monkeypatch):
+    """A ring 10 ps faster than its steps say: every band near the model's needs a fine code
+    beyond the top, and after MAX_BAND_MOVES moves the search fails, never returns an end."""
+    _fake_find_codes(monkeypatch, offset=-10e-12)
+    with pytest.raises(MeasureError):
+        B.find_codes(4.0e9, name="t")
+
+
 def test_find_codes_target_out_of_range_fails(monkeypatch):
     _fake_find_codes(monkeypatch)
     with pytest.raises(MeasureError):

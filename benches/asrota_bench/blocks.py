@@ -681,7 +681,11 @@ def dco_steps(band: int, fine: int, t_band=None, name="blocks_dco_steps"):
             "runs": names}
 
 
-MAX_VERIFY = 4       # verifying runs at most (find_codes)
+MAX_VERIFY = 4       # verifying runs at most (find_codes), for each band searched
+FINE_ROOM = 4        # find_codes: the lock code keeps this many fine codes from either end of
+                     # the fine range (1.2 ps of the period at ss: room for the loop's hold
+                     # and the integral's wander around the lock code)
+MAX_BAND_MOVES = 2   # find_codes: band moves at most when the fine code lies too near an end
 # The verifying runs hold the ring this long at their first code before the first measured
 # window (find_codes), so that the lock code's period is the settled ring's, as the loop's (it
 # locks hundreds of ns after its start; docs/failures/model-lock-word-offset.md).  The off band
@@ -763,13 +767,14 @@ def verify_windows(band, codes_f, t_band):
     return wins
 
 
-def _verifier(name, band, t_band, runs, starts):
+def _verifier(name, band, t_band, runs, starts, first=0):
     """find_codes' verifying run as a callable for fine_search: the fine codes at `band`, each
     window 2 periods of guard and 4 measured, the first held VERIFY_SETTLE_S longer while the
     band units' switch nodes settle; appends the run's name to runs and the ring's start delay
-    to starts[tag]."""
+    to starts[tag].  Runs are numbered from `first` on (verify<first + attempt>), so that the
+    runs of a second band do not reuse the first's names."""
     def verify(codes_f, attempt):
-        tag = f"verify{attempt}"
+        tag = f"verify{first + attempt}"
         p, w, _ = _dco_run(f"{name}_{tag}", verify_windows(band, codes_f, t_band))
         runs.append(f"{name}_{tag}")
         starts[tag] = start_delay(w["time"], w["en"], w["q0"], float(spice.corner()["vdd"]))
@@ -789,8 +794,12 @@ def find_codes(target_hz: float = TARGET_HZ, name="blocks"):
          in all) at the code the measured fine slope predicts and its neighbours.  Each
          verifying run holds its first code VERIFY_SETTLE_S longer before measuring, so that
          the lock code's period, the model's anchor, is the settled ring's, as the loop's.
-    Fails when the target is outside band 0 .. band 127 at fine 16 or the fine code needed is
-    outside 0..32 ("a missing code").  Returns (Codes, info dict with t0_s, the steps, the
+      4. a lock code within FINE_ROOM codes of an end of the fine range (the model's band off
+         by one near a carry) moves one band towards the middle (a high fine code: one band
+         slower), its fine code estimated by the plain band step, and step 3's verifying runs
+         search it there; up to MAX_BAND_MOVES moves.
+    Fails when the target is outside band 0 .. band 127 at fine 16, or the lock code still
+    lies within FINE_ROOM codes of an end after MAX_BAND_MOVES moves ("a missing code").  Returns (Codes, info dict with t0_s, the steps, the
     verification periods, the ring's start delay and the runs' names).
     Cost (module table): 190 to 240 s of ngspice a corner, calibration, steps and verifying
     runs together, before the settling hold; the hold adds about 1200 time points (6 ns at
@@ -816,20 +825,46 @@ def find_codes(target_hz: float = TARGET_HZ, name="blocks"):
     dtf = steps["dt_fine_s"]
     if not dtf > 0:
         raise MeasureError(f"fine step {dtf * 1e12:.4f} ps is not positive")
-    fine = 16 + int(round((t_target - t_model) / dtf))
-    if not 0 <= fine <= NF:
-        raise MeasureError(f"band {band} needs fine code {fine} for {target_hz / 1e9:.4f} GHz: "
-                           f"outside 0..{NF}")
+    # the model's fine code, held to the range: a code the model puts beyond an end is
+    # verified at that end, and the band move below takes the search to the next band
+    fine = min(max(16 + int(round((t_target - t_model) / dtf)), 0), NF)
     runs = [f"{name}_cal"] + steps["runs"]
     starts = {}
     best, verified = fine_search(t_target, fine, dtf,
                                  _verifier(name, band, t_band, runs, starts), MAX_VERIFY,
                                  band)
+    first_verify = "verify0"
+    moves = []
+    # The steps' model is additive, and the cell's sub-binary band lines (a carry into bits 4
+    # to 6 of 0.2 to 0.6 step) make it miss by a band or two near a carry: at ss (band-cell
+    # DCO, 2026-12-20) it put the lock code at band 16, fine 32, whose period was still 1.2 ps
+    # short, where band 18 needs fine 13.  A lock code within FINE_ROOM codes of an end of the
+    # fine range leaves the loop no room to hold, so the search moves one band towards the
+    # middle and searches the fine code there, up to MAX_BAND_MOVES times.
+    while not FINE_ROOM <= best <= NF - FINE_ROOM:
+        if len(moves) == MAX_BAND_MOVES:
+            raise MeasureError(f"the lock code stays within {FINE_ROOM} fine codes of an end "
+                               f"after {MAX_BAND_MOVES} band moves (bands "
+                               f"{[m[0] for m in moves] + [band]}, fine {best})")
+        step = 1 if best > NF - FINE_ROOM else -1     # high fine: the band is too fast
+        if not 0 <= band + step < 2 ** NB:
+            raise MeasureError(f"band {band} needs fine {best} and has no neighbour band")
+        moves.append((band, best, verified[best]))
+        # the neighbour's period at this fine code, estimated by the plain step (band line 0)
+        t_next = verified[best] + step * steps["dt_band_s"][0]
+        fine = min(max(best + int(round((t_target - t_next) / dtf)), 0), NF)
+        band += step
+        n_done = sum(1 for r in runs if r.startswith(f"{name}_verify"))
+        first_verify = f"verify{n_done}"
+        best, verified = fine_search(t_target, fine, dtf,
+                                     _verifier(name, band, t_band, runs, starts, n_done),
+                                     MAX_VERIFY, band)
     codes = Codes(band, best, verified[best], 1.0 / verified[best], runs)
     info = {"t0_s": t0, "t_band0_fine16_s": tb0, "t_band127_fine16_s": tb127,
             "band_estimate": b_est, "band_model_period_s": t_model, "steps": steps,
             "verified_periods_s": {int(k): float(v) for k, v in sorted(verified.items())},
-            "start_delay_s": starts["verify0"],
+            "start_delay_s": starts[first_verify],
+            "band_moves": [{"band": b, "fine": f, "period_s": t} for b, f, t in moves],
             "runs": runs}
     return codes, info
 
