@@ -33,16 +33,29 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
 from asrota_bench import measure, spice  # noqa: E402
-from netgen import dev, inv, wires  # noqa: E402
+from netgen import dev as _dev, wires  # noqa: E402
+
+
+def dev(name, d, g, s, typ, size):
+    """A device of size nfin or (nfin, flavour), flavour rvt unless given."""
+    nfin, flavour = (size, "rvt") if isinstance(size, int) else size
+    return _dev(name, d, g, s, typ, nfin, flavour)
+
+
+def inv(name, out, inp, size):
+    return "\n".join([dev(f"{name}p", out, inp, "vdd", "p", size),
+                      dev(f"{name}n", out, inp, "vss", "n", size)])
 
 
 def tspc_stage(k: int, ck: str, q: str, s: dict, reset_q: int) -> list[str]:
     """One TSPC divide-by-2 stage: q toggles on each rising edge of ck.  s gives nfin of
     p1 p2 n1 (first, p-latch stage), p3 n2 n3 (precharged stage), p4 n4 n5 (output stage).
+    Node names are the cell's (s<k>a, s<k>pa, s<k>b, s<k>nb, s<k>nq), so that the
+    characterisation's probes read a candidate as they read circuits/div16.sp.
     Reset (taken with ck high, see circuits/div16.sp): reset_q = 1 pulls the precharged node
     b low (q = 1 through p4, a = 0 through n1); reset_q = 0 pulls a low and b high (q = 0
     through n4 and n5)."""
-    a, a1, b, b1, q1 = f"a{k}", f"a1_{k}", f"b{k}", f"b1_{k}", f"q1_{k}"
+    a, a1, b, b1, q1 = f"s{k}a", f"s{k}pa", f"s{k}b", f"s{k}nb", f"s{k}nq"
     lines = [dev(f"p1_{k}", a1, q, "vdd", "p", s["p1"]),
              dev(f"p2_{k}", a, ck, a1, "p", s["p2"]),
              dev(f"n1_{k}", a, q, "vss", "n", s["n1"]),
@@ -66,16 +79,35 @@ def tspc_stage(k: int, ck: str, q: str, s: dict, reset_q: int) -> list[str]:
 RESET_Q = (1, 1, 1, 0)
 
 
-def div16_text(st1: dict, st2: dict, st34: dict, out: dict, name: str = "div16x") -> str:
+def div16_text(st1: dict, st2: dict, st34: dict, out: dict, name: str = "div16x",
+               st4: dict | None = None) -> str:
+    """The cell with the given sizes: st1 stage 1, st2 stage 2, st34 stages 3 and 4 (st4, if
+    given, stage 4 alone), out the output pair (o1 No1, o2 No2 and No3, tg the transmission
+    gate, k the cross-coupled keepers)."""
     lines = [f".subckt {name} ck rstb fb fbb vdd vss", inv("ri", "rst", "rstb", 1)]
     clocks = ["ck", "q1", "q2", "q3"]
     for k in range(1, 5):
-        s = st1 if k == 1 else st2 if k == 2 else st34
+        s = st1 if k == 1 else st2 if k == 2 else (st4 or st34) if k == 4 else st34
         lines += tspc_stage(k, clocks[k - 1], f"q{k}", s, RESET_Q[k - 1])
-    lines += [inv("o1", "x", "q4", out["o1"]),
+    # out["pre"]: an even chain of inverters between q4 and the output pair (delay)
+    pre = out.get("pre", [])
+    if len(pre) % 2:
+        raise ValueError("the inverter chain before the output pair must be even (fb = q4)")
+    # out["pre_cap"]: {j: nfin}, a gate capacitor on the chain's node j (an nmos with source,
+    # drain and bulk on vss and a pmos with them on vdd, nfin each): a load that neither the
+    # wire scale nor cscale moves, so the chain's delay follows the devices' current alone
+    caps = out.get("pre_cap", {})
+    src = "q4"
+    for j, size in enumerate(pre):
+        lines += [inv(f"d{j}", f"qd{j}", src, size), wires([f"qd{j}"])]
+        if j in caps:
+            lines += [dev(f"cn{j}", "vss", f"qd{j}", "vss", "n", caps[j]),
+                      dev(f"cp{j}", "vdd", f"qd{j}", "vdd", "p", caps[j])]
+        src = f"qd{j}"
+    lines += [inv("o1", "x", src, out["o1"]),
               inv("o2", "fb", "x", out["o2"]),
-              dev("tgn", "y", "vdd", "q4", "n", out["tg"]),
-              dev("tgp", "y", "vss", "q4", "p", out["tg"]),
+              dev("tgn", "y", "vdd", src, "n", out["tg"]),
+              dev("tgp", "y", "vss", src, "p", out["tg"]),
               inv("o3", "fbb", "y", out["o2"]),
               inv("k1", "fb", "fbb", out["k"]),
               inv("k2", "fbb", "fb", out["k"]),
@@ -94,6 +126,137 @@ CANDIDATES = {
              dict(p1=1, p2=1, n1=1, p3=1, n2=1, n3=1, p4=1, n4=1, n5=1),
              dict(o1=1, o2=2, tg=1, k=1)),
 }
+
+
+
+def st(**sizes) -> dict:
+    """A stage's sizes: every device nfin 1 (rvt) but those given."""
+    base = dict(p1=1, p2=1, n1=1, p3=1, n2=1, n3=1, p4=1, n4=1, n5=1)
+    base.update(sizes)
+    return base
+
+
+# The delay sweep (--delay): d, the ripple delay from ck's launching edge to fb's rise, at
+# ss_0p665_100c with the wire loads doubled, through the characterisation's aligned start
+# (benches/blocks/div16_char.py start_count: phbuf drive, the loop's fb/fbb loads).  Stage 1's
+# clocked devices (p2 p3 n3 n4) stay at nfin 1 rvt in every candidate: they are ck's load on
+# the phase bus, which dco_core's dummies on q1..q7 match.  fb's rising edge comes down the
+# ripple: at the wrap every q rises, each stage's s(k)b falling through n2 and n3 and q(k)
+# rising through p4, so those are the devices sized; n4 n5 (q falling) and the p-latch p1 p2
+# n1 (half a stage period to settle) stay at one fin, as they load q and s(k)b.
+DELAY_CANDIDATES = {
+    "min": CANDIDATES["min"],
+    "out": (st(), st(), st(), dict(o1=2, o2=4, tg=2, k=2)),
+    "x2": (st(n2=2, p4=2), st(n2=2, n3=2, p4=2), st(n2=2, n3=2, p4=2),
+           dict(o1=2, o2=4, tg=2, k=2)),
+    "x3": (st(n2=2, p4=3), st(n2=2, n3=2, p4=3), st(n2=2, n3=2, p4=3),
+           dict(o1=2, o2=4, tg=2, k=2)),
+    "x3n3": (st(n2=2, p4=3), st(n2=3, n3=3, p4=3), st(n2=3, n3=3, p4=3),
+             dict(o1=2, o2=4, tg=2, k=2)),
+    "x2lvt": (st(n2=(2, "lvt"), n3=(1, "lvt"), p4=(2, "lvt")),
+              st(n2=(2, "lvt"), n3=(2, "lvt"), p4=(2, "lvt")),
+              st(n2=(2, "lvt"), n3=(2, "lvt"), p4=(2, "lvt")),
+              dict(o1=2, o2=4, tg=2, k=2)),
+    "x2slvt": (st(n2=(2, "slvt"), n3=(1, "slvt"), p4=(2, "slvt")),
+               st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
+               st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
+               dict(o1=2, o2=4, tg=2, k=2)),
+    "p2": (st(n2=(2, "slvt"), n3=(1, "slvt"), p4=(2, "slvt")),
+           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
+           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
+           dict(o1=(2, "slvt"), o2=(4, "slvt"), tg=(2, "slvt"), k=(2, "slvt"),
+                pre=[(1, "slvt"), (2, "slvt")])),
+    "p4": (st(n2=(2, "slvt"), n3=(1, "slvt"), p4=(2, "slvt")),
+           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
+           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
+           dict(o1=(2, "slvt"), o2=(4, "slvt"), tg=(2, "slvt"), k=(2, "slvt"),
+                pre=[(1, "slvt"), (1, "slvt"), (1, "slvt"), (2, "slvt")])),
+    "p6": (st(n2=(2, "slvt"), n3=(1, "slvt"), p4=(2, "slvt")),
+           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
+           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
+           dict(o1=(2, "slvt"), o2=(4, "slvt"), tg=(2, "slvt"), k=(2, "slvt"),
+                pre=[(1, "slvt")] * 5 + [(2, "slvt")])),
+    "p8": (st(n2=(2, "slvt"), n3=(1, "slvt"), p4=(2, "slvt")),
+           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
+           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
+           dict(o1=(2, "slvt"), o2=(4, "slvt"), tg=(2, "slvt"), k=(2, "slvt"),
+                pre=[(1, "slvt")] * 7 + [(2, "slvt")])),
+    "f4": (st(n2=(2, "slvt"), n3=(1, "slvt"), p4=(2, "slvt")),
+           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
+           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
+           dict(o1=(2, "slvt"), o2=(4, "slvt"), tg=(2, "slvt"), k=(2, "slvt"),
+                pre=[(1, "slvt"), (4, "slvt")] * 2)),
+    "f6": (st(n2=(2, "slvt"), n3=(1, "slvt"), p4=(2, "slvt")),
+           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
+           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
+           dict(o1=(2, "slvt"), o2=(4, "slvt"), tg=(2, "slvt"), k=(2, "slvt"),
+                pre=[(1, "slvt"), (4, "slvt")] * 3)),
+    "c8": (st(n2=(2, "slvt"), n3=(1, "slvt"), p4=(2, "slvt")),
+           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
+           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
+           dict(o1=(2, "slvt"), o2=(4, "slvt"), tg=(2, "slvt"), k=(2, "slvt"),
+                pre=[(1, "slvt"), (2, "slvt")], pre_cap={0: 8}),
+           st(n2=2, n3=(2, "slvt"), p4=(2, "slvt"))),
+    "c16": (st(n2=(2, "slvt"), n3=(1, "slvt"), p4=(2, "slvt")),
+            st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
+            st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
+            dict(o1=(2, "slvt"), o2=(4, "slvt"), tg=(2, "slvt"), k=(2, "slvt"),
+                 pre=[(1, "slvt"), (2, "slvt")], pre_cap={0: 16}),
+            st(n2=2, n3=(2, "slvt"), p4=(2, "slvt"))),
+    "c32": (st(n2=(2, "slvt"), n3=(1, "slvt"), p4=(2, "slvt")),
+            st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
+            st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
+            dict(o1=(2, "slvt"), o2=(4, "slvt"), tg=(2, "slvt"), k=(2, "slvt"),
+                 pre=[(1, "slvt"), (2, "slvt")], pre_cap={0: 32}),
+            st(n2=2, n3=(2, "slvt"), p4=(2, "slvt"))),
+    "c44": (st(n2=(2, "slvt"), n3=(1, "slvt"), p4=(2, "slvt")),
+            st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
+            st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
+            dict(o1=(2, "slvt"), o2=(4, "slvt"), tg=(2, "slvt"), k=(2, "slvt"),
+                 pre=[(1, "slvt"), (2, "slvt")], pre_cap={0: 44}),
+            st(n2=2, n3=(2, "slvt"), p4=(2, "slvt"))),
+    "c2x16": (st(n2=(2, "slvt"), n3=(1, "slvt"), p4=(2, "slvt")),
+              st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
+              st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
+              dict(o1=(2, "slvt"), o2=(4, "slvt"), tg=(2, "slvt"), k=(2, "slvt"),
+                   pre=[(1, "slvt"), (2, "slvt"), (1, "slvt"), (2, "slvt")],
+                   pre_cap={0: 16, 2: 16}),
+              st(n2=2, n3=(2, "slvt"), p4=(2, "slvt"))),
+    "s1": (st(n2=(1, "slvt"), n3=(1, "slvt"), p4=(1, "slvt")),
+           st(n2=(1, "slvt"), n3=(1, "slvt"), p4=(1, "slvt")),
+           st(n2=(1, "slvt"), n3=(1, "slvt"), p4=(1, "slvt")),
+           dict(o1=(1, "slvt"), o2=(2, "slvt"), tg=1, k=1)),
+    "s1o": (st(n2=(1, "slvt"), n3=(1, "slvt"), p4=(1, "slvt")),
+            st(n2=(1, "slvt"), n3=(1, "slvt"), p4=(1, "slvt")),
+            st(n2=(1, "slvt"), n3=(1, "slvt"), p4=(1, "slvt")),
+            dict(o1=2, o2=4, tg=2, k=2)),
+}
+
+
+def delay_sweep(names, corners, wires_list) -> list[dict]:
+    """Run the characterisation's aligned start for each candidate, corner and wire scale; print
+    d, its parts, the start count and the power of each."""
+    import div16_char
+
+    def one(job):
+        name, corner, w = job
+        cand = DELAY_CANDIDATES[name]
+        cell = div16_text(*cand[:4], name="div16", st4=cand[4] if len(cand) > 4 else None)
+        spice.set_wires(w)
+        r = div16_char.start_count(corner, cell=cell, base=f"size_div16/{name}", quiet=True,
+                                   figure=f"start_count_{name}_{corner.split('_')[0]}_w{w:g}")
+        return dict(name=name, corner=corner, wires=w, **r)
+
+    jobs_list = [(n, c, w) for n in names for w in wires_list for c in corners]
+    # spice.set_wires and SIGNOFF_CORNER are process-wide, so the points run one after another
+    # (two script runs side by side for two at once)
+    out = [one(j) for j in jobs_list]
+    for r in out:
+        parts = " ".join(f"{k} {v * 1e12:.1f}" for k, v in r["parts"])
+        print(f"{r['name']:7s} {r['corner']:14s} w{r['wires']:g}: d {r['delay_s'] * 1e12:6.1f} ps "
+              f"(count {r['count']}, power {r['power_w'] * 1e6:.2f} uW, {r['cpu_s']:.0f} s CPU): "
+              f"{parts}", flush=True)
+    return out
 
 
 def bench_deck(sub: str, f_ck: float, periods_fb: int = 3, trst: float = 0.3e-9) -> tuple[str, float]:
@@ -148,7 +311,15 @@ def run_point(tag: str, sub: str, f_ck: float):
 def main() -> None:
     ap = argparse.ArgumentParser()
     ap.add_argument("--quick", action="store_true", help="one candidate, few frequencies")
+    ap.add_argument("--delay", nargs="+", metavar="NAME",
+                    help="the delay sweep: these DELAY_CANDIDATES ('all' for every one)")
+    ap.add_argument("--corners", nargs="+", default=["ss_0p665_100c"])
+    ap.add_argument("--wires", nargs="+", type=float, default=[2.0])
     args = ap.parse_args()
+    if args.delay:
+        names = list(DELAY_CANDIDATES) if args.delay == ["all"] else args.delay
+        delay_sweep(names, args.corners, args.wires)
+        return
     for name, (s1, s2, s34, out) in CANDIDATES.items():
         sub = div16_text(s1, s2, s34, out)
         os.environ["SIGNOFF_CORNER"] = "tt_0p70_25c"
