@@ -6,19 +6,30 @@
 * whose output q feeds its own data input, so q toggles on every rising edge of its clock;
 * stage 1 is clocked by ck, stage k+1 by q(k). Clocked by the rising edges of the q before it,
 * the chain counts down: with q1 the LSB, the count q4 q3 q2 q1 falls by one at each rising
-* edge of ck, and q4 (fb) rises when the count wraps from 0 to 15. q4 feeds an output pair: fb
+* edge of ck, and q4 rises when the count wraps from 0 to 15. q4 goes through a delay of two
+* inverters (the first loaded by a gate capacitor) to q4d, which feeds an output pair: fb
 * through two inverters, fbb through an always-on transmission gate and one inverter, and two
-* weak cross-coupled inverters between fb and fbb, so that fb's rising edge and fbb's falling
+* cross-coupled inverters between fb and fbb, so that fb's rising edge and fbb's falling
 * edge cross together at the detector (fbb is the complement of fb).
+*
+* The delay d from the launching ck edge to fb's rise: the loop's aligned start puts its first
+* feedback edge d after the 8th ck edge, so the start's error can only lie in (d - T, d]
+* (T = 250 ps, the DCO period), and the loop bench's aim (+30 ps, and 60 ps inside either end
+* of that range) needs d of at least 91 ps (the model's reachable range at ff_0p735_0c with
+* d = 90 ps tops out at 88.8 ps) and, for the aim to stay at +30 ps, at most 220 ps. The
+* ripple's delay spreads 2.0 to 2.9 times from ff at the stated wire loads to ss at doubled
+* ones, so the sizes are chosen for a small spread and a d inside that window at every corner
+* at both loads (table in docs/div16.md, sizing/size_div16.py --delay, candidate "c44").
 *
 * Ports:
 *   ck    in   clock, the phase-bus node q0 (4.0 GHz), driven by a phbuf. High while the ring
 *              is parked (the parked ring holds p0 low, the phase buffer inverts it). Load: the
-*              gates of Np2_1, Np3_1 (pmos nfin 1) and Nn3_1, Nn4_1 (nmos nfin 1), four fins of
-*              gate in all (two pmos, two nmos). dco_core's dummy for it on q1..q7 is an
-*              inverter of pmos nfin 2 and nmos nfin 1 (three fins: one nmos fin short of
-*              this load; the phase-spacing row is measured with it). The reset adds no gate
-*              on ck.
+*              gates of Np2_1, Np3_1 (pmos rvt nfin 1), Nn4_1 (nmos rvt nfin 1) and Nn3_1
+*              (nmos slvt nfin 1), four fins of gate in all (two pmos, two nmos; the kit's gate
+*              capacitance is the same for every threshold flavour within 3 %,
+*              sizing/tables/caps.csv). dco_core's dummy for it on q1..q7 is an inverter of pmos
+*              nfin 2 and nmos nfin 1 (three fins: one nmos fin short of this load; the
+*              phase-spacing row is measured with it). The reset adds no gate on ck.
 *   rstb  in   active-low reset from the logic, taken while ck is high (the ring parked).
 *              Reset state: q4 q3 q2 q1 = 0 1 1 1, count 7, fb low and fbb high.
 *              Stages 1 to 3 (q = 1): Nrs1b, Nrs2b, Nrs3b pull the precharged node s(k)b
@@ -29,51 +40,54 @@
 *              stage 3's reset. With stage 1's clock ck high, Np3_1 is off and nothing fights
 *              Nrs1b; stages 2 to 4 get their clocks high from the reset itself. If ck runs
 *              while rstb is low, Nrs1b fights Np3_1 in each low half of ck (a supply current
-*              only): the reset state is set once ck parks high, before rstb rises (count 8
-*              at tt_0p70_25c after ck ran 8 periods in reset and parked 1.3 ns before the
-*              release, start_count_tt_after_run).
+*              only): the reset state is set once ck parks high, before rstb rises
+*              (start_count_tt_after_run, docs/div16.md).
 *              The aligned start: rstb rises while ck is parked high; ck stays high for a
 *              reference cycle (4 ns), then runs, its first transition a fall. The count falls
 *              from 7 at each ck rising edge and fb's first rising edge follows the 8th ck
-*              rising edge after the start by the ripple delay (162 ps at tt_0p70_25c, 242 ps
-*              at ss_0p665_100c, 116 ps at ff_0p735_0c): count 8 at all three corners
-*              (benches/blocks/div16_char.py, start_count_*). Then fb rises every 16 ck
-*              periods, falling 8 periods after each rise.
+*              rising edge after the start by d (count 8 at all three corners at both wire
+*              loads, benches/blocks/div16_char.py start_count_*; d in docs/div16.md). Then fb
+*              rises every 16 ck periods, falling 8 periods after each rise.
 *              Held state while ck is parked after the release: s1b, s2b, s3b (low), s4a (low)
 *              and s4b (high) float on their own capacitance (each q and every other internal
-*              node is driven). Each floating low node has one off pmos pulling it up against
-*              two off nmos pulling it down, s4b the reverse (Np3_4, Nrs4b off against Nn2_4),
-*              so leakage pulls each towards the rail it holds. Measured over the 4 ns:
-*              at ss_0p665_100c (100 C, most leakage) each low node stays below vss (from
-*              about -18 to -13 mV; it starts below vss from the reset devices' turn-off
-*              coupling) and s4b above vdd (683 to 680 mV at 665 mV); at ff_0p735_0c and tt
-*              they move less than 0.5 mV. A few millivolts against a gate threshold of a few
-*              hundred: the hold is left dynamic, with no keeper or reset device left on
-*              (either would load the stage's fastest node or add devices); a longer park
-*              than one reference cycle was not simulated.
+*              node is driven). Each floating low node has one off pmos (rvt) pulling it up
+*              against off nmos pulling it down, s4b the reverse (Np3_4, Nrs4b off against
+*              Nn2_4), so leakage pulls each towards the rail it holds. Nn2_4 stays rvt for
+*              that reason: as slvt (a candidate of the sweep) it leaked s4b down by 61 mV over
+*              the 4 ns at ss_0p665_100c; the measured drifts are in docs/div16.md. A longer
+*              park than one reference cycle was not simulated.
 *   fb    out  divided clock, 250 MHz at 4.0 GHz in, near 50 % duty, to the bbpd's fb input
 *   fbb   out  its complement, to the bbpd's fbb input
 *   vdd, vss   supply and ground
 *
-* Device groups and sizes (nmos_rvt / pmos_rvt, l = 20 nm), 55 devices:
-*   All divider devices nfin 1. The sizing sweep (sizing/size_div16.py --quick, candidate
-*   "min", every stage at nfin 1, run with the earlier reset that pulled every q low)
-*   divided correctly up to 11 GHz at ss_0p665_100c and failed at 12 GHz, against the
-*   4.4 GHz top of the DCO range, so no stage needs more than one fin; one fin everywhere
-*   also keeps the ck load at four fins of gate. With the present reset the
-*   characterisation (benches/blocks/div16_char.py) divides by 16 up to 12.5 GHz at
-*   ss_0p665_100c (fails at 12.75 and 13 GHz): the reset drains moved off the q nodes,
-*   which clock the next stage, and stage 1's latch pull-up lost its series reset pmos.
-*   Reset: the inverter Nrip/Nrin (rst = not rstb) and the five reset devices, all nfin 1:
-*   they only set nodes that nothing else drives while ck is high, so they fight nothing
-*   when reset is taken with ck high, and their one-fin drains are the least load added to
-*   the nodes they hold (s1b is stage 1's evaluated node).
-*   Output inverters No2/No3 nfin 2 drive the bbpd's inputs (one nfin-1 inverter a side, see
-*   circuits/bbpd.sp) and the wire; No1 and the transmission gate nfin 1 are matched to each
-*   other so that the two paths from q4 have equal delay; the keepers Nk1/Nk2 nfin 1 are half
-*   of No2/No3, weak enough not to slow the edges and strong enough to align them. Measured at
-*   tt, 4 GHz (benches/blocks/div16_char.py): fbb's falling edge -0.93 ps from fb's rising
-*   edge, fbb's rising edge +0.38 ps from fb's falling edge, duty 49.7 %.
+* Device groups and sizes (l = 20 nm), 61 devices. Sizes from the delay sweep of
+* sizing/size_div16.py (--delay, run through the characterisation's aligned start with the
+* loop's drive and loads, docs/div16.md):
+*   The ripple's rising path (at the wrap every q rises: s(k)b falls through Nn2 and Nn3, then
+*   q(k) rises through Np4) is slvt, nfin 2 (Nn3_1 nfin 1, it is a ck gate): with rvt and
+*   nfin 1 the wire loads set each stage's delay (the delay grew 37 % from the stated to the
+*   doubled loads at ss) and the rvt devices' current spreads most between ss and ff; slvt
+*   at nfin 2 took d at ss with doubled loads from 345 to 147 ps (candidate x2slvt) with the
+*   smallest spread of the sweep. Nn2_4 is rvt nfin 2 (the hold of s4b, above).
+*   The rest of each stage is rvt nfin 1: the clocked Np2, Np3, Nn4 of stage 1 are ck's load;
+*   the p-latch (Np1, Np2, Nn1) has half a stage period to settle and Nn4, Nn5 (q falling) do
+*   not set fb's rising edge, and both load q and s(k)b. Reset: the inverter Nrip/Nrin (rst =
+*   not rstb) and the five reset devices, all rvt nfin 1: they only set nodes that nothing
+*   else drives while ck is high, so they fight nothing when reset is taken with ck high,
+*   and their one-fin drains are the least load added to the nodes they hold.
+*   Delay: Nd1 (slvt nfin 1) drives the gate capacitor Ncn/Ncp (rvt nmos and pmos, nfin 44
+*   each, source, drain and bulk on their rail) and Nd2 (slvt nfin 2) restores the edge.
+*   Without it the slvt ripple is too fast at ff with the stated loads (d 66.6 ps, below the
+*   91 ps the start's aim needs); a device capacitor is moved by neither the wire scale nor
+*   cscale, so this delay spreads least between the corners (1.4 times from ff to ss, against
+*   2.6 for two more plain slvt inverters: candidates p2, p4, c44). 44 fins: d at ff with the
+*   stated loads 102.9 ps (11 ps above 91; 32 fins gave 93.8 ps) and at ss with doubled loads
+*   203.0 ps.
+*   Output pair, slvt: No2/No3 nfin 4 drive the bbpd's inputs (one nfin-1 inverter a side, see
+*   circuits/bbpd.sp), the logic's pin or its dummy and three wire loads (the cell's and the
+*   loop's 2x); No1 and the transmission gate nfin 2 are matched to each other so that the
+*   two paths from q4d have equal delay; the cross-coupled Nk1/Nk2 nfin 2 are half of No2/No3,
+*   weak enough not to slow the edges and strong enough to align them.
 *
 * Wire loads: every internal net and each output carries {wires*cwire*cscale} to vss (local nets).
 * The input ck is the phase bus, whose 4x wire load is the dco_core's.

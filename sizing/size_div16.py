@@ -15,6 +15,13 @@ steps, at which fb's period is exactly 16 clock periods over its last two period
 supply power at 4 GHz at tt_0p70_25c, for each candidate size set.
 
 Run: python3 sizing/size_div16.py [--quick]
+The delay sweep, which chose the present sizes (docs/div16.md, "Delay"):
+    python3 sizing/size_div16.py --delay NAME... [--corners C...] [--wires W...]
+runs the characterisation's aligned start (benches/blocks/div16_char.py start_count: the
+cell clocked by a phbuf as in the loop, fb and fbb loaded as in the loop) for each of
+DELAY_CANDIDATES, and prints d (the launching ck edge to fb's rise), its parts along the
+ripple, the start count and the divider's power at 4 GHz, at each corner and wire scale.
+A size is nfin (rvt) or (nfin, flavour).
 Results are printed as a table; docs/div16.md records the run that chose the sizes.
 Run folders are under build/blocks/size_div16/ and are not kept.
 """
