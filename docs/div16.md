@@ -31,7 +31,8 @@ the loop bench aims it at +30 ps, kept 60 ps inside either end of that range (be
 aim_start; the failure note on the loop's start error that wrapped by one DCO period).  Two
 bounds on d follow, at every corner at both wire loads:
 - d at least about 91 ps: the top of the range must be 60 ps above +30 ps.  With the model's
-  parameters of the ff loop run of 2026-12-20 (int_loop_ff), d = 95 ps gave a reachable range
+  parameters of an ff loop run of 2026-12-20 12:19 (the loop bench at ff_0p735_0c, stated loads;
+  only its d replaced, in `benches/loop.py` aim_start), d = 95 ps gave a reachable range
   of -146.1 to 93.8 ps and d = 90 ps one up to 88.8 ps, where the bench stops ("no start in
   reach"); 
 - d at most 220 ps for the aim to stay at +30 ps (above it the aim is d - 190 ps); with d above
@@ -73,8 +74,15 @@ Where the delay went (the previous cell, ss 2x; each part from one node's rising
 to the next one's along the ripple): ck to q1 61.0, q1 to q2 69.5, q2 to q3 70.5, q3 to q4
 82.2, q4 to fb 62.0 ps.  Every node carried its own wire load beside one-fin gates and drains
 (the wire about half of each node's capacitance), so the delay was spread evenly and grew
-37 % from the stated loads to doubled ones; the output pair alone was not the cause.  In c44
-(ss 2x): 30.5, 23.7, 23.8, 25.1 and 99.9 ps (the last includes the 51 ps of the delay).
+37 % from the stated loads to doubled ones; the output pair alone was not the cause.  Wire
+against gate load, from the same sweep with every wire load scaled by 0.01 (`--wires 0.01`,
+21:58): the previous cell's d at ss was 158.7 ps with almost no wire, 251.8 ps with the stated
+loads and 345.1 ps with doubled ones, so each stated wire load added 93 ps (37 % of d at 1x, 54 %
+at 2x) and the gates and drains of the one-fin devices gave the rest (ck to q1 27.6, the later
+stages 31.2 to 37.1, q4 to fb 31.2 ps); at ff 86.8 ps with almost no wire.  In c44 the wire
+adds 35 ps a load scale at ss (133.6 / 168.4 / 203.0 ps at 0.01 / 1 / 2) and 13 ps at ff (89.4 /
+102.9 / 116.6 ps).  c44's parts at ss 2x: 30.5, 23.7, 23.8, 25.1 and 99.9 ps (the last includes
+the 51 ps of the delay).
 
 Why sized and not retimed: retiming fb on the 4 GHz clock would set d by a flop and by T rather
 than by the ripple, but (1) a flop on q0 adds a clock load on the phase bus, whose other seven
@@ -163,7 +171,31 @@ wire on fb/fbb): d 162 / 242 / 116 ps, 12.5 GHz highest at ss, duty 49.68 %, 3.8
 the earlier commits; this page's history).
 
 ## The loop with this cell at ss, doubled wire loads
-LOOP_RESULTS_PENDING
+Command: `signoff sim signoff/asrota.toml -D wires=2 loop --corner ss_0p665_100c --out
+build/signoff/loopdiv_w2_ss` on commit 9fe48c5 (this cell), 2026-12-20 21:31 to 22:32,
+schematic, noiseless (so the jitter is deterministic), one run; 60 min wall, 62.8 CPU minutes
+(the bench's own count: 23 ngspice runs, 157866 time points, 65.4 CPU min).  Not a sign-off.
+
+| figure | value | limit |
+|---|---|---|
+| div_delay_ps (the model bench's block run of d in the loop's own deck) | 203.48 ps | |
+| the start's aim (model): reachable range over the ring's phase | -42.3 to 197.8 ps, aimed at +30.0 ps | |
+| start_error_ps (transistors, first comparison after the loop closed) | +54.5 ps | |
+| lock code (lock_band, lock_fine) | band 9, fine 18 (4.0016 GHz) | |
+| locked | 1 | 1 (lock_corners, lock_typical met) |
+| lock_ns (enable write to the lock flag's last rise) | 146.1 ns | |
+| jitter_pp_ps | 2.64 ps | at most 8 (det_jitter met) |
+| hold_error_pp_ps | 4.80 ps | |
+| fab_ratio_before / after | 2.9989 / 23.9993 | |
+| settle_transistor_ns / settle_model_ns | 26.71 / 13.00 ns | |
+| settle_error_pct | 51.3 % | at most 20 (model_agreement missed) |
+
+Before this cell, in the 2x sign-off run of 2026-12-20 15:15 (the previous DCO and div16), the
+same bench at ss 2x started 192 ps late, its lock flag rose at 306 ns, locked was 0 and the
+jitter 17.3 ps (docs/wire_loads.md).  settle_error_pct is the specification's model-agreement
+figure, pending and known to be ill-conditioned for this loop (a step that meets the locked
+limit cycle in an unknown phase; signoff/pending); the model's own run of this start locked at
+cycle 48 and held the last 32 cycles.
 
 Not run: the start count with a park longer than 4 ns, or with the ring's own start-up instead
 of the pulse source (the loop bench has it); fb/fbb duty and skew and the highest frequency at

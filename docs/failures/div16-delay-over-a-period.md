@@ -34,7 +34,11 @@ whose delay spreads only 1.4 times from ff to ss since neither the wire scale no
 device capacitor. d: 102.9 / 127.7 / 168.4 ps at ff / tt / ss with the stated loads and
 116.6 / 149.3 / 203.0 ps with doubled ones (start count 8 at each); the divider's power at 4 GHz
 rose from 4.09 to 5.97 uW at tt (design runs of 2026-12-20 21:28 to 21:30 through the
-characterisation's deck, docs/div16.md).
+characterisation's deck, docs/div16.md).  The loop bench at ss 2x with this cell
+(`signoff sim signoff/asrota.toml -D wires=2 loop --corner ss_0p665_100c`, 2026-12-20 21:31
+to 22:32, commit 9fe48c5, schematic, noiseless): d 203.5 ps in its block run, the start aimed at
++30 ps came +54.5 ps, locked 1, lock flag at 146.1 ns, jitter_pp_ps 2.64 ps; settle_error_pct
+51.3 % (the pending model-agreement figure).
 
 Not chosen: a retimed output. A flop on q0 sampling q4 adds a clock load on the phase bus,
 whose other nodes carry dco_core's dummies for div16's present four fins; sampled on ck's
