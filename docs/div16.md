@@ -111,7 +111,7 @@ edge, 2 ns after the falling one that started the ring.
 While ck is parked after the release, five nodes float: the precharged nodes of stages 1 to 3
 and stage 4's latch node (low), and stage 4's precharged node (high). Each has one off device
 pulling it towards the other rail against two pulling it towards its own. Over the 4 ns they
-moved a few millivolts at most (table), against gate thresholds of a few hundred, so the hold
+moved at most 14 mV, and that towards their own rail (table), against gate thresholds of a few hundred, so the hold
 is left dynamic, with no keeper. A park longer than one reference cycle was not simulated.
 
 The reset state is set only once ck is high: if ck runs while rstb is low, stage 1's reset
