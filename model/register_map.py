@@ -58,7 +58,7 @@ def _r(addr, name, *fields):
 
 # Tracking gains (GAIN, reset): the gains the transistor loop bench signs off (docs/loop.md,
 # "Gains"); acquisition gains (GAINACQ, reset) until the first lock.
-KP_TRACK, KI_TRACK = 5, 4
+KP_TRACK, KI_TRACK = 3, 4
 KP_ACQ, KI_ACQ = 96, 128
 FC_RESET = 0x05          # ratio 3
 FC_HOLD = 8              # reference cycles fc and fc_req hold after a toggle (the handshake)

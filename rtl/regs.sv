@@ -5,7 +5,7 @@
 //   0x0 CTRL     [0] enable, [1] open_loop, [2] preset (start from the BAND and FINE presets,
 //                no band search), [3] restart (write 1: start again; reads 0)   reset 0x0000
 //   0x1 RATIO    [5:0] fc (phase-divider control; reads back what was written)  reset 0x0005
-//   0x2 GAIN     tracking gains: [7:0] KP, [15:8] KI                        reset 0x0405
+//   0x2 GAIN     tracking gains: [7:0] KP, [15:8] KI                        reset 0x0403
 //   0x3 LOCKWIN  [7:0] W (reference cycles, 0 = 256), [15:8] M (transitions) reset 0x0440
 //   0x4 BAND     [6:0] band preset                                         reset 0x0040
 //   0x5 FINE     [13:0] fine preset, integer [13:8], fraction [7:0]        reset 0x1000
@@ -115,7 +115,7 @@ module regs (
             restart   <= 1'b0;
             ratio     <= 6'h05;
             ki        <= 8'd4;
-            kp        <= 8'd5;
+            kp        <= 8'd3;
             kia       <= 8'd128;
             kpa       <= 8'd96;
             m_thr     <= 8'd4;
