@@ -124,7 +124,8 @@ RM = _register_map()
 A_CTRL, A_RATIO, A_LOCKWIN, A_BAND, A_FINE = RM.A_CTRL, RM.A_RATIO, RM.A_LOCKWIN, RM.A_BAND, RM.A_FINE
 CTRL_ENABLE, CTRL_PRESET = RM.CTRL_ENABLE, RM.CTRL_PRESET
 # Gains with the band scheduling on (SCHED at reset, B0 = 39): kick = (KP (band + B0)) >> 3 and
-# step = (KI (band + B0)) >> 7 in 1/256 fine unit, so at band 47 (F = 86):
+# step = (KI (band + B0)) >> 7 in 1/256 fine unit, so at band 54 (F = 93, the typical lock band
+# of the band-cell DCO):
 # Chosen on the model (docs/loop.md, "Gains"): the tracking kick of about half a unit holds the
 # locked limit cycle's deterministic jitter near 5.5 ps at tt; acquisition at eight times the
 # kick pulls a start of a few units and some tens of ps in within about 25 cycles; after the
@@ -134,16 +135,18 @@ CTRL_ENABLE, CTRL_PRESET = RM.CTRL_ENABLE, RM.CTRL_PRESET
 # -3 and +3 units and start errors of 0, 30 and 60 ps at the three corners, windows of 8 held
 # the flag in 13 of 18 runs, 10 in 17 and 12 in 17 (the one start that failed each: ss, +3
 # units, 0 ps, flag at cycle 68); 10 gives the flag earliest of the two.
-# Tracking gains KP 5, KI 4, GAIN's reset values (reached through the gear's stages, 96 >> 5 = 3 and 128 >> 5 = 4,
-# five windows after the first lock): the model's jitter-transfer bandwidth at them is 14.8 /
-# 9.2 / 17.2 MHz at tt / ss / ff with integrated jitter 2.82 ps at ss (block parameters of
-# tests/cases, 2026-12-19); KP 12, KI 16 gave 45.1 / 33.4 / 49.1 MHz and 2.54 ps, KP 6, KI 4
-# 19.6 / 11.9 / 23.9 MHz, too little margin at ff (docs/failures/loop-bandwidth-limit-cycle.md).
-# The model's noiseless runs of this start and step held the flag through 400 cycles from all
-# 18 starts with either set.
+# Tracking gains KP 3, KI 4, GAIN's reset values (reached through the gear's stages, 96 >> 5 = 3
+# and 128 >> 5 = 4, five windows after the first lock), for the DCO's band cells, whose fine
+# unit is about 1.75 times the previous cell's in frequency: the model's jitter-transfer
+# bandwidth at them is 14.7 / 8.5 / 21.1 MHz at tt / ss / ff with integrated jitter 2.23 ps at
+# ss, against 34.2 / 20.3 / 44.8 MHz and 1.68 ps at the earlier KP 5, KI 4 (block parameters
+# of the model bench's runs of 2026-12-20 21:27 to 22:10; the loop gains document, "Tracking
+# gains for the band-cell DCO").  With the previous cell KP 5, KI 4 gave 14.8 / 9.2 / 17.2 MHz
+# and 2.82 ps, KP 12, KI 16 45.1 / 33.4 / 49.1 MHz and 2.54 ps (block parameters of tests/cases,
+# 2026-12-19; docs/failures/loop-bandwidth-limit-cycle.md).
 # The loop runs at the registers' reset gains (GAIN, GAINACQ): no gain writes
-KP, KI = RM.KP_TRACK, RM.KI_TRACK       # tracking: kick (5*86)>>3 = 53/256 unit, step (4*86)>>7 = 2/256
-KP_ACQ, KI_ACQ = RM.KP_ACQ, RM.KI_ACQ   # acquisition until the first lock: kick 4.0 units, step 1/3 unit
+KP, KI = RM.KP_TRACK, RM.KI_TRACK       # tracking: kick (3*93)>>3 = 34/256 unit, step (4*93)>>7 = 2/256
+KP_ACQ, KI_ACQ = RM.KP_ACQ, RM.KI_ACQ   # acquisition until the first lock: kick 4.36 units, step 93/256 unit
 LOCK_W, LOCK_M = 10, 2  # lock window of 10 cycles with at least 2 detector transitions
 FC_RATIO3, FC_RATIO24 = 0x05, 0x38
 
@@ -157,7 +160,7 @@ def register_writes(band: int, fine_units: int) -> list[tuple[int, int, int]]:
     a preset start (no band search: the codes come from this corner's block measurement),
     the lock window after enable and before the loop closes RUN_AFTER edges after it, and
     ratio 24 on RATIO_CHANGE (the reset ratio is 3).  The gains are the registers' reset
-    values (GAIN: KP 5, KI 4; GAINACQ: KP 96, KI 128).  The model runs the same list."""
+    values (GAIN: KP 3, KI 4; GAINACQ: KP 96, KI 128).  The model runs the same list."""
     writes = [(0, A_BAND, band), (1, A_FINE, (fine_units & 0x3F) << 8),
               (ENABLE_CYCLE, A_CTRL, CTRL_ENABLE | CTRL_PRESET),
               (5, A_LOCKWIN, (LOCK_M << 8) | LOCK_W),

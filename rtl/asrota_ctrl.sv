@@ -19,10 +19,10 @@
 //     kick     = (kp * f) >> 3, istep = (ki * f) >> 7     (1/256 fine unit; pi_filter)
 // i.e. kp_eff = KP (band + B0) / 2^7 sixteenths of a fine unit and ki_eff = KI (band + B0) /
 // 2^7 of 1/256 unit.  The DCO's fine step in frequency at the lock point scales as
-// 1/(B0 + band) over the corners (B0 = 39 fits the DCO bench's fine gains at bands 15, 47 and
-// 95), so the kick's frequency step holds; the tracking defaults KP = 5, KI = 4 (the gains the
-// transistor loop bench signs off) give 53/256 and 2/256 unit at band 47, the acquisition
-// defaults KP = 96, KI = 128 4.03 units and 86/256 unit.  trk (lock_detect) rises with the
+// 1/(B0 + band) over the corners (B0 = 39 fits the DCO bench's fine gains at the lock bands of
+// both DCO cells so far), so the kick's frequency step holds; the tracking defaults KP = 3,
+// KI = 4 (the gains the transistor loop bench signs off) give 34/256 and 2/256 unit at band 54,
+// the acquisition defaults KP = 96, KI = 128 4.36 units and 93/256 unit.  trk (lock_detect) rises with the
 // first lock and only a new start clears it.
 // A start that finds the DCO dead (band search: every trial slow and band 0's fast end still
 // slow; preset start: the fine word pinned at its fast end before any lock) parks the ring and

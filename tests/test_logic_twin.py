@@ -410,14 +410,15 @@ def test_known_gear_stages_and_lock_cycle():
     assert lock == 136, lock
     assert all(r["lol"] == 0 for r in rows)
     # acquisition gains (GAINACQ reset: KP 96, KI 128) until the lock, then halved at each
-    # window's end (cycles 200, 264, ...) down to GAIN's reset (KP 5, KI 4)
+    # window's end (cycles 200, 264, ...) down to GAIN's reset (KP 3, KI 4; from the fifth
+    # window's end 96 >> 5 = 3 and 128 >> 5 = 4 are GAIN's own)
     assert (rows[135]["kp_f"], rows[135]["ki_f"]) == (96, 128)
     want = {136: (48, 64), 199: (48, 64), 200: (24, 32), 264: (12, 16), 328: (6, 8),
-            392: (5, 4), 456: (5, 4), 462: (5, 4)}
+            392: (3, 4), 456: (3, 4), 462: (3, 4)}
     for k, g in want.items():
         assert (rows[k]["kp_f"], rows[k]["ki_f"]) == g, (k, rows[k]["kp_f"], rows[k]["ki_f"])
     # the reset values of every register, read at all 16 addresses before the first write
-    reset = {0x0: 0x0000, 0x1: 0x0005, 0x2: 0x0405, 0x3: 0x0440, 0x4: 0x0040, 0x5: 0x1000,
+    reset = {0x0: 0x0000, 0x1: 0x0005, 0x2: 0x0403, 0x3: 0x0440, 0x4: 0x0040, 0x5: 0x1000,
              0x6: 0x0000, 0x7: 0x0040, 0x8: 0x1000, 0x9: 0x8060, 0xA: 0x0027, 0xB: 0x1010}
     first = _both([(0, 0, None)])[0]
     for a in range(16):

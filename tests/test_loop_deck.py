@@ -56,7 +56,7 @@ def test_register_writes_keep_the_reset_gains(loop):
     w = loop.register_writes(48, 18)
     addrs = [a for _, a, _ in w]
     assert 0x2 not in addrs and 0x9 not in addrs            # GAIN, GAINACQ: reset values
-    assert (loop.KP, loop.KI, loop.KP_ACQ, loop.KI_ACQ) == (5, 4, 96, 128)
+    assert (loop.KP, loop.KI, loop.KP_ACQ, loop.KI_ACQ) == (3, 4, 96, 128)
     assert w == [(0, 0x4, 48), (1, 0x5, 18 << 8), (2, 0x0, 0x5), (5, 0x3, 0x020A),
                  (78, 0x1, 0x38)]
     assert loop.regs_hex(48, 18).splitlines() == ["0000040030", "0001051200", "0002000005",

@@ -617,7 +617,7 @@ module tb_lock;
         rst_n = 1'b0;
         #500 rst_n = 1'b1;
         // ---- regs: reset values of every address, field masks, read-only and unused ----
-        want[0] = 16'h0000; want[1] = 16'h0005; want[2] = 16'h0405; want[3] = 16'h0440;
+        want[0] = 16'h0000; want[1] = 16'h0005; want[2] = 16'h0403; want[3] = 16'h0440;
         want[4] = 16'h0040; want[5] = 16'h1000; want[6] = 16'h0000; want[7] = 16'h0040;
         want[8] = 16'h1000; want[9] = 16'h8060; want[10] = 16'h0027; want[11] = 16'h1010;
         for (int a = 12; a < 16; a++) want[a] = 16'h0000;
@@ -1222,7 +1222,7 @@ def test_register_map_document_is_the_table():
     table = dict(re.findall(r"^\| (\w+) \| (0x[0-9A-F]{4}) \|$", doc, re.M))
     assert table == {r.name: f"0x{r.reset:04X}" for r in rm.REGISTERS}
     # the ones that the design chose: tracking and acquisition gains of the loop bench
-    assert rm.reset_value("GAIN") == 0x0405 and rm.reset_value("GAINACQ") == 0x8060
+    assert rm.reset_value("GAIN") == 0x0403 and rm.reset_value("GAINACQ") == 0x8060
 
 
 def test_register_map_rtl_is_the_table():

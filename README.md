@@ -173,7 +173,8 @@ doubled wire loads):
   (`fb` into the logic: a Gray counter on fb read on the reference clock, a slip count that
   trips at two feedback periods gained or lost), beside the transition count: lol rises for
   steps of 3, 8 and 20 % up and down and for a wrong band; a ring that stops is restarted;
-  GAIN resets to the tracking gains KP 5 / KI 4 (the bandwidth row holds at the reset values),
+  GAIN resets to the tracking gains KP 3 / KI 4 since the DCO's band cells (KP 5 / KI 4 before;
+  the bandwidth row holds at the reset values),
   GAINACQ to KP 96 / KI 128, LOCKWIN to W 64 / M 4; the fc handshake; one register-map table
   (model/register_map.py); known-answer tests of the twin.
 - DCO (circuits/dco_stage.sp, docs/dco.md): the dithered unit is half a fine unit; band switch

@@ -35,10 +35,11 @@ noiseless, so every jitter figure here is deterministic, never random jitter.  R
 - Register writes, one a reference cycle (benches/loop.py register_writes): the band and fine
   presets (the measured lock code, the fine word FINE_OFF = 3 units above it), CTRL.enable
   with CTRL.preset (no band search) on cycle 2, a lock window of 10 cycles with 2
-  transitions; the gains are the registers' reset values, tracking KP 5 / KI 4 and
+  transitions; the gains are the registers' reset values, tracking KP 3 / KI 4 and
   acquisition KP 96 / KI 128 (both scheduled by band, docs/loop_gains.md; after the first lock
   the gains halve at every lock window's end down to the tracking gains; the runs reported
-  here wrote the same values to GAIN and GAINACQ); ratio 24 (fc 0x38) on cycle 78 of 88, inside the last 16
+  here wrote GAINACQ's values and the tracking KP 5 / KI 4, GAIN's reset before the DCO's band
+  cells: no transistor loop run has been made at KP 3); ratio 24 (fc 0x38) on cycle 78 of 88, inside the last 16
   reference cycles, which are the jitter window.  The sequencer releases the dividers while
   the ring is parked, starts the ring one edge later, restarts the dividers with the ring
   running two edges after that (div_rstb low for one cycle) and closes the loop at the
@@ -60,7 +61,8 @@ noiseless, so every jitter figure here is deterministic, never random jitter.  R
 Chosen on the model (runs of 2026-12-19 evening with the block parameters of tests/cases,
 noiseless, the transistor run's start and step, 18 starts: three corners, -3 and +3 units, 0,
 30 and 60 ps): acquisition KP 96 / KI 128, then the gear's stages (48 / 64, 24 / 32, 12 / 16,
-6 / 8, then the tracking KP 5 / KI 4), with a window of 10 cycles and 2 transitions, held
+6 / 8, then the tracking KP 5 / KI 4, GAIN's reset then; KP 3 / KI 4 since the DCO's band
+cells, Loop gains, "Tracking gains for the band-cell DCO"), with a window of 10 cycles and 2 transitions, held
 lock through the last 32 cycles from 17 of the 18 starts (13 with a window of 8; without the
 stages fewer: docs/failures/loop-gear-shift-bias.md) and over 400 cycles from all 18.  The
 tracking gains set the model's bandwidth, 14.8 / 9.2 / 17.2 MHz at tt / ss / ff, with

@@ -16,8 +16,8 @@ rtl/pi_filter.sv; the register map's GAIN, GAINACQ and SCHED):
     ki_eff = KI F / 2^S             in 1/256 fine unit:       step = (KI F) >> 7
 
 so that the kick's frequency step kp_eff kfine = KP F kfine / 2^S is the same at every corner.
-S = 7 with KP = 24 (GAIN's reset before 2026-12-20; it now resets to KP 5, KI 4, the
-tracking gains of the transistor loop bench) gives 24 x 86 / 128 = 16.1 sixteenths, 1.008 fine units, at band
+S = 7 with KP = 24 (GAIN's reset before 2026-12-20; then KP 5, KI 4, the tracking gains of the
+transistor loop bench; KP 3, KI 4 since the DCO's band cells, next section) gives 24 x 86 / 128 = 16.1 sixteenths, 1.008 fine units, at band
 47 (258 word LSBs), 0.63 units at band 15 and 1.57 units at band 95: 1.9 MHz of DCO frequency a
 kick at all three.  KI = 32 gives 21/256 unit a cycle at band 47.  The acquisition gains
 (GAINACQ, reset KP = 96, KI = 128) are four times those; the gear leaves them at the first lock,
@@ -32,6 +32,63 @@ pairs (KP, KI) = (24, 24)/(96, 96), (24, 48)/(96, 192), (24, 48)/(128, 192), (24
 (24, 48)/(96, 96) and (24, 32)/(96, 128), the last locked in at most 276 cycles (1.1 us, band
 search included) with no loss of lock after the first lock; the faster ones lost lock after
 the gear shift in one to three of the runs.  A model run, not transistors.
+
+## Tracking gains for the band-cell DCO
+
+The DCO's band units built of cells (the DCO band cells study; header of the DCO stage) have a
+larger fine unit: the DCO bench's fine gains at the lock point at 1x wire loads, -3.06 MHz a
+unit at band 54 (typical), -4.89 MHz at band 18 (slow) and -2.02 MHz at band 104 (fast) (DCO
+bench runs of 2026-12-20, schematic), give (B0 + band) kfine = 285, 279 and 289 MHz with
+B0 = 39, against 162 MHz with the previous cell.  B0 still fits, so the scheduling holds the
+kick's frequency step over the corners, but at the old tracking gains (KP 5, KI 4) that step
+is about 1.75 times larger and the model's bandwidth rose over the specification's 25 MHz:
+34.2 / 20.3 / 44.8 MHz at tt / ss / ff (model bench runs of 2026-12-20 21:27 to 22:10 on main,
+`signoff sim signoff/asrota.toml model --corner C`, block parameters from the schematic; lock
+1.008 / 0.964 / 1.152 us, jitter_rms 1.20 / 1.68 / 0.92 ps).
+
+GAIN now resets to KP 3, KI 4; GAINACQ (KP 96, KI 128) and SCHED (B0 39) keep their resets.
+KP 3 brings the tracking kick back to its frequency step with the previous cell: at band 54
+(F = 93) the kick is (3 x 93) >> 3 = 34/256 unit, 0.41 MHz at -3.06 MHz a unit, against
+53/256 unit at band 47 and -1.89 MHz a unit, 0.39 MHz, with the previous cell at KP 5.  KI
+stays 4: the integral step is (KI F) >> 7 whole LSBs, and at ss (F = 55) a KI below 3 gives a
+step of 0 (KI 1 and 2 read as "not a locking loop" there); KI 4 is 1 LSB at ss, 2 at tt, 4 at
+ff, as before.  The gear's fifth stage, GAINACQ >> 5 = (3, 4), is GAIN itself, so the gear
+still ends on GAIN from the fifth window's end.
+
+Chosen on the model (model.figures bandwidth_mhz, jitter_rms_ps and lock_us with the block
+parameters those three runs saved, GAIN written as below; build-time sweeps of 2026-12-20
+22:12 to 22:16, not committed; model, not transistors):
+
+| KP, KI | bandwidth tt / ss / ff (MHz) | jitter_rms tt / ss / ff (ps) |
+|---|---|---|
+| 5, 4 (the earlier reset) | 34.2 / 20.3 / 44.8 | 1.20 / 1.68 / 0.92 |
+| 4, 3 | 23.2 / - / 34.3 | - |
+| 4, 2 | 23.4 / - / 34.9 | - |
+| 3, 8 | 14.0 / 8.9 / 20.3 | - |
+| 3, 6 | 14.8 / 9.5 / 20.8 | - / 2.43 / - |
+| 3, 5 | 15.4 / 9.5 / 21.2 | 1.44 / 2.43 / 1.03 |
+| 3, 4 (the reset) | 14.7 / 8.5 / 21.1 | 1.38 / 2.23 / 1.00 |
+| 3, 3 | 14.7 / 8.5 / 21.2 | - |
+| 3, 2 | 14.5 / 4.9 / 21.8 | - |
+| 2, 6 | 9.9 / 6.0 / 12.0 | - / 3.75 / - |
+| 2, 5 | 8.6 / 6.0 / 12.0 | - / 3.75 / - |
+| 2, 4 | 8.4 / 4.9 / 11.9 | - |
+| 2, 3 | 8.4 / 4.9 / 11.4 | - |
+
+(- : not run.)  KP 4 leaves ff over 25 MHz; KP 2 would put ff near 12 MHz but drops ss to 5 to
+6 MHz, where the DCO's own noise is less suppressed and jitter_rms at ss (3.75 ps) goes over the
+specification's stretch of 3.5 ps.  KP 3 with KI 4 has the lowest ss jitter of the KP 3 rows
+and keeps 3.9 MHz (16 %) under the limit at ff; no integer KP lies between 2 and 3 (a finer
+kick would need a wider scheduling shift in the logic, not made).  jitter_rms at ss rises from
+1.68 to 2.23 ps (the earlier loop's 20 MHz bandwidth at ss suppressed more of the DCO's noise)
+and stays under the previous cell's 2.82 ps at KP 5 (tests/cases, 2026-12-19).  lock_us, which
+runs the logic's own start at the reset registers (band search, acquisition gains, the gear),
+is unchanged at 1.008 / 0.964 / 1.152 us: the lock is reached in the acquisition stages, which
+did not change.  The model's noiseless runs of the transistor loop bench's start and step
+(fine preset -3 and +3 units off the lock code, start errors 0, 30 and 60 ps, 400 cycles) held
+the flag from cycle 100 to 400 at tt and ff from all 12 starts at KP 3 as at KP 5; at ss the
+model bench's lock code is band 16 at fine 32 (its slow end, 4.019 GHz), and those starts did
+not lock at either gain.
 
 ## The behavioural loop
 

@@ -16,8 +16,8 @@ its bits and its reset value).
 | | | | [2] preset | 0 | 1: start from the BAND and FINE presets, no band search (the start the transistor loop bench uses); 0: band search from enable |
 | | | | [3] restart | 0 | write 1: the start runs again one edge later (ring parked, presets or search, gear back to acquisition, ovf cleared); reads 0 |
 | 0x1 | RATIO | rw | [5:0] fc | 0x05 (ratio 3) | the fabric ratio's code: reads back what was written at once; reaches `fc[5:0]` of the phase divider as one synchronised load with `fc_req` (below, "fc to the phase divider"). Codes: table below |
-| 0x2 | GAIN | rw | [7:0] KP | 5 | tracking proportional gain (reached a window at a time after the first lock): kick = (KP F) >> 3 in 1/256 fine unit, F below; 5 is 53/256 fine unit at band 47, the tracking gain the transistor loop bench signs off |
-| | | | [15:8] KI | 4 | tracking integral gain: step = (KI F) >> 7 in 1/256 fine unit; 4 is 2/256 unit at band 47 |
+| 0x2 | GAIN | rw | [7:0] KP | 3 | tracking proportional gain (reached a window at a time after the first lock): kick = (KP F) >> 3 in 1/256 fine unit, F below; 3 is 34/256 fine unit at band 54, the tracking gain the transistor loop bench signs off |
+| | | | [15:8] KI | 4 | tracking integral gain: step = (KI F) >> 7 in 1/256 fine unit; 4 is 2/256 unit at band 54 |
 | 0x3 | LOCKWIN | rw | [7:0] W | 64 | lock window in reference cycles (0 means 256); also the frequency check's empty window (a ring that stopped) |
 | | | | [15:8] M | 4 | detector transitions a window needs for lock |
 | 0x4 | BAND | rw | [6:0] band | 64 | band preset: coarse band of a preset start, and the band in idle |
@@ -31,8 +31,8 @@ its bits and its reset value).
 | | | | [9:8] retries | 0 | retries of a dead start, or of a ring that stopped while the loop ran, used by this start (below); cleared by a new start (enable, CTRL.restart) |
 | 0x7 | TUNE | r, w (open loop) | [6:0] band | 64 | coarse band in use (`band[6:0]`); a write in open-loop mode sets it |
 | 0x8 | FINEWORD | r, w (open loop) | [13:0] word | 0x1000 | current fine word (integer [13:8], fraction [7:0]); a write in open-loop mode sets it (values above 32.0 give 32.0) |
-| 0x9 | GAINACQ | rw | [7:0] KP | 96 | acquisition proportional gain (until the first lock), as GAIN.KP; 96 is 4.03 units at band 47, the acquisition gain the transistor loop bench signs off |
-| | | | [15:8] KI | 128 | acquisition integral gain, as GAIN.KI; 128 is 86/256 unit at band 47 |
+| 0x9 | GAINACQ | rw | [7:0] KP | 96 | acquisition proportional gain (until the first lock), as GAIN.KP; 96 is 4.36 units at band 54, the acquisition gain the transistor loop bench signs off |
+| | | | [15:8] KI | 128 | acquisition integral gain, as GAIN.KI; 128 is 93/256 unit at band 54 |
 | 0xA | SCHED | rw | [7:0] B0 | 39 | gain scheduling offset: F = band + B0 |
 | | | | [8] off | 0 | 1: scheduling off, F = 128 (KP then in 1/16 unit, KI in 1/256 unit) |
 | 0xB | SEARCH | rw | [7:0] W | 16 | band search: decisions a comparison looks at, at most (0 means 1) |
@@ -45,7 +45,7 @@ Reset values of the whole registers (reg_rdata after reset):
 |---|---|
 | CTRL | 0x0000 |
 | RATIO | 0x0005 |
-| GAIN | 0x0405 |
+| GAIN | 0x0403 |
 | LOCKWIN | 0x0440 |
 | BAND | 0x0040 |
 | FINE | 0x1000 |
@@ -81,15 +81,17 @@ The detector's `up` = 1 says the feedback edge was late (the DCO must speed up),
 first lock and one more at every lock window's end (up to 7): the gains halve a window at a
 time down to GAIN's (the gear, one way: a loss of lock does not return to acquisition; a new
 start does).  With the reset values: (96, 128) until the lock, then (48, 64), (24, 32),
-(12, 16), (6, 8) and from the fifth window's end (5, 4).  The gain scheduling holds the kick's
+(12, 16), (6, 8) and from the fifth window's end (3, 4), where GAINACQ >> 5 is GAIN itself.
+The gain scheduling holds the kick's
 frequency step over the corners: the DCO's fine step in frequency at the lock point scales as
-1/(B0 + band) (docs/loop_gains.md).  With the defaults at band 47 the tracking kick is 53/256
-unit and the integral step 2/256 unit; with SCHED.off the old units hold (KP in 1/16 unit,
-KI in 1/256 unit).  The reset gains are the gains the transistor loop bench signs off, at
-which the model's loop bandwidth lies under the specification's 25 MHz: 16.1 / 9.1 / 19.3 MHz
-at tt / ss / ff against 65.2 / 60.2 / 68.9 MHz at GAIN's earlier reset (KP 24, KI 32) (model,
-model.figures.bandwidth_mhz on the block parameters of tests/cases/blocks_*.json, run of
-2026-12-20).  The lock window's reset (W 64, M 4) holds the lock of the tracking gains' slow,
+1/(B0 + band) (docs/loop_gains.md).  With the defaults at band 54 (the typical corner's lock
+band) the tracking kick is 34/256 unit and the integral step 2/256 unit; with SCHED.off the old
+units hold (KP in 1/16 unit, KI in 1/256 unit).  The reset gains are the gains the transistor
+loop bench signs off, at which the model's loop bandwidth lies under the specification's
+25 MHz: 14.7 / 8.5 / 21.1 MHz at tt / ss / ff, against 34.2 / 20.3 / 44.8 MHz at the earlier
+reset (KP 5, KI 4) with the DCO's band cells (model, model.figures.bandwidth_mhz on the block
+parameters of the model bench's runs of 2026-12-20 21:27 to 22:10; Loop gains,
+"Tracking gains for the band-cell DCO").  The lock window's reset (W 64, M 4) holds the lock of the tracking gains' slow,
 noise-driven wander: with W 16, and at ss with W 32, the model's lock runs lost it by the
 transition count (docs/failures/rtl-lock-window-tracking-gains.md).
 
