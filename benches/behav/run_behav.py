@@ -243,7 +243,12 @@ of tests/cases as they stood (the previous DCO cell's, written 2026-12-20 14:57)
 logic_lock, 3.196 us at ss against 2 (the smaller kick with the previous cell's smaller fine
 unit); the same bench run as a design run with the band-cell DCO's parameters from the model
 bench runs above (`python3 benches/logic.py --tables DIR`) gave lock_us 1.272 us, the offrange,
-unlock and reset rows met.  No transistor loop run has been made at these gains.
+unlock and reset rows met.  With tests/cases rewritten for the band-cell DCO
+(`python3 benches/model.py --write-case`, 2026-12-20 22:23 to 22:44) the logic bench
+(`signoff sim signoff/asrota.toml logic`, 22:45) gave lock_us 1.272 us (worst: ff, band preset
+0, reference phase 1.3 ns; tt 1.008, ss 0.940), offrange_flag 1, unlock_flag 1,
+reset_unknown 0: the four rows met (model and logic, no transistor figure).  No transistor
+loop run has been made at these gains.
 
 ## The behavioural loop
 
