@@ -81,9 +81,10 @@ START_CYCLE = 6         # the first comparison's reference edge (the ring starts
 START_ERROR = 30e-12    # the start's phase error at the detector (feedback late), aimed at
                         # by that shift.  After the preset start's divider restart the first
                         # feedback edge comes 8 DCO edges after the release edge plus div16's
-                        # delay d, so the error can only lie in (d - T_dco, d]: d is 120 to
-                        # 250 ps over the corners, and an early start (-30 ps) is out of reach
-                        # at ss (d about 247 ps); a late one of 30 ps is in reach at all three
+                        # delay d, so the error can only lie in (d - T_dco, d]: d is 103 to
+                        # 203 ps over the corners and both wire loads (docs/div16.md; 120 to
+                        # 250 ps before div16's ripple was sized), and a late start of 30 ps
+                        # is in reach at every one
 START_MARGIN = 60e-12   # ... but the aim keeps this far above the lower end of that range as
                         # the model finds it (aim_start): near that end the release comes just
                         # before a q0 edge, and at ss the transistors' end lay 29 to 64 ps above

@@ -20,7 +20,9 @@ noiseless, so every jitter figure here is deterministic, never random jitter.  R
   the ring across one DCO period the lowest and highest error reachable (benches/loop.py
   aim_start); from cycle 6 on the reference is shifted so that the start error is START_ERROR
   = +30 ps (feedback late), or 60 ps above the lowest reachable error where that is higher
-  (at ss: +71 ps).  After the preset start's divider restart the first feedback edge comes
+  (+71 ps at ss with the div16 of 2026-12-20 before its ripple was sized, whose d at ss was
+  247 ps; with the sized div16, d 103 to 203 ps at every corner at both wire loads, the aim is
+  +30 ps everywhere, docs/div16.md).  After the preset start's divider restart the first feedback edge comes
   eight DCO edges after the release plus div16's delay d, so the start error can only lie in
   (d - T_dco, d]; near its lower end the release comes just before a q0 edge, and at ss the
   transistors' end lay 29 to 64 ps above the model's (two 12-cycle runs of 2026-12-20 01:42:
