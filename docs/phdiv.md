@@ -291,6 +291,51 @@ on before the old nmos enable turns off.  The new phase is then already high (it
 eighths of a period earlier), so its pmos input device is off and no current flows from one
 driver to the other; the margin stands as the design rule's, not as a fight on m.
 
+**At doubled wire loads.**  The same design runs of the divider of 03ed4dc at 1x and 2x
+(`python3 sizing/size_phdiv.py --wires W --fc 05,0E CORNER` and `--wires W --load CORNER`,
+ASROTA_JOBS=1, schematic, nominal devices, one corner a run, 2026-12-20 22:20 to 23:06 UTC;
+the ss 2x switch row from the waves of the run of 22:09 to 22:16 on the same circuit, analysed
+again by `--reuse`).  Columns as in the table above (fc 0x05, a step of two), with gck low
+(the shortest low phase of the rotator's gated clock before an enabled edge, ps) and stage-2
+(the lowest level of a hot slice's stage-2 node at such an edge, vdd), and for fc 0x0E
+(a step of one) c, b and two on:
+
+| corner | wires | a (ps) | b (ps) | c (ps) | d (ps) | last event (ps) | two on | hold ab | hold ob | clk_fab peak | gck low (ps) | stage-2 (vdd) | periods / T | fc 0x0E: c (ps) / b (ps) / two on |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_0p70_25c | 1x | -5.5 | 24.8 | **75.9** | 116.8 | 111.6 | 4.4 % | 0.722 | 0.604 | 0.044 | 112.6 | 1.011 | all 3.0 | 106.4 / 24.7 / 4.0 % |
+| ss_0p665_100c | 1x | -0.5 | 27.6 | **47.4** | 97.1 | 140.1 | 3.3 % | 0.708 | 0.597 | 0.065 | 81.0 | 1.009 | all 3.0 | 73.3 / 27.1 / 2.8 % |
+| ff_0p735_0c | 1x | -10.4 | 25.0 | **95.0** | 131.6 | 92.5 | 7.0 % | 0.751 | 0.639 | 0.032 | 127.5 | 1.013 | all 3.0 | 126.2 / 24.9 / 5.8 % |
+| tt_0p70_25c | 2x | -3.1 | 30.4 | **53.0** | 102.6 | 134.5 | 4.6 % | 0.672 | 0.564 | 0.063 | 92.4 | 1.009 | all 3.0 | 80.9 / 30.1 / 4.1 % |
+| ss_0p665_100c | 2x | 3.7 | 38.5 | **14.6** | 80.3 | 172.9 | 4.0 % | 0.671 | 0.558 | 0.188 | 68.8 | 1.007 | all 3.0 | 36.0 / 37.5 / 2.0 % |
+| ff_0p735_0c | 2x | -9.6 | 29.2 | **77.4** | 120.7 | 110.1 | 6.6 % | 0.701 | 0.587 | 0.049 | 116.9 | 1.011 | all 3.0 | 108.3 / 29.1 / 5.8 % |
+
+The code load (loads into 4.5, 3 and 5.25 from ratio 3; times from the mux falling edge
+before each load; the margin is the last loaded output to the next mux falling edge, at
+least about 40 ps wanted; latency from each toggle to the new ratio's first output edge,
+nan where no period came within 0.01 T of the new ratio, as for the alternating 4.5 periods
+at 2x):
+
+| corner | wires | ld after the mux edge (ps), three loads | last code output after it (ps) | margin to the next mux edge (ps) | latency toggle to the new ratio's first edge (ns) |
+|---|---|---|---|---|---|
+| tt_0p70_25c | 1x | 68 / 69 / 68 | 95 / 93 / 97 | **92 / 95 / 91** | 1.58 / 1.456 / 1.456 |
+| ss_0p665_100c | 1x | 92 / 93 / 92 | 130 / 127 / 131 | **61 / 63 / 58** | 1.612 / 1.488 / 2.805 |
+| ff_0p735_0c | 1x | 54 / 55 / 54 | 75 / 73 / 76 | **113 / 114 / 111** | 1.557 / 1.432 / 1.432 |
+| tt_0p70_25c | 2x | 82 / 83 / 82 | 116 / 114 / 116 | **72 / 74 / 72** | 1.599 / 1.475 / 1.475 |
+| ss_0p665_100c | 2x | 113 / 114 / 113 | 164 / 160 / 163 | **16 / 28 / 23** | nan / 1.575 / 2.898 |
+| ff_0p735_0c | 2x | 63 / 64 / 63 | 88 / 86 / 89 | **99 / 101 / 99** | 1.572 / 1.447 / 1.447 |
+
+The start from reset at each corner and load (the bench's own pre-run deck at block level,
+`benches/blocks/phdiv_start.py --order divider`, on this divider): the first three periods
+after the release 1.0000 1.0000 1.0000 / 0.9998 1.0000 1.0000 (tt 1x / 2x), 0.9996 1.0000
+1.0000 / 1.0075 0.9997 1.0002 (ss), 1.0000 1.0000 1.0000 (ff, both) times ratio 3 (the table
+in docs/failures/phdiv-gck-low-phase.md, runs of 21:14 to 21:33).  So at ss 2x the switch is
+over only 14.6 ps before the new phase's next rising edge and the last code bit settles 16 to
+28 ps before the next mux edge, against 47.4 and 58 to 63 ps at ss 1x; tt keeps c 53.0 ps
+and 72 to 74 ps of code-load margin at 2x, ff 77.4 and 99 to 101 ps.  At ss 2x FO's held ob
+also falls lower (0.558 vdd, clk_fab up to 0.188 vdd in its held windows, against 0.597 and
+0.065 at ss 1x; not looked into), and the ratio-4.5 periods alternate 4.5249 / 4.4749 T
+(4.5059 / 4.4941 at ss 1x).  Why it is not resized yet: docs/failures/phdiv-switch-margin-2x.md.
+
 **TSPC holds.**  Two dynamic stage-3 nodes hold a high level over a clock edge: FA's ab (into
 c23, the counter's clock) and FO's ob (into clk_fab); both have the data device on the output
 side of stage 3, the clock device at the bottom and a two-fin stage-2 nmos pair, so no node
@@ -378,7 +423,11 @@ pull-down (2026-12-20 21:33 to 22:05, 70.3 CPU minutes, build/signoff/divstart_w
 pre-run start check passed, but no figure could be measured (every figure `failed`): in
 chains 0 to 2 the change back into ratio 3 was not in force before the record's end, and
 chain 3 had 5 torn changes; the first switches after a ratio change miss their mux cycle at
-ss 2x (docs/failures/phdiv-gck-low-phase.md, the bench after the fix).  Open.
+ss 2x (docs/failures/phdiv-gck-low-phase.md, the bench after the fix).  Open: the second
+attempt (docs/failures/phdiv-switch-margin-2x.md) found that each sizing tried that brought
+the switch margin c back to 40 ps at ss 2x broke the first switch out of a static select, and
+changed nothing; its design runs of this divider at 1x and 2x are under Switch timing, at doubled
+wire loads.
 Every change of the 37 (33 ratios entered, and each chain's change back to 3 at its end) came
 out whole: each output period from a toggle to the next is the old ratio or the new one.  The latency out of ratio 24 is that of a
 predicted toggle, placed in the middle of its one-period window: 1.5 periods and the mux

@@ -78,7 +78,8 @@ and m stayed low for 346 ps, so no ratio-3 edge came before the end; chain 3 (fi
 ratio change miss their mux cycle: the switch out of a static select (the same compressed
 first hand-over as at the start) against the wrap detector's settling (s0 turned hot from s2,
 then slice 6 takes zb = not nor(s1..s7) one mux cycle later) and the code load's race to the
-rotate enable and the step-select pass gates.  Not fixed here; open.
+rotate enable and the step-select pass gates.  Not fixed here; open.  The second attempt at doubled wire loads, with where the margin goes
+and what was tried: docs/failures/phdiv-switch-margin-2x.md (open).
 
 The design runs at ss 2x on this fix (phdiv alone on the bench-only phase source, schematic,
 nominal, 2026-12-20 22:09 to 22:16, one ngspice run at a time) show how little is left there:
