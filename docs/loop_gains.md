@@ -36,20 +36,27 @@ the gear shift in one to three of the runs.  A model run, not transistors.
 ## Tracking gains for the band-cell DCO
 
 The DCO's band units built of cells (the DCO band cells study; header of the DCO stage) have a
-larger fine unit: the DCO bench's fine gains at the lock point at 1x wire loads, -3.06 MHz a
-unit at band 54 (typical), -4.89 MHz at band 18 (slow) and -2.02 MHz at band 104 (fast) (DCO
-bench runs of 2026-12-20, schematic), give (B0 + band) kfine = 285, 279 and 289 MHz with
-B0 = 39, against 162 MHz with the previous cell.  B0 still fits, so the scheduling holds the
-kick's frequency step over the corners, but at the old tracking gains (KP 5, KI 4) that step
-is about 1.75 times larger and the model's bandwidth rose over the specification's 25 MHz:
-34.2 / 20.3 / 44.8 MHz at tt / ss / ff (model bench runs of 2026-12-20 21:27 to 22:10 on main,
-`signoff sim signoff/asrota.toml model --corner C`, block parameters from the schematic; lock
-1.008 / 0.964 / 1.152 us, jitter_rms 1.20 / 1.68 / 0.92 ps).
+somewhat larger fine unit and a quieter ring.  The fine gains at the lock point at 1x wire
+loads, -3.06 MHz a unit at band 54 (typical), -4.89 MHz at band 18 (slow) and -2.02 MHz at
+band 104 (fast) (DCO bench runs of 2026-12-20, schematic), give (B0 + band) kfine = 285, 279
+and 289 MHz with B0 = 39, against 236, 232 and 230 MHz with the previous cell in the loop
+bench's block runs of the CI run on 5116867 (-2.71 / -4.30 / -1.71 MHz at bands 48 / 15 /
+96): 1.21 times.  (The 162 MHz of the section above is the DCO bench of 2026-12-18, before the
+dithered half unit and the switch-node dividers.)  B0 still fits, so the scheduling holds the
+kick's frequency step over the corners.  The model's bandwidth linearises the detector's gain
+at the simulated jitter, and the stronger ring is quieter (jitter_rms at ss 1.68 ps against
+2.92 with the previous cell, both at KP 5): that gain rose about 1.7 times.  Together, at the
+old tracking gains (KP 5, KI 4), the model's bandwidth about doubled and rose over the
+specification's 25 MHz: 34.2 / 20.3 / 44.8 MHz at tt / ss / ff (16.1 / 8.7 / 22.4 with the
+previous cell; model bench runs of 2026-12-20 21:27 to 22:10 on main, `signoff sim
+signoff/asrota.toml model --corner C`, block parameters from the schematic; lock 1.008 / 0.964
+/ 1.152 us, jitter_rms 1.20 / 1.68 / 0.92 ps).
 
 GAIN now resets to KP 3, KI 4; GAINACQ (KP 96, KI 128) and SCHED (B0 39) keep their resets.
-KP 3 brings the tracking kick back to its frequency step with the previous cell: at band 54
-(F = 93) the kick is (3 x 93) >> 3 = 34/256 unit, 0.41 MHz at -3.06 MHz a unit, against
-53/256 unit at band 47 and -1.89 MHz a unit, 0.39 MHz, with the previous cell at KP 5.  KI
+KP 3 brings the bandwidth back near its figures with the previous cell and under 25 MHz at
+every corner: at band 54 (F = 93) the kick is (3 x 93) >> 3 = 34/256 unit, 0.41 MHz at -3.06
+MHz a unit, against (5 x 87) >> 3 = 54/256 unit, 0.57 MHz at -2.71 MHz a unit, with the
+previous cell at KP 5 at band 48.  KI
 stays 4: the integral step is (KI F) >> 7 whole LSBs, and at ss (F = 55) a KI below 3 gives a
 step of 0 (KI 1 and 2 read as "not a locking loop" there); KI 4 is 1 LSB at ss, 2 at tt, 4 at
 ff, as before.  The gear's fifth stage, GAINACQ >> 5 = (3, 4), is GAIN itself, so the gear

@@ -6,11 +6,14 @@ schematic): with the DCO's band units built of cells, loop_bandwidth came out at
 44.8 MHz at tt / ss / ff against the specification's 25 MHz, at GAIN's reset KP 5, KI 4 (with
 the previous cell: 16.1 / 8.7 / 22.4 MHz).
 
-Cause: the new cell's fine unit is larger in frequency, -3.06 / -4.89 / -2.02 MHz a unit at the
-lock bands 54 / 18 / 104 (DCO bench runs of 2026-12-20, schematic): (B0 + band) kfine is about
-285 MHz against 162 MHz.  The gain scheduling (B0 = 39) still matches the corners to each other,
-but every kick and integral step in MHz grew by about 1.75, and the bang-bang loop's bandwidth
-with it.
+Cause: two factors.  The new cell's fine unit is somewhat larger in frequency, -3.06 / -4.89
+/ -2.02 MHz a unit at the lock bands 54 / 18 / 104 (DCO bench runs of 2026-12-20, schematic),
+so (B0 + band) kfine is about 285 MHz against about 233 MHz with the previous cell (-2.71 /
+-4.30 / -1.71 MHz at bands 48 / 15 / 96, the loop bench's block runs in the CI run on
+5116867): 1.21 times; the scheduling (B0 = 39) still matches the corners to each other.  And
+the model's bandwidth linearises the detector's gain at the simulated jitter: the stronger
+ring (13 main fins a side against 6) is quieter, jitter_rms at ss 1.68 ps against 2.92 at the
+same gains, so that gain rose about 1.7 times.  Together about 2.1 times the bandwidth.
 
 Fix: GAIN resets to KP 3, KI 4 (the register map, the logic's regs, the model's table), which
 brings the kick's frequency step back to about 0.4 MHz.  Model, block parameters of the same
