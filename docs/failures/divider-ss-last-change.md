@@ -1,0 +1,25 @@
+# Divider bench at ss on the present design: no figure
+
+Seen (the sign-off run of .ci/run on a clean clone of 2535326, 2026-12-20 23:52, divider bench
+at ss_0p665_100c, wires 1, schematic): the bench exited 1 with "measurement could not be
+made: code of ratio 3 requested at 1.077e-07 s is not in force before the next request" after
+chain 0 (10 codes, 119.4 ns, 24017 time points, 97073 iterations), and printed every divider
+figure as failed.  tt and ff met their rows in the same run.  The same message ended the bench
+at ss with doubled wire loads (docs/failures/phdiv-gck-low-phase.md).
+
+Read from chain 0's wave (clk_out at vdd/2, a look at the record, not a figure of the bench):
+the change into ratio 18 is in force from 100.355 ns; periods of 18.000 to 18.005 T_dco
+(T_dco 249.99 ps) follow to 118.356 ns; then one period of 2.982 T_dco to 119.101 ns, where
+the record ends.  That one period is the last code's only one, 0.61 % short of ratio 3, near
+the measure's tolerance of 0.7 % (TOL in benches/divider_measure.py); the short first period
+after a change into ratio 3 at ss is the mux's pull-up hand-over (docs/phdiv.md).
+
+Changed since the last run where the divider met its rows at ss (the CI run on 5116867:
+0.1604 %, 33 ratios, 48.67 %): the DCO's band cells (a stronger ring, so the phase bus's edges
+differ), the rotator's clock-gate pull-down at 4 fins (for the start at ss 2x), and div16 (a
+load on q0).  No divider bench ran at ss 1x on the present design before this CI run.
+
+Cause: not yet isolated; no fix made.  Next: the bench's reading of the last change (which
+periods it takes, against the record's end) and the hand-over's first period at ss on the
+present phase bus, by the block runs of sizing/size_phdiv.py and benches/blocks/phdiv_start.py
+at ss 1x, before a rerun of the bench.
