@@ -48,159 +48,136 @@ a layout: nothing analog is drawn on this kit.  The transistor loop runs are noi
 jitter is deterministic, never random jitter; the model's integrated jitter is an estimate
 from simulated noise sources (.noise and the impulse sensitivity function).
 
-All figures below are those of the sign-off run of `.ci/run` on a clean clone of 5116867 with
-an empty HOME (2026-12-20, started 16:37), which ran every bench at every corner at the stated
-wire loads (the variant asrota-w1); the commits after 5116867 change docs, the wire-load table's
-generator and its tests (no circuit, bench deck or limit).  The column "2x" is the whole
-sign-off run with every wire load doubled (`make signoff-w2` on a clone of d64f701, 2026-12-20
-15:15 to 16:33; d64f701 differs from 5116867 only in the divider's and power bench's code
-search, which finds the same codes at tt and ff): docs/wire_loads.md has every row at every
-corner at both loads, with the change and the margin left, generated from the two reports by
-benches/wire_loads_table.py.  The column "before" is the sign-off run on b3e6d39, this
-stage's start.
+The columns tt, ss and ff are the sign-off run of `.ci/run` on a clean clone of 2535326
+with an empty HOME (2026-12-20, started 23:52 UTC), every bench at every corner at the stated wire loads (the
+variant asrota-w1); the commits after 2535326 change docs, plots, README and comments
+(no circuit, bench, deck or limit).  The column "2x" is every wire load doubled on the
+present design: the DCO bench's rows come from the same CI run, which runs the DCO bench at
+2x at every corner and fails on a missed row; the loop at ss from a bench run (`signoff sim
+signoff/asrota.toml -D wires=2 loop --corner ss_0p665_100c`, 2026-12-20 21:31, on 9fe48c5:
+the present circuits with the previous tracking gain KP 5); the divider at ss from a bench run
+(21:33, the present circuits); "-" is not run at 2x on the present design
+(docs/wire_loads_bench_runs.md).  The whole sign-off at 2x ran once, on the previous DCO and
+div16 (docs/wire_loads.md, generated from it and the 1x CI run on 5116867).  The column
+"before" is the CI run on 5116867, on the previous DCO, div16 and KP 5.
 
 | row | figure | source | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit | 2x (tt / ss / ff) | before (tt / ss / ff) |
 |---|---|---|---|---|---|---|---|---|
-| dco_reaches_low | dco.f_min_ghz (GHz) | schematic | 3.249 | 3.209 | 3.321 | at most 3.6 | **3.780 / 3.940 / 3.898** | 3.249 / 3.209 / 3.321 |
-| dco_reaches_high | dco.f_max_ghz (GHz) | schematic | 4.868 | 4.937 | 4.851 | at least 4.4 | **4.055 / 4.387 / 4.082** | 4.868 / 4.937 / 4.851 |
-| band_overlap | dco.band_overlap_pct (%) | schematic | 45.4 | 48.5 | 38.0 | at least 20 | **-100.5 / -27.7 / -177.2** | 45.4 / 48.5 / 38.0 |
-| phase_spacing | dco.phase_error_ps (ps) | schematic, 30 seeds | 3.05 | 3.21 | 2.81 | at most 4 | 3.06 / 3.22 / 2.79 | 3.05 / 3.21 / 2.81 |
-| mismatch_seeds | dco.mismatch_seeds | schematic | 30 | 30 | 30 | at least 30 | 30 / 30 / 30 | 30 |
-| ratio_period | divider.period_error_pct (%), four periods a ratio | schematic | 0.0304 | 0.1604 | 0.0421 | at most 0.5 | 0.0905 / **no figure** / 0.0345 | 0.0304 / 0.1601 / 0.0421 |
-| ratio_count | divider.ratios | schematic | 33 | 33 | 33 | at least 33 | 33 / **no figure** / 33 | 33 |
-| ratio_change_phase | divider.min_phase_pct (%), every change counted, 12 at fixed instants | schematic | 48.94 | 48.67 | 49.12 | at least 40 | 48.46 / **no figure** / 48.84 | 48.94 / 48.66 / 49.12 |
-| (no row) | divider.two_hot_cycles, torn_changes | schematic | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 / no figure / 0, 0 | 0, 0 |
-| lock_typical | loop.locked | schematic | 1 | (tt only) | (tt only) | 1 | 1 | 1 |
-| lock_corners | loop.locked | schematic | 1 | 1 | 1 | 1 | 1 / **0** / 1 | 1 / 1 / 1 |
-| det_jitter | loop.jitter_pp_ps (ps), deterministic | schematic | 1.79 | 3.68 | 2.32 | at most 8 | 2.70 / **17.3** / 1.39 | 1.87 / 2.85 / 1.92 |
-| model_agreement | loop.settle_error_pct (%) | model and schematic | 18.1 | 17.0 | **103.1** | at most 20 | 18.2 / **no figure** / 19.2 | 50.4 / 16.0 / 24.6 |
-| (no row) | loop.settle_transistor_ns, settle_model_ns (ns) | schematic; model | 12.02, 9.85 | 9.50, 7.89 | 7.17, 14.56 |  | 16.81, 19.88 / - / 22.43, 18.13 | 21.68, 10.74 / 10.63, 8.92 / 27.70, 34.52 |
-| (no row) | loop.lock_ns (ns), enable to the lock flag's last rise | schematic | 146.1 | 186.2 | 146.0 |  | 186.1 / 306.2 / 146.1 | 146.1 / 186.2 / 106.0 |
-| (no row) | loop.start_error_ps (ps), aimed at +30 / +70 / +30 | schematic | +48.5 | +98.3 | +48.3 |  | +64.7 / +191.7 / +50.0 | +49.7 / +96.9 / +48.9 |
-| (no row) | loop.hold_error_pp_ps (ps), last 32 cycles | schematic | 3.75 | 6.65 | 4.92 | within +-20 ps | 3.96 / 25.4 / 2.48 | 2.76 / 6.31 / 3.40 |
-| (no row) | loop.fab_ratio_before, after | schematic | 3.000, 24.00 | 2.998, 24.00 | 3.000, 24.00 | 3, 24 | 3.000, 24.00 / 3.004, 24.00 / 3.000, 24.00 | 3.000, 24.00 |
-| lock_time | model.lock_us (us) | model, worst of 24 starts with band search, reset registers | 1.444 | 1.200 | 1.272 | at most 2 | 1.48 / **no lock** (rerun alone) / 1.32 | 1.444 / 0.964 / 1.272 |
-| loop_bandwidth | model.bandwidth_mhz (MHz) | model, the reset gains KP 5, KI 4 | 16.12 | 8.74 | 22.38 | at most 25 | 7.30 / 3.77 (rerun alone) / 11.82 | 16.37 / 8.57 / 22.70 |
-| jitter_rms | model.jitter_rms_ps (ps), 10 kHz to 125 MHz | model, an estimate from simulated noise | 1.75 | 2.92 | 1.31 | at most 5 at ss (stretch 3.5) | 2.36 / 4.84 (rerun alone) / 1.45 | 1.74 / 2.91 / 1.32 |
-| logic_lock, logic_offrange, logic_unlock, logic_reset | logic.lock_us (us), offrange_flag, unlock_flag, reset_unknown | logic (cocotb and Icarus around the model's tables of all corners in tests/cases; unlock: steps of 3, 8, 20 % up and down and a wrong band) | 1.444, 1, 1, 0 |  |  | at most 2, 1, 1, 0 | the same tables (1x) | 1.272, 1, 1, 0 |
-| power_analog | power.analog_mw (mW) | schematic, power bench, fabric clock 1.33 GHz | 0.3634 (DCO core with phase buffers 0.2728, phdiv 0.0597, outbufs 0.0257, div16 0.0041, bbpd 0.0008, refbuf 0.0004) | (tt only) | (tt only) | printed | 0.3947 | 0.3634 |
-| power | power.total_mw (mW) | schematic and flow | **failed**: the flow is not built |  |  | at most 12 | failed | failed |
+| dco_reaches_low | dco.f_min_ghz (GHz) | schematic | 3.234 | 3.229 | 3.461 | at most 3.6 | 3.268 / 3.243 / 3.434 | 3.249 / 3.209 / 3.321 |
+| dco_reaches_high | dco.f_max_ghz (GHz) | schematic | 4.881 | 4.982 | 4.839 | at least 4.4 | 4.873 / 4.548 / 4.832 | 4.868 / 4.937 / 4.851 |
+| band_overlap | dco.band_overlap_pct (%) | schematic | 54.9 | 59.6 | 52.2 | at least 20 | 42.3 / 48.5 / 38.5 | 45.4 / 48.5 / 38.0 |
+| phase_spacing | dco.phase_error_ps (ps) | schematic, 30 seeds | 3.23 | 3.35 | 3.00 | at most 4 | 3.27 / 3.34 / 3.05 | 3.05 / 3.21 / 2.81 |
+| mismatch_seeds | dco.mismatch_seeds | schematic | 30 | 30 | 30 | at least 30 | 30 / 30 / 30 | 30 / 30 / 30 |
+| (no row) | dco lock code (band, fine); kfine_unit_mhz | schematic | 54, 10; -3.062 | 18, 13; -4.892 | 104, 19; -2.013 |  | 48, 23; -2.268 / 9, 18; -3.331 / 101, 24; -1.294 | 48, 20; -2.740 / 16, 13; -4.359 / 96, 21; -1.669 |
+| ratio_period | divider.period_error_pct (%), four periods a ratio | schematic | 0.0354 | **failed** | 0.0426 | at most 0.5 | - / **no figure** / - | 0.0304 / 0.1604 / 0.0421 |
+| ratio_count | divider.ratios | schematic | 33 | **failed** | 33 | at least 33 | - / **no figure** / - | 33 / 33 / 33 |
+| ratio_change_phase | divider.min_phase_pct (%), every change counted, 12 at fixed instants | schematic | 48.94 | **failed** | 49.08 | at least 40 | - / **no figure** / - | 48.94 / 48.67 / 49.12 |
+| (no row) | divider.two_hot_cycles, torn_changes | schematic | 0, 0 | failed, failed | 0, 0 | 0, 0 | - / no figure (5 torn in chain 3) / - | 0, 0 / 0, 0 / 0, 0 |
+| lock_typical | loop.locked | schematic | 1 | (tt only) | (tt only) | 1 | - | 1 |
+| lock_corners | loop.locked | schematic | 1 | 1 | 1 | 1 | - / 1 (KP 5) / - | 1 / 1 / 1 |
+| det_jitter | loop.jitter_pp_ps (ps), deterministic | schematic | 2.62 | 2.90 | 1.81 | at most 8 | - / 2.64 (KP 5) / - | 1.79 / 3.68 / 2.32 |
+| model_agreement | loop.settle_error_pct (%) | model and schematic | **58.3** | **44.1** | **44.2** | at most 20 | - / **51.3** (KP 5) / - | 18.1 / 17.0 / 103.1 |
+| (no row) | loop.settle_transistor_ns, settle_model_ns (ns) | schematic; model | 8.05, 12.74 | 10.72, 15.44 | 26.16, 14.61 |  | - / 26.7, 13.0 / - | 12.02, 9.85 / 9.50, 7.89 / 7.17, 14.56 |
+| (no row) | loop.lock_ns (ns), enable to the lock flag's last rise | schematic | 146.1 | 146.1 | 106.0 |  | - / 146.1 / - | 146.1 / 186.2 / 146.0 |
+| (no row) | loop.start_error_ps (ps), aimed at +30 | schematic | +51.4 | +55.6 | +49.6 |  | - / +54.5 / - | +48.5 / +98.3 / +48.3 |
+| (no row) | loop.hold_error_pp_ps (ps), last 32 cycles | schematic | 3.80 | 5.25 | 2.42 | within +-20 ps | - | 3.75 / 6.65 / 4.92 |
+| (no row) | loop.fab_ratio_before, after | schematic | 3.001, 24.00 | 3.002, 24.00 | 3.001, 24.00 | 3, 24 | - | 3.000, 24.00 / 2.998, 24.00 / 3.000, 24.00 |
+| (no row) | loop lock code (band, fine); div16 delay (ps) | schematic | 54, 10; 129.4 | 17, 24; 169.6 | 104, 19; 104.9 |  | - / 9, 18; 203.5 / - | 48, 20; 170.2 / 15, 21; 253.4 / 96, 22; 121.9 |
+| lock_time | model.lock_us (us) | model, worst of 24 starts with band search, reset registers | 1.008 | 0.960 | 1.268 | at most 2 | - | 1.444 / 1.200 / 1.272 |
+| loop_bandwidth | model.bandwidth_mhz (MHz) | model, the reset gains KP 3, KI 4 (before: KP 5) | 14.73 | 7.82 | 21.10 | at most 25 | - | 16.12 / 8.74 / 22.38 |
+| jitter_rms | model.jitter_rms_ps (ps), 10 kHz to 125 MHz | model, an estimate from simulated noise | 1.37 | 2.31 | 0.99 | at most 5 at ss (stretch 3.5) | - | 1.75 / 2.92 / 1.31 |
+| logic_lock, logic_offrange, logic_unlock, logic_reset | logic.lock_us (us), offrange_flag, unlock_flag, reset_unknown | logic (cocotb and Icarus around the model's tables of all corners in tests/cases; unlock: steps of 3, 8, 20 % up and down and a wrong band) | 1.272, 1, 1, 0 |  |  | at most 2, 1, 1, 0 | - | 1.444, 1, 1, 0 |
+| power_analog | power.analog_mw (mW) | schematic, power bench, fabric clock 1.33 GHz | 0.6294 (DCO core with phase buffers 0.5352, phdiv 0.0614, outbufs 0.0256, div16 0.0060, bbpd 0.0008, refbuf 0.0004) | (tt only) | (tt only) | printed | - | 0.3634 |
+| power | power.total_mw (mW) | schematic and flow | **failed**: the flow is not built |  |  | at most 12 | - | failed |
 
-Bold: missed; at 1x it stands in `signoff/pending` with its reason, at 2x in the row
-wire_loads_doubled.  "no figure": the bench stopped or timed out at that corner in the 2x run
-(docs/wire_loads.md); "rerun alone": the model bench at ss with doubled wires timed out in the
-loaded sign-off run and was rerun by itself (`signoff sim signoff/asrota.toml -D wires=2 model
---corner ss_0p665_100c`, 16:33 to 16:44).  The 1x sign-off run judged 18 of the 26
-specification rows met (spec check 4514 s) and caught both planted faults (367 s): SIGNOFF OPEN,
-the 8 open being model_agreement (met at tt and ss, missed at ff by 103 %; attempt 3, an
-ill-conditioned figure for this loop: docs/failures/loop-model-agreement.md), the power total
-(no flow yet) and the six flow rows.  Every row met at b3e6d39 is met.  What moved at 1x, and
-why: the detector's inputs are balanced by a dummy load on fbb equal to the logic's fb pin
-(docs/failures/detector-fb-pin-imbalance.md); the block tables moved with it (the detector's
-offset against fb's mid-swing -2.00 / -2.92 / -1.18 ps, div16's delay +2.0 / +3.5 / +1.2 ps),
-and so did the loop's lock point: det_jitter 1.79 / 3.68 / 2.32 ps (was 1.87 / 2.85 / 1.92),
-settling 12.0 / 9.5 / 7.2 ns on transistors against 9.8 / 7.9 / 14.6 ns in the model, the flag
-at ff 40 ns later, and the model's lock time at ss 1.20 us (0.96); the logic bench, on the
-tables written again at each corner (`python3 benches/model.py --write-case`, 2026-12-20 14:50
-to 14:57), locks in 1.444 us (1.272).  The DCO and divider rows moved by their measurement
-noise or not at all.
+Bold: missed; it stands in `signoff/pending` with its reason (at 2x in the row
+wire_loads_doubled).  The 1x sign-off run of that CI judged 15 of the 26 specification rows met
+(spec check 3647 s) and caught all three planted faults (506 s); its verdict was **SIGNOFF
+FAIL**: the divider's three rows at ss gave no figure (the bench stopped on its reading of
+chain 0's last change, docs/failures/divider-ss-last-change.md) and were not on the pending
+list.  They are now, with that reason; no run has yet shown the verdict with them pending.
+The other rows open: model_agreement (missed at every corner, attempt 3, ill-conditioned),
+the power total (no flow yet) and the six flow rows.
 
-At twice the wire loads (the layout step on this kit; docs/wire_loads.md, with why each figure
-moves): the ring runs 13 to 17 % slower at every code and its gain per fine unit falls 30 to
-36 %; the band code's upper carries, sized at 1x, open gaps, so range and overlap are missed
-at every corner, and at ss the fastest code is 4.39 GHz (docs/failures/dco-band-gaps-at-2x.md:
-no sizing of the present one-unit-one-switch-node loads holds both scales); at ss the loop
-starts 192 ps late (div16's 346 ps delay is more than a DCO period, so the bench's start aim is
-out of reach), and its lock flag comes at 306 ns, too late to hold; the model's band search
-finds no lock at ss; the divider bench stopped at ss on the first period after reset release
-(1.110 times ratio 3 against its 1 % start check).  Phase spacing, the divider at tt and ff,
-the loop at tt and ff (model_agreement met there), the bandwidth and jitter rows are met at 2x.
-Power rises 8.6 % (0.3947 mW).  CI runs the 1x variant only: its sign-off run alone takes 60
-to 80 minutes on this machine, so the two would not end within 80 minutes, and no 2x bench is
-in CI yet; every 2x figure above comes from the recorded run of `make signoff-w2`.
+What moved, and why:
+- The DCO's band units are built of cells, each with its own capacitor, switch, switch node,
+  divider and wire load, and a drawn node capacitor on the smaller cells so that every cell
+  has the same capacitance on its switch node (docs/dco-band-cells.md, the header of
+  circuits/dco_stage.sp): doubling the wire loads then takes the same share from every
+  cell's step, and the carries stay put (at most 0.06 band step from 1x to 2x at tt, against up
+  to 4.97 steps with one switch node a unit).  The ring's main inverters are 13 fins a side
+  (6 before), for 4.4 GHz at ss 2x with the cells' larger off capacitance; the DCO meets every
+  row at every corner at both loads.  It costs ring power: the analog blocks draw 0.6294 mW at tt (0.3634 before), the DCO core with its phase buffers 0.5352 mW (0.2728).
+- The model's bandwidth about doubled at the old tracking gains (34.2 / 20.3 / 44.8 MHz): the
+  fine unit is 1.21 times as large in frequency, and the quieter ring raises the detector's
+  gain linearised at the simulated jitter about 1.7 times.  GAIN.KP resets to 3 (5 before)
+  and the bandwidth is back under 25 MHz (docs/loop_gains.md,
+  docs/failures/loop-bandwidth-band-cells.md).
+- div16's ripple path is slvt and its delay is 103 to 203 ps at every corner at both loads
+  (120 to 345 before; docs/div16.md): at ss 2x it had been more than a DCO period, and the
+  loop's start there came 192 ps late.  Its lower bound (about 91 ps) comes from the loop
+  bench's start aim, not from the loop, and an output delay holds it (pending div16_retiming).
+- The model and loop benches' lock code search (find_codes) moves one band when the fine code
+  it finds lies within four codes of an end of the fine range: at ss the band-cell DCO's
+  sub-binary carries put it at band 16, fine 32, where the loop could not lock
+  (docs/failures/loop-lock-code-at-fine-end.md).
+- The rotator's clock gate is sized for the first switch after reset at ss 2x
+  (docs/failures/phdiv-gck-low-phase.md).  At ss 2x the phase divider's switch after a ratio
+  change still misses its mux cycle (two attempts, docs/failures/phdiv-switch-margin-2x.md).
 
-Plots: docs/plots/dco_tuning.png (tuning curves by band at the three corners, from the DCO
-bench's band tables of the sign-off run on b3e6d39, made by benches/plot_dco.py; the DCO bench
-gives the same figures at 5116867), docs/plots/lock_transient.png (the transistor loop at tt,
-the loop bench run of 2026-12-20 11:10 on f1518e5, before the dummy load on fbb, made by
+Judged at 2x in CI: the DCO bench's five rows at every corner.  Judged at 2x only in recorded
+runs: the loop at ss (a bench run, above) and the divider at ss (missed); not run at 2x on the
+present design: the model and power benches, the loop at tt and ff, the divider at tt and ff.
+Why the rows move with the wire loads (ring frequency, DCO gain, bandwidth, lock time, jitter,
+power): docs/wire_loads_notes.md (written for the previous cell; the band cells change the
+DCO's part: the plain band step falls to 0.94 to 0.98 of itself from 1x to 2x instead of 0.73,
+docs/dco-band-cells.md).
+
+Plots: docs/plots/dco_tuning.png (tuning curves by band at the three corners, from the DCO bench's band tables of the CI run on 2535326, made by benches/plot_dco.py), docs/plots/lock_transient.png (the transistor
+loop at tt, the loop bench run of 2026-12-20 22:47 on the present circuits and gains, made by
 benches/plot_loop.py), docs/plots/model_lock.png (the model's lock with band search at tt) and
 docs/plots/phase_noise.png (phase noise by source at ss, model, an estimate from simulated
-noise), both made by `make model-plots` on 2026-12-20 13:28 from the block tables of 10:47 to
-10:52, before the dummy load on fbb.  Details: docs/dco.md, docs/phdiv.md, docs/loop.md,
-docs/model.md, docs/logic.md, docs/bbpd.md, docs/power.md.
+noise), both made by `make model-plots` on 2026-12-20 23:52 from tests/cases (the model
+bench's block tables of the band-cell DCO, written 22:23 to 22:58).  Details: docs/dco.md,
+docs/phdiv.md, docs/loop.md, docs/model.md, docs/logic.md, docs/bbpd.md, docs/power.md.
 
-Cost of each bench a corner in the 1x sign-off run: docs/ci_cost.md (generated by `python3
-benches/ci_cost.py build/signoff/asrota-w1 --doc docs/ci_cost.md` from the run folder; CPU
-minutes are each ngspice run's own from the operating system, not ngspice's analysis clock,
-which counts waiting).  The benches took 570 CPU minutes: the divider 257 (81 to 92 a corner),
-the loop 217 (the transistor loop 59 to 69 of it a corner), the DCO 44, the model 42, power
-9.8.  The whole `.ci/run` (16:37 to 18:00, a clean clone, empty HOME) took 82.5 minutes of
-wall time and 586.6 CPU core-minutes (user 584.6, sys 2.1, from `/usr/bin/time`), against 62.6
-and 457.2 at b3e6d39.  The work was about the same: 4.72 million iterations against 4.66 (the lean
-code search of the divider and power benches, 3 to 5 runs instead of 12, took out about 0.16
-million; the model and loop benches' detector searches, two runs more a corner with the
-balanced inputs, added about 0.22 million; the transistor loops' iterations are unchanged to
-0.1 %), but every
-iteration cost about a third more CPU time on this machine during this run (the transistor loop at ff 12.4 ms an
-iteration against 9.3 ms at b3e6d39, the divider's chains at tt 12.0 against 8.2 ms), so the CPU minutes of one
-sign-off run are not a stable measure of its work here; iterations and time points are.  A
-2-core machine would need at least 285 minutes for the benches alone at this run's speed, 224
-at b3e6d39's, beyond CI's 120.  The floor of this design's sign-off is about 400 CPU minutes
-however its benches are arranged (docs/failures/ci-over-time.md: the four periods at each of
-the 33 ratios the divider's row needs, and the 32 held cycles after the ss lock the loop's
-rows need, on decks of which the 556-transistor phase divider is two thirds); 300 needs a
-phase divider of about half its devices.
+Cost of each bench a corner in that run: docs/ci_cost.md (generated by `python3
+benches/ci_cost.py` from the run folder; CPU minutes are each ngspice run's own from the
+operating system, not ngspice's analysis clock, which counts waiting).  The 1x benches took
+469.8 CPU minutes (4.65 million ngspice iterations; 4.72 million in the CI run on 5116867): the
+divider 216.5 (66.7 to 79.6 a corner), the loop 170.5 (54.0 to 61.2 a corner), the DCO 46.8,
+the model 28.8, power 7.3.  The whole `.ci/run` (23:52 to 01:11 UTC, a clean clone, empty HOME)
+took 79.3 minutes of wall time and 568.2 CPU core-minutes (user 566.9, sys 1.3, from
+`/usr/bin/time -v`), the new DCO bench at 2x at three corners included (about 6 minutes of wall
+time after the sign-off run); the CI runs on 85876ce and 5116867 took 53.3 and 82.5 minutes and
+386.3 and 586.6 core-minutes.  A 2-core machine would need at least 235 minutes for the 1x
+benches alone, beyond CI's 120: the floor of this design's sign-off is about 400 CPU minutes
+however its benches are arranged (docs/failures/ci-over-time.md: the four periods at each of the
+33 ratios the divider's rows need, and the 32 held cycles after the ss lock the loop's rows
+need, on decks of which the 556-transistor phase divider is two thirds).
 
-What the last two stages built (the phase divider mended, loss of lock that sees any step, the
-dithered half unit and the cost of the sign-off; then the wire-load scale and the first run at
-doubled wire loads):
-- Phase divider (circuits/phmux, rotator, div23, syncdiv, phdiv; docs/phdiv.md): the rotator's
-  keeper fed by its own fast inverter, a wrap corrector that brings the ring of selects back to
-  one-hot and a latch reset device; div23's static reset synchroniser; fc loaded whole: the
-  logic toggles `fc_req` one reference cycle after it sets `fc` and holds both for 8 reference
-  cycles, the divider takes the request through static flops on its own clock and loads all
-  six bits into static latches at the start of a high phase (9.2 ns from a toggle out of ratio
-  24 to the new ratio's first edge, at every corner); every net that reaches several leaves
-  carries its fanout's wire load; 556 transistors (399 before).  The divider bench changes
-  ratio at 12 fixed instants spread over an output period besides its 25 predicted ones, and
-  counts two-hot cycles and torn loads (0 and 0 at every corner).  The TSPC holds of div23's
-  FA and the retiming flop are now run with mismatch at tt, ss and ff (no false edge at any of
-  16 seeds; at ss one seed of ten leaves the retiming flop's held node 10 mV above the next
-  gate's threshold, so its DC margin is not kept: a half keeper is proposed, not measured); the
-  start-order deck runs with the code latches (ratio 3 from the first period at every corner);
-  the short first period after 24 -> 3 at ss is the mux's pull-up hand-over, not the DCO.
-- Logic (rtl/, docs/logic.md, docs/register_map.md): a frequency check on the feedback clock
-  (`fb` into the logic: a Gray counter on fb read on the reference clock, a slip count that
-  trips at two feedback periods gained or lost), beside the transition count: lol rises for
-  steps of 3, 8 and 20 % up and down and for a wrong band; a ring that stops is restarted;
-  GAIN resets to the tracking gains KP 3 / KI 4 since the DCO's band cells (KP 5 / KI 4 before;
-  the bandwidth row holds at the reset values),
-  GAINACQ to KP 96 / KI 128, LOCKWIN to W 64 / M 4; the fc handshake; one register-map table
-  (model/register_map.py); known-answer tests of the twin.
-- DCO (circuits/dco_stage.sp, docs/dco.md): the dithered unit is half a fine unit; band switch
-  nodes held by dividers that settle within 2.3 ns, their peak voltage stated; at twice the
-  wire loads the band code's carries open gaps, measured and analysed at every corner
-  (docs/failures/dco-band-gaps-at-2x.md), not yet mended.
-- Detector drive: a dummy load on fbb equal to the logic's fb pin in every deck that has the
-  pin (fbb's edge now 0.93 ps from fb's at the detector, 3.25 before).
-- Wire loads (docs/wire_scale.md, docs/wire_loads.md): one scale for every wire load, the
-  variant `-D wires=2`, the test that every wire load carries it and every net has one, the
-  whole sign-off run at 2x and the generated 1x/2x table.
-- Cost (docs/ci_cost.md, docs/failures/ci-over-time.md): each ngspice run's CPU time from the
-  child's rusage; the detector's flip points by a bracketing search; the divider and power
-  benches' lock code by a lean search (3 to 5 runs instead of 12); the floor of this design's
-  sign-off, about 400 CPU minutes, and what 300 would need.
-- Main job: `make loop` prints the loop's progress every minute (the co-simulated logic's cycle),
-  writes the lock-transient plot and prints its verdict whatever the rows say.
+What this stage built (every corner again with doubled wire loads):
+- The wire-load scale (docs/wire_scale.md): one scale for every wire load, the variant `-D
+  wires=2`, the test that every wire load carries it and every net has one.
+- The whole sign-off at 2x on the previous design and its generated 1x/2x table
+  (docs/wire_loads.md, benches/wire_loads_table.py), with why each figure moves
+  (docs/wire_loads_notes.md).
+- DCO band cells (above); sizing/size_dco.py reads the cell bank and its tests hold the first-
+  order model to the file (the previous cell kept as a history fixture).
+- div16 sized for both loads; the loop's tracking gain; the lock code's band move; the
+  rotator's clock gate (above).
+- CI runs the DCO bench at 2x at every corner.
+- Planted faults (tests/faults/): the dithered half unit's capacitor ten times too large
+  (caught by jitter_rms at ss) and, new, the ring's stage 1 given the dsm pin of stage 0 (a
+  copied instance line: the dither steps a whole fine unit; caught by lock_time at ss, where
+  the model finds no lock); the logic's swapped band-search decision (logic_lock).
 
-Open (signoff/pending): model_agreement (met at tt and ss, missed at ff, attempt 3), the power
-total and the flow rows; the phase divider's remaining items (the retiming flop's hold margin
-at ss, its size and cost); the latched ring's restart (built in the logic, not run on
-transistors); div16's retiming; the doubled wire loads (the DCO's band code, the loop's start
-at ss and the divider's start check at 2x; above); the bring-up code; the datasheet;
-standby.  The sign-off's cost: 586.6 CPU core-minutes in the last run
-(the same work as 457.2 before, on a slower machine), not the 300 aimed at; its floor with this
-phase divider is about 400 (above).
+Open (signoff/pending): model_agreement (missed at every corner on the present design, attempt
+3, ill-conditioned), the power total and the flow rows; the doubled wire loads (the divider's
+switch at ss 2x; the whole 2x sign-off on the present design); the phase divider's remaining
+items (the retiming flop's hold margin at ss, its size and cost); the latched ring's restart
+(built in the logic, not run on transistors); div16's retiming or a start aim without its
+padded delay; the bring-up code; the datasheet; standby.
 
 ## Commands
 
@@ -219,8 +196,11 @@ Set-up and tests:
 `make help` lists the other targets (`make dco`, `make divider`, `make signoff`,
 `make signoff-w2`, `make behav`).
 CI is `.ci/run`: it installs what it uses, builds everything from source, runs `make test`,
-then `signoff run -D wires=1` on each configuration in signoff/ (report build/signoff/asrota-w1;
-the doubled-wire run is not in CI), prints `signoff/pending`, and fails on SIGNOFF FAIL.
+then `signoff run -D wires=1` on each configuration in signoff/ (report build/signoff/asrota-w1),
+then the DCO bench with every wire load doubled at every corner (`signoff sim
+signoff/asrota.toml -D wires=2 dco --corner C`; the whole doubled-wire run, `make signoff-w2`,
+is not in CI), prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR or on a DCO row
+missed at 2x.
 
 ## Tools
 

@@ -27,7 +27,11 @@ Runs 18:12 to 19:06 UTC (ss 2x, ff 1x, the band-cell study, the same cell) and 2
 | ff 1x | 3.464 | 4.839 | 54.5 | 2.99 | 30 | 104, 19 | -26.74 | -2.018 |
 | ff 2x | 3.436 | 4.832 | 40.8 | 3.04 | 30 | 102, 6 | -25.14 | -1.320 |
 
-Every row met at every corner at both loads.  On the previous cell the 2x run missed range
+Every row met at every corner at both loads.  The CI run on 2535326 (2026-12-20 23:52 to
+01:11 UTC, after div16's resizing) ran the DCO bench at 2x at every corner: f_min 3.268 /
+3.243 / 3.434 GHz, f_max 4.873 / 4.548 / 4.832 GHz, band_overlap 42.3 / 48.5 / 38.5 %,
+phase_error 3.27 / 3.34 / 3.05 ps, 30 seeds, lock codes (48, 23) / (9, 18) / (101, 24) at tt /
+ss / ff: every row met.  On the previous cell the 2x run missed range
 and overlap at every corner (f_max 4.055 / 4.387 / 4.082 GHz, overlap -100.5 / -27.7 /
 -177.2 %).
 
