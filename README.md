@@ -172,7 +172,8 @@ What this stage built (every corner again with doubled wire loads):
   copied instance line: the dither steps a whole fine unit; caught by lock_time at ss, where
   the model finds no lock); the logic's swapped band-search decision (logic_lock).
 
-Open (signoff/pending): model_agreement (missed at every corner on the present design, attempt
+Open (signoff/pending): the divider's three rows at ss (no figure on the present design, cause
+not yet isolated); model_agreement (missed at every corner on the present design, attempt
 3, ill-conditioned), the power total and the flow rows; the doubled wire loads (the divider's
 switch at ss 2x; the whole 2x sign-off on the present design); the phase divider's remaining
 items (the retiming flop's hold margin at ss, its size and cost); the latched ring's restart
