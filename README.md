@@ -93,8 +93,9 @@ div16 (docs/wire_loads.md, generated from it and the 1x CI run on 5116867).  The
 Bold: missed; it stands in `signoff/pending` with its reason (at 2x in the row
 wire_loads_doubled).  The 1x sign-off run of that CI judged 15 of the 26 specification rows met
 (spec check 3647 s) and caught all three planted faults (506 s); its verdict was **SIGNOFF
-FAIL**: the divider's three rows at ss gave no figure (the bench stopped on its reading of
-chain 0's last change, docs/failures/divider-ss-last-change.md) and were not on the pending
+FAIL**: the divider's three rows at ss gave no figure (the first ratio-3 period after
+23 -> 3 came 0.79 % short, over the measure's 0.7 % tolerance: the mux's pull-up hand-over,
+docs/failures/divider-ss-last-change.md) and were not on the pending
 list.  They are now, with that reason; no run has yet shown the verdict with them pending.
 The other rows open: model_agreement (missed at every corner, attempt 3, ill-conditioned),
 the power total (no flow yet) and the six flow rows.
@@ -172,8 +173,8 @@ What this stage built (every corner again with doubled wire loads):
   copied instance line: the dither steps a whole fine unit; caught by lock_time at ss, where
   the model finds no lock); the logic's swapped band-search decision (logic_lock).
 
-Open (signoff/pending): the divider's three rows at ss (no figure on the present design, cause
-not yet isolated); model_agreement (missed at every corner on the present design, attempt
+Open (signoff/pending): the divider's three rows at ss (no figure on the present design: the
+short first period after a change into ratio 3); model_agreement (missed at every corner on the present design, attempt
 3, ill-conditioned), the power total and the flow rows; the doubled wire loads (the divider's
 switch at ss 2x; the whole 2x sign-off on the present design); the phase divider's remaining
 items (the retiming flop's hold margin at ss, its size and cost); the latched ring's restart

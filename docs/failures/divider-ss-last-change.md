@@ -19,7 +19,19 @@ Changed since the last run where the divider met its rows at ss (the CI run on 5
 differ), the rotator's clock-gate pull-down at 4 fins (for the start at ss 2x), and div16 (a
 load on q0).  No divider bench ran at ss 1x on the present design before this CI run.
 
-Cause: not yet isolated; no fix made.  Next: the bench's reading of the last change (which
+Cause: see below; no fix made.  Next: the bench's reading of the last change (which
 periods it takes, against the record's end) and the hand-over's first period at ss on the
 present phase bus, by the block runs of sizing/size_phdiv.py and benches/blocks/phdiv_start.py
 at ss 1x, before a rerun of the bench.
+
+Found after the run (chain 1's wave, read with the bench's own functions: measure.edges at
+vdd/2 on clk_out, divider_measure.ratio_of with its tolerance; not a figure of the bench): the
+message is chain 1's, whose last change is 23 -> 3 (toggle at 107.65 ns).  Periods of 23.000
+to 23.004 T_dco (T_dco 249.995 ps) follow to 116.48 ns, then one period of 2.9763 T_dco to
+117.22 ns, where that record ends: the first ratio-3 period is 0.79 % (5.9 ps) short, over the
+0.7 % tolerance, so split_change finds no period of the new ratio and the chain fails.
+Chain 0's last change (18 -> 3) came out 2.9818 T_dco (0.61 %) and was seen.  So the cause is
+the mux's pull-up hand-over after a change into ratio 3 at ss, whose short first period was
+4.9 ps on the previous design (docs/phdiv.md) and is 5.9 ps on the present phase bus and
+rotator clock gate.  Not fixed: next, the hand-over (the new phase's pull-up on sooner), then
+the bench at ss.
