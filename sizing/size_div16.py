@@ -151,6 +151,29 @@ def st(**sizes) -> dict:
 # ripple: at the wrap every q rises, each stage's s(k)b falling through n2 and n3 and q(k)
 # rising through p4, so those are the devices sized; n4 n5 (q falling) and the p-latch p1 p2
 # n1 (half a stage period to settle) stay at one fin, as they load q and s(k)b.
+# the slvt ripple (n2 n3 p4 of every stage; stage 1's n3 is a ck gate and keeps one fin) that
+# every candidate from x2slvt on shares, and its slvt output pair
+_S1 = dict(n2=(2, "slvt"), n3=(1, "slvt"), p4=(2, "slvt"))
+_S23 = dict(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt"))
+_OUT = dict(o1=(2, "slvt"), o2=(4, "slvt"), tg=(2, "slvt"), k=(2, "slvt"))
+_ONE = dict(n2=(1, "slvt"), n3=(1, "slvt"), p4=(1, "slvt"))
+
+
+def _slvt(out: dict, st4: dict | None = None) -> tuple:
+    """A candidate on the slvt ripple: stages 1 to 3 as _S1, _S23, _S23, then `out` (the output
+    pair and its delay), and stage 4's own sizes where given."""
+    cand = (st(**_S1), st(**_S23), st(**_S23), out)
+    return cand + (st(**st4),) if st4 is not None else cand
+
+
+def _delay(pre, pre_cap=None) -> tuple:
+    """The slvt ripple with the slvt output pair behind the delay chain `pre` (inverters,
+    (fins, flavour) each), a gate capacitor of pre_cap[i] fins on inverter i's output, and
+    stage 4's n2 at two rvt fins (slvt there droops its floating node in the park)."""
+    out = dict(_OUT, pre=pre, **({"pre_cap": pre_cap} if pre_cap else {}))
+    return _slvt(out, dict(n2=2, n3=(2, "slvt"), p4=(2, "slvt")) if pre_cap else None)
+
+
 DELAY_CANDIDATES = {
     "min": CANDIDATES["min"],
     "out": (st(), st(), st(), dict(o1=2, o2=4, tg=2, k=2)),
@@ -164,79 +187,20 @@ DELAY_CANDIDATES = {
               st(n2=(2, "lvt"), n3=(2, "lvt"), p4=(2, "lvt")),
               st(n2=(2, "lvt"), n3=(2, "lvt"), p4=(2, "lvt")),
               dict(o1=2, o2=4, tg=2, k=2)),
-    "x2slvt": (st(n2=(2, "slvt"), n3=(1, "slvt"), p4=(2, "slvt")),
-               st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
-               st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
-               dict(o1=2, o2=4, tg=2, k=2)),
-    "p2": (st(n2=(2, "slvt"), n3=(1, "slvt"), p4=(2, "slvt")),
-           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
-           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
-           dict(o1=(2, "slvt"), o2=(4, "slvt"), tg=(2, "slvt"), k=(2, "slvt"),
-                pre=[(1, "slvt"), (2, "slvt")])),
-    "p4": (st(n2=(2, "slvt"), n3=(1, "slvt"), p4=(2, "slvt")),
-           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
-           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
-           dict(o1=(2, "slvt"), o2=(4, "slvt"), tg=(2, "slvt"), k=(2, "slvt"),
-                pre=[(1, "slvt"), (1, "slvt"), (1, "slvt"), (2, "slvt")])),
-    "p6": (st(n2=(2, "slvt"), n3=(1, "slvt"), p4=(2, "slvt")),
-           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
-           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
-           dict(o1=(2, "slvt"), o2=(4, "slvt"), tg=(2, "slvt"), k=(2, "slvt"),
-                pre=[(1, "slvt")] * 5 + [(2, "slvt")])),
-    "p8": (st(n2=(2, "slvt"), n3=(1, "slvt"), p4=(2, "slvt")),
-           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
-           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
-           dict(o1=(2, "slvt"), o2=(4, "slvt"), tg=(2, "slvt"), k=(2, "slvt"),
-                pre=[(1, "slvt")] * 7 + [(2, "slvt")])),
-    "f4": (st(n2=(2, "slvt"), n3=(1, "slvt"), p4=(2, "slvt")),
-           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
-           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
-           dict(o1=(2, "slvt"), o2=(4, "slvt"), tg=(2, "slvt"), k=(2, "slvt"),
-                pre=[(1, "slvt"), (4, "slvt")] * 2)),
-    "f6": (st(n2=(2, "slvt"), n3=(1, "slvt"), p4=(2, "slvt")),
-           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
-           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
-           dict(o1=(2, "slvt"), o2=(4, "slvt"), tg=(2, "slvt"), k=(2, "slvt"),
-                pre=[(1, "slvt"), (4, "slvt")] * 3)),
-    "c8": (st(n2=(2, "slvt"), n3=(1, "slvt"), p4=(2, "slvt")),
-           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
-           st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
-           dict(o1=(2, "slvt"), o2=(4, "slvt"), tg=(2, "slvt"), k=(2, "slvt"),
-                pre=[(1, "slvt"), (2, "slvt")], pre_cap={0: 8}),
-           st(n2=2, n3=(2, "slvt"), p4=(2, "slvt"))),
-    "c16": (st(n2=(2, "slvt"), n3=(1, "slvt"), p4=(2, "slvt")),
-            st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
-            st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
-            dict(o1=(2, "slvt"), o2=(4, "slvt"), tg=(2, "slvt"), k=(2, "slvt"),
-                 pre=[(1, "slvt"), (2, "slvt")], pre_cap={0: 16}),
-            st(n2=2, n3=(2, "slvt"), p4=(2, "slvt"))),
-    "c32": (st(n2=(2, "slvt"), n3=(1, "slvt"), p4=(2, "slvt")),
-            st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
-            st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
-            dict(o1=(2, "slvt"), o2=(4, "slvt"), tg=(2, "slvt"), k=(2, "slvt"),
-                 pre=[(1, "slvt"), (2, "slvt")], pre_cap={0: 32}),
-            st(n2=2, n3=(2, "slvt"), p4=(2, "slvt"))),
-    "c44": (st(n2=(2, "slvt"), n3=(1, "slvt"), p4=(2, "slvt")),
-            st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
-            st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
-            dict(o1=(2, "slvt"), o2=(4, "slvt"), tg=(2, "slvt"), k=(2, "slvt"),
-                 pre=[(1, "slvt"), (2, "slvt")], pre_cap={0: 44}),
-            st(n2=2, n3=(2, "slvt"), p4=(2, "slvt"))),
-    "c2x16": (st(n2=(2, "slvt"), n3=(1, "slvt"), p4=(2, "slvt")),
-              st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
-              st(n2=(2, "slvt"), n3=(2, "slvt"), p4=(2, "slvt")),
-              dict(o1=(2, "slvt"), o2=(4, "slvt"), tg=(2, "slvt"), k=(2, "slvt"),
-                   pre=[(1, "slvt"), (2, "slvt"), (1, "slvt"), (2, "slvt")],
-                   pre_cap={0: 16, 2: 16}),
-              st(n2=2, n3=(2, "slvt"), p4=(2, "slvt"))),
-    "s1": (st(n2=(1, "slvt"), n3=(1, "slvt"), p4=(1, "slvt")),
-           st(n2=(1, "slvt"), n3=(1, "slvt"), p4=(1, "slvt")),
-           st(n2=(1, "slvt"), n3=(1, "slvt"), p4=(1, "slvt")),
-           dict(o1=(1, "slvt"), o2=(2, "slvt"), tg=1, k=1)),
-    "s1o": (st(n2=(1, "slvt"), n3=(1, "slvt"), p4=(1, "slvt")),
-            st(n2=(1, "slvt"), n3=(1, "slvt"), p4=(1, "slvt")),
-            st(n2=(1, "slvt"), n3=(1, "slvt"), p4=(1, "slvt")),
-            dict(o1=2, o2=4, tg=2, k=2)),
+    "x2slvt": _slvt(dict(o1=2, o2=4, tg=2, k=2)),
+    "p2": _delay([(1, "slvt"), (2, "slvt")]),
+    "p4": _delay([(1, "slvt")] * 3 + [(2, "slvt")]),
+    "p6": _delay([(1, "slvt")] * 5 + [(2, "slvt")]),
+    "p8": _delay([(1, "slvt")] * 7 + [(2, "slvt")]),
+    "f4": _delay([(1, "slvt"), (4, "slvt")] * 2),
+    "f6": _delay([(1, "slvt"), (4, "slvt")] * 3),
+    "c8": _delay([(1, "slvt"), (2, "slvt")], {0: 8}),
+    "c16": _delay([(1, "slvt"), (2, "slvt")], {0: 16}),
+    "c32": _delay([(1, "slvt"), (2, "slvt")], {0: 32}),
+    "c44": _delay([(1, "slvt"), (2, "slvt")], {0: 44}),
+    "c2x16": _delay([(1, "slvt"), (2, "slvt")] * 2, {0: 16, 2: 16}),
+    "s1": (st(**_ONE), st(**_ONE), st(**_ONE), dict(o1=(1, "slvt"), o2=(2, "slvt"), tg=1, k=1)),
+    "s1o": (st(**_ONE), st(**_ONE), st(**_ONE), dict(o1=2, o2=4, tg=2, k=2)),
 }
 
 
