@@ -799,7 +799,8 @@ def find_codes(target_hz: float = TARGET_HZ, name="blocks"):
          slower), its fine code estimated by the plain band step, and step 3's verifying runs
          search it there; up to MAX_BAND_MOVES moves.
     Fails when the target is outside band 0 .. band 127 at fine 16, or the lock code still
-    lies within FINE_ROOM codes of an end after MAX_BAND_MOVES moves ("a missing code").  Returns (Codes, info dict with t0_s, the steps, the
+    lies within FINE_ROOM codes of an end after MAX_BAND_MOVES moves ("a missing code").
+    Returns (Codes, info dict with t0_s, the steps, the
     verification periods, the ring's start delay and the runs' names).
     Cost (module table): 190 to 240 s of ngspice a corner, calibration, steps and verifying
     runs together, before the settling hold; the hold adds about 1200 time points (6 ns at

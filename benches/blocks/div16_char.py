@@ -141,21 +141,14 @@ def run_point(tag: str, f_ck: float, trst: float = 0.3e-9, periods_fb: int = 3,
               base: str = "div16_char"):
     folder = spice.run_folder(f"{base}/w{spice.wires():g}/{tag}")
     t0 = time.time()
-    c0 = _child_cpu()
     log = spice.run(deck(f_ck, trst, periods_fb, t_park, run_in_reset, cell), folder,
                     needs=["out.txt"])
     d = spice.read_wrdata(folder / "out.txt",
                           ["ck", "fb", "fbb", "rstb", *HOLD_NODES, *RIPPLE[1:5], "ivdd"])
     d["run_s"] = time.time() - t0
-    d["cpu_s"] = _child_cpu() - c0
+    # the run's CPU seconds from the record spice.run writes beside its log
+    d["cpu_s"] = spice.read_cpu_record(folder / f"deck{spice.CPU_SUFFIX}")["cpu_s"]
     return d, log
-
-
-def _child_cpu() -> float:
-    """CPU seconds (user + system) of the finished child processes (the ngspice runs)."""
-    import resource
-    r = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return r.ru_utime + r.ru_stime
 
 
 def supply_power(t, i_vdd, vdd: float, t_a: float, t_b: float) -> float:

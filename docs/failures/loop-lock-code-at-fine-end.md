@@ -20,3 +20,9 @@ the fine code estimated there by the plain band step and found by the same verif
 to MAX_BAND_MOVES = 2 moves; still at an end after that, the bench fails.  Tests on the
 stand-in ring: a move off the top and off the bottom, and the failing case
 (tests/test_blocks.py).  The model and loop benches share find_codes.
+
+Not done: the deeper fix would give find_codes the measured-band search that the divider and
+power benches already use (lock_code_search, which probes bands and so sees the carries), and
+take the model's steps around the band it finds; that changes the model and loop benches'
+runs and cost, and was left for a later step.  The band move keeps the additive model and
+corrects its result where it leaves no room.
