@@ -1,0 +1,184 @@
+"""Figures of the logic's flow from its reports (flow/run_flow.py writes them; the benches flow
+and power read them).  Each reader raises FlowReportError on a missing, cut-off or garbled
+report, or one of the wrong corner: never a zero or a default.
+
+  timing(text, corner)   a timing session's report (flow/sta.tcl) at corner "slow" or "fast":
+                         worst setup and hold slack (ns), the derate it set (%), and the
+                         placed cell area (um2) of the routed design
+  drc(text)              the detailed route's DRC report (ORFS 5_route_drc.rpt): violations
+  route_log(text)        the detailed route's log: the router's last violation count
+  power(text)            flow/power.tcl's report: total power (mW) and its groups, the share
+                         of pins annotated from the simulated activity
+"""
+from __future__ import annotations
+
+import re
+
+# the library corners of the timing sessions and the tag their Liberty files carry
+CORNER_TAG = {"slow": "_SS_", "fast": "_FF_"}
+TIME_TO_NS = {"1ps": 1e-3, "1ns": 1.0}
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
+NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class FlowReportError(ValueError):
+    """A report that is missing, cut off, garbled or of the wrong corner."""
+
+
+def _need(text: str | None, what: str) -> str:
+    if text is None:
+        raise FlowReportError(f"{what} is missing")
+    if not text.strip():
+        raise FlowReportError(f"{what} is empty")
+    return text
+
+
+def _one(pattern: str, text: str, what: str) -> str:
+    found = re.findall(pattern, text, re.M)
+    if len(found) != 1:
+        raise FlowReportError(f"{what}: {'no' if not found else len(found)} match(es) of "
+                              f"{pattern!r}")
+    return found[0]
+
+
+def _time_scale(text: str, what: str) -> float:
+    unit = _one(r"^\s*time\s+(\S+)\s*$", text, f"{what}: time unit (report_units)")
+    if unit not in TIME_TO_NS:
+        raise FlowReportError(f"{what}: time unit {unit!r} is not ps or ns")
+    return TIME_TO_NS[unit]
+
+
+def timing(text: str | None, corner: str) -> dict:
+    """Worst setup slack (report_worst_slack -max) and hold slack (-min) in ns, the derate
+    (the least of the four: early and late, cells and nets, in %), the placed cell area and
+    the report's Liberty files, from a flow/sta.tcl report that must name `corner` and load
+    only that corner's Liberty."""
+    what = f"timing report ({corner})"
+    text = _need(text, what)
+    if corner not in CORNER_TAG:
+        raise FlowReportError(f"unknown corner {corner!r}")
+    if not re.search(r"^asrota_sta end\s*$", text, re.M):
+        raise FlowReportError(f"{what} is cut off (no end line)")
+    got = _one(r"^asrota_sta corner (\S+)\s*$", text, what)
+    if got != corner:
+        raise FlowReportError(f"{what} is the timing of corner {got!r}")
+    libs = re.findall(r"^asrota_sta liberty (\S+)\s*$", text, re.M)
+    if not libs:
+        raise FlowReportError(f"{what} names no Liberty file")
+    wrong = [lib for lib in libs if CORNER_TAG[corner] not in lib]
+    if wrong:
+        raise FlowReportError(f"{what} loads Liberty of another corner: {', '.join(wrong)}")
+    scale = _time_scale(text, what)
+    setup = float(_one(rf"^worst slack max ({NUM})\s*$", text, f"{what}: setup slack"))
+    hold = float(_one(rf"^worst slack min ({NUM})\s*$", text, f"{what}: hold slack"))
+    der = {}
+    for when in ("early", "late"):
+        for kind in ("cell", "net"):
+            der[(when, kind)] = float(_one(rf"^asrota_sta derate {when} {kind} ({NUM})\s*$",
+                                           text, f"{what}: {when} {kind} derate"))
+    pct = min([100 * (1 - der[("early", k)]) for k in ("cell", "net")]
+              + [100 * (der[("late", k)] - 1) for k in ("cell", "net")])
+    m = re.findall(rf"^asrota_area cells (\d+) area_um2 ({NUM})\s*$", text, re.M)
+    if len(m) != 1:
+        raise FlowReportError(f"{what}: no cell area line")
+    n_cells, area = int(m[0][0]), float(m[0][1])
+    if n_cells <= 0 or not area > 0:
+        raise FlowReportError(f"{what}: cell area {area} um2 of {n_cells} cells")
+    return {"setup_ns": setup * scale, "hold_ns": hold * scale, "derate_pct": pct,
+            "cells": n_cells, "area_um2": area, "libs": libs}
+
+
+def drc(text: str | None) -> int:
+    """Violations in the detailed route's DRC report: its 'violation type:' entries.  An
+    empty report is a clean route; a missing one, or one with text but no entry, fails."""
+    if text is None:
+        raise FlowReportError("the route's DRC report is missing")
+    if not text.strip():
+        return 0
+    n = len(re.findall(r"^\s*violation type:", text, re.M))
+    if n == 0:
+        raise FlowReportError("the route's DRC report has text but no violation entry")
+    return n
+
+
+def route_log(text: str | None) -> int:
+    """The detailed router's last 'Number of violations = N' (its final count)."""
+    text = _need(text, "the detailed route's log")
+    found = re.findall(r"Number of violations\s*=\s*(\d+)", text)
+    if not found:
+        raise FlowReportError("the detailed route's log gives no violation count")
+    return int(found[-1])
+
+
+def power(text: str | None) -> dict:
+    """From flow/power.tcl's report: total power (mW), each group's (mW), the pins annotated
+    from the VCD and the share of all pins (%).  The report must load the typical Liberty
+    (_TT_) alone, and its groups must add up to the total within 0.1 %."""
+    what = "power report"
+    text = _need(text, what)
+    if not re.search(r"^asrota_power end\s*$", text, re.M):
+        raise FlowReportError(f"{what} is cut off (no end line)")
+    _one(r"^asrota_power liberty corner (typical)\s*$", text, what)
+    libs = re.findall(r"^asrota_power liberty (\S+\.lib\S*)\s*$", text, re.M)
+    if not libs or any("_TT_" not in lib for lib in libs):
+        raise FlowReportError(f"{what}: not the typical Liberty alone ({', '.join(libs)})")
+    _time_scale(text, what)
+    if not re.search(r"^\s+Power\s+Power\s+Power\s+Power \(Watts\)\s*$", text, re.M):
+        raise FlowReportError(f"{what}: no report_power table in Watts")
+    # report_activity_annotation: one 'origin count' row each, after 'Annotated N pin ...'
+    ann = re.search(r"^Annotated (\d+) pin activities\.\s*$(.*?)^Group\b", text, re.M | re.S)
+    if not ann:
+        raise FlowReportError(f"{what}: no activity annotation")
+    rows = dict((k, int(v)) for k, v in re.findall(r"^(\w+)\s+(\d+)\s*$", ann.group(2), re.M))
+    if "vcd" not in rows or "unannotated" not in rows:
+        raise FlowReportError(f"{what}: the annotation has no vcd or unannotated row")
+    if rows["vcd"] != int(ann.group(1)):
+        raise FlowReportError(f"{what}: {ann.group(1)} pins annotated, the table says "
+                              f"{rows['vcd']}")
+    total_pins = sum(rows.values())
+    groups = {}
+    for g in POWER_GROUPS + ("Total",):
+        vals = _one(rf"^{g}\s+({NUM})\s+({NUM})\s+({NUM})\s+({NUM})\s+{NUM}%\s*$", text,
+                    f"{what}: {g} row")
+        groups[g] = [float(v) * 1e3 for v in vals]    # W (report_power's column) to mW
+    total = groups["Total"][3]
+    parts = sum(groups[g][3] for g in POWER_GROUPS)
+    if not total > 0 or abs(parts - total) > 1e-3 * total:
+        raise FlowReportError(f"{what}: groups add up to {parts:.6g} mW, total {total:.6g}")
+    return {"total_mw": total, "groups_mw": {g: groups[g][3] for g in POWER_GROUPS},
+            "annotated": rows["vcd"], "pins": total_pins,
+            "annotated_pct": 100.0 * rows["vcd"] / total_pins, "libs": libs}
+
+
+def _read(path) -> str | None:
+    try:
+        return path.read_text()
+    except FileNotFoundError:
+        return None
+
+
+def read_run(folder) -> dict:
+    """Every figure of one flow/run_flow.py run folder: the route's violations (its DRC
+    report, which must agree with the router's log), each corner's timing, the cell area (the
+    same in both sessions), the derate (the least of both sessions) and the power."""
+    from pathlib import Path
+    folder = Path(folder)
+    base = folder / "orfs"
+    rep = base / "reports" / "asap7" / "asrota_ctrl" / "base"
+    logs = base / "logs" / "asap7" / "asrota_ctrl" / "base"
+    n_drc = drc(_read(rep / "5_route_drc.rpt"))
+    n_log = route_log(_read(logs / "5_2_route.log"))
+    if n_drc != n_log:
+        raise FlowReportError(f"the route's DRC report lists {n_drc} violations, its log "
+                              f"{n_log}")
+    t = {c: timing(_read(folder / f"sta_{c}.rpt"), c) for c in ("slow", "fast")}
+    if t["slow"]["cells"] != t["fast"]["cells"] or \
+            abs(t["slow"]["area_um2"] - t["fast"]["area_um2"]) > 1e-6 * t["slow"]["area_um2"]:
+        raise FlowReportError("the two timing sessions read different designs")
+    p = power(_read(folder / "power.rpt"))
+    return {"route_violations": n_drc,
+            "setup_slack_ss_ns": t["slow"]["setup_ns"], "hold_slack_ss_ns": t["slow"]["hold_ns"],
+            "setup_slack_ff_ns": t["fast"]["setup_ns"], "hold_slack_ff_ns": t["fast"]["hold_ns"],
+            "derate_pct": min(t["slow"]["derate_pct"], t["fast"]["derate_pct"]),
+            "cell_area_um2": t["slow"]["area_um2"], "cells": t["slow"]["cells"],
+            "logic_mw": p["total_mw"], "power": p}
