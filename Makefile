@@ -10,7 +10,7 @@ CONFIG := signoff/asrota.toml
 SIM := signoff sim $(CONFIG) -D wires=$(WIRES)
 PYTHON ?= python3
 
-.PHONY: help build test loop dco divider model power logic model-plots signoff signoff-w2 \
+.PHONY: help build test loop dco divider model power logic flow model-plots signoff signoff-w2 \
 	loop-w2 dco-w2 divider-w2 model-w2 power-w2 sweeps plots clean
 help:
 	@echo "make build     build everything from source (the logic's Verilator model for d_cosim)"
@@ -21,6 +21,8 @@ help:
 	@echo "make model     the model bench at CORNER (block runs, then the model's figures)"
 	@echo "make power     the power bench at typical"
 	@echo "make logic     the logic bench (cocotb around the model, Icarus reset test)"
+	@echo "make flow      the flow bench: the logic through OpenROAD-flow-scripts on asap7, routed,"
+	@echo "               timed at the slow and fast libraries, its power at typical (flow/)"
 	@echo "make model-plots  the model's phase-noise and lock plots from tests/cases"
 	@echo "make signoff   the whole sign-off run (every bench at every corner), report in"
 	@echo "               build/signoff/asrota-w1"
@@ -68,6 +70,11 @@ power:
 
 logic: build
 	$(SIM) logic
+
+# the logic's flow (no corners: it times the slow and fast libraries itself), report in
+# build/signoff/asrota-w$(WIRES).sim.flow
+flow:
+	$(SIM) flow
 
 # One bench with every wire load doubled (the configuration's variable wires, -D wires=2):
 # folders build/signoff/asrota-w2.sim.BENCH

@@ -43,11 +43,16 @@ not settled).
 Prints (figures in mW; the row comments of the specification's limits define the rows):
   analog_mw          sum of the blocks below
   refbuf_mw, bbpd_mw, dco_core_mw, div16_mw, phdiv_mw, outbuf_clk_4g_mw, outbuf_clk_fab_mw
-  logic_mw, total_mw = failed: the logic's power comes from the OpenROAD flow's power report,
-                     and the flow is not built yet
+  logic_mw           the logic's power from OpenROAD's report_power of the routed logic at the
+                     typical library, 250 MHz, with the activity of a locked run of the routed
+                     netlist (flow): the bench runs flow/run_flow.py itself, in its own folder
+                     ($SIGNOFF_DIR/flow, build/benches/flow outside signoff), after the ngspice
+                     run; benches/asrota_bench/flow_measure.py reads the report
+  total_mw           analog_mw + logic_mw
 and notes: the codes, the windows, the DCO frequency and fabric ratio, the halves' spread,
-the power the reference source gives refbuf's input (not the IP's), and the run's cost
-(ngspice rusage).
+the power the reference source gives refbuf's input (not the IP's), the run's cost
+(ngspice rusage), and the logic's groups, annotated share and the flow's cost.  A flow that
+fails leaves the analog figures standing and prints logic_mw and total_mw as failed.
 Noiseless, nominal devices (parallel instances merged: spice.merge_parallel).
 find_lock_code's short DCO runs (two side by side), then one ngspice run of the deck, niced
 like the other side runs (spice.SIDE_NICE): the loop bench's run is the critical path of a
@@ -73,6 +78,8 @@ from asrota_bench import blocks  # noqa: E402
 from asrota_bench import measure as m  # noqa: E402
 from asrota_bench import power_measure as pm  # noqa: E402
 from asrota_bench import spice  # noqa: E402
+from asrota_bench import flow_measure as fm  # noqa: E402
+import flow as flow_bench  # noqa: E402  (flow/run_flow.py's run and its notes)
 import loop as loop_bench  # noqa: E402  (the loop deck's sources, edges and pin loads)
 
 ROOT = spice.ROOT
@@ -250,6 +257,26 @@ def measure(w: dict, vdd: float) -> dict:
             "spread": (worst, spread[worst]), "p_ref": p_ref}
 
 
+def logic_power() -> float | None:
+    """The logic's power (mW): flow/run_flow.py in this bench's own folder, then its power
+    report; None (the figure fails) when the flow or the report fails."""
+    folder = spice.run_folder("flow")
+    status, wall, cpu = flow_bench.run_flow(folder)
+    try:
+        if status != 0:
+            raise fm.FlowReportError(f"flow/run_flow.py exited {status} (log "
+                                     f"{folder.name}.bench.log)")
+        f = fm.read_run(folder)
+    except fm.FlowReportError as error:
+        spice.note(f"logic_mw and total_mw: the flow failed: {error}")
+        return None
+    g = f["power"]["groups_mw"]
+    spice.note(f"{flow_bench.activity_note(f)}; by group: sequential {g['Sequential']:.4f}, "
+               f"combinational {g['Combinational']:.4f}, clock {g['Clock']:.4f} mW")
+    spice.note(f"the flow's run: {cpu / 60:.1f} CPU minutes, {wall / 60:.1f} min wall")
+    return f["logic_mw"]
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     spice.add_wires_option(ap)
@@ -293,10 +320,9 @@ def main(argv=None) -> int:
     spice.emit("analog_mw", sum(p.values()) * 1e3)
     for name, *_ in BLOCKS:
         spice.emit(f"{name}_mw", p[name] * 1e3)
-    spice.emit("logic_mw", None)
-    spice.emit("total_mw", None)
-    spice.note("logic_mw and total_mw: the logic's power comes from the OpenROAD flow's power "
-               "report, and the flow is not built yet")
+    logic_mw = logic_power()
+    spice.emit("logic_mw", logic_mw)
+    spice.emit("total_mw", None if logic_mw is None else sum(p.values()) * 1e3 + logic_mw)
     (r0, r1), (d0, d1) = r["windows"]["ref"], r["windows"]["dco"]
     c = r["counts"]
     f_dco = c["clk_4g"][1] / (d1 - d0)

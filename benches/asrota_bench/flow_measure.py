@@ -84,7 +84,7 @@ def timing(text: str | None, corner: str) -> dict:
     n_cells, area = int(m[0][0]), float(m[0][1])
     if n_cells <= 0 or not area > 0:
         raise FlowReportError(f"{what}: cell area {area} um2 of {n_cells} cells")
-    return {"setup_ns": setup * scale, "hold_ns": hold * scale, "derate_pct": pct,
+    return {"setup_ns": setup * scale, "hold_ns": hold * scale, "derate_pct": round(pct, 9),
             "cells": n_cells, "area_um2": area, "libs": libs}
 
 
