@@ -1,0 +1,156 @@
+# The logic's flow: asrota_ctrl through OpenROAD-flow-scripts on asap7
+
+Bench `flow` (`python3 benches/flow.py`, `make flow`), rows `route_clean`, `setup_slow`,
+`hold_slow`, `setup_fast`, `hold_fast`, `flow_derate` and `logic_area` of the specification's
+limits; the same flow gives the power bench its `logic_mw` (docs/power.md).
+
+## What the flow does
+
+`flow/run_flow.py --out DIR` (DIR outside the repository or under build/, emptied first):
+
+1. The kit's stock OpenROAD-flow-scripts flow, unchanged in `$FLOW_HOME`:
+   `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=DIR/orfs NUM_CORES=2`, from the
+   RTL (rtl/*.sv, read by Yosys's slang front end) to the routed, filled design (6_final.odb,
+   6_final.v, 6_final.spef from OpenRCX with the platform's rules).  Log: DIR/orfs.log and the
+   flow's own logs under DIR/orfs/logs.
+2. A timing session for each library corner, one corner loaded at a time (flow/sta.tcl):
+   the corner's Liberty (the platform's WC list for `slow`: SS, 0.63 V, 100 C; its BC list for
+   `fast`: FF, 0.77 V, 25 C; RVT and LVT), 6_final.odb, 6_final.spef, the SDC with the clock
+   tree built (clocks propagated), `set_timing_derate -early 0.95` and `-late 1.05` on cells
+   and on nets; `check_setup`, `report_worst_slack -max` and `-min` and the worst paths; the
+   placed cell area of the routed design (every instance but fill, decap and tap cells).
+   Reports DIR/sta_slow.rpt and DIR/sta_fast.rpt.
+3. The activity of a locked run (flow/activity.py): a lock case of the logic bench closed in
+   Python, the logic bench's plant (the model's DCO, divider and detector at the typical
+   block table, tests/cases/blocks_tt_0p70_25c.json, with its noise, seed 1, reference phase
+   1.3 ns, BAND preset 64, then CTRL.enable) around the logic's Python twin
+   (model/logic_twin.py); its events (up at each rising reference edge, the register writes,
+   fb's rising edges at the plant's times, high for n_div / 2 DCO periods) replayed by
+   flow/tb_activity.v under Icarus into the routed netlist 6_final.v, with the platform's cell
+   models (and run-time copies of them named for the LVT cells, in DIR/activity) and
+   flow/sim_cells.v for the register cell (the platform's model takes its clock through the
+   delayed nets of a specify block, which Icarus leaves undriven).  The netlist's outputs at
+   every falling edge of the 1500 cycles must equal the twin's, else the step fails.  The VCD
+   spans cycles 500 to 1500 (4 us, whole reference cycles), all locked (lock at cycle 252).
+   The simulation has no delays (1 ps clock-to-output in the register model): the activity is
+   each pin's functional toggles, without glitches.
+4. The power (flow/power.tcl): the typical library (the platform's TC list: TT, 0.70 V;
+   RVT and LVT), 6_final.odb and its parasitics, the SDC (clk_ref and fb at 250 MHz),
+   `read_vcd -scope tb_activity/dut`, `report_activity_annotation`, `report_power`.  Report
+   DIR/power.rpt.
+
+benches/asrota_bench/flow_measure.py reads the reports (tests/test_flow_measure.py): the
+route's violations from the detailed route's DRC report (ORFS's 5_route_drc.rpt: one
+`violation type:` entry each; an empty report is a clean route, a missing one fails), which
+must agree with the router's last count in its log; each session's slack, checked to name its
+corner and to load that corner's Liberty alone; the derate, the least of the four it set; the
+power's total and groups, checked to add up, with the share of pins annotated from the VCD.
+
+## Settings (flow/config.mk) and why
+
+| setting | value | why |
+|---|---|---|
+| PLATFORM | asap7 | the kit |
+| SYNTH_HDL_FRONTEND | slang | the RTL is SystemVerilog |
+| CORNER | WC | synthesis at the slow library; the platform's default is the fast one |
+| CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast, $(WC_NLDM_LIB_FILES), $(BC_NLDM_LIB_FILES) | the repair sees both corners (setup at slow, hold at fast) |
+| ASAP7_USE_VT | RVT LVT | RVT cells alone missed setup at slow on the detector's path (attempts 1 and 2); the repair swaps LVT cells onto it |
+| HOLD_SLACK_MARGIN | 25 (ps) | above the 5 % derate's effect on the tree (about 7 ps of 137 ps latency at slow) |
+| SETUP_SLACK_MARGIN | 50 (ps) | room for the derate on the up-to-fine path |
+| TNS_END_PERCENT | 100 | repair every endpoint |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the SDC read again with the tree built (`::clock_tree_built`, propagated clocks), then repair_timing_helper and detailed_placement, as the sign-off's closing notes give for port budgets |
+| CORE_UTILIZATION, CORE_ASPECT_RATIO, CORE_MARGIN | 40, 1, 1 | 3020 cells after synthesis (374 um2): a small square core with room for the repair's buffers and the tree |
+| PLACE_DENSITY | 0.60 | |
+| OR_SEED | 7 | one fixed seed for every placer and router step |
+| NUM_CORES | 2 | the machine's share |
+
+## Constraints (flow/asrota_ctrl.sdc) and why
+
+- `clk_ref`: 4000 ps (250 MHz), rising at 0.  Every register of the RTL takes the falling
+  edge (negedge clk_ref); the rising edge is the detector's decision instant.
+- `fb`: its own 4000 ps clock on port fb, clocking fb_count's Gray counter only, asynchronous
+  to clk_ref: `set_clock_groups -asynchronous` (the count crosses as Gray code through two
+  synchroniser flops, rtl/fb_count.sv).
+- Inputs, against clk_ref's rising edge, min 0 ps (held from the edge):
+  - `up` max 300 ps: the detector decides at ref's rising edge; its slowest clock-to-up is
+    148 ps at ss (docs/bbpd.md, probes 0.1 ps from the flip), 300 ps is twice that with the
+    reference buffer's and the wire's share.  The registers take `up` at the falling edge,
+    through the PI filter and the delta-sigma, so this path has 1700 ps.  The detector is
+    clocked by the same ref node as the logic's clk_ref pin, so the logic's own clock-tree
+    latency (137 ps at slow) is real time for this path.
+  - `reg_addr`, `reg_wdata`, `reg_we`, `rst_n` max 500 ps (an eighth of the period): a host's
+    registers on the reference's rising edge, a clock-to-output and a wire; rst_n's release is
+    timed (recovery and removal) like them.
+  - driving cell BUFx2_ASAP7_75t_R on each.
+- Outputs, against clk_ref's rising edge: max 1000 ps, min 0 ps, 2 fF each.  They are launched
+  at the falling edge (2000 ps) and must be at the DCO's loads, the divider and the flags'
+  receivers within a quarter period, before 3000 ps: 1000 ps ahead of the next decision.
+- With `::clock_tree_built` set (flow/post_cts.tcl and the timing sessions), the clocks are
+  propagated.
+
+## Figures
+
+Run: `signoff sim signoff/asrota.toml flow --out build/signoff/flow-flow`, 2026-12-21
+05:56:28 to 06:17:10 UTC, commit 03af56b, source flow (the routed design; the power with the
+activity of the routed netlist's simulation).  Every row of the bench met.
+
+| row | figure | value | limit |
+|---|---|---:|---|
+| route_clean | flow.route_violations | 0 | at most 0 |
+| setup_slow | flow.setup_slack_ss_ns (ns) | 0.059187 | at least 0 |
+| hold_slow | flow.hold_slack_ss_ns (ns) | 0.059401 | at least 0 |
+| setup_fast | flow.setup_slack_ff_ns (ns) | 0.715268 | at least 0 |
+| hold_fast | flow.hold_slack_ff_ns (ns) | 0.026937 | at least 0 |
+| flow_derate | flow.derate_pct (%) | 5 | at least 5 |
+| logic_area | flow.cell_area_um2 (um2) | 411.987 | printed |
+| (no row) | flow.logic_mw (mW), typical library, 250 MHz | 0.241873 | (the power bench's power.logic_mw) |
+
+Notes the bench printed: 3661 cells placed (3942 instances with the 281 tap cells, and 4968
+fill and decap cells besides); the logic's power by group: sequential 0.1025, combinational
+0.0198, clock tree 0.1195 mW; 11756 of 11756 pins annotated from the VCD (100.0 %); cost 31.0
+CPU minutes (the flow's children's rusage) and 20.6 min wall, on two cores (ORFS 1197 s of
+wall, the detailed route about half).  The router's counts over its iterations were 604, 43,
+32 and 0, the same as in the design run of attempt 3 (the same seed and settings).
+
+Where the margins are:
+- setup at slow, 59 ps: from `up` (300 ps input delay) to u_dsm.fine[19], captured at the
+  falling edge plus the tree's 137 ps latency, 2071 ps of arrival against 2130 ps required
+  with the derate.  The path crosses the PI filter's next word and the delta-sigma's sum and
+  thermometer in half a reference period; it is the logic's tightest path by far (the
+  register-to-register paths have a whole period).
+- hold at fast, 27 ps, and at slow, 59 ps (with HOLD_SLACK_MARGIN = 25 ps in the repair).
+- fb's domain (three Gray-counter flops) has about 3.8 ns of setup slack.
+
+## Attempts
+
+1. Input delays of a quarter period (1000 ps) on `up` and the register port, RVT cells only
+   (design run of 2026-12-21 05:24 UTC in build/flowtry, stopped after the floorplan): the
+   floorplan's repair left -1174 ps of setup slack at slow on 176 endpoints, all on the path
+   from `up` to the fine-code registers (docs/failures/flow-detector-path-setup.md).
+2. `up` at 300 ps and the register port at 500 ps (the reasons above), and
+   ABC_CLOCK_PERIOD_IN_PS = 1500: the synthesised netlist was the same (3020 cells,
+   374.108 um2; the setting was dropped) and missed by 530.6 ps at slow (OpenSTA on
+   1_2_yosys.v, no wires); with RVT cells alone the floorplan's repair left -474 ps (design run
+   of 05:29 UTC, stopped at placement).
+3. ASAP7_USE_VT = RVT LVT (design run of 2026-12-21 05:29 to 05:56 UTC in build/flowlvt, on
+   one core, the flow of commit 964fe57 with that setting on the make command line; the
+   timing, activity and power steps run on it by hand with flow/run_flow.py's own functions):
+   the floorplan's repair met setup with its margin (+52.3 ps), the repair after the tree found
+   no setup or hold violation, the router ended with 0 violations (604, 43, 32, 0 over its
+   iterations); setup / hold slack 0.0592 / 0.0594 ns at slow and 0.7153 / 0.0269 ns at fast
+   with the 5 % derate; 3661 cells, 411.987 um2 (376 of them LVT); logic 0.2419 mW at typical,
+   every pin annotated.  Its cost: 26.3 CPU minutes and 27.3 min wall for the ORFS part on one
+   thread (detailed route 17.3 of them), beside another flow run for its first 4 minutes; the
+   timing sessions 8 s each, the activity run 3 s, the power session 11 s.
+
+## What was not run
+
+- The sign-off does not time this block itself (the configuration's kind is `cells`): the
+  timing sessions above are the project's own, with the derate the specification asks for.
+- No DRC deck beyond the router's own check (none for asap7 on this machine), no LVS, no
+  antenna check beyond the flow's (its reports are empty).
+- The activity has no glitches (a zero-delay simulation); the power is at the typical library
+  with the one set of parasitics the platform has.
+- The reset's release is timed into the clk_ref domain only: fb_count's Gray counter (clock
+  fb, grouped apart) is cleared by rst_n too, and its release is not timed; while rst_n is low
+  div_rstb is low and holds div16, so fb does not toggle when the reset is released.
