@@ -328,7 +328,7 @@ def test_configuration_passes_the_scale_to_every_bench_with_decks():
     assert cfg["vars"] == {"wires": "1"}
     assert cfg["name"] == "asrota-w$wires"
     benches = {b["name"]: b for b in cfg["bench"]}
-    assert set(SIGNED_OFF) | {"logic"} == set(benches)
+    assert set(SIGNED_OFF) | {"logic", "flow"} == set(benches)   # no decks: no --wires
     for name, b in benches.items():
         has = b["command"].endswith(" --wires $wires")
         assert has == (name in SIGNED_OFF), name

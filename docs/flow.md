@@ -118,8 +118,10 @@ Where the margins are:
   with the derate.  The path crosses the PI filter's next word and the delta-sigma's sum and
   thermometer in half a reference period; it is the logic's tightest path by far (the
   register-to-register paths have a whole period).
-- hold at fast, 27 ps, and at slow, 59 ps (with HOLD_SLACK_MARGIN = 25 ps in the repair).
-- fb's domain (three Gray-counter flops) has about 3.8 ns of setup slack.
+- hold at fast, 27 ps, and at slow, 59 ps, both on fb_count's synchroniser (u_fb.s1[1] to
+  u_fb.s2[1], one flop straight into the next; HOLD_SLACK_MARGIN = 25 ps in the repair).
+- the worst setup at fast is a register-port read (band_pre[2] to reg_rdata[2]), 715 ps.
+- fb's domain (the three Gray-counter flops) has 3.78 ns of setup slack at slow.
 
 ## Attempts
 
