@@ -29,9 +29,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+# the project root first, whatever the caller's path holds: `model` must be the model package,
+# not the bench script benches/model.py (as benches/logic.py does)
 for _p in (str(ROOT / "benches" / "logic"), str(ROOT)):
-    if _p not in sys.path:
-        sys.path.insert(0, _p)
+    while _p in sys.path:
+        sys.path.remove(_p)
+    sys.path.insert(0, _p)
 
 import logic_loop  # noqa: E402
 from model.logic_twin import AsrotaLogic  # noqa: E402
