@@ -3,6 +3,54 @@
 Bench `power` (`python3 benches/power.py`), rows `power`, `power_stretch`, `power_analog` and
 `power_logic` of the specification's limits, at `tt_0p70_25c` only.
 
+## Table
+
+Run: `signoff sim signoff/asrota.toml -D wires=1 power --corner tt_0p70_25c --out
+build/signoff/flow-power`, 2026-12-21 06:17:35 to 06:46:35 UTC; benches/power.py of commit
+03af56b, its flow step (flow/run_flow.py, started at about 06:26) on 60a4f38, whose flow
+differs from 03af56b's only in a test-path fix of flow/activity.py.  Sources: the analog
+blocks schematic (transistors, noiseless, nominal devices, stated wire loads); the logic
+flow (OpenROAD's report_power of the routed asrota_ctrl, docs/flow.md).  Every row of the
+bench met: `power` 0.871246 mW (at most 12), `power_stretch` (at most 8).
+
+| block | power (uW) | share of the total |
+|---|---:|---:|
+| dco_core (ring and phase buffers) | 535.18 | 61.4 % |
+| logic: clock tree (clk_ref and fb buffers, the registers' clock inverters) | 119.54 | 13.7 % |
+| logic: registers (sequential) | 102.49 | 11.8 % |
+| phdiv (phmux, div23, rotator, syncdiv) | 61.42 | 7.0 % |
+| logic: combinational | 19.84 | 2.3 % |
+| outbuf clk_4g (5 fF load) | 16.76 | 1.9 % |
+| outbuf clk_fab (10 fF load) | 8.88 | 1.0 % |
+| div16 | 6.02 | 0.7 % |
+| bbpd | 0.76 | 0.1 % |
+| refbuf | 0.36 | 0.04 % |
+| analog in all (`analog_mw`) | 629.37 | 72.2 % |
+| logic in all (`logic_mw`) | 241.87 | 27.8 % |
+| total (`total_mw`) | 871.25 | 100 % |
+
+Figures as printed: `analog_mw = 0.629374`, `dco_core_mw = 0.535176`, `phdiv_mw = 0.0614161`,
+`outbuf_clk_4g_mw = 0.0167622`, `outbuf_clk_fab_mw = 0.00887729`, `div16_mw = 0.00602305`,
+`bbpd_mw = 0.000758539`, `refbuf_mw = 0.000360355`, `logic_mw = 0.241873`,
+`total_mw = 0.871246`.  Lock codes from find_lock_code: band 54, fine 10 (4.0004 GHz in its
+runs); in the power deck the DCO ran at 4.0005 GHz, fabric ratio 3.0000.
+
+The logic's power (the groups of report_power, at the typical library, asap7 TC: TT, 0.70 V,
+RVT and LVT cells; clk_ref and fb at 250 MHz; the routed design's extracted parasitics): the
+activity is that of a 4 us locked window of the routed netlist under Icarus, replaying a
+logic bench lock case (the model's plant at the typical block table around the logic's twin,
+the netlist checked against the twin every cycle), and 11756 of 11756 pins were annotated
+from it (100.0 %).  Of the 241.87 uW, 166.92 are internal power, 74.14 switching and 0.82
+leakage.  Half is the clock: 300 registers (297 on clk_ref's falling edge, behind the clock
+inverters the flow places next to them; fb_count's 3 on fb) and the trees that drive them
+at 250 MHz.  The simulation has no delays, so glitches are not in
+the activity.  The power bench ran the flow itself, in its own folder; its timing reports
+were the same as the flow bench's run (docs/flow.md).
+
+Cost of the run: find_lock_code's four DCO runs 105 CPU s (118 s wall); the power deck 8427
+time points, 35458 iterations, 378 s of analysis; the flow 31.5 CPU minutes and 20.7 min wall
+(ORFS 1193 s); about 39.6 CPU minutes and 29 min wall in all.
+
 ## What the bench runs
 
 Every analog block on transistors (schematic, nominal devices, parallel fins merged), each on
@@ -36,7 +84,15 @@ a fraction of a percent (`benches/asrota_bench/power_measure.py`).  Each window 
 reference periods or more after en_dco; the power over its two halves agrees block by block
 within 0.013 % of the analog sum (the bench requires 1 %).
 
-## Table
+After the ngspice run the bench runs the logic's flow itself (flow/run_flow.py, in its own
+folder $SIGNOFF_DIR/flow: the routed asrota_ctrl, the activity of its locked run and
+OpenROAD's report_power at the typical library, docs/flow.md) and prints `logic_mw` from
+that report and `total_mw = analog_mw + logic_mw`; a flow that fails leaves the analog
+figures standing and prints both as failed.
+
+## Earlier runs
+
+### Run of 2026-12-19 (before the DCO's band cells and the flow)
 
 Run of 2026-12-19, 13:08 to 13:20 UTC, bench `power` at `tt_0p70_25c`, schematic
 (transistors), noiseless, nominal devices; `signoff sim` of the same bench at the same corner
@@ -63,9 +119,9 @@ Figures as printed: `analog_mw = 0.337046`, `dco_core_mw = 0.250539`, `phdiv_mw 
 `bbpd_mw = 0.000587206`, `refbuf_mw = 0.000344532`, `logic_mw = failed`, `total_mw = failed`.
 
 The logic's power (the digital filter, delta-sigma modulator, lock detection, sequencer and
-register block at 250 MHz) comes from the OpenROAD flow's power report, and the flow is not
-built yet, so `logic_mw` and `total_mw` are printed as failed and the row `power` (at most
-12 mW) stays pending.  The analog blocks alone use 0.34 mW, 2.8 % of that limit.
+register block at 250 MHz) comes from the OpenROAD flow's power report, and the flow was not
+built then, so `logic_mw` and `total_mw` were printed as failed and the row `power` (at most
+12 mW) stayed pending.  The analog blocks alone used 0.34 mW, 2.8 % of that limit.
 
 Cost of the run: find_codes' three DCO runs took 155 s of analysis; the power deck (41.4 ns
 at a 2.5 ps step) 16713 time points (3 rejected), 60355 iterations, 533 s of one core
@@ -97,8 +153,10 @@ s; `analog_mw = 0.363417`.
 
 ## What is not in these figures
 
-- The logic (above).  Its outputs' switching (the codes, dsm dithering in the locked loop) is
-  the logic's power; here the codes are frozen and dsm is 0, so the fine loads don't switch.
+- In the analog deck the logic's outputs are frozen: its outputs' switching into the DCO's
+  loads (the codes, dsm dithering in the locked loop) is in neither part; the logic's power
+  counts its output pins' 2 fF loads of the SDC.  The codes are frozen and dsm is 0, so the
+  fine loads don't switch.
   A dithered unit changes the ring's load by 0.1 fF of several fF a node.
 - The bbpd's decision toggles about every cycle in the locked loop; here fb drifts slowly
   against the reference and the decision mostly holds: docs/bbpd.md measures 0.22 uW more
