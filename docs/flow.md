@@ -55,7 +55,7 @@ power's total and groups, checked to add up, with the share of pins annotated fr
 | CORNER | WC | synthesis at the slow library; the platform's default is the fast one |
 | CORNERS, SLOW_LIB_FILES, FAST_LIB_FILES | slow fast, $(WC_NLDM_LIB_FILES), $(BC_NLDM_LIB_FILES) | the repair sees both corners (setup at slow, hold at fast) |
 | ASAP7_USE_VT | RVT LVT | RVT cells alone missed setup at slow on the detector's path (attempts 1 and 2); the repair swaps LVT cells onto it |
-| HOLD_SLACK_MARGIN | 25 (ps) | above the 5 % derate's effect on the tree (about 7 ps of 137 ps latency at slow) |
+| HOLD_SLACK_MARGIN | 25 (ps) | above the timing session's derate on the clock tree (early 0.95 against late 1.05: at most 10 % of the tree's 137 ps at slow, less where the paths share buffers) |
 | SETUP_SLACK_MARGIN | 50 (ps) | room for the derate on the up-to-fine path |
 | TNS_END_PERCENT | 100 | repair every endpoint |
 | SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the SDC read again with the tree built (`::clock_tree_built`, propagated clocks), then repair_timing_helper and detailed_placement, as the sign-off's closing notes give for port budgets |
@@ -144,6 +144,9 @@ Where the margins are:
    every pin annotated.  Its cost: 26.3 CPU minutes and 27.3 min wall for the ORFS part on one
    thread (detailed route 17.3 of them), beside another flow run for its first 4 minutes; the
    timing sessions 8 s each, the activity run 3 s, the power session 11 s.
+
+The power bench's own flow run (docs/power.md, 2026-12-21 06:26 to 06:46 UTC) gave the same
+timing reports, line for line, and the same power report.
 
 ## What was not run
 
