@@ -25,7 +25,7 @@ export CORE_MARGIN      = 1
 export PLACE_DENSITY    = 0.60
 
 # the libraries: RVT (the platform's default) and LVT, which the repair may swap in on the
-# detector's path to the fine-code registers (docs/flow.md, attempt 2)
+# detector's path to the fine-code registers (docs/flow.md, attempts 1 to 3)
 export ASAP7_USE_VT    = RVT LVT
 
 # timing repair: hold with a margin above the timing session's 5 % derate (ps, the
