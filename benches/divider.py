@@ -40,7 +40,20 @@ Two kinds of change:
              request path allows (two output periods and DELTA_MAX after the toggle) plus four
              periods.  The toggles' measured phases (the toggle's time after the last rising
              edge of clk_out, as a share of the old period) are printed.
-Every change counts in every figure.
+Every change counts in every figure.  Every code is in force for at least two output periods
+(divider_measure.HOLD) before the next request or the reset, the measured ones for four; the
+last code of a chain, which had one period before, now has two (about 0.75 ns more a chain).
+Reset (chain RESET_CHAIN, the fixed chain, whose schedule takes nothing from the divider's
+edges and which has spare length): after its last code's two periods at their latest
+(reset_times()), rstb, the reset phdiv and div16 share as the logic's div_rstb drives both, is
+pulled low for one reference cycle (T_RESET_LOW, 4 ns, as the logic's band-search trials do,
+rtl/sequencer.sv) by the same source with real edges behind R_SRC, then released; the record
+runs on for the reset code's four periods after the first clk_fab edge (allowing
+T_RST_LATENCY for it).  The reset instant follows from the schedule's bounds only, so it falls
+anywhere in clk_fab's period: the bench prints where it fell.  It adds about 10 ns to that
+chain (4 ns low, up to 2 ns to the first edge, four 750 ps periods, margins), about 2000 of the
+bench's 114000 time points; the dealing of chains() counts it, and the longest chain is set by
+another chain.
 
 Figures (benches/divider_measure.py; the edge from which a code is in force is found in the
 waveform, never taken from the schedule):
@@ -58,13 +71,37 @@ waveform, never taken from the schedule):
                     node m before each clk_out rising edge (the end of a mux cycle: a switch
                     starts at m's falling edge and is over before the next one), every cycle
                     from T_SAMPLE on; the hand-over's own overlap of a few ps is never sampled
-  torn_changes      changes after which some output period (from the toggle to the next one)
-                    is neither the old ratio nor the new one within divider_measure.TOL, or the
-                    old ratio comes back after the new one; a change the divider never takes,
-                    or whose ratios can't be told apart, fails the measure
+  torn_changes      changes after which some output period (from the toggle to the next one) is
+                    neither the old ratio nor the new one, or the old ratio comes back after
+                    the new one.  Each period is read as a whole count of eighths of T_dco
+                    (divider_measure.eighths: period / (T_dco / 8) rounded; the divider makes
+                    whole eighths, 4.2 % apart at ratio 3, and a hand-over's few ps move no
+                    count), and a change is in force from the first period whose count is the
+                    new ratio's.  A period more than a quarter of an eighth (7.8 ps) off a
+                    whole count, a change the divider never takes, or a code held for fewer
+                    than two periods fails the measure.  (Before, a period was "of a ratio"
+                    within 0.7 % of it, a bound whose comment assumed a 1 to 2 ps hand-over:
+                    at ss the first ratio-3 period after 23 -> 3, 0.79 % short from the mux's
+                    pull-up hand-over, was read as no ratio and the bench measured nothing.)
+  first_period_error_ps
+                    worst over every change (every chain, the change back to 3 included) of
+                    |first period of the new ratio - ratio * T_dco|, in ps; the change is
+                    named in a note with the signed value ([[goal]] at most 2 ps)
+  reset_min_phase_pct
+                    the reset: shortest high or low phase of clk_fab from its last rising edge
+                    before rstb's assertion (the source's step) to the rising edge that ends
+                    the fourth period after the release (periods counted from the first rising
+                    edge after the release, each of which must be the reset code's 24 eighths),
+                    as a share (%) of the shorter of the last full period before the assertion
+                    and the first full period after the release
+                    (divider_measure.reset_phase_share; [[goal]] at least 40).  A note says
+                    where the assertion fell: its time after that last rising edge as a share
+                    of the period before, and whether clk_fab was high then
   (printed notes: the latency from each toggle to the new ratio's first clk_out edge, worst
   overall and worst out of ratio 24, against the logic's 32 ns hold; cycles with no select on;
   the fixed toggles' phases; each chain's cost)
+A failed measure prints every figure as failed and exits 1.  The first three figures are the
+specification's rows; the other four are [[goal]] entries of signoff/asrota.toml.
 
 Time step: at most 5 ps (50 steps a 4 GHz DCO cycle), trap integration.
 DCO codes: the band and fine code nearest 4.0 GHz at this corner, found by the bench's own
@@ -116,6 +153,17 @@ T_GUARD = 20e-12         # select sample: this long before the mux node's fallin
 T_SAMPLE = T_RST + 1.0e-9  # selects sampled from here on (the reset's release is over)
 T_SETTLE = T_RST + T_RST_LATENCY  # reset code's periods checked from here on
 FIXED_CHAIN = 3
+# The reset at an instant the bench does not take from the divider's edges: in chain
+# RESET_CHAIN (the fixed chain, whose schedule takes nothing from the divider's edges and which
+# has spare length), M_RESET after its last code's HOLD periods at their latest (schedule()),
+# rstb (phdiv's and div16's, as the logic's div_rstb drives both) is pulled low for
+# T_RESET_LOW, one reference cycle as in the logic's band-search trials (rtl/sequencer.sv),
+# with a real edge through R_SRC; the record then runs until RESET_PERIODS periods of the reset
+# code after the release (its first rising edge within T_RST_LATENCY of the release).
+RESET_CHAIN = FIXED_CHAIN
+T_RESET_LOW = 4e-9
+M_RESET = 0.1e-9
+RESET_PERIODS = dm.PERIODS
 FIXED_OFFSETS = tuple(i / 8 for i in range(8))   # of the old ratio's nominal period
 N_CHAINS = 4
 RESET_FC = 0x05          # the RATIO register's reset code: ratio 3
@@ -152,7 +200,8 @@ def chains(n: int = N_CHAINS) -> list[list[tuple[float, int]]]:
         return [(r, by[r]) for r in head + sorted(part) + [lo]]
 
     def length(i, part):
-        return schedule(chain(i, part), T_NOM, T_RST + E0_NOMINAL, fixed=(i == FIXED_CHAIN))[1]
+        return schedule(chain(i, part), T_NOM, T_RST + E0_NOMINAL, fixed=(i == FIXED_CHAIN),
+                        reset=(i == RESET_CHAIN))[1]
 
     for r in rest:
         i = min(parts, key=lambda i: (length(i, parts[i] + [r]), i))
@@ -160,7 +209,7 @@ def chains(n: int = N_CHAINS) -> list[list[tuple[float, int]]]:
     return [chain(i, parts[i]) for i in range(n)]
 
 
-def schedule(chain, t_dco, e0, fixed=False):
+def schedule(chain, t_dco, e0, fixed=False, reset=False):
     """([(ratio, fc, t_req, measured)], t_stop) for one chain: the first code is the reset
     code (t_req None), in force from reset release, whose first output edge is e0 (predicted
     chains: the pre-run's; its edges e0 + k ratio t_dco); every next code gets fc at
@@ -181,8 +230,25 @@ def schedule(chain, t_dco, e0, fixed=False):
     period after that latest edge); the new code's
     latest first edge is then two old periods and DELTA_MAX after the toggle.
 
-    The last code is held for one of its periods after its (latest) first edge, with 1 % and
-    0.3 ns added.  Every code but the first and the last is measured."""
+    The last code is held for divider_measure.HOLD (two) of its periods after its (latest)
+    first edge, with 1 % added, and then 0.3 ns; with reset, the reset (reset_times()) comes
+    M_RESET after those two periods instead, and the record runs RESET_PERIODS periods of the
+    reset code after T_RST_LATENCY from the release, with 1 % and 0.2 ns added.  Every code
+    but the first and the last is measured."""
+    out, t_stop, _ = _plan(chain, t_dco, e0, fixed, reset)
+    return out, t_stop
+
+
+def reset_times(chain, t_dco, e0, fixed=False):
+    """(t_assert, t_release) of the reset after the chain's last code (schedule(), reset):
+    rstb's source steps low at t_assert and high at t_release = t_assert + T_RESET_LOW, each a
+    T_EDGE edge centred on its instant.  t_assert follows from the schedule's bounds (for the
+    fixed chain: the nominal grid, the fixed offsets and the DCO period's bound), never from
+    the divider's edges."""
+    return _plan(chain, t_dco, e0, fixed, True)[2]
+
+
+def _plan(chain, t_dco, e0, fixed, reset):
     tp = t_dco * 1.01
     out = [(chain[0][0], chain[0][1], None, False)]
     # predicted first edge, and its latest bound (the fixed toggles take nothing from the
@@ -214,8 +280,13 @@ def schedule(chain, t_dco, e0, fixed=False):
             t_req = T_RST + kk * pn + off
             late = t_req + 2 * po + DELTA_MAX
         out.append((ratio, fc, t_req, 0 < k < len(chain) - 1))
-    t_stop = late + chain[-1][0] * tp + 0.3e-9
-    return out, t_stop
+    t_held = late + dm.HOLD * chain[-1][0] * tp
+    if not reset:
+        return out, t_held + 0.3e-9, None
+    t_assert = t_held + M_RESET
+    t_release = t_assert + T_RESET_LOW
+    t_stop = t_release + T_RST_LATENCY + RESET_PERIODS * chain[0][0] * tp + 0.2e-9
+    return out, t_stop, (t_assert, t_release)
 
 
 def _pwl(points):
@@ -234,7 +305,8 @@ def _pwl(points):
 NODES = ["q0", "clk_out", "xdiv.m"] + [f"xdiv.s{k}" for k in range(8)]
 
 
-def deck(sched, t_stop, dco):
+def deck(sched, t_stop, dco, rst=None):
+    """The chain's deck; rst (t_assert, t_release): rstb's source low again between them."""
     from asrota_bench import blocks
     L = ["* Asrota divider bench: dco_core and phdiv at frozen codes (made by benches/divider.py)",
          # nominal run: parallel instances merged (exact, benches/asrota_bench/spice.py merge_parallel)
@@ -268,7 +340,13 @@ def deck(sched, t_stop, dco):
     L.append(f"Vfc_req s_fc_req 0 {_pwl(req)}")
     L.append(f"Rfc_req s_fc_req fc_req {{{R_SRC:g}*rscale}}")
     L.append("Cw_fc_req fc_req 0 {wires*cwire*cscale}")
-    L.append(f"Vrst s_rstb 0 PWL(0 0 {T_RST - T_EDGE:.6g} 0 {T_RST:.6g} {{vdd}})")
+    rst_pwl = f"0 0 {T_RST - T_EDGE:.6g} 0 {T_RST:.6g} {{vdd}}"
+    if rst is not None:
+        # the reset after the last change: a step low and a step high, each a real edge
+        ta, tr = rst
+        rst_pwl += (f" {ta - T_EDGE / 2:.6g} {{vdd}} {ta + T_EDGE / 2:.6g} 0"
+                    f" {tr - T_EDGE / 2:.6g} 0 {tr + T_EDGE / 2:.6g} {{vdd}}")
+    L.append(f"Vrst s_rstb 0 PWL({rst_pwl})")
     L.append(f"Rrst s_rstb rstb {{{R_SRC:g}*rscale}}")
     L.append("Cw_rstb rstb 0 {wires*cwire*cscale}")
     L += blocks.q0_side_loads("rstb")
@@ -316,17 +394,21 @@ def pre_run(dco, vdd, first):
 
 
 def run_chain(idx, chain, dco, t_dco, e0):
-    sched, t_stop = schedule(chain, t_dco, e0, fixed=(idx == FIXED_CHAIN))
+    fixed, reset = idx == FIXED_CHAIN, idx == RESET_CHAIN
+    sched, t_stop = schedule(chain, t_dco, e0, fixed=fixed, reset=reset)
+    rst = reset_times(chain, t_dco, e0, fixed=fixed) if reset else None
     folder = spice.run_folder(f"divider_chain{idx}")
     t0 = time.time()
-    log = spice.run(deck(sched, t_stop, dco), folder, name="deck", needs=["wave.txt"],
+    log = spice.run(deck(sched, t_stop, dco, rst), folder, name="deck", needs=["wave.txt"],
                     nice=spice.SIDE_NICE)
     w = spice.read_wrdata(folder / "wave.txt", NODES)
-    return sched, t_stop, w, time.time() - t0, spice.run_cost(log.read_text(errors="replace"))
+    return (sched, t_stop, rst, w, time.time() - t0,
+            spice.run_cost(log.read_text(errors="replace")))
 
 
-def analyse(idx, sched, w, vdd):
-    """One chain's figures (divider_measure.chain_figures and select_counts) and notes."""
+def analyse(idx, sched, rst, w, vdd):
+    """One chain's figures (divider_measure.chain_figures and select_counts; with rst, the
+    reset's, divider_measure.reset_phase_share) and notes."""
     t, q0, clk = w["time"], w["q0"], w["clk_out"]
     sel = t > T_RST
     t_dco = 1.0 / measure.frequency(t[sel], q0[sel], vdd, skip=4)
@@ -334,9 +416,13 @@ def analyse(idx, sched, w, vdd):
     falls = measure.edges(t, clk, vdd / 2, False)
     rises = rises[rises > T_RST]
     falls = falls[falls > rises[0]] if rises.size else falls
-    ratios = [r for r, _ in ratio_rows()]
     codes = [(r, t_req, meas) for r, _, t_req, meas in sched]
-    fig = dm.chain_figures(rises, falls, codes, t_dco, ratios, T_SETTLE)
+    fig = dm.chain_figures(rises, falls, codes, t_dco, T_SETTLE,
+                           t_end=None if rst is None else rst[0])
+    fig["reset"] = None
+    if rst is not None:
+        fig["reset"] = dm.reset_phase_share(rises, falls, rst[0], rst[1], sched[0][0], t_dco,
+                                            RESET_PERIODS)
     keep = t >= T_SAMPLE - 0.5e-9
     counts = dm.select_counts(t[keep], [w[f"xdiv.s{k}"][keep] for k in range(8)],
                               w["xdiv.m"][keep], rises[rises > T_SAMPLE], vdd, T_GUARD)
@@ -382,17 +468,24 @@ def main(argv=None) -> int:
     if os.environ.get("DIVIDER_QUICK"):   # design runs only: a short chain of each
         cs = [c[:3] + (c[-1:] if c[2][0] != c[-1][0] else []) for c in cs]
         spice.note("short chains (DIVIDER_QUICK): not the full 33 ratios")
+    # ASROTA_JOBS caps the chains run side by side (design runs on fewer cores)
+    workers = min(len(cs), spice.jobs()) if os.environ.get("ASROTA_JOBS") else len(cs)
     try:
         results = spice.run_many([lambda i=i, c=c: run_chain(i, c, dco, t_pre, e0)
-                                  for i, c in enumerate(cs)], workers=len(cs))
+                                  for i, c in enumerate(cs)], workers=workers)
     except spice.SimError as error:
         spice.fail(str(error))
         return 1
-    names = ("period_error_pct", "ratios", "min_phase_pct", "two_hot_cycles", "torn_changes")
+    names = ("period_error_pct", "ratios", "min_phase_pct", "two_hot_cycles", "torn_changes",
+             "first_period_error_ps", "reset_min_phase_pct")
     errors, shares, torn, two_hot, none, cycles, lat, phases = [], [], 0, 0, 0, 0, [], []
+    first, reset = [], None
     try:
-        for idx, (sched, t_stop, w, secs, cost) in enumerate(results):
-            fig = analyse(idx, sched, w, vdd)
+        for idx, (sched, t_stop, rst, w, secs, cost) in enumerate(results):
+            try:
+                fig = analyse(idx, sched, rst, w, vdd)
+            except measure.MeasureError as error:
+                raise measure.MeasureError(f"chain {idx}: {error}") from error
             errors += fig["errors"]
             shares += fig["shares"]
             torn += fig["torn"]
@@ -401,14 +494,22 @@ def main(argv=None) -> int:
             cycles += fig["cycles"]
             lat += fig["latency"]
             phases += fig["phases"]
+            first += [(idx,) + x for x in fig["first"]]
+            if fig["reset"] is not None:
+                reset = (idx, rst, fig["reset"])
             spice.note(f"chain {idx} ({'fixed' if idx == FIXED_CHAIN else 'predicted'} "
-                       f"toggles): {len(sched)} codes, T_dco {fig['t_dco'] * 1e12:.2f} ps, "
+                       f"toggles{', reset after its last code' if rst else ''}): "
+                       f"{len(sched)} codes, T_dco {fig['t_dco'] * 1e12:.2f} ps, "
                        f"{t_stop * 1e9:.1f} ns simulated, {secs:.0f} s wall"
                        + (f", {cost['points']:.0f} time points, {cost['iterations']:.0f} "
                           f"iterations" if cost else ""))
         worst, at = dm.worst_period_error(errors)
+        first_err, f_old, f_new, f_signed = dm.worst_first_period([x[1:] for x in first])
+        f_chain = next(x[0] for x in first if x[1:] == (f_old, f_new, f_signed))
         if len(phases) < 8 and not os.environ.get("DIVIDER_QUICK"):
             raise measure.MeasureError(f"{len(phases)} toggles at fixed instants; at least 8")
+        if reset is None:
+            raise measure.MeasureError("no chain measured the reset")
     except measure.MeasureError as error:
         spice.note(f"measurement could not be made: {error}")
         for name in names:
@@ -419,9 +520,20 @@ def main(argv=None) -> int:
     spice.emit("min_phase_pct", min(shares))
     spice.emit("two_hot_cycles", two_hot)
     spice.emit("torn_changes", torn)
+    spice.emit("first_period_error_ps", first_err * 1e12)
+    r_idx, (t_a, t_r), rfig = reset
+    spice.emit("reset_min_phase_pct", rfig["share"])
     spice.note(f"worst period error at ratio {at:g}; {len(shares)} changes, "
                f"{len(phases)} of them at fixed instants; {cycles} output cycles sampled, "
                f"{none} with no select on")
+    spice.note(f"first period of a new ratio: worst {f_signed * 1e12:+.2f} ps against ratio x "
+               f"T_dco at {f_old:g} -> {f_new:g} (chain {f_chain}); every change read in "
+               f"eighths of T_dco (divider_measure.eighths)")
+    spice.note(f"reset (chain {r_idx}): rstb low at {t_a * 1e9:.4f} ns for "
+               f"{(t_r - t_a) * 1e9:g} ns, {rfig['at']:.3f} of the clk_fab period after its "
+               f"last rising edge, in its {'high' if rfig['high'] else 'low'} phase; periods "
+               f"either side {rfig['p_before'] * 1e12:.1f} / {rfig['p_after'] * 1e12:.1f} ps; "
+               f"{RESET_PERIODS} periods of ratio {results[r_idx][0][0][0]:g} after the release")
     spice.note("fixed toggles' phases in the old period: "
                + " ".join(f"{p:.3f}" for p in sorted(phases)))
     worst_lat = max(lat, key=lambda x: x[2])

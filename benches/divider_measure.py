@@ -1,8 +1,10 @@
 """Measurements of Asrota's phase-divider bench: output period against ratio times the DCO
 period, the shortest high or low phase across a ratio change, whether a change loads whole
-(every output period around it is the old ratio or the new one, never another), the latency
-from a request toggle to the new ratio's first edge, and the rotator's select count sampled
-once an output cycle.
+(every output period around it is the old ratio or the new one, never another), the first
+period of each new ratio against ratio times the DCO period, the latency from a request toggle
+to the new ratio's first edge, the shortest phase across a reset at an instant the bench does
+not take from the divider's edges, and the rotator's select count sampled once an output
+cycle.
 
 They work on rising and falling edge times of the fabric clock (threshold vdd/2, from
 asrota_bench.measure.edges), the DCO period of the same run, and the ratio codes the bench
@@ -10,6 +12,17 @@ applied with the times their load requests (fc_req) toggled.  Nothing is taken f
 schedule's prediction of the divider's edges: the edge from which a code is in force is found
 in the waveform, as the first period after the request that has the new ratio.  Each function
 fails (MeasureError) on input it can't judge instead of returning a guess.
+
+Ratio of a period: the divider makes whole eighths of a DCO period (every output edge is a
+phase edge; blocks' ratio table, 3 to 24 in eighths), so each period is read as a count of
+eighths, period / (t_dco / 8) rounded (eighths()), and a period is of ratio r when that count
+is 8 r.  Eighths are 31 ps apart, 4.2 % of ratio 3's period; a hand-over that moves an edge by
+a few ps (4.7 to 5.9 ps at ss in the design runs and bench waves of the phase divider's notes)
+leaves the count unchanged, and a period more than MARGIN (a quarter of an eighth, 7.8 ps at a
+250 ps DCO period) from a whole count fails the measure: it is no period this divider makes,
+and is not guessed.  (Before, a period was of a listed ratio within 0.7 % of it: at ss the
+first ratio-3 period after 23 -> 3, 0.79 % short, was read as no ratio and the change as never
+taken.)
 """
 from __future__ import annotations
 
@@ -18,11 +31,12 @@ import numpy as np
 from asrota_bench.measure import MeasureError
 
 PERIODS = 4   # output periods averaged for a ratio's mean period (the specification's four)
-# A period is "of ratio r" when it is within TOL (relative) of r times the DCO period.  The
-# closest two ratios of the register map, 15.75 and 16, differ by 1.6 %, more than twice TOL,
-# so a period can't be of two ratios; a hand-over moves an edge by 1 to 2 ps (0.3 % of the
-# shortest period, 750 ps), inside TOL.
-TOL = 0.007
+HOLD = 2      # output periods of every code in force before the next request or the reset
+EIGHTHS = 8   # the divider's steps in a DCO period
+# A period whose count of eighths is off a whole number by more than MARGIN (in eighths)
+# fails: a quarter of an eighth, 7.8 ps at a 250 ps DCO period, 1.3 times the largest
+# hand-over error seen (5.9 ps at ss) and half-way to the next reading's bound.
+MARGIN = 0.25
 
 
 def _edges(x, name):
@@ -39,41 +53,65 @@ def _check_t_dco(t_dco):
         raise MeasureError("DCO period must be positive")
 
 
-def ratio_of(period, t_dco, ratios, tol=TOL):
-    """The ratio of `ratios` whose period (ratio * t_dco) is within tol of `period`, or None."""
+def eighths(period, t_dco):
+    """A period as a whole count of eighths of the DCO period: period / (t_dco / 8) rounded.
+    Fails on a period that is not finite and positive, or more than MARGIN of an eighth off
+    a whole count."""
     _check_t_dco(t_dco)
-    rs = np.asarray(sorted(ratios), float)
-    if rs.size == 0 or not np.all(rs > 0):
-        raise MeasureError("ratios must be positive")
-    rel = np.abs(period / (rs * t_dco) - 1.0)
-    k = int(np.argmin(rel))
-    return float(rs[k]) if rel[k] <= tol else None
+    if not (np.isfinite(period) and period > 0):
+        raise MeasureError(f"period {period!r} is not a positive time")
+    x = period / (t_dco / EIGHTHS)
+    n = int(np.rint(x))
+    if abs(x - n) > MARGIN:
+        raise MeasureError(f"a period of {period:.6g} s is {x:.3f} eighths of the DCO period, "
+                           f"more than {MARGIN:g} of an eighth off a whole count")
+    return n
 
 
-def split_change(rises, t_req, t_next, old, new, t_dco, ratios, tol=TOL):
+def ratio_eighths(ratio):
+    """A ratio as its whole count of eighths (8 * ratio); fails unless it is one."""
+    x = float(ratio) * EIGHTHS
+    if not (np.isfinite(x) and x > 0 and abs(x - round(x)) < 1e-9):
+        raise MeasureError(f"ratio {ratio!r} is not a positive whole count of eighths")
+    return int(round(x))
+
+
+def ratio_of(period, t_dco, ratios):
+    """The ratio of `ratios` whose count of eighths equals the period's (eighths()), or None
+    when the period is a whole count of eighths of no listed ratio.  Fails where eighths()
+    does."""
+    n = eighths(period, t_dco)
+    for r in ratios:
+        if ratio_eighths(r) == n:
+            return float(r)
+    return None
+
+
+def split_change(rises, t_req, t_next, old, new, t_dco):
     """One ratio change whose request toggled at t_req, the next one at t_next (None: the end
     of the record).  The periods considered are those that start at or after t_req and before
-    t_next.  Returns (take, torn): take is the index of the rising edge that starts the first
-    period of the new ratio (None when there is none); torn is True when any of those periods
-    is neither the old ratio nor the new one, or an old one follows a new one.  Fails when the
-    old and new ratios can't be told apart (closer than twice tol) or no period is there."""
+    t_next.  Each is read in eighths of t_dco (eighths()).  Returns
+    (take, torn): take is the index of the rising edge that starts the first period whose
+    eighths are the new ratio's (None when there is none); torn is True when any of those
+    periods is neither the old ratio nor the new one, or the old one follows the new one.
+    Fails when a period is no whole count of eighths, the ratios are no whole counts of
+    eighths or the same, or no period is there."""
     r = _edges(rises, "rising edges")
     _check_t_dco(t_dco)
-    if not (old > 0 and new > 0):
-        raise MeasureError("ratios must be positive")
-    if abs(old - new) / min(old, new) <= 2 * tol:
-        raise MeasureError(f"ratios {old:g} and {new:g} can't be told apart within {tol:g}")
+    n_old, n_new = ratio_eighths(old), ratio_eighths(new)
+    if n_old == n_new:
+        raise MeasureError(f"ratios {old:g} and {new:g} are the same count of eighths")
     hi = np.inf if t_next is None else t_next
     idx = [i for i in range(r.size - 1) if t_req <= r[i] < hi]
     if not idx:
         raise MeasureError(f"no full output period between {t_req:.4g} and {hi:.4g} s")
     take, torn = None, False
     for i in idx:
-        got = ratio_of(r[i + 1] - r[i], t_dco, ratios, tol)
-        if got == new:
+        got = eighths(r[i + 1] - r[i], t_dco)
+        if got == n_new:
             if take is None:
                 take = i
-        elif got == old and take is None:
+        elif got == n_old and take is None:
             continue
         else:
             torn = True
@@ -146,49 +184,131 @@ def change_phase_share(rises, falls, take):
     return float(100.0 * min(phases) / min(p_old, p_new))
 
 
-def chain_figures(rises, falls, codes, t_dco, ratios, t_start, tol=TOL):
+def chain_figures(rises, falls, codes, t_dco, t_start, t_end=None):
     """One chain of codes: codes [(ratio, t_req, measured)], the first the code the divider
     took in reset (t_req None: in force from reset release), each next one requested at t_req.
     t_start: the time from which the output has settled after reset release (periods of the
-    reset code from there to the first request must all be its ratio).
+    reset code from there to the first request must all be its ratio).  t_end: the end of the
+    chain's codes (the instant of a reset after the last change; None: the end of the record):
+    only edges before it count, so the period that a reset cuts is no period of a code.
+    Every code must be in force for at least HOLD periods before the next one's first edge (or
+    the last edge), and every measured code for PERIODS.
     Returns a dict: errors [(ratio, mean period, error %)] of the measured codes, shares [min
     phase % of each change], torn (count of changes not loaded whole), latency [(old ratio, new
-    ratio, t_req to the new ratio's first rising edge)], takes [edge index of each code]."""
+    ratio, t_req to the new ratio's first rising edge)], first [(old ratio, new ratio, first
+    period of the new ratio less ratio * t_dco, in s)], takes [edge index of each code]."""
     r = _edges(rises, "rising edges")
-    _edges(falls, "falling edges")
+    f = _edges(falls, "falling edges")
     _check_t_dco(t_dco)
+    if t_end is not None:
+        r, f = r[r < t_end], f[f < t_end]
     if len(codes) < 2 or codes[0][1] is not None:
         raise MeasureError("a chain needs its reset code (no request) and at least one change")
     reqs = [c[1] for c in codes[1:]]
     if any(b <= a for a, b in zip(reqs, reqs[1:])) or reqs[0] <= t_start:
         raise MeasureError("requests must come after the start, in time order")
+    if t_end is not None and not t_end > reqs[-1]:
+        raise MeasureError("the chain's end must come after its last request")
     start = [i for i in range(r.size - 1) if t_start <= r[i] < reqs[0]]
     if not start:
         raise MeasureError("no output period between the start and the first request")
+    n_reset = ratio_eighths(codes[0][0])
     for i in start:
-        if ratio_of(r[i + 1] - r[i], t_dco, ratios, tol) != codes[0][0]:
+        if eighths(r[i + 1] - r[i], t_dco) != n_reset:
             raise MeasureError(f"the reset code's period at {r[i]:.4g} s is "
                                f"{(r[i + 1] - r[i]) / t_dco:.4f} DCO periods, not "
                                f"{codes[0][0]:g}")
-    takes, torn, lat = [start[0]], 0, []
+    takes, torn, lat, first = [start[0]], 0, [], []
     for k in range(1, len(codes)):
         t_next = codes[k + 1][1] if k + 1 < len(codes) else None
-        take, bad = split_change(r, codes[k][1], t_next, codes[k - 1][0], codes[k][0], t_dco,
-                                 ratios, tol)
+        take, bad = split_change(r, codes[k][1], t_next, codes[k - 1][0], codes[k][0], t_dco)
         if take is None:
             raise MeasureError(f"code of ratio {codes[k][0]:g} requested at "
                                f"{codes[k][1]:.4g} s is not in force before the next request")
         torn += int(bad)
         takes.append(take)
         lat.append((codes[k - 1][0], codes[k][0], float(r[take] - codes[k][1])))
+        first.append((codes[k - 1][0], codes[k][0],
+                      float(r[take + 1] - r[take] - codes[k][0] * t_dco)))
+    for k, (ratio, _, _) in enumerate(codes):
+        end = takes[k + 1] if k + 1 < len(takes) else r.size - 1
+        if end - takes[k] < HOLD:
+            raise MeasureError(f"ratio {ratio:g}: {end - takes[k]} periods in force from edge "
+                               f"{takes[k]}; every code is held at least {HOLD}")
     errors = []
     for k, (ratio, _, meas) in enumerate(codes):
         if meas:
             end = takes[k + 1] if k + 1 < len(takes) else r.size - 1
             p, e = segment_error(r, ratio, takes[k], end, t_dco)
             errors.append((ratio, p, e))
-    shares = [change_phase_share(r, falls, takes[k]) for k in range(1, len(codes))]
-    return {"errors": errors, "shares": shares, "torn": torn, "latency": lat, "takes": takes}
+    shares = [change_phase_share(r, f, takes[k]) for k in range(1, len(codes))]
+    return {"errors": errors, "shares": shares, "torn": torn, "latency": lat, "first": first,
+            "takes": takes}
+
+
+def worst_first_period(first):
+    """The largest |first period of a new ratio - ratio * t_dco| of a list [(old ratio, new
+    ratio, signed error in s)]: (|error| in s, old, new, signed error in s)."""
+    if not first:
+        raise MeasureError("no ratio change measured")
+    for x in first:
+        if len(x) != 3 or not np.isfinite(x[2]):
+            raise MeasureError(f"a first-period record {x!r} is not (old, new, finite error)")
+    old, new, err = max(first, key=lambda x: abs(x[2]))
+    return float(abs(err)), old, new, float(err)
+
+
+def reset_phase_share(rises, falls, t_assert, t_release, ratio, t_dco, periods=PERIODS):
+    """The shortest high or low phase of the output across a reset that the bench asserts at
+    t_assert and releases at t_release, as a share (%) of the shorter of the two periods
+    either side of it.
+
+    The window runs from the last rising edge before t_assert to the rising edge that ends
+    the `periods`-th full period after release (periods counted from the first rising edge
+    after t_release); every high phase (rise to the next fall) and low phase (fall to the next
+    rise) in it counts, so a high phase cut short by the reset is seen, and so is a runt after
+    the release.  Rises and falls must alternate in it.  The periods either side: the last
+    full period before t_assert (the two rising edges before it) and the first full period
+    after t_release.  Each of the `periods` periods after release must be the reset code's
+    `ratio` in eighths of t_dco (the code is back), or the measure fails.
+    Returns a dict: share (%), at (t_assert after the last rising edge before it, as a share
+    of the period before), high (True when the output was high at t_assert: its next fall
+    after that rising edge comes after t_assert), p_before and p_after (s)."""
+    r = _edges(rises, "rising edges")
+    f = _edges(falls, "falling edges")
+    _check_t_dco(t_dco)
+    if not (np.isfinite(t_assert) and np.isfinite(t_release) and t_release > t_assert):
+        raise MeasureError("the reset must be released after its assertion")
+    if periods < 1:
+        raise MeasureError("at least one period after release")
+    before = r[r < t_assert]
+    if before.size < 2:
+        raise MeasureError(f"{before.size} rising edges before the reset at {t_assert:.4g} s; "
+                           "a full period before it is needed")
+    after = r[r > t_release]
+    if after.size < periods + 1:
+        raise MeasureError(f"{max(after.size - 1, 0)} full periods after the release at "
+                           f"{t_release:.4g} s; {periods} are needed")
+    n = ratio_eighths(ratio)
+    got = [eighths(b - a, t_dco) for a, b in zip(after[:periods], after[1:periods + 1])]
+    if any(g != n for g in got):
+        raise MeasureError(f"periods after the release are {[g / EIGHTHS for g in got]} "
+                           f"DCO periods, not the reset code's {ratio:g}")
+    lo, hi = before[-1], after[periods]
+    ev = sorted([(x, 1) for x in r[(r >= lo) & (r <= hi)]]
+                + [(x, 0) for x in f[(f > lo) & (f < hi)]])
+    kinds = [k for _, k in ev]
+    if kinds[0] != 1 or kinds[-1] != 1 or any(a == b for a, b in zip(kinds, kinds[1:])):
+        raise MeasureError(f"rising and falling edges do not alternate across the reset at "
+                           f"{t_assert:.4g} s")
+    phases = np.diff([x for x, _ in ev])
+    p_before = float(before[-1] - before[-2])
+    p_after = float(after[1] - after[0])
+    fall = f[f > lo]
+    return {"share": float(100.0 * np.min(phases) / min(p_before, p_after)),
+            "at": float((t_assert - lo) / p_before),
+            "high": bool(fall[0] > t_assert),
+            "p_before": p_before, "p_after": p_after}
 
 
 def select_counts(t, selects, m, rises, vdd, guard):

@@ -36,13 +36,56 @@ def clock(segments, t0=1e-9):
     return np.array(rises), np.array(falls), starts
 
 
-# ---------------------------------------------------------------- ratio_of, split_change
+# ---------------------------------------------------------------- eighths, ratio_of, split_change
+E = T / 8      # an eighth of the DCO period
+
+
+def test_eighths_known_answers():
+    assert dm.eighths(3 * T, T) == 24
+    assert dm.eighths(3 * T - 6e-12, T) == 24                  # the 6 ps short first period at ss
+    assert dm.eighths(3 * T + 6e-12, T) == 24
+    assert dm.eighths(3.5 * T, T) == 28                        # ratio 3.5, not 3 or 4
+    assert dm.eighths(24 * T, T) == 192
+    assert dm.eighths(15.75 * T, T) == 126 and dm.eighths(16 * T, T) == 128
+    assert dm.eighths(3 * T, 2 * T) == 12                      # DCO period off by 2: half
+    assert dm.eighths(3 * T, T / 2) == 48                      # or twice
+
+
+@pytest.mark.parametrize("period", [3 * T + 0.5 * E, 3 * T - 0.3 * E, 3 * T + 0.26 * E,
+                                    np.nan, np.inf, 0.0, -3 * T])
+def test_eighths_fails_off_a_whole_count(period):
+    # half-way between two eighths, or more than a quarter of an eighth off: no guess
+    with pytest.raises(MeasureError):
+        dm.eighths(period, T)
+
+
+def test_eighths_margin_is_a_quarter_eighth():
+    assert dm.MARGIN == 0.25
+    assert dm.eighths(3 * T + 0.24 * E, T) == 24
+    with pytest.raises(MeasureError):
+        dm.eighths(3 * T, 0.0)
+    with pytest.raises(MeasureError):
+        dm.eighths(3 * T, np.nan)
+
+
+def test_ratio_eighths():
+    assert dm.ratio_eighths(3) == 24 and dm.ratio_eighths(15.75) == 126
+    for bad in (16.06, 0, -3, np.nan):
+        with pytest.raises(MeasureError):
+            dm.ratio_eighths(bad)
+
+
 def test_ratio_of_known_answers():
+    # (cases of the test before the eighths; those whose answer was set by the 0.7 %
+    # tolerance are read in eighths now: 24.096 T is 192.77 eighths, so 193, no ratio)
     assert dm.ratio_of(3 * T, T, RATIOS) == 3.0
-    assert dm.ratio_of(24 * T * 1.004, T, RATIOS) == 24.0
-    assert dm.ratio_of(16 * T * 0.995, T, RATIOS) == 16.0      # not 15.75
+    assert dm.ratio_of(3 * T - 6e-12, T, RATIOS) == 3.0
+    assert dm.ratio_of(3.5 * T, T, RATIOS) == 3.5
+    assert dm.ratio_of(24 * T * 1.004, T, RATIOS) is None      # 193 eighths: no ratio
+    assert dm.ratio_of(16 * T - 5e-12, T, RATIOS) == 16.0      # not 15.75
     assert dm.ratio_of(15.75 * T, T, RATIOS) == 15.75
-    assert dm.ratio_of(3 * T * 1.02, T, RATIOS) is None         # between ratios
+    with pytest.raises(MeasureError):
+        dm.ratio_of(3 * T * 1.02, T, RATIOS)                   # 24.48 eighths: between
     assert dm.ratio_of(3 * T, 2 * T, RATIOS) is None            # DCO period off by 2: 1.5
     with pytest.raises(MeasureError):
         dm.ratio_of(3 * T, 0.0, RATIOS)
@@ -50,40 +93,92 @@ def test_ratio_of_known_answers():
 
 def test_split_change_clean_both_orders():
     r, f, st = clock([(3, 5), (24, 3)])
-    take, torn = dm.split_change(r, r[2] + 1e-12, None, 3, 24, T, RATIOS)
+    take, torn = dm.split_change(r, r[2] + 1e-12, None, 3, 24, T)
     assert (take, torn) == (st[1], False)
     r, f, st = clock([(24, 3), (3, 6)])
-    take, torn = dm.split_change(r, r[1] + 1e-12, None, 24, 3, T, RATIOS)
+    take, torn = dm.split_change(r, r[1] + 1e-12, None, 24, 3, T)
     assert (take, torn) == (st[1], False)
+
+
+def test_split_change_takes_a_short_first_period():
+    # 23 -> 3 with the first ratio-3 period 6 ps short (0.8 %, the ss bench's 5.9 ps): the
+    # change is in force from that period, whole; 6 ps long after 3 -> 24 likewise
+    r, f, st = clock([(23, 3), (3, 4)])
+    r[st[1] + 1:] -= 6e-12
+    assert dm.split_change(r, r[1], None, 23, 3, T) == (st[1], False)
+    r, f, st = clock([(3, 6), (24, 3)])
+    r[st[1] + 1:] += 6e-12
+    assert dm.split_change(r, r[1], None, 3, 24, T) == (st[1], False)
+
+
+def test_split_change_tells_3p5_from_3_and_4():
+    r, f, st = clock([(3, 5), (3.5, 3)])
+    assert dm.split_change(r, r[1], None, 3, 3.5, T) == (st[1], False)
+    r, f, st = clock([(4, 5), (3.5, 3)])
+    assert dm.split_change(r, r[1], None, 4, 3.5, T) == (st[1], False)
+    # asked for 4, made 3.5: never in force, and the 3.5 periods are torn
+    r, f, st = clock([(3, 5), (3.5, 3)])
+    assert dm.split_change(r, r[1], None, 3, 4, T) == (None, True)
 
 
 def test_split_change_sees_a_torn_period():
     # one period of another ratio (4.5: a half-taken code) between old 3 and new 24
     r, f, st = clock([(3, 5), (4.5, 1), (24, 3)])
-    take, torn = dm.split_change(r, r[1], None, 3, 24, T, RATIOS)
+    take, torn = dm.split_change(r, r[1], None, 3, 24, T)
     assert torn and take == st[2]
-    # a runt period (matching no ratio) is torn as well
+    # a period of whole eighths of no ratio of the map (34 eighths, 4.25 T) is torn as well
     r2 = r.copy()
-    r2[st[1] + 1:] -= 0.3 * T                 # 4.2 T: no ratio of the map
-    _, torn = dm.split_change(r2, r2[1], None, 3, 24, T, RATIOS)
+    r2[st[1] + 1:] -= 0.25 * T
+    _, torn = dm.split_change(r2, r2[1], None, 3, 24, T)
     assert torn
+    # a runt off every whole count of eighths (4.2 T, 33.6 eighths) fails the measure (it
+    # was counted torn by the 0.7 % tolerance before)
+    r3 = r.copy()
+    r3[st[1] + 1:] -= 0.3 * T
+    with pytest.raises(MeasureError):
+        dm.split_change(r3, r3[1], None, 3, 24, T)
 
 
 def test_split_change_old_after_new_is_torn():
     r, f, st = clock([(3, 4), (24, 1), (3, 2), (24, 2)])
-    take, torn = dm.split_change(r, r[1], None, 3, 24, T, RATIOS)
+    take, torn = dm.split_change(r, r[1], None, 3, 24, T)
+    assert torn and take == st[1]
+
+
+def test_split_change_swapped_edges_read_torn():
+    # falling edges given as rising ones: the period across 3 -> 24 runs from the last old
+    # fall to the first new one, 1.5 T + 12 T = 13.5 T (108 eighths), neither ratio
+    r, f, st = clock([(3, 5), (24, 3)])
+    assert dm.split_change(r, r[1], None, 3, 24, T) == (st[1], False)
+    take, torn = dm.split_change(f, r[1], None, 3, 24, T)
     assert torn and take == st[1]
 
 
 def test_split_change_not_taken_and_cannot_tell():
     r, f, st = clock([(3, 6)])
-    assert dm.split_change(r, r[1], None, 3, 24, T, RATIOS) == (None, False)
-    with pytest.raises(MeasureError):          # 16 and 16.06: can't be told apart
-        dm.split_change(r, r[1], None, 16.0, 16.06, T, RATIOS)
+    assert dm.split_change(r, r[1], None, 3, 24, T) == (None, False)
+    with pytest.raises(MeasureError):          # 16.06 is no whole count of eighths
+        dm.split_change(r, r[1], None, 16.0, 16.06, T)
+    with pytest.raises(MeasureError):          # the same count twice
+        dm.split_change(r, r[1], None, 3.0, 3.0, T)
     with pytest.raises(MeasureError):          # no full period after the request
-        dm.split_change(r, r[-1] + 1e-9, None, 3, 24, T, RATIOS)
+        dm.split_change(r, r[-1] + 1e-9, None, 3, 24, T)
     with pytest.raises(MeasureError):
-        dm.split_change(r[::-1], r[1], None, 3, 24, T, RATIOS)
+        dm.split_change(r[::-1], r[1], None, 3, 24, T)
+
+
+@pytest.mark.parametrize("how", ["repeat", "nan", "half"])
+def test_split_change_garbled_record_fails(how):
+    r, f, st = clock([(3, 5), (24, 3)])
+    r = r.copy()
+    if how == "repeat":
+        r[3] = r[2]                            # non-increasing times
+    elif how == "nan":
+        r[3] = np.nan
+    else:
+        r[st[1] + 1:] += 0.5 * E               # a period half-way between two eighths
+    with pytest.raises(MeasureError):
+        dm.split_change(r, r[1], None, 3, 24, T)
 
 
 # ---------------------------------------------------------------- periods
@@ -164,7 +259,7 @@ def _chain_edges(seq, lat_periods=1.5, t0=1e-9):
 def test_chain_figures_known_answers():
     seq = [(3, 8), (24, 4), (3, 8), (7.5, 5), (3, 2)]
     r, f, st, codes = _chain_edges(seq)
-    fig = dm.chain_figures(r, f, codes, T, RATIOS, r[0] - 1e-12)
+    fig = dm.chain_figures(r, f, codes, T, r[0] - 1e-12)
     assert fig["takes"] == st
     assert [e[0] for e in fig["errors"]] == [24, 3, 7.5]
     assert max(e[2] for e in fig["errors"]) < 1e-6
@@ -179,7 +274,7 @@ def test_chain_figures_counts_a_torn_change():
     r, f, st, codes = _chain_edges(seq)
     # the 4.5 period is not a requested code: the request for 24 comes before it
     codes = [codes[0], (24, codes[1][1], True), (3, codes[3][1], False)]
-    fig = dm.chain_figures(r, f, codes, T, RATIOS, r[0] - 1e-12)
+    fig = dm.chain_figures(r, f, codes, T, r[0] - 1e-12)
     assert fig["torn"] == 1
 
 
@@ -188,14 +283,175 @@ def test_chain_figures_fails_on_a_code_never_taken_and_a_wrong_start():
     r, f, st, codes = _chain_edges(seq)
     never = [codes[0], (7.5, codes[1][1], True), (3, codes[2][1], False)]
     with pytest.raises(MeasureError):
-        dm.chain_figures(r, f, never, T, RATIOS, r[0] - 1e-12)
+        dm.chain_figures(r, f, never, T, r[0] - 1e-12)
     wrong = [(4.0, None, False)] + codes[1:]
     with pytest.raises(MeasureError):
-        dm.chain_figures(r, f, wrong, T, RATIOS, r[0] - 1e-12)
+        dm.chain_figures(r, f, wrong, T, r[0] - 1e-12)
     short = [(3, 4), (24, 3), (3, 2)]          # 24 held three periods only
     r2, f2, _, c2 = _chain_edges(short)
     with pytest.raises(MeasureError):
-        dm.chain_figures(r2, f2, c2, T, RATIOS, r2[0] - 1e-12)
+        dm.chain_figures(r2, f2, c2, T, r2[0] - 1e-12)
+
+
+def test_chain_figures_first_period_error_and_a_short_first_period():
+    # 23 -> 3 with the first ratio-3 period 6 ps short and 3 -> 24 with it 5 ps long: the
+    # changes are in force there, whole, and the first-period errors read -6 and +5 ps
+    seq = [(3, 8), (24, 4), (23, 4), (3, 3)]
+    r, f, st, codes = _chain_edges(seq)
+    r = r.copy()
+    r[st[1] + 1:] += 5e-12
+    r[st[3] + 1:] -= 6e-12
+    f = f.copy()
+    f[st[1] + 1:] += 5e-12
+    f[st[3] + 1:] -= 6e-12
+    fig = dm.chain_figures(r, f, codes, T, r[0] - 1e-12)
+    assert fig["takes"] == st and fig["torn"] == 0
+    assert [x[:2] for x in fig["first"]] == [(3, 24), (24, 23), (23, 3)]
+    assert [x[2] for x in fig["first"]] == pytest.approx([5e-12, 0.0, -6e-12], abs=1e-16)
+    assert dm.worst_first_period(fig["first"]) == pytest.approx((6e-12, 23, 3, -6e-12))
+
+
+def test_chain_figures_holds_every_code_two_periods():
+    # the last code with one period before the end fails; with two it is measured
+    seq = [(3, 8), (24, 4), (3, 1)]
+    r, f, st, codes = _chain_edges(seq)
+    with pytest.raises(MeasureError):
+        dm.chain_figures(r, f, codes, T, r[0] - 1e-12)
+    seq = [(3, 8), (24, 4), (3, 2)]
+    r, f, st, codes = _chain_edges(seq)
+    assert dm.chain_figures(r, f, codes, T, r[0] - 1e-12)["takes"] == st
+    assert dm.HOLD == 2
+
+
+def test_chain_figures_end_at_a_reset():
+    # edges after t_end (a reset that cuts the last code's fourth period into a runt and a
+    # long low phase) are no periods of a code: the chain's figures end there
+    seq = [(3, 8), (24, 4), (3, 4)]
+    r, f, st, codes = _chain_edges(seq)
+    t_end = r[-2] + 0.1 * 3 * T
+    cut = np.concatenate([r[:-1], [t_end + 4e-9 + 1.5e-9 + k * 3 * T for k in range(6)]])
+    fcut = np.concatenate([f[:-1][f[:-1] < t_end], [t_end + 20e-12],
+                           [t_end + 4e-9 + 1.5e-9 + (k + 0.5) * 3 * T for k in range(5)]])
+    with pytest.raises(MeasureError):          # the long period read as a code
+        dm.chain_figures(cut, fcut, codes, T, r[0] - 1e-12)
+    fig = dm.chain_figures(cut, fcut, codes, T, r[0] - 1e-12, t_end=t_end)
+    assert fig["takes"] == st and fig["torn"] == 0
+    with pytest.raises(MeasureError):          # an end before the last request
+        dm.chain_figures(cut, fcut, codes, T, r[0] - 1e-12, t_end=codes[-1][1] - 1e-12)
+
+
+def test_worst_first_period_both_orders_and_garbled():
+    a = [(3.0, 24.0, 4e-12), (23.0, 3.0, -6e-12), (18.0, 3.0, -5e-12)]
+    assert dm.worst_first_period(a) == (6e-12, 23.0, 3.0, -6e-12)
+    assert dm.worst_first_period(a[::-1]) == (6e-12, 23.0, 3.0, -6e-12)
+    b = [(3.0, 24.0, 7e-12), (23.0, 3.0, -6e-12)]
+    assert dm.worst_first_period(b) == (7e-12, 3.0, 24.0, 7e-12)
+    assert dm.worst_first_period(b[::-1]) == (7e-12, 3.0, 24.0, 7e-12)
+    with pytest.raises(MeasureError):
+        dm.worst_first_period([])
+    with pytest.raises(MeasureError):
+        dm.worst_first_period([(3.0, 24.0, np.nan)])
+
+
+# ---------------------------------------------------------------- reset
+P3 = 3 * T
+
+
+def reset_clock(t_assert, t_release, latency=1.5e-9, n_after=6, delay=20e-12, t0=1e-9):
+    """A 50 % ratio-3 clock from t0, forced low `delay` after t_assert (if high then) and
+    held low until its first rise `latency` after t_release; n_after periods follow."""
+    rises, falls = [], []
+    t = t0
+    while t < t_assert:
+        rises.append(t)
+        falls.append(min(t + P3 / 2, t_assert + delay))
+        t += P3
+    t = t_release + latency
+    for k in range(n_after + 1):
+        rises.append(t + k * P3)
+        if k < n_after:
+            falls.append(t + k * P3 + P3 / 2)
+    return np.array(rises), np.array(falls)
+
+
+def test_reset_phase_share_sees_a_runt():
+    # the reset 0.1 of a period after a rise: the high phase ends 20 ps later, at
+    # 0.1 * 750 + 20 = 95 ps, 12.67 % of the 750 ps periods either side
+    t_a = 1e-9 + 5 * P3 + 0.1 * P3
+    r, f = reset_clock(t_a, t_a + 4e-9)
+    got = dm.reset_phase_share(r, f, t_a, t_a + 4e-9, 3, T)
+    assert got["share"] == pytest.approx(100 * (0.1 * P3 + 20e-12) / P3)
+    assert got["at"] == pytest.approx(0.1) and got["high"]
+    assert got["p_before"] == pytest.approx(P3) and got["p_after"] == pytest.approx(P3)
+
+
+def test_reset_phase_share_no_runt():
+    # the reset in the low phase (0.7 of a period after a rise): every phase is half a
+    # period or longer
+    t_a = 1e-9 + 5 * P3 + 0.7 * P3
+    r, f = reset_clock(t_a, t_a + 4e-9)
+    got = dm.reset_phase_share(r, f, t_a, t_a + 4e-9, 3, T)
+    assert got["share"] == pytest.approx(50.0)
+    assert got["at"] == pytest.approx(0.7) and not got["high"]
+
+
+def test_reset_phase_share_runt_after_release_and_worst_in_both_orders():
+    # a runt high phase after the release (80 ps) beside one before it (95 ps): the shorter
+    # counts, whichever comes first; and the other way round
+    t_a = 1e-9 + 5 * P3 + 0.1 * P3
+    t_r = t_a + 4e-9
+    r, f = reset_clock(t_a, t_r)
+    after = r[r > t_r]
+    f2 = f.copy()
+    k = int(np.nonzero(f2 > after[2])[0][0])
+    f2[k] = after[2] + 80e-12
+    assert dm.reset_phase_share(r, f2, t_a, t_r, 3, T)["share"] == pytest.approx(
+        100 * 80e-12 / P3)
+    f3 = f.copy()
+    f3[k] = after[2] + 110e-12
+    assert dm.reset_phase_share(r, f3, t_a, t_r, 3, T)["share"] == pytest.approx(
+        100 * (0.1 * P3 + 20e-12) / P3)
+
+
+def test_reset_phase_share_swapped_edges():
+    # falls given as rises: the last "rise" before the reset is the fall half a period
+    # before the last true rise, so the reset reads 0.6 of the period after it, in a "low"
+    # phase, and the 95 ps runt reads as a low phase of the same length
+    t_a = 1e-9 + 5 * P3 + 0.1 * P3
+    r, f = reset_clock(t_a, t_a + 4e-9)
+    right = dm.reset_phase_share(r, f, t_a, t_a + 4e-9, 3, T)
+    swapped = dm.reset_phase_share(f, r, t_a, t_a + 4e-9, 3, T)
+    assert swapped["at"] == pytest.approx(0.6)
+    assert not swapped["high"] and right["high"]
+    assert swapped["share"] == pytest.approx(right["share"])
+
+
+def test_reset_phase_share_fails_on_missing_and_garbled_input():
+    t_a = 1e-9 + 5 * P3 + 0.1 * P3
+    t_r = t_a + 4e-9
+    r, f = reset_clock(t_a, t_r)
+    with pytest.raises(MeasureError):          # three periods after release, four needed
+        dm.reset_phase_share(r[:-3], f[f < r[-4]], t_a, t_r, 3, T)
+    with pytest.raises(MeasureError):          # the forced fall missing: two rises in a row
+        dm.reset_phase_share(r, f[np.abs(f - (t_a + 20e-12)) > 1e-15], t_a, t_r, 3, T)
+    with pytest.raises(MeasureError):          # ratio 3.5 after the release, not the reset's 3
+        dm.reset_phase_share(r, f, t_a, t_r, 3.5, T)
+    with pytest.raises(MeasureError):          # released before asserted
+        dm.reset_phase_share(r, f, t_r, t_a, 3, T)
+    with pytest.raises(MeasureError):          # no full period before the reset
+        dm.reset_phase_share(r, f, r[0] + 0.1 * P3, t_r, 3, T)
+    bad = r.copy()
+    bad[-2] = np.nan
+    with pytest.raises(MeasureError):
+        dm.reset_phase_share(bad, f, t_a, t_r, 3, T)
+    bad = r.copy()
+    bad[-3] = r[-4] + P3 + 0.5 * E             # the fourth period after release half-way
+    with pytest.raises(MeasureError):          # between two eighths
+        dm.reset_phase_share(bad, f, t_a, t_r, 3, T)
+    bad[-3] = r[-4] + P3 + E                   # 25 eighths: not the reset code's 24
+    with pytest.raises(MeasureError):
+        dm.reset_phase_share(bad, f, t_a, t_r, 3, T)
+    assert dm.reset_phase_share(r, f, t_a, t_r, 3, T)["share"] > 0   # the clean record reads
 
 
 # ---------------------------------------------------------------- select counts
@@ -285,7 +541,7 @@ def _run_schedule(idx, t_dco, e0_true, e0_pred, delta):
     sched, t_stop = bench.schedule(chain, t_dco, e0_pred, fixed=(idx == bench.FIXED_CHAIN))
     r, f = ideal_divider(sched, t_dco, e0_true, delta, t_stop)
     codes = [(rr, t, m) for rr, _, t, m in sched]
-    return dm.chain_figures(r, f, codes, t_dco, RATIOS, bench.T_SETTLE), sched
+    return dm.chain_figures(r, f, codes, t_dco, bench.T_SETTLE), sched
 
 
 def test_chains_cover_every_ratio_and_both_big_changes():
@@ -345,5 +601,77 @@ def test_a_short_schedule_is_caught():
                           for k, (r, fc, t, m) in enumerate(sched[1:])]
     with pytest.raises((MeasureError, AssertionError)):
         r, f = ideal_divider(moved, t_dco, e0, 0.2e-9, t_stop)
-        dm.chain_figures(r, f, [(rr, t, m) for rr, _, t, m in moved], t_dco, RATIOS,
-                         bench.T_SETTLE)
+        dm.chain_figures(r, f, [(rr, t, m) for rr, _, t, m in moved], t_dco, bench.T_SETTLE)
+
+
+# ---------------------------------------------------------------- the reset in the schedule
+def _reset_chain_times(e0):
+    chain = bench.chains()[bench.RESET_CHAIN]
+    fixed = bench.RESET_CHAIN == bench.FIXED_CHAIN
+    sched, t_stop = bench.schedule(chain, 251e-12, e0, fixed=fixed, reset=True)
+    return chain, sched, t_stop, bench.reset_times(chain, 251e-12, e0, fixed=fixed)
+
+
+def test_reset_is_not_taken_from_the_divider_edges():
+    # the reset chain is the fixed chain: its reset instant does not move with the predicted
+    # first edge, and comes after the last code's two periods at their latest
+    assert bench.RESET_CHAIN == bench.FIXED_CHAIN
+    chain, sched, t_stop, (ta, tr) = _reset_chain_times(bench.T_RST + 0.5e-9)
+    _, _, t_stop2, (ta2, tr2) = _reset_chain_times(bench.T_RST + 0.8e-9)
+    assert (ta, tr, t_stop) == (ta2, tr2, t_stop2)
+    assert tr - ta == pytest.approx(4e-9)                       # one reference cycle
+    last_toggle = sched[-1][2]
+    po = chain[-2][0] * 251e-12 * 1.01
+    latest_first = last_toggle + 2 * po + bench.DELTA_MAX
+    assert ta >= latest_first + 2 * chain[-1][0] * 251e-12
+    # the record holds the reset code's four periods after the latest first edge
+    assert t_stop >= tr + bench.T_RST_LATENCY + 4 * 3 * 251e-12
+    # the other chains have no reset
+    for i, c in enumerate(bench.chains()):
+        if i != bench.RESET_CHAIN:
+            s1 = bench.schedule(c, 251e-12, bench.T_RST + bench.E0_NOMINAL,
+                                fixed=(i == bench.FIXED_CHAIN))
+            assert s1[1] < bench.schedule(c, 251e-12, bench.T_RST + bench.E0_NOMINAL,
+                                          fixed=(i == bench.FIXED_CHAIN), reset=True)[1]
+
+
+def test_reset_chain_does_not_set_the_longest_time():
+    cs = bench.chains()
+    e0 = bench.T_RST + bench.E0_NOMINAL
+    lengths = [bench.schedule(c, bench.T_NOM, e0, fixed=(i == bench.FIXED_CHAIN),
+                              reset=(i == bench.RESET_CHAIN))[1] for i, c in enumerate(cs)]
+    others = [x for i, x in enumerate(lengths) if i != bench.RESET_CHAIN]
+    assert lengths[bench.RESET_CHAIN] <= max(others)
+    c = cs[bench.RESET_CHAIN]
+    plain = bench.schedule(c, bench.T_NOM, e0, fixed=True)[1]
+    assert lengths[bench.RESET_CHAIN] - plain < 11e-9           # the reset's added time
+
+
+def ideal_reset(r, f, ta, tr, latency, ratio=3.0, t_dco=251e-12, t_stop=None, delay=20e-12):
+    """An ideal divider's edges with a reset: clk_fab forced low `delay` after ta when high,
+    held low, and restarted at `latency` after tr with the reset code's ratio."""
+    rr = [x for x in r if x < ta]
+    ff = [x for x in f if x < ta]
+    if ff[-1] < rr[-1]:                         # high at the reset: forced low
+        ff.append(ta + delay)
+    t, p = tr + latency, ratio * t_dco
+    while t < t_stop:
+        rr.append(t)
+        ff.append(t + p / 2)
+        t += p
+    return np.array(rr), np.array(ff[:len(rr)])
+
+
+@pytest.mark.parametrize("latency", [1.0e-9, 1.44e-9, 1.9e-9])
+@pytest.mark.parametrize("delta", [0.12e-9, 0.3e-9])
+def test_reset_chain_against_an_ideal_divider(latency, delta):
+    t_dco = 251e-12
+    e0 = bench.T_RST + bench.E0_NOMINAL
+    chain, sched, t_stop, (ta, tr) = _reset_chain_times(e0)
+    r, f = ideal_divider(sched, t_dco, e0, delta, t_stop)
+    r2, f2 = ideal_reset(r, f, ta, tr, latency, t_dco=t_dco, t_stop=t_stop)
+    codes = [(rr, t, m) for rr, _, t, m in sched]
+    fig = dm.chain_figures(r2, f2, codes, t_dco, bench.T_SETTLE, t_end=ta)
+    assert fig["torn"] == 0 and len(fig["takes"]) == len(sched)
+    got = dm.reset_phase_share(r2, f2, ta, tr, chain[0][0], t_dco, bench.RESET_PERIODS)
+    assert 0 < got["share"] <= 50.0 + 1e-9
