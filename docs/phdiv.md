@@ -404,6 +404,38 @@ period counted from reset release plus i/8 of it for its i-th change, whatever t
 edges.  Every change counts in every figure; the edge from which a code is in force is found in
 the waveform.
 
+**How the bench reads a period (from 2026-12-21).**  Each clk_fab period is read as a whole
+count of eighths of the DCO period of the same run (benches/divider_measure.py eighths():
+period / (T_dco / 8) rounded), since every output edge of this divider is a phase edge: a
+period is of ratio r when its count is 8 r; a change is in force from the first period whose
+count is the new ratio's; a period of the old count after the new one, or of a count neither
+old nor new, makes the change torn; a period more than a quarter of an eighth (7.8 ps at a
+250 ps DCO period) off a whole count fails the measure.  Before, a period was of a listed ratio
+within 0.7 % of it (divider_measure.TOL, whose comment assumed a 1 to 2 ps hand-over error):
+the first ratio-3 period after 23 -> 3 at ss, 0.79 % (5.9 ps) short from the mux's pull-up
+hand-over (below, first period after a change), read as no ratio, so the bench measured nothing
+at ss on the present design (docs/failures/divider-ss-last-change.md).  Eighths are 31 ps apart
+(4.2 % at ratio 3), so that period reads 24 eighths and is counted.  Its size is a figure of its
+own now, first_period_error_ps (worst over every change of |first period - ratio x T_dco|, the
+change named in a note), with a [[goal]] of 2 ps.  Every code is held for at least two output
+periods before the next request (the last code of each chain had one; the measured codes keep
+four).  And the fixed chain (chain 3) ends with a reset at an instant the bench does not take
+from the divider's edges: after its last code's two periods at their latest bound, rstb (phdiv's
+and div16's, as div_rstb drives both) goes low for one reference cycle (4 ns, as the logic's
+band-search trials, rtl/sequencer.sv) from its 1 kohm source with 20 ps edges, and the record
+runs on for the reset code's four periods after the release; reset_min_phase_pct is the
+shortest high or low phase of clk_fab from the last rising edge before the assertion to the end
+of the fourth period after the release, as a share of the shorter of the last full period
+before the assertion and the first after the release ([[goal]] at least 40), and a note says
+where in the clk_fab period the assertion fell.  A single reset at a fixed instant falls
+wherever the divider's phase puts it: it shows a runt only where it falls in clk_fab's high
+phase.  two_hot_cycles and torn_changes are [[goal]] entries too (at most 0).  The
+specification's figures are as before.  Cost: the reset adds about 10 ns to chain 3 (4 ns low,
+up to 2 ns to the first edge, four ratio-3 periods, margins) and the second period of the last
+code about 0.75 ns to every chain; the dealing of chains() counts both, the fixed chain now
+holds ratios 3.5 to 8 (8 instead of 10), and the longest chain goes from 119.76 to 120.14 ns at
+a 250 ps DCO period (chain 0, by the last code's second period), 468.1 to 478.5 ns in all.
+
 | figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
 |---|---|---|---|---|
 | period_error_pct (worst over 33 ratios, the worse of the first and the last four periods) | 0.0351 (at 3) | 0.1633 (at 3) | 0.0415 (at 3) | at most 0.5 |
@@ -438,8 +470,9 @@ period, so the synchronizer's sampling edge (tq's rising edge, about 0.2 ns befo
 was met at every phase of it.  The worst period error at ss is ratio 3 after 24 (chain 0):
 the first period after that change read 2.9803 DCO periods (5 ps short) and the first four
 0.163 % short; the first period after 3 -> 24 read 24.0231 (6 ps long).  At tt the same
-change read 0.0351 %.  Such a first period lies within divider_measure.TOL (0.7 %) of its
-ratio, but not by much at ss (0.66 % against 0.7 %); where it comes from is below (first
+change read 0.0351 %.  Such a first period lay within divider_measure.TOL (0.7 %) of its
+ratio, but not by much at ss (0.66 % against 0.7 %), and on the present design it did not
+(0.79 %, 23 -> 3; the bench reads eighths since, above); where it comes from is below (first
 period after a change).  Before (the divider of 7aa5a2c, the bench that placed every
 change in a safe window with fc straight into dynamic registers, runs of 2026-12-20 01:44 to
 02:35): 0.0498 / 0.1056 / 0.0369 %, 33 ratios, 48.67 / 48.51 / 48.90 % at tt / ss / ff, with
@@ -477,9 +510,10 @@ lengthen or shorten the four periods alike, not the first alone.  Within a ratio
 edges all come from the same kind of mux cycle (every Nsync C23 cycles), so no period inside a
 ratio alternates by it; the 0x0E design run at ss shows 5.246 to 5.254 T, a 1 ps alternation of
 another cause, not traced.  The hand-over moves an edge by up to 4.9 ps here, more than the 1 to
-2 ps that divider_measure.TOL's comment allows for; with TOL at 0.7 % (5.25 ps of a 750 ps
-period) the measure still tells the ratios apart, but at ss the first period of 24 -> 3 is 0.66
-% off.  Not changed: a faster pull-up hand-over (the new pmos enable earlier after the switch
+2 ps that divider_measure.TOL's comment allowed for; with TOL at 0.7 % (5.25 ps of a 750 ps
+period) the measure still told the ratios apart, but at ss the first period of 24 -> 3 was 0.66
+% off, and on the present design the first period of 23 -> 3 0.79 % (5.9 ps), outside it.  The
+bench now reads periods in eighths and prints this error as first_period_error_ps (above).  Not changed: a faster pull-up hand-over (the new pmos enable earlier after the switch
 starts) would cut it, at the price of the hand-over order margins; it would have to be measured
 on the switch timing at the three corners.
 

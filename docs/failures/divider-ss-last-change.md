@@ -35,3 +35,36 @@ the mux's pull-up hand-over after a change into ratio 3 at ss, whose short first
 4.9 ps on the previous design (docs/phdiv.md) and is 5.9 ps on the present phase bus and
 rotator clock gate.  Not fixed: next, the hand-over (the new phase's pull-up on sooner), then
 the bench at ss.
+
+## Cause, and the fix to the measure
+
+Two causes, one in the circuit and one in the measure.  The circuit's: the mux's pull-up
+hand-over makes the first period after a change between a switching and a non-switching ratio
+a few ps short or long at ss (docs/phdiv.md, first period after a change); it is the phase
+divider's to repair (the new pull-up on sooner), not the bench's.  The measure's: its test of
+when a new ratio is in force (divider_measure.ratio_of with TOL = 0.007, in split_change) is
+no specification row, and as a classifier it was unsound.  The divider makes whole eighths of a
+DCO period (4.2 % apart at ratio 3, and the nearest listed ratio 16.7 % away), so a 0.7 %
+window around each listed ratio threw away a period of the right count whenever a hand-over
+moved an edge by more than 5.25 ps at ratio 3, while TOL's comment assumed 1 to 2 ps and the
+design runs show 4.7 to 5.9 ps.  The chain then found the last change never taken and the bench
+measured nothing, although the first period was ratio 3 by count.
+
+Fix to the measure (benches/divider_measure.py, benches/divider.py):
+- each output period is read as a whole count of eighths of T_dco (eighths(): period /
+  (T_dco / 8) rounded), so the 6 ps short first period at ratio 3 reads 24 eighths, ratio 3; a
+  change is in force from the first period whose count is the new ratio's; a period of the old
+  count after a new one, or of a count neither old nor new, is a torn change; a period more
+  than a quarter of an eighth (7.8 ps at a 250 ps DCO period) off a whole count fails the
+  measure rather than being guessed.  Nothing was widened or dropped, and the chains keep
+  their order: the short period is still read, and now counted.
+- the size of that first period is a figure of its own, first_period_error_ps (the worst
+  |first period of the new ratio - ratio x T_dco| over every change, with the change named),
+  with a [[goal]] of at most 2 ps: the hand-over's error stays in sight as a number instead of
+  deciding whether the bench measures anything.
+- every code is held for at least two output periods (the last code of each chain had one,
+  which is how this change came to be the record's last period); the measured codes keep four.
+- the specification's figures are as before: period_error_pct (mean over four periods against
+  ratio x T_dco, worst of the first four and the last four of each ratio), ratios,
+  min_phase_pct.
+The bench's figures on today's circuits after the fix: docs/phdiv.md, bench figures.
