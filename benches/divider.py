@@ -479,13 +479,19 @@ def main(argv=None) -> int:
     names = ("period_error_pct", "ratios", "min_phase_pct", "two_hot_cycles", "torn_changes",
              "first_period_error_ps", "reset_min_phase_pct")
     errors, shares, torn, two_hot, none, cycles, lat, phases = [], [], 0, 0, 0, 0, [], []
-    first, reset = [], None
+    first, reset, failed = [], None, []
     try:
         for idx, (sched, t_stop, rst, w, secs, cost) in enumerate(results):
             try:
                 fig = analyse(idx, sched, rst, w, vdd)
             except measure.MeasureError as error:
-                raise measure.MeasureError(f"chain {idx}: {error}") from error
+                # every chain is read, so that each failure is named; then none counts
+                spice.note(f"chain {idx}: {len(sched)} codes, {t_stop * 1e9:.1f} ns simulated, "
+                           f"{secs:.0f} s wall"
+                           + (f", {cost['points']:.0f} time points, {cost['iterations']:.0f} "
+                              f"iterations" if cost else "") + f"; not measured: {error}")
+                failed.append(idx)
+                continue
             errors += fig["errors"]
             shares += fig["shares"]
             torn += fig["torn"]
@@ -503,6 +509,8 @@ def main(argv=None) -> int:
                        f"{t_stop * 1e9:.1f} ns simulated, {secs:.0f} s wall"
                        + (f", {cost['points']:.0f} time points, {cost['iterations']:.0f} "
                           f"iterations" if cost else ""))
+        if failed:
+            raise measure.MeasureError(f"chain(s) {', '.join(map(str, failed))} not measured")
         worst, at = dm.worst_period_error(errors)
         first_err, f_old, f_new, f_signed = dm.worst_first_period([x[1:] for x in first])
         f_chain = next(x[0] for x in first if x[1:] == (f_old, f_new, f_signed))

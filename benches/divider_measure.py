@@ -63,8 +63,9 @@ def eighths(period, t_dco):
     x = period / (t_dco / EIGHTHS)
     n = int(np.rint(x))
     if abs(x - n) > MARGIN:
-        raise MeasureError(f"a period of {period:.6g} s is {x:.3f} eighths of the DCO period, "
-                           f"more than {MARGIN:g} of an eighth off a whole count")
+        raise MeasureError(f"a period of {period:.6g} s is {x:.3f} eighths of the DCO period "
+                           f"({(period - n * t_dco / EIGHTHS) * 1e12:+.2f} ps from {n}), more "
+                           f"than {MARGIN:g} of an eighth off a whole count")
     return n
 
 
@@ -107,7 +108,11 @@ def split_change(rises, t_req, t_next, old, new, t_dco):
         raise MeasureError(f"no full output period between {t_req:.4g} and {hi:.4g} s")
     take, torn = None, False
     for i in idx:
-        got = eighths(r[i + 1] - r[i], t_dco)
+        try:
+            got = eighths(r[i + 1] - r[i], t_dco)
+        except MeasureError as error:
+            raise MeasureError(f"change {old:g} -> {new:g} requested at {t_req:.4g} s, the "
+                               f"period from {r[i]:.4g} s: {error}") from error
         if got == n_new:
             if take is None:
                 take = i

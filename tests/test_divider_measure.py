@@ -177,8 +177,10 @@ def test_split_change_garbled_record_fails(how):
         r[3] = np.nan
     else:
         r[st[1] + 1:] += 0.5 * E               # a period half-way between two eighths
-    with pytest.raises(MeasureError):
+    with pytest.raises(MeasureError) as caught:
         dm.split_change(r, r[1], None, 3, 24, T)
+    if how == "half":                          # the failure names the change and the offset
+        assert "3 -> 24" in str(caught.value) and "+15.62 ps from 192" in str(caught.value)
 
 
 # ---------------------------------------------------------------- periods
