@@ -436,6 +436,31 @@ code about 0.75 ns to every chain; the dealing of chains() counts both, the fixe
 holds ratios 3.5 to 8 (8 instead of 10), and the longest chain goes from 119.76 to 120.14 ns at
 a 250 ps DCO period (chain 0, by the last code's second period), 468.1 to 478.5 ns in all.
 
+The bench with this measure on the present circuits at ss (`signoff sim signoff/asrota.toml
+-D wires=1 divider --corner ss_0p665_100c --out build/signoff/bench-ss`, 2026-12-21 05:40 to
+06:11 UTC, the bench of commit 6e18f37, schematic, nominal devices, beside other runs at a load
+of 6 to 10 on the 8 cores): no figure.  Chains 0 to 2 were measured; chain 3 failed the measure
+at its change 4 -> 4.5 (toggle at 30.88 ns): the first period of ratio 4.5, from 32.170 ns, is
+1.11626 ns, 35.721 eighths of T_dco (249.994 ps), 8.72 ps short of 36 eighths and so more than a
+quarter of an eighth off a whole count; the bench printed every figure as failed and exited 1.
+Read after the run from the four chains' waves with the bench's own functions (analyse(),
+eighths(), reset_phase_share(); a look at the record, not figures of the bench): chains 0 to 2
+give period errors up to 0.1996 % (chain 0), min phase 48.61 %, no torn change, no two-hot
+cycle; the first period of a new ratio is off by -8.72 (4 -> 4.5), +7.55 (7 -> 8), -7.31 (7.5
+-> 10.5), +6.92 (3.5 -> 3.75), -6.92 (6 -> 7), +6.48 (4.5 -> 5), +6.27 (3 -> 7.5), +6.16 (3 ->
+24), -6.02 (24 -> 3), -5.96 (8 -> 3), -5.91 (23 -> 3) ps and under 6 ps elsewhere, so the
+hand-over error at ss is up to 8.7 ps on the present circuits, not the 4.7 to 5.9 ps of the
+changes into ratio 3 alone; and ratios 3.5 and 4.5 alternate by about 4.5 ps from period to
+period inside the ratio (27.93 / 28.07 and 35.92 / 36.08 eighths), under the margin.  The reset
+(chain 3, rstb low at 110.355 ns) fell 0.841 of a clk_fab period after its last rising edge, in
+the low phase, so it cut no high phase: reset_min_phase_pct would read 48.71 % (periods either
+side 749.98 / 749.67 ps; first rising edge 1.62 ns after the release, then four periods of
+24.000 eighths).  The runt the present reset path makes (rsyncb forces clk_fab low at once) did
+not show, because this one instant fell in the low phase; the bench's tests show the figure
+catching one that falls in the high phase.  Cost: 11 ngspice runs, 105822 time points, 67.6
+CPU minutes (each run's own rusage, deck.cpu.json), the four chains 23979 to 24169 time points
+each (chain 3, with the reset, 24154; chain 0, the longest, 24169 for 120.2 ns).
+
 | figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
 |---|---|---|---|---|
 | period_error_pct (worst over 33 ratios, the worse of the first and the last four periods) | 0.0351 (at 3) | 0.1633 (at 3) | 0.0415 (at 3) | at most 0.5 |

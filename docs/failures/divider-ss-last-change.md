@@ -67,4 +67,13 @@ Fix to the measure (benches/divider_measure.py, benches/divider.py):
 - the specification's figures are as before: period_error_pct (mean over four periods against
   ratio x T_dco, worst of the first four and the last four of each ratio), ratios,
   min_phase_pct.
-The bench's figures on today's circuits after the fix: docs/phdiv.md, bench figures.
+Run after the fix (the bench at ss on the present circuits, 2026-12-21 05:40 to 06:11 UTC,
+commit 6e18f37, `signoff sim signoff/asrota.toml -D wires=1 divider --corner ss_0p665_100c
+--out build/signoff/bench-ss`): the change 23 -> 3 now reads as taken (its first period -5.91
+ps, 24 eighths), but the bench still measures no figure: in chain 3 the first period of 4 -> 4.5
+is 8.72 ps short (35.721 eighths), more than a quarter of an eighth off a whole count, so the
+measure fails there instead of guessing, and +7.55 ps (7 -> 8) and -7.31 ps (7.5 -> 10.5) come
+close to it.  The hand-over's error at ss is up to 8.7 ps, not 4.7 to 5.9: what is left is the
+circuit's (the pull-up hand-over, with the phase divider's repairs), and first_period_error_ps
+(goal 2 ps) is the figure that follows it.  Figures and the rest of that run: docs/phdiv.md,
+bench figures.
