@@ -461,6 +461,20 @@ catching one that falls in the high phase.  Cost: 11 ngspice runs, 105822 time p
 CPU minutes (each run's own rusage, deck.cpu.json), the four chains 23979 to 24169 time points
 each (chain 3, with the reset, 24154; chain 0, the longest, 24169 for 120.2 ns).
 
+At tt on the same circuits (`... --corner tt_0p70_25c --out build/signoff/bench-tt`,
+2026-12-21 06:12 to 06:42 UTC, commit 77d2aba, whose changes after 6e18f37 are the failure
+messages only; load 8 to 9 on the 8 cores): period_error_pct 0.0355 % (at ratio 3), ratios 33,
+min_phase_pct 48.94 %, two_hot_cycles 0 of 222 sampled cycles, torn_changes 0 of 37,
+first_period_error_ps 0.734 (+0.73 ps, 3 -> 24, chain 0), reset_min_phase_pct 15.98 %: rstb
+went low at 110.3545 ns, 0.063 of a clk_fab period (47 ps) after its rising edge at 110.3075
+ns, in the high phase, and clk_fab fell at 110.4273 ns, a 119.8 ps high phase against periods
+of 749.8 / 749.9 ps either side: the runt of the present reset path (rsyncb forces clk_fab low
+at once), under the goal's 40 %; the first rising edge came 1.33 ns after the release, then
+four periods of ratio 3.  Fixed toggles' phases 0.024 to 0.988 of the old period (12); worst
+latency 9.200 ns (24 -> 3).  Cost: 9 ngspice runs, 103687 time points, 445032 iterations,
+75.2 CPU minutes (the children's rusage), chains of 23974 to 24161 time points (chain 3 with
+the reset 24157, 1471 s wall; chain 0 24161, 1514 s).  ff was not run.
+
 | figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
 |---|---|---|---|---|
 | period_error_pct (worst over 33 ratios, the worse of the first and the last four periods) | 0.0351 (at 3) | 0.1633 (at 3) | 0.0415 (at 3) | at most 0.5 |
