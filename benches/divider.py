@@ -52,8 +52,8 @@ runs on for the reset code's four periods after the first clk_fab edge (allowing
 T_RST_LATENCY for it).  The reset instant follows from the schedule's bounds only, so it falls
 anywhere in clk_fab's period: the bench prints where it fell.  It adds about 10 ns to that
 chain (4 ns low, up to 2 ns to the first edge, four 750 ps periods, margins), about 2000 of the
-bench's 114000 time points; the dealing of chains() counts it, and the longest chain is set by
-another chain.
+bench's 104000 to 106000 time points (its runs at tt and ss of 2026-12-21, docs/phdiv.md); the
+dealing of chains() counts it, and the longest chain is set by another chain.
 
 Figures (benches/divider_measure.py; the edge from which a code is in force is found in the
 waveform, never taken from the schedule):
