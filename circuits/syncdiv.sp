@@ -10,18 +10,23 @@
 *   is high for K C23 cycles and low for K: Nsync = 2K with 50 % duty.
 * - Code load: fc comes from the reference-clocked logic, which sets fc and then toggles fc_req
 *   one reference cycle later, and holds both for 8 reference cycles (32 ns) after the toggle.
-*   Only fc_req is synchronized: S1 takes it at tq's rising edge, S2 takes S1 at tq's falling
-*   edge (S1 has half an output period, at least 375 ps, to settle from a metastable capture),
-*   and S3, the request last taken, takes S2 at the same falling edge.  en = S2 xor S3 is
-*   static and changes only at tq's falling edges, so it is true for exactly one output period
-*   after each toggle; ld = tq * en (or reset) opens six static latches for that period's high
-*   phase, which take all six bits of fc at once at tq's rising edge (the start of an output
-*   high phase, the divider's safe state) and hold them (clocked feedback) until the next load.
-*   fc has then been steady for at least the synchronizer's latency, and stays steady through
-*   the high phase (the logic's hold).  Latency from the toggle to the load: from one to two
-*   output periods (S1's capture, then half a period to S2, then half a period to the next
-*   rising edge) plus the gate delays, 12 ns at ratio 24 (6 ns periods) against the logic's
-*   32 ns hold; the new ratio's first clk_fab edge comes one mux cycle after the load.
+*   Only fc_req is synchronized: S1 takes it at tq's falling edge, S2 takes S1 at the next
+*   falling edge, a whole output period later (S1 has a full period, at least 750 ps, less
+*   S2's setup and its own clock-to-q, to settle from a metastable capture: its master latch
+*   for the low half, then its slave), and S3, the request last taken, takes S2 at the same
+*   falling edge.  en = S2 xor S3 is static and changes only at tq's falling edges, so it is
+*   true for exactly one output period after each toggle; ld = tq * en (or reset) opens six
+*   static latches for that period's high phase, which take all six bits of fc at once at
+*   tq's rising edge (the start of an output high phase, the divider's safe state) and hold
+*   them (clocked feedback) until the next load.  fc has then been steady for at least the
+*   synchronizer's latency, and stays steady through the high phase (the logic's hold).
+*   Latency from the toggle to the load: from one and a half to two and a half output periods
+*   (S1's capture at the first falling edge after the toggle, up to a period; a period to
+*   S2; half a period to the next rising edge) plus the gate delays, 15 ns at ratio 24 (6 ns
+*   periods); the latches close half a new period later (18 ns at most, out of 24 into 24),
+*   against the logic's 32 ns hold; the new ratio's first clk_fab edge comes one mux cycle
+*   after the load.  (Until 2026-12-21 S1 took fc_req at tq's rising edge, half a period
+*   before S2: docs/failures/phdiv-sync-half-period.md.)
 * - The latches hold j1 = fc5, j0 = fc5 xor fc4 (formed from the pins, which are steady while
 *   a latch is open), fc3, fc2, fc1, fc0; their outputs are static gates: n3, w1b, w0b, st1
 *   (the latches' inverters) and st1b, j1, j0 (inverters after them).  At that edge the counter
@@ -30,14 +35,33 @@
 * - Output retiming flop FO (TSPC) on ck (the mux node's falling edge) delays tq by one mux
 *   cycle: the rotate enables of the cycles after that edge are computed with the new code, so
 *   the output period that clk_fab starts there is made with the new code only, and the one it
-*   ends with the old code only.  clk_fab = nor(ob, rsyncb), ob FO's stage-3 node.
-* - Reset: rstb low clears S1, S2, S3 asynchronously and opens the latches (ld high), which
-*   take fc (the code at the pins: the logic's reset code, ratio 3); they close when rstb rises.
-*   rsyncb (from the divide-by-2/3: high at once when rstb falls, released at the second c23
-*   edge after rstb rises) holds clk_fab low with no clock, and forces the counter to 00 and
-*   tq low at each c23 edge while it is high.  So tc holds at release for K = 1, clk_fab is
-*   still low, and the first tc after the release starts a high phase with the code taken in
-*   reset.  A request already toggled at the release (fc_req high) reloads the same code once.
+*   ends with the old code only.  clk_fab = nor(ob, rsyncb), ob FO's stage-3 node, held high
+*   between its evaluations by a half keeper (a weak pmos stack from vdd gated by clk_fab,
+*   which is low exactly while ob is held high and rsyncb is low): a dip of ob at a ck edge
+*   (stage 3's clocked pull-down opening before the precharged stage-2 node has fallen) is
+*   restored, and ob no longer holds on charge alone (docs/failures/phdiv-ob-hold-margin.md).
+* - Reset, taken only in clk_fab's low phase: the raw rstb passes into the divider as rstgb
+*   (out to div23 and the rotator, and to S1..S3 and the latches here) only while clk_fab and
+*   tq are both low (ng = nor(clk_fab, tq)), and once taken (rtk = not rstgb high) it holds
+*   until rstb rises: rstgb = not(not rstb * (rtk + ng)).  So a reset never cuts a clk_fab
+*   high phase or the mux cycle before one (tq high, clk_fab about to rise): it waits for the
+*   end of the high phase, at most half a period and a mux cycle (3.25 ns at ratio 24 at
+*   4 GHz).  A reset shorter than that wait is missed, which an open-loop divider can take:
+*   it runs on with the code it holds, and the next reset that lasts is taken.  With no
+*   clock at power-up the take needs no edge: while the supply ramps with rstb low, rst
+*   follows the supply, rstgb's pull-ups are gated by rst, rtk and ng, which rise with it or
+*   stay off, and rtk = not rstgb follows the supply from rstgb's 0, so the flag comes up
+*   taken whatever clk_fab and tq do (no race of equal nodes: a logic consequence of rstb
+*   low).  Taken, rstgb low clears S1, S2, S3 asynchronously and opens the latches (ld
+*   high), which take fc (the code at the pins: the logic's reset code, ratio 3); they close
+*   when rstgb rises.  rsyncb (from the divide-by-2/3: high at once when rstgb falls,
+*   released at the second c23 edge after it rises) holds clk_fab low with no clock, and
+*   forces the counter to 00 and tq low at each c23 edge while it is high.  So tc holds at
+*   release for K = 1, clk_fab is still low, and the first tc after the release starts a high
+*   phase with the code taken in reset.  A request already toggled at the release (fc_req
+*   high) reloads the same code once.  A reset that rises just as it is taken (ng turning
+*   true within a gate delay of rstb's rise) can leave a short pulse on rstgb; it comes only
+*   in clk_fab's low phase, where rsyncb forcing clk_fab low cuts nothing.
 * - Pass gates (the compare xnors, the toggle mux, the latches' inputs, fc5 xor fc4) pass
 *   static gate outputs or pins only (docs/failures/phdiv-dynamic-pass-gate.md), and are gated
 *   by static nodes only; the rotator's step-select pass gates are gated by st1, st1b, static.
@@ -48,13 +72,16 @@
 *   fc5..fc0     in   ratio code (from the logic), loaded as one word at a request
 *   fc_req       in   load request: each toggle (either edge) loads fc once; asynchronous,
 *                     synchronized here
-*   rstb         in   active-low reset (asynchronous, for the synchronizer and the latches)
+*   rstb         in   active-low reset from the logic (asynchronous), taken only in clk_fab's
+*                     low phase (above)
 *   rsyncb       in   synchronized reset, active high
 *   n3           out  loaded fc[3] (N23 = 3), static
 *   w1b w0b      out  complements of loaded fc[2], fc[1] (nsw), static
 *   st1 st1b     out  step select: st1 = not loaded fc[0] (step 1), st1b its complement;
 *                     static, they gate the rotator's step-select pass gates (16 gates each)
 *   clk_fab      out  fabric clock
+*   rstgb        out  the reset as the divider takes it (active low): to div23's and the
+*                     rotator's reset inputs
 *   vdd vss           supply
 *
 * Sizes (design runs in docs/phdiv.md, Sizing and Switch timing; sizing/size_phdiv.py):
@@ -70,17 +97,29 @@
 * runs of docs/phdiv.md, code load, the last bit settled 36 ps before it at ss with the gate
 * fed from tqn, two inverters later); st1 (the fc0 latch's inverter) and st1b inverters 2 fins
 * (16 rotator pass-gate gates each); clk_fab nor: nmos 2 fins, pmos 4 fins in series (the
-* drive of the 2-fin inverter before it, into the outbuf's input).
+* drive of the 2-fin inverter before it, into the outbuf's input).  FO's half keeper: two pmos
+* rvt of one fin at twice the minimum length in series (Ion about 21 uA a fin at l = 40 nm
+* against 32 at 20 nm and 45 for slvt, sizing/tables/devices.csv, tt; the stack about half
+* that, against about 27 uA for stage 3's two one-fin slvt nmos in series: it must lose the
+* fight with ob's intended fall, which it slows until clk_fab rises), the project's weak
+* device (the rotator's select keepers are rvt at 40 nm); its figures: docs/phdiv.md, TSPC
+* holds.  Reset take: ng nor one fin (it drives the oai's two 2-fin ng gates); the
+* oai (rstgb) 2 fins: it drives about 22 fins (div23's reset synchronizer 6 one-fin gates and
+* its rst inverter, the rotator's 4, S1..S3's 6, the ld gate's two 2-fin gates) and a 3x wire,
+* within a mux cycle of the take (rsyncb must be high before FO can take a tq that rose as the
+* reset was taken: docs/phdiv.md, reset in the low phase); rtk inverter 2 fins (S1..S3's 6
+* gates and the oai's 2-fin gate).
 * Wire loads: {wires*cwire*cscale} on each local net; the nets that reach another leaf carry one
-* cwire for each leaf: n3, w1b, w0b (div23) and st1, st1b (rotator) 2x; tq 2x (a clock).
-* Wire-loaded ports: n3 w1b w0b st1 st1b
+* cwire for each leaf: n3, w1b, w0b (div23) and st1, st1b (rotator) 2x; tq 2x (a clock);
+* rstgb 3x (div23, the rotator and this block).
+* Wire-loaded ports: n3 w1b w0b st1 st1b rstgb
 .subckt syncdiv c23 ck fc5 fc4 fc3 fc2 fc1 fc0 fc_req rstb rsyncb n3 w1b w0b st1 st1b
-+ clk_fab vdd vss
++ clk_fab rstgb vdd vss
 * clock complement for the counter's static flip-flops: c23b = not c23
 Nc2bp c23b c23 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nc2bn c23b c23 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_c23b c23b vss {wires*cwire*cscale}
-* reset polarity: rst = not rstb (the request synchronizer's clear)
+* reset polarity: rst = not rstb (the raw reset, into the reset take below)
 Nrsip rst rstb vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nrsin rst rstb vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_rst rst vss {wires*cwire*cscale}
@@ -295,26 +334,27 @@ Cw_l0_xp l0_xp vss {wires*cwire*cscale}
 Cw_l0_xn l0_xn vss {wires*cwire*cscale}
 Cw_st1 st1 vss {2*wires*cwire*cscale}
 Cw_st1b st1b vss {2*wires*cwire*cscale}
-* request synchronizer: S1 takes fc_req at tq rising, S2 takes S1 and S3 takes S2 at tq falling
-Nsatmn sa_mi tqn fc_req vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nsatmp sa_mi tq fc_req vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+* request synchronizer: S1 takes fc_req, S2 takes S1 and S3 takes S2, all at tq's falling edge
+* (S1 -> S2 a whole output period); cleared by the reset as taken (rstgb, rtk)
+Nsatmn sa_mi tq fc_req vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nsatmp sa_mi tqn fc_req vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsag1a sa_mo sa_mi vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nsag1b sa_mo rstb vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nsag1b sa_mo rstgb vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsag1c sa_mo sa_mi sa_x1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nsag1d sa_x1 rstb vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nsag1d sa_x1 rstgb vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsafma sa_x2 sa_mo vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nsafmb sa_mi tqn sa_x2 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nsafmc sa_mi tq sa_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nsafmb sa_mi tq sa_x2 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nsafmc sa_mi tqn sa_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsafmd sa_x3 sa_mo vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nsatsn sa_si tq sa_mo vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nsatsp sa_si tqn sa_mo vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nsag2a sa_x4 rst vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nsatsn sa_si tqn sa_mo vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nsatsp sa_si tq sa_mo vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nsag2a sa_x4 rtk vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsag2b q1 sa_si sa_x4 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsag2c q1 sa_si vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nsag2d q1 rst vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nsag2d q1 rtk vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsafsa sa_x5 q1 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nsafsb sa_si tq sa_x5 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nsafsc sa_si tqn sa_x6 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nsafsb sa_si tqn sa_x5 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nsafsc sa_si tq sa_x6 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsafsd sa_x6 q1 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_sa_mi sa_mi vss {wires*cwire*cscale}
 Cw_sa_mo sa_mo vss {wires*cwire*cscale}
@@ -329,19 +369,19 @@ Cw_q1 q1 vss {wires*cwire*cscale}
 Nsbtmn sb_mi tq q1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsbtmp sb_mi tqn q1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsbg1a sb_mo sb_mi vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nsbg1b sb_mo rstb vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nsbg1b sb_mo rstgb vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsbg1c sb_mo sb_mi sb_x1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nsbg1d sb_x1 rstb vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nsbg1d sb_x1 rstgb vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsbfma sb_x2 sb_mo vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsbfmb sb_mi tq sb_x2 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsbfmc sb_mi tqn sb_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsbfmd sb_x3 sb_mo vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsbtsn q2b tqn sb_mo vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsbtsp q2b tq sb_mo vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nsbg2a sb_x4 rst vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nsbg2a sb_x4 rtk vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsbg2b q2 q2b sb_x4 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsbg2c q2 q2b vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nsbg2d q2 rst vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nsbg2d q2 rtk vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsbfsa sb_x5 q2 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsbfsb q2b tqn sb_x5 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsbfsc q2b tq sb_x6 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -359,19 +399,19 @@ Cw_q2b q2b vss {wires*cwire*cscale}
 Nsctmn sc_mi tq q2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsctmp sc_mi tqn q2 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nscg1a sc_mo sc_mi vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nscg1b sc_mo rstb vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nscg1b sc_mo rstgb vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nscg1c sc_mo sc_mi sc_x1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nscg1d sc_x1 rstb vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nscg1d sc_x1 rstgb vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nscfma sc_x2 sc_mo vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nscfmb sc_mi tq sc_x2 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nscfmc sc_mi tqn sc_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nscfmd sc_x3 sc_mo vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsctsn q3b tqn sc_mo vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nsctsp q3b tq sc_mo vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nscg2a sc_x4 rst vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nscg2a sc_x4 rtk vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nscg2b q3 q3b sc_x4 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nscg2c q3 q3b vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nscg2d q3 rst vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nscg2d q3 rtk vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nscfsa sc_x5 q3 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nscfsb q3b tqn sc_x5 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nscfsc q3b tq sc_x6 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -399,12 +439,12 @@ Cw_en_a en_a vss {wires*cwire*cscale}
 Cw_en_b en_b vss {wires*cwire*cscale}
 Cw_en_c en_c vss {wires*cwire*cscale}
 Cw_enb enb vss {wires*cwire*cscale}
-* ld = not((tqb + enb) * rstb) (oai21): tq high (tqb, FT's static slave node, low) and a pending
+* ld = not((tqb + enb) * rstgb) (oai21): tq high (tqb, FT's static slave node, low) and a pending
 * request, or reset; ldb = not ld
-Nldn1 ld rstb ld_x vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nldn1 ld rstgb ld_x vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nldn2 ld_x tqb vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nldn3 ld_x enb vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
-Nldp1 ld rstb vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nldp1 ld rstgb vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nldp2 ld tqb ld_y vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nldp3 ld_y enb vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nldip ldb ld vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
@@ -450,4 +490,33 @@ Cw_x0 x0 vss {wires*cwire*cscale}
 Cw_tcb tcb vss {wires*cwire*cscale}
 Cw_tc tc vss {wires*cwire*cscale}
 Cw_mb mb vss {wires*cwire*cscale}
+* (the reset take and FO's half keeper come last, so that a mismatch run draws the same
+* offsets as before for every device that was there: agauss is drawn in netlist order)
+* half keeper on ob: a weak pmos stack from vdd, gated by clk_fab (low exactly while ob is
+* held high with rsyncb low), so the stage-3 node is restored after a dip at a ck edge
+Nfok1 fo_k clk_fab vdd vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nfok2 ob clk_fab fo_k vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_fo_k fo_k vss {wires*cwire*cscale}
+* reset take: rstgb (the reset as the divider takes it, active low) = not(rst * (rtk + ng)),
+* rtk = not rstgb, ng = nor(clk_fab, tq): rstgb falls only while clk_fab and tq are both low (or
+* once taken), and rises when rstb rises; it holds the rest of the divider (S1..S3, the latches,
+* div23's reset synchronizer, the rotator)
+Nngp1 ng_x clk_fab vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nngp2 ng tq ng_x vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nngn1 ng clk_fab vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nngn2 ng tq vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cw_ng_x ng_x vss {wires*cwire*cscale}
+Cw_ng ng vss {wires*cwire*cscale}
+Nrgn1 rstgb rst rg_x vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nrgn2 rg_x rtk vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nrgn3 rg_x ng vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nrgp1 rstgb rst vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nrgp2 rstgb rtk rg_y vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nrgp3 rg_y ng vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Cw_rg_x rg_x vss {wires*cwire*cscale}
+Cw_rg_y rg_y vss {wires*cwire*cscale}
+Cw_rstgb rstgb vss {3*wires*cwire*cscale}
+Nrtp rtk rstgb vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nrtn rtk rstgb vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Cw_rtk rtk vss {wires*cwire*cscale}
 .ends syncdiv

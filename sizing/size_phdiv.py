@@ -128,7 +128,8 @@ def _pwl(points):
 
 
 def deck(header: str, fc: int, mismatch: bool = False, start: bool = False,
-         load: bool = False, t_stop: float | None = None) -> tuple[str, list[str]]:
+         load: bool = False, t_stop: float | None = None,
+         pulses=None) -> tuple[str, list[str]]:
     cells = "\n".join((ROOT / "circuits" / f"{c}.sp").read_text()
                       for c in ("phmux", "rotator", "div23", "syncdiv", "outbuf"))
     if mismatch:
@@ -159,7 +160,10 @@ def deck(header: str, fc: int, mismatch: bool = False, start: bool = False,
     L.append(f"Vfc_req sfc_req 0 {_pwl(req)}\nRfc_req sfc_req fc_req {{1k*rscale}}\n"
              "Cfc_req fc_req 0 {wires*cwire*cscale}")
     rel = "0.98n 0 1n" if start else "0.3n 0 0.32n"
-    L.append(f"Vrst srst 0 PWL(0 0 {rel} {{vdd}})\nRrst srst rstb {{1k*rscale}}\n"
+    # --reset: rstb pulses (fall, rise) after the first release, 20 ps edges
+    extra = "".join(f" {a:.6g} {{vdd}} {a + 20e-12:.6g} 0 {b:.6g} 0 {b + 20e-12:.6g} {{vdd}}"
+                    for a, b in (pulses or []))
+    L.append(f"Vrst srst 0 PWL(0 0 {rel} {{vdd}}{extra})\nRrst srst rstb {{1k*rscale}}\n"
              "Crst rstb 0 {wires*cwire*cscale}")
     qs = " ".join(f"q{k}" for k in range(8))
     L.append(f"Xdiv {qs} fc5 fc4 fc3 fc2 fc1 fc0 fc_req rstb clk_fab vdd vss phdiv")
@@ -174,7 +178,8 @@ def deck(header: str, fc: int, mismatch: bool = False, start: bool = False,
              + [f"xdiv.s{k}" for k in range(8)] + [f"xdiv.sb{k}" for k in range(8)]
              + [f"xdiv.xrot.f{k}_n2" for k in range(8)]
              + (["xdiv.xsd.ld", "xdiv.xsd.tq", "xdiv.n3", "xdiv.w1b", "xdiv.w0b", "xdiv.st1",
-                 "xdiv.st1b"] if load else []))
+                 "xdiv.st1b"] if load else [])
+             + (["rstb", "xdiv.rstgb", "xdiv.rsyncb", "xdiv.xsd.tq"] if pulses else []))
     L.append(".control\nrun\nrusage all\nset wr_singlescale\nwrdata wave.txt "
              + " ".join(f"v({n})" for n in nodes) + "\n.endc\n.end")
     return "\n".join(L), nodes
@@ -394,6 +399,88 @@ def edge_path(t, phases, selects, m, ob, out, vdd):
     return rows
 
 
+# Reset runs (--reset FC): rstb pulses at instants spread over the output period, the divider
+# at a fixed code (the latches take fc in reset).  The divider restarts the same way after each
+# release (releases on the phase source's grid, T_REL0 + m T), its first output edge about
+# D0_GUESS after the release; each pulse falls at a guessed phase of the output period after
+# that restart, and the run measures the phase it really fell at.
+T_REL0 = 0.32e-9
+D0_GUESS = 1.5e-9
+RESET_PLANS = {   # fc: (pulse length, guessed phases of the period at which the pulses fall,
+                  #      whole periods to wait after each restart first)
+    0x05: (1.0e-9, [k / 8 + 1 / 16 for k in range(8)], 1),
+    0x38: (4.0e-9, [0.15, 0.3, 0.45, 0.8], 0),
+}
+
+
+def reset_schedule(fc):
+    """[(fall, rise, guessed phase)] of RESET_PLANS[fc] and the record's end."""
+    length, phis, wait = RESET_PLANS[fc]
+    period = ratio_of(fc) * T
+    rel, out = T_REL0, []
+    for phi in phis:
+        fall = rel + D0_GUESS + (wait + phi) * period
+        rise = T_REL0 + np.ceil((fall + length - T_REL0) / T) * T
+        out.append((fall, rise, phi))
+        rel = rise
+    return out, rel + D0_GUESS + 1.6 * period
+
+
+def shortest_phase(t, clk, vdd, period, t_from):
+    """The shortest whole high or low phase of clk (vdd/2 crossings) that starts after t_from,
+    as a share of period: (share, 'high' or 'low', its start).  Fails (MeasureError) on a
+    garbled waveform or fewer than two whole phases after t_from."""
+    if not period > 0:
+        raise MeasureError("period must be above 0")
+    highs, lows = measure.phases(t, clk, vdd)
+    rows = [(d, "high", a) for a, d in highs if a > t_from] + \
+           [(d, "low", a) for a, d in lows if a > t_from]
+    if len(rows) < 2:
+        raise MeasureError(f"{len(rows)} whole phases after {t_from:.3g} s; need 2")
+    d, kind, a = min(rows)
+    return float(d / period), kind, float(a)
+
+
+def pulse_rows(t, rstb, rstgb, clk, vdd, period, pulses):
+    """For each rstb pulse (fall, rise) of the deck: the phase of clk's period at which rstb
+    fell at vdd/2 (from clk's last rising edge before it, a share of period: below 0.5 is
+    the high phase; nan before the first edge), whether the divider took it (rstgb below
+    vdd/2 before rstb rose again), the delay from rstb's fall to rstgb's, clk's highest level
+    from the take to the first clk rising edge after the release (vdd), and the first two
+    periods after the release (in period).  Fails (MeasureError) on garbled waveforms or when
+    rstb does not fall once in a pulse."""
+    t, rstb = measure._check(t, rstb)
+    rstgb = measure._check(t, rstgb)[1]
+    clk = measure._check(t, clk)[1]
+    h = vdd / 2
+    rf, rr = measure.edges(t, rstb, h, False), measure.edges(t, rstb, h, True)
+    gf = measure.edges(t, rstgb, h, False)
+    cr = measure.edges(t, clk, h, True)
+    rows = []
+    for a, b in pulses:
+        f = rf[(rf > a - 50e-12) & (rf < b)]
+        if f.size != 1:
+            raise MeasureError(f"rstb falls {f.size} times in the pulse at {a:.4g} s")
+        f = float(f[0])
+        r = rr[rr > f]
+        r = float(r[0]) if r.size else float(t[-1])
+        before = cr[cr < f]
+        phi = float((f - before[-1]) / period) if before.size else float("nan")
+        g = gf[(gf >= f - 1e-12) & (gf < r + 100e-12)]
+        taken = bool(g.size)
+        after = cr[cr > r]
+        if taken:
+            sel = (t > g[0]) & (t < (after[0] if after.size else t[-1]))
+            peak = float(np.max(clk[sel]) / vdd)
+        else:
+            peak = float("nan")
+        per = (np.diff(after[:3]) / period).tolist() if after.size >= 3 else []
+        rows.append({"fall": f, "phase": phi, "taken": taken,
+                     "take_delay": float(g[0] - f) if taken else float("nan"),
+                     "held_peak": peak, "first_periods": per})
+    return rows
+
+
 def ratio_of(code):
     nsync = 2 * ((code >> 4) + 1)
     n23 = 2 + ((code >> 3) & 1)
@@ -532,6 +619,31 @@ def main() -> int:
                 print(f"  {e['t'] * 1e9:.4f} {pb:.4f} {e['k']} {e['phase_to_m'] * 1e12:.2f} "
                       f"{e['m_to_ob'] * 1e12:.2f} {e['ob_to_out'] * 1e12:.2f} "
                       f"{e['ob_start']:.3f}")
+        return 0
+    if args[:1] == ["--reset"]:            # FC: rstb pulses across the output period
+        fc = int(args[1], 16)
+        pulses, t_stop = reset_schedule(fc)
+        period = ratio_of(fc) * T
+        for c in args[2:] or CORNERS:
+            os.environ["SIGNOFF_CORNER"] = c
+            vdd = float(spice.corner()["vdd"])
+            text, nodes = deck(spice.header_text(), fc, t_stop=t_stop,
+                               pulses=[(a, b) for a, b, _ in pulses])
+            w = run(c, fc, f"reset", text, nodes)
+            t = w["time"]
+            rows = pulse_rows(t, w["rstb"], w["xdiv.rstgb"], w["clk_fab"], vdd, period,
+                              [(a, b) for a, b, _ in pulses])
+            share, kind, at = shortest_phase(t, w["clk_fab"], vdd, period, T_REL0)
+            print(f"{c} fc 0x{fc:02X} ratio {ratio_of(fc):g}: shortest clk_fab phase "
+                  f"{share * 100:.2f} % of the period ({kind}, at {at * 1e9:.3f} ns)")
+            print(f"{c} pulse fall_ns phase taken take_delay_ps held_peak/vdd "
+                  "first_periods/ratio")
+            for x in rows:
+                print(f"  {x['fall'] * 1e9:.3f} {x['phase']:.3f} {x['taken']} "
+                      f"{x['take_delay'] * 1e12:.1f} {x['held_peak']:.3f} "
+                      f"{[round(v, 4) for v in x['first_periods']]}")
+            per = np.diff(measure.edges(t, w["clk_fab"], vdd / 2, True)) / period
+            print(f"{c} all periods/ratio: {np.round(per, 4).tolist()}")
         return 0
     if args[:1] == ["--start"]:
         print("corner clk_out_max_before_start/vdd one_hot_parked s0_parked periods/T")

@@ -175,3 +175,84 @@ def test_edge_path_garbled_fails():
         sp.edge_path(t, q, sels, m, ob, out[:-2], VDD)
     with pytest.raises(MeasureError):
         sp.edge_path(t, q, sels, np.full_like(t, VDD), ob, out, VDD)
+
+
+# ------------------------------------------------------------------------------------------
+# reset runs (--reset): shortest_phase, pulse_rows, reset_schedule
+
+P3 = 3 * sp.T
+
+
+def clock(t, period, t0=0.0, duty=0.5):
+    ph = np.mod(t - t0, period) / period
+    return np.where(t < t0, 0.0, np.where(ph < duty, VDD, 0.0))
+
+
+def test_shortest_phase_finds_a_runt_either_order():
+    t = np.arange(0.0, 10e-9, 0.5e-12)
+    clk = clock(t, P3, 1e-9)
+    share, kind, _ = sp.shortest_phase(t, clk, VDD, P3, 0.5e-9)
+    assert share == pytest.approx(0.5, abs=0.01)
+    # cut one high phase to 100 ps at 4.0 ns: the runt is 13.3 % of the period
+    a = 1e-9 + 4 * P3
+    cut = np.where((t > a + 100e-12) & (t < a + P3 / 2), 0.0, clk)
+    share, kind, at = sp.shortest_phase(t, cut, VDD, P3, 0.5e-9)
+    assert share == pytest.approx(100e-12 / P3, abs=0.005) and kind == "high"
+    assert at == pytest.approx(a, abs=1e-12)
+    # a short low phase instead (the high phase stretched to 650 ps): 100 ps low
+    longer = np.where((t > a) & (t < a + 650e-12), VDD, clk)
+    share, kind, _ = sp.shortest_phase(t, longer, VDD, P3, 0.5e-9)
+    assert share == pytest.approx(100e-12 / P3, abs=0.005) and kind == "low"
+
+
+def test_shortest_phase_bad_input_fails():
+    t = np.arange(0.0, 10e-9, 0.5e-12)
+    with pytest.raises(MeasureError):
+        sp.shortest_phase(t, np.zeros_like(t), VDD, P3, 0.0)
+    with pytest.raises(MeasureError):
+        sp.shortest_phase(t, clock(t, P3)[:-2], VDD, P3, 0.0)
+    with pytest.raises(MeasureError):
+        sp.shortest_phase(t, clock(t, P3), VDD, 0.0, 0.0)
+
+
+def test_pulse_rows_known_answers():
+    t = np.arange(0.0, 12e-9, 0.5e-12)
+    clk0 = clock(t, P3, 1e-9)
+    # rstb low 4.1 to 5.0 ns (falls 0.1 ns after the rising edge at 4.0 ns: phase 0.133),
+    # taken at the low phase (4.375 ns): rstgb low 4.375 to 5.02 ns; clk held low from the
+    # take, restarting at 6.0 ns
+    edge = 1e-9 + 4 * P3
+    rstb = np.where((t > edge + 0.1e-9) & (t < 5.0e-9), 0.0, VDD)
+    rstgb = np.where((t > edge + P3 / 2) & (t < 5.02e-9), 0.0, VDD)
+    clk = np.where((t > edge + P3 / 2) & (t < 6.0e-9), 0.0, clk0)
+    clk = np.where(t >= 6.0e-9, clock(t, P3, 6.0e-9), clk)
+    rows = sp.pulse_rows(t, rstb, rstgb, clk, VDD, P3, [(edge + 0.09e-9, 5.0e-9)])
+    (x,) = rows
+    assert x["phase"] == pytest.approx(0.1e-9 / P3, abs=0.003)
+    assert x["taken"] and x["take_delay"] == pytest.approx(P3 / 2 - 0.1e-9, abs=2e-12)
+    assert x["held_peak"] == pytest.approx(0.0, abs=1e-9)
+    assert x["first_periods"] == pytest.approx([1.0, 1.0], abs=0.005)
+    # not taken (rstgb stays high): taken False, no held level
+    y = sp.pulse_rows(t, rstb, np.full_like(t, VDD), clk0, VDD, P3,
+                      [(edge + 0.09e-9, 5.0e-9)])[0]
+    assert not y["taken"] and np.isnan(y["held_peak"])
+
+
+def test_pulse_rows_garbled_fails():
+    t = np.arange(0.0, 5e-9, 1e-12)
+    v = np.full_like(t, VDD)
+    with pytest.raises(MeasureError):                      # rstb never falls in the pulse
+        sp.pulse_rows(t, v, v, clock(t, P3), VDD, P3, [(1e-9, 2e-9)])
+    with pytest.raises(MeasureError):
+        sp.pulse_rows(t, v[:-1], v, clock(t, P3), VDD, P3, [(1e-9, 2e-9)])
+
+
+def test_reset_schedule_releases_on_the_phase_grid():
+    for fc in sp.RESET_PLANS:
+        pulses, t_stop = sp.reset_schedule(fc)
+        length = sp.RESET_PLANS[fc][0]
+        for fall, rise, _ in pulses:
+            m = (rise - sp.T_REL0) / sp.T
+            assert abs(m - round(m)) < 1e-6
+            assert length <= rise - fall < length + sp.T
+        assert t_stop > pulses[-1][1]
