@@ -61,6 +61,8 @@ T seconds: a ratio-21 record of 12 ns holds a whole low half period of clk_fab, 
 hold of ob, after T_SKIP); python3 sizing/size_phdiv.py --start [corner ...];
 python3 sizing/size_phdiv.py --load [--seq T:FC,...] [--stop T] [corner ...];
 python3 sizing/size_phdiv.py --vm [corner ...];
+python3 sizing/size_phdiv.py --reset FC [--reuse] [corner ...] (rstb pulses across the output
+period at code FC, 05 or 38: reset_schedule, shortest_phase, pulse_rows);
 python3 sizing/size_phdiv.py --reuse [--seeds N] [--fc ...] [corner ...] analyses the run
 folders' waves of an earlier run again (no simulation).
 --seeds N runs seeds 1..N (--seeds A-B: seeds A..B) with mismatch: delvtrand drawn with
@@ -446,8 +448,9 @@ def pulse_rows(t, rstb, rstgb, clk, vdd, period, pulses):
     fell at vdd/2 (from clk's last rising edge before it, a share of period: below 0.5 is
     the high phase; nan before the first edge), whether the divider took it (rstgb below
     vdd/2 before rstb rose again), the delay from rstb's fall to rstgb's, clk's highest level
-    from the take to the first clk rising edge after the release (vdd), and the first two
-    periods after the release (in period).  Fails (MeasureError) on garbled waveforms or when
+    from the take to the release (vdd), and the first two
+    periods after the release (in period).  The held level is looked at from the take to
+    rstb's rise (the release; the restart after it is the divider's own).  Fails (MeasureError) on garbled waveforms or when
     rstb does not fall once in a pulse."""
     t, rstb = measure._check(t, rstb)
     rstgb = measure._check(t, rstgb)[1]
@@ -470,7 +473,7 @@ def pulse_rows(t, rstb, rstgb, clk, vdd, period, pulses):
         taken = bool(g.size)
         after = cr[cr > r]
         if taken:
-            sel = (t > g[0]) & (t < (after[0] if after.size else t[-1]))
+            sel = (t > g[0]) & (t < r)
             peak = float(np.max(clk[sel]) / vdd)
         else:
             peak = float("nan")
@@ -622,6 +625,9 @@ def main() -> int:
         return 0
     if args[:1] == ["--reset"]:            # FC: rstb pulses across the output period
         fc = int(args[1], 16)
+        reuse_r = args[2:3] == ["--reuse"]     # analyse the run folder's wave again
+        if reuse_r:
+            args = args[:2] + args[3:]
         pulses, t_stop = reset_schedule(fc)
         period = ratio_of(fc) * T
         for c in args[2:] or CORNERS:
@@ -629,7 +635,11 @@ def main() -> int:
             vdd = float(spice.corner()["vdd"])
             text, nodes = deck(spice.header_text(), fc, t_stop=t_stop,
                                pulses=[(a, b) for a, b, _ in pulses])
-            w = run(c, fc, f"reset", text, nodes)
+            if reuse_r:
+                w = spice.read_wrdata(spice.run_folder(f"size_phdiv_{c}_{fc:02x}_sreset")
+                                      / "wave.txt", nodes)
+            else:
+                w = run(c, fc, "reset", text, nodes)
             t = w["time"]
             rows = pulse_rows(t, w["rstb"], w["xdiv.rstgb"], w["clk_fab"], vdd, period,
                               [(a, b) for a, b, _ in pulses])

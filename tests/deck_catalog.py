@@ -22,6 +22,8 @@ Decks (name: the function that makes it, the bench or script that runs it):
   phdiv_start                   benches/blocks/phdiv_start.py deck (design run)
   size_div16                    sizing/size_div16.py bench_deck with a candidate cell
   size_phdiv, size_phdiv_mismatch   sizing/size_phdiv.py deck
+  size_phdiv_reset              sizing/size_phdiv.py deck with the --reset pulses
+  sync_tau, sync_tau_slave      benches/blocks/sync_tau.py deck (design run; S1's master, slave)
   kit_ring                      sizing/kit_sweep.py ring_deck (the kit tables' ring check)
 """
 from __future__ import annotations
@@ -35,7 +37,8 @@ ROOT = Path(__file__).resolve().parents[1]
 NAMES = ("dco_nominal", "dco_mismatch", "ring_start_park", "blocks_dco", "blocks_detector",
          "blocks_detector_candidate", "blocks_noise", "blocks_edge_noise", "divider", "loop",
          "power", "bbpd_char", "bbpd_char_mismatch", "div16_char", "phdiv_start", "size_div16",
-         "size_phdiv", "size_phdiv_mismatch", "kit_ring")
+         "size_phdiv", "size_phdiv_mismatch", "size_phdiv_reset", "sync_tau", "sync_tau_slave",
+         "kit_ring")
 BAND, FINE = 48, 16
 
 
@@ -108,6 +111,13 @@ def decks() -> dict[str, str]:
     out["size_phdiv"] = size_phdiv.deck(spice.header_text(), 0x05)[0]
     out["size_phdiv_mismatch"] = size_phdiv.deck(spice.header_text(seed=1), 0x05,
                                                  mismatch=True)[0]
+    pulses, t_stop = size_phdiv.reset_schedule(0x05)
+    out["size_phdiv_reset"] = size_phdiv.deck(spice.header_text(), 0x05, t_stop=t_stop,
+                                              pulses=[(a, b) for a, b, _ in pulses])[0]
+    sync_tau = _load("benches/blocks/sync_tau.py", "catalog_sync_tau")
+    offs = [k * 1e-12 for k in range(-4, 4)]
+    out["sync_tau"] = sync_tau.deck(spice.header_text(), offs, "rise")[0]
+    out["sync_tau_slave"] = sync_tau.deck(spice.header_text(), offs, "rise", "slave")[0]
     kit_sweep = _load("sizing/kit_sweep.py", "catalog_kit_sweep")
     out["kit_ring"] = kit_sweep.ring_deck(True)
     if tuple(out) != NAMES:

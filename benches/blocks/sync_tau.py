@@ -355,10 +355,15 @@ def main() -> int:
     # local slopes, decade by decade, on the q1 side (a check of one exponential)
     pts = sorted((abs(x["offset"] - d0), x["t_q1"]) for x in high
                  if np.isfinite(x["t_q1"]) and x["t_q1"] >= t_cq + T_FIT_LO)
-    for k in range(len(pts) - 1):
-        (d1, t1), (d2, t2) = pts[k], pts[k + 1]
-        if d2 / d1 > 8:
-            print(f"  slope from |d| {d1:.2e} to {d2:.2e} s: {(t1 - t2) / math.log(d2 / d1) * 1e12:.2f} ps")
+    k = 0
+    while k < len(pts) - 1:
+        j = next((j for j in range(k + 1, len(pts)) if pts[j][0] >= 10 * pts[k][0]), None)
+        if j is None:
+            break
+        (d1, t1), (d2, t2) = pts[k], pts[j]
+        print(f"  slope from |d| {d1:.2e} to {d2:.2e} s: "
+              f"{(t1 - t2) / math.log(d2 / d1) * 1e12:.2f} ps")
+        k = j
     # setup: the offset at the pin (before the edge) at which t_q1 is 1.1 t_cq, from the
     # early side inwards
     cap = sorted([x for x in high if np.isfinite(x["t_q1"])],
