@@ -404,28 +404,32 @@ def edge_path(t, phases, selects, m, ob, out, vdd):
 # Reset runs (--reset FC): rstb pulses at instants spread over the output period, the divider
 # at a fixed code (the latches take fc in reset).  The divider restarts the same way after each
 # release (releases on the phase source's grid, T_REL0 + m T), its first output edge about
-# D0_GUESS after the release; each pulse falls at a guessed phase of the output period after
+# d0 after the release; each pulse falls at a guessed phase of the output period after
 # that restart, and the run measures the phase it really fell at.
 T_REL0 = 0.32e-9
-D0_GUESS = 1.5e-9
 RESET_PLANS = {   # fc: (pulse length, guessed phases of the period at which the pulses fall,
-                  #      whole periods to wait after each restart first)
-    0x05: (1.0e-9, [k / 8 + 1 / 16 for k in range(8)], 1),
-    0x38: (4.0e-9, [0.15, 0.3, 0.45, 0.8], 0),
+                  #      whole periods to wait after each restart first, the first output
+                  #      edge's delay after a release, periods recorded after the last release)
+    # d0: 1.28 ns at ratio 3 (rsyncb's release at the second c23 edge, K = 1) and 4.64 ns at
+    # ratio 24 (K = 4 C23 cycles more), from the first reset runs at ss (2026-12-21 06:07 to
+    # 06:27; the ratio-24 run of 06:16 had guessed 1.5 ns and put three of its four pulses
+    # before the first edge)
+    0x05: (1.0e-9, [k / 8 + 1 / 16 for k in range(8)], 1, 1.28e-9, 1.6),
+    0x38: (4.0e-9, [0.1, 0.25, 0.4, 0.75], 0, 4.64e-9, 1.1),
 }
 
 
 def reset_schedule(fc):
     """[(fall, rise, guessed phase)] of RESET_PLANS[fc] and the record's end."""
-    length, phis, wait = RESET_PLANS[fc]
+    length, phis, wait, d0, tail = RESET_PLANS[fc]
     period = ratio_of(fc) * T
     rel, out = T_REL0, []
     for phi in phis:
-        fall = rel + D0_GUESS + (wait + phi) * period
+        fall = rel + d0 + (wait + phi) * period
         rise = T_REL0 + np.ceil((fall + length - T_REL0) / T) * T
         out.append((fall, rise, phi))
         rel = rise
-    return out, rel + D0_GUESS + 1.6 * period
+    return out, rel + d0 + tail * period
 
 
 def shortest_phase(t, clk, vdd, period, t_from):

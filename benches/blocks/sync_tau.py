@@ -299,6 +299,8 @@ def main() -> int:
     ap.add_argument("--tau-slave", type=float,
                     help="the slave latch's tau (s, from a --latch slave run): the MTBF with "
                          "the master's hold at its tau and the slave's at this")
+    ap.add_argument("--rounds", type=int, default=ROUNDS,
+                    help=f"search rounds (default {ROUNDS})")
     ap.add_argument("--reuse", action="store_true",
                     help="read the round folders' waves again (no simulation)")
     args = ap.parse_args()
@@ -307,7 +309,7 @@ def main() -> int:
     rows_all = []
     lo, hi = -SPAN, SPAN
     offsets = np.linspace(lo, hi, COPIES)
-    for r in range(ROUNDS):
+    for r in range(args.rounds):
         rows, cost, vdd = run_round(c, args.edge, r, offsets, args.reuse, args.latch)
         rows_all += rows
         print(f"round {r}: offsets {offsets[0]:.6e} to {offsets[-1]:.6e} s; cost {cost}")
@@ -324,6 +326,23 @@ def main() -> int:
     for x in rows_all:
         print(f"  {x['offset'] - d0:+.4e} {x['d_pin'] * 1e12:8.3f} {int(x['high'])} "
               f"{x['t_res'] * 1e12:8.2f} {x['t_q1'] * 1e12:8.2f}")
+    if args.latch == "slave":
+        # the slave passes the data before it closes (no clock-to-q of its own): its tau from
+        # t_res (sa_si against q1 until tq falls) on both sides
+        out = {}
+        for name, sel in (("high", [x for x in rows_all if x["high"]]),
+                          ("low", [x for x in rows_all if not x["high"]])):
+            try:
+                out[name] = fit_tau([x["offset"] - d0 for x in sel], [x["t_res"] for x in sel],
+                                    T_FIT_LO, T_FIT_HI)
+            except MeasureError as why:
+                print(f"tau_slave_{name} = failed ({why})")
+                return 1
+            tau, a, n, rms = out[name]
+            print(f"slave, side {name}: tau {tau * 1e12:.3f} ps, a {a * 1e12:.2f} ps, {n} "
+                  f"points, rms {rms * 1e12:.3f} ps")
+        print(f"tau_slave = {max(v[0] for v in out.values()) * 1e12:.3f} ps (the larger side)")
+        return 0
     if not np.isfinite(t_cq):
         print("t_cq = failed (the early edge was not captured)")
         return 1

@@ -13,8 +13,8 @@ All figures here are schematic (transistors with estimated wire loads); each nam
 | phmux | circuits/phmux.sp | 32 (32) | eight tristate inverters on the mux node m = not p<k> |
 | rotator | circuits/rotator.sp | 191 (154) | one-hot ring of eight TSPC flip-flops, each select held by a keeper fed from its own fast inverter, a wrap corrector (the bit that wraps round from slice 0 is nor(s1..s7)), step-1/step-2 pass-gate muxes, erot latch with a reset device, clock gate |
 | div23 | circuits/div23.sp | 92 (53) | divide-by-2/3 on ck = not m, rotate enable erot, static reset synchronizer (two flip-flops on c23, cleared at once by rstb) |
-| syncdiv | circuits/syncdiv.sp | 241 (160) | half-period counter and toggle on c23 (static flip-flops), fc_req synchronizer (two static flip-flops on tq and the request last taken), six static code latches loaded at once, retiming flop on ck, clk_fab = nor(ob, rsyncb) |
-| phdiv | circuits/phdiv.sp | 556 (399) | the four leaves, rstb's 3x and clk_fab's 8x wire loads |
+| syncdiv | circuits/syncdiv.sp | 255 (160) | half-period counter and toggle on c23 (static flip-flops), fc_req synchronizer (two static flip-flops on tq's falling edge and the request last taken), six static code latches loaded at once, retiming flop on ck with a half keeper on ob, clk_fab = nor(ob, rsyncb), the reset take (rstb into the divider only in clk_fab's low phase) |
+| phdiv | circuits/phdiv.sp | 570 (399) | the four leaves, rstb's 1x, rstgb's 3x and clk_fab's 8x wire loads |
 
 "Before" is the divider of 7aa5a2c.  Where the 157 devices went: the rotator's keeper feed
 inverters (16), the wrap detector with s0's matching gate load (20) and the latch's reset
@@ -23,14 +23,16 @@ clock pair c23n/c23r, rst and the rsyncb inverter: 48, against the 9-device TSPC
 replaces); syncdiv's request synchronizer (three 20-device flip-flops, the xnor and the load
 gate: 78 with the rst inverter), its static counter (three 16-device flip-flops and c23b: 50,
 against 33 for the TSPC ones and their inverters) and the static latches with their output
-inverters (56, against 64 for the dynamic registers, their reset devices and inverters).
-The count misses the aim of 200 by a factor of 2.8; not done: a version with fewer devices
+inverters (56, against 64 for the dynamic registers, their reset devices and inverters); and
+since 2026-12-21 syncdiv's reset take (12) and FO's half keeper (2).
+The count misses the aim of 200 by a factor of 2.9; not done: a version with fewer devices
 (pass-nmos step muxes, a cheaper compare, dynamic latches for the code, which the review
 asked to be static).
 
 Wire loads: a net carries one {cwire*cscale} for each leaf it reaches (circuits/phdiv.sp):
-m and ck 3x, s<k>, sb<k>, erot, c23, rsyncb, n3, w1b, w0b, st1 and st1b 2x, rstb 3x; clk_fab
-8x (a clock output); every other net 1x.  Before, the nets that reach two or three leaves
+m and ck 3x, s<k>, sb<k>, erot, c23, rsyncb, n3, w1b, w0b, st1 and st1b 2x, rstgb 3x (the
+reset as taken, to div23, the rotator and syncdiv); rstb 1x (it reaches syncdiv's reset take
+alone; 3x until 2026-12-21); clk_fab 8x (a clock output); every other net 1x.  Before, the nets that reach two or three leaves
 carried 1x (ck 2x).
 
 ## How it works
@@ -67,30 +69,48 @@ carried 1x (ck 2x).
   cycles of one code, so no ratio change leaves a short phase.
 - **Code load (fc as one synchronised load).**  The logic sets fc, toggles fc_req one reference
   cycle (4 ns) later and holds both for 8 reference cycles (32 ns).  S1 takes fc_req at tq's
-  rising edge; S2 takes S1 at tq's falling edge, half an output period later (at least 375 ps
-  for S1 to settle from a metastable capture), and S3, the request last taken, takes S2 at the
-  same edge.  en = S2 xor S3 is static and changes only at tq's falling edges, so it is true for
-  one output period after each toggle; ld = tq * en opens six static latches for that period's
-  high phase, which take all six bits of fc at once at tq's rising edge (the start of an output
+  falling edge; S2 takes S1 at the next falling edge, a whole output period later (750 ps at
+  ratio 3, less S2's setup and S1's clock-to-q, for S1 to settle from a metastable capture:
+  synchronizer resolution, below), and S3, the request last taken, takes S2 at the same edge.
+  en = S2 xor S3 is static and changes only at tq's falling edges, so it is true for one output
+  period after each toggle; ld = tq * en opens six static latches for that period's high
+  phase, which take all six bits of fc at once at tq's rising edge (the start of an output
   high phase, the divider's safe state) and hold them through clocked feedback.  Every gate and
   pass gate downstream (the rotator's step-select pass gates, the rotate-enable gate, the
   compare) is driven by a static gate output.  **Latency** from the toggle to the load: S1's
-  capture comes up to one output period after the toggle, the load one period after that, so one
-  to two output periods plus the gate delays, and the new ratio's first output edge follows the
-  load by one mux cycle (tq's rising edge to clk_out's: 0.19 to 0.26 ns in design runs of phdiv
-  alone on the bench-only phase source of sizing/size_phdiv.py, 2026-12-20 09:41 to 09:56, tt
-  and ss, fc changed 3 -> 4.5 -> 24 -> 3 -> 5.25 with toggles 4 ns after each).  At ratio 24 (6
-  ns periods) that is at most about 12.3 ns, against the logic's 32 ns hold of fc and fc_req; fc
-  must stay steady until the latches close, half a new period after the load (15 ns after the
-  toggle at most, out of ratio 24 into 24).  Measured in the divider bench: bench figures below.
-- **Reset.**  rstb low, with or without a clock: select on p0 and the rotator's clock gate held
-  off (asynchronous), the request synchronizer cleared, the code latches open (they take fc,
-  the logic's reset code 0x05), rsyncb high at once (div23's static synchronizer), which holds
-  erot low and clk_fab low (clk_fab = nor(ob, rsyncb)) and clears the counter and the toggle at
-  each c23 edge.  After the release rsyncb falls at the second c23 edge once the ring runs, and
-  the first clk_fab rising edge follows (1.44 ns after the release at tt in the divider
-  bench's pre-run, the ring running at 4 GHz): the first period is the code taken in reset.
-  A request already toggled at the release reloads the same code once.
+  capture comes up to one output period after the toggle, S2's a period later, the load half a
+  period after that, so one and a half to two and a half output periods plus the gate delays,
+  and the new ratio's first output edge follows the load by one mux cycle (tq's rising edge to
+  clk_out's: 0.19 to 0.26 ns in the design runs of 2026-12-20 09:41 to 09:56, tt and ss, fc
+  changed 3 -> 4.5 -> 24 -> 3 -> 5.25 with toggles 4 ns after each, on the divider with S1 on
+  the rising edge).  At ratio 24 (6 ns periods) that is at most about 15.3 ns, against the
+  logic's 32 ns hold of fc and fc_req; fc must stay steady until the latches close, half a new
+  period after the load (18.3 ns after the toggle at most, out of ratio 24 into 24).  Until
+  2026-12-21 S1 took fc_req at tq's rising edge, half a period before S2 (one to two periods,
+  12.3 ns at ratio 24; docs/failures/phdiv-sync-half-period.md); the divider bench's figures
+  below are of that divider.
+- **Reset, taken only in clk_fab's low phase.**  rstb (the logic's div_rstb, which div16
+  shares: the band search pulls it low for one reference cycle at each trial, ALIGN restarts
+  too) passes into the divider as rstgb only while clk_fab and tq are both low, and once taken
+  holds until rstb rises (syncdiv's reset take: rstgb = not(not rstb * (rtk + nor(clk_fab,
+  tq))), rtk = not rstgb).  So a reset that comes in a high phase, or in the mux cycle before
+  one (tq already high), waits until clk_fab has fallen: at most half a period and a mux cycle,
+  3.25 ns at ratio 24 at 4 GHz.  A reset shorter than that wait is missed; for an open-loop
+  divider that costs nothing (it runs on with the code it holds; the next reset that lasts is
+  taken), and the logic's 4 ns pulse outlasts it at every ratio while the DCO runs at 4 GHz.
+  Taken (rstgb low), with or without a clock: select on p0 and the rotator's clock gate held
+  off, the request synchronizer cleared, the code latches open (they take fc, the logic's
+  reset code 0x05), rsyncb high at once (div23's static synchronizer), which holds erot low and
+  clk_fab low (clk_fab = nor(ob, rsyncb)) and clears the counter and the toggle at each c23
+  edge.  With no clock (power-up with rstb low, the ring parked) the take needs no edge:
+  while the supply ramps, rst = not rstb follows it, rstgb's pull-ups are gated by rst, rtk
+  and nor(clk_fab, tq), and rtk = not rstgb follows the supply from rstgb's 0, so the flag
+  comes up taken, whatever clk_fab and tq power up at (a logic consequence of rstb being low,
+  not a race of two equal nodes).  After the release rsyncb falls at the second c23 edge once
+  the ring runs, and the first clk_fab rising edge follows: the first period is the code taken
+  in reset.  A request already toggled at the release reloads the same code once.  Before
+  2026-12-21 rstb cleared the divider at once and cut a high phase it fell in
+  (docs/failures/phdiv-reset-cuts-clk-fab.md).  The runs: reset in the low phase, below.
 - **Start in the loop's order.**  Rerun with this divider (the code latches, fc_req) on
   2026-12-20, schematic, nominal devices.  phdiv alone on the bench-only phase source, reset
   released with the phases parked and the phases started 1 ns later (`ASROTA_JOBS=2 python3
@@ -374,14 +394,63 @@ drawn nor thresholds; over the ten ss seeds (fc 0x3E) ob's lowest level spread f
 vdd), ab's from 0.541 to 0.667 vdd (mean 0.627, 0.038 vdd; less three 0.512 vdd).  Ten seeds are
 a small sample; on those figures a three-sigma FO would reach the nor's nominal DC threshold
 (0.508 vdd) at the bottom of its dip, not yet a false edge (the nor must also pull clk_fab past
-vdd/2 through its series pmos in that time), but the DC margin is not kept at ss.  Not changed
-here: the smallest repair proposed is a one-fin half keeper on each held node (a pmos from vdd
+vdd/2 through its series pmos in that time), but the DC margin is not kept at ss (on the divider before 2026-12-21).  Not
+changed then: the smallest repair proposed is a one-fin half keeper on each held node (a pmos from vdd
 to ob gated by clk_fab, which is low exactly while ob is held high and rsyncb is low; a pmos to
 ab gated by c23), which holds the node through the race but fights its intended fall (a slower
 ob fall adds a fixed delay to every output edge, a slower ab fall delays c23): it has to be
 measured on the switch timing, the holds and the code load at the three corners before it goes
 in.  The other repair, clocking stage 3's bottom device from a delayed ck so that the stage-2
-node has fallen first, costs more devices and output delay.
+node has fallen first, costs more devices and output delay.  ob has its keeper since
+2026-12-21 (below; the code load and the switch timing at tt and ff with it were not rerun);
+ab has none.
+
+**Half keeper on ob (2026-12-21).**  FO's ob now has a half keeper: two pmos rvt of one fin at
+40 nm in series from vdd, gated by clk_fab, which is low exactly while ob is held high (rsyncb
+low); the circuit header gives its sizing.  The same design runs as the table above (`ASROTA_JOBS=1
+python3 sizing/size_phdiv.py --seeds 1-10 --fc 3E --stop 12e-9 ss_0p665_100c`, 2026-12-21
+05:44 to 06:22 UTC, 2.9 to 5.5 minutes a run on a machine at a load of about 9; the circuit of
+commit ec9c3c3, the keeper and the reset take placed after every older device of syncdiv so
+that each seed draws the same offsets for the devices that were there: ab's figures repeat
+the table's within 1 mV, docs/failures/phdiv-mismatch-draw-order.md), fc 0x3E, 12 ns
+records, mismatch seeds 1 to 10:
+
+| seed | hold ob before (table above) | hold ob with the keeper | clk_fab peak before / with | hold ab (unchanged) | margin c (ps) |
+|---|---|---|---|---|---|
+| 1 | 0.580 | 0.842 | 0.087 / 0.059 | 0.665 | 70.3 |
+| 2 | 0.573 | 0.854 | 0.072 / 0.043 | 0.541 | 65.3 |
+| 3 | 0.591 | 0.854 | 0.056 / 0.047 | 0.611 | 66.7 |
+| 4 | 0.575 | 0.847 | 0.061 / 0.039 | 0.631 | 72.1 |
+| 5 | 0.523 | 0.851 | 0.084 / 0.053 | 0.667 | 71.4 |
+| 6 | 0.581 | 0.849 | 0.077 / 0.048 | 0.617 | 65.5 |
+| 7 | 0.552 | 0.839 | 0.074 / 0.054 | 0.603 | 74.5 |
+| 8 | 0.606 | 0.854 | 0.058 / 0.059 | 0.624 | 69.1 |
+| 9 | 0.601 | 0.848 | 0.072 / 0.050 | 0.665 | 67.5 |
+| 10 | 0.608 | 0.853 | 0.079 / 0.064 | 0.649 | 63.8 |
+
+(shares of vdd; the margins c of this run are of the rotator as it is now, with its 4-fin gck
+pull-down; the table above has the rotator before it, which is why its c differs; the seed-5
+run of the tree at commit 388eb31, before this change, gives c 71.4 ps and hold ob 0.524,
+clk_fab peak 0.084: 2026-12-21 05:37 to 05:41, `--seeds 5-5` on a copy of that tree.)  ob's
+lowest level over the ten seeds is 0.839 vdd (seed 7), against 0.523 before (seed 5): 220 mV
+above the nor's nominal DC threshold at ss (0.508 vdd, the --vm run above; the nor is
+unchanged) and 200 mV above the highest of its 20 mismatch copies (0.538 vdd), against 10 mV
+and -10 mV before.  At tt and ff, nominal devices (`ASROTA_JOBS=1 python3 sizing/size_phdiv.py --fc 3E --stop
+12e-9 tt_0p70_25c ff_0p735_0c`, 2026-12-21 06:22 to 06:29 UTC, same circuit): ob at least
+0.868 vdd at tt and 0.888 at ff (0.601 and 0.634 before, the table above), clk_fab at most
+0.008 and 0.002 vdd in its held windows (0.045 and 0.033 before); 258 mV and 290 mV above
+the nor's nominal thresholds there (0.499 and 0.494 vdd); switch margins as before (c 106.4
+and 126.2 ps, one select on apart from the hand-overs, c23's edges as expected).
+
+The price: the keeper fights ob's intended fall until clk_fab rises.  From the seed-5 waves
+before and after (ss, fc 0x3E, `edge_path` of sizing/size_phdiv.py on both run folders' waves),
+ob falls 44.5 ps after the mux node's falling edge instead of 29.7 (+14.8 ps) and clk_out rises
+64.7 ps after ob's fall instead of 59.9; clk_fab rises 19.1 ps later and falls 2.2 ps later,
+so its high phase is 16.9 ps shorter in that sample (2.3 % of a ratio-3 period, 0.3 % of
+ratio 21's).  With nominal devices at ratio 3 the reset runs below find no clk_fab phase under
+49.7 % of the period at ss (the duty with the keeper); not traced further.  Every clk_fab
+rising edge moves by the same delay, so no period changes; the divider bench's min_phase_pct
+was not rerun.
 
 Earlier rotators (runs of 2026-12-19, the divider of 7aa5a2c): with the keeper fed from
 sb<j> the ring was two-hot at ff with a step of two (two nmos enables high 90.7 % of the time;
@@ -389,6 +458,84 @@ a = 558 ps and b = -509.5 ps, margins of no one-hot switch), one-hot elsewhere (
 4.5 %, a -4.2 to 8.6 ps, b at least 44.5 ps, c at least 49.5 ps); with the keeper feed alone
 (170 devices, no wrap corrector) one-hot at every corner (two on at most 5.3 %, a -4.4 to
 7.4 ps, b at least 24.5 ps, c at least 66.9 ps).
+
+## Synchronizer resolution
+
+fc_req comes from the reference-clocked logic, asynchronous to the divider's tq, and only
+fc_req is synchronized; S1 is the flip-flop that can go metastable.  Since 2026-12-21 S1, S2
+and S3 all take their inputs at tq's falling edge, so S1 has a whole output period to resolve
+before S2 samples it (less S2's setup and S1's clock-to-q): its master latch while tq is low,
+its slave latch while tq is high (docs/failures/phdiv-sync-half-period.md).
+
+**Method** (benches/blocks/sync_tau.py, a design script, not a sign-off bench; its measures
+are tested in tests/test_sync_tau.py, on a synthetic exponential with a known tau and on
+garbled inputs).  Eight copies of syncdiv's S1 and S2 (their device and wire-load lines copied
+from the circuit; S2 is S1's load as in the divider), each with its own tq and tqn inverters
+(2 fins, as syncdiv's) from one bench-only clock source (750 ps period, ratio 3 at 4 GHz) and
+its own fc_req from a PWL source through 1 kohm * rscale with a 20 ps edge, the copies
+differing only in that edge's time; nominal devices, trap, 0.5 ps step limit, reltol 1e-5,
+abstol 1e-14 A, vntol 1e-8 V, 0.75 ns records from 0 (uic) with S1 and S2 held cleared for
+the first 100 ps.  Eight rounds of one deck each (limits by count): round 0 spreads the data
+edges from -60 to +60 ps about tq's falling edge; each later round spreads them inside the
+one interval where the outcome (q1 high 300 ps after the edge) flips, nine times narrower, so
+the last bracket is 3.6e-18 s wide.  Resolution time: on the side where q1 rises, from tq's
+falling edge (vdd/2) to q1's rising edge (vdd/2); on the other side, to the last time before
+tq's rise (the master's hold) that the master's nodes sa_mi and sa_mo are less than vdd/2
+apart.  Fit: t = a - tau ln|d|, d the edge's offset from the metastable point, over the points
+25 to 400 ps above S1's nominal clock-to-q (q1 side) or above 0 (master side), each side on
+its own; T_w = sum over the sides of exp((a - t_cq) / tau) (an edge within T_w exp(-t_r / tau)
+of the metastable point leaves q1 later than t_cq + t_r), the master side's a moved by q1's
+delay after the master once it resolves late (-0.20 ps, the median over the q1 side's points
+resolving 100 ps or more after the edge); t_cq S1's clock-to-q for an edge 60 ps early; t_su
+the offset at the pin where t_q1 is 10 % above t_cq (the same flop as S2).
+
+**Runs** (`SIGNOFF_CORNER=ss_0p665_100c python3 benches/blocks/sync_tau.py --edge rise`,
+rising fc_req, 2026-12-21 05:49 to 06:09 UTC, on the circuit of commit ec9c3c3, schematic,
+nominal; the eight rounds took 63, 213, 44, 349, 29, 251, 100 and 25 s of CPU, the rounds with
+copies near the metastable point the dearer; figures printed again from the same waves by
+`--reuse`):
+
+| figure (ss_0p665_100c, rising fc_req) | value |
+|---|---|
+| metastable point (fc_req at vdd/2 before tq's fall at vdd/2, at the pin) | 14.15 ps |
+| tau, q1 side (23 points, \|d\| 1.8e-18 to 7.8e-14 s, rms 1.11 ps) | 12.47 ps |
+| tau, master side (28 points, \|d\| 1.8e-18 to 6.8e-12 s, rms 3.44 ps) | 13.68 ps |
+| local slope of t_q1 a decade at a time (\|d\| 7.8e-14 down to 1.8e-18 s) | 12.59, 12.87, 12.90, 11.09 ps |
+| S1's nominal clock-to-q t_cq (data 60 ps early) | 36.40 ps |
+| setup t_su (10 % push-out of t_cq) | 22.90 ps |
+| T_w (both sides, with the larger tau, 13.68 ps) | 6.11e-12 s |
+| t_r = 750 ps - t_su - t_cq | 690.7 ps (50.5 tau) |
+| MTBF at the fastest request rate (27.78 MHz: a toggle per 9 reference cycles, rtl/regs.sv FC_HOLD), f_clk 1.333 GHz | 3.78e16 s = 1.2e9 years |
+| MTBF at 1 kHz of requests | 1.05e21 s = 3.3e13 years |
+| the same with the master's hold alone (t_r = 375 ps - t_cq = 338.6 ps): fastest rate / 1 kHz | 2.5e5 s (2.9 days) / 6.9e9 s (220 years) |
+| tau of S1's slave latch (its own run, below): the two sides | 13.17 ps, 12.94 ps |
+| MTBF with the master's hold at 13.68 ps and the slave's at 13.17 ps: fastest rate / 1 kHz | 1.03e17 s (3.3e9 years) / 2.9e21 s (9.1e13 years) |
+
+The fit is one exponential over four decades of the offset (the local slopes agree within 2 ps;
+the deepest decade, 11.1 ps, is where the solver's tolerance begins to show).  The MTBF with
+the whole period uses the master's tau for the slave's hold too (tq's rise to S2's edge); the
+last row shows why that matters: with the master's half period alone (as S1 on tq's rising
+edge had before, less its setup) the synchronizer would not reach the target of 1000 years at
+the fastest rate.  So the slave's own regeneration was measured
+too (`SIGNOFF_CORNER=ss_0p665_100c python3 benches/blocks/sync_tau.py --edge rise --latch slave`,
+2026-12-21 06:28 to 06:31 UTC, rounds 0 to 6 at 14 to 26 CPU s each; the same deck with S1's
+slave latch alone, its input driven by a one-fin inverter from the data source as the
+master's gate drives it, S2 its load, closing at tq's rising edge; round 7, with its data
+edges 3e-18 s apart, stopped with "Timestep too small" at a data edge's breakpoints, so the
+figures are of rounds 0 to 6, `--rounds 7 --reuse`; docs/failures/phdiv-sync-tau-deck.md):
+tau 13.17 ps on the side where q1 goes high (26 points, rms 1.74 ps) and 12.94 ps on the other
+(24 points, rms 0.76 ps), against the master's 13.68.  With the master's hold (tq's fall to
+its rise, less t_cq) at the master's tau and the slave's hold (tq's rise to S2's edge, less
+t_su) at the slave's, the exponent is 24.76 + 26.74 = 51.50 and the MTBF 1.03e17 s (3.3e9
+years) at the fastest request rate and 2.9e21 s (9.1e13 years) at 1 kHz (`--reuse
+--tau-slave 13.165e-12` on the master's waves): the target of 1000 years at the fastest rate
+is met by a factor of about 3e6, and it needs the slave's hold (the master's half alone gives
+2.9 days).  Where the master is still undecided at tq's rise, the slave takes its level and
+regenerates from it; the slave's trip point need not be the master's metastable level, which
+can only shorten that.
+
+Not run: falling fc_req (the same flop, the other polarity of its master), tt and ff, and
+mismatch; the MTBF is per instance (one synchronizer in the IP).
 
 ## Bench figures
 

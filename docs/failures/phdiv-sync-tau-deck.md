@@ -16,3 +16,8 @@ decades of the offset (docs/phdiv.md, synchronizer resolution).  The master side
 analysis measured to the record's end and so read the master's reopening at tq's rise (403 ps
 for every copy); its hold now ends at tq's rise (resolve_time's t_to), read again from the
 same waves.
+The slave latch's run (`--latch slave`, 06:28 to 06:31) stopped in its round 7 with "Timestep
+too small" (time 261.6 ps, at the data edges, which were 3e-18 s apart: breakpoints nearly
+coincident); its figures are of rounds 0 to 6 (`--rounds 7 --reuse`), the bracket 3.2e-17 s.
+The slave passes the data before it closes, so it has no clock-to-q of its own: its tau is
+fitted on its two nodes' separation (sa_si against q1) on both sides.
