@@ -61,8 +61,8 @@
 * div23, rotator); rstb, an input that reaches syncdiv alone (its reset take), carries 1x
 * here (3x until the reset take, when it reached the three leaves); clk_fab, a clock output,
 * carries 8x.
-* Device count: 570 transistors (phmux 32, rotator 191, div23 92, syncdiv 255); 556 before
-* the reset take (12) and FO's half keeper (2), 399 before the rotator's keeper feeds and
+* Device count: 572 transistors (phmux 32, rotator 191, div23 92, syncdiv 257); 556 before
+* the reset take (14) and FO's half keeper (2), 399 before the rotator's keeper feeds and
 * wrap corrector, the static reset synchronizer and the one-word code load.
 * Wire-loaded ports: rstb clk_fab
 .subckt phdiv p0 p1 p2 p3 p4 p5 p6 p7 fc5 fc4 fc3 fc2 fc1 fc0 fc_req rstb clk_fab vdd vss

@@ -42,16 +42,16 @@
 *   restored, and ob no longer holds on charge alone (docs/failures/phdiv-ob-hold-margin.md).
 * - Reset, taken only in clk_fab's low phase: the raw rstb passes into the divider as rstgb
 *   (out to div23 and the rotator, and to S1..S3 and the latches here) only while clk_fab and
-*   tq are both low (ng = nor(clk_fab, tq)), and once taken (rtk = not rstgb high) it holds
-*   until rstb rises: rstgb = not(not rstb * (rtk + ng)).  So a reset never cuts a clk_fab
+*   tq are both low (ng = nor(clk_fab, tq)), and once taken (rtk high) it holds until rstb
+*   rises: the flag rgi = not(not rstb * (rtk + ng)), rtk = not rgi, rstgb = not rtk.  So a reset never cuts a clk_fab
 *   high phase or the mux cycle before one (tq high, clk_fab about to rise): it waits for the
 *   end of the high phase, at most half a period and a mux cycle (3.25 ns at ratio 24 at
 *   4 GHz).  A reset shorter than that wait is missed, which an open-loop divider can take:
 *   it runs on with the code it holds, and the next reset that lasts is taken.  With no
 *   clock at power-up the take needs no edge: while the supply ramps with rstb low, rst
-*   follows the supply, rstgb's pull-ups are gated by rst, rtk and ng, which rise with it or
-*   stay off, and rtk = not rstgb follows the supply from rstgb's 0, so the flag comes up
-*   taken whatever clk_fab and tq do (no race of equal nodes: a logic consequence of rstb
+*   follows the supply, rgi's pull-ups are gated by rst, rtk and ng, which rise with it or
+*   stay off, and rtk = not rgi follows the supply from rgi's 0 (rstgb = not rtk stays at 0),
+*   so the flag comes up taken whatever clk_fab and tq do (no race of equal nodes: a logic consequence of rstb
 *   low).  Taken, rstgb low clears S1, S2, S3 asynchronously and opens the latches (ld
 *   high), which take fc (the code at the pins: the logic's reset code, ratio 3); they close
 *   when rstgb rises.  rsyncb (from the divide-by-2/3: high at once when rstgb falls,
@@ -59,9 +59,11 @@
 *   forces the counter to 00 and tq low at each c23 edge while it is high.  So tc holds at
 *   release for K = 1, clk_fab is still low, and the first tc after the release starts a high
 *   phase with the code taken in reset.  A request already toggled at the release (fc_req
-*   high) reloads the same code once.  A reset that rises just as it is taken (ng turning
-*   true within a gate delay of rstb's rise) can leave a short pulse on rstgb; it comes only
-*   in clk_fab's low phase, where rsyncb forcing clk_fab low cuts nothing.
+*   high) reloads the same code once.  A take that rstb's fall begins just as tq rises (ng
+*   ending within a gate delay) leaves the flag's own node rgi with a short dip; the divider
+*   sees the flag only through rtk and an inverter (rstgb), which a dip too short to move rtk
+*   past its threshold does not reach; a flag left undecided is the take's own metastability
+*   (a window of a few fs to ps, resolving with the loop's tau), not a cut of clk_fab.
 * - Pass gates (the compare xnors, the toggle mux, the latches' inputs, fc5 xor fc4) pass
 *   static gate outputs or pins only (docs/failures/phdiv-dynamic-pass-gate.md), and are gated
 *   by static nodes only; the rotator's step-select pass gates are gated by st1, st1b, static.
@@ -103,12 +105,16 @@
 * that, against about 27 uA for stage 3's two one-fin slvt nmos in series: it must lose the
 * fight with ob's intended fall, which it slows until clk_fab rises), the project's weak
 * device (the rotator's select keepers are rvt at 40 nm); its figures: docs/phdiv.md, TSPC
-* holds.  Reset take: ng nor one fin (it drives the oai's two 2-fin ng gates); the
-* oai (rstgb) 2 fins: it drives about 22 fins (div23's reset synchronizer 6 one-fin gates and
-* its rst inverter, the rotator's 4, S1..S3's 6, the ld gate's two 2-fin gates) and a 3x wire,
-* within a mux cycle of the take (rsyncb must be high before FO can take a tq that rose as the
-* reset was taken: docs/phdiv.md, reset in the low phase); rtk inverter 2 fins (S1..S3's 6
-* gates and the oai's 2-fin gate).
+* holds.  Reset take: ng nor one fin (it drives the oai's two 2-fin ng gates); the flag's oai
+* (rgi) 2 fins and its rtk inverter 2 fins (S1..S3's 6 one-fin gates, the oai's 2-fin gate
+* and the output inverter's): a fast loop, so that a take begun as tq rises resolves within a
+* few ps; the output inverter (rstgb) 2 fins: it drives about 22 fins (div23's reset
+* synchronizer 6 one-fin gates and its rst inverter, the rotator's 4, S1..S3's 6, the ld
+* gate's two 2-fin gates) and a 3x wire, within a mux cycle of the take (rsyncb must be high
+* before FO can take a tq that rose as the reset was taken: docs/phdiv.md, reset in the low
+* phase).  The output inverter came in after the tt reset run of 2026-12-21 06:31, where rstb
+* fell 19 ps before tq rose and rstgb, then the oai's own output, dipped for 8 ps (a take begun
+* and ended: docs/failures/phdiv-reset-take-race.md).
 * Wire loads: {wires*cwire*cscale} on each local net; the nets that reach another leaf carry one
 * cwire for each leaf: n3, w1b, w0b (div23) and st1, st1b (rotator) 2x; tq 2x (a clock);
 * rstgb 3x (div23, the rotator and this block).
@@ -497,26 +503,32 @@ Cw_mb mb vss {wires*cwire*cscale}
 Nfok1 fo_k clk_fab vdd vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nfok2 ob clk_fab fo_k vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_fo_k fo_k vss {wires*cwire*cscale}
-* reset take: rstgb (the reset as the divider takes it, active low) = not(rst * (rtk + ng)),
-* rtk = not rstgb, ng = nor(clk_fab, tq): rstgb falls only while clk_fab and tq are both low (or
-* once taken), and rises when rstb rises; it holds the rest of the divider (S1..S3, the latches,
-* div23's reset synchronizer, the rotator)
+* reset take: the flag rgi = not(rst * (rtk + ng)), rtk = not rgi, ng = nor(clk_fab, tq): rgi
+* falls only while clk_fab and tq are both low (or once taken), and rises when rstb rises;
+* rstgb = not rtk (the reset as the divider takes it, active low) holds the rest of the divider
+* (S1..S3, the latches, div23's reset synchronizer, the rotator)
 Nngp1 ng_x clk_fab vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nngp2 ng tq ng_x vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nngn1 ng clk_fab vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nngn2 ng tq vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_ng_x ng_x vss {wires*cwire*cscale}
 Cw_ng ng vss {wires*cwire*cscale}
-Nrgn1 rstgb rst rg_x vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nrgn1 rgi rst rg_x vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nrgn2 rg_x rtk vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nrgn3 rg_x ng vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
-Nrgp1 rstgb rst vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
-Nrgp2 rstgb rtk rg_y vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nrgp1 rgi rst vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nrgp2 rgi rtk rg_y vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nrgp3 rg_y ng vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_rg_x rg_x vss {wires*cwire*cscale}
 Cw_rg_y rg_y vss {wires*cwire*cscale}
-Cw_rstgb rstgb vss {3*wires*cwire*cscale}
-Nrtp rtk rstgb vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
-Nrtn rtk rstgb vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Cw_rgi rgi vss {wires*cwire*cscale}
+Nrtp rtk rgi vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nrtn rtk rgi vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_rtk rtk vss {wires*cwire*cscale}
+* rstgb = not rtk, the flag's decision buffered out to the divider: a dip of rgi too short to
+* move rtk past its threshold (a take that rstb's fall began just as tq rose, and ng ended)
+* does not reach the divider
+Nrbp rstgb rtk vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nrbn rstgb rtk vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Cw_rstgb rstgb vss {3*wires*cwire*cscale}
 .ends syncdiv

@@ -138,3 +138,13 @@ def test_flop_lines_are_the_circuits_s1_and_s2():
     # S1 samples at tq's falling edge: its master's pass gate nmos is gated by tq
     assert any(ln.startswith("Nsatmn sa_mi tq fc_req") for ln in devs)
     assert "Cw_q1 q1 vss" in text and "Cw_sa_mi sa_mi vss" in text
+
+
+def test_slave_lines_are_s1s_slave_and_s2():
+    text = st.slave_lines()
+    devs = [ln for ln in text.splitlines() if ln.startswith("N")]
+    assert len(devs) == 30
+    assert text.startswith(".subckt slave2 mo tq tqn")
+    # the slave's pass gate takes the port mo in place of the master's sa_mo
+    assert any(ln.startswith("Nsatsn sa_si tqn mo ") for ln in devs)
+    assert not any(" sa_mo " in ln for ln in devs)

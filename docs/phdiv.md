@@ -13,8 +13,8 @@ All figures here are schematic (transistors with estimated wire loads); each nam
 | phmux | circuits/phmux.sp | 32 (32) | eight tristate inverters on the mux node m = not p<k> |
 | rotator | circuits/rotator.sp | 191 (154) | one-hot ring of eight TSPC flip-flops, each select held by a keeper fed from its own fast inverter, a wrap corrector (the bit that wraps round from slice 0 is nor(s1..s7)), step-1/step-2 pass-gate muxes, erot latch with a reset device, clock gate |
 | div23 | circuits/div23.sp | 92 (53) | divide-by-2/3 on ck = not m, rotate enable erot, static reset synchronizer (two flip-flops on c23, cleared at once by rstb) |
-| syncdiv | circuits/syncdiv.sp | 255 (160) | half-period counter and toggle on c23 (static flip-flops), fc_req synchronizer (two static flip-flops on tq's falling edge and the request last taken), six static code latches loaded at once, retiming flop on ck with a half keeper on ob, clk_fab = nor(ob, rsyncb), the reset take (rstb into the divider only in clk_fab's low phase) |
-| phdiv | circuits/phdiv.sp | 570 (399) | the four leaves, rstb's 1x, rstgb's 3x and clk_fab's 8x wire loads |
+| syncdiv | circuits/syncdiv.sp | 257 (160) | half-period counter and toggle on c23 (static flip-flops), fc_req synchronizer (two static flip-flops on tq's falling edge and the request last taken), six static code latches loaded at once, retiming flop on ck with a half keeper on ob, clk_fab = nor(ob, rsyncb), the reset take (rstb into the divider only in clk_fab's low phase) |
+| phdiv | circuits/phdiv.sp | 572 (399) | the four leaves, rstb's 1x, rstgb's 3x and clk_fab's 8x wire loads |
 
 "Before" is the divider of 7aa5a2c.  Where the 157 devices went: the rotator's keeper feed
 inverters (16), the wrap detector with s0's matching gate load (20) and the latch's reset
@@ -24,7 +24,7 @@ replaces); syncdiv's request synchronizer (three 20-device flip-flops, the xnor 
 gate: 78 with the rst inverter), its static counter (three 16-device flip-flops and c23b: 50,
 against 33 for the TSPC ones and their inverters) and the static latches with their output
 inverters (56, against 64 for the dynamic registers, their reset devices and inverters); and
-since 2026-12-21 syncdiv's reset take (12) and FO's half keeper (2).
+since 2026-12-21 syncdiv's reset take (14) and FO's half keeper (2).
 The count misses the aim of 200 by a factor of 2.9; not done: a version with fewer devices
 (pass-nmos step muxes, a cheaper compare, dynamic latches for the code, which the review
 asked to be static).
@@ -92,8 +92,8 @@ carried 1x (ck 2x).
 - **Reset, taken only in clk_fab's low phase.**  rstb (the logic's div_rstb, which div16
   shares: the band search pulls it low for one reference cycle at each trial, ALIGN restarts
   too) passes into the divider as rstgb only while clk_fab and tq are both low, and once taken
-  holds until rstb rises (syncdiv's reset take: rstgb = not(not rstb * (rtk + nor(clk_fab,
-  tq))), rtk = not rstgb).  So a reset that comes in a high phase, or in the mux cycle before
+  holds until rstb rises (syncdiv's reset take: the flag rgi = not(not rstb * (rtk +
+  nor(clk_fab, tq))), rtk = not rgi, rstgb = not rtk).  So a reset that comes in a high phase, or in the mux cycle before
   one (tq already high), waits until clk_fab has fallen: at most half a period and a mux cycle,
   3.25 ns at ratio 24 at 4 GHz.  A reset shorter than that wait is missed; for an open-loop
   divider that costs nothing (it runs on with the code it holds; the next reset that lasts is
@@ -103,8 +103,8 @@ carried 1x (ck 2x).
   reset code 0x05), rsyncb high at once (div23's static synchronizer), which holds erot low and
   clk_fab low (clk_fab = nor(ob, rsyncb)) and clears the counter and the toggle at each c23
   edge.  With no clock (power-up with rstb low, the ring parked) the take needs no edge:
-  while the supply ramps, rst = not rstb follows it, rstgb's pull-ups are gated by rst, rtk
-  and nor(clk_fab, tq), and rtk = not rstgb follows the supply from rstgb's 0, so the flag
+  while the supply ramps, rst = not rstb follows it, rgi's pull-ups are gated by rst, rtk
+  and nor(clk_fab, tq), and rtk = not rgi follows the supply from rgi's 0, so the flag
   comes up taken, whatever clk_fab and tq power up at (a logic consequence of rstb being low,
   not a race of two equal nodes).  After the release rsyncb falls at the second c23 edge once
   the ring runs, and the first clk_fab rising edge follows: the first period is the code taken
@@ -536,6 +536,37 @@ can only shorten that.
 
 Not run: falling fc_req (the same flop, the other polarity of its master), tt and ff, and
 mismatch; the MTBF is per instance (one synchronizer in the IP).
+
+## Reset in the low phase
+
+Design runs of phdiv alone on the bench-only phase source (`python3 sizing/size_phdiv.py
+--reset FC CORNER`, schematic, nominal devices, one corner a run; rstb from 1 kohm * rscale
+with 20 ps edges; the circuit of commit ec9c3c3 and later, the same circuits).  After the first
+release at 0.32 ns, rstb pulses fall at instants spread over the output period: at ratio 3
+(fc 0x05) eight pulses of 1 ns, each falling at a phase k/8 + 1/16 of the period after the
+restart before it (guessed from the first output edge's delay after a release, 1.28 ns); at
+ratio 24 (fc 0x38) four pulses of 4 ns (the logic's), at the guessed phases 0.1, 0.25, 0.4 and
+0.75 (4.64 ns to the first edge after a release).  Every release is on the phase source's
+grid, so each restart is alike; the phase at which each pulse really fell is measured (from
+clk_fab's last rising edge before it; below 0.5 is the high phase).  Measures
+(sizing/size_phdiv.py, tests in tests/test_size_phdiv.py): the shortest whole clk_fab phase
+after the first release, as a share of the period (shortest_phase); for each pulse whether
+and when rstgb fell (the take), clk_fab's highest level from the take to the release, and the
+first period after the release (pulse_rows).
+
+RESET_TABLE
+
+So no clk_fab phase around a reset is shorter than RESET_MIN of the period at any corner or
+ratio run: a pulse that falls in a high phase (or in the mux cycle before one, tq already
+high) is taken just after clk_fab's fall (the take delay: the time left to the fall and about
+30 to 50 ps of gates), one that falls in a low phase at once (the gate delay alone); clk_fab
+stays low while the reset is held, and the first period after every release is the code taken
+in reset (ratio 3 from the first period, ratio 24 from the first period).  The ratio-24 run of
+06:16 at ss had guessed 1.5 ns to the first edge after a release and put three of its pulses
+before it (all taken in 33.8 ps, clk_fab low, no phase under 49.9 %); the run was repeated
+with the measured 4.64 ns.
+
+START_TEXT
 
 ## Bench figures
 

@@ -9,10 +9,11 @@ fabric's clock, at every trial that fell there.
 
 Fix (2026-12-21): the reset take in syncdiv.  rstb passes into the divider (rstgb, to div23,
 the rotator, S1..S3 and the latches) only while clk_fab and tq are both low, and once taken it
-holds until rstb rises: rstgb = not(not rstb * (rtk + nor(clk_fab, tq))), rtk = not rstgb
-(12 devices).  A reset shorter than the rest of a high phase (at most half a period and a mux
+holds until rstb rises: the flag rgi = not(not rstb * (rtk + nor(clk_fab, tq))), rtk = not
+rgi, rstgb = not rtk (14 devices; the output inverter since the race of
+docs/failures/phdiv-reset-take-race.md).  A reset shorter than the rest of a high phase (at most half a period and a mux
 cycle, 3.25 ns at ratio 24 at 4 GHz) is missed; the open-loop divider runs on with its code.
-At power-up with rstb low the take needs no clock: every pull-up of rstgb is gated by a node
+At power-up with rstb low the take needs no clock: every pull-up of the flag rgi is gated by a node
 that follows the supply up (rst) or starts at the taken state's level, so the flag comes up
 taken.  Figures (reset pulses at instants across the high phase at ratio 3 and 24, tt, ss,
 ff; the start in the loop's order): docs/phdiv.md, reset in the low phase.
