@@ -453,7 +453,7 @@ def pulse_rows(t, rstb, rstgb, clk, vdd, period, pulses):
     the high phase; nan before the first edge), whether the divider took it (rstgb below
     vdd/2 before rstb rose again), the delay from rstb's fall to rstgb's, clk's highest level
     from the take to the release (vdd), and the first two
-    periods after the release (in period).  The held level is looked at from the take to
+    periods after the release (in period; one when only two edges follow, none with fewer).  The held level is looked at from the take to
     rstb's rise (the release; the restart after it is the divider's own).  Fails (MeasureError) on garbled waveforms or when
     rstb does not fall once in a pulse."""
     t, rstb = measure._check(t, rstb)
@@ -481,7 +481,7 @@ def pulse_rows(t, rstb, rstgb, clk, vdd, period, pulses):
             peak = float(np.max(clk[sel]) / vdd)
         else:
             peak = float("nan")
-        per = (np.diff(after[:3]) / period).tolist() if after.size >= 3 else []
+        per = (np.diff(after[:3]) / period).tolist() if after.size >= 2 else []
         rows.append({"fall": f, "phase": phi, "taken": taken,
                      "take_delay": float(g[0] - f) if taken else float("nan"),
                      "held_peak": peak, "first_periods": per})

@@ -554,7 +554,14 @@ after the first release, as a share of the period (shortest_phase); for each pul
 and when rstgb fell (the take), clk_fab's highest level from the take to the release, and the
 first period after the release (pulse_rows).
 
-RESET_TABLE
+| corner | ratio | circuit | each pulse: phase of the period at rstb's fall (delay to the take, ps) | shortest clk_fab phase (share of the period) | clk_fab highest while held (vdd) | first period after the releases (ratio) | run (UTC, 2026-12-21) |
+|---|---|---|---|---|---|---|---|
+| ss_0p665_100c | 3 | ec9c3c3 | 0.385 (137.1), 0.510 (39.0), 0.635 (33.7), 0.760 (606.6), 0.885 (512.8), 0.010 (419.0), 0.802 (575.3), 0.260 (231.3) | 49.71 % | 0.028 | 0.9996 after each of the seven | 06:07 to 06:16 |
+| tt_0p70_25c | 3 | ec9c3c3 | 0.119 (319.6), 0.911 (475.9), 0.369 (131.8), 0.494 (34.2), 0.619 (26.0), 0.744 (an 8 ps dip at 26.5, then 601.0), 0.869 (507.2), 0.994 (413.4) | 49.45 % | 0.005 (from the real take) | 1.0000 after each | 06:30 to 06:39 |
+| ff_0p735_0c | 3 | ec9c3c3 | 0.142 (293.5), 0.934 (449.8), 0.392 (105.8), 0.517 (21.7), 0.642 (21.5), 0.767 (574.9), 0.892 (481.1), 0.017 (387.3) | 49.39 % | 0.006 | 1.0000 after each | 06:39 to 06:48 |
+| tt_0p70_25c | 24 | ec9c3c3 | 0.146 (2156.4), 0.338 (1006.3), 0.446 (356.1), 0.796 (26.0) | 49.93 % | 0.005 | 1.0000 after the last (the others' next pulse falls in the first period) | 06:31 to 06:45 |
+| ss_0p665_100c | 24 | ec9c3c3 | three before the first edge after a release (33.8 each: d0 guessed 1.5 ns), 0.277 (1388.7) | 49.93 % | 0.007 | 1.0000 after the last | 06:16 to 06:25 |
+RESET_MORE
 
 So no clk_fab phase around a reset is shorter than RESET_MIN of the period at any corner or
 ratio run: a pulse that falls in a high phase (or in the mux cycle before one, tq already
@@ -566,9 +573,32 @@ in reset (ratio 3 from the first period, ratio 24 from the first period).  The r
 before it (all taken in 33.8 ps, clk_fab low, no phase under 49.9 %); the run was repeated
 with the measured 4.64 ns.
 
-START_TEXT
+**Start in the loop's order, with the take.**  The ring (dco_core) with phdiv in the loop's
+order and times, as under start in the loop's order above (supply ramp 0 -> vdd in 1 ns from
+all nodes at 0, uic; rstb low from the start, up at 19.0 ns with the ring parked, en_dco at
+23.0 ns, rstb low at 31.0 ns and up at 35.0 ns; `SIGNOFF_CORNER=CORNER python3
+benches/blocks/phdiv_start.py --out start_CORNER --fc-fixed --shift 8.5e-9`; band and fine
+the CODES of that script):
+
+START_ROWS
+
+With no clock and rstb low from the supply ramp, the take came up taken: at 18.8 ns rsyncb
+was high, tq low, the latches open (ld high), S1 to S3 low and the select s0 alone, and
+clk_fab stayed at or below 0.001 vdd until the ring ran.  At ss the reset of 31.0 ns fell in a
+clk_fab high phase (it rose at 30.894 ns): rsyncb rose at 31.310 ns, 55 ps after clk_fab's fall
+at 31.255 ns, so that high phase was whole (361 ps); before, rsyncb rose at once and would have
+ended it after about 150 ps.  The T_dco of these runs (244.5 ps at ss) is not that of the
+earlier table (250.1 ps; the DCO has changed since), so the release instants against the
+ring's phase differ and the first edges' delays are not compared one for one.
 
 ## Bench figures
+
+The divider bench was not rerun on the divider of 2026-12-21 (S1 on tq's falling edge, the
+reset take, ob's half keeper): the figures below are of the divider before.  The bench's own
+schedule (benches/divider.py, not this block's file) predicts the load from S1 sampling at
+tq's rising edge and holds fc until the latches close on that timing; with S1 on the falling
+edge a toggle is taken at the first falling edge after it and loaded one and a half periods
+later, so the bench's predicted windows and its fc hold need half a period more.
 
 Divider bench (`signoff sim signoff/asrota.toml divider --corner CORNER --out
 build/signoff/divider_CORNER`; schematic with estimated wire loads, nominal devices; the ring
