@@ -43,17 +43,19 @@
 * - Reset, taken only in clk_fab's low phase: the raw rstb passes into the divider as rstgb
 *   (out to div23 and the rotator, and to S1..S3 and the latches here) only while clk_fab and
 *   tq are both low (ng = nor(clk_fab, tq)), and once taken (rtk high) it holds until rstb
-*   rises: the flag rgi = not(not rstb * (rtk + ng)), rtk = not rgi, rstgb = not rtk.  So a reset never cuts a clk_fab
-*   high phase or the mux cycle before one (tq high, clk_fab about to rise): it waits for the
+*   rises: the flag rgi = not(not rstb * (rtk + ng)), rtk = not rgi, rstgb = not rtk.  So a
+*   reset never cuts a clk_fab high phase or the mux cycle before one (tq high, clk_fab about
+*   to rise): it waits for the
 *   end of the high phase, at most half a period and a mux cycle (3.25 ns at ratio 24 at
 *   4 GHz).  A reset shorter than that wait is missed, which an open-loop divider can take:
 *   it runs on with the code it holds, and the next reset that lasts is taken.  With no
 *   clock at power-up the take needs no edge: while the supply ramps with rstb low, rst
 *   follows the supply, rgi's pull-ups are gated by rst, rtk and ng, which rise with it or
 *   stay off, and rtk = not rgi follows the supply from rgi's 0 (rstgb = not rtk stays at 0),
-*   so the flag comes up taken whatever clk_fab and tq do (no race of equal nodes: a logic consequence of rstb
-*   low).  Taken, rstgb low clears S1, S2, S3 asynchronously and opens the latches (ld
-*   high), which take fc (the code at the pins: the logic's reset code, ratio 3); they close
+*   so the flag comes up taken whatever clk_fab and tq do (no race of equal nodes: a logic
+*   consequence of rstb low).  Taken, rstgb low clears S1, S2, S3 asynchronously and opens
+*   the latches (ld high), which take fc (the code at the pins: the logic's reset code, ratio
+*   3); they close
 *   when rstgb rises.  rsyncb (from the divide-by-2/3: high at once when rstgb falls,
 *   released at the second c23 edge after it rises) holds clk_fab low with no clock, and
 *   forces the counter to 00 and tq low at each c23 edge while it is high.  So tc holds at
