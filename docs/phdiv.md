@@ -561,6 +561,8 @@ first period after the release (pulse_rows).
 | ff_0p735_0c | 3 | ec9c3c3 | 0.142 (293.5), 0.934 (449.8), 0.392 (105.8), 0.517 (21.7), 0.642 (21.5), 0.767 (574.9), 0.892 (481.1), 0.017 (387.3) | 49.39 % | 0.006 | 1.0000 after each | 06:39 to 06:48 |
 | tt_0p70_25c | 24 | ec9c3c3 | 0.146 (2156.4), 0.338 (1006.3), 0.446 (356.1), 0.796 (26.0) | 49.93 % | 0.005 | 1.0000 after the last (the others' next pulse falls in the first period) | 06:31 to 06:45 |
 | ss_0p665_100c | 24 | ec9c3c3 | three before the first edge after a release (33.8 each: d0 guessed 1.5 ns), 0.277 (1388.7) | 49.93 % | 0.007 | 1.0000 after the last | 06:16 to 06:25 |
+| ff_0p735_0c | 24 | 3e57dae | 0.191 (1887.6), 0.258 (1487.6), 0.491 (87.2), 0.841 (29.5) | 49.92 % | 0.006 | 1.0000 after the last | 06:45 to 07:02 |
+| ss_0p665_100c | 24 | 3e57dae | 0.184 (1962.8), 0.250 (1562.8), 0.484 (162.1), 0.834 (48.1) | 49.93 % | 0.005 | 1.0000 after the last | 06:48 to 07:04 |
 RESET_MORE
 
 So no clk_fab phase around a reset is shorter than RESET_MIN of the period at any corner or
