@@ -565,7 +565,7 @@ first period after the release (pulse_rows).
 | ss_0p665_100c | 24 | 3e57dae | 0.184 (1962.8), 0.250 (1562.8), 0.484 (162.1), 0.834 (48.1) | 49.93 % | 0.005 | 1.0000 after the last | 06:48 to 07:04 |
 RESET_MORE
 
-So no clk_fab phase around a reset is shorter than RESET_MIN of the period at any corner or
+So no clk_fab phase around a reset is shorter than 49.39 % of the period (ff, ratio 3) at any corner or
 ratio run: a pulse that falls in a high phase (or in the mux cycle before one, tq already
 high) is taken just after clk_fab's fall (the take delay: the time left to the fall and about
 30 to 50 ps of gates), one that falls in a low phase at once (the gate delay alone); clk_fab
@@ -582,7 +582,11 @@ all nodes at 0, uic; rstb low from the start, up at 19.0 ns with the ring parked
 benches/blocks/phdiv_start.py --out start_CORNER --fc-fixed --shift 8.5e-9`; band and fine
 the CODES of that script):
 
-START_ROWS
+| corner | circuit | band / fine | T_dco (ps) | first clk_fab periods after the release at 35 ns (T_dco) | its first edge after | periods after the parked release, from en_dco (T_dco) | first edge after en_dco | clk_fab before en_dco | CPU | run (UTC, 2026-12-21) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_0p665_100c | ec9c3c3 | 15 / 21 | 244.514 | 2.9984 3.0001 3.0000 2.9999 3.0001 3.0001 | 1.518 ns | 2.9969 2.9990 2.9987 2.9990 2.9991 2.9991 2.9990 2.9993 | 1.293 ns | at most 0.001 vdd | 315 s | 06:25 to 06:31 |
+| ff_0p735_0c | 3e57dae | 96 / 22 | 237.258 | 2.9996 3.0001 3.0004 2.9996 3.0002 3.0002 | 1.416 ns | 3.0003 3.0003 2.9996 3.0003 3.0000 2.9997 3.0003 2.9996 | 1.553 ns | at most 0.000 vdd | 339 s | 07:02 to 07:08 |
+START_TT
 
 With no clock and rstb low from the supply ramp, the take came up taken: at 18.8 ns rsyncb
 was high, tq low, the latches open (ld high), S1 to S3 low and the select s0 alone, and
