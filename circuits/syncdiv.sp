@@ -51,9 +51,9 @@
 *   it runs on with the code it holds, and the next reset that lasts is taken.  With no
 *   clock at power-up the take needs no edge: while the supply ramps with rstb low, rst
 *   follows the supply, rgi's pull-ups are gated by rst, rtk and ng, which rise with it or
-*   stay off, and rtk = not rgi follows the supply from rgi's 0 (rstgb = not rtk stays at 0),
-*   so the flag comes up taken whatever clk_fab and tq do (no race of equal nodes: a logic
-*   consequence of rstb low).  Taken, rstgb low clears S1, S2, S3 asynchronously and opens
+*   stay off, and rtk = not rgi follows the supply from rgi's 0 (rstgb = not rtk is low once
+*   rtk is up), so the flag comes up taken whatever clk_fab and tq do (no race of equal
+*   nodes: a logic consequence of rstb low).  Taken, rstgb low clears S1, S2, S3 asynchronously and opens
 *   the latches (ld high), which take fc (the code at the pins: the logic's reset code, ratio
 *   3); they close
 *   when rstgb rises.  rsyncb (from the divide-by-2/3: high at once when rstgb falls,

@@ -563,7 +563,19 @@ first period after the release (pulse_rows).
 | ss_0p665_100c | 24 | ec9c3c3 | three before the first edge after a release (33.8 each: d0 guessed 1.5 ns), 0.277 (1388.7) | 49.93 % | 0.007 | 1.0000 after the last | 06:16 to 06:25 |
 | ff_0p735_0c | 24 | 3e57dae | 0.191 (1887.6), 0.258 (1487.6), 0.491 (87.2), 0.841 (29.5) | 49.92 % | 0.006 | 1.0000 after the last | 06:45 to 07:02 |
 | ss_0p665_100c | 24 | 3e57dae | 0.184 (1962.8), 0.250 (1562.8), 0.484 (162.1), 0.834 (48.1) | 49.93 % | 0.005 | 1.0000 after the last | 06:48 to 07:04 |
-RESET_MORE
+| tt_0p70_25c | 3 | 3e57dae | 0.119 (329.8), 0.911 (486.2), 0.369 (142.1), 0.494 (44.7), 0.619 (36.3), 0.744 (36.3), 0.869 (517.4), 0.994 (423.7) | 49.45 % | 0.027 | 1.0000 after each | 07:05 to 07:12 |
+
+The tt run at ratio 3 on the first circuit found a race (docs/failures/phdiv-reset-take-race.md):
+rstb fell at 19.876 ns, 19 ps before tq rose, and the take's oai output, which then drove the
+divider, dipped below vdd/2 for 8 ps and came back; the reset was taken at the next fall
+(601 ps later), no phase was cut, every period whole.  Since commit 3e57dae the flag drives
+the divider through rtk and an inverter; the same schedule at tt (last row) took that pulse at
+once and cleanly: rstgb fell once (19.912 ns) and stayed low, rsyncb rose at 19.937 ns, FO took
+the tq that had risen at the next ck edge (ob down to 0.157 vdd), and clk_fab stayed at or
+below 0.027 vdd.  The other runs on ec9c3c3 (ss and ff at ratio 3, tt and the first ss at
+ratio 24) had no pulse within a gate delay of tq's rise.  In these decks, which start at a full
+supply from all nodes at 0 (a step, not a ramp), rstgb rose for about 75 ps at t = 0 before
+rtk was up and then stayed low until the release; the ramp of the loop's order is below.
 
 So no clk_fab phase around a reset is shorter than 49.39 % of the period (ff, ratio 3) at any corner or
 ratio run: a pulse that falls in a high phase (or in the mux cycle before one, tq already
