@@ -598,9 +598,11 @@ the CODES of that script):
 |---|---|---|---|---|---|---|---|---|---|---|
 | ss_0p665_100c | ec9c3c3 | 15 / 21 | 244.514 | 2.9984 3.0001 3.0000 2.9999 3.0001 3.0001 | 1.518 ns | 2.9969 2.9990 2.9987 2.9990 2.9991 2.9991 2.9990 2.9993 | 1.293 ns | at most 0.001 vdd | 315 s | 06:25 to 06:31 |
 | ff_0p735_0c | 3e57dae | 96 / 22 | 237.258 | 2.9996 3.0001 3.0004 2.9996 3.0002 3.0002 | 1.416 ns | 3.0003 3.0003 2.9996 3.0003 3.0000 2.9997 3.0003 2.9996 | 1.553 ns | at most 0.000 vdd | 339 s | 07:02 to 07:08 |
-START_TT
+| tt_0p70_25c | 3e57dae | 48 / 20 | 236.910 | 3.0002 3.0001 2.9999 2.9997 2.9996 3.0000 | 1.299 ns | 2.9995 2.9995 2.9994 2.9993 2.9992 2.9995 2.9998 2.9999 | 1.454 ns | at most 0.000 vdd | 283 s | 07:12 to 07:17 |
 
-With no clock and rstb low from the supply ramp, the take came up taken: at 18.8 ns rsyncb
+Ratio 3 from the first period after both releases at every corner (within 0.0031 T_dco, the
+first period at ss after the parked release).  With no clock and rstb low from the supply
+ramp, the take came up taken at every corner: at 18.8 ns rsyncb
 was high, tq low, the latches open (ld high), S1 to S3 low and the select s0 alone, and
 clk_fab stayed at or below 0.001 vdd until the ring ran.  At ss the reset of 31.0 ns fell in a
 clk_fab high phase (it rose at 30.894 ns): rsyncb rose at 31.310 ns, 55 ps after clk_fab's fall
