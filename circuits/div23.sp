@@ -33,7 +33,8 @@
 *   m       in   mux node
 *   n3      in   N23 = 3 (registered fc[3], static)
 *   w1b w0b in   complement of registered nsw bits fc[2], fc[1] (static)
-*   rstb    in   active-low reset (asynchronous; synchronized here)
+*   rstb    in   active-low reset (asynchronous; synchronized here); in phdiv syncdiv's rstgb,
+*                the logic's reset as taken only in clk_fab's low phase (circuits/syncdiv.sp)
 *   ck      out  not m, clock of this block and of the output retiming flop
 *   c23     out  C23 clock to the output divider (A)
 *   erot    out  rotate enable to the rotator
