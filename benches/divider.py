@@ -23,10 +23,12 @@ Two kinds of change:
   predicted  (chains 1 to 3, and chain 0): fc_req toggles in the middle of the window from
              which the divider takes the code at a chosen output edge.  The divider's edges
              are predicted from a pre-run of the chains' own deck (the reset code held), and
-             its request path takes a toggle at the first tq rising edge after it (tq: the
-             divider's output before retiming, DELTA ahead of clk_out's rising edge) and loads
-             at the tq rising edge one output period later; the window is one output period
-             wide, so a prediction off by up to a quarter of it still gives the chosen edge.
+             its request path takes a toggle at the first tq falling edge after it (S1; tq:
+             the divider's output before retiming, rising DELTA ahead of clk_out's rising
+             edge), passes it to S2 at the next falling edge, a whole output period later, and
+             loads at the tq rising edge half a period after that; the window is one output
+             period wide, so a prediction off by up to a quarter of it still gives the chosen
+             edge.
              The next code is taken at the edge that ends the ratio's fourth period, or later
              where fc's 4 ns lead and the latches' open half period need more time (ratios
              up to 8).
@@ -37,7 +39,7 @@ Two kinds of change:
              change (i mod 8), at the first such instant that the bounds allow.  Such a toggle
              may come at any phase of the divider's own clocks, near its synchronizer's
              sampling edge included; the schedule holds each code for the latest take the
-             request path allows (two output periods and DELTA_MAX after the toggle) plus four
+             request path allows (2.5 output periods and DELTA_MAX after the toggle) plus four
              periods.  The toggles' measured phases (the toggle's time after the last rising
              edge of clk_out, as a share of the old period) are printed.
 Every change counts in every figure.  Every code is in force for at least two output periods
@@ -215,20 +217,22 @@ def schedule(chain, t_dco, e0, fixed=False, reset=False):
     chains: the pre-run's; its edges e0 + k ratio t_dco); every next code gets fc at
     t_req - T_LEAD and its toggle at t_req.
 
-    Predicted: the request path takes a toggle at the first tq rising edge after it and loads
-    one output period later, and tq rises DELTA before clk_out; so a toggle in the window from
-    e_(j-2) - DELTA to e_(j-1) - DELTA (e: the old ratio's predicted clk_out edges) is taken
-    at e_j.  The toggle goes in the middle of that window, half an output period from either
-    end.  e_j is the first edge that ends at least four of the old ratio's periods and leaves
+    Predicted: the request path takes a toggle at the first tq falling edge after it (S1),
+    passes it on at the next falling edge (S2) and loads at the tq rising edge after that, 1.5
+    output periods after S1's edge; tq rises DELTA before clk_out and falls half a period
+    later; so a toggle in the window from e_(j-3) + P/2 - DELTA to e_(j-2) + P/2 - DELTA (e:
+    the old ratio's predicted clk_out edges, P its period) is taken at e_j.  The toggle goes
+    in the middle of that window, e_j - 2 P - DELTA, half an output period from either end.  e_j is the first edge that ends at least four of the old ratio's periods and leaves
     fc's change (T_LEAD before the toggle) M_FC after the old code's latches closed (half an
     old period after its own first edge).
 
     Fixed: the toggle at the first instant T_RST + k P + FIXED_OFFSETS[i mod 8] P (P the old
     ratio's nominal period, ratio * T_NOM, k whole) that is at least four old periods after
     the old code's latest possible first edge less the request path's shortest latency
-    (P + DELTA_MIN) and leaves fc's change M_FC after the latches' latest close (half an old
-    period after that latest edge); the new code's
-    latest first edge is then two old periods and DELTA_MAX after the toggle.
+    (1.5 P + DELTA_MIN: a toggle just before S1's edge) and leaves fc's change M_FC after the
+    latches' latest close (half an old period after that latest edge); the new code's latest
+    first edge is then 2.5 old periods and DELTA_MAX after the toggle (a toggle just after
+    S1's edge).
 
     The last code is held for divider_measure.HOLD (two) of its periods after its (latest)
     first edge, with 1 % added, and then 0.3 ns; with reset, the reset (reset_times()) comes
@@ -263,7 +267,7 @@ def _plan(chain, t_dco, e0, fixed, reset):
             j = 4
             while True:
                 e_j = e_take + j * p
-                t_req = e_j - 1.5 * p - DELTA
+                t_req = e_j - 2.0 * p - DELTA
                 if (t_req - T_LEAD >= e_take + 0.5 * p + M_FC
                         and t_req - T_LEAD >= T_RST + M_FC):
                     break
@@ -272,13 +276,13 @@ def _plan(chain, t_dco, e0, fixed, reset):
         else:
             pn = old * T_NOM
             po = old * tp
-            t_min = max(late + 4 * po - (po + DELTA_MIN), late + 0.5 * po + M_FC + T_LEAD,
+            t_min = max(late + 4 * po - (1.5 * po + DELTA_MIN), late + 0.5 * po + M_FC + T_LEAD,
                         T_RST + M_FC + T_LEAD)
             off = FIXED_OFFSETS[i_fixed % len(FIXED_OFFSETS)] * pn
             i_fixed += 1
             kk = int(np.ceil((t_min - off - T_RST) / pn))
             t_req = T_RST + kk * pn + off
-            late = t_req + 2 * po + DELTA_MAX
+            late = t_req + 2.5 * po + DELTA_MAX
         out.append((ratio, fc, t_req, 0 < k < len(chain) - 1))
     t_held = late + dm.HOLD * chain[-1][0] * tp
     if not reset:

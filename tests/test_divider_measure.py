@@ -508,10 +508,10 @@ def test_garbled_edges_fail(bad):
 # ---------------------------------------------------------------- schedule vs ideal divider
 def ideal_divider(sched, t_dco, e0, delta, t_stop, setup=20e-12):
     """An ideal divider with the request path of circuits/syncdiv.sp: tq rises delta before
-    each clk_out rising edge E_i (R_i = E_i - delta) and falls half a period after.  A toggle
-    is captured at the first R_i at least `setup` after it, the latches load at R_(i+1) (so
-    the period from E_(i+1) has the new ratio) and stay open until tq falls, half a new period
-    later.  Returns clk_out's rising and falling edges; raises AssertionError when fc changes
+    each clk_out rising edge E_i (R_i = E_i - delta) and falls half a period after (F_i).  A
+    toggle is captured by S1 at the first F_i at least `setup` after it, passed to S2 at
+    F_(i+1), and the latches load at R_(i+2) (so the period from E_(i+2) has the new ratio)
+    and stay open until tq falls, half a new period later.  Returns clk_out's rising and falling edges; raises AssertionError when fc changes
     while a latch is open (or before reset release), or a toggle comes while a load is
     pending."""
     reqs = [(s[0], s[2]) for s in sched if s[2] is not None]
@@ -528,10 +528,10 @@ def ideal_divider(sched, t_dco, e0, delta, t_stop, setup=20e-12):
                 assert not (r_load - 1e-12 <= t_fc <= r_load + cur * t_dco / 2), \
                     f"fc changes at {t_fc:.4g} s while the latches are open"
             pending = None
-        r_i = rises[i] - delta
-        if nxt < len(reqs) and reqs[nxt][1] + setup <= r_i:
+        f_i = rises[i] - delta + cur * t_dco / 2
+        if nxt < len(reqs) and reqs[nxt][1] + setup <= f_i:
             assert pending is None, "a toggle while a load is pending"
-            pending = (i + 1, reqs[nxt][0])
+            pending = (i + 2, reqs[nxt][0])
             nxt += 1
         falls.append(rises[i] + cur * t_dco / 2)
         rises.append(rises[i] + cur * t_dco)
@@ -624,7 +624,7 @@ def test_reset_is_not_taken_from_the_divider_edges():
     assert tr - ta == pytest.approx(4e-9)                       # one reference cycle
     last_toggle = sched[-1][2]
     po = chain[-2][0] * 251e-12 * 1.01
-    latest_first = last_toggle + 2 * po + bench.DELTA_MAX
+    latest_first = last_toggle + 2.5 * po + bench.DELTA_MAX
     assert ta >= latest_first + 2 * chain[-1][0] * 251e-12
     # the record holds the reset code's four periods after the latest first edge
     assert t_stop >= tr + bench.T_RST_LATENCY + 4 * 3 * 251e-12
