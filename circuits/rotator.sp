@@ -54,17 +54,32 @@
 *   sb0..sb7  out  pmos enables of the mux
 *   vdd vss        supply
 *
-* Sizes (design runs in docs/phdiv.md, Sizing and Switch timing; sizing/size_phdiv.py): TSPC
-* devices one fin slvt, stage-3 pmos two fins (new pull-down on sooner: the runt at the slow
-* corner, docs/failures/phdiv-runt-at-slow-corner.md); output inverter nmos slvt two fins and
-* pmos rvt one fin (the fast fall and slow rise that order the pull-up hand-over); keeper rvt
+* Sizes (design runs in docs/phdiv.md, Sizing, Switch timing and First period after a change
+* between a switching and a non-switching ratio; sizing/size_phdiv.py): TSPC devices one fin
+* slvt but for the stages that make the switch: stage 2's nmos pair (Nf<j>2a, Nf<j>2b) two fins
+* and stage 3's pmos four fins (the new nmos enable up sooner, so the new pmos enable falls
+* sooner), stage 3's nmos pair (Nf<j>3c, Nf<j>3a) two fins (the old nmos enable down sooner, so
+* that the new pmos enable may fall sooner and still after it), output inverter nmos slvt four fins and pmos rvt one fin (the fast fall and slow rise
+* that order the pull-up hand-over).  Until 2026-12-21 these were one, two, one and two fins
+* (stage-3 pmos two fins against the runt at the slow corner,
+* docs/failures/phdiv-runt-at-slow-corner.md); the stronger mux pull-up that settles m before
+* its fall (circuits/phmux.sp) made every phase-to-m delay 13 ps longer at ss, and the switch
+* starts at m's fall: with the mux change alone margin c fell from 47.4 to 25.0 ps at ss 1x,
+* with these and the clock gate below 48.2 ps, and the order margin a went from -0.5 to 3.2 ps
+* (tt -5.5 to 0.7 ps); keeper rvt
 * one fin at l = 40n, the lowest on-current per fin of the tabulated devices (28.2 uA nmos and
 * 21.1 uA pmos against 49.1 and 44.8 uA for the slvt l = 20n devices of stage 3, tt,
 * sizing/tables/devices.csv; the kit's sram devices are not tabulated and not used), so that
 * stage 3 overdrives it; keeper feed inverter slvt one fin (it
 * must follow s<j> within one gate delay, docs/failures/phdiv-keeper-two-hot.md); detector
 * gates one fin slvt (settled within a mux cycle after a switch, measured in the hand-over
-* runs); gck nor: pmos 4 fins, nmos 2 fins on lb and 4 fins on m, for 32 one-fin clock gates:
+* runs); gck nor: pmos 8 fins on lb (Ngp1, rail side) and 4 fins on m (Ngp2), nmos 2 fins on lb and
+* 4 fins on m, for 48 fins of clock gates (32 until 2026-12-21, before stage 2's and stage 3's
+* clocked nmos went to two fins).  Ngp1 was 4 fins until 2026-12-21: with the stronger mux
+* pull-up and the faster switch stages above, margin c at ss with doubled wire loads was
+* 7.2 ps against 14.6 before; an 8-fin Ngp1 (its gate on lb, which is settled while m is
+* high, so no load on m) brings gck's rise sooner and c to 16.5 ps (design runs of
+* sizing/size_phdiv.py at ss 2x, docs/phdiv.md).  The 4-fin pull-down on m:
 * gck's low phase after a switch with a step of two is m's short high phase (from the end of
 * the hand-over to the new phase's rising edge, about 50 ps at ss with doubled wire loads)
 * less gck's fall delay, and in it the slice that has just turned hot must precharge its
@@ -92,7 +107,7 @@ Cw_xl1 xl1 vss {wires*cwire*cscale}
 Cw_xl2 xl2 vss {wires*cwire*cscale}
 Cw_lb lb vss {wires*cwire*cscale}
 * clock gate: gck = nor(m, lb); rises at m falling on an enabled cycle
-Ngp1 xg lb vdd vdd pmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
+Ngp1 xg lb vdd vdd pmos_slvt l=20n nfin=8 adej=1.166e-14 asej=1.166e-14 pdej=8.64e-07 psej=8.64e-07
 Ngp2 gck m xg vdd pmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
 Ngn1 gck m vss vss nmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
 Ngn2 gck lb vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
@@ -140,18 +155,18 @@ Nf01p f0_x1 d0 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej
 Nf01c f0_n1 gck f0_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf01n f0_n1 d0 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf02c f0_n2 gck vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf02a f0_n2 f0_n1 f0_x2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf02b f0_x2 gck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf03p s0 f0_n2 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
-Nf03c s0 gck f0_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf03a f0_x3 f0_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf02a f0_n2 f0_n1 f0_x2 vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf02b f0_x2 gck vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf03p s0 f0_n2 vdd vdd pmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
+Nf03c s0 gck f0_x3 vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf03a f0_x3 f0_n2 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_f0_x1 f0_x1 vss {wires*cwire*cscale}
 Cw_f0_n1 f0_n1 vss {wires*cwire*cscale}
 Cw_f0_n2 f0_n2 vss {wires*cwire*cscale}
 Cw_f0_x2 f0_x2 vss {wires*cwire*cscale}
 Cw_f0_x3 f0_x3 vss {wires*cwire*cscale}
 Nop0 sb0 s0 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Non0 sb0 s0 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Non0 sb0 s0 vss vss nmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
 Nkip0 kb0 s0 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nkin0 kb0 s0 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nkp0 s0 kb0 vdd vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -170,18 +185,18 @@ Nf11p f1_x1 d1 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej
 Nf11c f1_n1 gck f1_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf11n f1_n1 d1 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf12c f1_n2 gck vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf12a f1_n2 f1_n1 f1_x2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf12b f1_x2 gck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf13p s1 f1_n2 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
-Nf13c s1 gck f1_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf13a f1_x3 f1_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf12a f1_n2 f1_n1 f1_x2 vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf12b f1_x2 gck vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf13p s1 f1_n2 vdd vdd pmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
+Nf13c s1 gck f1_x3 vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf13a f1_x3 f1_n2 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_f1_x1 f1_x1 vss {wires*cwire*cscale}
 Cw_f1_n1 f1_n1 vss {wires*cwire*cscale}
 Cw_f1_n2 f1_n2 vss {wires*cwire*cscale}
 Cw_f1_x2 f1_x2 vss {wires*cwire*cscale}
 Cw_f1_x3 f1_x3 vss {wires*cwire*cscale}
 Nop1 sb1 s1 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Non1 sb1 s1 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Non1 sb1 s1 vss vss nmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
 Nkip1 kb1 s1 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nkin1 kb1 s1 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nkp1 s1 kb1 vdd vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -200,18 +215,18 @@ Nf21p f2_x1 d2 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej
 Nf21c f2_n1 gck f2_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf21n f2_n1 d2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf22c f2_n2 gck vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf22a f2_n2 f2_n1 f2_x2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf22b f2_x2 gck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf23p s2 f2_n2 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
-Nf23c s2 gck f2_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf23a f2_x3 f2_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf22a f2_n2 f2_n1 f2_x2 vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf22b f2_x2 gck vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf23p s2 f2_n2 vdd vdd pmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
+Nf23c s2 gck f2_x3 vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf23a f2_x3 f2_n2 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_f2_x1 f2_x1 vss {wires*cwire*cscale}
 Cw_f2_n1 f2_n1 vss {wires*cwire*cscale}
 Cw_f2_n2 f2_n2 vss {wires*cwire*cscale}
 Cw_f2_x2 f2_x2 vss {wires*cwire*cscale}
 Cw_f2_x3 f2_x3 vss {wires*cwire*cscale}
 Nop2 sb2 s2 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Non2 sb2 s2 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Non2 sb2 s2 vss vss nmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
 Nkip2 kb2 s2 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nkin2 kb2 s2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nkp2 s2 kb2 vdd vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -230,18 +245,18 @@ Nf31p f3_x1 d3 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej
 Nf31c f3_n1 gck f3_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf31n f3_n1 d3 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf32c f3_n2 gck vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf32a f3_n2 f3_n1 f3_x2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf32b f3_x2 gck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf33p s3 f3_n2 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
-Nf33c s3 gck f3_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf33a f3_x3 f3_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf32a f3_n2 f3_n1 f3_x2 vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf32b f3_x2 gck vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf33p s3 f3_n2 vdd vdd pmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
+Nf33c s3 gck f3_x3 vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf33a f3_x3 f3_n2 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_f3_x1 f3_x1 vss {wires*cwire*cscale}
 Cw_f3_n1 f3_n1 vss {wires*cwire*cscale}
 Cw_f3_n2 f3_n2 vss {wires*cwire*cscale}
 Cw_f3_x2 f3_x2 vss {wires*cwire*cscale}
 Cw_f3_x3 f3_x3 vss {wires*cwire*cscale}
 Nop3 sb3 s3 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Non3 sb3 s3 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Non3 sb3 s3 vss vss nmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
 Nkip3 kb3 s3 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nkin3 kb3 s3 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nkp3 s3 kb3 vdd vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -260,18 +275,18 @@ Nf41p f4_x1 d4 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej
 Nf41c f4_n1 gck f4_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf41n f4_n1 d4 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf42c f4_n2 gck vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf42a f4_n2 f4_n1 f4_x2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf42b f4_x2 gck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf43p s4 f4_n2 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
-Nf43c s4 gck f4_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf43a f4_x3 f4_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf42a f4_n2 f4_n1 f4_x2 vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf42b f4_x2 gck vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf43p s4 f4_n2 vdd vdd pmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
+Nf43c s4 gck f4_x3 vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf43a f4_x3 f4_n2 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_f4_x1 f4_x1 vss {wires*cwire*cscale}
 Cw_f4_n1 f4_n1 vss {wires*cwire*cscale}
 Cw_f4_n2 f4_n2 vss {wires*cwire*cscale}
 Cw_f4_x2 f4_x2 vss {wires*cwire*cscale}
 Cw_f4_x3 f4_x3 vss {wires*cwire*cscale}
 Nop4 sb4 s4 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Non4 sb4 s4 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Non4 sb4 s4 vss vss nmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
 Nkip4 kb4 s4 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nkin4 kb4 s4 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nkp4 s4 kb4 vdd vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -290,18 +305,18 @@ Nf51p f5_x1 d5 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej
 Nf51c f5_n1 gck f5_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf51n f5_n1 d5 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf52c f5_n2 gck vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf52a f5_n2 f5_n1 f5_x2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf52b f5_x2 gck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf53p s5 f5_n2 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
-Nf53c s5 gck f5_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf53a f5_x3 f5_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf52a f5_n2 f5_n1 f5_x2 vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf52b f5_x2 gck vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf53p s5 f5_n2 vdd vdd pmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
+Nf53c s5 gck f5_x3 vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf53a f5_x3 f5_n2 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_f5_x1 f5_x1 vss {wires*cwire*cscale}
 Cw_f5_n1 f5_n1 vss {wires*cwire*cscale}
 Cw_f5_n2 f5_n2 vss {wires*cwire*cscale}
 Cw_f5_x2 f5_x2 vss {wires*cwire*cscale}
 Cw_f5_x3 f5_x3 vss {wires*cwire*cscale}
 Nop5 sb5 s5 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Non5 sb5 s5 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Non5 sb5 s5 vss vss nmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
 Nkip5 kb5 s5 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nkin5 kb5 s5 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nkp5 s5 kb5 vdd vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -320,18 +335,18 @@ Nf61p f6_x1 d6 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej
 Nf61c f6_n1 gck f6_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf61n f6_n1 d6 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf62c f6_n2 gck vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf62a f6_n2 f6_n1 f6_x2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf62b f6_x2 gck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf63p s6 f6_n2 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
-Nf63c s6 gck f6_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf63a f6_x3 f6_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf62a f6_n2 f6_n1 f6_x2 vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf62b f6_x2 gck vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf63p s6 f6_n2 vdd vdd pmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
+Nf63c s6 gck f6_x3 vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf63a f6_x3 f6_n2 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_f6_x1 f6_x1 vss {wires*cwire*cscale}
 Cw_f6_n1 f6_n1 vss {wires*cwire*cscale}
 Cw_f6_n2 f6_n2 vss {wires*cwire*cscale}
 Cw_f6_x2 f6_x2 vss {wires*cwire*cscale}
 Cw_f6_x3 f6_x3 vss {wires*cwire*cscale}
 Nop6 sb6 s6 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Non6 sb6 s6 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Non6 sb6 s6 vss vss nmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
 Nkip6 kb6 s6 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nkin6 kb6 s6 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nkp6 s6 kb6 vdd vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -350,18 +365,18 @@ Nf71p f7_x1 d7 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej
 Nf71c f7_n1 gck f7_x1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf71n f7_n1 d7 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nf72c f7_n2 gck vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf72a f7_n2 f7_n1 f7_x2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf72b f7_x2 gck vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf73p s7 f7_n2 vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
-Nf73c s7 gck f7_x3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nf73a f7_x3 f7_n2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nf72a f7_n2 f7_n1 f7_x2 vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf72b f7_x2 gck vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf73p s7 f7_n2 vdd vdd pmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
+Nf73c s7 gck f7_x3 vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nf73a f7_x3 f7_n2 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_f7_x1 f7_x1 vss {wires*cwire*cscale}
 Cw_f7_n1 f7_n1 vss {wires*cwire*cscale}
 Cw_f7_n2 f7_n2 vss {wires*cwire*cscale}
 Cw_f7_x2 f7_x2 vss {wires*cwire*cscale}
 Cw_f7_x3 f7_x3 vss {wires*cwire*cscale}
 Nop7 sb7 s7 vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Non7 sb7 s7 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Non7 sb7 s7 vss vss nmos_slvt l=20n nfin=4 adej=5.832e-15 asej=5.832e-15 pdej=4.32e-07 psej=4.32e-07
 Nkip7 kb7 s7 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nkin7 kb7 s7 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nkp7 s7 kb7 vdd vdd pmos_rvt l=40n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
