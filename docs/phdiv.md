@@ -185,12 +185,18 @@ Design runs with a bench-only eight-phase source (PULSE sources with 15 ps edges
 resistor into a phbuf-like inverter, 4x wire load on each bus node):
 - Mux node: with 2/2 and 4/4 fins in every driver the phase-to-m delay at ss_0p665_100c was 36
   and 34 ps (tt 26 and 24 ps), 10-90 % edge on m 47 ps at tt: m is limited by its own sixteen
-  enable drains (about 0.06 fF a fin, from an AC run of single devices).  Chosen: one-fin enable
-  devices on m, two-fin input devices.
+  enable drains (about 0.06 fF a fin, from an AC run of single devices).  Chosen until
+  2026-12-21: one-fin enable devices on m, two-fin input devices.  Now the pull-up is twice
+  that (pmos enable two fins, pmos input four), so that m settles before its fall after a switch
+  with a step of two as after no switch (the pull-down stays one-fin enable, two-fin input); it
+  costs eight drain fins on m and 8 to 13 ps more phase-to-m delay (First period after a change,
+  below).
 - Rotator: a version with the clock gate two inverters behind m and a symmetric output
   inverter made a runt on m at the slow corner (docs/failures/phdiv-runt-at-slow-corner.md).
   Chosen: gck = nor(m, lb), stage-3 pmos two fins, output inverter nmos slvt two fins and pmos
-  rvt one fin; the nor's pull-down on m four fins (two until 2026-12-20: gck's low phase after
+  rvt one fin (since 2026-12-21: stage-2 nmos pair two fins, stage-3 pmos four, stage-3 nmos
+  pair two, output nmos four, the nor's pmos on lb eight: the switch faster after the slower
+  mux edge, First period after a change, below); the nor's pull-down on m four fins (two until 2026-12-20: gck's low phase after
   a switch with a step of two, m's short high phase less gck's fall, was 18 ps after the first
   switch at ss 2x, and the hot slice's stage-2 node did not precharge in it,
   docs/failures/phdiv-gck-low-phase.md).  With it, ratios 3, 4.5, 24 and back to 3 came out at 3.000, 4.500, 24.00 and
@@ -224,6 +230,29 @@ lowest level of FA's ab and the retiming flop FO's ob inside their high phases (
 each rise to 40 ps before the next fall, from T_SKIP on), as a share of vdd; c23 peak and
 clk_fab peak: the highest level of the next stage's output (low while the held node is high)
 in the same windows (TSPC holds, below).
+
+**After the hand-over change of 2026-12-21 (commit 434a2b2; First period after a change,
+below), nominal only.**  `ASROTA_JOBS=2 python3 sizing/size_phdiv.py --fc 05,0E ss_0p665_100c
+tt_0p70_25c` (2026-12-21 06:21 to 06:26 UTC), `ASROTA_JOBS=1 python3 sizing/size_phdiv.py --fc
+05,0E ff_0p735_0c` (06:24 to 06:28) and `ASROTA_JOBS=1 python3 sizing/size_phdiv.py --wires 2
+--fc 05 ss_0p665_100c` (06:08 to 06:10, 99 s of CPU); 7 ns records, schematic; before: the runs
+of 388eb31's circuits in docs/failures/phdiv-switch-margin-2x.md (Before):
+
+| corner | wires | a (ps) | b (ps) | c (ps) | d (ps) | last event (ps) | two on | hold ab | hold ob | clk_fab peak | gck low (ps) | stage-2 (vdd) | periods / T | fc 0x0E: c / b (ps), two on | before: a, b, c, d (ps) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_0p665_100c | 1x | 3.2 | 22.8 | **48.2** | 89.2 | 139.3 | 0.8 % | 0.708 | 0.584 | 0.072 | 119.8 | 1.007 | all 3.0 | 77.9 / 22.5, 0.1 % | -0.5, 27.6, 47.4, 97.1 |
+| tt_0p70_25c | 1x | 0.7 | 17.3 | **83.8** | 113.9 | 103.7 | 1.1 % | 0.725 | 0.605 | 0.045 | 138.0 | 1.009 | all 3.0 | 114.6 / 17.5, 1.0 % | -5.5, 24.8, 75.9, 116.8 |
+| ff_0p735_0c | 1x | -1.3 | 14.6 | **105.9** | 129.6 | 81.6 | 2.2 % | 0.755 | 0.638 | 0.033 | 147.8 | 1.010 | all 3.0 | 136.7 / 14.7, 1.8 % | -10.4, 25.0, 95.0, 131.6 |
+| ss_0p665_100c | 2x | 5.9 | 31.7 | **16.5** | 69.4 | 171.0 | 0.2 % | 0.657 | 0.535 | 0.170 | 116.9 | 1.006 | all 3.0 | - | 3.7, 38.5, 14.6, 80.3 |
+
+So the order margin a is now positive at ss and tt and -1.3 ps at ff (the new pmos enable's
+fall and the old nmos enable's fall at vdd/2 1.3 ps apart; -10.4 ps before), the no-gap margin
+b is smaller (14.6 ps at ff, 22.8 at ss; 25 to 28 before), c is kept or larger at every corner
+and load (16.5 ps at ss 2x against 14.6), d is smaller (the new nmos enable comes on later
+after the phase edge, 89 ps before the next at ss), two nmos enables are on for less of the
+time and gck's low phase is longer (m rises sooner).  FO's held ob is lower at ss (0.584 against
+0.597 vdd at 1x, 9 mV; 0.535 against 0.558 at 2x, 15 mV) and the same at tt and ff; not run: mismatch seeds, 12 ns records,
+the code-load runs at 2x.
 
 The divider as it is, nominal and with mismatch (delvtrand with sigma sigvt = 15 mV on every
 transistor, drawn from the header's seed, fixed seeds 1 to 3, at ss also 4 to 10), runs of
@@ -415,6 +444,28 @@ the waveform.
 | fixed toggles' phases in the old period (12 changes) | 0.038 to 0.997 | 0.022 to 0.988 | 0.061 to 0.892 | |
 | run folder | build/signoff/divider_tt_0p70_25c, 10:22 to 10:47 | build/signoff/divider_ss_0p665_100c, 10:48 to 11:12 | build/signoff/divider_ff_0p735_0c, 11:12 to 11:40 | |
 
+**At ss on the hand-over fix (commit 434a2b2), 2026-12-21.**  `signoff sim signoff/asrota.toml
+-D wires=1 divider --corner ss_0p665_100c --out build/signoff/mux-ss` (06:28 to 06:55 UTC,
+schematic, nominal, the bench of 388eb31; 75.4 CPU minutes of ngspice, 93.7 by the bench's own
+count with the code search; band 18 fine 13, T_dco 249.96 ps): period_error_pct **11.664 %**
+(at ratio 7; missed, at most 0.5), ratios 33 (met), min_phase_pct 48.785 % (met), two_hot_cycles
+0 of 211, torn_changes **1** of 37, latency 9.200 ns at worst (24 -> 3).  Read from the four
+chains' waves with the bench's own functions (measure.edges at vdd/2 on clk_out, the chain's DCO
+period from q0, divider_measure.ratio_of; a look at the record, not a figure of the bench):
+the first period of every one of the 36 other changes lies within 2.52 ps of its ratio (the
+largest: 6 -> 7 at -2.52 ps, out of a ratio with no switch into one with a step of two on every
+other mux cycle; then 7.5 -> 10.5 at -1.75, 24 -> 3 at -1.58, 4 -> 4.5 at -1.54, 4.5 -> 5 at
++1.53, 23 -> 3 at -1.42; before the fix the same bench at ss saw 23 -> 3 at -5.9 ps and ended there,
+docs/failures/divider-ss-last-change.md), and the last old period before each within 1.45 ps.
+The one torn change is chain 3's 7 -> 10 (fixed toggles): its first period came out 10.2654
+T_dco, 66 ps long, and the next ones 10.0000.  The mux node's edges are right (the twelve mux
+cycles from the output edge before to the m fall that should time the late edge add up to
+2497.9 ps, 10 T_dco, with the new code's pattern of switches); the late edge is the output's own:
+clk_out rose 347 ps after that m fall against 279 ps for every other edge of the record.  Not
+traced: the bench keeps only q0, clk_out, m and the selects (docs/failures/phdiv-torn-7-to-10-ss.md).
+So the row ratio_period is still missed at ss; ratio_count and ratio_change_phase met there in
+this run (not yet judged at tt and ff on these circuits: the bench was not run there).
+
 Runs of 2026-12-20, one corner at a time, of the circuits and the bench of commit ae9fda7
 (later commits change comments of the circuits only).
 
@@ -479,9 +530,59 @@ ratio alternates by it; the 0x0E design run at ss shows 5.246 to 5.254 T, a 1 ps
 another cause, not traced.  The hand-over moves an edge by up to 4.9 ps here, more than the 1 to
 2 ps that divider_measure.TOL's comment allows for; with TOL at 0.7 % (5.25 ps of a 750 ps
 period) the measure still tells the ratios apart, but at ss the first period of 24 -> 3 is 0.66
-% off.  Not changed: a faster pull-up hand-over (the new pmos enable earlier after the switch
-starts) would cut it, at the price of the hand-over order margins; it would have to be measured
-on the switch timing at the three corners.
+% off (2.976 after 23 -> 3 on the band-cell DCO, over it: docs/failures/divider-ss-last-change.md,
+docs/failures/phdiv-handover-first-period.md).
+
+**Fixed on 2026-12-21 (commit 434a2b2): the pull-up settles m whatever the switch.**  The
+mux's pull-up is twice as strong (pmos enable two fins, pmos input four), so that m reaches the
+rail in the 87.5 ps a step-two switch leaves it as in the 125 ps after no switch; the eight
+more drain fins on m make every phase-to-m delay 8 to 13 ps longer, and the rotator's switch,
+which starts at m's fall, is made faster to pay that back and keep the order: stage-2 nmos pair
+two fins, stage-3 pmos four, stage-3 nmos pair two, output inverter nmos four, the gck nor's
+pmos on lb eight (each size's reason in the circuit headers).  Fins only: no device added
+or removed (phmux 24 fins more, rotator 68 more).  Design runs of phdiv alone on the bench-only
+phase source, the same command at each corner (`ASROTA_JOBS=1 python3 sizing/size_phdiv.py
+--load --seq 2e-9:38,22e-9:05 --stop 42e-9 CORNER`, schematic, nominal, one ngspice thread;
+before: 388eb31, 2026-12-21 05:24 to 05:50 UTC; after: 434a2b2's circuits, 06:08 to 06:24, 9.6
+to 10.7 CPU minutes a run); periods in T_dco (250 ps), the error in ps:
+
+| corner | first period 3 -> 24: before / after | first period 24 -> 3: before / after | last old period, ending at the load (3, then 24): before / after | phase to m, ratio-3 / ratio-24 edges (ps): before / after |
+|---|---|---|---|---|
+| ss_0p665_100c | 24.0238 (+5.95) / **24.0007 (+0.18)** | 2.9766 (-5.85) / **2.9942 (-1.45)** | 2.9957 (-1.08), 24.0040 (+1.00) / 2.9994 (-0.15), 24.0056 (+1.40) | 28.16 / 33.24; 46.15 / 46.50 |
+| tt_0p70_25c | 24.0026 (+0.65) / **23.9996 (-0.10)** | 2.9975 (-0.63) / **2.9999 (-0.03)** | 2.9958 (-1.05), 24.0041 (+1.03) / 2.9957 (-1.08), 24.0048 (+1.20) | 26.32 / 26.13; 35.14 / 34.21 |
+| ff_0p735_0c | 24.0005 (+0.13) / **24.0002 (+0.05)** | 2.9999 (-0.03) / **3.0000 (0.00)** | 2.9956 (-1.10), 24.0040 (+1.00) / 2.9954 (-1.15), 24.0044 (+1.10) | 21.34 / 20.54; 27.57 / 26.63 |
+
+So the first period after either change is within 1.5 ps at every corner (5.9 ps at ss before),
+as are all the other periods of these records (every later period 3.0000 / 24.0000 T within
+0.0001).  What is left at ss (-1.45 ps after 24 -> 3) is the first ratio-3 period's start: the
+first switch out of a static select starts m's fall from the rail (phase to m 47.62 ps) and the
+later ones from 0.97 vdd.  The last period of the old code, which ends at the load's edge (an
+edge of the new code's kind), is 1.0 to 1.4 ps off before and after alike: at tt and ff a
+switching edge now comes 0.9 ps after a non-switching one (m settles either way, and the
+switching edges add something of their own, perhaps gck's rise at the same instant; not
+traced), at ss the two effects nearly cancel.  The step-two and step-one switches against no
+switch in 5 ns records (fc 0x05, 0x0E and 0x38, mean phase-to-m delay over every mux falling
+edge after 1.6 ns; a throwaway analysis, not in the project, of decks that sizing/size_phdiv.py's
+deck() built from trial copies of the circuits, ss 1x, 05:25 to 06:07 UTC) chose the sizes:
+
+| trial | changed from 388eb31 | step 2 - none (ps) | step 1 - none (ps) | phase to m, no switch (ps) | m at its fall, step 2 / none (vdd) | c at ss 1x (ps) |
+|---|---|---|---|---|---|---|
+| 388eb31 | - | -5.35 | +0.08 | 33.2 | 0.833 / 0.944 | 47.4 |
+| pmos enable 2 fins | Npe<k> | -3.82 | +0.79 | 43.1 | 0.910 / 0.977 | 33.0 |
+| pull-up 2x | Npe<k> 2, Npi<k> 4 | -0.64 | +1.01 | 46.5 | 0.974 / 0.999 | 25.0 |
+| faster rotator alone | stage-3 nmos pair 2, stage-3 pmos 4, output nmos 4 | -4.16 | +0.42 | 33.2 | 0.854 / 0.944 | 64.5 (b 14.6) |
+| pull-up windowed | a third series pmos in each pull-up, gated by p<k+1> (m rises T/8 after the phase's fall in every cycle), 2/2/1 fins | -1.05 | +2.31 | 24.4 | 0.716 / 0.741 | 49.9 |
+| both | pull-up 2x and faster rotator | -1.78 | +0.72 | 46.5 | 0.960 / 0.999 | 45.6 (b 14.1) |
+| both, stage-2 nmos 2 | the above and Nf<j>2a, Nf<j>2b 2 fins | -0.80 | +0.95 | 46.5 | 0.974 / 0.999 | 42.0 (7.2 at 2x) |
+| chosen | the above and the gck nor's Ngp1 8 fins | (the --load runs above) | | 46.5 (the --load runs) | | 48.2 (16.5 at 2x) |
+
+The windowed pull-up makes every rise start at a phase edge, but after a step-two switch the
+new pmos enable still comes later than that edge and the old driver no longer helps m up, so m
+stood at only 0.72 to 0.76 vdd at ss; not taken.  At ss with doubled wire loads the pull-up
+does not quite settle m after a step-two switch (in the trial "both": step 2 - none -4.8 ps,
+m at 0.91 vdd; the chosen circuit's step-two edges at 2x came 51.4 to 55.9 ps after the phase
+against 56.6 ps for no switch in that trial, so up to about 5 ps): the goal here is the
+stated loads.
 
 ## Bench cost
 
