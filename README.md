@@ -130,7 +130,9 @@ What moved, and why:
   (docs/failures/loop-lock-code-at-fine-end.md).
 - The rotator's clock gate is sized for the first switch after reset at ss 2x
   (docs/failures/phdiv-gck-low-phase.md).  At ss 2x the phase divider's switch after a ratio
-  change still misses its mux cycle (two attempts, docs/failures/phdiv-switch-margin-2x.md).
+  change still misses its mux cycle (three attempts, docs/failures/phdiv-switch-margin-2x.md;
+  the third, the hand-over fix of 434a2b2, kept the switch margin, 16.5 ps at ss 2x, but the
+  bench there, 2026-12-21 06:55, still measured nothing: the first switches after a load).
 
 Judged at 2x in CI: the DCO bench's five rows at every corner.  Judged at 2x only in recorded
 runs: the loop at ss (a bench run, above) and the divider at ss (missed); not run at 2x on the

@@ -465,6 +465,9 @@ clk_out rose 347 ps after that m fall against 279 ps for every other edge of the
 traced: the bench keeps only q0, clk_out, m and the selects (docs/failures/phdiv-torn-7-to-10-ss.md).
 So the row ratio_period is still missed at ss; ratio_count and ratio_change_phase met there in
 this run (not yet judged at tt and ff on these circuits: the bench was not run there).
+The same bench at ss with doubled wire loads (`-D wires=2`, --out build/signoff/mux-ss-w2,
+06:55 to 07:15) passed its start check and measured nothing (first switches after a load a mux
+cycle out, as before; docs/failures/phdiv-switch-margin-2x.md, third attempt).
 
 Runs of 2026-12-20, one corner at a time, of the circuits and the bench of commit ae9fda7
 (later commits change comments of the circuits only).

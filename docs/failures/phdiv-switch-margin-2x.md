@@ -1,4 +1,4 @@
-# phdiv: the switch and the code load short of their mux cycle at ss with doubled wire loads (second attempt, open)
+# phdiv: the switch and the code load short of their mux cycle at ss with doubled wire loads (three attempts, open)
 
 **Seen.**  After the gck fix (docs/failures/phdiv-gck-low-phase.md, the first attempt at
 doubled wire loads) the divider bench at ss_0p665_100c with `-D wires=2` passed its start
@@ -168,3 +168,40 @@ block change to check; the 23:00 cut-off for it passed before the block runs wer
 mismatch seeds, the 12 ns 0x3E records.  CPU: 79.2 minutes for the 24 ngspice runs of this
 note (the before runs and the trials; each run's deck.cpu.json).
 
+
+## Third attempt (2026-12-21): the hand-over fix, on the bench at ss 2x (missed)
+
+**Tried.**  The circuits of commit 434a2b2 (docs/failures/phdiv-handover-first-period.md):
+the mux's pull-up twice as strong (m settles before its fall after any switch), the rotator's
+stage-2 nmos pair two fins, stage-3 pmos four, stage-3 nmos pair two, output nmos four, and the
+gck nor's pmos on lb eight (gck rises sooner).  That is this note's next step in part: the new
+pull-up comes on sooner after the old phase's edge and m no longer leans on the old pull-up
+after a switch; the old pull-up lets go a little sooner (b 31.7 ps at ss 2x against 38.5).
+Design run (`ASROTA_JOBS=1 python3 sizing/size_phdiv.py --wires 2 --fc 05 ss_0p665_100c`,
+06:08 to 06:10 UTC, 99 s of CPU): a 5.9, b 31.7, **c 16.5** (14.6 before), d 69.4 ps, two on
+0.2 %, gck low 116.9 ps (68.8), hold ob 0.535 vdd (0.558); the code load at 2x not rerun (its
+path, div23 and syncdiv, is unchanged, but it is timed from m's fall, now 13 ps later after
+the phase at 1x).
+
+**The figure.**  `signoff sim signoff/asrota.toml -D wires=2 divider --corner ss_0p665_100c
+--out build/signoff/mux-ss-w2` (2026-12-21 06:55 to 07:15 UTC, schematic, nominal; band 9 fine
+19, T_dco 250.08 ps): the pre-run start check passed (first clk_out edge 2.8438 ns), but the
+bench measured nothing: "code of ratio 3 requested at 1.113e-07 s is not in force before the
+next request", every divider figure printed failed.  Read from the four chains' waves with the
+bench's edge and ratio functions (measure.edges at vdd/2 on clk_out, divider_measure.ratio_of;
+a look at the record, not a figure of the bench): of 37 changes, 16 had a first period off by
+more than 3 ps, 14 of them beyond the 0.7 % tolerance: every change into ratio 3 came out 3.245
+T_dco (+61 ps, one step of two missing, so no chain's last change is seen: hence the message),
+4 -> 4.5 4.7474 T_dco (+62 ps, the same), 17.25 -> 20 +63.7 ps, 11 -> 13.5 +60.4, 16.5 -> 21
++74.1, 21 -> 22 -64.7, 15.75 -> 16.5 -42.3, 7 -> 10 +66 ps (as at 1x), 9 -> 11.25 -27.9, 3 -> 7.5
+-30.1, and within the tolerance 3 -> 24 and 3 -> 8 -27.1 ps, 7.5 -> 10.5 -8.2 ps; the other 21
+within 3 ps, and every later period whole.
+
+**Why missed.**  The misses are whole steps of the first switches after a load (about 62.5 ps,
+a step of two) and a second kind of about 27 ps at the first edge after the load; the first is
+this note's: the loaded code reaches div23's rotate enable too late at ss 2x (16 to 28 ps of
+margin on 388eb31's circuits, not improved here), so the first switches after a change fall a
+mux cycle out.  The switch itself (c 16.5 ps) is not what misses now.  7 -> 10 is torn in the
+same way as at 1x (one output edge 66 ps late, docs/failures/phdiv-torn-7-to-10-ss.md).  Next:
+the code load's path at ss 2x (c23's and the toggle flop's drive, the code outputs' inverters,
+trial M above), then the bench at ss 2x again.
