@@ -100,7 +100,7 @@ list.  They are now, with that reason; no run has yet shown the verdict with the
 The hand-over is fixed since (commit 434a2b2: the mux's pull-up twice as strong, the rotator's
 switch faster; docs/failures/phdiv-handover-first-period.md): in a bench run at ss (2026-12-21
 06:28, schematic, docs/phdiv.md, Bench figures) every first period came within 2.52 ps of its
-ratio but one change, 7 -> 10, was torn by one output edge 68 ps late (period_error_pct 11.664
+ratio but one change, 7 -> 10, was torn by a missed switch (a regression of the fix) (period_error_pct 11.664
 %, ratios 33, min_phase_pct 48.785 %, torn_changes 1; open,
 docs/failures/phdiv-torn-7-to-10-ss.md).
 The other rows open: model_agreement (missed at every corner, attempt 3, ill-conditioned),

@@ -458,11 +458,12 @@ other mux cycle; then 7.5 -> 10.5 at -1.75, 24 -> 3 at -1.58, 4 -> 4.5 at -1.54,
 +1.53, 23 -> 3 at -1.42; before the fix the same bench at ss saw 23 -> 3 at -5.9 ps and ended there,
 docs/failures/divider-ss-last-change.md), and the last old period before each within 1.45 ps.
 The one torn change is chain 3's 7 -> 10 (fixed toggles): its first period came out 10.2654
-T_dco, 66 ps long, and the next ones 10.0000.  The mux node's edges are right (the twelve mux
-cycles from the output edge before to the m fall that should time the late edge add up to
-2497.9 ps, 10 T_dco, with the new code's pattern of switches); the late edge is the output's own:
-clk_out rose 347 ps after that m fall against 279 ps for every other edge of the record.  Not
-traced: the bench keeps only q0, clk_out, m and the selects (docs/failures/phdiv-torn-7-to-10-ss.md).
+T_dco, 66 ps long, and the next ones 10.0000.  A design run of phdiv alone on ideal phases with
+3 -> 7 -> 10 (after the bench, docs/failures/phdiv-torn-7-to-10-ss.md) gives the same, 10.2604
+T, with every later output edge timed by phase 6 instead of 4: one switch of the new code's
+first C23 cycles is missed; on 388eb31's circuits the same period is 10.0296 T (+7.4 ps).  So
+this is a regression of the fix, open (suspect: the latch output lb's load, the gck nor's
+eight-fin pmos).
 So the row ratio_period is still missed at ss; ratio_count and ratio_change_phase met there in
 this run (not yet judged at tt and ff on these circuits: the bench was not run there).
 The same bench at ss with doubled wire loads (`-D wires=2`, --out build/signoff/mux-ss-w2,

@@ -1,4 +1,4 @@
-# phdiv: one output edge 68 ps late at the change 7 -> 10 at ss (open)
+# phdiv: a switch missed at the change 7 -> 10 at ss (open)
 
 **Seen.**  The divider bench at ss_0p665_100c, wires 1, on the hand-over fix (commit 434a2b2;
 `signoff sim signoff/asrota.toml -D wires=1 divider --corner ss_0p665_100c --out
@@ -25,8 +25,20 @@ there before: no earlier bench run at ss reached chain 3's analysis on a divider
 chain (the run on 388eb31's circuits ended at chain 1), and the design runs of phdiv alone did
 not load 7 -> 10.
 
-**Next.**  A design run of phdiv alone with this change (`python3 sizing/size_phdiv.py --load
---seq 2e-9:13,12e-9:1D --stop 26e-9 ss_0p665_100c`, about 6 CPU minutes) to see whether it
-comes back on ideal phases, with c23, tq and ob traced around the first new edge; then the same
-on 388eb31's circuits; then the fix and the bench at ss again.  Not run here: the CPU was
+**Reproduced on ideal phases (after the bench).**  The --load deck of sizing/size_phdiv.py
+with fc 3 -> 7 -> 10 (sequence 2e-9:13,12e-9:1D, 27 ns, ss 1x; built by that script's deck() and
+analysed with its load_check and edge_path by a throwaway script, 2026-12-21 07:20 to 07:26 UTC,
+one run on 434a2b2's circuits and one on 388eb31's): on 434a2b2 the first ratio-10 period is
+10.2604 T (+65 ps) and every output edge after it is timed by phase 6 instead of phase 4, with
+the usual delays (phase to m 47.6 ps, m to ob 32.2 ps, ob to clk_out 58.5 ps): so the ring took
+one step of two fewer in the first C23 cycles of the new code, and the output path is not late
+(the reading of the bench's wave above, which put the output edge on the wrong m fall, is
+wrong on that point).  On 388eb31 the same period is 10.0296 T (+7.4 ps, inside the tolerance),
+phase 4 throughout.  So the change of 434a2b2 turns a near miss into a missed switch at the first
+enabled cycle after N23 goes from 2 to 3.  Suspect, not measured: the rotate-enable latch's
+output lb now carries the gck nor's eight-fin pmos (four before), so lb settles later after
+erot while m is high, and the first erot of the new code comes late in its mux cycle.
+
+**Next.**  trace erot, lb and gck at that cycle (the script's load deck does not save them), then
+the same with the gck nor's Ngp1 back at four fins; then the fix and the bench at ss again.  Not run here: the CPU was
 spent on the bench at ss with doubled wire loads.
