@@ -462,8 +462,7 @@ T_dco, 66 ps long, and the next ones 10.0000.  A design run of phdiv alone on id
 3 -> 7 -> 10 (after the bench, docs/failures/phdiv-torn-7-to-10-ss.md) gives the same, 10.2604
 T, with every later output edge timed by phase 6 instead of 4: one switch of the new code's
 first C23 cycles is missed; on 388eb31's circuits the same period is 10.0296 T (+7.4 ps).  So
-this is a regression of the fix, open (suspect: the latch output lb's load, the gck nor's
-eight-fin pmos).
+this is a regression of the fix, open (not the gck nor's pmos on lb: at four fins the same).
 So the row ratio_period is still missed at ss; ratio_count and ratio_change_phase met there in
 this run (not yet judged at tt and ff on these circuits: the bench was not run there).
 The same bench at ss with doubled wire loads (`-D wires=2`, --out build/signoff/mux-ss-w2,

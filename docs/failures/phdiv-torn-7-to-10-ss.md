@@ -35,10 +35,12 @@ one step of two fewer in the first C23 cycles of the new code, and the output pa
 (the reading of the bench's wave above, which put the output edge on the wrong m fall, is
 wrong on that point).  On 388eb31 the same period is 10.0296 T (+7.4 ps, inside the tolerance),
 phase 4 throughout.  So the change of 434a2b2 turns a near miss into a missed switch at the first
-enabled cycle after N23 goes from 2 to 3.  Suspect, not measured: the rotate-enable latch's
-output lb now carries the gck nor's eight-fin pmos (four before), so lb settles later after
-erot while m is high, and the first erot of the new code comes late in its mux cycle.
+enabled cycle after N23 goes from 2 to 3.  Not the gck nor's eight-fin pmos on lb: with it at four fins (the
+trial before it, the same deck, 07:26 to 07:31) the period is 10.2612 T, phase 6 after it, the
+same miss; so it comes from the stronger mux pull-up or the faster rotator stages (m's longer
+high phase and shorter low phase, or the switch's new timing against the first erot of the
+new code), not traced.
 
-**Next.**  trace erot, lb and gck at that cycle (the script's load deck does not save them), then
-the same with the gck nor's Ngp1 back at four fins; then the fix and the bench at ss again.  Not run here: the CPU was
+**Next.**  trace erot, lb and gck at that cycle (the script's load deck does not save them), with the
+mux change alone and the rotator change alone; then the fix and the bench at ss again.  Not run here: the CPU was
 spent on the bench at ss with doubled wire loads.
