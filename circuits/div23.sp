@@ -45,14 +45,20 @@
 * bottom: the held high level of ab dips less at a clock edge (its precharged stage-2 node
 * falls sooner, and no node under ab is discharged before the edge; the stack node then
 * shares charge with ab at the precharge instead: docs/phdiv.md, TSPC holds); ck inverter
-* 2 fins (it drives 13 clock gates, 15 fins: FA, FB and syncdiv's retiming flop FO four each,
-* FA's and FO's stage-2 clock devices two fins, and the rotator's latch one); c23 inverter
+* 2 fins (it drives 13 clock gates, 16 fins: FA, FB and syncdiv's retiming flop FO four each,
+* FA's and FO's stage-2 clock devices two fins, and the rotator's latch pmos two since
+* 2026-12-21); c23 inverter
 * 2 fins (18 gates, 20 fins: syncdiv's counter, 12 one-fin gates and its 2-fin c23b inverter,
 * this block's c23n inverter and the aoi21); the reset flip-flops one fin slvt with clocked
 * feedback (no ratio fight: docs/failures/phdiv-weak-keeper-flop.md), on their own clock pair
 * c23n = not c23, c23r = not c23n (1 fin each, 8 one-fin gates each), so that they add one
 * inverter's load to c23; rsyncb inverter 2 fins (the erot gate, the counter's three reset
-* gates, clk_fab's nor).
+* gates, clk_fab's nor); the erot gate one fin but for the pull-up's path on w1b (Nq1 on
+* rsyncb, Nq2 on w1b, Nq3 on ab: two fins each, one until 2026-12-21): on the first cycle
+* after a load (state 10, where erot = rsync * w1) erot rises through that three-pmos stack
+* once w1b has fallen, late in the cycle, and the rotator's latch must take it before the
+* next mux fall (circuits/rotator.sp; docs/failures/phdiv-torn-7-to-10-ss.md).  Taken
+* with the rotator's latch change; not run without it, so its own share is not measured.
 * Wire loads: {wires*cwire*cscale} on each local net; the nets that reach other leaves carry one
 * cwire for each leaf: ck 3x (this block, the rotator's latch, syncdiv's FO), c23 and rsyncb
 * 2x (syncdiv), erot 2x (the rotator).
@@ -122,9 +128,9 @@ Ne5 ng1 w0b vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.
 Ne6 ng1 bb vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Ne7 erot rsyncb vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 * pull-up: rsyncb in series with [ (w1b - (ab||bb||w0b)) || (w0b - bb) ]
-Nq1 pr rsyncb vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nq2 pa w1b pr vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nq3 erot ab pa vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nq1 pr rsyncb vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nq2 pa w1b pr vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nq3 erot ab pa vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nq4 erot bb pa vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nq5 erot w0b pa vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nq6 pb w0b pr vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07

@@ -22,7 +22,8 @@
 * nsw = 0 (no enabled cycle) is not corrected; the reset defines the state.  s0 drives an
 * inverter to a dummy node so that it carries the same gate load as s1..s7.
 * Clock gate: gck = nor(m, lb), lb = not erot held by a clocked-inverter latch that is open
-* while m is high (nmos clock m, pmos clock ck) and holds while m is low.  gck rises at the mux
+* while m is high (nmos clock m, pmos clock ck, both on the rail side; the erot pair on lb) and
+* holds while m is low.  gck rises at the mux
 * node's falling edge (the selected phase's rising edge) on an enabled cycle; erot, which the
 * divide-by-2/3 changes only after that edge, reaches the latch once it is closed, and m holds
 * gck low while the latch is open, so gck cannot glitch.
@@ -86,7 +87,19 @@
 * stage-2 node, or it stays hot at the next enabled cycle (two hot bits for a cycle, the first
 * output period after reset 1.11 times ratio 3 at ss 2x with a 2-fin pull-down on m: gck low
 * for 18 ps after the first switch; 4 fins: 56 ps, docs/failures/phdiv-gck-low-phase.md);
-* reset devices one fin.
+* erot latch two fins in each device, the clock pair at the rails and the erot pair on lb
+* (one fin each and the erot pair at the rails until 2026-12-21): on the first cycle after a
+* load, erot takes the new code (at state 10 it is the new nsw >= 2) only once the code
+* latches settle, 135 ps after that cycle's mux falling edge at ss, and lb must follow before
+* the latch closes at the next fall, 187.5 ps after it at a step of two; with the gck nor's
+* 8-fin Ngp1 on lb and the slower mux fall, the one-fin latch left lb barely moved at the
+* change 7 -> 10 at ss (gck a 0.17 vdd runt, the switch missed, the first period 10.2604
+* T), two fins in the old order left it 9.8 ps before the fall and gck 2.9 ps late (10.0105
+* T), the swapped order (lb discharged straight through the erot device into a stack node
+* that the clock device holds low) 19.6 ps before it and gck on time (10.0070 T); four-fin
+* nmos in the old order did 22.2 ps but let lb rise late after a fall of erot (0.61 vdd
+* while m low): docs/failures/phdiv-torn-7-to-10-ss.md, design runs in docs/phdiv.md, First
+* period after a change; reset devices one fin.
 * Wire loads: {wires*cwire*cscale} on each local net; s<k> and sb<k>, which reach the phase mux as
 * well, one cwire for each of the two leaves (2x); gck, the gated clock, 2x.
 * Wire-loaded ports: s0 s1 s2 s3 s4 s5 s6 s7 sb0 sb1 sb2 sb3 sb4 sb5 sb6 sb7
@@ -97,10 +110,10 @@ Nrsip rst rstb vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej
 Nrsin rst rstb vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_rst rst vss {wires*cwire*cscale}
 * erot latch: clocked inverter, transparent while m is high (ck low), output lb = not erot
-Nlp1 xl1 erot vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nlp2 lb ck xl1 vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nln2 lb m xl2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-Nln1 xl2 erot vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nlp1 lb erot xl1 vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nlp2 xl1 ck vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nln2 xl2 m vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nln1 lb erot xl2 vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 * reset: lb high while rstb is low (gck held low)
 Nlr lb rstb vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_xl1 xl1 vss {wires*cwire*cscale}

@@ -174,7 +174,7 @@ def deck(header: str, fc: int, mismatch: bool = False, start: bool = False,
              + [f"xdiv.s{k}" for k in range(8)] + [f"xdiv.sb{k}" for k in range(8)]
              + [f"xdiv.xrot.f{k}_n2" for k in range(8)]
              + (["xdiv.xsd.ld", "xdiv.xsd.tq", "xdiv.n3", "xdiv.w1b", "xdiv.w0b", "xdiv.st1",
-                 "xdiv.st1b"] if load else []))
+                 "xdiv.st1b", "xdiv.erot", "xdiv.xrot.lb"] if load else []))
     L.append(".control\nrun\nrusage all\nset wr_singlescale\nwrdata wave.txt "
              + " ".join(f"v({n})" for n in nodes) + "\n.endc\n.end")
     return "\n".join(L), nodes
