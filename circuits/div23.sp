@@ -57,8 +57,10 @@
 * rsyncb, Nq2 on w1b, Nq3 on ab: two fins each, one until 2026-12-21): on the first cycle
 * after a load (state 10, where erot = rsync * w1) erot rises through that three-pmos stack
 * once w1b has fallen, late in the cycle, and the rotator's latch must take it before the
-* next mux fall (circuits/rotator.sp; docs/failures/phdiv-torn-7-to-10-ss.md).  Taken
-* with the rotator's latch change; not run without it, so its own share is not measured.
+* next mux fall (circuits/rotator.sp; docs/failures/phdiv-torn-7-to-10-ss.md): from w1b's
+* fall to erot's rise 39.6 ps with one fin and 23.2 ps with two at ss (the 7 -> 10 code-load
+* run of sizing/size_phdiv.py, both with the rotator's two-fin latch, docs/phdiv.md).  Each
+* adds one pmos fin of gate load on rsyncb, w1b and ab.
 * Wire loads: {wires*cwire*cscale} on each local net; the nets that reach other leaves carry one
 * cwire for each leaf: ck 3x (this block, the rotator's latch, syncdiv's FO), c23 and rsyncb
 * 2x (syncdiv), erot 2x (the rotator).

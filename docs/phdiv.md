@@ -584,6 +584,37 @@ m at 0.91 vdd; the chosen circuit's step-two edges at 2x came 51.4 to 55.9 ps af
 against 56.6 ps for no switch in that trial, so up to about 5 ps): the goal here is the
 stated loads.
 
+**The first cycle after a load: a missed switch at 7 -> 10 at ss, fixed on 2026-12-21 (commit
+d393748).**  On 434a2b2's circuits the change 7 -> 10 (fc 0x13 -> 0x1D) lost the switch of
+the first cycle after the load at ss: the new code's rotate enable (in div23's state 10, erot
+= w1) rose only 20 ps before the mux fall that closes the rotator's latch, lb barely moved and
+gck was a runt (docs/failures/phdiv-torn-7-to-10-ss.md, with the trials).  Fix: the erot
+latch two fins with its clock devices at the rails and its erot devices on lb, and the erot
+gate's pull-up path on w1b two fins (reasons in circuits/rotator.sp and circuits/div23.sp).
+Design runs of phdiv alone on the bench-only phase source (`python3 sizing/size_phdiv.py
+--load --seq 2e-9:13,12e-9:1D --stop 26e-9 CORNER` and, at ss, `--load --seq
+2e-9:38,22e-9:05 --stop 42e-9`; schematic, nominal, one ngspice thread; 434a2b2: 07:00 to
+07:06 UTC; d393748's circuits: ss 07:22 to 07:28 (run from a copy of the worktree with the
+same circuits), tt and ff 07:29 to 07:34, 3 -> 24 -> 3 at ss 07:29 to 07:37, 5.1 to 5.3 CPU
+minutes a 7 -> 10 run and 7.5 for 3 -> 24 -> 3); periods in T_dco (250 ps), error in ps:
+
+| corner | first period 7 -> 10: before / d393748 | first period 3 -> 7 (d393748) | last old period, ending at the load (3, then 7) (d393748) | lb low before the first new cycle's mux fall (ss) |
+|---|---|---|---|---|
+| ss_0p665_100c | 10.2604 (+65.1, a missed switch) / **10.0070 (+1.75)** | 6.9990 (-0.25) | 2.9945 (-1.38), 7.0058 (+1.45) | 19.6 ps (gck's rise 29.7 ps after that fall, 29.3 to 29.4 on the other enabled cycles) |
+| tt_0p70_25c | 10.0025 (+0.63) / **10.0003 (+0.08)** | 7.0000 | 2.9955 (-1.13), 7.0044 (+1.10) | - |
+| ff_0p735_0c | 10.0000 / **9.9999 (-0.03)** | 7.0000 | 2.9961 (-0.98), 7.0039 (+0.98) | - |
+
+(The tt and ff figures before the fix are not 434a2b2's, which was not run there with this
+change, but those of the first trial, 434a2b2 with the latch at two fins alone, 07:15 to 07:20,
+which still missed the switch at ss: 10.2620.)  Every later period of these
+records is 7.0000 / 10.0000 T.  At ss 3 -> 24 -> 3 on d393748's circuits: first period 3 -> 24
+**24.0048 (+1.20 ps)** (434a2b2: 24.0007), 24 -> 3 **2.9931 (-1.73 ps)** (434a2b2: 2.9942), the
+last old periods 2.9964 and 24.0057, every other period 3.0000 / 24.0000; after 3 -> 24 (erot
+falls in the first new cycle) lb rose 18 ps before the mux fall and stood at 0.92 vdd at it,
+gck at most 0.024 vdd in every disabled cycle.  So the first period after these changes is
+within 1.75 ps at every corner run.  Not run on d393748's circuits: 3 -> 24 -> 3 at tt and ff,
+the code-load runs with doubled wire loads or mismatch, and the divider bench.
+
 ## Bench cost
 
 Children's rusage of the bench's ngspice runs (resource.getrusage(RUSAGE_CHILDREN), the
