@@ -93,12 +93,16 @@
 * latches settle, 135 ps after that cycle's mux falling edge at ss, and lb must follow before
 * the latch closes at the next fall, 187.5 ps after it at a step of two; with the gck nor's
 * 8-fin Ngp1 on lb and the slower mux fall, the one-fin latch left lb barely moved at the
-* change 7 -> 10 at ss (gck a 0.17 vdd runt, the switch missed, the first period 10.2604
-* T), two fins in the old order left it 9.8 ps before the fall and gck 2.9 ps late (10.0105
-* T), the swapped order (lb discharged straight through the erot device into a stack node
-* that the clock device holds low) 19.6 ps before it and gck on time (10.0070 T); four-fin
-* nmos in the old order did 22.2 ps but let lb rise late after a fall of erot (0.61 vdd
-* while m low): docs/failures/phdiv-torn-7-to-10-ss.md, design runs in docs/phdiv.md, First
+* change 7 -> 10 at ss (gck a 0.19 vdd runt, the switch missed, the first period 10.2604 T;
+* a two-fin latch alone: 0.17 vdd, 10.2620 T); with div23's faster erot pull-up
+* (circuits/div23.sp), two fins in the old order left lb low 9.8 ps before the fall and gck
+* 2.9 ps late (10.0105 T), the swapped order (lb discharged straight through the erot device
+* into a stack node that the clock device holds low) 19.6 ps before it and gck on time
+* (10.0070 T); four-fin nmos in the old order did 22.2 ps but let lb rise late after a fall
+* of erot (0.61 vdd while m low).  In the swapped order a change of erot while the latch is
+* closed shares lb with a stack node: lb's lowest level while m is low in a disabled cycle
+* was 0.777 vdd against 0.778 in the old order (the same ss run), gck at most 0.036 vdd:
+* docs/failures/phdiv-torn-7-to-10-ss.md, design runs in docs/phdiv.md, First
 * period after a change; reset devices one fin.
 * Wire loads: {wires*cwire*cscale} on each local net; s<k> and sb<k>, which reach the phase mux as
 * well, one cwire for each of the two leaves (2x); gck, the gated clock, 2x.

@@ -215,7 +215,10 @@ resistor into a phbuf-like inverter, 4x wire load on each bus node):
   `--load` with another sequence); fed from tqb (`ASROTA_JOBS=1 python3 sizing/size_phdiv.py
   --load ss_0p665_100c`, 11:12 to 11:19) the last loaded output settled 126 to 131 ps after it
   and 58 to 63 ps before the next, at each of the three loads (into 4.5, 3 and 5.25, periods
-  as asked), with the toggle-to-edge latencies 1.61, 1.49 and 2.80 ns.
+  as asked), with the toggle-to-edge latencies 1.61, 1.49 and 2.80 ns.  Reaching the gate is
+  not enough: erot must also pass the rotator's latch to lb before that fall closes it, and
+  at 7 -> 10 at ss on 434a2b2's circuits it did not (a missed switch; since d393748 lb is low
+  19.6 ps before the fall: First period after a change, below).
 
 ## Switch timing
 
