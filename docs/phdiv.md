@@ -257,6 +257,25 @@ time and gck's low phase is longer (m rises sooner).  FO's held ob is lower at s
 0.597 vdd at 1x, 9 mV; 0.535 against 0.558 at 2x, 15 mV) and the same at tt and ff; not run: mismatch seeds, 12 ns records,
 the code-load runs at 2x.
 
+**After the erot latch change of 2026-12-21 (commit d393748; First period after a change,
+below), nominal only.**  `ASROTA_JOBS=2 python3 sizing/size_phdiv.py --fc 05,0E,3E
+ss_0p665_100c` (07:34 to 07:37 UTC; 0x3E gives the same switch figures as 0x0E), `ASROTA_JOBS=1
+python3 sizing/size_phdiv.py --wires 2 --fc 05 ss_0p665_100c` (07:36 to 07:38) and
+`ASROTA_JOBS=2 python3 sizing/size_phdiv.py --fc 05,0E tt_0p70_25c ff_0p735_0c` (07:38 to 07:41);
+7 ns records, schematic; against 434a2b2 (the table above):
+
+| corner | wires | a (ps) | b (ps) | c (ps) | d (ps) | last event (ps) | two on | hold ab | hold ob | clk_fab peak | gck low (ps) | periods / T | fc 0x0E: c / b (ps), two on |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_0p665_100c | 1x | 3.2 | 22.7 | **47.5** (48.2) | 88.5 | 140.0 | 0.0 % | 0.718 | 0.585 | 0.072 | 119.5 | all 3.0 | 77.1 / 22.4, 0.1 % |
+| tt_0p70_25c | 1x | 0.7 | 17.3 | **83.0** (83.8) | 113.1 | 104.5 | 0.7 % | 0.733 | 0.603 | 0.046 | 137.8 | all 3.0 | 113.9 / 17.4, 0.6 % |
+| ff_0p735_0c | 1x | -1.4 | 14.6 | **105.1** (105.9) | 128.9 | 82.4 | 2.2 % | 0.760 | 0.630 | 0.034 | 147.8 | all 3.0 | 136.0 / 14.7, 1.8 % |
+| ss_0p665_100c | 2x | 5.9 | 31.8 | **15.7** (16.5) | 68.7 | 171.8 | 0.1 % | 0.667 | 0.537 | 0.171 | 117.1 | all 3.0 | - |
+
+So the order and its margins are kept within 0.9 ps (c 0.7 to 0.8 ps smaller: the latch's
+clock devices add a fin of gate load to m and to ck; a -1.3 to -1.4 ps at ff as before); FO's
+held ob is 0.630 against 0.638 vdd at ff and within 2 mV elsewhere.  Not run: mismatch seeds,
+12 ns records.
+
 The divider as it is, nominal and with mismatch (delvtrand with sigma sigvt = 15 mV on every
 transistor, drawn from the header's seed, fixed seeds 1 to 3, at ss also 4 to 10), runs of
 2026-12-20 (commands with ASROTA_JOBS=2, one ngspice thread each):
