@@ -273,8 +273,9 @@ python3 sizing/size_phdiv.py --wires 2 --fc 05 ss_0p665_100c` (07:36 to 07:38) a
 
 So the order and its margins are kept within 0.9 ps (c 0.7 to 0.8 ps smaller: the latch's
 clock devices add a fin of gate load to m and to ck; a -1.3 to -1.4 ps at ff as before); FO's
-held ob is 0.630 against 0.638 vdd at ff and within 2 mV elsewhere.  Not run: mismatch seeds,
-12 ns records.
+held ob is 0.630 against 0.638 vdd at ff (6 mV lower) and within 2 mV elsewhere.  Two nmos
+enables were on for 0.0 % of the ss 1x record against 0.8 % before (tt 0.7 % against 1.1 %,
+ff 2.2 % as before); not traced.  Not run: mismatch seeds, 12 ns records.
 
 The divider as it is, nominal and with mismatch (delvtrand with sigma sigvt = 15 mV on every
 transistor, drawn from the header's seed, fixed seeds 1 to 3, at ss also 4 to 10), runs of
