@@ -635,8 +635,11 @@ records is 7.0000 / 10.0000 T.  At ss 3 -> 24 -> 3 on d393748's circuits: first 
 last old periods 2.9964 and 24.0057, every other period 3.0000 / 24.0000; after 3 -> 24 (erot
 falls in the first new cycle) lb rose 18 ps before the mux fall and stood at 0.92 vdd at it,
 gck at most 0.024 vdd in every disabled cycle.  So the first period after these changes is
-within 1.75 ps at every corner run.  Not run on d393748's circuits: 3 -> 24 -> 3 at tt and ff,
-the code-load runs with doubled wire loads or mismatch, and the divider bench.
+within 1.75 ps at every corner run.  With doubled wire loads (`--wires 2`, the 7 -> 10 run at
+ss, 07:38 to 07:43) the switch is still missed, 10.2638 T: the last code output settles only 14
+ps before the mux fall there (ld 120 ps after the fall before), so erot rises after it; open,
+in syncdiv's load timing (docs/failures/phdiv-torn-7-to-10-ss.md).  Not run on d393748's
+circuits: the code-load runs with mismatch, and the divider bench.
 
 ## Bench cost
 

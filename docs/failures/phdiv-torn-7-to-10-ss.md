@@ -1,4 +1,4 @@
-# phdiv: a missed phase switch on the first cycle after the change 7 -> 10 at ss
+# phdiv: a missed phase switch on the first cycle after the change 7 -> 10 at ss (fixed at 1x wire loads; open at 2x)
 
 **Seen.**  The divider bench at ss_0p665_100c, wires 1, on the hand-over fix (commit 434a2b2;
 `signoff sim signoff/asrota.toml -D wires=1 divider --corner ss_0p665_100c --out
@@ -53,8 +53,16 @@ margins: docs/phdiv.md, First period after a change.  What is left at 7 -> 10 at
 is the hand-over's own difference between a switching edge (where ratio 7's periods end) and a
 non-switching one (where ratio 10's end).
 
-**Margin left.**  The race is the code load's (syncdiv: the load gate ld 96 ps and the code
-latches 135 ps after the mux fall at ss) against one mux cycle of a step of two (187.5 ps):
-with the fix lb settles 19.6 ps before that fall at ss with the stated wire loads.  Not run: the
-code-load runs with doubled wire loads and with mismatch, and the divider bench at ss on these
-circuits.  A load one gate sooner in syncdiv would widen it further; syncdiv was not changed.
+**Margin left, and still open with doubled wire loads.**  The race is the code load's
+(syncdiv: the load gate ld 96 ps and the code latches 135 ps after the mux fall at ss) against
+one mux cycle of a step of two (187.5 ps): with the fix lb settles 19.6 ps before that fall at
+ss with the stated wire loads.  With doubled wire loads the switch is still missed on the fixed
+circuits (`python3 sizing/size_phdiv.py --wires 2 --load --seq 2e-9:13,12e-9:1D --stop 26e-9
+ss_0p665_100c`, 2026-12-21 07:38 to 07:43 UTC, d393748's circuits, 4.9 CPU min): the first
+period of ratio 10 was 10.2638 T, because the code itself comes too late there: ld rose 120 ps
+and the last code output settled 170 ps after the mux fall, 14 ps before the next (w1b fell
+25 ps before it, erot rose 4 ps after it, gck a 0.35 vdd runt); no erot gate or latch can make
+that up.  The fix for 2x is the load's timing in syncdiv (the code one or more gate delays
+sooner after the mux fall, or the first cycle after a load kept from depending on the new
+code); syncdiv was not changed here.  Not run: the code-load runs with mismatch, and the
+divider bench at ss on these circuits.
