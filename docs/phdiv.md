@@ -634,12 +634,17 @@ records is 7.0000 / 10.0000 T.  At ss 3 -> 24 -> 3 on d393748's circuits: first 
 **24.0048 (+1.20 ps)** (434a2b2: 24.0007), 24 -> 3 **2.9931 (-1.73 ps)** (434a2b2: 2.9942), the
 last old periods 2.9964 and 24.0057, every other period 3.0000 / 24.0000; after 3 -> 24 (erot
 falls in the first new cycle) lb rose 18 ps before the mux fall and stood at 0.92 vdd at it,
-gck at most 0.024 vdd in every disabled cycle.  So the first period after these changes is
+gck at most 0.024 vdd in every disabled cycle.  At tt and ff (`--load --seq 2e-9:38,22e-9:05 --stop 42e-9
+tt_0p70_25c ff_0p735_0c`, 07:42 to 07:52): 3 -> 24 24.0004 (+0.10 ps) and 24.0002 (+0.05), 24 -> 3
+2.9999 (-0.03) and 3.0001 (+0.03), every other period 3.0000 / 24.0000 but the last old ones
+(2.9956, 24.0041 at tt; 2.9961, 24.0036 at ff).  So the first period after these changes is
 within 1.75 ps at every corner run.  With doubled wire loads (`--wires 2`, the 7 -> 10 run at
 ss, 07:38 to 07:43) the switch is still missed, 10.2638 T: the last code output settles only 14
 ps before the mux fall there (ld 120 ps after the fall before), so erot rises after it; open,
-in syncdiv's load timing (docs/failures/phdiv-torn-7-to-10-ss.md).  Not run on d393748's
-circuits: the code-load runs with mismatch, and the divider bench.
+in syncdiv's load timing (docs/failures/phdiv-torn-7-to-10-ss.md).  It is older than
+434a2b2: the same 2x run on 388eb31's circuits (07:45 to 07:51) settled the code 13 ps before
+that fall and took a wrong code (12.2988 T, then 12.0000 instead of 10; 6.7686 after 3 -> 7).
+Not run on d393748's circuits: the code-load runs with mismatch, and the divider bench.
 
 ## Bench cost
 

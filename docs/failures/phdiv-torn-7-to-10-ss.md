@@ -64,5 +64,7 @@ and the last code output settled 170 ps after the mux fall, 14 ps before the nex
 25 ps before it, erot rose 4 ps after it, gck a 0.35 vdd runt); no erot gate or latch can make
 that up.  The fix for 2x is the load's timing in syncdiv (the code one or more gate delays
 sooner after the mux fall, or the first cycle after a load kept from depending on the new
-code); syncdiv was not changed here.  Not run: the code-load runs with mismatch, and the
+code); syncdiv was not changed here.  This 2x race is older than 434a2b2: the same 2x run on
+388eb31's circuits (07:45 to 07:51) settled the code 13 ps before the fall and the divider
+took a wrong code (12.2988 T, then 12.0000 instead of 10).  Not run: the code-load runs with mismatch, and the
 divider bench at ss on these circuits.
