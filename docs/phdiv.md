@@ -235,7 +235,10 @@ resistor into a phbuf-like inverter, 4x wire load on each bus node):
   `--load` with another sequence); fed from tqb (`ASROTA_JOBS=1 python3 sizing/size_phdiv.py
   --load ss_0p665_100c`, 11:12 to 11:19) the last loaded output settled 126 to 131 ps after it
   and 58 to 63 ps before the next, at each of the three loads (into 4.5, 3 and 5.25, periods
-  as asked), with the toggle-to-edge latencies 1.61, 1.49 and 2.80 ns.
+  as asked), with the toggle-to-edge latencies 1.61, 1.49 and 2.80 ns.  Reaching the gate is
+  not enough: erot must also pass the rotator's latch to lb before that fall closes it, and
+  at 7 -> 10 at ss on 434a2b2's circuits it did not (a missed switch; since d393748 lb is low
+  19.6 ps before the fall: First period after a change, below).
 
 ## Switch timing
 
@@ -273,6 +276,26 @@ after the phase edge, 89 ps before the next at ss), two nmos enables are on for 
 time and gck's low phase is longer (m rises sooner).  FO's held ob is lower at ss (0.584 against
 0.597 vdd at 1x, 9 mV; 0.535 against 0.558 at 2x, 15 mV) and the same at tt and ff; not run: mismatch seeds, 12 ns records,
 the code-load runs at 2x.
+
+**After the erot latch change of 2026-12-21 (commit d393748; First period after a change,
+below), nominal only.**  `ASROTA_JOBS=2 python3 sizing/size_phdiv.py --fc 05,0E,3E
+ss_0p665_100c` (07:34 to 07:37 UTC; 0x3E gives the same switch figures as 0x0E), `ASROTA_JOBS=1
+python3 sizing/size_phdiv.py --wires 2 --fc 05 ss_0p665_100c` (07:36 to 07:38) and
+`ASROTA_JOBS=2 python3 sizing/size_phdiv.py --fc 05,0E tt_0p70_25c ff_0p735_0c` (07:38 to 07:41);
+7 ns records, schematic; against 434a2b2 (the table above):
+
+| corner | wires | a (ps) | b (ps) | c (ps) | d (ps) | last event (ps) | two on | hold ab | hold ob | clk_fab peak | gck low (ps) | periods / T | fc 0x0E: c / b (ps), two on |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_0p665_100c | 1x | 3.2 | 22.7 | **47.5** (48.2) | 88.5 | 140.0 | 0.0 % | 0.718 | 0.585 | 0.072 | 119.5 | all 3.0 | 77.1 / 22.4, 0.1 % |
+| tt_0p70_25c | 1x | 0.7 | 17.3 | **83.0** (83.8) | 113.1 | 104.5 | 0.7 % | 0.733 | 0.603 | 0.046 | 137.8 | all 3.0 | 113.9 / 17.4, 0.6 % |
+| ff_0p735_0c | 1x | -1.4 | 14.6 | **105.1** (105.9) | 128.9 | 82.4 | 2.2 % | 0.760 | 0.630 | 0.034 | 147.8 | all 3.0 | 136.0 / 14.7, 1.8 % |
+| ss_0p665_100c | 2x | 5.9 | 31.8 | **15.7** (16.5) | 68.7 | 171.8 | 0.1 % | 0.667 | 0.537 | 0.171 | 117.1 | all 3.0 | - |
+
+So the order and its margins are kept within 0.9 ps (c 0.7 to 0.8 ps smaller: the latch's
+clock devices add a fin of gate load to m and to ck; a -1.3 to -1.4 ps at ff as before); FO's
+held ob is 0.630 against 0.638 vdd at ff (6 mV lower) and within 2 mV elsewhere.  Two nmos
+enables were on for 0.0 % of the ss 1x record against 0.8 % before (tt 0.7 % against 1.1 %,
+ff 2.2 % as before); not traced.  Not run: mismatch seeds, 12 ns records.
 
 The divider as it is, nominal and with mismatch (delvtrand with sigma sigvt = 15 mV on every
 transistor, drawn from the header's seed, fixed seeds 1 to 3, at ss also 4 to 10), runs of
@@ -886,6 +909,45 @@ does not quite settle m after a step-two switch (in the trial "both": step 2 - n
 m at 0.91 vdd; the chosen circuit's step-two edges at 2x came 51.4 to 55.9 ps after the phase
 against 56.6 ps for no switch in that trial, so up to about 5 ps): the goal here is the
 stated loads.
+
+**The first cycle after a load: a missed switch at 7 -> 10 at ss, fixed on 2026-12-21 (commit
+d393748).**  On 434a2b2's circuits the change 7 -> 10 (fc 0x13 -> 0x1D) lost the switch of
+the first cycle after the load at ss: the new code's rotate enable (in div23's state 10, erot
+= w1) rose only 20 ps before the mux fall that closes the rotator's latch, lb barely moved and
+gck was a runt (docs/failures/phdiv-torn-7-to-10-ss.md, with the trials).  Fix: the erot
+latch two fins with its clock devices at the rails and its erot devices on lb, and the erot
+gate's pull-up path on w1b two fins (reasons in circuits/rotator.sp and circuits/div23.sp).
+Design runs of phdiv alone on the bench-only phase source (`python3 sizing/size_phdiv.py
+--load --seq 2e-9:13,12e-9:1D --stop 26e-9 CORNER` and, at ss, `--load --seq
+2e-9:38,22e-9:05 --stop 42e-9`; schematic, nominal, one ngspice thread; 434a2b2: 07:00 to
+07:06 UTC; d393748's circuits: ss 07:22 to 07:28 (run from a copy of the worktree with the
+same circuits), tt and ff 07:29 to 07:34, 3 -> 24 -> 3 at ss 07:29 to 07:37, 5.1 to 5.3 CPU
+minutes a 7 -> 10 run and 7.5 for 3 -> 24 -> 3); periods in T_dco (250 ps), error in ps:
+
+| corner | first period 7 -> 10: before / d393748 | first period 3 -> 7 (d393748) | last old period, ending at the load (3, then 7) (d393748) | lb low before the first new cycle's mux fall (ss) |
+|---|---|---|---|---|
+| ss_0p665_100c | 10.2604 (+65.1, a missed switch) / **10.0070 (+1.75)** | 6.9990 (-0.25) | 2.9945 (-1.38), 7.0058 (+1.45) | 19.6 ps (gck's rise 29.7 ps after that fall, 29.3 to 29.4 on the other enabled cycles) |
+| tt_0p70_25c | 10.0025 (+0.63) / **10.0003 (+0.08)** | 7.0000 | 2.9955 (-1.13), 7.0044 (+1.10) | - |
+| ff_0p735_0c | 10.0000 / **9.9999 (-0.03)** | 7.0000 | 2.9961 (-0.98), 7.0039 (+0.98) | - |
+
+(The tt and ff figures before the fix are not 434a2b2's, which was not run there with this
+change, but those of the first trial, 434a2b2 with the latch at two fins alone, 07:15 to 07:20,
+which still missed the switch at ss: 10.2620.)  Every later period of these
+records is 7.0000 / 10.0000 T.  At ss 3 -> 24 -> 3 on d393748's circuits: first period 3 -> 24
+**24.0048 (+1.20 ps)** (434a2b2: 24.0007), 24 -> 3 **2.9931 (-1.73 ps)** (434a2b2: 2.9942), the
+last old periods 2.9964 and 24.0057, every other period 3.0000 / 24.0000; after 3 -> 24 (erot
+falls in the first new cycle) lb rose 18 ps before the mux fall and stood at 0.92 vdd at it,
+gck at most 0.024 vdd in every disabled cycle.  At tt and ff (`--load --seq 2e-9:38,22e-9:05 --stop 42e-9
+tt_0p70_25c ff_0p735_0c`, 07:42 to 07:52): 3 -> 24 24.0004 (+0.10 ps) and 24.0002 (+0.05), 24 -> 3
+2.9999 (-0.03) and 3.0001 (+0.03), every other period 3.0000 / 24.0000 but the last old ones
+(2.9956, 24.0041 at tt; 2.9961, 24.0036 at ff).  So the first period after these changes is
+within 1.75 ps at every corner run.  With doubled wire loads (`--wires 2`, the 7 -> 10 run at
+ss, 07:38 to 07:43) the switch is still missed, 10.2638 T: the last code output settles only 14
+ps before the mux fall there (ld 120 ps after the fall before), so erot rises after it; open,
+in syncdiv's load timing (docs/failures/phdiv-torn-7-to-10-ss.md).  It is older than
+434a2b2: the same 2x run on 388eb31's circuits (07:45 to 07:51) settled the code 13 ps before
+that fall and took a wrong code (12.2988 T, then 12.0000 instead of 10; 6.7686 after 3 -> 7).
+Not run on d393748's circuits: the code-load runs with mismatch, and the divider bench.
 
 ## Bench cost
 
