@@ -191,3 +191,43 @@ def test_runs_by_kind_and_printed_figures(tmp_path):
         "transistor loop" and ci_cost.run_kind("x") == "other"
     p = ci_cost.printed_table(ci_cost.collect([tmp_path / "before"]), after)
     assert "| model | tt_0p70_25c | det_offset_ps | -0.6459 | -0.65 | -0.0041 |" in p
+
+
+OLD_DOC = """# The cost of the sign-off
+
+## Cost by bench and corner (asrota-w1)
+
+| bench | corner | ngspice runs | time points | iterations | ngspice CPU min | bench CPU min | path CPU min | wall min |
+|---|---|---|---|---|---|---|---|---|
+| dco | tt_0p70_25c | 34 | 53419 | 213911 | 15.8 | 15.8 (ngspice only) | 9.1 | 36.2 |
+
+On 2 cores: the benches' 15.8 CPU minutes take at least 9.1 minutes.
+On 8 cores: the benches' 15.8 CPU minutes take at least 9.1 minutes.
+
+By kind of run:
+
+| bench | corner | runs of | ngspice runs | time points | iterations | CPU min |
+"""
+
+
+def test_doc_names_its_runs(tmp_path):
+    _corner(tmp_path, [(60.0, 500, 0.0, 60.0)], bench="model", figures="lock_us = 0.99\n")
+    costs = ci_cost.collect([tmp_path / "run"])
+    before = ci_cost.load_before()
+    with pytest.raises(SystemExit):
+        ci_cost.doc(costs, before, [tmp_path / "run"])                  # no name
+    quote = ci_cost.quoted_cost(OLD_DOC)
+    assert quote.splitlines()[2].startswith("| dco | tt_0p70_25c | 34 | 53419 |")
+    assert quote.splitlines()[-1].startswith("On 8 cores")
+    with pytest.raises(SystemExit):                                     # a before without its name
+        ci_cost.doc(costs, before, [tmp_path / "run"], name="run A on abc1234, 2026-12-21",
+                    before_quote=quote)
+    text = ci_cost.doc(costs, before, [tmp_path / "run"], name="run A on abc1234, 2026-12-21",
+                       before_name="run B on def5678, 2026-12-20", before_quote=quote)
+    assert "The run: run A on abc1234, 2026-12-21." in text
+    assert "The run: run B on def5678, 2026-12-20;" in text
+    assert "| dco | tt_0p70_25c | 34 | 53419 |" in text
+    for bad in ("# no section\n", OLD_DOC.split("On 2 cores")[0],
+                "## Cost by bench and corner (x)\n\nOn 2 cores: x\n"):
+        with pytest.raises(SystemExit):
+            ci_cost.quoted_cost(bad)
