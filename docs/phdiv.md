@@ -665,12 +665,37 @@ ring's phase differ and the first edges' delays are not compared one for one.
 
 ## Bench figures
 
-The divider bench was not rerun on the divider of 2026-12-21 (S1 on tq's falling edge, the
-reset take, ob's half keeper): the figures below are of the divider before.  The bench's own
-schedule (benches/divider.py, not this block's file) predicts the load from S1 sampling at
-tq's rising edge and holds fc until the latches close on that timing; with S1 on the falling
-edge a toggle is taken at the first falling edge after it and loaded one and a half periods
-later, so the bench's predicted windows and its fc hold need half a period more.
+**On the repaired divider (2026-12-21).**  The divider with S1 on tq's falling edge, the reset
+take and ob's half keeper (merge b2eaf5d), the bench's schedule moved to that timing (09ac596:
+a toggle is taken at the first tq falling edge after it and loaded 1.5 periods later, so the
+predicted toggles go 2 periods and DELTA before the chosen edge, and the fixed toggles' bounds
+are 1.5 and 2.5 periods), and, at ss and ff, the mux hand-over fix with the erot repair
+(434a2b2 and h-mux2, merge 8faaa8d).  `signoff sim signoff/asrota.toml -D wires=1 divider
+--corner CORNER --out build/signoff/...`, schematic, nominal devices; tt on 09ac596 (before the
+mux merges; 2026-12-21 07:18 to 07:42 UTC), ss and ff on 8faaa8d (07:52 to 08:20, side by
+side with a loop bench run):
+
+| figure | tt_0p70_25c (09ac596) | ss_0p665_100c (8faaa8d) | ff_0p735_0c (8faaa8d) | bound |
+|---|---|---|---|---|
+| period_error_pct | 0.0383 | 0.0742 | 0.0397 | at most 0.5 (row ratio_period) |
+| ratios | 33 | 33 | 33 | at least 33 (row ratio_count) |
+| min_phase_pct | 49.22 | 48.75 | 49.37 | at least 40 (row ratio_change_phase) |
+| first_period_error_ps | 0.84 (7 -> 10) | 3.39 (4 -> 4.5) | 0.25 (15 -> 17.25) | goal at most 2 |
+| reset_min_phase_pct | 49.32 | 48.90 | 49.38 | goal at least 40 |
+| where the reset fell (share of the clk_fab period after its rising edge) | 0.824, low phase | 0.585, low phase | 0.848, low phase | |
+| two_hot_cycles, torn_changes | 0, 0 | 0, 0 | 0, 0 | goals 0 |
+| worst latency, toggle to the new ratio's first edge | 12.20 ns (24 -> 3) | 12.20 ns | 12.20 ns | the logic's 32 ns hold |
+| cost: ngspice runs, time points, CPU min (the bench's cost note) | 9, 108055, 77.6 | 11, 110039, 78.8 | 8, 107033, 88.9 | |
+
+The three rows are met at every corner.  At ss the first period after a change is 3.39 ps off
+at worst (4 -> 4.5), over the 2 ps goal and under the quarter-eighth margin (7.8 ps) of the
+measure; it was up to 8.72 ps on 388eb31's circuits.  The chains are 123.7 to 126.9 ns long
+(120.1 ns before the schedule's move).  In all three runs the bench's one reset fell in the
+low phase of clk_fab, so none of them shows the take holding a high phase whole; that is
+shown by the reset-pulse design runs above (Reset in the low phase: three or four pulses at each
+corner and ratio fell inside a high phase, and every one was taken just after clk_fab fell).
+tt has not been rerun on the mux fix; the sign-off run of .ci/run runs every corner.  The
+figures below are of the divider before.
 
 Divider bench (`signoff sim signoff/asrota.toml divider --corner CORNER --out
 build/signoff/divider_CORNER`; schematic with estimated wire loads, nominal devices; the ring

@@ -77,3 +77,13 @@ close to it.  The hand-over's error at ss is up to 8.7 ps, not 4.7 to 5.9: what 
 circuit's (the pull-up hand-over, with the phase divider's repairs), and first_period_error_ps
 (goal 2 ps) is the figure that follows it.  Figures and the rest of that run: docs/phdiv.md,
 bench figures.
+
+**Fixed in the circuit (2026-12-21).**  The mux's pull-up made twice as strong so that m
+settles to the rail before its fall after a step-two switch (434a2b2,
+docs/failures/phdiv-handover-first-period.md), and the rotate enable's path made fast enough
+again for the first cycle after a load (the missed switch at 7 -> 10 that the first fix made,
+docs/failures/phdiv-torn-7-to-10-ss.md).  The divider bench at ss on those circuits with the
+repaired synchroniser and reset (merge 8faaa8d, 2026-12-21 07:52 to 08:20 UTC, schematic):
+period_error_pct 0.0742 %, ratios 33, min_phase_pct 48.75 %, torn_changes 0, worst first
+period 3.39 ps (4 -> 4.5; goal 2 ps, not gating), so the three rows are met at ss again
+(docs/phdiv.md, bench figures, with tt and ff).
