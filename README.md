@@ -203,14 +203,17 @@ Set-up and tests:
 
     python3 -m pip install numpy scipy matplotlib pytest cocotb && make test
 
-`make help` lists the other targets (`make dco`, `make divider`, `make signoff`,
+`make help` lists the other targets (`make dco`, `make divider`, `make flow`, `make signoff`,
 `make signoff-w2`, `make behav`).
 CI is `.ci/run`: it installs what it uses, builds everything from source, runs `make test`,
-then `signoff run -D wires=1` on each configuration in signoff/ (report build/signoff/asrota-w1),
-then the DCO bench with every wire load doubled at every corner (`signoff sim
+then `signoff run -D wires=1` on each configuration in signoff/ (report build/signoff/asrota-w1)
+and, beside it, the DCO bench with every wire load doubled at every corner (`signoff sim
 signoff/asrota.toml -D wires=2 dco --corner C`; the whole doubled-wire run, `make signoff-w2`,
-is not in CI), prints `signoff/pending`, and fails on SIGNOFF FAIL or ERROR or on a DCO row
-missed at 2x.
+is not in CI); then it judges the divider bench's own figures on the report
+(benches/divider_goals.py: two_hot_cycles and torn_changes 0, reset_min_phase_pct at least 40
+at every corner; first_period_error_ps printed against its 2 ps target), prints
+`signoff/pending`, and fails on SIGNOFF FAIL or ERROR, on a DCO row missed at 2x or on a
+divider figure missed.
 
 ## Tools
 
@@ -218,12 +221,14 @@ The project needs the `signoff` command installed on the machine (read `signoff 
 the project's sign-off and judges every row of the specification. Its last line is the
 verdict, and only **SIGNOFF PASS** is signed off: SIGNOFF OPEN means everything that failed
 stands on the pending list. Also needed: ngspice 45 with the ASAP7 models under `PDK_ROOT`,
-Verilator 5 (through ngspice's `vlnggen` for d_cosim), Icarus Verilog, Python 3.11 with NumPy,
-SciPy, Matplotlib, pytest and cocotb.
+Verilator 5 (through ngspice's `vlnggen` for d_cosim), Icarus Verilog, OpenROAD-flow-scripts
+in `FLOW_HOME` with its asap7 platform (the logic's flow, flow/), Python 3.11 with NumPy, SciPy,
+Matplotlib, pytest and cocotb.
 
 ## Layout
 
-`circuits/` one subcircuit a file; `rtl/` the logic; `model/` the phase-domain model; `benches/` the ngspice decks and bench
+`circuits/` one subcircuit a file; `rtl/` the logic; `flow/` the logic's OpenROAD flow (ORFS
+config, SDC, one script, the activity and power runs); `model/` the phase-domain model; `benches/` the ngspice decks and bench
 scripts (with the measurement library `benches/asrota_bench/`); `sizing/` kit sweeps and
 sizing scripts; `signoff/` the configuration, the locked limits and the pending list;
 `tests/` pytest (`tests/cases/` the project's own inputs, `tests/faults/` planted-bug

@@ -810,8 +810,10 @@ T_dco, 66 ps long, and the next ones 10.0000.  A design run of phdiv alone on id
 T, with every later output edge timed by phase 6 instead of 4: one switch of the new code's
 first C23 cycles is missed; on 388eb31's circuits the same period is 10.0296 T (+7.4 ps).  So
 this is a regression of the fix, open (not the gck nor's pmos on lb: at four fins the same).
-So the row ratio_period is still missed at ss; ratio_count and ratio_change_phase met there in
-this run (not yet judged at tt and ff on these circuits: the bench was not run there).
+So the row ratio_period was still missed at ss on 434a2b2; ratio_count and ratio_change_phase
+met there in that run.  The missed switch is repaired since (erot's path, h-mux2) and the bench
+meets the three rows at every corner on the repaired divider (the table at the head of this
+section).
 The same bench at ss with doubled wire loads (`-D wires=2`, --out build/signoff/mux-ss-w2,
 06:55 to 07:15) passed its start check and measured nothing (first switches after a load a mux
 cycle out, as before; docs/failures/phdiv-switch-margin-2x.md, third attempt).
