@@ -3,7 +3,20 @@
 Bench `power` (`python3 benches/power.py`), rows `power`, `power_stretch`, `power_analog` and
 `power_logic` of the specification's limits, at `tt_0p70_25c` only.
 
-## Table
+## In the sign-off run of .ci/run on 01bb967
+
+The power bench in the sign-off run of `.ci/run` on a clean clone of 01bb967 (2026-12-21,
+started 08:22 UTC; the phase divider with its repaired hand-over, synchroniser, reset take and
+half keeper), schematic and flow: `analog_mw = 0.636036` (dco_core 0.536758, phdiv 0.0664518,
+outbuf clk_4g 0.0167887, outbuf clk_fab 0.00889384, div16 0.00602396, bbpd 0.00075862,
+refbuf 0.000360357), `logic_mw = 0.241873` (its own flow run: clock 0.1195, registers 0.1025,
+combinational 0.0198), `total_mw = 0.877908` (at most 12; stretch 8).  Against the table
+below (on 388eb31's circuits): the phase divider draws 5.0 uW more (66.45 against 61.42: the
+mux's doubled pull-up and the faster rotator, the reset take, the half keeper), the DCO core
+1.6 uW more (the mux's larger gate load on the phase bus); the logic is the same netlist and
+the same figure.
+
+## Table (the power bench run of 2026-12-21 06:17, on 388eb31's circuits)
 
 Run: `signoff sim signoff/asrota.toml -D wires=1 power --corner tt_0p70_25c --out
 build/signoff/flow-power`, 2026-12-21 06:17:35 to 06:46:35 UTC; benches/power.py of commit
