@@ -96,7 +96,7 @@ on 2535326 (2026-12-20, started 23:52 UTC), before this stage's phase divider, f
 | power | power.total_mw (mW) | schematic and flow | 0.878 | (tt only) | (tt only) | at most 12 (stretch 8) | - | failed (no flow) |
 
 Bold: missed; it stands in `signoff/pending` with its reason (at 2x in the row
-wire_loads_doubled).  The 1x sign-off run of that CI judged 25 of the 26 specification rows met (spec check 4786 s; model_agreement open), the divider's three rows at every corner among them, and its verdict was **SIGNOFF FAIL**: the faults check (432 s) caught two of the three planted faults, and the third, ring_dsm_on_two_stages, aimed at lock_time, no longer failed it (the model locks with it in 0.964 us at ss on this design).  The same run's figures with that patch show that it moves the model's integrated jitter instead (jitter_rms_ps 8.509 at ss against 2.274 without, at most 5), so the fault is aimed at jitter_rms since (signoff/asrota.toml, the patch's header); @FAULTS@  The divider bench's own figures, judged by benches/divider_goals.py on the same report: two_hot_cycles and torn_changes 0 and reset_min_phase_pct 48.90 % at worst (ss), every gating bound met; first_period_error_ps 3.39 ps at ss, over its 2 ps target (printed only).  The DCO bench at 2x met every row at every corner.
+wire_loads_doubled).  The 1x sign-off run of that CI judged 25 of the 26 specification rows met (spec check 4786 s; model_agreement open), the divider's three rows at every corner among them, and its verdict was **SIGNOFF FAIL**: the faults check (432 s) caught two of the three planted faults, and the third, ring_dsm_on_two_stages, aimed at lock_time, no longer failed it (the model locks with it in 0.964 us at ss on this design).  The same run's figures with that patch show that it moves the model's integrated jitter instead (jitter_rms_ps 8.509 at ss against 2.274 without, at most 5), so the fault is aimed at jitter_rms since (signoff/asrota.toml, the patch's header); in a `signoff run --only faults` on the commit after (2026-12-21 09:51 UTC) each patched copy failed its row (ring_dsm_on_two_stages: jitter_rms_ps 8.509 at ss; dsm_unit_decimal_slip: 10.509; band_search_swapped_decision: logic_lock with no value), but that run's clean rerun of the whole specification was stopped before its end (it reruns every bench, about as long as CI), so the faults check itself has not judged the new aim; no whole CI has run since.  The divider bench's own figures, judged by benches/divider_goals.py on the same report: two_hot_cycles and torn_changes 0 and reset_min_phase_pct 48.90 % at worst (ss), every gating bound met; first_period_error_ps 3.39 ps at ss, over its 2 ps target (printed only).  The DCO bench at 2x met every row at every corner.
 
 What moved, and why (this stage: the phase divider at every corner, the logic's flow, the
 total power):
