@@ -186,6 +186,8 @@ def run(run_dir: Path, sources: list, platform: Path, log) -> dict:
 
 if __name__ == "__main__":
     d, n = Path(sys.argv[1]).resolve(), [Path(a).resolve() for a in sys.argv[2:]]
-    plat = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "asap7"
+    if not os.environ.get("FLOW_HOME"):
+        sys.exit("activity: FLOW_HOME is not set (OpenROAD-flow-scripts' flow folder)")
+    plat = Path(os.environ["FLOW_HOME"]) / "platforms" / "asap7"
     with open(d / "activity.log", "w") as lg:
         print(run(d, n, plat, lg))
