@@ -90,14 +90,7 @@ def slave_lines() -> str:
         raise MeasureError(f"syncdiv holds {len(devs)} devices of S1's slave and S2, not 30")
     devs = [" ".join("mo" if k in (1, 2, 3) and x == "sa_mo" else x
                      for k, x in enumerate(ln.split())) for ln in devs]
-    nets = set()
-    for ln in devs:
-        nets.update(ln.split()[1:5])
-    ports = {"mo", "tq", "tqn", "rstgb", "rtk", "q1", "q2", "vdd", "vss"}
-    loads = [ln for ln in text if ln.startswith("Cw_") and ln.split()[1] in nets - ports
-             | {"q1", "q2"}]
-    return "\n".join([".subckt slave2 mo tq tqn rstgb rtk q1 q2 vdd vss"] + devs + loads
-                     + [".ends slave2"])
+    return _subckt("slave2", "mo tq tqn rstgb rtk q1 q2 vdd vss", devs, text)
 
 
 def flop_lines() -> str:
@@ -107,14 +100,18 @@ def flop_lines() -> str:
     devs = [ln for ln in text if ln.split()[:1] and ln.split()[0][:3] in ("Nsa", "Nsb")]
     if len(devs) != 40:
         raise MeasureError(f"syncdiv holds {len(devs)} S1, S2 devices, not 40")
+    return _subckt("sync2", "fc_req tq tqn rstgb rtk q1 q2 vdd vss", devs, text)
+
+
+def _subckt(name: str, ports: str, devs: list[str], text: list[str]) -> str:
+    """A subcircuit of syncdiv's device lines devs with the wire loads of syncdiv (text) on
+    their inner nets and on the outputs q1 and q2 (the ports' own loads stay outside)."""
     nets = set()
     for ln in devs:
         nets.update(ln.split()[1:5])
-    ports = {"fc_req", "tq", "tqn", "rstgb", "rtk", "q1", "q2", "vdd", "vss"}
-    loads = [ln for ln in text if ln.startswith("Cw_") and ln.split()[1] in nets - ports
-             | {"q1", "q2"}]
-    return "\n".join([".subckt sync2 fc_req tq tqn rstgb rtk q1 q2 vdd vss"] + devs + loads
-                     + [".ends sync2"])
+    inner = (nets - set(ports.split())) | {"q1", "q2"}
+    loads = [ln for ln in text if ln.startswith("Cw_") and ln.split()[1] in inner]
+    return "\n".join([f".subckt {name} {ports}"] + devs + loads + [f".ends {name}"])
 
 
 def inv(name, out, inp, nf):
