@@ -1,0 +1,620 @@
+#!/usr/bin/env python3
+"""Asrota's datasheet, docs/datasheet.md, generated from the sign-off reports.
+
+    python3 benches/datasheet.py REPORT_1X REPORT_2X --run-1x TEXT --run-2x TEXT
+                                 [--out docs/datasheet.md]
+
+REPORT_1X and REPORT_2X are the sign-off configuration's two variants' run folders (or their
+report.json): `signoff run signoff/asrota.toml` (wires = 1, build/signoff/asrota-w1) and
+`signoff run signoff/asrota.toml -D wires=2` (build/signoff/asrota-w2).  --run-1x and --run-2x
+say which runs they are (command, commit, date), as the datasheet names them.
+
+Read:
+- each report and its spec/values.csv through benches/wire_loads_table.py (the same checks:
+  a values file of another run, a missing or garbled report stops the script);
+- each bench's printed figures, `NAME = number` lines of spec/BENCH/CORNER/command.log (the
+  figures that are no specification row: node voltages, gains, the power by block, the
+  divider's latency, the DCO's period jitter);
+- the project: the limits (signoff/asrota.limits.toml), the open items (signoff/pending),
+  the register table (model/register_map.py), the logic's ports (rtl/asrota_ctrl.sv), the
+  start-up sequence (the header of rtl/sequencer.sv), the circuits (circuits/*.sp) for the
+  area estimate, and the plots in docs/plots/.
+
+Figures computed here, each with its equation in the document:
+- FOM_J = log10(sigma_T^2 / ps^2 * f / MHz * P / mW), the figure of merit of "Clock Generator
+  Circuits for Low-Power Heterogeneous Multiprocessor Systems-on-Chip", Section 4.4 (Eq. 4.35,
+  Table 4.5), from the model bench's period jitter of the DCO (an estimate from .noise) at the
+  power row's corner, f = 4000 MHz and the power row's total (fom_j());
+- the area estimate: every transistor's fins, every drawn capacitor and resistor of the analog
+  blocks, counted through the subcircuit hierarchy (area_estimate()), at the densities stated
+  in DENSITY, plus the logic's cell area from the flow.  Wire loads (Cw*) are wires, not
+  drawn capacitors, and are left out.
+
+A missing input (report, log, limits, pending, register table, RTL, circuit) stops the script
+with a message and exit status 1, and nothing is written.  It runs no simulation and judges
+nothing for the sign-off: met or missed per corner is the value against the row's limit, the
+verdict is each report's own."""
+from __future__ import annotations
+
+import argparse
+import ast
+import math
+import operator
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import wire_loads_table as wlt  # noqa: E402
+
+OUT = Path("docs/datasheet.md")
+CIRCUITS = Path("circuits")
+PLOTS = Path("docs/plots")
+RTL_TOP = Path("rtl/asrota_ctrl.sv")
+SEQUENCER = Path("rtl/sequencer.sv")
+F_OUT_MHZ = 4000.0
+T_REF_NS = 4.0
+
+# The IP's analog blocks and how many of each it holds (the architecture document's block
+# diagram: refbuf, bbpd, the DCO core with its eight phase buffers, div16, phdiv, and the two
+# output buffers, clk_4g and clk_fab).
+IP_BLOCKS = (("refbuf", 1), ("bbpd", 1), ("dco_core", 1), ("div16", 1), ("phdiv", 1),
+             ("outbuf", 2))
+
+# Densities of the area estimate (assumed; the kit draws no analog device here):
+#   fin: one fin of a transistor at l = 20 nm takes a fin pitch (27 nm) by two contacted gate
+#        pitches (2 x 54 nm, the gate and its share of the diffusion), times 2 for wells,
+#        contacts and local routing;
+#   capacitor: a metal finger capacitor at 2 fF/um^2;
+#   resistor: a high-resistance line of 1 kOhm per square drawn 0.1 um wide (0.01 um^2 a
+#        square).
+DENSITY = {"fin_um2": 0.027 * 0.108 * 2.0, "cap_ff_per_um2": 2.0,
+           "res_ohm_per_sq": 1.0e3, "res_um2_per_sq": 0.1 * 0.1}
+
+# The analog ports of the IP (the architecture document's block table).
+ANALOG_PORTS = (
+    ("ref_in", "in", "250 MHz reference, into refbuf through the source's impedance"),
+    ("clk_4g", "out", "4.0 GHz output (outbuf from q0) into its stated 5 fF"),
+    ("clk_fab", "out", "fabric clock, 4.0 GHz / ratio (outbuf from phdiv) into its stated 10 fF"),
+    ("vdd", "supply", "0.7 V +-5 %, one supply for every analog block and the logic"),
+    ("vss", "ground", "ground"),
+)
+
+PLOT_CAPTIONS = {
+    "dco_tuning.png": "DCO tuning curves by band at the three corners (DCO bench, schematic)",
+    "lock_transient.png": "the transistor loop's lock transient at tt (loop bench, schematic)",
+    "model_lock.png": "the model's lock with band search at tt (model)",
+    "phase_noise.png": "phase noise by source at ss (model, an estimate from simulated noise)",
+}
+
+
+class SheetError(Exception):
+    """An input that can't be read: the script stops and writes nothing."""
+
+
+def stop(text: str):
+    raise SheetError(text)
+
+
+# ---------------------------------------------------------------- figures computed here
+
+def fom_j(sigma_t_ps: float, f_mhz: float, p_mw: float) -> float:
+    """FOM_J = log10(sigma_T^2 / ps^2 * f / MHz * P / mW) (Section 4.4, Eq. 4.35)."""
+    for name, v in (("sigma_T", sigma_t_ps), ("f", f_mhz), ("P", p_mw)):
+        if v is None or not math.isfinite(v) or v <= 0:
+            stop(f"FOM_J: {name} = {v!r} is not a positive number")
+    return math.log10(sigma_t_ps ** 2 * f_mhz * p_mw)
+
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"(?<![A-Za-z_])(\d+\.?\d*(?:e[+-]?\d+)?|\.\d+(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?"
+                    r"(?![A-Za-z0-9_])", re.I)
+# every parameter at its typical value: the estimate is of the drawn devices at tt
+PARAMS = {"cscale": 1.0, "rscale": 1.0, "wires": 1.0, "cwire": 0.15e-15}
+OPS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul,
+       ast.Div: operator.truediv, ast.USub: operator.neg, ast.UAdd: operator.pos}
+
+
+def spice_value(text: str) -> float:
+    """A SPICE value or brace expression ({1.19meg*rscale}, 0.9457f, 2.5e-15) at typical
+    parameters; anything else (an unknown name, a function) stops the script."""
+    expr = text.strip()
+    if expr.startswith("{") and expr.endswith("}"):
+        expr = expr[1:-1]
+    elif expr.startswith("'") and expr.endswith("'"):
+        expr = expr[1:-1]
+    expr = NUMBER.sub(lambda m: repr(float(m.group(1)) * SUFFIX.get((m.group(2) or "").lower(), 1.0)),
+                      expr)
+
+    def ev(node):
+        if isinstance(node, ast.Expression):
+            return ev(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id.lower() in PARAMS:
+            return PARAMS[node.id.lower()]
+        if isinstance(node, ast.BinOp) and type(node.op) in OPS:
+            return OPS[type(node.op)](ev(node.left), ev(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in OPS:
+            return OPS[type(node.op)](ev(node.operand))
+        stop(f"value {text!r}: can't evaluate {ast.dump(node)[:60]}")
+
+    try:
+        return ev(ast.parse(expr, mode="eval"))
+    except SyntaxError:
+        stop(f"value {text!r} is not a SPICE value")
+
+
+def read_subckts(folder: Path) -> dict:
+    """{name: [element lines]} of every .subckt in the folder's *.sp files, continuation lines
+    joined, comments dropped."""
+    subs = {}
+    files = sorted(Path(folder).glob("*.sp"))
+    if not files:
+        stop(f"no circuits in {folder}")
+    for path in files:
+        lines = []
+        for raw in path.read_text().splitlines():
+            s = raw.strip()
+            if s.startswith("+") and lines:
+                lines[-1] += " " + s[1:]
+            elif s and not s.startswith("*"):
+                lines.append(s)
+        cur = None
+        for s in lines:
+            low = s.lower()
+            if low.startswith(".subckt"):
+                cur = s.split()[1]
+                if cur in subs:
+                    stop(f"subcircuit {cur} is defined twice ({path.name})")
+                subs[cur] = []
+            elif low.startswith(".ends"):
+                cur = None
+            elif cur is not None and not low.startswith("."):
+                subs[cur].append(s)
+    return subs
+
+
+def _param(tokens, key):
+    for t in tokens:
+        k, _, v = t.partition("=")
+        if k.lower() == key and v:
+            return v
+    return None
+
+
+def area_estimate(subs: dict, blocks=IP_BLOCKS) -> dict:
+    """Counts through the hierarchy: transistors, fins, drawn capacitance (fF) and
+    resistance (Ohm, summed) of the blocks, with their areas at DENSITY (um^2)."""
+    memo = {}
+
+    def count(name, stack=()):
+        if name in memo:
+            return memo[name]
+        if name not in subs:
+            stop(f"subcircuit {name} is not in the circuits")
+        if name in stack:
+            stop(f"subcircuit {name} contains itself")
+        c = {"devices": 0, "fins": 0.0, "cap_f": 0.0, "res_ohm": 0.0, "res_count": 0}
+        for line in subs[name]:
+            tok = line.split()
+            kind = tok[0][0].upper()
+            if kind == "N":
+                nfin = _param(tok, "nfin")
+                if nfin is None:
+                    stop(f"{name}: transistor {tok[0]} has no nfin")
+                c["devices"] += 1
+                c["fins"] += spice_value(nfin)
+            elif kind == "C":
+                if tok[0].lower().startswith("cw"):
+                    continue          # a wire load, not a drawn capacitor
+                c["cap_f"] += spice_value(tok[3])
+            elif kind == "R":
+                c["res_ohm"] += spice_value(tok[3])
+                c["res_count"] += 1
+            elif kind == "X":
+                plain = [t for t in tok[1:] if "=" not in t]
+                sub = plain[-1]
+                inner = count(sub, stack + (name,))
+                for k in c:
+                    c[k] += inner[k]
+            else:
+                stop(f"{name}: element {tok[0]} of an unknown kind")
+        memo[name] = c
+        return c
+
+    out = {}
+    total = {"devices": 0, "fins": 0.0, "cap_f": 0.0, "res_ohm": 0.0, "res_count": 0}
+    for name, n in blocks:
+        c = count(name)
+        out[name] = (n, c)
+        for k in total:
+            total[k] += n * c[k]
+    d = DENSITY
+    total["fin_um2"] = total["fins"] * d["fin_um2"]
+    total["cap_um2"] = total["cap_f"] * 1e15 / d["cap_ff_per_um2"]
+    total["res_um2"] = total["res_ohm"] / d["res_ohm_per_sq"] * d["res_um2_per_sq"]
+    return {"blocks": out, "total": total}
+
+
+# ---------------------------------------------------------------- bench logs
+
+LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$", re.M)
+
+
+def bench_log(folder: Path, bench: str, corner: str) -> str:
+    path = Path(folder) / "spec" / bench / corner / "command.log"
+    if not path.is_file():
+        stop(f"no bench log {wlt.shown(path)}: the run has no {bench} bench at {corner}")
+    return path.read_text(errors="replace")
+
+
+def printed(log: str) -> dict:
+    """{NAME: float or None} of a log's `NAME = value` lines (the last of each; `failed` or
+    `none` is None; anything else that is not a number stops the script)."""
+    out = {}
+    for k, v in LINE.findall(log):
+        if v in ("failed", "none"):
+            out[k] = None
+            continue
+        try:
+            out[k] = float(v)
+        except ValueError:
+            stop(f"bench log line {k} = {v!r} is not a number")
+    return out
+
+
+LATENCY = re.compile(r"latency toggle to the new ratio's first clk_out edge: worst ([0-9.]+) ns "
+                     r"\(([0-9.]+) -> ([0-9.]+)\)")
+
+
+def latency_ns(log: str):
+    m = LATENCY.findall(log)
+    if not m:
+        stop("the divider bench's log has no latency note")
+    worst, a, b = m[-1]
+    return float(worst), f"{a} -> {b}"
+
+
+# ---------------------------------------------------------------- the project's own files
+
+PORT = re.compile(r"^\s*(input|output|inout)\s+(?:logic|wire|reg)?\s*(\[[^\]]+\])?\s*(\w+)\s*,?"
+                  r"\s*(?://\s*(.*))?$")
+
+
+def rtl_ports(path: Path) -> list:
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        stop(f"no RTL top {path}")
+    m = re.search(r"module\s+asrota_ctrl\s*(?:#\s*\(.*?\))?\s*\((.*?)\);", text, re.S)
+    if not m:
+        stop(f"{path}: no module asrota_ctrl port list")
+    ports = []
+    for line in m.group(1).splitlines():
+        p = PORT.match(line)
+        if p:
+            ports.append((p.group(3), p.group(1), p.group(2) or "", (p.group(4) or "").strip()))
+    if not ports:
+        stop(f"{path}: no ports read")
+    return ports
+
+
+def sequence_text(path: Path) -> list:
+    """The start-up sequence as rtl/sequencer.sv's header gives it: from its 'After reset'
+    to the line before 'Clearing enable'."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        stop(f"no sequencer {path}")
+    body = [ln[2:].rstrip() if ln.startswith("//") else None for ln in lines]
+    try:
+        a = next(i for i, t in enumerate(body) if t is not None and t.strip().startswith("After reset"))
+        b = next(i for i, t in enumerate(body) if i > a and t is not None
+                 and t.strip().startswith("Clearing enable"))
+    except StopIteration:
+        stop(f"{path}: the header's start-up sequence is not where the datasheet reads it")
+    return [t for t in body[a:b] if t is not None]
+
+
+def register_map():
+    """model/register_map.py, loaded by its path (benches/model.py is another module named
+    model on this script's path)."""
+    import importlib.util
+    path = ROOT / "model" / "register_map.py"
+    if not path.is_file():
+        stop("no register table model/register_map.py")
+    if "asrota_register_map" not in sys.modules:
+        spec = importlib.util.spec_from_file_location("asrota_register_map", path)
+        mod = importlib.util.module_from_spec(spec)
+        sys.modules["asrota_register_map"] = mod
+        spec.loader.exec_module(mod)
+    return sys.modules["asrota_register_map"]
+
+
+def register_rows() -> list:
+    rm = register_map()
+    rows = []
+    for r in rm.REGISTERS:
+        for f in r.fields:
+            bits = f"{f.lsb + f.width - 1}:{f.lsb}" if f.width > 1 else f"{f.lsb}"
+            rows.append(f"| 0x{r.addr:X} | {r.name} | {f.name} | {bits} | {f.access} | "
+                        f"0x{f.reset:X} |")
+    return rows
+
+
+# ---------------------------------------------------------------- the document
+
+SOURCES = {"transistors": "schematic", "model": "model", "logic": "logic", "flow": "flow",
+           "transistors and flow": "schematic and flow"}
+
+
+def source(about: str) -> str:
+    """A row's source from its 'about' text's last parenthesis, as the limits file words it
+    ("(transistors)", "(model)", ...); a row that names none compares the model with the
+    transistors."""
+    m = re.search(r"\(([^()]*)\)\s*$", about)
+    if m is None:
+        return "model and schematic"
+    if m.group(1) not in SOURCES:
+        stop(f"row about {about!r}: source {m.group(1)!r} is none of {sorted(SOURCES)}")
+    return SOURCES[m.group(1)]
+
+
+def _fmt(v):
+    return "not run" if v is None else f"{v:.4g}"
+
+
+def render(corners, rows, rep1, rep2, pending, logs, area, ctx) -> str:
+    short = [c.split("_")[0] for c in corners]
+    refs = {}
+    L = ["# Asrota datasheet", "",
+         f"Generated by `{ctx['command']}`; do not edit by hand.  Every figure names its source "
+         "(schematic: transistors with the stated wire loads, or with every wire load doubled; "
+         "model: the phase-domain model with parameters from the block benches at the same "
+         "corner; logic: the RTL closed around the model; flow: the kit's stock OpenROAD flow) "
+         "and its run.  Nothing here is from an extracted layout: on this kit nothing analog "
+         "is drawn, and the doubled wire loads stand in for the layout step.", "",
+         "Runs:", "",
+         f"- 1x (the stated wire loads): {ctx['run_1x']}; report `{wlt.shown(rep1.path)}`, "
+         f"configuration {rep1.name}, signoff's verdict SIGNOFF {rep1.verdict}.",
+         f"- 2x (every wire load doubled): {ctx['run_2x']}; report `{wlt.shown(rep2.path)}`, "
+         f"configuration {rep2.name}, signoff's verdict SIGNOFF {rep2.verdict}.", "",
+         "Asrota is a per-router clock generator for a network on chip: a bang-bang "
+         "all-digital PLL at 4.0 GHz from a 250 MHz reference (feedback by 16) on ASAP7, with "
+         "an open-loop phase-switching divider that gives the fabric clock at 33 ratios from 3 "
+         "to 24 (1.33 GHz to 167 MHz) and changes ratio at once, without relocking.  "
+         "Pre-layout, on predictive models.", "",
+         "## Conditions", "",
+         "| corner | process | vdd (V) | temperature (C) | resistors, capacitors |",
+         "|---|---|---|---|---|"]
+    for c in ctx["corner_rows"]:
+        p = c.get("params", {})
+        L.append(f"| {c['name']} | {c['process']} | {c['vdd']} | {c['temp']} | "
+                 f"x{p.get('rscale', 1)}, x{p.get('cscale', 1)} |")
+    L += ["", "Every local net carries 0.15 fF of wire (x cscale); mismatch is a threshold "
+          "offset of 15 mV sigma on every transistor.", "",
+          "## Ports", "", "| port | direction | width | function |", "|---|---|---|---|"]
+    for name, d, what in ANALOG_PORTS:
+        L.append(f"| {name} | {d} | 1 | {what} |")
+    for name, d, width, what in ctx["ports"]:
+        L.append(f"| {name} (logic) | {d} | {width or 1} | {wlt.cell(what) or '-'} |")
+    L += ["", "## Specification rows", "",
+          "Each row at each of its corners, 1x and 2x; limits and rows are the "
+          "specification's (signoff/asrota.limits.toml).  A missed or unmeasured row names its "
+          "open item (signoff/pending) below the table.", "",
+          "| row | source | limit | " + " | ".join(f"{s} 1x" for s in short) + " | "
+          + " | ".join(f"{s} 2x" for s in short) + " | state 1x | state 2x |",
+          "|---|---|---|" + "---|" * (2 * len(corners)) + "---|---|"]
+    for row in rows:
+        src = source(row.about)
+        vals, kinds = {"1x": [], "2x": []}, {"1x": set(), "2x": set()}
+        for load, rep in (("1x", rep1), ("2x", rep2)):
+            pend = wlt.pending_for(pending, rep.name, row.name)
+            for c in corners:
+                if c not in row.corners:
+                    vals[load].append("-")
+                    continue
+                e = wlt.entry(rep, row.name, c)
+                v = e[0] if e else None
+                kind, text = wlt.state(row, v, pend, refs)
+                kinds[load].add(text)
+                vals[load].append(_fmt(v) + (" (missed)" if kind == "missed" else ""))
+        L.append(f"| {row.name} | {src} | {row.limit_text()} | " + " | ".join(vals["1x"])
+                 + " | " + " | ".join(vals["2x"]) + " | "
+                 + "; ".join(sorted(kinds["1x"])) + " | " + "; ".join(sorted(kinds["2x"])) + " |")
+    if refs:
+        L += ["", "Open items:", ""]
+        for (key, reason), ref in sorted(refs.items(), key=lambda t: int(t[1][1:])):
+            L.append(f"- {ref}, `{key}`: {wlt.cell(reason)}")
+    # -- figures beyond the rows
+    L += ["", "## Other figures", "",
+          "Printed by the benches of the same runs (their command.log), schematic unless "
+          "said.", "",
+          "| figure | source | " + " | ".join(f"{s} 1x" for s in short) + " | "
+          + " | ".join(f"{s} 2x" for s in short) + " |",
+          "|---|---|" + "---|" * (2 * len(corners))]
+    for bench, name, src, what in ctx["extra"]:
+        cells = []
+        for load in ("1x", "2x"):
+            for c in corners:
+                fig = logs[load].get((bench, c))
+                cells.append("-" if fig is None else _fmt(fig.get(name)))
+        L.append(f"| {bench}.{name}: {what} | {src} | " + " | ".join(cells) + " |")
+    vdd = {c["name"]: c["vdd"] for c in ctx["corner_rows"]}
+    peaks = []
+    for load in ("1x", "2x"):
+        for c in corners:
+            fig = logs[load].get(("dco", c)) or {}
+            if fig.get("node_peak_v") is not None:
+                peaks.append(f"{c} {load}: {fig['node_peak_v']:.3f} V against vdd {vdd[c]} V "
+                             f"({fig['node_peak_v'] / vdd[c]:.3f} vdd)")
+    L += ["", "DCO node voltages (dco.node_peak_v, the highest voltage on any node over the "
+          "band and fine codes the DCO bench runs): "
+          + ("; ".join(peaks) if peaks else "not printed by these runs") + ".  Nodes above "
+          "the supply are the switched loads' off nodes; bringing them under it is later work."]
+    # -- power, area, FOM
+    p1 = logs["1x"].get(("power", ctx["power_corner"])) or {}
+    blocks = sorted((k[:-3], v) for k, v in p1.items() if k.endswith("_mw")
+                    and k not in ("analog_mw", "logic_mw", "total_mw") and v is not None)
+    L += ["", "## Power", "",
+          f"At {ctx['power_corner']}, fabric clock at 1.33 GHz (power bench, 1x run; analog: "
+          "schematic, logic: the flow's OpenROAD report at 250 MHz with the bench's own "
+          "switching activity):", "", "| part | mW |", "|---|---|"]
+    L += [f"| {k} (schematic) | {v:.4f} |" for k, v in blocks]
+    for k in ("analog_mw", "logic_mw", "total_mw"):
+        L.append(f"| {k[:-3]} | {_fmt(p1.get(k))} |")
+    t = area["total"]
+    logic_area = ctx["logic_area_um2"]
+    analog_um2 = t["fin_um2"] + t["cap_um2"] + t["res_um2"]
+    d = DENSITY
+    L += ["", "## Area estimate", "",
+          "Counted here from circuits/*.sp through the subcircuit hierarchy (benches/"
+          "datasheet.py, area_estimate), at stated densities, since the kit draws no analog "
+          f"device: a fin {d['fin_um2']:.5f} um^2 (fin pitch 27 nm by two contacted gate "
+          "pitches of 54 nm, times 2 for wells, contacts and local routing), capacitors at "
+          f"{d['cap_ff_per_um2']:g} fF/um^2 (metal fingers), resistors at "
+          f"{d['res_ohm_per_sq'] / 1e3:g} kOhm a square drawn 0.1 um wide.  Wire loads are "
+          "left out.  The logic's area is the flow's placed cell area.", "",
+          "| block | count | transistors | fins | capacitance (fF) | resistors | resistance (MOhm) |",
+          "|---|---|---|---|---|---|---|"]
+    for name, (n, c) in area["blocks"].items():
+        L.append(f"| {name} | {n} | {c['devices']} | {c['fins']:.0f} | {c['cap_f'] * 1e15:.2f} | "
+                 f"{c['res_count']} | {c['res_ohm'] / 1e6:.2f} |")
+    L += ["", f"- Analog: {t['devices']} transistors, {t['fins']:.0f} fins, {t['fin_um2']:.1f} "
+          f"um^2; capacitors {t['cap_f'] * 1e15:.1f} fF, {t['cap_um2']:.1f} um^2; resistors "
+          f"{t['res_ohm'] / 1e6:.1f} MOhm in all, {t['res_um2']:.1f} um^2; "
+          f"{analog_um2:.1f} um^2 together.",
+          f"- Logic: {_fmt(logic_area)} um^2 of placed cells (flow, 1x run).",
+          f"- Estimate in all: {analog_um2 + (logic_area or 0):.1f} um^2 "
+          f"({(analog_um2 + (logic_area or 0)) / 1e6:.5f} mm^2), before any routing or "
+          "spacing of the blocks."]
+    L += ["", "## Figure of merit", "",
+          "FOM_J = log10(sigma_T^2 / ps^2 * f / MHz * P / mW), the figure of merit of \"Clock "
+          "Generator Circuits for Low-Power Heterogeneous Multiprocessor Systems-on-Chip\", "
+          "Section 4.4 (Eq. 4.35, Table 4.5; lower is better).  sigma_T is the model's white "
+          "period jitter of the DCO, an estimate from .noise (model bench, "
+          f"model.dco_sigma_period_fs at {ctx['power_corner']}, 1x run); f = 4000 MHz; P the "
+          "power row's total.", ""]
+    if ctx["fom"] is None:
+        L.append(f"- Not computed: {ctx['fom_why']}.")
+    else:
+        s, p, fom = ctx["fom"]
+        L.append(f"- sigma_T {s:.4f} ps, P {p:.4f} mW: FOM_J = {fom:.2f}.  Table 4.5's ADPLLs "
+                 "of that work: 5.2 (65 nm) and 4.1 (28 nm).")
+    L += ["", "## Start-up sequence", "",
+          "As the sequencer's header gives it (rtl/sequencer.sv; one reference cycle is "
+          f"{T_REF_NS:g} ns):", "", "```", *ctx["sequence"], "```", "",
+          "Lock from enable, band search included: logic bench "
+          f"{_fmt(ctx['logic_lock'])} us (worst case of its corner tables); model "
+          + ", ".join(f"{c} {_fmt(v)} us" for c, v in ctx["model_lock"]) + " (1x run).", "",
+          "## Ratio change", "",
+          "The logic writes fc, toggles fc_req one reference edge later and holds both for "
+          f"FC_HOLD = {ctx['fc_hold']} reference cycles; the divider synchronises the toggle on "
+          "its own clock and loads the whole code at once.  Latency from the toggle to the new "
+          "ratio's first clk_fab edge (divider bench, 1x run, schematic): "
+          + "; ".join(f"{c} {ns:.3f} ns = {ns / T_REF_NS:.2f} reference cycles, worst at {w}"
+                      for c, ns, w in ctx["latency"]) + ".", "",
+          "## Register map", "",
+          "From the register table (model/register_map.py; docs/register_map.md is the whole "
+          "map).", "", "| address | register | field | bits | access | reset |",
+          "|---|---|---|---|---|---|", *register_rows(), "",
+          "## Plots", ""]
+    for name in ctx["plots"]:
+        L.append(f"- [{name}](plots/{name}): {PLOT_CAPTIONS.get(name, 'no caption')}")
+    L.append("")
+    return "\n".join(L)
+
+
+EXTRA = (
+    ("dco", "f_min_ghz", "schematic", "lowest frequency of the gap-free range (GHz)"),
+    ("dco", "f_max_ghz", "schematic", "highest frequency of the gap-free range (GHz)"),
+    ("dco", "kfine_mhz", "schematic", "fine step at the lock point (MHz)"),
+    ("dco", "kband_mhz", "schematic", "band step at the lock point (MHz)"),
+    ("dco", "node_peak_v", "schematic", "highest node voltage (V)"),
+    ("divider", "first_period_error_ps", "schematic", "first period after a change (ps)"),
+    ("divider", "reset_min_phase_pct", "schematic", "shortest clk_fab phase through a reset (%)"),
+    ("divider", "two_hot_cycles", "schematic", "cycles with two selects on"),
+    ("divider", "torn_changes", "schematic", "changes with a period of neither ratio"),
+    ("model", "dco_sigma_period_fs", "model (estimate from .noise)", "DCO period jitter (fs)"),
+    ("model", "dco_l1mhz_dbc", "model (estimate from .noise)", "DCO phase noise at 1 MHz (dBc/Hz)"),
+    ("model", "lock_band", "schematic", "lock band"),
+    ("loop", "jitter_pp_ps", "schematic, noiseless", "deterministic jitter p-p (ps)"),
+)
+
+
+def build(report1, report2, run_1x, run_2x, command, limits=wlt.LIMITS, pending=wlt.PENDING,
+          circuits=CIRCUITS, root=ROOT) -> str:
+    import tomllib
+    corners, rows = wlt.load_limits(root / limits)
+    rep1 = wlt.load_report(report1, rows)
+    rep2 = wlt.load_report(report2, rows)
+    wlt.check_loads(rep1, rep2)
+    pend = wlt.load_pending(root / pending)
+    corner_rows = tomllib.loads((root / limits).read_text())["corner"]
+    by_row = {r.name: r for r in rows}
+    power_corner = by_row["power"].corners[0]
+    logs = {"1x": {}, "2x": {}}
+    for load, rep in (("1x", rep1), ("2x", rep2)):
+        folder = rep.path.parent
+        for bench in sorted({b for b, *_ in EXTRA} | {"power", "flow", "logic"}):
+            for c in corners:
+                path = folder / "spec" / bench / c / "command.log"
+                if path.is_file():
+                    logs[load][(bench, c)] = printed(path.read_text(errors="replace"))
+    p1 = logs["1x"].get(("power", power_corner))
+    m1 = logs["1x"].get(("model", power_corner))
+    if p1 is None or m1 is None:
+        stop(f"the 1x run has no power or model bench log at {power_corner}")
+    sigma_fs, total = m1.get("dco_sigma_period_fs"), p1.get("total_mw")
+    if sigma_fs is None or total is None:
+        fom, why = None, (f"the 1x run printed dco_sigma_period_fs {sigma_fs!r} and total_mw "
+                          f"{total!r}")
+    else:
+        fom, why = (sigma_fs / 1e3, total, fom_j(sigma_fs / 1e3, F_OUT_MHZ, total)), ""
+    flow = next((v for (b, _), v in logs["1x"].items() if b == "flow"), None)
+    logic = next((v for (b, _), v in logs["1x"].items() if b == "logic"), None)
+    latency = []
+    for c in corners:
+        lat, where = latency_ns(bench_log(rep1.path.parent, "divider", c))
+        latency.append((c, lat, where))
+    rm = register_map()
+    ctx = {"command": command, "run_1x": run_1x, "run_2x": run_2x, "corner_rows": corner_rows,
+           "ports": rtl_ports(root / RTL_TOP), "extra": EXTRA, "power_corner": power_corner,
+           "logic_area_um2": None if flow is None else flow.get("cell_area_um2"),
+           "fom": fom, "fom_why": why, "sequence": sequence_text(root / SEQUENCER),
+           "logic_lock": None if logic is None else logic.get("lock_us"),
+           "model_lock": [(c, (logs["1x"].get(("model", c)) or {}).get("lock_us"))
+                          for c in corners],
+           "fc_hold": rm.FC_HOLD, "latency": latency,
+           "plots": sorted(p.name for p in (root / PLOTS).glob("*.png"))}
+    area = area_estimate(read_subckts(root / circuits))
+    return render(corners, rows, rep1, rep2, pend, logs, area, ctx)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("report_1x", type=Path)
+    ap.add_argument("report_2x", type=Path)
+    ap.add_argument("--run-1x", required=True, help="which run the 1x report is")
+    ap.add_argument("--run-2x", required=True, help="which run the 2x report is")
+    ap.add_argument("--out", type=Path, default=OUT)
+    args = ap.parse_args(argv)
+    command = "python3 benches/datasheet.py REPORT_1X REPORT_2X --run-1x ... --run-2x ..."
+    try:
+        text = build(args.report_1x, args.report_2x, args.run_1x, args.run_2x, command)
+    except (SheetError, wlt.TableError) as e:
+        print(f"datasheet: {e}", file=sys.stderr)
+        return 1
+    out = args.out if args.out.is_absolute() else ROOT / args.out
+    out.write_text(text)
+    print(f"wrote {wlt.shown(out)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,169 @@
+"""benches/datasheet.py: the datasheet from two sign-off reports (the hand-made reports of
+tests/cases/wire_loads/, made-up figures, with bench logs written here), the figure of merit
+and the area estimate against known answers, and inputs that must stop it."""
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import datasheet as ds  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "wire_loads"
+CORNERS = ("tt_0p70_25c", "ss_0p665_100c", "ff_0p735_0c")
+LATENCY = ("note: latency toggle to the new ratio's first clk_out edge: worst {:.3f} ns "
+           "(24 -> 3); out of ratio 24: 7.000 ns (to 3); the logic holds fc for 32 ns\n")
+
+
+def test_fom_j_known_answers_of_table_4_5():
+    # "Clock Generator Circuits for Low-Power Heterogeneous MPSoCs", Table 4.5: the 28 nm
+    # ADPLL, sigma_T 3.0 ps at 2000 MHz and 0.64 mW, FOM_J 4.1; the 65 nm one, 5.4 ps at
+    # 2000 MHz and 2.7 mW, 5.2
+    assert ds.fom_j(3.0, 2000, 0.64) == pytest.approx(4.06, abs=0.01)
+    assert ds.fom_j(5.4, 2000, 2.7) == pytest.approx(5.20, abs=0.01)
+    # sigma_T enters squared: twice the jitter is log10(4) more, twice the power log10(2)
+    assert ds.fom_j(6.0, 2000, 0.64) - ds.fom_j(3.0, 2000, 0.64) == pytest.approx(0.602, abs=1e-3)
+    assert ds.fom_j(3.0, 2000, 1.28) - ds.fom_j(3.0, 2000, 0.64) == pytest.approx(0.301, abs=1e-3)
+
+
+@pytest.mark.parametrize("bad", [0.0, -1.0, None, float("nan")])
+def test_fom_j_refuses_a_figure_that_is_not_positive(bad):
+    with pytest.raises(ds.SheetError):
+        ds.fom_j(bad, 4000, 1.0)
+    with pytest.raises(ds.SheetError):
+        ds.fom_j(1.0, 4000, bad)
+
+
+def test_spice_values():
+    assert ds.spice_value("{1.19meg*rscale}") == pytest.approx(1.19e6)
+    assert ds.spice_value("595k") == pytest.approx(5.95e5)
+    assert ds.spice_value("0.9457f") == pytest.approx(0.9457e-15)
+    assert ds.spice_value("{4*wires*cwire*cscale}") == pytest.approx(0.6e-15)
+    assert ds.spice_value("2.5e-15") == pytest.approx(2.5e-15)
+    assert ds.spice_value("{2*1.5m}") == pytest.approx(3e-3)    # m is milli, not mega
+    for bad in ("{foo*2}", "{sqrt(2)}", "1..2"):
+        with pytest.raises(ds.SheetError):
+            ds.spice_value(bad)
+
+
+def _write(folder, name, text):
+    (folder / name).write_text(text)
+
+
+def test_area_counts_through_the_hierarchy(tmp_path):
+    _write(tmp_path, "leaf.sp", "* leaf\n.subckt leaf a b vdd vss\n"
+           "Nn b a vss vss nmos_slvt l=20n nfin=2\nNp b a vdd vdd pmos_slvt l=20n\n+ nfin=3\n"
+           "C1 b vss {2f*cscale}\nCw_b b vss {wires*cwire*cscale}\nR1 a vdd {1meg*rscale}\n.ends\n")
+    _write(tmp_path, "top.sp", ".subckt top a b vdd vss\nX1 a m vdd vss leaf\nX2 m b vdd vss leaf\n"
+           "N3 b a vss vss nmos_slvt l=20n nfin=1\n.ends\n")
+    a = ds.area_estimate(ds.read_subckts(tmp_path), blocks=(("top", 3), ("leaf", 1)))
+    top = a["blocks"]["top"][1]
+    assert top["devices"] == 5 and top["fins"] == 11           # 2 x (2 + 3) + 1
+    assert top["cap_f"] == pytest.approx(4e-15)                # the wire loads left out
+    assert top["res_ohm"] == pytest.approx(2e6) and top["res_count"] == 2
+    t = a["total"]
+    assert t["fins"] == 3 * 11 + 5 and t["devices"] == 3 * 5 + 2
+    assert t["fin_um2"] == pytest.approx(38 * ds.DENSITY["fin_um2"])
+    assert t["cap_um2"] == pytest.approx(14.0 / ds.DENSITY["cap_ff_per_um2"])   # 14 fF in all
+    assert t["res_um2"] == pytest.approx(7e6 / 1e3 * 0.01)
+
+
+def test_area_stops_on_a_missing_or_recursive_subcircuit(tmp_path):
+    _write(tmp_path, "a.sp", ".subckt a x vss\nX1 x vss nosuch\n.ends\n")
+    with pytest.raises(ds.SheetError, match="nosuch"):
+        ds.area_estimate(ds.read_subckts(tmp_path), blocks=(("a", 1),))
+    _write(tmp_path, "a.sp", ".subckt a x vss\nX1 x vss a\n.ends\n")
+    with pytest.raises(ds.SheetError, match="itself"):
+        ds.area_estimate(ds.read_subckts(tmp_path), blocks=(("a", 1),))
+    _write(tmp_path, "a.sp", ".subckt a x vss\nN1 x x vss vss nmos_slvt l=20n\n.ends\n")
+    with pytest.raises(ds.SheetError, match="nfin"):
+        ds.area_estimate(ds.read_subckts(tmp_path), blocks=(("a", 1),))
+
+
+def test_the_project_circuits_are_counted():
+    a = ds.area_estimate(ds.read_subckts(ROOT / "circuits"))
+    t = a["total"]
+    assert t["devices"] > 1000 and t["fins"] > t["devices"]
+    assert t["res_count"] > 0 and t["cap_f"] > 0
+
+
+def test_latency_note_read_and_missing():
+    assert ds.latency_ns(LATENCY.format(8.25)) == (8.25, "24 -> 3")
+    with pytest.raises(ds.SheetError):
+        ds.latency_ns("note: nothing here\n")
+
+
+def _logs(folder, sigma_fs=250.0, total=0.9, peak=0.92):
+    for bench, text in (
+            ("dco", f"f_min_ghz = 3.3\nf_max_ghz = 4.6\nnode_peak_v = {peak}\n"),
+            ("divider", LATENCY.format(8.0) + "first_period_error_ps = 0.5\n"),
+            ("model", f"dco_sigma_period_fs = {sigma_fs}\nlock_us = 1.0\n"),
+            ("loop", "jitter_pp_ps = 3.0\n"),
+            ("power", f"analog_mw = 0.6\ndco_mw = 0.4\nlogic_mw = 0.3\ntotal_mw = {total}\n"),
+            ("flow", "cell_area_um2 = 400.0\n"), ("logic", "lock_us = 1.2\n")):
+        for c in CORNERS:
+            d = folder / "spec" / bench / c
+            d.mkdir(parents=True, exist_ok=True)
+            (d / "command.log").write_text(text)
+
+
+def _runs(tmp_path, **kw):
+    w1, w2 = tmp_path / "w1", tmp_path / "w2"
+    shutil.copytree(CASES / "w1", w1)
+    shutil.copytree(CASES / "w2", w2)
+    _logs(w1, **kw)
+    _logs(w2, peak=0.95)
+    return w1, w2
+
+
+def _build(w1, w2):
+    return ds.build(w1, w2, "the 1x test run", "the 2x test run", "python3 benches/datasheet.py")
+
+
+def test_datasheet_from_two_runs(tmp_path):
+    text = _build(*_runs(tmp_path))
+    assert "Generated by `python3 benches/datasheet.py`" in text
+    assert "the 1x test run" in text and "the 2x test run" in text
+    # FOM_J from the 1x run's 250 fs and 0.9 mW at 4000 MHz: log10(0.0625 * 4000 * 0.9) = 2.35
+    assert "FOM_J = 2.35" in text
+    # det_jitter's made-up figures: 2 at tt 1x, 3 at tt 2x (tests/cases/wire_loads)
+    row = next(ln for ln in text.splitlines() if ln.startswith("| det_jitter |"))
+    cells = [c.strip() for c in row.strip("|").split("|")]
+    assert cells[3] == "2" and cells[6] == "3"
+    assert "0.920 V against vdd 0.7 V" in text and "0.950 V against vdd 0.7 V" in text
+    assert "8.000 ns = 2.00 reference cycles" in text
+    assert "| 0x6 | STATUS | lol |" in text
+    assert "| refbuf | 1 |" in text and "um^2 of placed cells" in text
+
+
+def test_fom_follows_the_1x_run_not_the_2x(tmp_path):
+    w1, w2 = _runs(tmp_path, sigma_fs=500.0, total=0.9)
+    assert "FOM_J = 2.95" in _build(w1, w2)         # log10(0.25 * 4000 * 0.9) = 2.954; the 2x run has 250 fs
+    # the reports given the other way round are refused (named asrota-w1 and asrota-w2)
+    with pytest.raises(ds.wlt.TableError):
+        _build(w2, w1)
+
+
+def test_missing_or_garbled_inputs_stop(tmp_path):
+    w1, w2 = _runs(tmp_path)
+    (w1 / "spec" / "divider" / "ss_0p665_100c" / "command.log").unlink()
+    with pytest.raises(ds.SheetError, match="divider"):
+        _build(w1, w2)
+    w1, w2 = _runs(tmp_path / "b")
+    (w1 / "spec" / "model" / "tt_0p70_25c" / "command.log").write_text(
+        "dco_sigma_period_fs = 2x5\n")
+    with pytest.raises(ds.SheetError, match="not a number"):
+        _build(w1, w2)
+    w1, w2 = _runs(tmp_path / "c")
+    (w1 / "report.json").write_text("{not json")
+    with pytest.raises(ds.wlt.TableError):
+        _build(w1, w2)
+
+
+def test_a_failed_figure_leaves_fom_uncomputed(tmp_path):
+    w1, w2 = _runs(tmp_path)
+    (w1 / "spec" / "power" / "tt_0p70_25c" / "command.log").write_text("total_mw = failed\n")
+    text = _build(w1, w2)
+    assert "Not computed" in text and "FOM_J = " not in text.split("Not computed")[1][:5]
