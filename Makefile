@@ -43,18 +43,21 @@ test: build
 	$(PYTHON) -m pytest -q tests
 
 # The main job: the loop bench at CORNER (its block runs, then the transistor loop), its progress
-# printed every minute while it runs, then the lock-transient plot and the verdict whatever the
-# rows say; the exit status is signoff's (non-zero when a row of the bench is missed) or the
-# plot's when signoff's was 0.
+# printed every minute while it runs, then the lock-transient plot; it ends as a whole sign-off
+# run does with open items (benches/open_rows.py on signoff sim's printed rows): exit 0 with the
+# open rows named when every row missed stands in signoff/pending, non-zero when another row is
+# missed, signoff sim failed without a missed row, or the plot failed.
 LOOP_RUN := build/signoff/asrota-w$(WIRES).sim.loop
 loop: build
-	@$(PYTHON) benches/loop_progress.py $(LOOP_RUN) 88 & watcher=$$!; \
-	status=0; $(SIM) loop --corner $(CORNER) || status=$$?; \
+	@mkdir -p build; $(PYTHON) benches/loop_progress.py $(LOOP_RUN) 88 & watcher=$$!; \
+	status=0; set -o pipefail; $(SIM) loop --corner $(CORNER) 2>&1 | tee build/loop.$(CORNER).txt || status=$$?; \
 	kill $$watcher 2>/dev/null; \
-	$(PYTHON) benches/plot_loop.py $(LOOP_RUN)/spec/loop/$(CORNER) || { [ $$status -ne 0 ] || status=1; }; \
-	if [ $$status -eq 0 ]; then echo "make loop: every row of the loop bench met at $(CORNER)"; \
-	else echo "make loop: signoff sim or the plot exited with $$status: a row of the loop bench is missed at $(CORNER) (its figures above; signoff/pending says which rows are open)"; fi; \
-	exit $$status
+	plot=0; $(PYTHON) benches/plot_loop.py $(LOOP_RUN)/spec/loop/$(CORNER) || plot=1; \
+	end=0; $(PYTHON) benches/open_rows.py build/loop.$(CORNER).txt --config-name asrota-w$(WIRES) --status $$status || end=1; \
+	if [ $$plot -ne 0 ]; then echo "make loop: the lock-transient plot failed"; end=1; fi; \
+	if [ $$end -eq 0 ]; then echo "make loop: every row of the loop bench met or pending at $(CORNER)"; \
+	else echo "make loop: a row of the loop bench is missed and not pending at $(CORNER), or the run failed (its figures above)"; fi; \
+	exit $$end
 
 dco:
 	$(SIM) dco --corner $(CORNER)

@@ -170,17 +170,19 @@ code; the datasheet; standby.
 
 ## Commands
 
-Set-up and main job (the loop bench at the typical corner: its block runs, then the closed
-transistor loop, about an hour of one core; it prints the co-simulated logic's cycle every
-minute, then the bench's figures, writes the lock-transient plot docs/plots/lock_transient.png
-and prints its verdict whatever the rows say; its exit status is non-zero when a row of the
-bench is missed):
+Set-up and main job (`.ci/deps` installs the Debian and Python packages the project uses where
+the machine lacks them; then the loop bench at the typical corner: its block runs, then the
+closed transistor loop, about an hour of one core; it prints the co-simulated logic's cycle
+every minute, then the bench's figures, writes the lock-transient plot
+docs/plots/lock_transient.png, and ends as a whole sign-off run does with open items: exit 0
+with the open rows named when every row it missed stands in signoff/pending, such as
+model_agreement, and non-zero when a row is missed that is not pending or the run failed):
 
-    make build && make loop
+    bash .ci/deps && make build && make loop
 
 Set-up and tests:
 
-    python3 -m pip install numpy scipy matplotlib pytest cocotb && make test
+    bash .ci/deps && make test
 
 `make help` lists the other targets (`make dco`, `make divider`, `make flow`, `make signoff`,
 `make signoff-w2`, `make behav`).
