@@ -186,15 +186,16 @@ Set-up and tests:
 
 `make help` lists the other targets (`make dco`, `make divider`, `make flow`, `make signoff`,
 `make signoff-w2`, `make behav`).
-CI is `.ci/run`: it installs what it uses, builds everything from source, runs `make test`,
-then `signoff run -D wires=1` on each configuration in signoff/ (report build/signoff/asrota-w1)
-and, beside it, the DCO bench with every wire load doubled at every corner (`signoff sim
+CI is `.ci/run`: it installs what it uses (`.ci/deps`), builds everything from source, starts
+`make test` (its output printed and judged after the sign-off), and runs `signoff run -D
+wires=1` on each configuration in signoff/ (report build/signoff/asrota-w1) and, beside it,
+the DCO bench with every wire load doubled at every corner (`signoff sim
 signoff/asrota.toml -D wires=2 dco --corner C`; the whole doubled-wire run, `make signoff-w2`,
 is not in CI); then it judges the divider bench's own figures on the report
 (benches/divider_goals.py: two_hot_cycles and torn_changes 0, reset_min_phase_pct at least 40
 at every corner; first_period_error_ps printed against its 2 ps target), prints
 `signoff/pending`, and fails on SIGNOFF FAIL or ERROR, on a DCO row missed at 2x or on a
-divider figure missed.
+divider figure missed, or on a failed `make test`.
 
 ## Tools
 
