@@ -120,10 +120,14 @@
 *   0.75 to 1.13, every step measured 0.22 to 1.13.  Fine span (the bench's note, over the
 *   median step) 2.44 to 2.53 / 1.84 to 1.97 / 2.55 to 2.98 at tt 1x / tt 2x / ss 1x and
 *   1.72 to 1.85 band steps at ff 2x.
-*   Not run with these sizes: the model, loop, divider and power benches; mismatch at the
-*   band carries (the bench's 30 seeds are at one code).  Power of the DCO bench's deck at tt
-*   and 2x near 4 GHz (sizing/size_dco.py supply, nominal devices, the study): 584.7 uW, 1.85
-*   times the previous cell's.
+*   Run with these sizes since: the whole sign-off, in the CI runs of .ci/run on 2535326
+*   (2026-12-20, from 23:52 UTC) and on 01bb967 (2026-12-21 08:22 to 09:50 UTC), schematic:
+*   the DCO bench at 1x and 2x at every corner (every DCO row met in both; the README's
+*   results table), and the model, loop, divider and power benches at 1x (in the run on
+*   01bb967 the DCO core with its phase buffers drew 0.5368 mW at tt, power bench).  Not run
+*   with these sizes: mismatch at the band carries (the bench's 30 seeds are at one code).
+*   Power of the DCO bench's deck at tt and 2x near 4 GHz (sizing/size_dco.py supply,
+*   nominal devices, the study): 584.7 uW, 1.85 times the previous cell's.
 * History (previous sizes): one band unit a bit, Cb0..Cb6 0.191, 0.3155, 0.5575, 0.9911, 1.8333,
 * 3.5429, 6.9206 fF on rvt switches of nfin 1, 1, 1, 2, 3, 5, 10 (about one fin per 0.8 fF),
 * dividers of R_th 220 k to 1 MOhm (at most 2.3 ns at ss), bits 4 to 6 sub-binary for carries of
