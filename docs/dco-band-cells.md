@@ -11,7 +11,9 @@ same cell in circuits/ afterwards (Results, the rows "D ... (circuits/)").  Ever
 is schematic (transistors), from the DCO bench under `signoff sim`
 (`signoff sim signoff/asrota.toml -D wires=W dco --corner C --out build/signoff/<cut>_wW_C`,
 ASROTA_JOBS=1, 2026-12-20, at most four runs side by side), unless it says model.  The whole
-sign-off has not been run on this cell.
+sign-off has run on this cell since the study: the CI runs of .ci/run on 2535326 (2026-12-20,
+from 23:52 UTC) and on 01bb967 (2026-12-21 08:22 to 09:50 UTC), with the DCO bench at 1x and
+2x at every corner (every DCO row met in both; the README's results table).
 
 ## The idea, and why cells alone are not enough
 
@@ -148,8 +150,14 @@ What the runs show:
 
 ## What is still open
 
-- Not run: the model, loop and power benches with these cells; jitter and gains of the
-  loop with the larger fine and dsm units (the dsm step's phase, and the loop's deterministic
-  jitter with it, grows with the fine unit); mismatch at the band carries (the bench's 30
-  seeds are at one code).
+- Run since the study, with these cells: the model, loop and power benches at 1x in the CI
+  runs on 2535326 and 01bb967.  In the run on 01bb967 (schematic; the model's figures with
+  block parameters from the schematic): the tracking gains KP 3 / KI 4 chosen for the larger
+  fine unit (docs/loop_gains.md, "Tracking gains for the band-cell DCO") give the model's
+  bandwidth 14.61 / 7.82 / 20.78 MHz at tt / ss / ff and jitter_rms 2.27 ps at ss (an
+  estimate from simulated noise); the transistor loop's deterministic jitter (noiseless) is
+  4.10 / 5.52 / 1.90 ps, against 1.87 / 2.85 / 1.92 ps on the previous cell (loop bench runs
+  of 2026-12-20 on f1518e5, docs/loop.md), as the larger dsm step's phase makes it; the DCO
+  core with its phase buffers draws 0.5368 mW at tt (power bench).  Not run: mismatch at the
+  band carries (the bench's 30 seeds are at one code).
 - The divider current grows with the cell count: 13 band cells a node, on: vdd / Rb each.
