@@ -157,7 +157,7 @@ What the runs show:
   bandwidth 14.61 / 7.82 / 20.78 MHz at tt / ss / ff and jitter_rms 2.27 ps at ss (an
   estimate from simulated noise); the transistor loop's deterministic jitter (noiseless) is
   4.10 / 5.52 / 1.90 ps, against 1.87 / 2.85 / 1.92 ps on the previous cell (loop bench runs
-  of 2026-12-20 on f1518e5, docs/loop.md), as the larger dsm step's phase makes it; the DCO
+  of 2026-12-20 on f1518e5, docs/loop.md; the cause not traced); the DCO
   core with its phase buffers draws 0.5368 mW at tt (power bench).  Not run: mismatch at the
   band carries (the bench's 30 seeds are at one code).
 - The divider current grows with the cell count: 13 band cells a node, on: vdd / Rb each.
