@@ -197,9 +197,17 @@ figure, pending and known to be ill-conditioned for this loop (a step that meets
 limit cycle in an unknown phase; signoff/pending); the model's own run of this start locked at
 cycle 48 and held the last 32 cycles.
 
+Run with this cell since (schematic, stated wire loads unless noted): the DCO, divider and
+loop benches at tt, ss and ff in the CI runs of .ci/run on 2535326 (2026-12-20, from 23:52
+UTC) and on 01bb967 (2026-12-21 08:22 to 09:50 UTC), the DCO bench at 2x too.  In the run on
+01bb967: the DCO bench's phase spacing with this cell on q0 3.24 / 3.37 / 3.02 ps at tt / ss /
+ff (30 seeds; 3.29 / 3.36 / 3.06 ps at 2x), every DCO row met; the loop locked at every corner,
+div16's delay in the loop's block runs 129.5 / 169.6 / 105.0 ps, start error +51.6 / +55.9 /
++49.8 ps (aimed at +30), deterministic jitter 4.10 / 5.52 / 1.90 ps (noiseless); the README's
+results table has the rest.
+
 Not run: the start count with a park longer than 4 ns, or with the ring's own start-up instead
 of the pulse source (the loop bench has it); fb/fbb duty and skew and the highest frequency at
 tt and ff; mismatch of the fb/fbb skew (a skew between fb and fbb moves the detector's offset;
-the bbpd mismatch run keeps the drivers nominal) and of the hold nodes; the DCO bench's phase
-spacing with this cell on q0 (its ck load is still four fins, Nn3_1 now slvt); the loop bench at
-any other corner or load, and the divider bench.
+the bbpd mismatch run keeps the drivers nominal) and of the hold nodes; the loop bench at tt
+and ff with doubled wire loads.
