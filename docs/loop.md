@@ -39,15 +39,16 @@ noiseless, so every jitter figure here is deterministic, never random jitter.  R
   with CTRL.preset (no band search) on cycle 2, a lock window of 10 cycles with 2
   transitions; the gains are the registers' reset values, tracking KP 3 / KI 4 and
   acquisition KP 96 / KI 128 (both scheduled by band, docs/loop_gains.md; after the first lock
-  the gains halve at every lock window's end down to the tracking gains; the runs reported
-  here wrote GAINACQ's values and the tracking KP 5 / KI 4, GAIN's reset before the DCO's band
-  cells: no transistor loop run has been made at KP 3); ratio 24 (fc 0x38) on cycle 78 of 88, inside the last 16
+  the gains halve at every lock window's end down to the tracking gains; the runs on f1518e5
+  under Results ran at the tracking KP 5 / KI 4, GAIN's reset before the DCO's band cells, and the runs from 2026-12-20 22:47 UTC on, the CI runs on 2535326 and 01bb967 among
+  them, at KP 3); ratio 24 (fc 0x38) on cycle 78 of 88, inside the last 16
   reference cycles, which are the jitter window.  The sequencer releases the dividers while
   the ring is parked, starts the ring one edge later, restarts the dividers with the ring
   running two edges after that (div_rstb low for one cycle) and closes the loop at the
   release.  The logic's fb input reads div16's fb behind the same 0.5 fF pin load (its
   frequency check), and fc_req goes to the phase divider with fc (the fc handshake of the
-  architecture document); no loop run has been made with them yet.
+  architecture document); every loop run from the runs on f1518e5 (2026-12-20 11:10, Results)
+  on has them.
 - Trap integration, time step at most 5 ps, the block runs' step, so that the model's anchor
   and the loop share the step's numerical lengthening of the period (benches/step_check.py:
   0.50 ps at 5 ps, 0.12 ps at 2.5 ps against 0.625 ps; the TIE's residual after a linear fit
@@ -67,27 +68,59 @@ noiseless, the transistor run's start and step, 18 starts: three corners, -3 and
 cells, Loop gains, "Tracking gains for the band-cell DCO"), with a window of 10 cycles and 2 transitions, held
 lock through the last 32 cycles from 17 of the 18 starts (13 with a window of 8; without the
 stages fewer: docs/failures/loop-gear-shift-bias.md) and over 400 cycles from all 18.  The
-tracking gains set the model's bandwidth, 14.8 / 9.2 / 17.2 MHz at tt / ss / ff, with
-integrated jitter 2.82 ps at ss (docs/failures/loop-bandwidth-limit-cycle.md).  The last 32
+tracking gains set the model's bandwidth: KP 5 / KI 4 on the previous DCO cell gave 14.8 /
+9.2 / 17.2 MHz at tt / ss / ff, with integrated jitter 2.82 ps at ss (block parameters of
+tests/cases, 2026-12-19; docs/failures/loop-bandwidth-limit-cycle.md); KP 3 / KI 4 on the
+band-cell DCO give 14.61 / 7.82 / 20.78 MHz and 2.27 ps at ss (the model bench in the CI run
+on 01bb967; the integrated jitter an estimate from simulated noise).  The last 32
 cycles of the 88-cycle transistor run lie in the stages from 12 / 16 down to the tracking
 gains, so the jitter window sees the last stages.  Before this (tracking KP 12 / KI 16 reached
 in one step, a window of 8): at tt a TIE of about 6.7 ps over the last 16 cycles.  A window of 3 transitions in 8 cycles lost
 the flag after the gear change: the tracking limit cycle's period is 6 to 8 cycles
 (docs/failures/loop-lock-window-tracking.md).  Smaller tracking gains, which the bandwidth
 row needs, slow that limit cycle further (docs/failures/loop-bandwidth-limit-cycle.md).
-At ss the delta-sigma unit's step (0.27 ps of period, 16 periods a reference cycle) sets a
-floor of about 8 ps on the noiseless TIE: every dithered cycle moves the phase by 4.4 ps.
+With the whole dithered unit of 2026-12-19 (before the half unit), at ss the delta-sigma
+unit's step (0.27 ps of period, 16 periods a reference cycle) set a floor of about 8 ps on the
+noiseless TIE: every dithered cycle moved the phase by 4.4 ps.  The band-cell DCO's half unit
+steps 0.158 ps at ss (DCO bench of 2026-12-20, docs/dco.md), 2.5 ps a reference cycle.
 
 ## Results
 
-Loop bench runs of 2026-12-20 11:10 to 12:22 on the merged tree of this stage (commit
+The present design: the loop bench in the sign-off run of .ci/run on a clean clone of 01bb967
+(2026-12-21 08:22 to 09:50 UTC; the band-cell DCO, the sized div16, the tracking gains KP 3 /
+KI 4 and the phase divider with its repaired hand-over, synchroniser, reset take and half
+keeper), schematic, noiseless (the jitter is deterministic); the model of the same start and
+step beside it.  Figures as the README's results table gives them:
+
+| figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
+|---|---|---|---|---|
+| locked (lock_typical, lock_corners) | 1 | 1 | 1 | 1 |
+| jitter_pp_ps (det_jitter), deterministic | 4.10 | 5.52 | 1.90 | at most 8 |
+| settle_error_pct (model_agreement) | 56.3 (missed) | 253.1 (missed) | 18.0 | at most 20 |
+| settle_transistor_ns / settle_model_ns | 10.15 / 15.86 | 1.66 / 5.87 | 23.02 / 18.86 | |
+| lock_ns | 146.1 | 186.1 | 106.0 | |
+| start_error_ps (aimed at +30) | +51.6 | +55.9 | +49.8 | |
+| hold_error_pp_ps, last 32 cycles | 6.96 | 7.70 | 2.69 | within +-20 ps |
+| fab_ratio_before / after | 3.000 / 24.00 | 3.000 / 24.00 | 3.000 / 24.00 | 3 / 24 |
+| lock code (band, fine); div16 delay (ps) | 54, 10; 129.5 | 17, 25; 169.6 | 104, 19; 105.0 | |
+| whole bench: ngspice runs, their CPU min (docs/ci_cost.md) | 20, 57.1 | 24, 56.8 | 20, 66.0 | |
+
+model_agreement stands in signoff/pending (missed at tt and ss; attempt 3, ill-conditioned:
+docs/failures/loop-model-agreement.md).  In the CI run on 2535326 (2026-12-20, from 23:52
+UTC; the same DCO, div16 and gains, the phase divider before its repairs of 2026-12-21):
+locked 1 / 1 / 1, jitter 2.62 / 2.90 / 1.81 ps, settling error 58.3 / 44.1 / 44.2 %, lock
+146.1 / 146.1 / 106.0 ns, start error +51.4 / +55.6 / +49.6 ps, hold spread 3.80 / 5.25 /
+2.42 ps at tt / ss / ff.
+
+The previous design (the DCO before its band cells, div16 before its sizing, KP 5 / KI 4):
+loop bench runs of 2026-12-20 11:10 to 12:22 on the merged tree of that stage (commit
 f1518e5: the mended phase divider with its fc_req load, the logic with its frequency check on
 fb and the fc handshake, the DCO with the half-unit dithered unit and the band nodes'
 dividers; `signoff sim signoff/asrota.toml loop --corner CORNER --out
 build/signoff/int_loop_CORNER`, ASROTA_JOBS=2, schematic, noiseless; the model of the same
-start and step beside it).  The commits after f1518e5 that reached the sign-off run change no
-circuit and nothing the loop bench's run reads (LOCKWIN's reset value: the bench writes its own
-window, W 10, M 2, before the loop closes).
+start and step beside it).  The commits after f1518e5 that reached the sign-off run of that
+day change no circuit and nothing the loop bench's run reads (LOCKWIN's reset value: the bench
+writes its own window, W 10, M 2, before the loop closes).
 
 | figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
 |---|---|---|---|---|
@@ -132,5 +165,6 @@ locked 1 / 0 / 1, jitter 5.06 / 8.37 / 2.59 ps, settling error 15.8 / 184223 / 3
 (docs/failures/loop-start-error-wrap.md, loop-time-step-anchor.md); earlier still the logic
 ran without its reset (docs/failures/loop-logic-never-reset.md).
 
-![lock transient](plots/lock_transient.png) (tt, the loop bench run of 2026-12-20 11:10 on f1518e5, made by
-benches/plot_loop.py)
+![lock transient](plots/lock_transient.png) (tt, the loop bench run of 2026-12-20 22:47 UTC on
+the band-cell DCO, the sized div16 and KP 3, before the phase divider's repairs of 2026-12-21;
+schematic, noiseless; made by benches/plot_loop.py; not made again from the CI run on 01bb967)
