@@ -209,8 +209,20 @@ every change within the spread above.
 
 ## Results so far (model)
 
-Latest (the model bench in the sign-off run of .ci/run on a clean clone of b3e6d39,
-2026-12-20 12:23 to 13:26: the DCO with the half-unit dithered unit and the band nodes'
+Latest (the model bench in the sign-off run of .ci/run on a clean clone of 01bb967,
+2026-12-21 08:22 to 09:50 UTC: the band-cell DCO, the sized div16, the logic's reset
+registers GAIN KP 3 / KI 4, GAINACQ KP 96 / KI 128; each corner's own block runs; every
+figure the model's, with block parameters from the schematic): lock_us 1.008 / 0.964 /
+1.152 us (worst of 24 starts with band search), bandwidth_mhz 14.61 / 7.82 / 20.78 MHz,
+jitter_rms_ps 1.39 / 2.27 / 1.00 ps at tt / ss / ff (an estimate from simulated noise).  The
+bandwidth at ff is 4.2 MHz inside the specification's 25 MHz.  In the CI run on 2535326
+(2026-12-20, from 23:52 UTC, the same DCO and gains): 1.008 / 0.960 / 1.268 us, 14.73 / 7.82
+/ 21.10 MHz, 1.37 / 2.31 / 0.99 ps.  The model of the loop bench's start and step settles
+within 20 % of the transistors at ff only in the run on 01bb967 (56.3 / 253.1 / 18.0 %,
+docs/loop.md).
+
+Before the band-cell DCO (the model bench in the sign-off run of .ci/run on a clean clone
+of b3e6d39, 2026-12-20 12:23 to 13:26: the DCO with the half-unit dithered unit and the band nodes'
 dividers, the logic's reset registers GAIN KP 5 / KI 4, GAINACQ KP 96 / KI 128, LOCKWIN W 64 /
 M 4, the detector found by the bracketing search with the logic's fb pin on div16's fb; each
 corner's own block runs; every figure the model's, with block parameters from the schematic):
@@ -219,9 +231,9 @@ lock_us 1.444 / 0.964 / 1.272 us, bandwidth_mhz 16.37 / 8.57 / 22.70 MHz, jitter
 the loop bench in that run: fine step 0.169 / 0.269 / 0.107 ps of period and the dithered half
 unit 0.086 / 0.137 / 0.053 ps (kfine -2.71 / -4.30 / -1.71 MHz), detector offset +0.58 / +1.24 /
 +0.32 ps (fb loaded by the logic's pin, fbb not), divider delay 168.2 / 249.9 / 120.7 ps.  The
-bandwidth at ff is 2.3 MHz inside the specification's 25 MHz: the fine gain at ff is 40 % above
-the earlier DCO's.  The model of the loop bench's start and step settles within 20 % of the
-transistors at ss only (docs/loop.md).
+bandwidth at ff was 2.3 MHz inside the specification's 25 MHz: the fine gain at ff was 40 %
+above the earlier DCO's.  The model of the loop bench's start and step settled within 20 % of
+the transistors at ss only (the loop bench runs on f1518e5, docs/loop.md).
 
 Before this stage (the sign-off run on 0168605):
 (the model bench in the sign-off run of .ci/run on a clean clone of 0168605,
@@ -282,10 +294,13 @@ proportional gain shrinks the limit cycle and sigma_e with it, so the bandwidth 
 slowly than Kp: with the stand-in logic of the tests at the typed-in tt case, KP = 8 (half a
 unit) gave 43.7 MHz against 62.1 MHz at KP = 16.
 
-The two plots below were made by `make model-plots` on 2026-12-20 13:28 from
-tests/cases/blocks_*.json (block runs of 10:47 to 10:52 on this stage's DCO) with the logic's
-twin at its reset registers; at ss the delta-sigma quantisation's share is 0.48 ps against
-1.15 ps with the whole dithered unit (model, an estimate from simulated noise).
+The two plots below were made by `make model-plots` on 2026-12-20 23:52 UTC from
+tests/cases/blocks_*.json (the model bench's block runs of 2026-12-20 22:29, 22:58 and 22:35
+UTC at tt, ss and ff on the band-cell DCO, written by its --write-case) with the logic's twin
+at its reset registers (KP 3 / KI 4).  In the plots made before them (2026-12-20 13:28, block
+runs of 10:47 to 10:52 on the previous DCO cell with its half unit) the delta-sigma
+quantisation's share at ss was 0.48 ps against 1.15 ps with the whole dithered unit (model,
+an estimate from simulated noise); that share was not read from the present plots.
 
 ![phase noise](plots/phase_noise.png)
 
