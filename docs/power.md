@@ -159,8 +159,12 @@ s; `analog_mw = 0.363417`.
 - Time step: the same deck at 1.25 ps (at the loop's preset codes of benches/presets.toml,
   band 47, fine 17, runs of 2026-12-19 12:56 UTC at both steps) gave the analog sum 0.066 % below the 2.5 ps run (dco_core 0.07 %, outbuf clk_4g
   0.14 %, bbpd 1 % of its 0.59 uW) and the DCO 0.04 % faster; 847 s of analysis against 494 s.
-- The powers of div16 (3.97 uW) and bbpd (0.59 uW) agree with their block benches' figures
-  (docs/div16.md: 3.89 uW at 4 GHz; docs/bbpd.md: 0.56 uW with a steady decision).
+- In the run of 2026-12-19 (the previous DCO and div16) the powers of div16 (3.97 uW) and
+  bbpd (0.59 uW) agreed with their block benches' figures of then (docs/div16.md: 3.89 uW at
+  4 GHz, the earlier bench of the previous cell; docs/bbpd.md: 0.56 uW with a steady
+  decision).  In the CI run on 01bb967 div16 draws 6.02 uW, against 6.01 uW for the present
+  cell in its block bench at tt (docs/div16.md, Figures); bbpd's 0.76 uW has no block figure
+  of the present version to compare with (docs/bbpd.md, Not done).
 - The power the reference source gives refbuf's input (0.01 uW) is the clock distribution's
   and is not counted.
 
@@ -176,7 +180,11 @@ s; `analog_mw = 0.363417`.
   when it toggles every cycle.
 - Other ratios: the fabric clock is at ratio 3 (its fastest, 1.33 GHz), as the row says; at
   slower ratios syncdiv and the clk_fab outbuf switch less.
-- Other corners, mismatch and the doubled wire loads: not run (the rows are at typical only).
-- The frequency at the lock codes: in this deck the DCO ran 0.33 % above the 4.0 GHz that
-  find_codes' own deck gave for the same codes (4.0128 against 3.9995 GHz); power follows
-  frequency about linearly, so this moves the analog sum by about 0.3 %.
+- Other corners and mismatch: not run (the rows are at typical only).  Doubled wire loads:
+  not run on the present design; once on the previous DCO and div16, in the 2x sign-off run
+  of 2026-12-20 (analog 0.3947 mW against 0.3634 mW at 1x, docs/wire_loads.md).
+- The frequency at the lock codes: in the run of 2026-12-19 the power deck's DCO ran 0.33 %
+  above the 4.0 GHz that find_codes' own deck gave for the same codes (4.0128 against 3.9995
+  GHz); power follows frequency about linearly, so that moved the analog sum by about 0.3 %.
+  In the run of 2026-12-21 06:17 (Table) it ran at 4.0005 GHz against find_lock_code's 4.0004
+  GHz; the CI run on 01bb967's bench notes (codes and frequency) are not recorded here.
