@@ -454,8 +454,10 @@ ob fall adds a fixed delay to every output edge, a slower ab fall delays c23): i
 measured on the switch timing, the holds and the code load at the three corners before it goes
 in.  The other repair, clocking stage 3's bottom device from a delayed ck so that the stage-2
 node has fallen first, costs more devices and output delay.  ob has its keeper since
-2026-12-21 (below; the code load and the switch timing at tt and ff with it were not rerun);
-ab has none.
+2026-12-21 (below, with its switch margins at fc 0x3E at tt and ff; the code-load design
+runs at tt and ff were not rerun with it, but the divider bench, whose every ratio change is a
+code load, ran with it at every corner: the bench runs at the head of Bench figures and the CI
+run on 01bb967); ab has none.
 
 **Half keeper on ob (2026-12-21).**  FO's ob now has a half keeper: two pmos rvt of one fin at
 40 nm in series from vdd, gated by clk_fab, which is low exactly while ob is held high (rsyncb
@@ -502,7 +504,9 @@ so its high phase is 16.9 ps shorter in that sample (2.3 % of a ratio-3 period, 
 ratio 21's).  With nominal devices at ratio 3 the reset runs below find no clk_fab phase under
 49.7 % of the period at ss (the duty with the keeper); not traced further.  Every clk_fab
 rising edge moves by the same delay, so no period changes; the divider bench's min_phase_pct
-was not rerun.
+was not rerun then.  With the keeper it read 49.22 / 48.75 / 49.37 % at tt / ss / ff in the
+bench runs of 2026-12-21 07:18 to 08:20 UTC and 49.26 / 48.75 / 49.37 % in the CI run on
+01bb967 (Bench figures; at least 40).
 
 Earlier rotators (runs of 2026-12-19, the divider of 7aa5a2c): with the keeper fed from
 sb<j> the ring was two-hot at ff with a step of two (two nmos enables high 90.7 % of the time;
@@ -694,8 +698,13 @@ measure; it was up to 8.72 ps on 388eb31's circuits.  The chains are 123.7 to 12
 low phase of clk_fab, so none of them shows the take holding a high phase whole; that is
 shown by the reset-pulse design runs above (Reset in the low phase: three or four pulses at each
 corner and ratio fell inside a high phase, and every one was taken just after clk_fab fell).
-tt has not been rerun on the mux fix; the sign-off run of .ci/run runs every corner.  The
-figures below are of the divider before.
+tt was not rerun on the mux fix in these bench runs.  The sign-off run of .ci/run on a clean
+clone of 01bb967 (2026-12-21 08:22 to 09:50 UTC, schematic, the divider of 8faaa8d at every
+corner) gave period_error_pct 0.0409 / 0.0742 / 0.0397 %, 33 ratios, min_phase_pct 49.26 /
+48.75 / 49.37 %, first_period_error_ps 0.30 / 3.39 (4 -> 4.5) / 0.25, reset_min_phase_pct
+49.25 / 48.90 / 49.37 %, two_hot_cycles and torn_changes 0 at tt / ss / ff (the README's
+results table; the goals judged by benches/divider_goals.py).  The figures below are of the
+divider before.
 
 Divider bench (`signoff sim signoff/asrota.toml divider --corner CORNER --out
 build/signoff/divider_CORNER`; schematic with estimated wire loads, nominal devices; the ring
@@ -780,6 +789,11 @@ latency 9.200 ns (24 -> 3).  Cost: 9 ngspice runs, 103687 time points, 445032 it
 75.2 CPU minutes (the children's rusage), chains of 23974 to 24161 time points (chain 3 with
 the reset 24157, 1471 s wall; chain 0 24161, 1514 s).  ff was not run.
 
+The divider of 2026-12-20 (before S1 on tq's falling edge, the reset take, the half keeper and
+the hand-over fix; the bench before its eighths measure and its reset): runs of 2026-12-20,
+one corner at a time, of the circuits and the bench of commit ae9fda7 (the commits after it
+up to the runs changed comments of the circuits only):
+
 | figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
 |---|---|---|---|---|
 | period_error_pct (worst over 33 ratios, the worse of the first and the last four periods) | 0.0351 (at 3) | 0.1633 (at 3) | 0.0415 (at 3) | at most 0.5 |
@@ -818,9 +832,6 @@ The same bench at ss with doubled wire loads (`-D wires=2`, --out build/signoff/
 06:55 to 07:15) passed its start check and measured nothing (first switches after a load a mux
 cycle out, as before; docs/failures/phdiv-switch-margin-2x.md, third attempt).
 
-Runs of 2026-12-20, one corner at a time, of the circuits and the bench of commit ae9fda7
-(later commits change comments of the circuits only).
-
 At ss with doubled wire loads (`-D wires=2`), on the band-cell DCO and the rotator's 4-fin gck
 pull-down (2026-12-20 21:33 to 22:05, 70.3 CPU minutes, build/signoff/divstart_w2_ss): the
 pre-run start check passed, but no figure could be measured (every figure `failed`): in
@@ -831,8 +842,8 @@ attempt (docs/failures/phdiv-switch-margin-2x.md) found that each sizing tried t
 the switch margin c back to 40 ps at ss 2x broke the first switch out of a static select, and
 changed nothing; its design runs of this divider at 1x and 2x are under Switch timing, at doubled
 wire loads.
-Every change of the 37 (33 ratios entered, and each chain's change back to 3 at its end) came
-out whole: each output period from a toggle to the next is the old ratio or the new one.  The latency out of ratio 24 is that of a
+In the runs on ae9fda7 (the table above), every change of the 37 (33 ratios entered, and each
+chain's change back to 3 at its end) came out whole: each output period from a toggle to the next is the old ratio or the new one.  The latency out of ratio 24 is that of a
 predicted toggle, placed in the middle of its one-period window: 1.5 periods and the mux
 cycle; a toggle just after tq's rising edge waits up to two periods and the mux cycle (12.3 ns
 at ratio 24), still within the 32 ns hold.  The fixed toggles' phases are measured from the
@@ -974,13 +985,17 @@ ps before the mux fall there (ld 120 ps after the fall before), so erot rises af
 in syncdiv's load timing (docs/failures/phdiv-torn-7-to-10-ss.md).  It is older than
 434a2b2: the same 2x run on 388eb31's circuits (07:45 to 07:51) settled the code 13 ps before
 that fall and took a wrong code (12.2988 T, then 12.0000 instead of 10; 6.7686 after 3 -> 7).
-Not run on d393748's circuits: the code-load runs with mismatch, and the divider bench.
+Not run on d393748's circuits: the code-load runs with mismatch.  The divider bench ran on them
+merged with the repaired synchroniser and reset take (8faaa8d: ss and ff, 2026-12-21 07:52 to
+08:20 UTC) and in the CI run on 01bb967 at every corner (Bench figures).
 
 ## Bench cost
 
-Children's rusage of the bench's ngspice runs (resource.getrusage(RUSAGE_CHILDREN), the
-code search and the pre-run included), with ngspice's rusage of the same runs for the time
-points and iterations; one corner at a time, the shared 8-core machine at a load average of 4
+In the CI run on 01bb967: 9 / 11 / 8 ngspice runs and 79.1 / 77.5 / 88.4 CPU minutes at tt /
+ss / ff (docs/ci_cost.md).  The table below is of the bench runs on ae9fda7 of 2026-12-20
+10:22 to 11:40 (Bench figures, the divider of that day): children's rusage of the bench's
+ngspice runs (resource.getrusage(RUSAGE_CHILDREN), the code search and the pre-run included),
+with ngspice's rusage of the same runs for the time points and iterations; one corner at a time, the shared 8-core machine at a load average of 4
 to 5 (at ff a code-load design run of this block overlapped the chains' first two minutes):
 
 | corner | ngspice runs | time points | iterations | CPU min | chains (ns simulated) |
@@ -1020,5 +1035,7 @@ UTC, CPU seconds from each run's deck.cpu.json):
 | ss_0p665_100c | 12, 16124, 63551, 260.2, band 15 fine 21 (250.1241 ps) | 5, 9175, 36183, 132.2, band 16 fine 14 (250.0820 ps) |
 | ff_0p735_0c | 12, 14732, 69031, 271.7, band 96 fine 22 (250.0130 ps) | 3, 5311, 25309, 95.2, band 96 fine 22 (250.0129 ps) |
 
-The bench's figures were not rerun with it: the chains and the pre-run are as before, at
-the same codes at tt and ff.
+The bench's figures were not rerun with it then: the chains and the pre-run are as before, at
+the same codes at tt and ff.  Every divider bench run since (3d5e271, 2026-12-20 15:33 UTC)
+finds its code with it: the runs of 2026-12-21 under Bench figures and the CI runs on 2535326
+and 01bb967 among them.
