@@ -728,7 +728,7 @@ old nor new, makes the change torn; a period more than a quarter of an eighth (7
 within 0.7 % of it (divider_measure.TOL, whose comment assumed a 1 to 2 ps hand-over error):
 the first ratio-3 period after 23 -> 3 at ss, 0.79 % (5.9 ps) short from the mux's pull-up
 hand-over (below, first period after a change), read as no ratio, so the bench measured nothing
-at ss on the present design (docs/failures/divider-ss-last-change.md).  Eighths are 31 ps apart
+at ss in the CI run on 2535326 (2026-12-20 23:52 UTC; docs/failures/divider-ss-last-change.md).  Eighths are 31 ps apart
 (4.2 % at ratio 3), so that period reads 24 eighths and is counted.  Its size is a figure of its
 own now, first_period_error_ps (worst over every change of |first period - ratio x T_dco|, the
 change named in a note), with a [[goal]] of 2 ps.  Every code is held for at least two output
@@ -750,7 +750,8 @@ code about 0.75 ns to every chain; the dealing of chains() counts both, the fixe
 holds ratios 3.5 to 8 (8 instead of 10), and the longest chain goes from 119.76 to 120.14 ns at
 a 250 ps DCO period (chain 0, by the last code's second period), 468.1 to 478.5 ns in all.
 
-The bench with this measure on the present circuits at ss (`signoff sim signoff/asrota.toml
+The bench with this measure on the circuits of then (before the hand-over fix and the reset
+take) at ss (`signoff sim signoff/asrota.toml
 -D wires=1 divider --corner ss_0p665_100c --out build/signoff/bench-ss`, 2026-12-21 05:40 to
 06:11 UTC, the bench of commit 6e18f37, schematic, nominal devices, beside other runs at a load
 of 6 to 10 on the 8 cores): no figure.  Chains 0 to 2 were measured; chain 3 failed the measure
@@ -763,13 +764,13 @@ give period errors up to 0.1996 % (chain 0), min phase 48.61 %, no torn change, 
 cycle; the first period of a new ratio is off by -8.72 (4 -> 4.5), +7.55 (7 -> 8), -7.31 (7.5
 -> 10.5), +6.92 (3.5 -> 3.75), -6.92 (6 -> 7), +6.48 (4.5 -> 5), +6.27 (3 -> 7.5), +6.16 (3 ->
 24), -6.02 (24 -> 3), -5.96 (8 -> 3), -5.91 (23 -> 3) ps and under 6 ps elsewhere, so the
-hand-over error at ss is up to 8.7 ps on the present circuits, not the 4.7 to 5.9 ps of the
+hand-over error at ss was up to 8.7 ps on those circuits, not the 4.7 to 5.9 ps of the
 changes into ratio 3 alone; and ratios 3.5 and 4.5 alternate by about 4.5 ps from period to
 period inside the ratio (27.93 / 28.07 and 35.92 / 36.08 eighths), under the margin.  The reset
 (chain 3, rstb low at 110.355 ns) fell 0.841 of a clk_fab period after its last rising edge, in
 the low phase, so it cut no high phase: reset_min_phase_pct would read 48.71 % (periods either
 side 749.98 / 749.67 ps; first rising edge 1.62 ns after the release, then four periods of
-24.000 eighths).  The runt the present reset path makes (rsyncb forces clk_fab low at once) did
+24.000 eighths).  The runt that reset path made (rsyncb forced clk_fab low at once) did
 not show, because this one instant fell in the low phase; the bench's tests show the figure
 catching one that falls in the high phase.  Cost: 11 ngspice runs, 105822 time points, 67.6
 CPU minutes (each run's own rusage, deck.cpu.json), the four chains 23979 to 24169 time points
@@ -782,8 +783,8 @@ min_phase_pct 48.94 %, two_hot_cycles 0 of 222 sampled cycles, torn_changes 0 of
 first_period_error_ps 0.734 (+0.73 ps, 3 -> 24, chain 0), reset_min_phase_pct 15.98 %: rstb
 went low at 110.3545 ns, 0.063 of a clk_fab period (47 ps) after its rising edge at 110.3075
 ns, in the high phase, and clk_fab fell at 110.4273 ns, a 119.8 ps high phase against periods
-of 749.8 / 749.9 ps either side: the runt of the present reset path (rsyncb forces clk_fab low
-at once), under the goal's 40 %; the first rising edge came 1.33 ns after the release, then
+of 749.8 / 749.9 ps either side: the runt of that reset path, before the reset take (rsyncb
+forced clk_fab low at once), under the goal's 40 %; the first rising edge came 1.33 ns after the release, then
 four periods of ratio 3.  Fixed toggles' phases 0.024 to 0.988 of the old period (12); worst
 latency 9.200 ns (24 -> 3).  Cost: 9 ngspice runs, 103687 time points, 445032 iterations,
 75.2 CPU minutes (the children's rusage), chains of 23974 to 24161 time points (chain 3 with
@@ -853,7 +854,7 @@ was met at every phase of it.  The worst period error at ss is ratio 3 after 24 
 the first period after that change read 2.9803 DCO periods (5 ps short) and the first four
 0.163 % short; the first period after 3 -> 24 read 24.0231 (6 ps long).  At tt the same
 change read 0.0351 %.  Such a first period lay within divider_measure.TOL (0.7 %) of its
-ratio, but not by much at ss (0.66 % against 0.7 %), and on the present design it did not
+ratio, but not by much at ss (0.66 % against 0.7 %), and in the CI run on 2535326 it did not
 (0.79 %, 23 -> 3; the bench reads eighths since, above); where it comes from is below (first
 period after a change).  Before (the divider of 7aa5a2c, the bench that placed every
 change in a safe window with fc straight into dynamic registers, runs of 2026-12-20 01:44 to
@@ -894,7 +895,7 @@ ratio alternates by it; the 0x0E design run at ss shows 5.246 to 5.254 T, a 1 ps
 another cause, not traced.  The hand-over moves an edge by up to 4.9 ps here, more than the 1 to
 2 ps that divider_measure.TOL's comment allowed for; with TOL at 0.7 % (5.25 ps of a 750 ps
 period) the measure still told the ratios apart, but at ss the first period of 24 -> 3 was 0.66
-% off, and on the present design the first period of 23 -> 3 0.79 % (5.9 ps), outside it.  The
+% off, and in the CI run on 2535326 the first period of 23 -> 3 0.79 % (5.9 ps), outside it.  The
 bench now reads periods in eighths and prints this error as first_period_error_ps (above).
 
 **Fixed on 2026-12-21 (commit 434a2b2): the pull-up settles m whatever the switch.**  The
