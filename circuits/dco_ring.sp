@@ -14,9 +14,9 @@
 * carries into bits 1 to 3 exceed one plain step; the previous cell, one band unit a bit:
 * 0.46 to 1.34), so the code is monotonic and a plain binary search of it converges with the
 * fine range absorbing a carry's excess), fine31..fine0 (in, fine thermometer, 32 units
-* spanning 2.4 to 3.0 band steps at 1x and 1.7 to 2.0 at 2x in the same runs), dsm (in,
-* dithered half unit on p0: half a fine unit's step, circuits/dco_stage.sp), p0..p7 (out,
-* ring nodes), vdd, vss.
+* spanning 2.4 to 3.0 band steps at tt and ss 1x and 1.7 to 2.0 at tt and ff 2x in the same
+* runs), dsm (in, dithered half unit on p0: half a fine unit's step, circuits/dco_stage.sp),
+* p0..p7 (out, ring nodes), vdd, vss.
 * Sizes: none of its own; every device and unit is in the stage (circuits/dco_stage.sp), and
 * the stage's sizes are chosen on this ring in the DCO bench's deck (sizing/size_dco.py).
 * The fine units are spread over all eight nodes (unit i on p(i mod 8)), so a fine step loads

@@ -14,8 +14,11 @@ targets; the measured ones are in the datasheet, each with the run that made it.
   fraction bits; a first-order delta-sigma modulator of the word in half units (rtl/dsm.sv)
   gives a level L = 2 x word dithered to whole half units, split as the thermometer
   `fine[31:0]` = L >> 1 and the dithered half unit `dsm` = L & 1.
-- Fine step: 0.17 / 0.27 / 0.10 ps of DCO period per fine unit at the lock band at tt / ss /
-  ff (2.8 / 4.1 / 1.7 MHz at 4 GHz; docs/dco.md), the fine span two band steps.  The filter's
+- Fine step: 3.10 / 4.90 / 2.04 MHz a fine unit at the lock band at tt / ss / ff (the DCO
+  bench's kfine_unit_mhz in the CI run on 01bb967, schematic), about 0.19 / 0.31 / 0.13 ps of
+  DCO period; the fine span 2.4 to 3.0 band steps at tt and ss 1x and 1.7 to 2.0 at tt and ff
+  2x (DCO bench runs of 2026-12-20, docs/dco.md).  On the previous DCO cell: 0.17 / 0.27 / 0.10 ps (2.8 / 4.1 /
+  1.7 MHz), a span of about two band steps.  The filter's
   gains are scheduled by band (kick and step times band + B0, docs/loop_gains.md) so that the
   kick's frequency step holds over the corners; acquisition gains until the first lock,
   then halved at every lock window's end down to the tracking gains (one way).  Register defaults and the gains the transistor loop
@@ -23,8 +26,9 @@ targets; the measured ones are in the datasheet, each with the run that made it.
 
 ## Widths
 - `NB = 7`: coarse band on every ring node (128 bands): bits 0 to 3 binary, bits 4 to 6
-  slightly under binary, so that every code step is a step down in frequency of 0 to 1.3
-  band steps at every corner (docs/dco.md).
+  slightly under binary, so that every code step is a step down in frequency: 0.22 to 1.13
+  plain band steps at every corner and both wire loads in the DCO bench runs of 2026-12-20
+  (schematic; docs/dco.md, circuits/dco_stage.sp).
 - `NF = 32`: fine thermometer units, one unit per node in turn: `fine[i]` loads ring node
   `p(i mod 8)`, as its unit number `i div 8` (0..3) on that node. A unit on one node moves the
   period about an eighth as much as the same unit on every node.
