@@ -7,11 +7,14 @@ the DCO's band units are built of cells (docs/dco-band-cells.md), div16's ripple
 the doubled loads (docs/div16.md), the rotator's clock gate was sized for the start at ss 2x
 (docs/failures/phdiv-gck-low-phase.md), the tracking gain KP resets to 3 (docs/loop_gains.md)
 and find_codes moves off a band whose lock code lies at an end of the fine range
-(docs/failures/loop-lock-code-at-fine-end.md).  The whole 2x sign-off has not been run on
-the present design.  These are the bench runs at doubled wire loads (and the matching 1x
-runs) that have: `signoff sim signoff/asrota.toml [-D wires=2] BENCH --corner C`, one bench
-at one corner, schematic (transistors with estimated wire loads), 2026-12-20.  .ci/run now
-also runs the DCO bench at 2x at every corner and fails on a missed row (README).
+(docs/failures/loop-lock-code-at-fine-end.md); on 2026-12-21 the phase divider got its
+repaired hand-over, synchroniser, reset take and half keeper (docs/phdiv.md).  The whole 2x
+sign-off has not been run on the present design.  These are the bench runs at doubled wire
+loads (and the matching 1x runs) that have: `signoff sim signoff/asrota.toml [-D wires=2]
+BENCH --corner C`, one bench at one corner, schematic (transistors with estimated wire loads),
+2026-12-20 unless dated 2026-12-21; the loop and divider bench runs below are on the phase
+divider before its repaired synchroniser, reset take and half keeper.  .ci/run also runs the DCO bench at 2x at every corner and
+fails on a missed row (README).
 
 ## DCO bench (band-cell DCO)
 
@@ -31,7 +34,11 @@ Every row met at every corner at both loads.  The CI run on 2535326 (2026-12-20 
 01:11 UTC, after div16's resizing) ran the DCO bench at 2x at every corner: f_min 3.268 /
 3.243 / 3.434 GHz, f_max 4.873 / 4.548 / 4.832 GHz, band_overlap 42.3 / 48.5 / 38.5 %,
 phase_error 3.27 / 3.34 / 3.05 ps, 30 seeds, lock codes (48, 23) / (9, 18) / (101, 24) at tt /
-ss / ff: every row met.  On the previous cell the 2x run missed range
+ss / ff: every row met.  The CI run on 01bb967 (2026-12-21 08:22 to 09:50 UTC, the phase
+divider repaired) did the same: f_min 3.269 / 3.243 / 3.435 GHz, f_max 4.873 / 4.549 / 4.833
+GHz, band_overlap 41.9 / 48.3 / 39.3 %, phase_error 3.29 / 3.36 / 3.06 ps, 30 seeds, lock codes
+(48, 23) / (9, 18) / (101, 24): every row met (the README's 2x column).  On the previous cell
+the 2x run missed range
 and overlap at every corner (f_max 4.055 / 4.387 / 4.082 GHz, overlap -100.5 / -27.7 /
 -177.2 %).
 
@@ -58,11 +65,17 @@ measured: the changes back into ratio 3 were not in force before each chain's en
 had 5 torn changes.  Attempt 2 (design runs only, docs/failures/phdiv-switch-margin-2x.md):
 at ss 2x the switch at a step of two ends 14.6 ps before the new phase's next edge (47.4 ps at
 1x) and the code load settles 16 to 28 ps before the next mux edge (58 to 63 ps at 1x); no
-sizing tried kept both that margin and the first switch out of a static select.  Missed at
-ss 2x; tt and ff at 2x keep 53.0 / 77.4 ps of switch margin (design runs), the bench was not
-run there on the present design.
+sizing tried kept both that margin and the first switch out of a static select.  Attempt 3:
+the bench at ss 2x on the hand-over fix (434a2b2, 2026-12-21 06:55 to 07:15 UTC) passed its
+start check and measured nothing (the first switches after a load a mux cycle out); on the
+erot repair (d393748) a design run of 7 -> 10 at ss 2x still missed the switch (07:38 to 07:43
+UTC; docs/failures/phdiv-switch-margin-2x.md, docs/failures/phdiv-torn-7-to-10-ss.md).  No
+run of the bench at ss 2x on the repaired divider (8faaa8d and later) is recorded.  Missed at
+ss 2x; tt and ff at 2x keep 53.0 / 77.4 ps of switch margin (design runs of 2026-12-20), the
+bench was not run there on the present design.
 
 ## Not run at 2x on the present design
 
 The model and power benches at every corner; the loop bench at tt and ff; the divider bench
-at tt and ff.
+at tt and ff.  The loop and divider benches at ss 2x ran only on the phase divider before its
+repaired synchroniser, reset take and half keeper (above).
