@@ -30,7 +30,11 @@
 *   which moved the first clk_fab period after a change between such ratios by 5.9 ps
 *   (docs/failures/phdiv-handover-first-period.md).  With a
 *   two-fin enable on a four-fin input (twice the current) m reaches 0.97 and 1.00 vdd and the
-*   first period after such a change is within 1.5 ps at every corner.  The cost is eight more
+*   first period after 3 -> 24 and 24 -> 3 is within 1.5 ps at every corner (design runs of
+*   phdiv alone on ideal phases, 434a2b2's circuits, 2026-12-21 06:08 to 06:24 UTC).  In the
+*   divider bench, with the ring and over every change, the worst first period is 0.30 / 3.39
+*   (4 -> 4.5) / 0.25 ps off at tt / ss / ff (the CI run on 01bb967, schematic; over the
+*   bench's 2 ps goal at ss, printed only).  The cost is eight more
 *   drain fins on m and a later fall after every phase edge (phase to m 46.5 ps at ss against
 *   33.2, 34.2 ps at tt against 26.1, on the ratio-24 edges); the rotator's faster switch pays
 *   the hand-over's share of it back (circuits/rotator.sp).  Each phase input carries two more
