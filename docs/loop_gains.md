@@ -112,7 +112,10 @@ unlock and reset rows met.  With tests/cases rewritten for the band-cell DCO
 (`signoff sim signoff/asrota.toml logic`, 22:45) gave lock_us 1.272 us (worst: ff, band preset
 0, reference phase 1.3 ns; tt 1.008, ss 0.940), offrange_flag 1, unlock_flag 1,
 reset_unknown 0: the four rows met (model and logic, no transistor figure).  No transistor
-loop run has been made at these gains.
+loop run had been made at these gains then; since, the loop bench runs of 2026-12-20 22:47 to
+23:43 UTC and the CI runs on 2535326 and 01bb967 ran at them (docs/loop.md, Results: in the run
+on 01bb967 the transistor loop locked at every corner with a deterministic jitter of 4.10 /
+5.52 / 1.90 ps, noiseless, schematic).
 
 ## The behavioural loop
 
