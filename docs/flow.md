@@ -92,7 +92,12 @@ power's total and groups, checked to add up, with the share of pins annotated fr
 
 Run: `signoff sim signoff/asrota.toml flow --out build/signoff/flow-flow`, 2026-12-21
 05:56:28 to 06:17:10 UTC, commit 03af56b, source flow (the routed design; the power with the
-activity of the routed netlist's simulation).  Every row of the bench met.
+activity of the routed netlist's simulation).  Every row of the bench met.  The flow bench in
+the sign-off run of .ci/run on a clean clone of 01bb967 (2026-12-21 08:22 to 09:50 UTC, the
+same RTL and flow settings: the commits after 03af56b changed a comment of flow/config.mk and
+the activity run's import path) gave the same figures to the README's digits: 0 route violations,
+setup / hold slack 0.0592 / 0.0594 ns at slow and 0.7153 / 0.0269 ns at fast, 5 % derate,
+411.99 um2, 3661 cells.
 
 | row | figure | value | limit |
 |---|---|---:|---|
