@@ -21,8 +21,8 @@ targets; the measured ones are in the datasheet, each with the run that made it.
   1.7 MHz), a span of about two band steps.  The filter's
   gains are scheduled by band (kick and step times band + B0, docs/loop_gains.md) so that the
   kick's frequency step holds over the corners; acquisition gains until the first lock,
-  then halved at every lock window's end down to the tracking gains (one way).  Register defaults and the gains the transistor loop
-  bench writes: docs/register_map.md and benches/loop.py.
+  then halved at every lock window's end down to the tracking gains (one way).  Register defaults: docs/register_map.md; the
+  transistor loop bench writes no gains and runs at those resets (benches/loop.py).
 
 ## Widths
 - `NB = 7`: coarse band on every ring node (128 bands): bits 0 to 3 binary, bits 4 to 6
