@@ -176,8 +176,10 @@ input pair and the input chains are unchanged; the sigma of this version is not 
 
 ## Not done
 - Mismatch of this version, and of div16's output pair (a skew between fb and fbb) and refbuf.
-- Power of this version (benches/blocks/bbpd_char.py still measures with its PWL-driven
-  bench; its figures in earlier versions of this page were 0.56 to 0.85 uW).
+- Power of this version in a block bench (benches/blocks/bbpd_char.py still measures with its
+  PWL-driven bench; its figures in earlier versions of this page were 0.56 to 0.85 uW).  The
+  power bench, which runs this version in the loop's drive with a mostly steady decision,
+  gives it 0.76 uW at tt (the CI run on 01bb967, schematic; docs/power.md).
 - A fb-only comparison (both chains from fb, insensitive to a fb/fbb skew) is in
   sizing/size_bbpd.py (candidate fbo_buf_reg1) but was not run: the skew measured here is
   0.3 to 0.5 ps.
