@@ -182,7 +182,8 @@ s; `analog_mw = 0.363417`.
   slower ratios syncdiv and the clk_fab outbuf switch less.
 - Other corners and mismatch: not run (the rows are at typical only).  Doubled wire loads:
   not run on the present design; once on the previous DCO and div16, in the 2x sign-off run
-  of 2026-12-20 (analog 0.3947 mW against 0.3634 mW at 1x, docs/wire_loads.md).
+  of 2026-12-20 (analog 0.3947 mW, against 0.3634 mW at 1x in the CI run on 5116867;
+  docs/wire_loads.md).
 - The frequency at the lock codes: in the run of 2026-12-19 the power deck's DCO ran 0.33 %
   above the 4.0 GHz that find_codes' own deck gave for the same codes (4.0128 against 3.9995
   GHz); power follows frequency about linearly, so that moved the analog sum by about 0.3 %.
