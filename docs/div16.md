@@ -200,9 +200,9 @@ cycle 48 and held the last 32 cycles.
 Run with this cell since (schematic, stated wire loads unless noted): the DCO, divider and
 loop benches at tt, ss and ff in the CI runs of .ci/run on 2535326 (2026-12-20, from 23:52
 UTC) and on 01bb967 (2026-12-21 08:22 to 09:50 UTC), the DCO bench at 2x too (the divider
-bench gave no figure at ss in the run on 2535326: docs/failures/divider-ss-last-change.md).  In the run on
-01bb967: the DCO bench's phase spacing with this cell on q0 3.24 / 3.37 / 3.02 ps at tt / ss /
-ff (30 seeds; 3.29 / 3.36 / 3.06 ps at 2x), every DCO row met; the loop locked at every corner,
+bench gave no figure at ss in the run on 2535326: docs/failures/divider-ss-last-change.md).
+In the run on 01bb967: the DCO bench's phase spacing with this cell on q0 3.24 / 3.37 / 3.02
+ps at tt / ss / ff (30 seeds; 3.29 / 3.36 / 3.06 ps at 2x), every DCO row met; the loop locked at every corner,
 div16's delay in the loop's block runs 129.5 / 169.6 / 105.0 ps, start error +51.6 / +55.9 /
 +49.8 ps (aimed at +30), deterministic jitter 4.10 / 5.52 / 1.90 ps (noiseless); the README's
 results table has the rest.
