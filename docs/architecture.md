@@ -17,12 +17,13 @@ targets; the measured ones are in the datasheet, each with the run that made it.
 - Fine step: 3.10 / 4.90 / 2.04 MHz a fine unit at the lock band at tt / ss / ff (the DCO
   bench's kfine_unit_mhz in the CI run on 01bb967, schematic), about 0.19 / 0.31 / 0.13 ps of
   DCO period; the fine span 2.4 to 3.0 band steps at tt and ss 1x and 1.7 to 2.0 at tt and ff
-  2x (DCO bench runs of 2026-12-20, docs/dco.md).  On the previous DCO cell: 0.17 / 0.27 / 0.10 ps (2.8 / 4.1 /
-  1.7 MHz), a span of about two band steps.  The filter's
-  gains are scheduled by band (kick and step times band + B0, docs/loop_gains.md) so that the
-  kick's frequency step holds over the corners; acquisition gains until the first lock,
-  then halved at every lock window's end down to the tracking gains (one way).  Register defaults: docs/register_map.md; the
-  transistor loop bench writes no gains and runs at those resets (benches/loop.py).
+  2x (DCO bench runs of 2026-12-20, docs/dco.md).  On the previous DCO cell: 0.17 / 0.27 /
+  0.10 ps (2.8 / 4.1 / 1.7 MHz), a span of about two band steps.  The filter's gains are
+  scheduled by band (kick and step times band + B0, docs/loop_gains.md) so that the kick's
+  frequency step holds over the corners; acquisition gains until the first lock, then halved
+  at every lock window's end down to the tracking gains (one way).  Register defaults:
+  docs/register_map.md; the transistor loop bench writes no gains and runs at those resets
+  (benches/loop.py).
 
 ## Widths
 - `NB = 7`: coarse band on every ring node (128 bands): bits 0 to 3 binary, bits 4 to 6
