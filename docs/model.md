@@ -204,8 +204,8 @@ and 18.41 to 19.13, jitter_rms_ps 1.752 to 1.761, 2.784 to 2.822 and 1.435 to 1.
 code share a = 1/2 + t_div/T_ref (0.542 / 0.562 / 0.530) raises the bandwidth by about 1 %
 over a = 1/2 (ss, nine offsets from −12 to +12 fs: 8.77 to 9.01 MHz at a = 1/2, 8.88 to 9.13
 at the code share); it leaves lock_us and jitter_rms_ps, which come from the time-domain
-model, as they are.  Against the sign-off run of 0168605 (the README of that day): lock_us 0.988 / 1.096 /
-0.824 before and after; bandwidth_mhz 16.08 / 8.80 / 18.62 before, 16.09 / 9.12 / 19.05 after
+model, as they are.  Against the sign-off run of 0168605 (the README of that day): lock_us
+0.988 / 1.096 / 0.824 before and after; bandwidth_mhz 16.08 / 8.80 / 18.62 before, 16.09 / 9.12 / 19.05 after
 (with the code share); jitter_rms_ps 1.75 / 2.79 / 1.45 before, 1.760 / 2.822 / 1.441 after:
 every change within the spread above.
 
