@@ -30,6 +30,9 @@ help:
 	@echo "make dco-w2 (divider-w2, model-w2, loop-w2, power-w2)  one bench at CORNER with every"
 	@echo "               wire load doubled (as make dco WIRES=2)"
 	@echo "make behav     the behavioural loop (ideal DCO, detector and divider around the RTL)"
+	@echo "make registers the register map's generated files (docs/register_map.md, the C header"
+	@echo "               firmware/asrota_regs.h, model/register_decode.py) from model/register_map.py;"
+	@echo "               make registers-check: exit non-zero when one is not what the table gives"
 	@echo "make plots     the committed PNG plots from the last bench runs"
 	@echo "make clean     remove build/"
 

@@ -1,19 +1,26 @@
-"""Asrota's register map, the one table that the model, the benches and the tests read.
+"""Asrota's register map, the one table that the model, the benches, the tests, the document and
+the bring-up code's header read.
 
 The logic asrota_ctrl (rtl/regs.sv) has 16 addresses of 16 bits; this module lists every
-register and field it has, with its bits and reset value, as docs/register_map.md gives them.
-tests/test_rtl.py holds the document and the RTL to this table (addresses, names, reset
-values of the whole registers and of every field, writable masks); model/logic_twin.py takes
-its reset values from here, and the benches (benches/loop.py, benches/logic/) their addresses
-and gains.
+register and field it has, with its bits, access, reset value and meaning, the sequencer's
+state codes (STATUS.state, rtl/sequencer.sv), FC_HOLD of the fc handshake and the 33
+fabric-clock ratios with their fc codes.  `make registers` (python3 -m model.gen_registers)
+writes docs/register_map.md, firmware/asrota_regs.h and model/register_decode.py (the twin's
+address decode and field positions) from it; tests/test_register_table.py holds the RTL's
+decode (addresses, field positions, reset values, state codes, FC_HOLD) to this table and
+the generated files to the generator's output.
 
-Fields: (name, lsb, width, reset, access) with access "rw" (read and write), "r" (read only,
-status), "w1c" (write 1 to clear), "w1p" (write 1: a pulse, reads 0) or "olw" (written in
-open-loop mode only; reads the value in use).
+Fields: (name, lsb, width, reset, access, meaning[, reset as the document writes it]) with
+access "rw" (read and write), "r" (read only, status), "w1c" (write 1 to clear), "w1p"
+(write 1: a pulse, reads 0) or "olw" (written in open-loop mode only; reads the value in use).
+This file imports nothing of the project (benches load it by its path).
 """
 from __future__ import annotations
 
 from dataclasses import dataclass
+
+
+ACCESS = ("rw", "r", "w1c", "w1p", "olw")
 
 
 @dataclass(frozen=True)
@@ -23,6 +30,8 @@ class Field:
     width: int
     reset: int
     access: str
+    doc: str = ""
+    reset_doc: str = ""      # the reset as the document writes it (default: decimal)
 
     @property
     def mask(self) -> int:
@@ -52,6 +61,14 @@ class Register:
         raise KeyError(f"{self.name} has no field {name!r}")
 
 
+@dataclass(frozen=True)
+class State:
+    """A code of the sequencer's state (STATUS.state; rtl/sequencer.sv's S_<name>)."""
+    name: str
+    code: int
+    doc: str
+
+
 def _r(addr, name, *fields):
     return Register(addr, name, tuple(Field(*f) for f in fields))
 
@@ -63,33 +80,141 @@ KP_ACQ, KI_ACQ = 96, 128
 FC_RESET = 0x05          # ratio 3
 FC_HOLD = 8              # reference cycles fc and fc_req hold after a toggle (the handshake)
 
-REGISTERS = (
-    _r(0x0, "CTRL", ("enable", 0, 1, 0, "rw"), ("open_loop", 1, 1, 0, "rw"),
-       ("preset", 2, 1, 0, "rw"), ("restart", 3, 1, 0, "w1p")),
-    _r(0x1, "RATIO", ("fc", 0, 6, FC_RESET, "rw")),
-    _r(0x2, "GAIN", ("KP", 0, 8, KP_TRACK, "rw"), ("KI", 8, 8, KI_TRACK, "rw")),
-    _r(0x3, "LOCKWIN", ("W", 0, 8, 64, "rw"), ("M", 8, 8, 4, "rw")),
-    _r(0x4, "BAND", ("band", 0, 7, 64, "rw")),
-    _r(0x5, "FINE", ("fine", 0, 14, 0x1000, "rw")),
-    _r(0x6, "STATUS", ("locked", 0, 1, 0, "r"), ("lol", 1, 1, 0, "w1c"), ("ovf", 2, 1, 0, "r"),
-       ("sat", 3, 1, 0, "r"), ("state", 4, 3, 0, "r"), ("gear", 7, 1, 0, "r"),
-       ("retries", 8, 2, 0, "r")),
-    _r(0x7, "TUNE", ("band", 0, 7, 64, "olw")),
-    _r(0x8, "FINEWORD", ("word", 0, 14, 0x1000, "olw")),
-    _r(0x9, "GAINACQ", ("KP", 0, 8, KP_ACQ, "rw"), ("KI", 8, 8, KI_ACQ, "rw")),
-    _r(0xA, "SCHED", ("B0", 0, 8, 39, "rw"), ("off", 8, 1, 0, "rw")),
-    _r(0xB, "SEARCH", ("W", 0, 8, 16, "rw"), ("S", 8, 4, 0, "rw"), ("R", 12, 2, 1, "rw")),
+# The sequencer's states (STATUS.state): rtl/sequencer.sv's state_t, S_<name> = code.
+STATES = (
+    State("IDLE", 0, "idle"),
+    State("LOAD", 1, "load"),
+    State("RELEASE", 2, "divider released (DCO parked)"),
+    State("START", 3, "DCO started"),
+    State("RUN", 4, "loop running"),
+    State("SEARCH", 5, "band search"),
+    State("PARK", 6, "parked for a retry"),
+    State("ALIGN", 7, "divider restarted for a preset start"),
 )
+STATE = {st.name: st.code for st in STATES}
+
+# The 33 fabric-clock ratios, ascending: (T_fab / T_dco in eighths, fc code).  T_fab = T_dco
+# Nsync (N23 - nsw nstep / 8) (the cited dissertation, Section 5.1.2, Eq. 5.1) with
+# fc[5:4] = Nsync/2 - 1, fc[3] = N23 - 2, fc[2:1] = nsw (at most N23), fc[0] = nstep - 1.
+# Where several codes give a ratio, the one with the fewest phase switchings (nsw), then the
+# smallest Nsync, then nstep = 1; _check() below holds the rows to these rules.
+RATIOS = (
+    (24, 0x05), (28, 0x03), (30, 0x02), (32, 0x00), (36, 0x0F), (40, 0x0D), (42, 0x0E),
+    (44, 0x0B), (46, 0x0A), (48, 0x08), (56, 0x13), (60, 0x12), (64, 0x10), (72, 0x25),
+    (80, 0x1D), (84, 0x23), (88, 0x1B), (90, 0x22), (92, 0x1A), (96, 0x18), (108, 0x2F),
+    (112, 0x33), (120, 0x32), (126, 0x2E), (128, 0x30), (132, 0x2B), (138, 0x2A), (144, 0x28),
+    (160, 0x3D), (168, 0x3E), (176, 0x3B), (184, 0x3A), (192, 0x38),
+)
+
+
+def fc_fields(fc: int) -> tuple[int, int, int, int]:
+    """(Nsync, N23, nsw, nstep) of an fc code (valid or not)."""
+    if not 0 <= fc < 64:
+        raise ValueError(f"fc is 6 bits, got {fc!r}")
+    return 2 * ((fc >> 4) + 1), ((fc >> 3) & 1) + 2, (fc >> 1) & 3, (fc & 1) + 1
+
+
+def fc_valid(fc: int) -> bool:
+    """A code the divider can make: nsw at most N23."""
+    _, n23, nsw, _ = fc_fields(fc)
+    return nsw <= n23
+
+
+def ratio_eighths(fc: int) -> int:
+    """T_fab / T_dco of a valid fc code, in eighths (Eq. 5.1 times 8)."""
+    if not fc_valid(fc):
+        raise ValueError(f"fc 0x{fc:02X} is not valid (nsw > N23)")
+    nsync, n23, nsw, nstep = fc_fields(fc)
+    return nsync * (8 * n23 - nsw * nstep)
+
+REGISTERS = (
+    _r(0x0, "CTRL",
+       ("enable", 0, 1, 0, "rw", "1 starts the sequencer (below); 0 stops the DCO at once "
+        "(en_dco = 0, div_rstb = 0) and returns to idle"),
+       ("open_loop", 1, 1, 0, "rw", "1 holds the codes: the filter, lock detection and the band "
+        "search stop; TUNE and FINEWORD writes then set the band and the fine word"),
+       ("preset", 2, 1, 0, "rw", "1: start from the BAND and FINE presets, no band search (the "
+        "start the transistor loop bench uses); 0: band search from enable"),
+       ("restart", 3, 1, 0, "w1p", "write 1: the start runs again one edge later (ring parked, "
+        "presets or search, gear back to acquisition, ovf cleared); reads 0")),
+    _r(0x1, "RATIO",
+       ("fc", 0, 6, FC_RESET, "rw", "the fabric ratio's code: reads back what was written at "
+        "once; reaches `fc[5:0]` of the phase divider as one synchronised load with `fc_req` "
+        "(below, \"fc to the phase divider\"). Codes: table below", "0x05 (ratio 3)")),
+    _r(0x2, "GAIN",
+       ("KP", 0, 8, KP_TRACK, "rw", "tracking proportional gain (reached a window at a time "
+        "after the first lock): kick = (KP F) >> 3 in 1/256 fine unit, F below; 3 is 34/256 "
+        "fine unit at band 54, the tracking gain the transistor loop bench signs off"),
+       ("KI", 8, 8, KI_TRACK, "rw", "tracking integral gain: step = (KI F) >> 7 in 1/256 fine "
+        "unit; 4 is 2/256 unit at band 54")),
+    _r(0x3, "LOCKWIN",
+       ("W", 0, 8, 64, "rw", "lock window in reference cycles (0 means 256); also the frequency "
+        "check's empty window (a ring that stopped)"),
+       ("M", 8, 8, 4, "rw", "detector transitions a window needs for lock")),
+    _r(0x4, "BAND",
+       ("band", 0, 7, 64, "rw", "band preset: coarse band of a preset start, and the band in "
+        "idle")),
+    _r(0x5, "FINE",
+       ("fine", 0, 14, 0x1000, "rw", "fine preset (integer [13:8], fraction [7:0]): fine word of "
+        "a preset start and in idle, in 1/256 unit; values above 32.0 load 32.0",
+        "0x1000 (16.0 units)")),
+    _r(0x6, "STATUS",
+       ("locked", 0, 1, 0, "r", "lock flag (lock detection, below)"),
+       ("lol", 1, 1, 0, "w1c", "loss of lock, sticky (lock detection, below: two poor windows in "
+        "a row after a lock, a slip of the frequency check while locked, or a beat taken for "
+        "lock); writing 1 to this bit clears it"),
+       ("ovf", 2, 1, 0, "r", "the target lies beyond the DCO's range: the band search ran off "
+        "band 0 or band 127, or the fine word saturated in its band (off band 0's fast end, and "
+        "a preset start's word pinned at 0, only once SEARCH.R retries are spent: below); "
+        "sticky until a new start; while set, lock is never claimed"),
+       ("sat", 3, 1, 0, "r", "the last filter update clamped the word or the integrator at 0 or "
+        "32.0"),
+       ("state", 4, 3, 0, "r",
+        "sequencer state: " + ", ".join(f"{st.code} {st.doc}" for st in STATES)),
+       ("gear", 7, 1, 0, "r", "1: from the first lock until a new start, the gains step down a "
+        "window at a time to the tracking gains (GAIN); 0: acquisition gains (GAINACQ)"),
+       ("retries", 8, 2, 0, "r", "retries of a dead start, or of a ring that stopped while the "
+        "loop ran, used by this start (below); cleared by a new start (enable, CTRL.restart)")),
+    _r(0x7, "TUNE",
+       ("band", 0, 7, 64, "olw", "coarse band in use (`band[6:0]`); a write in open-loop mode "
+        "sets it")),
+    _r(0x8, "FINEWORD",
+       ("word", 0, 14, 0x1000, "olw", "current fine word (integer [13:8], fraction [7:0]); a "
+        "write in open-loop mode sets it (values above 32.0 give 32.0)", "0x1000")),
+    _r(0x9, "GAINACQ",
+       ("KP", 0, 8, KP_ACQ, "rw", "acquisition proportional gain (until the first lock), as "
+        "GAIN.KP; 96 is 4.36 units at band 54, the acquisition gain the transistor loop bench "
+        "signs off"),
+       ("KI", 8, 8, KI_ACQ, "rw", "acquisition integral gain, as GAIN.KI; 128 is 93/256 unit at "
+        "band 54")),
+    _r(0xA, "SCHED",
+       ("B0", 0, 8, 39, "rw", "gain scheduling offset: F = band + B0"),
+       ("off", 8, 1, 0, "rw", "1: scheduling off, F = 128 (KP then in 1/16 unit, KI in 1/256 "
+        "unit)")),
+    _r(0xB, "SEARCH",
+       ("W", 0, 8, 16, "rw", "band search: decisions a comparison looks at, at most (0 means 1)"),
+       ("S", 8, 4, 0, "rw", "band search: settle decisions skipped after each restart of the "
+        "divider (S > 0 shortens the first run that the comparison weighs: keep 0 unless the "
+        "DCO needs time to settle after a band change)"),
+       ("R", 12, 2, 1, "rw", "retries of a dead start (0 to 3): a start that finds the DCO dead "
+        "or off its range parks the ring and runs again up to R times before ovf (below); 0: "
+        "no retry")),
+)
+
 BY_NAME = {r.name: r for r in REGISTERS}
 BY_ADDR = {r.addr: r for r in REGISTERS}
 
-# addresses
-A_CTRL, A_RATIO, A_GAIN, A_LOCKWIN, A_BAND, A_FINE = 0x0, 0x1, 0x2, 0x3, 0x4, 0x5
-A_STATUS, A_TUNE, A_FINEWORD, A_GAINACQ, A_SCHED, A_SEARCH = 0x6, 0x7, 0x8, 0x9, 0xA, 0xB
+# addresses (from the table above)
+A_CTRL, A_RATIO, A_GAIN, A_LOCKWIN, A_BAND, A_FINE, A_STATUS, A_TUNE, A_FINEWORD, A_GAINACQ, \
+    A_SCHED, A_SEARCH = (BY_NAME[n].addr for n in (
+        "CTRL", "RATIO", "GAIN", "LOCKWIN", "BAND", "FINE", "STATUS", "TUNE", "FINEWORD",
+        "GAINACQ", "SCHED", "SEARCH"))
 
-# CTRL bits, STATUS bits
-CTRL_ENABLE, CTRL_OPEN_LOOP, CTRL_PRESET, CTRL_RESTART = 0x1, 0x2, 0x4, 0x8
-STATUS_LOCKED, STATUS_LOL, STATUS_OVF = 0x1, 0x2, 0x4
+# CTRL bits, STATUS bits (masks, from the table above)
+CTRL_ENABLE, CTRL_OPEN_LOOP, CTRL_PRESET, CTRL_RESTART = (
+    BY_NAME["CTRL"].field(n).mask for n in ("enable", "open_loop", "preset", "restart"))
+STATUS_LOCKED, STATUS_LOL, STATUS_OVF = (
+    BY_NAME["STATUS"].field(n).mask for n in ("locked", "lol", "ovf"))
 
 
 def reset_value(reg: str, field: str | None = None) -> int:
@@ -115,6 +240,32 @@ def _check() -> None:
             if f.mask & used or f.mask >> 16 or not 0 <= f.reset < 1 << f.width:
                 raise ValueError(f"{r.name}.{f.name}: overlapping, too wide or a bad reset")
             used |= f.mask
+            if f.access not in ACCESS:
+                raise ValueError(f"{r.name}.{f.name}: access {f.access!r} not one of {ACCESS}")
+        if len({f.name for f in r.fields}) != len(r.fields):
+            raise ValueError(f"{r.name}: two fields of one name")
+    if len({r.name for r in REGISTERS}) != len(REGISTERS):
+        raise ValueError("two registers of one name")
+    # the state codes fill STATUS.state's bits, one name a code
+    width = BY_NAME["STATUS"].field("state").width
+    if sorted(st.code for st in STATES) != list(range(1 << width)) or \
+            len(STATE) != len(STATES):
+        raise ValueError(f"state codes must be 0..{(1 << width) - 1}, one name each")
+    # the ratios: every valid code's ratio once, ascending, each with the preferred code
+    best: dict[int, int] = {}
+    for fc in range(64):
+        if fc_valid(fc):
+            r8 = ratio_eighths(fc)
+            key = lambda c: (fc_fields(c)[2], fc_fields(c)[0], fc_fields(c)[3])  # noqa: E731
+            if r8 not in best or key(fc) < key(best[r8]):
+                best[r8] = fc
+    if list(RATIOS) != sorted(best.items()):
+        raise ValueError("RATIOS must list every ratio of Eq. 5.1 once, ascending, each with "
+                         "the code of fewest nsw, then smallest Nsync, then nstep 1")
+    if ratio_eighths(FC_RESET) != 24 or BY_NAME["RATIO"].field("fc").reset != FC_RESET:
+        raise ValueError("RATIO.fc's reset must be FC_RESET, ratio 3")
+    if not 0 < FC_HOLD < 16:
+        raise ValueError("FC_HOLD counts in rtl/regs.sv's 4-bit hold counter")
 
 
 _check()

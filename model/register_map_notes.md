@@ -1,0 +1,212 @@
+<!-- The source text of docs/register_map.md: `make registers` (python3 -m model.gen_registers)
+fills the @@...@@ places from model/register_map.py and writes the document.  Edit this file
+and the table, not the document. -->
+# Asrota register map
+
+The register block of the logic `asrota_ctrl` (rtl/regs.sv): 16 addresses of 16 bits on the
+port `reg_addr[3:0] reg_wdata[15:0] reg_we reg_rdata[15:0]`.  A write takes effect on the
+falling reference edge (`clk_ref`) at which `reg_we` is high; `reg_rdata` is combinational from
+`reg_addr`.  All registers return to their reset values on `rst_n` low (asynchronous).
+Unused bits read 0 and ignore writes; addresses 0xC to 0xF read 0 and ignore writes.
+The tables of this document are generated from the one table in `model/register_map.py`,
+which the model, the benches and the tests read, by `make registers`
+(`python3 -m model.gen_registers`), which also writes the bring-up code's header
+firmware/asrota_regs.h and the logic twin's decode model/register_decode.py from it.
+tests/test_register_table.py reads the RTL's decode (every address, the bits of every field
+and its reset value, the sequencer's state codes and FC_HOLD) by simulating rtl/regs.sv and
+asrota_ctrl with Icarus and holds it to the table, and holds the generated files to the
+generator's output.
+
+Access: rw read and write; r read only; w1c write 1 to clear; w (open loop) written in
+open-loop mode only, reading the value in use; CTRL.restart is a pulse (write 1, reads 0).
+
+@@REGISTER_TABLE@@
+
+Reset values of the whole registers (reg_rdata after reset):
+
+@@RESET_TABLE@@
+
+## Sequencer state codes
+
+STATUS.state reads the sequencer's state (rtl/sequencer.sv's `state_t`; in the bring-up
+code's header `ASROTA_STATE_<name>`):
+
+@@STATE_TABLE@@
+
+## Fine word, gains and their sign
+
+The fine word counts **loaded** fine units, in 1/256 unit: integer part 0..32, 8 fraction
+bits, saturating at 0 and 32.0.  A first-order
+delta-sigma modulator (rtl/dsm.sv) quantises twice the word to whole half units L (its
+fraction word[6:0] is accumulated and the carry adds one half unit); the thermometer
+`fine[31:0]` takes L >> 1 (`fine[i] = 1` for i below it) and the dithered half unit `dsm`
+takes L & 1.  `fine[i] = 1` switches unit i's capacitor on, and a loaded unit slows the ring,
+so **a larger word is a lower DCO frequency**.  Units loaded = ones in `fine` + `dsm` / 2,
+whose mean is word / 256.
+
+The detector's `up` = 1 says the feedback edge was late (the DCO must speed up), so the filter
+**removes** loaded units on `up` = 1 and adds them on `up` = 0:
+
+    e = -1 when up = 1, +1 when up = 0
+    F        = band + B0            (SCHED.off = 0)       or 128 (SCHED.off = 1)
+    kick     = (KP * F) >> 3        (1/256 unit)
+    step     = (KI * F) >> 7        (1/256 unit)
+    word     <= integral + e * kick
+    integral <= integral + e * step
+
+(KP, KI) are GAINACQ's until the first lock, then max(GAIN, GAINACQ >> g) with g = 1 at the
+first lock and one more at every lock window's end (up to 7): the gains halve a window at a
+time down to GAIN's (the gear, one way: a loss of lock does not return to acquisition; a new
+start does).  With the reset values: (96, 128) until the lock, then (48, 64), (24, 32),
+(12, 16), (6, 8) and from the fifth window's end (3, 4), where GAINACQ >> 5 is GAIN itself.
+The gain scheduling holds the kick's
+frequency step over the corners: the DCO's fine step in frequency at the lock point scales as
+1/(B0 + band) (docs/loop_gains.md).  With the defaults at band 54 (the typical corner's lock
+band) the tracking kick is 34/256 unit and the integral step 2/256 unit; with SCHED.off the old
+units hold (KP in 1/16 unit, KI in 1/256 unit).  The reset gains are the gains the transistor
+loop bench signs off, at which the model's loop bandwidth lies under the specification's
+25 MHz: 14.7 / 8.5 / 21.1 MHz at tt / ss / ff, against 34.2 / 20.3 / 44.8 MHz at the earlier
+reset (KP 5, KI 4) with the DCO's band cells (model, model.figures.bandwidth_mhz on the block
+parameters of the model bench's runs of 2026-12-20 21:27 to 22:10; Loop gains,
+"Tracking gains for the band-cell DCO").  The lock window's reset (W 64, M 4) holds the lock of the tracking gains' slow,
+noise-driven wander: with W 16, and at ss with W 32, the model's lock runs lost it by the
+transition count (docs/failures/rtl-lock-window-tracking-gains.md).
+
+## Start-up sequence
+
+Counted in falling reference edges from the one that writes CTRL.enable = 1 (+0; the
+sequencer sees enable at +1).  A restart (CTRL bit 3) runs the same sequence, counted from its
+write, from any state.
+
+| edge | what happens | STATUS.state after it |
+|---|---|---|
+| +1 | the sequencer sees enable; en_dco = 0, div_rstb = 0; codes loaded (preset start: BAND and FINE; search: band 64, word 16.0) | 1 load |
+| +2 | codes loaded the last time; gear back to acquisition; ovf cleared; `div_rstb` rises while the ring is parked (`en_dco` = 0) | 2 divider released |
+| +3 | `en_dco` rises: the ring starts | 3 DCO started |
+| +5 | `div_rstb` falls with the ring running: preset start, its one aligned divider restart; search, the search's first divider restart (band 64, word 16.0) | 7 divider restarted / 5 band search |
+| +6 | `div_rstb` high again; preset start: the loop closes (pi_filter and lock detection run) | 4 loop running / 5 band search |
+| +7 | preset start: first filter update (on the detector's decision at the reference rising edge before it) | 4 |
+
+The divider first leaves reset while its clock is static (+2), then is held in reset for
+one reference cycle while the ring runs (+5 to +6; docs/failures/phdiv-parked-reset.md).
+Released at +6 with the ring running, the first feedback edge comes a fixed time after that reference edge, set by the
+DCO period and the divider's delay, as after every search trial.  Until the first update the
+codes are those loaded.  Clearing enable returns at once to idle:
+`en_dco` and `div_rstb` fall together at the edge that sees enable = 0, `locked` falls at the
+same edge, and the codes follow the presets.
+
+## Band search
+
+Binary search of the band with the detector as frequency comparator (the cited dissertation,
+Sections 4.2.2 and 4.3.2; rtl/band_search.sv).  Each trial sets its band with the fine word at
+16.0 and restarts the feedback divider aligned to the reference: `div_rstb` low at one falling
+edge (the ring keeps running), high at the next; the detector's phase then starts near zero
+and moves by the period error every reference cycle.  After S settle decisions the comparison
+looks at the runs of equal decisions: the second run's value when it is more than twice as
+long as the first (the first was the start offset), else the first run's.  It ends at the
+second change of the decision or after W decisions.  Trials 64, then 32 or 96, ... (7 bits);
+then a half-band check at the slow end of the band found (word 32.0): still fast, the next
+band with the fine word at 8.0, else the band found with the word at 24.0.  When every trial
+was slow the check is band 0 at its fast end (word 0): still slow, a retry of the start while
+SEARCH.R allows one (below), else ovf; else band 0, word 8.0.
+At band 127 a check still fast sets ovf.  The last restart (at the band and word found) closes
+the loop.  With the defaults the search takes at most 8 (1 + S + W) + 1 = 137 edges, less when
+the comparisons end early at large frequency errors.
+
+The comparison cannot resolve a few fine units against the restart's phase offset (up to a DCO
+period), so a target close to a band's end may land in the neighbour band.  After a search,
+before the first lock, the closed loop corrects that: when the integrator clamps at an end of
+the fine range on 16 updates in a row, the band steps by one toward that end (clamped at 32.0:
+band + 1 with the word at 8.0; at 0: band - 1 with the word at 24.0), with one more aligned
+restart of the divider (STATUS.state 5 for two edges).  A second correction may only go back
+the other way (a loop slewing from a start far off can clamp for a while and send the first
+one the wrong way); there is no third.
+
+ovf is also set by a clamp of 16 updates in a row that is not corrected: a third one, a second
+one the same way, one at band 127 or 0, one after the first lock, or one after a preset start
+(the fine word saturates at an end of the band found; a preset start's clamp at 0 before any
+lock is first a retry, below).  Once set, ovf stays until a new start
+and lock is never claimed: `locked` stays 0 (a lock that was set is lost, and lol is set).
+
+## Retry of a dead start
+
+A ring latched in its common-mode state never starts while `en_dco` is high
+(docs/failures/dco-ring-latched-start.md): the divider gives no feedback edge, the detector
+says "late" (`up` = 1) at every reference edge.  A search start then ends with every trial
+slow and the check at band 0's fast end still slow; a preset start's integrator runs to the
+fast end (word 0) and clamps there for 16 updates.  Either, when it would set ovf and fewer
+than SEARCH.R retries were used (the preset start's clamp only before the first lock and
+before any ovf), is a retry instead: at that edge `en_dco` and `div_rstb` fall, STATUS.state
+reads 6 (parked) for one edge and STATUS.retries counts one more, and the start runs again
+from load (+1 of the start-up table, counted from the retry's edge): codes loaded, `div_rstb`
+rises at +2 with the ring parked, `en_dco` at +3.  The ring is parked for three reference
+cycles and the divider held in reset for two (the study found 1 ns of park enough at every
+corner and band).  When the retries are spent the start ends as it did before: ovf, lock never
+claimed.  No ovf is set at a retry's edge; ovf and the gear are cleared at its load.
+
+A target above the DCO's range (faster than band 0 at word 0) gives the same signature as a
+dead ring, so it costs R more searches (with the defaults 137 edges and a few more each) before
+ovf; a target below the range (slower than band 127) sets ovf at the first search.  With
+SEARCH.R = 0 the logic starts edge for edge as it did without the retry.  A preset start that
+never pins at word 0 (the transistor loop bench's) is not changed by it.
+
+## Lock detection
+
+While the loop runs, each window of W reference cycles counts the changes of `up` (the cited
+dissertation, Section 4.2.1.3, counts transitions in a window the same way).  A window is
+good with at least M changes and no slip (below), poor with fewer than M/2.  Two good windows
+in a row set `locked`; two poor windows in a row clear it and, if it was set, set the sticky
+`lol`; a single poor window between others, and a window between M/2 and M, hold it.
+Open-loop mode, idle and a restart clear `locked` (without lol).
+
+A transition count alone takes a beat faster than about M / (2 W) of the period (runs of
+equal decisions shorter than W / M cycles) for lock.  So a frequency check runs beside it, on
+the feedback clock `fb`: a 3-bit Gray counter of fb's rising edges, in fb's own domain, is
+synchronised into the reference's by two flops, and the difference of successive samples is
+the number of feedback edges in a reference cycle.  From the third edge of a closed loop on,
+a slip count D adds (edges - 1) at every edge.  A locked loop keeps its feedback edge next to
+the reference's rising edge, half a cycle from the sampling edge, and never slips a whole
+period: D stays 0 (at most 1 while an edge sits at the sampling edge).  |D| = 2 is a slip: a
+phase drift of 1.5 to 2 feedback periods, which a period error e reaches within about
+1.5 / |e| + 2 cycles (3 %: 53 cycles; 8 %: 21; 20 %: 10, logic bench).  A slip
+
+* while `locked`: `locked` falls and `lol` rises at that edge;
+* before lock: its window and the good window before it do not count, so `locked` is never
+  claimed while the check fails; a window that the count alone would call good with a slip in
+  it is a beat taken for lock (a band far off frequency): `lol` rises.
+
+A ring that stops while the loop runs gives no feedback edge: W edges in a row without one
+(a lock is lost two edges after the stop, by the slip count) are a retry of the start while
+SEARCH.R allows (as a dead start, below); once the retries are spent, the pin of the fine word
+raises ovf as before.
+
+## fc to the phase divider
+
+`fc[5:0]` crosses to the phase divider's clock as one synchronised load with a request
+`fc_req` (all on falling reference edges):
+
+* after reset fc = @@FC_RESET@@ (RATIO's reset), fc_req = 0;
+* a RATIO value other than fc's reaches fc at an edge where no handshake runs (the write's
+  own edge when the last one is over: cycle n); fc_req toggles at the next edge (n + 1), with
+  fc steady for the whole cycle before it;
+* fc and fc_req then hold for FC_HOLD = @@FC_HOLD@@ reference cycles (@@FC_HOLD_NS@@ ns),
+  within which the divider loads the new code; the earliest next change of fc is @@FC_HOLD@@
+  cycles after the toggle;
+* a RATIO write inside that time is kept in the register (RATIO reads it back at once) and
+  taken to fc when the hold ends: the last value written always gets through, and fc never
+  changes while a load may be under way.
+
+The divider synchronises fc_req through two static flops on its own clock and loads all six
+bits at once at its own safe state (the architecture document).
+
+## Fabric-clock ratios
+
+T_fab = T_dco * Nsync * (N23 - nsw * nstep / 8) (the cited dissertation, Section 5.1.2,
+Eq. 5.1) with fc[5:4] = Nsync/2 - 1, fc[3] = N23 - 2, fc[2:1] = nsw (at most N23),
+fc[0] = nstep - 1.  The table below is generated from the table's 33 ratios (the bring-up
+code's header holds them as `ASROTA_RATIO_TABLE`, the ratio in eighths and the code).  Where
+several codes give a ratio it lists the one with the fewest phase switchings (nsw), then the
+smallest Nsync, then nstep = 1 (model/register_map.py checks its rows against these rules at
+import).  Codes with nsw > N23 (@@INVALID_FC@@) are not valid.
+
+@@RATIO_TABLE@@
