@@ -11,4 +11,7 @@ figures     the model's figures: lock_us, bandwidth_mhz, jitter_rms_ps, settle_e
 plots       docs/plots/phase_noise.png and docs/plots/model_lock.png
 logic_twin  the logic's Python twin (AsrotaLogic), written with the RTL
 register_map  the logic's register map: the one table the model, benches and tests read
+gen_registers  writes docs/register_map.md, firmware/asrota_regs.h and register_decode
+               from the table (make registers)
+register_decode  the twin's address decode and field positions (generated)
 """

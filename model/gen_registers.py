@@ -181,7 +181,9 @@ def render_decode(rm) -> str:
             n = f"{r.name.upper()}_{f.name.upper()}"
             L.append(f"{n}_LSB, {n}_WIDTH, {n}_MASK = {f.lsb}, {f.width}, 0x{f.mask:04X}")
     L += ["", "# name -> address; address -> name; reset of each register (reg_rdata)"]
-    L.append("ADDR = {" + ", ".join(f'"{r.name}": 0x{r.addr:X}' for r in rm.REGISTERS) + "}")
+    L.append("ADDR = {")
+    L += [f'    "{r.name}": 0x{r.addr:X},' for r in rm.REGISTERS]
+    L.append("}")
     L.append("NAME = {v: k for k, v in ADDR.items()}")
     L.append("RESET = {")
     for r in rm.REGISTERS:
@@ -189,9 +191,10 @@ def render_decode(rm) -> str:
     L.append("}")
     L += ["", "# each register's fields: (name, lsb, width, access, reset)", "FIELDS = {"]
     for r in rm.REGISTERS:
-        fs = ", ".join(f'("{f.name}", {f.lsb}, {f.width}, "{f.access}", {f.reset})'
-                       for f in r.fields)
-        L.append(f'    "{r.name}": ({fs},),')
+        L.append(f'    "{r.name}": (')
+        L += [f'        ("{f.name}", {f.lsb}, {f.width}, "{f.access}", {f.reset}),'
+              for f in r.fields]
+        L.append("    ),")
     L.append("}")
     L += ["", "# the sequencer's states (STATUS.state)"]
     for st in rm.STATES:

@@ -8,8 +8,10 @@ and this twin on the same stimulus and compares every output at every edge.
 
 Register port: write(addr, data) presents one write for the next clock(), as reg_we high at
 that falling edge; read(addr) is reg_rdata, combinational from the registers (after the last
-clock).  The map is docs/register_map.md; its addresses and reset values come from
-model/register_map.py, the one table of the project.
+clock).  The map is docs/register_map.md; the addresses, field positions, reset values, state
+codes and FC_HOLD come from model/register_decode.py, which `make registers` generates from
+model/register_map.py, the one table of the project; FIELD_REG below says which of the twin's
+registers each field reads and writes.
 
 The feedback clock: clock(up, fb) takes the number of fb rising edges since the last falling
 edge (1 a cycle in lock; 0 or 2 in a cycle where the loop slips a period; 0 while the divider
@@ -37,7 +39,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from . import register_map as rm
+from . import register_decode as rd
 
 # ---- constants shared with the RTL (each is named in the RTL module that uses it) ----------
 WORD_MAX = 8192          # 32.0 fine units, in 1/256 unit
@@ -49,28 +51,55 @@ SCHED_SHIFT = 7          # S of the gain scheduling: kp_eff = KP (band + B0) / 2
 N_STEP = 9               # band search: 7 binary steps, the half-band check, the loop's restart
 PIN = 16                 # consecutive clamped integrator updates that raise ovf
 
-# sequencer states (STATUS.state)
-S_IDLE, S_LOAD, S_RELEASE, S_START, S_RUN, S_SEARCH, S_PARK, S_ALIGN = 0, 1, 2, 3, 4, 5, 6, 7
+# sequencer states (STATUS.state; model/register_decode.py)
+S_IDLE, S_LOAD, S_RELEASE, S_START, S_RUN, S_SEARCH, S_PARK, S_ALIGN = (
+    rd.S_IDLE, rd.S_LOAD, rd.S_RELEASE, rd.S_START, rd.S_RUN, rd.S_SEARCH, rd.S_PARK, rd.S_ALIGN)
 
-# register addresses (model/register_map.py)
-A_CTRL, A_RATIO, A_GAIN, A_LOCKWIN, A_BAND, A_FINE = (rm.A_CTRL, rm.A_RATIO, rm.A_GAIN,
-                                                      rm.A_LOCKWIN, rm.A_BAND, rm.A_FINE)
-A_STATUS, A_TUNE, A_FINEWORD, A_GAINACQ, A_SCHED, A_SEARCH = (rm.A_STATUS, rm.A_TUNE,
-                                                              rm.A_FINEWORD, rm.A_GAINACQ,
-                                                              rm.A_SCHED, rm.A_SEARCH)
-FC_HOLD = rm.FC_HOLD     # reference cycles fc and fc_req hold after a toggle
+# register addresses (model/register_decode.py)
+A_CTRL, A_RATIO, A_GAIN, A_LOCKWIN, A_BAND, A_FINE = (rd.A_CTRL, rd.A_RATIO, rd.A_GAIN,
+                                                      rd.A_LOCKWIN, rd.A_BAND, rd.A_FINE)
+A_STATUS, A_TUNE, A_FINEWORD, A_GAINACQ, A_SCHED, A_SEARCH = (rd.A_STATUS, rd.A_TUNE,
+                                                              rd.A_FINEWORD, rd.A_GAINACQ,
+                                                              rd.A_SCHED, rd.A_SEARCH)
+FC_HOLD = rd.FC_HOLD     # reference cycles fc and fc_req hold after a toggle
 
-# reset values of the fields (the twin's names for them)
-_v = rm.reset_value
-RESET = {
-    "enable": _v("CTRL", "enable"), "open_loop": _v("CTRL", "open_loop"),
-    "preset": _v("CTRL", "preset"), "ratio": _v("RATIO", "fc"),
-    "kp": _v("GAIN", "KP"), "ki": _v("GAIN", "KI"),
-    "kpa": _v("GAINACQ", "KP"), "kia": _v("GAINACQ", "KI"),
-    "win": _v("LOCKWIN", "W"), "m_thr": _v("LOCKWIN", "M"), "band_pre": _v("BAND", "band"),
-    "fine_pre": _v("FINE", "fine"), "b0": _v("SCHED", "B0"), "sched_off": _v("SCHED", "off"),
-    "sw": _v("SEARCH", "W"), "ss": _v("SEARCH", "S"), "rmax": _v("SEARCH", "R"),
+# The twin's register behind each field of the map (regs.sv's port of the same meaning);
+# None: a pulse that reads 0 (CTRL.restart).  Every field of the table must be here.
+FIELD_REG = {
+    ("CTRL", "enable"): "enable", ("CTRL", "open_loop"): "open_loop",
+    ("CTRL", "preset"): "preset", ("CTRL", "restart"): None,
+    ("RATIO", "fc"): "ratio",
+    ("GAIN", "KP"): "kp", ("GAIN", "KI"): "ki",
+    ("LOCKWIN", "W"): "win", ("LOCKWIN", "M"): "m_thr",
+    ("BAND", "band"): "band_pre",
+    ("FINE", "fine"): "fine_pre",
+    ("STATUS", "locked"): "locked", ("STATUS", "lol"): "lol", ("STATUS", "ovf"): "ovf",
+    ("STATUS", "sat"): "sat", ("STATUS", "state"): "state", ("STATUS", "gear"): "trk",
+    ("STATUS", "retries"): "tries",
+    ("TUNE", "band"): "band",
+    ("FINEWORD", "word"): "word",
+    ("GAINACQ", "KP"): "kpa", ("GAINACQ", "KI"): "kia",
+    ("SCHED", "B0"): "b0", ("SCHED", "off"): "sched_off",
+    ("SEARCH", "W"): "sw", ("SEARCH", "S"): "ss", ("SEARCH", "R"): "rmax",
 }
+_TABLE_FIELDS = {(r, f[0]) for r, fs in rd.FIELDS.items() for f in fs}
+if set(FIELD_REG) != _TABLE_FIELDS:
+    raise ImportError("logic_twin.FIELD_REG does not match the register table's fields: "
+                      f"{sorted(set(FIELD_REG) ^ _TABLE_FIELDS)}")
+# per address: (twin register, lsb, width) of every field that reads back (not a pulse), and
+# of every field that a write sets (rw)
+_READ = {rd.ADDR[r]: tuple((FIELD_REG[(r, n)], lsb, w) for n, lsb, w, acc, _ in fs
+                           if acc != "w1p") for r, fs in rd.FIELDS.items()}
+_WRITE = {rd.ADDR[r]: tuple((FIELD_REG[(r, n)], lsb, w) for n, lsb, w, acc, _ in fs
+                            if acc == "rw") for r, fs in rd.FIELDS.items()}
+
+# reset values of the written fields (the twin's names for them)
+RESET = {FIELD_REG[(r, n)]: reset for r, fs in rd.FIELDS.items()
+         for n, lsb, w, acc, reset in fs if acc == "rw"}
+
+
+def _bits(data: int, lsb: int, width: int) -> int:
+    return (data >> lsb) & ((1 << width) - 1)
 
 
 def compare(v1: int, l1: int, l2: int, runs: int) -> int:
@@ -170,7 +199,7 @@ class AsrotaLogic:
         self.fb_n = self.s1 = self.s2 = self.fb_last = 0
         self.age = self.slip = self.slipw = self.zcnt = 0
         # fc handshake
-        self.fc, self.fc_req, self.fc_pend, self.fc_hold = rm.FC_RESET, 0, 0, 0
+        self.fc, self.fc_req, self.fc_pend, self.fc_hold = rd.FC_RESET, 0, 0, 0
         self._wr = None
 
     def write(self, addr: int, data: int) -> None:
@@ -182,33 +211,8 @@ class AsrotaLogic:
     # ------------------------------------------------------------------------------------
     def read(self, addr: int) -> int:
         """reg_rdata for reg_addr = addr (docs/register_map.md)."""
-        a = addr & 0xF
-        if a == A_CTRL:
-            return (self.preset << 2) | (self.open_loop << 1) | self.enable
-        if a == A_RATIO:
-            return self.ratio
-        if a == A_GAIN:
-            return (self.ki << 8) | self.kp
-        if a == A_LOCKWIN:
-            return (self.m_thr << 8) | self.win
-        if a == A_BAND:
-            return self.band_pre
-        if a == A_FINE:
-            return self.fine_pre
-        if a == A_STATUS:
-            return ((self.tries << 8) | (self.trk << 7) | (self.state << 4) | (self.sat << 3)
-                    | (self.ovf << 2) | (self.lol << 1) | self.locked)
-        if a == A_TUNE:
-            return self.band
-        if a == A_FINEWORD:
-            return self.word
-        if a == A_GAINACQ:
-            return (self.kia << 8) | self.kpa
-        if a == A_SCHED:
-            return (self.sched_off << 8) | self.b0
-        if a == A_SEARCH:
-            return (self.rmax << 12) | (self.ss << 8) | self.sw
-        return 0
+        return sum((getattr(self, reg) & ((1 << w) - 1)) << lsb
+                   for reg, lsb, w in _READ.get(addr & 0xF, ()))
 
     def gains(self) -> tuple[int, int]:
         """(KP, KI) the filter runs at from the registers now (asrota_ctrl's kp_f, ki_f): the
@@ -268,7 +272,7 @@ class AsrotaLogic:
         n = {}                                     # next values of the registers
 
         # ---- regs: pulses from the write at this edge --------------------------------------
-        clr_lol = we and addr == A_STATUS and (data >> 1) & 1
+        clr_lol = we and addr == A_STATUS and _bits(data, rd.STATUS_LOL_LSB, 1)
         wr_tune = we and addr == A_TUNE and self.open_loop
         wr_fword = we and addr == A_FINEWORD and self.open_loop
 
@@ -385,7 +389,7 @@ class AsrotaLogic:
 
         fload = wr_fword or st in (S_IDLE, S_LOAD) or bs_set
         if wr_fword:
-            fval = data & 0x3FFF
+            fval = _bits(data, rd.FINEWORD_WORD_LSB, rd.FINEWORD_WORD_WIDTH)
         elif st == S_IDLE or (st == S_LOAD and self.preset):
             fval = self.fine_pre
         elif st == S_LOAD:
@@ -451,7 +455,7 @@ class AsrotaLogic:
 
         # ---- sequencer registers --------------------------------------------------------
         if wr_tune:
-            n["band"] = data & 0x7F
+            n["band"] = _bits(data, rd.TUNE_BAND_LSB, rd.TUNE_BAND_WIDTH)
         elif st == S_IDLE or (st == S_LOAD and self.preset):
             n["band"] = self.band_pre
         elif st == S_LOAD:
@@ -546,9 +550,11 @@ class AsrotaLogic:
         n["lol"] = lol
 
         # ---- regs: fields written at this edge ------------------------------------------
-        n["restart_q"] = 1 if (we and addr == A_CTRL and (data >> 3) & 1) else 0
+        n["restart_q"] = 1 if (we and addr == A_CTRL
+                               and _bits(data, rd.CTRL_RESTART_LSB, 1)) else 0
         # fc handshake: the value RATIO holds after this edge goes out when no handshake runs
-        ratio_d = (data & 0x3F) if (we and addr == A_RATIO) else self.ratio
+        ratio_d = (_bits(data, rd.RATIO_FC_LSB, rd.RATIO_FC_WIDTH) if (we and addr == A_RATIO)
+                   else self.ratio)
         if self.fc_pend:
             n.update(fc_req=self.fc_req ^ 1, fc_pend=0, fc_hold=FC_HOLD - 1)
         elif self.fc_hold:
@@ -556,24 +562,8 @@ class AsrotaLogic:
         elif ratio_d != self.fc:
             n.update(fc=ratio_d, fc_pend=1)
         if we:
-            if addr == A_CTRL:
-                n.update(enable=data & 1, open_loop=(data >> 1) & 1, preset=(data >> 2) & 1)
-            elif addr == A_RATIO:
-                n["ratio"] = data & 0x3F
-            elif addr == A_GAIN:
-                n.update(kp=data & 0xFF, ki=data >> 8)
-            elif addr == A_LOCKWIN:
-                n.update(win=data & 0xFF, m_thr=data >> 8)
-            elif addr == A_BAND:
-                n["band_pre"] = data & 0x7F
-            elif addr == A_FINE:
-                n["fine_pre"] = data & 0x3FFF
-            elif addr == A_GAINACQ:
-                n.update(kpa=data & 0xFF, kia=data >> 8)
-            elif addr == A_SCHED:
-                n.update(b0=data & 0xFF, sched_off=(data >> 8) & 1)
-            elif addr == A_SEARCH:
-                n.update(sw=data & 0xFF, ss=(data >> 8) & 0xF, rmax=(data >> 12) & 3)
+            for reg, lsb, w in _WRITE.get(addr, ()):
+                n[reg] = _bits(data, lsb, w)
 
         for k, v in n.items():
             setattr(self, k, int(v))

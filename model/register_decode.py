@@ -52,7 +52,20 @@ SEARCH_S_LSB, SEARCH_S_WIDTH, SEARCH_S_MASK = 8, 4, 0x0F00
 SEARCH_R_LSB, SEARCH_R_WIDTH, SEARCH_R_MASK = 12, 2, 0x3000
 
 # name -> address; address -> name; reset of each register (reg_rdata)
-ADDR = {"CTRL": 0x0, "RATIO": 0x1, "GAIN": 0x2, "LOCKWIN": 0x3, "BAND": 0x4, "FINE": 0x5, "STATUS": 0x6, "TUNE": 0x7, "FINEWORD": 0x8, "GAINACQ": 0x9, "SCHED": 0xA, "SEARCH": 0xB}
+ADDR = {
+    "CTRL": 0x0,
+    "RATIO": 0x1,
+    "GAIN": 0x2,
+    "LOCKWIN": 0x3,
+    "BAND": 0x4,
+    "FINE": 0x5,
+    "STATUS": 0x6,
+    "TUNE": 0x7,
+    "FINEWORD": 0x8,
+    "GAINACQ": 0x9,
+    "SCHED": 0xA,
+    "SEARCH": 0xB,
+}
 NAME = {v: k for k, v in ADDR.items()}
 RESET = {
     "CTRL": 0x0000,
@@ -71,18 +84,57 @@ RESET = {
 
 # each register's fields: (name, lsb, width, access, reset)
 FIELDS = {
-    "CTRL": (("enable", 0, 1, "rw", 0), ("open_loop", 1, 1, "rw", 0), ("preset", 2, 1, "rw", 0), ("restart", 3, 1, "w1p", 0),),
-    "RATIO": (("fc", 0, 6, "rw", 5),),
-    "GAIN": (("KP", 0, 8, "rw", 3), ("KI", 8, 8, "rw", 4),),
-    "LOCKWIN": (("W", 0, 8, "rw", 64), ("M", 8, 8, "rw", 4),),
-    "BAND": (("band", 0, 7, "rw", 64),),
-    "FINE": (("fine", 0, 14, "rw", 4096),),
-    "STATUS": (("locked", 0, 1, "r", 0), ("lol", 1, 1, "w1c", 0), ("ovf", 2, 1, "r", 0), ("sat", 3, 1, "r", 0), ("state", 4, 3, "r", 0), ("gear", 7, 1, "r", 0), ("retries", 8, 2, "r", 0),),
-    "TUNE": (("band", 0, 7, "olw", 64),),
-    "FINEWORD": (("word", 0, 14, "olw", 4096),),
-    "GAINACQ": (("KP", 0, 8, "rw", 96), ("KI", 8, 8, "rw", 128),),
-    "SCHED": (("B0", 0, 8, "rw", 39), ("off", 8, 1, "rw", 0),),
-    "SEARCH": (("W", 0, 8, "rw", 16), ("S", 8, 4, "rw", 0), ("R", 12, 2, "rw", 1),),
+    "CTRL": (
+        ("enable", 0, 1, "rw", 0),
+        ("open_loop", 1, 1, "rw", 0),
+        ("preset", 2, 1, "rw", 0),
+        ("restart", 3, 1, "w1p", 0),
+    ),
+    "RATIO": (
+        ("fc", 0, 6, "rw", 5),
+    ),
+    "GAIN": (
+        ("KP", 0, 8, "rw", 3),
+        ("KI", 8, 8, "rw", 4),
+    ),
+    "LOCKWIN": (
+        ("W", 0, 8, "rw", 64),
+        ("M", 8, 8, "rw", 4),
+    ),
+    "BAND": (
+        ("band", 0, 7, "rw", 64),
+    ),
+    "FINE": (
+        ("fine", 0, 14, "rw", 4096),
+    ),
+    "STATUS": (
+        ("locked", 0, 1, "r", 0),
+        ("lol", 1, 1, "w1c", 0),
+        ("ovf", 2, 1, "r", 0),
+        ("sat", 3, 1, "r", 0),
+        ("state", 4, 3, "r", 0),
+        ("gear", 7, 1, "r", 0),
+        ("retries", 8, 2, "r", 0),
+    ),
+    "TUNE": (
+        ("band", 0, 7, "olw", 64),
+    ),
+    "FINEWORD": (
+        ("word", 0, 14, "olw", 4096),
+    ),
+    "GAINACQ": (
+        ("KP", 0, 8, "rw", 96),
+        ("KI", 8, 8, "rw", 128),
+    ),
+    "SCHED": (
+        ("B0", 0, 8, "rw", 39),
+        ("off", 8, 1, "rw", 0),
+    ),
+    "SEARCH": (
+        ("W", 0, 8, "rw", 16),
+        ("S", 8, 4, "rw", 0),
+        ("R", 12, 2, "rw", 1),
+    ),
 }
 
 # the sequencer's states (STATUS.state)

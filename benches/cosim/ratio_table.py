@@ -1,52 +1,56 @@
 """The fabric-clock ratio table of Asrota's register map: one fc code for each ratio.
 
+The 33 ratios and their codes are rows of the register map's one table
+(model/register_map.py, RATIOS: the ratio in eighths and the fc code, checked there against
+Eq. 5.1 and the choice of code); this module reads them and spells out each code's fields.
 T_fab = T_dco * Nsync * (N23 - nsw * nstep / 8) (the cited dissertation, Section 5.1.2,
 Eq. 5.1), with the fc fields of the architecture document: fc[5:4] = Nsync/2 - 1,
-fc[3] = N23 - 2, fc[2:1] = nsw (at most N23), fc[0] = nstep - 1.  Where several codes give the
-same ratio, the table takes the one with the fewest phase switchings per divide-by-2/3 cycle
-(nsw), then the smallest Nsync, then nstep = 1 (fc[0] = 0).
+fc[3] = N23 - 2, fc[2:1] = nsw (at most N23), fc[0] = nstep - 1.
 
-`python3 benches/cosim/ratio_table.py` prints the table as Markdown; docs/register_map.md
-holds that output between its `ratio-table` markers, and tests/test_rtl.py checks that they
-agree.
+`python3 benches/cosim/ratio_table.py` prints the table as Markdown, as `make registers`
+(model/gen_registers.py, whose rendering it uses) writes it into docs/register_map.md.
 """
 from __future__ import annotations
 
+import importlib.util
+import sys
 from fractions import Fraction
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def _load(name: str, rel: str):
+    """A module of model/ loaded by its path (benches/ holds a script named model.py, so
+    `import model` from a bench could find that)."""
+    if name not in sys.modules:
+        spec = importlib.util.spec_from_file_location(name, ROOT / rel)
+        mod = importlib.util.module_from_spec(spec)
+        sys.modules[name] = mod           # its dataclasses look their module up there
+        spec.loader.exec_module(mod)
+    return sys.modules[name]
+
+
+RM = _load("asrota_register_map", "model/register_map.py")
 
 
 def codes() -> dict[Fraction, list[tuple[int, int, int, int, int]]]:
     """Every valid fc code, grouped by ratio: (fc, Nsync, N23, nsw, nstep)."""
     out: dict[Fraction, list[tuple[int, int, int, int, int]]] = {}
     for fc in range(64):
-        nsync = 2 * ((fc >> 4) + 1)
-        n23 = ((fc >> 3) & 1) + 2
-        nsw = (fc >> 1) & 3
-        nstep = (fc & 1) + 1
-        if nsw > n23:
-            continue
-        ratio = nsync * (n23 - Fraction(nsw * nstep, 8))
-        out.setdefault(ratio, []).append((fc, nsync, n23, nsw, nstep))
+        if RM.fc_valid(fc):
+            out.setdefault(Fraction(RM.ratio_eighths(fc), 8), []).append((fc, *RM.fc_fields(fc)))
     return out
 
 
 def table() -> list[tuple[Fraction, int, int, int, int, int]]:
-    """One row a ratio, ascending: (ratio, fc, Nsync, N23, nsw, nstep)."""
-    rows = []
-    for ratio, options in sorted(codes().items()):
-        fc, nsync, n23, nsw, nstep = min(options, key=lambda c: (c[3], c[1], c[4]))
-        rows.append((ratio, fc, nsync, n23, nsw, nstep))
-    return rows
+    """One row a ratio, ascending: (ratio, fc, Nsync, N23, nsw, nstep), the register map's."""
+    return [(Fraction(r8, 8), fc, *RM.fc_fields(fc)) for r8, fc in RM.RATIOS]
 
 
 def markdown() -> str:
-    lines = ["| ratio (T_fab / T_dco) | f_fab at 4.0 GHz (MHz) | fc | Nsync | N23 | nsw | nstep |",
-             "|---|---|---|---|---|---|---|"]
-    for ratio, fc, nsync, n23, nsw, nstep in table():
-        r = f"{float(ratio):g}"
-        lines.append(f"| {r} | {4000 / float(ratio):.1f} | 0x{fc:02X} | {nsync} | {n23} | "
-                     f"{nsw} | {nstep} |")
-    return "\n".join(lines) + "\n"
+    """The table as Markdown: the register map document's rows (model/gen_registers.py)."""
+    return _load("asrota_gen_registers", "model/gen_registers.py").ratio_markdown(RM)
 
 
 if __name__ == "__main__":
