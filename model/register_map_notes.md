@@ -12,10 +12,10 @@ The tables of this document are generated from the one table in `model/register_
 which the model, the benches and the tests read, by `make registers`
 (`python3 -m model.gen_registers`), which also writes the bring-up code's header
 firmware/asrota_regs.h and the logic twin's decode model/register_decode.py from it.
-tests/test_register_table.py reads the RTL's decode (every address, the bits of every field
-and its reset value, the sequencer's state codes and FC_HOLD) by simulating rtl/regs.sv and
-asrota_ctrl with Icarus and holds it to the table, and holds the generated files to the
-generator's output.
+tests/test_register_table.py measures the RTL's decode (every address, the bits of every
+field, its access and its reset value, and the fc handshake's hold) by simulating rtl/regs.sv
+and asrota_ctrl with Icarus, parses the sequencer's state codes and FC_HOLD from the RTL, and
+holds them to the table; it also holds the generated files to the generator's output.
 
 Access: rw read and write; r read only; w1c write 1 to clear; w (open loop) written in
 open-loop mode only, reading the value in use; CTRL.restart is a pulse (write 1, reads 0).
