@@ -13,7 +13,9 @@ PYTHON ?= python3
 .PHONY: help build test loop dco divider model power logic flow model-plots signoff signoff-w2 \
 	loop-w2 dco-w2 divider-w2 model-w2 power-w2 sweeps plots clean
 help:
-	@echo "make build     build everything from source (the logic's Verilator model for d_cosim)"
+	@echo "make build     build everything from source (the logic's Verilator model for d_cosim,"
+	@echo "               the bring-up code's object and its library for the ctypes shim)"
+	@echo "make firmware  the bring-up code alone (build/firmware/, docs/firmware.md)"
 	@echo "make test      the tests (pytest, RTL lint and reset test)"
 	@echo "make loop      main job: the closed transistor loop at CORNER, and the lock-transient plot"
 	@echo "make dco       the DCO bench at CORNER (band table, gains, phase spacing)"
@@ -35,7 +37,7 @@ help:
 
 include $(wildcard mk/*.mk)
 
-build: cosim
+build: cosim firmware
 
 # the tests include the d_cosim smoke deck, so they build the logic's model first: the
 # README's test command passes from a fresh clone
