@@ -1,0 +1,353 @@
+"""Level 6 (firmware): the C bring-up code (firmware/asrota_bringup.c, build/firmware/ from
+`make build`) through its ctypes shim (firmware/shim.py) against the model closed around the
+logic's twin, one reference cycle an access, on the block tables of all three corners
+(tests/cases/blocks_<corner>.json).
+
+Cases, each held to its expectation by a check of firmware/shim.py that raises when it is not
+met: power-up with band search and lock; all 33 ratios (each loaded fc's fabric period from the
+model's divider equation); a RATIO write inside the fc hold taken after it; a frequency step
+(lol seen, cleared, relocked); a ring that does not start (restarted); a failed calibration (a
+table whose range misses 4.0 GHz: error code, no lock claimed).  Then the bounds, bad
+arguments, a callback's error raised by the shim, wrong expectations that must fail, and two
+deliberate bugs patched into a copy of the code that the checks must catch.
+"""
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+for path in (ROOT / "benches" / "logic", ROOT / "firmware", ROOT):
+    if str(path) in sys.path:
+        sys.path.remove(str(path))
+    sys.path.insert(0, str(path))
+
+import logic_loop  # noqa: E402  (the logic bench's table loader and off-range tables)
+import shim  # noqa: E402
+from model import divider  # noqa: E402
+from model import register_map as rm  # noqa: E402
+from model.params import BlockParams  # noqa: E402
+
+CORNERS = ("tt_0p70_25c", "ss_0p665_100c", "ff_0p735_0c")
+FW_FLAGS = ["-std=c99", "-Wall", "-Wextra", "-Werror"]
+STEPS = (0.03, -0.03)        # frequency steps beyond the loop's reach (logic bench's smallest)
+
+
+@pytest.fixture(scope="module")
+def tables():
+    return {c: logic_loop.load_table(ROOT / "tests" / "cases" / f"blocks_{c}.json")
+            for c in CORNERS}
+
+
+@pytest.fixture(scope="module")
+def table():
+    return shim.ratio_table()
+
+
+def seed_of(corner, case):
+    return 1 + 10 * CORNERS.index(corner) + case
+
+
+def locked_shim(p, seed, **kw):
+    s = shim.Shim(p, seed=seed, **kw)
+    rc, rep = s.power_up()
+    shim.check_lock(s, rc, rep)
+    return s
+
+
+# ---- build and tables -----------------------------------------------------------------------
+def test_standalone_object_compiles(tmp_path):
+    """The code alone, with the project's flags (no -march=native): make build's object is
+    there and a fresh compile of the source is clean."""
+    assert (ROOT / "build" / "firmware" / "asrota_bringup.o").is_file()
+    out = tmp_path / "a.o"
+    r = subprocess.run(["gcc", *FW_FLAGS, "-c", str(ROOT / "firmware" / "asrota_bringup.c"),
+                        "-o", str(out)], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    assert out.stat().st_size > 0
+
+
+def test_ratio_table_compiled_in(table):
+    """The library's 33 rows are the register map's, ascending from 3 to 24, and the model's
+    divider equation gives each code its ratio."""
+    assert table == [(e, fc) for e, fc in rm.RATIOS]
+    assert len(table) == 33 and table[0] == (24, rm.FC_RESET) and table[-1][0] == 192
+    assert [e for e, _ in table] == sorted({e for e, _ in table})
+    for e, fc in table:
+        assert divider.fabric_eighths(fc) == e
+
+
+def test_divider_equation_known_answers():
+    """T_fab = T_dco Nsync (N23 - nsw nstep / 8): ratio 3, 24 and 15.75 (a 3/2 pair of
+    eighths, so a swapped nsw and nstep or a factor 2 in Nsync shows); invalid codes fail."""
+    assert divider.fabric_period_s(250e-12, 0x05) == pytest.approx(750e-12, rel=1e-12, abs=0)
+    assert divider.fabric_period_s(250e-12, 0x38) == pytest.approx(6e-9, rel=1e-12, abs=0)
+    assert divider.fabric_eighths(0x2E) == 126          # 6 (3 - 3/8)
+    assert divider.fabric_eighths(0x2B) == 132          # 6 (3 - 2/8)
+    assert divider.phase_divider_fields(0x3D) == (8, 3, 2, 2)
+    for bad in (0x06, 0x37, 64, -1, True, 1.5):
+        with pytest.raises(ValueError):
+            divider.fabric_eighths(bad)
+
+
+# ---- the cases, on every corner's table --------------------------------------------------
+@pytest.mark.parametrize("corner", CORNERS)
+def test_power_up_searches_and_locks(tables, corner):
+    """Power-up with a band search from enable: lock claimed only over a window where the
+    twin is locked and the detector's error within 20 ps, in a band that reaches 4.0 GHz,
+    within the bounded wait."""
+    s = shim.Shim(tables[corner], seed=seed_of(corner, 0))
+    rc, rep = s.power_up()
+    shim.check_lock(s, rc, rep)
+    assert rep["restarts"] == 0 and rep["retries"] == 0 and rep["ovf"] == 0
+    assert rep["lock_accesses"] <= shim.default_config().lock_wait + 8
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_walk_all_ratios(tables, table, corner):
+    """All 33 ratios through RATIO: each fc loaded, its fabric period the ratio's by the
+    model's divider equation, lock held, the handshake kept."""
+    s = locked_shim(tables[corner], seed_of(corner, 1))
+    rc, rep = s.walk()
+    shim.check_walk(s, rc, rep, table)
+    # each ratio as soon as the last hold allowed: FC_HOLD + 1 edges a ratio and one read
+    loads = shim.fc_loads(s)
+    assert len(loads) == 33                 # 32 changes and the way back to ratio 3
+    gaps = {b[0] - a[0] for a, b in zip(loads, loads[1:])}
+    assert gaps == {rm.FC_HOLD + 2}, gaps
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_write_inside_hold_taken_after(tables, corner):
+    """RATIO 24 (0x38), then 16.5 (0x2B) two edges later, inside the hold: fc keeps 0x38
+    through the hold and takes 0x2B at its end; RATIO read back each value at once."""
+    s = locked_shim(tables[corner], seed_of(corner, 2))
+    assert s.ratio_write(0x38) == shim.OK
+    first = s.dev.accesses - 1              # the write; the read-back after it
+    assert s.ratio_write(0x2B) == shim.OK
+    assert s.ratio_settle() == shim.OK
+    shim.check_hold(s, first, 0x38, 0x2B)
+    assert shim.loaded_fc(s, s.n) == 0x2B
+    t = divider.fabric_period_s(s.rec["period_s"][-1], 0x2B)
+    assert t == pytest.approx(16.5 * 250e-12, rel=0.005, abs=0)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("step", STEPS)
+def test_loss_of_lock_recovered(tables, corner, step):
+    """A frequency step of the DCO beyond the loop's reach after lock: lol seen, cleared, the
+    band searched again and locked; the stepped table still reaches 4.0 GHz (the case's
+    premise, checked)."""
+    p = tables[corner]
+    s = locked_shim(p, seed_of(corner, 3 if step > 0 else 4))
+    at = s.n + 50
+    s.step_at(at, step)
+    assert shim.reaches_target(p, s.steps[at])
+    rc, rep = s.watch(3000)
+    shim.check_lol_recovery(s, rc, rep, at)
+    assert rep["relock"]["band"] != rep["band_before"]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("dead", (1, 2))
+def test_dead_ring_restarted(tables, corner, dead):
+    """A ring that latches at its first start (the logic's own retry restarts it) or at its
+    first two (the logic's retry is spent: ovf; the code's CTRL.restart starts it again)."""
+    s = shim.Shim(tables[corner], seed=seed_of(corner, 5 + dead), dead_starts=dead)
+    rc, rep = s.power_up()
+    shim.check_restart(s, rc, rep, dead, logic_retries=1)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("side", ("above", "below"))
+def test_failed_calibration_reported(tables, corner, side):
+    """The corner's table shifted so that its range misses 4.0 GHz (above: every code
+    faster, below: every code slower; the logic bench's off-range tables): ERR_CAL, no lock
+    claimed, the twin never locked, the DCO stopped."""
+    above, below = logic_loop.offrange_tables(tables[corner])
+    p = BlockParams.from_dict(above if side == "above" else below)
+    assert not shim.reaches_target(p)
+    s = shim.Shim(p, seed=seed_of(corner, 8))
+    rc, rep = s.power_up()
+    shim.check_failed_cal(s, rc, rep)
+    assert rep["restarts"] == shim.default_config().restarts
+
+
+# ---- bounds and arguments ----------------------------------------------------------------
+def test_no_loss_without_step(tables):
+    """Locked with no step: the watch sees no loss for its whole count and stops there."""
+    s = locked_shim(tables["tt_0p70_25c"], 40)
+    n0 = s.n
+    rc, rep = s.watch(600)
+    assert rc == shim.OK and rep["lol_seen"] == 0 and rep["clears"] == 0
+    assert s.n - n0 == 600 and max(s.rec["lol"]) == 0
+
+
+def test_lock_wait_bounded(tables):
+    """A lock wait shorter than any lock: ERR_NO_LOCK within its count of accesses, no lock
+    claimed, the DCO stopped."""
+    s = shim.Shim(tables["tt_0p70_25c"], seed=41)
+    cfg = shim.default_config(lock_wait=40, restarts=1)
+    rc, rep = s.power_up(cfg)
+    assert rc == shim.ERR_NO_LOCK and rep["locked"] == 0 and rep["restarts"] == 1
+    # set-up 5, then per start 8 + 40 reads at most, a restart write, the stop 1 + 8
+    assert s.n <= 5 + 2 * (8 + 40) + 1 + 9
+    assert max(s.rec["locked"]) == 0 and s.rec["en_dco"][-1] == 0
+
+
+def test_bad_arguments_make_no_access(tables):
+    s = shim.Shim(tables["tt_0p70_25c"], seed=42)
+    assert s.set_ratio(0x06) == shim.ERR_ARG          # not a valid code
+    assert s.ratio_write(0x40) == shim.ERR_ARG
+    assert s.power_up(shim.default_config(logic_retries=4))[0] == shim.ERR_ARG
+    assert s.power_up(shim.default_config(lock_wait=0))[0] == shim.ERR_ARG
+    assert s.n == 0
+
+
+# ---- callback errors -------------------------------------------------------------------------
+def test_callback_error_raised_by_the_shim(tables):
+    """An exception inside the read callback: the C code gets a defined failure, stops at
+    once (ERR_IO, no further access), and the shim raises it after the call."""
+    s = shim.Shim(tables["tt_0p70_25c"], seed=43)
+    real, calls = s.logic.read, []
+
+    def failing_read(addr):
+        calls.append(addr)
+        if len(calls) == 10:
+            raise ValueError("planted read failure")
+        return real(addr)
+
+    s.logic.read = failing_read
+    with pytest.raises(shim.CallbackError) as exc:
+        s.power_up()
+    assert isinstance(exc.value.__cause__, ValueError)
+    assert s.last_rc == shim.ERR_IO
+    assert len(calls) == 10 and s.dev.accesses == s.n
+    n = s.n
+    s.logic.read = real                      # the device works again after the error
+    rc, rep = s.power_up()
+    assert s.n > n
+    shim.check_lock(s, rc, rep, since=n)
+
+
+def test_write_callback_error_raised(tables):
+    s = shim.Shim(tables["tt_0p70_25c"], seed=44)
+
+    def failing_write(addr, data):
+        raise KeyError("planted write failure")
+
+    s.logic.write = failing_write
+    with pytest.raises(shim.CallbackError) as exc:
+        s.power_up()
+    assert isinstance(exc.value.__cause__, KeyError)
+    assert s.last_rc == shim.ERR_IO and s.n == 0
+
+
+def test_plant_exhausted_raised(tables):
+    """A run longer than the plant was made for: the model's own error, raised by the shim."""
+    s = shim.Shim(tables["tt_0p70_25c"], seed=45, n_cycles=100)
+    with pytest.raises(shim.CallbackError) as exc:
+        s.power_up()
+    assert isinstance(exc.value.__cause__, RuntimeError)
+    assert "100 cycles" in str(exc.value.__cause__)
+    assert s.n == 100 and s.last_rc == shim.ERR_IO
+
+
+# ---- wrong expectations fail -------------------------------------------------------------
+def test_wrong_expectations_fail(tables, table):
+    p = tables["tt_0p70_25c"]
+    s = locked_shim(p, 46)
+    rc, rep = s.walk()
+    shim.check_walk(s, rc, rep, table)
+    swapped = list(table)
+    swapped[5], swapped[6] = swapped[6], swapped[5]
+    with pytest.raises(shim.ExpectationError):
+        shim.check_walk(s, rc, rep, swapped)
+    wrong_fc = [(e, fc) if i != 20 else (e, 0x2E) for i, (e, fc) in enumerate(table)]
+    with pytest.raises(shim.ExpectationError):
+        shim.check_walk(s, rc, rep, wrong_fc)
+    with pytest.raises(shim.ExpectationError):
+        shim.check_failed_cal(s, rc, {"locked": 1, "lock_at": 10, "ovf": 0})
+
+    above, _ = logic_loop.offrange_tables(p)
+    f = shim.Shim(BlockParams.from_dict(above), seed=47)
+    rc, frep = f.power_up()
+    shim.check_failed_cal(f, rc, frep)
+    with pytest.raises(shim.ExpectationError):
+        shim.check_lock(f, rc, frep)
+    with pytest.raises(shim.ExpectationError):       # the right code but a claim
+        shim.check_failed_cal(f, rc, {**frep, "locked": 1})
+
+    h = locked_shim(p, 48)
+    h.ratio_write(0x38)
+    first = h.dev.accesses - 1
+    h.ratio_write(0x2B)
+    h.ratio_settle()
+    shim.check_hold(h, first, 0x38, 0x2B)
+    with pytest.raises(shim.ExpectationError):
+        shim.check_hold(h, first, 0x2B, 0x38)
+    with pytest.raises(shim.ExpectationError):
+        shim.check_hold(h, first + 1, 0x38, 0x2B)
+
+    d = shim.Shim(p, seed=49, dead_starts=2)
+    rc, drep = d.power_up()
+    shim.check_restart(d, rc, drep, 2, 1)
+    with pytest.raises(shim.ExpectationError):
+        shim.check_restart(d, rc, drep, 1, 1)
+
+    g = locked_shim(p, 50)
+    at = g.n + 50
+    g.step_at(at, 0.03)
+    rc, lrep = g.watch(3000)
+    shim.check_lol_recovery(g, rc, lrep, at)
+    with pytest.raises(shim.ExpectationError):       # a step placed after the loss
+        shim.check_lol_recovery(g, rc, lrep, lrep["lol_at"] + 1)
+    with pytest.raises(shim.ExpectationError):
+        shim.check_lol_recovery(g, rc, {**lrep, "relocked": 0}, at)
+
+
+# ---- deliberate bugs in a copy of the code ------------------------------------------------
+BUGS = {
+    # the lock claimed at the first read with STATUS.locked, without the lock window
+    "claim_at_once": ("            if (held >= d->lock_window) {",
+                      "            if (held >= 1u) {"),
+    # a ratio set without waiting for the fc hold: RATIO writes land inside the hold
+    "no_hold_wait": ("    TRY(asrota_ratio_settle(dev));\n    TRY(asrota_ratio_write(dev, fc));\n"
+                     "    return asrota_ratio_settle(dev);",
+                     "    return asrota_ratio_write(dev, fc);"),
+}
+
+
+def build_bug(tmp_path, name) -> Path:
+    """A copy of the code with BUGS[name] patched in, built with the project's flags."""
+    old, new = BUGS[name]
+    src = (ROOT / "firmware" / "asrota_bringup.c").read_text()
+    assert src.count(old) == 1, f"the text that bug {name} patches is not in the code"
+    bug = tmp_path / "asrota_bringup.c"
+    bug.write_text(f"/* DELIBERATE TEST BUG {name}: tests/test_firmware.py, not the product */\n"
+                   + src.replace(old, new))
+    lib = tmp_path / "libbug.so"
+    r = subprocess.run(["gcc", *FW_FLAGS, "-fPIC", "-shared", f"-I{ROOT / 'firmware'}",
+                        str(bug), "-o", str(lib)], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    return lib
+
+
+def test_bug_claim_at_once_caught(tables, tmp_path):
+    lib = shim.library(build_bug(tmp_path, "claim_at_once"))
+    s = shim.Shim(tables["tt_0p70_25c"], seed=51, lib=lib)
+    rc, rep = s.power_up()
+    assert rc == shim.OK and rep["locked"] == 1
+    with pytest.raises(shim.ExpectationError):
+        shim.check_lock(s, rc, rep)
+
+
+def test_bug_no_hold_wait_caught(tables, table, tmp_path):
+    lib = shim.library(build_bug(tmp_path, "no_hold_wait"))
+    s = shim.Shim(tables["tt_0p70_25c"], seed=52, lib=lib)
+    rc, rep = s.power_up()
+    shim.check_lock(s, rc, rep)
+    rc, rep = s.walk()
+    with pytest.raises(shim.ExpectationError):
+        shim.check_walk(s, rc, rep, table)
