@@ -12,6 +12,11 @@
 /* Edges from a write of CTRL.enable or CTRL.restart until the start has left its load (the
  * register map's start-up table: load at +1, divider released at +2); a bound, with room. */
 #define START_BOUND 8u
+/* Lock windows over which STATUS.locked must hold before lock is claimed: the flag rises after
+ * two good windows, and the phase may still settle in the window after (docs/firmware.md). */
+#define CLAIM_WINDOWS 2u
+/* CTRL for a restart with the loop enabled (a band search: preset and open loop low) */
+#define CTRL_RESTART ((uint16_t)(ASROTA_CTRL_ENABLE_MASK | ASROTA_CTRL_RESTART_MASK))
 /* One RATIO handshake: fc changes, fc_req toggles an edge later and both hold FC_HOLD edges. */
 #define RATIO_SPAN ((uint32_t)ASROTA_FC_HOLD + 1u)
 
@@ -120,6 +125,7 @@ static void clear_report(asrota_lock_report *rep)
     rep->locked = 0u;
     rep->lock_at = 0u;
     rep->lock_accesses = 0u;
+    rep->claim_reads = 0u;
     rep->restarts = 0u;
     rep->retries = 0u;
     rep->searched = 0u;
@@ -146,8 +152,8 @@ static asrota_status wait_start(asrota_dev *d)
     return ASROTA_ERR_NO_LOCK;
 }
 
-/* Poll STATUS at most `bound` times: ASROTA_OK once `locked` held for a whole lock window
- * with ovf low, ASROTA_ERR_CAL at ovf, ASROTA_ERR_NO_LOCK at the bound. */
+/* Poll STATUS at most `bound` times: ASROTA_OK once `locked` held for CLAIM_WINDOWS lock
+ * windows with ovf low, ASROTA_ERR_CAL at ovf, ASROTA_ERR_NO_LOCK at the bound. */
 static asrota_status wait_lock(asrota_dev *d, uint32_t bound, asrota_lock_report *rep,
                                uint32_t *retries)
 {
@@ -168,7 +174,8 @@ static asrota_status wait_lock(asrota_dev *d, uint32_t bound, asrota_lock_report
         }
         if (st_bit(d, ASROTA_STATUS_LOCKED_MASK)) {
             held++;
-            if (held >= d->lock_window) {
+            if (held >= CLAIM_WINDOWS * (uint32_t)d->lock_window) {
+                rep->claim_reads = held;
                 return ASROTA_OK;
             }
         } else {
@@ -211,7 +218,7 @@ static asrota_status starts(asrota_dev *d, const asrota_config *cfg, asrota_lock
         if (attempt >= cfg->restarts) {
             break;
         }
-        TRY(wr(d, ASROTA_CTRL_ADDR, (uint16_t)(ASROTA_CTRL_ENABLE_MASK | ASROTA_CTRL_RESTART_MASK)));
+        TRY(wr(d, ASROTA_CTRL_ADDR, CTRL_RESTART));
         rep->restarts++;
     }
     rep->locked = 0u;
@@ -252,7 +259,8 @@ asrota_status asrota_power_up(asrota_dev *dev, const asrota_config *cfg,
     dev->lock_window = (uint16_t)(v == 0u ? 256u : v);      /* W = 0 means 256 */
     TRY(rd(dev, ASROTA_SEARCH_ADDR, &v));
     v = (uint16_t)((v & ~ASROTA_SEARCH_R_MASK)
-                   | ((uint16_t)(cfg->logic_retries << ASROTA_SEARCH_R_LSB) & ASROTA_SEARCH_R_MASK));
+                   | (((uint32_t)cfg->logic_retries << ASROTA_SEARCH_R_LSB)
+                      & ASROTA_SEARCH_R_MASK));
     TRY(wr(dev, ASROTA_SEARCH_ADDR, v));
     TRY(wr(dev, ASROTA_STATUS_ADDR, ASROTA_STATUS_LOL_MASK));   /* lol: write 1 to clear */
     TRY(wr(dev, ASROTA_CTRL_ADDR, ASROTA_CTRL_ENABLE_MASK));    /* band search from enable */
@@ -274,7 +282,7 @@ asrota_status asrota_relock(asrota_dev *dev, const asrota_config *cfg, asrota_lo
     if (!config_ok(cfg)) {
         return ASROTA_ERR_ARG;
     }
-    TRY(wr(dev, ASROTA_CTRL_ADDR, (uint16_t)(ASROTA_CTRL_ENABLE_MASK | ASROTA_CTRL_RESTART_MASK)));
+    TRY(wr(dev, ASROTA_CTRL_ADDR, CTRL_RESTART));
     return starts(dev, cfg, rep, dev->accesses);
 }
 

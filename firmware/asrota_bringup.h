@@ -64,10 +64,11 @@ typedef struct {
 
 /* What a start found.  Counts in accesses. */
 typedef struct {
-    uint32_t locked;             /* 1: lock claimed (STATUS.locked held a whole lock window,
-                                    ovf and lol low) */
+    uint32_t locked;             /* 1: lock claimed: STATUS.locked read high, ovf low, on
+                                    every read of two lock windows (2 LOCKWIN.W reads) */
     uint32_t lock_at;            /* access count at the claim (0 without one) */
-    uint32_t lock_accesses;      /* accesses from the enable write to the claim */
+    uint32_t lock_accesses;      /* accesses from the enable (or restart) write to the claim */
+    uint32_t claim_reads;        /* STATUS reads with locked high the claim rests on */
     uint32_t restarts;           /* CTRL.restart writes made */
     uint32_t retries;            /* the logic's retries (STATUS.retries) summed over the starts */
     uint32_t searched;           /* 1: STATUS.state showed the band search in the last start */

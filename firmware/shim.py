@@ -42,6 +42,7 @@ from model import register_map as rm  # noqa: E402
 LIB_PATH = ROOT / "build" / "firmware" / "libasrota_fw.so"
 T_TARGET = 250e-12            # the locked DCO period (4.0 GHz)
 LOCK_ERR_S = 20e-12           # the lock rows' window on the detector's input time error
+CLAIM_WINDOWS = 2             # lock windows of STATUS.locked a claim rests on (the C code's)
 
 # result codes (asrota_bringup.h)
 OK, ERR_IO, ERR_ARG, ERR_NO_LOCK, ERR_CAL, ERR_RATIO, ERR_LOST_LOCK, ERR_LOL_RECOVERY = range(8)
@@ -81,8 +82,9 @@ class Config(ctypes.Structure):
 
 
 class LockReport(ctypes.Structure):
-    _fields_ = [(n, U32) for n in ("locked", "lock_at", "lock_accesses", "restarts", "retries",
-                                   "searched", "ovf", "band", "word", "status")]
+    _fields_ = [(n, U32) for n in ("locked", "lock_at", "lock_accesses", "claim_reads",
+                                   "restarts", "retries", "searched", "ovf", "band", "word",
+                                   "status")]
 
 
 class WalkReport(ctypes.Structure):
@@ -358,15 +360,16 @@ def reaches_target(p, offset_s: float = 0.0, t=T_TARGET) -> bool:
 
 
 def check_lock(shim: Shim, rc: int, rep: dict, since: int = 0) -> None:
-    """A lock claimed only where the twin is locked: rc OK and rep locked; the twin's `locked`
-    high (and ovf low) at every STATUS read of the claim's window (the lock window before
-    rep lock_at) and to the end of the record; the detector's input error within
-    +-LOCK_ERR_S over that window; the band search seen in the twin's state since access
+    """A lock claimed only where the twin is locked: rc OK and rep locked; the claim resting on
+    CLAIM_WINDOWS lock windows of reads; the twin's `locked` high (and ovf low) at every STATUS
+    read of that span (before rep lock_at) and to the end of the record; the detector's input
+    error within +-LOCK_ERR_S over that span; the band search seen in the twin's state since access
     `since`, and reported; the band reported the twin's, and one whose fine range reaches
     4.0 GHz with the plant's period offset."""
     _expect(rc == OK, f"rc {rc}, not OK")
     _expect(rep["locked"] == 1, "no lock claimed")
-    at, w = rep["lock_at"], int(shim.dev.lock_window)
+    at, w = rep["lock_at"], CLAIM_WINDOWS * int(shim.dev.lock_window)
+    _expect(rep["claim_reads"] == w, f"the claim rests on {rep['claim_reads']} reads, not {w}")
     _expect(since + w <= at <= shim.n, f"claim at access {at} outside {since + w}..{shim.n}")
     locked, ovf = shim.col("locked"), shim.col("ovf")
     # the read at C access j (1-based) returns the logic after access j - 1's edge

@@ -309,8 +309,8 @@ def test_wrong_expectations_fail(tables, table):
 
 # ---- deliberate bugs in a copy of the code ------------------------------------------------
 BUGS = {
-    # the lock claimed at the first read with STATUS.locked, without the lock window
-    "claim_at_once": ("            if (held >= d->lock_window) {",
+    # the lock claimed at the first read with STATUS.locked, without the lock windows
+    "claim_at_once": ("            if (held >= CLAIM_WINDOWS * (uint32_t)d->lock_window) {",
                       "            if (held >= 1u) {"),
     # a ratio set without waiting for the fc hold: RATIO writes land inside the hold
     "no_hold_wait": ("    TRY(asrota_ratio_settle(dev));\n    TRY(asrota_ratio_write(dev, fc));\n"
