@@ -1,0 +1,177 @@
+# Bring-up code
+
+The C99 code that brings Asrota up through its register port (`firmware/asrota_bringup.c`, API
+in `firmware/asrota_bringup.h`, register names from `firmware/asrota_regs.h`, generated from
+the register table).  It powers up, starts the band search, waits for lock with a bounded
+count, sets each of the 33 fabric ratios, recovers from a loss of lock, restarts a ring that
+does not start and reports a failed calibration with an error code and no lock claimed.  It
+runs here against the model closed around the logic's twin through a ctypes shim
+(`firmware/shim.py`); it has not run on silicon, on the RTL in a simulator, or on transistors.
+
+## Build
+
+`make build` (or `make firmware` alone) compiles the one source twice with
+`gcc -std=c99 -Wall -Wextra -Werror -O2` (no `-march=native`): `build/firmware/asrota_bringup.o`,
+the code alone as a product build takes it, and `build/firmware/libasrota_fw.so` (`-fPIC
+-shared`) for the shim.  The source also compiles clean with `-pedantic -Wshadow
+-Wconversion -Wsign-conversion` (checked by hand on 2026-12-21, not part of the build).
+
+## Access functions
+
+Every register access goes through two functions of an `asrota_io`:
+`int read(void *ctx, uint16_t addr, uint16_t *data)` and
+`int write(void *ctx, uint16_t addr, uint16_t data)`, each returning 0 when the access was
+made.  Any other value ends the call at once with `ASROTA_ERR_IO`, with no further access.
+`asrota_dev` holds the functions and what the code keeps between calls: its count of
+accesses, the fc handshake as it sees it, the last STATUS and the lock window.  Every wait is a
+bounded count of accesses; no loop runs without a bound.
+
+## API
+
+| function | what it does | results |
+|---|---|---|
+| `asrota_config_default` | lock wait 3000 reads (12 µs at 250 MHz), 2 restarts, SEARCH.R 1 (its reset) | |
+| `asrota_init` | binds a device to its access functions; makes no access | `ASROTA_ERR_ARG` for a NULL |
+| `asrota_power_up` | CTRL = 0; reads LOCKWIN.W; sets SEARCH.R; clears lol (write 1); CTRL.enable (band search from enable); for each start: waits (8 reads at most) for the start to pass its load, then for lock; restarts (CTRL.restart) a start that ends in ovf or without lock, up to `restarts` times | `ASROTA_OK` with the lock claimed, the band (TUNE) and word (FINEWORD); else `ASROTA_ERR_CAL` (ovf after every start) or `ASROTA_ERR_NO_LOCK`, the DCO stopped |
+| `asrota_relock` | CTRL.restart, then as `asrota_power_up` after its enable | as above |
+| `asrota_set_ratio` | waits until the last RATIO handshake is over, writes RATIO, reads it back, waits until its own hold is over (the divider has loaded the code) | `ASROTA_ERR_ARG` for a code not in the ratio table (no access made), `ASROTA_ERR_RATIO` when RATIO does not read back |
+| `asrota_ratio_write` | writes RATIO at once, whatever handshake runs, and reads it back | as above |
+| `asrota_ratio_settle` | waits until the last value written has reached fc and its hold is over | |
+| `asrota_walk_ratios` | `asrota_set_ratio` for all 33 rows of the ratio table (3 to 24), STATUS checked after each, then back to ratio 3 (`ASROTA_FC_RESET`) | `ASROTA_ERR_LOST_LOCK` when lock fell during the walk |
+| `asrota_watch_lock` | reads STATUS up to `watch` times; at a loss (lol or locked low): clears lol, restarts with a band search, waits for lock, clears a lol raised while it reacquired, and checks that lol stays low and lock holds over one more lock window | `ASROTA_OK` (no loss, or relocked), `ASROTA_ERR_LOL_RECOVERY` (DCO stopped) |
+| `asrota_stop` | CTRL = 0, then STATUS until the sequencer is idle (8 reads at most) | |
+| `asrota_ratio_eighths`, `asrota_ratio_entry` | the compiled ratio table | |
+
+Result codes: `ASROTA_OK` 0, `ASROTA_ERR_IO` 1, `ASROTA_ERR_ARG` 2, `ASROTA_ERR_NO_LOCK` 3,
+`ASROTA_ERR_CAL` 4, `ASROTA_ERR_RATIO` 5, `ASROTA_ERR_LOST_LOCK` 6,
+`ASROTA_ERR_LOL_RECOVERY` 7 (`asrota_status_name` gives each a short name).
+
+**The lock claim** rests on STATUS.locked read high, with ovf low, on every read of two lock
+windows (2 LOCKWIN.W reads, 128 with the reset).  The logic raises the flag after two good
+windows of detector transitions (register map, "Lock detection"), and the phase may still
+settle in the window after: in a design run of 30 seeds (100 to 129) at each corner, of 360
+relocks after a frequency step of ±3 % or ±8 %, a claim after one window came in 5 while the
+detector's input error still reached 20.3 to 22.9 ps, over the 20 ps that the lock rows
+allow; with two windows none did, nor any of the 90 power-ups with their ratio walks and the
+270 starts with a dead ring (1, 2 or 3 dead starts) of that run (2026-12-21; one window: the
+code of commit fbb89d6, two windows: the claim as committed in 92c4d8d; the sweep's script was
+not kept in the project).
+
+**The fc handshake**: the code keeps the logic's rule (register map, "fc to the phase
+divider") as two counts: the access at which the last RATIO value reaches fc and the first
+access from which a write reaches fc at once (FC_HOLD + 1 edges after a change).  A write at
+or past the second is taken at its own edge; a write inside a hold is kept by the logic and
+goes out when the hold ends, and the code moves both counts on by one handshake.
+`asrota_set_ratio` never writes inside a hold, so in the walk each ratio takes FC_HOLD + 2
+accesses (the write, the read-back, the hold, and the STATUS check).
+
+**A ring that does not start** (a latched start, docs/failures/dco-ring-latched-start.md): the
+logic retries a dead start itself (SEARCH.R times); when its retries are spent it raises ovf,
+and the code's restart starts it once more.  The registers cannot tell a ring that never
+starts from a DCO slower than the target at band 0's fast end (register map, "Retry of a dead
+start": the same signature), so the code has no error code of its own for a dead ring: a start
+that stays in ovf after every restart is a failed calibration, `ASROTA_ERR_CAL`, and the
+report gives the logic's retries it used.  A failed calibration thus costs 1 + `restarts`
+starts.
+
+## The shim
+
+`firmware/shim.py` binds the two access functions to Python callbacks.  Each access advances
+the loop one reference cycle: `model.loop.Plant` (DCO, divider and detector, all noise
+sources on, a fixed seed a case) gives the detector's decision at the reference's rising edge,
+`model.logic_twin.AsrotaLogic` (bit-exact to the RTL at every edge, held to it by
+tests/test_logic_twin.py) takes it at the falling edge with the access's write, if it is one,
+and its outputs go back to the plant.  A read returns reg_rdata as it is before that edge.
+ctypes prints and drops an exception raised inside a callback, and the C side then reads an
+undefined value; so each callback catches every exception, keeps the first and returns 1, a
+defined failure on which the C code stops, and the shim raises `CallbackError` from the kept
+exception after the C function returns.  A latched start is `LatchingPlant` (no DCO edge
+until en_dco falls again); a frequency step changes the plant's period offset from a given
+access on.  The shim records every access and the logic's outputs after it (fc, fc_req,
+locked, lol, ovf, state, en_dco, band) with the DCO period in force.
+
+The fabric period of each ratio comes from the model's divider equation,
+`model.divider.fabric_period_s` (T_fab = T_dco Nsync (N23 − nsw nstep / 8), the cited
+dissertation, Section 5.1.2, Eq. 5.1), for the fc that the twin drives at its last fc_req
+toggle (the divider synchronises the toggle and loads fc within the hold); the equation does not
+read the register table, so it also checks the table's codes.
+
+## Cases
+
+`tests/test_firmware.py` runs each case on the block tables of all three corners
+(tests/cases/blocks_<corner>.json), with fixed seeds; each case is held to its expectation by
+a check of firmware/shim.py that raises when it is not met.
+
+| case | expectation (check) |
+|---|---|
+| power-up, band search, lock | `ASROTA_OK`; the band search seen in STATUS.state and in the twin; over the two windows before the claim the twin locked, ovf low, a feedback edge next to every reference edge and the detector's error within ±20 ps; still locked at the end; the band reported the twin's, and one whose fine range reaches 4.0 GHz (`check_lock`) |
+| the 33 ratios | `ASROTA_OK`; when each ratio's handshake is over, the fc that the twin drives is the row's; its fabric period by the divider equation is the ratio times the DCO period in force and within 0.5 % of the ratio times 250 ps; lock held; every fc change at least FC_HOLD + 1 edges after the last, each followed by an fc_req toggle one edge later; back at ratio 3; fc loads FC_HOLD + 2 edges apart (`check_walk`) |
+| a write inside the hold | RATIO 0x38 (24), then 0x2B (16.5) two edges later: fc 0x38 at the first write's edge and through the hold, 0x2B at the hold's end, fc_req toggling an edge after each (`check_hold`) |
+| loss of lock | a DCO frequency step of +3 % and of −3 % 50 cycles into the watch (beyond the loop's reach: 3 % is about 1.4 times the fine range at typical; the stepped table still reaches 4.0 GHz, checked): no lol before the step, lol seen after it while the twin has it, cleared (the twin's lol low after the clear), relocked in another band by the checks of a lock, lol low at the end (`check_lol_recovery`) |
+| a ring that does not start | latched at its first start (the logic's retry starts it: 1 retry, no restart) and at its first two (the logic's retry spent, ovf; the code's restart: 1 retry, 1 restart); the checks of a lock, and one start more than dead starts (`check_restart`) |
+| a failed calibration | the corner's table shifted so that its range misses 4.0 GHz by 5 % above and below (the logic bench's off-range tables): `ASROTA_ERR_CAL`, no lock claimed, ovf reported, the twin never locked and its ovf raised, the DCO stopped at the end (`check_failed_cal`) |
+
+Further tests: the standalone object and a fresh compile with the project's flags; the
+compiled ratio table against the register map's and the divider equation; the divider
+equation's known answers (ratios 3, 24, 15.75 and 16.5, invalid codes refused); a watch with
+no step (no loss for its 600 reads); a lock wait of 40 reads (`ASROTA_ERR_NO_LOCK` within its
+count, the DCO stopped); bad arguments (no access made); an exception in the read and in the
+write callback and a plant run past its length (each raised by the shim with its cause, the C
+code returning `ASROTA_ERR_IO` and making no further access); wrong expectations (a swapped
+pair and a wrong code in the ratio table, a claim on a failed calibration, the hold's codes
+swapped or its write shifted by an edge, one dead start too few, a step placed after the
+loss) that must fail; and two deliberate bugs, each patched into a copy of the source (its
+first line says so) and built with the same flags, that the checks must catch: a lock claimed
+at the first locked read, and ratios set without waiting for the hold.  The file takes about
+10 s.
+
+## Results
+
+Printed by `python3 firmware/report.py` (the cases and seeds of tests/test_firmware.py, their
+verdicts from the same checks); source: model and logic twin, no transistor, no RTL
+simulation and no layout figure.  The block tables are the model bench's block runs on the
+schematics (tests/cases/blocks_<corner>.json, runs of 2026-12-20 22:29 to 22:58).
+
+Run 2026-12-21 12:01 UTC, commit 92c4d8d, 2.1 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases.
+
+| corner | case | verdict | result (counts in accesses, 4 ns each) |
+|---|---|---|---|
+| tt_0p70_25c | power-up, band search, lock | met | claim 380 after enable (1.52 us), band 49, word 27.95 |
+| tt_0p70_25c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 339 accesses; fabric periods by the divider equation |
+| tt_0p70_25c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
+| tt_0p70_25c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 49 to 52, relock 375 |
+| tt_0p70_25c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 49 to 45, relock 380 |
+| tt_0p70_25c | ring dead at its first start | met | logic retries 1, restarts 0, claim 521 |
+| tt_0p70_25c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 664 |
+| tt_0p70_25c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 323 accesses, no lock |
+| tt_0p70_25c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 584 accesses, no lock |
+| ss_0p665_100c | power-up, band search, lock | met | claim 368 after enable (1.47 us), band 15, word 29.17 |
+| ss_0p665_100c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 339 accesses; fabric periods by the divider equation |
+| ss_0p665_100c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
+| ss_0p665_100c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 15 to 17, relock 373 |
+| ss_0p665_100c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 15 to 13, relock 371 |
+| ss_0p665_100c | ring dead at its first start | met | logic retries 1, restarts 0, claim 509 |
+| ss_0p665_100c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 652 |
+| ss_0p665_100c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 325 accesses, no lock |
+| ss_0p665_100c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 530 accesses, no lock |
+| ff_0p735_0c | power-up, band search, lock | met | claim 383 after enable (1.53 us), band 97, word 18.16 |
+| ff_0p735_0c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 339 accesses; fabric periods by the divider equation |
+| ff_0p735_0c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
+| ff_0p735_0c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 97 to 101, relock 385 |
+| ff_0p735_0c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 97 to 91, relock 417 |
+| ff_0p735_0c | ring dead at its first start | met | logic retries 1, restarts 0, claim 524 |
+| ff_0p735_0c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 667 |
+| ff_0p735_0c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 332 accesses, no lock |
+| ff_0p735_0c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 638 accesses, no lock |
+
+Every case met.  The claim comes 1.47 to 1.53 µs after the enable write, band search
+included; the lock row of the specification (2 µs, model) is the logic bench's and the model
+bench's, not judged here.
+
+## Not done here
+
+- The code has not run against the RTL itself (only against its twin, which
+  tests/test_logic_twin.py holds to the RTL every cycle), nor with the transistor loop.
+- A preset start (CTRL.preset), open-loop mode and the gains are not used by the bring-up:
+  it starts with a band search and the reset gains.
+- No interrupt, no bus timing and no multi-device use: one device, polled.
