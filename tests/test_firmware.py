@@ -351,3 +351,19 @@ def test_bug_no_hold_wait_caught(tables, table, tmp_path):
     rc, rep = s.walk()
     with pytest.raises(shim.ExpectationError):
         shim.check_walk(s, rc, rep, table)
+
+
+def test_report_prints_every_case(capsys):
+    """firmware/report.py (the generator of docs/firmware.md's results) runs every case on
+    every corner, names its run and source, and exits 0 only when all are met."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("asrota_fw_report",
+                                                  ROOT / "firmware" / "report.py")
+    report = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(report)
+    assert report.main() == 0
+    out = capsys.readouterr().out
+    assert "commit " in out and "source: model and logic twin" in out
+    rows = [ln for ln in out.splitlines() if ln.startswith("| ") and "_0p" in ln]
+    assert len(rows) == 9 * len(CORNERS)
+    assert all("| met |" in ln for ln in rows)

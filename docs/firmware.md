@@ -122,8 +122,8 @@ pair and a wrong code in the ratio table, a claim on a failed calibration, the h
 swapped or its write shifted by an edge, one dead start too few, a step placed after the
 loss) that must fail; and two deliberate bugs, each patched into a copy of the source (its
 first line says so) and built with the same flags, that the checks must catch: a lock claimed
-at the first locked read, and ratios set without waiting for the hold.  The file takes about
-10 s.
+at the first locked read, and ratios set without waiting for the hold; and the results table's
+generator (below) run whole.  The file takes about 12 s.
 
 ## Results
 
