@@ -132,7 +132,7 @@ verdicts from the same checks); source: model and logic twin, no transistor, no 
 simulation and no layout figure.  The block tables are the model bench's block runs on the
 schematics (tests/cases/blocks_<corner>.json, runs of 2026-12-20 22:29 to 22:58).
 
-Run 2026-12-21 12:01 UTC, commit 92c4d8d, 2.1 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases.
+Run 2026-12-21 12:05 UTC, commit 64631fa, 2.8 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases.
 
 | corner | case | verdict | result (counts in accesses, 4 ns each) |
 |---|---|---|---|
