@@ -21,7 +21,16 @@ simulated with estimated wire loads; nothing analog is drawn on this kit.
         q0..q7 --[phdiv: 8:1 tristate phase mux, divide-by-2/3, rotator, even divider, fc loaded
                   whole on a synchronised request]--[outbuf]--> clk_fab
 ```
-Blocks, ports and conventions: docs/architecture.md. Register map: docs/register_map.md.
+Blocks, ports and conventions: docs/architecture.md. Register map: docs/register_map.md,
+generated with the bring-up code's C header (firmware/asrota_regs.h) and the logic twin's
+decode (model/register_decode.py) from the one register table, model/register_map.py
+(`make registers`; `make registers-check` says whether they are up to date, and
+tests/test_register_table.py holds the table to the RTL's decode, simulated in Icarus).
+Bring-up code: firmware/ (C99, built by `make build`; docs/firmware.md): it powers up,
+searches bands, waits for lock, walks all 33 ratios, recovers from a loss of lock, restarts a
+ring that does not start and reports a failed calibration, each case run by
+tests/test_firmware.py against the model closed around the logic's twin (model.loop.Plant)
+through a ctypes shim, on the block tables of all three corners.
 
 Wire loads stand in for the layout: every net carries a stated wire load to vss, its multiple
 of `{wires*cwire*cscale}` (cwire the corner's 0.15 fF: 1x on a local net, 2x on the ring's
@@ -165,8 +174,8 @@ Open (signoff/pending): model_agreement (missed at tt and ss, met at ff in the C
 the divider bench's goals (tool: the goals check can't see them; judged by
 benches/divider_goals.py); the doubled wire loads (the divider at ss 2x after three attempts;
 the whole 2x sign-off on the present design); the latched ring's restart (built in the logic,
-not run on transistors); div16's retiming or a start aim without its padded delay; the bring-up
-code; the datasheet; standby.
+not run on transistors); div16's retiming or a start aim without its padded delay; the
+datasheet; standby.
 
 ## Commands
 
