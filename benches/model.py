@@ -258,14 +258,23 @@ def _rel(path: Path) -> str:
 
 
 def write_case(corner: str) -> Path:
-    """Run the blocks at the corner and write tests/cases/blocks_<corner>.json.  The runs go
+    """Run the blocks at the corner and write tests/cases/blocks_<corner>.json, with the SHA-256
+    of every circuit, bench script and the corner table the runs came from
+    (asrota_bench.provenance; tests/test_block_tables.py fails when they change).  The runs go
     to a folder of the corner's own (under $SIGNOFF_DIR, else build/model_cases)."""
+    from asrota_bench import provenance
     base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model_cases")
+    # the files the runs come from, before the runs; the same again after them, or the table
+    # would name files that the runs did not read
+    src = provenance.sources()
     os.environ["SIGNOFF_DIR"] = str(base / corner)
     try:
         params, codes = measure(corner)
     finally:
         os.environ["SIGNOFF_DIR"] = str(base)
+    if provenance.sources()["sha256"] != src["sha256"]:
+        raise spice.SimError("a circuit or bench script changed during the block runs: no "
+                             "table written")
     when = params.source["date_utc"]
     case = {"generated": "by `python3 benches/model.py --write-case` from the block runs "
                          "named in run; do not edit by hand",
@@ -273,6 +282,7 @@ def write_case(corner: str) -> Path:
                     "from": "schematic", "schematic": codes["schematic"],
                     "folder": _rel(base / corner),
                     "runs": params.source["runs"], "wall_s": codes["wall_s"]},
+            "sources": src,
             "params": params.to_dict(),
             "codes": {"band": codes["band"], "fine": codes["fine"],
                       "period_s": codes["period_s"], "freq_hz": codes["freq_hz"]},
