@@ -13,20 +13,29 @@ Cases (benches/logic/logic_loop.py; fixed seeds):
             below (4 us each)
   unlock    the typical table, locked, then a frequency step of the DCO at 3.2 us (4.4 us
             each): 3, 8 and 20 %, up and down (3 % is about 1.4 times the fine range's share
-            of the period at the typical corner, beyond the loop's reach); and a wrong band: a
+            of the period at the typical corner, beyond the loop's reach); two slow ramps
+            from 3.2 us: the DCO's period drifting by one fine unit every 400 cycles (1.6 us),
+            faster and slower, tracked until the fine word reaches an end of its range and
+            pins (each ends 50 cycles after lol rises, at most 56 us); and a wrong band: a
             preset start at band 0 (some 20 % fast), 1.6 us
   deadstart the typical table, band search from enable with the ring latched at its first
             start (no feedback edge) and alive from the second (4.8 us): the logic's retry
-            must start it again and lock; outside the figures, a `note:` line gives its
-            starts, lock time and ovf
+            must start it again and lock
 Figures (model and logic: the RTL around the model; no transistor and no layout figure):
-  lock_us         the worst lock time over the lock cases (enable to the cycle from which the
-                  lock flag stays up and the detector's error stays within +-20 ps), in us
+  lock_us         the worst lock time over the lock cases and the dead-start case (enable to
+                  the cycle from which the lock flag stays up and the detector's error stays
+                  within +-20 ps), in us; failed when a case does not hold lock to its end,
+                  when lol rises anywhere in it (a lock from enable never loses it), or when
+                  the dead start does not make exactly two starts of the ring or raises ovf
   offrange_flag   1 when ovf rises and lock is never claimed in both off-range cases
-  unlock_flag     1 when lol rises in every unlock case (the worst case): after the step, the
-                  loop locked with lol low before it; in the wrong band, with lock never
-                  claimed; a `note:` line a case gives the cycles from the step (or enable)
-                  to lol, and the worst
+  unlock_flag     1 when every unlock case passes (the worst case decides;
+                  benches/logic/logic_loop.py unlock_case): a step: locked with lol low
+                  before it, lol after it and no lock claimed again; a ramp: locked with lol
+                  low from before the ramp to the pin (the drift tracked), the fine word at the
+                  end the drift pushes it to when ovf rises, lol and `locked` 0 the edge after
+                  (loss of lock through the pin); the wrong band: lol with lock never claimed;
+                  a `note:` line a case gives the cycles from the step, the ramp's start (or
+                  enable) to lol, and the worst step
   reset_unknown   unknown or floating output bits after reset in Icarus (tests/test_rtl.py)
 Prints only figures and `note:` lines; the cocotb and Icarus logs go to $SIGNOFF_DIR (or
 build/logic/ outside signoff).  Exits non-zero when a simulation fails.
@@ -70,9 +79,10 @@ def work_dir() -> Path:
     return d
 
 
-def run_cocotb(cases: list[dict], work: Path) -> list[dict]:
-    """Build the RTL with Icarus and run the cocotb test over the cases; the results, one a
-    case.  Raises RuntimeError when the build or the run fails or a case is missing."""
+def run_cocotb(cases: list[dict], work: Path, sources: list[Path] | None = None) -> list[dict]:
+    """Build the RTL (sources, default rtl/) with Icarus and run the cocotb test over the
+    cases; the results, one a case.  Raises RuntimeError when the build or the run fails or a
+    case is missing."""
     from cocotb_tools.runner import get_runner
     (work / "logic_cases.json").write_text(json.dumps(cases))
     results = work / "logic_results.jsonl"
@@ -81,7 +91,7 @@ def run_cocotb(cases: list[dict], work: Path) -> list[dict]:
     build = work / "logic_build"
     log = io.StringIO()
     with contextlib.redirect_stdout(log), contextlib.redirect_stderr(log):
-        runner.build(sources=RTL, hdl_toplevel="asrota_ctrl", build_dir=build, always=True,
+        runner.build(sources=RTL if sources is None else sources, hdl_toplevel="asrota_ctrl", build_dir=build, always=True,
                      timescale=("1ns", "1ps"), log_file=work / "logic_build.log")
         runner.test(test_module="logic_cases", hdl_toplevel="asrota_ctrl", build_dir=build,
                     test_dir=HERE / "logic", results_xml=str(work / "logic_results.xml"),
@@ -135,10 +145,13 @@ def main(argv=None) -> int:
         if results is not None:
             worst, name = logic_loop.worst_lock_us(results)
             figs["lock_us"] = worst
-            if worst is None:
-                spice.note(f"case {name} did not hold lock to its end")
-            else:
-                spice.note(f"worst lock time in case {name}")
+            for r in results:
+                if r["kind"] in ("lock", "deadstart"):
+                    t, why = logic_loop.lock_case(r)
+                    if t is None:
+                        spice.note(f"case {r['name']} MISS: {why}")
+            if worst is not None:
+                spice.note(f"worst lock time in case {name}; lol 0 in every lock case")
             for corner in CORNERS:
                 mine = [r for r in results if r["kind"] == "lock" and corner in r["name"]]
                 t = [logic_loop.lock_us(r) for r in mine]
@@ -149,10 +162,17 @@ def main(argv=None) -> int:
             worst_lol = None
             for r in (r for r in results if r["kind"] == "unlock"):
                 ok, dk = logic_loop.unlock_case(r)
-                since = "the step" if r["step"] is not None else "enable"
+                since = ("the ramp's start" if r.get("ramp") else
+                         "the step" if r["step"] is not None else "enable")
+                extra = ""
+                if r.get("ramp") and 1 in r["ovf"]:
+                    k = r["ovf"].index(1)
+                    extra = (f", ovf at cycle {k} with the word at {r['word'][k] / 256:.2f} "
+                             f"units (from {r['word'][r['ramp'][0]] / 256:.2f} at the ramp's "
+                             f"start), lol {'the edge after' if r['lol'][k + 1:k + 2] == [1] else 'NOT the edge after'}")
                 spice.note(f"{r['name']}: {'lol' if ok else 'MISS'}, lol "
                            f"{'never' if dk is None else f'{dk} cycles after {since}'}, locked "
-                           f"{max(r['locked'])} at most, ovf {max(r['ovf'])}")
+                           f"{max(r['locked'])} at most, ovf {max(r['ovf'])}{extra}")
                 if r["step"] is not None and dk is not None:
                     worst_lol = dk if worst_lol is None else max(worst_lol, dk)
             if worst_lol is not None:
@@ -163,7 +183,8 @@ def main(argv=None) -> int:
                 starts = sum(1 for a, b in zip([0] + en, en) if b and not a)
                 t = logic_loop.lock_us(r)
                 spice.note(f"{r['name']}: {starts} starts, lock "
-                           f"{'never' if t is None else f'{t:.3f} us'}, ovf {max(r['ovf'])}")
+                           f"{'never' if t is None else f'{t:.3f} us'}, ovf {max(r['ovf'])}, "
+                           f"lol {max(r['lol'])} (in lock_us)")
             spice.note(f"{len(results)} cases, {sum(len(r['up']) for r in results)} cycles, "
                        f"{time.time() - start:.0f} s")
     try:

@@ -271,8 +271,8 @@ def make_stimulus(seed: int = 7):
     return stim
 
 
-def twin_trace(stim):
-    twin = AsrotaLogic()
+def twin_trace(stim, logic_cls=AsrotaLogic):
+    twin = logic_cls()
     rows = []
     for up, nf, w in stim:
         if w is not None:
@@ -284,26 +284,30 @@ def twin_trace(stim):
     return rows
 
 
-def rtl_trace(stim):
+def rtl_trace(stim, sources=None, work=None):
+    """The RTL's rows for the stimulus under Icarus: sources default rtl/ (a patched copy for
+    the slip tests), work files in work (default build/rtl/twin)."""
+    sources = RTL if sources is None else sources
+    work = WORK if work is None else Path(work)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise ToolError(f"{tool} is not on PATH")
-    WORK.mkdir(parents=True, exist_ok=True)
-    (WORK / "tb_twin.sv").write_text(TB)
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "tb_twin.sv").write_text(TB)
     lines = []
     for up, nf, w in stim:
         we, a, d = (1, w[0], w[1]) if w is not None else (0, 0, 0)
         lines.append(f"{up} {nf} {we} {a} {d}")
-    (WORK / "stim.txt").write_text("\n".join(lines) + "\n")
+    (work / "stim.txt").write_text("\n".join(lines) + "\n")
     comp = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o",
-                           str(WORK / "tb.vvp"), "-s", "tb_twin", str(WORK / "tb_twin.sv"),
-                           *map(str, RTL)], capture_output=True, text=True)
-    (WORK / "iverilog.log").write_text(comp.stdout + comp.stderr)
+                           str(work / "tb.vvp"), "-s", "tb_twin", str(work / "tb_twin.sv"),
+                           *map(str, sources)], capture_output=True, text=True)
+    (work / "iverilog.log").write_text(comp.stdout + comp.stderr)
     if comp.returncode != 0:
         raise ToolError(f"iverilog failed: {comp.stderr.strip()}")
-    sim = subprocess.run(["vvp", "-n", str(WORK / "tb.vvp")], capture_output=True, text=True,
-                         cwd=WORK)
-    (WORK / "vvp.log").write_text(sim.stdout + sim.stderr)
+    sim = subprocess.run(["vvp", "-n", str(work / "tb.vvp")], capture_output=True, text=True,
+                         cwd=work)
+    (work / "vvp.log").write_text(sim.stdout + sim.stderr)
     if sim.returncode != 0:
         raise ToolError(f"vvp failed: {sim.stderr.strip()}")
     rows = []
@@ -478,3 +482,231 @@ def test_known_frequency_check():
     assert [r["state"] for r in rows[263:268]] == [4, 4, 6, 1, 2], [r["state"] for r in rows[260:270]]
     assert rows[266]["rdata6"] >> 8 & 3 == 1          # STATUS.retries
     assert all(r["ovf"] == 0 for r in rows)
+
+
+# ---- slips of loss of lock and the gear: known answers (from the RTL's documented equations:
+# ---- lock_detect.sv and band_search.sv headers), each run on the RTL and the twin, and each
+# ---- shown to fail on copies of both with one deliberate test bug (tests/cases/logic_slips) --
+SLIPS = ROOT / "tests" / "cases" / "logic_slips"
+RAMP_START = 300           # the slow ramp: the drift starts after the lock (cycle 136)
+RAMP_S = 0.25e-15          # the DCO's period shortens by this a cycle: 1/4 of a fine unit
+                           # (0.12 ps) in 480 cycles, about a quarter of what the integral
+                           # tracks at the tracking gains (KI 4 at band 47, B0 39: 2/256 unit,
+                           # 0.94 fs, a cycle)
+RAMP_MAX = 3400            # the word starts at 28.0 units: 4 units to its end in 1920 cycles
+
+
+def _rows(stim, sources=None, logic_cls=AsrotaLogic, work=None):
+    """The scenario's rows on the RTL (sources, default rtl/) and on the twin (logic_cls), as
+    dicts of FIELDS per cycle; the two must be equal (a slip is made the same in both), and
+    the checks run on the RTL's rows."""
+    want = twin_trace(stim, logic_cls)
+    got = rtl_trace(stim, sources, work)
+    assert got == want, "RTL and twin differ on a known-answer scenario"
+    return [dict(zip(FIELDS, r)) for r in got]
+
+
+def slipped_copy(name: str, dest: Path):
+    """rtl/ and model/ copied under dest with tests/cases/logic_slips/NAME.patch applied
+    (patch -p1): the patched RTL's sources and the patched twin's AsrotaLogic.  A patch that
+    does not apply, or a missing `patch`, fails."""
+    import importlib
+    import importlib.util
+    if shutil.which("patch") is None:
+        raise ToolError("patch is not on PATH")
+    dest = Path(dest)
+    shutil.copytree(ROOT / "rtl", dest / "rtl")
+    shutil.copytree(ROOT / "model", dest / "model",
+                    ignore=shutil.ignore_patterns("__pycache__"))
+    proc = subprocess.run(["patch", "-p1", "--batch", "--forward", "-i",
+                           str(SLIPS / f"{name}.patch")], cwd=dest, capture_output=True,
+                          text=True)
+    if proc.returncode != 0:
+        raise ToolError(f"{name}.patch does not apply: {proc.stdout}{proc.stderr}")
+    pkg = f"slip_model_{name}"
+    spec = importlib.util.spec_from_file_location(
+        pkg, dest / "model" / "__init__.py", submodule_search_locations=[str(dest / "model")])
+    mod = importlib.util.module_from_spec(spec)
+    sys.modules[pkg] = mod
+    spec.loader.exec_module(mod)
+    twin = importlib.import_module(f"{pkg}.logic_twin")
+    return [dest / "rtl" / f.name for f in RTL], twin.AsrotaLogic
+
+
+def _preset_writes(fine=0x1000):
+    return [(0, 1, (0x4, 47)), (1, 1, (0x5, fine)), (0, 1, (0x0, 0x0005))]
+
+
+def ramp_stimulus(logic_cls=AsrotaLogic, seed=11):
+    """The slow ramp: a preset start at band 47, fine 28.0 (0x1C00) on the ideal loop locked
+    at band 47, fine 28; from RAMP_START the DCO's period shortens by RAMP_S a cycle, so the
+    loop tracks it with its fine word rising until the word reaches 32.0.  Closed around the
+    logic_cls twin (a patched one for the slip tests); stops 20 cycles after lol rises, or at
+    RAMP_MAX."""
+    rng = random.Random(seed)
+    twin = logic_cls()
+    db, df = 2.7e-12, 0.12e-12
+    plant = Plant(250e-12 - 47 * db - 28 * df, db, df, rng)
+    writes = {k: w for k, (_, _, w) in enumerate(_preset_writes(0x1C00))}
+    stim, lol_at = [], None
+    for k in range(RAMP_MAX):
+        if k > RAMP_START:
+            plant.t0 -= RAMP_S
+        up = plant.decide()
+        w = writes.get(k)
+        if w is not None:
+            twin.write(*w)
+        out = twin.clock(up, plant.fb)
+        stim.append((up, plant.fb, w))
+        plant.codes(out)
+        if out.lol and lol_at is None:
+            lol_at = k
+        if lol_at is not None and k >= lol_at + 20:
+            break
+    return stim
+
+
+def _first(rows, field):
+    return next((k for k, r in enumerate(rows) if r[field]), None)
+
+
+def check_pin_drops_lock(rows, stim, k_from):
+    """A lock ended by the integrator's pin (band_search: a pin after the first lock sets ovf;
+    lock_detect: ovf inhibits lock and a lock it drops sets lol): ovf's first rise k is the
+    16th edge in a row (PIN, pi_filter.sv) with up = 0 and the word at its end, 32.0; the loop
+    is locked with lol low from k_from to k; at k + 1 `locked` is 0 and lol 1, and lol stays
+    1."""
+    k = _first(rows, "ovf")
+    assert k is not None, "ovf never rose: the pin of the fine word was not caught"
+    assert k - 15 > k_from, (k, k_from)
+    assert all(stim[j][0] == 0 and rows[j]["word"] == 8192 for j in range(k - 15, k + 1)), \
+        [(j, stim[j][0], rows[j]["word"]) for j in range(k - 15, k + 1)]
+    bad = [j for j in range(k_from, k + 1) if rows[j]["locked"] != 1 or rows[j]["lol"] != 0]
+    assert not bad, f"lock not held (or lol) before the pin at {k}: cycles {bad[:5]}"
+    assert rows[k + 1]["locked"] == 0 and rows[k + 1]["lol"] == 1, \
+        f"the edge after ovf ({k + 1}): locked {rows[k + 1]['locked']}, lol {rows[k + 1]['lol']}"
+    assert all(r["lol"] == 1 for r in rows[k + 1:])
+    return k
+
+
+def check_ramp(rows, stim):
+    """Known answers of the slow ramp (ramp_stimulus): locked before the ramp and lol 0; the
+    drift tracked, locked with lol 0 until the word reaches 32.0 (the word moves up by 3.5
+    units or more while locked); then lol through the pin, as check_pin_drops_lock."""
+    k_lock = _first(rows, "locked")
+    assert k_lock is not None and k_lock < RAMP_START, k_lock
+    k = check_pin_drops_lock(rows, stim, k_lock)
+    assert k > RAMP_START + 800, f"the pin at {k} came before the drift could be tracked"
+    assert rows[k]["word"] - rows[RAMP_START]["word"] >= 3.5 * 256, \
+        (rows[RAMP_START]["word"], rows[k]["word"])
+    return k
+
+
+def ovf_drop_stimulus(logic_cls=AsrotaLogic):
+    """A preset start at fine 31.0 locked by a toggling up (lock at 136, as
+    _preset_start_locked), then up = 0 from cycle 140: the integral (acquisition gains
+    halved once, KI 64: 43 LSB a cycle) reaches 32.0 within a few cycles and pins 16 clamped
+    updates later, before the window's end at 200 (no poor window yet)."""
+    stim = _preset_writes(0x1F00)
+    for k in range(3, 300):
+        stim.append((k & 1 if k < 140 else 0, 1, None))
+    return stim
+
+
+def check_ovf_drop(rows, stim):
+    assert _first(rows, "locked") == 136
+    k = check_pin_drops_lock(rows, stim, 136)
+    assert 150 < k < 200, k
+    return k
+
+
+def beat_stimulus(logic_cls=AsrotaLogic):
+    """A beat: a preset start with up toggling every cycle (every window's count good), but
+    a feedback edge missing at cycles 20, 60, 100, ... (fb 0 there): the slip count reaches -2
+    every 80 cycles, seen two synchroniser edges later, a trip at cycles 62, 142, 222, 302,
+    382, 462.  Windows of W = 64 end at 72, 136, 200, ...: the one ending at 136 (cycles 73 to
+    136) and the one ending at 456 hold no trip, but the window before each does."""
+    stim = _preset_writes()
+    for k in range(3, 470):
+        stim.append((k & 1, 0 if k % 40 == 20 else 1, None))
+    return stim
+
+
+def check_beat(rows, stim):
+    """A window with a trip is never good and spoils the good one before it (lock_detect.sv):
+    `locked` is never 1; the first window with a trip and a good count (ending at 72) is a
+    beat taken for lock: lol rises at 72 and stays."""
+    bad = [k for k, r in enumerate(rows) if r["locked"]]
+    assert not bad, f"a beat taken for lock: locked at cycles {bad[:3]}..."
+    assert _first(rows, "lol") == 72 and all(r["lol"] for r in rows[72:])
+
+
+def gear_stimulus(logic_cls=AsrotaLogic):
+    """_preset_start_locked (lock at 136), two feedback edges missing at cycles 150 and 160:
+    lock lost and lol set at 162 (test_known_frequency_check); the toggling goes on."""
+    stim = _preset_start_locked(470)
+    for k in (150, 160):
+        stim[k] = (stim[k][0], 0, None)
+    return stim
+
+
+def check_gear(rows, stim):
+    """The gear steps at every window's end from the first lock, whatever `locked` does
+    (lock_detect.sv, gstage): with the lock lost at 162 the gains still halve at 200, 264,
+    328 and 392 as in test_known_gear_stages_and_lock_cycle; the window ending at 200 held
+    the trip, the one ending at 264 is good, the one ending at 328 too: locked again at 328."""
+    assert rows[161]["locked"] == 1 and rows[162]["locked"] == 0 and rows[162]["lol"] == 1
+    want = {162: (48, 64), 199: (48, 64), 200: (24, 32), 264: (12, 16), 328: (6, 8),
+            392: (3, 4), 460: (3, 4)}
+    got = {k: (rows[k]["kp_f"], rows[k]["ki_f"]) for k in want}
+    assert got == want, got
+    assert rows[327]["locked"] == 0 and all(r["locked"] for r in rows[328:])
+
+
+KNOWN_SLIPS = {           # scenario: (stimulus, check)
+    "ramp": (ramp_stimulus, check_ramp),
+    "ovf_drop": (ovf_drop_stimulus, check_ovf_drop),
+    "beat": (beat_stimulus, check_beat),
+    "gear": (gear_stimulus, check_gear),
+}
+
+
+def test_known_slow_ramp_ovf_drop_beat_and_gear():
+    """The four known answers on the RTL and the twin as they are."""
+    for name, (stimulus, check) in KNOWN_SLIPS.items():
+        stim = stimulus()
+        check(_rows(stim, work=WORK / f"known_{name}"), stim)
+
+
+# each patch and the known answers that must fail on it (RTL and twin patched alike)
+SLIP_CASES = [("pin_raises_no_ovf", "ramp"), ("pin_raises_no_ovf", "ovf_drop"),
+              ("ovf_drops_lock_without_lol", "ramp"), ("ovf_drops_lock_without_lol", "ovf_drop"),
+              ("beat_taken_for_lock", "beat"), ("gear_steps_only_while_locked", "gear")]
+
+
+def test_known_answers_fail_on_each_slip(tmp_path):
+    """Each slip of tests/cases/logic_slips, applied to a copy of the RTL and the twin: the
+    stimulus made with the patched twin (the ramp closed around it), the patched RTL equal to
+    the patched twin on it, and the known answer failing."""
+    for patch, scenario in SLIP_CASES:
+        dest = tmp_path / f"{patch}_{scenario}"
+        sources, logic_cls = slipped_copy(patch, dest)
+        stimulus, check = KNOWN_SLIPS[scenario]
+        stim = stimulus(logic_cls)
+        rows = _rows(stim, sources, logic_cls, work=dest / "sim")
+        try:
+            check(rows, stim)
+        except AssertionError:
+            continue
+        raise AssertionError(f"known answer {scenario} passed with the slip {patch}")
+
+
+def test_slip_patches_say_so():
+    """Every slip patch starts by saying that it is a deliberate test bug, touches the RTL and
+    the twin, and each is used by the slip test."""
+    names = sorted(p.stem for p in SLIPS.glob("*.patch"))
+    assert names == sorted({p for p, _ in SLIP_CASES}), names
+    for name in names:
+        text = (SLIPS / f"{name}.patch").read_text()
+        assert text.startswith("Deliberate test bug:"), name
+        assert "+++ b/rtl/" in text and "+++ b/model/logic_twin.py" in text, name

@@ -1132,13 +1132,17 @@ def test_verilator_lint():
         assert "%Warning" not in proc.stderr, proc.stderr
 
 
-def test_reset_test_runs_and_counts():
-    """The reset test runs and gives a count (the figure is sign-off's to judge)."""
-    assert reset_unknown() >= 0
+def test_reset_leaves_no_unknown_output():
+    """asrota_ctrl under the reset test: zero unknown or floating output bits (every port and
+    reg_rdata at all 16 addresses, from reset's assertion through 64 cycles after its
+    release); the stand-in with an unreset flop below shows that the count sees one."""
+    assert reset_unknown() == 0
 
 
 def test_reset_check_catches_an_unreset_flop():
-    assert reset_unknown(broken=True) > 0
+    """The stand-in's one unreset output bit (lol) is unknown at every one of the test's 69
+    samples (1 before any edge, 3 in reset, 1 at the release, 64 after it)."""
+    assert reset_unknown(broken=True) == 69
 
 
 def test_pi_filter_and_dsm():

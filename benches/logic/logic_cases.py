@@ -9,7 +9,9 @@ at the rising reference edge drives `up` (1 ps after clk_ref rises), the case's 
 (if any) drives the register port, fb is driven as a clock with the model's feedback edges
 (each rise at its time against the logic's falling edge, high for n_div/2 DCO periods),
 clk_ref falls (every flop of the RTL is negedge clk_ref), then the RTL's en_dco, div_rstb,
-band, fine (its ones), dsm, locked, lol and ovf go to the plant for the rest of the cycle.
+band, fine (its ones), dsm, locked, lol and ovf go to the plant for the rest of the cycle
+(with the fine word word_q and the gains kp_f, ki_f, read inside the top, in the record); a
+case with stop_after_lol ends that many cycles after lol rises.
 """
 from __future__ import annotations
 
@@ -31,7 +33,6 @@ for path in (str(HERE), str(ROOT)):
     sys.path.insert(0, path)
 
 import logic_loop  # noqa: E402
-from model.params import BlockParams  # noqa: E402
 
 
 def _int(sig) -> int:
@@ -58,18 +59,9 @@ async def _reset(dut):
 
 
 async def _run_case(dut, case: dict) -> dict:
-    p = BlockParams.from_dict(case["params"])
-    step = tuple(case["step"]) if case["step"] else None
-    plant = logic_loop.Plant(p, int(case["seed"]), float(case["ref_phase_s"]), step,
-                             dead_starts=int(case.get("dead_starts", 0)))
-    writes = {int(c): (int(a), int(d)) for c, a, d in case["writes"]}
-    enable = [c for c, (a, d) in writes.items() if a == logic_loop.A_CTRL and d & 1]
-    if len(enable) != 1:
-        raise logic_loop.CaseError(f"case {case['name']}: one CTRL.enable write expected")
-    rec = {k: [] for k in ("up", "en_dco", "div_rstb", "band", "fine", "dsm", "locked", "lol",
-                           "ovf", "dt_ps")}
+    plant, writes, enable = logic_loop.plant_for(case)
+    rec = {k: [] for k in logic_loop.RECORD}
     await _reset(dut)
-    rec["fb"] = []
     now = 0                                         # ps since the reset's end
     fb_fall = None                                  # when fb falls again (ps), if high
     for k in range(int(case["cycles"])):
@@ -124,11 +116,14 @@ async def _run_case(dut, case: dict) -> dict:
         plant.falling(en, rstb, band, fine, dsm)
         for name, v in (("up", up), ("en_dco", en), ("div_rstb", rstb), ("band", band),
                         ("fine", fine), ("dsm", dsm), ("locked", _int(dut.locked)),
-                        ("lol", _int(dut.lol)), ("ovf", _int(dut.ovf))):
+                        ("lol", _int(dut.lol)), ("ovf", _int(dut.ovf)),
+                        ("word", _int(dut.word_q)), ("kp_f", _int(dut.kp_f)),
+                        ("ki_f", _int(dut.ki_f))):
             rec[name].append(v)
         rec["dt_ps"].append(None if plant.last_dt != plant.last_dt else plant.last_dt * 1e12)
-    return {"name": case["name"], "kind": case["kind"], "enable_cycle": enable[0],
-            "step": case["step"], **rec}
+        if logic_loop.stop_now(case, rec["lol"]):
+            break
+    return logic_loop.result_of(case, enable, rec)
 
 
 @cocotb.test()

@@ -66,6 +66,19 @@ REF_PHASES = (0.0, 1.3e-9, 2.6e-9)   # reference phase at the start (model.loop'
 ENABLE_CYCLE = 1                     # the BAND write at cycle 0, CTRL.enable at cycle 1
 DEADSTART_CYCLES = 1200              # the dead-start case: a dead first start, then the retry
 DEADSTART_SEED = 101                 # apart from the seeds of cases() (1 up)
+DEADSTART_STARTS = 2                 # its starts: the dead one and the retry (SEARCH.R reset 1)
+RAMP_START_CYCLE = 800               # the slow ramps: locked, then the DCO's period drifts
+RAMP_CYCLES_PER_UNIT = 400           # by one fine unit of the table (dt_fine) every 400 cycles,
+                                     # about a third of what the integral tracks at the tracking
+                                     # gains at the typical table's bands (KI 4: (4 F) >> 7 =
+                                     # 2 word LSBs, 1/128 unit, a cycle for F = band + B0 from
+                                     # 64 to 95, i.e. bands 25 to 56 with B0 39)
+RAMPS = (1, -1)                      # +1: the DCO drifts faster (the word rises to 32.0),
+                                     # -1: slower (the word falls to 0)
+RAMP_CYCLES = RAMP_START_CYCLE + 33 * RAMP_CYCLES_PER_UNIT
+                                     # at most: the whole fine range, whatever the lock word
+STOP_AFTER_LOL = 50                  # a ramp case ends this many cycles after lol rises
+WORD_MAX = 8192                      # the fine word's ends: 0 and 32.0 units (1/256 unit)
 
 
 class CaseError(ValueError):
@@ -147,12 +160,30 @@ def cases(tables: dict) -> list[dict]:
                     "writes": [[0, A_BAND, 64], [ENABLE_CYCLE, A_CTRL, CTRL_ENABLE]],
                     "step": [UNLOCK_STEP_CYCLE, step_offset_s(f)]})
         seed += 1
+    for sign in RAMPS:
+        out.append({"name": f"unlock_ramp_{'up' if sign > 0 else 'down'}", "kind": "unlock",
+                    "params": base.to_dict(), "cycles": RAMP_CYCLES, "seed": seed,
+                    "ref_phase_s": REF_PHASES[2],
+                    "writes": [[0, A_BAND, 64], [ENABLE_CYCLE, A_CTRL, CTRL_ENABLE]],
+                    "step": None, "ramp": [RAMP_START_CYCLE, ramp_rate_s(base, sign)],
+                    "stop_after_lol": STOP_AFTER_LOL})
+        seed += 1
     out.append({"name": "unlock_wrongband", "kind": "unlock", "params": base.to_dict(),
                 "cycles": WRONGBAND_CYCLES, "seed": seed, "ref_phase_s": REF_PHASES[2],
                 "writes": [[0, A_BAND, WRONG_BAND], [1, A_FINE, 0x1000],
                            [ENABLE_CYCLE + 1, A_CTRL, CTRL_ENABLE | CTRL_PRESET]],
                 "step": None})
     return out
+
+
+def ramp_rate_s(p, sign: int) -> float:
+    """The slow ramp's period offset a cycle: one fine unit of the table every
+    RAMP_CYCLES_PER_UNIT cycles, shorter (sign +1: the DCO faster) or longer (-1)."""
+    if sign not in (1, -1):
+        raise CaseError(f"ramp sign {sign!r}: +1 or -1")
+    if not p.dt_fine_s > 0:
+        raise CaseError("the table's fine step must be positive")
+    return -sign * p.dt_fine_s / RAMP_CYCLES_PER_UNIT
 
 
 def step_offset_s(f: float) -> float:
@@ -184,6 +215,7 @@ class Plant:
     seed: int
     ref_phase_s: float = 0.0
     step: tuple | None = None            # (cycle, period offset in s)
+    ramp: tuple | None = None            # (cycle, period offset added a cycle from it, s)
     k: int = 0
     running: bool = False
     released: bool = False
@@ -206,9 +238,12 @@ class Plant:
             raise CaseError("ref_phase_s must lie in 0 .. t_ref")
 
     def _offset(self) -> float:
+        out = 0.0
         if self.step is not None and self.k >= self.step[0]:
-            return float(self.step[1])
-        return 0.0
+            out += float(self.step[1])
+        if self.ramp is not None and self.k > self.ramp[0]:
+            out += float(self.ramp[1]) * (self.k - self.ramp[0])
+        return out
 
     def t_rise(self) -> float:
         return self.k * self.p.t_ref_s + self.p.ref_jitter_s * float(self.g_ref.standard_normal())
@@ -280,6 +315,70 @@ class Plant:
         self.k += 1
 
 
+RECORD = ("up", "en_dco", "div_rstb", "band", "fine", "dsm", "locked", "lol", "ovf", "word",
+          "kp_f", "ki_f", "dt_ps", "fb")
+
+
+def plant_for(case: dict):
+    """The case's plant (its table, seed, reference phase, step, ramp, dead starts) and its
+    register writes {cycle: (address, data)}; a case without exactly one CTRL.enable write
+    raises CaseError."""
+    from model.params import BlockParams
+    p = BlockParams.from_dict(case["params"])
+    plant = Plant(p, int(case["seed"]), float(case["ref_phase_s"]),
+                  tuple(case["step"]) if case.get("step") else None,
+                  ramp=tuple(case["ramp"]) if case.get("ramp") else None,
+                  dead_starts=int(case.get("dead_starts", 0)))
+    writes = {int(c): (int(a), int(d)) for c, a, d in case["writes"]}
+    enable = [c for c, (a, d) in writes.items() if a == A_CTRL and d & 1]
+    if len(enable) != 1:
+        raise CaseError(f"case {case['name']}: one CTRL.enable write expected")
+    return plant, writes, enable[0]
+
+
+def result_of(case: dict, enable: int, rec: dict) -> dict:
+    return {"name": case["name"], "kind": case["kind"], "enable_cycle": enable,
+            "step": case.get("step"), "ramp": case.get("ramp"), **rec}
+
+
+def run_twin(case: dict, logic=None) -> dict:
+    """The case with the logic's Python twin (model/logic_twin.py, bit for bit the RTL's
+    outputs; `logic` an instance of it, or of a patched copy, default a fresh twin) in place
+    of the RTL: the same plant, the same record as the cocotb bench's (RECORD).  The twin
+    takes fb as its count of rises in the cycle (the rises up to this falling edge), as the
+    RTL's fb_count does."""
+    if logic is None:
+        from model.logic_twin import AsrotaLogic
+        logic = AsrotaLogic()
+    plant, writes, enable = plant_for(case)
+    rec = {k: [] for k in RECORD}
+    for k in range(int(case["cycles"])):
+        up = plant.rising()
+        if k in writes:
+            logic.write(*writes[k])
+        o = logic.clock(up, len(plant.fb_times))
+        plant.falling(o.en_dco, o.div_rstb, o.band, o.fine, o.dsm)
+        kp_f, ki_f = logic.gains()
+        for name, v in (("up", up), ("en_dco", o.en_dco), ("div_rstb", o.div_rstb),
+                        ("band", o.band), ("fine", o.fine), ("dsm", o.dsm),
+                        ("locked", o.locked), ("lol", o.lol), ("ovf", o.ovf),
+                        ("word", o.word), ("kp_f", kp_f), ("ki_f", ki_f),
+                        ("fb", len(plant.fb_times))):
+            rec[name].append(int(v))
+        rec["dt_ps"].append(None if plant.last_dt != plant.last_dt else plant.last_dt * 1e12)
+        if stop_now(case, rec["lol"]):
+            break
+    return result_of(case, enable, rec)
+
+
+def stop_now(case: dict, lol: list) -> bool:
+    """A case with stop_after_lol ends that many cycles after lol's first rise."""
+    n = case.get("stop_after_lol")
+    if n is None or 1 not in lol:
+        return False
+    return len(lol) - 1 >= lol.index(1) + int(n)
+
+
 # ---- figures ---------------------------------------------------------------------------------
 LOCK_WINDOW_PS = 20.0    # the lock rows' window on the detector's input time error
 
@@ -310,15 +409,37 @@ def lock_us(result: dict, t_ref_s: float = 4e-9) -> float | None:
     return (c - result["enable_cycle"]) * t_ref_s * 1e6
 
 
+def lock_case(r: dict) -> tuple[float | None, str]:
+    """(lock_us, "") of a lock case or of the dead-start case when it passes, else (None, why):
+    lol must stay 0 through the whole case (a lock from enable never loses its lock) and the
+    lock must hold to the end; the dead-start case must also make exactly DEADSTART_STARTS
+    starts of the ring (the dead one, then the retry) and never raise ovf."""
+    if max(r["lol"], default=0):
+        return None, f"lol rose at cycle {list(r['lol']).index(1)}"
+    if r["kind"] == "deadstart":
+        en = list(r["en_dco"])
+        starts = sum(1 for a, b in zip([0] + en, en) if b and not a)
+        if starts != DEADSTART_STARTS:
+            return None, f"{starts} starts of the ring, not {DEADSTART_STARTS}"
+        if max(r["ovf"], default=0):
+            return None, "ovf rose"
+    t = lock_us(r)
+    return (t, "") if t is not None else (None, "not locked to its end")
+
+
 def worst_lock_us(results: list[dict]) -> tuple[float | None, str]:
-    """The largest lock_us over the lock cases and the case that gave it; None with the case's
-    name when a case never holds lock to its end."""
+    """The largest lock_us over the lock cases and the dead-start case (lock_case) and the
+    case that gave it; None with the case's name when a case fails lock_case (never holds
+    lock to its end, lol rose, or the dead start's starts or ovf are wrong).  There must be
+    lock cases and one dead-start case."""
     worst, name = None, ""
-    lock = [r for r in results if r["kind"] == "lock"]
-    if not lock:
+    lock = [r for r in results if r["kind"] in ("lock", "deadstart")]
+    if not any(r["kind"] == "lock" for r in lock):
         raise CaseError("no lock case in the results")
+    if sum(r["kind"] == "deadstart" for r in lock) != 1:
+        raise CaseError("not one dead-start case in the results")
     for r in lock:
-        t = lock_us(r)
+        t, _ = lock_case(r)
         if t is None:
             return None, r["name"]
         if worst is None or t > worst:
@@ -334,10 +455,36 @@ def offrange_flag(results: list[dict]) -> int:
     return int(all(max(r["ovf"]) == 1 and max(r["locked"]) == 0 for r in off))
 
 
+def ramp_case(r: dict) -> tuple[bool, int | None]:
+    """(passed, cycles from the ramp's start to lol's rise; None when lol never rose after
+    it) of a slow-ramp case: locked with lol low before the ramp; the drift tracked, `locked`
+    1 and lol 0 on every cycle from the ramp's start to ovf's first rise (cycle k), where the
+    fine word is at the end the drift pushes it to (32.0 for a DCO drifting faster, 0 for
+    slower) after at least RAMP_CYCLES_PER_UNIT cycles of ramp; lol through the pin: at k + 1
+    `locked` is 0 and lol 1."""
+    k0, rate = int(r["ramp"][0]), float(r["ramp"][1])
+    lol, locked, ovf, word = (list(r[f]) for f in ("lol", "locked", "ovf", "word"))
+    if not 0 < k0 < len(lol):
+        raise CaseError(f"case {r['name']}: ramp at cycle {k0} outside its {len(lol)} cycles")
+    rise = next((k for k in range(k0, len(lol)) if lol[k] == 1), None)
+    dk = None if rise is None else rise - k0
+    k = next((j for j in range(len(ovf)) if ovf[j] == 1), None)
+    end = WORD_MAX if rate < 0 else 0
+    ok = (locked[k0 - 1] == 1 and max(lol[:k0]) == 0 and k is not None
+          and k >= k0 + RAMP_CYCLES_PER_UNIT and k + 1 < len(lol)
+          and min(locked[k0:k + 1]) == 1 and max(lol[:k + 1]) == 0 and word[k] == end
+          and locked[k + 1] == 0 and lol[k + 1] == 1)
+    return ok, dk
+
+
 def unlock_case(r: dict) -> tuple[bool, int | None]:
-    """(passed, cycles from the step, or from enable for the wrong band, to lol's rise; None
-    when lol never rose).  A step case passes when it was locked with lol low before its step
-    and lol rose after; the wrong-band case (no step) when lol rose and `locked` never did."""
+    """(passed, cycles from the step or the ramp's start, or from enable for the wrong band,
+    to lol's rise; None when lol never rose).  A step case passes when it was locked with lol
+    low before its step, lol rose after, and `locked` never rose again after lol (beyond the
+    loop's reach a lock claimed again is a beat taken for lock); a ramp case as ramp_case; the
+    wrong-band case (no step, no ramp) when lol rose and `locked` never did."""
+    if r.get("ramp"):
+        return ramp_case(r)
     lol = list(r["lol"])
     rise = next((k for k in range(len(lol)) if lol[k] == 1), None)
     if r["step"] is None:
@@ -348,15 +495,20 @@ def unlock_case(r: dict) -> tuple[bool, int | None]:
     if not 0 < k < len(lol):
         raise CaseError(f"case {r['name']}: step at cycle {k} outside its {len(lol)} cycles")
     before_locked = r["locked"][k - 1] == 1
-    ok = before_locked and max(lol[:k]) == 0 and max(lol[k:]) == 1
+    ok = (before_locked and max(lol[:k]) == 0 and max(lol[k:]) == 1
+          and max(r["locked"][rise:], default=0) == 0)
     return ok, None if rise is None or rise < k else rise - k
 
 
 def unlock_flag(results: list[dict]) -> int:
     """1 when every unlock case passes (unlock_case): the worst case decides.  There must be
-    one case for each of UNLOCK_STEPS and the wrong-band case."""
+    one case for each of UNLOCK_STEPS, one for each of RAMPS and the wrong-band case."""
     un = [r for r in results if r["kind"] == "unlock"]
-    if len(un) != len(UNLOCK_STEPS) + 1 or sum(r["step"] is None for r in un) != 1:
-        raise CaseError(f"{len(un)} unlock cases in the results, not {len(UNLOCK_STEPS)} steps "
-                        "and the wrong band")
+    ramps = sum(bool(r.get("ramp")) for r in un)
+    steps = sum(r["step"] is not None for r in un)
+    if (len(un) != len(UNLOCK_STEPS) + len(RAMPS) + 1 or ramps != len(RAMPS)
+            or steps != len(UNLOCK_STEPS)):
+        raise CaseError(f"{len(un)} unlock cases in the results ({steps} steps, {ramps} "
+                        f"ramps), not {len(UNLOCK_STEPS)} steps, {len(RAMPS)} ramps and the "
+                        "wrong band")
     return int(all(unlock_case(r)[0] for r in un))

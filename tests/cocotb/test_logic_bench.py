@@ -34,11 +34,21 @@ def table(band=47, fine=17.0, kband_mhz=43.0, kfine_mhz=1.89, corner="tt_0p70_25
                        dco_flicker_corner_hz=0.0)
 
 
-def result(kind, locked, lol=None, ovf=None, name="x", enable=1, step=None, dt=None):
+def result(kind, locked, lol=None, ovf=None, name="x", enable=1, step=None, dt=None,
+           ramp=None, word=None, en=None):
     n = len(locked)
     return {"name": name, "kind": kind, "locked": locked, "lol": lol or [0] * n,
-            "ovf": ovf or [0] * n, "enable_cycle": enable, "step": step,
+            "ovf": ovf or [0] * n, "enable_cycle": enable, "step": step, "ramp": ramp,
+            "word": word or [4096] * n, "en_dco": en or [0] + [1] * (n - 1),
             "dt_ps": dt if dt is not None else [1.0] * n}
+
+
+def deadstart(locked=None, starts=2, ovf=None, lol=None):
+    """A dead-start result: `starts` starts of the ring (en_dco rising), then locked."""
+    locked = locked or [0] * 30 + [1] * 10
+    n = len(locked)
+    en = ([0, 1, 1, 0] * (starts - 1) + [0] + [1] * n)[:n] if starts else [0] * n
+    return result("deadstart", locked, lol=lol, ovf=ovf, name="dead", en=en)
 
 
 def test_lock_cycle_known_answers():
@@ -66,13 +76,48 @@ def test_lock_cycle_needs_the_error_within_20_ps():
 def test_worst_lock_in_both_orders():
     a = result("lock", [0] * 100 + [1] * 20, name="a")
     b = result("lock", [0] * 300 + [1] * 20, name="b")
-    for order in ([a, b], [b, a]):
+    d = deadstart()
+    for order in ([a, b, d], [b, a, d], [d, b, a]):
         worst, name = ll.worst_lock_us(order)
         assert name == "b" and worst == pytest.approx(299 * 4e-3)
     never = result("lock", [0] * 50 + [1] * 5 + [0], name="never")
-    assert ll.worst_lock_us([a, never, b]) == (None, "never")
+    assert ll.worst_lock_us([a, never, b, d]) == (None, "never")
+    # the dead start's lock counts in the worst
+    late = deadstart([0] * 400 + [1] * 10)
+    assert ll.worst_lock_us([a, late, b]) == (pytest.approx(399 * 4e-3), "dead")
     with pytest.raises(ll.CaseError):
-        ll.worst_lock_us([result("unlock", [1])])
+        ll.worst_lock_us([result("unlock", [1]), d])
+    with pytest.raises(ll.CaseError):
+        ll.worst_lock_us([a, b])                           # the dead start missing
+    with pytest.raises(ll.CaseError):
+        ll.worst_lock_us([a, d, d])
+
+
+def test_lock_cases_need_lol_low_throughout():
+    """A lock case (or the dead start) in which lol rises anywhere fails, locked or not at the
+    end, first or last in the list."""
+    a = result("lock", [0] * 100 + [1] * 20, name="a")
+    d = deadstart()
+    for k in (0, 60, 110, 119):
+        lol = [0] * 120
+        lol[k] = 1
+        bad = result("lock", [0] * 100 + [1] * 20, lol=lol, name="bad")
+        assert ll.lock_case(bad) == (None, f"lol rose at cycle {k}")
+        assert ll.worst_lock_us([a, bad, d]) == (None, "bad")
+        assert ll.worst_lock_us([bad, a, d]) == (None, "bad")
+    assert ll.lock_case(a) == (pytest.approx(99 * 4e-3), "")
+    dl = deadstart(lol=[0] * 39 + [1])
+    assert ll.lock_case(dl)[0] is None and ll.worst_lock_us([a, dl]) == (None, "dead")
+
+
+def test_deadstart_case_asserts_its_starts_and_ovf():
+    """The dead start passes with two starts of the ring (the dead one and the retry), no ovf,
+    no lol and the lock held; one start, three, or an ovf fail."""
+    assert ll.lock_case(deadstart()) == (pytest.approx(29 * 4e-3), "")
+    for n in (1, 3):
+        assert ll.lock_case(deadstart(starts=n)) == (None, f"{n} starts of the ring, not 2")
+    assert ll.lock_case(deadstart(ovf=[0] * 39 + [1])) == (None, "ovf rose")
+    assert ll.lock_case(deadstart([0] * 40)) == (None, "not locked to its end")
 
 
 def test_offrange_flag():
@@ -86,15 +131,88 @@ def test_offrange_flag():
         ll.offrange_flag([good])
 
 
+K0, KO = 5, 5 + ll.RAMP_CYCLES_PER_UNIT        # a ramp's start and its ovf in ramp()
+
+
+def ramp(sign=1, bad=None):
+    """A slow-ramp result that passes ramp_case: locked from cycle 2, the ramp from K0, the word
+    at its end (32.0 for sign +1, 0 for -1) at the ovf's rise at KO, lol the edge after; `bad`
+    makes one miss."""
+    n = KO + 10
+    locked = [0, 0] + [1] * (KO - 1) + [0] * (n - KO - 1)
+    lol = [0] * (KO + 1) + [1] * (n - KO - 1)
+    ovf = [0] * KO + [1] * (n - KO)
+    end = ll.WORD_MAX if sign > 0 else 0
+    word = [6000] * KO + [end] * (n - KO)
+    k0, ko = K0, KO
+    if bad == "no_ovf":
+        ovf = [0] * n
+    elif bad == "lol_late":
+        lol = [0] * (KO + 2) + [1] * (n - KO - 2)
+    elif bad == "lol_early":                 # lol before the pin (tracking lost)
+        lol = [0] * (KO - 50) + [1] * (n - KO + 50)
+    elif bad == "unlocked_on_ramp":
+        locked[K0 + 100] = 0
+    elif bad == "word_not_at_end":
+        word[KO] = end - 1 if sign > 0 else 1
+    elif bad == "wrong_end":
+        word = [6000] * KO + [ll.WORD_MAX - end] * (n - KO)
+    elif bad == "too_soon":                   # the pin less than a unit's cycles after the start
+        k0 = KO - ll.RAMP_CYCLES_PER_UNIT + 1
+    elif bad == "not_locked_before":
+        locked[K0 - 1] = 0
+    elif bad == "still_locked":
+        locked[KO + 1] = 1
+    rate = -sign * 1e-16
+    return result("unlock", locked, lol=lol, ovf=ovf, ramp=[k0, rate], word=word,
+                  name=f"ramp{sign}")
+
+
+def test_ramp_case_known_answers():
+    for sign in (1, -1):
+        assert ll.ramp_case(ramp(sign)) == (True, KO + 1 - K0)
+        assert ll.unlock_case(ramp(sign)) == (True, KO + 1 - K0)
+        for bad in ("no_ovf", "lol_late", "lol_early", "unlocked_on_ramp", "word_not_at_end",
+                    "wrong_end", "too_soon", "not_locked_before", "still_locked"):
+            assert ll.ramp_case(ramp(sign, bad))[0] is False, (sign, bad)
+    with pytest.raises(ll.CaseError):
+        ll.ramp_case(dict(ramp(), ramp=[KO + 50, -1e-16]))    # the ramp outside the run
+
+
+def test_ramp_rate_and_plant_drift():
+    p = table()
+    assert ll.ramp_rate_s(p, 1) == pytest.approx(-p.dt_fine_s / 400)    # faster: shorter
+    assert ll.ramp_rate_s(p, -1) == pytest.approx(p.dt_fine_s / 400)
+    with pytest.raises(ll.CaseError):
+        ll.ramp_rate_s(p, 2)
+    plant = ll.Plant(p, seed=1, ramp=(10, -1e-15), step=(20, 2e-12))
+    got = []
+    for k in (0, 10, 11, 15, 20, 30):
+        plant.k = k
+        got.append(plant._offset())
+    assert got == pytest.approx([0, 0, -1e-15, -5e-15, 2e-12 - 10e-15, 2e-12 - 20e-15])
+
+
+def test_stop_after_lol():
+    case = {"stop_after_lol": 3}
+    assert not ll.stop_now(case, [0, 0, 1, 1, 1])
+    assert ll.stop_now(case, [0, 0, 1, 1, 1, 1])
+    assert not ll.stop_now({}, [1] * 10) and not ll.stop_now(case, [0] * 10)
+
+
 def _unlock_set(bad=None):
-    """The unlock cases as the bench makes them (six steps at cycle 6, the wrong band), each
-    passing; `bad` names one case made to miss."""
+    """The unlock cases as the bench makes them (six steps at cycle 6, two ramps, the wrong
+    band), each passing; `bad` names one case made to miss."""
     out = []
     for f in ll.UNLOCK_STEPS:
         name = f"unlock_{f}"
         lol = [0] * 7 + [1] * 3 if name != bad else [0] * 10
-        out.append(result("unlock", [0] * 3 + [1] * 7, lol=lol, step=[6, ll.step_offset_s(f)],
+        # locked up to the step's loss (cycle 7); relocked after it when `bad` says so
+        locked = [0] * 3 + [1] * 4 + ([0, 1, 1] if bad == f"relock_{f}" else [0] * 3)
+        out.append(result("unlock", locked, lol=lol, step=[6, ll.step_offset_s(f)],
                           name=name))
+    for sign in ll.RAMPS:
+        out.append(ramp(sign, "no_ovf" if bad == f"ramp{sign}" else None))
     wl = [0] * 8 + [1] * 2 if bad != "wrong" else [0] * 10
     wlocked = [0] * 10 if bad != "wrong_locked" else [0] * 5 + [1] + [0] * 4
     out.append(result("unlock", wlocked, lol=wl, step=None, name="wrong"))
@@ -102,9 +220,12 @@ def _unlock_set(bad=None):
 
 
 def test_unlock_case_and_flag():
-    locked = [0] * 3 + [1] * 7
+    locked = [0] * 3 + [1] * 4 + [0] * 3
     ok = result("unlock", locked, lol=[0] * 7 + [1] * 3, step=[6, 1e-12])
     assert ll.unlock_case(ok) == (True, 1)
+    relock = result("unlock", [0] * 3 + [1] * 4 + [0, 1, 0], lol=[0] * 7 + [1] * 3,
+                    step=[6, 1e-12])
+    assert ll.unlock_case(relock)[0] is False           # a beat taken for lock after lol
     early = result("unlock", locked, lol=[0] * 4 + [1] * 6, step=[6, 1e-12])   # lol before
     never = result("unlock", locked, step=[6, 1e-12])
     unlocked = result("unlock", [0] * 10, lol=[0] * 7 + [1] * 3, step=[6, 1e-12])
@@ -115,13 +236,15 @@ def test_unlock_case_and_flag():
     assert ll.unlock_flag(_unlock_set()) == 1
     # one miss anywhere (first, last, the wrong band, a lock claimed in it) gives 0
     for bad in (f"unlock_{ll.UNLOCK_STEPS[0]}", f"unlock_{ll.UNLOCK_STEPS[-1]}", "wrong",
-                "wrong_locked"):
+                "wrong_locked", f"relock_{ll.UNLOCK_STEPS[0]}", "ramp1", "ramp-1"):
         cs = _unlock_set(bad)
         assert ll.unlock_flag(cs) == 0 and ll.unlock_flag(cs[::-1]) == 0, bad
     with pytest.raises(ll.CaseError):
         ll.unlock_flag(_unlock_set()[:-1])                 # the wrong band missing
     with pytest.raises(ll.CaseError):
         ll.unlock_flag(_unlock_set() + [ok])
+    with pytest.raises(ll.CaseError):
+        ll.unlock_flag([r for r in _unlock_set() if not r["ramp"]] + [ok, ok])   # no ramps
     with pytest.raises(ll.CaseError):
         ll.unlock_case(result("unlock", locked, step=[20, 1e-12]))   # step outside the run
 
@@ -182,7 +305,11 @@ def test_tables_and_cases(tmp_path):
     assert ll.load_table(good).t0_s == pytest.approx(p.t0_s)
     cs = ll.cases({"tt_0p70_25c": p, "ss_0p665_100c": p})
     kinds = [c["kind"] for c in cs]
-    assert kinds.count("lock") == 18 and kinds.count("offrange") == 2 and kinds.count("unlock") == 7
+    assert kinds.count("lock") == 18 and kinds.count("offrange") == 2 and kinds.count("unlock") == 9
+    ramps = [c for c in cs if c.get("ramp")]
+    assert [c["name"] for c in ramps] == ["unlock_ramp_up", "unlock_ramp_down"]
+    assert [c["ramp"][1] for c in ramps] == pytest.approx([-p.dt_fine_s / 400, p.dt_fine_s / 400])
+    assert all(c["stop_after_lol"] == 50 and c["step"] is None for c in ramps)
     assert len({c["seed"] for c in cs}) == len(cs)
     with pytest.raises(ll.CaseError):
         ll.cases({})
@@ -221,14 +348,42 @@ def test_plant_decisions_follow_the_frequency():
 
 def test_cocotb_bench_short_run(tmp_path):
     """The cocotb bench around the RTL: a lock case at the typical table locks and its band
-    is the table's lock band; an off-range case raises ovf and never locks."""
+    is the table's lock band; an off-range case raises ovf and never locks; the slow ramp up
+    is tracked until the word pins at 32.0 and lol rises the edge after ovf (ramp_case).  The
+    twin in the same plant (run_twin) gives every record of the three cycle for cycle."""
     import logic as bench
     p = table()
-    cs = [c for c in ll.cases({"tt_0p70_25c": p}) if c["kind"] != "unlock"]
+    every = ll.cases({"tt_0p70_25c": p})
+    cs = [c for c in every if c["kind"] != "unlock"]
     cs = [cs[4], cs[-2]]                           # one lock case, offrange above
     for c in cs:
         c["cycles"] = 600
+    cs.append(next(c for c in every if c["name"] == "unlock_ramp_up"))
     res = bench.run_cocotb(cs, tmp_path)
-    lock, off = res
+    lock, off, up = res
     assert ll.lock_us(lock) is not None and lock["band"][-1] == 47, lock["band"][-5:]
+    assert max(lock["lol"]) == 0
     assert max(off["ovf"]) == 1 and max(off["locked"]) == 0
+    ok, dk = ll.ramp_case(up)
+    assert ok and len(up["up"]) < cs[2]["cycles"], (dk, len(up["up"]))
+    k = up["ovf"].index(1)
+    assert up["word"][k] == ll.WORD_MAX and up["word"][ll.RAMP_START_CYCLE] < 20 * 256
+    for c, r in zip(cs, res):
+        twin = ll.run_twin(c)
+        for name in ll.RECORD:
+            assert twin[name] == r[name], (c["name"], name)
+
+
+def test_cocotb_ramp_fails_on_the_pin_slip(tmp_path):
+    """The same slow ramp on a copy of the RTL without the pin's ovf
+    (tests/cases/logic_slips/pin_raises_no_ovf.patch): ramp_case fails (no ovf; lol only
+    later, from the transition count)."""
+    import logic as bench
+    sys.path.insert(0, str(ROOT / "tests"))
+    from test_logic_twin import slipped_copy
+    sources, _ = slipped_copy("pin_raises_no_ovf", tmp_path / "slip")
+    case = next(c for c in ll.cases({"tt_0p70_25c": table()}) if c["name"] == "unlock_ramp_up")
+    (tmp_path / "run").mkdir()
+    (r,) = bench.run_cocotb([case], tmp_path / "run", sources=sources)
+    ok, _ = ll.ramp_case(r)
+    assert not ok and max(r["ovf"]) == 0
