@@ -17,6 +17,14 @@ two or three (slips).  The recorded (up, fb, write) sequence then drives the RTL
 div_rstb, band, fine[31:0] bit by bit against the register map's thermometer, dsm, fc,
 fc_req, locked, lol, ovf, the sequencer state and the fine word) and reg_rdata at all 16
 addresses must agree at every edge.  A tool that is missing fails the test.
+
+Known answers (end of the file), written from the RTL's documented equations and run on the
+RTL and the twin: the gear's stages, the thermometer, the fc handshake, the frequency check;
+and four of loss of lock and the gear, each also run on copies of the RTL and the twin with a
+deliberate test bug (tests/cases/logic_slips/*.patch), where it must fail: a slow ramp tracked
+until the fine word pins at 32.0 (ovf at the 16th clamped update, lol the edge after), a lock
+dropped by ovf (lol the edge after), a beat whose slips leave a window free now and then (never
+locked, lol at the first window with a slip), and the gear stepping on after a lost lock.
 """
 from __future__ import annotations
 

@@ -5,7 +5,8 @@ Plant (the equations of model/loop.py, the cited dissertation, Section 4.1.3: Eq
 per reference cycle k, rising edge t_r(k) = k T_ref + j_ref(k), j_ref ~ N(0, ref_jitter), falling edge
 t_f = t_r + T_ref/2:
   DCO       rising edges t(m+1) = t(m) + T(codes) + w(m), T = model.dco.period_s(p, band,
-            units, dsm) + period_offset (a frequency step of the case), w ~ N(0, sigma_T); a
+            units, dsm) + period_offset (a frequency step of the case, and a slow ramp's
+            rate times the cycles since its start), w ~ N(0, sigma_T); a
             code change at t_f keeps the phase (the running period's rest is stretched by
             T_new / T_old); en_dco low parks the ring, en_dco rising starts it with its first
             edge at t_f + start delay + ref_phase + T/2 (model.divider); the first
@@ -22,14 +23,23 @@ t_f = t_r + T_ref/2:
 The RTL (cocotb, benches/logic/logic_cases.py) takes up at t_f and gives the codes.
 
 Figures (benches/logic.py prints them):
-  lock_us        the worst, over the lock cases, of the time from the falling edge that writes
-                 CTRL.enable to the first edge from which `locked` stays 1 and the detector's
-                 input time error stays within +-20 ps to the run's end
+  lock_us        the worst, over the lock cases and the dead-start case, of the time from
+                 the falling edge that writes CTRL.enable to the first edge from which
+                 `locked` stays 1 and the detector's input time error stays within +-20 ps to
+                 the run's end; none (failed) when a case does not hold lock to its end, lol
+                 rises anywhere in it, or the dead start makes other than two starts of the
+                 ring or raises ovf (lock_case)
   offrange_flag  1 when in both off-range cases ovf rises and `locked` is never 1, else 0
   unlock_flag    1 when every unlock case passes (the worst case): a frequency step case
                  (3, 8 and 20 %, up and down, after lock) when the loop was locked before the
-                 step, lol was 0 before it and lol rises after it; the wrong-band case (a
-                 preset start far off frequency) when lol rises and `locked` is never 1
+                 step, lol was 0 before it, lol rises after it and `locked` never rises again;
+                 a slow-ramp case (the period drifting by a fine unit every 400 cycles after
+                 lock, faster and slower) when the drift is tracked, locked with lol 0, until
+                 ovf rises with the fine word at its end, and lol rises the edge after
+                 (ramp_case); the wrong-band case (a preset start far off frequency) when lol
+                 rises and `locked` is never 1
+run_twin(case) runs a case with the logic's Python twin in place of the RTL (the same plant
+and record; tests/cocotb/test_logic_bench.py shows it equal to the RTL's record).
 """
 from __future__ import annotations
 
