@@ -94,7 +94,7 @@ in open-loop mode (nothing runs there).
 
 ## Lock, loss of lock and the gear
 
-Lock detection counts the detector's changes in windows of LOCKWIN.W cycles (reset 32): two
+Lock detection counts the detector's changes in windows of LOCKWIN.W cycles (reset 64, model/register_map.py): two
 windows in a row with at least M (reset 4) and no slip set `locked`, two in a row with fewer
 than M/2 clear it and set the sticky `lol`.  The gear is one way: acquisition gains (GAINACQ) until the first lock; from it the
 gains halve at every window's end (max(GAIN, GAINACQ >> g), g = 1 at the lock, up to 7) down to
@@ -124,15 +124,26 @@ frequency check runs beside the count, on the feedback clock `fb` (div16's outpu
   called that window good (a beat taken for lock, as in a band far off frequency) lol rises.
 * no feedback edge on W edges in a row: `fb_dead`, a retry of the start (above).
 
-In the logic bench (run below) a frequency step after lock raises lol 53 cycles (3 %, up and
-down), 21 (8 %) and 10 (20 %) after the step, and a preset start at band 0 (some 20 % fast)
-38 cycles after enable, lock never claimed; the model's lock runs (model.figures.lock_runs, 24
+A drift slow enough for the loop to track (temperature or supply moving after lock) trips
+neither check while the fine word follows it: the loop stays locked, as it should, until the
+word reaches an end of its range.  There the integrator clamps, and 16 clamped updates in a
+row (PIN, pi_filter) are a pin; after the first lock a pin is never a band correction, so it
+sets ovf, and ovf drops the lock and sets lol at the next edge (lock_detect's inhibit).  That
+pin -> ovf -> lol path is the only one that catches the drift at the moment the loop can no
+longer follow it: without it lol rises only once the phase has run off and the transition
+count sees poor windows: 126 and 158 cycles after the pin in the bench's ramps up and down
+(below; the twin with that line left out, in the bench's plant, 2026-12-21).
+
+In the logic bench (run of 2026-12-21 below) a frequency step after lock raises lol 53 cycles
+(3 %, up and down), 21 (8 %) and 10 (20 %) after the step, a slow ramp through the pin the
+edge after ovf (1753 and 11135 cycles after the ramp's start, faster and slower), and a preset
+start at band 0 (some 20 % fast) 70 cycles after enable, lock never claimed; the model's lock runs (model.figures.lock_runs, 24
 starts a corner, every noise source on, the tables of tests/cases, twin runs of 2026-12-20)
 never set lol at any corner.  The model's runs of the transistor loop bench's start and step
 (its register writes, noiseless, 400 cycles, three ring phases a corner, the tables of
 tests/cases, 2026-12-20) give the lock flag and the fine word of the logic before the check
-edge for edge: the check never trips in them.  The lock window's reset is 32 with M 4:
-with the tracking gains' slower limit cycle a window of 16 lost the lock by the transition
+edge for edge: the check never trips in them.  The lock window's reset is 64 with M 4
+(model/register_map.py): with the tracking gains' slower limit cycle a window of 16 lost the lock by the transition
 count (docs/failures/rtl-lock-window-tracking-gains.md).
 
 ## The Python twin
@@ -157,8 +168,26 @@ against the thermometer (10, 31 and 1 units); the handshake (fc at the write's e
 edge later, both steady through the hold, writes inside it read back at once and the last one
 out at the hold's end); the frequency check (counts of 0 then 2 never trip, two missing edges
 ten cycles apart drop the lock two edges after the second, a stopped ring retried after an
-empty window).  The same error made in the RTL and the twin alike (run of 2026-12-20, each
-undone after): a gear that drops to the tracking gains in one step, a reversed thermometer, a
+empty window); and four of loss of lock and the gear, each run as well on copies of the RTL
+and the twin with one deliberate test bug (tests/cases/logic_slips/*.patch, applied by the test
+to the copies: the patched RTL must still equal the patched twin, and the known answer must
+fail): a slow ramp (the ideal loop's period shortening by 0.25 fs a cycle from a lock at 28.0
+units) tracked, locked with lol 0, until the word reaches 32.0, ovf at the 16th edge in a row
+with up 0 and the word at 32.0 (cycle 2248), lol and `locked` 0 the edge after; a lock dropped
+by ovf (a toggling lock at fine 31.0, then up 0: ovf at 161, lol at 162); a beat (every window's
+count good, a slip every 80 cycles: never locked, lol at the first window's end, 72); and the
+gear stepping on after a lock lost by two slips at 162 (gains 24/32 at 200 down to 3/4 at 392,
+locked again at 328).  The slips and the known answers that fail on them: the pin's ovf left
+out (band_search), failing the ramp and the ovf drop; no lol when ovf drops a lock
+(lock_detect's inhibit), failing both too; a window with a slip still good (a beat taken for
+lock), failing the beat; the gear stepping only while `locked`, failing the gear (pytest
+tests/test_logic_twin.py, 2026-12-21; the ramp's pin slip also on the cocotb bench's own ramp
+up: tests/cocotb/test_logic_bench.py).  Before these, the logic bench's cases passed with each
+of the four slips (the twin in the bench's plant, 2026-12-21); its step cases still pass with
+the beat slip, whose false lock after a 3 % step comes 854 to 918 cycles after it, on 8 of 20
+seeds (3 % up and down, 10 seeds each, 1600 cycles after the step, the typical table of
+tests/cases), after the cases' 300.  The same error made in the RTL and the twin alike (run of
+2026-12-20, each undone after): a gear that drops to the tracking gains in one step, a reversed thermometer, a
 hold of 7 cycles and a slip threshold of 3 each fail their known-answer test while the
 RTL-against-twin test still passes.
 
@@ -171,15 +200,44 @@ block tables of all three corners from tests/cases/blocks_<corner>.json (the mod
 measurement; the bench fails with every figure printed as failed while they are missing).
 Cases and figures: its docstring.  Outside signoff: `python3 benches/logic.py [--tables DIR]`.
 The plant can latch the ring at its first starts (no feedback edge until en_dco falls): the
-dead-start case (typical table, search from enable, the first start latched) is outside the
-figures and prints a note.  The RTL's fb input is driven as a clock with the model's feedback
+dead-start case (typical table, search from enable, the first start latched) counts in lock_us
+and fails it unless it makes exactly two starts of the ring, never raises ovf or lol and holds
+the lock.  Every lock case fails lock_us when lol rises anywhere in it.  The two slow ramps
+(typical table, locked from a search, then from 3.2 us the period drifting by one fine unit of
+the table every 400 cycles, about a third of what the integral tracks at the tracking gains)
+count in unlock_flag: each passes when the loop holds `locked` with lol 0 from the ramp's start
+to the pin, the word is at the end the drift pushes it to (32.0 faster, 0 slower) when ovf
+rises, and lol rises the edge after.  benches/logic/logic_loop.py run_twin runs any case with
+the twin in place of the RTL (the same record cycle for cycle, tests/cocotb/test_logic_bench.py).
+
+The block tables carry the SHA-256 of every file they came from (the circuits the block decks
+read, benches/model.py and benches/asrota_bench's blocks, spice, measure and wire_loads, the
+corner table; benches/asrota_bench/provenance.py), and tests/test_block_tables.py fails when
+one of them no longer matches: a table is written again (`python3 benches/model.py
+--write-case --wires 1 --corners CORNER`, a few CPU minutes of ngspice a corner) whenever a
+circuit or those scripts change.  The kit's model files are not in the digest.  The RTL's fb input is driven as a clock with the model's feedback
 edge times (each rise at its time against the logic's falling edge, high for eight DCO
 periods); simulator time follows the model's (4 ns a reference cycle).
 
+Run of 2026-12-21 12:17 UTC (`signoff sim signoff/asrota.toml logic` on d9cd348, the tables of
+tests/cases written again that day from the present blocks, 39 cases, 49090 cycles, 41 s;
+model and logic, no transistor figure): the four rows met.
+
+| figure | value |
+|---|---|
+| lock_us (worst of 27 starts, 3 corners x 3 BAND presets x 3 reference phases, and the dead start) | 1.568, the dead start (two starts: the latched one and the retry); of the 27 starts 1.272 (ff, band preset 0 and 127, phase 1.3 ns); tt 0.980 to 1.008, ss 0.960, ff 1.008 to 1.272; bands 49 or 50, 15, 97; lol 0 in every lock case and in the dead start, ovf 0 in the dead start |
+| offrange_flag | 1 |
+| unlock_flag (the worst of 9 cases) | 1: lol 53 cycles after a 3 % step up and down, 21 after 8 %, 10 after 20 %, no lock claimed after it; slow ramp faster: tracked from a word of 27.90 units at the ramp's start to 32.00, ovf at cycle 2552 and lol at 2553, 1753 cycles after the ramp's start; slower: from 27.60 to 0, ovf at 11934, lol at 11935 (11135 cycles); the wrong band (preset start at band 0) lol 70 cycles after enable, never locked; worst from a step to lol 53 cycles (0.212 us) |
+| reset_unknown | 0 |
+
+The tables' div16 delay, which the tables before carried from the previous div16 at tt and ff:
+129.5 ps at tt (170.3 before), 169.6 at ss (unchanged), 105.0 at ff (121.9 before); block runs of
+2026-12-21 11:49 to 12:17 UTC, schematic, 9.1, 11.1 and 11.5 CPU minutes at tt, ss and ff.
+
 Run of 2026-12-20 (`signoff sim signoff/asrota.toml logic --out build/signoff/logic`, the
-tables of tests/cases, 37 cases, 34500 cycles, 25 s on one core; model and logic, no
-transistor figure), with the frequency check, the handshake and the reset gains KP 5, KI 4
-and lock window 32 / 4: the four rows met.
+tables of tests/cases then, whose tt and ff tables held the previous div16's delay, 37 cases,
+34500 cycles, 25 s on one core; model and logic, no transistor figure), with the frequency
+check, the handshake and the reset gains KP 5, KI 4 and lock window 32 / 4: the four rows met.
 
 | figure | value |
 |---|---|
@@ -188,7 +246,7 @@ and lock window 32 / 4: the four rows met.
 | unlock_flag (the worst of 7 cases) | 1: lol 53 cycles after a 3 % step up and down, 21 after 8 %, 10 after 20 %; the wrong band (preset start at band 0) lol 38 cycles after enable, never locked; worst from a step to lol 53 cycles (0.212 us) |
 | reset_unknown | 0 |
 
-`deadstart_search: 2 starts, lock 1.444 us, ovf 0` (the same run, outside the figures).
+`deadstart_search: 2 starts, lock 1.444 us, ovf 0` (the same run, outside the figures then).
 
 The runs below were made with the logic before the frequency check, with GAIN's reset at
 KP 24, KI 32 and a lock window of 16 / 4, and the single unlock case of a 3 % period step.
@@ -251,3 +309,7 @@ exist.
 * A wrong band far off frequency is not taken for lock (the frequency check) and raises lol,
   but nothing moves the loop out of it: the band search does not run again by itself.
 * Start from stored codes (standby) is later work.
+* The beat slip (a window with a slip still counted good) is caught by the twin test's known
+  answer on the RTL and the twin, not by the logic bench's cases: its false lock after a 3 %
+  step comes after the step cases' end on the seeds that show it (above).
+* The block tables' digest covers the project's files only, not the kit's model files.
