@@ -56,8 +56,20 @@ def test_a_changed_or_missing_file_is_seen(tmp_path):
     record = _copy(tmp_path)
     assert provenance.stale(record, tmp_path) == []
     div16 = tmp_path / "circuits" / "div16.sp"
-    div16.write_text(div16.read_text() + "* one more comment\n")
+    text = div16.read_text()
+    # a comment line or a blank line is no change of the circuit: the table stands
+    div16.write_text("* one more comment\n\n" + text + "* and one at the end\n")
+    assert provenance.stale(record, tmp_path) == []
+    # a changed size is: nfin=1 -> nfin=2 on the first device line that has nfin=1
+    lines = text.splitlines(keepends=True)
+    k = next(i for i, ln in enumerate(lines) if not ln.startswith("*") and "nfin=1 " in ln)
+    lines[k] = lines[k].replace("nfin=1 ", "nfin=2 ", 1)
+    div16.write_text("".join(lines))
     assert provenance.stale(record, tmp_path) == ["circuits/div16.sp"]
+    # a comment added to a bench script is a change (scripts are hashed whole)
+    model = tmp_path / "benches" / "model.py"
+    model.write_text(model.read_text() + "# a comment\n")
+    assert provenance.stale(record, tmp_path) == ["benches/model.py", "circuits/div16.sp"]
     (tmp_path / "benches" / "model.py").unlink()
     assert provenance.stale(record, tmp_path) == ["benches/model.py", "circuits/div16.sp"]
     with pytest.raises(provenance.ProvenanceError, match="missing"):

@@ -4,8 +4,8 @@ whether they are still the same.
 A block table is the model bench's block measurement at one corner (benches/model.py
 --write-case): ngspice runs of the circuits in circuits/ (the leaf cells and the levels above
 that the decks include), built and measured by the bench scripts, at the corner of the locked
-corner table.  The table records the SHA-256 of each of those files and one digest over all
-of them (sources()); tests/test_block_tables.py recomputes them from the files of the checkout
+corner table.  The table records the SHA-256 of each of those files (a circuit's netlist lines, its comments
+dropped; the other files whole) and one digest over all of them (sources()); tests/test_block_tables.py recomputes them from the files of the checkout
 and fails when a circuit or a bench script has changed under a table (the table must then be
 written again).  The kit's model files lie outside the project and are not in the digest.
 
@@ -45,7 +45,16 @@ def table_sources() -> list[str]:
 
 
 def file_sha256(path: Path) -> str:
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    """SHA-256 of a source as the block runs read it: a circuit (*.sp) by its netlist lines
+    alone (comment lines, which start with '*', and blank lines dropped, trailing blanks
+    stripped), so that a header's wording does not stale a table while any change to an
+    element, a size or a connection does; every other file byte for byte."""
+    path = Path(path)
+    if path.suffix == ".sp":
+        lines = [ln.rstrip() for ln in path.read_text().splitlines()]
+        text = "\n".join(ln for ln in lines if ln.strip() and not ln.lstrip().startswith("*"))
+        return hashlib.sha256(("netlist\n" + text + "\n").encode()).hexdigest()
+    return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
 def combined(files: dict[str, str]) -> str:
@@ -67,9 +76,10 @@ def sources(root: Path = ROOT) -> dict:
             raise ProvenanceError(f"{name} is missing")
         files[name] = file_sha256(path)
     return {"files": files, "sha256": combined(files),
-            "note": "SHA-256 of each file the block runs came from (circuits, bench scripts, "
-                    "corner table) and one over the lines 'NAME HASH' sorted by name; the "
-                    "kit's model files are not in it"}
+            "note": "SHA-256 of each file the block runs came from (circuits by their netlist "
+                    "lines, comments dropped; bench scripts and corner table byte for byte) "
+                    "and one over the lines 'NAME HASH' sorted by name; the kit's model "
+                    "files are not in it"}
 
 
 def stale(record, root: Path = ROOT) -> list[str]:
