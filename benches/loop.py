@@ -177,42 +177,60 @@ def regs_hex(band: int, fine_units: int) -> str:
     return "".join(f"{c:04X}{a:02X}{d:04X}\n" for c, a, d in register_writes(band, fine_units))
 
 
-def ref_edges(t_stop: float, start_shift: float = 0.0) -> np.ndarray:
+def ref_edges(t_stop: float, start_shift: float = 0.0, start_cycle: int = START_CYCLE,
+              ref_step: float = REF_STEP) -> np.ndarray:
     """Rising edges (0 % points) of the reference source: the edge of logic cycle k at
     T_REF/4 + (k + PRE) T_REF (rst_n rises between cycle 0's rising and falling edges; PRE
     cycles of the reference come before it, with rst_n low); from cycle
-    START_CYCLE on start_shift later (it sets the start's phase error at the detector), and
-    from cycle STEP_CYCLE on REF_STEP later still (the reference phase step)."""
+    start_cycle (START_CYCLE) on start_shift later (it sets the start's phase error at the
+    detector), and from cycle STEP_CYCLE on ref_step (REF_STEP) later still (the reference
+    phase step; 0: none)."""
     if abs(start_shift) >= T_REF / 4:
         raise ValueError(f"start shift {start_shift * 1e12:.0f} ps is not within a quarter period")
     m = np.arange(int(np.ceil(t_stop / T_REF)) + 1)   # source edges from t = 0
     k = m - PRE                                       # the logic's cycle of each edge
     t = T_REF / 4 + m * T_REF
-    return t + np.where(k >= START_CYCLE, start_shift, 0.0) + np.where(k >= STEP_CYCLE, REF_STEP, 0.0)
+    return t + np.where(k >= start_cycle, start_shift, 0.0) + np.where(k >= STEP_CYCLE, ref_step, 0.0)
 
 
-def ref_pwl(t_stop: float, start_shift: float = 0.0) -> str:
+def ref_pwl(t_stop: float, start_shift: float = 0.0, start_cycle: int = START_CYCLE,
+            ref_step: float = REF_STEP) -> str:
     """The reference source as PWL pairs: rise and fall of T_EDGE (0 to 100 %), high for half
     a period, values in terms of the deck's vdd."""
     pts = ["0 0"]
-    for t in ref_edges(t_stop, start_shift):
+    for t in ref_edges(t_stop, start_shift, start_cycle, ref_step):
         for dt, v in ((0.0, "0"), (T_EDGE, "{vdd}"), (T_REF / 2, "{vdd}"), (T_REF / 2 + T_EDGE, "0")):
             if t + dt <= t_stop:
                 pts.append(f"{t + dt:.6e} {v}")
     return " ".join(pts)
 
 
-def deck(header: str, t_stop: float, start_shift: float = 0.0) -> str:
+def deck(header: str, t_stop: float, start_shift: float = 0.0, *,
+         start_cycle: int = START_CYCLE, ref_step: float = REF_STEP,
+         latched_start: dict | None = None) -> str:
+    """The loop's deck, run to t_stop.  The defaults are the loop bench's.  latched_start
+    (benches/latched_start.py) starts the ring latched in its common-mode state instead of
+    parked: a dict with
+      ic          .ic lines of the ring's state at t = 0 (uic);
+      hold_until  the time (s) until which a bench pulse holds the ring's enable high beside
+                  the logic's en_dco (a digital OR before en_dco's dac_bridge, so the same
+                  real edge and source resistance reach the ring): the ring runs from t = 0
+                  from the .ic state, and the logic's own start finds it as it is;
+      probes      further nodes to save and write after the loop bench's seven.
+    The supply is then at vdd from t = 0 (a ramp from 0 would start the ring: the
+    common-mode state is an .ic at full supply, as the failure note reaches it)."""
+    ls = latched_start
+    supply = "Vdd vdd 0 {vdd}" if ls else "Vdd vdd 0 PWL(0 0 1n {vdd})"
     L = ["* Asrota closed loop on transistors, logic under d_cosim (made by benches/loop.py)",
          # nominal run: parallel instances merged (exact, benches/asrota_bench/spice.py merge_parallel)
          header, spice.merge_parallel(spice.leaf_netlist_text()), spice.parents_text(),
          ".option method=trap",
          # power-up: the supply ramps in 1 ns and the run starts from all nodes at 0 (uic);
          # an operating point of the mixed deck is not defined before the logic has run
-         "Vdd vdd 0 PWL(0 0 1n {vdd})", "Vss vss 0 0"]
+         supply, "Vss vss 0 0"]
     # reference: a real source impedance and real edges into refbuf; its edges move 20 ps
     # later from the step on (the phase step the settling figures are measured on)
-    L.append(f"Vref s_ref 0 PWL({ref_pwl(t_stop, start_shift)})")
+    L.append(f"Vref s_ref 0 PWL({ref_pwl(t_stop, start_shift, start_cycle, ref_step)})")
     L.append(f"Rref s_ref ref_in {{{R_REF:g}*rscale}}")
     L.append("Cw_ref_in ref_in vss {wires*cwire*cscale}")
     L.append("Xrefbuf ref_in ref vdd vss refbuf")
@@ -238,7 +256,17 @@ def deck(header: str, t_stop: float, start_shift: float = 0.0) -> str:
     L.append(".model abr adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)")
     L.append("Actrl [d_rst_n d_fb d_up d_clk] [" + " ".join(f"d_{n}" for n in DOUT) + "] null asrota_logic")
     L.append(f'.model asrota_logic d_cosim simulation="{COSIM}" delay=10p')
-    L.append("Aout [" + " ".join(f"d_{n}" for n in DOUT) + "] [" + " ".join(f"s_{n}" for n in DOUT) + "] dbr")
+    dac_in = [f"d_{n}" for n in DOUT]
+    if ls:
+        # the bench's hold of the ring's enable: a pulse from a real edge, read as the
+        # logic's inputs are, ORed with the logic's en_dco in the digital domain
+        th = float(ls["hold_until"])
+        L.append(f"Vhold s_hold 0 PWL(0 {{vdd}} {th:.6g} {{vdd}} {th + T_EDGE:.6g} 0)")
+        L.append("Ahold [s_hold] [d_hold] abr")
+        L.append("Aen_or [d_en_dco d_hold] d_en_ring or_hold")
+        L.append(".model or_hold d_or(rise_delay=1p fall_delay=1p)")
+        dac_in[DOUT.index("en_dco")] = "d_en_ring"
+    L.append("Aout [" + " ".join(dac_in) + "] [" + " ".join(f"s_{n}" for n in DOUT) + "] dbr")
     L.append(f".model dbr dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} "
              f"t_rise={T_LOGIC:.3g} t_fall={T_LOGIC:.3g})")
     for n in DOUT:
@@ -270,12 +298,16 @@ def deck(header: str, t_stop: float, start_shift: float = 0.0) -> str:
     # half (circuits/dco_stage.sp)
     L.append("Bunits units 0 V = (" + " + ".join(f"v(fine{i})" for i in range(32)) + " + 0.5 * v(dsm)) / {vdd}")
     L.append("Rl_units units 0 1meg")
+    probes = list(ls["probes"]) if ls else []
+    if ls:
+        L.extend(ls["ic"])
     L.append(".control")
     L.append("set wr_singlescale")
     # keep only what the bench reads: memory of a run stays small (the solution is the same)
-    L.append("save ref fb clk_4g clk_fab locked up units")
+    L.append("save " + " ".join(["ref", "fb", "clk_4g", "clk_fab", "locked", "up", "units"] + probes))
     L.append(f"tran {T_STEP:.4g} {t_stop:.6g} 0 {T_STEP:.4g} uic")
-    L.append("wrdata loop_wave.txt v(ref) v(fb) v(clk_4g) v(clk_fab) v(locked) v(up) v(units)")
+    L.append("wrdata loop_wave.txt v(ref) v(fb) v(clk_4g) v(clk_fab) v(locked) v(up) v(units)"
+             + "".join(f" v({n})" for n in probes))
     L.append("quit")
     L.append(".endc")
     L.append(".end")
