@@ -11,7 +11,8 @@ SIM := signoff sim $(CONFIG) -D wires=$(WIRES)
 PYTHON ?= python3
 
 .PHONY: help build test loop dco divider model power logic flow model-plots signoff signoff-w2 \
-	loop-w2 dco-w2 divider-w2 model-w2 power-w2 sweeps plots clean
+	loop-w2 dco-w2 divider-w2 model-w2 power-w2 sweeps plots clean \
+	latched-start
 help:
 	@echo "make build     build everything from source (the logic's Verilator model for d_cosim)"
 	@echo "make test      the tests (pytest, RTL lint and reset test)"
@@ -30,10 +31,21 @@ help:
 	@echo "make dco-w2 (divider-w2, model-w2, loop-w2, power-w2)  one bench at CORNER with every"
 	@echo "               wire load doubled (as make dco WIRES=2)"
 	@echo "make behav     the behavioural loop (ideal DCO, detector and divider around the RTL)"
+	@echo "make latched-start  the transistor loop at CORNER started with the ring latched in its"
+	@echo "               common-mode state: the logic's retry parks and restarts it, then lock"
+	@echo "               (not in CI; about 50 CPU minutes at tt; log build/latched_start.CORNER.txt)"
 	@echo "make plots     the committed PNG plots from the last bench runs"
 	@echo "make clean     remove build/"
 
 include $(wildcard mk/*.mk)
+
+# The ring's latched start on transistors (benches/latched_start.py, not a sign-off bench and
+# not in CI): the loop bench's deck with the ring started latched in its common-mode state
+# (docs/failures/dco-ring-latched-start.md); prints restart_cycles, relock_us, locked and the
+# latched state's figures.  Stated wire loads.
+latched-start: build
+	@mkdir -p build; set -o pipefail; \
+	$(PYTHON) benches/latched_start.py --corner $(CORNER) 2>&1 | tee build/latched_start.$(CORNER).txt
 
 build: cosim
 

@@ -58,12 +58,24 @@ ROOT = HERE.parent
 sys.path.insert(0, str(ROOT))
 if str(HERE) not in sys.path:
     sys.path.append(str(HERE))
-import loop as lb  # noqa: E402
 import ring_start  # noqa: E402
 from asrota_bench import latch_measure as lam  # noqa: E402
 from asrota_bench import loop_measure as lm  # noqa: E402
 from asrota_bench import measure as m  # noqa: E402
 from asrota_bench import spice  # noqa: E402
+
+
+def _loop_bench():
+    """benches/loop.py, loaded from its file: `import loop` could find model/loop.py where the
+    model's folder is on the path (the tests put it there)."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("asrota_loop_bench", HERE / "loop.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+lb = _loop_bench()
 
 CYCLES = 78         # reference cycles after rst_n: the retry parks the ring at cycle 20 and
                     # restarts it at 23 (logic twin, predicted_restart), the loop bench's start
@@ -112,6 +124,9 @@ def latched_ic(x: int = X_CM) -> list[str]:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt_0p70_25c"))
+    ap.add_argument("--measure-only", action="store_true",
+                    help="no ngspice run: measure the waveforms that the last run at this "
+                         "corner left in its folder (its deck must be the one built now)")
     args = ap.parse_args(argv)
     os.environ["SIGNOFF_CORNER"] = args.corner
     spice.set_wires(1)
@@ -144,19 +159,29 @@ def main(argv=None) -> int:
     t_stop = lb.T_RSTN + CYCLES * lb.T_REF
     hold_until = lb.T_REF / 4 + (HOLD_CYCLE + lb.PRE) * lb.T_REF
     folder = spice.run_folder("latched_start")
-    (folder / "cosim_regs.hex").write_text(lb.regs_hex(band, fine))
+    hexfile = folder / "cosim_regs.hex"
+    if not args.measure_only:
+        hexfile.write_text(lb.regs_hex(band, fine))
+    elif not hexfile.exists() or hexfile.read_text() != lb.regs_hex(band, fine):
+        spice.fail(f"{hexfile} is missing or not this run's register writes")
     deck = lb.deck(spice.header_text(), t_stop, shift, start_cycle=start_cycle, ref_step=0.0,
                    latched_start={"ic": latched_ic(), "hold_until": hold_until,
                                   "probes": PROBES})
     start = time.time()
+    names = ["ref", "fb", "clk_4g", "clk_fab", "locked", "up", "units"] + PROBES
     try:
-        spice.run(deck, folder, "latched", needs=["loop_wave.txt"])
-        names = ["ref", "fb", "clk_4g", "clk_fab", "locked", "up", "units"] + PROBES
+        if args.measure_only:
+            old = folder / "latched.sp"
+            if not old.exists() or old.read_text().split("\n.control")[0] != deck.split("\n.control")[0]:
+                spice.fail(f"{old} is missing or not the deck built now: run without --measure-only")
+            spice.note(f"measured from the waveforms of the run in {folder} (no ngspice run)")
+        else:
+            spice.run(deck, folder, "latched", needs=["loop_wave.txt"])
+            spice.note(f"run took {time.time() - start:.0f} s at {args.corner}; folder {folder}")
         w = spice.read_wrdata(folder / "loop_wave.txt", names)
     except spice.SimError as error:
         spice.fail(str(error))
-    spice.note(f"run took {time.time() - start:.0f} s at {args.corner}; folder {folder}")
-    fig = measure(w, vdd, shift, start_cycle)
+    fig = measure(w, vdd)
     for name in ("latched_fb_edges", "latched_sep_mv", "park_cycle", "restart_cycles",
                  "start_error_ps", "relock_us", "locked", "hold_error_pp_ps"):
         spice.emit(name, fig.get(name))
@@ -164,7 +189,7 @@ def main(argv=None) -> int:
     return 0
 
 
-def measure(w: dict, vdd: float, shift: float, start_cycle: int) -> dict:
+def measure(w: dict, vdd: float) -> dict:
     """The run's figures from its waveforms (main's names)."""
     t = w["time"]
     fig: dict = {}

@@ -50,15 +50,22 @@ def cycle_of(t_event, cycle_edges):
 
 
 def park_and_restart(t, en, vdd, cycle_edges):
-    """The logic's retry seen on the ring's enable: held high from the start (the latched
-    start), its first fall through vdd/2 parks the ring and its first rise after that
-    restarts it.  Returns (park_cycle, restart_cycle, t_park, t_restart), each cycle the
-    logic's clock edge that made the change (cycle_of).  Fails when en does not start high,
-    never falls, or never rises again."""
+    """The logic's retry seen on the ring's enable: high at the logic's first clock edge
+    (cycle_edges[0]; the latched start), its first fall through vdd/2 after that edge parks
+    the ring and its first rise after the fall restarts it.  What the enable does before the
+    logic's first edge is not the logic's (the bridges' first picoseconds from t = 0) and is
+    not read.  Returns (park_cycle, restart_cycle, t_park, t_restart), each cycle the logic's
+    clock edge that made the change (cycle_of).  Fails when en is not high at the first
+    edge, never falls after it, or never rises again."""
     t, en = _signal(t, en, "en")
-    if en[0] <= vdd / 2:
-        raise MeasureError("the ring's enable is not high at the start: not a latched start")
+    c = np.asarray(cycle_edges, float)
+    if c.ndim != 1 or c.size == 0 or not np.isfinite(c[0]) or not t[0] <= c[0] <= t[-1]:
+        raise MeasureError("the logic's first edge lies outside the simulated time")
+    if np.interp(c[0], t, en) <= vdd / 2:
+        raise MeasureError("the ring's enable is not high at the logic's first edge: not a "
+                           "latched start")
     falls = edges(t, en, vdd / 2, False)
+    falls = falls[falls > c[0]]
     if falls.size == 0:
         raise MeasureError("the ring's enable never falls: no retry parked the ring")
     t_park = float(falls[0])
