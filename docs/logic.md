@@ -90,7 +90,10 @@ closed loop) is the same retry while retries are left (the lock is lost, lol set
 after the stop by the frequency check, below).  The preset start's dead ring is seen this way
 too, W + 2 edges after the loop closes, before its integrator pins.  Once the retries are
 spent a stopped ring ends as before: the pin at word 0 raises ovf.  Not covered: a dead ring
-in open-loop mode (nothing runs there).
+in open-loop mode (nothing runs there).  On transistors (`make latched-start`, tt only,
+2026-12-21, schematic, docs/failures/dco-ring-latched-start.md, "The retry on transistors"): a
+preset start that met the ring latched in its common-mode state was parked by this retry at
+cycle 20 (fb_dead), restarted at cycle 23, and the loop locked 94 ns after the restart.
 
 ## Lock, loss of lock and the gear
 

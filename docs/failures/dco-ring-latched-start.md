@@ -109,3 +109,72 @@ the latched state from a running ring, mismatch with the stronger keepers, and a
 that latches while running.  The sequencer's check of a start was written after these runs: a
 start that finds the ring dead is parked and started again, up to SEARCH.R times
 (rtl/sequencer.sv, docs/logic.md).
+
+## The retry on transistors: the latched ring parked, restarted, and the loop locked
+
+Run: `make latched-start` (benches/latched_start.py, not a sign-off bench, not in CI) at
+tt_0p70_25c, 2026-12-21 12:00 to 12:48 UTC, on commit 6cd4694 (the measures read from its
+waveforms again with `--measure-only` on 0b38fb3, which changed the measure of the park and
+not the deck: the first reading failed on the enable's dip in the first 12 ps, below);
+schematic (circuits/ as on that commit), the logic's RTL under d_cosim (Verilator), noiseless,
+stated wire loads, one ngspice thread, 5 ps step.  Cost: 65663 time points, 237775 iterations,
+48.3 CPU minutes (ngspice rusage), 48 minutes of wall beside a whole sign-off run.
+
+The deck is the loop bench's (benches/loop.py's deck function, parameters added, its own deck
+unchanged: refbuf from a source with a real impedance and edges, bbpd, dco_core, div16, phdiv
+with fc_req and both outbufs, every block loaded by its next stage, the logic co-simulated)
+with three differences, all the bench's, none in the IP:
+- The ring's nodes start in the common-mode state as this note's cm0 case reaches it: .ic of
+  p0 = p2 = p4 = p6 = 0, p1 = p3 = p5 = p7 = vdd (phase bus and stage internals at their
+  enable-high levels, ring_start.py's cm_ic), the supply at vdd from t = 0 (uic) instead of
+  the loop bench's 1 ns ramp (a ramp starts the ring, above).
+- The logic's own start never finds the ring latched (it parks the ring in reset, IDLE, LOAD
+  and RELEASE, and from the park the ring always starts), so a bench pulse holds the ring's
+  enable high beside the logic's en_dco, a digital OR before en_dco's dac_bridge (the ring's
+  enable keeps the loop bench's 15 ps edges and 2 kOhm source), until the rising reference
+  edge of cycle 7, two cycles after the logic's en_dco rose: the logic's start meets a ring
+  that is latched as if it had latched before the start.  From cycle 7 on the ring's enable is
+  the logic's alone.  The enable dipped to 0.27 V for about 12 ps at t = 0 (the bridges'
+  first step); the ring stayed in the common-mode state through it (|p0 - p4| at most
+  7.6 mV over the first ns).
+- No reference phase step and 78 cycles (no ratio change: the loop bench's write of ratio 24
+  at cycle 78 lies beyond the run; clk_fab ran at ratio 3.000 at the end).  The start shift is
+  the loop bench's aim (the model of tests/cases/blocks_tt_0p70_25c.json, anchored at its lock
+  code; those block tables stand in for the loop bench's block runs, which this run does not
+  make; the DCO, div16 and detector are unchanged since they were written), 92.9 ps, applied
+  from the cycle after the predicted restart (24) instead of after the first start.
+
+Preset start at band 54, fine 13 (the lock code 54/10 three units off), lock window 10 cycles
+with 2 transitions, the registers' reset gains and SEARCH.R = 1.  Cycles are the logic's
+falling reference edges from rst_n, cycle 0 first; the logic twin, run with a dead ring,
+predicted the park at cycle 20 and the restart at 23.
+
+| figure | value |
+|---|---|
+| latched_fb_edges (div16's fb edges before the park) | 0 |
+| latched_sep_mv (largest \|p(k) - p(k + 4)\| from 1 ns to the park) | 3.2 mV (stage 0; p0 = p4 = 0.054 V) |
+| park_cycle (en_dco low: the lock detector's fb_dead, the sequencer's retry) | 20 |
+| restart_cycles (en_dco high again after LOAD and RELEASE) | 23 |
+| start_error_ps (first comparison after the restarted loop closed, cycle 27) | +10.9 ps |
+| relock_us (ring's enable rising to the lock flag's last rise) | 0.0941 (94.1 ns) |
+| locked (lock verdict over the last 12 cycles, errors within +-20 ps) | 1 |
+| hold_error_pp_ps (last 12 cycles) | 4.6 ps |
+
+What was seen: the ring sat in the common-mode state from t = 0 until the park, with en high
+throughout and no fb edge; the loop closed at cycle 8, and lock_detect's fb_dead (no feedback
+edge over a lock window) made the sequencer's retry at cycle 20, W + 2 edges after the close
+(docs/logic.md, "Retry of a dead start"): it parked the ring (p0 = 0.002 V,
+p4 = 0.685 V 0.4 ns later) and lol stayed 0 (no lock had been claimed); en_dco rose at
+cycle 23, p0 first rose 40 ps after it, div16's first fb edge came 2.05 ns after it, the
+preset start's aligned divider restart and the loop's close followed (cycle 26), the lock flag
+rose for good at cycle 47 and stayed high to the end (cycle 78), with the 4 GHz output at
+3.99976 GHz over the last 8 cycles.  The relock (94 ns from the restart; 106 ns from the retry's
+edge, which stands where the loop bench's enable write stands, three edges before the ring
+starts) is shorter than the loop bench's lock_ns of 146.1 ns at tt (docs/loop.md); this
+restart began 10.9 ps late against the +30 ps aimed at (the model's prediction of the start
+misses by 10 to 40 ps, as in the loop bench).
+
+Not run: ss and ff; the search start's dead path (band_search's `dead`, some 140 edges a
+trial set) and the preset start's pin path (fb_dead comes first in a preset start); a ring
+that latches after a lock (no disturbance found reaches the state); retries spent (a ring
+that stays latched after its restart, which no run showed); mismatch; doubled wire loads.
