@@ -28,6 +28,15 @@ Prints, for the corner of the run:
                          band nearest 4.0 GHz by the calibration, fine 16, over seeds 1..30,
                          untrimmed, every transistor of the deck drawing its offset
   mismatch_seeds         30
+  node_peak_v            the highest voltage on any node of the DCO (every net inside dco_core:
+                         ring nodes, switch nodes, buffers' and dummies' nets; and the phase
+                         bus) over the nominal code runs 1 to 3 below, from en's rise to each
+                         run's end (each run's deck records every node's highest voltage and
+                         its time, dco_deck.peak_control); node_peak_over_vdd_v that less the
+                         corner's supply; a note names the node, its run, the band, fine and
+                         dsm code held then, and the supply, and one note a node family gives
+                         its highest (band cells', fine units', dsm units' switch nodes, ring
+                         nodes, phase bus, other nets).  The mismatch runs record none.
 and writes the band table to $SIGNOFF_DIR/dco_band_table.csv and each run's cost (ngspice
 rusage: accepted time points, analysis seconds) to $SIGNOFF_DIR/dco_cost.csv.
 Command line: --wires N, the wire-load scale (required; signoff/asrota.toml passes
@@ -123,6 +132,8 @@ START = 3.0        # periods of the first code before its window (switch nodes s
 # Prior period of band b at tt before calibration (ps), used only to size the calibration run.
 PRIOR = {"tt": 1.0, "ss": 1.45, "ff": 0.75}
 COST = []          # (run, time points, analysis seconds) of every ngspice run of the bench
+PEAKS = []         # (run, {node: (highest voltage, time)}, schedule) of every nominal code run
+PEAK_FAILS = []    # the nominal code runs whose node peak record could not be read
 
 
 def schedule_for(codes, periods, t_first, hold=HOLD):
@@ -146,24 +157,33 @@ def band_guards(codes, periods, settle_s, guard=GUARD):
 
 
 def code_run(name, header, netlist, codes, periods, steps=50, guard=GUARD, hold=HOLD,
-             phases=PHASES):
+             phases=PHASES, peak_nodes=None):
     """One transient through codes; returns a task giving the period of each code (on
-    `phases`).  guard and hold in periods: one number, or one for each code."""
+    `phases`).  guard and hold in periods: one number, or one for each code.  peak_nodes: the
+    nodes whose highest voltages the run records (dco_deck.deck peaks), read into PEAKS (or
+    PEAK_FAILS when the record can't be read: the periods stand without it)."""
     t_first = T_EN + START * periods[0]
     guards = list(guard) if np.ndim(guard) else [guard] * len(codes)
     holds = list(hold) if np.ndim(hold) else [hold] * len(codes)
     sched, t_stop = schedule_for(codes, periods, t_first, holds)
     t_max = min(periods) / steps
     deck = dco_deck.deck(header, netlist, dco_deck.parents_inline(), sched, t_stop, t_max,
-                         nodes=phases, t_en=T_EN)
+                         nodes=phases, t_en=T_EN, peaks=peak_nodes)
     win = dm.settle_windows(sched, t_stop, periods, guards)
     win[0] = (t_first + guards[0] * periods[0], win[0][1])
     vdd = spice.corner()["vdd"]
 
     def task():
         folder = spice.run_folder(name)
+        record = folder / dco_deck.PEAKS_OUT
+        record.unlink(missing_ok=True)
         log = spice.run(deck, folder, needs=["wave.txt"], nice=spice.SIDE_NICE)
         COST.append((name, *dm.read_cost(log)))
+        if peak_nodes is not None:
+            try:
+                PEAKS.append((name, dm.read_node_peaks(record, peak_nodes), sched))
+            except measure.MeasureError as why:
+                PEAK_FAILS.append(f"{name}: {why}")
         return dm.periods_from_wave(folder / "wave.txt", phases, vdd, win)
     return task
 
@@ -184,6 +204,42 @@ def phase_run(seed, header, netlist, band, fine, period):
         COST.append((f"dco_phase_seed{seed}", *dm.read_cost(log)))
         return dm.phase_error_from_wave(folder / "wave.txt", PHASES, vdd)
     return task
+
+
+PEAK_FAMILIES = ("band cell switch node", "fine unit switch node", "dsm unit switch node",
+                 "ring node", "phase bus", "other net")
+
+
+def node_peaks(c) -> None:
+    """Print node_peak_v, the highest voltage on any node of the DCO over the nominal code runs
+    (PEAKS), node_peak_over_vdd_v (it less the corner's supply), and notes naming the node, its
+    run and code, and the highest of each node family; both figures `failed` when a run's
+    record could not be read or no run recorded one."""
+    if PEAK_FAILS or not PEAKS:
+        for why in PEAK_FAILS or ["no nominal code run recorded its node peaks"]:
+            spice.note(f"node peaks: {why}")
+        spice.emit("node_peak_v", None)
+        spice.emit("node_peak_over_vdd_v", None)
+        return
+    vdd = c["vdd"]
+    top = dm.highest_node(PEAKS)
+    spice.emit("node_peak_v", top["peak"])
+    spice.emit("node_peak_over_vdd_v", top["peak"] - vdd)
+    b, f, d = top["code"]
+    spice.note(f"node_peak_v: {top['peak']:.4f} V on {top['node']} "
+               f"({dm.node_family(top['node'])}), run {top['run']}, band {b} fine {f} dsm {d}, "
+               f"{top['since'] * 1e9:.3f} ns into that code (t = {top['time'] * 1e9:.3f} ns); "
+               f"supply {vdd:g} V ({c['name']}); over the runs "
+               f"{', '.join(sorted(r for r, _, _ in PEAKS))}, every node of the DCO "
+               f"({len(PEAKS[0][1])}) from en's rise")
+    for fam in PEAK_FAMILIES:
+        try:
+            h = dm.highest_node(PEAKS, fam)
+        except measure.MeasureError:
+            continue
+        b, f, d = h["code"]
+        spice.note(f"highest {fam}: {h['peak']:.4f} V, {h['node']}, run {h['run']}, band {b} "
+                   f"fine {f} dsm {d}")
 
 
 def band_settle_s(netlist: str) -> list[float]:
@@ -234,6 +290,9 @@ def main(argv=None) -> int:
     # nominal runs: parallel instances merged (exact for BSIM-CMG, 1.5x faster); the mismatch
     # runs keep every instance with its own offset
     nominal = spice.merge_parallel(netlist)
+    # every node of the DCO (dco_core's nets and the phase bus), whose highest voltage each
+    # nominal code run records
+    peak_nodes = dco_deck.dco_nodes(nominal, dco_deck.parents_inline())
     out_dir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "benches")
     out_dir.mkdir(parents=True, exist_ok=True)
 
@@ -241,7 +300,8 @@ def main(argv=None) -> int:
     cal_bands = [0, 32, 64, 96, 127]
     prior = [PRIOR[c["process"]] * (120e-12 + 2.6e-12 * b) for b in cal_bands]
     cal = spice.run_many([code_run("dco_cal", header, nominal, [(b, 16, 0) for b in cal_bands],
-                                   [2.0 * p for p in prior], steps=50, guard=1.0)])[0]
+                                   [2.0 * p for p in prior], steps=50, guard=1.0,
+                                   peak_nodes=peak_nodes)])[0]
     t_est = np.interp(np.arange(128), cal_bands, cal) * 1.05
     f_est = 1.05 / t_est
 
@@ -264,7 +324,8 @@ def main(argv=None) -> int:
         ps = [t_est[b] for b, _, _ in codes]
         guards = band_guards(codes, ps, settle_s)
         tasks.append(code_run(f"dco_bands{g}", header, nominal, codes, ps, guard=guards,
-                              hold=[g_ + HOLD - GUARD for g_ in guards]))
+                              hold=[g_ + HOLD - GUARD for g_ in guards],
+                              peak_nodes=peak_nodes))
         layout.append(codes)
     for s in SEEDS:
         tasks.append(phase_run(s, spice.header_text(seed=s), netlist, b_ph, 16,
@@ -315,7 +376,8 @@ def main(argv=None) -> int:
         codes = [(lock, f, d) for _, (f, d) in UNIT_CODES]
         ps = spice.run_many([code_run("dco_units", header, nominal, codes,
                                       [t_est[lock]] * len(codes), guard=UNIT_GUARD,
-                                      hold=UNIT_HOLD, phases=UNIT_PHASES)])[0]
+                                      hold=UNIT_HOLD, phases=UNIT_PHASES,
+                                      peak_nodes=peak_nodes)])[0]
         f = [1.0 / p for p in ps]
         figures["kdsm_mhz"] = dm.unit_step(f, labels, "dsm") / 1e6
         figures["kfine_unit_mhz"] = dm.unit_step(f, labels, "fine17") / 1e6
@@ -346,6 +408,7 @@ def main(argv=None) -> int:
                  "lock_band", "lock_fine", "phase_error_ps",
                  "mismatch_seeds"):
         spice.emit(name, figures.get(name))
+    node_peaks(c)
     pts = sum(x[1] for x in COST)
     cpu = sum(x[2] for x in COST)
     spice.note(f"cost: {len(COST)} ngspice runs, {pts:.0f} time points, {cpu / 60:.1f} core-min "

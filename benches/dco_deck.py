@@ -84,6 +84,117 @@ def parents_inline() -> str:
                      if (ROOT / "circuits" / f"{p}.sp").exists()) + "\n"
 
 
+# Element letters with two nodes (then a value); N (BSIM-CMG) and X list their nodes, then the
+# model or subcircuit name, then parameters.
+_TWO_NODES = "rclvi"
+
+
+def subckts(text: str) -> dict[str, tuple[list[str], list[list[str]]]]:
+    """The subcircuits of a netlist: {name: (ports, elements)}, names and nets in lower case
+    (ngspice's), each element as its tokens with continuation lines joined and comments
+    dropped.  Fails on a subcircuit that does not end or an element of a kind it can't read."""
+    lines = []
+    for raw in text.splitlines():
+        s = raw.split(";")[0].split(" $ ")[0].strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and lines:
+            lines[-1] += " " + s[1:].strip()
+        else:
+            lines.append(s)
+    out, cur = {}, None
+    for s in lines:
+        f = s.lower().split()
+        if f[0] == ".subckt":
+            if cur is not None:
+                raise ValueError(f"subcircuit {cur[0]} does not end before {f[1]}")
+            ports = [x for x in f[2:] if "=" not in x and x != "params:"]
+            cur = (f[1], ports, [])
+        elif f[0] == ".ends":
+            if cur is None:
+                raise ValueError(".ends outside a subcircuit")
+            out[cur[0]] = (cur[1], cur[2])
+            cur = None
+        elif cur is not None and not f[0].startswith("."):
+            if f[0][0] not in _TWO_NODES + "nx":
+                raise ValueError(f"element {f[0]} of {cur[0]}: its kind is not read here")
+            cur[2].append(f)
+    if cur is not None:
+        raise ValueError(f"subcircuit {cur[0]} does not end")
+    return out
+
+
+def _element_nets(f: list[str]) -> tuple[list[str], str | None]:
+    """Nets of one element and, for an instance, its subcircuit's name."""
+    if f[0][0] in _TWO_NODES:
+        if len(f) < 3:
+            raise ValueError(f"element {f[0]} has no two nodes")
+        return f[1:3], None
+    body = []
+    for x in f[1:]:
+        if "=" in x or x.startswith("{"):
+            break
+        body.append(x)
+    if len(body) < 2:
+        raise ValueError(f"element {f[0]} has no nodes and model")
+    return body[:-1], (body[-1] if f[0][0] == "x" else None)
+
+
+def instance_nodes(text: str, cell: str, prefix: str) -> list[str]:
+    """Every node inside an instance of subcircuit `cell` (its own nets and those of every
+    subcircuit under it, not its ports), as ngspice names them: prefix (the instance's path,
+    e.g. "xcore.") then each level's instance name and the net, in lower case.  Device models'
+    internal nodes (BSIM-CMG's, named with '#') are no nets of the netlist and are not among
+    them.  text: the netlist holding cell and every subcircuit under it."""
+    cells = subckts(text)
+
+    def walk(name, path, seen):
+        if name not in cells:
+            raise ValueError(f"subcircuit {name} is not in the netlist")
+        if name in seen:
+            raise ValueError(f"subcircuit {name} instantiates itself")
+        ports, elements = cells[name]
+        own, below = [], []
+        for f in elements:
+            nets, child = _element_nets(f)
+            own += [n for n in nets if n not in ports and n != "0" and n not in own]
+            if child is not None:
+                below.append((f[0], child))
+        out = [path + n for n in own]
+        for inst, child in below:
+            out += walk(child, f"{path}{inst}.", seen | {name})
+        return out
+
+    nodes = walk(cell.lower(), prefix.lower(), frozenset())
+    if len(set(nodes)) != len(nodes):
+        raise ValueError(f"{cell}: a node name comes twice")
+    return nodes
+
+
+def dco_nodes(netlist: str, parents: str) -> list[str]:
+    """The DCO's nodes in the bench deck: every node inside Xcore (dco_core: the ring's nodes,
+    every switch node, the phase buffers' and the bus dummies' nets) and its outputs, the
+    phase bus q0..q7.  Its inputs (en, the code bits, vdd, vss) are the bench's sources."""
+    return instance_nodes(netlist + "\n" + parents, "dco_core", "xcore.") + \
+        [f"q{k}" for k in range(8)]
+
+
+PEAKS_OUT = "peaks.txt"    # the node peak record of a run (deck(peaks=...))
+
+
+def peak_control(nodes, t_from: float, out: str = PEAKS_OUT) -> list[str]:
+    """Control lines that write, for every node, its highest voltage from t_from to the end of
+    the transient and the time of it, one line a node: "node NAME PEAK TIME" into `out`
+    (ngspice's meas MAX and MAX_AT, names of their own for each node, so no measure can leave
+    an old value behind)."""
+    L = [f"echo \"# highest voltage of each node from {t_from:.6g} s, ngspice meas\" > {out}"]
+    for i, n in enumerate(nodes):
+        L.append(f"meas tran npk{i} max v({n}) from={t_from:.6g}")
+        L.append(f"meas tran npt{i} max_at v({n}) from={t_from:.6g}")
+        L.append(f"echo \"node {n} $&npk{i} $&npt{i}\" >> {out}")
+    return L
+
+
 def mismatch(deck_text: str) -> str:
     """The whole deck with a threshold offset on every transistor: the leaf cells', the
     parents' (inlined) and the bench's own gate loads (spice.with_mismatch on all of it).
@@ -99,10 +210,14 @@ def mismatch(deck_text: str) -> str:
 
 
 def deck(header: str, netlist: str, parents: str, schedule, t_stop: float, t_max: float,
-         nodes=("q0",), out="wave.txt", t_en=150e-12, t_save=0.0, with_mismatch=False) -> str:
+         nodes=("q0",), out="wave.txt", t_en=150e-12, t_save=0.0, with_mismatch=False,
+         peaks=None) -> str:
     """schedule: [(t_start, band, fine, dsm)], the code held from t_start on (first at 0).
     Returns a deck that writes `nodes` against time into `out` from t_save on.  With
-    with_mismatch, every transistor of the deck draws its offset (parents given inline)."""
+    with_mismatch, every transistor of the deck draws its offset (parents given inline).
+    peaks: node names (dco_nodes) whose highest voltage from en's rise on the deck records in
+    PEAKS_OUT (peak_control); the deck then saves only those nodes and `nodes` (.save, which
+    changes no solution)."""
     L = [f"* Asrota DCO bench deck (made by benches/dco_deck.py)", header, netlist, parents]
     L.append("Vdd vdd 0 {vdd}")
     L.append("Vss vss 0 0")
@@ -179,10 +294,16 @@ def deck(header: str, netlist: str, parents: str, schedule, t_stop: float, t_max
     ic = switch_ic(*schedule[0][1:4], netlist=netlist)
     for i in range(0, len(ic), 8):
         L.append(".ic " + " ".join(ic[i:i + 8]))
+    if peaks is not None:
+        keep = list(dict.fromkeys(list(nodes) + list(peaks)))
+        for i in range(0, len(keep), 8):
+            L.append(".save " + " ".join(f"v({n})" for n in keep[i:i + 8]))
     L.append(".control")
     L.append("set wr_singlescale")
     L.append(f"tran {t_max:.4g} {t_stop:.6g} {t_save:.6g} {t_max:.4g} uic")
     L.append(f"wrdata {out} " + " ".join(f"v({n})" for n in nodes))
+    if peaks is not None:
+        L += peak_control(peaks, t_en)
     L.append("rusage all")
     L.append("quit")
     L.append(".endc")

@@ -218,3 +218,88 @@ def fine_span_lsb(period, bands):
     if not lsb > 0:
         raise MeasureError("the median band step is not positive")
     return [s / lsb for s in spans]
+
+
+def read_node_peaks(path, names):
+    """{node: (highest voltage, time of it)} from a run's node peak record (dco_deck's
+    peak_control: '#' comment lines, then "node NAME PEAK TIME", one line a node).  names: the
+    nodes the deck asked for.  Fails on a missing or empty record, a line it can't read, a value
+    that is not finite, a node given twice, and a node of names missing or one not among them."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    want = list(names)
+    if not want:
+        raise MeasureError("no nodes asked for")
+    out = {}
+    for i, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        s = line.strip()
+        if not s or s.startswith("#"):
+            continue
+        f = s.split()
+        if len(f) != 4 or f[0] != "node":
+            raise MeasureError(f"{path.name} line {i} is not 'node NAME PEAK TIME': {s!r}")
+        try:
+            peak, t = float(f[2]), float(f[3])
+        except ValueError:
+            raise MeasureError(f"{path.name} line {i}: {f[2]!r} {f[3]!r} are not numbers") \
+                from None
+        if not (np.isfinite(peak) and np.isfinite(t)) or t < 0:
+            raise MeasureError(f"{path.name} line {i}: not a voltage and a time: {s!r}")
+        if f[1] in out:
+            raise MeasureError(f"{path.name}: node {f[1]} comes twice")
+        out[f[1]] = (peak, t)
+    missing = [n for n in want if n not in out]
+    extra = sorted(set(out) - set(want))
+    if missing or extra:
+        raise MeasureError(f"{path.name}: {len(missing)} nodes missing ({', '.join(missing[:3])}"
+                           f"), {len(extra)} not asked for ({', '.join(extra[:3])})")
+    return out
+
+
+def code_at(schedule, t):
+    """The entry (t_start, band, fine, dsm) of schedule held at time t: the last that starts at
+    or before t (schedule in time order, the first from 0)."""
+    starts = [float(s[0]) for s in schedule]
+    if not starts or any(b < a for a, b in zip(starts[:-1], starts[1:])):
+        raise MeasureError("a schedule in time order is needed")
+    held = [s for s in schedule if float(s[0]) <= t]
+    if not held:
+        raise MeasureError(f"{t:.4g} s is before the schedule's first code")
+    return tuple(held[-1])
+
+
+def node_family(node):
+    """What a DCO node is, from its name (circuits/dco_stage.sp, dco_core.sp): a band cell's,
+    fine unit's or dsm unit's (or its dummy's) switch node, a ring node, the phase bus, or
+    another net (main inverters' sources, enable, buffers, dummies)."""
+    leaf = node.lower().rsplit(".", 1)[-1]
+    if re.fullmatch(r"mb[pn]\d[a-z]?", leaf):
+        return "band cell switch node"
+    if re.fullmatch(r"mf[pn]\d", leaf):
+        return "fine unit switch node"
+    if re.fullmatch(r"md[pn]", leaf):
+        return "dsm unit switch node"
+    if re.fullmatch(r"xcore\.p\d", node.lower()):
+        return "ring node"
+    if re.fullmatch(r"q\d", node.lower()):
+        return "phase bus"
+    return "other net"
+
+
+def highest_node(runs, family=None):
+    """The highest node voltage over runs [(run name, {node: (peak, time)}, schedule)], or over
+    the nodes of one node_family: {"peak", "node", "run", "time", "code" (band, fine, dsm),
+    "since" (time from the start of that code's hold)}.  Fails without a run or a node."""
+    best = None
+    for name, peaks, schedule in runs:
+        for node, (v, t) in peaks.items():
+            if family is not None and node_family(node) != family:
+                continue
+            if best is None or v > best["peak"]:
+                t0, b, f, d = code_at(schedule, t)
+                best = {"peak": float(v), "node": node, "run": name, "time": float(t),
+                        "code": (b, f, d), "since": float(t - t0)}
+    if best is None:
+        raise MeasureError("no node peak" + (f" of a {family}" if family else ""))
+    return best

@@ -1,0 +1,201 @@
+"""Level 2 (measurement code): the DCO bench's node peak record and its highest node voltage
+(benches/dco_deck.py peak_control, dco_nodes; benches/dco_measure.py read_node_peaks,
+code_at, highest_node), on records with known answers, a real ngspice run of a resistor
+divider, and missing or garbled records."""
+import os
+import shutil
+
+import pytest
+
+import dco_deck
+import dco_measure as dm
+from asrota_bench.measure import MeasureError
+
+NODES = ["xcore.p0", "xcore.xring.xs1.mfp2", "xcore.xring.xs0.mbn6a"]
+# codes held from 0, 2 ns and 5 ns
+SCHED = [(0.0, 54, 0, 0), (2e-9, 54, 32, 0), (5e-9, 55, 32, 0)]
+
+
+def record(path, rows, head=True):
+    text = "# highest voltage of each node from 1.5e-10 s, ngspice meas\n" if head else ""
+    text += "".join(f"node {n} {v} {t}\n" for n, v, t in rows)
+    path.write_text(text)
+    return path
+
+
+def test_read_node_peaks_known(tmp_path):
+    rec = record(tmp_path / "peaks.txt", [("xcore.p0", "0.688511", "7.775E-10"),
+                                          ("xcore.xring.xs1.mfp2", "0.92173", "3.2E-09"),
+                                          ("xcore.xring.xs0.mbn6a", "0.83", "5.5e-09")])
+    got = dm.read_node_peaks(rec, NODES)
+    assert got == {"xcore.p0": (0.688511, 7.775e-10), "xcore.xring.xs1.mfp2": (0.92173, 3.2e-9),
+                   "xcore.xring.xs0.mbn6a": (0.83, 5.5e-9)}
+
+
+def test_highest_node_names_node_run_and_code(tmp_path):
+    rec = record(tmp_path / "peaks.txt", [("xcore.p0", "0.688511", "7.775E-10"),
+                                          ("xcore.xring.xs1.mfp2", "0.92173", "3.2E-09"),
+                                          ("xcore.xring.xs0.mbn6a", "0.83", "5.5e-09")])
+    top = dm.highest_node([("dco_bands0", dm.read_node_peaks(rec, NODES), SCHED)])
+    assert top["peak"] == 0.92173 and top["node"] == "xcore.xring.xs1.mfp2"
+    assert top["run"] == "dco_bands0" and top["code"] == (54, 32, 0)
+    assert top["since"] == pytest.approx(1.2e-9) and top["time"] == pytest.approx(3.2e-9)
+    band = dm.highest_node([("dco_bands0", dm.read_node_peaks(rec, NODES), SCHED)],
+                           "band cell switch node")
+    assert band["node"] == "xcore.xring.xs0.mbn6a" and band["code"] == (55, 32, 0)
+    assert band["since"] == pytest.approx(0.5e-9)
+    with pytest.raises(MeasureError):
+        dm.highest_node([("dco_bands0", dm.read_node_peaks(rec, NODES), SCHED)],
+                        "dsm unit switch node")
+
+
+def test_highest_node_unequal_peaks_in_both_orders():
+    a = {"xcore.p0": (0.70, 1e-9), "xcore.xring.xs2.mfn1": (0.91, 3e-9)}
+    b = {"xcore.xring.xs2.mfn1": (0.91, 3e-9), "xcore.p0": (0.70, 1e-9)}
+    assert dm.highest_node([("r", a, SCHED)])["node"] == "xcore.xring.xs2.mfn1"
+    assert dm.highest_node([("r", b, SCHED)])["node"] == "xcore.xring.xs2.mfn1"
+    # over runs: the second run's peak is higher in one order, the first's in the other
+    lo = {"q3": (0.74, 6e-9)}
+    hi = {"q3": (0.76, 1e-9)}
+    one = dm.highest_node([("dco_cal", lo, SCHED), ("dco_units", hi, SCHED)])
+    two = dm.highest_node([("dco_units", hi, SCHED), ("dco_cal", lo, SCHED)])
+    assert one["run"] == two["run"] == "dco_units" and one["peak"] == two["peak"] == 0.76
+    assert one["code"] == (54, 0, 0)
+    with pytest.raises(MeasureError):
+        dm.highest_node([])
+    with pytest.raises(MeasureError):
+        dm.highest_node([("r", {}, SCHED)])
+
+
+def test_code_at_edges_of_holds():
+    assert dm.code_at(SCHED, 0.0) == SCHED[0]
+    assert dm.code_at(SCHED, 1.999e-9) == SCHED[0]
+    assert dm.code_at(SCHED, 2e-9) == SCHED[1]
+    assert dm.code_at(SCHED, 9e-9) == SCHED[2]
+    with pytest.raises(MeasureError):
+        dm.code_at(SCHED[1:], 1e-9)
+    with pytest.raises(MeasureError):
+        dm.code_at(SCHED[::-1], 3e-9)
+    with pytest.raises(MeasureError):
+        dm.code_at([], 3e-9)
+
+
+def test_missing_or_garbled_record_fails(tmp_path):
+    good = [("xcore.p0", "0.688511", "7.775E-10"), ("xcore.xring.xs1.mfp2", "0.92", "3.2E-09"),
+            ("xcore.xring.xs0.mbn6a", "0.83", "5.5e-09")]
+    with pytest.raises(MeasureError):
+        dm.read_node_peaks(tmp_path / "none.txt", NODES)
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(MeasureError):
+        dm.read_node_peaks(tmp_path / "empty.txt", NODES)
+    # a measure that ngspice could not take leaves its name unexpanded
+    bad = [good[0], ("xcore.xring.xs1.mfp2", "$&npk1", "$&npt1"), good[2]]
+    with pytest.raises(MeasureError):
+        dm.read_node_peaks(record(tmp_path / "a.txt", bad), NODES)
+    with pytest.raises(MeasureError):         # a node missing
+        dm.read_node_peaks(record(tmp_path / "b.txt", good[:2]), NODES)
+    with pytest.raises(MeasureError):         # a node twice
+        dm.read_node_peaks(record(tmp_path / "c.txt", good + good[:1]), NODES)
+    with pytest.raises(MeasureError):         # a node not asked for
+        dm.read_node_peaks(record(tmp_path / "d.txt", good + [("q9", "0.7", "1e-9")]), NODES)
+    with pytest.raises(MeasureError):         # not a number
+        dm.read_node_peaks(record(tmp_path / "e.txt", good[:2] + [("xcore.xring.xs0.mbn6a",
+                                                                   "nan", "5e-9")]), NODES)
+    (tmp_path / "f.txt").write_text("node xcore.p0 0.68\n")     # a short line
+    with pytest.raises(MeasureError):
+        dm.read_node_peaks(tmp_path / "f.txt", ["xcore.p0"])
+    with pytest.raises(MeasureError):         # nothing asked for
+        dm.read_node_peaks(record(tmp_path / "g.txt", good), [])
+
+
+def test_node_family():
+    assert dm.node_family("xcore.xring.xs0.mbp6c") == "band cell switch node"
+    assert dm.node_family("xcore.xring.xs3.mbn0") == "band cell switch node"
+    assert dm.node_family("xcore.xring.xs1.mfn3") == "fine unit switch node"
+    assert dm.node_family("xcore.xring.xs0.mdp") == "dsm unit switch node"
+    assert dm.node_family("xcore.p7") == "ring node"
+    assert dm.node_family("q0") == "phase bus"
+    assert dm.node_family("xcore.xring.xs0.xpn") == "other net"
+    assert dm.node_family("xcore.dd1") == "other net"
+
+
+NESTED = """* two levels
+.subckt leaf a b vdd vss
+R1 a m {1k*rscale}
+C1 m vss 1f
+Nn1 b m vss vss nmos_rvt l=20n nfin=1 adej=1e-15
+.ends leaf
+.subckt top in out vdd vss
+Xl1 in mid vdd vss leaf
++ 
+Xl2 mid out vdd vss leaf
+Cw mid 0 {wires*cwire*cscale}
+.ends top
+"""
+
+
+def test_instance_nodes_of_a_nested_netlist():
+    got = dco_deck.instance_nodes(NESTED, "top", "xt.")
+    assert sorted(got) == ["xt.mid", "xt.xl1.m", "xt.xl2.m"]
+    with pytest.raises(ValueError):
+        dco_deck.instance_nodes(NESTED, "nokit", "xt.")
+    with pytest.raises(ValueError):                      # a subcircuit that does not end
+        dco_deck.instance_nodes(NESTED.replace(".ends top", ""), "top", "xt.")
+
+
+def test_dco_nodes_of_the_design():
+    from asrota_bench import spice
+    net = spice.leaf_netlist_text()
+    nodes = dco_deck.dco_nodes(net, dco_deck.parents_inline())
+    # 4 stages of 37 nets (22 band cells, 8 fine and 2 dsm switch nodes, the four main
+    # inverters' sources, enb), dco_core's p0..p7 and 14 dummy nets, the bus q0..q7
+    assert len(nodes) == len(set(nodes)) == 4 * 37 + 8 + 14 + 8
+    # every switch node that the deck starts at its level is among them (switch_ic)
+    ic = [x.split("=")[0][2:-1] for x in dco_deck.switch_ic(5, 9, 1, netlist=net)]
+    assert len(ic) == 4 * 32 and set(ic) <= set(nodes)
+    assert {"xcore.p0", "xcore.p7", "q0", "q7", "xcore.xring.xs3.mdn"} <= set(nodes)
+    assert not any(n in nodes for n in ("vdd", "vss", "en", "band6", "fine0", "dsm"))
+    # merging the parallel devices keeps every net
+    assert sorted(dco_deck.dco_nodes(spice.merge_parallel(net), dco_deck.parents_inline())) \
+        == sorted(nodes)
+
+
+def test_deck_saves_and_records_the_peaks_only_when_asked():
+    from asrota_bench import spice
+    net = spice.leaf_netlist_text()
+    par = dco_deck.parents_inline()
+    nodes = dco_deck.dco_nodes(net, par)
+    plain = dco_deck.deck("* header\n", net, par, [(0.0, 5, 3, 1)], 1e-9, 1e-12, nodes=("q1",))
+    assert ".save" not in plain and "meas tran" not in plain
+    text = dco_deck.deck("* header\n", net, par, [(0.0, 5, 3, 1)], 1e-9, 1e-12, nodes=("q1",),
+                         t_en=150e-12, peaks=nodes)
+    saved = " ".join(ln for ln in text.splitlines() if ln.startswith(".save "))
+    assert saved.split()[1] == "v(q1)" and saved.count("v(") == len(nodes)   # q1 once
+    assert text.count("meas tran npk") == text.count("meas tran npt") == len(nodes)
+    assert "meas tran npk0 max v(xcore.p0) from=1.5e-10" in text
+    # the record is written after the transient, before the run's rusage
+    lines = text.splitlines()
+    assert lines.index("rusage all") > max(i for i, ln in enumerate(lines) if "npk" in ln) > \
+        [i for i, ln in enumerate(lines) if ln.startswith("tran ")][0]
+    # the mismatch runs record none
+    mm = dco_deck.deck("* header\n", net, par, [(0.0, 5, 3, 1)], 1e-9, 1e-12, with_mismatch=True)
+    assert ".save" not in mm and "meas tran" not in mm
+
+
+def test_peak_record_of_a_real_run(tmp_path):
+    """ngspice writes the record that read_node_peaks reads: a divider of a PWL source whose
+    highest point is 1.2 V at 3 ns gives 0.8 V at b (2/3) and 0.4 V at c (1/3), both at 3 ns;
+    before t_from the source's 1.5 V spike at 0.5 ns is left out."""
+    from asrota_bench import spice
+    if not os.environ.get("PDK_ROOT") or shutil.which("ngspice") is None:
+        pytest.fail("the record test needs ngspice and PDK_ROOT")
+    lines = ["* divider", "v1 a 0 pwl(0 0 0.5n 1.5 0.6n 0 2n 0.3 3n 1.2 4n 0.1 6n 0.2)",
+             "r1 a b 1k", "r2 b c 1k", "r3 c 0 1k", ".control", "tran 10p 6n"]
+    lines += dco_deck.peak_control(["b", "c"], 1e-9)
+    lines += ["quit", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", tmp_path / "div", needs=[dco_deck.PEAKS_OUT])
+    got = dm.read_node_peaks(tmp_path / "div" / dco_deck.PEAKS_OUT, ["b", "c"])
+    assert got["b"][0] == pytest.approx(0.8, abs=1e-6) and got["c"][0] == pytest.approx(0.4,
+                                                                                       abs=1e-6)
+    assert got["b"][1] == pytest.approx(3e-9, abs=1e-12) and got["c"][1] == pytest.approx(3e-9,
+                                                                                         abs=1e-12)
