@@ -34,9 +34,11 @@ Prints, for the corner of the run:
                          run's end (each run's deck records every node's highest voltage and
                          its time, dco_deck.peak_control); node_peak_over_vdd_v that less the
                          corner's supply; a note names the node, its run, the band, fine and
-                         dsm code held then, and the supply, and one note a node family gives
-                         its highest (band cells', fine units', dsm units' switch nodes, ring
-                         nodes, phase bus, other nets).  The mismatch runs record none.
+                         dsm code held then, and the supply; a note gives the highest after
+                         the ring's start (from each run's first measurement window on, a
+                         second record), and one note a node family its highest in both
+                         (band cells', fine units', dsm units' switch nodes, ring nodes, phase
+                         bus, other nets).  The mismatch runs record none.
 and writes the band table to $SIGNOFF_DIR/dco_band_table.csv and each run's cost (ngspice
 rusage: accepted time points, analysis seconds) to $SIGNOFF_DIR/dco_cost.csv.
 Command line: --wires N, the wire-load scale (required; signoff/asrota.toml passes
@@ -133,6 +135,7 @@ START = 3.0        # periods of the first code before its window (switch nodes s
 PRIOR = {"tt": 1.0, "ss": 1.45, "ff": 0.75}
 COST = []          # (run, time points, analysis seconds) of every ngspice run of the bench
 PEAKS = []         # (run, {node: (highest voltage, time)}, schedule) of every nominal code run
+PEAKS_RUNNING = [] # the same from the first code's measurement window on (after the start)
 PEAK_FAILS = []    # the nominal code runs whose node peak record could not be read
 
 
@@ -167,21 +170,24 @@ def code_run(name, header, netlist, codes, periods, steps=50, guard=GUARD, hold=
     holds = list(hold) if np.ndim(hold) else [hold] * len(codes)
     sched, t_stop = schedule_for(codes, periods, t_first, holds)
     t_max = min(periods) / steps
-    deck = dco_deck.deck(header, netlist, dco_deck.parents_inline(), sched, t_stop, t_max,
-                         nodes=phases, t_en=T_EN, peaks=peak_nodes)
     win = dm.settle_windows(sched, t_stop, periods, guards)
     win[0] = (t_first + guards[0] * periods[0], win[0][1])
+    deck = dco_deck.deck(header, netlist, dco_deck.parents_inline(), sched, t_stop, t_max,
+                         nodes=phases, t_en=T_EN, peaks=peak_nodes, peaks_running_from=win[0][0])
     vdd = spice.corner()["vdd"]
 
     def task():
         folder = spice.run_folder(name)
-        record = folder / dco_deck.PEAKS_OUT
-        record.unlink(missing_ok=True)
+        records = [folder / dco_deck.PEAKS_OUT, folder / dco_deck.PEAKS_RUNNING_OUT]
+        for rec in records:
+            rec.unlink(missing_ok=True)
         log = spice.run(deck, folder, needs=["wave.txt"], nice=spice.SIDE_NICE)
         COST.append((name, *dm.read_cost(log)))
         if peak_nodes is not None:
             try:
-                PEAKS.append((name, dm.read_node_peaks(record, peak_nodes), sched))
+                got = [dm.read_node_peaks(rec, peak_nodes) for rec in records]
+                PEAKS.append((name, got[0], sched))
+                PEAKS_RUNNING.append((name, got[1], sched))
             except measure.MeasureError as why:
                 PEAK_FAILS.append(f"{name}: {why}")
         return dm.periods_from_wave(folder / "wave.txt", phases, vdd, win)
@@ -212,10 +218,11 @@ PEAK_FAMILIES = ("band cell switch node", "fine unit switch node", "dsm unit swi
 
 def node_peaks(c) -> None:
     """Print node_peak_v, the highest voltage on any node of the DCO over the nominal code runs
-    (PEAKS), node_peak_over_vdd_v (it less the corner's supply), and notes naming the node, its
-    run and code, and the highest of each node family; both figures `failed` when a run's
-    record could not be read or no run recorded one."""
-    if PEAK_FAILS or not PEAKS:
+    (PEAKS, from en's rise), node_peak_over_vdd_v (it less the corner's supply), and notes
+    naming the node, its run and code, the highest after the ring's start (PEAKS_RUNNING) and
+    the highest of each node family; both figures `failed` when a run's record could not be
+    read or no run recorded one."""
+    if PEAK_FAILS or not PEAKS or len(PEAKS_RUNNING) != len(PEAKS):
         for why in PEAK_FAILS or ["no nominal code run recorded its node peaks"]:
             spice.note(f"node peaks: {why}")
         spice.emit("node_peak_v", None)
@@ -228,18 +235,27 @@ def node_peaks(c) -> None:
     b, f, d = top["code"]
     spice.note(f"node_peak_v: {top['peak']:.4f} V on {top['node']} "
                f"({dm.node_family(top['node'])}), run {top['run']}, band {b} fine {f} dsm {d}, "
-               f"{top['since'] * 1e9:.3f} ns into that code (t = {top['time'] * 1e9:.3f} ns); "
+               f"{top['since'] * 1e9:.3f} ns into that code (t = {top['time'] * 1e9:.3f} ns, en rising "
+               f"at {T_EN * 1e9:g} ns); "
                f"supply {vdd:g} V ({c['name']}); over the runs "
                f"{', '.join(sorted(r for r, _, _ in PEAKS))}, every node of the DCO "
                f"({len(PEAKS[0][1])}) from en's rise")
+    run = dm.highest_node(PEAKS_RUNNING)
+    b, f, d = run["code"]
+    spice.note(f"after the ring's start (from each run's first measurement window): "
+               f"{run['peak']:.4f} V on {run['node']}, run {run['run']}, band {b} fine {f} "
+               f"dsm {d}, {run['since'] * 1e9:.3f} ns into that code")
     for fam in PEAK_FAMILIES:
         try:
             h = dm.highest_node(PEAKS, fam)
+            r = dm.highest_node(PEAKS_RUNNING, fam)
         except measure.MeasureError:
             continue
-        b, f, d = h["code"]
-        spice.note(f"highest {fam}: {h['peak']:.4f} V, {h['node']}, run {h['run']}, band {b} "
-                   f"fine {f} dsm {d}")
+        spice.note(f"highest {fam}: {h['peak']:.4f} V ({h['node']}, run {h['run']}, band "
+                   f"{h['code'][0]} fine {h['code'][1]} dsm {h['code'][2]}, t = "
+                   f"{h['time'] * 1e9:.3f} ns); after the start {r['peak']:.4f} V ({r['node']}, "
+                   f"run {r['run']}, band {r['code'][0]} fine {r['code'][1]} dsm "
+                   f"{r['code'][2]})")
 
 
 def band_settle_s(netlist: str) -> list[float]:

@@ -179,19 +179,22 @@ def dco_nodes(netlist: str, parents: str) -> list[str]:
         [f"q{k}" for k in range(8)]
 
 
-PEAKS_OUT = "peaks.txt"    # the node peak record of a run (deck(peaks=...))
+# The node peak records of a run (deck(peaks=...)): from en's rise, and from the start of the
+# first code's measurement window (deck's peaks_running_from), after the ring's start.
+PEAKS_OUT = "peaks.txt"
+PEAKS_RUNNING_OUT = "peaks_running.txt"
 
 
-def peak_control(nodes, t_from: float, out: str = PEAKS_OUT) -> list[str]:
+def peak_control(nodes, t_from: float, out: str = PEAKS_OUT, tag: str = "n") -> list[str]:
     """Control lines that write, for every node, its highest voltage from t_from to the end of
     the transient and the time of it, one line a node: "node NAME PEAK TIME" into `out`
-    (ngspice's meas MAX and MAX_AT, names of their own for each node, so no measure can leave
-    an old value behind)."""
+    (ngspice's meas MAX and MAX_AT, names of their own for each node and record (tag), so no
+    measure can leave an old value behind)."""
     L = [f"echo \"# highest voltage of each node from {t_from:.6g} s, ngspice meas\" > {out}"]
     for i, n in enumerate(nodes):
-        L.append(f"meas tran npk{i} max v({n}) from={t_from:.6g}")
-        L.append(f"meas tran npt{i} max_at v({n}) from={t_from:.6g}")
-        L.append(f"echo \"node {n} $&npk{i} $&npt{i}\" >> {out}")
+        L.append(f"meas tran {tag}pk{i} max v({n}) from={t_from:.6g}")
+        L.append(f"meas tran {tag}pt{i} max_at v({n}) from={t_from:.6g}")
+        L.append(f"echo \"node {n} $&{tag}pk{i} $&{tag}pt{i}\" >> {out}")
     return L
 
 
@@ -211,13 +214,13 @@ def mismatch(deck_text: str) -> str:
 
 def deck(header: str, netlist: str, parents: str, schedule, t_stop: float, t_max: float,
          nodes=("q0",), out="wave.txt", t_en=150e-12, t_save=0.0, with_mismatch=False,
-         peaks=None) -> str:
+         peaks=None, peaks_running_from=None) -> str:
     """schedule: [(t_start, band, fine, dsm)], the code held from t_start on (first at 0).
     Returns a deck that writes `nodes` against time into `out` from t_save on.  With
     with_mismatch, every transistor of the deck draws its offset (parents given inline).
     peaks: node names (dco_nodes) whose highest voltage from en's rise on the deck records in
-    PEAKS_OUT (peak_control); the deck then saves only those nodes and `nodes` (.save, which
-    changes no solution)."""
+    PEAKS_OUT (peak_control), and from peaks_running_from on (when given) in PEAKS_RUNNING_OUT;
+    the deck then saves only those nodes and `nodes` (.save, which changes no solution)."""
     L = [f"* Asrota DCO bench deck (made by benches/dco_deck.py)", header, netlist, parents]
     L.append("Vdd vdd 0 {vdd}")
     L.append("Vss vss 0 0")
@@ -304,6 +307,8 @@ def deck(header: str, netlist: str, parents: str, schedule, t_stop: float, t_max
     L.append(f"wrdata {out} " + " ".join(f"v({n})" for n in nodes))
     if peaks is not None:
         L += peak_control(peaks, t_en)
+        if peaks_running_from is not None:
+            L += peak_control(peaks, peaks_running_from, PEAKS_RUNNING_OUT, tag="r")
     L.append("rusage all")
     L.append("quit")
     L.append(".endc")

@@ -177,6 +177,12 @@ def test_deck_saves_and_records_the_peaks_only_when_asked():
     lines = text.splitlines()
     assert lines.index("rusage all") > max(i for i, ln in enumerate(lines) if "npk" in ln) > \
         [i for i, ln in enumerate(lines) if ln.startswith("tran ")][0]
+    # a second record from a later time, with measures of its own names
+    two = dco_deck.deck("* header\n", net, par, [(0.0, 5, 3, 1)], 1e-9, 1e-12, nodes=("q1",),
+                        t_en=150e-12, peaks=nodes, peaks_running_from=0.6e-9)
+    assert two.count("meas tran rpk") == len(nodes) and "> peaks_running.txt" in two
+    assert f"meas tran rpk{len(nodes) - 1} max v(q7) from=6e-10" in two
+    assert two.count(".save ") == text.count(".save ")
     # the mismatch runs record none
     mm = dco_deck.deck("* header\n", net, par, [(0.0, 5, 3, 1)], 1e-9, 1e-12, with_mismatch=True)
     assert ".save" not in mm and "meas tran" not in mm
