@@ -77,6 +77,12 @@ schematic, ASROTA_JOBS=1, two corners side by side on a shared machine; ss the f
 The band table's guards after band bits turn off added 21 to 36 % to its points, the unit
 run's longer windows and repeats 2.7 times (runs of 2026-12-19: 12308 / 8407 / 17576 and
 2720 points, 10.2 / 9.0 / 11.7 core-min in all).
+The node peak records (2 x 178 meas MAX and MAX_AT after each nominal run's transient, the
+deck keeping only the DCO's nodes by .save) cost each run 0.5 to 1.1 s of wall time beyond its
+analysis (calibration, band table, unit run at tt under signoff sim on a0c143c, 2026-12-21,
+ASROTA_JOBS=1, beside a whole sign-off run: 0.50 / 1.08 / 0.55 s against 26 / 506 / 132 s of
+analysis; a mismatch run, which records none, 0.05 to 0.08 s); the bench took 56074 time
+points and 19.3 core-min of analysis, 19.4 min in all.
 Before (2026-12-18: all 128 bands at fine 0, 16 and 32, two 17-code fine runs, mismatch runs
 at 200 steps a cycle, 1178 points and 26 s each at tt): about 35 core-min a corner.  Under
 load the analysis seconds grow and the time points do not: the ff run under `signoff sim`

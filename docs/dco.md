@@ -113,17 +113,29 @@ on the circuit and DCO bench deck of 7aa5a2c, off nodes started at vdd):
 | ss_0p665_100c | band 79 to 15 | 0.60 / 0.14 / 0.02 ps | 0.16, 0.44, 0.75 V | 1.57 ps at 1 ns and still falling at 29 ns; 0.33, 0.63, 0.94 V (band5 0.97 V) |
 | ff_0p735_0c | band 96 to 32 | 0.29 / 0.01 / 0.02 ps | 0.18, 0.49, 0.82 V | |
 
-The peak voltage on the band switches is so 0.78 / 0.75 / 0.82 V at tt / ss / ff (band6's
-drain; the smaller units' lower, band0 about 0.63 V at tt), about 0.08 V over the supply at
-every corner.
+The peak voltage on the band switches was so 0.78 / 0.75 / 0.82 V at tt / ss / ff on the
+previous cell (band6's drain in these design runs; the smaller units' lower, band0 about
+0.63 V at tt), about 0.08 V over the supply.  On the present cells the DCO bench's node
+records give 0.80 to 0.81 V at tt and 0.85 to 0.86 V at ff, 0.10 to 0.13 V over the supply
+(Node voltages, under Results).
 Summed over the whole drift, a band-search comparison (2 to 16 reference cycles after the
 divider's restart) sees about 5 ps of phase at ss, a tenth of one band step's 46 ps a
 reference cycle: the search needs no wait and the model no drift term.  The fine and dsm units
-keep 1 MOhm pull-ups to vdd: their nodes (0.21 fF) settle with 0.3 to 0.45 ns and, with
-k = 0.38, peak near vdd (1 + k / 2), 0.83 V at tt (from k; not measured here).  A divider draws vdd / (3 Rb) with its switch off
-and vdd / Rb on (band6 on: 17 uA for the eight nodes at tt).  At the tt lock band 48 (bits 4
-and 5 on) the dividers draw about 25 uA, 17 uW, against about 11 uA with the 1 MOhm pull-ups
-(from the resistor values; the power bench has not been rerun here).
+keep 1 MOhm pull-ups to vdd: their nodes settle with 0.3 to 0.45 ns (the previous cell's
+figure) and swing about their level, so an off fine unit's node peaks at 0.89 V at tt and
+0.93 to 0.95 V at ff, 0.19 to 0.21 V over the supply, and the dsm unit's (and its dummies')
+at 0.85 V at tt and 0.88 to 0.89 V at ff (the DCO bench's node records, Node voltages under
+Results; the estimate vdd (1 + k / 2) = 0.83 V at tt with k = 0.38 that this paragraph gave
+before was the previous unit's and fell short).  A band cell's divider draws vdd / (3 Rb)
+with its switch off and vdd / Rb with it on: 0.39 and 1.18 uA at tt (Rb 595 k, Rd 1.19 MOhm,
+rscale 1), 0.48 and 1.45 uA at ff (rscale 0.85, 0.735 V).  With 88 cells (11 a side a stage),
+band6 on (32 cells) draws 38 uA at tt; at the tt lock band 54 of the present cell (bits 1, 2,
+4 and 5 on: 40 cells on, 48 off) the dividers draw 66 uA, 46 uW, and at the ff lock band 104
+(bits 3, 5 and 6: 56 on, 32 off) 97 uA, 71 uW; the fine units' pull-ups draw vdd / 1 MOhm
+each while on, 7 uA (4.9 uW) at fine 10 at tt.  These are from the resistor values of
+circuits/dco_stage.sp and the lock codes of the DCO bench runs of 2026-12-21 (Node voltages);
+the previous cell's figures here (17 uW at band 48) are superseded; the power bench has not
+been rerun here.
 
 ### The dithered half unit
 
@@ -208,6 +220,26 @@ sits on the bus with q0 selected; div16 (circuits/div16.sp) is on q0 with its re
 after the ring starts.  The range figures are over the bands measured: a note says when the
 gap-free range reaches the end of the table, whose edge the figure then is.
 
+Node voltages: each nominal code run (the calibration, the band table and the lock-band unit
+run; not the mismatch runs) also records the highest voltage of every node of the DCO and
+its time: the 178 nets inside dco_core (ring nodes, every band cell's, fine unit's and dsm
+unit's switch node, the main inverters' sources, the enable nets, the bus dummies' nets) and
+the phase bus q0..q7, named from the netlist (benches/dco_deck.py dco_nodes; the same 178 as
+ngspice's own list of the deck's nodes); not the bench's sources (en, the code bits, vdd).  The
+deck keeps those nodes and the phases by `.save`, which changes no solution (the phase files
+of the tt calibration, unit and band-table runs of Node voltages below are the same to the
+byte as those of the same decks without the `.save` lines and the measures), and after the
+transient takes ngspice's meas MAX and MAX_AT of each node twice: from en's rise
+(peaks.txt) and from the run's first measurement window on, after the ring's start
+(peaks_running.txt).  The bench prints node_peak_v (the highest of all, from en's rise) and
+node_peak_over_vdd_v (it less the corner's supply), and notes that name the node, its run,
+the band, fine and dsm code held then and the supply, the highest after the start, and the
+highest of each family of nodes in both records (benches/dco_measure.py read_node_peaks,
+highest_node; tests/test_dco_node_peak.py).  A record that can't be read gives both figures
+as `failed` and leaves the rows' figures standing.  The bench's switch nodes start at their
+running levels (above): a start from a long park, with an off fine node at vdd when its ring
+node rises, is not what these runs show.
+
 ## Results
 
 DCO bench on the band-cell design of circuits/dco_stage.sp (schematic, transistors), every
@@ -251,6 +283,51 @@ at ff and 2x, 0.418, is under the 0.475 to 0.513 of the other runs: its step the
 0.035 ps, and the bench reads a half-unit step within about 0.005 ps (tests/test_dco_measure.py),
 so part of it may be the measurement; it was not looked into further here (no row reads it).
 Not run on this cell here: the model, loop, divider and power benches, the whole sign-off.
+
+### Node voltages
+
+The DCO bench's node records (Bench: every node of the DCO, 178, over its nominal code runs;
+schematic, transistors, circuits/dco_stage.sp as on commit a0c143c): `signoff sim
+signoff/asrota.toml dco --corner C --out build/signoff/dcopk_<tt|ff>` on a0c143c,
+ASROTA_JOBS=1, 2026-12-21, tt 12:06 to 12:25 UTC and ff 12:25 to 12:46 UTC, one after the
+other beside a whole sign-off run (load about 28 on 8 cores).  The runs cover the calibration
+(bands 0, 32, 64, 96, 127 at fine 16), the band table (bands 36 to 76 at tt, 78 to 127 at ff,
+fine 0 and 32) and the lock band's unit run (band 54 at tt, 104 at ff: fine 0 to 32 and the
+dsm unit).  "From en's rise" includes the ring's start out of the bench's initial state (en
+rises at 0.15 ns); "after the start" is from each run's first measurement window on.  Not run:
+ss, and twice the wire loads.
+
+| node (family) | tt_0p70_25c, vdd 0.70 V: from en's rise; after the start | ff_0p735_0c, vdd 0.735 V: from en's rise; after the start |
+|---|---|---|
+| node_peak_v, any node | 0.8946 V (node_peak_over_vdd_v 0.195 V): stage 3's fine unit fp3 (xcore.xring.xs3.mfp3), calibration run, band 0 fine 16, 0.13 ns after en's rise | 0.9453 V (0.210 V): the same node and code, 0.10 ns after en's rise |
+| highest after the start | 0.8868 V: stage 1's fp3, calibration, band 64 fine 16, 0.28 ns after the change into it | 0.9258 V: stage 3's fp3, calibration, band 0 fine 16 |
+| fine unit switch nodes | 0.8946; 0.8868 | 0.9453; 0.9258 |
+| dsm unit switch nodes (the unit and its dummies) | 0.8479; 0.8479 (stage 1's outn dummy, band table, band 64 fine 0) | 0.8916 (stage 3's outp dummy, unit run, band 104 fine 0, at the start); 0.8827 (stage 3's outn dummy, calibration, band 64) |
+| band cell switch nodes | 0.8125 (stage 3's band4 cell on outp, calibration, band 0, at the start); 0.8034 (stage 2's first band5 cell on outp, band 0) | 0.8605; 0.8473 (stage 3's band4 cell on outp, calibration, band 0) |
+| ring nodes p0..p7 | 0.7031; 0.6969 | 0.7396; 0.7334 |
+| phase bus q0..q7 | 0.7047; 0.7047 | 0.7416; 0.7416 |
+| other nets (main inverters' sources, enable, dco_core's dummy nets) | 0.7226 (dummy net dd2, unit run, band 54 fine 0); 0.7226 | 0.7742 (dd6, unit run, band 104 fine 0); 0.7742 |
+
+So every off switch node rises above the supply at both corners: the fine units' (a 1 MOhm
+pull-up to vdd only, no node capacitor) most, 0.19 V at tt and 0.21 V at ff over it (1.28 and
+1.29 times vdd), the dsm unit's 0.15 to 0.16 V, the band cells' (the dividers at 2/3 vdd) 0.10
+to 0.13 V; the ring nodes, the bus and the other nets stay within 0.04 V of the supply. The
+ring's start adds up to 0.02 V to the highest of a family (0 to 0.01 V at tt). Bringing these
+nodes under the supply (re-centred off levels) is not done here: no row of the DCO moves with
+it.
+
+The rows' figures of these two runs, all met: tt f_min 3.2358 (table end), f_max 4.8815 (table
+end) GHz, overlap 57.667 %, phase error 3.2437 ps, 30 seeds; ff 3.4643 (band 127), 4.8388
+(table end) GHz, 54.532 %, 3.0164 ps, 30 seeds (kband -40.05 / -26.03 MHz, lock band and fine
+54, 10 / 104, 19; kfine_unit -3.096 / -2.038 MHz, dsm share 0.508 / 0.509). They are not the
+Results table's: those runs (2026-12-20, 21:03 to 21:48 UTC) came before the merge of div16's
+slvt ripple path and the phase multiplexer's stronger pull-up, both loads on the bus, the
+likely cause (not run to confirm); the node records change none of them (tt's calibration, unit
+and band-table decks, run again without the `.save` lines and the measures, wrote the same
+phase files to the byte). Cost: 56074 and 55963 time points, 19.2 and 20.0 CPU minutes (the 33
+runs' rusage), 19.4 and 20.8 min of bench time; the records cost each nominal run 0.3 to 1.1 s
+of wall time beyond its analysis (a mismatch run, which records none, 0.05 to 0.08 s), against
+26 to 506 s of analysis.
 
 ### Results of the previous cell (history)
 
