@@ -28,6 +28,17 @@ Prints, for the corner of the run:
                          band nearest 4.0 GHz by the calibration, fine 16, over seeds 1..30,
                          untrimmed, every transistor of the deck drawing its offset
   mismatch_seeds         30
+  node_peak_v            the highest voltage on any node of the DCO (every net inside dco_core:
+                         ring nodes, switch nodes, buffers' and dummies' nets; and the phase
+                         bus) over the nominal code runs 1 to 3 below, from en's rise to each
+                         run's end (each run's deck records every node's highest voltage and
+                         its time, dco_deck.peak_control); node_peak_over_vdd_v that less the
+                         corner's supply; a note names the node, its run, the band, fine and
+                         dsm code held then, and the supply; a note gives the highest after
+                         the ring's start (from each run's first measurement window on, a
+                         second record), and one note a node family its highest in both
+                         (band cells', fine units', dsm units' switch nodes, ring nodes, phase
+                         bus, other nets).  The mismatch runs record none.
 and writes the band table to $SIGNOFF_DIR/dco_band_table.csv and each run's cost (ngspice
 rusage: accepted time points, analysis seconds) to $SIGNOFF_DIR/dco_cost.csv.
 Command line: --wires N, the wire-load scale (required; signoff/asrota.toml passes
@@ -66,6 +77,12 @@ schematic, ASROTA_JOBS=1, two corners side by side on a shared machine; ss the f
 The band table's guards after band bits turn off added 21 to 36 % to its points, the unit
 run's longer windows and repeats 2.7 times (runs of 2026-12-19: 12308 / 8407 / 17576 and
 2720 points, 10.2 / 9.0 / 11.7 core-min in all).
+The node peak records (2 x 178 meas MAX and MAX_AT after each nominal run's transient, the
+deck keeping only the DCO's nodes by .save) cost each run 0.5 to 1.1 s of wall time beyond its
+analysis (calibration, band table, unit run at tt under signoff sim on a0c143c, 2026-12-21,
+ASROTA_JOBS=1, beside a whole sign-off run: 0.50 / 1.08 / 0.55 s against 26 / 506 / 132 s of
+analysis; a mismatch run, which records none, 0.05 to 0.08 s); the bench took 56074 time
+points and 19.3 core-min of analysis, 19.4 min in all.
 Before (2026-12-18: all 128 bands at fine 0, 16 and 32, two 17-code fine runs, mismatch runs
 at 200 steps a cycle, 1178 points and 26 s each at tt): about 35 core-min a corner.  Under
 load the analysis seconds grow and the time points do not: the ff run under `signoff sim`
@@ -123,6 +140,9 @@ START = 3.0        # periods of the first code before its window (switch nodes s
 # Prior period of band b at tt before calibration (ps), used only to size the calibration run.
 PRIOR = {"tt": 1.0, "ss": 1.45, "ff": 0.75}
 COST = []          # (run, time points, analysis seconds) of every ngspice run of the bench
+PEAKS = []         # (run, {node: (highest voltage, time)}, schedule) of every nominal code run
+PEAKS_RUNNING = [] # the same from the first code's measurement window on (after the start)
+PEAK_FAILS = []    # the nominal code runs whose node peak record could not be read
 
 
 def schedule_for(codes, periods, t_first, hold=HOLD):
@@ -146,24 +166,36 @@ def band_guards(codes, periods, settle_s, guard=GUARD):
 
 
 def code_run(name, header, netlist, codes, periods, steps=50, guard=GUARD, hold=HOLD,
-             phases=PHASES):
+             phases=PHASES, peak_nodes=None):
     """One transient through codes; returns a task giving the period of each code (on
-    `phases`).  guard and hold in periods: one number, or one for each code."""
+    `phases`).  guard and hold in periods: one number, or one for each code.  peak_nodes: the
+    nodes whose highest voltages the run records (dco_deck.deck peaks), read into PEAKS (or
+    PEAK_FAILS when the record can't be read: the periods stand without it)."""
     t_first = T_EN + START * periods[0]
     guards = list(guard) if np.ndim(guard) else [guard] * len(codes)
     holds = list(hold) if np.ndim(hold) else [hold] * len(codes)
     sched, t_stop = schedule_for(codes, periods, t_first, holds)
     t_max = min(periods) / steps
-    deck = dco_deck.deck(header, netlist, dco_deck.parents_inline(), sched, t_stop, t_max,
-                         nodes=phases, t_en=T_EN)
     win = dm.settle_windows(sched, t_stop, periods, guards)
     win[0] = (t_first + guards[0] * periods[0], win[0][1])
+    deck = dco_deck.deck(header, netlist, dco_deck.parents_inline(), sched, t_stop, t_max,
+                         nodes=phases, t_en=T_EN, peaks=peak_nodes, peaks_running_from=win[0][0])
     vdd = spice.corner()["vdd"]
 
     def task():
         folder = spice.run_folder(name)
+        records = [folder / dco_deck.PEAKS_OUT, folder / dco_deck.PEAKS_RUNNING_OUT]
+        for rec in records:
+            rec.unlink(missing_ok=True)
         log = spice.run(deck, folder, needs=["wave.txt"], nice=spice.SIDE_NICE)
         COST.append((name, *dm.read_cost(log)))
+        if peak_nodes is not None:
+            try:
+                got = [dm.read_node_peaks(rec, peak_nodes) for rec in records]
+                PEAKS.append((name, got[0], sched))
+                PEAKS_RUNNING.append((name, got[1], sched))
+            except measure.MeasureError as why:
+                PEAK_FAILS.append(f"{name}: {why}")
         return dm.periods_from_wave(folder / "wave.txt", phases, vdd, win)
     return task
 
@@ -184,6 +216,52 @@ def phase_run(seed, header, netlist, band, fine, period):
         COST.append((f"dco_phase_seed{seed}", *dm.read_cost(log)))
         return dm.phase_error_from_wave(folder / "wave.txt", PHASES, vdd)
     return task
+
+
+PEAK_FAMILIES = ("band cell switch node", "fine unit switch node", "dsm unit switch node",
+                 "ring node", "phase bus", "other net")
+
+
+def node_peaks(c) -> None:
+    """Print node_peak_v, the highest voltage on any node of the DCO over the nominal code runs
+    (PEAKS, from en's rise), node_peak_over_vdd_v (it less the corner's supply), and notes
+    naming the node, its run and code, the highest after the ring's start (PEAKS_RUNNING) and
+    the highest of each node family; both figures `failed` when a run's record could not be
+    read or no run recorded one."""
+    if PEAK_FAILS or not PEAKS or len(PEAKS_RUNNING) != len(PEAKS):
+        for why in PEAK_FAILS or ["no nominal code run recorded its node peaks"]:
+            spice.note(f"node peaks: {why}")
+        spice.emit("node_peak_v", None)
+        spice.emit("node_peak_over_vdd_v", None)
+        return
+    vdd = c["vdd"]
+    top = dm.highest_node(PEAKS)
+    spice.emit("node_peak_v", top["peak"])
+    spice.emit("node_peak_over_vdd_v", top["peak"] - vdd)
+    b, f, d = top["code"]
+    spice.note(f"node_peak_v: {top['peak']:.4f} V on {top['node']} "
+               f"({dm.node_family(top['node'])}), run {top['run']}, band {b} fine {f} dsm {d}, "
+               f"{top['since'] * 1e9:.3f} ns into that code (t = {top['time'] * 1e9:.3f} ns, en rising "
+               f"at {T_EN * 1e9:g} ns); "
+               f"supply {vdd:g} V ({c['name']}); over the runs "
+               f"{', '.join(sorted(r for r, _, _ in PEAKS))}, every node of the DCO "
+               f"({len(PEAKS[0][1])}) from en's rise")
+    run = dm.highest_node(PEAKS_RUNNING)
+    b, f, d = run["code"]
+    spice.note(f"after the ring's start (from each run's first measurement window): "
+               f"{run['peak']:.4f} V on {run['node']}, run {run['run']}, band {b} fine {f} "
+               f"dsm {d}, {run['since'] * 1e9:.3f} ns into that code")
+    for fam in PEAK_FAMILIES:
+        try:
+            h = dm.highest_node(PEAKS, fam)
+            r = dm.highest_node(PEAKS_RUNNING, fam)
+        except measure.MeasureError:
+            continue
+        spice.note(f"highest {fam}: {h['peak']:.4f} V ({h['node']}, run {h['run']}, band "
+                   f"{h['code'][0]} fine {h['code'][1]} dsm {h['code'][2]}, t = "
+                   f"{h['time'] * 1e9:.3f} ns); after the start {r['peak']:.4f} V ({r['node']}, "
+                   f"run {r['run']}, band {r['code'][0]} fine {r['code'][1]} dsm "
+                   f"{r['code'][2]})")
 
 
 def band_settle_s(netlist: str) -> list[float]:
@@ -234,6 +312,9 @@ def main(argv=None) -> int:
     # nominal runs: parallel instances merged (exact for BSIM-CMG, 1.5x faster); the mismatch
     # runs keep every instance with its own offset
     nominal = spice.merge_parallel(netlist)
+    # every node of the DCO (dco_core's nets and the phase bus), whose highest voltage each
+    # nominal code run records
+    peak_nodes = dco_deck.dco_nodes(nominal, dco_deck.parents_inline())
     out_dir = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "benches")
     out_dir.mkdir(parents=True, exist_ok=True)
 
@@ -241,7 +322,8 @@ def main(argv=None) -> int:
     cal_bands = [0, 32, 64, 96, 127]
     prior = [PRIOR[c["process"]] * (120e-12 + 2.6e-12 * b) for b in cal_bands]
     cal = spice.run_many([code_run("dco_cal", header, nominal, [(b, 16, 0) for b in cal_bands],
-                                   [2.0 * p for p in prior], steps=50, guard=1.0)])[0]
+                                   [2.0 * p for p in prior], steps=50, guard=1.0,
+                                   peak_nodes=peak_nodes)])[0]
     t_est = np.interp(np.arange(128), cal_bands, cal) * 1.05
     f_est = 1.05 / t_est
 
@@ -264,7 +346,8 @@ def main(argv=None) -> int:
         ps = [t_est[b] for b, _, _ in codes]
         guards = band_guards(codes, ps, settle_s)
         tasks.append(code_run(f"dco_bands{g}", header, nominal, codes, ps, guard=guards,
-                              hold=[g_ + HOLD - GUARD for g_ in guards]))
+                              hold=[g_ + HOLD - GUARD for g_ in guards],
+                              peak_nodes=peak_nodes))
         layout.append(codes)
     for s in SEEDS:
         tasks.append(phase_run(s, spice.header_text(seed=s), netlist, b_ph, 16,
@@ -315,7 +398,8 @@ def main(argv=None) -> int:
         codes = [(lock, f, d) for _, (f, d) in UNIT_CODES]
         ps = spice.run_many([code_run("dco_units", header, nominal, codes,
                                       [t_est[lock]] * len(codes), guard=UNIT_GUARD,
-                                      hold=UNIT_HOLD, phases=UNIT_PHASES)])[0]
+                                      hold=UNIT_HOLD, phases=UNIT_PHASES,
+                                      peak_nodes=peak_nodes)])[0]
         f = [1.0 / p for p in ps]
         figures["kdsm_mhz"] = dm.unit_step(f, labels, "dsm") / 1e6
         figures["kfine_unit_mhz"] = dm.unit_step(f, labels, "fine17") / 1e6
@@ -346,6 +430,7 @@ def main(argv=None) -> int:
                  "lock_band", "lock_fine", "phase_error_ps",
                  "mismatch_seeds"):
         spice.emit(name, figures.get(name))
+    node_peaks(c)
     pts = sum(x[1] for x in COST)
     cpu = sum(x[2] for x in COST)
     spice.note(f"cost: {len(COST)} ngspice runs, {pts:.0f} time points, {cpu / 60:.1f} core-min "
