@@ -2,7 +2,7 @@
 """Asrota's datasheet, docs/datasheet.md, generated from the sign-off reports.
 
     python3 benches/datasheet.py REPORT_1X REPORT_2X --run-1x TEXT --run-2x TEXT
-                                 [--out docs/datasheet.md]
+                                 [--dco-2x FOLDER ...] [--out docs/datasheet.md]
 
 REPORT_1X and REPORT_2X are the sign-off configuration's two variants' run folders (or their
 report.json): `signoff run signoff/asrota.toml` (wires = 1, build/signoff/asrota-w1) and
@@ -453,6 +453,10 @@ def render(corners, rows, rep1, rep2, pending, logs, area, ctx) -> str:
             if fig.get("node_peak_v") is not None:
                 peaks.append(f"{c} {load}: {fig['node_peak_v']:.3f} V against vdd {vdd[c]} V "
                              f"({fig['node_peak_v'] / vdd[c]:.3f} vdd)")
+    if ctx.get("extra_2x"):
+        L += ["", "The 2x columns of the DCO bench's figures above come from its runs at "
+              "doubled wire loads beside the 1x run, not from the 2x report: "
+              + "; ".join(ctx["extra_2x"]) + "."]
     L += ["", "DCO node voltages (dco.node_peak_v, the highest voltage on any node over the "
           "band and fine codes the DCO bench runs): "
           + ("; ".join(peaks) if peaks else "not printed by these runs") + ".  Nodes above "
@@ -548,7 +552,11 @@ EXTRA = (
 
 
 def build(report1, report2, run_1x, run_2x, command, limits=wlt.LIMITS, pending=wlt.PENDING,
-          circuits=CIRCUITS, root=ROOT) -> str:
+          circuits=CIRCUITS, root=ROOT, dco_2x=()) -> str:
+    """dco_2x: run folders of the DCO bench at 2x made apart from the 2x report (`signoff sim
+    ... -D wires=2 dco --corner C --out FOLDER`, as .ci/run makes them); their figures stand
+    in the 2x columns of the DCO bench where the 2x report has no DCO log at that corner, and
+    the document names them."""
     import tomllib
     corners, rows = wlt.load_limits(root / limits)
     rep1 = wlt.load_report(report1, rows)
@@ -566,6 +574,22 @@ def build(report1, report2, run_1x, run_2x, command, limits=wlt.LIMITS, pending=
                 path = folder / "spec" / bench / c / "command.log"
                 if path.is_file():
                     logs[load][(bench, c)] = printed(path.read_text(errors="replace"))
+    extra_2x = []
+    for folder in dco_2x:
+        found = sorted(Path(folder).glob("spec/dco/*/command.log"))
+        if not found:
+            stop(f"no DCO bench log under {wlt.shown(Path(folder))}")
+        for path in found:
+            c = path.parent.name
+            if c not in corners:
+                stop(f"{wlt.shown(path)}: {c} is no corner of the limits")
+            fig = printed(path.read_text(errors="replace"))
+            if "wire loads at 2 times" not in path.read_text(errors="replace"):
+                stop(f"{wlt.shown(path)} is not a run at doubled wire loads")
+            old_fig = logs["2x"].get(("dco", c))
+            if old_fig is None or old_fig.get("node_peak_v") is None:
+                logs["2x"][("dco", c)] = {**(old_fig or {}), **fig}
+                extra_2x.append(f"{c}: {wlt.shown(path)}")
     p1 = logs["1x"].get(("power", power_corner))
     m1 = logs["1x"].get(("model", power_corner))
     if p1 is None or m1 is None:
@@ -590,7 +614,7 @@ def build(report1, report2, run_1x, run_2x, command, limits=wlt.LIMITS, pending=
            "logic_lock": None if logic is None else logic.get("lock_us"),
            "model_lock": [(c, (logs["1x"].get(("model", c)) or {}).get("lock_us"))
                           for c in corners],
-           "fc_hold": rm.FC_HOLD, "latency": latency,
+           "fc_hold": rm.FC_HOLD, "latency": latency, "extra_2x": extra_2x,
            "plots": sorted(p.name for p in (root / PLOTS).glob("*.png"))}
     area = area_estimate(read_subckts(root / circuits))
     return render(corners, rows, rep1, rep2, pend, logs, area, ctx)
@@ -603,10 +627,13 @@ def main(argv=None) -> int:
     ap.add_argument("--run-1x", required=True, help="which run the 1x report is")
     ap.add_argument("--run-2x", required=True, help="which run the 2x report is")
     ap.add_argument("--out", type=Path, default=OUT)
+    ap.add_argument("--dco-2x", type=Path, action="append", default=[],
+                    help="a run folder of the DCO bench at 2x (repeatable)")
     args = ap.parse_args(argv)
     command = "python3 benches/datasheet.py REPORT_1X REPORT_2X --run-1x ... --run-2x ..."
     try:
-        text = build(args.report_1x, args.report_2x, args.run_1x, args.run_2x, command)
+        text = build(args.report_1x, args.report_2x, args.run_1x, args.run_2x, command,
+                     dco_2x=args.dco_2x)
     except (SheetError, wlt.TableError) as e:
         print(f"datasheet: {e}", file=sys.stderr)
         return 1

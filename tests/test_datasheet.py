@@ -167,3 +167,22 @@ def test_a_failed_figure_leaves_fom_uncomputed(tmp_path):
     (w1 / "spec" / "power" / "tt_0p70_25c" / "command.log").write_text("total_mw = failed\n")
     text = _build(w1, w2)
     assert "Not computed" in text and "FOM_J = " not in text.split("Not computed")[1][:5]
+
+
+def test_dco_runs_at_2x_stand_in_where_the_2x_report_has_no_node_peak(tmp_path):
+    w1, w2 = _runs(tmp_path)
+    for c in CORNERS:       # the 2x report's DCO logs without node_peak_v
+        (w2 / "spec" / "dco" / c / "command.log").write_text("f_min_ghz = 3.3\n")
+    side = tmp_path / "side"
+    d = side / "spec" / "dco" / "ss_0p665_100c"
+    d.mkdir(parents=True)
+    (d / "command.log").write_text("note: wire loads at 2 times the stated ones\nnode_peak_v = 0.87\n")
+    text = ds.build(w1, w2, "r1", "r2", "cmd", dco_2x=[side])
+    assert "ss_0p665_100c 2x: 0.870 V against vdd 0.665 V" in text
+    assert "tt_0p70_25c 2x" not in text
+    # a folder of a 1x run given as 2x is refused, and so is a folder with no DCO log
+    (d / "command.log").write_text("note: wire loads at 1 times the stated ones\nnode_peak_v = 0.87\n")
+    with pytest.raises(ds.SheetError, match="doubled"):
+        ds.build(w1, w2, "r1", "r2", "cmd", dco_2x=[side])
+    with pytest.raises(ds.SheetError, match="no DCO bench log"):
+        ds.build(w1, w2, "r1", "r2", "cmd", dco_2x=[tmp_path / "empty"])
