@@ -282,7 +282,9 @@ the study's runs took 12.8 to 19.2 core-minutes of analysis each.  The dsm half 
 at ff and 2x, 0.418, is under the 0.475 to 0.513 of the other runs: its step there is
 0.035 ps, and the bench reads a half-unit step within about 0.005 ps (tests/test_dco_measure.py),
 so part of it may be the measurement; it was not looked into further here (no row reads it).
-Not run on this cell here: the model, loop, divider and power benches, the whole sign-off.
+Run on this cell since: the model, loop, divider and power benches at every corner, in the sign-off runs of
+.ci/run on 2535326 (2026-12-20 23:52 UTC) and 01bb967 (2026-12-21 08:22 UTC), schematic; the whole sign-off
+with every wire load doubled on d01d7a1 (`make signoff-w2`, 2026-12-21, docs/wire_loads.md).
 
 ### Node voltages
 
@@ -382,8 +384,8 @@ step in frequency falls faster with the band (as the square of the frequency), s
 at the lock points, not over a corner's band table.
 
 Plot: docs/plots/dco_tuning.png (made by benches/plot_dco.py from the three band tables of the
-DCO bench in the sign-off run of .ci/run on b3e6d39, 2026-12-20 12:23, the previous cell;
-schematic).
+DCO bench in the sign-off run of .ci/run on 2535326, 2026-12-20 23:52 UTC, with the present band
+cells (commit d7fa5cf); schematic).
 
 ## The previous cell at twice the wire loads (history)
 

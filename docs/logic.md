@@ -304,9 +304,9 @@ exist.
 
 ## Open
 
-* The frequency check has not run in the transistor loop: its deck (benches/loop.py) feeds fb
-  to the logic through d_cosim, but the loop runs only with the phase divider that takes
-  fc_req, built elsewhere.
+* The frequency check runs in the transistor loop: every loop bench run since f1518e5
+  (2026-12-20 11:10 UTC) feeds fb to the logic through d_cosim with the phase divider that
+  takes fc_req, the CI runs on 2535326 and 01bb967 among them (schematic).
 * SEARCH.S > 0 shortens the first run the comparison weighs and can turn a large error's
   decision; keep S = 0 unless the DCO needs settling after a band change.
 * A wrong band far off frequency is not taken for lock (the frequency check) and raises lol,

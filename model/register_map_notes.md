@@ -68,7 +68,8 @@ loop bench signs off, at which the model's loop bandwidth lies under the specifi
 25 MHz: 14.7 / 8.5 / 21.1 MHz at tt / ss / ff, against 34.2 / 20.3 / 44.8 MHz at the earlier
 reset (KP 5, KI 4) with the DCO's band cells (model, model.figures.bandwidth_mhz on the block
 parameters of the model bench's runs of 2026-12-20 21:27 to 22:10; Loop gains,
-"Tracking gains for the band-cell DCO").  The lock window's reset (W 64, M 4) holds the lock of the tracking gains' slow,
+"Tracking gains for the band-cell DCO"); 14.61 / 7.82 / 20.78 MHz in the sign-off run of .ci/run
+on 01bb967 (2026-12-21 08:22 UTC, model).  The lock window's reset (W 64, M 4) holds the lock of the tracking gains' slow,
 noise-driven wander: with W 16, and at ss with W 32, the model's lock runs lost it by the
 transition count (docs/failures/rtl-lock-window-tracking-gains.md).
 
