@@ -57,10 +57,14 @@ def measured(p, corner):
     print(f"note: {corner}: lock code band {codes.band} fine {codes.fine}, fine step "
           f"{st['dt_fine_s'] * 1e12:.4f} ps, dsm step {st['dt_dsm_s'] * 1e12:.4f} ps; "
           f"{len(runs)} ngspice runs, {pts:.0f} time points, {cpu:.0f} s", flush=True)
+    # the new lock code with the new steps: the model's figures anchor the DCO at the lock
+    # code the source records (model.dco.at_lock_code)
+    lock = {"band": codes.band, "fine": codes.fine, "period_s": codes.period}
     return dataclasses.replace(p, t0_s=info["t0_s"], dt_band_s=st["dt_band_s"],
                                dt_fine_s=st["dt_fine_s"], dt_dsm_s=st["dt_dsm_s"],
                                div_delay_s=blocks.div_delay(st),
-                               dco_start_delay_s=info["start_delay_s"])
+                               dco_start_delay_s=info["start_delay_s"],
+                               source=dict(p.source, lock_code=lock))
 
 
 def window_pp(p) -> np.ndarray:

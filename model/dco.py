@@ -12,6 +12,9 @@ fine thermometer fine[31:0] (0..32) and dsm the dithered unit (0 or 1).
 """
 from __future__ import annotations
 
+import dataclasses
+import math
+
 import numpy as np
 
 from .params import N_BAND_BITS, N_FINE, BlockParams
@@ -37,6 +40,36 @@ def period_s(p: BlockParams, band: int, units: int, dsm: int = 0) -> float:
     if dsm not in (0, 1):
         raise ValueError(f"dsm must be 0 or 1, got {dsm!r}")
     return p.t0_s + band_period_s(p, band) + int(units) * p.dt_fine_s + int(dsm) * p.dt_dsm_s
+
+
+def anchored(p: BlockParams, band: int, units: int, period: float) -> BlockParams:
+    """p with t0 moved so that period_s(band, units) is `period` (the measured period of the
+    code (band, units), dsm unit off); every step kept.  A period that is not a positive finite
+    number, or a shift that leaves t0 at or below zero, raises ValueError."""
+    if isinstance(period, bool) or not isinstance(period, (int, float)) \
+            or not math.isfinite(period) or period <= 0:
+        raise ValueError(f"the anchor's period must be a positive number, got {period!r}")
+    shift = float(period) - period_s(p, band, units)
+    if not p.t0_s + shift > 0:
+        raise ValueError(f"anchoring at band {band}, {units} units, {period * 1e12:.3f} ps "
+                         f"leaves t0 at {(p.t0_s + shift) * 1e12:.3f} ps")
+    return dataclasses.replace(p, t0_s=p.t0_s + shift)
+
+
+def at_lock_code(p: BlockParams) -> BlockParams:
+    """p anchored at the lock code its source records (source["lock_code"]: band, fine and the
+    verifying run's period_s, as the block bench benches/model.py writes it), the model's DCO
+    in every figure (model.figures); p itself when it records none (typed-in parameters).  A
+    second call moves t0 by nothing.  A garbled record raises ValueError."""
+    rec = p.source.get("lock_code") if isinstance(p.source, dict) else None
+    if rec is None:
+        return p
+    try:
+        band, fine, period = rec["band"], rec["fine"], rec["period_s"]
+    except (TypeError, KeyError) as exc:
+        raise ValueError(f"the recorded lock code {rec!r} lacks band, fine or period_s") \
+            from exc
+    return anchored(p, band, fine, period)
 
 
 def frequency_hz(p: BlockParams, band: int, units: int, dsm: int = 0) -> float:

@@ -22,7 +22,7 @@ import numpy as np
 
 from . import detector, linear, loop, noise
 from . import register_map as rm
-from .dco import lock_code
+from .dco import at_lock_code, lock_code
 from .params import BlockParams
 
 # register map (docs/register_map.md; the one table, model/register_map.py)
@@ -72,7 +72,10 @@ def lock_runs(p: BlockParams, logic_factory=None, bands=LOCK_BANDS, phases_s=LOC
     cycle from which, to the end of the run, both the lock flag stays high and the detector's
     input time error stays within +-LOCK_WINDOW_S (the window of the lock rows); that must
     hold for at least LOCK_HOLD cycles at the end, with ovf low; else inf.  (The error's
-    condition keeps a flag raised by the transitions of a slipping loop from counting.)"""
+    condition keeps a flag raised by the transitions of a slipping loop from counting.)
+    The DCO is p's anchored at the lock code p records (model.dco.at_lock_code): the band
+    search runs over the model's whole band table, which is off by band steps elsewhere."""
+    p = at_lock_code(p)
     factory = logic_factory or _twin()
     out = []
     for band in bands:
@@ -116,7 +119,10 @@ def locked_trace(p: BlockParams, logic_factory=None, n_cycles: int = 6000, seed:
                  noise=True, record_edges: bool = False, kp_reg=None, ki_reg=None,
                  ref_pm=None):
     """A run started at the lock code (model.dco.lock_code: the band and fine word of the
-    locked period) with CTRL.enable and CTRL.preset, so that it locks without a search."""
+    locked period) with CTRL.enable and CTRL.preset, so that it locks without a search; the
+    DCO anchored at the lock code p records (model.dco.at_lock_code), so that the run locks in
+    the measured lock band and its gains are scheduled by that band."""
+    p = at_lock_code(p)
     band, units = lock_code(p)
     word = int(round(units * 256))
     factory = logic_factory or _twin()

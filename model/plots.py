@@ -20,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import figures, loop, noise, params
+from . import dco, figures, loop, noise, params
 
 
 def _source(p) -> str:
@@ -71,6 +71,7 @@ def model_lock_png(p, path, logic_factory=None, band=64, n_cycles=400, seed=1):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     factory = logic_factory or figures._twin()
+    p = dco.at_lock_code(p)            # the DCO of figures.lock_runs
     tr = loop.simulate(p, factory(), n_cycles, figures.start_writes(band),
                        np.random.default_rng(seed))
     t_us = (np.arange(n_cycles) - tr.enable_cycle) * p.t_ref_s * 1e6

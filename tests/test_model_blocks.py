@@ -73,6 +73,61 @@ def test_period_is_linear_in_each_code(p):
     assert dco.band_bits(6) == [0, 1, 1, 0, 0, 0, 0]
 
 
+def test_anchored_moves_t0_to_the_measured_period(p):
+    """Known answer: band 47 (bits 0 to 3 and 5: 47 band LSB of 2.41 ps) at 18 units of
+    0.118 ps gives 134.8 + 113.27 + 2.124 = 250.194 ps; anchored at 250.000 ps, t0 falls by
+    0.194 ps to 134.606 ps and every step stays (a shift of the wrong sign, or one scaled by
+    the code, would miss)."""
+    assert dco.period_s(p, 47, 18) == approx(250.194e-12)
+    q = dco.anchored(p, 47, 18, 250e-12)
+    assert q.t0_s == approx(134.606e-12)
+    assert dco.period_s(q, 47, 18) == approx(250e-12, rel=1e-12)
+    assert q.dt_band_s == p.dt_band_s and q.dt_fine_s == p.dt_fine_s
+    assert q.dt_dsm_s == p.dt_dsm_s and q.source == p.source
+    # every other code moves by the same 0.194 ps
+    for code in ((0, 0), (127, 32), (64, 16)):
+        assert dco.period_s(q, *code) - dco.period_s(p, *code) == approx(-0.194e-12, rel=1e-6)
+    # a slower measured period moves t0 up
+    assert dco.anchored(p, 47, 18, 251e-12).t0_s == approx(135.606e-12)
+    # the lock code follows the anchor: 250 ps lies 1.64 units higher after it
+    _, u_p = dco.lock_code(p)
+    _, u_q = dco.lock_code(q)
+    assert u_q - u_p == approx(0.194 / 0.118, rel=1e-6)
+
+
+def test_at_lock_code_anchors_at_the_recorded_code(p):
+    """The lock code a block bench's parameters record (band, fine, the verifying run's
+    period) anchors the DCO: (47, 18) measured at 250.000 ps moves t0 to 134.606 ps; a second
+    call moves nothing; parameters that record none are returned as they are."""
+    assert dco.at_lock_code(p) is p                      # typed-in: no lock code recorded
+    rec = dict(p.source, lock_code={"band": 47, "fine": 18, "period_s": 250e-12})
+    q = dco.at_lock_code(params.BlockParams.from_dict(dict(p.to_dict(), source=rec)))
+    assert q.t0_s == approx(134.606e-12)
+    assert dco.period_s(q, 47, 18) == approx(250e-12, rel=1e-12)
+    assert abs(dco.at_lock_code(q).t0_s - q.t0_s) < 1e-24
+    for bad in ({"band": 47, "fine": 18}, [47, 18, 250e-12],
+                {"band": 47, "fine": 18, "period_s": float("nan")}):
+        garbled = params.BlockParams.from_dict(dict(p.to_dict(),
+                                                    source=dict(p.source, lock_code=bad)))
+        with pytest.raises(ValueError):
+            dco.at_lock_code(garbled)
+
+@pytest.mark.parametrize("period", [0.0, -250e-12, float("nan"), float("inf"), "250e-12",
+                                    True, None])
+def test_anchored_rejects_a_garbled_period(p, period):
+    with pytest.raises(ValueError):
+        dco.anchored(p, 47, 18, period)
+
+
+def test_anchored_rejects_a_bad_code_or_a_t0_below_zero(p):
+    with pytest.raises(ValueError):
+        dco.anchored(p, 128, 18, 250e-12)
+    with pytest.raises(ValueError):
+        dco.anchored(p, 47, 33, 250e-12)
+    with pytest.raises(ValueError, match="leaves t0"):
+        dco.anchored(p, 127, 32, 250e-12)      # 135 + 306 ps of steps: t0 would go negative
+
+
 @pytest.mark.parametrize("args", [(128, 0), (-1, 0), (1.5, 0), (0, 33), (0, -1), (0, 2.5)])
 def test_period_rejects_codes_out_of_range(p, args):
     with pytest.raises(ValueError):

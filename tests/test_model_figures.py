@@ -109,6 +109,55 @@ def test_lock_runs_from_every_start(p):
     assert never[0]["lock_us"] == math.inf
 
 
+def test_figures_run_the_dco_anchored_at_the_recorded_lock_code(p, monkeypatch):
+    """lock_runs and locked_trace run the DCO anchored at the lock code the parameters record
+    (model.dco.at_lock_code): with (47, 18) recorded 1.5 ps slower than the model's sum, the
+    runs see t0 1.5 ps higher and the locked run's preset is the anchored lock code."""
+    from model import dco
+    q = params.BlockParams.from_dict(dict(p.to_dict(), source=dict(
+        p.source, lock_code={"band": 47, "fine": 18,
+                             "period_s": dco.period_s(p, 47, 18) + 1.5e-12})))
+    seen = []
+
+    def fake(pp, logic, n, writes, rng, **kw):
+        seen.append((pp, writes))
+        raise RuntimeError("stop")
+
+    monkeypatch.setattr(figures.loop, "simulate", fake)
+    for call in (lambda: figures.lock_runs(q, StandinLogic),
+                 lambda: figures.locked_trace(q, StandinLogic)):
+        with pytest.raises(RuntimeError, match="stop"):
+            call()
+    assert [pp.t0_s - p.t0_s for pp, _ in seen] == [approx(1.5e-12), approx(1.5e-12)]
+    band, units = dco.lock_code(dco.at_lock_code(q))
+    assert (band, units) != dco.lock_code(p)
+    writes = {a: d for _, a, d in seen[1][1]}
+    assert writes[figures.A_BAND] == band and writes[figures.A_FINE] == round(units * 256)
+
+
+W2_FF = CASES / "blocks_w2_ff_0p735_0c.json"
+
+
+def test_lock_at_twice_the_wire_loads_needs_the_anchor():
+    """The model bench's parameters at ff with every wire load doubled (sign-off run on
+    d01d7a1): from band 0's measured t0 with the steps measured at band 99, the model's table
+    puts 250 ps 9.7 ps (six band steps) below the measured lock code (band 101, fine 25), at the
+    carry into band 96, and the band search of a start at phase 0 runs into ovf; anchored at
+    the lock code, the same start locks (docs/failures/model-lock-2x.md)."""
+    from model import dco
+    w2 = params.load(W2_FF)
+    lc = w2.source["lock_code"]
+    assert (lc["band"], lc["fine"]) == (101, 25)
+    assert dco.period_s(w2, 101, 25) - lc["period_s"] == approx(9.709e-12, rel=1e-3)
+    bare = params.BlockParams.from_dict(dict(w2.to_dict(), source={
+        k: v for k, v in w2.source.items() if k != "lock_code"}))
+    assert dco.lock_code(bare)[0] == 94 and dco.lock_code(dco.at_lock_code(w2))[0] == 101
+    start = {"bands": (0,), "phases_s": (0.0,), "seeds": (1,)}
+    before = figures.lock_runs(bare, **start)[0]
+    after = figures.lock_runs(w2, **start)[0]
+    assert before["ovf"] == 1 and before["lock_us"] == math.inf
+    assert after["ovf"] == 0 and 0.5 < after["lock_us"] < 2.0
+
 def test_lock_cycle_needs_flag_and_error():
     from types import SimpleNamespace
     n = 60
