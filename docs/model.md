@@ -16,7 +16,7 @@ EECS251B lecture *Clocks* (Nikolić; slides on noise transfer and digital PLLs).
 | module | what | equations (source) |
 |---|---|---|
 | `params.py` | `BlockParams`, one corner's numbers; `from_dict`, `to_dict`, `save`, `load(path)` (JSON; a missing, unknown or garbled field fails) | |
-| `dco.py` | `period_s(p, band, units, dsm=0)`, `frequency_hz`, `band_table(p)` (rows band, T(b,0), T(b,32)), `band_overlap(p)`, `lock_code(p)` | T = t0 + Σ_k bit_k(band) dt_band[k] + units dt_fine + dsm dt_dsm: a period linear in the switched load (Section 3.1; Section 4.1.5.3, Eq. 4.12) |
+| `dco.py` | `period_s(p, band, units, dsm=0)`, `frequency_hz`, `band_table(p)` (rows band, T(b,0), T(b,32)), `band_overlap(p)`, `lock_code(p)`, `anchored(p, band, units, period)` (t0 moved so that the code's period is the measured one), `at_lock_code(p)` (anchored at the lock code the block bench's parameters record; the DCO of every figure) | T = t0 + Σ_k bit_k(band) dt_band[k] + units dt_fine + dsm dt_dsm: a period linear in the switched load (Section 3.1; Section 4.1.5.3, Eq. 4.12) |
 | `detector.py` | `decide(p, dt_s, rng, prev=None)`, `kbb_per_s(sigma)`, `input_sigma_s`, `QUANTISATION_VARIANCE` | up = [dt − offset + n > 0], dt = t_fb − t_ref, n ~ N(0, det_window) (Eq. 4.4); Kbb = sqrt(2/π)/σ, var(q) = 1 − 2/π (lecture, "Digital PLL Analysis"; Section 4.1.2) |
 | `divider.py` | `is_rise`, `is_fall`, `first_edge_after_start_s` | fb rises at the 8th, 24th, ... DCO rising edge after the release, falls at the 16th, 32nd, ...; the parked ring's first rising edge comes T/2 after its start (Section 4.1.5.4; docs/div16.md) |
 | `noise.py` | `dco_sx`, `l_from_sx`, `dbc`, `sigma_period_from_l`, `l_white_from_isf`, `flicker_corner_from_isf`, `white_sx`, `flicker_sequence`, `psd`, `integrate`, `log_grid` | S_x,dco = σ_T²/(2π² f² T0)(1 + fc/f), L = f0³ σ_T²/f² (1 + fc/f); L = Σ Γ_rms² S_i/(2 q_max² (2πf)²), fc = f_1/f (Γ_dc/Γ_rms)²; jitter² = ∫ S_x df (Appendix A.1, Eqs. A.3, A.4) |
@@ -67,7 +67,7 @@ rising edge (the 4 GHz output) in edges_s.
 |---|---|---|
 | corner | corner name | the bench's corner |
 | t_ref_s, n_div | 4 ns, 16 | the frequency plan |
-| t0_s | period at band 0, no unit loaded | DCO block runs (benches/model.py, benches/asrota_bench/blocks.py) |
+| t0_s | period at band 0, no unit loaded | DCO block runs (benches/model.py, benches/asrota_bench/blocks.py); the figures move it so that the model's period at the recorded lock code (source lock_code) is the verifying run's (`dco.at_lock_code`): the steps, measured a few bands from the lock band, put the sum 2 to 12 ps off there (docs/failures/model-lock-2x.md) |
 | dt_band_s[k] | period step of band[k], k = 0..6 | DCO block runs, steps at every band line near the lock band |
 | dt_fine_s, dt_dsm_s | period step of one fine unit, of the dsm unit | DCO block runs |
 | dco_start_delay_s | from en_dco's edge to the ring's first transition | DCO block runs |
@@ -93,7 +93,8 @@ cases are placeholders, not measurements.
   source on and CTRL.enable alone (the band search runs).  A run's lock time is from the
   falling edge that writes CTRL.enable to the first cycle from which, to the end, the lock
   flag stays high and the detector's error stays within ±20 ps (the lock rows' window); at
-  least 32 such cycles at the end and ovf low, else inf.
+  least 32 such cycles at the end and ovf low, else inf.  The DCO is anchored at the lock code
+  the parameters record (`dco.at_lock_code`), as in the locked runs below.
 - **bandwidth_mhz**: the −3 dB frequency of |H(f)| = |L/(1 + L)| of the linearised loop,
   with Kbb = sqrt(2/π)/sqrt(σ_e² + det_window²), σ_e the rms of the simulated detector error
   of a locked run (started at `dco.lock_code` with CTRL.preset, every noise source on, cycles
@@ -210,6 +211,13 @@ model, as they are.  Against the sign-off run of 0168605 (the README of that day
 every change within the spread above.
 
 ## Results so far (model)
+
+Since the DCO is anchored at the recorded lock code in the figures (model runs of 2026-12-21 on
+the block tables of tests/cases and on the bench's parameters of the 2x sign-off run on
+d01d7a1; docs/failures/model-lock-2x.md): lock_us 1.008 / 0.984 / 1.256 us at 1x and 1.444 /
+2.020 / 1.272 us at 2x (tt / ss / ff), bandwidth_mhz 14.89 / 8.26 / 22.20 and 8.34 / 4.82 /
+11.50 MHz, jitter_rms_ps 1.34 / 2.25 / 1.01 and 1.71 / 2.86 / 1.25 ps (an estimate from
+simulated noise).  The sign-off runs' figures below were made before it.
 
 Latest (the model bench in the sign-off run of .ci/run on a clean clone of 01bb967,
 2026-12-21 08:22 to 09:50 UTC: the band-cell DCO, the sized div16, the logic's reset
