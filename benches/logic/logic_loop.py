@@ -348,7 +348,8 @@ def plant_for(case: dict):
 
 def result_of(case: dict, enable: int, rec: dict) -> dict:
     return {"name": case["name"], "kind": case["kind"], "enable_cycle": enable,
-            "step": case.get("step"), "ramp": case.get("ramp"), **rec}
+            "step": case.get("step"), "ramp": case.get("ramp"),
+            "stop_after_lol": case.get("stop_after_lol"), **rec}
 
 
 def run_twin(case: dict, logic=None) -> dict:
@@ -465,6 +466,16 @@ def offrange_flag(results: list[dict]) -> int:
     return int(all(max(r["ovf"]) == 1 and max(r["locked"]) == 0 for r in off))
 
 
+def cut_before(r: dict, k0: int, lol: list) -> bool:
+    """True when a case's record ended before its disturbance at cycle k0 because lol rose
+    before it (stop_now ends a case STOP_AFTER_LOL cycles after lol's first rise): the case
+    failed (it was not locked with lol low before the disturbance), and the record is no
+    garbled one.  A record that ends before k0 with lol never high is garbled (CaseError)."""
+    n = r.get("stop_after_lol")
+    return (k0 >= len(lol) > 0 and 1 in lol and n is not None
+            and len(lol) - 1 == lol.index(1) + int(n))
+
+
 def ramp_case(r: dict) -> tuple[bool, int | None]:
     """(passed, cycles from the ramp's start to lol's rise; None when lol never rose after
     it) of a slow-ramp case: locked with lol low before the ramp; the drift tracked, `locked`
@@ -474,6 +485,8 @@ def ramp_case(r: dict) -> tuple[bool, int | None]:
     `locked` is 0 and lol 1."""
     k0, rate = int(r["ramp"][0]), float(r["ramp"][1])
     lol, locked, ovf, word = (list(r[f]) for f in ("lol", "locked", "ovf", "word"))
+    if cut_before(r, k0, lol):
+        return False, None
     if not 0 < k0 < len(lol):
         raise CaseError(f"case {r['name']}: ramp at cycle {k0} outside its {len(lol)} cycles")
     rise = next((k for k in range(k0, len(lol)) if lol[k] == 1), None)
@@ -502,6 +515,8 @@ def unlock_case(r: dict) -> tuple[bool, int | None]:
         ok = rise is not None and max(r["locked"]) == 0
         return ok, None if rise is None else rise - k0
     k = int(r["step"][0])
+    if cut_before(r, k, lol):
+        return False, None
     if not 0 < k < len(lol):
         raise CaseError(f"case {r['name']}: step at cycle {k} outside its {len(lol)} cycles")
     before_locked = r["locked"][k - 1] == 1

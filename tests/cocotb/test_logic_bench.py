@@ -179,6 +179,25 @@ def test_ramp_case_known_answers():
         ll.ramp_case(dict(ramp(), ramp=[KO + 50, -1e-16]))    # the ramp outside the run
 
 
+def test_a_case_cut_short_by_an_early_lol_fails_and_is_no_garbled_record():
+    # lol rose at cycle 30 and the run stopped 10 cycles after it (stop_after_lol), before
+    # the ramp (cycle 80) or the step (cycle 60): a failed case, not a bench error
+    n, rise, stop = 41, 30, 10
+    lol = [0] * rise + [1] * (n - rise)
+    cut = result("unlock", [0] * n, lol=lol, ramp=(80, -1e-16))
+    cut["stop_after_lol"] = stop
+    assert ll.ramp_case(cut) == (False, None)
+    assert ll.unlock_case(cut) == (False, None)
+    step = result("unlock", [0] * n, lol=lol, step=(60, 1e-12))
+    step["stop_after_lol"] = stop
+    assert ll.unlock_case(step) == (False, None)
+    # the same short record with lol never high, or not stopped by lol, is garbled
+    for bad in (dict(cut, lol=[0] * n), dict(cut, stop_after_lol=None),
+                dict(cut, stop_after_lol=stop + 5)):
+        with pytest.raises(ll.CaseError):
+            ll.ramp_case(bad)
+
+
 def test_ramp_rate_and_plant_drift():
     p = table()
     assert ll.ramp_rate_s(p, 1) == pytest.approx(-p.dt_fine_s / 400)    # faster: shorter
