@@ -58,57 +58,128 @@ is drawn on this kit.  The transistor loop runs are noiseless: their jitter is d
 never random jitter; the model's integrated jitter is an estimate from simulated noise sources
 (.noise and the impulse sensitivity function).
 
-The columns tt, ss and ff are the sign-off run of `.ci/run` on a clean clone of 01bb967 with
-an empty HOME (2026-12-21, started 08:22 UTC), every bench at every corner at the stated wire
-loads (the variant asrota-w1); the commits after 01bb967 change docs and README only.  The
-column "2x" is every wire load doubled on the present design: the DCO bench's rows come from
-the same CI run, which runs the DCO bench at 2x at every corner beside the sign-off run and
-fails on a missed row; "-" is not run at 2x on the present design.  The whole sign-off at 2x
-ran once, on an earlier DCO and div16 (docs/wire_loads.md).  The column "before" is the CI run
-on 2535326 (2026-12-20, started 23:52 UTC), before this stage's phase divider, flow and power.
+The 1x columns are the sign-off run of `.ci/run` on a clean clone of 44ffad0 with an empty
+HOME (2026-12-21, started 13:49 UTC), every bench at every corner at the stated wire loads (the
+variant asrota-w1); the commits after 44ffad0 change docs, README and signoff/pending's
+project rows only.  The 2x columns are the whole sign-off with every wire load doubled
+(`make signoff-w2`) on d01d7a1 (2026-12-21 11:47 to 13:38 UTC, the variant asrota-w2) and no
+other run.  Between d01d7a1 and 44ffad0 the circuits changed in their header comments only;
+the benches in what they print (the DCO's node_peak_v, the logic bench's new cases), and the
+model in its DCO anchor (model.dco.at_lock_code), so the 2x model figures (lock_time,
+loop_bandwidth, jitter_rms) are those of the unanchored model.  The whole datasheet, with the
+benches' figures beyond the rows, the power by block, the area estimate, FOM_J, the start-up
+sequence and the ratio change's latency, is docs/datasheet.md (generated from the same two
+runs); the 2x table with each row's change and margin is docs/wire_loads.md.
 
-| row | figure | source | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit | 2x (tt / ss / ff) | before (tt / ss / ff) |
-|---|---|---|---|---|---|---|---|---|
-| dco_reaches_low | dco.f_min_ghz (GHz) | schematic | 3.234 | 3.230 | 3.463 | at most 3.6 | 3.269 / 3.243 / 3.435 | 3.234 / 3.229 / 3.461 |
-| dco_reaches_high | dco.f_max_ghz (GHz) | schematic | 4.882 | 4.982 | 4.839 | at least 4.4 | 4.873 / 4.549 / 4.833 | 4.881 / 4.982 / 4.839 |
-| band_overlap | dco.band_overlap_pct (%) | schematic | 54.8 | 59.8 | 53.6 | at least 20 | 41.9 / 48.3 / 39.3 | 54.9 / 59.6 / 52.2 |
-| phase_spacing | dco.phase_error_ps (ps) | schematic, 30 seeds | 3.24 | 3.37 | 3.02 | at most 4 | 3.29 / 3.36 / 3.06 | 3.23 / 3.35 / 3.00 |
-| mismatch_seeds | dco.mismatch_seeds | schematic | 30 | 30 | 30 | at least 30 | 30 / 30 / 30 | 30 / 30 / 30 |
-| (no row) | dco lock code (band, fine); kfine_unit_mhz | schematic | 54, 10; -3.096 | 18, 13; -4.895 | 104, 19; -2.038 |  | 48, 23; -2.275 / 9, 18; -3.329 / 101, 24; -1.244 | 54, 10; -3.062 / 18, 13; -4.892 / 104, 19; -2.013 |
-| ratio_period | divider.period_error_pct (%), four periods a ratio | schematic | 0.0409 | 0.0742 | 0.0397 | at most 0.5 | - | 0.0354 / failed / 0.0426 |
-| ratio_count | divider.ratios | schematic | 33 | 33 | 33 | at least 33 | - | 33 / failed / 33 |
-| ratio_change_phase | divider.min_phase_pct (%), every change counted, 12 at fixed instants | schematic | 49.26 | 48.75 | 49.37 | at least 40 | - | 48.94 / failed / 49.08 |
-| (no row) | divider.first_period_error_ps (ps), worst change | schematic | 0.30 | **3.39** (4 -> 4.5) | 0.25 | goal at most 2 (printed) | - | (not printed) |
-| (no row) | divider.reset_min_phase_pct (%), one reset at a fixed instant | schematic | 49.25 | 48.90 | 49.37 | goal at least 40 (gates CI) | - | (not printed) |
-| (no row) | divider.two_hot_cycles, torn_changes | schematic | 0, 0 | 0, 0 | 0, 0 | 0, 0 (gate CI) | - | 0, 0 / failed / 0, 0 |
-| lock_typical | loop.locked | schematic | 1 | (tt only) | (tt only) | 1 | - | 1 |
-| lock_corners | loop.locked | schematic | 1 | 1 | 1 | 1 | - | 1 / 1 / 1 |
-| det_jitter | loop.jitter_pp_ps (ps), deterministic | schematic | 4.10 | 5.52 | 1.90 | at most 8 | - | 2.62 / 2.90 / 1.81 |
-| model_agreement | loop.settle_error_pct (%) | model and schematic | **56.3** | **253.1** | 18.0 | at most 20 | - | 58.3 / 44.1 / 44.2 |
-| (no row) | loop.settle_transistor_ns, settle_model_ns (ns) | schematic; model | 10.15, 15.86 | 1.66, 5.87 | 23.02, 18.86 |  | - | 8.05, 12.74 / 10.72, 15.44 / 26.16, 14.61 |
-| (no row) | loop.lock_ns (ns), enable to the lock flag's last rise | schematic | 146.1 | 186.1 | 106.0 |  | - | 146.1 / 146.1 / 106.0 |
-| (no row) | loop.start_error_ps (ps), aimed at +30 | schematic | +51.6 | +55.9 | +49.8 |  | - | +51.4 / +55.6 / +49.6 |
-| (no row) | loop.hold_error_pp_ps (ps), last 32 cycles | schematic | 6.96 | 7.70 | 2.69 | within +-20 ps | - | 3.80 / 5.25 / 2.42 |
-| (no row) | loop.fab_ratio_before, after | schematic | 3.000, 24.00 | 3.000, 24.00 | 3.000, 24.00 | 3, 24 | - | 3.001, 24.00 / 3.002, 24.00 / 3.001, 24.00 |
-| (no row) | loop lock code (band, fine); div16 delay (ps) | schematic | 54, 10; 129.5 | 17, 25; 169.6 | 104, 19; 105.0 |  | - | 54, 10; 129.4 / 17, 24; 169.6 / 104, 19; 104.9 |
-| lock_time | model.lock_us (us) | model, worst of 24 starts with band search, reset registers | 1.008 | 0.964 | 1.152 | at most 2 | - | 1.008 / 0.960 / 1.268 |
-| loop_bandwidth | model.bandwidth_mhz (MHz) | model, the reset gains KP 3, KI 4 | 14.61 | 7.82 | 20.78 | at most 25 | - | 14.73 / 7.82 / 21.10 |
-| jitter_rms | model.jitter_rms_ps (ps), 10 kHz to 125 MHz | model, an estimate from simulated noise | 1.39 | 2.27 | 1.00 | at most 5 at ss (stretch 3.5) | - | 1.37 / 2.31 / 0.99 |
-| logic_lock, logic_offrange, logic_unlock, logic_reset | logic.lock_us (us), offrange_flag, unlock_flag, reset_unknown | logic (cocotb and Icarus around the model's tables of all corners in tests/cases) | 1.272, 1, 1, 0 |  |  | at most 2, 1, 1, 0 | - | 1.272, 1, 1, 0 |
-| route_clean | flow.route_violations | flow | 0 | (one run) | | 0 | - | not built |
-| setup_slow, hold_slow | flow.setup_slack_ss_ns, hold_slack_ss_ns (ns), slow library, 5 % derate | flow | 0.0592, 0.0594 | | | at least 0 | - | not built |
-| setup_fast, hold_fast | flow.setup_slack_ff_ns, hold_slack_ff_ns (ns), fast library, 5 % derate | flow | 0.7153, 0.0269 | | | at least 0 | - | not built |
-| flow_derate | flow.derate_pct (%) | flow | 5 | | | at least 5 | - | not built |
-| logic_area | flow.cell_area_um2 (um2), 3661 cells | flow | 411.99 | | | printed | - | not built |
-| power_analog | power.analog_mw (mW) | schematic, power bench, fabric clock 1.33 GHz | 0.6360 (DCO core with phase buffers 0.5368, phdiv 0.0665, outbufs 0.0257, div16 0.0060, bbpd 0.0008, refbuf 0.0004) | (tt only) | (tt only) | printed | - | 0.6294 |
-| power_logic | power.logic_mw (mW) | flow: report_power of the routed logic at the typical library, activity of a locked run simulated by the flow script, every pin annotated | 0.2419 (clock 0.1195, registers 0.1025, combinational 0.0198) | (tt only) | (tt only) | printed | - | not built |
-| power | power.total_mw (mW) | schematic and flow | 0.878 | (tt only) | (tt only) | at most 12 (stretch 8) | - | failed (no flow) |
+<!-- generated: the rows' table of docs/datasheet.md (benches/datasheet.py); do not edit here -->
+| row | source | limit | tt 1x | ss 1x | ff 1x | tt 2x | ss 2x | ff 2x | state 1x | state 2x |
+|---|---|---|---|---|---|---|---|---|---|---|
+| dco_reaches_low | schematic | at most 3.6 GHz | 3.234 | 3.23 | 3.463 | 3.269 | 3.243 | 3.435 | met | met |
+| dco_reaches_high | schematic | at least 4.4 GHz | 4.882 | 4.982 | 4.839 | 4.873 | 4.549 | 4.833 | met | met |
+| band_overlap | schematic | at least 20 % | 54.78 | 59.84 | 53.58 | 41.85 | 48.27 | 39.31 | met | met |
+| phase_spacing | schematic | at most 4 ps | 3.244 | 3.371 | 3.016 | 3.287 | 3.362 | 3.062 | met | met |
+| mismatch_seeds | schematic | at least 30 | 30 | 30 | 30 | 30 | 30 | 30 | met | met |
+| ratio_period | schematic | at most 0.5 % | 0.04095 | 0.07423 | 0.03975 | 0.04146 | not run | 0.03818 | met | met; not run, pending (P1) |
+| ratio_count | schematic | at least 33 | 33 | 33 | 33 | 33 | not run | 33 | met | met; not run, pending (P2) |
+| ratio_change_phase | schematic | at least 40 % | 49.26 | 48.75 | 49.37 | 48.97 | not run | 49.16 | met | met; not run, pending (P3) |
+| lock_typical | schematic | at least 1 | 1 | - | - | 1 | - | - | met | met |
+| lock_corners | schematic | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | met | met |
+| det_jitter | schematic | at most 8 ps | 4.101 | 5.517 | 1.904 | 2.007 | 3.895 | 2.094 | met | met |
+| model_agreement | model and schematic | at most 20 % | 56.28 (missed) | 253.1 (missed) | 18.05 | 38.19 (missed) | 77.4 (missed) | 5.177 | met; missed, pending (P4) | met; missed, pending (P4) |
+| power | schematic and flow | at most 12 mW | 0.8781 | - | - | 0.907 | - | - | met | met |
+| power_stretch | schematic and flow | at most 8 mW (stretch) | 0.8781 | - | - | 0.907 | - | - | met (stretch) | met (stretch) |
+| power_analog | schematic | no limit (mW) (stretch) | 0.636 | - | - | 0.6651 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
+| power_logic | flow | no limit (mW) (stretch) | 0.2421 | - | - | 0.2419 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
+| lock_time | model | at most 2 us | 1.008 | 0.984 | 1.256 | 1.38 | 3.272 (missed) | not run | met | met; missed, pending (P5); not run, pending (P5) |
+| loop_bandwidth | model | at most 25 MHz | 14.89 | 8.257 | 22.2 | 7.93 | 4.159 | 10.46 | met | met |
+| jitter_rms | model | at most 5 ps | - | 2.249 | - | - | 3.62 | - | met | met |
+| jitter_stretch | model | at most 3.5 ps (stretch) | - | 2.249 | - | - | 3.62 (missed) | - | met (stretch) | missed (stretch) |
+| logic_lock | logic | at most 2 us | 1.568 | - | - | 1.272 | - | - | met | met |
+| logic_offrange | logic | at least 1 | 1 | - | - | 1 | - | - | met | met |
+| logic_unlock | logic | at least 1 | 1 | - | - | 1 | - | - | met | met |
+| logic_reset | logic | at most 0 | 0 | - | - | 0 | - | - | met | met |
+| route_clean | flow | at most 0 | 0 | - | - | 0 | - | - | met | met |
+| setup_slow | flow | at least 0 ns | 0.05919 | - | - | 0.05919 | - | - | met | met |
+| hold_slow | flow | at least 0 ns | 0.0594 | - | - | 0.0594 | - | - | met | met |
+| setup_fast | flow | at least 0 ns | 0.7153 | - | - | 0.7153 | - | - | met | met |
+| hold_fast | flow | at least 0 ns | 0.02694 | - | - | 0.02694 | - | - | met | met |
+| flow_derate | flow | at least 5 % | 5 | - | - | 5 | - | - | met | met |
+| logic_area | flow | no limit (um2) (stretch) | 412 | - | - | 412 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
+<!-- end of the generated table -->
 
-Bold: missed; it stands in `signoff/pending` with its reason (at 2x in the row
-wire_loads_doubled).  The 1x sign-off run of that CI judged 25 of the 26 specification rows met (spec check 4786 s; model_agreement open), the divider's three rows at every corner among them, and its verdict was **SIGNOFF FAIL**: the faults check (432 s) caught two of the three planted faults, and the third, ring_dsm_on_two_stages, aimed at lock_time, no longer failed it (the model locks with it in 0.964 us at ss on this design).  The same run's figures with that patch show that it moves the model's integrated jitter instead (jitter_rms_ps 8.509 at ss against 2.274 without, at most 5), so the fault is aimed at jitter_rms since (signoff/asrota.toml, the patch's header); in a `signoff run --only faults` on the commit after (2026-12-21 09:51 UTC) each patched copy failed its row (ring_dsm_on_two_stages: jitter_rms_ps 8.509 at ss; dsm_unit_decimal_slip: 10.509; band_search_swapped_decision: logic_lock with no value), but that run's clean rerun of the whole specification was stopped before its end (it reruns every bench, about as long as CI), so the faults check itself has not judged the new aim; no whole CI has run since.  The divider bench's own figures, judged by benches/divider_goals.py on the same report: two_hot_cycles and torn_changes 0 and reset_min_phase_pct 48.90 % at worst (ss), every gating bound met; first_period_error_ps 3.39 ps at ss, over its 2 ps target (printed only).  The DCO bench at 2x met every row at every corner.
+Verdicts.  1x (the CI run on 44ffad0): spec OPEN, 25 of 26 rows met (spec check 5357 s; only
+model_agreement open, missed at tt and ss); goals OPEN (the 'tool:' row; benches/divider_goals.py
+met every gating bound on the same report); the DCO bench at 2x beside it met every row at
+every corner; `make test` passed (677 tests); and **SIGNOFF FAIL** from the faults check (389
+s), which caught one of the three planted faults: ring_dsm_on_two_stages is no longer caught
+since the model's DCO anchor (listed as a miss in signoff/pending; jitter_rms 2.04 ps with it),
+and band_search_swapped_decision crashed the logic bench's new slow-ramp case instead of
+failing its rows (a case cut short by an early loss of lock taken for a garbled record).  That
+bench bug is repaired since (docs/failures/logic-bench-case-cut-short.md: the patched copy now
+gives lock_us failed, offrange_flag 0, unlock_flag 0 with the bench's exit 0, the figures the
+faults check of the 2x run counted as caught), but no whole CI has run on the repair.  2x (the
+run on d01d7a1): SIGNOFF FAIL, 21 of 26 rows met; the divider at ss (no figure: two first
+periods 8.9 and 9.4 ps off a whole count of eighths, three attempts recorded) and lock_time at
+ss and ff (the unanchored model) missed, model_agreement open; its faults check caught two of
+three (ring_dsm_on_two_stages not).  Bold or "missed" in the table: pending in signoff/pending
+with its reason.
 
-What moved, and why (this stage: the phase divider at every corner, the logic's flow, the
-total power):
+What moved, and why (this stage: one register table, the bring-up code, the logic's slips,
+the doubled wire loads on the present design, the datasheet):
+- One register table, model/register_map.py: every register and field (address, bits, access,
+  reset, meaning), the sequencer's state codes, FC_HOLD and the 33 ratio codes, checked on
+  import against the divider equation.  `make registers` generates docs/register_map.md, the
+  bring-up code's header firmware/asrota_regs.h and the twin's decode model/register_decode.py,
+  each saying so.  tests/test_register_table.py reads the RTL's decode itself (rtl/regs.sv in
+  Icarus, one bit written at a time at every address and one status input driven at a time,
+  then asrota_ctrl read at every address after reset) and fails on the table's STATUS.lol and
+  STATUS.ovf swapped (a deliberate-test-bug patch on a copy).
+- The bring-up code, firmware/ (C99, gcc -std=c99 -Wall -Wextra -Werror, built by `make
+  build`; docs/firmware.md): through a ctypes shim each register access advances the model
+  closed around the logic's twin by one reference cycle, and an error raised in a callback is
+  re-raised by the shim.  On all three corners' block tables (model and logic twin,
+  tests/test_firmware.py): lock claimed 1.47 to 1.53 us after enable (after two lock windows
+  with the flag high); all 33 ratios, each fabric period checked against the divider
+  equation; a write inside the hold taken after it; a 3 % frequency step: lol seen, cleared,
+  relocked; a ring that does not start: restarted (by the logic's retry, or by the firmware
+  after two dead starts); a DCO table whose range misses 4.0 GHz: ASROTA_ERR_CAL, no lock
+  claimed.
+- Logic (docs/logic.md): two slow ramps, tracked until the fine word pins, then lol the edge
+  after ovf; known answers for the pinned ramp, a lock dropped by ovf, a beat taken for lock
+  and the gear after a lost lock, each failing on its deliberate-test-bug patch of both the RTL
+  and the twin; every lock case fails on lol; the dead-start case asserts its two starts and
+  counts in lock_us (1.568 us, the worst now; 1.272 us of the normal starts); the reset test
+  asserts zero unknown bits.  The block tables of tests/cases were written again from the
+  present blocks (div16's delay 129.5 / 169.6 / 105.0 ps at tt / ss / ff) and record a digest
+  of the circuits (their netlist lines) and bench scripts they came from; a test fails when
+  they no longer match.
+- The DCO bench prints node_peak_v, the highest voltage on any node of the DCO over its
+  nominal code runs: a fine unit's switch node, 0.195 V over the supply at tt and 0.210 V at
+  ff in the bench runs of 2026-12-21 (schematic; at every corner and both loads in the
+  datasheet); bringing it under the supply is later work.
+- The latched ring's restart on transistors (`make latched-start`, not in CI; at tt on
+  6cd4694, 2026-12-21, schematic, noiseless): the ring held in its common-mode state, the
+  logic's retry parked it at reference cycle 20 and restarted it at 23, and the loop locked
+  (flag high for good from cycle 47, hold error 4.6 ps p-p; docs/failures/dco-ring-latched-start.md).
+- The model's DCO is anchored at the measured lock code (model.dco.at_lock_code): from band
+  0's period and the measured band steps it lay 8.7 to 11.6 ps slow there, which at ff with
+  doubled wire loads ran the model's band search off its range (docs/failures/model-lock-2x.md).
+  The fault ring_dsm_on_two_stages, caught by jitter_rms only with the unanchored model, is no
+  longer caught and is listed as a miss in signoff/pending.
+- The whole sign-off with every wire load doubled ran on d01d7a1 (`make signoff-w2`, 2026-12-21
+  11:47 to 13:38 UTC, 111 min wall beside other runs, 619 CPU minutes): 21 of its 26 rows met;
+  missed: the divider at ss (its three rows, the hand-over's first periods 9 ps off; three
+  attempts recorded), lock_time at ss and ff (the unanchored model; 1.444 / 2.020 / 1.272 us
+  with the anchor on that run's block parameters), model_agreement.  docs/wire_loads.md is
+  generated from it and the CI run.
+- The datasheet, docs/datasheet.md, generated by benches/datasheet.py from the two runs.
+- CI: the DCO, divider and model benches' time-outs are 110 minutes (in the CI run on 39f3c5f
+  the DCO bench at 2x, niced beside the sign-off, had not finished after 60); `make test` runs
+  beside the sign-off; `.ci/deps` installs the packages for CI and both README commands;
+  `make loop` ends as signoff does with open items.
+
+The stage before (the phase divider at every corner, the logic's flow, the total power), as its
+CI run on 01bb967 gave it:
 - The phase divider's hand-over (docs/failures/phdiv-handover-first-period.md): at ss the mux
   node m, after a switch of two phases, began its fall from 0.86 vdd instead of the rail, so
   the first clk_fab period after a change came up to 8.7 ps off (the bench then measured no
@@ -151,12 +222,9 @@ total power):
 - signoff's goals check sees only the specification rows' figures, so the divider bench's goals
   stand pending with a 'tool:' reason and benches/divider_goals.py judges them in CI.
 
-Judged at 2x in CI: the DCO bench's five rows at every corner.  Judged at 2x only in recorded
-runs: the divider at ss (three attempts recorded, missed: docs/failures/phdiv-switch-margin-2x.md;
-the loaded code settles too late for the first cycle after a load at ss 2x,
-docs/failures/phdiv-torn-7-to-10-ss.md) and the loop at ss (2026-12-20, before this stage's
-divider); not run at 2x on the present design: the model and power benches, the loop at tt and
-ff, the divider at tt and ff.  Why the rows move with the wire loads: docs/wire_loads_notes.md.
+Judged at 2x in CI: the DCO bench's five rows at every corner (met in the CI run on 44ffad0).
+Every bench at every corner at 2x: the run on d01d7a1 above (the 2x columns); why the rows
+move with the wire loads: docs/wire_loads_notes.md, carried into docs/wire_loads.md.
 
 Plots: docs/plots/dco_tuning.png (tuning curves by band at the three corners, from the DCO
 bench's band tables of the CI run on 2535326, made by benches/plot_dco.py; the DCO bench's
@@ -165,16 +233,33 @@ docs/plots/lock_transient.png (the transistor loop at tt, the loop bench run of 
 22:47, made by benches/plot_loop.py), docs/plots/model_lock.png (the model's lock with band
 search at tt) and docs/plots/phase_noise.png (phase noise by source at ss, model, an estimate
 from simulated noise), both made by `make model-plots` on 2026-12-20 23:52 from tests/cases.
-The plots were not made again in this stage.  Details: docs/dco.md, docs/phdiv.md, docs/loop.md,
+The plots were not made again in this stage or the one before.  Details: docs/dco.md, docs/phdiv.md, docs/loop.md,
 docs/model.md, docs/logic.md, docs/bbpd.md, docs/power.md, docs/flow.md.
 
-Cost: docs/ci_cost.md (generated by `python3 benches/ci_cost.py` from the run folder of the CI run on 01bb967, with the CI run on 2535326 quoted as before; CPU minutes are each ngspice run's own from the operating system, not ngspice's analysis clock).  The benches' ngspice runs took 513.8 CPU minutes (469.8 in the CI run on 2535326): the divider 245.0 (77.5 to 88.4 a corner; its chains are about 6 % longer with the request window that follows S1's falling edge and the reset), the loop 180.3, the DCO 49.6, the model 31.0, power 7.9.  Not in that table: the flow's own CPU, 28.4 minutes in the flow bench and about as much again in the power bench's flow run (their notes; ci_cost.py reads ngspice's records and bench.cpu.json only).  The whole `.ci/run` (08:22 to 09:50 UTC, a clean clone, empty HOME) took **88.4 minutes** of wall time and 669.8 CPU core-minutes (user 666.0, sys 3.8, `/usr/bin/time -v`), the DCO bench at 2x beside the sign-off run and the three faults included (79.3 minutes and 568.2 core-minutes on 2535326): under the 90 minutes, without margin.  The divider's niced chains were the last to end (77 to 80 min wall), behind the three loop runs and the two flow runs that keep a core each.  The fault now aimed at jitter_rms runs the model bench once instead of three times (about 20 CPU minutes less); the next cut named is the power bench's flow stopped after global routing (its detailed route is about 19 of its CPU minutes).  A 2-core machine would need at least 335 minutes for this run, beyond CI's 120 (docs/failures/ci-over-time.md).
+Cost: docs/ci_cost.md (generated by `python3 benches/ci_cost.py` from the run folder of the CI
+run on 44ffad0, with the CI run on 01bb967 quoted as before; CPU minutes are each ngspice run's
+own from the operating system).  The benches' ngspice runs made the same 4.71 million
+iterations as in the CI run on 01bb967 and took 565.3 CPU minutes against 513.8 there (10 %
+more CPU time for the same work: the machine ran slower; the divider 259.6, the loop 203.4,
+the DCO 56.8, the model 36.3, power 9.2).  Not in that table: the flow's own CPU in the flow
+bench and in the power bench's flow run (about 28 minutes each).  The whole `.ci/run` (13:49 to
+15:26 UTC, a clean clone, empty HOME) took **96.2 minutes** of wall time and 714.5 CPU
+core-minutes (user 710.7, sys 3.8, `/usr/bin/time -v`), the DCO bench at 2x beside the sign-off
+run, `make test` beside it and the three faults included (88.4 minutes and 669.8 core-minutes
+on 01bb967): over the 90 minutes this machine allows before CI's 120.  The divider's niced
+chains ended last (85 to 89 min wall).  The cuts named: the power bench's flow stopped after
+global routing (about 19 CPU minutes); the fault runs (389 s) after the spec check are part of
+the wall.  A 2-core machine would need at least 357 minutes for this run, beyond CI's 120
+(docs/failures/ci-over-time.md).
 
-Open (signoff/pending): model_agreement (missed at tt and ss, met at ff in the CI run on 01bb967; attempt 3, ill-conditioned);
-the divider bench's goals (tool: the goals check can't see them; judged by
-benches/divider_goals.py); the doubled wire loads (the divider at ss 2x after three attempts;
-the whole 2x sign-off on the present design); div16's retiming or a start aim without its padded delay; the
-datasheet; standby.
+Open (signoff/pending): model_agreement (missed at tt and ss, met at ff; attempt 3,
+ill-conditioned); the divider bench's goals (tool: the goals check can't see them; judged by
+benches/divider_goals.py); at 2x, the divider at ss (three attempts) and lock_time at ss and ff
+(the unanchored model in that run; 2.020 us at ss with the anchor, a logic change proposed in
+docs/failures/model-lock-2x.md; attempt 1); the fault ring_dsm_on_two_stages not caught since
+the model's anchor; div16's retiming or a start aim without its padded delay; standby (later
+work).  `signoff run --release` was not run in this stage: with these open items its bars
+(nothing may be open) can only end SIGNOFF FAIL, and a whole run costs as much as CI.
 
 ## Commands
 
