@@ -60,8 +60,9 @@ never random jitter; the model's integrated jitter is an estimate from simulated
 
 The 1x columns are the sign-off run of `.ci/run` on a clean clone of 44ffad0 with an empty
 HOME (2026-12-21, started 13:49 UTC), every bench at every corner at the stated wire loads (the
-variant asrota-w1); the commits after 44ffad0 change docs, README and signoff/pending's
-project rows only.  The 2x columns are the whole sign-off with every wire load doubled
+variant asrota-w1); the commits after 44ffad0 change the logic bench's reading of a case cut
+short by an early loss of lock (55960dd; the clean bench gives the same 1.568 us, 1, 1, 0 in its
+run of 2026-12-21 15:31 UTC), docs, README and signoff/pending's project rows.  The 2x columns are the whole sign-off with every wire load doubled
 (`make signoff-w2`) on d01d7a1 (2026-12-21 11:47 to 13:38 UTC, the variant asrota-w2) and no
 other run.  Between d01d7a1 and 44ffad0 the circuits changed in their header comments only;
 the benches in what they print (the DCO's node_peak_v, the logic bench's new cases), and the
