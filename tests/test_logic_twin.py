@@ -21,7 +21,7 @@ addresses must agree at every edge.  A tool that is missing fails the test.
 Known answers (end of the file), written from the RTL's documented equations and run on the
 RTL and the twin: the gear's stages, the thermometer, the fc handshake, the frequency check;
 and four of loss of lock and the gear, each also run on copies of the RTL and the twin with a
-deliberate test bug (tests/cases/logic_slips/*.patch), where it must fail: a slow ramp tracked
+deliberate test bug (tests/faults/logic_slips/*.patch), where it must fail: a slow ramp tracked
 until the fine word pins at 32.0 (ovf at the 16th clamped update, lol the edge after), a lock
 dropped by ovf (lol the edge after), a beat whose slips leave a window free now and then (never
 locked, lol at the first window with a slip), and the gear stepping on after a lost lock.
@@ -494,8 +494,8 @@ def test_known_frequency_check():
 
 # ---- slips of loss of lock and the gear: known answers (from the RTL's documented equations:
 # ---- lock_detect.sv and band_search.sv headers), each run on the RTL and the twin, and each
-# ---- shown to fail on copies of both with one deliberate test bug (tests/cases/logic_slips) --
-SLIPS = ROOT / "tests" / "cases" / "logic_slips"
+# ---- shown to fail on copies of both with one deliberate test bug (tests/faults/logic_slips) --
+SLIPS = ROOT / "tests" / "faults" / "logic_slips"
 RAMP_START = 300           # the slow ramp: the drift starts after the lock (cycle 136)
 RAMP_S = 0.25e-15          # the DCO's period shortens by this a cycle: 1/4 of a fine unit
                            # (0.12 ps) in 480 cycles, about a quarter of what the integral
@@ -515,7 +515,7 @@ def _rows(stim, sources=None, logic_cls=AsrotaLogic, work=None):
 
 
 def slipped_copy(name: str, dest: Path):
-    """rtl/ and model/ copied under dest with tests/cases/logic_slips/NAME.patch applied
+    """rtl/ and model/ copied under dest with tests/faults/logic_slips/NAME.patch applied
     (patch -p1): the patched RTL's sources and the patched twin's AsrotaLogic.  A patch that
     does not apply, or a missing `patch`, fails."""
     import importlib
@@ -693,7 +693,7 @@ SLIP_CASES = [("pin_raises_no_ovf", "ramp"), ("pin_raises_no_ovf", "ovf_drop"),
 
 
 def test_known_answers_fail_on_each_slip(tmp_path):
-    """Each slip of tests/cases/logic_slips, applied to a copy of the RTL and the twin: the
+    """Each slip of tests/faults/logic_slips, applied to a copy of the RTL and the twin: the
     stimulus made with the patched twin (the ramp closed around it), the patched RTL equal to
     the patched twin on it, and the known answer failing."""
     for patch, scenario in SLIP_CASES:

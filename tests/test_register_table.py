@@ -12,7 +12,7 @@ hold.  The sequencer's state codes and FC_HOLD's localparam are parsed from the 
 then holds every field of the table to that decode: address, bit positions, width, access and
 reset, and every bit the RTL decodes to a field of the table.
 
-A deliberate test bug (tests/cases/register_table/status_lol_ovf_swapped.patch, applied to a
+A deliberate test bug (tests/faults/register_table/status_lol_ovf_swapped.patch, applied to a
 copy of the table) swaps STATUS.lol and STATUS.ovf: compare() must find it.
 """
 from __future__ import annotations
@@ -29,7 +29,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 WORK = Path(os.environ.get("ASROTA_RTL_WORK") or ROOT / "build" / "rtl") / "register_table"
-CASES = ROOT / "tests" / "cases" / "register_table"
+FAULTS = ROOT / "tests" / "faults" / "register_table"
 RTL = [ROOT / "rtl" / f for f in ("pi_filter.sv", "dsm.sv", "fb_count.sv", "lock_detect.sv",
                                   "band_search.sv", "sequencer.sv", "regs.sv", "asrota_ctrl.sv")]
 
@@ -511,7 +511,7 @@ def test_rtl_decode_is_the_table(decode):
 
 def test_a_swap_of_two_status_fields_in_the_table_fails(decode, tmp_path):
     """The deliberate test bug: STATUS.lol and STATUS.ovf swapped in a copy of the table."""
-    patch = CASES / "status_lol_ovf_swapped.patch"
+    patch = FAULTS / "status_lol_ovf_swapped.patch"
     assert patch.read_text().startswith("Deliberate test bug")
     (tmp_path / "model").mkdir()
     shutil.copy(ROOT / "model" / "register_map.py", tmp_path / "model" / "register_map.py")

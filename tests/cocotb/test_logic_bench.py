@@ -395,7 +395,7 @@ def test_cocotb_bench_short_run(tmp_path):
 
 def test_cocotb_ramp_fails_on_the_pin_slip(tmp_path):
     """The same slow ramp on a copy of the RTL without the pin's ovf
-    (tests/cases/logic_slips/pin_raises_no_ovf.patch): ramp_case fails (no ovf; lol only
+    (tests/faults/logic_slips/pin_raises_no_ovf.patch): ramp_case fails (no ovf; lol only
     later, from the transition count)."""
     import logic as bench
     sys.path.insert(0, str(ROOT / "tests"))

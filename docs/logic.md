@@ -172,7 +172,7 @@ edge later, both steady through the hold, writes inside it read back at once and
 out at the hold's end); the frequency check (counts of 0 then 2 never trip, two missing edges
 ten cycles apart drop the lock two edges after the second, a stopped ring retried after an
 empty window); and four of loss of lock and the gear, each run as well on copies of the RTL
-and the twin with one deliberate test bug (tests/cases/logic_slips/*.patch, applied by the test
+and the twin with one deliberate test bug (tests/faults/logic_slips/*.patch, applied by the test
 to the copies: the patched RTL must still equal the patched twin, and the known answer must
 fail): a slow ramp (the ideal loop's period shortening by 0.25 fs a cycle from a lock at 28.0
 units) tracked, locked with lol 0, until the word reaches 32.0, ovf at the 16th edge in a row
