@@ -236,21 +236,30 @@ static int config_ok(const asrota_config *cfg)
     return cfg->lock_wait > 0u && cfg->logic_retries <= rmax;
 }
 
+/* The start of a lock call: the arguments checked, the report cleared, the configuration
+ * given or the default one (in *def); NULL on a bad argument or configuration. */
+static const asrota_config *begin(asrota_dev *dev, const asrota_config *cfg,
+                                  asrota_lock_report *rep, asrota_config *def)
+{
+    if (dev == NULL || rep == NULL) {
+        return NULL;
+    }
+    clear_report(rep);
+    if (cfg == NULL) {
+        asrota_config_default(def);
+        cfg = def;
+    }
+    return config_ok(cfg) ? cfg : NULL;
+}
+
 asrota_status asrota_power_up(asrota_dev *dev, const asrota_config *cfg,
                               asrota_lock_report *rep)
 {
     asrota_config def;
     uint16_t v;
     uint32_t t0;
-    if (dev == NULL || rep == NULL) {
-        return ASROTA_ERR_ARG;
-    }
-    clear_report(rep);
+    cfg = begin(dev, cfg, rep, &def);
     if (cfg == NULL) {
-        asrota_config_default(&def);
-        cfg = &def;
-    }
-    if (!config_ok(cfg)) {
         return ASROTA_ERR_ARG;
     }
     TRY(wr(dev, ASROTA_CTRL_ADDR, 0u));
@@ -271,15 +280,8 @@ asrota_status asrota_power_up(asrota_dev *dev, const asrota_config *cfg,
 asrota_status asrota_relock(asrota_dev *dev, const asrota_config *cfg, asrota_lock_report *rep)
 {
     asrota_config def;
-    if (dev == NULL || rep == NULL) {
-        return ASROTA_ERR_ARG;
-    }
-    clear_report(rep);
+    cfg = begin(dev, cfg, rep, &def);
     if (cfg == NULL) {
-        asrota_config_default(&def);
-        cfg = &def;
-    }
-    if (!config_ok(cfg)) {
         return ASROTA_ERR_ARG;
     }
     TRY(wr(dev, ASROTA_CTRL_ADDR, CTRL_RESTART));

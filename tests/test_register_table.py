@@ -27,6 +27,9 @@ from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import test_rtl  # noqa: E402  (its Icarus runner)
+
 ROOT = Path(__file__).resolve().parents[1]
 WORK = Path(os.environ.get("ASROTA_RTL_WORK") or ROOT / "build" / "rtl") / "register_table"
 FAULTS = ROOT / "tests" / "faults" / "register_table"
@@ -77,29 +80,15 @@ FIELD_PORT = {
 
 
 def _run_icarus(name: str, tb: str, top: str, sources: list[Path]) -> str:
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise DecodeError(f"{tool} is not on PATH")
+    """tests/test_rtl.py's Icarus runner, in this test's folder; a missing source, a missing
+    tool or a failed compile or run is a DecodeError."""
     for src in sources:
         if not src.is_file():
             raise DecodeError(f"{src} is missing")
-    work = WORK / name
-    work.mkdir(parents=True, exist_ok=True)
-    tb_file = work / f"{name}.sv"
-    tb_file.write_text(tb)
-    vvp = work / f"{name}.vvp"
-    comp = subprocess.run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(vvp),
-                           "-s", top, str(tb_file), *map(str, sources)],
-                          capture_output=True, text=True)
-    (work / "iverilog.log").write_text(comp.stdout + comp.stderr)
-    if comp.returncode != 0:
-        raise DecodeError(f"iverilog failed for {name}: {comp.stderr.strip()}")
-    # the testbench ends by its own count of writes ($finish): no time-out
-    sim = subprocess.run(["vvp", "-n", str(vvp)], capture_output=True, text=True, cwd=work)
-    (work / "vvp.log").write_text(sim.stdout + sim.stderr)
-    if sim.returncode != 0:
-        raise DecodeError(f"vvp failed for {name}: {sim.stderr.strip()}")
-    return sim.stdout
+    try:
+        return test_rtl._icarus(name, tb, top, sources, work_root=WORK)
+    except test_rtl.ToolError as e:
+        raise DecodeError(str(e)) from e
 
 
 # ---- stage 1: regs alone --------------------------------------------------------------------

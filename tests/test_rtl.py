@@ -1062,11 +1062,13 @@ class ToolError(RuntimeError):
     """A tool that is missing or failed."""
 
 
-def _icarus(name: str, tb: str, top: str, sources: list[Path]) -> str:
+def _icarus(name: str, tb: str, top: str, sources: list[Path], work_root: Path = None) -> str:
+    """Compile and run one testbench in Icarus under work_root/name (default WORK); its
+    stdout.  A missing tool or a failed compile or run raises ToolError."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise ToolError(f"{tool} is not on PATH")
-    work = WORK / name
+    work = (WORK if work_root is None else work_root) / name
     work.mkdir(parents=True, exist_ok=True)
     tb_file = work / f"{name}.sv"
     tb_file.write_text(tb)
