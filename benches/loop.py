@@ -496,8 +496,6 @@ def run_with_model(params, codes: dict) -> int:
     interpolated between cycles, has taken up 90 % of the step from its mean over the 8
     cycles before it; it is not quantised to whole cycles.
     settle_error_pct = |model - transistors| / transistors * 100."""
-    import dataclasses
-
     from model import dco as md
     from model import figures as mf
     from model import loop as ml
@@ -505,8 +503,9 @@ def run_with_model(params, codes: dict) -> int:
     band, fine = int(codes["band"]), int(codes["fine"])
     # the model's period anchored at the measured lock code: its band steps, measured a few
     # bands away, leave the absolute period there a few ps off (1 to 2 %, tens of fine units)
-    anchor = float(codes["period_s"]) - md.period_s(params, band, fine)
-    params = dataclasses.replace(params, t0_s=params.t0_s + anchor)
+    anchored = md.anchored(params, band, fine, float(codes["period_s"]))
+    anchor = anchored.t0_s - params.t0_s
+    params = anchored
     spice.note(f"model anchored at the measured lock code (band {band}, fine {fine}): t0 "
                f"moved by {anchor * 1e12:+.2f} ps")
     fine += FINE_OFF
