@@ -467,8 +467,11 @@ def render(corners, rows, rep1, rep2, pending, logs, area, ctx) -> str:
                     and k not in ("analog_mw", "logic_mw", "total_mw") and v is not None)
     L += ["", "## Power", "",
           f"At {ctx['power_corner']}, fabric clock at 1.33 GHz (power bench, 1x run; analog: "
-          "schematic, logic: the flow's OpenROAD report at 250 MHz with the bench's own "
-          "switching activity):", "", "| part | mW |", "|---|---|"]
+          "schematic, logic: OpenROAD's report_power at 250 MHz of the power bench's own flow "
+          "run with its own switching activity, with the parasitics that the bench's note "
+          "names: since 2026-12-21 the flow through global routing and the global routes' "
+          "estimate, 4.6 % above the routed extraction, docs/flow.md):", "",
+          "| part | mW |", "|---|---|"]
     L += [f"| {k} (schematic) | {v:.4f} |" for k, v in blocks]
     for k in ("analog_mw", "logic_mw", "total_mw"):
         L.append(f"| {k[:-3]} | {_fmt(p1.get(k))} |")

@@ -47,15 +47,17 @@ def emit(name: str, value) -> None:
         print(f"{name} = {value:.6g}", flush=True)
 
 
-def run_flow(folder: Path) -> tuple[int, float, float]:
-    """flow/run_flow.py into folder; its own lines go to folder's bench log.  Returns the exit
-    status, the wall and the CPU seconds of the run (its children's rusage)."""
+def run_flow(folder: Path, through: str = "final") -> tuple[int, float, float]:
+    """flow/run_flow.py into folder (--through: "final", the whole flow, or "grt", through
+    global routing); its own lines go to folder's bench log.  Returns the exit status, the
+    wall and the CPU seconds of the run (its children's rusage)."""
     folder.parent.mkdir(parents=True, exist_ok=True)
     cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
     t0 = time.time()
     with open(folder.parent / f"{folder.name}.bench.log", "w") as log:
         r = subprocess.run([sys.executable, str(ROOT / "flow" / "run_flow.py"), "--out",
-                            str(folder)], stdout=log, stderr=subprocess.STDOUT)
+                            str(folder), "--through", through], stdout=log,
+                           stderr=subprocess.STDOUT)
     cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (cpu1.ru_utime - cpu0.ru_utime) + (cpu1.ru_stime - cpu0.ru_stime)
     return r.returncode, time.time() - t0, cpu
@@ -63,9 +65,16 @@ def run_flow(folder: Path) -> tuple[int, float, float]:
 
 def activity_note(f: dict) -> str:
     p = f["power"]
+    if p["parasitics"] == "extracted":
+        design = "the routed design with its extracted parasitics"
+        netlist = "the routed netlist"
+    else:
+        design = ("the globally routed design (the flow through global routing) with the "
+                  "parasitics estimated from its global routes")
+        netlist = "the globally routed netlist"
     return (f"logic_mw: report_power at the typical library (asap7 TC: TT, 0.70 V), clocks "
-            f"clk_ref and fb at 250 MHz, parasitics of the routed design; activity from a "
-            f"4 us locked window of the routed netlist under Icarus, replaying a logic bench "
+            f"clk_ref and fb at 250 MHz, {design}; activity from a "
+            f"4 us locked window of {netlist} under Icarus, replaying a logic bench "
             f"lock case (the model's plant at the typical block table around the logic's "
             f"twin, checked against the netlist every cycle): {p['annotated']} of "
             f"{p['pins']} pins annotated ({p['annotated_pct']:.1f} %)")

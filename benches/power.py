@@ -43,11 +43,19 @@ not settled).
 Prints (figures in mW; the row comments of the specification's limits define the rows):
   analog_mw          sum of the blocks below
   refbuf_mw, bbpd_mw, dco_core_mw, div16_mw, phdiv_mw, outbuf_clk_4g_mw, outbuf_clk_fab_mw
-  logic_mw           the logic's power from OpenROAD's report_power of the routed logic at the
-                     typical library, 250 MHz, with the activity of a locked run of the routed
-                     netlist (flow): the bench runs flow/run_flow.py itself, in its own folder
-                     ($SIGNOFF_DIR/flow, build/benches/flow outside signoff), after the ngspice
-                     run; benches/asrota_bench/flow_measure.py reads the report
+  logic_mw           the logic's power from OpenROAD's report_power of the logic at the
+                     typical library, 250 MHz, with the activity of a locked run of its
+                     netlist: the bench runs the flow itself (flow/run_flow.py --through grt),
+                     in its own folder ($SIGNOFF_DIR/flow, build/benches/flow outside signoff),
+                     after the ngspice run, through global routing, and takes the parasitics
+                     estimated from the global routes; benches/asrota_bench/flow_measure.py
+                     reads the report.  The detailed route, which the flow bench runs for its
+                     rows (route_violations, slack, logic_mw of the routed design), is about
+                     two thirds of the whole flow's CPU time and is not run twice.  The
+                     estimate lies above the extraction: 0.2532 against 0.2421 mW (+4.6 %, the
+                     clock nets), both from the one flow of the sign-off run of .ci/run on
+                     44ffad0, 2026-12-21 (its 5_1_grt.odb and its 6_final.odb with the same
+                     activity)
   total_mw           analog_mw + logic_mw
 and notes: the codes, the windows, the DCO frequency and fabric ratio, the halves' spread,
 the power the reference source gives refbuf's input (not the IP's), the run's cost
@@ -258,15 +266,16 @@ def measure(w: dict, vdd: float) -> dict:
 
 
 def logic_power() -> float | None:
-    """The logic's power (mW): flow/run_flow.py in this bench's own folder, then its power
-    report; None (the figure fails) when the flow or the report fails."""
+    """The logic's power (mW): flow/run_flow.py --through grt in this bench's own folder (the
+    flow through global routing), then its power report with the global routes' parasitics;
+    None (the figure fails) when the flow or the report fails."""
     folder = spice.run_folder("flow")
-    status, wall, cpu = flow_bench.run_flow(folder)
+    status, wall, cpu = flow_bench.run_flow(folder, through="grt")
     try:
         if status != 0:
             raise fm.FlowReportError(f"flow/run_flow.py exited {status} (log "
                                      f"{folder.name}.bench.log)")
-        f = fm.read_run(folder)
+        f = fm.read_power_run(folder)
     except fm.FlowReportError as error:
         spice.note(f"logic_mw and total_mw: the flow failed: {error}")
         return None

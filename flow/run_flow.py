@@ -1,7 +1,7 @@
 """Asrota's logic through the kit's stock OpenROAD-flow-scripts flow on asap7, then its timing
 sessions and its power (docs/flow.md).
 
-  python3 flow/run_flow.py --out DIR
+  python3 flow/run_flow.py --out DIR [--through final|grt]
 
 In DIR (outside the repository, or under build/; emptied first):
   orfs/      the ORFS run: make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=DIR/orfs
@@ -15,6 +15,14 @@ In DIR (outside the repository, or under build/; emptied first):
              under Icarus, checked cycle by cycle against the logic's Python twin.
   power.rpt  flow/power.tcl: the routed design at the typical library (TC), the VCD of
              activity/, report_activity_annotation and report_power.
+With --through grt (the bench power: the logic's power alone) the flow stops after global
+routing (ORFS's grt target: synthesis, floorplan, placement, the clock tree, global route and
+its repair), and no timing session runs; activity/ simulates the globally routed netlist
+(5_1_grt.odb written without its physical-only cells by flow/grt_netlist.tcl, DIR/5_1_grt.v)
+and power.rpt takes the parasitics estimated from the global routes (estimate_parasitics
+-global_routing with the platform's layer RC) in place of the routed design's extraction.
+The detailed route, fill and extraction, about two thirds of the whole flow's CPU time (the
+CI run on 44ffad0: detailed route 19.4 of 29.6 CPU minutes of ORFS), are the bench flow's.
 The figures are read from these reports by benches/asrota_bench/flow_measure.py (the benches
 flow and power).  Every tool's output goes to a file in DIR; this script prints one line a
 step.  Exits non-zero when a step fails (the reports it did write stay).
@@ -62,9 +70,9 @@ def env() -> dict:
     return e
 
 
-def make_args(work: Path) -> list[str]:
+def make_args(work: Path, target: str | None = None) -> list[str]:
     return ["make", "-C", str(flow_home()), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
-            f"NUM_CORES={cores()}"]
+            f"NUM_CORES={cores()}"] + ([target] if target else [])
 
 
 def make_vars(work: Path, names: list[str]) -> dict[str, list[str]]:
@@ -109,6 +117,9 @@ def openroad(script: Path, out: Path, extra_env: dict, cwd: Path) -> None:
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--out", required=True, type=Path, help="the run folder (emptied first)")
+    ap.add_argument("--through", choices=("final", "grt"), default="final",
+                    help="the whole flow (default), or through global routing only, for the "
+                         "logic's power")
     a = ap.parse_args(argv)
     out = a.out.resolve()
     if out == ROOT or (ROOT in out.parents and (ROOT / "build") not in (out, *out.parents)):
@@ -123,6 +134,8 @@ def main(argv=None) -> int:
     try:
         step = "flow"
         t = time.time()
+        if a.through == "grt":
+            return _through_grt(work, out, t)
         run_tool(make_args(work), out / "orfs.log")
         print(f"run_flow: ORFS flow done in {time.time() - t:.0f} s", flush=True)
         v = make_vars(work, ["SLOW_LIB_FILES", "FAST_LIB_FILES", "TC_NLDM_LIB_FILES",
@@ -149,6 +162,42 @@ def main(argv=None) -> int:
                  {"PWR_LIBS": " ".join(v["TC_NLDM_LIB_FILES"]), "PWR_ODB": str(odb),
                   "PWR_SPEF": str(spef), "PWR_SDC": str(SDC), "PWR_VCD": str(act["vcd"])}, out)
         print("run_flow: power report done", flush=True)
+    except (FlowError, activity.ActivityError, OSError) as error:
+        print(f"run_flow: {step} failed: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+def _through_grt(work: Path, out: Path, t: float) -> int:
+    """The flow through global routing, the netlist, the activity run and the power report
+    with the global routes' parasitics (--through grt)."""
+    step = "flow"
+    try:
+        run_tool(make_args(work, "grt"), out / "orfs.log")
+        print(f"run_flow: ORFS flow through global routing done in {time.time() - t:.0f} s",
+              flush=True)
+        v = make_vars(work, ["TC_NLDM_LIB_FILES", "PLATFORM_DIR"])
+        odb = results(work) / "5_1_grt.odb"
+        if not odb.exists():
+            raise FlowError(f"the flow wrote no {odb.name}")
+        step = "netlist"
+        netlist = out / "5_1_grt.v"
+        openroad(HERE / "grt_netlist.tcl", out / "grt_netlist.log",
+                 {"NET_ODB": str(odb), "NET_V": str(netlist)}, out)
+        if not netlist.exists() or not netlist.stat().st_size:
+            raise FlowError(f"the netlist step wrote no {netlist.name}")
+        step = "activity"
+        with open(out / "activity.log", "w") as log:
+            act = activity.run(out / "activity", [netlist], Path(v["PLATFORM_DIR"][0]), log)
+        print(f"run_flow: activity run checked against the twin ({act['cycles']} cycles, "
+              f"lock at cycle {act['lock_cycle']}, window {act['window_start']} + "
+              f"{act['window_cycles']})", flush=True)
+        step = "power"
+        openroad(HERE / "power.tcl", out / "power.rpt",
+                 {"PWR_LIBS": " ".join(v["TC_NLDM_LIB_FILES"]), "PWR_ODB": str(odb),
+                  "PWR_SPEF": "", "PWR_SETRC": str(Path(v["PLATFORM_DIR"][0]) / "setRC.tcl"),
+                  "PWR_SDC": str(SDC), "PWR_VCD": str(act["vcd"])}, out)
+        print("run_flow: power report done (global routes' parasitics)", flush=True)
     except (FlowError, activity.ActivityError, OSError) as error:
         print(f"run_flow: {step} failed: {error}", file=sys.stderr, flush=True)
         return 1

@@ -126,6 +126,12 @@ def test_power_known_answer():
     assert p["groups_mw"]["Clock"] == pytest.approx(0.0385)
     assert p["annotated"] == 9000 and p["pins"] == 10000
     assert p["annotated_pct"] == pytest.approx(90.0)
+    assert p["parasitics"] == "extracted"
+
+
+def test_power_global_routing_parasitics_read():
+    s = text("power.rpt").replace("parasitics extracted", "parasitics global_routing")
+    assert fm.power(s)["parasitics"] == "global_routing"
 
 
 @pytest.mark.parametrize("old,new", [
@@ -137,6 +143,10 @@ def test_power_known_answer():
      "Total                1.600000e-04 8.800000e-05 1.500000e-06 5.000000e-04"),  # 2x total
     ("Power (Watts)", "Power (mW)"),
     ("Annotated 9000 pin", "Annotated 8000 pin"),
+    ("asrota_power parasitics extracted\n", ""),                   # parasitics not named
+    ("parasitics extracted", "parasitics placement"),              # an unknown kind
+    ("asrota_power parasitics extracted\n",                         # named twice
+     "asrota_power parasitics extracted\nasrota_power parasitics global_routing\n"),
 ])
 def test_power_bad_report_fails(old, new):
     s = text("power.rpt")
@@ -196,3 +206,30 @@ def test_read_run_sessions_of_different_designs_fail(tmp_path):
     (folder / "sta_fast.rpt").write_text(s)
     with pytest.raises(fm.FlowReportError, match="different"):
         fm.read_run(folder)
+
+
+def test_read_run_power_of_global_routes_fails(tmp_path):
+    folder = run_folder(tmp_path)
+    s = (folder / "power.rpt").read_text().replace("parasitics extracted",
+                                                   "parasitics global_routing")
+    (folder / "power.rpt").write_text(s)
+    with pytest.raises(fm.FlowReportError, match="extracted"):
+        fm.read_run(folder)
+
+
+def test_read_power_run_known_answer_and_wrong_parasitics(tmp_path):
+    s = (CASES / "power.rpt").read_text()
+    (tmp_path / "power.rpt").write_text(s.replace("parasitics extracted",
+                                                  "parasitics global_routing"))
+    f = fm.read_power_run(tmp_path)
+    assert f["logic_mw"] == pytest.approx(0.25)
+    assert f["power"]["parasitics"] == "global_routing"
+    (tmp_path / "power.rpt").write_text(s)                       # the routed run's report
+    with pytest.raises(fm.FlowReportError, match="global routes"):
+        fm.read_power_run(tmp_path)
+
+
+def test_read_power_run_missing_report_fails(tmp_path):
+    with pytest.raises(fm.FlowReportError, match="missing"):
+        fm.read_power_run(tmp_path)
+

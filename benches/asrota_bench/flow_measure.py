@@ -8,7 +8,10 @@ report, or one of the wrong corner: never a zero or a default.
   drc(text)              the detailed route's DRC report (ORFS 5_route_drc.rpt): violations
   route_log(text)        the detailed route's log: the router's last violation count
   power(text)            flow/power.tcl's report: total power (mW) and its groups, the share
-                         of pins annotated from the simulated activity
+                         of pins annotated from the simulated activity, and the parasitics it
+                         used (extracted, or estimated from global routes)
+  read_run(folder)       every figure of a whole run (the bench flow)
+  read_power_run(folder) the power of a run through global routing (the bench power)
 """
 from __future__ import annotations
 
@@ -17,6 +20,7 @@ import re
 # the library corners of the timing sessions and the tag their Liberty files carry
 CORNER_TAG = {"slow": "_SS_", "fast": "_FF_"}
 TIME_TO_NS = {"1ps": 1e-3, "1ns": 1.0}
+PARASITICS = ("extracted", "global_routing")
 POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
 NUM = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -112,8 +116,10 @@ def route_log(text: str | None) -> int:
 
 def power(text: str | None) -> dict:
     """From flow/power.tcl's report: total power (mW), each group's (mW), the pins annotated
-    from the VCD and the share of all pins (%).  The report must load the typical Liberty
-    (_TT_) alone, and its groups must add up to the total within 0.1 %."""
+    from the VCD and the share of all pins (%), and its parasitics (PARASITICS: "extracted"
+    from the routed design's SPEF, or "global_routing", estimated from the global routes).
+    The report must load the typical Liberty (_TT_) alone, name its parasitics once, and its
+    groups must add up to the total within 0.1 %."""
     what = "power report"
     text = _need(text, what)
     if not re.search(r"^asrota_power end\s*$", text, re.M):
@@ -122,6 +128,10 @@ def power(text: str | None) -> dict:
     libs = re.findall(r"^asrota_power liberty (\S+\.lib\S*)\s*$", text, re.M)
     if not libs or any("_TT_" not in lib for lib in libs):
         raise FlowReportError(f"{what}: not the typical Liberty alone ({', '.join(libs)})")
+    parasitics = _one(r"^asrota_power parasitics (\S+)\s*$", text, f"{what}: parasitics")
+    if parasitics not in PARASITICS:
+        raise FlowReportError(f"{what}: parasitics {parasitics!r} are neither of "
+                              f"{', '.join(PARASITICS)}")
     _time_scale(text, what)
     if not re.search(r"^\s+Power\s+Power\s+Power\s+Power \(Watts\)\s*$", text, re.M):
         raise FlowReportError(f"{what}: no report_power table in Watts")
@@ -147,7 +157,8 @@ def power(text: str | None) -> dict:
         raise FlowReportError(f"{what}: groups add up to {parts:.6g} mW, total {total:.6g}")
     return {"total_mw": total, "groups_mw": {g: groups[g][3] for g in POWER_GROUPS},
             "annotated": rows["vcd"], "pins": total_pins,
-            "annotated_pct": 100.0 * rows["vcd"] / total_pins, "libs": libs}
+            "annotated_pct": 100.0 * rows["vcd"] / total_pins, "libs": libs,
+            "parasitics": parasitics}
 
 
 def _read(path) -> str | None:
@@ -176,9 +187,23 @@ def read_run(folder) -> dict:
             abs(t["slow"]["area_um2"] - t["fast"]["area_um2"]) > 1e-6 * t["slow"]["area_um2"]:
         raise FlowReportError("the two timing sessions read different designs")
     p = power(_read(folder / "power.rpt"))
+    if p["parasitics"] != "extracted":
+        raise FlowReportError(f"the routed run's power report used {p['parasitics']} "
+                              f"parasitics, not the extracted ones")
     return {"route_violations": n_drc,
             "setup_slack_ss_ns": t["slow"]["setup_ns"], "hold_slack_ss_ns": t["slow"]["hold_ns"],
             "setup_slack_ff_ns": t["fast"]["setup_ns"], "hold_slack_ff_ns": t["fast"]["hold_ns"],
             "derate_pct": min(t["slow"]["derate_pct"], t["fast"]["derate_pct"]),
             "cell_area_um2": t["slow"]["area_um2"], "cells": t["slow"]["cells"],
             "logic_mw": p["total_mw"], "power": p}
+
+
+def read_power_run(folder) -> dict:
+    """The power of one flow/run_flow.py --through grt run folder (the bench power): its
+    power report, which must have used the parasitics estimated from the global routes."""
+    from pathlib import Path
+    p = power(_read(Path(folder) / "power.rpt"))
+    if p["parasitics"] != "global_routing":
+        raise FlowReportError(f"the globally routed run's power report used {p['parasitics']} "
+                              f"parasitics, not the global routes' estimate")
+    return {"logic_mw": p["total_mw"], "power": p}

@@ -219,7 +219,9 @@ CI run on 01bb967 gave it:
   annotated).  The detector's decision has half a reference period to reach the fine code
   registers (every register on clk_ref's falling edge), so the flow may use LVT cells
   (docs/failures/flow-detector-path-setup.md).
-- The power bench adds the logic's power from its own flow run: power.total_mw is measured.
+- The power bench adds the logic's power from its own flow run, through global routing with
+  the global routes' parasitics (4.6 % above the routed extraction, docs/flow.md): power.total_mw
+  is measured.
 - signoff's goals check sees only the specification rows' figures, so the divider bench's goals
   stand pending with a 'tool:' reason and benches/divider_goals.py judges them in CI.
 

@@ -2,7 +2,8 @@
 
 Bench `flow` (`python3 benches/flow.py`, `make flow`), rows `route_clean`, `setup_slow`,
 `hold_slow`, `setup_fast`, `hold_fast`, `flow_derate` and `logic_area` of the specification's
-limits; the same flow gives the power bench its `logic_mw` (docs/power.md).
+limits.  The power bench runs the same flow itself, through global routing only
+(`flow/run_flow.py --through grt`, below), for its `logic_mw` (docs/power.md).
 
 ## What the flow does
 
@@ -152,6 +153,33 @@ Where the margins are:
 
 The power bench's own flow run (docs/power.md, 2026-12-21 06:26 to 06:46 UTC) gave the same
 timing reports, line for line, and the same power report.
+
+## The power bench's flow: through global routing
+
+Since 2026-12-21 the power bench runs `flow/run_flow.py --through grt`: ORFS's `grt` target
+(synthesis, floorplan, placement, the clock tree, global route and its repair; the same
+configuration, seed and steps as the whole flow up to there), the globally routed netlist
+(5_1_grt.odb written by flow/grt_netlist.tcl without its tap cells), the same activity run on
+it, and flow/power.tcl with the parasitics estimated from the global routes
+(`estimate_parasitics -global_routing` with the platform's layer RC) in place of the routed
+design's extraction.  No timing session runs there: slack and violations are this bench's.
+The report names its parasitics (`asrota_power parasitics global_routing` or `extracted`);
+flow_measure.read_run (this bench) fails on an estimated report and read_power_run (the power
+bench) on an extracted one.
+
+Why: the detailed route, fill and extraction are about two thirds of the flow's CPU time
+(19.4 of ORFS's 29.6 CPU minutes were the detailed route in the sign-off run of .ci/run on
+44ffad0), and CI is CPU-bound on this machine (docs/failures/ci-over-time.md).  The run
+through global routing, `python3 flow/run_flow.py --out build/grt_try --through grt` on
+8bf03a3's tree with these scripts, 2026-12-21 18:22 to 18:32 UTC beside the whole doubled-wire sign-off:
+9.65 CPU minutes (user 9.24, sys 0.41) and 9.8 min wall, ORFS's part 569 s; the same
+netlist as the routed run's (15571 lines, the same cells; the detailed route moves no cell);
+logic 0.253212 mW (clock 0.1294, sequential 0.1026, combinational 0.0212 mW), every pin of
+11756 annotated.  The routed design's extraction gave 0.242107 mW for the same netlist and
+the same activity (the flow bench in the sign-off run on 44ffad0, whose 5_1_grt.odb gave
+0.253212 mW too when flow/power.tcl was run on it by hand, 2026-12-21 18:21 UTC): the estimate lies
+4.6 % above the extraction, all of it in the clock nets' switching power (71.3 against 61.6
+uW), so the power bench's total is the higher of the two.
 
 ## What was not run
 

@@ -3,6 +3,24 @@
 Bench `power` (`python3 benches/power.py`), rows `power`, `power_stretch`, `power_analog` and
 `power_logic` of the specification's limits, at `tt_0p70_25c` only.
 
+## The logic's share through global routing (since 2026-12-21)
+
+The bench now runs the logic's flow through global routing only (`flow/run_flow.py --through
+grt`, docs/flow.md, "The power bench's flow"): the same synthesis, placement and clock tree,
+the globally routed netlist in the same activity run, and report_power with the parasitics
+estimated from the global routes instead of the routed design's extraction.  The detailed
+route, fill and extraction are the flow bench's; here they cost about 20 of the bench's 40 CPU
+minutes.  Run: `signoff sim signoff/asrota.toml power --corner tt_0p70_25c --out
+build/signoff/power-grt` on 8bf03a3's tree with these scripts, 2026-12-21 18:41 to 19:31 UTC,
+niced beside the whole doubled-wire sign-off run; schematic (analog) and flow (logic):
+`analog_mw = 0.636036` (every block as in the CI run on 01bb967 below, to the printed digit),
+`logic_mw = 0.253212` (clock 0.1294, sequential 0.1026, combinational 0.0212; every pin of
+11756 annotated), `total_mw = 0.889248` (at most 12; stretch 8).  The estimate lies 11.3 uW
+(4.6 %) above the extraction's 0.241873 to 0.242107 mW, all of it the clock nets' switching
+power, so the total is 1.3 % above the routed figure below.  Cost: 19.9 CPU minutes (user
+19.3, sys 0.6; bash `time`) against 39.6 with the whole flow: the code search 118 CPU s, the
+power deck 8427 time points, 35608 iterations, the flow 10.6 CPU minutes and 9.2 min wall.
+
 ## In the sign-off run of .ci/run on 01bb967
 
 The power bench in the sign-off run of `.ci/run` on a clean clone of 01bb967 (2026-12-21,

@@ -78,3 +78,25 @@ cores is bounded below by one transistor loop, 45 to 52 CPU minutes a corner, so
 needs the same.  Not done here: a phase divider of fewer devices is a redesign of a block
 whose repairs have just been signed off at every corner; it is the next lever, with the loop
 and divider decks rerun at every corner at both wire-load scales.
+
+## Again, 2026-12-21: 96.2 minutes on 44ffad0
+
+What failed: `.ci/run` on a clean clone of 44ffad0 (2026-12-21 13:49 to 15:26 UTC, empty HOME)
+took 96.2 minutes and 714.5 CPU core-minutes, over the 90 minutes this machine allows.
+
+Cause, from that run (docs/ci_cost.md of it and `/usr/bin/time -v`): the run is CPU-bound.
+The job used 742 % of the eight cores over its wall time; the spec check's 89 minutes held
+about 686 core-minutes (7.7 cores busy on average), then the faults check's 6.5 minutes ran
+two model benches at ss and the logic bench on a mostly idle machine.  The benches' ngspice
+runs made the same 4.71 million iterations as on 01bb967 (88.4 min, 669.8 core-minutes) at
+10 % more CPU time each.  Oversubscription is not the cause: one DCO mismatch deck from that
+run (600 time points) took 16.4 CPU s alone, 16.9 s on average with 8 and with 24 copies side
+by side (2026-12-21 18:11 to 18:14 UTC, this machine otherwise idle), and 17.7 to 19 s inside
+that CI run.  So only less work shortens it: the wall is about the core-minutes over eight.
+
+Fix: the power bench's flow stops after global routing (`flow/run_flow.py --through grt`,
+docs/flow.md, "The power bench's flow"), which saves the detailed route, fill and extraction
+that the flow bench already runs: 19.9 instead of 39.6 CPU minutes for the bench (docs/power.md).
+Its logic figure is the global routes' estimate, 4.6 % above the extraction (the total 1.3 %
+higher), not a lighter check.  Measured and not taken: nothing else.  The rest of the work is
+the rows' own (the floor above).
