@@ -134,23 +134,40 @@ def main(argv=None) -> int:
     try:
         step = "flow"
         t = time.time()
+        v = {}
         if a.through == "grt":
-            return _through_grt(work, out, t)
-        run_tool(make_args(work), out / "orfs.log")
-        print(f"run_flow: ORFS flow done in {time.time() - t:.0f} s", flush=True)
-        v = make_vars(work, ["SLOW_LIB_FILES", "FAST_LIB_FILES", "TC_NLDM_LIB_FILES",
-                             "PLATFORM_DIR"])
-        res = results(work)
-        odb, spef, netlist = res / "6_final.odb", res / "6_final.spef", res / "6_final.v"
-        for f in (odb, spef, netlist):
-            if not f.exists():
-                raise FlowError(f"the flow wrote no {f.name}")
-        for corner, key in (("slow", "SLOW_LIB_FILES"), ("fast", "FAST_LIB_FILES")):
-            step = f"timing {corner}"
-            openroad(HERE / "sta.tcl", out / f"sta_{corner}.rpt",
-                     {"STA_CORNER": corner, "STA_LIBS": " ".join(v[key]),
-                      "STA_ODB": str(odb), "STA_SPEF": str(spef), "STA_SDC": str(SDC)}, out)
-        print("run_flow: timing sessions done", flush=True)
+            run_tool(make_args(work, "grt"), out / "orfs.log")
+            print(f"run_flow: ORFS flow through global routing done in {time.time() - t:.0f} s",
+                  flush=True)
+            v = make_vars(work, ["TC_NLDM_LIB_FILES", "PLATFORM_DIR"])
+            odb = results(work) / "5_1_grt.odb"
+            if not odb.exists():
+                raise FlowError(f"the flow wrote no {odb.name}")
+            step = "netlist"
+            netlist = out / "5_1_grt.v"
+            openroad(HERE / "grt_netlist.tcl", out / "grt_netlist.log",
+                     {"NET_ODB": str(odb), "NET_V": str(netlist)}, out)
+            if not netlist.exists() or not netlist.stat().st_size:
+                raise FlowError(f"the netlist step wrote no {netlist.name}")
+            parasitics = {"PWR_SPEF": "",
+                          "PWR_SETRC": str(Path(v["PLATFORM_DIR"][0]) / "setRC.tcl")}
+        else:
+            run_tool(make_args(work), out / "orfs.log")
+            print(f"run_flow: ORFS flow done in {time.time() - t:.0f} s", flush=True)
+            v = make_vars(work, ["SLOW_LIB_FILES", "FAST_LIB_FILES", "TC_NLDM_LIB_FILES",
+                                 "PLATFORM_DIR"])
+            res = results(work)
+            odb, spef, netlist = res / "6_final.odb", res / "6_final.spef", res / "6_final.v"
+            for f in (odb, spef, netlist):
+                if not f.exists():
+                    raise FlowError(f"the flow wrote no {f.name}")
+            for corner, key in (("slow", "SLOW_LIB_FILES"), ("fast", "FAST_LIB_FILES")):
+                step = f"timing {corner}"
+                openroad(HERE / "sta.tcl", out / f"sta_{corner}.rpt",
+                         {"STA_CORNER": corner, "STA_LIBS": " ".join(v[key]),
+                          "STA_ODB": str(odb), "STA_SPEF": str(spef), "STA_SDC": str(SDC)}, out)
+            print("run_flow: timing sessions done", flush=True)
+            parasitics = {"PWR_SPEF": str(spef)}
         step = "activity"
         with open(out / "activity.log", "w") as log:
             act = activity.run(out / "activity", [netlist], Path(v["PLATFORM_DIR"][0]), log)
@@ -160,44 +177,8 @@ def main(argv=None) -> int:
         step = "power"
         openroad(HERE / "power.tcl", out / "power.rpt",
                  {"PWR_LIBS": " ".join(v["TC_NLDM_LIB_FILES"]), "PWR_ODB": str(odb),
-                  "PWR_SPEF": str(spef), "PWR_SDC": str(SDC), "PWR_VCD": str(act["vcd"])}, out)
+                  "PWR_SDC": str(SDC), "PWR_VCD": str(act["vcd"]), **parasitics}, out)
         print("run_flow: power report done", flush=True)
-    except (FlowError, activity.ActivityError, OSError) as error:
-        print(f"run_flow: {step} failed: {error}", file=sys.stderr, flush=True)
-        return 1
-    return 0
-
-
-def _through_grt(work: Path, out: Path, t: float) -> int:
-    """The flow through global routing, the netlist, the activity run and the power report
-    with the global routes' parasitics (--through grt)."""
-    step = "flow"
-    try:
-        run_tool(make_args(work, "grt"), out / "orfs.log")
-        print(f"run_flow: ORFS flow through global routing done in {time.time() - t:.0f} s",
-              flush=True)
-        v = make_vars(work, ["TC_NLDM_LIB_FILES", "PLATFORM_DIR"])
-        odb = results(work) / "5_1_grt.odb"
-        if not odb.exists():
-            raise FlowError(f"the flow wrote no {odb.name}")
-        step = "netlist"
-        netlist = out / "5_1_grt.v"
-        openroad(HERE / "grt_netlist.tcl", out / "grt_netlist.log",
-                 {"NET_ODB": str(odb), "NET_V": str(netlist)}, out)
-        if not netlist.exists() or not netlist.stat().st_size:
-            raise FlowError(f"the netlist step wrote no {netlist.name}")
-        step = "activity"
-        with open(out / "activity.log", "w") as log:
-            act = activity.run(out / "activity", [netlist], Path(v["PLATFORM_DIR"][0]), log)
-        print(f"run_flow: activity run checked against the twin ({act['cycles']} cycles, "
-              f"lock at cycle {act['lock_cycle']}, window {act['window_start']} + "
-              f"{act['window_cycles']})", flush=True)
-        step = "power"
-        openroad(HERE / "power.tcl", out / "power.rpt",
-                 {"PWR_LIBS": " ".join(v["TC_NLDM_LIB_FILES"]), "PWR_ODB": str(odb),
-                  "PWR_SPEF": "", "PWR_SETRC": str(Path(v["PLATFORM_DIR"][0]) / "setRC.tcl"),
-                  "PWR_SDC": str(SDC), "PWR_VCD": str(act["vcd"])}, out)
-        print("run_flow: power report done (global routes' parasitics)", flush=True)
     except (FlowError, activity.ActivityError, OSError) as error:
         print(f"run_flow: {step} failed: {error}", file=sys.stderr, flush=True)
         return 1
