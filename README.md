@@ -58,19 +58,18 @@ is drawn on this kit.  The transistor loop runs are noiseless: their jitter is d
 never random jitter; the model's integrated jitter is an estimate from simulated noise sources
 (.noise and the impulse sensitivity function).
 
-The 1x columns are the sign-off run of `.ci/run` on a clean clone of 44ffad0 with an empty
-HOME (2026-12-21, started 13:49 UTC), every bench at every corner at the stated wire loads (the
-variant asrota-w1); the commits after 44ffad0 change the logic bench's reading of a case cut
-short by an early loss of lock (55960dd; the clean bench gives the same 1.568 us, 1, 1, 0 in its
-run of 2026-12-21 15:31 UTC), docs, README and signoff/pending's project rows.  The 2x columns are the whole sign-off with every wire load doubled
-(`make signoff-w2`) on d01d7a1 (2026-12-21 11:47 to 13:38 UTC, the variant asrota-w2) and no
-other run.  Between d01d7a1 and 44ffad0 the circuits changed in their header comments only;
-the benches in what they print (the DCO's node_peak_v, the logic bench's new cases), and the
-model in its DCO anchor (model.dco.at_lock_code), so the 2x model figures (lock_time,
-loop_bandwidth, jitter_rms) are those of the unanchored model.  The whole datasheet, with the
-benches' figures beyond the rows, the power by block, the area estimate, FOM_J, the start-up
-sequence and the ratio change's latency, is docs/datasheet.md (generated from the same two
-runs); the 2x table with each row's change and margin is docs/wire_loads.md.
+The 1x columns are the sign-off run of `.ci/run` on a clean clone of 1f7fba9 with an empty
+HOME (2026-12-21 19:58 to 21:33 UTC), every bench at every corner at the stated wire loads (the
+variant asrota-w1).  The 2x columns are the whole sign-off with every wire load doubled (`make
+signoff-w2`) on a clean clone of 8bf03a3 (2026-12-21 18:20 to 19:48 UTC, the variant asrota-w2)
+and no other run.  Between 8bf03a3 and 1f7fba9 only the power bench changed: its flow stops
+after global routing (docs/flow.md), so its logic_mw is the global routes' estimate at 1x
+(0.2532 mW) and the routed extraction at 2x (0.2421 mW; the flow has no wire scale).  Every
+other 1x figure is the same, to the printed digit, as in the CI run on 44ffad0 before.  The
+whole datasheet, with the benches' figures beyond the rows, the power by block, the area
+estimate, FOM_J, the start-up sequence and the ratio change's latency, is docs/datasheet.md
+(generated from the same two runs); the 2x table with each row's change and margin, and why
+each figure moves, is docs/wire_loads.md.
 
 <!-- generated: the rows' table of docs/datasheet.md (benches/datasheet.py); do not edit here -->
 | row | source | limit | tt 1x | ss 1x | ff 1x | tt 2x | ss 2x | ff 2x | state 1x | state 2x |
@@ -87,15 +86,15 @@ runs); the 2x table with each row's change and margin is docs/wire_loads.md.
 | lock_corners | schematic | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | met | met |
 | det_jitter | schematic | at most 8 ps | 4.101 | 5.517 | 1.904 | 2.007 | 3.895 | 2.094 | met | met |
 | model_agreement | model and schematic | at most 20 % | 56.28 (missed) | 253.1 (missed) | 18.05 | 38.19 (missed) | 77.4 (missed) | 5.177 | met; missed, pending (P4) | met; missed, pending (P4) |
-| power | schematic and flow | at most 12 mW | 0.8781 | - | - | 0.907 | - | - | met | met |
-| power_stretch | schematic and flow | at most 8 mW (stretch) | 0.8781 | - | - | 0.907 | - | - | met (stretch) | met (stretch) |
+| power | schematic and flow | at most 12 mW | 0.8892 | - | - | 0.9072 | - | - | met | met |
+| power_stretch | schematic and flow | at most 8 mW (stretch) | 0.8892 | - | - | 0.9072 | - | - | met (stretch) | met (stretch) |
 | power_analog | schematic | no limit (mW) (stretch) | 0.636 | - | - | 0.6651 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
-| power_logic | flow | no limit (mW) (stretch) | 0.2421 | - | - | 0.2419 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
-| lock_time | model | at most 2 us | 1.008 | 0.984 | 1.256 | 1.38 | 3.272 (missed) | not run | met | met; missed, pending (P5); not run, pending (P5) |
-| loop_bandwidth | model | at most 25 MHz | 14.89 | 8.257 | 22.2 | 7.93 | 4.159 | 10.46 | met | met |
-| jitter_rms | model | at most 5 ps | - | 2.249 | - | - | 3.62 | - | met | met |
-| jitter_stretch | model | at most 3.5 ps (stretch) | - | 2.249 | - | - | 3.62 (missed) | - | met (stretch) | missed (stretch) |
-| logic_lock | logic | at most 2 us | 1.568 | - | - | 1.272 | - | - | met | met |
+| power_logic | flow | no limit (mW) (stretch) | 0.2532 | - | - | 0.2421 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
+| lock_time | model | at most 2 us | 1.008 | 0.984 | 1.256 | 1.444 | 2.02 (missed) | 1.272 | met | met; missed, pending (P5) |
+| loop_bandwidth | model | at most 25 MHz | 14.89 | 8.257 | 22.2 | 8.341 | 4.819 | 11.5 | met | met |
+| jitter_rms | model | at most 5 ps | - | 2.249 | - | - | 2.855 | - | met | met |
+| jitter_stretch | model | at most 3.5 ps (stretch) | - | 2.249 | - | - | 2.855 | - | met (stretch) | met (stretch) |
+| logic_lock | logic | at most 2 us | 1.568 | - | - | 1.568 | - | - | met | met |
 | logic_offrange | logic | at least 1 | 1 | - | - | 1 | - | - | met | met |
 | logic_unlock | logic | at least 1 | 1 | - | - | 1 | - | - | met | met |
 | logic_reset | logic | at most 0 | 0 | - | - | 0 | - | - | met | met |
@@ -108,22 +107,30 @@ runs); the 2x table with each row's change and margin is docs/wire_loads.md.
 | logic_area | flow | no limit (um2) (stretch) | 412 | - | - | 412 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
 <!-- end of the generated table -->
 
-Verdicts.  1x (the CI run on 44ffad0): spec OPEN, 25 of 26 rows met (spec check 5357 s; only
-model_agreement open, missed at tt and ss); goals OPEN (the 'tool:' row; benches/divider_goals.py
-met every gating bound on the same report); the DCO bench at 2x beside it met every row at
-every corner; `make test` passed (677 tests); and **SIGNOFF FAIL** from the faults check (389
-s), which caught one of the three planted faults: ring_dsm_on_two_stages is no longer caught
-since the model's DCO anchor (listed as a miss in signoff/pending; jitter_rms 2.04 ps with it),
-and band_search_swapped_decision crashed the logic bench's new slow-ramp case instead of
-failing its rows (a case cut short by an early loss of lock taken for a garbled record).  That
-bench bug is repaired since (docs/failures/logic-bench-case-cut-short.md: the patched copy now
-gives lock_us failed, offrange_flag 0, unlock_flag 0 with the bench's exit 0, the figures the
-faults check of the 2x run counted as caught), but no whole CI has run on the repair.  2x (the
-run on d01d7a1): SIGNOFF FAIL, 21 of 26 rows met; the divider at ss (no figure: two first
-periods 8.9 and 9.4 ps off a whole count of eighths, three attempts recorded) and lock_time at
-ss and ff (the unanchored model) missed, model_agreement open; its faults check caught two of
-three (ring_dsm_on_two_stages not).  Bold or "missed" in the table: pending in signoff/pending
-with its reason.
+Verdicts.  1x (the CI run on 1f7fba9): `.ci/run` green (exit 0); **SIGNOFF OPEN**: spec 25 of
+26 rows met (spec check 5199 s; only model_agreement open, missed at tt and ss); goals OPEN (the
+'tool:' row; benches/divider_goals.py met every gating bound on the same report); faults 2 of 3
+caught (449 s; ring_dsm_on_two_stages not caught since the model's DCO anchor, a listed miss in
+signoff/pending, jitter_rms 2.04 ps with it); the DCO bench at 2x beside it met every row at
+every corner; `make test` passed (685 tests).  2x (the run on 8bf03a3): SIGNOFF OPEN, 21 of 26
+rows met; the divider at ss (no figure: two first periods 8.9 and 9.4 ps off a whole count of
+eighths, three attempts recorded) and lock_time at ss (2.020 us, attempt 1) missed,
+model_agreement open; its faults check caught two of three (ring_dsm_on_two_stages not).  Bold
+or "missed" in the table: pending in signoff/pending with its reason.
+
+Since the last stage's CI (44ffad0):
+- The power bench runs the logic's flow through global routing only (`flow/run_flow.py
+  --through grt`, flow/grt_netlist.tcl; docs/flow.md, "The power bench's flow"): the same
+  synthesis, placement and clock tree, the same activity run on the globally routed netlist, and
+  report_power with the parasitics estimated from the global routes.  The detailed route, fill
+  and extraction stay the flow bench's.  The power report names its parasitics, and each reader
+  fails on the other kind.  The estimate is 4.6 % above the extraction (0.2532 against 0.2421
+  mW, all of it the clock nets), so power.total_mw is 0.8892 mW, 1.3 % above the routed figure.
+  The power bench's flow took 9.9 CPU minutes in the CI run on 1f7fba9 (31.5 with the whole
+  flow before).
+- The whole sign-off with every wire load doubled ran again, on the final design (8bf03a3):
+  the 2x columns above, docs/wire_loads.md (generated from it and the CI run on 1f7fba9) and
+  the datasheet's 2x columns come from it.
 
 What moved, and why (this stage: one register table, the bring-up code, the logic's slips,
 the doubled wire loads on the present design, the datasheet):
@@ -171,8 +178,8 @@ the doubled wire loads on the present design, the datasheet):
   11:47 to 13:38 UTC, 111 min wall beside other runs, 619 CPU minutes): 21 of its 26 rows met;
   missed: the divider at ss (its three rows, the hand-over's first periods 9 ps off; three
   attempts recorded), lock_time at ss and ff (the unanchored model; 1.444 / 2.020 / 1.272 us
-  with the anchor on that run's block parameters), model_agreement.  docs/wire_loads.md is
-  generated from it and the CI run.
+  with the anchor on that run's block parameters), model_agreement.  It was run again on the
+  final design since (above).
 - The datasheet, docs/datasheet.md, generated by benches/datasheet.py from the two runs.
 - CI: the DCO, divider and model benches' time-outs are 110 minutes (in the CI run on 39f3c5f
   the DCO bench at 2x, niced beside the sign-off, had not finished after 60); `make test` runs
@@ -225,8 +232,8 @@ CI run on 01bb967 gave it:
 - signoff's goals check sees only the specification rows' figures, so the divider bench's goals
   stand pending with a 'tool:' reason and benches/divider_goals.py judges them in CI.
 
-Judged at 2x in CI: the DCO bench's five rows at every corner (met in the CI run on 44ffad0).
-Every bench at every corner at 2x: the run on d01d7a1 above (the 2x columns); why the rows
+Judged at 2x in CI: the DCO bench's five rows at every corner (met in the CI run on 1f7fba9).
+Every bench at every corner at 2x: the run on 8bf03a3 above (the 2x columns); why the rows
 move with the wire loads: docs/wire_loads_notes.md, carried into docs/wire_loads.md.
 
 Plots: docs/plots/dco_tuning.png (tuning curves by band at the three corners, from the DCO
@@ -239,30 +246,32 @@ from simulated noise), both made by `make model-plots` on 2026-12-20 23:52 from 
 The plots were not made again in this stage or the one before.  Details: docs/dco.md, docs/phdiv.md, docs/loop.md,
 docs/model.md, docs/logic.md, docs/bbpd.md, docs/power.md, docs/flow.md.
 
-Cost: docs/ci_cost.md (generated by `python3 benches/ci_cost.py` from the run folder of the CI
-run on 44ffad0, with the CI run on 01bb967 quoted as before; CPU minutes are each ngspice run's
-own from the operating system).  The benches' ngspice runs made the same 4.71 million
-iterations as in the CI run on 01bb967 and took 565.3 CPU minutes against 513.8 there (10 %
-more CPU time for the same work: the machine ran slower; the divider 259.6, the loop 203.4,
-the DCO 56.8, the model 36.3, power 9.2).  Not in that table: the flow's own CPU in the flow
-bench and in the power bench's flow run (about 28 minutes each).  The whole `.ci/run` (13:49 to
-15:26 UTC, a clean clone, empty HOME) took **96.2 minutes** of wall time and 714.5 CPU
-core-minutes (user 710.7, sys 3.8, `/usr/bin/time -v`), the DCO bench at 2x beside the sign-off
-run, `make test` beside it and the three faults included (88.4 minutes and 669.8 core-minutes
-on 01bb967): over the 90 minutes this machine allows before CI's 120.  The divider's niced
-chains ended last (85 to 89 min wall).  The cuts named: the power bench's flow stopped after
-global routing (about 19 CPU minutes); the fault runs (389 s) after the spec check are part of
-the wall.  A 2-core machine would need at least 357 minutes for this run, beyond CI's 120
-(docs/failures/ci-over-time.md).
+Cost: docs/ci_cost.md (generated by `python3 benches/ci_cost.py` from the run folders of the CI
+runs on 1f7fba9 and 44ffad0; CPU minutes are each ngspice run's own from the operating system).
+The benches' ngspice runs made the same 4.71 million iterations in both and took 563.5 CPU
+minutes against 565.3 (the divider 255.9, the loop 205.4, the DCO 56.6, the model 36.2, power
+9.2).  Not in that table: the flow's own CPU, 31.3 minutes in the flow bench and 9.9 in the
+power bench's flow through global routing (31.5 with the whole flow before).  The whole
+`.ci/run` (19:58 to 21:33 UTC, a clean clone, empty HOME) took **94.6 minutes** of wall time and
+692.8 CPU core-minutes (user 689.6, sys 3.2, `/usr/bin/time -v`), the DCO bench at 2x beside
+the sign-off run, `make test` beside it and the three faults (449 s, after the spec check)
+included; 96.2 minutes and 714.5 core-minutes on 44ffad0.  That is still over the 90 minutes
+this machine allows before CI's 120: the run is CPU-bound (the job used 7.3 of the 8 cores over
+its wall time), and the rest of the work is the rows' own (docs/failures/ci-over-time.md, with
+the floor of this design's sign-off).  A 2-core machine would need at least about 350 minutes
+for this run, beyond CI's 120.
 
-Open (signoff/pending): model_agreement (missed at tt and ss, met at ff; attempt 3,
-ill-conditioned); the divider bench's goals (tool: the goals check can't see them; judged by
-benches/divider_goals.py); at 2x, the divider at ss (three attempts) and lock_time at ss and ff
-(the unanchored model in that run; 2.020 us at ss with the anchor, a logic change proposed in
-docs/failures/model-lock-2x.md; attempt 1); the fault ring_dsm_on_two_stages not caught since
-the model's anchor; div16's retiming or a start aim without its padded delay; standby (later
-work).  `signoff run --release` was not run in this stage: with these open items its bars
-(nothing may be open) can only end SIGNOFF FAIL, and a whole run costs as much as CI.
+Open (signoff/pending): model_agreement (missed at tt and ss, met at ff, at both loads; attempt
+3, ill-conditioned); the divider bench's goals (tool: the goals check can't see them; judged by
+benches/divider_goals.py); at 2x, the divider at ss (three attempts) and lock_time at ss (2.020
+us, a logic change proposed in docs/failures/model-lock-2x.md; attempt 1); the fault
+ring_dsm_on_two_stages not caught since the model's anchor; div16's retiming or a start aim
+without its padded delay; standby (later work).  `signoff run --release` was not run to its end:
+it runs every check (a run of it started on 1f7fba9's tree and stopped after 45 s had started
+the bench runs, and `--release --only lock` is refused: "a release runs every check"), so it
+costs a whole sign-off run, and with these open items its bars (nothing may be open) can only
+end SIGNOFF FAIL; it was not run after the CI run above because it would not have ended before
+this stage did.
 
 ## Commands
 

@@ -1,88 +1,98 @@
 # Wire loads doubled: why each figure moves (hand-written)
 
 Hand-written; `python3 benches/wire_loads_table.py` carries this file, below its title, into
-docs/wire_loads.md as the section "Why each figure moves".  2x: the whole sign-off run
-`make signoff-w2` on a clone of d64f701 (2026-12-20 15:15 to 16:33, on a machine loaded with
-other runs), and the model bench at ss rerun alone (`signoff sim signoff/asrota.toml -D wires=2
-model --corner ss_0p665_100c`, 16:33 to 16:44) after the sign-off run's one timed out.  1x:
-the sign-off run of `.ci/run` on a clean clone of 5116867 (2026-12-20 16:37).  Between d64f701
-and 5116867 only the divider's and the power bench's code search changed (the same codes at tt
-and ff, a nearer one at ss) and docs; every figure below is the schematic's (transistors)
-unless it says model; the model's figures are from its own block runs at the same corner and
-load, and its jitter is an estimate from simulated noise.  The two report folders were copied into
-build/signoff/ from those runs at 18:01, the time the table's header gives.
+docs/wire_loads.md as the section "Why each figure moves".  2x: the whole sign-off with every
+wire load doubled, `make signoff-w2` on a clean clone of 8bf03a3 (2026-12-21 18:20 to 19:48
+UTC, SIGNOFF OPEN, 21 of 26 rows met), the final design.  1x: the sign-off run of `.ci/run` on
+a clean clone of 1f7fba9 (2026-12-21, started 19:58 UTC).  Between 8bf03a3 and 1f7fba9 no
+circuit, no model and no bench but the power bench changed: the power bench's flow stops after
+global routing there (docs/flow.md), so its logic_mw is the global routes' estimate at 1x
+(0.2532 mW) and the routed extraction at 2x (0.2421 mW; the flow has no wire scale, and the
+logic is the same netlist), and the power rows' totals differ by that 11 uW besides the
+wires.  Every figure below is the schematic's (transistors) unless it says model; the model's
+figures come from its own block runs at the same corner and load, and its jitter is an
+estimate from simulated noise.  The two report folders were copied into build/signoff/ from
+those runs, the time the table's header gives.
 
 ## Ring frequency
 
-The ring runs slower at every code: the fastest code (band 0, fine 0, the model bench's
-calibration) gives 133.2 / 188.3 / 101.1 ps at 1x and 157.1 / 227.9 / 115.8 ps at 2x at tt /
-ss / ff (7.51 to 6.36, 5.31 to 4.39, 9.89 to 8.63 GHz), and the code nearest 4.0 GHz moves from
-band 48 / 16 / 96 to 41 / 7 / 91.  Every stage output carries its loop wire (2x cwire) and
-every phase its bus wire (4x), which the stages charge each half period, so the frequency falls
-by about the wires' share of the node capacitance (13 to 17 %).  At ss the fastest code is
-4.39 GHz, below the 4.4 GHz the range must reach.
+The ring runs slower at every code: band 0's period (the model bench's calibration, t0) is
+132.0 / 192.4 / 96.8 ps at 1x and 148.7 / 219.9 / 107.2 ps at 2x at tt / ss / ff (+12.6,
++14.3, +10.7 %), and the code nearest 4.0 GHz moves from band 54 / 18 / 104 to 48 / 9 / 101.
+Every stage output carries its loop wire (2x cwire) and every phase its bus wire (4x), which
+the stages charge each half period, so the period grows by about the wires' share of the node
+capacitance.  The band cells keep the range: f_min 3.234 / 3.230 / 3.463 GHz at 1x and 3.269 /
+3.243 / 3.435 GHz at 2x (at most 3.6), f_max 4.882 / 4.982 / 4.839 and 4.873 / 4.549 / 4.833
+GHz (at least 4.4); at ss 2x the top is 0.149 GHz above the limit, the least margin of the DCO
+rows.  The DCO bench at 2x in the CI run judges these five rows at every corner too.
 
 ## DCO gain per code
 
-The DCO's gain per fine unit falls from -2.74 / -4.36 / -1.67 MHz to -1.81 / -2.80 / -1.17
-MHz (30 to 36 %), and per band step from -42.4 / -63.2 / -25.9 to -32.3 / -44.6 / -20.0 MHz
-(DCO bench).  A switched unit steps its capacitor in series with its own switch node, C^2 /
-(C + C_node), and doubling the node's wire takes the same capacitance off every unit whatever
-its size, so the small units (fine, dsm, the low band bits) lose most; the ring's larger total
-capacitance also makes each step a smaller share.  The band code's upper carries, sized at 1x,
-then no longer sum down: they open gaps (band_overlap -100.5 / -27.7 / -177.2 %), and the
-gap-free range around 4 GHz shrinks to 3.78 to 4.06 GHz at tt (docs/failures/dco-band-gaps-at-2x.md).
+Per fine unit -3.09 / -4.91 / -1.93 MHz at 1x, -2.27 / -3.34 / -1.42 MHz at 2x (-27 / -32 /
+-26 %); per band step -41.5 / -56.3 / -26.0 and -38.9 / -50.5 / -25.4 MHz (-6 / -10 / -2 %).
+A switched unit steps its capacitor in series with its own switch node, and the doubled wire
+on that node takes the same capacitance off every unit whatever its size, so the small fine
+units lose most; the ring's larger total capacitance makes each step a smaller share too.
+Adjacent bands still overlap: 54.8 / 59.8 / 53.6 % at 1x and 41.9 / 48.3 / 39.3 % at 2x (at
+least 20).
 
 ## Loop bandwidth
 
-Model, at the reset gains KP 5, KI 4: 16.1 / 8.74 / 22.4 MHz at 1x, 7.30 / 3.77 / 11.8 MHz at
-2x (ss from the model bench rerun alone).  The loop's proportional kick in frequency is KP
-times the fine unit's gain, which fell 30 to 36 %, times the band-scheduled gain factor (band
-+ 39), which the lower lock bands cut by 8 / 16 / 4 %; the rest of the fall comes from the
-bang-bang detector's linearised gain in the model's jitter transfer, not separated here.
+Model, at the registers' reset gains: 14.89 / 8.26 / 22.20 MHz at 1x, 8.34 / 4.82 / 11.50 MHz
+at 2x (at most 25).  The proportional kick in frequency is KP times the fine unit's gain, which
+fell 26 to 32 %, times the band-scheduled factor band + 39, which the lower lock bands cut (93
+to 87, 57 to 48, 143 to 140); the rest of the fall is the bang-bang detector's linearised gain
+at the smaller jitter, not separated here.  At ss 2x the product of that factor and the fine
+step is 0.58 of its 1x value (docs/failures/model-lock-2x.md).
 
 ## Lock time
 
-Model (band search included, worst of 24 starts): 1.444 / 1.20 / 1.272 us at 1x, 1.48 / none /
-1.32 us at 2x: at ss no start locks (the model bench rerun alone, whose block parameters give
-inf in all 24 starts; its band search runs over the 2x band table, with gaps at its carries
-and its fastest code at 4.39 GHz).  Transistor loop (preset codes): the flag rises 146.1 /
-186.2 / 146.0 ns after enable at 1x and 186.1 / 306.2 / 146.1 ns at 2x; at ss it comes too late
-to hold the last 32 cycles (lock_corners 0).  There div16's delay is 346 ps (253 at 1x), more
-than a DCO period, so the bench's aim of +70 ps at the first comparison lies outside what the
-start can reach (the first feedback edge comes in (d - T_dco, d]); the start came 192 ps late
-and the acquisition took longer.
+Model (band search included, the worst start): 1.008 / 0.984 / 1.256 us at 1x, 1.444 / 2.020
+/ 1.272 us at 2x: ss is over the 2 us limit by 0.02 us.  The slower correction after a pinned
+fine word (the gains above) and the band search's resolution against the restart's offset are
+the cause; a change of the logic is proposed in docs/failures/model-lock-2x.md, not made
+(asrota-w2:spec:lock_time, attempt 1).  Transistor loop (preset codes): the flag's last rise
+146.1 / 186.1 / 106.0 ns after enable at 1x and 146.1 / 186.2 / 146.0 ns at 2x (ff a lock
+window later); every corner locks and holds (lock_typical, lock_corners met at both loads).
+div16's delay grows from 129.5 / 169.6 / 105.0 to 150.7 / 203.6 / 118.3 ps, still inside the
+range the loop bench's start aim needs.
 
 ## Jitter
 
-Deterministic jitter of the transistor loop (noiseless): 1.79 / 3.68 / 2.32 ps at 1x, 2.70 /
-17.3 / 1.39 ps at 2x; at ss the loop had not settled into lock inside the window (above).  The
-model's integrated jitter (an estimate from simulated noise): 1.75 / 2.92 / 1.31 ps at 1x,
-2.36 / 4.84 / 1.45 ps at 2x (ss from the rerun alone: met at 5 ps, the 3.5 ps stretch missed).
-With the bandwidth halved the loop leaves more of the DCO's own phase noise in place (its
-noise at 1 MHz offset is about the same at both loads, -82.9 / -80.6 / -84.5 dBc at 1x and
--83.1 / -80.9 / -85.1 dBc at 2x), so the integrated jitter rises most where the bandwidth
-fell most.
+Deterministic jitter of the transistor loop (noiseless, the ratio change 3 to 24 inside the
+window): 4.10 / 5.52 / 1.90 ps at 1x, 2.01 / 3.90 / 2.09 ps at 2x.  It falls at tt and ss
+because the fine step in time falls (0.191 to 0.138 ps a unit at tt, 0.302 to 0.206 at ss):
+the locked limit cycle's steps are smaller.  The model's integrated jitter at ss (an estimate
+from simulated noise and sensitivities): 2.25 ps at 1x, 2.86 ps at 2x (at most 5; stretch
+3.5): with the bandwidth 0.58 times as wide, more of the DCO's own phase noise stays.
+model_agreement, the transistor loop's settling after the reference step against the model's:
+56.3 / 253.1 / 18.0 % at 1x and 38.2 / 77.4 / 5.2 % at 2x (at most 20), the ill-conditioned
+figure of asrota:spec:model_agreement.
+
+## Phase divider
+
+At tt and ff the divider bench meets its rows at 2x: period error 0.0415 / 0.0382 % (0.0409 /
+0.0397 % at 1x), 33 ratios, the shortest phase across a change 48.97 / 49.16 %, the first
+period after a change within 0.86 / 0.13 ps.  At ss 2x two first periods after a change lie
+more than a quarter of an eighth of the DCO period off a whole count (22 -> 3: -8.88 ps, 4 ->
+4.5: -9.40 ps; at 1x the worst is 3.39 ps), the mux's hand-over under the doubled load of node
+m, so the bench measures no figure there; three attempts are recorded
+(asrota-w2:spec:ratio_period and its two companions).
 
 ## Power
 
-Power bench at tt, fabric clock 1.33 GHz (schematic): 0.3634 mW at 1x, 0.3947 mW at 2x (+8.6 %):
-DCO core with phase buffers 0.2728 to 0.2820, phdiv 0.0597 to 0.0765, clk_4g outbuf 0.0168 to
-0.0195, clk_fab outbuf 0.0089 to 0.0098, div16 0.0041 to 0.0056 mW.  The doubled wires are
-switched capacitance (C V^2 f); the ring's share grows least because at 4.0 GHz it runs on a
-lower band code (fewer band units loaded), and the divider's most because its nets carry a
-wire for each leaf they reach.
+Power bench at tt, fabric clock 1.33 GHz (schematic): the analog blocks 0.6360 mW at 1x and
+0.6651 mW at 2x (+4.6 %): DCO core with phase buffers 0.5368 to 0.5431, phdiv 0.0665 to 0.0837,
+clk_4g outbuf 0.0168 to 0.0195, clk_fab outbuf 0.0089 to 0.0098, div16 0.0060 to 0.0076, bbpd
+0.0008 to 0.0010, refbuf 0.0004 mW.  The doubled wires are switched capacitance (C V^2 f);
+the ring's share grows least because at 4.0 GHz it runs on a lower band code (fewer band units
+loaded), the divider's most because its nets carry a wire for each leaf they reach.  Totals:
+0.889 mW at 1x (the logic's global-route estimate) and 0.907 mW at 2x (the routed extraction),
+against 12 mW.
 
 ## What fails at 2x, and the next step
 
-Missed at 2x: the DCO's range and band overlap at every corner, and at ss the loop's lock (and
-its jitter window) and the divider bench, whose pre-run stopped on the first clk_fab period
-after reset release (1.110 times ratio 3; its start check allows 1 %); lock_time at ss has no
-figure.  The model bench at ss timed out in the sign-off run (45 min, with the machine loaded
-by some 20 runs on 8 cores) and was rerun alone.  Attempt 1 on the DCO (its weights, unit and
-switch sizes) showed that no sizing of one-unit-one-switch-node loads holds both scales
-(docs/failures/dco-band-gaps-at-2x.md).  Next: band units built of unit cells, each with its
-own switch node and wire, so that a unit's parasitic scales with its weight (the upper bits as
-two or four cells), with the ring's drive raised for 4.4 GHz at ss 2x; div16 retimed on the
-4 GHz clock (its 346 ps at ss 2x); the divider's start check on the first period after reset;
-then every bench at both loads.
+Missed at 2x: the divider at ss (its three rows: no figure), lock_time at ss (2.020 us), and
+model_agreement at tt and ss (as at 1x).  Next: syncdiv's load timing so that the code is in
+sooner after the mux's fall (the divider), and gains that follow a measured fine step (the
+lock time).

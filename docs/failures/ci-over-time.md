@@ -100,3 +100,14 @@ that the flow bench already runs: 19.9 instead of 39.6 CPU minutes for the bench
 Its logic figure is the global routes' estimate, 4.6 % above the extraction (the total 1.3 %
 higher), not a lighter check.  Measured and not taken: nothing else.  The rest of the work is
 the rows' own (the floor above).
+
+Result: `.ci/run` on a clean clone of 1f7fba9 (2026-12-21 19:58 to 21:33 UTC, empty HOME,
+CI=true): green (SIGNOFF OPEN), **94.6 minutes** and 692.8 CPU core-minutes (user 689.6, sys
+3.2; `/usr/bin/time -v`), 21.7 fewer than on 44ffad0; the spec check 5199 s, the faults check
+449 s.  The power bench's flow took 9.9 CPU minutes (31.5 before); the benches' ngspice runs
+the same 4.71 million iterations in 563.5 CPU minutes (565.3 before).  Still over 90 minutes:
+the cut was 3 % of the work.  Not met; what is left is the rows' own work (the floor above:
+the divider's four-period means at 33 ratios at three corners, 256 CPU minutes, and the three
+transistor loops, 205), the DCO bench at both loads (about 110) and the model (36).  The next
+levers named there stand: a phase divider of fewer devices (it is about 60 % of the divider
+and loop decks' device evaluations) or shorter divider chains toward their 380 ns floor.
