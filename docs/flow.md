@@ -109,7 +109,7 @@ setup / hold slack 0.0592 / 0.0594 ns at slow and 0.7153 / 0.0269 ns at fast, 5 
 | hold_fast | flow.hold_slack_ff_ns (ns) | 0.026937 | at least 0 |
 | flow_derate | flow.derate_pct (%) | 5 | at least 5 |
 | logic_area | flow.cell_area_um2 (um2) | 411.987 | printed |
-| (no row) | flow.logic_mw (mW), typical library, 250 MHz | 0.241873 | (the power bench's power.logic_mw) |
+| (no row) | flow.logic_mw (mW), typical library, 250 MHz | 0.241873 | (the power bench's power.logic_mw until 2026-12-21; since then the power bench takes the global routes' estimate, below) |
 
 Notes the bench printed: 3661 cells placed (3942 instances with the 281 tap cells, and 4968
 fill and decap cells besides); the logic's power by group: sequential 0.1025, combinational
