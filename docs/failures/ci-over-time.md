@@ -111,3 +111,13 @@ the divider's four-period means at 33 ratios at three corners, 256 CPU minutes, 
 transistor loops, 205), the DCO bench at both loads (about 110) and the model (36).  The next
 levers named there stand: a phase divider of fewer devices (it is about 60 % of the divider
 and loop decks' device evaluations) or shorter divider chains toward their 380 ns floor.
+
+A candidate measured, not taken (2026-12-21 21:40 UTC, this machine otherwise idle): the DCO
+bench's mismatch runs (30 seeds a corner at both loads, about 54 CPU minutes of a CI run)
+skip 3.0 periods after en before their 2.2 measured ones.  The decks of seeds 1 to 12 at tt
+from the CI run on 1f7fba9, run again with 1.5 and 2.0 periods skipped (the same deck, only
+the transient's start and stop moved): the phase error moved by up to 0.13 ps (seed 12: 1.660
+ps at 3.0, 1.792 at 1.5, 1.796 at 2.0; seed 1: 0.498, 0.626, 0.630), while 1.5 and 2.0 agree
+within 0.03 ps.  The row's worst over the 12 seeds stayed 2.79 ps (seed 7), but a window that
+moves a seed's figure by 0.13 ps is not the same measurement, so the cut (about 30 % of those
+runs, some 16 CPU minutes) is not taken.
