@@ -221,6 +221,7 @@ def deck(header: str, netlist: str, parents: str, schedule, t_stop: float, t_max
     peaks: node names (dco_nodes) whose highest voltage from en's rise on the deck records in
     PEAKS_OUT (peak_control), and from peaks_running_from on (when given) in PEAKS_RUNNING_OUT;
     the deck then saves only those nodes and `nodes` (.save, which changes no solution)."""
+    from asrota_bench import spice
     L = [f"* Asrota DCO bench deck (made by benches/dco_deck.py)", header, netlist, parents]
     L.append("Vdd vdd 0 {vdd}")
     L.append("Vss vss 0 0")
@@ -288,7 +289,7 @@ def deck(header: str, netlist: str, parents: str, schedule, t_stop: float, t_max
         L.append(_dev("Nmxlp", "mxl", "mxo", "vdd", "vdd", "pmos_slvt", 2))
         L.append(_dev("Nmxln", "mxl", "mxo", "vss", "vss", "nmos_slvt", 2))
         L.append("Cw_mxl mxl vss {wires*cwire*cscale}")
-    L.append(".option method=trap")
+    L.append(spice.TRAN_OPTIONS)
     # No operating point: at some codes and corners it fails (NaN in gmin and source stepping)
     # even with the parked state as a node set.  The transient starts from the parked state
     # instead (uic), and en and div16's reset rise only after it has settled.

@@ -8,8 +8,15 @@ clock-output wire.
 
 Ratio changes as the logic makes them (the specification's interface: fc as one synchronised
 load): bench sources with real edges (T_EDGE) behind a source resistance (R_SRC) drive fc[5:0]
-and fc_req; for every change fc takes the new code and fc_req toggles T_LEAD = 4 ns later (one
-reference cycle).  fc then stays steady until the divider's code latches have surely closed
+and fc_req; for every change fc takes the new code and fc_req toggles T_LEAD = 1 ns later.
+The logic sets fc one reference cycle (4 ns) before the toggle; the divider needs fc steady
+only from its load, one and a half output periods or more after the toggle (1.1 ns at ratio
+3), so a 1 ns lead gives the code at least 2.1 ns before the load where the logic gives it at
+least 5.1: the load is tested with less set-up than the logic gives, and a predicted chain
+holds every ratio but 3 and 3.5 (five periods) for its four measured periods only, where the
+4 ns lead held the ratios up to 10 for five to nine (453 against 500 ns simulated a corner
+at a 250 ps DCO period).
+fc then stays steady until the divider's code latches have surely closed
 after the load (they are open for the high phase that starts at the load: half a new period
 after the new ratio's first output edge, by the schedule's bound on that edge) and M_FC more;
 that is shorter than the logic's 32 ns hold, which the divider does not need (its load is
@@ -30,8 +37,8 @@ Two kinds of change:
              period wide, so a prediction off by up to a quarter of it still gives the chosen
              edge.
              The next code is taken at the edge that ends the ratio's fourth period, or later
-             where fc's 4 ns lead and the latches' open half period need more time (ratios
-             up to 8).
+             where fc's lead and the latches' open half period need more time (ratios 3
+             and 3.5).
   fixed      (chain FIXED_CHAIN, the fast ratios, at least eight changes): fc_req toggles at
              instants the bench does not take from the divider's edges: on the grid of the
              old ratio's nominal output period (ratio * 250 ps) counted from reset release,
@@ -144,7 +151,7 @@ T_RST_LATENCY = 2.0e-9   # allowance for the first clk_fab rising edge after rel
 E0_NOMINAL = 1.45e-9     # first clk_out rising edge after release (tt pre-run), chains() only
 T_MAX = 5e-12            # time step limit: 50 steps a 250 ps DCO cycle
 T_NOM = 250e-12          # nominal DCO period: the fixed toggles' grid and the chains' balance
-T_LEAD = 4e-9            # fc changes this long before fc_req toggles (one reference cycle)
+T_LEAD = 1e-9            # fc changes this long before fc_req toggles (the logic: 4 ns; above)
 M_FC = 0.15e-9           # fc changes at least this long after the old code's first edge
 # tq's rising edge (where the request path samples and loads) comes this long before the
 # clk_out rising edge it makes: one mux cycle (a DCO period, less a step's eighth) and the
@@ -186,8 +193,8 @@ def ratio_rows():
 def chains(n: int = N_CHAINS) -> list[list[tuple[float, int]]]:
     """n chains (n >= 2) of (ratio, fc), each starting with the reset code (ratio 3) and
     ending with ratio 3.  Chain 0 is 3 -> 24 -> 3 and then a share of the others ascending;
-    chain FIXED_CHAIN takes the fast ratios (up to 7, the ones whose hold fc's 4 ns lead sets
-    anyway, so that toggles at fixed instants cost little more); the others are dealt from the
+    chain FIXED_CHAIN takes the fast ratios (up to 7, whose holds are the shortest, so that
+    toggles at fixed instants cost little more); the others are dealt from the
     highest down, each to the chain whose schedule (at a nominal 250 ps DCO period) is then
     the shortest; every chain's share is in ascending order."""
     by = dict(ratio_rows())
@@ -356,7 +363,7 @@ def deck(sched, t_stop, dco, rst=None):
     L += blocks.q0_side_loads("rstb")
     L.append(f"Xdiv {qs} fc5 fc4 fc3 fc2 fc1 fc0 fc_req rstb clk_fab vdd vss phdiv")
     L += blocks.fab_output("clk_fab", "clk_out")
-    L.append(".option method=trap")
+    L.append(spice.TRAN_OPTIONS)
     # only the waveforms the measure reads are kept (the solution is the same)
     L.append(".save " + " ".join(f"v({n})" for n in NODES))
     # No operating point: the ring's DC solution is not unique; start from its parked state.

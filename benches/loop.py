@@ -224,7 +224,7 @@ def deck(header: str, t_stop: float, start_shift: float = 0.0, *,
     L = ["* Asrota closed loop on transistors, logic under d_cosim (made by benches/loop.py)",
          # nominal run: parallel instances merged (exact, benches/asrota_bench/spice.py merge_parallel)
          header, spice.merge_parallel(spice.leaf_netlist_text()), spice.parents_text(),
-         ".option method=trap",
+         spice.TRAN_OPTIONS,
          # power-up: the supply ramps in 1 ns and the run starts from all nodes at 0 (uic);
          # an operating point of the mixed deck is not defined before the logic has run
          supply, "Vss vss 0 0"]

@@ -80,8 +80,8 @@ def _set_corner(corner: str | None) -> str:
 
 def run_blocks(name: str = "blocks", noise: bool = True) -> dict:
     """The block runs at the corner of the run: find_codes and then dco_noise in one chain
-    (its step runs two side by side), detector and then edge_noise in the other; at most
-    three ngspice at a time.  noise False leaves out dco_noise and edge_noise (bench `loop`:
+    (its step runs four side by side), detector and then edge_noise in the other; at most
+    five ngspice at a time.  noise False leaves out dco_noise and edge_noise (bench `loop`:
     its model runs are noiseless and read no noise parameter)."""
     blocks.COSTS.clear()
     t_start = time.time()

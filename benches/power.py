@@ -146,7 +146,7 @@ def deck(header: str, band: int, fine: int, t_stop: float, t_step: float = T_STE
          "ratio 3 (made by benches/power.py)",
          # nominal run: parallel instances merged (exact, benches/asrota_bench/spice.py merge_parallel)
          header, spice.merge_parallel(spice.leaf_netlist_text()), spice.parents_text(),
-         ".option method=trap",
+         spice.TRAN_OPTIONS,
          "* supplies: one source a block, all at vdd, up in 1 ns from 0 (the run starts at 0, uic)"]
     for _, src, node, _ in BLOCKS:
         L.append(f"{src} {node} 0 PWL(0 0 {T_SUPPLY:.3g} {{vdd}})")

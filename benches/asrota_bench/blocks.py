@@ -426,7 +426,7 @@ def dco_deck(schedule, t_stop, t_step=T_STEP, nodes=PHASES + ("fb", "fbb"), t_sa
     L.append("Cw_mxl mxl vss {wires*cwire*cscale}")
     if extra:
         L.append(extra)
-    L.append(".option method=trap")
+    L.append(spice.TRAN_OPTIONS)
     L.append(switch_node_ic(*schedule[0][1:]))
     L.append(".ic " + " ".join(f"v(xcore.p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8)))
     L.append(".ic " + " ".join(f"v(q{k})={'{vdd}' if k < 4 else '0'}" for k in range(8)))
@@ -616,6 +616,14 @@ def _prior_windows(process):
             Window("b127", 127, 16, 0, prior_period(127, process), guard=2.0, meas=3.0)]
 
 
+# dco_steps' runs side by side: the fine run (45 to 56 s alone) beside the eight band and base
+# runs (about 10 s each), three at a time, so that the steps take about as long as the fine
+# run.  With two (until 2026-12-22) the steps were 93 s of the model bench's chain at ss in
+# the faults check of the CI run on 1f7fba9, where the machine was mostly idle and that chain
+# (codes, steps, verifying runs, ISF) set the check's 449 s.  The runs are the same decks.
+STEP_WORKERS = 4
+
+
 def dco_steps(band: int, fine: int, t_band=None, name="blocks_dco_steps"):
     """Period steps around the code (band, fine).  Every run starts from the switch nodes'
     settled levels at its first code (switch_node_ic); what remains is a slow drift of the
@@ -630,7 +638,7 @@ def dco_steps(band: int, fine: int, t_band=None, name="blocks_dco_steps"):
                  divider with up to 2.3 ns at ss (circuits/dco_stage.sp), so no run switches
                  one off; the base run has the same timing, so the start's drift cancels in
                  the differences
-    Periods from q1..q7 (window_period).  The runs go two side by side.
+    Periods from q1..q7 (window_period).  The runs go STEP_WORKERS side by side.
 
     Returns dt_band_s (period step of setting line k, the other lines as in `band`: the
     toggled run's period minus the base run's, or the base's minus it when line k is set in
@@ -656,7 +664,7 @@ def dco_steps(band: int, fine: int, t_band=None, name="blocks_dco_steps"):
         b = band ^ (1 << k)
         w = [Window(f"band{k}", b, fine, 0, t_band(b), guard=2.0, meas=3.0)]
         tasks.append(lambda w=w, n=names[k + 2]: _dco_run(n, w))
-    res = spice.run_many(tasks, workers=2)
+    res = spice.run_many(tasks, workers=STEP_WORKERS)
     periods, w, ivals = res[0]
     steps = sandwich_steps([x.label for x in fine_w], periods)
     p_base1 = res[1][0][0]
@@ -1264,7 +1272,7 @@ def detector_deck(tests, t_step=2e-12, out="det.txt", fb_measured=None, bbpd=Non
          "Cpin_up up vss {0.5f*cscale}", "Cw_up up vss {wires*cwire*cscale}",
          "Cw_upb upb vss {wires*cwire*cscale}",
          ".ic v(up)={vdd/2}",
-         ".option method=trap",
+         spice.TRAN_OPTIONS,
          ".control", "set wr_singlescale",
          "save ref fb fbb up upb xpd.om xpd.op " + " ".join(DET_EXTRA),
          f"tran {t_step:.4g} {t_stop:.6g} 0 {t_step:.4g}",

@@ -243,6 +243,17 @@ def spiceinit() -> str:
     return f"set num_threads=1\nosdi {osdi}\n"
 
 
+# The options of every transient deck: trap integration and the KLU sparse solver.  KLU
+# factors the same matrices as the default Sparse solver (the same equations, tolerances and
+# time steps), only faster: device evaluation is about 89 % of a run and the factor and solve
+# most of the rest (a divider chain's deck, 6 ns at tt: matrix load 53.6 s, factor 3.6 s,
+# solve 1.1 s with Sparse; factor 2.0 s, solve 0.5 s with KLU).  Measured 2026-12-22 on decks
+# of the CI run on 1f7fba9, each alone on this machine (docs/failures/ci-over-time.md, 2026-12-22):
+# the same time points and iterations and waveforms within 0.3 uV.  The .noise decks keep
+# Sparse (`.option sparse`): KLU breaks .noise here.
+TRAN_OPTIONS = ".option method=trap klu"
+
+
 # Niceness of the side runs (the DCO and divider benches' ngspice runs): the loop bench's one
 # long run per corner is the critical path of a whole sign-off run, where every bench runs at
 # every corner at once, so the shorter runs yield the cores to it.  It changes no result.

@@ -1022,6 +1022,19 @@ cost.  Where it went:
   verifying runs' 12 ns settling hold, which serves the model's anchor, not this bench.
 Not done: a shorter reset start (T_RST 1.5 ns, the first change at about 7 ns).
 
+From 2026-12-22 fc leads its toggle by 1 ns instead of the logic's 4 ns (benches/divider.py,
+T_LEAD: the divider takes fc at its load, one and a half output periods or more after the
+toggle, so the code has at least 2.1 ns of set-up there against the logic's 5.1 ns at ratio 3),
+and every transient deck takes the KLU solver (asrota_bench.spice.TRAN_OPTIONS, the same
+equations and tolerances; docs/failures/ci-over-time.md).  A predicted chain now holds every ratio but 3 and
+3.5 for its four measured periods only: 453 ns simulated a corner at a 250 ps DCO period
+against 500 with the 4 ns lead.  The bench alone at tt (`signoff sim signoff/asrota.toml
+divider --corner tt_0p70_25c` on this tree, 2026-12-22 00:33 to 00:52 UTC, this machine
+otherwise idle, schematic): 9 ngspice runs, 98330 time points, 423148 iterations, 64.5 CPU
+minutes (children's rusage); chains of 114.8, 115.5, 114.5 and 107.0 ns; period_error_pct
+0.0407 % (0.0410 in the CI run on 1f7fba9), ratios 33, min_phase_pct 49.27 % (49.26),
+first_period_error_ps 0.20, reset_min_phase_pct 49.27 %, two_hot_cycles 0, torn_changes 0.
+
 A cheaper code search: the bench needs a code near 4 GHz only (every figure is relative to
 the DCO period of the same run), so from 2026-12-20 it finds it with
 asrota_bench.blocks.find_lock_code (a calibration run, one or two probe runs, find_codes'

@@ -121,3 +121,40 @@ ps at 3.0, 1.792 at 1.5, 1.796 at 2.0; seed 1: 0.498, 0.626, 0.630), while 1.5 a
 within 0.03 ps.  The row's worst over the 12 seeds stayed 2.79 ps (seed 7), but a window that
 moves a seed's figure by 0.13 ps is not the same measurement, so the cut (about 30 % of those
 runs, some 16 CPU minutes) is not taken.
+
+## Again, 2026-12-22: the cuts after 1f7fba9
+
+What stood: 94.6 minutes on 1f7fba9 (above), 692.8 CPU core-minutes, of which the spec check's
+86.7 minutes ran at about eight cores busy and the faults check's 7.5 minutes at about four
+(its two model benches at ss, each bound by its own chain of runs).
+
+Three cuts, none of which changes what a bench measures:
+- Every transient deck of the benches takes the KLU solver (`.option method=trap klu`,
+  asrota_bench.spice.TRAN_OPTIONS; the .noise decks keep Sparse, which KLU breaks here).  The
+  same equations, tolerances and time steps; measured on decks of the CI run on 1f7fba9, each
+  run alone with each solver (2026-12-22 00:16 to 00:31 UTC, this machine otherwise idle but
+  for the other solver's run):
+
+  | deck | Sparse CPU s | KLU CPU s | time points | iterations | largest difference |
+  |---|---|---|---|---|---|
+  | divider chain 0, tt, first 6 ns | 60.0 | 57.4 | 1234 / 1234 | 5343 / 5343 | 0 in the written waves |
+  | DCO mismatch, seed 7, tt | 14.7 | 13.8 | 600 / 600 | 2136 / 2136 | 0.3 uV |
+  | closed loop, tt, first 60 ns | 411.5 | 384.4 | 12228 / 12228 | 38921 / 38920 | 7e-18 s on clk_4g's edges |
+
+  Device evaluation is about 89 % of a run (the divider deck: matrix load 53.6 of 60.1 s), so
+  the solver gives 4 to 7 %.
+- The divider bench's fc leads its toggle of fc_req by 1 ns instead of the logic's 4 ns
+  (benches/divider.py, T_LEAD): the divider takes fc at its load, one and a half output periods
+  or more after the toggle, so the bench tests the load with less set-up than the logic gives
+  (2.1 ns against 5.1 at ratio 3), and the ratios up to 10 no longer wait for the lead: 453 ns
+  simulated a corner against 500 (9.5 %).  The bench at tt alone on the new tree (2026-12-22
+  00:33 to 00:52 UTC): 98330 time points and 423148 iterations against 107929 and 464026 in the
+  CI run, 64.5 CPU minutes, its figures within 0.001 % and 0.01 % of that run's
+  (docs/phdiv.md, Bench cost).
+- The DCO steps of the block runs (asrota_bench.blocks.dco_steps) go four side by side instead
+  of two (STEP_WORKERS): the fine run, 45 to 56 s, beside the eight short ones, so the steps
+  take about as long as the fine run; they were 93 s of the 446 s chain of a model bench at ss
+  in the faults check of the CI run on 1f7fba9.  The same decks.
+
+Measured and not taken: `.option bypass=1` (no change with the kit's OSDI devices: the same
+5343 iterations and matrix load time on the divider deck above).
