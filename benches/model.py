@@ -338,8 +338,8 @@ def main(argv=None) -> int:
             spice.emit(name, value)
     for c in blocks.COSTS:
         spice.note(c.line())
-    spice.note(f"block runs {codes['wall_s'] / 60:.1f} min wall, at most three ngspice side "
-               f"by side")
+    spice.note(f"block runs {codes['wall_s'] / 60:.1f} min wall, at most "
+               f"{blocks.STEP_WORKERS + 1} ngspice side by side")
     if args.loop:
         return run_loop(params, codes)
     return 0
