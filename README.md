@@ -58,14 +58,18 @@ is drawn on this kit.  The transistor loop runs are noiseless: their jitter is d
 never random jitter; the model's integrated jitter is an estimate from simulated noise sources
 (.noise and the impulse sensitivity function).
 
-The 1x columns are the sign-off run of `.ci/run` on a clean clone of 1f7fba9 with an empty
-HOME (2026-12-21 19:58 to 21:33 UTC), every bench at every corner at the stated wire loads (the
+The 1x columns are the sign-off run of `.ci/run` on a clean clone of ba8b560 with an empty
+HOME (2026-12-22 01:02 to 02:19 UTC), every bench at every corner at the stated wire loads (the
 variant asrota-w1).  The 2x columns are the whole sign-off with every wire load doubled (`make
 signoff-w2`) on a clean clone of 8bf03a3 (2026-12-21 18:20 to 19:48 UTC, the variant asrota-w2)
-and no other run.  Between 8bf03a3 and 1f7fba9 only the power bench changed: its flow stops
-after global routing (docs/flow.md), so its logic_mw is the global routes' estimate at 1x
-(0.2532 mW) and the routed extraction at 2x (0.2421 mW; the flow has no wire scale).  Every
-other 1x figure is the same, to the printed digit, as in the CI run on 44ffad0 before.  The
+and no other run.  Between 8bf03a3 and ba8b560 no circuit and no model changed, and three
+benches did: the power bench's flow stops after global routing (docs/flow.md), so its logic_mw
+is the global routes' estimate at 1x (0.2535 mW) and the routed extraction at 2x (0.2421 mW;
+the flow has no wire scale); every transient deck takes the KLU solver (the same time points
+and iterations as Sparse: the loop's and the DCO's 1x figures are the same to the printed digit
+as in the CI run on 1f7fba9 with Sparse, the model's noise estimates at ss within 1 %); and the
+divider bench's fc leads its request by 1 ns instead of 4 (benches/divider.py), which moved its
+1x figures within their noise; its 2x figures are of the 4 ns lead.  The
 whole datasheet, with the benches' figures beyond the rows, the power by block, the area
 estimate, FOM_J, the start-up sequence and the ratio change's latency, is docs/datasheet.md
 (generated from the same two runs); the 2x table with each row's change and margin, and why
@@ -79,21 +83,21 @@ each figure moves, is docs/wire_loads.md.
 | band_overlap | schematic | at least 20 % | 54.78 | 59.84 | 53.58 | 41.85 | 48.27 | 39.31 | met | met |
 | phase_spacing | schematic | at most 4 ps | 3.244 | 3.371 | 3.016 | 3.287 | 3.362 | 3.062 | met | met |
 | mismatch_seeds | schematic | at least 30 | 30 | 30 | 30 | 30 | 30 | 30 | met | met |
-| ratio_period | schematic | at most 0.5 % | 0.04095 | 0.07423 | 0.03975 | 0.04146 | not run | 0.03818 | met | met; not run, pending (P1) |
+| ratio_period | schematic | at most 0.5 % | 0.04069 | 0.07497 | 0.03758 | 0.04146 | not run | 0.03818 | met | met; not run, pending (P1) |
 | ratio_count | schematic | at least 33 | 33 | 33 | 33 | 33 | not run | 33 | met | met; not run, pending (P2) |
-| ratio_change_phase | schematic | at least 40 % | 49.26 | 48.75 | 49.37 | 48.97 | not run | 49.16 | met | met; not run, pending (P3) |
+| ratio_change_phase | schematic | at least 40 % | 49.27 | 48.79 | 49.39 | 48.97 | not run | 49.16 | met | met; not run, pending (P3) |
 | lock_typical | schematic | at least 1 | 1 | - | - | 1 | - | - | met | met |
 | lock_corners | schematic | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | met | met |
 | det_jitter | schematic | at most 8 ps | 4.101 | 5.517 | 1.904 | 2.007 | 3.895 | 2.094 | met | met |
 | model_agreement | model and schematic | at most 20 % | 56.28 (missed) | 253.1 (missed) | 18.05 | 38.19 (missed) | 77.4 (missed) | 5.177 | met; missed, pending (P4) | met; missed, pending (P4) |
-| power | schematic and flow | at most 12 mW | 0.8892 | - | - | 0.9072 | - | - | met | met |
-| power_stretch | schematic and flow | at most 8 mW (stretch) | 0.8892 | - | - | 0.9072 | - | - | met (stretch) | met (stretch) |
+| power | schematic and flow | at most 12 mW | 0.8895 | - | - | 0.9072 | - | - | met | met |
+| power_stretch | schematic and flow | at most 8 mW (stretch) | 0.8895 | - | - | 0.9072 | - | - | met (stretch) | met (stretch) |
 | power_analog | schematic | no limit (mW) (stretch) | 0.636 | - | - | 0.6651 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
-| power_logic | flow | no limit (mW) (stretch) | 0.2532 | - | - | 0.2421 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
+| power_logic | flow | no limit (mW) (stretch) | 0.2535 | - | - | 0.2421 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
 | lock_time | model | at most 2 us | 1.008 | 0.984 | 1.256 | 1.444 | 2.02 (missed) | 1.272 | met | met; missed, pending (P5) |
-| loop_bandwidth | model | at most 25 MHz | 14.89 | 8.257 | 22.2 | 8.341 | 4.819 | 11.5 | met | met |
-| jitter_rms | model | at most 5 ps | - | 2.249 | - | - | 2.855 | - | met | met |
-| jitter_stretch | model | at most 3.5 ps (stretch) | - | 2.249 | - | - | 2.855 | - | met (stretch) | met (stretch) |
+| loop_bandwidth | model | at most 25 MHz | 14.89 | 8.295 | 22.22 | 8.341 | 4.819 | 11.5 | met | met |
+| jitter_rms | model | at most 5 ps | - | 2.268 | - | - | 2.855 | - | met | met |
+| jitter_stretch | model | at most 3.5 ps (stretch) | - | 2.268 | - | - | 2.855 | - | met (stretch) | met (stretch) |
 | logic_lock | logic | at most 2 us | 1.568 | - | - | 1.568 | - | - | met | met |
 | logic_offrange | logic | at least 1 | 1 | - | - | 1 | - | - | met | met |
 | logic_unlock | logic | at least 1 | 1 | - | - | 1 | - | - | met | met |
@@ -107,18 +111,23 @@ each figure moves, is docs/wire_loads.md.
 | logic_area | flow | no limit (um2) (stretch) | 412 | - | - | 412 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
 <!-- end of the generated table -->
 
-Verdicts.  1x (the CI run on 1f7fba9): `.ci/run` green (exit 0); **SIGNOFF OPEN**: spec 25 of
-26 rows met (spec check 5199 s; only model_agreement open, missed at tt and ss); goals OPEN (the
+Verdicts.  1x (the CI run on ba8b560): `.ci/run` green (exit 0); **SIGNOFF OPEN**: spec 25 of
+26 rows met (spec check 4238 s; only model_agreement open, missed at tt and ss); goals OPEN (the
 'tool:' row; benches/divider_goals.py met every gating bound on the same report); faults 2 of 3
-caught (449 s; ring_dsm_on_two_stages not caught since the model's DCO anchor, a listed miss in
-signoff/pending, jitter_rms 2.04 ps with it); the DCO bench at 2x beside it met every row at
-every corner; `make test` passed (685 tests).  2x (the run on 8bf03a3): SIGNOFF OPEN, 21 of 26
+caught (352 s; ring_dsm_on_two_stages not caught since the model's DCO anchor, a listed miss in
+signoff/pending, jitter_rms 2.03 ps with it); the DCO bench at 2x beside it met every row at
+every corner; `make test` passed (696 tests).  2x (the run on 8bf03a3): SIGNOFF OPEN, 21 of 26
 rows met; the divider at ss (no figure: two first periods 8.9 and 9.4 ps off a whole count of
 eighths, three attempts recorded) and lock_time at ss (2.020 us, attempt 1) missed,
 model_agreement open; its faults check caught two of three (ring_dsm_on_two_stages not).  Bold
 or "missed" in the table: pending in signoff/pending with its reason.
 
 Since the last stage's CI (44ffad0):
+- The CI's time (docs/failures/ci-over-time.md, 2026-12-22): every transient deck takes the KLU
+  solver (`.option method=trap klu`, asrota_bench.spice.TRAN_OPTIONS; the same time points,
+  iterations and waveforms as Sparse, 4 to 7 % less CPU; the .noise decks keep Sparse); the
+  divider bench's fc leads its request by 1 ns, so its chains simulate 453 instead of 500 ns a
+  corner; the block runs' DCO steps go four at a time.  No bench measures less.
 - The power bench runs the logic's flow through global routing only (`flow/run_flow.py
   --through grt`, flow/grt_netlist.tcl; docs/flow.md, "The power bench's flow"): the same
   synthesis, placement and clock tree, the same activity run on the globally routed netlist, and
@@ -198,7 +207,9 @@ CI run on 01bb967 gave it:
   fins with its clock devices at the rails (docs/failures/phdiv-torn-7-to-10-ss.md).  The
   divider bench meets its three rows at every corner; the first period after a change is within
   3.39 ps at ss (goal 2 ps, printed only), 0.84 at tt and 0.25 at ff (bench runs of
-  2026-12-21, docs/phdiv.md, bench figures).
+  2026-12-21, docs/phdiv.md, bench figures); 0.20 / 3.72 / 0.31 ps at tt / ss / ff in the CI
+  run on ba8b560, whose shorter fc lead moved the fixed chain's toggles (the worst, 6 -> 7 at
+  ss, -3.72 ps, in that chain).
 - The divider bench reads each output period as a whole count of eighths of the DCO period,
   since every output edge is a phase edge (benches/divider_measure.py): the 0.7 % tolerance that
   had read a 6 ps short first period at ss as no ratio is gone, and a period more than a quarter
@@ -232,7 +243,7 @@ CI run on 01bb967 gave it:
 - signoff's goals check sees only the specification rows' figures, so the divider bench's goals
   stand pending with a 'tool:' reason and benches/divider_goals.py judges them in CI.
 
-Judged at 2x in CI: the DCO bench's five rows at every corner (met in the CI run on 1f7fba9).
+Judged at 2x in CI: the DCO bench's five rows at every corner (met in the CI run on ba8b560).
 Every bench at every corner at 2x: the run on 8bf03a3 above (the 2x columns); why the rows
 move with the wire loads: docs/wire_loads_notes.md, carried into docs/wire_loads.md.
 
@@ -247,19 +258,20 @@ The plots were not made again in this stage or the one before.  Details: docs/dc
 docs/model.md, docs/logic.md, docs/bbpd.md, docs/power.md, docs/flow.md.
 
 Cost: docs/ci_cost.md (generated by `python3 benches/ci_cost.py` from the run folders of the CI
-runs on 1f7fba9 and 44ffad0; CPU minutes are each ngspice run's own from the operating system).
-The benches' ngspice runs made the same 4.71 million iterations in both and took 563.5 CPU
-minutes against 565.3 (the divider 255.9, the loop 205.4, the DCO 56.6, the model 36.2, power
-9.2).  Not in that table: the flow's own CPU, 31.3 minutes in the flow bench and 9.9 in the
-power bench's flow through global routing (31.5 with the whole flow before).  The whole
-`.ci/run` (19:58 to 21:33 UTC, a clean clone, empty HOME) took **94.6 minutes** of wall time and
-692.8 CPU core-minutes (user 689.6, sys 3.2, `/usr/bin/time -v`), the DCO bench at 2x beside
-the sign-off run, `make test` beside it and the three faults (449 s, after the spec check)
-included; 96.2 minutes and 714.5 core-minutes on 44ffad0.  That is still over the 90 minutes
-this machine allows before CI's 120: the run is CPU-bound (the job used 7.3 of the 8 cores over
-its wall time), and the rest of the work is the rows' own (docs/failures/ci-over-time.md, with
-the floor of this design's sign-off).  A 2-core machine would need at least about 350 minutes
-for this run, beyond CI's 120.
+runs on ba8b560 and 1f7fba9; CPU minutes are each ngspice run's own from the operating system).
+The benches' ngspice runs made 4.58 million iterations (4.71 on 1f7fba9: the divider's shorter
+chains) in 463.8 CPU minutes against 563.5 (the divider 204.3, the loop 172.5, the DCO 49.5, the
+model 30.0, power 7.5).  Not in that table: the flow's own CPU, 26.9 minutes in the flow bench
+and 10.0 in the power bench's flow through global routing.  The whole `.ci/run` (2026-12-22
+01:02 to 02:19 UTC, a clean clone, empty HOME, this machine otherwise idle) took **76.9 minutes** of
+wall time and 576.8 CPU core-minutes (user 574.0, sys 2.8, `/usr/bin/time -v`), the DCO bench
+at 2x beside the sign-off run, `make test` beside it and the three faults (352 s, after the
+spec check) included; 94.6 minutes and 692.8 core-minutes on 1f7fba9.  Of the 11 to 17 % less CPU
+an iteration, KLU's share is 4 to 7 %; the rest is this machine's spread from run to run (10 %
+between the runs on 01bb967 and 44ffad0 for the same iterations), so at 1f7fba9's cost an
+iteration the run would take about 85 minutes, within the 90 this machine allows before CI's
+120.  A 2-core machine would need at least about 290 minutes for this run (576.8 core-minutes
+over two), beyond CI's 120.
 
 Open (signoff/pending): model_agreement (missed at tt and ss, met at ff, at both loads; attempt
 3, ill-conditioned); the divider bench's goals (tool: the goals check can't see them; judged by

@@ -4,12 +4,19 @@ Hand-written; `python3 benches/wire_loads_table.py` carries this file, below its
 docs/wire_loads.md as the section "Why each figure moves".  2x: the whole sign-off with every
 wire load doubled, `make signoff-w2` on a clean clone of 8bf03a3 (2026-12-21 18:20 to 19:48
 UTC, SIGNOFF OPEN, 21 of 26 rows met), the final design.  1x: the sign-off run of `.ci/run` on
-a clean clone of 1f7fba9 (2026-12-21, started 19:58 UTC).  Between 8bf03a3 and 1f7fba9 no
-circuit, no model and no bench but the power bench changed: the power bench's flow stops after
-global routing there (docs/flow.md), so its logic_mw is the global routes' estimate at 1x
-(0.2532 mW) and the routed extraction at 2x (0.2421 mW; the flow has no wire scale, and the
-logic is the same netlist), and the power rows' totals differ by that 11 uW besides the
-wires.  Every figure below is the schematic's (transistors) unless it says model; the model's
+a clean clone of ba8b560 (2026-12-22, started 01:02 UTC).  Between 8bf03a3 and ba8b560 no
+circuit and no model changed; three bench changes did.  The power bench's flow stops after
+global routing (docs/flow.md), so its logic_mw is the global routes' estimate at 1x (0.2535
+mW) and the routed extraction at 2x (0.2421 mW; the flow has no wire scale, and the logic is
+the same netlist), and the power rows' totals differ by that 11 uW besides the wires.  Every
+transient deck takes the KLU solver (the same time points and iterations, waveforms within
+0.3 uV: docs/failures/ci-over-time.md); the loop's and the DCO's figures at 1x are the same to
+the printed digit as with Sparse in the CI run on 1f7fba9, the model's noise estimates at ss
+moved by under 1 % (jitter_rms 2.268 against 2.249 ps, bandwidth 8.295 against 8.257 MHz).
+The divider bench's fc leads its request by 1 ns instead of 4 (benches/divider.py, T_LEAD), so
+its chains are shorter and its 1x figures moved within their noise (period error 0.0407 /
+0.0750 / 0.0376 % against 0.0409 / 0.0742 / 0.0397 % at tt / ss / ff in the run on 1f7fba9);
+the 2x divider figures below are of the 4 ns lead.  Every figure below is the schematic's (transistors) unless it says model; the model's
 figures come from its own block runs at the same corner and load, and its jitter is an
 estimate from simulated noise.  The two report folders were copied into build/signoff/ from
 those runs, the time the table's header gives.
@@ -38,7 +45,7 @@ least 20).
 
 ## Loop bandwidth
 
-Model, at the registers' reset gains: 14.89 / 8.26 / 22.20 MHz at 1x, 8.34 / 4.82 / 11.50 MHz
+Model, at the registers' reset gains: 14.89 / 8.30 / 22.22 MHz at 1x, 8.34 / 4.82 / 11.50 MHz
 at 2x (at most 25).  The proportional kick in frequency is KP times the fine unit's gain, which
 fell 26 to 32 %, times the band-scheduled factor band + 39, which the lower lock bands cut (93
 to 87, 57 to 48, 143 to 140); the rest of the fall is the bang-bang detector's linearised gain
@@ -63,7 +70,7 @@ Deterministic jitter of the transistor loop (noiseless, the ratio change 3 to 24
 window): 4.10 / 5.52 / 1.90 ps at 1x, 2.01 / 3.90 / 2.09 ps at 2x.  It falls at tt and ss
 because the fine step in time falls (0.191 to 0.138 ps a unit at tt, 0.302 to 0.206 at ss):
 the locked limit cycle's steps are smaller.  The model's integrated jitter at ss (an estimate
-from simulated noise and sensitivities): 2.25 ps at 1x, 2.86 ps at 2x (at most 5; stretch
+from simulated noise and sensitivities): 2.27 ps at 1x, 2.86 ps at 2x (at most 5; stretch
 3.5): with the bandwidth 0.58 times as wide, more of the DCO's own phase noise stays.
 model_agreement, the transistor loop's settling after the reference step against the model's:
 56.3 / 253.1 / 18.0 % at 1x and 38.2 / 77.4 / 5.2 % at 2x (at most 20), the ill-conditioned
@@ -71,11 +78,11 @@ figure of asrota:spec:model_agreement.
 
 ## Phase divider
 
-At tt and ff the divider bench meets its rows at 2x: period error 0.0415 / 0.0382 % (0.0409 /
-0.0397 % at 1x), 33 ratios, the shortest phase across a change 48.97 / 49.16 %, the first
+At tt and ff the divider bench meets its rows at 2x: period error 0.0415 / 0.0382 % (0.0407 /
+0.0376 % at 1x), 33 ratios, the shortest phase across a change 48.97 / 49.16 %, the first
 period after a change within 0.86 / 0.13 ps.  At ss 2x two first periods after a change lie
 more than a quarter of an eighth of the DCO period off a whole count (22 -> 3: -8.88 ps, 4 ->
-4.5: -9.40 ps; at 1x the worst is 3.39 ps), the mux's hand-over under the doubled load of node
+4.5: -9.40 ps; at 1x the worst is 3.72 ps), the mux's hand-over under the doubled load of node
 m, so the bench measures no figure there; three attempts are recorded
 (asrota-w2:spec:ratio_period and its two companions).
 

@@ -158,3 +158,23 @@ Three cuts, none of which changes what a bench measures:
 
 Measured and not taken: `.option bypass=1` (no change with the kit's OSDI devices: the same
 5343 iterations and matrix load time on the divider deck above).
+
+Result: `.ci/run` on a clean clone of ba8b560 (2026-12-22 01:02 to 02:19 UTC, empty HOME,
+CI=true, this machine otherwise idle): green (SIGNOFF OPEN), **76.9 minutes** and 576.8 CPU
+core-minutes (user 574.0, sys 2.8; `/usr/bin/time -v`), against 94.6 and 692.8 on 1f7fba9; the
+spec check 4238 s (5199), the faults check 352 s (449).  The benches' ngspice runs took 463.8
+CPU minutes against 563.5 (docs/ci_cost.md): the divider's iterations fell 8.7 % (4.58 against
+4.71 million in all), and the CPU time of an iteration fell 11 to 17 % (the loop at tt,
+whose work did not change: 514472 iterations both times, 55.0 against 66.3 CPU minutes; the
+DCO at tt 13 %, the divider at tt 11 %).  KLU accounts for 4 to 7 % of that (its runs above); the rest is this machine's own
+spread from run to run, which the runs on 01bb967 and 44ffad0 showed too (the same 4.71
+million iterations at 10 % more CPU time an iteration on 44ffad0).  So on a day when an
+iteration costs what it did on 1f7fba9, this tree's run would take about 76.9 x 1.1, some 85
+minutes: under the 90 allowed here, with less margin than this run shows.  The figures moved
+only where the work changed: the divider's (period_error_pct 0.0407 / 0.0750 / 0.0376 % at tt
+/ ss / ff against 0.0409 / 0.0742 / 0.0397; min_phase_pct 49.27 / 48.79 / 49.39 %), and the
+model's noise estimates at ss (jitter_rms_ps 2.268 against 2.249, bandwidth_mhz 8.295 against
+8.257) from a detector offset 0.0002 % apart (the block runs otherwise the same to the digit),
+which moves the model's noisy lock trajectory; every loop figure the same to the printed digit;
+power.total_mw 0.8895 against 0.8892 mW (the logic's 0.2535 against 0.2532 from its own flow
+run).
