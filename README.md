@@ -278,12 +278,28 @@ Open (signoff/pending): model_agreement (missed at tt and ss, met at ff, at both
 benches/divider_goals.py); at 2x, the divider at ss (three attempts) and lock_time at ss (2.020
 us, a logic change proposed in docs/failures/model-lock-2x.md; attempt 1); the fault
 ring_dsm_on_two_stages not caught since the model's anchor; div16's retiming or a start aim
-without its padded delay; standby (later work).  `signoff run --release` was not run to its end:
-it runs every check (a run of it started on 1f7fba9's tree and stopped after 45 s had started
-the bench runs, and `--release --only lock` is refused: "a release runs every check"), so it
-costs a whole sign-off run, and with these open items its bars (nothing may be open) can only
-end SIGNOFF FAIL; it was not run after the CI run above because it would not have ended before
-this stage did.
+without its padded delay; standby (later work).
+
+Release: `signoff run --release -j 16 signoff/asrota.toml -D wires=1` on a clean clone of
+40748dd (the tree of the CI run on ba8b560 but for a note's wording and the block tables'
+digests; 2026-12-22 02:28 to 03:36 UTC, 67.8 min, user 497.1 + sys 2.4 CPU minutes) ended
+**SIGNOFF FAIL** (exit 1), as its bars (nothing may be open) must while items stand in
+signoff/pending.  Every one of its 57 figures equals the CI run's on ba8b560.  What failed,
+and why it stays open:
+- spec, 25 of 26 rows met: model_agreement (56.3 / 253.1 % at tt / ss, 18.0 % at ff; at most
+  20): three attempts recorded; the figure is ill-conditioned for this loop (its gear meets the
+  step in an unknown phase of the limit cycle), and a step response that does not hinge on it
+  is the next step.
+- goals, ERROR: the divider bench's four goals ("this run measured no figure
+  divider.first_period_error_ps", and the same for the other three): signoff's goals check sees
+  only the rows' figures (the 'tool:' row); benches/divider_goals.py judges them in CI instead
+  (every gating bound met; first_period_error_ps, printed only, is 3.72 ps at ss against its
+  2 ps target).
+- faults, 2 of 3 caught: ring_dsm_on_two_stages (jitter_rms 2.03 ps with it, under the 5 ps
+  limit): not caught since the model's DCO anchor; a bench figure that sees the dither's step
+  within the faults check's budget is open.
+Not judged by that run, and open too: the 2x rows (the divider at ss, three attempts;
+lock_time at ss, attempt 1), div16's padded delay, and standby (later work).
 
 ## Commands
 
