@@ -11,10 +11,10 @@ load): bench sources with real edges (T_EDGE) behind a source resistance (R_SRC)
 and fc_req; for every change fc takes the new code and fc_req toggles T_LEAD = 1 ns later.
 The logic sets fc one reference cycle (4 ns) before the toggle; the divider needs fc steady
 only from its load, one and a half output periods or more after the toggle (1.1 ns at ratio
-3), so a 1 ns lead gives the code at least 2.1 ns before the load where the logic gives it at
+3), so a 1 ns advance gives the code at least 2.1 ns before the load where the logic gives it at
 least 5.1: the load is tested with less set-up than the logic gives, and a predicted chain
 holds every ratio but 3 and 3.5 (five periods) for its four measured periods only, where the
-4 ns lead held the ratios up to 10 for five to nine (453 against 500 ns simulated a corner
+4 ns advance held the ratios up to 10 for five to nine (453 against 500 ns simulated a corner
 at a 250 ps DCO period).
 fc then stays steady until the divider's code latches have surely closed
 after the load (they are open for the high phase that starts at the load: half a new period
@@ -37,7 +37,7 @@ Two kinds of change:
              period wide, so a prediction off by up to a quarter of it still gives the chosen
              edge.
              The next code is taken at the edge that ends the ratio's fourth period, or later
-             where fc's lead and the latches' open half period need more time (ratios 3
+             where fc's advance and the latches' open half period need more time (ratios 3
              and 3.5).
   fixed      (chain FIXED_CHAIN, the fast ratios, at least eight changes): fc_req toggles at
              instants the bench does not take from the divider's edges: on the grid of the

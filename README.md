@@ -68,8 +68,8 @@ is the global routes' estimate at 1x (0.2535 mW) and the routed extraction at 2x
 the flow has no wire scale); every transient deck takes the KLU solver (the same time points
 and iterations as Sparse: the loop's and the DCO's 1x figures are the same to the printed digit
 as in the CI run on 1f7fba9 with Sparse, the model's noise estimates at ss within 1 %); and the
-divider bench's fc leads its request by 1 ns instead of 4 (benches/divider.py), which moved its
-1x figures within their noise; its 2x figures are of the 4 ns lead.  The
+divider bench's fc comes 1 ns ahead of its request instead of 4 (benches/divider.py), which moved its
+1x figures within their noise; its 2x figures are of the 4 ns advance.  The
 whole datasheet, with the benches' figures beyond the rows, the power by block, the area
 estimate, FOM_J, the start-up sequence and the ratio change's latency, is docs/datasheet.md
 (generated from the same two runs); the 2x table with each row's change and margin, and why
@@ -126,7 +126,7 @@ Since the last stage's CI (44ffad0):
 - The CI's time (docs/failures/ci-over-time.md, 2026-12-22): every transient deck takes the KLU
   solver (`.option method=trap klu`, asrota_bench.spice.TRAN_OPTIONS; the same time points,
   iterations and waveforms as Sparse, 4 to 7 % less CPU; the .noise decks keep Sparse); the
-  divider bench's fc leads its request by 1 ns, so its chains simulate 453 instead of 500 ns a
+  divider bench's fc comes 1 ns ahead of its request, so its chains simulate 453 instead of 500 ns a
   corner; the block runs' DCO steps go four at a time.  No bench measures less.
 - The power bench runs the logic's flow through global routing only (`flow/run_flow.py
   --through grt`, flow/grt_netlist.tcl; docs/flow.md, "The power bench's flow"): the same
@@ -208,7 +208,7 @@ CI run on 01bb967 gave it:
   divider bench meets its three rows at every corner; the first period after a change is within
   3.39 ps at ss (goal 2 ps, printed only), 0.84 at tt and 0.25 at ff (bench runs of
   2026-12-21, docs/phdiv.md, bench figures); 0.20 / 3.72 / 0.31 ps at tt / ss / ff in the CI
-  run on ba8b560, whose shorter fc lead moved the fixed chain's toggles (the worst, 6 -> 7 at
+  run on ba8b560, whose shorter fc advance moved the fixed chain's toggles (the worst, 6 -> 7 at
   ss, -3.72 ps, in that chain).
 - The divider bench reads each output period as a whole count of eighths of the DCO period,
   since every output edge is a phase edge (benches/divider_measure.py): the 0.7 % tolerance that

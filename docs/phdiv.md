@@ -1017,7 +1017,7 @@ cost.  Where it went:
 - the divider: 556 transistors against 399, about 780 BSIM-CMG instances in the deck against
   622 (25 % more work an iteration);
 - the simulated time: 468 ns a corner against 407 (benches/divider.py chains() and schedule()
-  at a 250 ps DCO period): every chain's first change waits for fc's 4 ns lead after reset
+  at a 250 ps DCO period): every chain's first change waits for fc's 4 ns advance after reset
   release (about 4.5 ns a chain), and the ratios up to 8 hold five to eight periods instead of
   four, since the next fc may change only 4 ns before its toggle and after the latches close
   (about 25 ns); the fixed toggles cost about 1.5 ns more a change than predicted ones (the
@@ -1027,13 +1027,13 @@ cost.  Where it went:
   verifying runs' 12 ns settling hold, which serves the model's anchor, not this bench.
 Not done: a shorter reset start (T_RST 1.5 ns, the first change at about 7 ns).
 
-From 2026-12-22 fc leads its toggle by 1 ns instead of the logic's 4 ns (benches/divider.py,
+From 2026-12-22 fc comes 1 ns ahead of its toggle instead of the logic's 4 ns (benches/divider.py,
 T_LEAD: the divider takes fc at its load, one and a half output periods or more after the
 toggle, so the code has at least 2.1 ns of set-up there against the logic's 5.1 ns at ratio 3),
 and every transient deck takes the KLU solver (asrota_bench.spice.TRAN_OPTIONS, the same
 equations and tolerances; docs/failures/ci-over-time.md).  A predicted chain now holds every ratio but 3 and
 3.5 for its four measured periods only: 453 ns simulated a corner at a 250 ps DCO period
-against 500 with the 4 ns lead.  The bench alone at tt (`signoff sim signoff/asrota.toml
+against 500 with the 4 ns advance.  The bench alone at tt (`signoff sim signoff/asrota.toml
 divider --corner tt_0p70_25c` on this tree, 2026-12-22 00:33 to 00:52 UTC, this machine
 otherwise idle, schematic): 9 ngspice runs, 98330 time points, 423148 iterations, 64.5 CPU
 minutes (children's rusage); chains of 114.8, 115.5, 114.5 and 107.0 ns; period_error_pct

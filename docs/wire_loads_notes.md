@@ -13,10 +13,10 @@ transient deck takes the KLU solver (the same time points and iterations, wavefo
 0.3 uV: docs/failures/ci-over-time.md); the loop's and the DCO's figures at 1x are the same to
 the printed digit as with Sparse in the CI run on 1f7fba9, the model's noise estimates at ss
 moved by under 1 % (jitter_rms 2.268 against 2.249 ps, bandwidth 8.295 against 8.257 MHz).
-The divider bench's fc leads its request by 1 ns instead of 4 (benches/divider.py, T_LEAD), so
+The divider bench's fc comes 1 ns ahead of its request instead of 4 (benches/divider.py, T_LEAD), so
 its chains are shorter and its 1x figures moved within their noise (period error 0.0407 /
 0.0750 / 0.0376 % against 0.0409 / 0.0742 / 0.0397 % at tt / ss / ff in the run on 1f7fba9);
-the 2x divider figures below are of the 4 ns lead.  Every figure below is the schematic's (transistors) unless it says model; the model's
+the 2x divider figures below are of the 4 ns advance.  Every figure below is the schematic's (transistors) unless it says model; the model's
 figures come from its own block runs at the same corner and load, and its jitter is an
 estimate from simulated noise.  The two report folders were copied into build/signoff/ from
 those runs, the time the table's header gives.

@@ -143,10 +143,10 @@ Three cuts, none of which changes what a bench measures:
 
   Device evaluation is about 89 % of a run (the divider deck: matrix load 53.6 of 60.1 s), so
   the solver gives 4 to 7 %.
-- The divider bench's fc leads its toggle of fc_req by 1 ns instead of the logic's 4 ns
+- The divider bench's fc comes 1 ns ahead of its toggle of fc_req instead of the logic's 4 ns
   (benches/divider.py, T_LEAD): the divider takes fc at its load, one and a half output periods
   or more after the toggle, so the bench tests the load with less set-up than the logic gives
-  (2.1 ns against 5.1 at ratio 3), and the ratios up to 10 no longer wait for the lead: 453 ns
+  (2.1 ns against 5.1 at ratio 3), and the ratios up to 10 no longer wait for fc's advance: 453 ns
   simulated a corner against 500 (9.5 %).  The bench at tt alone on the new tree (2026-12-22
   00:33 to 00:52 UTC): 98330 time points and 423148 iterations against 107929 and 464026 in the
   CI run, 64.5 CPU minutes, its figures within 0.001 % and 0.01 % of that run's
