@@ -3,8 +3,10 @@ around the phase-domain model's DCO, divider and detector, and the Icarus reset 
 
 A command bench with no corners: it runs once, and takes the block tables of all three
 corners from tests/cases/blocks_<corner>.json (the model bench's block measurement, written by
-`python3 benches/model.py --write-case`, which the file names).  A missing or garbled table
-stops the bench with every figure printed as failed.
+`python3 benches/model.py --write-case`, which the file names), each with the DCO anchored at
+the lock code it records (model.dco.at_lock_code, the model bench's DCO; logic_loop.load_table).
+A missing or garbled table, or a garbled lock-code record, stops the bench with every figure
+printed as failed.
 
 Cases (benches/logic/logic_loop.py; fixed seeds):
   lock      at each corner's table, band search from enable, for every start of BAND preset
@@ -12,12 +14,12 @@ Cases (benches/logic/logic_loop.py; fixed seeds):
   offrange  the typical table shifted so that its range misses 4.0 GHz above, and again
             below (4 us each)
   unlock    the typical table, locked, then a frequency step of the DCO at 3.2 us (4.4 us
-            each): 3, 8 and 20 %, up and down (3 % is about 1.4 times the fine range's share
+            each): 3, 8 and 20 %, up and down (3 % is about 1.2 times the fine range's share
             of the period at the typical corner, beyond the loop's reach); two slow ramps
             from 3.2 us: the DCO's period drifting by one fine unit every 400 cycles (1.6 us),
             faster and slower, tracked until the fine word reaches an end of its range and
             pins (each ends 50 cycles after lol rises, at most 56 us); and a wrong band: a
-            preset start at band 0 (some 20 % fast), 1.6 us
+            preset start at band 0 (in the table near twice 4.0 GHz), 1.6 us
   deadstart the typical table, band search from enable with the ring latched at its first
             start (no feedback edge) and alive from the second (4.8 us): the logic's retry
             must start it again and lock

@@ -1,7 +1,8 @@
 """Level 6 (firmware): the C bring-up code (firmware/asrota_bringup.c, build/firmware/ from
 `make build`) through its ctypes shim (firmware/shim.py) against the model closed around the
 logic's twin, one reference cycle an access, on the block tables of all three corners
-(tests/cases/blocks_<corner>.json).
+(tests/cases/blocks_<corner>.json, loaded by the logic bench's loader: the DCO anchored at the
+lock code each table records, model.dco.at_lock_code).
 
 Cases, each held to its expectation by a check of firmware/shim.py that raises when it is not
 met: power-up with band search and lock; all 33 ratios (each loaded fc's fabric period from the
@@ -57,6 +58,23 @@ def locked_shim(p, seed, **kw):
 
 
 # ---- build and tables -----------------------------------------------------------------------
+@pytest.mark.parametrize("corner", CORNERS)
+def test_tables_are_anchored_at_the_lock_code(tables, corner):
+    """The shim runs the model bench's DCO: the table's period at its recorded lock code is
+    the recorded period_s (to 5 fs), not the written parameters' (over 1 ps off), and the
+    model's own lock code of the 250 ps target lies in the recorded band."""
+    import json
+    from model import dco
+    p = tables[corner]
+    rec = p.source["lock_code"]
+    raw = BlockParams.from_dict(json.loads(
+        (ROOT / "tests" / "cases" / f"blocks_{corner}.json").read_text())["params"])
+    assert dco.period_s(p, rec["band"], rec["fine"]) == pytest.approx(rec["period_s"], rel=0,
+                                                                       abs=5e-15)
+    assert abs(dco.period_s(raw, rec["band"], rec["fine"]) - rec["period_s"]) > 1e-12
+    assert abs(dco.lock_code(p)[0] - rec["band"]) <= 1
+
+
 def test_standalone_object_compiles(tmp_path):
     """The code alone, with the project's flags (no -march=native): make build's object is
     there and a fresh compile of the source is clean."""

@@ -6,7 +6,8 @@ per reference cycle k, rising edge t_r(k) = k T_ref + j_ref(k), j_ref ~ N(0, ref
 t_f = t_r + T_ref/2:
   DCO       rising edges t(m+1) = t(m) + T(codes) + w(m), T = model.dco.period_s(p, band,
             units, dsm) + period_offset (a frequency step of the case, and a slow ramp's
-            rate times the cycles since its start), w ~ N(0, sigma_T); a
+            rate times the cycles since its start), w ~ N(0, sigma_T), p the case's table as
+            load_table gives it (the DCO anchored at the table's recorded lock code); a
             code change at t_f keeps the phase (the running period's rest is stretched by
             T_new / T_old); en_dco low parks the ring, en_dco rising starts it with its first
             edge at t_f + start delay + ref_phase + T/2 (model.divider); the first
@@ -65,11 +66,12 @@ UNLOCK_CYCLES = 1100                 # an unlock step case, with the step at UNL
 UNLOCK_STEP_CYCLE = 800
 UNLOCK_STEPS = (0.03, -0.03, 0.08, -0.08, 0.20, -0.20)
                                      # frequency steps of the DCO after lock (+: faster): the
-                                     # period times 1 / (1 + step); 3 % is about 1.4 times the
+                                     # period times 1 / (1 + step); 3 % is about 1.2 times the
                                      # fine range's share of the period at the typical corner
-                                     # (32 units of the typical table of tests/cases: 2.2 %)
+                                     # (32 units of the typical table of tests/cases: 2.44 %)
 WRONGBAND_CYCLES = 400               # the wrong-band case: a preset start at band WRONG_BAND
-WRONG_BAND = 0                       # (the fastest: some 20 % above 4.0 GHz at tt)
+WRONG_BAND = 0                       # (the fastest: at fine 16 the anchored typical table of
+                                     # tests/cases gives 125.9 ps, 7.9 GHz, near twice 4.0 GHz)
 OFFRANGE_MARGIN = 0.05               # the off-range tables miss 4.0 GHz by 5 % of the period
 BAND_PRESETS = (0, 64, 127)          # BAND preset before enable (both ends and the middle)
 REF_PHASES = (0.0, 1.3e-9, 2.6e-9)   # reference phase at the start (model.loop's ref_phase_s)
@@ -98,8 +100,13 @@ class CaseError(ValueError):
 # ---- tables ----------------------------------------------------------------------------------
 def load_table(path: Path):
     """BlockParams from a tests/cases/blocks_<corner>.json (model bench's measurement, its
-    generator named in the file).  A missing file, garbled JSON, no generator or bad
-    parameters raise CaseError."""
+    generator named in the file), the DCO anchored at the lock code the table records
+    (model.dco.at_lock_code, as the model bench's figures take it: t0 moved so that the period
+    at the recorded band and fine word is the verifying run's period_s, every step kept); a
+    table that records no lock code (typed-in parameters) is taken as it is.  A missing file,
+    garbled JSON, no generator, bad parameters or a garbled lock-code record raise
+    CaseError."""
+    from model import dco
     from model.params import BlockParams, ParamError
     path = Path(path)
     if not path.exists():
@@ -114,9 +121,13 @@ def load_table(path: Path):
     if "generated" not in data or "benches/model.py" not in str(data["generated"]):
         raise CaseError(f"{path.name} does not name its generator")
     try:
-        return BlockParams.from_dict(data["params"])
+        p = BlockParams.from_dict(data["params"])
     except (ParamError, TypeError) as exc:
         raise CaseError(f"{path.name}: {exc}") from None
+    try:
+        return dco.at_lock_code(p)
+    except (ValueError, TypeError) as exc:
+        raise CaseError(f"{path.name}: its lock code: {exc}") from None
 
 
 def offrange_tables(p):
@@ -124,7 +135,9 @@ def offrange_tables(p):
     steps scaled by s = min(1, T (1 - m) / (2 span)), span = T(127, 32) - T(0, 0), and t0 set so
     that the longest period, band 127 with every fine unit loaded, is m = OFFRANGE_MARGIN short
     of 250 ps) and "below" (every code slower: t0 set so that the shortest, band 0 with none,
-    is m over it)."""
+    is m over it).  Both set t0 outright, so they are the same whether p's t0 is anchored or
+    not; their source names their derivation and records no lock code, so that
+    model.dco.at_lock_code leaves them as they are."""
     from model import dco
     span = dco.period_s(p, 127, 32) - dco.period_s(p, 0, 0)
     s = min(1.0, T_TARGET * (1 - OFFRANGE_MARGIN) / (2 * span))

@@ -321,7 +321,7 @@ def test_tables_and_cases(tmp_path):
     good = tmp_path / "good.json"
     good.write_text(json.dumps({"generated": "by `python3 benches/model.py --write-case`",
                                 "params": p.to_dict()}))
-    assert ll.load_table(good).t0_s == pytest.approx(p.t0_s)
+    assert ll.load_table(good).t0_s == p.t0_s          # no lock code recorded: as typed in
     cs = ll.cases({"tt_0p70_25c": p, "ss_0p665_100c": p})
     kinds = [c["kind"] for c in cs]
     assert kinds.count("lock") == 18 and kinds.count("offrange") == 2 and kinds.count("unlock") == 9
@@ -332,6 +332,91 @@ def test_tables_and_cases(tmp_path):
     assert len({c["seed"] for c in cs}) == len(cs)
     with pytest.raises(ll.CaseError):
         ll.cases({})
+
+
+CORNERS = ("tt_0p70_25c", "ss_0p665_100c", "ff_0p735_0c")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_load_table_anchors_the_committed_tables(corner):
+    """The bench's table is the model bench's DCO, anchored at the lock code the table records
+    (model.dco.at_lock_code): its period there is the recorded period_s to 5 fs, while the
+    table's parameters as written put it over a picosecond off (8.7 to 11.6 ps); every step
+    is the written one, and anchoring again moves nothing."""
+    from model import dco
+    path = ROOT / "tests" / "cases" / f"blocks_{corner}.json"
+    raw = BlockParams.from_dict(json.loads(path.read_text())["params"])
+    rec = raw.source["lock_code"]
+    q = ll.load_table(path)
+    at = (rec["band"], rec["fine"])
+    assert dco.period_s(q, *at) == pytest.approx(rec["period_s"], rel=0, abs=5e-15)
+    assert abs(dco.period_s(raw, *at) - rec["period_s"]) > 1e-12
+    assert q.t0_s != raw.t0_s and q.dt_band_s == raw.dt_band_s
+    assert (q.dt_fine_s, q.dt_dsm_s, q.source) == (raw.dt_fine_s, raw.dt_dsm_s, raw.source)
+    assert dco.at_lock_code(q).t0_s == pytest.approx(q.t0_s, rel=0, abs=1e-24)
+    # the cases carry that table: a lock case's plant runs the anchored DCO
+    case = ll.cases({corner: q})[0]
+    plant, _, _ = ll.plant_for(case)
+    assert dco.period_s(plant.p, *at) == pytest.approx(rec["period_s"], rel=0, abs=5e-15)
+
+
+def _written(tmp_path, p, lock_code):
+    src = dict(p.source) if lock_code is None else dict(p.source, lock_code=lock_code)
+    path = tmp_path / "blocks.json"
+    path.write_text(json.dumps({"generated": "by `python3 benches/model.py --write-case`",
+                                "params": dict(p.to_dict(), source=src)}))
+    return path
+
+
+def test_load_table_lock_code_known_answers(tmp_path):
+    """The typed-in table puts (47, 17) at 250.000 ps: recorded at 251 ps, t0 moves up by
+    1.000 ps; recorded at 249.5 ps, down by 0.500 ps; no record, t0 as written."""
+    p = table()
+    assert ll.load_table(_written(tmp_path, p, None)).t0_s == p.t0_s
+    for period, shift in ((251e-12, 1e-12), (249.5e-12, -0.5e-12)):
+        q = ll.load_table(_written(tmp_path, p, {"band": 47, "fine": 17, "period_s": period}))
+        assert q.t0_s - p.t0_s == pytest.approx(shift, rel=1e-9)
+        assert q.dt_band_s == p.dt_band_s and q.dt_fine_s == p.dt_fine_s
+
+
+@pytest.mark.parametrize("bad", [{"band": 47, "fine": 17}, {"fine": 17, "period_s": 250e-12},
+                                 [47, 17, 250e-12], "47/17",
+                                 {"band": 47, "fine": 17, "period_s": float("nan")},
+                                 {"band": 47, "fine": 17, "period_s": -250e-12},
+                                 {"band": 47, "fine": 17, "period_s": "250e-12"},
+                                 {"band": 128, "fine": 17, "period_s": 250e-12},
+                                 {"band": 47, "fine": 33, "period_s": 250e-12},
+                                 {"band": 47, "fine": None, "period_s": 250e-12},
+                                 {"band": 47, "fine": 17, "period_s": 100e-12}])
+def test_load_table_fails_on_a_garbled_lock_code(tmp_path, bad):
+    """A lock-code record that lacks a field, is not a record, holds a period that is not a
+    positive number, a code outside the DCO's, or one that would leave t0 at or below zero
+    (100 ps at (47, 17) of a 250 ps table): CaseError, as model.dco.at_lock_code fails."""
+    with pytest.raises(ll.CaseError, match="lock code"):
+        ll.load_table(_written(tmp_path, table(), bad))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_offrange_tables_of_the_anchored_tables(corner):
+    """The off-range tables of each committed table as loaded (anchored) still miss 4.0 GHz on
+    their sides, equal those of the table as written (they set t0 outright) and record no lock
+    code, so anchoring leaves them as they are."""
+    from model import dco
+    path = ROOT / "tests" / "cases" / f"blocks_{corner}.json"
+    q = ll.load_table(path)
+    raw = BlockParams.from_dict(json.loads(path.read_text())["params"])
+    above, below = (BlockParams.from_dict(t) for t in ll.offrange_tables(q))
+    assert dco.period_s(above, 127, 32) == pytest.approx(T * 0.95, rel=1e-12)
+    assert dco.period_s(below, 0, 0) == pytest.approx(T * 1.05, rel=1e-12)
+    assert not any(dco.period_s(above, b, 0) <= T <= dco.period_s(above, b, 32) or
+                   dco.period_s(below, b, 0) <= T <= dco.period_s(below, b, 32)
+                   for b in range(128))
+    for mine, theirs in zip(ll.offrange_tables(q), ll.offrange_tables(raw)):
+        for k in ("t0_s", "dt_fine_s", "dt_dsm_s"):
+            assert mine[k] == pytest.approx(theirs[k], rel=1e-12), k
+        assert mine["dt_band_s"] == pytest.approx(theirs["dt_band_s"], rel=1e-12)
+        t = BlockParams.from_dict(mine)
+        assert "lock_code" not in t.source and dco.at_lock_code(t) is t
 
 
 def test_offrange_tables_miss_4ghz_on_their_sides():
