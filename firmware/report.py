@@ -2,7 +2,8 @@
 
 The cases and seeds of tests/test_firmware.py (firmware/shim.py's checks decide each row's
 verdict: "met" or the check's message), through build/firmware/libasrota_fw.so (`make build`)
-against the model closed around the logic's twin.  Counts are accesses, one reference cycle
+against the model closed around the logic's twin, on the block tables as the logic bench loads
+them (benches/logic/logic_loop.py load_table: the DCO anchored at each table's lock code).  Counts are accesses, one reference cycle
 (4 ns) each.
 
   python3 firmware/report.py        print the table (docs/firmware.md holds its output)
@@ -112,7 +113,8 @@ def main() -> int:
     print(f"Run {time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}, commit {commit}"
           f"{' with local changes' if dirty else ''}, {time.time() - t0:.1f} s; source: model "
           "and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block "
-          "tables of tests/cases.\n")
+          "tables of tests/cases with the DCO anchored at their recorded lock codes "
+          "(logic_loop.load_table).\n")
     print("| corner | case | verdict | result (counts in accesses, 4 ns each) |")
     print("|---|---|---|---|")
     for c, case, v, res in rs:

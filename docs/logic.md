@@ -137,10 +137,17 @@ longer follow it: without it lol rises only once the phase has run off and the t
 count sees poor windows: 126 and 158 cycles after the pin in the bench's ramps up and down
 (below; the twin with that line left out, in the bench's plant, 2026-12-21).
 
-In the logic bench (run of 2026-12-21 below) a frequency step after lock raises lol 53 cycles
-(3 %, up and down), 21 (8 %) and 10 (20 %) after the step, a slow ramp through the pin the
-edge after ovf (1753 and 11135 cycles after the ramp's start, faster and slower), and a preset
-start at band 0 (some 20 % fast) 70 cycles after enable, lock never claimed; the model's lock runs (model.figures.lock_runs, 24
+In the logic bench (run of 2026-12-22 09:06 UTC below, the tables anchored at their lock codes)
+a frequency step after lock raises lol 53 cycles (3 %, up and down), 21 (8 %) and 10 (20 %)
+after the step, a slow ramp through the pin the edge after ovf (3444 and 9423 cycles after the
+ramp's start, faster and slower), and a preset start at band 0 198 cycles after enable, lock
+never claimed.  In that last case the anchored typical table's band 0 spans 122.8 to 128.9 ps,
+so the loop settles on a DCO period of 125 ps, half the locked one, with two feedback edges a
+reference cycle and the detector's error within 20 ps from cycle 152: the frequency check
+keeps that harmonic lock from being claimed, and lol rises at the end of the first lock window
+that the transition count alone would have called good.  On the table as written (band 0 at
+132.0 to 138.1 ps, out of reach of 125 ps; the run on f56fcfe below) lol rose 70 cycles after
+enable.  The model's lock runs (model.figures.lock_runs, 24
 starts a corner, every noise source on, the tables of tests/cases, twin runs of 2026-12-20)
 never set lol at any corner.  The model's runs of the transistor loop bench's start and step
 (its register writes, noiseless, 400 cycles, three ring phases a corner, the tables of
@@ -201,6 +208,12 @@ closed around the model's DCO, divider and detector (model.dco.period_s, model.d
 model.detector.decide; benches/logic/logic_loop.py), one reference cycle at a time, with the
 block tables of all three corners from tests/cases/blocks_<corner>.json (the model bench's
 measurement; the bench fails with every figure printed as failed while they are missing).
+Since d4befa6 the loader (logic_loop.load_table) takes each table with the DCO anchored at the
+lock code it records (model.dco.at_lock_code, the model bench's DCO: t0 moved so that the
+period at the recorded band and fine word is the verifying run's; docs/failures/model-lock-2x.md),
+and so do the bring-up code's tests (docs/firmware.md) and the flow's activity run; a table
+with no lock code (typed-in parameters, `--tables DIR`) is taken as written, and a garbled
+record fails the bench.  The off-range tables set t0 outright and are the same either way.
 Cases and figures: its docstring.  Outside signoff: `python3 benches/logic.py [--tables DIR]`.
 The plant can latch the ring at its first starts (no feedback edge until en_dco falls): the
 dead-start case (typical table, search from enable, the first start latched) counts in lock_us
@@ -221,6 +234,27 @@ one of them no longer matches: a table is written again (`python3 benches/model.
 circuit or those scripts change.  The kit's model files are not in the digest.  The RTL's fb input is driven as a clock with the model's feedback
 edge times (each rise at its time against the logic's falling edge, high for eight DCO
 periods); simulator time follows the model's (4 ns a reference cycle).
+
+Run of 2026-12-22 09:06:14 to 09:06:55 UTC (`make build && signoff sim signoff/asrota.toml
+logic --out build/signoff/logic-anchor` on d4befa6, one core, 39 cases, 49069 cycles, 38 s of
+cases; source model and logic: the RTL around the model with the block tables of tests/cases,
+block runs of 2026-12-22 02:26 to 02:27 UTC on the schematic, the DCO anchored at their lock
+codes; no transistor figure): the four rows met.  Beside it, the same bench on f56fcfe, the
+commit before, whose loader took the same tables as written (09:03:02 to 09:03:29 UTC,
+`--out build/signoff/logic-before`, 24 s of cases; its figures are those of the CI run on
+ba8b560):
+
+| figure | anchored (d4befa6) | as written (f56fcfe) |
+|---|---|---|
+| lock_us (worst of 27 starts, 3 corners x 3 BAND presets x 3 reference phases, and the dead start) | 1.572, the dead start (two starts, ovf 0, lol 0) | 1.568, the dead start |
+| the 27 starts | worst 1.264 (tt, band preset 64, phase 1.3 ns); tt 1.008 (one start 1.264), ss 0.984 (one 1.244), ff 1.032; bands 53, 17 or 18, 104; lol 0 in every one | worst 1.272 (ff, band preset 127, phase 1.3 ns); tt 0.980 to 1.008, ss 0.960, ff 1.008 to 1.272; bands 49 or 50, 15, 97 |
+| offrange_flag | 1 (both cases' records as before, cycle for cycle: ovf at 109 above, 191 below after two starts) | 1 |
+| unlock_flag (the worst of 9 cases) | 1: lol 53 cycles after a 3 % step up and down, 21 after 8 %, 10 after 20 %, no lock claimed after it; ramp faster: word 23.38 units at the ramp's start to 32.00, ovf at cycle 4243, lol at 4244 (3444 cycles after the ramp's start); slower: 23.59 to 0, ovf at 10222, lol at 10223 (9423 cycles); the wrong band lol 198 cycles after enable (a harmonic lock at 125 ps, above), never locked | 1: steps as anchored; ramps from 27.90 and 27.61 units, lol 1757 and 11135 cycles after the ramp's start; the wrong band lol 70 cycles after enable |
+| reset_unknown | 0 | 0 |
+
+The lock bands are the recorded lock codes' (54, 17, 104 at fine 10, 25, 19) or a neighbour
+whose fine range reaches 250 ps too (tt band 53 at word 23.4), where the bench on the tables as
+written found bands 2 to 7 below them (the lock band of the unanchored sum).
 
 Run of 2026-12-21 12:17 UTC (`signoff sim signoff/asrota.toml logic` on d9cd348, the tables of
 tests/cases written again that day from the present blocks, 39 cases, 49090 cycles, 41 s;
@@ -316,3 +350,8 @@ exist.
   answer on the RTL and the twin, not by the logic bench's cases: its false lock after a 3 %
   step comes after the step cases' end on the seeds that show it (above).
 * The block tables' digest covers the project's files only, not the kit's model files.
+* The anchor keeps the band steps measured near the lock band, so far from it the anchored
+  table departs from the block runs: at tt its band 0 (122.8 ps at fine 0) lies 9.2 ps faster
+  than the calibration run measured it (132.0 ps), which puts the wrong-band case's harmonic
+  lock (above) inside band 0's range.  The case still passes (lol, no lock claimed); a table with the measured band 0 beside the anchored t0 is
+  the model bench's next `--write-case` (docs/failures/model-lock-2x.md, Open).

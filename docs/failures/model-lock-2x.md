@@ -144,8 +144,15 @@ the ring after its first start), the detector's offset (-0.77 to -1.54 ps at 2x 
   model only as a quick patch of the twin's constants in a scratch run (not committed): it did
   not clear the 2x ss sweep, so it is not proposed alone.
 
+The logic bench (benches/logic.py, its cocotb cases), the bring-up code's tests and report
+(tests/test_firmware.py, firmware/report.py, through the shim) and the flow's activity run
+load the committed tables through the logic bench's loader, which anchors them the same way
+(`model.dco.at_lock_code` in benches/logic/logic_loop.py load_table) since d4befa6; before it
+they ran the unanchored t0.  The logic bench on d4befa6 (`signoff sim signoff/asrota.toml logic`,
+2026-12-22 09:06 UTC, model and logic): lock_us 1.572 us (1.568 unanchored on f56fcfe),
+offrange_flag 1, unlock_flag 1, reset_unknown 0; its lock bands are the recorded lock codes'
+or a neighbour (docs/logic.md, the run of 2026-12-22).
+
 Open: the bench's extraction (benches/model.py) should write the anchored t0 with the measured
-band 0 beside it at the next `--write-case`; the logic bench (benches/logic.py, its cocotb
-cases) and the firmware's shim read the committed tables through `BlockParams.from_dict` and run
-the model's Plant with the unanchored t0; the 2x ss lock time needs the logic change above and
-the next signoff-w2 run.
+band 0 beside it at the next `--write-case`; the 2x ss lock time needs the logic change above
+and the next signoff-w2 run.
