@@ -128,6 +128,15 @@ Since the last stage's CI (44ffad0):
   iterations and waveforms as Sparse, 4 to 7 % less CPU; the .noise decks keep Sparse); the
   divider bench's fc comes 1 ns ahead of its request, so its chains simulate 453 instead of 500 ns a
   corner; the block runs' DCO steps go four at a time.  No bench measures less.
+- The logic bench, the bring-up code's tests and the flow's activity run take the block
+  tables with the DCO anchored at the lock code each records (benches/logic/logic_loop.py
+  load_table calls model.dco.at_lock_code, as the model bench's figures do), since d4befa6;
+  before it they ran the tables' unanchored t0.  The logic bench on d4befa6 (`signoff sim
+  signoff/asrota.toml logic`, 2026-12-22 09:06 UTC, source logic and model with the block
+  tables of tests/cases): lock_us 1.572 us (1.568 on f56fcfe, the tables as written),
+  offrange_flag 1, unlock_flag 1, reset_unknown 0, its lock bands the recorded ones or a
+  neighbour (docs/logic.md).  The rows' table above is the CI run's, before it; the flow's
+  power was not run again on the anchored activity.
 - The power bench runs the logic's flow through global routing only (`flow/run_flow.py
   --through grt`, flow/grt_netlist.tcl; docs/flow.md, "The power bench's flow"): the same
   synthesis, placement and clock tree, the same activity run on the globally routed netlist, and
@@ -155,8 +164,9 @@ the doubled wire loads on the present design, the datasheet):
   build`; docs/firmware.md): through a ctypes shim each register access advances the model
   closed around the logic's twin by one reference cycle, and an error raised in a callback is
   re-raised by the shim.  On all three corners' block tables (model and logic twin,
-  tests/test_firmware.py): lock claimed 1.47 to 1.53 us after enable (after two lock windows
-  with the flag high); all 33 ratios, each fabric period checked against the divider
+  tests/test_firmware.py, the DCO anchored at each table's lock code): lock claimed 1.50 to
+  1.54 us after enable (`python3 firmware/report.py` on 18008f7, 2026-12-22 09:09 UTC; 1.47 to
+  1.66 us on the tables as written, f56fcfe) after two lock windows with the flag high; all 33 ratios, each fabric period checked against the divider
   equation; a write inside the hold taken after it; a 3 % frequency step: lol seen, cleared,
   relocked; a ring that does not start: restarted (by the logic's retry, or by the firmware
   after two dead starts); a DCO table whose range misses 4.0 GHz: ASROTA_ERR_CAL, no lock
@@ -165,7 +175,9 @@ the doubled wire loads on the present design, the datasheet):
   after ovf; known answers for the pinned ramp, a lock dropped by ovf, a beat taken for lock
   and the gear after a lost lock, each failing on its deliberate-test-bug patch of both the RTL
   and the twin; every lock case fails on lol; the dead-start case asserts its two starts and
-  counts in lock_us (1.568 us, the worst now; 1.272 us of the normal starts); the reset test
+  counts in lock_us (1.572 us, the worst, and 1.264 us of the normal starts, in the logic
+  bench's run on d4befa6 with the tables anchored, 2026-12-22 09:06 UTC; 1.568 and 1.272 us
+  on the tables as written, as in the CI run on ba8b560); the reset test
   asserts zero unknown bits.  The block tables of tests/cases were written again from the
   present blocks (div16's delay 129.5 / 169.6 / 105.0 ps at tt / ss / ff) and record a digest
   of the circuits (their netlist lines) and bench scripts they came from; a test fails when

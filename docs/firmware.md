@@ -99,7 +99,9 @@ read the register table, so it also checks the table's codes.
 ## Cases
 
 `tests/test_firmware.py` runs each case on the block tables of all three corners
-(tests/cases/blocks_<corner>.json), with fixed seeds; each case is held to its expectation by
+(tests/cases/blocks_<corner>.json, loaded by the logic bench's loader with the DCO anchored at
+each table's recorded lock code; a test holds the loaded period there to the recorded one),
+with fixed seeds; each case is held to its expectation by
 a check of firmware/shim.py that raises when it is not met.
 
 | case | expectation (check) |
@@ -107,7 +109,7 @@ a check of firmware/shim.py that raises when it is not met.
 | power-up, band search, lock | `ASROTA_OK`; the band search seen in STATUS.state and in the twin; over the two windows before the claim the twin locked, ovf low, a feedback edge next to every reference edge and the detector's error within ±20 ps; still locked at the end; the band reported the twin's, and one whose fine range reaches 4.0 GHz (`check_lock`) |
 | the 33 ratios | `ASROTA_OK`; when each ratio's handshake is over, the fc that the twin drives is the row's; its fabric period by the divider equation is the ratio times the DCO period in force and within 0.5 % of the ratio times 250 ps; lock held; every fc change at least FC_HOLD + 1 edges after the last, each followed by an fc_req toggle one edge later; back at ratio 3; fc loads FC_HOLD + 2 edges apart (`check_walk`) |
 | a write inside the hold | RATIO 0x38 (24), then 0x2B (16.5) two edges later: fc 0x38 at the first write's edge and through the hold, 0x2B at the hold's end, fc_req toggling an edge after each (`check_hold`) |
-| loss of lock | a DCO frequency step of +3 % and of −3 % 50 cycles into the watch (beyond the loop's reach: 3 % is about 1.4 times the fine range at typical; the stepped table still reaches 4.0 GHz, checked): no lol before the step, lol seen after it while the twin has it, cleared (the twin's lol low after the clear), relocked in another band by the checks of a lock, lol low at the end (`check_lol_recovery`) |
+| loss of lock | a DCO frequency step of +3 % and of −3 % 50 cycles into the watch (beyond the loop's reach: 3 % is about 1.2 times the fine range of the typical table of tests/cases, 2.44 % of the period; the stepped table still reaches 4.0 GHz, checked): no lol before the step, lol seen after it while the twin has it, cleared (the twin's lol low after the clear), relocked in another band by the checks of a lock, lol low at the end (`check_lol_recovery`) |
 | a ring that does not start | latched at its first start (the logic's retry starts it: 1 retry, no restart) and at its first two (the logic's retry spent, ovf; the code's restart: 1 retry, 1 restart); the checks of a lock, and one start more than dead starts (`check_restart`) |
 | a failed calibration | the corner's table shifted so that its range misses 4.0 GHz by 5 % above and below (the logic bench's off-range tables): `ASROTA_ERR_CAL`, no lock claimed, ovf reported, the twin never locked and its ovf raised, the DCO stopped at the end (`check_failed_cal`) |
 
@@ -130,43 +132,50 @@ generator (below) run whole.  The file takes about 12 s.
 Printed by `python3 firmware/report.py` (the cases and seeds of tests/test_firmware.py, their
 verdicts from the same checks); source: model and logic twin, no transistor, no RTL
 simulation and no layout figure.  The block tables are the model bench's block runs on the
-schematics (tests/cases/blocks_<corner>.json, runs of 2026-12-20 22:29 to 22:58).
+schematics (tests/cases/blocks_<corner>.json, runs of 2026-12-22 02:26 to 02:27 UTC), loaded
+as the logic bench loads them: the DCO anchored at the lock code each table records
+(model.dco.at_lock_code, since d4befa6).
 
-Run 2026-12-21 12:05 UTC, commit 64631fa, 2.8 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases.
+Run 2026-12-22 09:09 UTC, commit 18008f7, 3.5 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases with the DCO anchored at their recorded lock codes (logic_loop.load_table).
 
 | corner | case | verdict | result (counts in accesses, 4 ns each) |
 |---|---|---|---|
-| tt_0p70_25c | power-up, band search, lock | met | claim 380 after enable (1.52 us), band 49, word 27.95 |
+| tt_0p70_25c | power-up, band search, lock | met | claim 380 after enable (1.52 us), band 53, word 23.82 |
 | tt_0p70_25c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 339 accesses; fabric periods by the divider equation |
 | tt_0p70_25c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
-| tt_0p70_25c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 49 to 52, relock 375 |
-| tt_0p70_25c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 49 to 45, relock 380 |
+| tt_0p70_25c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 53 to 56, relock 376 |
+| tt_0p70_25c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 53 to 50, relock 379 |
 | tt_0p70_25c | ring dead at its first start | met | logic retries 1, restarts 0, claim 521 |
 | tt_0p70_25c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 664 |
-| tt_0p70_25c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 323 accesses, no lock |
+| tt_0p70_25c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 335 accesses, no lock |
 | tt_0p70_25c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 584 accesses, no lock |
-| ss_0p665_100c | power-up, band search, lock | met | claim 368 after enable (1.47 us), band 15, word 29.17 |
+| ss_0p665_100c | power-up, band search, lock | met | claim 374 after enable (1.50 us), band 17, word 24.88 |
 | ss_0p665_100c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 339 accesses; fabric periods by the divider equation |
 | ss_0p665_100c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
-| ss_0p665_100c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 15 to 17, relock 373 |
-| ss_0p665_100c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 15 to 13, relock 371 |
-| ss_0p665_100c | ring dead at its first start | met | logic retries 1, restarts 0, claim 509 |
-| ss_0p665_100c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 652 |
+| ss_0p665_100c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 17 to 19, relock 376 |
+| ss_0p665_100c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 18 to 16, relock 426 |
+| ss_0p665_100c | ring dead at its first start | met | logic retries 1, restarts 0, claim 515 |
+| ss_0p665_100c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 658 |
 | ss_0p665_100c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 325 accesses, no lock |
-| ss_0p665_100c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 530 accesses, no lock |
-| ff_0p735_0c | power-up, band search, lock | met | claim 383 after enable (1.53 us), band 97, word 18.16 |
+| ss_0p665_100c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 529 accesses, no lock |
+| ff_0p735_0c | power-up, band search, lock | met | claim 386 after enable (1.54 us), band 104, word 20.09 |
 | ff_0p735_0c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 339 accesses; fabric periods by the divider equation |
 | ff_0p735_0c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
-| ff_0p735_0c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 97 to 101, relock 385 |
-| ff_0p735_0c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 97 to 91, relock 417 |
-| ff_0p735_0c | ring dead at its first start | met | logic retries 1, restarts 0, claim 524 |
-| ff_0p735_0c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 667 |
+| ff_0p735_0c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 104 to 108, relock 382 |
+| ff_0p735_0c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 104 to 99, relock 386 |
+| ff_0p735_0c | ring dead at its first start | met | logic retries 1, restarts 0, claim 527 |
+| ff_0p735_0c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 670 |
 | ff_0p735_0c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 332 accesses, no lock |
 | ff_0p735_0c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 638 accesses, no lock |
 
-Every case met.  The claim comes 1.47 to 1.53 µs after the enable write, band search
-included; the lock row of the specification (2 µs, model) is the logic bench's and the model
-bench's, not judged here.
+Every case met.  The claim comes 1.50 to 1.54 µs after the enable write, band search
+included, in the recorded lock band or its neighbour (tt 53, ss 17, ff 104); the lock row of
+the specification (2 µs, model) is the logic bench's and the model bench's, not judged here.
+On the same tables as written (the report on f56fcfe, 2026-12-22 09:03 UTC, the loader
+before the anchor) every case met too, the claim at 1.52 / 1.47 / 1.66 µs at tt / ss / ff in
+bands 50, 15 and 97, and a failed calibration's counts were the same (the off-range tables set
+t0 outright); the run before that (2026-12-21 12:05 UTC, commit 64631fa, the tables of
+2026-12-20) gave 1.47 to 1.53 µs.
 
 ## Not done here
 

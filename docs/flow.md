@@ -32,7 +32,11 @@ limits.  The power bench runs the same flow itself, through global routing only
    flow/sim_cells.v for the register cell (the platform's model takes its clock through the
    delayed nets of a specify block, which Icarus leaves undriven).  The netlist's outputs at
    every falling edge of the 1500 cycles must equal the twin's, else the step fails.  The VCD
-   spans cycles 500 to 1500 (4 us, whole reference cycles), all locked (lock at cycle 252).
+   spans cycles 500 to 1500 (4 us, whole reference cycles), all locked (lock at cycle 252 in
+   the flow runs below, on the table as written).  Since d4befa6 the table is loaded with the
+   DCO anchored at its recorded lock code (the logic bench's loader, docs/logic.md): the
+   twin's run alone then locks at cycle 317 in band 53 and holds `locked` through the window
+   (2026-12-22, flow/activity.py twin_run; the flow and its power were not run again).
    The simulation has no delays (1 ps clock-to-output in the register model): the activity is
    each pin's functional toggles, without glitches.
 4. The power (flow/power.tcl): the typical library (the platform's TC list: TT, 0.70 V;
