@@ -241,13 +241,13 @@ cases; source model and logic: the RTL around the model with the block tables of
 block runs of 2026-12-22 02:26 to 02:27 UTC on the schematic, the DCO anchored at their lock
 codes; no transistor figure): the four rows met.  Beside it, the same bench on f56fcfe, the
 commit before, whose loader took the same tables as written (09:03:02 to 09:03:29 UTC,
-`--out build/signoff/logic-before`, 24 s of cases; its figures are those of the CI run on
-ba8b560):
+`--out build/signoff/logic-before`, 24 s of cases; its four figures are those of the CI run
+on ba8b560):
 
 | figure | anchored (d4befa6) | as written (f56fcfe) |
 |---|---|---|
 | lock_us (worst of 27 starts, 3 corners x 3 BAND presets x 3 reference phases, and the dead start) | 1.572, the dead start (two starts, ovf 0, lol 0) | 1.568, the dead start |
-| the 27 starts | worst 1.264 (tt, band preset 64, phase 1.3 ns); tt 1.008 (one start 1.264), ss 0.984 (one 1.244), ff 1.032; bands 53, 17 or 18, 104; lol 0 in every one | worst 1.272 (ff, band preset 127, phase 1.3 ns); tt 0.980 to 1.008, ss 0.960, ff 1.008 to 1.272; bands 49 or 50, 15, 97 |
+| the 27 starts | worst 1.264 (tt, band preset 64, phase 1.3 ns); tt 1.008 (one start 1.264), ss 0.984 (one 1.244), ff 1.032; bands 53, 17 or 18, 104; lol 0 in every one | worst 1.272 (ff, band presets 0 and 127, phase 1.3 ns); tt 0.980 to 1.008, ss 0.960, ff 1.008 to 1.272; bands 49 or 50, 15, 97 |
 | offrange_flag | 1 (both cases' records as before, cycle for cycle: ovf at 109 above, 191 below after two starts) | 1 |
 | unlock_flag (the worst of 9 cases) | 1: lol 53 cycles after a 3 % step up and down, 21 after 8 %, 10 after 20 %, no lock claimed after it; ramp faster: word 23.38 units at the ramp's start to 32.00, ovf at cycle 4243, lol at 4244 (3444 cycles after the ramp's start); slower: 23.59 to 0, ovf at 10222, lol at 10223 (9423 cycles); the wrong band lol 198 cycles after enable (a harmonic lock at 125 ps, above), never locked | 1: steps as anchored; ramps from 27.90 and 27.61 units, lol 1757 and 11135 cycles after the ramp's start; the wrong band lol 70 cycles after enable |
 | reset_unknown | 0 | 0 |
@@ -353,5 +353,6 @@ exist.
 * The anchor keeps the band steps measured near the lock band, so far from it the anchored
   table departs from the block runs: at tt its band 0 (122.8 ps at fine 0) lies 9.2 ps faster
   than the calibration run measured it (132.0 ps), which puts the wrong-band case's harmonic
-  lock (above) inside band 0's range.  The case still passes (lol, no lock claimed); a table with the measured band 0 beside the anchored t0 is
-  the model bench's next `--write-case` (docs/failures/model-lock-2x.md, Open).
+  lock (above) inside band 0's range.  The case still passes (lol, no lock claimed); a
+  table with the measured band 0 beside the anchored t0 is the model bench's next
+  `--write-case` (docs/failures/model-lock-2x.md, Open).
