@@ -66,7 +66,7 @@ test: build
 # missed, signoff sim failed without a missed row, or the plot failed.
 LOOP_RUN := build/signoff/asrota-w$(WIRES).sim.loop
 loop: build
-	@mkdir -p build; $(PYTHON) benches/loop_progress.py $(LOOP_RUN) 88 & watcher=$$!; \
+	@mkdir -p build; $(PYTHON) benches/loop_progress.py $(LOOP_RUN) 140 & watcher=$$!; \
 	status=0; set -o pipefail; $(SIM) loop --corner $(CORNER) 2>&1 | tee build/loop.$(CORNER).txt || status=$$?; \
 	kill $$watcher 2>/dev/null; \
 	plot=0; $(PYTHON) benches/plot_loop.py $(LOOP_RUN)/spec/loop/$(CORNER) || plot=1; \
@@ -122,9 +122,3 @@ clean:
 .PHONY: step-check
 step-check:
 	$(PYTHON) benches/step_check.py
-
-# Design run: how far the loop bench's settling figure moves under small model errors, from a
-# finished loop bench run (LOOP_RUN = its `signoff sim ... --out` folder); not signed off.
-.PHONY: agreement-sensitivity
-agreement-sensitivity:
-	$(PYTHON) benches/agreement_sensitivity.py $(LOOP_RUN)

@@ -16,12 +16,14 @@ ring's enable keeps the loop bench's edge and source resistance) until HOLD_CYCL
 logic's en_dco has risen: the logic's start finds the ring latched, as if it had latched
 before it.  From then on the ring's enable is the logic's alone.
 
-Everything else is the loop bench's: the preset start from this corner's lock code FINE_OFF
-units off (the block tables of tests/cases/blocks_<corner>.json, written by benches/model.py
---write-case, stand in for the loop bench's block runs, which this run does not make), the
-lock window of 10 cycles with 2 transitions, the registers' reset gains and SEARCH.R = 1,
-the ratio 3 (the loop bench's change to 24 at cycle 78 lies beyond this run).  There is no
-reference phase step.  The start shift of the reference is the loop bench's aim (aim_start on
+Everything else is the loop bench's register writes (benches/loop.py register_writes: the
+tracking gains from the first update, its claim window, SEARCH.R = 1 at reset, the ratio 3
+until the write timed from the lock flag, which lies beyond this run's end), but the preset:
+this corner's lock code FINE_OFF units off (the block tables of
+tests/cases/blocks_<corner>.json, written by benches/model.py --write-case, stand in for the
+loop bench's block runs, which this run does not make; the recorded run on e78e677 ran the
+loop bench's writes of that commit: the acquisition gains and a lock window of 10 cycles with
+2 transitions).  The start shift of the reference is the loop bench's aim (aim_start on
 the model), applied from START_CYCLE cycles after the restart instead of after the first start
 (the restart is the first start, later by as many cycles as the logic twin predicts:
 predicted_restart), so the restarted loop meets the start error the loop bench aims at.
@@ -86,6 +88,9 @@ HOLD = 12           # cycles the lock flag must hold at the end (more than one l
 HOLD_CYCLE = 7      # the bench's hold of the ring's enable ends at this cycle's rising
                     # reference edge: two cycles after en_dco rose (cycle 5), well before the
                     # retry (cycle 20)
+FINE_OFF = 3        # the preset fine word: units above the table's lock code (the loop
+                    # bench's start of the recorded run, e78e677, before it started at the
+                    # lock word)
 X_CM = 0            # the latched state: p0 = p2 = p4 = p6 = 0 (the note's main case)
 RUN_AFTER_EN = lb.RUN_AFTER - 3   # the loop closes this many edges after en_dco rises
 PROBES = ["en_dco", "div_rstb", "lol"] + [f"xcore.p{k}" for k in range(8)]
@@ -142,11 +147,11 @@ def main(argv=None) -> int:
     # the model anchored at the lock code's period, as the loop bench anchors it
     anchor = float(codes["period_s"]) - md.period_s(params, band, fine0)
     params = dataclasses.replace(params, t0_s=params.t0_s + anchor)
-    fine = fine0 + lb.FINE_OFF
-    writes = lb.register_writes(band, fine)
+    fine = fine0 + FINE_OFF
+    writes = lb.register_writes(band, fine << 8)
     first_en, park_p, restart_p = predicted_restart(writes)
     start_cycle = lb.START_CYCLE + (restart_p - first_en)
-    base, target, (lo, hi) = lb.aim_start(params, writes)
+    base, target, (lo, hi) = lb.aim_start(params, lb.model_writes(writes))
     shift = base - target
     spice.note(f"preset start at band {band}, fine {fine} (lock code {band}/{fine0} of "
                f"{case.relative_to(ROOT)}); logic twin with a dead ring: en_dco rises at "
@@ -161,10 +166,10 @@ def main(argv=None) -> int:
     folder = spice.run_folder("latched_start")
     hexfile = folder / "cosim_regs.hex"
     if not args.measure_only:
-        hexfile.write_text(lb.regs_hex(band, fine))
-    elif not hexfile.exists() or hexfile.read_text() != lb.regs_hex(band, fine):
+        hexfile.write_text(lb.regs_hex(band, fine << 8))
+    elif not hexfile.exists() or hexfile.read_text() != lb.regs_hex(band, fine << 8):
         spice.fail(f"{hexfile} is missing or not this run's register writes")
-    deck = lb.deck(spice.header_text(), t_stop, shift, start_cycle=start_cycle, ref_step=0.0,
+    deck = lb.deck(spice.header_text(), t_stop, shift, start_cycle=start_cycle,
                    latched_start={"ic": latched_ic(), "hold_until": hold_until,
                                   "probes": PROBES})
     start = time.time()

@@ -1,11 +1,12 @@
 """Bench `loop`: Asrota's whole closed loop on transistors, its logic co-simulated, and the
-model's run of the same start and step.
+model's run of the same start.
 
 The bench is `benches/model.py --loop`: that script measures the blocks at the corner (the
-model bench's block runs: the DCO's lock code, its steps, the detector, the divider) and then
-calls run_with_model here.  `python3 benches/loop.py --band B --fine F --wires N` runs the
-transistor loop alone for design work (N the wire-load scale, 1 for the stated wire loads;
-bench `loop` takes model.py's --wires).
+model bench's block runs: the DCO's lock code and the periods of its neighbour codes, its
+steps, the detector, the divider) and then calls run_with_model here.
+`python3 benches/loop.py --band B --fine-word W --wires N` runs the transistor loop alone for
+design work (W the FINE preset in 1/256 fine unit; N the wire-load scale, 1 for the stated wire
+loads; bench `loop` takes model.py's --wires).
 
 Every analog block is the transistor subcircuit (refbuf, bbpd, dco_core with its ring and
 phase buffers, div16, phdiv, two outbufs); the logic (asrota_ctrl) runs under d_cosim from
@@ -14,16 +15,22 @@ from a source with a real impedance and real edges; each logic output reaches it
 node through a dac_bridge with real edges and a source resistance, and each logic input is
 read behind a stated pin load.  Nothing ideal stands in or between the analog blocks.
 
-The run starts from preset codes off lock: the band and fine code nearest 4.0 GHz that this
-corner's block measurement found, the fine word FINE_OFF units above it (a preset start, no
-band search), with the reference shifted from the first comparison on so that the model
-predicts a start error of START_ERROR at the detector.  The loop locks (acquisition gains
-until the lock flag rises, tracking gains after it: the logic's one-way gear); the reference
-steps REF_STEP later at cycle STEP_CYCLE and the loop settles; the last HOLD reference cycles
-hold lock, and inside their last 16 (the jitter window) the fabric ratio changes from 3 to
-24.  Noiseless: the jitter printed is deterministic, never random jitter.
+The run starts from the lock code at the loop's tracking gains with a 20 ps phase error: the
+band the block runs found and the fine preset whose mean period is 4.000 GHz's, fraction
+included (asrota_bench.loop_measure.preset_word on the measured periods of the lock code and
+its neighbours), GAINACQ written equal to GAIN so that the filter runs at the tracking gains
+from its first update, a preset start (no band search), and the reference shifted from the
+first comparison on so that the start's error at the detector is START_ERROR (feedback late).
+That start is the reference phase step of the settling figures.  The loop takes the step up,
+settles into its limit cycle, claims lock (LOCKCLAIM: two good windows of CLAIM_W cycles with
+CLAIM_M transitions), and the run goes on while the flag holds: the fabric ratio changes from
+3 to 24 RATIO_AFTER_LOCK falling edges after the flag rose (a register write timed from the
+flag by the co-simulation wrapper), and the run stops STOP_AFTER_LOCK cycles after the rise, so
+that the last HOLD cycles hold lock and the last 16 (the jitter window) hold the change.  A
+run whose flag never rises stops at CYCLES_MAX.  Noiseless: the jitter printed is
+deterministic, never random jitter.
 
-Prints (the row comments of the specification's limits define them):
+Prints (the row comments of the specification's limits define the rows' figures):
   locked          1 when the lock flag, low when the loop closes, rises after it and, through
                   the last 32 reference cycles, stays high with the detector's input time
                   error within +-20 ps; else 0
@@ -31,11 +38,24 @@ Prints (the row comments of the specification's limits define them):
                   whose phase is fitted to the last 16 reference cycles; failed unless the
                   fabric ratio is 3 before the change and 24 after it (within 2 %)
   lock_ns         from the enable write to the lock flag's last rise
-  start_error_ps  the detector's input time error at the first comparison after the loop closed
+  loop_cycles     reference cycles simulated after rst_n (the run's length)
+  start_error_ps  the detector's input time error at the first comparison: the step
   hold_error_pp_ps   that error's spread over the last 32 cycles
   fab_ratio_before, fab_ratio_after   clk_fab's period over the DCO period, either side of the change
-  settle_transistor_ns, settle_model_ns, settle_error_pct   settling after the reference step
-                  (run_with_model's docstring), transistors and model, and their difference
+  preset_word_units, settled_word_units, preset_error_units   the fine preset, the loaded
+                  units' mean over the last 32 cycles, and their difference
+  settle_transistor_ns, settle_model_ns, settle_error_pct   the time to take up 90 % of the
+                  start's step on the error averaged over the limit cycle's period
+                  (loop_measure.take_up_ns), transistors and model, and their difference as a
+                  share of the transistors'
+  limit_cycle_transistor, limit_cycle_model   the limit cycle's period in cycles
+  settle_model_min_ns, settle_model_max_ns, settle_model_spread_pct   the model's figure over
+                  START_PHASES starts spread across one tracking kick's phase about the
+                  transistors' start (model only): its range, and half of it as a share of
+                  the mean
+  jitter_model_pp_ps, jitter_model_min_pp_ps, jitter_model_max_pp_ps   the model's
+                  det_jitter (the same window and fit, noiseless) at the transistors' start
+                  and its range over the same starts (model only)
 """
 from __future__ import annotations
 
@@ -73,31 +93,42 @@ PRE = 2                 # reference cycles before the logic's cycle 0: rst_n sta
                         # every earlier loop run (docs/failures/loop-logic-never-reset.md)
 T_RSTN = 2.5e-9 + PRE * 4e-9  # rst_n rises between the logic's cycle 0's rising and falling
                         # reference edges (the supply is up at 1 ns)
-CYCLES = 88             # reference cycles simulated after rst_n
-STEP_CYCLE = 41         # the reference edge of this cycle and all later ones come REF_STEP later
-REF_STEP = 20e-12       # the reference phase step of the settling figures
+CYCLES_MAX = 140        # reference cycles after rst_n at most: a run whose lock flag never rises
+                        # stops here (the model claims lock at cycles 64 to 88 of this start
+                        # with CLAIM_W, tests/cases block tables; below)
+STOP_AFTER_LOCK = 34    # the run stops this many reference cycles after the lock flag rose
+                        # (deck: `stop when` on the flag's age), so that the HOLD cycles judged
+                        # and the first comparison after them all lie after the rise
+RATIO_AFTER_LOCK = 24   # the ratio-24 write: at this falling edge after the one at which the
+                        # flag rose (the wrapper's write timed from the flag), 10 cycles before
+                        # the stop, inside the last 16 (the jitter window) and early enough for
+                        # five clk_fab periods at ratio 24 after it
 START_CYCLE = 6         # the first comparison's reference edge (the ring starts on cycle 5's
                         # falling edge): from it on the reference is shifted by the start shift
-START_ERROR = 30e-12    # the start's phase error at the detector (feedback late), aimed at
-                        # by that shift.  After the preset start's divider restart the first
-                        # feedback edge comes 8 DCO edges after the release edge plus div16's
-                        # delay d, so the error can only lie in (d - T_dco, d]: d is 103 to
-                        # 203 ps over the corners and both wire loads (docs/div16.md; 120 to
-                        # 250 ps before div16's ripple was sized), and a late start of 30 ps
-                        # is in reach at every one
-START_MARGIN = 60e-12   # ... but the aim keeps this far above the lower end of that range as
-                        # the model finds it (aim_start): near that end the release comes just
-                        # before a q0 edge, and at ss the transistors' end lay 29 to 64 ps above
-                        # the model's (runs of 2026-12-20 01:42, ss, 12 cycles: a shift of 190.2 ps
-                        # aimed at +30 gave 284.3 ps, one DCO period wrapped; 154 ps gave 70.0
-                        # ps against 66 predicted): the aim there is the end plus 60 ps
+START_ERROR = 20e-12    # the start's phase error at the detector (feedback late): the 20 ps
+                        # reference phase step of the settling figures.  After the preset
+                        # start's divider restart the first feedback edge comes 8 DCO edges
+                        # after the release edge plus div16's delay d, so the error can only lie
+                        # in (d - T_dco, d]: d is 103 to 203 ps over the corners and both wire
+                        # loads (docs/div16.md), and +20 ps is in reach at every one
+START_BIAS = {"tt": 21.5e-12, "ss": 25.8e-12, "ff": 19.7e-12}
+                        # the transistors' first error less the model's prediction of it, by
+                        # process: +21.6 / +25.9 / +19.8 ps at tt / ss / ff in the CI run on
+                        # ba8b560 and +21.4 / +25.6 / +19.6 in that on 2535326 (both aimed at
+                        # +30 ps: docs/loop.md), +19.7 / +26.9 / +18.9 in the runs on f1518e5;
+                        # the aim is the model's START_ERROR - START_BIAS, and the model then
+                        # starts from the transistors' measured start (start_phase_for)
+START_MARGIN = 60e-12   # the aim keeps this far inside the model's reachable range: near its lower
+                        # end the release comes just before a q0 edge, and at ss the
+                        # transistors' end lay 29 to 64 ps above the model's (runs of
+                        # 2026-12-20 01:42, ss, 12 cycles: a shift of 190.2 ps aimed at +30 gave
+                        # 284.3 ps, one DCO period wrapped; 154 ps gave 70.0 ps against 66)
 ENABLE_CYCLE = 2        # the two preset writes go on cycles 0 and 1 (one write a cycle)
 RUN_AFTER = 6           # the sequencer: div_rstb at +2, en_dco at +3, div_rstb low at +5 (aligned
                         # restart with the ring running), loop closed at +6
-RATIO_CHANGE = 78       # cycle (after rst_n) whose falling edge writes ratio 24
-FINE_OFF = 3            # preset fine word: units off the code nearest 4.0 GHz
 HOLD = 32               # cycles the lock rows hold
 JITTER_CYCLES = 16      # cycles of the jitter window
+START_PHASES = 16       # the model's starts for the spread of its settling and det_jitter
 T_STEP = 5e-12          # 5 ps, 50 time steps a DCO cycle: the step of the block runs that the
                         # model's parameters come from (blocks.T_STEP; a test holds them equal).
                         # With 2.5 ps here and 5 ps there the ring ran about 0.38 ps a period
@@ -125,30 +156,32 @@ RM = _register_map()
 A_CTRL, A_RATIO, A_LOCKWIN, A_BAND, A_FINE = RM.A_CTRL, RM.A_RATIO, RM.A_LOCKWIN, RM.A_BAND, RM.A_FINE
 CTRL_ENABLE, CTRL_PRESET = RM.CTRL_ENABLE, RM.CTRL_PRESET
 # Gains with the band scheduling on (SCHED at reset, B0 = 39): kick = (KP (band + B0)) >> 3 and
-# step = (KI (band + B0)) >> 7 in 1/256 fine unit, so at band 54 (F = 93, the typical lock band
-# of the band-cell DCO):
-# Chosen on the model (docs/loop.md, "Gains"): the tracking kick of about half a unit holds the
-# locked limit cycle's deterministic jitter near 5.5 ps at tt; acquisition at eight times the
-# kick pulls a start of a few units and some tens of ps in within about 25 cycles; after the
-# first lock the gains halve at each lock window's end down to the tracking gains (the
-# logic's gear, rtl/lock_detect.sv).  A window of 10 cycles with 2 transitions: in the model's
-# runs of this start and step (2026-12-19, block parameters of tests/cases, noiseless) from
-# -3 and +3 units and start errors of 0, 30 and 60 ps at the three corners, windows of 8 held
-# the flag in 13 of 18 runs, 10 in 17 and 12 in 17 (the one start that failed each: ss, +3
-# units, 0 ps, flag at cycle 68); 10 gives the flag earliest of the two.
-# Tracking gains KP 3, KI 4, GAIN's reset values (reached through the gear's stages, 96 >> 5 = 3
-# and 128 >> 5 = 4, five windows after the first lock), for the DCO's band cells, whose fine
-# unit is about 1.75 times the previous cell's in frequency: the model's jitter-transfer
-# bandwidth at them is 14.7 / 8.5 / 21.1 MHz at tt / ss / ff with integrated jitter 2.23 ps at
-# ss, against 34.2 / 20.3 / 44.8 MHz and 1.68 ps at the earlier KP 5, KI 4 (block parameters
-# of the model bench's runs of 2026-12-20 21:27 to 22:10; the loop gains document, "Tracking
-# gains for the band-cell DCO").  With the previous cell KP 5, KI 4 gave 14.8 / 9.2 / 17.2 MHz
-# and 2.82 ps, KP 12, KI 16 45.1 / 33.4 / 49.1 MHz and 2.54 ps (block parameters of tests/cases,
-# 2026-12-19; docs/failures/loop-bandwidth-limit-cycle.md).
-# The loop runs at the registers' reset gains (GAIN, GAINACQ): no gain writes
-KP, KI = RM.KP_TRACK, RM.KI_TRACK       # tracking: kick (3*93)>>3 = 34/256 unit, step (4*93)>>7 = 2/256
-KP_ACQ, KI_ACQ = RM.KP_ACQ, RM.KI_ACQ   # acquisition until the first lock: kick 4.36 units, step 93/256 unit
-LOCK_W, LOCK_M = 10, 2  # lock window of 10 cycles with at least 2 detector transitions
+# step = (KI (band + B0)) >> 7 in 1/256 fine unit.  Tracking gains KP 3, KI 4 (GAIN's reset
+# values; docs/loop.md, "Gains", and the loop gains document, "Tracking gains for the band-cell
+# DCO"): at band 54 (F = 93) a kick of 34/256 unit and a step of 2/256 unit, which hold the
+# model's jitter-transfer bandwidth at 14.7 / 8.5 / 21.1 MHz at tt / ss / ff (block parameters
+# of the model bench's runs of 2026-12-20 21:27 to 22:10).  The run writes GAINACQ equal to
+# GAIN: the filter runs at max(GAIN, GAINACQ >> stage), so at the tracking gains from its first
+# update, with no gear (the register table, GAINACQ).
+KP, KI = RM.KP_TRACK, RM.KI_TRACK
+A_GAINACQ = RM.A_GAINACQ
+A_LOCKCLAIM = RM.BY_NAME["LOCKCLAIM"].addr
+CLAIM_W, CLAIM_M = 4, 1 # lock claimed on two good windows of 4 cycles with a transition each
+                        # (the locked limit cycle's period is 5 to 7 cycles, so a change in
+                        # every 4; the step's take-up and the integral's undershoot after it
+                        # give runs of 20 to 30 equal decisions, and the frequency check
+                        # blocks a claim in a beat): in the model this start claims lock at
+                        # cycles 64 to 88 with it, 72 to 104 with 8 cycles and M = 2, and 80 to
+                        # 104 or more with LOCKCLAIM's reset (tests/cases block tables, starts
+                        # of 18, 20 and 22 ps and presets of -0.05, 0 and +0.05 unit); the
+                        # run's length is the claim plus STOP_AFTER_LOCK, so the short window
+                        # saves about 13 cycles a corner of the longest run in CI
+LOSE_W, LOSE_M = 10, 2  # LOCKWIN: lock lost on two windows of 10 cycles with no transition (a
+                        # locked limit cycle changes its decision every 2 to 4 cycles), and a
+                        # ring that gives no feedback edge on 10 edges in a row restarted
+                        # (the frequency check's dead window), as in the runs before
+REL = 0x8000            # a write's cycle field with bit 15 set: timed from the lock flag's rise
+                        # (benches/cosim/asrota_cosim.sv)
 FC_RATIO3, FC_RATIO24 = 0x05, 0x38
 
 DOUT = (["en_dco", "div_rstb"] + [f"band{k}" for k in range(6, -1, -1)]
@@ -156,49 +189,59 @@ DOUT = (["en_dco", "div_rstb"] + [f"band{k}" for k in range(6, -1, -1)]
         + ["fc_req", "locked", "lol", "ovf"])
 
 
-def register_writes(band: int, fine_units: int) -> list[tuple[int, int, int]]:
-    """The run's register writes (cycle, address, data), one a cycle from cycle 0 on: presets,
-    a preset start (no band search: the codes come from this corner's block measurement),
-    the lock window after enable and before the loop closes RUN_AFTER edges after it, and
-    ratio 24 on RATIO_CHANGE (the reset ratio is 3).  The gains are the registers' reset
-    values (GAIN: KP 3, KI 4; GAINACQ: KP 96, KI 128).  The model runs the same list."""
-    writes = [(0, A_BAND, band), (1, A_FINE, (fine_units & 0x3F) << 8),
+def register_writes(band: int, fine_word: int) -> list[tuple[int, int, int]]:
+    """The run's register writes (cycle, address, data), one a cycle from cycle 0 on: the band
+    and fine presets (fine_word in 1/256 fine unit, the FINE register's code), a preset start
+    (no band search: the codes come from this corner's block measurement), GAINACQ equal to
+    GAIN (the tracking gains from the filter's first update) and the claim window after enable
+    and the losing window (LOCKWIN) before the loop closes RUN_AFTER edges after it, then
+    ratio 24 timed from the lock
+    flag's rise (cycle REL + RATIO_AFTER_LOCK; the reset ratio is 3).  The model runs the same
+    list, with the ratio write left out (it has no phase divider)."""
+    if not 0 <= int(fine_word) <= 0x2000:
+        raise ValueError(f"fine preset {fine_word} is not a word of 0 to 32.0 units")
+    writes = [(0, A_BAND, band), (1, A_FINE, int(fine_word)),
               (ENABLE_CYCLE, A_CTRL, CTRL_ENABLE | CTRL_PRESET),
-              (5, A_LOCKWIN, (LOCK_M << 8) | LOCK_W),
-              (RATIO_CHANGE, A_RATIO, FC_RATIO24)]
-    cycles = [c for c, _, _ in writes]
-    if cycles != sorted(set(cycles)) or max(cycles[:-1]) >= ENABLE_CYCLE + RUN_AFTER:
+              (3, A_GAINACQ, RM.gain_word(KP, KI)),
+              (4, A_LOCKCLAIM, (CLAIM_M << 8) | CLAIM_W),
+              (5, A_LOCKWIN, (LOSE_M << 8) | LOSE_W),
+              (REL + RATIO_AFTER_LOCK, A_RATIO, FC_RATIO24)]
+    cycles = [c for c, _, _ in writes if c < REL]
+    if cycles != sorted(set(cycles)) or max(cycles) >= ENABLE_CYCLE + RUN_AFTER:
         raise ValueError("register writes must come one a cycle, all before the loop closes")
     return writes
 
 
-def regs_hex(band: int, fine_units: int) -> str:
+def model_writes(writes) -> list[tuple[int, int, int]]:
+    """The writes the model runs: those timed by cycle (the model has no phase divider, so the
+    ratio write, timed from the lock flag, is left out)."""
+    return [w for w in writes if w[0] < REL]
+
+
+def regs_hex(band: int, fine_word: int) -> str:
     """The register writes as benches/cosim/asrota_cosim.sv reads them."""
-    return "".join(f"{c:04X}{a:02X}{d:04X}\n" for c, a, d in register_writes(band, fine_units))
+    return "".join(f"{c:04X}{a:02X}{d:04X}\n" for c, a, d in register_writes(band, fine_word))
 
 
-def ref_edges(t_stop: float, start_shift: float = 0.0, start_cycle: int = START_CYCLE,
-              ref_step: float = REF_STEP) -> np.ndarray:
+def ref_edges(t_stop: float, start_shift: float = 0.0, start_cycle: int = START_CYCLE) -> np.ndarray:
     """Rising edges (0 % points) of the reference source: the edge of logic cycle k at
     T_REF/4 + (k + PRE) T_REF (rst_n rises between cycle 0's rising and falling edges; PRE
-    cycles of the reference come before it, with rst_n low); from cycle
-    start_cycle (START_CYCLE) on start_shift later (it sets the start's phase error at the
-    detector), and from cycle STEP_CYCLE on ref_step (REF_STEP) later still (the reference
-    phase step; 0: none)."""
+    cycles of the reference come before it, with rst_n low); from cycle start_cycle
+    (START_CYCLE) on start_shift later (it sets the start's phase error at the detector: the
+    step)."""
     if abs(start_shift) >= T_REF / 4:
         raise ValueError(f"start shift {start_shift * 1e12:.0f} ps is not within a quarter period")
     m = np.arange(int(np.ceil(t_stop / T_REF)) + 1)   # source edges from t = 0
     k = m - PRE                                       # the logic's cycle of each edge
     t = T_REF / 4 + m * T_REF
-    return t + np.where(k >= start_cycle, start_shift, 0.0) + np.where(k >= STEP_CYCLE, ref_step, 0.0)
+    return t + np.where(k >= start_cycle, start_shift, 0.0)
 
 
-def ref_pwl(t_stop: float, start_shift: float = 0.0, start_cycle: int = START_CYCLE,
-            ref_step: float = REF_STEP) -> str:
+def ref_pwl(t_stop: float, start_shift: float = 0.0, start_cycle: int = START_CYCLE) -> str:
     """The reference source as PWL pairs: rise and fall of T_EDGE (0 to 100 %), high for half
     a period, values in terms of the deck's vdd."""
     pts = ["0 0"]
-    for t in ref_edges(t_stop, start_shift, start_cycle, ref_step):
+    for t in ref_edges(t_stop, start_shift, start_cycle):
         for dt, v in ((0.0, "0"), (T_EDGE, "{vdd}"), (T_REF / 2, "{vdd}"), (T_REF / 2 + T_EDGE, "0")):
             if t + dt <= t_stop:
                 pts.append(f"{t + dt:.6e} {v}")
@@ -206,9 +249,13 @@ def ref_pwl(t_stop: float, start_shift: float = 0.0, start_cycle: int = START_CY
 
 
 def deck(header: str, t_stop: float, start_shift: float = 0.0, *,
-         start_cycle: int = START_CYCLE, ref_step: float = REF_STEP,
+         start_cycle: int = START_CYCLE, stop_after_lock: int | None = None,
          latched_start: dict | None = None) -> str:
-    """The loop's deck, run to t_stop.  The defaults are the loop bench's.  latched_start
+    """The loop's deck, run to t_stop.  The defaults are the loop bench's but the stop:
+    stop_after_lock (the bench gives STOP_AFTER_LOCK) ends the run that many reference cycles
+    after the lock flag rose (a readout node, lock_age, that counts the flag's time high in ns
+    and restarts when it falls, and ngspice's `stop when` on it), t_stop bounding it.
+    latched_start
     (benches/latched_start.py) starts the ring latched in its common-mode state instead of
     parked: a dict with
       ic          .ic lines of the ring's state at t = 0 (uic);
@@ -228,9 +275,9 @@ def deck(header: str, t_stop: float, start_shift: float = 0.0, *,
          # power-up: the supply ramps in 1 ns and the run starts from all nodes at 0 (uic);
          # an operating point of the mixed deck is not defined before the logic has run
          supply, "Vss vss 0 0"]
-    # reference: a real source impedance and real edges into refbuf; its edges move 20 ps
-    # later from the step on (the phase step the settling figures are measured on)
-    L.append(f"Vref s_ref 0 PWL({ref_pwl(t_stop, start_shift, start_cycle, ref_step)})")
+    # reference: a real source impedance and real edges into refbuf; its edges move by the
+    # start shift from START_CYCLE on (the start's phase error, the settling figures' step)
+    L.append(f"Vref s_ref 0 PWL({ref_pwl(t_stop, start_shift, start_cycle)})")
     L.append(f"Rref s_ref ref_in {{{R_REF:g}*rscale}}")
     L.append("Cw_ref_in ref_in vss {wires*cwire*cscale}")
     L.append("Xrefbuf ref_in ref vdd vss refbuf")
@@ -298,13 +345,23 @@ def deck(header: str, t_stop: float, start_shift: float = 0.0, *,
     # half (circuits/dco_stage.sp)
     L.append("Bunits units 0 V = (" + " + ".join(f"v(fine{i})" for i in range(32)) + " + 0.5 * v(dsm)) / {vdd}")
     L.append("Rl_units units 0 1meg")
+    if stop_after_lock is not None:
+        # readout only (it draws no current from `locked`): lock_age rises 0.1 V a ns while the
+        # lock flag is high and falls to 0 within picoseconds when it is low (1 mS on 10 fF)
+        L.append("Block_age 0 lock_age I = v(locked) > {vdd/2} ? 1u : -1m * v(lock_age)")
+        L.append("Clock_age lock_age 0 10f")
     probes = list(ls["probes"]) if ls else []
     if ls:
         L.extend(ls["ic"])
     L.append(".control")
     L.append("set wr_singlescale")
+    if stop_after_lock is not None:
+        # the run ends STOP_AFTER_LOCK cycles after the flag rose (0.1 V a ns of lock_age)
+        L.append(f"stop when v(lock_age) > {0.1e9 * int(stop_after_lock) * T_REF:.4g}")
     # keep only what the bench reads: memory of a run stays small (the solution is the same)
-    L.append("save " + " ".join(["ref", "fb", "clk_4g", "clk_fab", "locked", "up", "units"] + probes))
+    # (the stop's vector must be saved, or `stop when` finds no node)
+    L.append("save " + " ".join(["ref", "fb", "clk_4g", "clk_fab", "locked", "up", "units"] + probes
+                                + (["lock_age"] if stop_after_lock is not None else [])))
     L.append(f"tran {T_STEP:.4g} {t_stop:.6g} 0 {T_STEP:.4g} uic")
     L.append("wrdata loop_wave.txt v(ref) v(fb) v(clk_4g) v(clk_fab) v(locked) v(up) v(units)"
              + "".join(f" v({n})" for n in probes))
@@ -314,43 +371,50 @@ def deck(header: str, t_stop: float, start_shift: float = 0.0, *,
     return "\n".join(L) + "\n"
 
 
-def transistor_loop(band: int, fine: int, start_shift: float = 0.0) -> dict:
-    """Run the closed loop on transistors from band and fine word `fine` (loaded units) at this
-    run's corner and judge it.  Returns the figures (None where a measure failed) and the
-    per-cycle trace: errors (detector input time error, s) and flags from the cycle at which
-    the loop closes, with the index of the step's cycle in them."""
+def transistor_loop(band: int, fine_word: int, start_shift: float = 0.0) -> dict:
+    """Run the closed loop on transistors from band and the fine preset fine_word (1/256 unit)
+    at this run's corner until STOP_AFTER_LOCK cycles after the lock flag rose (at most
+    CYCLES_MAX) and judge it.  Returns the figures (None where a measure failed) and the
+    per-cycle trace from the first comparison after the loop closed: errors (detector input
+    time error, s), flags, decisions (up) and the loaded fine units."""
     corner = spice.corner()
     vdd = corner["vdd"]
     if not COSIM.exists():
         spice.fail(f"{COSIM.relative_to(ROOT)} is missing: run `make cosim` first")
     folder = spice.run_folder("loop")
-    (folder / "cosim_regs.hex").write_text(regs_hex(band, fine))
-    t_stop = T_RSTN + CYCLES * T_REF
+    (folder / "cosim_regs.hex").write_text(regs_hex(band, fine_word))
+    t_max = T_RSTN + CYCLES_MAX * T_REF
     start = time.time()
     try:
-        spice.run(deck(spice.header_text(), t_stop, start_shift), folder, "loop",
-                  needs=["loop_wave.txt"])
+        spice.run(deck(spice.header_text(), t_max, start_shift, stop_after_lock=STOP_AFTER_LOCK),
+                  folder, "loop", needs=["loop_wave.txt"])
         w = spice.read_wrdata(folder / "loop_wave.txt",
                               ["ref", "fb", "clk_4g", "clk_fab", "locked", "up", "units"])
     except spice.SimError as error:
         spice.fail(str(error))
-    spice.note(f"loop run took {time.time() - start:.0f} s at {corner['name']}")
     t = w["time"]
+    t_end = float(t[-1])
+    spice.note(f"loop run took {time.time() - start:.0f} s at {corner['name']}; it ended at "
+               f"{t_end * 1e9:.1f} ns ({'the lock stop' if t_end < t_max - T_REF else 'the cap'})")
     ref_r = m.edges(t, w["ref"], vdd / 2, True)
     fb_r = m.edges(t, w["fb"], vdd / 2, True)
     # the logic's cycle n is its n-th falling reference edge after rst_n rose
     cyc = m.edges(t, w["ref"], vdd / 2, False)
     cyc = cyc[cyc > T_RSTN + T_EDGE]
-    if cyc.size <= RATIO_CHANGE:
+    if cyc.size <= ENABLE_CYCLE + RUN_AFTER + HOLD:
         spice.fail(f"only {cyc.size} reference cycles after reset")
     # The logic takes the detector's decision on the falling edge after it; the sequencer closes
     # the loop RUN_AFTER falling edges after the one that writes enable: judge every rising
-    # edge from the one before the first filter update on.
-    ref_r = ref_r[ref_r > cyc[ENABLE_CYCLE + RUN_AFTER]]
+    # edge from the one before the first filter update on, to the last whose decision the
+    # logic took before the run stopped
+    ref_r = ref_r[(ref_r > cyc[ENABLE_CYCLE + RUN_AFTER]) & (ref_r < cyc[-1])]
     errors = lm.detector_errors(ref_r, fb_r, T_REF)
     # lock flag as the logic drives it, sampled just before each rising edge
     flags = lm.levels_at(ref_r - 0.1e-9, t, w["locked"], vdd)
-    fig = {}
+    # the decision where the logic takes it: just before the falling edge after the rise
+    ups = lm.levels_at(np.minimum(ref_r + T_REF / 2 - 0.1e-9, t[-1]), t, w["up"], vdd)
+    units = np.interp(ref_r - 0.1e-9, t, w["units"])
+    fig = {"loop_cycles": int(cyc.size)}
     fig["locked"], first = lm.lock_verdict(errors, flags, HOLD)
     t_enable = cyc[ENABLE_CYCLE]
     fig["lock_ns"] = None if first is None else float((ref_r[first] - t_enable) * 1e9)
@@ -358,17 +422,26 @@ def transistor_loop(band: int, fine: int, start_shift: float = 0.0) -> dict:
     fig["start_error_ps"] = float(errors[finite[0]] * 1e12) if finite.size else None
     fig["hold_error_pp_ps"] = (float(np.ptp(errors[-HOLD:]) * 1e12)
                                if np.all(np.isfinite(errors[-HOLD:])) else None)
-    t_step = T_REF / 4 + (STEP_CYCLE + PRE) * T_REF + start_shift
-    step_index = int(np.searchsorted(ref_r, t_step))
-    # the fabric ratio either side of the change: the jitter window must hold the 3 to 24 change
-    t_change = cyc[RATIO_CHANGE]
+    fig["settled_word_units"] = float(np.mean(units[-HOLD:]))
+    # the fabric ratio either side of the change (written RATIO_AFTER_LOCK edges after the
+    # flag's rise): the jitter window must hold the 3 to 24 change
     t1 = ref_r[-1]
     t0 = t1 - JITTER_CYCLES * T_REF
+    lock_edge = None
+    if first is not None:
+        # the falling edge at which the flag rose: the last one before the rise was seen
+        lock_edge = int(np.searchsorted(cyc, ref_r[first] - 0.1e-9)) - 1
+    t_change = (cyc[lock_edge + RATIO_AFTER_LOCK] if lock_edge is not None
+                and lock_edge + RATIO_AFTER_LOCK < cyc.size else None)
     fab_r = m.edges(t, w["clk_fab"], vdd / 2, True)
-    before = fab_r[(fab_r > t0 - 2 * T_REF) & (fab_r < t_change)]
-    after = fab_r[fab_r > t_change + 2 * T_REF]
-    for name, e in (("fab_ratio_before", before), ("fab_ratio_after", after)):
-        fig[name] = float(np.mean(np.diff(e[-4:])) / T_DCO) if e.size >= 5 else None
+    if t_change is None:
+        spice.note("no ratio change: the lock flag did not rise, or rose too late")
+        fig["fab_ratio_before"] = fig["fab_ratio_after"] = None
+    else:
+        before = fab_r[(fab_r > t0 - 2 * T_REF) & (fab_r < t_change)]
+        after = fab_r[fab_r > t_change + 2 * T_REF]
+        for name, e in (("fab_ratio_before", before), ("fab_ratio_after", after)):
+            fig[name] = float(np.mean(np.diff(e[-4:])) / T_DCO) if e.size >= 5 else None
     # the phase divider's first output periods after the start (its reset path in the loop's
     # start order): shown as a note
     first_fab = fab_r[fab_r > cyc[ENABLE_CYCLE]][:5]
@@ -378,8 +451,10 @@ def transistor_loop(band: int, fine: int, start_shift: float = 0.0) -> dict:
     else:
         spice.note("clk_fab gave fewer than two edges after enable")
     out_r = m.edges(t, w["clk_4g"], vdd / 2, True)
-    if not lm.ratio_change_ok(fig["fab_ratio_before"], fig["fab_ratio_after"]):
-        spice.note("jitter window: the fabric ratio is not 3 before and 24 after the change")
+    if t_change is None or not (t0 < t_change < t1) \
+            or not lm.ratio_change_ok(fig["fab_ratio_before"], fig["fab_ratio_after"]):
+        spice.note("jitter window: the fabric ratio is not 3 before and 24 after a change "
+                   "inside it")
         fig["jitter_pp_ps"] = None
     else:
         try:
@@ -387,37 +462,46 @@ def transistor_loop(band: int, fine: int, start_shift: float = 0.0) -> dict:
         except m.MeasureError as error:
             spice.note(f"jitter window: {error}")
             fig["jitter_pp_ps"] = None
-    spice.note(f"reference step of {REF_STEP * 1e12:.0f} ps at {t_step * 1e9:.1f} ns; ratio "
-               f"change written at {t_change * 1e9:.1f} ns; jitter window {t0 * 1e9:.1f} to "
-               f"{t1 * 1e9:.1f} ns")
+    spice.note(f"lock flag first high for good at {'never' if first is None else f'{ref_r[first] * 1e9:.1f} ns'}; "
+               f"ratio change written at "
+               f"{'none' if t_change is None else f'{t_change * 1e9:.1f} ns'}; jitter window "
+               f"{t0 * 1e9:.1f} to {t1 * 1e9:.1f} ns")
     with open(folder / "loop_trace.csv", "w", newline="") as f:
         wr = csv.writer(f)
         wr.writerow(["t_ref_ns", "error_ps", "locked", "fine_units", "up"])
-        units = np.interp(ref_r - 0.1e-9, t, w["units"])
-        # the decision where the logic takes it: just before the falling edge after the rise
-        t_up = np.minimum(ref_r + T_REF / 2 - 0.1e-9, t[-1])
-        ups = lm.levels_at(t_up, t, w["up"], vdd)
         for tr, e, fl, u, d in zip(ref_r, errors, flags, units, ups):
             wr.writerow([f"{tr * 1e9:.4f}", f"{e * 1e12:.3f}" if np.isfinite(e) else "nan", fl,
                          f"{u:.3f}", d])
-        wr.writerow([f"# ratio change written at {t_change * 1e9:.3f} ns"])
-        wr.writerow([f"# reference step at {t_step * 1e9:.3f} ns"])
-    return {"figures": fig, "errors": errors, "flags": flags, "step_index": step_index,
+        if t_change is not None:
+            wr.writerow([f"# ratio change written at {t_change * 1e9:.3f} ns"])
+        if fig["start_error_ps"] is not None:
+            wr.writerow([f"# start step of {fig['start_error_ps']:.1f} ps (aimed at "
+                         f"{START_ERROR * 1e12:.0f}) at {ref_r[finite[0]] * 1e9:.3f} ns"])
+    return {"figures": fig, "errors": errors, "flags": flags, "ups": ups, "units": units,
             "ref_edges": ref_r}
 
 
-FIGURES = ("locked", "jitter_pp_ps", "lock_ns", "start_error_ps", "hold_error_pp_ps",
-           "fab_ratio_before", "fab_ratio_after")
+FIGURES = ("locked", "jitter_pp_ps", "lock_ns", "loop_cycles", "start_error_ps",
+           "hold_error_pp_ps", "fab_ratio_before", "fab_ratio_after", "preset_word_units",
+           "settled_word_units", "preset_error_units", "settle_transistor_ns",
+           "settle_model_ns", "settle_error_pct", "limit_cycle_transistor", "limit_cycle_model",
+           "settle_model_min_ns", "settle_model_max_ns", "settle_model_spread_pct",
+           "jitter_model_pp_ps", "jitter_model_min_pp_ps", "jitter_model_max_pp_ps")
+# what the transistor run alone gives (main)
+TRANSISTOR_FIGURES = ("locked", "jitter_pp_ps", "lock_ns", "loop_cycles", "start_error_ps",
+                      "hold_error_pp_ps", "fab_ratio_before", "fab_ratio_after",
+                      "settled_word_units")
 
 
-def aim_start(params, writes, n_phase: int = 24):
+def aim_start(params, writes, n_phase: int = 24, bias: float = 0.0):
     """The start's aim, from the model (no transistor run): the error at the first comparison
     after the loop closes with the reference unshifted (base), and over n_phase ring phases
     (the model's ref_phase_s, which delays the ring's first start, stepped across one DCO period)
-    the lowest and highest error reachable (lo, hi).  The target is START_ERROR, or lo +
-    START_MARGIN where that is higher (the release kept away from a q0 edge).  Fails when the
-    model gives no error or the target lies above hi - START_MARGIN (no start in reach).
-    Returns (base, target, (lo, hi)), in seconds."""
+    the lowest and highest error reachable (lo, hi).  The target is the model's START_ERROR -
+    bias (bias: how much later the transistors' first error comes than the model's, START_BIAS),
+    or lo + START_MARGIN where that is higher (the release kept away from a q0 edge).  Fails
+    when the model gives no error or the target lies above hi - START_MARGIN (no start in
+    reach).  Returns (base, target, (lo, hi)), in seconds, the target in the model's terms."""
     from model import loop as ml
     from model.logic_twin import AsrotaLogic
     closed = ENABLE_CYCLE + RUN_AFTER
@@ -437,7 +521,7 @@ def aim_start(params, writes, n_phase: int = 24):
     base = first_error(0.0)
     errs = [first_error(j * t_dco / n_phase) for j in range(n_phase)]
     lo, hi = min(errs), max(errs)
-    target = max(START_ERROR, lo + START_MARGIN)
+    target = max(START_ERROR - bias, lo + START_MARGIN)
     if target > hi - START_MARGIN:
         spice.fail(f"no start in reach: the model's errors span {lo * 1e12:.1f} to "
                    f"{hi * 1e12:.1f} ps")
@@ -481,25 +565,75 @@ def start_phase_for(params, writes, error_s: float, tol_s: float = 0.5e-12) -> f
     return float(fine[k])
 
 
+def fine_preset(codes: dict, dt_dsm_s: float) -> tuple[int, float]:
+    """The FINE preset of the run's start (1/256 unit) and the word it stands for (units): the
+    word whose mean period is T_DCO, from the periods the block runs' verifying runs measured
+    at the lock code and its neighbours (codes["find_codes"]["verified_periods_s"]) and the
+    measured dsm step (loop_measure.preset_word).  Fails when the record is missing or holds no
+    pair of neighbouring codes about 250 ps."""
+    try:
+        verified = {int(k): float(v)
+                    for k, v in codes["find_codes"]["verified_periods_s"].items()}
+    except (KeyError, TypeError, ValueError, AttributeError):
+        spice.fail("the block runs recorded no verified periods at the lock code")
+    try:
+        word = lm.preset_word(verified, dt_dsm_s, T_DCO)
+    except m.MeasureError as why:
+        spice.fail(f"fine preset: {why}")
+    return int(round(word * 256)), word
+
+
+def model_take_up(tr, closed: int, n_compared: int):
+    """The model's run as the transistors' is measured: its errors, decisions and flags from
+    the first comparison after the loop closed, n_compared of them, and from them the limit
+    cycle's period and the take-up (ns) of the start's step.  Returns (take-up or None, the
+    period or None, errors)."""
+    e = np.asarray(tr.err_s, float)[closed:]
+    up = np.asarray(tr.up, int)[closed:]
+    k0 = int(np.argmax(np.isfinite(e))) if np.any(np.isfinite(e)) else 0
+    e, up = e[k0:k0 + n_compared], up[k0:k0 + n_compared]
+    try:
+        period = lm.limit_cycle_cycles(up[-HOLD:])
+        return lm.take_up_ns(e, slice(e.size - HOLD, e.size), period, T_REF), period, e
+    except m.MeasureError as why:
+        spice.note(f"model take-up: {why}")
+        return None, None, e
+
+
+def model_jitter_pp_ps(tr, closed: int, n_compared: int):
+    """The model's det_jitter: peak-to-peak TIE of its DCO edges over the last JITTER_CYCLES
+    reference cycles of the span compared with the transistors', the same fit (noiseless)."""
+    e = np.asarray(tr.err_s, float)[closed:]
+    k0 = closed + (int(np.argmax(np.isfinite(e))) if np.any(np.isfinite(e)) else 0)
+    k1 = min(k0 + n_compared, tr.n_cycles) - 1
+    t1 = float(tr.t_ref_s[k1])
+    try:
+        return lm.locked_jitter_pp(tr.edges_s, t1 - JITTER_CYCLES * T_REF, t1, T_DCO) * 1e12
+    except m.MeasureError as why:
+        spice.note(f"model jitter window: {why}")
+        return None
+
+
 def run_with_model(params, codes: dict) -> int:
     """The bench `loop` (benches/model.py --loop calls it with its block measurement): the
-    transistor loop from this corner's measured lock code, FINE_OFF units off it, with the
-    start's phase error set near START_ERROR by a shift of the reference that the model
-    computes from the measured blocks (aim_start); then the model's run of the same start and
-    step, and the settling comparison.  The model starts from the transistors' measured error
-    at the first comparison (start_phase_for): its own prediction of that error misses by
-    10 to 40 ps, and a start error that far off moves the first lock by a lock window, the
-    gear's stage at the step with it, and so the settling (runs of 2026-12-20 on ab37e8f).
+    transistor loop from this corner's measured lock code at the tracking gains, its fine
+    preset the word of 4.000 GHz (fine_preset), with the start's phase error set near
+    START_ERROR by a shift of the reference that the model computes from the measured blocks
+    (aim_start, with START_BIAS); then the model's run of the same start, and the comparison.
+    The model starts from the transistors' measured error at the first comparison
+    (start_phase_for) and runs as many cycles.
 
-    Settling time (asrota_bench.loop_measure.settle_ns, the same function on both traces):
-    from the reference step to the first time at which the detector's input time error,
-    interpolated between cycles, has taken up 90 % of the step from its mean over the 8
-    cycles before it; it is not quantised to whole cycles.
-    settle_error_pct = |model - transistors| / transistors * 100."""
+    Settling (asrota_bench.loop_measure.take_up_ns, the same function on both traces): the
+    time from the start's step to the point at which the error averaged over the limit cycle's
+    period (limit_cycle_cycles, from each run's own decisions over its last HOLD cycles) has
+    taken up 90 % of the step towards its mean over the last HOLD cycles.
+    settle_error_pct = |model - transistors| / transistors * 100.  Beside it, the model alone
+    over START_PHASES starts spread across one tracking kick's phase about the transistors'
+    start (model only, noiseless): its take-up and det_jitter."""
     from model import dco as md
     from model import figures as mf
     from model import loop as ml
-    from model.logic_twin import AsrotaLogic
+    from model.logic_twin import AsrotaLogic, kick
     band, fine = int(codes["band"]), int(codes["fine"])
     # the model's period anchored at the measured lock code: its band steps, measured a few
     # bands away, leave the absolute period there a few ps off (1 to 2 %, tens of fine units)
@@ -508,26 +642,49 @@ def run_with_model(params, codes: dict) -> int:
     params = anchored
     spice.note(f"model anchored at the measured lock code (band {band}, fine {fine}): t0 "
                f"moved by {anchor * 1e12:+.2f} ps")
-    fine += FINE_OFF
-    writes = register_writes(band, fine)
-    base, target, (lo, hi) = aim_start(params, writes)
+    fine_word, word = fine_preset(codes, params.dt_dsm_s)
+    spice.note(f"fine preset {fine_word / 256:.4f} units (0x{fine_word:04X}): the word of "
+               f"4.000 GHz, {word:.4f} units, from the verified periods at fine codes "
+               f"{sorted(int(k) for k in codes['find_codes']['verified_periods_s'])}")
+    writes = register_writes(band, fine_word)
+    bias = START_BIAS[spice.corner()["process"]]
+    base, target, (lo, hi) = aim_start(params, model_writes(writes), bias=bias)
     shift = base - target
     spice.note(f"model: first comparison's error {base * 1e12:.1f} ps unshifted, reachable "
                f"{lo * 1e12:.1f} to {hi * 1e12:.1f} ps over the ring's phase; aimed at "
-               f"{target * 1e12:+.1f} ps: reference shifted by {shift * 1e12:.1f} ps from "
-               f"cycle {START_CYCLE} on")
-    res = transistor_loop(band, fine, shift)
+               f"{target * 1e12:+.1f} ps (START_ERROR less the start bias of "
+               f"{bias * 1e12:.1f} ps): reference shifted by {shift * 1e12:.1f} ps from cycle "
+               f"{START_CYCLE} on")
+    res = transistor_loop(band, fine_word, shift)
     fig = res["figures"]
+    fig["preset_word_units"] = fine_word / 256
+    fig["preset_error_units"] = fine_word / 256 - fig["settled_word_units"]
+    errors = res["errors"]
+    finite = np.isfinite(errors)
+    k0 = int(np.argmax(finite)) if finite.any() else 0
+    e_t, up_t = errors[k0:], res["ups"][k0:]
+    closed = ENABLE_CYCLE + RUN_AFTER
+    try:
+        fig["limit_cycle_transistor"] = lm.limit_cycle_cycles(up_t[-HOLD:])
+        fig["settle_transistor_ns"] = lm.take_up_ns(e_t, slice(e_t.size - HOLD, e_t.size),
+                                                    fig["limit_cycle_transistor"], T_REF)
+    except m.MeasureError as why:
+        spice.note(f"transistor take-up: {why}")
+        fig.setdefault("limit_cycle_transistor", None)
+        fig["settle_transistor_ns"] = None
     # the model's run of the same start: from the transistors' measured first error (the
-    # model's prediction of the start misses it by 10 to 40 ps, which moves the first lock by
-    # a window and with it the gear's stage at the step: docs/failures/loop-model-agreement.md)
-    phase = start_phase_for(params, writes, res["errors"][np.isfinite(res["errors"])][0]
-                            if np.any(np.isfinite(res["errors"])) else np.nan)
+    # model's prediction of the start misses it by START_BIAS)
+    mw = model_writes(writes)
+    phase = start_phase_for(params, mw, float(e_t[0]) if finite.any() else np.nan)
     spice.note(f"model run started from the transistors' first error "
                f"{fig['start_error_ps']:.1f} ps (ring start {phase * 1e12:.2f} ps later; "
-               f"aimed at {target * 1e12:+.1f} ps, the model's prediction of the start)")
-    model_tr = ml.simulate(params, AsrotaLogic(), CYCLES, writes, np.random.default_rng(1),
-                           ref_phase_s=phase, ref_step=(STEP_CYCLE, REF_STEP), noise=False)
+               f"aimed at {START_ERROR * 1e12:+.1f} ps)")
+    n_cycles = closed + k0 + e_t.size + 2
+    model_tr = ml.simulate(params, AsrotaLogic(), n_cycles, mw, np.random.default_rng(1),
+                           ref_phase_s=phase, noise=False, record_edges=True)
+    fig["settle_model_ns"], fig["limit_cycle_model"], e_m = model_take_up(model_tr, closed,
+                                                                          e_t.size)
+    fig["jitter_model_pp_ps"] = model_jitter_pp_ps(model_tr, closed, e_t.size)
     # the model's run beside the transistors' trace (loop/loop_trace.csv), for the comparison
     # plots and reading: per cycle the error, the decision, the flag and the fine word
     folder = spice.run_folder("loop")
@@ -540,28 +697,43 @@ def run_with_model(params, codes: dict) -> int:
             wr.writerow([k, f"{model_tr.t_ref_s[k] * 1e9:.4f}",
                          f"{err * 1e12:.3f}" if np.isfinite(err) else "nan", model_tr.up[k],
                          model_tr.locked[k], f"{model_tr.word_units[k]:.4f}"])
-    settle = {}
-    for name, errors, step in (("transistor", res["errors"], res["step_index"]),
-                               ("model", model_tr.err_s, STEP_CYCLE)):
-        try:
-            settle[name] = lm.settle_ns(errors, step, REF_STEP, T_REF)
-        except m.MeasureError as why:
-            spice.note(f"settling of the {name} run: {why}")
-            settle[name] = None
-    fig["settle_transistor_ns"] = settle["transistor"]
-    fig["settle_model_ns"] = settle["model"]
     try:
-        fig["settle_error_pct"] = (mf.settle_error_pct(settle["model"], settle["transistor"])
-                                   if None not in settle.values() else None)
+        fig["settle_error_pct"] = (mf.settle_error_pct(fig["settle_model_ns"],
+                                                       fig["settle_transistor_ns"])
+                                   if None not in (fig["settle_model_ns"],
+                                                   fig["settle_transistor_ns"]) else None)
     except mf.FigureError as why:
         spice.note(f"settle_error_pct: {why}")
         fig["settle_error_pct"] = None
+    # the model alone over START_PHASES starts across one tracking kick's phase (the phase a
+    # kick moves the feedback in a reference cycle) about the transistors' start
+    kick_s = kick(KP, band + RM.reset_value("SCHED", "B0")) / 256 * params.dt_fine_s * params.n_div
+    settles, jitters = [], []
+    for j in range(START_PHASES):
+        ph = phase + (j / START_PHASES - 0.5) * kick_s
+        tr = ml.simulate(params, AsrotaLogic(), n_cycles, mw, np.random.default_rng(1),
+                         ref_phase_s=ph, noise=False, record_edges=True)
+        settles.append(model_take_up(tr, closed, e_t.size)[0])
+        jitters.append(model_jitter_pp_ps(tr, closed, e_t.size))
+    for name, values in (("settle_model", settles), ("jitter_model", jitters)):
+        x = np.array([v for v in values if v is not None], float)
+        if x.size < START_PHASES:
+            spice.note(f"{name}: {START_PHASES - x.size} of the {START_PHASES} model starts "
+                       "gave no figure")
+        unit = "ns" if name == "settle_model" else "pp_ps"
+        fig[f"{name}_min_{unit}"] = float(x.min()) if x.size == START_PHASES else None
+        fig[f"{name}_max_{unit}"] = float(x.max()) if x.size == START_PHASES else None
+    fig["settle_model_spread_pct"] = (
+        50.0 * (fig["settle_model_max_ns"] - fig["settle_model_min_ns"])
+        / np.mean([v for v in settles]) if fig["settle_model_min_ns"] is not None else None)
+    spice.note(f"model starts: {START_PHASES} across {kick_s * 1e12:.2f} ps (one tracking "
+               f"kick) about the transistors' start, noiseless")
     f_model = np.asarray(model_tr.locked)
     spice.note(f"model of the same run: lock flag first high at cycle "
                f"{int(np.argmax(f_model == 1)) if f_model.any() else 'never'}, "
                f"high over the last {HOLD} cycles: {bool(np.all(f_model[-HOLD:] == 1))}")
-    for name in FIGURES + ("settle_transistor_ns", "settle_model_ns", "settle_error_pct"):
-        spice.emit(name, fig[name])
+    for name in FIGURES:
+        spice.emit(name, fig.get(name))
     spice.cost_note()
     return 0
 
@@ -571,15 +743,16 @@ def main(argv=None) -> None:
     import argparse
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--band", type=int, required=True, help="start band")
-    ap.add_argument("--fine", type=int, required=True, help="start fine word, loaded units")
+    ap.add_argument("--fine-word", type=lambda x: int(x, 0), required=True,
+                    help="FINE preset in 1/256 fine unit (e.g. 0x0A40 for 10.25 units)")
     ap.add_argument("--shift-ps", type=float, default=0.0,
                     help="reference shift from the first comparison on (ps)")
     spice.add_wires_option(ap)
     args = ap.parse_args(argv)
     spice.set_wires(args.wires)
     spice.note(f"wire loads at {spice.wires():g} times the stated ones")
-    res = transistor_loop(args.band, args.fine, args.shift_ps * 1e-12)
-    for name in FIGURES:
+    res = transistor_loop(args.band, args.fine_word, args.shift_ps * 1e-12)
+    for name in TRANSISTOR_FIGURES:
         spice.emit(name, res["figures"][name])
     spice.cost_note()
 

@@ -5,6 +5,9 @@ a run folder, read from the file cosim_cycle.txt that the d_cosim wrapper
 
     python3 benches/loop_progress.py RUN_FOLDER [CYCLES]
 
+CYCLES is the run's cap (benches/loop.py CYCLES_MAX): the run stops sooner, 34 cycles after
+the lock flag rose.
+
 It only reads; it ends when its parent process (make's shell) is gone, or after MAX_POLLS
 polls (a count, not a time limit on the loop).  Lines start with "loop progress:".
 """
@@ -35,7 +38,7 @@ def line(folder: Path, cycles: int, minutes: float) -> str:
     if not runs:
         return f"loop progress: {minutes:.0f} min, the transistor loop has not started (block runs)"
     return f"loop progress: {minutes:.0f} min, " + ", ".join(
-        f"{name} cycle {c} of {cycles}" for name, c in runs.items())
+        f"{name} cycle {c} of at most {cycles}" for name, c in runs.items())
 
 
 def main(argv: list[str]) -> int:

@@ -1,11 +1,12 @@
 """Plot the lock transient of a loop bench run: the fine word (loaded units, thermometer plus
-the delta-sigma unit) and the detector's input time error against time, with the fabric
-ratio change marked.  Reads loop_trace.csv from the run folder (benches/loop.py writes it).
+the delta-sigma unit) and the detector's input time error against time, with the start's
+step, the fabric ratio change and the lock flag's last rise marked.  Reads loop_trace.csv from
+the run folder (benches/loop.py writes it).
 
-    python3 benches/plot_loop.py RUN_FOLDER [OUT.png]
+    python3 benches/plot_loop.py RUN_FOLDER [OUT.png] [--run "NAME OF THE RUN"]
 
-The plot is from the transistor loop (schematic with estimated wire loads), noiseless; it
-marks the reference step, the fabric ratio change written and the lock flag's last rise.
+The plot is from the transistor loop (schematic with estimated wire loads), noiseless; its
+title names the run (--run, else the folder).
 """
 import csv
 import sys
@@ -17,21 +18,30 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 
-def main() -> None:
-    run = Path(sys.argv[1])
+def main(argv=None) -> None:
+    import argparse
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("run", type=Path)
+    ap.add_argument("out", type=Path, nargs="?",
+                    default=Path(__file__).resolve().parents[1] / "docs" / "plots" / "lock_transient.png")
+    ap.add_argument("--run", dest="name", default=None, help="the run named in the title")
+    args = ap.parse_args(argv)
+    run, out = args.run, args.out
     trace = run / "loop" / "loop_trace.csv" if (run / "loop").is_dir() else run / "loop_trace.csv"
-    out = Path(sys.argv[2]) if len(sys.argv) > 2 else Path(__file__).resolve().parents[1] / "docs" / "plots" / "lock_transient.png"
     if not trace.exists():
         sys.exit(f"plot_loop: {trace} is missing; run the loop bench first")
-    t, err, lock, units, change, step = [], [], [], [], None, None
+    t, err, lock, units, change, step, step_ps = [], [], [], [], None, None, None
     with open(trace) as f:
         for row in csv.reader(f):
             if not row or row[0] == "t_ref_ns":
                 continue
             if row[0].startswith("#"):
-                when = float(row[0].split()[-2])
-                if "reference step" in row[0]:
-                    step = when
+                try:
+                    when = float(row[0].split()[-2])
+                except (ValueError, IndexError):
+                    sys.exit(f"plot_loop: {trace}: a comment row it can't read: {row[0]}")
+                if row[0].startswith("# start step of "):
+                    step, step_ps = when, float(row[0].split()[4])
                 elif "ratio change" in row[0]:
                     change = when
                 else:
@@ -61,8 +71,9 @@ def main() -> None:
     if change is not None:
         a1.text(change, a1.get_ylim()[1], " ratio change", va="top", fontsize=8)
     if step is not None:
-        a1.text(step, a1.get_ylim()[1], " 20 ps step", va="top", fontsize=8)
-    a1.set_title("Lock transient, transistor loop at %s (noiseless)" % run.name, fontsize=9)
+        a1.text(step, a1.get_ylim()[1], f" {step_ps:+.1f} ps start", va="top", fontsize=8)
+    a1.set_title("Lock transient, transistor loop, %s (noiseless)" % (args.name or run.name),
+                 fontsize=9)
     fig.tight_layout()
     fig.savefig(out)
     print(f"plot_loop: wrote {out}")

@@ -147,34 +147,6 @@ def test_before_and_after_figures(tmp_path):
     assert ci_cost.load_before()["figures"]["model.lock_us"]["values"]["tt_0p70_25c"] == 0.988
 
 
-def test_agreement_sensitivity_inputs_missing_fail(tmp_path):
-    """The design run benches/agreement_sensitivity.py stops on a loop run folder without its
-    lock code or its transistor errors."""
-    import importlib.util
-    root = Path(__file__).resolve().parents[1]
-    sys.path.insert(0, str(root))
-    if "model" in sys.modules and not hasattr(sys.modules["model"], "__path__"):
-        del sys.modules["model"]
-    spec = importlib.util.spec_from_file_location("agreement_sensitivity",
-                                                  root / "benches" / "agreement_sensitivity.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    from model.params import load
-    d = tmp_path / "spec" / "loop" / "tt_0p70_25c"
-    (d / "loop").mkdir(parents=True)
-    load(root / "tests" / "cases" / "blocks_tt_0p70_25c.json").save(d / "loop" / "model_params.json")
-    (d / "command.log").write_text("note: nothing\n")
-    (d / "loop" / "loop_trace.csv").write_text("t_ref_ns,error_ps,locked,fine_units,up\n45.0,nan,0,18,1\n")
-    with pytest.raises(SystemExit):
-        mod.corner_inputs(tmp_path, "tt_0p70_25c")          # no lock code
-    (d / "command.log").write_text("note: model anchored at the measured lock code (band 48, fine 16): x\n")
-    with pytest.raises(SystemExit):
-        mod.corner_inputs(tmp_path, "tt_0p70_25c")          # no finite transistor error
-    (d / "loop" / "loop_trace.csv").write_text("t_ref_ns,error_ps,locked,fine_units,up\n45.0,52.5,0,18,1\n")
-    p, writes, start = mod.corner_inputs(tmp_path, "tt_0p70_25c")
-    assert start == pytest.approx(52.5e-12) and writes[0][0] == 0
-
-
 def test_runs_by_kind_and_printed_figures(tmp_path):
     d = _corner(tmp_path, [(60.0, 500, 0.0, 60.0), (30.0, 100, 0.0, 30.0)], bench="model",
                 figures="det_offset_ps = -0.65\n", root="after")

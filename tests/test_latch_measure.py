@@ -143,7 +143,7 @@ def test_twin_predicts_the_retry_of_a_dead_preset_start(bench):
     # the loop bench's writes: en_dco at cycle 5 (its docstring), the lock window of 10
     # cycles armed from the close's third edge (cycle 10): no feedback edge on 10 edges, the
     # retry at 19's successor edge 20, the restart three edges later
-    writes = bench.lb.register_writes(54, 13)
+    writes = bench.lb.model_writes(bench.lb.register_writes(54, 13 << 8))
     assert bench.predicted_restart(writes) == (5, 20, 23)
     # with SEARCH.R = 0 (a write of 0 to SEARCH) there is no retry: it fails
     no_retry = writes[:3] + [(3, 0xB, 0x0000)] + writes[3:]
@@ -156,7 +156,7 @@ def test_latched_deck_and_the_loop_deck(bench):
     plain = lb.deck("* header", 40e-9, 12e-12)
     # the defaults give the loop bench's deck
     assert plain == lb.deck("* header", 40e-9, 12e-12, start_cycle=lb.START_CYCLE,
-                            ref_step=lb.REF_STEP, latched_start=None)
+                            stop_after_lock=None, latched_start=None)
     ls = {"ic": bench.latched_ic(), "hold_until": 37e-9, "probes": bench.PROBES}
     d = lb.deck("* header", 40e-9, 12e-12, latched_start=ls)
     assert "Vdd vdd 0 PWL(0 0 1n {vdd})" in plain and "Vdd vdd 0 {vdd}\n" in d
@@ -179,9 +179,8 @@ def test_latched_deck_and_the_loop_deck(bench):
 
 def test_reference_shift_from_a_later_cycle(bench):
     lb = bench.lb
-    e0 = lb.ref_edges(120e-9, 0.0, 24, 0.0)
-    e1 = lb.ref_edges(120e-9, 90e-12, 24, 0.0)
+    e0 = lb.ref_edges(120e-9, 0.0, 24)
+    e1 = lb.ref_edges(120e-9, 90e-12, 24)
     k = np.arange(e0.size) - lb.PRE
     assert np.allclose(e1[k < 24], e0[k < 24]) and np.allclose(e1[k >= 24] - e0[k >= 24], 90e-12)
-    assert np.allclose(lb.ref_edges(200e-9, 0.0), lb.ref_edges(200e-9, 0.0, lb.START_CYCLE,
-                                                               lb.REF_STEP))
+    assert np.allclose(lb.ref_edges(200e-9, 0.0), lb.ref_edges(200e-9, 0.0, lb.START_CYCLE))

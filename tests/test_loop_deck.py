@@ -52,12 +52,34 @@ def test_phdiv_instance_takes_fc_req(loop):
     assert _lines(deck, "Xphdiv ") == f"Xphdiv {qs} {fcs} fc_req div_rstb fab vdd vss phdiv"
 
 
-def test_register_writes_keep_the_reset_gains(loop):
-    w = loop.register_writes(48, 18)
+def test_register_writes_start_at_the_tracking_gains(loop):
+    w = loop.register_writes(48, 0x1240)
     addrs = [a for _, a, _ in w]
-    assert 0x2 not in addrs and 0x9 not in addrs            # GAIN, GAINACQ: reset values
-    assert (loop.KP, loop.KI, loop.KP_ACQ, loop.KI_ACQ) == (3, 4, 96, 128)
-    assert w == [(0, 0x4, 48), (1, 0x5, 18 << 8), (2, 0x0, 0x5), (5, 0x3, 0x020A),
-                 (78, 0x1, 0x38)]
-    assert loop.regs_hex(48, 18).splitlines() == ["0000040030", "0001051200", "0002000005",
-                                                  "000503020A", "004E010038"]
+    assert 0x2 not in addrs                                  # GAIN: its reset, the tracking gains
+    assert (loop.KP, loop.KI) == (3, 4)
+    # GAINACQ written equal to GAIN: the tracking gains from the first update; the claim window
+    # (LOCKCLAIM, 0xC) of 4 cycles with 1 transition; ratio 24 at the 24th falling edge after
+    # the lock flag rose (cycle field 0x8000 + 24)
+    # the losing window (LOCKWIN, 0x3) of 10 cycles with M = 2
+    assert w == [(0, 0x4, 48), (1, 0x5, 0x1240), (2, 0x0, 0x5), (3, 0x9, 0x0403),
+                 (4, 0xC, 0x0104), (5, 0x3, 0x020A), (0x8018, 0x1, 0x38)]
+    assert loop.regs_hex(48, 0x1240).splitlines() == ["0000040030", "0001051240", "0002000005",
+                                                      "0003090403", "00040C0104", "000503020A",
+                                                      "8018010038"]
+    assert loop.model_writes(w) == w[:6]
+    with pytest.raises(ValueError):
+        loop.register_writes(48, 0x2001)                     # above 32.0 units
+
+
+def test_loop_deck_stops_after_the_lock(loop):
+    d = loop.deck("* header", 500e-9, 12e-12, stop_after_lock=34)
+    assert "Block_age 0 lock_age I = v(locked) > {vdd/2} ? 1u : -1m * v(lock_age)" in d
+    assert "Clock_age lock_age 0 10f" in d
+    # 0.1 V a ns: 34 cycles of 4 ns
+    assert "stop when v(lock_age) > 13.6\n" in d
+    save = [ln for ln in d.splitlines() if ln.startswith("save ")][0]
+    assert "lock_age" in save.split()
+    plain = loop.deck("* header", 500e-9, 12e-12)
+    assert "lock_age" not in plain and "stop when" not in plain
+
+

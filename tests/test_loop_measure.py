@@ -171,15 +171,16 @@ def test_loop_deck_resets_the_logic_at_a_clock_edge():
     spec.loader.exec_module(loop)
     first_fall = loop.T_REF / 4 + loop.T_REF / 2 + loop.T_EDGE     # the source's first fall
     assert loop.T_RSTN > first_fall + loop.T_EDGE
-    edges = loop.ref_edges(loop.T_RSTN + loop.CYCLES * loop.T_REF)
+    edges = loop.ref_edges(loop.T_RSTN + loop.CYCLES_MAX * loop.T_REF, 20e-12)
     falls_before = np.sum(edges + loop.T_REF / 2 + loop.T_EDGE < loop.T_RSTN)
     assert falls_before >= 1
     # the logic's cycle 0: the first falling edge after rst_n rises comes PRE source cycles in
     assert edges[loop.PRE] < loop.T_RSTN < edges[loop.PRE] + loop.T_REF / 2
-    # the step lands on the logic's cycle STEP_CYCLE
-    unstepped = loop.T_REF / 4 + (loop.STEP_CYCLE + loop.PRE) * loop.T_REF
-    assert edges[loop.STEP_CYCLE + loop.PRE] - unstepped == pytest.approx(loop.REF_STEP)
-    assert edges[loop.STEP_CYCLE + loop.PRE - 1] - (unstepped - loop.T_REF) == pytest.approx(0)
+    # the start's shift lands on the logic's cycle START_CYCLE, and nothing moves after it
+    unshifted = loop.T_REF / 4 + (loop.START_CYCLE + loop.PRE) * loop.T_REF
+    assert edges[loop.START_CYCLE + loop.PRE] - unshifted == pytest.approx(20e-12)
+    assert edges[loop.START_CYCLE + loop.PRE - 1] - (unshifted - loop.T_REF) == pytest.approx(0)
+    assert np.allclose(np.diff(edges[loop.START_CYCLE + loop.PRE:]), loop.T_REF)
 
 
 def test_loop_steps_as_the_block_runs():
@@ -219,7 +220,7 @@ def test_model_start_matches_a_given_first_error():
     loop, root = _loop_bench()
     from model.params import load
     p = load(root / "tests" / "cases" / "blocks_tt_0p70_25c.json")
-    writes = loop.register_writes(48, 18)
+    writes = loop.model_writes(loop.register_writes(48, 18 << 8))
     from model import loop as ml
     from model.logic_twin import AsrotaLogic
     closed = loop.ENABLE_CYCLE + loop.RUN_AFTER
@@ -234,3 +235,104 @@ def test_model_start_matches_a_given_first_error():
         loop.start_phase_for(p, writes, 1e-9)          # beyond the divider's delay: no start
     with pytest.raises(SystemExit):
         loop.start_phase_for(p, writes, float("nan"))
+
+
+# ---- the step at the loop's start: take-up on the error averaged over the limit cycle ------
+
+def _ramp_then_cycle(step=20e-12, slew_cycles=20, n=80, offset=0.5e-12, amp=1e-12, p=4):
+    """A known answer: the error slews linearly from offset + step to offset over slew_cycles,
+    then rides a square limit cycle of period p and amplitude amp about offset."""
+    k = np.arange(n, dtype=float)
+    e = offset + step * np.clip(1 - k / slew_cycles, 0, None)
+    sq = np.where((k.astype(int) // (p // 2)) % 2 == 0, amp, -amp)
+    return np.where(k >= slew_cycles, offset + sq, e)
+
+
+def test_limit_cycle_cycles_known_periods():
+    assert lm.limit_cycle_cycles([0, 0, 1, 1] * 8) == 4
+    assert lm.limit_cycle_cycles([0, 0, 0, 1, 1, 1] * 6) == 6
+    assert lm.limit_cycle_cycles([0, 1] * 8) == 2
+    with pytest.raises(MeasureError):
+        lm.limit_cycle_cycles([1] * 16)            # no change: not settled
+    with pytest.raises(MeasureError):
+        lm.limit_cycle_cycles([1] * 8 + [0] * 8)   # one change: not a cycle
+    with pytest.raises(MeasureError):
+        lm.limit_cycle_cycles([0, 1, 2, 0, 1, 0, 1, 0])
+    with pytest.raises(MeasureError):
+        lm.limit_cycle_cycles([0, 1, 0])
+
+
+def test_take_up_known_ramp():
+    # 90 % of a 20 ps step taken up at cycle 18 of a 20-cycle linear slew: 72 ns
+    e = _ramp_then_cycle()
+    t = lm.take_up_ns(e, slice(40, 80), 4, T)
+    assert t == pytest.approx(72.0, abs=1.0)
+    # twice the slew time, twice the take-up (a factor of 2 is caught)
+    e2 = _ramp_then_cycle(slew_cycles=40, n=120)
+    assert lm.take_up_ns(e2, slice(80, 120), 4, T) == pytest.approx(144.0, abs=1.5)
+    # the 80 % point of the same ramp comes earlier
+    assert lm.take_up_ns(e, slice(40, 80), 4, T, fraction=0.8) == pytest.approx(64.0, abs=1.0)
+
+
+def test_take_up_either_sign_of_step():
+    e = _ramp_then_cycle()
+    neg = 2 * 0.5e-12 - e                       # the mirror image: a -20 ps step about 0.5 ps
+    assert lm.take_up_ns(neg, slice(40, 80), 4, T) == pytest.approx(
+        lm.take_up_ns(e, slice(40, 80), 4, T), abs=1e-9)
+
+
+def test_take_up_averages_the_limit_cycle_out():
+    # a limit cycle of +-4 ps riding on the slew: unaveraged its first dip would cross the 10 %
+    # level early; averaged over its period the take-up stays the ramp's
+    k = np.arange(80, dtype=float)
+    ramp = 20e-12 * np.clip(1 - k / 20, 0, None)
+    sq = np.where((k.astype(int) // 2) % 2 == 0, 4e-12, -4e-12)
+    assert lm.take_up_ns(ramp + sq, slice(40, 80), 4, T) == pytest.approx(72.0, abs=2.0)
+
+
+def test_take_up_failures():
+    e = _ramp_then_cycle()
+    with pytest.raises(MeasureError):
+        lm.take_up_ns(np.full(80, 1e-12), slice(40, 80), 4, T)      # no step
+    bad = e.copy()
+    bad[5] = np.nan
+    with pytest.raises(MeasureError):
+        lm.take_up_ns(bad, slice(40, 80), 4, T)                     # a missing error
+    held = np.r_[np.full(30, 20e-12), np.tile([1e-12, -1e-12], 5)]
+    with pytest.raises(MeasureError):
+        lm.take_up_ns(held, slice(30, 40), 16, T)                   # never taken up
+    with pytest.raises(MeasureError):
+        lm.take_up_ns(e, slice(40, 40), 4, T)                       # no settled span
+    with pytest.raises(MeasureError):
+        lm.take_up_ns(e, slice(40, 80), 0, T)
+    with pytest.raises(MeasureError):
+        lm.take_up_ns(e, slice(40, 80), 4, T, fraction=1.0)
+
+
+def test_preset_word_known_staircase():
+    # codes 10 and 11 at 249.8 and 250.2 ps, the dsm unit 0.2 ps: half-unit steps equal
+    periods = {10: 249.8e-12, 11: 250.2e-12, 12: 250.6e-12}
+    assert lm.preset_word(periods, 0.2e-12, 250.0e-12) == pytest.approx(10.5, abs=1e-9)
+    assert lm.preset_word(periods, 0.2e-12, 249.9e-12) == pytest.approx(10.25, abs=1e-9)
+    # a dsm unit of 0.3 ps (a staircase): 250.0 ps is 2/3 of the way to the half level
+    assert lm.preset_word(periods, 0.3e-12, 250.0e-12) == pytest.approx(10 + 1 / 3, abs=1e-9)
+    # above the half level the slope is the rest of the code's step: 0.1 ps a half unit
+    assert lm.preset_word(periods, 0.3e-12, 250.15e-12) == pytest.approx(10.75, abs=1e-9)
+    # the same in the next pair, and the order of the dict does not matter
+    rev = dict(reversed(list(periods.items())))
+    assert lm.preset_word(rev, 0.2e-12, 250.4e-12) == pytest.approx(11.5, abs=1e-9)
+
+
+def test_preset_word_failures():
+    with pytest.raises(MeasureError):
+        lm.preset_word({10: 249.8e-12, 11: 250.2e-12}, 0.2e-12, 251e-12)   # outside
+    with pytest.raises(MeasureError):
+        lm.preset_word({10: 249.8e-12, 12: 250.6e-12}, 0.2e-12, 250e-12)   # no neighbours
+    with pytest.raises(MeasureError):
+        lm.preset_word({10: 250.2e-12, 11: 249.8e-12}, 0.2e-12, 250e-12)   # falling
+    with pytest.raises(MeasureError):
+        lm.preset_word({10: 249.8e-12}, 0.2e-12, 249.8e-12)
+    with pytest.raises(MeasureError):
+        lm.preset_word({10: 249.8e-12, 11: 250.2e-12}, 0.0, 250e-12)
+    with pytest.raises(MeasureError):
+        lm.preset_word({"x": 1}, 0.2e-12, 250e-12)

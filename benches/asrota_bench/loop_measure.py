@@ -128,3 +128,105 @@ def settle_ns(errors, step_index, step_s, t_ref, pre=8, fraction=0.9):
         if x[k] < 0 <= x[k + 1]:
             return float((k + (-x[k]) / (x[k + 1] - x[k])) * t_ref * 1e9)
     raise MeasureError("the error never came back across the settling level")
+
+
+def limit_cycle_cycles(decisions) -> int:
+    """The period of the locked limit cycle in reference cycles, from the detector's decisions
+    over a settled span (0 and 1, one a cycle): a bang-bang loop's decision changes twice a
+    period, so P = 2 (cycles from the span's first change to its last) / (changes - 1),
+    rounded to a whole number of cycles (at least 2).  Fails on fewer than 8 decisions, a
+    value that is not 0 or 1, or a span with fewer than two changes (no limit cycle: the loop
+    is not settled there)."""
+    d = np.asarray(decisions)
+    if d.ndim != 1 or d.size < 8:
+        raise MeasureError("the limit cycle needs at least 8 decisions of a settled span")
+    if np.any((d != 0) & (d != 1)):
+        raise MeasureError("decisions must be 0 or 1")
+    at = np.nonzero(np.diff(d.astype(int)))[0]
+    if at.size < 2:
+        raise MeasureError("fewer than two decision changes in the settled span: no limit cycle")
+    return max(2, int(round(2 * (at[-1] - at[0]) / (at.size - 1))))
+
+
+def take_up_ns(errors, settled: slice, period_cycles: int, t_ref: float, fraction=0.9):
+    """Settling of a phase step at the loop's start: the time the loop takes to take up
+    `fraction` (90 %) of the step, on the error averaged over the limit cycle's period.
+
+    errors: the detector's input time error e(k), one a reference cycle, from the first
+    comparison after the loop closed (k = 0: the step, the start's phase error); settled: the
+    span of k over which the loop is settled (its mean is the level the step settles to);
+    period_cycles: the limit cycle's period P (limit_cycle_cycles).
+        m     = mean of e over the settled span
+        s     = e(0) - m                          the step as the loop sees it
+        a(k)  = mean of e(k - P + 1) .. e(k)      the error averaged over a period, which
+                                                  stands for the time k - (P - 1) / 2
+        r(k)  = (a(k) - m) / s                    the share of the step still to take up
+    take-up = t_ref * (the first time, interpolated linearly between cycles, at which r has
+    fallen to 1 - fraction, minus (P - 1) / 2), in ns from the step.  Fails on a step smaller
+    than 1 ps, a missing error before the crossing or in the settled span, a first averaged
+    value already taken up, or an error that never takes the step up."""
+    e = np.asarray(errors, float)
+    if not 0 < fraction < 1:
+        raise MeasureError("the fraction must lie between 0 and 1")
+    if isinstance(period_cycles, bool) or int(period_cycles) != period_cycles \
+            or period_cycles < 1:
+        raise MeasureError("the limit cycle's period must be a whole number of cycles")
+    if not t_ref > 0:
+        raise MeasureError("the reference period must be positive")
+    p = int(period_cycles)
+    tail = e[settled]
+    if tail.size < 2 or not np.all(np.isfinite(tail)):
+        raise MeasureError("the settled span is empty or has a cycle without a feedback edge")
+    m = float(tail.mean())
+    if e.size < p + 1 or not np.isfinite(e[0]):
+        raise MeasureError("the step's cycle has no feedback edge, or the trace is too short")
+    s = e[0] - m
+    if abs(s) < 1e-12:
+        raise MeasureError(f"the step ({s * 1e12:.2f} ps) is under 1 ps")
+    level = 1 - fraction
+    prev = None
+    for k in range(p - 1, e.size):
+        win = e[k - p + 1:k + 1]
+        if not np.all(np.isfinite(win)):
+            raise MeasureError(f"cycle {k} before the take-up has no feedback edge")
+        r = (win.mean() - m) / s
+        if prev is None and r <= level:
+            raise MeasureError("the first averaged error has taken the step up already")
+        if prev is not None and r <= level:
+            x = (k - 1) + (prev - level) / (prev - r)
+            return float((x - (p - 1) / 2) * t_ref * 1e9)
+        prev = r
+    raise MeasureError("the averaged error never took up the step")
+
+
+def preset_word(periods: dict, dt_dsm_s: float, t_target: float) -> float:
+    """The fine word (loaded units, fractional) whose mean period is t_target, from the periods
+    measured at whole fine codes of the lock band (dsm unit off; {code: period}, at least two
+    neighbouring codes) and the dithered half unit's step dt_dsm.  The word's fraction is
+    dithered in half units (rtl/dsm.sv): between codes n and n + 1 the level 2n + 1 is code n
+    with the dsm unit on, so the mean period is piecewise linear,
+        T(n + f) = T(n) + 2 f dt_dsm                          for f < 1/2
+                 = T(n) + dt_dsm + (2 f - 1) (T(n+1) - T(n) - dt_dsm)   for f >= 1/2,
+    and the word is found in the pair of neighbouring measured codes whose span holds t_target.
+    Fails when no pair of neighbouring codes holds it, the periods do not rise with the code,
+    or dt_dsm is not positive."""
+    if not dt_dsm_s > 0:
+        raise MeasureError("the dsm unit's step must be positive")
+    try:
+        pts = sorted((int(c), float(t)) for c, t in periods.items())
+    except (AttributeError, TypeError, ValueError):
+        raise MeasureError("periods must map whole fine codes to periods") from None
+    if len(pts) < 2:
+        raise MeasureError("the preset needs periods at two neighbouring fine codes at least")
+    for (c0, t0), (c1, t1) in zip(pts, pts[1:]):
+        if not (np.isfinite(t0) and np.isfinite(t1) and t1 > t0):
+            raise MeasureError(f"the periods do not rise from code {c0} to {c1}")
+        if c1 != c0 + 1 or not t0 <= t_target <= t1:
+            continue
+        half = t0 + dt_dsm_s
+        if t_target <= half:
+            return c0 + (t_target - t0) / (2 * dt_dsm_s)
+        if not t1 > half:
+            raise MeasureError(f"the dsm unit's step reaches past code {c1}'s period")
+        return c0 + 0.5 + (t_target - half) / (2 * (t1 - half))
+    raise MeasureError(f"no two neighbouring fine codes hold {t_target * 1e12:.3f} ps")

@@ -37,6 +37,11 @@
 // cycle 0.  Lines are performed in file
 // order, one a cycle, each at the first cycle >= its own (lines with equal cycles go on
 // consecutive cycles).  At most 64 lines; no file, no writes.
+// A line whose cycle has bit 15 set is timed from the lock flag instead: cycle = 0x8000 + k
+// (k = 1 .. 32766) is written at the k-th falling edge after the one at which `locked` rose,
+// while the flag has stayed high since (a fall of the flag restarts the count), and never
+// before the lines above it.  The loop bench times its ratio change from the claim this way,
+// so that the change and the jitter window come after the lock, however late it is claimed.
 module asrota_cosim (
     input  logic [3:0]  din,
     output logic [25:0] dout_a,    // dout[51:26]
@@ -75,15 +80,23 @@ module asrota_cosim (
         end
     end
 
+    // lk_cyc: falling edges since the one at which `locked` rose, the flag high since
+    logic [14:0] lk_cyc;
+    logic        due;
     assign cur    = tbl[ptr[5:0]];
-    assign reg_we = !ptr[6] && (cur[39:24] != 16'hFFFF) && (cur[39:24] <= cyc);
+    assign due    = cur[39] ? (locked && {1'b0, lk_cyc} + 16'd1 >= {1'b0, cur[38:24]})
+                            : (cur[39:24] <= cyc);
+    assign reg_we = !ptr[6] && (cur[39:24] != 16'hFFFF) && due;
 
     always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            cyc <= 16'd0;
-            ptr <= 7'd0;
+            cyc    <= 16'd0;
+            ptr    <= 7'd0;
+            lk_cyc <= 15'd0;
         end else begin
             if (cyc != 16'hFFFF) cyc <= cyc + 16'd1;
+            if (!locked) lk_cyc <= 15'd0;
+            else if (lk_cyc != 15'h7FFF) lk_cyc <= lk_cyc + 15'd1;
             if (reg_we) ptr <= ptr + 7'd1;
             if (cyc[2:0] == 3'd0) cosim_progress({16'd0, cyc});
         end

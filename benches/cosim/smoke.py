@@ -19,7 +19,9 @@ checks what the start-up sequencer and the filter must do:
   * band is the preset (64); fc is 0x05 until the register write at cycle 60, then 0x38:
     fc changes at that write's edge (254 ns) and fc_req rises one edge later (258 ns), once;
   * locked stays 0 while up never changes and rises once up toggles every cycle;
-    lol and ovf stay 0.
+    lol and ovf stay 0;
+  * the write timed from the lock flag (cycle field 0x8004): fc returns to 0x05 at the fourth
+    falling edge after the one at which locked rose, 16 ns after the flag.
 Exit status non-zero on any miss.  Usage: python3 benches/cosim/smoke.py
 """
 from __future__ import annotations
@@ -37,11 +39,14 @@ RUN = ROOT / "build" / "cosim" / "smoke"
 VDD = 0.7
 # cycle[15:0] addr[7:0] data[15:0]: enable with the preset start at cycle 0, acquisition gains
 # KP = KI = 64 and gain scheduling off at cycles 1 and 2 (before the loop closes at cycle 6),
-# the lock window of 16 with M = 4 at cycle 3, ratio 24 (fc 0x38) at cycle 60
-REGS = "// cycle addr data\n0000000005\n0000094040\n00000A0100\n0003030410\n003C010038\n"
+# the lock window of 16 with M = 4 at cycle 3, ratio 24 (fc 0x38) at cycle 60,
+# and, timed from the lock flag (cycle 0x8000 + 4: the fourth falling edge after the one at
+# which `locked` rose), ratio 3 (fc 0x05) again
+REGS = ("// cycle addr data\n0000000005\n0000094040\n00000A0100\n0003030410\n003C010038\n"
+        "8004010005\n")
 
 NAMES = ["t_en", "t_rstb", "t_rstb_low", "t_rstb2", "fine_0", "fine_40", "fine_43", "fine_199", "fine_399", "f1_199", "f2_199", "f21_399", "f22_399", "band_100",
-         "fc_200", "fc_300", "t_fc5", "t_req", "req_max", "locked_399", "t_lock", "lol_max",
+         "fc_200", "fc_300", "t_fc5", "t_req", "req_max", "locked_399", "t_lock", "t_fc5_back", "lol_max",
          "ovf_max"]
 
 
@@ -82,6 +87,8 @@ def main() -> int:
         ("fc_req high after it", m["req_max"] > VDD / 2),
         ("not locked while up is constant", m["locked_399"] < VDD / 2),
         ("locked once up toggles", 420e-9 < m["t_lock"] < 600e-9),
+        ("the write timed from the lock flag: fc back to 0x05 four edges after it rose",
+         abs(m["t_fc5_back"] - m["t_lock"] - 4 * 4e-9) < 0.1e-9),
         ("lol stays 0", m["lol_max"] < VDD / 2),
         ("ovf stays 0", m["ovf_max"] < VDD / 2),
     ]

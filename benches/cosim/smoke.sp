@@ -93,6 +93,7 @@ Rl3 fcv 0 1meg
 .meas tran req_max max v(a_fc_req)
 .meas tran locked_399 find v(a_locked) at=399n
 .meas tran t_lock when v(a_locked)={vdd/2} rise=1
+.meas tran t_fc5_back when v(a_fc5)={vdd/2} fall=1
 .meas tran lol_max max v(a_lol)
 .meas tran ovf_max max v(a_ovf)
 
