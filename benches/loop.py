@@ -123,6 +123,7 @@ def _register_map():
 
 RM = _register_map()
 A_CTRL, A_RATIO, A_LOCKWIN, A_BAND, A_FINE = RM.A_CTRL, RM.A_RATIO, RM.A_LOCKWIN, RM.A_BAND, RM.A_FINE
+A_GAINACQ, A_LOCKCLAIM = RM.A_GAINACQ, RM.A_LOCKCLAIM
 CTRL_ENABLE, CTRL_PRESET = RM.CTRL_ENABLE, RM.CTRL_PRESET
 # Gains with the band scheduling on (SCHED at reset, B0 = 39): kick = (KP (band + B0)) >> 3 and
 # step = (KI (band + B0)) >> 7 in 1/256 fine unit, so at band 54 (F = 93, the typical lock band
@@ -145,10 +146,14 @@ CTRL_ENABLE, CTRL_PRESET = RM.CTRL_ENABLE, RM.CTRL_PRESET
 # gains for the band-cell DCO").  With the previous cell KP 5, KI 4 gave 14.8 / 9.2 / 17.2 MHz
 # and 2.82 ps, KP 12, KI 16 45.1 / 33.4 / 49.1 MHz and 2.54 ps (block parameters of tests/cases,
 # 2026-12-19; docs/failures/loop-bandwidth-limit-cycle.md).
-# The loop runs at the registers' reset gains (GAIN, GAINACQ): no gain writes
+# The loop runs at GAIN's reset (tracking) and at the acquisition gains it was signed off with,
+# KP 96, KI 128, written to GAINACQ (whose reset is 192 / 255 since the logic's claim windows).
 KP, KI = RM.KP_TRACK, RM.KI_TRACK       # tracking: kick (3*93)>>3 = 34/256 unit, step (4*93)>>7 = 2/256
-KP_ACQ, KI_ACQ = RM.KP_ACQ, RM.KI_ACQ   # acquisition until the first lock: kick 4.36 units, step 93/256 unit
-LOCK_W, LOCK_M = 10, 2  # lock window of 10 cycles with at least 2 detector transitions
+KP_ACQ, KI_ACQ = 96, 128                # acquisition until the first lock: kick 4.36 units, step 93/256 unit
+# Lock window of 10 cycles with at least 2 detector transitions, written to LOCKWIN and to
+# LOCKCLAIM alike: the two windows are then one, and the logic claims, loses and steps its gear
+# edge for edge as the single-window logic this start was signed off with (rtl/lock_detect.sv).
+LOCK_W, LOCK_M = 10, 2
 FC_RATIO3, FC_RATIO24 = 0x05, 0x38
 
 DOUT = (["en_dco", "div_rstb"] + [f"band{k}" for k in range(6, -1, -1)]
@@ -159,11 +164,14 @@ DOUT = (["en_dco", "div_rstb"] + [f"band{k}" for k in range(6, -1, -1)]
 def register_writes(band: int, fine_units: int) -> list[tuple[int, int, int]]:
     """The run's register writes (cycle, address, data), one a cycle from cycle 0 on: presets,
     a preset start (no band search: the codes come from this corner's block measurement),
-    the lock window after enable and before the loop closes RUN_AFTER edges after it, and
-    ratio 24 on RATIO_CHANGE (the reset ratio is 3).  The gains are the registers' reset
-    values (GAIN: KP 3, KI 4; GAINACQ: KP 96, KI 128).  The model runs the same list."""
+    the acquisition gains, the claim window and the lock window after enable and before the
+    loop closes RUN_AFTER edges after it, and ratio 24 on RATIO_CHANGE (the reset ratio is 3).
+    The tracking gains are GAIN's reset (KP 3, KI 4); GAINACQ is written KP 96, KI 128.  The
+    model runs the same list."""
     writes = [(0, A_BAND, band), (1, A_FINE, (fine_units & 0x3F) << 8),
               (ENABLE_CYCLE, A_CTRL, CTRL_ENABLE | CTRL_PRESET),
+              (3, A_GAINACQ, (KI_ACQ << 8) | KP_ACQ),
+              (4, A_LOCKCLAIM, (LOCK_M << 8) | LOCK_W),
               (5, A_LOCKWIN, (LOCK_M << 8) | LOCK_W),
               (RATIO_CHANGE, A_RATIO, FC_RATIO24)]
     cycles = [c for c, _, _ in writes]

@@ -13,7 +13,9 @@
  * register map's start-up table: load at +1, divider released at +2); a bound, with room. */
 #define START_BOUND 8u
 /* Lock windows over which STATUS.locked must hold before lock is claimed: the flag rises after
- * two good windows, and the phase may still settle in the window after (docs/firmware.md). */
+ * two good claim windows, and the phase may still settle after it (docs/firmware.md).  The
+ * reads of the flag's first claim window (LOCKCLAIM.W) are not counted: the gear's first
+ * step at the claim halves the acquisition limit cycle only then. */
 #define CLAIM_WINDOWS 2u
 /* CTRL for a restart with the loop enabled (a band search: preset and open loop low) */
 #define CTRL_RESTART ((uint16_t)(ASROTA_CTRL_ENABLE_MASK | ASROTA_CTRL_RESTART_MASK))
@@ -100,6 +102,7 @@ asrota_status asrota_init(asrota_dev *dev, const asrota_io *io)
     dev->ratio_free_at = 0u;
     dev->status = ASROTA_STATUS_RESET;
     dev->lock_window = 256u;
+    dev->claim_window = 0u;
     return ASROTA_OK;
 }
 
@@ -152,12 +155,13 @@ static asrota_status wait_start(asrota_dev *d)
     return ASROTA_ERR_NO_LOCK;
 }
 
-/* Poll STATUS at most `bound` times: ASROTA_OK once `locked` held for CLAIM_WINDOWS lock
- * windows with ovf low, ASROTA_ERR_CAL at ovf, ASROTA_ERR_NO_LOCK at the bound. */
+/* Poll STATUS at most `bound` times: ASROTA_OK once `locked` held for a claim window and then
+ * for CLAIM_WINDOWS lock windows with ovf low, ASROTA_ERR_CAL at ovf, ASROTA_ERR_NO_LOCK at
+ * the bound. */
 static asrota_status wait_lock(asrota_dev *d, uint32_t bound, asrota_lock_report *rep,
                                uint32_t *retries)
 {
-    uint32_t i, held = 0u;
+    uint32_t i, held = 0u, skip = d->claim_window;
     *retries = 0u;
     for (i = 0u; i < bound; i++) {
         uint16_t r;
@@ -173,13 +177,18 @@ static asrota_status wait_lock(asrota_dev *d, uint32_t bound, asrota_lock_report
             return ASROTA_ERR_CAL;
         }
         if (st_bit(d, ASROTA_STATUS_LOCKED_MASK)) {
-            held++;
+            if (skip > 0u) {
+                skip--;
+            } else {
+                held++;
+            }
             if (held >= CLAIM_WINDOWS * (uint32_t)d->lock_window) {
                 rep->claim_reads = held;
                 return ASROTA_OK;
             }
         } else {
             held = 0u;
+            skip = d->claim_window;
         }
     }
     return ASROTA_ERR_NO_LOCK;
@@ -266,6 +275,9 @@ asrota_status asrota_power_up(asrota_dev *dev, const asrota_config *cfg,
     TRY(rd(dev, ASROTA_LOCKWIN_ADDR, &v));
     v = field(v, ASROTA_LOCKWIN_W_MASK, ASROTA_LOCKWIN_W_LSB);
     dev->lock_window = (uint16_t)(v == 0u ? 256u : v);      /* W = 0 means 256 */
+    TRY(rd(dev, ASROTA_LOCKCLAIM_ADDR, &v));
+    v = field(v, ASROTA_LOCKCLAIM_W_MASK, ASROTA_LOCKCLAIM_W_LSB);
+    dev->claim_window = (uint16_t)(v == 0u ? 256u : v);     /* W = 0 means 256 */
     TRY(rd(dev, ASROTA_SEARCH_ADDR, &v));
     v = (uint16_t)((v & ~ASROTA_SEARCH_R_MASK)
                    | (((uint32_t)cfg->logic_retries << ASROTA_SEARCH_R_LSB)

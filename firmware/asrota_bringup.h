@@ -52,6 +52,7 @@ typedef struct {
     uint32_t ratio_free_at;      /* first access at which a RATIO write reaches fc at once */
     uint16_t status;             /* the last STATUS read */
     uint16_t lock_window;        /* LOCKWIN.W in reference cycles (0 read as 256) */
+    uint16_t claim_window;       /* LOCKCLAIM.W in reference cycles (0 read as 256) */
 } asrota_dev;
 
 /* Bounds and choices of a start. */
@@ -65,10 +66,12 @@ typedef struct {
 /* What a start found.  Counts in accesses. */
 typedef struct {
     uint32_t locked;             /* 1: lock claimed: STATUS.locked read high, ovf low, on
-                                    every read of two lock windows (2 LOCKWIN.W reads) */
+                                    every read of a claim window and then of two lock
+                                    windows (LOCKCLAIM.W + 2 LOCKWIN.W reads) */
     uint32_t lock_at;            /* access count at the claim (0 without one) */
     uint32_t lock_accesses;      /* accesses from the enable (or restart) write to the claim */
-    uint32_t claim_reads;        /* STATUS reads with locked high the claim rests on */
+    uint32_t claim_reads;        /* STATUS reads with locked high the claim rests on (after
+                                    the claim window's, which are not counted) */
     uint32_t restarts;           /* CTRL.restart writes made */
     uint32_t retries;            /* the logic's retries (STATUS.retries) summed over the starts */
     uint32_t searched;           /* 1: STATUS.state showed the band search in the last start */

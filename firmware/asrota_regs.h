@@ -131,12 +131,12 @@
 
 /* 0x9 GAINACQ (rw) */
 #define ASROTA_GAINACQ_ADDR         0x9u
-#define ASROTA_GAINACQ_RESET        0x8060u
-/* GAINACQ.KP [7:0] rw, reset 96 */
+#define ASROTA_GAINACQ_RESET        0xFFC0u
+/* GAINACQ.KP [7:0] rw, reset 192 */
 #define ASROTA_GAINACQ_KP_LSB       0
 #define ASROTA_GAINACQ_KP_WIDTH     8
 #define ASROTA_GAINACQ_KP_MASK      0x00FFu
-/* GAINACQ.KI [15:8] rw, reset 128 */
+/* GAINACQ.KI [15:8] rw, reset 255 */
 #define ASROTA_GAINACQ_KI_LSB       8
 #define ASROTA_GAINACQ_KI_WIDTH     8
 #define ASROTA_GAINACQ_KI_MASK      0xFF00u
@@ -168,6 +168,18 @@
 #define ASROTA_SEARCH_R_LSB         12
 #define ASROTA_SEARCH_R_WIDTH       2
 #define ASROTA_SEARCH_R_MASK        0x3000u
+
+/* 0xC LOCKCLAIM (rw) */
+#define ASROTA_LOCKCLAIM_ADDR       0xCu
+#define ASROTA_LOCKCLAIM_RESET      0x0310u
+/* LOCKCLAIM.W [7:0] rw, reset 16 */
+#define ASROTA_LOCKCLAIM_W_LSB      0
+#define ASROTA_LOCKCLAIM_W_WIDTH    8
+#define ASROTA_LOCKCLAIM_W_MASK     0x00FFu
+/* LOCKCLAIM.M [15:8] rw, reset 3 */
+#define ASROTA_LOCKCLAIM_M_LSB      8
+#define ASROTA_LOCKCLAIM_M_WIDTH    8
+#define ASROTA_LOCKCLAIM_M_MASK     0xFF00u
 
 /* STATUS.state: the sequencer's state codes */
 #define ASROTA_STATE_IDLE           0

@@ -74,7 +74,7 @@ class Io(ctypes.Structure):
 
 class Dev(ctypes.Structure):
     _fields_ = [("io", Io), ("accesses", U32), ("ratio_out_at", U32), ("ratio_free_at", U32),
-                ("status", U16), ("lock_window", U16)]
+                ("status", U16), ("lock_window", U16), ("claim_window", U16)]
 
 
 class Config(ctypes.Structure):
@@ -361,7 +361,8 @@ def reaches_target(p, offset_s: float = 0.0, t=T_TARGET) -> bool:
 
 def check_lock(shim: Shim, rc: int, rep: dict, since: int = 0) -> None:
     """A lock claimed only where the twin is locked: rc OK and rep locked; the claim resting on
-    CLAIM_WINDOWS lock windows of reads; the twin's `locked` high (and ovf low) at every STATUS
+    CLAIM_WINDOWS lock windows of reads (those after the flag's first claim window, which
+    the C code does not count); the twin's `locked` high (and ovf low) at every STATUS
     read of that span (before rep lock_at) and to the end of the record; the detector's input
     error within +-LOCK_ERR_S over that span; the band search seen in the twin's state since access
     `since`, and reported; the band reported the twin's, and one whose fine range reaches
@@ -369,13 +370,15 @@ def check_lock(shim: Shim, rc: int, rep: dict, since: int = 0) -> None:
     _expect(rc == OK, f"rc {rc}, not OK")
     _expect(rep["locked"] == 1, "no lock claimed")
     at, w = rep["lock_at"], CLAIM_WINDOWS * int(shim.dev.lock_window)
+    cw = int(shim.dev.claim_window)
     _expect(rep["claim_reads"] == w, f"the claim rests on {rep['claim_reads']} reads, not {w}")
-    _expect(since + w <= at <= shim.n, f"claim at access {at} outside {since + w}..{shim.n}")
+    _expect(since + cw + w <= at <= shim.n,
+            f"claim at access {at} outside {since + cw + w}..{shim.n}")
     locked, ovf = shim.col("locked"), shim.col("ovf")
     # the read at C access j (1-based) returns the logic after access j - 1's edge
-    win = slice(at - w - 1, at - 1)
+    win = slice(at - cw - w - 1, at - 1)
     _expect(np.all(locked[win] == 1) and np.all(ovf[win] == 0),
-            f"claim at access {at}: the twin was not locked over the {w} reads before it")
+            f"claim at access {at}: the twin was not locked over the {cw} + {w} reads before it")
     _expect(np.all(locked[at - 1:] == 1), "the twin lost lock after the claim")
     err = shim.plant.errs[at - w - 1:at - 1]
     _expect(np.all(np.isfinite(err)) and np.max(np.abs(err)) <= LOCK_ERR_S,

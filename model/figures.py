@@ -30,8 +30,12 @@ A_CTRL, A_GAIN, A_LOCKWIN, A_BAND, A_FINE = rm.A_CTRL, rm.A_GAIN, rm.A_LOCKWIN, 
 CTRL_ENABLE = rm.CTRL_ENABLE     # CTRL.enable: start, with the band search
 CTRL_PRESET = rm.CTRL_PRESET     # CTRL.preset: start at the BAND and FINE presets, no search
 
-LOCK_BANDS = (0, 64, 127)                         # band presets: both ends and the middle
-LOCK_PHASES_S = (0.0, 1.0e-9, 2.0e-9, 3.0e-9)     # reference phases at the start
+LOCK_BANDS = (0, 64, 127)                         # band presets of a preset start: both ends
+                                                  # and the middle
+LOCK_SEARCH_BAND = 64                             # the one band preset of a search start (the
+                                                  # search ignores it: band 64 at its load)
+LOCK_PHASES_S = tuple(k * 4e-9 / 12 for k in range(12))   # reference phases at the start:
+                                                  # 0 to 3.67 ns, a twelfth of the period apart
 LOCK_SEEDS = (1, 2)
 LOCK_CYCLES = 1000                                # 4 us of reference
 LOCK_HOLD = 32                                    # lock must hold this long at the end
@@ -63,12 +67,17 @@ def start_writes(band: int, fine_word: int = 0x1000, ctrl: int = CTRL_ENABLE,
 
 # ---- lock time -----------------------------------------------------------------------------
 
-def lock_runs(p: BlockParams, logic_factory=None, bands=LOCK_BANDS, phases_s=LOCK_PHASES_S,
+def lock_runs(p: BlockParams, logic_factory=None, bands=None, phases_s=LOCK_PHASES_S,
               seeds=LOCK_SEEDS, n_cycles: int = LOCK_CYCLES, ctrl: int = CTRL_ENABLE,
               fine_word: int = 0x1000, noise=True) -> list[dict]:
     """One run per start (band preset x reference phase x seed), each with the model's noise
     on: per run a dict with band, phase_s, seed, lock_us (inf when it did not lock) and
-    ovf.  Lock time of a run: from the falling edge that writes CTRL.enable to the first
+    ovf.  The starts are distinct: a search start (ctrl without CTRL.preset, the default)
+    ignores the band preset (the search loads band 64), so bands=None runs it at the one
+    preset LOCK_SEARCH_BAND, and the default 24 starts are 12 reference phases (0 to 3.67 ns,
+    a twelfth of the reference period apart) x seeds 1 and 2; a preset start with bands=None
+    runs every preset of LOCK_BANDS (0, 64, 127).  Given bands run as given.  Lock time of a
+    run: from the falling edge that writes CTRL.enable to the first
     cycle from which, to the end of the run, both the lock flag stays high and the detector's
     input time error stays within +-LOCK_WINDOW_S (the window of the lock rows); that must
     hold for at least LOCK_HOLD cycles at the end, with ovf low; else inf.  (The error's
@@ -77,6 +86,8 @@ def lock_runs(p: BlockParams, logic_factory=None, bands=LOCK_BANDS, phases_s=LOC
     search runs over the model's whole band table, which is off by band steps elsewhere."""
     p = at_lock_code(p)
     factory = logic_factory or _twin()
+    if bands is None:
+        bands = LOCK_BANDS if ctrl & CTRL_PRESET else (LOCK_SEARCH_BAND,)
     out = []
     for band in bands:
         for ph in phases_s:
@@ -105,8 +116,9 @@ def lock_cycle(trace, window_s: float = LOCK_WINDOW_S) -> int | None:
 
 def lock_us(p: BlockParams, logic_factory=None, **kw) -> float:
     """Lock time from enable, band search included: the worst (largest) lock_us of
-    lock_runs over band presets 0, 64 and 127, reference phases 0, 1, 2 and 3 ns and seeds
-    1 and 2, 1000 reference cycles each (inf if any start fails to lock)."""
+    lock_runs over its 24 distinct search starts (12 reference phases, 0 to 3.67 ns a
+    twelfth of the period apart, x seeds 1 and 2), 1000 reference cycles each (inf if any
+    start fails to lock)."""
     runs = lock_runs(p, logic_factory, **kw)
     if not runs:
         raise FigureError("no starts to take the worst of")

@@ -31,9 +31,11 @@ Low-Power Heterogeneous Multiprocessor Systems-on-Chip) they follow:
                4.5; Section 4.2.1.2), gains scheduled by band, one-way gear (Section 4.1.5.1)
   dsm          first-order delta-sigma of the word in half units, split into the fine
                thermometer and the half-unit dsm bit (Section 4.1.3.2, Eqs. 4.8 to 4.10)
-  lock_detect  lock from detector transitions in a window (Section 4.2.1.3), sticky loss of
-               lock, the gear flag, and the frequency check on fb (fb_count: a slip of a
-               feedback period drops lock; no feedback edge over a window restarts the ring)
+  lock_detect  lock claimed from detector transitions in claim windows (LOCKCLAIM) and lost
+               on poor lock windows (LOCKWIN) (Section 4.2.1.3), sticky loss of lock, the
+               gear flag and its stages (a lock window at a time), and the frequency check
+               on fb (fb_count: a slip of a feedback period drops lock; no feedback edge over
+               a lock window restarts the ring)
 """
 from __future__ import annotations
 
@@ -71,6 +73,7 @@ FIELD_REG = {
     ("RATIO", "fc"): "ratio",
     ("GAIN", "KP"): "kp", ("GAIN", "KI"): "ki",
     ("LOCKWIN", "W"): "win", ("LOCKWIN", "M"): "m_thr",
+    ("LOCKCLAIM", "W"): "cwin", ("LOCKCLAIM", "M"): "cm_thr",
     ("BAND", "band"): "band_pre",
     ("FINE", "fine"): "fine_pre",
     ("STATUS", "locked"): "locked", ("STATUS", "lol"): "lol", ("STATUS", "ovf"): "ovf",
@@ -192,12 +195,13 @@ class AsrotaLogic:
         self.dsm = 0
         self.fine = 16
         # lock detect
-        self.up_q = self.win_cnt = self.trans_cnt = self.good_q = self.poor_q = 0
+        self.up_q = self.win_cnt = self.trans_cnt = self.poor_q = 0
+        self.cwin_cnt = self.ctrans_cnt = self.good_q = 0
         self.locked = self.lol = self.trk = 0
         # frequency check: fb_count (the fb edge count, two synchroniser flops, the last
         # count) and lock_detect's slip count
         self.fb_n = self.s1 = self.s2 = self.fb_last = 0
-        self.age = self.slip = self.slipw = self.zcnt = 0
+        self.age = self.slip = self.slipw = self.slipl = self.zcnt = 0
         # fc handshake
         self.fc, self.fc_req, self.fc_pend, self.fc_hold = rd.FC_RESET, 0, 0, 0
         self._wr = None
@@ -250,14 +254,18 @@ class AsrotaLogic:
           dsm          on the word in half units (the dsm unit is half a fine unit):
                        acc = (acc + word_d[6:0]) mod 128, L = word_d[13:7] + carry, fine = L >> 1
                        (thermometer), dsm = L & 1 (Section 4.1.3.2, Eqs. 4.8 to 4.10).
-          lock_detect  W-cycle windows counting changes of up: two windows in a row with
-                       >= M set locked (and the tracking gear, one way: Section 4.1.5.1), two
-                       in a row with 2 count < M clear it and set the sticky lol (Section
-                       4.2.1.3); ovf inhibits lock.  The frequency check: from run's third
-                       edge the slip count D += edges - 1 (edges: fb_count's synchronised
-                       count of one cycle); |D| = 2 is a trip: lock lost at once (lol), before
-                       lock the window spoilt and, if the count alone was good, lol (a beat
-                       taken for lock); W edges in a row without an fb edge: fb_dead, a retry.
+          lock_detect  two windows counting changes of up, each restarting at its own end:
+                       claim windows (LOCKCLAIM W, M): two in a row with >= M changes and no
+                       trip set locked (and the tracking gear, one way: Section 4.1.5.1),
+                       ignored while locked; lock windows (LOCKWIN W, M): two in a row with
+                       2 count < M, the first ending while locked, clear it and set the
+                       sticky lol (Section 4.2.1.3), and each lock window's end steps the
+                       gear; ovf inhibits lock.  The frequency check: from run's third edge
+                       the slip count D += edges - 1 (edges: fb_count's synchronised count of
+                       one cycle); |D| = 2 is a trip: lock lost at once (lol), before lock the
+                       claim window spoilt and, where a claim or lock window's count alone
+                       was good, lol (a beat taken for lock); LOCKWIN.W edges in a row without
+                       an fb edge: fb_dead, a retry.
           regs         fields written at this edge; fc takes a RATIO value at an edge with no
                        handshake under way, fc_req toggles at the next, then both hold
                        FC_HOLD cycles."""
@@ -508,9 +516,12 @@ class AsrotaLogic:
             n["gstage"] = 1
         elif run and not self.ovf and self.trk and self.win_cnt == ((self.win - 1) & 0xFF):
             n["gstage"] = min(self.gstage + 1, 7)
-        cnt_now = self.trans_cnt + 1 if (up != self.up_q and self.trans_cnt != 255) \
-            else self.trans_cnt
-        wlast = self.win_cnt == ((self.win - 1) & 0xFF)
+        trans = up != self.up_q
+        cnt_now = self.trans_cnt + 1 if (trans and self.trans_cnt != 255) else self.trans_cnt
+        ccnt_now = (self.ctrans_cnt + 1 if (trans and self.ctrans_cnt != 255)
+                    else self.ctrans_cnt)
+        wlast = self.win_cnt == ((self.win - 1) & 0xFF)            # the lock window's end
+        clast = self.cwin_cnt == ((self.cwin - 1) & 0xFF)          # the claim window's end
         if not run or self.ovf:
             n.update(age=0, slip=0, zcnt=0)
         else:
@@ -518,28 +529,37 @@ class AsrotaLogic:
             n["slip"] = 0 if (not armed or trip) else slip_d
             n["zcnt"] = 0 if not zero else min(self.zcnt + 1, 255)
         slipw_now = self.slipw or trip
-        if not run:
-            n.update(win_cnt=0, trans_cnt=0, good_q=0, poor_q=0, locked=0, slipw=0)
-        elif self.ovf:
-            n.update(win_cnt=0, trans_cnt=0, good_q=0, poor_q=0, locked=0, slipw=0)
-            if self.locked:
+        if not run or self.ovf:
+            n.update(win_cnt=0, trans_cnt=0, poor_q=0, cwin_cnt=0, ctrans_cnt=0, good_q=0,
+                     slipw=0, slipl=0, locked=0)
+            if run and self.locked:            # ovf drops a lock: loss of lock
                 lol = 1
         else:
+            # the lock window: two poor windows in a row, the first ending while locked
             if wlast:
-                n.update(win_cnt=0, trans_cnt=0, slipw=0)
-                count_good = cnt_now >= self.m_thr
-                good, poor = count_good and not slipw_now, 2 * cnt_now < self.m_thr
-                n.update(good_q=int(good), poor_q=int(poor))
-                if good and self.good_q:       # two good windows in a row: lock
-                    n.update(locked=1, trk=1)
-                if poor and self.poor_q:       # two poor windows in a row: loss
+                poor = 2 * cnt_now < self.m_thr
+                n.update(win_cnt=0, trans_cnt=0, slipl=0, poor_q=int(poor and self.locked))
+                if poor and self.poor_q and self.locked:
                     n["locked"] = 0
-                    if self.locked:
-                        lol = 1
-                if count_good and slipw_now:   # a beat taken for lock
                     lol = 1
+                if cnt_now >= self.m_thr and (self.slipl or trip) and not self.locked:
+                    lol = 1                    # the lock window's beat taken for lock
             else:
                 n.update(win_cnt=(self.win_cnt + 1) & 0xFF, trans_cnt=cnt_now,
+                         slipl=int(self.slipl or trip))
+            # the claim window: two good ones in a row claim lock; ignored while locked
+            if clast:
+                count_good = ccnt_now >= self.cm_thr
+                good = count_good and not slipw_now
+                n.update(cwin_cnt=0, ctrans_cnt=0, slipw=0,
+                         good_q=int(good and not self.locked))
+                if not self.locked:
+                    if good and self.good_q:   # two good claim windows in a row: lock
+                        n.update(locked=1, trk=1)
+                    if count_good and slipw_now:   # a beat taken for lock
+                        lol = 1
+            else:
+                n.update(cwin_cnt=(self.cwin_cnt + 1) & 0xFF, ctrans_cnt=ccnt_now,
                          slipw=int(slipw_now))
                 if trip:
                     n["good_q"] = 0

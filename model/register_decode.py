@@ -21,6 +21,7 @@ A_FINEWORD = 0x8
 A_GAINACQ = 0x9
 A_SCHED = 0xA
 A_SEARCH = 0xB
+A_LOCKCLAIM = 0xC
 
 # field positions
 CTRL_ENABLE_LSB, CTRL_ENABLE_WIDTH, CTRL_ENABLE_MASK = 0, 1, 0x0001
@@ -50,6 +51,8 @@ SCHED_OFF_LSB, SCHED_OFF_WIDTH, SCHED_OFF_MASK = 8, 1, 0x0100
 SEARCH_W_LSB, SEARCH_W_WIDTH, SEARCH_W_MASK = 0, 8, 0x00FF
 SEARCH_S_LSB, SEARCH_S_WIDTH, SEARCH_S_MASK = 8, 4, 0x0F00
 SEARCH_R_LSB, SEARCH_R_WIDTH, SEARCH_R_MASK = 12, 2, 0x3000
+LOCKCLAIM_W_LSB, LOCKCLAIM_W_WIDTH, LOCKCLAIM_W_MASK = 0, 8, 0x00FF
+LOCKCLAIM_M_LSB, LOCKCLAIM_M_WIDTH, LOCKCLAIM_M_MASK = 8, 8, 0xFF00
 
 # name -> address; address -> name; reset of each register (reg_rdata)
 ADDR = {
@@ -65,6 +68,7 @@ ADDR = {
     "GAINACQ": 0x9,
     "SCHED": 0xA,
     "SEARCH": 0xB,
+    "LOCKCLAIM": 0xC,
 }
 NAME = {v: k for k, v in ADDR.items()}
 RESET = {
@@ -77,9 +81,10 @@ RESET = {
     "STATUS": 0x0000,
     "TUNE": 0x0040,
     "FINEWORD": 0x1000,
-    "GAINACQ": 0x8060,
+    "GAINACQ": 0xFFC0,
     "SCHED": 0x0027,
     "SEARCH": 0x1010,
+    "LOCKCLAIM": 0x0310,
 }
 
 # each register's fields: (name, lsb, width, access, reset)
@@ -123,8 +128,8 @@ FIELDS = {
         ("word", 0, 14, "olw", 4096),
     ),
     "GAINACQ": (
-        ("KP", 0, 8, "rw", 96),
-        ("KI", 8, 8, "rw", 128),
+        ("KP", 0, 8, "rw", 192),
+        ("KI", 8, 8, "rw", 255),
     ),
     "SCHED": (
         ("B0", 0, 8, "rw", 39),
@@ -134,6 +139,10 @@ FIELDS = {
         ("W", 0, 8, "rw", 16),
         ("S", 8, 4, "rw", 0),
         ("R", 12, 2, "rw", 1),
+    ),
+    "LOCKCLAIM": (
+        ("W", 0, 8, "rw", 16),
+        ("M", 8, 8, "rw", 3),
     ),
 }
 

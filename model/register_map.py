@@ -74,9 +74,14 @@ def _r(addr, name, *fields):
 
 
 # Tracking gains (GAIN, reset): the gains the transistor loop bench signs off (docs/loop.md,
-# "Gains"); acquisition gains (GAINACQ, reset) until the first lock.
+# "Gains"); acquisition gains (GAINACQ, reset) until the first lock: twice those of the single
+# lock window before the claim windows (the transistor loop bench writes those, 96 / 128), the
+# model's fastest lock of the pairs tried (docs/logic.md, "Lock, loss of lock and the gear").
 KP_TRACK, KI_TRACK = 3, 4
-KP_ACQ, KI_ACQ = 96, 128
+KP_ACQ, KI_ACQ = 192, 255
+# Lock detection (LOCKCLAIM claims lock, LOCKWIN loses it and paces the gear), reset
+CLAIM_W, CLAIM_M = 16, 3
+LOCK_W, LOCK_M = 64, 4
 FC_RESET = 0x05          # ratio 3
 FC_HOLD = 8              # reference cycles fc and fc_req hold after a toggle (the handshake)
 
@@ -148,9 +153,11 @@ REGISTERS = (
        ("KI", 8, 8, KI_TRACK, "rw", "tracking integral gain: step = (KI F) >> 7 in 1/256 fine "
         "unit; 4 is 2/256 unit at band 54")),
     _r(0x3, "LOCKWIN",
-       ("W", 0, 8, 64, "rw", "lock window in reference cycles (0 means 256); also the frequency "
-        "check's empty window (a ring that stopped)"),
-       ("M", 8, 8, 4, "rw", "detector transitions a window needs for lock")),
+       ("W", 0, 8, LOCK_W, "rw", "lock window in reference cycles (0 means 256): loses lock (two "
+        "poor windows in a row after the lock), paces the gear's stages (one a window's end) "
+        "and is the frequency check's empty window (a ring that stopped)"),
+       ("M", 8, 8, LOCK_M, "rw", "detector transitions of the lock window: fewer than M/2 is a "
+        "poor window")),
     _r(0x4, "BAND",
        ("band", 0, 7, 64, "rw", "band preset: coarse band of a preset start, and the band in "
         "idle")),
@@ -182,10 +189,11 @@ REGISTERS = (
        ("word", 0, 14, 0x1000, "olw", "current fine word (integer [13:8], fraction [7:0]); a "
         "write in open-loop mode sets it (values above 32.0 give 32.0)", "0x1000")),
     _r(0x9, "GAINACQ",
-       ("KP", 0, 8, KP_ACQ, "rw", "acquisition proportional gain (until the first lock), as "
-        "GAIN.KP; 96 is 4.36 units at band 54, the acquisition gain the transistor loop bench "
-        "signs off"),
-       ("KI", 8, 8, KI_ACQ, "rw", "acquisition integral gain, as GAIN.KI; 128 is 93/256 unit at "
+       ("KP", 0, 8, KP_ACQ, "rw", "acquisition proportional gain (until the first lock; then "
+        "the gear's stages, max(GAIN.KP, KP >> stage)), as GAIN.KP; 192 is 8.72 units at band "
+        "54. Writing GAINACQ equal to GAIN starts the loop at its tracking gains from the "
+        "first cycle (max(tracking, acquisition >> stage) is then the tracking gain)"),
+       ("KI", 8, 8, KI_ACQ, "rw", "acquisition integral gain, as GAIN.KI; 255 is 185/256 unit at "
         "band 54")),
     _r(0xA, "SCHED",
        ("B0", 0, 8, 39, "rw", "gain scheduling offset: F = band + B0"),
@@ -199,6 +207,16 @@ REGISTERS = (
        ("R", 12, 2, 1, "rw", "retries of a dead start (0 to 3): a start that finds the DCO dead "
         "or off its range parks the ring and runs again up to R times before ovf (below); 0: "
         "no retry")),
+    _r(0xC, "LOCKCLAIM",
+       ("W", 0, 8, CLAIM_W, "rw", "claim window in reference cycles (0 means 256): two good claim "
+        "windows in a row claim lock (lock detection, below), 32 cycles after the loop settles "
+        "with 16; ignored while locked"),
+       ("M", 8, 8, CLAIM_M, "rw", "detector transitions a claim window needs to be good (and no "
+        "slip of the frequency check in it). 3, not 2: with 2 a beat whose decisions run 8 to 10 "
+        "cycles (a period error of 5 to 6 %) can give two good claim windows between its slips "
+        "and be claimed for a cycle or more, which starts the gear's stages, before its next "
+        "slip drops it with lol; with 3 none of those beats gives a good claim window, and the "
+        "model's lock times are within 4 ns of those with 2 (docs/logic.md)")),
 )
 
 BY_NAME = {r.name: r for r in REGISTERS}
@@ -206,9 +224,9 @@ BY_ADDR = {r.addr: r for r in REGISTERS}
 
 # addresses (from the table above)
 A_CTRL, A_RATIO, A_GAIN, A_LOCKWIN, A_BAND, A_FINE, A_STATUS, A_TUNE, A_FINEWORD, A_GAINACQ, \
-    A_SCHED, A_SEARCH = (BY_NAME[n].addr for n in (
+    A_SCHED, A_SEARCH, A_LOCKCLAIM = (BY_NAME[n].addr for n in (
         "CTRL", "RATIO", "GAIN", "LOCKWIN", "BAND", "FINE", "STATUS", "TUNE", "FINEWORD",
-        "GAINACQ", "SCHED", "SEARCH"))
+        "GAINACQ", "SCHED", "SEARCH", "LOCKCLAIM"))
 
 # CTRL bits, STATUS bits (masks, from the table above)
 CTRL_ENABLE, CTRL_OPEN_LOOP, CTRL_PRESET, CTRL_RESTART = (

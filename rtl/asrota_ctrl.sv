@@ -7,14 +7,15 @@
 // the detector as frequency comparator, and the overflow flag), pi_filter (proportional-
 // integral filter on `up`), dsm (thermometer of the word's integer part onto fine[31:0] and
 // first-order delta-sigma of its fraction onto dsm), lock_detect (lock and loss of lock from
-// `up` transitions, and the one-way gear).
+// `up` transitions in claim windows and lock windows, and the one-way gear).
 //
 // Gains the filter runs at (the cited dissertation, Section 4.1.5.1, gear shifting; the
 // register map's GAIN, GAINACQ and SCHED):
 //     (kp, ki) = trk ? (max(GAIN.KP, GAINACQ.KP >> g), max(GAIN.KI, GAINACQ.KI >> g))
 //                    : (GAINACQ.KP, GAINACQ.KI)
-// with g = lock_detect's gstage: 1 at the first lock, one more at each lock window's end after
-// it (up to 7), so the gains halve a window at a time down to the tracking gains
+// with g = lock_detect's gstage: 1 at the first lock (claimed by the claim windows, LOCKCLAIM),
+// one more at each lock window's end (LOCKWIN) after it (up to 7), so the gains halve a window
+// at a time down to the tracking gains
 //     f        = SCHED.off ? 128 : band + SCHED.B0
 //     kick     = (kp * f) >> 3, istep = (ki * f) >> 7     (1/256 fine unit; pi_filter)
 // i.e. kp_eff = KP (band + B0) / 2^7 sixteenths of a fine unit and ki_eff = KI (band + B0) /
@@ -22,7 +23,7 @@
 // 1/(B0 + band) over the corners (B0 = 39 fits the DCO bench's fine gains at the lock bands of
 // both DCO cells so far), so the kick's frequency step holds; the tracking defaults KP = 3,
 // KI = 4 (the gains the transistor loop bench signs off) give 34/256 and 2/256 unit at band 54,
-// the acquisition defaults KP = 96, KI = 128 4.36 units and 93/256 unit.  trk (lock_detect) rises with the
+// the acquisition defaults KP = 192, KI = 255 8.72 units and 185/256 unit.  trk (lock_detect) rises with the
 // first lock and only a new start clears it.
 // A start that finds the DCO dead (band search: every trial slow and band 0's fast end still
 // slow; preset start: the fine word pinned at its fast end before any lock) parks the ring and
@@ -59,7 +60,7 @@ module asrota_ctrl (
     logic        load, run, sat, pin, pin_top, trk, loading, abort, bs_start, bs_corr;
     logic        bs_set, bs_rst, bs_rel, bs_done, bs_dead, retry;
     logic [1:0]  rmax, tries;
-    logic [7:0]  kp, ki, kpa, kia, win, m_thr, b0, sw;
+    logic [7:0]  kp, ki, kpa, kia, win, m_thr, cwin, cm_thr, b0, sw;
     logic [3:0]  ss;
     logic [6:0]  band_pre, bs_band;
     logic [13:0] fine_pre, bs_word, word_d, word_q, fval;
@@ -92,7 +93,8 @@ module asrota_ctrl (
         .clk(clk_ref), .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
         .locked, .lol, .ovf, .sat, .trk, .state, .tries, .band, .word(word_q),
         .enable, .open_loop, .preset, .restart, .fc, .fc_req, .kp, .ki, .kpa, .kia, .win, .m_thr,
-        .band_pre, .fine_pre, .b0, .sched_off, .sw, .ss, .rmax, .clr_lol, .wr_band, .wr_word
+        .cwin, .cm_thr, .band_pre, .fine_pre, .b0, .sched_off, .sw, .ss, .rmax, .clr_lol,
+        .wr_band, .wr_word
     );
 
     sequencer u_seq (
@@ -120,7 +122,7 @@ module asrota_ctrl (
     );
 
     lock_detect u_lock (
-        .clk(clk_ref), .rst_n, .run, .up, .win, .m_thr, .clr_lol, .inhibit(ovf),
+        .clk(clk_ref), .rst_n, .run, .up, .win, .m_thr, .cwin, .cm_thr, .clr_lol, .inhibit(ovf),
         .clr_gear(loading), .fb_edges, .locked, .lol, .trk, .gstage, .fb_dead
     );
 

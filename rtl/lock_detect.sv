@@ -2,57 +2,80 @@
 // dissertation, Section 4.2.1.3: a locked bang-bang loop keeps changing the sign of its
 // phase error, so the number of `up` transitions in a time frame tells lock).
 //
-// While `run` is high, a window of W reference cycles (W = 1..255; W = 0 gives 256) counts
-// the changes of `up` (0 to 1 and 1 to 0, saturating at 255).  At the end of each window it is
-// good when count >= M and poor when 2 count < M:
-//   * two good windows in a row set `locked`;
-//   * two poor windows in a row clear `locked`, and if it was set, set `lol` (loss of lock).
-//     `lol` is sticky: only clr_lol (a register write) clears it.
-// Between M/2 and M `locked` holds, and so does one poor window between others (hysteresis in
-// count and in time: a locked loop's limit cycle, or the slower loop right after the gear
-// shift, can give one sparse window).  A frequency error beyond the loop's reach gives a beat
-// at the detector, runs of equal decisions as long as T_ref / (2 |period error x 16|) cycles
-// and more: poor windows when the runs are longer than about W / (M/2), i.e. a period error
-// under about 3 % with the defaults; a faster beat looks like lock to any transition count
-// (docs/logic.md).  When `run` is low, the window restarts and `locked` is 0; `lol` keeps its
-// value.  While `inhibit` (ovf: the target lies beyond the DCO's range) is high, lock is never
-// claimed: `locked` is 0, the window restarts, and a lock that was set is lost (`lol` set).
+// While `run` is high, two windows count the changes of `up` (0 to 1 and 1 to 0, saturating
+// at 255), each restarting at its own end (a length W of 1..255; W = 0 gives 256):
+//   * the claim window (LOCKCLAIM: cwin cycles, cm_thr transitions) claims lock.  At its end
+//     it is good when count >= cm_thr and no slip of the frequency check (below) fell in it;
+//     two good claim windows in a row set `locked`.  A claim window whose count is good but
+//     that holds a slip is a beat taken for lock: `lol` rises (a band far off frequency).
+//     Once `locked` is set the claim windows keep running but matter no more (no claim, no
+//     beat, their memory cleared) until the lock is lost.
+//   * the lock window (LOCKWIN: win cycles, m_thr transitions) loses lock and paces the gear.
+//     At its end it is poor when 2 count < m_thr; two poor windows in a row, the first ending
+//     while `locked`, clear `locked` and set `lol` (loss of lock).
+// `lol` is sticky: only clr_lol (a register write) clears it.  Between m_thr/2 and m_thr a
+// lock holds, and so does one poor window between others (hysteresis in count and in time: a
+// locked loop's limit cycle, or the slower loop after the gear's steps, can give one sparse
+// window).  The claim needs a short window only, so lock is claimed two claim windows after
+// the loop settles instead of two lock windows (a window of 16 cycles with 2 transitions
+// claims after 32 cycles where the lock window of 64 took 128), while the long lock window
+// keeps a locked loop's slow limit cycle at the tracking gains from losing the flag
+// (docs/failures/rtl-lock-window-tracking-gains.md).  With cwin = win and cm_thr = m_thr the
+// two windows are one and the logic is edge for edge the single-window logic before it.
+// A frequency error beyond the loop's reach gives a beat at the detector, runs of equal
+// decisions as long as T_ref / (2 |period error x 16|) cycles and more: poor lock windows
+// when the runs are longer than about win / (m_thr/2); a faster beat looks like lock to any
+// transition count, and the frequency check (below) keeps it from being claimed
+// (docs/logic.md).  When `run` is low, both windows restart and `locked` is 0; `lol` keeps
+// its value.  While `inhibit` (ovf: the target lies beyond the DCO's range) is high, lock is
+// never claimed: `locked` is 0, both windows restart, and a lock that was set is lost (`lol`
+// set).
 //
 // Gear (the cited dissertation, Section 4.1.5.1, gear shifting loop filter): `trk` rises with
 // the first `locked` and stays high, whatever `locked` does after, until `clr_gear` (the
 // sequencer loading a new start): acquisition gains until the first lock, tracking gains after,
-// one way only.  Between the two the gains step down a window at a time (`gstage`, below).
-// gstage: 1 from the start; at every window's end after the first lock (trk high, not
-// inhibited) it counts up to 7, and asrota_ctrl runs the filter at max(tracking gain,
-// acquisition gain >> gstage): the gains halve at each window end until the tracking gains
-// take over.  A single switch from the acquisition gains to eight times smaller tracking gains
-// left the integral up to a fine unit off the lock word (the acquisition limit cycle is
-// asymmetric), which the small tracking step took tens of cycles to pull back, with runs of
-// one decision long enough to lose the flag (model runs of 2026-12-19,
+// one way only.  Between the two the gains step down a lock window at a time (`gstage`,
+// below).  gstage: 1 from the start; at every lock window's end after the first lock (trk
+// high, not inhibited) it counts up to 7, and asrota_ctrl runs the filter at max(tracking
+// gain, acquisition gain >> gstage): the gains halve at each lock window's end until the
+// tracking gains take over.  A single switch from the acquisition gains to much smaller
+// tracking gains left the integral up to a fine unit off the lock word (the acquisition limit
+// cycle is asymmetric), which the small tracking step took tens of cycles to pull back, with
+// runs of one decision long enough to lose the flag (model runs of 2026-12-19,
 // docs/failures/loop-gear-shift-bias.md); halving the gains a window at a time halves that
-// offset at each stage while each stage's integral step still pulls it in.//
-// Frequency check (besides the transition count, which takes a beat faster than about
-// M / (2 W) of the period for lock and holds a lock through one slower than about M / (4 W)):
-// fb_count gives `fb_edges`, the feedback edges of each reference cycle.  From the third edge
-// of `run` on (the first two see the count from before the divider's release), each edge adds
-// fb_edges - 1 to a slip count D: the feedback periods gained on the reference.  A loop whose
-// phase error stays within a reference period never slips a whole period, so |D| <= 1 (one
-// for an edge that falls either side of a sampling edge); |D| = 2 is a slip (`trip`), and D
-// starts again from 0.  A period error e gives a trip within 2 / |e| + 2 cycles.  A trip
+// offset at each stage while each stage's integral step still pulls it in.
+//
+// Frequency check (besides the transition counts, which take a beat faster than about
+// cm_thr / (2 cwin) of the period for lock and hold a lock through one slower than about
+// m_thr / (4 win)): fb_count gives `fb_edges`, the feedback edges of each reference cycle.
+// From the third edge of `run` on (the first two see the count from before the divider's
+// release), each edge adds fb_edges - 1 to a slip count D: the feedback periods gained on the
+// reference.  A loop whose phase error stays within a reference period never slips a whole
+// period, so |D| <= 1 (one for an edge that falls either side of a sampling edge); |D| = 2 is
+// a slip (`trip`), and D starts again from 0.  A period error e gives a trip within
+// 2 / |e| + 2 cycles.  A trip
 //   * while `locked`: `locked` falls and `lol` rises at once;
-//   * before lock: the window it falls in is never good and the good window before it no
-//     longer counts, so `locked` is never claimed while the check fails; and a window that
-//     the transition count alone would call good (count >= M) with a trip in it is a beat
-//     taken for lock: `lol` rises (a band far off frequency).
-// fb_dead: no feedback edge on W edges in a row (from the third edge of `run`): a ring that
-// stopped; the sequencer restarts it while SEARCH.R allows (a pulse on the W-th such edge).
+//   * before lock: the claim window it falls in is never good and the good claim window
+//     before it no longer counts, so `locked` is never claimed while the check fails; and a
+//     claim window that the transition count alone would call good (count >= cm_thr) with a
+//     trip in it is a beat taken for lock: `lol` rises.
+// A beat of runs of L cycles trips every 4 L cycles or so (two slips of a period); its claim
+// windows count about cwin / L transitions.  A claim needs two good claim windows free of a
+// trip, 2 cwin cycles, so a beat is never claimed where 4 L <= 2 cwin whenever its count is
+// good (L <= cwin / cm_thr): that holds for cm_thr >= 3 (with cm_thr = 2 a beat of runs of
+// about cwin / 2 can be claimed now and then, and then drops the lock with lol at its next
+// trip: the register map, LOCKCLAIM).
+// fb_dead: no feedback edge on win edges in a row (from the third edge of `run`): a ring that
+// stopped; the sequencer restarts it while SEARCH.R allows (a pulse on the win-th such edge).
 module lock_detect (
     input  logic       clk,        // clk_ref: flops on its falling edge
     input  logic       rst_n,      // asynchronous, active low
     input  logic       run,        // loop closed
     input  logic       up,         // detector decision
-    input  logic [7:0] win,        // W, window length in reference cycles
-    input  logic [7:0] m_thr,      // M, transitions a window needs for lock
+    input  logic [7:0] win,        // LOCKWIN.W: lock window (losing lock, the gear, fb_dead)
+    input  logic [7:0] m_thr,      // LOCKWIN.M: transitions; 2 count < M is a poor window
+    input  logic [7:0] cwin,       // LOCKCLAIM.W: claim window in reference cycles
+    input  logic [7:0] cm_thr,     // LOCKCLAIM.M: transitions a claim window needs
     input  logic       clr_lol,    // clear the sticky loss-of-lock flag
     input  logic       inhibit,    // ovf: never claim lock
     input  logic       clr_gear,   // a new start: back to the acquisition gear
@@ -64,23 +87,29 @@ module lock_detect (
     output logic       fb_dead     // no feedback edge on W edges in a row: the ring stopped
 );
     logic       up_q;
-    logic [7:0] win_cnt, trans_cnt, cnt_now;
-    logic       good_q, poor_q;
-    logic       trans, last;
+    logic       trans;
+    assign trans = up ^ up_q;
 
-    assign trans   = up ^ up_q;
+    // lock window (losing lock, the gear's stages)
+    logic [7:0] win_cnt, trans_cnt, cnt_now;
+    logic       poor_q, last, poor;
     assign cnt_now = (trans && trans_cnt != 8'hff) ? trans_cnt + 8'd1 : trans_cnt;
     assign last    = (win_cnt == win - 8'd1);
-    // poor window: fewer than M/2 changes
-    logic poor;
-    assign poor    = {1'b0, cnt_now, 1'b0} < {1'b0, 1'b0, m_thr};
+    assign poor    = {1'b0, cnt_now, 1'b0} < {1'b0, 1'b0, m_thr};     // fewer than M/2
+
+    // claim window
+    logic [7:0] cwin_cnt, ctrans_cnt, ccnt_now;
+    logic       good_q, clast;
+    assign ccnt_now = (trans && ctrans_cnt != 8'hff) ? ctrans_cnt + 8'd1 : ctrans_cnt;
+    assign clast    = (cwin_cnt == cwin - 8'd1);
 
     // frequency check: slip count D (-1, 0 or 1 between edges), armed from run's third edge
     logic [1:0] age;               // run edges seen, up to 2
     logic signed [1:0] slip_q;     // D
-    logic       slipw;             // a trip earlier in this window
+    logic       slipw;             // a trip earlier in this claim window
+    logic       slipl;             // a trip earlier in this lock window
     logic [7:0] zcnt;              // edges in a row without a feedback edge, saturating
-    logic       armed, trip, zero, slipw_now, good, beat;
+    logic       armed, trip, zero, slipw_now, good, beat, lbeat;
     logic signed [4:0] slip_d;
     assign armed     = run && !inhibit && (age == 2'd2);
     assign slip_d    = 5'(slip_q) + $signed({2'b00, fb_edges}) - 5'sd1;
@@ -88,24 +117,28 @@ module lock_detect (
     assign zero      = armed && (fb_edges == 3'd0);
     assign fb_dead   = zero && (zcnt == win - 8'd1);
     assign slipw_now = slipw || trip;
-    assign good      = (cnt_now >= m_thr) && !slipw_now;
-    assign beat      = (cnt_now >= m_thr) && slipw_now;
+    assign good      = (ccnt_now >= cm_thr) && !slipw_now;
+    assign beat      = (ccnt_now >= cm_thr) && slipw_now;
+    assign lbeat     = (cnt_now >= m_thr) && (slipl || trip);     // the lock window's beat
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            up_q      <= 1'b0;
-            win_cnt   <= 8'd0;
-            trans_cnt <= 8'd0;
-            good_q    <= 1'b0;
-            poor_q    <= 1'b0;
-            locked    <= 1'b0;
-            lol       <= 1'b0;
-            trk       <= 1'b0;
-            gstage    <= 3'd1;
-            age       <= 2'd0;
-            slip_q    <= 2'sd0;
-            slipw     <= 1'b0;
-            zcnt      <= 8'd0;
+            up_q       <= 1'b0;
+            win_cnt    <= 8'd0;
+            trans_cnt  <= 8'd0;
+            poor_q     <= 1'b0;
+            cwin_cnt   <= 8'd0;
+            ctrans_cnt <= 8'd0;
+            good_q     <= 1'b0;
+            locked     <= 1'b0;
+            lol        <= 1'b0;
+            trk        <= 1'b0;
+            gstage     <= 3'd1;
+            age        <= 2'd0;
+            slip_q     <= 2'sd0;
+            slipw      <= 1'b0;
+            slipl      <= 1'b0;
+            zcnt       <= 8'd0;
         end else begin
             // the frequency check's registers
             if (!run || inhibit) begin
@@ -123,41 +156,51 @@ module lock_detect (
             if (clr_gear) trk <= 1'b0;
             if (clr_gear) gstage <= 3'd1;
             else if (run && !inhibit && last && trk && gstage != 3'd7) gstage <= gstage + 3'd1;
-            if (!run) begin
-                win_cnt   <= 8'd0;
-                trans_cnt <= 8'd0;
-                good_q    <= 1'b0;
-                poor_q    <= 1'b0;
-                locked    <= 1'b0;
-                slipw     <= 1'b0;
-            end else if (inhibit) begin
-                win_cnt   <= 8'd0;
-                trans_cnt <= 8'd0;
-                good_q    <= 1'b0;
-                poor_q    <= 1'b0;
-                locked    <= 1'b0;
-                slipw     <= 1'b0;
-                if (locked) lol <= 1'b1;
+            if (!run || inhibit) begin
+                win_cnt    <= 8'd0;
+                trans_cnt  <= 8'd0;
+                poor_q     <= 1'b0;
+                cwin_cnt   <= 8'd0;
+                ctrans_cnt <= 8'd0;
+                good_q     <= 1'b0;
+                slipw      <= 1'b0;
+                slipl      <= 1'b0;
+                locked     <= 1'b0;
+                if (run && locked) lol <= 1'b1;        // ovf drops a lock: loss of lock
             end else begin
+                // the lock window: two poor windows in a row, the first ending while locked
                 if (last) begin
                     win_cnt   <= 8'd0;
                     trans_cnt <= 8'd0;
-                    slipw     <= 1'b0;
-                    good_q    <= good;
-                    poor_q    <= poor;
-                    if (good && good_q) begin
-                        locked <= 1'b1;
-                        trk    <= 1'b1;
-                    end
-                    if (poor && poor_q) begin
+                    slipl     <= 1'b0;
+                    poor_q    <= poor && locked;
+                    if (poor && poor_q && locked) begin
                         locked <= 1'b0;
-                        if (locked) lol <= 1'b1;
+                        lol    <= 1'b1;
                     end
-                    if (beat) lol <= 1'b1;
+                    if (lbeat && !locked) lol <= 1'b1;
                 end else begin
                     win_cnt   <= win_cnt + 8'd1;
                     trans_cnt <= cnt_now;
-                    slipw     <= slipw_now;
+                    slipl     <= slipl || trip;
+                end
+                // the claim window: two good windows in a row claim lock; ignored while locked
+                if (clast) begin
+                    cwin_cnt   <= 8'd0;
+                    ctrans_cnt <= 8'd0;
+                    slipw      <= 1'b0;
+                    good_q     <= good && !locked;
+                    if (!locked) begin
+                        if (good && good_q) begin
+                            locked <= 1'b1;
+                            trk    <= 1'b1;
+                        end
+                        if (beat) lol <= 1'b1;
+                    end
+                end else begin
+                    cwin_cnt   <= cwin_cnt + 8'd1;
+                    ctrans_cnt <= ccnt_now;
+                    slipw      <= slipw_now;
                     if (trip) good_q <= 1'b0;
                 end
                 // a slip: never locked while the check fails; a lock is lost at once

@@ -6,7 +6,8 @@
 //                no band search), [3] restart (write 1: start again; reads 0)   reset 0x0000
 //   0x1 RATIO    [5:0] fc (phase-divider control; reads back what was written)  reset 0x0005
 //   0x2 GAIN     tracking gains: [7:0] KP, [15:8] KI                        reset 0x0403
-//   0x3 LOCKWIN  [7:0] W (reference cycles, 0 = 256), [15:8] M (transitions) reset 0x0440
+//   0x3 LOCKWIN  [7:0] W (lock window: losing lock, the gear, the empty window; reference
+//                cycles, 0 = 256), [15:8] M (transitions)                   reset 0x0440
 //   0x4 BAND     [6:0] band preset                                         reset 0x0040
 //   0x5 FINE     [13:0] fine preset, integer [13:8], fraction [7:0]        reset 0x1000
 //   0x6 STATUS   read: [0] locked, [1] lol, [2] ovf, [3] sat, [6:4] sequencer state,
@@ -14,11 +15,13 @@
 //                bit 1 clears lol
 //   0x7 TUNE     read: [6:0] band in use; write in open-loop mode: sets the band
 //   0x8 FINEWORD read: [13:0] fine word; write in open-loop mode: sets the fine word
-//   0x9 GAINACQ  acquisition gains: [7:0] KP, [15:8] KI                     reset 0x8060
+//   0x9 GAINACQ  acquisition gains: [7:0] KP, [15:8] KI                     reset 0xFFC0
 //   0xA SCHED    [7:0] B0, [8] off (1: gain scheduling off)                 reset 0x0027
 //   0xB SEARCH   [7:0] W (decisions a comparison looks at most, 0 = 1), [11:8] S (settle
 //                decisions after the divider's release), [13:12] R (retries of a dead
 //                start)                                                     reset 0x1010
+//   0xC LOCKCLAIM [7:0] W (claim window, reference cycles, 0 = 256), [15:8] M (transitions
+//                a claim window needs)                                      reset 0x0310
 // Other addresses read 0 and ignore writes.  Read-only bits read back as listed, unused
 // bits read 0.  The TUNE and FINEWORD writes act in the sequencer and pi_filter (wr_band,
 // wr_word, at the write's own edge); `restart` is registered (the sequencer sees it at the
@@ -60,6 +63,8 @@ module regs (
     output logic [7:0]  kia,
     output logic [7:0]  win,
     output logic [7:0]  m_thr,
+    output logic [7:0]  cwin,
+    output logic [7:0]  cm_thr,
     output logic [6:0]  band_pre,
     output logic [13:0] fine_pre,
     output logic [7:0]  b0,
@@ -74,7 +79,7 @@ module regs (
     localparam logic [3:0] A_CTRL = 4'h0, A_RATIO = 4'h1, A_GAIN = 4'h2, A_LOCKWIN = 4'h3,
                            A_BAND = 4'h4, A_FINE = 4'h5, A_STATUS = 4'h6, A_TUNE = 4'h7,
                            A_FINEWORD = 4'h8, A_GAINACQ = 4'h9, A_SCHED = 4'hA,
-                           A_SEARCH = 4'hB;
+                           A_SEARCH = 4'hB, A_LOCKCLAIM = 4'hC;
 
     localparam logic [3:0] FC_HOLD = 4'd8;   // reference cycles fc and fc_req hold after a toggle
 
@@ -116,10 +121,12 @@ module regs (
             ratio     <= 6'h05;
             ki        <= 8'd4;
             kp        <= 8'd3;
-            kia       <= 8'd128;
-            kpa       <= 8'd96;
+            kia       <= 8'd255;
+            kpa       <= 8'd192;
             m_thr     <= 8'd4;
             win       <= 8'd64;
+            cm_thr    <= 8'd3;
+            cwin      <= 8'd16;
             band_pre  <= 7'd64;
             fine_pre  <= 14'h1000;
             b0        <= 8'd39;
@@ -140,6 +147,7 @@ module regs (
                     A_GAINACQ: {kia, kpa} <= reg_wdata;
                     A_SCHED:   {sched_off, b0} <= reg_wdata[8:0];
                     A_SEARCH:  {rmax, ss, sw} <= reg_wdata[13:0];
+                    A_LOCKCLAIM: {cm_thr, cwin} <= reg_wdata;
                     default: ;
                 endcase
             end
@@ -160,6 +168,7 @@ module regs (
             A_GAINACQ:  reg_rdata = {kia, kpa};
             A_SCHED:    reg_rdata = {7'd0, sched_off, b0};
             A_SEARCH:   reg_rdata = {2'd0, rmax, ss, sw};
+            A_LOCKCLAIM: reg_rdata = {cm_thr, cwin};
             default:    reg_rdata = 16'd0;
         endcase
     end

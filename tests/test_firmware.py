@@ -312,6 +312,10 @@ BUGS = {
     # the lock claimed at the first read with STATUS.locked, without the lock windows
     "claim_at_once": ("            if (held >= CLAIM_WINDOWS * (uint32_t)d->lock_window) {",
                       "            if (held >= 1u) {"),
+    # the flag's first claim window counted in the claim (no reads skipped): the claim rests
+    # on reads where the acquisition limit cycle's tail may still exceed the 20 ps
+    "claim_window_counted": ("            held = 0u;\n            skip = d->claim_window;\n",
+                             "            held = 0u;\n            skip = 0u;\n"),
     # a ratio set without waiting for the fc hold: RATIO writes land inside the hold
     "no_hold_wait": ("    TRY(asrota_ratio_settle(dev));\n    TRY(asrota_ratio_write(dev, fc));\n"
                      "    return asrota_ratio_settle(dev);",
@@ -336,6 +340,15 @@ def build_bug(tmp_path, name) -> Path:
 
 def test_bug_claim_at_once_caught(tables, tmp_path):
     lib = shim.library(build_bug(tmp_path, "claim_at_once"))
+    s = shim.Shim(tables["tt_0p70_25c"], seed=51, lib=lib)
+    rc, rep = s.power_up()
+    assert rc == shim.OK and rep["locked"] == 1
+    with pytest.raises(shim.ExpectationError):
+        shim.check_lock(s, rc, rep)
+
+
+def test_bug_claim_window_counted_caught(tables, tmp_path):
+    lib = shim.library(build_bug(tmp_path, "claim_window_counted"))
     s = shim.Shim(tables["tt_0p70_25c"], seed=51, lib=lib)
     rc, rep = s.power_up()
     assert rc == shim.OK and rep["locked"] == 1

@@ -146,7 +146,7 @@ def test_twin_predicts_the_retry_of_a_dead_preset_start(bench):
     writes = bench.lb.register_writes(54, 13)
     assert bench.predicted_restart(writes) == (5, 20, 23)
     # with SEARCH.R = 0 (a write of 0 to SEARCH) there is no retry: it fails
-    no_retry = writes[:3] + [(3, 0xB, 0x0000)] + writes[3:]
+    no_retry = sorted(writes + [(6, 0xB, 0x0000)])
     with pytest.raises(MeasureError):
         bench.predicted_restart(no_retry)
 

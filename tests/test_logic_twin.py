@@ -20,7 +20,9 @@ addresses must agree at every edge.  A tool that is missing fails the test.
 
 Known answers (end of the file), written from the RTL's documented equations and run on the
 RTL and the twin: the gear's stages, the thermometer, the fc handshake, the frequency check;
-and four of loss of lock and the gear, each also run on copies of the RTL and the twin with a
+the lock claim from acquisition (claim windows with exactly LOCKCLAIM.M transitions, and one
+with M - 1), the lock window at its threshold both ways (M/2 transitions hold the lock, fewer
+lose it); and four of loss of lock and the gear, each also run on copies of the RTL and the twin with a
 deliberate test bug (tests/faults/logic_slips/*.patch), where it must fail: a slow ramp tracked
 until the fine word pins at 32.0 (ovf at the 16th clamped update, lol the edge after), a lock
 dropped by ovf (lol the edge after), a beat whose slips leave a window free now and then (never
@@ -407,9 +409,10 @@ def _both(stim):
 
 def _preset_start_locked(n_after=460):
     """A preset start (BAND 47, FINE 16.0) with up toggling every cycle and one feedback edge
-    a cycle: CTRL written at cycle 2 (edge +0), the loop runs from edge +7 (cycle 9), windows
-    of the reset W = 64 edges end at cycles 72, 136, 200, ...; two good windows: locked after
-    cycle 136."""
+    a cycle: CTRL written at cycle 2 (edge +0), the loop runs from edge +7 (cycle 9); claim
+    windows of the reset LOCKCLAIM.W = 16 edges end at cycles 24, 40, 56, ..., lock windows of
+    the reset LOCKWIN.W = 64 at 72, 136, 200, ...; two good claim windows: locked after cycle
+    40."""
     stim = [(0, 1, (0x4, 47)), (1, 1, (0x5, 0x1000)), (0, 1, (0x0, 0x0005))]
     for k in range(3, 3 + n_after):
         stim.append((k & 1, 1, None))
@@ -419,19 +422,20 @@ def _preset_start_locked(n_after=460):
 def test_known_gear_stages_and_lock_cycle():
     rows = _both(_preset_start_locked())
     lock = next(k for k, r in enumerate(rows) if r["locked"])
-    assert lock == 136, lock
+    assert lock == 40, lock
     assert all(r["lol"] == 0 for r in rows)
-    # acquisition gains (GAINACQ reset: KP 96, KI 128) until the lock, then halved at each
-    # window's end (cycles 200, 264, ...) down to GAIN's reset (KP 3, KI 4; from the fifth
-    # window's end 96 >> 5 = 3 and 128 >> 5 = 4 are GAIN's own)
-    assert (rows[135]["kp_f"], rows[135]["ki_f"]) == (96, 128)
-    want = {136: (48, 64), 199: (48, 64), 200: (24, 32), 264: (12, 16), 328: (6, 8),
-            392: (3, 4), 456: (3, 4), 462: (3, 4)}
+    # acquisition gains (GAINACQ reset: KP 192, KI 255) until the lock, then halved at the
+    # lock (stage 1) and at each lock window's end (cycles 72, 136, ...) down to GAIN's reset
+    # (KP 3, KI 4): 192 >> 6 = 3 is GAIN.KP, 255 >> 6 = 3 is under GAIN.KI = 4
+    assert (rows[39]["kp_f"], rows[39]["ki_f"]) == (192, 255)
+    want = {40: (96, 127), 71: (96, 127), 72: (48, 63), 135: (48, 63), 136: (24, 31),
+            200: (12, 15), 264: (6, 7), 327: (6, 7), 328: (3, 4), 392: (3, 4), 462: (3, 4)}
     for k, g in want.items():
         assert (rows[k]["kp_f"], rows[k]["ki_f"]) == g, (k, rows[k]["kp_f"], rows[k]["ki_f"])
     # the reset values of every register, read at all 16 addresses before the first write
     reset = {0x0: 0x0000, 0x1: 0x0005, 0x2: 0x0403, 0x3: 0x0440, 0x4: 0x0040, 0x5: 0x1000,
-             0x6: 0x0000, 0x7: 0x0040, 0x8: 0x1000, 0x9: 0x8060, 0xA: 0x0027, 0xB: 0x1010}
+             0x6: 0x0000, 0x7: 0x0040, 0x8: 0x1000, 0x9: 0xFFC0, 0xA: 0x0027, 0xB: 0x1010,
+             0xC: 0x0310}
     first = _both([(0, 0, None)])[0]
     for a in range(16):
         assert first[f"rdata{a:X}"] == reset.get(a, 0), hex(a)
@@ -469,7 +473,7 @@ def test_known_fc_handshake():
 
 
 def test_known_frequency_check():
-    """After the lock of _preset_start_locked (cycle 136): feedback counts of 0 then 2 (an
+    """After the lock of _preset_start_locked (cycle 40): feedback counts of 0 then 2 (an
     edge moving across the sampling edge, at cycles 100, 120 and 140) never trip; a missing
     feedback edge at cycle 150 is a slip count of -1, a second at 160 makes it -2: lock lost
     and lol set at cycle 162 (two synchroniser edges later).  A ring that stops (no feedback
@@ -484,19 +488,95 @@ def test_known_frequency_check():
     for k in range(200, len(stim)):
         stim[k] = (1, 0, None)
     rows = _both(stim)
-    assert all(r["locked"] == 1 and r["lol"] == 0 for r in rows[136:162]), \
-        [(k, r["locked"], r["lol"]) for k, r in enumerate(rows) if 136 <= k < 162 and not r["locked"]][:3]
+    assert all(r["locked"] == 1 and r["lol"] == 0 for r in rows[40:162]), \
+        [(k, r["locked"], r["lol"]) for k, r in enumerate(rows) if 40 <= k < 162 and not r["locked"]][:3]
     assert rows[162]["locked"] == 0 and rows[162]["lol"] == 1
     assert [r["state"] for r in rows[263:268]] == [4, 4, 6, 1, 2], [r["state"] for r in rows[260:270]]
     assert rows[266]["rdata6"] >> 8 & 3 == 1          # STATUS.retries
     assert all(r["ovf"] == 0 for r in rows)
 
 
+def _toggled(toggles, n, fb=None):
+    """A preset start (the writes of _preset_start_locked, CTRL at cycle 2) whose decision
+    starts at 0 and changes at each cycle of `toggles` (every transition the windows count is
+    one of them), one feedback edge a cycle (or fb(k)), n cycles."""
+    stim = [(0, 1, (0x4, 47)), (0, 1, (0x5, 0x1000)), (0, 1, (0x0, 0x0005))]
+    up, tog = 0, set(toggles)
+    for k in range(3, n):
+        up ^= k in tog
+        stim.append((up, 1 if fb is None else fb(k), None))
+    return stim
+
+
+def test_known_claim_from_acquisition():
+    """The claim (lock_detect.sv; LOCKCLAIM reset W 16, M 3), from acquisition: the loop runs
+    from cycle 9, claim windows end at cycles 24, 40, 56, 72, 88.  No transition in the first
+    window; exactly M = 3 in the windows ending at 40 and 56: locked, the gear's first stage
+    (96 / 127, from 192 / 255) and STATUS.gear at 56, not before.  With M - 1 = 2 in the
+    window ending at 56 (then 3 in each later one): not good, so neither 56 nor 72 claims
+    (the window before 72's is not good), and lock comes at 88."""
+    exact = _toggled((28, 32, 36, 44, 48, 52), 70)
+    rows = _both(exact)
+    assert [k for k, r in enumerate(rows) if r["locked"]] == list(range(56, 70)), \
+        [k for k, r in enumerate(rows) if r["locked"]][:3]
+    assert (rows[55]["kp_f"], rows[55]["ki_f"]) == (192, 255)
+    assert (rows[56]["kp_f"], rows[56]["ki_f"]) == (96, 127)
+    assert rows[55]["rdata6"] >> 7 & 1 == 0 and rows[56]["rdata6"] >> 7 & 1 == 1
+    assert all(r["lol"] == 0 and r["ovf"] == 0 for r in rows)
+    short = _toggled((28, 32, 36, 44, 48, 60, 64, 68, 76, 80, 84), 100)
+    rows = _both(short)
+    assert [k for k, r in enumerate(rows) if r["locked"]] == list(range(88, 100)), \
+        [k for k, r in enumerate(rows) if r["locked"]][:3]
+    assert all(r["rdata6"] >> 7 & 1 == 0 for r in rows[:88])
+    assert all(r["lol"] == 0 and r["ovf"] == 0 for r in rows)
+
+
+def test_known_lock_window_threshold():
+    """The lock window (LOCKWIN reset W 64, M 4) after a claim: locked at 40 (toggling every
+    cycle to 136, as _preset_start_locked); lock windows end at 136, 200, 264, 328, 392.  The
+    windows ending at 200 and 264 hold exactly M/2 = 2 transitions (150, 180; 210, 240): not
+    poor, the lock holds; those ending at 328 and 392 hold one each (280; 340): poor, and the
+    second of them loses the lock: `locked` falls and lol rises at 392, not before."""
+    stim = _toggled(tuple(range(3, 137)) + (150, 180, 210, 240, 280, 340), 420)
+    rows = _both(stim)
+    assert _first(rows, "locked") == 40
+    assert all(r["locked"] == 1 and r["lol"] == 0 for r in rows[40:392]), \
+        [k for k, r in enumerate(rows) if 40 <= k < 392 and (not r["locked"] or r["lol"])][:3]
+    assert rows[392]["locked"] == 0 and rows[392]["lol"] == 1
+    assert all(r["lol"] == 1 and r["ovf"] == 0 for r in rows[392:])
+
+
+def test_known_beat_of_runs_of_nine_and_the_claim_threshold():
+    """Why LOCKCLAIM.M resets to 3, not 2 (lock_detect.sv's header): a beat whose decisions
+    change every 9 cycles (at 9, 18, 27, ...) with a feedback edge missing every 18 cycles (at
+    18, 36, ...: the slip count sees them at 20, 38, ...: -1 at 20, a trip at 38, then a trip
+    every 36 cycles, 74, 110, 146, 182, 218, ...).  LOCKCLAIM written at cycle 2, CTRL at 3:
+    the loop runs from cycle 10, claim windows end at 25, 41, 57, 73, ..., the lock window at
+    73.  With M = 2 the claim windows ending at 57 and 73 hold two changes each and no trip,
+    and so do those ending at 201 and 217: the beat is claimed at 73 and at 217, one cycle
+    each (the trips at 74 and 218 drop it); lol first at 41 (the window ending there holds the
+    trip at 38 and two changes).  With the reset M = 3 no claim window is good: never
+    locked; the lock window ending at 73 holds seven changes (M = 4) and the trip at 38: a
+    beat taken for lock, lol at 73."""
+    def stim(m):
+        st = [(0, 1, (0x4, 47)), (0, 1, (0x5, 0x1000)), (0, 1, (0xC, (m << 8) | 16)),
+              (0, 1, (0x0, 0x0005))]
+        for k in range(4, 300):
+            st.append(((k // 9) & 1, 0 if (k % 18 == 0) else 1, None))
+        return st
+    rows = _both(stim(2))
+    assert [k for k, r in enumerate(rows) if r["locked"]] == [73, 217]
+    assert _first(rows, "lol") == 41
+    rows = _both(stim(3))
+    assert not any(r["locked"] for r in rows)
+    assert _first(rows, "lol") == 73 and all(r["lol"] for r in rows[73:])
+
+
 # ---- slips of loss of lock and the gear: known answers (from the RTL's documented equations:
 # ---- lock_detect.sv and band_search.sv headers), each run on the RTL and the twin, and each
 # ---- shown to fail on copies of both with one deliberate test bug (tests/faults/logic_slips) --
 SLIPS = ROOT / "tests" / "faults" / "logic_slips"
-RAMP_START = 300           # the slow ramp: the drift starts after the lock (cycle 136)
+RAMP_START = 300           # the slow ramp: the drift starts after the lock (cycle 40)
 RAMP_S = 0.25e-15          # the DCO's period shortens by this a cycle: 1/4 of a fine unit
                            # (0.12 ps) in 480 cycles, about a quarter of what the integral
                            # tracks at the tracking gains (KI 4 at band 47, B0 39: 2/256 unit,
@@ -611,10 +691,10 @@ def check_ramp(rows, stim):
 
 
 def ovf_drop_stimulus(logic_cls=AsrotaLogic):
-    """A preset start at fine 31.0 locked by a toggling up (lock at 136, as
-    _preset_start_locked), then up = 0 from cycle 140: the integral (acquisition gains
-    halved once, KI 64: 43 LSB a cycle) reaches 32.0 within a few cycles and pins 16 clamped
-    updates later, before the window's end at 200 (no poor window yet)."""
+    """A preset start at fine 31.0 locked by a toggling up (lock at 40, as
+    _preset_start_locked), then up = 0 from cycle 140: the integral (the gear's third stage
+    from cycle 136, KI 255 >> 3 = 31: 20 LSB a cycle) reaches 32.0 within some 13 cycles and
+    pins 16 clamped updates later, before the lock window's end at 200 (no poor window)."""
     stim = _preset_writes(0x1F00)
     for k in range(3, 300):
         stim.append((k & 1 if k < 140 else 0, 1, None))
@@ -622,35 +702,36 @@ def ovf_drop_stimulus(logic_cls=AsrotaLogic):
 
 
 def check_ovf_drop(rows, stim):
-    assert _first(rows, "locked") == 136
-    k = check_pin_drops_lock(rows, stim, 136)
+    assert _first(rows, "locked") == 40
+    k = check_pin_drops_lock(rows, stim, 40)
     assert 150 < k < 200, k
     return k
 
 
 def beat_stimulus(logic_cls=AsrotaLogic):
-    """A beat: a preset start with up toggling every cycle (every window's count good), but
-    a feedback edge missing at cycles 20, 60, 100, ... (fb 0 there): the slip count reaches -2
-    every 80 cycles, seen two synchroniser edges later, a trip at cycles 62, 142, 222, 302,
-    382, 462.  Windows of W = 64 end at 72, 136, 200, ...: the one ending at 136 (cycles 73 to
-    136) and the one ending at 456 hold no trip, but the window before each does."""
+    """A beat: a preset start with up toggling every cycle (every claim window's count good),
+    but a feedback edge missing at cycles 15, 25, 35, ... (fb 0 there): the slip count, which
+    sees a cycle's edges two synchroniser edges later, reaches -2 every 20 cycles, a trip at
+    cycles 27, 47, 67, 87, 107, ...  Claim windows of LOCKCLAIM.W = 16 end at 24, 40, 56, ...:
+    some hold no trip (cycles 9 to 24, 89 to 104, ...), but the claim window before or after
+    each of them does (20 cycles between trips against 32 for two windows)."""
     stim = _preset_writes()
     for k in range(3, 470):
-        stim.append((k & 1, 0 if k % 40 == 20 else 1, None))
+        stim.append((k & 1, 0 if (k % 10 == 5 and k >= 15) else 1, None))
     return stim
 
 
 def check_beat(rows, stim):
-    """A window with a trip is never good and spoils the good one before it (lock_detect.sv):
-    `locked` is never 1; the first window with a trip and a good count (ending at 72) is a
-    beat taken for lock: lol rises at 72 and stays."""
+    """A claim window with a trip is never good and spoils the good one before it
+    (lock_detect.sv): `locked` is never 1; the first claim window with a trip and a good count
+    (cycles 25 to 40, the trip at 27) is a beat taken for lock: lol rises at 40 and stays."""
     bad = [k for k, r in enumerate(rows) if r["locked"]]
     assert not bad, f"a beat taken for lock: locked at cycles {bad[:3]}..."
-    assert _first(rows, "lol") == 72 and all(r["lol"] for r in rows[72:])
+    assert _first(rows, "lol") == 40 and all(r["lol"] for r in rows[40:])
 
 
 def gear_stimulus(logic_cls=AsrotaLogic):
-    """_preset_start_locked (lock at 136), two feedback edges missing at cycles 150 and 160:
+    """_preset_start_locked (lock at 40), two feedback edges missing at cycles 150 and 160:
     lock lost and lol set at 162 (test_known_frequency_check); the toggling goes on."""
     stim = _preset_start_locked(470)
     for k in (150, 160):
@@ -659,16 +740,16 @@ def gear_stimulus(logic_cls=AsrotaLogic):
 
 
 def check_gear(rows, stim):
-    """The gear steps at every window's end from the first lock, whatever `locked` does
-    (lock_detect.sv, gstage): with the lock lost at 162 the gains still halve at 200, 264,
-    328 and 392 as in test_known_gear_stages_and_lock_cycle; the window ending at 200 held
-    the trip, the one ending at 264 is good, the one ending at 328 too: locked again at 328."""
+    """The gear steps at every lock window's end from the first lock, whatever `locked` does
+    (lock_detect.sv, gstage): with the lock lost at 162 the gains still halve at 200, 264 and
+    328 as in test_known_gear_stages_and_lock_cycle; the claim window ending at 168 held the
+    trip, the ones ending at 184 and 200 are good: locked again at 200."""
     assert rows[161]["locked"] == 1 and rows[162]["locked"] == 0 and rows[162]["lol"] == 1
-    want = {162: (48, 64), 199: (48, 64), 200: (24, 32), 264: (12, 16), 328: (6, 8),
+    want = {162: (24, 31), 199: (24, 31), 200: (12, 15), 264: (6, 7), 328: (3, 4),
             392: (3, 4), 460: (3, 4)}
     got = {k: (rows[k]["kp_f"], rows[k]["ki_f"]) for k in want}
     assert got == want, got
-    assert rows[327]["locked"] == 0 and all(r["locked"] for r in rows[328:])
+    assert rows[199]["locked"] == 0 and all(r["locked"] for r in rows[200:])
 
 
 KNOWN_SLIPS = {           # scenario: (stimulus, check)

@@ -52,12 +52,15 @@ def test_phdiv_instance_takes_fc_req(loop):
     assert _lines(deck, "Xphdiv ") == f"Xphdiv {qs} {fcs} fc_req div_rstb fab vdd vss phdiv"
 
 
-def test_register_writes_keep_the_reset_gains(loop):
+def test_register_writes_keep_the_signed_off_start(loop):
+    """GAIN at its reset (3, 4), GAINACQ written 96 / 128 and LOCKCLAIM written equal to
+    LOCKWIN (10 cycles, 2 transitions): the start the loop bench was signed off with."""
     w = loop.register_writes(48, 18)
     addrs = [a for _, a, _ in w]
-    assert 0x2 not in addrs and 0x9 not in addrs            # GAIN, GAINACQ: reset values
+    assert 0x2 not in addrs                                  # GAIN: reset values
     assert (loop.KP, loop.KI, loop.KP_ACQ, loop.KI_ACQ) == (3, 4, 96, 128)
-    assert w == [(0, 0x4, 48), (1, 0x5, 18 << 8), (2, 0x0, 0x5), (5, 0x3, 0x020A),
-                 (78, 0x1, 0x38)]
+    assert w == [(0, 0x4, 48), (1, 0x5, 18 << 8), (2, 0x0, 0x5), (3, 0x9, 0x8060),
+                 (4, 0xC, 0x020A), (5, 0x3, 0x020A), (78, 0x1, 0x38)]
     assert loop.regs_hex(48, 18).splitlines() == ["0000040030", "0001051200", "0002000005",
-                                                  "000503020A", "004E010038"]
+                                                  "0003098060", "00040C020A", "000503020A",
+                                                  "004E010038"]

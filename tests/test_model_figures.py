@@ -98,10 +98,19 @@ def test_lock_us_takes_the_worst_in_both_orders(p, monkeypatch):
 
 
 def test_lock_runs_from_every_start(p):
+    """A search start ignores the band preset (the search loads band 64): one preset, the
+    default 24 starts distinct (12 reference phases a twelfth of the period apart x 2 seeds);
+    a preset start runs every preset of LOCK_BANDS."""
+    assert len(figures.LOCK_PHASES_S) * len(figures.LOCK_SEEDS) == 24
+    ph = np.asarray(figures.LOCK_PHASES_S)
+    assert ph[0] == 0.0 and np.allclose(np.diff(ph), T / 12, rtol=0, atol=1e-15) and ph[-1] < T
     runs = figures.lock_runs(p, StandinLogic, phases_s=(0.0, 2e-9), seeds=(1,))
-    assert len(runs) == 3 * 2
-    assert {r["band"] for r in runs} == {0, 64, 127}
+    assert len(runs) == 2
+    assert {r["band"] for r in runs} == {figures.LOCK_SEARCH_BAND} == {64}
     assert all(0.1 < r["lock_us"] < 4 for r in runs)
+    pre = figures.lock_runs(p, StandinLogic, phases_s=(0.0,), seeds=(1,), fine_word=0x1000,
+                            ctrl=figures.CTRL_ENABLE | figures.CTRL_PRESET)
+    assert [r["band"] for r in pre] == [0, 64, 127]
     # a start the fine word cannot pull in (band 64, no search) gives inf, not a number,
     # though the slipping loop's transitions raise the flag
     never = figures.lock_runs(p, StandinLogic, bands=(64,), phases_s=(0.0,), seeds=(1,),
@@ -143,8 +152,17 @@ def test_lock_at_twice_the_wire_loads_needs_the_anchor():
     d01d7a1): from band 0's measured t0 with the steps measured at band 99, the model's table
     puts 250 ps 9.7 ps (six band steps) below the measured lock code (band 101, fine 25), at the
     carry into band 96, and the band search of a start at phase 0 runs into ovf; anchored at
-    the lock code, the same start locks (docs/failures/model-lock-2x.md)."""
+    the lock code, the same start locks (docs/failures/model-lock-2x.md).  That failure was
+    the single-window logic's (the claim window equal to the lock window, 64 / 4, and the
+    acquisition gains 96 / 128): the test runs the twin with those registers.  The present
+    resets lock this start from either table."""
     from model import dco
+    from model.logic_twin import AsrotaLogic
+
+    class SingleWindow(AsrotaLogic):
+        def reset(self):
+            super().reset()
+            self.cwin, self.cm_thr, self.kpa, self.kia = 64, 4, 96, 128
     w2 = params.load(W2_FF)
     lc = w2.source["lock_code"]
     assert (lc["band"], lc["fine"]) == (101, 25)
@@ -153,10 +171,11 @@ def test_lock_at_twice_the_wire_loads_needs_the_anchor():
         k: v for k, v in w2.source.items() if k != "lock_code"}))
     assert dco.lock_code(bare)[0] == 94 and dco.lock_code(dco.at_lock_code(w2))[0] == 101
     start = {"bands": (0,), "phases_s": (0.0,), "seeds": (1,)}
-    before = figures.lock_runs(bare, **start)[0]
-    after = figures.lock_runs(w2, **start)[0]
+    before = figures.lock_runs(bare, SingleWindow, **start)[0]
+    after = figures.lock_runs(w2, SingleWindow, **start)[0]
     assert before["ovf"] == 1 and before["lock_us"] == math.inf
     assert after["ovf"] == 0 and 0.5 < after["lock_us"] < 2.0
+    assert all(figures.lock_runs(q, **start)[0]["ovf"] == 0 for q in (bare, w2))
 
 def test_lock_cycle_needs_flag_and_error():
     from types import SimpleNamespace

@@ -56,8 +56,8 @@ class DecodeError(Exception):
 # outputs that hold a written field (RATIO's register is regs' own `ratio`, fc follows it
 # through the handshake), with their widths
 FIELD_OUT = {"enable": 1, "open_loop": 1, "preset": 1, "ratio": 6, "kp": 8, "ki": 8,
-             "kpa": 8, "kia": 8, "win": 8, "m_thr": 8, "band_pre": 7, "fine_pre": 14, "b0": 8,
-             "sched_off": 1, "sw": 8, "ss": 4, "rmax": 2}
+             "kpa": 8, "kia": 8, "win": 8, "m_thr": 8, "cwin": 8, "cm_thr": 8, "band_pre": 7,
+             "fine_pre": 14, "b0": 8, "sched_off": 1, "sw": 8, "ss": 4, "rmax": 2}
 PULSE_OUT = ("restart", "clr_lol")          # restart after the write's edge, clr_lol during it
 STATUS_IN = {"locked": 1, "lol": 1, "ovf": 1, "sat": 1, "trk": 1, "state": 3, "tries": 2,
              "band": 7, "word": 14}
@@ -68,6 +68,7 @@ FIELD_PORT = {
     ("RATIO", "fc"): "ratio",
     ("GAIN", "KP"): "kp", ("GAIN", "KI"): "ki",
     ("LOCKWIN", "W"): "win", ("LOCKWIN", "M"): "m_thr",
+    ("LOCKCLAIM", "W"): "cwin", ("LOCKCLAIM", "M"): "cm_thr",
     ("BAND", "band"): "band_pre", ("FINE", "fine"): "fine_pre",
     ("STATUS", "locked"): "locked", ("STATUS", "lol"): "lol", ("STATUS", "ovf"): "ovf",
     ("STATUS", "sat"): "sat", ("STATUS", "state"): "state", ("STATUS", "gear"): "trk",

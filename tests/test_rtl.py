@@ -619,8 +619,9 @@ module tb_lock;
         // ---- regs: reset values of every address, field masks, read-only and unused ----
         want[0] = 16'h0000; want[1] = 16'h0005; want[2] = 16'h0403; want[3] = 16'h0440;
         want[4] = 16'h0040; want[5] = 16'h1000; want[6] = 16'h0000; want[7] = 16'h0040;
-        want[8] = 16'h1000; want[9] = 16'h8060; want[10] = 16'h0027; want[11] = 16'h1010;
-        for (int a = 12; a < 16; a++) want[a] = 16'h0000;
+        want[8] = 16'h1000; want[9] = 16'hFFC0; want[10] = 16'h0027; want[11] = 16'h1010;
+        want[12] = 16'h0310;
+        for (int a = 13; a < 16; a++) want[a] = 16'h0000;
         ok = 1;
         for (int a = 0; a < 16; a++) begin
             rd(a[3:0], v);
@@ -631,8 +632,9 @@ module tb_lock;
         check("reg_reset_values", ok == 1, "");
         mask[1] = 16'h003F; mask[2] = 16'hFFFF; mask[3] = 16'hFFFF; mask[4] = 16'h007F;
         mask[5] = 16'h3FFF; mask[9] = 16'hFFFF; mask[10] = 16'h01FF; mask[11] = 16'h3FFF;
+        mask[12] = 16'hFFFF;
         ok = 1;
-        for (int a = 1; a < 12; a++) if (a != 6 && a != 7 && a != 8) begin
+        for (int a = 1; a < 13; a++) if (a != 6 && a != 7 && a != 8) begin
             wr(a[3:0], 16'hFFFF);
             rd(a[3:0], v);
             if (v !== mask[a]) begin
@@ -640,7 +642,7 @@ module tb_lock;
             end
             wr(a[3:0], want[a]);
         end
-        for (int a = 12; a < 16; a++) begin
+        for (int a = 13; a < 16; a++) begin
             wr(a[3:0], 16'hFFFF);
             rd(a[3:0], v);
             if (v !== 16'h0) ok = 0;
@@ -650,10 +652,14 @@ module tb_lock;
         rd(4'h7, v); rd(4'h8, v2);
         check("reg_fields_and_unused", ok == 1 && v === 16'h0040 && v2 === 16'h1000 &&
               band === 7'd64, "");
-        // the directed checks below were written for a window of 16 with M = 4 and tracking
-        // gains KP 24, KI 32 (their edge counts and kicks): set them
+        // the directed checks below were written for a window of 16 with M = 4, tracking gains
+        // KP 24, KI 32 and acquisition gains KP 96, KI 128 (their edge counts and kicks): set
+        // them, the claim window (LOCKCLAIM) equal to the lock window (LOCKWIN), with which
+        // the two windows are one (lock_detect.sv; tb_claim tests the claim at its reset)
         wr(4'h2, 16'h2018);
         wr(4'h3, 16'h0410);
+        wr(4'hC, 16'h0410);
+        wr(4'h9, 16'h8060);
         // SEARCH.R = 0: no retry of a dead start, so the starts below (the pinned preset start,
         // the all-slow search) end in ovf as without the retry; tb_retry tests the retry
         wr(4'hB, 16'h0010);
@@ -825,6 +831,150 @@ module tb_lock;
         check("disable_at_once", t_en_f == t_dis + 4000.0 && t_rstb_f == t_en_f,
               $sformatf("en_dco falls %0.0f ps, div_rstb %0.0f ps after the write",
                         t_en_f - t_dis, t_rstb_f - t_dis));
+        $display("checks = %0d", checks);
+        $display("fails = %0d", fails);
+        $finish;
+    end
+endmodule
+"""
+
+
+# ---------------------------------------------------------------------------------------------
+# The lock claim and the lock window at their resets (LOCKCLAIM W 16, M 3; LOCKWIN W 64, M 4;
+# GAINACQ KP 192, KI 255), through asrota_ctrl: a preset start at band 47 written at edge +0,
+# the loop running from +7; claim windows end at +22, +38, +54, +70, +86, ..., lock windows at
+# +70, +134, +198, +262, +326, +390.  The decision `up` starts at 0 and changes only at the
+# edges listed for each case; one feedback edge a cycle except where a case leaves one out.
+#   claim_exact_M   no change in the first claim window, exactly M = 3 in the next two
+#                   (+26, +30, +34; +42, +46, +50): locked and the gear's first stage at +54
+#   claim_M_minus_1 3, then M - 1 = 2 (+42, +46), then 3 and 3: not at +54, not at +70 (the
+#                   window before is not good), locked at +86
+#   lockwin_M_half  toggling every edge to +134 (locked at +38), then M/2 = 2 changes in each
+#                   of the lock windows ending at +198 and +262 (held), one in each of those
+#                   ending at +326 and +390: lock lost, lol, at +390 and not before
+#   beat            toggling every edge (every claim window's count good), a feedback edge left
+#                   out at +13, +23, +33, ...: a slip every 20 edges (+25, +45, ...), so no two
+#                   claim windows in a row are free of one: never locked; the claim window
+#                   ending at +38 holds the first slip and a good count: lol at +38
+CLAIM_TB = r"""
+`timescale 1ps/1ps
+module tb_claim;
+    logic rst_n;
+    logic clk_ref = 1'b0, up = 1'b0, reg_we = 1'b0, fb = 1'b0, fb_gap = 1'b0;
+    logic [3:0] reg_addr = 4'h0;
+    logic [15:0] reg_wdata = 16'h0;
+    wire en_dco, div_rstb, dsm, fc_req, locked, lol, ovf;
+    wire [6:0] band;
+    wire [31:0] fine;
+    wire [5:0] fc;
+    wire [15:0] reg_rdata;
+""" + CHECK_TASK + r"""
+    asrota_ctrl dut (.clk_ref, .rst_n, .up, .fb, .en_dco, .div_rstb, .band, .fine, .dsm, .fc,
+                     .fc_req, .locked, .lol, .ovf, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
+
+    always #2000 clk_ref = ~clk_ref;
+    // the feedback clock: a pulse after each rising reference edge, none where fb_gap is set
+    always @(posedge clk_ref) if (!fb_gap) begin #100 fb = 1'b1; #300 fb = 1'b0; end
+
+    task automatic wr(input logic [3:0] a, input logic [15:0] d);
+        @(posedge clk_ref); reg_addr = a; reg_wdata = d; reg_we = 1'b1;
+        @(posedge clk_ref); reg_we = 1'b0; reg_addr = 4'h6;
+    endtask
+
+    // edges +1 .. +n after a CTRL write (wr returns just after the rising edge before +1):
+    // up flips at each edge j with tg[j], no feedback edge in the cycle of edge j with gap[j]
+    // (from +2 on); after each edge its locked, lol, gear and gains are recorded
+    logic [511:0] tg, gap;
+    logic lk [512];
+    logic ll [512];
+    logic tk [512];
+    logic ov [512];
+    logic [7:0] kpr [512];
+    logic [7:0] kir [512];
+    task automatic drive(input int n);
+        #100 up = up ^ tg[1];
+        for (int j = 1; j <= n; j++) begin
+            @(negedge clk_ref); #50;
+            lk[j] = locked; ll[j] = lol; tk[j] = dut.trk; ov[j] = ovf;
+            kpr[j] = dut.kp_f; kir[j] = dut.ki_f;
+            if (j < n) begin up = up ^ tg[j + 1]; fb_gap = gap[j + 1]; end
+        end
+        fb_gap = 1'b0;
+    endtask
+    // the first edge in 1 .. n with the flag set, or -1
+    function automatic int first_locked(input int n);
+        for (int j = 1; j <= n; j++) if (lk[j]) return j;
+        return -1;
+    endfunction
+    function automatic int first_lol(input int n);
+        for (int j = 1; j <= n; j++) if (ll[j]) return j;
+        return -1;
+    endfunction
+    // edges in a .. b where the flag (lk) differs from v
+    function automatic int lk_not(input int a, input int b, input logic v);
+        int c = 0;
+        for (int j = a; j <= b; j++) if (lk[j] !== v) c++;
+        return c;
+    endfunction
+    function automatic int ll_not(input int a, input int b, input logic v);
+        int c = 0;
+        for (int j = a; j <= b; j++) if (ll[j] !== v) c++;
+        return c;
+    endfunction
+    function automatic int ov_any(input int n);
+        int c = 0;
+        for (int j = 1; j <= n; j++) if (ov[j] !== 1'b0) c++;
+        return c;
+    endfunction
+
+    int f;
+    initial begin
+        rst_n = 1'b0;
+        #500 rst_n = 1'b1;
+        wr(4'h4, 16'h002F);                      // band preset 47 (fine preset: reset 16.0)
+        // ---- claim from acquisition: exactly M in two claim windows ----
+        tg = '0; gap = '0;
+        tg[26] = 1; tg[30] = 1; tg[34] = 1; tg[42] = 1; tg[46] = 1; tg[50] = 1;
+        wr(4'h0, 16'h0005);
+        drive(70);
+        f = first_locked(70);
+        check("claim_exact_M", f == 54 && lk_not(54, 70, 1'b1) == 0 && tk[53] === 1'b0 &&
+              tk[54] === 1'b1 && kpr[53] == 8'd192 && kir[53] == 8'd255 && kpr[54] == 8'd96 &&
+              kir[54] == 8'd127 && ll_not(1, 70, 1'b0) == 0 && ov_any(70) == 0,
+              $sformatf("locked from edge %0d, gains %0d/%0d then %0d/%0d", f, kpr[53], kir[53],
+                        kpr[54], kir[54]));
+        // ---- claim from acquisition: M - 1 in the second claim window ----
+        tg = '0;
+        tg[26] = 1; tg[30] = 1; tg[34] = 1; tg[42] = 1; tg[46] = 1;
+        tg[58] = 1; tg[62] = 1; tg[66] = 1; tg[74] = 1; tg[78] = 1; tg[82] = 1;
+        wr(4'h0, 16'h000D);                      // restart: the same start from its write
+        drive(100);
+        f = first_locked(100);
+        check("claim_M_minus_1", f == 86 && lk_not(86, 100, 1'b1) == 0 && tk[85] === 1'b0 &&
+              tk[86] === 1'b1 && ll_not(1, 100, 1'b0) == 0 && ov_any(100) == 0,
+              $sformatf("locked from edge %0d", f));
+        // ---- the lock window at its threshold: M/2 holds, fewer than M/2 twice loses ----
+        tg = '0;
+        for (int j = 1; j <= 134; j++) tg[j] = 1;
+        tg[148] = 1; tg[178] = 1; tg[208] = 1; tg[238] = 1; tg[278] = 1; tg[338] = 1;
+        wr(4'h0, 16'h000D);
+        drive(400);
+        f = first_locked(400);
+        check("lockwin_M_half_holds_fewer_loses", f == 38 && lk_not(38, 389, 1'b1) == 0 &&
+              ll_not(1, 389, 1'b0) == 0 && lk[390] === 1'b0 && ll[390] === 1'b1 &&
+              ll_not(390, 400, 1'b1) == 0 && ov_any(400) == 0,
+              $sformatf("locked from edge %0d, lol from %0d", f, first_lol(400)));
+        // ---- a beat: every claim window's count good, a slip every 20 edges ----
+        wr(4'h6, 16'h0002);                      // lol cleared
+        tg = '0;
+        for (int j = 1; j <= 300; j++) tg[j] = 1;
+        for (int j = 13; j <= 300; j += 10) gap[j] = 1;
+        wr(4'h0, 16'h000D);
+        drive(300);
+        f = first_lol(300);
+        check("beat_never_claimed", first_locked(300) == -1 && f == 38 &&
+              ll_not(38, 300, 1'b1) == 0 && ov_any(300) == 0,
+              $sformatf("locked at %0d, lol from edge %0d", first_locked(300), f));
         $display("checks = %0d", checks);
         $display("fails = %0d", fails);
         $finish;
@@ -1110,7 +1260,7 @@ def reset_unknown(broken: bool = False) -> int:
 
 
 BENCHES = {"tb_directed": DIRECTED_TB, "tb_search": SEARCH_TB, "tb_lock": LOCK_TB,
-           "tb_retry": RETRY_TB}
+           "tb_claim": CLAIM_TB, "tb_retry": RETRY_TB}
 
 
 def directed(top: str) -> tuple[int, int, str]:
@@ -1162,6 +1312,12 @@ def test_band_search():
 def test_regs_sequencer_lock_gear_ovf():
     checks, fails, out = directed("tb_lock")
     assert checks == 39, out
+    assert fails == 0, _fails(out)
+
+
+def test_lock_claim_and_lock_window_known_answers():
+    checks, fails, out = directed("tb_claim")
+    assert checks == 4, out
     assert fails == 0, _fails(out)
 
 
@@ -1228,17 +1384,19 @@ def test_register_map_document_is_the_table():
     table = dict(re.findall(r"^\| (\w+) \| (0x[0-9A-F]{4}) \|$", doc, re.M))
     assert table == {r.name: f"0x{r.reset:04X}" for r in rm.REGISTERS}
     # the ones that the design chose: tracking and acquisition gains of the loop bench
-    assert rm.reset_value("GAIN") == 0x0403 and rm.reset_value("GAINACQ") == 0x8060
+    assert rm.reset_value("GAIN") == 0x0403 and rm.reset_value("GAINACQ") == 0xFFC0
+    # the lock detection's: the claim window 16 / 3, the lock window 64 / 4
+    assert rm.reset_value("LOCKCLAIM") == 0x0310 and rm.reset_value("LOCKWIN") == 0x0440
 
 
 def test_register_map_rtl_is_the_table():
     """The RTL after reset reads every address's reset value from the table, and a write of
-    ones reads back the table's read-write bits (unused and read-only bits 0, addresses 0xC
+    ones reads back the table's read-write bits (unused and read-only bits 0, addresses 0xD
     to 0xF 0); rtl/regs.sv's header states the same reset values."""
     rm = _register_map()
     reset = [rm.BY_ADDR[a].reset if a in rm.BY_ADDR else 0 for a in range(16)]
     masks = {r.addr: r.rw_mask for r in rm.REGISTERS if r.addr not in (0x0, 0x6, 0x7, 0x8)}
-    masks.update({a: 0 for a in range(12, 16)})
+    masks.update({a: 0 for a in range(13, 16)})
     lines = [f"        want[{a}] = 16'h{v:04X};" for a, v in enumerate(reset)]
     wr = []
     for a, m in masks.items():

@@ -18,7 +18,9 @@ checks what the start-up sequencer and the filter must do:
     and fine22 at 22: both sides of the wrapper's two output ports);
   * band is the preset (64); fc is 0x05 until the register write at cycle 60, then 0x38:
     fc changes at that write's edge (254 ns) and fc_req rises one edge later (258 ns), once;
-  * locked stays 0 while up never changes and rises once up toggles every cycle;
+  * locked stays 0 while up never changes and rises once up toggles every cycle (claimed by
+    LOCKCLAIM's reset windows, 16 cycles with 3 transitions; LOCKWIN, written 16 / 4, loses
+    lock);
     lol and ovf stay 0.
 Exit status non-zero on any miss.  Usage: python3 benches/cosim/smoke.py
 """

@@ -23,7 +23,8 @@ Every register access goes through two functions of an `asrota_io`:
 `int write(void *ctx, uint16_t addr, uint16_t data)`, each returning 0 when the access was
 made.  Any other value ends the call at once with `ASROTA_ERR_IO`, with no further access.
 `asrota_dev` holds the functions and what the code keeps between calls: its count of
-accesses, the fc handshake as it sees it, the last STATUS and the lock window.  Every wait is a
+accesses, the fc handshake as it sees it, the last STATUS, the lock window and the claim
+window.  Every wait is a
 bounded count of accesses; no loop runs without a bound.
 
 ## API
@@ -32,7 +33,7 @@ bounded count of accesses; no loop runs without a bound.
 |---|---|---|
 | `asrota_config_default` | lock wait 3000 reads (12 µs at 250 MHz), 2 restarts, SEARCH.R 1 (its reset) | |
 | `asrota_init` | binds a device to its access functions; makes no access | `ASROTA_ERR_ARG` for a NULL |
-| `asrota_power_up` | CTRL = 0; reads LOCKWIN.W; sets SEARCH.R; clears lol (write 1); CTRL.enable (band search from enable); for each start: waits (8 reads at most) for the start to pass its load, then for lock; restarts (CTRL.restart) a start that ends in ovf or without lock, up to `restarts` times | `ASROTA_OK` with the lock claimed, the band (TUNE) and word (FINEWORD); else `ASROTA_ERR_CAL` (ovf after every start) or `ASROTA_ERR_NO_LOCK`, the DCO stopped |
+| `asrota_power_up` | CTRL = 0; reads LOCKWIN.W and LOCKCLAIM.W; sets SEARCH.R; clears lol (write 1); CTRL.enable (band search from enable); for each start: waits (8 reads at most) for the start to pass its load, then for lock; restarts (CTRL.restart) a start that ends in ovf or without lock, up to `restarts` times | `ASROTA_OK` with the lock claimed, the band (TUNE) and word (FINEWORD); else `ASROTA_ERR_CAL` (ovf after every start) or `ASROTA_ERR_NO_LOCK`, the DCO stopped |
 | `asrota_relock` | CTRL.restart, then as `asrota_power_up` after its enable | as above |
 | `asrota_set_ratio` | waits until the last RATIO handshake is over, writes RATIO, reads it back, waits until its own hold is over (the divider has loaded the code) | `ASROTA_ERR_ARG` for a code not in the ratio table (no access made), `ASROTA_ERR_RATIO` when RATIO does not read back |
 | `asrota_ratio_write` | writes RATIO at once, whatever handshake runs, and reads it back | as above |
@@ -47,9 +48,19 @@ Result codes: `ASROTA_OK` 0, `ASROTA_ERR_IO` 1, `ASROTA_ERR_ARG` 2, `ASROTA_ERR_
 `ASROTA_ERR_LOL_RECOVERY` 7 (`asrota_status_name` gives each a short name).
 
 **The lock claim** rests on STATUS.locked read high, with ovf low, on every read of two lock
-windows (2 LOCKWIN.W reads, 128 with the reset).  The logic raises the flag after two good
-windows of detector transitions (register map, "Lock detection"), and the phase may still
-settle in the window after: in a design run of 30 seeds (100 to 129) at each corner, of 360
+windows (2 LOCKWIN.W reads, 128 with the reset), after the flag has been read high over a claim
+window (LOCKCLAIM.W reads, 16 with the reset), which the claim does not count.  The logic
+raises the flag after two good claim windows of detector transitions (register map, "Lock
+detection"), while the acquisition gains (192 / 255 at their reset) still run: their limit
+cycle reaches some 26 ps at the detector, and the gear's first step at the flag halves it.  In
+the shim's power-ups of tests/test_firmware.py's seeds (case 0 to 9 at each corner, 30 starts,
+2026-12-22, the logic of the lock claim windows) the detector's error exceeded the lock rows'
+20 ps at most 9 reads after the flag rose, never later in the 128 reads after it; a claim
+counted from the flag's first read would have rested on errors up to 32 ps.  With the reset
+windows the code claims lock 1.15 to 1.31 µs after enable (the power-ups of cases 0 to 4 at
+each corner, the same day; 1.47 to 1.53 µs with the single lock window before).  Before the
+claim windows, with one lock window, the reads began at the flag: the logic raised it after
+two good lock windows, and the phase may still settle in the window after: in a design run of 30 seeds (100 to 129) at each corner, of 360
 relocks after a frequency step of ±3 % or ±8 %, a claim after one window came in 5 while the
 detector's input error still reached 20.3 to 22.9 ps, over the 20 ps that the lock rows
 allow; with two windows none did, nor any of the 90 power-ups with their ratio walks and the

@@ -7,7 +7,7 @@ The register block of the logic `asrota_ctrl` (rtl/regs.sv): 16 addresses of 16 
 port `reg_addr[3:0] reg_wdata[15:0] reg_we reg_rdata[15:0]`.  A write takes effect on the
 falling reference edge (`clk_ref`) at which `reg_we` is high; `reg_rdata` is combinational from
 `reg_addr`.  All registers return to their reset values on `rst_n` low (asynchronous).
-Unused bits read 0 and ignore writes; addresses 0xC to 0xF read 0 and ignore writes.
+Unused bits read 0 and ignore writes; addresses 0xD to 0xF read 0 and ignore writes.
 The tables of this document are generated from the one table in `model/register_map.py`,
 which the model, the benches and the tests read, by `make registers`
 (`python3 -m model.gen_registers`), which also writes the bring-up code's header
@@ -29,8 +29,8 @@ open-loop mode only, reading the value in use; CTRL.restart is a pulse (write 1,
 | 0x1 | RATIO | rw | [5:0] fc | 0x05 (ratio 3) | the fabric ratio's code: reads back what was written at once; reaches `fc[5:0]` of the phase divider as one synchronised load with `fc_req` (below, "fc to the phase divider"). Codes: table below |
 | 0x2 | GAIN | rw | [7:0] KP | 3 | tracking proportional gain (reached a window at a time after the first lock): kick = (KP F) >> 3 in 1/256 fine unit, F below; 3 is 34/256 fine unit at band 54, the tracking gain the transistor loop bench signs off |
 | | | | [15:8] KI | 4 | tracking integral gain: step = (KI F) >> 7 in 1/256 fine unit; 4 is 2/256 unit at band 54 |
-| 0x3 | LOCKWIN | rw | [7:0] W | 64 | lock window in reference cycles (0 means 256); also the frequency check's empty window (a ring that stopped) |
-| | | | [15:8] M | 4 | detector transitions a window needs for lock |
+| 0x3 | LOCKWIN | rw | [7:0] W | 64 | lock window in reference cycles (0 means 256): loses lock (two poor windows in a row after the lock), paces the gear's stages (one a window's end) and is the frequency check's empty window (a ring that stopped) |
+| | | | [15:8] M | 4 | detector transitions of the lock window: fewer than M/2 is a poor window |
 | 0x4 | BAND | rw | [6:0] band | 64 | band preset: coarse band of a preset start, and the band in idle |
 | 0x5 | FINE | rw | [13:0] fine | 0x1000 (16.0 units) | fine preset (integer [13:8], fraction [7:0]): fine word of a preset start and in idle, in 1/256 unit; values above 32.0 load 32.0 |
 | 0x6 | STATUS | r, w1c | [0] locked | 0 | lock flag (lock detection, below) |
@@ -42,13 +42,15 @@ open-loop mode only, reading the value in use; CTRL.restart is a pulse (write 1,
 | | | | [9:8] retries | 0 | retries of a dead start, or of a ring that stopped while the loop ran, used by this start (below); cleared by a new start (enable, CTRL.restart) |
 | 0x7 | TUNE | r, w (open loop) | [6:0] band | 64 | coarse band in use (`band[6:0]`); a write in open-loop mode sets it |
 | 0x8 | FINEWORD | r, w (open loop) | [13:0] word | 0x1000 | current fine word (integer [13:8], fraction [7:0]); a write in open-loop mode sets it (values above 32.0 give 32.0) |
-| 0x9 | GAINACQ | rw | [7:0] KP | 96 | acquisition proportional gain (until the first lock), as GAIN.KP; 96 is 4.36 units at band 54, the acquisition gain the transistor loop bench signs off |
-| | | | [15:8] KI | 128 | acquisition integral gain, as GAIN.KI; 128 is 93/256 unit at band 54 |
+| 0x9 | GAINACQ | rw | [7:0] KP | 192 | acquisition proportional gain (until the first lock; then the gear's stages, max(GAIN.KP, KP >> stage)), as GAIN.KP; 192 is 8.72 units at band 54. Writing GAINACQ equal to GAIN starts the loop at its tracking gains from the first cycle (max(tracking, acquisition >> stage) is then the tracking gain) |
+| | | | [15:8] KI | 255 | acquisition integral gain, as GAIN.KI; 255 is 185/256 unit at band 54 |
 | 0xA | SCHED | rw | [7:0] B0 | 39 | gain scheduling offset: F = band + B0 |
 | | | | [8] off | 0 | 1: scheduling off, F = 128 (KP then in 1/16 unit, KI in 1/256 unit) |
 | 0xB | SEARCH | rw | [7:0] W | 16 | band search: decisions a comparison looks at, at most (0 means 1) |
 | | | | [11:8] S | 0 | band search: settle decisions skipped after each restart of the divider (S > 0 shortens the first run that the comparison weighs: keep 0 unless the DCO needs time to settle after a band change) |
 | | | | [13:12] R | 1 | retries of a dead start (0 to 3): a start that finds the DCO dead or off its range parks the ring and runs again up to R times before ovf (below); 0: no retry |
+| 0xC | LOCKCLAIM | rw | [7:0] W | 16 | claim window in reference cycles (0 means 256): two good claim windows in a row claim lock (lock detection, below), 32 cycles after the loop settles with 16; ignored while locked |
+| | | | [15:8] M | 3 | detector transitions a claim window needs to be good (and no slip of the frequency check in it). 3, not 2: with 2 a beat whose decisions run 8 to 10 cycles (a period error of 5 to 6 %) can give two good claim windows between its slips and be claimed for a cycle or more, which starts the gear's stages, before its next slip drops it with lol; with 3 none of those beats gives a good claim window, and the model's lock times are within 4 ns of those with 2 (docs/logic.md) |
 
 Reset values of the whole registers (reg_rdata after reset):
 
@@ -63,9 +65,10 @@ Reset values of the whole registers (reg_rdata after reset):
 | STATUS | 0x0000 |
 | TUNE | 0x0040 |
 | FINEWORD | 0x1000 |
-| GAINACQ | 0x8060 |
+| GAINACQ | 0xFFC0 |
 | SCHED | 0x0027 |
 | SEARCH | 0x1010 |
+| LOCKCLAIM | 0x0310 |
 
 ## Sequencer state codes
 
@@ -105,10 +108,13 @@ The detector's `up` = 1 says the feedback edge was late (the DCO must speed up),
     integral <= integral + e * step
 
 (KP, KI) are GAINACQ's until the first lock, then max(GAIN, GAINACQ >> g) with g = 1 at the
-first lock and one more at every lock window's end (up to 7): the gains halve a window at a
-time down to GAIN's (the gear, one way: a loss of lock does not return to acquisition; a new
-start does).  With the reset values: (96, 128) until the lock, then (48, 64), (24, 32),
-(12, 16), (6, 8) and from the fifth window's end (3, 4), where GAINACQ >> 5 is GAIN itself.
+first lock and one more at every lock window's end (LOCKWIN.W; up to 7): the gains halve a
+window at a time down to GAIN's (the gear, one way: a loss of lock does not return to
+acquisition; a new start does).  With the reset values: (192, 255) until the lock, then
+(96, 127) from the lock, (48, 63), (24, 31), (12, 15) and (6, 7) from the next five lock
+windows' ends, and from the sixth (3, 4): 192 >> 6 = 3 is GAIN.KP and 255 >> 6 = 3 falls under
+GAIN.KI = 4.  Writing GAINACQ equal to GAIN runs the loop at its tracking gains from its first
+cycle.
 The gain scheduling holds the kick's
 frequency step over the corners: the DCO's fine step in frequency at the lock point scales as
 1/(B0 + band) (docs/loop_gains.md).  With the defaults at band 54 (the typical corner's lock
@@ -121,7 +127,10 @@ parameters of the model bench's runs of 2026-12-20 21:27 to 22:10; Loop gains,
 "Tracking gains for the band-cell DCO"); 14.61 / 7.82 / 20.78 MHz in the sign-off run of .ci/run
 on 01bb967 (2026-12-21 08:22 UTC, model).  The lock window's reset (W 64, M 4) holds the lock of the tracking gains' slow,
 noise-driven wander: with W 16, and at ss with W 32, the model's lock runs lost it by the
-transition count (docs/failures/rtl-lock-window-tracking-gains.md).
+transition count (docs/failures/rtl-lock-window-tracking-gains.md); the claim has a window of
+its own (LOCKCLAIM, reset W 16, M 3), so that lock is claimed 32 cycles after the loop settles
+rather than 128.  The acquisition reset (192, 255) and LOCKCLAIM's were chosen on the model's
+lock runs (the logic's twin; docs/logic.md, "Lock, loss of lock and the gear").
 
 ## Start-up sequence
 
@@ -203,12 +212,23 @@ never pins at word 0 (the transistor loop bench's) is not changed by it.
 
 ## Lock detection
 
-While the loop runs, each window of W reference cycles counts the changes of `up` (the cited
-dissertation, Section 4.2.1.3, counts transitions in a window the same way).  A window is
-good with at least M changes and no slip (below), poor with fewer than M/2.  Two good windows
-in a row set `locked`; two poor windows in a row clear it and, if it was set, set the sticky
-`lol`; a single poor window between others, and a window between M/2 and M, hold it.
-Open-loop mode, idle and a restart clear `locked` (without lol).
+While the loop runs, two windows count the changes of `up` (the cited dissertation, Section
+4.2.1.3, counts transitions in a window the same way), each from the edge the loop closes and
+each restarting at its own end:
+
+* the **claim window**, LOCKCLAIM.W reference cycles (reset 16), claims lock.  It is good with
+  at least LOCKCLAIM.M changes (reset 3) and no slip (below).  Two good claim windows in a row
+  set `locked` (and start the gear).  Once `locked` is set the claim windows matter no more
+  until the lock is lost.
+* the **lock window**, LOCKWIN.W cycles (reset 64), loses lock and paces the gear's stages.
+  It is poor with fewer than LOCKWIN.M / 2 changes (reset M 4: at most one).  Two poor lock
+  windows in a row, the first ending while `locked`, clear it and set the sticky `lol`; a
+  single poor window between others, and a window of M/2 changes or more, hold it.
+
+So lock is claimed two claim windows (32 cycles) after the loop settles, while the long lock
+window holds a locked loop's slow limit cycle at the tracking gains.  With LOCKCLAIM equal to
+LOCKWIN the two windows are one (the logic as it was with a single window).  Open-loop mode,
+idle and a restart clear `locked` (without lol).
 
 A transition count alone takes a beat faster than about M / (2 W) of the period (runs of
 equal decisions shorter than W / M cycles) for lock.  So a frequency check runs beside it, on
@@ -222,9 +242,16 @@ phase drift of 1.5 to 2 feedback periods, which a period error e reaches within 
 1.5 / |e| + 2 cycles (3 %: 53 cycles; 8 %: 21; 20 %: 10, logic bench).  A slip
 
 * while `locked`: `locked` falls and `lol` rises at that edge;
-* before lock: its window and the good window before it do not count, so `locked` is never
-  claimed while the check fails; a window that the count alone would call good with a slip in
-  it is a beat taken for lock (a band far off frequency): `lol` rises.
+* before lock: its claim window and the good claim window before it do not count, so `locked`
+  is never claimed while the check fails; a claim window or a lock window that the count
+  alone would call good (at least its M changes) with a slip in it is a beat taken for lock
+  (a band far off frequency): `lol` rises at that window's end.
+
+A beat whose decisions run L cycles slips every 4 L cycles or so (two slips of a period make
+the check trip); a claim needs two good claim windows free of a slip, 2 W cycles, and a claim
+window counts about W / L changes.  With M = 3 no beat with a good count leaves two claim
+windows in a row free of a slip; with M = 2 a beat of runs of 8 to 10 cycles can (LOCKCLAIM.M's
+text above).
 
 A ring that stops while the loop runs gives no feedback edge: W edges in a row without one
 (a lock is lost two edges after the stop, by the slip count) are a retry of the start while

@@ -7,7 +7,7 @@ The register block of the logic `asrota_ctrl` (rtl/regs.sv): 16 addresses of 16 
 port `reg_addr[3:0] reg_wdata[15:0] reg_we reg_rdata[15:0]`.  A write takes effect on the
 falling reference edge (`clk_ref`) at which `reg_we` is high; `reg_rdata` is combinational from
 `reg_addr`.  All registers return to their reset values on `rst_n` low (asynchronous).
-Unused bits read 0 and ignore writes; addresses 0xC to 0xF read 0 and ignore writes.
+Unused bits read 0 and ignore writes; addresses 0xD to 0xF read 0 and ignore writes.
 The tables of this document are generated from the one table in `model/register_map.py`,
 which the model, the benches and the tests read, by `make registers`
 (`python3 -m model.gen_registers`), which also writes the bring-up code's header
@@ -55,10 +55,13 @@ The detector's `up` = 1 says the feedback edge was late (the DCO must speed up),
     integral <= integral + e * step
 
 (KP, KI) are GAINACQ's until the first lock, then max(GAIN, GAINACQ >> g) with g = 1 at the
-first lock and one more at every lock window's end (up to 7): the gains halve a window at a
-time down to GAIN's (the gear, one way: a loss of lock does not return to acquisition; a new
-start does).  With the reset values: (96, 128) until the lock, then (48, 64), (24, 32),
-(12, 16), (6, 8) and from the fifth window's end (3, 4), where GAINACQ >> 5 is GAIN itself.
+first lock and one more at every lock window's end (LOCKWIN.W; up to 7): the gains halve a
+window at a time down to GAIN's (the gear, one way: a loss of lock does not return to
+acquisition; a new start does).  With the reset values: (192, 255) until the lock, then
+(96, 127) from the lock, (48, 63), (24, 31), (12, 15) and (6, 7) from the next five lock
+windows' ends, and from the sixth (3, 4): 192 >> 6 = 3 is GAIN.KP and 255 >> 6 = 3 falls under
+GAIN.KI = 4.  Writing GAINACQ equal to GAIN runs the loop at its tracking gains from its first
+cycle.
 The gain scheduling holds the kick's
 frequency step over the corners: the DCO's fine step in frequency at the lock point scales as
 1/(B0 + band) (docs/loop_gains.md).  With the defaults at band 54 (the typical corner's lock
@@ -71,7 +74,10 @@ parameters of the model bench's runs of 2026-12-20 21:27 to 22:10; Loop gains,
 "Tracking gains for the band-cell DCO"); 14.61 / 7.82 / 20.78 MHz in the sign-off run of .ci/run
 on 01bb967 (2026-12-21 08:22 UTC, model).  The lock window's reset (W 64, M 4) holds the lock of the tracking gains' slow,
 noise-driven wander: with W 16, and at ss with W 32, the model's lock runs lost it by the
-transition count (docs/failures/rtl-lock-window-tracking-gains.md).
+transition count (docs/failures/rtl-lock-window-tracking-gains.md); the claim has a window of
+its own (LOCKCLAIM, reset W 16, M 3), so that lock is claimed 32 cycles after the loop settles
+rather than 128.  The acquisition reset (192, 255) and LOCKCLAIM's were chosen on the model's
+lock runs (the logic's twin; docs/logic.md, "Lock, loss of lock and the gear").
 
 ## Start-up sequence
 
@@ -153,12 +159,23 @@ never pins at word 0 (the transistor loop bench's) is not changed by it.
 
 ## Lock detection
 
-While the loop runs, each window of W reference cycles counts the changes of `up` (the cited
-dissertation, Section 4.2.1.3, counts transitions in a window the same way).  A window is
-good with at least M changes and no slip (below), poor with fewer than M/2.  Two good windows
-in a row set `locked`; two poor windows in a row clear it and, if it was set, set the sticky
-`lol`; a single poor window between others, and a window between M/2 and M, hold it.
-Open-loop mode, idle and a restart clear `locked` (without lol).
+While the loop runs, two windows count the changes of `up` (the cited dissertation, Section
+4.2.1.3, counts transitions in a window the same way), each from the edge the loop closes and
+each restarting at its own end:
+
+* the **claim window**, LOCKCLAIM.W reference cycles (reset 16), claims lock.  It is good with
+  at least LOCKCLAIM.M changes (reset 3) and no slip (below).  Two good claim windows in a row
+  set `locked` (and start the gear).  Once `locked` is set the claim windows matter no more
+  until the lock is lost.
+* the **lock window**, LOCKWIN.W cycles (reset 64), loses lock and paces the gear's stages.
+  It is poor with fewer than LOCKWIN.M / 2 changes (reset M 4: at most one).  Two poor lock
+  windows in a row, the first ending while `locked`, clear it and set the sticky `lol`; a
+  single poor window between others, and a window of M/2 changes or more, hold it.
+
+So lock is claimed two claim windows (32 cycles) after the loop settles, while the long lock
+window holds a locked loop's slow limit cycle at the tracking gains.  With LOCKCLAIM equal to
+LOCKWIN the two windows are one (the logic as it was with a single window).  Open-loop mode,
+idle and a restart clear `locked` (without lol).
 
 A transition count alone takes a beat faster than about M / (2 W) of the period (runs of
 equal decisions shorter than W / M cycles) for lock.  So a frequency check runs beside it, on
@@ -172,9 +189,16 @@ phase drift of 1.5 to 2 feedback periods, which a period error e reaches within 
 1.5 / |e| + 2 cycles (3 %: 53 cycles; 8 %: 21; 20 %: 10, logic bench).  A slip
 
 * while `locked`: `locked` falls and `lol` rises at that edge;
-* before lock: its window and the good window before it do not count, so `locked` is never
-  claimed while the check fails; a window that the count alone would call good with a slip in
-  it is a beat taken for lock (a band far off frequency): `lol` rises.
+* before lock: its claim window and the good claim window before it do not count, so `locked`
+  is never claimed while the check fails; a claim window or a lock window that the count
+  alone would call good (at least its M changes) with a slip in it is a beat taken for lock
+  (a band far off frequency): `lol` rises at that window's end.
+
+A beat whose decisions run L cycles slips every 4 L cycles or so (two slips of a period make
+the check trip); a claim needs two good claim windows free of a slip, 2 W cycles, and a claim
+window counts about W / L changes.  With M = 3 no beat with a good count leaves two claim
+windows in a row free of a slip; with M = 2 a beat of runs of 8 to 10 cycles can (LOCKCLAIM.M's
+text above).
 
 A ring that stops while the loop runs gives no feedback edge: W edges in a row without one
 (a lock is lost two edges after the stop, by the slip count) are a retry of the start while
