@@ -154,6 +154,7 @@ def _register_map():
 
 RM = _register_map()
 A_CTRL, A_RATIO, A_LOCKWIN, A_BAND, A_FINE = RM.A_CTRL, RM.A_RATIO, RM.A_LOCKWIN, RM.A_BAND, RM.A_FINE
+A_GAINACQ, A_LOCKCLAIM = RM.A_GAINACQ, RM.A_LOCKCLAIM
 CTRL_ENABLE, CTRL_PRESET = RM.CTRL_ENABLE, RM.CTRL_PRESET
 # Gains with the band scheduling on (SCHED at reset, B0 = 39): kick = (KP (band + B0)) >> 3 and
 # step = (KI (band + B0)) >> 7 in 1/256 fine unit.  Tracking gains KP 3, KI 4 (GAIN's reset
@@ -164,8 +165,6 @@ CTRL_ENABLE, CTRL_PRESET = RM.CTRL_ENABLE, RM.CTRL_PRESET
 # GAIN: the filter runs at max(GAIN, GAINACQ >> stage), so at the tracking gains from its first
 # update, with no gear (the register table, GAINACQ).
 KP, KI = RM.KP_TRACK, RM.KI_TRACK
-A_GAINACQ = RM.A_GAINACQ
-A_LOCKCLAIM = RM.BY_NAME["LOCKCLAIM"].addr
 CLAIM_W, CLAIM_M = 4, 1 # lock claimed on two good windows of 4 cycles with a transition each
                         # (the locked limit cycle's period is 5 to 7 cycles, so a change in
                         # every 4; the step's take-up and the integral's undershoot after it
