@@ -20,7 +20,9 @@ folder, the bench's own (Python and children) bench.cpu.json.
 Every block these runs simulate: dco_stage, phbuf, outbuf, phmux, div16, bbpd, refbuf (the
 levels above, dco_ring and dco_core, are included from circuits/).
 
-Prints (model figures, rows model.*): lock_us, bandwidth_mhz, jitter_rms_ps; and the measured
+Prints (model figures, rows model.*): lock_us, bandwidth_mhz, jitter_rms_ps (the worst over
+eight lock words across a fine unit, with jitter_rms_worst_word and jitter_rms_best_ps, and a
+note a word); and the measured
 block parameters (schematic, this corner): lock_band, lock_fine, f_lock_ghz, t0_ps,
 dt_band0_ps .. dt_band6_ps, dt_fine_ps, dt_dsm_ps, kfine_mhz, kdsm_mhz, det_offset_ps,
 det_hyst_ps, det_window_ps, det_meta_window_ps, det_unresolved_ps, det_equiv_window_ps,
@@ -221,10 +223,22 @@ def model_figures(params) -> dict:
              "jitter_rms_ps": {"kp_reg": loop.KP, "ki_reg": loop.KI}}
     for name in ("lock_us", "bandwidth_mhz", "jitter_rms_ps"):
         try:
+            if name == "jitter_rms_ps":
+                # the worst over eight lock words across a fine unit, its word and the best
+                cpu = time.process_time()
+                sweep = mf.jitter_over_words(params, **gains[name])
+                out.update(mf.word_figures(sweep))
+                for line in mf.word_notes(sweep):
+                    spice.note(line)
+                spice.note(f"jitter over {len(sweep.estimates)} lock words: "
+                           f"{time.process_time() - cpu:.1f} CPU s of the model")
+                continue
             out[name] = float(getattr(mf, name)(params, **gains[name]))
         except Exception as why:       # noqa: BLE001 - any failure of the model is a failed figure
             spice.note(f"model figure {name}: {type(why).__name__}: {str(why)[:160]}")
             out[name] = None
+            if name == "jitter_rms_ps":
+                out["jitter_rms_worst_word"] = out["jitter_rms_best_ps"] = None
     return out
 
 

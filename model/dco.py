@@ -9,6 +9,18 @@ own measured period step:
 
 with bit_k(band) the k-th bit of the 7-bit binary band code, units the number of ones of the
 fine thermometer fine[31:0] (0..32) and dsm the dithered unit (0 or 1).
+
+The logic's modulator (rtl/dsm.sv) dithers the fine word w in half units: level L = 2w
+quantised, thermometer L >> 1 and dsm L & 1, so level L loads
+
+    T_fine(L) = (L >> 1) dt_fine + (L & 1) dt_dsm,   L = 0..64,
+
+and over the cycles the first-order modulator takes floor(2w) and floor(2w) + 1 with the
+density frac(2w) of the upper one.  The mean period against the word is then a staircase
+(fine_mean_s), not the line w dt_fine: its local slope (fine_slope_s) is 2 dt_dsm where the
+word's fraction lies in [0, 0.5) (level 2n to 2n + 1: the dsm unit on) and
+2 (dt_fine - dt_dsm) in [0.5, 1) (level 2n + 1 to 2n + 2: the dsm unit off, thermometer unit
+n on); the two are equal, dt_fine, only when dt_dsm is half of dt_fine.
 """
 from __future__ import annotations
 
@@ -40,6 +52,87 @@ def period_s(p: BlockParams, band: int, units: int, dsm: int = 0) -> float:
     if dsm not in (0, 1):
         raise ValueError(f"dsm must be 0 or 1, got {dsm!r}")
     return p.t0_s + band_period_s(p, band) + int(units) * p.dt_fine_s + int(dsm) * p.dt_dsm_s
+
+
+DSM_LEVELS = 2     # the logic's modulator dithers the word in half units (rtl/dsm.sv)
+
+
+def check_word(word) -> float:
+    """The fine word (fine units, 0 <= w <= 32) as a float; anything else raises ValueError."""
+    if isinstance(word, bool) or not isinstance(word, (int, float, np.integer, np.floating)) \
+            or not math.isfinite(word) or not 0.0 <= word <= N_FINE:
+        raise ValueError(f"the fine word must be a number 0..{N_FINE} units, got {word!r}")
+    return float(word)
+
+
+def _levels(levels) -> int:
+    """The modulator's levels per fine unit: 2 (the logic's, half units: thermometer L >> 1,
+    dsm L & 1) or 1 (a whole-unit dither: the word's integer part on the thermometer, the
+    carry on the dsm unit); anything else raises ValueError."""
+    if isinstance(levels, bool) or levels not in (1, 2):
+        raise ValueError(f"the modulator dithers in 1 or 2 levels a fine unit, got {levels!r}")
+    return int(levels)
+
+
+def level_period_s(p: BlockParams, level: int) -> float:
+    """T_fine(L) = (L >> 1) dt_fine + (L & 1) dt_dsm: the fine bank's share of the period at
+    the logic's modulator level L = 0..64 in half units (module docstring)."""
+    if isinstance(level, bool) or int(level) != level or not 0 <= level <= 2 * N_FINE:
+        raise ValueError(f"the level must be an integer 0..{2 * N_FINE}, got {level!r}")
+    level = int(level)
+    return (level >> 1) * p.dt_fine_s + (level & 1) * p.dt_dsm_s
+
+
+def fine_mean_s(p: BlockParams, word, levels: int = DSM_LEVELS) -> float:
+    """The fine bank's share of the mean period at fine word w (0..32 units) dithered by the
+    modulator: with 2 levels a unit (the logic's), (1 - f) T_fine(L) + f T_fine(L + 1),
+    L = floor(2w), f = 2w - L (module docstring); with 1 (a whole-unit dither onto the dsm
+    unit), floor(w) dt_fine + (w - floor(w)) dt_dsm."""
+    w, levels = check_word(word), _levels(levels)
+    if levels == 1:
+        n = min(int(math.floor(w)), N_FINE - 1)
+        return n * p.dt_fine_s + (w - n) * p.dt_dsm_s
+    lo = min(int(math.floor(2 * w)), 2 * N_FINE - 1)
+    frac = 2 * w - lo
+    return (1 - frac) * level_period_s(p, lo) + frac * level_period_s(p, lo + 1)
+
+
+def dither_step_s(p: BlockParams, word, levels: int = DSM_LEVELS) -> float:
+    """The period step between the two codes the modulator dithers at word w: with 2 levels a
+    unit T_fine(L + 1) - T_fine(L), L = floor(2w) (dt_dsm where the word's fraction is in
+    [0, 0.5), dt_fine - dt_dsm in [0.5, 1)); with 1, dt_dsm.  Raises at w = 32, which has no
+    level above."""
+    w, levels = check_word(word), _levels(levels)
+    lo = int(math.floor(levels * w))
+    if lo >= levels * N_FINE:
+        raise ValueError(f"at word {w} the modulator has no level above to dither to")
+    if levels == 1:
+        return p.dt_dsm_s
+    return level_period_s(p, lo + 1) - level_period_s(p, lo)
+
+
+def fine_slope_s(p: BlockParams, word, levels: int = DSM_LEVELS) -> float:
+    """The local slope of the mean period against the word at w, per fine unit: levels times
+    the dither's step (dither_step_s): 2 dt_dsm for a word fraction in [0, 0.5) and
+    2 (dt_fine - dt_dsm) in [0.5, 1) with the logic's half units (module docstring)."""
+    return _levels(levels) * dither_step_s(p, word, levels)
+
+
+def at_word(p: BlockParams, band: int, word, levels: int = DSM_LEVELS) -> BlockParams:
+    """p with t0 moved so that the mean period at (band, fine word w, dithered by a modulator
+    of `levels` a unit, fine_mean_s) is the locked period t_ref / n_div: the loop locks at w
+    in that band.  Every step kept; the source's
+    recorded lock code is dropped (its period no longer holds: model.dco.at_lock_code leaves
+    the result as it is) and the placement recorded as source["placed_at"].  Raises
+    ValueError on a word outside 0..32 or a shift that leaves t0 at or below zero."""
+    w = check_word(word)
+    shift = p.t_out_s - (period_s(p, band, 0) + fine_mean_s(p, w, levels))
+    if not p.t0_s + shift > 0:
+        raise ValueError(f"placing the lock at band {band}, word {w} leaves t0 at "
+                         f"{(p.t0_s + shift) * 1e12:.3f} ps")
+    src = {k: v for k, v in (p.source or {}).items() if k != "lock_code"}
+    src["placed_at"] = {"band": int(band), "word": w, "t0_shift_s": shift}
+    return dataclasses.replace(p, t0_s=p.t0_s + shift, source=src)
 
 
 def anchored(p: BlockParams, band: int, units: int, period: float) -> BlockParams:

@@ -4,7 +4,8 @@ lock_us         lock time from enable, band search included, worst over a stated
 bandwidth_mhz   the closed loop's jitter-transfer bandwidth, detector gain linearised at the
                 simulated error
 jitter_rms_ps   rms jitter of the 4 GHz output, 10 kHz to 125 MHz, an estimate from the
-                model's simulated noise sources
+                model's simulated noise sources: the worst over eight lock words across one
+                fine unit (jitter_over_words)
 settle_error_pct  the model's settling against the transistors' (the settling time itself:
                 benches/asrota_bench/loop_measure.settle_ns, for both traces alike)
 step_trace      the model's run of a reference phase step
@@ -20,7 +21,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import detector, linear, loop, noise
+from . import dco, detector, linear, loop, noise
 from . import register_map as rm
 from .dco import at_lock_code, lock_code
 from .params import BlockParams
@@ -117,13 +118,14 @@ def lock_us(p: BlockParams, logic_factory=None, **kw) -> float:
 
 def locked_trace(p: BlockParams, logic_factory=None, n_cycles: int = 6000, seed: int = 1,
                  noise=True, record_edges: bool = False, kp_reg=None, ki_reg=None,
-                 ref_pm=None):
+                 ref_pm=None, at=None):
     """A run started at the lock code (model.dco.lock_code: the band and fine word of the
     locked period) with CTRL.enable and CTRL.preset, so that it locks without a search; the
     DCO anchored at the lock code p records (model.dco.at_lock_code), so that the run locks in
-    the measured lock band and its gains are scheduled by that band."""
+    the measured lock band and its gains are scheduled by that band.  at = (band, word), when
+    given, is the start instead (p then already placed there, model.dco.at_word)."""
     p = at_lock_code(p)
-    band, units = lock_code(p)
+    band, units = lock_code(p) if at is None else at
     word = int(round(units * 256))
     factory = logic_factory or _twin()
     return loop.simulate(p, factory(), n_cycles,
@@ -229,11 +231,21 @@ def transfer_td(p: BlockParams, logic_factory, f_hz: float, amp_s: float,
 
 # ---- jitter --------------------------------------------------------------------------------
 
+RISE_MIN = 1e-6          # a staircase rising by less than this share of dt_fine a unit: flat
+JITTER_WORDS = 8          # lock words across one fine unit: w0 + j/8, j = 0..7
+
+
 @dataclass
 class JitterEstimate:
     """The integrated jitter of one model run and its linearised breakdown (all in ps rms,
     f_lo..f_hi).  total_ps: from the run's own output spectrum; linear_ps: the sum of the
-    linearised sources; by_source_ps: each source alone."""
+    linearised sources; by_source_ps: each source alone.  band, word: where the run was
+    started and its DCO placed (the lock word); mean_word: the run's mean fine word after the
+    skip; k_t_s: the DCO gain of the linear part, the staircase's local slope at word
+    (model.dco.fine_slope_s); bandwidth_mhz: the linearised loop's at that gain.  Where the
+    staircase does not rise at the word (k_t_s at most RISE_MIN dt_fine: the loop cannot
+    hold that word) the linear part is not made: linear_ps and bandwidth_mhz NaN,
+    by_source_ps empty, note says so; total_ps, the run's own, stands."""
     total_ps: float
     linear_ps: float
     by_source_ps: dict
@@ -245,6 +257,12 @@ class JitterEstimate:
     f_lin_hz: np.ndarray = field(repr=False)
     s_lin: dict = field(repr=False)
     corner: str = ""
+    band: int = -1
+    word: float = math.nan
+    mean_word: float = math.nan
+    k_t_s: float = math.nan
+    bandwidth_mhz: float = math.nan
+    note: str = ""
 
 
 def tie_s(edges_s, t_out_s: float) -> np.ndarray:
@@ -256,47 +274,147 @@ def tie_s(edges_s, t_out_s: float) -> np.ndarray:
     return e - e[0] - np.arange(e.size) * t_out_s
 
 
+def dsm_levels(logic_factory) -> int:
+    """The levels a fine unit of the logic's modulator (its class attribute DSM_LEVELS: 2 for
+    the twin, whose modulator works in half units as rtl/dsm.sv; model.dco.fine_mean_s), which
+    shape the DCO's staircase; a logic that does not say, or says something else than 1 or 2,
+    raises FigureError."""
+    levels = getattr(logic_factory, "DSM_LEVELS", None)
+    if isinstance(levels, bool) or levels not in (1, 2):
+        raise FigureError(f"the logic {getattr(logic_factory, '__name__', logic_factory)!r} "
+                          f"gives DSM_LEVELS {levels!r}, not 1 or 2: the DCO's staircase is "
+                          f"unknown")
+    return int(levels)
+
+
 def jitter_breakdown(p: BlockParams, logic_factory=None, n_cycles: int = 2 ** 17,
                      skip_cycles: int = 2000, seed: int = 1, f_lo_hz: float = 1e4,
                      f_hi_hz: float = 125e6, nperseg: int = 2 ** 20,
-                     kp_reg: int | None = None, ki_reg: int | None = None) -> JitterEstimate:
+                     kp_reg: int | None = None, ki_reg: int | None = None,
+                     word: float | None = None) -> JitterEstimate:
     """Integrated jitter of the 4 GHz output from f_lo to f_hi, an estimate from simulated
-    noise (model):
+    noise (model), with the lock at one fine word:
+      place    the DCO anchored at the lock code p records (model.dco.at_lock_code), band and
+               word of model.dco.lock_code; with `word` given, t0 moved so that the dithered
+               mean period at that word of the same band is the locked period
+               (model.dco.at_word, the staircase of the logic's modulator), and the run
+               started there
       run      a locked run (locked_trace) with every noise source on (DCO white and flicker,
                reference, detector; the delta-sigma and bang-bang quantisation are in the loop);
                the output's TIE x(m) at every DCO rising edge after skip_cycles; its
                one-sided spectrum S_x (model.noise.psd, Welch, sampled at f0 = 4 GHz);
                total = sqrt(integral_{f_lo}^{f_hi} S_x df)
       sources  the linearised loop (model.linear.output_psds) with Kbb and the gains of the
-               run itself (linearise, as in bandwidth_mhz): each source's integral alone, and
-               their sum, which holds no limit cycle and is a check of the run.
+               run itself (linearise, as in bandwidth_mhz) and the DCO gain K_t the local
+               slope of the staircase at the word (model.dco.fine_slope_s; the dither's step
+               model.dco.dither_step_s, with the logic's DSM_LEVELS, dsm_levels): each
+               source's integral alone, and their sum, which holds no limit cycle and is a
+               check of the run.
     kp_reg and ki_reg, when given, are the GAIN register's tracking gains of the run.
     """
-    tr = locked_trace(p, logic_factory, n_cycles, seed, True, True, kp_reg=kp_reg, ki_reg=ki_reg)
-    lin = linearise(p, tr, skip_cycles)
+    factory = logic_factory or _twin()
+    levels = dsm_levels(factory)
+    pa = at_lock_code(p)
+    band, units = lock_code(pa)
+    if word is not None:
+        units = dco.check_word(word)
+        pa = dco.at_word(pa, band, units, levels)
+    tr = locked_trace(pa, factory, n_cycles, seed, True, True, kp_reg=kp_reg,
+                      ki_reg=ki_reg, at=(band, units))
+    lin = linearise(pa, tr, skip_cycles)
     edges = tr.edges_s[tr.edges_s >= tr.t_ref_s[skip_cycles]]
-    x = tie_s(edges, p.t_out_s)
+    x = tie_s(edges, pa.t_out_s)
     if x.size < nperseg:
         raise FigureError(f"{x.size} output edges after the skip: fewer than one segment of "
                           f"{nperseg}")
-    f_run, s_run = noise.psd(x, p.f0_hz, nperseg)
+    f_run, s_run = noise.psd(x, pa.f0_hz, nperseg)
     if f_run[0] > f_lo_hz:
         raise FigureError(f"the spectrum starts at {f_run[0]:.3g} Hz, above {f_lo_hz:g} Hz")
     total = math.sqrt(noise.integrate(f_run, s_run, f_lo_hz, f_hi_hz))
+    k_t = dco.fine_slope_s(pa, units, levels)
+    mean_word = float(np.mean(tr.word_units[skip_cycles:]))
     f_lin = noise.log_grid(f_lo_hz, f_hi_hz)
-    s_lin = linear.output_psds(f_lin, p, lin.kbb_per_s, lin.kp_units, lin.ki_units)
-    by = {k: math.sqrt(noise.integrate(f_lin, v, f_lo_hz, f_hi_hz)) * 1e12
-          for k, v in s_lin.items()}
-    lin_ps = math.sqrt(sum(v ** 2 for v in by.values()))
+    if k_t > RISE_MIN * pa.dt_fine_s:
+        s_lin = linear.output_psds(f_lin, pa, lin.kbb_per_s, lin.kp_units, lin.ki_units,
+                                   k_t_s=k_t, dsm_step_s=dco.dither_step_s(pa, units, levels))
+        by = {k: math.sqrt(noise.integrate(f_lin, v, f_lo_hz, f_hi_hz)) * 1e12
+              for k, v in s_lin.items()}
+        lin_ps = math.sqrt(sum(v ** 2 for v in by.values()))
+        try:
+            bw = linear.bandwidth_hz(pa, lin.kbb_per_s, lin.kp_units, lin.ki_units, k_t) / 1e6
+            note = ""
+        except ValueError as why:
+            bw, note = math.nan, f"no linearised bandwidth: {why}"
+    else:
+        s_lin, by, lin_ps, bw = {}, {}, math.nan, math.nan
+        note = (f"the mean period falls or stays flat with the word at {units:.4g} (local "
+                f"slope {k_t * 1e12:.4g} ps a unit): the loop cannot hold that word, so no "
+                f"linearised breakdown there; the run's own figure stands")
     return JitterEstimate(total * 1e12, lin_ps, by, lin, f_lo_hz, f_hi_hz,
-                          f_run, s_run, f_lin, s_lin, p.corner)
+                          f_run, s_run, f_lin, s_lin, pa.corner, band=int(band), word=units,
+                          mean_word=mean_word, k_t_s=k_t, bandwidth_mhz=bw, note=note)
+
+
+@dataclass
+class JitterOverWords:
+    """jitter_breakdown at each lock word of words (in that order): worst and best by
+    total_ps (the first of equal ones)."""
+    estimates: list
+    worst: JitterEstimate
+    best: JitterEstimate
+
+    @property
+    def words(self) -> list:
+        return [e.word for e in self.estimates]
+
+
+def lock_words(p: BlockParams, positions: int = JITTER_WORDS) -> tuple[int, list]:
+    """(band, words): the anchored lock code's band (model.dco.at_lock_code, lock_code) and
+    w0 + j / positions, j = 0 .. positions - 1, w0 the integer part of its fine word (at most
+    31, so that every word has a level above it)."""
+    if isinstance(positions, bool) or not isinstance(positions, (int, np.integer)) \
+            or positions < 2:
+        raise FigureError(f"the lock word needs at least 2 positions across a fine unit, got "
+                          f"{positions!r}")
+    band, units = lock_code(at_lock_code(p))
+    w0 = min(int(math.floor(units)), dco.N_FINE - 1)
+    return int(band), [w0 + j / positions for j in range(int(positions))]
+
+
+def worst_over_words(estimates) -> JitterOverWords:
+    """The worst (largest total_ps) and best of estimates; an empty list, or a total that is
+    not a finite positive number, raises FigureError."""
+    estimates = list(estimates)
+    if not estimates:
+        raise FigureError("no lock words to take the worst of")
+    for e in estimates:
+        t = getattr(e, "total_ps", None)
+        if isinstance(t, bool) or not isinstance(t, (int, float)) or not math.isfinite(t) \
+                or t <= 0:
+            raise FigureError(f"the jitter at word {getattr(e, 'word', '?')} is {t!r}, not a "
+                              f"positive number")
+    worst = max(estimates, key=lambda e: e.total_ps)
+    best = min(estimates, key=lambda e: e.total_ps)
+    return JitterOverWords(estimates, worst, best)
+
+
+def jitter_over_words(p: BlockParams, logic_factory=None, positions: int = JITTER_WORDS,
+                      **kw) -> JitterOverWords:
+    """jitter_breakdown with the lock placed at each of lock_words(p, positions) (the band
+    kept, t0 moved: model.dco.at_word), each run with the same seed and arguments kw; the
+    worst and best of them.  A real loop locks at whatever word its corner and temperature
+    need, and the dithered DCO's staircase makes the jitter depend on the word's fraction, so
+    the figure is the worst over the word.  Any position that fails fails the whole."""
+    _, words = lock_words(p, positions)
+    return worst_over_words(jitter_breakdown(p, logic_factory, word=w, **kw) for w in words)
 
 
 def jitter_rms_ps(p: BlockParams, logic_factory=None, **kw) -> float:
     """rms jitter of the 4 GHz output integrated from 10 kHz to 125 MHz of the output's
     phase-noise spectrum of the model run with its noise sources (jitter_breakdown's total),
-    an estimate from simulated noise, in ps."""
-    return jitter_breakdown(p, logic_factory, **kw).total_ps
+    the worst over the lock words of jitter_over_words (eight across one fine unit), an
+    estimate from simulated noise, in ps."""
+    return jitter_over_words(p, logic_factory, **kw).worst.total_ps
 
 
 # ---- settling after a phase step -------------------------------------------------------------
@@ -320,9 +438,37 @@ def step_trace(p: BlockParams, logic, writes, n_cycles: int, step_cycle: int,
                          ref_phase_s=ref_phase_s, ref_step=(step_cycle, step_s), noise=noise)
 
 
+def word_figures(sweep: JitterOverWords) -> dict:
+    """The printed figures of jitter_over_words: jitter_rms_ps (the worst), the word it came
+    at (jitter_rms_worst_word, fine units) and the best (jitter_rms_best_ps)."""
+    return {"jitter_rms_ps": sweep.worst.total_ps, "jitter_rms_worst_word": sweep.worst.word,
+            "jitter_rms_best_ps": sweep.best.total_ps}
+
+
+def word_notes(sweep: JitterOverWords) -> list[str]:
+    """One plain note a word: its figure, the run's mean word, the local slope against dt_fine
+    and the linearised sum and bandwidth at it (or why there is none)."""
+    out = []
+    for e in sweep.estimates:
+        p = e.linearised
+        lin = (f"linearised {e.linear_ps:.3f} ps, bandwidth {e.bandwidth_mhz:.3f} MHz"
+               if math.isfinite(e.linear_ps) else "no linearised part (the staircase falls)")
+        out.append(f"jitter at band {e.band} word {e.word:.4f}: {e.total_ps:.4f} ps (mean word "
+                   f"{e.mean_word:.4f}, K_t {e.k_t_s * 1e12:.4f} ps a unit, sigma_e "
+                   f"{p.sigma_e_s * 1e12:.3f} ps; {lin})")
+    return out
+
+
+def word_lines(sweep: JitterOverWords) -> list[str]:
+    """word_figures as NAME = value lines, then word_notes as notes."""
+    return ([f"{k} = {v:.4g}" for k, v in word_figures(sweep).items()]
+            + [f"note: {n}" for n in word_notes(sweep)])
+
+
 def main(argv=None) -> int:
     """python3 -m model.figures PARAMS.json [...]: each file's figures as NAME = value lines
-    (lock_us, bandwidth_mhz, jitter_rms_ps; `failed` with a note when one cannot be made)."""
+    (lock_us, bandwidth_mhz, jitter_rms_ps with jitter_rms_worst_word and jitter_rms_best_ps;
+    `failed` with a note when one cannot be made)."""
     import argparse
     import sys
     from .params import ParamError, load
@@ -339,9 +485,13 @@ def main(argv=None) -> int:
             continue
         print(f"note: model, corner {p.corner}, parameters {path}")
         for name, fn in (("lock_us", lock_us), ("bandwidth_mhz", bandwidth_mhz),
-                         ("jitter_rms_ps", jitter_rms_ps)):
+                         ("jitter_rms_ps", jitter_over_words)):
             try:
                 v = fn(p)
+                if name == "jitter_rms_ps":
+                    for line in word_lines(v):
+                        print(line)
+                    continue
                 print(f"{name} = {v:.4g}" if math.isfinite(v) else f"{name} = failed")
                 if not math.isfinite(v):
                     print(f"note: {name}: a start did not lock")

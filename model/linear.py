@@ -18,12 +18,18 @@ share a = (T_ref/2 + t_div)/T_ref = 1/2 + t_div/T_ref still runs at u(k-1):
     t_fb(k+1) - t_fb(k) - T_ref = N K_t [(1 - a) u(k) + a u(k-1)]
     G(z) = N K_t ((1 - a) z^-1 + a z^-2) / (1 - z^-1)                   [s per fine unit]
 
+K_t is the DCO's period step per fine unit at the word the loop holds: by default the measured
+fine step dt_fine; model.figures gives the local slope of the dithered staircase at the lock
+word (model.dco.fine_slope_s: 2 dt_dsm or 2 (dt_fine - dt_dsm)), and with it the dither's
+step between the two levels there (model.dco.dither_step_s; by default dt_dsm).
+
 Open loop, closed loop and the noise transfers to the output's time error x:
     L(z) = Kbb C(z) G(z)
     reference (and the detector's input noise):   H(z) = L / (1 + L)
     DCO phase noise:                              1 / (1 + L)
     bang-bang quantisation q (per decision):      C G / (1 + L)
-    delta-sigma quantisation (1 - z^-1) Q_dsm:    (K_dsm / K_t) G (1 - z^-1) / (1 + L)
+    delta-sigma quantisation (1 - z^-1) Q_dsm:    (dT_dsm / K_t) G (1 - z^-1) / (1 + L)
+                                                  (dT_dsm: the dither's step, Q_dsm in levels)
 """
 from __future__ import annotations
 
@@ -66,18 +72,32 @@ def dco_g(f_hz, p: BlockParams, k_t_s: float | None = None, a: float | None = No
     return p.n_div * k_t * ((1 - a) * zi + a * zi ** 2) / (1 - zi)
 
 
-def open_loop(f_hz, p: BlockParams, kbb_per_s: float, kp_units: float, ki_units: float):
-    """L(z) = Kbb C(z) G(z)."""
-    return kbb_per_s * filter_c(f_hz, p, kp_units, ki_units) * dco_g(f_hz, p)
+def _k_t(p: BlockParams, k_t_s):
+    """K_t: dt_fine unless given; a given one must be a positive finite number (a staircase
+    that falls or stays flat at the word holds no linear loop there)."""
+    if k_t_s is None:
+        return p.dt_fine_s
+    if isinstance(k_t_s, bool) or not isinstance(k_t_s, (int, float, np.floating)) \
+            or not math.isfinite(k_t_s) or k_t_s <= 0:
+        raise ValueError(f"the DCO gain K_t must be a positive number of seconds per fine "
+                         f"unit, got {k_t_s!r}")
+    return float(k_t_s)
 
 
-def jitter_transfer(f_hz, p, kbb_per_s, kp_units, ki_units):
+def open_loop(f_hz, p: BlockParams, kbb_per_s: float, kp_units: float, ki_units: float,
+              k_t_s: float | None = None):
+    """L(z) = Kbb C(z) G(z) (K_t = dt_fine unless given)."""
+    return kbb_per_s * filter_c(f_hz, p, kp_units, ki_units) * dco_g(f_hz, p, _k_t(p, k_t_s))
+
+
+def jitter_transfer(f_hz, p, kbb_per_s, kp_units, ki_units, k_t_s=None):
     """H(z) = L / (1 + L): reference edge time to output edge time."""
-    lz = open_loop(f_hz, p, kbb_per_s, kp_units, ki_units)
+    lz = open_loop(f_hz, p, kbb_per_s, kp_units, ki_units, k_t_s)
     return lz / (1 + lz)
 
 
-def bandwidth_hz(p: BlockParams, kbb_per_s: float, kp_units: float, ki_units: float) -> float:
+def bandwidth_hz(p: BlockParams, kbb_per_s: float, kp_units: float, ki_units: float,
+                 k_t_s: float | None = None) -> float:
     """The -3 dB frequency of |H|: the first frequency above |H|'s peak at which |H| falls
     to 1/sqrt(2), found on a log grid from f_ref/1e6 to f_ref/2 and refined by root finding.
     Raises when |H| stays above 1/sqrt(2) up to f_ref/2 (the loop has no bandwidth below
@@ -86,7 +106,7 @@ def bandwidth_hz(p: BlockParams, kbb_per_s: float, kp_units: float, ki_units: fl
         raise ValueError("Kbb must be positive and the gains not negative")
     f_ref = 1 / p.t_ref_s
     f = np.geomspace(f_ref * 1e-6, f_ref / 2, 3000)
-    mag = np.abs(jitter_transfer(f, p, kbb_per_s, kp_units, ki_units))
+    mag = np.abs(jitter_transfer(f, p, kbb_per_s, kp_units, ki_units, k_t_s))
     ipk = int(np.argmax(mag))
     below = np.nonzero(mag[ipk:] < 1 / math.sqrt(2))[0]
     if below.size == 0:
@@ -94,28 +114,41 @@ def bandwidth_hz(p: BlockParams, kbb_per_s: float, kp_units: float, ki_units: fl
     i = ipk + int(below[0])
     if i == 0:
         raise ValueError("|H| is below -3 dB at the lowest frequency: the loop does not track")
-    g = lambda x: abs(jitter_transfer(x, p, kbb_per_s, kp_units, ki_units)) - 1 / math.sqrt(2)
+    g = lambda x: abs(jitter_transfer(x, p, kbb_per_s, kp_units, ki_units, k_t_s)) \
+        - 1 / math.sqrt(2)
     return float(optimize.brentq(g, f[i - 1], f[i], xtol=1e-6 * f[i]))
 
 
 SOURCES = ("dco_white", "dco_flicker", "ref", "det", "dsm", "bb")
 
 
-def output_psds(f_hz, p: BlockParams, kbb_per_s: float, kp_units: float, ki_units: float) -> dict:
+def output_psds(f_hz, p: BlockParams, kbb_per_s: float, kp_units: float, ki_units: float,
+                k_t_s: float | None = None, dsm_step_s: float | None = None) -> dict:
     """The output time error's one-sided spectrum by source (s^2/Hz) on 0 < f < f_ref/2:
         dco_white, dco_flicker   S_x,dco |1 / (1 + L)|^2                 (model.noise.dco_sx)
         ref                      2 sigma_ref^2 / f_ref |H|^2
         det                      2 det_window^2 / f_ref |H|^2
-        dsm                      2 (1/12) / f_ref |(dt_dsm/dt_fine) G (1 - z^-1) / (1 + L)|^2
+        dsm                      2 (1/12) / f_ref |(dT_dsm/K_t) G (1 - z^-1) / (1 + L)|^2
         bb                       2 (1 - 2/pi) / f_ref |C G / (1 + L)|^2
+    with G and L at K_t (dt_fine unless given) and dT_dsm the dither's step (dt_dsm unless
+    given; model.dco.dither_step_s at the word).
     The DCO's noise above f_ref/2, which the sampling detector folds back, is left out: the
     loop's correction of it is small while the bandwidth is far below f_ref/2."""
     f = np.asarray(f_hz, float)
     f_ref = 1 / p.t_ref_s
     if np.any(f <= 0) or np.any(f >= f_ref / 2 * (1 + 1e-12)):
         raise ValueError("frequencies must lie in 0 < f <= f_ref/2")
+    k_t = _k_t(p, k_t_s)
+    if dsm_step_s is None:
+        dsm_step = p.dt_dsm_s
+    elif isinstance(dsm_step_s, bool) or not isinstance(dsm_step_s, (int, float, np.floating)) \
+            or not math.isfinite(dsm_step_s):
+        raise ValueError(f"the dither's step must be a finite number of seconds, got "
+                         f"{dsm_step_s!r}")
+    else:
+        dsm_step = float(dsm_step_s)
     c = filter_c(f, p, kp_units, ki_units)
-    g = dco_g(f, p)
+    g = dco_g(f, p, k_t)
     lz = kbb_per_s * c * g
     s_high = np.abs(1 / (1 + lz)) ** 2
     h2 = np.abs(lz / (1 + lz)) ** 2
@@ -126,6 +159,6 @@ def output_psds(f_hz, p: BlockParams, kbb_per_s: float, kp_units: float, ki_unit
         "ref": noise.white_sx(p.ref_jitter_s, f_ref) * h2,
         "det": noise.white_sx(p.det_window_s, f_ref) * h2,
         "dsm": 2 * (1 / 12) / f_ref
-               * np.abs(p.dt_dsm_s / p.dt_fine_s * g * (1 - zi) / (1 + lz)) ** 2,
+               * np.abs(dsm_step / k_t * g * (1 - zi) / (1 + lz)) ** 2,
         "bb": 2 * QUANTISATION_VARIANCE / f_ref * np.abs(c * g / (1 + lz)) ** 2,
     }

@@ -164,6 +164,10 @@ class Outputs:
 class AsrotaLogic:
     """Bit-exact twin of asrota_ctrl.  reset(), write(addr, data), clock(up), read(addr)."""
 
+    # the modulator's levels a fine unit: it dithers the word in half units (rtl/dsm.sv), which
+    # shapes the DCO's mean period against the word (model.dco.fine_mean_s)
+    DSM_LEVELS = 2
+
     def __init__(self):
         self.reset()
 

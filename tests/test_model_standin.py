@@ -18,6 +18,11 @@ WORD_MAX = 8192
 
 
 class StandinLogic:
+    # its modulator dithers the word in whole units onto the dsm unit (fine = word >> 8, dsm
+    # the carry), so the DCO's mean period is floor(w) dt_fine + frac(w) dt_dsm
+    # (model.dco.fine_mean_s with 1 level a unit)
+    DSM_LEVELS = 1
+
     def __init__(self):
         self.reset()
 
