@@ -123,6 +123,22 @@ model_agreement open; its faults check caught two of three (ring_dsm_on_two_stag
 or "missed" in the table: pending in signoff/pending with its reason.
 
 Since the last stage's CI (44ffad0):
+- The model's jitter_rms_ps is the worst over eight lock words across one fine unit
+  (model.figures.jitter_over_words; docs/model.md, The figures): the logic dithers the fine
+  word in half units, so the DCO's mean period against the word is a staircase whose local
+  slope is 2 dt_dsm on the lower half of each unit and 2 (dt_fine - dt_dsm) on the upper,
+  and the loop locks at whatever word its corner needs.  At each word t0 is moved so that the
+  lock falls there (band kept), and the linearised breakdown takes the local slope as the DCO
+  gain.  The model bench prints jitter_rms_worst_word and jitter_rms_best_ps beside it.  At ss
+  (the model bench, `signoff sim ... model --corner ss_0p665_100c` on 0c5da5e, 2026-12-22
+  09:20 UTC, model with block parameters from the schematic, an estimate from simulated
+  noise): 2.261 ps at word 13.875, best 2.116 (the table's 2.268 is the CI run on ba8b560's,
+  one anchored word).  With the fault ring_dsm_on_two_stages (the same bench on a patched
+  copy, 09:10 UTC): 9.609 ps at word 13.0, best 1.985, over the 5 ps limit, so it is no longer
+  listed in signoff/pending; the faults check itself has not run since.  The eight words cost
+  about 71 CPU s more a model bench run (82 s against 11 s for one word at ss).  The
+  bandwidth row stays at the anchored word with the mean fine step (at the local slope over
+  the words the committed tables give 8.06 to 9.16 MHz at ss and up to 24.17 MHz at ff).
 - The CI's time (docs/failures/ci-over-time.md, 2026-12-22): every transient deck takes the KLU
   solver (`.option method=trap klu`, asrota_bench.spice.TRAN_OPTIONS; the same time points,
   iterations and waveforms as Sparse, 4 to 7 % less CPU; the .noise decks keep Sparse); the
@@ -181,8 +197,9 @@ the doubled wire loads on the present design, the datasheet):
 - The model's DCO is anchored at the measured lock code (model.dco.at_lock_code): from band
   0's period and the measured band steps it lay 8.7 to 11.6 ps slow there, which at ff with
   doubled wire loads ran the model's band search off its range (docs/failures/model-lock-2x.md).
-  The fault ring_dsm_on_two_stages, caught by jitter_rms only with the unanchored model, is no
-  longer caught and is listed as a miss in signoff/pending.
+  The fault ring_dsm_on_two_stages, caught by jitter_rms only with the unanchored model, was
+  then no longer caught and was listed as a miss in signoff/pending, until jitter_rms became
+  the worst over the lock word (above).
 - The whole sign-off with every wire load doubled ran on d01d7a1 (`make signoff-w2`, 2026-12-21
   11:47 to 13:38 UTC, 111 min wall beside other runs, 619 CPU minutes): 21 of its 26 rows met;
   missed: the divider at ss (its three rows, the hand-over's first periods 9 ps off; three
@@ -276,8 +293,7 @@ over two), beyond CI's 120.
 Open (signoff/pending): model_agreement (missed at tt and ss, met at ff, at both loads; attempt
 3, ill-conditioned); the divider bench's goals (tool: the goals check can't see them; judged by
 benches/divider_goals.py); at 2x, the divider at ss (three attempts) and lock_time at ss (2.020
-us, a logic change proposed in docs/failures/model-lock-2x.md; attempt 1); the fault
-ring_dsm_on_two_stages not caught since the model's anchor; div16's retiming or a start aim
+us, a logic change proposed in docs/failures/model-lock-2x.md; attempt 1); div16's retiming or a start aim
 without its padded delay; standby (later work).
 
 Release: `signoff run --release -j 16 signoff/asrota.toml -D wires=1` on a clean clone of
@@ -296,8 +312,8 @@ and why it stays open:
   (every gating bound met; first_period_error_ps, printed only, is 3.72 ps at ss against its
   2 ps target).
 - faults, 2 of 3 caught: ring_dsm_on_two_stages (jitter_rms 2.03 ps with it, under the 5 ps
-  limit): not caught since the model's DCO anchor; a bench figure that sees the dither's step
-  within the faults check's budget is open.
+  limit): not caught since the model's DCO anchor; since then jitter_rms is the worst over the
+  lock word, which gives 9.609 ps with it (above), and the row is off signoff/pending.
 Not judged by that run, and open too: the 2x rows (the divider at ss, three attempts;
 lock_time at ss, attempt 1), div16's padded delay, and standby (later work).
 

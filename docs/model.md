@@ -16,15 +16,15 @@ EECS251B lecture *Clocks* (Nikolić; slides on noise transfer and digital PLLs).
 | module | what | equations (source) |
 |---|---|---|
 | `params.py` | `BlockParams`, one corner's numbers; `from_dict`, `to_dict`, `save`, `load(path)` (JSON; a missing, unknown or garbled field fails) | |
-| `dco.py` | `period_s(p, band, units, dsm=0)`, `frequency_hz`, `band_table(p)` (rows band, T(b,0), T(b,32)), `band_overlap(p)`, `lock_code(p)`, `anchored(p, band, units, period)` (t0 moved so that the code's period is the measured one), `at_lock_code(p)` (anchored at the lock code the block bench's parameters record; the DCO of every figure) | T = t0 + Σ_k bit_k(band) dt_band[k] + units dt_fine + dsm dt_dsm: a period linear in the switched load (Section 3.1; Section 4.1.5.3, Eq. 4.12) |
+| `dco.py` | `period_s(p, band, units, dsm=0)`, `frequency_hz`, `band_table(p)` (rows band, T(b,0), T(b,32)), `band_overlap(p)`, `lock_code(p)`, `anchored(p, band, units, period)` (t0 moved so that the code's period is the measured one), `at_lock_code(p)` (anchored at the lock code the block bench's parameters record; the DCO of every figure); the dithered staircase: `level_period_s(p, L)`, `fine_mean_s(p, w)`, `dither_step_s(p, w)`, `fine_slope_s(p, w)`, `at_word(p, band, w)` (t0 moved so that the mean period at word w of the band is T_ref/16) | T = t0 + Σ_k bit_k(band) dt_band[k] + units dt_fine + dsm dt_dsm: a period linear in the switched load (Section 3.1; Section 4.1.5.3, Eq. 4.12); with the logic's half-unit modulator level L loads T_fine(L) = (L >> 1) dt_fine + (L & 1) dt_dsm, and the mean at word w is (1 − f) T_fine(⌊2w⌋) + f T_fine(⌊2w⌋ + 1), f = 2w − ⌊2w⌋: local slope 2 dt_dsm for a word fraction in [0, 0.5), 2 (dt_fine − dt_dsm) in [0.5, 1) |
 | `detector.py` | `decide(p, dt_s, rng, prev=None)`, `kbb_per_s(sigma)`, `input_sigma_s`, `QUANTISATION_VARIANCE` | up = [dt − offset + n > 0], dt = t_fb − t_ref, n ~ N(0, det_window) (Eq. 4.4); Kbb = sqrt(2/π)/σ, var(q) = 1 − 2/π (lecture, "Digital PLL Analysis"; Section 4.1.2) |
 | `divider.py` | `is_rise`, `is_fall`, `first_edge_after_start_s` | fb rises at the 8th, 24th, ... DCO rising edge after the release, falls at the 16th, 32nd, ...; the parked ring's first rising edge comes T/2 after its start (Section 4.1.5.4; docs/div16.md) |
 | `noise.py` | `dco_sx`, `l_from_sx`, `dbc`, `sigma_period_from_l`, `l_white_from_isf`, `flicker_corner_from_isf`, `white_sx`, `flicker_sequence`, `psd`, `integrate`, `log_grid` | S_x,dco = σ_T²/(2π² f² T0)(1 + fc/f), L = f0³ σ_T²/f² (1 + fc/f); L = Σ Γ_rms² S_i/(2 q_max² (2πf)²), fc = f_1/f (Γ_dc/Γ_rms)²; jitter² = ∫ S_x df (Appendix A.1, Eqs. A.3, A.4) |
-| `linear.py` | `filter_c`, `dco_g`, `open_loop`, `jitter_transfer`, `bandwidth_hz`, `output_psds` | C = Kp + Ki z⁻¹/(1 − z⁻¹) (Eqs. 4.4, 4.5); G = N K_t ((1 − a) z⁻¹ + a z⁻²)/(1 − z⁻¹), a = 1/2 + t_div/T_ref (`code_share`: the share of a feedback cycle, from the DCO edge that launched fb to the logic's falling edge, still at the previous code) (Eqs. 4.6, 4.7); L = Kbb C G; H = L/(1 + L), DCO 1/(1 + L) (Section 4.1.2, Fig. 4.4; lecture, "Phase Noise at the PLL Input", "VCO Phase Noise – Noise Transfer Function") |
+| `linear.py` | `filter_c`, `dco_g`, `open_loop`, `jitter_transfer`, `bandwidth_hz`, `output_psds` (each with K_t = dt_fine unless given; `output_psds` also takes the dither's step, dt_dsm unless given) | C = Kp + Ki z⁻¹/(1 − z⁻¹) (Eqs. 4.4, 4.5); G = N K_t ((1 − a) z⁻¹ + a z⁻²)/(1 − z⁻¹), a = 1/2 + t_div/T_ref (`code_share`: the share of a feedback cycle, from the DCO edge that launched fb to the logic's falling edge, still at the previous code) (Eqs. 4.6, 4.7); L = Kbb C G; H = L/(1 + L), DCO 1/(1 + L) (Section 4.1.2, Fig. 4.4; lecture, "Phase Noise at the PLL Input", "VCO Phase Noise – Noise Transfer Function") |
 | `loop.py` | `simulate(...)` → `Trace`; `Plant` (the analog side stepped by hand: `detect()` → up, `apply(outputs)`, `trace()`), for a logic that runs outside Python, e.g. the RTL under cocotb | the event model of Eqs. 4.3 to 4.7 with the logic's DSM (Eqs. 4.8 to 4.10), below |
-| `figures.py` | `lock_us`, `bandwidth_mhz`, `jitter_rms_ps`, `settle_error_pct`, `step_trace` and the functions behind them | definitions below; the settling time itself is `benches/asrota_bench/loop_measure.settle_ns` |
+| `figures.py` | `lock_us`, `bandwidth_mhz`, `jitter_rms_ps`, `settle_error_pct`, `step_trace` and the functions behind them (`jitter_over_words`, `lock_words`, `worst_over_words`, `jitter_breakdown(..., word=)`, `dsm_levels`) | definitions below; the settling time itself is `benches/asrota_bench/loop_measure.settle_ns` |
 | `plots.py` | `python3 -m model.plots --noise-params P --lock-params P [--out docs/plots]` | |
-| (command) | `python3 -m model.figures P.json ...` prints each file's lock_us, bandwidth_mhz, jitter_rms_ps as `NAME = value` (or `failed` with a note) | |
+| (command) | `python3 -m model.figures P.json ...` prints each file's lock_us, bandwidth_mhz, jitter_rms_ps (with jitter_rms_worst_word, jitter_rms_best_ps and a note a word) as `NAME = value` (or `failed` with a note) | |
 
 ### The loop, one reference cycle k (`loop.simulate`)
 
@@ -102,13 +102,39 @@ cases are placeholders, not measurements.
   word(k) − word(k−1) = Ki e(k−1) + Kp (e(k) − e(k−1)), e = −1 for up, +1 for down (least
   squares; it fails if the word does not follow that law).  `transfer_td` measures H(f) in
   the time-domain model by a sinusoidal reference modulation, a check of the linearised one.
-- **jitter_rms_ps**: the 4 GHz output's rms jitter, 10 kHz to 125 MHz: the time-interval
-  error of every DCO rising edge of a locked run of 2^17 reference cycles (524 µs) with every
-  noise source on, after 2000 cycles, its one-sided spectrum (Welch, Hann, segments of 2^20
-  edges, half overlap, linear detrend, sampled at 4 GHz), integrated over the band.  An
-  estimate from simulated noise.  `jitter_breakdown` also gives each source's share through
-  the linearised loop (DCO white and flicker, reference, detector, delta-sigma and bang-bang
-  quantisation) and their sum, which holds no limit cycle.
+  The bandwidth stays at the anchored lock word with K_t = dt_fine, the mean fine step; it is
+  not taken over the lock words of jitter_rms_ps.  The jitter's runs print each word's
+  linearised bandwidth at the local slope beside it (notes of the model bench), a check of
+  how far the word moves it (below, Results).
+- **jitter_rms_ps**: the 4 GHz output's rms jitter, 10 kHz to 125 MHz, the worst over eight
+  lock words across one fine unit (`jitter_over_words`).  The logic's modulator dithers the
+  word in half units (rtl/dsm.sv), so the mean period against the word is a staircase whose
+  local slope is 2 dt_dsm over the lower half of each fine unit and 2 (dt_fine − dt_dsm)
+  over the upper half (`dco.fine_slope_s`): the two are equal only when the dsm unit is
+  half a fine unit, and a loop that locks at one word sees a DCO gain and a dither step that
+  another word does not.  A loop locks at whatever word its corner and temperature need, so
+  the figure is the worst over the word.  Words: the anchored lock code's band and fine word
+  u (`dco.at_lock_code`, `dco.lock_code`), w0 = ⌊u⌋, and w0 + j/8 for j = 0..7
+  (`lock_words`); at each, t0 is moved so that the mean period at that word of the same band
+  is T_ref/16 (`dco.at_word`, every step kept), and the locked run starts there.  Each run:
+  the time-interval error of every DCO rising edge of a locked run of 2^17 reference cycles
+  (524 µs) with every noise source on, after 2000 cycles, its one-sided spectrum (Welch,
+  Hann, segments of 2^20 edges, half overlap, linear detrend, sampled at 4 GHz), integrated
+  over the band; every run has the same seed, and a word whose run fails fails the figure.
+  The model bench prints the worst as jitter_rms_ps, beside it jitter_rms_worst_word (fine
+  units) and jitter_rms_best_ps, and a note a word (its figure, the run's mean word, the local
+  slope, σ_e, the linearised sum and bandwidth).  An estimate from simulated noise.
+  `jitter_breakdown` also gives each source's share through the linearised loop (DCO white
+  and flicker, reference, detector, delta-sigma and bang-bang quantisation) and their sum,
+  which holds no limit cycle, with the DCO gain K_t the staircase's local slope at the word
+  and the dither's step there (`dco.dither_step_s`: dt_dsm or dt_fine − dt_dsm), not the
+  mean step.  Where the staircase falls or stays flat at the word (a dsm unit of more than
+  half a fine unit makes the upper half fall), the loop cannot hold that word: the word then
+  stands for a locked period that the loop holds on a rising part nearby or by hopping between
+  two of them, the run's own figure stands, and no linearised part is made there (NaN, with a
+  note).  The logic's levels a fine unit come from its class (`DSM_LEVELS`: 2 for the twin;
+  the tests' stand-in, which dithers whole units onto the dsm unit, 1); a logic that does not
+  say fails the figure.
 - **settling** (`benches/asrota_bench/loop_measure.settle_ns(errors, step_index, step_s,
   t_ref, pre=8, fraction=0.9)`, the one function that benches/loop.py applies to the
   transistor loop's trace, from `detector_errors`, and to the model's run of the same start
@@ -125,7 +151,7 @@ cases are placeholders, not measurements.
 ## Tests
 
 `tests/test_model_blocks.py`, `test_model_noise.py`, `test_model_loop.py`,
-`test_model_figures.py`; `tests/test_model_standin.py` holds a minimal stand-in of the logic
+`test_model_figures.py`, `test_model_words.py`; `tests/test_model_standin.py` holds a minimal stand-in of the logic
 for these tests only (never imported by the package), so that the model's tests do not move
 with the twin.  Known answers: period sums per bit; the decision's sign at ±1 fs of the offset
 and its noise at one rms (P = 0.841); Kbb against a regression of sign(e) on a Gaussian e;
@@ -135,8 +161,13 @@ the open loop's first error 7.5 T + div_delay + phase − T_ref/2 and drift 16 T
 release; white period jitter and flicker noise injected with their spectra; a first-order
 loop's bandwidth K f_ref/(2π); gains read back from a run; a model step run settling (the
 bench's settle_ns); the worst lock time in both orders; the code share a = 1/2 + t_div/T_ref
-in G(z) (0.55 at t_div = 0.2 ns, 0.6 at twice that, the new code's share first); and failing
-input throughout.
+in G(z) (0.55 at t_div = 0.2 ns, 0.6 at twice that, the new code's share first); the
+staircase's local slope (a dsm unit of half a fine unit: dt_fine on both halves; of a whole
+fine unit: 2 dt_fine and 0 alternately; of 0.3: 0.6 and 1.4 dt_fine, not swapped), the twin's
+and the stand-in's own dither averaging to the staircase's mean at 13.25 and 13.75 units, the
+lock placed at a word, the worst over the words in both orders, a run placed on a falling half
+(the dither doubled) with no linear part and several times the jitter of the rising half; and
+failing input throughout.
 
 ## Cost of the block runs
 
@@ -211,6 +242,41 @@ model, as they are.  Against the sign-off run of 0168605 (the README of that day
 every change within the spread above.
 
 ## Results so far (model)
+
+jitter_rms_ps as the worst over the lock word (2026-12-22, commit 0c5da5e; model, with block
+parameters from the schematic; every jitter figure an estimate from simulated noise):
+- ss, the model bench (`signoff sim signoff/asrota.toml model --corner ss_0p665_100c --out
+  build/signoff/fault-ss`, 09:20 to 09:29 UTC; its block parameters equal to the committed
+  table's, tests/cases/blocks_ss_0p665_100c.json): jitter_rms_ps **2.261** at word 13.875 of
+  band 18, best 2.116 at 13.25; at 13.000, 13.125, ... 13.875: 2.200, 2.165, 2.116, 2.193,
+  2.207, 2.231, 2.229, 2.261 ps.  With the one anchored word (13.61) the same table gave 2.268
+  in the CI run on ba8b560.  The dsm unit is 0.517 of a fine unit, so the local slope is
+  0.3128 ps a unit (1.035 dt_fine) on the lower halves and 0.2918 (0.965 dt_fine) on the
+  upper; the linearised bandwidth at the local slope spans 8.06 to 9.16 MHz over the words,
+  against bandwidth_mhz 8.295 at the anchored word with the mean step.
+- tt and ff, the committed block tables (`figures.jitter_over_words` with the loop's tracking
+  gains, 2026-12-22 09:29 to 09:31 UTC, two runs side by side): 1.384 ps at word 10.625 (best
+  1.344) and 1.018 ps at 19.25 (best 0.976).  The linearised bandwidth at the local slope:
+  14.06 to 15.61 MHz at tt, 20.00 to 24.17 MHz at ff (the upper halves, K_t 0.1285 ps a unit,
+  1.057 dt_fine: the dsm unit is 0.472 of a fine unit there), against bandwidth_mhz 14.89 /
+  22.22 MHz at the anchored word in the CI run on ba8b560.  Read over the words at the local
+  slope, ff's bandwidth would stand 0.83 MHz under the specification's 25 MHz; the row keeps
+  the anchored word and the mean step.
+- With the planted fault ring_dsm_on_two_stages (the same bench at ss on a copy of 0c5da5e
+  with tests/faults/ring_dsm_on_two_stages.patch applied, 09:10 to 09:18 UTC; dt_dsm 0.3130 ps
+  against dt_fine 0.3023, kdsm −5.002 MHz): jitter_rms_ps **9.609** at word 13.0 (the run's
+  mean word 12.685), best 1.985 at 13.125; at 13.000 ... 13.875: 9.609, 1.985, 2.038, 2.033,
+  8.705, 8.893, 9.244, 9.512 ps.  The lower halves rise at 0.626 ps a unit (2.07 dt_fine),
+  the upper halves fall (−0.0214 ps a unit): a loop placed there holds its period only by
+  hopping between the rising halves (σ_e 8.7 to 9.0 ps against 1.96 on them).  lock_us 1.0,
+  bandwidth_mhz 9.57 MHz.  Against the row's 5 ps, the patched figure misses and the
+  unpatched one is met, so the faults check, which reruns this bench at ss on a patched copy,
+  would catch the fault; the faults check itself was not run here.
+- Cost: the eight words took 82.0 CPU s of the model at ss (76.0 with the patch), where one
+  word took 11.0 s (the same table, 2026-12-22, before the change): about 71 CPU s more a model
+  bench run, at each of its three corners and once more in the faults check.  At tt and ff
+  the eight took 99 and 103 CPU s (side by side, beside the ss bench).  The bench's whole run
+  at ss took 88.8 CPU s of Python and 875 of ngspice (bench.cpu.json), 8.2 min wall.
 
 Since the DCO is anchored at the recorded lock code in the figures (model runs of 2026-12-21 on
 the block tables of tests/cases and on the bench's parameters of the 2x sign-off run on
