@@ -3,6 +3,8 @@
 (1x) and with every wire load doubled (2x), written to docs/wire_loads.md.
 
     python3 benches/wire_loads_table.py [REPORT_1X [REPORT_2X]] [--out docs/wire_loads.md]
+    python3 benches/wire_loads_table.py [REPORT_1X] --carry-2x docs/wire_loads.md
+                                        [--stale-2x ROW[,ROW]]
     python3 benches/wire_loads_table.py ... --readme-column     also prints the 2x column that
                                                                 the README's results table takes
 
@@ -26,6 +28,17 @@ Read from the project: the rows, limits, units and corners from signoff/asrota.l
 (tomllib), the pending reasons from signoff/pending, and the hand-written section "Why each
 figure moves" from docs/wire_loads_notes.md, carried over whole so the generated file never
 loses it.
+
+--carry-2x TABLE takes the 2x column from a wire-load table this script wrote before (the
+committed docs/wire_loads.md) instead of a 2x report, when the 2x run is not run again: every
+2x figure and its netlist are copied unchanged, and the 2x run's line of the table's header is
+copied word for word, so the run keeps the name the table gave it; the document says that the
+2x column was carried over, not run again.  The table must hold every row of the limits file
+at each of its corners, with the limits file's figure and limit; a table that lacks one, or
+that can't be read, stops the script.  --stale-2x ROW[,ROW] names rows whose bench changed
+since the 2x run (with a report or with a carried table): their 2x figure is printed with the
+note "2x from the earlier bench, not comparable" and no change or margin is computed for them.
+A row so marked in a carried table stays marked.
 
 A row or corner that a run has no value for reads "not run", never a number.  A missing or
 garbled report, values file, limits file, pending file or notes file stops the script with
@@ -64,6 +77,14 @@ COMMIT_KEYS = ("commit", "git_commit", "revision")
 NOTES_TITLE = "Why each figure moves"
 NOT_RUN = "not run"
 DASH = "-"
+TITLE = "# Wire loads doubled: how each row moves"
+TABLE_HEADER = ("| row | figure | corner | limit | 1x | 2x | change | change, share of 1x | "
+                "margin at 2x | margin, share of limit | state 1x | state 2x | netlist |")
+TABLE_RULE = "|" + "---|" * 13
+RUN_1X = "1x (the estimated wire loads)"
+RUN_2X = "2x (every wire load doubled)"
+STALE_NOTE = "2x from the earlier bench, not comparable"
+NOT_COMPARABLE = "not comparable"
 VARIANT = re.compile(r"-w(\d+)$")
 
 
@@ -167,6 +188,8 @@ class Report:
     inputs: dict
     values: dict = field(default_factory=dict)   # (row, corner) -> (value, netlist)
     logged: dict = field(default_factory=dict)   # (row, corner) -> (value, note), bench logs
+    carried: str = ""      # a carried 2x column: the run's line, word for word, of its table
+    stale: set = field(default_factory=set)      # rows marked stale in the carried table
 
 
 def report_file(arg: Path) -> Path:
@@ -306,6 +329,114 @@ def check_loads(rep1: Report, rep2: Report):
             stop(f"report {shown(rep.path)} is named {rep.name}, given as the {wires}x run")
     if report_file(rep1.path).resolve() == report_file(rep2.path).resolve():
         stop("the 1x and 2x reports are the same file")
+
+
+# ---------------------------------------------------------------- a carried 2x column
+
+CELL_SPLIT = re.compile(r"(?<!\\) \| ")
+CARRIED_RUN = re.compile(r"configuration name (\S+), report format (\S+), signoff's verdict "
+                         r"SIGNOFF (\S+?);")
+
+
+def table_cells(line: str) -> list:
+    """The cells of a markdown table line as cell() wrote them, "\\|" read back as "|"."""
+    if not (line.startswith("| ") and line.endswith(" |")):
+        return []
+    return [c.replace("\\|", "|") for c in CELL_SPLIT.split(line[2:-2])]
+
+
+def netlist_2x(text: str):
+    """The 2x run's netlist from a netlist cell: "A (1x) / B (2x)" where the two differed,
+    else the one name both runs (or the 2x run alone) gave; None for a cell that is neither."""
+    parts = text.split(" / ")
+    tagged = [p[:-len(" (2x)")] for p in parts if p.endswith(" (2x)")]
+    if len(parts) == 2 and len(tagged) == 1 and parts[0].endswith(" (1x)"):
+        return tagged[0]
+    if len(parts) == 1 and not text.endswith((" (1x)", " (2x)")) and text not in ("", DASH):
+        return text
+    return None
+
+
+def load_carried(path: Path, rows: list) -> Report:
+    """The 2x column of a wire-load table that this script wrote (the committed
+    docs/wire_loads.md), as a Report whose values are that column's figures and netlists and
+    whose carried line is the table's 2x run line, word for word.  The table must hold every
+    row of the limits file at each of its corners, once, with the limits file's figure and
+    limit; anything else stops the script."""
+    label = shown(path)
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        stop(f"no carried table {label}")
+    except IsADirectoryError:
+        stop(f"carried table {label} is a folder, not a wire-load table")
+    lines = text.splitlines()
+    if not lines or lines[0] != TITLE:
+        stop(f"carried table {label} is not a wire-load table: its first line is not '{TITLE}'")
+    runs = [ln for ln in lines if ln.startswith(f"- {RUN_2X}: ")]
+    if len(runs) != 1:
+        stop(f"carried table {label} has {len(runs)} lines naming its 2x run, not one")
+    m = CARRIED_RUN.search(runs[0])
+    if m is None:
+        stop(f"carried table {label}: its 2x run line names no configuration, format and "
+             "verdict")
+    try:
+        start = lines.index(TABLE_HEADER)
+    except ValueError:
+        stop(f"carried table {label} has no table with the header this script writes")
+    if start + 1 >= len(lines) or lines[start + 1] != TABLE_RULE:
+        stop(f"carried table {label}: the table's header has no rule line under it")
+    by_name = {r.name: r for r in rows}
+    values, stale, seen = {}, set(), set()
+    for n, line in enumerate(lines[start + 2:], start=start + 3):
+        if not line.strip():
+            break
+        cells = table_cells(line)
+        if len(cells) != 13:
+            stop(f"carried table {label} line {n}: {len(cells)} cells, not 13")
+        name, figure, corner, limit, _, v2, *_, netlist = cells
+        row = by_name.get(name)
+        if row is None:
+            stop(f"carried table {label} line {n}: {name!r} is no row of the limits file")
+        if corner not in row.corners:
+            stop(f"carried table {label} line {n}: {corner!r} is no corner of row {name}")
+        if (name, corner) in seen:
+            stop(f"carried table {label} line {n}: {name} at {corner} a second time")
+        seen.add((name, corner))
+        if figure != row.figure or limit != row.limit_text():
+            stop(f"carried table {label} line {n}: row {name} is {figure}, {limit}; the limits "
+                 f"file's is {row.figure}, {row.limit_text()}")
+        if v2.endswith(f" ({STALE_NOTE})"):
+            v2 = v2[:-len(f" ({STALE_NOTE})")]
+            stale.add(name)
+        if v2 == NOT_RUN:
+            continue
+        try:
+            v = float(v2)
+        except ValueError:
+            stop(f"carried table {label} line {n}: 2x figure {v2!r} of {name} is not a number")
+        if not math.isfinite(v):
+            stop(f"carried table {label} line {n}: 2x figure {v2!r} of {name} is not finite")
+        net = netlist_2x(netlist)
+        if net is None:
+            stop(f"carried table {label} line {n}: netlist cell {netlist!r} names no 2x netlist")
+        values[(name, corner)] = (v, net)
+    missing = [f"{r.name} at {c}" for r in rows for c in r.corners if (r.name, c) not in seen]
+    if missing:
+        stop(f"carried table {label} has no line for {', '.join(missing)}: a 2x figure would "
+             "be lost")
+    return Report(path=Path(path), name=m.group(1), version=m.group(2), verdict=m.group(3),
+                  dated=[], written="", inputs={}, values=values, carried=runs[0], stale=stale)
+
+
+def stale_rows(names, rows: list, rep2: Report) -> set:
+    """The rows named stale on the command line (each a row of the limits file) and those the
+    carried table marked."""
+    known = {r.name for r in rows}
+    unknown = [n for n in names if n not in known]
+    if unknown:
+        stop(f"--stale-2x names {', '.join(unknown)}, no row of the limits file")
+    return set(names) | rep2.stale
 
 
 # ---------------------------------------------------------------- pending
@@ -449,7 +580,9 @@ def entry(rep: Report, row: str, corner: str):
     return rep.values.get((row, corner)) or rep.logged.get((row, corner))
 
 
-def table_rows(corners, rows, rep1, rep2, pending, refs, tally):
+def table_rows(corners, rows, rep1, rep2, pending, refs, tally, stale=frozenset()):
+    """stale: rows whose 2x figure is of an earlier bench: printed with STALE_NOTE, and no
+    change or margin is computed for them."""
     out = []
     for row in rows:
         p1 = pending_for(pending, rep1.name, row.name)
@@ -463,13 +596,19 @@ def table_rows(corners, rows, rep1, rep2, pending, refs, tally):
             k2, s2 = state(row, v2, p2, refs)
             for load, kind in (("1x", k1), ("2x", k2)):
                 tally[load][kind] = tally[load].get(kind, 0) + 1
+            old = row.name in stale
             if v1 is not None and v2 is not None:
-                d, rel = change(row, v1, v2)
-                ch, chp = signed(d), (f"{signed(rel, 3)} %" if rel is not None else DASH)
+                if old:
+                    ch = chp = NOT_COMPARABLE
+                else:
+                    d, rel = change(row, v1, v2)
+                    ch, chp = signed(d), (f"{signed(rel, 3)} %" if rel is not None else DASH)
             else:
                 ch = chp = NOT_RUN
             if v2 is None:
                 mg = mgp = NOT_RUN
+            elif old:
+                mg = mgp = NOT_COMPARABLE
             else:
                 m = margin(row, v2)
                 if m is None:
@@ -482,7 +621,7 @@ def table_rows(corners, rows, rep1, rep2, pending, refs, tally):
             out.append("| " + " | ".join(cell(t) for t in (
                 row.name, row.figure, corner, row.limit_text(),
                 num(v1) if v1 is not None else NOT_RUN,
-                num(v2) if v2 is not None else NOT_RUN,
+                (num(v2) if v2 is not None else NOT_RUN) + (f" ({STALE_NOTE})" if old else ""),
                 ch, chp, mg, mgp, s1, s2, " / ".join(netlists) or DASH)) + " |")
     return out
 
@@ -510,12 +649,44 @@ def inputs_note(rep1: Report, rep2: Report) -> str:
             "inputs).")
 
 
-def render(corners, rows, rep1, rep2, pending, notes: str, paths: dict, command: str) -> str:
-    """paths: how the doc names the limits, pending and notes files it read."""
+def carried_note(rep2: Report, stale: set) -> str:
+    """What a carried 2x column is, in the document's words."""
+    text = (f"The 2x column was not run again: every 2x figure and its netlist, and the 2x "
+            f"run's line above, are carried over unchanged from `{shown(rep2.path)}` as it read "
+            "when this file was generated (a table of that run; the run's report was not "
+            "read).  The 1x run is another run than the 2x one and may be of another commit, so "
+            "a figure that moves between the columns may move with what changed between the "
+            "two runs (circuits, model, benches), not only with the wire loads; the two runs' "
+            "input files are not compared here.")
+    if stale:
+        text += (f"  Rows whose bench changed since the 2x run: {', '.join(sorted(stale))}.  "
+                 f"Their 2x figure is the earlier bench's, printed with \"{STALE_NOTE}\"; no "
+                 f"change or margin is computed for them (\"{NOT_COMPARABLE}\"), and their 2x "
+                 "state is that figure's against the limit.")
+    return text
+
+
+def stale_note(stale: set) -> str:
+    """The stale rows of a table from two reports."""
+    return (f"Rows whose bench changed since the 2x run: {', '.join(sorted(stale))}.  Their 2x "
+            f"figure is the earlier bench's, printed with \"{STALE_NOTE}\"; no change or margin "
+            f"is computed for them (\"{NOT_COMPARABLE}\").")
+
+
+def render(corners, rows, rep1, rep2, pending, notes: str, paths: dict, command: str,
+           stale=frozenset()) -> str:
+    """paths: how the doc names the limits, pending and notes files it read; rep2 a report or
+    a carried 2x column (load_carried); stale the rows whose 2x figure is not comparable."""
     refs, tally = {}, {"1x": {}, "2x": {}}
-    body = table_rows(corners, rows, rep1, rep2, pending, refs, tally)
+    body = table_rows(corners, rows, rep1, rep2, pending, refs, tally, stale)
+    if rep2.carried:
+        about = [rep2.carried, "", carried_note(rep2, stale)]
+    else:
+        about = [*run_lines(RUN_2X, rep2), "", inputs_note(rep1, rep2)]
+        if stale:
+            about += ["", stale_note(stale)]
     lines = [
-        "# Wire loads doubled: how each row moves",
+        TITLE,
         "",
         f"Generated by `{command}`; do not edit by hand.  The section \"{NOTES_TITLE}\" is "
         f"carried over from `{paths['notes']}`: edit it there and run the script again.",
@@ -529,10 +700,8 @@ def render(corners, rows, rep1, rep2, pending, notes: str, paths: dict, command:
         "The two runs are the sign-off configuration's variants, `signoff run "
         "signoff/asrota.toml` (wires = 1) and `signoff run signoff/asrota.toml -D wires=2`:",
         "",
-        *run_lines("1x (the estimated wire loads)", rep1),
-        *run_lines("2x (every wire load doubled)", rep2),
-        "",
-        inputs_note(rep1, rep2),
+        *run_lines(RUN_1X, rep1),
+        *about,
         "",
         f"Limits, units and corners are the specification's, from `{paths['limits']}`; "
         f"pending reasons are those of `{paths['pending']}` as it stands when this file is "
@@ -544,9 +713,8 @@ def render(corners, rows, rep1, rep2, pending, notes: str, paths: dict, command:
         f"\"{NOT_RUN}\".  Met or missed is each corner's value against the row's limit; the "
         "sign-off's verdict is the report's own.",
         "",
-        "| row | figure | corner | limit | 1x | 2x | change | change, share of 1x | margin at 2x "
-        "| margin, share of limit | state 1x | state 2x | netlist |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|---|",
+        TABLE_HEADER,
+        TABLE_RULE,
         *body,
         "",
     ]
@@ -565,7 +733,7 @@ def render(corners, rows, rep1, rep2, pending, notes: str, paths: dict, command:
     return "\n".join(lines)
 
 
-def readme_column(corners, rows, rep2) -> str:
+def readme_column(corners, rows, rep2, stale=frozenset()) -> str:
     """A compact column for the README's results table: each row's 2x figure at its corners."""
     short = " / ".join(c.split("_")[0] for c in corners)
     out = [f"| row | wire loads doubled ({short}) |", "|---|---|"]
@@ -577,20 +745,32 @@ def readme_column(corners, rows, rep2) -> str:
         text = " / ".join(vals)
         if len(row.corners) < len(corners):
             text += " (" + ", ".join(c.split("_")[0] for c in row.corners) + " only)"
+        if row.name in stale:
+            text += f" ({STALE_NOTE})"
         out.append(f"| {row.name} | {text} |")
     return "\n".join(out)
 
 
-def build(report1: Path, report2: Path, limits: Path, pending: Path, notes: Path,
-          command: str) -> tuple:
+def build(report1: Path, report2, limits: Path, pending: Path, notes: Path,
+          command: str, carry_2x=None, stale=()) -> tuple:
+    """The document and the README's column, from the 1x report and either the 2x report
+    (report2) or a carried table (carry_2x, with report2 None)."""
+    if (report2 is None) == (carry_2x is None):
+        stop("give either the 2x report or a table to carry the 2x column from, not both")
     corners, rows = load_limits(limits)
     rep1 = load_report(report1, rows)
-    rep2 = load_report(report2, rows)
+    rep2 = load_carried(carry_2x, rows) if carry_2x is not None else load_report(report2, rows)
     check_loads(rep1, rep2)
+    old = stale_rows(stale, rows, rep2)
     paths = {"limits": shown(limits), "pending": shown(pending), "notes": shown(notes)}
     text = render(corners, rows, rep1, rep2, load_pending(pending), notes_section(notes),
-                  paths, command)
-    return text, readme_column(corners, rows, rep2)
+                  paths, command, old)
+    return text, readme_column(corners, rows, rep2, old)
+
+
+def row_list(texts) -> list:
+    """ROW[,ROW] arguments, each repeatable, as one list of names."""
+    return [n.strip() for t in texts for n in t.split(",") if n.strip()]
 
 
 def main(argv=None) -> int:
@@ -603,15 +783,28 @@ def main(argv=None) -> int:
     ap.add_argument("--out", type=Path, help=f"default {OUT}")
     ap.add_argument("--readme-column", action="store_true",
                     help="also print the 2x column for the README's results table")
+    ap.add_argument("--carry-2x", type=Path, metavar="TABLE",
+                    help="take the 2x column from this wire-load table (the committed "
+                         f"{OUT}) instead of REPORT_2X")
+    ap.add_argument("--stale-2x", action="append", default=[], metavar="ROW[,ROW]",
+                    help="rows whose bench changed since the 2x run: no change or margin")
     a = ap.parse_args(argv)
+    if a.carry_2x is not None and a.report_2x is not None:
+        ap.error("--carry-2x takes the place of REPORT_2X: give one of them")
+    stale = row_list(a.stale_2x)
     given = [shown(p) for p in (a.report_1x, a.report_2x) if p is not None]
+    if a.carry_2x is not None:
+        given += ["--carry-2x", shown(a.carry_2x)]
+    if stale:
+        given += ["--stale-2x", ",".join(stale)]
     command = " ".join(["python3 benches/wire_loads_table.py", *given])
     try:
         text, column = build(a.report_1x or project_path(REPORT_1X),
-                             a.report_2x or project_path(REPORT_2X),
+                             None if a.carry_2x else a.report_2x or project_path(REPORT_2X),
                              a.limits or project_path(LIMITS),
                              a.pending or project_path(PENDING),
-                             a.notes or project_path(NOTES), command)
+                             a.notes or project_path(NOTES), command,
+                             carry_2x=a.carry_2x, stale=stale)
     except TableError as e:
         print(f"wire_loads_table: {e}", file=sys.stderr)
         return 1

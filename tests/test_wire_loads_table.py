@@ -1,6 +1,8 @@
 """benches/wire_loads_table.py: the table of every specification row at 1x and 2x wire loads,
 read from two sign-off reports (hand-made test inputs in tests/cases/wire_loads/, made-up
-figures) and the specification's limits file."""
+figures) and the specification's limits file; and the 2x column carried over from a table the
+script wrote before (the committed docs/wire_loads.md, read only, and tables of the test runs
+written here), with rows whose 2x figure is not comparable."""
 import json
 import shutil
 import sys
@@ -246,3 +248,173 @@ def test_a_failed_or_garbled_figure_in_the_bench_log(tmp_path):
     _log(w2, "loop", "ff_0p735_0c", "jitter_pp_ps = 4.5ps\n")
     with pytest.raises(wlt.TableError, match="is not a number"):
         _build(w2=w2)
+
+
+# ---------------------------------------------------------------- a carried 2x column
+
+COMMITTED = ROOT / "docs" / "wire_loads.md"
+CELLS = ["row", "figure", "corner", "limit", "1x", "2x", "change", "change_pct", "margin",
+         "margin_pct", "state1", "state2", "netlist"]
+
+
+def _rows_of(text):
+    """{(row, corner): {cell: text}} of a wire-load table's text."""
+    out = {}
+    for line in text.splitlines():
+        cells = wlt.table_cells(line)
+        if len(cells) == 13 and cells[0] != "row" and not cells[0].startswith("---"):
+            out[(cells[0], cells[2])] = dict(zip(CELLS, cells))
+    return out
+
+
+def _carry(table, w1=CASES / "w1", stale=(), pending=CASES / "pending"):
+    return wlt.build(w1, None, LIMITS, pending, CASES / "notes.md",
+                     "python3 benches/wire_loads_table.py", carry_2x=table, stale=stale)
+
+
+def _carried_case(tmp_path):
+    """A table of the two test runs, written by the script, to carry from."""
+    path = tmp_path / "carried.md"
+    path.write_text(_build()[0])
+    return path
+
+
+def test_carried_values_equal_the_committed_tables():
+    committed = COMMITTED.read_text()
+    text, column = _carry(COMMITTED)
+    old, new = _rows_of(committed), _rows_of(text)
+    assert len(old) >= 50 and old.keys() == new.keys()
+    for key in old:
+        assert new[key]["2x"] == old[key]["2x"], key                # word for word
+        assert new[key]["limit"] == old[key]["limit"]
+    # the 2x run keeps the name the committed table gave it, line for line
+    run = [ln for ln in committed.splitlines() if ln.startswith("- 2x (every wire load doubled): ")]
+    assert len(run) == 1 and run[0] in text.splitlines()
+    assert "The 2x column was not run again" in text and f"`{wlt.shown(COMMITTED)}`" in text
+    assert "the two runs' input files are not compared here" in text
+    # the 1x column is the new report's (the test run's 2.0 ps at tt), never the committed one
+    assert new[("det_jitter", "tt_0p70_25c")]["1x"] == "2"
+
+
+def test_a_carried_column_moves_as_the_two_reports_do(tmp_path):
+    # the same two runs, the 2x one read from its table instead of its report: the same rows
+    two, _ = _build()
+    carried, column = _carry(_carried_case(tmp_path))
+    assert _rows_of(carried) == _rows_of(two)
+    r = _rows_of(carried)[("det_jitter", "tt_0p70_25c")]
+    assert (r["1x"], r["2x"], r["change"], r["margin"]) == ("2", "3", "+1", "+5")
+    r = _rows_of(carried)[("det_jitter", "ff_0p735_0c")]
+    assert r["2x"] == "not run" and r["change"] == "not run"       # not run stays not run
+    assert "| det_jitter | 3 / 9 / not run |" in column
+    # the run line is the 2x report's, as the table wrote it, and the pending key of the
+    # carried run (asrota-w2) still covers its rows
+    assert "configuration name asrota-w2, report format 1.4, signoff's verdict SIGNOFF FAIL" in carried
+    assert _rows_of(carried)[("phase_spacing", "tt_0p70_25c")]["state2"].startswith("not run, pending")
+
+
+def test_a_netlist_of_the_2x_run_alone_is_carried(tmp_path):
+    w2 = _copy(tmp_path)
+    _log(w2, "loop", "ff_0p735_0c", "jitter_pp_ps = 4.5\n")
+    table = tmp_path / "carried.md"
+    table.write_text(_build(w2=w2)[0])
+    r = _rows_of(_carry(table)[0])[("det_jitter", "ff_0p735_0c")]
+    assert r["2x"] == "4.5"
+    assert r["netlist"] == "schematic (1x) / schematic, from the bench's log (2x)"
+    assert wlt.netlist_2x("a (1x) / b (2x)") == "b" and wlt.netlist_2x("a") == "a"
+    assert wlt.netlist_2x("-") is None and wlt.netlist_2x("a / b") is None
+
+
+def test_a_stale_row_gets_no_change_or_margin(tmp_path):
+    table = _carried_case(tmp_path)
+    text, column = _carry(table, stale=["det_jitter"])
+    rows = _rows_of(text)
+    r = rows[("det_jitter", "tt_0p70_25c")]
+    assert r["2x"] == "3 (2x from the earlier bench, not comparable)"
+    assert r["change"] == r["change_pct"] == r["margin"] == r["margin_pct"] == "not comparable"
+    assert r["1x"] == "2" and r["state2"] == "met"
+    r = rows[("det_jitter", "ff_0p735_0c")]                         # no 2x figure: not run
+    assert r["2x"] == "not run (2x from the earlier bench, not comparable)"
+    assert r["change"] == r["margin"] == "not run"
+    assert rows[("band_overlap", "tt_0p70_25c")]["change"] == "-10"  # the others as before
+    assert "| det_jitter | 3 / 9 / not run (2x from the earlier bench, not comparable) |" in column
+    assert "Rows whose bench changed since the 2x run: det_jitter." in text
+    # carried again, the row stays marked without being named again
+    again = tmp_path / "again.md"
+    again.write_text(text)
+    assert _rows_of(_carry(again)[0]) == rows
+    with pytest.raises(wlt.TableError, match="no row of the limits file"):
+        _carry(table, stale=["det_jiter"])
+
+
+def test_stale_rows_with_two_reports():
+    text, _ = wlt.build(CASES / "w1", CASES / "w2", LIMITS, CASES / "pending",
+                        CASES / "notes.md", "cmd", stale=["band_overlap"])
+    r = _rows_of(text)[("band_overlap", "tt_0p70_25c")]
+    assert r["change"] == r["margin"] == "not comparable"
+    assert "Rows whose bench changed since the 2x run: band_overlap." in text
+
+
+def _damage(path, old, new, count=1):
+    text = path.read_text()
+    assert old in text, old
+    path.write_text(text.replace(old, new, count))
+
+
+def _drop_lines(path, keep):
+    path.write_text("\n".join(ln for ln in path.read_text().splitlines() if keep(ln)) + "\n")
+
+
+@pytest.mark.parametrize("damage, says", [
+    (lambda p: p.unlink(), "no carried table"),
+    (lambda p: _damage(p, "# Wire loads doubled", "# Wire loads"), "not a wire-load table"),
+    (lambda p: _drop_lines(p, lambda ln: not ln.startswith("- 2x (")), "0 lines naming its 2x run"),
+    (lambda p: _damage(p, "configuration name asrota-w2", "configuration asrota-w2"),
+     "names no configuration"),
+    (lambda p: _damage(p, "| margin at 2x |", "| margin |"), "no table with the header"),
+    (lambda p: _drop_lines(p, lambda ln: not ln.startswith("| det_jitter | loop.jitter_pp_ps | ss_")),
+     "no line for det_jitter at ss_0p665_100c"),
+    (lambda p: _drop_lines(p, lambda ln: not ln.startswith("| power_logic |")),
+     "no line for power_logic at tt_0p70_25c"),
+    (lambda p: _damage(p, "| 2 | 3 | +1 |", "| 2 | 3.x | +1 |"),
+     "2x figure '3.x' of det_jitter is not a number"),
+    (lambda p: _damage(p, "| 2 | 3 | +1 |", "| 2 | inf | +1 |"), "not finite"),
+    (lambda p: _damage(p, "| 2 | 3 | +1 |", "| 2 | 3 | +1 | x |"), "cells, not 13"),
+    (lambda p: _damage(p, "| det_jitter | loop.jitter_pp_ps | tt_0p70_25c | at most 8 ps |",
+                       "| det_jitter | loop.jitter_pp_ps | tt_0p70_25c | at most 9 ps |"),
+     "the limits file's is loop.jitter_pp_ps, at most 8 ps"),
+    (lambda p: _damage(p, "| det_jitter | loop.jitter_pp_ps | tt_0p70_25c |",
+                       "| det_jitter | loop.jitter_pp_ps | ss_0p665_100c |"),
+     "det_jitter at ss_0p665_100c a second time"),
+    (lambda p: _damage(p, "| det_jitter | loop.jitter_pp_ps | tt_0p70_25c |",
+                       "| det_jiter | loop.jitter_pp_ps | tt_0p70_25c |"), "no row of the limits"),
+    (lambda p: _damage(p, "| det_jitter | loop.jitter_pp_ps | tt_0p70_25c |",
+                       "| det_jitter | loop.jitter_pp_ps | tt |"), "no corner of row det_jitter"),
+    (lambda p: _damage(p, "| met | met | schematic |", "| met | met | - |"), "names no 2x netlist"),
+])
+def test_a_garbled_or_incomplete_carried_table_fails(tmp_path, damage, says):
+    table = _carried_case(tmp_path)
+    damage(table)
+    with pytest.raises(wlt.TableError, match=says):
+        _carry(table)
+
+
+def test_carry_takes_the_place_of_the_2x_report(tmp_path, capsys):
+    table = _carried_case(tmp_path)
+    with pytest.raises(wlt.TableError, match="not both"):
+        wlt.build(CASES / "w1", CASES / "w2", LIMITS, CASES / "pending", CASES / "notes.md",
+                  "cmd", carry_2x=table)
+    out = tmp_path / "wire_loads.md"
+    args = [str(CASES / "w1"), "--carry-2x", str(table), "--stale-2x", "det_jitter,power",
+            "--pending", str(CASES / "pending"), "--notes", str(CASES / "notes.md"),
+            "--out", str(out)]
+    with pytest.raises(SystemExit) as e:
+        wlt.main([args[0], str(CASES / "w2"), *args[1:]])
+    assert e.value.code == 2 and "takes the place of REPORT_2X" in capsys.readouterr().err
+    assert not out.exists()
+    assert wlt.main(args) == 0
+    text = out.read_text()
+    assert "--carry-2x" in text.splitlines()[2] and "--stale-2x det_jitter,power" in text
+    assert "not comparable" in _rows_of(text)[("power", "tt_0p70_25c")]["2x"]
+    # the file carried over itself (the committed table written over): the same table
+    assert wlt.main([args[0], "--carry-2x", str(out), *args[3:]]) == 0
+    assert _rows_of(out.read_text()) == _rows_of(text)
