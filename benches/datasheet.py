@@ -3,11 +3,31 @@
 
     python3 benches/datasheet.py REPORT_1X REPORT_2X --run-1x TEXT --run-2x TEXT
                                  [--dco-2x FOLDER ...] [--out docs/datasheet.md]
+    python3 benches/datasheet.py REPORT_1X --carry-2x docs/wire_loads.md --run-1x TEXT
+                                 [--carry-sheet docs/datasheet.md] [--stale-2x ROW[,ROW]]
+                                 [--dco-2x FOLDER ...] [--readme README.md]
 
 REPORT_1X and REPORT_2X are the sign-off configuration's two variants' run folders (or their
 report.json): `signoff run signoff/asrota.toml` (wires = 1, build/signoff/asrota-w1) and
 `signoff run signoff/asrota.toml -D wires=2` (build/signoff/asrota-w2).  --run-1x and --run-2x
 say which runs they are (command, commit, date), as the datasheet names them.
+
+When the 2x run is not run again, --carry-2x TABLE takes the place of REPORT_2X and --run-2x:
+the rows' 2x figures are carried over unchanged from the wire-load table (the committed
+docs/wire_loads.md, read by benches/wire_loads_table.py's load_carried, with its checks), and
+the other figures' 2x columns, the 2x node voltages and the 2x run's line, word for word, from
+the datasheet this script wrote before (--carry-sheet, the committed docs/datasheet.md).  The
+two must be of the same 2x run: the sheet's 2x run line must name the table's configuration
+and verdict, and each row's 2x figure in the sheet must be the table's, else the script stops.
+The document says that the 2x columns were carried over, not run again.  --dco-2x still stands
+in for the DCO bench's 2x figures (here at every corner it is given for, since the carried ones
+are of the earlier run); DCO figures that a carried sheet took from such runs are not carried
+again ("not run again").  --stale-2x ROW[,ROW] names rows whose bench changed since the 2x
+run: their 2x state, and the other figure that is the row's figure, carry the note "2x from
+the earlier bench, not comparable".
+
+--readme FILE also writes the rows' table into FILE (the README) between its markers
+"<!-- generated: the rows' table ..." and "<!-- end of the generated table -->".
 
 Read:
 - each report and its spec/values.csv through benches/wire_loads_table.py (the same checks:
@@ -57,6 +77,10 @@ RTL_TOP = Path("rtl/asrota_ctrl.sv")
 SEQUENCER = Path("rtl/sequencer.sv")
 F_OUT_MHZ = 4000.0
 T_REF_NS = 4.0
+SHEET_TITLE = "# Asrota datasheet"
+NOT_RUN_AGAIN = "not run again"
+README_START = "<!-- generated: the rows' table of docs/datasheet.md (benches/datasheet.py)"
+README_END = "<!-- end of the generated table -->"
 
 # The IP's analog blocks and how many of each it holds (the architecture document's block
 # diagram: refbuf, bbpd, the DCO core with its eight phase buffers, div16, phdiv, and the two
@@ -347,6 +371,150 @@ def register_rows() -> list:
     return rows
 
 
+# ---------------------------------------------------------------- a carried datasheet
+
+STANDIN = ("The 2x columns of the DCO bench's figures above come from its runs at doubled wire "
+           "loads beside the 1x run")
+PEAKS = "DCO node voltages (dco.node_peak_v"
+PEAK_2X = re.compile(r"(?:^|; |: )([A-Za-z0-9_]+) 2x: ([0-9.]+ V against vdd [0-9.]+ V "
+                     r"\([0-9.]+ vdd\))")
+SHEET_RUN = re.compile(r"; report `[^`]*`, configuration (\S+), signoff's verdict SIGNOFF "
+                       r"(\S+)\.$")
+
+
+def rows_header(short) -> list:
+    return ["| row | source | limit | " + " | ".join(f"{s} 1x" for s in short) + " | "
+            + " | ".join(f"{s} 2x" for s in short) + " | state 1x | state 2x |",
+            "|---|---|---|" + "---|" * (2 * len(short)) + "---|---|"]
+
+
+def extra_header(short) -> list:
+    return ["| figure | source | " + " | ".join(f"{s} 1x" for s in short) + " | "
+            + " | ".join(f"{s} 2x" for s in short) + " |",
+            "|---|---|" + "---|" * (2 * len(short))]
+
+
+def _table(lines, header, label, what) -> list:
+    """The cell lists of the table under HEADER (two lines), to its first blank line."""
+    for i in range(len(lines) - 1):
+        if lines[i] == header[0] and lines[i + 1] == header[1]:
+            break
+    else:
+        stop(f"carried datasheet {label} has no {what} table with this script's header")
+    out = []
+    for n, line in enumerate(lines[i + 2:], start=i + 3):
+        if not line.strip():
+            break
+        cells = wlt.table_cells(line)
+        if len(cells) != header[0].count(" | ") + 1:
+            stop(f"carried datasheet {label} line {n}: {len(cells)} cells in the {what} table")
+        out.append((n, cells))
+    return out
+
+
+def _figure_cell(text: str) -> bool:
+    if text in ("-", wlt.NOT_RUN, NOT_RUN_AGAIN):
+        return True
+    try:
+        return math.isfinite(float(text))
+    except ValueError:
+        return False
+
+
+def load_sheet(path: Path, corners, rows, rep2) -> dict:
+    """What a datasheet this script wrote before carries into the next one with a carried 2x
+    column: its 2x run line (word for word), the other figures' 2x cells, the 2x node
+    voltages, and the corners whose DCO figures came from runs beside the 1x run (not the 2x
+    run's, so not carried).  The sheet must be of the 2x run the carried table REP2 is of: its
+    run line names the same configuration and verdict, and each row's 2x figure is the
+    table's at the datasheet's four digits; else, or on a missing or garbled part, the script
+    stops."""
+    label = wlt.shown(path)
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        stop(f"no carried datasheet {label}")
+    except IsADirectoryError:
+        stop(f"carried datasheet {label} is a folder, not a datasheet")
+    if not lines or lines[0] != SHEET_TITLE:
+        stop(f"carried datasheet {label} is not a datasheet: its first line is not "
+             f"'{SHEET_TITLE}'")
+    runs = [ln for ln in lines if ln.startswith(f"- {wlt.RUN_2X}: ")]
+    if len(runs) != 1:
+        stop(f"carried datasheet {label} has {len(runs)} lines naming its 2x run, not one")
+    m = SHEET_RUN.search(runs[0])
+    if m is None:
+        stop(f"carried datasheet {label}: its 2x run line names no configuration and verdict")
+    if (m.group(1), m.group(2)) != (rep2.name, rep2.verdict):
+        stop(f"carried datasheet {label} names its 2x run {m.group(1)}, SIGNOFF {m.group(2)}; "
+             f"the carried table {wlt.shown(rep2.path)} {rep2.name}, SIGNOFF {rep2.verdict}: "
+             "not the same 2x run")
+    short = [c.split("_")[0] for c in corners]
+    k = len(corners)
+    by_name = {r.name: r for r in rows}
+    seen = set()
+    for n, cells in _table(lines, rows_header(short), label, "rows'"):
+        row = by_name.get(cells[0])
+        if row is None:
+            stop(f"carried datasheet {label} line {n}: {cells[0]!r} is no row of the limits file")
+        seen.add(row.name)
+        for c, got in zip(corners, cells[3 + k:3 + 2 * k]):
+            if c not in row.corners:
+                want = "-"
+            else:
+                e = wlt.entry(rep2, row.name, c)
+                want = _fmt(e[0] if e else None)
+            if got not in (want, f"{want} (missed)"):
+                stop(f"carried datasheet {label} line {n}: {row.name}'s 2x figure at {c} is "
+                     f"{got!r}, the carried table {wlt.shown(rep2.path)}'s {want!r}: not the "
+                     "same 2x run")
+    missing = [r.name for r in rows if r.name not in seen]
+    if missing:
+        stop(f"carried datasheet {label} has no row {', '.join(missing)}")
+    extra = {}
+    for n, cells in _table(lines, extra_header(short), label, "other figures'"):
+        key = cells[0].split(":", 1)[0]
+        bench, _, name = key.partition(".")
+        for c, text in zip(corners, cells[2 + k:]):
+            if not _figure_cell(text):
+                stop(f"carried datasheet {label} line {n}: {key} at {c} 2x is {text!r}, not a "
+                     "figure")
+            extra[(bench, name, c)] = text
+    lost = [f"{b}.{n}" for b, n, *_ in EXTRA if (b, n, corners[0]) not in extra]
+    if lost:
+        stop(f"carried datasheet {label} has no other figure {', '.join(lost)}: a 2x figure "
+             "would be lost")
+    peaks_at = [ln for ln in lines if ln.startswith(PEAKS)]
+    if len(peaks_at) != 1:
+        stop(f"carried datasheet {label} has {len(peaks_at)} lines of DCO node voltages, not one")
+    peaks = dict(PEAK_2X.findall(peaks_at[0]))
+    standin = set()
+    said = [ln for ln in lines if ln.startswith(STANDIN)]
+    if len(said) > 1:
+        stop(f"carried datasheet {label} names its DCO runs at 2x {len(said)} times")
+    if said:
+        items = said[0].split(": ", 1)[1].rstrip(".") if ": " in said[0] else ""
+        standin = {item.split(": ", 1)[0] for item in items.split("; ")}
+        if not items or not standin <= set(corners):
+            stop(f"carried datasheet {label}: its DCO runs at 2x name no corner of the limits")
+    return {"path": Path(path), "run_line": runs[0], "extra": extra, "peaks": peaks,
+            "standin": standin}
+
+
+def write_readme(path: Path, table: list) -> str:
+    """The README's text with the rows' table put between its markers; markers missing or
+    out of order stop the script."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        stop(f"no README {wlt.shown(path)}")
+    starts = [i for i, ln in enumerate(lines) if ln.startswith(README_START)]
+    ends = [i for i, ln in enumerate(lines) if ln == README_END]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        stop(f"{wlt.shown(path)} has not one pair of the generated table's markers")
+    return "\n".join(lines[:starts[0] + 1] + table + lines[ends[0]:]) + "\n"
+
+
 # ---------------------------------------------------------------- the document
 
 SOURCES = {"transistors": "schematic", "model": "model", "logic": "logic", "flow": "flow",
@@ -369,10 +537,30 @@ def _fmt(v):
     return "not run" if v is None else f"{v:.4g}"
 
 
+def carried_note(ctx) -> str:
+    """What carried 2x columns are, in the document's words."""
+    return ("The 2x columns were not run again: they are carried over unchanged, the rows' 2x "
+            f"figures from `{ctx['carried_table']}` (the wire-load table, of the 2x run above) "
+            "and the other figures' 2x columns, the 2x node voltages and the 2x run's line from "
+            f"`{ctx['carried_sheet']}`, as both read when this file was generated; the 2x run's "
+            "report and bench logs were not read.  The 1x run is another run than the 2x one "
+            "and may be of another commit: what changed between them (circuits, model, "
+            "benches) may move a figure between the columns as well as the wire loads.  Each "
+            "row's 2x state is its carried figure against the limit, with the open items as "
+            "they stand when this file is generated.")
+
+
 def render(corners, rows, rep1, rep2, pending, logs, area, ctx) -> str:
     short = [c.split("_")[0] for c in corners]
     refs = {}
-    L = ["# Asrota datasheet", "",
+    sheet = ctx.get("sheet")
+    stale = ctx.get("stale", set())
+    if sheet is None:
+        run_2x = [f"- {wlt.RUN_2X}: {ctx['run_2x']}; report `{wlt.shown(rep2.path)}`, "
+                  f"configuration {rep2.name}, signoff's verdict SIGNOFF {rep2.verdict}.", ""]
+    else:
+        run_2x = [sheet["run_line"], "", carried_note(ctx), ""]
+    L = [SHEET_TITLE, "",
          f"Generated by `{ctx['command']}`; do not edit by hand.  Every figure names its source "
          "(schematic: transistors with the stated wire loads, or with every wire load doubled; "
          "model: the phase-domain model with parameters from the block benches at the same "
@@ -382,8 +570,7 @@ def render(corners, rows, rep1, rep2, pending, logs, area, ctx) -> str:
          "Runs:", "",
          f"- 1x (the stated wire loads): {ctx['run_1x']}; report `{wlt.shown(rep1.path)}`, "
          f"configuration {rep1.name}, signoff's verdict SIGNOFF {rep1.verdict}.",
-         f"- 2x (every wire load doubled): {ctx['run_2x']}; report `{wlt.shown(rep2.path)}`, "
-         f"configuration {rep2.name}, signoff's verdict SIGNOFF {rep2.verdict}.", "",
+         *run_2x,
          "Asrota is a per-router clock generator for a network on chip: a bang-bang "
          "all-digital PLL at 4.0 GHz from a 250 MHz reference (feedback by 16) on ASAP7, with "
          "an open-loop phase-switching divider that gives the fabric clock at 33 ratios from 3 "
@@ -406,10 +593,11 @@ def render(corners, rows, rep1, rep2, pending, logs, area, ctx) -> str:
     L += ["", "## Specification rows", "",
           "Each row at each of its corners, 1x and 2x; limits and rows are the "
           "specification's (signoff/asrota.limits.toml).  A missed or unmeasured row names its "
-          "open item (signoff/pending) below the table.", "",
-          "| row | source | limit | " + " | ".join(f"{s} 1x" for s in short) + " | "
-          + " | ".join(f"{s} 2x" for s in short) + " | state 1x | state 2x |",
-          "|---|---|---|" + "---|" * (2 * len(corners)) + "---|---|"]
+          "open item (signoff/pending) below the table."
+          + (f"  Rows whose bench changed since the 2x run ({', '.join(sorted(stale))}) say "
+             f"\"{wlt.STALE_NOTE}\" in their 2x state: their 2x figure is the earlier "
+             "bench's." if stale else ""), "",
+          *rows_header(short)]
     for row in rows:
         src = source(row.about)
         vals, kinds = {"1x": [], "2x": []}, {"1x": set(), "2x": set()}
@@ -424,38 +612,58 @@ def render(corners, rows, rep1, rep2, pending, logs, area, ctx) -> str:
                 kind, text = wlt.state(row, v, pend, refs)
                 kinds[load].add(text)
                 vals[load].append(_fmt(v) + (" (missed)" if kind == "missed" else ""))
+        state_2x = "; ".join(sorted(kinds["2x"])) + (f"; {wlt.STALE_NOTE}" if row.name in stale
+                                                     else "")
         L.append(f"| {row.name} | {src} | {row.limit_text()} | " + " | ".join(vals["1x"])
                  + " | " + " | ".join(vals["2x"]) + " | "
-                 + "; ".join(sorted(kinds["1x"])) + " | " + "; ".join(sorted(kinds["2x"])) + " |")
+                 + "; ".join(sorted(kinds["1x"])) + " | " + state_2x + " |")
     if refs:
         L += ["", "Open items:", ""]
         for (key, reason), ref in sorted(refs.items(), key=lambda t: int(t[1][1:])):
             L.append(f"- {ref}, `{key}`: {wlt.cell(reason)}")
     # -- figures beyond the rows
+    fresh = ctx.get("fresh_dco", set())
     L += ["", "## Other figures", "",
           "Printed by the benches of the same runs (their command.log), schematic unless "
-          "said.", "",
-          "| figure | source | " + " | ".join(f"{s} 1x" for s in short) + " | "
-          + " | ".join(f"{s} 2x" for s in short) + " |",
-          "|---|---|" + "---|" * (2 * len(corners))]
+          "said." + ("" if sheet is None else
+                     f"  The 2x columns are carried over from `{ctx['carried_sheet']}` (the 2x "
+                     "run named above), not run again"
+                     + (f"; DCO figures that it took from the DCO bench's runs beside an "
+                        f"earlier 1x run ({', '.join(sorted(sheet['standin'] - fresh))}) read "
+                        f"\"{NOT_RUN_AGAIN}\"" if sheet["standin"] - fresh else "") + "."), "",
+          *extra_header(short)]
+    stale_figures = {r.figure for r in rows if r.name in stale}
+
+    def carried(bench, c):
+        return sheet is not None and not (bench == "dco" and c in fresh)
+
     for bench, name, src, what in ctx["extra"]:
         cells = []
         for load in ("1x", "2x"):
             for c in corners:
+                if load == "2x" and carried(bench, c):
+                    cells.append(NOT_RUN_AGAIN if bench == "dco" and c in sheet["standin"]
+                                 else sheet["extra"][(bench, name, c)])
+                    continue
                 fig = logs[load].get((bench, c))
                 cells.append("-" if fig is None else _fmt(fig.get(name)))
-        L.append(f"| {bench}.{name}: {what} | {src} | " + " | ".join(cells) + " |")
+        mark = f" ({wlt.STALE_NOTE})" if f"{bench}.{name}" in stale_figures else ""
+        L.append(f"| {bench}.{name}: {what}{mark} | {src} | " + " | ".join(cells) + " |")
     vdd = {c["name"]: c["vdd"] for c in ctx["corner_rows"]}
     peaks = []
     for load in ("1x", "2x"):
         for c in corners:
+            if load == "2x" and carried("dco", c):
+                if c in sheet["peaks"] and c not in sheet["standin"]:
+                    peaks.append(f"{c} 2x: {sheet['peaks'][c]}")
+                continue
             fig = logs[load].get(("dco", c)) or {}
             if fig.get("node_peak_v") is not None:
                 peaks.append(f"{c} {load}: {fig['node_peak_v']:.3f} V against vdd {vdd[c]} V "
                              f"({fig['node_peak_v'] / vdd[c]:.3f} vdd)")
     if ctx.get("extra_2x"):
-        L += ["", "The 2x columns of the DCO bench's figures above come from its runs at "
-              "doubled wire loads beside the 1x run, not from the 2x report: "
+        L += ["", STANDIN + (", not from the 2x report: " if sheet is None else
+                             ", not from the carried 2x run: ")
               + "; ".join(ctx["extra_2x"]) + "."]
     L += ["", "DCO node voltages (dco.node_peak_v, the highest voltage on any node over the "
           "band and fine codes the DCO bench runs): "
@@ -555,29 +763,42 @@ EXTRA = (
 
 
 def build(report1, report2, run_1x, run_2x, command, limits=wlt.LIMITS, pending=wlt.PENDING,
-          circuits=CIRCUITS, root=ROOT, dco_2x=()) -> str:
+          circuits=CIRCUITS, root=ROOT, dco_2x=(), carry_2x=None, carry_sheet=None,
+          stale=()) -> str:
     """dco_2x: run folders of the DCO bench at 2x made apart from the 2x report (`signoff sim
     ... -D wires=2 dco --corner C --out FOLDER`, as .ci/run makes them); their figures stand
-    in the 2x columns of the DCO bench where the 2x report has no DCO log at that corner, and
-    the document names them."""
+    in the 2x columns of the DCO bench where the 2x report has no DCO log at that corner (with
+    a carried 2x column: at every corner they are given for), and the document names them.
+    carry_2x, carry_sheet: the wire-load table and the datasheet to carry the 2x columns from,
+    in place of report2 and run_2x (both None then).  stale: rows whose bench changed since
+    the 2x run."""
     import tomllib
+    carry = carry_2x is not None
+    if carry and (report2 is not None or run_2x is not None or carry_sheet is None):
+        stop("a carried 2x column takes a wire-load table and a datasheet in place of the 2x "
+             "report and its run's name")
+    if not carry and (report2 is None or run_2x is None):
+        stop("no 2x report or no name of its run: give both, or a table to carry the 2x "
+             "columns from")
     corners, rows = wlt.load_limits(root / limits)
     rep1 = wlt.load_report(report1, rows)
-    rep2 = wlt.load_report(report2, rows)
+    rep2 = wlt.load_carried(carry_2x, rows) if carry else wlt.load_report(report2, rows)
     wlt.check_loads(rep1, rep2)
+    old = wlt.stale_rows(stale, rows, rep2)
+    sheet = load_sheet(carry_sheet, corners, rows, rep2) if carry else None
     pend = wlt.load_pending(root / pending)
     corner_rows = tomllib.loads((root / limits).read_text())["corner"]
     by_row = {r.name: r for r in rows}
     power_corner = by_row["power"].corners[0]
     logs = {"1x": {}, "2x": {}}
-    for load, rep in (("1x", rep1), ("2x", rep2)):
+    for load, rep in (("1x", rep1),) if carry else (("1x", rep1), ("2x", rep2)):
         folder = rep.path.parent
         for bench in sorted({b for b, *_ in EXTRA} | {"power", "flow", "logic"}):
             for c in corners:
                 path = folder / "spec" / bench / c / "command.log"
                 if path.is_file():
                     logs[load][(bench, c)] = printed(path.read_text(errors="replace"))
-    extra_2x = []
+    extra_2x, fresh = [], set()
     for folder in dco_2x:
         found = sorted(Path(folder).glob("spec/dco/*/command.log"))
         if not found:
@@ -589,6 +810,13 @@ def build(report1, report2, run_1x, run_2x, command, limits=wlt.LIMITS, pending=
             fig = printed(path.read_text(errors="replace"))
             if "wire loads at 2 times" not in path.read_text(errors="replace"):
                 stop(f"{wlt.shown(path)} is not a run at doubled wire loads")
+            if carry:
+                if c in fresh:
+                    stop(f"{wlt.shown(path)}: a second DCO run at 2x at {c}")
+                logs["2x"][("dco", c)] = fig
+                fresh.add(c)
+                extra_2x.append(f"{c}: {wlt.shown(path)}")
+                continue
             old_fig = logs["2x"].get(("dco", c))
             if old_fig is None or old_fig.get("node_peak_v") is None:
                 logs["2x"][("dco", c)] = {**(old_fig or {}), **fig}
@@ -618,6 +846,9 @@ def build(report1, report2, run_1x, run_2x, command, limits=wlt.LIMITS, pending=
            "model_lock": [(c, (logs["1x"].get(("model", c)) or {}).get("lock_us"))
                           for c in corners],
            "fc_hold": rm.FC_HOLD, "latency": latency, "extra_2x": extra_2x,
+           "sheet": sheet, "stale": old, "fresh_dco": fresh,
+           "carried_table": wlt.shown(carry_2x) if carry else None,
+           "carried_sheet": wlt.shown(carry_sheet) if carry else None,
            "plots": sorted(p.name for p in (root / PLOTS).glob("*.png"))}
     area = area_estimate(read_subckts(root / circuits))
     return render(corners, rows, rep1, rep2, pend, logs, area, ctx)
@@ -626,24 +857,70 @@ def build(report1, report2, run_1x, run_2x, command, limits=wlt.LIMITS, pending=
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("report_1x", type=Path)
-    ap.add_argument("report_2x", type=Path)
+    ap.add_argument("report_2x", type=Path, nargs="?")
     ap.add_argument("--run-1x", required=True, help="which run the 1x report is")
-    ap.add_argument("--run-2x", required=True, help="which run the 2x report is")
+    ap.add_argument("--run-2x", help="which run the 2x report is (not with --carry-2x)")
+    ap.add_argument("--carry-2x", type=Path, metavar="TABLE",
+                    help="carry the 2x columns from this wire-load table (the committed "
+                         "docs/wire_loads.md) instead of REPORT_2X")
+    ap.add_argument("--carry-sheet", type=Path, metavar="DATASHEET",
+                    help=f"with --carry-2x: the datasheet to carry the other 2x figures and the "
+                         f"2x run's line from (default {OUT})")
+    ap.add_argument("--stale-2x", action="append", default=[], metavar="ROW[,ROW]",
+                    help="rows whose bench changed since the 2x run")
     ap.add_argument("--out", type=Path, default=OUT)
+    ap.add_argument("--readme", type=Path,
+                    help="also write the rows' table into this README between its markers")
     ap.add_argument("--dco-2x", type=Path, action="append", default=[],
                     help="a run folder of the DCO bench at 2x (repeatable)")
     args = ap.parse_args(argv)
-    command = "python3 benches/datasheet.py REPORT_1X REPORT_2X --run-1x ... --run-2x ..."
+    carry = args.carry_2x is not None
+    if carry and (args.report_2x is not None or args.run_2x is not None):
+        ap.error("--carry-2x takes the place of REPORT_2X and --run-2x: the 2x run is named "
+                 "as the carried datasheet names it")
+    if not carry and (args.report_2x is None or args.run_2x is None):
+        ap.error("give REPORT_2X and --run-2x, or --carry-2x")
+    if args.carry_sheet is not None and not carry:
+        ap.error("--carry-sheet goes with --carry-2x")
+    stale = wlt.row_list(args.stale_2x)
+    if carry:
+        sheet = args.carry_sheet or ROOT / OUT
+        command = (f"python3 benches/datasheet.py REPORT_1X --carry-2x {wlt.shown(args.carry_2x)} "
+                   f"--carry-sheet {wlt.shown(sheet)} --run-1x ...")
+    else:
+        sheet = None
+        command = "python3 benches/datasheet.py REPORT_1X REPORT_2X --run-1x ... --run-2x ..."
+    if stale:
+        command += f" --stale-2x {','.join(stale)}"
+    if args.dco_2x:
+        command += " --dco-2x ..."
     try:
         text = build(args.report_1x, args.report_2x, args.run_1x, args.run_2x, command,
-                     dco_2x=args.dco_2x)
+                     dco_2x=args.dco_2x, carry_2x=args.carry_2x, carry_sheet=sheet, stale=stale)
+        readme = None
+        if args.readme is not None:
+            readme = write_readme(args.readme, rows_table(text))
     except (SheetError, wlt.TableError) as e:
         print(f"datasheet: {e}", file=sys.stderr)
         return 1
     out = args.out if args.out.is_absolute() else ROOT / args.out
     out.write_text(text)
     print(f"wrote {wlt.shown(out)}")
+    if readme is not None:
+        args.readme.write_text(readme)
+        print(f"wrote the rows' table into {wlt.shown(args.readme)}")
     return 0
+
+
+def rows_table(text: str) -> list:
+    """The rows' table of a datasheet's text: its header to the line before the first blank."""
+    lines = text.splitlines()
+    start = next((i for i, ln in enumerate(lines) if ln.startswith("| row | source | limit |")),
+                 None)
+    if start is None:
+        stop("the datasheet has no rows' table")
+    end = next((i for i in range(start, len(lines)) if not lines[i].strip()), len(lines))
+    return lines[start:end]
 
 
 if __name__ == "__main__":

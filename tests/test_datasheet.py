@@ -1,6 +1,8 @@
 """benches/datasheet.py: the datasheet from two sign-off reports (the hand-made reports of
 tests/cases/wire_loads/, made-up figures, with bench logs written here), the figure of merit
-and the area estimate against known answers, and inputs that must stop it."""
+and the area estimate against known answers, and inputs that must stop it; and the datasheet
+with its 2x columns carried over from the committed docs/wire_loads.md and docs/datasheet.md
+(read only) or from documents of the test runs written here."""
 import shutil
 import sys
 from pathlib import Path
@@ -186,3 +188,177 @@ def test_dco_runs_at_2x_stand_in_where_the_2x_report_has_no_node_peak(tmp_path):
         ds.build(w1, w2, "r1", "r2", "cmd", dco_2x=[side])
     with pytest.raises(ds.SheetError, match="no DCO bench log"):
         ds.build(w1, w2, "r1", "r2", "cmd", dco_2x=[tmp_path / "empty"])
+
+
+# ---------------------------------------------------------------- carried 2x columns
+
+TABLE = ROOT / "docs" / "wire_loads.md"
+LIMITS = ROOT / "signoff" / "asrota.limits.toml"
+SHEET = ROOT / "docs" / "datasheet.md"
+
+
+def _cells(text, first):
+    """The cells of the table line whose first cell starts with FIRST."""
+    hits = [ln for ln in text.splitlines() if ln.startswith(f"| {first}")]
+    assert len(hits) == 1, (first, hits)
+    return ds.wlt.table_cells(hits[0])
+
+
+def _carry(w1, table=TABLE, sheet=SHEET, **kw):
+    return ds.build(w1, None, "the 1x test run", None, "python3 benches/datasheet.py",
+                    carry_2x=table, carry_sheet=sheet, **kw)
+
+
+def _sheet_pair(tmp_path):
+    """A wire-load table and a datasheet of the two test runs, written by the scripts."""
+    w1, w2 = _runs(tmp_path)
+    table, sheet = tmp_path / "wire_loads.md", tmp_path / "datasheet.md"
+    table.write_text(ds.wlt.build(w1, w2, LIMITS, CASES / "pending", CASES / "notes.md",
+                                  "cmd")[0])
+    sheet.write_text(_build(w1, w2))
+    return w1, table, sheet
+
+
+def test_carried_2x_columns_equal_the_committed_documents(tmp_path):
+    w1, _ = _runs(tmp_path)
+    text = _carry(w1)
+    committed = SHEET.read_text()
+    corners, rows = ds.wlt.load_limits(LIMITS)
+    for row in rows:                                        # tt ss ff 2x: cells 6 to 8
+        assert _cells(text, f"{row.name} |")[6:9] == _cells(committed, f"{row.name} |")[6:9]
+    # the other figures word for word, but DCO figures the committed sheet took from DCO runs
+    # beside its 1x run, which are not the 2x run's
+    old = ds.load_sheet(SHEET, corners, rows, ds.wlt.load_carried(TABLE, rows))
+    for bench, name, *_ in ds.EXTRA:
+        want = [ds.NOT_RUN_AGAIN if bench == "dco" and c in old["standin"] else cell
+                for c, cell in zip(corners, _cells(committed, f"{bench}.{name}:")[5:])]
+        assert _cells(text, f"{bench}.{name}:")[5:] == want, (bench, name)
+    peaks = [f"{c} 2x: {v}" for c, v in old["peaks"].items() if c not in old["standin"]]
+    assert all(p in text for p in peaks)
+    run = [ln for ln in committed.splitlines() if ln.startswith("- 2x (every wire load doubled): ")]
+    assert len(run) == 1 and run[0] in text.splitlines()         # the run named as before
+    assert "The 2x columns were not run again" in text
+    # the 1x columns are the new run's
+    assert _cells(text, "det_jitter |")[3] == "2" and "FOM_J = 2.35" in text
+
+
+def test_the_carried_node_voltages_are_the_sheets_words(tmp_path):
+    w1, table, sheet = _sheet_pair(tmp_path)
+    text = sheet.read_text().replace("ff_0p735_0c 2x: 0.950 V against vdd 0.735 V (1.293 vdd)",
+                                     "ff_0p735_0c 2x: 0.951 V against vdd 0.735 V (1.294 vdd)")
+    sheet.write_text(text)
+    assert "ff_0p735_0c 2x: 0.951 V against vdd 0.735 V (1.294 vdd)" in _carry(w1, table, sheet)
+
+
+def test_a_sheet_of_another_2x_run_fails(tmp_path):
+    w1, table, sheet = _sheet_pair(tmp_path)
+    assert "| det_jitter |" in _carry(w1, table, sheet)
+    text = sheet.read_text()
+    # a row's 2x figure that is not the table's
+    row = next(ln for ln in text.splitlines() if ln.startswith("| det_jitter |"))
+    cells = ds.wlt.table_cells(row)
+    cells[6] = "3.5"
+    sheet.write_text(text.replace(row, "| " + " | ".join(cells) + " |"))
+    with pytest.raises(ds.SheetError, match="det_jitter's 2x figure at tt_0p70_25c is '3.5'"):
+        _carry(w1, table, sheet)
+    # a run line of another configuration or verdict
+    sheet.write_text(text.replace("configuration asrota-w2, signoff's verdict SIGNOFF FAIL",
+                                  "configuration asrota-w2, signoff's verdict SIGNOFF OPEN"))
+    with pytest.raises(ds.SheetError, match="not the same 2x run"):
+        _carry(w1, table, sheet)
+
+
+@pytest.mark.parametrize("damage, says", [
+    (lambda t: None, "no carried datasheet"),
+    (lambda t: t.replace("# Asrota datasheet", "# A datasheet"), "not a datasheet"),
+    (lambda t: t.replace("- 2x (every wire load doubled): ", "- 2x: "), "0 lines naming its 2x run"),
+    (lambda t: "\n".join(ln for ln in t.splitlines() if not ln.startswith("| model.lock_band")),
+     "no other figure model.lock_band"),
+    (lambda t: "\n".join(ln for ln in t.splitlines() if not ln.startswith("| lock_time |")),
+     "no row lock_time"),
+    (lambda t: t.replace("| 0.5 | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 |", "| 0.5 | 0.5 | 0.5 | 0.5 | x | 0.5 |"),
+     "not a figure"),
+    (lambda t: t.replace("| figure | source |", "| figures | source |"), "no other figures' table"),
+    (lambda t: "\n".join(ln for ln in t.splitlines() if not ln.startswith("DCO node voltages")),
+     "0 lines of DCO node voltages"),
+])
+def test_a_garbled_carried_sheet_fails(tmp_path, damage, says):
+    w1, table, sheet = _sheet_pair(tmp_path)
+    text = damage(sheet.read_text())
+    if text is None:
+        sheet.unlink()
+    else:
+        sheet.write_text(text)
+    with pytest.raises(ds.SheetError, match=says):
+        _carry(w1, table, sheet)
+
+
+def test_a_garbled_carried_table_fails_the_datasheet(tmp_path):
+    w1, table, sheet = _sheet_pair(tmp_path)
+    table.write_text("\n".join(ln for ln in table.read_text().splitlines()
+                               if not ln.startswith("| lock_time | model.lock_us | ss_")))
+    with pytest.raises(ds.wlt.TableError, match="no line for lock_time at ss_0p665_100c"):
+        _carry(w1, table, sheet)
+
+
+def test_stale_rows_are_marked_in_the_datasheet(tmp_path):
+    w1, _ = _runs(tmp_path)
+    text = _carry(w1, stale=["model_agreement", "det_jitter"])
+    assert _cells(text, "det_jitter |")[-1] == "met; 2x from the earlier bench, not comparable"
+    assert _cells(text, "model_agreement |")[-1].endswith("; 2x from the earlier bench, not comparable")
+    assert "not comparable" not in _cells(text, "lock_time |")[-1]          # not named
+    assert "(2x from the earlier bench, not comparable)" in _cells(text, "loop.jitter_pp_ps:")[0]
+    assert _cells(text, "det_jitter |")[6:9] == ["2.007", "3.895", "2.094"]     # still printed
+
+
+def test_dco_runs_at_2x_stand_in_for_carried_dco_figures(tmp_path):
+    w1, table, sheet = _sheet_pair(tmp_path)
+    side = tmp_path / "side"
+    d = side / "spec" / "dco" / "ss_0p665_100c"
+    d.mkdir(parents=True)
+    (d / "command.log").write_text("note: wire loads at 2 times the stated ones\n"
+                                   "f_min_ghz = 3.25\nf_max_ghz = 4.5\nnode_peak_v = 0.87\n")
+    text = _carry(w1, table, sheet, dco_2x=[side])
+    # test runs: the 2x sheet's DCO figures are 3.3 and 0.95 at every corner
+    assert _cells(text, "dco.f_min_ghz:")[5:] == ["3.3", "3.25", "3.3"]
+    assert _cells(text, "dco.node_peak_v:")[5:] == ["0.95", "0.87", "0.95"]
+    assert _cells(text, "divider.first_period_error_ps:")[5:] == ["0.5", "0.5", "0.5"]
+    assert "ss_0p665_100c 2x: 0.870 V against vdd 0.665 V" in text
+    assert "tt_0p70_25c 2x: 0.950 V against vdd 0.7 V" in text            # carried
+    assert "not from the carried 2x run: ss_0p665_100c: " in text
+    # carried once more without them: those corners' DCO figures are not the carried run's
+    again = tmp_path / "again.md"
+    again.write_text(text)
+    text = _carry(w1, table, again)
+    assert _cells(text, "dco.f_min_ghz:")[5:] == ["3.3", "not run again", "3.3"]
+    assert "ss_0p665_100c 2x" not in text and "(ss_0p665_100c) read \"not run again\"" in text
+    (d / "command.log").write_text("note: wire loads at 1 times the stated ones\n")
+    with pytest.raises(ds.SheetError, match="doubled"):
+        _carry(w1, table, sheet, dco_2x=[side])
+
+
+def test_main_carries_and_writes_the_readme_table(tmp_path, capsys):
+    w1, table, sheet = _sheet_pair(tmp_path)
+    readme = tmp_path / "README.md"
+    readme.write_text("# x\n\nabove\n\n" + ds.README_START + "; do not edit here -->\n| old |\n"
+                      + ds.README_END + "\n\nbelow\n")
+    out = tmp_path / "out.md"
+    base = [str(w1), "--carry-2x", str(table), "--carry-sheet", str(sheet), "--run-1x", "r1",
+            "--out", str(out)]
+    assert ds.main([*base, "--readme", str(readme), "--stale-2x", "det_jitter"]) == 0
+    text, new = out.read_text(), readme.read_text()
+    table_lines = ds.rows_table(text)
+    assert table_lines[0].startswith("| row | source | limit |") and len(table_lines) > 30
+    assert "\n".join(table_lines) in new and "| old |" not in new
+    assert new.startswith("# x\n\nabove\n") and new.endswith(ds.README_END + "\n\nbelow\n")
+    assert "--carry-2x" in text.splitlines()[2] and "--stale-2x det_jitter" in text
+    # a README without its markers, and the 2x report or its name beside --carry-2x, stop
+    readme.write_text("# x\n")
+    out.unlink()
+    assert ds.main([*base, "--readme", str(readme)]) == 1
+    assert "markers" in capsys.readouterr().err and not out.exists()
+    for extra in ([str(tmp_path / "w2")], ["--run-2x", "r2"]):
+        with pytest.raises(SystemExit):
+            ds.main([base[0], *extra, *base[1:]])
+    with pytest.raises(SystemExit):
+        ds.main([str(w1), "--run-1x", "r1", "--out", str(out)])     # no 2x at all

@@ -47,6 +47,12 @@ the stated output loads (5 and 10 fF) and the cells' own capacitors do not scale
 tests/test_wire_loads.py checks that every wire load of circuits/ and of the decks the benches
 write carries the scale, that every net of every circuit has a wire load, and that at scale 1
 every capacitor is the stated one and at 2 exactly the wire loads double.
+docs/wire_loads.md (benches/wire_loads_table.py) and docs/datasheet.md (benches/datasheet.py)
+are generated from the 1x and the 2x reports.  When the 2x run is not run again, both take the
+2x columns from the committed documents instead (`--carry-2x docs/wire_loads.md`): every 2x
+figure and the 2x run's name are copied unchanged, and the documents say that the 2x columns
+were carried over, not run again; `--stale-2x ROW` marks a row whose bench changed since the 2x
+run ("2x from the earlier bench, not comparable", no change or margin).
 
 ## Results
 
