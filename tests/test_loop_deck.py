@@ -83,3 +83,16 @@ def test_loop_deck_stops_after_the_lock(loop):
     assert "lock_age" not in plain and "stop when" not in plain
 
 
+
+
+def test_fine_preset_from_the_verified_periods(loop):
+    # codes 10 and 11 measured at 249.8 and 250.2 ps, the dsm unit 0.2 ps: 250 ps is 10.5 units
+    codes = {"find_codes": {"verified_periods_s": {"9": 249.4e-12, "10": 249.8e-12,
+                                                   "11": 250.2e-12}}}
+    word, units = loop.fine_preset(codes, 0.2e-12)
+    assert units == pytest.approx(10.5) and word == 10 * 256 + 128
+    with pytest.raises(SystemExit):
+        loop.fine_preset({"find_codes": {}}, 0.2e-12)            # no verified periods
+    with pytest.raises(SystemExit):
+        loop.fine_preset({"find_codes": {"verified_periods_s": {"10": 251e-12, "11": 252e-12}}},
+                         0.2e-12)                                 # no code pair holds 250 ps

@@ -12,52 +12,70 @@ noiseless, so every jitter figure here is deterministic, never random jitter.  R
 
 - First the model bench's block runs at the corner (benches/asrota_bench/blocks.py, about 5
   minutes), without its noise runs (the model runs of this bench are noiseless): the band and
-  fine code nearest 4.0 GHz with the DCO loaded as in the loop, the band, fine and dsm steps,
-  the detector's flip points in the loop's own drive (refbuf on ref, the real div16 on fb and
-  fbb, docs/bbpd.md), div16's delay.  Benches share no results: the loop finds its own codes.
-- The model (model/, anchored at the measured lock code's period) gives the error at the
-  first comparison after the loop closes with the reference unshifted, and over 24 phases of
-  the ring across one DCO period the lowest and highest error reachable (benches/loop.py
-  aim_start); from cycle 6 on the reference is shifted so that the start error is START_ERROR
-  = +30 ps (feedback late), or 60 ps above the lowest reachable error where that is higher
-  (+71 ps at ss with the div16 of 2026-12-20 before its ripple was sized, whose d at ss was
-  247 ps; with the sized div16, d 103 to 203 ps at every corner at both wire loads, the aim is
-  +30 ps everywhere, docs/div16.md).  After the preset start's divider restart the first feedback edge comes
-  eight DCO edges after the release plus div16's delay d, so the start error can only lie in
-  (d - T_dco, d]; near its lower end the release comes just before a q0 edge, and at ss the
-  transistors' end lay 29 to 64 ps above the model's (two 12-cycle runs of 2026-12-20 01:42:
-  a shift aimed at +30 ps gave 284.3 ps, one DCO period wrapped, as in the run of 2d37dfd;
-  one aimed at +66 ps gave 70.0 ps).
+  fine code nearest 4.0 GHz with the DCO loaded as in the loop, the periods of that code and
+  its neighbours (the verifying runs), the band, fine and dsm steps, the detector's flip
+  points in the loop's own drive (refbuf on ref, the real div16 on fb and fbb, docs/bbpd.md),
+  div16's delay.  Benches share no results: the loop finds its own codes.
+- The start (since the fourth attempt at model_agreement, docs/failures/loop-model-agreement.md):
+  the lock code's band and the fine preset whose mean period is 250.000 ps, its fraction
+  included (asrota_bench.loop_measure.preset_word: between two measured codes the word's
+  fraction is dithered in half units, so the mean period is piecewise linear through the
+  code with the dsm unit on), at the loop's tracking gains from the filter's first update
+  (GAINACQ written equal to GAIN, KP 3 / KI 4: the filter runs at max(GAIN, GAINACQ >> stage),
+  so there is no gear), and with a phase error of START_ERROR = +20 ps at the first
+  comparison (feedback late).  That start is the 20 ps reference phase step of
+  model_agreement.  The model (model/, anchored at the measured lock code's period) predicts
+  the first comparison's error with the reference unshifted and over 24 phases of the ring
+  (benches/loop.py aim_start); from cycle 6 on the reference is shifted so that the model's
+  error is START_ERROR less START_BIAS, the amount by which the transistors' first error has
+  come out later than the model's in every loop run so far (+21.5 / +25.8 / +19.7 ps at tt /
+  ss / ff: the CI runs on ba8b560 and 2535326, aimed at +30 ps, gave +49.6 to +55.9 ps; a
+  cause not found, named in the failure note).  After the preset start's divider restart the
+  first feedback edge comes eight DCO edges after the release plus div16's delay d, so the
+  start error can only lie in (d - T_dco, d], and +20 ps is in reach at every corner.
 - The supply ramps from 0 to vdd in 1 ns and the transient starts from all nodes at 0 (uic:
-  docs/failures/loop-operating-point.md).  rst_n rises at 2.5 ns.
+  docs/failures/loop-operating-point.md).  rst_n rises at 2.5 ns plus two reference cycles.
 - The reference is a 250 MHz PWL source with 30 ps edges through 1 kOhm (times rscale) into
-  refbuf; from cycle STEP_CYCLE = 41 on its edges come 20 ps later (the reference phase step
-  of the settling figures).  Each logic output reaches its analog node through a dac_bridge
-  with 15 ps edges and 2 kOhm (times rscale); each logic input carries a 0.5 fF pin load.
-- Register writes, one a reference cycle (benches/loop.py register_writes): the band and fine
-  presets (the measured lock code, the fine word FINE_OFF = 3 units above it), CTRL.enable
-  with CTRL.preset (no band search) on cycle 2, a lock window of 10 cycles with 2
-  transitions; the gains are the registers' reset values, tracking KP 3 / KI 4 and
-  acquisition KP 96 / KI 128 (both scheduled by band, docs/loop_gains.md; after the first lock
-  the gains halve at every lock window's end down to the tracking gains; the runs on f1518e5
-  under Results ran at the tracking KP 5 / KI 4, GAIN's reset before the DCO's band cells, and the runs from 2026-12-20 22:47 UTC on, the CI runs on 2535326 and 01bb967 among
-  them, at KP 3); ratio 24 (fc 0x38) on cycle 78 of 88, inside the last 16
-  reference cycles, which are the jitter window.  The sequencer releases the dividers while
-  the ring is parked, starts the ring one edge later, restarts the dividers with the ring
-  running two edges after that (div_rstb low for one cycle) and closes the loop at the
-  release.  The logic's fb input reads div16's fb behind the same 0.5 fF pin load (its
-  frequency check), and fc_req goes to the phase divider with fc (the fc handshake of the
-  architecture document); every loop run from the runs on f1518e5 (2026-12-20 11:10, Results)
-  on has them.
+  refbuf.  Each logic output reaches its analog node through a dac_bridge with 15 ps edges and
+  2 kOhm (times rscale); each logic input carries a 0.5 fF pin load.
+- Register writes, one a reference cycle (benches/loop.py register_writes): BAND and FINE,
+  CTRL.enable with CTRL.preset (no band search) on cycle 2, GAINACQ = GAIN, LOCKCLAIM (4 cycles,
+  1 transition) and LOCKWIN (10 cycles, M 2: lock lost on two windows of 10 cycles without a
+  transition, and a dead ring restarted after 10 edges without feedback) before the loop
+  closes at cycle 8; then ratio 24 (fc 0x38) at the 24th falling edge after the lock flag
+  rose, a write timed from the flag by the co-simulation wrapper
+  (benches/cosim/asrota_cosim.sv, cycle field 0x8000 + 24).  The sequencer releases the
+  dividers while the ring is parked, starts the ring one edge later, restarts the dividers
+  with the ring running two edges after that and closes the loop at the release.
+- The run's length: ngspice stops the transient 34 reference cycles after the lock flag rose
+  (`stop when` on a readout node, lock_age, that counts the flag's time high and restarts when
+  it falls), so that the last 32 cycles, which the lock rows judge, and the last 16, the
+  jitter window with the ratio change in it, lie after the claim; a run whose flag never rises
+  stops at 140 cycles.  In the model this start claims lock at cycles 64 to 76 (noiseless, the
+  block tables of tests/cases), so the runs are 98 to 110 cycles against the 88 of the runs
+  before; the claim cannot come much sooner, because the 20 ps step at the tracking gains is
+  taken up in about 26 cycles, during which the integral gathers, and the loop then
+  undershoots by 2 to 4 ps for another 25 to 30 cycles with no decision change before its
+  limit cycle starts.
 - Trap integration, time step at most 5 ps, the block runs' step, so that the model's anchor
-  and the loop share the step's numerical lengthening of the period (benches/step_check.py:
-  0.50 ps at 5 ps, 0.12 ps at 2.5 ps against 0.625 ps; the TIE's residual after a linear fit
-  0.085 ps p-p at 5 ps; docs/failures/loop-time-step-anchor.md).  Until 2026-12-20 the loop
-  ran at 2.5 ps and locked 1.9 to 3.9 units above the model's word.  Parallel transistor
-  instances are merged for this nominal run (exact for BSIM-CMG: spice.merge_parallel).
-- The model then runs the same writes, start and step (noiseless), and both traces give the
-  settling time: from the step to the first time the detector's error, interpolated between
-  cycles, has taken up 90 % of the step (asrota_bench.loop_measure.settle_ns).
+  and the loop share the step's numerical lengthening of the period (benches/step_check.py;
+  docs/failures/loop-time-step-anchor.md).  Parallel transistor instances are merged for this
+  nominal run (exact for BSIM-CMG: spice.merge_parallel).
+- The model then runs the same writes (the ratio write left out: it has no phase divider)
+  from the transistors' measured first error (start_phase_for), noiseless, as many cycles.
+  Both traces give the take-up of the step (asrota_bench.loop_measure.take_up_ns): the time
+  from the first comparison to the point at which the error, averaged over the limit cycle's
+  period (each run's own, from its decisions over the last 32 cycles), has taken up 90 % of
+  the step towards its mean over the last 32 cycles.  settle_error_pct is the model's
+  against the transistors', a share of the transistors'.  Beside it the model alone runs 16
+  starts spread across one tracking kick's phase (0.40 ps) about the transistors' start and
+  prints the range of its take-up (settle_model_min_ns, _max_ns, the half-range as
+  settle_model_spread_pct) and of its det_jitter in the same window (jitter_model_*); these
+  are the model's, noiseless, never the transistors'.
+- Also printed: the preset (preset_word_units), the transistors' settled word (the loaded
+  units' mean over the last 32 cycles, settled_word_units) and their difference
+  (preset_error_units): a preset off the lock word is a frequency error that the proportional
+  kick, 0.40 ps of phase a cycle, has to outrun, about 5 ps a cycle per fine unit.
 
 ## Gains
 
@@ -72,9 +90,10 @@ tracking gains set the model's bandwidth: KP 5 / KI 4 on the previous DCO cell g
 9.2 / 17.2 MHz at tt / ss / ff, with integrated jitter 2.82 ps at ss (block parameters of
 tests/cases, 2026-12-19; docs/failures/loop-bandwidth-limit-cycle.md); KP 3 / KI 4 on the
 band-cell DCO give 14.61 / 7.82 / 20.78 MHz and 2.27 ps at ss (the model bench in the CI run
-on 01bb967; the integrated jitter an estimate from simulated noise).  The last 32
-cycles of the 88-cycle transistor run lie in the stages from 12 / 16 down to the tracking
-gains, so the jitter window sees the last stages.  Before this (tracking KP 12 / KI 16 reached
+on 01bb967; the integrated jitter an estimate from simulated noise).  In the 88-cycle transistor runs before the fourth attempt at model_agreement the last 32
+cycles lay in the gear's stages from 12 / 16 down to the tracking gains, so the jitter window
+saw the last stages; since then the run starts at the tracking gains (GAINACQ = GAIN), and the
+window is at the settled gains.  Before this (tracking KP 12 / KI 16 reached
 in one step, a window of 8): at tt a TIE of about 6.7 ps over the last 16 cycles.  A window of 3 transitions in 8 cycles lost
 the flag after the gear change: the tracking limit cycle's period is 6 to 8 cycles
 (docs/failures/loop-lock-window-tracking.md).  Smaller tracking gains, which the bandwidth
