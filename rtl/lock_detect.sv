@@ -6,18 +6,18 @@
 // at 255), each restarting at its own end (a length W of 1..255; W = 0 gives 256):
 //   * the claim window (LOCKCLAIM: cwin cycles, cm_thr transitions) claims lock.  At its end
 //     it is good when count >= cm_thr and no slip of the frequency check (below) fell in it;
-//     two good claim windows in a row set `locked`.  A claim window whose count is good but
-//     that holds a slip is a beat taken for lock: `lol` rises (a band far off frequency).
-//     Once `locked` is set the claim windows keep running but matter no more (no claim, no
+//     two good claim windows in a row set `locked`.  Once `locked` is set the claim windows keep running but matter no more (no claim, no
 //     beat, their memory cleared) until the lock is lost.
 //   * the lock window (LOCKWIN: win cycles, m_thr transitions) loses lock and paces the gear.
 //     At its end it is poor when 2 count < m_thr; two poor windows in a row, the first ending
 //     while `locked`, clear `locked` and set `lol` (loss of lock).
+// A claim window or a lock window whose count is good (at least its M) but that holds a slip,
+// ending while not `locked`, is a beat taken for lock: `lol` rises (a band far off frequency).
 // `lol` is sticky: only clr_lol (a register write) clears it.  Between m_thr/2 and m_thr a
 // lock holds, and so does one poor window between others (hysteresis in count and in time: a
 // locked loop's limit cycle, or the slower loop after the gear's steps, can give one sparse
 // window).  The claim needs a short window only, so lock is claimed two claim windows after
-// the loop settles instead of two lock windows (a window of 16 cycles with 2 transitions
+// the loop settles instead of two lock windows (a window of 16 cycles with 3 transitions
 // claims after 32 cycles where the lock window of 64 took 128), while the long lock window
 // keeps a locked loop's slow limit cycle at the tracking gains from losing the flag
 // (docs/failures/rtl-lock-window-tracking-gains.md).  With cwin = win and cm_thr = m_thr the
@@ -57,14 +57,13 @@
 //   * while `locked`: `locked` falls and `lol` rises at once;
 //   * before lock: the claim window it falls in is never good and the good claim window
 //     before it no longer counts, so `locked` is never claimed while the check fails; and a
-//     claim window that the transition count alone would call good (count >= cm_thr) with a
-//     trip in it is a beat taken for lock: `lol` rises.
-// A beat of runs of L cycles trips every 4 L cycles or so (two slips of a period); its claim
-// windows count about cwin / L transitions.  A claim needs two good claim windows free of a
-// trip, 2 cwin cycles, so a beat is never claimed where 4 L <= 2 cwin whenever its count is
-// good (L <= cwin / cm_thr): that holds for cm_thr >= 3 (with cm_thr = 2 a beat of runs of
-// about cwin / 2 can be claimed now and then, and then drops the lock with lol at its next
-// trip: the register map, LOCKCLAIM).
+//     claim or lock window that the transition count alone would call good with a trip in
+//     it is a beat taken for lock: `lol` rises at its end.
+// A beat of runs of L cycles trips every 4 L cycles or so (two slips of a period).  Two good
+// claim windows in a row hold 2 cm_thr changes in 2 cwin cycles, so L <= (2 cwin - 1) /
+// (2 cm_thr - 1), and no trip, so 4 L > 2 cwin or so: with 16 / 2 runs of 8 to 10 cycles can
+// be claimed (and drop the lock with lol at their next trip), with 16 / 3 (L <= 6) none can
+// (the register map, LOCKCLAIM.M).
 // fb_dead: no feedback edge on win edges in a row (from the third edge of `run`): a ring that
 // stopped; the sequencer restarts it while SEARCH.R allows (a pulse on the win-th such edge).
 module lock_detect (
