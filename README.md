@@ -123,6 +123,20 @@ model_agreement open; its faults check caught two of three (ring_dsm_on_two_stag
 or "missed" in the table: pending in signoff/pending with its reason.
 
 Since the last stage's CI (44ffad0):
+- Lock claimed sooner (docs/logic.md, "Lock, loss of lock and the gear"; e7e5dc8): a claim
+  window of its own, LOCKCLAIM (0xC, reset 16 cycles with 3 transitions), claims lock on two
+  good claim windows in a row, while LOCKWIN (64 / 4) keeps losing lock, pacing the gear and
+  the empty-window count; GAINACQ resets to KP 192, KI 255.  The model's lock_time (the
+  logic's twin, now 24 distinct starts) is 0.700 / 0.748 / 0.712 us at tt / ss / ff at the
+  stated wire loads (`python3 -m model.figures` on tests/cases, 2026-12-22; under the 1 us
+  target at every corner) and 0.876 / 0.968 / 0.712 us with every wire load doubled (the model
+  bench at each corner, `signoff sim signoff/asrota.toml -D wires=2 model --corner C` on
+  e7e5dc8, 2026-12-22 09:32 to 09:55 UTC, schematic block runs): lock_time at 2x ss is met
+  (attempt 2, docs/failures/model-lock-2x.md) and no longer pending.  The tables above and the
+  datasheet are still those of the runs on ba8b560 and 8bf03a3.  The logic bench: lock_us 1.252
+  us (the dead start; 0.576 to 0.756 us of the other starts; 2026-12-22, on e7e5dc8).  The
+  transistor loop bench writes GAINACQ 96 / 128 and LOCKCLAIM equal to LOCKWIN (10 / 2), the
+  start it was signed off with, edge for edge the same logic; it was not run again.
 - The CI's time (docs/failures/ci-over-time.md, 2026-12-22): every transient deck takes the KLU
   solver (`.option method=trap klu`, asrota_bench.spice.TRAN_OPTIONS; the same time points,
   iterations and waveforms as Sparse, 4 to 7 % less CPU; the .noise decks keep Sparse); the
@@ -155,8 +169,8 @@ the doubled wire loads on the present design, the datasheet):
   build`; docs/firmware.md): through a ctypes shim each register access advances the model
   closed around the logic's twin by one reference cycle, and an error raised in a callback is
   re-raised by the shim.  On all three corners' block tables (model and logic twin,
-  tests/test_firmware.py): lock claimed 1.47 to 1.53 us after enable (after two lock windows
-  with the flag high); all 33 ratios, each fabric period checked against the divider
+  tests/test_firmware.py): lock claimed 1.15 to 1.31 us after enable (the flag high over a
+  claim window, then two lock windows; 1.47 to 1.53 us with the single lock window before); all 33 ratios, each fabric period checked against the divider
   equation; a write inside the hold taken after it; a 3 % frequency step: lol seen, cleared,
   relocked; a ring that does not start: restarted (by the logic's retry, or by the firmware
   after two dead starts); a DCO table whose range misses 4.0 GHz: ASROTA_ERR_CAL, no lock
@@ -165,7 +179,8 @@ the doubled wire loads on the present design, the datasheet):
   after ovf; known answers for the pinned ramp, a lock dropped by ovf, a beat taken for lock
   and the gear after a lost lock, each failing on its deliberate-test-bug patch of both the RTL
   and the twin; every lock case fails on lol; the dead-start case asserts its two starts and
-  counts in lock_us (1.568 us, the worst now; 1.272 us of the normal starts); the reset test
+  counts in lock_us (1.252 us, the worst, with the claim windows; 1.568 before; 0.756 us of
+  the normal starts, 1.272 before); the reset test
   asserts zero unknown bits.  The block tables of tests/cases were written again from the
   present blocks (div16's delay 129.5 / 169.6 / 105.0 ps at tt / ss / ff) and record a digest
   of the circuits (their netlist lines) and bench scripts they came from; a test fails when
@@ -275,8 +290,7 @@ over two), beyond CI's 120.
 
 Open (signoff/pending): model_agreement (missed at tt and ss, met at ff, at both loads; attempt
 3, ill-conditioned); the divider bench's goals (tool: the goals check can't see them; judged by
-benches/divider_goals.py); at 2x, the divider at ss (three attempts) and lock_time at ss (2.020
-us, a logic change proposed in docs/failures/model-lock-2x.md; attempt 1); the fault
+benches/divider_goals.py); at 2x, the divider at ss (three attempts); the fault
 ring_dsm_on_two_stages not caught since the model's anchor; div16's retiming or a start aim
 without its padded delay; standby (later work).
 
@@ -299,7 +313,8 @@ and why it stays open:
   limit): not caught since the model's DCO anchor; a bench figure that sees the dither's step
   within the faults check's budget is open.
 Not judged by that run, and open too: the 2x rows (the divider at ss, three attempts;
-lock_time at ss, attempt 1), div16's padded delay, and standby (later work).
+lock_time at ss, attempt 1, since met in the model bench's run at 2x ss with the claim windows,
+attempt 2), div16's padded delay, and standby (later work).
 
 ## Commands
 

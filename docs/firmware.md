@@ -115,7 +115,7 @@ a check of firmware/shim.py that raises when it is not met.
 
 | case | expectation (check) |
 |---|---|
-| power-up, band search, lock | `ASROTA_OK`; the band search seen in STATUS.state and in the twin; over the two windows before the claim the twin locked, ovf low, a feedback edge next to every reference edge and the detector's error within ±20 ps; still locked at the end; the band reported the twin's, and one whose fine range reaches 4.0 GHz (`check_lock`) |
+| power-up, band search, lock | `ASROTA_OK`; the band search seen in STATUS.state and in the twin; over the claim window and the two lock windows before the claim the twin locked with ovf low, and over the two lock windows a feedback edge next to every reference edge and the detector's error within ±20 ps; still locked at the end; the band reported the twin's, and one whose fine range reaches 4.0 GHz (`check_lock`) |
 | the 33 ratios | `ASROTA_OK`; when each ratio's handshake is over, the fc that the twin drives is the row's; its fabric period by the divider equation is the ratio times the DCO period in force and within 0.5 % of the ratio times 250 ps; lock held; every fc change at least FC_HOLD + 1 edges after the last, each followed by an fc_req toggle one edge later; back at ratio 3; fc loads FC_HOLD + 2 edges apart (`check_walk`) |
 | a write inside the hold | RATIO 0x38 (24), then 0x2B (16.5) two edges later: fc 0x38 at the first write's edge and through the hold, 0x2B at the hold's end, fc_req toggling an edge after each (`check_hold`) |
 | loss of lock | a DCO frequency step of +3 % and of −3 % 50 cycles into the watch (beyond the loop's reach: 3 % is about 1.4 times the fine range at typical; the stepped table still reaches 4.0 GHz, checked): no lol before the step, lol seen after it while the twin has it, cleared (the twin's lol low after the clear), relocked in another band by the checks of a lock, lol low at the end (`check_lol_recovery`) |
@@ -131,9 +131,10 @@ write callback and a plant run past its length (each raised by the shim with its
 code returning `ASROTA_ERR_IO` and making no further access); wrong expectations (a swapped
 pair and a wrong code in the ratio table, a claim on a failed calibration, the hold's codes
 swapped or its write shifted by an edge, one dead start too few, a step placed after the
-loss) that must fail; and two deliberate bugs, each patched into a copy of the source (its
+loss) that must fail; and three deliberate bugs, each patched into a copy of the source (its
 first line says so) and built with the same flags, that the checks must catch: a lock claimed
-at the first locked read, and ratios set without waiting for the hold; and the results table's
+at the first locked read, a claim that counts the flag's first claim window, and ratios set
+without waiting for the hold; and the results table's
 generator (below) run whole.  The file takes about 12 s.
 
 ## Results
@@ -141,42 +142,43 @@ generator (below) run whole.  The file takes about 12 s.
 Printed by `python3 firmware/report.py` (the cases and seeds of tests/test_firmware.py, their
 verdicts from the same checks); source: model and logic twin, no transistor, no RTL
 simulation and no layout figure.  The block tables are the model bench's block runs on the
-schematics (tests/cases/blocks_<corner>.json, runs of 2026-12-20 22:29 to 22:58).
+schematics (tests/cases/blocks_<corner>.json, written again at 40748dd, 2026-12-22 02:21 to
+02:27 UTC).
 
-Run 2026-12-21 12:05 UTC, commit 64631fa, 2.8 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases.
+Run 2026-12-22 09:58 UTC, commit e7e5dc8, 3.6 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases.
 
 | corner | case | verdict | result (counts in accesses, 4 ns each) |
 |---|---|---|---|
-| tt_0p70_25c | power-up, band search, lock | met | claim 380 after enable (1.52 us), band 49, word 27.95 |
+| tt_0p70_25c | power-up, band search, lock | met | claim 300 after enable (1.20 us), band 50, word 13.44 |
 | tt_0p70_25c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 339 accesses; fabric periods by the divider equation |
 | tt_0p70_25c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
-| tt_0p70_25c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 49 to 52, relock 375 |
-| tt_0p70_25c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 49 to 45, relock 380 |
-| tt_0p70_25c | ring dead at its first start | met | logic retries 1, restarts 0, claim 521 |
-| tt_0p70_25c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 664 |
-| tt_0p70_25c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 323 accesses, no lock |
-| tt_0p70_25c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 584 accesses, no lock |
-| ss_0p665_100c | power-up, band search, lock | met | claim 368 after enable (1.47 us), band 15, word 29.17 |
+| tt_0p70_25c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 50 to 53, relock 316 |
+| tt_0p70_25c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 50 to 45, relock 300 |
+| tt_0p70_25c | ring dead at its first start | met | logic retries 1, restarts 0, claim 441 |
+| tt_0p70_25c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 600 |
+| tt_0p70_25c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 336 accesses, no lock |
+| tt_0p70_25c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 585 accesses, no lock |
+| ss_0p665_100c | power-up, band search, lock | met | claim 288 after enable (1.15 us), band 15, word 28.50 |
 | ss_0p665_100c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 339 accesses; fabric periods by the divider equation |
 | ss_0p665_100c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
-| ss_0p665_100c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 15 to 17, relock 373 |
-| ss_0p665_100c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 15 to 13, relock 371 |
-| ss_0p665_100c | ring dead at its first start | met | logic retries 1, restarts 0, claim 509 |
-| ss_0p665_100c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 652 |
-| ss_0p665_100c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 325 accesses, no lock |
+| ss_0p665_100c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 15 to 17, relock 366 |
+| ss_0p665_100c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 15 to 13, relock 291 |
+| ss_0p665_100c | ring dead at its first start | met | logic retries 1, restarts 0, claim 429 |
+| ss_0p665_100c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 572 |
+| ss_0p665_100c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 326 accesses, no lock |
 | ss_0p665_100c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 530 accesses, no lock |
-| ff_0p735_0c | power-up, band search, lock | met | claim 383 after enable (1.53 us), band 97, word 18.16 |
+| ff_0p735_0c | power-up, band search, lock | met | claim 328 after enable (1.31 us), band 97, word 20.16 |
 | ff_0p735_0c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 339 accesses; fabric periods by the divider equation |
 | ff_0p735_0c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
-| ff_0p735_0c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 97 to 101, relock 385 |
-| ff_0p735_0c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 97 to 91, relock 417 |
-| ff_0p735_0c | ring dead at its first start | met | logic retries 1, restarts 0, claim 524 |
-| ff_0p735_0c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 667 |
-| ff_0p735_0c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 332 accesses, no lock |
-| ff_0p735_0c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 638 accesses, no lock |
+| ff_0p735_0c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 98 to 101, relock 305 |
+| ff_0p735_0c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 97 to 92, relock 305 |
+| ff_0p735_0c | ring dead at its first start | met | logic retries 1, restarts 0, claim 444 |
+| ff_0p735_0c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 616 |
+| ff_0p735_0c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 333 accesses, no lock |
+| ff_0p735_0c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 639 accesses, no lock |
 
-Every case met.  The claim comes 1.47 to 1.53 µs after the enable write, band search
-included; the lock row of the specification (2 µs, model) is the logic bench's and the model
+Every case met.  The claim comes 1.15 to 1.31 µs after the enable write, band search
+included (1.47 to 1.53 µs in the run of 2026-12-21 on 64631fa, with the single lock window); the lock row of the specification (2 µs, model) is the logic bench's and the model
 bench's, not judged here.
 
 ## Not done here

@@ -7,13 +7,13 @@ programming interface; the gains and their scheduling are in docs/loop_gains.md.
 
 | module | file | what it does |
 |---|---|---|
-| `regs` | rtl/regs.sv | the register block (12 registers) and the fc handshake to the phase divider (fc, fc_req, FC_HOLD) |
+| `regs` | rtl/regs.sv | the register block (13 registers) and the fc handshake to the phase divider (fc, fc_req, FC_HOLD) |
 | `sequencer` | rtl/sequencer.sv | start-up: presets or search start, divider released while the ring is parked, ring started one edge later, band search or (preset start) one divider restart with the ring running, closed loop; retry of a dead start; restart, open loop, disable |
 | `band_search` | rtl/band_search.sv | binary search of the band with the detector as frequency comparator after an aligned restart of the divider, half-band check, one closed-loop band correction, the ovf flag |
 | `pi_filter` | rtl/pi_filter.sv | proportional-integral filter on the detector's decision, gains scheduled by band, saturation, the "pinned" flag |
 | `dsm` | rtl/dsm.sv | first-order delta-sigma of the fine word in half units: thermometer L >> 1 and the dithered half unit L & 1 |
 | `fb_count` | rtl/fb_count.sv | the feedback clock's rising edges: a 3-bit Gray counter on fb, two synchroniser flops on clk_ref, the edges of each reference cycle |
-| `lock_detect` | rtl/lock_detect.sv | lock and sticky loss of lock from the detector's transitions and the frequency check (slip count on fb's edges, a stopped ring), the one-way gear and its stages |
+| `lock_detect` | rtl/lock_detect.sv | lock claimed on claim windows and lost on lock windows of the detector's transitions, sticky loss of lock, the frequency check (slip count on fb's edges, a stopped ring), the one-way gear and its stages |
 | `asrota_ctrl` | rtl/asrota_ctrl.sv | the top: gear and scheduling factor, the fine word's load multiplexer |
 
 Each module's header gives its equations and the section of the cited dissertation (Hoeppner,
@@ -97,18 +97,90 @@ cycle 20 (fb_dead), restarted at cycle 23, and the loop locked 94 ns after the r
 
 ## Lock, loss of lock and the gear
 
-Lock detection counts the detector's changes in windows of LOCKWIN.W cycles (reset 64, model/register_map.py): two
-windows in a row with at least M (reset 4) and no slip set `locked`, two in a row with fewer
-than M/2 clear it and set the sticky `lol`.  The gear is one way: acquisition gains (GAINACQ) until the first lock; from it the
-gains halve at every window's end (max(GAIN, GAINACQ >> g), g = 1 at the lock, up to 7) down to
-the tracking gains (GAIN), whatever `locked` does, until a new start (the two-way gear lost
-lock at tt right after the shift: docs/failures/loop-gear-exit-lock-lost.md; a single step
-from acquisition to tracking left the integral up to a unit off: docs/failures/loop-gear-shift-bias.md).
+Lock detection counts the detector's changes in two windows, each restarting at its own end
+from the edge the loop closes (model/register_map.py, LOCKCLAIM and LOCKWIN):
+
+* the **claim window**, LOCKCLAIM.W cycles (reset 16) with at least LOCKCLAIM.M changes
+  (reset 3) and no slip of the frequency check (below), is good; two good claim windows in a
+  row set `locked` and start the gear.  While `locked` is set the claim windows matter no more.
+* the **lock window**, LOCKWIN.W cycles (reset 64): fewer than LOCKWIN.M / 2 changes (reset
+  M 4) is poor; two poor lock windows in a row, the first ending while `locked`, clear it and
+  set the sticky `lol`.  Its ends pace the gear's stages and its length is the frequency
+  check's empty window (fb_dead).
+
+One window (LOCKWIN) used to claim and lose lock and pace the gear, so lock came no sooner
+than two 64-cycle windows (0.51 us) after the loop settled; a window of 16 lost the lock of the
+tracking gains' slower limit cycle (docs/failures/rtl-lock-window-tracking-gains.md), so the
+long window stays for losing lock and the claim has its own short one: lock is claimed 32
+cycles after the loop settles.  With LOCKCLAIM written equal to LOCKWIN the logic is edge for
+edge the single-window logic (the twin so set against the twin of f56fcfe on the twin test's
+stimulus at seeds 1 to 29 and its four slip scenarios, 2026-12-22: every output equal); the
+transistor loop bench writes both 10 / 2 and GAINACQ 96 / 128, the start it was signed off with.
+
+The gear is one way: acquisition gains (GAINACQ, reset KP 192, KI 255) until the first lock;
+from it the gains halve at every lock window's end (max(GAIN, GAINACQ >> g), g = 1 at the lock,
+up to 7) down to the tracking gains (GAIN: from the sixth lock window's end with the resets),
+whatever `locked` does, until a new start (the two-way gear lost lock at tt right after the
+shift: docs/failures/loop-gear-exit-lock-lost.md; a single step from acquisition to tracking
+left the integral up to a unit off: docs/failures/loop-gear-shift-bias.md).  Writing GAINACQ
+equal to GAIN runs the loop at the tracking gains from its first cycle.
+
+The resets were chosen on the model's lock runs (model.figures.lock_runs: 24 distinct search
+starts a corner, every noise source on, the logic's twin with the registers as given, the 1x
+block tables of tests/cases and the 2x ss block parameters of the model bench's run below;
+2026-12-22): worst lock_us over the 24 starts, in us,
+
+| LOCKCLAIM W / M | GAINACQ KP / KI | tt 1x | ss 1x | ff 1x | ss 2x |
+|---|---|---|---|---|---|
+| 64 / 4 (one window, as before) | 96 / 128 | 1.264 | 1.244 | 1.268 | 2.020 |
+| 16 / 2 | 96 / 128 | 0.944 | 1.052 | 0.884 | 1.636 |
+| 16 / 3 | 96 / 128 | 0.944 | 1.052 | 0.884 | 1.636 |
+| 16 / 2 | 192 / 255 | 0.700 | 0.744 | 0.712 | 0.968 |
+| **16 / 3 (reset)** | **192 / 255 (reset)** | **0.700** | **0.748** | **0.712** | **0.968** |
+| 16 / 3 | 128 / 192 | 0.752 | 0.796 | 0.776 | 1.196 |
+| 16 / 3 | 192 / 192 | 0.700 | 0.748 | 0.712 | 1.044 |
+| 16 / 3 | 128 / 255 | 0.764 | 0.796 | 0.776 | 1.088 |
+| 16 / 3 | 255 / 192 | 0.748 | 0.740 | 0.788 | 0.996 |
+| 16 / 3 | 255 / 255 | 0.752 | 0.748 | 0.780 | 0.904 |
+
+192 / 255 is the fastest at every 1x corner and under 1 us at ss 2x; no start ended in ovf, and
+with the resets none raised lol or lost its flag after raising it (the 24 starts at each
+corner and at ss 2x).  M = 3 rather than 2: a beat whose decisions run L cycles trips the
+check every 4 L cycles or so (two slips of a period), and two good claim windows in a row hold
+2 M changes in 32 cycles (runs of at most 31 / (2 M - 1) cycles: 10 with M = 2, 6 with M = 3)
+and no trip (4 L more than about 32).  With M = 2 a beat of runs of 8 to 10 cycles (a period error of 5 to 6 %) can leave two claim windows in a row good between
+its slips: in twin runs of a synthetic beat (up toggling every L cycles, one feedback edge
+missing every 2 L, every phase of both, 600 cycles) it was claimed in 16 of 128, 98 of 162 and
+44 of 200 phase pairs at L = 8, 9 and 10, for a cycle or more, which starts the gear's stages,
+before its next slip drops it with lol; with M = 3 at no L from 3 to 16 (2026-12-22).  M = 3
+costs 4 ns at ss 1x in the table.  tests/test_logic_twin.py holds one such beat (runs of 9) as
+a known answer: claimed at cycles 73 and 217 with M = 2, never with the reset.
+
+The flag rises while the acquisition gains (192 / 255) still run: their limit cycle reaches
+some 26 ps at the detector (16 x 8.7 units x 0.19 ps at tt), and the gear's first step at the
+claim halves it.  So the detector's error can exceed the lock rows' 20 ps in the first few
+cycles after the flag: in the bring-up code's power-ups through the shim (30 starts,
+docs/firmware.md) up to 9 cycles after it, up to 32 ps.  lock_us (model and logic bench) counts
+from the cycle both the flag is high and the error within 20 ps, so it includes that; the
+bring-up code does not count the flag's first claim window in its claim (docs/firmware.md).
+
+Lock time at the resets (model, the logic's twin; `python3 -m model.figures
+tests/cases/blocks_<corner>.json` on e7e5dc8, 2026-12-22 09:32 UTC, 49 s; the block tables of
+tests/cases, written from schematic block runs): lock_us **0.700 / 0.748 / 0.712 us** at
+tt / ss / ff at the stated wire loads, against the target of at most 1 us at every corner
+(met at all three; the specification's limit is 2 us); bandwidth_mhz 15.95 / 8.307 / 21.59,
+jitter_rms_ps 1.342 / 2.258 / 1.017 (the single-window logic on the same tables, the same day:
+bandwidth 15.71 / 8.06 / 22.16 MHz; the locked run's start differs, its tracking gains do not).
+With every wire load doubled at ss: the model bench on e7e5dc8 (`signoff sim
+signoff/asrota.toml -D wires=2 model --corner ss_0p665_100c`, 2026-12-22 09:32 to 09:39 UTC,
+block runs on the schematic): lock_us 0.968 us (2.020 us on 8bf03a3 with the single window;
+docs/failures/model-lock-2x.md); at tt and ff doubled, the same bench on the same commit
+(09:43 to 09:55 UTC): 0.876 and 0.712 us (1.444 and 1.272 on 8bf03a3).
 
 Limit of any transition count: a frequency error e beyond the loop's reach makes the detector
 beat, with runs of about 1 / (2 |e|) cycles (e the DCO's relative period error).  Runs longer
-than about W / (M/2) cycles give poor windows and a loss of lock; a faster beat gives as many
-changes as a locked loop and is taken for lock (docs/failures/rtl-lol-beat.md).  So a
+than about W / (M/2) cycles give poor lock windows and a loss of lock; a faster beat gives as
+many changes as a locked loop and is taken for lock (docs/failures/rtl-lol-beat.md).  So a
 frequency check runs beside the count, on the feedback clock `fb` (div16's output):
 
 * `fb_count`: a 3-bit Gray counter of fb's rising edges in fb's own domain, two flops on the
@@ -122,10 +194,12 @@ frequency check runs beside the count, on the feedback clock `fb` (div16's outpu
   moved by 1.5 to 2 feedback periods, which a locked loop never does.  There is no window: a
   period error e trips within about 1.5 / |e| + 2 cycles, whatever its size.
 * a trip while `locked` drops it and sets lol at that edge; before the lock it spoils its
-  window and the good window before it (the claim needs two fresh good windows), so `locked`
-  is never claimed while the check fails; and where the transition count alone would have
-  called that window good (a beat taken for lock, as in a band far off frequency) lol rises.
-* no feedback edge on W edges in a row: `fb_dead`, a retry of the start (above).
+  claim window and the good claim window before it (the claim needs two fresh good claim
+  windows), so `locked` is never claimed while the check fails; and where the transition count
+  alone would have called a claim window or a lock window with the trip in it good (at least
+  its M changes: a beat taken for lock, as in a band far off frequency) lol rises at that
+  window's end.
+* no feedback edge on LOCKWIN.W edges in a row: `fb_dead`, a retry of the start (above).
 
 A drift slow enough for the loop to track (temperature or supply moving after lock) trips
 neither check while the fine word follows it: the loop stays locked, as it should, until the
@@ -137,12 +211,13 @@ longer follow it: without it lol rises only once the phase has run off and the t
 count sees poor windows: 126 and 158 cycles after the pin in the bench's ramps up and down
 (below; the twin with that line left out, in the bench's plant, 2026-12-21).
 
-In the logic bench (run of 2026-12-21 below) a frequency step after lock raises lol 53 cycles
-(3 %, up and down), 21 (8 %) and 10 (20 %) after the step, a slow ramp through the pin the
-edge after ovf (1753 and 11135 cycles after the ramp's start, faster and slower), and a preset
-start at band 0 (some 20 % fast) 70 cycles after enable, lock never claimed; the model's lock runs (model.figures.lock_runs, 24
-starts a corner, every noise source on, the tables of tests/cases, twin runs of 2026-12-20)
-never set lol at any corner.  The model's runs of the transistor loop bench's start and step
+In the logic bench (run of 2026-12-22 below, the claim windows) a frequency step after lock
+raises lol 53 cycles (3 %, up and down), 21 (8 %) and 10 (20 %) after the step, a slow ramp
+through the pin the edge after ovf (1756 and 11138 cycles after the ramp's start, faster and
+slower), and a preset start at band 0 (some 20 % fast) 22 cycles after enable (70 with the
+single window), lock never claimed; the model's lock runs (model.figures.lock_runs, 24 distinct
+starts a corner, every noise source on, the tables of tests/cases and the 2x ss parameters,
+twin runs of 2026-12-22) never set lol at any corner.  The model's runs of the transistor loop bench's start and step
 (its register writes, noiseless, 400 cycles, three ring phases a corner, the tables of
 tests/cases, 2026-12-20) give the lock flag and the fine word of the logic before the check
 edge for edge: the check never trips in them.  The lock window's reset is 64 with M 4
@@ -165,8 +240,13 @@ search start and a preset start dead once, then alive and locked after a retry, 
 good) and compares every output (fine[31:0] bit by bit, fc_req, the gains the filter runs at)
 and reg_rdata at all 16 addresses at every edge.  Beside that, known answers written from the
 register map and the RTL's equations, not from the twin, each checked on the RTL's trace and
-the twin's: the reset value of every address; the gear's gains at each lock window's end
-(96/128 to the lock at cycle 72, then 48/64, 24/32, 12/16, 6/8, 5/4); `fine` bit by bit
+the twin's: the reset value of every address; the gear's gains at the lock and each lock
+window's end (192/255 to the lock at cycle 40, then 96/127, and 48/63, 24/31, 12/15, 6/7 and
+3/4 at the lock windows' ends 72 to 328); the claim from acquisition (claim windows with
+exactly M = 3 changes: locked at cycle 56; with M - 1 = 2 in the second: not at 56 nor 72,
+locked at 88); the lock window at its threshold (two changes a window hold the lock, one in
+two windows in a row loses it, lol at 392); a beat of runs of nine cycles (claimed at cycles
+73 and 217 with LOCKCLAIM.M written 2, never at the reset 3); `fine` bit by bit
 against the thermometer (10, 31 and 1 units); the handshake (fc at the write's edge, fc_req one
 edge later, both steady through the hold, writes inside it read back at once and the last one
 out at the hold's end); the frequency check (counts of 0 then 2 never trip, two missing edges
@@ -177,15 +257,17 @@ to the copies: the patched RTL must still equal the patched twin, and the known 
 fail): a slow ramp (the ideal loop's period shortening by 0.25 fs a cycle from a lock at 28.0
 units) tracked, locked with lol 0, until the word reaches 32.0, ovf at the 16th edge in a row
 with up 0 and the word at 32.0 (cycle 2248), lol and `locked` 0 the edge after; a lock dropped
-by ovf (a toggling lock at fine 31.0, then up 0: ovf at 161, lol at 162); a beat (every window's
-count good, a slip every 80 cycles: never locked, lol at the first window's end, 72); and the
-gear stepping on after a lock lost by two slips at 162 (gains 24/32 at 200 down to 3/4 at 392,
-locked again at 328).  The slips and the known answers that fail on them: the pin's ovf left
-out (band_search), failing the ramp and the ovf drop; no lol when ovf drops a lock
-(lock_detect's inhibit), failing both too; a window with a slip still good (a beat taken for
-lock), failing the beat; the gear stepping only while `locked`, failing the gear (pytest
-tests/test_logic_twin.py, 2026-12-21; the ramp's pin slip also on the cocotb bench's own ramp
-up: tests/cocotb/test_logic_bench.py).  Before these, the logic bench's cases passed with each
+by ovf (a toggling lock at fine 31.0, then up 0: ovf at 168, lol at 169; ovf at 161, lol at
+162 with the single window); a beat (every claim window's count good, a slip every 20 cycles:
+never locked, lol at the first claim window with a slip, 40; with the single window the beat
+slipped every 80 cycles and lol rose at 72); and the gear stepping on after a lock lost by two
+slips at 162 (gains 24/31 at 162, 12/15 at 200 down to 3/4 at 328, locked again at 200).  The
+slips and the known answers that fail on them: the pin's ovf left out (band_search), failing
+the ramp and the ovf drop; no lol when ovf drops a lock (lock_detect's inhibit), failing both
+too; a claim window with a slip still good (a beat taken for lock), failing the beat; the
+gear stepping only while `locked`, failing the gear (pytest tests/test_logic_twin.py,
+2026-12-21, and again with the claim windows on e7e5dc8, 2026-12-22; the ramp's pin slip also
+on the cocotb bench's own ramp up: tests/cocotb/test_logic_bench.py).  Before these, the logic bench's cases passed with each
 of the four slips (the twin in the bench's plant, 2026-12-21); its step cases still pass with
 the beat slip, whose false lock after a 3 % step comes 854 to 918 cycles after it, on 8 of 20
 seeds (3 % up and down, 10 seeds each, 1600 cycles after the step, the typical table of
@@ -221,6 +303,18 @@ one of them no longer matches: a table is written again (`python3 benches/model.
 circuit or those scripts change.  The kit's model files are not in the digest.  The RTL's fb input is driven as a clock with the model's feedback
 edge times (each rise at its time against the logic's falling edge, high for eight DCO
 periods); simulator time follows the model's (4 ns a reference cycle).
+
+Run of 2026-12-22 09:43 UTC (`signoff sim signoff/asrota.toml logic --out
+build/signoff/logic-e7e5dc8` on e7e5dc8, the claim windows, LOCKCLAIM 16 / 3, LOCKWIN 64 / 4,
+GAINACQ 192 / 255 at their resets; the tables of tests/cases, 39 cases, 49096 cycles, 28 s;
+model and logic, no transistor figure): the four rows met.
+
+| figure | value |
+|---|---|
+| lock_us (worst of 27 starts, 3 corners x 3 BAND presets x 3 reference phases, and the dead start) | 1.252, the dead start (two starts: the latched one and the retry; 1.568 on d9cd348); of the 27 starts 0.756 (ff); tt 0.596 to 0.692, ss 0.576 to 0.612, ff 0.624 to 0.756 (0.980 to 1.272 on d9cd348); bands 49 or 50, 15, 97 or 98; lol 0 in every lock case and in the dead start, ovf 0 in the dead start |
+| offrange_flag | 1 |
+| unlock_flag (the worst of 9 cases) | 1: lol 53 cycles after a 3 % step up and down, 21 after 8 %, 10 after 20 %; slow ramp faster: from a word of 27.89 units at the ramp's start to 32.00, ovf at cycle 2555 and lol the edge after, 1756 cycles after the ramp's start; slower: from 27.85 to 0, ovf at 11937, lol the edge after (11138 cycles); the wrong band (preset start at band 0) lol 22 cycles after enable, never locked; worst from a step to lol 53 cycles (0.212 us) |
+| reset_unknown | 0 |
 
 Run of 2026-12-21 12:17 UTC (`signoff sim signoff/asrota.toml logic` on d9cd348, the tables of
 tests/cases written again that day from the present blocks, 39 cases, 49090 cycles, 41 s;
@@ -316,3 +410,9 @@ exist.
   answer on the RTL and the twin, not by the logic bench's cases: its false lock after a 3 %
   step comes after the step cases' end on the seeds that show it (above).
 * The block tables' digest covers the project's files only, not the kit's model files.
+* With the claim windows the flag can rise a few cycles before the detector's error is within
+  the lock rows' 20 ps (the acquisition limit cycle of GAINACQ 192 / 255, above); lock_us counts
+  from where both hold, and the bring-up code skips the flag's first claim window.
+* The logic's flow (OpenROAD, flow/) and the power bench were not run again on the RTL with the
+  claim windows (two 8-bit registers, a second window's counters and two slip flags more): its
+  slack, area and logic power stand as of the CI run on ba8b560 until the next flow run.

@@ -87,10 +87,12 @@ cases are placeholders, not measurements.
 
 ## The figures (`model/figures.py`)
 
-- **lock_us**: lock time from enable, band search included, the worst over `lock_runs`'s
-  starts: band presets 0, 64 and 127 × reference phases 0, 1, 2, 3 ns (`ref_phase_s`, the
-  first start's phase error) × seeds 1 and 2, each 1000 reference cycles with every noise
-  source on and CTRL.enable alone (the band search runs).  A run's lock time is from the
+- **lock_us**: lock time from enable, band search included, the worst over `lock_runs`'s 24
+  distinct starts: 12 reference phases, 0 to 3.67 ns a twelfth of the period apart
+  (`ref_phase_s`, the first start's phase error) × seeds 1 and 2, each 1000 reference cycles
+  with every noise source on and CTRL.enable alone (the band search runs; it ignores the band
+  preset, so one preset, 64, is run: before 2026-12-22 the starts were band presets 0, 64 and
+  127 × phases 0, 1, 2, 3 ns × the two seeds, 24 runs of which 8 were distinct).  A run's lock time is from the
   falling edge that writes CTRL.enable to the first cycle from which, to the end, the lock
   flag stays high and the detector's error stays within ±20 ps (the lock rows' window); at
   least 32 such cycles at the end and ovf low, else inf.  The DCO is anchored at the lock code

@@ -1,10 +1,10 @@
 # Model: lock time at twice the wire loads (failed at ff, 3.27 us at ss)
 
 Row: lock_time, "From enable to lock, band search included, with the logic's algorithm
-(model)", at most 2 us at every corner (the model bench's lock_us).  Status: the failure at ff
-is fixed in the model (the DCO anchored at the measured lock code, below); ss at twice the wire
-loads stays over the limit in the model (2.02 us), a cause in the logic's band search and its
-gain scheduling, and a change of the logic is proposed here, not made.
+(model)", at most 2 us at every corner (the model bench's lock_us).  Status: met at twice the
+wire loads at ss on the second attempt (0.968 us, the lock claimed sooner by the logic, below:
+"Attempt 2"); attempt 1 fixed the failure at ff in the model (the DCO anchored at the measured
+lock code) and left ss at 2.02 us, a cause in the logic's band search and its gain scheduling.
 
 ## What was seen
 
@@ -149,3 +149,59 @@ band 0 beside it at the next `--write-case`; the logic bench (benches/logic.py, 
 cases) and the firmware's shim read the committed tables through `BlockParams.from_dict` and run
 the model's Plant with the unanchored t0; the 2x ss lock time needs the logic change above and
 the next signoff-w2 run.
+
+## Attempt 2: lock claimed sooner (the logic, made)
+
+What was tried: the logic's lock detection and its first acquisition gear (docs/logic.md,
+"Lock, loss of lock and the gear"; commit e7e5dc8).  One lock window (LOCKWIN, 64 cycles with
+4 transitions) had claimed and lost lock and paced the gear, so lock came no sooner than two
+64-cycle windows (0.51 us) after the loop settled.  A claim window of its own (LOCKCLAIM, reset
+16 cycles with 3 transitions) now claims lock on two good claim windows in a row (32 cycles),
+while LOCKWIN (64 / 4) keeps losing lock and pacing the gear; GAINACQ resets to KP 192, KI 255
+(96 / 128 before), which pulls a start in faster, the slow ramp of cause 2 above among them
+(the band-scheduled gains at the 2x fine step).  Neither the band search's comparison nor the
+scheduling was changed.
+
+The figure (model, the logic's twin): the model bench at ss with every wire load doubled on
+e7e5dc8, `make build && signoff sim signoff/asrota.toml -D wires=2 model --corner
+ss_0p665_100c --out build/signoff/w2-model-ss` (2026-12-22 09:32 to 09:39 UTC, 6.6 min wall,
+13.9 CPU minutes, block runs on the schematic): **lock_us 0.968 us, met** (at most 2 us; lock
+band 9, fine 19, as in the run on 8bf03a3), bandwidth_mhz 4.80 (4.82 there), jitter_rms_ps
+2.879 (2.855 there).  Its 24 starts are now distinct (12 reference phases x seeds 1 and 2,
+model.figures.lock_runs; the 24 of the run on 8bf03a3 were 8 distinct starts, the search
+ignoring the band preset).
+
+How the choice was made (model.figures.lock_runs, the 24 starts, the logic's twin with the
+registers as given; 2026-12-22 on e7e5dc8's twin; the 1x block tables of tests/cases and the
+2x ss block parameters of the run above): the worst lock_us in us,
+
+| LOCKCLAIM W / M | GAINACQ KP / KI | tt 1x | ss 1x | ff 1x | ss 2x |
+|---|---|---|---|---|---|
+| 64 / 4 (one window, as before) | 96 / 128 | 1.264 | 1.244 | 1.268 | 2.020 |
+| 16 / 2 | 96 / 128 | 0.944 | 1.052 | 0.884 | 1.636 |
+| 16 / 3 | 96 / 128 | 0.944 | 1.052 | 0.884 | 1.636 |
+| 16 / 2 | 192 / 255 | 0.700 | 0.744 | 0.712 | 0.968 |
+| **16 / 3** | **192 / 255** | **0.700** | **0.748** | **0.712** | **0.968** |
+| 16 / 3 | 128 / 192 | 0.752 | 0.796 | 0.776 | 1.196 |
+| 16 / 3 | 192 / 192 | 0.700 | 0.748 | 0.712 | 1.044 |
+| 16 / 3 | 128 / 255 | 0.764 | 0.796 | 0.776 | 1.088 |
+| 16 / 3 | 255 / 192 | 0.748 | 0.740 | 0.788 | 0.996 |
+| 16 / 3 | 255 / 255 | 0.752 | 0.748 | 0.780 | 0.904 |
+
+The claim window alone takes 2x ss from 2.020 to 1.636 us; the wider gear does the rest.
+192 / 255 is the fastest at every 1x corner and under 1 us at ss 2x; 255 / 255 is faster at
+ss 2x (0.904) and slower at every 1x corner.  M = 3 costs 4 ns at ss 1x against M = 2 and keeps
+a beat from being claimed (docs/logic.md).  No start of any of these runs ended in ovf.
+
+The other corners with every wire load doubled, on the same commit, the same day (`signoff sim
+signoff/asrota.toml -D wires=2 model --corner C`, tt 09:43 to 09:49 UTC, 11.8 CPU minutes, ff
+09:49 to 09:55 UTC, 9.8 CPU minutes; block runs on the schematic): lock_us 0.876 us at tt
+(1.444 on 8bf03a3) and 0.712 us at ff (1.272), bandwidth_mhz 8.27 / 11.92, jitter_rms_ps
+1.717 / 1.238.  So lock_time with every wire load doubled is met at all three corners in these
+model runs (0.876 / 0.968 / 0.712 us at tt / ss / ff); the whole sign-off with every wire load
+doubled (`make signoff-w2`) was not run again.
+
+Still as in cause 1 and cause 2: the comparison's resolution against the restart offset and
+the gains scheduled by band alone are unchanged; the lock time at 2x ss now has 1.03 us of
+margin in the model.
+
