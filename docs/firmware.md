@@ -117,7 +117,7 @@ a check of firmware/shim.py that raises when it is not met.
 
 | case | expectation (check) |
 |---|---|
-| power-up, band search, lock | `ASROTA_OK`; the band search seen in STATUS.state and in the twin; over the two windows before the claim the twin locked, ovf low, a feedback edge next to every reference edge and the detector's error within ±20 ps; still locked at the end; the band reported the twin's, and one whose fine range reaches 4.0 GHz (`check_lock`) |
+| power-up, band search, lock | `ASROTA_OK`; the band search seen in STATUS.state and in the twin; over the claim window and the two lock windows before the claim the twin locked with ovf low, and over the two lock windows a feedback edge next to every reference edge and the detector's error within ±20 ps; still locked at the end; the band reported the twin's, and one whose fine range reaches 4.0 GHz (`check_lock`) |
 | the 33 ratios | `ASROTA_OK`; when each ratio's handshake is over, the fc that the twin drives is the row's; its fabric period by the divider equation is the ratio times the DCO period in force and within 0.5 % of the ratio times 250 ps; lock held; every fc change at least FC_HOLD + 1 edges after the last, each followed by an fc_req toggle one edge later; back at ratio 3; fc loads FC_HOLD + 2 edges apart (`check_walk`) |
 | a write inside the hold | RATIO 0x38 (24), then 0x2B (16.5) two edges later: fc 0x38 at the first write's edge and through the hold, 0x2B at the hold's end, fc_req toggling an edge after each (`check_hold`) |
 | loss of lock | a DCO frequency step of +3 % and of −3 % 50 cycles into the watch (beyond the loop's reach: 3 % is about 1.2 times the fine range of the typical table of tests/cases, 2.44 % of the period; the stepped table still reaches 4.0 GHz, checked): no lol before the step, lol seen after it while the twin has it, cleared (the twin's lol low after the clear), relocked in another band by the checks of a lock, lol low at the end (`check_lol_recovery`) |
@@ -133,9 +133,10 @@ write callback and a plant run past its length (each raised by the shim with its
 code returning `ASROTA_ERR_IO` and making no further access); wrong expectations (a swapped
 pair and a wrong code in the ratio table, a claim on a failed calibration, the hold's codes
 swapped or its write shifted by an edge, one dead start too few, a step placed after the
-loss) that must fail; and two deliberate bugs, each patched into a copy of the source (its
+loss) that must fail; and three deliberate bugs, each patched into a copy of the source (its
 first line says so) and built with the same flags, that the checks must catch: a lock claimed
-at the first locked read, and ratios set without waiting for the hold; and the results table's
+at the first locked read, a claim that counts the flag's first claim window, and ratios set
+without waiting for the hold; and the results table's
 generator (below) run whole.  The file takes about 12 s.
 
 ## Results
@@ -143,50 +144,49 @@ generator (below) run whole.  The file takes about 12 s.
 Printed by `python3 firmware/report.py` (the cases and seeds of tests/test_firmware.py, their
 verdicts from the same checks); source: model and logic twin, no transistor, no RTL
 simulation and no layout figure.  The block tables are the model bench's block runs on the
-schematics (tests/cases/blocks_<corner>.json, runs of 2026-12-22 02:26 to 02:27 UTC), loaded
-as the logic bench loads them: the DCO anchored at the lock code each table records
-(model.dco.at_lock_code, since d4befa6).
+schematics (tests/cases/blocks_<corner>.json, written again on 1588f5f, 2026-12-22 09:37 to
+09:58 UTC, every parameter as before), loaded as the logic bench loads them: the DCO anchored at
+the lock code each table records (model.dco.at_lock_code, since d4befa6).
 
-Run 2026-12-22 09:09 UTC, commit 18008f7, 3.5 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases with the DCO anchored at their recorded lock codes (logic_loop.load_table).
+Run 2026-12-22 10:03 UTC, the tree of the merge of the claim windows (h-claim) and the anchored loader (d4befa6), committed as the merge after afce5e7, 1.9 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases with the DCO anchored at their recorded lock codes (logic_loop.load_table).
 
 | corner | case | verdict | result (counts in accesses, 4 ns each) |
 |---|---|---|---|
-| tt_0p70_25c | power-up, band search, lock | met | claim 380 after enable (1.52 us), band 53, word 23.82 |
+| tt_0p70_25c | power-up, band search, lock | met | claim 300 after enable (1.20 us), band 53, word 22.39 |
 | tt_0p70_25c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 339 accesses; fabric periods by the divider equation |
 | tt_0p70_25c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
-| tt_0p70_25c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 53 to 56, relock 376 |
-| tt_0p70_25c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 53 to 50, relock 379 |
-| tt_0p70_25c | ring dead at its first start | met | logic retries 1, restarts 0, claim 521 |
-| tt_0p70_25c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 664 |
-| tt_0p70_25c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 335 accesses, no lock |
-| tt_0p70_25c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 584 accesses, no lock |
-| ss_0p665_100c | power-up, band search, lock | met | claim 374 after enable (1.50 us), band 17, word 24.88 |
+| tt_0p70_25c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 53 to 56, relock 296 |
+| tt_0p70_25c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 53 to 50, relock 299 |
+| tt_0p70_25c | ring dead at its first start | met | logic retries 1, restarts 0, claim 441 |
+| tt_0p70_25c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 584 |
+| tt_0p70_25c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 336 accesses, no lock |
+| tt_0p70_25c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 585 accesses, no lock |
+| ss_0p665_100c | power-up, band search, lock | met | claim 294 after enable (1.18 us), band 17, word 25.20 |
 | ss_0p665_100c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 339 accesses; fabric periods by the divider equation |
 | ss_0p665_100c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
-| ss_0p665_100c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 17 to 19, relock 376 |
-| ss_0p665_100c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 18 to 16, relock 426 |
-| ss_0p665_100c | ring dead at its first start | met | logic retries 1, restarts 0, claim 515 |
-| ss_0p665_100c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 658 |
-| ss_0p665_100c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 325 accesses, no lock |
-| ss_0p665_100c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 529 accesses, no lock |
-| ff_0p735_0c | power-up, band search, lock | met | claim 386 after enable (1.54 us), band 104, word 20.09 |
+| ss_0p665_100c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 17 to 19, relock 296 |
+| ss_0p665_100c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 18 to 16, relock 328 |
+| ss_0p665_100c | ring dead at its first start | met | logic retries 1, restarts 0, claim 435 |
+| ss_0p665_100c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 578 |
+| ss_0p665_100c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 326 accesses, no lock |
+| ss_0p665_100c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 530 accesses, no lock |
+| ff_0p735_0c | power-up, band search, lock | met | claim 306 after enable (1.22 us), band 104, word 20.69 |
 | ff_0p735_0c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 339 accesses; fabric periods by the divider equation |
 | ff_0p735_0c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
-| ff_0p735_0c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 104 to 108, relock 382 |
-| ff_0p735_0c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 104 to 99, relock 386 |
-| ff_0p735_0c | ring dead at its first start | met | logic retries 1, restarts 0, claim 527 |
-| ff_0p735_0c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 670 |
-| ff_0p735_0c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 332 accesses, no lock |
-| ff_0p735_0c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 638 accesses, no lock |
+| ff_0p735_0c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 104 to 108, relock 302 |
+| ff_0p735_0c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 104 to 99, relock 306 |
+| ff_0p735_0c | ring dead at its first start | met | logic retries 1, restarts 0, claim 447 |
+| ff_0p735_0c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 590 |
+| ff_0p735_0c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 333 accesses, no lock |
+| ff_0p735_0c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 639 accesses, no lock |
 
-Every case met.  The claim comes 1.50 to 1.54 µs after the enable write, band search
-included, in the recorded lock band or its neighbour (tt 53, ss 17, ff 104); the lock row of
+Every case met.  The claim comes 1.18 to 1.22 µs after the enable write, band search
+included, in the recorded lock band or its neighbour (tt 53, ss 17, ff 104), with the claim
+windows (LOCKCLAIM 16 / 3, LOCKWIN 64 / 4, GAINACQ 192 / 255 at their resets); the lock row of
 the specification (2 µs, model) is the logic bench's and the model bench's, not judged here.
-On the same tables as written (the report on f56fcfe, 2026-12-22 09:03 UTC, the loader
-before the anchor) every case met too, the claim at 1.52 / 1.47 / 1.66 µs at tt / ss / ff in
-bands 50, 15 and 97, and a failed calibration's counts were the same (the off-range tables set
-t0 outright); the run before that (2026-12-21 12:05 UTC, commit 64631fa, the tables of
-2026-12-20) gave 1.47 to 1.53 µs.
+Before, on the same day: with the claim windows and the tables as written (e7e5dc8, 09:58 UTC)
+1.15 to 1.31 µs in bands 50, 15 and 97/98; with the single lock window and the tables anchored
+(18008f7, 09:09 UTC) 1.50 to 1.54 µs; with both as before (f56fcfe, 09:03 UTC) 1.47 to 1.66 µs.
 
 ## Not done here
 
