@@ -148,7 +148,7 @@ schematics (tests/cases/blocks_<corner>.json, written again on 1588f5f, 2026-12-
 09:58 UTC, every parameter as before), loaded as the logic bench loads them: the DCO anchored at
 the lock code each table records (model.dco.at_lock_code, since d4befa6).
 
-Run 2026-12-22 10:03 UTC, the tree of the merge of the claim windows (h-claim) and the anchored loader (d4befa6), committed as the merge after afce5e7, 1.9 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases with the DCO anchored at their recorded lock codes (logic_loop.load_table).
+Run 2026-12-22 10:03 UTC, the merged tree of a8b80cf (the claim windows of e7e5dc8 with the anchored loader of d4befa6), 1.9 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases with the DCO anchored at their recorded lock codes (logic_loop.load_table).
 
 | corner | case | verdict | result (counts in accesses, 4 ns each) |
 |---|---|---|---|
