@@ -482,8 +482,9 @@ def transistor_loop(band: int, fine_word: int, start_shift: float = 0.0) -> dict
 
 FIGURES = ("locked", "jitter_pp_ps", "lock_ns", "loop_cycles", "start_error_ps",
            "hold_error_pp_ps", "fab_ratio_before", "fab_ratio_after", "preset_word_units",
-           "settled_word_units", "preset_error_units", "settle_transistor_ns",
-           "settle_model_ns", "settle_error_pct", "limit_cycle_transistor", "limit_cycle_model",
+           "settled_word_units", "preset_error_units", "model_word_offset_units",
+           "settle_transistor_ns", "settle_model_ns", "settle_error_pct",
+           "settle_model_block_ns", "limit_cycle_transistor", "limit_cycle_model",
            "settle_model_min_ns", "settle_model_max_ns", "settle_model_spread_pct",
            "jitter_model_pp_ps", "jitter_model_min_pp_ps", "jitter_model_max_pp_ps")
 # what the transistor run alone gives (main)
@@ -618,21 +619,9 @@ def run_with_model(params, codes: dict) -> int:
     transistor loop from this corner's measured lock code at the tracking gains, its fine
     preset the word of 4.000 GHz (fine_preset), with the start's phase error set near
     START_ERROR by a shift of the reference that the model computes from the measured blocks
-    (aim_start, with START_BIAS); then the model's run of the same start, and the comparison.
-    The model starts from the transistors' measured error at the first comparison
-    (start_phase_for) and runs as many cycles.
-
-    Settling (asrota_bench.loop_measure.take_up_ns, the same function on both traces): the
-    time from the start's step to the point at which the error averaged over the limit cycle's
-    period (limit_cycle_cycles, from each run's own decisions over its last HOLD cycles) has
-    taken up 90 % of the step towards its mean over the last HOLD cycles.
-    settle_error_pct = |model - transistors| / transistors * 100.  Beside it, the model alone
-    over START_PHASES starts spread across one tracking kick's phase about the transistors'
-    start (model only, noiseless): its take-up and det_jitter."""
+    (aim_start, with START_BIAS); then the model's run of the same start and the comparison
+    (model_comparison)."""
     from model import dco as md
-    from model import figures as mf
-    from model import loop as ml
-    from model.logic_twin import AsrotaLogic, kick
     band, fine = int(codes["band"]), int(codes["fine"])
     # the model's period anchored at the measured lock code: its band steps, measured a few
     # bands away, leave the absolute period there a few ps off (1 to 2 %, tens of fine units)
@@ -656,12 +645,48 @@ def run_with_model(params, codes: dict) -> int:
                f"{START_CYCLE} on")
     res = transistor_loop(band, fine_word, shift)
     fig = res["figures"]
+    fig.update(model_comparison(params, band, fine_word, res, spice.run_folder("loop")))
+    for name in FIGURES:
+        spice.emit(name, fig.get(name))
+    spice.cost_note()
+    return 0
+
+
+def model_comparison(params, band: int, fine_word: int, res: dict, folder: Path) -> dict:
+    """The model's run of the transistors' start and the comparison's figures, from the
+    transistor run's trace res (transistor_loop) and the model's parameters anchored at the
+    block runs' lock code (params).
+
+    The same start: the same writes, the same phase error at the first comparison
+    (start_phase_for on the transistors' measured first error) and the same frequency error
+    of the preset against the loop's lock word.  The block runs give that word to about a
+    tenth of a fine unit (the dithered unit's mean effect toggling against its static step,
+    docs/failures/model-lock-word-offset.md), and a tenth of a unit is a quarter of the
+    tracking kick's phase a cycle (0.2 of 0.4 ps at tt), so the model is placed at the word
+    the transistor loop settles on (model.dco.at_word at settled_word_units: t0 moved, every
+    step kept); the model on the block runs' anchor alone is printed beside it
+    (settle_model_block_ns).
+
+    Settling (asrota_bench.loop_measure.take_up_ns, the same function on both traces): the
+    time from the start's step to the point at which the error averaged over the limit
+    cycle's period (limit_cycle_cycles, from each run's own decisions over its last HOLD
+    cycles) has taken up 90 % of the step towards its mean over the last HOLD cycles.
+    settle_error_pct = |model - transistors| / transistors * 100.  Beside it, the model alone
+    over START_PHASES starts spread across one tracking kick's phase about the transistors'
+    start (model only, noiseless): its take-up and det_jitter.  Writes model_trace.csv and
+    model_params.json (the placed parameters) to folder."""
+    from model import dco as md
+    from model import figures as mf
+    from model import loop as ml
+    from model.logic_twin import AsrotaLogic, kick
+    fig = {}
+    t = res["figures"]
     fig["preset_word_units"] = fine_word / 256
-    fig["preset_error_units"] = fine_word / 256 - fig["settled_word_units"]
-    errors = res["errors"]
+    fig["preset_error_units"] = fine_word / 256 - t["settled_word_units"]
+    errors = np.asarray(res["errors"], float)
     finite = np.isfinite(errors)
     k0 = int(np.argmax(finite)) if finite.any() else 0
-    e_t, up_t = errors[k0:], res["ups"][k0:]
+    e_t, up_t = errors[k0:], np.asarray(res["ups"], int)[k0:]
     closed = ENABLE_CYCLE + RUN_AFTER
     try:
         fig["limit_cycle_transistor"] = lm.limit_cycle_cycles(up_t[-HOLD:])
@@ -669,24 +694,35 @@ def run_with_model(params, codes: dict) -> int:
                                                     fig["limit_cycle_transistor"], T_REF)
     except m.MeasureError as why:
         spice.note(f"transistor take-up: {why}")
-        fig.setdefault("limit_cycle_transistor", None)
-        fig["settle_transistor_ns"] = None
-    # the model's run of the same start: from the transistors' measured first error (the
-    # model's prediction of the start misses it by START_BIAS)
-    mw = model_writes(writes)
-    phase = start_phase_for(params, mw, float(e_t[0]) if finite.any() else np.nan)
-    spice.note(f"model run started from the transistors' first error "
-               f"{fig['start_error_ps']:.1f} ps (ring start {phase * 1e12:.2f} ps later; "
-               f"aimed at {START_ERROR * 1e12:+.1f} ps)")
+        fig["limit_cycle_transistor"] = fig["settle_transistor_ns"] = None
+    mw = model_writes(register_writes(band, fine_word))
     n_cycles = closed + k0 + e_t.size + 2
+    e0 = float(e_t[0]) if finite.any() else np.nan
+    # the model on the block runs' anchor alone (the start's frequency error as they give it)
+    phase = start_phase_for(params, mw, e0)
+    tr = ml.simulate(params, AsrotaLogic(), n_cycles, mw, np.random.default_rng(1),
+                     ref_phase_s=phase, noise=False)
+    fig["settle_model_block_ns"] = model_take_up(tr, closed, e_t.size)[0]
+    # the model placed at the transistors' lock word: the same frequency error at the start
+    try:
+        placed = md.at_word(params, band, float(t["settled_word_units"]))
+    except (ValueError, TypeError) as why:
+        spice.fail(f"the model can't be placed at the transistors' lock word: {why}")
+    fig["model_word_offset_units"] = float(t["settled_word_units"]) - model_lock_word(params, band)
+    spice.note(f"model placed at the transistors' lock word {t['settled_word_units']:.4f} "
+               f"units: {fig['model_word_offset_units']:+.4f} units from the block runs' "
+               f"anchor, t0 moved by {(placed.t0_s - params.t0_s) * 1e15:+.1f} fs")
+    params = placed
+    phase = start_phase_for(params, mw, e0)
+    spice.note(f"model run started from the transistors' first error {e0 * 1e12:.1f} ps "
+               f"(ring start {phase * 1e12:.2f} ps later; aimed at {START_ERROR * 1e12:+.1f} ps)")
     model_tr = ml.simulate(params, AsrotaLogic(), n_cycles, mw, np.random.default_rng(1),
                            ref_phase_s=phase, noise=False, record_edges=True)
-    fig["settle_model_ns"], fig["limit_cycle_model"], e_m = model_take_up(model_tr, closed,
-                                                                          e_t.size)
+    fig["settle_model_ns"], fig["limit_cycle_model"], _ = model_take_up(model_tr, closed,
+                                                                        e_t.size)
     fig["jitter_model_pp_ps"] = model_jitter_pp_ps(model_tr, closed, e_t.size)
     # the model's run beside the transistors' trace (loop/loop_trace.csv), for the comparison
     # plots and reading: per cycle the error, the decision, the flag and the fine word
-    folder = spice.run_folder("loop")
     params.save(folder / "model_params.json")
     with open(folder / "model_trace.csv", "w", newline="") as f:
         wr = csv.writer(f)
@@ -706,35 +742,53 @@ def run_with_model(params, codes: dict) -> int:
         fig["settle_error_pct"] = None
     # the model alone over START_PHASES starts across one tracking kick's phase (the phase a
     # kick moves the feedback in a reference cycle) about the transistors' start
-    kick_s = kick(KP, band + RM.reset_value("SCHED", "B0")) / 256 * params.dt_fine_s * params.n_div
+    kick_s = (kick(KP, band + RM.reset_value("SCHED", "B0")) / 256 * params.dt_fine_s
+              * params.n_div)
     settles, jitters = [], []
     for j in range(START_PHASES):
         ph = phase + (j / START_PHASES - 0.5) * kick_s
+        # kept inside the reference period by whole DCO periods, which give the ring the same
+        # phase at the divider's release (start_phase_for's grid finds one such phase)
+        ph = ph + params.t_out_s if ph < 0 else ph
+        ph = ph - params.t_out_s if ph >= params.t_ref_s else ph
         tr = ml.simulate(params, AsrotaLogic(), n_cycles, mw, np.random.default_rng(1),
                          ref_phase_s=ph, noise=False, record_edges=True)
         settles.append(model_take_up(tr, closed, e_t.size)[0])
         jitters.append(model_jitter_pp_ps(tr, closed, e_t.size))
-    for name, values in (("settle_model", settles), ("jitter_model", jitters)):
+    for name, unit, values in (("settle_model", "ns", settles),
+                               ("jitter_model", "pp_ps", jitters)):
         x = np.array([v for v in values if v is not None], float)
         if x.size < START_PHASES:
             spice.note(f"{name}: {START_PHASES - x.size} of the {START_PHASES} model starts "
                        "gave no figure")
-        unit = "ns" if name == "settle_model" else "pp_ps"
-        fig[f"{name}_min_{unit}"] = float(x.min()) if x.size == START_PHASES else None
-        fig[f"{name}_max_{unit}"] = float(x.max()) if x.size == START_PHASES else None
+        whole = x.size == START_PHASES
+        fig[f"{name}_min_{unit}"] = float(x.min()) if whole else None
+        fig[f"{name}_max_{unit}"] = float(x.max()) if whole else None
     fig["settle_model_spread_pct"] = (
-        50.0 * (fig["settle_model_max_ns"] - fig["settle_model_min_ns"])
-        / np.mean([v for v in settles]) if fig["settle_model_min_ns"] is not None else None)
+        50.0 * (fig["settle_model_max_ns"] - fig["settle_model_min_ns"]) / float(np.mean(settles))
+        if fig["settle_model_min_ns"] is not None else None)
     spice.note(f"model starts: {START_PHASES} across {kick_s * 1e12:.2f} ps (one tracking "
                f"kick) about the transistors' start, noiseless")
     f_model = np.asarray(model_tr.locked)
     spice.note(f"model of the same run: lock flag first high at cycle "
                f"{int(np.argmax(f_model == 1)) if f_model.any() else 'never'}, "
                f"high over the last {HOLD} cycles: {bool(np.all(f_model[-HOLD:] == 1))}")
-    for name in FIGURES:
-        spice.emit(name, fig.get(name))
-    spice.cost_note()
-    return 0
+    return fig
+
+
+def model_lock_word(params, band: int) -> float:
+    """The fine word (units) at which the model's dithered mean period in `band` is the locked
+    period (model.dco.fine_mean_s, bisection to 1e-6 unit).  Fails when the band's fine range
+    does not hold it."""
+    from model import dco as md
+    target = params.t_out_s - md.period_s(params, band, 0)
+    lo, hi = 0.0, 32.0
+    if not md.fine_mean_s(params, lo) <= target <= md.fine_mean_s(params, hi):
+        spice.fail(f"band {band}'s fine range does not hold the locked period")
+    while hi - lo > 1e-6:
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if md.fine_mean_s(params, mid) < target else (lo, mid)
+    return (lo + hi) / 2
 
 
 def main(argv=None) -> None:

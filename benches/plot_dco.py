@@ -1,6 +1,8 @@
 """Tuning-curve plot of Asrota's DCO from the dco bench's band table.
 
-    python3 benches/plot_dco.py BAND_TABLE.csv [more.csv ...] docs/plots/dco_tuning.png
+    python3 benches/plot_dco.py BAND_TABLE.csv [more.csv ...] docs/plots/dco_tuning.png [--run NAME]
+
+--run names the run the tables came from in the figure's title.
 
 Each CSV is benches/dco.py's dco_band_table.csv of one corner: frequency against fine code
 for every band the bench measured (its fine codes 0 and 32), the lock band with its unit
@@ -37,6 +39,12 @@ def read_table(path):
 
 
 def main(argv):
+    run = None
+    if "--run" in argv:
+        i = argv.index("--run")
+        if i + 1 >= len(argv):
+            raise SystemExit("plot_dco: --run needs the run's name")
+        run, argv = argv[i + 1], argv[:i] + argv[i + 2:]
     if len(argv) < 2:
         raise SystemExit(__doc__)
     tables = [read_table(p) for p in argv[:-1]]
@@ -60,6 +68,8 @@ def main(argv):
         ax.set_ylim(3.1, 5.1)
         ax.grid(True, lw=0.3)
     axes[0][0].set_ylabel("frequency (GHz); lower bands on top")
+    if run:
+        fig.suptitle(f"DCO tuning by band (transistors, schematic), {run}", fontsize=9)
     fig.tight_layout()
     out = Path(argv[-1])
     out.parent.mkdir(parents=True, exist_ok=True)

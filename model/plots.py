@@ -1,6 +1,7 @@
 """Plots of Asrota's model: docs/plots/phase_noise.png and docs/plots/model_lock.png.
 
   python3 -m model.plots --noise-params PARAMS.json --lock-params PARAMS.json [--out docs/plots]
+                         [--run "THE RUN THE PARAMETERS CAME FROM"]
 
 phase_noise.png  the 4 GHz output's phase noise L(f) = (2 pi f0)^2 S_x / 2 in dBc/Hz from
                  10 kHz to 125 MHz: the model run's own spectrum (figures.jitter_breakdown),
@@ -23,8 +24,11 @@ import numpy as np
 from . import dco, figures, loop, noise, params
 
 
+RUN = None      # the run the parameters came from, as main's --run names it (titles)
+
+
 def _source(p) -> str:
-    note = p.source.get("run") or p.source.get("note") or "source not stated"
+    note = RUN or p.source.get("run") or p.source.get("note") or "source not stated"
     return note if len(note) < 90 else note[:87] + "..."
 
 
@@ -111,7 +115,12 @@ def main(argv=None) -> int:
     ap.add_argument("--noise-params", required=True, help="BlockParams JSON (slow corner)")
     ap.add_argument("--lock-params", required=True, help="BlockParams JSON")
     ap.add_argument("--out", default="docs/plots")
+    ap.add_argument("--run", default=None,
+                    help="the run the parameter files came from, named in the titles (else "
+                         "their own source record)")
     args = ap.parse_args(argv)
+    global RUN
+    RUN = args.run
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     pn = params.load(args.noise_params)

@@ -336,3 +336,16 @@ def test_preset_word_failures():
         lm.preset_word({10: 249.8e-12, 11: 250.2e-12}, 0.0, 250e-12)
     with pytest.raises(MeasureError):
         lm.preset_word({"x": 1}, 0.2e-12, 250e-12)
+
+
+def test_model_lock_word_known_placement():
+    """The model placed at a word (model.dco.at_word) locks there: model_lock_word gives the
+    word back, on both halves of a unit; a band whose range misses the locked period fails."""
+    loop, root = _loop_bench()
+    from model import dco as md
+    from model.params import load
+    p = load(root / "tests" / "cases" / "blocks_tt_0p70_25c.json")
+    for w in (10.31, 10.77, 24.6):
+        assert loop.model_lock_word(md.at_word(p, 54, w), 54) == pytest.approx(w, abs=1e-5)
+    with pytest.raises(SystemExit):
+        loop.model_lock_word(md.at_word(p, 54, 10.3), 0)

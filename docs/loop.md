@@ -61,8 +61,16 @@ noiseless, so every jitter figure here is deterministic, never random jitter.  R
   and the loop share the step's numerical lengthening of the period (benches/step_check.py;
   docs/failures/loop-time-step-anchor.md).  Parallel transistor instances are merged for this
   nominal run (exact for BSIM-CMG: spice.merge_parallel).
-- The model then runs the same writes (the ratio write left out: it has no phase divider)
-  from the transistors' measured first error (start_phase_for), noiseless, as many cycles.
+- The model then runs the same start: the same writes (the ratio write left out: it has no
+  phase divider), the same phase error at the first comparison (start_phase_for on the
+  transistors' measured first error) and the same frequency error of the preset against the
+  lock word.  For that last the model is placed at the word the transistor loop settles on
+  (model.dco.at_word at settled_word_units: t0 moved by some tens of fs, every step kept),
+  because the block runs give the lock word only to about a tenth of a unit (the dithered
+  unit's mean effect toggling against its static step, docs/failures/model-lock-word-offset.md)
+  and a tenth of a unit is half the tracking kick's phase a cycle; the model on the block runs'
+  anchor alone is printed beside it (settle_model_block_ns), as is the offset between the two
+  words (model_word_offset_units).  Noiseless, as many cycles as the transistors'.
   Both traces give the take-up of the step (asrota_bench.loop_measure.take_up_ns): the time
   from the first comparison to the point at which the error, averaged over the limit cycle's
   period (each run's own, from its decisions over the last 32 cycles), has taken up 90 % of
