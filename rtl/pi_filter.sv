@@ -69,24 +69,45 @@ module pi_filter (
     assign unused_frac = ^{kp_f[2:0], ki_f[6:0]};
 
     // Signed arithmetic in 16 bits: integral 0..8192, kick up to 12176.
-    logic signed [15:0] integ_s, kick_p, kick_i, p_sum, i_sum;
+    // The decision `up` is the latest input (it comes from the detector in the reference's
+    // high phase, and the flops take it at the falling edge): both updates, for up = 1 and for
+    // up = 0, are computed from the registers alone and `up` only selects between them, so the
+    // adders and clamps stay off the path from `up` (it set the worst setup path at the slow
+    // library, through the sums and the delta-sigma to the fine thermometer).
+    logic signed [15:0] integ_s, kick_s, istep_s, p_sum_u, p_sum_n, i_sum_u, i_sum_n;
+    logic               p_lo_u, p_hi_u, i_lo_u, i_hi_u, p_lo_n, p_hi_n, i_lo_n, i_hi_n;
     logic               p_lo, p_hi, i_lo, i_hi;
-    logic [13:0]        preset_c, p_word, i_word;
+    logic [13:0]        preset_c, p_word, i_word, p_word_u, p_word_n, i_word_u, i_word_n;
     logic [3:0]         pin_cnt, pin_d;
 
     assign integ_s = $signed({2'b00, integ_q});
+    assign kick_s  = $signed({2'b0, kick});
+    assign istep_s = $signed({6'b0, istep});
     // e = -1 for up = 1 (unload units: faster), +1 for up = 0 (load units: slower)
-    assign kick_p  = up ? -$signed({2'b0, kick}) : $signed({2'b0, kick});
-    assign kick_i  = up ? -$signed({6'b0, istep}) : $signed({6'b0, istep});
-    assign p_sum   = integ_s + kick_p;
-    assign i_sum   = integ_s + kick_i;
-    assign p_lo    = p_sum < 0;
-    assign p_hi    = p_sum > $signed({2'b00, WORD_MAX});
-    assign i_lo    = i_sum < 0;
-    assign i_hi    = i_sum > $signed({2'b00, WORD_MAX});
+    assign p_sum_u = integ_s - kick_s;
+    assign p_sum_n = integ_s + kick_s;
+    assign i_sum_u = integ_s - istep_s;
+    assign i_sum_n = integ_s + istep_s;
+    assign p_lo_u  = p_sum_u < 0;
+    assign p_hi_u  = p_sum_u > $signed({2'b00, WORD_MAX});
+    assign p_lo_n  = p_sum_n < 0;
+    assign p_hi_n  = p_sum_n > $signed({2'b00, WORD_MAX});
+    assign i_lo_u  = i_sum_u < 0;
+    assign i_hi_u  = i_sum_u > $signed({2'b00, WORD_MAX});
+    assign i_lo_n  = i_sum_n < 0;
+    assign i_hi_n  = i_sum_n > $signed({2'b00, WORD_MAX});
+    assign p_word_u = p_lo_u ? 14'd0 : (p_hi_u ? WORD_MAX : p_sum_u[13:0]);
+    assign p_word_n = p_lo_n ? 14'd0 : (p_hi_n ? WORD_MAX : p_sum_n[13:0]);
+    assign i_word_u = i_lo_u ? 14'd0 : (i_hi_u ? WORD_MAX : i_sum_u[13:0]);
+    assign i_word_n = i_lo_n ? 14'd0 : (i_hi_n ? WORD_MAX : i_sum_n[13:0]);
+    // the decision selects
+    assign p_lo    = up ? p_lo_u : p_lo_n;
+    assign p_hi    = up ? p_hi_u : p_hi_n;
+    assign i_lo    = up ? i_lo_u : i_lo_n;
+    assign i_hi    = up ? i_hi_u : i_hi_n;
+    assign p_word  = up ? p_word_u : p_word_n;
+    assign i_word  = up ? i_word_u : i_word_n;
     assign preset_c = (preset > WORD_MAX) ? WORD_MAX : preset;
-    assign p_word   = p_lo ? 14'd0 : (p_hi ? WORD_MAX : p_sum[13:0]);
-    assign i_word   = i_lo ? 14'd0 : (i_hi ? WORD_MAX : i_sum[13:0]);
 
     assign pin     = run && (i_lo | i_hi) && (pin_cnt == PIN_LAST);
     assign pin_top = i_hi;
