@@ -64,18 +64,16 @@ is drawn on this kit.  The transistor loop runs are noiseless: their jitter is d
 never random jitter; the model's integrated jitter is an estimate from simulated noise sources
 (.noise and the impulse sensitivity function).
 
-The 1x columns are the sign-off run of `.ci/run` on a clean clone of ba8b560 with an empty
-HOME (2026-12-22 01:02 to 02:19 UTC), every bench at every corner at the stated wire loads (the
-variant asrota-w1).  The 2x columns are the whole sign-off with every wire load doubled (`make
-signoff-w2`) on a clean clone of 8bf03a3 (2026-12-21 18:20 to 19:48 UTC, the variant asrota-w2)
-and no other run.  Between 8bf03a3 and ba8b560 no circuit and no model changed, and three
-benches did: the power bench's flow stops after global routing (docs/flow.md), so its logic_mw
-is the global routes' estimate at 1x (0.2535 mW) and the routed extraction at 2x (0.2421 mW;
-the flow has no wire scale); every transient deck takes the KLU solver (the same time points
-and iterations as Sparse: the loop's and the DCO's 1x figures are the same to the printed digit
-as in the CI run on 1f7fba9 with Sparse, the model's noise estimates at ss within 1 %); and the
-divider bench's fc comes 1 ns ahead of its request instead of 4 (benches/divider.py), which moved its
-1x figures within their noise; its 2x figures are of the 4 ns advance.  The
+The 1x columns are the sign-off run of `.ci/run` on a clean clone of faa94e0 with an empty
+HOME (2026-12-22 10:58 to 12:24 UTC), every bench at every corner at the stated wire loads (the
+variant asrota-w1).  The 2x columns are carried over unchanged from the whole sign-off with
+every wire load doubled (`make signoff-w2`) on a clean clone of 8bf03a3 (2026-12-21 18:20 to
+19:48 UTC, the variant asrota-w2), which was not run again (`--carry-2x`); the rows whose bench
+or logic changed since are marked "2x from the earlier bench, not comparable": the loop
+bench's rows (its start since 16806b7), lock_time (the claim windows since e7e5dc8; the model
+bench at 2x on e7e5dc8 gives 0.876 / 0.968 / 0.712 us, docs/failures/model-lock-2x.md) and
+jitter_rms (the worst over the lock word since 0c5da5e).  The DCO bench at 2x of the same CI
+run stands in for the DCO's figures beyond the rows in the datasheet.  The
 whole datasheet, with the benches' figures beyond the rows, the power by block, the area
 estimate, FOM_J, the start-up sequence and the ratio change's latency, is docs/datasheet.md
 (generated from the same two runs); the 2x table with each row's change and margin, and why
@@ -92,41 +90,48 @@ each figure moves, is docs/wire_loads.md.
 | ratio_period | schematic | at most 0.5 % | 0.04069 | 0.07497 | 0.03758 | 0.04146 | not run | 0.03818 | met | met; not run, pending (P1) |
 | ratio_count | schematic | at least 33 | 33 | 33 | 33 | 33 | not run | 33 | met | met; not run, pending (P2) |
 | ratio_change_phase | schematic | at least 40 % | 49.27 | 48.79 | 49.39 | 48.97 | not run | 49.16 | met | met; not run, pending (P3) |
-| lock_typical | schematic | at least 1 | 1 | - | - | 1 | - | - | met | met |
-| lock_corners | schematic | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | met | met |
-| det_jitter | schematic | at most 8 ps | 4.101 | 5.517 | 1.904 | 2.007 | 3.895 | 2.094 | met | met |
-| model_agreement | model and schematic | at most 20 % | 56.28 (missed) | 253.1 (missed) | 18.05 | 38.19 (missed) | 77.4 (missed) | 5.177 | met; missed, pending (P4) | met; missed, pending (P4) |
-| power | schematic and flow | at most 12 mW | 0.8895 | - | - | 0.9072 | - | - | met | met |
-| power_stretch | schematic and flow | at most 8 mW (stretch) | 0.8895 | - | - | 0.9072 | - | - | met (stretch) | met (stretch) |
+| lock_typical | schematic | at least 1 | 1 | - | - | 1 | - | - | met | met; 2x from the earlier bench, not comparable |
+| lock_corners | schematic | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | met | met; 2x from the earlier bench, not comparable |
+| det_jitter | schematic | at most 8 ps | 3.049 | 2.776 | 1.06 | 2.007 | 3.895 | 2.094 | met | met; 2x from the earlier bench, not comparable |
+| model_agreement | model and schematic | at most 20 % | 4.43 | 6.015 | 6.382 | 38.19 (missed) | 77.4 (missed) | 5.177 | met | met; missed; 2x from the earlier bench, not comparable |
+| power | schematic and flow | at most 12 mW | 0.908 | - | - | 0.9072 | - | - | met | met |
+| power_stretch | schematic and flow | at most 8 mW (stretch) | 0.908 | - | - | 0.9072 | - | - | met (stretch) | met (stretch) |
 | power_analog | schematic | no limit (mW) (stretch) | 0.636 | - | - | 0.6651 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
-| power_logic | flow | no limit (mW) (stretch) | 0.2535 | - | - | 0.2421 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
-| lock_time | model | at most 2 us | 1.008 | 0.984 | 1.256 | 1.444 | 2.02 (missed) | 1.272 | met | met; missed, pending (P5) |
-| loop_bandwidth | model | at most 25 MHz | 14.89 | 8.295 | 22.22 | 8.341 | 4.819 | 11.5 | met | met |
-| jitter_rms | model | at most 5 ps | - | 2.268 | - | - | 2.855 | - | met | met |
-| jitter_stretch | model | at most 3.5 ps (stretch) | - | 2.268 | - | - | 2.855 | - | met (stretch) | met (stretch) |
-| logic_lock | logic | at most 2 us | 1.568 | - | - | 1.568 | - | - | met | met |
+| power_logic | flow | no limit (mW) (stretch) | 0.2719 | - | - | 0.2421 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
+| lock_time | model | at most 2 us | 0.7 | 0.748 | 0.712 | 1.444 | 2.02 (missed) | 1.272 | met | met; missed; 2x from the earlier bench, not comparable |
+| loop_bandwidth | model | at most 25 MHz | 15.79 | 8.364 | 21.43 | 8.341 | 4.819 | 11.5 | met | met |
+| jitter_rms | model | at most 5 ps | - | 2.261 | - | - | 2.855 | - | met | met; 2x from the earlier bench, not comparable |
+| jitter_stretch | model | at most 3.5 ps (stretch) | - | 2.261 | - | - | 2.855 | - | met (stretch) | met (stretch) |
+| logic_lock | logic | at most 2 us | 1.188 | - | - | 1.568 | - | - | met | met |
 | logic_offrange | logic | at least 1 | 1 | - | - | 1 | - | - | met | met |
 | logic_unlock | logic | at least 1 | 1 | - | - | 1 | - | - | met | met |
 | logic_reset | logic | at most 0 | 0 | - | - | 0 | - | - | met | met |
 | route_clean | flow | at most 0 | 0 | - | - | 0 | - | - | met | met |
-| setup_slow | flow | at least 0 ns | 0.05919 | - | - | 0.05919 | - | - | met | met |
-| hold_slow | flow | at least 0 ns | 0.0594 | - | - | 0.0594 | - | - | met | met |
-| setup_fast | flow | at least 0 ns | 0.7153 | - | - | 0.7153 | - | - | met | met |
-| hold_fast | flow | at least 0 ns | 0.02694 | - | - | 0.02694 | - | - | met | met |
+| setup_slow | flow | at least 0 ns | -0.01746 (missed) | - | - | 0.05919 | - | - | missed | met |
+| hold_slow | flow | at least 0 ns | 0.04855 | - | - | 0.0594 | - | - | met | met |
+| setup_fast | flow | at least 0 ns | 0.7263 | - | - | 0.7153 | - | - | met | met |
+| hold_fast | flow | at least 0 ns | 0.02017 | - | - | 0.02694 | - | - | met | met |
 | flow_derate | flow | at least 5 % | 5 | - | - | 5 | - | - | met | met |
-| logic_area | flow | no limit (um2) (stretch) | 412 | - | - | 412 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
+| logic_area | flow | no limit (um2) (stretch) | 448.5 | - | - | 412 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
 <!-- end of the generated table -->
 
-Verdicts.  1x (the CI run on ba8b560): `.ci/run` green (exit 0); **SIGNOFF OPEN**: spec 25 of
-26 rows met (spec check 4238 s; only model_agreement open, missed at tt and ss); goals OPEN (the
-'tool:' row; benches/divider_goals.py met every gating bound on the same report); faults 2 of 3
-caught (352 s; ring_dsm_on_two_stages not caught since the model's DCO anchor, a listed miss in
-signoff/pending, jitter_rms 2.03 ps with it); the DCO bench at 2x beside it met every row at
-every corner; `make test` passed (696 tests).  2x (the run on 8bf03a3): SIGNOFF OPEN, 21 of 26
-rows met; the divider at ss (no figure: two first periods 8.9 and 9.4 ps off a whole count of
-eighths, three attempts recorded) and lock_time at ss (2.020 us, attempt 1) missed,
-model_agreement open; its faults check caught two of three (ring_dsm_on_two_stages not).  Bold
-or "missed" in the table: pending in signoff/pending with its reason.
+Verdicts.  1x (the CI run on faa94e0): `.ci/run` red (exit 1, 85.8 min); **SIGNOFF FAIL**:
+spec 25 of 26 rows met (spec check 4727 s): setup_slow missed, -0.0175 ns at the slow library
+(the path from the detector's `up` through the filter's sums and the delta-sigma to fine[5],
+which the claim windows' extra logic pushed over; it was met at +0.059 ns before), every
+other row met, model_agreement among them (4.43 / 6.01 / 6.38 % at tt / ss / ff, off
+signoff/pending); goals OPEN (the 'tool:' row; benches/divider_goals.py met every gating bound
+on the same report); faults 3 of 3 caught (388 s; ring_dsm_on_two_stages by jitter_rms 9.615
+ps at word 13.875, dsm_unit_decimal_slip 10.63 ps, band_search_swapped_decision by the logic
+bench); the DCO bench at 2x beside it met every row at every corner; `make test` passed (791
+tests).  The repair, b4c6185 (rtl/pi_filter.sv: both updates computed from the registers and
+`up` only selecting between them), changes no function (the RTL and twin tests pass
+unchanged); its own `.ci/run` on a clean clone was started at 12:27 UTC and had not finished
+when this was written, so the flow's figures of the repaired logic are not in the table.  2x
+(the run on 8bf03a3, carried over): SIGNOFF OPEN, 21 of 26 rows met; the divider at ss (no
+figure: two first periods 8.9 and 9.4 ps off a whole count of eighths, three attempts
+recorded).  Bold or "missed" in the table: pending in signoff/pending with its reason, or
+missed.
 
 Since the last stage's CI (44ffad0):
 - The model's jitter_rms_ps is the worst over eight lock words across one fine unit
@@ -138,13 +143,33 @@ Since the last stage's CI (44ffad0):
   gain.  The model bench prints jitter_rms_worst_word and jitter_rms_best_ps beside it.  At ss
   (the model bench, `signoff sim ... model --corner ss_0p665_100c` on 0c5da5e, 2026-12-22
   09:20 UTC, model with block parameters from the schematic, an estimate from simulated
-  noise): 2.261 ps at word 13.875, best 2.116 (the table's 2.268 is the CI run on ba8b560's,
-  one anchored word).  With the fault ring_dsm_on_two_stages (the same bench on a patched
+  noise): 2.261 ps at word 13.875, best 2.116 (2.261 at the same word in the CI run on
+  faa94e0, the table's; 2.268 at one anchored word in the CI run on ba8b560).  With the fault ring_dsm_on_two_stages (the same bench on a patched
   copy, 09:10 UTC): 9.609 ps at word 13.0, best 1.985, over the 5 ps limit, so it is no longer
-  listed in signoff/pending; the faults check itself has not run since.  The eight words cost
+  listed in signoff/pending; the faults check of the CI run on faa94e0 caught it (9.615 ps).  The eight words cost
   about 71 CPU s more a model bench run (82 s against 11 s for one word at ss).  The
   bandwidth row stays at the anchored word with the mean fine step (at the local slope over
   the words the committed tables give 8.06 to 9.16 MHz at ss and up to 24.17 MHz at ff).
+- The transistor loop bench starts at the lock word at the tracking gains with a 20 ps phase
+  error, and that start is the step model_agreement reads (docs/loop.md, "What the run does";
+  attempt 4 in docs/failures/loop-model-agreement.md): the fine preset is the word of 4.000
+  GHz from the verifying runs' periods, fraction included; GAINACQ is written equal to GAIN,
+  so the filter runs at the tracking gains from its first update with no gear; the reference
+  is shifted so that the first error is +20 ps (+19.95 / +18.83 / +21.57 ps in the CI run on
+  faa94e0).  The figure is the time to take up 90 % of the step on the error averaged over the
+  limit cycle's period (asrota_bench.loop_measure.take_up_ns): 85.27 / 81.74 / 88.47 ns on
+  transistors against 81.50 / 76.83 / 94.12 ns in the model, **4.43 / 6.01 / 6.38 %** at tt /
+  ss / ff (met, off signoff/pending), the model over 16 starts across one tracking kick within
+  +-1.1 / +-0.8 / +-0.6 %.  The model runs the same start with the same frequency error: the
+  block runs put the preset 0.06 to 0.07 unit below the word the transistor loop settles on
+  (printed as preset_error_units), half the tracking kick's phase a cycle, so the model is
+  placed at the transistors' settled word; on the block runs' anchor alone it takes 102.92 /
+  115.39 / 103.12 ns (printed, settle_model_block_ns).  The run goes on until the lock flag is
+  claimed (LOCKCLAIM written 4 / 1) and stops 34 cycles later (ngspice `stop when` on the flag's
+  age), with the 3-to-24 ratio change timed from the claim by the co-simulation wrapper:
+  111 / 115 / 111 cycles, 77 to 83 CPU minutes a corner for the bench (55 to 62 before), the
+  CI's longest path.  det_jitter, now at the settled gains: 3.05 / 2.78 / 1.06 ps (the model's
+  over the same 16 starts, noiseless: 2.03 to 2.73 / 2.08 to 3.10 / 1.26 to 1.52 ps).
 - Lock claimed sooner (docs/logic.md, "Lock, loss of lock and the gear"; e7e5dc8): a claim
   window of its own, LOCKCLAIM (0xC, reset 16 cycles with 3 transitions), claims lock on two
   good claim windows in a row, while LOCKWIN (64 / 4) keeps losing lock, pacing the gear and
@@ -154,8 +179,8 @@ Since the last stage's CI (44ffad0):
   target at every corner) and 0.876 / 0.968 / 0.712 us with every wire load doubled (the model
   bench at each corner, `signoff sim signoff/asrota.toml -D wires=2 model --corner C` on
   e7e5dc8, 2026-12-22 09:32 to 09:55 UTC, schematic block runs): lock_time at 2x ss is met
-  (attempt 2, docs/failures/model-lock-2x.md) and no longer pending.  The tables above and the
-  datasheet are still those of the runs on ba8b560 and 8bf03a3.  The logic bench on the
+  (attempt 2, docs/failures/model-lock-2x.md) and no longer pending; in the CI run on faa94e0
+  lock_time is 0.700 / 0.748 / 0.712 us at 1x.  The logic bench on the
   merged tree (claim windows and anchored tables, 2026-12-22 10:03 UTC): lock_us 1.188 us (the
   dead start; 0.604 to 0.688 us of the other starts).
 - The CI's time (docs/failures/ci-over-time.md, 2026-12-22): every transient deck takes the KLU
@@ -296,36 +321,31 @@ Judged at 2x in CI: the DCO bench's five rows at every corner (met in the CI run
 Every bench at every corner at 2x: the run on 8bf03a3 above (the 2x columns); why the rows
 move with the wire loads: docs/wire_loads_notes.md, carried into docs/wire_loads.md.
 
-Plots: docs/plots/dco_tuning.png (tuning curves by band at the three corners, from the DCO
-bench's band tables of the CI run on 2535326, made by benches/plot_dco.py; the DCO bench's
-figures have moved by the phase bus's larger mux load since, by at most 0.002 GHz in f_min and f_max in the CI run on 01bb967),
-docs/plots/lock_transient.png (the transistor loop at tt, the loop bench run of 2026-12-20
-22:47, made by benches/plot_loop.py), docs/plots/model_lock.png (the model's lock with band
-search at tt) and docs/plots/phase_noise.png (phase noise by source at ss, model, an estimate
-from simulated noise), both made by `make model-plots` on 2026-12-20 23:52 from tests/cases.
-The plots were not made again in this stage or the one before.  Details: docs/dco.md, docs/phdiv.md, docs/loop.md,
+Plots, each from the CI run on faa94e0 and naming it in its title: docs/plots/dco_tuning.png
+(tuning curves by band at the three corners, the DCO bench's band tables, benches/plot_dco.py),
+docs/plots/lock_transient.png (the transistor loop at tt with the +19.9 ps start, the lock
+flag's rise and the ratio change marked, benches/plot_loop.py), docs/plots/model_lock.png (the
+model's lock with band search at tt) and docs/plots/phase_noise.png (phase noise by source at
+ss, at the anchored lock word; an estimate from simulated noise), both `python3 -m model.plots`
+on the model bench's block parameters of that run (block_params.json at tt and ss).  Details: docs/dco.md, docs/phdiv.md, docs/loop.md,
 docs/model.md, docs/logic.md, docs/bbpd.md, docs/power.md, docs/flow.md.
 
 Cost: docs/ci_cost.md (generated by `python3 benches/ci_cost.py` from the run folders of the CI
-runs on ba8b560 and 1f7fba9; CPU minutes are each ngspice run's own from the operating system).
-The benches' ngspice runs made 4.58 million iterations (4.71 on 1f7fba9: the divider's shorter
-chains) in 463.8 CPU minutes against 563.5 (the divider 204.3, the loop 172.5, the DCO 49.5, the
-model 30.0, power 7.5).  Not in that table: the flow's own CPU, 26.9 minutes in the flow bench
-and 10.0 in the power bench's flow through global routing.  The whole `.ci/run` (2026-12-22
-01:02 to 02:19 UTC, a clean clone, empty HOME, this machine otherwise idle) took **76.9 minutes** of
-wall time and 576.8 CPU core-minutes (user 574.0, sys 2.8, `/usr/bin/time -v`), the DCO bench
-at 2x beside the sign-off run, `make test` beside it and the three faults (352 s, after the
-spec check) included; 94.6 minutes and 692.8 core-minutes on 1f7fba9.  Of the 11 to 17 % less CPU
-an iteration, KLU's share is 4 to 7 %; the rest is this machine's spread from run to run (10 %
-between the runs on 01bb967 and 44ffad0 for the same iterations), so at 1f7fba9's cost an
-iteration the run would take about 85 minutes, within the 90 this machine allows before CI's
-120.  A 2-core machine would need at least about 290 minutes for this run (576.8 core-minutes
-over two), beyond CI's 120.
+run on faa94e0, quoting the one on ba8b560; CPU minutes are each ngspice run's own from the
+operating system).  The benches' ngspice runs made 4.83 million iterations in 514.7 CPU minutes
+(4.58 million and 463.8 on ba8b560): the loop's runs from the lock word are 111 to 115 cycles
+against 88, 221.7 CPU minutes for the loop bench against 172.5.  The whole `.ci/run` (2026-12-22
+10:58 to 12:24 UTC, a clean clone, empty HOME, this machine otherwise idle) took **85.8
+minutes** of wall time and 644.5 CPU core-minutes (user 640.7, sys 3.9, `/usr/bin/time -v`),
+the DCO bench at 2x beside the sign-off run, `make test` beside it and the three faults (388 s,
+after the spec check) included, against 76.9 minutes and 576.8 core-minutes on ba8b560: within
+the 90 this machine allows before CI's 120, with less margin.  A 2-core machine would need at
+least about 320 minutes for this run (644.5 core-minutes over two), beyond CI's 120.
 
-Open (signoff/pending): model_agreement (missed at tt and ss, met at ff, at both loads; attempt
-3, ill-conditioned); the divider bench's goals (tool: the goals check can't see them; judged by
-benches/divider_goals.py); at 2x, the divider at ss (three attempts); div16's retiming or a start aim
-without its padded delay; standby (later work).
+Open (signoff/pending): the divider bench's goals (tool: the goals check can't see them; judged
+by benches/divider_goals.py); at 2x, the divider at ss (three attempts); div16's retiming or a
+start aim without its padded delay; standby (later work).  model_agreement, lock_time at 2x ss
+and the fault ring_dsm_on_two_stages left the list in this stage.
 
 Release: `signoff run --release -j 16 signoff/asrota.toml -D wires=1` on a clean clone of
 40748dd (the tree of the CI run on ba8b560 but for a note's wording and the block tables'

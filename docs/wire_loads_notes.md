@@ -3,8 +3,15 @@
 Hand-written; `python3 benches/wire_loads_table.py` carries this file, below its title, into
 docs/wire_loads.md as the section "Why each figure moves".  2x: the whole sign-off with every
 wire load doubled, `make signoff-w2` on a clean clone of 8bf03a3 (2026-12-21 18:20 to 19:48
-UTC, SIGNOFF OPEN, 21 of 26 rows met), the final design.  1x: the sign-off run of `.ci/run` on
-a clean clone of ba8b560 (2026-12-22, started 01:02 UTC).  Between 8bf03a3 and ba8b560 no
+UTC, SIGNOFF OPEN, 21 of 26 rows met), the final design then.  The notes below compare it with
+the 1x sign-off run of `.ci/run` on a clean clone of ba8b560 (2026-12-22, started 01:02 UTC),
+and their 1x figures are that run's; the table's 1x column is the CI run on faa94e0 since
+(2026-12-22 10:58 UTC), where the loop bench starts at the lock word at the tracking gains, the
+logic claims lock on its own windows and jitter_rms is the worst over the lock word: those rows'
+2x figures are marked not comparable in the table, and their 1x figures and why they moved are
+in the README and docs/loop.md, not here.  The other rows' 1x figures are the same to the
+printed digit in both 1x runs but loop_bandwidth (14.89 / 8.30 / 22.22 MHz on ba8b560, 15.79 /
+8.36 / 21.43 on faa94e0), power_logic and the flow's rows (the logic's two windows).  Between 8bf03a3 and ba8b560 no
 circuit and no model changed; three bench changes did.  The power bench's flow stops after
 global routing (docs/flow.md), so its logic_mw is the global routes' estimate at 1x (0.2535
 mW) and the routed extraction at 2x (0.2421 mW; the flow has no wire scale, and the logic is

@@ -128,3 +128,9 @@ at the transistors' word instead, and both numbers are printed.
 Attempt 4 met the row at every corner in these runs; the row leaves signoff/pending with the
 commit that makes the comparison, and the CI run on it is the figure of record (docs/loop.md,
 Results).
+
+The CI run on faa94e0 (2026-12-22 10:58 to 12:24 UTC, a clean clone, the comparison of this
+attempt in the bench): the transistor runs the same to the printed digit as the design runs,
+and model_agreement **4.43 / 6.01 / 6.38 %** at tt / ss / ff (take-up 85.27 / 81.74 / 88.47 ns
+on transistors, 81.50 / 76.83 / 94.12 ns in the model placed at the settled word; 102.92 /
+115.39 / 103.12 ns on the block runs' anchor alone), met at every corner.
