@@ -306,7 +306,7 @@ def test_stale_rows_are_marked_in_the_datasheet(tmp_path):
     text = _carry(w1, stale=["model_agreement", "det_jitter"])
     assert _cells(text, "det_jitter |")[-1] == "met; 2x from the earlier bench, not comparable"
     assert _cells(text, "model_agreement |")[-1].endswith("; 2x from the earlier bench, not comparable")
-    assert "not comparable" not in _cells(text, "lock_time |")[-1]          # not named
+    assert "not comparable" not in _cells(text, "loop_bandwidth |")[-1]     # not named
     assert "(2x from the earlier bench, not comparable)" in _cells(text, "loop.jitter_pp_ps:")[0]
     assert _cells(text, "det_jitter |")[6:9] == ["2.007", "3.895", "2.094"]     # still printed
 
