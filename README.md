@@ -129,8 +129,9 @@ tests).  The repair, b4c6185 (rtl/pi_filter.sv: both updates computed from the r
 unchanged); its own `.ci/run` on a clean clone was started at 12:27 UTC, and its flow bench
 (finished 12:52 UTC) gives setup_slow +0.0761 ns, hold_slow +0.0593, setup_fast +0.7134,
 hold_fast +0.0273, no route violation, 442.2 um2 and 0.2671 mW of logic (flow, routed
-extraction); the rest of that run had not finished when this was written, so the table keeps
-the run on faa94e0's flow figures.  2x
+extraction); that run ended green (exit 0, 82.2 min wall, 608.0 CPU core-minutes: user 605.0 + sys
+3.0; SIGNOFF OPEN, spec 26 of 26 rows met in 4486 s, faults 3 of 3 in 422 s, make test passed,
+the DCO bench at 2x met), and the table keeps the run on faa94e0's flow figures.  2x
 (the run on 8bf03a3, carried over): SIGNOFF OPEN, 21 of 26 rows met; the divider at ss (no
 figure: two first periods 8.9 and 9.4 ps off a whole count of eighths, three attempts
 recorded).  Bold or "missed" in the table: pending in signoff/pending with its reason, or
