@@ -67,6 +67,10 @@ REPORT_1X = Path("build/signoff/asrota-w1/report.json")
 REPORT_2X = Path("build/signoff/asrota-w2/report.json")
 LIMITS = Path("signoff/asrota.limits.toml")
 PENDING = Path("signoff/pending")
+# the project's configuration: its own [[spec]] rows (the divider bench's own figures) add to
+# the specification's in signoff's report; this table is of the specification's rows, so the
+# project's own are passed over by name (own_rows), and any other name not in the limits stops
+CONFIG = Path("signoff/asrota.toml")
 NOTES = Path("docs/wire_loads_notes.md")
 OUT = Path("docs/wire_loads.md")
 VALUES = Path("spec/values.csv")
@@ -196,7 +200,24 @@ def report_file(arg: Path) -> Path:
     return arg / "report.json" if arg.is_dir() else arg
 
 
-def load_report(arg: Path, rows: list) -> Report:
+def own_rows(config: Path = CONFIG) -> set:
+    """The names of the project configuration's own [[spec]] rows (not the specification's)."""
+    path = project_path(config)
+    try:
+        data = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        stop(f"no configuration {shown(path)}")
+    except tomllib.TOMLDecodeError as e:
+        stop(f"configuration {shown(path)} is not TOML: {e}")
+    names = set()
+    for spec in data.get("spec", []):
+        if not isinstance(spec, dict) or not isinstance(spec.get("name"), str):
+            stop(f"configuration {shown(path)}: a [[spec]] row has no name")
+        names.add(spec["name"])
+    return names
+
+
+def load_report(arg: Path, rows: list, own: set | None = None) -> Report:
     path = report_file(Path(arg))
     label = shown(path)
     try:
@@ -224,7 +245,11 @@ def load_report(arg: Path, rows: list) -> Report:
     rep = Report(path=path, name=data["name"], version=str(data.get("version", "unknown")),
                  verdict=data["verdict"], dated=dated,
                  written=written.strftime("%Y-%m-%d %H:%M UTC"), inputs=inputs)
-    rep.values = load_values(path.parent / VALUES, rows)
+    own = own_rows() if own is None else own
+    clash = own & {r.name for r in rows}
+    if clash:
+        stop(f"the configuration's own rows {sorted(clash)} are also rows of the limits file")
+    rep.values = load_values(path.parent / VALUES, rows, own)
     figures = data["figures"]
     rep.logged = load_logged(path.parent, rows, rep.values)
     by_name = {r.name: r for r in rows}
@@ -232,6 +257,8 @@ def load_report(arg: Path, rows: list) -> Report:
         if not key.startswith("spec."):
             continue
         row = key[len("spec."):]
+        if row in own:
+            continue
         if row not in by_name:
             stop(f"report {label}: figure {key} is no row of the limits file")
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -247,7 +274,7 @@ def load_report(arg: Path, rows: list) -> Report:
     return rep
 
 
-def load_values(path: Path, rows: list) -> dict:
+def load_values(path: Path, rows: list, own: set = frozenset()) -> dict:
     label = shown(path)
     try:
         text = path.read_text()
@@ -265,6 +292,8 @@ def load_values(path: Path, rows: list) -> dict:
         if len(line) != len(VALUES_HEADER):
             stop(f"values file {label} line {n}: {len(line)} fields, not {len(VALUES_HEADER)}")
         row, where, value, unit, netlist = line
+        if row in own:
+            continue
         if row not in by_name:
             stop(f"values file {label} line {n}: {row!r} is no row of the limits file")
         if where not in by_name[row].corners:

@@ -418,3 +418,41 @@ def test_carry_takes_the_place_of_the_2x_report(tmp_path, capsys):
     # the file carried over itself (the committed table written over): the same table
     assert wlt.main([args[0], "--carry-2x", str(out), *args[3:]]) == 0
     assert _rows_of(out.read_text()) == _rows_of(text)
+
+
+def _add_own_row(d, row="divider_torn", value=0.0):
+    """A row of the project's own configuration in the report and its values file."""
+    rep = json.loads((d / "report.json").read_text())
+    rep["figures"][f"spec.{row}"] = value
+    (d / "report.json").write_text(json.dumps(rep))
+    vals = d / "spec" / "values.csv"
+    vals.write_text(vals.read_text().rstrip("\n") + f"\n{row},tt_0p70_25c,{value},changes,schematic\n")
+
+
+def test_the_configurations_own_rows_are_passed_over_by_name(tmp_path):
+    w2 = _copy(tmp_path)
+    _add_own_row(w2)
+    _, rows = wlt.load_limits(LIMITS)
+    rep = wlt.load_report(w2, rows, own={"divider_torn"})
+    assert not any(r == "divider_torn" for r, _ in rep.values)
+    # the project's own configuration names the divider's rows
+    assert {"divider_two_hot", "divider_torn", "divider_reset_phase",
+            "divider_first_period"} <= wlt.own_rows()
+    # a name that is neither the limits' nor the configuration's still stops
+    with pytest.raises(wlt.TableError, match="no row of the limits"):
+        wlt.load_report(w2, rows, own={"divider_two_hot"})
+    # an own row that is also a limits row is a clash
+    with pytest.raises(wlt.TableError, match="also rows of the limits file"):
+        wlt.load_report(w2, rows, own={"divider_torn", "band_overlap"})
+
+
+def test_a_missing_or_garbled_configuration_stops(tmp_path):
+    with pytest.raises(wlt.TableError, match="no configuration"):
+        wlt.own_rows(tmp_path / "none.toml")
+    bad = tmp_path / "bad.toml"
+    bad.write_text("[[spec]\n")
+    with pytest.raises(wlt.TableError, match="is not TOML"):
+        wlt.own_rows(bad)
+    bad.write_text('[[spec]]\nfigure = "divider.torn_changes"\n')
+    with pytest.raises(wlt.TableError, match="has no name"):
+        wlt.own_rows(bad)
