@@ -1,0 +1,266 @@
+# Asrota: the stages' history
+
+This is the record of earlier stages: the README's results notes, verdicts, stage notes, cost,
+open items and release run from below its results table, moved here whole from the README as
+it stood at 0665827 (2026-12-22), so that the README can open with what Asrota is.  Every
+figure keeps the run it was written with; "above" and "the table" in it mean the README's
+results table of that day (the CI run on faa94e0's, docs/datasheet.md).  The present results,
+commands and open items are the README's.
+
+Verdicts.  1x (the CI run on faa94e0): `.ci/run` red (exit 1, 85.8 min); **SIGNOFF FAIL**:
+spec 25 of 26 rows met (spec check 4727 s): setup_slow missed, -0.0175 ns at the slow library
+(the path from the detector's `up` through the filter's sums and the delta-sigma to fine[5],
+which the claim windows' extra logic pushed over; it was met at +0.059 ns before), every
+other row met, model_agreement among them (4.43 / 6.01 / 6.38 % at tt / ss / ff, off
+signoff/pending); goals OPEN (the 'tool:' row; benches/divider_goals.py met every gating bound
+on the same report); faults 3 of 3 caught (388 s; ring_dsm_on_two_stages by jitter_rms 9.615
+ps at word 13.875, dsm_unit_decimal_slip 10.63 ps, band_search_swapped_decision by the logic
+bench); the DCO bench at 2x beside it met every row at every corner; `make test` passed (791
+tests).  The repair, b4c6185 (rtl/pi_filter.sv: both updates computed from the registers and
+`up` only selecting between them), changes no function (the RTL and twin tests pass
+unchanged); its own `.ci/run` on a clean clone was started at 12:27 UTC, and its flow bench
+(finished 12:52 UTC) gives setup_slow +0.0761 ns, hold_slow +0.0593, setup_fast +0.7134,
+hold_fast +0.0273, no route violation, 442.2 um2 and 0.2671 mW of logic (flow, routed
+extraction); that run ended green (exit 0, 82.2 min wall, 608.0 CPU core-minutes: user 605.0 + sys
+3.0; SIGNOFF OPEN, spec 26 of 26 rows met in 4486 s, faults 3 of 3 in 422 s, make test passed,
+the DCO bench at 2x met), and the table keeps the run on faa94e0's flow figures.  2x
+(the run on 8bf03a3, carried over): SIGNOFF OPEN, 21 of 26 rows met; the divider at ss (no
+figure: two first periods 8.9 and 9.4 ps off a whole count of eighths, three attempts
+recorded).  Bold or "missed" in the table: pending in signoff/pending with its reason, or
+missed.
+
+Since the last stage's CI (44ffad0):
+- The model's jitter_rms_ps is the worst over eight lock words across one fine unit
+  (model.figures.jitter_over_words; docs/model.md, The figures): the logic dithers the fine
+  word in half units, so the DCO's mean period against the word is a staircase whose local
+  slope is 2 dt_dsm on the lower half of each unit and 2 (dt_fine - dt_dsm) on the upper,
+  and the loop locks at whatever word its corner needs.  At each word t0 is moved so that the
+  lock falls there (band kept), and the linearised breakdown takes the local slope as the DCO
+  gain.  The model bench prints jitter_rms_worst_word and jitter_rms_best_ps beside it.  At ss
+  (the model bench, `signoff sim ... model --corner ss_0p665_100c` on 0c5da5e, 2026-12-22
+  09:20 UTC, model with block parameters from the schematic, an estimate from simulated
+  noise): 2.261 ps at word 13.875, best 2.116 (2.261 at the same word in the CI run on
+  faa94e0, the table's; 2.268 at one anchored word in the CI run on ba8b560).  With the fault ring_dsm_on_two_stages (the same bench on a patched
+  copy, 09:10 UTC): 9.609 ps at word 13.0, best 1.985, over the 5 ps limit, so it is no longer
+  listed in signoff/pending; the faults check of the CI run on faa94e0 caught it (9.615 ps).  The eight words cost
+  about 71 CPU s more a model bench run (82 s against 11 s for one word at ss).  The
+  bandwidth row stays at the anchored word with the mean fine step (at the local slope over
+  the words the committed tables give 8.06 to 9.16 MHz at ss and up to 24.17 MHz at ff).
+- The transistor loop bench starts at the lock word at the tracking gains with a 20 ps phase
+  error, and that start is the step model_agreement reads (docs/loop.md, "What the run does";
+  attempt 4 in docs/failures/loop-model-agreement.md): the fine preset is the word of 4.000
+  GHz from the verifying runs' periods, fraction included; GAINACQ is written equal to GAIN,
+  so the filter runs at the tracking gains from its first update with no gear; the reference
+  is shifted so that the first error is +20 ps (+19.95 / +18.83 / +21.57 ps in the CI run on
+  faa94e0).  The figure is the time to take up 90 % of the step on the error averaged over the
+  limit cycle's period (asrota_bench.loop_measure.take_up_ns): 85.27 / 81.74 / 88.47 ns on
+  transistors against 81.50 / 76.83 / 94.12 ns in the model, **4.43 / 6.01 / 6.38 %** at tt /
+  ss / ff (met, off signoff/pending), the model over 16 starts across one tracking kick within
+  +-1.1 / +-0.8 / +-0.6 %.  The model runs the same start with the same frequency error: the
+  block runs put the preset 0.06 to 0.07 unit below the word the transistor loop settles on
+  (printed as preset_error_units), half the tracking kick's phase a cycle, so the model is
+  placed at the transistors' settled word; on the block runs' anchor alone it takes 102.92 /
+  115.39 / 103.12 ns (printed, settle_model_block_ns).  The run goes on until the lock flag is
+  claimed (LOCKCLAIM written 4 / 1) and stops 34 cycles later (ngspice `stop when` on the flag's
+  age), with the 3-to-24 ratio change timed from the claim by the co-simulation wrapper:
+  111 / 115 / 111 cycles, 77 to 83 CPU minutes a corner for the bench (55 to 62 before), the
+  CI's longest path.  det_jitter, now at the settled gains: 3.05 / 2.78 / 1.06 ps (the model's
+  over the same 16 starts, noiseless: 2.03 to 2.73 / 2.08 to 3.10 / 1.26 to 1.52 ps).
+- Lock claimed sooner (docs/logic.md, "Lock, loss of lock and the gear"; e7e5dc8): a claim
+  window of its own, LOCKCLAIM (0xC, reset 16 cycles with 3 transitions), claims lock on two
+  good claim windows in a row, while LOCKWIN (64 / 4) keeps losing lock, pacing the gear and
+  the empty-window count; GAINACQ resets to KP 192, KI 255.  The model's lock_time (the
+  logic's twin, now 24 distinct starts) is 0.700 / 0.748 / 0.712 us at tt / ss / ff at the
+  stated wire loads (`python3 -m model.figures` on tests/cases, 2026-12-22; under the 1 us
+  target at every corner) and 0.876 / 0.968 / 0.712 us with every wire load doubled (the model
+  bench at each corner, `signoff sim signoff/asrota.toml -D wires=2 model --corner C` on
+  e7e5dc8, 2026-12-22 09:32 to 09:55 UTC, schematic block runs): lock_time at 2x ss is met
+  (attempt 2, docs/failures/model-lock-2x.md) and no longer pending; in the CI run on faa94e0
+  lock_time is 0.700 / 0.748 / 0.712 us at 1x.  The logic bench on the
+  merged tree (claim windows and anchored tables, 2026-12-22 10:03 UTC): lock_us 1.188 us (the
+  dead start; 0.604 to 0.688 us of the other starts).
+- The CI's time (docs/failures/ci-over-time.md, 2026-12-22): every transient deck takes the KLU
+  solver (`.option method=trap klu`, asrota_bench.spice.TRAN_OPTIONS; the same time points,
+  iterations and waveforms as Sparse, 4 to 7 % less CPU; the .noise decks keep Sparse); the
+  divider bench's fc comes 1 ns ahead of its request, so its chains simulate 453 instead of 500 ns a
+  corner; the block runs' DCO steps go four at a time.  No bench measures less.
+- The logic bench, the bring-up code's tests and the flow's activity run take the block
+  tables with the DCO anchored at the lock code each records (benches/logic/logic_loop.py
+  load_table calls model.dco.at_lock_code, as the model bench's figures do), since d4befa6;
+  before it they ran the tables' unanchored t0.  The logic bench on d4befa6 (`signoff sim
+  signoff/asrota.toml logic`, 2026-12-22 09:06 UTC, source logic and model with the block
+  tables of tests/cases): lock_us 1.572 us (1.568 on f56fcfe, the tables as written),
+  offrange_flag 1, unlock_flag 1, reset_unknown 0, its lock bands the recorded ones or a
+  neighbour (docs/logic.md).  The rows' table above is the CI run's, before it; the flow's
+  power was not run again on the anchored activity.
+- The power bench runs the logic's flow through global routing only (`flow/run_flow.py
+  --through grt`, flow/grt_netlist.tcl; docs/flow.md, "The power bench's flow"): the same
+  synthesis, placement and clock tree, the same activity run on the globally routed netlist, and
+  report_power with the parasitics estimated from the global routes.  The detailed route, fill
+  and extraction stay the flow bench's.  The power report names its parasitics, and each reader
+  fails on the other kind.  The estimate is 4.6 % above the extraction (0.2532 against 0.2421
+  mW, all of it the clock nets), so power.total_mw is 0.8892 mW, 1.3 % above the routed figure.
+  The power bench's flow took 9.9 CPU minutes in the CI run on 1f7fba9 (31.5 with the whole
+  flow before).
+- The whole sign-off with every wire load doubled ran again, on the final design (8bf03a3):
+  the 2x columns above, docs/wire_loads.md (generated from it and the CI run on 1f7fba9) and
+  the datasheet's 2x columns come from it.
+
+What moved, and why (this stage: one register table, the bring-up code, the logic's slips,
+the doubled wire loads on the present design, the datasheet):
+- One register table, model/register_map.py: every register and field (address, bits, access,
+  reset, meaning), the sequencer's state codes, FC_HOLD and the 33 ratio codes, checked on
+  import against the divider equation.  `make registers` generates docs/register_map.md, the
+  bring-up code's header firmware/asrota_regs.h and the twin's decode model/register_decode.py,
+  each saying so.  tests/test_register_table.py reads the RTL's decode itself (rtl/regs.sv in
+  Icarus, one bit written at a time at every address and one status input driven at a time,
+  then asrota_ctrl read at every address after reset) and fails on the table's STATUS.lol and
+  STATUS.ovf swapped (a deliberate-test-bug patch on a copy).
+- The bring-up code, firmware/ (C99, gcc -std=c99 -Wall -Wextra -Werror, built by `make
+  build`; docs/firmware.md): through a ctypes shim each register access advances the model
+  closed around the logic's twin by one reference cycle, and an error raised in a callback is
+  re-raised by the shim.  On all three corners' block tables (model and logic twin,
+  tests/test_firmware.py, the DCO anchored at each table's lock code): lock claimed 1.18 to
+  1.22 us after enable (`python3 firmware/report.py` on the merged tree, 2026-12-22 10:03 UTC:
+  the flag high over a claim window, then two lock windows; 1.50 to 1.54 us with the single
+  lock window on 18008f7, 1.47 to 1.66 us on the tables as written, f56fcfe); all 33 ratios, each fabric period checked against the divider
+  equation; a write inside the hold taken after it; a 3 % frequency step: lol seen, cleared,
+  relocked; a ring that does not start: restarted (by the logic's retry, or by the firmware
+  after two dead starts); a DCO table whose range misses 4.0 GHz: ASROTA_ERR_CAL, no lock
+  claimed.
+- Logic (docs/logic.md): two slow ramps, tracked until the fine word pins, then lol the edge
+  after ovf; known answers for the pinned ramp, a lock dropped by ovf, a beat taken for lock
+  and the gear after a lost lock, each failing on its deliberate-test-bug patch of both the RTL
+  and the twin; every lock case fails on lol; the dead-start case asserts its two starts and
+  counts in lock_us (1.188 us, the worst, and 0.688 us of the normal starts, in the logic
+  bench's run on the merged tree with the claim windows and the tables anchored, 2026-12-22
+  10:03 UTC; 1.568 and 1.272 us before either, as in the CI run on ba8b560); the reset test
+  asserts zero unknown bits.  The block tables of tests/cases were written again from the
+  present blocks (div16's delay 129.5 / 169.6 / 105.0 ps at tt / ss / ff) and record a digest
+  of the circuits (their netlist lines) and bench scripts they came from; a test fails when
+  they no longer match.
+- The DCO bench prints node_peak_v, the highest voltage on any node of the DCO over its
+  nominal code runs: a fine unit's switch node, 0.195 V over the supply at tt and 0.210 V at
+  ff in the bench runs of 2026-12-21 (schematic; at every corner and both loads in the
+  datasheet); bringing it under the supply is later work.
+- The latched ring's restart on transistors (`make latched-start`, not in CI; at tt on
+  6cd4694, 2026-12-21, schematic, noiseless): the ring held in its common-mode state, the
+  logic's retry parked it at reference cycle 20 and restarted it at 23, and the loop locked
+  (flag high for good from cycle 47, hold error 4.6 ps p-p; docs/failures/dco-ring-latched-start.md).
+- The model's DCO is anchored at the measured lock code (model.dco.at_lock_code): from band
+  0's period and the measured band steps it lay 8.7 to 11.6 ps slow there, which at ff with
+  doubled wire loads ran the model's band search off its range (docs/failures/model-lock-2x.md).
+  The fault ring_dsm_on_two_stages, caught by jitter_rms only with the unanchored model, was
+  then no longer caught and was listed as a miss in signoff/pending, until jitter_rms became
+  the worst over the lock word (above).
+- The whole sign-off with every wire load doubled ran on d01d7a1 (`make signoff-w2`, 2026-12-21
+  11:47 to 13:38 UTC, 111 min wall beside other runs, 619 CPU minutes): 21 of its 26 rows met;
+  missed: the divider at ss (its three rows, the hand-over's first periods 9 ps off; three
+  attempts recorded), lock_time at ss and ff (the unanchored model; 1.444 / 2.020 / 1.272 us
+  with the anchor on that run's block parameters), model_agreement.  It was run again on the
+  final design since (above).
+- The datasheet, docs/datasheet.md, generated by benches/datasheet.py from the two runs.
+- CI: the DCO, divider and model benches' time-outs are 110 minutes (in the CI run on 39f3c5f
+  the DCO bench at 2x, niced beside the sign-off, had not finished after 60); `make test` runs
+  beside the sign-off; `.ci/deps` installs the packages for CI and both README commands;
+  `make loop` ends as signoff does with open items.
+
+The stage before (the phase divider at every corner, the logic's flow, the total power), as its
+CI run on 01bb967 gave it:
+- The phase divider's hand-over (docs/failures/phdiv-handover-first-period.md): at ss the mux
+  node m, after a switch of two phases, began its fall from 0.86 vdd instead of the rail, so
+  the first clk_fab period after a change came up to 8.7 ps off (the bench then measured no
+  figure at ss).  The mux's pull-up is twice as strong (pmos enable 2 fins, input 4) and the
+  rotator's switch faster to keep the hand-over order; the first fix lost a rotate enable on
+  the first cycle after 7 -> 10 at ss (the faster rotator closed its clock gate's latch before
+  the new code's erot arrived), repaired by erot's pull-up on w1b at 2 fins and the latch at 2
+  fins with its clock devices at the rails (docs/failures/phdiv-torn-7-to-10-ss.md).  The
+  divider bench meets its three rows at every corner; the first period after a change is within
+  3.39 ps at ss (goal 2 ps, printed only), 0.84 at tt and 0.25 at ff (bench runs of
+  2026-12-21, docs/phdiv.md, bench figures); 0.20 / 3.72 / 0.31 ps at tt / ss / ff in the CI
+  run on ba8b560, whose shorter fc advance moved the fixed chain's toggles (the worst, 6 -> 7 at
+  ss, -3.72 ps, in that chain).
+- The divider bench reads each output period as a whole count of eighths of the DCO period,
+  since every output edge is a phase edge (benches/divider_measure.py): the 0.7 % tolerance that
+  had read a 6 ps short first period at ss as no ratio is gone, and a period more than a quarter
+  of an eighth (7.8 ps) off a whole count fails the measure.  It prints first_period_error_ps,
+  holds every code at least two output periods, and ends its fixed chain with a 4 ns reset at an
+  instant it does not take from the divider's edges (reset_min_phase_pct).
+- The fc_req synchroniser's first flop S1 takes the toggle on tq's falling edge, so it has a
+  whole output period to resolve (no devices added): tau 13.7 ps at ss, T_w 6.1 fs, MTBF per
+  instance 1.2e9 years at the logic's fastest request rate and 3.3e13 years at 1 kHz (a design
+  script's runs at ss, docs/phdiv.md, Synchronizer resolution); a ratio change now lands half
+  a period later (worst 12.2 ns from the toggle, against the logic's 32 ns hold).
+- A reset is taken only in clk_fab's low phase (syncdiv's reset take, 14 devices): band-search
+  trials and restarts (div_rstb, shared with div16) no longer cut a clk_fab high phase; a reset
+  shorter than the rest of a high phase is missed, harmless for an open-loop divider.  Design
+  runs with reset pulses across high phases at ratio 3 and 24: shortest phase 49.4 to 49.9 %
+  at every corner (docs/phdiv.md, Reset in the low phase).  In the divider bench's own run the
+  one reset fell in a low phase at every corner.
+- The retiming flop's held node ob has a half keeper (two 1-fin pmos at 40 nm in series, gated
+  by clk_fab): its lowest level at ss over mismatch seeds 1 to 10 is 0.839 vdd (0.523 before).
+- The logic goes through the kit's stock OpenROAD-flow-scripts flow on asap7 (flow/,
+  docs/flow.md): synthesis at the slow library, repair at slow and fast, routed, then one timing
+  session a library with a 5 % derate, and the logic's power at the typical library with the
+  activity of a locked run that the flow script simulates itself (the routed netlist in Icarus,
+  replaying a locked loop against the logic's twin, every output checked each cycle; every pin
+  annotated).  The detector's decision has half a reference period to reach the fine code
+  registers (every register on clk_ref's falling edge), so the flow may use LVT cells
+  (docs/failures/flow-detector-path-setup.md).
+- The power bench adds the logic's power from its own flow run, through global routing with
+  the global routes' parasitics (4.6 % above the routed extraction, docs/flow.md): power.total_mw
+  is measured.
+- signoff's goals check sees only the specification rows' figures, so the divider bench's goals
+  stand pending with a 'tool:' reason and benches/divider_goals.py judges them in CI.
+
+Judged at 2x in CI: the DCO bench's five rows at every corner (met in the CI run on ba8b560).
+Every bench at every corner at 2x: the run on 8bf03a3 above (the 2x columns); why the rows
+move with the wire loads: docs/wire_loads_notes.md, carried into docs/wire_loads.md.
+
+Plots, each from the CI run on faa94e0 and naming it in its title: docs/plots/dco_tuning.png
+(tuning curves by band at the three corners, the DCO bench's band tables, benches/plot_dco.py),
+docs/plots/lock_transient.png (the transistor loop at tt with the +19.9 ps start, the lock
+flag's rise and the ratio change marked, benches/plot_loop.py), docs/plots/model_lock.png (the
+model's lock with band search at tt) and docs/plots/phase_noise.png (phase noise by source at
+ss, at the anchored lock word; an estimate from simulated noise), both `python3 -m model.plots`
+on the model bench's block parameters of that run (block_params.json at tt and ss).  Details: docs/dco.md, docs/phdiv.md, docs/loop.md,
+docs/model.md, docs/logic.md, docs/bbpd.md, docs/power.md, docs/flow.md.
+
+Cost: docs/ci_cost.md (generated by `python3 benches/ci_cost.py` from the run folders of the CI
+run on faa94e0, quoting the one on ba8b560; CPU minutes are each ngspice run's own from the
+operating system).  The benches' ngspice runs made 4.83 million iterations in 514.7 CPU minutes
+(4.58 million and 463.8 on ba8b560): the loop's runs from the lock word are 111 to 115 cycles
+against 88, 221.7 CPU minutes for the loop bench against 172.5.  The whole `.ci/run` (2026-12-22
+10:58 to 12:24 UTC, a clean clone, empty HOME, this machine otherwise idle) took **85.8
+minutes** of wall time and 644.5 CPU core-minutes (user 640.7, sys 3.9, `/usr/bin/time -v`),
+the DCO bench at 2x beside the sign-off run, `make test` beside it and the three faults (388 s,
+after the spec check) included, against 76.9 minutes and 576.8 core-minutes on ba8b560: within
+the 90 this machine allows before CI's 120, with less margin.  A 2-core machine would need at
+least about 320 minutes for this run (644.5 core-minutes over two), beyond CI's 120.
+
+Open (signoff/pending): the divider bench's goals (tool: the goals check can't see them; judged
+by benches/divider_goals.py); at 2x, the divider at ss (three attempts); div16's retiming or a
+start aim without its padded delay; standby (later work).  model_agreement, lock_time at 2x ss
+and the fault ring_dsm_on_two_stages left the list in this stage.
+
+Release: `signoff run --release -j 16 signoff/asrota.toml -D wires=1` on a clean clone of
+40748dd (the tree of the CI run on ba8b560 but for a note's wording and the block tables'
+digests; 2026-12-22 02:28 to 03:36 UTC, 67.8 min, user 497.1 + sys 2.4 CPU minutes) ended
+**SIGNOFF FAIL** (exit 1), as its bars (nothing may be open) must while items stand in
+signoff/pending.  Every one of its 57 figures equals the CI run's on ba8b560.  What failed,
+and why it stays open:
+- spec, 25 of 26 rows met: model_agreement (56.3 / 253.1 % at tt / ss, 18.0 % at ff; at most
+  20): three attempts recorded; the figure is ill-conditioned for this loop (its gear meets the
+  step in an unknown phase of the limit cycle), and a step response that does not hinge on it
+  is the next step.
+- goals, ERROR: the divider bench's four goals ("this run measured no figure
+  divider.first_period_error_ps", and the same for the other three): signoff's goals check sees
+  only the rows' figures (the 'tool:' row); benches/divider_goals.py judges them in CI instead
+  (every gating bound met; first_period_error_ps, printed only, is 3.72 ps at ss against its
+  2 ps target).
+- faults, 2 of 3 caught: ring_dsm_on_two_stages (jitter_rms 2.03 ps with it, under the 5 ps
+  limit): not caught since the model's DCO anchor; since then jitter_rms is the worst over the
+  lock word, which gives 9.609 ps with it (above), and the row is off signoff/pending.
+Not judged by that run, and open too: the 2x rows (the divider at ss, three attempts;
+lock_time at ss, attempt 1, since met in the model bench's run at 2x ss with the claim windows,
+attempt 2), div16's padded delay, and standby (later work).
