@@ -187,10 +187,11 @@ CI run on 01bb967 gave it:
   holds every code at least two output periods, and ends its fixed chain with a 4 ns reset at an
   instant it does not take from the divider's edges (reset_min_phase_pct).
 - The fc_req synchroniser's first flop S1 takes the toggle on tq's falling edge, so it has a
-  whole output period to resolve (no devices added): tau 13.7 ps at ss, T_w 6.1 fs, MTBF per
-  instance 1.2e9 years at the logic's fastest request rate and 3.3e13 years at 1 kHz (a design
-  script's runs at ss, docs/phdiv.md, Synchronizer resolution); a ratio change now lands half
-  a period later (worst 12.2 ns from the toggle, against the logic's 32 ns hold).
+  whole output period to resolve (no devices added): tau 13.7 ps at ss, T_w 6.11 ps
+  (6.11e-12 s), MTBF per instance 1.2e9 years at the logic's fastest request rate and 3.3e13
+  years at 1 kHz (a design script's runs at ss, docs/phdiv.md, Synchronizer resolution); a
+  ratio change now lands half a period later (worst 12.2 ns from the toggle, against the
+  logic's 32 ns hold).
 - A reset is taken only in clk_fab's low phase (syncdiv's reset take, 14 devices): band-search
   trials and restarts (div_rstb, shared with div16) no longer cut a clk_fab high phase; a reset
   shorter than the rest of a high phase is missed, harmless for an open-loop divider.  Design
