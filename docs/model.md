@@ -78,8 +78,14 @@ rising edge (the 4 GHz output) in edges_s.
 | ref_jitter_s | rms reference edge jitter | refbuf's edge jitter from .noise, an estimate (the reference source itself taken as noiseless) |
 | source | which runs made them | the bench |
 
-Until the block bench's numbers are committed, the tests use typed-in cases,
-`tests/cases/model/params_tt.json` and `params_ss.json`: t0, the band LSB (binary weights)
+The block bench's numbers are committed: the block tables tests/cases/blocks_<corner>.json
+(`python3 benches/model.py --write-case`, from the model bench's schematic block runs of
+2026-12-22 09:43 / 09:50 / 09:55 UTC at tt / ss / ff, on 1588f5f / 1588f5f / 3cc598e), each
+recording the digest of the circuits and bench scripts it came from (tests/test_block_tables.py
+fails when they no longer match); `python3 -m model.figures`, the logic bench and the bring-up
+code's tests run on them, while the model bench makes its own block runs at each corner.  The
+model's own unit tests keep two typed-in cases, `tests/cases/model/params_tt.json` and
+`params_ss.json`: t0, the band LSB (binary weights)
 and the fine step from the DCO bench figures of docs/dco.md (band 0 frequency, lock band and
 fine code, kfine), the detector's offset and hysteresis from docs/bbpd.md and the divider's
 delay from docs/div16.md; the detector's noise, the reference jitter and the DCO noise in those
@@ -291,7 +297,8 @@ Latest (the model bench in the sign-off run of .ci/run on a clean clone of 01bb9
 2026-12-21 08:22 to 09:50 UTC: the band-cell DCO, the sized div16, the logic's reset
 registers GAIN KP 3 / KI 4, GAINACQ KP 96 / KI 128; each corner's own block runs; every
 figure the model's, with block parameters from the schematic): lock_us 1.008 / 0.964 /
-1.152 us (worst of 24 starts with band search), bandwidth_mhz 14.61 / 7.82 / 20.78 MHz,
+1.152 us (worst of 24 starts with band search, 8 of them distinct: the search ignored the
+band preset, so 4 phases x 2 seeds), bandwidth_mhz 14.61 / 7.82 / 20.78 MHz,
 jitter_rms_ps 1.39 / 2.27 / 1.00 ps at tt / ss / ff (an estimate from simulated noise).  The
 bandwidth at ff is 4.2 MHz inside the specification's 25 MHz.  In the CI run on 2535326
 (2026-12-20, from 23:52 UTC, the same DCO and gains): 1.008 / 0.960 / 1.268 us, 14.73 / 7.82
@@ -343,7 +350,7 @@ estimate from the ISF and .noise, the reference jitter that file's own figure):
 
 | figure | tt_0p70_25c | ss_0p665_100c | limit (the specification's) |
 |---|---|---|---|
-| lock_us (worst of 24 starts) | 1.004 | 1.164 | at most 2 |
+| lock_us (worst of 24 starts, 8 of them distinct) | 1.004 | 1.164 | at most 2 |
 | bandwidth_mhz | 62.7 | 55.6 | at most 25 |
 | jitter_rms_ps, 10 kHz to 125 MHz (estimate) | 2.63 | 3.12 | at most 5 at ss (stretch 3.5) |
 | jitter, linearised sum of the sources (ps) | 2.19 | 2.60 | |
