@@ -30,15 +30,18 @@
 *   which moved the first clk_fab period after a change between such ratios by 5.9 ps
 *   (docs/failures/phdiv-handover-first-period.md).  With a
 *   two-fin enable on a four-fin input (twice the current) m reaches 0.97 and 1.00 vdd and the
-*   first period after 3 -> 24 and 24 -> 3 is within 1.5 ps at every corner (design runs of
-*   phdiv alone on ideal phases, 434a2b2's circuits, 2026-12-21 06:08 to 06:24 UTC).  In the
-*   divider bench, with the ring and over every change, the worst first period is 0.30 / 3.39
-*   (4 -> 4.5) / 0.25 ps off at tt / ss / ff (the CI run on 01bb967, schematic; over the
-*   bench's 2 ps goal at ss, printed only).  The cost is eight more
-*   drain fins on m and a later fall after every phase edge (phase to m 46.5 ps at ss against
-*   33.2, 34.2 ps at tt against 26.1, on the ratio-24 edges); the rotator's faster switch pays
-*   the hand-over's share of it back (circuits/rotator.sp).  Each phase input carries two more
-*   pmos fins of gate load, the same on all eight.
+*   first period after 3 -> 24 and 24 -> 3 is within 1.73 ps at every corner (design runs of
+*   phdiv alone on ideal phases, schematic, nominal, on d393748's mux, rotator and div23, whose
+*   netlists are unchanged since: 24 -> 3 -1.73 ps and 3 -> 24 +1.20 at ss, 2026-12-21 07:29
+*   to 07:37 UTC, within 0.10 ps at tt and ff, 07:42 to 07:52; within 1.45 ps on 434a2b2's
+*   circuits, 06:08 to 06:24; docs/phdiv.md).  In the divider bench, with the ring and over
+*   every change, the worst first period is 0.20 / 3.72 (6 -> 7) / 0.31 ps off at tt / ss / ff
+*   (the CI run on b4c6185, 2026-12-22 from 12:27 UTC, schematic, as in the one on ba8b560;
+*   0.30 / 3.39 (4 -> 4.5) / 0.25 in the CI run on 01bb967), over the 2 ps goal at ss.  The
+*   cost is eight more drain fins on m and a later fall after every phase edge (phase to m
+*   46.5 ps at ss against 33.2, 34.2 ps at tt against 26.1, on the ratio-24 edges); the
+*   rotator's faster switch pays the hand-over's share of it back (circuits/rotator.sp).  Each
+*   phase input carries two more pmos fins of gate load, the same on all eight.
 * Wire loads: each stack node carries {wires*cwire*cscale}; m carries {3*wires*cwire*cscale},
 * one local wire for each leaf it reaches (this mux, the rotator's clock gate and latch, the
 * divide-by-2/3's clock inverter).
