@@ -88,9 +88,10 @@ Set-up and main job (`.ci/deps` installs the Debian and Python packages the proj
 the machine lacks them; then the loop bench at the typical corner: its block runs, then the
 closed transistor loop, about 70 minutes of one core (68 to 72 CPU minutes at tt in the CI
 runs on b4c6185 and faa94e0); it prints the co-simulated logic's cycle every minute, then the
-bench's figures, writes the lock-transient plot docs/plots/lock_transient.png, and ends as a whole sign-off run does with open items: exit 0
-with the open rows named when every row it missed stands in signoff/pending, and non-zero when
-a row is missed that is not pending or the run failed):
+bench's figures, writes the lock-transient plot docs/plots/lock_transient.png, and ends as a
+whole sign-off run does with open items: exit 0 with the open rows named when every row it
+missed stands in signoff/pending, and non-zero when a row is missed that is not pending or the
+run failed):
 
     bash .ci/deps && make build && make loop
 
@@ -120,8 +121,8 @@ failed `make test`.
 
 CI's time.  The specification's aim for CI is 30 minutes; the CI runs take 82.2 min
 (b4c6185) to 85.8 min (faa94e0) of wall time on this machine's 8 cores (608.0 and 644.5 CPU
-core-minutes, `/usr/bin/time -v bash .ci/run` on a clean clone with an empty HOME), within the 120 minutes CI
-allows, not within the aim.  The longest path is the loop bench's transistor runs: one closed
+core-minutes; `/usr/bin/time -v bash .ci/run`, each on a clean clone), within the 120 minutes
+CI allows, not within the aim.  The longest path is the loop bench's transistor runs: one closed
 transistor loop a corner, each one ngspice run on one core, which can't be split; with its
 block runs the bench took 72.1 / 71.7 / 78.4 CPU minutes at tt / ss / ff in the CI run on
 faa94e0 (docs/ci_cost.md; its longest chain 75.2 CPU minutes at ff) and 67.9 / 68.6 / 73.5 in
