@@ -143,6 +143,9 @@ COST = []          # (run, time points, analysis seconds) of every ngspice run o
 PEAKS = []         # (run, {node: (highest voltage, time)}, schedule) of every nominal code run
 PEAKS_RUNNING = [] # the same from the first code's measurement window on (after the start)
 PEAK_FAILS = []    # the nominal code runs whose node peak record could not be read
+MINS = []          # (run, {node: (lowest voltage, time)}, schedule), from en's rise
+MINS_RUNNING = []  # the same after the ring's start: node_min_v's window
+MIN_FAILS = []     # the nominal code runs whose node minimum record could not be read
 
 
 def schedule_for(codes, periods, t_first, hold=HOLD):
@@ -169,8 +172,9 @@ def code_run(name, header, netlist, codes, periods, steps=50, guard=GUARD, hold=
              phases=PHASES, peak_nodes=None):
     """One transient through codes; returns a task giving the period of each code (on
     `phases`).  guard and hold in periods: one number, or one for each code.  peak_nodes: the
-    nodes whose highest voltages the run records (dco_deck.deck peaks), read into PEAKS (or
-    PEAK_FAILS when the record can't be read: the periods stand without it)."""
+    nodes whose highest and lowest voltages the run records (dco_deck.deck peaks), read into
+    PEAKS and MINS (or PEAK_FAILS, MIN_FAILS when a record can't be read: the periods stand
+    without it)."""
     t_first = T_EN + START * periods[0]
     guards = list(guard) if np.ndim(guard) else [guard] * len(codes)
     holds = list(hold) if np.ndim(hold) else [hold] * len(codes)
@@ -185,7 +189,8 @@ def code_run(name, header, netlist, codes, periods, steps=50, guard=GUARD, hold=
     def task():
         folder = spice.run_folder(name)
         records = [folder / dco_deck.PEAKS_OUT, folder / dco_deck.PEAKS_RUNNING_OUT]
-        for rec in records:
+        lows = [folder / dco_deck.MINS_OUT, folder / dco_deck.MINS_RUNNING_OUT]
+        for rec in records + lows:
             rec.unlink(missing_ok=True)
         log = spice.run(deck, folder, needs=["wave.txt"], nice=spice.SIDE_NICE)
         COST.append((name, *dm.read_cost(log)))
@@ -196,6 +201,12 @@ def code_run(name, header, netlist, codes, periods, steps=50, guard=GUARD, hold=
                 PEAKS_RUNNING.append((name, got[1], sched))
             except measure.MeasureError as why:
                 PEAK_FAILS.append(f"{name}: {why}")
+            try:
+                got = [dm.read_node_mins(rec, peak_nodes) for rec in lows]
+                MINS.append((name, got[0], sched))
+                MINS_RUNNING.append((name, got[1], sched))
+            except measure.MeasureError as why:
+                MIN_FAILS.append(f"{name}: {why}")
         return dm.periods_from_wave(folder / "wave.txt", phases, vdd, win)
     return task
 
@@ -262,6 +273,44 @@ def node_peaks(c) -> None:
                    f"{h['time'] * 1e9:.3f} ns); after the start {r['peak']:.4f} V ({r['node']}, "
                    f"run {r['run']}, band {r['code'][0]} fine {r['code'][1]} dsm "
                    f"{r['code'][2]})")
+
+
+def node_mins(c) -> None:
+    """Print node_min_v, the lowest voltage on any node of the DCO over the nominal code runs
+    after the ring's start (MINS_RUNNING: from each run's first measurement window to its end,
+    so every code change of the run and the holds between them), and notes naming the node,
+    its run and code and how far below vss (0) it is, the lowest from en's rise (MINS, with the
+    ring's start from the deck's initial state) and the lowest of each node family; `failed`
+    when a run's record could not be read or no run recorded one."""
+    if MIN_FAILS or not MINS_RUNNING or len(MINS) != len(MINS_RUNNING):
+        for why in MIN_FAILS or ["no nominal code run recorded its node minima"]:
+            spice.note(f"node minima: {why}")
+        spice.emit("node_min_v", None)
+        return
+    low = dm.lowest_node(MINS_RUNNING)
+    spice.emit("node_min_v", low["min"])
+    b, f, d = low["code"]
+    spice.note(f"node_min_v: {low['min']:.4f} V ({-low['min'] * 1e3:.0f} mV below vss) on "
+               f"{low['node']} ({dm.node_family(low['node'])}), run {low['run']}, band {b} "
+               f"fine {f} dsm {d}, {low['since'] * 1e9:.3f} ns into that code (t = "
+               f"{low['time'] * 1e9:.3f} ns); over the runs "
+               f"{', '.join(sorted(r for r, _, _ in MINS_RUNNING))}, every node of the DCO "
+               f"({len(MINS_RUNNING[0][1])}) from each run's first measurement window (after the "
+               f"ring's start) to its end")
+    st = dm.lowest_node(MINS)
+    b, f, d = st["code"]
+    spice.note(f"from en's rise (the ring's start included): {st['min']:.4f} V on {st['node']}, "
+               f"run {st['run']}, band {b} fine {f} dsm {d}, t = {st['time'] * 1e9:.3f} ns")
+    for fam in PEAK_FAMILIES:
+        try:
+            r = dm.lowest_node(MINS_RUNNING, fam)
+            h = dm.lowest_node(MINS, fam)
+        except measure.MeasureError:
+            continue
+        spice.note(f"lowest {fam}: {r['min']:.4f} V ({r['node']}, run {r['run']}, band "
+                   f"{r['code'][0]} fine {r['code'][1]} dsm {r['code'][2]}, "
+                   f"{r['since'] * 1e9:.3f} ns into that code); from en's rise {h['min']:.4f} V "
+                   f"({h['node']}, run {h['run']})")
 
 
 def band_settle_s(netlist: str) -> list[float]:
@@ -431,6 +480,7 @@ def main(argv=None) -> int:
                  "mismatch_seeds"):
         spice.emit(name, figures.get(name))
     node_peaks(c)
+    node_mins(c)
     pts = sum(x[1] for x in COST)
     cpu = sum(x[2] for x in COST)
     spice.note(f"cost: {len(COST)} ngspice runs, {pts:.0f} time points, {cpu / 60:.1f} core-min "

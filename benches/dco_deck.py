@@ -179,22 +179,33 @@ def dco_nodes(netlist: str, parents: str) -> list[str]:
         [f"q{k}" for k in range(8)]
 
 
-# The node peak records of a run (deck(peaks=...)): from en's rise, and from the start of the
-# first code's measurement window (deck's peaks_running_from), after the ring's start.
+# The node records of a run (deck(peaks=...)): each node's highest voltage (PEAKS_OUT) and
+# lowest (MINS_OUT) from en's rise, and both again from the start of the first code's
+# measurement window (deck's peaks_running_from), after the ring's start.
 PEAKS_OUT = "peaks.txt"
 PEAKS_RUNNING_OUT = "peaks_running.txt"
+MINS_OUT = "mins.txt"
+MINS_RUNNING_OUT = "mins_running.txt"
+# the first line of each kind of record, which the readers check (dco_measure)
+RECORD_HEAD = {"max": "# highest voltage of each node from",
+               "min": "# lowest voltage of each node from"}
 
 
-def peak_control(nodes, t_from: float, out: str = PEAKS_OUT, tag: str = "n") -> list[str]:
-    """Control lines that write, for every node, its highest voltage from t_from to the end of
-    the transient and the time of it, one line a node: "node NAME PEAK TIME" into `out`
-    (ngspice's meas MAX and MAX_AT, names of their own for each node and record (tag), so no
-    measure can leave an old value behind)."""
-    L = [f"echo \"# highest voltage of each node from {t_from:.6g} s, ngspice meas\" > {out}"]
+def peak_control(nodes, t_from: float, out: str = PEAKS_OUT, tag: str = "n",
+                 kind: str = "max") -> list[str]:
+    """Control lines that write, for every node, its highest voltage (kind "max") or its lowest
+    (kind "min") from t_from to the end of the transient and the time of it, one line a node:
+    "node NAME VALUE TIME" into `out`, after a first line RECORD_HEAD[kind] (ngspice's meas
+    MAX and MAX_AT, or MIN and MIN_AT, names of their own for each node, record (tag) and kind,
+    so no measure can leave an old value behind)."""
+    if kind not in RECORD_HEAD:
+        raise ValueError(f"kind {kind!r}: max or min")
+    v, t = ("pk", "pt") if kind == "max" else ("lo", "lt")
+    L = [f"echo \"{RECORD_HEAD[kind]} {t_from:.6g} s, ngspice meas\" > {out}"]
     for i, n in enumerate(nodes):
-        L.append(f"meas tran {tag}pk{i} max v({n}) from={t_from:.6g}")
-        L.append(f"meas tran {tag}pt{i} max_at v({n}) from={t_from:.6g}")
-        L.append(f"echo \"node {n} $&{tag}pk{i} $&{tag}pt{i}\" >> {out}")
+        L.append(f"meas tran {tag}{v}{i} {kind} v({n}) from={t_from:.6g}")
+        L.append(f"meas tran {tag}{t}{i} {kind}_at v({n}) from={t_from:.6g}")
+        L.append(f"echo \"node {n} $&{tag}{v}{i} $&{tag}{t}{i}\" >> {out}")
     return L
 
 
@@ -218,9 +229,10 @@ def deck(header: str, netlist: str, parents: str, schedule, t_stop: float, t_max
     """schedule: [(t_start, band, fine, dsm)], the code held from t_start on (first at 0).
     Returns a deck that writes `nodes` against time into `out` from t_save on.  With
     with_mismatch, every transistor of the deck draws its offset (parents given inline).
-    peaks: node names (dco_nodes) whose highest voltage from en's rise on the deck records in
-    PEAKS_OUT (peak_control), and from peaks_running_from on (when given) in PEAKS_RUNNING_OUT;
-    the deck then saves only those nodes and `nodes` (.save, which changes no solution)."""
+    peaks: node names (dco_nodes) whose highest and lowest voltage from en's rise on the deck
+    records in PEAKS_OUT and MINS_OUT (peak_control), and from peaks_running_from on (when
+    given) in PEAKS_RUNNING_OUT and MINS_RUNNING_OUT; the deck then saves only those nodes and
+    `nodes` (.save, which changes no solution)."""
     from asrota_bench import spice
     L = [f"* Asrota DCO bench deck (made by benches/dco_deck.py)", header, netlist, parents]
     L.append("Vdd vdd 0 {vdd}")
@@ -308,8 +320,10 @@ def deck(header: str, netlist: str, parents: str, schedule, t_stop: float, t_max
     L.append(f"wrdata {out} " + " ".join(f"v({n})" for n in nodes))
     if peaks is not None:
         L += peak_control(peaks, t_en)
+        L += peak_control(peaks, t_en, MINS_OUT, kind="min")
         if peaks_running_from is not None:
             L += peak_control(peaks, peaks_running_from, PEAKS_RUNNING_OUT, tag="r")
+            L += peak_control(peaks, peaks_running_from, MINS_RUNNING_OUT, tag="r", kind="min")
     L.append("rusage all")
     L.append("quit")
     L.append(".endc")

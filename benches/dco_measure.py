@@ -11,6 +11,7 @@ import numpy as np
 
 from asrota_bench import spice
 from asrota_bench.measure import MeasureError, edges, phase_spacing_error
+from dco_deck import RECORD_HEAD   # the first line of each kind of node record
 
 
 def window_period(t, phases, vdd, t0, t1):
@@ -220,41 +221,61 @@ def fine_span_lsb(period, bands):
     return [s / lsb for s in spans]
 
 
-def read_node_peaks(path, names):
-    """{node: (highest voltage, time of it)} from a run's node peak record (dco_deck's
-    peak_control: '#' comment lines, then "node NAME PEAK TIME", one line a node).  names: the
-    nodes the deck asked for.  Fails on a missing or empty record, a line it can't read, a value
-    that is not finite, a node given twice, and a node of names missing or one not among them."""
+def read_node_record(path, names, kind):
+    """{node: (voltage, time of it)} from a run's node record of `kind` ("max": each node's
+    highest voltage, "min": its lowest; dco_deck's peak_control: a first line RECORD_HEAD[kind],
+    '#' comment lines, then "node NAME VALUE TIME", one line a node).  names: the nodes the
+    deck asked for.  Fails on a missing or empty record, one whose first line is not of its
+    kind (a peak record read as minima), a line it can't read, a value that is not finite, a
+    node given twice, and a node of names missing or one not among them."""
+    if kind not in RECORD_HEAD:
+        raise MeasureError(f"record kind {kind!r}: max or min")
     path = Path(path)
     if not path.exists():
         raise MeasureError(f"{path} is missing")
     want = list(names)
     if not want:
         raise MeasureError("no nodes asked for")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or not lines[0].startswith(RECORD_HEAD[kind]):
+        raise MeasureError(f"{path.name}: its first line is not '{RECORD_HEAD[kind]} ...' "
+                           f"(not a record of each node's {kind}imum)")
     out = {}
-    for i, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+    for i, line in enumerate(lines[1:], 2):
         s = line.strip()
         if not s or s.startswith("#"):
             continue
         f = s.split()
         if len(f) != 4 or f[0] != "node":
-            raise MeasureError(f"{path.name} line {i} is not 'node NAME PEAK TIME': {s!r}")
+            raise MeasureError(f"{path.name} line {i} is not 'node NAME VALUE TIME': {s!r}")
         try:
-            peak, t = float(f[2]), float(f[3])
+            v, t = float(f[2]), float(f[3])
         except ValueError:
             raise MeasureError(f"{path.name} line {i}: {f[2]!r} {f[3]!r} are not numbers") \
                 from None
-        if not (np.isfinite(peak) and np.isfinite(t)) or t < 0:
+        if not (np.isfinite(v) and np.isfinite(t)) or t < 0:
             raise MeasureError(f"{path.name} line {i}: not a voltage and a time: {s!r}")
         if f[1] in out:
             raise MeasureError(f"{path.name}: node {f[1]} comes twice")
-        out[f[1]] = (peak, t)
+        out[f[1]] = (v, t)
     missing = [n for n in want if n not in out]
     extra = sorted(set(out) - set(want))
     if missing or extra:
         raise MeasureError(f"{path.name}: {len(missing)} nodes missing ({', '.join(missing[:3])}"
                            f"), {len(extra)} not asked for ({', '.join(extra[:3])})")
     return out
+
+
+def read_node_peaks(path, names):
+    """{node: (highest voltage, time of it)} from a run's node peak record (read_node_record,
+    kind "max")."""
+    return read_node_record(path, names, "max")
+
+
+def read_node_mins(path, names):
+    """{node: (lowest voltage, time of it)} from a run's node minimum record (read_node_record,
+    kind "min")."""
+    return read_node_record(path, names, "min")
 
 
 def code_at(schedule, t):
@@ -287,19 +308,35 @@ def node_family(node):
     return "other net"
 
 
+def _extreme_node(runs, family, lowest):
+    best = None
+    for name, values, schedule in runs:
+        for node, (v, t) in values.items():
+            if family is not None and node_family(node) != family:
+                continue
+            if best is None or (v < best["value"] if lowest else v > best["value"]):
+                t0, b, f, d = code_at(schedule, t)
+                best = {"value": float(v), "node": node, "run": name, "time": float(t),
+                        "code": (b, f, d), "since": float(t - t0)}
+    if best is None:
+        raise MeasureError(("no node minimum" if lowest else "no node peak")
+                           + (f" of a {family}" if family else ""))
+    return best
+
+
 def highest_node(runs, family=None):
     """The highest node voltage over runs [(run name, {node: (peak, time)}, schedule)], or over
     the nodes of one node_family: {"peak", "node", "run", "time", "code" (band, fine, dsm),
     "since" (time from the start of that code's hold)}.  Fails without a run or a node."""
-    best = None
-    for name, peaks, schedule in runs:
-        for node, (v, t) in peaks.items():
-            if family is not None and node_family(node) != family:
-                continue
-            if best is None or v > best["peak"]:
-                t0, b, f, d = code_at(schedule, t)
-                best = {"peak": float(v), "node": node, "run": name, "time": float(t),
-                        "code": (b, f, d), "since": float(t - t0)}
-    if best is None:
-        raise MeasureError("no node peak" + (f" of a {family}" if family else ""))
+    best = _extreme_node(runs, family, lowest=False)
+    best["peak"] = best["value"]
+    return best
+
+
+def lowest_node(runs, family=None):
+    """The lowest node voltage over runs [(run name, {node: (minimum, time)}, schedule)], or
+    over the nodes of one node_family: {"min", "node", "run", "time", "code", "since"} as
+    highest_node's.  Fails without a run or a node."""
+    best = _extreme_node(runs, family, lowest=True)
+    best["min"] = best["value"]
     return best

@@ -205,3 +205,36 @@ def test_peak_record_of_a_real_run(tmp_path):
                                                                                        abs=1e-6)
     assert got["b"][1] == pytest.approx(3e-9, abs=1e-12) and got["c"][1] == pytest.approx(3e-9,
                                                                                          abs=1e-12)
+
+
+def test_min_record_of_a_real_run(tmp_path):
+    """ngspice writes the minimum record that read_node_mins reads: a divider of a PWL source
+    whose lowest point after t_from (1 ns) is -0.9 V at 4 ns gives -0.6 V at b (2/3) and -0.3 V
+    at c (1/3), both at 4 ns; before t_from the source's -1.5 V dip at 0.5 ns is left out, and
+    the record from 0 has it (-1.0 V at b, 0.5 ns)."""
+    from asrota_bench import spice
+    if not os.environ.get("PDK_ROOT") or shutil.which("ngspice") is None:
+        pytest.fail("the record test needs ngspice and PDK_ROOT")
+    lines = ["* divider", "v1 a 0 pwl(0 0 0.5n -1.5 0.6n 0 2n -0.3 3n 1.2 4n -0.9 6n 0.2)",
+             "r1 a b 1k", "r2 b c 1k", "r3 c 0 1k", ".control", "tran 10p 6n"]
+    lines += dco_deck.peak_control(["b", "c"], 1e-9, dco_deck.MINS_RUNNING_OUT, tag="r",
+                                   kind="min")
+    lines += dco_deck.peak_control(["b", "c"], 0.0, dco_deck.MINS_OUT, kind="min")
+    lines += dco_deck.peak_control(["b", "c"], 1e-9)
+    lines += ["quit", ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", tmp_path / "div", needs=[dco_deck.MINS_OUT])
+    got = dm.read_node_mins(tmp_path / "div" / dco_deck.MINS_RUNNING_OUT, ["b", "c"])
+    assert got["b"][0] == pytest.approx(-0.6, abs=1e-6)
+    assert got["c"][0] == pytest.approx(-0.3, abs=1e-6)
+    assert got["b"][1] == pytest.approx(4e-9, abs=1e-12)
+    assert got["c"][1] == pytest.approx(4e-9, abs=1e-12)
+    whole = dm.read_node_mins(tmp_path / "div" / dco_deck.MINS_OUT, ["b", "c"])
+    assert whole["b"][0] == pytest.approx(-1.0, abs=1e-6)
+    assert whole["b"][1] == pytest.approx(0.5e-9, abs=1e-12)
+    # the peak record of the same run is not a minimum record, nor the other way round
+    peaks = tmp_path / "div" / dco_deck.PEAKS_OUT
+    assert dm.read_node_peaks(peaks, ["b", "c"])["b"][0] == pytest.approx(0.8, abs=1e-6)
+    with pytest.raises(MeasureError):
+        dm.read_node_mins(peaks, ["b", "c"])
+    with pytest.raises(MeasureError):
+        dm.read_node_peaks(tmp_path / "div" / dco_deck.MINS_OUT, ["b", "c"])
