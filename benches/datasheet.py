@@ -376,8 +376,32 @@ def register_rows() -> list:
 STANDIN = ("The 2x columns of the DCO bench's figures above come from its runs at doubled wire "
            "loads beside the 1x run")
 PEAKS = "DCO node voltages (dco.node_peak_v"
-PEAK_2X = re.compile(r"(?:^|; |: )([A-Za-z0-9_]+) 2x: ([0-9.]+ V against vdd [0-9.]+ V "
-                     r"\([0-9.]+ vdd\))")
+# one corner's node voltages: the highest against vdd, and (written since the DCO bench
+# records minima) its distance from vdd and the lowest against vss; a sheet written before
+# states the highest only
+PEAK_2X = re.compile(r"(?:^|; |: )([A-Za-z0-9_]+) 2x: ((?:[0-9.]+ V against vdd [0-9.]+ V "
+                     r"\([0-9.]+ vdd\)|highest not printed)(?:, [0-9]+ mV (?:above|below) vdd)?"
+                     r"(?:, lowest (?:-?[0-9.]+ V, [0-9]+ mV (?:below|above) vss|not printed"
+                     r"(?: by that run)?))?)")
+
+
+def node_voltages(fig: dict, vdd: float):
+    """One corner's node voltages against the rails (vss = 0 and the corner's vdd), from the
+    DCO bench's node_peak_v and node_min_v: the highest, how far above (or below) vdd in mV,
+    the lowest, how far below (or above) vss in mV; None when it printed neither."""
+    peak, low = fig.get("node_peak_v"), fig.get("node_min_v")
+    if peak is None and low is None:
+        return None
+    if peak is None:
+        text = "highest not printed"
+    else:
+        over = (peak - vdd) * 1e3
+        text = (f"{peak:.3f} V against vdd {vdd} V ({peak / vdd:.3f} vdd), {abs(over):.0f} mV "
+                f"{'above' if over >= 0 else 'below'} vdd")
+    if low is None:
+        return text + ", lowest not printed"
+    return text + (f", lowest {low:.3f} V, {abs(low) * 1e3:.0f} mV "
+                   f"{'below' if low <= 0 else 'above'} vss")
 SHEET_RUN = re.compile(r"; report `[^`]*`, configuration (\S+), signoff's verdict SIGNOFF "
                        r"(\S+)\.$")
 
@@ -655,20 +679,23 @@ def render(corners, rows, rep1, rep2, pending, logs, area, ctx) -> str:
         for c in corners:
             if load == "2x" and carried("dco", c):
                 if c in sheet["peaks"] and c not in sheet["standin"]:
-                    peaks.append(f"{c} 2x: {sheet['peaks'][c]}")
+                    kept = sheet["peaks"][c]
+                    peaks.append(f"{c} 2x: {kept}" + ("" if ", lowest " in kept else
+                                                      ", lowest not printed by that run"))
                 continue
-            fig = logs[load].get(("dco", c)) or {}
-            if fig.get("node_peak_v") is not None:
-                peaks.append(f"{c} {load}: {fig['node_peak_v']:.3f} V against vdd {vdd[c]} V "
-                             f"({fig['node_peak_v'] / vdd[c]:.3f} vdd)")
+            entry = node_voltages(logs[load].get(("dco", c)) or {}, vdd[c])
+            if entry is not None:
+                peaks.append(f"{c} {load}: {entry}")
     if ctx.get("extra_2x"):
         L += ["", STANDIN + (", not from the 2x report: " if sheet is None else
                              ", not from the carried 2x run: ")
               + "; ".join(ctx["extra_2x"]) + "."]
-    L += ["", "DCO node voltages (dco.node_peak_v, the highest voltage on any node over the "
-          "band and fine codes the DCO bench runs): "
-          + ("; ".join(peaks) if peaks else "not printed by these runs") + ".  Nodes above "
-          "the supply are the switched loads' off nodes; bringing them under it is later work."]
+    L += ["", "DCO node voltages (dco.node_peak_v, the highest voltage on any node from en's "
+          "rise, and dco.node_min_v, the lowest after the ring's start, over the band and fine "
+          "codes the DCO bench runs; against the rails, vss = 0 and each corner's vdd): "
+          + ("; ".join(peaks) if peaks else "not printed by these runs") + ".  Nodes beyond "
+          "the rails are the switched loads' switch nodes (docs/dco.md names them); bringing "
+          "them within the rails is later work."]
     # -- power, area, FOM
     p1 = logs["1x"].get(("power", ctx["power_corner"])) or {}
     blocks = sorted((k[:-3], v) for k, v in p1.items() if k.endswith("_mw")

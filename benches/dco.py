@@ -39,6 +39,20 @@ Prints, for the corner of the run:
                          second record), and one note a node family its highest in both
                          (band cells', fine units', dsm units' switch nodes, ring nodes, phase
                          bus, other nets).  The mismatch runs record none.
+  node_min_v             the lowest voltage on any of the same nodes over the same runs, from
+                         each run's first measurement window to its end (the second record's
+                         window, dco_deck MINS_RUNNING_OUT: meas MIN and MIN_AT); a note names
+                         the node, its run, the band, fine and dsm code held then, the time into
+                         that code and how far below vss (0) it is; a note gives the lowest from
+                         en's rise, and one note a node family its lowest in both.  Window: after
+                         the ring's start, because before it the nodes carry the deck's start
+                         from its initial state (transient from .ic, uic, no operating point:
+                         the ring parked, then en's rise) and not a code the DCO holds; from
+                         then to the end, because a switch node that its switch held at vss
+                         dips below it when a code change turns the switch off (its coupling
+                         to the ring node swings it about vss until its resistors bring it to
+                         its level), so every code change of a run and every hold after it
+                         must be inside.
 and writes the band table to $SIGNOFF_DIR/dco_band_table.csv and each run's cost (ngspice
 rusage: accepted time points, analysis seconds) to $SIGNOFF_DIR/dco_cost.csv.
 Command line: --wires N, the wire-load scale (required; signoff/asrota.toml passes

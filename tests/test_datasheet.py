@@ -3,6 +3,7 @@ tests/cases/wire_loads/, made-up figures, with bench logs written here), the fig
 and the area estimate against known answers, and inputs that must stop it; and the datasheet
 with its 2x columns carried over from the committed docs/wire_loads.md and docs/datasheet.md
 (read only) or from documents of the test runs written here."""
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -97,9 +98,10 @@ def test_latency_note_read_and_missing():
         ds.latency_ns("note: nothing here\n")
 
 
-def _logs(folder, sigma_fs=250.0, total=0.9, peak=0.92):
+def _logs(folder, sigma_fs=250.0, total=0.9, peak=0.92, low=None):
+    lowest = "" if low is None else f"node_min_v = {low}\n"
     for bench, text in (
-            ("dco", f"f_min_ghz = 3.3\nf_max_ghz = 4.6\nnode_peak_v = {peak}\n"),
+            ("dco", f"f_min_ghz = 3.3\nf_max_ghz = 4.6\nnode_peak_v = {peak}\n{lowest}"),
             ("divider", LATENCY.format(8.0) + "first_period_error_ps = 0.5\n"),
             ("model", f"dco_sigma_period_fs = {sigma_fs}\nlock_us = 1.0\n"),
             ("loop", "jitter_pp_ps = 3.0\n"),
@@ -111,12 +113,12 @@ def _logs(folder, sigma_fs=250.0, total=0.9, peak=0.92):
             (d / "command.log").write_text(text)
 
 
-def _runs(tmp_path, **kw):
+def _runs(tmp_path, low_2x=None, **kw):
     w1, w2 = tmp_path / "w1", tmp_path / "w2"
     shutil.copytree(CASES / "w1", w1)
     shutil.copytree(CASES / "w2", w2)
     _logs(w1, **kw)
-    _logs(w2, peak=0.95)
+    _logs(w2, peak=0.95, low=low_2x)
     return w1, w2
 
 
@@ -362,3 +364,62 @@ def test_main_carries_and_writes_the_readme_table(tmp_path, capsys):
             ds.main([base[0], *extra, *base[1:]])
     with pytest.raises(SystemExit):
         ds.main([str(w1), "--run-1x", "r1", "--out", str(out)])     # no 2x at all
+
+
+def test_node_voltages_against_the_rails():
+    # the highest 194.6 mV over vdd 0.7 V, the lowest 471.2 mV under vss
+    assert ds.node_voltages({"node_peak_v": 0.8946, "node_min_v": -0.4712}, 0.7) == \
+        "0.895 V against vdd 0.7 V (1.278 vdd), 195 mV above vdd, lowest -0.471 V, 471 mV below vss"
+    # within the rails the words turn: below vdd, above vss
+    assert ds.node_voltages({"node_peak_v": 0.65, "node_min_v": 0.012}, 0.7) == \
+        "0.650 V against vdd 0.7 V (0.929 vdd), 50 mV below vdd, lowest 0.012 V, 12 mV above vss"
+    # at ss (vdd 0.665 V) the same peak is further above vdd
+    assert ds.node_voltages({"node_peak_v": 0.8946}, 0.665) == \
+        "0.895 V against vdd 0.665 V (1.345 vdd), 230 mV above vdd, lowest not printed"
+    assert ds.node_voltages({"node_min_v": -0.2}, 0.7) == \
+        "highest not printed, lowest -0.200 V, 200 mV below vss"
+    assert ds.node_voltages({}, 0.7) is None
+    assert ds.node_voltages({"node_peak_v": None, "node_min_v": None}, 0.7) is None
+
+
+def test_the_node_voltages_line_states_both_and_carries_both(tmp_path):
+    w1, w2 = _runs(tmp_path, peak=0.8946, low=-0.4712, low_2x=-0.31)
+    text = _build(w1, w2)
+    line = [ln for ln in text.splitlines() if ln.startswith(ds.PEAKS)]
+    assert len(line) == 1 and "dco.node_min_v, the lowest after the ring's start" in line[0]
+    assert ("tt_0p70_25c 1x: 0.895 V against vdd 0.7 V (1.278 vdd), 195 mV above vdd, lowest "
+            "-0.471 V, 471 mV below vss") in line[0]
+    assert ("ss_0p665_100c 1x: 0.895 V against vdd 0.665 V (1.345 vdd), 230 mV above vdd, "
+            "lowest -0.471 V, 471 mV below vss") in line[0]
+    assert ("ff_0p735_0c 2x: 0.950 V against vdd 0.735 V (1.293 vdd), 215 mV above vdd, lowest "
+            "-0.310 V, 310 mV below vss") in line[0]
+    # carried from that sheet, the 2x minima come word for word, once
+    table, sheet = tmp_path / "wire_loads.md", tmp_path / "datasheet.md"
+    table.write_text(ds.wlt.build(w1, w2, LIMITS, CASES / "pending", CASES / "notes.md",
+                                  "cmd")[0])
+    sheet.write_text(text)
+    again = _carry(w1, table, sheet)
+    assert ("tt_0p70_25c 2x: 0.950 V against vdd 0.7 V (1.357 vdd), 250 mV above vdd, lowest "
+            "-0.310 V, 310 mV below vss;") in again
+    assert "not printed by that run" not in again
+
+
+def test_a_carried_sheet_of_peaks_only_says_its_2x_minima_were_not_printed(tmp_path):
+    # a sheet written before the minima states the highest only: "C 2x: X V against vdd Y V
+    # (Z vdd)" (the committed sheet's 2x entries all come from DCO runs beside its 1x run, so
+    # none is carried from it: an older sheet is made here)
+    w1, table, sheet = _sheet_pair(tmp_path)
+    old = re.sub(r"(\(\d\.\d{3} vdd\)), \d+ mV above vdd, lowest not printed", r"\1",
+                 sheet.read_text())
+    assert "tt_0p70_25c 2x: 0.950 V against vdd 0.7 V (1.357 vdd); " in old
+    assert "lowest" not in [ln for ln in old.splitlines() if ln.startswith(ds.PEAKS)][0] \
+        .split("):", 1)[1]
+    sheet.write_text(old)
+    _logs(w1, low=-0.47)
+    line = [ln for ln in _carry(w1, table, sheet).splitlines() if ln.startswith(ds.PEAKS)][0]
+    for c, vdd, ratio in (("tt_0p70_25c", "0.7", "1.357"), ("ss_0p665_100c", "0.665", "1.429"),
+                          ("ff_0p735_0c", "0.735", "1.293")):
+        assert (f"{c} 2x: 0.950 V against vdd {vdd} V ({ratio} vdd), lowest not printed by "
+                "that run") in line
+    assert "tt_0p70_25c 1x: 0.920 V against vdd 0.7 V (1.314 vdd), 220 mV above vdd, lowest " \
+        "-0.470 V, 470 mV below vss" in line

@@ -1,7 +1,7 @@
-"""Level 2 (measurement code): the DCO bench's node peak record and its highest node voltage
-(benches/dco_deck.py peak_control, dco_nodes; benches/dco_measure.py read_node_peaks,
-code_at, highest_node), on records with known answers, a real ngspice run of a resistor
-divider, and missing or garbled records."""
+"""Level 2 (measurement code): the DCO bench's node records and its highest and lowest node
+voltages (benches/dco_deck.py peak_control, dco_nodes; benches/dco_measure.py
+read_node_peaks, read_node_mins, code_at, highest_node, lowest_node), on records with known
+answers, real ngspice runs of a resistor divider, and missing, garbled or swapped records."""
 import os
 import shutil
 
@@ -16,8 +16,8 @@ NODES = ["xcore.p0", "xcore.xring.xs1.mfp2", "xcore.xring.xs0.mbn6a"]
 SCHED = [(0.0, 54, 0, 0), (2e-9, 54, 32, 0), (5e-9, 55, 32, 0)]
 
 
-def record(path, rows, head=True):
-    text = "# highest voltage of each node from 1.5e-10 s, ngspice meas\n" if head else ""
+def record(path, rows, head=True, kind="max"):
+    text = f"{dco_deck.RECORD_HEAD[kind]} 1.5e-10 s, ngspice meas\n" if head else ""
     text += "".join(f"node {n} {v} {t}\n" for n, v, t in rows)
     path.write_text(text)
     return path
@@ -108,6 +108,90 @@ def test_missing_or_garbled_record_fails(tmp_path):
         dm.read_node_peaks(record(tmp_path / "g.txt", good), [])
 
 
+MIN_ROWS = [("xcore.p0", "-0.052", "7.775E-10"), ("xcore.xring.xs1.mfp2", "-0.1234", "3.2E-09"),
+            ("xcore.xring.xs0.mbn6a", "-0.4712", "5.5e-09")]
+
+
+def test_read_node_mins_known(tmp_path):
+    rec = record(tmp_path / "mins.txt", MIN_ROWS, kind="min")
+    assert dm.read_node_mins(rec, NODES) == {"xcore.p0": (-0.052, 7.775e-10),
+                                             "xcore.xring.xs1.mfp2": (-0.1234, 3.2e-9),
+                                             "xcore.xring.xs0.mbn6a": (-0.4712, 5.5e-9)}
+
+
+def test_lowest_node_names_node_run_and_code(tmp_path):
+    rec = record(tmp_path / "mins.txt", MIN_ROWS, kind="min")
+    runs = [("dco_bands0", dm.read_node_mins(rec, NODES), SCHED)]
+    low = dm.lowest_node(runs)
+    # the lowest, not the highest (-0.052) nor the largest magnitude's sign flipped
+    assert low["min"] == -0.4712 and low["node"] == "xcore.xring.xs0.mbn6a"
+    assert low["run"] == "dco_bands0" and low["code"] == (55, 32, 0)
+    assert low["since"] == pytest.approx(0.5e-9) and low["time"] == pytest.approx(5.5e-9)
+    fine = dm.lowest_node(runs, "fine unit switch node")
+    assert fine["node"] == "xcore.xring.xs1.mfp2" and fine["min"] == -0.1234
+    assert fine["code"] == (54, 32, 0) and fine["since"] == pytest.approx(1.2e-9)
+    ring = dm.lowest_node(runs, "ring node")
+    assert ring["node"] == "xcore.p0" and ring["code"] == (54, 0, 0)
+    with pytest.raises(MeasureError):
+        dm.lowest_node(runs, "dsm unit switch node")
+    # the highest of the same record is another node
+    assert dm.highest_node(runs)["node"] == "xcore.p0"
+
+
+def test_lowest_node_unequal_minima_in_both_orders():
+    a = {"xcore.p0": (-0.05, 1e-9), "xcore.xring.xs2.mbn5": (-0.47, 3e-9)}
+    b = {"xcore.xring.xs2.mbn5": (-0.47, 3e-9), "xcore.p0": (-0.05, 1e-9)}
+    assert dm.lowest_node([("r", a, SCHED)])["node"] == "xcore.xring.xs2.mbn5"
+    assert dm.lowest_node([("r", b, SCHED)])["node"] == "xcore.xring.xs2.mbn5"
+    # over runs: the second run's minimum is lower in one order, the first's in the other
+    shallow = {"xcore.xring.xs2.mbn5": (-0.30, 6e-9)}
+    deep = {"xcore.xring.xs2.mbn5": (-0.45, 1e-9)}
+    one = dm.lowest_node([("dco_cal", shallow, SCHED), ("dco_bands1", deep, SCHED)])
+    two = dm.lowest_node([("dco_bands1", deep, SCHED), ("dco_cal", shallow, SCHED)])
+    assert one["run"] == two["run"] == "dco_bands1" and one["min"] == two["min"] == -0.45
+    assert one["code"] == two["code"] == (54, 0, 0)
+    # a node above vss is its minimum too (a positive minimum is not taken as below vss)
+    up = dm.lowest_node([("r", {"q3": (0.02, 1e-9), "q4": (0.01, 6e-9)}, SCHED)])
+    assert up["node"] == "q4" and up["min"] == 0.01 and up["code"] == (55, 32, 0)
+    with pytest.raises(MeasureError):
+        dm.lowest_node([])
+    with pytest.raises(MeasureError):
+        dm.lowest_node([("r", {}, SCHED)])
+
+
+def test_missing_garbled_or_swapped_min_record_fails(tmp_path):
+    good = MIN_ROWS
+    with pytest.raises(MeasureError):
+        dm.read_node_mins(tmp_path / "none.txt", NODES)
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(MeasureError):
+        dm.read_node_mins(tmp_path / "empty.txt", NODES)
+    with pytest.raises(MeasureError):         # a measure ngspice could not take
+        dm.read_node_mins(record(tmp_path / "a.txt", [good[0], ("xcore.xring.xs1.mfp2",
+                                                      "$&nlo1", "$&nlt1"), good[2]],
+                                 kind="min"), NODES)
+    with pytest.raises(MeasureError):         # a node missing
+        dm.read_node_mins(record(tmp_path / "b.txt", good[:2], kind="min"), NODES)
+    with pytest.raises(MeasureError):         # a node twice
+        dm.read_node_mins(record(tmp_path / "c.txt", good + good[:1], kind="min"), NODES)
+    with pytest.raises(MeasureError):         # a node not asked for
+        dm.read_node_mins(record(tmp_path / "d.txt", good + [("q9", "-0.1", "1e-9")],
+                                 kind="min"), NODES)
+    with pytest.raises(MeasureError):         # not finite
+        dm.read_node_mins(record(tmp_path / "e.txt", good[:2] + [("xcore.xring.xs0.mbn6a",
+                                                                  "-inf", "5e-9")],
+                                 kind="min"), NODES)
+    with pytest.raises(MeasureError):         # no first line naming its kind
+        dm.read_node_mins(record(tmp_path / "f.txt", good, head=False), NODES)
+    # a peak record is no minimum record, and a minimum record no peak record
+    with pytest.raises(MeasureError):
+        dm.read_node_mins(record(tmp_path / "g.txt", good, kind="max"), NODES)
+    with pytest.raises(MeasureError):
+        dm.read_node_peaks(record(tmp_path / "h.txt", good, kind="min"), NODES)
+    with pytest.raises(MeasureError):
+        dm.read_node_record(record(tmp_path / "i.txt", good, kind="min"), NODES, "mean")
+
+
 def test_node_family():
     assert dm.node_family("xcore.xring.xs0.mbp6c") == "band cell switch node"
     assert dm.node_family("xcore.xring.xs3.mbn0") == "band cell switch node"
@@ -173,6 +257,11 @@ def test_deck_saves_and_records_the_peaks_only_when_asked():
     assert saved.split()[1] == "v(q1)" and saved.count("v(") == len(nodes)   # q1 once
     assert text.count("meas tran npk") == text.count("meas tran npt") == len(nodes)
     assert "meas tran npk0 max v(xcore.p0) from=1.5e-10" in text
+    # the lowest of the same nodes from the same time, into its own record
+    assert text.count("meas tran nlo") == text.count("meas tran nlt") == len(nodes)
+    assert "meas tran nlo0 min v(xcore.p0) from=1.5e-10" in text
+    assert "meas tran nlt0 min_at v(xcore.p0) from=1.5e-10" in text
+    assert f"> {dco_deck.MINS_OUT}" in text and "peaks_running.txt" not in text
     # the record is written after the transient, before the run's rusage
     lines = text.splitlines()
     assert lines.index("rusage all") > max(i for i, ln in enumerate(lines) if "npk" in ln) > \
@@ -182,6 +271,8 @@ def test_deck_saves_and_records_the_peaks_only_when_asked():
                         t_en=150e-12, peaks=nodes, peaks_running_from=0.6e-9)
     assert two.count("meas tran rpk") == len(nodes) and "> peaks_running.txt" in two
     assert f"meas tran rpk{len(nodes) - 1} max v(q7) from=6e-10" in two
+    assert two.count("meas tran rlo") == len(nodes) and f"> {dco_deck.MINS_RUNNING_OUT}" in two
+    assert f"meas tran rlo{len(nodes) - 1} min v(q7) from=6e-10" in two
     assert two.count(".save ") == text.count(".save ")
     # the mismatch runs record none
     mm = dco_deck.deck("* header\n", net, par, [(0.0, 5, 3, 1)], 1e-9, 1e-12, with_mismatch=True)

@@ -236,7 +236,18 @@ node_peak_over_vdd_v (it less the corner's supply), and notes that name the node
 the band, fine and dsm code held then and the supply, the highest after the start, and the
 highest of each family of nodes in both records (benches/dco_measure.py read_node_peaks,
 highest_node; tests/test_dco_node_peak.py).  A record that can't be read gives both figures
-as `failed` and leaves the rows' figures standing.  The bench's switch nodes start at their
+as `failed` and leaves the rows' figures standing.  The same runs record each node's lowest
+voltage and its time (meas MIN and MIN_AT) over the same two windows (mins.txt,
+mins_running.txt), and the bench prints node_min_v, the lowest of all after the ring's start:
+from each run's first measurement window to its end, with notes naming the node, its run, the
+band, fine and dsm code held then and how far below vss it is, the lowest from en's rise, and
+the lowest of each family (read_node_mins, lowest_node; each record's first line names its
+kind, so a peak record read as minima fails).  That window because before it the nodes carry
+the deck's start from its initial state (`.ic` and uic, the ring parked, then en's rise), no
+code the DCO holds, and to the run's end because a switch node that its switch held at vss
+dips below it when a code change turns the switch off (its coupling to the ring node swings
+it about vss until its resistors bring it to its level): every code change of a run and every
+hold after it are inside.  node_peak_v and node_min_v are printed figures, not rows.  The bench's switch nodes start at their
 running levels (above): a start from a long park, with an off fine node at vdd when its ring
 node rises, is not what these runs show.
 
