@@ -97,6 +97,11 @@ analysis (calibration, band table, unit run at tt under signoff sim on a0c143c, 
 ASROTA_JOBS=1, beside a whole sign-off run: 0.50 / 1.08 / 0.55 s against 26 / 506 / 132 s of
 analysis; a mismatch run, which records none, 0.05 to 0.08 s); the bench took 56074 time
 points and 19.3 core-min of analysis, 19.4 min in all.
+With the minimum records as well (2 x 178 meas MIN and MIN_AT more; tt under signoff sim on
+a00c88a, 2026-12-22 15:31 UTC, two runs side by side beside other work) each nominal run took
+1.0 to 1.2 s of wall time beyond its analysis (calibration 24.9 s against 23.7 s, unit run
+117.8 against 116.7 s, dco_bands0 245.4 against 244.4 s); the bench 53389 time points, 18.3
+core-min of analysis, 10.5 min in all.
 Before (2026-12-18: all 128 bands at fine 0, 16 and 32, two 17-code fine runs, mismatch runs
 at 200 steps a cycle, 1178 points and 26 s each at tt): about 35 core-min a corner.  Under
 load the analysis seconds grow and the time points do not: the ff run under `signoff sim`

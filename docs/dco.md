@@ -117,7 +117,10 @@ The peak voltage on the band switches was so 0.78 / 0.75 / 0.82 V at tt / ss / f
 previous cell (band6's drain in these design runs; the smaller units' lower, band0 about
 0.63 V at tt), about 0.08 V over the supply.  On the present cells the DCO bench's node
 records give 0.80 to 0.81 V at tt and 0.85 to 0.86 V at ff, 0.10 to 0.13 V over the supply
-(Node voltages, under Results).
+(Node voltages, under Results).  Below vss: a band cell's node that its switch held at vss,
+turned off, is carried below it by its ring node's next fall before its divider lifts it, to
+-0.467 V at tt (stage 3's band5 cell on outn, as band 32 goes to 64; the DCO bench's minimum
+records, Node voltages under Results; ss and ff not run).
 Summed over the whole drift, a band-search comparison (2 to 16 reference cycles after the
 divider's restart) sees about 5 ps of phase at ss, a tenth of one band step's 46 ps a
 reference cycle: the search needs no wait and the model no drift term.  The fine and dsm units
@@ -341,6 +344,56 @@ phase files to the byte). Cost: 56074 and 55963 time points, 19.2 and 20.0 CPU m
 runs' rusage), 19.4 and 20.8 min of bench time; the records cost each nominal run 0.3 to 1.1 s
 of wall time beyond its analysis (a mismatch run, which records none, 0.05 to 0.08 s), against
 26 to 506 s of analysis.
+
+Node minima (node_min_v): the DCO bench with the minimum records, `signoff sim
+signoff/asrota.toml dco --corner tt_0p70_25c` on a00c88a (benches/dco.py as on bfc50c4 but
+for its docstring), 2026-12-22 15:31:06 to 15:41:35 UTC, two runs side by side, beside other
+helpers' runs (load about 6 on 8 cores); schematic, transistors, circuits/dco_stage.sp as on
+fcea64a; run folder build/signoff/asrota-w1.sim.dco/spec/dco/tt_0p70_25c.  Nodes and runs as
+above (178 nodes; the calibration, band table in two runs dco_bands0 and dco_bands1, bands 36
+to 76, and the lock band 54's unit run); the lowest is taken from each run's first
+measurement window to its end (after the ring's start), beside it the lowest from en's rise.
+vss is 0, vdd 0.70 V.  Not run: ss, ff, and twice the wire loads.
+
+| family | lowest after the start (below vss): node, run, code, time into that code | from en's rise |
+|---|---|---|
+| node_min_v, any node | -0.4673 V (467 mV): stage 3's first band5 cell on outn (xcore.xring.xs3.mbn5a), calibration, band 64 fine 16 (from band 32: bit 5 turns off), 0.032 ns after the change (t = 2.421 ns) | the same |
+| band cell switch nodes | -0.4673 V, the same | the same |
+| fine unit switch nodes | -0.2238 V (224 mV): stage 2's fp3 (xcore.xring.xs2.mfp3), band table dco_bands0, band 41 fine 0 (from fine 32: every fine unit turns off), 0.057 ns after the change | the same |
+| dsm unit switch nodes | -0.0828 V (83 mV): stage 0's dsm unit (xcore.xring.xs0.mdp), unit run, band 54 fine 16 dsm 0 (dsm turns off), 0.033 ns after the change | the same |
+| ring nodes p0..p7 | -0.0368 V (37 mV): xcore.p3, dco_bands1, band 64 fine 32, 0.028 ns after the change | the same |
+| phase bus q0..q7 | -0.0038 V (4 mV): q0, calibration, band 32 fine 16 | -0.0041 V (q4, calibration) |
+| other nets | -0.0310 V (31 mV): dummy net xcore.do6, dco_bands1, band 58 fine 0 | -0.0313 V (xcore.do7) |
+
+The same run's highest, from en's rise: node_peak_v 0.8946 V (node_peak_over_vdd_v 0.1946 V,
+195 mV above vdd) on stage 3's fine unit fp3 (xcore.xring.xs3.mfp3), calibration, band 0 fine
+16, 0.128 ns after en's rise; after the start 0.8868 V on stage 1's fp3, calibration, band 64
+fine 16; band cells 0.8125 V (stage 3's band4 cell on outp, mbp4, calibration, band 0), after
+the start 0.8034 V (stage 2's mbp5a, band 0); dsm units 0.8479 V (stage 3's outn dummy mdn,
+dco_bands1, band 64 fine 32); ring nodes 0.7031 V, after the start 0.6969 V; bus 0.7047 V;
+other nets 0.7241 V (xcore.dd2, dco_bands1, band 57 fine 0): the values of the run of
+2026-12-21 above to the fourth digit but the other nets' (0.7226 V there, in the unit run);
+the dsm family's node differs (stage 1's outn dummy, band 64 fine 0 there).
+So at tt the DCO's nodes span -0.467 to 0.895 V against rails at 0 and 0.70 V: 467 mV below
+vss and 195 mV above vdd.  Each switch node family's lowest lies within 0.06 ns of a code
+change that turns its switch off, the ring's and the bus's within 0.03 ns of a code change,
+the other nets' 0.14 ns after one; the start adds nothing but to the bus's and the other
+nets' (0.3 mV each).  A band cell whose NMOS switch held
+its node at vss leaves it at vss; the node's coupling to its ring node then carries it with
+the ring node's next fall below vss before its divider lifts it to 2/3 vdd (Band switch
+nodes); the fine units' nodes (1 MOhm pull-ups) the same, less deep.  That reading is from
+the node, code and time of the records; the waveform of the node was not saved or looked at
+here.  The circuit is as it was: bringing these nodes within the rails is later work.
+
+The rows' figures of this run, every row met: f_min_ghz 3.23378 (the table's end, band 76),
+f_max_ghz 4.88155 (the table's end, band 36), band_overlap_pct 54.7797, phase_error_ps
+3.24368 (30 seeds), mismatch_seeds 30; besides kfine_mhz -3.08973, kfine_unit_mhz -3.09565,
+kdsm_mhz -1.57191, dsm_unit_share 0.50778, dsm_step_ps 0.0992143, fine_step_ps 0.195463,
+kband_mhz -41.4654, lock band 54, lock fine 10 (phase runs at band 53, fine 16; fine span 2.46
+to 2.55 band steps).  Cost: 34 ngspice runs, 53389 time points, 18.3 core-min of analysis and
+18.3 CPU minutes (the runs' rusage), 10.5 min of bench time; each nominal run took 1.0 to 1.2 s
+of wall time beyond its analysis with four records (calibration 24.9 s against 23.7 s of
+analysis, unit run 117.8 against 116.7 s, dco_bands0 245.4 against 244.4 s).
 
 ### Results of the previous cell (history)
 
