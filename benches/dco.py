@@ -39,6 +39,20 @@ Prints, for the corner of the run:
                          second record), and one note a node family its highest in both
                          (band cells', fine units', dsm units' switch nodes, ring nodes, phase
                          bus, other nets).  The mismatch runs record none.
+  node_min_v             the lowest voltage on any of the same nodes over the same runs, from
+                         each run's first measurement window to its end (the second record's
+                         window, dco_deck MINS_RUNNING_OUT: meas MIN and MIN_AT); a note names
+                         the node, its run, the band, fine and dsm code held then, the time into
+                         that code and how far below vss (0) it is; a note gives the lowest from
+                         en's rise, and one note a node family its lowest in both.  Window: after
+                         the ring's start, because before it the nodes carry the deck's start
+                         from its initial state (transient from .ic, uic, no operating point:
+                         the ring parked, then en's rise) and not a code the DCO holds; from
+                         then to the end, because a switch node that its switch held at vss
+                         dips below it when a code change turns the switch off (its coupling
+                         to the ring node swings it about vss until its resistors bring it to
+                         its level), so every code change of a run and every hold after it
+                         must be inside.
 and writes the band table to $SIGNOFF_DIR/dco_band_table.csv and each run's cost (ngspice
 rusage: accepted time points, analysis seconds) to $SIGNOFF_DIR/dco_cost.csv.
 Command line: --wires N, the wire-load scale (required; signoff/asrota.toml passes
@@ -83,6 +97,11 @@ analysis (calibration, band table, unit run at tt under signoff sim on a0c143c, 
 ASROTA_JOBS=1, beside a whole sign-off run: 0.50 / 1.08 / 0.55 s against 26 / 506 / 132 s of
 analysis; a mismatch run, which records none, 0.05 to 0.08 s); the bench took 56074 time
 points and 19.3 core-min of analysis, 19.4 min in all.
+With the minimum records as well (2 x 178 meas MIN and MIN_AT more; tt under signoff sim on
+a00c88a, 2026-12-22 15:31 UTC, two runs side by side beside other work) each nominal run took
+1.0 to 1.2 s of wall time beyond its analysis (calibration 24.9 s against 23.7 s, unit run
+117.8 against 116.7 s, dco_bands0 245.4 against 244.4 s); the bench 53389 time points, 18.3
+core-min of analysis, 10.5 min in all.
 Before (2026-12-18: all 128 bands at fine 0, 16 and 32, two 17-code fine runs, mismatch runs
 at 200 steps a cycle, 1178 points and 26 s each at tt): about 35 core-min a corner.  Under
 load the analysis seconds grow and the time points do not: the ff run under `signoff sim`
@@ -143,6 +162,9 @@ COST = []          # (run, time points, analysis seconds) of every ngspice run o
 PEAKS = []         # (run, {node: (highest voltage, time)}, schedule) of every nominal code run
 PEAKS_RUNNING = [] # the same from the first code's measurement window on (after the start)
 PEAK_FAILS = []    # the nominal code runs whose node peak record could not be read
+MINS = []          # (run, {node: (lowest voltage, time)}, schedule), from en's rise
+MINS_RUNNING = []  # the same after the ring's start: node_min_v's window
+MIN_FAILS = []     # the nominal code runs whose node minimum record could not be read
 
 
 def schedule_for(codes, periods, t_first, hold=HOLD):
@@ -169,8 +191,9 @@ def code_run(name, header, netlist, codes, periods, steps=50, guard=GUARD, hold=
              phases=PHASES, peak_nodes=None):
     """One transient through codes; returns a task giving the period of each code (on
     `phases`).  guard and hold in periods: one number, or one for each code.  peak_nodes: the
-    nodes whose highest voltages the run records (dco_deck.deck peaks), read into PEAKS (or
-    PEAK_FAILS when the record can't be read: the periods stand without it)."""
+    nodes whose highest and lowest voltages the run records (dco_deck.deck peaks), read into
+    PEAKS and MINS (or PEAK_FAILS, MIN_FAILS when a record can't be read: the periods stand
+    without it)."""
     t_first = T_EN + START * periods[0]
     guards = list(guard) if np.ndim(guard) else [guard] * len(codes)
     holds = list(hold) if np.ndim(hold) else [hold] * len(codes)
@@ -185,7 +208,8 @@ def code_run(name, header, netlist, codes, periods, steps=50, guard=GUARD, hold=
     def task():
         folder = spice.run_folder(name)
         records = [folder / dco_deck.PEAKS_OUT, folder / dco_deck.PEAKS_RUNNING_OUT]
-        for rec in records:
+        lows = [folder / dco_deck.MINS_OUT, folder / dco_deck.MINS_RUNNING_OUT]
+        for rec in records + lows:
             rec.unlink(missing_ok=True)
         log = spice.run(deck, folder, needs=["wave.txt"], nice=spice.SIDE_NICE)
         COST.append((name, *dm.read_cost(log)))
@@ -196,6 +220,12 @@ def code_run(name, header, netlist, codes, periods, steps=50, guard=GUARD, hold=
                 PEAKS_RUNNING.append((name, got[1], sched))
             except measure.MeasureError as why:
                 PEAK_FAILS.append(f"{name}: {why}")
+            try:
+                got = [dm.read_node_mins(rec, peak_nodes) for rec in lows]
+                MINS.append((name, got[0], sched))
+                MINS_RUNNING.append((name, got[1], sched))
+            except measure.MeasureError as why:
+                MIN_FAILS.append(f"{name}: {why}")
         return dm.periods_from_wave(folder / "wave.txt", phases, vdd, win)
     return task
 
@@ -262,6 +292,44 @@ def node_peaks(c) -> None:
                    f"{h['time'] * 1e9:.3f} ns); after the start {r['peak']:.4f} V ({r['node']}, "
                    f"run {r['run']}, band {r['code'][0]} fine {r['code'][1]} dsm "
                    f"{r['code'][2]})")
+
+
+def node_mins(c) -> None:
+    """Print node_min_v, the lowest voltage on any node of the DCO over the nominal code runs
+    after the ring's start (MINS_RUNNING: from each run's first measurement window to its end,
+    so every code change of the run and the holds between them), and notes naming the node,
+    its run and code and how far below vss (0) it is, the lowest from en's rise (MINS, with the
+    ring's start from the deck's initial state) and the lowest of each node family; `failed`
+    when a run's record could not be read or no run recorded one."""
+    if MIN_FAILS or not MINS_RUNNING or len(MINS) != len(MINS_RUNNING):
+        for why in MIN_FAILS or ["no nominal code run recorded its node minima"]:
+            spice.note(f"node minima: {why}")
+        spice.emit("node_min_v", None)
+        return
+    low = dm.lowest_node(MINS_RUNNING)
+    spice.emit("node_min_v", low["min"])
+    b, f, d = low["code"]
+    spice.note(f"node_min_v: {low['min']:.4f} V ({-low['min'] * 1e3:.0f} mV below vss) on "
+               f"{low['node']} ({dm.node_family(low['node'])}), run {low['run']}, band {b} "
+               f"fine {f} dsm {d}, {low['since'] * 1e9:.3f} ns into that code (t = "
+               f"{low['time'] * 1e9:.3f} ns); over the runs "
+               f"{', '.join(sorted(r for r, _, _ in MINS_RUNNING))}, every node of the DCO "
+               f"({len(MINS_RUNNING[0][1])}) from each run's first measurement window (after the "
+               f"ring's start) to its end")
+    st = dm.lowest_node(MINS)
+    b, f, d = st["code"]
+    spice.note(f"from en's rise (the ring's start included): {st['min']:.4f} V on {st['node']}, "
+               f"run {st['run']}, band {b} fine {f} dsm {d}, t = {st['time'] * 1e9:.3f} ns")
+    for fam in PEAK_FAMILIES:
+        try:
+            r = dm.lowest_node(MINS_RUNNING, fam)
+            h = dm.lowest_node(MINS, fam)
+        except measure.MeasureError:
+            continue
+        spice.note(f"lowest {fam}: {r['min']:.4f} V ({r['node']}, run {r['run']}, band "
+                   f"{r['code'][0]} fine {r['code'][1]} dsm {r['code'][2]}, "
+                   f"{r['since'] * 1e9:.3f} ns into that code); from en's rise {h['min']:.4f} V "
+                   f"({h['node']}, run {h['run']})")
 
 
 def band_settle_s(netlist: str) -> list[float]:
@@ -431,6 +499,7 @@ def main(argv=None) -> int:
                  "mismatch_seeds"):
         spice.emit(name, figures.get(name))
     node_peaks(c)
+    node_mins(c)
     pts = sum(x[1] for x in COST)
     cpu = sum(x[2] for x in COST)
     spice.note(f"cost: {len(COST)} ngspice runs, {pts:.0f} time points, {cpu / 60:.1f} core-min "
