@@ -83,7 +83,7 @@
 
 /* 0x6 STATUS (r, w1c) */
 #define ASROTA_STATUS_ADDR          0x6u
-#define ASROTA_STATUS_RESET         0x0000u
+#define ASROTA_STATUS_RESET         0x0400u
 /* STATUS.locked [0] r, reset 0 */
 #define ASROTA_STATUS_LOCKED_LSB    0
 #define ASROTA_STATUS_LOCKED_WIDTH  1
@@ -112,6 +112,10 @@
 #define ASROTA_STATUS_RETRIES_LSB   8
 #define ASROTA_STATUS_RETRIES_WIDTH 2
 #define ASROTA_STATUS_RETRIES_MASK  0x0300u
+/* STATUS.fc_busy [10] r, reset 1 */
+#define ASROTA_STATUS_FC_BUSY_LSB   10
+#define ASROTA_STATUS_FC_BUSY_WIDTH 1
+#define ASROTA_STATUS_FC_BUSY_MASK  0x0400u
 
 /* 0x7 TUNE (r, w (open loop)) */
 #define ASROTA_TUNE_ADDR            0x7u

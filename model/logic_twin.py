@@ -8,7 +8,17 @@ and this twin on the same stimulus and compares every output at every edge.
 
 Register port: write(addr, data) presents one write for the next clock(), as reg_we high at
 that falling edge; read(addr) is reg_rdata, combinational from the registers (after the last
-clock).  The map is docs/register_map.md; the addresses, field positions, reset values, state
+clock).
+
+Reset: asrota_ctrl's reset synchroniser (rst_meta, rst_sync_n: two flops on the falling edge,
+cleared by rst_n) holds the logic in reset for the first RST_SYNC = 2 falling edges after
+rst_n rises.  reset() starts the twin at the logic's first edge out of reset, the
+synchroniser already released: the first clock() is the first edge that takes a write (the
+cycle 0 of the model's loop, of the register map's counts and of the co-simulation wrapper's
+write schedule).  reset(synchroniser=True) starts it where rst_n has just risen (between two
+edges), as the RTL's testbenches release it: the next RST_SYNC clock()s only move the
+synchroniser, a write presented at them is lost and the outputs stay at their reset values,
+edge for edge as the RTL.  The map is docs/register_map.md; the addresses, field positions, reset values, state
 codes and FC_HOLD come from model/register_decode.py, which `make registers` generates from
 model/register_map.py, the one table of the project; FIELD_REG below says which of the twin's
 registers each field reads and writes.
@@ -64,6 +74,8 @@ A_STATUS, A_TUNE, A_FINEWORD, A_GAINACQ, A_SCHED, A_SEARCH = (rd.A_STATUS, rd.A_
                                                               rd.A_FINEWORD, rd.A_GAINACQ,
                                                               rd.A_SCHED, rd.A_SEARCH)
 FC_HOLD = rd.FC_HOLD     # reference cycles fc and fc_req hold after a toggle
+RST_SYNC = 2             # falling edges from rst_n's release to the logic's first (asrota_ctrl's
+                         # reset synchroniser, rst_meta and rst_sync_n)
 
 # The twin's register behind each field of the map (regs.sv's port of the same meaning);
 # None: a pulse that reads 0 (CTRL.restart).  Every field of the table must be here.
@@ -78,7 +90,7 @@ FIELD_REG = {
     ("FINE", "fine"): "fine_pre",
     ("STATUS", "locked"): "locked", ("STATUS", "lol"): "lol", ("STATUS", "ovf"): "ovf",
     ("STATUS", "sat"): "sat", ("STATUS", "state"): "state", ("STATUS", "gear"): "trk",
-    ("STATUS", "retries"): "tries",
+    ("STATUS", "retries"): "tries", ("STATUS", "fc_busy"): "fc_busy",
     ("TUNE", "band"): "band",
     ("FINEWORD", "word"): "word",
     ("GAINACQ", "KP"): "kpa", ("GAINACQ", "KI"): "kia",
@@ -171,12 +183,18 @@ class AsrotaLogic:
     # shapes the DCO's mean period against the word (model.dco.fine_mean_s)
     DSM_LEVELS = 2
 
-    def __init__(self):
-        self.reset()
+    def __init__(self, synchroniser: bool = False):
+        self.reset(synchroniser)
 
     # ------------------------------------------------------------------------------------
-    def reset(self) -> None:
-        """rst_n low: every flop at its reset value (the RTL's asynchronous reset)."""
+    def reset(self, synchroniser: bool = False) -> None:
+        """rst_n low, then high: every flop at its reset value (the RTL's asynchronous reset).
+        synchroniser False: the reset synchroniser already released (the next clock() is the
+        logic's first edge); True: rst_n has just risen, the next RST_SYNC edges are still in
+        reset (module docstring)."""
+        if not isinstance(synchroniser, bool):
+            raise ValueError(f"synchroniser must be True or False, got {synchroniser!r}")
+        self.rst_meta = self.rst_sync_n = 0 if synchroniser else 1
         for k, v in RESET.items():
             setattr(self, k, v)
         self.restart_q = 0
@@ -221,6 +239,13 @@ class AsrotaLogic:
         """reg_rdata for reg_addr = addr (docs/register_map.md)."""
         return sum((getattr(self, reg) & ((1 << w) - 1)) << lsb
                    for reg, lsb, w in _READ.get(addr & 0xF, ()))
+
+    @property
+    def fc_busy(self) -> int:
+        """STATUS.fc_busy (regs.sv): a RATIO value not yet out, the toggle due, the hold
+        counting, or the divider in reset."""
+        return int(bool(self.fc_pend or self.fc_hold or self.ratio != self.fc
+                        or not self.div_rstb))
 
     def gains(self) -> tuple[int, int]:
         """(KP, KI) the filter runs at from the registers now (asrota_ctrl's kp_f, ki_f): the
@@ -271,11 +296,20 @@ class AsrotaLogic:
                        was good, lol (a beat taken for lock); LOCKWIN.W edges in a row without
                        an fb edge: fb_dead, a retry.
           regs         fields written at this edge; fc takes a RATIO value at an edge with no
-                       handshake under way, fc_req toggles at the next, then both hold
-                       FC_HOLD cycles."""
+                       handshake under way and div_rstb high, fc_req toggles at the next, then
+                       both hold FC_HOLD cycles; at the edge div_rstb falls fc_req is cleared,
+                       and fc holds while it is low and FC_HOLD cycles after it rises.
+        While the reset synchroniser still holds the logic (reset(synchroniser=True), the
+        first RST_SYNC edges), an edge moves the synchroniser only and the write is lost."""
         up = 1 if up else 0
         if isinstance(fb, bool) or not isinstance(fb, int) or not 0 <= fb <= 7:
             raise ValueError(f"fb must be the feedback edges of one cycle, 0..7, got {fb!r}")
+        if not self.rst_sync_n:
+            # asrota_ctrl's reset synchroniser: rst_sync_n takes rst_meta, rst_meta takes 1;
+            # every other flop takes its reset again at this edge (the write is lost)
+            self._wr = None
+            self.rst_meta, self.rst_sync_n = 1, self.rst_meta
+            return self.outputs()
         if self._wr is None:
             we, addr, data = 0, 0, 0
         else:
@@ -577,9 +611,14 @@ class AsrotaLogic:
         n["restart_q"] = 1 if (we and addr == A_CTRL
                                and _bits(data, rd.CTRL_RESTART_LSB, 1)) else 0
         # fc handshake: the value RATIO holds after this edge goes out when no handshake runs
+        # and the divider is not held; div_rstb low after this edge (rstb_d) clears fc_req
+        # and holds fc, the hold counting from the release
         ratio_d = (_bits(data, rd.RATIO_FC_LSB, rd.RATIO_FC_WIDTH) if (we and addr == A_RATIO)
                    else self.ratio)
-        if self.fc_pend:
+        rstb_d = n.get("div_rstb", self.div_rstb)
+        if not rstb_d:
+            n.update(fc_req=0, fc_pend=0, fc_hold=FC_HOLD)
+        elif self.fc_pend:
             n.update(fc_req=self.fc_req ^ 1, fc_pend=0, fc_hold=FC_HOLD - 1)
         elif self.fc_hold:
             n["fc_hold"] = self.fc_hold - 1

@@ -181,7 +181,12 @@ REGISTERS = (
        ("gear", 7, 1, 0, "r", "1: from the first lock until a new start, the gains step down a "
         "window at a time to the tracking gains (GAIN); 0: acquisition gains (GAINACQ)"),
        ("retries", 8, 2, 0, "r", "retries of a dead start, or of a ring that stopped while the "
-        "loop ran, used by this start (below); cleared by a new start (enable, CTRL.restart)")),
+        "loop ran, used by this start (below); cleared by a new start (enable, CTRL.restart)"),
+       ("fc_busy", 10, 1, 1, "r", "1 while an fc handshake or hold is pending (below, \"fc to "
+        "the phase divider\"): a RATIO value not yet out to fc, fc_req's toggle due or its hold "
+        "counting, or the divider held in reset (div_rstb low, in idle too) or inside the hold "
+        "after its release; 0: a RATIO write now reaches fc at its own edge and the last value "
+        "written is out. 1 after reset (div_rstb low)")),
     _r(0x7, "TUNE",
        ("band", 0, 7, 64, "olw", "coarse band in use (`band[6:0]`); a write in open-loop mode "
         "sets it")),
@@ -231,8 +236,8 @@ A_CTRL, A_RATIO, A_GAIN, A_LOCKWIN, A_BAND, A_FINE, A_STATUS, A_TUNE, A_FINEWORD
 # CTRL bits, STATUS bits (masks, from the table above)
 CTRL_ENABLE, CTRL_OPEN_LOOP, CTRL_PRESET, CTRL_RESTART = (
     BY_NAME["CTRL"].field(n).mask for n in ("enable", "open_loop", "preset", "restart"))
-STATUS_LOCKED, STATUS_LOL, STATUS_OVF = (
-    BY_NAME["STATUS"].field(n).mask for n in ("locked", "lol", "ovf"))
+STATUS_LOCKED, STATUS_LOL, STATUS_OVF, STATUS_FC_BUSY = (
+    BY_NAME["STATUS"].field(n).mask for n in ("locked", "lol", "ovf", "fc_busy"))
 
 
 def reset_value(reg: str, field: str | None = None) -> int:

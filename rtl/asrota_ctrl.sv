@@ -29,10 +29,21 @@
 // slow; preset start: the fine word pinned at its fast end before any lock) parks the ring and
 // runs again, up to SEARCH.R times (sequencer: `retry`, STATUS.retries); ovf only after that.
 // fc reaches the phase divider as one synchronised load (regs: fc, then fc_req toggled one edge
-// later, both held FC_HOLD = 8 cycles; the divider synchronises fc_req on its own clock).
+// later, both held FC_HOLD = 8 cycles; the divider synchronises fc_req on its own clock); fc
+// holds while div_rstb is low and FC_HOLD cycles after it rises, and fc_req is cleared at the
+// edge div_rstb falls (the divider's reset clears its synchroniser): regs' header.
 // fb, div16's feedback clock, feeds the frequency check of lock_detect through fb_count (a Gray
 // counter on fb, two synchroniser flops): a slip of a feedback period drops lock (lol), and a
 // ring that stops is restarted by the sequencer like a dead start.
+// Reset: rst_n (from the host, asynchronous to clk_ref) goes through a reset synchroniser, two
+// flops on the falling clk_ref edge cleared asynchronously by rst_n with D = 1 (rst_meta, then
+// rst_sync_n); every module's rst_n is rst_sync_n.  So the reset is asserted at once, without
+// a clock, and released on clk_ref: the two falling edges after rst_n rises are still in
+// reset (a register write presented at either is lost), and the third is the logic's first
+// (cycle 0 of the register map's counts).  rst_meta has a whole reference cycle to settle
+// from a release that meets its edge.
+// dsm: the DCO's dithered unit of half a fine unit (rtl/dsm.sv): the load is fine's ones plus
+// dsm / 2 fine units.
 // Ports as the architecture document gives them.
 module asrota_ctrl (
     input  logic        clk_ref,
@@ -43,7 +54,7 @@ module asrota_ctrl (
     output logic        div_rstb,
     output logic [6:0]  band,
     output logic [31:0] fine,        // 1 = fine unit loaded (slower)
-    output logic        dsm,         // dithered extra fine unit (1 = loaded)
+    output logic        dsm,         // dithered half fine unit (1 = loaded: half a unit slower)
     output logic [5:0]  fc,
     output logic        fc_req,      // toggles when fc has taken a new value (one edge later)
     output logic        locked,
@@ -56,9 +67,22 @@ module asrota_ctrl (
 );
     localparam logic [8:0] F_OFF = 9'd128;        // 2^7: scheduling off
 
+    // ---- reset synchroniser: asserted with rst_n, released two falling edges after it ----
+    logic rst_meta, rst_sync_n;
+    always_ff @(negedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            rst_meta   <= 1'b0;
+            rst_sync_n <= 1'b0;
+        end else begin
+            rst_meta   <= 1'b1;
+            rst_sync_n <= rst_meta;
+        end
+    end
+
     logic        enable, open_loop, preset, restart, clr_lol, wr_band, wr_word, sched_off;
     logic        load, run, sat, pin, pin_top, trk, loading, abort, bs_start, bs_corr;
     logic        bs_set, bs_rst, bs_rel, bs_done, bs_dead, retry;
+    logic        rstb_d;           // div_rstb after this edge (sequencer): the fc hold (regs)
     logic [1:0]  rmax, tries;
     logic [7:0]  kp, ki, kpa, kia, win, m_thr, cwin, cm_thr, b0, sw;
     logic [3:0]  ss;
@@ -90,43 +114,45 @@ module asrota_ctrl (
     end
 
     regs u_regs (
-        .clk(clk_ref), .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-        .locked, .lol, .ovf, .sat, .trk, .state, .tries, .band, .word(word_q),
+        .clk(clk_ref), .rst_n(rst_sync_n), .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
+        .locked, .lol, .ovf, .sat, .trk, .state, .tries, .band, .word(word_q), .div_rstb,
+        .rstb_d,
         .enable, .open_loop, .preset, .restart, .fc, .fc_req, .kp, .ki, .kpa, .kia, .win, .m_thr,
         .cwin, .cm_thr, .band_pre, .fine_pre, .b0, .sched_off, .sw, .ss, .rmax, .clr_lol,
         .wr_band, .wr_word
     );
 
     sequencer u_seq (
-        .clk(clk_ref), .rst_n, .enable, .restart, .preset, .open_loop, .band_pre,
+        .clk(clk_ref), .rst_n(rst_sync_n), .enable, .restart, .preset, .open_loop, .band_pre,
         .wr_band, .wdata_band(reg_wdata[6:0]), .bs_set, .bs_band, .bs_rst, .bs_rel, .bs_done,
         .bs_corr, .bs_dead, .pin, .pin_top, .trk, .ovf, .rmax, .fb_dead,
-        .en_dco, .div_rstb, .band, .bs_start, .abort, .loading, .run, .retry, .tries_o(tries),
+        .en_dco, .div_rstb, .rstb_d, .band, .bs_start, .abort, .loading, .run, .retry,
+        .tries_o(tries),
         .state_o(state)
     );
 
     band_search u_bs (
-        .clk(clk_ref), .rst_n, .start(bs_start), .abort, .clr_ovf(state == 3'd1),
+        .clk(clk_ref), .rst_n(rst_sync_n), .start(bs_start), .abort, .clr_ovf(state == 3'd1),
         .hold(open_loop), .up, .sw, .ss, .pin, .pin_top, .band, .trk, .retry, .set(bs_set),
         .corr(bs_corr), .band_o(bs_band),
         .word_o(bs_word), .rst(bs_rst), .rel(bs_rel), .done(bs_done), .dead(bs_dead), .ovf
     );
 
     pi_filter u_pi (
-        .clk(clk_ref), .rst_n, .load, .preset(fval), .run, .up, .kp(kp_f), .ki(ki_f),
+        .clk(clk_ref), .rst_n(rst_sync_n), .load, .preset(fval), .run, .up, .kp(kp_f), .ki(ki_f),
         .f(f_sched), .word_d, .word_q, .sat, .pin, .pin_top
     );
 
     dsm #(.RST_UNITS(6'd16)) u_dsm (
-        .clk(clk_ref), .rst_n, .word_d, .fine, .dsm_out(dsm)
+        .clk(clk_ref), .rst_n(rst_sync_n), .word_d, .fine, .dsm_out(dsm)
     );
 
     lock_detect u_lock (
-        .clk(clk_ref), .rst_n, .run, .up, .win, .m_thr, .cwin, .cm_thr, .clr_lol, .inhibit(ovf),
+        .clk(clk_ref), .rst_n(rst_sync_n), .run, .up, .win, .m_thr, .cwin, .cm_thr, .clr_lol, .inhibit(ovf),
         .clr_gear(loading), .fb_edges, .locked, .lol, .trk, .gstage, .fb_dead
     );
 
     fb_count u_fb (
-        .clk(clk_ref), .rst_n, .fb, .edges(fb_edges)
+        .clk(clk_ref), .rst_n(rst_sync_n), .fb, .edges(fb_edges)
     );
 endmodule

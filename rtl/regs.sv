@@ -11,8 +11,8 @@
 //   0x4 BAND     [6:0] band preset                                         reset 0x0040
 //   0x5 FINE     [13:0] fine preset, integer [13:8], fraction [7:0]        reset 0x1000
 //   0x6 STATUS   read: [0] locked, [1] lol, [2] ovf, [3] sat, [6:4] sequencer state,
-//                [7] gear (1 = tracking), [9:8] retries used by this start; write 1 to
-//                bit 1 clears lol
+//                [7] gear (1 = tracking), [9:8] retries used by this start, [10] fc_busy
+//                (below); write 1 to bit 1 clears lol                      reset 0x0400
 //   0x7 TUNE     read: [6:0] band in use; write in open-loop mode: sets the band
 //   0x8 FINEWORD read: [13:0] fine word; write in open-loop mode: sets the fine word
 //   0x9 GAINACQ  acquisition gains: [7:0] KP, [15:8] KI                     reset 0xFFC0
@@ -28,11 +28,25 @@
 // next edge, as it sees enable).
 // fc to the phase divider, one synchronised load (the architecture document's handshake): a
 // RATIO value other than fc's, written at this edge or kept in the register, goes to fc at an
-// edge where no handshake is under way (cycle n); fc_req toggles at the next edge (n + 1), with
-// fc steady for that whole cycle; then fc and fc_req stay as they are for FC_HOLD = 8 cycles
-// (the divider loads within them), and a RATIO write inside the hold waits in the register and
-// goes out at the hold's end (the last value written gets through, never a torn one).  Reset:
-// fc = 0x05, fc_req = 0.
+// edge where no handshake is under way and the divider is not held (cycle n); fc_req toggles
+// at the next edge (n + 1), with fc steady for that whole cycle; then fc and fc_req stay as
+// they are for FC_HOLD = 8 cycles (the divider loads within them), and a RATIO write inside
+// the hold waits in the register and goes out at the hold's end (the last value written gets
+// through, never a torn one).
+// The divider's reset (div_rstb, the sequencer's: a start, a search trial, the band
+// correction, a retry, a disable): a taken reset clears the divider's request synchroniser
+// and opens its code latches, which take fc at the pins, and its release is asynchronous.  So
+// at the edge where div_rstb falls (rstb_d low: div_rstb's value after this edge) fc_req is
+// cleared to 0, with the divider's synchroniser, and a handshake under way ends there (its fc
+// is at the pins, where the open latches take it); fc holds while div_rstb is low and for
+// FC_HOLD cycles after the edge r where it rises (fc may change at r + 8 at the earliest, as
+// after a toggle), so the latches close on a steady code and no reload follows the release.
+// A RATIO write in that time (at r itself too) reads back at once and goes out at the hold's
+// end by a normal handshake.  STATUS.fc_busy = 1 while a handshake or a hold is pending: a
+// RATIO value not yet out (RATIO != fc), the toggle due, the hold counting, or the divider in
+// reset; 0: a RATIO write at the next edge goes to fc at that edge (unless div_rstb falls
+// there, when it goes out after the release's hold) and the last value written is out.
+// Reset: fc = 0x05, fc_req = 0 (div_rstb is low in reset: fc_busy reads 1).
 module regs (
     input  logic        clk,        // clk_ref: flops on its falling edge
     input  logic        rst_n,      // asynchronous, active low
@@ -50,6 +64,8 @@ module regs (
     input  logic [1:0]  tries,
     input  logic [6:0]  band,
     input  logic [13:0] word,
+    input  logic        div_rstb,   // the divider's reset (sequencer), before this edge
+    input  logic        rstb_d,     // div_rstb after this edge
     // fields
     output logic        enable,
     output logic        open_loop,
@@ -85,8 +101,10 @@ module regs (
 
     logic [5:0] ratio, ratio_d;     // RATIO as written; its value after this edge
     logic       fc_pend;            // fc changed at the last edge: fc_req toggles at this one
-    logic [3:0] fc_hold;            // edges left of the hold after a toggle
+    logic [3:0] fc_hold;            // edges left of the hold after a toggle or a release
+    logic       fc_busy;            // STATUS.fc_busy: a handshake or a hold pending
     assign ratio_d = (reg_we && reg_addr == A_RATIO) ? reg_wdata[5:0] : ratio;
+    assign fc_busy = fc_pend || (fc_hold != 4'd0) || (ratio != fc) || !div_rstb;
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -94,6 +112,14 @@ module regs (
             fc_req  <= 1'b0;
             fc_pend <= 1'b0;
             fc_hold <= 4'd0;
+        end else if (!rstb_d) begin
+            // the divider in reset after this edge (div_rstb falls here or stays low): fc
+            // holds, fc_req cleared with the divider's synchroniser, any handshake ended; the
+            // hold starts again at the release: FC_HOLD here, so FC_HOLD - 1 at the release
+            // edge r and fc free at r + FC_HOLD
+            fc_req  <= 1'b0;
+            fc_pend <= 1'b0;
+            fc_hold <= FC_HOLD;
         end else if (fc_pend) begin
             // the toggle at edge t; the hold counts edges t+1 .. t+7 down, so fc may change
             // again at t+8 at the earliest: FC_HOLD = 8 cycles (32 ns) after the toggle
@@ -162,7 +188,7 @@ module regs (
             A_LOCKWIN:  reg_rdata = {m_thr, win};
             A_BAND:     reg_rdata = {9'd0, band_pre};
             A_FINE:     reg_rdata = {2'd0, fine_pre};
-            A_STATUS:   reg_rdata = {6'd0, tries, trk, state, sat, ovf, lol, locked};
+            A_STATUS:   reg_rdata = {5'd0, fc_busy, tries, trk, state, sat, ovf, lol, locked};
             A_TUNE:     reg_rdata = {9'd0, band};
             A_FINEWORD: reg_rdata = {2'd0, word};
             A_GAINACQ:  reg_rdata = {kia, kpa};

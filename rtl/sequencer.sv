@@ -85,6 +85,7 @@ module sequencer (
     input  logic       fb_dead,    // lock_detect: no feedback edge over a lock window (RUN)
     output logic       en_dco,
     output logic       div_rstb,
+    output logic       rstb_d,     // div_rstb after this edge (its next value): regs' fc hold
     output logic [6:0] band,
     output logic       bs_start,   // to band_search: begin at this edge
     output logic       abort,      // to band_search: not searching
@@ -118,6 +119,29 @@ module sequencer (
     assign run      = (state == S_RUN) && !open_loop && enable && !restart;
     assign state_o  = state;
 
+    // div_rstb's next value, the one place it is decided: low at once on a disable, a restart
+    // or a retry; high at the release edges (LOAD, ALIGN, a search trial's release); low at a
+    // trial's or the band correction's restart and at the end of START
+    always_comb begin
+        rstb_d = div_rstb;
+        if (!enable || restart || retry) rstb_d = 1'b0;
+        else begin
+            case (state)
+                S_IDLE, S_PARK: ;
+                S_LOAD:   rstb_d = 1'b1;
+                S_RELEASE: ;
+                S_START:  if (cnt) rstb_d = 1'b0;
+                S_ALIGN:  rstb_d = 1'b1;
+                S_SEARCH: begin
+                    if (bs_rel) rstb_d = 1'b1;
+                    if (bs_rst) rstb_d = 1'b0;
+                end
+                S_RUN:    if (bs_corr) rstb_d = 1'b0;
+                default:  rstb_d = 1'b0;
+            endcase
+        end
+    end
+
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state    <= S_IDLE;
@@ -128,6 +152,7 @@ module sequencer (
             srch     <= 1'b0;
             tries    <= 2'd0;
         end else begin
+            div_rstb <= rstb_d;
             if (wr_band)                              band <= wdata_band;
             else if (state == S_IDLE || (state == S_LOAD && preset)) band <= band_pre;
             else if (state == S_LOAD)                 band <= BAND_FIRST;
@@ -136,19 +161,16 @@ module sequencer (
                 state    <= S_IDLE;
                 cnt      <= 1'b0;
                 en_dco   <= 1'b0;
-                div_rstb <= 1'b0;
             end else if (restart) begin
                 state    <= S_LOAD;
                 cnt      <= 1'b0;
                 en_dco   <= 1'b0;
-                div_rstb <= 1'b0;
                 tries    <= 2'd0;
             end else if (retry) begin
                 // park the ring and the divider, then the start again from LOAD
                 state    <= S_PARK;
                 cnt      <= 1'b0;
                 en_dco   <= 1'b0;
-                div_rstb <= 1'b0;
                 tries    <= tries + 2'd1;
             end else begin
                 case (state)
@@ -161,7 +183,6 @@ module sequencer (
                         srch     <= 1'b0;
                         // release the divider while the ring is parked
                         state    <= S_RELEASE;
-                        div_rstb <= 1'b1;
                     end
                     S_RELEASE: begin
                         // start the ring one edge after the release
@@ -172,7 +193,6 @@ module sequencer (
                     S_START: begin
                         cnt <= ~cnt;
                         if (cnt) begin
-                            div_rstb <= 1'b0;
                             if (preset) state <= S_ALIGN;
                             else begin
                                 // the search's first trial: divider reset, ring running
@@ -184,11 +204,8 @@ module sequencer (
                     S_ALIGN: begin
                         // the preset start's restart: released with the ring running
                         state    <= S_RUN;
-                        div_rstb <= 1'b1;
                     end
                     S_SEARCH: begin
-                        if (bs_rel) div_rstb <= 1'b1;
-                        if (bs_rst) div_rstb <= 1'b0;
                         if (bs_done) state <= S_RUN;
                     end
                     S_RUN: begin
@@ -196,13 +213,11 @@ module sequencer (
                         // the next edge, where band_search closes the loop again
                         if (bs_corr) begin
                             state    <= S_SEARCH;
-                            div_rstb <= 1'b0;
                         end
                     end
                     default: begin
                         state    <= S_IDLE;
                         en_dco   <= 1'b0;
-                        div_rstb <= 1'b0;
                     end
                 endcase
             end

@@ -39,7 +39,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model.logic_twin import AsrotaLogic  # noqa: E402
+from model.logic_twin import RST_SYNC, AsrotaLogic  # noqa: E402
 
 RTL = [ROOT / "rtl" / f for f in ("pi_filter.sv", "dsm.sv", "fb_count.sv", "lock_detect.sv",
                                   "band_search.sv", "sequencer.sv", "regs.sv", "asrota_ctrl.sv")]
@@ -66,6 +66,8 @@ module tb_twin;
                      .fc_req, .locked, .lol, .ovf, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
 
     initial begin
+        // rst_n released between two edges; the stimulus's first rows are the reset
+        // synchroniser's RST_SYNC edges (rtl_trace's lead), still in reset
         rst_n = 1'b0;
         #1000 rst_n = 1'b1;
         fd = $fopen("stim.txt", "r");
@@ -100,6 +102,11 @@ endmodule
 
 class ToolError(RuntimeError):
     pass
+
+
+# cycles a band search from its start to the closed loop may take in the stimulus: nine
+# steps of a restart (two edges) and at most SEARCH.W = 16 decisions each, with room
+SEARCH_BOUND = 9 * (2 + 16) + 20
 
 
 # ---- stimulus: the twin closed around a small ideal loop ------------------------------------
@@ -221,12 +228,20 @@ def make_stimulus(seed: int = 7):
         up = p.decide()
         stim.append((up, p.fb, w))
         p.codes(twin.clock(up, p.fb))
+    # the search runs its nine steps (each a restart and at most SEARCH.W = 16 decisions, with
+    # its settle decisions S = 0) and closes the loop: within SEARCH_BOUND cycles, or the
+    # stimulus does not reach what it is for and the test fails here
     seen_search = False
-    while not (seen_search and twin.state == 4):
+    for _ in range(SEARCH_BOUND):
+        if seen_search and twin.state == 4:
+            break
         up = p.decide()
         stim.append((up, p.fb, None))
         p.codes(twin.clock(up, p.fb))
         seen_search = seen_search or twin.state == 5
+    else:
+        raise AssertionError(f"the stimulus's search of step 6 did not close the loop within "
+                             f"{SEARCH_BOUND} cycles (state {twin.state})")
     for i in range(320):
         u = 1 if i < 100 else 0        # pin at 0: band - 1; pin at 32.0: back; again: ovf
         twin.clock(u, 1)
@@ -281,10 +296,13 @@ def make_stimulus(seed: int = 7):
     return stim
 
 
-def twin_trace(stim, logic_cls=AsrotaLogic):
-    twin = logic_cls()
+def twin_trace(stim, logic_cls=AsrotaLogic, lead=RST_SYNC):
+    """The twin's rows from rst_n's release (reset(synchroniser=True)): `lead` idle rows first
+    (no write, up 0, no feedback edge; RST_SYNC: the synchroniser's edges, so the stimulus
+    starts at the logic's first edge), then the stimulus; every row returned."""
+    twin = logic_cls(synchroniser=True)
     rows = []
-    for up, nf, w in stim:
+    for up, nf, w in [(0, 0, None)] * lead + list(stim):
         if w is not None:
             twin.write(*w)
         o = twin.clock(up, nf)
@@ -294,9 +312,11 @@ def twin_trace(stim, logic_cls=AsrotaLogic):
     return rows
 
 
-def rtl_trace(stim, sources=None, work=None):
-    """The RTL's rows for the stimulus under Icarus: sources default rtl/ (a patched copy for
-    the slip tests), work files in work (default build/rtl/twin)."""
+def rtl_trace(stim, sources=None, work=None, lead=RST_SYNC):
+    """The RTL's rows for the stimulus under Icarus from rst_n's release, `lead` idle rows
+    first (as twin_trace): sources default rtl/ (a patched copy for the slip tests), work
+    files in work (default build/rtl/twin)."""
+    stim = [(0, 0, None)] * lead + list(stim)
     sources = RTL if sources is None else sources
     work = WORK if work is None else Path(work)
     for tool in ("iverilog", "vvp"):
@@ -362,8 +382,9 @@ def test_twin_equals_rtl_every_cycle():
     for k, (g, w) in enumerate(zip(got, want)):
         if g != w:
             diff = {f: (gv, wv) for f, gv, wv in zip(FIELDS, g, w) if gv != wv}
+            j = k - RST_SYNC                  # the stimulus's row (after the lead rows)
             raise AssertionError(f"cycle {k}: RTL != twin (RTL, twin): {diff}; "
-                                 f"stimulus {stim[max(0, k - 3):k + 1]}")
+                                 f"stimulus {stim[max(0, j - 3):max(0, j + 1)]}")
 
 
 def test_twin_lock_and_search_equations():
@@ -404,7 +425,7 @@ def _both(stim):
     want = twin_trace(stim)
     got = rtl_trace(stim)
     assert got == want, "RTL and twin differ on a known-answer scenario"
-    return [dict(zip(FIELDS, r)) for r in got]
+    return [dict(zip(FIELDS, r)) for r in got[RST_SYNC:]]
 
 
 def _preset_start_locked(n_after=460):
@@ -434,8 +455,8 @@ def test_known_gear_stages_and_lock_cycle():
         assert (rows[k]["kp_f"], rows[k]["ki_f"]) == g, (k, rows[k]["kp_f"], rows[k]["ki_f"])
     # the reset values of every register, read at all 16 addresses before the first write
     reset = {0x0: 0x0000, 0x1: 0x0005, 0x2: 0x0403, 0x3: 0x0440, 0x4: 0x0040, 0x5: 0x1000,
-             0x6: 0x0000, 0x7: 0x0040, 0x8: 0x1000, 0x9: 0xFFC0, 0xA: 0x0027, 0xB: 0x1010,
-             0xC: 0x0310}
+             0x6: 0x0400, 0x7: 0x0040, 0x8: 0x1000, 0x9: 0xFFC0, 0xA: 0x0027, 0xB: 0x1010,
+             0xC: 0x0310}                 # STATUS: fc_busy (bit 10) 1 while div_rstb is low
     first = _both([(0, 0, None)])[0]
     for a in range(16):
         assert first[f"rdata{a:X}"] == reset.get(a, 0), hex(a)
@@ -452,24 +473,105 @@ def test_known_fine_thermometer_bits():
     assert rows[6]["fine"] == 0x00000001                                 # 1 unit: fine[0]
 
 
+# CTRL = 0x7 (enable, open loop, preset start) at cycle 0: the sequencer's start (register
+# map, start-up sequence): div_rstb rises at +2, falls at +5 (the preset start's aligned
+# restart), rises again at +6 and stays high (open loop: the codes hold, no search)
+OPEN_START = [(0, 0, (0x0, 0x0007))]
+
+
 def test_known_fc_handshake():
-    """RATIO 0x38 written at cycle 2: fc 0x38 after that edge, fc_req toggles one edge later
-    (cycle 3) and both hold for FC_HOLD = 8 cycles; writes at cycles 5, 6 and 7 (inside the
-    hold) read back at once and the last (0x2B) goes out at cycle 11, fc_req at 12."""
-    stim = [(0, 0, None), (0, 0, None), (0, 0, (0x1, 0x38)), (0, 0, None), (0, 0, None),
-            (0, 0, (0x1, 0x10)), (0, 0, (0x1, 0x22)), (0, 0, (0x1, 0x2B))]
+    """After the open-loop start (div_rstb high from cycle 6, its release hold over at 14):
+    RATIO 0x38 written at cycle 20: fc 0x38 after that edge, fc_req toggles one edge later
+    (cycle 21) and both hold for FC_HOLD = 8 cycles; writes at cycles 23, 24 and 25 (inside the
+    hold) read back at once and the last (0x2B) goes out at cycle 29, fc_req at 30."""
+    stim = OPEN_START + [(0, 0, None)] * 19
+    stim += [(0, 0, (0x1, 0x38)), (0, 0, None), (0, 0, None),
+             (0, 0, (0x1, 0x10)), (0, 0, (0x1, 0x22)), (0, 0, (0x1, 0x2B))]
     stim += [(0, 0, None)] * 24
     rows = _both(stim)
     fc = [r["fc"] for r in rows]
     req = [r["fc_req"] for r in rows]
-    assert fc[:2] == [0x05, 0x05] and req[:3] == [0, 0, 0]
-    assert fc[2:11] == [0x38] * 9 and req[3:12] == [1] * 9
-    assert fc[11:] == [0x2B] * (len(rows) - 11) and req[12:] == [0] * (len(rows) - 12)
-    assert [r["rdata1"] for r in rows[4:8]] == [0x38, 0x10, 0x22, 0x2B]
+    assert [r["div_rstb"] for r in rows[:8]] == [0, 0, 1, 1, 1, 0, 1, 1]
+    assert fc[:20] == [0x05] * 20 and req[:21] == [0] * 21
+    assert fc[20:29] == [0x38] * 9 and req[21:30] == [1] * 9
+    assert fc[29:] == [0x2B] * (len(rows) - 29) and req[30:] == [0] * (len(rows) - 30)
+    assert [r["rdata1"] for r in rows[22:26]] == [0x38, 0x10, 0x22, 0x2B]
     # fc changes only where fc_req does not, and fc_req toggles one edge after each change
     for k in range(1, len(rows)):
         if fc[k] != fc[k - 1]:
             assert req[k] == req[k - 1] and req[k + 1] != req[k], k
+    # STATUS.fc_busy after each edge: 1 while div_rstb is low or a hold counts (the release's
+    # at 6 .. 12: a write at 14, the hold's end, goes out at once), 0 after 13 to 19, 1 from
+    # the write (20) through the second hold (toggle at 30, counting to 36), 0 from 37
+    busy = [r["rdata6"] >> 10 & 1 for r in rows]
+    assert busy[:13] == [1] * 13 and busy[13:20] == [0] * 7, busy[:20]
+    assert busy[20:37] == [1] * 17 and busy[37:] == [0] * (len(rows) - 37), busy[20:40]
+
+
+def _one_load(rows, w, new, old):
+    """The write of RATIO = new at cycle w (fc old before it) loaded whole: RATIO reads new
+    from w; fc takes new once, at the first cycle c >= w where div_rstb has been high at c
+    and the FC_HOLD cycles before it (its last release at c - FC_HOLD or earlier) and no
+    handshake is under way; fc_req toggles once after w, at c + 1; fc steady while div_rstb is
+    low and for FC_HOLD cycles from each release; fc_req 0 at every edge where div_rstb is
+    low.  Returns c."""
+    from model.logic_twin import FC_HOLD
+    fc = [r["fc"] for r in rows]
+    req = [r["fc_req"] for r in rows]
+    rb = [r["div_rstb"] for r in rows]
+    assert all(r["rdata1"] == new for r in rows[w:]), "RATIO does not read back the write"
+    assert fc[w - 1] == old
+    c = next(k for k in range(max(w, FC_HOLD), len(rows)) if all(rb[k - FC_HOLD:k + 1]))
+    assert fc[w:c] == [old] * (c - w) and fc[c:] == [new] * (len(rows) - c), (c, fc[w:c + 2])
+    toggles = [k for k in range(w, len(rows)) if req[k] != req[k - 1]]
+    assert toggles == [c + 1], (toggles, c)
+    assert all(req[k] == 0 for k in range(len(rows)) if rb[k] == 0)
+    for k in range(1, len(rows)):
+        if rb[k] and not rb[k - 1]:                      # a release at k
+            assert len(set(fc[k - 1:k + FC_HOLD])) == 1, k   # steady from the low through the hold
+    return c
+
+
+def test_known_fc_write_at_the_release():
+    """A RATIO write (0x38) at the very edge that releases div_rstb (the open-loop start's
+    release at cycle 6): held through the release's hold, fc 0x38 at 6 + FC_HOLD = 14 and
+    fc_req's one toggle at 15; no fc_req edge before (fc_req 0 from reset, no reload)."""
+    stim = OPEN_START + [(0, 0, None)] * 5 + [(0, 0, (0x1, 0x38))] + [(0, 0, None)] * 30
+    rows = _both(stim)
+    assert [r["div_rstb"] for r in rows[5:8]] == [0, 1, 1]
+    assert _one_load(rows, 6, 0x38, 0x05) == 14
+    fc = [r["fc"] for r in rows]
+    req = [r["fc_req"] for r in rows]
+    assert fc[:14] == [0x05] * 14 and fc[14:] == [0x38] * (len(rows) - 14)
+    assert req[:15] == [0] * 15 and req[15:] == [1] * (len(rows) - 15)
+
+
+def _search_with_handshake(w_search):
+    """The open-loop start, a handshake done (RATIO 0x38 at cycle 20: fc_req 1 from 21), then
+    CTRL = 0x9 (enable, restart) at 40: the restart, seen at 41, drops div_rstb there; a band
+    search from 45 whose decisions toggle every cycle, so each comparison ends at its second
+    transition and div_rstb is pulsed every 4 edges; RATIO 0x2B written at w_search."""
+    stim = OPEN_START + [(0, 0, None)] * 19 + [(0, 0, (0x1, 0x38))] + [(0, 0, None)] * 19
+    stim += [(0, 1, (0x0, 0x0009))]
+    for k in range(41, 160):
+        stim.append((k & 1, 1, (0x1, 0x2B) if k == w_search else None))
+    return stim
+
+
+def test_known_fc_write_during_a_search_trial():
+    """fc_req, 1 after the first handshake, is cleared at the restart's edge (41), where
+    div_rstb falls, and stays 0 with no reload through the search; RATIO 0x2B written during
+    a band-search trial (cycle 52, div_rstb pulsed every four edges) goes out once, whole,
+    FC_HOLD cycles after the search's last release, fc_req toggling once after it."""
+    rows = _both(_search_with_handshake(52))
+    rb = [r["div_rstb"] for r in rows]
+    req = [r["fc_req"] for r in rows]
+    assert req[21:41] == [1] * 20 and rb[40] == 1 and rb[41] == 0 and req[41] == 0
+    assert any(r["state"] == 5 for r in rows[45:52])                  # searching
+    assert sum(1 for k in range(45, 60) if rb[k] and not rb[k - 1]) >= 3   # pulsed
+    c = _one_load(rows, 52, 0x2B, 0x38)
+    assert rows[c - 9]["div_rstb"] == 0 and c > 60                     # after the search's pulses
+    assert all(r["state"] == 4 for r in rows[c - 8:c + 1])             # the loop runs
 
 
 def test_known_frequency_check():
@@ -591,7 +693,7 @@ def _rows(stim, sources=None, logic_cls=AsrotaLogic, work=None):
     want = twin_trace(stim, logic_cls)
     got = rtl_trace(stim, sources, work)
     assert got == want, "RTL and twin differ on a known-answer scenario"
-    return [dict(zip(FIELDS, r)) for r in got]
+    return [dict(zip(FIELDS, r)) for r in got[RST_SYNC:]]
 
 
 def slipped_copy(name: str, dest: Path):
@@ -799,3 +901,29 @@ def test_slip_patches_say_so():
         text = (SLIPS / f"{name}.patch").read_text()
         assert text.startswith("Deliberate test bug:"), name
         assert "+++ b/rtl/" in text and "+++ b/model/logic_twin.py" in text, name
+
+
+def test_known_reset_synchroniser_edges():
+    """From rst_n's release with no lead rows: the two falling edges of the reset synchroniser
+    are still in reset, so RATIO (0x38) and BAND (17) written there are lost; FINE (0x0123),
+    written at the third edge, is taken.  The RTL and the twin (reset(synchroniser=True))
+    edge for edge; a twin started out of reset (reset()) takes all three."""
+    stim = [(0, 0, (0x1, 0x38)), (0, 0, (0x4, 17)), (0, 0, (0x5, 0x0123)), (0, 0, None)]
+    want = twin_trace(stim, lead=0)
+    got = rtl_trace(stim, lead=0)
+    assert got == want
+    rows = [dict(zip(FIELDS, r)) for r in got]
+    assert rows[-1]["rdata1"] == 0x05 and rows[-1]["rdata4"] == 64
+    assert rows[-1]["rdata5"] == 0x0123
+    settled = AsrotaLogic()
+    for _, _, w in stim:
+        if w:
+            settled.write(*w)
+        settled.clock(0, 0)
+    assert (settled.read(0x1), settled.read(0x4), settled.read(0x5)) == (0x38, 17, 0x0123)
+    try:
+        AsrotaLogic(synchroniser=1)
+    except ValueError:
+        pass
+    else:
+        raise AssertionError("reset(synchroniser=1) was taken")

@@ -60,7 +60,9 @@ FIELD_OUT = {"enable": 1, "open_loop": 1, "preset": 1, "ratio": 6, "kp": 8, "ki"
              "fine_pre": 14, "b0": 8, "sched_off": 1, "sw": 8, "ss": 4, "rmax": 2}
 PULSE_OUT = ("restart", "clr_lol")          # restart after the write's edge, clr_lol during it
 STATUS_IN = {"locked": 1, "lol": 1, "ovf": 1, "sat": 1, "trk": 1, "state": 3, "tries": 2,
-             "band": 7, "word": 14}
+             "band": 7, "word": 14, "div_rstb_n": 1}
+# div_rstb_n: the testbench's divider reset, driven into regs' div_rstb and rstb_d inverted
+# (0: the divider released, the fc handshake free to run; 1: held, STATUS.fc_busy set)
 # which port of regs each field of the map is (the RTL's names for the table's fields)
 FIELD_PORT = {
     ("CTRL", "enable"): "enable", ("CTRL", "open_loop"): "open_loop",
@@ -72,7 +74,7 @@ FIELD_PORT = {
     ("BAND", "band"): "band_pre", ("FINE", "fine"): "fine_pre",
     ("STATUS", "locked"): "locked", ("STATUS", "lol"): "lol", ("STATUS", "ovf"): "ovf",
     ("STATUS", "sat"): "sat", ("STATUS", "state"): "state", ("STATUS", "gear"): "trk",
-    ("STATUS", "retries"): "tries",
+    ("STATUS", "retries"): "tries", ("STATUS", "fc_busy"): "div_rstb_n",
     ("TUNE", "band"): "band", ("FINEWORD", "word"): "word",
     ("GAINACQ", "KP"): "kpa", ("GAINACQ", "KI"): "kia",
     ("SCHED", "B0"): "b0", ("SCHED", "off"): "sched_off",
@@ -98,6 +100,7 @@ def regs_tb() -> str:
     outs = "\n".join(f"    wire [{w - 1}:0] {p};" for p, w in FIELD_OUT.items() if p != "ratio")
     conns = ", ".join(f".{p}" for p in (*STATUS_IN, *(p for p in FIELD_OUT if p != "ratio"),
                                          *PULSE_OUT, "fc", "fc_req", "wr_band", "wr_word"))
+    conns = conns.replace(".div_rstb_n", ".div_rstb(!div_rstb_n), .rstb_d(!div_rstb_n)")
     ports = [p if p != "ratio" else "dut.ratio" for p in FIELD_OUT]
     fmt = " ".join(f"{p}=%0h" for p in FIELD_OUT)
     show = f'$sformatf("{fmt}", {", ".join(ports)})'
@@ -291,6 +294,10 @@ def ctrl_tb(dec: dict) -> str:
     a_tune = _only(sorted({a for a, _ in dec["read"]["band"].get(0, [])}), "band's address")
     a_word = _only(sorted({a for a, _ in dec["read"]["word"].get(0, [])}), "word's address")
     a_rat, b_r0 = _only(dec["write"]["ratio"].get(0, []), "ratio bit 0")
+    a_en, b_en = _only(dec["write"]["enable"].get(0, []), "enable")
+    a_pre, b_pre = _only(dec["write"]["preset"].get(0, []), "preset")
+    if not a_en == a_pre == a_ol:
+        raise DecodeError("enable, open_loop and preset are not at one address")
     _, b_r1 = _only(dec["write"]["ratio"].get(1, []), "ratio bit 1")
     olw = []
     for a in (a_tune, a_word):
@@ -332,6 +339,12 @@ module tb_ctrl_decode;
             rd(a[3:0], v);
             $display("R %0d %04h", a, v);
         end
+        // the reset synchroniser's two edges (no write there), then an open-loop preset start:
+        // the divider released (div_rstb high from its sixth edge), its release hold over
+        // after 20 edges, so the fc handshake runs
+        repeat (2) @(negedge clk_ref);
+        wr(4'h""" + f"{a_ol:X}" + r""", 16'd""" + f"{(1 << b_en) | (1 << b_ol) | (1 << b_pre)}" + r""");
+        repeat (20) @(negedge clk_ref);
         // the fc hold: RATIO's bit 0 then, at the next edge, bit 1; falling edges from
         // fc_req's toggle to fc's taking the second value
         req0 = fc_req;

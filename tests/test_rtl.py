@@ -84,6 +84,9 @@ module tb_reset;
         #1 sample("reset asserted, before any clock edge");
         repeat (3) @(posedge clk_ref) sample("in reset");
         #500 rst_n = 1'b1;
+        // asrota_ctrl's reset synchroniser: the logic leaves reset at the second falling
+        // edge after rst_n rises; no write before it
+        repeat (2) @(negedge clk_ref);
         sample("reset released");
         // enable the loop at a falling edge's write, then let up change
         @(posedge clk_ref);
@@ -616,9 +619,12 @@ module tb_lock;
     initial begin
         rst_n = 1'b0;
         #500 rst_n = 1'b1;
+        // asrota_ctrl's reset synchroniser: the logic leaves reset at the second falling
+        // edge after rst_n rises; no write before it
+        repeat (2) @(negedge clk_ref);
         // ---- regs: reset values of every address, field masks, read-only and unused ----
         want[0] = 16'h0000; want[1] = 16'h0005; want[2] = 16'h0403; want[3] = 16'h0440;
-        want[4] = 16'h0040; want[5] = 16'h1000; want[6] = 16'h0000; want[7] = 16'h0040;
+        want[4] = 16'h0040; want[5] = 16'h1000; want[6] = 16'h0400; want[7] = 16'h0040;
         want[8] = 16'h1000; want[9] = 16'hFFC0; want[10] = 16'h0027; want[11] = 16'h1010;
         want[12] = 16'h0310;
         for (int a = 13; a < 16; a++) want[a] = 16'h0000;
@@ -931,6 +937,9 @@ module tb_claim;
     initial begin
         rst_n = 1'b0;
         #500 rst_n = 1'b1;
+        // asrota_ctrl's reset synchroniser: the logic leaves reset at the second falling
+        // edge after rst_n rises; no write before it
+        repeat (2) @(negedge clk_ref);
         wr(4'h4, 16'h002F);                      // band preset 47 (fine preset: reset 16.0)
         // ---- claim from acquisition: exactly M in two claim windows ----
         tg = '0; gap = '0;
@@ -1098,6 +1107,9 @@ module tb_retry;
     initial begin
         rst_n = 1'b0;
         #500 rst_n = 1'b1;
+        // asrota_ctrl's reset synchroniser: the logic leaves reset at the second falling
+        // edge after rst_n rises; no write before it
+        repeat (2) @(negedge clk_ref);
         // the counts below were written for the tracking gains KP 24, KI 32 and a lock window
         // of 16 with M = 4 (the pin after a lock within 300 edges): set them
         wr(4'h2, 16'h2018);
@@ -1208,6 +1220,75 @@ endmodule
 """
 
 
+# The reset synchroniser (asrota_ctrl: rst_meta, rst_sync_n): rst_n released between two edges;
+# writes presented at the two falling edges after it are lost, the third is taken; rst_n low in
+# the middle of a run resets every output at once, with no clock edge.
+SYNC_TB = r"""
+`timescale 1ps/1ps
+module tb_sync;
+    logic rst_n;
+    logic clk_ref = 1'b0, up = 1'b0, reg_we = 1'b0;
+    logic [3:0] reg_addr = 4'h0;
+    logic [15:0] reg_wdata = 16'h0;
+    wire en_dco, div_rstb, dsm, fc_req, locked, lol, ovf;
+    wire [6:0] band;
+    wire [31:0] fine;
+    wire [5:0] fc;
+    wire [15:0] reg_rdata;
+    wire fb = clk_ref;
+""" + CHECK_TASK + r"""
+    asrota_ctrl dut (.clk_ref, .rst_n, .up, .fb, .en_dco, .div_rstb, .band, .fine, .dsm, .fc,
+                     .fc_req, .locked, .lol, .ovf, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
+    always #2000 clk_ref = ~clk_ref;
+    // a write at the next falling edge (set up at the rising edge before it)
+    task automatic wr(input logic [3:0] a, input logic [15:0] d);
+        @(posedge clk_ref); reg_addr = a; reg_wdata = d; reg_we = 1'b1;
+        @(posedge clk_ref); reg_we = 1'b0;
+    endtask
+    task automatic rd(input logic [3:0] a, output logic [15:0] v);
+        reg_addr = a;
+        #1 v = reg_rdata;
+    endtask
+    logic [15:0] v0, v4, v5, v1;
+    initial begin
+        rst_n = 1'b0;
+        #500 rst_n = 1'b1;                       // between the edges at 0 and 4 ns
+        wr(4'h4, 16'h0011);                      // falling edge 4 ns: rst_meta rises, lost
+        check("sync_meta_first", dut.rst_meta === 1'b1 && dut.rst_sync_n === 1'b0, "");
+        wr(4'h5, 16'h0123);                      // 12 ns, the third edge: taken
+        // (wr presents a write at every other edge; one at the synchroniser's second edge is
+        // presented by hand after the second release below)
+        rd(4'h4, v4); rd(4'h5, v5);
+        check("sync_first_edge_lost_third_taken", v4 === 16'h0040 && v5 === 16'h0123,
+              $sformatf("BAND %h FINE %h", v4, v5));
+        // run the loop (preset start), then rst_n low in a clock's high phase: every output
+        // and register at its reset value at once, before any edge
+        wr(4'h0, 16'h0005);
+        repeat (8) @(negedge clk_ref);
+        check("sync_running", en_dco === 1'b1 && div_rstb === 1'b1 && dut.state == 4, "");
+        @(posedge clk_ref); #500 rst_n = 1'b0; #1;
+        rd(4'h0, v0); rd(4'h5, v5);
+        check("sync_assert_at_once", en_dco === 1'b0 && div_rstb === 1'b0 && dut.state == 0
+              && v0 === 16'h0000 && v5 === 16'h1000 && fine === 32'h0000ffff
+              && dut.rst_sync_n === 1'b0, $sformatf("CTRL %h FINE %h", v0, v5));
+        // released in the high phase before the falling edge at t: writes at t and t + 4 ns
+        // (the synchroniser's two edges) are lost, at t + 8 ns taken
+        #100 rst_n = 1'b1;
+        reg_addr = 4'h1; reg_wdata = 16'h0038; reg_we = 1'b1;     // t
+        @(negedge clk_ref); #100 reg_addr = 4'h4; reg_wdata = 16'h0022;   // t + 4 ns
+        @(negedge clk_ref); #100 reg_addr = 4'h5; reg_wdata = 16'h0456;   // t + 8 ns
+        @(negedge clk_ref); #100 reg_we = 1'b0;
+        rd(4'h1, v1); rd(4'h4, v4); rd(4'h5, v5);
+        check("sync_two_edges_lost", v1 === 16'h0005 && v4 === 16'h0040 && v5 === 16'h0456,
+              $sformatf("RATIO %h BAND %h FINE %h", v1, v4, v5));
+        $display("checks = %0d", checks);
+        $display("fails = %0d", fails);
+        $finish;
+    end
+endmodule
+"""
+
+
 class ToolError(RuntimeError):
     """A tool that is missing or failed."""
 
@@ -1282,6 +1363,14 @@ def test_verilator_lint():
                                *map(str, extra), *map(str, RTL)], capture_output=True, text=True)
         assert proc.returncode == 0, proc.stderr
         assert "%Warning" not in proc.stderr, proc.stderr
+
+
+def test_reset_synchroniser():
+    """asrota_ctrl's reset synchroniser: released on the falling edge, two edges after rst_n
+    rises (writes at those two are lost, at the third taken), asserted at once."""
+    out = _icarus("sync", SYNC_TB, "tb_sync", RTL)
+    assert _figure(out, "checks") == 5, out
+    assert _figure(out, "fails") == 0, _fails(out)
 
 
 def test_reset_leaves_no_unknown_output():
@@ -1433,6 +1522,9 @@ module tb_map;
     initial begin
         rst_n = 1'b0;
         #500 rst_n = 1'b1;
+        // asrota_ctrl's reset synchroniser: the logic leaves reset at the second falling
+        // edge after rst_n rises; no write before it
+        repeat (2) @(negedge clk_ref);
 """ + "\n".join(lines) + r"""
         for (int a = 0; a < 16; a++) begin
             rd(a[3:0], v);

@@ -6,7 +6,11 @@ change the table or the source text and run the command again. -->
 The register block of the logic `asrota_ctrl` (rtl/regs.sv): 16 addresses of 16 bits on the
 port `reg_addr[3:0] reg_wdata[15:0] reg_we reg_rdata[15:0]`.  A write takes effect on the
 falling reference edge (`clk_ref`) at which `reg_we` is high; `reg_rdata` is combinational from
-`reg_addr`.  All registers return to their reset values on `rst_n` low (asynchronous).
+`reg_addr`.  All registers return to their reset values on `rst_n` low (asynchronous, at
+once).  The release goes through the logic's reset synchroniser (two flops on the falling
+reference edge, `rst_meta` and `rst_sync_n`): the first two falling edges after `rst_n` rises
+are still in reset, and a write presented at either is lost; the third is the first edge that
+takes a write.
 Unused bits read 0 and ignore writes; addresses 0xD to 0xF read 0 and ignore writes.
 The tables of this document are generated from the one table in `model/register_map.py`,
 which the model, the benches and the tests read, by `make registers`
@@ -40,6 +44,7 @@ open-loop mode only, reading the value in use; CTRL.restart is a pulse (write 1,
 | | | | [6:4] state | 0 | sequencer state: 0 idle, 1 load, 2 divider released (DCO parked), 3 DCO started, 4 loop running, 5 band search, 6 parked for a retry, 7 divider restarted for a preset start |
 | | | | [7] gear | 0 | 1: from the first lock until a new start, the gains step down a window at a time to the tracking gains (GAIN); 0: acquisition gains (GAINACQ) |
 | | | | [9:8] retries | 0 | retries of a dead start, or of a ring that stopped while the loop ran, used by this start (below); cleared by a new start (enable, CTRL.restart) |
+| | | | [10] fc_busy | 1 | 1 while an fc handshake or hold is pending (below, "fc to the phase divider"): a RATIO value not yet out to fc, fc_req's toggle due or its hold counting, or the divider held in reset (div_rstb low, in idle too) or inside the hold after its release; 0: a RATIO write now reaches fc at its own edge and the last value written is out. 1 after reset (div_rstb low) |
 | 0x7 | TUNE | r, w (open loop) | [6:0] band | 64 | coarse band in use (`band[6:0]`); a write in open-loop mode sets it |
 | 0x8 | FINEWORD | r, w (open loop) | [13:0] word | 0x1000 | current fine word (integer [13:8], fraction [7:0]); a write in open-loop mode sets it (values above 32.0 give 32.0) |
 | 0x9 | GAINACQ | rw | [7:0] KP | 192 | acquisition proportional gain (until the first lock; then the gear's stages, max(GAIN.KP, KP >> stage)), as GAIN.KP; 192 is 8.72 units at band 54. Writing GAINACQ equal to GAIN starts the loop at its tracking gains from the first cycle (max(tracking, acquisition >> stage) is then the tracking gain) |
@@ -62,7 +67,7 @@ Reset values of the whole registers (reg_rdata after reset):
 | LOCKWIN | 0x0440 |
 | BAND | 0x0040 |
 | FINE | 0x1000 |
-| STATUS | 0x0000 |
+| STATUS | 0x0400 |
 | TUNE | 0x0040 |
 | FINEWORD | 0x1000 |
 | GAINACQ | 0xFFC0 |
@@ -264,15 +269,27 @@ raises ovf as before.
 `fc_req` (all on falling reference edges):
 
 * after reset fc = 0x05 (RATIO's reset), fc_req = 0;
-* a RATIO value other than fc's reaches fc at an edge where no handshake runs (the write's
-  own edge when the last one is over: cycle n); fc_req toggles at the next edge (n + 1), with
-  fc steady for the whole cycle before it;
+* a RATIO value other than fc's reaches fc at an edge where no handshake runs and the divider
+  is not held (below) (the write's own edge when the last one is over: cycle n); fc_req
+  toggles at the next edge (n + 1), with fc steady for the whole cycle before it;
 * fc and fc_req then hold for FC_HOLD = 8 reference cycles (32 ns),
   within which the divider loads the new code; the earliest next change of fc is 8
   cycles after the toggle;
 * a RATIO write inside that time is kept in the register (RATIO reads it back at once) and
   taken to fc when the hold ends: the last value written always gets through, and fc never
   changes while a load may be under way.
+* the divider's reset (`div_rstb` low: idle, a start, each band-search trial, the band
+  correction, a retry): at the edge where div_rstb falls fc_req is cleared to 0 (the taken
+  reset clears the divider's request synchroniser, and its code latches take fc at the pins),
+  and a handshake under way ends there; fc holds while div_rstb is low and for FC_HOLD cycles
+  after the edge r where it rises (fc may change at r + 8 at the earliest), so no
+  reload follows the release.  A RATIO write in that time, at r too, reads back at once and
+  goes to fc by the handshake above when the hold ends.
+* STATUS.fc_busy is 1 while a handshake or a hold is pending (a RATIO value not yet out, the
+  toggle due, the hold counting, the divider in reset or inside the hold after its release);
+  when it reads 0, a RATIO write at the next access reaches fc at its own edge.  The bring-up
+  code writes RATIO only once it reads 0, and waits for it again after the write (bounded,
+  docs/firmware.md).
 
 The divider synchronises fc_req through two static flops on its own clock and loads all six
 bits at once at its own safe state (the architecture document).

@@ -6,7 +6,11 @@ and the table, not the document. -->
 The register block of the logic `asrota_ctrl` (rtl/regs.sv): 16 addresses of 16 bits on the
 port `reg_addr[3:0] reg_wdata[15:0] reg_we reg_rdata[15:0]`.  A write takes effect on the
 falling reference edge (`clk_ref`) at which `reg_we` is high; `reg_rdata` is combinational from
-`reg_addr`.  All registers return to their reset values on `rst_n` low (asynchronous).
+`reg_addr`.  All registers return to their reset values on `rst_n` low (asynchronous, at
+once).  The release goes through the logic's reset synchroniser (two flops on the falling
+reference edge, `rst_meta` and `rst_sync_n`): the first two falling edges after `rst_n` rises
+are still in reset, and a write presented at either is lost; the third is the first edge that
+takes a write.
 Unused bits read 0 and ignore writes; addresses 0xD to 0xF read 0 and ignore writes.
 The tables of this document are generated from the one table in `model/register_map.py`,
 which the model, the benches and the tests read, by `make registers`
@@ -211,15 +215,27 @@ raises ovf as before.
 `fc_req` (all on falling reference edges):
 
 * after reset fc = @@FC_RESET@@ (RATIO's reset), fc_req = 0;
-* a RATIO value other than fc's reaches fc at an edge where no handshake runs (the write's
-  own edge when the last one is over: cycle n); fc_req toggles at the next edge (n + 1), with
-  fc steady for the whole cycle before it;
+* a RATIO value other than fc's reaches fc at an edge where no handshake runs and the divider
+  is not held (below) (the write's own edge when the last one is over: cycle n); fc_req
+  toggles at the next edge (n + 1), with fc steady for the whole cycle before it;
 * fc and fc_req then hold for FC_HOLD = @@FC_HOLD@@ reference cycles (@@FC_HOLD_NS@@ ns),
   within which the divider loads the new code; the earliest next change of fc is @@FC_HOLD@@
   cycles after the toggle;
 * a RATIO write inside that time is kept in the register (RATIO reads it back at once) and
   taken to fc when the hold ends: the last value written always gets through, and fc never
   changes while a load may be under way.
+* the divider's reset (`div_rstb` low: idle, a start, each band-search trial, the band
+  correction, a retry): at the edge where div_rstb falls fc_req is cleared to 0 (the taken
+  reset clears the divider's request synchroniser, and its code latches take fc at the pins),
+  and a handshake under way ends there; fc holds while div_rstb is low and for FC_HOLD cycles
+  after the edge r where it rises (fc may change at r + @@FC_HOLD@@ at the earliest), so no
+  reload follows the release.  A RATIO write in that time, at r too, reads back at once and
+  goes to fc by the handshake above when the hold ends.
+* STATUS.fc_busy is 1 while a handshake or a hold is pending (a RATIO value not yet out, the
+  toggle due, the hold counting, the divider in reset or inside the hold after its release);
+  when it reads 0, a RATIO write at the next access reaches fc at its own edge.  The bring-up
+  code writes RATIO only once it reads 0, and waits for it again after the write (bounded,
+  docs/firmware.md).
 
 The divider synchronises fc_req through two static flops on its own clock and loads all six
 bits at once at its own safe state (the architecture document).
