@@ -33,8 +33,10 @@
 // write a line, in hex, 40 bits:
 //     CCCCAADDDD   cycle[15:0], address[7:0] (only [3:0] used), data[15:0]
 // e.g. `0000000005` sets CTRL.enable with the preset start (no band search) at cycle 0.  The
-// cycle count is the number of falling clk_ref edges since rst_n rose; the first such edge is
-// cycle 0.  Lines are performed in file
+// cycle count is the number of falling clk_ref edges since the logic left reset: asrota_ctrl's
+// reset synchroniser holds it in reset for the two falling edges after rst_n rises (a write
+// there would be lost), so the count waits for its rst_sync_n and cycle 0 is the third falling
+// edge after rst_n rose, the logic's first.  Lines are performed in file
 // order, one a cycle, each at the first cycle >= its own (lines with equal cycles go on
 // consecutive cycles).  At most 64 lines; no file, no writes.
 // A line whose cycle has bit 15 set is timed from the lock flag instead: cycle = 0x8000 + k
@@ -88,8 +90,10 @@ module asrota_cosim (
                             : (cur[39:24] <= cyc);
     assign reg_we = !ptr[6] && (cur[39:24] != 16'hFFFF) && due;
 
-    always_ff @(negedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
+    // reset as the logic's own flops are: by its synchroniser's rst_sync_n (asserted with
+    // rst_n, released two falling edges after it), so no cycle is counted while it is in reset
+    always_ff @(negedge clk_ref or negedge u_ctrl.rst_sync_n) begin
+        if (!u_ctrl.rst_sync_n) begin
             cyc    <= 16'd0;
             ptr    <= 7'd0;
             lk_cyc <= 15'd0;

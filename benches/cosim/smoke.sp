@@ -10,11 +10,14 @@
 * clock: one edge a cycle, so the frequency check never trips).
 * Stimulus: up = 1 until 200.5 ns, 0 until 400.5 ns, then toggling every reference cycle
 * (changes 0.5 ns after ref's rising edge, as the detector's latch would change).
+* Reset: rst_n low over the falling edge at 2 ns and rising at 3 ns; the logic's reset
+* synchroniser holds it in reset at the falling edges at 6 and 10 ns, and the wrapper counts its
+* write cycles from the logic's first edge, 14 ns (cycle 0).
 * Sequencer edges (falling clk_ref edges from the write at 14 ns): div_rstb at 22 ns,
 * en_dco at 26 ns, div_rstb low at 34 ns and high at 38 ns (the preset start's aligned restart),
 * loop closed at 38 ns, first filter update at 42 ns (fine_40, fine_43).
 .param vdd=0.7 tref=4n trise=20p tbr=1p
-.param trst=11n tup0=200.5n tup1=400.5n
+.param trst=3n tup0=200.5n tup1=400.5n
 
 * ---- stimulus (ideal sources: bench-only) ----
 Vclk clk 0 pulse(0 {vdd} 0 {trise} {trise} {tref/2-trise} {tref})

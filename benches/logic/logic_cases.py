@@ -3,7 +3,8 @@ divider and detector (benches/logic/logic_loop.py), one reference cycle at a tim
 
 The cases come from the JSON file named by LOGIC_CASES (benches/logic.py writes it); the
 per-cycle outputs of each case go, one JSON line a case, to LOGIC_RESULTS.  Each case starts
-from a reset (rst_n low, then high) and runs its own count of cycles.  Simulator time follows
+from a reset (rst_n low, then high, then the reset synchroniser's two falling edges with no
+write) and runs its own count of cycles from the logic's first edge.  Simulator time follows
 the model's: clk_ref rises every 4 ns and falls 2 ns later.  Each cycle: the plant's decision
 at the rising reference edge drives `up` (1 ps after clk_ref rises), the case's register write
 (if any) drives the register port, fb is driven as a clock with the model's feedback edges
@@ -33,6 +34,7 @@ for path in (str(HERE), str(ROOT)):
     sys.path.insert(0, path)
 
 import logic_loop  # noqa: E402
+from model.logic_twin import RST_SYNC  # noqa: E402  (the reset synchroniser's edges)
 
 
 def _int(sig) -> int:
@@ -56,6 +58,14 @@ async def _reset(dut):
     await Timer(2, unit="ns")
     dut.rst_n.value = 1
     await Timer(2, unit="ns")
+    # asrota_ctrl's reset synchroniser: the two falling edges after rst_n rises are still in
+    # reset (a write there is lost), so they are clocked here, with no write and no feedback
+    # edge, and the case's cycle 0 is the logic's first edge (as the twin's reset())
+    for _ in range(RST_SYNC):
+        dut.clk_ref.value = 0
+        await Timer(HALF_PS, unit="ps")
+        dut.clk_ref.value = 1
+        await Timer(HALF_PS, unit="ps")
 
 
 async def _run_case(dut, case: dict) -> dict:

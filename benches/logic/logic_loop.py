@@ -353,7 +353,7 @@ def plant_for(case: dict):
                   ramp=tuple(case["ramp"]) if case.get("ramp") else None,
                   dead_starts=int(case.get("dead_starts", 0)))
     writes = {int(c): (int(a), int(d)) for c, a, d in case["writes"]}
-    enable = [c for c, (a, d) in writes.items() if a == A_CTRL and d & 1]
+    enable = [c for c, (a, d) in writes.items() if a == A_CTRL and d & rm.CTRL_ENABLE]
     if len(enable) != 1:
         raise CaseError(f"case {case['name']}: one CTRL.enable write expected")
     return plant, writes, enable[0]
