@@ -21,6 +21,12 @@
 #define CTRL_RESTART ((uint16_t)(ASROTA_CTRL_ENABLE_MASK | ASROTA_CTRL_RESTART_MASK))
 /* One RATIO handshake: fc changes, fc_req toggles an edge later and both hold FC_HOLD edges. */
 #define RATIO_SPAN ((uint32_t)ASROTA_FC_HOLD + 1u)
+/* STATUS reads a wait for STATUS.fc_busy = 0 makes at most: a handshake under way with its hold
+ * (RATIO_SPAN edges), then the value kept in RATIO sent with its own (RATIO_SPAN), and a divider
+ * reset with its release hold (RATIO_SPAN: a band correction, the one restart of a running
+ * loop), with room.  A longer wait (the loop idle, a start or a band search under way, when
+ * the divider is held in reset or restarted every few edges) ends in ASROTA_ERR_RATIO. */
+#define RATIO_WAIT (4u * RATIO_SPAN)
 
 /* The ratio table of the register map: {ratio in eighths of a DCO period, fc}. */
 typedef struct {
@@ -98,8 +104,6 @@ asrota_status asrota_init(asrota_dev *dev, const asrota_io *io)
     }
     dev->io = *io;
     dev->accesses = 0u;
-    dev->ratio_out_at = 0u;
-    dev->ratio_free_at = 0u;
     dev->status = ASROTA_STATUS_RESET;
     dev->lock_window = 256u;
     dev->claim_window = 0u;
@@ -325,21 +329,6 @@ asrota_status asrota_ratio_entry(uint32_t i, uint32_t *eighths, uint16_t *fc)
     return ASROTA_OK;
 }
 
-/* The logic's handshake as the code sees it (register map, "fc to the phase divider"), with
- * n the access of a RATIO write: at once when no handshake runs (n at or past free_at), fc
- * then free again RATIO_SPAN accesses later; inside a hold the value is kept and goes out when
- * the hold ends (a write at or before that edge only replaces it). */
-static void ratio_track(asrota_dev *d, uint32_t n)
-{
-    if (n >= d->ratio_free_at) {
-        d->ratio_out_at = n;
-        d->ratio_free_at = n + RATIO_SPAN;
-    } else if (n > d->ratio_out_at) {
-        d->ratio_out_at = d->ratio_free_at;
-        d->ratio_free_at = d->ratio_out_at + RATIO_SPAN;
-    }
-}
-
 asrota_status asrota_ratio_write(asrota_dev *dev, uint16_t fc)
 {
     uint16_t back;
@@ -347,7 +336,6 @@ asrota_status asrota_ratio_write(asrota_dev *dev, uint16_t fc)
         return ASROTA_ERR_ARG;
     }
     TRY(wr(dev, ASROTA_RATIO_ADDR, fc));
-    ratio_track(dev, dev->accesses);
     TRY(rd(dev, ASROTA_RATIO_ADDR, &back));
     if (field(back, ASROTA_RATIO_FC_MASK, ASROTA_RATIO_FC_LSB) != fc) {
         return ASROTA_ERR_RATIO;
@@ -355,17 +343,22 @@ asrota_status asrota_ratio_write(asrota_dev *dev, uint16_t fc)
     return ASROTA_OK;
 }
 
+/* STATUS polled until fc_busy reads 0 (no handshake or hold pending, the divider not held:
+ * the last RATIO value is out, and a write at the next access reaches fc at its own edge),
+ * at most RATIO_WAIT reads; ASROTA_ERR_RATIO when it stays 1. */
 asrota_status asrota_ratio_settle(asrota_dev *dev)
 {
     uint32_t i;
     if (dev == NULL) {
         return ASROTA_ERR_ARG;
     }
-    /* the next access is dev->accesses + 1: wait until it may change fc again */
-    for (i = 0u; i < 3u * RATIO_SPAN && dev->accesses + 1u < dev->ratio_free_at; i++) {
+    for (i = 0u; i < RATIO_WAIT; i++) {
         TRY(rd_status(dev));
+        if (!st_bit(dev, ASROTA_STATUS_FC_BUSY_MASK)) {
+            return ASROTA_OK;
+        }
     }
-    return dev->accesses + 1u < dev->ratio_free_at ? ASROTA_ERR_RATIO : ASROTA_OK;
+    return ASROTA_ERR_RATIO;
 }
 
 asrota_status asrota_set_ratio(asrota_dev *dev, uint16_t fc)

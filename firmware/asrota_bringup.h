@@ -48,8 +48,6 @@ typedef struct {
 typedef struct {
     asrota_io io;
     uint32_t accesses;           /* accesses made through this device so far */
-    uint32_t ratio_out_at;       /* access at which the last RATIO value reaches fc */
-    uint32_t ratio_free_at;      /* first access at which a RATIO write reaches fc at once */
     uint16_t status;             /* the last STATUS read */
     uint16_t lock_window;        /* LOCKWIN.W in reference cycles (0 read as 256) */
     uint16_t claim_window;       /* LOCKCLAIM.W in reference cycles (0 read as 256) */
@@ -125,16 +123,21 @@ int asrota_ratio_eighths(uint16_t fc, uint32_t *eighths);
 /* Entry i (0 .. ASROTA_RATIO_COUNT - 1) of the ratio table; ASROTA_ERR_ARG past its end. */
 asrota_status asrota_ratio_entry(uint32_t i, uint32_t *eighths, uint16_t *fc);
 
-/* Write RATIO at once, whatever handshake runs, and read it back: a write inside the fc
- * hold is kept by the logic and reaches fc when the hold ends. */
+/* The raw write: RATIO written at once, whatever handshake or hold runs, and read back; a
+ * write inside the fc hold (or while the divider is held in reset) is kept by the logic and
+ * reaches fc when the hold ends.  asrota_set_ratio is the bring-up code's ratio write. */
 asrota_status asrota_ratio_write(asrota_dev *dev, uint16_t fc);
 
-/* Wait (bounded) until the last RATIO value has reached fc and its hold is over. */
+/* Poll STATUS (at most 4 (FC_HOLD + 1) reads) until fc_busy reads 0: the last RATIO value is
+ * out, its hold over, the divider not held in reset; ASROTA_ERR_RATIO when it stays 1 (the
+ * loop idle or a start or band search under way). */
 asrota_status asrota_ratio_settle(asrota_dev *dev);
 
-/* Set one ratio by its fc code: wait for a hold under way to end, write RATIO, read it back,
- * wait until its own hold is over (the divider has loaded it).  ASROTA_ERR_ARG for an fc
- * code not in the table (no access made). */
+/* Set one ratio by its fc code where the write can land: asrota_ratio_settle (no handshake,
+ * hold or divider reset pending), RATIO written and read back, asrota_ratio_settle again
+ * (its handshake and hold over: the divider has loaded it).  ASROTA_ERR_RATIO when a wait
+ * runs out (nothing written when the first one does), ASROTA_ERR_ARG for an fc code not in
+ * the table (no access made). */
 asrota_status asrota_set_ratio(asrota_dev *dev, uint16_t fc);
 
 /* All ASROTA_RATIO_COUNT ratios in the table's order (3 to 24), the lock checked after each

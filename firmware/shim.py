@@ -27,6 +27,7 @@ from __future__ import annotations
 
 import ctypes
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -40,13 +41,33 @@ from model import dco, divider, loop, logic_twin  # noqa: E402
 from model import register_map as rm  # noqa: E402
 
 LIB_PATH = ROOT / "build" / "firmware" / "libasrota_fw.so"
+HEADER = ROOT / "firmware" / "asrota_regs.h"   # the generated register header
 T_TARGET = 250e-12            # the locked DCO period (4.0 GHz)
 LOCK_ERR_S = 20e-12           # the lock rows' window on the detector's input time error
 CLAIM_WINDOWS = 2             # lock windows of STATUS.locked a claim rests on (the C code's)
 
 # result codes (asrota_bringup.h)
 OK, ERR_IO, ERR_ARG, ERR_NO_LOCK, ERR_CAL, ERR_RATIO, ERR_LOST_LOCK, ERR_LOL_RECOVERY = range(8)
-RATIO_COUNT = 33
+
+
+def header_define(name: str, path: Path = HEADER) -> int:
+    """The value of `#define NAME N` in the generated header (the C code's own number)."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise ImportError(f"{path} does not read: {exc}") from None
+    m = re.search(rf"^#define {re.escape(name)}\s+(0x[0-9A-Fa-f]+|\d+)u?\s*$", text, re.M)
+    if not m:
+        raise ImportError(f"{path} has no #define {name}")
+    return int(m.group(1), 0)
+
+
+# the ratio table's length: the register table's, which the header's ASROTA_RATIO_COUNT (the
+# C arrays' length) must equal
+RATIO_COUNT = len(rm.RATIOS)
+if header_define("ASROTA_RATIO_COUNT") != RATIO_COUNT:
+    raise ImportError(f"{HEADER}: ASROTA_RATIO_COUNT is not the register table's "
+                      f"{RATIO_COUNT} ratios (run make registers)")
 
 
 class FirmwareError(RuntimeError):
@@ -73,8 +94,8 @@ class Io(ctypes.Structure):
 
 
 class Dev(ctypes.Structure):
-    _fields_ = [("io", Io), ("accesses", U32), ("ratio_out_at", U32), ("ratio_free_at", U32),
-                ("status", U16), ("lock_window", U16), ("claim_window", U16)]
+    _fields_ = [("io", Io), ("accesses", U32), ("status", U16), ("lock_window", U16),
+                ("claim_window", U16)]
 
 
 class Config(ctypes.Structure):
@@ -483,9 +504,11 @@ def check_hold(shim: Shim, first_at: int, fc_a: int, fc_b: int) -> None:
 
 def check_lol_recovery(shim: Shim, rc: int, rep: dict, step_at: int) -> None:
     """A loss of lock after a frequency step at access step_at: rc OK; no lol in the twin
-    before the step; lol seen after it (the twin's lol up at that read); lol cleared (the
-    twin's lol low after the clear); relocked (check_lock from the restart on), lol low at
-    the end."""
+    before the step; lol seen after it (the twin's lol up at that read); lol cleared by the
+    recovery itself: the restart write (CTRL with restart, the relock's first access) made
+    with the twin's lol low after it, a STATUS write clearing lol between the loss and it
+    (a clear only after the relock fails); relocked (check_lock from the restart on), lol low
+    at the end."""
     _expect(rc == OK, f"rc {rc}, not OK")
     lol = shim.col("lol")
     _expect(int(lol[:step_at].max()) == 0, "lol before the step")
@@ -493,6 +516,17 @@ def check_lol_recovery(shim: Shim, rc: int, rep: dict, step_at: int) -> None:
                                                               "the step")
     _expect(int(lol[step_at:rep["lol_at"]].max()) == 1, "lol claimed while the twin had none")
     _expect(rep["clears"] >= 1 and lol[rep["cleared_at"] - 1] == 0, "lol not cleared")
+    # the restart write: C access lock_at - lock_accesses (1-based), the record's row before
+    restart = rep["relock"]["lock_at"] - rep["relock"]["lock_accesses"] - 1
+    kind, addr, data = shim.rec["kind"], shim.rec["addr"], shim.rec["data"]
+    _expect(rep["lol_at"] <= restart < len(lol) and kind[restart] == "w"
+            and addr[restart] == rm.A_CTRL and data[restart] & rm.CTRL_RESTART,
+            f"no restart write at access {restart + 1}")
+    clears = [i for i in range(rep["lol_at"], restart) if kind[i] == "w"
+              and addr[i] == rm.A_STATUS and data[i] & rm.STATUS_LOL]
+    _expect(bool(clears) and lol[restart] == 0,
+            f"lol {int(lol[restart])} at the restart write (access {restart + 1}), "
+            f"{len(clears)} clears of lol before it: not cleared by the recovery's own write")
     _expect(rep["relocked"] == 1, "not relocked")
     check_lock(shim, OK, rep["relock"], since=rep["lol_at"])
     _expect(rep["relock"]["lock_at"] > rep["lol_at"], "relock before the loss")

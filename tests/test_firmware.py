@@ -129,11 +129,13 @@ def test_walk_all_ratios(tables, table, corner):
     s = locked_shim(tables[corner], seed_of(corner, 1))
     rc, rep = s.walk()
     shim.check_walk(s, rc, rep, table)
-    # each ratio as soon as the last hold allowed: FC_HOLD + 1 edges a ratio and one read
+    # each ratio as soon as STATUS.fc_busy allowed: its write, the read-back (fc_req's toggle),
+    # FC_HOLD polls of STATUS (the last sees the hold over), the walk's lock read, the next
+    # set_ratio's one poll: FC_HOLD + 4 accesses a ratio
     loads = shim.fc_loads(s)
-    assert len(loads) == 33                 # 32 changes and the way back to ratio 3
+    assert len(loads) == shim.RATIO_COUNT   # 32 changes and the way back to ratio 3
     gaps = {b[0] - a[0] for a, b in zip(loads, loads[1:])}
-    assert gaps == {rm.FC_HOLD + 2}, gaps
+    assert gaps == {rm.FC_HOLD + 4}, gaps
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -149,6 +151,26 @@ def test_write_inside_hold_taken_after(tables, corner):
     assert shim.loaded_fc(s, s.n) == 0x2B
     t = divider.fabric_period_s(s.rec["period_s"][-1], 0x2B)
     assert t == pytest.approx(16.5 * 250e-12, rel=0.005, abs=0)
+
+
+def test_set_ratio_waits_for_the_divider_and_gives_up_bounded(tables):
+    """set_ratio only where the write can land: with the loop idle (div_rstb low, the divider
+    held: STATUS.fc_busy 1) it polls STATUS 4 (FC_HOLD + 1) times, writes nothing and returns
+    ERR_RATIO; during a start (div_rstb pulsed, its release hold) it waits, and once the loop
+    runs its write reaches fc at its own edge and the divider loads it."""
+    s = shim.Shim(tables["tt_0p70_25c"], seed=53)
+    assert s.set_ratio(0x38) == shim.ERR_RATIO
+    assert s.n == 4 * (rm.FC_HOLD + 1) and set(s.rec["kind"]) == {"r"}
+    assert all(a == rm.A_STATUS for a in s.rec["addr"])
+    assert shim.loaded_fc(s, s.n) == rm.FC_RESET and s.col("fc")[-1] == rm.FC_RESET
+    rc, rep = s.power_up()
+    shim.check_lock(s, rc, rep)
+    first = s.n
+    assert s.set_ratio(0x38) == shim.OK
+    w = next(i for i in range(first, s.n) if s.rec["kind"][i] == "w")
+    assert s.col("fc")[w] == 0x38 and s.col("fc")[w - 1] == rm.FC_RESET
+    assert shim.fc_loads(s)[-1] == (w + 1, 0x38)
+    shim.check_handshake(s)
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -334,6 +356,10 @@ BUGS = {
     # on reads where the acquisition limit cycle's tail may still exceed the 20 ps
     "claim_window_counted": ("            held = 0u;\n            skip = d->claim_window;\n",
                              "            held = 0u;\n            skip = 0u;\n"),
+    # the recovery's clear of lol left out before its restart: lol cleared only after the
+    # relock (by the clear of a lol raised while it reacquired)
+    "late_lol_clear": ("    TRY(clear_lol(dev, rep));\n    /* the loop's reach",
+                       "    /* the loop's reach"),
     # a ratio set without waiting for the fc hold: RATIO writes land inside the hold
     "no_hold_wait": ("    TRY(asrota_ratio_settle(dev));\n    TRY(asrota_ratio_write(dev, fc));\n"
                      "    return asrota_ratio_settle(dev);",
@@ -382,6 +408,22 @@ def test_bug_no_hold_wait_caught(tables, table, tmp_path):
     rc, rep = s.walk()
     with pytest.raises(shim.ExpectationError):
         shim.check_walk(s, rc, rep, table)
+
+
+def test_bug_late_lol_clear_caught(tables, tmp_path):
+    """A recovery whose lol is cleared only after the relock (the restart written with lol
+    still high) still ends OK and relocked, and check_lol_recovery fails it."""
+    lib = shim.library(build_bug(tmp_path, "late_lol_clear"))
+    g = shim.Shim(tables["tt_0p70_25c"], seed=50, lib=lib)
+    rc, rep = g.power_up()
+    shim.check_lock(g, rc, rep)
+    at = g.n + 50
+    g.step_at(at, 0.03)
+    rc, lrep = g.watch(3000)
+    assert rc == shim.OK and lrep["relocked"] == 1 and lrep["clears"] >= 1
+    assert g.col("lol")[lrep["cleared_at"] - 1] == 0        # the late clear did clear it
+    with pytest.raises(shim.ExpectationError, match="restart write"):
+        shim.check_lol_recovery(g, rc, lrep, at)
 
 
 def test_report_prints_every_case(capsys):
