@@ -93,19 +93,33 @@ targets; the measured ones are in the datasheet, each with the run that made it.
 ## fc handshake (logic to phase divider)
 `fc[5:0]` crosses from the reference's clock to the divider's as one synchronised load.  All
 logic edges are falling `clk_ref` edges (T_ref = 4 ns):
+- reset: `rst_n` (asynchronous, from the host) is asserted at once and released through the
+  logic's reset synchroniser (two flops on the falling `clk_ref` edge, `rst_meta` and
+  `rst_sync_n`): the two falling edges after `rst_n` rises are still in reset, a register
+  write there is lost, and the third is the logic's first edge;
 - after reset: `fc` = 0x05 (RATIO's reset, ratio 3), `fc_req` = 0;
-- cycle n: a new RATIO value reaches `fc` (at the write's own edge when no handshake runs);
+- cycle n: a new RATIO value reaches `fc` (at the write's own edge when no handshake runs and
+  the divider is not held, below);
 - cycle n + 1: `fc_req` toggles, so `fc` has been steady for a whole 4 ns before the toggle;
 - cycles n + 1 to n + 9: `fc` and `fc_req` hold for FC_HOLD = 8 reference cycles (32 ns) after
   the toggle; the earliest next change of `fc` is at n + 9;
 - a RATIO write inside that time is kept in the register (it reads back at once) and taken to
   `fc` when the hold ends: the last value written always gets through, never a torn one.
+- the divider's reset: at the edge where `div_rstb` falls (a start, each band-search trial, the
+  band correction, a retry, a disable) `fc_req` is cleared to 0 and a handshake under way ends;
+  `fc` holds while `div_rstb` is low and for FC_HOLD = 8 cycles after the edge r where it rises
+  (its earliest change at r + 8, its toggle at r + 9); a RATIO write in that time (at r too) is
+  kept and goes out by the handshake above when the hold ends.  STATUS.fc_busy reads 1 while a
+  handshake, a hold or a divider reset is pending.
 - The divider passes `fc_req` through two static flops on its own clock; an edge of the
   synchronised request (against a flop holding the last request taken) loads all six `fc`
   bits at once into static storage at the divider's own safe state, within FC_HOLD (32 ns) of
-  the toggle at the slowest ratio (24: 6 ns output periods).  `rstb` low clears the
-  synchroniser and the code registers take `fc` (or the divider's own fixed code, documented
-  in its file); at most one harmless reload of the same code follows the release.
+  the toggle at the slowest ratio (24: 6 ns output periods).  `rstb` low, once taken, clears
+  the synchroniser and opens the code latches, which take `fc` at the pins; its release is
+  asynchronous.  With `fc_req` 0 from the edge `rstb` falls and `fc` steady from then through
+  FC_HOLD cycles after the release, the latches close on a steady code and no reload follows
+  the release; a reset too short for the divider to take it leaves it running on its code,
+  and the `fc_req` edge the logic's clear makes then reloads the same, steady `fc`.
 - Benches that freeze `fc` tie `fc_req` to a static level through the same kind of source as
   `fc` (a real source resistance), and say so.
 

@@ -23,8 +23,7 @@ Every register access goes through two functions of an `asrota_io`:
 `int write(void *ctx, uint16_t addr, uint16_t data)`, each returning 0 when the access was
 made.  Any other value ends the call at once with `ASROTA_ERR_IO`, with no further access.
 `asrota_dev` holds the functions and what the code keeps between calls: its count of
-accesses, the fc handshake as it sees it, the last STATUS, the lock window and the claim
-window.  Every wait is a
+accesses, the last STATUS, the lock window and the claim window.  Every wait is a
 bounded count of accesses; no loop runs without a bound.
 
 ## API
@@ -35,9 +34,9 @@ bounded count of accesses; no loop runs without a bound.
 | `asrota_init` | binds a device to its access functions; makes no access | `ASROTA_ERR_ARG` for a NULL |
 | `asrota_power_up` | CTRL = 0; reads LOCKWIN.W and LOCKCLAIM.W; sets SEARCH.R; clears lol (write 1); CTRL.enable (band search from enable); for each start: waits (8 reads at most) for the start to pass its load, then for lock; restarts (CTRL.restart) a start that ends in ovf or without lock, up to `restarts` times | `ASROTA_OK` with the lock claimed, the band (TUNE) and word (FINEWORD); else `ASROTA_ERR_CAL` (ovf after every start) or `ASROTA_ERR_NO_LOCK`, the DCO stopped |
 | `asrota_relock` | CTRL.restart, then as `asrota_power_up` after its enable | as above |
-| `asrota_set_ratio` | waits until the last RATIO handshake is over, writes RATIO, reads it back, waits until its own hold is over (the divider has loaded the code) | `ASROTA_ERR_ARG` for a code not in the ratio table (no access made), `ASROTA_ERR_RATIO` when RATIO does not read back |
-| `asrota_ratio_write` | writes RATIO at once, whatever handshake runs, and reads it back | as above |
-| `asrota_ratio_settle` | waits until the last value written has reached fc and its hold is over | |
+| `asrota_set_ratio` | the bring-up code's ratio write, made only where it can land: `asrota_ratio_settle` (STATUS.fc_busy 0: no handshake, hold or divider reset pending), writes RATIO, reads it back, `asrota_ratio_settle` again (its handshake and hold over: the divider has loaded the code) | `ASROTA_ERR_ARG` for a code not in the ratio table (no access made), `ASROTA_ERR_RATIO` when RATIO does not read back or a wait runs out (nothing written when the first one does) |
+| `asrota_ratio_write` | the raw write: RATIO at once, whatever handshake, hold or divider reset runs (the logic keeps it and sends it when the hold ends), and read back | as above |
+| `asrota_ratio_settle` | reads STATUS until fc_busy reads 0, at most 4 (FC_HOLD + 1) = 36 reads | `ASROTA_ERR_RATIO` when it stays 1 (the loop idle: div_rstb low; a start or a band search under way) |
 | `asrota_walk_ratios` | `asrota_set_ratio` for all 33 rows of the ratio table (3 to 24), STATUS checked after each, then back to ratio 3 (`ASROTA_FC_RESET`) | `ASROTA_ERR_LOST_LOCK` when lock fell during the walk |
 | `asrota_watch_lock` | reads STATUS up to `watch` times; at a loss (lol or locked low): clears lol, restarts with a band search, waits for lock, clears a lol raised while it reacquired, and checks that lol stays low and lock holds over one more lock window | `ASROTA_OK` (no loss, or relocked), `ASROTA_ERR_LOL_RECOVERY` (DCO stopped) |
 | `asrota_stop` | CTRL = 0, then STATUS until the sequencer is idle (8 reads at most) | |
@@ -68,13 +67,17 @@ allow; with two windows none did, nor any of the 90 power-ups with their ratio w
 code of commit fbb89d6, two windows: the claim as committed in 92c4d8d; the sweep's script was
 not kept in the project).
 
-**The fc handshake**: the code keeps the logic's rule (register map, "fc to the phase
-divider") as two counts: the access at which the last RATIO value reaches fc and the first
-access from which a write reaches fc at once (FC_HOLD + 1 edges after a change).  A write at
-or past the second is taken at its own edge; a write inside a hold is kept by the logic and
-goes out when the hold ends, and the code moves both counts on by one handshake.
-`asrota_set_ratio` never writes inside a hold, so in the walk each ratio takes FC_HOLD + 2
-accesses (the write, the read-back, the hold, and the STATUS check).
+**The fc handshake**: the logic says in STATUS.fc_busy (register map, "fc to the phase
+divider") whether a handshake or a hold is pending: a RATIO value not yet out, fc_req's toggle
+due or its hold counting, or the divider held in reset (div_rstb low: idle, a start, each band
+search trial, a band correction) or inside the FC_HOLD cycles after its release.  A read of 0
+means a write at the next access reaches fc at its own edge.  The code no longer counts
+accesses to follow the handshake (it could not see the divider's resets): `asrota_set_ratio`
+polls fc_busy, at most 36 reads (a handshake with its hold, the kept value's own, a divider
+restart's hold, with room), writes only once it reads 0, and polls again after the write;
+a wait that runs out returns `ASROTA_ERR_RATIO`.  In the walk each ratio takes FC_HOLD + 4
+accesses: the write, the read-back (the toggle's edge), FC_HOLD polls (the last one sees the
+hold over), the walk's STATUS check, and the next ratio's one poll.
 
 **A ring that does not start** (a latched start, docs/failures/dco-ring-latched-start.md): the
 logic retries a dead start itself (SEARCH.R times); when its retries are spent it raises ovf,
@@ -118,9 +121,9 @@ a check of firmware/shim.py that raises when it is not met.
 | case | expectation (check) |
 |---|---|
 | power-up, band search, lock | `ASROTA_OK`; the band search seen in STATUS.state and in the twin; over the claim window and the two lock windows before the claim the twin locked with ovf low, and over the two lock windows a feedback edge next to every reference edge and the detector's error within ±20 ps; still locked at the end; the band reported the twin's, and one whose fine range reaches 4.0 GHz (`check_lock`) |
-| the 33 ratios | `ASROTA_OK`; when each ratio's handshake is over, the fc that the twin drives is the row's; its fabric period by the divider equation is the ratio times the DCO period in force and within 0.5 % of the ratio times 250 ps; lock held; every fc change at least FC_HOLD + 1 edges after the last, each followed by an fc_req toggle one edge later; back at ratio 3; fc loads FC_HOLD + 2 edges apart (`check_walk`) |
+| the 33 ratios | `ASROTA_OK`; when each ratio's handshake is over, the fc that the twin drives is the row's; its fabric period by the divider equation is the ratio times the DCO period in force and within 0.5 % of the ratio times 250 ps; lock held; every fc change at least FC_HOLD + 1 edges after the last, each followed by an fc_req toggle one edge later; back at ratio 3; fc loads FC_HOLD + 4 edges apart (`check_walk`) |
 | a write inside the hold | RATIO 0x38 (24), then 0x2B (16.5) two edges later: fc 0x38 at the first write's edge and through the hold, 0x2B at the hold's end, fc_req toggling an edge after each (`check_hold`) |
-| loss of lock | a DCO frequency step of +3 % and of −3 % 50 cycles into the watch (beyond the loop's reach: 3 % is about 1.2 times the fine range of the typical table of tests/cases, 2.44 % of the period; the stepped table still reaches 4.0 GHz, checked): no lol before the step, lol seen after it while the twin has it, cleared (the twin's lol low after the clear), relocked in another band by the checks of a lock, lol low at the end (`check_lol_recovery`) |
+| loss of lock | a DCO frequency step of +3 % and of −3 % 50 cycles into the watch (beyond the loop's reach: 3 % is about 1.2 times the fine range of the typical table of tests/cases, 2.44 % of the period; the stepped table still reaches 4.0 GHz, checked): no lol before the step, lol seen after it while the twin has it, cleared by the recovery's own write (a STATUS write clearing lol between the loss and the restart, and the twin's lol low at the restart write: a clear only after the relock fails), relocked in another band by the checks of a lock, lol low at the end (`check_lol_recovery`) |
 | a ring that does not start | latched at its first start (the logic's retry starts it: 1 retry, no restart) and at its first two (the logic's retry spent, ovf; the code's restart: 1 retry, 1 restart); the checks of a lock, and one start more than dead starts (`check_restart`) |
 | a failed calibration | the corner's table shifted so that its range misses 4.0 GHz by 5 % above and below (the logic bench's off-range tables): `ASROTA_ERR_CAL`, no lock claimed, ovf reported, the twin never locked and its ovf raised, the DCO stopped at the end (`check_failed_cal`) |
 
@@ -133,10 +136,12 @@ write callback and a plant run past its length (each raised by the shim with its
 code returning `ASROTA_ERR_IO` and making no further access); wrong expectations (a swapped
 pair and a wrong code in the ratio table, a claim on a failed calibration, the hold's codes
 swapped or its write shifted by an edge, one dead start too few, a step placed after the
-loss) that must fail; and three deliberate bugs, each patched into a copy of the source (its
-first line says so) and built with the same flags, that the checks must catch: a lock claimed
-at the first locked read, a claim that counts the flag's first claim window, and ratios set
-without waiting for the hold; and the results table's
+loss) that must fail; a ratio set with the loop idle (the divider held: 36 STATUS reads, no
+write, `ASROTA_ERR_RATIO`) and then once locked (its write reaches fc at its own edge); and
+four deliberate bugs, each patched into a copy of the source (its first line says so) and
+built with the same flags, that the checks must catch: a lock claimed at the first locked
+read, a claim that counts the flag's first claim window, ratios set without waiting for the
+hold, and a recovery that clears lol only after the relock; and the results table's
 generator (below) run whole.  The file takes about 12 s.
 
 ## Results
@@ -147,6 +152,41 @@ simulation and no layout figure.  The block tables are the model bench's block r
 schematics (tests/cases/blocks_<corner>.json, written again on 1588f5f, 2026-12-22 09:37 to
 09:58 UTC, every parameter as before), loaded as the logic bench loads them: the DCO anchored at
 the lock code each table records (model.dco.at_lock_code, since d4befa6).
+
+Run 2026-12-22 15:41 UTC, commit c9182ca, 3.0 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases with the DCO anchored at their recorded lock codes (logic_loop.load_table).
+
+| corner | case | verdict | result (counts in accesses, 4 ns each) |
+|---|---|---|---|
+| tt_0p70_25c | power-up, band search, lock | met | claim 300 after enable (1.20 us), band 53, word 22.39 |
+| tt_0p70_25c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 400 accesses; fabric periods by the divider equation |
+| tt_0p70_25c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
+| tt_0p70_25c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 53 to 56, relock 296 |
+| tt_0p70_25c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 53 to 50, relock 299 |
+| tt_0p70_25c | ring dead at its first start | met | logic retries 1, restarts 0, claim 441 |
+| tt_0p70_25c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 584 |
+| tt_0p70_25c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 336 accesses, no lock |
+| tt_0p70_25c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 585 accesses, no lock |
+| ss_0p665_100c | power-up, band search, lock | met | claim 294 after enable (1.18 us), band 17, word 25.20 |
+| ss_0p665_100c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 400 accesses; fabric periods by the divider equation |
+| ss_0p665_100c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
+| ss_0p665_100c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 17 to 19, relock 296 |
+| ss_0p665_100c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 18 to 16, relock 328 |
+| ss_0p665_100c | ring dead at its first start | met | logic retries 1, restarts 0, claim 435 |
+| ss_0p665_100c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 578 |
+| ss_0p665_100c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 326 accesses, no lock |
+| ss_0p665_100c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 530 accesses, no lock |
+| ff_0p735_0c | power-up, band search, lock | met | claim 306 after enable (1.22 us), band 104, word 20.69 |
+| ff_0p735_0c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 400 accesses; fabric periods by the divider equation |
+| ff_0p735_0c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
+| ff_0p735_0c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 104 to 108, relock 302 |
+| ff_0p735_0c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 104 to 99, relock 306 |
+| ff_0p735_0c | ring dead at its first start | met | logic retries 1, restarts 0, claim 447 |
+| ff_0p735_0c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 590 |
+| ff_0p735_0c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 333 accesses, no lock |
+| ff_0p735_0c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 639 accesses, no lock |
+
+Every figure as in the run before except the walk's accesses (400, was 339): set_ratio polls
+STATUS.fc_busy instead of counting accesses (above).  The run before:
 
 Run 2026-12-22 10:03 UTC, the merged tree of a8b80cf (the claim windows of e7e5dc8 with the anchored loader of d4befa6), 1.9 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases with the DCO anchored at their recorded lock codes (logic_loop.load_table).
 

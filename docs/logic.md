@@ -14,13 +14,52 @@ programming interface; the gains and their scheduling are in docs/loop_gains.md.
 | `dsm` | rtl/dsm.sv | first-order delta-sigma of the fine word in half units: thermometer L >> 1 and the dithered half unit L & 1 |
 | `fb_count` | rtl/fb_count.sv | the feedback clock's rising edges: a 3-bit Gray counter on fb, two synchroniser flops on clk_ref, the edges of each reference cycle |
 | `lock_detect` | rtl/lock_detect.sv | lock claimed on claim windows and lost on lock windows of the detector's transitions, sticky loss of lock, the frequency check (slip count on fb's edges, a stopped ring), the one-way gear and its stages |
-| `asrota_ctrl` | rtl/asrota_ctrl.sv | the top: gear and scheduling factor, the fine word's load multiplexer |
+| `asrota_ctrl` | rtl/asrota_ctrl.sv | the top: the reset synchroniser, gear and scheduling factor, the fine word's load multiplexer |
 
 Each module's header gives its equations and the section of the cited dissertation (Hoeppner,
 Clock Generator Circuits for Low-Power Heterogeneous Multiprocessor Systems-on-Chip) it
 follows: 4.1.3 (filter and delta-sigma), 4.1.5.1 (gear shifting), 4.1.5.4 (restart at a known
 phase), 4.2.1.3 (lock detection), 4.2.2 and 4.3.2 (coarse lock-in by binary frequency
 search with the detector).
+
+## Reset
+
+`rst_n` comes from the host, asynchronous to `clk_ref`.  asrota_ctrl passes it through a reset
+synchroniser, two flops on the falling reference edge cleared asynchronously by `rst_n` with
+D = 1 (`rst_meta`, then `rst_sync_n`; the flow constrains them by these names), and every
+module's reset is `rst_sync_n`: asserted at once without a clock, released on `clk_ref` two
+falling edges after `rst_n` rises, so the release no longer reaches some 300 flops straight
+from the host, and `rst_meta` has a reference cycle to settle when the release meets its edge.
+The first two falling edges after the release are still in reset (a register write there is
+lost), the third is the logic's first (the twin's `reset()` starts there;
+`reset(synchroniser=True)` starts at the release, edge for edge as the RTL).  What moved with
+it: every testbench that releases `rst_n` and then writes or counts cycles now clocks the two
+edges first (tests/test_rtl.py's asrota_ctrl benches, tests/test_logic_twin.py's trace runner,
+tests/test_register_table.py's asrota_ctrl stage, the logic bench's cocotb cases), so their
+cycle counts and known answers are unchanged; the co-simulation wrapper counts its write
+cycles from `rst_sync_n` (benches/cosim/asrota_cosim.sv) and the smoke deck releases `rst_n`
+8 ns earlier, so its times are unchanged.  tests/test_rtl.py `test_reset_synchroniser` and the
+twin test's `test_known_reset_synchroniser_edges` hold the two lost edges and the assertion
+at once.
+
+## fc and the divider's reset
+
+A taken divider reset clears the phase divider's request synchroniser (S1 to S3) and opens its
+code latches, which take `fc` at the pins; its release is asynchronous (circuits/syncdiv.sp).
+So regs (rtl/regs.sv) clears `fc_req` to 0 at the edge where `div_rstb` falls (the sequencer
+gives that edge's next value, `rstb_d`), holds `fc` while `div_rstb` is low and for FC_HOLD = 8
+cycles after the edge r where it rises (fc may change at r + 8), and keeps a RATIO write of
+that time in the register (it reads back at once) for a normal handshake at the hold's end:
+no reload follows a release, and the last value written gets through whole, also when it is
+written during a band search, whose trials pulse `div_rstb` every few edges (it goes out
+FC_HOLD cycles after the search's last release).  STATUS.fc_busy (bit 10) reads 1 while a
+handshake, a hold or a divider reset is pending; the bring-up code sets a ratio only once it
+reads 0 (docs/firmware.md).  Known answers (tests/test_logic_twin.py, on the RTL and the twin):
+a write on the very edge that releases `div_rstb` (fc at r + 8, one toggle at r + 9), and one
+during a band search's trials (fc_req, 1 from a handshake before, cleared at the restart's
+edge; the write out once, whole, FC_HOLD cycles after the search's last release); each fails
+on a copy of the RTL and the twin with the old behaviour (no clear, no hold; run 2026-12-22
+on a scratch copy, the three fc known answers failed there).
 
 ## Start and band search
 
@@ -252,9 +291,10 @@ exactly M = 3 changes: locked at cycle 56; with M - 1 = 2 in the second: not at 
 locked at 88); the lock window at its threshold (two changes a window hold the lock, one in
 two windows in a row loses it, lol at 392); a beat of runs of nine cycles (claimed at cycles
 73 and 217 with LOCKCLAIM.M written 2, never at the reset 3); `fine` bit by bit
-against the thermometer (10, 31 and 1 units); the handshake (fc at the write's edge, fc_req one
+against the thermometer (10, 31 and 1 units); the handshake (after an open-loop start, fc at the write's edge, fc_req one
 edge later, both steady through the hold, writes inside it read back at once and the last one
-out at the hold's end); the frequency check (counts of 0 then 2 never trip, two missing edges
+out at the hold's end, STATUS.fc_busy over it), a write at the divider's release and one during
+a band search (above, "fc and the divider's reset"), the reset synchroniser's two lost edges; the frequency check (counts of 0 then 2 never trip, two missing edges
 ten cycles apart drop the lock two edges after the second, a stopped ring retried after an
 empty window); and four of loss of lock and the gear, each run as well on copies of the RTL
 and the twin with one deliberate test bug (tests/faults/logic_slips/*.patch, applied by the test
@@ -314,6 +354,15 @@ one of them no longer matches: a table is written again (`python3 benches/model.
 circuit or those scripts change.  The kit's model files are not in the digest.  The RTL's fb input is driven as a clock with the model's feedback
 edge times (each rise at its time against the logic's falling edge, high for eight DCO
 periods); simulator time follows the model's (4 ns a reference cycle).
+
+Run of 2026-12-22 15:41 UTC (`signoff sim signoff/asrota.toml logic` on c9182ca: the reset
+synchroniser, the fc hold at the divider's reset and STATUS.fc_busy; the cases clock the
+synchroniser's two edges before their cycle 0; the block tables of tests/cases, anchored; 39
+cases, 49038 cycles, 39 s of cases, 41 s in all; model and logic, no transistor figure): the
+four rows met with the figures of the run below, case for case (lock_us 1.188, the dead start;
+the 27 starts 0.624 to 0.688 us at tt, 0.604 to 0.668 at ss, 0.648 to 0.664 at ff; lol 53, 21
+and 10 cycles after the steps, the ramps' ovf at cycles 4242 and 10192, the wrong band's lol
+86 cycles after enable; offrange_flag 1, unlock_flag 1, reset_unknown 0).
 
 Run of 2026-12-22 10:03 UTC (`signoff sim signoff/asrota.toml logic --out
 build/signoff/logic-merged` on the merge of the claim windows, e7e5dc8, with the anchored
