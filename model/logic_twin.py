@@ -184,7 +184,12 @@ class AsrotaLogic:
     DSM_LEVELS = 2
 
     def __init__(self, synchroniser: bool = False):
-        self.reset(synchroniser)
+        # reset() with no argument unless asked: a subclass's reset() of the one-argument form
+        # (the model's tests) still works
+        if synchroniser:
+            self.reset(synchroniser=synchroniser)
+        else:
+            self.reset()
 
     # ------------------------------------------------------------------------------------
     def reset(self, synchroniser: bool = False) -> None:
