@@ -161,7 +161,7 @@ def main(argv=None) -> int:
     vdd = float(spice.corner()["vdd"])
     if not lb.COSIM.exists():
         spice.fail(f"{lb.COSIM.relative_to(ROOT)} is missing: run `make cosim` first")
-    t_stop = lb.T_RSTN + CYCLES * lb.T_REF
+    t_stop = lb.T_RSTN + (CYCLES + lb.SYNC_EDGES) * lb.T_REF
     hold_until = lb.T_REF / 4 + (HOLD_CYCLE + lb.PRE) * lb.T_REF
     folder = spice.run_folder("latched_start")
     hexfile = folder / "cosim_regs.hex"
@@ -198,8 +198,7 @@ def measure(w: dict, vdd: float) -> dict:
     """The run's figures from its waveforms (main's names)."""
     t = w["time"]
     fig: dict = {}
-    cyc = m.edges(t, w["ref"], vdd / 2, False)
-    cyc = cyc[cyc > lb.T_RSTN + lb.T_EDGE]
+    cyc = lb.logic_cycles(t, w["ref"], vdd)
     try:
         park, restart, t_park, t_restart = lam.park_and_restart(t, w["en_dco"], vdd, cyc)
     except m.MeasureError as why:

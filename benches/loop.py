@@ -38,7 +38,8 @@ Prints (the row comments of the specification's limits define the rows' figures)
                   whose phase is fitted to the last 16 reference cycles; failed unless the
                   fabric ratio is 3 before the change and 24 after it (within 2 %)
   lock_ns         from the enable write to the lock flag's last rise
-  loop_cycles     reference cycles simulated after rst_n (the run's length)
+  loop_cycles     the logic's reference cycles simulated (the run's length; from the logic's
+                  cycle 0, after the reset synchroniser's two edges)
   start_error_ps  the detector's input time error at the first comparison: the step
   hold_error_pp_ps   that error's spread over the last 32 cycles
   fab_ratio_before, fab_ratio_after   clk_fab's period over the DCO period, either side of the change
@@ -84,16 +85,22 @@ R_REF = 1e3             # reference source resistance (ohm, times rscale): an on
 R_LOGIC = 2e3           # logic output driver resistance (ohm, times rscale)
 T_LOGIC = 15e-12        # logic output edges (dac_bridge)
 C_PIN = 0.5e-15         # logic input pin load (F, times cscale)
-PRE = 2                 # reference cycles before the logic's cycle 0: rst_n stays low over
-                        # PRE falling reference edges, so every flop of the logic (all
-                        # `negedge clk_ref or negedge rst_n`) takes its reset at a clock edge.
-                        # With rst_n low from t = 0 and rising before the first falling edge
-                        # the reset branch never ran and the co-simulated logic kept its zero
-                        # start values (RATIO 0x00, BAND preset 0, SCHED.B0 0, SEARCH 0) in
-                        # every earlier loop run (docs/failures/loop-logic-never-reset.md)
-T_RSTN = 2.5e-9 + PRE * 4e-9  # rst_n rises between the logic's cycle 0's rising and falling
-                        # reference edges (the supply is up at 1 ns)
-CYCLES_MAX = 140        # reference cycles after rst_n at most: a run whose lock flag never rises
+SYNC_EDGES = 2          # the logic's reset synchroniser (rtl/asrota_ctrl.sv: rst_meta,
+                        # rst_sync_n): the first two falling reference edges after rst_n rises
+                        # are still reset; the logic's cycle 0 is the third
+PRE = 4                 # reference cycles before the logic's cycle 0: rst_n stays low over
+                        # PRE - SYNC_EDGES = 2 falling reference edges, so every flop of the
+                        # logic (all `negedge clk_ref or negedge rst_n`, the synchroniser's
+                        # two included) takes its reset at a clock edge.  With rst_n low from
+                        # t = 0 and rising before the first falling edge the reset branch never
+                        # ran and the co-simulated logic kept its zero start values (RATIO
+                        # 0x00, BAND preset 0, SCHED.B0 0, SEARCH 0) in every earlier loop run
+                        # (docs/failures/loop-logic-never-reset.md).  Before the synchroniser
+                        # PRE was 2 and rst_n rose in cycle 0; it still rises at 10.5 ns
+T_RSTN = 2.5e-9 + (PRE - SYNC_EDGES) * 4e-9  # rst_n rises between the rising and falling
+                        # reference edges of the synchroniser's first cycle, SYNC_EDGES cycles
+                        # before the logic's cycle 0 (the supply is up at 1 ns)
+CYCLES_MAX = 140        # the logic's reference cycles at most: a run whose lock flag never rises
                         # stops here (the model claims lock at cycles 64 to 88 of this start
                         # with CLAIM_W, tests/cases block tables; below)
 STOP_AFTER_LOCK = 34    # the run stops this many reference cycles after the lock flag rose
@@ -217,6 +224,13 @@ def model_writes(writes) -> list[tuple[int, int, int]]:
     return [w for w in writes if w[0] < REL]
 
 
+def logic_cycles(t: np.ndarray, ref: np.ndarray, vdd: float) -> np.ndarray:
+    """The falling reference edges of the logic's cycles 0, 1, ...: the falling edges after
+    rst_n rose, but for the reset synchroniser's first SYNC_EDGES (still reset)."""
+    falls = m.edges(t, ref, vdd / 2, False)
+    return falls[falls > T_RSTN + T_EDGE][SYNC_EDGES:]
+
+
 def regs_hex(band: int, fine_word: int) -> str:
     """The register writes as benches/cosim/asrota_cosim.sv reads them."""
     return "".join(f"{c:04X}{a:02X}{d:04X}\n" for c, a, d in register_writes(band, fine_word))
@@ -224,8 +238,9 @@ def regs_hex(band: int, fine_word: int) -> str:
 
 def ref_edges(t_stop: float, start_shift: float = 0.0, start_cycle: int = START_CYCLE) -> np.ndarray:
     """Rising edges (0 % points) of the reference source: the edge of logic cycle k at
-    T_REF/4 + (k + PRE) T_REF (rst_n rises between cycle 0's rising and falling edges; PRE
-    cycles of the reference come before it, with rst_n low); from cycle start_cycle
+    T_REF/4 + (k + PRE) T_REF (rst_n rises between cycle -SYNC_EDGES's rising and falling
+    edges; PRE cycles of the reference come before cycle 0, PRE - SYNC_EDGES of them with
+    rst_n low); from cycle start_cycle
     (START_CYCLE) on start_shift later (it sets the start's phase error at the detector: the
     step)."""
     if abs(start_shift) >= T_REF / 4:
@@ -382,7 +397,7 @@ def transistor_loop(band: int, fine_word: int, start_shift: float = 0.0) -> dict
         spice.fail(f"{COSIM.relative_to(ROOT)} is missing: run `make cosim` first")
     folder = spice.run_folder("loop")
     (folder / "cosim_regs.hex").write_text(regs_hex(band, fine_word))
-    t_max = T_RSTN + CYCLES_MAX * T_REF
+    t_max = T_RSTN + (CYCLES_MAX + SYNC_EDGES) * T_REF
     start = time.time()
     try:
         spice.run(deck(spice.header_text(), t_max, start_shift, stop_after_lock=STOP_AFTER_LOCK),
@@ -397,9 +412,7 @@ def transistor_loop(band: int, fine_word: int, start_shift: float = 0.0) -> dict
                f"{t_end * 1e9:.1f} ns ({'the lock stop' if t_end < t_max - T_REF else 'the cap'})")
     ref_r = m.edges(t, w["ref"], vdd / 2, True)
     fb_r = m.edges(t, w["fb"], vdd / 2, True)
-    # the logic's cycle n is its n-th falling reference edge after rst_n rose
-    cyc = m.edges(t, w["ref"], vdd / 2, False)
-    cyc = cyc[cyc > T_RSTN + T_EDGE]
+    cyc = logic_cycles(t, w["ref"], vdd)
     if cyc.size <= ENABLE_CYCLE + RUN_AFTER + HOLD:
         spice.fail(f"only {cyc.size} reference cycles after reset")
     # The logic takes the detector's decision on the falling edge after it; the sequencer closes

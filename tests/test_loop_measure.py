@@ -174,8 +174,21 @@ def test_loop_deck_resets_the_logic_at_a_clock_edge():
     edges = loop.ref_edges(loop.T_RSTN + loop.CYCLES_MAX * loop.T_REF, 20e-12)
     falls_before = np.sum(edges + loop.T_REF / 2 + loop.T_EDGE < loop.T_RSTN)
     assert falls_before >= 1
-    # the logic's cycle 0: the first falling edge after rst_n rises comes PRE source cycles in
-    assert edges[loop.PRE] < loop.T_RSTN < edges[loop.PRE] + loop.T_REF / 2
+    # rst_n rises in the reset synchroniser's first cycle, SYNC_EDGES = 2 before the logic's
+    # cycle 0, which comes PRE source cycles in: the third falling edge after rst_n rises
+    assert loop.SYNC_EDGES == 2
+    k = loop.PRE - loop.SYNC_EDGES
+    assert edges[k] < loop.T_RSTN < edges[k] + loop.T_REF / 2
+    falls = edges + loop.T_REF / 2
+    assert np.sum((falls > loop.T_RSTN) & (falls < falls[loop.PRE])) == loop.SYNC_EDGES
+    # the logic's cycles as the bench reads them from a reference waveform: the synchroniser's
+    # two falling edges after rst_n are passed over
+    t = np.linspace(0, 60e-9, 60001)
+    ref = np.interp(t % loop.T_REF, [0, 0.999e-9, 1.001e-9, 2.999e-9, 3.001e-9, 4e-9],
+                    [0, 0, 1, 1, 0, 0])
+    cyc = loop.logic_cycles(t, ref, 1.0)
+    assert cyc[0] == pytest.approx(loop.T_REF / 4 + loop.PRE * loop.T_REF + loop.T_REF / 2, abs=2e-12)
+    assert np.allclose(np.diff(cyc), loop.T_REF)
     # the start's shift lands on the logic's cycle START_CYCLE, and nothing moves after it
     unshifted = loop.T_REF / 4 + (loop.START_CYCLE + loop.PRE) * loop.T_REF
     assert edges[loop.START_CYCLE + loop.PRE] - unshifted == pytest.approx(20e-12)

@@ -34,7 +34,7 @@ noiseless, so every jitter figure here is deterministic, never random jitter.  R
   first feedback edge comes eight DCO edges after the release plus div16's delay d, so the
   start error can only lie in (d - T_dco, d], and +20 ps is in reach at every corner.
 - The supply ramps from 0 to vdd in 1 ns and the transient starts from all nodes at 0 (uic:
-  docs/failures/loop-operating-point.md).  rst_n rises at 2.5 ns plus two reference cycles.
+  docs/failures/loop-operating-point.md).  rst_n rises at 2.5 ns plus two reference cycles (10.5 ns); the logic's reset synchroniser holds it in reset for two more falling edges, so its cycle 0 is the third falling edge after that (benches/loop.py, SYNC_EDGES; the reference has PRE = 4 cycles before cycle 0).
 - The reference is a 250 MHz PWL source with 30 ps edges through 1 kOhm (times rscale) into
   refbuf.  Each logic output reaches its analog node through a dac_bridge with 15 ps edges and
   2 kOhm (times rscale); each logic input carries a 0.5 fF pin load.
