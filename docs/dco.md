@@ -167,7 +167,7 @@ with the dsm step set to half the fine step and this twin (`--share 0.5`) 2.91 /
 lock codes band 48 / 15 / 96, fine 20 / 21 / 22; fine step 0.169 / 0.269 / 0.107 ps, dsm
 step 0.086 / 0.137 / 0.053 ps, shares 0.51 / 0.51 / 0.50; 15175 / 16124 / 14732 time points;
 the detector's and noise parameters kept from tests/cases): 2.41 / 4.23 / 2.14 ps, the
-model's lock_us 1.188 / 0.820 / 0.888 us (worst of its 24 starts with band search; at most 2)
+model's lock_us 1.188 / 0.820 / 0.888 us (worst of its 24 starts with band search, 8 of them distinct then: the search ignored the band preset until e7e5dc8; at most 2)
 and jitter_rms_ps 1.60 / 2.47 / 1.34 ps (the model's noise estimate).  With the tests/cases
 parameters and `--share 0.5`: lock_us 1.004 / 1.096 / 0.824 us, jitter_rms_ps 1.58 / 2.48 /
 1.36 ps.  So the estimate of the transistor loop's det_jitter is about 4.3 ps at ss against
