@@ -47,7 +47,15 @@ WRITES = {0: (logic_loop.A_BAND, BAND_PRESET), 1: (logic_loop.A_CTRL, logic_loop
 WINDOW_START = 500             # cycles from the reset to the window (lock takes about 250)
 WINDOW_CYCLES = 1000           # 4 us of locked loop
 T_PS, HALF_PS = 4000, 2000     # the reference cycle in simulator time
-T0_PS = 4000                   # the reset: rst_n low from 1 ps to 2 ns, the case from 4 ns
+# The reset: rst_n low from 1 ps to 2 ns, then IDLE_CYCLES reference cycles with no write, no
+# decision (up low) and no fb edge, then the case.  With the reset synchroniser (two flops on
+# the falling edge) the rest of the logic stays in reset for the first two falling edges
+# after rst_n's release and takes the release at the third, so the case's first write
+# (taken at its cycle 0's falling edge, the fourth after the release) is never lost; without
+# it those edges leave the logic in its reset state (nothing runs before CTRL.enable), which
+# is where the twin starts its cycle 0.  The idle edges are not recorded.
+IDLE_CYCLES = 3
+T0_PS = 4000 + IDLE_CYCLES * 4000  # the case's first rising edge is T0_PS + 1000
 CELL_MODELS = ("asap7sc7p5t_AO_RVT_TT_201020.v", "asap7sc7p5t_INVBUF_RVT_TT_201020.v",
                "asap7sc7p5t_OA_RVT_TT_201020.v", "asap7sc7p5t_SIMPLE_RVT_TT_201020.v")
 OUTS = ("en_dco", "div_rstb", "band", "fine", "dsm", "locked", "lol", "ovf", "fc", "fc_req")
@@ -88,6 +96,9 @@ def events(stim, window_start: int, window_cycles: int) -> list[tuple]:
     code order at one time: clock first)."""
     # rst_n starts high in the testbench and falls at 1 ps: a real edge for the reset
     ev = [(0, CLK, 1, 0, 0), (1, RST, 0, 0, 0), (2000, RST, 1, 0, 0)]
+    for i in range(IDLE_CYCLES):           # idle cycles after the release, rising at 5 ns
+        ev.append((5000 + i * T_PS, CLK, 1, 0, 0))
+        ev.append((5000 + i * T_PS + HALF_PS, CLK, 0, 0, 0))
     last_f = T0_PS - 1000                  # the falling edge before the case's first
     fb_fall = None
     end = T0_PS + 1000 + (window_start + window_cycles) * T_PS

@@ -13,6 +13,30 @@ read_spef $::env(STA_SPEF)
 set ::clock_tree_built 1
 read_sdc $::env(STA_SDC)
 
+# The derate probe: clk_ref's worst setup path from a register to a register (launch clock,
+# data and capture clock all through cells and wires) reported once before the derate and once
+# after it, from the same start pin to the same end pin, every pin with its delay
+# (-fields input_pin: a line between two instances is a wire, one within an instance a cell
+# arc); benches/asrota_bench/flow_measure.py reads the derate as each arc's delay after over
+# before, late (launch clock and data) and early (capture clock), cells and nets.
+set probe [find_timing_paths -path_delay max -from [all_registers -clock_pins] \
+             -to [all_registers -data_pins] -path_group clk_ref -group_path_count 1 \
+             -sort_by_slack]
+if {[llength $probe] < 1} {
+  puts "asrota_sta probe failed: no register-to-register setup path"
+  exit 1
+}
+set probe_from [get_property [lindex $probe 0] startpoint]
+set probe_to [get_property [lindex $probe 0] endpoint]
+proc asrota_probe {what} {
+  global probe_from probe_to
+  puts "asrota_sta probe $what begin"
+  report_checks -path_delay max -from $probe_from -to $probe_to \
+    -format full_clock_expanded -fields {input_pin} -digits 6
+  puts "asrota_sta probe $what end"
+}
+asrota_probe underated
+
 set early 0.95
 set late 1.05
 set_timing_derate -early -cell_delay $early
@@ -28,6 +52,7 @@ puts "asrota_sta derate early cell $early"
 puts "asrota_sta derate early net $early"
 puts "asrota_sta derate late cell $late"
 puts "asrota_sta derate late net $late"
+asrota_probe derated
 report_units
 puts "asrota_sta check_setup begin"
 check_setup -verbose

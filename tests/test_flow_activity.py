@@ -66,8 +66,10 @@ def test_events_clock_edges_fb_and_window():
     assert times == sorted(times)
     s_r0 = act.T0_PS + 1000
     clk = [(t, a) for t, c, a, *_ in ev if c == act.CLK]
-    assert clk == [(0, 1), (s_r0, 1), (s_r0 + 2000, 0), (s_r0 + 4000, 1), (s_r0 + 6000, 0),
-                   (s_r0 + 8000, 1)]                       # 4000 ps period, falls at +2000
+    idle = [(5000, 1), (7000, 0), (9000, 1), (11000, 0), (13000, 1), (15000, 0)]
+    assert act.IDLE_CYCLES == 3 and s_r0 == 17000
+    assert clk == [(0, 1)] + idle + [(s_r0, 1), (s_r0 + 2000, 0), (s_r0 + 4000, 1),
+                                     (s_r0 + 6000, 0), (s_r0 + 8000, 1)]  # 4000 ps, falls +2000
     fb = [(t, a) for t, c, a, *_ in ev if c == act.FB]
     assert fb == [(s_r0 + 500, 1), (s_r0 + 2500, 0), (s_r0 + 4500, 1), (s_r0 + 6500, 0)]
     up = [(t, a) for t, c, a, *_ in ev if c == act.UP]
@@ -78,3 +80,18 @@ def test_events_clock_edges_fb_and_window():
         [(s_r0 + 4000, act.DUMP), (s_r0 + 8000, act.STOP)]
     rec = [(t, a) for t, c, a, *_ in ev if c == act.RECORD]
     assert rec == [(s_r0 + 2002, 0), (s_r0 + 6002, 1)]     # after each falling edge
+
+
+def test_no_write_or_decision_within_two_edges_of_the_reset_release():
+    # the reset synchroniser holds the logic in reset for two falling edges after rst_n
+    # rises: the case's first write and decision come after the third
+    stim = [(1, (4, 64), [-1500], 2000), (0, (0, 1), [-1500], 2000)]
+    ev = act.events(stim, window_start=0, window_cycles=2)
+    release = [t for t, c, a, *_ in ev if c == act.RST and a == 1]
+    assert release == [2000]
+    falls = [t for t, c, a, *_ in ev if c == act.CLK and a == 0 and t > release[0]]
+    first_write = min(t for t, c, a, *_ in ev if c == act.REG and a == 1)
+    first_up = min(t for t, c, a, *_ in ev if c == act.UP)
+    first_fb = min(t for t, c, a, *_ in ev if c == act.FB)
+    assert falls[2] < first_write and falls[2] < first_up and falls[2] < first_fb
+    assert sum(1 for t in falls if t < first_write) == 3

@@ -3,8 +3,11 @@ and power read them).  Each reader raises FlowReportError on a missing, cut-off 
 report, or one of the wrong corner: never a zero or a default.
 
   timing(text, corner)   a timing session's report (flow/sta.tcl) at corner "slow" or "fast":
-                         worst setup and hold slack (ns), the derate it set (%), and the
-                         placed cell area (um2) of the routed design
+                         worst setup and hold slack (ns), the derate the timing engine
+                         applied (%, derate_probe), and the placed cell area (um2)
+  derate_probe(text)     the derate as applied: one path reported before and after the
+                         derate, each arc's delay after over before (late and early, cells
+                         and nets)
   drc(text)              the detailed route's DRC report (ORFS 5_route_drc.rpt): violations
   route_log(text)        the detailed route's log: the router's last violation count
   power(text)            flow/power.tcl's report: total power (mW) and its groups, the share
@@ -16,6 +19,7 @@ report, or one of the wrong corner: never a zero or a default.
 from __future__ import annotations
 
 import re
+import statistics
 
 # the library corners of the timing sessions and the tag their Liberty files carry
 CORNER_TAG = {"slow": "_SS_", "fast": "_FF_"}
@@ -52,6 +56,94 @@ def _time_scale(text: str, what: str) -> float:
     return TIME_TO_NS[unit]
 
 
+# The report's times are single precision (an arrival near 6000 ps holds about 0.0005 ps), so
+# an arc's delay, the difference of two arrivals, reads to about PROBE_ABS_PS: arcs of at
+# least PROBE_MIN_PS are used, each group's derate is the median of its arcs, every arc must
+# agree with it within its own reading (PROBE_ABS_PS over its delay) plus PROBE_TOL_PCT, and
+# the figure is given to 0.1 %.
+PROBE_MIN_PS = 1.0
+PROBE_ABS_PS = 0.002
+PROBE_TOL_PCT = 0.05
+PROBE_PIN = re.compile(rf"^\s*({NUM})\s+({NUM})\s+[v^]\s+(\S+)\s+\((\S+)\)\s*$")
+
+
+def _probe_arcs(block: str, what: str) -> list[tuple]:
+    """(side, pin, kind, delay) of each arc of one reported path: side "late" before the data
+    arrival (launch clock and data), "early" after it (capture clock); kind "cell" for a pin
+    of the instance of the pin before it, "net" for one of another instance (the wire into
+    it); a port line starts a new instance and is no arc."""
+    if not re.search(r"^Path Type: max\s*$", block, re.M):
+        raise FlowReportError(f"{what}: not a setup path report")
+    if len(re.findall(r"data arrival time\s*$", block, re.M)) != 2 or \
+            not re.search(r"data required time\s*$", block, re.M):
+        raise FlowReportError(f"{what}: no arrival and required times")
+    arcs, side, prev = [], "late", None
+    for line in block.splitlines():
+        if re.search(r"data arrival time\s*$", line):
+            side, prev = "early", None
+            continue
+        if re.search(r"data required time\s*$", line):
+            break
+        m = PROBE_PIN.match(line)
+        if not m:
+            continue
+        delay, pin, cell = float(m.group(1)), m.group(3), m.group(4)
+        if cell in ("in", "out"):
+            prev = pin
+            continue
+        inst = pin.rsplit("/", 1)[0] if "/" in pin else None
+        if inst is None:
+            raise FlowReportError(f"{what}: pin line without an instance: {line.strip()!r}")
+        kind = "cell" if prev is not None and prev.rsplit("/", 1)[0] == inst else "net"
+        arcs.append((side, pin, kind, delay))
+        prev = pin
+    if not arcs:
+        raise FlowReportError(f"{what}: no arcs")
+    return arcs
+
+
+def derate_probe(text: str, what: str = "timing report") -> dict:
+    """The derate the timing engine applied, in %, from the probe of flow/sta.tcl: the same
+    path (same pins, same edges) reported before the derate ("underated") and after it
+    ("derated").  For each arc of at least PROBE_MIN_PS before, after / before - 1 on the
+    late side (launch clock and data) and 1 - after / before on the early side (capture
+    clock); the least of each of late cell, late net, early cell, early net, and the least of
+    the four ("pct").  A missing or garbled probe, paths that differ, or a group with no arc
+    fails."""
+    blocks = {}
+    for name in ("underated", "derated"):
+        found = re.findall(rf"^asrota_sta probe {name} begin\s*$(.*?)^asrota_sta probe "
+                           rf"{name} end\s*$", text, re.M | re.S)
+        if len(found) != 1:
+            raise FlowReportError(f"{what}: {'no' if not found else len(found)} "
+                                  f"{name} probe(s)")
+        blocks[name] = _probe_arcs(found[0], f"{what}: {name} probe")
+    und, der = blocks["underated"], blocks["derated"]
+    if [a[:3] for a in und] != [a[:3] for a in der]:
+        raise FlowReportError(f"{what}: the probe's two paths differ")
+    groups = {(side, kind): [] for side in ("late", "early") for kind in ("cell", "net")}
+    for (side, pin, kind, d0), (_, _, _, d1) in zip(und, der):
+        if d0 < PROBE_MIN_PS:
+            continue
+        r = d1 / d0
+        groups[(side, kind)].append((100 * (r - 1) if side == "late" else 100 * (1 - r),
+                                     100 * PROBE_ABS_PS / d0, pin))
+    empty = [f"{s} {k}" for (s, k), v in groups.items() if not v]
+    if empty:
+        raise FlowReportError(f"{what}: the probe has no {', '.join(empty)} arc of "
+                              f"{PROBE_MIN_PS} ps or more")
+    out = {}
+    for (side, kind), v in groups.items():
+        med = statistics.median(p for p, _, _ in v)
+        off = [(pin, p) for p, e, pin in v if abs(p - med) > e + PROBE_TOL_PCT]
+        if off:
+            raise FlowReportError(f"{what}: the {side} {kind} derate is not uniform: "
+                                  f"{off[0][0]} {off[0][1]:.4f} % against {med:.4f} %")
+        out[f"{side}_{kind}"] = round(med, 1)
+    out["pct"] = min(out.values())
+    return out
+
+
 def timing(text: str | None, corner: str) -> dict:
     """Worst setup slack (report_worst_slack -max) and hold slack (-min) in ns, the derate
     (the least of the four: early and late, cells and nets, in %), the placed cell area and
@@ -80,15 +172,21 @@ def timing(text: str | None, corner: str) -> dict:
         for kind in ("cell", "net"):
             der[(when, kind)] = float(_one(rf"^asrota_sta derate {when} {kind} ({NUM})\s*$",
                                            text, f"{what}: {when} {kind} derate"))
-    pct = min([100 * (1 - der[("early", k)]) for k in ("cell", "net")]
-              + [100 * (der[("late", k)] - 1) for k in ("cell", "net")])
+    declared = min([100 * (1 - der[("early", k)]) for k in ("cell", "net")]
+                   + [100 * (der[("late", k)] - 1) for k in ("cell", "net")])
+    probe = derate_probe(text, what)
+    pct = probe["pct"]
+    if abs(pct - declared) > 0.1:
+        raise FlowReportError(f"{what}: the derate applied, {pct:.4f} %, is not the one the "
+                              f"session set, {declared:.4f} %")
     m = re.findall(rf"^asrota_area cells (\d+) area_um2 ({NUM})\s*$", text, re.M)
     if len(m) != 1:
         raise FlowReportError(f"{what}: no cell area line")
     n_cells, area = int(m[0][0]), float(m[0][1])
     if n_cells <= 0 or not area > 0:
         raise FlowReportError(f"{what}: cell area {area} um2 of {n_cells} cells")
-    return {"setup_ns": setup * scale, "hold_ns": hold * scale, "derate_pct": round(pct, 9),
+    return {"setup_ns": setup * scale, "hold_ns": hold * scale, "derate_pct": pct,
+            "derate": probe,
             "cells": n_cells, "area_um2": area, "libs": libs}
 
 
