@@ -2,6 +2,8 @@
 with known answers (tests/cases/flow/): timing at each library corner, the route's DRC
 report and log, the power report; swapped setup and hold or slow and fast, a wrong unit, and
 missing, cut-off or garbled reports, which must fail."""
+import importlib.util
+import re
 import shutil
 from pathlib import Path
 
@@ -42,9 +44,103 @@ def test_timing_setup_and_hold_not_swapped_in_either_order():
     assert (t["setup_ns"], t["hold_ns"]) == pytest.approx((0.123456, 0.045678))
 
 
-def test_timing_late_derate_is_the_least():
-    s = text("sta_fast.rpt").replace("derate late net 1.05", "derate late net 1.02")
-    assert fm.timing(s, "fast")["derate_pct"] == pytest.approx(2.0)
+# ---- the derate, as the timing engine applied it (the probe) ---------------------------------
+_spec = importlib.util.spec_from_file_location("make_probes", CASES / "make_probes.py")
+probes = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(probes)
+FIVE = {"early cell": 0.95, "early net": 0.95, "late cell": 1.05, "late net": 1.05}
+
+
+def with_derate(s: str, applied: dict, declared: dict | None = None) -> str:
+    """s with its derated probe made with `applied` and its session lines set to
+    `declared` (default: the same)."""
+    a = s.index("asrota_sta probe derated begin")
+    b = s.index("asrota_sta probe derated end\n") + len("asrota_sta probe derated end\n")
+    s = s[:a] + probes.block("derated", applied) + s[b:]
+    for key, v in (declared or applied).items():
+        s = re.sub(rf"^asrota_sta derate {key} \S+$", f"asrota_sta derate {key} {v}", s,
+                   flags=re.M)
+    return s
+
+
+def test_derate_probe_known_answer():
+    d = fm.derate_probe(text("sta_slow.rpt"))
+    assert d == {"late_cell": 5.0, "late_net": 7.0, "early_cell": 5.0, "early_net": 4.0,
+                 "pct": 4.0}
+    assert fm.derate_probe(text("sta_fast.rpt"))["pct"] == 5.0
+
+
+def test_derate_least_in_both_orders():
+    late_low = dict(FIVE, **{"late net": 1.02})                 # late 2 % under early 5 %
+    early_low = dict(FIVE, **{"early cell": 0.97})              # early 3 % under late 5 %
+    assert fm.timing(with_derate(text("sta_fast.rpt"), late_low), "fast")["derate_pct"] == 2.0
+    assert fm.timing(with_derate(text("sta_fast.rpt"), early_low), "fast")["derate_pct"] == 3.0
+
+
+def test_derate_factor_of_two_reads_as_such():
+    ten = {"early cell": 0.90, "early net": 0.90, "late cell": 1.10, "late net": 1.10}
+    assert fm.timing(with_derate(text("sta_fast.rpt"), ten), "fast")["derate_pct"] == 10.0
+
+
+def test_derate_applied_not_as_declared_fails():
+    # the session's lines say 5 %, the engine applied 2.5 % (the figure is not the variable)
+    half = {"early cell": 0.975, "early net": 0.975, "late cell": 1.025, "late net": 1.025}
+    with pytest.raises(fm.FlowReportError, match="not the one the session set"):
+        fm.timing(with_derate(text("sta_fast.rpt"), half, FIVE), "fast")
+    # none applied at all
+    none = {k: 1.0 for k in FIVE}
+    with pytest.raises(fm.FlowReportError, match="not the one the session set"):
+        fm.timing(with_derate(text("sta_fast.rpt"), none, FIVE), "fast")
+
+
+def test_derate_backwards_fails():
+    back = {"early cell": 1.05, "early net": 1.05, "late cell": 0.95, "late net": 0.95}
+    assert fm.derate_probe(with_derate(text("sta_fast.rpt"), back))["pct"] == -5.0
+    with pytest.raises(fm.FlowReportError):
+        fm.timing(with_derate(text("sta_fast.rpt"), back, FIVE), "fast")
+
+
+@pytest.mark.parametrize("which", ["underated", "derated"])
+def test_derate_missing_probe_fails(which):
+    s = text("sta_fast.rpt")
+    a = s.index(f"asrota_sta probe {which} begin")
+    b = s.index(f"asrota_sta probe {which} end\n") + len(f"asrota_sta probe {which} end\n")
+    with pytest.raises(fm.FlowReportError, match=which):
+        fm.timing(s[:a] + s[b:], "fast")
+    with pytest.raises(fm.FlowReportError, match=which):        # cut off: no end line
+        fm.timing(s.replace(f"asrota_sta probe {which} end\n", ""), "fast")
+
+
+def test_derate_garbled_probe_fails():
+    s = text("sta_fast.rpt")
+    d = s.index("asrota_sta probe derated begin")
+    # a path through another pin after the derate
+    bad = s[:d] + s[d:].replace("_101_/A", "_102_/A", 1)
+    with pytest.raises(fm.FlowReportError, match="differ"):
+        fm.timing(bad, "fast")
+    # one arc derated unlike the others of its group
+    bad = s[:d] + s[d:].replace(" 105.000000 ", " 108.000000 ", 1)
+    assert " 105.000000 " in s[d:]
+    with pytest.raises(fm.FlowReportError, match="not uniform"):
+        fm.timing(bad, "fast")
+    # the capture clock's wires all under PROBE_MIN_PS: no early net arc to read
+    short = [(k, pin, c, 0.5 if k == "net" else dly, e) for k, pin, c, dly, e in probes.CAPTURE]
+    monkey = pytest.MonkeyPatch()
+    monkey.setattr(probes, "CAPTURE", short)
+    try:
+        u0 = s.index("asrota_sta probe underated begin")
+        u1 = s.index("asrota_sta probe underated end\n") + len("asrota_sta probe underated end\n")
+        bad = s[:u0] + probes.block("underated", None) + s[u1:]
+        bad = with_derate(bad, FIVE)
+    finally:
+        monkey.undo()
+    with pytest.raises(fm.FlowReportError, match="no early net arc"):
+        fm.timing(bad, "fast")
+    u = s.index("asrota_sta probe underated begin")
+    # a number gone
+    bad = s[:u] + s[u:].replace("  40.000000 ", "  forty ", 1)
+    with pytest.raises(fm.FlowReportError):
+        fm.timing(bad, "fast")
 
 
 def test_timing_ns_unit_scales():
@@ -185,6 +281,15 @@ def test_read_run_known_answers(tmp_path):
     assert f["derate_pct"] == pytest.approx(4.0)
     assert f["cell_area_um2"] == pytest.approx(512.25)
     assert f["logic_mw"] == pytest.approx(0.25)
+
+
+def test_read_run_derate_least_of_both_sessions_in_both_orders(tmp_path):
+    # slow 4 % (the case), fast 5 %: 4; fast made 3 %: 3
+    folder = run_folder(tmp_path)
+    assert fm.read_run(folder)["derate_pct"] == pytest.approx(4.0)
+    three = dict(FIVE, **{"early net": 0.97})
+    (folder / "sta_fast.rpt").write_text(with_derate(text("sta_fast.rpt"), three))
+    assert fm.read_run(folder)["derate_pct"] == pytest.approx(3.0)
 
 
 def test_read_run_missing_drc_report_fails(tmp_path):
