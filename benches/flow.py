@@ -11,8 +11,9 @@ specification's limits define them; benches/asrota_bench/flow_measure.py reads t
   setup_slack_ss_ns, hold_slack_ss_ns   worst slack at the slow library (WC: SS, 0.63 V, 100 C)
   setup_slack_ff_ns, hold_slack_ff_ns   worst slack at the fast library (BC: FF, 0.77 V, 25 C)
                       each with the routed design's extracted parasitics and 5 % derate
-  derate_pct          the least derate set in the timing sessions (early and late, cells and
-                      nets)
+  derate_pct          the least derate the timing sessions applied (early and late, cells
+                      and nets), read from a path reported before and after the derate
+                      (flow_measure.derate_probe), to 0.1 %
   cell_area_um2       placed cell area (fill, decap and tap cells left out)
   logic_mw            the logic's power at the typical library, 250 MHz, with the activity of
                       a locked run of the routed netlist (note: the annotated share)

@@ -1,8 +1,8 @@
 # The timing session of the routed design at one library corner (flow/run_flow.py runs it
 # once a corner, one corner loaded at a time): the corner's Liberty, 6_final.odb, its
 # extracted parasitics (6_final.spef, OpenRCX), the SDC with the tree built (clocks
-# propagated), a 5 % derate early and late on cells and nets; then the worst setup and hold
-# slack.  Environment: STA_CORNER (slow or fast), STA_LIBS (the corner's Liberty files),
+# propagated), a 5 % derate early and late on cells and nets, with a path reported before
+# and after the derate (the probe, below); then the worst setup and hold slack.  Environment: STA_CORNER (slow or fast), STA_LIBS (the corner's Liberty files),
 # STA_ODB, STA_SPEF, STA_SDC.  Writes its report to stdout, which flow/run_flow.py keeps
 # as sta_CORNER.rpt; benches/asrota_bench/flow_measure.py reads it.
 foreach lib $::env(STA_LIBS) {

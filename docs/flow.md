@@ -18,14 +18,20 @@ limits.  The power bench runs the same flow itself, through global routing only
    the corner's Liberty (the platform's WC list for `slow`: SS, 0.63 V, 100 C; its BC list for
    `fast`: FF, 0.77 V, 25 C; RVT and LVT), 6_final.odb, 6_final.spef, the SDC with the clock
    tree built (clocks propagated), `set_timing_derate -early 0.95` and `-late 1.05` on cells
-   and on nets; `check_setup`, `report_worst_slack -max` and `-min` and the worst paths; the
+   and on nets, with clk_ref's worst register-to-register setup path reported before and after
+   the derate (the derate probe, "Constraints" below); `check_setup`, `report_worst_slack -max`
+   and `-min` and the worst paths; the
    placed cell area of the routed design (every instance but fill, decap and tap cells).
    Reports DIR/sta_slow.rpt and DIR/sta_fast.rpt.
 3. The activity of a locked run (flow/activity.py): a lock case of the logic bench closed in
    Python, the logic bench's plant (the model's DCO, divider and detector at the typical
    block table, tests/cases/blocks_tt_0p70_25c.json, with its noise, seed 1, reference phase
    1.3 ns, BAND preset 64, then CTRL.enable) around the logic's Python twin
-   (model/logic_twin.py); its events (up at each rising reference edge, the register writes,
+   (model/logic_twin.py), the case starting three idle reference cycles (no write, no
+   decision, no fb edge) after rst_n's release, so that with the reset synchroniser the case's
+   first write comes at the fourth falling edge after the release, two after the logic
+   leaves its reset (the idle edges leave the logic in its reset state without it, checked
+   on the twin); its events (up at each rising reference edge, the register writes,
    fb's rising edges at the plant's times, high for n_div / 2 DCO periods) replayed by
    flow/tb_activity.v under Icarus into the routed netlist 6_final.v, with the platform's cell
    models (and run-time copies of them named for the LVT cells, in DIR/activity) and
@@ -48,7 +54,8 @@ benches/asrota_bench/flow_measure.py reads the reports (tests/test_flow_measure.
 route's violations from the detailed route's DRC report (ORFS's 5_route_drc.rpt: one
 `violation type:` entry each; an empty report is a clean route, a missing one fails), which
 must agree with the router's last count in its log; each session's slack, checked to name its
-corner and to load that corner's Liberty alone; the derate, the least of the four it set; the
+corner and to load that corner's Liberty alone; the derate as the timing engine applied it
+(the probe, "Constraints" below), the least of late and early, cells and nets, of both; the
 power's total and groups, checked to add up, with the share of pins annotated from the VCD.
 
 ## Settings (flow/config.mk) and why
@@ -71,27 +78,94 @@ power's total and groups, checked to add up, with the share of pins annotated fr
 
 ## Constraints (flow/asrota_ctrl.sdc) and why
 
-- `clk_ref`: 4000 ps (250 MHz), rising at 0.  Every register of the RTL takes the falling
-  edge (negedge clk_ref); the rising edge is the detector's decision instant.
-- `fb`: its own 4000 ps clock on port fb, clocking fb_count's Gray counter only, asynchronous
-  to clk_ref: `set_clock_groups -asynchronous` (the count crosses as Gray code through two
-  synchroniser flops, rtl/fb_count.sv).
-- Inputs, against clk_ref's rising edge, min 0 ps (held from the edge):
-  - `up` max 300 ps: the detector decides at ref's rising edge; its slowest clock-to-up is
-    148 ps at ss (docs/bbpd.md, probes 0.1 ps from the flip), 300 ps is twice that with the
-    reference buffer's and the wire's share.  The registers take `up` at the falling edge,
-    through the PI filter and the delta-sigma, so this path has 1700 ps.  The detector is
-    clocked by the same ref node as the logic's clk_ref pin, so the logic's own clock-tree
-    latency (137 ps at slow) is real time for this path.
-  - `reg_addr`, `reg_wdata`, `reg_we`, `rst_n` max 500 ps (an eighth of the period): a host's
-    registers on the reference's rising edge, a clock-to-output and a wire; rst_n's release is
-    timed (recovery and removal) like them.
-  - driving cell BUFx2_ASAP7_75t_R on each.
+- `clk_ref`: 4000 ps (250 MHz), rising at 0, source latency 0.  Every register of the RTL
+  takes the falling edge (negedge clk_ref); the rising edge is the detector's decision
+  instant.
+- Where the reference is: refbuf's output node `ref` drives the detector's ref pin and the
+  logic's clk_ref port as one node (benches/loop.py: one net with its 2x wire load and the
+  logic's 0.5 fF pin lumped on it, no resistance between the two pins; the detector's
+  characterisation, benches/blocks/bbpd_char.py and the model bench's detector deck, drives
+  it the same way).  So the port's edge is the detector's: refbuf's output to the detector
+  minus to the port is 0 ps (`ref_skew_det` in the SDC, added to up's input delay, where a
+  drawn wire between them would go).
+- The clock tree is credited.  The detector launches `up` from the port's rising edge; the
+  flops capture it at the port's falling edge plus the tree's latency (about 137 ps at the
+  slow library in the CI run on b4c6185), which is inside this block and which the timing
+  propagates (`::clock_tree_built`, below), at the early derate.  Both ends hang on the one
+  node, so the tree is real time for this path, not a credit taken from an ideal clock.  On
+  the CI run's routed design (b4c6185's, re-timed with this SDC at the slow library, 5 %
+  derate, 2026-12-22, by hand) the path from `up` has 226 ps of setup slack to
+  u_dsm.fine[18]; without the tree's 141 ps (early) it would have about 85 ps.
+- `up`, against clk_ref's rising edge: max 180 ps = the detector's slowest clock-to-up,
+  148 ps (docs/bbpd.md, "This version": ref at vdd/2 at the detector's pins to up at vdd/2,
+  probes 0.1 ps from the flip, ss_0p665_100c, the specification's lowest supply, 0.7 V - 5 %;
+  schematic, up loaded by the logic's pin and its wire), plus 32 ps for decisions closer to
+  the flip (at the closest bisection points, within 9 fs at ss, the StrongARM's outputs split
+  32 ps later than at the 0.1 ps probes: 129 against 97 ps), plus the wire (0 ps beyond the
+  measurement: its capacitance is in the measured load; the routed wire from the port inward
+  is extracted and timed), plus `ref_skew_det` (0 ps, above).  Min 0 ps: under the fastest
+  clock-to-up (40.7 ps at ff) and half a period from any capturing edge.  The registers take
+  `up` at the falling edge through the PI filter and the delta-sigma: 2000 ps plus the tree
+  for the detector and this path together.  Until 2026-12-22 the SDC had 300 ps (twice 148
+  ps, a share for refbuf and the wire) with no statement of where the detector's edge lies.
+- The fb Gray count into clk_ref (rtl/fb_count.sv, g_fb[2:0] into the two synchroniser
+  flops): `set_max_delay -ignore_clock_latency 1000` and `set_min_delay -ignore_clock_latency 0`
+  from clock fb to clock clk_ref, in place of `set_clock_groups -asynchronous`, which left the
+  crossing untimed.  A Gray code changes one bit an fb edge; that holds at the synchroniser
+  only while the bits' skew there stays well under one fb period (3.6 ns at 275 MHz, the
+  DCO's 4.4 GHz over 16).  Each bit's path from its flop's clock pin to the synchroniser's D,
+  clock latencies left out, under 1000 ps (a quarter of the 4 ns period) bounds the skew to
+  1000 ps plus the spread of fb's two-level tree at the three flops (a few ps).  OpenSTA has
+  no `-datapath_only` (its `set_max_delay` takes `-ignore_clock_latency`, the same bound:
+  `help set_max_delay` of the installed OpenROAD; the search of OpenROAD's and OpenSTA's
+  issues and documentation found no `-datapath_only`).  The minimum replaces the edge relation
+  that the two waveforms would imply (none holds between unrelated clocks) and checks the
+  synchroniser's hold time against the path.  On the CI run's design re-timed as above: max
+  path 138 ps (830 ps of slack at slow), min 104 ps (85 ps of slack).
+- clk_ref to fb: false path.  Only the reset reaches fb's domain (the Gray counter's clear);
+  its release is not timed against fb, since div_rstb is low while the reset is asserted and
+  until the sequencer releases div16, so fb does not toggle when the clear is released.
+- Register port `reg_addr`, `reg_wdata`, `reg_we`, against clk_ref's rising edge: max 500
+  ps (an eighth of the period: a host's registers on the reference's rising edge, a
+  clock-to-output and a wire), min 0 ps.  Driving cell BUFx2_ASAP7_75t_R on every input
+  (for `up` its few ps come on top of the measured clock-to-up).
+- `rst_n`: with the reset synchroniser (two flops `rst_meta`, `rst_sync_n` on the falling
+  edge, cleared by rst_n, D = 1; every other flop cleared by rst_sync_n), rst_n reaches the
+  synchroniser's two clear pins alone: its assertion clears them at any time, asynchronous
+  to clk_ref, and its release is re-timed by them (the first may go metastable, the second
+  takes it a cycle later), so the SDC sets `set_false_path -from [get_ports rst_n]`; the
+  release into every other flop is then an ordinary clk_ref path from rst_sync_n, launched
+  at a falling edge and timed as recovery and removal at the next.  Without it (the RTL as
+  it stands, rst_n on every flop's clear), rst_n's release is timed from the port like the
+  register port (500 ps, recovery and removal).  The SDC tells the two apart from the
+  netlist, not from names (synthesis renames flops: two of fb_count's three g_fb flops are
+  `_6270_` and `_6271_` in the CI run's netlist): the clear and set pins rst_n reaches through
+  buffers and inverters; exactly two flops and no other load is the synchroniser, anything
+  else keeps the release timed, so a netlist the test misreads is over-constrained, never
+  left untimed.  It prints which it found (`asrota_sdc rst_n ...` in the flow's logs and the
+  timing reports).  The synchroniser is not in the RTL yet: this run took the timed branch
+  (333 flops), and the synchronised branch has not run on a netlist.
 - Outputs, against clk_ref's rising edge: max 1000 ps, min 0 ps, 2 fF each.  They are launched
   at the falling edge (2000 ps) and must be at the DCO's loads, the divider and the flags'
   receivers within a quarter period, before 3000 ps: 1000 ps ahead of the next decision.
 - With `::clock_tree_built` set (flow/post_cts.tcl and the timing sessions), the clocks are
   propagated.
+
+The derate (row flow_derate) is read from what the timing engine applied, not from the Tcl
+variable that sets it: flow/sta.tcl reports clk_ref's worst register-to-register setup path
+(launch clock, data, capture clock) before the derate and again after it, from the same start
+to the same end, every pin with its delay (`-fields input_pin -digits 6`); flow_measure's
+derate_probe takes each arc's delay after over before, late (launch clock and data) and early
+(capture clock), cells (two pins of one instance) and wires (pins of two) apart.  The report's
+times are single precision (about 0.0005 ps near 6000 ps), so arcs under 1 ps are left out,
+each group's figure is the median of its arcs, every arc must agree with it within its own
+reading (0.002 ps over its delay) plus 0.05 %, and the figure is given to 0.1 %; the least of
+the four groups and of both sessions is the row's figure, and it must agree with the
+session's own lines within 0.1 % (a derate declared and not applied fails).  A cell's late
+delay over its early one (clkbuf_0_clk_ref: 36.42 against 32.46 ps at slow in the CI run on
+b4c6185) is not the derate: the same arc has different delays on the two sides before any
+derate (34.69 and 34.17 ps there, from its input's early and late slews), so that ratio,
+1.122, would read 5.8 %.
 
 ## Figures
 
@@ -194,5 +268,11 @@ uW), so the power bench's total is the higher of the two.
 - The activity has no glitches (a zero-delay simulation); the power is at the typical library
   with the one set of parasitics the platform has.
 - The reset's release is timed into the clk_ref domain only: fb_count's Gray counter (clock
-  fb, grouped apart) is cleared by rst_n too, and its release is not timed; while rst_n is low
-  div_rstb is low and holds div16, so fb does not toggle when the reset is released.
+  fb) is cleared by rst_n too (by rst_sync_n once the synchroniser is in), and its release is
+  not timed (false path from clk_ref to fb); while rst_n is low div_rstb is low and holds
+  div16, so fb does not toggle when the reset is released.
+- The reference's duty cycle at the port is taken as the source's (high 2000 ps): refbuf's
+  rise and fall delays, which move the falling edge against the rising one, are not
+  measured, and no jitter of the reference is budgeted.
+- The detector's decisions closer to the flip than the runs' bisection (9 fs at ss) resolve
+  later still (metastability); the input delay bounds them at the closest points measured.
