@@ -169,43 +169,54 @@ derate (34.69 and 34.17 ps there, from its input's early and late slews), so tha
 
 ## Figures
 
-Run: `signoff sim signoff/asrota.toml flow --out build/signoff/flow-flow`, 2026-12-21
-05:56:28 to 06:17:10 UTC, commit 03af56b, source flow (the routed design; the power with the
-activity of the routed netlist's simulation).  Every row of the bench met.  The flow bench in
-the sign-off run of .ci/run on a clean clone of 01bb967 (2026-12-21 08:22 to 09:50 UTC, the
-same RTL and flow settings: the commits after 03af56b changed a comment of flow/config.mk and
-the activity run's import path) gave the same figures to the README's digits: 0 route violations,
-setup / hold slack 0.0592 / 0.0594 ns at slow and 0.7153 / 0.0269 ns at fast, 5 % derate,
-411.99 um2, 3661 cells.
+Run: `signoff sim signoff/asrota.toml flow` (no corners), 2026-12-22 15:36:33 to 16:00:52
+UTC, on the tree of commit 1a509a6 (these constraints, the derate probe and the activity run's
+idle cycles; the RTL of b4c6185; the commits after it changed tests, docs and comments only),
+source flow (the routed design; the power with the activity of the routed netlist's
+simulation).  Every row of the bench met.  Report folder
+build/signoff/asrota-w1.sim.flow/spec/flow/tt_0p70_25c (not committed).
 
-| row | figure | value | limit |
-|---|---|---:|---|
-| route_clean | flow.route_violations | 0 | at most 0 |
-| setup_slow | flow.setup_slack_ss_ns (ns) | 0.059187 | at least 0 |
-| hold_slow | flow.hold_slack_ss_ns (ns) | 0.059401 | at least 0 |
-| setup_fast | flow.setup_slack_ff_ns (ns) | 0.715268 | at least 0 |
-| hold_fast | flow.hold_slack_ff_ns (ns) | 0.026937 | at least 0 |
-| flow_derate | flow.derate_pct (%) | 5 | at least 5 |
-| logic_area | flow.cell_area_um2 (um2) | 411.987 | printed |
-| (no row) | flow.logic_mw (mW), typical library, 250 MHz | 0.241873 | (the power bench's power.logic_mw until 2026-12-21; since then the power bench takes the global routes' estimate, below) |
+| row | figure | value | limit | the CI run on b4c6185 (the SDC before) |
+|---|---|---:|---|---:|
+| route_clean | flow.route_violations | 0 | at most 0 | 0 |
+| setup_slow | flow.setup_slack_ss_ns (ns) | 0.103514 | at least 0 | 0.0761 |
+| hold_slow | flow.hold_slack_ss_ns (ns) | 0.058929 | at least 0 | 0.0593 |
+| setup_fast | flow.setup_slack_ff_ns (ns) | 0.717996 | at least 0 | 0.7134 |
+| hold_fast | flow.hold_slack_ff_ns (ns) | 0.026959 | at least 0 | 0.0273 |
+| flow_derate | flow.derate_pct (%) | 5 (read from the probe: late and early, cells and nets, 5.0 at both libraries) | at least 5 | 5 (the Tcl variable) |
+| logic_area | flow.cell_area_um2 (um2) | 443.363 | printed | 442.226 |
+| (no row) | flow.logic_mw (mW), typical library, 250 MHz | 0.273873 | (the power bench's is the global routes' estimate, below) | 0.267075 |
 
-Notes the bench printed: 3661 cells placed (3942 instances with the 281 tap cells, and 4968
-fill and decap cells besides); the logic's power by group: sequential 0.1025, combinational
-0.0198, clock tree 0.1195 mW; 11756 of 11756 pins annotated from the VCD (100.0 %); cost 31.0
-CPU minutes (the flow's children's rusage) and 20.6 min wall, on two cores (ORFS 1197 s of
-wall, the detailed route about half).  The router's counts over its iterations were 604, 43,
-32 and 0, the same as in the design run of attempt 3 (the same seed and settings).
+Notes the bench printed: 3898 cells placed; the logic's power by group: sequential 0.1143,
+combinational 0.0192, clock tree 0.1404 mW (the CI run's: 0.1142, 0.0194, 0.1335: the clock
+tree of this run's netlist draws 7 uW more for the same cells placed; not looked into);
+12630 of 12630 pins annotated from the VCD (100.0 %); the activity run matched the twin on
+all 1500 cycles (lock at cycle 173, window 500 + 1000); cost 38.9 CPU minutes (the flow's
+children's rusage) and 24.3 min wall, on two cores, beside the other helpers' runs.  The
+router's last counts were 1, 1 and 0.  The SDC took rst_n's timed branch (333 flops on its
+clear and set pins: the RTL has no synchroniser yet).
 
 Where the margins are:
-- setup at slow, 59 ps: from `up` (300 ps input delay) to u_dsm.fine[19], captured at the
-  falling edge plus the tree's 137 ps latency, 2071 ps of arrival against 2130 ps required
-  with the derate.  The path crosses the PI filter's next word and the delta-sigma's sum and
-  thermometer in half a reference period; it is the logic's tightest path by far (the
-  register-to-register paths have a whole period).
-- hold at fast, 27 ps, and at slow, 59 ps, both on fb_count's synchroniser (u_fb.s1[1] to
-  u_fb.s2[1], one flop straight into the next; HOLD_SLACK_MARGIN = 25 ps in the repair).
-- the worst setup at fast is a register-port read (band_pre[2] to reg_rdata[2]), 715 ps.
+- setup at slow, 104 ps: from `up` (180 ps input delay) to u_dsm.fine[6], 2030 ps of arrival
+  against 2134 ps required, the capture flop's clock at 2140.8 ps (the tree's 140.8 ps, early,
+  counted, as "Constraints" gives).  Without the tree the path would miss by about 37 ps: the
+  credit is what meets it, and its reason is the one node refbuf drives.  The repair in this
+  run worked to the new 180 ps (its margin 50 ps), so the path has less slack than the 226 ps
+  the CI run's design had with the same SDC.  The worst register-to-register setup path at
+  slow (the derate probe's: u_lock.gstage[1] to u_dsm.fine[6]) has 302 ps before the derate.
+- hold at fast, 27 ps, and at slow, 59 ps, both on fb_count's synchroniser (u_fb.s1[0] to
+  u_fb.s2[0]; HOLD_SLACK_MARGIN = 25 ps in the repair).
+- the Gray crossing: max 137.8 ps at slow against 1000 ps (830 ps of slack; 923 ps at fast),
+  min 83 ps of slack at slow and 38 ps at fast (the synchroniser's hold time against the
+  path).
+- rst_n's release (recovery, max): 1144 ps of slack at slow, 1328 ps at fast.
+- the worst setup at fast is a register-port read (u_regs.sw[4] to reg_rdata[4]), 718 ps.
 - fb's domain (the three Gray-counter flops) has 3.78 ns of setup slack at slow.
+
+Earlier runs: the run of 2026-12-21 05:56 to 06:17 UTC on 03af56b and the sign-off run on
+01bb967 (setup / hold 0.0592 / 0.0594 ns at slow, 0.7153 / 0.0269 ns at fast, 411.99 um2,
+3661 cells, 0.2419 mW) and the CI run on b4c6185 (the table's last column) had the SDC before
+this one: up at 300 ps, the fb crossing in clock groups, the derate read from the variable.
 
 ## Attempts
 
