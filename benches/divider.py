@@ -162,16 +162,32 @@ T_GUARD = 20e-12         # select sample: this long before the mux node's fallin
 T_SAMPLE = T_RST + 1.0e-9  # selects sampled from here on (the reset's release is over)
 T_SETTLE = T_RST + T_RST_LATENCY  # reset code's periods checked from here on
 FIXED_CHAIN = 3
-# The reset at an instant the bench does not take from the divider's edges: in chain
+# The resets, at instants the bench does not take from the divider's edges, all in chain
 # RESET_CHAIN (the fixed chain, whose schedule takes nothing from the divider's edges and which
-# has spare length), M_RESET after its last code's HOLD periods at their latest (schedule()),
-# rstb (phdiv's and div16's, as the logic's div_rstb drives both) is pulled low for
-# T_RESET_LOW, one reference cycle as in the logic's band-search trials (rtl/sequencer.sv),
-# with a real edge through R_SRC; the record then runs until RESET_PERIODS periods of the reset
-# code after the release (its first rising edge within T_RST_LATENCY of the release).
+# has spare length).  Each pulls rstb (phdiv's and div16's, as the logic's div_rstb drives
+# both) low for T_RESET_LOW, one reference cycle as in the logic's band-search trials
+# (rtl/sequencer.sv), with a real edge through R_SRC, and clears fc_req to 0 at the same edge
+# (the logic clears fc_req as div_rstb falls); fc holds its code through the reset and the
+# release (the logic holds fc while div_rstb is low and FC_HOLD after), and fc_req's later
+# toggles start from 0.
+#   pending: on the chain's change pending_index() (its last but one or the one before, whose
+#     toggle takes fc_req to 1): rstb falls PEND_AT of the old ratio's nominal period after the
+#     toggle, when S1 has surely taken the toggle (at most a period after it) and before the
+#     divider can load the code (1.5 old periods or more after the toggle; pending_ok()); the
+#     divider must then run at the new code, which its latches take at the pins in reset,
+#     from the first period after the release
+#   plain: M_RESET after the chain's last code's HOLD periods at their latest, no change
+#     pending; the divider must run on at that code.
+# After each release the record holds RESET_PERIODS periods of the held code, its first rising
+# edge within release_latency() of the release.
 RESET_CHAIN = FIXED_CHAIN
 T_RESET_LOW = 4e-9
 M_RESET = 0.1e-9
+PEND_AT = 1.25           # rstb's fall after a pending change's toggle, of the old nominal period
+# first clk_fab rising edge after a release: T_RST_LATENCY at ratio 3 and this many DCO periods
+# more a unit of ratio (0.64 in the reset-pulse design runs of docs/phdiv.md: 1.28 ns at ratio 3
+# and 4.64 ns at ratio 24 at a 250 ps DCO period)
+T_RST_SLOPE = 0.75
 RESET_PERIODS = dm.PERIODS
 FIXED_OFFSETS = tuple(i / 8 for i in range(8))   # of the old ratio's nominal period
 N_CHAINS = 4
@@ -242,26 +258,69 @@ def schedule(chain, t_dco, e0, fixed=False, reset=False):
     S1's edge).
 
     The last code is held for divider_measure.HOLD (two) of its periods after its (latest)
-    first edge, with 1 % added, and then 0.3 ns; with reset, the reset (reset_times()) comes
-    M_RESET after those two periods instead, and the record runs RESET_PERIODS periods of the
-    reset code after T_RST_LATENCY from the release, with 1 % and 0.2 ns added.  Every code
-    but the first and the last is measured."""
+    first edge, with 1 % added, and then 0.3 ns.  With reset (the fixed chain only), the
+    resets of reset_times(): the change pending_index() is pending at a reset (its toggle
+    placed so that the old code holds its four periods at their latest before the reset, its
+    new code's latest first edge release_latency() after the release, from which the next
+    change is placed as after any other take), and the plain reset comes M_RESET after the
+    last code's two periods instead of the 0.3 ns; the record runs RESET_PERIODS periods of
+    the held code after release_latency() from that release, with 1 % and 0.2 ns added.
+    Every code but the first and the last is measured."""
     out, t_stop, _ = _plan(chain, t_dco, e0, fixed, reset)
     return out, t_stop
 
 
 def reset_times(chain, t_dco, e0, fixed=False):
-    """(t_assert, t_release) of the reset after the chain's last code (schedule(), reset):
-    rstb's source steps low at t_assert and high at t_release = t_assert + T_RESET_LOW, each a
-    T_EDGE edge centred on its instant.  t_assert follows from the schedule's bounds (for the
-    fixed chain: the nominal grid, the fixed offsets and the DCO period's bound), never from
-    the divider's edges."""
+    """The chain's resets (schedule(), reset), in time order: [(t_assert, t_release, k)],
+    k the index in the chain of the code whose change is pending at that reset, None for the
+    plain reset after the last code.  rstb's source steps low at t_assert and high at
+    t_release = t_assert + T_RESET_LOW, each a T_EDGE edge centred on its instant; fc_req's
+    source steps to 0 at t_assert.  The instants follow from the schedule's bounds (the
+    nominal grid, the fixed offsets and the DCO period's bound), never from the divider's
+    edges."""
     return _plan(chain, t_dco, e0, fixed, True)[2]
+
+
+def pending_index(chain, t_dco=T_NOM):
+    """The index of the chain's change that the pending reset lands on: the last change
+    before the final one (into ratio 3) whose toggle takes fc_req to 1 (an odd change: the
+    chain's first toggle goes 0 -> 1, so that the reset's clear of fc_req is an edge), not the
+    first (its old code then entered and measured as any other), and whose old ratio lets the
+    reset fall after S1's take and before the earliest load (pending_ok()); None when there is
+    none."""
+    ks = [k for k in range(3, len(chain) - 1, 2) if pending_ok(chain[k - 1][0], t_dco)]
+    return ks[-1] if ks else None
+
+
+def release_latency(ratio, tp):
+    """Bound on the first clk_fab rising edge after a release at this ratio (tp: the DCO
+    period's bound): T_RST_LATENCY at ratio 3, T_RST_SLOPE DCO periods more a unit of ratio."""
+    return T_RST_LATENCY + T_RST_SLOPE * max(ratio - 3.0, 0.0) * tp
+
+
+def pending_ok(old, t_dco):
+    """True when a reset PEND_AT of the old ratio's nominal period after the toggle lands on
+    the change with the request inside the divider and its load not yet made, at any phase of
+    the divider's edges and a DCO period within 1 % of t_dco: S1 has taken the toggle (at the
+    first tq falling edge after it, at most an old period later; 0.1 ns more for its set-up
+    and clock-to-q), and rstb falls 0.1 ns or more before the earliest load (the tq rising
+    edge 1.5 old periods after the toggle, for a toggle just before S1's edge).  The take then
+    also comes before the load: a take that waits (tq or clk_fab high at rstb's fall) waits
+    for clk_fab's fall, which ends the high phase that starts before the load's own tq rise
+    (docs/phdiv.md, bench figures)."""
+    p_hi, p_lo = old * t_dco * 1.01, old * t_dco / 1.01
+    d = PEND_AT * old * T_NOM
+    return p_hi + 0.1e-9 <= d and d + 0.1e-9 <= 1.5 * p_lo
 
 
 def _plan(chain, t_dco, e0, fixed, reset):
     tp = t_dco * 1.01
     out = [(chain[0][0], chain[0][1], None, False)]
+    if reset and not fixed:
+        raise ValueError("the resets are in the fixed chain only: the predicted toggles take "
+                         "the divider's edges from a run without them")
+    k_pend = pending_index(chain, t_dco) if reset else None
+    resets = []
     # predicted first edge, and its latest bound (the fixed toggles take nothing from the
     # prediction: their first bound is T_RST_LATENCY after reset release)
     e_take, late = e0, (T_RST + T_RST_LATENCY if fixed else e0)
@@ -285,19 +344,41 @@ def _plan(chain, t_dco, e0, fixed, reset):
             po = old * tp
             t_min = max(late + 4 * po - (1.5 * po + DELTA_MIN), late + 0.5 * po + M_FC + T_LEAD,
                         T_RST + M_FC + T_LEAD)
+            if k == k_pend:
+                # the old code's four periods at their latest before the reset
+                t_min = max(t_min, late + dm.PERIODS * po + M_RESET - PEND_AT * pn)
             off = FIXED_OFFSETS[i_fixed % len(FIXED_OFFSETS)] * pn
             i_fixed += 1
             kk = int(np.ceil((t_min - off - T_RST) / pn))
             t_req = T_RST + kk * pn + off
-            late = t_req + 2.5 * po + DELTA_MAX
+            if k == k_pend:
+                t_assert = t_req + PEND_AT * pn
+                resets.append((t_assert, t_assert + T_RESET_LOW, k))
+                late = t_assert + T_RESET_LOW + release_latency(ratio, tp)
+            else:
+                late = t_req + 2.5 * po + DELTA_MAX
         out.append((ratio, fc, t_req, 0 < k < len(chain) - 1))
     t_held = late + dm.HOLD * chain[-1][0] * tp
     if not reset:
         return out, t_held + 0.3e-9, None
     t_assert = t_held + M_RESET
     t_release = t_assert + T_RESET_LOW
-    t_stop = t_release + T_RST_LATENCY + RESET_PERIODS * chain[0][0] * tp + 0.2e-9
-    return out, t_stop, (t_assert, t_release)
+    resets.append((t_assert, t_release, None))
+    t_stop = (t_release + release_latency(chain[-1][0], tp)
+              + RESET_PERIODS * chain[-1][0] * tp + 0.2e-9)
+    return out, t_stop, resets
+
+
+def request_levels(sched, resets=()):
+    """fc_req's source levels [(t, level)] from 0: each change's toggle flips it, each reset's
+    assertion (resets: [(t_assert, t_release, k)]) clears it to 0, so the toggles after a
+    reset start from 0.  Steps at equal levels are kept (the PWL skips them)."""
+    ev = sorted([(t, 1) for _, _, t, _ in sched[1:]] + [(ta, 0) for ta, _, _ in resets])
+    out, level = [(0.0, 0)], 0
+    for t, toggle in ev:
+        level = (1 - level) if toggle else 0
+        out.append((t, level))
+    return out
 
 
 def _pwl(points):
@@ -314,10 +395,14 @@ def _pwl(points):
 
 
 NODES = ["q0", "clk_out", "xdiv.m"] + [f"xdiv.s{k}" for k in range(8)]
+# with resets also: rstb at the pins, the reset as the divider takes it (rstgb), the code
+# latches' load enable and the first request flop (S1), for where a pending reset fell
+RESET_NODES = ["rstb", "fc_req", "xdiv.rstgb", "xdiv.xsd.ld", "xdiv.xsd.q1"]
 
 
 def deck(sched, t_stop, dco, rst=None):
-    """The chain's deck; rst (t_assert, t_release): rstb's source low again between them."""
+    """The chain's deck; rst [(t_assert, t_release, k)] (reset_times()): rstb's source low
+    again between each pair, fc_req's cleared to 0 at each t_assert (request_levels())."""
     from asrota_bench import blocks
     L = ["* Asrota divider bench: dco_core and phdiv at frozen codes (made by benches/divider.py)",
          # nominal run: parallel instances merged (exact, benches/asrota_bench/spice.py merge_parallel)
@@ -347,14 +432,14 @@ def deck(sched, t_stop, dco, rst=None):
         L.append(f"Vfc{b} s_fc{b} 0 {_pwl([(t, (fc >> b) & 1) for t, fc in fcs])}")
         L.append(f"Rfc{b} s_fc{b} fc{b} {{{R_SRC:g}*rscale}}")
         L.append(f"Cw_fc{b} fc{b} 0 {{wires*cwire*cscale}}")
-    req = [(0.0, 0)] + [(t, (k + 1) % 2) for k, (_, _, t, _) in enumerate(sched[1:])]
-    L.append(f"Vfc_req s_fc_req 0 {_pwl(req)}")
+    # fc_req toggles at each request and is cleared to 0 as rstb falls (the logic's fc
+    # handshake); fc holds its code through a reset
+    L.append(f"Vfc_req s_fc_req 0 {_pwl(request_levels(sched, rst or ()))}")
     L.append(f"Rfc_req s_fc_req fc_req {{{R_SRC:g}*rscale}}")
     L.append("Cw_fc_req fc_req 0 {wires*cwire*cscale}")
     rst_pwl = f"0 0 {T_RST - T_EDGE:.6g} 0 {T_RST:.6g} {{vdd}}"
-    if rst is not None:
-        # the reset after the last change: a step low and a step high, each a real edge
-        ta, tr = rst
+    for ta, tr, _ in rst or ():
+        # each reset: a step low and a step high, each a real edge
         rst_pwl += (f" {ta - T_EDGE / 2:.6g} {{vdd}} {ta + T_EDGE / 2:.6g} 0"
                     f" {tr - T_EDGE / 2:.6g} 0 {tr + T_EDGE / 2:.6g} {{vdd}}")
     L.append(f"Vrst s_rstb 0 PWL({rst_pwl})")
@@ -365,7 +450,8 @@ def deck(sched, t_stop, dco, rst=None):
     L += blocks.fab_output("clk_fab", "clk_out")
     L.append(spice.TRAN_OPTIONS)
     # only the waveforms the measure reads are kept (the solution is the same)
-    L.append(".save " + " ".join(f"v({n})" for n in NODES))
+    nodes = NODES + (RESET_NODES if rst else [])
+    L.append(".save " + " ".join(f"v({n})" for n in nodes))
     # No operating point: the ring's DC solution is not unique; start from its parked state.
     L.append(switch_ic)
     L.append(".ic " + " ".join(f"v(xcore.p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8)))
@@ -373,7 +459,7 @@ def deck(sched, t_stop, dco, rst=None):
     L.append(f".tran {T_MAX:.3g} {t_stop:.6g} 0 {T_MAX:.3g} uic")
     # rusage: the run's time points and iterations in the log (spice.run_cost)
     L.append(".control\nrun\nset wr_singlescale\nwrdata wave.txt "
-             + " ".join(f"v({n})" for n in NODES) + "\nrusage all\n.endc\n.end")
+             + " ".join(f"v({n})" for n in nodes) + "\nrusage all\n.endc\n.end")
     return "\n".join(L)
 
 
@@ -412,14 +498,15 @@ def run_chain(idx, chain, dco, t_dco, e0):
     t0 = time.time()
     log = spice.run(deck(sched, t_stop, dco, rst), folder, name="deck", needs=["wave.txt"],
                     nice=spice.SIDE_NICE)
-    w = spice.read_wrdata(folder / "wave.txt", NODES)
+    w = spice.read_wrdata(folder / "wave.txt", NODES + (RESET_NODES if rst else []))
     return (sched, t_stop, rst, w, time.time() - t0,
             spice.run_cost(log.read_text(errors="replace")))
 
 
 def analyse(idx, sched, rst, w, vdd):
-    """One chain's figures (divider_measure.chain_figures and select_counts; with rst, the
-    reset's, divider_measure.reset_phase_share) and notes."""
+    """One chain's figures (divider_measure.chain_with_resets, which reads the changes with
+    chain_figures and each reset with reset_phase_share, and select_counts; for a pending
+    reset, where it fell against the request path, divider_measure.pending_load) and notes."""
     t, q0, clk = w["time"], w["q0"], w["clk_out"]
     sel = t > T_RST
     t_dco = 1.0 / measure.frequency(t[sel], q0[sel], vdd, skip=4)
@@ -428,12 +515,21 @@ def analyse(idx, sched, rst, w, vdd):
     rises = rises[rises > T_RST]
     falls = falls[falls > rises[0]] if rises.size else falls
     codes = [(r, t_req, meas) for r, _, t_req, meas in sched]
-    fig = dm.chain_figures(rises, falls, codes, t_dco, T_SETTLE,
-                           t_end=None if rst is None else rst[0])
-    fig["reset"] = None
-    if rst is not None:
-        fig["reset"] = dm.reset_phase_share(rises, falls, rst[0], rst[1], sched[0][0], t_dco,
-                                            RESET_PERIODS)
+    fig = dm.chain_with_resets(rises, falls, codes, t_dco, T_SETTLE, rst or [], RESET_PERIODS)
+    for (ta, tr, k), rec in zip(rst or [], fig["resets"]):
+        rec["t_assert"], rec["t_release"] = ta, tr
+        rec["load"] = None
+        if k is not None:
+            t_req = sched[k][2]
+            rec["t_req"] = t_req
+            rec["load"] = dm.pending_load(t, w["rstb"], w["xdiv.rstgb"], w["xdiv.xsd.ld"],
+                                          w["xdiv.xsd.q1"], t_req, vdd)
+            # fc_req at the pin: low from rstb's fall (its own edge) to the next toggle
+            nxt = [x[2] for x in sched[k + 1:]]
+            win = (t > ta + 0.1e-9) & (t < (nxt[0] if nxt else t[-1]))
+            if not np.any(win) or np.max(w["fc_req"][win]) > vdd / 2:
+                raise measure.MeasureError(f"fc_req is not held at 0 from the reset at "
+                                           f"{ta * 1e9:.3f} ns to the next toggle")
     keep = t >= T_SAMPLE - 0.5e-9
     counts = dm.select_counts(t[keep], [w[f"xdiv.s{k}"][keep] for k in range(8)],
                               w["xdiv.m"][keep], rises[rises > T_SAMPLE], vdd, T_GUARD)
@@ -442,13 +538,46 @@ def analyse(idx, sched, rst, w, vdd):
     fig["cycles"] = int(counts.size)
     fig["t_dco"] = t_dco
     phases = []
+    pend = {k for _, _, k in rst or [] if k is not None}
     if idx == FIXED_CHAIN:
-        for _, _, t_req, _ in sched[1:]:
+        for k, (_, _, t_req, _) in enumerate(sched[1:], start=1):
             before = rises[rises <= t_req]
-            if before.size >= 2:
+            if k not in pend and before.size >= 2:
                 phases.append((t_req - before[-1]) / (before[-1] - before[-2]))
     fig["phases"] = phases
     return fig
+
+
+def reset_note(idx, sched, rec):
+    """A reset's printed note: where it fell, the periods either side and after the release,
+    and for a pending reset where it fell against the request path."""
+    ta, tr = rec["t_assert"], rec["t_release"]
+    head = (f"reset (chain {idx}, "
+            + ("plain, no change pending" if rec["k"] is None else
+               f"on the pending change {rec['old']:g} -> {rec['held']:g}")
+            + f"): rstb low at {ta * 1e9:.4f} ns for {(tr - ta) * 1e9:g} ns, "
+            f"{rec['at']:.3f} of the clk_fab period after its last rising edge, in its "
+            f"{'high' if rec['high'] else 'low'} phase; periods either side "
+            f"{rec['p_before'] * 1e12:.1f} / {rec['p_after'] * 1e12:.1f} ps; after the release "
+            + " ".join(f"{x:g}" for x in rec["after"]) + " DCO periods against the held code's "
+            f"{rec['held']:g}: " + ("torn" + (" (the old code back)" if rec["old_back"] else "")
+                                    if rec["torn"] else "whole"))
+    ld = rec.get("load") and rec["load"]
+    if rec["k"] is None or not isinstance(ld, dict):
+        return head
+    t_req = rec["t_req"]
+    p_old = rec["p_before"]
+    return (head + f"; fc {sched[rec['k'] - 1][1]:#04x} -> {sched[rec['k']][1]:#04x} at "
+            f"{(t_req - T_LEAD) * 1e9:.4f} ns, fc_req 0 -> 1 at {t_req * 1e9:.4f} ns and cleared "
+            f"to 0 with rstb's fall at {ld['fall'] * 1e9:.4f} ns ({(ld['fall'] - t_req) * 1e9:.3f}"
+            f" ns, {(ld['fall'] - t_req) / p_old:.3f} old periods after the toggle; the earliest "
+            f"load 1.5 periods after it); "
+            + (f"S1 had taken the toggle at {ld['s1'] * 1e9:.4f} ns" if ld["s1"] is not None
+               else "S1 had not taken the toggle")
+            + f"; the divider took the reset at {ld['take'] * 1e9:.4f} ns "
+            f"({(ld['take'] - ld['fall']) * 1e12:.0f} ps after rstb's fall), "
+            + ("with no load of the new code before it" if ld["load"] is None else
+               f"after a load of the new code at {ld['load'] * 1e9:.4f} ns"))
 
 
 def main(argv=None) -> int:
@@ -477,7 +606,9 @@ def main(argv=None) -> int:
     spice.note(f"pre-run (ratio {cs[0][0][0]:g} held): DCO period {t_pre * 1e12:.3f} ps, first "
                f"clk_out rising edge {e0 * 1e9:.4f} ns")
     if os.environ.get("DIVIDER_QUICK"):   # design runs only: a short chain of each
-        cs = [c[:3] + (c[-1:] if c[2][0] != c[-1][0] else []) for c in cs]
+        # (the reset chain keeps a change more, so that its pending reset has a change before)
+        cs = [c[:3 + (i == RESET_CHAIN)] + (c[-1:] if c[2][0] != c[-1][0] else [])
+              for i, c in enumerate(cs)]
         spice.note("short chains (DIVIDER_QUICK): not the full 33 ratios")
     # ASROTA_JOBS caps the chains run side by side (design runs on fewer cores)
     workers = min(len(cs), spice.jobs()) if os.environ.get("ASROTA_JOBS") else len(cs)
@@ -490,7 +621,7 @@ def main(argv=None) -> int:
     names = ("period_error_pct", "ratios", "min_phase_pct", "two_hot_cycles", "torn_changes",
              "first_period_error_ps", "reset_min_phase_pct")
     errors, shares, torn, two_hot, none, cycles, lat, phases = [], [], 0, 0, 0, 0, [], []
-    first, reset, failed = [], None, []
+    first, resets, failed, unmeasured = [], [], [], []
     try:
         for idx, (sched, t_stop, rst, w, secs, cost) in enumerate(results):
             try:
@@ -512,10 +643,12 @@ def main(argv=None) -> int:
             lat += fig["latency"]
             phases += fig["phases"]
             first += [(idx,) + x for x in fig["first"]]
-            if fig["reset"] is not None:
-                reset = (idx, rst, fig["reset"])
+            resets += [(idx, sched, rec) for rec in fig["resets"]]
+            unmeasured += fig["not_measured"]
+            n_pend = sum(rec["k"] is not None for rec in fig["resets"])
             spice.note(f"chain {idx} ({'fixed' if idx == FIXED_CHAIN else 'predicted'} "
-                       f"toggles{', reset after its last code' if rst else ''}): "
+                       f"toggles" + (f", {n_pend} reset(s) on a pending change and a plain "
+                                     "reset after its last code" if rst else "") + "): "
                        f"{len(sched)} codes, T_dco {fig['t_dco'] * 1e12:.2f} ps, "
                        f"{t_stop * 1e9:.1f} ns simulated, {secs:.0f} s wall"
                        + (f", {cost['points']:.0f} time points, {cost['iterations']:.0f} "
@@ -527,8 +660,11 @@ def main(argv=None) -> int:
         f_chain = next(x[0] for x in first if x[1:] == (f_old, f_new, f_signed))
         if len(phases) < 8 and not os.environ.get("DIVIDER_QUICK"):
             raise measure.MeasureError(f"{len(phases)} toggles at fixed instants; at least 8")
-        if reset is None:
-            raise measure.MeasureError("no chain measured the reset")
+        if (not any(rec["k"] is not None for _, _, rec in resets)
+                and not os.environ.get("DIVIDER_QUICK")):
+            raise measure.MeasureError("no chain measured a reset on a pending change")
+        if not any(rec["k"] is None for _, _, rec in resets):
+            raise measure.MeasureError("no chain measured the plain reset")
     except measure.MeasureError as error:
         spice.note(f"measurement could not be made: {error}")
         for name in names:
@@ -536,23 +672,22 @@ def main(argv=None) -> int:
         return 1
     spice.emit("period_error_pct", worst)
     spice.emit("ratios", len({round(r, 4) for r, _, _ in errors}))
+    if unmeasured:
+        spice.note("not measured after a torn reset: ratios "
+                   + ", ".join(f"{r:g}" for r in unmeasured))
     spice.emit("min_phase_pct", min(shares))
     spice.emit("two_hot_cycles", two_hot)
     spice.emit("torn_changes", torn)
     spice.emit("first_period_error_ps", first_err * 1e12)
-    r_idx, (t_a, t_r), rfig = reset
-    spice.emit("reset_min_phase_pct", rfig["share"])
+    spice.emit("reset_min_phase_pct", dm.worst_reset_share([rec for _, _, rec in resets]))
     spice.note(f"worst period error at ratio {at:g}; {len(shares)} changes, "
                f"{len(phases)} of them at fixed instants; {cycles} output cycles sampled, "
                f"{none} with no select on")
     spice.note(f"first period of a new ratio: worst {f_signed * 1e12:+.2f} ps against ratio x "
                f"T_dco at {f_old:g} -> {f_new:g} (chain {f_chain}); every change read in "
                f"eighths of T_dco (divider_measure.eighths)")
-    spice.note(f"reset (chain {r_idx}): rstb low at {t_a * 1e9:.4f} ns for "
-               f"{(t_r - t_a) * 1e9:g} ns, {rfig['at']:.3f} of the clk_fab period after its "
-               f"last rising edge, in its {'high' if rfig['high'] else 'low'} phase; periods "
-               f"either side {rfig['p_before'] * 1e12:.1f} / {rfig['p_after'] * 1e12:.1f} ps; "
-               f"{RESET_PERIODS} periods of ratio {results[r_idx][0][0][0]:g} after the release")
+    for idx, sched, rec in resets:
+        spice.note(reset_note(idx, sched, rec))
     spice.note("fixed toggles' phases in the old period: "
                + " ".join(f"{p:.3f}" for p in sorted(phases)))
     worst_lat = max(lat, key=lambda x: x[2])

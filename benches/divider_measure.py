@@ -251,6 +251,85 @@ def chain_figures(rises, falls, codes, t_dco, t_start, t_end=None):
             "takes": takes}
 
 
+def chain_with_resets(rises, falls, codes, t_dco, t_start, resets, periods=PERIODS):
+    """A chain of codes (chain_figures' codes [(ratio, t_req, measured)]) with resets in it:
+    resets [(t_assert, t_release, k)] in time order, k the index in codes of the code whose
+    change is pending at that reset (its toggle before t_assert, its load not made: the
+    divider takes that code at its pins in reset and must run at it from the release), or
+    None for a plain reset after the last code (no change pending: the divider must run on at
+    the last code).
+
+    The resets cut the chain into segments, each read by chain_figures: the first from
+    t_start (the settled reset code) to the first reset's assertion, each next one from a
+    pending reset's release, with the pending code as its first code (in force from the
+    release, measured where codes says so), to the next assertion or the end of the record.
+    The change that a reset lands on is no handshake change: it counts in no change's figure
+    (shares, latency, first), but each reset is read by reset_phase_share against the code
+    held at the pins (and the old one), and a torn reset counts in torn.  After a torn
+    pending reset the segment that follows is not measured (its record is no longer the
+    schedule's codes): its codes' ratios are listed in not_measured.
+    Returns chain_figures' keys errors, shares, torn, latency, first over the measured
+    segments, resets [reset_phase_share's dict with k, held and old added, one a reset] and
+    not_measured [ratios].  Fails where chain_figures or reset_phase_share does, on resets out
+    of order, a pending change whose toggle is not before its reset, a plain reset before the
+    last request, or a segment with no change."""
+    r = _edges(rises, "rising edges")
+    f = _edges(falls, "falling edges")
+    _check_t_dco(t_dco)
+    last = -np.inf
+    for ta, tr, k in resets:
+        if not (np.isfinite(ta) and np.isfinite(tr) and last < ta < tr):
+            raise MeasureError("resets must be released after their assertion, in time order")
+        last = tr
+    plain = [i for i, (_, _, k) in enumerate(resets) if k is None]
+    if plain and plain != [len(resets) - 1]:
+        raise MeasureError("a plain reset (no change pending) comes after the last code only")
+    out = {"errors": [], "shares": [], "torn": 0, "latency": [], "first": [], "resets": [],
+           "not_measured": []}
+    seg, seg_start, skip = list(codes[:1]), t_start, False
+    k_next = 1
+    for ta, tr, k in resets:
+        if k is None:
+            if codes[-1][1] is not None and not ta > codes[-1][1]:
+                raise MeasureError("the plain reset must come after the last request")
+            seg += list(codes[k_next:])
+            held, old = codes[-1][0], codes[-1][0]
+            k_next = len(codes)
+        else:
+            if not (k_next <= k < len(codes)) or codes[k][1] is None or not codes[k][1] < ta:
+                raise MeasureError(f"a pending reset at {ta:.4g} s must follow its change's "
+                                   "toggle, in the chain's order")
+            seg += list(codes[k_next:k])
+            held, old = codes[k][0], codes[k - 1][0]
+        _segment(out, r, f, seg, t_dco, seg_start, ta, skip)
+        rec = reset_phase_share(r, f, ta, tr, held, t_dco, periods, old=old)
+        rec.update(k=k, held=held, old=old)
+        out["resets"].append(rec)
+        out["torn"] += int(rec["torn"])
+        if k is not None:
+            seg, seg_start, skip = [(codes[k][0], None, codes[k][2])], tr, rec["torn"]
+            k_next = k + 1
+        else:
+            seg = []
+    if k_next < len(codes):
+        seg += list(codes[k_next:])
+    if seg:
+        _segment(out, r, f, seg, t_dco, seg_start, None, skip)
+    return out
+
+
+def _segment(out, r, f, seg, t_dco, t_start, t_end, skip):
+    if len(seg) < 2:
+        raise MeasureError("a segment of the chain between resets needs a change")
+    if skip:
+        out["not_measured"] += [c[0] for c in seg]
+        return
+    fig = chain_figures(r, f, seg, t_dco, t_start, t_end=t_end)
+    for key in ("errors", "shares", "latency", "first"):
+        out[key] += fig[key]
+    out["torn"] += fig["torn"]
+
+
 def worst_first_period(first):
     """The largest |first period of a new ratio - ratio * t_dco| of a list [(old ratio, new
     ratio, signed error in s)]: (|error| in s, old, new, signed error in s)."""
@@ -263,10 +342,16 @@ def worst_first_period(first):
     return float(abs(err)), old, new, float(err)
 
 
-def reset_phase_share(rises, falls, t_assert, t_release, ratio, t_dco, periods=PERIODS):
+def reset_phase_share(rises, falls, t_assert, t_release, ratio, t_dco, periods=PERIODS,
+                      old=None):
     """The shortest high or low phase of the output across a reset that the bench asserts at
     t_assert and releases at t_release, as a share (%) of the shorter of the two periods
-    either side of it.
+    either side of it, and whether the divider came back whole at the code held at its pins.
+
+    ratio: the code held at the divider's pins through the reset and the release (the code
+    its latches take in reset): the code in force for a reset with no change pending, the new
+    code for a reset that lands on a change whose load is still pending.  old: the code in
+    force before the reset (None: the same as ratio), named when it comes back.
 
     The window runs from the last rising edge before t_assert to the rising edge that ends
     the `periods`-th full period after release (periods counted from the first rising edge
@@ -274,11 +359,14 @@ def reset_phase_share(rises, falls, t_assert, t_release, ratio, t_dco, periods=P
     rise) in it counts, so a high phase cut short by the reset is seen, and so is a runt after
     the release.  Rises and falls must alternate in it.  The periods either side: the last
     full period before t_assert (the two rising edges before it) and the first full period
-    after t_release.  Each of the `periods` periods after release must be the reset code's
-    `ratio` in eighths of t_dco (the code is back), or the measure fails.
+    after t_release.  Each of the `periods` periods after release is read in eighths of t_dco
+    (eighths(); a period off a whole count fails the measure): the reset is torn when any of
+    them is not the held code's count (the old code coming back, or a count of neither).
     Returns a dict: share (%), at (t_assert after the last rising edge before it, as a share
     of the period before), high (True when the output was high at t_assert: its next fall
-    after that rising edge comes after t_assert), p_before and p_after (s)."""
+    after that rising edge comes after t_assert), p_before and p_after (s), after (the
+    periods after release in DCO periods), torn (bool), old_back (True when a period after
+    release is the old code's, where old differs from ratio)."""
     r = _edges(rises, "rising edges")
     f = _edges(falls, "falling edges")
     _check_t_dco(t_dco)
@@ -295,10 +383,12 @@ def reset_phase_share(rises, falls, t_assert, t_release, ratio, t_dco, periods=P
         raise MeasureError(f"{max(after.size - 1, 0)} full periods after the release at "
                            f"{t_release:.4g} s; {periods} are needed")
     n = ratio_eighths(ratio)
-    got = [eighths(b - a, t_dco) for a, b in zip(after[:periods], after[1:periods + 1])]
-    if any(g != n for g in got):
-        raise MeasureError(f"periods after the release are {[g / EIGHTHS for g in got]} "
-                           f"DCO periods, not the reset code's {ratio:g}")
+    n_old = n if old is None else ratio_eighths(old)
+    try:
+        got = [eighths(b - a, t_dco) for a, b in zip(after[:periods], after[1:periods + 1])]
+    except MeasureError as error:
+        raise MeasureError(f"the reset at {t_assert:.4g} s, a period after the release: "
+                           f"{error}") from error
     lo, hi = before[-1], after[periods]
     ev = sorted([(x, 1) for x in r[(r >= lo) & (r <= hi)]]
                 + [(x, 0) for x in f[(f > lo) & (f < hi)]])
@@ -313,7 +403,65 @@ def reset_phase_share(rises, falls, t_assert, t_release, ratio, t_dco, periods=P
     return {"share": float(100.0 * np.min(phases) / min(p_before, p_after)),
             "at": float((t_assert - lo) / p_before),
             "high": bool(fall[0] > t_assert),
-            "p_before": p_before, "p_after": p_after}
+            "p_before": p_before, "p_after": p_after,
+            "after": [g / EIGHTHS for g in got],
+            "torn": any(g != n for g in got),
+            "old_back": n_old != n and any(g == n_old for g in got)}
+
+
+def pending_load(t, rstb, rstgb, ld, s1, t_req, vdd):
+    """Where a reset that the bench lands on a pending change fell against the divider's
+    request path, from its waveforms on the time base t: the reset pin rstb, the reset as the
+    divider takes it (rstgb, active low), the code latches' load enable ld (high while they
+    are open: a load, or the reset) and the first request flop S1's output s1, the request
+    having toggled at t_req (to 1: S1 takes a 1).  Crossings at vdd/2.
+
+    Returns a dict: fall (rstb's first fall after t_req), take (rstgb's first fall after
+    t_req), load (ld's first rise after t_req and before the take, None when the divider had
+    not loaded the code when it took the reset), s1 (S1's first rise after t_req and before
+    the take: the request had reached the divider's synchronizer; None when not).  Fails when
+    rstb does not fall, the divider does not take the reset, or the divider loaded the code
+    before rstb fell: the reset then did not land on a pending change."""
+    t = np.asarray(t, float)
+    if t.ndim != 1 or t.size < 2 or not np.all(np.isfinite(t)) or np.any(np.diff(t) < 0):
+        raise MeasureError("times must be a 1-D array of finite, non-decreasing times")
+    waves = {}
+    for name, x in (("rstb", rstb), ("rstgb", rstgb), ("ld", ld), ("s1", s1)):
+        v = np.asarray(x, float)
+        if v.shape != t.shape or not np.all(np.isfinite(v)):
+            raise MeasureError(f"{name} must be a finite waveform on the time base")
+        waves[name] = v
+    if not (np.isfinite(t_req) and t[0] < t_req < t[-1]):
+        raise MeasureError(f"the request at {t_req!r} s is not inside the record")
+
+    def cross(name, rising):
+        v, h = waves[name], vdd / 2
+        above = v >= h
+        idx = (np.nonzero(~above[:-1] & above[1:])[0] if rising
+               else np.nonzero(above[:-1] & ~above[1:])[0])
+        x = t[idx] + (h - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+        return x[x > t_req]
+
+    fall = cross("rstb", False)
+    if fall.size == 0:
+        raise MeasureError(f"rstb does not fall after the request at {t_req:.4g} s")
+    take = cross("rstgb", False)
+    if take.size == 0:
+        raise MeasureError(f"the divider does not take the reset after {t_req:.4g} s")
+    fall, take = float(fall[0]), float(take[0])
+    if take < fall:
+        raise MeasureError(f"the divider took a reset at {take:.4g} s before rstb fell at "
+                           f"{fall:.4g} s")
+    lds = cross("ld", True)
+    lds = lds[lds < take]
+    load = float(lds[0]) if lds.size else None
+    if load is not None and load < fall:
+        raise MeasureError(f"the divider loaded the code at {load:.4g} s, before rstb fell at "
+                           f"{fall:.4g} s: the reset did not land on a pending change")
+    s1s = cross("s1", True)
+    s1s = s1s[s1s < take]
+    return {"fall": fall, "take": take, "load": load,
+            "s1": float(s1s[0]) if s1s.size else None}
 
 
 def select_counts(t, selects, m, rises, vdd, guard):
@@ -352,3 +500,14 @@ def select_counts(t, selects, m, rises, vdd, guard):
     if not counts:
         raise MeasureError("no output cycle to sample")
     return np.array(counts)
+
+
+def worst_reset_share(records):
+    """The shortest phase across any reset (reset_phase_share's share, in %) of a list of
+    reset records: the bench's reset_min_phase_pct."""
+    if not records:
+        raise MeasureError("no reset measured")
+    for rec in records:
+        if not np.isfinite(rec.get("share", np.nan)):
+            raise MeasureError(f"a reset record {rec!r} has no finite share")
+    return float(min(rec["share"] for rec in records))

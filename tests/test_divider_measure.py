@@ -436,8 +436,6 @@ def test_reset_phase_share_fails_on_missing_and_garbled_input():
         dm.reset_phase_share(r[:-3], f[f < r[-4]], t_a, t_r, 3, T)
     with pytest.raises(MeasureError):          # the forced fall missing: two rises in a row
         dm.reset_phase_share(r, f[np.abs(f - (t_a + 20e-12)) > 1e-15], t_a, t_r, 3, T)
-    with pytest.raises(MeasureError):          # ratio 3.5 after the release, not the reset's 3
-        dm.reset_phase_share(r, f, t_a, t_r, 3.5, T)
     with pytest.raises(MeasureError):          # released before asserted
         dm.reset_phase_share(r, f, t_r, t_a, 3, T)
     with pytest.raises(MeasureError):          # no full period before the reset
@@ -450,10 +448,25 @@ def test_reset_phase_share_fails_on_missing_and_garbled_input():
     bad[-3] = r[-4] + P3 + 0.5 * E             # the fourth period after release half-way
     with pytest.raises(MeasureError):          # between two eighths
         dm.reset_phase_share(bad, f, t_a, t_r, 3, T)
-    bad[-3] = r[-4] + P3 + E                   # 25 eighths: not the reset code's 24
-    with pytest.raises(MeasureError):
-        dm.reset_phase_share(bad, f, t_a, t_r, 3, T)
     assert dm.reset_phase_share(r, f, t_a, t_r, 3, T)["share"] > 0   # the clean record reads
+
+
+def test_reset_phase_share_counts_a_code_not_held_as_torn():
+    # (these failed the measure before 2026-12-22; a reset that brings back another code than
+    # the one held at the pins is now a torn change, counted in torn_changes)
+    t_a = 1e-9 + 5 * P3 + 0.1 * P3
+    t_r = t_a + 4e-9
+    r, f = reset_clock(t_a, t_r)
+    whole = dm.reset_phase_share(r, f, t_a, t_r, 3, T)
+    assert not whole["torn"] and whole["after"] == [3, 3, 3, 3]
+    got = dm.reset_phase_share(r, f, t_a, t_r, 3.5, T)      # ratio 3 back where 3.5 is held
+    assert got["torn"] and not got["old_back"]
+    got = dm.reset_phase_share(r, f, t_a, t_r, 3.5, T, old=3)   # ... and 3 was the old code
+    assert got["torn"] and got["old_back"]
+    bad = r.copy()
+    bad[-3] = r[-4] + P3 + E                   # 25 eighths: neither the held 24 nor another
+    got = dm.reset_phase_share(bad, f, t_a, t_r, 3, T)
+    assert got["torn"] and got["after"] == [3, 3, 3, 25 / 8]      # the fourth period
 
 
 # ---------------------------------------------------------------- select counts
@@ -606,35 +619,247 @@ def test_a_short_schedule_is_caught():
         dm.chain_figures(r, f, [(rr, t, m) for rr, _, t, m in moved], t_dco, bench.T_SETTLE)
 
 
-# ---------------------------------------------------------------- the reset in the schedule
-def _reset_chain_times(e0):
+# ---------------------------------------------------------------- resets in a chain (measure)
+def reset_record(plan, t0=1e-9, delay=20e-12):
+    """An ideal 50 % clock from a plan: (ratio, n) runs n periods of that ratio; ("reset", at,
+    low, latency) asserts a reset `at` of the current ratio's period after the rise that
+    starts it (that period is cut: forced low `delay` after the assertion if high then), holds
+    it `low` and restarts `latency` after the release.  Returns rises, falls, starts (the
+    index of each run's first rise) and resets [(t_assert, t_release)]."""
+    rises, falls, starts, resets = [], [], [], []
+    t, p = t0, None
+    for item in plan:
+        if item[0] == "reset":
+            _, at, low, lat = item
+            rises.append(t)
+            ta = t + at * p
+            falls.append(min(t + p / 2, ta + delay))
+            resets.append((ta, ta + low))
+            t = ta + low + lat
+            continue
+        ratio, n = item
+        p = ratio * T
+        starts.append(len(rises))
+        for _ in range(n):
+            rises.append(t)
+            falls.append(t + p / 2)
+            t += p
+    rises.append(t)
+    return np.array(rises), np.array(falls), starts, resets
+
+
+def _pending_case(after=((10, 5),), tail=((3, 6),), plain_periods=5):
+    """3 -> 7 by handshake, a reset on the pending change 7 -> 10 (rstb 0.7 of a ratio-7
+    period after a rise: the low phase), then the runs `after` (10 -> 3 by handshake when they
+    are 10 then 3) and a plain reset (0.3 of a ratio-3 period: the high phase, a runt)."""
+    plan = [(3, 8), (7, 4), ("reset", 0.7, 4e-9, 2.5e-9)] + list(after) + list(tail) + [
+        ("reset", 0.3, 4e-9, 1.4e-9), (3, plain_periods)]
+    r, f, st, rs = reset_record(plan)
+    (ta1, tr1), (ta2, tr2) = rs
+    codes = [(3, None, False), (7, float(r[st[1]] - 1.5 * 3 * T), True),
+             (10, float(ta1 - 0.5 * 7 * T), True),
+             (3, float(r[st[-2]] - 1.5 * 10 * T), False)]
+    return r, f, codes, [(ta1, tr1, 2), (ta2, tr2, None)]
+
+
+def test_chain_with_resets_pending_change_loaded_whole():
+    r, f, codes, resets = _pending_case()
+    fig = dm.chain_with_resets(r, f, codes, T, r[0] - 1e-12, resets)
+    assert fig["torn"] == 0 and fig["not_measured"] == []
+    assert [e[0] for e in fig["errors"]] == [7, 10]          # 10 measured after the release
+    assert max(e[2] for e in fig["errors"]) < 1e-6
+    # the handshake changes only: 3 -> 7 and 10 -> 3 (7 -> 10 came by the reset)
+    assert [x[:2] for x in fig["latency"]] == [(3, 7), (10, 3)]
+    assert len(fig["shares"]) == 2
+    pend, plain = fig["resets"]
+    assert (pend["k"], pend["held"], pend["old"]) == (2, 10, 7)
+    assert pend["after"] == [10, 10, 10, 10] and not pend["torn"] and not pend["old_back"]
+    assert pend["at"] == pytest.approx(0.7) and not pend["high"]
+    assert pend["share"] == pytest.approx(50.0)
+    assert (plain["k"], plain["held"]) == (None, 3) and not plain["torn"]
+    assert plain["high"] and plain["share"] == pytest.approx(100 * (0.3 * 3 * T + 20e-12)
+                                                             / (3 * T))
+    # the worst reset either way round
+    assert dm.worst_reset_share(fig["resets"]) == pytest.approx(plain["share"])
+    assert dm.worst_reset_share(fig["resets"][::-1]) == pytest.approx(plain["share"])
+
+
+@pytest.mark.parametrize("after, old_back", [
+    (((7, 1), (10, 5)), True),          # the old code back first
+    (((10, 2), (7, 1), (10, 3)), True),  # the old code back after the held one
+    (((10, 1), (9, 1), (10, 4)), False),  # a period of neither code
+])
+def test_chain_with_resets_counts_a_torn_pending_reset(after, old_back):
+    r, f, codes, resets = _pending_case(after=after)
+    fig = dm.chain_with_resets(r, f, codes, T, r[0] - 1e-12, resets)
+    pend = fig["resets"][0]
+    assert pend["torn"] and pend["old_back"] == old_back
+    assert fig["torn"] == 1                     # the plain reset after it is whole
+    assert fig["not_measured"] == [10, 3]       # the segment after a torn reset
+    assert [e[0] for e in fig["errors"]] == [7]
+
+
+def test_chain_with_resets_torn_plain_reset_counts():
+    r, f, codes, resets = _pending_case(plain_periods=0)
+    plan_r = np.concatenate([r, r[-1] + 3 * T * np.arange(1, 3), r[-1] + 2 * 3 * T + 3.5 * T
+                             * np.arange(1, 4)])
+    plan_f = np.concatenate([f, (plan_r[:-1] + np.diff(plan_r) / 2)[len(f):]])
+    fig = dm.chain_with_resets(plan_r, plan_f, codes, T, r[0] - 1e-12, resets)
+    assert fig["resets"][1]["after"] == [3, 3, 3.5, 3.5] and fig["resets"][1]["torn"]
+    assert fig["torn"] == 1
+
+
+def test_chain_with_resets_missing_or_wrong_record_fails():
+    r, f, codes, resets = _pending_case(plain_periods=3)   # three periods after the last release
+    with pytest.raises(MeasureError):
+        dm.chain_with_resets(r, f, codes, T, r[0] - 1e-12, resets)
+    r, f, codes, resets = _pending_case()
+    with pytest.raises(MeasureError):          # the pending toggle after the reset's assertion
+        late = list(codes)
+        late[2] = (10, resets[0][0] + 1e-12, True)
+        dm.chain_with_resets(r, f, late, T, r[0] - 1e-12, resets)
+    with pytest.raises(MeasureError):          # a plain reset that is not the last
+        dm.chain_with_resets(r, f, codes, T, r[0] - 1e-12, [(resets[0][0], resets[0][1], None),
+                                                             resets[1]])
+    with pytest.raises(MeasureError):          # resets out of order
+        dm.chain_with_resets(r, f, codes, T, r[0] - 1e-12, resets[::-1])
+    bad = r.copy()
+    i = int(np.nonzero(r > resets[0][1])[0][1])
+    bad[i] += 0.5 * E                           # a period after the release half-way between
+    with pytest.raises(MeasureError):          # two eighths
+        dm.chain_with_resets(bad, f, codes, T, r[0] - 1e-12, resets)
+    with pytest.raises(MeasureError):
+        dm.worst_reset_share([])
+
+
+def _load_waves(fall=5e-9, take=5.3e-9, load=None, s1=4.5e-9, vdd=0.7):
+    t = np.arange(0, 10e-9, 1e-12)
+
+    def step(at, up):
+        v = np.where(t >= at, vdd, 0.0) if up else np.where(t >= at, 0.0, vdd)
+        return v
+    rstb = step(fall, False)
+    rstgb = step(take, False) if take is not None else np.full(t.size, vdd)
+    ld = step(take + 10e-12, True) if take is not None else np.zeros(t.size)
+    if load is not None:
+        ld = np.maximum(ld, np.where((t >= load) & (t < load + 0.4e-9), vdd, 0.0))
+    q1 = step(s1, True) if s1 is not None else np.zeros(t.size)
+    if take is not None:
+        q1 = np.where(t >= take, 0.0, q1)
+    return t, rstb, rstgb, ld, q1
+
+
+def test_pending_load_known_answers():
+    vdd = 0.7
+    got = dm.pending_load(*_load_waves(), 4e-9, vdd)
+    assert got["fall"] == pytest.approx(5e-9, abs=1e-12)
+    assert got["take"] == pytest.approx(5.3e-9, abs=1e-12)
+    assert got["load"] is None and got["s1"] == pytest.approx(4.5e-9, abs=1e-12)
+    got = dm.pending_load(*_load_waves(s1=None), 4e-9, vdd)
+    assert got["s1"] is None
+    # a load after rstb fell and before the take is named
+    got = dm.pending_load(*_load_waves(load=5.1e-9), 4e-9, vdd)
+    assert got["load"] == pytest.approx(5.1e-9, abs=1e-12)
+
+
+def test_pending_load_fails_when_not_pending_or_missing():
+    vdd = 0.7
+    with pytest.raises(MeasureError):          # loaded before rstb fell: no pending change
+        dm.pending_load(*_load_waves(load=4.6e-9), 4e-9, vdd)
+    with pytest.raises(MeasureError):          # the reset never taken
+        dm.pending_load(*_load_waves(take=None), 4e-9, vdd)
+    with pytest.raises(MeasureError):          # rstb never falls after the request
+        dm.pending_load(*_load_waves(), 6e-9, vdd)
+    t, rstb, rstgb, ld, q1 = _load_waves()
+    ld = ld.copy()
+    ld[100] = np.nan
+    with pytest.raises(MeasureError):
+        dm.pending_load(t, rstb, rstgb, ld, q1, 4e-9, vdd)
+    with pytest.raises(MeasureError):
+        dm.pending_load(t, rstb, rstgb, ld[:-1], q1, 4e-9, vdd)
+
+
+def test_request_levels_clear_at_a_reset_and_restart_from_0():
+    sched = [(3, 5, None, False), (7, 0x13, 1e-9, True), (10, 0x1D, 2e-9, True),
+             (3, 5, 4e-9, False)]
+    # the second toggle (to 0) pending at a reset: the clear is no step; the next goes to 1
+    assert bench.request_levels(sched) == [(0.0, 0), (1e-9, 1), (2e-9, 0), (4e-9, 1)]
+    got = bench.request_levels(sched, [(3e-9, 3.5e-9, 2)])
+    assert got == [(0.0, 0), (1e-9, 1), (2e-9, 0), (3e-9, 0), (4e-9, 1)]
+    got = bench.request_levels(sched, [(1.5e-9, 1.8e-9, 1), (5e-9, 6e-9, None)])
+    assert got == [(0.0, 0), (1e-9, 1), (1.5e-9, 0), (2e-9, 1), (4e-9, 0), (5e-9, 0)]
+
+
+# ---------------------------------------------------------------- the resets in the schedule
+def _reset_chain_times(e0, t_dco=251e-12):
     chain = bench.chains()[bench.RESET_CHAIN]
     fixed = bench.RESET_CHAIN == bench.FIXED_CHAIN
-    sched, t_stop = bench.schedule(chain, 251e-12, e0, fixed=fixed, reset=True)
-    return chain, sched, t_stop, bench.reset_times(chain, 251e-12, e0, fixed=fixed)
+    sched, t_stop = bench.schedule(chain, t_dco, e0, fixed=fixed, reset=True)
+    return chain, sched, t_stop, bench.reset_times(chain, t_dco, e0, fixed=fixed)
 
 
-def test_reset_is_not_taken_from_the_divider_edges():
-    # the reset chain is the fixed chain: its reset instant does not move with the predicted
-    # first edge, and comes after the last code's two periods at their latest
+def test_resets_are_not_taken_from_the_divider_edges():
+    # the reset chain is the fixed chain: its reset instants do not move with the predicted
+    # first edge; a reset on a pending change (its toggle to 1) and a plain one at the end
     assert bench.RESET_CHAIN == bench.FIXED_CHAIN
-    chain, sched, t_stop, (ta, tr) = _reset_chain_times(bench.T_RST + 0.5e-9)
-    _, _, t_stop2, (ta2, tr2) = _reset_chain_times(bench.T_RST + 0.8e-9)
-    assert (ta, tr, t_stop) == (ta2, tr2, t_stop2)
-    assert tr - ta == pytest.approx(4e-9)                       # one reference cycle
-    last_toggle = sched[-1][2]
-    po = chain[-2][0] * 251e-12 * 1.01
-    latest_first = last_toggle + 2.5 * po + bench.DELTA_MAX
-    assert ta >= latest_first + 2 * chain[-1][0] * 251e-12
-    # the record holds the reset code's four periods after the latest first edge
-    assert t_stop >= tr + bench.T_RST_LATENCY + 4 * 3 * 251e-12
-    # the other chains have no reset
+    t_dco = 251e-12
+    tp = t_dco * 1.01
+    chain, sched, t_stop, resets = _reset_chain_times(bench.T_RST + 0.5e-9)
+    _, sched2, t_stop2, resets2 = _reset_chain_times(bench.T_RST + 0.8e-9)
+    assert resets == resets2 and t_stop == t_stop2 and sched == sched2
+    assert [k is None for _, _, k in resets] == [False, True]
+    for ta, tr, _ in resets:
+        assert tr - ta == pytest.approx(4e-9)                   # one reference cycle
+    (ta, tr, k), (ta2, tr2, _) = resets
+    assert k == bench.pending_index(chain) and k % 2 == 1 and 1 <= k < len(chain) - 1
+    old, new = chain[k - 1][0], chain[k][0]
+    assert new != 3.0 and old != 3.0                            # neither the reset code
+    t_req = sched[k][2]
+    assert ta - t_req == pytest.approx(bench.PEND_AT * old * bench.T_NOM)
+    # the old code's four periods at their latest before the reset
+    latest_old = sched[k - 1][2] + 2.5 * chain[k - 2][0] * tp + bench.DELTA_MAX
+    assert ta >= latest_old + 4 * old * tp
+    # the next toggle leaves the new code four periods after its latest first edge
+    late_new = tr + bench.release_latency(new, tp)
+    assert sched[k + 1][2] >= late_new + 4 * new * tp - (1.5 * new * tp + bench.DELTA_MIN)
+    # the plain reset after the last code's two periods at their latest
+    latest_first = sched[-1][2] + 2.5 * chain[-2][0] * tp + bench.DELTA_MAX
+    assert ta2 >= latest_first + 2 * chain[-1][0] * t_dco
+    assert t_stop >= tr2 + bench.T_RST_LATENCY + 4 * 3 * t_dco
+    # the other chains have no reset (and the predicted ones can't)
     for i, c in enumerate(bench.chains()):
         if i != bench.RESET_CHAIN:
-            s1 = bench.schedule(c, 251e-12, bench.T_RST + bench.E0_NOMINAL,
-                                fixed=(i == bench.FIXED_CHAIN))
-            assert s1[1] < bench.schedule(c, 251e-12, bench.T_RST + bench.E0_NOMINAL,
-                                          fixed=(i == bench.FIXED_CHAIN), reset=True)[1]
+            with pytest.raises(ValueError):
+                bench.schedule(c, t_dco, bench.T_RST + bench.E0_NOMINAL, reset=True)
+
+
+@pytest.mark.parametrize("t_dco", [240e-12, 251e-12, 260e-12])
+def test_pending_reset_falls_after_s1_and_before_the_earliest_load(t_dco):
+    # at any phase of the divider's edges: S1 takes the toggle at most an old period after
+    # it, the load comes 1.5 old periods after it at the earliest
+    chain = bench.chains()[bench.RESET_CHAIN]
+    k = bench.pending_index(chain, t_dco)
+    old = chain[k - 1][0]
+    d = bench.PEND_AT * old * bench.T_NOM
+    assert old * t_dco * 1.01 + 0.1e-9 <= d <= 1.5 * old * t_dco / 1.01 - 0.1e-9
+    assert bench.pending_ok(old, t_dco)
+    # on the nominal grid a DCO 14 % fast brings rstb's fall within 0.1 ns of the load, one
+    # 20 % slow before S1's latest take
+    assert not bench.pending_ok(old, 215e-12) and not bench.pending_ok(old, 300e-12)
+
+
+def test_the_ideal_divider_catches_a_reset_after_the_load(monkeypatch):
+    # the schedule's check against the ideal divider is live: rstb 1.6 old periods after the
+    # toggle (after the earliest load) is caught at some DCO period
+    monkeypatch.setattr(bench, "PEND_AT", 1.6)
+    monkeypatch.setattr(bench, "pending_ok", lambda old, t_dco: old > 3)
+    caught = 0
+    for t_dco in np.arange(240e-12, 262e-12, 0.7e-12):
+        try:
+            test_reset_chain_against_an_ideal_divider(1.44e-9, 0.3e-9, t_dco)
+        except AssertionError:
+            caught += 1
+    assert caught > 0
 
 
 def test_reset_chain_does_not_set_the_longest_time():
@@ -644,36 +869,69 @@ def test_reset_chain_does_not_set_the_longest_time():
                               reset=(i == bench.RESET_CHAIN))[1] for i, c in enumerate(cs)]
     others = [x for i, x in enumerate(lengths) if i != bench.RESET_CHAIN]
     assert lengths[bench.RESET_CHAIN] <= max(others)
+    # the longest chain as before the pending reset (115.77 ns at a 250 ps DCO period)
+    assert max(lengths) < 115.8e-9
     c = cs[bench.RESET_CHAIN]
     plain = bench.schedule(c, bench.T_NOM, e0, fixed=True)[1]
-    assert lengths[bench.RESET_CHAIN] - plain < 11e-9           # the reset's added time
+    assert lengths[bench.RESET_CHAIN] - plain < 17e-9           # the two resets' added time
 
 
-def ideal_reset(r, f, ta, tr, latency, ratio=3.0, t_dco=251e-12, t_stop=None, delay=20e-12):
-    """An ideal divider's edges with a reset: clk_fab forced low `delay` after ta when high,
-    held low, and restarted at `latency` after tr with the reset code's ratio."""
-    rr = [x for x in r if x < ta]
-    ff = [x for x in f if x < ta]
-    if ff[-1] < rr[-1]:                         # high at the reset: forced low
-        ff.append(ta + delay)
-    t, p = tr + latency, ratio * t_dco
-    while t < t_stop:
-        rr.append(t)
-        ff.append(t + p / 2)
-        t += p
-    return np.array(rr), np.array(ff[:len(rr)])
+def ideal_with_resets(sched, resets, t_dco, e0, delta, t_stop, latency, setup=20e-12):
+    """The ideal divider (ideal_divider) with the resets of the schedule: a reset is taken at
+    rstb's fall in clk_out's low phase with tq low, else at the end of the high phase (tq
+    rising delta before clk_out: a rise due at most delta after the fall still comes);
+    taken, it clears the request path (a pending load is lost) and clk_out stays low; the
+    divider restarts latency(ratio) after the release with the code at the pins (the pending
+    change's, or the last one).  Asserts that a pending change's load comes after the take."""
+    rises, falls = [], []
+    first, seg_e0, k_next = sched[0], e0, 1
+    for ta, tr, k in list(resets) + [(None, None, None)]:
+        upto = len(sched) if (ta is None or k is None) else k
+        sub = [(first[0], first[1], None, False)] + list(sched[k_next:upto])
+        end = t_stop if ta is None else ta
+        r, f = ideal_divider(sub, t_dco, seg_e0, delta, end + 30 * t_dco)
+        if ta is None:
+            rises += list(r[r < t_stop])
+            falls += list(f[f < t_stop])
+            break
+        p = (sub[-1][0] if len(sub) > 1 else first[0]) * t_dco
+        rr = [x for x in r if x - delta <= ta]       # rises whose tq rose before the fall
+        take = ta
+        if ta < rr[-1] + p / 2:                      # tq or clk_out high: wait for the fall
+            take = rr[-1] + p / 2
+        ff = [x for x in f if x <= take + 1e-15]
+        if k is not None:
+            t_req = sched[k][2]
+            tq_falls = np.array([x - delta + p / 2 for x in r])
+            i = int(np.nonzero(tq_falls >= t_req + setup)[0][0])
+            load = r[i + 2] - delta
+            assert take < load, f"the reset taken at {take:.4g} s after the load at {load:.4g} s"
+        rises += rr
+        falls += ff
+        held = sched[k] if k is not None else sched[-1]
+        first, seg_e0 = held, tr + latency(held[0])
+        k_next = (k + 1) if k is not None else len(sched)
+    return np.array(rises), np.array(falls)
 
 
-@pytest.mark.parametrize("latency", [1.0e-9, 1.44e-9, 1.9e-9])
-@pytest.mark.parametrize("delta", [0.12e-9, 0.3e-9])
-def test_reset_chain_against_an_ideal_divider(latency, delta):
-    t_dco = 251e-12
+@pytest.mark.parametrize("base", [1.0e-9, 1.44e-9, 1.9e-9])
+@pytest.mark.parametrize("delta", [0.12e-9, 0.3e-9, 0.44e-9])
+@pytest.mark.parametrize("t_dco", [247e-12, 251e-12])
+def test_reset_chain_against_an_ideal_divider(base, delta, t_dco):
+    # every code found in force and held, the resets read whole, the pending one taken
+    # before its load, for first edges after a release up to the schedule's bound
     e0 = bench.T_RST + bench.E0_NOMINAL
-    chain, sched, t_stop, (ta, tr) = _reset_chain_times(e0)
-    r, f = ideal_divider(sched, t_dco, e0, delta, t_stop)
-    r2, f2 = ideal_reset(r, f, ta, tr, latency, t_dco=t_dco, t_stop=t_stop)
+    chain, sched, t_stop, resets = _reset_chain_times(e0, t_dco)
+
+    def latency(ratio):
+        lat = base + 0.64 * (ratio - 3) * t_dco
+        assert lat <= bench.release_latency(ratio, t_dco * 1.01)
+        return lat
+    r, f = ideal_with_resets(sched, resets, t_dco, e0, delta, t_stop, latency)
     codes = [(rr, t, m) for rr, _, t, m in sched]
-    fig = dm.chain_figures(r2, f2, codes, t_dco, bench.T_SETTLE, t_end=ta)
-    assert fig["torn"] == 0 and len(fig["takes"]) == len(sched)
-    got = dm.reset_phase_share(r2, f2, ta, tr, chain[0][0], t_dco, bench.RESET_PERIODS)
-    assert 0 < got["share"] <= 50.0 + 1e-9
+    fig = dm.chain_with_resets(r, f, codes, t_dco, bench.T_SETTLE, resets, bench.RESET_PERIODS)
+    assert fig["torn"] == 0 and fig["not_measured"] == []
+    assert {e[0] for e in fig["errors"]} == {x[0] for x in chain[1:-1]}
+    assert len(fig["latency"]) == len(chain) - 2               # all but the pending change
+    assert [rec["torn"] for rec in fig["resets"]] == [False, False]
+    assert 0 < dm.worst_reset_share(fig["resets"]) <= 50.0 + 1e-9
