@@ -52,17 +52,39 @@ Two kinds of change:
 Every change counts in every figure.  Every code is in force for at least two output periods
 (divider_measure.HOLD) before the next request or the reset, the measured ones for four; the
 last code of a chain, which had one period before, now has two (about 0.75 ns more a chain).
-Reset (chain RESET_CHAIN, the fixed chain, whose schedule takes nothing from the divider's
-edges and which has spare length): after its last code's two periods at their latest
-(reset_times()), rstb, the reset phdiv and div16 share as the logic's div_rstb drives both, is
-pulled low for one reference cycle (T_RESET_LOW, 4 ns, as the logic's band-search trials do,
-rtl/sequencer.sv) by the same source with real edges behind R_SRC, then released; the record
-runs on for the reset code's four periods after the first clk_fab edge (allowing
-T_RST_LATENCY for it).  The reset instant follows from the schedule's bounds only, so it falls
-anywhere in clk_fab's period: the bench prints where it fell.  It adds about 10 ns to that
-chain (4 ns low, up to 2 ns to the first edge, four 750 ps periods, margins), about 2000 of the
-bench's 104000 to 106000 time points (its runs at tt and ss of 2026-12-21, docs/phdiv.md); the
-dealing of chains() counts it, and the longest chain is set by another chain.
+Resets (chain RESET_CHAIN, the fixed chain, whose schedule takes nothing from the divider's
+edges and which has spare length; reset_times()): rstb, the reset phdiv and div16 share as the
+logic's div_rstb drives both, is pulled low for one reference cycle (T_RESET_LOW, 4 ns, as the
+logic's band-search trials do, rtl/sequencer.sv) by the same source with real edges behind
+R_SRC, then released, twice.  As the logic does (the specification's fc handshake, with
+FC_HOLD after div_rstb rises): fc_req's source is cleared to 0 at rstb's fall, with an edge of
+its own centred on the same instant, fc holds its code through the reset and the release, and
+fc_req's later toggles start from 0 (request_levels()); the bench's next change comes sooner
+than the logic's 32 ns hold after the release, as every change here does (above).
+  pending  on the chain's change pending_index() (7 -> 10, fc 0x13 -> 0x1D, its eleventh: a
+           toggle 0 -> 1): fc takes the new code, fc_req toggles T_LEAD later, and rstb falls
+           PEND_AT = 1.25 old nominal periods after the toggle: after S1 has surely taken it
+           (at the first tq falling edge after the toggle, at most a period later) and before
+           the earliest load (1.5 periods after the toggle), at any phase (pending_ok()).  The
+           divider takes the reset (clearing S1..S3, its latches open at the pins, which hold
+           the new code), and must run at the new code from the first period after the
+           release; the next change (10 -> 3) is made by the handshake from fc_req = 0.  The
+           old code holds its four measured periods at their latest before the reset.  Where
+           rstb fell is printed against clk_fab's period and the request path: S1's take, the
+           divider's take of the reset, and whether the latches loaded before it (the divider's
+           own nodes rstgb, ld and S1's output, divider_measure.pending_load; a load before
+           rstb's fall fails the measure: the reset did not land on a pending change).
+  plain    after the chain's last code's two periods at their latest, no change pending; the
+           divider must run on at that code (ratio 3).
+After each release the record runs on for the held code's four periods after the first clk_fab
+edge (allowing release_latency(): T_RST_LATENCY at ratio 3 and T_RST_SLOPE DCO periods more a
+unit of ratio).  The instants follow from the schedule's bounds only, so they fall anywhere in
+clk_fab's period: the bench prints where.  The plain reset adds about 10 ns to that chain (4 ns
+low, up to 2 ns to the first edge, four 750 ps periods, margins), about 2000 of the bench's
+about 100000 time points; the pending one about 4.5 ns more (4 ns low and the first edge's
+bound after the release against the handshake's latency, the old code's fourth period before
+the reset); the dealing of chains() counts both (10 and 10.5 change chains), and the longest
+chain (chain 1, 115.77 ns at a 250 ps DCO period) is set by another chain as before.
 
 Figures (benches/divider_measure.py; the edge from which a code is in force is found in the
 waveform, never taken from the schedule):
@@ -82,7 +104,10 @@ waveform, never taken from the schedule):
                     from T_SAMPLE on; the hand-over's own overlap of a few ps is never sampled
   torn_changes      changes after which some output period (from the toggle to the next one) is
                     neither the old ratio nor the new one, or the old ratio comes back after
-                    the new one.  Each period is read as a whole count of eighths of T_dco
+                    the new one; and resets after which one of the four periods after the
+                    release is not the code held at the pins (the old code back after a
+                    pending reset, or a count of neither; the codes after a torn pending reset
+                    are not measured and named in a note).  Each period is read as a whole count of eighths of T_dco
                     (divider_measure.eighths: period / (T_dco / 8) rounded; the divider makes
                     whole eighths, 4.2 % apart at ratio 3, and a hand-over's few ps move no
                     count), and a change is in force from the first period whose count is the
@@ -97,15 +122,17 @@ waveform, never taken from the schedule):
                     |first period of the new ratio - ratio * T_dco|, in ps; the change is
                     named in a note with the signed value ([[goal]] at most 2 ps)
   reset_min_phase_pct
-                    the reset: shortest high or low phase of clk_fab from its last rising edge
-                    before rstb's assertion (the source's step) to the rising edge that ends
-                    the fourth period after the release (periods counted from the first rising
-                    edge after the release, each of which must be the reset code's 24 eighths),
-                    as a share (%) of the shorter of the last full period before the assertion
-                    and the first full period after the release
-                    (divider_measure.reset_phase_share; [[goal]] at least 40).  A note says
-                    where the assertion fell: its time after that last rising edge as a share
-                    of the period before, and whether clk_fab was high then
+                    worst over the resets: shortest high or low phase of clk_fab from its last
+                    rising edge before rstb's assertion (the source's step) to the rising edge
+                    that ends the fourth period after the release (periods counted from the
+                    first rising edge after the release, each read against the held code's
+                    count of eighths: torn_changes), as a share (%) of the shorter of the last
+                    full period before the assertion and the first full period after the
+                    release (divider_measure.reset_phase_share, worst_reset_share; [[goal]] at
+                    least 40).  A note for each reset says where the assertion fell: its time
+                    after that last rising edge as a share of the period before, and whether
+                    clk_fab was high then; for the pending one also where it fell against the
+                    request path
   (printed notes: the latency from each toggle to the new ratio's first clk_out edge, worst
   overall and worst out of ratio 24, against the logic's 32 ns hold; cycles with no select on;
   the fixed toggles' phases; each chain's cost)
@@ -557,8 +584,9 @@ def reset_note(idx, sched, rec):
                f"on the pending change {rec['old']:g} -> {rec['held']:g}")
             + f"): rstb low at {ta * 1e9:.4f} ns for {(tr - ta) * 1e9:g} ns, "
             f"{rec['at']:.3f} of the clk_fab period after its last rising edge, in its "
-            f"{'high' if rec['high'] else 'low'} phase; periods either side "
-            f"{rec['p_before'] * 1e12:.1f} / {rec['p_after'] * 1e12:.1f} ps; after the release "
+            f"{'high' if rec['high'] else 'low'} phase; shortest phase {rec['share']:.2f} % of "
+            f"the shorter of the periods either side ({rec['p_before'] * 1e12:.1f} / "
+            f"{rec['p_after'] * 1e12:.1f} ps); after the release "
             + " ".join(f"{x:g}" for x in rec["after"]) + " DCO periods against the held code's "
             f"{rec['held']:g}: " + ("torn" + (" (the old code back)" if rec["old_back"] else "")
                                     if rec["torn"] else "whole"))

@@ -3,8 +3,10 @@ period, the shortest high or low phase across a ratio change, whether a change l
 (every output period around it is the old ratio or the new one, never another), the first
 period of each new ratio against ratio times the DCO period, the latency from a request toggle
 to the new ratio's first edge, the shortest phase across a reset at an instant the bench does
-not take from the divider's edges, and the rotator's select count sampled once an output
-cycle.
+not take from the divider's edges and whether the divider comes back whole at the code held at
+its pins (a reset with no change pending, or one that lands on a change whose load is pending:
+chain_with_resets, reset_phase_share, pending_load), and the rotator's select count sampled
+once an output cycle.
 
 They work on rising and falling edge times of the fabric clock (threshold vdd/2, from
 asrota_bench.measure.edges), the DCO period of the same run, and the ratio codes the bench

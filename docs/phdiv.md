@@ -669,6 +669,77 @@ ring's phase differ and the first edges' delays are not compared one for one.
 
 ## Bench figures
 
+**A reset on a pending ratio change (from 2026-12-22, the bench of commit 4826a12).**  The
+logic's fc handshake now clears fc_req to 0 at the edge at which div_rstb falls, holds fc
+while div_rstb is low and for FC_HOLD (32 ns) after it rises, and loads a RATIO write made
+meanwhile by a normal handshake after the hold (the specification's fc handshake).  The bench's
+sources do the same (benches/divider.py request_levels(): each toggle flips fc_req, each rstb
+fall clears it with an edge of its own at the same instant, fc holds its code through the reset
+and the release, later toggles start from 0), and the fixed chain (chain 3) has two resets of
+one reference cycle (4 ns) at instants taken from the schedule's bounds only:
+- on a pending change: its change 7 -> 10 (fc 0x13 -> 0x1D, the chain's eleventh, a toggle
+  0 -> 1): fc takes the new code, fc_req toggles 1 ns later, and rstb falls 1.25 old nominal
+  periods (2.19 ns) after the toggle, so that S1 has surely taken the toggle (at the first tq
+  falling edge after it, at most a period later) and the earliest load (1.5 periods after the
+  toggle, for a toggle just before S1's edge) has not come, at any phase of the divider's
+  edges (pending_ok()); a take that waits for clk_fab's fall then still comes before the load,
+  since the high phase it waits for ends before the load's own tq rise.  The divider's latches
+  take the code at the pins in reset, so it must run at 10 from the first period after the
+  release; the change after it (10 -> 3) is made by the handshake from fc_req = 0.  Where rstb
+  fell is measured against clk_fab's period and against the request path from the divider's
+  own nodes (S1's output, rstgb, the latches' ld: divider_measure.pending_load); a load before
+  rstb's fall fails the measure (the reset would not have landed on a pending change).
+- plain, as before: after the chain's last code (ratio 3) has held two periods at their
+  latest, no change pending.
+Each reset's four periods after the release are read against the code held at the pins (the
+new code at the pending reset; before, the reset code 3 was assumed): a period of another count
+(the old code back, or neither) is a torn change in torn_changes, not a failed measure; the
+codes after a torn pending reset are not measured and named.  reset_min_phase_pct is the worst
+over both resets.  Known-answer tests: tests/test_divider_measure.py (a pending reset loaded
+whole, the old code back first or after the held one, a period of neither code, missing
+records; the schedule against an ideal divider with the resets, whose check of the take
+against the load catches rstb at 1.6 old periods).  Cost in the schedule at a 250 ps DCO
+period: chain 3 from 107.03 to 112.54 ns (4 ns low and the first edge's bound after the release
+against the handshake's latency, and the old code's fourth period before the reset), chain 2
+from 114.77 to 115.27 ns (chains() now deals it 10.5 and chain 3 10), the longest chain
+unchanged (chain 1, 115.77 ns); 458.6 ns in all against 452.6.
+
+The bench at tt on 4826a12 (`signoff sim signoff/asrota.toml divider --corner tt_0p70_25c`,
+2026-12-22 15:47 to 16:08 UTC, 21.3 min wall, schematic with estimated wire loads, nominal
+devices, four chains side by side beside other runs at a load average of 5 to 9 on the 8
+cores; DCO code band 54 fine 10, 4.0008 GHz, T_dco 249.95 ps), against the run of 00:33 on the
+tree then (below, Bench cost):
+
+| figure | tt_0p70_25c, 4826a12 | tt_0p70_25c, 2026-12-22 00:33 | bound |
+|---|---|---|---|
+| period_error_pct | 0.0407 (ratio 3) | 0.0407 | at most 0.5 (row ratio_period) |
+| ratios | 33 | 33 | at least 33 (row ratio_count) |
+| min_phase_pct | 49.26 | 49.27 | at least 40 (row ratio_change_phase) |
+| two_hot_cycles | 0 (194 cycles sampled, none with no select) | 0 | goal 0 |
+| torn_changes | 0 (36 changes and 2 resets) | 0 | goal 0 |
+| first_period_error_ps | 0.20 (3 -> 24) | 0.20 | goal at most 2 |
+| reset_min_phase_pct | 49.27 (the plain reset; the pending one 49.68) | 49.27 (the plain one, the only reset) | goal at least 40 |
+| worst latency, toggle to the new ratio's first edge | 12.20 ns (24 -> 3) | | the logic's 32 ns hold |
+| cost: ngspice runs, time points, iterations, CPU min (children's rusage) | 9, 99544, 428317, 72.6 | 9, 98330, 423148, 64.5 | |
+
+The pending reset: fc 0x13 -> 0x1D at 76.1875 ns, fc_req 0 -> 1 at 77.1875 ns; S1 took the
+toggle at 77.4722 ns; rstb fell (and fc_req to 0) at 79.3755 ns, 2.188 ns after the toggle,
+0.491 of clk_fab's 1749.6 ps period after its last rising edge, in its high phase; the divider
+took the reset at 79.4127 ns, 37 ps after rstb's fall (just after clk_fab's fall: the high
+phase was held whole), with no load of the new code before it; after the release the periods
+were 10 10 10 10 DCO periods (the held code, whole), the first 2499.5 ps; its shortest phase
+49.68 % (reanalysed from the run's chain-3 waveform with the same analyse(): the bench of
+4826a12 printed the worst of the two only; each reset's note prints its own since).  The plain reset: rstb
+low at 103.3135 ns, 0.319 of the period after its last rising edge, in the high phase; 749.7 /
+749.9 ps either side; 3 3 3 3 after the release, whole.  Both fell in a high phase, so both show
+the take holding a high phase whole.  The chains: 114.8, 115.5, 115.0 and 112.5 ns simulated,
+23090, 23226, 23126 and 22731 time points (chain 3 with both resets).  The cost: 1214 time
+points (1.2 %) and 5169 iterations (1.2 %) more than the run of 00:33; its 64.5 CPU minutes
+were on an otherwise idle machine, these 72.6 beside other runs (the cost note, with the
+bench's Python, 74.8), so the CPU minutes do not compare one for one.  Not run: ss and ff with
+this bench, and the logic's own handshake (its RTL is another block's): the bench's sources
+stand for it.
+
 **On the repaired divider (2026-12-21).**  The divider with S1 on tq's falling edge, the reset
 take and ob's half keeper (merge b2eaf5d), the bench's schedule moved to that timing (09ac596:
 a toggle is taken at the first tq falling edge after it and loaded 1.5 periods later, so the
@@ -1058,3 +1129,11 @@ The bench's figures were not rerun with it then: the chains and the pre-run are 
 the same codes at tt and ff.  Every divider bench run since (3d5e271, 2026-12-20 15:33 UTC)
 finds its code with it: the runs of 2026-12-21 under Bench figures and the CI runs on 2535326
 and 01bb967 among them.
+
+With the reset on a pending change (the bench of 4826a12; Bench figures): at tt, 2026-12-22
+15:47 to 16:08 UTC beside other runs at a load average of 5 to 9, 9 ngspice runs, 99544 time
+points, 428317 iterations, 72.6 CPU minutes (children's rusage; 74.8 in the cost note with the
+bench's Python), 21.3 min wall; chains of 114.8, 115.5, 115.0 and 112.5 ns (23090, 23226, 23126
+and 22731 time points).  Against the run of 00:33 on the tree then: 1214 time points and 5169
+iterations more (1.2 % each), the longest chain the same (chain 1); the CPU minutes (64.5 then,
+on an idle machine) do not compare one for one under this load.  Not run at ss or ff.
