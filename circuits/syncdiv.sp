@@ -54,14 +54,16 @@
 *   stay off, and rtk = not rgi follows the supply from rgi's 0 (rstgb = not rtk is low once
 *   rtk is up), so the flag comes up taken whatever clk_fab and tq do (no race of equal
 *   nodes: a logic consequence of rstb low).  Taken, rstgb low clears S1, S2, S3 asynchronously and opens
-*   the latches (ld high), which take fc (the code at the pins: the logic's reset code, ratio
-*   3); they close
+*   the latches (ld high), which take fc (the code at the pins: the ratio the logic holds
+*   there through the reset, ratio 3 after the logic's own reset); they close
 *   when rstgb rises.  rsyncb (from the divide-by-2/3: high at once when rstgb falls,
 *   released at the second c23 edge after it rises) holds clk_fab low with no clock, and
 *   forces the counter to 00 and tq low at each c23 edge while it is high.  So tc holds at
 *   release for K = 1, clk_fab is still low, and the first tc after the release starts a high
-*   phase with the code taken in reset.  A request already toggled at the release (fc_req
-*   high) reloads the same code once.  A take that rstb's fall begins just as tq rises (ng
+*   phase with the code taken in reset.  The logic clears fc_req where rstb falls and holds fc
+*   through the reset and FC_HOLD cycles after the release (rtl/regs.sv), so S3 and the
+*   request agree at the release and no reload follows; only a reset too short to be taken
+*   meets a cleared request as a toggle, which reloads the same steady fc once.  A take that rstb's fall begins just as tq rises (ng
 *   ending within a gate delay) leaves the flag's own node rgi with a short dip; the divider
 *   sees the flag only through rtk and an inverter (rstgb), which a dip too short to move rtk
 *   past its threshold does not reach; a flag left undecided is the take's own metastability
