@@ -143,8 +143,9 @@ power's total and groups, checked to add up, with the share of pins annotated fr
   buffers and inverters; exactly two flops and no other load is the synchroniser, anything
   else keeps the release timed, so a netlist the test misreads is over-constrained, never
   left untimed.  It prints which it found (`asrota_sdc rst_n ...` in the flow's logs and the
-  timing reports).  The synchroniser is not in the RTL yet: this run took the timed branch
-  (333 flops), and the synchronised branch has not run on a netlist.
+  timing reports).  The run on 1a509a6, before the synchroniser was in the RTL, took the
+  timed branch (333 flops); the run on f1fc6cf, with it, took the synchroniser branch
+  (Figures).
 - Outputs, against clk_ref's rising edge: max 1000 ps, min 0 ps, 2 fF each.  They are launched
   at the falling edge (2000 ps) and must be at the DCO's loads, the divider and the flags'
   receivers within a quarter period, before 3000 ps: 1000 ps ahead of the next decision.
@@ -195,6 +196,17 @@ all 1500 cycles (lock at cycle 173, window 500 + 1000); cost 38.9 CPU minutes (t
 children's rusage) and 24.3 min wall, on two cores, beside the other helpers' runs.  The
 router's last counts were 1, 1 and 0.  The SDC took rst_n's timed branch (333 flops on its
 clear and set pins: the RTL has no synchroniser yet).
+
+With the reset synchroniser: `signoff sim signoff/asrota.toml flow` on the merged tree of
+f1fc6cf (the RTL with rst_meta and rst_sync_n, the fc hold and STATUS.fc_busy; these
+constraints), 2026-12-22 16:07 to 16:28 UTC, source flow.  Every row met: route_clean 0,
+setup_slow +0.069331 ns, hold_slow +0.059422 ns, setup_fast +0.643532 ns, hold_fast
++0.027008 ns, flow_derate 5 % (from the probe), logic_area 446.527 um2 (3935 cells), logic
+0.26674 mW (sequential 0.1148, combinational 0.0205, clock tree 0.1314 mW); 33.1 CPU minutes,
+21.1 min wall.  The SDC took rst_n's synchroniser branch: `asrota_sdc rst_n synchroniser
+rst_meta$_DFF_NN0_ rst_sync_n$_DFF_NN0_` in each of its seven timing sessions' logs, so rst_n
+is false from the port and the release from rst_sync_n is timed as recovery and removal.  The
+margins below are the run on 1a509a6's; this run's were not read path by path.
 
 Where the margins are:
 - setup at slow, 104 ps: from `up` (180 ps input delay) to u_dsm.fine[6], 2030 ps of arrival
