@@ -120,6 +120,15 @@ deterministic); the model of the same start beside it, placed at the transistors
 (the model's figures are the model's, never the transistors').  The transistor runs are the
 same to the printed digit as the design runs on de54368 (docs/failures/loop-model-agreement.md, attempt 4).
 
+With the logic's reset synchroniser (the logic's cycle 0 two falling edges later, the bench's
+PRE 4 and SYNC_EDGES 2): a design run of the loop bench at tt on 5f313e0 (`signoff sim
+signoff/asrota.toml loop --corner tt_0p70_25c`, 2026-12-22 15:50 to 17:08 UTC, beside the CI
+run on 2551c6d from 16:30), schematic, noiseless: locked 1, jitter_pp_ps 3.0484 (det_jitter),
+settle_error_pct 4.4286 (model_agreement), start_error_ps +19.949, lock_ns 298.05,
+hold_error_pp_ps 2.6447, loop_cycles 111, fab ratio 3.0005 before the change and 24.001 after;
+79.1 CPU minutes for the bench (20 ngspice runs, 159284 time points), 4167 s for the loop run.
+The figures are those of the table's run at tt to the third digit.
+
 | figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
 |---|---|---|---|---|
 | locked (lock_typical, lock_corners) | 1 | 1 | 1 | 1 |
