@@ -32,15 +32,19 @@ is drawn on this kit.  The transistor loop runs are noiseless: their jitter is d
 never random jitter; the model's integrated jitter is an estimate from simulated noise sources
 (.noise and the impulse sensitivity function).
 
-The table's run.  The 1x columns are the sign-off run of `.ci/run` on a clean clone of faa94e0
-with an empty HOME (2026-12-22 10:58 to 12:24 UTC), every bench at every corner at the stated
-wire loads (the variant asrota-w1).  The 2x columns are carried over unchanged from the whole
-sign-off with every wire load doubled (`make signoff-w2`) on a clean clone of 8bf03a3
+The table's run.  The 1x columns are the sign-off run of `.ci/run` on a clean clone of 90ca9bf
+with an empty HOME (2026-12-22 17:59 to 19:26 UTC), every bench at every corner at the stated
+wire loads (the variant asrota-w1).  The DCO rows' 2x columns are that CI run's DCO bench with
+every wire load doubled at every corner.  The other 2x columns are carried over unchanged from
+the whole sign-off with every wire load doubled (`make signoff-w2`) on a clean clone of 8bf03a3
 (2026-12-21 18:20 to 19:48 UTC, the variant asrota-w2), which was not run again
-(`--carry-2x`); the rows whose bench or logic changed since are marked "2x from the earlier
-bench, not comparable": the loop bench's rows (its start since 16806b7), lock_time (the claim
-windows since e7e5dc8; the model bench at 2x on e7e5dc8 gives 0.876 / 0.968 / 0.712 us,
-docs/failures/model-lock-2x.md) and jitter_rms (the worst over the lock word since 0c5da5e).
+(`--carry-2x`); the rows whose bench, logic or flow changed since are marked "2x from the
+earlier bench, not comparable": the loop bench's rows (its start since 16806b7), lock_time (the
+claim windows since e7e5dc8; the model bench at 2x on e7e5dc8 gives 0.876 / 0.968 / 0.712 us,
+docs/failures/model-lock-2x.md), jitter_rms (the worst over the lock word since 0c5da5e), the
+divider's rows (the reset on a pending change), the logic's rows (the reset synchroniser and
+the fc hold), the flow's rows (the constraints and the RTL) and the power rows that hold the
+logic's flow.
 The whole datasheet (the benches' figures beyond the rows, the power by block, the area
 estimate, FOM_J, the start-up sequence, the ratio change's latency) is docs/datasheet.md,
 generated from the same two runs; the 2x table with each row's change and margin, and why
@@ -54,32 +58,32 @@ each figure moves, is docs/wire_loads.md.
 | band_overlap | schematic | at least 20 % | 54.78 | 59.84 | 53.58 | 41.85 | 48.27 | 39.31 | met | met |
 | phase_spacing | schematic | at most 4 ps | 3.244 | 3.371 | 3.016 | 3.287 | 3.362 | 3.062 | met | met |
 | mismatch_seeds | schematic | at least 30 | 30 | 30 | 30 | 30 | 30 | 30 | met | met |
-| ratio_period | schematic | at most 0.5 % | 0.04069 | 0.07497 | 0.03758 | 0.04146 | not run | 0.03818 | met | met; not run, pending (P1) |
-| ratio_count | schematic | at least 33 | 33 | 33 | 33 | 33 | not run | 33 | met | met; not run, pending (P2) |
-| ratio_change_phase | schematic | at least 40 % | 49.27 | 48.79 | 49.39 | 48.97 | not run | 49.16 | met | met; not run, pending (P3) |
+| ratio_period | schematic | at most 0.5 % | 0.04069 | 0.07497 | 0.03758 | 0.04146 | not run | 0.03818 | met | met; not run, pending (P1); 2x from the earlier bench, not comparable |
+| ratio_count | schematic | at least 33 | 33 | 33 | 33 | 33 | not run | 33 | met | met; not run, pending (P2); 2x from the earlier bench, not comparable |
+| ratio_change_phase | schematic | at least 40 % | 49.26 | 48.76 | 49.37 | 48.97 | not run | 49.16 | met | met; not run, pending (P3); 2x from the earlier bench, not comparable |
 | lock_typical | schematic | at least 1 | 1 | - | - | 1 | - | - | met | met; 2x from the earlier bench, not comparable |
 | lock_corners | schematic | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | met | met; 2x from the earlier bench, not comparable |
-| det_jitter | schematic | at most 8 ps | 3.049 | 2.776 | 1.06 | 2.007 | 3.895 | 2.094 | met | met; 2x from the earlier bench, not comparable |
-| model_agreement | model and schematic | at most 20 % | 4.43 | 6.015 | 6.382 | 38.19 (missed) | 77.4 (missed) | 5.177 | met | met; missed; 2x from the earlier bench, not comparable |
-| power | schematic and flow | at most 12 mW | 0.908 | - | - | 0.9072 | - | - | met | met |
-| power_stretch | schematic and flow | at most 8 mW (stretch) | 0.908 | - | - | 0.9072 | - | - | met (stretch) | met (stretch) |
+| det_jitter | schematic | at most 8 ps | 3.048 | 2.777 | 1.06 | 2.007 | 3.895 | 2.094 | met | met; 2x from the earlier bench, not comparable |
+| model_agreement | model and schematic | at most 20 % | 4.429 | 6.167 | 6.376 | 38.19 (missed) | 77.4 (missed) | 5.177 | met | met; missed; 2x from the earlier bench, not comparable |
+| power | schematic and flow | at most 12 mW | 0.9154 | - | - | 0.9072 | - | - | met | met; 2x from the earlier bench, not comparable |
+| power_stretch | schematic and flow | at most 8 mW (stretch) | 0.9154 | - | - | 0.9072 | - | - | met (stretch) | met (stretch); 2x from the earlier bench, not comparable |
 | power_analog | schematic | no limit (mW) (stretch) | 0.636 | - | - | 0.6651 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
-| power_logic | flow | no limit (mW) (stretch) | 0.2719 | - | - | 0.2421 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
+| power_logic | flow | no limit (mW) (stretch) | 0.2793 | - | - | 0.2421 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch); 2x from the earlier bench, not comparable |
 | lock_time | model | at most 2 us | 0.7 | 0.748 | 0.712 | 1.444 | 2.02 (missed) | 1.272 | met | met; missed; 2x from the earlier bench, not comparable |
 | loop_bandwidth | model | at most 25 MHz | 15.79 | 8.364 | 21.43 | 8.341 | 4.819 | 11.5 | met | met |
 | jitter_rms | model | at most 5 ps | - | 2.261 | - | - | 2.855 | - | met | met; 2x from the earlier bench, not comparable |
 | jitter_stretch | model | at most 3.5 ps (stretch) | - | 2.261 | - | - | 2.855 | - | met (stretch) | met (stretch) |
-| logic_lock | logic | at most 2 us | 1.188 | - | - | 1.568 | - | - | met | met |
-| logic_offrange | logic | at least 1 | 1 | - | - | 1 | - | - | met | met |
-| logic_unlock | logic | at least 1 | 1 | - | - | 1 | - | - | met | met |
-| logic_reset | logic | at most 0 | 0 | - | - | 0 | - | - | met | met |
-| route_clean | flow | at most 0 | 0 | - | - | 0 | - | - | met | met |
-| setup_slow | flow | at least 0 ns | -0.01746 (missed) | - | - | 0.05919 | - | - | missed | met |
-| hold_slow | flow | at least 0 ns | 0.04855 | - | - | 0.0594 | - | - | met | met |
-| setup_fast | flow | at least 0 ns | 0.7263 | - | - | 0.7153 | - | - | met | met |
-| hold_fast | flow | at least 0 ns | 0.02017 | - | - | 0.02694 | - | - | met | met |
-| flow_derate | flow | at least 5 % | 5 | - | - | 5 | - | - | met | met |
-| logic_area | flow | no limit (um2) (stretch) | 448.5 | - | - | 412 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
+| logic_lock | logic | at most 2 us | 1.188 | - | - | 1.568 | - | - | met | met; 2x from the earlier bench, not comparable |
+| logic_offrange | logic | at least 1 | 1 | - | - | 1 | - | - | met | met; 2x from the earlier bench, not comparable |
+| logic_unlock | logic | at least 1 | 1 | - | - | 1 | - | - | met | met; 2x from the earlier bench, not comparable |
+| logic_reset | logic | at most 0 | 0 | - | - | 0 | - | - | met | met; 2x from the earlier bench, not comparable |
+| route_clean | flow | at most 0 | 0 | - | - | 0 | - | - | met | met; 2x from the earlier bench, not comparable |
+| setup_slow | flow | at least 0 ns | 0.06933 | - | - | 0.05919 | - | - | met | met; 2x from the earlier bench, not comparable |
+| hold_slow | flow | at least 0 ns | 0.05942 | - | - | 0.0594 | - | - | met | met; 2x from the earlier bench, not comparable |
+| setup_fast | flow | at least 0 ns | 0.6435 | - | - | 0.7153 | - | - | met | met; 2x from the earlier bench, not comparable |
+| hold_fast | flow | at least 0 ns | 0.02701 | - | - | 0.02694 | - | - | met | met; 2x from the earlier bench, not comparable |
+| flow_derate | flow | at least 5 % | 5 | - | - | 5 | - | - | met | met; 2x from the earlier bench, not comparable |
+| logic_area | flow | no limit (um2) (stretch) | 446.5 | - | - | 412 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch); 2x from the earlier bench, not comparable |
 <!-- end of the generated table -->
 
 ## Commands
@@ -87,7 +91,7 @@ each figure moves, is docs/wire_loads.md.
 Set-up and main job (`.ci/deps` installs the Debian and Python packages the project uses where
 the machine lacks them; then the loop bench at the typical corner: its block runs, then the
 closed transistor loop, about 70 minutes of one core (68 to 72 CPU minutes at tt in the CI
-runs on b4c6185 and faa94e0); it prints the co-simulated logic's cycle every minute, then the
+runs on b4c6185, faa94e0 and 90ca9bf); it prints the co-simulated logic's cycle every minute, then the
 bench's figures, writes the lock-transient plot docs/plots/lock_transient.png, and ends as a
 whole sign-off run does with open items: exit 0 with the open rows named when every row it
 missed stands in signoff/pending, and non-zero when a row is missed that is not pending or the
@@ -119,21 +123,21 @@ wires=2 dco --corner C`; the whole doubled-wire run, `make signoff-w2`, is not i
 `signoff/pending`, and fails on SIGNOFF FAIL or ERROR, on a DCO row missed at 2x, or on a
 failed `make test`.
 
-CI's time.  The specification's aim for CI is 30 minutes; the CI runs take 82.2 min
-(b4c6185) to 85.8 min (faa94e0) of wall time on this machine's 8 cores (608.0 and 644.5 CPU
-core-minutes; `/usr/bin/time -v bash .ci/run`, each on a clean clone), within the 120 minutes
-CI allows, not within the aim.  The longest path is the loop bench's transistor runs: one closed
-transistor loop a corner, each one ngspice run on one core, which can't be split; with its
-block runs the bench took 72.1 / 71.7 / 78.4 CPU minutes at tt / ss / ff in the CI run on
-faa94e0 (docs/ci_cost.md; its longest chain 75.2 CPU minutes at ff) and 67.9 / 68.6 / 73.5 in
-the one on b4c6185 (each corner's bench.cpu.json).  The other benches' runs share the other
-cores beside it (the divider bench's, niced, ended at ff 2 min after the loop's ff run in the
-run on b4c6185: 13:41:59 against 13:39:58 UTC), so the spec check takes that path and a little
-more (4727 s on faa94e0, 4486 s on b4c6185), and the faults check runs after it (388 s and
-422 s).  A 2-core machine would need at least about 320 minutes for the run on faa94e0
-(644.5 core-minutes over two).  Where the time goes, bench by bench and corner by corner:
-docs/ci_cost.md (generated by `python3 benches/ci_cost.py` from the run folders of the CI run
-on faa94e0); what was done to shorten it: docs/failures/ci-over-time.md.
+CI's time.  The specification's aim for CI is 30 minutes; the green CI run on 90ca9bf took
+87.3 min of wall time on this machine's 8 cores and 645.7 CPU core-minutes (user 642.6 + sys
+3.2; `/usr/bin/time -v bash .ci/run` on a clean clone), within the 120 minutes CI allows, not
+within the aim, and near the 90 minutes above which a run is too near that limit (the CI runs
+on b4c6185 and faa94e0 took 82.2 and 85.8 min, 608.0 and 644.5 core-minutes; for its first 21
+minutes the run on 90ca9bf shared the cores with the end of the stopped run on 2551c6d).  The
+longest path is the loop bench's transistor runs: one closed transistor loop a corner, each one
+ngspice run on one core, which can't be split; with its block runs the bench took 72.2 / 74.4
+/ 79.7 CPU minutes at tt / ss / ff in the run on 90ca9bf (docs/ci_cost.md; its longest chain
+75.6 CPU minutes at ff).  The other benches' runs share the other cores beside it (the divider
+bench's, niced, took 79 to 81 min wall), so the spec check takes that path and a little more
+(4833 s), and the faults check runs after it (377 s).  A 2-core machine would need at least
+about 323 minutes for it (645.7 core-minutes over two).  Where the time goes, bench by bench
+and corner by corner: docs/ci_cost.md (generated by `python3 benches/ci_cost.py` from the run
+folders of the CI run on 90ca9bf); what was done to shorten it: docs/failures/ci-over-time.md.
 
 ## This stage: the logic's edges with the analog blocks
 
@@ -176,23 +180,27 @@ on faa94e0); what was done to shorten it: docs/failures/ci-over-time.md.
 ## Verdicts of the last runs
 
 Verdicts, 1x.
-- The CI run on faa94e0 (the table's): `.ci/run` red (exit 1, 85.8 min); **SIGNOFF FAIL**:
-  spec 25 of 26 rows met (spec check 4727 s): setup_slow missed, -0.0175 ns at the slow
-  library (the path from the detector's `up` through the filter's sums and the delta-sigma to
-  fine[5]), every other row met; goals OPEN (the divider bench's goals, which that
-  configuration's goals check could not see); faults 3 of 3 caught (388 s); the DCO bench at 2x
-  beside it met every row at every corner; `make test` passed (791 tests).
-- The repair, b4c6185 (rtl/pi_filter.sv: both updates computed from the registers and `up`
-  only selecting between them; no change of function, the RTL and twin tests pass unchanged),
-  and its CI run (`.ci/run` on a clean clone, 2026-12-22 12:27 to 13:49 UTC): green (exit 0,
-  82.2 min wall, 608.0 CPU core-minutes: user 605.0 + sys 3.0); **SIGNOFF OPEN**: spec 26 of
-  26 rows met (4486 s), goals open as on faa94e0, faults 3 of 3 caught (422 s:
-  ring_dsm_on_two_stages by jitter_rms 9.615 ps at word 13.875, dsm_unit_decimal_slip by
-  10.63 ps, band_search_swapped_decision by the logic bench), `make test` passed (791 tests),
-  the DCO bench at 2x met every row.  Its figures equal the table's but for the flow's and the
-  power's: setup_slow +0.0761 ns, hold_slow +0.0593, setup_fast +0.7134, hold_fast +0.0273, no
-  route violation, logic area 442.2 um2 (flow, routed extraction); power 0.9155 mW, of it the
-  logic 0.2794 mW (schematic and flow, the power bench's global routes).
+- The CI run on 90ca9bf (this stage's; `.ci/run` on a clean clone, empty HOME, from 17:59 UTC):
+  green (exit 0, 87.3 min wall, 645.7 CPU core-minutes); **SIGNOFF OPEN**: spec 29 of 29
+  items met (the 26 rows and the divider bench's three gating rows; 4833 s), goals open only on
+  the pending divider_first_period goal (3.7163 ps at ss, at most 2), faults 3 of 3 caught
+  (377 s), `make test` passed (833 tests), the DCO bench at 2x met every row at every corner.
+  The table above is this run's.
+- The CI run on 2551c6d (this stage's first; a clean clone, empty HOME, 16:30 UTC): **SIGNOFF
+  FAIL** on the goals check alone: spec 29 of 29 items met (the 26 rows and the divider bench's
+  three gating rows; 5120 s), but the stretch row divider_first_period had no bound, so the
+  goal on it judged the typical corner's 0.2037 ps (ss gave 3.7163 ps) and its pending row
+  covered nothing (docs/failures/divider-goal-typical-corner.md; the row now has max = 2).
+  `make test` passed (833 tests), the DCO bench at 2x met every row at every corner.  The run
+  was stopped during its faults check at 18:20 UTC, once its verdict could not change and the
+  repair's run had started; its wall time was lengthened by a design run of the loop bench and
+  a flow run beside it (so no time or cost is given for it).
+- The CI run on b4c6185 (the stage before; 2026-12-22 12:27 to 13:49 UTC): green (exit 0, 82.2
+  min wall, 608.0 CPU core-minutes); SIGNOFF OPEN: spec 26 of 26 rows met (4486 s), goals open
+  (the divider's goals then stood on figures the goals check does not see), faults 3 of 3
+  caught (422 s), `make test` passed (791 tests), the DCO bench at 2x met every row.  The runs
+  before it, faa94e0 (red on setup_slow, -0.0175 ns, repaired in b4c6185) and earlier:
+  docs/history.md.
 
 Verdict, 2x (the run on 8bf03a3, carried over): SIGNOFF OPEN, 21 of 26 rows met; the divider
 at ss gave no figure (two first periods 8.9 and 9.4 ps off a whole count of eighths, three
@@ -200,26 +208,29 @@ attempts recorded).  Bold or "missed" in the table: pending in signoff/pending w
 reason, or missed.
 
 The divider bench's goals.  signoff judges the divider bench's own figures through the
-project's `[[spec]]` rows on that bench in signoff/asrota.toml: two_hot_cycles and
-torn_changes at most 0 and reset_min_phase_pct at least 40, at every corner, gating like every
-row; first_period_error_ps (the first period of a new ratio against ratio times T_dco, worst
-over every change) is a stretch row with a `[[goal]]` of at most 2 ps, which stands in
-signoff/pending with its figure where it is missed: 3.717 ps at ss in the CI run on b4c6185
-(at 6 -> 7; 0.204 ps at tt, 0.306 at ff; two_hot_cycles and torn_changes 0, reset_min_phase_pct
-49.27 / 48.78 / 49.35 % at tt / ss / ff; schematic).  Both CI runs above were made before
-these rows: there the goals stood on the bench's other printed figures, which the goals check
-does not see (goals open), and a script of the project's, benches/divider_goals.py (since
-removed), met every gating bound on each run's report.
+project's `[[spec]]` rows on that bench in signoff/asrota.toml: divider_two_hot
+(two_hot_cycles) and divider_torn (torn_changes, resets with a change pending included) at most
+0 and divider_reset_phase (reset_min_phase_pct) at least 40, at every corner, gating like every
+row; divider_first_period (first_period_error_ps: the first period of a new ratio against
+ratio times T_dco, worst over every change) is a stretch row bounded at 2 ps, with a `[[goal]]`
+of at most 2 ps on its worst corner, which stands in signoff/pending with its figure: 3.7163 ps
+at ss in the CI runs on 2551c6d and 90ca9bf (0.2037 ps at tt, 0.3058 at ff; schematic; two_hot_cycles and torn_changes 0 and reset_min_phase_pct 49.27 / 48.89 / 49.40 % at tt / ss / ff, the reset on a pending change landing whole at every corner).  benches/divider_goals.py,
+the script that judged them before, is removed.
 
 ## Open items
 
 signoff/pending holds every row not yet met and every part not yet built, each with its
-reason: the divider bench's first_period_error_ps goal where it is missed (3.717 ps at ss
-against its 2 ps in the CI run on b4c6185, above); at 2x, the divider at ss (ratio_period,
-ratio_count and ratio_change_phase gave no figure at ss with every wire load doubled, three
-attempts recorded); div16's retiming, or a start aim without its padded delay; start from
-stored codes and standby (later work).  While any stands there, no release is cut:
-`signoff run --release` ends SIGNOFF FAIL, as the release run on 40748dd did (docs/history.md).
+reason: the divider bench's first-period goal (3.7163 ps at ss against its 2 ps in the CI run
+on 90ca9bf, above); at 2x, the divider at ss (ratio_period, ratio_count and
+ratio_change_phase gave no figure at ss with every wire load doubled, three attempts
+recorded); div16's retiming, or a start aim without its padded delay; start from stored codes
+and standby (later work).  While any stands there, no release is cut.
+
+The release run.  `signoff run --release` on the final tree was not run in this stage: a whole
+sign-off run takes about 80 minutes on this machine's 8 cores (the loop bench's transistor runs
+are its longest path), and the repaired CI run above took the time that was left.  Its bars fail on every open item, so with
+the items above pending it would end SIGNOFF FAIL, as the release run on 40748dd did
+(docs/history.md); that is an expectation from the bars, not a run's result.
 
 ## Layout
 
@@ -253,7 +264,7 @@ failure notes and plots.
 - The datasheet, docs/datasheet.md (benches/datasheet.py), and the wire-load table,
   docs/wire_loads.md (benches/wire_loads_table.py), are generated from the 1x and the 2x
   reports; docs/wire_loads_notes.md says why the rows move with the wire loads.
-- Plots, each from the CI run on faa94e0 and naming it in its title: docs/plots/dco_tuning.png
+- Plots, each from the CI run on 90ca9bf and naming it in its title: docs/plots/dco_tuning.png
   (tuning curves by band at the three corners, the DCO bench's band tables, benches/plot_dco.py),
   docs/plots/lock_transient.png (the transistor loop at tt with the +19.9 ps start, the lock
   flag's rise and the ratio change marked, benches/plot_loop.py), docs/plots/model_lock.png (the

@@ -206,7 +206,10 @@ setup_slow +0.069331 ns, hold_slow +0.059422 ns, setup_fast +0.643532 ns, hold_f
 21.1 min wall.  The SDC took rst_n's synchroniser branch: `asrota_sdc rst_n synchroniser
 rst_meta$_DFF_NN0_ rst_sync_n$_DFF_NN0_` in each of its seven timing sessions' logs, so rst_n
 is false from the port and the release from rst_sync_n is timed as recovery and removal.  The
-margins below are the run on 1a509a6's; this run's were not read path by path.
+margins below are the run on 1a509a6's; this run's were not read path by path.  The flow bench
+of the CI run on 90ca9bf (2026-12-22 17:59 to 19:26 UTC) gave the same figures to the printed
+digit (setup_slow +0.069331 ns, hold_slow +0.059422, setup_fast +0.643532, hold_fast
++0.027008, 446.527 um2).
 
 Where the margins are:
 - setup at slow, 104 ps: from `up` (180 ps input delay) to u_dsm.fine[6], 2030 ps of arrival

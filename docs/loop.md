@@ -128,6 +128,11 @@ settle_error_pct 4.4286 (model_agreement), start_error_ps +19.949, lock_ns 298.0
 hold_error_pp_ps 2.6447, loop_cycles 111, fab ratio 3.0005 before the change and 24.001 after;
 79.1 CPU minutes for the bench (20 ngspice runs, 159284 time points), 4167 s for the loop run.
 The figures are those of the table's run at tt to the third digit.
+The CI run on a clean clone of 90ca9bf (2026-12-22 17:59 to 19:26 UTC, the synchroniser in the
+logic; schematic, noiseless) gave at tt / ss / ff: locked 1 / 1 / 1, det_jitter 3.048 / 2.777 /
+1.060 ps, model_agreement 4.43 / 6.17 / 6.38 %, start_error_ps +19.95 / +18.87 / +21.57,
+lock_ns 298.05 / 314.10 / 298.02, loop_cycles 111 / 115 / 111.  The table below (faa94e0) gives the same locked, det_jitter,
+start_error_ps and loop_cycles to the printed digit; its model_agreement at ss is 6.0 (6.015).
 
 | figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c | limit |
 |---|---|---|---|---|

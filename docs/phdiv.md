@@ -774,13 +774,20 @@ clone of 01bb967 (2026-12-21 08:22 to 09:50 UTC, schematic, the divider of 8faaa
 corner) gave period_error_pct 0.0409 / 0.0742 / 0.0397 %, 33 ratios, min_phase_pct 49.26 /
 48.75 / 49.37 %, first_period_error_ps 0.30 / 3.39 (4 -> 4.5) / 0.25, reset_min_phase_pct
 49.25 / 48.90 / 49.37 %, two_hot_cycles and torn_changes 0 at tt / ss / ff (the README's
-results table; the goals judged by benches/divider_goals.py).  The CI run on ba8b560
+results table; the goals judged then by benches/divider_goals.py, since removed: signoff's rows divider_two_hot, divider_torn, divider_reset_phase and divider_first_period judge them now).  The CI run on ba8b560
 (2026-12-22 01:02 to 02:19 UTC, the same circuits, the bench's fc 1 ns ahead of its request
 instead of 4 and the KLU solver; Bench cost): period_error_pct 0.0407 / 0.0750 / 0.0376 %, 33
 ratios, min_phase_pct 49.27 / 48.79 / 49.39 %, first_period_error_ps 0.20 / 3.72 / 0.31 (at ss
 6 -> 7 in the fixed chain, whose toggles the shorter lead moved to other phases of the old
 period), reset_min_phase_pct 49.27 / 48.78 / 49.35 %, two_hot_cycles and torn_changes 0.  The
-figures below are of the divider before.
+CI run on 2551c6d (2026-12-22 16:30 UTC, the bench with the reset on a pending change; the same
+circuits but syncdiv's header comment): period_error_pct 0.0407 / 0.0750 / 0.0376 %, 33
+ratios, min_phase_pct 49.26 / 48.76 / 49.37 %, first_period_error_ps 0.204 / 3.716 / 0.306,
+reset_min_phase_pct 49.27 / 48.89 / 49.40 % (the plain reset the worst at each corner; the
+pending one 49.68 / 49.61 / 49.74 %), two_hot_cycles and torn_changes 0 at tt / ss / ff; the
+reset on the pending change 7 -> 10 fell 0.491 / 0.463 / 0.504 of clk_fab's period after its
+last rising edge and the divider ran 10, 10, 10, 10 DCO periods after the release at every
+corner (whole, at the held code).  The figures below are of the divider before.
 
 Divider bench (`signoff sim signoff/asrota.toml divider --corner CORNER --out
 build/signoff/divider_CORNER`; schematic with estimated wire loads, nominal devices; the ring
