@@ -22,18 +22,10 @@ RATIOS = [r for r, _ in bench.ratio_rows()]
 
 def clock(segments, t0=1e-9):
     """Edges of an ideal 50 % clock: segments [(ratio, n_periods)] back to back from t0.
-    Returns rises, falls and the index of the rising edge each segment starts at."""
-    rises, falls, starts = [], [], []
-    t = t0
-    for ratio, n in segments:
-        p = ratio * T
-        starts.append(len(rises))
-        for _ in range(n):
-            rises.append(t)
-            falls.append(t + p / 2)
-            t += p
-    rises.append(t)
-    return np.array(rises), np.array(falls), starts
+    Returns rises, falls and the index of the rising edge each segment starts at (a
+    reset_record plan with no reset)."""
+    rises, falls, starts, _ = reset_record(segments, t0)
+    return rises, falls, starts
 
 
 # ---------------------------------------------------------------- eighths, ratio_of, split_change

@@ -67,7 +67,7 @@ module tb_twin;
 
     initial begin
         // rst_n released between two edges; the stimulus's first rows are the reset
-        // synchroniser's RST_SYNC edges (rtl_trace's lead), still in reset
+        // synchroniser's RST_SYNC edges (rtl_trace's sync_rows), still in reset
         rst_n = 1'b0;
         #1000 rst_n = 1'b1;
         fd = $fopen("stim.txt", "r");
@@ -296,13 +296,13 @@ def make_stimulus(seed: int = 7):
     return stim
 
 
-def twin_trace(stim, logic_cls=AsrotaLogic, lead=RST_SYNC):
-    """The twin's rows from rst_n's release (reset(synchroniser=True)): `lead` idle rows first
+def twin_trace(stim, logic_cls=AsrotaLogic, sync_rows=RST_SYNC):
+    """The twin's rows from rst_n's release (reset(synchroniser=True)): `sync_rows` idle rows first
     (no write, up 0, no feedback edge; RST_SYNC: the synchroniser's edges, so the stimulus
     starts at the logic's first edge), then the stimulus; every row returned."""
     twin = logic_cls(synchroniser=True)
     rows = []
-    for up, nf, w in [(0, 0, None)] * lead + list(stim):
+    for up, nf, w in [(0, 0, None)] * sync_rows + list(stim):
         if w is not None:
             twin.write(*w)
         o = twin.clock(up, nf)
@@ -312,11 +312,11 @@ def twin_trace(stim, logic_cls=AsrotaLogic, lead=RST_SYNC):
     return rows
 
 
-def rtl_trace(stim, sources=None, work=None, lead=RST_SYNC):
-    """The RTL's rows for the stimulus under Icarus from rst_n's release, `lead` idle rows
+def rtl_trace(stim, sources=None, work=None, sync_rows=RST_SYNC):
+    """The RTL's rows for the stimulus under Icarus from rst_n's release, `sync_rows` idle rows
     first (as twin_trace): sources default rtl/ (a patched copy for the slip tests), work
     files in work (default build/rtl/twin)."""
-    stim = [(0, 0, None)] * lead + list(stim)
+    stim = [(0, 0, None)] * sync_rows + list(stim)
     sources = RTL if sources is None else sources
     work = WORK if work is None else Path(work)
     for tool in ("iverilog", "vvp"):
@@ -382,7 +382,7 @@ def test_twin_equals_rtl_every_cycle():
     for k, (g, w) in enumerate(zip(got, want)):
         if g != w:
             diff = {f: (gv, wv) for f, gv, wv in zip(FIELDS, g, w) if gv != wv}
-            j = k - RST_SYNC                  # the stimulus's row (after the lead rows)
+            j = k - RST_SYNC                  # the stimulus's row (after the synchroniser's reset rows)
             raise AssertionError(f"cycle {k}: RTL != twin (RTL, twin): {diff}; "
                                  f"stimulus {stim[max(0, j - 3):max(0, j + 1)]}")
 
@@ -904,13 +904,13 @@ def test_slip_patches_say_so():
 
 
 def test_known_reset_synchroniser_edges():
-    """From rst_n's release with no lead rows: the two falling edges of the reset synchroniser
+    """From rst_n's release with no synchroniser rows: the two falling edges of the reset synchroniser
     are still in reset, so RATIO (0x38) and BAND (17) written there are lost; FINE (0x0123),
     written at the third edge, is taken.  The RTL and the twin (reset(synchroniser=True))
     edge for edge; a twin started out of reset (reset()) takes all three."""
     stim = [(0, 0, (0x1, 0x38)), (0, 0, (0x4, 17)), (0, 0, (0x5, 0x0123)), (0, 0, None)]
-    want = twin_trace(stim, lead=0)
-    got = rtl_trace(stim, lead=0)
+    want = twin_trace(stim, sync_rows=0)
+    got = rtl_trace(stim, sync_rows=0)
     assert got == want
     rows = [dict(zip(FIELDS, r)) for r in got]
     assert rows[-1]["rdata1"] == 0x05 and rows[-1]["rdata4"] == 64

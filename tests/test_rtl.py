@@ -135,6 +135,34 @@ CHECK_TASK = r"""
     endtask
 """
 
+# asrota_ctrl in an Icarus testbench: its ports, the check task, a 250 MHz clk_ref (fb on it),
+# a register write at the next falling edge (set up at the rising edge before it) and a read
+CTRL_HARNESS = r"""    logic rst_n;
+    logic clk_ref = 1'b0, up = 1'b0, reg_we = 1'b0;
+    logic [3:0] reg_addr = 4'h0;
+    logic [15:0] reg_wdata = 16'h0;
+    wire en_dco, div_rstb, dsm, fc_req, locked, lol, ovf;
+    wire [6:0] band;
+    wire [31:0] fine;
+    wire [5:0] fc;
+    wire [15:0] reg_rdata;
+    wire fb = clk_ref;
+""" + CHECK_TASK + r"""
+    asrota_ctrl dut (.clk_ref, .rst_n, .up, .fb, .en_dco, .div_rstb, .band, .fine, .dsm, .fc,
+                     .fc_req, .locked, .lol, .ovf, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
+    always #2000 clk_ref = ~clk_ref;
+    // a write at the next falling edge (set up at the rising edge before it)
+    task automatic wr(input logic [3:0] a, input logic [15:0] d);
+        @(posedge clk_ref); reg_addr = a; reg_wdata = d; reg_we = 1'b1;
+        @(posedge clk_ref); reg_we = 1'b0;
+    endtask
+    task automatic rd(input logic [3:0] a, output logic [15:0] v);
+        reg_addr = a;
+        #1 v = reg_rdata;
+    endtask
+"""
+
+
 # ---------------------------------------------------------------------------------------------
 # pi_filter and dsm, driven directly.
 DIRECTED_TB = r"""
@@ -1226,30 +1254,7 @@ endmodule
 SYNC_TB = r"""
 `timescale 1ps/1ps
 module tb_sync;
-    logic rst_n;
-    logic clk_ref = 1'b0, up = 1'b0, reg_we = 1'b0;
-    logic [3:0] reg_addr = 4'h0;
-    logic [15:0] reg_wdata = 16'h0;
-    wire en_dco, div_rstb, dsm, fc_req, locked, lol, ovf;
-    wire [6:0] band;
-    wire [31:0] fine;
-    wire [5:0] fc;
-    wire [15:0] reg_rdata;
-    wire fb = clk_ref;
-""" + CHECK_TASK + r"""
-    asrota_ctrl dut (.clk_ref, .rst_n, .up, .fb, .en_dco, .div_rstb, .band, .fine, .dsm, .fc,
-                     .fc_req, .locked, .lol, .ovf, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
-    always #2000 clk_ref = ~clk_ref;
-    // a write at the next falling edge (set up at the rising edge before it)
-    task automatic wr(input logic [3:0] a, input logic [15:0] d);
-        @(posedge clk_ref); reg_addr = a; reg_wdata = d; reg_we = 1'b1;
-        @(posedge clk_ref); reg_we = 1'b0;
-    endtask
-    task automatic rd(input logic [3:0] a, output logic [15:0] v);
-        reg_addr = a;
-        #1 v = reg_rdata;
-    endtask
-    logic [15:0] v0, v4, v5, v1;
+""" + CTRL_HARNESS + r"""    logic [15:0] v0, v4, v5, v1;
     initial begin
         rst_n = 1'b0;
         #500 rst_n = 1'b1;                       // between the edges at 0 and 4 ns
@@ -1495,29 +1500,7 @@ def test_register_map_rtl_is_the_table():
     tb = r"""
 `timescale 1ps/1ps
 module tb_map;
-    logic rst_n;
-    logic clk_ref = 1'b0, up = 1'b0, reg_we = 1'b0;
-    logic [3:0] reg_addr = 4'h0;
-    logic [15:0] reg_wdata = 16'h0;
-    wire en_dco, div_rstb, dsm, fc_req, locked, lol, ovf;
-    wire [6:0] band;
-    wire [31:0] fine;
-    wire [5:0] fc;
-    wire [15:0] reg_rdata;
-    wire fb = clk_ref;
-""" + CHECK_TASK + r"""
-    asrota_ctrl dut (.clk_ref, .rst_n, .up, .fb, .en_dco, .div_rstb, .band, .fine, .dsm, .fc,
-                     .fc_req, .locked, .lol, .ovf, .reg_addr, .reg_wdata, .reg_we, .reg_rdata);
-    always #2000 clk_ref = ~clk_ref;
-    task automatic wr(input logic [3:0] a, input logic [15:0] d);
-        @(posedge clk_ref); reg_addr = a; reg_wdata = d; reg_we = 1'b1;
-        @(posedge clk_ref); reg_we = 1'b0;
-    endtask
-    task automatic rd(input logic [3:0] a, output logic [15:0] v);
-        reg_addr = a;
-        #1 v = reg_rdata;
-    endtask
-    logic [15:0] want [16];
+""" + CTRL_HARNESS + r"""    logic [15:0] want [16];
     logic [15:0] v;
     initial begin
         rst_n = 1'b0;
