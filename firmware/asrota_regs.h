@@ -14,194 +14,212 @@
 #define ASROTA_REGS_H
 
 /* 0x0 CTRL (rw) */
-#define ASROTA_CTRL_ADDR            0x0u
-#define ASROTA_CTRL_RESET           0x0000u
+#define ASROTA_CTRL_ADDR             0x0u
+#define ASROTA_CTRL_RESET            0x0000u
 /* CTRL.enable [0] rw, reset 0 */
-#define ASROTA_CTRL_ENABLE_LSB      0
-#define ASROTA_CTRL_ENABLE_WIDTH    1
-#define ASROTA_CTRL_ENABLE_MASK     0x0001u
+#define ASROTA_CTRL_ENABLE_LSB       0
+#define ASROTA_CTRL_ENABLE_WIDTH     1
+#define ASROTA_CTRL_ENABLE_MASK      0x0001u
 /* CTRL.open_loop [1] rw, reset 0 */
-#define ASROTA_CTRL_OPEN_LOOP_LSB   1
-#define ASROTA_CTRL_OPEN_LOOP_WIDTH 1
-#define ASROTA_CTRL_OPEN_LOOP_MASK  0x0002u
+#define ASROTA_CTRL_OPEN_LOOP_LSB    1
+#define ASROTA_CTRL_OPEN_LOOP_WIDTH  1
+#define ASROTA_CTRL_OPEN_LOOP_MASK   0x0002u
 /* CTRL.preset [2] rw, reset 0 */
-#define ASROTA_CTRL_PRESET_LSB      2
-#define ASROTA_CTRL_PRESET_WIDTH    1
-#define ASROTA_CTRL_PRESET_MASK     0x0004u
+#define ASROTA_CTRL_PRESET_LSB       2
+#define ASROTA_CTRL_PRESET_WIDTH     1
+#define ASROTA_CTRL_PRESET_MASK      0x0004u
 /* CTRL.restart [3] w1p, reset 0 */
-#define ASROTA_CTRL_RESTART_LSB     3
-#define ASROTA_CTRL_RESTART_WIDTH   1
-#define ASROTA_CTRL_RESTART_MASK    0x0008u
+#define ASROTA_CTRL_RESTART_LSB      3
+#define ASROTA_CTRL_RESTART_WIDTH    1
+#define ASROTA_CTRL_RESTART_MASK     0x0008u
+/* CTRL.standby [4] rw, reset 0 */
+#define ASROTA_CTRL_STANDBY_LSB      4
+#define ASROTA_CTRL_STANDBY_WIDTH    1
+#define ASROTA_CTRL_STANDBY_MASK     0x0010u
 
 /* 0x1 RATIO (rw) */
-#define ASROTA_RATIO_ADDR           0x1u
-#define ASROTA_RATIO_RESET          0x0005u
+#define ASROTA_RATIO_ADDR            0x1u
+#define ASROTA_RATIO_RESET           0x0005u
 /* RATIO.fc [5:0] rw, reset 5 */
-#define ASROTA_RATIO_FC_LSB         0
-#define ASROTA_RATIO_FC_WIDTH       6
-#define ASROTA_RATIO_FC_MASK        0x003Fu
+#define ASROTA_RATIO_FC_LSB          0
+#define ASROTA_RATIO_FC_WIDTH        6
+#define ASROTA_RATIO_FC_MASK         0x003Fu
 
 /* 0x2 GAIN (rw) */
-#define ASROTA_GAIN_ADDR            0x2u
-#define ASROTA_GAIN_RESET           0x0403u
+#define ASROTA_GAIN_ADDR             0x2u
+#define ASROTA_GAIN_RESET            0x0403u
 /* GAIN.KP [7:0] rw, reset 3 */
-#define ASROTA_GAIN_KP_LSB          0
-#define ASROTA_GAIN_KP_WIDTH        8
-#define ASROTA_GAIN_KP_MASK         0x00FFu
+#define ASROTA_GAIN_KP_LSB           0
+#define ASROTA_GAIN_KP_WIDTH         8
+#define ASROTA_GAIN_KP_MASK          0x00FFu
 /* GAIN.KI [15:8] rw, reset 4 */
-#define ASROTA_GAIN_KI_LSB          8
-#define ASROTA_GAIN_KI_WIDTH        8
-#define ASROTA_GAIN_KI_MASK         0xFF00u
+#define ASROTA_GAIN_KI_LSB           8
+#define ASROTA_GAIN_KI_WIDTH         8
+#define ASROTA_GAIN_KI_MASK          0xFF00u
 
 /* 0x3 LOCKWIN (rw) */
-#define ASROTA_LOCKWIN_ADDR         0x3u
-#define ASROTA_LOCKWIN_RESET        0x0440u
+#define ASROTA_LOCKWIN_ADDR          0x3u
+#define ASROTA_LOCKWIN_RESET         0x0440u
 /* LOCKWIN.W [7:0] rw, reset 64 */
-#define ASROTA_LOCKWIN_W_LSB        0
-#define ASROTA_LOCKWIN_W_WIDTH      8
-#define ASROTA_LOCKWIN_W_MASK       0x00FFu
+#define ASROTA_LOCKWIN_W_LSB         0
+#define ASROTA_LOCKWIN_W_WIDTH       8
+#define ASROTA_LOCKWIN_W_MASK        0x00FFu
 /* LOCKWIN.M [15:8] rw, reset 4 */
-#define ASROTA_LOCKWIN_M_LSB        8
-#define ASROTA_LOCKWIN_M_WIDTH      8
-#define ASROTA_LOCKWIN_M_MASK       0xFF00u
+#define ASROTA_LOCKWIN_M_LSB         8
+#define ASROTA_LOCKWIN_M_WIDTH       8
+#define ASROTA_LOCKWIN_M_MASK        0xFF00u
 
 /* 0x4 BAND (rw) */
-#define ASROTA_BAND_ADDR            0x4u
-#define ASROTA_BAND_RESET           0x0040u
+#define ASROTA_BAND_ADDR             0x4u
+#define ASROTA_BAND_RESET            0x0040u
 /* BAND.band [6:0] rw, reset 64 */
-#define ASROTA_BAND_BAND_LSB        0
-#define ASROTA_BAND_BAND_WIDTH      7
-#define ASROTA_BAND_BAND_MASK       0x007Fu
+#define ASROTA_BAND_BAND_LSB         0
+#define ASROTA_BAND_BAND_WIDTH       7
+#define ASROTA_BAND_BAND_MASK        0x007Fu
 
 /* 0x5 FINE (rw) */
-#define ASROTA_FINE_ADDR            0x5u
-#define ASROTA_FINE_RESET           0x1000u
+#define ASROTA_FINE_ADDR             0x5u
+#define ASROTA_FINE_RESET            0x1000u
 /* FINE.fine [13:0] rw, reset 4096 */
-#define ASROTA_FINE_FINE_LSB        0
-#define ASROTA_FINE_FINE_WIDTH      14
-#define ASROTA_FINE_FINE_MASK       0x3FFFu
+#define ASROTA_FINE_FINE_LSB         0
+#define ASROTA_FINE_FINE_WIDTH       14
+#define ASROTA_FINE_FINE_MASK        0x3FFFu
 
 /* 0x6 STATUS (r, w1c) */
-#define ASROTA_STATUS_ADDR          0x6u
-#define ASROTA_STATUS_RESET         0x0400u
+#define ASROTA_STATUS_ADDR           0x6u
+#define ASROTA_STATUS_RESET          0x0400u
 /* STATUS.locked [0] r, reset 0 */
-#define ASROTA_STATUS_LOCKED_LSB    0
-#define ASROTA_STATUS_LOCKED_WIDTH  1
-#define ASROTA_STATUS_LOCKED_MASK   0x0001u
+#define ASROTA_STATUS_LOCKED_LSB     0
+#define ASROTA_STATUS_LOCKED_WIDTH   1
+#define ASROTA_STATUS_LOCKED_MASK    0x0001u
 /* STATUS.lol [1] w1c, reset 0 */
-#define ASROTA_STATUS_LOL_LSB       1
-#define ASROTA_STATUS_LOL_WIDTH     1
-#define ASROTA_STATUS_LOL_MASK      0x0002u
+#define ASROTA_STATUS_LOL_LSB        1
+#define ASROTA_STATUS_LOL_WIDTH      1
+#define ASROTA_STATUS_LOL_MASK       0x0002u
 /* STATUS.ovf [2] r, reset 0 */
-#define ASROTA_STATUS_OVF_LSB       2
-#define ASROTA_STATUS_OVF_WIDTH     1
-#define ASROTA_STATUS_OVF_MASK      0x0004u
+#define ASROTA_STATUS_OVF_LSB        2
+#define ASROTA_STATUS_OVF_WIDTH      1
+#define ASROTA_STATUS_OVF_MASK       0x0004u
 /* STATUS.sat [3] r, reset 0 */
-#define ASROTA_STATUS_SAT_LSB       3
-#define ASROTA_STATUS_SAT_WIDTH     1
-#define ASROTA_STATUS_SAT_MASK      0x0008u
-/* STATUS.state [6:4] r, reset 0 */
-#define ASROTA_STATUS_STATE_LSB     4
-#define ASROTA_STATUS_STATE_WIDTH   3
-#define ASROTA_STATUS_STATE_MASK    0x0070u
-/* STATUS.gear [7] r, reset 0 */
-#define ASROTA_STATUS_GEAR_LSB      7
-#define ASROTA_STATUS_GEAR_WIDTH    1
-#define ASROTA_STATUS_GEAR_MASK     0x0080u
+#define ASROTA_STATUS_SAT_LSB        3
+#define ASROTA_STATUS_SAT_WIDTH      1
+#define ASROTA_STATUS_SAT_MASK       0x0008u
+/* STATUS.state [7:4] r, reset 0 */
+#define ASROTA_STATUS_STATE_LSB      4
+#define ASROTA_STATUS_STATE_WIDTH    4
+#define ASROTA_STATUS_STATE_MASK     0x00F0u
 /* STATUS.retries [9:8] r, reset 0 */
-#define ASROTA_STATUS_RETRIES_LSB   8
-#define ASROTA_STATUS_RETRIES_WIDTH 2
-#define ASROTA_STATUS_RETRIES_MASK  0x0300u
+#define ASROTA_STATUS_RETRIES_LSB    8
+#define ASROTA_STATUS_RETRIES_WIDTH  2
+#define ASROTA_STATUS_RETRIES_MASK   0x0300u
 /* STATUS.fc_busy [10] r, reset 1 */
-#define ASROTA_STATUS_FC_BUSY_LSB   10
-#define ASROTA_STATUS_FC_BUSY_WIDTH 1
-#define ASROTA_STATUS_FC_BUSY_MASK  0x0400u
+#define ASROTA_STATUS_FC_BUSY_LSB    10
+#define ASROTA_STATUS_FC_BUSY_WIDTH  1
+#define ASROTA_STATUS_FC_BUSY_MASK   0x0400u
+/* STATUS.gear [11] r, reset 0 */
+#define ASROTA_STATUS_GEAR_LSB       11
+#define ASROTA_STATUS_GEAR_WIDTH     1
+#define ASROTA_STATUS_GEAR_MASK      0x0800u
+/* STATUS.standby [12] r, reset 0 */
+#define ASROTA_STATUS_STANDBY_LSB    12
+#define ASROTA_STATUS_STANDBY_WIDTH  1
+#define ASROTA_STATUS_STANDBY_MASK   0x1000u
+/* STATUS.fallback [13] r, reset 0 */
+#define ASROTA_STATUS_FALLBACK_LSB   13
+#define ASROTA_STATUS_FALLBACK_WIDTH 1
+#define ASROTA_STATUS_FALLBACK_MASK  0x2000u
 
 /* 0x7 TUNE (r, w (open loop)) */
-#define ASROTA_TUNE_ADDR            0x7u
-#define ASROTA_TUNE_RESET           0x0040u
+#define ASROTA_TUNE_ADDR             0x7u
+#define ASROTA_TUNE_RESET            0x0040u
 /* TUNE.band [6:0] olw, reset 64 */
-#define ASROTA_TUNE_BAND_LSB        0
-#define ASROTA_TUNE_BAND_WIDTH      7
-#define ASROTA_TUNE_BAND_MASK       0x007Fu
+#define ASROTA_TUNE_BAND_LSB         0
+#define ASROTA_TUNE_BAND_WIDTH       7
+#define ASROTA_TUNE_BAND_MASK        0x007Fu
 
 /* 0x8 FINEWORD (r, w (open loop)) */
-#define ASROTA_FINEWORD_ADDR        0x8u
-#define ASROTA_FINEWORD_RESET       0x1000u
+#define ASROTA_FINEWORD_ADDR         0x8u
+#define ASROTA_FINEWORD_RESET        0x1000u
 /* FINEWORD.word [13:0] olw, reset 4096 */
-#define ASROTA_FINEWORD_WORD_LSB    0
-#define ASROTA_FINEWORD_WORD_WIDTH  14
-#define ASROTA_FINEWORD_WORD_MASK   0x3FFFu
+#define ASROTA_FINEWORD_WORD_LSB     0
+#define ASROTA_FINEWORD_WORD_WIDTH   14
+#define ASROTA_FINEWORD_WORD_MASK    0x3FFFu
 
 /* 0x9 GAINACQ (rw) */
-#define ASROTA_GAINACQ_ADDR         0x9u
-#define ASROTA_GAINACQ_RESET        0xFFC0u
+#define ASROTA_GAINACQ_ADDR          0x9u
+#define ASROTA_GAINACQ_RESET         0xFFC0u
 /* GAINACQ.KP [7:0] rw, reset 192 */
-#define ASROTA_GAINACQ_KP_LSB       0
-#define ASROTA_GAINACQ_KP_WIDTH     8
-#define ASROTA_GAINACQ_KP_MASK      0x00FFu
+#define ASROTA_GAINACQ_KP_LSB        0
+#define ASROTA_GAINACQ_KP_WIDTH      8
+#define ASROTA_GAINACQ_KP_MASK       0x00FFu
 /* GAINACQ.KI [15:8] rw, reset 255 */
-#define ASROTA_GAINACQ_KI_LSB       8
-#define ASROTA_GAINACQ_KI_WIDTH     8
-#define ASROTA_GAINACQ_KI_MASK      0xFF00u
+#define ASROTA_GAINACQ_KI_LSB        8
+#define ASROTA_GAINACQ_KI_WIDTH      8
+#define ASROTA_GAINACQ_KI_MASK       0xFF00u
 
 /* 0xA SCHED (rw) */
-#define ASROTA_SCHED_ADDR           0xAu
-#define ASROTA_SCHED_RESET          0x0027u
+#define ASROTA_SCHED_ADDR            0xAu
+#define ASROTA_SCHED_RESET           0x0027u
 /* SCHED.B0 [7:0] rw, reset 39 */
-#define ASROTA_SCHED_B0_LSB         0
-#define ASROTA_SCHED_B0_WIDTH       8
-#define ASROTA_SCHED_B0_MASK        0x00FFu
+#define ASROTA_SCHED_B0_LSB          0
+#define ASROTA_SCHED_B0_WIDTH        8
+#define ASROTA_SCHED_B0_MASK         0x00FFu
 /* SCHED.off [8] rw, reset 0 */
-#define ASROTA_SCHED_OFF_LSB        8
-#define ASROTA_SCHED_OFF_WIDTH      1
-#define ASROTA_SCHED_OFF_MASK       0x0100u
+#define ASROTA_SCHED_OFF_LSB         8
+#define ASROTA_SCHED_OFF_WIDTH       1
+#define ASROTA_SCHED_OFF_MASK        0x0100u
 
 /* 0xB SEARCH (rw) */
-#define ASROTA_SEARCH_ADDR          0xBu
-#define ASROTA_SEARCH_RESET         0x1010u
+#define ASROTA_SEARCH_ADDR           0xBu
+#define ASROTA_SEARCH_RESET          0x1010u
 /* SEARCH.W [7:0] rw, reset 16 */
-#define ASROTA_SEARCH_W_LSB         0
-#define ASROTA_SEARCH_W_WIDTH       8
-#define ASROTA_SEARCH_W_MASK        0x00FFu
+#define ASROTA_SEARCH_W_LSB          0
+#define ASROTA_SEARCH_W_WIDTH        8
+#define ASROTA_SEARCH_W_MASK         0x00FFu
 /* SEARCH.S [11:8] rw, reset 0 */
-#define ASROTA_SEARCH_S_LSB         8
-#define ASROTA_SEARCH_S_WIDTH       4
-#define ASROTA_SEARCH_S_MASK        0x0F00u
+#define ASROTA_SEARCH_S_LSB          8
+#define ASROTA_SEARCH_S_WIDTH        4
+#define ASROTA_SEARCH_S_MASK         0x0F00u
 /* SEARCH.R [13:12] rw, reset 1 */
-#define ASROTA_SEARCH_R_LSB         12
-#define ASROTA_SEARCH_R_WIDTH       2
-#define ASROTA_SEARCH_R_MASK        0x3000u
+#define ASROTA_SEARCH_R_LSB          12
+#define ASROTA_SEARCH_R_WIDTH        2
+#define ASROTA_SEARCH_R_MASK         0x3000u
 
 /* 0xC LOCKCLAIM (rw) */
-#define ASROTA_LOCKCLAIM_ADDR       0xCu
-#define ASROTA_LOCKCLAIM_RESET      0x0310u
+#define ASROTA_LOCKCLAIM_ADDR        0xCu
+#define ASROTA_LOCKCLAIM_RESET       0x0310u
 /* LOCKCLAIM.W [7:0] rw, reset 16 */
-#define ASROTA_LOCKCLAIM_W_LSB      0
-#define ASROTA_LOCKCLAIM_W_WIDTH    8
-#define ASROTA_LOCKCLAIM_W_MASK     0x00FFu
+#define ASROTA_LOCKCLAIM_W_LSB       0
+#define ASROTA_LOCKCLAIM_W_WIDTH     8
+#define ASROTA_LOCKCLAIM_W_MASK      0x00FFu
 /* LOCKCLAIM.M [15:8] rw, reset 3 */
-#define ASROTA_LOCKCLAIM_M_LSB      8
-#define ASROTA_LOCKCLAIM_M_WIDTH    8
-#define ASROTA_LOCKCLAIM_M_MASK     0xFF00u
+#define ASROTA_LOCKCLAIM_M_LSB       8
+#define ASROTA_LOCKCLAIM_M_WIDTH     8
+#define ASROTA_LOCKCLAIM_M_MASK      0xFF00u
 
 /* STATUS.state: the sequencer's state codes */
-#define ASROTA_STATE_IDLE           0
-#define ASROTA_STATE_LOAD           1
-#define ASROTA_STATE_RELEASE        2
-#define ASROTA_STATE_START          3
-#define ASROTA_STATE_RUN            4
-#define ASROTA_STATE_SEARCH         5
-#define ASROTA_STATE_PARK           6
-#define ASROTA_STATE_ALIGN          7
+#define ASROTA_STATE_IDLE            0
+#define ASROTA_STATE_LOAD            1
+#define ASROTA_STATE_RELEASE         2
+#define ASROTA_STATE_START           3
+#define ASROTA_STATE_RUN             4
+#define ASROTA_STATE_SEARCH          5
+#define ASROTA_STATE_PARK            6
+#define ASROTA_STATE_ALIGN           7
+#define ASROTA_STATE_HOLD            8
+#define ASROTA_STATE_STANDBY         9
 
 /* fc to the phase divider: reference cycles fc and fc_req hold after a toggle, and
  * RATIO.fc's reset (ratio 3) */
-#define ASROTA_FC_HOLD              8
-#define ASROTA_FC_RESET             0x05u
+#define ASROTA_FC_HOLD               8
+#define ASROTA_FC_RESET              0x05u
+
+/* standby: claim windows (LOCKCLAIM.W) a wake has to claim lock in before it falls
+ * back to a band search (STATUS.fallback) */
+#define ASROTA_WAKE_CLAIMS           4
 
 /* The fabric-clock ratios, ascending: {T_fab / T_dco in eighths, fc code} */
-#define ASROTA_RATIO_COUNT          33
+#define ASROTA_RATIO_COUNT           33
 #define ASROTA_RATIO_TABLE { \
     {24, 0x05u}, {28, 0x03u}, {30, 0x02u}, {32, 0x00u}, {36, 0x0Fu}, {40, 0x0Du}, \
     {42, 0x0Eu}, {44, 0x0Bu}, {46, 0x0Au}, {48, 0x08u}, {56, 0x13u}, {60, 0x12u}, \

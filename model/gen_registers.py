@@ -9,7 +9,8 @@ The outputs (paths relative to the project's root):
   docs/register_map.md       the register map: model/register_map_notes.md with its @@NAME@@
                              places filled (register, reset, state and ratio tables, FC_HOLD)
   firmware/asrota_regs.h     the C99 header of the bring-up code: addresses, resets, field
-                             positions and masks, the state codes, FC_HOLD and the ratio table
+                             positions and masks, the state codes, FC_HOLD, WAKE_CLAIMS and
+                             the ratio table
   model/register_decode.py   the logic twin's address decode and field positions
 
 Each output's first lines say that it is generated, by which command, and that it is not to be
@@ -53,7 +54,8 @@ def load_table(path: Path | str | None = None):
     except Exception as exc:              # a garbled table: any error while it loads
         del sys.modules[name]
         raise TableError(f"register table {path} does not load: {exc!r}") from exc
-    for attr in ("REGISTERS", "STATES", "RATIOS", "FC_HOLD", "FC_RESET", "fc_fields"):
+    for attr in ("REGISTERS", "STATES", "RATIOS", "FC_HOLD", "FC_RESET", "WAKE_CLAIMS",
+                 "fc_fields"):
         if not hasattr(mod, attr):
             raise TableError(f"register table {path} has no {attr}")
     return mod
@@ -82,6 +84,7 @@ def c_names(rm) -> dict[str, str]:
         put(f"ASROTA_STATE_{st.name.upper()}", f"{st.code}")
     put("ASROTA_FC_HOLD", f"{rm.FC_HOLD}")
     put("ASROTA_FC_RESET", f"0x{rm.FC_RESET:02X}u")
+    put("ASROTA_WAKE_CLAIMS", f"{rm.WAKE_CLAIMS}")
     put("ASROTA_RATIO_COUNT", f"{len(rm.RATIOS)}")
     put("ASROTA_RATIO_TABLE", "")
     return out
@@ -148,6 +151,10 @@ def render_header(rm) -> str:
     d("ASROTA_FC_HOLD")
     d("ASROTA_FC_RESET")
     L += ["",
+          "/* standby: claim windows (LOCKCLAIM.W) a wake has to claim lock in before it falls",
+          " * back to a band search (STATUS.fallback) */"]
+    d("ASROTA_WAKE_CLAIMS")
+    L += ["",
           "/* The fabric-clock ratios, ascending: {T_fab / T_dco in eighths, fc code} */"]
     d("ASROTA_RATIO_COUNT")
     rows = [f"{{{r8}, 0x{fc:02X}u}}" for r8, fc in rm.RATIOS]
@@ -170,7 +177,8 @@ def render_decode(rm) -> str:
          "",
          "A_<REG>: the register's address; <REG>_<FIELD>_LSB, _WIDTH and _MASK (in place);",
          "FIELDS: each register's fields (name, lsb, width, access, reset); S_<NAME>: the",
-         "sequencer's state codes; FC_HOLD and FC_RESET of the fc handshake.",
+         "sequencer's state codes; FC_HOLD and FC_RESET of the fc handshake; WAKE_CLAIMS of",
+         "the standby's wake.",
          '"""', ""]
     L.append("# register addresses")
     for r in rm.REGISTERS:
@@ -199,7 +207,9 @@ def render_decode(rm) -> str:
     L += ["", "# the sequencer's states (STATUS.state)"]
     for st in rm.STATES:
         L.append(f"S_{st.name.upper()} = {st.code}")
-    L += ["", "# fc handshake", f"FC_HOLD = {rm.FC_HOLD}", f"FC_RESET = 0x{rm.FC_RESET:02X}", ""]
+    L += ["", "# fc handshake", f"FC_HOLD = {rm.FC_HOLD}", f"FC_RESET = 0x{rm.FC_RESET:02X}",
+          "", "# standby: claim windows a wake has to claim lock in",
+          f"WAKE_CLAIMS = {rm.WAKE_CLAIMS}", ""]
     return "\n".join(L)
 
 
@@ -255,6 +265,7 @@ def render_doc(rm, notes: str) -> str:
         "FC_HOLD": f"{rm.FC_HOLD}",
         "FC_HOLD_NS": f"{rm.FC_HOLD * T_REF_NS:g}",
         "FC_RESET": f"0x{rm.FC_RESET:02X}",
+        "WAKE_CLAIMS": f"{rm.WAKE_CLAIMS}",
         "INVALID_FC": ", ".join(f"0x{fc:02X}" for fc in invalid),
     }
     found = set(re.findall(r"@@([A-Z_]+)@@", notes))

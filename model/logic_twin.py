@@ -66,6 +66,8 @@ PIN = 16                 # consecutive clamped integrator updates that raise ovf
 # sequencer states (STATUS.state; model/register_decode.py)
 S_IDLE, S_LOAD, S_RELEASE, S_START, S_RUN, S_SEARCH, S_PARK, S_ALIGN = (
     rd.S_IDLE, rd.S_LOAD, rd.S_RELEASE, rd.S_START, rd.S_RUN, rd.S_SEARCH, rd.S_PARK, rd.S_ALIGN)
+S_HOLD, S_STANDBY = rd.S_HOLD, rd.S_STANDBY
+WAKE_CLAIMS = rd.WAKE_CLAIMS   # claim windows a wake from standby has to claim lock in
 
 # register addresses (model/register_decode.py)
 A_CTRL, A_RATIO, A_GAIN, A_LOCKWIN, A_BAND, A_FINE = (rd.A_CTRL, rd.A_RATIO, rd.A_GAIN,
@@ -81,7 +83,7 @@ RST_SYNC = 2             # falling edges from rst_n's release to the logic's fir
 # None: a pulse that reads 0 (CTRL.restart).  Every field of the table must be here.
 FIELD_REG = {
     ("CTRL", "enable"): "enable", ("CTRL", "open_loop"): "open_loop",
-    ("CTRL", "preset"): "preset", ("CTRL", "restart"): None,
+    ("CTRL", "preset"): "preset", ("CTRL", "restart"): None, ("CTRL", "standby"): "standby",
     ("RATIO", "fc"): "ratio",
     ("GAIN", "KP"): "kp", ("GAIN", "KI"): "ki",
     ("LOCKWIN", "W"): "win", ("LOCKWIN", "M"): "m_thr",
@@ -91,6 +93,7 @@ FIELD_REG = {
     ("STATUS", "locked"): "locked", ("STATUS", "lol"): "lol", ("STATUS", "ovf"): "ovf",
     ("STATUS", "sat"): "sat", ("STATUS", "state"): "state", ("STATUS", "gear"): "trk",
     ("STATUS", "retries"): "tries", ("STATUS", "fc_busy"): "fc_busy",
+    ("STATUS", "standby"): "stby", ("STATUS", "fallback"): "fbk",
     ("TUNE", "band"): "band",
     ("FINEWORD", "word"): "word",
     ("GAINACQ", "KP"): "kpa", ("GAINACQ", "KI"): "kia",
@@ -206,6 +209,7 @@ class AsrotaLogic:
         # sequencer
         self.state, self.scnt, self.en_dco, self.div_rstb, self.band = S_IDLE, 0, 0, 0, 64
         self.srch = self.tries = 0
+        self.wk = self.fsrch = self.fbk = self.wcnt = 0    # standby's wake, its watch
         # band search
         self.bs_act = self.bs_rph = 0
         self.bs_step = self.bs_cnt = self.bs_res = self.bs_low = 0
@@ -251,6 +255,17 @@ class AsrotaLogic:
         counting, or the divider in reset."""
         return int(bool(self.fc_pend or self.fc_hold or self.ratio != self.fc
                         or not self.div_rstb))
+
+    @property
+    def stby(self) -> int:
+        """STATUS.standby (the sequencer's stby): HOLD or STANDBY; dsm's hold."""
+        return int(self.state in (S_HOLD, S_STANDBY))
+
+    @property
+    def pre(self) -> int:
+        """The start's kind (the sequencer's pre): CTRL.preset unless a wake's fallback asked
+        for a band search."""
+        return int(bool(self.preset) and not self.fsrch)
 
     def gains(self) -> tuple[int, int]:
         """(KP, KI) the filter runs at from the registers now (asrota_ctrl's kp_f, ki_f): the
@@ -324,8 +339,9 @@ class AsrotaLogic:
 
         # ---- regs: pulses from the write at this edge --------------------------------------
         clr_lol = we and addr == A_STATUS and _bits(data, rd.STATUS_LOL_LSB, 1)
-        wr_tune = we and addr == A_TUNE and self.open_loop
-        wr_fword = we and addr == A_FINEWORD and self.open_loop
+        stby = self.stby
+        wr_tune = we and addr == A_TUNE and self.open_loop and not stby
+        wr_fword = we and addr == A_FINEWORD and self.open_loop and not stby
 
         # ---- fb_count: the synchronised count, its edges of one cycle (values before the edge)
         fb_edges = (self.s2 - self.fb_last) & 7
@@ -334,12 +350,17 @@ class AsrotaLogic:
 
         # ---- sequencer: who drives the codes at this edge ----------------------------------
         st = self.state
-        abort = (not self.enable) or self.restart_q or st in (S_IDLE, S_LOAD, S_PARK)
-        bs_start = (st == S_START) and self.scnt == 1 and not self.preset and not abort
+        pre = self.pre
+        abort = ((not self.enable) or self.restart_q or st in (S_IDLE, S_LOAD, S_PARK)
+                 or stby)
+        bs_start = ((st == S_START) and self.scnt == 1 and not pre and not self.wk
+                    and not abort)
         hold = self.open_loop
 
         # ---- pi_filter combinational (gains: gear and scheduling) --------------------------
-        run = st == S_RUN and not self.open_loop and self.enable and not self.restart_q
+        # (a RUN edge that sees CTRL.standby is the standby's entry: the loop does not run)
+        run = (st == S_RUN and not self.open_loop and self.enable and not self.restart_q
+               and not self.standby)
         # ---- lock_detect combinational: the frequency check ------------------------------
         armed = run and not self.ovf and self.age == 2
         slip_d = self.slip + fb_edges - 1
@@ -419,7 +440,8 @@ class AsrotaLogic:
         # retry while fewer than SEARCH.R were used (no ovf at that edge)
         bs_dead = bs_rst and step == N_STEP - 2 and self.bs_low and slow
         retry = ((bs_dead or fb_dead or (pin_hit and not pin_top and not self.trk
-                                         and not self.srch and not self.ovf))
+                                         and not self.srch and not self.ovf
+                                         and not self.wk))
                  and self.tries < self.rmax)
         # band correction after a search, before the first lock: the integrator pinned at the
         # slow end (top) -> the next band, word 8.0; at the fast end -> the band before, word
@@ -441,7 +463,7 @@ class AsrotaLogic:
         fload = wr_fword or st in (S_IDLE, S_LOAD) or bs_set
         if wr_fword:
             fval = _bits(data, rd.FINEWORD_WORD_LSB, rd.FINEWORD_WORD_WIDTH)
-        elif st == S_IDLE or (st == S_LOAD and self.preset):
+        elif st == S_IDLE or (st == S_LOAD and pre):
             fval = self.fine_pre
         elif st == S_LOAD:
             fval = WORD_MID
@@ -464,9 +486,36 @@ class AsrotaLogic:
         # ---- dsm -------------------------------------------------------------------------
         # first-order modulator of the word in half units (the dsm unit is half a fine unit):
         # L = word_d[13:7] + carry of (acc + word_d[6:0]) mod 128, thermometer L >> 1, dsm L & 1
-        s = self.acc + (word_d & 0x7F)
-        lvl = (word_d >> 7) + (s >> 7)
-        n["acc"], n["dsm"], n["fine"] = s & 0x7F, lvl & 1, min(lvl >> 1, 32)
+        # (held in standby: HOLD and STANDBY)
+        if not stby:
+            s = self.acc + (word_d & 0x7F)
+            lvl = (word_d >> 7) + (s >> 7)
+            n["acc"], n["dsm"], n["fine"] = s & 0x7F, lvl & 1, min(lvl >> 1, 32)
+
+        # ---- lock_detect combinational: lol set at this edge (lol_set) ---------------------
+        trans = up != self.up_q
+        cnt_now = self.trans_cnt + 1 if (trans and self.trans_cnt != 255) else self.trans_cnt
+        ccnt_now = (self.ctrans_cnt + 1 if (trans and self.ctrans_cnt != 255)
+                    else self.ctrans_cnt)
+        wlast = self.win_cnt == ((self.win - 1) & 0xFF)            # the lock window's end
+        clast = self.cwin_cnt == ((self.cwin - 1) & 0xFF)          # the claim window's end
+        slipw_now = self.slipw or trip
+        poor = 2 * cnt_now < self.m_thr
+        lbeat = cnt_now >= self.m_thr and (self.slipl or trip)     # the lock window's beat
+        cbeat = ccnt_now >= self.cm_thr and slipw_now              # the claim window's beat
+        if not run:
+            lol_set = False
+        elif self.ovf:
+            lol_set = bool(self.locked)        # ovf drops a lock: loss of lock
+        else:
+            lol_set = ((wlast and ((poor and self.poor_q and self.locked)
+                                   or (lbeat and not self.locked)))
+                       or (clast and not self.locked and cbeat) or (trip and self.locked))
+
+        # ---- sequencer combinational: the wake's watch (fall: back to a band search) -------
+        wlimit = (self.cwin or 256) * WAKE_CLAIMS
+        fall = (self.wk and run and not self.locked
+                and (lol_set or self.ovf or pin_hit or self.wcnt >= wlimit))
 
         # ---- band_search registers ------------------------------------------------------
         n["ovf"] = self.ovf
@@ -503,26 +552,42 @@ class AsrotaLogic:
             if not retry:
                 n["ovf"] = 1
             n["bs_cok"] = 0
+        if fall:
+            # band_search sees a fallback as a retry (asrota_ctrl: retry || fall): no ovf at
+            # that edge.  While wk the search is idle (no trial, no correction: its allowance
+            # was cleared in standby), so its ovf keeps its value
+            n["ovf"] = self.ovf
 
         # ---- sequencer registers --------------------------------------------------------
         if wr_tune:
             n["band"] = _bits(data, rd.TUNE_BAND_LSB, rd.TUNE_BAND_WIDTH)
-        elif st == S_IDLE or (st == S_LOAD and self.preset):
+        elif st == S_IDLE or (st == S_LOAD and pre):
             n["band"] = self.band_pre
         elif st == S_LOAD:
             n["band"] = BAND_FIRST
         elif bs_set:
             n["band"] = bs_band
+        # the wake's watch: closed-loop edges since the loop closed (saturating at 11 bits)
+        n["wcnt"] = min(self.wcnt + 1, 0x7FF) if (run and self.wk) else 0
+        if self.locked:
+            n["wk"] = 0
         if not self.enable:
-            n.update(state=S_IDLE, scnt=0, en_dco=0, div_rstb=0)
+            n.update(state=S_IDLE, scnt=0, en_dco=0, div_rstb=0, wk=0, fsrch=0)
         elif self.restart_q:
-            n.update(state=S_LOAD, scnt=0, en_dco=0, div_rstb=0, tries=0)
+            n.update(state=S_LOAD, scnt=0, en_dco=0, div_rstb=0, tries=0, wk=0, fsrch=0,
+                     fbk=0)
         elif retry:
             n.update(state=S_PARK, scnt=0, en_dco=0, div_rstb=0, tries=self.tries + 1)
+        elif fall:
+            n.update(state=S_LOAD, scnt=0, en_dco=0, div_rstb=0, tries=0, wk=0, fsrch=1,
+                     fbk=1)
         elif st == S_IDLE:
-            n.update(state=S_LOAD, tries=0)
+            n.update(state=S_LOAD, tries=0, fbk=0)
         elif st == S_PARK:
-            n["state"] = S_LOAD
+            if self.wk:                        # a retry while wk: the wake again, no load
+                n.update(state=S_RELEASE, div_rstb=1)
+            else:
+                n["state"] = S_LOAD
         elif st == S_LOAD:
             n.update(state=S_RELEASE, div_rstb=1, srch=0)
         elif st == S_RELEASE:
@@ -530,7 +595,7 @@ class AsrotaLogic:
         elif st == S_START:
             n["scnt"] = self.scnt ^ 1
             if self.scnt:
-                if self.preset:
+                if pre or self.wk:
                     n.update(state=S_ALIGN, div_rstb=0)
                 else:
                     n.update(state=S_SEARCH, div_rstb=0, srch=1)
@@ -546,6 +611,15 @@ class AsrotaLogic:
         elif st == S_RUN:
             if corr_go:
                 n.update(state=S_SEARCH, div_rstb=0)
+            elif self.standby:                 # the standby's entry: the divider into reset
+                n.update(state=S_HOLD, div_rstb=0, scnt=0, fbk=0)
+        elif st == S_HOLD:
+            n["scnt"] = self.scnt ^ 1
+            if self.scnt:                      # the ring parks two edges after the entry
+                n.update(state=S_STANDBY, en_dco=0)
+        elif st == S_STANDBY:
+            if not self.standby:               # the wake: released with the ring parked
+                n.update(state=S_RELEASE, div_rstb=1, wk=1, tries=0)
         else:
             n.update(state=S_IDLE, en_dco=0, div_rstb=0)
 
@@ -559,19 +633,13 @@ class AsrotaLogic:
             n["gstage"] = 1
         elif run and not self.ovf and self.trk and self.win_cnt == ((self.win - 1) & 0xFF):
             n["gstage"] = min(self.gstage + 1, 7)
-        trans = up != self.up_q
-        cnt_now = self.trans_cnt + 1 if (trans and self.trans_cnt != 255) else self.trans_cnt
-        ccnt_now = (self.ctrans_cnt + 1 if (trans and self.ctrans_cnt != 255)
-                    else self.ctrans_cnt)
-        wlast = self.win_cnt == ((self.win - 1) & 0xFF)            # the lock window's end
-        clast = self.cwin_cnt == ((self.cwin - 1) & 0xFF)          # the claim window's end
+        # (trans, cnt_now, ccnt_now, wlast, clast: lock_detect's combinationals, above)
         if not run or self.ovf:
             n.update(age=0, slip=0, zcnt=0)
         else:
             n["age"] = min(self.age + 1, 2)
             n["slip"] = 0 if (not armed or trip) else slip_d
             n["zcnt"] = 0 if not zero else min(self.zcnt + 1, 255)
-        slipw_now = self.slipw or trip
         if not run or self.ovf:
             n.update(win_cnt=0, trans_cnt=0, poor_q=0, cwin_cnt=0, ctrans_cnt=0, good_q=0,
                      slipw=0, slipl=0, locked=0)

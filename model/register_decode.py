@@ -5,7 +5,8 @@ do not edit by hand; change the table and run the command again.
 
 A_<REG>: the register's address; <REG>_<FIELD>_LSB, _WIDTH and _MASK (in place);
 FIELDS: each register's fields (name, lsb, width, access, reset); S_<NAME>: the
-sequencer's state codes; FC_HOLD and FC_RESET of the fc handshake.
+sequencer's state codes; FC_HOLD and FC_RESET of the fc handshake; WAKE_CLAIMS of
+the standby's wake.
 """
 
 # register addresses
@@ -28,6 +29,7 @@ CTRL_ENABLE_LSB, CTRL_ENABLE_WIDTH, CTRL_ENABLE_MASK = 0, 1, 0x0001
 CTRL_OPEN_LOOP_LSB, CTRL_OPEN_LOOP_WIDTH, CTRL_OPEN_LOOP_MASK = 1, 1, 0x0002
 CTRL_PRESET_LSB, CTRL_PRESET_WIDTH, CTRL_PRESET_MASK = 2, 1, 0x0004
 CTRL_RESTART_LSB, CTRL_RESTART_WIDTH, CTRL_RESTART_MASK = 3, 1, 0x0008
+CTRL_STANDBY_LSB, CTRL_STANDBY_WIDTH, CTRL_STANDBY_MASK = 4, 1, 0x0010
 RATIO_FC_LSB, RATIO_FC_WIDTH, RATIO_FC_MASK = 0, 6, 0x003F
 GAIN_KP_LSB, GAIN_KP_WIDTH, GAIN_KP_MASK = 0, 8, 0x00FF
 GAIN_KI_LSB, GAIN_KI_WIDTH, GAIN_KI_MASK = 8, 8, 0xFF00
@@ -39,10 +41,12 @@ STATUS_LOCKED_LSB, STATUS_LOCKED_WIDTH, STATUS_LOCKED_MASK = 0, 1, 0x0001
 STATUS_LOL_LSB, STATUS_LOL_WIDTH, STATUS_LOL_MASK = 1, 1, 0x0002
 STATUS_OVF_LSB, STATUS_OVF_WIDTH, STATUS_OVF_MASK = 2, 1, 0x0004
 STATUS_SAT_LSB, STATUS_SAT_WIDTH, STATUS_SAT_MASK = 3, 1, 0x0008
-STATUS_STATE_LSB, STATUS_STATE_WIDTH, STATUS_STATE_MASK = 4, 3, 0x0070
-STATUS_GEAR_LSB, STATUS_GEAR_WIDTH, STATUS_GEAR_MASK = 7, 1, 0x0080
+STATUS_STATE_LSB, STATUS_STATE_WIDTH, STATUS_STATE_MASK = 4, 4, 0x00F0
 STATUS_RETRIES_LSB, STATUS_RETRIES_WIDTH, STATUS_RETRIES_MASK = 8, 2, 0x0300
 STATUS_FC_BUSY_LSB, STATUS_FC_BUSY_WIDTH, STATUS_FC_BUSY_MASK = 10, 1, 0x0400
+STATUS_GEAR_LSB, STATUS_GEAR_WIDTH, STATUS_GEAR_MASK = 11, 1, 0x0800
+STATUS_STANDBY_LSB, STATUS_STANDBY_WIDTH, STATUS_STANDBY_MASK = 12, 1, 0x1000
+STATUS_FALLBACK_LSB, STATUS_FALLBACK_WIDTH, STATUS_FALLBACK_MASK = 13, 1, 0x2000
 TUNE_BAND_LSB, TUNE_BAND_WIDTH, TUNE_BAND_MASK = 0, 7, 0x007F
 FINEWORD_WORD_LSB, FINEWORD_WORD_WIDTH, FINEWORD_WORD_MASK = 0, 14, 0x3FFF
 GAINACQ_KP_LSB, GAINACQ_KP_WIDTH, GAINACQ_KP_MASK = 0, 8, 0x00FF
@@ -95,6 +99,7 @@ FIELDS = {
         ("open_loop", 1, 1, "rw", 0),
         ("preset", 2, 1, "rw", 0),
         ("restart", 3, 1, "w1p", 0),
+        ("standby", 4, 1, "rw", 0),
     ),
     "RATIO": (
         ("fc", 0, 6, "rw", 5),
@@ -118,10 +123,12 @@ FIELDS = {
         ("lol", 1, 1, "w1c", 0),
         ("ovf", 2, 1, "r", 0),
         ("sat", 3, 1, "r", 0),
-        ("state", 4, 3, "r", 0),
-        ("gear", 7, 1, "r", 0),
+        ("state", 4, 4, "r", 0),
         ("retries", 8, 2, "r", 0),
         ("fc_busy", 10, 1, "r", 1),
+        ("gear", 11, 1, "r", 0),
+        ("standby", 12, 1, "r", 0),
+        ("fallback", 13, 1, "r", 0),
     ),
     "TUNE": (
         ("band", 0, 7, "olw", 64),
@@ -157,7 +164,12 @@ S_RUN = 4
 S_SEARCH = 5
 S_PARK = 6
 S_ALIGN = 7
+S_HOLD = 8
+S_STANDBY = 9
 
 # fc handshake
 FC_HOLD = 8
 FC_RESET = 0x05
+
+# standby: claim windows a wake has to claim lock in
+WAKE_CLAIMS = 4

@@ -3,11 +3,12 @@ the bring-up code's header read.
 
 The logic asrota_ctrl (rtl/regs.sv) has 16 addresses of 16 bits; this module lists every
 register and field it has, with its bits, access, reset value and meaning, the sequencer's
-state codes (STATUS.state, rtl/sequencer.sv), FC_HOLD of the fc handshake and the 33
-fabric-clock ratios with their fc codes.  `make registers` (python3 -m model.gen_registers)
+state codes (STATUS.state, rtl/sequencer.sv), FC_HOLD of the fc handshake, WAKE_CLAIMS of the
+standby's wake and the 33 fabric-clock ratios with their fc codes.  `make registers` (python3 -m model.gen_registers)
 writes docs/register_map.md, firmware/asrota_regs.h and model/register_decode.py (the twin's
 address decode and field positions) from it; tests/test_register_table.py holds the RTL's
-decode (addresses, field positions, reset values, state codes, FC_HOLD) to this table and
+decode (addresses, field positions, reset values, state codes, FC_HOLD, WAKE_CLAIMS) to this
+table and
 the generated files to the generator's output.
 
 Fields: (name, lsb, width, reset, access, meaning[, reset as the document writes it]) with
@@ -84,6 +85,8 @@ CLAIM_W, CLAIM_M = 16, 3
 LOCK_W, LOCK_M = 64, 4
 FC_RESET = 0x05          # ratio 3
 FC_HOLD = 8              # reference cycles fc and fc_req hold after a toggle (the handshake)
+WAKE_CLAIMS = 4          # claim windows (LOCKCLAIM.W) a wake from standby has to claim lock in
+                         # before it falls back to a band search (rtl/sequencer.sv)
 
 # The sequencer's states (STATUS.state): rtl/sequencer.sv's state_t, S_<name> = code.
 STATES = (
@@ -95,6 +98,8 @@ STATES = (
     State("SEARCH", 5, "band search"),
     State("PARK", 6, "parked for a retry"),
     State("ALIGN", 7, "divider restarted for a preset start"),
+    State("HOLD", 8, "standby: divider held in reset, ring running"),
+    State("STANDBY", 9, "standby: ring parked, divider held, codes kept"),
 )
 STATE = {st.name: st.code for st in STATES}
 
@@ -141,7 +146,13 @@ REGISTERS = (
        ("preset", 2, 1, 0, "rw", "1: start from the BAND and FINE presets, no band search (the "
         "start the transistor loop bench uses); 0: band search from enable"),
        ("restart", 3, 1, 0, "w1p", "write 1: the start runs again one edge later (ring parked, "
-        "presets or search, gear back to acquisition, ovf cleared); reads 0")),
+        "presets or search, gear back to acquisition, ovf cleared); reads 0"),
+       ("standby", 4, 1, 0, "rw", "1 asks for standby, 0 wakes (below, \"Standby\"); seen one "
+        "edge after its write; taken in the running state only (closed or open loop), else it "
+        "waits: the divider held in reset for 2 edges with the ring running, then the ring "
+        "parked, the codes, integrator, gear and delta-sigma state kept; the wake restarts at "
+        "the stored codes without a band search and falls back to one (STATUS.fallback) when "
+        "the stored point no longer locks")),
     _r(0x1, "RATIO",
        ("fc", 0, 6, FC_RESET, "rw", "the fabric ratio's code: reads back what was written at "
         "once; reaches `fc[5:0]` of the phase divider as one synchronised load with `fc_req` "
@@ -176,17 +187,23 @@ REGISTERS = (
         "sticky until a new start; while set, lock is never claimed"),
        ("sat", 3, 1, 0, "r", "the last filter update clamped the word or the integrator at 0 or "
         "32.0"),
-       ("state", 4, 3, 0, "r",
+       ("state", 4, 4, 0, "r",
         "sequencer state: " + ", ".join(f"{st.code} {st.doc}" for st in STATES)),
-       ("gear", 7, 1, 0, "r", "1: from the first lock until a new start, the gains step down a "
-        "window at a time to the tracking gains (GAIN); 0: acquisition gains (GAINACQ)"),
        ("retries", 8, 2, 0, "r", "retries of a dead start, or of a ring that stopped while the "
         "loop ran, used by this start (below); cleared by a new start (enable, CTRL.restart)"),
        ("fc_busy", 10, 1, 1, "r", "1 while an fc handshake or hold is pending (below, \"fc to "
         "the phase divider\"): a RATIO value not yet out to fc, fc_req's toggle due or its hold "
         "counting, or the divider held in reset (div_rstb low, in idle too) or inside the hold "
         "after its release; 0: a RATIO write now reaches fc at its own edge and the last value "
-        "written is out. 1 after reset (div_rstb low)")),
+        "written is out. 1 after reset (div_rstb low)"),
+       ("gear", 11, 1, 0, "r", "1: from the first lock until a new start, the gains step down a "
+        "window at a time to the tracking gains (GAIN); 0: acquisition gains (GAINACQ); kept "
+        "through a standby"),
+       ("standby", 12, 1, 0, "r", "1 in standby (states 8 and 9: HOLD and STANDBY)"),
+       ("fallback", 13, 1, 0, "r", "1: the last wake from standby fell back to a band search "
+        "(its stored point did not lock within WAKE_CLAIMS claim windows, or lol, ovf or the "
+        "integrator's pin came first; below); cleared by a new start (enable, CTRL.restart) "
+        "and at the next standby entry")),
     _r(0x7, "TUNE",
        ("band", 0, 7, 64, "olw", "coarse band in use (`band[6:0]`); a write in open-loop mode "
         "sets it")),
@@ -234,10 +251,13 @@ A_CTRL, A_RATIO, A_GAIN, A_LOCKWIN, A_BAND, A_FINE, A_STATUS, A_TUNE, A_FINEWORD
         "GAINACQ", "SCHED", "SEARCH", "LOCKCLAIM"))
 
 # CTRL bits, STATUS bits (masks, from the table above)
-CTRL_ENABLE, CTRL_OPEN_LOOP, CTRL_PRESET, CTRL_RESTART = (
-    BY_NAME["CTRL"].field(n).mask for n in ("enable", "open_loop", "preset", "restart"))
+CTRL_ENABLE, CTRL_OPEN_LOOP, CTRL_PRESET, CTRL_RESTART, CTRL_STANDBY = (
+    BY_NAME["CTRL"].field(n).mask for n in ("enable", "open_loop", "preset", "restart",
+                                            "standby"))
 STATUS_LOCKED, STATUS_LOL, STATUS_OVF, STATUS_FC_BUSY = (
     BY_NAME["STATUS"].field(n).mask for n in ("locked", "lol", "ovf", "fc_busy"))
+STATUS_GEAR, STATUS_STANDBY, STATUS_FALLBACK = (
+    BY_NAME["STATUS"].field(n).mask for n in ("gear", "standby", "fallback"))
 
 
 def reset_value(reg: str, field: str | None = None) -> int:
@@ -269,11 +289,13 @@ def _check() -> None:
             raise ValueError(f"{r.name}: two fields of one name")
     if len({r.name for r in REGISTERS}) != len(REGISTERS):
         raise ValueError("two registers of one name")
-    # the state codes fill STATUS.state's bits, one name a code
+    # the state codes are 0 .. n - 1, one name a code, within STATUS.state's bits (and need
+    # all of them: one bit fewer would not hold them)
     width = BY_NAME["STATUS"].field("state").width
-    if sorted(st.code for st in STATES) != list(range(1 << width)) or \
-            len(STATE) != len(STATES):
-        raise ValueError(f"state codes must be 0..{(1 << width) - 1}, one name each")
+    if sorted(st.code for st in STATES) != list(range(len(STATES))) or \
+            len(STATE) != len(STATES) or not (1 << (width - 1)) < len(STATES) <= (1 << width):
+        raise ValueError(f"state codes must be 0..{len(STATES) - 1}, one name each, in "
+                         f"STATUS.state's {width} bits and needing all of them")
     # the ratios: every valid code's ratio once, ascending, each with the preferred code
     best: dict[int, int] = {}
     for fc in range(64):
@@ -289,6 +311,8 @@ def _check() -> None:
         raise ValueError("RATIO.fc's reset must be FC_RESET, ratio 3")
     if not 0 < FC_HOLD < 16:
         raise ValueError("FC_HOLD counts in rtl/regs.sv's 4-bit hold counter")
+    if not 0 < WAKE_CLAIMS < 8:
+        raise ValueError("WAKE_CLAIMS is rtl/sequencer.sv's 3-bit localparam")
 
 
 _check()

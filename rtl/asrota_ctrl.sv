@@ -44,6 +44,12 @@
 // from a release that meets its edge.
 // dsm: the DCO's dithered unit of half a fine unit (rtl/dsm.sv): the load is fine's ones plus
 // dsm / 2 fine units.
+// Standby (CTRL.standby; the sequencer's header, the register map's "Standby"): no new port;
+// in HOLD and STANDBY (`stby`) no code loads, the filter and lock detection hold (`run` 0),
+// dsm holds (its `hold`), band_search is idle; the wake closes the loop from the stored codes
+// at the stored gear's gains; a wake that does not lock falls back to a band search
+// (`fall`, seen by band_search as a retry: no ovf at that edge; `pre`, the start's kind, is
+// the preset's fine word and band only when no fallback asked for a search).
 // Ports as the architecture document gives them.
 module asrota_ctrl (
     input  logic        clk_ref,
@@ -80,6 +86,7 @@ module asrota_ctrl (
     end
 
     logic        enable, open_loop, preset, restart, clr_lol, wr_band, wr_word, sched_off;
+    logic        standby, stby, fbk, pre, fall, lol_set;
     logic        load, run, sat, pin, pin_top, trk, loading, abort, bs_start, bs_corr;
     logic        bs_set, bs_rst, bs_rel, bs_done, bs_dead, retry;
     logic        rstb_d;           // div_rstb after this edge (sequencer): the fc hold (regs)
@@ -88,7 +95,7 @@ module asrota_ctrl (
     logic [3:0]  ss;
     logic [6:0]  band_pre, bs_band;
     logic [13:0] fine_pre, bs_word, word_d, word_q, fval;
-    logic [2:0]  state;
+    logic [3:0]  state;
     logic [7:0]  kp_f, ki_f;       // gains the filter runs at (one-way gear)
     logic [8:0]  f_sched;
 
@@ -108,32 +115,34 @@ module asrota_ctrl (
     assign wdata_word = reg_wdata[13:0];
     always_comb begin
         if (wr_word)                                       fval = wdata_word;
-        else if (state == 3'd0 || (state == 3'd1 && preset)) fval = fine_pre;
-        else if (state == 3'd1)                            fval = 14'h1000;
+        else if (state == 4'd0 || (state == 4'd1 && pre))  fval = fine_pre;
+        else if (state == 4'd1)                            fval = 14'h1000;
         else                                               fval = bs_word;
     end
 
     regs u_regs (
         .clk(clk_ref), .rst_n(rst_sync_n), .reg_addr, .reg_wdata, .reg_we, .reg_rdata,
-        .locked, .lol, .ovf, .sat, .trk, .state, .tries, .band, .word(word_q), .div_rstb,
-        .rstb_d,
-        .enable, .open_loop, .preset, .restart, .fc, .fc_req, .kp, .ki, .kpa, .kia, .win, .m_thr,
+        .locked, .lol, .ovf, .sat, .trk, .state, .stby, .fbk, .tries, .band, .word(word_q),
+        .div_rstb, .rstb_d,
+        .enable, .open_loop, .preset, .restart, .standby, .fc, .fc_req, .kp, .ki, .kpa, .kia, .win, .m_thr,
         .cwin, .cm_thr, .band_pre, .fine_pre, .b0, .sched_off, .sw, .ss, .rmax, .clr_lol,
         .wr_band, .wr_word
     );
 
     sequencer u_seq (
-        .clk(clk_ref), .rst_n(rst_sync_n), .enable, .restart, .preset, .open_loop, .band_pre,
-        .wr_band, .wdata_band(reg_wdata[6:0]), .bs_set, .bs_band, .bs_rst, .bs_rel, .bs_done,
-        .bs_corr, .bs_dead, .pin, .pin_top, .trk, .ovf, .rmax, .fb_dead,
-        .en_dco, .div_rstb, .rstb_d, .band, .bs_start, .abort, .loading, .run, .retry,
-        .tries_o(tries),
+        .clk(clk_ref), .rst_n(rst_sync_n), .enable, .restart, .preset, .open_loop, .standby,
+        .band_pre, .wr_band, .wdata_band(reg_wdata[6:0]), .bs_set, .bs_band, .bs_rst, .bs_rel,
+        .bs_done, .bs_corr, .bs_dead, .pin, .pin_top, .trk, .locked, .lol_set, .ovf, .rmax,
+        .cwin, .fb_dead,
+        .en_dco, .div_rstb, .rstb_d, .band, .bs_start, .abort, .loading, .pre, .run, .retry,
+        .fall, .stby, .fbk, .tries_o(tries),
         .state_o(state)
     );
 
     band_search u_bs (
-        .clk(clk_ref), .rst_n(rst_sync_n), .start(bs_start), .abort, .clr_ovf(state == 3'd1),
-        .hold(open_loop), .up, .sw, .ss, .pin, .pin_top, .band, .trk, .retry, .set(bs_set),
+        .clk(clk_ref), .rst_n(rst_sync_n), .start(bs_start), .abort, .clr_ovf(state == 4'd1),
+        .hold(open_loop), .up, .sw, .ss, .pin, .pin_top, .band, .trk, .retry(retry || fall),
+        .set(bs_set),
         .corr(bs_corr), .band_o(bs_band),
         .word_o(bs_word), .rst(bs_rst), .rel(bs_rel), .done(bs_done), .dead(bs_dead), .ovf
     );
@@ -144,12 +153,12 @@ module asrota_ctrl (
     );
 
     dsm #(.RST_UNITS(6'd16)) u_dsm (
-        .clk(clk_ref), .rst_n(rst_sync_n), .word_d, .fine, .dsm_out(dsm)
+        .clk(clk_ref), .rst_n(rst_sync_n), .word_d, .hold(stby), .fine, .dsm_out(dsm)
     );
 
     lock_detect u_lock (
         .clk(clk_ref), .rst_n(rst_sync_n), .run, .up, .win, .m_thr, .cwin, .cm_thr, .clr_lol, .inhibit(ovf),
-        .clr_gear(loading), .fb_edges, .locked, .lol, .trk, .gstage, .fb_dead
+        .clr_gear(loading), .fb_edges, .locked, .lol, .trk, .gstage, .fb_dead, .lol_set
     );
 
     fb_count u_fb (

@@ -18,12 +18,16 @@
 // change at the same edge (one on, the other off).
 // Both are registers, so the outputs into the analog ring are glitch-free, and they change
 // on the same edge as the word (no extra cycle of latency).
+// hold (the sequencer's standby, HOLD and STANDBY): the accumulator and both outputs keep
+// their values, so the stored point's thermometer, dithered unit and modulator phase come back
+// as they were at the wake.
 module dsm #(
     parameter logic [5:0] RST_UNITS = 6'd16   // thermometer at reset: the FINE preset's default
 ) (
     input  logic        clk,        // clk_ref: flops on its falling edge
     input  logic        rst_n,      // asynchronous, active low
     input  logic [13:0] word_d,     // next fine word, 1/256 fine unit
+    input  logic        hold,       // standby: keep acc, fine and dsm_out
     output logic [31:0] fine,       // thermometer, fine[i] = 1: unit i loaded
     output logic        dsm_out     // dithered half unit
 );
@@ -44,7 +48,7 @@ module dsm #(
             acc     <= 7'd0;
             dsm_out <= 1'b0;
             fine    <= therm(RST_UNITS);
-        end else begin
+        end else if (!hold) begin
             acc     <= sum[6:0];
             dsm_out <= lvl[0];
             fine    <= therm(lvl[6:1]);

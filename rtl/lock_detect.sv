@@ -66,6 +66,9 @@
 // (the register map, LOCKCLAIM.M).
 // fb_dead: no feedback edge on win edges in a row (from the third edge of `run`): a ring that
 // stopped; the sequencer restarts it while SEARCH.R allows (a pulse on the win-th such edge).
+// lol_set: lol is set at this edge (its set event, whether or not it was high already; a
+// clr_lol at the same edge loses to it, as in the register): the sequencer's watch of a wake
+// from standby falls back on it.
 module lock_detect (
     input  logic       clk,        // clk_ref: flops on its falling edge
     input  logic       rst_n,      // asynchronous, active low
@@ -83,7 +86,8 @@ module lock_detect (
     output logic       lol,
     output logic       trk,        // tracking gear (one way)
     output logic [2:0] gstage,     // gain stage after the first lock: 1 .. 7
-    output logic       fb_dead     // no feedback edge on W edges in a row: the ring stopped
+    output logic       fb_dead,    // no feedback edge on W edges in a row: the ring stopped
+    output logic       lol_set     // lol is set at this edge
 );
     logic       up_q;
     logic       trans;
@@ -119,6 +123,10 @@ module lock_detect (
     assign good      = (ccnt_now >= cm_thr) && !slipw_now;
     assign beat      = (ccnt_now >= cm_thr) && slipw_now;
     assign lbeat     = (cnt_now >= m_thr) && (slipl || trip);     // the lock window's beat
+    // every set of lol in the register below, as one expression
+    assign lol_set   = run && (inhibit ? locked :
+                               ((last && ((poor && poor_q && locked) || (lbeat && !locked))) ||
+                                (clast && !locked && beat) || (trip && locked)));
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin

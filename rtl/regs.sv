@@ -3,16 +3,18 @@
 // Writes take effect on the falling reference edge where reg_we is high; reg_rdata is
 // combinational from reg_addr.  Addresses:
 //   0x0 CTRL     [0] enable, [1] open_loop, [2] preset (start from the BAND and FINE presets,
-//                no band search), [3] restart (write 1: start again; reads 0)   reset 0x0000
+//                no band search), [3] restart (write 1: start again; reads 0), [4] standby
+//                (1 asks for standby, 0 wakes; the sequencer's header)       reset 0x0000
 //   0x1 RATIO    [5:0] fc (phase-divider control; reads back what was written)  reset 0x0005
 //   0x2 GAIN     tracking gains: [7:0] KP, [15:8] KI                        reset 0x0403
 //   0x3 LOCKWIN  [7:0] W (lock window: losing lock, the gear, the empty window; reference
 //                cycles, 0 = 256), [15:8] M (transitions)                   reset 0x0440
 //   0x4 BAND     [6:0] band preset                                         reset 0x0040
 //   0x5 FINE     [13:0] fine preset, integer [13:8], fraction [7:0]        reset 0x1000
-//   0x6 STATUS   read: [0] locked, [1] lol, [2] ovf, [3] sat, [6:4] sequencer state,
-//                [7] gear (1 = tracking), [9:8] retries used by this start, [10] fc_busy
-//                (below); write 1 to bit 1 clears lol                      reset 0x0400
+//   0x6 STATUS   read: [0] locked, [1] lol, [2] ovf, [3] sat, [7:4] sequencer state,
+//                [9:8] retries used by this start, [10] fc_busy (below), [11] gear
+//                (1 = tracking), [12] standby (HOLD or STANDBY), [13] fallback (the last
+//                wake fell back to a band search); write 1 to bit 1 clears lol  reset 0x0400
 //   0x7 TUNE     read: [6:0] band in use; write in open-loop mode: sets the band
 //   0x8 FINEWORD read: [13:0] fine word; write in open-loop mode: sets the fine word
 //   0x9 GAINACQ  acquisition gains: [7:0] KP, [15:8] KI                     reset 0xFFC0
@@ -24,8 +26,12 @@
 //                a claim window needs)                                      reset 0x0310
 // Other addresses read 0 and ignore writes.  Read-only bits read back as listed, unused
 // bits read 0.  The TUNE and FINEWORD writes act in the sequencer and pi_filter (wr_band,
-// wr_word, at the write's own edge); `restart` is registered (the sequencer sees it at the
-// next edge, as it sees enable).
+// wr_word, at the write's own edge; not in standby, `stby`, where the codes are kept);
+// `restart` is registered (the sequencer sees it at the next edge, as it sees enable, and
+// standby).
+// Standby: div_rstb is low in HOLD and STANDBY, so fc holds as in any reset (below); a RATIO
+// write then waits and goes out after the wake's last release (ALIGN's) and its hold, and a
+// change pending at the entry lands as at any reset (fc at the pins, fc_req cleared).
 // fc to the phase divider, one synchronised load (the architecture document's handshake): a
 // RATIO value other than fc's, written at this edge or kept in the register, goes to fc at an
 // edge where no handshake is under way and the divider is not held (cycle n); fc_req toggles
@@ -60,7 +66,9 @@ module regs (
     input  logic        ovf,
     input  logic        sat,
     input  logic        trk,
-    input  logic [2:0]  state,
+    input  logic [3:0]  state,
+    input  logic        stby,       // sequencer: HOLD or STANDBY (STATUS.standby)
+    input  logic        fbk,        // sequencer: the last wake fell back (STATUS.fallback)
     input  logic [1:0]  tries,
     input  logic [6:0]  band,
     input  logic [13:0] word,
@@ -71,6 +79,7 @@ module regs (
     output logic        open_loop,
     output logic        preset,
     output logic        restart,    // one edge after a CTRL write with bit 3 set
+    output logic        standby,    // CTRL.standby
     output logic [5:0]  fc,
     output logic        fc_req,     // toggles one edge after fc takes a new value
     output logic [7:0]  kp,
@@ -135,8 +144,8 @@ module regs (
     end
 
     assign clr_lol = reg_we && (reg_addr == A_STATUS) && reg_wdata[1];
-    assign wr_band = reg_we && (reg_addr == A_TUNE) && open_loop;
-    assign wr_word = reg_we && (reg_addr == A_FINEWORD) && open_loop;
+    assign wr_band = reg_we && (reg_addr == A_TUNE) && open_loop && !stby;
+    assign wr_word = reg_we && (reg_addr == A_FINEWORD) && open_loop && !stby;
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -144,6 +153,7 @@ module regs (
             open_loop <= 1'b0;
             preset    <= 1'b0;
             restart   <= 1'b0;
+            standby   <= 1'b0;
             ratio     <= 6'h05;
             ki        <= 8'd4;
             kp        <= 8'd3;
@@ -164,7 +174,8 @@ module regs (
             restart <= reg_we && (reg_addr == A_CTRL) && reg_wdata[3];
             if (reg_we) begin
                 case (reg_addr)
-                    A_CTRL:    {preset, open_loop, enable} <= reg_wdata[2:0];
+                    A_CTRL:    {standby, preset, open_loop, enable} <=
+                                   {reg_wdata[4], reg_wdata[2:0]};
                     A_RATIO:   ratio <= reg_wdata[5:0];
                     A_GAIN:    {ki, kp} <= reg_wdata;
                     A_LOCKWIN: {m_thr, win} <= reg_wdata;
@@ -182,13 +193,14 @@ module regs (
 
     always_comb begin
         case (reg_addr)
-            A_CTRL:     reg_rdata = {13'd0, preset, open_loop, enable};
+            A_CTRL:     reg_rdata = {11'd0, standby, 1'b0, preset, open_loop, enable};
             A_RATIO:    reg_rdata = {10'd0, ratio};
             A_GAIN:     reg_rdata = {ki, kp};
             A_LOCKWIN:  reg_rdata = {m_thr, win};
             A_BAND:     reg_rdata = {9'd0, band_pre};
             A_FINE:     reg_rdata = {2'd0, fine_pre};
-            A_STATUS:   reg_rdata = {5'd0, fc_busy, tries, trk, state, sat, ovf, lol, locked};
+            A_STATUS:   reg_rdata = {2'd0, fbk, stby, trk, fc_busy, tries, state, sat, ovf,
+                                     lol, locked};
             A_TUNE:     reg_rdata = {9'd0, band};
             A_FINEWORD: reg_rdata = {2'd0, word};
             A_GAINACQ:  reg_rdata = {kia, kpa};

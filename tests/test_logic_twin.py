@@ -623,13 +623,13 @@ def test_known_claim_from_acquisition():
         [k for k, r in enumerate(rows) if r["locked"]][:3]
     assert (rows[55]["kp_f"], rows[55]["ki_f"]) == (192, 255)
     assert (rows[56]["kp_f"], rows[56]["ki_f"]) == (96, 127)
-    assert rows[55]["rdata6"] >> 7 & 1 == 0 and rows[56]["rdata6"] >> 7 & 1 == 1
+    assert rows[55]["rdata6"] >> 11 & 1 == 0 and rows[56]["rdata6"] >> 11 & 1 == 1
     assert all(r["lol"] == 0 and r["ovf"] == 0 for r in rows)
     short = _toggled((28, 32, 36, 44, 48, 60, 64, 68, 76, 80, 84), 100)
     rows = _both(short)
     assert [k for k, r in enumerate(rows) if r["locked"]] == list(range(88, 100)), \
         [k for k, r in enumerate(rows) if r["locked"]][:3]
-    assert all(r["rdata6"] >> 7 & 1 == 0 for r in rows[:88])
+    assert all(r["rdata6"] >> 11 & 1 == 0 for r in rows[:88])
     assert all(r["lol"] == 0 and r["ovf"] == 0 for r in rows)
 
 

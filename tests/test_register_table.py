@@ -8,7 +8,8 @@ and which pulse it raises; it drives a single one on every bit of every status i
 records where it reads.  A second testbench around asrota_ctrl, written from that measured
 decode, reads every address after reset, writes TUNE and FINEWORD bit by bit in open-loop mode
 (their data reach the sequencer and the filter in asrota_ctrl) and counts the fc handshake's
-hold.  The sequencer's state codes and FC_HOLD's localparam are parsed from the RTL.  compare()
+hold.  The sequencer's state codes and the localparams FC_HOLD (regs) and WAKE_CLAIMS (the
+sequencer) are parsed from the RTL.  compare()
 then holds every field of the table to that decode: address, bit positions, width, access and
 reset, and every bit the RTL decodes to a field of the table.
 
@@ -57,16 +58,18 @@ class DecodeError(Exception):
 # through the handshake), with their widths
 FIELD_OUT = {"enable": 1, "open_loop": 1, "preset": 1, "ratio": 6, "kp": 8, "ki": 8,
              "kpa": 8, "kia": 8, "win": 8, "m_thr": 8, "cwin": 8, "cm_thr": 8, "band_pre": 7,
-             "fine_pre": 14, "b0": 8, "sched_off": 1, "sw": 8, "ss": 4, "rmax": 2}
+             "fine_pre": 14, "b0": 8, "sched_off": 1, "sw": 8, "ss": 4, "rmax": 2,
+             "standby": 1}
 PULSE_OUT = ("restart", "clr_lol")          # restart after the write's edge, clr_lol during it
-STATUS_IN = {"locked": 1, "lol": 1, "ovf": 1, "sat": 1, "trk": 1, "state": 3, "tries": 2,
-             "band": 7, "word": 14, "div_rstb_n": 1}
+STATUS_IN = {"locked": 1, "lol": 1, "ovf": 1, "sat": 1, "trk": 1, "state": 4, "tries": 2,
+             "band": 7, "word": 14, "div_rstb_n": 1, "stby": 1, "fbk": 1}
 # div_rstb_n: the testbench's divider reset, driven into regs' div_rstb and rstb_d inverted
 # (0: the divider released, the fc handshake free to run; 1: held, STATUS.fc_busy set)
 # which port of regs each field of the map is (the RTL's names for the table's fields)
 FIELD_PORT = {
     ("CTRL", "enable"): "enable", ("CTRL", "open_loop"): "open_loop",
     ("CTRL", "preset"): "preset", ("CTRL", "restart"): "restart",
+    ("CTRL", "standby"): "standby",
     ("RATIO", "fc"): "ratio",
     ("GAIN", "KP"): "kp", ("GAIN", "KI"): "ki",
     ("LOCKWIN", "W"): "win", ("LOCKWIN", "M"): "m_thr",
@@ -75,6 +78,7 @@ FIELD_PORT = {
     ("STATUS", "locked"): "locked", ("STATUS", "lol"): "lol", ("STATUS", "ovf"): "ovf",
     ("STATUS", "sat"): "sat", ("STATUS", "state"): "state", ("STATUS", "gear"): "trk",
     ("STATUS", "retries"): "tries", ("STATUS", "fc_busy"): "div_rstb_n",
+    ("STATUS", "standby"): "stby", ("STATUS", "fallback"): "fbk",
     ("TUNE", "band"): "band", ("FINEWORD", "word"): "word",
     ("GAINACQ", "KP"): "kpa", ("GAINACQ", "KI"): "kia",
     ("SCHED", "B0"): "b0", ("SCHED", "off"): "sched_off",
@@ -411,22 +415,32 @@ def parse_states(text: str) -> dict[str, int]:
     return out
 
 
-def parse_fc_hold(text: str) -> int:
-    m = re.findall(r"localparam\s+logic\s*\[\d+:0\]\s*FC_HOLD\s*=\s*\d+'d(\d+)\s*;", text)
+def parse_localparam(text: str, name: str, where: str) -> int:
+    """The value of `localparam logic [N:0] NAME = W'dV;`, found once in `text`."""
+    m = re.findall(rf"localparam\s+logic\s*\[\d+:0\]\s*{name}\s*=\s*\d+'d(\d+)\s*;", text)
     if len(m) != 1:
-        raise DecodeError("rtl/regs.sv: one localparam FC_HOLD expected")
+        raise DecodeError(f"{where}: one localparam {name} expected")
     return int(m[0])
+
+
+def parse_fc_hold(text: str) -> int:
+    return parse_localparam(text, "FC_HOLD", "rtl/regs.sv")
+
+
+def parse_wake_claims(text: str) -> int:
+    return parse_localparam(text, "WAKE_CLAIMS", "rtl/sequencer.sv")
 
 
 def rtl_decode() -> dict:
     """The RTL's decode: regs' measured decode, asrota_ctrl's reads and hold, the parsed
-    state codes and FC_HOLD."""
+    state codes, FC_HOLD and WAKE_CLAIMS."""
     regs = parse_regs(_run_icarus("regs_decode", regs_tb(), "tb_regs_decode",
                                   [ROOT / "rtl" / "regs.sv"]))
     ctrl = parse_ctrl(_run_icarus("ctrl_decode", ctrl_tb(regs), "tb_ctrl_decode", RTL))
-    return {"regs": regs, "ctrl": ctrl,
-            "states": parse_states((ROOT / "rtl" / "sequencer.sv").read_text()),
-            "fc_hold_param": parse_fc_hold((ROOT / "rtl" / "regs.sv").read_text())}
+    seq = (ROOT / "rtl" / "sequencer.sv").read_text()
+    return {"regs": regs, "ctrl": ctrl, "states": parse_states(seq),
+            "fc_hold_param": parse_fc_hold((ROOT / "rtl" / "regs.sv").read_text()),
+            "wake_claims": parse_wake_claims(seq)}
 
 
 # ---- the table against the decode ---------------------------------------------------------
@@ -498,6 +512,9 @@ def compare(dec: dict, rm) -> list[str]:
     if not dec["fc_hold_param"] == ctrl["fc_hold"] == rm.FC_HOLD:
         bad.append(f"FC_HOLD: the RTL's localparam {dec['fc_hold_param']}, its hold "
                    f"{ctrl['fc_hold']} cycles, the table {rm.FC_HOLD}")
+    if dec["wake_claims"] != rm.WAKE_CLAIMS:
+        bad.append(f"WAKE_CLAIMS: the RTL's localparam {dec['wake_claims']}, the table "
+                   f"{rm.WAKE_CLAIMS}")
     if regs["reset"].get("ratio") != rm.FC_RESET:
         bad.append(f"FC_RESET: the RTL {regs['reset'].get('ratio')}, the table {rm.FC_RESET}")
     return bad
@@ -548,9 +565,15 @@ def test_decode_reading_fails_on_a_garbled_or_missing_output():
 
 def test_rtl_constants_parse_and_fail_on_garbled_text():
     seq = (ROOT / "rtl" / "sequencer.sv").read_text()
-    assert parse_states(seq)["IDLE"] == 0 and len(parse_states(seq)) == 8
+    assert parse_states(seq)["IDLE"] == 0 and len(parse_states(seq)) == 10
+    assert parse_states(seq)["HOLD"] == 8 and parse_states(seq)["STANDBY"] == 9
+    assert parse_wake_claims(seq) == 4
     with pytest.raises(DecodeError):
-        parse_states(seq.replace("S_RUN = 3'd4", "S_RUN = 4"))
+        parse_states(seq.replace("S_RUN = 4'd4", "S_RUN = 4"))
+    with pytest.raises(DecodeError):
+        parse_states(seq.replace("S_HOLD = 4'd8", "S_HOLD = 3'd8"))
+    with pytest.raises(DecodeError):
+        parse_wake_claims(seq.replace("WAKE_CLAIMS =", "WAKE_CLAIM ="))
     with pytest.raises(DecodeError):
         parse_states(seq.replace("state_t;", "stat_t;"))
     with pytest.raises(DecodeError):
@@ -631,6 +654,7 @@ def test_header_compiles_as_c99(tmp_path):
                         f"{n}_MASK == {f.mask}u"]
     asserts += [f"ASROTA_STATE_{st.name} == {st.code}" for st in rm.STATES]
     asserts += [f"ASROTA_FC_HOLD == {rm.FC_HOLD}", f"ASROTA_FC_RESET == {rm.FC_RESET}u",
+                f"ASROTA_WAKE_CLAIMS == {rm.WAKE_CLAIMS}",
                 f"ASROTA_RATIO_COUNT == {len(rm.RATIOS)}"]
     body = "\n".join(f"typedef char check_{i}[({a}) ? 1 : -1];" for i, a in enumerate(asserts))
     rows = "\n".join(f"    ok &= t[{i}].r8 == {r8}u && t[{i}].fc == {fc}u;"

@@ -181,7 +181,7 @@ module tb_directed;
 """ + CHECK_TASK + r"""
     pi_filter u_pi (.clk, .rst_n, .load, .preset, .run, .up, .kp, .ki, .f, .word_d, .word_q,
                     .sat, .pin);
-    dsm u_dsm (.clk, .rst_n, .word_d, .fine, .dsm_out);
+    dsm u_dsm (.clk, .rst_n, .word_d, .hold(1'b0), .fine, .dsm_out);
 
     always #2000 clk = ~clk;
 
@@ -630,7 +630,7 @@ module tb_lock;
         reg_addr = keep;
     endtask
 
-    // the sequencer state and the gear (STATUS[6:4] and STATUS[7], checked through the
+    // the sequencer state and the gear (STATUS[7:4] and STATUS[11], checked through the
     // port in status_fields below)
     function automatic int st();
         return int'(dut.state);
@@ -776,7 +776,7 @@ module tb_lock;
         check("loss_of_lock", locked === 1'b0 && lol === 1'b1 && t_lol > c0 && t_lol <= c0 + 48,
               $sformatf("lol at edge %0d, stuck from %0d", t_lol, c0));
         rd(4'h6, v);
-        check("status_fields", v === {8'd0, 1'b1, 3'd4, dut.sat, 1'b0, 1'b1, 1'b0},
+        check("status_fields", v === {4'd0, 1'b1, 3'd0, 4'd4, dut.sat, 1'b0, 1'b1, 1'b0},
               $sformatf("status %h: gear 1, state 4, lol 1", v));
         // the gear stays at tracking after the loss of lock: the tracking kick, 24 * 90 >> 3
         i0 = dut.u_pi.integ_q;

@@ -30,6 +30,7 @@ open-loop mode only, reading the value in use; CTRL.restart is a pulse (write 1,
 | | | | [1] open_loop | 0 | 1 holds the codes: the filter, lock detection and the band search stop; TUNE and FINEWORD writes then set the band and the fine word |
 | | | | [2] preset | 0 | 1: start from the BAND and FINE presets, no band search (the start the transistor loop bench uses); 0: band search from enable |
 | | | | [3] restart | 0 | write 1: the start runs again one edge later (ring parked, presets or search, gear back to acquisition, ovf cleared); reads 0 |
+| | | | [4] standby | 0 | 1 asks for standby, 0 wakes (below, "Standby"); seen one edge after its write; taken in the running state only (closed or open loop), else it waits: the divider held in reset for 2 edges with the ring running, then the ring parked, the codes, integrator, gear and delta-sigma state kept; the wake restarts at the stored codes without a band search and falls back to one (STATUS.fallback) when the stored point no longer locks |
 | 0x1 | RATIO | rw | [5:0] fc | 0x05 (ratio 3) | the fabric ratio's code: reads back what was written at once; reaches `fc[5:0]` of the phase divider as one synchronised load with `fc_req` (below, "fc to the phase divider"). Codes: table below |
 | 0x2 | GAIN | rw | [7:0] KP | 3 | tracking proportional gain (reached a window at a time after the first lock): kick = (KP F) >> 3 in 1/256 fine unit, F below; 3 is 34/256 fine unit at band 54, the tracking gain the transistor loop bench signs off |
 | | | | [15:8] KI | 4 | tracking integral gain: step = (KI F) >> 7 in 1/256 fine unit; 4 is 2/256 unit at band 54 |
@@ -41,10 +42,12 @@ open-loop mode only, reading the value in use; CTRL.restart is a pulse (write 1,
 | | | | [1] lol | 0 | loss of lock, sticky (lock detection, below: two poor windows in a row after a lock, a slip of the frequency check while locked, or a beat taken for lock); writing 1 to this bit clears it |
 | | | | [2] ovf | 0 | the target lies beyond the DCO's range: the band search ran off band 0 or band 127, or the fine word saturated in its band (off band 0's fast end, and a preset start's word pinned at 0, only once SEARCH.R retries are spent: below); sticky until a new start; while set, lock is never claimed |
 | | | | [3] sat | 0 | the last filter update clamped the word or the integrator at 0 or 32.0 |
-| | | | [6:4] state | 0 | sequencer state: 0 idle, 1 load, 2 divider released (DCO parked), 3 DCO started, 4 loop running, 5 band search, 6 parked for a retry, 7 divider restarted for a preset start |
-| | | | [7] gear | 0 | 1: from the first lock until a new start, the gains step down a window at a time to the tracking gains (GAIN); 0: acquisition gains (GAINACQ) |
+| | | | [7:4] state | 0 | sequencer state: 0 idle, 1 load, 2 divider released (DCO parked), 3 DCO started, 4 loop running, 5 band search, 6 parked for a retry, 7 divider restarted for a preset start, 8 standby: divider held in reset, ring running, 9 standby: ring parked, divider held, codes kept |
 | | | | [9:8] retries | 0 | retries of a dead start, or of a ring that stopped while the loop ran, used by this start (below); cleared by a new start (enable, CTRL.restart) |
 | | | | [10] fc_busy | 1 | 1 while an fc handshake or hold is pending (below, "fc to the phase divider"): a RATIO value not yet out to fc, fc_req's toggle due or its hold counting, or the divider held in reset (div_rstb low, in idle too) or inside the hold after its release; 0: a RATIO write now reaches fc at its own edge and the last value written is out. 1 after reset (div_rstb low) |
+| | | | [11] gear | 0 | 1: from the first lock until a new start, the gains step down a window at a time to the tracking gains (GAIN); 0: acquisition gains (GAINACQ); kept through a standby |
+| | | | [12] standby | 0 | 1 in standby (states 8 and 9: HOLD and STANDBY) |
+| | | | [13] fallback | 0 | 1: the last wake from standby fell back to a band search (its stored point did not lock within WAKE_CLAIMS claim windows, or lol, ovf or the integrator's pin came first; below); cleared by a new start (enable, CTRL.restart) and at the next standby entry |
 | 0x7 | TUNE | r, w (open loop) | [6:0] band | 64 | coarse band in use (`band[6:0]`); a write in open-loop mode sets it |
 | 0x8 | FINEWORD | r, w (open loop) | [13:0] word | 0x1000 | current fine word (integer [13:8], fraction [7:0]); a write in open-loop mode sets it (values above 32.0 give 32.0) |
 | 0x9 | GAINACQ | rw | [7:0] KP | 192 | acquisition proportional gain (until the first lock; then the gear's stages, max(GAIN.KP, KP >> stage)), as GAIN.KP; 192 is 8.72 units at band 54. Writing GAINACQ equal to GAIN starts the loop at its tracking gains from the first cycle (max(tracking, acquisition >> stage) is then the tracking gain) |
@@ -90,6 +93,8 @@ code's header `ASROTA_STATE_<name>`):
 | 5 | SEARCH | S_SEARCH | ASROTA_STATE_SEARCH | band search |
 | 6 | PARK | S_PARK | ASROTA_STATE_PARK | parked for a retry |
 | 7 | ALIGN | S_ALIGN | ASROTA_STATE_ALIGN | divider restarted for a preset start |
+| 8 | HOLD | S_HOLD | ASROTA_STATE_HOLD | standby: divider held in reset, ring running |
+| 9 | STANDBY | S_STANDBY | ASROTA_STATE_STANDBY | standby: ring parked, divider held, codes kept |
 
 ## Fine word, gains and their sign
 
@@ -214,6 +219,53 @@ dead ring, so it costs R more searches (with the defaults 137 edges and a few mo
 ovf; a target below the range (slower than band 127) sets ovf at the first search.  With
 SEARCH.R = 0 the logic starts edge for edge as it did without the retry.  A preset start that
 never pins at word 0 (the transistor loop bench's) is not changed by it.
+
+## Standby
+
+A standby that keeps its codes and restarts at the stored lock point (rtl/sequencer.sv's
+header).  CTRL.standby = 1 asks for it; the sequencer sees the bit one edge after its write,
+as it sees enable, and takes it only in the running state (4, closed or open loop): written
+in another state it waits until the start reaches that state.  Counted in falling reference
+edges from the edge that sees standby = 1 (+0):
+
+| edge | what happens | STATUS.state after it |
+|---|---|---|
+| +0 | `div_rstb` falls with the ring running (`en_dco` stays 1); the filter and lock detection stop (`locked` falls, lol kept); STATUS.fallback cleared | 8 standby, divider held (HOLD) |
+| +1 | the ring runs on with the divider in reset | 8 |
+| +2 | `en_dco` falls: the ring parks | 9 standby, ring parked (STANDBY) |
+
+The divider is held in reset for two reference cycles (8 ns) with the ring running, so it
+takes its reset in its output's low phase (at most 3.25 ns away at ratio 24) and the fabric
+clock stops low with no short phase; then the ring parks.  Once taken the entry completes
+(states 8, then 9) even if standby is cleared meanwhile, and the wake follows at once.  In
+states 8 and 9 (STATUS.standby = 1) the band, the fine word, the integrator, the gear (its
+stage too), ovf, the delta-sigma's accumulator and outputs and fc are kept, nothing is
+loaded, and an open-loop TUNE or FINEWORD write is ignored.  fc: `div_rstb` is low, so fc
+holds as at any divider reset (fc to the phase divider, below); a RATIO write in standby
+reads back at once and goes out FC_HOLD cycles after the wake's last release (+4 below).
+
+The wake: CTRL.standby = 0, counted from the edge that sees it (+0):
+
+| edge | what happens | STATUS.state after it |
+|---|---|---|
+| +0 | `div_rstb` rises with the ring parked; STATUS.retries cleared | 2 divider released |
+| +1 | `en_dco` rises: the ring starts | 3 DCO started |
+| +3 | `div_rstb` falls with the ring running (the preset start's aligned restart) | 7 divider restarted |
+| +4 | `div_rstb` high again: the loop closes from the stored codes at the stored gear's gains | 4 loop running |
+| +5 | first filter update | 4 |
+
+No load and no band search: the path of a preset start without its load.  Until it claims
+lock the wake is watched; it falls back to a band search (as CTRL.restart, with a band search
+whatever CTRL.preset says; STATUS.fallback = 1) at the first closed-loop edge where lol is
+set, ovf is high, the integrator pins at an end of the fine range (16 clamped updates), or
+WAKE_CLAIMS = 4 claim windows (LOCKCLAIM.W edges each) of the closed loop have
+passed without `locked` (at the next edge: with the reset W 16, at +69).  The fallback
+sets no ovf; STATUS.fallback stays 1 until a new start (enable, CTRL.restart) or the next
+standby entry.  A ring that stops after the wake (no feedback edge over a lock window) is
+retried as at a start while SEARCH.R allows, but from the divider's release (state 6, then 2)
+with the codes as they are, not from load.  In open-loop mode the watch waits until the loop
+is closed.  Clearing enable returns to idle from standby as from any state (the codes then
+follow the presets); CTRL.restart starts again from load.
 
 ## Lock detection
 

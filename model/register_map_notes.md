@@ -161,6 +161,53 @@ ovf; a target below the range (slower than band 127) sets ovf at the first searc
 SEARCH.R = 0 the logic starts edge for edge as it did without the retry.  A preset start that
 never pins at word 0 (the transistor loop bench's) is not changed by it.
 
+## Standby
+
+A standby that keeps its codes and restarts at the stored lock point (rtl/sequencer.sv's
+header).  CTRL.standby = 1 asks for it; the sequencer sees the bit one edge after its write,
+as it sees enable, and takes it only in the running state (4, closed or open loop): written
+in another state it waits until the start reaches that state.  Counted in falling reference
+edges from the edge that sees standby = 1 (+0):
+
+| edge | what happens | STATUS.state after it |
+|---|---|---|
+| +0 | `div_rstb` falls with the ring running (`en_dco` stays 1); the filter and lock detection stop (`locked` falls, lol kept); STATUS.fallback cleared | 8 standby, divider held (HOLD) |
+| +1 | the ring runs on with the divider in reset | 8 |
+| +2 | `en_dco` falls: the ring parks | 9 standby, ring parked (STANDBY) |
+
+The divider is held in reset for two reference cycles (8 ns) with the ring running, so it
+takes its reset in its output's low phase (at most 3.25 ns away at ratio 24) and the fabric
+clock stops low with no short phase; then the ring parks.  Once taken the entry completes
+(states 8, then 9) even if standby is cleared meanwhile, and the wake follows at once.  In
+states 8 and 9 (STATUS.standby = 1) the band, the fine word, the integrator, the gear (its
+stage too), ovf, the delta-sigma's accumulator and outputs and fc are kept, nothing is
+loaded, and an open-loop TUNE or FINEWORD write is ignored.  fc: `div_rstb` is low, so fc
+holds as at any divider reset (fc to the phase divider, below); a RATIO write in standby
+reads back at once and goes out FC_HOLD cycles after the wake's last release (+4 below).
+
+The wake: CTRL.standby = 0, counted from the edge that sees it (+0):
+
+| edge | what happens | STATUS.state after it |
+|---|---|---|
+| +0 | `div_rstb` rises with the ring parked; STATUS.retries cleared | 2 divider released |
+| +1 | `en_dco` rises: the ring starts | 3 DCO started |
+| +3 | `div_rstb` falls with the ring running (the preset start's aligned restart) | 7 divider restarted |
+| +4 | `div_rstb` high again: the loop closes from the stored codes at the stored gear's gains | 4 loop running |
+| +5 | first filter update | 4 |
+
+No load and no band search: the path of a preset start without its load.  Until it claims
+lock the wake is watched; it falls back to a band search (as CTRL.restart, with a band search
+whatever CTRL.preset says; STATUS.fallback = 1) at the first closed-loop edge where lol is
+set, ovf is high, the integrator pins at an end of the fine range (16 clamped updates), or
+WAKE_CLAIMS = @@WAKE_CLAIMS@@ claim windows (LOCKCLAIM.W edges each) of the closed loop have
+passed without `locked` (at the next edge: with the reset W 16, at +69).  The fallback
+sets no ovf; STATUS.fallback stays 1 until a new start (enable, CTRL.restart) or the next
+standby entry.  A ring that stops after the wake (no feedback edge over a lock window) is
+retried as at a start while SEARCH.R allows, but from the divider's release (state 6, then 2)
+with the codes as they are, not from load.  In open-loop mode the watch waits until the loop
+is closed.  Clearing enable returns to idle from standby as from any state (the codes then
+follow the presets); CTRL.restart starts again from load.
+
 ## Lock detection
 
 While the loop runs, two windows count the changes of `up` (the cited dissertation, Section
