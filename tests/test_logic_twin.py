@@ -45,7 +45,7 @@ RTL = [ROOT / "rtl" / f for f in ("pi_filter.sv", "dsm.sv", "fb_count.sv", "lock
                                   "band_search.sv", "sequencer.sv", "regs.sv", "asrota_ctrl.sv")]
 WORK = ROOT / "build" / "rtl" / "twin"
 FIELDS = ("en_dco", "div_rstb", "band", "fine", "dsm", "fc", "fc_req", "locked", "lol", "ovf",
-          "state", "word", "kp_f", "ki_f") + tuple(f"rdata{a:X}" for a in range(16))
+          "state", "word", "kp_f", "ki_f", "integ", "acc") + tuple(f"rdata{a:X}" for a in range(16))
 
 TB = r"""
 `timescale 1ps/1ps
@@ -85,9 +85,10 @@ module tb_twin;
                 #1000 clk_ref = 1'b0;
                 #1000 reg_we = 1'b0;
                 for (int i = 0; i < 16; i++) begin reg_addr = i[3:0]; #1 rd[i] = reg_rdata; end
-                $display("O %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+                $display("O %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
                          k, en_dco, div_rstb, band, fine, dsm, fc, fc_req, locked, lol, ovf,
-                         dut.state, dut.word_q, dut.kp_f, dut.ki_f, rd[0], rd[1], rd[2], rd[3], rd[4], rd[5], rd[6],
+                         dut.state, dut.word_q, dut.kp_f, dut.ki_f, dut.u_pi.integ_q, dut.u_dsm.acc,
+                         rd[0], rd[1], rd[2], rd[3], rd[4], rd[5], rd[6],
                          rd[7], rd[8], rd[9], rd[10], rd[11], rd[12], rd[13], rd[14], rd[15]);
                 #984 clk_ref = 1'b1;
                 k++;
@@ -293,6 +294,19 @@ def make_stimulus(seed: int = 7):
     closed(p, 900, {0: (0xB, 0x1010), 1: (0x4, 47), 2: (0x5, 0x1000), 3: (0x0, 0x000D)})
     p.dead_starts = 100
     closed(p, 500, {2: (0x0, 0x000D)})
+    # 10. standby of a locked loop (a search start; CTRL.standby written with enable kept) and
+    #     its wake at the stored codes; a second standby in which the DCO's period moves by
+    #     12 ps (beyond the fine range): the wake cannot lock, falls back to a band search
+    #     (STATUS.fallback) and locks again; a RATIO write in standby.  The lock windows at
+    #     their resets (the random writes of 7 left others)
+    p = plant_for(47, 17)
+    closed(p, 6, {0: (0x0, 0x0000), 1: (0xB, 0x1010), 2: (0xC, 0x0310), 3: (0x3, 0x0440),
+                  4: (0x6, 0x0002)})
+    closed(p, 700, {0: (0x0, 0x0001)})
+    closed(p, 300, {0: (0x0, 0x0011), 20: (0x1, 0x38), 40: (0x0, 0x0001)})
+    closed(p, 40, {0: (0x0, 0x0011)})
+    p.t0 += 12e-12
+    closed(p, 1000, {0: (0x0, 0x0001)})
     return stim
 
 
@@ -308,7 +322,7 @@ def twin_trace(stim, logic_cls=AsrotaLogic, sync_rows=RST_SYNC):
         o = twin.clock(up, nf)
         rows.append((o.en_dco, o.div_rstb, o.band, o.fine_bits, o.dsm, o.fc, o.fc_req,
                      o.locked, o.lol, o.ovf, o.state, o.word) + twin.gains()
-                    + tuple(twin.read(a) for a in range(16)))
+                    + (twin.integ, twin.acc) + tuple(twin.read(a) for a in range(16)))
     return rows
 
 
@@ -365,6 +379,10 @@ def coverage(rows):
         "ovf_rises": sum(1 for a, b in zip(ovf, ovf[1:]) if a == 0 and b == 1),
         "corrections": sum(1 for a, b in zip(state, state[1:]) if a == 4 and b == 5),
         "retries": sum(1 for a, b in zip(state, state[1:]) if a != 6 and b == 6),
+        "standbys": sum(1 for a, b in zip(state, state[1:]) if a == 4 and b == 8),
+        "wakes": sum(1 for a, b in zip(state, state[1:]) if a == 9 and b == 2),
+        "fallbacks": sum(1 for a, b in zip(col("rdata6"), col("rdata6")[1:])
+                         if not a >> 13 & 1 and b >> 13 & 1),
         "bands": len(set(col("band"))),
     }
 
@@ -378,6 +396,7 @@ def test_twin_equals_rtl_every_cycle():
     assert cov["searches"] >= 4 and cov["locks"] >= 2 and cov["preset_runs"] >= 2, cov
     assert cov["lol_rises"] >= 1 and cov["ovf_rises"] >= 4 and cov["corrections"] >= 2, cov
     assert cov["retries"] >= 5, cov
+    assert cov["standbys"] >= 2 and cov["wakes"] >= 2 and cov["fallbacks"] >= 1, cov
     got = rtl_trace(stim)
     for k, (g, w) in enumerate(zip(got, want)):
         if g != w:
@@ -927,3 +946,187 @@ def test_known_reset_synchroniser_edges():
         pass
     else:
         raise AssertionError("reset(synchroniser=1) was taken")
+
+
+# ---- standby: known answers (from the sequencer's header and the register map's "Standby"),
+# ---- each run on the RTL and the twin edge for edge; tests/test_rtl.py's tb_standby runs the
+# ---- same timelines on the RTL alone with its internal registers -------------------------
+def _standby_stim(n, writes, up=lambda k: k & 1):
+    """A preset start at band 47, fine 16.0 (CTRL = 0x5 at cycle 2, as _preset_start_locked:
+    locked at 40, the gear's second stage (48, 63) from the lock window's end at 72), up(k)
+    at cycle k, one feedback edge a cycle, and the writes {cycle: (addr, data)}."""
+    base = {0: (0x4, 47), 1: (0x5, 0x1000), 2: (0x0, 0x0005)}
+    base.update(writes)
+    return [(up(k), 1, base.get(k)) for k in range(n)]
+
+
+def _st(rows, a, b):
+    return [r["state"] for r in rows[a:b]]
+
+
+def _bit(r, lsb):
+    return r["rdata6"] >> lsb & 1
+
+
+# the standby of the locked loop and its wake: CTRL.standby at 100 (entry seen at 101),
+# RATIO 0x10 at 91 (out at 91, fc_req toggled at 92, its hold to 99) and 0x38 at 95 (waiting in
+# that hold, out at 100, its toggle due at the entry edge), RATIO 0x2B at 110 in standby,
+# CTRL.standby = 0 at 120 (the wake seen at 121)
+STANDBY_WAKE = {91: (0x1, 0x10), 95: (0x1, 0x38), 100: (0x0, 0x0015), 110: (0x1, 0x2B),
+                120: (0x0, 0x0005)}
+
+
+def test_known_standby_entry_and_wake():
+    """Entry at 101: HOLD (8) after 101 and 102, STANDBY (9) from 103; div_rstb falls at 101
+    with en_dco still 1, en_dco falls at 103 (two edges later); `locked` falls at 101, lol
+    stays 0.  Through the standby the band, the fine word, the integrator and the gear
+    (KP, KI = 48, 63 and STATUS.gear) are those of cycle 100, and the thermometer, dsm and the
+    modulator's accumulator those of 101 (dsm holds from the first HOLD edge); STATUS.standby
+    1 from 101 to 120.  The wake: RELEASE (2) at 121 with div_rstb high and the ring parked,
+    START (3) at 122 and 123 (en_dco from 122), ALIGN (7) at 124 (div_rstb low), RUN (4) from
+    125; no LOAD, no band search; the band, word and integrator at 125 as stored; the loop's
+    first update at 126; claim windows end at 141 and 157: locked at 157, with the stored
+    gear's gains (48, 63) until the lock window's end at 189 (24, 31).  fc: 0x10 at 91 and
+    fc_req 1 from 92; 0x38 out at 100, fc_req cleared at the entry (101) and never toggled for
+    it (a change pending at the entry lands as at any reset); 0x2B, written in standby, out at
+    125 + FC_HOLD = 133 (after the wake's last release and its hold), fc_req's one toggle at
+    134."""
+    rows = _both(_standby_stim(200, STANDBY_WAKE))
+    assert _first(rows, "locked") == 40 and rows[100]["locked"] == 1
+    assert _st(rows, 99, 105) == [4, 4, 8, 8, 9, 9] and all(r["state"] == 9 for r in rows[103:121])
+    assert [r["div_rstb"] for r in rows[99:104]] == [1, 1, 0, 0, 0]
+    assert [r["en_dco"] for r in rows[99:104]] == [1, 1, 1, 1, 0]
+    assert rows[101]["locked"] == 0 and all(r["lol"] == 0 and r["ovf"] == 0 for r in rows)
+    for k in range(101, 125):
+        for f in ("band", "word", "integ", "kp_f", "ki_f"):
+            assert rows[k][f] == rows[100][f], (k, f, rows[k][f], rows[100][f])
+        for f in ("fine", "dsm", "acc"):
+            assert rows[k][f] == rows[101][f] if k < 122 else True, (k, f)
+        assert _bit(rows[k], 11) == 1                          # STATUS.gear kept
+    assert (rows[100]["kp_f"], rows[100]["ki_f"]) == (48, 63)
+    assert [_bit(r, 12) for r in rows[99:123]] == [0, 0] + [1] * 20 + [0, 0]   # STATUS.standby
+    assert [(r["rdata6"] >> 4) & 15 for r in rows[100:104]] == [4, 8, 8, 9]   # STATUS.state
+    assert rows[103]["rdata0"] == 0x15
+    # the wake
+    assert _st(rows, 120, 127) == [9, 2, 3, 3, 7, 4, 4]
+    assert [r["div_rstb"] for r in rows[120:127]] == [0, 1, 1, 1, 0, 1, 1]
+    assert [r["en_dco"] for r in rows[120:127]] == [0, 0, 1, 1, 1, 1, 1]
+    assert not any(r["state"] in (1, 5, 6) for r in rows[100:])
+    assert rows[126]["word"] != rows[100]["word"]                # the loop runs from 126
+    assert _first(rows[121:], "locked") == 157 - 121
+    assert (rows[188]["kp_f"], rows[188]["ki_f"]) == (48, 63)
+    assert (rows[189]["kp_f"], rows[189]["ki_f"]) == (24, 31)
+    assert all(_bit(r, 13) == 0 for r in rows)                  # no fallback
+    # fc
+    fc = [r["fc"] for r in rows]
+    req = [r["fc_req"] for r in rows]
+    assert fc[90:101] == [0x05] + [0x10] * 9 + [0x38] and req[91:93] == [0, 1]
+    assert req[100] == 1 and req[101] == 0
+    assert _one_load(rows, 110, 0x2B, 0x38) == 133
+    assert fc[101:133] == [0x38] * 32 and req[101:134] == [0] * 33 and req[134] == 1
+
+
+def test_known_standby_waits_for_run_and_a_wake_that_pins_falls_back():
+    """CTRL = 0x10 (standby, no enable) at 0: idle; CTRL = 0x15 at 6: the preset start runs
+    (LOAD 7, RELEASE 8, START 9 and 10, ALIGN 11, RUN 12) and the standby waits for RUN:
+    HOLD at 13 and 14, STANDBY from 15, no filter update (the word 16.0).  The wake (CTRL =
+    0x5 at 20: RUN from 25) with up = 1 every cycle at the acquisition gains (no lock before
+    the standby): the integrator steps down 255 x 86 >> 7 = 171 a cycle from 4096, clamps at
+    0 from the 24th update (edge 49) and pins at the 16th clamp, edge 64: a fallback, not a
+    retry (no PARK, STATUS.retries 0) and no ovf: LOAD at 64 with STATUS.fallback 1, band 64
+    and the word 16.0 loaded, START 66 and 67, band search from 68 although CTRL.preset is 1.
+    A restart (CTRL = 0xD at 100) clears STATUS.fallback (101) and starts from the presets:
+    ALIGN at 105, no search."""
+    w = {0: (0x0, 0x0010), 1: (0x4, 47), 2: (0x5, 0x1000), 6: (0x0, 0x0015),
+         20: (0x0, 0x0005), 100: (0x0, 0x000D)}
+    stim = [(1, 1, w.get(k)) for k in range(130)]
+    rows = _both(stim)
+    assert _st(rows, 0, 7) == [0] * 7 and _bit(rows[5], 12) == 0
+    assert _st(rows, 7, 16) == [1, 2, 3, 3, 7, 4, 8, 8, 9]
+    assert all(r["word"] == 4096 for r in rows[7:26]) and rows[26]["word"] != 4096
+    assert _st(rows, 20, 26) == [9, 2, 3, 3, 7, 4]
+    assert all(r["state"] == 4 for r in rows[25:64]) and rows[64]["state"] == 1
+    assert rows[48]["integ"] == 4096 - 23 * 171 and rows[49]["integ"] == 0
+    assert _st(rows, 64, 69) == [1, 2, 3, 3, 5]
+    assert rows[65]["band"] == 64 and rows[65]["word"] == 4096
+    assert [_bit(r, 13) for r in rows[62:67]] == [0, 0, 1, 1, 1]
+    assert all(r["ovf"] == 0 for r in rows) and not any(r["state"] == 6 for r in rows)
+    assert all((r["rdata6"] >> 8) & 3 == 0 for r in rows[:100])
+    assert [_bit(r, 13) for r in rows[99:102]] == [1, 1, 0]
+    assert _st(rows, 101, 107) == [1, 2, 3, 3, 7, 4]
+
+
+def _fallback_stimulus():
+    """STANDBY_WAKE's start and standby without the RATIO writes; a second standby at 200
+    (entry at 201, STANDBY from 203), its wake at 220 (RUN from 225) with up = 1 every cycle
+    from 221 on; then, after the fallback, up toggling again from 295 and, once the fallback's
+    band search has closed the loop (found on the twin), CTRL.standby again: the entry clears
+    STATUS.fallback."""
+    writes = {100: (0x0, 0x0015), 120: (0x0, 0x0005), 200: (0x0, 0x0015), 220: (0x0, 0x0005)}
+    up = lambda k: 1 if 221 <= k < 295 else k & 1      # noqa: E731
+    stim = _standby_stim(295, writes, up)
+    twin = AsrotaLogic()
+    for u, nf, wr in stim:
+        if wr:
+            twin.write(*wr)
+        twin.clock(u, nf)
+    k = len(stim)
+    while twin.state != 4 or k < 300:
+        stim.append((k & 1, 1, None))
+        twin.clock(k & 1, 1)
+        k += 1
+        assert k < 600, "the fallback's search did not close the loop"
+    stim.append((k & 1, 1, (0x0, 0x0015)))
+    stim += [((k + 1 + j) & 1, 1, None) for j in range(6)]
+    return stim, k
+
+
+def test_known_wake_without_lock_falls_back_after_the_claim_windows():
+    """The second wake (RUN from 225) with up = 1 every cycle at the stored tracking stage
+    (24, 31: the integrator 20 LSB a cycle, far from pinning): no lock, no lol, no ovf; the
+    WAKE_CLAIMS x LOCKCLAIM.W = 4 x 16 = 64 closed-loop edges from 226 to 289 pass without
+    `locked`, the fallback at 290: LOAD, en_dco and div_rstb low, STATUS.fallback 1, then a
+    band search (state 5 from 294) although CTRL.preset is 1, the gear back to acquisition
+    (192, 255).  The next standby entry clears STATUS.fallback at its edge."""
+    from model.logic_twin import WAKE_CLAIMS
+    assert WAKE_CLAIMS == 4
+    stim, k = _fallback_stimulus()
+    rows = _both(stim)
+    assert _first(rows[121:], "locked") == 157 - 121
+    assert _st(rows, 219, 227) == [9, 9, 2, 3, 3, 7, 4, 4]
+    assert all(r["state"] == 4 and r["locked"] == 0 for r in rows[225:290])
+    assert _st(rows, 289, 295) == [4, 1, 2, 3, 3, 5]
+    assert [r["en_dco"] for r in rows[289:291]] == [1, 0]
+    assert [r["div_rstb"] for r in rows[289:291]] == [1, 0]
+    assert [_bit(r, 13) for r in rows[288:292]] == [0, 0, 1, 1]
+    assert (rows[289]["kp_f"], rows[289]["ki_f"]) == (12, 15)   # the stage after 289's window
+    assert (rows[291]["kp_f"], rows[291]["ki_f"]) == (192, 255)
+    assert rows[291]["band"] == 64 and rows[291]["word"] == 4096
+    assert all(r["lol"] == 0 and r["ovf"] == 0 for r in rows[:295])
+    # the next standby entry (CTRL at k, seen at k + 1) clears STATUS.fallback there
+    assert rows[k]["state"] == 4 and _bit(rows[k], 13) == 1
+    assert rows[k + 1]["state"] == 8 and _bit(rows[k + 1], 13) == 0
+
+
+def test_known_disable_restart_and_open_loop_writes_in_standby():
+    """Standby of the locked loop in open-loop mode (CTRL = 0x17 at 100: entry at 101,
+    STANDBY from 103); TUNE (33) and FINEWORD (0x0A40) written at 105 and 106 are ignored
+    (band 47 and the stored word kept); FINE 0x0E00 written at 107 loads nothing.  A restart
+    (CTRL = 0xD at 110) leaves the standby for LOAD at 111 (STATUS.standby 0), the presets
+    (band 47, word 0x0E00) and the acquisition gains at 112, ALIGN at 115, RUN from 116.  A
+    standby again (CTRL = 0x15 at 150: STANDBY from 153) and enable low (CTRL = 0 at 160):
+    idle at 161 with en_dco and div_rstb low, the word the FINE preset again at 162."""
+    w = {100: (0x0, 0x0017), 105: (0x7, 33), 106: (0x8, 0x0A40), 107: (0x5, 0x0E00),
+         110: (0x0, 0x000D), 150: (0x0, 0x0015), 160: (0x0, 0x0000)}
+    rows = _both(_standby_stim(170, w))
+    assert _st(rows, 100, 104) == [4, 8, 8, 9]
+    assert all(r["band"] == 47 and r["word"] == rows[100]["word"] for r in rows[100:111])
+    assert rows[100]["word"] != 0x0A40 and rows[110]["rdata7"] == 47
+    assert _st(rows, 110, 117) == [9, 1, 2, 3, 3, 7, 4]
+    assert _bit(rows[110], 12) == 1 and _bit(rows[111], 12) == 0
+    assert rows[112]["word"] == 0x0E00 and rows[112]["band"] == 47
+    assert (rows[112]["kp_f"], rows[112]["ki_f"]) == (192, 255)
+    assert _st(rows, 150, 154) == [4, 8, 8, 9]
+    assert _st(rows, 160, 163) == [9, 0, 0]
+    assert rows[161]["en_dco"] == 0 and rows[161]["div_rstb"] == 0
+    assert rows[161]["word"] == rows[160]["word"] and rows[162]["word"] == 0x0E00
