@@ -1130,3 +1130,29 @@ def test_known_disable_restart_and_open_loop_writes_in_standby():
     assert _st(rows, 160, 163) == [9, 0, 0]
     assert rows[161]["en_dco"] == 0 and rows[161]["div_rstb"] == 0
     assert rows[161]["word"] == rows[160]["word"] and rows[162]["word"] == 0x0E00
+
+
+def test_known_ring_stopping_after_a_wake_is_retried_from_the_release():
+    """LOCKWIN.W = 16 (written at 3: the empty window shorter than the watch's 64 edges);
+    STANDBY_WAKE's standby and wake (RUN from 125), then no feedback edge and up = 1 from 121
+    (the ring dead after the wake).  The frequency check is armed at 128, its empty window
+    ends at 143 (fb_dead): a retry while wk: PARK (6) at 143, then RELEASE (2) at 144, START
+    at 145 and 146, ALIGN at 147, RUN from 148: no LOAD, the codes as the retry's edge left
+    them (143: the loop still runs at that edge, as at any retry) until 148; en_dco
+    low at 143 and 144, div_rstb at 143; STATUS.retries 1.  The retry spent (SEARCH.R = 1),
+    the watch's 64 closed-loop edges pass (149 to 212): the fallback at 213."""
+    w = {3: (0x3, 0x0410), 100: (0x0, 0x0015), 120: (0x0, 0x0005)}
+    stim = _standby_stim(230, w)
+    stim = stim[:121] + [(1, 0, wr) for _, _, wr in stim[121:]]
+    rows = _both(stim)
+    assert _st(rows, 120, 126) == [9, 2, 3, 3, 7, 4]
+    assert _st(rows, 142, 150) == [4, 6, 2, 3, 3, 7, 4, 4]
+    assert [r["en_dco"] for r in rows[142:146]] == [1, 0, 0, 1]
+    assert [r["div_rstb"] for r in rows[142:145]] == [1, 0, 1]
+    assert all(rows[k][f] == rows[143][f] for k in range(144, 149)
+               for f in ("band", "word", "integ"))
+    assert rows[149]["word"] != rows[143]["word"]
+    assert (rows[144]["rdata6"] >> 8) & 3 == 1
+    assert not any(r["state"] in (1, 5) for r in rows[100:213])
+    assert all(r["state"] == 4 for r in rows[148:213]) and rows[213]["state"] == 1
+    assert _bit(rows[212], 13) == 0 and _bit(rows[213], 13) == 1

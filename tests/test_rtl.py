@@ -1248,6 +1248,187 @@ endmodule
 """
 
 
+# ---------------------------------------------------------------------------------------------
+# Standby (the sequencer's header, the register map's "Standby") through asrota_ctrl, with its
+# internal registers (state, integrator, the modulator's accumulator, the gear, bs_start):
+# the timelines of tests/test_logic_twin.py's standby known answers (there on the RTL and the
+# twin edge for edge), here read on the RTL alone.  Cycle 0 is the logic's first falling edge
+# after the reset synchroniser's two; every value is sampled 1 ps after its edge.
+#   A  a preset start at band 47, fine 16.0 (CTRL 0x5 at 2; up toggling every cycle, one
+#      feedback edge a cycle): locked at 40; RATIO 0x10 at 91 and 0x38 at 95 (waiting in the
+#      hold, out at 100); CTRL.standby at 100: HOLD 101, 102, STANDBY from 103, div_rstb low
+#      from 101, en_dco from 103, codes, integrator, gear and the modulator kept; RATIO 0x2B
+#      at 110 (in standby); the wake (CTRL 0x5 at 120): RELEASE 121, START 122 and 123, ALIGN
+#      124, RUN from 125, no LOAD, no search; locked at 157; 0x2B out at 133, fc_req at 134.
+#      A second standby at 200 and its wake at 220 with up = 1 from 221: no lock in
+#      WAKE_CLAIMS x 16 = 64 closed-loop edges, the fallback at 290 (LOAD, STATUS.fallback),
+#      a band search from 294; once it has closed the loop, a standby clears STATUS.fallback.
+#   C  standby written before enable (idle), then with it: the preset start runs to RUN (12)
+#      and the standby waits for it (HOLD at 13); the wake (RUN from 25) with up = 1 every
+#      cycle at the acquisition gains pins the integrator at edge 64: a fallback, not a retry,
+#      no ovf; a restart at 100 clears STATUS.fallback and starts from the presets again.
+#   D  standby in open-loop mode (CTRL 0x17 at 100): TUNE and FINEWORD writes ignored, FINE
+#      loads nothing; a restart at 110 leaves it for LOAD; a standby again at 150 and enable
+#      low at 160: idle at 161, the FINE preset loaded at 162.
+STANDBY_TB = r"""
+`timescale 1ps/1ps
+module tb_standby;
+""" + CTRL_HARNESS + r"""    localparam int N = 700;
+    int cyc = 0, up1_from = 1000, up1_to = 1000, kx, ok;
+    bit counting = 1'b0;
+    logic [3:0]  st [N];
+    logic        en [N], rb [N], lk [N], lo [N], ov [N], tk [N], ds [N], fq [N], sb [N],
+                 fk [N], bss [N];
+    logic [1:0]  tr [N];
+    logic [6:0]  bd [N], ac [N];
+    logic [31:0] fn [N];
+    logic [13:0] wd [N], ig [N];
+    logic [2:0]  gs [N];
+    logic [5:0]  fcv [N];
+    logic [7:0]  kp [N], ki [N];
+    logic [15:0] v;
+    always @(negedge clk_ref) if (counting) begin
+        #1;
+        st[cyc] = dut.state; en[cyc] = en_dco; rb[cyc] = div_rstb; lk[cyc] = locked;
+        lo[cyc] = lol; ov[cyc] = ovf; tk[cyc] = dut.trk; ds[cyc] = dsm; fq[cyc] = fc_req;
+        sb[cyc] = dut.stby; fk[cyc] = dut.fbk; bss[cyc] = dut.bs_start; tr[cyc] = dut.tries;
+        bd[cyc] = band; ac[cyc] = dut.u_dsm.acc; fn[cyc] = fine; wd[cyc] = dut.word_q;
+        ig[cyc] = dut.u_pi.integ_q; gs[cyc] = dut.gstage; fcv[cyc] = fc; kp[cyc] = dut.kp_f;
+        ki[cyc] = dut.ki_f;
+        cyc++;
+    end
+    // the decision before edge k: 1 from up1_from to up1_to, else k's parity
+    always @(posedge clk_ref) #100 up = (cyc >= up1_from && cyc < up1_to) ? 1'b1 : cyc[0];
+    task automatic restart_logic;
+        counting = 1'b0;
+        rst_n = 1'b0;
+        #500 rst_n = 1'b1;
+        // the reset synchroniser's two edges, then cycle 0
+        repeat (2) @(negedge clk_ref);
+        #10 cyc = 0; counting = 1'b1;
+    endtask
+    // a write taken at falling edge c (set up in the high phase before it)
+    task automatic wr_at(input int c, input logic [3:0] a, input logic [15:0] d);
+        do @(posedge clk_ref); while (cyc != c);
+        #100 reg_addr = a; reg_wdata = d; reg_we = 1'b1;
+        @(negedge clk_ref); #100 reg_we = 1'b0;
+    endtask
+    task automatic run_to(input int c);
+        while (cyc < c) @(posedge clk_ref);
+    endtask
+    function automatic bit states(input int from, input int n, input logic [39:0] want);
+        // st[from .. from + n - 1] against want's nibbles, the first in the top one used
+        for (int i = 0; i < n; i++) if (st[from + i] != want[4 * (n - 1 - i) +: 4]) return 0;
+        return 1;
+    endfunction
+    initial begin
+        // ---- A ----
+        restart_logic();
+        wr_at(0, 4'h4, 16'd47); wr_at(1, 4'h5, 16'h1000); wr_at(2, 4'h0, 16'h0005);
+        wr_at(91, 4'h1, 16'h0010); wr_at(95, 4'h1, 16'h0038); wr_at(100, 4'h0, 16'h0015);
+        wr_at(110, 4'h1, 16'h002B);
+        rd(4'h6, v);                             // in standby, after edge 110
+        check("status_in_standby", (v & 16'hFFF7) === 16'h1C90,
+              $sformatf("STATUS %h: standby, gear, fc_busy, state 9", v));
+        wr_at(120, 4'h0, 16'h0005);
+        up1_from = 221; up1_to = 295;
+        wr_at(200, 4'h0, 16'h0015); wr_at(220, 4'h0, 16'h0005);
+        run_to(300);
+        do @(posedge clk_ref); while (!(dut.state == 4'd4 && cyc >= 300));
+        kx = cyc;
+        #100 reg_addr = 4'h0; reg_wdata = 16'h0015; reg_we = 1'b1;
+        @(negedge clk_ref); #100 reg_we = 1'b0;
+        run_to(kx + 4);
+        check("entry_edges", states(99, 6, 40'h448899) && rb[99] && rb[100] && !rb[101] &&
+              !rb[102] && !rb[103] && en[99] && en[100] && en[101] && en[102] && !en[103] &&
+              lk[100] && !lk[101], $sformatf("states %0d %0d %0d %0d en_dco %b%b%b",
+              st[100], st[101], st[102], st[103], en[101], en[102], en[103]));
+        ok = 1;
+        for (int k = 101; k < 125; k++) begin
+            if (bd[k] != bd[100] || wd[k] != wd[100] || ig[k] != ig[100] || !tk[k] ||
+                gs[k] != gs[100] || kp[k] != kp[100] || ki[k] != ki[100]) ok = 0;
+            if (k < 122 && (fn[k] != fn[101] || ds[k] != ds[101] || ac[k] != ac[101])) ok = 0;
+            if (k < 121 && !sb[k]) ok = 0;
+        end
+        check("codes_kept_in_standby", ok == 1 && kp[100] == 8'd48 && ki[100] == 8'd63 &&
+              gs[100] == 3'd2 && sb[121] == 1'b0,
+              $sformatf("band %0d word %0d integ %0d acc %0d gstage %0d", bd[100], wd[100],
+                        ig[100], ac[101], gs[100]));
+        ok = 1;
+        for (int k = 100; k < 200; k++) if (st[k] == 1 || st[k] == 5 || st[k] == 6 || bss[k]) ok = 0;
+        kx = kx;                                 // (the last standby's write edge, below)
+        check("wake_edges", states(120, 7, 40'h9233744) && !rb[120] && rb[121] && rb[123] &&
+              !rb[124] && rb[125] && !en[121] && en[122] && ok == 1 && bd[125] == bd[100] &&
+              wd[125] == wd[100] && ig[125] == ig[100] && wd[126] != wd[100],
+              $sformatf("states %0d %0d %0d %0d %0d", st[121], st[122], st[123], st[124],
+                        st[125]));
+        ok = -1;
+        for (int k = 121; k < 200; k++) if (ok < 0 && lk[k]) ok = k;
+        check("wake_lock_and_gear", ok == 157 && kp[188] == 8'd48 && kp[189] == 8'd24 &&
+              ki[189] == 8'd31, $sformatf("locked at %0d, gains %0d %0d", ok, kp[189], ki[189]));
+        check("wake_fc", fcv[91] == 6'h10 && !fq[91] && fq[92] && fcv[100] == 6'h38 &&
+              fq[100] && !fq[101] && fcv[132] == 6'h38 && fcv[133] == 6'h2B && !fq[133] &&
+              fq[134], $sformatf("fc %h at 132, %h at 133", fcv[132], fcv[133]));
+        ok = 1;
+        for (int k = 101; k < 134; k++) if (fq[k]) ok = 0;
+        for (int k = 225; k < 290; k++) if (st[k] != 4 || lk[k]) ok = 0;
+        for (int k = 0; k < 295; k++) if (lo[k] || ov[k]) ok = 0;
+        check("wake_without_lock_falls_back", ok == 1 && states(219, 8, 40'h99233744) &&
+              states(289, 6, 40'h412335) && en[289] && !en[290] && rb[289] && !rb[290] &&
+              !fk[289] && fk[290] && fk[291] && kp[291] == 8'd192 && bd[291] == 7'd64 &&
+              wd[291] == 14'd4096, $sformatf("state %0d at 290, fallback %b", st[290], fk[290]));
+        check("entry_clears_fallback", st[kx] == 4 && fk[kx] && st[kx + 1] == 8 && !fk[kx + 1],
+              $sformatf("at %0d: state %0d fallback %b", kx + 1, st[kx + 1], fk[kx + 1]));
+        // ---- C ----
+        restart_logic();
+        up1_from = 0; up1_to = 1000;
+        wr_at(0, 4'h0, 16'h0010); wr_at(1, 4'h4, 16'd47); wr_at(2, 4'h5, 16'h1000);
+        rd(4'h0, v);
+        check("standby_idle", v === 16'h0010 && dut.state == 4'd0, $sformatf("CTRL %h", v));
+        wr_at(6, 4'h0, 16'h0015); wr_at(20, 4'h0, 16'h0005); wr_at(100, 4'h0, 16'h000D);
+        run_to(130);
+        ok = 1;
+        for (int k = 0; k < 7; k++) if (st[k] != 0 || sb[k]) ok = 0;
+        for (int k = 7; k < 26; k++) if (wd[k] != 14'd4096) ok = 0;
+        check("standby_waits_for_run", ok == 1 && states(7, 9, 40'h123374889) && wd[26] != 14'd4096,
+              $sformatf("states from 7: %0d %0d %0d %0d %0d %0d %0d", st[7], st[8], st[9],
+                        st[10], st[11], st[12], st[13]));
+        ok = 1;
+        for (int k = 25; k < 64; k++) if (st[k] != 4) ok = 0;
+        for (int k = 0; k < 130; k++) if (ov[k] || st[k] == 6) ok = 0;
+        for (int k = 0; k < 100; k++) if (tr[k] != 2'd0) ok = 0;
+        check("wake_pin_falls_back", ok == 1 && states(20, 6, 40'h923374) && ig[48] == 14'd163 &&
+              ig[49] == 14'd0 && states(64, 5, 40'h12335) && bd[65] == 7'd64 &&
+              wd[65] == 14'd4096 && !fk[62] && !fk[63] && fk[64] && fk[66],
+              $sformatf("integ %0d %0d, state %0d at 64", ig[48], ig[49], st[64]));
+        check("restart_clears_fallback", fk[99] && fk[100] && !fk[101] && states(101, 6, 40'h123374),
+              $sformatf("fallback %b%b%b", fk[99], fk[100], fk[101]));
+        // ---- D ----
+        restart_logic();
+        up1_from = 1000; up1_to = 1000;
+        wr_at(0, 4'h4, 16'd47); wr_at(1, 4'h5, 16'h1000); wr_at(2, 4'h0, 16'h0005);
+        wr_at(100, 4'h0, 16'h0017); wr_at(105, 4'h7, 16'd33); wr_at(106, 4'h8, 16'h0A40);
+        wr_at(107, 4'h5, 16'h0E00); wr_at(110, 4'h0, 16'h000D); wr_at(150, 4'h0, 16'h0015);
+        wr_at(160, 4'h0, 16'h0000);
+        run_to(170);
+        ok = 1;
+        for (int k = 100; k < 111; k++) if (bd[k] != 7'd47 || wd[k] != wd[100]) ok = 0;
+        check("open_loop_standby_keeps_codes", ok == 1 && states(100, 4, 40'h4889) &&
+              wd[100] != 14'h0A40, $sformatf("band %0d word %h at 110", bd[110], wd[110]));
+        check("restart_from_standby", states(110, 7, 40'h9123374) && sb[110] && !sb[111] &&
+              wd[112] == 14'h0E00 && bd[112] == 7'd47 && kp[112] == 8'd192,
+              $sformatf("state %0d at 111, word %h at 112", st[111], wd[112]));
+        check("disable_from_standby", states(150, 4, 40'h4889) && states(160, 3, 40'h900) &&
+              !en[161] && !rb[161] && wd[161] == wd[160] && wd[162] == 14'h0E00,
+              $sformatf("state %0d at 161, word %h at 162", st[161], wd[162]));
+        $display("checks = %0d", checks);
+        $display("fails = %0d", fails);
+        $finish;
+    end
+endmodule
+"""
+
+
 # The reset synchroniser (asrota_ctrl: rst_meta, rst_sync_n): rst_n released between two edges;
 # writes presented at the two falling edges after it are lost, the third is taken; rst_n low in
 # the middle of a run resets every output at once, with no clock edge.
@@ -1346,7 +1527,7 @@ def reset_unknown(broken: bool = False) -> int:
 
 
 BENCHES = {"tb_directed": DIRECTED_TB, "tb_search": SEARCH_TB, "tb_lock": LOCK_TB,
-           "tb_claim": CLAIM_TB, "tb_retry": RETRY_TB}
+           "tb_claim": CLAIM_TB, "tb_retry": RETRY_TB, "tb_standby": STANDBY_TB}
 
 
 def directed(top: str) -> tuple[int, int, str]:
@@ -1418,6 +1599,18 @@ def test_lock_claim_and_lock_window_known_answers():
 def test_retry_of_a_dead_start():
     checks, fails, out = directed("tb_retry")
     assert checks == 13, out
+    assert fails == 0, _fails(out)
+
+
+def test_standby_entry_wake_and_fallback():
+    """tb_standby's known answers (STANDBY_TB's comment): the entry's edges and the codes,
+    integrator, gear and modulator kept; the wake's edges with no load and no search, its
+    lock and the stored gear; fc through the standby; a wake without lock falling back after
+    WAKE_CLAIMS claim windows and one whose integrator pins; STATUS.fallback cleared by the
+    next entry and by a restart; standby written outside RUN waiting; open-loop writes,
+    restart and disable in standby."""
+    checks, fails, out = directed("tb_standby")
+    assert checks == 15, out
     assert fails == 0, _fails(out)
 
 
