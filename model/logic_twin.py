@@ -34,7 +34,10 @@ Low-Power Heterogeneous Multiprocessor Systems-on-Chip) they follow:
                edge later, then band search or (preset start) one aligned divider restart
                with the ring running (Section 4.1.5.4, restart at a known phase) and the
                closed loop; a start that finds the ring dead parks it and runs again, up to
-               SEARCH.R times
+               SEARCH.R times; standby (CTRL.standby: from RUN the divider held 2 edges with
+               the ring running, then the ring parked, codes, gear and the modulator kept)
+               and its wake by the preset start's path without its load, watched until its
+               lock and falling back to a band search (STATUS.fallback) when it does not hold
   band_search  binary search of the coarse band with the detector as frequency comparator
                after an aligned restart of the feedback divider (Sections 4.2.2 and 4.3.2)
   pi_filter    proportional-integral filter on the decision (Section 4.1.3.1, Eqs. 4.4 and
@@ -291,6 +294,12 @@ class AsrotaLogic:
                        start (every trial slow and band 0's fast end still slow, or a preset
                        start pinned at word 0 before any lock) -> PARK (en_dco 0, div_rstb 0)
                        -> LOAD while fewer than SEARCH.R retries were used, else ovf.
+                       Standby: a RUN edge that sees CTRL.standby (run low there) -> HOLD
+                       (div_rstb 0, 2 edges) -> STANDBY (en_dco 0) until an edge sees it 0 ->
+                       RELEASE (wk) -> START -> ALIGN -> RUN; while wk, at a closed-loop edge
+                       without `locked`, lol set, ovf, the pin or WAKE_CLAIMS claim windows
+                       passed -> LOAD with a band search (fsrch, fbk); a retry while wk
+                       (fb_dead only) -> PARK -> RELEASE.
           band_search  SAR over 7 bits, trial t = res | 2^(6-i) at word 16.0; an aligned
                        divider restart before each comparison (Section 4.3.2, Eq. 4.28:
                        dt(n) = t_offset + n (N T_DCO - T_ref)); compare() on the first two runs
@@ -300,7 +309,8 @@ class AsrotaLogic:
                        gear's (KP, KI);  word = integral + e kick, integral += e step,
                        e = -1 for up = 1 (Section 4.1.3.1, Eqs. 4.4, 4.5), both clamped to
                        0 .. 32.0; pin after 16 clamped integral updates in a row.
-          dsm          on the word in half units (the dsm unit is half a fine unit):
+          dsm          (held in HOLD and STANDBY) on the word in half units (the dsm unit is
+                       half a fine unit):
                        acc = (acc + word_d[6:0]) mod 128, L = word_d[13:7] + carry, fine = L >> 1
                        (thermometer), dsm = L & 1 (Section 4.1.3.2, Eqs. 4.8 to 4.10).
           lock_detect  two windows counting changes of up, each restarting at its own end:

@@ -10,7 +10,8 @@ write, a restart from the presets, open-loop writes of the band and the fine wor
 scheduling writes, a target below and one above the DCO's range (ovf from the search),
 random decisions with random writes, and a dead ring (latched: no feedback edge, so up = 1
 every cycle) at a search start and at a preset start, once (one retry, then lock) and for good
-(ovf after SEARCH.R retries).  The plant gives the feedback's rising edges of each cycle too
+(ovf after SEARCH.R retries), and a standby of a locked loop whose wake locks again, then one
+in which the DCO's period steps by 12 ps, whose wake falls back to a band search.  The plant gives the feedback's rising edges of each cycle too
 (fb, 0 while the divider is held or the ring dead); the random stretch adds cycles of none or
 two or three (slips).  The recorded (up, fb, write) sequence then drives the RTL under Icarus
 (fb as pulses after the rising reference edge) and a fresh twin; every output (en_dco,
@@ -27,6 +28,10 @@ deliberate test bug (tests/faults/logic_slips/*.patch), where it must fail: a sl
 until the fine word pins at 32.0 (ovf at the 16th clamped update, lol the edge after), a lock
 dropped by ovf (lol the edge after), a beat whose slips leave a window free now and then (never
 locked, lol at the first window with a slip), and the gear stepping on after a lost lock.
+Standby (the end of the file): the entry and the wake with the codes, the gear and the
+modulator kept, fc through it, the fallbacks (claim windows, pin), STATUS.fallback's clears,
+standby outside RUN, disable, restart and open-loop writes in standby, a ring that stops after
+a wake.
 """
 from __future__ import annotations
 

@@ -4,8 +4,9 @@ every module: pi_filter (gains, scheduling, saturation, the pin flag) and dsm; b
 the run comparison, hold, its cycle count); lock_detect (lock, hysteresis, sticky loss of lock
 cleared by a write, the one-way gear, ovf inhibiting lock); the sequencer (preset start and
 search start in order, restart, open loop, disable); regs (reset values, fields, read-back);
-the scheduling equation at the top; and the retry of a dead start (band_search's `dead`; the
-whole logic around a small ideal loop whose ring is dead at its first starts).
+the scheduling equation at the top; the retry of a dead start (band_search's `dead`; the
+whole logic around a small ideal loop whose ring is dead at its first starts); and standby
+(entry, wake, fallback: tb_standby).
 
 Each simulation is an Icarus (iverilog -g2012) run of a small testbench written below; it
 prints one `CHECK <name> pass|FAIL <detail>` line for each check and a `checks = N` line, and

@@ -89,6 +89,15 @@ targets; the measured ones are in the datasheet, each with the run that made it.
   fine0 dsm fc5 .. fc0 fc_req locked lol ovf`, split over two Verilog ports of 26 bits; each
   output bit goes through a `dac_bridge` with real edges and a source resistance into the
   analog node, and each input (fb included) is read by an `adc_bridge` behind a stated pin load.
+- Standby is a register field, not a port (CTRL.standby [4]; STATUS.state [7:4], gear [11],
+  standby [12], fallback [13]; states HOLD = 8 and STANDBY = 9; WAKE_CLAIMS = 4; the register
+  map's "Standby"): at its entry `div_rstb` falls with `en_dco` still high, `en_dco` falls two
+  reference edges later (the divider held 8 ns with the ring running, so the phase divider
+  takes its reset in clk_fab's low phase and clk_fab stops low); `band`, `fine`, `dsm` and `fc`
+  hold through it; the wake raises `div_rstb` with the ring parked, `en_dco` one edge later,
+  restarts the divider once with the ring running (as a preset start) and closes the loop at
+  the stored codes, with no band search unless the wake fails to lock (a fallback to a band
+  search).
 
 ## fc handshake (logic to phase divider)
 `fc[5:0]` crosses from the reference's clock to the divider's as one synchronised load.  All
@@ -106,7 +115,7 @@ logic edges are falling `clk_ref` edges (T_ref = 4 ns):
 - a RATIO write inside that time is kept in the register (it reads back at once) and taken to
   `fc` when the hold ends: the last value written always gets through, never a torn one.
 - the divider's reset: at the edge where `div_rstb` falls (a start, each band-search trial, the
-  band correction, a retry, a disable) `fc_req` is cleared to 0 and a handshake under way ends;
+  band correction, a retry, a disable, a standby entry) `fc_req` is cleared to 0 and a handshake under way ends;
   `fc` holds while `div_rstb` is low and for FC_HOLD = 8 cycles after the edge r where it rises
   (its earliest change at r + 8, its toggle at r + 9); a RATIO write in that time (at r too) is
   kept and goes out by the handshake above when the hold ends.  STATUS.fc_busy reads 1 while a

@@ -8,12 +8,12 @@ programming interface; the gains and their scheduling are in docs/loop_gains.md.
 | module | file | what it does |
 |---|---|---|
 | `regs` | rtl/regs.sv | the register block (13 registers) and the fc handshake to the phase divider (fc, fc_req, FC_HOLD) |
-| `sequencer` | rtl/sequencer.sv | start-up: presets or search start, divider released while the ring is parked, ring started one edge later, band search or (preset start) one divider restart with the ring running, closed loop; retry of a dead start; restart, open loop, disable |
+| `sequencer` | rtl/sequencer.sv | start-up: presets or search start, divider released while the ring is parked, ring started one edge later, band search or (preset start) one divider restart with the ring running, closed loop; retry of a dead start; standby and its wake at the stored codes, the wake's watch and its fallback to a band search; restart, open loop, disable |
 | `band_search` | rtl/band_search.sv | binary search of the band with the detector as frequency comparator after an aligned restart of the divider, half-band check, one closed-loop band correction, the ovf flag |
 | `pi_filter` | rtl/pi_filter.sv | proportional-integral filter on the detector's decision, gains scheduled by band, saturation, the "pinned" flag |
-| `dsm` | rtl/dsm.sv | first-order delta-sigma of the fine word in half units: thermometer L >> 1 and the dithered half unit L & 1 |
+| `dsm` | rtl/dsm.sv | first-order delta-sigma of the fine word in half units: thermometer L >> 1 and the dithered half unit L & 1; held in standby |
 | `fb_count` | rtl/fb_count.sv | the feedback clock's rising edges: a 3-bit Gray counter on fb, two synchroniser flops on clk_ref, the edges of each reference cycle |
-| `lock_detect` | rtl/lock_detect.sv | lock claimed on claim windows and lost on lock windows of the detector's transitions, sticky loss of lock, the frequency check (slip count on fb's edges, a stopped ring), the one-way gear and its stages |
+| `lock_detect` | rtl/lock_detect.sv | lock claimed on claim windows and lost on lock windows of the detector's transitions, sticky loss of lock (and its set event, `lol_set`, for the wake's watch), the frequency check (slip count on fb's edges, a stopped ring), the one-way gear and its stages |
 | `asrota_ctrl` | rtl/asrota_ctrl.sv | the top: the reset synchroniser, gear and scheduling factor, the fine word's load multiplexer |
 
 Each module's header gives its equations and the section of the cited dissertation (Hoeppner,
@@ -133,6 +133,82 @@ in open-loop mode (nothing runs there).  On transistors (`make latched-start`, t
 2026-12-21, schematic, docs/failures/dco-ring-latched-start.md, "The retry on transistors"): a
 preset start that met the ring latched in its common-mode state was parked by this retry at
 cycle 20 (fb_dead), restarted at cycle 23, and the loop locked 94 ns after the restart.
+
+## Standby
+
+The specification's "a standby state that keeps its codes and restarts at the stored lock
+point", as built (rtl/sequencer.sv's header; the register map's "Standby" gives the edges):
+CTRL.standby (bit 4) asks for it, STATUS.standby (bit 12) reads 1 in the two standby states
+HOLD (8) and STANDBY (9), STATUS.fallback (bit 13) says that the last wake fell back to a band
+search; STATUS.state is 4 bits wide ([7:4]) and the gear moved from bit 7 to bit 11.  No new
+port: standby is a register field.
+
+* **Entry.**  Only from RUN (closed or open loop): a standby written in another state waits.
+  At the edge in RUN that sees it `div_rstb` falls with the ring running and the loop stops
+  (`run` is low at every RUN edge that sees standby, so no filter update, pin, fb_dead or band
+  correction meets the entry: a disable or a restart at that edge wins, nothing else can);
+  HOLD lasts two edges (8 ns: the phase divider takes its reset in clk_fab's low phase, at most
+  3.25 ns away at ratio 24, so clk_fab stops low with no short phase); at the edge that
+  leaves it `en_dco` falls.  Once taken the entry completes even if standby is cleared, and the
+  wake then follows at once.
+* **Kept.**  The band, the fine word, the integrator, the gear (`trk` and its stage), ovf, the
+  delta-sigma's accumulator and outputs (dsm's new `hold`, from the first HOLD edge: the edge
+  of the entry itself still dithers the held word) and fc.  No code is loaded; band_search is
+  idle in standby (its correction allowance cleared, so a wake never corrects the band: a pin
+  after a wake is the watch's fallback); open-loop TUNE and FINEWORD writes are ignored in
+  standby (a choice: the stored point stays what it was; write them after the wake).  fc: the
+  divider is held, so fc holds as at any reset; a RATIO write in standby goes out FC_HOLD
+  cycles after the wake's last release (ALIGN's), and a change pending at the entry lands as
+  at any reset (fc at the pins, fc_req cleared, no reload after the wake).
+* **Wake.**  At the edge in STANDBY that sees standby = 0: RELEASE (div_rstb high, ring
+  parked; STATUS.retries cleared), START (en_dco high, two edges), ALIGN (the divider
+  restarted with the ring running), RUN: the preset start's path without its LOAD and with no
+  band search, the loop running from the stored codes at the stored gear's gains (tracking
+  after a lock).  From the edge that sees standby = 0: the loop closes at +4, its first update
+  at +5; with the reset LOCKCLAIM (16 / 3) the earliest lock is at +36, 144 ns after the edge
+  (+4 and two claim windows).
+* **Watch and fallback.**  Until the wake's lock, at every closed-loop edge with `locked` low,
+  a fallback when lock_detect sets lol at this edge (`lol_set`, its set event: a lol left high
+  from before the standby does not count, a new set does), ovf is high, the integrator pins
+  at an end of the fine range, or WAKE_CLAIMS = 4 claim windows (4 x LOCKCLAIM.W edges) of
+  the closed loop have passed without `locked` (at the next edge, so a lock claimed at the
+  fourth window's end still counts).  The fallback is CTRL.restart with a band search
+  whatever CTRL.preset says (an internal flag cleared by the next new start, a disable or a
+  restart): LOAD, en_dco and div_rstb low, STATUS.fallback 1 (until a new start or the next
+  standby entry), and no ovf at that edge (band_search sees it as a retry; the LOAD clears ovf
+  anyway).  In open-loop mode the watch waits and runs once the loop is closed.
+* **Retry after a wake.**  A dead preset start's retry (the pin at word 0 before a lock) is
+  not taken while a wake is watched: that pin is the fallback.  A ring that stops (fb_dead) is
+  retried while SEARCH.R allows: PARK, then RELEASE instead of LOAD, the codes as the retry's
+  edge left them (no shadow copy of the stored point: at the tracking gains the loop moves the
+  word by at most a lock window of integral steps, some half a fine unit), so en_dco is low for
+  two cycles and div_rstb for one, more than the 1 ns park of the study.  With the resets
+  (LOCKWIN.W 64, LOCKCLAIM.W 16) the watch's 64 edges end before the empty window's 66, so a
+  ring dead at the wake falls back first; the retry path runs with a shorter lock window
+  (tests/test_logic_twin.py, LOCKWIN.W 16).
+* **Disable, restart.**  enable low returns to idle from standby as from any state (the codes
+  then follow the presets), CTRL.restart starts again from LOAD; both clear the wake's watch
+  and the fallback's search flag.
+
+Tests (pytest with Icarus, 2026-12-22 21:50 UTC on 6a24475; no bench was run):
+tests/test_rtl.py `test_standby_entry_wake_and_fallback` (tb_standby, 15 checks on the RTL
+with its internal registers) and tests/test_logic_twin.py's standby known answers (the same
+timelines on the RTL and the twin edge for edge, the integrator and the modulator's
+accumulator compared too): the entry (HOLD at +1 and +2 from the write, STANDBY from +3,
+div_rstb low at +1, en_dco at +3), the codes, integrator, gear (48 / 63) and modulator kept,
+the wake (RELEASE, START, START, ALIGN, RUN at +1 to +5 from its write; no LOAD, no search
+trial), the lock again at the wake's +37 from its write with the stored gear until the next
+lock window's end; fc (a change pending at the entry out at the pins, fc_req cleared, a RATIO
+write in standby out at the wake's ALIGN release + 8, one toggle); a second wake with up
+constant at the tracking stage: no lock in 64 closed-loop edges, the fallback at the 65th, a
+band search although CTRL.preset is 1; a wake before any lock whose integrator pins at its
+16th clamp (edge 64): a fallback, no retry, no ovf; STATUS.fallback cleared by a restart and
+by the next entry; standby written in idle and during a start waiting for RUN; open-loop
+writes ignored, restart and disable in standby; a ring that stops after a wake retried from
+the release.  The plant stimulus of the RTL-against-twin test has a standby whose wake locks
+in the fourth claim window and one after a 12 ps step in standby whose wake falls back on
+lol (a beat) and locks after the search.  Not run: the model's, the logic bench's and the
+transistor loop's wake (their figures are other work), the flow on the RTL with standby.
 
 ## Lock, loss of lock and the gear
 
@@ -474,7 +550,10 @@ exist.
   decision; keep S = 0 unless the DCO needs settling after a band change.
 * A wrong band far off frequency is not taken for lock (the frequency check) and raises lol,
   but nothing moves the loop out of it: the band search does not run again by itself.
-* Start from stored codes (standby) is later work.
+* Standby (above) is in the RTL and the twin; the bring-up code's standby and wake calls, the
+  logic bench's standby cases, the model's wake figures and the transistor wake run are not
+  part of this change, nor was the flow run on the RTL with it (a 4-bit state, an 11-bit
+  watch counter, three flags and CTRL.standby more).
 * The beat slip (a window with a slip still counted good) is caught by the twin test's known
   answer on the RTL and the twin, not by the logic bench's cases: its false lock after a 3 %
   step comes after the step cases' end on the seeds that show it (above).
