@@ -2,8 +2,8 @@
  * Asrota bring-up (asrota_bringup.h for the API, docs/firmware.md for what it does and how it
  * was run).  C99; the register names come from asrota_regs.h, generated from the project's
  * register table.  Register behaviour cited here is the register map's (docs/register_map.md):
- * "Start-up sequence", "Band search", "Retry of a dead start", "Lock detection" and "fc to the
- * phase divider".
+ * "Start-up sequence", "Band search", "Retry of a dead start", "Lock detection", "fc to the
+ * phase divider" and "Standby".
  */
 #include "asrota_bringup.h"
 
@@ -27,6 +27,13 @@
  * loop), with room.  A longer wait (the loop idle, a start or a band search under way, when
  * the divider is held in reset or restarted every few edges) ends in ASROTA_ERR_RATIO. */
 #define RATIO_WAIT (4u * RATIO_SPAN)
+/* STATUS reads a standby request waits for STANDBY: 4 from the running state (the request
+ * seen an edge after its write, HOLD for 2 edges, then STANDBY), with room for a band
+ * correction's divider restart, after which the request is taken. */
+#define STANDBY_WAIT 16u
+/* Edges from the CTRL write that clears standby to the running loop: seen at +1, RELEASE,
+ * START for 2, ALIGN, RUN (the sequencer's header: RUN after +4), with room. */
+#define WAKE_PATH 8u
 
 /* The ratio table of the register map: {ratio in eighths of a DCO period, fc}. */
 typedef struct {
@@ -198,6 +205,35 @@ static asrota_status wait_lock(asrota_dev *d, uint32_t bound, asrota_lock_report
     return ASROTA_ERR_NO_LOCK;
 }
 
+/* A lock just claimed by wait_lock: the report filled, TUNE and FINEWORD read. */
+static asrota_status claimed(asrota_dev *d, asrota_lock_report *rep, uint32_t t0)
+{
+    uint16_t band, word;
+    rep->locked = 1u;
+    rep->lock_at = d->accesses;
+    rep->lock_accesses = d->accesses - t0;
+    rep->ovf = 0u;
+    rep->status = d->status;
+    TRY(rd(d, ASROTA_TUNE_ADDR, &band));
+    TRY(rd(d, ASROTA_FINEWORD_ADDR, &word));
+    rep->band = field(band, ASROTA_TUNE_BAND_MASK, ASROTA_TUNE_BAND_LSB);
+    rep->word = field(word, ASROTA_FINEWORD_WORD_MASK, ASROTA_FINEWORD_WORD_LSB);
+    return ASROTA_OK;
+}
+
+/* LOCKWIN.W and LOCKCLAIM.W into the device (W = 0 means 256). */
+static asrota_status read_windows(asrota_dev *d)
+{
+    uint16_t v;
+    TRY(rd(d, ASROTA_LOCKWIN_ADDR, &v));
+    v = field(v, ASROTA_LOCKWIN_W_MASK, ASROTA_LOCKWIN_W_LSB);
+    d->lock_window = (uint16_t)(v == 0u ? 256u : v);
+    TRY(rd(d, ASROTA_LOCKCLAIM_ADDR, &v));
+    v = field(v, ASROTA_LOCKCLAIM_W_MASK, ASROTA_LOCKCLAIM_W_LSB);
+    d->claim_window = (uint16_t)(v == 0u ? 256u : v);
+    return ASROTA_OK;
+}
+
 /* The start just written (enable or restart at access t0), and the restarts after it. */
 static asrota_status starts(asrota_dev *d, const asrota_config *cfg, asrota_lock_report *rep,
                             uint32_t t0)
@@ -216,17 +252,7 @@ static asrota_status starts(asrota_dev *d, const asrota_config *cfg, asrota_lock
             return rc;
         }
         if (rc == ASROTA_OK) {
-            uint16_t band, word;
-            rep->locked = 1u;
-            rep->lock_at = d->accesses;
-            rep->lock_accesses = d->accesses - t0;
-            rep->ovf = 0u;
-            rep->status = d->status;
-            TRY(rd(d, ASROTA_TUNE_ADDR, &band));
-            TRY(rd(d, ASROTA_FINEWORD_ADDR, &word));
-            rep->band = field(band, ASROTA_TUNE_BAND_MASK, ASROTA_TUNE_BAND_LSB);
-            rep->word = field(word, ASROTA_FINEWORD_WORD_MASK, ASROTA_FINEWORD_WORD_LSB);
-            return ASROTA_OK;
+            return claimed(d, rep, t0);
         }
         if (attempt >= cfg->restarts) {
             break;
@@ -276,12 +302,7 @@ asrota_status asrota_power_up(asrota_dev *dev, const asrota_config *cfg,
         return ASROTA_ERR_ARG;
     }
     TRY(wr(dev, ASROTA_CTRL_ADDR, 0u));
-    TRY(rd(dev, ASROTA_LOCKWIN_ADDR, &v));
-    v = field(v, ASROTA_LOCKWIN_W_MASK, ASROTA_LOCKWIN_W_LSB);
-    dev->lock_window = (uint16_t)(v == 0u ? 256u : v);      /* W = 0 means 256 */
-    TRY(rd(dev, ASROTA_LOCKCLAIM_ADDR, &v));
-    v = field(v, ASROTA_LOCKCLAIM_W_MASK, ASROTA_LOCKCLAIM_W_LSB);
-    dev->claim_window = (uint16_t)(v == 0u ? 256u : v);     /* W = 0 means 256 */
+    TRY(read_windows(dev));
     TRY(rd(dev, ASROTA_SEARCH_ADDR, &v));
     v = (uint16_t)((v & ~ASROTA_SEARCH_R_MASK)
                    | (((uint32_t)cfg->logic_retries << ASROTA_SEARCH_R_LSB)
@@ -302,6 +323,72 @@ asrota_status asrota_relock(asrota_dev *dev, const asrota_config *cfg, asrota_lo
     }
     TRY(wr(dev, ASROTA_CTRL_ADDR, CTRL_RESTART));
     return starts(dev, cfg, rep, dev->accesses);
+}
+
+/* ---- standby -------------------------------------------------------------------------- */
+asrota_status asrota_standby(asrota_dev *dev)
+{
+    uint16_t ctrl;
+    uint32_t i;
+    if (dev == NULL) {
+        return ASROTA_ERR_ARG;
+    }
+    TRY(rd(dev, ASROTA_CTRL_ADDR, &ctrl));
+    ctrl = (uint16_t)((ctrl | ASROTA_CTRL_STANDBY_MASK) & ~ASROTA_CTRL_RESTART_MASK);
+    TRY(wr(dev, ASROTA_CTRL_ADDR, ctrl));
+    for (i = 0u; i < STANDBY_WAIT; i++) {
+        TRY(rd_status(dev));
+        if (st_state(dev) == ASROTA_STATE_STANDBY) {
+            return ASROTA_OK;
+        }
+    }
+    /* not taken: withdrawn, so that the sequencer does not take it at a later RUN */
+    TRY(wr(dev, ASROTA_CTRL_ADDR, (uint16_t)(ctrl & ~ASROTA_CTRL_STANDBY_MASK)));
+    return ASROTA_ERR_STANDBY;
+}
+
+asrota_status asrota_wake(asrota_dev *dev, const asrota_config *cfg, asrota_lock_report *rep,
+                          uint32_t *fell_back)
+{
+    asrota_config def;
+    asrota_status rc;
+    uint16_t ctrl;
+    uint32_t t0, bound, retries = 0u;
+    if (fell_back == NULL) {
+        return ASROTA_ERR_ARG;
+    }
+    cfg = begin(dev, cfg, rep, &def);
+    if (cfg == NULL) {
+        return ASROTA_ERR_ARG;
+    }
+    *fell_back = 0u;
+    TRY(rd_status(dev));
+    if (!st_bit(dev, ASROTA_STATUS_STANDBY_MASK)) {
+        return ASROTA_ERR_STANDBY;              /* not in standby: nothing written */
+    }
+    TRY(read_windows(dev));
+    TRY(rd(dev, ASROTA_CTRL_ADDR, &ctrl));
+    ctrl = (uint16_t)(ctrl & ~(ASROTA_CTRL_STANDBY_MASK | ASROTA_CTRL_RESTART_MASK));
+    TRY(wr(dev, ASROTA_CTRL_ADDR, ctrl));
+    t0 = dev->accesses;
+    /* the wake's path, the claim windows of the stored point, a fallback's search and lock */
+    bound = WAKE_PATH + (uint32_t)ASROTA_WAKE_CLAIMS * dev->claim_window + cfg->lock_wait;
+    rc = wait_lock(dev, bound, rep, &retries);
+    rep->retries = retries;
+    *fell_back = (uint32_t)st_bit(dev, ASROTA_STATUS_FALLBACK_MASK);
+    if (rc == ASROTA_OK) {
+        return claimed(dev, rep, t0);
+    }
+    if (rc == ASROTA_ERR_IO) {
+        return rc;
+    }
+    rep->locked = 0u;
+    rep->ovf = (uint32_t)st_bit(dev, ASROTA_STATUS_OVF_MASK);
+    rep->status = dev->status;
+    if (asrota_stop(dev) == ASROTA_ERR_IO) {
+        return ASROTA_ERR_IO;
+    }
+    return rc;
 }
 
 /* ---- ratios ----------------------------------------------------------------------------- */
@@ -486,6 +573,8 @@ const char *asrota_status_name(asrota_status s)
         return "lock lost";
     case ASROTA_ERR_LOL_RECOVERY:
         return "loss of lock not recovered";
+    case ASROTA_ERR_STANDBY:
+        return "standby not reached";
     }
     return "unknown";
 }

@@ -1,6 +1,7 @@
 /*
  * Asrota bring-up: power-up, band search, lock, the fabric ratios, recovery from a loss of
- * lock, restart of a ring that does not start, and the report of a failed calibration.
+ * lock, restart of a ring that does not start, the report of a failed calibration, and the
+ * standby that keeps the codes and its wake at the stored lock point.
  *
  * C99.  The register map is docs/register_map.md (names from asrota_regs.h, generated from
  * the project's register table).  Every register access goes through the two functions of
@@ -32,7 +33,9 @@ typedef enum {
                                     DCO's range, or the fine word saturated) after every start */
     ASROTA_ERR_RATIO = 5,        /* RATIO did not read back what was written */
     ASROTA_ERR_LOST_LOCK = 6,    /* lock was lost where it must hold (during the ratio walk) */
-    ASROTA_ERR_LOL_RECOVERY = 7  /* a loss of lock was seen and the relock failed */
+    ASROTA_ERR_LOL_RECOVERY = 7, /* a loss of lock was seen and the relock failed */
+    ASROTA_ERR_STANDBY = 8       /* standby not reached within its bounded wait (the request
+                                    withdrawn), or a wake asked for outside standby */
 } asrota_status;
 
 typedef int (*asrota_read_fn)(void *ctx, uint16_t addr, uint16_t *data);
@@ -150,6 +153,32 @@ asrota_status asrota_walk_ratios(asrota_dev *dev, asrota_walk_report *rep);
  * ASROTA_OK with rep->relocked = 1, else ASROTA_ERR_LOL_RECOVERY (DCO stopped). */
 asrota_status asrota_watch_lock(asrota_dev *dev, const asrota_config *cfg, uint32_t watch,
                                 asrota_lol_report *rep);
+
+/* Standby (the register map's "Standby"): CTRL read, then written with standby set and its
+ * other bits kept (restart, a pulse, written 0); STATUS polled until state == STANDBY, at most
+ * 16 reads (the entry from the running state takes 4: the edge that sees the request goes to
+ * HOLD, 2 edges later the ring parks in STANDBY; the rest is room for a band correction's
+ * restart, after which the request is taken).  ASROTA_OK in STANDBY: the ring parked, the
+ * divider held, band, fine word, integrator and gear kept.  Else ASROTA_ERR_STANDBY with the
+ * request withdrawn (CTRL written again with standby clear, so that it is not taken later):
+ * the loop was not running (idle, a start, a band search, a retry).  A RATIO write pending at
+ * the entry lands as at any divider reset; one made in standby goes out after the wake. */
+asrota_status asrota_standby(asrota_dev *dev);
+
+/* Wake from standby: STATUS read (ASROTA_ERR_STANDBY, with no write, when STATUS.standby is
+ * 0), LOCKWIN.W and LOCKCLAIM.W read, CTRL written with standby clear and its other bits
+ * kept; then STATUS polled for the lock claim as after a start (the flag over a claim window,
+ * then over CLAIM_WINDOWS lock windows with ovf low), at most 8 + ASROTA_WAKE_CLAIMS
+ * LOCKCLAIM.W + cfg->lock_wait reads: the wake's path to the running loop (8, with room), the
+ * claim windows the logic gives the stored point, then a fallback's band search and its lock
+ * within a start's lock wait.  *fell_back: STATUS.fallback at the end (1: the stored point did
+ * not lock and the logic fell back to a band search, which locked when ASROTA_OK).  The report
+ * as a start's (rep->searched: the band search seen in STATUS.state; rep->restarts 0: no
+ * CTRL.restart is written).  ASROTA_OK with the lock claimed; else ASROTA_ERR_CAL (ovf) or
+ * ASROTA_ERR_NO_LOCK with the DCO stopped (CTRL = 0).  cfg NULL: the defaults; fell_back and
+ * rep must not be NULL. */
+asrota_status asrota_wake(asrota_dev *dev, const asrota_config *cfg, asrota_lock_report *rep,
+                          uint32_t *fell_back);
 
 /* Stop the DCO: CTRL = 0, then STATUS read until the sequencer is idle (bounded). */
 asrota_status asrota_stop(asrota_dev *dev);

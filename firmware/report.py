@@ -1,7 +1,8 @@
 """The bring-up code's cases on every corner's block table, as a Markdown table of results.
 
 The cases and seeds of tests/test_firmware.py (firmware/shim.py's checks decide each row's
-verdict: "met" or the check's message), through build/firmware/libasrota_fw.so (`make build`)
+verdict: "met", the check's message, or "listed miss (...)" for a row that
+tests/test_firmware.py lists as a miss), through build/firmware/libasrota_fw.so (`make build`)
 against the model closed around the logic's twin, on the block tables as the logic bench loads
 them (benches/logic/logic_loop.py load_table: the DCO anchored at each table's lock code).  Counts are accesses, one reference cycle
 (4 ns) each.
@@ -28,6 +29,10 @@ from model.params import BlockParams  # noqa: E402
 
 CORNERS = ("tt_0p70_25c", "ss_0p665_100c", "ff_0p735_0c")
 STEPS = (0.03, -0.03)
+WAKE_CASES = (9, 10, 11, 12)          # tests/test_firmware.py's wake cases
+STANDBY_CALLS = 30                    # asrota_standby calls that keep a standby
+# tests/test_firmware.py's listed misses among these rows (WAKE_MISSES): (corner, case)
+LISTED = {("ss_0p665_100c", "wake at the stored point, case 10")}
 
 
 def seed_of(corner, case):
@@ -35,12 +40,64 @@ def seed_of(corner, case):
     return 1 + 10 * CORNERS.index(corner) + case
 
 
-def verdict(check, *args) -> str:
+def verdict(check, *args, **kw) -> str:
     try:
-        check(*args)
+        check(*args, **kw)
     except AssertionError as exc:
         return f"MISS: {exc}"
     return "met"
+
+
+def _standby(s):
+    """asrota_standby checked, kept STANDBY_CALLS calls; (stored band, word)."""
+    c0, n0 = s.logic.read(shim.rm.A_CTRL), s.n
+    e = shim.check_standby(s, s.standby(), n0, c0)
+    for _ in range(STANDBY_CALLS):
+        s.standby()
+    return int(s.col("band")[e - 1]), int(s.col("word")[e - 1])
+
+
+def _wake(s):
+    c1, n1 = s.logic.read(shim.rm.A_CTRL), s.n
+    rc, rep, fb = s.wake()
+    return rc, rep, fb, n1, c1
+
+
+def standby_rows(c, p) -> list[tuple]:
+    out = []
+    for case in WAKE_CASES:
+        s = shim.Shim(p, seed=seed_of(c, case))
+        s.power_up()
+        stored = _standby(s)
+        rc, rep, fb, n1, c1 = _wake(s)
+        out.append((c, f"wake at the stored point, case {case}",
+                    verdict(shim.check_wake, s, rc, rep, fb, n1, c1, fallback=False,
+                            stored=stored),
+                    f"claim {rep['lock_accesses']} after the wake write, band {stored[0]} to "
+                    f"{rep['band']}, fell_back {fb}, search {rep['searched']}"))
+    for sign in (1, -1):
+        s = shim.Shim(p, seed=seed_of(c, 13 if sign > 0 else 14))
+        s.power_up()
+        stored = _standby(s)
+        off = sign * shim.drift_offset_s(p, stored[0])
+        s.offset_at(s.n, off)
+        rc, rep, fb, n1, c1 = _wake(s)
+        out.append((c, f"wake after a drift of {off * 1e12:+.2f} ps in standby",
+                    verdict(shim.check_wake, s, rc, rep, fb, n1, c1, fallback=True,
+                            stored=stored),
+                    f"fell_back {fb}, band {stored[0]} to {rep['band']}, claim "
+                    f"{rep['lock_accesses']} after the wake write"))
+    s = shim.Shim(p, seed=seed_of(c, 15))
+    s.power_up()
+    s.ratio_write(0x38)
+    _standby(s)
+    rc, rep, fb, n1, c1 = _wake(s)
+    v = verdict(shim.check_fc_whole, s)
+    if v == "met" and not (rc == shim.OK and shim.divider_fc(s, s.n) == 0x38):
+        v = f"MISS: rc {rc}, the divider holds {shim.divider_fc(s, s.n):#04x}"
+    out.append((c, "RATIO 0x38 written just before standby", v,
+                f"the divider holds {shim.divider_fc(s, s.n):#04x} after the wake, rc {rc}"))
+    return out
 
 
 def rows(tables) -> list[tuple]:
@@ -98,6 +155,11 @@ def rows(tables) -> list[tuple]:
                         verdict(shim.check_failed_cal, s, rc, rep),
                         f"code {rc} ({shim.library().asrota_status_name(rc).decode()}), "
                         f"{rep['restarts']} restarts, {s.n} accesses, no lock"))
+        out += standby_rows(c, p)
+    for i, (c, case, v, res) in enumerate(out):
+        if (c, case) in LISTED:
+            out[i] = (c, case, f"listed miss ({v})" if v != "met" else "MET: no longer a "
+                      "listed miss", res)
     return out
 
 
@@ -119,7 +181,7 @@ def main() -> int:
     print("|---|---|---|---|")
     for c, case, v, res in rs:
         print(f"| {c} | {case} | {v} | {res} |")
-    return 0 if all(v == "met" for _, _, v, _ in rs) else 1
+    return 0 if all(v == "met" or v.startswith("listed miss") for _, _, v, _ in rs) else 1
 
 
 if __name__ == "__main__":

@@ -18,7 +18,8 @@ After the C function returns, the shim raises CallbackError from the kept except
 A ring that does not start: LatchingPlant, the plant whose first `dead_starts` starts latch
 (the ring's common-mode state, docs/failures/dco-ring-latched-start.md): no DCO edge until
 en_dco falls again.  A frequency step: Shim.step_at(access, fraction) changes the plant's
-period offset from that access on (the period times 1 / (1 + fraction)).
+period offset from that access on (the period times 1 / (1 + fraction)); Shim.offset_at(access,
+offset_s) sets the offset itself (a table that moved while the ring was parked in standby).
 
 The check_* functions hold a run to its expectation and raise ExpectationError (an
 AssertionError) when it is not met; tests/test_firmware.py drives them.
@@ -47,7 +48,8 @@ LOCK_ERR_S = 20e-12           # the lock rows' window on the detector's input ti
 CLAIM_WINDOWS = 2             # lock windows of STATUS.locked a claim rests on (the C code's)
 
 # result codes (asrota_bringup.h)
-OK, ERR_IO, ERR_ARG, ERR_NO_LOCK, ERR_CAL, ERR_RATIO, ERR_LOST_LOCK, ERR_LOL_RECOVERY = range(8)
+(OK, ERR_IO, ERR_ARG, ERR_NO_LOCK, ERR_CAL, ERR_RATIO, ERR_LOST_LOCK, ERR_LOL_RECOVERY,
+ ERR_STANDBY) = range(9)
 
 
 def header_define(name: str, path: Path = HEADER) -> int:
@@ -159,6 +161,8 @@ def library(path: Path = LIB_PATH):
         "asrota_walk_ratios": [P(Dev), P(WalkReport)],
         "asrota_watch_lock": [P(Dev), P(Config), U32, P(LolReport)],
         "asrota_stop": [P(Dev)],
+        "asrota_standby": [P(Dev)],
+        "asrota_wake": [P(Dev), P(Config), P(LockReport), P(U32)],
         "asrota_status_name": [ctypes.c_int],
     }
     for name, args in sig.items():
@@ -229,8 +233,8 @@ class LatchingPlant(loop.Plant):
             self.latched = False
 
 
-REC = ("kind", "addr", "data", "en_dco", "div_rstb", "band", "fc", "fc_req", "locked", "lol",
-       "ovf", "state", "offset_s", "period_s")
+REC = ("kind", "addr", "data", "en_dco", "div_rstb", "band", "word", "fc", "fc_req", "locked",
+       "lol", "ovf", "state", "fallback", "offset_s", "period_s")
 
 
 class Shim:
@@ -242,8 +246,8 @@ class Shim:
     dead_starts   starts of the ring that latch (LatchingPlant)
 
     rec[name] per access (REC): the access (kind "r"/"w", addr, data read or written) and the
-    logic's outputs after its edge, the plant's period offset and DCO period in force after
-    it.  Access i (0-based) is the plant's reference cycle i and the C code's access i + 1."""
+    logic's outputs after its edge (word: the fine word; fallback: STATUS.fallback), the
+    plant's period offset and DCO period in force after it.  Access i (0-based) is the plant's reference cycle i and the C code's access i + 1."""
 
     def __init__(self, params, *, seed: int = 1, n_cycles: int = 12000, dead_starts: int = 0,
                  noise=True, lib=None):
@@ -271,7 +275,14 @@ class Shim:
         1 / (1 + fraction)): a frequency step beyond the loop's reach when large enough."""
         if not -0.5 < fraction < 1.0:
             raise ValueError(f"frequency step {fraction!r} out of range")
-        self.steps[int(access)] = T_TARGET / (1.0 + fraction) - T_TARGET
+        self.offset_at(access, T_TARGET / (1.0 + fraction) - T_TARGET)
+
+    def offset_at(self, access: int, offset_s: float) -> None:
+        """From access `access` (0-based) on, the DCO's period offset is offset_s (every code's
+        period moved by it: the table shifted)."""
+        if not (math.isfinite(offset_s) and abs(offset_s) < 0.5 * T_TARGET):
+            raise ValueError(f"period offset {offset_s!r} out of range")
+        self.steps[int(access)] = float(offset_s)
 
     def _cycle(self, kind, addr, data, write) -> None:
         if self.n in self.steps:
@@ -283,9 +294,10 @@ class Shim:
         self.plant.apply(out)
         r = self.rec
         for name, v in (("kind", kind), ("addr", addr), ("data", data), ("en_dco", out.en_dco),
-                        ("div_rstb", out.div_rstb), ("band", out.band), ("fc", out.fc),
-                        ("fc_req", out.fc_req), ("locked", out.locked), ("lol", out.lol),
-                        ("ovf", out.ovf), ("state", out.state),
+                        ("div_rstb", out.div_rstb), ("band", out.band), ("word", out.word),
+                        ("fc", out.fc), ("fc_req", out.fc_req), ("locked", out.locked),
+                        ("lol", out.lol), ("ovf", out.ovf), ("state", out.state),
+                        ("fallback", self.logic.fbk),
                         ("offset_s", self.plant.period_offset_s),
                         ("period_s", self.plant.period)):
             r[name].append(v)
@@ -361,6 +373,16 @@ class Shim:
     def stop(self) -> int:
         return self._call("asrota_stop")
 
+    def standby(self) -> int:
+        return self._call("asrota_standby")
+
+    def wake(self, cfg: Config | None = None) -> tuple[int, dict, int]:
+        """asrota_wake: (result code, lock report, fell_back)."""
+        rep, fb = LockReport(), U32(7)
+        rc = self._call("asrota_wake", ctypes.byref(cfg) if cfg else None, ctypes.byref(rep),
+                        ctypes.byref(fb))
+        return rc, as_dict(rep), int(fb.value)
+
     def col(self, name) -> np.ndarray:
         return np.asarray(self.rec[name])
 
@@ -380,14 +402,14 @@ def reaches_target(p, offset_s: float = 0.0, t=T_TARGET) -> bool:
     return any(_covers(p, b, offset_s, t) for b in range(128))
 
 
-def check_lock(shim: Shim, rc: int, rep: dict, since: int = 0) -> None:
+def check_lock(shim: Shim, rc: int, rep: dict, since: int = 0, search: bool = True) -> None:
     """A lock claimed only where the twin is locked: rc OK and rep locked; the claim resting on
     CLAIM_WINDOWS lock windows of reads (those after the flag's first claim window, which
     the C code does not count); the twin's `locked` high (and ovf low) at every STATUS
     read of that span (before rep lock_at) and to the end of the record; the detector's input
     error within +-LOCK_ERR_S over that span; the band search seen in the twin's state since access
-    `since`, and reported; the band reported the twin's, and one whose fine range reaches
-    4.0 GHz with the plant's period offset."""
+    `since`, and reported (search False: neither); the band reported the twin's, and one whose
+    fine range reaches 4.0 GHz with the plant's period offset."""
     _expect(rc == OK, f"rc {rc}, not OK")
     _expect(rep["locked"] == 1, "no lock claimed")
     at, w = rep["lock_at"], CLAIM_WINDOWS * int(shim.dev.lock_window)
@@ -406,8 +428,12 @@ def check_lock(shim: Shim, rc: int, rep: dict, since: int = 0) -> None:
             f"claim at access {at}: detector error up to {np.nanmax(np.abs(err)) * 1e12:.1f} ps "
             "in its window")
     states = shim.col("state")[since:at]
-    _expect(np.any(states == logic_twin.S_SEARCH) and rep["searched"] == 1,
-            "no band search seen")
+    if search:
+        _expect(np.any(states == logic_twin.S_SEARCH) and rep["searched"] == 1,
+                "no band search seen")
+    else:
+        _expect(not np.any(states == logic_twin.S_SEARCH) and rep["searched"] == 0,
+                "a band search seen (in the twin or reported)")
     band = int(shim.col("band")[at - 1])
     _expect(rep["band"] == band, f"band reported {rep['band']}, the twin's {band}")
     off = float(shim.col("offset_s")[at - 1])
@@ -556,3 +582,152 @@ def check_restart(shim: Shim, rc: int, rep: dict, dead_starts: int, logic_retrie
                                               f"{want_restarts}")
     _expect(rep["retries"] == dead_starts - want_restarts,
             f"{rep['retries']} retries of the logic, expected {dead_starts - want_restarts}")
+
+
+# ---- standby -----------------------------------------------------------------------------
+def ctrl_writes(shim: Shim, since: int = 0) -> list[int]:
+    """Record rows (0-based accesses) of the CTRL writes from `since` on."""
+    kind, addr = shim.rec["kind"], shim.rec["addr"]
+    return [i for i in range(since, shim.n) if kind[i] == "w" and addr[i] == rm.A_CTRL]
+
+
+def check_standby(shim: Shim, rc: int, since: int, ctrl_before: int) -> int:
+    """asrota_standby called at access `since` (the record's row) with CTRL reading
+    ctrl_before: rc OK; one CTRL write, with standby set and every other bit as before (restart
+    0); the entry at the edge
+    after it (the sequencer sees the write one edge later): HOLD for 2 edges with the ring
+    running (en_dco 1) and the divider in reset (div_rstb 0), then STANDBY with the ring parked
+    (en_dco 0, div_rstb 0) to the end of the call; locked low from the entry; the band and
+    fine word of the last running edge kept; STATUS.fallback cleared at the entry.  Returns
+    the entry's row (HOLD's first)."""
+    _expect(rc == OK, f"rc {rc}, not OK")
+    w = ctrl_writes(shim, since)
+    _expect(len(w) == 1, f"{len(w)} CTRL writes, not 1")
+    w = w[0]
+    data = shim.rec["data"][w]
+    before = ctrl_before & ~rm.CTRL_STANDBY
+    _expect(data & rm.CTRL_STANDBY and not data & rm.CTRL_RESTART
+            and data & ~rm.CTRL_STANDBY == before,
+            f"CTRL written {data:#06x}: not standby with the other bits ({before:#06x}) kept")
+    st, en, rb = shim.col("state"), shim.col("en_dco"), shim.col("div_rstb")
+    e = w + 1
+    _expect(st[w] == logic_twin.S_RUN and e + 2 < shim.n,
+            f"the loop not running at the write (state {st[w]}), or the call too short")
+    _expect(list(st[e:e + 2]) == [logic_twin.S_HOLD] * 2 and np.all(en[e:e + 2] == 1)
+            and np.all(rb[e:e + 2] == 0), "no HOLD of 2 edges with the ring running and the "
+                                          "divider in reset after the write")
+    _expect(np.all(st[e + 2:] == logic_twin.S_STANDBY) and np.all(en[e + 2:] == 0)
+            and np.all(rb[e + 2:] == 0), "not in STANDBY, ring parked, from HOLD's end")
+    _expect(np.all(shim.col("locked")[e:] == 0), "locked high in standby")
+    _expect(np.all(shim.col("fallback")[e:] == 0), "STATUS.fallback not cleared at the entry")
+    for name in ("band", "word"):
+        c = shim.col(name)
+        _expect(np.all(c[e:] == c[w]), f"the {name} changed in standby")
+    return e
+
+
+def check_wake(shim: Shim, rc: int, rep: dict, fb: int, since: int, ctrl_before: int, *,
+               fallback: bool, stored: tuple[int, int]) -> int:
+    """asrota_wake called at access `since` in standby with CTRL reading ctrl_before, the
+    loop's stored (band, word) at the entry: rc OK; one CTRL write, with standby clear and the
+    other bits as before (restart 0); the wake at the
+    edge after it (STANDBY -> RELEASE, START 2 edges, ALIGN, RUN, the divider restarted with
+    the ring running, no LOAD).  fallback False: the lock claimed by the checks of a lock with
+    no band search (check_lock, search False), at the stored band, lol 0 and STATUS.fallback 0
+    throughout, fell_back 0, the flag up within WAKE_CLAIMS claim windows of the loop's
+    closing.  fallback True: STATUS.fallback 1 from the fallback edge on and reported, the
+    fallback a LOAD from RUN (no lock flag before it), at most WAKE_CLAIMS claim windows and
+    one edge after the loop closed, then a band search and the checks of a lock (check_lock:
+    the band reaching 4.0 GHz with the plant's offset).  Returns the wake's edge (row)."""
+    _expect(rc == OK, f"rc {rc}, not OK")
+    w = ctrl_writes(shim, since)
+    _expect(len(w) == 1, f"{len(w)} CTRL writes, not 1")
+    w = w[0]
+    data = shim.rec["data"][w]
+    _expect(not data & rm.CTRL_STANDBY and not data & rm.CTRL_RESTART
+            and data == ctrl_before & ~(rm.CTRL_STANDBY | rm.CTRL_RESTART),
+            f"CTRL written {data:#06x}: not a wake with the other bits of {ctrl_before:#06x}")
+    st = shim.col("state")
+    e = w + 1
+    path = [logic_twin.S_RELEASE, logic_twin.S_START, logic_twin.S_START, logic_twin.S_ALIGN,
+            logic_twin.S_RUN]
+    _expect(st[w] == logic_twin.S_STANDBY and list(st[e:e + 5]) == path,
+            f"the wake's path {list(st[w:e + 5])}, not STANDBY then {path}")
+    _expect(shim.col("band")[e] == stored[0] and shim.col("word")[e] == stored[1],
+            "the wake did not start from the stored band and word")
+    cw = int(shim.dev.claim_window)
+    run0 = e + 4                                   # the first RUN row: the loop closed
+    locked, fbk, lol = shim.col("locked"), shim.col("fallback"), shim.col("lol")
+    if not fallback:
+        _expect(fb == 0, f"fell_back {fb}, not 0")
+        check_lock(shim, OK, rep, since=w, search=False)
+        _expect(not np.any(st[e:] == logic_twin.S_LOAD), "a LOAD after the wake")
+        _expect(np.all(fbk[w:] == 0) and np.all(lol[w:] == 0),
+                "STATUS.fallback or lol high after the wake")
+        rise = int(np.argmax(locked[e:] == 1)) + e
+        _expect(locked[rise] == 1 and rise - run0 <= rm.WAKE_CLAIMS * cw,
+                f"the flag rose {rise - run0} edges after the loop closed, over "
+                f"{rm.WAKE_CLAIMS} claim windows")
+        _expect(rep["band"] == stored[0], f"locked at band {rep['band']}, stored {stored[0]}")
+        return e
+    _expect(fb == 1, f"fell_back {fb}, not 1")
+    loads = np.nonzero(st[e:] == logic_twin.S_LOAD)[0]
+    _expect(loads.size > 0, "no fallback (no LOAD after the wake)")
+    f = int(loads[0]) + e
+    _expect(st[f - 1] == logic_twin.S_RUN and np.all(locked[e:f] == 0)
+            and f - run0 <= rm.WAKE_CLAIMS * cw + 1,
+            f"the fallback at row {f}, {f - run0} edges after the loop closed: not from RUN "
+            f"unlocked within {rm.WAKE_CLAIMS} claim windows")
+    _expect(np.all(fbk[f:] == 1) and np.all(fbk[w:f] == 0),
+            "STATUS.fallback not set at the fallback and kept")
+    check_lock(shim, OK, rep, since=f, search=True)
+    return e
+
+
+def divider_fc(shim: Shim, access: int) -> int:
+    """The fc the divider holds after C access `access` (1-based): fc at the pins at the last
+    edge that held it in reset (div_rstb low: the divider takes its reset with the fc at its
+    pins) or the last fc_req toggle, whichever came later."""
+    fc, req, rb = shim.col("fc"), shim.col("fc_req"), shim.col("div_rstb")
+    held = rm.FC_RESET
+    for i in range(min(access, shim.n)):
+        toggled = req[i] != (req[i - 1] if i else 0)
+        if not rb[i] or (toggled and rb[i]):
+            held = int(fc[i])
+    return held
+
+
+def check_fc_whole(shim: Shim) -> None:
+    """fc lands whole through divider resets: fc never changes at an edge that holds the
+    divider in reset (div_rstb low after it) or within FC_HOLD edges of its release, nor
+    within FC_HOLD + 1 edges of the last change; after each change, at the next edge, either
+    fc_req toggles with fc steady and the divider released, or the divider goes into reset
+    (it takes the code at its pins); fc_req toggles only so, or falls to 0 at a reset."""
+    fc, req, rb = shim.col("fc"), shim.col("fc_req"), shim.col("div_rstb")
+    prev_fc, prev_req, prev_rb, last, rel = rm.FC_RESET, 0, 0, None, None
+    for i in range(len(fc)):
+        if rb[i] and not prev_rb:
+            rel = i
+        if fc[i] != prev_fc:
+            _expect(rb[i] == 1, f"fc changed at access {i} with the divider held in reset")
+            _expect(rel is not None and i - rel >= rm.FC_HOLD,
+                    f"fc changed at access {i}, {None if rel is None else i - rel} edges "
+                    "after the divider's release")
+            _expect(last is None or i - last >= rm.FC_HOLD + 1,
+                    f"fc changed at access {i}, {None if last is None else i - last} edges "
+                    "after the last change")
+            if i + 1 < len(fc):
+                _expect(fc[i + 1] == fc[i] and (rb[i + 1] == 0 or req[i + 1] != req[i]),
+                        f"no fc_req toggle or divider reset one edge after the change at {i}")
+            last = i
+        elif req[i] != prev_req:
+            _expect(last == i - 1 or (rb[i] == 0 and req[i] == 0),
+                    f"fc_req toggled at access {i} with no fc change before")
+        prev_fc, prev_req, prev_rb = fc[i], req[i], rb[i]
+
+
+def drift_offset_s(p, band: int) -> float:
+    """The standby drift of the cases: the table's fine range at `band` plus one band step
+    (the LSB's), so that no fine word of the stored band reaches 4.0 GHz whatever the stored
+    word (more than a band, beyond the loop's reach)."""
+    return (dco.period_s(p, band, 32) - dco.period_s(p, band, 0)) + float(p.dt_band_s[0])
