@@ -4,7 +4,8 @@ The C99 code that brings Asrota up through its register port (`firmware/asrota_b
 in `firmware/asrota_bringup.h`, register names from `firmware/asrota_regs.h`, generated from
 the register table).  It powers up, starts the band search, waits for lock with a bounded
 count, sets each of the 33 fabric ratios, recovers from a loss of lock, restarts a ring that
-does not start and reports a failed calibration with an error code and no lock claimed.  It
+does not start and reports a failed calibration with an error code and no lock claimed; it
+puts the loop in standby and wakes it at the stored lock point (below, "Standby").  It
 runs here against the model closed around the logic's twin through a ctypes shim
 (`firmware/shim.py`); it has not run on silicon, on the RTL in a simulator, or on transistors.
 
@@ -39,12 +40,15 @@ bounded count of accesses; no loop runs without a bound.
 | `asrota_ratio_settle` | reads STATUS until fc_busy reads 0, at most 4 (FC_HOLD + 1) = 36 reads | `ASROTA_ERR_RATIO` when it stays 1 (the loop idle: div_rstb low; a start or a band search under way) |
 | `asrota_walk_ratios` | `asrota_set_ratio` for all 33 rows of the ratio table (3 to 24), STATUS checked after each, then back to ratio 3 (`ASROTA_FC_RESET`) | `ASROTA_ERR_LOST_LOCK` when lock fell during the walk |
 | `asrota_watch_lock` | reads STATUS up to `watch` times; at a loss (lol or locked low): clears lol, restarts with a band search, waits for lock, clears a lol raised while it reacquired, and checks that lol stays low and lock holds over one more lock window | `ASROTA_OK` (no loss, or relocked), `ASROTA_ERR_LOL_RECOVERY` (DCO stopped) |
+| `asrota_standby` | CTRL read and written with standby set, the other bits kept; STATUS until state is STANDBY (16 reads at most) | `ASROTA_ERR_STANDBY` with the request withdrawn (CTRL written again without it) when STANDBY is not reached |
+| `asrota_wake` | STATUS read (standby must be 1), LOCKWIN.W and LOCKCLAIM.W read, CTRL written with standby clear, the other bits kept; the lock claim as after a start, within 8 + 4 LOCKCLAIM.W + `lock_wait` reads | `ASROTA_OK` with the lock claimed and `*fell_back` (STATUS.fallback); `ASROTA_ERR_STANDBY` (nothing written) outside standby; `ASROTA_ERR_CAL` / `ASROTA_ERR_NO_LOCK` with the DCO stopped |
 | `asrota_stop` | CTRL = 0, then STATUS until the sequencer is idle (8 reads at most) | |
 | `asrota_ratio_eighths`, `asrota_ratio_entry` | the compiled ratio table | |
 
 Result codes: `ASROTA_OK` 0, `ASROTA_ERR_IO` 1, `ASROTA_ERR_ARG` 2, `ASROTA_ERR_NO_LOCK` 3,
 `ASROTA_ERR_CAL` 4, `ASROTA_ERR_RATIO` 5, `ASROTA_ERR_LOST_LOCK` 6,
-`ASROTA_ERR_LOL_RECOVERY` 7 (`asrota_status_name` gives each a short name).
+`ASROTA_ERR_LOL_RECOVERY` 7, `ASROTA_ERR_STANDBY` 8 (`asrota_status_name` gives each a short
+name).
 
 **The lock claim** rests on STATUS.locked read high, with ovf low, on every read of two lock
 windows (2 LOCKWIN.W reads, 128 with the reset), after the flag has been read high over a claim
@@ -87,6 +91,62 @@ start": the same signature), so the code has no error code of its own for a dead
 that stays in ovf after every restart is a failed calibration, `ASROTA_ERR_CAL`, and the
 report gives the logic's retries it used.  A failed calibration thus costs 1 + `restarts`
 starts.
+
+## Standby
+
+The register map's "Standby": CTRL.standby = 1 is taken in the running state only; the
+sequencer holds the divider in reset for 2 edges with the ring running (HOLD), then parks the
+ring (STANDBY) with the band, fine word, integrator and gear kept.  `asrota_standby` writes the
+bit with the other CTRL bits as they read (restart, a pulse, written 0) and polls STATUS until
+state is STANDBY: 4 reads from the running state, 16 at most (room for a band correction's
+restart).  When the loop does not run (idle, a start, a band search, a retry) it withdraws the
+request, so that the sequencer does not take it at a later RUN, and returns
+`ASROTA_ERR_STANDBY`.  `asrota_wake` reads STATUS first and returns `ASROTA_ERR_STANDBY`
+without a write when STATUS.standby is 0; else it clears the bit and waits for the lock claim
+of a start (the flag over a claim window, then over two lock windows, ovf low).  Its bound is
+the wake's path (8 edges, with room), the WAKE_CLAIMS = 4 claim windows the logic gives the
+stored point before it falls back, and a start's lock wait for the fallback's band search and
+lock.  `*fell_back` is STATUS.fallback at the end (1: the stored point did not lock in time and
+the logic searched the band again).  It writes no CTRL.restart: a failed wake ends with the DCO
+stopped, and the caller powers up again.  A RATIO write pending at the entry lands as at any
+divider reset (the divider takes the code at its pins); in standby `asrota_set_ratio` gives
+`ASROTA_ERR_RATIO` without a write (STATUS.fc_busy stays 1), and a raw `asrota_ratio_write` is
+kept in RATIO and goes out after the wake's release hold.
+
+The cases (tests/test_firmware.py, the model and the twin, fixed seeds; the results table
+below, run of the commit named there):
+- a wake at each corner's table, four seeds (cases 9 to 12): `check_standby` (one CTRL write,
+  the other bits kept; HOLD for 2 edges with en_dco 1 and div_rstb 0, then STANDBY with the
+  ring parked; band and word kept; locked low; STATUS.fallback cleared) and `check_wake`
+  (RELEASE, START 2 edges, ALIGN, RUN from the stored band and word, no LOAD and no SEARCH,
+  the checks of a lock, lol and STATUS.fallback 0 throughout, `fell_back` 0, the flag within 4
+  claim windows of the loop's closing, locked at the stored band);
+- a wake after the DCO's table moved in standby by the fine range at the stored band plus one
+  band step (8.60 ps at tt, 13.08 ps at ss, 5.53 ps at ff), slower and faster: no word of the
+  stored band reaches 4.0 GHz and the moved table does (both checked); the fallback (a LOAD
+  from RUN within 4 claim windows, STATUS.fallback from there), a band search and the checks
+  of a lock in another band, `fell_back` 1;
+- RATIO 0x38 written (`asrota_ratio_write`) just before `asrota_standby`, at each corner: fc
+  changes once, never with the divider in reset nor within a hold after its release
+  (`check_fc_whole`), the divider's code goes from 0x05 to 0x38 only and is 0x38 after the
+  wake; RATIO 0x2B written in standby (tt): kept, out FC_HOLD edges or more after the release;
+- refusals and bounds: a standby of an idle loop (16 polls, the request withdrawn,
+  `ASROTA_ERR_STANDBY`), a wake of a running loop (one STATUS read, no write), NULL arguments,
+  a wake whose lock wait runs out (`ASROTA_ERR_NO_LOCK` after 8 + 4 LOCKCLAIM.W + 1 reads,
+  the DCO stopped); wrong expectations that must fail; two deliberate bugs (standby reported at
+  HOLD; the fallback read before the wait).
+
+**Listed misses** (strict xfail in tests/test_firmware.py, so that a change that meets them
+shows): the wake at ss with case 10 (seed 21) falls back to a band search (which locks): the
+wake's first detector error at ss is about 100 ps (about 50 ps at tt, 22 ps at ff, on these
+tables), the stored tracking gains (GAIN 3 / 4) take some 25 cycles to pull it in, and the flag
+rises about 64 edges after the loop closes, at the end of the 4 claim windows the logic gives
+it; in a design run of seeds 1 to 8 at ss (2026-12-22, the code of this section) 4 of 8 wakes
+fell back, none at tt or ff.  The watch (WAKE_CLAIMS, rtl/sequencer.sv) is the logic's, not
+this code's.  And the power-up at tt with seed 13 (the first start of wake case 12) claims lock
+over a window whose detector error reaches 20.8 ps, over the lock rows' 20 ps: the claim rule
+(above) misses at a seed outside the 30 power-ups it was set on; the standby cases take their
+start as locked from the code's result (rc and the claim), not from `check_lock`.
 
 ## The shim
 
@@ -142,7 +202,8 @@ four deliberate bugs, each patched into a copy of the source (its first line say
 built with the same flags, that the checks must catch: a lock claimed at the first locked
 read, a claim that counts the flag's first claim window, ratios set without waiting for the
 hold, and a recovery that clears lol only after the relock; and the results table's
-generator (below) run whole.  The file takes about 12 s.
+generator (below) run whole.  The file takes about 25 s (with the standby cases, 2026-12-22,
+on a loaded machine).
 
 ## Results
 
@@ -152,6 +213,62 @@ simulation and no layout figure.  The block tables are the model bench's block r
 schematics (tests/cases/blocks_<corner>.json, written again on 1588f5f, 2026-12-22 09:37 to
 09:58 UTC, every parameter as before), loaded as the logic bench loads them: the DCO anchored at
 the lock code each table records (model.dco.at_lock_code, since d4befa6).
+
+Run 2026-12-22 22:03 UTC, commit 9dfa34a, 6.3 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases with the DCO anchored at their recorded lock codes (logic_loop.load_table).
+
+| corner | case | verdict | result (counts in accesses, 4 ns each) |
+|---|---|---|---|
+| tt_0p70_25c | power-up, band search, lock | met | claim 300 after enable (1.20 us), band 53, word 22.39 |
+| tt_0p70_25c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 400 accesses; fabric periods by the divider equation |
+| tt_0p70_25c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
+| tt_0p70_25c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 53 to 56, relock 296 |
+| tt_0p70_25c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 53 to 50, relock 299 |
+| tt_0p70_25c | ring dead at its first start | met | logic retries 1, restarts 0, claim 441 |
+| tt_0p70_25c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 584 |
+| tt_0p70_25c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 336 accesses, no lock |
+| tt_0p70_25c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 585 accesses, no lock |
+| tt_0p70_25c | wake at the stored point, case 9 | met | claim 197 after the wake write, band 53 to 53, fell_back 0, search 0 |
+| tt_0p70_25c | wake at the stored point, case 10 | met | claim 213 after the wake write, band 53 to 53, fell_back 0, search 0 |
+| tt_0p70_25c | wake at the stored point, case 11 | met | claim 197 after the wake write, band 53 to 53, fell_back 0, search 0 |
+| tt_0p70_25c | wake at the stored point, case 12 | met | claim 197 after the wake write, band 53 to 53, fell_back 0, search 0 |
+| tt_0p70_25c | wake after a drift of +8.60 ps in standby | met | fell_back 1, band 53 to 50, claim 368 after the wake write |
+| tt_0p70_25c | wake after a drift of -8.60 ps in standby | met | fell_back 1, band 53 to 56, claim 364 after the wake write |
+| tt_0p70_25c | RATIO 0x38 written just before standby | met | the divider holds 0x38 after the wake, rc 0 |
+| ss_0p665_100c | power-up, band search, lock | met | claim 294 after enable (1.18 us), band 17, word 25.20 |
+| ss_0p665_100c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 400 accesses; fabric periods by the divider equation |
+| ss_0p665_100c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
+| ss_0p665_100c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 17 to 19, relock 296 |
+| ss_0p665_100c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 18 to 16, relock 328 |
+| ss_0p665_100c | ring dead at its first start | met | logic retries 1, restarts 0, claim 435 |
+| ss_0p665_100c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 578 |
+| ss_0p665_100c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 326 accesses, no lock |
+| ss_0p665_100c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 530 accesses, no lock |
+| ss_0p665_100c | wake at the stored point, case 9 | met | claim 213 after the wake write, band 17 to 17, fell_back 0, search 0 |
+| ss_0p665_100c | wake at the stored point, case 10 | listed miss (MISS: fell_back 1, not 0) | claim 363 after the wake write, band 18 to 17, fell_back 1, search 1 |
+| ss_0p665_100c | wake at the stored point, case 11 | met | claim 213 after the wake write, band 17 to 17, fell_back 0, search 0 |
+| ss_0p665_100c | wake at the stored point, case 12 | met | claim 213 after the wake write, band 18 to 18, fell_back 0, search 0 |
+| ss_0p665_100c | wake after a drift of +13.08 ps in standby | met | fell_back 1, band 17 to 14, claim 358 after the wake write |
+| ss_0p665_100c | wake after a drift of -13.08 ps in standby | met | fell_back 1, band 18 to 21, claim 363 after the wake write |
+| ss_0p665_100c | RATIO 0x38 written just before standby | met | the divider holds 0x38 after the wake, rc 0 |
+| ff_0p735_0c | power-up, band search, lock | met | claim 306 after enable (1.22 us), band 104, word 20.69 |
+| ff_0p735_0c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 400 accesses; fabric periods by the divider equation |
+| ff_0p735_0c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
+| ff_0p735_0c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 104 to 108, relock 302 |
+| ff_0p735_0c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 104 to 99, relock 306 |
+| ff_0p735_0c | ring dead at its first start | met | logic retries 1, restarts 0, claim 447 |
+| ff_0p735_0c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 590 |
+| ff_0p735_0c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 333 accesses, no lock |
+| ff_0p735_0c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 639 accesses, no lock |
+| ff_0p735_0c | wake at the stored point, case 9 | met | claim 181 after the wake write, band 104 to 104, fell_back 0, search 0 |
+| ff_0p735_0c | wake at the stored point, case 10 | met | claim 197 after the wake write, band 104 to 104, fell_back 0, search 0 |
+| ff_0p735_0c | wake at the stored point, case 11 | met | claim 181 after the wake write, band 104 to 104, fell_back 0, search 0 |
+| ff_0p735_0c | wake at the stored point, case 12 | met | claim 197 after the wake write, band 104 to 104, fell_back 0, search 0 |
+| ff_0p735_0c | wake after a drift of +5.53 ps in standby | met | fell_back 1, band 104 to 101, claim 375 after the wake write |
+| ff_0p735_0c | wake after a drift of -5.53 ps in standby | met | fell_back 1, band 104 to 107, claim 372 after the wake write |
+| ff_0p735_0c | RATIO 0x38 written just before standby | met | the divider holds 0x38 after the wake, rc 0 |
+
+The first nine rows of each corner are as in the run before, figure for figure; the standby
+rows are new (above, "Standby"; the ss row of case 10 is the listed miss).  The run before:
 
 Run 2026-12-22 15:41 UTC, commit c9182ca, 3.0 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases with the DCO anchored at their recorded lock codes (logic_loop.load_table).
 
@@ -186,7 +303,7 @@ Run 2026-12-22 15:41 UTC, commit c9182ca, 3.0 s; source: model and logic twin (m
 | ff_0p735_0c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 639 accesses, no lock |
 
 Every figure as in the run before except the walk's accesses (400, was 339): set_ratio polls
-STATUS.fc_busy instead of counting accesses (above).  The run before:
+STATUS.fc_busy instead of counting accesses (above).  The run before that:
 
 Run 2026-12-22 10:03 UTC, the merged tree of a8b80cf (the claim windows of e7e5dc8 with the anchored loader of d4befa6), 1.9 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases with the DCO anchored at their recorded lock codes (logic_loop.load_table).
 
@@ -235,3 +352,5 @@ Before, on the same day: with the claim windows and the tables as written (e7e5d
 - A preset start (CTRL.preset), open-loop mode and the gains are not used by the bring-up:
   it starts with a band search and the reset gains.
 - No interrupt, no bus timing and no multi-device use: one device, polled.
+- Standby and wake have run against the twin only (above), not against the RTL in a simulator
+  through this code; the logic bench runs its own standby cases on the RTL (docs/logic.md).
