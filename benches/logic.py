@@ -23,6 +23,10 @@ Cases (benches/logic/logic_loop.py; fixed seeds):
   deadstart the typical table, band search from enable with the ring latched at its first
             start (no feedback edge) and alive from the second (4.8 us): the logic's retry
             must start it again and lock
+  standby   the typical table, band search from enable, locked, CTRL.standby written at
+            cycle 600 and cleared at 700 (enable kept): standby_wake as it is (4 us), and
+            standby_drift with the DCO's period moved in standby, at cycle 610, by the fine
+            range at the lock band plus one band step (5.2 us; logic_loop.standby_cases)
 Figures (model and logic: the RTL around the model; no transistor and no layout figure):
   lock_us         the worst lock time over the lock cases and the dead-start case (enable to
                   the cycle from which the lock flag stays up and the detector's error stays
@@ -39,6 +43,16 @@ Figures (model and logic: the RTL around the model; no transistor and no layout 
                   a `note:` line a case gives the cycles from the step, the ramp's start (or
                   enable) to lol, and the worst step
   reset_unknown   unknown or floating output bits after reset in Icarus (tests/test_rtl.py)
+  wake_lock_cycles, wake_trials, wake_fallback
+                  the standby_wake case: reference cycles from the edge that sees standby = 0
+                  to the edge from which the lock flag stays up (failed when the case was not
+                  locked before the standby, did not enter it, did not wake at that edge,
+                  raised lol or is not locked at its end); band-search trials after that edge
+                  (0 without a fallback); 1 when STATUS.fallback rose after it
+  drift_fallback, drift_locked, drift_lock_cycles
+                  the standby_drift case: 1 when the wake fell back to a band search; 1 when
+                  the case ends locked with the detector's error within +-20 ps; the cycles as
+                  wake_lock_cycles (logic_loop.standby_figures)
 Prints only figures and `note:` lines; the cocotb and Icarus logs go to $SIGNOFF_DIR (or
 build/logic/ outside signoff).  Exits non-zero when a simulation fails.
 
@@ -72,7 +86,9 @@ CORNERS = ("tt_0p70_25c", "ss_0p665_100c", "ff_0p735_0c")
 CASES = ROOT / "tests" / "cases"
 RTL = [ROOT / "rtl" / f for f in ("pi_filter.sv", "dsm.sv", "fb_count.sv", "lock_detect.sv", "band_search.sv",
                                   "sequencer.sv", "regs.sv", "asrota_ctrl.sv")]
-FIGURES = ("lock_us", "offrange_flag", "unlock_flag", "reset_unknown")
+FIGURES = ("lock_us", "offrange_flag", "unlock_flag", "reset_unknown", "wake_lock_cycles",
+           "wake_trials", "wake_fallback", "drift_fallback", "drift_locked", "drift_lock_cycles")
+STANDBY_FIGURES = FIGURES[4:]
 
 
 def work_dir() -> Path:
@@ -138,8 +154,8 @@ def main(argv=None) -> int:
     if tables is not None:
         start = time.time()
         try:
-            results = run_cocotb(logic_loop.cases(tables) + logic_loop.deadstart_cases(tables),
-                                 work)
+            results = run_cocotb(logic_loop.cases(tables) + logic_loop.deadstart_cases(tables)
+                                 + logic_loop.standby_cases(tables), work)
         except Exception as exc:      # noqa: BLE001 - a run that cannot finish fails
             spice.note(f"logic run: {type(exc).__name__}: {str(exc)[:200]}")
             results = None
@@ -187,6 +203,22 @@ def main(argv=None) -> int:
                 spice.note(f"{r['name']}: {starts} starts, lock "
                            f"{'never' if t is None else f'{t:.3f} us'}, ovf {max(r['ovf'])}, "
                            f"lol {max(r['lol'])} (in lock_us)")
+            try:
+                sf = logic_loop.standby_figures(results)
+            except logic_loop.CaseError as exc:
+                spice.note(f"standby cases: {exc}")
+                sf, status = {}, 1
+            for name in STANDBY_FIGURES:
+                figs[name] = sf.get(name)
+            for r in (r for r in results if r["kind"] == "standby"):
+                seen = logic_loop.WAKE_CYCLE + 1
+                first = next((d for d in r["dt_ps"][seen + 4:] if d is not None), None)
+                why = sf.get("_why", {}).get(r["name"], "")
+                spice.note(f"{r['name']}: first detector error after the wake's RUN "
+                           f"{'none' if first is None else f'{first:.1f} ps'}, band "
+                           f"{r['band'][logic_loop.STANDBY_CYCLE]} to {r['band'][-1]}, lol "
+                           f"{max(r['lol'])}, fallback {max(r['fallback'][seen:])}"
+                           f"{', MISS: ' + why if why else ''}")
             spice.note(f"{len(results)} cases, {sum(len(r['up']) for r in results)} cycles, "
                        f"{time.time() - start:.0f} s")
     try:

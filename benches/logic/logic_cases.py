@@ -11,7 +11,8 @@ at the rising reference edge drives `up` (1 ps after clk_ref rises), the case's 
 (each rise at its time against the logic's falling edge, high for n_div/2 DCO periods),
 clk_ref falls (every flop of the RTL is negedge clk_ref), then the RTL's en_dco, div_rstb,
 band, fine (its ones), dsm, locked, lol and ovf go to the plant for the rest of the cycle
-(with the fine word word_q and the gains kp_f, ki_f, read inside the top, in the record); a
+(with the fine word word_q, the gains kp_f, ki_f, the sequencer's state and STATUS.fallback
+(fbk), read inside the top, in the record); a
 case with stop_after_lol ends that many cycles after lol rises.
 """
 from __future__ import annotations
@@ -128,7 +129,8 @@ async def _run_case(dut, case: dict) -> dict:
                         ("fine", fine), ("dsm", dsm), ("locked", _int(dut.locked)),
                         ("lol", _int(dut.lol)), ("ovf", _int(dut.ovf)),
                         ("word", _int(dut.word_q)), ("kp_f", _int(dut.kp_f)),
-                        ("ki_f", _int(dut.ki_f))):
+                        ("ki_f", _int(dut.ki_f)), ("state", _int(dut.state)),
+                        ("fallback", _int(dut.fbk))):
             rec[name].append(v)
         rec["dt_ps"].append(None if plant.last_dt != plant.last_dt else plant.last_dt * 1e12)
         if logic_loop.stop_now(case, rec["lol"]):

@@ -39,6 +39,21 @@ Figures (benches/logic.py prints them):
                  ovf rises with the fine word at its end, and lol rises the edge after
                  (ramp_case); the wrong-band case (a preset start far off frequency) when lol
                  rises and `locked` is never 1
+  standby figures (standby_figures; the standby cases, standby_cases, on the typical table:
+                 locked, CTRL.standby written at STANDBY_CYCLE, cleared at WAKE_CYCLE):
+    wake_lock_cycles   reference cycles from the edge that sees standby = 0 (the one after
+                       the clearing write's) to the first edge from which `locked` stays 1 to
+                       the case's end; none when the case was not locked before standby, did
+                       not reach STANDBY, did not wake by RELEASE at that edge, raised lol
+                       anywhere, or is not locked at its end
+    wake_trials        band-search trials after that edge (divider restarts in SEARCH)
+    wake_fallback      1 when STATUS.fallback rose after that edge, else 0
+    drift_fallback     the same, in the drift case (the table moved by DRIFT: the fine range
+                       at the lock band plus one band step, while the ring is parked)
+    drift_locked       1 when the drift case ends locked with the detector's error within
+                       +-20 ps (lock_cycle with the errors) after the wake, else 0
+    drift_lock_cycles  as wake_lock_cycles, in the drift case (lol may rise there: the
+                       watch's cause of the fallback)
 run_twin(case) runs a case with the logic's Python twin in place of the RTL (the same plant
 and record; tests/cocotb/test_logic_bench.py shows it equal to the RTL's record).
 """
@@ -58,6 +73,9 @@ from model import register_map as rm  # noqa: E402  (the one register-map table)
 A_CTRL, A_BAND, A_FINE = rm.A_CTRL, rm.A_BAND, rm.A_FINE
 CTRL_ENABLE = rm.CTRL_ENABLE         # enable, band search (no preset)
 CTRL_PRESET = rm.CTRL_PRESET
+CTRL_STANDBY = rm.CTRL_STANDBY
+S_HOLD, S_STANDBY, S_RELEASE, S_SEARCH = (rm.STATE[n] for n in ("HOLD", "STANDBY", "RELEASE",
+                                                                 "SEARCH"))
 
 T_TARGET = 250e-12                   # 4.0 GHz
 LOCK_CYCLES = 900                    # a lock case: 3.6 us
@@ -91,6 +109,13 @@ RAMP_CYCLES = RAMP_START_CYCLE + 33 * RAMP_CYCLES_PER_UNIT
                                      # at most: the whole fine range, whatever the lock word
 STOP_AFTER_LOL = 50                  # a ramp case ends this many cycles after lol rises
 WORD_MAX = 8192                      # the fine word's ends: 0 and 32.0 units (1/256 unit)
+STANDBY_CYCLE = 600                  # the standby cases: CTRL.standby written (the lock cases
+                                     # lock within 1.3 us: 325 cycles)
+WAKE_CYCLE = 700                     # CTRL.standby cleared: 100 cycles (400 ns) of standby
+WAKE_CASE_CYCLES = 1000              # the wake case: 300 cycles after the wake
+DRIFT_CASE_CYCLES = 1300             # the drift case: the fallback's search and lock too
+DRIFT_CYCLE = STANDBY_CYCLE + 10     # the table moves here, the ring parked (STANDBY)
+STANDBY_SEEDS = (102, 103)           # apart from the seeds of cases() and the dead start
 
 
 class CaseError(ValueError):
@@ -230,6 +255,35 @@ def deadstart_cases(tables: dict) -> list[dict]:
              "dead_starts": 1}]
 
 
+def drift_offset_s(p) -> float:
+    """The drift case's period offset: the fine range at the table's lock band plus one band
+    step (the LSB's), so that no word of the stored band reaches 4.0 GHz, whatever the stored
+    word (more than a band, beyond the loop's reach); the DCO slower."""
+    from model import dco
+    band = int(dco.lock_code(p)[0])
+    return (dco.period_s(p, band, 32) - dco.period_s(p, band, 0)) + float(p.dt_band_s[0])
+
+
+def standby_cases(tables: dict) -> list[dict]:
+    """The standby cases on the typical table (or the first one): band search from enable at
+    BAND preset 64, CTRL.standby written at STANDBY_CYCLE and cleared at WAKE_CYCLE (enable
+    kept); "standby_wake" as it is, "standby_drift" with the DCO's period moved by
+    drift_offset_s at DRIFT_CYCLE, in standby."""
+    if not tables:
+        raise CaseError("no tables")
+    base = tables.get("tt_0p70_25c") or next(iter(tables.values()))
+    writes = [[0, A_BAND, 64], [ENABLE_CYCLE, A_CTRL, CTRL_ENABLE],
+              [STANDBY_CYCLE, A_CTRL, CTRL_ENABLE | CTRL_STANDBY],
+              [WAKE_CYCLE, A_CTRL, CTRL_ENABLE]]
+    return [{"name": "standby_wake", "kind": "standby", "params": base.to_dict(),
+             "cycles": WAKE_CASE_CYCLES, "seed": STANDBY_SEEDS[0],
+             "ref_phase_s": REF_PHASES[1], "writes": writes, "step": None},
+            {"name": "standby_drift", "kind": "standby", "params": base.to_dict(),
+             "cycles": DRIFT_CASE_CYCLES, "seed": STANDBY_SEEDS[1],
+             "ref_phase_s": REF_PHASES[1], "writes": writes,
+             "step": [DRIFT_CYCLE, drift_offset_s(base)]}]
+
+
 # ---- the plant -------------------------------------------------------------------------------
 @dataclass
 class Plant:
@@ -339,13 +393,14 @@ class Plant:
 
 
 RECORD = ("up", "en_dco", "div_rstb", "band", "fine", "dsm", "locked", "lol", "ovf", "word",
-          "kp_f", "ki_f", "dt_ps", "fb")
+          "kp_f", "ki_f", "dt_ps", "fb", "state", "fallback")
 
 
 def plant_for(case: dict):
     """The case's plant (its table, seed, reference phase, step, ramp, dead starts) and its
     register writes {cycle: (address, data)}; a case without exactly one CTRL.enable write
-    raises CaseError."""
+    (a CTRL write that sets enable after none, or after one that cleared it: a standby case's
+    later writes keep enable) raises CaseError."""
     from model.params import BlockParams
     p = BlockParams.from_dict(case["params"])
     plant = Plant(p, int(case["seed"]), float(case["ref_phase_s"]),
@@ -353,7 +408,13 @@ def plant_for(case: dict):
                   ramp=tuple(case["ramp"]) if case.get("ramp") else None,
                   dead_starts=int(case.get("dead_starts", 0)))
     writes = {int(c): (int(a), int(d)) for c, a, d in case["writes"]}
-    enable = [c for c, (a, d) in writes.items() if a == A_CTRL and d & rm.CTRL_ENABLE]
+    enable, was = [], 0
+    for c in sorted(writes):
+        a, d = writes[c]
+        if a == A_CTRL:
+            if d & rm.CTRL_ENABLE and not was:
+                enable.append(c)
+            was = d & rm.CTRL_ENABLE
     if len(enable) != 1:
         raise CaseError(f"case {case['name']}: one CTRL.enable write expected")
     return plant, writes, enable[0]
@@ -387,7 +448,8 @@ def run_twin(case: dict, logic=None) -> dict:
                         ("band", o.band), ("fine", o.fine), ("dsm", o.dsm),
                         ("locked", o.locked), ("lol", o.lol), ("ovf", o.ovf),
                         ("word", o.word), ("kp_f", kp_f), ("ki_f", ki_f),
-                        ("fb", len(plant.fb_times))):
+                        ("fb", len(plant.fb_times)), ("state", o.state),
+                        ("fallback", logic.fbk)):
             rec[name].append(int(v))
         rec["dt_ps"].append(None if plant.last_dt != plant.last_dt else plant.last_dt * 1e12)
         if stop_now(case, rec["lol"]):
@@ -550,3 +612,62 @@ def unlock_flag(results: list[dict]) -> int:
                         f"ramps), not {len(UNLOCK_STEPS)} steps, {len(RAMPS)} ramps and the "
                         "wrong band")
     return int(all(unlock_case(r)[0] for r in un))
+
+
+def _wake_edge(r: dict) -> tuple[int | None, str]:
+    """The edge that sees standby = 0 (WAKE_CYCLE + 1) of a standby case, or (None, why) when
+    the case was not locked at the standby write, did not enter HOLD at the edge after it,
+    did not reach STANDBY before the wake, or did not go to RELEASE at the wake's edge."""
+    st, locked = list(r["state"]), list(r["locked"])
+    e, seen = STANDBY_CYCLE + 1, WAKE_CYCLE + 1
+    if len(st) <= seen:
+        raise CaseError(f"case {r['name']}: {len(st)} cycles, the wake at {seen}")
+    if locked[STANDBY_CYCLE] != 1:
+        return None, "not locked at the standby write"
+    if st[e] != S_HOLD or S_STANDBY not in st[e:seen]:
+        return None, f"no entry (state {st[e]} after the write, STANDBY not reached)"
+    if st[seen - 1] != S_STANDBY or st[seen] != S_RELEASE:
+        return None, f"no wake at edge {seen} (state {st[seen - 1]} then {st[seen]})"
+    return seen, ""
+
+
+def search_trials(r: dict, since: int) -> int:
+    """Band-search trials from cycle `since` on: edges in SEARCH at which div_rstb falls (each
+    trial restarts the divider)."""
+    st, rb = list(r["state"]), list(r["div_rstb"])
+    return sum(1 for k in range(max(since, 1), len(st))
+               if st[k] == S_SEARCH and rb[k] == 0 and rb[k - 1] == 1)
+
+
+def standby_case(r: dict) -> dict:
+    """A standby case's figures (module docstring): lock_cycles (None: failed), trials,
+    fallback, locked (error-checked lock at the end), why (empty when it passed)."""
+    seen, why = _wake_edge(r)
+    if seen is None:
+        return {"lock_cycles": None, "trials": None, "fallback": None, "locked": 0, "why": why}
+    trials = search_trials(r, seen)
+    fallback = int(max(r["fallback"][seen:]))
+    c = lock_cycle(r["locked"])
+    cd = lock_cycle(r["locked"], r["dt_ps"])
+    locked = int(cd is not None and cd > seen)
+    cycles = None if c is None or c <= seen else c - seen
+    why = "" if cycles is not None else "not locked at the end after the wake"
+    return {"lock_cycles": cycles, "trials": trials, "fallback": fallback, "locked": locked,
+            "why": why}
+
+
+def standby_figures(results: list[dict]) -> dict:
+    """wake_lock_cycles, wake_trials, wake_fallback (the wake case: lock_cycles none also when
+    lol rose anywhere in it) and drift_fallback, drift_locked, drift_lock_cycles (the drift
+    case).  There must be exactly the two standby cases."""
+    sb = {r["name"]: r for r in results if r["kind"] == "standby"}
+    if sorted(sb) != ["standby_drift", "standby_wake"] or \
+            sum(r["kind"] == "standby" for r in results) != 2:
+        raise CaseError(f"standby cases {sorted(sb)}, not standby_wake and standby_drift")
+    w, d = standby_case(sb["standby_wake"]), standby_case(sb["standby_drift"])
+    if max(sb["standby_wake"]["lol"]) and w["lock_cycles"] is not None:
+        w["lock_cycles"], w["why"] = None, "lol rose"
+    return {"wake_lock_cycles": w["lock_cycles"], "wake_trials": w["trials"],
+            "wake_fallback": w["fallback"], "drift_fallback": d["fallback"],
+            "drift_locked": d["locked"], "drift_lock_cycles": d["lock_cycles"],
+            "_why": {"standby_wake": w["why"], "standby_drift": d["why"]}}

@@ -491,3 +491,116 @@ def test_cocotb_ramp_fails_on_the_pin_slip(tmp_path):
     (r,) = bench.run_cocotb([case], tmp_path / "run", sources=sources)
     ok, _ = ll.ramp_case(r)
     assert not ok and max(r["ovf"]) == 0
+
+
+# ---- standby cases ----------------------------------------------------------------------
+def standby_result(name="standby_wake", fallback_at=None, lock_at=None, trials=0, lol=None,
+                   bad=None):
+    """A standby result that passes: locked from cycle 300, the standby write at
+    STANDBY_CYCLE (HOLD 2 edges, then STANDBY), the wake seen at WAKE_CYCLE + 1 (RELEASE,
+    START 2, ALIGN, RUN), the lock flag from lock_at (default 60 edges after the wake's edge)
+    to the end; fallback_at: STATUS.fallback from there, with `trials` search trials after it
+    (SEARCH with div_rstb low one edge, high the next); `bad` makes one miss."""
+    n = ll.WAKE_CYCLE + 400
+    seen = ll.WAKE_CYCLE + 1
+    st = [4] * n
+    e = ll.STANDBY_CYCLE + 1
+    st[e:e + 2] = [ll.S_HOLD] * 2
+    st[e + 2:seen] = [ll.S_STANDBY] * (seen - e - 2)
+    st[seen:seen + 5] = [ll.S_RELEASE, 3, 3, 7, 4]
+    rb = [1] * n
+    rb[e:seen] = [0] * (seen - e)
+    fb = [0] * n
+    if fallback_at is not None:
+        fb[fallback_at:] = [1] * (n - fallback_at)
+        k = fallback_at + 4
+        for _ in range(trials):
+            st[k:k + 2] = [ll.S_SEARCH] * 2
+            rb[k] = 0
+            k += 4
+    lock_at = seen + 60 if lock_at is None else lock_at
+    locked = [0] * 300 + [1] * (e - 300) + [0] * (lock_at - e) + [1] * (n - lock_at)
+    if bad == "not_locked":
+        locked[ll.STANDBY_CYCLE] = 0
+    elif bad == "no_entry":
+        st[e] = 4
+    elif bad == "no_wake":
+        st[seen] = ll.S_STANDBY
+    elif bad == "unlocked_end":
+        locked[-1] = 0
+    r = result("standby", locked, lol=lol or [0] * n, name=name)
+    r.update(state=st, div_rstb=rb, fallback=fb)
+    return r
+
+
+def test_standby_case_known_answers():
+    seen = ll.WAKE_CYCLE + 1
+    f = ll.standby_case(standby_result(lock_at=seen + 60))
+    assert (f["lock_cycles"], f["trials"], f["fallback"], f["locked"]) == (60, 0, 0, 1)
+    assert ll.standby_case(standby_result(lock_at=seen + 61))["lock_cycles"] == 61
+    g = ll.standby_case(standby_result(fallback_at=seen + 70, trials=7, lock_at=seen + 300))
+    assert (g["lock_cycles"], g["trials"], g["fallback"]) == (300, 7, 1)
+    for bad in ("not_locked", "no_entry", "no_wake", "unlocked_end"):
+        h = ll.standby_case(standby_result(bad=bad))
+        assert h["lock_cycles"] is None and h["why"], bad
+    with pytest.raises(ll.CaseError):                       # a record that ends before the wake
+        ll.standby_case(dict(standby_result(), state=[4] * 10))
+
+
+def test_standby_figures_in_both_orders():
+    seen = ll.WAKE_CYCLE + 1
+    w = standby_result("standby_wake", lock_at=seen + 55)
+    d = standby_result("standby_drift", fallback_at=seen + 65, trials=8, lock_at=seen + 310)
+    for rs in ([w, d], [d, w], [result("lock", [1]), d, w]):
+        f = ll.standby_figures(rs)
+        assert (f["wake_lock_cycles"], f["wake_trials"], f["wake_fallback"]) == (55, 0, 0)
+        assert (f["drift_fallback"], f["drift_locked"], f["drift_lock_cycles"]) == (1, 1, 310)
+    n = len(w["lol"])
+    lw = dict(w, lol=[0] * (n - 1) + [1])                    # lol in the wake case: failed
+    assert ll.standby_figures([lw, d])["wake_lock_cycles"] is None
+    ld = dict(d, lol=[0] * (n - 1) + [1])                    # in the drift case: allowed
+    assert ll.standby_figures([w, ld])["drift_lock_cycles"] == 310
+    # the drift case unlocked at its end, or its error over 20 ps at the end
+    dd = dict(d, dt_ps=[1.0] * (n - 1) + [25.0])
+    assert ll.standby_figures([w, dd])["drift_locked"] == 0
+    for bad in ([w], [w, w], [w, d, d], [d]):
+        with pytest.raises(ll.CaseError):
+            ll.standby_figures(bad)
+
+
+def test_standby_cases_and_enable_write():
+    p = table()
+    cs = ll.standby_cases({"tt_0p70_25c": p})
+    assert [c["name"] for c in cs] == ["standby_wake", "standby_drift"]
+    assert cs[0]["step"] is None and cs[1]["step"][0] == ll.DRIFT_CYCLE
+    # the drift: 32 fine units plus the band LSB of the typed-in table (slower)
+    assert cs[1]["step"][1] == pytest.approx(32 * p.dt_fine_s + p.dt_band_s[0], rel=1e-9)
+    assert ll.STANDBY_CYCLE < ll.DRIFT_CYCLE < ll.WAKE_CYCLE
+    for c in cs:
+        _, writes, enable = ll.plant_for(c)
+        assert enable == ll.ENABLE_CYCLE and writes[ll.STANDBY_CYCLE][1] & ll.CTRL_STANDBY
+        assert not writes[ll.WAKE_CYCLE][1] & ll.CTRL_STANDBY
+    # a second enable after a disable is a second start: refused
+    two = dict(cs[0], writes=cs[0]["writes"] + [[900, ll.A_CTRL, 0], [950, ll.A_CTRL, 1]])
+    with pytest.raises(ll.CaseError):
+        ll.plant_for(two)
+    with pytest.raises(ll.CaseError):
+        ll.standby_cases({})
+
+
+def test_cocotb_standby_cases(tmp_path):
+    """The two standby cases on the RTL under cocotb, each cut to 900 cycles (200 after the
+    wake): the RTL's record equals the twin's in the same plant cycle for cycle, the entry and
+    the wake's path are there, and the figures come out of both records alike."""
+    import logic as bench
+    cs = ll.standby_cases({"tt_0p70_25c": table()})
+    for c in cs:
+        c["cycles"] = 900
+    res = bench.run_cocotb(cs, tmp_path)
+    for c, r in zip(cs, res):
+        twin = ll.run_twin(c)
+        for name in ll.RECORD:
+            assert twin[name] == r[name], (c["name"], name)
+        seen, why = ll._wake_edge(r)
+        assert seen == ll.WAKE_CYCLE + 1, why
+        assert r["en_dco"][ll.STANDBY_CYCLE + 2] == 1 and r["en_dco"][ll.STANDBY_CYCLE + 3] == 0
