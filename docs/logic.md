@@ -491,3 +491,44 @@ exist.
 * The logic's flow (OpenROAD, flow/) and the power bench were not run again on the RTL with the
   claim windows (two 8-bit registers, a second window's counters and two slip flags more): its
   slack, area and logic power stand as of the CI run on ba8b560 until the next flow run.
+
+## The logic bench's standby cases
+
+Two cases of the logic bench (`logic`, benches/logic/logic_loop.py `standby_cases`), on the
+typical table with its seeds (102, 103) and the reference phase 1.3 ns: band search from
+enable, CTRL.standby written at cycle 600 (locked by then) and cleared at cycle 700, enable
+kept; `standby_wake` as it is (1000 cycles), `standby_drift` with the DCO's period moved at
+cycle 610, the ring parked, by the fine range at the table's lock band plus one band step
+(8.6 ps: more than a band and beyond any stored word's reach; 1300 cycles).  The cocotb bench
+records the sequencer's state and STATUS.fallback beside the outputs, and the twin gives the
+same record (tests/cocotb/test_logic_bench.py runs both cases on the RTL against it).  Figures
+(printed as bench figures, `NAME = number`, with no row of the configuration on them yet):
+`wake_lock_cycles` (reference cycles from the edge that sees standby = 0 to the edge from which
+the lock flag stays up; failed when the case was not locked at the standby write, did not enter
+HOLD at the edge after it and reach STANDBY, did not go to RELEASE at the wake's edge, raised
+lol, or ends unlocked), `wake_trials` (band-search trials after that edge: divider restarts in
+SEARCH), `wake_fallback` (STATUS.fallback after it), and `drift_fallback`, `drift_locked` (the
+drift case ends locked with the detector's error within ±20 ps) and `drift_lock_cycles`.
+
+Run 2026-12-22 22:03 UTC, `signoff sim signoff/asrota.toml logic` on the tree of 9dfa34a with
+these cases (RTL of efe7107 under Icarus, model plant; 44 s for the whole bench, 41 cases,
+51338 cycles, on a loaded machine): `wake_lock_cycles = 224`, `wake_trials = 9`,
+`wake_fallback = 1`, `drift_fallback = 1`, `drift_locked = 1`, `drift_lock_cycles = 239`;
+lock_us 1.188, offrange_flag 1, unlock_flag 1, reset_unknown 0 as before.
+
+**The wake misses**: it falls back to a band search (9 trials) where the stored point should
+lock with none.  Its first detector error after the wake's RUN is 97.8 ps (the divider's ALIGN
+restart with the ring running puts the first feedback edge at the divider's delay plus the
+ring's phase from the reference edge); at the stored tracking gains (KP 3, KI 4: the gear kept)
+the loop pulls it in at about 1 ps a cycle and the error crosses zero 63 edges after the loop
+closes, and the lock flag, which needs two good claim windows, does not rise within the
+WAKE_CLAIMS = 4 claim windows (64 edges) the sequencer allows: the fallback comes 65 edges
+after the loop closed.  In a design run of the twin in this plant (2026-12-22, the same code),
+reference phases 0, 1.3 and 2.6 ns with seeds 102, 110 and 120 at each corner's table, every
+one of the 27 wakes fell back, with first errors of 48 to 103 ps (tt), 49 to 150 ps (ss) and 19
+to 131 ps (ff); at ff with 19 to 23 ps the error crossed zero within 30 edges but the slow
+tracking loop made too few detector transitions for two good claim windows in the 64.  The
+firmware's runs on model.loop.Plant (docs/firmware.md, "Standby") see smaller first errors and
+fall back at ss only.  The watch's length (WAKE_CLAIMS, a table constant) and the wake's start
+(its gains, the restart's phase) are the sequencer's; the bench reports the figures and
+judges nothing until rows are set on them.
