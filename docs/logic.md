@@ -510,8 +510,8 @@ lol, or ends unlocked), `wake_trials` (band-search trials after that edge: divid
 SEARCH), `wake_fallback` (STATUS.fallback after it), and `drift_fallback`, `drift_locked` (the
 drift case ends locked with the detector's error within ±20 ps) and `drift_lock_cycles`.
 
-Run 2026-12-22 22:03 UTC, `signoff sim signoff/asrota.toml logic` on the tree of 9dfa34a with
-these cases (RTL of efe7107 under Icarus, model plant; 44 s for the whole bench, 41 cases,
+Run 2026-12-22 22:03 UTC, `signoff sim signoff/asrota.toml logic` on 9dfa34a with the bench
+files as committed next in 70b2f6f (RTL of efe7107 under Icarus, model plant; 44 s for the whole bench, 41 cases,
 51338 cycles, on a loaded machine): `wake_lock_cycles = 224`, `wake_trials = 9`,
 `wake_fallback = 1`, `drift_fallback = 1`, `drift_locked = 1`, `drift_lock_cycles = 239`;
 lock_us 1.188, offrange_flag 1, unlock_flag 1, reset_unknown 0 as before.
@@ -520,10 +520,10 @@ lock_us 1.188, offrange_flag 1, unlock_flag 1, reset_unknown 0 as before.
 lock with none.  Its first detector error after the wake's RUN is 97.8 ps (the divider's ALIGN
 restart with the ring running puts the first feedback edge at the divider's delay plus the
 ring's phase from the reference edge); at the stored tracking gains (KP 3, KI 4: the gear kept)
-the loop pulls it in at about 1 ps a cycle and the error crosses zero 63 edges after the loop
-closes, and the lock flag, which needs two good claim windows, does not rise within the
-WAKE_CLAIMS = 4 claim windows (64 edges) the sequencer allows: the fallback comes 65 edges
-after the loop closed.  In a design run of the twin in this plant (2026-12-22, the same code),
+the loop pulls it in at about 1.3 ps a cycle, without a detector transition, and it is still
+15 ps at the fallback, 65 edges after the loop closed, when the WAKE_CLAIMS = 4 claim windows
+(64 edges) the sequencer allows have passed without the lock flag (which needs two good claim
+windows).  In a design run of the twin in this plant (2026-12-22, the same code),
 reference phases 0, 1.3 and 2.6 ns with seeds 102, 110 and 120 at each corner's table, every
 one of the 27 wakes fell back, with first errors of 48 to 103 ps (tt), 49 to 150 ps (ss) and 19
 to 131 ps (ff); at ff with 19 to 23 ps the error crossed zero within 30 edges but the slow
