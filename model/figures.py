@@ -9,6 +9,8 @@ jitter_rms_ps   rms jitter of the 4 GHz output, 10 kHz to 125 MHz, an estimate f
 settle_error_pct  the model's settling against the transistors' (the settling time itself:
                 benches/asrota_bench/loop_measure.settle_ns, for both traces alike)
 step_trace      the model's run of a reference phase step
+wake_figures    standby and wake of a locked loop (wake_run): wake_first_error_ps,
+                wake_lock_ns, wake_freq_err_pct, wake_trials, wake_fallback
 
 Every figure here is the model's (a phase-domain model with block parameters from the block
 benches), never the transistors'.  The logic in the loop is the logic's Python twin
@@ -28,8 +30,10 @@ from .params import BlockParams
 
 # register map (docs/register_map.md; the one table, model/register_map.py)
 A_CTRL, A_GAIN, A_LOCKWIN, A_BAND, A_FINE = rm.A_CTRL, rm.A_GAIN, rm.A_LOCKWIN, rm.A_BAND, rm.A_FINE
+A_STATUS, A_LOCKCLAIM = rm.A_STATUS, rm.A_LOCKCLAIM
 CTRL_ENABLE = rm.CTRL_ENABLE     # CTRL.enable: start, with the band search
 CTRL_PRESET = rm.CTRL_PRESET     # CTRL.preset: start at the BAND and FINE presets, no search
+CTRL_STANDBY = rm.CTRL_STANDBY   # CTRL.standby: 1 asks for standby, 0 wakes
 
 LOCK_BANDS = (0, 64, 127)                         # band presets of a preset start: both ends
                                                   # and the middle
@@ -450,6 +454,260 @@ def step_trace(p: BlockParams, logic, writes, n_cycles: int, step_cycle: int,
                          ref_phase_s=ref_phase_s, ref_step=(step_cycle, step_s), noise=noise)
 
 
+# ---- standby and wake ------------------------------------------------------------------------
+# The standby of the register map ("Standby"): CTRL.standby = 1 in RUN takes the loop to HOLD
+# (divider held, ring running, 2 edges) and STANDBY (ring parked, codes kept); CTRL.standby = 0
+# wakes it by the preset start's path without LOAD or band search (RELEASE, START, ALIGN, RUN)
+# from the stored codes at the stored gear's gains, and a wake whose stored point does not lock
+# within WAKE_CLAIMS claim windows falls back to a band search (STATUS.fallback).
+
+WAKE_LOCK_CYCLES = 1000      # the locked run before the standby is written (4 us: the preset
+                             # start locks within some 50 cycles, then the gear steps down to
+                             # the tracking gains, a lock window (64 cycles) a stage, 6 stages)
+WAKE_STANDBY_CYCLES = 64     # from the write of CTRL.standby = 1 to that of 0 (256 ns)
+WAKE_AFTER_CYCLES = 1000     # after the wake's write (4 us: a fallback's search and lock fit)
+WAKE_LOCK_BASE_NS = 50.0     # wake_lock_ns's target: this plus the claim windows
+WAKE_FREQ_PCT = 0.1          # wake_freq_err_pct's target: |error| within this
+WAKE_FIGURES = ("wake_first_error_ps", "wake_lock_ns", "wake_freq_err_pct", "wake_trials",
+                "wake_fallback")
+S_RELEASE, S_RUN, S_SEARCH, S_HOLD, S_STANDBY = (rm.STATE[n] for n in (
+    "RELEASE", "RUN", "SEARCH", "HOLD", "STANDBY"))
+
+
+@dataclass
+class WakeRun:
+    """A run of wake_run: the loop's Trace and, per reference cycle k (after edge k), the
+    sequencer's state (STATUS.state), STATUS as read from the logic, and the DCO period in
+    force (the plant's, NaN while the ring is parked); the cycles whose falling edges take the
+    writes CTRL.standby = 1 (standby_cycle) and 0 (wake_cycle); claim_w, LOCKCLAIM.W of the
+    run in cycles (0 read as 256); drift_s, the DCO period's move while parked; band and word
+    (fine units) of the start; kp_reg, ki_reg the tracking gains (GAIN) of the run."""
+    trace: loop.Trace
+    state: np.ndarray
+    status: np.ndarray
+    period_s: np.ndarray
+    standby_cycle: int
+    wake_cycle: int
+    claim_w: int
+    drift_s: float = 0.0
+    band: int = -1
+    word: float = math.nan
+    kp_reg: int = -1
+    ki_reg: int = -1
+
+
+def _count(name, value, lo):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value < lo:
+        raise FigureError(f"{name} must be an integer of at least {lo}, got {value!r}")
+    return int(value)
+
+
+def wake_run(p: BlockParams, logic_factory=None, seed: int = 1, noise=True,
+             kp_reg: int = rm.KP_TRACK, ki_reg: int = rm.KI_TRACK,
+             lock_cycles: int = WAKE_LOCK_CYCLES, standby_cycles: int = WAKE_STANDBY_CYCLES,
+             after_cycles: int = WAKE_AFTER_CYCLES, drift_s: float = 0.0) -> WakeRun:
+    """A locked loop put in standby and woken, with the logic (the twin unless a factory is
+    given) in the loop: started at the lock code with CTRL.enable and CTRL.preset and the
+    tracking gains written to GAIN (as locked_trace, the DCO anchored at the lock code p
+    records), run lock_cycles cycles (locked, the gear at the tracking gains when the standby
+    is written, else FigureError), then CTRL.standby = 1 written (enable and preset kept),
+    standby_cycles later CTRL.standby = 0 (the wake), and after_cycles more.  Every noise
+    source on unless noise says otherwise (model.loop.simulate), one seed.  drift_s, when not
+    0, is added to every DCO period from the edge that parks the ring (the state STANDBY) on:
+    the DCO's table moved during standby (a test of the stored point's failing).  A logic
+    without STATUS reads or one that never enters standby raises FigureError."""
+    lock_cycles = _count("lock_cycles", lock_cycles, 100)
+    standby_cycles = _count("standby_cycles", standby_cycles, 4)
+    after_cycles = _count("after_cycles", after_cycles, 100)
+    if isinstance(drift_s, bool) or not isinstance(drift_s, (int, float)) \
+            or not math.isfinite(drift_s):
+        raise FigureError(f"drift_s must be a finite number of seconds, got {drift_s!r}")
+    pa = at_lock_code(p)
+    band, units = lock_code(pa)
+    word = int(round(units * 256))
+    ctrl = CTRL_ENABLE | CTRL_PRESET
+    writes = start_writes(band, word, ctrl, kp_reg, ki_reg)
+    k_sb = len(writes) + lock_cycles
+    k_wk = k_sb + standby_cycles
+    n = k_wk + after_cycles
+    writes += [(k_sb, A_CTRL, ctrl | CTRL_STANDBY), (k_wk, A_CTRL, ctrl)]
+    logic = (logic_factory or _twin())()
+    for attr in ("read", "gains"):
+        if not callable(getattr(logic, attr, None)):
+            raise FigureError(f"the logic {type(logic).__name__} has no {attr}(): the wake "
+                              f"run reads STATUS and the gains from it")
+    plant = loop.Plant(pa, n, np.random.default_rng(seed), noise=noise)
+    wtab = loop._writes(writes, n)
+    state = np.zeros(n, int)
+    status = np.zeros(n, int)
+    period = np.full(n, math.nan)
+    logic.reset()
+    drifted = False
+    for k in range(n):
+        up = plant.detect()
+        if k == k_sb:
+            if plant.rec["locked"][k - 1] != 1:
+                raise FigureError(f"the loop is not locked when the standby is written "
+                                  f"(cycle {k}, {lock_cycles} cycles after the start)")
+            if tuple(logic.gains()) != (kp_reg, ki_reg):
+                raise FigureError(f"the gear runs at {tuple(logic.gains())}, not at the "
+                                  f"tracking gains ({kp_reg}, {ki_reg}), when the standby "
+                                  f"is written")
+        if k in wtab:
+            addr, data = wtab[k]
+            logic.write(addr, data)
+            if addr == A_CTRL and data & CTRL_ENABLE and plant.enable_cycle is None:
+                plant.enable_cycle = k
+        out = logic.clock(up, plant.fb_edges)
+        st = loop._int_out(out, "state", 0, 15)
+        if drift_s and not drifted and st == S_STANDBY:
+            plant.period_offset_s, drifted = float(drift_s), True
+        plant.apply(out)
+        state[k], status[k] = st, logic.read(A_STATUS)
+        if plant.running:
+            period[k] = plant.period
+    if not np.any(state[k_sb:] == S_STANDBY):
+        raise FigureError("the logic never entered standby (no state STANDBY after "
+                          "CTRL.standby = 1)")
+    claim_w = (logic.read(A_LOCKCLAIM) & rm.BY_NAME["LOCKCLAIM"].field("W").mask) or 256
+    return WakeRun(plant.trace(), state, status, period, k_sb, k_wk, int(claim_w),
+                   float(drift_s), int(band), units, int(kp_reg), int(ki_reg))
+
+
+def wake_cycles(run: WakeRun) -> dict:
+    """The cycles of a wake run the figures are read at (indices of its arrays, a value after
+    that cycle's falling edge): seen, the edge that sees CTRL.standby = 0 (the state STANDBY
+    before it, RELEASE after it, at or after the wake's write); run, the first after it in
+    RUN; first, the first decision after run with a feedback edge (a finite error); start,
+    the edge at or after seen where the ring restarts (a period in force after it, none
+    before); lock, the first cycle from which the lock flag stays high to the end (None when
+    it does not, or holds for fewer than LOCK_HOLD cycles at the end).  FigureError when the
+    run is garbled: arrays of unequal length, no standby entry (HOLD, then STANDBY) after the
+    standby's write, no wake, no RUN or no error after it, the ring never restarted, or the
+    lock flag high at the wake."""
+    tr = run.trace
+    n = tr.n_cycles
+    arrays = {"state": run.state, "status": run.status, "period_s": run.period_s}
+    for name, a in arrays.items():
+        if not isinstance(a, np.ndarray) or a.shape != (n,):
+            raise FigureError(f"the wake run's {name} is not an array of its {n} cycles")
+    for name in ("standby_cycle", "wake_cycle"):
+        v = getattr(run, name)
+        if isinstance(v, bool) or not isinstance(v, (int, np.integer)) or not 0 < v < n:
+            raise FigureError(f"the wake run's {name} {v!r} is not a cycle of the run")
+    if not run.standby_cycle < run.wake_cycle:
+        raise FigureError("the wake is written before the standby")
+    st = np.asarray(run.state)
+    after = np.arange(n) > run.standby_cycle
+    hold = np.nonzero(after & (st == S_HOLD))[0]
+    if hold.size == 0 or not np.any((np.arange(n) > hold[0]) & (st == S_STANDBY)):
+        raise FigureError("no standby entry (HOLD, then STANDBY) after the standby's write")
+    seen = [k for k in range(max(run.wake_cycle, 1), n)
+            if st[k - 1] == S_STANDBY and st[k] == S_RELEASE]
+    if not seen:
+        raise FigureError("no wake: no edge from STANDBY to RELEASE after the wake's write")
+    k0 = seen[0]
+    runs = np.nonzero((np.arange(n) > k0) & (st == S_RUN))[0]
+    if runs.size == 0:
+        raise FigureError("the wake never reached RUN")
+    k_run = int(runs[0])
+    err = np.asarray(tr.err_s, float)
+    firsts = np.nonzero((np.arange(n) > k_run) & np.isfinite(err))[0]
+    if firsts.size == 0:
+        raise FigureError("no detector decision with a feedback edge after the wake's RUN")
+    per = np.asarray(run.period_s, float)
+    starts = [k for k in range(k0, n) if np.isfinite(per[k]) and not np.isfinite(per[k - 1])]
+    if not starts:
+        raise FigureError("the ring never restarted after the wake")
+    locked = np.asarray(tr.locked)
+    if locked[k0] != 0:
+        raise FigureError("the lock flag is high at the wake (standby drops it)")
+    k_lock = None
+    if locked[-1] == 1:
+        low = np.nonzero(locked == 0)[0]
+        k_lock = int(low[-1] + 1)
+        if n - k_lock < LOCK_HOLD:
+            k_lock = None
+    return {"seen": k0, "run": k_run, "first": int(firsts[0]), "start": starts[0],
+            "lock": k_lock}
+
+
+def wake_figures(run: WakeRun) -> dict:
+    """The wake's figures from a wake run (wake_cycles for the cycles):
+      wake_first_error_ps  the detector's phase error t_fb - t_ref at the first decision after
+                           the wake's RUN with a feedback edge, in ps;
+      wake_lock_ns         from the edge that sees CTRL.standby = 0 to the lock flag (from which
+                           it stays high to the end of the run), in ns; inf when it does not;
+      wake_freq_err_pct    the 4 GHz output's relative frequency error at the first reference
+                           edge after the ring restarts: (T_ref / n_div) / T - 1 with T the
+                           DCO period in force there (the codes set at the restart's edge, and
+                           the plant's drift and flicker), in per cent (negative: slow);
+      wake_trials          band-search trials after the wake: each comparison of a search (a
+                           divider release in SEARCH that stays in SEARCH: 8 for a whole
+                           search, the 7 binary steps and the half-band check) and each band
+                           correction (RUN to SEARCH);
+      wake_fallback        STATUS.fallback at the end of the run (1: the wake fell back to a
+                           band search)."""
+    c = wake_cycles(run)
+    tr, st = run.trace, np.asarray(run.state)
+    p = tr.params
+    k0 = c["seen"]
+    lock_ns = (c["lock"] - k0) * p.t_ref_s * 1e9 if c["lock"] is not None else math.inf
+    t = run.period_s[c["start"]]
+    rstb = np.asarray(tr.div_rstb)
+    trials = 0
+    for k in range(k0 + 1, tr.n_cycles):
+        if st[k - 1] == S_SEARCH and st[k] == S_SEARCH and rstb[k - 1] == 0 and rstb[k] == 1:
+            trials += 1
+        elif st[k - 1] == S_RUN and st[k] == S_SEARCH:
+            trials += 1
+    return {"wake_first_error_ps": float(tr.err_s[c["first"]]) * 1e12,
+            "wake_lock_ns": float(lock_ns),
+            "wake_freq_err_pct": float((p.t_out_s / t - 1.0) * 100),
+            "wake_trials": trials,
+            "wake_fallback": int(bool(int(run.status[-1]) & rm.STATUS_FALLBACK))}
+
+
+def wake_targets(run: WakeRun) -> dict:
+    """The wake's targets: wake_lock_ns within WAKE_LOCK_BASE_NS plus the claim windows,
+    2 x LOCKCLAIM.W x T_ref at the run's LOCKCLAIM.W; |wake_freq_err_pct| within
+    WAKE_FREQ_PCT; wake_trials and wake_fallback 0."""
+    w = run.claim_w
+    if isinstance(w, bool) or not isinstance(w, (int, np.integer)) or not 1 <= w <= 256:
+        raise FigureError(f"LOCKCLAIM.W of the run is {w!r}, not 1..256 cycles")
+    return {"wake_lock_ns": WAKE_LOCK_BASE_NS + 2 * w * run.trace.params.t_ref_s * 1e9,
+            "wake_freq_err_pct": WAKE_FREQ_PCT, "wake_trials": 0, "wake_fallback": 0}
+
+
+def wake_notes(run: WakeRun, figs: dict | None = None) -> list[str]:
+    """Plain notes of a wake run: the run, the targets, and each figure against its target."""
+    figs = wake_figures(run) if figs is None else figs
+    tg = wake_targets(run)
+    c = wake_cycles(run)
+    t_ref_ns = run.trace.params.t_ref_s * 1e9
+    met = {
+        "wake_lock_ns": figs["wake_lock_ns"] <= tg["wake_lock_ns"],
+        "wake_freq_err_pct": abs(figs["wake_freq_err_pct"]) <= tg["wake_freq_err_pct"],
+        "wake_trials": figs["wake_trials"] == 0, "wake_fallback": figs["wake_fallback"] == 0}
+    word = "met" if all(met.values()) else "missed: " + ", ".join(k for k, v in met.items()
+                                                                  if not v)
+    lock = (f"lock at +{c['lock'] - c['seen']}" if c["lock"] is not None else "no lock")
+    return [
+        f"wake run (model, the twin in the loop): preset start at band {run.band} word "
+        f"{run.word:.3f}, GAIN KP {run.kp_reg} KI {run.ki_reg}, locked, CTRL.standby = 1 "
+        f"written at cycle {run.standby_cycle}, 0 at {run.wake_cycle} "
+        f"({run.wake_cycle - run.standby_cycle} cycles), {run.trace.n_cycles} cycles in all; "
+        f"from the edge that sees standby = 0 (+0): ring restarted at +{c['start'] - c['seen']}, "
+        f"RUN at +{c['run'] - c['seen']}, first decision with a feedback edge at "
+        f"+{c['first'] - c['seen']}, {lock}",
+        f"wake_lock_ns target: within {tg['wake_lock_ns']:.0f} ns ({WAKE_LOCK_BASE_NS:.0f} ns "
+        f"plus the claim windows, 2 x LOCKCLAIM.W {run.claim_w} x T_ref {t_ref_ns:g} ns)",
+        f"wake_freq_err_pct target: within {WAKE_FREQ_PCT:g} % (its magnitude)",
+        "wake_trials target: 0 and wake_fallback target: 0 (the wake runs from the stored "
+        "codes, no band search)",
+        f"wake figures against their targets: {word}"]
+
+
 def word_figures(sweep: JitterOverWords) -> dict:
     """The printed figures of jitter_over_words: jitter_rms_ps (the worst), the word it came
     at (jitter_rms_worst_word, fine units) and the best (jitter_rms_best_ps)."""
@@ -479,8 +737,9 @@ def word_lines(sweep: JitterOverWords) -> list[str]:
 
 def main(argv=None) -> int:
     """python3 -m model.figures PARAMS.json [...]: each file's figures as NAME = value lines
-    (lock_us, bandwidth_mhz, jitter_rms_ps with jitter_rms_worst_word and jitter_rms_best_ps;
-    `failed` with a note when one cannot be made)."""
+    (lock_us, bandwidth_mhz, jitter_rms_ps with jitter_rms_worst_word and jitter_rms_best_ps,
+    the wake figures of wake_run with their notes; `failed` with a note when one cannot be
+    made)."""
     import argparse
     import sys
     from .params import ParamError, load
@@ -512,6 +771,18 @@ def main(argv=None) -> int:
                 print(f"{name} = failed")
                 print(f"note: {name}: {exc}")
                 status = 1
+        try:
+            run = wake_run(p)
+            figs = wake_figures(run)
+            for k, v in figs.items():
+                print(f"{k} = {v:.4g}" if math.isfinite(v) else f"{k} = failed")
+            for line in wake_notes(run, figs):
+                print(f"note: {line}")
+        except (FigureError, ValueError, RuntimeError) as exc:
+            for k in WAKE_FIGURES:
+                print(f"{k} = failed")
+            print(f"note: wake figures: {exc}")
+            status = 1
         sys.stdout.flush()
     return status
 
