@@ -22,7 +22,11 @@ levels above, dco_ring and dco_core, are included from circuits/).
 
 Prints (model figures, rows model.*): lock_us, bandwidth_mhz, jitter_rms_ps (the worst over
 eight lock words across a fine unit, with jitter_rms_worst_word and jitter_rms_best_ps, and a
-note a word); and the measured
+note a word); the wake from standby of a locked loop (model.figures.wake_run, one run of some
+2000 reference cycles, the twin in the loop, a fraction of a CPU second): wake_first_error_ps,
+wake_lock_ns, wake_freq_err_pct, wake_trials, wake_fallback, with their targets in notes
+(wake_lock_ns within 50 ns plus 2 x LOCKCLAIM.W x T_ref, |wake_freq_err_pct| within 0.1 %,
+wake_trials and wake_fallback 0); and the measured
 block parameters (schematic, this corner): lock_band, lock_fine, f_lock_ghz, t0_ps,
 dt_band0_ps .. dt_band6_ps, dt_fine_ps, dt_dsm_ps, kfine_mhz, kdsm_mhz, det_offset_ps,
 det_hyst_ps, det_window_ps, det_meta_window_ps, det_unresolved_ps, det_equiv_window_ps,
@@ -242,6 +246,32 @@ def model_figures(params) -> dict:
     return out
 
 
+WAKE_FIGURES = ("wake_first_error_ps", "wake_lock_ns", "wake_freq_err_pct", "wake_trials",
+                "wake_fallback")
+
+
+def wake_figures(params) -> dict:
+    """The wake figures of model/figures.py (wake_run, wake_figures) from this run's block
+    parameters, the loop locked at the tracking gains the transistor loop runs at (as the
+    locked runs of model_figures), with notes: the run, the targets, the figures against them.
+    None for every figure (printed as failed, with a note) when the model can't make them."""
+    try:
+        from model import figures as mf
+        import loop
+        cpu = time.process_time()
+        run = mf.wake_run(params, kp_reg=loop.KP, ki_reg=loop.KI)
+        out = mf.wake_figures(run)
+        for line in mf.wake_notes(run, out):
+            spice.note(line)
+        spice.note(f"wake run: {time.process_time() - cpu:.1f} CPU s of the model")
+        if tuple(out) != WAKE_FIGURES:
+            raise ValueError(f"the wake figures came as {tuple(out)}, not {WAKE_FIGURES}")
+        return out
+    except Exception as why:       # noqa: BLE001 - any failure of the model is a failed figure
+        spice.note(f"wake figures: {type(why).__name__}: {str(why)[:160]}")
+        return {k: None for k in WAKE_FIGURES}
+
+
 def schematic_id() -> dict:
     """Which schematic the runs simulated: the project's commit, whether circuits/ differs from
     it, and a hash of the netlist text the decks read (leaf cells and the levels above)."""
@@ -349,6 +379,8 @@ def main(argv=None) -> int:
         spice.note("lock_us, bandwidth_mhz, jitter_rms_ps: the model's, from this run's block "
                    "parameters (schematic, this corner); noise figures are estimates")
         for name, value in model_figures(params).items():
+            spice.emit(name, value)
+        for name, value in wake_figures(params).items():
             spice.emit(name, value)
     for c in blocks.COSTS:
         spice.note(c.line())
