@@ -22,9 +22,9 @@ EECS251B lecture *Clocks* (Nikolić; slides on noise transfer and digital PLLs).
 | `noise.py` | `dco_sx`, `l_from_sx`, `dbc`, `sigma_period_from_l`, `l_white_from_isf`, `flicker_corner_from_isf`, `white_sx`, `flicker_sequence`, `psd`, `integrate`, `log_grid` | S_x,dco = σ_T²/(2π² f² T0)(1 + fc/f), L = f0³ σ_T²/f² (1 + fc/f); L = Σ Γ_rms² S_i/(2 q_max² (2πf)²), fc = f_1/f (Γ_dc/Γ_rms)²; jitter² = ∫ S_x df (Appendix A.1, Eqs. A.3, A.4) |
 | `linear.py` | `filter_c`, `dco_g`, `open_loop`, `jitter_transfer`, `bandwidth_hz`, `output_psds` (each with K_t = dt_fine unless given; `output_psds` also takes the dither's step, dt_dsm unless given) | C = Kp + Ki z⁻¹/(1 − z⁻¹) (Eqs. 4.4, 4.5); G = N K_t ((1 − a) z⁻¹ + a z⁻²)/(1 − z⁻¹), a = 1/2 + t_div/T_ref (`code_share`: the share of a feedback cycle, from the DCO edge that launched fb to the logic's falling edge, still at the previous code) (Eqs. 4.6, 4.7); L = Kbb C G; H = L/(1 + L), DCO 1/(1 + L) (Section 4.1.2, Fig. 4.4; lecture, "Phase Noise at the PLL Input", "VCO Phase Noise – Noise Transfer Function") |
 | `loop.py` | `simulate(...)` → `Trace`; `Plant` (the analog side stepped by hand: `detect()` → up, `apply(outputs)`, `trace()`), for a logic that runs outside Python, e.g. the RTL under cocotb | the event model of Eqs. 4.3 to 4.7 with the logic's DSM (Eqs. 4.8 to 4.10), below |
-| `figures.py` | `lock_us`, `bandwidth_mhz`, `jitter_rms_ps`, `settle_error_pct`, `step_trace` and the functions behind them (`jitter_over_words`, `lock_words`, `worst_over_words`, `jitter_breakdown(..., word=)`, `dsm_levels`) | definitions below; the settling time itself is `benches/asrota_bench/loop_measure.settle_ns` |
+| `figures.py` | `lock_us`, `bandwidth_mhz`, `jitter_rms_ps`, `settle_error_pct`, `step_trace` and the functions behind them (`jitter_over_words`, `lock_words`, `worst_over_words`, `jitter_breakdown(..., word=)`, `dsm_levels`); the wake from standby: `wake_run`, `wake_cycles`, `wake_figures`, `wake_targets`, `wake_notes` | definitions below; the settling time itself is `benches/asrota_bench/loop_measure.settle_ns` |
 | `plots.py` | `python3 -m model.plots --noise-params P --lock-params P [--out docs/plots]` | |
-| (command) | `python3 -m model.figures P.json ...` prints each file's lock_us, bandwidth_mhz, jitter_rms_ps (with jitter_rms_worst_word, jitter_rms_best_ps and a note a word) as `NAME = value` (or `failed` with a note) | |
+| (command) | `python3 -m model.figures P.json ...` prints each file's lock_us, bandwidth_mhz, jitter_rms_ps (with jitter_rms_worst_word, jitter_rms_best_ps and a note a word) and the wake figures (with their notes) as `NAME = value` (or `failed` with a note) | |
 
 ### The loop, one reference cycle k (`loop.simulate`)
 
@@ -156,10 +156,97 @@ cases are placeholders, not measurements.
   transistors × 100 (`figures.settle_error_pct`).  (An earlier `figures.settle_ns`, a band
   of the pre-step peak plus 1 ps over 32 cycles, was used by no bench and is gone.)
 
+## Standby and wake
+
+The register map's standby (CTRL.standby; rtl/sequencer.sv's header): written 1 in RUN, the
+loop goes to HOLD (divider held, ring running, 2 edges) and STANDBY (ring parked, codes,
+integrator and gear kept); written 0, it wakes by the preset start's path without LOAD or
+band search (RELEASE, START, ALIGN, RUN at +4 from the edge that sees standby = 0) and runs
+from the stored codes at the stored gear's gains; a wake that has not claimed lock within
+WAKE_CLAIMS (4) claim windows of RUN, or meets lol, ovf or the integrator's pin first, falls
+back to a band search (STATUS.fallback).
+
+`figures.wake_run(p)`: the twin in the loop, at the corner's block parameters, the DCO
+anchored at the recorded lock code; a preset start at the lock code with GAIN at the
+tracking gains (KP 3, KI 4, as the locked runs of bandwidth_mhz and jitter_rms_ps), every
+noise source on, seed 1; 1000 cycles (locked, and the gear at the tracking gains when the
+standby is written, else the run fails), CTRL.standby = 1, 64 cycles later 0, then 1000
+cycles: 2068 reference cycles in all, about 0.2 CPU s.  `drift_s` adds a period move from
+the edge that parks the ring (the DCO's table moved in standby; the tests only).
+`figures.wake_figures`:
+- **wake_first_error_ps**: t_fb − t_ref at the first decision after the wake's RUN with a
+  feedback edge (+5 from the edge that sees standby = 0 in every run here);
+- **wake_lock_ns**: from the edge that sees standby = 0 to the lock flag (from which it stays
+  high to the run's end, at least 32 cycles; else inf, printed as failed); target within
+  50 ns plus the claim windows, 2 × LOCKCLAIM.W × T_ref (178 ns at the reset LOCKCLAIM.W
+  of 16, which the model bench keeps);
+- **wake_freq_err_pct**: (T_ref/16)/T − 1 in per cent, T the DCO period in force at the
+  first reference edge after the ring restarts (+1): the held codes' period, with the
+  plant's flicker and any drift; target within ±0.1 %;
+- **wake_trials**: band-search trials after the wake (each comparison of a search, 8 for a
+  whole search, and each band correction); 0 expected;
+- **wake_fallback**: STATUS.fallback at the run's end; 0 expected.
+The model bench prints the five after jitter_rms_ps, and the run, the targets and the
+figures against them in `note:` lines (`benches/model.py`, `wake_figures`).
+
+Results (model; block parameters from the committed tables, tests/cases/blocks_<corner>.json,
+schematic, made 2026-12-22 09:43 UTC and after; `python3 -c` on figures.wake_run, 2026-12-22
+about 22:00 UTC, the code of commit cf33e50, each corner's table):
+
+| corner | first error ps | lock ns | freq err % | trials | fallback | noiseless: first error, lock |
+|---|---|---|---|---|---|---|
+| tt_0p70_25c | 51.75 | 896 | −0.017 | 8 | 1 | 54.49 ps, 896 ns (fallback) |
+| ss_0p665_100c | 98.63 | 872 | +0.014 | 8 | 1 | 97.81 ps, 872 ns (fallback) |
+| ff_0p735_0c | 23.44 | 920 | −0.011 | 8 | 1 | 23.46 ps, 920 ns (fallback) |
+
+The model bench at tt (`signoff sim signoff/asrota.toml model --corner tt_0p70_25c`,
+2026-12-22 21:59 to 22:06 UTC, commit cf33e50, 6.8 min wall, 10.1 CPU min of ngspice and
+1.6 of Python on a loaded machine; model, block parameters from the schematic at tt, equal to
+the committed table's): wake_first_error_ps = 51.7524, wake_lock_ns = 896,
+wake_freq_err_pct = −0.0174645, wake_trials = 8, wake_fallback = 1; the wake run took 0.2 CPU s
+of the model.  Its notes: ring restarted at +1, RUN at +4, first decision with a feedback
+edge at +5, lock at +224 (after the fallback's search); "missed: wake_lock_ns, wake_trials,
+wake_fallback".  The bench was not run at ss or ff; their rows above are the tables'.
+
+The frequency is met (the held codes' period is within 0.02 % of T_ref/16 at every corner);
+the lock is not: at every corner the stored point does not claim lock within the four claim
+windows, the wake falls back, and its lock (896, 872, 920 ns) is a band search's.  Two
+causes, both seen in these runs:
+- the aligned restart (ALIGN) puts the first feedback edge 23 to 99 ps late (the same as a
+  preset start's first errors, 51.6, 98.5 and 21.9 ps at tt, ss and ff: the ring's phase at
+  the release, set by its start delay and period, plus the divider's delay), and the
+  tracking gains slew it at about 1 ps a cycle and overshoot: at the fallback's edge (+69,
+  the watch's 64 edges of RUN and one) the error is −10.2, +38.4 and −9.0 ps at tt, ss and
+  ff (+39.0, +87.7 and +12.5 ps at +25);
+- at the tracking gains the decisions come in runs of up to 8 to 16 cycles, so a claim
+  window of 16 cycles has the 3 transitions it needs (LOCKCLAIM.M) only now and then: on the
+  stand-in set whose first error is 1.2 ps (below) the noisy run, its error within ±3 ps
+  from the first decision, had good claim windows at +36 and +68, never two in a row, and
+  fell back at +69.
+Model experiments, not the design, not committed: with the watch's limit raised to 200 claim
+windows the stored point locks without a fallback in 784 / 1872 / 400 ns (tt / ss / ff,
+noise on); with the gear restarted at its first stage at the wake (gains max(GAIN,
+GAINACQ >> 1), a twin subclass) in 144 ns at every corner and seeds 1, 2 and 3, no trial, no
+fallback, the frequency error within ±0.02 %.  The design, not the target, is what has to
+move; `tests/test_model_wake.py::test_wake_at_tt_meets_its_targets` is a listed miss
+(strict xfail) until it does.
+
+Tests (tests/test_model_wake.py): the figures at known cycles of a hand-made record (an error
+before RUN not taken, the lock flag's last rise, the frequency error of a slow and of a fast
+ring, trials of a fallback's search and of a correction, no lock at the end), garbled records
+and arguments failing; the twin's wake on a stand-in set (the tt table with the ring's start
+delay 198 ps longer, so that the first feedback edge lands about 1 ps from the reference
+edge; noise off): no trial, no fallback, lock in 144 ns (within 178), the frequency error that
+of the held codes' period exactly, the sequencer's counts (+1, +4, +5); its first error moving
+by ±10 ps with the start delay; the DCO's table moved 8 ps either way in standby (more than
+three bands): fallback 1, 8 trials, the frequency error −3.1 / +3.3 % (the moved period's,
+its sign with the move's), a lock after the search; the tt table's own run as the listed
+miss; the bench's printing.
+
 ## Tests
 
 `tests/test_model_blocks.py`, `test_model_noise.py`, `test_model_loop.py`,
-`test_model_figures.py`, `test_model_words.py`; `tests/test_model_standin.py` holds a minimal stand-in of the logic
+`test_model_figures.py`, `test_model_words.py`, `test_model_wake.py`; `tests/test_model_standin.py` holds a minimal stand-in of the logic
 for these tests only (never imported by the package), so that the model's tests do not move
 with the twin.  Known answers: period sums per bit; the decision's sign at ±1 fs of the offset
 and its noise at one rms (P = 0.841); Kbb against a regression of sign(e) on a Gaussian e;
@@ -174,8 +261,9 @@ staircase's local slope (a dsm unit of half a fine unit: dt_fine on both halves;
 fine unit: 2 dt_fine and 0 alternately; of 0.3: 0.6 and 1.4 dt_fine, not swapped), the twin's
 and the stand-in's own dither averaging to the staircase's mean at 13.25 and 13.75 units, the
 lock placed at a word, the worst over the words in both orders, a run placed on a falling half
-(the dither doubled) with no linear part and several times the jitter of the rising half; and
-failing input throughout.
+(the dither doubled) with no linear part and several times the jitter of the rising half; the
+wake figures at known cycles of a hand-made record and the twin's wake on a stand-in set
+(above, Standby and wake); and failing input throughout.
 
 ## Cost of the block runs
 
