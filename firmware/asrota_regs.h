@@ -168,6 +168,10 @@
 #define ASROTA_SCHED_OFF_LSB         8
 #define ASROTA_SCHED_OFF_WIDTH       1
 #define ASROTA_SCHED_OFF_MASK        0x0100u
+/* SCHED.wake_trk [9] rw, reset 0 */
+#define ASROTA_SCHED_WAKE_TRK_LSB    9
+#define ASROTA_SCHED_WAKE_TRK_WIDTH  1
+#define ASROTA_SCHED_WAKE_TRK_MASK   0x0200u
 
 /* 0xB SEARCH (rw) */
 #define ASROTA_SEARCH_ADDR           0xBu

@@ -100,7 +100,7 @@ FIELD_REG = {
     ("TUNE", "band"): "band",
     ("FINEWORD", "word"): "word",
     ("GAINACQ", "KP"): "kpa", ("GAINACQ", "KI"): "kia",
-    ("SCHED", "B0"): "b0", ("SCHED", "off"): "sched_off",
+    ("SCHED", "B0"): "b0", ("SCHED", "off"): "sched_off", ("SCHED", "wake_trk"): "wake_trk",
     ("SEARCH", "W"): "sw", ("SEARCH", "S"): "ss", ("SEARCH", "R"): "rmax",
 }
 _TABLE_FIELDS = {(r, f[0]) for r, fs in rd.FIELDS.items() for f in fs}
@@ -638,8 +638,13 @@ class AsrotaLogic:
         lol = self.lol
         if clr_lol:
             lol = 0
+        # the wake's edge (the sequencer's `wake`) takes the gear back to its first stage
+        # (lock_detect's regear, trk kept) unless SCHED.wake_trk keeps the stored gear
+        wake = st == S_STANDBY and not self.standby and self.enable and not self.restart_q
         if st in (S_IDLE, S_LOAD):
             n["trk"] = 0
+            n["gstage"] = 1
+        elif wake and not self.wake_trk:
             n["gstage"] = 1
         elif run and not self.ovf and self.trk and self.win_cnt == ((self.win - 1) & 0xFF):
             n["gstage"] = min(self.gstage + 1, 7)

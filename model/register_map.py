@@ -220,7 +220,12 @@ REGISTERS = (
     _r(0xA, "SCHED",
        ("B0", 0, 8, 39, "rw", "gain scheduling offset: F = band + B0"),
        ("off", 8, 1, 0, "rw", "1: scheduling off, F = 128 (KP then in 1/16 unit, KI in 1/256 "
-        "unit)")),
+        "unit)"),
+       ("wake_trk", 9, 1, 0, "rw", "0: a wake from standby re-enters the gear at its first "
+        "stage (max(GAIN, GAINACQ >> 1), as after a first lock) and steps down to the tracking "
+        "gains a lock window at a time, so the restart's phase error (the ring's restart phase "
+        "against the reference) is pulled in within the claim windows; 1: a wake keeps the "
+        "stored gear (the tracking gains at once)")),
     _r(0xB, "SEARCH",
        ("W", 0, 8, 16, "rw", "band search: decisions a comparison looks at, at most (0 means 1)"),
        ("S", 8, 4, 0, "rw", "band search: settle decisions skipped after each restart of the "

@@ -86,6 +86,7 @@ module asrota_ctrl (
     end
 
     logic        enable, open_loop, preset, restart, clr_lol, wr_band, wr_word, sched_off;
+    logic        wake_trk, wake;   // SCHED.wake_trk; the sequencer's wake edge (the gear again)
     logic        standby, stby, fbk, pre, fall, lol_set;
     logic        load, run, sat, pin, pin_top, trk, loading, abort, bs_start, bs_corr;
     logic        bs_set, bs_rst, bs_rel, bs_done, bs_dead, retry;
@@ -125,7 +126,7 @@ module asrota_ctrl (
         .locked, .lol, .ovf, .sat, .trk, .state, .stby, .fbk, .tries, .band, .word(word_q),
         .div_rstb, .rstb_d,
         .enable, .open_loop, .preset, .restart, .standby, .fc, .fc_req, .kp, .ki, .kpa, .kia, .win, .m_thr,
-        .cwin, .cm_thr, .band_pre, .fine_pre, .b0, .sched_off, .sw, .ss, .rmax, .clr_lol,
+        .cwin, .cm_thr, .band_pre, .fine_pre, .b0, .sched_off, .wake_trk, .sw, .ss, .rmax, .clr_lol,
         .wr_band, .wr_word
     );
 
@@ -135,7 +136,7 @@ module asrota_ctrl (
         .bs_done, .bs_corr, .bs_dead, .pin, .pin_top, .trk, .locked, .lol_set, .ovf, .rmax,
         .cwin, .fb_dead,
         .en_dco, .div_rstb, .rstb_d, .band, .bs_start, .abort, .loading, .pre, .run, .retry,
-        .fall, .stby, .fbk, .tries_o(tries),
+        .fall, .wake, .stby, .fbk, .tries_o(tries),
         .state_o(state)
     );
 
@@ -158,7 +159,7 @@ module asrota_ctrl (
 
     lock_detect u_lock (
         .clk(clk_ref), .rst_n(rst_sync_n), .run, .up, .win, .m_thr, .cwin, .cm_thr, .clr_lol, .inhibit(ovf),
-        .clr_gear(loading), .fb_edges, .locked, .lol, .trk, .gstage, .fb_dead, .lol_set
+        .clr_gear(loading), .regear(wake && !wake_trk), .fb_edges, .locked, .lol, .trk, .gstage, .fb_dead, .lol_set
     );
 
     fb_count u_fb (

@@ -44,6 +44,12 @@
 // runs of one decision long enough to lose the flag (model runs of 2026-12-19,
 // docs/failures/loop-gear-shift-bias.md); halving the gains a window at a time halves that
 // offset at each stage while each stage's integral step still pulls it in.
+// `regear` (the sequencer's wake from standby, unless SCHED.wake_trk): gstage back to 1 with
+// trk kept, so a wake runs the gear's stages again from the first (the gains of a first lock,
+// halving a lock window at a time to the tracking gains): the restart leaves a phase error of
+// the ring's restart phase against the reference (23 to 105 ps in the model's wake runs of
+// 2026-12-22), which the tracking gains alone took 464 to 1808 ns to pull in and claim
+// (docs/failures/wake-at-tracking-gains.md), the gear's first stage 144 ns.
 //
 // Frequency check (besides the transition counts, which take a beat faster than about
 // cm_thr / (2 cwin) of the period for lock and hold a lock through one slower than about
@@ -81,6 +87,7 @@ module lock_detect (
     input  logic       clr_lol,    // clear the sticky loss-of-lock flag
     input  logic       inhibit,    // ovf: never claim lock
     input  logic       clr_gear,   // a new start: back to the acquisition gear
+    input  logic       regear,     // a wake: the gear's stages again from the first (trk kept)
     input  logic [2:0] fb_edges,   // fb_count: feedback edges in one reference cycle
     output logic       locked,
     output logic       lol,
@@ -161,7 +168,7 @@ module lock_detect (
             up_q <= up;
             if (clr_lol) lol <= 1'b0;
             if (clr_gear) trk <= 1'b0;
-            if (clr_gear) gstage <= 3'd1;
+            if (clr_gear || regear) gstage <= 3'd1;
             else if (run && !inhibit && last && trk && gstage != 3'd7) gstage <= gstage + 3'd1;
             if (!run || inhibit) begin
                 win_cnt    <= 8'd0;

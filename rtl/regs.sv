@@ -18,7 +18,8 @@
 //   0x7 TUNE     read: [6:0] band in use; write in open-loop mode: sets the band
 //   0x8 FINEWORD read: [13:0] fine word; write in open-loop mode: sets the fine word
 //   0x9 GAINACQ  acquisition gains: [7:0] KP, [15:8] KI                     reset 0xFFC0
-//   0xA SCHED    [7:0] B0, [8] off (1: gain scheduling off)                 reset 0x0027
+//   0xA SCHED    [7:0] B0, [8] off (1: scheduling off), [9] wake_trk      reset 0x0027
+//                (1: a wake keeps the stored gear; 0: the gear from its first stage)
 //   0xB SEARCH   [7:0] W (decisions a comparison looks at most, 0 = 1), [11:8] S (settle
 //                decisions after the divider's release), [13:12] R (retries of a dead
 //                start)                                                     reset 0x1010
@@ -94,6 +95,7 @@ module regs (
     output logic [13:0] fine_pre,
     output logic [7:0]  b0,
     output logic        sched_off,
+    output logic        wake_trk,   // SCHED.wake_trk: a wake keeps the stored gear
     output logic [7:0]  sw,
     output logic [3:0]  ss,
     output logic [1:0]  rmax,
@@ -167,6 +169,7 @@ module regs (
             fine_pre  <= 14'h1000;
             b0        <= 8'd39;
             sched_off <= 1'b0;
+            wake_trk  <= 1'b0;
             ss        <= 4'd0;
             sw        <= 8'd16;
             rmax      <= 2'd1;
@@ -182,7 +185,7 @@ module regs (
                     A_BAND:    band_pre <= reg_wdata[6:0];
                     A_FINE:    fine_pre <= reg_wdata[13:0];
                     A_GAINACQ: {kia, kpa} <= reg_wdata;
-                    A_SCHED:   {sched_off, b0} <= reg_wdata[8:0];
+                    A_SCHED:   {wake_trk, sched_off, b0} <= reg_wdata[9:0];
                     A_SEARCH:  {rmax, ss, sw} <= reg_wdata[13:0];
                     A_LOCKCLAIM: {cm_thr, cwin} <= reg_wdata;
                     default: ;
@@ -204,7 +207,7 @@ module regs (
             A_TUNE:     reg_rdata = {9'd0, band};
             A_FINEWORD: reg_rdata = {2'd0, word};
             A_GAINACQ:  reg_rdata = {kia, kpa};
-            A_SCHED:    reg_rdata = {7'd0, sched_off, b0};
+            A_SCHED:    reg_rdata = {6'd0, wake_trk, sched_off, b0};
             A_SEARCH:   reg_rdata = {2'd0, rmax, ss, sw};
             A_LOCKCLAIM: reg_rdata = {cm_thr, cwin};
             default:    reg_rdata = 16'd0;

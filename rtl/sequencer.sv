@@ -77,8 +77,14 @@
 //   wake   : at an edge in STANDBY that sees standby = 0: state -> RELEASE (div_rstb -> 1,
 //            ring parked), `wk` -> 1, tries -> 0; then START (en_dco 1, 2 edges), ALIGN, RUN:
 //            the preset start's path with no LOAD and no band search (START goes to ALIGN
-//            when the start is a preset one or wk), the loop closed from the stored codes at
-//            the stored gear's gains.  Counted from the edge that sees standby = 0 (+0):
+//            when the start is a preset one or wk), the loop closed from the stored codes;
+//            at the wake's edge (`wake`) lock_detect's gear goes back to its first stage
+//            (gstage 1, trk kept: max(GAIN, GAINACQ >> 1), halving a lock window at a time to
+//            the tracking gains), unless SCHED.wake_trk keeps the stored gear (the tracking
+//            gains at once): the restart's phase error, the ring's restart phase against the
+//            reference, is 23 to 105 ps in the model (2026-12-22), which the tracking gains
+//            alone took 464 to 1808 ns to claim and the gear's first stage 144 ns
+//            (docs/failures/wake-at-tracking-gains.md).  Counted from the edge that sees standby = 0 (+0):
 //            RELEASE after +0, START after +1 and +2, ALIGN after +3 (div_rstb low), RUN
 //            after +4 (div_rstb high), the first filter update at +5.
 //   watch  : while wk, at an edge where the loop runs (`run`: RUN, closed loop) and `locked`
@@ -146,6 +152,7 @@ module sequencer (
     output logic       run,        // loop closed
     output logic       retry,      // this edge parks the ring and starts again
     output logic       fall,       // this edge falls back from a wake to a band search
+    output logic       wake,       // this edge wakes from standby (STANDBY, standby seen 0)
     output logic       stby,       // HOLD or STANDBY (STATUS.standby, dsm's hold)
     output logic       fbk,        // STATUS.fallback: the last wake fell back
     output logic [1:0] tries_o,    // retries used by this start (STATUS readback)
@@ -185,6 +192,7 @@ module sequencer (
     assign state_o  = state;
     assign wlimit   = {2'b00, (cwin == 8'd0) ? 9'd256 : {1'b0, cwin}} * {8'd0, WAKE_CLAIMS};
     assign watch    = wk && run && !locked;
+    assign wake     = (state == S_STANDBY) && !standby && enable && !restart;
     assign fall     = watch && (lol_set || ovf || pin || (wcnt >= wlimit));
 
     // div_rstb's next value, the one place it is decided: low at once on a disable, a restart,

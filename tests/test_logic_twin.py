@@ -990,8 +990,10 @@ def test_known_standby_entry_and_wake():
     1 from 101 to 120.  The wake: RELEASE (2) at 121 with div_rstb high and the ring parked,
     START (3) at 122 and 123 (en_dco from 122), ALIGN (7) at 124 (div_rstb low), RUN (4) from
     125; no LOAD, no band search; the band, word and integrator at 125 as stored; the loop's
-    first update at 126; claim windows end at 141 and 157: locked at 157, with the stored
-    gear's gains (48, 63) until the lock window's end at 189 (24, 31).  fc: 0x10 at 91 and
+    first update at 126; claim windows end at 141 and 157: locked at 157.  The gear: the
+    stored stage's gains (48, 63) to 120; the wake's edge (121) takes it back to its first
+    stage (SCHED.wake_trk 0: 96, 127, STATUS.gear still 1) until the lock window's end at 189
+    (48, 63).  fc: 0x10 at 91 and
     fc_req 1 from 92; 0x38 out at 100, fc_req cleared at the entry (101) and never toggled for
     it (a change pending at the entry lands as at any reset); 0x2B, written in standby, out at
     125 + FC_HOLD = 133 (after the wake's last release and its hold), fc_req's one toggle at
@@ -1003,8 +1005,10 @@ def test_known_standby_entry_and_wake():
     assert [r["en_dco"] for r in rows[99:104]] == [1, 1, 1, 1, 0]
     assert rows[101]["locked"] == 0 and all(r["lol"] == 0 and r["ovf"] == 0 for r in rows)
     for k in range(101, 125):
-        for f in ("band", "word", "integ", "kp_f", "ki_f"):
+        for f in ("band", "word", "integ"):
             assert rows[k][f] == rows[100][f], (k, f, rows[k][f], rows[100][f])
+        gains = (rows[k]["kp_f"], rows[k]["ki_f"])
+        assert gains == ((48, 63) if k < 121 else (96, 127)), (k, gains)
         for f in ("fine", "dsm", "acc"):
             assert rows[k][f] == rows[101][f] if k < 122 else True, (k, f)
         assert _bit(rows[k], 11) == 1                          # STATUS.gear kept
@@ -1019,8 +1023,8 @@ def test_known_standby_entry_and_wake():
     assert not any(r["state"] in (1, 5, 6) for r in rows[100:])
     assert rows[126]["word"] != rows[100]["word"]                # the loop runs from 126
     assert _first(rows[121:], "locked") == 157 - 121
-    assert (rows[188]["kp_f"], rows[188]["ki_f"]) == (48, 63)
-    assert (rows[189]["kp_f"], rows[189]["ki_f"]) == (24, 31)
+    assert (rows[188]["kp_f"], rows[188]["ki_f"]) == (96, 127)
+    assert (rows[189]["kp_f"], rows[189]["ki_f"]) == (48, 63)
     assert all(_bit(r, 13) == 0 for r in rows)                  # no fallback
     # fc
     fc = [r["fc"] for r in rows]
@@ -1062,12 +1066,14 @@ def test_known_standby_waits_for_run_and_a_wake_that_pins_falls_back():
 
 
 def _fallback_stimulus():
-    """STANDBY_WAKE's start and standby without the RATIO writes; a second standby at 200
+    """STANDBY_WAKE's start and standby without the RATIO writes; SCHED.wake_trk written at
+    160 (0x0227: the next wake keeps the stored gear); a second standby at 200
     (entry at 201, STANDBY from 203), its wake at 220 (RUN from 225) with up = 1 every cycle
     from 221 on; then, after the fallback, up toggling again from 295 and, once the fallback's
     band search has closed the loop (found on the twin), CTRL.standby again: the entry clears
     STATUS.fallback."""
-    writes = {100: (0x0, 0x0015), 120: (0x0, 0x0005), 200: (0x0, 0x0015), 220: (0x0, 0x0005)}
+    writes = {100: (0x0, 0x0015), 120: (0x0, 0x0005), 160: (0xA, 0x0227), 200: (0x0, 0x0015),
+              220: (0x0, 0x0005)}
     up = lambda k: 1 if 221 <= k < 295 else k & 1      # noqa: E731
     stim = _standby_stim(295, writes, up)
     twin = AsrotaLogic()
@@ -1087,8 +1093,9 @@ def _fallback_stimulus():
 
 
 def test_known_wake_without_lock_falls_back_after_the_claim_windows():
-    """The second wake (RUN from 225) with up = 1 every cycle at the stored tracking stage
-    (24, 31: the integrator 20 LSB a cycle, far from pinning): no lock, no lol, no ovf; the
+    """The second wake (RUN from 225, SCHED.wake_trk 1: the stored gear's second stage kept,
+    48, 63) with up = 1 every cycle (the integrator 42 LSB a cycle, far from pinning): no
+    lock, no lol, no ovf; the
     WAKE_CLAIMS x LOCKCLAIM.W = 4 x 16 = 64 closed-loop edges from 226 to 289 pass without
     `locked`, the fallback at 290: LOAD, en_dco and div_rstb low, STATUS.fallback 1, then a
     band search (state 5 from 294) although CTRL.preset is 1, the gear back to acquisition
@@ -1104,7 +1111,8 @@ def test_known_wake_without_lock_falls_back_after_the_claim_windows():
     assert [r["en_dco"] for r in rows[289:291]] == [1, 0]
     assert [r["div_rstb"] for r in rows[289:291]] == [1, 0]
     assert [_bit(r, 13) for r in rows[288:292]] == [0, 0, 1, 1]
-    assert (rows[289]["kp_f"], rows[289]["ki_f"]) == (12, 15)   # the stage after 289's window
+    assert (rows[221]["kp_f"], rows[221]["ki_f"]) == (48, 63)   # wake_trk: the gear kept
+    assert (rows[289]["kp_f"], rows[289]["ki_f"]) == (24, 31)   # the stage after 289's window
     assert (rows[291]["kp_f"], rows[291]["ki_f"]) == (192, 255)
     assert rows[291]["band"] == 64 and rows[291]["word"] == 4096
     assert all(r["lol"] == 0 and r["ovf"] == 0 for r in rows[:295])

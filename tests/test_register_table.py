@@ -58,7 +58,7 @@ class DecodeError(Exception):
 # through the handshake), with their widths
 FIELD_OUT = {"enable": 1, "open_loop": 1, "preset": 1, "ratio": 6, "kp": 8, "ki": 8,
              "kpa": 8, "kia": 8, "win": 8, "m_thr": 8, "cwin": 8, "cm_thr": 8, "band_pre": 7,
-             "fine_pre": 14, "b0": 8, "sched_off": 1, "sw": 8, "ss": 4, "rmax": 2,
+             "fine_pre": 14, "b0": 8, "sched_off": 1, "wake_trk": 1, "sw": 8, "ss": 4, "rmax": 2,
              "standby": 1}
 PULSE_OUT = ("restart", "clr_lol")          # restart after the write's edge, clr_lol during it
 STATUS_IN = {"locked": 1, "lol": 1, "ovf": 1, "sat": 1, "trk": 1, "state": 4, "tries": 2,
@@ -81,7 +81,7 @@ FIELD_PORT = {
     ("STATUS", "standby"): "stby", ("STATUS", "fallback"): "fbk",
     ("TUNE", "band"): "band", ("FINEWORD", "word"): "word",
     ("GAINACQ", "KP"): "kpa", ("GAINACQ", "KI"): "kia",
-    ("SCHED", "B0"): "b0", ("SCHED", "off"): "sched_off",
+    ("SCHED", "B0"): "b0", ("SCHED", "off"): "sched_off", ("SCHED", "wake_trk"): "wake_trk",
     ("SEARCH", "W"): "sw", ("SEARCH", "S"): "ss", ("SEARCH", "R"): "rmax",
 }
 

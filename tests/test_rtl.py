@@ -666,7 +666,7 @@ module tb_lock;
         end
         check("reg_reset_values", ok == 1, "");
         mask[1] = 16'h003F; mask[2] = 16'hFFFF; mask[3] = 16'hFFFF; mask[4] = 16'h007F;
-        mask[5] = 16'h3FFF; mask[9] = 16'hFFFF; mask[10] = 16'h01FF; mask[11] = 16'h3FFF;
+        mask[5] = 16'h3FFF; mask[9] = 16'hFFFF; mask[10] = 16'h03FF; mask[11] = 16'h3FFF;
         mask[12] = 16'hFFFF;
         ok = 1;
         for (int a = 1; a < 13; a++) if (a != 6 && a != 7 && a != 8) begin
@@ -1260,7 +1260,9 @@ endmodule
 #      hold, out at 100); CTRL.standby at 100: HOLD 101, 102, STANDBY from 103, div_rstb low
 #      from 101, en_dco from 103, codes, integrator, gear and the modulator kept; RATIO 0x2B
 #      at 110 (in standby); the wake (CTRL 0x5 at 120): RELEASE 121, START 122 and 123, ALIGN
-#      124, RUN from 125, no LOAD, no search; locked at 157; 0x2B out at 133, fc_req at 134.
+#      124, RUN from 125, no LOAD, no search, the gear back to its first stage at 121 (96, 127
+#      to the lock window's end at 189, then 48, 63); locked at 157; 0x2B out at 133, fc_req
+#      at 134.  SCHED.wake_trk written at 160: the second wake (221) keeps the gear (48, 63).
 #      A second standby at 200 and its wake at 220 with up = 1 from 221: no lock in
 #      WAKE_CLAIMS x 16 = 64 closed-loop edges, the fallback at 290 (LOAD, STATUS.fallback),
 #      a band search from 294; once it has closed the loop, a standby clears STATUS.fallback.
@@ -1333,6 +1335,7 @@ module tb_standby;
               $sformatf("STATUS %h: standby, gear, fc_busy, state 9", v));
         wr_at(120, 4'h0, 16'h0005);
         up1_from = 221; up1_to = 295;
+        wr_at(160, 4'hA, 16'h0227);              // SCHED.wake_trk: the next wake keeps the gear
         wr_at(200, 4'h0, 16'h0015); wr_at(220, 4'h0, 16'h0005);
         run_to(300);
         do @(posedge clk_ref); while (!(dut.state == 4'd4 && cyc >= 300));
@@ -1346,8 +1349,10 @@ module tb_standby;
               st[100], st[101], st[102], st[103], en[101], en[102], en[103]));
         ok = 1;
         for (int k = 101; k < 125; k++) begin
-            if (bd[k] != bd[100] || wd[k] != wd[100] || ig[k] != ig[100] || !tk[k] ||
-                gs[k] != gs[100] || kp[k] != kp[100] || ki[k] != ki[100]) ok = 0;
+            if (bd[k] != bd[100] || wd[k] != wd[100] || ig[k] != ig[100] || !tk[k]) ok = 0;
+            if (k < 121 && (gs[k] != gs[100] || kp[k] != kp[100] || ki[k] != ki[100])) ok = 0;
+            // the wake's edge (121) takes the gear back to its first stage, trk kept
+            if (k >= 121 && (gs[k] != 3'd1 || kp[k] != 8'd96 || ki[k] != 8'd127)) ok = 0;
             if (k < 122 && (fn[k] != fn[101] || ds[k] != ds[101] || ac[k] != ac[101])) ok = 0;
             if (k < 121 && !sb[k]) ok = 0;
         end
@@ -1365,8 +1370,12 @@ module tb_standby;
                         st[125]));
         ok = -1;
         for (int k = 121; k < 200; k++) if (ok < 0 && lk[k]) ok = k;
-        check("wake_lock_and_gear", ok == 157 && kp[188] == 8'd48 && kp[189] == 8'd24 &&
-              ki[189] == 8'd31, $sformatf("locked at %0d, gains %0d %0d", ok, kp[189], ki[189]));
+        check("wake_lock_and_gear", ok == 157 && kp[188] == 8'd96 && kp[189] == 8'd48 &&
+              ki[189] == 8'd63, $sformatf("locked at %0d, gains %0d %0d", ok, kp[189], ki[189]));
+        // SCHED.wake_trk (written at 160): the second wake (221) keeps the stored gear
+        check("wake_trk_keeps_gear", gs[220] == 3'd2 && gs[221] == 3'd2 && kp[221] == 8'd48 &&
+              ki[221] == 8'd63 && gs[226] == 3'd2,
+              $sformatf("gstage %0d %0d, gains %0d %0d", gs[220], gs[221], kp[221], ki[221]));
         check("wake_fc", fcv[91] == 6'h10 && !fq[91] && fq[92] && fcv[100] == 6'h38 &&
               fq[100] && !fq[101] && fcv[132] == 6'h38 && fcv[133] == 6'h2B && !fq[133] &&
               fq[134], $sformatf("fc %h at 132, %h at 133", fcv[132], fcv[133]));
@@ -1611,7 +1620,7 @@ def test_standby_entry_wake_and_fallback():
     next entry and by a restart; standby written outside RUN waiting; open-loop writes,
     restart and disable in standby."""
     checks, fails, out = directed("tb_standby")
-    assert checks == 15, out
+    assert checks == 16, out
     assert fails == 0, _fails(out)
 
 

@@ -163,8 +163,13 @@ port: standby is a register field.
 * **Wake.**  At the edge in STANDBY that sees standby = 0: RELEASE (div_rstb high, ring
   parked; STATUS.retries cleared), START (en_dco high, two edges), ALIGN (the divider
   restarted with the ring running), RUN: the preset start's path without its LOAD and with no
-  band search, the loop running from the stored codes at the stored gear's gains (tracking
-  after a lock).  From the edge that sees standby = 0: the loop closes at +4, its first update
+  band search, the loop running from the stored codes.  At the wake's edge the gear goes back
+  to its first stage (lock_detect's `regear`: gstage 1 with trk kept, max(GAIN, GAINACQ >> 1),
+  halving a lock window at a time to the tracking gains, as after a first lock), unless
+  SCHED.wake_trk (bit 9) keeps the stored gear, the tracking gains at once.  The reason: the
+  restart's first error is the ring's restart phase against the reference (+23 to +105 ps in
+  the model), which the tracking gains alone did not claim within the watch at any corner
+  (docs/failures/wake-at-tracking-gains.md).  From the edge that sees standby = 0: the loop closes at +4, its first update
   at +5; with the reset LOCKCLAIM (16 / 3) the earliest lock is at +36, 144 ns after the edge
   (+4 and two claim windows).
 * **Watch and fallback.**  Until the wake's lock, at every closed-loop edge with `locked` low,
@@ -190,17 +195,19 @@ port: standby is a register field.
   then follow the presets), CTRL.restart starts again from LOAD; both clear the wake's watch
   and the fallback's search flag.
 
-Tests (pytest with Icarus, 2026-12-22 21:50 UTC on 6a24475; no bench was run):
+Tests (pytest with Icarus, 2026-12-22 21:50 UTC on 6a24475, the gear's restart added on
+2026-12-22 22:40 UTC; no bench was run):
 tests/test_rtl.py `test_standby_entry_wake_and_fallback` (tb_standby, 15 checks on the RTL
 with its internal registers) and tests/test_logic_twin.py's standby known answers (the same
 timelines on the RTL and the twin edge for edge, the integrator and the modulator's
 accumulator compared too): the entry (HOLD at +1 and +2 from the write, STANDBY from +3,
 div_rstb low at +1, en_dco at +3), the codes, integrator, gear (48 / 63) and modulator kept,
 the wake (RELEASE, START, START, ALIGN, RUN at +1 to +5 from its write; no LOAD, no search
-trial), the lock again at the wake's +37 from its write with the stored gear until the next
-lock window's end; fc (a change pending at the entry out at the pins, fc_req cleared, a RATIO
+trial), the lock again at the wake's +37 from its write, the gear back at its first stage
+(96 / 127) from the wake's edge to the next lock window's end (then 48 / 63), and with
+SCHED.wake_trk set the second wake keeping the stored stage (48 / 63); fc (a change pending at the entry out at the pins, fc_req cleared, a RATIO
 write in standby out at the wake's ALIGN release + 8, one toggle); a second wake with up
-constant at the tracking stage: no lock in 64 closed-loop edges, the fallback at the 65th, a
+constant at the stored stage: no lock in 64 closed-loop edges, the fallback at the 65th, a
 band search although CTRL.preset is 1; a wake before any lock whose integrator pins at its
 16th clamp (edge 64): a fallback, no retry, no ovf; STATUS.fallback cleared by a restart and
 by the next entry; standby written in idle and during a start waiting for RUN; open-loop

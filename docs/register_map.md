@@ -54,6 +54,7 @@ open-loop mode only, reading the value in use; CTRL.restart is a pulse (write 1,
 | | | | [15:8] KI | 255 | acquisition integral gain, as GAIN.KI; 255 is 185/256 unit at band 54 |
 | 0xA | SCHED | rw | [7:0] B0 | 39 | gain scheduling offset: F = band + B0 |
 | | | | [8] off | 0 | 1: scheduling off, F = 128 (KP then in 1/16 unit, KI in 1/256 unit) |
+| | | | [9] wake_trk | 0 | 0: a wake from standby re-enters the gear at its first stage (max(GAIN, GAINACQ >> 1), as after a first lock) and steps down to the tracking gains a lock window at a time, so the restart's phase error (the ring's restart phase against the reference) is pulled in within the claim windows; 1: a wake keeps the stored gear (the tracking gains at once) |
 | 0xB | SEARCH | rw | [7:0] W | 16 | band search: decisions a comparison looks at, at most (0 means 1) |
 | | | | [11:8] S | 0 | band search: settle decisions skipped after each restart of the divider (S > 0 shortens the first run that the comparison weighs: keep 0 unless the DCO needs time to settle after a band change) |
 | | | | [13:12] R | 1 | retries of a dead start (0 to 3): a start that finds the DCO dead or off its range parks the ring and runs again up to R times before ovf (below); 0: no retry |
