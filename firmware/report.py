@@ -32,7 +32,7 @@ STEPS = (0.03, -0.03)
 WAKE_CASES = (9, 10, 11, 12)          # tests/test_firmware.py's wake cases
 STANDBY_CALLS = 30                    # asrota_standby calls that keep a standby
 # tests/test_firmware.py's listed misses among these rows (WAKE_MISSES): (corner, case)
-LISTED = {("ss_0p665_100c", "wake at the stored point, case 10")}
+LISTED = {("ss_0p665_100c", "wake at the stored point, case 9")}
 
 
 def seed_of(corner, case):

@@ -536,14 +536,14 @@ def test_report_prints_every_case(capsys):
 
 # ---- standby and wake --------------------------------------------------------------------
 WAKE_CASES = (9, 10, 11, 12)
-# The listed miss: at ss the wake's first detector error is about 100 ps (the divider's restart
-# at ALIGN with the ring running: about 50 ps at tt, 22 ps at ff, on these tables), which the
-# stored tracking gains (GAIN 3 / 4) take some 25 cycles to pull in; the flag then rises about
-# 64 edges after the loop closes, at the end of the WAKE_CLAIMS = 4 claim windows the sequencer
-# gives it, and with this seed it comes too late: a fallback to a band search (which locks).
-# In a design run of seeds 1 to 8 at ss (2026-12-22, this code) 4 of 8 wakes fell back; none at
-# tt or ff.  The sequencer's watch is the logic's (rtl/sequencer.sv), not this code's.
-WAKE_MISSES = {("ss_0p665_100c", 10)}
+# The listed miss: since the wake restarts the gear at its first stage (the gains of a first
+# lock, max(GAIN, GAINACQ >> 1) = 96 / 127; docs/failures/wake-at-tracking-gains.md) every
+# wake of these cases claims lock without a fallback, and at ss with this seed the claim's
+# window holds a detector error of 20.1 ps, over the 20 ps that the checks of a lock allow
+# (the first stage's limit cycle; the gains then halve a lock window at a time).  The power-up
+# claim at tt seed 13 is the same kind of miss (its test above).  Before the gear's restart,
+# at the tracking gains, case 10 at ss fell back instead (4 of 8 seeds at ss, 2026-12-22).
+WAKE_MISSES = {("ss_0p665_100c", 9)}
 
 
 def _wake_params():

@@ -277,11 +277,6 @@ def test_gains_checked_at_the_standby(tt):
         figures.wake_run(tt, lock_cycles=100, noise=False)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the tt table's own parameters the "
-                   "model's wake falls back to a band search (the aligned restart's first "
-                   "error of some 52 ps slewed at the tracking gains, and at those gains "
-                   "fewer than two good claim windows in a row within WAKE_CLAIMS; "
-                   "docs/model.md, Standby and wake)")
 def test_wake_at_tt_meets_its_targets(tt):
     """The model bench's run at tt (every noise source on, seed 1, the tracking gains):
     wake_trials 0, wake_fallback 0 and wake_lock_ns within the claim windows' bound."""

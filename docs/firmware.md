@@ -137,13 +137,14 @@ below, run of the commit named there):
   HOLD; the fallback read before the wait).
 
 **Listed misses** (strict xfail in tests/test_firmware.py, so that a change that meets them
-shows): the wake at ss with case 10 (seed 21) falls back to a band search (which locks): the
-wake's first detector error at ss is about 100 ps (about 50 ps at tt, 22 ps at ff, on these
-tables), the stored tracking gains (GAIN 3 / 4) take some 25 cycles to pull it in, and the flag
-rises about 64 edges after the loop closes, at the end of the 4 claim windows the logic gives
-it; in a design run of seeds 1 to 8 at ss (2026-12-22, the code of this section) 4 of 8 wakes
-fell back, none at tt or ff.  The watch (WAKE_CLAIMS, rtl/sequencer.sv) is the logic's, not
-this code's.  And the power-up at tt with seed 13 (the first start of wake case 12) claims lock
+shows): the wake at ss with case 9 (seed 20) claims lock without a fallback over a window whose
+detector error reaches 20.1 ps, over the lock rows' 20 ps: since the wake restarts the gear at
+its first stage (max(GAIN, GAINACQ >> 1) = 96 / 127, halving a lock window at a time; the
+logic's choice, docs/failures/wake-at-tracking-gains.md), the claim comes in the first stage's
+limit cycle.  Before that restart, at the tracking gains, the wake at ss with case 10 fell back
+to a band search (the first detector error of about 100 ps pulled in too slowly for the 4 claim
+windows; 4 of 8 seeds at ss in a design run of 2026-12-22); with it every wake case locks
+without a fallback.  And the power-up at tt with seed 13 (the first start of wake case 12) claims lock
 over a window whose detector error reaches 20.8 ps, over the lock rows' 20 ps: the claim rule
 (above) misses at a seed outside the 30 power-ups it was set on; the standby cases take their
 start as locked from the code's result (rc and the claim), not from `check_lock`.
