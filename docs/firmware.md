@@ -215,7 +215,7 @@ schematics (tests/cases/blocks_<corner>.json, written again on 1588f5f, 2026-12-
 09:58 UTC, every parameter as before), loaded as the logic bench loads them: the DCO anchored at
 the lock code each table records (model.dco.at_lock_code, since d4befa6).
 
-Run 2026-12-22 22:03 UTC, commit 9dfa34a, 6.3 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases with the DCO anchored at their recorded lock codes (logic_loop.load_table).
+Run 2026-12-22 22:23 UTC, commit f2a85d0, 8.8 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases with the DCO anchored at their recorded lock codes (logic_loop.load_table).
 
 | corner | case | verdict | result (counts in accesses, 4 ns each) |
 |---|---|---|---|
@@ -228,11 +228,11 @@ Run 2026-12-22 22:03 UTC, commit 9dfa34a, 6.3 s; source: model and logic twin (m
 | tt_0p70_25c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 584 |
 | tt_0p70_25c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 336 accesses, no lock |
 | tt_0p70_25c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 585 accesses, no lock |
-| tt_0p70_25c | wake at the stored point, case 9 | met | claim 197 after the wake write, band 53 to 53, fell_back 0, search 0 |
-| tt_0p70_25c | wake at the stored point, case 10 | met | claim 213 after the wake write, band 53 to 53, fell_back 0, search 0 |
-| tt_0p70_25c | wake at the stored point, case 11 | met | claim 197 after the wake write, band 53 to 53, fell_back 0, search 0 |
-| tt_0p70_25c | wake at the stored point, case 12 | met | claim 197 after the wake write, band 53 to 53, fell_back 0, search 0 |
-| tt_0p70_25c | wake after a drift of +8.60 ps in standby | met | fell_back 1, band 53 to 50, claim 368 after the wake write |
+| tt_0p70_25c | wake at the stored point, case 9 | met | claim 181 after the wake write, band 53 to 53, fell_back 0, search 0 |
+| tt_0p70_25c | wake at the stored point, case 10 | met | claim 181 after the wake write, band 53 to 53, fell_back 0, search 0 |
+| tt_0p70_25c | wake at the stored point, case 11 | met | claim 181 after the wake write, band 53 to 53, fell_back 0, search 0 |
+| tt_0p70_25c | wake at the stored point, case 12 | met | claim 181 after the wake write, band 53 to 53, fell_back 0, search 0 |
+| tt_0p70_25c | wake after a drift of +8.60 ps in standby | met | fell_back 1, band 53 to 50, claim 369 after the wake write |
 | tt_0p70_25c | wake after a drift of -8.60 ps in standby | met | fell_back 1, band 53 to 56, claim 364 after the wake write |
 | tt_0p70_25c | RATIO 0x38 written just before standby | met | the divider holds 0x38 after the wake, rc 0 |
 | ss_0p665_100c | power-up, band search, lock | met | claim 294 after enable (1.18 us), band 17, word 25.20 |
@@ -244,10 +244,10 @@ Run 2026-12-22 22:03 UTC, commit 9dfa34a, 6.3 s; source: model and logic twin (m
 | ss_0p665_100c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 578 |
 | ss_0p665_100c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 326 accesses, no lock |
 | ss_0p665_100c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 530 accesses, no lock |
-| ss_0p665_100c | wake at the stored point, case 9 | met | claim 213 after the wake write, band 17 to 17, fell_back 0, search 0 |
-| ss_0p665_100c | wake at the stored point, case 10 | listed miss (MISS: fell_back 1, not 0) | claim 363 after the wake write, band 18 to 17, fell_back 1, search 1 |
-| ss_0p665_100c | wake at the stored point, case 11 | met | claim 213 after the wake write, band 17 to 17, fell_back 0, search 0 |
-| ss_0p665_100c | wake at the stored point, case 12 | met | claim 213 after the wake write, band 18 to 18, fell_back 0, search 0 |
+| ss_0p665_100c | wake at the stored point, case 9 | listed miss (MISS: claim at access 585: detector error up to 20.1 ps in its window) | claim 181 after the wake write, band 17 to 17, fell_back 0, search 0 |
+| ss_0p665_100c | wake at the stored point, case 10 | met | claim 181 after the wake write, band 18 to 18, fell_back 0, search 0 |
+| ss_0p665_100c | wake at the stored point, case 11 | met | claim 181 after the wake write, band 17 to 17, fell_back 0, search 0 |
+| ss_0p665_100c | wake at the stored point, case 12 | met | claim 181 after the wake write, band 18 to 18, fell_back 0, search 0 |
 | ss_0p665_100c | wake after a drift of +13.08 ps in standby | met | fell_back 1, band 17 to 14, claim 358 after the wake write |
 | ss_0p665_100c | wake after a drift of -13.08 ps in standby | met | fell_back 1, band 18 to 21, claim 363 after the wake write |
 | ss_0p665_100c | RATIO 0x38 written just before standby | met | the divider holds 0x38 after the wake, rc 0 |
@@ -261,9 +261,9 @@ Run 2026-12-22 22:03 UTC, commit 9dfa34a, 6.3 s; source: model and logic twin (m
 | ff_0p735_0c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 333 accesses, no lock |
 | ff_0p735_0c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 639 accesses, no lock |
 | ff_0p735_0c | wake at the stored point, case 9 | met | claim 181 after the wake write, band 104 to 104, fell_back 0, search 0 |
-| ff_0p735_0c | wake at the stored point, case 10 | met | claim 197 after the wake write, band 104 to 104, fell_back 0, search 0 |
+| ff_0p735_0c | wake at the stored point, case 10 | met | claim 181 after the wake write, band 104 to 104, fell_back 0, search 0 |
 | ff_0p735_0c | wake at the stored point, case 11 | met | claim 181 after the wake write, band 104 to 104, fell_back 0, search 0 |
-| ff_0p735_0c | wake at the stored point, case 12 | met | claim 197 after the wake write, band 104 to 104, fell_back 0, search 0 |
+| ff_0p735_0c | wake at the stored point, case 12 | met | claim 181 after the wake write, band 104 to 104, fell_back 0, search 0 |
 | ff_0p735_0c | wake after a drift of +5.53 ps in standby | met | fell_back 1, band 104 to 101, claim 375 after the wake write |
 | ff_0p735_0c | wake after a drift of -5.53 ps in standby | met | fell_back 1, band 104 to 107, claim 372 after the wake write |
 | ff_0p735_0c | RATIO 0x38 written just before standby | met | the divider holds 0x38 after the wake, rc 0 |
