@@ -557,10 +557,10 @@ exist.
   decision; keep S = 0 unless the DCO needs settling after a band change.
 * A wrong band far off frequency is not taken for lock (the frequency check) and raises lol,
   but nothing moves the loop out of it: the band search does not run again by itself.
-* Standby (above) is in the RTL and the twin; the bring-up code's standby and wake calls, the
-  logic bench's standby cases, the model's wake figures and the transistor wake run are not
-  part of this change, nor was the flow run on the RTL with it (a 4-bit state, an 11-bit
-  watch counter, three flags and CTRL.standby more).
+* Standby (above): the RTL and the twin, the bring-up code's calls (docs/firmware.md), the
+  logic bench's cases (below), the model's wake figures (docs/model.md) and the transistor
+  wake run (docs/loop.md, "Standby and wake on transistors") are each documented where they
+  are; the flow's figures with standby are those of the CI run (docs/flow.md).
 * The beat slip (a window with a slip still counted good) is caught by the twin test's known
   answer on the RTL and the twin, not by the logic bench's cases: its false lock after a 3 %
   step comes after the step cases' end on the seeds that show it (above).
@@ -588,7 +588,9 @@ cycle 610, the ring parked, by the fine range at the table's lock band plus one 
 (8.6 ps: more than a band and beyond any stored word's reach; 1300 cycles).  The cocotb bench
 records the sequencer's state and STATUS.fallback beside the outputs, and the twin gives the
 same record (tests/cocotb/test_logic_bench.py runs both cases on the RTL against it).  Figures
-(printed as bench figures, `NAME = number`, with no row of the configuration on them yet):
+(printed as bench figures, `NAME = number`; the configuration's rows logic_wake_lock (at most
+44 cycles: 50 ns plus two claim windows of 16), logic_wake_trials and logic_wake_fallback (at
+most 0), logic_drift_fallback and logic_drift_locked (at least 1) judge them):
 `wake_lock_cycles` (reference cycles from the edge that sees standby = 0 to the edge from which
 the lock flag stays up; failed when the case was not locked at the standby write, did not enter
 HOLD at the edge after it and reach STANDBY, did not go to RELEASE at the wake's edge, raised
@@ -602,19 +604,21 @@ files as committed next in 70b2f6f (RTL of efe7107 under Icarus, model plant; 44
 `wake_fallback = 1`, `drift_fallback = 1`, `drift_locked = 1`, `drift_lock_cycles = 239`;
 lock_us 1.188, offrange_flag 1, unlock_flag 1, reset_unknown 0 as before.
 
-**The wake misses**: it falls back to a band search (9 trials) where the stored point should
-lock with none.  Its first detector error after the wake's RUN is 97.8 ps (the divider's ALIGN
-restart with the ring running puts the first feedback edge at the divider's delay plus the
-ring's phase from the reference edge); at the stored tracking gains (KP 3, KI 4: the gear kept)
-the loop pulls it in at about 1.3 ps a cycle, without a detector transition, and it is still
-15 ps at the fallback, 65 edges after the loop closed, when the WAKE_CLAIMS = 4 claim windows
-(64 edges) the sequencer allows have passed without the lock flag (which needs two good claim
-windows).  In a design run of the twin in this plant (2026-12-22, the same code),
-reference phases 0, 1.3 and 2.6 ns with seeds 102, 110 and 120 at each corner's table, every
-one of the 27 wakes fell back, with first errors of 48 to 103 ps (tt), 49 to 150 ps (ss) and 19
-to 131 ps (ff); at ff with 19 to 23 ps the error crossed zero within 30 edges but the slow
-tracking loop made too few detector transitions for two good claim windows in the 64.  The
-firmware's runs on model.loop.Plant (docs/firmware.md, "Standby") see smaller first errors and
-fall back at ss only.  The watch's length (WAKE_CLAIMS, a table constant) and the wake's start
-(its gains, the restart's phase) are the sequencer's; the bench reports the figures and
-judges nothing until rows are set on them.
+Run 2026-12-22 22:27 UTC, `signoff sim signoff/asrota.toml logic` on 37cab45 (the wake's
+gear restart of 8722802; RTL under Icarus, model plant): `wake_lock_cycles = 36` (144 ns: the
+wake's 4 edges and two claim windows, the earliest the claim allows), `wake_trials = 0`,
+`wake_fallback = 0`, `drift_fallback = 1`, `drift_locked = 1`, `drift_lock_cycles = 240`;
+every row met; lock_us 1.188, offrange_flag 1, unlock_flag 1, reset_unknown 0 as before.
+
+**The first run missed** (the run above on 9dfa34a, the RTL of efe7107): the wake fell back to
+a band search (9 trials) where the stored point should lock with none.  Its first detector
+error after the wake's RUN was 97.8 ps (the divider's ALIGN restart with the ring running puts
+the first feedback edge at the divider's delay plus the ring's phase from the reference edge);
+at the stored tracking gains (KP 3, KI 4: the gear kept) the loop pulled it in at about 1.3 ps
+a cycle, without a detector transition, and it was still 15 ps at the fallback, 65 edges after
+the loop closed, when the WAKE_CLAIMS = 4 claim windows had passed without the lock flag.  In a
+design run of the twin in this plant (2026-12-22, that code), reference phases 0, 1.3 and
+2.6 ns with seeds 102, 110 and 120 at each corner's table, every one of the 27 wakes fell back,
+with first errors of 48 to 103 ps (tt), 49 to 150 ps (ss) and 19 to 131 ps (ff).  The fix is
+the sequencer's: the wake restarts the gear at its first stage
+(docs/failures/wake-at-tracking-gains.md).
