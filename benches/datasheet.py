@@ -345,6 +345,24 @@ def sequence_text(path: Path) -> list:
     return [t for t in body[a:b] if t is not None]
 
 
+def standby_text(path: Path) -> list:
+    """Standby as rtl/sequencer.sv's header gives it: from its 'Standby (CTRL.standby' to the
+    line before 'STATUS.state:'."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except FileNotFoundError:
+        stop(f"no sequencer {path}")
+    body = [ln[2:].rstrip() if ln.startswith("//") else None for ln in lines]
+    try:
+        a = next(i for i, t in enumerate(body) if t is not None
+                 and t.strip().startswith("Standby (CTRL.standby"))
+        b = next(i for i, t in enumerate(body) if i > a and t is not None
+                 and t.strip().startswith("STATUS.state:"))
+    except StopIteration:
+        stop(f"{path}: the header's standby is not where the datasheet reads it")
+    return [t for t in body[a:b] if t is not None]
+
+
 def register_map():
     """model/register_map.py, loaded by its path (benches/model.py is another module named
     model on this script's path)."""
@@ -754,7 +772,41 @@ def render(corners, rows, rep1, rep2, pending, logs, area, ctx) -> str:
           "Lock from enable, band search included: logic bench "
           f"{_fmt(ctx['logic_lock'])} us (worst case of its corner tables); model "
           + ", ".join(f"{c} {_fmt(v)} us" for c, v in ctx["model_lock"]) + " (1x run).", "",
-          "## Ratio change", "",
+          "## Standby", "",
+          "CTRL.standby = 1 parks the ring and holds both dividers with every code kept; 0 wakes "
+          "it at the stored codes (the register map's \"Standby\").  As the sequencer's header "
+          f"gives it (rtl/sequencer.sv; one reference cycle is {T_REF_NS:g} ns):", "", "```",
+          *ctx["standby"], "```", ""]
+    pw = logs["1x"].get(("power", ctx["power_corner"])) or {}
+    sb = sorted((k[:-len("_standby_uw")], v) for k, v in pw.items()
+                if k.endswith("_standby_uw") and v is not None)
+    L += [f"Standby power at {ctx['power_corner']} (power bench, 1x run, schematic: the ring "
+          "parked, both dividers held, the reference running through refbuf and the detector; "
+          "the logic's own standby power is not in it): "
+          f"{_fmt(pw.get('standby_uw'))} uW in all"
+          + (" (" + ", ".join(f"{k} {v:.4g}" for k, v in sb) + " uW)" if sb else "") + ".", "",
+          "Wake (model bench, 1x run, model: a loop locked at the tracking gains, 64 cycles "
+          "in standby, woken; every noise source on, seed 1):", "",
+          "| corner | first detector error (ps) | DCO frequency error at the first reference "
+          "edge (%) | wake to lock flag (ns) | band-search trials | fallback |",
+          "|---|---|---|---|---|---|"]
+    for c in corners:
+        m = logs["1x"].get(("model", c)) or {}
+        L.append(f"| {c} | {_fmt(m.get('wake_first_error_ps'))} | "
+                 f"{_fmt(m.get('wake_freq_err_pct'))} | {_fmt(m.get('wake_lock_ns'))} | "
+                 f"{_fmt(m.get('wake_trials'))} | {_fmt(m.get('wake_fallback'))} |")
+    lg = ctx.get("logic_fig") or {}
+    L += ["", "Targets: the lock flag within 50 ns plus the claim windows (178 ns at the reset "
+          "LOCKCLAIM), the 4 GHz output within 0.1 % by the first reference edge after the "
+          "restart.  Logic bench (RTL around the model, typical table, 1x run): wake to lock "
+          f"{_fmt(lg.get('wake_lock_cycles'))} reference cycles, "
+          f"{_fmt(lg.get('wake_trials'))} trials, fallback {_fmt(lg.get('wake_fallback'))}; "
+          "after the DCO's table moved by more than a band in standby: fallback "
+          f"{_fmt(lg.get('drift_fallback'))}, locked {_fmt(lg.get('drift_locked'))} after "
+          f"{_fmt(lg.get('drift_lock_cycles'))} cycles.  The transistor run of a wake at tt "
+          "(`make wake-start`, not part of the sign-off) is recorded in docs/loop.md, "
+          "\"Standby and wake on transistors\".", ""]
+    L += ["## Ratio change", "",
           "The logic writes fc, toggles fc_req one reference edge later and holds both for "
           f"FC_HOLD = {ctx['fc_hold']} reference cycles; the divider synchronises the toggle on "
           "its own clock and loads the whole code at once.  Latency from the toggle to the new "
@@ -869,7 +921,9 @@ def build(report1, report2, run_1x, run_2x, command, limits=wlt.LIMITS, pending=
            "ports": rtl_ports(root / RTL_TOP), "extra": EXTRA, "power_corner": power_corner,
            "logic_area_um2": None if flow is None else flow.get("cell_area_um2"),
            "fom": fom, "fom_why": why, "sequence": sequence_text(root / SEQUENCER),
+           "standby": standby_text(root / SEQUENCER),
            "logic_lock": None if logic is None else logic.get("lock_us"),
+           "logic_fig": logic,
            "model_lock": [(c, (logs["1x"].get(("model", c)) or {}).get("lock_us"))
                           for c in corners],
            "fc_hold": rm.FC_HOLD, "latency": latency, "extra_2x": extra_2x,
