@@ -427,16 +427,16 @@ def test_a_carried_sheet_of_peaks_only_says_its_2x_minima_were_not_printed(tmp_p
 
 def test_standby_text_is_the_headers_block(tmp_path):
     """The standby block of a sequencer header: from 'Standby (CTRL.standby' to the line
-    before 'STATUS.state:', comment marks taken off; the project's own header reads; a header
+    before 'STATUS.state:', the comment marks taken off (as the start-up sequence's); the project's own header reads; a header
     without either marker stops."""
     f = tmp_path / "seq.sv"
     f.write_text("// Open-loop mode: a line before\n// Standby (CTRL.standby, seen one edge later)\n"
                  "//   entry  : from RUN\n//   wake   : back to RUN\n// STATUS.state: 0 idle\n"
                  "module sequencer;\nendmodule\n")
-    assert ds.standby_text(f) == ["Standby (CTRL.standby, seen one edge later)",
-                                  "  entry  : from RUN", "  wake   : back to RUN"]
+    assert ds.standby_text(f) == [" Standby (CTRL.standby, seen one edge later)",
+                                  "   entry  : from RUN", "   wake   : back to RUN"]
     own = ds.standby_text(ROOT / "rtl" / "sequencer.sv")
-    assert own[0].startswith("Standby (CTRL.standby") and any("wake" in t for t in own)
+    assert own[0].strip().startswith("Standby (CTRL.standby") and any("wake" in t for t in own)
     for text in ("// Standby (CTRL.standby\n// no end\n", "// STATUS.state: only\n"):
         f.write_text(text)
         with pytest.raises(ds.SheetError):
