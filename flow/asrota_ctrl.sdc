@@ -3,8 +3,19 @@
 # Reasons: docs/flow.md, "Constraints".
 current_design asrota_ctrl
 
-# The 250 MHz reference.  Every register of the RTL takes the falling edge (negedge clk_ref);
-# the clock's rising edge at 0 is the detector's decision instant (bbpd samples on ref's rise).
+# The 250 MHz reference.  Every register of the RTL takes the falling edge of clk_ref; the
+# clock's rising edge at 0 is the detector's decision instant (bbpd samples on ref's rise).
+# In the netlist the falling edge is one root inverter's rising edge: the kit's flop with an
+# asynchronous reset (DFFASRHQNx1) takes the rising edge, synthesis puts one inverter after
+# the port, and flow/pre_cts.tcl keeps it whole through the clock tree step.  The inverter
+# drives the ungated flops and three of the kit's integrated clock gates (ICGx1: regs'
+# configuration registers and fc handshake, the band search; rtl/regs.sv clk_gate), each
+# driving the flops of its block.  The timing propagates clk_ref through the inverter (its
+# rising edge at the flops is the port's falling edge plus the tree) and through each gate's
+# CLK -> GCLK arc; each gate's enable is checked against its CLK's rising edge by the cell's
+# own setup and hold arcs (ENA, from the Liberty's clock_gating_integrated_cell), as setup
+# and hold checks like a flop's D: no clock-gating check of this file's own is needed, and no
+# generated clock (the gates and the inverter are in the clock's path, not new sources).
 # Where the clock is: refbuf's output node `ref` drives the detector's ref pin and this
 # block's clk_ref port as one node (benches/loop.py: one net, its 2x wire load and the
 # logic's 0.5 fF pin lumped on it, no resistance between the two pins).  So the port is the

@@ -35,6 +35,9 @@ export SETUP_SLACK_MARGIN = 50
 export TNS_END_PERCENT = 100
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL    = $(ASROTA_ROOT)/flow/post_cts.tcl
+# the one root clock inverter kept whole through the stock repair_clock_inverters (which
+# would clone it at every flop): flow/pre_cts.tcl
+export PRE_CTS_TCL     = $(ASROTA_ROOT)/flow/pre_cts.tcl
 
 # one seed for every placer and router step
 export OR_SEED         = 7

@@ -1,4 +1,5 @@
-// Functional models of the one register cell (RVT and LVT) the flow maps asrota_ctrl's flops to, for the
+// Functional models of the one register cell and the one clock gate (RVT and LVT) the flow maps
+// asrota_ctrl's flops and clock gates to, for the
 // gate-level activity run of the routed netlist (flow/activity.py) under Icarus.
 // The platform's own model of this cell (asap7sc7p5t_SEQ_RVT_TT_220101.v) takes its clock and
 // data through the delayed nets of its specify block's $setuphold, which Icarus leaves
@@ -29,4 +30,26 @@ module DFFASRHQNx1_ASAP7_75t_L (QN, D, RESETN, SETN, CLK);
         else            q <= D;
     end
     assign #1 QN = ~q;
+endmodule
+
+// The kit's integrated clock gate (asap7sc7p5t SEQ library, clock_gating_integrated_cell
+// latch_posedge_precontrol; rtl/regs.sv's clk_gate instantiates it for synthesis), RVT and
+// LVT: a latch transparent while CLK is low takes ENA | SE (the Liberty statetable), and
+// GCLK = CLK & latch.  No delay: GCLK rises with CLK, in the same time step as the clock of
+// the ungated flops, whose outputs (1 ps after the edge, above) reach ENA only after the
+// latch has closed.
+module ICGx1_ASAP7_75t_R (GCLK, ENA, SE, CLK);
+    output GCLK;
+    input ENA, SE, CLK;
+    reg iq;
+    always @(CLK or ENA or SE) if (!CLK) iq = ENA | SE;
+    assign GCLK = CLK & iq;
+endmodule
+
+module ICGx1_ASAP7_75t_L (GCLK, ENA, SE, CLK);
+    output GCLK;
+    input ENA, SE, CLK;
+    reg iq;
+    always @(CLK or ENA or SE) if (!CLK) iq = ENA | SE;
+    assign GCLK = CLK & iq;
 endmodule

@@ -4,7 +4,8 @@
 # propagated), a 5 % derate early and late on cells and nets, with a path reported before
 # and after the derate (the probe, below); then the worst setup and hold slack.  Environment: STA_CORNER (slow or fast), STA_LIBS (the corner's Liberty files),
 # STA_ODB, STA_SPEF, STA_SDC.  Writes its report to stdout, which flow/run_flow.py keeps
-# as sta_CORNER.rpt; benches/asrota_bench/flow_measure.py reads it.
+# as sta_CORNER.rpt; benches/asrota_bench/flow_measure.py reads it.  Last, the clock
+# network's cells (asrota_clock lines, flow/clock_net.tcl).
 foreach lib $::env(STA_LIBS) {
   read_liberty $lib
 }
@@ -77,4 +78,8 @@ foreach inst [[ord::get_db_block] getInsts] {
   set area [expr {$area + double([$master getWidth]) * [$master getHeight] / $dbu / $dbu}]
 }
 puts [format "asrota_area cells %d area_um2 %.3f" $n_cells $area]
+# the clock network of the routed design (flow/clock_net.tcl): one line a clock, the
+# inverters, buffers and clock gates on it and the flop clock pins it reaches
+source [file join [file dirname [info script]] clock_net.tcl]
+asrota_clock_report asrota_clock
 puts "asrota_sta end"

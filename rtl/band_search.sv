@@ -176,7 +176,22 @@ module band_search (
         else              begin band_o = nband; word_o = nword; end
     end
 
-    always_ff @(negedge clk or negedge rst_n) begin
+    // ---- clocking: every flop below takes clk_bs, clk inverted (clk_n: its rising edge is
+    // clk's falling edge) and gated by bs_en (clk_gate, rtl/regs.sv).  bs_en is the condition
+    // under which a flop of the search can change at this edge, so that with the clock gated
+    // off every flop would have kept its value anyway (tests/test_clock_gating.py): a start,
+    // a correction, a search step (adv), a pin (ovf, cok), or an abort while a flop is away
+    // from its idle value (all 0) or ovf is to be cleared (clr_ovf).  So the search's clock
+    // stops while the loop runs closed (locked), and while it idles with nothing to clear.
+    logic clk_n, clk_bs, bs_en, bs_busy;
+    assign bs_busy = act || rph || (step != 4'd0) || (res != 7'd0) || low || (cnt != 9'd0) ||
+                     v1 || (l1 != 8'd0) || (l2 != 8'd0) || (runs != 2'd0) || prev || cok ||
+                     cused || cdir;
+    assign bs_en   = start || corr || adv || pin || (abort && (bs_busy || (clr_ovf && ovf)));
+    assign clk_n   = ~clk;
+    clk_gate u_cg_bs (.clk(clk_n), .en(bs_en), .gclk(clk_bs));
+
+    always_ff @(posedge clk_bs or negedge rst_n) begin
         if (!rst_n) begin
             act <= 1'b0; rph <= 1'b0; step <= 4'd0; res <= 7'd0; low <= 1'b0;
             cnt <= 9'd0; v1 <= 1'b0; l1 <= 8'd0; l2 <= 8'd0; runs <= 2'd0; prev <= 1'b0;

@@ -48,7 +48,7 @@
 // there, when it goes out after the release's hold) and the last value written is out.
 // Reset: fc = 0x05, fc_req = 0 (div_rstb is low in reset: fc_busy reads 1).
 module regs (
-    input  logic        clk,        // clk_ref: flops on its falling edge
+    input  logic        clk,        // clk_ref: flops on its falling edge (gated: below)
     input  logic        rst_n,      // asynchronous, active low
     input  logic [3:0]  reg_addr,
     input  logic [15:0] reg_wdata,
@@ -106,7 +106,27 @@ module regs (
     assign ratio_d = (reg_we && reg_addr == A_RATIO) ? reg_wdata[5:0] : ratio;
     assign fc_busy = fc_pend || (fc_hold != 4'd0) || (ratio != fc) || !div_rstb;
 
-    always_ff @(negedge clk or negedge rst_n) begin
+    // ---- clocking: two gated clocks off clk's falling edge (clk_gate, below) ----
+    // clk_n is clk inverted: its rising edge is clk's falling edge, the edge every flop of
+    // this block takes.  The configuration registers (the always_ff at the CTRL ... LOCKCLAIM
+    // writes, with restart) take clk_cfg, clk_n gated by cfg_en; the fc handshake (fc,
+    // fc_req, fc_pend, fc_hold) takes clk_fc, clk_n gated by fc_en.  Each enable is the
+    // condition under which a flop of its block can change at this edge, so that a flop whose
+    // clock is gated off would have kept its value anyway (tests/test_clock_gating.py):
+    //   cfg_en: a write (reg_we) or restart's pulse to clear (restart)
+    //   fc_en:  with the divider in reset after this edge (!rstb_d), any of fc_req, fc_pend,
+    //           fc_hold not yet at its reset-hold value (0, 0, FC_HOLD); else the toggle due
+    //           (fc_pend), the hold counting (fc_hold != 0) or a RATIO value to go out
+    //           (ratio_d != fc)
+    logic clk_n, clk_cfg, clk_fc, cfg_en, fc_en;
+    assign clk_n  = ~clk;
+    assign cfg_en = reg_we || restart;
+    assign fc_en  = rstb_d ? (fc_pend || (fc_hold != 4'd0) || (ratio_d != fc))
+                           : (fc_req || fc_pend || (fc_hold != FC_HOLD));
+    clk_gate u_cg_cfg (.clk(clk_n), .en(cfg_en), .gclk(clk_cfg));
+    clk_gate u_cg_fc (.clk(clk_n), .en(fc_en), .gclk(clk_fc));
+
+    always_ff @(posedge clk_fc or negedge rst_n) begin
         if (!rst_n) begin
             fc      <= 6'h05;
             fc_req  <= 1'b0;
@@ -138,7 +158,7 @@ module regs (
     assign wr_band = reg_we && (reg_addr == A_TUNE) && open_loop;
     assign wr_word = reg_we && (reg_addr == A_FINEWORD) && open_loop;
 
-    always_ff @(negedge clk or negedge rst_n) begin
+    always_ff @(posedge clk_cfg or negedge rst_n) begin
         if (!rst_n) begin
             enable    <= 1'b0;
             open_loop <= 1'b0;
@@ -199,3 +219,30 @@ module regs (
         endcase
     end
 endmodule
+
+// clk_gate: an integrated clock gate for rising-edge flops.  gclk = clk while the enable
+// latched during clk's low phase is 1, else 0: en must settle before clk rises and may change
+// while clk is high.  For synthesis (SYNTHESIS defined: Yosys's slang front end in the flow)
+// the kit's integrated clock-gating cell ICGx1_ASAP7_75t_R (asap7sc7p5t SEQ library: a latch
+// transparent while CLK is low, GCLK = CLK & latch, SE the scan enable, tied off); for
+// simulation (Icarus, Verilator) the same function as a latch and an AND.  The latch is open
+// in the first low phase of clk, so gclk has no unknown value after the first low phase.
+// Used by regs and band_search (rtl/band_search.sv); it lives in this file, which every
+// compile of the RTL reads, regs alone too (so Verilator's file-name lint is off for it).
+/* verilator lint_off DECLFILENAME */
+module clk_gate (
+    input  logic clk,           // the clock: the gated flops take its rising edge
+    input  logic en,            // enable, sampled while clk is low
+    output logic gclk
+);
+`ifdef SYNTHESIS
+    ICGx1_ASAP7_75t_R u_icg (.CLK(clk), .ENA(en), .SE(1'b0), .GCLK(gclk));
+`else
+    logic en_l;
+    always_latch begin
+        if (!clk) en_l = en;
+    end
+    assign gclk = clk & en_l;
+`endif
+endmodule
+/* verilator lint_on DECLFILENAME */
