@@ -17,6 +17,7 @@ proc asrota_clock_walk {port} {
   while {[llength $todo] > 0} {
     set net [lindex $todo 0]
     set todo [lrange $todo 1 end]
+    if {$net eq "NULL"} { continue }
     set name [get_full_name $net]
     if {[lsearch -exact $seen $name] >= 0} { continue }
     lappend seen $name
@@ -40,8 +41,9 @@ proc asrota_clock_walk {port} {
         continue
       }
       foreach out [get_pins -quiet -of_objects $inst -filter "direction == output"] {
+        # an output left open (the tree's dummy loads) has no net: OpenSTA gives NULL
         set onet [get_nets -quiet -of_objects $out]
-        if {[llength $onet] > 0} { lappend todo $onet }
+        if {[llength $onet] > 0 && $onet ne "NULL"} { lappend todo $onet }
       }
     }
   }

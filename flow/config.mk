@@ -38,6 +38,11 @@ export POST_CTS_TCL    = $(ASROTA_ROOT)/flow/post_cts.tcl
 # the one root clock inverter kept whole through the stock repair_clock_inverters (which
 # would clone it at every flop): flow/pre_cts.tcl
 export PRE_CTS_TCL     = $(ASROTA_ROOT)/flow/pre_cts.tcl
+# the clock tree of BUFx4 only and without dummy loads (the stock step took BUFx16f leaf
+# buffers, BUFx8/BUFx10 above them and 27 dummy-load inverters: most of the logic's
+# clock power at 250 MHz; docs/flow.md, "Clock power"); the stock arguments otherwise
+export CTS_ARGS        = -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load \
+                         -buf_list BUFx4_ASAP7_75t_R
 
 # one seed for every placer and router step
 export OR_SEED         = 7
