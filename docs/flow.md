@@ -36,7 +36,8 @@ limits.  The power bench runs the same flow itself, through global routing only
    flow/tb_activity.v under Icarus into the routed netlist 6_final.v, with the platform's cell
    models (and run-time copies of them named for the LVT cells, in DIR/activity) and
    flow/sim_cells.v for the register cell (the platform's model takes its clock through the
-   delayed nets of a specify block, which Icarus leaves undriven).  The netlist's outputs at
+   delayed nets of a specify block, which Icarus leaves undriven) and for the clock gate
+   (ICGx1: a latch open while CLK is low, GCLK = CLK & latch, no delay).  The netlist's outputs at
    every falling edge of the 1500 cycles must equal the twin's, else the step fails.  The VCD
    spans cycles 500 to 1500 (4 us, whole reference cycles), all locked (lock at cycle 252 in
    the flow runs below, on the table as written).  Since d4befa6 the table is loaded with the
@@ -70,7 +71,9 @@ power's total and groups, checked to add up, with the share of pins annotated fr
 | HOLD_SLACK_MARGIN | 25 (ps) | above the timing session's derate on the clock tree (early 0.95 against late 1.05: at most 10 % of the tree's 137 ps at slow, less where the paths share buffers) |
 | SETUP_SLACK_MARGIN | 50 (ps) | room for the derate on the up-to-fine path |
 | TNS_END_PERCENT | 100 | repair every endpoint |
-| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the SDC read again with the tree built (`::clock_tree_built`, propagated clocks), then repair_timing_helper and detailed_placement, as the sign-off's closing notes give for port budgets |
+| SKIP_CTS_REPAIR_TIMING, POST_CTS_TCL | 1, flow/post_cts.tcl | the SDC read again with the tree built (`::clock_tree_built`, propagated clocks), then repair_timing_helper and detailed_placement, as the sign-off's closing notes give for port budgets; first the clock network as built is printed (`asrota_post_cts` lines) and the root inverter's dont-touch mark cleared |
+| PRE_CTS_TCL | flow/pre_cts.tcl | the one root clock inverter marked dont-touch before the stock CTS step's `repair_clock_inverters`, which clones every clock inverter next to each register it drives ("Clock power" below); it fails unless clk_ref's network holds exactly one inverter |
+| CTS_ARGS | -sink_clustering_enable -repair_clock_nets -dont_use_dummy_load -buf_list BUFx4_ASAP7_75t_R | the stock arguments, with the tree of BUFx4 only and no dummy loads: the stock step took BUFx16f leaf buffers and 27 dummy-load inverters ("Clock power") |
 | CORE_UTILIZATION, CORE_ASPECT_RATIO, CORE_MARGIN | 40, 1, 1 | 3020 cells after synthesis (374 um2): a small square core with room for the repair's buffers and the tree |
 | PLACE_DENSITY | 0.60 | |
 | OR_SEED | 7 | one fixed seed for every placer and router step |
@@ -80,7 +83,13 @@ power's total and groups, checked to add up, with the share of pins annotated fr
 
 - `clk_ref`: 4000 ps (250 MHz), rising at 0, source latency 0.  Every register of the RTL
   takes the falling edge (negedge clk_ref); the rising edge is the detector's decision
-  instant.
+  instant.  In the netlist the falling edge is the rising edge of one root inverter's output
+  (the kit's flop with an asynchronous reset takes the rising edge), through the tree and,
+  for the gated flops, through one of three integrated clock gates (ICGx1); the timing
+  propagates the clock through the inverter and through each gate's CLK to GCLK arc, and
+  checks each gate's enable with the cell's own setup and hold arcs on ENA against CLK's
+  rising edge (the Liberty's `clock_gating_integrated_cell`), so the SDC has no clock-gating
+  check or generated clock of its own ("Clock power").
 - Where the reference is: refbuf's output node `ref` drives the detector's ref pin and the
   logic's clk_ref port as one node (benches/loop.py: one net with its 2x wire load and the
   logic's 0.5 fF pin lumped on it, no resistance between the two pins; the detector's
@@ -168,7 +177,139 @@ b4c6185) is not the derate: the same arc has different delays on the two sides b
 derate (34.69 and 34.17 ps there, from its input's early and late slews), so that ratio,
 1.122, would read 5.8 %.
 
+## Clock power
+
+The logic runs at 250 MHz, and most of its power was its clock: in the flow bench's run on
+f1fc6cf (Figures, earlier runs) the clock tree drew 0.1314 mW and the flops (almost all of it
+their clock pins' internal power) 0.1148 mW of the logic's 0.26674 mW.  Three changes, since
+commit 962ca9e:
+
+1. One clock inverter at the root.  Every flop of the RTL takes clk_ref's falling edge with
+   an asynchronous reset; the kit's flop with an asynchronous reset (DFFASRHQNx1) takes the
+   rising edge only (its falling-edge flops, DFFLQN*, have no reset), so synthesis puts an
+   inverter in front of the flops: one, shared (the synthesised netlist of 962ca9e: one
+   INVx1 from clk_ref to the ungated flops and the three clock gates).  The stock CTS step
+   then ran `repair_clock_inverters`, which clones each clock inverter next to every register
+   it drives: the 297 INVx1 of the runs before.  flow/pre_cts.tcl (PRE_CTS_TCL) marks the
+   root inverter dont-touch, which that step skips; the tree is built from its output.  The
+   RTL's modules keep `negedge clk` on their ungated flops (their own benches in
+   tests/test_rtl.py and tests/test_register_table.py drive `clk` and expect the falling
+   edge): the inversion is the one cell of the netlist.  flow/clock_net.tcl walks each
+   clock's network from its port (through buffers, inverters and gates, by cell, not by net
+   name) and prints the count before the tree, after it and in each timing session
+   (`asrota_pre_cts`, `asrota_post_cts`, `asrota_clock` lines).
+2. Clock gates on the registers that hold still while the loop is locked: the kit's
+   integrated clock gate ICGx1_ASAP7_75t_R (asap7sc7p5t SEQ library,
+   `clock_gating_integrated_cell : latch_posedge_precontrol`: a latch open while CLK is low
+   takes ENA | SE, GCLK = CLK & latch; SE tied to 0), instantiated by the module `clk_gate`
+   for synthesis (`ifdef SYNTHESIS`, which the flow's slang front end defines) and modelled
+   as a latch and an AND for Icarus and Verilator.  The module sits at the end of
+   rtl/regs.sv, not in a file of its own: every compile of the RTL (the tests, the cosim and
+   logic benches, the flow) lists the eight files of rtl/ by name, and one of them compiles
+   regs.sv alone.  Each gate's clock is clk inverted (so its rising edge is the falling
+   edge), and each enable is the condition under which a flop of its block can change at
+   that edge:
+
+   | gate | flops | enable | in lock |
+   |---|---:|---|---|
+   | u_regs.u_cg_cfg | 118: the configuration registers (CTRL's enable, open_loop, preset, restart; RATIO, GAIN, LOCKWIN, BAND, FINE, GAINACQ, SCHED, SEARCH, LOCKCLAIM) | `reg_we \|\| restart` (a write, or restart's pulse to clear) | off |
+   | u_regs.u_cg_fc | 12: fc, fc_req, fc_pend, fc_hold | `rstb_d ? (fc_pend \|\| fc_hold != 0 \|\| ratio_d != fc) : (fc_req \|\| fc_pend \|\| fc_hold != FC_HOLD)` | off |
+   | u_bs.u_cg_bs | 47: the band search's state | `start \|\| corr \|\| adv \|\| pin \|\| (abort && (a flop away from 0 \|\| (clr_ovf && ovf)))` | off |
+
+   155 flops stay on the ungated clock (pi_filter, dsm, lock_detect, the sequencer, fb_count's
+   synchroniser, the reset synchroniser: they move every cycle in lock, or are the
+   sequencer's), and fb_count's three Gray-counter flops on fb.  The enables are a little
+   wider than "a flop changes" (a start, a step, a pin open the gate even where every flop
+   would keep its value), never narrower: tests/test_clock_gating.py runs two copies of
+   asrota_ctrl under Icarus on one stimulus (seed 7, 6000 cycles: 347 random register writes
+   at every address, runs of `up` random, all 1, all 0, alternating and slow, fb mostly one
+   edge a cycle, two resets), every gate held open in the first (the ungated design).  Each
+   falling edge: in the ungated copy a gate's flops keep their values wherever its enable is
+   0, and the gated copy's outputs and gated flops equal the ungated copy's.  On the RTL of
+   962ca9e: the band search's gate off at 3038 edges and on at 2962 (flops changed at 2489),
+   the configuration registers' off at 5628 and on at 372 (changed at 215), the fc
+   handshake's off at 4320 and on at 1680 (changed at 1665); 0 flops changed under a closed
+   gate, 0 differences between the copies; the search ran 2751 edges, the filter pinned at
+   479, one band correction, 28 edges locked.  The gates, enables and flops are read from the
+   RTL's text (every `clk_gate` instance, the always_ff block on its clock, the flops of that
+   block's reset branch), so a flop added to a gated block is checked too.  Two faults, each
+   an enable with one term left out in a copy of rtl/ (the band search's `adv`; the
+   configuration registers' `restart`), are caught by both checks.  The twin
+   (model/logic_twin.py) and tests/test_rtl.py, tests/test_logic_twin.py,
+   tests/test_register_table.py and the cosim smoke deck pass unchanged; the activity run of
+   each flow checks the routed netlist, with its gates, against the twin at every edge.
+   Timing: each gate's enable is checked against its CLK's rising edge by the cell's own
+   setup and hold arcs (the timing sessions' worst setup and hold cover them); the register
+   port's writes reach cfg_en 500 ps after the rising edge, a half period before the gate's
+   edge.
+3. The clock tree of BUFx4 cells only, without dummy loads (CTS_ARGS: the stock arguments,
+   `-buf_list BUFx4_ASAP7_75t_R` and `-dont_use_dummy_load`).  With the stock arguments the
+   tree on the first design of 962ca9e had BUFx16f leaf buffers (16 of them for the 155
+   ungated flops, about 3.4 uW each), BUFx8 and BUFx10 above them and 27 dummy-load inverters
+   (INVx2 to INVx6, no output), for balancing: design runs of the CTS step alone in the
+   flow bench's folder (2026-12-22 22:0x UTC, the placed design of the first bench run on
+   962ca9e, which stopped in the post-CTS script, fixed in 2326fb4), each taken through
+   flow/activity.py on its netlist (checked against the twin, 1500 cycles) and report_power
+   at the typical library with placement-estimated parasitics (not the routed extraction):
+   stock arguments 0.1556 mW (clock 0.0766, sequential 0.0583, combinational 0.0207 mW),
+   BUFx4 without dummy loads 0.1092 mW (clock 0.0307, sequential 0.0578, combinational
+   0.0207 mW).
+
+The logic's power before and after, by report_power's groups (the typical library, asap7
+TC: TT, 0.70 V, RVT and LVT; clk_ref and fb at 250 MHz; the routed design's extracted
+parasitics; the activity of the routed netlist's locked window, every pin annotated):
+
+| group | before: the flow bench on f1fc6cf (mW) | after: the flow bench on 2326fb4 (mW) |
+|---|---:|---:|
+| clock tree | 0.1314 | 0.0294 (internal 0.0123, switching 0.0171) |
+| sequential | 0.1148 | 0.0578 (internal 0.0551) |
+| combinational | 0.0205 | 0.0204 |
+| leakage (in the groups above) | not in that run's notes (0.82 uW in the power bench's run of 2026-12-21 on 03af56b, docs/power.md) | 0.00088 |
+| logic (`logic_mw`) | 0.26674 | 0.107649 |
+
+Before: `signoff sim signoff/asrota.toml flow` on f1fc6cf, 2026-12-22 16:07 to 16:28 UTC
+(Figures).  After: `signoff sim signoff/asrota.toml flow` on 2326fb4, 2026-12-22 22:09:10
+to 22:48:59 UTC (Figures).  In the locked window the three gated clocks do not toggle (one
+value change each from the window's first dump, in the VCD of the CTS-stage design run
+above; the gated flops hold), so of the 335 flops 158 are clocked every cycle (155 on clk_ref,
+3 on fb), and the tree's 49 buffers of clk_ref drive them and the three gates.
+
+Inverters on the clock: the routed netlist of the run on 2326fb4 (6_final.v) has one
+inverter on clk_ref's network, INVx1 `_5764_` (clk_ref to the tree: `asrota_clock clk_ref
+inverters 1 buffers 49 gates 3 sinks 332 other 0` in both timing sessions), and none on fb's
+(`inverters 0 buffers 3 sinks 3`); three ICGx1_ASAP7_75t_R (u_bs.u_cg_bs, u_regs.u_cg_cfg,
+u_regs.u_cg_fc).  The runs before had 297 INVx1, one at each flop on clk_ref.
+
 ## Figures
+
+Run: `signoff sim signoff/asrota.toml flow` (no corners), 2026-12-22 22:09:10 to 22:48:59
+UTC, on the tree of commit 2326fb4 (the clock gates, the root inverter kept whole, the BUFx4
+tree; "Clock power"), source flow (the routed design; the power with the activity of the
+routed netlist's simulation).  Every row of the bench met.  Report folder
+build/signoff/asrota-w1.sim.flow/spec/flow/tt_0p70_25c (not committed).
+
+| row | figure | value | limit | the run on f1fc6cf (before the clock changes) |
+|---|---|---:|---|---:|
+| route_clean | flow.route_violations | 0 | at most 0 | 0 |
+| setup_slow | flow.setup_slack_ss_ns (ns) | 0.122807 | at least 0 | 0.069331 |
+| hold_slow | flow.hold_slack_ss_ns (ns) | 0.054537 | at least 0 | 0.059422 |
+| setup_fast | flow.setup_slack_ff_ns (ns) | 0.592451 | at least 0 | 0.643532 |
+| hold_fast | flow.hold_slack_ff_ns (ns) | 0.024923 | at least 0 | 0.027008 |
+| flow_derate | flow.derate_pct (%) | 5 (from the probe) | at least 5 | 5 |
+| logic_area | flow.cell_area_um2 (um2) | 430.11 | printed | 446.527 |
+| (no row) | flow.logic_mw (mW), typical library, 250 MHz | 0.107649 | (the target 0.12) | 0.26674 |
+
+Notes the bench printed: 3678 cells placed (3935 before); the logic's power by group:
+sequential 0.0578, combinational 0.0204, clock 0.0294 mW; 12271 of 12271 pins annotated; the
+activity run matched the twin on all 1500 cycles (lock at cycle 173, window 500 + 1000);
+cost 65.1 CPU minutes (the flow's children) and 39.8 min wall, on two cores, with the
+machine's load average at 36 to 45 (the detailed route the longest step).  The SDC took
+rst_n's synchroniser branch.  The worst setup at slow is the derate probe's register path
+(u_lock.gstage[0] to u_dsm.fine[17]: 312.0 ps before the derate, 122.8 ps after it); the
+margins were not read path by path beyond that.  The clock tree is later than before (BUFx4
+levels in place of BUFx16f), which the `up` path's capture is credited with ("Constraints").
+
+Earlier run, before the clock changes:
 
 Run: `signoff sim signoff/asrota.toml flow` (no corners), 2026-12-22 15:36:33 to 16:00:52
 UTC, on the tree of commit 1a509a6 (these constraints, the derate probe and the activity run's
@@ -287,6 +428,11 @@ uW), so the power bench's total is the higher of the two.
 
 ## What was not run
 
+- Since the clock changes (2326fb4) the power bench's flow through global routing
+  (`--through grt`) was not run: its `logic_mw` on this tree is not measured here.  The
+  clock gates' own enable checks (the ICG's setup and hold on ENA) are within the sessions'
+  worst setup and hold slack but were not listed gate by gate.  No gating of the flops that
+  a standby state would hold (dsm, pi_filter, lock_detect) is in the RTL yet.
 - The sign-off does not time this block itself (the configuration's kind is `cells`): the
   timing sessions above are the project's own, with the derate the specification asks for.
 - No DRC deck beyond the router's own check (none for asap7 on this machine), no LVS, no
