@@ -4,7 +4,8 @@ Every clk_gate instance of the RTL gates the clock of the flops of one always_ff
 flops assigned in its reset branch) by an enable.  An Icarus testbench runs two copies of
 asrota_ctrl on one stimulus (fixed seed): random register writes at every address, random
 runs of `up` (random, all 1, all 0, alternating, slow runs), fb's edges (mostly one a
-cycle, sometimes none or two) and two resets in the run.  In the first copy every gate is held
+cycle, sometimes none or two), two resets in the run, and one standby and its wake late in
+the run (random writes leave CTRL.standby clear).  In the first copy every gate is held
 open (its latch forced to 1: the ungated design, every flop clocked at every falling edge);
 the second is the design as it is.  At every falling edge:
   - in the ungated copy, for each gate: when its enable is 0 before the edge, every flop of
@@ -89,6 +90,13 @@ def gates(rtl: Path) -> list[dict]:
 
 
 # ---- stimulus -------------------------------------------------------------------------------
+# a standby and its wake late in the run, after the last reset, with no random write from 5480
+# to 5700: a preset start (CTRL = enable | preset | restart) to RUN, CTRL.standby at 5500, the
+# wake at 5600: the gates through HOLD, STANDBY and the wake
+STANDBY_WRITES = {5480: 0x000D, 5500: 0x0015, 5600: 0x0005}
+QUIET = range(5480, 5700)
+
+
 def stimulus(seed: int = SEED, cycles: int = CYCLES) -> list[tuple[int, ...]]:
     """Per cycle: rst_n, up, reg_we, reg_addr, reg_wdata, fb edges."""
     rnd = random.Random(seed)
@@ -133,6 +141,14 @@ def stimulus(seed: int = SEED, cycles: int = CYCLES) -> list[tuple[int, ...]]:
                 addr, data = 0xB, rnd.getrandbits(16) & 0x3F0F
             else:
                 addr, data = rnd.randrange(16), rnd.getrandbits(16)
+        if we and addr == 0x0:
+            # CTRL.standby only at the two writes below: a random standby bit (half of the
+            # writes) parked the ring so often that no lock and no band correction came
+            data &= ~0x10
+        if k in QUIET:
+            we, addr, data = 0, 0, 0
+        if k in STANDBY_WRITES:
+            we, addr, data = 1, 0x0, STANDBY_WRITES[k]
         nfb = rnd.choice((1, 1, 1, 1, 1, 1, 0, 2))
         rows.append((0 if k in resets else 1, up, we, addr, data, nfb))
     return rows
@@ -188,7 +204,7 @@ module tb_gating;
     logic en_p [{n}];
     int off [{n}], on [{n}], changed [{n}], viol [{n}], flopdiff [{n}];
     int outdiff = 0, k = 0, fd, r, v_rst, v_up, v_we, v_addr, v_data, v_fb;
-    int pins = 0, corrs = 0, searching = 0, locked_edges = 0, writes = 0;
+    int pins = 0, corrs = 0, searching = 0, locked_edges = 0, writes = 0, standby_edges = 0;
     initial begin
 {force}
         for (int i = 0; i < {n}; i++) begin
@@ -216,7 +232,7 @@ module tb_gating;
                                            {outs_u});
             end
             pins += dut_u.u_bs.pin; corrs += dut_u.u_bs.corr; searching += dut_u.u_bs.act;
-            locked_edges += locked_u;
+            locked_edges += locked_u; standby_edges += dut_u.u_seq.stby;
             #1980;
             k++;
             r = $fscanf(fd, "%d %d %d %d %d %d\n", v_rst, v_up, v_we, v_addr, v_data, v_fb);
@@ -227,6 +243,7 @@ module tb_gating;
         $display("outdiff = %0d", outdiff);
         $display("pins = %0d", pins);
         $display("corrs = %0d", corrs);
+        $display("standby_edges = %0d", standby_edges);
         $display("searching = %0d", searching);
         $display("locked_edges = %0d", locked_edges);
         $finish;
@@ -259,7 +276,8 @@ def run(rtl: Path = ROOT / "rtl", name: str = "rtl") -> dict:
     if len(res["gates"]) != len(gs):
         raise GatingError(f"the testbench reported {len(res['gates'])} of {len(gs)} gates:\n"
                           f"{out}")
-    for key in ("cycles", "writes", "outdiff", "pins", "corrs", "searching", "locked_edges"):
+    for key in ("cycles", "writes", "outdiff", "pins", "corrs", "searching", "locked_edges",
+                "standby_edges"):
         res[key] = test_rtl._figure(out, key)
     if res["cycles"] != CYCLES:
         raise GatingError(f"the testbench ran {res['cycles']} of {CYCLES} cycles")
@@ -302,13 +320,14 @@ def test_gated_design_is_the_ungated_one_edge_for_edge(design):
 
 def test_the_run_exercises_every_gate(design):
     """Each gate off at many edges and on at edges where its flops change; the search, its
-    pins and corrections, and lock all occur."""
+    pins and corrections, lock and a standby all occur."""
     for name, g in design["gates"].items():
         assert g["off"] >= 500, (name, g)
         assert g["changed"] >= 20, (name, g)
     assert design["writes"] >= 200
     assert design["searching"] >= 200 and design["pins"] >= 1 and design["corrs"] >= 1, design
     assert design["locked_edges"] >= 1, design
+    assert design["standby_edges"] >= 50, design        # HOLD and STANDBY from 5501 to 5601
 
 
 @pytest.mark.parametrize("file, pattern, repl, gate", [
