@@ -81,6 +81,19 @@ def activity_note(f: dict) -> str:
             f"{p['pins']} pins annotated ({p['annotated_pct']:.1f} %)")
 
 
+LOGIC_MW_TARGET = 0.12      # the logic's power target at 250 MHz (docs/flow.md, "Clock power")
+
+
+def power_target_note(logic_mw: float) -> str:
+    """The printed target on the logic's power: at or below LOGIC_MW_TARGET (a target, not a
+    row: it gates nothing)."""
+    if isinstance(logic_mw, bool) or not isinstance(logic_mw, (int, float)) or logic_mw != logic_mw:
+        raise ValueError(f"logic_mw is no number: {logic_mw!r}")
+    verdict = "met" if logic_mw <= LOGIC_MW_TARGET else "missed"
+    return (f"logic_mw target: at or below {LOGIC_MW_TARGET:g} mW: {verdict} "
+            f"({logic_mw:.4f} mW)")
+
+
 def main() -> int:
     base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build")
     folder = base / "flow"
@@ -102,6 +115,7 @@ def main() -> int:
           f"{g['Sequential']:.4f}, combinational {g['Combinational']:.4f}, clock "
           f"{g['Clock']:.4f} mW", flush=True)
     print(f"note: {activity_note(f)}", flush=True)
+    print(f"note: {power_target_note(f['logic_mw'])}", flush=True)
     print(f"note: run cost {cpu / 60:.1f} CPU minutes (the flow's children), {wall / 60:.1f} min "
           f"wall", flush=True)
     return 0

@@ -338,3 +338,24 @@ def test_read_power_run_missing_report_fails(tmp_path):
     with pytest.raises(fm.FlowReportError, match="missing"):
         fm.read_power_run(tmp_path)
 
+
+
+def _flow_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(
+        "bench_flow", Path(__file__).resolve().parents[1] / "benches" / "flow.py")
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_logic_power_target_note():
+    """The printed target: met at or below 0.12 mW, missed above (0.24 is twice it), a
+    non-number fails."""
+    bench = _flow_bench()
+    assert bench.power_target_note(0.1076).startswith("logic_mw target: at or below 0.12 mW: met")
+    assert bench.power_target_note(0.12).endswith("met (0.1200 mW)")
+    assert "missed (0.2400 mW)" in bench.power_target_note(0.24)
+    for bad in (None, "0.1", float("nan"), True):
+        with pytest.raises(ValueError):
+            bench.power_target_note(bad)
