@@ -12,7 +12,7 @@ PYTHON ?= python3
 
 .PHONY: help build test loop dco divider model power logic flow model-plots signoff signoff-w2 \
 	loop-w2 dco-w2 divider-w2 model-w2 power-w2 sweeps plots clean \
-	latched-start
+	latched-start wake-start
 help:
 	@echo "make build     build everything from source (the logic's Verilator model for d_cosim,"
 	@echo "               the bring-up code's object and its library for the ctypes shim)"
@@ -39,6 +39,9 @@ help:
 	@echo "make latched-start  the transistor loop at CORNER started with the ring latched in its"
 	@echo "               common-mode state: the logic's retry parks and restarts it, then lock"
 	@echo "               (not in CI; about 50 CPU minutes at tt; log build/latched_start.CORNER.txt)"
+	@echo "make wake-start  the transistor loop at CORNER locked, put in standby (divider held, ring"
+	@echo "               parked) and woken: codes kept, restart, phases, relock or fallback"
+	@echo "               (not in CI; about 35 CPU minutes at tt; log build/wake_start.CORNER.txt)"
 	@echo "make plots     the committed PNG plots from the last bench runs"
 	@echo "make clean     remove build/"
 
@@ -51,6 +54,15 @@ include $(wildcard mk/*.mk)
 latched-start: build
 	@mkdir -p build; set -o pipefail; \
 	$(PYTHON) benches/latched_start.py --corner $(CORNER) 2>&1 | tee build/latched_start.$(CORNER).txt
+
+# Standby and wake on transistors (benches/wake_start.py, not a sign-off bench and not in CI):
+# the loop bench's deck locked, CTRL.standby written 1 then 0; prints the codes either side,
+# the restart's first periods, clk_fab's shortest phases, the error from the wake, the cycles
+# to the lock flag and the restarts after the wake (docs/loop.md, "Standby and wake on
+# transistors").  Stated wire loads.
+wake-start: build
+	@mkdir -p build; set -o pipefail; \
+	$(PYTHON) benches/wake_start.py --corner $(CORNER) 2>&1 | tee build/wake_start.$(CORNER).txt
 
 build: cosim firmware
 
