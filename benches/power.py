@@ -57,6 +57,17 @@ Prints (figures in mW; the row comments of the specification's limits define the
                      44ffad0, 2026-12-21 (its 5_1_grt.odb and its 6_final.odb with the same
                      activity)
   total_mw           analog_mw + logic_mw
+  standby_uw         the analog blocks' standby power (uW), the sum of the blocks below
+  refbuf_standby_uw, bbpd_standby_uw, dco_core_standby_uw, div16_standby_uw,
+  phdiv_standby_uw, outbuf_clk_4g_standby_uw, outbuf_clk_fab_standby_uw
+                     each block's supply power in the sequencer's STANDBY, in the same run
+                     after the running windows: div_rstb low at T_HOLD (a falling reference
+                     edge, the ring running: HOLD), en_dco low two reference periods later
+                     (T_PARK: the ring parked), the codes at the lock point, the reference
+                     running through refbuf into the detector; averaged over N_STBY whole
+                     reference periods from T_SETTLE_STBY after the park, checked still (no
+                     rising edge of clk_4g, fb or clk_fab in the window) and settled (each
+                     block's halves within SETTLE_PCT of the standby sum), else failed
 and notes: the codes, the windows, the DCO frequency and fabric ratio, the halves' spread,
 the power the reference source gives refbuf's input (not the IP's), the run's cost
 (ngspice rusage), and the logic's groups, annotated share and the flow's cost.  A flow that
@@ -110,6 +121,20 @@ SETTLE_PCT = 1.0                 # halves of a window: each block within 1 % of 
 NB, NF = 7, 32
 
 N_FAB = 32                       # fabric periods measured (96 DCO periods, 6 feedback periods)
+# The standby, in the same run after the running windows (both end by 37.1 ns, and each
+# clock's next edge comes before the entry; measure checks it): the
+# sequencer's entry, div_rstb low at a falling reference edge with the ring running (HOLD,
+# 2 edges), then en_dco low (STANDBY: ring parked, both dividers held, the codes at the lock
+# point; the reference runs through refbuf into the detector, whose fb and fbb stay low).
+# Entered from running, as the logic enters it: started parked from power-up (both low from
+# t = 0), phdiv's held state came out of the supply ramp and its current drifted over the
+# whole window (0.68 to 1.12 uW at a 5 ps step, 2.52 to 3.32 uW at 20 ps; runs of
+# 2026-12-22 at tt, the design runs of the standby's figures).
+T_HOLD = T_REF / 4 + 10 * T_REF + T_REF / 2  # 43 ns: a falling reference edge
+T_PARK = T_HOLD + 2 * T_REF      # 47 ns: HOLD's two edges later
+T_SETTLE_STBY = 8e-9             # the standby window starts this long after the park
+N_STBY = 2                       # reference periods measured (8 ns; the parked run's points
+                                 # are the standby's cost: 5 ps steps whatever runs)
 # (figure name, supply source, supply node, clock domain of its window)
 BLOCKS = [("refbuf", "Vdd_refbuf", "vdd_refbuf", "ref"),
           ("bbpd", "Vdd_bbpd", "vdd_bbpd", "ref"),
@@ -141,9 +166,13 @@ def code_bits(band: int, fine: int) -> dict[str, int]:
     return bits
 
 
-def deck(header: str, band: int, fine: int, t_stop: float, t_step: float = T_STEP) -> str:
+def deck(header: str, band: int, fine: int, t_stop: float, t_step: float = T_STEP,
+         standby: bool = False) -> str:
+    """The power deck; standby: after the running windows the sequencer's standby entry (its
+    HOLD, div_rstb low at T_HOLD with the ring running, then its STANDBY, en_dco low at
+    T_PARK), as the logic makes it; without, en_dco and div_rstb stay high to t_stop."""
     L = ["* Asrota power bench: every analog block on its own supply at the lock codes, "
-         "ratio 3 (made by benches/power.py)",
+         "ratio 3, then standby (made by benches/power.py)",
          # nominal run: parallel instances merged (exact, benches/asrota_bench/spice.py merge_parallel)
          header, spice.merge_parallel(spice.leaf_netlist_text()), spice.parents_text(),
          spice.TRAN_OPTIONS,
@@ -170,8 +199,14 @@ def deck(header: str, band: int, fine: int, t_stop: float, t_step: float = T_STE
         L.append(f"V{n} s_{n} 0 PWL(0 0 {T_SUPPLY:.3g} {{{v}*vdd}})")
         L.append(f"Rl_{n} s_{n} {n} {{{R_LOGIC:g}*rscale}}")
         L.append(f"Cw_{n} {n} vss {{wires*cwire*cscale}}")
-    for n, t in (("div_rstb", T_RSTB), ("en_dco", T_EN)):
-        L.append(f"V{n} s_{n} 0 PWL(0 0 {t:.6g} 0 {t + T_LOGIC:.6g} {{vdd}})")
+    for n, t, t_off in (("div_rstb", T_RSTB, T_HOLD), ("en_dco", T_EN, T_PARK)):
+        # up at t; with standby down again at t_off (the sequencer's HOLD, then STANDBY)
+        pwl = f"PWL(0 0 {t:.6g} 0 {t + T_LOGIC:.6g} {{vdd}}"
+        if standby:
+            if not t_stop > T_PARK:
+                raise ValueError("a standby deck must run past the park")
+            pwl += f" {t_off:.6g} {{vdd}} {t_off + T_LOGIC:.6g} 0"
+        L.append(f"V{n} s_{n} 0 {pwl})")
         L.append(f"Rl_{n} s_{n} {n} {{{R_LOGIC:g}*rscale}}")
         L.append(f"Cw_{n} {n} vss {{wires*cwire*cscale}}")
     bands = " ".join(f"band{k}" for k in range(NB - 1, -1, -1))
@@ -209,6 +244,51 @@ def deck(header: str, band: int, fine: int, t_stop: float, t_step: float = T_STE
     return "\n".join(L) + "\n"
 
 
+def standby_t_stop() -> float:
+    """The run's end with the standby: 0.1 reference period past its window's end (the window
+    starts at the first reference edge at or after T_PARK + T_SETTLE_STBY and holds N_STBY
+    periods)."""
+    first = T_REF / 4 + np.ceil((T_PARK + T_SETTLE_STBY - T_REF / 4) / T_REF) * T_REF
+    return float(first + (N_STBY + 0.1) * T_REF)
+
+
+def measure_standby(w: dict, vdd: float) -> dict:
+    """Standby powers (W) by block over N_STBY whole reference periods from the first
+    reference edge at or after T_PARK + T_SETTLE_STBY, with the checks that the ring, the
+    feedback divider and the phase divider are still over the window (no rising edge of
+    clk_4g, fb or clk_fab) and that each block's halves agree within SETTLE_PCT of the standby
+    sum.  Raises MeasureError when a check fails."""
+    t = w["time"]
+    e = {c: m.edges(t, w[f"v({c})"], vdd / 2, True) for c in CLOCKS}
+    t0, t1 = pm.window(e["ref"], T_PARK + T_SETTLE_STBY, N_STBY)
+    pm.parked({c: e[c] for c in ("clk_4g", "fb", "clk_fab")}, t0, t1)
+    powers, spread = pm.standby_powers(t, {n: w[f"i({src})"] for n, src, _, _ in BLOCKS},
+                                       vdd, t0, t1, SETTLE_PCT)
+    return {"powers": powers, "window": (t0, t1), "spread": spread}
+
+
+def standby_figures(w: dict, vdd: float, band: int, fine: int) -> None:
+    """standby_uw and each block's BLOCK_standby_uw from the run's standby window; failed
+    figures when a check fails (the running figures stand)."""
+    try:
+        r = measure_standby(w, vdd)
+    except m.MeasureError as error:
+        spice.note(f"standby power could not be measured: {error}")
+        for name in ["standby"] + [f"{b[0]}_standby" for b in BLOCKS]:
+            spice.emit(f"{name}_uw", None)
+        return
+    p = r["powers"]
+    spice.emit("standby_uw", sum(p.values()) * 1e6)
+    for name, *_ in BLOCKS:
+        spice.emit(f"{name}_standby_uw", p[name] * 1e6)
+    (t0, t1), (worst, spread) = r["window"], r["spread"]
+    spice.note(f"standby: div_rstb low at {T_HOLD * 1e9:g} ns (HOLD, the ring running), en_dco "
+               f"low at {T_PARK * 1e9:g} ns (STANDBY), band {band}, fine {fine}, dsm 0, fc "
+               f"0x{FC_RATIO3:02X}; window {t0 * 1e9:.3f} to {t1 * 1e9:.3f} ns ({N_STBY} "
+               f"reference periods; clk_4g, fb and clk_fab still); halves agree within "
+               f"{spread:.3f} % of the standby sum (worst: {worst})")
+
+
 def lock_codes() -> tuple[int, int, float]:
     """The band and fine code nearest 4.0 GHz at this corner and the frequency measured there,
     from the short DCO runs of asrota_bench.blocks.find_lock_code (the code alone: this bench
@@ -236,6 +316,9 @@ def measure(w: dict, vdd: float) -> dict:
     e = {c: m.edges(t, w[f"v({c})"], vdd / 2, True) for c in CLOCKS}
     wins = {"ref": pm.window(e["ref"], T_SETTLE, N_REF),
             "dco": pm.window(e["clk_fab"], T_SETTLE, N_FAB)}
+    if max(t1 for _, t1 in wins.values()) + T_REF > T_HOLD:
+        raise m.MeasureError("the running windows and a feedback period after them reach the "
+                             "standby's entry")
     counts = {}
     for dom, clocks in DOMAIN_CLOCKS.items():
         t0, t1 = wins[dom]
@@ -308,7 +391,8 @@ def main(argv=None) -> int:
     folder = spice.run_folder("power")
     start = time.time()
     try:
-        log = spice.run(deck(spice.header_text(), band, fine, t_stop()), folder, "power",
+        log = spice.run(deck(spice.header_text(), band, fine, standby_t_stop(), standby=True),
+                        folder, "power",
                         needs=["power_wave.txt"], nice=spice.SIDE_NICE)
         w = spice.read_wrdata(folder / "power_wave.txt", WAVES)
     except spice.SimError as error:
@@ -329,6 +413,7 @@ def main(argv=None) -> int:
     spice.emit("analog_mw", sum(p.values()) * 1e3)
     for name, *_ in BLOCKS:
         spice.emit(f"{name}_mw", p[name] * 1e3)
+    standby_figures(w, vdd, band, fine)
     logic_mw = logic_power()
     spice.emit("logic_mw", logic_mw)
     spice.emit("total_mw", None if logic_mw is None else sum(p.values()) * 1e3 + logic_mw)

@@ -172,3 +172,47 @@ def test_source_power_of_a_clock_source_into_rc():
     assert abs(pm.supply_power(t, i_src, v0, period, 4 * period)) < 0.05 * expected
     with pytest.raises(MeasureError):
         pm.source_power(t, v[:-1], i_src, period, 4 * period)
+
+
+def test_standby_powers_known_answer_by_block():
+    """Two blocks: a steady leakage of 2 uA and a block that draws 20 fC every reference-like
+    period T on top of 10 uA.  Known powers, by block, and their sum."""
+    t, i_b = pulse_train(8)
+    i_a = np.full_like(t, -2e-6)
+    powers, (worst, spread) = pm.standby_powers(t, {"a": i_a, "b": i_b}, VDD, 0.0, 8 * T, 1.0)
+    assert powers["a"] == pytest.approx(VDD * 2e-6, rel=1e-9)
+    assert powers["b"] == pytest.approx(VDD * (10e-6 + 20e-15 / T), rel=1e-9)
+    assert spread < 1e-6
+    # the blocks' names keep their own currents (swapped in, swapped out)
+    p2, _ = pm.standby_powers(t, {"a": i_b, "b": i_a}, VDD, 0.0, 8 * T, 1.0)
+    assert p2["a"] == pytest.approx(powers["b"]) and p2["b"] == pytest.approx(powers["a"])
+
+
+def test_standby_powers_refuses_a_drift_or_no_power():
+    t, i_b = pulse_train(8)
+    drift = np.full_like(t, -2e-6) * (1 + 2 * t / t[-1])    # leakage still growing: not settled
+    with pytest.raises(MeasureError):
+        pm.standby_powers(t, {"a": drift, "b": i_b}, VDD, 0.0, 8 * T, 1.0)
+    # the same drift in a block far below the sum passes only under a looser bound
+    pm.standby_powers(t, {"a": drift * 1e-3, "b": i_b}, VDD, 0.0, 8 * T, 1.0)
+    with pytest.raises(MeasureError):                        # sources taking power: no sum
+        pm.standby_powers(t, {"a": -i_b}, VDD, 0.0, 8 * T, 1.0)
+    with pytest.raises(MeasureError):
+        pm.standby_powers(t, {}, VDD, 0.0, 8 * T, 1.0)
+    bad = i_b.copy()
+    bad[3] = np.nan
+    with pytest.raises(MeasureError):
+        pm.standby_powers(t, {"b": bad}, VDD, 0.0, 8 * T, 1.0)
+
+
+def test_parked_sees_a_running_clock():
+    still = np.array([1e-9, 2e-9])                  # edges before the window
+    pm.parked({"clk_4g": still, "fb": np.array([])}, 5e-9, 9e-9)
+    with pytest.raises(MeasureError):
+        pm.parked({"clk_4g": still, "clk_fab": np.array([6e-9])}, 5e-9, 9e-9)
+    with pytest.raises(MeasureError):
+        pm.parked({}, 5e-9, 9e-9)
+    with pytest.raises(MeasureError):
+        pm.parked({"fb": np.array([np.nan])}, 5e-9, 9e-9)
+    with pytest.raises(MeasureError):
+        pm.parked({"fb": still}, 9e-9, 5e-9)

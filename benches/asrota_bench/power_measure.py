@@ -142,3 +142,43 @@ def read_rusage(log) -> dict[str, float]:
         if not np.isfinite(out[key]) or out[key] < 0:
             raise MeasureError(f"{path.name}: '{m.group(1)}' is not a count or a time")
     return out
+
+
+def parked(edges_by_clock: dict, t0: float, t1: float) -> None:
+    """Fails unless every clock given (name: its rising edge times) is still over [t0, t1]: no
+    rising edge inside it (the standby's parked ring and held dividers)."""
+    if not edges_by_clock:
+        raise MeasureError("no clock given to check")
+    if not (np.isfinite(t0) and np.isfinite(t1)) or not t1 > t0:
+        raise MeasureError(f"window [{t0}, {t1}] is empty or reversed")
+    for name, e in edges_by_clock.items():
+        e = np.asarray(e, float)
+        if e.ndim != 1 or not np.all(np.isfinite(e)):
+            raise MeasureError(f"{name}: edge times must be a list of finite times")
+        n = int(np.count_nonzero((e >= t0) & (e <= t1)))
+        if n:
+            raise MeasureError(f"{name} has {n} rising edges in the window: not parked")
+
+
+def standby_powers(t, currents: dict, vdd: float, t0: float, t1: float,
+                   settle_pct: float) -> tuple[dict, tuple[str, float]]:
+    """Each block's average supply power (W) over [t0, t1] (currents: name: its supply
+    source's ngspice branch current) and the check that the run has settled: each block's
+    power over the two halves of the window agrees within settle_pct of the blocks' sum.
+    Returns (powers, (the worst block, its halves' difference in % of the sum)).  Fails on a
+    sum that is not positive or a block that has not settled."""
+    if not currents:
+        raise MeasureError("no block currents given")
+    if not settle_pct > 0:
+        raise MeasureError("settle_pct must be positive")
+    powers = {n: supply_power(t, i, vdd, t0, t1) for n, i in currents.items()}
+    total = sum(powers.values())
+    if not total > 0:
+        raise MeasureError(f"the blocks' sum {total:.4g} W is not a positive power")
+    spread = {n: float(abs(np.diff(split_powers(t, i, vdd, t0, t1, 2))[0]) / total * 100)
+              for n, i in currents.items()}
+    worst = max(spread, key=spread.get)
+    if not spread[worst] <= settle_pct:
+        raise MeasureError(f"not settled: {worst}'s power over the halves of the window "
+                           f"differs by {spread[worst]:.2f} % of the blocks' sum")
+    return powers, (worst, spread[worst])
