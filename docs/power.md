@@ -3,6 +3,54 @@
 Bench `power` (`python3 benches/power.py`), rows `power`, `power_stretch`, `power_analog` and
 `power_logic` of the specification's limits, at `tt_0p70_25c` only.
 
+## Standby power (since 2026-12-22)
+
+The bench also prints the analog blocks' power in the sequencer's STANDBY (the register map's
+"Standby": ring parked, both dividers held, the codes kept): `standby_uw` and, by block,
+`refbuf_standby_uw`, `bbpd_standby_uw`, `dco_core_standby_uw`, `div16_standby_uw`,
+`phdiv_standby_uw`, `outbuf_clk_4g_standby_uw` and `outbuf_clk_fab_standby_uw` (uW).  No
+row of the specification's limits bounds them yet.  They come from the same ngspice run
+after its running windows, entered as the logic enters standby: div_rstb low at the falling
+reference edge of 43 ns with the ring running (HOLD; the running windows and a feedback
+period after them end by 41 ns, which the bench checks), en_dco low two reference periods
+later at 51 ns (STANDBY), the band and fine codes at the lock point, dsm 0, fc at ratio 3,
+the reference running through refbuf into the detector (fb and fbb held low).  The figures
+average each block's supply power over 2 whole reference periods from 8 ns after the park;
+the bench checks that clk_4g, fb and clk_fab have no rising edge in that window (parked and
+held) and that each block's power over the window's halves agrees within 1 % of the standby
+sum (asrota_bench/power_measure.py `parked`, `standby_powers`).  The running figures are
+unchanged by the longer run: they end before the entry, and the design run below gave
+them as the CI run on 01bb967 did (below).
+
+Design run (schematic, noiseless, nominal devices, stated wire loads, tt_0p70_25c,
+2026-12-22 22:08:33 to 22:19:57 UTC, the deck of benches/power.py of b6d56ef at band 54, fine 10,
+but over 4 reference periods from 61.0 to 77.0 ns instead of the bench's 2): `standby_uw =
+52.3439`: dco_core 51.099, bbpd 0.552, refbuf 0.360, phdiv 0.291, div16 0.0229, outbuf
+clk_fab 0.0100, outbuf clk_4g 0.0085 uW; halves within 0.057 % of the sum (worst phdiv).
+The running figures of the same run: analog 0.636036 mW (dco_core 0.536758, phdiv
+0.0664519, outbuf clk_4g 0.0167887, outbuf clk_fab 0.00889384, div16 0.00602396, bbpd
+0.00075862, refbuf 0.000360357), those of the CI run on 01bb967 to the printed digit but
+phdiv's (0.0664518 there: a difference in the seventh digit).  Cost: 15741 time points,
+55260 iterations, 659.6 CPU s (the child's rusage) for the whole deck to 77.4 ns, against
+8427 time points for the running deck alone (the run recorded in the table below); the
+bench's 2 periods end it at 69.4 ns, about 1600 points fewer.
+
+Where it goes: 98 % of it is dco_core, whose band and fine switch nodes' resistive
+dividers and pull-ups (circuits/dco_stage.sp: every band cell Rb 595 k to vdd and Rd 1.19
+MOhm to vss, every fine unit 1 MOhm to vdd) draw whether the ring runs or not; the parked
+ring itself, the held dividers and the output buffers draw well under a microwatt each, and
+the reference through refbuf and the detector 0.9 uW.  The standby power is about 8 % of
+the running analog power (0.636 mW); the logic's standby power (its clock runs in standby)
+is not in it.
+
+First tried: the deck started parked from power-up (en_dco and div_rstb low from t = 0,
+window 5 to 21 ns).  phdiv's held state came out of the supply ramp, not out of its reset
+taken while running, and its current drifted through the whole window: 0.68 to 1.12 uW at a
+5 ps step and 2.52 to 3.32 uW at 20 ps (design runs of 2026-12-22 22:03:14 to 22:07:34 and
+22:01:40 to 22:03:07 UTC at band 54, fine 10; standby sums 53.04 and 55.107 uW, dco_core
+51.20 uW in both).  Entered
+from running, as the bench now does, phdiv draws a steady 0.29 uW.
+
 ## The logic's share through global routing (since 2026-12-21)
 
 The bench now runs the logic's flow through global routing only (`flow/run_flow.py --through
