@@ -34,13 +34,17 @@ run then ends in that search's LOAD, not after its trials), or at the cap (the l
 schedule plus CAP_MARGIN cycles).
 
 Prints (noiseless run; schematic):
+  start_error_ps                           the detector's input time error at the start's
+                                           first comparison after the loop closed (aimed at
+                                           AIM_ERROR)
   wake_band_before, wake_band_after        the band at the pins at the entry (HOLD) and at the
                                            ring's restart
   wake_fine_units_before, wake_fine_units_after   the loaded fine units there (thermometer
                                            plus the dsm unit's half)
   wake_codes_equal                         1 when both pairs are equal
   wake_code_changes                        changes of the band or the fine units from the
-                                           entry to the wake's last divider release (0)
+                                           entry to the clock edge of the wake's last
+                                           divider release, from which the loop runs (0)
   standby_park_cycles                      cycles from the park to the wake's release
   wake_freq_err_pct                        clk_4g's frequency error against 4.000 GHz at the
                                            first rising reference edge after the restart (the
@@ -302,7 +306,7 @@ def main(argv=None) -> int:
     return 0
 
 
-FIGURES = ("wake_band_before", "wake_band_after", "wake_fine_units_before",
+FIGURES = ("start_error_ps", "wake_band_before", "wake_band_after", "wake_fine_units_before",
            "wake_fine_units_after", "wake_codes_equal", "wake_code_changes",
            "standby_park_cycles", "wake_freq_err_pct", "fab_min_phase_entry_pct",
            "fab_min_phase_wake_pct", "wake_first_error_ps", "wake_lock_cycles", "wake_lock_ns",
@@ -319,8 +323,11 @@ def measure(w: dict, vdd: float) -> dict:
     except m.MeasureError as why:
         spice.note(f"standby: {why}")
         return fig
-    spice.note("cycles: entry (HOLD) {entry_cycle}, park {park_cycle}, wake {wake_cycle}, "
-               "restart {restart_cycle}, ALIGN {align_cycle}, release {release_cycle}".format(**ev))
+    lk = m.edges(t, w["locked"], vdd / 2, True)
+    first_lock = (wm.cycle_of(float(lk[0]), cyc) if lk.size and lk[0] >= cyc[0] else None)
+    spice.note(f"cycles: the lock flag first raised at {first_lock}; " + "entry (HOLD) "
+               "{entry_cycle}, park {park_cycle}, wake {wake_cycle}, restart {restart_cycle}, "
+               "ALIGN {align_cycle}, release {release_cycle}".format(**ev))
     fig["standby_park_cycles"] = ev["wake_cycle"] - ev["park_cycle"]
     # the codes at the pins: at the entry's edge (just after it: the filter's last update is
     # at the edge before) and at the ring's restart
@@ -335,10 +342,11 @@ def measure(w: dict, vdd: float) -> dict:
                    wake_codes_equal=int(b0 == b1 and abs(u0 - u1) < 0.05))
         band_v = sum((w[n] > vdd / 2).astype(float) * (1 << (6 - i))
                      for i, n in enumerate(BAND_NODES))
-        fig["wake_code_changes"] = (wm.code_changes(t, band_v, ev["entry"] + 0.2e-9,
-                                                    ev["release"], 0.5)
+        # to the release's clock edge: the loop runs from that edge on (its dsm and filter)
+        t_run = cyc[ev["release_cycle"]]
+        fig["wake_code_changes"] = (wm.code_changes(t, band_v, ev["entry"] + 0.2e-9, t_run, 1.0)
                                     + wm.code_changes(t, w["units"], ev["entry"] + 0.2e-9,
-                                                      ev["release"], 0.05))
+                                                      t_run, 0.5))
     except m.MeasureError as why:
         spice.note(f"codes: {why}")
     ref_r = m.edges(t, w["ref"], vdd / 2, True)
@@ -374,6 +382,12 @@ def measure(w: dict, vdd: float) -> dict:
         except m.MeasureError as why:
             spice.note(f"{name}: {why}")
     fb_r = m.edges(t, w["fb"], vdd / 2, True)
+    # the start, judged as the loop bench judges it: from the rising edge after the edge at
+    # which the loop closes
+    first = ref_r[(ref_r > cyc[lb.ENABLE_CYCLE + lb.RUN_AFTER]) & (ref_r < ev["entry"])]
+    e0 = lm.detector_errors(first, fb_r, lb.T_REF) if first.size else np.array([])
+    e0 = e0[np.isfinite(e0)]
+    fig["start_error_ps"] = float(e0[0] * 1e12) if e0.size else None
     refs = ref_r[ref_r > ev["wake"]]
     if refs.size:
         errs = lm.detector_errors(refs, fb_r, lb.T_REF)
@@ -383,7 +397,6 @@ def measure(w: dict, vdd: float) -> dict:
         after_rel = np.isfinite(errs) & (refs > ev["release"])
         if np.any(after_rel):
             fig["wake_first_error_ps"] = float(errs[after_rel][0] * 1e12)
-    lk = m.edges(t, w["locked"], vdd / 2, True)
     try:
         fig["wake_lock_cycles"], dt = wm.lock_after(ev["wake"], lk, cyc)
         fig["wake_lock_ns"] = dt * 1e9
@@ -393,6 +406,12 @@ def measure(w: dict, vdd: float) -> dict:
         m.edges(t, w["div_rstb"], vdd / 2, False), m.edges(t, w["en_dco"], vdd / 2, False),
         ev["release"])
     fig["wake_fallback"] = int(fig["wake_parks"] > 0)
+    en_f = m.edges(t, w["en_dco"], vdd / 2, False)
+    en_f = en_f[en_f > ev["release"]]
+    if en_f.size:
+        spice.note(f"the ring parked again (a fallback's LOAD) at cycle "
+                   f"{wm.cycle_of(float(en_f[0]), cyc)}, {wm.cycle_of(float(en_f[0]), cyc) - ev['release_cycle']} "
+                   f"edges after the wake's release")
     lol = lm.levels_at(np.array([t[-1]]), t, w["lol"], vdd)[0]
     spice.note(f"run ended at {t[-1] * 1e9:.1f} ns (logic cycle {cyc.size - 1}); lol at the "
                f"end {lol}; band at the end {wm.band_code([w[n][-1] for n in BAND_NODES], vdd)}")

@@ -88,14 +88,26 @@ def test_band_code_msb_first():
 def test_code_changes_counts_steps():
     t = np.linspace(0, 10e-9, 1001)
     v = np.where(t < 4e-9, 10.0, 10.5)
-    assert wm.code_changes(t, v, 1e-9, 3e-9, 0.05) == 0
-    assert wm.code_changes(t, v, 1e-9, 6e-9, 0.05) == 1
+    assert wm.code_changes(t, v, 1e-9, 3e-9, 0.5) == 0
+    assert wm.code_changes(t, v, 1e-9, 6e-9, 0.5) == 1
+    # a step sampled on many points of its edge (10.5 down to 10.0 over 50 ps) counts once
+    ramp = 10.5 - 0.5 * np.clip((t - 5e-9) / 50e-12, 0, 1)
+    tt = np.sort(np.concatenate([t, np.linspace(5e-9, 5.05e-9, 11)]))
+    assert wm.code_changes(tt, 10.5 - 0.5 * np.clip((tt - 5e-9) / 50e-12, 0, 1),
+                           1e-9, 8e-9, 0.5) == 1
+    assert ramp[-1] == 10.0
     v2 = np.where((t > 4e-9) & (t < 6e-9), 11.0, 10.0)      # away and back: two changes
-    assert wm.code_changes(t, v2, 1e-9, 8e-9, 0.05) == 2
+    assert wm.code_changes(t, v2, 1e-9, 8e-9, 0.5) == 2
+    # the band read in whole codes: 54 to 55 is one change, a tenth of a code none
+    b = np.where(t < 4e-9, 54.0, 55.0)
+    assert wm.code_changes(t, b, 1e-9, 8e-9, 1.0) == 1
+    assert wm.code_changes(t, b * 0 + 54.1, 1e-9, 8e-9, 1.0) == 0
     with pytest.raises(MeasureError):
-        wm.code_changes(t, v, 6e-9, 1e-9, 0.05)
+        wm.code_changes(t, v, 6e-9, 1e-9, 0.5)
     with pytest.raises(MeasureError):
-        wm.code_changes(t, v, 1e-9, 20e-9, 0.05)
+        wm.code_changes(t, v, 1e-9, 20e-9, 0.5)
+    with pytest.raises(MeasureError):
+        wm.code_changes(t, v, 1e-9, 6e-9, 0.0)
 
 
 def test_first_periods_and_frequency_error():

@@ -100,23 +100,20 @@ def band_code(bits_msb_first, vdd):
     return int(sum(int(v > vdd / 2) << (6 - i) for i, v in enumerate(b)))
 
 
-def code_changes(t, v, t0, t1, tol):
-    """How often v (a code readout) moves by more than tol between t0 and t1: the number of
-    times its value leaves the band of +-tol about its value at t0 and settles elsewhere,
-    counted on the sampled points (a step of a readout node counts once)."""
+def code_changes(t, v, t0, t1, step):
+    """How often a code readout v changes between t0 and t1: the changes of the code read as
+    round(v / step) on the sampled points (step: the code's unit in the readout, 1 for the
+    band, 0.5 for the fine units with the dsm half unit), so that a step, however many points
+    its edge is sampled on, counts once, and a move away and back counts twice."""
     t, v = _signal(t, v, "code")
     if not t[0] <= t0 < t1 <= t[-1]:
         raise MeasureError("the window must lie inside the simulated time with t0 < t1")
-    if not tol > 0:
-        raise MeasureError("tol must be positive")
+    if not step > 0:
+        raise MeasureError("step must be positive")
     w = (t >= t0) & (t <= t1)
     x = np.concatenate([[np.interp(t0, t, v)], v[w], [np.interp(t1, t, v)]])
-    n, ref = 0, x[0]
-    for val in x[1:]:
-        if abs(val - ref) > tol:
-            n += 1
-            ref = val
-    return n
+    q = np.round(x / step)
+    return int(np.count_nonzero(np.diff(q) != 0))
 
 
 def first_periods(rise_edges, t_from, count):
