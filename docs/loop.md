@@ -299,11 +299,11 @@ the ring restarts at them within 0.04 % of 4 GHz at the first reference edge (it
 phases (no phase under 49.9 % of its period, on the way in and out).  The wake does not
 relock: the restored point is a frequency, not a phase.  After the wake's ALIGN the first
 error is set by the divider's restart, -58.3 ps here (+52.1 ps on the model), and at the
-tracking gains the loop takes up about 0.4 ps a cycle; the wake's watch (WAKE_CLAIMS x
+tracking gains the loop takes it up by about 0.5 ps a cycle; the wake's watch (WAKE_CLAIMS x
 LOCKCLAIM.W = 16 edges of RUN at the claim window of 4) ends first, and the logic falls back
 to a band search at cycle 49, 17 edges after the release, as the register map's watch says.
 The band-search trials of that fallback were not run (the run stops in its LOAD).  On the
-model, the watch expires with every claim window tried (W 4, M 1: fallback 21 edges after
+model, the watch expires with every claim window tried (W 4, M 1: fallback 22 edges after
 the wake's write; W 8, M 1; W 16, M 3 and M 1: the error reaches 0 about 50 cycles after the
 wake but no claim comes within the 64 edges; logic twin in model.loop.Plant, noiseless, the
 run's schedule, 2026-12-22): the wake relocks only if its first error is small or taken up
