@@ -110,10 +110,15 @@ STANDBY_AFTER_LOCK = 6   # the standby write: at this falling edge after the one
                          # lock flag rose (REL-timed), so that the ratio change is out and
                          # clk_fab has run whole periods at 24 before the entry (checked on the
                          # twin before the run)
-STANDBY_FILL = 4         # ignored writes between the standby's and the wake's: the wake's write
+STANDBY_FILL = 4         # writes between the standby's and the wake's: the wake's write
                          # comes 5 edges after the standby's; the sequencer sees each one edge
                          # later, so HOLD 2 edges, then the ring parked for 3 edges before the
-                         # wake's release and 4 before its restart
+                         # wake's release and 4 before its restart.  The first two give GAINACQ
+                         # and LOCKCLAIM back their resets (the loop bench writes GAINACQ equal
+                         # to GAIN and a claim window of its own for its start), so that the
+                         # wake runs as the logic's reset configuration does (the gear's first
+                         # stage, the reset claim windows: rtl/sequencer.sv, "wake"); the rest
+                         # go to an unused address
 A_UNUSED = 0xF           # an address that reads 0 and ignores writes (rtl/regs.sv)
 WAKE_STOP_AFTER_LOCK = STANDBY_AFTER_LOCK + 4   # the lock stop's age (cycles): above the first
                          # lock's age at the entry (STANDBY_AFTER_LOCK + 2 at most)
@@ -129,15 +134,18 @@ PROBES = ["en_dco", "div_rstb", "lol", "dsm"] + BAND_NODES
 
 def writes_for(band: int, fine_word: int) -> tuple[list, list]:
     """(cycle-timed writes, lock-timed lines): the loop bench's writes without its lock-timed
-    ratio write, RATIO = 24 at RATIO_CYCLE, then the standby, its fill and the wake, each a
-    line of the co-simulation wrapper (cycle, address, data) in file order."""
+    ratio write, RATIO = 24 at RATIO_CYCLE, then the standby, GAINACQ and LOCKCLAIM back at
+    their resets and the fill, and the wake, each a line of the co-simulation wrapper (cycle,
+    address, data) in file order."""
     base = [w for w in lb.register_writes(band, fine_word) if w[0] < lb.REL]
     if RATIO_CYCLE in {c for c, _, _ in base} or RATIO_CYCLE >= lb.ENABLE_CYCLE + lb.RUN_AFTER:
         raise ValueError("the ratio write must take a free cycle before the loop closes")
     timed = sorted(base + [(RATIO_CYCLE, RM.A_RATIO, lb.FC_RATIO24)])
     run = RM.CTRL_ENABLE | RM.CTRL_PRESET
-    lines = ([(lb.REL + STANDBY_AFTER_LOCK, RM.A_CTRL, run | RM.CTRL_STANDBY)]
-             + [(0, A_UNUSED, 0)] * STANDBY_FILL + [(0, RM.A_CTRL, run)])
+    resets = [(0, RM.A_GAINACQ, RM.KP_ACQ | RM.KI_ACQ << 8),
+              (0, RM.A_LOCKCLAIM, RM.CLAIM_W | RM.CLAIM_M << 8)]
+    lines = ([(lb.REL + STANDBY_AFTER_LOCK, RM.A_CTRL, run | RM.CTRL_STANDBY)] + resets
+             + [(0, A_UNUSED, 0)] * (STANDBY_FILL - len(resets)) + [(0, RM.A_CTRL, run)])
     return timed, lines
 
 

@@ -175,9 +175,11 @@ def test_wake_run_writes_and_deck_patch():
     timed, lines = ws.writes_for(54, 0x0A3E)
     rows = ws.regs_hex(timed, lines).split()
     # the standby write timed from the lock flag (cycle 0x8000 + 6), CTRL = enable | preset |
-    # standby (0x15), the fill at an unused address, then the wake: CTRL = enable | preset
+    # standby (0x15), GAINACQ (0x9) back at its reset 0xFFC0 and LOCKCLAIM (0xC) at 0x0310, the
+    # rest of the fill at an unused address, then the wake: CTRL = enable | preset
     assert rows[len(timed)] == "800600" + "0015"
-    assert rows[len(timed) + 1:-1] == ["00000F0000"] * ws.STANDBY_FILL
+    assert rows[len(timed) + 1:len(timed) + 3] == ["000009FFC0", "00000C0310"]
+    assert rows[len(timed) + 3:-1] == ["00000F0000"] * (ws.STANDBY_FILL - 2)
     assert rows[-1] == "0000000005"
     assert (ws.RATIO_CYCLE, ws.RM.A_RATIO, ws.lb.FC_RATIO24) in timed
     # the deck patch refuses a deck whose lines it does not know
