@@ -22,6 +22,24 @@ sum (asrota_bench/power_measure.py `parked`, `standby_powers`).  The running fig
 unchanged by the longer run: they end before the entry, and the design run below gave
 them as the CI run on 01bb967 did (below).
 
+Bench run: `signoff sim signoff/asrota.toml power --corner tt_0p70_25c --out
+build/signoff/power-standby` on 92ed340 (this branch: the standby's RTL of efe7107 and this
+bench), 2026-12-22 22:39:30 to 23:01:35 UTC (22.1 min wall, 23.3 CPU minutes: user 1364 s,
+sys 36 s, `time` of the whole command, beside a loaded machine); schematic (analog, noiseless,
+nominal devices, stated wire loads) and flow (logic).  Standby, window 61.0 to 69.0 ns, halves
+within 0.021 % of the sum: `standby_uw = 52.331` (`dco_core_standby_uw = 51.1009`,
+`bbpd_standby_uw = 0.551958`, `refbuf_standby_uw = 0.360357`, `phdiv_standby_uw = 0.276328`,
+`div16_standby_uw = 0.0230258`, `outbuf_clk_fab_standby_uw = 0.0099908`,
+`outbuf_clk_4g_standby_uw = 0.00845773`).  Running: `analog_mw = 0.636036` (every block as
+in the design run below), `logic_mw = 0.296774` (clock 0.1535, sequential 0.1201,
+combinational 0.0231 mW; the logic with the standby's RTL, against 0.253212 on 8bf03a3's
+tree below), `total_mw = 0.93281`; rows power and power_stretch met (at most 12 and 8).
+Lock codes band 54, fine 10 (4.0008 GHz in find_lock_code's runs; the deck's DCO 4.0009 GHz,
+ratio 3.0000).  Cost: find_lock_code 120 CPU s; the power deck to 69.4 ns 14117 time
+points, 51851 iterations, 622.3 CPU s (the child's rusage), against 8427 time points and
+378 s of analysis for the running deck alone (the 2026-12-21 run in the table below), so the
+standby adds about 4 CPU minutes; the flow 10.9 CPU minutes, 8.6 min wall.
+
 Design run (schematic, noiseless, nominal devices, stated wire loads, tt_0p70_25c,
 2026-12-22 22:08:33 to 22:19:57 UTC, the deck of benches/power.py of b6d56ef at band 54, fine 10,
 but over 4 reference periods from 61.0 to 77.0 ns instead of the bench's 2): `standby_uw =
