@@ -211,8 +211,8 @@ on a loaded machine).
 Printed by `python3 firmware/report.py` (the cases and seeds of tests/test_firmware.py, their
 verdicts from the same checks); source: model and logic twin, no transistor, no RTL
 simulation and no layout figure.  The block tables are the model bench's block runs on the
-schematics (tests/cases/blocks_<corner>.json, written again on 1588f5f, 2026-12-22 09:37 to
-09:58 UTC, every parameter as before), loaded as the logic bench loads them: the DCO anchored at
+schematics (tests/cases/blocks_<corner>.json, written again 2026-12-22 23:09 to 23:15 UTC
+from the tree of b84ff1c, every parameter as on 1588f5f's of 09:37 to 09:58 UTC), loaded as the logic bench loads them: the DCO anchored at
 the lock code each table records (model.dco.at_lock_code, since d4befa6).
 
 Run 2026-12-22 22:23 UTC, commit f2a85d0, 8.8 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases with the DCO anchored at their recorded lock codes (logic_loop.load_table).

@@ -265,3 +265,44 @@ and why it stays open:
 Not judged by that run, and open too: the 2x rows (the divider at ss, three attempts;
 lock_time at ss, attempt 1, since met in the model bench's run at 2x ss with the claim windows,
 attempt 2), div16's padded delay, and standby (later work).
+
+## The logic's edges with the analog blocks (the README's stage notes at b4a63b9)
+
+Moved here whole from the README at the next stage (standby and the logic's clock power); the
+figures keep their runs.
+
+- Reset: rst_n (from the host) goes through a reset synchroniser in the logic (rst_meta,
+  rst_sync_n: two flops on the falling clk_ref edge, cleared by rst_n at once); the logic's
+  first edge is the third falling edge after rst_n rises (rtl/asrota_ctrl.sv).  The loop
+  bench, the cocotb cases, the twin, the bring-up tests and the flow's activity run count from
+  there.
+- The fc load and the divider's reset: fc holds while div_rstb is low and for FC_HOLD = 8
+  reference cycles after it rises, and fc_req is cleared where div_rstb falls (a taken reset
+  clears the divider's request synchroniser), so the code latches close on a steady code and no
+  reload follows a release; a RATIO write meanwhile waits and goes out whole by a normal
+  handshake.  STATUS[10] fc_busy (STATUS resets to 0x0400) says a handshake or hold is pending;
+  the bring-up code writes a ratio only when it reads 0 (at most 36 reads, else
+  ASROTA_ERR_RATIO).  Known answers on the RTL and the twin: a RATIO write on the edge that
+  releases div_rstb, and one during a band-search trial, each loaded once, whole
+  (tests/test_logic_twin.py).  The divider bench's chain 3 has a reset on a pending change
+  (7 -> 10: rstb 1.25 old periods after the toggle, after the request synchroniser's first take
+  and before the earliest load) besides the plain one; after it the divider ran whole at the
+  held code (docs/phdiv.md).
+- The detector's timing (flow/asrota_ctrl.sdc, docs/flow.md "Constraints"): `up` arrives 180 ps
+  after the reference edge at the port it shares with the detector (the detector's slowest
+  clock-to-up, 148 ps at ss, and 32 ps for decisions nearer the flip), the clock tree inside the
+  logic credited; the fb Gray crossing bounded (max 1000 ps, min 0, clock latency ignored) in
+  place of clock groups; rst_n false from the port once the synchroniser is in the netlist;
+  flow_derate read from a path reported before and after the derate.
+- The divider bench's own figures judged by signoff (signoff/asrota.toml): the rows
+  divider_two_hot and divider_torn (at most 0) and divider_reset_phase (at least 40) gate at
+  every corner; divider_first_period is a stretch row bounded by a goal of 2 ps.
+- Tests: each test runs under a time-out that fails it (tests/timeouts.py, 10 minutes unless
+  marked), and .ci/run stops make test after 60 minutes as a failure; the twin test's search
+  loop is bounded; the lol-recovery case needs lol low at the restart write.
+- The DCO bench prints node_min_v beside node_peak_v: at tt (design run on a00c88a, 2026-12-22
+  15:31 UTC, schematic) the DCO's nodes span -0.467 to 0.895 V against rails at 0 and 0.70 V,
+  467 mV below vss (stage 3's band5 cell on outn as band 32 goes to 64) and 195 mV above vdd (a
+  fine unit's switch node); the datasheet states both against the rails at each corner.
+  Bringing them within the rails is later work.
+- The stages' history moved to docs/history.md.

@@ -80,7 +80,9 @@ rising edge (the 4 GHz output) in edges_s.
 
 The block bench's numbers are committed: the block tables tests/cases/blocks_<corner>.json
 (`python3 benches/model.py --write-case`, from the model bench's schematic block runs of
-2026-12-22 09:43 / 09:50 / 09:55 UTC at tt / ss / ff, on 1588f5f / 1588f5f / 3cc598e), each
+2026-12-22 23:09 / 23:15 / 23:10 UTC at tt / ss / ff, from the tree of b84ff1c: every parameter
+as in the tables of 09:43 / 09:50 / 09:55 UTC on 1588f5f / 1588f5f / 3cc598e, the digest of
+benches/model.py new after the wake's printing), each
 recording the digest of the circuits and bench scripts it came from (tests/test_block_tables.py
 fails when they no longer match); `python3 -m model.figures`, the logic bench and the bring-up
 code's tests run on them, while the model bench makes its own block runs at each corner.  The
