@@ -164,7 +164,9 @@ The register map's standby (CTRL.standby; rtl/sequencer.sv's header): written 1 
 loop goes to HOLD (divider held, ring running, 2 edges) and STANDBY (ring parked, codes,
 integrator and gear kept); written 0, it wakes by the preset start's path without LOAD or
 band search (RELEASE, START, ALIGN, RUN at +4 from the edge that sees standby = 0) and runs
-from the stored codes at the stored gear's gains; a wake that has not claimed lock within
+from the stored codes, the gear back at its first stage from the wake's edge (max(GAIN,
+GAINACQ >> 1), halving a lock window at a time to the tracking gains; SCHED.wake_trk keeps
+the stored gear instead); a wake that has not claimed lock within
 WAKE_CLAIMS (4) claim windows of RUN, or meets lol, ovf or the integrator's pin first, falls
 back to a band search (STATUS.fallback).
 
@@ -192,49 +194,45 @@ The model bench prints the five after jitter_rms_ps, and the run, the targets an
 figures against them in `note:` lines (`benches/model.py`, `wake_figures`).
 
 Results (model; block parameters from the committed tables, tests/cases/blocks_<corner>.json,
-schematic, made 2026-12-22 09:43 UTC and after; `python3 -c` on figures.wake_run, 2026-12-22
-about 22:00 UTC, the code of commit cf33e50, each corner's table):
+schematic; `python3 -c` on figures.wake_run, 2026-12-22 22:28 UTC, on 37cab45, the wake's gear
+restart of 8722802, each corner's table):
 
-| corner | first error ps | lock ns | freq err % | trials | fallback | noiseless: first error, lock |
-|---|---|---|---|---|---|---|
-| tt_0p70_25c | 51.75 | 896 | −0.017 | 8 | 1 | 54.49 ps, 896 ns (fallback) |
-| ss_0p665_100c | 98.63 | 872 | +0.014 | 8 | 1 | 97.81 ps, 872 ns (fallback) |
-| ff_0p735_0c | 23.44 | 920 | −0.011 | 8 | 1 | 23.46 ps, 920 ns (fallback) |
+| corner | first error ps | lock ns | freq err % | trials | fallback |
+|---|---|---|---|---|---|
+| tt_0p70_25c | 51.75 | 144 | −0.0175 | 0 | 0 |
+| ss_0p665_100c | 98.63 | 144 | +0.0145 | 0 | 0 |
+| ff_0p735_0c | 23.44 | 144 | −0.0113 | 0 | 0 |
 
 The model bench at tt (`signoff sim signoff/asrota.toml model --corner tt_0p70_25c`,
-2026-12-22 21:59 to 22:06 UTC, commit cf33e50, 6.8 min wall, 10.1 CPU min of ngspice and
-1.6 of Python on a loaded machine; model, block parameters from the schematic at tt, equal to
-the committed table's): wake_first_error_ps = 51.7524, wake_lock_ns = 896,
-wake_freq_err_pct = −0.0174645, wake_trials = 8, wake_fallback = 1; the wake run took 0.2 CPU s
-of the model.  Its notes: ring restarted at +1, RUN at +4, first decision with a feedback
-edge at +5, lock at +224 (after the fallback's search); "missed: wake_lock_ns, wake_trials,
-wake_fallback".  The bench was not run at ss or ff; their rows above are the tables'.  The
-block tables (tests/cases/blocks_<corner>.json) record benches/model.py's digest, which the
-wake's printing changed: they were not written again here, and tests/test_block_tables.py
-fails on them until they are (`python3 benches/model.py --write-case --wires 1`).
+2026-12-22 22:27 to 23:12 UTC, on 37cab45 less its rows' commit, on a machine loaded by a
+sign-off run; model, block parameters from the schematic at tt, equal to the committed
+table's): wake_first_error_ps = 51.7524, wake_lock_ns = 144, wake_freq_err_pct = −0.0174645,
+wake_trials = 0, wake_fallback = 0; its notes: ring restarted at +1, RUN at +4, first decision
+with a feedback edge at +5, lock at +36 (the earliest the claim windows allow: +4 and two
+claim windows of 16), every figure against its target met.  The rows model_wake_lock (at most
+178 ns), model_wake_freq (within 0.1 %), model_wake_trials and model_wake_fallback (at most 0)
+judge them at every corner in the sign-off.  The bench at ss and ff: the CI run's.
 
-The frequency is met (the held codes' period is within 0.02 % of T_ref/16 at every corner);
-the lock is not: at every corner the stored point does not claim lock within the four claim
-windows, the wake falls back, and its lock (896, 872, 920 ns) is a band search's.  Two
-causes, both seen in these runs:
-- the aligned restart (ALIGN) puts the first feedback edge 23 to 99 ps late (the same as a
-  preset start's first errors, 51.6, 98.5 and 21.9 ps at tt, ss and ff: the ring's phase at
-  the release, set by its start delay and period, plus the divider's delay), and the
-  tracking gains slew it at about 1 ps a cycle and overshoot: at the fallback's edge (+69,
-  the watch's 64 edges of RUN and one) the error is −10.2, +38.4 and −9.0 ps at tt, ss and
-  ff (+39.0, +87.7 and +12.5 ps at +25);
-- at the tracking gains the decisions come in runs of up to 8 to 16 cycles, so a claim
-  window of 16 cycles has the 3 transitions it needs (LOCKCLAIM.M) only now and then: on the
-  stand-in set whose first error is 1.2 ps (below) the noisy run, its error within ±3 ps
-  from the first decision, had good claim windows at +36 and +68, never two in a row, and
-  fell back at +69.
-Model experiments, not the design, not committed: with the watch's limit raised to 200 claim
-windows the stored point locks without a fallback in 784 / 1872 / 400 ns (tt / ss / ff,
-noise on); with the gear restarted at its first stage at the wake (gains max(GAIN,
-GAINACQ >> 1), a twin subclass) in 144 ns at every corner and seeds 1, 2 and 3, no trial, no
-fallback, the frequency error within ±0.02 %.  The design, not the target, is what has to
-move; `tests/test_model_wake.py::test_wake_at_tt_meets_its_targets` is a listed miss
-(strict xfail) until it does.
+The first design missed (the runs of 2026-12-22 about 22:00 UTC on cf33e50, the wake at the
+stored gear's tracking gains): the wake fell back at every corner (lock 896 / 872 / 920 ns at
+tt / ss / ff, a band search's, 8 trials), because the aligned restart (ALIGN) puts the first
+feedback edge 23 to 99 ps late (the ring's phase at the release, set by its start delay and
+period, plus the divider's delay: the same as a preset start's first errors, 51.6, 98.5 and
+21.9 ps), which the tracking gains slewed at about 1 ps a cycle and overshot, and at those
+gains the decisions came in runs of 8 to 16 cycles, so two good claim windows in a row did
+not come within the watch's 64 edges.  Model experiments then (a patched twin, not kept): a
+watch of 200 claim windows locked in 784 / 1872 / 400 ns; the gear restarted at its first
+stage at the wake in 144 ns at every corner and seeds 1 to 3, which is the design now
+(docs/failures/wake-at-tracking-gains.md).
+
+The transistors against the model at the wake: the transistor wake run at tt
+(docs/loop.md, "Standby and wake on transistors") has its own start (the loop bench's deck and
+reference shift), so its first error is not this table's; the logic twin on the model with
+that run's shift and writes predicted +52.1 ps where the transistors gave -58.3 ps (run on
+d729d16), while at the run's first start the two were 21.5 ps apart: the model's restart of a
+ring parked after running (model.loop: the first edge at the falling edge plus the start
+delay plus half a period) is not the transistors' there.  Not repaired here; the wake's lock
+does not hang on it (the gear's first stage pulls either sign in).
 
 Tests (tests/test_model_wake.py): the figures at known cycles of a hand-made record (an error
 before RUN not taken, the lock flag's last rise, the frequency error of a slow and of a fast
@@ -245,8 +243,8 @@ edge; noise off): no trial, no fallback, lock in 144 ns (within 178), the freque
 of the held codes' period exactly, the sequencer's counts (+1, +4, +5); its first error moving
 by ±10 ps with the start delay; the DCO's table moved 8 ps either way in standby (more than
 three bands): fallback 1, 8 trials, the frequency error −3.1 / +3.3 % (the moved period's,
-its sign with the move's), a lock after the search; the tt table's own run as the listed
-miss; the bench's printing.
+its sign with the move's), a lock after the search; the tt table's own run meeting its
+targets (a listed miss until the gear's restart); the bench's printing.
 
 ## Tests
 
