@@ -142,7 +142,12 @@ leakage.  Half is the clock: 300 registers (297 on clk_ref's falling edge, behin
 inverters the flow places next to them; fb_count's 3 on fb) and the trees that drive them
 at 250 MHz.  The simulation has no delays, so glitches are not in
 the activity.  The power bench ran the flow itself, in its own folder; its timing reports
-were the same as the flow bench's run (docs/flow.md).
+were the same as the flow bench's run (docs/flow.md).  That was the logic before its clock power work
+(docs/flow.md, "Clock power"): since then one root clock inverter drives a tree of BUFx4
+without dummy loads in place of the 297 per-flop inverters, and three integrated clock gates
+hold the configuration registers, the fc handshake and the band search still while they
+cannot change; the flow's design run on 2326fb4 gave 0.1076 mW for the logic (routed
+extraction); the run above is kept as it was.
 
 Cost of the run: find_lock_code's four DCO runs 105 CPU s (118 s wall); the power deck 8427
 time points, 35458 iterations, 378 s of analysis; the flow 31.5 CPU minutes and 20.7 min wall
