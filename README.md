@@ -192,11 +192,22 @@ ratio_change_phase gave no figure at ss with every wire load doubled, three atte
 recorded); div16's retiming, or a start aim without its padded delay; start from stored codes
 and standby (later work).  While any stands there, no release is cut.
 
-The release run.  `signoff run --release` on the final tree was not run in this stage: a whole
-sign-off run takes about 80 minutes on this machine's 8 cores (the loop bench's transistor runs
-are its longest path), and the repaired CI run above took the time that was left.  Its bars fail on every open item, so with
-the items above pending it would end SIGNOFF FAIL, as the release run on 40748dd did
-(docs/history.md); that is an expectation from the bars, not a run's result.
+The release run.  `signoff run --release -j 16 signoff/asrota.toml -D wires=1` on a clean clone
+of b4a63b9, the final tree of the stage before this one (the logic's edges with the analog
+blocks, docs/history.md), 2026-12-22 21:38 to 23:34 UTC (116.5 min wall, 433.5 CPU
+core-minutes: user 430.6 + sys 2.9): **SIGNOFF FAIL**.  Spec 23 of 29 items: every row it
+measured was met (the DCO, loop, model, power, logic and flow rows, with the figures of the CI
+run on 90ca9bf), but the divider bench's six rows (ratio_period, ratio_count,
+ratio_change_phase, divider_two_hot, divider_torn, divider_reset_phase) gave no value: at each
+corner the bench had not finished within its 110-minute time-out, because its runs, niced, were
+starved on a machine that this stage's design runs loaded beside it (a transistor wake run,
+the block tables' runs, model, logic and flow benches); goals 0 of 1 (divider_first_period not
+measured, for the same reason); faults 3 of 3 caught (385 s).  So that run's verdict is one of
+its conditions, not of a figure.  Had the divider bench finished, the release bars would still
+fail: they allow nothing open, and the divider's first-period goal is open (3.7163 ps at ss
+against 2 ps in the CI runs), as are the rows at 2x and div16's retiming (below).  It was not
+run again: a whole sign-off takes about 80 minutes of this machine alone, and this stage's CI
+run took it.
 
 ## Layout
 
