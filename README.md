@@ -189,8 +189,9 @@ signoff/pending holds every row not yet met and every part not yet built, each w
 reason: the divider bench's first-period goal (3.7163 ps at ss against its 2 ps in the CI run
 on 90ca9bf, above); at 2x, the divider at ss (ratio_period, ratio_count and
 ratio_change_phase gave no figure at ss with every wire load doubled, three attempts
-recorded); div16's retiming, or a start aim without its padded delay; start from stored codes
-and standby (later work).  While any stands there, no release is cut.
+recorded); div16's retiming, or a start aim without its padded delay.  Standby and the start
+from stored codes are built (above) and left the list.  While any stands there, no release is
+cut.
 
 The release run.  `signoff run --release -j 16 signoff/asrota.toml -D wires=1` on a clean clone
 of b4a63b9, the final tree of the stage before this one (the logic's edges with the analog
