@@ -258,60 +258,60 @@ aimed at 0 ps instead of +20 (so that the first lock comes soon), and RATIO = 24
 at cycle 6 (the ratio at which the sequencer's HOLD is sized) in the place of the loop bench's
 change after the lock.  The standby's writes are timed from the lock flag by the
 co-simulation wrapper: CTRL = enable | preset | standby at the sixth falling edge after the
-flag rose, four ignored writes (address 0xF), then CTRL = enable | preset.  The run stops 10
-cycles after a lock after the wake, or 6 ns into a third park of the ring (a wake's fallback
-to a band search, whose trials are then not run), or at a cap from the logic twin's schedule.
+flag rose; in standby GAINACQ and LOCKCLAIM back at their resets (192 / 255 and 16 / 3: the
+loop bench writes GAINACQ equal to GAIN and its own claim window for its start, and the wake
+is to run as the logic's reset configuration does), two ignored writes (address 0xF), then
+CTRL = enable | preset.  The run stops 10 cycles after a lock after the wake, or 6 ns into a
+third park of the ring (a wake's fallback to a band search, whose trials are then not run),
+or at a cap from the logic twin's schedule.
 
-Run: `make wake-start CORNER=tt_0p70_25c` on d729d16 (the bench as committed there; its
-measures of the figures below as amended later on this branch, applied to the same
-waveforms with `--measure-only`), 2026-12-22 22:00:24 to 22:33:25 UTC, one ngspice thread
-beside a loaded machine; schematic, noiseless, stated wire loads; 44983 time points, 165784
-iterations, 32.2 CPU minutes (the child's rusage; estimated beforehand at 30), 221.1 ns
-simulated (logic cycle 50).
+Run: `make wake-start CORNER=tt_0p70_25c` on a clean clone of 4a098f7 (the wake's gear
+restart, rtl/lock_detect.sv `regear`), 2026-12-22 23:07 to 23:47 UTC, one ngspice thread on a
+loaded machine; schematic, noiseless, stated wire loads; 64154 time points, 249685
+iterations, 40.3 CPU minutes, 315.1 ns simulated (logic cycle 74).
 
-| figure (tt_0p70_25c) | transistors | the logic twin on the model (noiseless) |
-|---|---|---|
-| start_error_ps (aimed at 0) | -0.74 | (started at 0) |
-| lock flag first raised, cycle | 16 | 16 |
-| entry (HOLD), park, wake's release (RELEASE), restart (START), ALIGN, release to RUN: cycles | 23, 25, 28, 29, 31, 32 | 23, 25, 28, 29, 31, 32 |
-| band before / after (wake_band_before, _after) | 54 / 54 | |
-| fine units before / after (thermometer plus the dsm half) | 10.4998 / 10.4998 | |
-| wake_codes_equal; wake_code_changes (entry to the release's edge) | 1; 0 | |
-| standby_park_cycles (park to the wake's release) | 3 | 3 |
-| first clk_4g periods after the restart (ps) | 261.23 250.21 250.38 250.01 250.32 249.97 250.29 249.91 250.22 249.93 250.20 249.93 | |
-| wake_freq_err_pct (the period spanning the first reference edge after the restart) | +0.035 (target within 0.1) | |
-| clk_fab periods before the entry; first after the wake's release (DCO periods) | 24.001 23.994; 24.004 24.004 24.004 24.004 24.004 23.997 | |
-| fab_min_phase_entry_pct; fab_min_phase_wake_pct (shortest high or low phase, % of 24 DCO periods; at least 40) | 49.90; 49.91 | |
-| wake_first_error_ps (first comparison after the wake's release) | -58.28 | +52.1 |
-| wake_lock_cycles, wake_lock_ns | failed: no lock after the wake | no lock |
-| fallback: the ring parked again (LOAD of a band search) | yes, cycle 49, 17 edges after the release; band 64 at the end | yes, cycle 49 |
-| wake_restarts, wake_parks after the release (0 and 0 without a fallback) | 1, 1 | |
+| figure (tt_0p70_25c) | transistors (4a098f7) | the logic twin on the model (noiseless) | transistors, first run (d729d16) |
+|---|---|---|---|
+| start_error_ps (aimed at 0) | -0.74 | (started at 0) | -0.74 |
+| lock flag first raised, cycle | 16 | 16 | 16 |
+| entry (HOLD), park, wake's release (RELEASE), restart (START), ALIGN, release to RUN: cycles | 23, 25, 28, 29, 31, 32 | 23, 25, 28, 29, 31, 32 | the same |
+| band before / after (wake_band_before, _after) | 54 / 54 | | 54 / 54 |
+| fine units before / after (thermometer plus the dsm half) | 10.4998 / 10.4998 | | 10.4998 / 10.4998 |
+| wake_codes_equal; wake_code_changes (entry to the release's edge) | 1; 0 | | 1; 0 |
+| standby_park_cycles (park to the wake's release) | 3 | 3 | 3 |
+| first clk_4g periods after the restart (ps) | 261.23 250.21 250.38 250.01 250.32 249.97 250.29 249.91 250.22 249.93 250.20 249.93 | | the same |
+| wake_freq_err_pct (the period spanning the first reference edge after the restart) | +0.0355 (target within 0.1) | | +0.035 |
+| clk_fab periods before the entry; first after the wake's release (DCO periods) | 24.001 23.994; 24.088 24.088 24.107 23.992 23.943 24.053 (the loop pulling the phase in) | | 24.001 23.994; 24.004 ... |
+| fab_min_phase_entry_pct; fab_min_phase_wake_pct (shortest high or low phase, % of 24 DCO periods; at least 40) | 49.90; 49.80 | | 49.90; 49.91 |
+| wake_first_error_ps (first comparison after the wake's release) | -58.28 | +52.1 | -58.28 |
+| wake_lock_cycles, wake_lock_ns (from the edge that saw standby = 0) | 36, 144.0 (target within 178) | lock again at cycle 64 (36 after the wake's edge) | failed: no lock, the fallback at cycle 49 |
+| wake_restarts, wake_parks after the release; wake_fallback | 0, 0; 0 | | 1, 1; 1 |
 
 The detector's error a cycle from the wake (ps; nan: no feedback edge): nan (RELEASE, the ring
 parked) -59.6 -59.0 (START: the divider released at RELEASE counts from the ring's restart)
-nan (ALIGN) -58.3 -58.6 -58.0 -57.4 -56.9 -56.4 -56.0 -55.5 -54.9 -54.5 -55.0 -54.8 -53.9
--52.7 -51.5 -50.8 -50.2 nan (the fallback's LOAD).
+nan (ALIGN) -58.3 -52.4 -37.3 -22.5 -7.2 10.9 16.5 8.1 -2.0 0.1 16.4 23.8 21.6 18.9 15.8
+11.1 6.1 1.2 -4.8 -5.1 1.9 5.6 3.1 0.2 1.1 1.2 -2.4 -1.7 2.5 2.8 -0.1 -1.2 1.0 ... (the rest
+in the run's log, build/wake_start.tt_0p70_25c.txt).
 
 What it shows.  The standby keeps what it should: the band and the fine units (the dsm unit
 held high) at the pins are the same from the entry to the edge at which the woken loop runs,
 the ring restarts at them within 0.04 % of 4 GHz at the first reference edge (its first period
 261 ps, then 250 +- 0.4 ps), and clk_fab at ratio 24 stops low and restarts with whole
-phases (no phase under 49.9 % of its period, on the way in and out).  The wake does not
-relock: the restored point is a frequency, not a phase.  After the wake's ALIGN the first
-error is set by the divider's restart, -58.3 ps here (+52.1 ps on the model), and at the
-tracking gains the loop takes it up by about 0.5 ps a cycle; the wake's watch (WAKE_CLAIMS x
-LOCKCLAIM.W = 16 edges of RUN at the claim window of 4) ends first, and the logic falls back
-to a band search at cycle 49, 17 edges after the release, as the register map's watch says.
-The band-search trials of that fallback were not run (the run stops in its LOAD).  On the
-model, the watch expires with every claim window tried (W 4, M 1: fallback 22 edges after
-the wake's write; W 8, M 1; W 16, M 3 and M 1: the error reaches 0 about 50 cycles after the
-wake but no claim comes within the 64 edges; logic twin in model.loop.Plant, noiseless, the
-run's schedule, 2026-12-22): the wake relocks only if its first error is small or taken up
-faster, which is the sequencer's (and its interface's) to settle.  The model's first error
-at the wake (+52.1 ps) lies 110 ps from the transistors' (-58.3 ps), where at the first start
-it lies the start bias (21.5 ps at tt) from them: the model's restart of a ring parked after
-running is not yet checked against transistors (its start delay is fitted at the first
-start).
+phases (no phase under 49.8 % of its period, on the way in and out).  The restored point is a
+frequency, not a phase: after the wake's ALIGN the first error is set by the divider's
+restart, -58.3 ps here.  With the gear back at its first stage from the wake's edge (96 /
+127) the loop takes it up within about 6 cycles, overshoots to +24 ps and settles within
++-5 ps by some 20 cycles, and the lock flag rises 36 cycles (144 ns) after the wake's edge,
+the earliest the two reset claim windows allow, with no band search and no fallback.  The
+first run (d729d16: the tracking gains kept through the wake and the loop bench's claim
+window of 4) took the error up by only 0.5 ps a cycle and fell back to a band search 17 edges
+after the release, as the model had predicted (docs/failures/wake-at-tracking-gains.md).
 
-Not run: the wake at ss and ff, a wake at the reset claim window, a wake that relocks, the
-fallback's band search to its lock, the logic's standby power, and noise.
+The model against the transistors at the wake: the model's first error (+52.1 ps) lies
+110 ps from the transistors' (-58.3 ps), where at the first start it lies the start bias
+(21.5 ps at tt) from them: the model's restart of a ring parked after running is not the
+transistors' (its start delay is fitted at the first start).  Both wakes lock at +36 (the
+gear's first stage pulls either sign in); the model's wake_first_error_ps is the model's own.
+
+Not run: the wake at ss and ff on transistors, the fallback's band search to its lock, the
+logic's standby power, and noise.
