@@ -75,6 +75,8 @@ CIRCUITS = Path("circuits")
 PLOTS = Path("docs/plots")
 RTL_TOP = Path("rtl/asrota_ctrl.sv")
 SEQUENCER = Path("rtl/sequencer.sv")
+# the transistor wake run's printed log (`make wake-start`, copied whole with a header line)
+WAKE_RUN = Path("docs/runs/wake_start.tt_0p70_25c.txt")
 F_OUT_MHZ = 4000.0
 T_REF_NS = 4.0
 SHEET_TITLE = "# Asrota datasheet"
@@ -361,6 +363,24 @@ def standby_text(path: Path) -> list:
     except StopIteration:
         stop(f"{path}: the header's standby is not where the datasheet reads it")
     return [t for t in body[a:b] if t is not None]
+
+
+def wake_run(path: Path) -> tuple:
+    """(header, figures) of the transistor wake run's record: its first line (a '# ' header
+    naming the run) and its printed figures; a missing file, a missing header or a record
+    without wake_lock_ns, wake_fallback and wake_first_error_ps stops the script."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        stop(f"no transistor wake record {path}")
+    first = text.split("\n", 1)[0]
+    if not first.startswith("# "):
+        stop(f"{path}: no header line naming the run")
+    fig = printed(text)
+    for key in ("wake_lock_ns", "wake_fallback", "wake_first_error_ps"):
+        if key not in fig:
+            stop(f"{path}: no {key} line")
+    return first[2:], fig
 
 
 def register_map():
@@ -803,9 +823,20 @@ def render(corners, rows, rep1, rep2, pending, logs, area, ctx) -> str:
           f"{_fmt(lg.get('wake_trials'))} trials, fallback {_fmt(lg.get('wake_fallback'))}; "
           "after the DCO's table moved by more than a band in standby: fallback "
           f"{_fmt(lg.get('drift_fallback'))}, locked {_fmt(lg.get('drift_locked'))} after "
-          f"{_fmt(lg.get('drift_lock_cycles'))} cycles.  The transistor run of a wake at tt "
-          "(`make wake-start`, not part of the sign-off) is recorded in docs/loop.md, "
-          "\"Standby and wake on transistors\".", ""]
+          f"{_fmt(lg.get('drift_lock_cycles'))} cycles.", ""]
+    head, wf = ctx["wake_run"]
+    L += ["The transistor run of a wake at tt (`make wake-start`, not part of the sign-off; "
+          f"schematic, noiseless; docs/loop.md, \"Standby and wake on transistors\"; {WAKE_RUN}: "
+          f"{head}): band {_fmt(wf.get('wake_band_before'))} and "
+          f"{_fmt(wf.get('wake_fine_units_before'))} fine units before standby, "
+          f"{_fmt(wf.get('wake_band_after'))} and {_fmt(wf.get('wake_fine_units_after'))} "
+          f"after the wake; the DCO {_fmt(wf.get('wake_freq_err_pct'))} % off 4 GHz at the "
+          "first reference edge after the restart; clk_fab's shortest phase "
+          f"{_fmt(wf.get('fab_min_phase_entry_pct'))} % on the way in and "
+          f"{_fmt(wf.get('fab_min_phase_wake_pct'))} % on the way out; first detector error "
+          f"{_fmt(wf.get('wake_first_error_ps'))} ps; lock {_fmt(wf.get('wake_lock_ns'))} ns "
+          f"after the wake ({_fmt(wf.get('wake_lock_cycles'))} cycles); fallback "
+          f"{_fmt(wf.get('wake_fallback'))}.", ""]
     L += ["## Ratio change", "",
           "The logic writes fc, toggles fc_req one reference edge later and holds both for "
           f"FC_HOLD = {ctx['fc_hold']} reference cycles; the divider synchronises the toggle on "
@@ -922,6 +953,7 @@ def build(report1, report2, run_1x, run_2x, command, limits=wlt.LIMITS, pending=
            "logic_area_um2": None if flow is None else flow.get("cell_area_um2"),
            "fom": fom, "fom_why": why, "sequence": sequence_text(root / SEQUENCER),
            "standby": standby_text(root / SEQUENCER),
+           "wake_run": wake_run(root / WAKE_RUN),
            "logic_lock": None if logic is None else logic.get("lock_us"),
            "logic_fig": logic,
            "model_lock": [(c, (logs["1x"].get(("model", c)) or {}).get("lock_us"))

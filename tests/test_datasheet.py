@@ -443,3 +443,23 @@ def test_standby_text_is_the_headers_block(tmp_path):
             ds.standby_text(f)
     with pytest.raises(ds.SheetError):
         ds.standby_text(tmp_path / "missing.sv")
+
+
+def test_wake_run_record_read_and_refused(tmp_path):
+    """The transistor wake run's record: its header and figures; the committed record reads;
+    a record without a header, without a figure it needs, or missing stops."""
+    f = tmp_path / "wake.txt"
+    f.write_text("# the run of a test\nnote: x\nwake_lock_ns = 144.0\nwake_fallback = 0\n"
+                 "wake_first_error_ps = -58.3\n")
+    head, fig = ds.wake_run(f)
+    assert head == "the run of a test" and fig["wake_lock_ns"] == 144.0
+    assert fig["wake_first_error_ps"] == -58.3 and fig["wake_fallback"] == 0
+    own_head, own = ds.wake_run(ROOT / ds.WAKE_RUN)
+    assert "make wake-start" in own_head and own["wake_fallback"] == 0
+    for text in ("wake_lock_ns = 1\nwake_fallback = 0\nwake_first_error_ps = 1\n",
+                 "# header\nwake_lock_ns = 1\nwake_fallback = 0\n"):
+        f.write_text(text)
+        with pytest.raises(ds.SheetError):
+            ds.wake_run(f)
+    with pytest.raises(ds.SheetError):
+        ds.wake_run(tmp_path / "missing.txt")
