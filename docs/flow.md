@@ -334,7 +334,7 @@ combinational 0.0192, clock tree 0.1404 mW (the CI run's: 0.1142, 0.0194, 0.1335
 tree of this run's netlist draws 7 uW more for the same cells placed; not looked into);
 12630 of 12630 pins annotated from the VCD (100.0 %); the activity run matched the twin on
 all 1500 cycles (lock at cycle 173, window 500 + 1000); cost 38.9 CPU minutes (the flow's
-children's rusage) and 24.3 min wall, on two cores, beside the other helpers' runs.  The
+children's rusage) and 24.3 min wall, on two cores, beside other design runs.  The
 router's last counts were 1, 1 and 0.  The SDC took rst_n's timed branch (333 flops on its
 clear and set pins: the RTL has no synchroniser yet).
 
