@@ -330,39 +330,34 @@ def rtl_ports(path: Path) -> list:
     return ports
 
 
-def sequence_text(path: Path) -> list:
-    """The start-up sequence as rtl/sequencer.sv's header gives it: from its 'After reset'
-    to the line before 'Clearing enable'."""
+def header_block(path: Path, first: str, end: str, what: str) -> list:
+    """The comment lines of rtl/sequencer.sv's header from the one starting with `first` to
+    the line before the one starting with `end`, the comment marks taken off; stops when the
+    file or either line is missing."""
     try:
         lines = Path(path).read_text().splitlines()
     except FileNotFoundError:
         stop(f"no sequencer {path}")
     body = [ln[2:].rstrip() if ln.startswith("//") else None for ln in lines]
     try:
-        a = next(i for i, t in enumerate(body) if t is not None and t.strip().startswith("After reset"))
+        a = next(i for i, t in enumerate(body) if t is not None and t.strip().startswith(first))
         b = next(i for i, t in enumerate(body) if i > a and t is not None
-                 and t.strip().startswith("Clearing enable"))
+                 and t.strip().startswith(end))
     except StopIteration:
-        stop(f"{path}: the header's start-up sequence is not where the datasheet reads it")
+        stop(f"{path}: the header's {what} is not where the datasheet reads it")
     return [t for t in body[a:b] if t is not None]
+
+
+def sequence_text(path: Path) -> list:
+    """The start-up sequence as rtl/sequencer.sv's header gives it: from its 'After reset'
+    to the line before 'Clearing enable'."""
+    return header_block(path, "After reset", "Clearing enable", "start-up sequence")
 
 
 def standby_text(path: Path) -> list:
     """Standby as rtl/sequencer.sv's header gives it: from its 'Standby (CTRL.standby' to the
     line before 'STATUS.state:'."""
-    try:
-        lines = Path(path).read_text().splitlines()
-    except FileNotFoundError:
-        stop(f"no sequencer {path}")
-    body = [ln[2:].rstrip() if ln.startswith("//") else None for ln in lines]
-    try:
-        a = next(i for i, t in enumerate(body) if t is not None
-                 and t.strip().startswith("Standby (CTRL.standby"))
-        b = next(i for i, t in enumerate(body) if i > a and t is not None
-                 and t.strip().startswith("STATUS.state:"))
-    except StopIteration:
-        stop(f"{path}: the header's standby is not where the datasheet reads it")
-    return [t for t in body[a:b] if t is not None]
+    return header_block(path, "Standby (CTRL.standby", "STATUS.state:", "standby")
 
 
 def wake_run(path: Path) -> tuple:
