@@ -32,8 +32,8 @@ is drawn on this kit.  The transistor loop runs are noiseless: their jitter is d
 never random jitter; the model's integrated jitter is an estimate from simulated noise sources
 (.noise and the impulse sensitivity function).
 
-The table's run.  The 1x columns are the sign-off run of `.ci/run` on a clean clone of 90ca9bf
-with an empty HOME (2026-12-22 17:59 to 19:26 UTC), every bench at every corner at the stated
+The table's run.  The 1x columns are the sign-off run of `.ci/run` on a clean clone of f56649a
+with an empty HOME (2026-12-22 23:48 to 2026-12-23 01:16 UTC), every bench at every corner at the stated
 wire loads (the variant asrota-w1).  The DCO rows' 2x columns are that CI run's DCO bench with
 every wire load doubled at every corner.  The other 2x columns are carried over unchanged from
 the whole sign-off with every wire load doubled (`make signoff-w2`) on a clean clone of 8bf03a3
@@ -46,7 +46,8 @@ divider's rows (the reset on a pending change), the logic's rows (the reset sync
 the fc hold), the flow's rows (the constraints and the RTL) and the power rows that hold the
 logic's flow.
 The whole datasheet (the benches' figures beyond the rows, the power by block, the area
-estimate, FOM_J, the start-up sequence, the ratio change's latency) is docs/datasheet.md,
+estimate, FOM_J, the start-up sequence, standby and the wake, the ratio change's latency) is
+docs/datasheet.md,
 generated from the same two runs; the 2x table with each row's change and margin, and why
 each figure moves, is docs/wire_loads.md.
 
@@ -65,10 +66,10 @@ each figure moves, is docs/wire_loads.md.
 | lock_corners | schematic | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | met | met; 2x from the earlier bench, not comparable |
 | det_jitter | schematic | at most 8 ps | 3.048 | 2.777 | 1.06 | 2.007 | 3.895 | 2.094 | met | met; 2x from the earlier bench, not comparable |
 | model_agreement | model and schematic | at most 20 % | 4.429 | 6.167 | 6.376 | 38.19 (missed) | 77.4 (missed) | 5.177 | met | met; missed; 2x from the earlier bench, not comparable |
-| power | schematic and flow | at most 12 mW | 0.9154 | - | - | 0.9072 | - | - | met | met; 2x from the earlier bench, not comparable |
-| power_stretch | schematic and flow | at most 8 mW (stretch) | 0.9154 | - | - | 0.9072 | - | - | met (stretch) | met (stretch); 2x from the earlier bench, not comparable |
+| power | schematic and flow | at most 12 mW | 0.7561 | - | - | 0.9072 | - | - | met | met; 2x from the earlier bench, not comparable |
+| power_stretch | schematic and flow | at most 8 mW (stretch) | 0.7561 | - | - | 0.9072 | - | - | met (stretch) | met (stretch); 2x from the earlier bench, not comparable |
 | power_analog | schematic | no limit (mW) (stretch) | 0.636 | - | - | 0.6651 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
-| power_logic | flow | no limit (mW) (stretch) | 0.2793 | - | - | 0.2421 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch); 2x from the earlier bench, not comparable |
+| power_logic | flow | no limit (mW) (stretch) | 0.12 | - | - | 0.2421 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch); 2x from the earlier bench, not comparable |
 | lock_time | model | at most 2 us | 0.7 | 0.748 | 0.712 | 1.444 | 2.02 (missed) | 1.272 | met | met; missed; 2x from the earlier bench, not comparable |
 | loop_bandwidth | model | at most 25 MHz | 15.79 | 8.364 | 21.43 | 8.341 | 4.819 | 11.5 | met | met |
 | jitter_rms | model | at most 5 ps | - | 2.261 | - | - | 2.855 | - | met | met; 2x from the earlier bench, not comparable |
@@ -78,12 +79,12 @@ each figure moves, is docs/wire_loads.md.
 | logic_unlock | logic | at least 1 | 1 | - | - | 1 | - | - | met | met; 2x from the earlier bench, not comparable |
 | logic_reset | logic | at most 0 | 0 | - | - | 0 | - | - | met | met; 2x from the earlier bench, not comparable |
 | route_clean | flow | at most 0 | 0 | - | - | 0 | - | - | met | met; 2x from the earlier bench, not comparable |
-| setup_slow | flow | at least 0 ns | 0.06933 | - | - | 0.05919 | - | - | met | met; 2x from the earlier bench, not comparable |
-| hold_slow | flow | at least 0 ns | 0.05942 | - | - | 0.0594 | - | - | met | met; 2x from the earlier bench, not comparable |
-| setup_fast | flow | at least 0 ns | 0.6435 | - | - | 0.7153 | - | - | met | met; 2x from the earlier bench, not comparable |
-| hold_fast | flow | at least 0 ns | 0.02701 | - | - | 0.02694 | - | - | met | met; 2x from the earlier bench, not comparable |
+| setup_slow | flow | at least 0 ns | 0.1146 | - | - | 0.05919 | - | - | met | met; 2x from the earlier bench, not comparable |
+| hold_slow | flow | at least 0 ns | 0.0465 | - | - | 0.0594 | - | - | met | met; 2x from the earlier bench, not comparable |
+| setup_fast | flow | at least 0 ns | 0.6323 | - | - | 0.7153 | - | - | met | met; 2x from the earlier bench, not comparable |
+| hold_fast | flow | at least 0 ns | 0.02151 | - | - | 0.02694 | - | - | met | met; 2x from the earlier bench, not comparable |
 | flow_derate | flow | at least 5 % | 5 | - | - | 5 | - | - | met | met; 2x from the earlier bench, not comparable |
-| logic_area | flow | no limit (um2) (stretch) | 446.5 | - | - | 412 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch); 2x from the earlier bench, not comparable |
+| logic_area | flow | no limit (um2) (stretch) | 451.4 | - | - | 412 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch); 2x from the earlier bench, not comparable |
 <!-- end of the generated table -->
 
 ## Commands
@@ -123,35 +124,93 @@ wires=2 dco --corner C`; the whole doubled-wire run, `make signoff-w2`, is not i
 `signoff/pending`, and fails on SIGNOFF FAIL or ERROR, on a DCO row missed at 2x, or on a
 failed `make test`.
 
-CI's time.  The specification's aim for CI is 30 minutes; the green CI run on 90ca9bf took
-87.3 min of wall time on this machine's 8 cores and 645.7 CPU core-minutes (user 642.6 + sys
-3.2; `/usr/bin/time -v bash .ci/run` on a clean clone), within the 120 minutes CI allows, not
+CI's time.  The specification's aim for CI is 30 minutes; the green CI run on f56649a took
+87.7 min of wall time on this machine's 8 cores and 654.0 CPU core-minutes (user 650.7 + sys
+3.4; `/usr/bin/time -v bash .ci/run` on a clean clone), within the 120 minutes CI allows, not
 within the aim, and near the 90 minutes above which a run is too near that limit (the CI runs
-on b4c6185 and faa94e0 took 82.2 and 85.8 min, 608.0 and 644.5 core-minutes; for its first 21
-minutes the run on 90ca9bf shared the cores with the end of the stopped run on 2551c6d).  The
-longest path is the loop bench's transistor runs: one closed transistor loop a corner, each one
-ngspice run on one core, which can't be split; with its block runs the bench took 72.2 / 74.4
-/ 79.7 CPU minutes at tt / ss / ff in the run on 90ca9bf (docs/ci_cost.md; its longest chain
-75.6 CPU minutes at ff).  The other benches' runs share the other cores beside it (the divider
-bench's, niced, took 79 to 81 min wall), so the spec check takes that path and a little more
-(4833 s), and the faults check runs after it (377 s).  A 2-core machine would need at least
-about 323 minutes for it (645.7 core-minutes over two).  Where the time goes, bench by bench
-and corner by corner: docs/ci_cost.md (generated by `python3 benches/ci_cost.py` from the run
-folders of the CI run on 90ca9bf); what was done to shorten it: docs/failures/ci-over-time.md.
+on 90ca9bf, b4c6185 and faa94e0 took 87.3, 82.2 and 85.8 min, 645.7, 608.0 and 644.5
+core-minutes).  The longest path is the loop bench's transistor runs: one closed transistor
+loop a corner, each one ngspice run on one core, which can't be split; with its block runs the
+bench took 70.3 / 70.3 / 79.1 CPU minutes at tt / ss / ff in the run on f56649a
+(docs/ci_cost.md; its longest chain 74.7 CPU minutes at ff).  The other benches' runs share the
+other cores beside it (the divider bench's, niced, took 78 to 80 min wall), so the spec check
+takes that path and a little more (4814 s), and the faults check runs after it (422 s).  Standby
+added the power bench's standby window (about 2 ngspice CPU minutes more in this run) and the
+logic bench's standby cases; that run also ran the logic bench at all three corners (its
+standby rows had no corner set; they are at the typical corner alone since, as the
+specification's logic rows).  A 2-core machine would need at least about 327 minutes for it
+(654.0 core-minutes over two).  Where the time goes, bench by bench and corner by corner:
+docs/ci_cost.md (generated by `python3 benches/ci_cost.py` from the run folders of the CI run
+on f56649a); what was done to shorten it: docs/failures/ci-over-time.md.
 
 ## This stage: standby, and the logic's clock power
 
-STAGE_PLACEHOLDER
+- Standby (the specification's later work: "a standby state that keeps its codes and restarts
+  at the stored lock point"; rtl/sequencer.sv's header, docs/logic.md "Standby", the register
+  map's "Standby").  CTRL[4] standby, taken in the running state: the divider held in reset for
+  two reference cycles with the ring running (phdiv takes its reset in clk_fab's low phase, so
+  clk_fab stops low with no short phase), then the ring parked (en_dco low); band, fine word,
+  integrator, delta-sigma state, gear and ratio kept.  CTRL.standby = 0 wakes it: the preset
+  start's release, ring start and divider restart, no load and no band search, the loop
+  closed at the stored codes four reference cycles after the edge that sees the wake.  At the
+  wake's edge the gear goes back to its first stage (the gains of a first lock, halving a lock
+  window at a time to the tracking gains; SCHED[9] wake_trk keeps the stored gear): the
+  restart leaves a phase error of the ring's restart phase against the reference (+23 to
+  +105 ps in the model), which the tracking gains alone took 464 to 1808 ns to claim
+  (docs/failures/wake-at-tracking-gains.md).  A watch falls back to a band search by itself
+  (STATUS[13] fallback) when lol is set, ovf, the integrator pins, or four claim windows pass
+  without the lock.  STATUS.state is 4 bits ([7:4]; HOLD 8, STANDBY 9), the gear moved to
+  STATUS[11], STATUS[12] says standby; the twin follows the RTL edge for edge (known answers on
+  both); the bring-up code has asrota_standby and asrota_wake (docs/firmware.md).
+- Standby's rows (signoff/asrota.toml, project rows): the model bench's wake at every corner
+  (model_wake_lock at most 178 ns, 50 ns plus the two claim windows; model_wake_freq within
+  0.1 %; no trial and no fallback) and the logic bench's standby cases (logic_wake_lock at most
+  44 cycles, no trial, no fallback; after the DCO's table moved by more than a band in standby
+  the wake falls back and locks).  The rows standby and sequencer_stored_codes left
+  signoff/pending.
+- Standby power: the power bench prints the analog blocks' standby power at tt (the ring
+  parked, both dividers held, the reference running), 52.3 uW in the CI run on f56649a (dco_core 51.1, bbpd 0.55,
+  refbuf 0.36, phdiv 0.28 uW; schematic).  98 % of it is the DCO's
+  switch-node bias dividers, which draw whether the ring runs or not.
+- The transistor wake run (`make wake-start`, not in CI; docs/loop.md "Standby and wake on
+  transistors"): on 4a098f7 at tt (schematic, noiseless) the codes were kept (band 54, 10.4998 fine
+  units either side), the ring restarted 0.035 % off 4 GHz at the first reference edge,
+  clk_fab's shortest phase was 49.9 % of its period on the way in and 49.8 % on the way out
+  (ratio 24), the first error -58.3 ps, and the lock flag rose 36 cycles (144.0 ns) after the
+  wake with no band search and no fallback (40.3 CPU minutes); its printed log is
+  docs/runs/wake_start.tt_0p70_25c.txt, which the datasheet reads.  The first run, at the
+  stored tracking gains and the loop bench's claim window, fell back to a band search.
+- The logic's clock power (docs/flow.md "Clock power"): one root clock inverter instead of 297
+  per-flop copies (the kit's asynchronous-reset flop takes the rising edge; flow/pre_cts.tcl
+  keeps the one inverter whole through the stock step's repair_clock_inverters), the clock
+  tree of BUFx4 only without dummy loads, and three integrated clock gates (ICGx1: the
+  configuration registers by their write enable, the fc handshake by its change condition,
+  the band search by its activity; tests/test_clock_gating.py shows the gated logic equal to
+  the ungated edge for edge on a random stimulus).  In the flow's design run on 2326fb4 (before
+  standby's RTL was merged; routed extraction, typical library, 250 MHz) the logic drew
+  0.1076 mW against 0.2667 before (clock tree 0.0294 against 0.1314, sequential 0.0578 against
+  0.1148); the CI run's figure: the flow bench 0.1152 mW (sequential 0.0620, combinational 0.0223, clock
+  0.0309; routed extraction, 3846 cells, 451.4 um2; every slack at least 0: setup +0.1146 /
+  +0.6323 ns, hold +0.0465 / +0.0215 ns at the slow / fast library), the power bench's
+  global-route estimate 0.1200 mW, in the CI run on f56649a.  Target, printed by the flow bench: at or below
+  0.12 mW.
 
 ## Verdicts of the last runs
 
 Verdicts, 1x.
-- The CI run on 90ca9bf (this stage's; `.ci/run` on a clean clone, empty HOME, from 17:59 UTC):
+- The CI run on f56649a (this stage's; `.ci/run` on a clean clone, empty HOME, 2026-12-22 23:48
+  to 2026-12-23 01:16 UTC): green (exit 0, 87.7 min wall, 654.0 CPU core-minutes: user 650.7 +
+  sys 3.4); **SIGNOFF OPEN**: spec 38 of 38 items met (the 26 rows, the divider bench's three
+  gating rows and standby's nine; 4814 s), goals open only on the pending divider_first_period
+  goal (3.7163 ps at ss, at most 2), faults 3 of 3 caught (422 s), `make test` passed (904
+  tests, 2 listed misses), the DCO bench at 2x met every row at every corner.  The wake: 144 ns
+  to the lock at every corner in the model (no trial, no fallback), 36 cycles on the logic
+  bench; the logic 0.1152 mW (flow).  The table above is this run's.
+- The CI run on 90ca9bf (the stage before; `.ci/run` on a clean clone, empty HOME, from 17:59 UTC):
   green (exit 0, 87.3 min wall, 645.7 CPU core-minutes); **SIGNOFF OPEN**: spec 29 of 29
   items met (the 26 rows and the divider bench's three gating rows; 4833 s), goals open only on
   the pending divider_first_period goal (3.7163 ps at ss, at most 2), faults 3 of 3 caught
   (377 s), `make test` passed (833 tests), the DCO bench at 2x met every row at every corner.
-  The table above is this run's.
 - The CI run on 2551c6d (this stage's first; a clean clone, empty HOME, 16:30 UTC): **SIGNOFF
   FAIL** on the goals check alone: spec 29 of 29 items met (the 26 rows and the divider bench's
   three gating rows; 5120 s), but the stretch row divider_first_period had no bound, so the
@@ -180,14 +239,14 @@ project's `[[spec]]` rows on that bench in signoff/asrota.toml: divider_two_hot
 row; divider_first_period (first_period_error_ps: the first period of a new ratio against
 ratio times T_dco, worst over every change) is a stretch row bounded at 2 ps, with a `[[goal]]`
 of at most 2 ps on its worst corner, which stands in signoff/pending with its figure: 3.7163 ps
-at ss in the CI runs on 2551c6d and 90ca9bf (0.2037 ps at tt, 0.3058 at ff; schematic; two_hot_cycles and torn_changes 0 and reset_min_phase_pct 49.27 / 48.89 / 49.40 % at tt / ss / ff, the reset on a pending change landing whole at every corner).  benches/divider_goals.py,
+at ss in the CI runs on 2551c6d, 90ca9bf and f56649a (0.2037 ps at tt, 0.3058 at ff; schematic; two_hot_cycles and torn_changes 0 and reset_min_phase_pct 49.27 / 48.89 / 49.40 % at tt / ss / ff, the reset on a pending change landing whole at every corner).  benches/divider_goals.py,
 the script that judged them before, is removed.
 
 ## Open items
 
 signoff/pending holds every row not yet met and every part not yet built, each with its
 reason: the divider bench's first-period goal (3.7163 ps at ss against its 2 ps in the CI run
-on 90ca9bf, above); at 2x, the divider at ss (ratio_period, ratio_count and
+on f56649a, above); at 2x, the divider at ss (ratio_period, ratio_count and
 ratio_change_phase gave no figure at ss with every wire load doubled, three attempts
 recorded); div16's retiming, or a start aim without its padded delay.  Standby and the start
 from stored codes are built (above) and left the list.  While any stands there, no release is
@@ -242,7 +301,9 @@ failure notes and plots.
 - The datasheet, docs/datasheet.md (benches/datasheet.py), and the wire-load table,
   docs/wire_loads.md (benches/wire_loads_table.py), are generated from the 1x and the 2x
   reports; docs/wire_loads_notes.md says why the rows move with the wire loads.
-- Plots, each from the CI run on 90ca9bf and naming it in its title: docs/plots/dco_tuning.png
+- docs/runs/wake_start.tt_0p70_25c.txt: the printed log of the transistor wake run
+  (`make wake-start`, generated, with a header naming its run), which the datasheet reads.
+- Plots, each from the CI run on f56649a and naming it in its title: docs/plots/dco_tuning.png
   (tuning curves by band at the three corners, the DCO bench's band tables, benches/plot_dco.py),
   docs/plots/lock_transient.png (the transistor loop at tt with the +19.9 ps start, the lock
   flag's rise and the ratio change marked, benches/plot_loop.py), docs/plots/model_lock.png (the

@@ -280,6 +280,16 @@ inverters 1 buffers 49 gates 3 sinks 332 other 0` in both timing sessions), and 
 (`inverters 0 buffers 3 sinks 3`); three ICGx1_ASAP7_75t_R (u_bs.u_cg_bs, u_regs.u_cg_cfg,
 u_regs.u_cg_fc).  The runs before had 297 INVx1, one at each flop on clk_ref.
 
+The CI run on f56649a (2026-12-22 23:48 to 2026-12-23 01:16 UTC; the tree with standby's RTL
+merged: a 4-bit state, the wake's watch counter and flags, CTRL.standby and SCHED.wake_trk in
+the gated configuration block; source flow, routed extraction, 12934 of 12934 pins annotated):
+logic_mw 0.115198 (sequential 0.0620, combinational 0.0223, clock 0.0309 mW), at or below the
+0.12 mW target (the bench's note: met); 3846 cells, 451.426 um2; setup_slow +0.11461, hold_slow
++0.046505, setup_fast +0.63226, hold_fast +0.021514 ns, no route violation, derate 5 %; the
+clock network `asrota_clock clk_ref inverters 1 buffers 49 gates 3 sinks 349 other 0` in both
+timing sessions; 42.8 CPU minutes, 29.6 min wall.  The power bench's flow through global
+routing in that run: logic_mw 0.120039 (the global routes' estimate).
+
 ## Figures
 
 Run: `signoff sim signoff/asrota.toml flow` (no corners), 2026-12-22 22:09:10 to 22:48:59

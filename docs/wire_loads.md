@@ -6,7 +6,7 @@ The specification reruns every corner with every wire load doubled and asks how 
 
 The two runs are the sign-off configuration's variants, `signoff run signoff/asrota.toml` (wires = 1) and `signoff run signoff/asrota.toml -D wires=2`:
 
-- 1x (the estimated wire loads): `(outside the project)/signoff/asrota-w1/report.json` and its `spec/values.csv`, configuration name asrota-w1, report format 1.4, signoff's verdict SIGNOFF OPEN; the report holds no date or commit field; the file was written 2026-12-22 19:26 UTC.
+- 1x (the estimated wire loads): `(outside the project)/signoff/asrota-w1/report.json` and its `spec/values.csv`, configuration name asrota-w1, report format 1.4, signoff's verdict SIGNOFF OPEN; the report holds no date or commit field; the file was written 2026-12-23 01:15 UTC.
 - 2x (every wire load doubled): `build/signoff/asrota-w2/report.json` and its `spec/values.csv`, configuration name asrota-w2, report format 1.4, signoff's verdict SIGNOFF OPEN; the report holds no date or commit field; the file was written 2026-12-21 19:48 UTC.
 
 The 2x column was not run again: every 2x figure and its netlist, and the 2x run's line above, are carried over unchanged from `docs/wire_loads.md` as it read when this file was generated (a table of that run; the run's report was not read).  The 1x run is another run than the 2x one and may be of another commit, so a figure that moves between the columns may move with what changed between the two runs (circuits, model, benches), not only with the wire loads; the two runs' input files are not compared here.  Rows whose bench changed since the 2x run: det_jitter, flow_derate, hold_fast, hold_slow, jitter_rms, lock_corners, lock_time, lock_typical, logic_area, logic_lock, logic_offrange, logic_reset, logic_unlock, model_agreement, power, power_logic, power_stretch, ratio_change_phase, ratio_count, ratio_period, route_clean, setup_fast, setup_slow.  Their 2x figure is the earlier bench's, printed with "2x from the earlier bench, not comparable"; no change or margin is computed for them ("not comparable"), and their 2x state is that figure's against the limit.
@@ -49,10 +49,10 @@ Limits, units and corners are the specification's, from `signoff/asrota.limits.t
 | model_agreement | loop.settle_error_pct | tt_0p70_25c | at most 20 % | 4.42861 | 38.1862 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | missed | schematic |
 | model_agreement | loop.settle_error_pct | ss_0p665_100c | at most 20 % | 6.16677 | 77.4021 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | missed | schematic |
 | model_agreement | loop.settle_error_pct | ff_0p735_0c | at most 20 % | 6.37598 | 5.17747 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | schematic |
-| power | power.total_mw | tt_0p70_25c | at most 12 mW | 0.915381 | 0.907237 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | schematic |
-| power_stretch | power.total_mw | tt_0p70_25c | at most 8 mW (stretch) | 0.915381 | 0.907237 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met (stretch) | met (stretch) | schematic |
+| power | power.total_mw | tt_0p70_25c | at most 12 mW | 0.756075 | 0.907237 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | schematic |
+| power_stretch | power.total_mw | tt_0p70_25c | at most 8 mW (stretch) | 0.756075 | 0.907237 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met (stretch) | met (stretch) | schematic |
 | power_analog | power.analog_mw | tt_0p70_25c | no limit (mW) (stretch) | 0.636036 | 0.66513 | +0.02909 | +4.57 % | no limit | no limit | measured (no limit) (stretch) | measured (no limit) (stretch) | schematic |
-| power_logic | power.logic_mw | tt_0p70_25c | no limit (mW) (stretch) | 0.279346 | 0.242107 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | measured (no limit) (stretch) | measured (no limit) (stretch) | schematic |
+| power_logic | power.logic_mw | tt_0p70_25c | no limit (mW) (stretch) | 0.120039 | 0.242107 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | measured (no limit) (stretch) | measured (no limit) (stretch) | schematic |
 | lock_time | model.lock_us | tt_0p70_25c | at most 2 us | 0.7 | 1.444 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | schematic |
 | lock_time | model.lock_us | ss_0p665_100c | at most 2 us | 0.748 | 2.02 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | missed | schematic |
 | lock_time | model.lock_us | ff_0p735_0c | at most 2 us | 0.712 | 1.272 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | schematic |
@@ -66,12 +66,12 @@ Limits, units and corners are the specification's, from `signoff/asrota.limits.t
 | logic_unlock | logic.unlock_flag | tt_0p70_25c | at least 1 | 1 | 1 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
 | logic_reset | logic.reset_unknown | tt_0p70_25c | at most 0 | 0 | 0 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
 | route_clean | flow.route_violations | tt_0p70_25c | at most 0 | 0 | 0 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
-| setup_slow | flow.setup_slack_ss_ns | tt_0p70_25c | at least 0 ns | 0.069331 | 0.059187 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
-| hold_slow | flow.hold_slack_ss_ns | tt_0p70_25c | at least 0 ns | 0.059422 | 0.059401 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
-| setup_fast | flow.setup_slack_ff_ns | tt_0p70_25c | at least 0 ns | 0.643532 | 0.715268 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
-| hold_fast | flow.hold_slack_ff_ns | tt_0p70_25c | at least 0 ns | 0.027008 | 0.026937 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
+| setup_slow | flow.setup_slack_ss_ns | tt_0p70_25c | at least 0 ns | 0.11461 | 0.059187 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
+| hold_slow | flow.hold_slack_ss_ns | tt_0p70_25c | at least 0 ns | 0.046505 | 0.059401 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
+| setup_fast | flow.setup_slack_ff_ns | tt_0p70_25c | at least 0 ns | 0.63226 | 0.715268 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
+| hold_fast | flow.hold_slack_ff_ns | tt_0p70_25c | at least 0 ns | 0.021514 | 0.026937 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
 | flow_derate | flow.derate_pct | tt_0p70_25c | at least 5 % | 5 | 5 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
-| logic_area | flow.cell_area_um2 | tt_0p70_25c | no limit (um2) (stretch) | 446.527 | 411.987 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | measured (no limit) (stretch) | measured (no limit) (stretch) | configured |
+| logic_area | flow.cell_area_um2 | tt_0p70_25c | no limit (um2) (stretch) | 451.426 | 411.987 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | measured (no limit) (stretch) | measured (no limit) (stretch) | configured |
 
 - 1x: measured 3, met 54 (rows at corners).
 - 2x: measured 3, met 48, missed 3, not run 3 (rows at corners).
