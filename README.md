@@ -156,12 +156,15 @@ on f56649a); what was done to shorten it: docs/failures/ci-over-time.md.
   wake's edge the gear goes back to its first stage (the gains of a first lock, halving a lock
   window at a time to the tracking gains; SCHED[9] wake_trk keeps the stored gear): the
   restart leaves a phase error of the ring's restart phase against the reference (+23 to
-  +105 ps in the model), which the tracking gains alone took 464 to 1808 ns to claim
-  (docs/failures/wake-at-tracking-gains.md).  A watch falls back to a band search by itself
+  +105 ps in the model), which the tracking gains alone did not claim within the watch (every
+  wake fell back; with a watch 16 times longer they took 464 to 1808 ns,
+  docs/failures/wake-at-tracking-gains.md).  A watch falls back to a band search by itself
   (STATUS[13] fallback) when lol is set, ovf, the integrator pins, or four claim windows pass
   without the lock.  STATUS.state is 4 bits ([7:4]; HOLD 8, STANDBY 9), the gear moved to
   STATUS[11], STATUS[12] says standby; the twin follows the RTL edge for edge (known answers on
-  both); the bring-up code has asrota_standby and asrota_wake (docs/firmware.md).
+  both); the bring-up code has asrota_standby and asrota_wake (docs/firmware.md; one listed
+  miss: at ss, case 9, the wake's claim window holds 20.1 ps of detector error against the
+  checks' 20 ps, in the gear's first stage).
 - Standby's rows (signoff/asrota.toml, project rows): the model bench's wake at every corner
   (model_wake_lock at most 178 ns, 50 ns plus the two claim windows; model_wake_freq within
   0.1 %; no trial and no fallback) and the logic bench's standby cases (logic_wake_lock at most
@@ -251,6 +254,12 @@ ratio_change_phase gave no figure at ss with every wire load doubled, three atte
 recorded); div16's retiming, or a start aim without its padded delay.  Standby and the start
 from stored codes are built (above) and left the list.  While any stands there, no release is
 cut.
+
+Open beside the list (not rows): the model's restart of a ring parked after running puts the
+wake's first error at +52.1 ps where the transistors give -58.3 ps at tt (docs/model.md,
+"Standby and wake"; both wakes lock at +36); the transistor wake was run at tt only; the
+logic's own standby power is not measured (its flops that hold in standby, the filter's, the
+lock detector's and the delta-sigma's, are not clock-gated).
 
 The release run.  `signoff run --release -j 16 signoff/asrota.toml -D wires=1` on a clean clone
 of b4a63b9, the final tree of the stage before this one (the logic's edges with the analog
