@@ -62,22 +62,13 @@ if str(HERE) not in sys.path:
     sys.path.append(str(HERE))
 import ring_start  # noqa: E402
 from asrota_bench import latch_measure as lam  # noqa: E402
+from asrota_bench import loop_bench  # noqa: E402
 from asrota_bench import loop_measure as lm  # noqa: E402
 from asrota_bench import measure as m  # noqa: E402
 from asrota_bench import spice  # noqa: E402
 
 
-def _loop_bench():
-    """benches/loop.py, loaded from its file: `import loop` could find model/loop.py where the
-    model's folder is on the path (the tests put it there)."""
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("asrota_loop_bench", HERE / "loop.py")
-    mod = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(mod)
-    return mod
-
-
-lb = _loop_bench()
+lb = loop_bench.load()
 
 CYCLES = 78         # reference cycles after rst_n: the retry parks the ring at cycle 20 and
                     # restarts it at 23 (logic twin, predicted_restart), the loop bench's start
@@ -182,7 +173,7 @@ def main(argv=None) -> int:
             spice.note(f"measured from the waveforms of the run in {folder} (no ngspice run)")
         else:
             spice.run(deck, folder, "latched", needs=["loop_wave.txt"])
-            spice.note(f"run took {time.time() - start:.0f} s at {args.corner}; folder {folder}")
+            spice.note(f"run took {time.time() - start:.0f} s at {args.corner}; folder {loop_bench.shown(folder)}")
         w = spice.read_wrdata(folder / "loop_wave.txt", names)
     except spice.SimError as error:
         spice.fail(str(error))
