@@ -7,19 +7,7 @@ from __future__ import annotations
 
 import numpy as np
 
-from .measure import MeasureError, edges
-
-
-def _signal(t, v, name):
-    t = np.asarray(t, float)
-    v = np.asarray(v, float)
-    if t.ndim != 1 or t.size < 2 or t.shape != v.shape:
-        raise MeasureError(f"{name}: signal and time must have the same length, at least 2")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError(f"{name}: not a number in the signal")
-    if np.any(np.diff(t) < 0):
-        raise MeasureError(f"{name}: time runs backwards")
-    return t, v
+from .measure import MeasureError, edges, signal as _signal
 
 
 def _times(x, name):
