@@ -5,7 +5,20 @@ from __future__ import annotations
 
 import numpy as np
 
-from .measure import MeasureError, edges, signal as _signal
+from .measure import MeasureError, edges
+
+
+def signal(t, v, name):
+    """(t, v) as float arrays, checked; the name in the error (wake_measure uses it too)."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.ndim != 1 or t.size < 2 or t.shape != v.shape:
+        raise MeasureError(f"{name}: signal and time must have the same length, at least 2")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError(f"{name}: not a number in the signal")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError(f"{name}: time runs backwards")
+    return t, v
 
 
 def cm_separation(t, rails, t0, t1):
@@ -14,7 +27,7 @@ def cm_separation(t, rails, t0, t1):
     about vdd once any stage swings differentially.  Returns (volts, the stage k of it)."""
     if len(rails) != 8:
         raise MeasureError(f"{len(rails)} ring nodes given, not 8")
-    sig = [_signal(t, v, f"p{k}")[1] for k, v in enumerate(rails)]
+    sig = [signal(t, v, f"p{k}")[1] for k, v in enumerate(rails)]
     t = np.asarray(t, float)
     if not t0 < t1:
         raise MeasureError("the window must have t0 < t1")
@@ -45,7 +58,7 @@ def park_and_restart(t, en, vdd, cycle_edges):
     not read.  Returns (park_cycle, restart_cycle, t_park, t_restart), each cycle the logic's
     clock edge that made the change (cycle_of).  Fails when en is not high at the first
     edge, never falls after it, or never rises again."""
-    t, en = _signal(t, en, "en")
+    t, en = signal(t, en, "en")
     c = np.asarray(cycle_edges, float)
     if c.ndim != 1 or c.size == 0 or not np.isfinite(c[0]) or not t[0] <= c[0] <= t[-1]:
         raise MeasureError("the logic's first edge lies outside the simulated time")

@@ -24,14 +24,6 @@ def _check(t, v):
     return t, v
 
 
-def signal(t, v, name):
-    """_check with the signal's name in its error: (t, v) as float arrays."""
-    try:
-        return _check(t, v)
-    except MeasureError as e:
-        raise MeasureError(f"{name}: {e}") from e
-
-
 def edges(t, v, level, rising=True):
     """Times where v crosses level, rising (low to high) or falling, by linear interpolation."""
     t, v = _check(t, v)

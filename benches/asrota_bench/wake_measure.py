@@ -7,7 +7,8 @@ from __future__ import annotations
 
 import numpy as np
 
-from .measure import MeasureError, edges, signal as _signal
+from .latch_measure import signal as _signal
+from .measure import MeasureError, edges
 
 
 def _times(x, name):
