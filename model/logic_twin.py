@@ -638,6 +638,8 @@ class AsrotaLogic:
         lol = self.lol
         if clr_lol:
             lol = 0
+        if lol_set:                            # every set of lol (lock_detect's lol_set)
+            lol = 1
         # the wake's edge (the sequencer's `wake`) takes the gear back to its first stage
         # (lock_detect's regear, trk kept) unless SCHED.wake_trk keeps the stored gear
         wake = st == S_STANDBY and not self.standby and self.enable and not self.restart_q
@@ -657,19 +659,14 @@ class AsrotaLogic:
             n["zcnt"] = 0 if not zero else min(self.zcnt + 1, 255)
         if not run or self.ovf:
             n.update(win_cnt=0, trans_cnt=0, poor_q=0, cwin_cnt=0, ctrans_cnt=0, good_q=0,
-                     slipw=0, slipl=0, locked=0)
-            if run and self.locked:            # ovf drops a lock: loss of lock
-                lol = 1
+                     slipw=0, slipl=0, locked=0)     # ovf drops a lock: lol (lol_set)
         else:
             # the lock window: two poor windows in a row, the first ending while locked
             if wlast:
                 poor = 2 * cnt_now < self.m_thr
                 n.update(win_cnt=0, trans_cnt=0, slipl=0, poor_q=int(poor and self.locked))
                 if poor and self.poor_q and self.locked:
-                    n["locked"] = 0
-                    lol = 1
-                if cnt_now >= self.m_thr and (self.slipl or trip) and not self.locked:
-                    lol = 1                    # the lock window's beat taken for lock
+                    n["locked"] = 0                # and lol (lol_set)
             else:
                 n.update(win_cnt=(self.win_cnt + 1) & 0xFF, trans_cnt=cnt_now,
                          slipl=int(self.slipl or trip))
@@ -682,17 +679,13 @@ class AsrotaLogic:
                 if not self.locked:
                     if good and self.good_q:   # two good claim windows in a row: lock
                         n.update(locked=1, trk=1)
-                    if count_good and slipw_now:   # a beat taken for lock
-                        lol = 1
             else:
                 n.update(cwin_cnt=(self.cwin_cnt + 1) & 0xFF, ctrans_cnt=ccnt_now,
                          slipw=int(slipw_now))
                 if trip:
                     n["good_q"] = 0
-            if trip:                           # a slip: lock lost at once
+            if trip:                           # a slip: lock lost at once (lol: lol_set)
                 n["locked"] = 0
-                if self.locked:
-                    lol = 1
         n["lol"] = lol
 
         # ---- regs: fields written at this edge ------------------------------------------

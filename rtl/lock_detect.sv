@@ -130,7 +130,7 @@ module lock_detect (
     assign good      = (ccnt_now >= cm_thr) && !slipw_now;
     assign beat      = (ccnt_now >= cm_thr) && slipw_now;
     assign lbeat     = (cnt_now >= m_thr) && (slipl || trip);     // the lock window's beat
-    // every set of lol in the register below, as one expression
+    // every set of lol, as one expression: the register below sets lol from it alone
     assign lol_set   = run && (inhibit ? locked :
                                ((last && ((poor && poor_q && locked) || (lbeat && !locked))) ||
                                 (clast && !locked && beat) || (trip && locked)));
@@ -167,6 +167,7 @@ module lock_detect (
             end
             up_q <= up;
             if (clr_lol) lol <= 1'b0;
+            if (lol_set) lol <= 1'b1;          // a set wins over a clear at one edge
             if (clr_gear) trk <= 1'b0;
             if (clr_gear || regear) gstage <= 3'd1;
             else if (run && !inhibit && last && trk && gstage != 3'd7) gstage <= gstage + 3'd1;
@@ -179,8 +180,7 @@ module lock_detect (
                 good_q     <= 1'b0;
                 slipw      <= 1'b0;
                 slipl      <= 1'b0;
-                locked     <= 1'b0;
-                if (run && locked) lol <= 1'b1;        // ovf drops a lock: loss of lock
+                locked     <= 1'b0;               // ovf drops a lock: lol (lol_set)
             end else begin
                 // the lock window: two poor windows in a row, the first ending while locked
                 if (last) begin
@@ -188,11 +188,7 @@ module lock_detect (
                     trans_cnt <= 8'd0;
                     slipl     <= 1'b0;
                     poor_q    <= poor && locked;
-                    if (poor && poor_q && locked) begin
-                        locked <= 1'b0;
-                        lol    <= 1'b1;
-                    end
-                    if (lbeat && !locked) lol <= 1'b1;
+                    if (poor && poor_q && locked) locked <= 1'b0;     // and lol (lol_set)
                 end else begin
                     win_cnt   <= win_cnt + 8'd1;
                     trans_cnt <= cnt_now;
@@ -209,7 +205,6 @@ module lock_detect (
                             locked <= 1'b1;
                             trk    <= 1'b1;
                         end
-                        if (beat) lol <= 1'b1;
                     end
                 end else begin
                     cwin_cnt   <= cwin_cnt + 8'd1;
@@ -218,10 +213,7 @@ module lock_detect (
                     if (trip) good_q <= 1'b0;
                 end
                 // a slip: never locked while the check fails; a lock is lost at once
-                if (trip) begin
-                    locked <= 1'b0;
-                    if (locked) lol <= 1'b1;
-                end
+                if (trip) locked <= 1'b0;     // and lol if it was locked (lol_set)
             end
         end
     end
