@@ -46,8 +46,9 @@
 // dsm / 2 fine units.
 // Standby (CTRL.standby; the sequencer's header, the register map's "Standby"): no new port;
 // in HOLD and STANDBY (`stby`) no code loads, the filter and lock detection hold (`run` 0),
-// dsm holds (its `hold`), band_search is idle; the wake closes the loop from the stored codes
-// at the stored gear's gains; a wake that does not lock falls back to a band search
+// dsm holds (its `hold`), band_search is idle; the wake closes the loop from the stored codes,
+// the gear back at its first stage from the wake's edge (lock_detect's regear) unless
+// SCHED.wake_trk keeps the stored gear; a wake that does not lock falls back to a band search
 // (`fall`, seen by band_search as a retry: no ovf at that edge; `pre`, the start's kind, is
 // the preset's fine word and band only when no fallback asked for a search).
 // Ports as the architecture document gives them.

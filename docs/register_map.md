@@ -249,10 +249,10 @@ The wake: CTRL.standby = 0, counted from the edge that sees it (+0):
 
 | edge | what happens | STATUS.state after it |
 |---|---|---|
-| +0 | `div_rstb` rises with the ring parked; STATUS.retries cleared | 2 divider released |
+| +0 | `div_rstb` rises with the ring parked; STATUS.retries cleared; the gear back at its first stage (max(GAIN, GAINACQ >> 1), halving a lock window at a time to GAIN's) unless SCHED.wake_trk keeps the stored gear | 2 divider released |
 | +1 | `en_dco` rises: the ring starts | 3 DCO started |
 | +3 | `div_rstb` falls with the ring running (the preset start's aligned restart) | 7 divider restarted |
-| +4 | `div_rstb` high again: the loop closes from the stored codes at the stored gear's gains | 4 loop running |
+| +4 | `div_rstb` high again: the loop closes from the stored codes | 4 loop running |
 | +5 | first filter update | 4 |
 
 No load and no band search: the path of a preset start without its load.  Until it claims
