@@ -68,8 +68,8 @@ of the ring starts at the level it settles at for its first code, benches/dco_de
      transient by PWL code sources with real edges through a source resistance, each code
      held 2.35 expected periods and its period measured on all eight bus phases after a
      guard of 1.1 period, and after a band change that turns band bits off, that guard plus
-     the settling of the bits turned off (band_settle_s: 0.57 to 7.5 ns at ss, by the bit's
-     time constant and fins); 50 steps a cycle.  Beside them the 30 mismatch runs (header
+     the settling of the bits turned off (band_settle_s: CLAMP_SETTLE, 4 ns, for every bit:
+     its clamp, circuits/dco_stage.sp); 50 steps a cycle.  Beside them the 30 mismatch runs (header
      seed k) at the band nearest 4.0 GHz by the calibration, fine 16, 100 steps a cycle, three
      periods after en rises skipped and 2.2 measured;
   3. the lock band's unit steps in one run (UNIT_CODES): fine 0, 8, 16, dsm on, 16, 17, 16,
@@ -136,7 +136,7 @@ HOLD, GUARD = 2.35, 1.1         # band table: code hold and measurement guard, i
 # periods; a change that turns no band bit off settles within the first period after it (a
 # unit switched on discharges its node at once, and every switch node starts at its settled
 # level), so the guard skips more than one period; one that turns bits off waits for their
-# nodes as well (band_guards, DRIFT_FIN below)
+# nodes as well (band_guards, CLAMP_SETTLE below)
 # The lock band's unit steps, on q1..q7 (q0's period moves with div16's state by 0.12 ps rms
 # in a 16-period pattern: docs/failures/model-bench-dsm-step.md), windows of eight periods
 # after a guard of three (a fine or dsm unit's node settles with 0.3 to 0.45 ns when it turns
@@ -147,12 +147,15 @@ UNIT_CODES = [("f0", (0, 0)), ("f8", (8, 0)), ("base", (16, 0)), ("dsm", (16, 1)
               ("base", (16, 0)), ("fine17", (17, 0)), ("base", (16, 0)), ("dsm", (16, 1)),
               ("base", (16, 0)), ("fine17", (17, 0)), ("base", (16, 0)), ("f24", (24, 0)),
               ("f32", (32, 0))]
-# A band bit's switch node, after its switch turns off, settles to its divider's level with
-# its time constant tau (asrota_bench.blocks.switch_time_constants); the period's drift starts
-# at about DRIFT_FIN of a fin of the switch (0.6 ps for band6's ten at ss_0p665_100c, design run
-# of 2026-12-20, circuits/dco_stage.sp) and is waited for until RESIDUAL is left:
-# tau ln(nfin DRIFT_FIN / RESIDUAL), added to the guard of the code after the change.
-DRIFT_FIN, RESIDUAL = 0.06e-12, 0.02e-12
+# A band bit's switch node, after its switch turns off, starts at vss and follows its ring node
+# until its clamp has pulled its lowest point back up to vss (circuits/dco_stage.sp): in the
+# design runs of 2026-12-23 (band 48 -> 112 -> 48 at fine 16, so that band6's four cells turn
+# off; tt, ss and ff at 1x and 2x, schematic) the period came within 0.03 ps of its settled value
+# 4 ns after the change at every one (0.09 to 0.15 ps off at 2 ns at ss).  Every cell of every
+# bit has the same capacitance in all and the same clamp, so each settles alike; the bit with
+# the most cells (band6) moves the period most.  CLAMP_SETTLE is added to the guard of the code
+# after a change that turns a band bit off (asrota_bench.blocks.CLAMP_SETTLE_S).
+from asrota_bench.blocks import CLAMP_SETTLE_S as CLAMP_SETTLE  # noqa: E402
 PH_SKIP, PH_MEAS, PH_STEPS = 3.0, 2.2, 100   # mismatch runs: periods skipped, measured; steps
 # a cycle (100: within 0.01 ps of 200 on seeds 1 to 3 at tt, at half the cost)
 START = 3.0        # periods of the first code before its window (switch nodes start settled)
@@ -333,21 +336,17 @@ def node_mins(c) -> None:
 
 
 def band_settle_s(netlist: str) -> list[float]:
-    """Settling time of each band bit's switch node after it turns off, bit 0 first (see
-    DRIFT_FIN): tau ln(max(1, nfin DRIFT_FIN / RESIDUAL)), from dco_stage's text."""
+    """Settling time of each band bit's switch nodes after the bit turns off, bit 0 first:
+    CLAMP_SETTLE for every bit, once dco_stage's text shows a clamp on every switch node
+    (blocks.switch_clamps, which fails otherwise) and a cell of every bit (mbp<k>)."""
     from asrota_bench import blocks
-    taus = blocks.switch_time_constants(netlist)
-    loads = blocks.switch_loads(netlist)
+    clamps = blocks.switch_clamps(netlist)
     out = []
     for k in range(dco_deck.NB):
-        cells = [n for n in taus if n.startswith("mbp") and blocks.switch_bit(n) == f"band{k}"]
+        cells = [n for n in clamps if n.startswith("mbp") and blocks.switch_bit(n) == f"band{k}"]
         if not cells:
             raise measure.MeasureError(f"no switch node of band{k} (mbp{k}) in dco_stage")
-        # a band drawn as several cells: they settle side by side, so the slowest time
-        # constant against the drift of all their fins together
-        nfin = sum(loads[n][1] for n in cells)
-        tau = max(taus[n] for n in cells)
-        out.append(tau * max(0.0, float(np.log(nfin * DRIFT_FIN / RESIDUAL))))
+        out.append(CLAMP_SETTLE)
     return out
 
 

@@ -55,18 +55,42 @@
 *   bit 3 rose to 3 to 7 band steps (docs/failures/dco-band-cells-unequal-fins.md); with
 *   4 fins (cut B) the steps were exact but the fins' drain, which the off capacitance
 *   follows, slowed band 0 by 7 % at ss; 3 fins keep the steps equal and cost less.
-*   Switch-node dividers: every cell Rb 595 k to vdd and Rd 1.19 MOhm to vss (times rscale;
-*   R_th 397 k), so an off node sits at 2/3 vdd and swings about it by k vdd / 2
-*   (k = Cb / S'): it never falls below vss, where the switch would conduct at each negative
-*   peak and the period drift for nanoseconds (docs/failures/dco-floating-fine-node.md,
-*   docs/failures/dco-band-switch-nodes.md), nor rises far over vdd as with 1 MOhm pull-ups
-*   to vdd (0.94 to 1.07 V, a drift of 2 ps over 15 to 40 ns:
-*   docs/failures/dco-band-node-drift.md).  tau = R_th S' = 2.2 ns at ss and 2x
-*   (sizing/size_dco.py cellbank).  A divider draws vdd / (3 Rb) with its switch off and
-*   vdd / Rb with it on.  A pull-up gated by the code bit was not used: on while the bit is
-*   low, it would hold the node at an ac ground and leave the capacitor connected.
+*   Switch-node clamps (no resistor): every switch node (band cells, fine units, the dsm unit
+*   and its dummy) has one clamp Nc_<node>, an slvt nmos of nfin 1 with its gate at vss, its
+*   drain at vdd and its source on the node, drawn in the switch's own active strip so that
+*   the two share the node's diffusion (asej = psej = 0 on the clamp: the node's junction is
+*   the switch's).  An off node is coupled to its ring node by k = Cb / S' and swings k vdd
+*   peak to peak; the clamp conducts only where the node falls towards vss (its gate-source
+*   voltage is minus the node's), by its subthreshold slope about ten times for every 60 mV
+*   below vss, against the switch's off current (rvt, 16.6 pA a fin at tt, a 27th of the
+*   slvt clamp's 1373 pA: sizing/tables/devices.csv), so it holds the node's lowest point at
+*   vss and its mean at k vdd / 2: the highest point is k vdd, within the rails for every
+*   k < 1 (0.55 to 0.66 V at tt, ss and ff, 1x and 2x, in the design runs below) where the
+*   dividers' 2/3 vdd put it at vdd (2/3 + k / 2), 0.9 V at tt.  A switch that opens leaves
+*   its node at vss, and the node then follows its ring node from wherever that stood: the
+*   first cycles reach k v_ring below vss until the switch and the clamp conduct (-0.33 to
+*   -0.38 V), then the clamp pulls the lowest point back up; the period is within 0.03 ps of
+*   its settled value 4 ns after band6 turns off at every corner at 1x and 2x (the dividers'
+*   time constant was 2.2 ns at ss 2x), and the lowest point creeps on towards vss (-0.08 to
+*   -0.01 V 26 ns after the change).  An on node swings about vss by the switch's on
+*   resistance times the capacitor's current: +-0.10 V on the 15.6-LSB cells, +-0.02 V on
+*   the fine units; twice the switch's fins would halve it and add their drain to every off
+*   cell, which band 0 at ss 2x can't afford.  Why a clamp and not a divider: the dividers
+*   were 216 resistors of 595 k to 1.19 MOhm, 197 MOhm in all, about 1970 um^2 at 1 kOhm a
+*   square, and drew 46 uW at tt (vdd / (3 Rb) off, vdd / Rb on); a clamp draws its leakage
+*   alone (pA to nA) and adds one fin, no diffusion.  Tried and not taken (design runs of
+*   2026-12-23 at tt, docs/failures/dco-switch-node-bias.md): the dividers re-centred at vdd / 2
+*   (794 k either side: within the rails, but the resistors' area stays); a pair of off
+*   devices to both rails on each node (slvt or lvt: the pmos's own drain put the period 1.5 %
+*   above the clamp's, and the period drifted 0.35 ps over 8 ns after band6 turned off); an
+*   rvt clamp with its gate at a bias vgn of 0.1 to 0.2 V from an ideal source (at 0.13 V it
+*   behaves as the grounded slvt clamp, and it needs a bias generator, not built); a pmos
+*   current source to vdd with its gate at vdd - 0.20 or - 0.26 V (the node's top at vdd, but
+*   the period drifted 0.14 and 0.57 ps over 8 ns after the change).  The clamps lengthen the period by 1.25 % at band 48 at tt (the
+*   clamp's gate and fringe capacitance, and the node's lower mean level on the switch's
+*   junction).
 *   Fine units Cf 0.2281 fF and the dsm half unit Cd 0.1453 fF (and its dummy on outn, gate
-*   at vss, so both nodes match), rvt nfin 1, 1 MOhm pull-ups to vdd, no node capacitor:
+*   at vss, so both nodes match), rvt nfin 1, each node with its clamp, no node capacitor:
 *   the fine step 0.54 LSB by the model, a fine span of about 2.16 band steps at 1x, so that
 *   adjacent bands overlap by about half a band; Cd sized for half the fine unit's change of
 *   effective capacitance (sizing/size_dco.py _solve_unit, 0.21 fF node).  A fine unit keeps
@@ -95,10 +119,11 @@
 *   leaves a residual that the bits below cover up to a carry's excess over one step (at most
 *   0.13 step), which the fine range, about one band step either side of fine 16 at 2x,
 *   absorbs.
-*   Device count: 106 instances a stage (74 in the inverters, keepers, park and enable
-*   devices; 32 switches: 11 band cells, 4 fine and 1 dsm a side), 50 once parallel devices
-*   are merged.
-* Measured with these sizes (DCO bench, schematic: `signoff sim signoff/asrota.toml
+*   Device count: 138 instances a stage (74 in the inverters, keepers, park and enable
+*   devices; 32 switches: 11 band cells, 4 fine and 1 dsm a side; 32 clamps, one on each
+*   switch node), 82 once parallel devices are merged; no resistor.
+* Measured with these sizes and the switch-node dividers that the clamps replaced (DCO bench,
+* schematic: `signoff sim signoff/asrota.toml
 * [-D wires=2] dco --corner C`, ASROTA_JOBS=1, 2026-12-20; tt 1x, tt 2x, ss 1x, ff 2x: runs of
 * 21:03 to 21:48 UTC, folders build/signoff/dcoD_w<W>_<corner>, three or four side by side on
 * a machine shared with other benches; ss 2x and ff 1x: the study's runs of 18:12 to 19:06 UTC,
@@ -236,160 +261,138 @@ Cw_outn outn vss {2*wires*cwire*cscale}
 Cbp6a outp mbp6a {3.7352f*cscale}
 Nbp6a mbp6a band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp6a mbp6a vss {wires*cwire*cscale}
-Rb_mbp6a mbp6a vdd {595k*rscale}
-Rd_mbp6a mbp6a vss {1.19meg*rscale}
+Nc_mbp6a vdd vss mbp6a vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbp6b outp mbp6b {3.7352f*cscale}
 Nbp6b mbp6b band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp6b mbp6b vss {wires*cwire*cscale}
-Rb_mbp6b mbp6b vdd {595k*rscale}
-Rd_mbp6b mbp6b vss {1.19meg*rscale}
+Nc_mbp6b vdd vss mbp6b vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbp6c outp mbp6c {3.7352f*cscale}
 Nbp6c mbp6c band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp6c mbp6c vss {wires*cwire*cscale}
-Rb_mbp6c mbp6c vdd {595k*rscale}
-Rd_mbp6c mbp6c vss {1.19meg*rscale}
+Nc_mbp6c vdd vss mbp6c vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbp6d outp mbp6d {3.7352f*cscale}
 Nbp6d mbp6d band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp6d mbp6d vss {wires*cwire*cscale}
-Rb_mbp6d mbp6d vdd {595k*rscale}
-Rd_mbp6d mbp6d vss {1.19meg*rscale}
+Nc_mbp6d vdd vss mbp6d vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbp5a outp mbp5a {3.7352f*cscale}
 Nbp5a mbp5a band5 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp5a mbp5a vss {wires*cwire*cscale}
-Rb_mbp5a mbp5a vdd {595k*rscale}
-Rd_mbp5a mbp5a vss {1.19meg*rscale}
+Nc_mbp5a vdd vss mbp5a vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbp5b outp mbp5b {3.7352f*cscale}
 Nbp5b mbp5b band5 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp5b mbp5b vss {wires*cwire*cscale}
-Rb_mbp5b mbp5b vdd {595k*rscale}
-Rd_mbp5b mbp5b vss {1.19meg*rscale}
+Nc_mbp5b vdd vss mbp5b vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbp4 outp mbp4 {3.7352f*cscale}
 Nbp4 mbp4 band4 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp4 mbp4 vss {wires*cwire*cscale}
-Rb_mbp4 mbp4 vdd {595k*rscale}
-Rd_mbp4 mbp4 vss {1.19meg*rscale}
+Nc_mbp4 vdd vss mbp4 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbp3 outp mbp3 {2.6748f*cscale}
 Nbp3 mbp3 band3 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp3 mbp3 vss {wires*cwire*cscale}
 Cx_mbp3 mbp3 vss {1.0604f*cscale}
-Rb_mbp3 mbp3 vdd {595k*rscale}
-Rd_mbp3 mbp3 vss {1.19meg*rscale}
+Nc_mbp3 vdd vss mbp3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbp2 outp mbp2 {1.8914f*cscale}
 Nbp2 mbp2 band2 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp2 mbp2 vss {wires*cwire*cscale}
 Cx_mbp2 mbp2 vss {1.8438f*cscale}
-Rb_mbp2 mbp2 vdd {595k*rscale}
-Rd_mbp2 mbp2 vss {1.19meg*rscale}
+Nc_mbp2 vdd vss mbp2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbp1 outp mbp1 {1.3374f*cscale}
 Nbp1 mbp1 band1 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp1 mbp1 vss {wires*cwire*cscale}
 Cx_mbp1 mbp1 vss {2.3978f*cscale}
-Rb_mbp1 mbp1 vdd {595k*rscale}
-Rd_mbp1 mbp1 vss {1.19meg*rscale}
+Nc_mbp1 vdd vss mbp1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbp0 outp mbp0 {0.9457f*cscale}
 Nbp0 mbp0 band0 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp0 mbp0 vss {wires*cwire*cscale}
 Cx_mbp0 mbp0 vss {2.7895f*cscale}
-Rb_mbp0 mbp0 vdd {595k*rscale}
-Rd_mbp0 mbp0 vss {1.19meg*rscale}
+Nc_mbp0 vdd vss mbp0 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cfp3 outp mfp3 {0.2281f*cscale}
 Nfp3 mfp3 fp3 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfp3 mfp3 vss {wires*cwire*cscale}
-Rb_mfp3 mfp3 vdd {1meg*rscale}
+Nc_mfp3 vdd vss mfp3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cfp2 outp mfp2 {0.2281f*cscale}
 Nfp2 mfp2 fp2 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfp2 mfp2 vss {wires*cwire*cscale}
-Rb_mfp2 mfp2 vdd {1meg*rscale}
+Nc_mfp2 vdd vss mfp2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cfp1 outp mfp1 {0.2281f*cscale}
 Nfp1 mfp1 fp1 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfp1 mfp1 vss {wires*cwire*cscale}
-Rb_mfp1 mfp1 vdd {1meg*rscale}
+Nc_mfp1 vdd vss mfp1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cfp0 outp mfp0 {0.2281f*cscale}
 Nfp0 mfp0 fp0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfp0 mfp0 vss {wires*cwire*cscale}
-Rb_mfp0 mfp0 vdd {1meg*rscale}
+Nc_mfp0 vdd vss mfp0 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cdp outp mdp {0.1453f*cscale}
 Ndp mdp dsm vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mdp mdp vss {wires*cwire*cscale}
-Rb_mdp mdp vdd {1meg*rscale}
+Nc_mdp vdd vss mdp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 * switched loads on outn: coarse band6..band0 (redundant weights), fine fn3..fn0, dummy dsm half unit
 Cbn6a outn mbn6a {3.7352f*cscale}
 Nbn6a mbn6a band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn6a mbn6a vss {wires*cwire*cscale}
-Rb_mbn6a mbn6a vdd {595k*rscale}
-Rd_mbn6a mbn6a vss {1.19meg*rscale}
+Nc_mbn6a vdd vss mbn6a vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbn6b outn mbn6b {3.7352f*cscale}
 Nbn6b mbn6b band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn6b mbn6b vss {wires*cwire*cscale}
-Rb_mbn6b mbn6b vdd {595k*rscale}
-Rd_mbn6b mbn6b vss {1.19meg*rscale}
+Nc_mbn6b vdd vss mbn6b vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbn6c outn mbn6c {3.7352f*cscale}
 Nbn6c mbn6c band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn6c mbn6c vss {wires*cwire*cscale}
-Rb_mbn6c mbn6c vdd {595k*rscale}
-Rd_mbn6c mbn6c vss {1.19meg*rscale}
+Nc_mbn6c vdd vss mbn6c vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbn6d outn mbn6d {3.7352f*cscale}
 Nbn6d mbn6d band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn6d mbn6d vss {wires*cwire*cscale}
-Rb_mbn6d mbn6d vdd {595k*rscale}
-Rd_mbn6d mbn6d vss {1.19meg*rscale}
+Nc_mbn6d vdd vss mbn6d vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbn5a outn mbn5a {3.7352f*cscale}
 Nbn5a mbn5a band5 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn5a mbn5a vss {wires*cwire*cscale}
-Rb_mbn5a mbn5a vdd {595k*rscale}
-Rd_mbn5a mbn5a vss {1.19meg*rscale}
+Nc_mbn5a vdd vss mbn5a vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbn5b outn mbn5b {3.7352f*cscale}
 Nbn5b mbn5b band5 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn5b mbn5b vss {wires*cwire*cscale}
-Rb_mbn5b mbn5b vdd {595k*rscale}
-Rd_mbn5b mbn5b vss {1.19meg*rscale}
+Nc_mbn5b vdd vss mbn5b vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbn4 outn mbn4 {3.7352f*cscale}
 Nbn4 mbn4 band4 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn4 mbn4 vss {wires*cwire*cscale}
-Rb_mbn4 mbn4 vdd {595k*rscale}
-Rd_mbn4 mbn4 vss {1.19meg*rscale}
+Nc_mbn4 vdd vss mbn4 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbn3 outn mbn3 {2.6748f*cscale}
 Nbn3 mbn3 band3 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn3 mbn3 vss {wires*cwire*cscale}
 Cx_mbn3 mbn3 vss {1.0604f*cscale}
-Rb_mbn3 mbn3 vdd {595k*rscale}
-Rd_mbn3 mbn3 vss {1.19meg*rscale}
+Nc_mbn3 vdd vss mbn3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbn2 outn mbn2 {1.8914f*cscale}
 Nbn2 mbn2 band2 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn2 mbn2 vss {wires*cwire*cscale}
 Cx_mbn2 mbn2 vss {1.8438f*cscale}
-Rb_mbn2 mbn2 vdd {595k*rscale}
-Rd_mbn2 mbn2 vss {1.19meg*rscale}
+Nc_mbn2 vdd vss mbn2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbn1 outn mbn1 {1.3374f*cscale}
 Nbn1 mbn1 band1 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn1 mbn1 vss {wires*cwire*cscale}
 Cx_mbn1 mbn1 vss {2.3978f*cscale}
-Rb_mbn1 mbn1 vdd {595k*rscale}
-Rd_mbn1 mbn1 vss {1.19meg*rscale}
+Nc_mbn1 vdd vss mbn1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbn0 outn mbn0 {0.9457f*cscale}
 Nbn0 mbn0 band0 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn0 mbn0 vss {wires*cwire*cscale}
 Cx_mbn0 mbn0 vss {2.7895f*cscale}
-Rb_mbn0 mbn0 vdd {595k*rscale}
-Rd_mbn0 mbn0 vss {1.19meg*rscale}
+Nc_mbn0 vdd vss mbn0 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cfn3 outn mfn3 {0.2281f*cscale}
 Nfn3 mfn3 fn3 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfn3 mfn3 vss {wires*cwire*cscale}
-Rb_mfn3 mfn3 vdd {1meg*rscale}
+Nc_mfn3 vdd vss mfn3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cfn2 outn mfn2 {0.2281f*cscale}
 Nfn2 mfn2 fn2 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfn2 mfn2 vss {wires*cwire*cscale}
-Rb_mfn2 mfn2 vdd {1meg*rscale}
+Nc_mfn2 vdd vss mfn2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cfn1 outn mfn1 {0.2281f*cscale}
 Nfn1 mfn1 fn1 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfn1 mfn1 vss {wires*cwire*cscale}
-Rb_mfn1 mfn1 vdd {1meg*rscale}
+Nc_mfn1 vdd vss mfn1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cfn0 outn mfn0 {0.2281f*cscale}
 Nfn0 mfn0 fn0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfn0 mfn0 vss {wires*cwire*cscale}
-Rb_mfn0 mfn0 vdd {1meg*rscale}
+Nc_mfn0 vdd vss mfn0 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cdn outn mdn {0.1453f*cscale}
 Ndn mdn vss vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mdn mdn vss {wires*cwire*cscale}
-Rb_mdn mdn vdd {1meg*rscale}
+Nc_mdn vdd vss mdn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 .ends dco_stage

@@ -19,8 +19,10 @@ name suffixed _w<N>:
                                            # the redundant (sub-binary) weights (used)
     python3 sizing/size_dco.py fineunit SCALE  # fine unit scaled in effective capacitance (used)
     python3 sizing/size_dco.py dsmunit SHARE   # dsm unit a share of the fine unit's step (used)
-    python3 sizing/size_dco.py pullups TAU [RC [WIRES]]  # every band cell's divider against a
-                                           # time constant (used)
+    python3 sizing/size_dco.py clamps [WIRES]  # every switch node's clamp: its node's swing
+                                           # and highest point, its leakage against its
+                                           # switch's (used; the dividers before it: pullups,
+                                           # removed with them)
     python3 sizing/size_dco.py bandnode CORNER BAND WITH  # period and switch nodes after a band
                                            # change that turns bits off (WITH to BAND)
     python3 sizing/size_dco.py startsettle CORNER BAND FINE  # the period from the start at a code
@@ -49,8 +51,8 @@ at the three corners (docs/dco.md).  At twice the wire loads those weights open 
 docs/failures/dco-band-gaps-at-2x.md.  The design study of band cells (cellbank, supply;
 docs/dco-band-cells.md) changed the bank to cells, the file's present values.  read_bank
 reads the present cell's switched loads (every band unit as its cells, each with its
-capacitor, node capacitor, switch fins, wire load and divider; fine and dsm units) and
-fails on any such line it can't read; file_bank, swing, pullups, dsmunit and the ring fit
+capacitor, node capacitor, switch fins, wire load and clamp; fine and dsm units) and
+fails on any such line it can't read; file_bank, swing, clamps, dsmunit and the ring fit
 (ring_fit on RING_ENDS, the present cell's measured ends) run on it.  calibrate, majors and
 subbinary size one unit a bit (stage_caps, NFIN): they are the previous cell's history and
 refuse the present cell; frontier ran on the previous cell (PREVIOUS_BANK, its ring fit from
@@ -230,19 +232,12 @@ _NUM = r"([0-9]*\.?[0-9]+)"
 _LOAD_LINES = (   # (kind, element-name pattern, the whole line's pattern)
     ("wire", r"Cw_m\w*", rf"Cw_(m\w+)\s+(m\w+)\s+vss\s+\{{(?:{_NUM}\*)?wires\*cwire\*cscale\}}"),
     ("cx", r"Cx_\w*", rf"Cx_(m\w+)\s+(m\w+)\s+vss\s+\{{{_NUM}f\*cscale\}}"),
-    ("res", r"R[bd]_\w*",
-     rf"R([bd])_(m\w+)\s+(m\w+)\s+(vdd|vss)\s+\{{({_NUM[1:-1]}(?:meg|k)?)\*rscale\}}"),
+    ("clamp", r"Nc\w*",
+     r"Nc_(m\w+)\s+vdd\s+vss\s+(m\w+)\s+vss\s+(nmos_\w+)\s+l=\S+\s+nfin=(\d+)(?:\s+.*)?"),
     ("cap", r"C[bfd][pn]\w*", rf"(C[bfd][pn]\w*)\s+(out[pn])\s+(m\w+)\s+\{{{_NUM}f\*cscale\}}"),
     ("switch", r"N[bfd][pn]\w*",
      r"(N[bfd][pn]\w*)\s+(m\w+)\s+(\w+)\s+vss\s+vss\s+nmos_\w+\s+l=\S+\s+nfin=(\d+)(?:\s+.*)?"),
 )
-
-
-def _ohms(v: str) -> float:
-    m = re.fullmatch(r"([0-9]*\.?[0-9]+)(meg|k)?", v.lower())
-    if not m:
-        raise ValueError(f"resistor value {v!r} can't be read")
-    return float(m.group(1)) * {"meg": 1e6, "k": 1e3, None: 1.0}[m.group(2)]
 
 
 def read_bank(text: str | None = None) -> dict:
@@ -251,11 +246,11 @@ def read_bank(text: str | None = None) -> dict:
     units, "dsm": the dsm half unit}, all of the outp side, each cell a dict of its switch node
     ("node"), capacitor to the ring node "C" (fF, times cscale), drawn node capacitor "cx" (fF,
     times cscale; 0 without one), switch fins "nf", wire load "wire" (its multiple of
-    {wires*cwire*cscale}) and divider "rb" (to vdd) and "rd" (to vss, None without one), in
-    ohms times rscale.  A band cell is every switch node mb<side><k>[letter]
+    {wires*cwire*cscale}) and clamp "clamp" (its model and fins: Nc_<node>, an nmos from vdd
+    with its gate at vss and its source on the node).  A band cell is every switch node mb<side><k>[letter]
     (blocks.switch_bit).  Raises ValueError on any switched-load line (C[bfd][pn]..., N[bfd][pn]...,
-    Cw_m..., Cx_..., R[bd]_...) that does not read in full, on a cell without its capacitor,
-    switch, wire load or pull-up, on an element twice, on a switch whose gate is not its
+    Cw_m..., Cx_..., Nc_...) that does not read in full, on a cell without its capacitor,
+    switch, wire load or clamp, on an element twice, on a switch whose gate is not its
     cell's code bit, on a band bit without cells, on a fine side that is not four units, and
     on an outn side that differs from the outp side."""
     text = STAGE.read_text() if text is None else text
@@ -285,10 +280,10 @@ def read_bank(text: str | None = None) -> dict:
                 if g.group(1) != g.group(2):
                     raise ValueError(f"node capacitor not on its own node: {line!r}")
                 put(g.group(2), "cx", float(g.group(3)), line)
-            elif kind == "res":
-                if g.group(2) != g.group(3) or g.group(4) != {"b": "vdd", "d": "vss"}[g.group(1)]:
-                    raise ValueError(f"divider not from its node to its rail: {line!r}")
-                put(g.group(3), "r" + g.group(1), _ohms(g.group(5)), line)
+            elif kind == "clamp":
+                if g.group(1) != g.group(2):
+                    raise ValueError(f"clamp not on its own node: {line!r}")
+                put(g.group(2), "clamp", (g.group(3), int(g.group(4))), line)
             elif kind == "cap":
                 if g.group(3) != "m" + g.group(1)[1:] or g.group(2) != "out" + g.group(1)[2]:
                     raise ValueError(f"capacitor between the wrong nodes: {line!r}")
@@ -300,13 +295,12 @@ def read_bank(text: str | None = None) -> dict:
                 put(g.group(2), "nf", int(g.group(4)), line)
             break
     for node, cell in nodes.items():
-        missing = [k for k in ("C", "nf", "wire", "rb") if k not in cell]
+        missing = [k for k in ("C", "nf", "wire", "clamp") if k not in cell]
         if missing:
             raise ValueError(f"switch node {node} has no {', '.join(missing)}")
         if not (cell["C"] > 0 and cell["nf"] >= 1 and cell["wire"] > 0):
             raise ValueError(f"switch node {node}: a capacitor, fin count or wire load of 0")
         cell.setdefault("cx", 0.0)
-        cell.setdefault("rd", None)
     sides = {}
     for side in "pn":
         bits = [[] for _ in range(7)]
@@ -341,8 +335,8 @@ def read_bank(text: str | None = None) -> dict:
         raise ValueError(f"switch nodes of no unit: {sorted(set(nodes) - known)}")
 
     def same(a, b):
-        return [(c["C"], c["cx"], c["nf"], c["wire"], c["rb"], c["rd"]) for c in a] == \
-               [(c["C"], c["cx"], c["nf"], c["wire"], c["rb"], c["rd"]) for c in b]
+        return [(c["C"], c["cx"], c["nf"], c["wire"], c["clamp"]) for c in a] == \
+               [(c["C"], c["cx"], c["nf"], c["wire"], c["clamp"]) for c in b]
     p, n = sides["p"], sides["n"]
     if not (all(same(a, b) for a, b in zip(p["bits"], n["bits"])) and same(p["fine"], n["fine"])
             and same([p["dsm"]], [n["dsm"]])):
@@ -536,32 +530,30 @@ def dsmunit(share="0.5", cf=None):
         print(f"  share at {name}: {_eff(cd * cs, cx) / _eff(cf * cs, cx):.4f}", flush=True)
 
 
-def pullups(tau_ns="2.2", corner_rc="1.15", wires="1"):
-    """Band switch nodes' dividers: for each band cell (read_bank, outp side), the Thevenin
-    resistance R_th that settles its off node with tau_ns at the slow corner (rscale = cscale =
-    corner_rc) and wire-load scale `wires`: R_th rc (C_all) = tau, C_all its capacitor, node
-    capacitor and wire times rc and its fins' 0.06 fF each, capped at the fine units' 1 MOhm;
-    then the file's divider (Rb to vdd, Rd to vss), its R_th, the share of vdd it holds, its
-    time constant at the slow corner and R_th over the node's reactance at 4 GHz (at least
-    about 5, so that the off cell stays the series capacitance: docs/dco.md).  The file's
-    dividers were sized for 2.2 ns at ss and 2x (cellbank; `pullups 2.2 1.15 2`)."""
-    import math
-    rc, w = float(corner_rc), float(wires)
-    for k, cells in enumerate(read_bank()["bits"]):
-        for c in cells:
-            cnode = C_FIN * c["nf"] + (CWIRE * c["wire"] * w + c["cx"]) * rc
-            c_all = rc * c["C"] + cnode
-            want = min(1e6, float(tau_ns) * 1e-9 / (rc * c_all * 1e-15))
-            up, dn = c["rb"], c["rd"]
-            r_th = up if dn is None else up * dn / (up + dn)
-            share = 1.0 if dn is None else dn / (up + dn)
-            tau = rc * r_th * c_all * 1e-15
-            x = 1 / (2 * math.pi * 4e9 * cnode * 1e-15)
-            print(f"band{k} {c['node']}: R_th for {tau_ns} ns {want / 1e3:.0f} k; the file's "
-                  f"{up / 1e3:.0f} k up, " + ("no divider down" if dn is None else
-                                              f"{dn / 1e3:.0f} k down")
-                  + f": R_th {r_th / 1e3:.0f} k, {share:.3f} vdd, tau {tau * 1e9:.2f} ns at the "
-                  f"slow corner, R_th / X(4 GHz) {rc * r_th / x:.1f}", flush=True)
+def clamps(wires="1"):
+    """The switch nodes' clamps (read_bank, outp side; circuits/dco_stage.sp): for each band
+    cell, fine and dsm unit, its coupling k = C / S' (S' its capacitor, node capacitor, switch
+    fins at C_FIN and wire load at the scale `wires`, all at tt), the node's swing k vdd and so
+    its highest point with its lowest held at vss (within the rails for every k < 1), and the
+    clamp's off current against its switch's (the kit table at tt, sizing/tables/devices.csv:
+    Ioff per fin at VGS = 0): the clamp must leak well above the switch it works against, or
+    the node's lowest point settles below vss (an rvt clamp of one fin against an rvt switch of
+    three: about a third of it).  Returns the rows [(node, k, highest V, clamp / switch)]."""
+    import kit
+    vdd, w = VDD["tt"], float(wires)
+    bank = read_bank()
+    rows = []
+    cells = [c for cs in bank["bits"] for c in cs] + bank["fine"] + [bank["dsm"]]
+    for c in cells:
+        s_all = c["C"] + c["cx"] + C_FIN * c["nf"] + CWIRE * c["wire"] * w
+        k = c["C"] / s_all
+        model, nf = c["clamp"]
+        ratio = (nf * kit.ioff_per_fin(model)) / (c["nf"] * kit.ioff_per_fin("nmos_rvt"))
+        rows.append((c["node"], k, k * vdd, ratio))
+        print(f"{c['node']}: k {k:.3f}, swing {k * vdd:.3f} V, highest {k * vdd:.3f} V against "
+              f"vdd {vdd} V; clamp {model} nfin {nf} leaks {ratio:.1f} times its switch "
+              f"(rvt nfin {c['nf']}) at tt", flush=True)
+    return rows
 
 
 def bandnode(corner="ss_0p665_100c", band="15", with_band="79", hold_ns="30"):

@@ -647,18 +647,12 @@ def test_find_codes_known_lock_code(monkeypatch):
     assert all(c[2] >= B.VERIFY_SETTLE_S for c in calls if "verify" in c[0])
 
 
-def test_verify_hold_covers_the_band_nodes_settling(monkeypatch):
-    """The verifying runs' hold is at least 2.5 time constants of the slowest band switch node
-    at the slow corner (its divider against its unit, circuits/dco_stage.sp)."""
-    import os
+def test_verify_hold_covers_the_band_nodes_settling():
+    """The verifying runs' hold is longer than the clamps' settling after a band bit turns off
+    (CLAMP_SETTLE_S, circuits/dco_stage.sp), and every switch node of the cell has its clamp."""
     from asrota_bench import spice
-    for key in [k for k in os.environ if k.startswith("SIGNOFF_")]:
-        monkeypatch.delenv(key)          # the corner's values and cells from circuits/
-    monkeypatch.setenv("SIGNOFF_CORNER", "ss_0p665_100c")
-    taus = B.switch_time_constants(spice.leaf_netlist_text())
-    assert 2.0e-9 < max(taus.values()) < 2.4e-9
-    assert B.VERIFY_SETTLE_S >= 2.5 * max(taus.values())
-
+    assert len(B.switch_clamps(spice.leaf_netlist_text())) == 32
+    assert 3e-9 < B.CLAMP_SETTLE_S <= B.VERIFY_SETTLE_S
 
 def test_find_codes_follows_the_verifying_runs(monkeypatch):
     """Verifying runs 0.5 ps shorter than the steps' model (about 3 units): the search moves

@@ -265,21 +265,25 @@ def test_switch_ic_follows_the_first_code():
     ic = {k: float(v) for k, v in (x.split("=") for x in dco_deck.switch_ic(5, 9, 1))}
     # band 5 = bits 0 and 2 on
     assert ic["v(xcore.xring.xs2.mbp0)"] == 0 and ic["v(xcore.xring.xs2.mbn2)"] == 0
-    # an off band unit sits at its divider's 2/3 vdd, shifted by k (v_ring - vdd / 2): below it
-    # on outp (parked low), above it on outn (parked high), by under vdd / 2
-    lo, hi = ic["v(xcore.xring.xs2.mbp1)"], ic["v(xcore.xring.xs2.mbn1)"]
-    assert 2 / 3 * vdd - vdd / 2 < lo < 2 / 3 * vdd < hi < 2 / 3 * vdd + vdd / 2
-    assert hi - 2 / 3 * vdd == pytest.approx(2 / 3 * vdd - lo, rel=1e-3)
+    # an off node's clamp holds its lowest point at vss: k v_ring, so 0 on outp (parked low)
+    # and k vdd on outn (parked high); a 15.6-LSB cell of band6 has k = 3.7352 / 4.065
+    assert ic["v(xcore.xring.xs2.mbp1)"] == 0.0
+    k6 = 3.7352 / (3.7352 + 3 * 0.06 + 0.15)
+    assert ic["v(xcore.xring.xs1.mbn6a)"] == pytest.approx(k6 * vdd, abs=1e-4)
+    # every band cell has the same capacitance in all, so band1 (with its Cx) k = 1.3374 / 4.065
+    assert ic["v(xcore.xring.xs2.mbn1)"] == pytest.approx(1.3374 / (3.7352 + 0.33) * vdd,
+                                                         abs=1e-4)
     # fine 9: fine[0..8] on; fine[8] is stage 0's fp1, fine[4] stage 0's fn0, fine[12] off
     assert ic["v(xcore.xring.xs0.mfp1)"] == 0 and ic["v(xcore.xring.xs0.mfn0)"] == 0
-    # an off fine unit about its pull-up's vdd
-    assert vdd < ic["v(xcore.xring.xs0.mfn1)"] < 1.5 * vdd
-    assert 0.5 * vdd < ic["v(xcore.xring.xs1.mfp1)"] < vdd
-    assert ic["v(xcore.xring.xs0.mdp)"] == 0 and ic["v(xcore.xring.xs1.mdp)"] > 0.5 * vdd
+    # an off fine unit on outn: k of 0.2281 fF over 0.2281 + 0.06 + 0.15 fF, times vdd
+    assert ic["v(xcore.xring.xs0.mfn1)"] == pytest.approx(0.2281 / 0.4381 * vdd, abs=1e-4)
+    assert ic["v(xcore.xring.xs1.mfp1)"] == 0.0 and ic["v(xcore.xring.xs1.mdn)"] > 0.3 * vdd
+    assert ic["v(xcore.xring.xs0.mdp)"] == 0
     # band 5 = bits 0 and 2 on; bit 6's four cells and bit 5's two off, each its own node
     for cell in "abcd":
-        assert ic[f"v(xcore.xring.xs1.mbp6{cell})"] > 0
-    assert ic["v(xcore.xring.xs1.mbn5b)"] > 2 / 3 * vdd
+        assert ic[f"v(xcore.xring.xs1.mbn6{cell})"] > 0.8 * vdd
+    assert ic["v(xcore.xring.xs1.mbn5b)"] > 0.8 * vdd
+    assert max(ic.values()) < vdd
     # 11 band cells (bits 0 to 3, one of bit 4, two of bit 5, four of bit 6), 4 fine and the
     # dsm (or its dummy) on each side, 4 stages
     assert len(ic) == 4 * (2 * 11 + 2 * 4 + 2)
@@ -300,14 +304,12 @@ def test_switch_bit_and_node_caps():
         blocks.switch_node_caps(net.replace("Cx_mbp0 mbp0 ", "Cx_mbp0 mbq0 "))
 
 
-def test_band_settle_takes_every_cell_of_a_bit(monkeypatch):
-    """A band drawn as cells: its settling is the cells' time constant against all their fins
-    (band6: four cells of three fins, twelve in all)."""
+def test_band_settle_is_the_clamps_for_every_bit(monkeypatch):
+    """Every band bit's switch nodes settle through their clamps in CLAMP_SETTLE after the bit
+    turns off; a bit with no cell, or a switch node without its clamp, fails."""
     import importlib.util
     import os
-    import numpy as np
     import dco_deck
-    from asrota_bench import blocks
     spec = importlib.util.spec_from_file_location("dco_bench",
                                                   dco_deck.ROOT / "benches" / "dco.py")
     dco = importlib.util.module_from_spec(spec)
@@ -316,21 +318,19 @@ def test_band_settle_takes_every_cell_of_a_bit(monkeypatch):
         monkeypatch.delenv(key)
     monkeypatch.setenv("SIGNOFF_CORNER", "tt_0p70_25c")
     net = (dco_deck.ROOT / "circuits" / "dco_stage.sp").read_text()
-    tau = blocks.switch_time_constants(net)
     s = dco.band_settle_s(net)
-    assert s[6] == pytest.approx(tau["mbp6a"] * np.log(12 * dco.DRIFT_FIN / dco.RESIDUAL))
-    assert s[5] == pytest.approx(tau["mbp5a"] * np.log(6 * dco.DRIFT_FIN / dco.RESIDUAL))
-    assert s[6] > s[5] > s[4]
+    assert s == [pytest.approx(4e-9)] * 7 and dco.CLAMP_SETTLE == pytest.approx(4e-9)
     with pytest.raises(MeasureError):
         dco.band_settle_s(net.replace("mbp4", "mzp4"))
+    with pytest.raises(MeasureError):
+        dco.band_settle_s(net.replace("Nc_mbp6b ", "* Nc_mbp6b "))
 
-
-def test_switch_ic_fails_without_the_pull_ups():
+def test_switch_ic_fails_without_the_clamps():
     import dco_deck
     net = (dco_deck.ROOT / "circuits" / "dco_stage.sp").read_text()
-    no_rb = "\n".join(ln for ln in net.splitlines() if not ln.startswith("Rb_mbp3 "))
+    no_clamp = "\n".join(ln for ln in net.splitlines() if not ln.startswith("Nc_mbp3 "))
     with pytest.raises(MeasureError):
-        dco_deck.switch_ic(5, 9, 1, netlist=no_rb)
+        dco_deck.switch_ic(5, 9, 1, netlist=no_clamp)
     with pytest.raises(MeasureError):
         dco_deck.switch_ic(5, 9, 1, netlist="* no dco_stage here\n")
 
@@ -457,27 +457,23 @@ def test_band_lsb_gain_leaves_out_the_carries():
         dm.band_lsb_gain({47: (1, 1, 1), 48: (1, 1, 1)}, 48)
 
 
-def test_switch_levels_and_time_constants_of_the_cell(monkeypatch):
-    import os
+def test_switch_clamps_of_the_cell():
+    """Every switch node of the cell has one clamp (an slvt nmos from vdd, gate at vss); a
+    node without one, with two, or a clamp wired otherwise or on another net fails."""
     from asrota_bench import blocks
-    for key in [k for k in os.environ if k.startswith("SIGNOFF_")]:
-        monkeypatch.delenv(key)
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt_0p70_25c")
     import dco_deck
     net = (dco_deck.ROOT / "circuits" / "dco_stage.sp").read_text()
-    lv = blocks.switch_levels(net)
-    assert lv["mbp6a"] == pytest.approx(2 / 3) and lv["mbn0"] == pytest.approx(2 / 3)
-    assert lv["mfp0"] == 1.0 and lv["mdp"] == 1.0
-    tau = blocks.switch_time_constants(net)
-    # a cell of band6: R_th 595 k || 1.19 M = 397 k against 3.7352 fF + 3 fins x 0.06 fF +
-    # 0.15 fF wire
-    assert tau["mbp6d"] == pytest.approx(396.67e3 * (3.7352 + 0.18 + 0.15) * 1e-15, rel=1e-3)
-    # band0's cell: its node capacitor 2.7895 fF counts, so the same 4.07 fF in all
-    assert tau["mbp0"] == pytest.approx(396.67e3 * (0.9457 + 2.7895 + 0.18 + 0.15) * 1e-15,
-                                        rel=1e-3)
-    # a fine unit: 1 MOhm against 0.2281 + 0.06 + 0.15 fF
-    assert tau["mfp0"] == pytest.approx(1e6 * 0.4381e-15, rel=1e-3)
-    assert tau["mbp0"] > 3 * tau["mfp0"]
+    cl = blocks.switch_clamps(net)
+    assert set(cl) == set(blocks.switch_loads(net)) and len(cl) == 32
+    assert set(cl.values()) == {"nmos_slvt"}
+    line = next(ln for ln in net.splitlines() if ln.startswith("Nc_mbp2 "))
     with pytest.raises(MeasureError):
-        blocks.switch_time_constants(net.replace("Rb_mbp2 ", "* Rb_mbp2 ").replace(
-            "Rd_mbp2 ", "* Rd_mbp2 "))
+        blocks.switch_clamps(net.replace(line, "* " + line))                  # none on mbp2
+    with pytest.raises(MeasureError):
+        blocks.switch_clamps(net.replace(line, line + "\n" + line.replace("Nc_", "Nc2_")))
+    with pytest.raises(MeasureError):                                          # gate at vdd
+        blocks.switch_clamps(net.replace(line, line.replace(" vdd vss mbp2 ", " vdd vdd mbp2 ")))
+    with pytest.raises(MeasureError):                                          # a pmos
+        blocks.switch_clamps(net.replace(line, line.replace("nmos_slvt", "pmos_slvt")))
+    with pytest.raises(MeasureError):                                          # not a switch node
+        blocks.switch_clamps(net.replace(line, line.replace(" mbp2 ", " mbq2 ")))

@@ -138,7 +138,7 @@ def one_unit_cell(caps, fins, wire="wires*cwire*cscale", fine=0.129, dsm=0.0851)
             lines += [f"C{name} out{side} m{name} {{{c}f*cscale}}",
                       f"N{name} m{name} {gate} vss vss nmos_rvt l=20n nfin={n} adej=1e-15",
                       f"Cw_m{name} m{name} vss {{{wire}}}",
-                      f"Rb_m{name} m{name} vdd {{1meg*rscale}}"]
+                      f"Nc_m{name} vdd vss m{name} vss nmos_slvt l=20n nfin=1 asej=0"]
     return "\n".join(lines + [".ends dco_stage", ""])
 
 
@@ -153,11 +153,11 @@ def test_read_bank_of_the_file():
     for cells in bank["bits"]:
         for c in cells:
             assert c["nf"] == 3 and c["wire"] == 1.0
-            assert (c["rb"], c["rd"]) == (595e3, 1.19e6)
+            assert c["clamp"] == ("nmos_slvt", 1)
             # the equal S' of every cell: capacitor, node capacitor, 3 fins, one wire
             assert c["C"] + c["cx"] + 3 * 0.06 + 0.15 == pytest.approx(S_PRIME, abs=2e-4)
     assert [c["C"] for c in bank["fine"]] == [0.2281] * 4 and bank["dsm"]["C"] == 0.1453
-    assert bank["fine"][0]["rd"] is None and bank["fine"][0]["nf"] == 1
+    assert bank["fine"][0]["clamp"] == ("nmos_slvt", 1) and bank["fine"][0]["nf"] == 1
 
 
 def test_read_bank_of_a_one_unit_cell_and_its_wire_multiple():
@@ -183,18 +183,20 @@ def test_stage_caps_refuses_the_band_cells():
     lambda t: t.replace("Cbp3 outp mbp3 {2.6748f*cscale}", "Cbp3 outp mbp3 {2.67.48f*cscale}"),
     lambda t: t.replace("Cx_mbp1 mbp1 vss {2.3978f*cscale}", "Cx_mbp1 mbp1 vss {2.3978*cscale}"),
     lambda t: t.replace("Cw_mbp4 mbp4 vss {wires*cwire*cscale}", "Cw_mbp4 mbp4 vss {cwire}"),
-    lambda t: t.replace("Rd_mbp5a mbp5a vss {1.19meg*rscale}", "Rd_mbp5a mbp5a vss {1.19x*rscale}"),
+    lambda t: t.replace("Nc_mbp5a vdd vss mbp5a vss nmos_slvt l=20n nfin=1",
+                        "Nc_mbp5a vdd vss mbp5a vss nmos_slvt l=20n nfin=x"),
+    lambda t: t.replace("Nc_mbp5b vdd vss mbp5b", "Nc_mbp5b vdd vss mbp5a"),  # on another node
     lambda t: t.replace("Nbp5b mbp5b band5 vss", "Nbp5b mbp5b band6 vss"),      # wrong bit
     lambda t: t.replace("Cbn2 outn mbn2 {1.8914f", "Cbn2 outn mbn2 {1.8915f"),  # sides differ
     lambda t: t.replace("Cbp6b outp mbp6b", "Cbp6b outn mbp6b"),               # wrong node
     lambda t: without(t, "Nbp6c"),                 # a cell without its switch
     lambda t: without(t, "Cw_mbp0"),               # ... without its wire load
-    lambda t: without(t, "Rb_mbn4"),               # ... without its pull-up
+    lambda t: without(t, "Nc_mbn4"),               # ... without its clamp
     lambda t: without(t, "Cbp6d"),                 # a switch node without its capacitor
     lambda t: without(t, "Cx_mbn2"),               # a node capacitor on one side only
-    lambda t: without(t, "Cfp2", "Nfp2", "Cw_mfp2", "Rb_mfp2"),   # three fine units a side
+    lambda t: without(t, "Cfp2", "Nfp2", "Cw_mfp2", "Nc_mfp2"),   # three fine units a side
     lambda t: without(t, *[f"{e}b{s}3" for e in ("C", "N") for s in "pn"],
-                      *[f"{e}_mb{s}3" for e in ("Cw", "Cx", "Rb", "Rd") for s in "pn"]),
+                      *[f"{e}_mb{s}3" for e in ("Cw", "Cx", "Nc") for s in "pn"]),
     lambda t: t.replace(".subckt dco_stage", ".subckt dco_stage2"),
 ])
 def test_read_bank_fails_on_a_garbled_or_missing_line(garble):
@@ -329,3 +331,17 @@ def test_bank_figures_of_the_previous_bank():
     assert spread == pytest.approx(5.093, rel=2e-3)   # the carry into bit 6 over scales, corners
     assert fmax == pytest.approx(4.4495, rel=2e-3) and fmin == pytest.approx(3.3238, rel=2e-3)
     assert span == pytest.approx(0.9508, rel=2e-3)
+
+
+def test_clamps_of_the_file():
+    """Every switch node's clamp: k and the highest point with the lowest at vss (band6's cell
+    k = 3.7352 / 4.065), the slvt clamp's leakage against the rvt switch's (1373 / (3 x 16.6)
+    at tt from the kit table), within the rails at both wire scales."""
+    rows = {r[0]: r for r in sd.clamps()}
+    assert set(rows) >= {"mbp6a", "mbp0", "mfp0", "mdp"}
+    node, k, top, ratio = rows["mbp6a"]
+    assert k == pytest.approx(3.7352 / 4.065, rel=1e-3) and top == pytest.approx(0.7 * k)
+    assert ratio == pytest.approx(1373 / (3 * 16.5983), rel=0.02)
+    assert rows["mfp0"][3] == pytest.approx(3 * ratio, rel=1e-3)     # a one-fin switch
+    assert all(r[2] < 0.7 for r in rows.values())
+    assert all(r2[1] < r1[1] for r1, r2 in zip(rows.values(), {r[0]: r for r in sd.clamps("2")}.values()))

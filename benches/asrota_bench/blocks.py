@@ -228,14 +228,6 @@ def _stage_body(netlist: str) -> str:
     return m.group(0)
 
 
-def _ohm(text: str) -> float:
-    """A resistor value as the cells write it (1meg, 220k, 470): ohms; fails on anything else."""
-    m = re.fullmatch(r"([0-9.]+)(meg|k)?", text.strip().lower())
-    if not m:
-        raise MeasureError(f"resistor value {text!r} can't be read")
-    return float(m.group(1)) * {"meg": 1e6, "k": 1e3, None: 1.0}[m.group(2)]
-
-
 def switch_node_caps(netlist: str) -> dict:
     """{switch node: its drawn node capacitor to vss (F at cscale 1)} of dco_stage's switched
     loads, read from the cell's text (`Cx_<node> <node> vss {Xf*cscale}`); a node without one
@@ -260,21 +252,37 @@ def switch_bit(node: str) -> str | None:
     return f"band{m.group(1)}" if m else None
 
 
-def switch_levels(netlist: str) -> dict:
-    """{switch node: the share of vdd its resistors hold it at when its switch is off} of
-    dco_stage's switched loads, read from the cell's text: a pull-up Rb_<node> to vdd alone
-    gives 1; with a pull-down Rd_<node> to vss as well (the band units' dividers), Rd / (Rb + Rd).
-    Fails when a switch node has no pull-up."""
+# A band cell's switch node, once its switch turns off, starts at vss and follows its ring node
+# until its clamp has pulled its lowest point back up to vss: the period came within 0.03 ps of
+# its settled value 4 ns after band6's four cells turned off at tt, ss and ff, 1x and 2x (design
+# runs of 2026-12-23, schematic, circuits/dco_stage.sp).  Benches that change a band code wait
+# this long after a change that turns a bit off.
+CLAMP_SETTLE_S = 4e-9
+
+
+def switch_clamps(netlist: str) -> dict:
+    """{switch node: its clamp's model} of dco_stage's switched loads, read from the cell's
+    text: every switch node has one clamp `Nc_<node> vdd vss <node> vss nmos_<flavour> ...`,
+    an nmos with its drain at vdd, its gate at vss and its source on the node, which holds the
+    node's lowest point at vss while its switch is off (circuits/dco_stage.sp).  Fails when a
+    switch node has none, two, or one wired otherwise."""
     body = _stage_body(netlist)
-    up = {n: _ohm(v) for n, v in re.findall(
-        r"^Rb_\w+\s+(m\w+)\s+vdd\s+\{([0-9.]+(?:meg|k)?)\*rscale\}", body, re.M | re.I)}
-    dn = {n: _ohm(v) for n, v in re.findall(
-        r"^Rd_\w+\s+(m\w+)\s+vss\s+\{([0-9.]+(?:meg|k)?)\*rscale\}", body, re.M | re.I)}
+    found = {}
+    for name, d, g, s_, b, model in re.findall(
+            r"^(Nc\w*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", body, re.M):
+        if (d, g, b) != ("vdd", "vss", "vss") or not model.startswith("nmos_"):
+            raise MeasureError(f"clamp {name} is not an nmos from vdd with its gate at vss")
+        if s_ in found:
+            raise MeasureError(f"switch node {s_} has two clamps")
+        found[s_] = model
     nodes = switch_loads(netlist)
-    missing = sorted(set(nodes) - set(up))
+    missing = sorted(set(nodes) - set(found))
     if missing:
-        raise MeasureError(f"switch nodes without a pull-up: {', '.join(missing)}")
-    return {n: (dn[n] / (up[n] + dn[n]) if n in dn else 1.0) for n in nodes}
+        raise MeasureError(f"switch nodes without a clamp: {', '.join(missing)}")
+    stray = sorted(set(found) - set(nodes))
+    if stray:
+        raise MeasureError(f"clamp on {', '.join(stray)}, which is not a switch node")
+    return {n: found[n] for n in nodes}
 
 
 def switch_wires(netlist: str) -> dict:
@@ -295,45 +303,19 @@ def switch_wires(netlist: str) -> dict:
     return out
 
 
-def switch_time_constants(netlist: str) -> dict:
-    """{switch node: the time constant (s) at this corner with which it settles to its level
-    once its switch turns off}: the resistors' Thevenin resistance (times rscale) against the
-    unit's capacitor and the node's own capacitance (switch fins at C_OFF_FIN, wire load at the
-    run's scale, switch_wires), all times cscale but the switch's.  Read from dco_stage's text
-    (switch_loads, resistors)."""
-    c = spice.corner()
-    body = _stage_body(netlist)
-    wire = switch_wires(netlist)
-    extra = switch_node_caps(netlist)
-    res = {}
-    for kind, node, val in re.findall(
-            r"^R([bd])_\w+\s+(m\w+)\s+(?:vdd|vss)\s+\{([0-9.]+(?:meg|k)?)\*rscale\}", body,
-            re.M | re.I):
-        res.setdefault(node, []).append(_ohm(val))
-    out = {}
-    for node, (cap, nfin) in switch_loads(netlist).items():
-        if node not in res:
-            raise MeasureError(f"switch node {node} has no pull-up")
-        r_th = 1.0 / sum(1.0 / r for r in res[node]) * c["rscale"]
-        c_all = (cap + extra[node]) * c["cscale"] + nfin * C_OFF_FIN + wire[node]
-        out[node] = r_th * c_all
-    return out
-
-
 def switch_node_ic(band: int, fine: int, dsm: int, netlist: str | None = None) -> str:
     """.ic of every switched load's switch node at the code: 0 where the switch is on; where it
-    is off, the level it settles at while the ring runs: a mean of the level its resistors hold
-    (switch_levels: 2/3 vdd for the band units' dividers, vdd for the fine and dsm units'
-    pull-ups) with the ring node's swing coupled by k = C / (C + C_node), C_node the switch's
-    off capacitance (60 aF a fin) and the node's wire load, so at the parked ring node's level
-    v_ring: level + k (v_ring - vdd / 2).  Started from 0 V instead (uic), the node of band6 at
+    is off, the level it settles at while the ring runs: its clamp (switch_clamps) holds the
+    node's lowest point at vss, so its mean is k vdd / 2 with k = C / (C + C_node), C_node its
+    node capacitor, the switch's off capacitance (60 aF a fin) and the node's wire load; at the
+    parked ring node's level v_ring the node is then k v_ring (0 on an outp side, parked low;
+    k vdd on an outn side, parked high).  Started from 0 V instead (uic), the node of band6 at
     ss_0p665_100c, band 15, with the earlier 1 MOhm pull-ups rose from 0.33 to 0.58 V in 15 ns
-    and the period fell by 2.1 ps (docs/failures/model-bench-band-node-settling.md); the
-    dividers settle it with a time constant of 1.2 to 2.2 ns (circuits/dco_stage.sp)."""
+    and the period fell by 2.1 ps (docs/failures/model-bench-band-node-settling.md)."""
     c = spice.corner()
     text = netlist if netlist is not None else spice.leaf_netlist_text()
     loads = switch_loads(text)
-    levels = switch_levels(text)
+    switch_clamps(text)
     wire = switch_wires(text)
     extra = switch_node_caps(text)
     bits = code_bits(band, fine, dsm)
@@ -360,7 +342,7 @@ def switch_node_ic(band: int, fine: int, dsm: int, netlist: str | None = None) -
             kc = cc / (cc + extra[node] * c["cscale"] + nfin * C_OFF_FIN + wire[node])
             # m<kind><side><j>: side p loads outp (parked low), side n loads outn (parked high)
             v_ring = 0.0 if node[2] == "p" else vdd
-            ic.append(f"v({pre}.{node})={levels[node] * vdd + kc * (v_ring - vdd / 2):.4f}")
+            ic.append(f"v({pre}.{node})={kc * v_ring:.4f}")
     return ".ic " + " ".join(ic)
 
 
@@ -630,13 +612,13 @@ def dco_steps(band: int, fine: int, t_band=None, name="blocks_dco_steps"):
     period (about -0.016 ps a ns at ss_0p665_100c, docs/failures/model-bench-band-node-settling.md).
       fine run   base (band, fine), fine + 1, base, fine - 1, base, dsm on, base: each variant
                  between two base windows, whose mean cancels a linear drift
-                 (sandwich_steps); the fine and dsm units' pull-ups settle a unit switched
+                 (sandwich_steps); the fine and dsm units' clamps settle a unit switched
                  off within a period or two; 2 periods skipped after each change, 3 measured
       band runs  one run for each code (band with line k toggled, fine), k = 0..6, and one
                  for (band, fine), each measured over 3 periods after 8 periods from the
-                 start: a band unit switched off inside a run would settle through its
-                 divider with up to 2.3 ns at ss (circuits/dco_stage.sp), so no run switches
-                 one off; the base run has the same timing, so the start's drift cancels in
+                 start: a band unit switched off inside a run would leave its node below vss
+                 for its first cycles and settle through its clamp in about 4 ns
+                 (circuits/dco_stage.sp), so no run switches one off; the base run has the same timing, so the start's drift cancels in
                  the differences
     Periods from q1..q7 (window_period).  The runs go STEP_WORKERS side by side.
 
@@ -707,8 +689,12 @@ MAX_BAND_MOVES = 2   # find_codes: band moves at most when the fine code lies to
 # earlier 1 MOhm pull-ups (time constants up to 10 ns) the hold was 12 ns: 250.509 ps at 3 ns,
 # 250.401 at 15.5, 250.374 at 35.5 ns (ss, band 15, fine 17, runs build/anchor/<corner>/long_*
 # of 2026-12-20 01:56), and its lock word came to within 0.1 unit of the settled long runs'.
-# The cut saves about 1200 time points a verifying run.  Not rerun here through the model
-# bench (benches/model.py): its next run is the check.
+# The cut saves about 1200 time points a verifying run.  Those runs were made with the dividers
+# that the switch-node clamps replaced (circuits/dco_stage.sp).  With the clamps, the same deck
+# and command (2026-12-23, schematic, 4630 time points): 248.219 ps at 1.8 to 4.0 ns, 248.214 at
+# 4.2 to 6.4, 248.209 at 6.5 to 8.8, 248.205 at 8.9 to 11.2, then falling 0.0017 ps a ns to
+# 248.186 at 20.8 to 23.0 ns (the off nodes' lowest points creeping towards vss); 6 ns of hold
+# leaves about 0.02 ps over the next 10 ns, 0.07 of a fine unit at ss.
 VERIFY_SETTLE_S = 6e-9
 
 
