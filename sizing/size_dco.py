@@ -25,6 +25,8 @@ name suffixed _w<N>:
                                            # removed with them)
     python3 sizing/size_dco.py bandnode CORNER BAND WITH  # period and switch nodes after a band
                                            # change that turns bits off (WITH to BAND)
+    python3 sizing/size_dco.py switchbias VARIANT CORNER  # a switch-node bias variant through a
+                                           # band change that turns band6 off (SWITCH_BIAS)
     python3 sizing/size_dco.py startsettle CORNER BAND FINE  # the period from the start at a code
     python3 sizing/size_dco.py carries CORNER [TAG [FINS]]  # every major carry against the
                                            # plain step, fine spans and ends, measured
@@ -599,6 +601,173 @@ def bandnode(corner="ss_0p665_100c", band="15", with_band="79", hold_ns="30"):
               f"high {v[late].max():.3f} V; lowest after the change "
               f"{v[t > t_off + 0.2e-9].min():.3f} V", flush=True)
     print(spice.run_cost(log.read_text()), flush=True)
+
+
+SWITCH_BIAS = {    # the switch-node bias variants of `switchbias` (docs/failures/dco-switch-node-bias.md)
+    "clamp": "the file's: an slvt clamp a node, gate at vss (circuits/dco_stage.sp)",
+    "dividers": "the previous dividers: 595 k to vdd and 1.19 MOhm to vss on a band cell, 1 MOhm "
+                "to vdd on a fine or dsm unit (times rscale)",
+    "mid": "the dividers re-centred: 794 k either side on a band cell, 794 k to vdd on the rest",
+    "pair_slvt": "an off slvt nmos to vdd (gate vss) and an off slvt pmos to vss (gate vdd)",
+    "pair_lvt": "the same pair in lvt",
+    "rvt_gate_0.10": "an rvt clamp with its gate at an ideal 0.10 V",
+    "rvt_gate_0.15": "the same at 0.15 V",
+    "rvt_gate_0.20": "the same at 0.20 V",
+    "pmos_0.20": "a pmos current source to vdd, its gate at an ideal vdd - 0.20 V",
+    "pmos_0.26": "the same at vdd - 0.26 V",
+}
+
+
+def _dev(name, d, g, s_, b, model, nf, src_junction=True):
+    a, p = nf * 1.458e-15, nf * 1.08e-7
+    sj = f"asej={a:.5g} psej={p:.4g}" if src_junction else "asej=0 psej=0"
+    return f"{name} {d} {g} {s_} {b} {model} l=20n nfin={nf} adej={a:.5g} pdej={p:.4g} {sj}"
+
+
+def bias_variant(kind: str) -> str:
+    """dco_stage's text with its switch nodes held by the variant `kind` (SWITCH_BIAS) in place
+    of the file's clamps; the node list is the file's."""
+    if kind not in SWITCH_BIAS:
+        raise ValueError(f"no switch-bias variant {kind!r}: {', '.join(SWITCH_BIAS)}")
+    text = STAGE.read_text()
+    if kind == "clamp":
+        return text
+    nodes = list(read_bank_nodes(text))
+    text = "\n".join(ln for ln in text.splitlines() if not ln.startswith("Nc_"))
+    add = []
+    for node in nodes:
+        band = node.startswith("mb")
+        if kind == "dividers":
+            add.append(f"Rb_{node} {node} vdd {{{'595k' if band else '1meg'}*rscale}}")
+            if band:
+                add.append(f"Rd_{node} {node} vss {{1.19meg*rscale}}")
+        elif kind == "mid":
+            add.append(f"Rb_{node} {node} vdd {{794k*rscale}}")
+            if band:
+                add.append(f"Rd_{node} {node} vss {{794k*rscale}}")
+        elif kind.startswith("pair_"):
+            vt = kind[5:]
+            add.append(_dev(f"Nu_{node}", "vdd", "vss", node, "vss", f"nmos_{vt}", 1, False))
+            add.append(_dev(f"Nd_{node}", "vss", "vdd", node, "vdd", f"pmos_{vt}", 1))
+        elif kind.startswith("rvt_gate_"):
+            add.append(_dev(f"Nu_{node}", "vdd", "vgn", node, "vss", "nmos_rvt", 1, False))
+        elif kind.startswith("pmos_"):
+            add.append(_dev(f"Nu_{node}", node, "vgp", "vdd", "vdd", "pmos_rvt", 1))
+    if kind.startswith("rvt_gate_"):
+        add.append(f"Vgn_ideal vgn vss {kind[9:]}")
+    if kind.startswith("pmos_"):
+        add.append(f"Vgp_ideal vgp vss {{vdd-{kind[5:]}}}")
+    return text.replace(".ends dco_stage", "\n".join(add) + "\n.ends dco_stage")
+
+
+def read_bank_nodes(text: str) -> list[str]:
+    """Every switch node of both sides (the file's clamps' nodes)."""
+    m = re.search(r"^\.subckt\s+dco_stage\b.*?^\.ends", text, re.M | re.S | re.I)
+    nodes = re.findall(r"^Nc_(m\w+)\s", m.group(0), re.M) if m else []
+    if not nodes:
+        raise ValueError("no clamped switch node in dco_stage")
+    return nodes
+
+
+def switchbias(kind="clamp", corner="tt_0p70_25c"):
+    """A switch-node bias variant (SWITCH_BIAS) on the DCO bench's deck (benches/dco_deck.py,
+    nominal devices, 5 ps step): fine 16 at band 48 for 3 ns, band 112 (band6's four cells on)
+    for 5 ns, band 48 again to 20 ns (band6 off), fine 24 to 26 ns, fine 16 to 34 ns; every off
+    switch node started with its lowest point at vss (the file's switch_node_ic), the dividers'
+    at their own mean (the share of vdd they hold, shifted by k).  Prints each code's period
+    (q1..q7, windows of a period averaged over 1 ns about 0.5 to 8 ns after it), stage 0's
+    band6, band5, band4, band3, band0, fine and dsm switch nodes over the last 2 ns and over the
+    run, and the deck's mean supply power.  Folder build/sizing/dco[_w<N>]/switchbias_<kind>_<corner>."""
+    import numpy as np
+    import dco_measure
+    from asrota_bench import blocks
+    os.environ["SIGNOFF_CORNER"] = corner
+    stage = bias_variant(kind)
+    net = spice.merge_parallel(netlist(stage))
+    c = spice.corner()
+    vdd = float(c["vdd"])
+    share = {"dividers": (2 / 3, 1.0), "mid": (0.5, 1.0)}.get(kind)   # (band cell, fine/dsm)
+    saved = dco_deck.switch_ic
+
+    def ic(band, fine, dsm, prefix="xcore.xring.", netlist=None):
+        """The file's initial conditions (lowest point at vss); for the resistor variants an
+        off node at the share of vdd its resistors hold, shifted by k (v_ring - vdd / 2)."""
+        clamped = STAGE.read_text()
+        out = saved(band, fine, dsm, netlist=clamped)
+        if share is None:
+            return out
+        loads, cx = blocks.switch_loads(clamped), blocks.switch_node_caps(clamped)
+        wires = blocks.switch_wires(clamped)
+        fixed = []
+        for x in out:
+            node, v = x[2:].split(")=")
+            name = node.split(".")[-1]
+            cap, nfin = loads[name]
+            cc = cap * c["cscale"]
+            k = cc / (cc + cx[name] * c["cscale"] + nfin * blocks.C_OFF_FIN + wires[name])
+            v_ring = 0.0 if name[2] == "p" else vdd
+            if name[2] == "n" and float(v) == 0.0:      # an on switch on an outn side
+                fixed.append(x)
+                continue
+            if name[2] == "p" and float(v) == 0.0 and not _off(name, band, fine, dsm, node):
+                fixed.append(x)
+                continue
+            lv = share[0] if name.startswith("mb") else share[1]
+            fixed.append(f"v({node})={lv * vdd + k * (v_ring - vdd / 2):.4f}")
+        return fixed
+
+    def _off(name, band, fine, dsm, node):
+        bits = dco_deck.code_bits(band, fine, dsm)
+        if blocks.switch_bit(name):
+            return not bits[blocks.switch_bit(name)]
+        stage = int(node.split(".")[-2][2:])
+        if name.startswith("mf"):
+            j = int(name[3])
+            return not bits[f"fine{8 * j + stage + (4 if name[2] == 'n' else 0)}"]
+        return not (name == "mdp" and stage == 0 and dsm)
+    sched = [(0.0, 48, 16, 0), (3e-9, 112, 16, 0), (8e-9, 48, 16, 0), (20e-9, 48, 24, 0),
+             (26e-9, 48, 16, 0)]
+    t_stop = 34e-9
+    sw = [f"xcore.xring.xs0.{n}" for n in ("mbp6a", "mbn6a", "mbp5a", "mbp4", "mbp3", "mbp0",
+                                             "mfp0", "mfn0", "mdp")]
+    nodes = tuple(f"q{k}" for k in range(8)) + tuple(sw)
+    dco_deck.switch_ic = ic
+    try:
+        d = dco_deck.deck(header(corner), net, dco_deck.parents_inline(), sched, t_stop, 5e-12,
+                          nodes=nodes)
+    finally:
+        dco_deck.switch_ic = saved
+    d = d.replace(".control", f".meas tran iavg avg i(vdd) from=1n to={t_stop:g}\n.control", 1)
+    folder = OUT / f"switchbias_{kind}_{corner}"
+    log = spice.run(d, folder, needs=["wave.txt"])
+    w = spice.read_wrdata(folder / "wave.txt", list(nodes))
+    t = w["time"]
+    q = [w[f"q{k}"] for k in range(1, 8)]
+    rise = measure.edges(t, w["q1"], vdd / 2, True)
+    per = np.array([(a, dco_measure.window_period(t, q, vdd, a, b + 1e-14))
+                    for a, b in zip(rise[:-1], rise[1:]) if a > 0.5e-9])
+    print(f"switchbias {kind} ({SWITCH_BIAS[kind]}) at {corner}, wires {spice.wires():g}",
+          flush=True)
+    for i, (t0, b, f, ds) in enumerate(sched):
+        t1 = sched[i + 1][0] if i + 1 < len(sched) else t_stop
+        pts = []
+        for dt in (0.5, 1, 2, 4, 8):
+            if t0 + dt * 1e-9 + 0.5e-9 > t1:
+                break
+            m = (per[:, 0] > t0 + dt * 1e-9 - 0.5e-9) & (per[:, 0] < t0 + dt * 1e-9 + 0.5e-9)
+            pts.append(f"{dt:g} ns {per[m, 1].mean() * 1e12:.3f}")
+        print(f"  band {b} fine {f} from {t0 * 1e9:.1f} ns: " + ", ".join(pts) + " ps", flush=True)
+    late = t > t_stop - 2e-9
+    for n in sw:
+        v = w[n]
+        print(f"  {n.split('.')[-1]}: last 2 ns low {v[late].min():+.3f} mean "
+              f"{v[late].mean():+.3f} high {v[late].max():+.3f} V; over the run (from 0.5 ns) "
+              f"low {v[t > 0.5e-9].min():+.3f} high {v[t > 0.5e-9].max():+.3f} V", flush=True)
+    m = re.search(r"^iavg\s*=\s*([-+0-9.eE]+)", (folder / "deck.log").read_text(), re.M)
+    if not m:
+        raise measure.MeasureError(f"no supply current in {folder / 'deck.log'}")
+    print(f"  supply {-float(m.group(1)) * vdd * 1e6:.1f} uW; {spice.run_cost(log.read_text())}",
+          flush=True)
 
 
 def startsettle(corner="ss_0p665_100c", band="16", fine="13"):

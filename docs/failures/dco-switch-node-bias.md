@@ -1,0 +1,63 @@
+# DCO switch nodes: resistor dividers took 77 % of the area and put the nodes 0.2 V over vdd
+
+What was seen (the CI run on f56649a, 2026-12-22, and the datasheet's area estimate): every
+switch node of the DCO (band cells, fine units, dsm unit) was held by resistors, 216 in all:
+on each band cell 595 k to vdd and 1.19 MOhm to vss (2/3 vdd), on each fine and dsm node
+1 MOhm to vdd; 197 MOhm, about 1970 of the estimate's 2563 um^2 at 1 kOhm a square.  They drew
+46 uW at tt (vdd / (3 Rb) with a switch off, vdd / Rb with it on), 98 % of the standby power.
+And an off node, coupled to its ring node by k = C / S' (up to 0.92) and swinging k vdd peak
+to peak about the level its resistors hold, peaked at vdd (2/3 + k / 2) on a band cell and
+vdd (1 + k / 2) on a fine or dsm unit: the DCO bench's highest node 0.895 V at tt, 0.946 V at
+ff (a dsm or fine unit's node), 0.7 V devices with 0.2 V more on their drains.
+
+Cause: a linear resistor holds a node's mean, not its extremes; with k near 1 the swing spans
+almost the whole supply, so only a mean at vdd / 2 keeps it within the rails, and a resistor
+that does so is large (its time constant against the node must stay several times the node's
+reactance at 4 GHz, so R of hundreds of kOhm).
+
+Fix (circuits/dco_stage.sp): one clamp a switch node, an slvt nmos of one fin with its gate at
+vss, drain at vdd and source on the node, in the switch's own active strip (sharing the node's
+diffusion).  It conducts only where the node falls towards vss, exponentially below it, so it
+holds the node's lowest point at vss and its highest at k vdd < vdd.  Design runs of
+2026-12-23 (the DCO bench's deck through benches/dco_deck.py at fine 16: band 48 for 3 ns,
+band 112 for 5 ns, band 48 again, so that band6's four cells turn on and off; 5 ps step;
+nominal devices; schematic; `python3 sizing/size_dco.py switchbias VARIANT CORNER [WIRES]`):
+
+| variant | period at band 48, tt 1x | period after band6 turns off, 0.5 / 1 / 2 / 4 / 8 ns (tt 1x) | band6 node 18 to 26 ns after: low, mean, high | supply, tt |
+|---|---|---|---|---|
+| dividers (the previous design) | 236.09 ps | 236.96 / 236.39 / 236.23 / 236.14 / 236.11 | +0.163, 0.480, 0.786 V | 564.2 uW |
+| dividers re-centred at vdd / 2 (794 k either side) | 236.37 ps | 237.09 / 236.56 / 236.45 / 236.38 / 236.36 | +0.047, 0.360, 0.669 V | 562.1 uW |
+| off slvt pair to both rails (nmos gate vss, pmos gate vdd) | 242.61 ps | 242.36 / 242.56 / 242.69 / 242.70 / 242.71 | -0.078, 0.228, 0.545 V | 507.6 uW |
+| off lvt pair to both rails | 242.60 ps | 242.52 / 242.65 / 242.75 / 242.76 / 242.76 | -0.136, 0.169, 0.487 V | 507.2 uW |
+| rvt clamp, gate at an ideal 0.10 / 0.15 / 0.20 V | 238.90 / 238.92 / 239.01 ps | (0.20 V) 239.42 / 238.87 / 239.02 / 239.06 / 239.05 | (0.20 V) -0.010, 0.286, 0.622 V | 509 to 511 uW |
+| pmos current source to vdd, gate at vdd - 0.20 / - 0.26 V | 241.89 / 241.61 ps | (- 0.26 V) 241.62 / 241.58 / 241.57 / 241.35 / 241.05 | (- 0.26 V) +0.151, 0.444, 0.769 V | 509.1 / 519.1 uW |
+| slvt clamp, gate at vss (chosen) | 239.04 ps | 239.49 / 238.98 / 239.10 / 239.13 / 239.12 | -0.077, 0.218, 0.554 V | 509.3 uW |
+
+The chosen clamp at the other corners and at twice the wire loads (same schedule; highest of
+band6's node over the run; period 4 ns and 8 ns after the change against its settled value):
+ss 1x 0.602 V, 367.124 / 367.129 ps against 367.10 to 367.14; ff 1x 0.660 V, 164.051 / 164.036
+against 164.01 to 164.02; tt 2x 0.611 V, 251.761 / 251.780 against 251.75 to 251.76; ss 2x
+0.581 V, 388.026 / 388.057 against 388.03 to 388.04; ff 2x 0.637 V, 171.832 / 171.826 against
+171.79 to 171.81.  Every switch node that stayed off the whole run held its lowest point at
++0.001 to +0.005 V.
+
+Not taken: the re-centred dividers keep the area; a pair of off devices adds the pmos's drain
+to every node (the period 1.5 % longer than the clamp's) and drifts 0.35 ps over 8 ns; an rvt
+clamp needs a gate bias, and a bias generator fed by leakage (not built) would take tens of ns
+to settle its own node (an estimate); the pmos current source lets the period drift 0.14 to
+0.57 ps over 8 ns.
+
+What the clamps do not do, and why (analysis and the runs above):
+- A switch that opens leaves its node at vss, and the node then follows its ring node from
+  wherever that stood: in the first cycles it reaches k v_ring below vss until the switch and
+  the clamp conduct (-0.33 to -0.38 V in these runs, against -0.36 to -0.37 V with the
+  dividers).  No bias that acts over nanoseconds can prevent it; only opening the switch when
+  its ring node is low (a code retimed by the ring's own phase, at every ring node), or a
+  coupling k under about 0.57 with the on node held at vdd / 2, would.  Not built.
+- A switch that is on passes the capacitor's current through its on-resistance: the node
+  swings about vss by +-0.10 V on a 15.6-LSB cell (rvt, 3 fins) and +-0.02 V on a fine unit.
+  Twice the fins would halve it and add 0.18 fF of drain to every off cell's node, which band
+  0 at ss with doubled wire loads (4.55 GHz against 4.4) can't afford.  Not changed.
+- The lowest point of a node that turned off creeps towards vss for microseconds after the
+  first nanoseconds (-0.08 to -0.01 V 18 to 26 ns after the change), and with it the period
+  by a few hundredths of a ps (startsettle at ss: -0.0017 ps a ns over 10 to 23 ns).
