@@ -53,6 +53,18 @@ Prints, for the corner of the run:
                          to the ring node swings it about vss until its resistors bring it to
                          its level), so every code change of a run and every hold after it
                          must be inside.
+  supply_pushing_per_v   the DCO's supply pushing at the lock code (lock_band, lock_fine, dsm
+                         off), relative: df/f per volt, (f_hi - f_lo) / (v_hi - v_lo) over the
+                         mean of f_lo and f_hi, a centred difference of the same code held at
+                         the corner's vdd - 10 mV and vdd + 10 mV (run 4); a note gives both
+                         frequencies.  Which supply moves: the deck's one vdd (the header's
+                         .param vdd), so the DCO core (ring, keepers, switched loads' bias
+                         resistors, phase buffers), the bus loads (phase multiplexer, div16, the
+                         clk_4g outbuf) and every source whose level is given in vdd (code,
+                         enable, reset and select sources) move together: the IP has one 0.7 V
+                         supply for its analog blocks and the logic that drives the code pins
+                         (asrota_bench.supply).  `failed` with a note when there is no lock code
+                         or a run's periods can't be measured.
 and writes the band table to $SIGNOFF_DIR/dco_band_table.csv and each run's cost (ngspice
 rusage: accepted time points, analysis seconds) to $SIGNOFF_DIR/dco_cost.csv.
 Command line: --wires N, the wire-load scale (required; signoff/asrota.toml passes
@@ -77,6 +89,13 @@ of the ring starts at the level it settles at for its first code, benches/dco_de
      q1..q7 (q0's period carries div16's pattern; at 50 steps a cycle one period of one phase
      scatters by 0.1 to 0.2 ps from the next; the dsm half unit steps 0.05 ps at ff:
      docs/failures/dco-dsm-step.md).
+  4. supply: the lock code (lock_band, lock_fine, dsm off) held from the start, one run at the
+     corner's vdd - 10 mV and one at vdd + 10 mV, side by side (both of the same timing, so
+     the switch nodes' slow settling after the ring's start is the same in both and drops out
+     of the difference); 50 steps a cycle, three periods after en, a guard of three and five
+     periods measured on q1..q7; each run's cost in COST and dco_cost.csv as
+     dco_supply_lo and dco_supply_hi.  They record no node peaks or minima (node_peak_v and
+     node_min_v are the corner's supply's).
 
 Cost (ngspice rusage: accepted time points and ngspice's analysis seconds, which count the
 time a run waits for a core; DCO bench under signoff sim, 2026-12-20 09:47 to 10:17 UTC,
@@ -122,7 +141,7 @@ import numpy as np
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
-from asrota_bench import measure, spice  # noqa: E402
+from asrota_bench import measure, spice, supply  # noqa: E402
 import dco_deck  # noqa: E402
 import dco_measure as dm  # noqa: E402
 
@@ -156,6 +175,9 @@ DRIFT_FIN, RESIDUAL = 0.06e-12, 0.02e-12
 PH_SKIP, PH_MEAS, PH_STEPS = 3.0, 2.2, 100   # mismatch runs: periods skipped, measured; steps
 # a cycle (100: within 0.01 ps of 200 on seeds 1 to 3 at tt, at half the cost)
 START = 3.0        # periods of the first code before its window (switch nodes start settled)
+# The supply runs (step 4): the lock code held from the start, windows of five periods on
+# q1..q7 after a guard of three (the unit run's guard), both runs with the same timing
+SUPPLY_GUARD, SUPPLY_HOLD = 3.0, 8.0
 # Prior period of band b at tt before calibration (ps), used only to size the calibration run.
 PRIOR = {"tt": 1.0, "ss": 1.45, "ff": 0.75}
 COST = []          # (run, time points, analysis seconds) of every ngspice run of the bench
@@ -188,12 +210,13 @@ def band_guards(codes, periods, settle_s, guard=GUARD):
 
 
 def code_run(name, header, netlist, codes, periods, steps=50, guard=GUARD, hold=HOLD,
-             phases=PHASES, peak_nodes=None):
+             phases=PHASES, peak_nodes=None, vdd=None):
     """One transient through codes; returns a task giving the period of each code (on
     `phases`).  guard and hold in periods: one number, or one for each code.  peak_nodes: the
     nodes whose highest and lowest voltages the run records (dco_deck.deck peaks), read into
     PEAKS and MINS (or PEAK_FAILS, MIN_FAILS when a record can't be read: the periods stand
-    without it)."""
+    without it).  vdd: the deck's supply when it is not the corner's (the supply runs, step 4:
+    dco_deck.deck vdd)."""
     t_first = T_EN + START * periods[0]
     guards = list(guard) if np.ndim(guard) else [guard] * len(codes)
     holds = list(hold) if np.ndim(hold) else [hold] * len(codes)
@@ -202,8 +225,9 @@ def code_run(name, header, netlist, codes, periods, steps=50, guard=GUARD, hold=
     win = dm.settle_windows(sched, t_stop, periods, guards)
     win[0] = (t_first + guards[0] * periods[0], win[0][1])
     deck = dco_deck.deck(header, netlist, dco_deck.parents_inline(), sched, t_stop, t_max,
-                         nodes=phases, t_en=T_EN, peaks=peak_nodes, peaks_running_from=win[0][0])
-    vdd = spice.corner()["vdd"]
+                         nodes=phases, t_en=T_EN, peaks=peak_nodes, peaks_running_from=win[0][0],
+                         vdd=vdd)
+    vdd = spice.corner()["vdd"] if vdd is None else vdd
 
     def task():
         folder = spice.run_folder(name)
@@ -330,6 +354,35 @@ def node_mins(c) -> None:
                    f"{r['code'][0]} fine {r['code'][1]} dsm {r['code'][2]}, "
                    f"{r['since'] * 1e9:.3f} ns into that code); from en's rise {h['min']:.4f} V "
                    f"({h['node']}, run {h['run']})")
+
+
+def supply_pushing(c, header, netlist, band, fine, period, figures) -> None:
+    """Step 4: the code (band, fine, dsm 0) held at c's supply - SUPPLY_STEP_V and + SUPPLY_STEP_V
+    (asrota_bench.supply: the deck's one vdd moves, the DCO's supply with every level given in
+    vdd), in two runs side by side (code_run with vdd; period: the expected period sizing the
+    holds); figures["supply_pushing_per_v"] the centred difference relative to the two
+    frequencies' mean (supply.pushing_per_v), with a note giving both.  None, with a note,
+    when there is no lock code or a run's periods can't be measured (MeasureError); a run that
+    fails or leaves no readable wave (SimError) stops the bench, as every run of it does."""
+    figures["supply_pushing_per_v"] = None
+    if band is None or fine is None:
+        spice.note("supply_pushing_per_v: no lock code, so no supply runs")
+        return
+    v_lo, v_hi = supply.supply_points(c["vdd"])
+    tasks = [code_run(f"dco_supply_{tag}", header, netlist, [(band, int(fine), 0)], [period],
+                      guard=SUPPLY_GUARD, hold=SUPPLY_HOLD, phases=UNIT_PHASES, vdd=v)
+             for tag, v in (("lo", v_lo), ("hi", v_hi))]
+    try:
+        (p_lo,), (p_hi,) = spice.run_many(tasks, workers=min(2, spice.jobs()))
+        f_lo, f_hi = 1.0 / p_lo, 1.0 / p_hi
+        figures["supply_pushing_per_v"] = supply.pushing_per_v(f_lo, f_hi, v_lo, v_hi)
+    except measure.MeasureError as why:
+        spice.note(f"supply_pushing_per_v: {why}")
+        return
+    spice.note(f"supply_pushing_per_v: band {band} fine {int(fine)} dsm 0 at {v_lo:.4g} V "
+               f"{f_lo / 1e9:.6f} GHz, at {v_hi:.4g} V {f_hi / 1e9:.6f} GHz "
+               f"({(f_hi - f_lo) / 1e6 / ((v_hi - v_lo) * 1e3):.3f} MHz/mV); the whole deck's "
+               f"vdd moved (the DCO's supply and the code, enable and select sources' level)")
 
 
 def band_settle_s(netlist: str) -> list[float]:
@@ -486,6 +539,11 @@ def main(argv=None) -> int:
             period.setdefault(code, p)
             freq.setdefault(code, 1.0 / p)
 
+    # 4. the supply pushing at the lock code (lock_band, lock_fine, dsm off): the same code
+    # held from the start at the corner's supply - and + SUPPLY_STEP_V, two runs side by side
+    supply_pushing(c, header, nominal, lock, figures.get("lock_fine"),
+                   None if lock is None else t_est[lock], figures)
+
     with open(out_dir / "dco_band_table.csv", "w", newline="") as fh:
         wr = csv.writer(fh)
         wr.writerow(["# DCO band table, corner " + c["name"] + ", written by benches/dco.py"])
@@ -496,7 +554,7 @@ def main(argv=None) -> int:
     for name in ("f_min_ghz", "f_max_ghz", "band_overlap_pct", "kfine_mhz", "kfine_unit_mhz",
                  "kdsm_mhz", "dsm_unit_share", "dsm_step_ps", "fine_step_ps", "kband_mhz",
                  "lock_band", "lock_fine", "phase_error_ps",
-                 "mismatch_seeds"):
+                 "mismatch_seeds", "supply_pushing_per_v"):
         spice.emit(name, figures.get(name))
     node_peaks(c)
     node_mins(c)

@@ -54,7 +54,7 @@ def code_bits(band: int, fine: int, dsm: int) -> dict[str, int]:
 
 
 def switch_ic(band: int, fine: int, dsm: int, prefix: str = "xcore.xring.",
-              netlist: str | None = None) -> list[str]:
+              netlist: str | None = None, vdd: float | None = None) -> list[str]:
     """Initial conditions of every switched load's switch node for the first code: 0 where its
     switch is on; where it is off, the mean it settles at while the ring runs, the level its
     resistors hold (2/3 vdd for the band units' dividers, vdd for the fine and dsm units'
@@ -63,9 +63,10 @@ def switch_ic(band: int, fine: int, dsm: int, prefix: str = "xcore.xring.",
     with a node still settling.  netlist: the leaf cells (dco_stage's resistors and units are
     read from it), else circuits/.  Stage k's fine units: fp_j is fine[8j + k], fn_j is
     fine[8j + k + 4] (circuits/dco_ring.sp); the dsm unit is on stage 0's outp, the dummy dsm
-    unit on every outn and on stages 1..3 is off."""
+    unit on every outn and on stages 1..3 is off.  vdd: the deck's supply when it is not the
+    corner's (the supply pushing runs)."""
     from asrota_bench import blocks
-    text = blocks.switch_node_ic(band, fine, dsm, netlist)
+    text = blocks.switch_node_ic(band, fine, dsm, netlist, vdd=vdd)
     out = text.split()[1:]
     if prefix != "xcore.xring.":
         out = [x.replace("v(xcore.xring.", f"v({prefix}", 1) for x in out]
@@ -225,15 +226,20 @@ def mismatch(deck_text: str) -> str:
 
 def deck(header: str, netlist: str, parents: str, schedule, t_stop: float, t_max: float,
          nodes=("q0",), out="wave.txt", t_en=150e-12, t_save=0.0, with_mismatch=False,
-         peaks=None, peaks_running_from=None) -> str:
+         peaks=None, peaks_running_from=None, vdd=None) -> str:
     """schedule: [(t_start, band, fine, dsm)], the code held from t_start on (first at 0).
     Returns a deck that writes `nodes` against time into `out` from t_save on.  With
     with_mismatch, every transistor of the deck draws its offset (parents given inline).
     peaks: node names (dco_nodes) whose highest and lowest voltage from en's rise on the deck
     records in PEAKS_OUT and MINS_OUT (peak_control), and from peaks_running_from on (when
     given) in PEAKS_RUNNING_OUT and MINS_RUNNING_OUT; the deck then saves only those nodes and
-    `nodes` (.save, which changes no solution)."""
-    from asrota_bench import spice
+    `nodes` (.save, which changes no solution).  vdd: the deck's supply when it is not the
+    corner's (the supply pushing runs): the header's .param vdd is set to it
+    (asrota_bench.supply.header_at_vdd), so the DCO's supply and every level the deck gives in
+    vdd (code, enable, reset and select sources, initial conditions) move together."""
+    from asrota_bench import spice, supply
+    if vdd is not None:
+        header = supply.header_at_vdd(header, vdd)
     L = [f"* Asrota DCO bench deck (made by benches/dco_deck.py)", header, netlist, parents]
     L.append("Vdd vdd 0 {vdd}")
     L.append("Vss vss 0 0")
@@ -307,7 +313,7 @@ def deck(header: str, netlist: str, parents: str, schedule, t_stop: float, t_max
     # instead (uic), and en and div16's reset rise only after it has settled.
     L.append(".ic " + " ".join(f"v(xcore.p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8)))
     L.append(".ic " + " ".join(f"v(q{k})={'{vdd}' if k < 4 else '0'}" for k in range(8)))
-    ic = switch_ic(*schedule[0][1:4], netlist=netlist)
+    ic = switch_ic(*schedule[0][1:4], netlist=netlist, vdd=vdd)
     for i in range(0, len(ic), 8):
         L.append(".ic " + " ".join(ic[i:i + 8]))
     if peaks is not None:

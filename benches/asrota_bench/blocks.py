@@ -23,6 +23,8 @@ Functions (simulation):
   edge_noise(slews)       refbuf's and the bbpd input chains' edge jitter (an estimate)
   dco_noise(codes)        ISF from charge kicks, device noise from .noise, phase-noise
                           coefficients (an estimate, see its docstring)
+  dco_pushing(codes)      the DCO's supply pushing at the lock code: two short runs at the
+                          corner's supply -+ 10 mV (asrota_bench.supply)
 Pure measurements (tested in tests/test_blocks.py on synthetic inputs): window_period,
 sandwich_steps, band_model_search, fine_search, lock_code_search (with turns_units_on,
 on_chains, crossing_pairs, band_estimate, probe_bands), div_delays, decision_at, flip_bracket,
@@ -320,7 +322,8 @@ def switch_time_constants(netlist: str) -> dict:
     return out
 
 
-def switch_node_ic(band: int, fine: int, dsm: int, netlist: str | None = None) -> str:
+def switch_node_ic(band: int, fine: int, dsm: int, netlist: str | None = None,
+                   vdd: float | None = None) -> str:
     """.ic of every switched load's switch node at the code: 0 where the switch is on; where it
     is off, the level it settles at while the ring runs: a mean of the level its resistors hold
     (switch_levels: 2/3 vdd for the band units' dividers, vdd for the fine and dsm units'
@@ -329,7 +332,8 @@ def switch_node_ic(band: int, fine: int, dsm: int, netlist: str | None = None) -
     v_ring: level + k (v_ring - vdd / 2).  Started from 0 V instead (uic), the node of band6 at
     ss_0p665_100c, band 15, with the earlier 1 MOhm pull-ups rose from 0.33 to 0.58 V in 15 ns
     and the period fell by 2.1 ps (docs/failures/model-bench-band-node-settling.md); the
-    dividers settle it with a time constant of 1.2 to 2.2 ns (circuits/dco_stage.sp)."""
+    dividers settle it with a time constant of 1.2 to 2.2 ns (circuits/dco_stage.sp).  vdd:
+    the deck's supply when it is not the corner's (the supply pushing runs, asrota_bench.supply)."""
     c = spice.corner()
     text = netlist if netlist is not None else spice.leaf_netlist_text()
     loads = switch_loads(text)
@@ -337,7 +341,7 @@ def switch_node_ic(band: int, fine: int, dsm: int, netlist: str | None = None) -
     wire = switch_wires(text)
     extra = switch_node_caps(text)
     bits = code_bits(band, fine, dsm)
-    vdd = float(c["vdd"])
+    vdd = float(c["vdd"] if vdd is None else vdd)
     ic = []
     for k in range(4):
         pre = f"xcore.xring.xs{k}"
@@ -365,7 +369,7 @@ def switch_node_ic(band: int, fine: int, dsm: int, netlist: str | None = None) -
 
 
 def dco_deck(schedule, t_stop, t_step=T_STEP, nodes=PHASES + ("fb", "fbb"), t_save=0.0,
-             extra="", out="wave.txt") -> str:
+             extra="", out="wave.txt", vdd: float | None = None) -> str:
     """The DCO core with its loads as in the loop, codes from `schedule` [(t_start, band, fine,
     dsm)] (the first at 0), writing `nodes` against time into `out` from t_save on.
 
@@ -375,13 +379,19 @@ def dco_deck(schedule, t_stop, t_step=T_STEP, nodes=PHASES + ("fb", "fbb"), t_sa
     inputs (the bbpd's ref held low through 1 kOhm: it stays in precharge and loads fb and fbb
     by its input inverters), clk_4g outbuf into 5 fF plus 8x wire.  div16's reset rises at
     T_RSTB while the ring is parked, the ring's en at T_EN.  The transient starts from the parked
-    state (uic), as the DCO bench does: an operating point fails at some codes and corners."""
+    state (uic), as the DCO bench does: an operating point fails at some codes and corners.
+    vdd: the deck's supply when it is not the corner's (the supply pushing runs: the header's
+    .param vdd moved, asrota_bench.supply.header_at_vdd, and every level given in vdd with it)."""
+    from . import supply
+    header = spice.header_text()
+    if vdd is not None:
+        header = supply.header_at_vdd(header, vdd)
     names = [f"band{k}" for k in range(NB - 1, -1, -1)] + \
             [f"fine{i}" for i in range(NF - 1, -1, -1)] + ["dsm"]
     bits_t = [(t, code_bits(b, f, d)) for t, b, f, d in schedule]
     L = ["* Asrota block measurement: DCO core with its phase-bus loads "
          "(made by benches/asrota_bench/blocks.py)",
-         spice.header_text(), spice.merge_parallel(spice.leaf_netlist_text()),
+         header, spice.merge_parallel(spice.leaf_netlist_text()),
          spice.parents_text(), "Vdd vdd 0 {vdd}", "Vss vss 0 0",
          "* code stimulus: PWL sources with real edges through a source resistance"]
     for n in names:
@@ -427,7 +437,7 @@ def dco_deck(schedule, t_stop, t_step=T_STEP, nodes=PHASES + ("fb", "fbb"), t_sa
     if extra:
         L.append(extra)
     L.append(spice.TRAN_OPTIONS)
-    L.append(switch_node_ic(*schedule[0][1:]))
+    L.append(switch_node_ic(*schedule[0][1:], vdd=vdd))
     L.append(".ic " + " ".join(f"v(xcore.p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8)))
     L.append(".ic " + " ".join(f"v(q{k})={'{vdd}' if k < 4 else '0'}" for k in range(8)))
     L.append(".control")
@@ -578,9 +588,10 @@ def start_delay(t, en, q0, vdd):
     return float(f[0] - e[0])
 
 
-def _dco_run(name: str, windows: list[Window], extra_nodes=()):
-    """One transient through the windows' codes.  Returns (measured period of each window,
-    the waveform dict, the windows' measured intervals)."""
+def _dco_run(name: str, windows: list[Window], extra_nodes=(), vdd: float | None = None):
+    """One transient through the windows' codes (at the supply vdd when given, else the
+    corner's).  Returns (measured period of each window, the waveform dict, the windows'
+    measured intervals)."""
     sched, ivals = [], []
     t = 0.0
     t_first = T_EN + 6.0 * windows[0].period     # start-up from the parked state
@@ -592,10 +603,10 @@ def _dco_run(name: str, windows: list[Window], extra_nodes=()):
         t = start + hold
     t_stop = t
     nodes = PHASES + ("fb", "fbb", "en") + tuple(extra_nodes)
-    folder = _run(dco_deck(sched, t_stop, nodes=nodes), name, ["wave.txt"])
+    folder = _run(dco_deck(sched, t_stop, nodes=nodes, vdd=vdd), name, ["wave.txt"])
     names = list(PHASES) + ["fb", "fbb", "en"] + [n.split(".")[-1] for n in extra_nodes]
     w = spice.read_wrdata(folder / "wave.txt", names)
-    vdd = float(spice.corner()["vdd"])
+    vdd = float(spice.corner()["vdd"] if vdd is None else vdd)
     rises = [edges(w["time"], w[p], vdd / 2, True) for p in PERIOD_PHASES]
     periods = [window_period(rises, a, b) for a, b in ivals]
     return periods, w, ivals
@@ -876,6 +887,31 @@ def find_codes(target_hz: float = TARGET_HZ, name="blocks"):
             "band_moves": [{"band": b, "fine": f, "period_s": t} for b, f, t in moves],
             "runs": runs}
     return codes, info
+
+
+def dco_pushing(codes: Codes, t_band=None, name="blocks_supply"):
+    """The DCO's supply pushing at the lock code (band, fine, dsm off): two short runs side by
+    side, the code held from the start at vdd - SUPPLY_STEP_V and at vdd + SUPPLY_STEP_V (the
+    corner's supply; which supplies move: asrota_bench.supply), each with the start-up of
+    _dco_run (6 periods after en), 2 periods of guard and 3 measured on q1..q7, as dco_steps'
+    band runs.  Both runs have the same timing, so the slow settling of the switch nodes after
+    the ring's start (dco_steps) is the same in both and drops out of the difference.
+    t_band(b): the expected period of band b (sizes the holds), else the code's period.
+    Returns pushing_per_v (asrota_bench.supply.pushing_per_v: df/f per volt, centred), the two
+    supplies and frequencies and the runs' names.  A run that fails or leaves no wave fails."""
+    from . import supply
+    vdd = float(spice.corner()["vdd"])
+    v_lo, v_hi = supply.supply_points(vdd)
+    tb = codes.period if t_band is None else t_band(codes.band)
+    names = [f"{name}_lo", f"{name}_hi"]
+    tasks = [lambda n=n, v=v: _dco_run(n, [Window("hold", codes.band, codes.fine, 0, tb,
+                                                  guard=2.0, meas=3.0)], vdd=v)
+             for n, v in zip(names, (v_lo, v_hi))]
+    res = spice.run_many(tasks, workers=2)
+    f_lo, f_hi = (1.0 / r[0][0] for r in res)
+    return {"pushing_per_v": supply.pushing_per_v(f_lo, f_hi, v_lo, v_hi),
+            "v_lo": v_lo, "v_hi": v_hi, "f_lo_hz": f_lo, "f_hi_hz": f_hi,
+            "band": codes.band, "fine": codes.fine, "runs": names}
 
 
 # ------------------------------------------------------------------------------------------
