@@ -13,6 +13,9 @@ $SIGNOFF_DIR, niced, at most three side by side):
           edge_noise: refbuf's and the bbpd input chains' edge jitter (an estimate)
   noise   dco_noise: ISF from 24 charge kicks at the lock code, .noise of a stage at the
           cycle's bias points; phase noise and the per-period jitter (an estimate)
+  supply  dco_pushing: the lock code held at the corner's supply - 10 mV and + 10 mV, two
+          short runs side by side (the deck's one vdd moves: asrota_bench/supply.py), the
+          DCO's supply pushing (df/f per volt, centred) for the model's supply source
 Cost: 24 to 26 ngspice runs, 0.33 to 0.35 million iterations a corner, 8 to 9.5 CPU minutes
 (the children's rusage) and 4.5 to 5 min wall on a shared machine (2026-12-20; docs/ci_cost.md,
 docs/model.md, Cost of the block runs).  Each run's CPU record is <deck>.cpu.json in its
@@ -31,11 +34,18 @@ block parameters (schematic, this corner): lock_band, lock_fine, f_lock_ghz, t0_
 dt_band0_ps .. dt_band6_ps, dt_fine_ps, dt_dsm_ps, kfine_mhz, kdsm_mhz, det_offset_ps,
 det_hyst_ps, det_window_ps, det_meta_window_ps, det_unresolved_ps, det_equiv_window_ps,
 div_delay_ps, dco_start_delay_ps, dco_l1mhz_dbc, dco_sigma_period_fs, dco_flicker_corner_mhz,
-ref_jitter_fs, block_core_s (CPU seconds of every block run, from the children's rusage).  Exits non-zero when a
+ref_jitter_fs, supply_pushing_per_v (the model's block runs' own, with a note of both
+frequencies), block_core_s (CPU seconds of every block run, from the children's rusage); and
+the supply source (model.figures.supply_figures): jitter_supply_ps (a white supply noise of
+89.4 nV/sqrt(Hz), 1 mV rms over 10 kHz to 125 MHz, through the pushing and the loop, alone,
+the worst over the same eight lock words) and supply_noise_max_nv (the density at which the
+device noise's jitter and the supply's reach 5 ps rms together; jitter_rms_ps stays the
+device noise's).  Exits non-zero when a
 simulation or a block measurement fails.  Bench `loop` makes the same block runs but the noise
 runs (dco_noise, edge_noise) and the detector's metastable probes: its model runs are
 noiseless and read no noise parameter and no detector window, so those are zero (the source
-says so) and it prints no noise figure and no det_meta_window_ps or det_unresolved_ps.
+says so) and it prints no noise figure and no det_meta_window_ps or det_unresolved_ps; it
+makes no supply runs either (dco_pushing_per_v is None, the source says so).
 
   python3 benches/model.py --wires N       the bench (signoff: `model`)
   python3 benches/model.py --loop --wires N   the same, then the transistor loop (bench `loop`)
@@ -86,13 +96,14 @@ def _set_corner(corner: str | None) -> str:
 
 def run_blocks(name: str = "blocks", noise: bool = True) -> dict:
     """The block runs at the corner of the run: find_codes and then dco_noise in one chain
-    (its step runs four side by side), detector and then edge_noise in the other; at most
-    five ngspice at a time.  noise False leaves out dco_noise and edge_noise (bench `loop`:
-    its model runs are noiseless and read no noise parameter)."""
+    (its step runs four side by side), with the two supply runs (dco_pushing) beside
+    dco_noise, detector and then edge_noise in the other; at most five ngspice at a time.
+    noise False leaves out dco_noise, edge_noise and the supply runs (bench `loop`: its model
+    runs are noiseless and read no noise parameter)."""
     blocks.COSTS.clear()
     t_start = time.time()
     schematic = schematic_id()
-    edge = nz = None
+    edge = nz = push = None
     with ThreadPoolExecutor(2) as pool:
         # the metastable probes only where the window is read (bench model's noise figures)
         det_f = pool.submit(blocks.detector, f"{name}_det", None, noise)
@@ -100,11 +111,13 @@ def run_blocks(name: str = "blocks", noise: bool = True) -> dict:
         codes, info = codes_f.result()
         if noise:
             noise_f = pool.submit(blocks.dco_noise, codes, f"{name}_noise")
+            # the supply runs here, beside the noise and detector runs (two ngspice)
+            push = blocks.dco_pushing(codes, name=f"{name}_supply")
         det = det_f.result()
         if noise:
             edge = blocks.edge_noise(det["slews_v_s"], f"{name}_edges")
             nz = noise_f.result()
-    return {"codes": codes, "info": info, "det": det, "edge": edge, "noise": nz,
+    return {"codes": codes, "info": info, "det": det, "edge": edge, "noise": nz, "supply": push,
             "costs": [vars(c) for c in blocks.COSTS], "wall_s": time.time() - t_start,
             "schematic": schematic}
 
@@ -114,6 +127,7 @@ def build_params(corner: str, raw: dict, when: str | None = None):
     band, fine, period_s, freq_hz and every measured detail."""
     from model.params import BlockParams
     codes, info, det, edge, nz = (raw[k] for k in ("codes", "info", "det", "edge", "noise"))
+    push = raw.get("supply")
     steps = info["steps"]
     f0 = blocks.N_DIV / blocks.T_REF
     if (nz is None) != (edge is None):
@@ -153,15 +167,24 @@ def build_params(corner: str, raw: dict, when: str | None = None):
         dco_flicker_corner_hz=nz["flicker_corner_hz"] or 0.0,
         t_ref_s=blocks.T_REF, n_div=blocks.N_DIV, det_hyst_s=det["hysteresis_s"],
         dco_start_delay_s=info["start_delay_s"],
+        dco_pushing_per_v=None if push is None else push["pushing_per_v"],
         source={"made_by": "benches/model.py (benches/asrota_bench/blocks.py)",
                 "from": "schematic", "corner": corner, "date_utc": when,
-                "runs": info["runs"] + det["runs"] + edge["runs"] + nz["runs"],
+                "runs": info["runs"] + det["runs"] + edge["runs"] + nz["runs"]
+                        + ([] if push is None else push["runs"]),
                 "steps_at": {"band": info["band_estimate"], "fine": 16},
                 "lock_code": {"band": codes.band, "fine": codes.fine,
                               "period_s": codes.period},
                 "det_equivalent": equivalent,
                 "noise": ("not measured: zero (bench loop, noiseless model runs)" if noiseless
                           else "estimate from the ISF and .noise, not a noise transient"),
+                "supply_pushing": ("not measured: no supply runs (bench loop, noiseless "
+                                   "model runs)" if push is None else
+                                   {"note": "the lock code held at the corner's supply - and "
+                                            "+ 10 mV, the deck's one vdd moved (the DCO's "
+                                            "supply and every level given in vdd)",
+                                    **{k: push[k] for k in ("v_lo", "v_hi", "f_lo_hz",
+                                                            "f_hi_hz", "band", "fine")}}),
                 "ref_jitter": "estimate: refbuf's two stages' edge jitter from .noise; the "
                               "reference source itself taken as noiseless",
                 "det_window": ("not measured: zero (bench loop, noiseless model runs; no "
@@ -171,7 +194,7 @@ def build_params(corner: str, raw: dict, when: str | None = None):
                                "noise left out")})
     out = {"band": codes.band, "fine": codes.fine, "period_s": codes.period,
            "freq_hz": codes.freq, "find_codes": info, "detector": det, "edges": edge,
-           "noise": nz, "costs": raw["costs"], "wall_s": raw["wall_s"],
+           "noise": nz, "supply": push, "costs": raw["costs"], "wall_s": raw["wall_s"],
            "schematic": raw.get("schematic", {})}
     return params, out
 
@@ -208,6 +231,8 @@ def figures(params, codes) -> dict:
                     "dco_sigma_period_fs": p.dco_sigma_period_s * 1e15,
                     "dco_flicker_corner_mhz": p.dco_flicker_corner_hz / 1e6,
                     "ref_jitter_fs": p.ref_jitter_s * 1e15})
+    if codes.get("supply") is not None:               # supply runs made (bench model)
+        fig["supply_pushing_per_v"] = p.dco_pushing_per_v
     return fig
 
 
@@ -219,7 +244,8 @@ def model_figures(params) -> dict:
         from model import figures as mf
     except ImportError as why:
         spice.note(f"model/figures.py can't be imported ({why}): the model's figures fail")
-        return {k: None for k in ("lock_us", "bandwidth_mhz", "jitter_rms_ps")}
+        return {k: None for k in ("lock_us", "bandwidth_mhz", "jitter_rms_ps",
+                                  *SUPPLY_FIGURES)}
     # the tracking gains the transistor loop runs at (benches/loop.py), written to GAIN in the
     # model's locked runs; lock_us runs the logic's own start (search, acquisition gains)
     import loop
@@ -236,6 +262,7 @@ def model_figures(params) -> dict:
                     spice.note(line)
                 spice.note(f"jitter over {len(sweep.estimates)} lock words: "
                            f"{time.process_time() - cpu:.1f} CPU s of the model")
+                out.update(supply_figures(params, sweep))
                 continue
             out[name] = float(getattr(mf, name)(params, **gains[name]))
         except Exception as why:       # noqa: BLE001 - any failure of the model is a failed figure
@@ -243,7 +270,26 @@ def model_figures(params) -> dict:
             out[name] = None
             if name == "jitter_rms_ps":
                 out["jitter_rms_worst_word"] = out["jitter_rms_best_ps"] = None
+                out.update({k: None for k in SUPPLY_FIGURES})
     return out
+
+
+SUPPLY_FIGURES = ("jitter_supply_ps", "supply_noise_max_nv")
+
+
+def supply_figures(params, sweep) -> dict:
+    """jitter_supply_ps and supply_noise_max_nv (model.figures.supply_figures) over the jitter
+    sweep's words, with notes; None for both (printed as failed, with a note) when the model
+    can't make them, as when the parameters hold no supply pushing."""
+    try:
+        from model import figures as mf
+        figs, notes = mf.supply_lines(mf.supply_figures(params, sweep))
+        for line in notes:
+            spice.note(line)
+        return figs
+    except Exception as why:       # noqa: BLE001 - any failure of the model is a failed figure
+        spice.note(f"supply figures: {type(why).__name__}: {str(why)[:200]}")
+        return {k: None for k in SUPPLY_FIGURES}
 
 
 WAKE_FIGURES = ("wake_first_error_ps", "wake_lock_ns", "wake_freq_err_pct", "wake_trials",
@@ -374,6 +420,11 @@ def main(argv=None) -> int:
     params.save(spice.run_folder("model") / "block_params.json")
     for name, value in figures(params, codes).items():
         spice.emit(name, value)
+    if codes.get("supply") is not None:
+        sp = codes["supply"]
+        spice.note(f"supply_pushing_per_v: band {sp['band']} fine {sp['fine']} dsm 0 at "
+                   f"{sp['v_lo']:.4g} V {sp['f_lo_hz'] / 1e9:.6f} GHz, at {sp['v_hi']:.4g} V "
+                   f"{sp['f_hi_hz'] / 1e9:.6f} GHz; the deck's one vdd moved")
     if not args.loop:
         # bench `model`; bench `loop` (the same block runs) prints the loop's figures instead
         spice.note("lock_us, bandwidth_mhz, jitter_rms_ps: the model's, from this run's block "

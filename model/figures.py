@@ -6,6 +6,10 @@ bandwidth_mhz   the closed loop's jitter-transfer bandwidth, detector gain linea
 jitter_rms_ps   rms jitter of the 4 GHz output, 10 kHz to 125 MHz, an estimate from the
                 model's simulated noise sources: the worst over eight lock words across one
                 fine unit (jitter_over_words)
+supply_figures  the supply source alone (jitter_supply_ps, at a stated white supply noise
+                through the DCO's measured pushing) and the supply noise density at which
+                the device noise's jitter and the supply's reach the jitter limit together
+                (supply_noise_max_nv), over the same lock words
 settle_error_pct  the model's settling against the transistors' (the settling time itself:
                 benches/asrota_bench/loop_measure.settle_ns, for both traces alike)
 step_trace      the model's run of a reference phase step
@@ -431,6 +435,105 @@ def jitter_rms_ps(p: BlockParams, logic_factory=None, **kw) -> float:
     the worst over the lock words of jitter_over_words (eight across one fine unit), an
     estimate from simulated noise, in ps."""
     return jitter_over_words(p, logic_factory, **kw).worst.total_ps
+
+
+# ---- the supply source ---------------------------------------------------------------------
+
+# The specification's jitter_rms row: at most 5 ps rms from 10 kHz to 125 MHz (its slow corner;
+# supply_noise_max_nv gives the density at that limit at every corner the model bench runs).
+JITTER_LIMIT_PS = 5.0
+
+
+def supply_at_word(p: BlockParams, est: JitterEstimate, density_v_rthz: float) -> float:
+    """The supply source's rms jitter (ps) from est.f_lo to est.f_hi at one lock word: a white
+    supply noise of density_v_rthz (V/sqrt(Hz)) through the DCO's pushing (p.dco_pushing_per_v)
+    and the loop linearised at that word's run (est.linearised, est.k_t_s), the path of the
+    DCO's own white noise (model.linear.supply_psd).  ParamError when p holds no pushing;
+    FigureError at a word with no linearised loop (the staircase does not rise there)."""
+    p.supply_gain_hz_per_v                      # raises ParamError when p holds no pushing
+    if not est.s_lin or not (math.isfinite(est.k_t_s) and est.k_t_s > RISE_MIN * p.dt_fine_s):
+        raise FigureError(f"no linearised loop at word {est.word:.4g} (local slope "
+                          f"{est.k_t_s:.4g} s a unit): the supply source can't be passed "
+                          f"through it")
+    lin = est.linearised
+    s = linear.supply_psd(est.f_lin_hz, p, density_v_rthz, lin.kbb_per_s, lin.kp_units,
+                          lin.ki_units, est.k_t_s)
+    return math.sqrt(noise.integrate(est.f_lin_hz, s, est.f_lo_hz, est.f_hi_hz)) * 1e12
+
+
+@dataclass
+class SupplyEstimate:
+    """The supply source over the lock words of a jitter sweep (supply_figures).
+    density_v_rthz: the stated supply noise; jitter_ps: the supply source's jitter at it, the
+    worst over the words (at worst_word); density_max_v_rthz: the density at which the word's
+    device-noise jitter (its run's total_ps) and the supply's reach limit_ps together as
+    powers, the lowest over the words (at max_word); by_word: (word, device ps, supply ps at
+    the density, that word's density at the limit) in the sweep's order."""
+    density_v_rthz: float
+    pushing_per_v: float
+    gain_hz_per_v: float
+    limit_ps: float
+    jitter_ps: float
+    worst_word: float
+    density_max_v_rthz: float
+    max_word: float
+    by_word: list
+
+
+def supply_figures(p: BlockParams, sweep: JitterOverWords,
+                   density_v_rthz: float = noise.SUPPLY_DENSITY_V_RTHZ,
+                   limit_ps: float = JITTER_LIMIT_PS) -> SupplyEstimate:
+    """The supply source at every word of a jitter sweep (jitter_over_words of the same p):
+    supply_at_word at the density, and at each word the density at which the device noise's
+    jitter there (the run's total_ps, the figure jitter_rms_ps is the worst of) and the supply's
+    reach limit_ps together (model.noise.density_for_limit; 0 where the device noise alone
+    reaches it).  jitter_rms_ps itself is not changed: it stays the device noise's.  Fails
+    (ParamError) when p holds no pushing, and (FigureError) when a word has no linearised
+    loop."""
+    gain = p.supply_gain_hz_per_v               # raises ParamError when p holds no pushing
+    rows = []
+    for e in sweep.estimates:
+        per = supply_at_word(p, e, 1.0)         # ps at 1 V/sqrt(Hz): it scales with density
+        rows.append((e.word, e.total_ps, per * density_v_rthz,
+                     noise.density_for_limit(e.total_ps, per, limit_ps)))
+    if not rows:
+        raise FigureError("no lock words in the sweep")
+    worst = max(rows, key=lambda r: r[2])
+    low = min(rows, key=lambda r: r[3])
+    return SupplyEstimate(density_v_rthz, p.dco_pushing_per_v, gain, limit_ps, worst[2],
+                          worst[0], low[3], low[0], rows)
+
+
+def supply_lines(est: SupplyEstimate) -> tuple[dict, list[str]]:
+    """The printed figures (jitter_supply_ps, supply_noise_max_nv) and their notes."""
+    figs = {"jitter_supply_ps": est.jitter_ps,
+            "supply_noise_max_nv": est.density_max_v_rthz * 1e9}
+    notes = [f"supply source: white supply noise of {est.density_v_rthz * 1e9:.2f} nV/sqrt(Hz) "
+             f"(1 mV rms over 10 kHz to 125 MHz, a stated budget) through the DCO's pushing "
+             f"{est.pushing_per_v:.4g} /V ({est.gain_hz_per_v / 1e6:.4g} MHz/V at 4 GHz; block "
+             f"runs at the corner's supply -+ 10 mV) and the loop's high-pass |1/(1+L)|^2, "
+             f"integrated 10 kHz to 125 MHz: {est.jitter_ps:.4f} ps at word "
+             f"{est.worst_word:.4f} (the worst of the words)",
+             f"supply_noise_max_nv: the density at which the device noise's jitter and the "
+             f"supply's reach {est.limit_ps:g} ps rms together (as powers; jitter_rms_ps stays "
+             f"the device noise's): {est.density_max_v_rthz * 1e9:.4g} nV/sqrt(Hz) at word "
+             f"{est.max_word:.4f}, the lowest of the words; an estimate from simulated "
+             f"sensitivities and device noise (the kit's model cards have empty noise "
+             f"sections: BSIM-CMG's default noise parameters)"]
+    notes += [f"supply at word {w:.4f}: device {d:.4f} ps, supply {s:.4f} ps, the limit at "
+              f"{m * 1e9:.4g} nV/sqrt(Hz)" for w, d, s, m in est.by_word]
+    return figs, notes
+
+
+def supply_curve(p: BlockParams, est: JitterEstimate,
+                 density_v_rthz: float = noise.SUPPLY_DENSITY_V_RTHZ):
+    """(f, S_x, ps) of the supply source at one jitter estimate's word (phase-noise plot):
+    the spectrum on est.f_lin_hz and its integral.  Fails as supply_at_word."""
+    ps = supply_at_word(p, est, density_v_rthz)
+    lin = est.linearised
+    s = linear.supply_psd(est.f_lin_hz, p, density_v_rthz, lin.kbb_per_s, lin.kp_units,
+                          lin.ki_units, est.k_t_s)
+    return est.f_lin_hz, s, ps
 
 
 # ---- settling after a phase step -------------------------------------------------------------

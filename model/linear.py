@@ -26,7 +26,7 @@ step between the two levels there (model.dco.dither_step_s; by default dt_dsm).
 Open loop, closed loop and the noise transfers to the output's time error x:
     L(z) = Kbb C(z) G(z)
     reference (and the detector's input noise):   H(z) = L / (1 + L)
-    DCO phase noise:                              1 / (1 + L)
+    DCO phase noise (and the supply's, pushed):   1 / (1 + L)
     bang-bang quantisation q (per decision):      C G / (1 + L)
     delta-sigma quantisation (1 - z^-1) Q_dsm:    (dT_dsm / K_t) G (1 - z^-1) / (1 + L)
                                                   (dT_dsm: the dither's step, Q_dsm in levels)
@@ -117,6 +117,28 @@ def bandwidth_hz(p: BlockParams, kbb_per_s: float, kp_units: float, ki_units: fl
     g = lambda x: abs(jitter_transfer(x, p, kbb_per_s, kp_units, ki_units, k_t_s)) \
         - 1 / math.sqrt(2)
     return float(optimize.brentq(g, f[i - 1], f[i], xtol=1e-6 * f[i]))
+
+
+def dco_high_pass(f_hz, p: BlockParams, kbb_per_s: float, kp_units: float, ki_units: float,
+                  k_t_s: float | None = None):
+    """|1 / (1 + L)|^2: the DCO's noise (its own, and the supply's through its pushing) to the
+    output's time error."""
+    lz = open_loop(f_hz, p, kbb_per_s, kp_units, ki_units, k_t_s)
+    return np.abs(1 / (1 + lz)) ** 2
+
+
+def supply_psd(f_hz, p: BlockParams, density_v_rthz: float, kbb_per_s: float, kp_units: float,
+               ki_units: float, k_t_s: float | None = None):
+    """The output time error's spectrum from a white supply noise of density density_v_rthz
+    (V/sqrt(Hz)) through the DCO's pushing (p.dco_pushing_per_v; ParamError when p holds
+    none): model.noise.supply_sx |1 / (1 + L)|^2, the DCO white noise's path (s^2/Hz)."""
+    pushing = p.supply_gain_hz_per_v / p.f0_hz          # raises when p holds no pushing
+    f = np.asarray(f_hz, float)
+    f_ref = 1 / p.t_ref_s
+    if np.any(f <= 0) or np.any(f >= f_ref / 2 * (1 + 1e-12)):
+        raise ValueError("frequencies must lie in 0 < f <= f_ref/2")
+    return noise.supply_sx(pushing, density_v_rthz, f) * \
+        dco_high_pass(f, p, kbb_per_s, kp_units, ki_units, k_t_s)
 
 
 SOURCES = ("dco_white", "dco_flicker", "ref", "det", "dsm", "bb")

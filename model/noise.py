@@ -22,6 +22,16 @@ excess phase grows as dphi/dt = Gamma(w0 t) i(t) / q_max, which gives
 cycle), and flicker current noise up-converts by the ISF's mean Gamma_dc: the 1/f^3 corner
 is fc = f_1/f * (Gamma_dc / Gamma_rms)^2, f_1/f the device noise's own flicker corner.
 
+Supply: a white supply noise of one-sided density S_v (V^2/Hz; the constant below) moves the
+DCO's relative frequency by y = pushing v (pushing: df/f per volt, measured at the lock code,
+BlockParams.dco_pushing_per_v), and the time error by x' = -y, so the free-running DCO's
+
+    S_x,supply(f) = pushing^2 S_v / (2 pi f)^2,   L(f) = K_hz^2 S_v / (2 f^2),  K_hz = pushing f0
+
+a white frequency noise like the DCO's own, and the loop passes it as it passes that one
+(model.linear.supply_psd: |1 / (1 + L)|^2).  The supply noise is uncorrelated with the
+devices' noise, so the two add as powers (density_for_limit).
+
 Reference: each rising edge independently jittered with rms sigma_ref, one-sided
 S_x,ref = 2 sigma_ref^2 / f_ref on 0 .. f_ref/2; the detector's input noise the same with
 det_window.  Delta-sigma quantisation: uniform, variance 1/12 unit^2, white (its noise shaping
@@ -35,6 +45,65 @@ import numpy as np
 from scipy import signal
 
 from .params import BlockParams
+
+
+# The supply noise the model's supply source assumes (jitter_supply_ps): white, 1 mV rms over
+# the specification's jitter band, 10 kHz to 125 MHz, on the IP's one 0.7 V supply (0.14 % of
+# it), a budget a PLL designer would set for the supply of a small clock IP beside a local
+# regulator: 89.4 nV/sqrt(Hz).  A stated budget, not a simulated supply; supply_noise_max_nv
+# is the density at which the jitter reaches its limit, for any other budget.
+SUPPLY_RMS_V = 1e-3
+SUPPLY_BAND_HZ = (1e4, 125e6)
+SUPPLY_DENSITY_V_RTHZ = SUPPLY_RMS_V / math.sqrt(SUPPLY_BAND_HZ[1] - SUPPLY_BAND_HZ[0])
+
+
+def _positive(name, value, zero=False):
+    if value is None or isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) \
+            or not math.isfinite(value) or value < 0 or (value == 0 and not zero):
+        raise ValueError(f"{name} = {value!r} is not a {'non-negative' if zero else 'positive'} "
+                         f"number")
+    return float(value)
+
+
+def supply_sx(pushing_per_v: float, density_v_rthz: float, f_hz):
+    """Free-running DCO on a white supply noise of density density_v_rthz (V/sqrt(Hz),
+    one-sided): S_x = (pushing density)^2 / (2 pi f)^2 in s^2/Hz (module docstring).  The
+    pushing's sign does not enter; a missing or non-finite pushing fails."""
+    if pushing_per_v is None or isinstance(pushing_per_v, bool) \
+            or not isinstance(pushing_per_v, (int, float, np.floating)) \
+            or not math.isfinite(pushing_per_v):
+        raise ValueError(f"supply pushing {pushing_per_v!r} is not a number")
+    d = _positive("the supply noise density", density_v_rthz, zero=True)
+    f = np.asarray(f_hz, float)
+    if np.any(f <= 0):
+        raise ValueError("offset frequencies must be positive")
+    return (pushing_per_v * d) ** 2 / (2 * math.pi * f) ** 2
+
+
+def supply_jitter_open_s(pushing_per_v: float, density_v_rthz: float, f_lo_hz: float,
+                         f_hi_hz: float) -> float:
+    """rms jitter of the free-running DCO's supply term from f_lo to f_hi, in closed form:
+    sqrt(integral pushing^2 S_v / (2 pi f)^2 df) = |pushing| density / (2 pi)
+    sqrt(1/f_lo - 1/f_hi)."""
+    supply_sx(pushing_per_v, density_v_rthz, [1.0])          # the same checks
+    lo, hi = _positive("f_lo", f_lo_hz), _positive("f_hi", f_hi_hz)
+    if not lo < hi:
+        raise ValueError(f"band {lo:g} .. {hi:g} Hz is empty")
+    return abs(pushing_per_v) * density_v_rthz / (2 * math.pi) * math.sqrt(1 / lo - 1 / hi)
+
+
+def density_for_limit(device_s: float, s_per_density: float, limit_s: float) -> float:
+    """The supply noise density (V/sqrt(Hz)) at which the device noise's jitter device_s and
+    the supply's, s_per_density times the density, reach limit_s together as powers:
+    sqrt(limit^2 - device^2) / s_per_density; 0 when the device noise alone reaches the limit
+    (no supply noise fits).  s_per_density: the supply source's jitter at a density of
+    1 V/sqrt(Hz) (it scales with the density)."""
+    dev = _positive("the device noise's jitter", device_s, zero=True)
+    k = _positive("the jitter per unit supply density", s_per_density)
+    lim = _positive("the jitter limit", limit_s)
+    if dev >= lim:
+        return 0.0
+    return math.sqrt(lim ** 2 - dev ** 2) / k
 
 
 def dco_sx(p: BlockParams, f_hz, white=True, flicker=True):

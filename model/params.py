@@ -51,6 +51,12 @@ class BlockParams:
                         hyst/2); 0 gives one offset
     dco_start_delay_s   from the logic's falling edge that raises en_dco to the ring's first
                         transition
+    dco_pushing_per_v   the DCO's supply pushing at the lock code, relative: df/f per volt
+                        (positive: faster at a higher supply), a centred difference of two
+                        block runs at the corner's supply -+ 10 mV (benches/model.py); None
+                        when the parameters hold none (block tables written before it was
+                        measured, and bench loop, which makes no noise runs): the supply
+                        source of the model (model.figures.supply_*) then fails
     source              which runs made these numbers (free-form, carried along)
     """
 
@@ -69,6 +75,7 @@ class BlockParams:
     n_div: int = 16
     det_hyst_s: float = 0.0
     dco_start_delay_s: float = 0.0
+    dco_pushing_per_v: float | None = None
     source: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -101,6 +108,12 @@ class BlockParams:
                      "dco_flicker_corner_hz", "div_delay_s", "dco_start_delay_s"):
             if getattr(self, name) < 0:
                 raise ParamError(f"{name} must not be negative")
+        if self.dco_pushing_per_v is not None:
+            v = self.dco_pushing_per_v
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+                raise ParamError(f"dco_pushing_per_v must be a finite number or absent, got "
+                                 f"{v!r}")
+            self.dco_pushing_per_v = float(v)
         if self.t0_s * self.n_div >= 2 * self.t_ref_s:
             raise ParamError("t0_s is implausibly long for the reference period and n_div")
         if not isinstance(self.source, dict):
@@ -110,6 +123,17 @@ class BlockParams:
     def f0_hz(self) -> float:
         """The locked DCO frequency, n_div / t_ref."""
         return self.n_div / self.t_ref_s
+
+    @property
+    def supply_gain_hz_per_v(self) -> float:
+        """The DCO's supply gain in Hz per volt: dco_pushing_per_v times f0.  Raises ParamError
+        when the parameters hold no pushing (never a silent zero)."""
+        if self.dco_pushing_per_v is None:
+            raise ParamError(f"the block parameters of {self.corner} hold no supply pushing "
+                             f"(dco_pushing_per_v): the supply source can't be modelled; write "
+                             f"the block tables again (python3 benches/model.py --write-case "
+                             f"--wires 1) or run the model bench")
+        return self.dco_pushing_per_v * self.f0_hz
 
     @property
     def t_out_s(self) -> float:

@@ -6,7 +6,10 @@
 phase_noise.png  the 4 GHz output's phase noise L(f) = (2 pi f0)^2 S_x / 2 in dBc/Hz from
                  10 kHz to 125 MHz: the model run's own spectrum (figures.jitter_breakdown),
                  each linearised source, their sum, and the free-running DCO; an estimate from
-                 simulated noise (model)
+                 simulated noise (model); and, as a separate curve outside the sum, the supply
+                 source (figures.supply_curve: the stated white supply noise through the DCO's
+                 pushing and the loop), or a line in the title saying that the parameters hold
+                 no pushing (block tables written before it was measured)
 model_lock.png   a lock transient with band search from enable (figures.start_writes, band
                  preset 64, noise on, seed 1): band, fine word, detector input time error and
                  the lock and overflow flags against time (model)
@@ -52,6 +55,17 @@ def phase_noise_png(p, path, logic_factory=None, **kw):
                     label=f"{names[key]} ({j.by_source_ps[key]:.2f} ps)")
     ax.semilogx(j.f_lin_hz, noise.dbc(k * total), color="k", lw=1.6,
                 label=f"linearised sum ({j.linear_ps:.2f} ps)")
+    if p.dco_pushing_per_v is None:
+        supply = "supply source: not shown, these parameters hold no supply pushing"
+    elif not j.s_lin:
+        supply = "supply source: not shown, no linearised loop at this word"
+    else:
+        f_s, s_s, ps_s = figures.supply_curve(p, j)
+        ax.semilogx(f_s, noise.dbc(k * np.maximum(s_s, 1e-300)), color="m", ls="-.", lw=1.2,
+                    label=f"supply, {noise.SUPPLY_DENSITY_V_RTHZ * 1e9:.1f} nV/rtHz white "
+                          f"({ps_s:.2f} ps; not in the sum)")
+        supply = (f"supply source: pushing {p.dco_pushing_per_v:.3g} /V, 1 mV rms white over "
+                  f"10 kHz to 125 MHz (a stated budget)")
     ax.semilogx(j.f_lin_hz, noise.dbc(k * noise.dco_sx(p, j.f_lin_hz)), "k--", lw=0.8,
                 label="free-running DCO")
     ax.set_xlim(j.f_lo_hz, j.f_hi_hz)
@@ -61,7 +75,7 @@ def phase_noise_png(p, path, logic_factory=None, **kw):
     lin = j.linearised
     ax.set_title(f"Phase noise by source, {p.corner} (model, estimate from simulated noise)\n"
                  f"Kbb at sigma_e {lin.sigma_e_s * 1e12:.2f} ps, Kp {lin.kp_units:.3g}, "
-                 f"Ki {lin.ki_units:.3g} units\nparameters: {_source(p)}", fontsize=8)
+                 f"Ki {lin.ki_units:.3g} units; {supply}\nparameters: {_source(p)}", fontsize=8)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7, loc="lower left")
     fig.tight_layout()

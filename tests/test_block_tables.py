@@ -47,7 +47,7 @@ def test_sources_lists_the_circuits_and_benches():
     names = provenance.table_sources()
     for want in ("circuits/dco_stage.sp", "circuits/div16.sp", "circuits/bbpd.sp",
                  "circuits/dco_ring.sp", "benches/model.py", "benches/asrota_bench/blocks.py",
-                 "signoff/asrota.limits.toml"):
+                 "benches/asrota_bench/supply.py", "signoff/asrota.limits.toml"):
         assert want in names, want
     assert names == sorted(set(names))
 

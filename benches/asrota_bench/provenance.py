@@ -24,10 +24,11 @@ from . import spice
 ROOT = Path(__file__).resolve().parents[2]
 
 # the bench scripts that build the block decks and measure them (benches/model.py's block
-# runs: benches/asrota_bench/blocks.py with the runner, the measurements and the wire loads)
+# runs: benches/asrota_bench/blocks.py with the runner, the measurements, the supply runs'
+# header and measure, and the wire loads)
 BENCH_SCRIPTS = ("benches/model.py", "benches/asrota_bench/blocks.py",
                  "benches/asrota_bench/spice.py", "benches/asrota_bench/measure.py",
-                 "benches/asrota_bench/wire_loads.py")
+                 "benches/asrota_bench/supply.py", "benches/asrota_bench/wire_loads.py")
 # the corner table (supply, temperature, scales of the corner)
 CORNER_TABLE = "signoff/asrota.limits.toml"
 
