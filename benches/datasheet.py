@@ -34,7 +34,8 @@ Read:
   a values file of another run, a missing or garbled report stops the script);
 - each bench's printed figures, `NAME = number` lines of spec/BENCH/CORNER/command.log (the
   figures that are no specification row: node voltages, gains, the power by block, the
-  divider's latency, the DCO's period jitter);
+  divider's latency, the DCO's period jitter, the DCO's supply pushing and the model's supply
+  noise density at the jitter limit);
 - the project: the limits (signoff/asrota.limits.toml), the open items (signoff/pending),
   the register table (model/register_map.py), the logic's ports (rtl/asrota_ctrl.sv), the
   start-up sequence (the header of rtl/sequencer.sv), the circuits (circuits/*.sp) for the
@@ -729,6 +730,7 @@ def render(corners, rows, rep1, rep2, pending, logs, area, ctx) -> str:
           + ("; ".join(peaks) if peaks else "not printed by these runs") + ".  Nodes beyond "
           "the rails are the switched loads' switch nodes (docs/dco.md names them); bringing "
           "them within the rails is later work."]
+    L += ["", "## Supply", "", *supply_text(corners, logs["1x"], ctx["jitter_corner"])]
     # -- power, area, FOM
     p1 = logs["1x"].get(("power", ctx["power_corner"])) or {}
     blocks = sorted((k[:-3], v) for k, v in p1.items() if k.endswith("_mw")
@@ -850,6 +852,43 @@ def render(corners, rows, rep1, rep2, pending, logs, area, ctx) -> str:
     return "\n".join(L)
 
 
+def supply_text(corners, logs: dict, jitter_corner: str) -> list:
+    """The supply paragraph from the 1x run's bench logs: the DCO bench's
+    supply_pushing_per_v at each corner (schematic) and, at the jitter row's corner, the model
+    bench's supply_noise_max_nv and jitter_supply_ps (model, an estimate); a figure the run did
+    not print (a run before the figures existed, or `failed`) says so."""
+    def push(c):
+        v = (logs.get(("dco", c)) or {}).get("supply_pushing_per_v")
+        return (f"{c} not printed by this run" if v is None else
+                f"{c} {v:.4g} /V ({v * F_OUT_MHZ / 1e3:.3g} MHz/mV at 4 GHz)")
+    m = logs.get(("model", jitter_corner)) or {}
+    dmax, jsup = m.get("supply_noise_max_nv"), m.get("jitter_supply_ps")
+    lines = ["Supply pushing of the DCO at its lock code, df/f per volt (dco.supply_pushing_per_v, "
+             "DCO bench, 1x run, schematic: the lock code held at each corner's vdd - 10 mV and "
+             "vdd + 10 mV, a centred difference; the deck's one supply moves, the ring's with "
+             "the code sources' level, as the IP has one supply for its analog blocks and the "
+             "logic): " + "; ".join(push(c) for c in corners) + "."]
+    if dmax is None:
+        model = (f"The supply noise density that keeps jitter_rms within the specification's "
+                 f"5 ps at {jitter_corner} (model.supply_noise_max_nv) was not printed by this "
+                 f"run.")
+    else:
+        model = (f"At {jitter_corner} a white supply noise of at most {dmax:.3g} nV/sqrt(Hz) "
+                 f"keeps jitter_rms within the specification's 5 ps, the device noise's jitter "
+                 f"and the supply's added as powers (model.supply_noise_max_nv, model bench, 1x "
+                 f"run, model: the supply noise through the pushing the model bench measures in "
+                 f"its own block runs at that corner and the loop's high-pass, worst over its "
+                 f"eight lock words; an estimate from simulated sensitivities and device noise, "
+                 f"the kit's model cards having empty noise sections, so the devices' noise is "
+                 f"BSIM-CMG's defaults).")
+    if jsup is not None:
+        model += (f"  At 1 mV rms over 10 kHz to 125 MHz (89.4 nV/sqrt(Hz), a stated budget) "
+                  f"the supply source alone gives {jsup:.3g} ps rms there "
+                  f"(model.jitter_supply_ps, model).")
+    model += "  jitter_rms in the rows above is the device noise's alone."
+    return lines + ["", model]
+
+
 EXTRA = (
     ("dco", "f_min_ghz", "schematic", "lowest frequency of the gap-free range (GHz)"),
     ("dco", "f_max_ghz", "schematic", "highest frequency of the gap-free range (GHz)"),
@@ -895,6 +934,7 @@ def build(report1, report2, run_1x, run_2x, command, limits=wlt.LIMITS, pending=
     corner_rows = tomllib.loads((root / limits).read_text())["corner"]
     by_row = {r.name: r for r in rows}
     power_corner = by_row["power"].corners[0]
+    jitter_corner = by_row["jitter_rms"].corners[0]
     logs = {"1x": {}, "2x": {}}
     for load, rep in (("1x", rep1),) if carry else (("1x", rep1), ("2x", rep2)):
         folder = rep.path.parent
@@ -945,6 +985,7 @@ def build(report1, report2, run_1x, run_2x, command, limits=wlt.LIMITS, pending=
     rm = register_map()
     ctx = {"command": command, "run_1x": run_1x, "run_2x": run_2x, "corner_rows": corner_rows,
            "ports": rtl_ports(root / RTL_TOP), "extra": EXTRA, "power_corner": power_corner,
+           "jitter_corner": jitter_corner,
            "logic_area_um2": None if flow is None else flow.get("cell_area_um2"),
            "fom": fom, "fom_why": why, "sequence": sequence_text(root / SEQUENCER),
            "standby": standby_text(root / SEQUENCER),

@@ -463,3 +463,41 @@ def test_wake_run_record_read_and_refused(tmp_path):
             ds.wake_run(f)
     with pytest.raises(ds.SheetError):
         ds.wake_run(tmp_path / "missing.txt")
+
+
+def _append(folder, bench, corner, text):
+    log = folder / "spec" / bench / corner / "command.log"
+    log.write_text(log.read_text() + text)
+
+
+def _supply_paragraph(text):
+    return text.split("\n## Supply\n")[1].split("\n## Power\n")[0]
+
+
+def test_the_supply_paragraph_names_its_figures_and_sources(tmp_path):
+    w1, w2 = _runs(tmp_path)
+    for c, v in zip(CORNERS, (0.61, 0.55, 0.72)):
+        _append(w1, "dco", c, f"supply_pushing_per_v = {v}\n")
+        _append(w2, "dco", c, "supply_pushing_per_v = 9.9\n")      # the 2x run: not read
+    _append(w1, "model", "ss_0p665_100c", "jitter_supply_ps = 1.23\nsupply_noise_max_nv = 312\n")
+    _append(w1, "model", "tt_0p70_25c", "jitter_supply_ps = 7.77\nsupply_noise_max_nv = 999\n")
+    para = _supply_paragraph(_build(w1, w2))
+    # each corner its own figure, 0.61 /V = 2.44 MHz/mV at 4 GHz
+    assert "tt_0p70_25c 0.61 /V (2.44 MHz/mV at 4 GHz)" in para
+    assert "ss_0p665_100c 0.55 /V (2.2 MHz/mV" in para and "ff_0p735_0c 0.72 /V" in para
+    assert "9.9" not in para
+    # the jitter row's corner (ss), not tt's
+    assert "At ss_0p665_100c a white supply noise of at most 312 nV/sqrt(Hz)" in para
+    assert "1.23 ps rms" in para and "999" not in para and "7.77" not in para
+    # the sources named: the DCO bench's (schematic) and the model's estimate
+    assert "DCO bench, 1x run, schematic" in para and "model bench, 1x run, model" in para
+    assert "empty noise sections" in para and "not printed" not in para
+
+
+def test_the_supply_paragraph_says_what_the_run_did_not_print(tmp_path):
+    w1, w2 = _runs(tmp_path)
+    _append(w1, "dco", "ss_0p665_100c", "supply_pushing_per_v = failed\n")
+    para = _supply_paragraph(_build(w1, w2))
+    assert para.count("not printed by this run") == 4      # three corners and the model
+    assert "(model.supply_noise_max_nv) was not printed by this run" in para
+    assert "ps rms there" not in para
