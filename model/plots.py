@@ -41,7 +41,7 @@ def phase_noise_png(p, path, logic_factory=None, **kw):
     import matplotlib.pyplot as plt
     j = figures.jitter_breakdown(p, logic_factory, **kw)
     k = (2 * np.pi * p.f0_hz) ** 2 / 2
-    fig, ax = plt.subplots(figsize=(8, 5.2))
+    fig, ax = plt.subplots(figsize=(8, 5.4))
     sel = (j.f_run_hz >= j.f_lo_hz) & (j.f_run_hz <= j.f_hi_hz)
     ax.semilogx(j.f_run_hz[sel], noise.dbc(k * j.s_run[sel]), color="0.6", lw=0.6,
                 label=f"model run, all sources ({j.total_ps:.2f} ps rms)")
@@ -65,7 +65,7 @@ def phase_noise_png(p, path, logic_factory=None, **kw):
                     label=f"supply, {noise.SUPPLY_DENSITY_V_RTHZ * 1e9:.1f} nV/rtHz white "
                           f"({ps_s:.2f} ps; not in the sum)")
         supply = (f"supply source: pushing {p.dco_pushing_per_v:.3g} /V, 1 mV rms white over "
-                  f"10 kHz to 125 MHz (a stated budget)")
+                  f"10 kHz to 125 MHz (a stated budget), outside the sum")
     ax.semilogx(j.f_lin_hz, noise.dbc(k * noise.dco_sx(p, j.f_lin_hz)), "k--", lw=0.8,
                 label="free-running DCO")
     ax.set_xlim(j.f_lo_hz, j.f_hi_hz)
@@ -75,7 +75,7 @@ def phase_noise_png(p, path, logic_factory=None, **kw):
     lin = j.linearised
     ax.set_title(f"Phase noise by source, {p.corner} (model, estimate from simulated noise)\n"
                  f"Kbb at sigma_e {lin.sigma_e_s * 1e12:.2f} ps, Kp {lin.kp_units:.3g}, "
-                 f"Ki {lin.ki_units:.3g} units; {supply}\nparameters: {_source(p)}", fontsize=8)
+                 f"Ki {lin.ki_units:.3g} units\n{supply}\nparameters: {_source(p)}", fontsize=8)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7, loc="lower left")
     fig.tight_layout()
