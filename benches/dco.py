@@ -383,6 +383,23 @@ def supply_pushing(c, header, netlist, band, fine, period, figures) -> None:
                f"{f_lo / 1e9:.6f} GHz, at {v_hi:.4g} V {f_hi / 1e9:.6f} GHz "
                f"({(f_hi - f_lo) / 1e6 / ((v_hi - v_lo) * 1e3):.3f} MHz/mV); the whole deck's "
                f"vdd moved (the DCO's supply and the code, enable and select sources' level)")
+    spice.note("supply runs' cost: " + "; ".join(supply_cost(n) for n in
+                                                   ("dco_supply_lo", "dco_supply_hi")))
+
+
+def supply_cost(name) -> str:
+    """One supply run's cost for its note: time points and analysis seconds (COST) and its CPU
+    seconds (the ngspice child's rusage, deck.cpu.json in its folder)."""
+    got = [x for x in COST if x[0] == name]
+    work = (f"{got[-1][1]:.0f} points, {got[-1][2]:.1f} s of analysis" if got
+            else "no rusage record")
+    try:
+        base = Path(os.environ.get("SIGNOFF_DIR") or spice.ROOT / "build" / "benches")
+        rec = spice.read_cpu_record(base / name / f"deck{spice.CPU_SUFFIX}")
+        cpu = f"{rec['cpu_s']:.1f} CPU s"
+    except spice.SimError as why:
+        cpu = f"CPU record not read ({why})"
+    return f"{name} {work}, {cpu}"
 
 
 def band_settle_s(netlist: str) -> list[float]:

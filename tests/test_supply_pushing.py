@@ -149,6 +149,8 @@ def test_dco_bench_figure_from_two_runs(monkeypatch, capsys):
     out = capsys.readouterr().out
     assert "at 0.69 V" in out and "at 0.71 V" in out and "3.940000 GHz" in out and "4.060000 GHz" in out \
         and "(6.000 MHz/mV)" in out
+    # the runs' cost in a note: no run here, so no rusage and no CPU record (said, not zero)
+    assert "supply runs' cost: dco_supply_lo no rusage record, CPU record not read" in out
 
 
 def test_dco_bench_figure_fails_on_a_run_that_cant_be_measured(monkeypatch, capsys):
