@@ -121,6 +121,13 @@ a00c88a, 2026-12-22 15:31 UTC, two runs side by side beside other work) each nom
 1.0 to 1.2 s of wall time beyond its analysis (calibration 24.9 s against 23.7 s, unit run
 117.8 against 116.7 s, dco_bands0 245.4 against 244.4 s); the bench 53389 time points, 18.3
 core-min of analysis, 10.5 min in all.
+With the supply runs (run 4; tt under signoff sim, 2026-12-23 06:46 to 06:56 UTC, the bench of
+509be80, two runs side by side beside other work on a loaded machine): dco_supply_lo and
+dco_supply_hi 597 time points each, 8.2 and 7.6 CPU s (the children's rusage; 8.2 and 7.7 s of
+analysis), about 8 s of wall time after the unit run; the bench 54583 time points, 17.0
+core-min of analysis, 9.8 min in all; its other figures as in the CI run on f56649a (f_min_ghz
+3.23378, band_overlap_pct 54.78, phase_error_ps 3.244), and supply_pushing_per_v 1.455 /V at
+band 54 fine 10 (3.940959 GHz at 0.69 V, 4.057354 GHz at 0.71 V).  ss and ff not run with it.
 Before (2026-12-18: all 128 bands at fine 0, 16 and 32, two 17-code fine runs, mismatch runs
 at 200 steps a cycle, 1178 points and 26 s each at tt): about 35 core-min a corner.  Under
 load the analysis seconds grow and the time points do not: the ff run under `signoff sim`
