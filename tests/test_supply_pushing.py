@@ -205,3 +205,17 @@ def test_model_bench_pushing_from_two_block_runs(monkeypatch):
     assert sorted(v for _, v, *_ in seen) == pytest.approx([0.655, 0.675])
     assert all(s[2:] == (18, 13, 0) for s in seen)
     assert out["v_lo"] == pytest.approx(0.655) and out["f_hi_hz"] == pytest.approx(f_hi)
+
+
+def test_model_bench_deck_moves_the_supply():
+    """blocks.dco_deck at a moved supply: the header's one vdd is the moved one, and the switch
+    nodes' initial levels follow it; at the corner's supply the deck is as before."""
+    from asrota_bench import blocks
+    base = blocks.dco_deck([(0.0, 48, 16, 0)], 5e-9)
+    low = blocks.dco_deck([(0.0, 48, 16, 0)], 5e-9, vdd=0.69)
+    vdd = spice.corner()["vdd"]
+    assert f".param vdd={vdd:g}" in base and ".param vdd=0.69" in low
+    assert low.count(".param vdd=") == 1
+    assert low.replace(".param vdd=0.69", f".param vdd={vdd:g}") != base   # the .ic moved too
+    ic = [ln for ln in low.splitlines() if ln.startswith(".ic") and "mb" in ln]
+    assert ic and ic[0] == blocks.switch_node_ic(48, 16, 0, vdd=0.69)
