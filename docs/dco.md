@@ -80,6 +80,30 @@ bit leaves a residual that the bits below cover up to a carry's excess over one 
 
 ### Band switch nodes
 
+The present design (circuits/dco_stage.sp, "Switch-node clamps"): no resistor.  Every switch
+node, band cell, fine unit and dsm unit alike, has one clamp, an slvt nmos of one fin with its
+gate at vss, drain at vdd and source on the node, drawn in the switch's active strip so that
+the node's diffusion is the switch's.  Below vss the clamp's current grows about ten times
+every 60 mV; above it the clamp is off, and its leakage at VGS = 0 is 28 times a 3-fin rvt
+switch's and 83 times a 1-fin switch's at tt (`python3 sizing/size_dco.py clamps`, from the
+kit table).  So an off node's lowest point sits at vss, its mean at k vdd / 2 and its highest
+at k vdd, under vdd for every k: at tt and 1x 0.643 V on a 15.6-LSB cell (k 0.919), 0.163 V on
+band0's cell (k 0.233), 0.364 V on a fine unit, 0.286 V on the dsm unit (the same command).
+The clamps replaced 216 resistors (197 MOhm, about 1970 um^2 at 1 kOhm a square, 46 uW at tt),
+whose dividers held a band cell's mean at 2/3 vdd and a fine unit's at vdd, so the nodes peaked
+at 0.81 to 0.89 V at tt.  The variants tried, with the runs that chose the clamp, are in
+docs/failures/dco-switch-node-bias.md (`python3 sizing/size_dco.py switchbias VARIANT CORNER`).
+What no bias removes: a switch that opens leaves its node at vss, so the node's first cycles
+follow its ring node below vss (about -0.35 V, where the switch and the clamp conduct), and an
+on switch's node swings about vss by its on-resistance (+-0.10 V on a 15.6-LSB cell).  After a
+band bit turns off, the DCO bench waits CLAMP_SETTLE_S, 4 ns (asrota_bench/blocks.py): the
+period was within 0.03 ps of its settled value by then at every corner at 1x and 2x.  The
+band search does not wait: at ss 1x, after band6 turned off, the period lay 0.61 / 0.29 /
+0.09 ps below its settled value at 0.5 / 1 / 2 ns, against 0.60 ps above at 1 ns and 0.14 ps
+at 4 ns with the dividers (below), so a comparison sees no more of it than it saw of theirs.
+
+The paragraphs below, down to the end of this section, are the dividers' (history).
+
 The band cells' dividers: every cell Rb 595 k to vdd and Rd 1.19 MOhm to vss (R_th 397 k),
 off nodes at 2/3 vdd, R_th S' = 2.2 ns at ss and 2x (sizing/size_dco.py cellbank); the
 node swing and drift runs below were made on the previous cell (one unit a bit, the dividers
