@@ -689,11 +689,11 @@ def switchbias(kind="clamp", corner="tt_0p70_25c"):
     share = {"dividers": (2 / 3, 1.0), "mid": (0.5, 1.0)}.get(kind)   # (band cell, fine/dsm)
     saved = dco_deck.switch_ic
 
-    def ic(band, fine, dsm, prefix="xcore.xring.", netlist=None):
+    def ic(band, fine, dsm, prefix="xcore.xring.", netlist=None, **kw):
         """The file's initial conditions (lowest point at vss); for the resistor variants an
         off node at the share of vdd its resistors hold, shifted by k (v_ring - vdd / 2)."""
         clamped = STAGE.read_text()
-        out = saved(band, fine, dsm, netlist=clamped)
+        out = saved(band, fine, dsm, netlist=clamped, **kw)
         if share is None:
             return out
         loads, cx = blocks.switch_loads(clamped), blocks.switch_node_caps(clamped)
