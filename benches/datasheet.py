@@ -214,6 +214,9 @@ def _param(tokens, key):
     return None
 
 
+AREA_TARGET_UM2 = 800.0   # the area estimate's design target, analog and logic together
+
+
 def area_estimate(subs: dict, blocks=IP_BLOCKS) -> dict:
     """Counts through the hierarchy: transistors, fins, drawn capacitance (fF) and
     resistance (Ohm, summed) of the blocks, with their areas at DENSITY (um^2)."""
@@ -774,7 +777,12 @@ def render(corners, rows, rep1, rep2, pending, logs, area, ctx) -> str:
           f"- Logic: {_fmt(logic_area)} um^2 of placed cells (flow, 1x run).",
           f"- Estimate in all: {analog_um2 + (logic_area or 0):.1f} um^2 "
           f"({(analog_um2 + (logic_area or 0)) / 1e6:.5f} mm^2), before any routing or "
-          "spacing of the blocks."]
+          "spacing of the blocks.",
+          "- Target: at most " + f"{AREA_TARGET_UM2:g} um^2 in all (a design target, not a "
+          "specification row): " + ("not judged (the logic's area not printed)"
+                                    if logic_area is None else
+                                    ("met" if analog_um2 + logic_area <= AREA_TARGET_UM2
+                                     else "missed")) + "."]
     L += ["", "## Figure of merit", "",
           "FOM_J = log10(sigma_T^2 / ps^2 * f / MHz * P / mW), the figure of merit of \"Clock "
           "Generator Circuits for Low-Power Heterogeneous Multiprocessor Systems-on-Chip\", "

@@ -411,6 +411,7 @@ def main(argv=None) -> int:
         return 1
     p = r["powers"]
     spice.emit("analog_mw", sum(p.values()) * 1e3)
+    spice.note(pm.analog_target_note(sum(p.values()) * 1e3))
     for name, *_ in BLOCKS:
         spice.emit(f"{name}_mw", p[name] * 1e3)
     standby_figures(w, vdd, band, fine)

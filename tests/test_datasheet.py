@@ -144,6 +144,11 @@ def test_datasheet_from_two_runs(tmp_path):
     assert "8.000 ns = 2.00 reference cycles" in text
     assert "| 0x6 | STATUS | lol |" in text
     assert "| refbuf | 1 |" in text and "um^2 of placed cells" in text
+    # the area target: the circuits' analog area with the test run's 400 um^2 of logic
+    a = ds.area_estimate(ds.read_subckts(ROOT / "circuits"))["total"]
+    verdict = "met" if a["fin_um2"] + a["cap_um2"] + a["res_um2"] + 400.0 <= 800 else "missed"
+    assert f"- Target: at most 800 um^2 in all (a design target, not a specification row): " \
+           f"{verdict}." in text
 
 
 def test_fom_follows_the_1x_run_not_the_2x(tmp_path):

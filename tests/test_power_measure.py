@@ -216,3 +216,14 @@ def test_parked_sees_a_running_clock():
         pm.parked({"fb": np.array([np.nan])}, 5e-9, 9e-9)
     with pytest.raises(MeasureError):
         pm.parked({"fb": still}, 9e-9, 5e-9)
+
+
+def test_analog_target_note():
+    from asrota_bench import power_measure as pmx
+    assert pmx.analog_target_note(0.4999).startswith("analog_mw target: at or below 0.5 mW: met")
+    assert pmx.analog_target_note(0.5).endswith("met (0.5000 mW)")
+    assert "missed (0.6360 mW)" in pmx.analog_target_note(0.636)
+    assert "missed" in pmx.analog_target_note(1.0) and "met" in pmx.analog_target_note(0.25)
+    for bad in (None, "0.4", float("nan"), True):
+        with pytest.raises(ValueError):
+            pmx.analog_target_note(bad)

@@ -122,6 +122,20 @@ RUSAGE = {"elapsed_s": "Total elapsed time (seconds)",
           "iterations": "Transient iterations"}
 
 
+ANALOG_MW_TARGET = 0.5    # the analog blocks' power target at tt (a design target, not a row)
+
+
+def analog_target_note(analog_mw: float) -> str:
+    """The printed target on the analog blocks' power: at or below ANALOG_MW_TARGET (it gates
+    nothing).  Fails on a value that is no number."""
+    if isinstance(analog_mw, bool) or not isinstance(analog_mw, (int, float)) \
+            or analog_mw != analog_mw:
+        raise ValueError(f"analog_mw is no number: {analog_mw!r}")
+    verdict = "met" if analog_mw <= ANALOG_MW_TARGET else "missed"
+    return (f"analog_mw target: at or below {ANALOG_MW_TARGET:g} mW: {verdict} "
+            f"({analog_mw:.4f} mW)")
+
+
 def read_rusage(log) -> dict[str, float]:
     """The run's cost from the output of `rusage all` in the control block of an ngspice log:
     elapsed and analysis seconds, accepted and rejected time points, transient iterations.
