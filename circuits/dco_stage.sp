@@ -86,9 +86,11 @@
 *   rvt clamp with its gate at a bias vgn of 0.1 to 0.2 V from an ideal source (at 0.13 V it
 *   behaves as the grounded slvt clamp, and it needs a bias generator, not built); a pmos
 *   current source to vdd with its gate at vdd - 0.20 or - 0.26 V (the node's top at vdd, but
-*   the period drifted 0.14 and 0.57 ps over 8 ns after the change).  The clamps lengthen the period by 1.25 % at band 48 at tt (the
-*   clamp's gate and fringe capacitance, and the node's lower mean level on the switch's
-*   junction).
+*   the period drifted 0.11 and 0.64 ps over 8 ns after the change).  The clamps lengthen
+*   the period by 1.2 % at band 48 at tt (239.02 against 236.12 ps): the clamp's own
+*   capacitance on its node, not the node's level (the rvt clamp at 0.20 V, whose node sits
+*   0.07 V higher, gives 239.10 ps); band 0 at ss with doubled wire loads, the range's binding
+*   end, came down from 4.549 to 4.449 GHz (DCO bench, 2026-12-23), 1.1 % over 4.4 GHz.
 *   Fine units Cf 0.2281 fF and the dsm half unit Cd 0.1453 fF (and its dummy on outn, gate
 *   at vss, so both nodes match), rvt nfin 1, each node with its clamp, no node capacitor:
 *   the fine step 0.54 LSB by the model, a fine span of about 2.16 band steps at 1x, so that

@@ -19,19 +19,24 @@ Fix (circuits/dco_stage.sp): one clamp a switch node, an slvt nmos of one fin wi
 vss, drain at vdd and source on the node, in the switch's own active strip (sharing the node's
 diffusion).  It conducts only where the node falls towards vss, exponentially below it, so it
 holds the node's lowest point at vss and its highest at k vdd < vdd.  Design runs of
-2026-12-23 (the DCO bench's deck through benches/dco_deck.py at fine 16: band 48 for 3 ns,
-band 112 for 5 ns, band 48 again, so that band6's four cells turn on and off; 5 ps step;
+2026-12-23, 07:00 to 07:33 UTC on 116e8a2 and de4a3ef, several side by side (the DCO bench's deck
+through benches/dco_deck.py at fine 16: band 48 for 3 ns,
+band 112 for 5 ns, band 48 again to 20 ns, so that band6's four cells turn on and off, then
+fine 24 and fine 16; 5 ps step;
 nominal devices; schematic; `python3 sizing/size_dco.py switchbias VARIANT CORNER [WIRES]`):
 
-| variant | period at band 48, tt 1x | period after band6 turns off, 0.5 / 1 / 2 / 4 / 8 ns (tt 1x) | band6 node 18 to 26 ns after: low, mean, high | supply, tt |
+| variant | period at band 48, tt 1x | period after band6 turns off, 0.5 / 1 / 2 / 4 / 8 ns (tt 1x) | band6 node over the last 2 ns: low, mean, high | supply, tt |
 |---|---|---|---|---|
-| dividers (the previous design) | 236.09 ps | 236.96 / 236.39 / 236.23 / 236.14 / 236.11 | +0.163, 0.480, 0.786 V | 564.2 uW |
-| dividers re-centred at vdd / 2 (794 k either side) | 236.37 ps | 237.09 / 236.56 / 236.45 / 236.38 / 236.36 | +0.047, 0.360, 0.669 V | 562.1 uW |
-| off slvt pair to both rails (nmos gate vss, pmos gate vdd) | 242.61 ps | 242.36 / 242.56 / 242.69 / 242.70 / 242.71 | -0.078, 0.228, 0.545 V | 507.6 uW |
-| off lvt pair to both rails | 242.60 ps | 242.52 / 242.65 / 242.75 / 242.76 / 242.76 | -0.136, 0.169, 0.487 V | 507.2 uW |
-| rvt clamp, gate at an ideal 0.10 / 0.15 / 0.20 V | 238.90 / 238.92 / 239.01 ps | (0.20 V) 239.42 / 238.87 / 239.02 / 239.06 / 239.05 | (0.20 V) -0.010, 0.286, 0.622 V | 509 to 511 uW |
-| pmos current source to vdd, gate at vdd - 0.20 / - 0.26 V | 241.89 / 241.61 ps | (- 0.26 V) 241.62 / 241.58 / 241.57 / 241.35 / 241.05 | (- 0.26 V) +0.151, 0.444, 0.769 V | 509.1 / 519.1 uW |
-| slvt clamp, gate at vss (chosen) | 239.04 ps | 239.49 / 238.98 / 239.10 / 239.13 / 239.12 | -0.077, 0.218, 0.554 V | 509.3 uW |
+| dividers (the previous design) | 236.12 ps | 236.96 / 236.39 / 236.23 / 236.14 / 236.11 | +0.163, 0.480, 0.786 V | 564.2 uW |
+| dividers re-centred at vdd / 2 (794 k either side) | 236.37 ps | 237.09 / 236.57 / 236.45 / 236.38 / 236.36 | +0.047, 0.360, 0.669 V | 562.1 uW |
+| off slvt pair to both rails (nmos gate vss, pmos gate vdd) | 242.69 ps | 242.42 / 242.61 / 242.72 / 242.77 / 242.77 | -0.078, 0.227, 0.545 V | 507.5 uW |
+| off lvt pair to both rails | 242.68 ps | 242.56 / 242.71 / 242.79 / 242.82 / 242.81 | -0.136, 0.168, 0.487 V | 507.2 uW |
+| rvt clamp, gate at an ideal 0.10 / 0.15 / 0.20 V | 239.01 / 239.03 / 239.10 ps | (0.20 V) 239.44 / 238.95 / 239.09 / 239.11 / 239.11 | (0.20 V) -0.010, 0.286, 0.622 V | 509.1 to 511.0 uW |
+| pmos current source to vdd, gate at vdd - 0.20 / - 0.26 V | 241.93 / 241.52 ps | (- 0.26 V) 241.67 / 241.69 / 241.62 / 241.39 / 241.05 | (- 0.26 V) +0.151, 0.443, 0.769 V | 509.2 / 519.5 uW |
+| slvt clamp, gate at vss (chosen) | 239.02 ps | 239.49 / 238.98 / 239.10 / 239.13 / 239.12 | -0.077, 0.218, 0.554 V | 509.3 uW |
+
+(Every switch node of the clamp-like variants started with its lowest point at vss, the
+dividers' at their own mean; the period at band 48 is the first code's, 2 ns after the start.)
 
 The chosen clamp at the other corners and at twice the wire loads (same schedule; highest of
 band6's node over the run; period 4 ns and 8 ns after the change against its settled value):
@@ -42,10 +47,10 @@ against 164.01 to 164.02; tt 2x 0.611 V, 251.761 / 251.780 against 251.75 to 251
 +0.001 to +0.005 V.
 
 Not taken: the re-centred dividers keep the area; a pair of off devices adds the pmos's drain
-to every node (the period 1.5 % longer than the clamp's) and drifts 0.35 ps over 8 ns; an rvt
+to every node (the period 1.5 % longer than the clamp's) and drifts 0.35 ps over 8 ns (slvt); an rvt
 clamp needs a gate bias, and a bias generator fed by leakage (not built) would take tens of ns
-to settle its own node (an estimate); the pmos current source lets the period drift 0.14 to
-0.57 ps over 8 ns.
+to settle its own node (an estimate); the pmos current source lets the period drift 0.11 and
+0.64 ps over 8 ns.
 
 What the clamps do not do, and why (analysis and the runs above):
 - A switch that opens leaves its node at vss, and the node then follows its ring node from
