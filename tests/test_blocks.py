@@ -922,3 +922,24 @@ def test_bench_params_without_noise_runs():
     raw["noise"] = None
     with pytest.raises(MeasureError):
         mb.build_params("tt_0p70_25c", raw)
+
+
+def test_noise_op_check(tmp_path):
+    """A noise bias point's operating point: every checked node within 0.1 V of the rails
+    passes; one garbage node (the -4.8e25 V an unshunted operating point gave at ss), a node
+    just outside, a short or garbled file, and a missing one fail."""
+    good = tmp_path / "good.txt"
+    good.write_text(" 0.665 3.7e-06 0.665 0.6648 0.665 0.0097 0.665 0.6441 0.665 3.7e-05\n")
+    B.noise_op_check(good, 0.665)
+    for name, text in (("garbage", " 0.665 -4.8e+25 0.665 0.66 0.665 0.01 0.665 0.64 0.665 0.0\n"),
+                       ("above", " 0.665 0.0 0.665 0.7700 0.665 0.01 0.665 0.64 0.665 0.0\n"),
+                       ("below", " 0.665 0.0 0.665 0.66 0.665 -0.11 0.665 0.64 0.665 0.0\n"),
+                       ("short", " 0.665 0.0 0.665 0.66\n"),
+                       ("garbled", " 0.665 x 0.665 0.66 0.665 0.01 0.665 0.64 0.665 0.0\n"),
+                       ("two", " 0.665 0 0.665 0.66 0.665 0.01 0.665 0.64 0.665 0.0\n" * 2)):
+        bad = tmp_path / f"{name}.txt"
+        bad.write_text(text)
+        with pytest.raises(MeasureError):
+            B.noise_op_check(bad, 0.665)
+    with pytest.raises(MeasureError):
+        B.noise_op_check(tmp_path / "missing.txt", 0.665)

@@ -1802,6 +1802,27 @@ def _kick_pwl(t_kicks, q=KICK_Q, width=KICK_W) -> str:
     return "PWL(" + " ".join(pts) + ")"
 
 
+OP_NODES = ("enb", "xpp", "xnp", "xpn", "xnn")   # the stage's enable and tristate nodes: fixed
+# by en high (enb at vss, the pmos sources at vdd, the nmos sources at vss) at every bias point
+
+
+def noise_op_check(path, vdd: float, margin: float = 0.1) -> None:
+    """The operating point of one noise bias point (wrdata of OP_NODES): every node within
+    margin of the rails.  Fails on a missing or garbled file or a node outside."""
+    try:
+        row = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as why:
+        raise MeasureError(f"noise operating point {path} can't be read: {why}")
+    if row.shape[0] != 1 or row.shape[1] != 2 * len(OP_NODES):
+        raise MeasureError(f"noise operating point {path}: {row.shape} values, not "
+                           f"{2 * len(OP_NODES)} in one row")
+    vals = row[0, 1::2]
+    bad = [f"{n} {v:.4g} V" for n, v in zip(OP_NODES, vals)
+           if not (-margin <= v <= vdd + margin)]
+    if bad:
+        raise MeasureError(f"noise operating point {path} off the rails: {', '.join(bad)}")
+
+
 def noise_deck(bias, band, fine, out_prefix="nz") -> str:
     """One dco_stage (stage 0 of the ring: its fine units fine0, 8, 16, 24 on outp and fine4,
     12, 20, 28 on outn, the dsm unit off) with its inputs inp, inn and outputs outp, outn held
@@ -1820,7 +1841,13 @@ def noise_deck(bias, band, fine, out_prefix="nz") -> str:
     L = ["* Asrota block measurement: device noise of a DCO stage at the cycle's bias points "
          "(made by benches/asrota_bench/blocks.py)",
          spice.header_text(), spice.merge_parallel(spice.leaf_netlist_text()),
-         ".option sparse", "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+         # The switch nodes are held by clamps and switches that are both off at DC (pA of
+         # leakage, GOhm): without a shunt ngspice's operating point at some bias points came
+         # out as garbage with no error (the enable inverter's output at -4.8e25 V at ss, bias
+         # point 20 of 24, 2026-12-23), and the park device's noise with it.  1 TOhm to ground
+         # on every node (rshunt, noiseless) moves a switch node's level by under 0.1 mV;
+         # OP_NODES are checked at every point (noise_op_check).
+         ".option sparse rshunt=1e12", "Vdd vdd 0 {vdd}", "Vss vss 0 0",
          f"Vinp inp 0 dc {v0[0]:.6g}", f"Vinn inn 0 dc {v0[1]:.6g}",
          f"Vop outp 0 dc {v0[2]:.6g} ac 1", f"Von outn 0 dc {v0[3]:.6g}"]
     for n, v in zip(ins, lv):
@@ -1836,6 +1863,8 @@ def noise_deck(bias, band, fine, out_prefix="nz") -> str:
         L.append(f"alter Vinn dc = {b:.6g}")
         L.append(f"alter Vop dc = {c:.6g}")
         L.append(f"alter Von dc = {d:.6g}")
+        L.append("op")
+        L.append(f"wrdata {out_prefix}op{j}.txt " + " ".join(f"v(xs.{n})" for n in OP_NODES))
         # the last argument keeps every source's contribution in the spectrum plot
         L.append("noise v(nzo) Vop dec 4 1k 10g 1")
         L.append(f"setplot noise{2 * j + 1}")
@@ -1903,6 +1932,7 @@ def dco_noise(codes: Codes, name="blocks_noise"):
                    [f"nz{j}.raw" for j in range(len(bias))])
     per = []
     for j in range(len(bias)):
+        noise_op_check(nfolder / f"nzop{j}.txt", vdd)
         f, vec = read_noise_raw(nfolder / f"nz{j}.raw")
         per.append(device_noise(f, vec, 1.0 / T, F_FLICKER))
     devs = sorted(per[0])
