@@ -124,6 +124,28 @@
 *   Device count: 138 instances a stage (74 in the inverters, keepers, park and enable
 *   devices; 32 switches: 11 band cells, 4 fine and 1 dsm a side; 32 clamps, one on each
 *   switch node), 82 once parallel devices are merged; no resistor.
+* Measured with these sizes and the clamps (DCO bench, schematic: `signoff sim
+* signoff/asrota.toml [-D wires=2] dco --corner C --out build/runs/dco_w<W>_<c>`, ASROTA_JOBS=2,
+* 2026-12-23 06:56 to 07:51 UTC, the cell as committed in 826d6cc; tt 1x and ss 2x on 826d6cc,
+* the others on 5efb053 (with the supply pushing runs); four to six side by side on a machine
+* shared with other runs).  Every row of the DCO bench is met in every run; "end": the gap-free range reaches
+* the end of the bands measured; b0: band 0 at fine 0.  Highest and lowest: any node of the
+* DCO (node_peak_v, node_min_v); the lowest is in every run a band cell's node in the first
+* 25 to 45 ps after a code change turned its switch off (the DCO bench's notes).
+*   run    bands   f_min GHz   f_max GHz   overlap  phase error  highest   lowest    lock band, fine
+*   tt 1x  34-75   3.239 end   4.918 end   53.4 %   3.02 ps      0.724 V   -0.375 V  53, 8
+*   tt 2x  28-71   3.247 end   4.854 end   40.1 %   3.00 ps      0.710 V   -0.403 V  47, 12
+*   ss 1x  1-32    3.219 end   4.998 end   58.4 %   3.15 ps      0.684 V   -0.389 V  16, 19
+*   ss 2x  0-24    3.268 end   4.449 b0    47.2 %   3.14 ps      0.674 V   -0.353 V  8, 9
+*   ff 1x  77-127  3.464 b127  4.839 end   49.8 %   2.87 ps      0.774 V   -0.413 V  104, 12
+*   ff 2x  73-127  3.435 b127  4.835 end   38.0 %   2.87 ps      0.761 V   -0.379 V  101, 15
+*   The highest node is in every run a net of dco_core's bus dummies or the enable inverter's
+*   output (0.7744 V at ff 1x on dd4, as before the clamps); the switch nodes' highest at ff
+*   1x: band cells 0.670 V, fine units 0.371 V, dsm units 0.301 V (0.86 to 0.95 V with the
+*   dividers).  Fine span 2.32 to 2.41 / 1.79 to 1.90 / 2.48 to 2.91 / 1.90 to 2.20 / 2.16 to
+*   2.37 / 1.67 to 1.82 band steps in the same order; supply pushing at the lock code 1.453
+*   (tt 2x), 1.526 (ss 1x), 1.275 (ff 1x) and 1.276 (ff 2x) per volt (not in the runs on
+*   826d6cc).
 * Measured with these sizes and the switch-node dividers that the clamps replaced (DCO bench,
 * schematic: `signoff sim signoff/asrota.toml
 * [-D wires=2] dco --corner C`, ASROTA_JOBS=1, 2026-12-20; tt 1x, tt 2x, ss 1x, ff 2x: runs of
