@@ -1842,12 +1842,16 @@ def noise_deck(bias, band, fine, out_prefix="nz") -> str:
          "(made by benches/asrota_bench/blocks.py)",
          spice.header_text(), spice.merge_parallel(spice.leaf_netlist_text()),
          # The switch nodes are held by clamps and switches that are both off at DC (pA of
-         # leakage, GOhm): without a shunt ngspice's operating point at some bias points came
-         # out as garbage with no error (the enable inverter's output at -4.8e25 V at ss, bias
-         # point 20 of 24, 2026-12-23), and the park device's noise with it.  1 TOhm to ground
-         # on every node (rshunt, noiseless) moves a switch node's level by under 0.1 mV;
-         # OP_NODES are checked at every point (noise_op_check).
-         ".option sparse rshunt=1e12", "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+         # leakage, GOhm): from ngspice's own first guess the operating point at some bias
+         # points came out as garbage with no error (the enable inverter's output at -4.8e25 V
+         # at ss, bias point 20 of 24, 2026-12-23; a 1 TOhm rshunt on every node mended that
+         # point and not point 19 of the next run), and the park device's noise with it.  A
+         # nodeset of the nodes that en high fixes (OP_NODES) mended both; every point's
+         # operating point is checked (noise_op_check).
+         ".option sparse",
+         ".nodeset " + " ".join(f"v(xs.{n})={'{vdd}' if n in ('xpp', 'xpn') else '0'}"
+                                for n in OP_NODES),
+         "Vdd vdd 0 {vdd}", "Vss vss 0 0",
          f"Vinp inp 0 dc {v0[0]:.6g}", f"Vinn inn 0 dc {v0[1]:.6g}",
          f"Vop outp 0 dc {v0[2]:.6g} ac 1", f"Von outn 0 dc {v0[3]:.6g}"]
     for n, v in zip(ins, lv):

@@ -16,10 +16,12 @@ inverter's output at -4.8e25 V and the tristate source node xpp at -2.3e25 V (ng
 same bias point with the previous dividers (a copy of the deck with the cell of 6e062ba) gave
 6.2e-24 A^2/Hz at most from any device.
 
-Fix: `.option rshunt=1e12` in the noise deck (1 TOhm to ground on every node, noiseless; the
-band6 cell's node moved from 0.10787 to 0.10783 V at that point), and every bias point's
-operating point is written (OP_NODES: the enable inverter's output and the four tristate
-source nodes) and checked within 0.1 V of the rails before its noise is used
-(noise_op_check, tests/test_blocks.py), so a garbage point fails the bench instead of
-entering the estimate.  The same point with the shunt: the enable output at 3.7 uV, the
-largest source 1.4e-23 A^2/Hz (the main nmos).
+Fix: a `.nodeset` in the noise deck of the nodes that en high fixes (OP_NODES: the enable
+inverter's output at vss, the pmos enable devices' sources at vdd, the nmos ones' at vss), and
+every bias point's operating point written and checked within 0.1 V of the rails before its
+noise is used (noise_op_check, tests/test_blocks.py), so a garbage point fails the bench
+instead of entering the estimate.  Tried first: `.option rshunt=1e12` (1 TOhm to ground on
+every node) mended point 20 of that run (the enable output at 3.7 uV, the largest source
+1.4e-23 A^2/Hz, the main nmos), but the next run on d62c48b stopped on the check at point 19
+(enb 5.3 V, xpp -5.6e12 V); with the nodeset, with or without the shunt, all 24 points of
+that run's deck came out within the rails (a copy of the deck run by hand, 2026-12-23).
