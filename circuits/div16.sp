@@ -14,12 +14,18 @@
 *
 * The delay d from the launching ck edge to fb's rise: the loop's aligned start puts its first
 * feedback edge d after the 8th ck edge, so the start's error can only lie in (d - T, d]
-* (T = 250 ps, the DCO period), and the loop bench's aim (+30 ps, and 60 ps inside either end
-* of that range) needs d of at least 91 ps (the model's reachable range at ff_0p735_0c with
-* d = 90 ps tops out at 88.8 ps) and, for the aim to stay at +30 ps, at most 220 ps. The
-* ripple's delay spreads 2.0 to 2.9 times from ff at the stated wire loads to ss at doubled
-* ones, so the sizes are chosen for a small spread and a d inside that window at every corner
-* at both loads (table in docs/div16.md, sizing/size_div16.py --delay, candidate "c44").
+* (T = 250 ps, the DCO period). The loop bench aims the model's first error at its start error
+* (+20 ps) less its start bias (the transistors' first error less the model's: 21.5 / 25.8 /
+* 19.7 ps at tt / ss / ff) and keeps the aim 60 ps (its start margin) inside the range it finds
+* over 24 ring phases, T/24 = 10.4 ps apart, whose top lies up to 10.4 ps under d as the ring's
+* start delay falls against that grid. So d needs at least 80 ps less the start bias plus that
+* sampling loss: 71.2 / 69.7 / 63.6 ps at ff / tt / ss for the worst phase (60.7 ps at ff with
+* the ring's present start delay); and, for the aim to stay at +20 ps, at most one period less
+* the margin, the grid step and the bias, +20 ps: 180.3 / 178.9 / 172.7 ps (model terms; the
+* loop deck's d is 1.2 to 2.1 ps above the characterisation's). The ripple's delay spreads
+* 2.3 times from ff at the stated wire loads to ss at doubled ones even in slvt, against a
+* window of 2.4, so a small delay of low spread (below) puts d inside it at every corner at
+* both loads (the divider's design notes, "Delay"; the delay sweep's candidate "c8").
 *
 * Ports:
 *   ck    in   clock, the phase-bus node q0 (4.0 GHz), driven by a phbuf. High while the ring
@@ -75,14 +81,19 @@
 *   not rstb) and the five reset devices, all rvt nfin 1: they only set nodes that nothing
 *   else drives while ck is high, so they fight nothing when reset is taken with ck high,
 *   and their one-fin drains are the least load added to the nodes they hold.
-*   Delay: Nd1 (slvt nfin 1) drives the gate capacitor Ncn/Ncp (rvt nmos and pmos, nfin 44
+*   Delay: Nd1 (slvt nfin 1) drives the gate capacitor Ncn/Ncp (rvt nmos and pmos, nfin 8
 *   each, source, drain and bulk on their rail) and Nd2 (slvt nfin 2) restores the edge.
-*   Without it the slvt ripple is too fast at ff with the stated loads (d 66.6 ps, below the
-*   91 ps the start's aim needs); a device capacitor is moved by neither the wire scale nor
-*   cscale, so this delay spreads least between the corners (1.4 times from ff to ss, against
-*   2.6 for two more plain slvt inverters: candidates p2, p4, c44). 44 fins: d at ff with the
-*   stated loads 102.9 ps (11 ps above 91; 32 fins gave 93.8 ps) and at ss with doubled loads
-*   203.0 ps.
+*   Without it (q4 straight into the output pair, candidate "nopad") d at ff with the stated
+*   loads is 59.9 ps (about 62 ps in the loop's deck), 1.3 ps above the 60.7 ps the start's
+*   aim needs with the ring's present start delay and 9 ps under its 71.2 ps for the worst
+*   phase of the aim's grid, which a change of the ring's start delay can bring; slower
+*   ripple devices (lvt on the rising path, "nlvt") reach 69.2 ps at ff but 166.5 ps at ss
+*   with doubled loads, the wider spread of lvt. A device capacitor is moved by neither the
+*   wire scale nor cscale, so this delay spreads least between the corners (1.4 times from
+*   ff to ss). 8 fins: d 74.5 ps at ff with the stated loads (about 5 ps above 71.2 in the
+*   loop's deck) and 164.2 ps at ss with doubled loads (about 7 ps under 172.7); 12 fins gave
+*   77.9 / 168.8 ps, and the 44 fins sized for the earlier aim 102.9 / 203.0 ps, above the
+*   present upper bound at ss with doubled loads.
 *   Output pair, slvt: No2/No3 nfin 4 drive the bbpd's inputs (one nfin-1 inverter a side, see
 *   circuits/bbpd.sp), the logic's pin or its dummy and three wire loads (the cell's and the
 *   loop's 2x); No1 and the transmission gate nfin 2 are matched to each other so that the
@@ -187,8 +198,8 @@ Cw_s4nq s4nq vss {wires*cwire*cscale}
 Nd1p qd q4 vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Nd1n qd q4 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_qd qd vss {wires*cwire*cscale}
-Ncn vss qd vss vss nmos_rvt l=20n nfin=44 adej=6.415e-14 asej=6.415e-14 pdej=4.752e-06 psej=4.752e-06
-Ncp vdd qd vdd vdd pmos_rvt l=20n nfin=44 adej=6.415e-14 asej=6.415e-14 pdej=4.752e-06 psej=4.752e-06
+Ncn vss qd vss vss nmos_rvt l=20n nfin=8 adej=1.166e-14 asej=1.166e-14 pdej=8.64e-07 psej=8.64e-07
+Ncp vdd qd vdd vdd pmos_rvt l=20n nfin=8 adej=1.166e-14 asej=1.166e-14 pdej=8.64e-07 psej=8.64e-07
 Nd2p q4d qd vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Nd2n q4d qd vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_q4d q4d vss {wires*cwire*cscale}

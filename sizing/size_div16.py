@@ -199,6 +199,30 @@ DELAY_CANDIDATES = {
     "c32": _delay([(1, "slvt"), (2, "slvt")], {0: 32}),
     "c44": _delay([(1, "slvt"), (2, "slvt")], {0: 44}),
     "c2x16": _delay([(1, "slvt"), (2, "slvt")] * 2, {0: 16, 2: 16}),
+    "c12": _delay([(1, "slvt"), (2, "slvt")], {0: 12}),
+    # for the loop bench's start aim at +20 ps less its start bias (the divider's design notes,
+    # "Delay"):
+    # c44 without its delay (q4 straight into the output pair; stage 4's n2 kept rvt, the hold
+    # of its floating node in the park), and ways to slow that ripple without a delay stage:
+    # lvt on the rising path (every stage, stages 2 and 3, the output pmos p4 alone) and the
+    # output pair's first inverter and gate at one fin driving larger output inverters
+    "nopad": _slvt(dict(_OUT), dict(n2=2, n3=(2, "slvt"), p4=(2, "slvt"))),
+    "nlvt": (st(n2=(2, "lvt"), n3=(1, "lvt"), p4=(2, "lvt")),
+             st(n2=(2, "lvt"), n3=(2, "lvt"), p4=(2, "lvt")),
+             st(n2=(2, "lvt"), n3=(2, "lvt"), p4=(2, "lvt")), dict(_OUT),
+             st(n2=2, n3=(2, "lvt"), p4=(2, "lvt"))),
+    "nlvt23": (st(**_S1), st(n2=(2, "lvt"), n3=(2, "lvt"), p4=(2, "lvt")),
+               st(n2=(2, "lvt"), n3=(2, "lvt"), p4=(2, "lvt")), dict(_OUT),
+               st(n2=2, n3=(2, "lvt"), p4=(2, "lvt"))),
+    "np4lvt": (st(**dict(_S1, p4=(2, "lvt"))), st(**dict(_S23, p4=(2, "lvt"))),
+               st(**dict(_S23, p4=(2, "lvt"))), dict(_OUT),
+               st(n2=2, n3=(2, "slvt"), p4=(2, "lvt"))),
+    "no1": _slvt(dict(_OUT, o1=(1, "slvt"), tg=(1, "slvt")),
+                 dict(n2=2, n3=(2, "slvt"), p4=(2, "slvt"))),
+    "oB": _slvt(dict(o1=(1, "slvt"), o2=(8, "slvt"), tg=(1, "slvt"), k=(2, "slvt")),
+                dict(n2=2, n3=(2, "slvt"), p4=(2, "slvt"))),
+    "oE": _slvt(dict(o1=(1, "slvt"), o2=(16, "slvt"), tg=(1, "slvt"), k=(4, "slvt")),
+                dict(n2=2, n3=(2, "slvt"), p4=(2, "slvt"))),
     "s1": (st(**_ONE), st(**_ONE), st(**_ONE), dict(o1=(1, "slvt"), o2=(2, "slvt"), tg=1, k=1)),
     "s1o": (st(**_ONE), st(**_ONE), st(**_ONE), dict(o1=2, o2=4, tg=2, k=2)),
 }
