@@ -13,7 +13,7 @@ arguments, a callback's error raised by the shim, wrong expectations that must f
 deliberate bugs patched into a copy of the code that the checks must catch.
 
 Standby (asrota_standby, asrota_wake): a wake at each corner's table at four seeds (the stored
-point kept: no band search, lol and STATUS.fallback 0; one seed at ss is a listed miss, below);
+point kept: no band search, lol and STATUS.fallback 0; no listed miss since the tables of 2026-12-23, below);
 a wake after the DCO's table moved in standby by its fine range and a band step, up and down
 (the fallback's band search and its lock, fell_back 1); RATIO written just before standby (the
 code lands whole through the divider's reset and is fc after the wake) and in standby (held,
@@ -71,19 +71,18 @@ STANDBY_CALLS = 30           # asrota_standby calls that keep a standby (3 acces
 
 def started_shim(p, seed):
     """Powered up and locked (rc OK, lock claimed); the claim's own checks are the power-up
-    cases' (check_lock), one seed of which misses them (test_power_up_claim_listed_miss)."""
+    cases' (check_lock); test_power_up_claim_tt_seed_13 runs them on one of these seeds."""
     s = shim.Shim(p, seed=seed)
     rc, rep = s.power_up()
     assert rc == shim.OK and rep["locked"] == 1 and rep["searched"] == 1
     return s
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the power-up claim at tt seed 13 rests "
-                   "on a detector error of 20.8 ps, over the lock rows' 20 ps")
-def test_power_up_claim_listed_miss(tables):
+def test_power_up_claim_tt_seed_13(tables):
     """The power-up at the typical table with seed 13 (the first start of the standby case
-    seed_of(tt, 12)): the lock is claimed over a window whose detector error reaches 20.8 ps
-    (the claim's rule, documented from seeds 1 to 30's power-ups, misses here)."""
+    seed_of(tt, 12)) meets the checks of a lock.  A listed miss on the block tables of
+    2026-12-22 (its claim window's detector error reached 20.8 ps, over the lock rows' 20 ps);
+    met on those of 2026-12-23 (div16's delay 97.8 ps at tt, from 129.5)."""
     s = shim.Shim(tables["tt_0p70_25c"], seed=13)
     rc, rep = s.power_up()
     shim.check_lock(s, rc, rep)
@@ -536,14 +535,15 @@ def test_report_prints_every_case(capsys):
 
 # ---- standby and wake --------------------------------------------------------------------
 WAKE_CASES = (9, 10, 11, 12)
-# The listed miss: since the wake restarts the gear at its first stage (the gains of a first
-# lock, max(GAIN, GAINACQ >> 1) = 96 / 127; docs/failures/wake-at-tracking-gains.md) every
-# wake of these cases claims lock without a fallback, and at ss with this seed the claim's
-# window holds a detector error of 20.1 ps, over the 20 ps that the checks of a lock allow
-# (the first stage's limit cycle; the gains then halve a lock window at a time).  The power-up
-# claim at tt seed 13 is the same kind of miss (its test above).  Before the gear's restart,
-# at the tracking gains, case 10 at ss fell back instead (4 of 8 seeds at ss, 2026-12-22).
-WAKE_MISSES = {("ss_0p665_100c", 9)}
+# The listed misses: none.  Since the wake restarts the gear at its first stage (the gains of
+# a first lock, max(GAIN, GAINACQ >> 1) = 96 / 127; docs/failures/wake-at-tracking-gains.md)
+# every wake of these cases claims lock without a fallback.  On the block tables of 2026-12-22
+# the claim's window at ss with case 9 held a detector error of 20.1 ps, over the 20 ps that
+# the checks of a lock allow (the first stage's limit cycle; the gains then halve a lock
+# window at a time), a listed miss; on those of 2026-12-23 (div16's delay 131.4 ps at ss, from
+# 169.6) it meets them.  Before the gear's restart, at the tracking gains, case 10 at ss fell
+# back instead (4 of 8 seeds at ss, 2026-12-22).
+WAKE_MISSES = set()
 
 
 def _wake_params():

@@ -4,9 +4,15 @@ where the stored point holds and where the DCO's table moved by more than a band
 standby, the targets, the bench's printing, and missing or garbled input.
 
 The stand-in parameter set is tests/cases/blocks_tt_0p70_25c.json with the ring's start delay
-198 ps longer (STANDIN_DELAY_S), so that the aligned restart's first feedback edge lands
-about 1 ps from the reference edge, and the model's noise off: a case where the stored point
-holds.  With the table's own parameters (the model bench's run) the wake falls back at every
+481 ps longer (STANDIN_DELAY_S), so that the aligned restart's first feedback edge lands
+about 2 ps from the reference edge, and the model's noise off: a case where the stored point
+holds.  The start delay moves the whole run before the standby too, so the first error
+scatters by about 3 ps about its one-for-one trend and the delta-sigma bit at the restart
+changes with it: the delay is a point of a scan (0.25 ps steps, -35 to 740 ps, on the table of
+2026-12-23) at which the restart's codes equal the held ones and a 10 ps move of the start
+moves the first error by 10 ps within 0.5 ps, and such points are isolated (three in the
+scan).  It follows the table: 198 ps on the table of 2026-12-22 (div16's delay 129.5 ps there,
+97.8 ps since).  With the table's own parameters (the model bench's run) the wake falls back at every
 corner: test_wake_at_tt_meets_its_targets is a listed miss (docs/model.md, "Standby and
 wake")."""
 import dataclasses
@@ -27,7 +33,7 @@ from test_model_standin import StandinLogic  # noqa: E402
 
 TT = ROOT / "tests" / "cases" / "blocks_tt_0p70_25c.json"
 T = 4e-9
-STANDIN_DELAY_S = 198e-12       # added to the tt table's start delay (module docstring)
+STANDIN_DELAY_S = 481e-12       # added to the tt table's start delay (module docstring)
 S = rm.STATE
 
 

@@ -238,8 +238,9 @@ Tests (tests/test_model_wake.py): the figures at known cycles of a hand-made rec
 before RUN not taken, the lock flag's last rise, the frequency error of a slow and of a fast
 ring, trials of a fallback's search and of a correction, no lock at the end), garbled records
 and arguments failing; the twin's wake on a stand-in set (the tt table with the ring's start
-delay 198 ps longer, so that the first feedback edge lands about 1 ps from the reference
-edge; noise off): no trial, no fallback, lock in 144 ns (within 178), the frequency error that
+delay 481 ps longer, 198 ps on the table before div16's delay of 8 fins, so that the first
+feedback edge lands about 2 ps from the reference edge; noise off; a point of a scan, since
+the first error scatters about 3 ps about its trend with the start delay): no trial, no fallback, lock in 144 ns (within 178), the frequency error that
 of the held codes' period exactly, the sequencer's counts (+1, +4, +5); its first error moving
 by ±10 ps with the start delay; the DCO's table moved 8 ps either way in standby (more than
 three bands): fallback 1, 8 trials, the frequency error −3.1 / +3.3 % (the moved period's,
