@@ -162,9 +162,10 @@ on f56649a); what was done to shorten it: docs/failures/ci-over-time.md.
   (STATUS[13] fallback) when lol is set, ovf, the integrator pins, or four claim windows pass
   without the lock.  STATUS.state is 4 bits ([7:4]; HOLD 8, STANDBY 9), the gear moved to
   STATUS[11], STATUS[12] says standby; the twin follows the RTL edge for edge (known answers on
-  both); the bring-up code has asrota_standby and asrota_wake (docs/firmware.md; one listed
-  miss: at ss, case 9, the wake's claim window holds 20.1 ps of detector error against the
-  checks' 20 ps, in the gear's first stage).
+  both); the bring-up code has asrota_standby and asrota_wake (docs/firmware.md; every case
+  met on the block tables of 2026-12-23, where the wake at ss with case 9, whose claim window
+  held 20.1 ps of detector error against the checks' 20 ps, was a listed miss on those of
+  2026-12-22).
 - Standby's rows (signoff/asrota.toml, project rows): the model bench's wake at every corner
   (model_wake_lock at most 178 ns, 50 ns plus the two claim windows; model_wake_freq within
   0.1 %; no trial and no fallback) and the logic bench's standby cases (logic_wake_lock at most
@@ -251,7 +252,8 @@ signoff/pending holds every row not yet met and every part not yet built, each w
 reason: the divider bench's first-period goal (3.7163 ps at ss against its 2 ps in the CI run
 on f56649a, above); at 2x, the divider at ss (ratio_period, ratio_count and
 ratio_change_phase gave no figure at ss with every wire load doubled, three attempts
-recorded); div16's retiming, or a start aim without its padded delay.  Standby and the start
+recorded); div16's retiming (its output delay, a gate capacitor of 8 fins a side, is there
+for the loop bench's start aim alone).  Standby and the start
 from stored codes are built (above) and left the list.  While any stands there, no release is
 cut.
 

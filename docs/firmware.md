@@ -136,18 +136,21 @@ below, run of the commit named there):
   the DCO stopped); wrong expectations that must fail; two deliberate bugs (standby reported at
   HOLD; the fallback read before the wait).
 
-**Listed misses** (strict xfail in tests/test_firmware.py, so that a change that meets them
-shows): the wake at ss with case 9 (seed 20) claims lock without a fallback over a window whose
-detector error reaches 20.1 ps, over the lock rows' 20 ps: since the wake restarts the gear at
-its first stage (max(GAIN, GAINACQ >> 1) = 96 / 127, halving a lock window at a time; the
-logic's choice, docs/failures/wake-at-tracking-gains.md), the claim comes in the first stage's
-limit cycle.  Before that restart, at the tracking gains, the wake at ss with case 10 fell back
-to a band search (the first detector error of about 100 ps pulled in too slowly for the 4 claim
-windows; 4 of 8 seeds at ss in a design run of 2026-12-22); with it every wake case locks
-without a fallback.  And the power-up at tt with seed 13 (the first start of wake case 12) claims lock
-over a window whose detector error reaches 20.8 ps, over the lock rows' 20 ps: the claim rule
-(above) misses at a seed outside the 30 power-ups it was set on; the standby cases take their
-start as locked from the code's result (rc and the claim), not from `check_lock`.
+**Listed misses**: none since the block tables of 2026-12-23 (written again with div16's
+delay of 8 fins, its d 97.8 / 131.4 / 76.5 ps at tt / ss / ff against 129.5 / 169.6 / 105.0).
+On the tables of 2026-12-22 there were two (strict xfail in tests/test_firmware.py, so that a
+change that meets them shows), both claims over a window whose detector error reached just
+over the lock rows' 20 ps: the wake at ss with case 9 (seed 20), 20.1 ps, since the wake
+restarts the gear at its first stage (max(GAIN, GAINACQ >> 1) = 96 / 127, halving a lock
+window at a time; the logic's choice, docs/failures/wake-at-tracking-gains.md) and the claim
+came in the first stage's limit cycle; and the power-up at tt with seed 13 (the first start of
+wake case 12), 20.8 ps, the claim rule (above) missing at a seed outside the 30 power-ups it
+was set on.  Both meet on the new tables (the start's phase moved with d); nothing in the
+code or the claim rule changed.  Before the gear's restart, at the tracking gains, the wake at
+ss with case 10 fell back to a band search (the first detector error of about 100 ps pulled
+in too slowly for the 4 claim windows; 4 of 8 seeds at ss in a design run of 2026-12-22);
+with it every wake case locks without a fallback.  The standby cases take their start as
+locked from the code's result (rc and the claim), not from `check_lock`.
 
 ## The shim
 
@@ -211,9 +214,70 @@ on a loaded machine).
 Printed by `python3 firmware/report.py` (the cases and seeds of tests/test_firmware.py, their
 verdicts from the same checks); source: model and logic twin, no transistor, no RTL
 simulation and no layout figure.  The block tables are the model bench's block runs on the
-schematics (tests/cases/blocks_<corner>.json, written again 2026-12-22 23:09 to 23:15 UTC
-from the tree of b84ff1c, every parameter as on 1588f5f's of 09:37 to 09:58 UTC), loaded as the logic bench loads them: the DCO anchored at
-the lock code each table records (model.dco.at_lock_code, since d4befa6).
+schematics (tests/cases/blocks_<corner>.json, written again 2026-12-23 07:05 to 07:16 UTC on
+e2f2ac0, div16 with its delay of 8 fins), loaded as the logic bench loads them: the DCO
+anchored at the lock code each table records (model.dco.at_lock_code, since d4befa6).
+
+Run 2026-12-23 07:42 UTC, commit 7d15a61, 5.9 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases with the DCO anchored at their recorded lock codes (logic_loop.load_table).
+
+| corner | case | verdict | result (counts in accesses, 4 ns each) |
+|---|---|---|---|
+| tt_0p70_25c | power-up, band search, lock | met | claim 300 after enable (1.20 us), band 53, word 22.39 |
+| tt_0p70_25c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 400 accesses; fabric periods by the divider equation |
+| tt_0p70_25c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
+| tt_0p70_25c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 54 to 56, relock 296 |
+| tt_0p70_25c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 53 to 50, relock 300 |
+| tt_0p70_25c | ring dead at its first start | met | logic retries 1, restarts 0, claim 441 |
+| tt_0p70_25c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 584 |
+| tt_0p70_25c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 336 accesses, no lock |
+| tt_0p70_25c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 585 accesses, no lock |
+| tt_0p70_25c | wake at the stored point, case 9 | met | claim 181 after the wake write, band 53 to 53, fell_back 0, search 0 |
+| tt_0p70_25c | wake at the stored point, case 10 | met | claim 181 after the wake write, band 54 to 54, fell_back 0, search 0 |
+| tt_0p70_25c | wake at the stored point, case 11 | met | claim 181 after the wake write, band 54 to 54, fell_back 0, search 0 |
+| tt_0p70_25c | wake at the stored point, case 12 | met | claim 181 after the wake write, band 53 to 53, fell_back 0, search 0 |
+| tt_0p70_25c | wake after a drift of +8.60 ps in standby | met | fell_back 1, band 53 to 50, claim 368 after the wake write |
+| tt_0p70_25c | wake after a drift of -8.60 ps in standby | met | fell_back 1, band 53 to 56, claim 364 after the wake write |
+| tt_0p70_25c | RATIO 0x38 written just before standby | met | the divider holds 0x38 after the wake, rc 0 |
+| ss_0p665_100c | power-up, band search, lock | met | claim 294 after enable (1.18 us), band 17, word 23.89 |
+| ss_0p665_100c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 400 accesses; fabric periods by the divider equation |
+| ss_0p665_100c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
+| ss_0p665_100c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 17 to 20, relock 312 |
+| ss_0p665_100c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 18 to 16, relock 326 |
+| ss_0p665_100c | ring dead at its first start | met | logic retries 1, restarts 0, claim 435 |
+| ss_0p665_100c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 578 |
+| ss_0p665_100c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 339 accesses, no lock |
+| ss_0p665_100c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 530 accesses, no lock |
+| ss_0p665_100c | wake at the stored point, case 9 | met | claim 181 after the wake write, band 17 to 17, fell_back 0, search 0 |
+| ss_0p665_100c | wake at the stored point, case 10 | met | claim 181 after the wake write, band 18 to 18, fell_back 0, search 0 |
+| ss_0p665_100c | wake at the stored point, case 11 | met | claim 181 after the wake write, band 17 to 17, fell_back 0, search 0 |
+| ss_0p665_100c | wake at the stored point, case 12 | met | claim 181 after the wake write, band 18 to 18, fell_back 0, search 0 |
+| ss_0p665_100c | wake after a drift of +13.08 ps in standby | met | fell_back 1, band 17 to 14, claim 358 after the wake write |
+| ss_0p665_100c | wake after a drift of -13.08 ps in standby | met | fell_back 1, band 18 to 21, claim 363 after the wake write |
+| ss_0p665_100c | RATIO 0x38 written just before standby | met | the divider holds 0x38 after the wake, rc 0 |
+| ff_0p735_0c | power-up, band search, lock | met | claim 306 after enable (1.22 us), band 104, word 20.69 |
+| ff_0p735_0c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 400 accesses; fabric periods by the divider equation |
+| ff_0p735_0c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
+| ff_0p735_0c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 104 to 108, relock 302 |
+| ff_0p735_0c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 104 to 100, relock 320 |
+| ff_0p735_0c | ring dead at its first start | met | logic retries 1, restarts 0, claim 447 |
+| ff_0p735_0c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 590 |
+| ff_0p735_0c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 333 accesses, no lock |
+| ff_0p735_0c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 603 accesses, no lock |
+| ff_0p735_0c | wake at the stored point, case 9 | met | claim 181 after the wake write, band 104 to 104, fell_back 0, search 0 |
+| ff_0p735_0c | wake at the stored point, case 10 | met | claim 181 after the wake write, band 104 to 104, fell_back 0, search 0 |
+| ff_0p735_0c | wake at the stored point, case 11 | met | claim 181 after the wake write, band 104 to 104, fell_back 0, search 0 |
+| ff_0p735_0c | wake at the stored point, case 12 | met | claim 181 after the wake write, band 104 to 104, fell_back 0, search 0 |
+| ff_0p735_0c | wake after a drift of +5.53 ps in standby | met | fell_back 1, band 104 to 101, claim 391 after the wake write |
+| ff_0p735_0c | wake after a drift of -5.53 ps in standby | met | fell_back 1, band 104 to 108, claim 372 after the wake write |
+| ff_0p735_0c | RATIO 0x38 written just before standby | met | the divider holds 0x38 after the wake, rc 0 |
+
+Every row met.  Against the run before (the tables of 2026-12-22, below): the two listed
+misses met (ss, wake case 9; and the tt power-up of seed 13, which is not a row here); the
+other rows met as before, with other bands and counts where the start's phase moved the
+search or the relock (bands one apart at most; ss's power-up word 23.89 units in place of
+25.20, its +3 % relock 312 accesses in place of 296 and to band 20 in place of 19; ff's -3 %
+relock 320 in place of 306, its range-below run 603 accesses in place of 639, its +5.53 ps
+drift's claim 391 in place of 375).  The run before:
 
 Run 2026-12-22 22:23 UTC, commit f2a85d0, 8.8 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases with the DCO anchored at their recorded lock codes (logic_loop.load_table).
 
