@@ -116,8 +116,15 @@ START_ERROR = 20e-12    # the start's phase error at the detector (feedback late
                         # reference phase step of the settling figures.  After the preset
                         # start's divider restart the first feedback edge comes 8 DCO edges
                         # after the release edge plus div16's delay d, so the error can only lie
-                        # in (d - T_dco, d]: d is 103 to 203 ps over the corners and both wire
-                        # loads (docs/div16.md), and +20 ps is in reach at every one
+                        # in (d - T_dco, d].  With START_BIAS and START_MARGIN (below) and the
+                        # 24 phases of aim_start, whose top lies up to T_dco/24 = 10.4 ps under
+                        # d, the aim needs d of at least START_ERROR - START_BIAS + START_MARGIN
+                        # plus that loss (63.6 / 69.7 / 71.2 ps at ss / tt / ff for the worst
+                        # phase) and stays at START_ERROR - START_BIAS while d is at most
+                        # T_dco - T_dco/24 - START_MARGIN + START_ERROR - START_BIAS (172.7 /
+                        # 178.9 / 180.3 ps; above it the aim rises); d is 74 to 164 ps over the
+                        # corners and both wire loads (the divider's design notes, "Delay";
+                        # sizing/div16_bounds.py prints the bounds)
 START_BIAS = {"tt": 21.5e-12, "ss": 25.8e-12, "ff": 19.7e-12}
                         # the transistors' first error less the model's prediction of it, by
                         # process: +21.6 / +25.9 / +19.8 ps at tt / ss / ff in the CI run on

@@ -14,7 +14,8 @@ Design (61 transistors, l = 20 nm; sizes and their reasons in the cell's header)
   stage 4 a pull-down on its latch node and a pull-up (pmos, gate rstb) on its precharged node
   (q4 = 0, its clock q3 held high by stage 3's reset): 7 devices, rvt nfin 1;
 - a delay from q4 to q4d: an slvt inverter of nfin 1 loaded by a gate capacitor (rvt nmos and
-  pmos of 44 fins each, on their rails) and an slvt inverter of nfin 2: 6 devices;
+  pmos of 8 fins each, on their rails) and an slvt inverter of nfin 2: 6 devices (the
+  loop bench's start aim needs it at ff, below);
 - output pair, slvt: fb = q4d through two inverters (nfin 2, nfin 4), fbb = q4d through an
   always-on transmission gate (nfin 2) and an inverter (nfin 4), two cross-coupled inverters
   (nfin 2) between fb and fbb: 12 devices.
@@ -26,21 +27,100 @@ Design (61 transistors, l = 20 nm; sizes and their reasons in the cell's header)
 ## Delay
 d is the time from the ck rising edge that launches fb's rise to that rise.  After the loop's
 aligned start (next section) the first feedback edge comes d after the 8th ck edge, so the
-start's phase error at the detector can only lie in (d - T, d], T = 250 ps the DCO period, and
-the loop bench aims it at +30 ps, kept 60 ps inside either end of that range (benches/loop.py
-aim_start; the failure note on the loop's start error that wrapped by one DCO period).  Two
-bounds on d follow, at every corner at both wire loads:
-- d at least about 91 ps: the top of the range must be 60 ps above +30 ps.  With the model's
-  parameters of an ff loop run of 2026-12-20 12:19 (the loop bench at ff_0p735_0c, stated loads;
-  only its d replaced, in `benches/loop.py` aim_start), d = 95 ps gave a reachable range
-  of -146.1 to 93.8 ps and d = 90 ps one up to 88.8 ps, where the bench stops ("no start in
-  reach"); 
-- d at most 220 ps for the aim to stay at +30 ps (above it the aim is d - 190 ps); with d above
-  T it wraps, as at ss with doubled loads before this design (346 ps: aim about +156 ps, start
-  192 ps late, the lock flag at 306 ns; docs/failures/div16-delay-over-a-period.md).
+start's phase error at the detector can only lie in (d - T, d], T = 250 ps the DCO period.
 
-That window is 2.4 times wide; an rvt ripple at nfin 1 spread 2.9 times (ff 1x to ss 2x) and
-rvt sizes of two and three fins 2.5 to 2.6 times.  The design takes its speed from slvt on the
+### The bounds that the loop bench's start aim sets
+The loop bench (benches/loop.py aim_start) runs the model's start at 24 phases of the ring,
+T/24 = 10.42 ps apart, takes the lowest and the highest first error they give (lo, hi) and
+aims the model at START_ERROR - START_BIAS: +20 ps less 21.5 / 25.8 / 19.7 ps at tt / ss / ff,
+the amount by which the transistors' first error has come out later than the model's.  It
+aims at lo + START_MARGIN instead where that is higher, and stops ("no start in reach") where
+the aim lies above hi - START_MARGIN.  START_MARGIN, 60 ps, keeps the release of the divider's
+reset away from a q0 edge: at either end of the range the release meets an edge of the ring,
+and there the transistors' release (the logic output's bridge and RC, the reset taken on q0;
+not in the model) can catch one edge more or less than the model's, and the error wraps by T.
+At ss the transistors' lower end lay 29 to 64 ps above the model's, and an aim 33 ps above the
+model's lower end wrapped to +284 ps (the failure note "Loop bench at ss: the start error came
+out one DCO period off the aim").
+
+The model's first error rises one for one with the ring's phase and wraps by T, so it lies in
+(d + c - T, d + c], c a small constant of the model's other blocks, and the 24 phases find a
+top hi = d + c - g, g between 0 and T/24 as the wrap falls against their grid (g is set by the
+ring's start delay, its period and the fine preset, so it moves with any change of the DCO).
+Two bounds follow, in the model's terms (d as the loop's block runs measure it in the loop's
+deck, 1.2 to 2.1 ps above the characterisation's: 76.5 against 74.5 ps at ff in the run below):
+- d at least START_ERROR - START_BIAS + START_MARGIN - c + g = 80 ps - START_BIAS - c + g;
+  below it the bench stops.
+- For the aim to stay at START_ERROR - START_BIAS, lo + START_MARGIN must not lie above it,
+  with lo = hi - (T - T/24): d at most T - T/24 - START_MARGIN + START_ERROR - START_BIAS -
+  c + g, one DCO period less the margin, the grid step and the start bias, plus START_ERROR.
+  Above it the bench does not stop, but the aim rises with d and the step of the settling
+  figures with it; with d above T the start wraps, as at ss with doubled loads before the slvt
+  ripple (346 ps: the start 192 ps late, the lock flag at 306 ns; the failure note "div16: its
+  delay exceeded one DCO period at ss with doubled wire loads").
+
+c from a sweep of 480 phases (`python3 sizing/div16_bounds.py`, model, 2026-12-23, on the block
+tables of tests/cases written on e2f2ac0 and the model bench's ff case with doubled loads of
+2026-12-21; c is the same at ff at both loads; no table at 2x at tt and ss, whose c is taken
+from 1x), in ps:
+
+| corner | START_BIAS | c | d at least (g = 0 / g = T/24) | d at most, the aim kept (g = 0 / T/24) |
+|---|---|---|---|---|
+| tt | 21.5 | -0.80 | 59.3 / **69.7** | **178.9** / 189.3 |
+| ss | 25.8 | +1.04 | 53.2 / **63.6** | **172.7** / 183.2 |
+| ff | 19.7 | -0.44 | 60.7 / **71.2** | **180.3** / 190.7 |
+
+A design must take the worst phase (bold): ff at the stated loads, the shortest d, against
+71.2 ps, and ss at doubled loads, the longest, against 172.7 ps, a window 2.43 times wide.
+The ff loop run below met g = 9.5 ps (reachable -173.0 to 66.5 ps with d = 76.5 ps), with the
+same ring start delay as the ff table (42.54 ps) and the fine preset of 4.000 GHz.
+
+The earlier aim (+30 ps at every corner, no start bias, the same margin) needed d of about 91
+to 220 ps, and the cell of 44 fins a side was sized for it (next sections but one).  Against
+the present bounds its d at ss with doubled loads, 203.0 ps (203.5 ps in the loop's block run
+of 2026-12-20), lies 31 ps above 172.7 ps, where the aim rises by 20 to 31 ps (a start of about
++40 to +51 ps on transistors).
+
+### The sweep for the present aim
+Delay sweep of 2026-12-23 06:44 to 06:53 UTC (`python3 sizing/size_div16.py --delay NAME...
+--corners ... --wires ...`, the candidates as committed in e2f2ac0, the benches of 6e062ba;
+schematic, through the characterisation's aligned start with the loop's drive and loads;
+start count 8 in every run), d in ps:
+
+| candidate | what | ff 1x | ss 1x | tt 1x | ff 2x | ss 2x | tt 2x | ss 2x / ff 1x |
+|---|---|---|---|---|---|---|---|---|
+| nopad | the 44-fin cell without its delay: q4 straight into the output pair | 59.9 | 107.4 | 78.3 | 71.6 | 137.1 | 96.9 | 2.29 |
+| no1 | nopad, No1 and the transmission gate at nfin 1 | 60.2 | | | | 138.6 | | 2.30 |
+| np4lvt | nopad, Np4 lvt in every stage | 64.7 | | | | 152.7 | | 2.36 |
+| nlvt23 | nopad, the rising path of stages 2 and 3 lvt | 66.6 | | | | 158.8 | | 2.38 |
+| nlvt | nopad, the rising path of every stage lvt (Nn2_4 rvt) | 69.2 | | | | 166.5 | | 2.41 |
+| oB | no1 with No2/No3 at nfin 8 | 63.4 | | | | 141.0 | | 2.22 |
+| oE | no1 with No2/No3 at nfin 16, Nk1/Nk2 nfin 4 | 72.6 | | | | 153.0 | | 2.11 |
+| **c8** | the delay with a gate capacitor of 8 fins a side (the cell) | **74.5** | **130.2** | **96.0** | **87.9** | **164.2** | **117.2** | **2.20** |
+| c12 | the same, 12 fins | 77.9 | | | | 168.8 | | 2.17 |
+
+Power at 4 GHz (the divider's own supply over fb's second period after the start), uW, ff / ss
+/ tt: nopad 5.95 / 5.23 / 5.39 with the stated loads and 7.48 / 6.88 / 7.00 doubled; c8 6.02 /
+5.24 / 5.45 and 7.56 / 6.92 / 7.07; oE 10.25 at ff (1x); the 44-fin cell 6.67 / 5.67 / 5.97 and
+8.21 / 7.35 / 7.56 (2026-12-20).
+
+Without the delay the cell does not fit: nopad's 59.9 ps at ff with the stated loads (about
+62 ps in the loop's deck) lies 9 ps under 71.2 ps and above the bound only where g is under
+about 1.3 ps.  At the phase that the ff loop run met, the model with that run's block
+parameters and d replaced (benches/loop.py aim_start) finds no start for d = 62 ps (reachable
+-187.5 to 52.1 ps) nor for 70 ps (up to 60.1 ps); with 74.5 ps it reaches 64.6 ps, 4.3 ps above
+the aim and its margin.  A slower ripple adds its delay with a wider spread: lvt on the rising
+path adds 3.2 times more at ss with doubled loads than at ff with the stated ones (nlvt reaches
+69.2 ps, still under 71.2, at 166.5 ps); larger output inverters add it as gate load with a
+smaller spread, but oE's nfin 16 pair draws 10.25 uW at ff against c8's 6.02.  The gate
+capacitor on an slvt inverter adds 14.6 ps at ff 1x and 27.1 ps at ss 2x (c8 less nopad, 1.9
+times): 8 fins put d 5.3 ps above 71.2 ps at ff (76.5 ps in the loop's block run) and 7 ps
+under 172.7 ps at ss with doubled loads (164.2 ps, about 165.4 in the loop's deck); 12 fins
+would leave 3 ps there.  Against the 44-fin cell the divider draws 0.52 uW less at tt.
+
+### The sweep for the earlier aim
+That window (91 to 220 ps) was 2.4 times wide; an rvt ripple at nfin 1 spread 2.9 times (ff 1x
+to ss 2x) and rvt sizes of two and three fins 2.5 to 2.6 times.  The design takes its speed from slvt on the
 rising path (the smallest spread of the sweep) and puts back the delay that ff then lacks in a
 device capacitor, whose delay neither the wire scale nor cscale moves (1.4 times from ff 1x to
 ss 2x).
@@ -63,7 +143,7 @@ phbuf drive and the loop's fb/fbb loads, below).  d in ps, start count 8 in ever
 | p4 | p2 with four inverters | 74.6 | 133.7 | 90.3 | 173.4 | 2.32 |
 | c16 | p2 with a gate capacitor of 16 fins a side on the first inverter's output | 81.1 | 139.2 | 94.6 | 173.3 | 2.14 |
 | c32 | the same, 32 fins | 93.8 | 156.1 | 107.3 | 190.5 | 2.03 |
-| **c44** | the same, 44 fins (the cell) | **102.9** | **168.4** | **116.6** | **203.0** | **1.97** |
+| c44 | the same, 44 fins (the cell from then to e2f2ac0) | 102.9 | 168.4 | 116.6 | 203.0 | 1.97 |
 
 c44 at tt: 127.7 ps (1x), 149.3 ps (2x).  Its power at 4 GHz (the divider's own supply, over
 fb's second period after the start): 5.97 / 5.67 / 6.67 uW at tt / ss / ff with the stated
@@ -88,18 +168,17 @@ Why sized and not retimed: retiming fb on the 4 GHz clock would set d by a flop 
 than by the ripple, but (1) a flop on q0 adds a clock load on the phase bus, whose other seven
 nodes carry dco_core's dummies for div16's present four fins (the phase-spacing row is
 measured with them); (2) sampled on ck's rising edge, d becomes a flop's delay, about 30 to 80
-ps, under the 91 ps the start's aim needs; (3) sampled on a falling edge, d = T/2 plus a
-flop's delay (about 155 to 210 ps) would sit inside the window at every corner, but q4 must
-then arrive between two falling edges of ck, 125 to 375 ps after its launching edge less the
-flop's setup and hold, at every corner and load: the ripple must still be sized into a window
-of about 2.6 times (the previous cell's q4 came 99 ps after its edge at ff 1x and 283 ps at ss
-2x, under that window's lower end at ff), so retiming moves the same sizing problem onto q4,
-adds a flop and its clock load on q0, and near the window's ends the flop's sampling at the
-start is the one-edge wrap the loop bench met.  A PLL designer retimes a ripple divider when
-its accumulated jitter or its latency's spread matters to the loop's noise; here d is a fixed
-latency inside a loop whose reference period is 16 times longer, and only its value at the
-start matters, so the ripple is sized into the window, with no new clock load on the bus.
-The project's pending row div16_retiming now records that choice.
+ps, under the 71 ps the start's aim needs at ff; (3) sampled on a falling edge, d = T/2 plus a
+flop's delay (about 155 to 210 ps) reaches above the 172.7 ps at which the aim rises at ss, and q4
+must then arrive between two falling edges of ck, 125 to 375 ps after its launching edge less
+the flop's setup and hold, at every corner and load: the ripple must still be sized into a
+window of about 2.6 times, so retiming moves the same sizing problem onto q4, adds a flop and
+its clock load on q0, and near the window's ends the flop's sampling at the start is the
+one-edge wrap the loop bench met.  A PLL designer retimes a ripple divider when its accumulated
+jitter or its latency's spread matters to the loop's noise; here d is a fixed latency inside a
+loop whose reference period is 16 times longer, and only its value at the start matters, so
+the ripple is sized into the window, with no new clock load on the bus.  The project's pending
+row div16_retiming records that choice and what still holds the delay.
 
 ## Aligned start
 The logic releases rstb while the ring is parked (ck = q0 static high), keeps it parked for one
@@ -129,8 +208,9 @@ with ck parked high; the frequency and 4 GHz points start ck 0.1 ns after rstb's
 start-count points 4 ns after it.  The count's launching edge is found by walking the ripple
 back from fb (fb <- q4 <- q3 <- q2 <- q1 <- ck), so that a d above one ck period is not
 counted as an edge (with d = 345 ps the last ck edge before fb was the 9th).
-Commands: `python3 benches/blocks/div16_char.py --wires 1` and `--wires 2`, run once each on
-2026-12-20 from 21:36 (5 min 27 s and 3 min 54 s wall; 4.7 and 3.6 CPU minutes).
+Commands: `python3 benches/blocks/div16_char.py --wires 1` and `--wires 2`, run once each,
+side by side, on commit e2f2ac0 (the cell of 8 fins a side), 2026-12-23 06:55 to 07:00 UTC
+(4.2 and 4.0 CPU minutes of ngspice).
 
 | figure | stated wire loads | doubled wire loads | corner |
 |---|---|---|---|
@@ -138,13 +218,13 @@ Commands: `python3 benches/blocks/div16_char.py --wires 1` and `--wires 2`, run 
 | the same | 8 | 8 | ss_0p665_100c |
 | the same | 8 | 8 | ff_0p735_0c |
 | the same, after ck ran 8 periods in reset (`start_count_tt_after_run`) | 8 | 8 | tt |
-| d: fb's first rise after the launching (8th) ck rising edge (`start_delay_ps_*`) | 127.7 ps | 149.3 ps | tt |
-| the same | 168.4 ps | 203.0 ps | ss |
-| the same | 102.9 ps | 116.6 ps | ff |
-| fb's first rise after ck's first fall | 2004 / 2045 / 1979 ps | 2026 / 2080 / 1993 ps | tt / ss / ff |
+| d: fb's first rise after the launching (8th) ck rising edge (`start_delay_ps_*`) | 96.0 ps | 117.2 ps | tt |
+| the same | 130.2 ps | 164.2 ps | ss |
+| the same | 74.5 ps | 87.9 ps | ff |
+| fb's first rise after ck's first fall | 1972 / 2007 / 1951 ps | 1994 / 2041 / 1964 ps | tt / ss / ff |
 | fb period after the first rise | 16.00 ck periods | 16.00 ck periods | tt, ss, ff |
-| fbb falling edge minus fb's first rising edge | -0.8 / -1.3 / -0.7 ps | -1.1 / -1.7 / -0.8 ps | tt / ss / ff |
-| floating low nodes during the 4 ns park: s1b, s2b, s3b / s4a (each starts below vss, left there by the reset devices' turn-off) | -17.1 to -9.4 mV / -22.7 to -22.4 mV | -13.9 to -8.8 mV / -17.2 to -17.0 mV | tt |
+| fbb falling edge minus fb's first rising edge | -1.1 / -1.6 / -0.8 ps | -1.3 / -2.0 / -1.0 ps | tt / ss / ff |
+| floating low nodes during the 4 ns park: s1b, s2b, s3b / s4a (each starts below vss, left there by the reset devices' turn-off) | -17.1 to -9.8 mV / -22.7 to -22.4 mV | -13.9 to -9.1 mV / -17.2 to -17.0 mV | tt |
 | the same | -14.3 to -0.2 mV / -19.3 to -14.0 mV | -11.4 to -0.9 mV / -14.1 to -10.6 mV | ss |
 | the same | -19.2 to -13.4 mV / -26.0 to -25.9 mV | -16.3 to -12.3 mV / -20.8 to -20.7 mV | ff |
 | floating node s4b (high) during the 4 ns park | 716.8 to 716.5 mV (vdd 700) | 714.4 to 714.2 mV | tt |
@@ -152,17 +232,22 @@ Commands: `python3 benches/blocks/div16_char.py --wires 1` and `--wires 2`, run 
 | the same | 752.4 to 752.2 mV (vdd 735) | 750.5 to 750.3 mV | ff |
 | highest input frequency dividing by 16 (1 GHz steps, then 0.25 GHz) | 13.75 GHz or more (every step up to the search's top passed) | 12 GHz (12.25 and 13 GHz fail) | ss_0p665_100c |
 | fb period at 4 GHz in | 4.000 ns | 4.000 ns | tt_0p70_25c |
-| fb duty | 50.13 % | 50.15 % | tt |
-| fbb falling edge minus fb rising edge | -0.84 ps | -1.14 ps | tt |
-| fbb rising edge minus fb falling edge | +0.28 ps | +0.27 ps | tt |
-| ck rising edge to fb rising edge | 127.7 ps | 149.3 ps | tt |
-| divider power at 4 GHz in (its own supply; the ck driver excluded; the deck's window, fb periods 2 and 3 after a 0.1 ns park) | 6.01 uW | 7.63 uW | tt |
+| fb duty | 50.07 % | 50.08 % | tt |
+| fbb falling edge minus fb rising edge | -1.13 ps | -1.32 ps | tt |
+| fbb rising edge minus fb falling edge | +0.01 ps | +0.04 ps | tt |
+| ck rising edge to fb rising edge | 96.0 ps | 117.2 ps | tt |
+| divider power at 4 GHz in (its own supply; the ck driver excluded; the deck's window, fb periods 2 and 3 after a 0.1 ns park) | 5.51 uW | 7.13 uW | tt |
 
 The floating low nodes rise towards vss at ss (the slvt pull-downs Nn2 of stages 1 to 3 leak
 them to their rail, from the reset's undershoot): they stay below vss.  s4b, floating high,
 moves 3.5 mV at ss (Nn2_4 rvt; an slvt Nn2_4 moved it 61 mV, candidate p4 of the sweep).
 
-The previous cell (55 devices, all rvt nfin 1 but the output inverters, the same bench with its
+The cell of 44 fins a side (the same bench, 2026-12-20 from 21:36; its floating nodes and
+highest frequency as above, the ripple being the same): d 127.7 / 168.4 / 102.9 ps at tt / ss /
+ff with the stated loads and 149.3 / 203.0 / 116.6 ps doubled; fb duty 50.13 / 50.15 %, fbb's
+falling edge -0.84 / -1.14 ps from fb's rise, power 6.01 / 7.63 uW at tt.
+
+The cell before it (55 devices, all rvt nfin 1 but the output inverters, the same bench with its
 phbuf drive and loop loads, 2026-12-20 21:09): d 168.4 / 251.8 / 119.8 ps at tt / ss / ff
 with the stated loads, 223.6 / 345.1 / 153.2 ps doubled (start count 8 at each, once the
 launching edge is traced along the ripple); power 4.09 uW at tt (fb's second period after the
@@ -170,9 +255,9 @@ start).  Its figures on the earlier bench (an nfin 4 inverter driving ck, no log
 wire on fb/fbb): d 162 / 242 / 116 ps, 12.5 GHz highest at ss, duty 49.68 %, 3.89 uW (run of
 the earlier commits; this page's history).
 
-## The loop with this cell at ss, doubled wire loads
+## The loop with the cell of 44 fins at ss, doubled wire loads
 Command: `signoff sim signoff/asrota.toml -D wires=2 loop --corner ss_0p665_100c --out
-build/signoff/loopdiv_w2_ss` on commit 9fe48c5 (this cell), 2026-12-20 21:31 to 22:32,
+build/signoff/loopdiv_w2_ss` on commit 9fe48c5 (the cell of 44 fins a side), 2026-12-20 21:31 to 22:32,
 schematic, noiseless (so the jitter is deterministic), one run; 60 min wall, 62.8 CPU minutes
 (the bench's own count: 23 ngspice runs, 157866 time points, 65.4 CPU min).  Not a sign-off.
 
@@ -190,18 +275,18 @@ schematic, noiseless (so the jitter is deterministic), one run; 60 min wall, 62.
 | settle_transistor_ns / settle_model_ns | 26.71 / 13.00 ns | |
 | settle_error_pct | 51.3 % | at most 20 (model_agreement missed) |
 
-Before this cell, in the 2x sign-off run of 2026-12-20 15:15 (the previous DCO and div16), the
+Before the 44-fin cell, in the 2x sign-off run of 2026-12-20 15:15 (the previous DCO and div16), the
 same bench at ss 2x started 192 ps late, its lock flag rose at 306 ns, locked was 0 and the
 jitter 17.3 ps (docs/wire_loads.md).  settle_error_pct is the specification's model-agreement
 figure, pending and known to be ill-conditioned for this loop (a step that meets the locked
 limit cycle in an unknown phase; signoff/pending); the model's own run of this start locked at
 cycle 48 and held the last 32 cycles.
 
-Run with this cell since (schematic, stated wire loads unless noted): the DCO, divider and
+Run with the cell of 44 fins since (schematic, stated wire loads unless noted): the DCO, divider and
 loop benches at tt, ss and ff in the CI runs of .ci/run on 2535326 (2026-12-20, from 23:52
 UTC) and on 01bb967 (2026-12-21 08:22 to 09:50 UTC), the DCO bench at 2x too (the divider
 bench gave no figure at ss in the run on 2535326: docs/failures/divider-ss-last-change.md).
-In the run on 01bb967: the DCO bench's phase spacing with this cell on q0 3.24 / 3.37 / 3.02
+In the run on 01bb967: the DCO bench's phase spacing with that cell on q0 3.24 / 3.37 / 3.02
 ps at tt / ss / ff (30 seeds; 3.29 / 3.36 / 3.06 ps at 2x), every DCO row met; the loop locked at every corner,
 div16's delay in the loop's block runs 129.5 / 169.6 / 105.0 ps, start error +51.6 / +55.9 /
 +49.8 ps (aimed at +30), deterministic jitter 4.10 / 5.52 / 1.90 ps (noiseless); the README's

@@ -32,7 +32,11 @@ noiseless, so every jitter figure here is deterministic, never random jitter.  R
   ss / ff: the CI runs on ba8b560 and 2535326, aimed at +30 ps, gave +49.6 to +55.9 ps; a
   cause not found, named in the failure note).  After the preset start's divider restart the
   first feedback edge comes eight DCO edges after the release plus div16's delay d, so the
-  start error can only lie in (d - T_dco, d], and +20 ps is in reach at every corner.
+  start error can only lie in (d - T_dco, d], and +20 ps is in reach at every corner: the aim
+  kept START_MARGIN (60 ps) inside the range that aim_start finds over its 24 ring phases needs
+  d of at least 63.6 / 69.7 / 71.2 ps at ss / tt / ff for the worst phase of that grid, and
+  stays at START_ERROR less START_BIAS while d is at most 172.7 / 178.9 / 180.3 ps (model;
+  "div16: the TSPC divide-by-16", section "Delay").
 - The supply ramps from 0 to vdd in 1 ns and the transient starts from all nodes at 0 (uic:
   docs/failures/loop-operating-point.md).  rst_n rises at 2.5 ns plus two reference cycles (10.5 ns); the logic's reset synchroniser holds it in reset for two more falling edges, so its cycle 0 is the third falling edge after that (benches/loop.py, SYNC_EDGES; the reference has PRE = 4 cycles before cycle 0).
 - The reference is a 250 MHz PWL source with 30 ps edges through 1 kOhm (times rscale) into

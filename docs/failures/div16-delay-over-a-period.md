@@ -45,3 +45,7 @@ whose other nodes carry dco_core's dummies for div16's present four fins; sample
 rising edge its d is a flop's delay (about 30 to 80 ps), under the 91 ps the start's aim needs;
 sampled on a falling edge, q4 must reach it within (T/2, 3T/2) of its launching edge at every
 corner, a window as narrow as the one above. See docs/div16.md ("Delay").
+
+Since (2026-12-23, e2f2ac0): the loop bench aims at +20 ps less its start bias, the bounds on d
+are about 71 to 173 ps, and the gate capacitor is 8 fins a side (the failure note "div16
+without its delay: the loop bench's aim finds no start at ff").
