@@ -19,8 +19,8 @@
 * 19.7 ps at tt / ss / ff) and keeps the aim 60 ps (its start margin) inside the range it finds
 * over 24 ring phases, T/24 = 10.4 ps apart, whose top lies up to 10.4 ps under d as the ring's
 * start delay falls against that grid. So d needs at least 80 ps less the start bias plus that
-* sampling loss: 71.2 / 69.7 / 63.6 ps at ff / tt / ss for the worst phase (60.7 ps at ff with
-* the ring's present start delay); and, for the aim to stay at +20 ps, at most one period less
+* sampling loss: 71.2 / 69.7 / 63.6 ps at ff / tt / ss for the worst phase (the ff loop run's
+* grid lost 9.5 of the 10.4 ps); and, for the aim to stay at +20 ps, at most one period less
 * the margin, the grid step and the bias, +20 ps: 180.3 / 178.9 / 172.7 ps (model terms; the
 * loop deck's d is 1.2 to 2.1 ps above the characterisation's). The ripple's delay spreads
 * 2.3 times from ff at the stated wire loads to ss at doubled ones even in slvt, against a
@@ -84,9 +84,9 @@
 *   Delay: Nd1 (slvt nfin 1) drives the gate capacitor Ncn/Ncp (rvt nmos and pmos, nfin 8
 *   each, source, drain and bulk on their rail) and Nd2 (slvt nfin 2) restores the edge.
 *   Without it (q4 straight into the output pair, candidate "nopad") d at ff with the stated
-*   loads is 59.9 ps (about 62 ps in the loop's deck), 1.3 ps above the 60.7 ps the start's
-*   aim needs with the ring's present start delay and 9 ps under its 71.2 ps for the worst
-*   phase of the aim's grid, which a change of the ring's start delay can bring; slower
+*   loads is 59.9 ps (about 62 ps in the loop's deck), 9 ps under the 71.2 ps the start's
+*   aim needs for the worst phase of its grid; in the ff loop run, whose grid lost 9.5 ps,
+*   the aim finds no start for it (the model's range tops out at 52.1 ps); slower
 *   ripple devices (lvt on the rising path, "nlvt") reach 69.2 ps at ff but 166.5 ps at ss
 *   with doubled loads, the wider spread of lvt. A device capacitor is moved by neither the
 *   wire scale nor cscale, so this delay spreads least between the corners (1.4 times from

@@ -111,7 +111,7 @@ parameters and d replaced (benches/loop.py aim_start) finds no start for d = 62 
 -187.5 to 52.1 ps) nor for 70 ps (up to 60.1 ps); with 74.5 ps it reaches 64.6 ps, 4.3 ps above
 the aim and its margin.  A slower ripple adds its delay with a wider spread: lvt on the rising
 path adds 3.2 times more at ss with doubled loads than at ff with the stated ones (nlvt reaches
-69.2 ps, still under 71.2, at 166.5 ps); larger output inverters add it as gate load with a
+69.2 ps, about 71 in the loop's deck and so no margin to 71.2, with 166.5 ps at ss); larger output inverters add it as gate load with a
 smaller spread, but oE's nfin 16 pair draws 10.25 uW at ff against c8's 6.02.  The gate
 capacitor on an slvt inverter adds 14.6 ps at ff 1x and 27.1 ps at ss 2x (c8 less nopad, 1.9
 times): 8 fins put d 5.3 ps above 71.2 ps at ff (76.5 ps in the loop's block run) and 7 ps
