@@ -255,6 +255,42 @@ start).  Its figures on the earlier bench (an nfin 4 inverter driving ck, no log
 wire on fb/fbb): d 162 / 242 / 116 ps, 12.5 GHz highest at ss, duty 49.68 %, 3.89 uW (run of
 the earlier commits; this page's history).
 
+## The loop with this cell at ff
+Command: `signoff sim signoff/asrota.toml loop --corner ff_0p735_0c` (stated wire loads) from
+the work tree on commit e2f2ac0 (the cell of 8 fins a side; the later commits change no
+netlist line and no bench deck), 2026-12-23 06:55 to 08:06 UTC, schematic, noiseless (the
+jitter is deterministic), one run, one ngspice thread for the closed loop; the DCO
+(dco_stage, dco_ring, dco_core) as on 6e062ba.  The corner nearest d's lower bound: ff with
+the stated loads, the shortest d.  71 min wall, 74.4 CPU minutes of ngspice (the bench's own
+count: 20 ngspice runs, 154885 time points, 621887 iterations, 75.1 CPU min; the closed loop
+alone 4067 s of wall beside other runs).  Not a sign-off.
+
+| figure | value | limit |
+|---|---|---|
+| div_delay_ps (the block run of d in the loop's own deck) | 76.47 ps | |
+| dco_start_delay_ps | 42.54 ps | |
+| the start's aim (model): reachable range over the ring's phase | -173.0 to 66.5 ps, aimed at +0.3 ps (START_ERROR less the start bias of 19.7 ps; 6.2 ps inside the margin) | |
+| start_error_ps (transistors, first comparison after the loop closed) | +20.46 ps | |
+| lock code (lock_band, lock_fine; f_lock_ghz) | band 104, fine 19 (4.0004 GHz) | |
+| locked | 1 | 1 (lock_corners, lock_typical met) |
+| lock_ns (enable write to the lock flag's last rise) | 282.0 ns | |
+| loop_cycles | 107 | |
+| jitter_pp_ps | 1.88 ps | at most 8 (det_jitter met) |
+| hold_error_pp_ps | 1.86 ps | |
+| fab_ratio_before / after | 2.9998 / 23.998 | |
+| preset_word_units / settled_word_units / preset_error_units | 19.207 / 19.2345 / -0.0274 | |
+| settle_transistor_ns / settle_model_ns | 87.25 / 94.48 ns | |
+| settle_error_pct | 8.29 % | at most 20 (model_agreement met) |
+| settle_model_block_ns; settle_model_min_ns to max_ns (spread) | 99.20; 93.92 to 95.10 ns (0.62 %) | |
+| limit_cycle_transistor / limit_cycle_model | 5 / 5 cycles | |
+| jitter_model_pp_ps (min to max over the model's starts) | 1.27 ps (1.27 to 2.02) | |
+
+The start came +0.46 ps from its +20 ps aim: START_BIAS at ff (19.7 ps) held for this cell.
+The model's run of the same start claimed lock at cycle 76 and held the last 32 cycles.  With
+the cell of 44 fins, in the CI run on f56649a (the README's results table): det_jitter 1.06 ps
+and model_agreement 6.38 % at ff.  At 2x, at tt and at ss this cell was not run on the loop
+bench (the characterisation above has its d there).
+
 ## The loop with the cell of 44 fins at ss, doubled wire loads
 Command: `signoff sim signoff/asrota.toml -D wires=2 loop --corner ss_0p665_100c --out
 build/signoff/loopdiv_w2_ss` on commit 9fe48c5 (the cell of 44 fins a side), 2026-12-20 21:31 to 22:32,
@@ -295,5 +331,7 @@ results table has the rest.
 Not run: the start count with a park longer than 4 ns, or with the ring's own start-up instead
 of the pulse source (the loop bench has it); fb/fbb duty and skew and the highest frequency at
 tt and ff; mismatch of the fb/fbb skew (a skew between fb and fbb moves the detector's offset;
-the bbpd mismatch run keeps the drivers nominal) and of the hold nodes; the loop bench at tt
-and ff with doubled wire loads.
+the bbpd mismatch run keeps the drivers nominal) and of the hold nodes; with the cell of 8
+fins, the loop bench at tt and ss and at any corner with doubled wire loads (ss with doubled
+loads is the nearest to the upper bound, 164.2 ps against 172.7), and the DCO bench's phase
+spacing (div16's load on q0 is unchanged).
