@@ -306,3 +306,58 @@ figures keep their runs.
   fine unit's switch node); the datasheet states both against the rails at each corner.
   Bringing them within the rails is later work.
 - The stages' history moved to docs/history.md.
+
+## Standby, and the logic's clock power (the README's stage notes at 6e062ba)
+
+- Standby (the specification's later work: "a standby state that keeps its codes and restarts
+  at the stored lock point"; rtl/sequencer.sv's header, docs/logic.md "Standby", the register
+  map's "Standby").  CTRL[4] standby, taken in the running state: the divider held in reset for
+  two reference cycles with the ring running (phdiv takes its reset in clk_fab's low phase, so
+  clk_fab stops low with no short phase), then the ring parked (en_dco low); band, fine word,
+  integrator, delta-sigma state, gear and ratio kept.  CTRL.standby = 0 wakes it: the preset
+  start's release, ring start and divider restart, no load and no band search, the loop
+  closed at the stored codes four reference cycles after the edge that sees the wake.  At the
+  wake's edge the gear goes back to its first stage (the gains of a first lock, halving a lock
+  window at a time to the tracking gains; SCHED[9] wake_trk keeps the stored gear): the
+  restart leaves a phase error of the ring's restart phase against the reference (+23 to
+  +105 ps in the model), which the tracking gains alone did not claim within the watch (every
+  wake fell back; with a watch 16 times longer they took 464 to 1808 ns,
+  docs/failures/wake-at-tracking-gains.md).  A watch falls back to a band search by itself
+  (STATUS[13] fallback) when lol is set, ovf, the integrator pins, or four claim windows pass
+  without the lock.  STATUS.state is 4 bits ([7:4]; HOLD 8, STANDBY 9), the gear moved to
+  STATUS[11], STATUS[12] says standby; the twin follows the RTL edge for edge (known answers on
+  both); the bring-up code has asrota_standby and asrota_wake (docs/firmware.md; one listed
+  miss: at ss, case 9, the wake's claim window holds 20.1 ps of detector error against the
+  checks' 20 ps, in the gear's first stage).
+- Standby's rows (signoff/asrota.toml, project rows): the model bench's wake at every corner
+  (model_wake_lock at most 178 ns, 50 ns plus the two claim windows; model_wake_freq within
+  0.1 %; no trial and no fallback) and the logic bench's standby cases (logic_wake_lock at most
+  44 cycles, no trial, no fallback; after the DCO's table moved by more than a band in standby
+  the wake falls back and locks).  The rows standby and sequencer_stored_codes left
+  signoff/pending.
+- Standby power: the power bench prints the analog blocks' standby power at tt (the ring
+  parked, both dividers held, the reference running), 52.3 uW in the CI run on f56649a (dco_core 51.1, bbpd 0.55,
+  refbuf 0.36, phdiv 0.28 uW; schematic).  98 % of it is the DCO's
+  switch-node bias dividers, which draw whether the ring runs or not.
+- The transistor wake run (`make wake-start`, not in CI; docs/loop.md "Standby and wake on
+  transistors"): on 4a098f7 at tt (schematic, noiseless) the codes were kept (band 54, 10.4998 fine
+  units either side), the ring restarted 0.035 % off 4 GHz at the first reference edge,
+  clk_fab's shortest phase was 49.9 % of its period on the way in and 49.8 % on the way out
+  (ratio 24), the first error -58.3 ps, and the lock flag rose 36 cycles (144.0 ns) after the
+  wake with no band search and no fallback (40.3 CPU minutes); its printed log is
+  docs/runs/wake_start.tt_0p70_25c.txt, which the datasheet reads.  The first run, at the
+  stored tracking gains and the loop bench's claim window, fell back to a band search.
+- The logic's clock power (docs/flow.md "Clock power"): one root clock inverter instead of 297
+  per-flop copies (the kit's asynchronous-reset flop takes the rising edge; flow/pre_cts.tcl
+  keeps the one inverter whole through the stock step's repair_clock_inverters), the clock
+  tree of BUFx4 only without dummy loads, and three integrated clock gates (ICGx1: the
+  configuration registers by their write enable, the fc handshake by its change condition,
+  the band search by its activity; tests/test_clock_gating.py shows the gated logic equal to
+  the ungated edge for edge on a random stimulus).  In the flow's design run on 2326fb4 (before
+  standby's RTL was merged; routed extraction, typical library, 250 MHz) the logic drew
+  0.1076 mW against 0.2667 before (clock tree 0.0294 against 0.1314, sequential 0.0578 against
+  0.1148); the CI run's figure: the flow bench 0.1152 mW (sequential 0.0620, combinational 0.0223, clock
+  0.0309; routed extraction, 3846 cells, 451.4 um2; every slack at least 0: setup +0.1146 /
+  +0.6323 ns, hold +0.0465 / +0.0215 ns at the slow / fast library), the power bench's
+  global-route estimate 0.1200 mW, in the CI run on f56649a.  Target, printed by the flow bench: at or below
+  0.12 mW.
