@@ -23,38 +23,47 @@
 *   A code bit high connects its capacitor: a higher code means a lower frequency.
 *
 * Device groups and sizes (l = 20 nm everywhere; twice the minimum length was not tried).
-* The band units are built of cells (docs/dco-band-cells.md: the design study, cut D), sized
-* by `python3 sizing/size_dco.py cellbank 0.22 15.6 3,3,3,3,3`; the figures measured with
-* these sizes are at the end of this header, the previous sizes in the history paragraph
-* after them.
-*   Why cells: with one switch node and one wire a band unit (the previous cell), doubling
-*   the wire loads took the same capacitance from every unit's step whatever its weight, and
-*   the carries into the upper bits opened gaps (docs/failures/dco-band-gaps-at-2x.md).  Here
-*   every band unit is built of cells, each with its own capacitor Cb, its own rvt switch and
-*   its own switch node with its own wire load and divider: band0..band3 one cell each (1, 2,
-*   4, 8 LSB), band4, band5, band6 one, two and four equal cells of 15.6 LSB.  Every cell has
-*   the same capacitance in all on its switch-node side at tt and 1x,
-*   S' = Cb + Cx + 3 fins x 0.06 fF + 0.15 fF (wire) = 4.065 fF: the 15.6-LSB cells have no
-*   node capacitor and set S', the smaller cells a drawn node capacitor Cx to vss.  An off
-*   cell adds Cb (S' - Cb) / S' to its ring node and an on cell Cb, so a cell steps Cb^2 / S',
-*   Cb^2 / (S' + dw) at a wire load dw more: every cell's share of the whole stays the same
-*   at any wire load and any cscale (the fins' 0.18 fF apart), and the carries hold at both
-*   wire scales.
-*   Band cells (fF, times cscale): Cb0..Cb3 0.9457, 1.3374, 1.8914, 2.6748 with Cx0..Cx3
-*   2.7895, 2.3978, 1.8438, 1.0604; the 15.6-LSB cell 3.7352 (no Cx).  LSB 0.22 fF at 1x by
-*   the first-order model (2.4 times the previous 0.091 fF): the cells' off capacitance
-*   (every ring node carries 13 cells' series capacitance) needs the larger drive below,
-*   which raises band 127 at ff, and the larger range brings it back under 3.6 GHz (with
-*   0.20 fF, cut C, band 127 at fine 16 ran at 3.745 GHz at ff and 1x).  15.6 rather than
-*   16 LSB: a carry into bits 4 to 6 falls 0.4 LSB short of one step (about 0.6 band step by
-*   the model; measured 0.22 to 0.57, below), the redundancy the band search uses.
-*   Band switches: rvt nfin 3 on every cell, so that every cell's on-state time constant
-*   R_on S' is the same and every step loses the same share of its capacitor: with nfin 1
-*   on the small cells and 2 on the large ones (cut A) the small cells, whose node capacitor
-*   R_on must discharge within an edge, gave 0.4 of their step at ss and the carries into
-*   bit 3 rose to 3 to 7 band steps (docs/failures/dco-band-cells-unequal-fins.md); with
-*   4 fins (cut B) the steps were exact but the fins' drain, which the off capacitance
-*   follows, slowed band 0 by 7 % at ss; 3 fins keep the steps equal and cost less.
+* The band units are built of cells (docs/dco-band-cells.md: the design study, cut D; the
+* present cell's cells have the same on-state time constant, not the same capacitance: cut E),
+* sized by `python3 sizing/size_dco.py partbank 0.20 1,1,2,2,3 0.9,0.9,0.9,0.5`; the ring's
+* drive and keepers by supply runs (`python3 sizing/size_dco.py [--wires 2] supply CORNER BAND
+* FINE STAGE TAG`); the figures measured with these sizes are at the end of this header, the
+* previous sizes in the history paragraph after them.
+*   Why cells: with one switch node and one wire a band unit (the cell before cut D),
+*   doubling the wire loads took the same capacitance from every unit's step whatever its
+*   weight, and the carries into the upper bits opened gaps
+*   (docs/failures/dco-band-gaps-at-2x.md).  Every band unit is built of cells, each with its
+*   own capacitor Cb, its own rvt switch and its own switch node with its own wire load and
+*   clamp: band0..band3 one cell each, band4, band5, band6 one, two and four equal large cells.
+*   Why the same R_on S' (S' = Cb + Cx + 0.06 fF a switch fin + 0.15 fF of wire, a cell's
+*   capacitance in all on its switch-node side at tt and 1x): an on cell's switch must hold
+*   its node at vss within an edge against its capacitor's current, a time constant R_on S',
+*   and a cell whose time constant is longer gives less of its step (cut A,
+*   docs/failures/dco-band-cells-unequal-fins.md; candidate A, equal fins and unequal S',
+*   carries into bit 4 of -1.39 steps at ss 1x: docs/failures/dco-band-cells-partial-node-caps.md).
+*   So every cell's S' is the large cell's (3.5897 fF, no Cx) times its switch fins over the
+*   large cell's 3: 1.1966 fF on band0 and band1 (nfin 1), 2.3931 fF on band2 and band3
+*   (nfin 2), made up by a node capacitor Cx.  Why not the same S' on every cell, as cut D
+*   (4.065 fF, nfin 3 on every cell): its node capacitors (1.06 to 2.79 fF) made every small
+*   cell's off capacitance Cb (S' - Cb) / S' nearly its whole capacitor, about 2.5 fF more on
+*   an all-off ring node of about 10.6 fF, and band 0 at ss and 2x, which the ring's drive
+*   and so its current are sized for, carried it; with S' in proportion to the fins band 0's
+*   node load by the first-order model is 4.480 fF against cut D's 6.495 (tt 1x).  The cost:
+*   a cell of smaller S' loses a larger share of its step at twice the wire load (C^2 /
+*   (S' + dw)), so the carries move with the wire scale (first order: into bits 4 to 6 from
+*   0.50 to 1.02 band steps over the corners at 1x and 2x, into bits 1 to 3 from 0.90 to
+*   1.13), where cut D's held; the weights are set for the lowest of them (partbank's LOWS).
+*   Band cells (fF, times cscale): Cb0..Cb3 0.4892, 0.6743, 1.3486, 1.9072 with Cx0..Cx3
+*   0.4974, 0.3122, 0.7745, 0.2159 on rvt nfin 1, 1, 2, 2; the large cell 3.2597 (no Cx) on
+*   rvt nfin 3; weights 1, 1.90, 3.80, 7.60 and 14.80 LSB, LSB 0.20 fF at 1x by the model.
+*   Bits 1 to 3 a little under binary and the large cells under 16 LSB: every carry falls a
+*   little short of one step (the redundancy the band search uses) at the corner and wire
+*   scale where it is lowest.  LSB 0.20 rather than cut D's 0.22: band 127 at ff and 1x, the
+*   range's other end, falls with the ring's lower drive (3.30 GHz in the supply run below,
+*   against at most 3.6), and a smaller LSB takes less off capacitance.
+*   Band switches: rvt, nfin 1, 1, 2, 2 on band0..band3, 3 on the large cells (the same
+*   R_on S', above); 4 fins on every cell (cut B) made the steps exact but their drain, which
+*   the off capacitance follows, slowed band 0 by 7 % at ss.
 *   Switch-node clamps (no resistor): every switch node (band cells, fine units, the dsm unit
 *   and its dummy) has one clamp Nc_<node>, an slvt nmos of nfin 1 with its gate at vss, its
 *   drain at vdd and its source on the node, drawn in the switch's own active strip so that
@@ -65,7 +74,7 @@
 *   below vss, against the switch's off current (rvt, 16.6 pA a fin at tt, a 27th of the
 *   slvt clamp's 1373 pA: sizing/tables/devices.csv), so it holds the node's lowest point at
 *   vss and its mean at k vdd / 2: the highest point is k vdd, within the rails for every
-*   k < 1 (0.55 to 0.66 V at tt, ss and ff, 1x and 2x, in the design runs below) where the
+*   k < 1 (0.55 to 0.66 V at tt, ss and ff, 1x and 2x, in cut D's design runs) where the
 *   dividers' 2/3 vdd put it at vdd (2/3 + k / 2), 0.9 V at tt.  A switch that opens leaves
 *   its node at vss, and the node then follows its ring node from wherever that stood: the
 *   first cycles reach k v_ring below vss until the switch and the clamp conduct (-0.33 to
@@ -73,7 +82,7 @@
 *   its settled value 4 ns after band6 turns off at every corner at 1x and 2x (the dividers'
 *   time constant was 2.2 ns at ss 2x), and the lowest point creeps on towards vss (-0.08 to
 *   -0.01 V 26 ns after the change).  An on node swings about vss by the switch's on
-*   resistance times the capacitor's current: +-0.10 V on the 15.6-LSB cells, +-0.02 V on
+*   resistance times the capacitor's current: +-0.10 V on cut D's 15.6-LSB cells, +-0.02 V on
 *   the fine units; twice the switch's fins would halve it and add their drain to every off
 *   cell, which band 0 at ss 2x can't afford.  Why a clamp and not a divider: the dividers
 *   were 216 resistors of 595 k to 1.19 MOhm, 197 MOhm in all, about 1970 um^2 at 1 kOhm a
@@ -90,70 +99,113 @@
 *   clamp's gate and fringe capacitance, and the node's lower mean level on the switch's
 *   junction).
 *   Fine units Cf 0.2281 fF and the dsm half unit Cd 0.1453 fF (and its dummy on outn, gate
-*   at vss, so both nodes match), rvt nfin 1, each node with its clamp, no node capacitor:
-*   the fine step 0.54 LSB by the model, a fine span of about 2.16 band steps at 1x, so that
-*   adjacent bands overlap by about half a band; Cd sized for half the fine unit's change of
-*   effective capacitance (sizing/size_dco.py _solve_unit, 0.21 fF node).  A fine unit keeps
-*   one wire on a small node, so it loses more at 2x than the band cells do: the fine span
-*   falls to 1.7 to 2.0 band steps (measured below).  Half a unit for the dither, not a whole
-*   one: the locked loop accumulates the dither's period step over the 16 DCO cycles of a
-*   reference cycle (docs/failures/dco-dsm-whole-unit-jitter.md); not a quarter: with one
-*   bit its levels and the thermometer's would not be evenly spaced.
-*   Main inverters: 13 parallel one-fin slvt devices a side (nfin 13), their series enable
-*   devices slvt, 3 parallel devices of nfin 6 a side (18, wider than the main ones: light
-*   starving): the drive for band 0 at fine 0 over 4.4 GHz at ss and 2x against the cells'
-*   off capacitance (11 fins, cut B, gave 4.19 GHz there).  slvt for the larger overdrive:
-*   less delay sensitivity to threshold offsets and to the corner.  Drawn as parallel
-*   instances (the fingers of their layout), each drawing its own threshold offset in the
-*   mismatch runs: with one instance a side the eight-phase spacing spread was 1.7 ps, with
-*   the split 1.1 ps (docs/failures/dco-phase-spacing-first.md).
-*   Keepers NPk/NNk: cross-coupled slvt nfin 2, about a sixth of the main inverters as in
-*   the previous cell, weaker than the third the dissertation's Section 3.2.1 chooses, so
-*   they hold the 180 degree relation without regenerative switching.  Enable inverter Nenb
-*   rvt nfin 2 (enb drives 18 fins of enable devices).  Park devices Npark rvt nfin 1 pull
-*   outp low and outn high while en is low; the mirrored off devices Ndum put the same drain
-*   load on the other node, so outp and outn carry equal capacitance.
-*   Band search: every step of one band code measured lies between 0.22 and 1.13 band steps
-*   (below), so the code is monotonic and a plain binary search of band[6:0] (successive
-*   approximation, MSB first, comparing at fine 16) converges: a bit wrongly kept or dropped
-*   leaves a residual that the bits below cover up to a carry's excess over one step (at most
-*   0.13 step), which the fine range, about one band step either side of fine 16 at 2x,
-*   absorbs.
-*   Device count: 138 instances a stage (74 in the inverters, keepers, park and enable
+*   at vss, so both nodes match), rvt nfin 1, each node with its clamp, no node capacitor, as
+*   in cut D: the fine step 0.119 fF by the model, 0.59 of the 0.20 fF LSB (0.54 of cut D's
+*   0.22), a fine span of about 2.4 band steps at 1x and 2.0 at 2x (first order; measured
+*   below), so that adjacent bands overlap by about half a band; Cd sized for half the fine
+*   unit's change of effective capacitance (sizing/size_dco.py _solve_unit, 0.21 fF node).
+*   A fine unit keeps one wire on a small node, so it loses more at 2x than the large band
+*   cells do, as band0 and band1 now do too.  Half a unit for the dither, not a whole one: the
+*   locked loop accumulates the dither's period step over the 16 DCO cycles of a reference
+*   cycle (docs/failures/dco-dsm-whole-unit-jitter.md); not a quarter: with one bit its
+*   levels and the thermometer's would not be evenly spaced.
+*   Main inverters: 9 parallel one-fin slvt devices a side (nfin 9), their series enable
+*   devices slvt, 3 parallel devices of nfin 6 a side (18, twice the main ones: light
+*   starving).  The ring's current follows its drive, not its load (cut D: 585 against 581 uW
+*   at bands 47 and 36), and the drive is set by band 0 at fine 0 over 4.4 GHz at ss and 2x
+*   against the cells' off capacitance: 9 fins give 4.7528 GHz there (supply run below), 8
+*   gave 4.4382 GHz and 7 4.0955 GHz (on candidate A, whose band 0 ran within 0.3 % of this
+*   cell's at 9 fins), too near or under the limit.  Enable devices kept at 3 x nfin 6: 3 x
+*   nfin 5 with 10 main fins (candidate A's bank, keepers nfin 2) gave 4.4868 GHz and 315.6 uW
+*   at ss 2x against 4.7612 GHz and 330.2 uW with 3 x nfin 6, less frequency (-5.8 %) than
+*   power (-4.4 %); 11 main fins on 3 x nfin 5 gave 4.6813 GHz at 331.9 uW.  slvt for the
+*   larger overdrive: less delay sensitivity to threshold offsets and to the corner.  Drawn
+*   as parallel instances (the fingers of their layout), each drawing its own threshold
+*   offset in the mismatch runs: with one instance a side the eight-phase spacing spread was
+*   1.7 ps, with the split 1.1 ps (docs/failures/dco-phase-spacing-first.md).
+*   Keepers NPk/NNk: cross-coupled slvt nfin 1, a ninth of the main inverters, weaker than
+*   cut D's nfin 2 (a sixth of 13) and than the third the dissertation's Section 3.2.1
+*   chooses: they hold the 180 degree relation without regenerative switching, and what they
+*   fight on every edge is drive the main inverters spend: with 10 main fins (candidate A's
+*   bank) nfin 1 gave 4.9996 GHz and 326.4 uW at ss 2x against 4.7612 GHz and 330.2 uW with
+*   nfin 2 (+5.0 % frequency, -1.2 % power).  On cut D's bank alone nfin 1 keepers did not
+*   reach the power: 11 and 10 main fins gave 4.2997 and 4.0944 GHz at ss 2x (327.6 and
+*   308.5 uW).  The ring's common-mode latched state and its start from the park are as
+*   docs/failures/dco-ring-latched-start.md describes (its keepers were nfin 1 too).  Enable
+*   inverter Nenb rvt nfin 2 (enb drives 18 fins of enable devices).  Park devices Npark rvt
+*   nfin 1 pull outp low and outn high while en is low; the mirrored off devices Ndum put the
+*   same drain load on the other node, so outp and outn carry equal capacitance.
+*   Band search: every step of one band code measured lies between 0.37 and 1.32 band
+*   steps (below), so the code is monotonic and a plain binary search of band[6:0]
+*   (successive approximation, MSB first, comparing at fine 16) converges: a bit wrongly kept
+*   or dropped leaves a residual that the bits below cover up to a carry's excess over one
+*   step, which the fine range, about one band step either side of fine 16 at 2x, absorbs.
+*   Device count: 122 instances a stage (58 in the inverters, keepers, park and enable
 *   devices; 32 switches: 11 band cells, 4 fine and 1 dsm a side; 32 clamps, one on each
 *   switch node), 82 once parallel devices are merged; no resistor.
-* Measured with these sizes and the switch-node dividers that the clamps replaced (DCO bench,
-* schematic: `signoff sim signoff/asrota.toml
-* [-D wires=2] dco --corner C`, ASROTA_JOBS=1, 2026-12-20; tt 1x, tt 2x, ss 1x, ff 2x: runs of
-* 21:03 to 21:48 UTC, folders build/signoff/dcoD_w<W>_<corner>, three or four side by side on
-* a machine shared with other benches; ss 2x and ff 1x: the study's runs of 18:12 to 19:06 UTC,
-* build/signoff/cellsD_w<W>_<corner>, on these sizes).  Every row of the DCO bench is met in
-* every run; "end": the gap-free range reaches the end of the bands measured, which the
-* figure then is; b0, b127: band 0 at fine 0, band 127 at fine 32.
+* Measured with these sizes (schematic, nominal devices unless the mismatch seeds; 2026-12-23,
+* on 2c154ab with this cell in place of its dco_stage):
+*   Power and frequency of the DCO bench's deck (the four stages, eight phbuf, the phase
+*   multiplexer, div16 and the clk_4g outbuf; `python3 sizing/size_dco.py [--wires 2] supply
+*   CORNER BAND FINE STAGE TAG`, 2 to 6 ns): tt 1x band 48 fine 16 4.1943 GHz, 408.8 uW
+*   (cut D, 826d6cc: 4.1927 GHz, 513.7 uW, so 104.9 uW less); ss 2x band 0 fine 0 4.7528 GHz,
+*   306.4 uW (cut D 4.4604 GHz, 365.6 uW).
+*   Carries (`python3 sizing/size_dco.py [--wires 2] carries CORNER _E9k1`, this cell in
+*   circuits/; the period step of 2^k - 1 to 2^k at fine 16 over the plain step after it,
+*   bits 1 to 6; fine span at bands 17 / 65; band 0 fine 0 and band 127 fine 32):
+*     ss 1x  0.867 0.889 0.792 0.388 0.491 0.537   2.928 / 2.553   5.7303 / 1.3640 GHz
+*     tt 1x  0.869 0.895 0.826 0.411 0.517 0.584   2.769 / 2.589   8.3324 / 2.1699 GHz
+*     ff 2x  0.850 1.220 1.219 1.195 1.141 1.167   2.364 / 2.018   9.8448 / 3.3005 GHz
+*   (first order: 0.90 to 1.13 into bits 1 to 3, 0.50 to 1.02 into bits 4 to 6).
+*   DCO bench (`ASROTA_JOBS=2 signoff sim signoff/asrota.toml [-D wires=2] dco --corner C
+*   --out build/signoff/dcoE_w<W>_<corner>`, two benches side by side on a machine shared with
+*   other benches, load 14 to 16 on 8 cores; ss 2x 07:25 to 07:37 UTC, ff 1x 07:32 to 07:50,
+*   ff 2x 07:37 to 07:54, tt 1x 07:50 to 08:02, tt 2x 07:54 to 08:08,
+*   ss 1x 08:02 to 08:14).  Every row of the DCO bench is met
+*   in every run; "end": the gap-free range reaches the end of the bands measured, which the
+*   figure then is; b0, b127: band 0 at fine 0, band 127 at fine 32.
 *   run    bands   f_min GHz   f_max GHz   overlap  phase error  kband   kfine_unit  lock band, fine
-*   tt 1x  36-76   3.235 end   4.881 end   57.6 %   3.22 ps      -40.03  -3.060      54, 10
-*   tt 2x  29-71   3.270 end   4.873 end   44.7 %   3.27 ps      -39.05  -2.267      48, 23
-*   ss 1x  3-33    3.232 end   4.981 end   60.9 %   3.34 ps      -56.16  -4.892      18, 13
-*   ss 2x  0-26    3.244       4.549 b0    49.2 %   3.33 ps      -50.72  -3.331      9, 18
-*   ff 1x  78-127  3.464 b127  4.839       54.5 %   2.99 ps      -26.74  -2.018      104, 19
-*   ff 2x  74-127  3.436 b127  4.832 end   40.8 %   3.04 ps      -25.14  -1.320      102, 6
+*   tt 1x  36-72   3.242 end   4.910 end   57.8 %   3.40 ps      -45.28  -3.599      52, 16
+*   tt 2x  28-67   3.253 end   4.912 end   43.0 %   3.41 ps      -38.68  -2.682      46, 12
+*   ss 1x  7-33    3.226 end   5.063 end   60.7 %   3.70 ps      -65.57  -6.036      20, 15
+*   ss 2x  0-25    3.252 end   4.741 b0    48.4 %   3.61 ps      -55.89  -4.127      11, 14
+*   ff 1x  75-127  3.329 b127  4.853 end   54.9 %   3.17 ps      -28.56  -2.073      100, 9
+*   ff 2x  70-127  3.296 b127  4.852 end   41.2 %   3.21 ps      -26.47  -1.609      96, 10
 *   kband and kfine_unit in MHz a code (plain band steps near the lock band; one fine unit,
-*   16 to 17); dsm_unit_share 0.512 / 0.482 / 0.513 / 0.485 / 0.475 / 0.418 in the same
-*   order.  Carries into bits 4 to 6 (the period step of 2^k - 1 to 2^k at fine 0 over the
-*   run's median plain step, from its band table): 0.48 to 0.53 / 0.44 to 0.54 / 0.22 to
-*   0.44 / 0.34 / 0.55 to 0.57 / 0.48 to 0.56 in the same order; the carries into bits 1 to 3
-*   0.75 to 1.13, every step measured 0.22 to 1.13.  Fine span (the bench's note, over the
-*   median step) 2.44 to 2.53 / 1.84 to 1.97 / 2.55 to 2.98 at tt 1x / tt 2x / ss 1x and
-*   1.72 to 1.85 band steps at ff 2x.
-*   Run with these sizes since: the whole sign-off, in the CI runs of .ci/run on 2535326
-*   (2026-12-20, from 23:52 UTC) and on 01bb967 (2026-12-21 08:22 to 09:50 UTC), schematic:
-*   the DCO bench at 1x and 2x at every corner (every DCO row met in both; the README's
-*   results table), and the model, loop, divider and power benches at 1x (in the run on
-*   01bb967 the DCO core with its phase buffers drew 0.5368 mW at tt, power bench).  Not run
-*   with these sizes: mismatch at the band carries (the bench's 30 seeds are at one code).
-*   Power of the DCO bench's deck at tt and 2x near 4 GHz (sizing/size_dco.py supply,
-*   nominal devices, the study): 584.7 uW, 1.85 times the previous cell's.
-* History (previous sizes): one band unit a bit, Cb0..Cb6 0.191, 0.3155, 0.5575, 0.9911, 1.8333,
+*   16 to 17); dsm_unit_share 0.500 / 0.475 / 0.509 / 0.482 / 0.497 / 0.554
+*   in the same order.  Carries into bits 4 to 6 (the period step of 2^k - 1 to 2^k at fine 0
+*   over the run's median plain step, from its band table): 0.55 to 0.57 / 1.15 to 1.25 /
+*   0.37 to 0.55 / 1.18 / 0.56 to 0.58 / 1.18 to 1.21 in the same order; every step measured
+*   0.37 to 1.32 (cut D: 0.22 to 1.13).  The carries are higher at 2x, as designed (a cell of
+*   smaller S' loses more of its step at twice the wire loads), and the fine span covers them:
+*   2.62 to 2.69 / 2.15 to 2.24 / 2.84 to 3.15 / 2.17 to 2.52 / 2.44 to 2.62 / 2.02 to 2.15
+*   band steps (the bench's note), overlap 41.2 % or more.  Phase error 0.14 to 0.36 ps above
+*   cut D's runs (3.70 ps at ss 1x, the least margin of any row: 0.30 ps).  node_peak_v
+*   0.7235 / 0.7094 / 0.6843 / 0.6739 / 0.7744 / 0.7620 V (the highest on a bus dummy's output
+*   or the enable net after en's rise), node_min_v -0.388 / -0.380 / -0.371 / -0.340 / -0.374
+*   / -0.376 V (band cell switch nodes in the first cycles after their switch opens, as in cut
+*   D's clamp runs: -0.33 to -0.38 V).  Power of the DCO bench's deck at the lock code at tt
+*   and 1x (supply, as above, 08:08 to 08:10 UTC): 404.2 uW at band 52 fine 16, 4.0085 GHz
+*   (cut D: 508.6 uW at its lock code band 54 fine 10, 3.9635 GHz; 104.4 uW less).
+*   Not run with these sizes: the model, loop, divider and power benches (the model's block
+*   tables, tests/cases/blocks_<corner>.json, are to be written again), mismatch at the band
+*   carries (the bench's 30 seeds are at one code), the ring's start and latched state
+*   (docs/failures/dco-ring-latched-start.md) with the weaker keepers.
+* History (previous sizes).  Cut D (826d6cc, the band cells of the design study with clamps):
+* every cell the same S' = 4.065 fF on rvt nfin 3, Cb0..Cb3 0.9457, 1.3374, 1.8914, 2.6748 fF
+* with Cx0..Cx3 2.7895, 2.3978, 1.8438, 1.0604 fF, the 15.6-LSB cells 3.7352 fF (no Cx), LSB
+* 0.22 fF (`python3 sizing/size_dco.py cellbank 0.22 15.6 3,3,3,3,3`); main inverters nfin 13,
+* enable devices 3 x nfin 6, keepers slvt nfin 2; 138 instances a stage.  With switch-node
+* dividers in place of the clamps it met every DCO row at both wire loads (DCO bench,
+* 2026-12-20, and the CI runs since: f_min 3.232 to 3.464 GHz, f_max 4.549 GHz (ss 2x, band
+* 0) to 4.982 GHz, overlap 39.3 % or more, phase error at most 3.37 ps; carries into bits 4 to
+* 6 0.22 to 0.57 and into bits 1 to 3 0.75 to 1.13 band steps); with the clamps band 0 at ss
+* and 2x ran at 4.4604 GHz and the DCO bench's deck drew 513.7 uW at tt (supply runs above),
+* and in the CI run on f56649a the DCO core with its phase buffers drew 537 uW of the analog
+* blocks' 0.636 mW at tt (power bench, with the dividers).  Its node capacitors put about
+* 2.5 fF of off capacitance on an all-off ring node, which the drive and so the ring's
+* current were sized for: cut E above.
+* Before cut D: one band unit a bit, Cb0..Cb6 0.191, 0.3155, 0.5575, 0.9911, 1.8333,
 * 3.5429, 6.9206 fF on rvt switches of nfin 1, 1, 1, 2, 3, 5, 10 (about one fin per 0.8 fF),
 * dividers of R_th 220 k to 1 MOhm (at most 2.3 ns at ss), bits 4 to 6 sub-binary for carries of
 * 0.6 step at tt (sizing/size_dco.py subbinary; binary weights left carries of up to 1.7 steps
@@ -164,7 +216,7 @@
 * but at 2x its carries grew by up to 5 band steps and opened gaps (overlap -28 to -177 %, band
 * 0 at ss 4.387 GHz; docs/dco.md), which no choice of its seven capacitors or their fins avoided
 * (docs/failures/dco-band-gaps-at-2x.md).  The study's cuts A to C (docs/dco-band-cells.md) led
-* to the sizes above.
+* to cut D.
 *
 * Wire loads: outp and outn are ring loop wires (2x cwire); every other net cwire.
 * Wire-loaded ports: outp outn
@@ -187,10 +239,6 @@ NPm_nf outn inp xpn vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pde
 NPm_ng outn inp xpn vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NPm_nh outn inp xpn vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NPm_ni outn inp xpn vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-NPm_nj outn inp xpn vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-NPm_nk outn inp xpn vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-NPm_nl outn inp xpn vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-NPm_nm outn inp xpn vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NNm_na outn inp xnn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NNm_nb outn inp xnn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NNm_nc outn inp xnn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -200,10 +248,6 @@ NNm_nf outn inp xnn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pde
 NNm_ng outn inp xnn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NNm_nh outn inp xnn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NNm_ni outn inp xnn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-NNm_nj outn inp xnn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-NNm_nk outn inp xnn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-NNm_nl outn inp xnn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-NNm_nm outn inp xnn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NNen_na xnn en vss vss nmos_slvt l=20n nfin=6 adej=8.748e-15 asej=8.748e-15 pdej=6.48e-07 psej=6.48e-07
 NNen_nb xnn en vss vss nmos_slvt l=20n nfin=6 adej=8.748e-15 asej=8.748e-15 pdej=6.48e-07 psej=6.48e-07
 NNen_nc xnn en vss vss nmos_slvt l=20n nfin=6 adej=8.748e-15 asej=8.748e-15 pdej=6.48e-07 psej=6.48e-07
@@ -222,10 +266,6 @@ NPm_pf outp inn xpp vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pde
 NPm_pg outp inn xpp vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NPm_ph outp inn xpp vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NPm_pi outp inn xpp vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-NPm_pj outp inn xpp vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-NPm_pk outp inn xpp vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-NPm_pl outp inn xpp vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-NPm_pm outp inn xpp vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NNm_pa outp inn xnp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NNm_pb outp inn xnp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NNm_pc outp inn xnp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -235,20 +275,16 @@ NNm_pf outp inn xnp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pde
 NNm_pg outp inn xnp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NNm_ph outp inn xnp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NNm_pi outp inn xnp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-NNm_pj outp inn xnp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-NNm_pk outp inn xnp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-NNm_pl outp inn xnp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
-NNm_pm outp inn xnp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 NNen_pa xnp en vss vss nmos_slvt l=20n nfin=6 adej=8.748e-15 asej=8.748e-15 pdej=6.48e-07 psej=6.48e-07
 NNen_pb xnp en vss vss nmos_slvt l=20n nfin=6 adej=8.748e-15 asej=8.748e-15 pdej=6.48e-07 psej=6.48e-07
 NNen_pc xnp en vss vss nmos_slvt l=20n nfin=6 adej=8.748e-15 asej=8.748e-15 pdej=6.48e-07 psej=6.48e-07
 Cw_xpp xpp vss {wires*cwire*cscale}
 Cw_xnp xnp vss {wires*cwire*cscale}
 * keepers: cross-coupled inverters
-NPk_n outn outp vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
-NNk_n outn outp vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
-NPk_p outp outn vdd vdd pmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
-NNk_p outp outn vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+NPk_n outn outp vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NNk_n outn outp vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NPk_p outp outn vdd vdd pmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+NNk_p outp outn vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 * park: en low pulls outp to vss and outn to vdd; mirrored off devices keep both nodes equal
 NNpark outp enb vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-7 psej=1.08e-7
 NPpark outn en vdd vdd pmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-7 psej=1.08e-7
@@ -258,53 +294,53 @@ NNdum outn vss vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=
 Cw_outp outp vss {2*wires*cwire*cscale}
 Cw_outn outn vss {2*wires*cwire*cscale}
 * switched loads on outp: coarse band6..band0 (redundant weights), fine fp3..fp0, dsm half unit
-Cbp6a outp mbp6a {3.7352f*cscale}
+Cbp6a outp mbp6a {3.2597f*cscale}
 Nbp6a mbp6a band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp6a mbp6a vss {wires*cwire*cscale}
 Nc_mbp6a vdd vss mbp6a vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cbp6b outp mbp6b {3.7352f*cscale}
+Cbp6b outp mbp6b {3.2597f*cscale}
 Nbp6b mbp6b band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp6b mbp6b vss {wires*cwire*cscale}
 Nc_mbp6b vdd vss mbp6b vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cbp6c outp mbp6c {3.7352f*cscale}
+Cbp6c outp mbp6c {3.2597f*cscale}
 Nbp6c mbp6c band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp6c mbp6c vss {wires*cwire*cscale}
 Nc_mbp6c vdd vss mbp6c vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cbp6d outp mbp6d {3.7352f*cscale}
+Cbp6d outp mbp6d {3.2597f*cscale}
 Nbp6d mbp6d band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp6d mbp6d vss {wires*cwire*cscale}
 Nc_mbp6d vdd vss mbp6d vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cbp5a outp mbp5a {3.7352f*cscale}
+Cbp5a outp mbp5a {3.2597f*cscale}
 Nbp5a mbp5a band5 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp5a mbp5a vss {wires*cwire*cscale}
 Nc_mbp5a vdd vss mbp5a vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cbp5b outp mbp5b {3.7352f*cscale}
+Cbp5b outp mbp5b {3.2597f*cscale}
 Nbp5b mbp5b band5 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp5b mbp5b vss {wires*cwire*cscale}
 Nc_mbp5b vdd vss mbp5b vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cbp4 outp mbp4 {3.7352f*cscale}
+Cbp4 outp mbp4 {3.2597f*cscale}
 Nbp4 mbp4 band4 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp4 mbp4 vss {wires*cwire*cscale}
 Nc_mbp4 vdd vss mbp4 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cbp3 outp mbp3 {2.6748f*cscale}
-Nbp3 mbp3 band3 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Cbp3 outp mbp3 {1.9072f*cscale}
+Nbp3 mbp3 band3 vss vss nmos_rvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_mbp3 mbp3 vss {wires*cwire*cscale}
-Cx_mbp3 mbp3 vss {1.0604f*cscale}
+Cx_mbp3 mbp3 vss {0.2159f*cscale}
 Nc_mbp3 vdd vss mbp3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cbp2 outp mbp2 {1.8914f*cscale}
-Nbp2 mbp2 band2 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Cbp2 outp mbp2 {1.3486f*cscale}
+Nbp2 mbp2 band2 vss vss nmos_rvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_mbp2 mbp2 vss {wires*cwire*cscale}
-Cx_mbp2 mbp2 vss {1.8438f*cscale}
+Cx_mbp2 mbp2 vss {0.7745f*cscale}
 Nc_mbp2 vdd vss mbp2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cbp1 outp mbp1 {1.3374f*cscale}
-Nbp1 mbp1 band1 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Cbp1 outp mbp1 {0.6743f*cscale}
+Nbp1 mbp1 band1 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mbp1 mbp1 vss {wires*cwire*cscale}
-Cx_mbp1 mbp1 vss {2.3978f*cscale}
+Cx_mbp1 mbp1 vss {0.3122f*cscale}
 Nc_mbp1 vdd vss mbp1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cbp0 outp mbp0 {0.9457f*cscale}
-Nbp0 mbp0 band0 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Cbp0 outp mbp0 {0.4892f*cscale}
+Nbp0 mbp0 band0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mbp0 mbp0 vss {wires*cwire*cscale}
-Cx_mbp0 mbp0 vss {2.7895f*cscale}
+Cx_mbp0 mbp0 vss {0.4974f*cscale}
 Nc_mbp0 vdd vss mbp0 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cfp3 outp mfp3 {0.2281f*cscale}
 Nfp3 mfp3 fp3 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
@@ -327,53 +363,53 @@ Ndp mdp dsm vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.0
 Cw_mdp mdp vss {wires*cwire*cscale}
 Nc_mdp vdd vss mdp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 * switched loads on outn: coarse band6..band0 (redundant weights), fine fn3..fn0, dummy dsm half unit
-Cbn6a outn mbn6a {3.7352f*cscale}
+Cbn6a outn mbn6a {3.2597f*cscale}
 Nbn6a mbn6a band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn6a mbn6a vss {wires*cwire*cscale}
 Nc_mbn6a vdd vss mbn6a vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cbn6b outn mbn6b {3.7352f*cscale}
+Cbn6b outn mbn6b {3.2597f*cscale}
 Nbn6b mbn6b band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn6b mbn6b vss {wires*cwire*cscale}
 Nc_mbn6b vdd vss mbn6b vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cbn6c outn mbn6c {3.7352f*cscale}
+Cbn6c outn mbn6c {3.2597f*cscale}
 Nbn6c mbn6c band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn6c mbn6c vss {wires*cwire*cscale}
 Nc_mbn6c vdd vss mbn6c vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cbn6d outn mbn6d {3.7352f*cscale}
+Cbn6d outn mbn6d {3.2597f*cscale}
 Nbn6d mbn6d band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn6d mbn6d vss {wires*cwire*cscale}
 Nc_mbn6d vdd vss mbn6d vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cbn5a outn mbn5a {3.7352f*cscale}
+Cbn5a outn mbn5a {3.2597f*cscale}
 Nbn5a mbn5a band5 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn5a mbn5a vss {wires*cwire*cscale}
 Nc_mbn5a vdd vss mbn5a vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cbn5b outn mbn5b {3.7352f*cscale}
+Cbn5b outn mbn5b {3.2597f*cscale}
 Nbn5b mbn5b band5 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn5b mbn5b vss {wires*cwire*cscale}
 Nc_mbn5b vdd vss mbn5b vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cbn4 outn mbn4 {3.7352f*cscale}
+Cbn4 outn mbn4 {3.2597f*cscale}
 Nbn4 mbn4 band4 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn4 mbn4 vss {wires*cwire*cscale}
 Nc_mbn4 vdd vss mbn4 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cbn3 outn mbn3 {2.6748f*cscale}
-Nbn3 mbn3 band3 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Cbn3 outn mbn3 {1.9072f*cscale}
+Nbn3 mbn3 band3 vss vss nmos_rvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_mbn3 mbn3 vss {wires*cwire*cscale}
-Cx_mbn3 mbn3 vss {1.0604f*cscale}
+Cx_mbn3 mbn3 vss {0.2159f*cscale}
 Nc_mbn3 vdd vss mbn3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cbn2 outn mbn2 {1.8914f*cscale}
-Nbn2 mbn2 band2 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Cbn2 outn mbn2 {1.3486f*cscale}
+Nbn2 mbn2 band2 vss vss nmos_rvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_mbn2 mbn2 vss {wires*cwire*cscale}
-Cx_mbn2 mbn2 vss {1.8438f*cscale}
+Cx_mbn2 mbn2 vss {0.7745f*cscale}
 Nc_mbn2 vdd vss mbn2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cbn1 outn mbn1 {1.3374f*cscale}
-Nbn1 mbn1 band1 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Cbn1 outn mbn1 {0.6743f*cscale}
+Nbn1 mbn1 band1 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mbn1 mbn1 vss {wires*cwire*cscale}
-Cx_mbn1 mbn1 vss {2.3978f*cscale}
+Cx_mbn1 mbn1 vss {0.3122f*cscale}
 Nc_mbn1 vdd vss mbn1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cbn0 outn mbn0 {0.9457f*cscale}
-Nbn0 mbn0 band0 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Cbn0 outn mbn0 {0.4892f*cscale}
+Nbn0 mbn0 band0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mbn0 mbn0 vss {wires*cwire*cscale}
-Cx_mbn0 mbn0 vss {2.7895f*cscale}
+Cx_mbn0 mbn0 vss {0.4974f*cscale}
 Nc_mbn0 vdd vss mbn0 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cfn3 outn mfn3 {0.2281f*cscale}
 Nfn3 mfn3 fn3 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07

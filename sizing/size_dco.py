@@ -37,6 +37,9 @@ name suffixed _w<N>:
                                            # the previous cell, history)
     python3 sizing/size_dco.py cellbank LSB WEIGHT FINS  # band cells of equal capacitance in
                                            # all (the design study's sizes, docs/dco-band-cells.md)
+    python3 sizing/size_dco.py partbank LSB FINS LOWS  # band cells of equal R_on S' (S' in
+                                           # proportion to the switch fins), weights set for
+                                           # the lowest carries LOWS (the file's sizes)
     python3 sizing/size_dco.py supply CORNER BAND FINE [STAGE [TAG]]  # mean supply current and
                                            # power of the DCO deck at one code
 
@@ -51,7 +54,10 @@ unit to a span of about two band steps: the previous cell's values, checked by t
 at the three corners (docs/dco.md).  At twice the wire loads those weights open gaps: carries
 (measured at 1x and 2x), swing and frontier (the first-order model) are the runs behind
 docs/failures/dco-band-gaps-at-2x.md.  The design study of band cells (cellbank, supply;
-docs/dco-band-cells.md) changed the bank to cells, the file's present values.  read_bank
+docs/dco-band-cells.md) changed the bank to cells (cut D, equal S'); partbank, supply
+runs of stage variants and carries then set the present cell's band cells (the same R_on S',
+S' in proportion to the fins), drive and keepers for the DCO's power (cut E, the file's
+present values; circuits/dco_stage.sp's header).  read_bank
 reads the present cell's switched loads (every band unit as its cells, each with its
 capacitor, node capacitor, switch fins, wire load and clamp; fine and dsm units) and
 fails on any such line it can't read; file_bank, swing, clamps, dsmunit and the ring fit
@@ -921,17 +927,17 @@ def swing(corner="tt_0p70_25c", fins=""):
 
 CSCALE = {"tt": 1.0, "ss": 1.15, "ff": 0.85}
 
-# Measured ends of the ring with the file's cell (circuits/dco_stage.sp, band cells), periods
-# in ps at (corner, wire scale): band 0 at fine 0 and band 127 at fine 32, schematic, nominal
-# devices, the DCO bench's deck, 2026-12-20.  tt: the design runs `carries tt_0p70_25c _D` at
-# 1x and 2x (18:56 to 19:01 UTC; 7.6166 / 2.2766 GHz at 1x, 6.7507 / 2.2572 GHz at 2x); ss 2x
-# band 0 (4.549 GHz) and ff band 127 (3.464 GHz at 1x, 3.436 at 2x): the DCO bench's f_max and
-# f_min where they are those ends (`signoff sim signoff/asrota.toml [-D wires=2] dco`; ss 2x
-# and ff 1x 18:12 to 19:06 UTC, ff 2x 21:03 to 21:48 UTC; the cell's header).  None: not
-# measured.
-RING_ENDS = {("tt", 1): (1e3 / 7.6166, 1e3 / 2.2766), ("tt", 2): (1e3 / 6.7507, 1e3 / 2.2572),
-             ("ss", 2): (1e3 / 4.549, None),
-             ("ff", 1): (None, 1e3 / 3.464), ("ff", 2): (None, 1e3 / 3.436)}
+# Measured ends of the ring with the file's cell (circuits/dco_stage.sp, cut E), periods in ps
+# at (corner, wire scale): band 0 at fine 0 and band 127 at fine 32, schematic, nominal devices,
+# the DCO bench's deck, 2026-12-23, on 2c154ab with the cell of the commit that set them.  tt
+# and ss 1x: the design runs `carries tt_0p70_25c _E9k1` (07:26 to 07:32 UTC; 8.3324 / 2.1699
+# GHz) and `carries ss_0p665_100c _E9k1` (07:19 to 07:25 UTC; 5.7303 / 1.3640 GHz); ss 2x band
+# 0 (4.7408 GHz) and ff band 127 (3.3288 GHz at 1x, 3.2958 at 2x): the DCO bench's f_max and
+# f_min where they are those ends (`signoff sim signoff/asrota.toml [-D wires=2] dco`, 07:25 to
+# 07:55 UTC; the cell's header).  None: not measured.
+RING_ENDS = {("tt", 1): (1e3 / 8.3324, 1e3 / 2.1699),
+             ("ss", 1): (1e3 / 5.7303, 1e3 / 1.3640), ("ss", 2): (1e3 / 4.7408, None),
+             ("ff", 1): (None, 1e3 / 3.3288), ("ff", 2): (None, 1e3 / 3.2958)}
 
 # History: the previous cell (one band unit a bit on one switch node each, no node
 # capacitors; its sizes in the history paragraph of circuits/dco_stage.sp's header) in
@@ -1176,6 +1182,93 @@ def cellbank(lsb="0.16", cell_weight="15.6", fins="1,1,1,2,2", fine_ratio="0.54"
     print(f"S' {sp:.4f} fF; fine unit {cf:.4f} fF, dsm unit {cd:.4f} fF (nfin 1, no node "
           f"capacitor, as the file's)", flush=True)
     return rows, cf, cd
+
+
+# The equal-S' cell (cut D, the band cells before partbank; circuits/dco_stage.sp's history
+# paragraph) in the cells form, and its measured ends (RING_ENDS' sources, before the clamps):
+# partbank's ring fit and the reference of its drive.
+CUT_D_BANK = {"cells": [[(0.9457, 2.7895, 3, 1.0)], [(1.3374, 2.3978, 3, 1.0)],
+                        [(1.8914, 1.8438, 3, 1.0)], [(2.6748, 1.0604, 3, 1.0)],
+                        [(3.7352, 0.0, 3, 1.0)], [(3.7352, 0.0, 3, 1.0)] * 2,
+                        [(3.7352, 0.0, 3, 1.0)] * 4],
+              "fine": (0.2281, 0.0, 1, 1.0), "dsm": (0.1453, 0.0, 1, 1.0)}
+CUT_D_RING_ENDS = {("tt", 1): (1e3 / 7.6166, 1e3 / 2.2766), ("tt", 2): (1e3 / 6.7507, 1e3 / 2.2572),
+                   ("ss", 2): (1e3 / 4.549, None),
+                   ("ff", 1): (None, 1e3 / 3.464), ("ff", 2): (None, 1e3 / 3.436)}
+
+
+def partbank(lsb="0.20", fins="1,1,2,2,3", lows="0.9,0.9,0.9,0.5", fine="0.2281", dsm="0.1453"):
+    """Band cells of equal on-state time constant R_on S' (the present cell): bits 0 to 3 one
+    cell each, bits 4, 5, 6 one, two and four equal cells (no node capacitor: they set S' =
+    C + 0.15 fF of wire + 0.06 fF a fin), every cell on rvt switches of `fins` (bits 0 to 3 and
+    the large cells) with its own switch node, wire and clamp; every smaller cell's S' is the
+    large cell's times its fins over the large cell's, made up by a node capacitor Cx, so
+    that R_on S' is the same on every cell (an on cell loses the same share of its step at
+    every corner) while the small cells carry less off capacitance than with cut D's equal S'
+    (cellbank).  Their steps then lose a little more than the large cells' at 2x (S' + dw):
+    the weights are set by the first-order model (band_steps, carry_steps) so that over tt,
+    ss, ff (cscale) and wire scales 1 and 2 the lowest carry into bits 1, 2, 3 and into bits 4
+    to 6 is `lows` (band steps).  The fine and dsm units are kept (fF).  Prints each cell, the
+    carries' lowest and highest, the fine span (band steps) at each scale and corner, band 0's
+    node load (fF) against cut D's, and the drive (relative to cut D's) for cut D's band 0 at
+    ss and 2x with ring_fit on cut D's ends (bank_figures)."""
+    import numpy as np
+    lsb = float(lsb)
+    nf = [int(x) for x in fins.split(",")]
+    low = [float(x) for x in lows.split(",")]
+    if len(nf) != 5 or min(nf) < 1 or len(low) != 4:
+        raise ValueError("five fin counts (bits 0 to 3, the large cells) and four lowest carries")
+    cf, cd = float(fine), float(dsm)
+
+    def bank(w):
+        cn = [n * C_FIN + CWIRE for n in nf]
+        big = _solve_unit(w[4] * lsb, cn[4])
+        sp = [(big + cn[4]) * n / nf[4] for n in nf]
+        cells = []
+        for k in range(4):
+            c = (w[k] * lsb * sp[k]) ** 0.5
+            cx = sp[k] - c - cn[k]
+            if cx < 0:
+                raise ValueError(f"band{k}: no node capacitor reaches S' {sp[k]:.3f} fF")
+            cells.append([(c, cx, nf[k], 1.0)])
+        cb = (big, 0.0, nf[4], 1.0)
+        return {"cells": cells + [[cb], [cb] * 2, [cb] * 4],
+                "fine": (cf, 0.0, 1, 1.0), "dsm": (cd, 0.0, 1, 1.0)}
+
+    def table(d):
+        return np.array([carry_steps(band_steps(d, w, cs)) for w in (1, 2)
+                         for cs in CSCALE.values()])
+    w = [1.0, 2.0, 4.0, 8.0, 15.6]
+    for _ in range(80):
+        lo = table(bank(w)).min(0)
+        for k in (1, 2, 3):
+            w[k] += 0.5 * (low[k - 1] - lo[k - 1])
+        w[4] += 0.5 * (low[3] - lo[3:].min())
+    d = bank(w)
+    t = table(d)
+    for k in range(5):
+        c = d["cells"][k][0]
+        print(f"band{k}{' to 6' if k == 4 else ''}: {c[0]:.4f} fF, node capacitor {c[1]:.4f} "
+              f"fF, switch nfin {c[2]}, S' {c[0] + c[1] + c[2] * C_FIN + CWIRE:.4f} fF, weight "
+              f"{w[k]:.3f} LSB", flush=True)
+    print("carries (band steps) lowest " + " ".join(f"{x:.2f}" for x in t.min(0))
+          + ", highest " + " ".join(f"{x:.2f}" for x in t.max(0)), flush=True)
+    for wi in (1, 2):
+        print(f"fine span at {wi}x: " + ", ".join(
+            f"{c} {4 * cell_step(d['fine'], wi, cs) / band_steps(d, wi, cs)[0]:.2f}"
+            for c, cs in CSCALE.items()), flush=True)
+    fit = ring_fit(CUT_D_RING_ENDS, CUT_D_BANK)
+    target = bank_figures(CUT_D_BANK, 1.0, fit)[1]
+    lo_, hi_ = 0.3, 1.5
+    for _ in range(40):
+        mid = 0.5 * (lo_ + hi_)
+        lo_, hi_ = (lo_, mid) if bank_figures(d, mid, fit)[1] >= target else (mid, hi_)
+    print(f"band 0 node load at tt 1x {node_load(d, 0, 0, 1, 1.0):.3f} fF (cut D "
+          f"{node_load(CUT_D_BANK, 0, 0, 1, 1.0):.3f}), at ss 2x {node_load(d, 0, 0, 2, 1.15):.3f}"
+          f" ({node_load(CUT_D_BANK, 0, 0, 2, 1.15):.3f}); drive x{hi_:.3f} of cut D's for its "
+          f"band 0 at ss 2x ({target:.3f} GHz), band 127 at ff 1x then "
+          f"{bank_figures(d, hi_, fit)[2]:.3f} GHz (first order)", flush=True)
+    return d, w
 
 
 def supply(corner="tt_0p70_25c", band="0", fine="0", stage_file="", tag=""):

@@ -266,12 +266,12 @@ def test_switch_ic_follows_the_first_code():
     # band 5 = bits 0 and 2 on
     assert ic["v(xcore.xring.xs2.mbp0)"] == 0 and ic["v(xcore.xring.xs2.mbn2)"] == 0
     # an off node's clamp holds its lowest point at vss: k v_ring, so 0 on outp (parked low)
-    # and k vdd on outn (parked high); a 15.6-LSB cell of band6 has k = 3.7352 / 4.065
+    # and k vdd on outn (parked high); a 14.8-LSB cell of band6 has k = 3.2597 / 3.5897
     assert ic["v(xcore.xring.xs2.mbp1)"] == 0.0
-    k6 = 3.7352 / (3.7352 + 3 * 0.06 + 0.15)
+    k6 = 3.2597 / (3.2597 + 3 * 0.06 + 0.15)
     assert ic["v(xcore.xring.xs1.mbn6a)"] == pytest.approx(k6 * vdd, abs=1e-4)
-    # every band cell has the same capacitance in all, so band1 (with its Cx) k = 1.3374 / 4.065
-    assert ic["v(xcore.xring.xs2.mbn1)"] == pytest.approx(1.3374 / (3.7352 + 0.33) * vdd,
+    # band1 (nfin 1, with its Cx) has a third of the large cell's S': k = 0.6743 / 1.1966
+    assert ic["v(xcore.xring.xs2.mbn1)"] == pytest.approx(0.6743 / (3.5897 / 3) * vdd,
                                                          abs=1e-4)
     # fine 9: fine[0..8] on; fine[8] is stage 0's fp1, fine[4] stage 0's fn0, fine[12] off
     assert ic["v(xcore.xring.xs0.mfp1)"] == 0 and ic["v(xcore.xring.xs0.mfn0)"] == 0
@@ -297,9 +297,9 @@ def test_switch_bit_and_node_caps():
     import dco_deck
     net = (dco_deck.ROOT / "circuits" / "dco_stage.sp").read_text()
     cx = blocks.switch_node_caps(net)
-    assert cx["mbp0"] == pytest.approx(2.7895e-15) and cx["mbn3"] == pytest.approx(1.0604e-15)
+    assert cx["mbp0"] == pytest.approx(0.4974e-15) and cx["mbn3"] == pytest.approx(0.2159e-15)
     assert cx["mbp6a"] == 0.0 and cx["mfp0"] == 0.0
-    assert cx["mbp0"] > cx["mbp1"] > cx["mbp2"] > cx["mbp3"] > 0
+    assert cx["mbp2"] > cx["mbp0"] > cx["mbp1"] > cx["mbp3"] > 0
     with pytest.raises(MeasureError):     # a node capacitor on a net that is no switch node
         blocks.switch_node_caps(net.replace("Cx_mbp0 mbp0 ", "Cx_mbp0 mbq0 "))
 

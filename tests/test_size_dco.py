@@ -113,10 +113,11 @@ def test_node_load_known_answer():
 # ---- the reader of the cell's switched loads (read_bank) ----
 
 STAGE = sd.STAGE.read_text()
-CB = [0.9457, 1.3374, 1.8914, 2.6748]          # the file's band0..band3 cells (fF)
-CX = [2.7895, 2.3978, 1.8438, 1.0604]          # their node capacitors (fF)
-BIG = 3.7352                                    # the 15.6-LSB cell (no node capacitor)
-S_PRIME = 4.065                                 # every band cell's capacitance in all, tt 1x
+CB = [0.4892, 0.6743, 1.3486, 1.9072]          # the file's band0..band3 cells (fF)
+CX = [0.4974, 0.3122, 0.7745, 0.2159]          # their node capacitors (fF)
+NF = [1, 1, 2, 2, 3, 3, 3]                      # switch fins of band0..band6's cells
+BIG = 3.2597                                    # the 14.8-LSB cell (no node capacitor)
+S_BIG = 3.5897                                  # its capacitance in all, tt 1x: C, 3 fins, wire
 
 
 def without(text, *names):
@@ -150,12 +151,14 @@ def test_read_bank_of_the_file():
     assert [bank["bits"][k][0]["cx"] for k in range(4)] == CX
     for k in range(4, 7):
         assert all(c["C"] == BIG and c["cx"] == 0.0 for c in bank["bits"][k])
-    for cells in bank["bits"]:
+    for cells, nf in zip(bank["bits"], NF):
         for c in cells:
-            assert c["nf"] == 3 and c["wire"] == 1.0
+            assert c["nf"] == nf and c["wire"] == 1.0
             assert c["clamp"] == ("nmos_slvt", 1)
-            # the equal S' of every cell: capacitor, node capacitor, 3 fins, one wire
-            assert c["C"] + c["cx"] + 3 * 0.06 + 0.15 == pytest.approx(S_PRIME, abs=2e-4)
+            # the same R_on S' on every cell: S' (capacitor, node capacitor, fins, one wire)
+            # in proportion to the fins, the large cell's S' a third of it a fin
+            s = c["C"] + c["cx"] + nf * 0.06 + 0.15
+            assert s / nf == pytest.approx(S_BIG / 3, abs=2e-4)
     assert [c["C"] for c in bank["fine"]] == [0.2281] * 4 and bank["dsm"]["C"] == 0.1453
     assert bank["fine"][0]["clamp"] == ("nmos_slvt", 1) and bank["fine"][0]["nf"] == 1
 
@@ -180,14 +183,14 @@ def test_stage_caps_refuses_the_band_cells():
 
 
 @pytest.mark.parametrize("garble", [
-    lambda t: t.replace("Cbp3 outp mbp3 {2.6748f*cscale}", "Cbp3 outp mbp3 {2.67.48f*cscale}"),
-    lambda t: t.replace("Cx_mbp1 mbp1 vss {2.3978f*cscale}", "Cx_mbp1 mbp1 vss {2.3978*cscale}"),
+    lambda t: t.replace("Cbp3 outp mbp3 {1.9072f*cscale}", "Cbp3 outp mbp3 {1.90.72f*cscale}"),
+    lambda t: t.replace("Cx_mbp1 mbp1 vss {0.3122f*cscale}", "Cx_mbp1 mbp1 vss {0.3122*cscale}"),
     lambda t: t.replace("Cw_mbp4 mbp4 vss {wires*cwire*cscale}", "Cw_mbp4 mbp4 vss {cwire}"),
     lambda t: t.replace("Nc_mbp5a vdd vss mbp5a vss nmos_slvt l=20n nfin=1",
                         "Nc_mbp5a vdd vss mbp5a vss nmos_slvt l=20n nfin=x"),
     lambda t: t.replace("Nc_mbp5b vdd vss mbp5b", "Nc_mbp5b vdd vss mbp5a"),  # on another node
     lambda t: t.replace("Nbp5b mbp5b band5 vss", "Nbp5b mbp5b band6 vss"),      # wrong bit
-    lambda t: t.replace("Cbn2 outn mbn2 {1.8914f", "Cbn2 outn mbn2 {1.8915f"),  # sides differ
+    lambda t: t.replace("Cbn2 outn mbn2 {1.3486f", "Cbn2 outn mbn2 {1.3487f"),  # sides differ
     lambda t: t.replace("Cbp6b outp mbp6b", "Cbp6b outn mbp6b"),               # wrong node
     lambda t: without(t, "Nbp6c"),                 # a cell without its switch
     lambda t: without(t, "Cw_mbp0"),               # ... without its wire load
@@ -213,34 +216,38 @@ def test_read_bank_fails_on_a_garbled_or_missing_line(garble):
 def test_file_bank_gives_the_designed_lsb_and_carries_at_1x():
     d = sd.file_bank()
     e = sd.band_steps(d, 1, 1.0)
-    assert e[0] == pytest.approx(0.22, rel=1e-3)                 # the designed LSB (fF)
-    assert e[0] == pytest.approx(CB[0] ** 2 / S_PRIME, rel=1e-4)
-    # bits 4 to 6: one, two and four cells of 15.6 LSB each
-    assert [x / e[0] for x in e] == pytest.approx([1, 2, 4, 8, 15.6, 31.2, 62.4], rel=2e-3)
-    assert sd.carry_steps(e) == pytest.approx([1, 1, 1, 0.6, 0.6, 0.6], abs=2e-3)
+    assert e[0] == pytest.approx(0.20, rel=1e-3)                 # the designed LSB (fF)
+    assert e[0] == pytest.approx(CB[0] ** 2 / (S_BIG / 3), rel=1e-3)
+    # bits 1 to 3 a little under binary; bits 4 to 6 one, two and four cells of 14.8 LSB each
+    assert [x / e[0] for x in e] == pytest.approx([1, 1.9, 3.8, 7.6, 14.8, 29.6, 59.2], rel=2e-3)
+    assert sd.carry_steps(e) == pytest.approx([0.9, 0.9, 0.9, 0.5, 0.5, 0.5], abs=2e-3)
 
 
-def test_doubled_wire_keeps_the_carries_of_the_file_bank():
-    """The band cells' purpose: every cell has the same S', so a doubled wire takes the same
-    share from every step (each falls to S' / (S' + 0.15)) and the carries stay within a small
-    fraction of a step, at every corner's cscale."""
+def test_doubled_wire_moves_the_carries_of_the_file_bank_within_its_design():
+    """The file's band cells have the same R_on S', not the same S' (partbank): a cell of
+    smaller S' loses a larger share of its step to a doubled wire (S' / (S' + 0.15)), so the
+    carries move from 1x to 2x, and the weights are set so that their lowest over the corners'
+    cscale and both wire scales is 0.9 (bits 1 to 3) and 0.5 (bits 4 to 6) band steps; by the
+    first-order model the highest is then 1.13 and 1.02."""
     d = sd.file_bank()
     one, two = sd.band_steps(d, 1, 1.0), sd.band_steps(d, 2, 1.0)
-    assert two[0] == pytest.approx(CB[0] ** 2 / (S_PRIME + 0.15), rel=1e-4)     # 0.2122 fF
-    assert [b / a for a, b in zip(one, two)] == pytest.approx([S_PRIME / (S_PRIME + 0.15)] * 7,
-                                                              rel=1e-3)
-    for cs in (1.0, 1.15, 0.85):
-        c1 = sd.carry_steps(sd.band_steps(d, 1, cs))
-        c2 = sd.carry_steps(sd.band_steps(d, 2, cs))
-        assert c2[3:] == pytest.approx([0.6] * 3, abs=5e-3)
-        assert max(abs(b - a) for a, b in zip(c1, c2)) < 0.02
-    # without band0's node capacitor its node is small (1.2757 fF in all) and its step falls
-    # more at 2x than the others' (to 0.8948 of it against 0.9631), so the carry into bit 1,
-    # in band0 steps, moves by +0.049
+    s = [S_BIG / 3 * n for n in NF]
+    assert [b / a for a, b in zip(one, two)] == pytest.approx(
+        [x / (x + 0.15) for x in s], rel=1e-3)
+    table = [sd.carry_steps(sd.band_steps(d, w, cs)) for w in (1, 2) for cs in (1.0, 1.15, 0.85)]
+    lows = [min(r[k] for r in table) for k in range(6)]
+    highs = [max(r[k] for r in table) for k in range(6)]
+    assert lows == pytest.approx([0.9, 0.9, 0.9, 0.5, 0.5, 0.5], abs=3e-3)
+    assert max(highs[:3]) == pytest.approx(1.1254, abs=2e-3)
+    assert max(highs[3:]) == pytest.approx(1.0187, abs=2e-3)
+    assert sd.carry_steps(two)[3:] == pytest.approx([1.0154] * 3, abs=2e-3)
+    # without band0's node capacitor its node is small (0.3423 fF step against 0.36 fF of node)
+    # and its step falls more at 2x (to 0.8234 of it), so the carry into bit 1, in band0 steps,
+    # moves by +0.088 from 1x to 2x
     bare = sd.file_bank(without(STAGE, "Cx_mbp0", "Cx_mbn0"))
     e1, e2 = sd.band_steps(bare, 1, 1.0), sd.band_steps(bare, 2, 1.0)
-    assert e2[0] / e1[0] == pytest.approx(1.2757 / 1.4257, rel=1e-4)
-    assert sd.carry_steps(e2)[0] - sd.carry_steps(e1)[0] == pytest.approx(0.0488, rel=0.02)
+    assert e2[0] / e1[0] == pytest.approx(0.8234, rel=1e-3)
+    assert sd.carry_steps(e2)[0] - sd.carry_steps(e1)[0] == pytest.approx(0.088, rel=0.02)
 
 
 def test_doubled_wire_widens_the_upper_carries_of_the_previous_bank():
@@ -267,13 +274,14 @@ def test_node_load_of_the_file_bank_known_answer():
     # band 127 fine 32: every band cell and fine unit on, the dsm unit off, the loop wire
     assert sd.node_load(d, 127, 32, 1, 1.0) == pytest.approx(0.3 + all_on + 4 * 0.2281 + dsm_off,
                                                             rel=1e-6)
-    # band 0 fine 0: every cell off, C - C^2 / S' each (the steps: 15 + 7 x 15.6 LSB of 0.22 fF)
-    off = all_on - 0.22 * (15 + 7 * 15.6)
+    # band 0 fine 0: every cell off, C - C^2 / S' each (the steps: 14.3 + 7 x 14.8 LSB of 0.20
+    # fF)
+    off = all_on - 0.20 * (1 + 1.9 + 3.8 + 7.6 + 7 * 14.8)
     assert sd.node_load(d, 0, 0, 1, 1.0) == pytest.approx(0.3 + off + 4 * fine_off + dsm_off,
                                                           rel=1e-3)
     # band 1 minus band 0: band0's step
     assert sd.node_load(d, 1, 0, 1, 1.0) - sd.node_load(d, 0, 0, 1, 1.0) == pytest.approx(
-        0.22, rel=1e-3)
+        0.20, rel=1e-3)
 
 
 # ---- the ring fit: the file's cell, and the previous cell's as a history fixture ----
@@ -289,14 +297,39 @@ def _check_fit(fit, ends, bank, rel0, rel127):
 
 
 def test_ring_fit_reproduces_the_measured_ends_of_the_file_cell():
-    assert sd.RING_ENDS[("tt", 1)] == pytest.approx((1e3 / 7.6166, 1e3 / 2.2766))
-    assert sd.RING_ENDS[("tt", 2)] == pytest.approx((1e3 / 6.7507, 1e3 / 2.2572))
+    assert sd.RING_ENDS[("tt", 1)] == pytest.approx((1e3 / 8.3324, 1e3 / 2.1699))
+    assert sd.RING_ENDS[("ss", 1)] == pytest.approx((1e3 / 5.7303, 1e3 / 1.3640))
     fit = sd.ring_fit()
-    assert fit["tt"] == pytest.approx((60.04, 11.062), rel=2e-3)     # ps, ps a fF
-    _check_fit(fit, sd.RING_ENDS, sd.file_bank(), 0.006, 0.001)
-    # ss and ff take tt's b / a times cscale: ff's two band-127 ends agree with one slope
-    assert fit["ss"][0] / fit["ss"][1] == pytest.approx(fit["tt"][0] / fit["tt"][1] * 1.15)
-    assert fit["ff"][1] == pytest.approx(8.5505, rel=1e-3)
+    assert fit["tt"] == pytest.approx((56.533, 14.169), rel=2e-3)     # ps, ps a fF
+    _check_fit(fit, sd.RING_ENDS, sd.file_bank(), 0.007, 0.001)
+    # ff takes tt's b / a times cscale: its two band-127 ends agree with one slope
+    assert fit["ff"][0] / fit["ff"][1] == pytest.approx(fit["tt"][0] / fit["tt"][1] * 0.85)
+    assert fit["ff"][1] == pytest.approx(10.867, rel=1e-3)
+
+
+def test_ring_fit_of_cut_d_is_the_one_partbank_uses():
+    """Cut D's bank and ends (before the clamps), the reference of partbank's drive."""
+    fit = sd.ring_fit(sd.CUT_D_RING_ENDS, sd.CUT_D_BANK)
+    assert fit["tt"] == pytest.approx((60.04, 11.062), rel=2e-3)
+    _check_fit(fit, sd.CUT_D_RING_ENDS, sd.CUT_D_BANK, 0.006, 0.001)
+    assert sd.bank_figures(sd.CUT_D_BANK, 1.0, fit)[1] == pytest.approx(4.549, rel=1e-3)
+    # cut D's cells are cellbank's construction: the same S' on every cell
+    for cells in sd.CUT_D_BANK["cells"]:
+        for c, cx, nf, _ in cells:
+            assert c + cx + nf * 0.06 + 0.15 == pytest.approx(4.065, abs=2e-4)
+
+
+def test_partbank_gives_the_file_cells():
+    d, w = sd.partbank("0.20", "1,1,2,2,3", "0.9,0.9,0.9,0.5")
+    assert w == pytest.approx([1.0, 1.9, 3.8, 7.6, 14.8], abs=2e-3)
+    file = sd.file_bank()
+    for k in range(7):
+        got, want = d["cells"][k], file["cells"][k]
+        assert len(got) == len(want)
+        for (c, cx, nf, _), (fc, fcx, fnf, _) in zip(got, want):
+            assert (c, cx, nf) == pytest.approx((fc, fcx, fnf), abs=6e-5)
+    with pytest.raises(ValueError):
+        sd.partbank("0.20", "1,1,2,3", "0.9,0.9,0.9,0.5")
 
 
 def test_ring_fit_reproduces_the_measured_ends_of_the_previous_cell():
@@ -315,10 +348,11 @@ def test_ring_fit_fails_without_both_ends_at_tt():
 
 def test_bank_figures_of_the_file_bank():
     spread, fmax, fmin, span = sd.bank_figures(sd.file_bank())
-    assert spread < 0.02                      # the carries hold over wire scales and corners
-    assert fmax == pytest.approx(4.549, rel=1e-3)     # ss 2x band 0, the end the fit took
-    assert fmin == pytest.approx(3.464, rel=2e-3)     # ff 1x band 127 fine 32
-    assert span == pytest.approx(0.769, rel=2e-3)     # the fine unit's one wire on a small node
+    # the carries move with the wire scale (the same R_on S', not the same S'): 0.52 step
+    assert spread == pytest.approx(0.5183, abs=2e-3)
+    assert fmax == pytest.approx(4.766, rel=2e-3)     # ss 2x band 0 (measured 4.7408)
+    assert fmin == pytest.approx(3.3283, rel=2e-3)    # ff 1x band 127 fine 32 (3.3288)
+    assert span == pytest.approx(0.835, rel=2e-3)     # the fine unit's one wire on a small node
     faster = sd.bank_figures(sd.file_bank(), drive=1.1)
     assert faster[1] > fmax and faster[2] > fmin and faster[0] == pytest.approx(spread)
 
@@ -335,12 +369,12 @@ def test_bank_figures_of_the_previous_bank():
 
 def test_clamps_of_the_file():
     """Every switch node's clamp: k and the highest point with the lowest at vss (band6's cell
-    k = 3.7352 / 4.065), the slvt clamp's leakage against the rvt switch's (1373 / (3 x 16.6)
+    k = 3.2597 / 3.5897), the slvt clamp's leakage against the rvt switch's (1373 / (3 x 16.6)
     at tt from the kit table), within the rails at both wire scales."""
     rows = {r[0]: r for r in sd.clamps()}
     assert set(rows) >= {"mbp6a", "mbp0", "mfp0", "mdp"}
     node, k, top, ratio = rows["mbp6a"]
-    assert k == pytest.approx(3.7352 / 4.065, rel=1e-3) and top == pytest.approx(0.7 * k)
+    assert k == pytest.approx(3.2597 / 3.5897, rel=1e-3) and top == pytest.approx(0.7 * k)
     assert ratio == pytest.approx(1373 / (3 * 16.5983), rel=0.02)
     assert rows["mfp0"][3] == pytest.approx(3 * ratio, rel=1e-3)     # a one-fin switch
     assert all(r[2] < 0.7 for r in rows.values())

@@ -69,8 +69,8 @@ def test_no_circuit_net_lacks_a_wire_load():
     ("div23.sp", "Cw_fa_x1 fa_x1 vss {wires*cwire*cscale}", "Cw_fa_x1 fa_x1 vss {cwire*wires*cscale}"),
     ("refbuf.sp", "Cw_rb rb vss {wires*cwire*cscale}", "Cw_rb rb vss 0.15f"),
     ("phdiv.sp", "Cw_rstb rstb vss {wires*cwire*cscale}", "Cw_rstb rstb vdd {wires*cwire*cscale}"),
-    ("dco_stage.sp", "Cbp6a outp mbp6a {3.7352f*cscale}", "Cbp6a outp mbp6a {3.7352f*wires*cscale}"),
-    ("dco_stage.sp", "Cx_mbp0 mbp0 vss {2.7895f*cscale}", "Cx_mbp0 mbp0 vss {2.7895f*wires*cscale}"),
+    ("dco_stage.sp", "Cbp6a outp mbp6a {3.2597f*cscale}", "Cbp6a outp mbp6a {3.2597f*wires*cscale}"),
+    ("dco_stage.sp", "Cx_mbp0 mbp0 vss {0.4974f*cscale}", "Cx_mbp0 mbp0 vss {0.4974f*wires*cscale}"),
 ])
 def test_known_bad_wire_load_fails(file, old, new):
     faults = W.scale_faults(circuits_text({file: [(old, new)]}))
