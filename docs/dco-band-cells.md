@@ -161,3 +161,17 @@ What the runs show:
   core with its phase buffers draws 0.5368 mW at tt (power bench).  Not run: mismatch at the
   band carries (the bench's 30 seeds are at one code).
 - The divider current grows with the cell count: 13 band cells a node, on: vdd / Rb each.
+
+## After the study: cut E (the same R_on S', not the same S')
+
+Cut D's equal S' (4.065 fF, nfin 3 on every cell) put a node capacitor of 1.06 to 2.79 fF on
+each small cell, and every small cell's off capacitance, which band 0 carries and the ring's
+drive (so its current) is sized for, came to nearly its whole capacitor.  The present cell
+(circuits/dco_stage.sp, cut E; `python3 sizing/size_dco.py partbank 0.20 1,1,2,2,3
+0.9,0.9,0.9,0.5`) keeps what made cut D's steps equal at every corner, the same on-state time
+constant R_on S' on every cell, with S' in proportion to the switch fins (nfin 1, 1, 2, 2 on
+band0..band3, 3 on the large cells): band 0's first-order node load falls from 6.495 to
+4.480 fF, and the ring's drive with it (main inverters nfin 9, keepers nfin 1).  The carries
+then move with the wire load (a small S' loses more of its step at 2x), so the weights are
+set for their lowest.  Less node capacitance with equal fins failed
+(docs/failures/dco-band-cells-partial-node-caps.md).  The figures: the cell's header.

@@ -33,14 +33,14 @@ gives the ports, the device groups and the reason for each size.
 
 | group | devices | why |
 |---|---|---|
-| main inverters | slvt, 13 parallel one-fin instances a side (nfin 13) | band 0 at fine 0 over 4.4 GHz at ss and 2x against the band cells' off capacitance; instances for mismatch averaging |
-| enable (tristate) devices | slvt, 3 instances of nfin 6 a side (nfin 18) | en low cuts stage 0 off; wider than the main devices: light starving |
-| keepers | slvt nfin 2, cross-coupled | about a sixth of the main inverters: hold 180 degrees, no regenerative switching |
+| main inverters | slvt, 9 parallel one-fin instances a side (nfin 9) | band 0 at fine 0 over 4.4 GHz at ss and 2x against the band cells' off capacitance (4.7528 GHz with 9, 4.4382 with 8: supply runs, "How the sizes were found"); the ring's current follows this drive; instances for mismatch averaging |
+| enable (tristate) devices | slvt, 3 instances of nfin 6 a side (nfin 18) | en low cuts stage 0 off; twice the main devices: light starving (3 x nfin 5 cost more frequency than power) |
+| keepers | slvt nfin 1, cross-coupled | a ninth of the main inverters: hold 180 degrees, no regenerative switching; nfin 2 fought the main inverters on every edge (5 % less frequency at the same power) |
 | enable inverter | rvt nfin 2 | drives the 18 enable fins |
 | park | rvt nfin 1 (outp to vss by enb, outn to vdd by en) + mirrored off dummies | parked state p0..p3 low, p4..p7 high |
-| band cells | band0..band3 one cell each, Cb 0.9457, 1.3374, 1.8914, 2.6748 fF with node capacitors Cx 2.7895, 2.3978, 1.8438, 1.0604 fF; band4, band5, band6 one, two, four cells of Cb 3.7352 fF (no Cx); all x cscale | every cell the same S' = 4.065 fF on its switch-node side at tt and 1x, so every step C^2 / (S' + dw) keeps its share at any wire load; 15.6-LSB cells: carries of about 0.6 step into bits 4 to 6 (sizing/size_dco.py cellbank 0.22 15.6 3,3,3,3,3; docs/dco-band-cells.md) |
-| band switches | rvt nfin 3 on every cell | the same R_on S' on every cell (unequal fins made the small cells weak: docs/failures/dco-band-cells-unequal-fins.md) |
-| fine unit | 0.2281 fF (x cscale), switch rvt nfin 1 | fine step 0.54 LSB by the model: a span of 2.3 to 3.0 band steps at 1x, 1.7 to 2.0 at 2x (Results) |
+| band cells | band0..band3 one cell each, Cb 0.4892, 0.6743, 1.3486, 1.9072 fF with node capacitors Cx 0.4974, 0.3122, 0.7745, 0.2159 fF; band4, band5, band6 one, two, four cells of Cb 3.2597 fF (no Cx); all x cscale | every cell the same on-state time constant R_on S': S' (its capacitance in all on its switch-node side at tt and 1x) in proportion to its switch fins, 1.1966, 1.1966, 2.3931, 2.3931 and 3.5897 fF, so every on cell loses the same share of its step at every corner; less off capacitance on band 0 than cut D's equal S' (4.480 against 6.495 fF a ring node by the first-order model), so less drive; weights 1, 1.9, 3.8, 7.6 and 14.8 LSB of 0.20 fF for a lowest carry of 0.9 (bits 1 to 3) and 0.5 (bits 4 to 6) band steps over the corners at 1x and 2x (sizing/size_dco.py partbank 0.20 1,1,2,2,3 0.9,0.9,0.9,0.5; cut D's equal S': docs/dco-band-cells.md) |
+| band switches | rvt nfin 1, 1, 2, 2 on band0..band3, nfin 3 on the large cells | the same R_on S' on every cell (unequal time constants made some cells weak: docs/failures/dco-band-cells-unequal-fins.md, docs/failures/dco-band-cells-partial-node-caps.md) |
+| fine unit | 0.2281 fF (x cscale), switch rvt nfin 1 | fine step 0.59 LSB of 0.20 fF by the model (0.54 of cut D's 0.22): a span of about 2.4 band steps at 1x and 2.0 at 2x (first order; measured: circuits/dco_stage.sp's header) |
 | dsm unit | 0.1453 fF (x cscale), switch rvt nfin 1, on p0; a dummy on every outn | half a fine unit's change of effective capacitance (sizing/size_dco.py _solve_unit); see "The dithered half unit" |
 | band switch-node dividers | every cell Rb 595 k to vdd and Rd 1.19 MOhm to vss (x rscale), R_th 397 k | off nodes at 2/3 vdd; tau R_th S' = 2.2 ns at ss and 2x (sizing/size_dco.py cellbank) |
 | fine and dsm pull-ups | 1 MOhm (x rscale) to vdd | off nodes near vdd, never below vss; time constant 0.3 to 0.45 ns (docs/failures/dco-floating-fine-node.md) |
@@ -202,20 +202,38 @@ tests/cases, which still hold the whole unit's measured dsm step) met its rows: 
 the off-range and unlock flags 1, reset_unknown 0.  The transistor loop with the half unit has
 not been run here.
 
-How the sizes were found (sizing/size_dco.py): the band cells, their dividers, the fine and
-dsm units and the drive of the present cell come from `cellbank 0.22 15.6 3,3,3,3,3` and the
-study's four cuts (docs/dco-band-cells.md).  The previous cell's (history; tt unless stated): `drive` and `extremes`
-(band 0 and band 127 at the three corners) set the drive and the switch sizing; the fine unit
-and every band bit were then sized from measured period steps, first against band 0
-(`calibrate`, superseded: it folded at band 63 to 64), then at every major transition
+How the sizes were found (sizing/size_dco.py): the band cells of the present cell (cut E)
+come from `partbank 0.20 1,1,2,2,3 0.9,0.9,0.9,0.5` (the same R_on S' on every cell, S' in
+proportion to its switch fins, the weights set by the first-order model for the lowest
+carries), the ring's drive and keepers from `supply` runs of stage variants at band 0 fine 0
+at ss and 2x (the range's upper end) and band 48 fine 16 at tt and 1x (the power), then
+`carries` at ss 1x, ff 2x and tt 1x (schematic, 2026-12-23; the figures and the variants
+tried in circuits/dco_stage.sp's header).  Why the bank changed: the ring's current follows
+its drive, not its load, and the drive is sized for band 0 at ss and 2x against the cells'
+off capacitance; cut D's node capacitors, which gave every cell the same S' (4.065 fF) so
+that its carries held at both wire loads, put about 2.5 fF of it on an all-off ring node of
+about 10.6 fF.  The same R_on S' with S' in proportion to the fins keeps what made cut D's
+steps equal at every corner (an on cell's switch holds its node within an edge in the same
+share of time); equal fins with less node capacitance did not
+(docs/failures/dco-band-cells-partial-node-caps.md).  Cut D's band cells, their clamps, the
+fine and dsm units came from `cellbank 0.22 15.6 3,3,3,3,3` and the study's four cuts
+(docs/dco-band-cells.md).  The previous cell's (history; tt unless stated): `drive` and
+`extremes` (band 0 and band 127 at the three corners) set the drive and the switch sizing;
+the fine unit and every band bit were then sized from measured period steps, first against
+band 0 (`calibrate`, superseded: it folded at band 63 to 64), then at every major transition
 (`majors`, binary, superseded), then `subbinary` from majors' carries at tt and `fineunit`
-(the file's values); `dsmunit` sized the dsm half unit and `pullups` the band nodes' dividers.  Design failures met on the way are in docs/failures/dco-*.md.
+(the file's values); `dsmunit` sized the dsm half unit and `pullups` the band nodes'
+dividers.  Design failures met on the way are in docs/failures/dco-*.md.
 
-The range can't be cut much: the ends bind at ss and 2x (band 0 at fine 0 at 4.549 GHz
-against at least 4.4) and at ff and 1x (band 127 at fine 32 at 3.464 GHz against at most 3.6;
-the study's DCO bench runs, Results), a margin of 3.4 % and 3.8 %.  A drive switched by the band code was not tried: a drive
-step changes the period by a factor and a capacitor by a sum, so the carry where it acts could
-not hold a fraction of a band step at every corner.
+The range's ends with the present cell bind at ss and 2x (band 0 at fine 0 at 4.741 GHz against
+at least 4.4) and at ff and 1x (band 127 at fine 32 at 3.329 GHz against at most 3.6; DCO bench
+runs of 2026-12-23, circuits/dco_stage.sp's header), a margin of 7.7 % and 7.5 % (cut D's: 3.4 %
+and 3.8 % with the dividers; with the clamps its band 0 at ss and 2x ran at 4.4604 GHz in a
+supply run, 1.4 %).  The lower drive moved band 127 down; one main fin less (8) gave 4.438 GHz
+at ss and 2x in a supply run (on candidate A, docs/failures/dco-band-cells-partial-node-caps.md),
+too near the limit.  A drive switched by the band code was not tried: a drive step changes the
+period by a factor and a capacitor by a sum, so the carry where it acts could not hold a
+fraction of a band step at every corner.
 
 Not done: twice the minimum length for flicker noise was not tried (the first cut at 20 nm
 was kept); no phase trim (none is allowed).
@@ -279,6 +297,51 @@ running levels (above): a start from a long park, with an off fine node at vdd w
 node rises, is not what these runs show.
 
 ## Results
+
+DCO bench on the present cell (cut E: the same R_on S' on every band cell, main inverters
+nfin 9, keepers nfin 1; schematic, transistors), every corner at both wire loads:
+`ASROTA_JOBS=2 signoff sim signoff/asrota.toml [-D wires=2] dco --corner C --out
+build/signoff/dcoE_w<W>_<C>`, 2026-12-23 07:25 to 08:14 UTC, on 2c154ab with the cell of the
+commit that set it, two benches side by side on a machine shared with other work (load 14 to
+16 on 8 cores).  "end" as below; b0, b127: band 0 at fine 0, band 127 at fine 32.
+
+| figure | tt 1x | tt 2x | ss 1x | ss 2x | ff 1x | ff 2x | limit |
+|---|---|---|---|---|---|---|---|
+| bands measured | 36 to 72 | 28 to 67 | 7 to 33 | 0 to 25 | 75 to 127 | 70 to 127 |  |
+| f_min_ghz | 3.242 (end) | 3.253 (end) | 3.226 (end) | 3.252 (end) | 3.329 (band 127) | 3.296 (band 127) | at most 3.6 |
+| f_max_ghz | 4.910 (end) | 4.912 (end) | 5.063 (end) | 4.741 (band 0) | 4.853 (end) | 4.852 (end) | at least 4.4 |
+| band_overlap_pct, worst adjacent pair | 57.8 | 43.0 | 60.7 | 48.4 | 54.9 | 41.2 | at least 20 |
+| phase_error_ps, 30 seeds, untrimmed | 3.40 | 3.41 | 3.70 | 3.61 | 3.17 | 3.21 | at most 4 |
+| mismatch_seeds | 30 | 30 | 30 | 30 | 30 | 30 | at least 30 |
+| kband_mhz (plain band steps near the lock band) | -45.28 | -38.68 | -65.57 | -55.89 | -28.56 | -26.47 |  |
+| kfine_unit_mhz (16 to 17, twice) | -3.599 | -2.682 | -6.036 | -4.127 | -2.073 | -1.609 |  |
+| kfine_mhz (fit, codes 0 to 32) | -3.700 | -2.688 | -6.030 | -4.111 | -2.215 | -1.657 |  |
+| dsm_unit_share (kdsm / kfine_unit) | 0.500 | 0.475 | 0.509 | 0.482 | 0.497 | 0.554 |  |
+| dsm and fine period steps, ps | 0.112, 0.225 | 0.080, 0.169 | 0.193, 0.379 | 0.125, 0.259 | 0.065, 0.131 | 0.056, 0.101 |  |
+| lock band, lock fine | 52, 16 | 46, 12 | 20, 15 | 11, 14 | 100, 9 | 96, 10 |  |
+| fine span, band steps (the bench's note) | 2.62 to 2.69 | 2.15 to 2.24 | 2.84 to 3.15 | 2.17 to 2.52 | 2.44 to 2.62 | 2.02 to 2.15 |  |
+| carries into bits 4 to 6, plain steps (from the band table) | 0.55 to 0.57 | 1.15 to 1.25 | 0.37 to 0.55 | 1.18 | 0.56 to 0.58 | 1.18 to 1.21 |  |
+| carries into bit 3, plain steps (from the band table) | 0.91 to 0.97 | 1.18 to 1.22 | 0.71 to 0.94 | 1.14 to 1.32 | 0.94 to 0.95 | 1.16 to 1.23 |  |
+| every step of one code measured, plain steps | 0.55 to 1.10 | 0.83 to 1.25 | 0.37 to 1.18 | 0.80 to 1.32 | 0.56 to 1.08 | 0.83 to 1.23 |  |
+| supply_pushing_per_v, 1/V | 1.462 | 1.454 | 1.532 | 1.520 | 1.272 | 1.280 |  |
+| node_peak_v, V | 0.7235 | 0.7094 | 0.6843 | 0.6739 | 0.7744 | 0.7620 |  |
+| node_min_v, V | -0.3881 | -0.3802 | -0.3715 | -0.3402 | -0.3745 | -0.3756 |  |
+| time points; core-min of analysis; bench minutes | 53571; 20.6; 12.1 | 54410; 21.0; 12.3 | 46780; 17.4; 10.2 | 45203; 18.6; 11.1 | 63835; 29.4; 16.8 | 67580; 29.6; 16.4 |  |
+
+Every row of the DCO bench is met in all six runs.  The power of the DCO bench's deck at the
+lock code at tt and 1x (`python3 sizing/size_dco.py supply tt_0p70_25c BAND FINE [STAGE] TAG`,
+2 to 6 ns, 2026-12-23 08:08 to 08:10 UTC): 404.2 uW at band 52 fine 16 (4.0085 GHz) against
+cut D's (826d6cc) 508.6 uW at band 54 fine 10 (3.9635 GHz), 104.4 uW less.  The carries at 2x
+(1.15 to 1.25 steps into bits 4 to 6) are where cut D's were 0.44 to 0.56: the cells of small
+S' lose more of their step at twice the wire loads, by design (the weights are set for the
+lowest carry); the fine span, 2.0 to 2.2 steps at 2x, covers them with 41 % overlap or more.
+The phase error rose by 0.14 to 0.36 ps against cut D's runs with the dividers (3.70 ps at ss
+and 1x, against at most 4: the least margin of any DCO row, 0.30 ps).  Carries and steps from
+each run's band table as below.
+
+The cut D results below (history) are of its runs with the switch-node dividers.
+
+### Cut D (history)
 
 DCO bench on the band-cell design of circuits/dco_stage.sp (schematic, transistors), every
 corner at both wire loads: `signoff sim signoff/asrota.toml [-D wires=2] dco --corner C --out
