@@ -929,7 +929,7 @@ CSCALE = {"tt": 1.0, "ss": 1.15, "ff": 0.85}
 
 # Measured ends of the ring with the file's cell (circuits/dco_stage.sp, cut E), periods in ps
 # at (corner, wire scale): band 0 at fine 0 and band 127 at fine 32, schematic, nominal devices,
-# the DCO bench's deck, 2026-12-23, on 2c154ab with the cell of the commit that set them.  tt
+# the DCO bench's deck, 2026-12-23, on 2c154ab with the cell of f65a3d6.  tt
 # and ss 1x: the design runs `carries tt_0p70_25c _E9k1` (07:26 to 07:32 UTC; 8.3324 / 2.1699
 # GHz) and `carries ss_0p665_100c _E9k1` (07:19 to 07:25 UTC; 5.7303 / 1.3640 GHz); ss 2x band
 # 0 (4.7408 GHz) and ff band 127 (3.3288 GHz at 1x, 3.2958 at 2x): the DCO bench's f_max and

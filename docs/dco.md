@@ -301,8 +301,8 @@ node rises, is not what these runs show.
 DCO bench on the present cell (cut E: the same R_on S' on every band cell, main inverters
 nfin 9, keepers nfin 1; schematic, transistors), every corner at both wire loads:
 `ASROTA_JOBS=2 signoff sim signoff/asrota.toml [-D wires=2] dco --corner C --out
-build/signoff/dcoE_w<W>_<C>`, 2026-12-23 07:25 to 08:14 UTC, on 2c154ab with the cell of the
-commit that set it, two benches side by side on a machine shared with other work (load 14 to
+build/signoff/dcoE_w<W>_<C>`, 2026-12-23 07:25 to 08:14 UTC, on 2c154ab with the cell of
+f65a3d6, two benches side by side on a machine shared with other work (load 14 to
 16 on 8 cores).  "end" as below; b0, b127: band 0 at fine 0, band 127 at fine 32.
 
 | figure | tt 1x | tt 2x | ss 1x | ss 2x | ff 1x | ff 2x | limit |
