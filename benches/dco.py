@@ -175,11 +175,12 @@ UNIT_CODES = [("f0", (0, 0)), ("f8", (8, 0)), ("base", (16, 0)), ("dsm", (16, 1)
               ("f32", (32, 0))]
 # A band bit's switch node, after its switch turns off, starts at vss and follows its ring node
 # until its clamp has pulled its lowest point back up to vss (circuits/dco_stage.sp): in the
-# design runs of 2026-12-23 (band 48 -> 112 -> 48 at fine 16, so that band6's four cells turn
-# off; tt, ss and ff at 1x and 2x, schematic) the period came within 0.03 ps of its settled value
-# 4 ns after the change at every one (0.09 to 0.15 ps off at 2 ns at ss).  Every cell of every
-# bit has the same capacitance in all and the same clamp, so each settles alike; the bit with
-# the most cells (band6) moves the period most.  CLAMP_SETTLE is added to the guard of the code
+# design runs of 2026-12-23 (`python3 sizing/size_dco.py [--wires 2] switchbias clamp CORNER`:
+# band 48 -> 112 -> 48 at fine 16, so that band6's four cells turn off; schematic) the period
+# came within 0.03 ps of its settled value 4 ns after the change with cut D's cells at tt, ss
+# and ff, 1x and 2x, and within 0.034 ps with cut E's at tt 1x, ss 1x and ss 2x (0.12 to 0.13
+# ps off at 2 ns at ss).  Each cell's node settles through its own clamp alike; the bit with the
+# most cells (band6) moves the period most.  CLAMP_SETTLE is added to the guard of the code
 # after a change that turns a band bit off (asrota_bench.blocks.CLAMP_SETTLE_S).
 from asrota_bench.blocks import CLAMP_SETTLE_S as CLAMP_SETTLE  # noqa: E402
 PH_SKIP, PH_MEAS, PH_STEPS = 3.0, 2.2, 100   # mismatch runs: periods skipped, measured; steps

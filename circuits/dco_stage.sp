@@ -100,12 +100,19 @@
 *   capacitance on its node, not the node's level (the rvt clamp at 0.20 V, whose node sits
 *   0.07 V higher, gives 239.10 ps); band 0 at ss with doubled wire loads, the range's binding
 *   end, came down from 4.549 to 4.449 GHz (DCO bench, 2026-12-23), 1.1 % over 4.4 GHz.
-*   Fine units Cf 0.2281 fF and the dsm half unit Cd 0.1453 fF (and its dummy on outn, gate
-*   at vss, so both nodes match), rvt nfin 1, each node with its clamp, no node capacitor, as
-*   in cut D: the fine step 0.119 fF by the model, 0.59 of the 0.20 fF LSB (0.54 of cut D's
-*   0.22), a fine span of about 2.4 band steps at 1x and 2.0 at 2x (first order; measured
-*   below), so that adjacent bands overlap by about half a band; Cd sized for half the fine
-*   unit's change of effective capacitance (sizing/size_dco.py _solve_unit, 0.21 fF node).
+*   Fine units Cf 0.2000 fF and the dsm half unit Cd 0.1285 fF (and its dummy on outn, gate
+*   at vss, so both nodes match), rvt nfin 1, each node with its clamp, no node capacitor.
+*   Cf sized for the loop, not for the span: with cut E's smaller off capacitance cut D's
+*   0.2281 fF unit stepped the period 22 / 24 / 17 % more at tt / ss / ff (dt_fine 0.2328 /
+*   0.3751 / 0.1422 ps against 0.1908 / 0.3023 / 0.1216 in the model's block tables of
+*   6e062ba), so the loop's gain rose by as much and the bring-up code's lock claims at the
+*   first gear stage saw up to 22.3 ps of detector error against the 20 ps their checks allow
+*   (make test on the block tables of 2026-12-23 08:31 UTC, 15 cases); 0.2000 fF gives 0.82 of
+*   cut E's step (C^2 / (C + 0.21 fF) by sizing/size_dco.py _solve_unit), the earlier step
+*   within a few per cent at every corner, and a fine span about 0.82 of cut E's (about 2.2
+*   band steps at 1x and 1.7 at 2x, first order; measured below), still over the 2x carries
+*   of up to 1.25 band steps.  Cd sized for half the fine unit's change of effective
+*   capacitance (_solve_unit, 0.21 fF node).
 *   A fine unit keeps one wire on a small node, so it loses more at 2x than the large band
 *   cells do, as band0 and band1 now do too.  Half a unit for the dither, not a whole one: the
 *   locked loop accumulates the dither's period step over the 16 DCO cycles of a reference
@@ -159,13 +166,34 @@
 *     tt 1x  0.869 0.895 0.826 0.411 0.517 0.584   2.769 / 2.589   8.3324 / 2.1699 GHz
 *     ff 2x  0.850 1.220 1.219 1.195 1.141 1.167   2.364 / 2.018   9.8448 / 3.3005 GHz
 *   (first order: 0.90 to 1.13 into bits 1 to 3, 0.50 to 1.02 into bits 4 to 6).
-*   DCO bench (`ASROTA_JOBS=2 signoff sim signoff/asrota.toml [-D wires=2] dco --corner C
-*   --out build/signoff/dcoE_w<W>_<corner>`, two benches side by side on a machine shared with
-*   other benches, load 14 to 16 on 8 cores; ss 2x 07:25 to 07:37 UTC, ff 1x 07:32 to 07:50,
-*   ff 2x 07:37 to 07:54, tt 1x 07:50 to 08:02, tt 2x 07:54 to 08:08,
-*   ss 1x 08:02 to 08:14).  Every row of the DCO bench is met
-*   in every run; "end": the gap-free range reaches the end of the bands measured, which the
-*   figure then is; b0, b127: band 0 at fine 0, band 127 at fine 32.
+*   DCO bench with the fine unit of 0.2000 fF (`ASROTA_JOBS=2 signoff sim signoff/asrota.toml
+*   [-D wires=2] dco --corner C --out build/runs/dcoF_w<W>_<corner>`, 2026-12-23 08:34 to 09:05
+*   UTC on 837ba24 with this cell, the six side by side beside other runs, load 10 to 20 on 8
+*   cores).  Every row of the DCO bench is met in every run; "end": the gap-free range reaches
+*   the end of the bands measured, which the figure then is; b0, b127: band 0 at fine 0, band
+*   127 at fine 32.
+*   run    bands   f_min GHz   f_max GHz   overlap  phase error  kband   kfine_unit  lock band, fine
+*   tt 1x  36-73   3.231 end   4.925 end   48.5 %   3.39 ps      -46.01  -3.003      53, 7
+*   tt 2x  29-67   3.273 end   4.878 end   30.3 %   3.43 ps      -40.69  -2.170      46, 22
+*   ss 1x  7-34    3.216 end   5.087 end   53.2 %   3.67 ps      -66.05  -5.059      20, 21
+*   ss 2x  0-25    3.284 end   4.771 b0    35.1 %   3.59 ps      -55.39  -3.429      11, 24
+*   ff 1x  75-127  3.342 b127  4.863 end   44.5 %   3.16 ps      -30.52  -1.956      100, 14
+*   ff 2x  70-127  3.309 b127  4.865 end   26.7 %   3.20 ps      -26.53  -1.417      96, 19
+*   kband and kfine_unit in MHz a code (plain band steps near the lock band; one fine unit,
+*   16 to 17); dsm_unit_share 0.503 / 0.483 / 0.507 / 0.480 / 0.441 / 0.472 in the same
+*   order.  Fine span (the bench's note) 2.13 to 2.23 / 1.72 to 1.80 / 2.32 to 2.59 / 1.78 to
+*   2.10 / 2.00 to 2.13 / 1.61 to 1.80 band steps: 0.82 of the runs with the 0.2281 fF unit
+*   below, so the overlap at 2x is 26.7 % at worst (ff 2x, against the row's 20 %), the row
+*   with the least margin after the phase error (3.67 ps at ss 1x against 4 ps).  node_peak_v
+*   0.7233 / 0.7095 / 0.6842 / 0.6738 / 0.7745 / 0.7621 V (a bus dummy's output or the enable
+*   net after en's rise), node_min_v -0.391 / -0.377 / -0.370 / -0.333 / -0.375 / -0.381 V
+*   (band cell switch nodes in the first cycles after their switch opens).  Supply pushing at
+*   the lock code 1.463 / 1.456 / 1.533 / 1.521 / 1.278 / 1.281 per volt.  Carries at tt 1x
+*   (`python3 sizing/size_dco.py carries tt_0p70_25c _F`, 08:35 to 08:53 UTC): 0.87, 0.90, 0.81
+*   into bits 1 to 3, 0.42, 0.51, 0.57 into bits 4 to 6 (band steps); ends 119.46 / 459.01 ps
+*   (band 0 fine 0, band 127 fine 32), and at ss 1x 173.64 / 730.21 ps.
+*   The same cell with cut D's fine unit (0.2281 fF, dsm 0.1453 fF), DCO bench of 07:25 to
+*   08:14 UTC on 2c154ab (folders build/signoff/dcoE_w<W>_<corner>):
 *   run    bands   f_min GHz   f_max GHz   overlap  phase error  kband   kfine_unit  lock band, fine
 *   tt 1x  36-72   3.242 end   4.910 end   57.8 %   3.40 ps      -45.28  -3.599      52, 16
 *   tt 2x  28-67   3.253 end   4.912 end   43.0 %   3.41 ps      -38.68  -2.682      46, 12
@@ -173,26 +201,17 @@
 *   ss 2x  0-25    3.252 end   4.741 b0    48.4 %   3.61 ps      -55.89  -4.127      11, 14
 *   ff 1x  75-127  3.329 b127  4.853 end   54.9 %   3.17 ps      -28.56  -2.073      100, 9
 *   ff 2x  70-127  3.296 b127  4.852 end   41.2 %   3.21 ps      -26.47  -1.609      96, 10
-*   kband and kfine_unit in MHz a code (plain band steps near the lock band; one fine unit,
-*   16 to 17); dsm_unit_share 0.500 / 0.475 / 0.509 / 0.482 / 0.497 / 0.554
-*   in the same order.  Carries into bits 4 to 6 (the period step of 2^k - 1 to 2^k at fine 0
-*   over the run's median plain step, from its band table): 0.55 to 0.57 / 1.15 to 1.25 /
-*   0.37 to 0.55 / 1.18 / 0.56 to 0.58 / 1.18 to 1.21 in the same order; every step measured
-*   0.37 to 1.32 (cut D: 0.22 to 1.13).  The carries are higher at 2x, as designed (a cell of
-*   smaller S' loses more of its step at twice the wire loads), and the fine span covers them:
-*   2.62 to 2.69 / 2.15 to 2.24 / 2.84 to 3.15 / 2.17 to 2.52 / 2.44 to 2.62 / 2.02 to 2.15
-*   band steps (the bench's note), overlap 41.2 % or more.  Phase error 0.14 to 0.36 ps above
-*   cut D's runs (3.70 ps at ss 1x, the least margin of any row: 0.30 ps).  node_peak_v
-*   0.7235 / 0.7094 / 0.6843 / 0.6739 / 0.7744 / 0.7620 V (the highest on a bus dummy's output
-*   or the enable net after en's rise), node_min_v -0.388 / -0.380 / -0.371 / -0.340 / -0.374
-*   / -0.376 V (band cell switch nodes in the first cycles after their switch opens, as in cut
-*   D's clamp runs: -0.33 to -0.38 V).  Power of the DCO bench's deck at the lock code at tt
-*   and 1x (supply, as above, 08:08 to 08:10 UTC): 404.2 uW at band 52 fine 16, 4.0085 GHz
-*   (cut D: 508.6 uW at its lock code band 54 fine 10, 3.9635 GHz; 104.4 uW less).
-*   Not run with these sizes: the model, loop, divider and power benches (the model's block
-*   tables, tests/cases/blocks_<corner>.json, are to be written again), mismatch at the band
-*   carries (the bench's 30 seeds are at one code), the ring's start and latched state
-*   (docs/failures/dco-ring-latched-start.md) with the weaker keepers.
+*   Carries into bits 4 to 6 (the period step of 2^k - 1 to 2^k at fine 0 over the run's median
+*   plain step, from its band table): 0.55 to 0.57 / 1.15 to 1.25 / 0.37 to 0.55 / 1.18 /
+*   0.56 to 0.58 / 1.18 to 1.21 in the same order; every step measured 0.37 to 1.32 (cut D:
+*   0.22 to 1.13).  The carries are higher at 2x, as designed (a cell of smaller S' loses more
+*   of its step at twice the wire loads), and the fine span covers them.  Power of the DCO
+*   bench's deck at the lock code at tt and 1x (`sizing/size_dco.py supply`, 08:08 to 08:10
+*   UTC): 404.2 uW at band 52 fine 16, 4.0085 GHz (cut D: 508.6 uW at its lock code band 54
+*   fine 10, 3.9635 GHz; 104.4 uW less); the smaller fine unit is not measured apart.
+*   Not run with these sizes before the CI run: the loop, divider and power benches; mismatch
+*   at the band carries (the bench's 30 seeds are at one code); the ring's latched state
+*   (docs/failures/dco-ring-latched-start.md, make latched-start) with the weaker keepers.
 * History (previous sizes).  Cut D (826d6cc, the band cells of the design study with clamps):
 * every cell the same S' = 4.065 fF on rvt nfin 3, Cb0..Cb3 0.9457, 1.3374, 1.8914, 2.6748 fF
 * with Cx0..Cx3 2.7895, 2.3978, 1.8438, 1.0604 fF, the 15.6-LSB cells 3.7352 fF (no Cx), LSB
@@ -348,23 +367,23 @@ Nbp0 mbp0 band0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej
 Cw_mbp0 mbp0 vss {wires*cwire*cscale}
 Cx_mbp0 mbp0 vss {0.4974f*cscale}
 Nc_mbp0 vdd vss mbp0 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cfp3 outp mfp3 {0.2281f*cscale}
+Cfp3 outp mfp3 {0.2000f*cscale}
 Nfp3 mfp3 fp3 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfp3 mfp3 vss {wires*cwire*cscale}
 Nc_mfp3 vdd vss mfp3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cfp2 outp mfp2 {0.2281f*cscale}
+Cfp2 outp mfp2 {0.2000f*cscale}
 Nfp2 mfp2 fp2 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfp2 mfp2 vss {wires*cwire*cscale}
 Nc_mfp2 vdd vss mfp2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cfp1 outp mfp1 {0.2281f*cscale}
+Cfp1 outp mfp1 {0.2000f*cscale}
 Nfp1 mfp1 fp1 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfp1 mfp1 vss {wires*cwire*cscale}
 Nc_mfp1 vdd vss mfp1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cfp0 outp mfp0 {0.2281f*cscale}
+Cfp0 outp mfp0 {0.2000f*cscale}
 Nfp0 mfp0 fp0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfp0 mfp0 vss {wires*cwire*cscale}
 Nc_mfp0 vdd vss mfp0 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cdp outp mdp {0.1453f*cscale}
+Cdp outp mdp {0.1285f*cscale}
 Ndp mdp dsm vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mdp mdp vss {wires*cwire*cscale}
 Nc_mdp vdd vss mdp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
@@ -417,23 +436,23 @@ Nbn0 mbn0 band0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej
 Cw_mbn0 mbn0 vss {wires*cwire*cscale}
 Cx_mbn0 mbn0 vss {0.4974f*cscale}
 Nc_mbn0 vdd vss mbn0 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cfn3 outn mfn3 {0.2281f*cscale}
+Cfn3 outn mfn3 {0.2000f*cscale}
 Nfn3 mfn3 fn3 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfn3 mfn3 vss {wires*cwire*cscale}
 Nc_mfn3 vdd vss mfn3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cfn2 outn mfn2 {0.2281f*cscale}
+Cfn2 outn mfn2 {0.2000f*cscale}
 Nfn2 mfn2 fn2 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfn2 mfn2 vss {wires*cwire*cscale}
 Nc_mfn2 vdd vss mfn2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cfn1 outn mfn1 {0.2281f*cscale}
+Cfn1 outn mfn1 {0.2000f*cscale}
 Nfn1 mfn1 fn1 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfn1 mfn1 vss {wires*cwire*cscale}
 Nc_mfn1 vdd vss mfn1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cfn0 outn mfn0 {0.2281f*cscale}
+Cfn0 outn mfn0 {0.2000f*cscale}
 Nfn0 mfn0 fn0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfn0 mfn0 vss {wires*cwire*cscale}
 Nc_mfn0 vdd vss mfn0 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cdn outn mdn {0.1453f*cscale}
+Cdn outn mdn {0.1285f*cscale}
 Ndn mdn vss vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mdn mdn vss {wires*cwire*cscale}
 Nc_mdn vdd vss mdn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0

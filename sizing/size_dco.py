@@ -927,17 +927,18 @@ def swing(corner="tt_0p70_25c", fins=""):
 
 CSCALE = {"tt": 1.0, "ss": 1.15, "ff": 0.85}
 
-# Measured ends of the ring with the file's cell (circuits/dco_stage.sp, cut E), periods in ps
-# at (corner, wire scale): band 0 at fine 0 and band 127 at fine 32, schematic, nominal devices,
-# the DCO bench's deck, 2026-12-23, on 2c154ab with the cell of f65a3d6.  tt
-# and ss 1x: the design runs `carries tt_0p70_25c _E9k1` (07:26 to 07:32 UTC; 8.3324 / 2.1699
-# GHz) and `carries ss_0p665_100c _E9k1` (07:19 to 07:25 UTC; 5.7303 / 1.3640 GHz); ss 2x band
-# 0 (4.7408 GHz) and ff band 127 (3.3288 GHz at 1x, 3.2958 at 2x): the DCO bench's f_max and
-# f_min where they are those ends (`signoff sim signoff/asrota.toml [-D wires=2] dco`, 07:25 to
-# 07:55 UTC; the cell's header).  None: not measured.
-RING_ENDS = {("tt", 1): (1e3 / 8.3324, 1e3 / 2.1699),
-             ("ss", 1): (1e3 / 5.7303, 1e3 / 1.3640), ("ss", 2): (1e3 / 4.7408, None),
-             ("ff", 1): (None, 1e3 / 3.3288), ("ff", 2): (None, 1e3 / 3.2958)}
+# Measured ends of the ring with the file's cell (circuits/dco_stage.sp, cut E with the fine
+# unit of 0.2000 fF), periods in ps at (corner, wire scale): band 0 at fine 0 and band 127 at
+# fine 32, schematic, nominal devices, the DCO bench's deck, 2026-12-23, on 837ba24 with the
+# cell's fine unit of 0.2000 fF.  tt and ss 1x: the design runs `carries tt_0p70_25c _F` and
+# `carries ss_0p665_100c _F` (08:35 to 08:53 UTC); ss 2x band 0 (4.7709 GHz) and ff band 127
+# (3.3419 GHz at 1x, 3.3089 at 2x): the DCO bench's f_max and f_min where they are those ends
+# (`signoff sim signoff/asrota.toml [-D wires=2] dco`, 08:34 to 09:05 UTC; the cell's header).
+# None: not measured.  With cut D's fine unit (0.2281 fF) the same ends were 8.3324 / 2.1699
+# GHz at tt 1x, 5.7303 / 1.3640 GHz at ss 1x, 4.7408 GHz at ss 2x, 3.3288 / 3.2958 GHz at ff.
+RING_ENDS = {("tt", 1): (119.4647, 459.0095),
+             ("ss", 1): (173.6374, 730.2130), ("ss", 2): (1e3 / 4.7709, None),
+             ("ff", 1): (None, 1e3 / 3.3419), ("ff", 2): (None, 1e3 / 3.3089)}
 
 # History: the previous cell (one band unit a bit on one switch node each, no node
 # capacitors; its sizes in the history paragraph of circuits/dco_stage.sp's header) in
@@ -1197,7 +1198,7 @@ CUT_D_RING_ENDS = {("tt", 1): (1e3 / 7.6166, 1e3 / 2.2766), ("tt", 2): (1e3 / 6.
                    ("ff", 1): (None, 1e3 / 3.464), ("ff", 2): (None, 1e3 / 3.436)}
 
 
-def partbank(lsb="0.20", fins="1,1,2,2,3", lows="0.9,0.9,0.9,0.5", fine="0.2281", dsm="0.1453"):
+def partbank(lsb="0.20", fins="1,1,2,2,3", lows="0.9,0.9,0.9,0.5", fine="0.2000", dsm="0.1285"):
     """Band cells of equal on-state time constant R_on S' (the present cell): bits 0 to 3 one
     cell each, bits 4, 5, 6 one, two and four equal cells (no node capacitor: they set S' =
     C + 0.15 fF of wire + 0.06 fF a fin), every cell on rvt switches of `fins` (bits 0 to 3 and
@@ -1208,7 +1209,9 @@ def partbank(lsb="0.20", fins="1,1,2,2,3", lows="0.9,0.9,0.9,0.5", fine="0.2281"
     (cellbank).  Their steps then lose a little more than the large cells' at 2x (S' + dw):
     the weights are set by the first-order model (band_steps, carry_steps) so that over tt,
     ss, ff (cscale) and wire scales 1 and 2 the lowest carry into bits 1, 2, 3 and into bits 4
-    to 6 is `lows` (band steps).  The fine and dsm units are kept (fF).  Prints each cell, the
+    to 6 is `lows` (band steps).  The fine and dsm units (fF) are the file's: sized for the
+    loop's fine step, not by this command (circuits/dco_stage.sp; cut E was sized with cut D's
+    0.2281 and 0.1453 fF).  Prints each cell, the
     carries' lowest and highest, the fine span (band steps) at each scale and corner, band 0's
     node load (fF) against cut D's, and the drive (relative to cut D's) for cut D's band 0 at
     ss and 2x with ring_fit on cut D's ends (bank_figures)."""

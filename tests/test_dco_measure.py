@@ -275,8 +275,8 @@ def test_switch_ic_follows_the_first_code():
                                                          abs=1e-4)
     # fine 9: fine[0..8] on; fine[8] is stage 0's fp1, fine[4] stage 0's fn0, fine[12] off
     assert ic["v(xcore.xring.xs0.mfp1)"] == 0 and ic["v(xcore.xring.xs0.mfn0)"] == 0
-    # an off fine unit on outn: k of 0.2281 fF over 0.2281 + 0.06 + 0.15 fF, times vdd
-    assert ic["v(xcore.xring.xs0.mfn1)"] == pytest.approx(0.2281 / 0.4381 * vdd, abs=1e-4)
+    # an off fine unit on outn: k of 0.2000 fF over 0.2000 + 0.06 + 0.15 fF, times vdd
+    assert ic["v(xcore.xring.xs0.mfn1)"] == pytest.approx(0.2000 / 0.4100 * vdd, abs=1e-4)
     assert ic["v(xcore.xring.xs1.mfp1)"] == 0.0 and ic["v(xcore.xring.xs1.mdn)"] > 0.3 * vdd
     assert ic["v(xcore.xring.xs0.mdp)"] == 0
     # band 5 = bits 0 and 2 on; bit 6's four cells and bit 5's two off, each its own node

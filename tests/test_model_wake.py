@@ -4,17 +4,20 @@ where the stored point holds and where the DCO's table moved by more than a band
 standby, the targets, the bench's printing, and missing or garbled input.
 
 The stand-in parameter set is tests/cases/blocks_tt_0p70_25c.json with the ring's start delay
-481 ps longer (STANDIN_DELAY_S), so that the aligned restart's first feedback edge lands
-about 2 ps from the reference edge, and the model's noise off: a case where the stored point
+230.75 ps longer (STANDIN_DELAY_S), so that the aligned restart's first feedback edge lands
+about 1 ps from the reference edge, and the model's noise off: a case where the stored point
 holds.  The start delay moves the whole run before the standby too, so the first error
 scatters by about 3 ps about its one-for-one trend and the delta-sigma bit at the restart
-changes with it: the delay is a point of a scan (0.25 ps steps, -35 to 740 ps, on the table of
-2026-12-23) at which the restart's codes equal the held ones and a 10 ps move of the start
-moves the first error by 10 ps within 0.5 ps, and such points are isolated (three in the
-scan).  It follows the table: 198 ps on the table of 2026-12-22 (div16's delay 129.5 ps there,
-97.8 ps since).  With the table's own parameters (the model bench's run) the wake falls back at every
-corner: test_wake_at_tt_meets_its_targets is a listed miss (docs/model.md, "Standby and
-wake")."""
+changes with it: the delay is a point of a scan (0.25 ps steps, 0 to 750 ps, on the table of
+2026-12-23 08:53 UTC, the DCO's cut E with the fine unit of 0.2000 fF) at which the wake holds
+the stored point (no trial, no fallback, the first error within 3 ps, the frequency within
+0.1 %, the lock within 178 ns) and a 10 ps move of the start either way moves the first error
+by 10 ps within 0.5 ps; such points are isolated (five in that scan: 226.0, 230.75, 476.0,
+726.0 and 728.25 ps).  It follows the table: 198 ps on the table of 2026-12-22, 481 ps on the
+first table of 2026-12-23 (div16's 8-fin delay, the DCO before its clamps); the scan:
+tests/cases/model/scan_wake_standin.py.  test_wake_at_tt_meets_its_targets runs the table's
+own parameters, noise on, at the tracking gains (the model bench's run; docs/model.md,
+"Standby and wake")."""
 import dataclasses
 import importlib.util
 import math
@@ -33,7 +36,7 @@ from test_model_standin import StandinLogic  # noqa: E402
 
 TT = ROOT / "tests" / "cases" / "blocks_tt_0p70_25c.json"
 T = 4e-9
-STANDIN_DELAY_S = 481e-12       # added to the tt table's start delay (module docstring)
+STANDIN_DELAY_S = 230.75e-12    # added to the tt table's start delay (module docstring)
 S = rm.STATE
 
 

@@ -159,7 +159,7 @@ def test_read_bank_of_the_file():
             # in proportion to the fins, the large cell's S' a third of it a fin
             s = c["C"] + c["cx"] + nf * 0.06 + 0.15
             assert s / nf == pytest.approx(S_BIG / 3, abs=2e-4)
-    assert [c["C"] for c in bank["fine"]] == [0.2281] * 4 and bank["dsm"]["C"] == 0.1453
+    assert [c["C"] for c in bank["fine"]] == [0.2000] * 4 and bank["dsm"]["C"] == 0.1285
     assert bank["fine"][0]["clamp"] == ("nmos_slvt", 1) and bank["fine"][0]["nf"] == 1
 
 
@@ -269,10 +269,10 @@ def test_doubled_wire_widens_the_upper_carries_of_the_previous_bank():
 def test_node_load_of_the_file_bank_known_answer():
     d = sd.file_bank()
     all_on = sum(CB) + 7 * BIG
-    dsm_off = 0.1453 * 0.21 / (0.1453 + 0.21)
-    fine_off = 0.2281 * 0.21 / (0.2281 + 0.21)
+    dsm_off = 0.1285 * 0.21 / (0.1285 + 0.21)
+    fine_off = 0.2000 * 0.21 / (0.2000 + 0.21)
     # band 127 fine 32: every band cell and fine unit on, the dsm unit off, the loop wire
-    assert sd.node_load(d, 127, 32, 1, 1.0) == pytest.approx(0.3 + all_on + 4 * 0.2281 + dsm_off,
+    assert sd.node_load(d, 127, 32, 1, 1.0) == pytest.approx(0.3 + all_on + 4 * 0.2000 + dsm_off,
                                                             rel=1e-6)
     # band 0 fine 0: every cell off, C - C^2 / S' each (the steps: 14.3 + 7 x 14.8 LSB of 0.20
     # fF)
@@ -297,14 +297,14 @@ def _check_fit(fit, ends, bank, rel0, rel127):
 
 
 def test_ring_fit_reproduces_the_measured_ends_of_the_file_cell():
-    assert sd.RING_ENDS[("tt", 1)] == pytest.approx((1e3 / 8.3324, 1e3 / 2.1699))
-    assert sd.RING_ENDS[("ss", 1)] == pytest.approx((1e3 / 5.7303, 1e3 / 1.3640))
+    assert sd.RING_ENDS[("tt", 1)] == pytest.approx((119.4647, 459.0095))
+    assert sd.RING_ENDS[("ss", 1)] == pytest.approx((173.6374, 730.2130))
     fit = sd.ring_fit()
-    assert fit["tt"] == pytest.approx((56.533, 14.169), rel=2e-3)     # ps, ps a fF
+    assert fit["tt"] == pytest.approx((56.480, 14.165), rel=2e-3)     # ps, ps a fF
     _check_fit(fit, sd.RING_ENDS, sd.file_bank(), 0.007, 0.001)
     # ff takes tt's b / a times cscale: its two band-127 ends agree with one slope
     assert fit["ff"][0] / fit["ff"][1] == pytest.approx(fit["tt"][0] / fit["tt"][1] * 0.85)
-    assert fit["ff"][1] == pytest.approx(10.867, rel=1e-3)
+    assert fit["ff"][1] == pytest.approx(10.865, rel=1e-3)
 
 
 def test_ring_fit_of_cut_d_is_the_one_partbank_uses():
@@ -350,9 +350,9 @@ def test_bank_figures_of_the_file_bank():
     spread, fmax, fmin, span = sd.bank_figures(sd.file_bank())
     # the carries move with the wire scale (the same R_on S', not the same S'): 0.52 step
     assert spread == pytest.approx(0.5183, abs=2e-3)
-    assert fmax == pytest.approx(4.766, rel=2e-3)     # ss 2x band 0 (measured 4.7408)
-    assert fmin == pytest.approx(3.3283, rel=2e-3)    # ff 1x band 127 fine 32 (3.3288)
-    assert span == pytest.approx(0.835, rel=2e-3)     # the fine unit's one wire on a small node
+    assert fmax == pytest.approx(4.797, rel=2e-3)     # ss 2x band 0 (measured 4.7709)
+    assert fmin == pytest.approx(3.3414, rel=2e-3)    # ff 1x band 127 fine 32 (3.3419)
+    assert span == pytest.approx(0.820, rel=2e-3)     # the fine unit's one wire on a small node
     faster = sd.bank_figures(sd.file_bank(), drive=1.1)
     assert faster[1] > fmax and faster[2] > fmin and faster[0] == pytest.approx(spread)
 

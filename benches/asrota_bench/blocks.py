@@ -255,10 +255,13 @@ def switch_bit(node: str) -> str | None:
 
 
 # A band cell's switch node, once its switch turns off, starts at vss and follows its ring node
-# until its clamp has pulled its lowest point back up to vss: the period came within 0.03 ps of
-# its settled value 4 ns after band6's four cells turned off at tt, ss and ff, 1x and 2x (design
-# runs of 2026-12-23, schematic, circuits/dco_stage.sp).  Benches that change a band code wait
-# this long after a change that turns a bit off.
+# until its clamp has pulled its lowest point back up to vss.  Design runs of 2026-12-23
+# (`python3 sizing/size_dco.py [--wires 2] switchbias clamp CORNER`: band6's four cells turned
+# off at fine 16; schematic): with cut D's cells the period came within 0.03 ps of its settled
+# value 4 ns after the change at tt, ss and ff, 1x and 2x; with cut E's (circuits/dco_stage.sp)
+# 4 ns after it the period lay 0.034 / 0.022 / 0.005 ps from its value 18 to 26 ns later at tt
+# 1x / ss 1x / ss 2x (0.13 ps at ss 1x and 0.12 ps at ss 2x 2 ns after it).  Benches that change
+# a band code wait this long after a change that turns a bit off.
 CLAMP_SETTLE_S = 4e-9
 
 

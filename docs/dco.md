@@ -14,11 +14,12 @@ the run that made it; figures are from the schematic, not from a layout.
    p0 ─►inp ┌──────────┐ outn ─► p5        stage k > 0: inp = p(k-1), inn = p(k+3)
    p4 ─►inn │ stage 1  │ outp ─► p1        stage 0:    inp = p7,     inn = p3   (twist)
             └──────────┘   ... stages 2, 3
-   each node p(k):  [Cb*cscale]──┬──┤switch nfin 3├── vss   one band cell; band0..band3 one
-                                 ├─ [Cx*cscale] to vss    cell each (1, 2, 4, 8 LSB, with Cx),
-                                 └─ divider to 2/3 vdd    band4..band6 1, 2, 4 cells of 15.6 LSB
-                    [Cf*cscale]───┤switch├── vss, 1 MOhm to vdd   four fine units
-                    [Cd*cscale]───┤switch├── vss, 1 MOhm to vdd   the dsm half unit (p0 only)
+   each node p(k):  [Cb*cscale]──┬──┤switch nfin 1..3├── vss  one band cell; band0..band3 one
+                                 ├─ [Cx*cscale] to vss    cell each (1, 1.9, 3.8, 7.6 LSB, with Cx),
+                                 └─ clamp (slvt nmos, gate vss, from vdd)  band4..band6 1, 2, 4
+                                                          cells of 14.8 LSB
+                    [Cf*cscale]───┤switch├── vss, clamp   four fine units
+                    [Cd*cscale]───┤switch├── vss, clamp   the dsm half unit (p0 only)
    p(k) ──►[phbuf]──► q(k)  phase bus, 4x cwire, phmux input on every q, and on q0 also
                             div16's clock and the clk_4g outbuf; q1..q7 carry MOS dummies of those
    q0 ──►[outbuf]──► clk_4g (5 fF clock-tree input + 8x cwire, stated in circuits/outbuf.sp)
@@ -40,10 +41,9 @@ gives the ports, the device groups and the reason for each size.
 | park | rvt nfin 1 (outp to vss by enb, outn to vdd by en) + mirrored off dummies | parked state p0..p3 low, p4..p7 high |
 | band cells | band0..band3 one cell each, Cb 0.4892, 0.6743, 1.3486, 1.9072 fF with node capacitors Cx 0.4974, 0.3122, 0.7745, 0.2159 fF; band4, band5, band6 one, two, four cells of Cb 3.2597 fF (no Cx); all x cscale | every cell the same on-state time constant R_on S': S' (its capacitance in all on its switch-node side at tt and 1x) in proportion to its switch fins, 1.1966, 1.1966, 2.3931, 2.3931 and 3.5897 fF, so every on cell loses the same share of its step at every corner; less off capacitance on band 0 than cut D's equal S' (4.480 against 6.495 fF a ring node by the first-order model), so less drive; weights 1, 1.9, 3.8, 7.6 and 14.8 LSB of 0.20 fF for a lowest carry of 0.9 (bits 1 to 3) and 0.5 (bits 4 to 6) band steps over the corners at 1x and 2x (sizing/size_dco.py partbank 0.20 1,1,2,2,3 0.9,0.9,0.9,0.5; cut D's equal S': docs/dco-band-cells.md) |
 | band switches | rvt nfin 1, 1, 2, 2 on band0..band3, nfin 3 on the large cells | the same R_on S' on every cell (unequal time constants made some cells weak: docs/failures/dco-band-cells-unequal-fins.md, docs/failures/dco-band-cells-partial-node-caps.md) |
-| fine unit | 0.2281 fF (x cscale), switch rvt nfin 1 | fine step 0.59 LSB of 0.20 fF by the model (0.54 of cut D's 0.22): a span of about 2.4 band steps at 1x and 2.0 at 2x (first order; measured: circuits/dco_stage.sp's header) |
-| dsm unit | 0.1453 fF (x cscale), switch rvt nfin 1, on p0; a dummy on every outn | half a fine unit's change of effective capacitance (sizing/size_dco.py _solve_unit); see "The dithered half unit" |
-| band switch-node dividers | every cell Rb 595 k to vdd and Rd 1.19 MOhm to vss (x rscale), R_th 397 k | off nodes at 2/3 vdd; tau R_th S' = 2.2 ns at ss and 2x (sizing/size_dco.py cellbank) |
-| fine and dsm pull-ups | 1 MOhm (x rscale) to vdd | off nodes near vdd, never below vss; time constant 0.3 to 0.45 ns (docs/failures/dco-floating-fine-node.md) |
+| fine unit | 0.2000 fF (x cscale), switch rvt nfin 1 | sized for the loop's fine step: cut D's 0.2281 fF on cut E's cells stepped the period 17 to 24 % more and the bring-up code's lock claims saw more than 20 ps of detector error; 0.2000 fF gives 0.82 of that step (a fine span of 2.13 to 2.59 band steps at 1x and 1.61 to 2.10 at 2x, measured: circuits/dco_stage.sp's header) |
+| dsm unit | 0.1285 fF (x cscale), switch rvt nfin 1, on p0; a dummy on every outn | half a fine unit's change of effective capacitance (sizing/size_dco.py _solve_unit); see "The dithered half unit" |
+| switch-node clamps | on every switch node (band cells, fine and dsm units): slvt nmos nfin 1, gate at vss, drain at vdd, source on the node in the switch's active strip (no junction of its own) | an off node's minimum held at vss and its maximum at k vdd, under vdd; leaks 28 to 83 times its switch at tt (sizing/size_dco.py clamps); no resistor (the dividers before: docs/failures/dco-switch-node-bias.md) |
 | phbuf | slvt, 4 one-fin instances a side (nfin 4) | bus edges; instances for mismatch averaging |
 | outbuf | slvt nfin 2 then nfin 6 | taper 3 into 5 fF (clk_4g) or 10 fF (clk_fab) |
 | q1..q7 dummies | inverter pmos nfin 2 / nmos nfin 1 (div16 clock), inverter nfin 2 (outbuf input) | equal bus loads; q0 within 0.1 ps of the others nominally |
@@ -59,8 +59,9 @@ from 1.7 ps to 1.1 ps (docs/failures/dco-phase-spacing-first.md).
 ### Coarse bank and band search
 
 Band cells (circuits/dco_stage.sp; docs/dco-band-cells.md): every band unit is built of
-cells, each with its own capacitor, rvt switch of 3 fins, switch node, wire load and divider,
-and every cell has the same capacitance S' on its switch-node side (the smaller cells a drawn
+cells, each with its own capacitor, rvt switch, switch node, wire load and clamp; in cut D
+(the description below, history since cut E: the table above and circuits/dco_stage.sp)
+every cell had the same capacitance S' on its switch-node side (the smaller cells a drawn
 node capacitor Cx), so that a cell's step Cb^2 / (S' + dw) keeps its share of the whole at
 any wire load dw and any cscale.  band0..band3 are one cell each (1, 2, 4, 8 LSB), band4 to
 band6 one, two and four cells of 15.6 LSB, so the carry from 2^k - 1 to 2^k into bits 4 to 6
@@ -87,8 +88,9 @@ the node's diffusion is the switch's.  Below vss the clamp's current grows about
 every 60 mV; above it the clamp is off, and its leakage at VGS = 0 is 28 times a 3-fin rvt
 switch's and 83 times a 1-fin switch's at tt (`python3 sizing/size_dco.py clamps`, from the
 kit table).  So an off node's lowest point sits at vss, its mean at k vdd / 2 and its highest
-at k vdd, under vdd for every k: at tt and 1x 0.643 V on a 15.6-LSB cell (k 0.919), 0.163 V on
-band0's cell (k 0.233), 0.364 V on a fine unit, 0.286 V on the dsm unit (the same command).
+at k vdd, under vdd for every k: at tt and 1x 0.636 V on a 14.8-LSB cell (k 0.908), 0.286 V on
+band0's cell (k 0.409), 0.364 V on a fine unit, 0.286 V on the dsm unit (the same command, cut
+E).
 The clamps replaced 216 resistors (197 MOhm, about 1970 um^2 at 1 kOhm a square, 46 uW at tt),
 whose dividers held a band cell's mean at 2/3 vdd and a fine unit's at vdd, so the nodes peaked
 at 0.81 to 0.89 V at tt.  The variants tried, with the runs that chose the clamp, are in
@@ -97,7 +99,8 @@ What no bias removes: a switch that opens leaves its node at vss, so the node's 
 follow its ring node below vss (about -0.35 V, where the switch and the clamp conduct), and an
 on switch's node swings about vss by its on-resistance (+-0.10 V on a 15.6-LSB cell).  After a
 band bit turns off, the DCO bench waits CLAMP_SETTLE_S, 4 ns (asrota_bench/blocks.py): the
-period was within 0.03 ps of its settled value by then at every corner at 1x and 2x.  The
+period was within 0.03 ps of its settled value by then at every corner at 1x and 2x with cut
+D's cells, and within 0.034 ps with cut E's at tt 1x, ss 1x and ss 2x (switchbias clamp).  The
 band search does not wait: at ss 1x, after band6 turned off, the period lay 0.61 / 0.29 /
 0.09 ps below its settled value at 0.5 / 1 / 2 ns, against 0.60 ps above at 1 ns and 0.14 ps
 at 4 ns with the dividers (below), so a comparison sees no more of it than it saw of theirs.
@@ -246,8 +249,8 @@ benches/dco.py (bench `dco` of signoff/asrota.toml), run by
 the script with SIGNOFF_CORNER set.  It builds each deck from the corner's header, the leaf
 cells and the levels above given inline (benches/dco_deck.py); codes are PWL sources with
 20 ps edges through 1 kOhm (times rscale), changed inside each transient, and every switch node
-starts at the level it settles at for the first code (its divider's or pull-up's level shifted
-by the coupled ring node's).  A calibration run (five bands) gives each band's
+starts at the level it settles at for the first code (its minimum at vss, so k times the
+coupled ring node's parked level).  A calibration run (five bands) gives each band's
 expected period; one band-table run for each of spice.jobs() then holds every band the
 calibration puts between 3.3 and 4.8 GHz (and one more at each end) at fine 0 and 32 for 2.35
 periods each and measures the period on all eight bus phases after a guard of 1.1 periods
