@@ -145,6 +145,19 @@ on f56649a); what was done to shorten it: docs/failures/ci-over-time.md.
 
 ## This stage: the DCO's switch nodes, its area and power, supply pushing, and div16's delay
 
+**Not signed off, CI red.**  The CI run on a clean clone of ebc9da7 (2026-12-23, from 09:12
+UTC, empty HOME) failed: the transistor loop at ss_0p665_100c did not hold lock within its 140
+cycles (locked 0; the rows lock_corners, det_jitter and model_agreement missed there), because
+the clamped switch nodes keep creeping for microseconds after the ring starts and the fine
+preset from the block runs landed 0.44 unit below the word the loop needed
+(docs/failures/loop-clamp-creep-preset.md); the loops at tt and ff had not claimed lock by
+cycle 94 and 86 either.  In the same run every DCO row was met at every corner at 1x and 2x,
+and the model bench met every row at every corner (below).  The results table above and
+docs/datasheet.md are still the CI run's on f56649a (the design before this stage): they were
+not generated from the red run.  The next step is the repair of the switch nodes' creep
+(the failure note), then the block tables, the loop and CI again.
+
+
 - Switch nodes held by clamps, not resistors (circuits/dco_stage.sp, "Switch-node clamps";
   docs/dco.md "Band switch nodes"; docs/failures/dco-switch-node-bias.md).  Every switch node
   of the band cells, fine units and dsm unit has one clamp: an slvt nmos of one fin, gate at
@@ -155,17 +168,17 @@ on f56649a); what was done to shorten it: docs/failures/ci-over-time.md.
   Chosen among seven variants by design runs at tt (`python3 sizing/size_dco.py switchbias
   VARIANT CORNER`): re-centred dividers, off pairs to both rails, rvt clamps with a gate bias,
   pmos current sources; the clamp at every corner at 1x and 2x.
-- Node voltages (DCO bench, design runs of 2026-12-23 on the clamped cell, schematic; CI's
-  figures in the table above and in docs/datasheet.md): the highest node 0.674 to 0.774 V, 9
-  to 39 mV over each corner's vdd, and it is a dco_core dummy net or the enable inverter's
-  output, as before; the switch nodes' highest at ff 1x 0.670 V (band cells), 0.371 V (fine
-  units), 0.301 V (dsm units) against 0.86 to 0.95 V with the dividers.  Not within 50 mV of
-  vss: the lowest node, -0.35 to -0.41 V, is in every run a band cell's node in the first 25
-  to 45 ps after its switch opened (the node leaves vss following its ring node from wherever
-  that stood, until the switch and clamp conduct), and an on band cell's node swings +-0.10 V
-  about vss through its switch's on-resistance.  No bias removes either (analysis in the
-  failure note): a code retimed to each ring node's low phase, or a smaller coupling with the
-  on node held at vdd / 2, would; neither is built.
+- Node voltages (DCO bench, design runs of 2026-12-23 on the present cell, schematic; the CI
+  run's figures are in docs/datasheet.md): the highest node 0.674 to 0.774 V, 9 to 39 mV over
+  each corner's vdd, and it is a dco_core dummy net or the enable inverter's output, as
+  before; the switch nodes' highest (cut D with the clamps, ff 1x) 0.670 V on the band cells,
+  0.371 V on the fine units, 0.301 V on the dsm units, against 0.86 to 0.95 V with the
+  dividers.  Not within 50 mV of vss: the lowest node, -0.33 to -0.39 V, is in every run a
+  band cell's node in the first 25 to 45 ps after its switch opened (the node leaves vss
+  following its ring node from wherever that stood, until the switch and clamp conduct), and
+  an on band cell's node swings about +-0.1 V about vss through its switch's on-resistance.
+  No bias removes either (analysis in the failure note): a code retimed to each ring node's
+  low phase, or a smaller coupling with the on node held at vdd / 2, would; neither is built.
 - Cost of the clamps on the cell they were put in (cut D): the period 1.2 % longer at band 48
   at tt (their own capacitance), band 0 at ss with doubled wire loads 4.449 GHz against 4.549
   with the dividers (1.1 % over the 4.4 GHz row); 128 more transistors in the loop's decks.
@@ -197,9 +210,9 @@ on f56649a); what was done to shorten it: docs/failures/ci-over-time.md.
   405 ps in the first ss run); a nodeset of the stage's enable and tristate nodes mends it,
   and every bias point's operating point is now checked within the rails, or the bench fails.
 - Area and power targets, printed: the datasheet's area estimate against 800 um^2 (the
-  circuits now count 1330 transistors and 337 fF of capacitors, 181 um^2, and no resistor;
-  with the logic's 451 um^2, about 632 um^2: met); the power bench's analog power against
-  0.5 mW at tt (a design target, not a row).
+  circuits now count 1266 transistors and 240 fF of capacitors, 131 um^2, and no resistor,
+  against 2151 um^2 of analog before; with the logic's 451 um^2 of the CI run on f56649a about
+  583 um^2); the power bench's analog power against 0.5 mW at tt (design targets, not rows).
 - Supply pushing (benches/asrota_bench/supply.py): the DCO bench prints supply_pushing_per_v
   at its lock code at every corner from its own runs at vdd -+ 10 mV (the deck's one supply,
   code levels with it), 1.28 to 1.53 per volt in the design runs (0.13 to 0.15 % of frequency a
@@ -279,11 +292,20 @@ for the loop bench's start aim alone).  Standby and the start
 from stored codes are built (docs/history.md, the stage before) and left the list.  While any stands there, no release is
 cut.
 
-Open beside the list (not rows): the model's restart of a ring parked after running puts the
-wake's first error at +52.1 ps where the transistors give -58.3 ps at tt (docs/model.md,
-"Standby and wake"; both wakes lock at +36); the transistor wake was run at tt only; the
-logic's own standby power is not measured (its flops that hold in standby, the filter's, the
-lock detector's and the delta-sigma's, are not clock-gated).
+Open beside the list (not rows): the DCO's lowest node, -0.33 to -0.39 V in the design runs
+with the present cell, is more than 50 mV below vss (a band cell's node in the first cycles
+after its switch opens, and an on band cell's node at +-0.1 V about vss: no bias removes
+either, docs/failures/dco-switch-node-bias.md; a code retimed to each ring node's low phase,
+or a smaller coupling with the on node at vdd / 2, would, not built); the phase spacing
+(3.67 ps at ss 1x against 4 ps) and the band overlap at 2x (26.7 % at ff against 20 %) now
+have the least margin of the DCO rows; the supply noise the DCO tolerates (about 27 nV/sqrt(Hz)
+at ss, model) asks for a regulator ahead of it; the ring's latched start with the weaker
+keepers (make latched-start) and the transistor wake were not run on the present cell; the
+model's restart of a ring parked after running put the wake's first error at +52.1 ps where
+the transistors gave -58.3 ps at tt on the earlier cell (docs/model.md, "Standby and wake";
+both wakes locked at +36); the logic's own standby power is not measured (its flops that
+hold in standby, the filter's, the lock detector's and the delta-sigma's, are not
+clock-gated).
 
 The release run.  `signoff run --release -j 16 signoff/asrota.toml -D wires=1` on a clean clone
 of b4a63b9, the final tree of the stage before this one (the logic's edges with the analog
