@@ -151,8 +151,13 @@ cycles (locked 0; the rows lock_corners, det_jitter and model_agreement missed t
 the clamped switch nodes keep creeping for microseconds after the ring starts and the fine
 preset from the block runs landed 0.44 unit below the word the loop needed
 (docs/failures/loop-clamp-creep-preset.md); the loops at tt and ff had not claimed lock by
-cycle 94 and 86 either.  In the same run every DCO row was met at every corner at 1x and 2x,
-and the model bench met every row at every corner (below).  The results table above and
+cycle 94 and 86 either; and the divider bench at ss stopped on ngspice's "Timestep too small"
+in its first chain (divider_chain1; not traced), so its rows gave no value there.  In the same
+run every DCO row was met at every corner at 1x and 2x, the model bench met every row at every
+corner, the power bench gave 0.4733 mW of analog power at tt (the 0.5 mW target met; 0.636 mW
+before; standby 1.48 uW against 52.3), 0.5918 mW in all with the logic's 0.1186 mW, the flow
+bench every slack and no route violation (logic 0.1137 mW, 458.3 um^2), and make test passed
+(956 tests).  The results table above and
 docs/datasheet.md are still the CI run's on f56649a (the design before this stage): they were
 not generated from the red run.  The next step is the repair of the switch nodes' creep
 (the failure note), then the block tables, the loop and CI again.
