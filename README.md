@@ -150,8 +150,9 @@ UTC, empty HOME) failed: the transistor loop at ss_0p665_100c did not hold lock 
 cycles (locked 0; the rows lock_corners, det_jitter and model_agreement missed there), because
 the clamped switch nodes keep creeping for microseconds after the ring starts and the fine
 preset from the block runs landed 0.44 unit below the word the loop needed
-(docs/failures/loop-clamp-creep-preset.md); the loops at tt and ff had not claimed lock by
-cycle 94 and 86 either; and the divider bench at ss stopped on ngspice's "Timestep too small"
+(docs/failures/loop-clamp-creep-preset.md); the loop at tt did not lock either (preset
+error -0.50 unit), the one at ff locked (preset error -0.30 unit, lock at 362 ns, det_jitter
+1.10 ps, model_agreement 9.67 %); signoff's spec check 28 of 38 items; and the divider bench at ss stopped on ngspice's "Timestep too small"
 in its first chain (divider_chain1; not traced), so its rows gave no value there.  In the same
 run every DCO row was met at every corner at 1x and 2x, the model bench met every row at every
 corner, the power bench gave 0.4733 mW of analog power at tt (the 0.5 mW target met; 0.636 mW

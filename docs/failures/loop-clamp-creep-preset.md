@@ -7,9 +7,9 @@ lock flag holding (locked 0, jitter_pp_ps, lock_ns and settle_error_pct failed, 
 preset, the word of 4.000 GHz from the block runs' verifying periods, was 21.25 units; the word
 the transistor loop settled on 21.69 units: preset_error_units -0.437, against 0.06 to 0.07
 units in every CI run before the clamps.  The model, placed at the settled word, found no limit
-cycle ("fewer than two decision changes in the settled span").  The runs at tt and ff had not
-claimed lock by cycle 94 and 86 either (they were still running at 128 and 120 cycles when this
-note was written).  The model bench at every corner (lock, bandwidth, jitter, wake) met every
+cycle ("fewer than two decision changes in the settled span").  At tt the loop did not lock
+either (preset_error_units -0.496); at ff it locked at 362 ns with preset_error_units -0.305
+(det_jitter 1.10 ps, settle_error_pct 9.67).  The model bench at every corner (lock, bandwidth, jitter, wake) met every
 row in the same run.
 
 Cause (analysis, not yet shown by a run of its own): an off switch node is held only by its
