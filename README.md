@@ -145,20 +145,24 @@ on f56649a); what was done to shorten it: docs/failures/ci-over-time.md.
 
 ## This stage: the DCO's switch nodes, its area and power, supply pushing, and div16's delay
 
-**Not signed off, CI red.**  The CI run on a clean clone of ebc9da7 (2026-12-23, from 09:12
-UTC, empty HOME) failed: the transistor loop at ss_0p665_100c did not hold lock within its 140
+**Not signed off, CI red.**  The CI run on a clean clone of ebc9da7 (2026-12-23 09:12 to 10:54
+UTC, empty HOME, alone on the machine: 101.7 min wall, 745.6 CPU core-minutes) ended **SIGNOFF
+FAIL** (spec 28 of 38 items, goals open on divider_first_period with no figure at ss, faults 3
+of 3, make test passed, the DCO bench at 2x met every row at every corner): the transistor loop at ss_0p665_100c did not hold lock within its 140
 cycles (locked 0; the rows lock_corners, det_jitter and model_agreement missed there), because
 the clamped switch nodes keep creeping for microseconds after the ring starts and the fine
 preset from the block runs landed 0.44 unit below the word the loop needed
 (docs/failures/loop-clamp-creep-preset.md); the loop at tt did not lock either (preset
 error -0.50 unit), the one at ff locked (preset error -0.30 unit, lock at 362 ns, det_jitter
-1.10 ps, model_agreement 9.67 %); signoff's spec check 28 of 38 items; and the divider bench at ss stopped on ngspice's "Timestep too small"
+1.10 ps, model_agreement 9.67 %); and the divider bench at ss stopped on ngspice's "Timestep too small"
 in its first chain (divider_chain1; not traced), so its rows gave no value there.  In the same
 run every DCO row was met at every corner at 1x and 2x, the model bench met every row at every
 corner, the power bench gave 0.4733 mW of analog power at tt (the 0.5 mW target met; 0.636 mW
 before; standby 1.48 uW against 52.3), 0.5918 mW in all with the logic's 0.1186 mW, the flow
 bench every slack and no route violation (logic 0.1137 mW, 458.3 um^2), and make test passed
-(956 tests).  The results table above and
+(956 tests).  Its time is over the 90-minute mark: the three loop runs took about 87 CPU
+minutes each, 45 CPU s a reference cycle against 33 before (the 128 clamps, and more
+iterations).  The results table above and
 docs/datasheet.md are still the CI run's on f56649a (the design before this stage): they were
 not generated from the red run.  The next step is the repair of the switch nodes' creep
 (the failure note), then the block tables, the loop and CI again.
