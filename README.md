@@ -178,8 +178,9 @@ not generated from the red run.  The next step is the repair of the switch nodes
   Chosen among seven variants by design runs at tt (`python3 sizing/size_dco.py switchbias
   VARIANT CORNER`): re-centred dividers, off pairs to both rails, rvt clamps with a gate bias,
   pmos current sources; the clamp at every corner at 1x and 2x.
-- Node voltages (DCO bench, design runs of 2026-12-23 on the present cell, schematic; the CI
-  run's figures are in docs/datasheet.md): the highest node 0.674 to 0.774 V, 9 to 39 mV over
+- Node voltages (DCO bench, design runs of 2026-12-23 on the present cell and the CI run on
+  ebc9da7, schematic; at 1x in that run node_peak_v 0.723 / 0.684 / 0.774 V and node_min_v
+  -0.391 / -0.370 / -0.375 V at tt / ss / ff): the highest node 0.674 to 0.774 V, 9 to 39 mV over
   each corner's vdd, and it is a dco_core dummy net or the enable inverter's output, as
   before; the switch nodes' highest (cut D with the clamps, ff 1x) 0.670 V on the band cells,
   0.371 V on the fine units, 0.301 V on the dsm units, against 0.86 to 0.95 V with the
