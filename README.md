@@ -222,8 +222,9 @@ not generated from the red run.  The next step is the repair of the switch nodes
   and every bias point's operating point is now checked within the rails, or the bench fails.
 - Area and power targets, printed: the datasheet's area estimate against 800 um^2 (the
   circuits now count 1266 transistors and 240 fF of capacitors, 131 um^2, and no resistor,
-  against 2151 um^2 of analog before; with the logic's 451 um^2 of the CI run on f56649a about
-  583 um^2); the power bench's analog power against 0.5 mW at tt (design targets, not rows).
+  against 2151 um^2 of analog before; with the logic's 458.3 um^2 in the CI run on ebc9da7
+  about 590 um^2); the power bench's analog power against 0.5 mW at tt (design targets, not
+  rows): 0.4733 mW in that run.
 - Supply pushing (benches/asrota_bench/supply.py): the DCO bench prints supply_pushing_per_v
   at its lock code at every corner from its own runs at vdd -+ 10 mV (the deck's one supply,
   code levels with it), 1.28 to 1.53 per volt in the design runs (0.13 to 0.15 % of frequency a
