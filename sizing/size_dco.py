@@ -564,6 +564,26 @@ def clamps(wires="1"):
     return rows
 
 
+def _settle_report(per, t0, t1, dts, half):
+    """The mean period (ps) of the windows per [(start, period)] within half of each time dt
+    (ns) after t0, while dt + half stays before t1: [(dt, period in ps)]."""
+    out = []
+    for dt in dts:
+        if t0 + dt * 1e-9 + half > t1:
+            break
+        m = (per[:, 0] > t0 + dt * 1e-9 - half) & (per[:, 0] < t0 + dt * 1e-9 + half)
+        out.append((dt, per[m, 1].mean() * 1e12))
+    return out
+
+
+def _node_report(t, w, nodes, late_from, run_from):
+    """Each switch node's lowest, mean and highest level from late_from on and its lowest and
+    highest from run_from on (V): [(node, low, mean, high, run low, run high)]."""
+    late, run = t > late_from, t > run_from
+    return [(n.split(".")[-1], w[n][late].min(), w[n][late].mean(), w[n][late].max(),
+             w[n][run].min(), w[n][run].max()) for n in nodes]
+
+
 def bandnode(corner="ss_0p665_100c", band="15", with_band="79", hold_ns="30"):
     """A band change that turns bits off: the DCO bench's deck (the circuit files, nominal
     devices, every switch node started at its settled level) at `band`, fine 16, for 3 ns,
@@ -580,7 +600,7 @@ def bandnode(corner="ss_0p665_100c", band="15", with_band="79", hold_ns="30"):
     t1, t2 = 3e-9, 5e-9
     sched = [(0.0, b1, 16, 0), (t1, b2, 16, 0), (t1 + t2, b1, 16, 0)]
     t_stop = t1 + t2 + hold3
-    sw = [f"xcore.xring.xs0.{n}" for n in ("mbp6", "mbn6", "mbp5", "mbn5", "mbp4", "mbp0",
+    sw = [f"xcore.xring.xs0.{n}" for n in ("mbp6a", "mbn6a", "mbp5a", "mbn5a", "mbp4", "mbp0",
                                              "mfp0", "mfn0")]
     nodes = tuple(f"q{k}" for k in range(8)) + tuple(sw)
     net = spice.merge_parallel(netlist())
@@ -595,17 +615,11 @@ def bandnode(corner="ss_0p665_100c", band="15", with_band="79", hold_ns="30"):
     per = np.array([(a, dco_measure.window_period(t, q, vdd, a, b + 1e-14))
                     for a, b in zip(rise[:-1], rise[1:]) if a > 0.5e-9])
     t_off = t1 + t2
-    for dt in (0.5, 1, 2, 4, 8, 12, 16, 20, 25):
-        if dt * 1e-9 + 0.6e-9 > hold3:
-            break
-        m = (per[:, 0] > t_off + dt * 1e-9 - 0.6e-9) & (per[:, 0] < t_off + dt * 1e-9 + 0.6e-9)
-        print(f"{dt:5.1f} ns after the change: period {per[m, 1].mean() * 1e12:.3f} ps", flush=True)
-    late = t > t_stop - 3e-9
-    for n in sw:
-        v = w[n]
-        print(f"{n.split('.')[-1]}: last 3 ns low {v[late].min():.3f} mean {v[late].mean():.3f} "
-              f"high {v[late].max():.3f} V; lowest after the change "
-              f"{v[t > t_off + 0.2e-9].min():.3f} V", flush=True)
+    for dt, p in _settle_report(per, t_off, t_stop, (0.5, 1, 2, 4, 8, 12, 16, 20, 25), 0.6e-9):
+        print(f"{dt:5.1f} ns after the change: period {p:.3f} ps", flush=True)
+    for n, lo, mean, hi, run_lo, _ in _node_report(t, w, sw, t_stop - 3e-9, t_off + 0.2e-9):
+        print(f"{n}: last 3 ns low {lo:.3f} mean {mean:.3f} high {hi:.3f} V; lowest after the "
+              f"change {run_lo:.3f} V", flush=True)
     print(spice.run_cost(log.read_text()), flush=True)
 
 
@@ -756,19 +770,12 @@ def switchbias(kind="clamp", corner="tt_0p70_25c"):
           flush=True)
     for i, (t0, b, f, ds) in enumerate(sched):
         t1 = sched[i + 1][0] if i + 1 < len(sched) else t_stop
-        pts = []
-        for dt in (0.5, 1, 2, 4, 8):
-            if t0 + dt * 1e-9 + 0.5e-9 > t1:
-                break
-            m = (per[:, 0] > t0 + dt * 1e-9 - 0.5e-9) & (per[:, 0] < t0 + dt * 1e-9 + 0.5e-9)
-            pts.append(f"{dt:g} ns {per[m, 1].mean() * 1e12:.3f}")
+        pts = [f"{dt:g} ns {p:.3f}" for dt, p in _settle_report(per, t0, t1, (0.5, 1, 2, 4, 8),
+                                                                   0.5e-9)]
         print(f"  band {b} fine {f} from {t0 * 1e9:.1f} ns: " + ", ".join(pts) + " ps", flush=True)
-    late = t > t_stop - 2e-9
-    for n in sw:
-        v = w[n]
-        print(f"  {n.split('.')[-1]}: last 2 ns low {v[late].min():+.3f} mean "
-              f"{v[late].mean():+.3f} high {v[late].max():+.3f} V; over the run (from 0.5 ns) "
-              f"low {v[t > 0.5e-9].min():+.3f} high {v[t > 0.5e-9].max():+.3f} V", flush=True)
+    for n, lo, mean, hi, run_lo, run_hi in _node_report(t, w, sw, t_stop - 2e-9, 0.5e-9):
+        print(f"  {n}: last 2 ns low {lo:+.3f} mean {mean:+.3f} high {hi:+.3f} V; over the run "
+              f"(from 0.5 ns) low {run_lo:+.3f} high {run_hi:+.3f} V", flush=True)
     m = re.search(r"^iavg\s*=\s*([-+0-9.eE]+)", (folder / "deck.log").read_text(), re.M)
     if not m:
         raise measure.MeasureError(f"no supply current in {folder / 'deck.log'}")

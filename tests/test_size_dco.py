@@ -379,3 +379,15 @@ def test_clamps_of_the_file():
     assert rows["mfp0"][3] == pytest.approx(3 * ratio, rel=1e-3)     # a one-fin switch
     assert all(r[2] < 0.7 for r in rows.values())
     assert all(r2[1] < r1[1] for r1, r2 in zip(rows.values(), {r[0]: r for r in sd.clamps("2")}.values()))
+
+
+def test_settle_report_known_answer():
+    import numpy as np
+    """Windows every 0.25 ns (from 0.125 ns) whose period rises 1 fs a window: the means over 0.5 ns either
+    side of 0.5, 1 and 2 ns after 10 ns; the report stops where a window would pass t1."""
+    per = np.array([(0.25e-9 * i + 0.125e-9, 250e-12 + 1e-15 * i) for i in range(200)])
+    got = sd._settle_report(per, 10e-9, 12.4e-9, (0.5, 1, 2, 4), 0.5e-9)
+    assert [d for d, _ in got] == [0.5, 1]
+    assert got[0][1] == pytest.approx(250.0415) and got[1][1] == pytest.approx(250.0435)
+    later = sd._settle_report(per, 20e-9, 40e-9, (1,), 0.5e-9)[0][1]
+    assert later == pytest.approx(250.0835)     # a later change, a later window: not swapped
