@@ -304,7 +304,13 @@ for the loop bench's start aim alone).  Standby and the start
 from stored codes are built (docs/history.md, the stage before) and left the list.  While any stands there, no release is
 cut.
 
-Open beside the list (not rows): the DCO's lowest node, -0.33 to -0.39 V in the design runs
+Open beside the list (not rows): CI is red on ebc9da7 (This stage, above) and was not run
+again after it; the whole run with every wire load doubled (`make signoff-w2`) was not run on
+this stage's design, so docs/wire_loads.md's 2x columns are still 8bf03a3's (only the DCO
+bench ran at 2x, in CI, every row met); the loop bench aims its start with START_BIAS, taken
+from earlier transistor loop runs, and starts and places the model from the transistor loop's
+own first error and settled word (benches/loop.py), which the model should not take from the
+loop it is compared with; the DCO's lowest node, -0.33 to -0.39 V in the design runs
 with the present cell, is more than 50 mV below vss (a band cell's node in the first cycles
 after its switch opens, and an on band cell's node at +-0.1 V about vss: no bias removes
 either, docs/failures/dco-switch-node-bias.md; a code retimed to each ring node's low phase,
