@@ -731,13 +731,13 @@ def render(corners, rows, rep1, rep2, pending, logs, area, ctx) -> str:
           "rise, and dco.node_min_v, the lowest after the ring's start, over the band and fine "
           "codes the DCO bench runs; against the rails, vss = 0 and each corner's vdd): "
           + ("; ".join(peaks) if peaks else "not printed by these runs") + ".  Every switch "
-          "node is held by a clamp (circuits/dco_stage.sp) that keeps an off node's minimum at "
-          "vss and its maximum at k vdd, under vdd.  Below vss: a node whose switch has just "
-          "opened follows its ring node from vss in its first cycles (to about -0.35 V, where the "
-          "switch and clamp conduct), and an on band cell's node swings about vss by its "
-          "switch's on-resistance (about +-0.10 V); neither is removed by a bias "
-          "(docs/failures/dco-switch-node-bias.md), and the bench's notes name the node, code "
-          "and time into the code of each minimum."]
+          "node is held by its own slvt switch (circuits/dco_stage.sp), whose leakage keeps an "
+          "off node's minimum about 30 mV below vss and its maximum k vdd above that, under vdd. "
+          " Further below vss: a node whose switch has just opened follows its ring node from "
+          "vss in its first cycles (to about -0.35 V, where the switch conducts), and an on band "
+          "cell's node swings about vss by its switch's on-resistance; neither is removed by a "
+          "bias (docs/failures/dco-switch-node-bias.md), and the bench's notes name the node, "
+          "code and time into the code of each minimum."]
     L += ["", "## Supply", "", *supply_text(corners, logs["1x"], ctx["jitter_corner"])]
     # -- power, area, FOM
     p1 = logs["1x"].get(("power", ctx["power_corner"])) or {}

@@ -80,8 +80,8 @@ of the ring starts at the level it settles at for its first code, benches/dco_de
      transient by PWL code sources with real edges through a source resistance, each code
      held 2.35 expected periods and its period measured on all eight bus phases after a
      guard of 1.1 period, and after a band change that turns band bits off, that guard plus
-     the settling of the bits turned off (band_settle_s: CLAMP_SETTLE, 4 ns, for every bit:
-     its clamp, circuits/dco_stage.sp); 50 steps a cycle.  Beside them the 30 mismatch runs (header
+     the settling of the bits turned off (band_settle_s: NODE_SETTLE, 4 ns, for every bit:
+     its switch, circuits/dco_stage.sp); 50 steps a cycle.  Beside them the 30 mismatch runs (header
      seed k) at the band nearest 4.0 GHz by the calibration, fine 16, 100 steps a cycle, three
      periods after en rises skipped and 2.2 measured;
   3. the lock band's unit steps in one run (UNIT_CODES): fine 0, 8, 16, dsm on, 16, 17, 16,
@@ -162,7 +162,7 @@ HOLD, GUARD = 2.35, 1.1         # band table: code hold and measurement guard, i
 # periods; a change that turns no band bit off settles within the first period after it (a
 # unit switched on discharges its node at once, and every switch node starts at its settled
 # level), so the guard skips more than one period; one that turns bits off waits for their
-# nodes as well (band_guards, CLAMP_SETTLE below)
+# nodes as well (band_guards, NODE_SETTLE below)
 # The lock band's unit steps, on q1..q7 (q0's period moves with div16's state by 0.12 ps rms
 # in a 16-period pattern: docs/failures/model-bench-dsm-step.md), windows of eight periods
 # after a guard of three (a fine or dsm unit's node settles with 0.3 to 0.45 ns when it turns
@@ -174,15 +174,13 @@ UNIT_CODES = [("f0", (0, 0)), ("f8", (8, 0)), ("base", (16, 0)), ("dsm", (16, 1)
               ("base", (16, 0)), ("fine17", (17, 0)), ("base", (16, 0)), ("f24", (24, 0)),
               ("f32", (32, 0))]
 # A band bit's switch node, after its switch turns off, starts at vss and follows its ring node
-# until its clamp has pulled its lowest point back up to vss (circuits/dco_stage.sp): in the
-# design runs of 2026-12-23 (`python3 sizing/size_dco.py [--wires 2] switchbias clamp CORNER`:
-# band 48 -> 112 -> 48 at fine 16, so that band6's four cells turn off; schematic) the period
-# came within 0.03 ps of its settled value 4 ns after the change with cut D's cells at tt, ss
-# and ff, 1x and 2x, and within 0.034 ps with cut E's at tt 1x, ss 1x and ss 2x (0.12 to 0.13
-# ps off at 2 ns at ss).  Each cell's node settles through its own clamp alike; the bit with the
-# most cells (band6) moves the period most.  CLAMP_SETTLE is added to the guard of the code
-# after a change that turns a band bit off (asrota_bench.blocks.CLAMP_SETTLE_S).
-from asrota_bench.blocks import CLAMP_SETTLE_S as CLAMP_SETTLE  # noqa: E402
+# until its switch (slvt, gate at vss) has brought its lowest point back up to the level the
+# switch's leakage holds (circuits/dco_stage.sp; asrota_bench.blocks.NODE_SETTLE_S, the settling
+# runs of `python3 sizing/size_dco.py [--wires 2] switchbias file CORNER`: band 48 -> 112 -> 48 at
+# fine 16, so that band6's four cells turn off).  Each cell's node settles through its own
+# switch alike; the bit with the most cells (band6) moves the period most.  NODE_SETTLE is added
+# to the guard of the code after a change that turns a band bit off.
+from asrota_bench.blocks import NODE_SETTLE_S as NODE_SETTLE  # noqa: E402
 PH_SKIP, PH_MEAS, PH_STEPS = 3.0, 2.2, 100   # mismatch runs: periods skipped, measured; steps
 # a cycle (100: within 0.01 ps of 200 on seeds 1 to 3 at tt, at half the cost)
 START = 3.0        # periods of the first code before its window (switch nodes start settled)
@@ -415,16 +413,16 @@ def supply_cost(name) -> str:
 
 def band_settle_s(netlist: str) -> list[float]:
     """Settling time of each band bit's switch nodes after the bit turns off, bit 0 first:
-    CLAMP_SETTLE for every bit, once dco_stage's text shows a clamp on every switch node
-    (blocks.switch_clamps, which fails otherwise) and a cell of every bit (mbp<k>)."""
+    NODE_SETTLE for every bit, once dco_stage's text shows a cell of every bit (mbp<k>) among
+    its switched loads (blocks.switch_loads, which fails when they can't be read)."""
     from asrota_bench import blocks
-    clamps = blocks.switch_clamps(netlist)
+    nodes = blocks.switch_loads(netlist)
     out = []
     for k in range(dco_deck.NB):
-        cells = [n for n in clamps if n.startswith("mbp") and blocks.switch_bit(n) == f"band{k}"]
+        cells = [n for n in nodes if n.startswith("mbp") and blocks.switch_bit(n) == f"band{k}"]
         if not cells:
             raise measure.MeasureError(f"no switch node of band{k} (mbp{k}) in dco_stage")
-        out.append(CLAMP_SETTLE)
+        out.append(NODE_SETTLE)
     return out
 
 

@@ -33,8 +33,8 @@
 *   doubling the wire loads took the same capacitance from every unit's step whatever its
 *   weight, and the carries into the upper bits opened gaps
 *   (docs/failures/dco-band-gaps-at-2x.md).  Every band unit is built of cells, each with its
-*   own capacitor Cb, its own rvt switch and its own switch node with its own wire load and
-*   clamp: band0..band3 one cell each, band4, band5, band6 one, two and four equal large cells.
+*   own capacitor Cb, its own switch and its own switch node with its own wire load:
+*   band0..band3 one cell each, band4, band5, band6 one, two and four equal large cells.
 *   Why the same R_on S' (S' = Cb + Cx + 0.06 fF a switch fin + 0.15 fF of wire, a cell's
 *   capacitance in all on its switch-node side at tt and 1x): an on cell's switch must hold
 *   its node at vss within an edge against its capacitor's current, a time constant R_on S',
@@ -61,58 +61,65 @@
 *   scale where it is lowest.  LSB 0.20 rather than cut D's 0.22: band 127 at ff and 1x, the
 *   range's other end, falls with the ring's lower drive (3.30 GHz in the supply run below,
 *   against at most 3.6), and a smaller LSB takes less off capacitance.
-*   Band switches: rvt, nfin 1, 1, 2, 2 on band0..band3, 3 on the large cells (the same
-*   R_on S', above); 4 fins on every cell (cut B) made the steps exact but their drain, which
+*   Band switches: slvt (cut F; rvt before), nfin 1, 1, 2, 2 on band0..band3, 3 on the large
+*   cells (the same R_on S', above); 4 fins on every cell (cut B) made the steps exact but their drain, which
 *   the off capacitance follows, slowed band 0 by 7 % at ss.
-*   Switch-node clamps (no resistor): every switch node (band cells, fine units, the dsm unit
-*   and its dummy) has one clamp Nc_<node>, an slvt nmos of nfin 1 with its gate at vss, its
-*   drain at vdd and its source on the node, drawn in the switch's own active strip so that
-*   the two share the node's diffusion (asej = psej = 0 on the clamp: the node's junction is
-*   the switch's).  An off node is coupled to its ring node by k = Cb / S' and swings k vdd
-*   peak to peak; the clamp conducts only where the node falls towards vss (its gate-source
-*   voltage is minus the node's), by its subthreshold slope about ten times for every 60 mV
-*   below vss, against the switch's off current (rvt, 16.6 pA a fin at tt, a 27th of the
-*   slvt clamp's 1373 pA: sizing/tables/devices.csv), so it holds the node's lowest point at
-*   vss and its mean at k vdd / 2: the highest point is k vdd, within the rails for every
-*   k < 1 (0.55 to 0.66 V at tt, ss and ff, 1x and 2x, in cut D's design runs) where the
-*   dividers' 2/3 vdd put it at vdd (2/3 + k / 2), 0.9 V at tt.  A switch that opens leaves
-*   its node at vss, and the node then follows its ring node from wherever that stood: the
-*   first cycles reach k v_ring below vss until the switch and the clamp conduct (-0.33 to
-*   -0.38 V), then the clamp pulls the lowest point back up; the period is within 0.03 ps of
-*   its settled value 4 ns after band6 turns off at every corner at 1x and 2x (the dividers'
-*   time constant was 2.2 ns at ss 2x), and the lowest point creeps on towards vss (-0.08 to
-*   -0.01 V 26 ns after the change).  An on node swings about vss by the switch's on
-*   resistance times the capacitor's current: +-0.10 V on cut D's 15.6-LSB cells, +-0.02 V on
-*   the fine units; twice the switch's fins would halve it and add their drain to every off
-*   cell, which band 0 at ss 2x can't afford.  Why a clamp and not a divider: the dividers
-*   were 216 resistors of 595 k to 1.19 MOhm, 197 MOhm in all, about 1970 um^2 at 1 kOhm a
-*   square, and drew 46 uW at tt (vdd / (3 Rb) off, vdd / Rb on); a clamp draws its leakage
-*   alone (pA to nA) and adds one fin, no diffusion.  Tried and not taken (design runs of
-*   2026-12-23 at tt, docs/failures/dco-switch-node-bias.md): the dividers re-centred at vdd / 2
-*   (794 k either side: within the rails, but the resistors' area stays); a pair of off
-*   devices to both rails on each node (slvt or lvt: the pmos's own drain put the period 1.5 %
-*   above the clamp's, and the period drifted 0.35 ps over 8 ns after band6 turned off); an
-*   rvt clamp with its gate at a bias vgn of 0.1 to 0.2 V from an ideal source (at 0.13 V it
-*   behaves as the grounded slvt clamp, and it needs a bias generator, not built); a pmos
-*   current source to vdd with its gate at vdd - 0.20 or - 0.26 V (the node's top at vdd, but
-*   the period drifted 0.11 and 0.64 ps over 8 ns after the change).  The clamps lengthen
-*   the period by 1.2 % at band 48 at tt (239.02 against 236.12 ps): the clamp's own
-*   capacitance on its node, not the node's level (the rvt clamp at 0.20 V, whose node sits
-*   0.07 V higher, gives 239.10 ps); band 0 at ss with doubled wire loads, the range's binding
-*   end, came down from 4.549 to 4.449 GHz (DCO bench, 2026-12-23), 1.1 % over 4.4 GHz.
-*   Fine units Cf 0.2000 fF and the dsm half unit Cd 0.1285 fF (and its dummy on outn, gate
-*   at vss, so both nodes match), rvt nfin 1, each node with its clamp, no node capacitor.
+*   Switch nodes held by their own switches (no resistor, no clamp; cut F): every switch is an
+*   slvt nmos from its node to vss.  An off node is coupled to its ring node by k = Cb / S' and
+*   swings k vdd peak to peak; its switch, gate at vss, leaks it down while it lies above vss
+*   (1373 pA a fin at tt, against 16.6 pA for rvt: sizing/tables/devices.csv) and conducts it
+*   back up, exponentially, where it falls below (the node is then the switch's source), so its
+*   lowest point settles where the two balance over a cycle: -29 / -34 / -28 mV on a large band
+*   cell and -28 / -32 / -28 mV on a fine unit at tt / ss / ff, reached within 50 to 200 ns
+*   (`python3 sizing/size_dco.py nodelevel CORNER CELL`: the cell alone on a ring-like square
+*   wave; asrota_bench.blocks.SWITCH_NODE_LOW_V), and its highest point is that plus k vdd,
+*   within the rails for every k < 1.  Why slvt: the level is set by the switch's leakage, and
+*   it must settle well within the loop's first microsecond.  Cut E had rvt switches and one
+*   slvt clamp a node (drain at vdd, gate at vss); its leakage, 80 times the rvt switch's,
+*   pushed the lowest point up over microseconds (the same cell runs with cut E's switch and
+*   clamp, a large cell: +46 / +71 / +35 mV 1 us after the start at tt / ss / ff, still rising
+*   at tt; its effective capacitance falling 1.4 aF from 10 ns to 1 us at tt), and with 40-odd off cells a ring node at the lock code that moved the
+*   period by about half a fine unit after the block runs had measured it, so the transistor
+*   loop at tt and ss started half a unit off and did not lock within its 140 cycles
+*   (docs/failures/loop-clamp-creep-preset.md).  With slvt switches alone the same cell runs give
+*   +0.78 / +0.38 / +0.80 aF from 10 ns to 500 ns at tt / ss / ff from a start at vss, and
+*   the benches start every off node at its settled level (blocks.switch_node_ic: -30 mV plus
+*   k times its ring node's parked level), so what is left is the few mV by which a corner's
+*   level differs from -30 mV: started there, the large cell's effective capacitance moves
+*   +0.02 / +0.04 / 0.00 aF from 10 to 500 ns at tt / ss / ff (nodelevel CORNER large file
+*   1.01e-6 -0.030), against -1.0 / -1.8 / -0.7 aF for cut E started at vss.  slvt also lowers the
+*   switch's on resistance by 27 % (49.1 against 35.9 uA a fin): the band steps changed by
+*   under 1 % (supply runs at tt, band 48 -> 112: 176.88 against 175.92 ps), band 0 rose 1.1 %
+*   (the clamps' gates gone: 8.4843 against 8.3911 GHz at tt, 4.8179 against 4.7803 GHz at ss
+*   2x).  An on node swings about vss by the switch's on resistance times the capacitor's
+*   current (+-0.10 V on the earlier rvt switches of the 15.6-LSB cells).  A switch that opens
+*   leaves its node at vss, and the node then follows its ring node from wherever that stood:
+*   the first cycles reach up to k v_ring below vss until the switch conducts (-0.33 to -0.39 V
+*   on cut E), then the lowest point comes back up to its level; no bias that acts over
+*   nanoseconds prevents that, only opening the switch while its ring node is low (a code
+*   retimed by the ring's own phase at each ring node) would: not built (docs/dco.md).  Why not
+*   the dividers: 216 resistors of 595 k to 1.19 MOhm, 197 MOhm in all, about 1970 um^2 at
+*   1 kOhm a square, 46 uW at tt.  Tried and not taken (design runs of 2026-12-23 at tt,
+*   docs/failures/dco-switch-node-bias.md): the dividers re-centred at vdd / 2; a pair of off
+*   devices to both rails; an rvt clamp with its gate at a bias; a pmos current source to vdd;
+*   the slvt clamp of cut E (above).
+*   Fine units Cf 0.1950 fF and the dsm half unit Cd 0.1255 fF (and its dummy on outn, gate
+*   at vss, so both nodes match), slvt nfin 1, no node capacitor.
 *   Cf sized for the loop, not for the span: with cut E's smaller off capacitance cut D's
 *   0.2281 fF unit stepped the period 22 / 24 / 17 % more at tt / ss / ff (dt_fine 0.2328 /
 *   0.3751 / 0.1422 ps against 0.1908 / 0.3023 / 0.1216 in the model's block tables of
 *   6e062ba), so the loop's gain rose by as much and the bring-up code's lock claims at the
 *   first gear stage saw up to 22.3 ps of detector error against the 20 ps their checks allow
-*   (make test on the block tables of 2026-12-23 08:31 UTC, 15 cases); 0.2000 fF gives 0.82 of
-*   cut E's step (C^2 / (C + 0.21 fF) by sizing/size_dco.py _solve_unit), the earlier step
-*   within a few per cent at every corner, and a fine span about 0.82 of cut E's (about 2.2
-*   band steps at 1x and 1.7 at 2x, first order; measured below), still over the 2x carries
-*   of up to 1.25 band steps.  Cd sized for half the fine unit's change of effective
-*   capacitance (_solve_unit, 0.21 fF node).
+*   (make test on the block tables of 2026-12-23 08:31 UTC, 15 cases); cut E's 0.2000 fF gave
+*   0.82 of that step (C^2 / (C + 0.21 fF) by sizing/size_dco.py _solve_unit): dt_fine 0.1844
+*   / 0.3096 / 0.1164 ps.  Cut F's slvt switch holds an on unit's node closer to vss at ss, where
+*   the switch is slowest: the same 0.2000 fF stepped 0.1854 / 0.3214 / 0.1163 ps (+0.5 / +3.8
+*   / -0.1 %; block tables of 2026-12-23 12:25 UTC), and three of the bring-up code's cases at
+*   ss claimed lock over windows with 20.0 to 22.5 ps of detector error (make test on those
+*   tables); 0.1950 fF is 0.962 of 0.2000's step by the same formula, for 0.309 ps at ss, cut
+*   E's step there.  The fine span is then about 0.80 of cut E's (first order; measured below),
+*   still over the 2x carries of up to 1.25 band steps.  Cd sized for half the fine unit's
+*   change of effective capacitance (_solve_unit, 0.21 fF node).
 *   A fine unit keeps one wire on a small node, so it loses more at 2x than the large band
 *   cells do, as band0 and band1 now do too.  Half a unit for the dither, not a whole one: the
 *   locked loop accumulates the dither's period step over the 16 DCO cycles of a reference
@@ -149,11 +156,12 @@
 *   (successive approximation, MSB first, comparing at fine 16) converges: a bit wrongly kept
 *   or dropped leaves a residual that the bits below cover up to a carry's excess over one
 *   step, which the fine range, about one band step either side of fine 16 at 2x, absorbs.
-*   Device count: 122 instances a stage (58 in the inverters, keepers, park and enable
-*   devices; 32 switches: 11 band cells, 4 fine and 1 dsm a side; 32 clamps, one on each
-*   switch node), 82 once parallel devices are merged; no resistor.
-* Measured with these sizes (schematic, nominal devices unless the mismatch seeds; 2026-12-23,
-* on 2c154ab with this cell in place of its dco_stage):
+*   Device count: 90 instances a stage (58 in the inverters, keepers, park and enable
+*   devices; 32 switches: 11 band cells, 4 fine and 1 dsm a side), 50 once parallel devices
+*   are merged; no resistor, no clamp (cut E had a clamp on each of the 32 switch nodes).
+* Measured with cut E, these sizes with rvt switches and a clamp on each switch node (schematic,
+* nominal devices unless the mismatch seeds; 2026-12-23, on 2c154ab with that cell in place of its
+* dco_stage; cut F's own runs are listed after them):
 *   Power and frequency of the DCO bench's deck (the four stages, eight phbuf, the phase
 *   multiplexer, div16 and the clk_4g outbuf; `python3 sizing/size_dco.py [--wires 2] supply
 *   CORNER BAND FINE STAGE TAG`, 2 to 6 ns): tt 1x band 48 fine 16 4.1943 GHz, 408.8 uW
@@ -320,140 +328,108 @@ Cw_outp outp vss {2*wires*cwire*cscale}
 Cw_outn outn vss {2*wires*cwire*cscale}
 * switched loads on outp: coarse band6..band0 (redundant weights), fine fp3..fp0, dsm half unit
 Cbp6a outp mbp6a {3.2597f*cscale}
-Nbp6a mbp6a band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Nbp6a mbp6a band6 vss vss nmos_slvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp6a mbp6a vss {wires*cwire*cscale}
-Nc_mbp6a vdd vss mbp6a vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbp6b outp mbp6b {3.2597f*cscale}
-Nbp6b mbp6b band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Nbp6b mbp6b band6 vss vss nmos_slvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp6b mbp6b vss {wires*cwire*cscale}
-Nc_mbp6b vdd vss mbp6b vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbp6c outp mbp6c {3.2597f*cscale}
-Nbp6c mbp6c band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Nbp6c mbp6c band6 vss vss nmos_slvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp6c mbp6c vss {wires*cwire*cscale}
-Nc_mbp6c vdd vss mbp6c vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbp6d outp mbp6d {3.2597f*cscale}
-Nbp6d mbp6d band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Nbp6d mbp6d band6 vss vss nmos_slvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp6d mbp6d vss {wires*cwire*cscale}
-Nc_mbp6d vdd vss mbp6d vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbp5a outp mbp5a {3.2597f*cscale}
-Nbp5a mbp5a band5 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Nbp5a mbp5a band5 vss vss nmos_slvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp5a mbp5a vss {wires*cwire*cscale}
-Nc_mbp5a vdd vss mbp5a vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbp5b outp mbp5b {3.2597f*cscale}
-Nbp5b mbp5b band5 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Nbp5b mbp5b band5 vss vss nmos_slvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp5b mbp5b vss {wires*cwire*cscale}
-Nc_mbp5b vdd vss mbp5b vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbp4 outp mbp4 {3.2597f*cscale}
-Nbp4 mbp4 band4 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Nbp4 mbp4 band4 vss vss nmos_slvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbp4 mbp4 vss {wires*cwire*cscale}
-Nc_mbp4 vdd vss mbp4 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbp3 outp mbp3 {1.9072f*cscale}
-Nbp3 mbp3 band3 vss vss nmos_rvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nbp3 mbp3 band3 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_mbp3 mbp3 vss {wires*cwire*cscale}
 Cx_mbp3 mbp3 vss {0.2159f*cscale}
-Nc_mbp3 vdd vss mbp3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbp2 outp mbp2 {1.3486f*cscale}
-Nbp2 mbp2 band2 vss vss nmos_rvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nbp2 mbp2 band2 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_mbp2 mbp2 vss {wires*cwire*cscale}
 Cx_mbp2 mbp2 vss {0.7745f*cscale}
-Nc_mbp2 vdd vss mbp2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbp1 outp mbp1 {0.6743f*cscale}
-Nbp1 mbp1 band1 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nbp1 mbp1 band1 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mbp1 mbp1 vss {wires*cwire*cscale}
 Cx_mbp1 mbp1 vss {0.3122f*cscale}
-Nc_mbp1 vdd vss mbp1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbp0 outp mbp0 {0.4892f*cscale}
-Nbp0 mbp0 band0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nbp0 mbp0 band0 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mbp0 mbp0 vss {wires*cwire*cscale}
 Cx_mbp0 mbp0 vss {0.4974f*cscale}
-Nc_mbp0 vdd vss mbp0 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cfp3 outp mfp3 {0.2000f*cscale}
-Nfp3 mfp3 fp3 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cfp3 outp mfp3 {0.1950f*cscale}
+Nfp3 mfp3 fp3 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfp3 mfp3 vss {wires*cwire*cscale}
-Nc_mfp3 vdd vss mfp3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cfp2 outp mfp2 {0.2000f*cscale}
-Nfp2 mfp2 fp2 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cfp2 outp mfp2 {0.1950f*cscale}
+Nfp2 mfp2 fp2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfp2 mfp2 vss {wires*cwire*cscale}
-Nc_mfp2 vdd vss mfp2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cfp1 outp mfp1 {0.2000f*cscale}
-Nfp1 mfp1 fp1 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cfp1 outp mfp1 {0.1950f*cscale}
+Nfp1 mfp1 fp1 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfp1 mfp1 vss {wires*cwire*cscale}
-Nc_mfp1 vdd vss mfp1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cfp0 outp mfp0 {0.2000f*cscale}
-Nfp0 mfp0 fp0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cfp0 outp mfp0 {0.1950f*cscale}
+Nfp0 mfp0 fp0 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfp0 mfp0 vss {wires*cwire*cscale}
-Nc_mfp0 vdd vss mfp0 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cdp outp mdp {0.1285f*cscale}
-Ndp mdp dsm vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cdp outp mdp {0.1255f*cscale}
+Ndp mdp dsm vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mdp mdp vss {wires*cwire*cscale}
-Nc_mdp vdd vss mdp vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 * switched loads on outn: coarse band6..band0 (redundant weights), fine fn3..fn0, dummy dsm half unit
 Cbn6a outn mbn6a {3.2597f*cscale}
-Nbn6a mbn6a band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Nbn6a mbn6a band6 vss vss nmos_slvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn6a mbn6a vss {wires*cwire*cscale}
-Nc_mbn6a vdd vss mbn6a vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbn6b outn mbn6b {3.2597f*cscale}
-Nbn6b mbn6b band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Nbn6b mbn6b band6 vss vss nmos_slvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn6b mbn6b vss {wires*cwire*cscale}
-Nc_mbn6b vdd vss mbn6b vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbn6c outn mbn6c {3.2597f*cscale}
-Nbn6c mbn6c band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Nbn6c mbn6c band6 vss vss nmos_slvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn6c mbn6c vss {wires*cwire*cscale}
-Nc_mbn6c vdd vss mbn6c vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbn6d outn mbn6d {3.2597f*cscale}
-Nbn6d mbn6d band6 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Nbn6d mbn6d band6 vss vss nmos_slvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn6d mbn6d vss {wires*cwire*cscale}
-Nc_mbn6d vdd vss mbn6d vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbn5a outn mbn5a {3.2597f*cscale}
-Nbn5a mbn5a band5 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Nbn5a mbn5a band5 vss vss nmos_slvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn5a mbn5a vss {wires*cwire*cscale}
-Nc_mbn5a vdd vss mbn5a vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbn5b outn mbn5b {3.2597f*cscale}
-Nbn5b mbn5b band5 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Nbn5b mbn5b band5 vss vss nmos_slvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn5b mbn5b vss {wires*cwire*cscale}
-Nc_mbn5b vdd vss mbn5b vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbn4 outn mbn4 {3.2597f*cscale}
-Nbn4 mbn4 band4 vss vss nmos_rvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
+Nbn4 mbn4 band4 vss vss nmos_slvt l=20n nfin=3 adej=4.374e-15 asej=4.374e-15 pdej=3.24e-07 psej=3.24e-07
 Cw_mbn4 mbn4 vss {wires*cwire*cscale}
-Nc_mbn4 vdd vss mbn4 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbn3 outn mbn3 {1.9072f*cscale}
-Nbn3 mbn3 band3 vss vss nmos_rvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nbn3 mbn3 band3 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_mbn3 mbn3 vss {wires*cwire*cscale}
 Cx_mbn3 mbn3 vss {0.2159f*cscale}
-Nc_mbn3 vdd vss mbn3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbn2 outn mbn2 {1.3486f*cscale}
-Nbn2 mbn2 band2 vss vss nmos_rvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
+Nbn2 mbn2 band2 vss vss nmos_slvt l=20n nfin=2 adej=2.916e-15 asej=2.916e-15 pdej=2.16e-07 psej=2.16e-07
 Cw_mbn2 mbn2 vss {wires*cwire*cscale}
 Cx_mbn2 mbn2 vss {0.7745f*cscale}
-Nc_mbn2 vdd vss mbn2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbn1 outn mbn1 {0.6743f*cscale}
-Nbn1 mbn1 band1 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nbn1 mbn1 band1 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mbn1 mbn1 vss {wires*cwire*cscale}
 Cx_mbn1 mbn1 vss {0.3122f*cscale}
-Nc_mbn1 vdd vss mbn1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 Cbn0 outn mbn0 {0.4892f*cscale}
-Nbn0 mbn0 band0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Nbn0 mbn0 band0 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mbn0 mbn0 vss {wires*cwire*cscale}
 Cx_mbn0 mbn0 vss {0.4974f*cscale}
-Nc_mbn0 vdd vss mbn0 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cfn3 outn mfn3 {0.2000f*cscale}
-Nfn3 mfn3 fn3 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cfn3 outn mfn3 {0.1950f*cscale}
+Nfn3 mfn3 fn3 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfn3 mfn3 vss {wires*cwire*cscale}
-Nc_mfn3 vdd vss mfn3 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cfn2 outn mfn2 {0.2000f*cscale}
-Nfn2 mfn2 fn2 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cfn2 outn mfn2 {0.1950f*cscale}
+Nfn2 mfn2 fn2 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfn2 mfn2 vss {wires*cwire*cscale}
-Nc_mfn2 vdd vss mfn2 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cfn1 outn mfn1 {0.2000f*cscale}
-Nfn1 mfn1 fn1 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cfn1 outn mfn1 {0.1950f*cscale}
+Nfn1 mfn1 fn1 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfn1 mfn1 vss {wires*cwire*cscale}
-Nc_mfn1 vdd vss mfn1 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cfn0 outn mfn0 {0.2000f*cscale}
-Nfn0 mfn0 fn0 vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cfn0 outn mfn0 {0.1950f*cscale}
+Nfn0 mfn0 fn0 vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mfn0 mfn0 vss {wires*cwire*cscale}
-Nc_mfn0 vdd vss mfn0 vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
-Cdn outn mdn {0.1285f*cscale}
-Ndn mdn vss vss vss nmos_rvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
+Cdn outn mdn {0.1255f*cscale}
+Ndn mdn vss vss vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=1.458e-15 pdej=1.08e-07 psej=1.08e-07
 Cw_mdn mdn vss {wires*cwire*cscale}
-Nc_mdn vdd vss mdn vss nmos_slvt l=20n nfin=1 adej=1.458e-15 asej=0 pdej=1.08e-07 psej=0
 .ends dco_stage

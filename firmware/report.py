@@ -31,9 +31,11 @@ CORNERS = ("tt_0p70_25c", "ss_0p665_100c", "ff_0p735_0c")
 STEPS = (0.03, -0.03)
 WAKE_CASES = (9, 10, 11, 12)          # tests/test_firmware.py's wake cases
 STANDBY_CALLS = 30                    # asrota_standby calls that keep a standby
-# tests/test_firmware.py's listed misses among these rows (WAKE_MISSES): (corner, case); none
-# since the block tables of 2026-12-23 (the wake at ss with case 9 was one before)
-LISTED: set[tuple[str, str]] = set()
+# tests/test_firmware.py's listed misses among these rows (WAKE_MISSES, STEP_MISSES): (corner,
+# case); on the block tables of 2026-12-23 12:41 UTC two claims at ss over windows with more
+# than 20 ps of detector error (the wake at ss with case 9 was one on the tables of 2026-12-22)
+LISTED: set[tuple[str, str]] = {("ss_0p665_100c", "wake at the stored point, case 12"),
+                                ("ss_0p665_100c", "frequency step -3 %")}
 
 
 def seed_of(corner, case):

@@ -19,10 +19,10 @@ name suffixed _w<N>:
                                            # the redundant (sub-binary) weights (used)
     python3 sizing/size_dco.py fineunit SCALE  # fine unit scaled in effective capacitance (used)
     python3 sizing/size_dco.py dsmunit SHARE   # dsm unit a share of the fine unit's step (used)
-    python3 sizing/size_dco.py clamps [WIRES]  # every switch node's clamp: its node's swing
-                                           # and highest point, its leakage against its
-                                           # switch's (used; the dividers before it: pullups,
-                                           # removed with them)
+    python3 sizing/size_dco.py nodeswing [WIRES]  # every switch node's swing and highest
+                                           # point above its switch-held lowest point (used)
+    python3 sizing/size_dco.py nodelevel CORNER CELL [VARIANT]  # one cell's off node from the
+                                           # start over 1 us: its settled lowest point (used)
     python3 sizing/size_dco.py bandnode CORNER BAND WITH  # period and switch nodes after a band
                                            # change that turns bits off (WITH to BAND)
     python3 sizing/size_dco.py switchbias VARIANT CORNER  # a switch-node bias variant through a
@@ -59,9 +59,9 @@ runs of stage variants and carries then set the present cell's band cells (the s
 S' in proportion to the fins), drive and keepers for the DCO's power (cut E, the file's
 present values; circuits/dco_stage.sp's header).  read_bank
 reads the present cell's switched loads (every band unit as its cells, each with its
-capacitor, node capacitor, switch fins, wire load and clamp; fine and dsm units) and
-fails on any such line it can't read; file_bank, swing, clamps, dsmunit and the ring fit
-(ring_fit on RING_ENDS, the present cell's measured ends) run on it.  calibrate, majors and
+capacitor, node capacitor, switch fins and model, wire load; fine and dsm units) and
+fails on any such line it can't read; file_bank, swing, nodeswing, dsmunit and the ring fit
+(ring_fit on RING_ENDS, cut E's measured ends) run on it.  calibrate, majors and
 subbinary size one unit a bit (stage_caps, NFIN): they are the previous cell's history and
 refuse the present cell; frontier ran on the previous cell (PREVIOUS_BANK, its ring fit from
 PREVIOUS_RING_ENDS) and stays as that history.  Runs at more than one corner need a folder
@@ -240,11 +240,9 @@ _NUM = r"([0-9]*\.?[0-9]+)"
 _LOAD_LINES = (   # (kind, element-name pattern, the whole line's pattern)
     ("wire", r"Cw_m\w*", rf"Cw_(m\w+)\s+(m\w+)\s+vss\s+\{{(?:{_NUM}\*)?wires\*cwire\*cscale\}}"),
     ("cx", r"Cx_\w*", rf"Cx_(m\w+)\s+(m\w+)\s+vss\s+\{{{_NUM}f\*cscale\}}"),
-    ("clamp", r"Nc\w*",
-     r"Nc_(m\w+)\s+vdd\s+vss\s+(m\w+)\s+vss\s+(nmos_\w+)\s+l=\S+\s+nfin=(\d+)(?:\s+.*)?"),
     ("cap", r"C[bfd][pn]\w*", rf"(C[bfd][pn]\w*)\s+(out[pn])\s+(m\w+)\s+\{{{_NUM}f\*cscale\}}"),
     ("switch", r"N[bfd][pn]\w*",
-     r"(N[bfd][pn]\w*)\s+(m\w+)\s+(\w+)\s+vss\s+vss\s+nmos_\w+\s+l=\S+\s+nfin=(\d+)(?:\s+.*)?"),
+     r"(N[bfd][pn]\w*)\s+(m\w+)\s+(\w+)\s+vss\s+vss\s+(nmos_\w+)\s+l=\S+\s+nfin=(\d+)(?:\s+.*)?"),
 )
 
 
@@ -254,11 +252,11 @@ def read_bank(text: str | None = None) -> dict:
     units, "dsm": the dsm half unit}, all of the outp side, each cell a dict of its switch node
     ("node"), capacitor to the ring node "C" (fF, times cscale), drawn node capacitor "cx" (fF,
     times cscale; 0 without one), switch fins "nf", wire load "wire" (its multiple of
-    {wires*cwire*cscale}) and clamp "clamp" (its model and fins: Nc_<node>, an nmos from vdd
-    with its gate at vss and its source on the node).  A band cell is every switch node mb<side><k>[letter]
-    (blocks.switch_bit).  Raises ValueError on any switched-load line (C[bfd][pn]..., N[bfd][pn]...,
-    Cw_m..., Cx_..., Nc_...) that does not read in full, on a cell without its capacitor,
-    switch, wire load or clamp, on an element twice, on a switch whose gate is not its
+    {wires*cwire*cscale}) and the switch's model "model" (an nmos from the node to vss, whose
+    leakage holds the node while it is off).  A band cell is every switch node
+    mb<side><k>[letter] (blocks.switch_bit).  Raises ValueError on any switched-load line
+    (C[bfd][pn]..., N[bfd][pn]..., Cw_m..., Cx_...) that does not read in full, on a cell
+    without its capacitor, switch or wire load, on an element twice, on a switch whose gate is not its
     cell's code bit, on a band bit without cells, on a fine side that is not four units, and
     on an outn side that differs from the outp side."""
     text = STAGE.read_text() if text is None else text
@@ -288,10 +286,6 @@ def read_bank(text: str | None = None) -> dict:
                 if g.group(1) != g.group(2):
                     raise ValueError(f"node capacitor not on its own node: {line!r}")
                 put(g.group(2), "cx", float(g.group(3)), line)
-            elif kind == "clamp":
-                if g.group(1) != g.group(2):
-                    raise ValueError(f"clamp not on its own node: {line!r}")
-                put(g.group(2), "clamp", (g.group(3), int(g.group(4))), line)
             elif kind == "cap":
                 if g.group(3) != "m" + g.group(1)[1:] or g.group(2) != "out" + g.group(1)[2]:
                     raise ValueError(f"capacitor between the wrong nodes: {line!r}")
@@ -300,10 +294,11 @@ def read_bank(text: str | None = None) -> dict:
                 if g.group(2) != "m" + g.group(1)[1:]:
                     raise ValueError(f"switch on the wrong node: {line!r}")
                 put(g.group(2), "gate", g.group(3), line)
-                put(g.group(2), "nf", int(g.group(4)), line)
+                put(g.group(2), "model", g.group(4), line)
+                put(g.group(2), "nf", int(g.group(5)), line)
             break
     for node, cell in nodes.items():
-        missing = [k for k in ("C", "nf", "wire", "clamp") if k not in cell]
+        missing = [k for k in ("C", "nf", "wire") if k not in cell]
         if missing:
             raise ValueError(f"switch node {node} has no {', '.join(missing)}")
         if not (cell["C"] > 0 and cell["nf"] >= 1 and cell["wire"] > 0):
@@ -343,8 +338,8 @@ def read_bank(text: str | None = None) -> dict:
         raise ValueError(f"switch nodes of no unit: {sorted(set(nodes) - known)}")
 
     def same(a, b):
-        return [(c["C"], c["cx"], c["nf"], c["wire"], c["clamp"]) for c in a] == \
-               [(c["C"], c["cx"], c["nf"], c["wire"], c["clamp"]) for c in b]
+        return [(c["C"], c["cx"], c["nf"], c["wire"], c["model"]) for c in a] == \
+               [(c["C"], c["cx"], c["nf"], c["wire"], c["model"]) for c in b]
     p, n = sides["p"], sides["n"]
     if not (all(same(a, b) for a, b in zip(p["bits"], n["bits"])) and same(p["fine"], n["fine"])
             and same([p["dsm"]], [n["dsm"]])):
@@ -538,16 +533,16 @@ def dsmunit(share="0.5", cf=None):
         print(f"  share at {name}: {_eff(cd * cs, cx) / _eff(cf * cs, cx):.4f}", flush=True)
 
 
-def clamps(wires="1"):
-    """The switch nodes' clamps (read_bank, outp side; circuits/dco_stage.sp): for each band
+def nodeswing(wires="1"):
+    """The switch nodes' swing (read_bank, outp side; circuits/dco_stage.sp): for each band
     cell, fine and dsm unit, its coupling k = C / S' (S' its capacitor, node capacitor, switch
     fins at C_FIN and wire load at the scale `wires`, all at tt), the node's swing k vdd and so
-    its highest point with its lowest held at vss (within the rails for every k < 1), and the
-    clamp's off current against its switch's (the kit table at tt, sizing/tables/devices.csv:
-    Ioff per fin at VGS = 0): the clamp must leak well above the switch it works against, or
-    the node's lowest point settles below vss (an rvt clamp of one fin against an rvt switch of
-    three: about a third of it).  Returns the rows [(node, k, highest V, clamp / switch)]."""
+    its highest point with its lowest held at the level its switch's leakage sets
+    (blocks.SWITCH_NODE_LOW_V), and its switch's off current (the kit table at tt,
+    sizing/tables/devices.csv: Ioff per fin at VGS = 0), which sets how fast that level is
+    reached.  Returns the rows [(node, k, highest V, switch off current A)]."""
     import kit
+    from asrota_bench import blocks
     vdd, w = VDD["tt"], float(wires)
     bank = read_bank()
     rows = []
@@ -555,12 +550,68 @@ def clamps(wires="1"):
     for c in cells:
         s_all = c["C"] + c["cx"] + C_FIN * c["nf"] + CWIRE * c["wire"] * w
         k = c["C"] / s_all
-        model, nf = c["clamp"]
-        ratio = (nf * kit.ioff_per_fin(model)) / (c["nf"] * kit.ioff_per_fin("nmos_rvt"))
-        rows.append((c["node"], k, k * vdd, ratio))
-        print(f"{c['node']}: k {k:.3f}, swing {k * vdd:.3f} V, highest {k * vdd:.3f} V against "
-              f"vdd {vdd} V; clamp {model} nfin {nf} leaks {ratio:.1f} times its switch "
-              f"(rvt nfin {c['nf']}) at tt", flush=True)
+        ioff = c["nf"] * kit.ioff_per_fin(c["model"])
+        top = blocks.SWITCH_NODE_LOW_V + k * vdd
+        rows.append((c["node"], k, top, ioff))
+        print(f"{c['node']}: k {k:.3f}, swing {k * vdd:.3f} V, highest {top:.3f} V against "
+              f"vdd {vdd} V; switch {c['model']} nfin {c['nf']} leaks {ioff * 1e12:.0f} pA "
+              f"at tt", flush=True)
+    return rows
+
+
+NODE_CELLS = {   # nodelevel's cells: (capacitor F, switch fins, node capacitor F), the file's
+    "large": (3.2597e-15, 3, 0.0), "fine": (0.1950e-15, 1, 0.0), "band0": (0.4892e-15, 1, 0.4974e-15)}
+# (the fine unit's runs of circuits/dco_stage.sp's header were made with 0.2000 fF, before it
+# became 0.1950)
+
+
+def nodelevel(corner="tt_0p70_25c", cell="large", variant="file", t_stop="1.01e-6", start="0"):
+    """One switched cell alone (NODE_CELLS; its capacitor to a node driven by a ring-like
+    square wave, 0 to vdd, 250 ps, 20 ps edges, an ideal source: a sizing run, not a bench),
+    its switch's gate at vss and the node started at `start` V (vss unless given; the benches'
+    start is blocks.SWITCH_NODE_LOW_V) with the drive low: the node's lowest
+    and highest point and its effective capacitance C (1 - swing / vdd) over one period at
+    times from 0.5 ns to t_stop.  variant "file": the file's switch (slvt, nothing else on the
+    node); "clamp": the earlier cell (rvt switch and an slvt clamp from vdd, gate at vss).
+    Folder build/sizing/dco/nodelevel_<corner>_<cell>_<variant>[_<start>]."""
+    import numpy as np
+    vdd = VDD[corner[:2]]
+    cb, nf, cx = NODE_CELLS[cell]
+    t_stop = float(t_stop)
+
+    def dev(name, d, g, s_, model, n, src=True):
+        a, p = n * 1.458e-15, n * 1.08e-7
+        j = f"asej={a:.5g} psej={p:.4g}" if src else "asej=0 psej=0"
+        return f"{name} {d} {g} {s_} vss {model} l=20n nfin={n} adej={a:.5g} pdej={p:.4g} {j}"
+    sw = "nmos_slvt" if variant == "file" else "nmos_rvt"
+    lines = [header(corner), "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+             "Vdrv drv 0 PULSE(0 {vdd} 0 20p 20p 105p 250p)", f"Cb drv x {cb:.5g}",
+             "Cw x vss 1.5e-16", dev("Ns", "x", "vss", "vss", sw, nf)]
+    if cx:
+        lines.append(f"Cx x vss {cx:.5g}")
+    if variant == "clamp":
+        lines.append(dev("Nc", "vdd", "vss", "x", "nmos_slvt", 1, src=False))
+    elif variant != "file":
+        raise ValueError(f"no nodelevel variant {variant!r}: file, clamp")
+    lines += [spice.TRAN_OPTIONS, f".ic v(x)={float(start):g}", ".control", f"tran 2p {t_stop:g} uic",
+              "wrdata wave.txt v(x)", "quit", ".endc", ".end"]
+    folder = OUT / (f"nodelevel_{corner}_{cell}_{variant}"
+                    + (f"_{float(start):g}" if float(start) else ""))
+    log = spice.run("\n".join(lines), folder, needs=["wave.txt"])
+    d = np.loadtxt(folder / "wave.txt")
+    t, x = d[:, 0], d[:, 1]
+    print(f"nodelevel {corner} {cell} {variant} from {float(start):g} V: t ns, lowest mV, highest "
+          f"mV, C_eff aF", flush=True)
+    rows = []
+    for t0 in (0.5e-9, 2e-9, 5e-9, 10e-9, 20e-9, 50e-9, 100e-9, 200e-9, 500e-9, 1e-6):
+        if t0 + 250e-12 > t_stop:
+            break
+        sel = (t >= t0) & (t < t0 + 250e-12)
+        lo, hi = float(x[sel].min()), float(x[sel].max())
+        rows.append((t0, lo, hi, cb * (1 - (hi - lo) / vdd)))
+        print(f"  {t0 * 1e9:7.1f}  {lo * 1e3:8.2f}  {hi * 1e3:8.2f}  {rows[-1][3] * 1e18:8.2f}",
+              flush=True)
+    print(spice.run_cost(log.read_text()), flush=True)
     return rows
 
 
@@ -623,8 +674,10 @@ def bandnode(corner="ss_0p665_100c", band="15", with_band="79", hold_ns="30"):
     print(spice.run_cost(log.read_text()), flush=True)
 
 
-SWITCH_BIAS = {    # the switch-node bias variants of `switchbias` (docs/failures/dco-switch-node-bias.md)
-    "clamp": "the file's: an slvt clamp a node, gate at vss (circuits/dco_stage.sp)",
+SWITCH_BIAS = {    # the switch-node bias variants of `switchbias` (docs/failures/dco-switch-node-bias.md);
+    # every variant but "file" on rvt switches, the earlier cell's
+    "file": "the file's: slvt switches, nothing else on a node (circuits/dco_stage.sp)",
+    "clamp": "the earlier cell: rvt switches and an slvt clamp a node from vdd, gate at vss",
     "dividers": "the previous dividers: 595 k to vdd and 1.19 MOhm to vss on a band cell, 1 MOhm "
                 "to vdd on a fine or dsm unit (times rscale)",
     "mid": "the dividers re-centred: 794 k either side on a band cell, 794 k to vdd on the rest",
@@ -645,19 +698,23 @@ def _dev(name, d, g, s_, b, model, nf, src_junction=True):
 
 
 def bias_variant(kind: str) -> str:
-    """dco_stage's text with its switch nodes held by the variant `kind` (SWITCH_BIAS) in place
-    of the file's clamps; the node list is the file's."""
+    """dco_stage's text with its switch nodes held by the variant `kind` (SWITCH_BIAS): the
+    file's cell, or the earlier cell's rvt switches with the variant's devices on every switch
+    node; the node list is the file's (blocks.switch_loads)."""
     if kind not in SWITCH_BIAS:
         raise ValueError(f"no switch-bias variant {kind!r}: {', '.join(SWITCH_BIAS)}")
     text = STAGE.read_text()
-    if kind == "clamp":
+    if kind == "file":
         return text
     nodes = list(read_bank_nodes(text))
-    text = "\n".join(ln for ln in text.splitlines() if not ln.startswith("Nc_"))
+    rvt = r"^(N[bfd][pn]\w*\s+m\w+\s+\w+\s+vss\s+vss\s+)nmos_slvt"
+    text = "\n".join(re.sub(rvt, r"\1nmos_rvt", ln) for ln in text.splitlines())
     add = []
     for node in nodes:
         band = node.startswith("mb")
-        if kind == "dividers":
+        if kind == "clamp":
+            add.append(_dev(f"Nc_{node}", "vdd", "vss", node, "vss", "nmos_slvt", 1, False))
+        elif kind == "dividers":
             add.append(f"Rb_{node} {node} vdd {{{'595k' if band else '1meg'}*rscale}}")
             if band:
                 add.append(f"Rd_{node} {node} vss {{1.19meg*rscale}}")
@@ -681,15 +738,13 @@ def bias_variant(kind: str) -> str:
 
 
 def read_bank_nodes(text: str) -> list[str]:
-    """Every switch node of both sides (the file's clamps' nodes)."""
-    m = re.search(r"^\.subckt\s+dco_stage\b.*?^\.ends", text, re.M | re.S | re.I)
-    nodes = re.findall(r"^Nc_(m\w+)\s", m.group(0), re.M) if m else []
-    if not nodes:
-        raise ValueError("no clamped switch node in dco_stage")
-    return nodes
+    """Every switch node of both sides (blocks.switch_loads: each capacitor to a ring node with
+    its switch)."""
+    from asrota_bench import blocks
+    return list(blocks.switch_loads(text))
 
 
-def switchbias(kind="clamp", corner="tt_0p70_25c"):
+def switchbias(kind="file", corner="tt_0p70_25c"):
     """A switch-node bias variant (SWITCH_BIAS) on the DCO bench's deck (benches/dco_deck.py,
     nominal devices, 5 ps step): fine 16 at band 48 for 3 ns, band 112 (band6's four cells on)
     for 5 ns, band 48 again to 20 ns (band6 off), fine 24 to 26 ns, fine 16 to 34 ns; every off
@@ -934,8 +989,8 @@ def swing(corner="tt_0p70_25c", fins=""):
 
 CSCALE = {"tt": 1.0, "ss": 1.15, "ff": 0.85}
 
-# Measured ends of the ring with the file's cell (circuits/dco_stage.sp, cut E with the fine
-# unit of 0.2000 fF), periods in ps at (corner, wire scale): band 0 at fine 0 and band 127 at
+# Measured ends of the ring with cut E (circuits/dco_stage.sp's history: rvt switches and
+# clamps, the fine unit of 0.2000 fF; not measured again with cut F), periods in ps at (corner, wire scale): band 0 at fine 0 and band 127 at
 # fine 32, schematic, nominal devices, the DCO bench's deck, 2026-12-23, on 837ba24 with the
 # cell's fine unit of 0.2000 fF.  tt and ss 1x: the design runs `carries tt_0p70_25c _F` and
 # `carries ss_0p665_100c _F` (08:35 to 08:53 UTC); ss 2x band 0 (4.7709 GHz) and ff band 127
@@ -1205,11 +1260,11 @@ CUT_D_RING_ENDS = {("tt", 1): (1e3 / 7.6166, 1e3 / 2.2766), ("tt", 2): (1e3 / 6.
                    ("ff", 1): (None, 1e3 / 3.464), ("ff", 2): (None, 1e3 / 3.436)}
 
 
-def partbank(lsb="0.20", fins="1,1,2,2,3", lows="0.9,0.9,0.9,0.5", fine="0.2000", dsm="0.1285"):
+def partbank(lsb="0.20", fins="1,1,2,2,3", lows="0.9,0.9,0.9,0.5", fine="0.1950", dsm="0.1255"):
     """Band cells of equal on-state time constant R_on S' (the present cell): bits 0 to 3 one
     cell each, bits 4, 5, 6 one, two and four equal cells (no node capacitor: they set S' =
     C + 0.15 fF of wire + 0.06 fF a fin), every cell on rvt switches of `fins` (bits 0 to 3 and
-    the large cells) with its own switch node, wire and clamp; every smaller cell's S' is the
+    the large cells) with its own switch node and wire; every smaller cell's S' is the
     large cell's times its fins over the large cell's, made up by a node capacitor Cx, so
     that R_on S' is the same on every cell (an on cell loses the same share of its step at
     every corner) while the small cells carry less off capacitance than with cut D's equal S'

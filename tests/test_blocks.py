@@ -648,11 +648,11 @@ def test_find_codes_known_lock_code(monkeypatch):
 
 
 def test_verify_hold_covers_the_band_nodes_settling():
-    """The verifying runs' hold is longer than the clamps' settling after a band bit turns off
-    (CLAMP_SETTLE_S, circuits/dco_stage.sp), and every switch node of the cell has its clamp."""
+    """The verifying runs' hold is longer than a switch node's settling after a band bit turns
+    off (NODE_SETTLE_S, circuits/dco_stage.sp), and the cell has its 32 switch nodes."""
     from asrota_bench import spice
-    assert len(B.switch_clamps(spice.leaf_netlist_text())) == 32
-    assert 3e-9 < B.CLAMP_SETTLE_S <= B.VERIFY_SETTLE_S
+    assert len(B.switch_loads(spice.leaf_netlist_text())) == 32
+    assert 3e-9 < B.NODE_SETTLE_S <= B.VERIFY_SETTLE_S
 
 def test_find_codes_follows_the_verifying_runs(monkeypatch):
     """Verifying runs 0.5 ps shorter than the steps' model (about 3 units): the search moves

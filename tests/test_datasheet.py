@@ -89,7 +89,7 @@ def test_the_project_circuits_are_counted():
     a = ds.area_estimate(ds.read_subckts(ROOT / "circuits"))
     t = a["total"]
     assert t["devices"] > 1000 and t["fins"] > t["devices"]
-    # the IP draws no resistor (the DCO's switch nodes are held by clamps); its capacitors
+    # the IP draws no resistor (the DCO's switch nodes are held by their switches); its capacitors
     # (unit capacitors and node capacitors) are counted, and the area is within 800 um^2
     # with the logic's 451.4 um^2 of the CI run on f56649a
     assert t["res_count"] == 0 and t["cap_f"] > 0

@@ -263,21 +263,25 @@ def test_switch_ic_follows_the_first_code():
     from asrota_bench import spice
     vdd = spice.corner()["vdd"]
     ic = {k: float(v) for k, v in (x.split("=") for x in dco_deck.switch_ic(5, 9, 1))}
+    from asrota_bench import blocks
+    low = blocks.SWITCH_NODE_LOW_V
     # band 5 = bits 0 and 2 on
     assert ic["v(xcore.xring.xs2.mbp0)"] == 0 and ic["v(xcore.xring.xs2.mbn2)"] == 0
-    # an off node's clamp holds its lowest point at vss: k v_ring, so 0 on outp (parked low)
-    # and k vdd on outn (parked high); a 14.8-LSB cell of band6 has k = 3.2597 / 3.5897
-    assert ic["v(xcore.xring.xs2.mbp1)"] == 0.0
+    # an off node's switch holds its lowest point at low: low + k v_ring, so low on outp
+    # (parked low) and low + k vdd on outn (parked high); a 14.8-LSB cell of band6 has
+    # k = 3.2597 / 3.5897
+    assert ic["v(xcore.xring.xs2.mbp1)"] == pytest.approx(low, abs=1e-4)
     k6 = 3.2597 / (3.2597 + 3 * 0.06 + 0.15)
-    assert ic["v(xcore.xring.xs1.mbn6a)"] == pytest.approx(k6 * vdd, abs=1e-4)
+    assert ic["v(xcore.xring.xs1.mbn6a)"] == pytest.approx(low + k6 * vdd, abs=1e-4)
     # band1 (nfin 1, with its Cx) has a third of the large cell's S': k = 0.6743 / 1.1966
-    assert ic["v(xcore.xring.xs2.mbn1)"] == pytest.approx(0.6743 / (3.5897 / 3) * vdd,
+    assert ic["v(xcore.xring.xs2.mbn1)"] == pytest.approx(low + 0.6743 / (3.5897 / 3) * vdd,
                                                          abs=1e-4)
     # fine 9: fine[0..8] on; fine[8] is stage 0's fp1, fine[4] stage 0's fn0, fine[12] off
     assert ic["v(xcore.xring.xs0.mfp1)"] == 0 and ic["v(xcore.xring.xs0.mfn0)"] == 0
-    # an off fine unit on outn: k of 0.2000 fF over 0.2000 + 0.06 + 0.15 fF, times vdd
-    assert ic["v(xcore.xring.xs0.mfn1)"] == pytest.approx(0.2000 / 0.4100 * vdd, abs=1e-4)
-    assert ic["v(xcore.xring.xs1.mfp1)"] == 0.0 and ic["v(xcore.xring.xs1.mdn)"] > 0.3 * vdd
+    # an off fine unit on outn: k of 0.1950 fF over 0.1950 + 0.06 + 0.15 fF, times vdd
+    assert ic["v(xcore.xring.xs0.mfn1)"] == pytest.approx(low + 0.1950 / 0.4050 * vdd,
+                                                         abs=1e-4)
+    assert ic["v(xcore.xring.xs1.mfp1)"] == pytest.approx(low, abs=1e-4) and ic["v(xcore.xring.xs1.mdn)"] > 0.3 * vdd
     assert ic["v(xcore.xring.xs0.mdp)"] == 0
     # band 5 = bits 0 and 2 on; bit 6's four cells and bit 5's two off, each its own node
     for cell in "abcd":
@@ -304,9 +308,9 @@ def test_switch_bit_and_node_caps():
         blocks.switch_node_caps(net.replace("Cx_mbp0 mbp0 ", "Cx_mbp0 mbq0 "))
 
 
-def test_band_settle_is_the_clamps_for_every_bit(monkeypatch):
-    """Every band bit's switch nodes settle through their clamps in CLAMP_SETTLE after the bit
-    turns off; a bit with no cell, or a switch node without its clamp, fails."""
+def test_band_settle_is_the_nodes_for_every_bit(monkeypatch):
+    """Every band bit's switch nodes settle through their switches in NODE_SETTLE after the bit
+    turns off; a bit with no cell, or a cell without its switch, fails."""
     import importlib.util
     import os
     import dco_deck
@@ -319,18 +323,37 @@ def test_band_settle_is_the_clamps_for_every_bit(monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt_0p70_25c")
     net = (dco_deck.ROOT / "circuits" / "dco_stage.sp").read_text()
     s = dco.band_settle_s(net)
-    assert s == [pytest.approx(4e-9)] * 7 and dco.CLAMP_SETTLE == pytest.approx(4e-9)
+    assert s == [pytest.approx(4e-9)] * 7 and dco.NODE_SETTLE == pytest.approx(4e-9)
     with pytest.raises(MeasureError):
         dco.band_settle_s(net.replace("mbp4", "mzp4"))
-    with pytest.raises(MeasureError):
-        dco.band_settle_s(net.replace("Nc_mbp6b ", "* Nc_mbp6b "))
+    with pytest.raises(MeasureError):                          # a band6 cell's switch missing
+        dco.band_settle_s(net.replace("\nNbp6b ", "\n* Nbp6b "))
 
-def test_switch_ic_fails_without_the_clamps():
+
+def test_switch_ic_at_the_switch_held_level(monkeypatch):
+    """Known answer: an off node starts at SWITCH_NODE_LOW_V + k v_ring (k = C / S' from the
+    cell's text), an on node at 0; band 5 = bits 0 and 2 on, fine 9, dsm on.  A cell without
+    a switch, or no dco_stage, fails."""
+    import os
+    from asrota_bench import blocks
     import dco_deck
+    for key in [k for k in os.environ if k.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(key)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_0p70_25c")
     net = (dco_deck.ROOT / "circuits" / "dco_stage.sp").read_text()
-    no_clamp = "\n".join(ln for ln in net.splitlines() if not ln.startswith("Nc_mbp3 "))
+    ic = dict(x.split("=") for x in dco_deck.switch_ic(5, 9, 1, netlist=net))
+    low = blocks.SWITCH_NODE_LOW_V
+    assert low == pytest.approx(-0.030)
+    assert float(ic["v(xcore.xring.xs0.mbp0)"]) == 0.0              # band bit 0 on
+    assert float(ic["v(xcore.xring.xs0.mbp2)"]) == 0.0              # band bit 2 on
+    assert float(ic["v(xcore.xring.xs0.mdp)"]) == 0.0               # dsm on, stage 0
+    # band6's large cell off on outp (parked low): its lowest point
+    assert float(ic["v(xcore.xring.xs1.mbp6a)"]) == pytest.approx(low, abs=1e-4)
+    # the same cell on outn (parked high, vdd 0.70): k = 3.2597 / (3.2597 + 3 x 0.06 + 0.15)
+    k = 3.2597 / (3.2597 + 0.18 + 0.15)
+    assert float(ic["v(xcore.xring.xs1.mbn6a)"]) == pytest.approx(low + k * 0.70, abs=1e-4)
     with pytest.raises(MeasureError):
-        dco_deck.switch_ic(5, 9, 1, netlist=no_clamp)
+        dco_deck.switch_ic(5, 9, 1, netlist=net.replace("\nNbp3 ", "\n* Nbp3 "))
     with pytest.raises(MeasureError):
         dco_deck.switch_ic(5, 9, 1, netlist="* no dco_stage here\n")
 
@@ -455,25 +478,3 @@ def test_band_lsb_gain_leaves_out_the_carries():
     assert dm.band_gain(table, 48) == pytest.approx(-22.5e6)     # the centred difference
     with pytest.raises(MeasureError):
         dm.band_lsb_gain({47: (1, 1, 1), 48: (1, 1, 1)}, 48)
-
-
-def test_switch_clamps_of_the_cell():
-    """Every switch node of the cell has one clamp (an slvt nmos from vdd, gate at vss); a
-    node without one, with two, or a clamp wired otherwise or on another net fails."""
-    from asrota_bench import blocks
-    import dco_deck
-    net = (dco_deck.ROOT / "circuits" / "dco_stage.sp").read_text()
-    cl = blocks.switch_clamps(net)
-    assert set(cl) == set(blocks.switch_loads(net)) and len(cl) == 32
-    assert set(cl.values()) == {"nmos_slvt"}
-    line = next(ln for ln in net.splitlines() if ln.startswith("Nc_mbp2 "))
-    with pytest.raises(MeasureError):
-        blocks.switch_clamps(net.replace(line, "* " + line))                  # none on mbp2
-    with pytest.raises(MeasureError):
-        blocks.switch_clamps(net.replace(line, line + "\n" + line.replace("Nc_", "Nc2_")))
-    with pytest.raises(MeasureError):                                          # gate at vdd
-        blocks.switch_clamps(net.replace(line, line.replace(" vdd vss mbp2 ", " vdd vdd mbp2 ")))
-    with pytest.raises(MeasureError):                                          # a pmos
-        blocks.switch_clamps(net.replace(line, line.replace("nmos_slvt", "pmos_slvt")))
-    with pytest.raises(MeasureError):                                          # not a switch node
-        blocks.switch_clamps(net.replace(line, line.replace(" mbp2 ", " mbq2 ")))

@@ -4,17 +4,20 @@ where the stored point holds and where the DCO's table moved by more than a band
 standby, the targets, the bench's printing, and missing or garbled input.
 
 The stand-in parameter set is tests/cases/blocks_tt_0p70_25c.json with the ring's start delay
-230.75 ps longer (STANDIN_DELAY_S), so that the aligned restart's first feedback edge lands
-about 1 ps from the reference edge, and the model's noise off: a case where the stored point
-holds.  The start delay moves the whole run before the standby too, so the first error
+232.50 ps longer (STANDIN_DELAY_S), so that the aligned restart's first feedback edge lands
+within about 2 ps of the reference edge, and the model's noise off: a case where the stored
+point holds.  The start delay moves the whole run before the standby too, so the first error
 scatters by about 3 ps about its one-for-one trend and the delta-sigma bit at the restart
 changes with it: the delay is a point of a scan (0.25 ps steps, 0 to 750 ps, on the table of
-2026-12-23 08:53 UTC, the DCO's cut E with the fine unit of 0.2000 fF) at which the wake holds
+2026-12-23 12:41 UTC, the DCO's cut F with the fine unit of 0.1950 fF) at which the wake holds
 the stored point (no trial, no fallback, the first error within 3 ps, the frequency within
 0.1 %, the lock within 178 ns) and a 10 ps move of the start either way moves the first error
-by 10 ps within 0.5 ps; such points are isolated (five in that scan: 226.0, 230.75, 476.0,
-726.0 and 728.25 ps).  It follows the table: 198 ps on the table of 2026-12-22, 481 ps on the
-first table of 2026-12-23 (div16's 8-fin delay, the DCO before its clamps); the scan:
+by 10 ps within 0.5 ps; such points are isolated (four in that scan: 230.50, 232.50, 478.25
+and 479.75 ps); at 232.50 (first error +1.73 ps) the delta-sigma bit at the restart is also
+the one held at the standby's entry, which test_wake_of_the_stored_point checks (at the other
+three it is not).  It follows the table: 198 ps
+on the table of 2026-12-22, 481 ps on the first table of 2026-12-23 (div16's 8-fin delay, the
+DCO before its clamps), 230.75 ps on cut E's with the 0.2000 fF unit; the scan:
 tests/cases/model/scan_wake_standin.py.  test_wake_at_tt_meets_its_targets runs the table's
 own parameters, noise on, at the tracking gains (the model bench's run; docs/model.md,
 "Standby and wake")."""
@@ -36,7 +39,7 @@ from test_model_standin import StandinLogic  # noqa: E402
 
 TT = ROOT / "tests" / "cases" / "blocks_tt_0p70_25c.json"
 T = 4e-9
-STANDIN_DELAY_S = 230.75e-12    # added to the tt table's start delay (module docstring)
+STANDIN_DELAY_S = 232.50e-12    # added to the tt table's start delay (module docstring)
 S = rm.STATE
 
 

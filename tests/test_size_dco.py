@@ -138,8 +138,7 @@ def one_unit_cell(caps, fins, wire="wires*cwire*cscale", fine=0.129, dsm=0.0851)
         for name, c, n, gate in units:
             lines += [f"C{name} out{side} m{name} {{{c}f*cscale}}",
                       f"N{name} m{name} {gate} vss vss nmos_rvt l=20n nfin={n} adej=1e-15",
-                      f"Cw_m{name} m{name} vss {{{wire}}}",
-                      f"Nc_m{name} vdd vss m{name} vss nmos_slvt l=20n nfin=1 asej=0"]
+                      f"Cw_m{name} m{name} vss {{{wire}}}"]
     return "\n".join(lines + [".ends dco_stage", ""])
 
 
@@ -154,13 +153,13 @@ def test_read_bank_of_the_file():
     for cells, nf in zip(bank["bits"], NF):
         for c in cells:
             assert c["nf"] == nf and c["wire"] == 1.0
-            assert c["clamp"] == ("nmos_slvt", 1)
+            assert c["model"] == "nmos_slvt"
             # the same R_on S' on every cell: S' (capacitor, node capacitor, fins, one wire)
             # in proportion to the fins, the large cell's S' a third of it a fin
             s = c["C"] + c["cx"] + nf * 0.06 + 0.15
             assert s / nf == pytest.approx(S_BIG / 3, abs=2e-4)
-    assert [c["C"] for c in bank["fine"]] == [0.2000] * 4 and bank["dsm"]["C"] == 0.1285
-    assert bank["fine"][0]["clamp"] == ("nmos_slvt", 1) and bank["fine"][0]["nf"] == 1
+    assert [c["C"] for c in bank["fine"]] == [0.1950] * 4 and bank["dsm"]["C"] == 0.1255
+    assert bank["fine"][0]["model"] == "nmos_slvt" and bank["fine"][0]["nf"] == 1
 
 
 def test_read_bank_of_a_one_unit_cell_and_its_wire_multiple():
@@ -186,20 +185,19 @@ def test_stage_caps_refuses_the_band_cells():
     lambda t: t.replace("Cbp3 outp mbp3 {1.9072f*cscale}", "Cbp3 outp mbp3 {1.90.72f*cscale}"),
     lambda t: t.replace("Cx_mbp1 mbp1 vss {0.3122f*cscale}", "Cx_mbp1 mbp1 vss {0.3122*cscale}"),
     lambda t: t.replace("Cw_mbp4 mbp4 vss {wires*cwire*cscale}", "Cw_mbp4 mbp4 vss {cwire}"),
-    lambda t: t.replace("Nc_mbp5a vdd vss mbp5a vss nmos_slvt l=20n nfin=1",
-                        "Nc_mbp5a vdd vss mbp5a vss nmos_slvt l=20n nfin=x"),
-    lambda t: t.replace("Nc_mbp5b vdd vss mbp5b", "Nc_mbp5b vdd vss mbp5a"),  # on another node
+    lambda t: t.replace("Nbp5a mbp5a band5 vss vss nmos_slvt l=20n nfin=3",
+                        "Nbp5a mbp5a band5 vss vss nmos_slvt l=20n nfin=x"),
+    lambda t: t.replace("Nbn5b mbn5b band5 vss vss nmos_slvt", "Nbn5b mbn5b band5 vss vss nmos_rvt"),
     lambda t: t.replace("Nbp5b mbp5b band5 vss", "Nbp5b mbp5b band6 vss"),      # wrong bit
     lambda t: t.replace("Cbn2 outn mbn2 {1.3486f", "Cbn2 outn mbn2 {1.3487f"),  # sides differ
     lambda t: t.replace("Cbp6b outp mbp6b", "Cbp6b outn mbp6b"),               # wrong node
     lambda t: without(t, "Nbp6c"),                 # a cell without its switch
     lambda t: without(t, "Cw_mbp0"),               # ... without its wire load
-    lambda t: without(t, "Nc_mbn4"),               # ... without its clamp
     lambda t: without(t, "Cbp6d"),                 # a switch node without its capacitor
     lambda t: without(t, "Cx_mbn2"),               # a node capacitor on one side only
-    lambda t: without(t, "Cfp2", "Nfp2", "Cw_mfp2", "Nc_mfp2"),   # three fine units a side
+    lambda t: without(t, "Cfp2", "Nfp2", "Cw_mfp2"),   # three fine units a side
     lambda t: without(t, *[f"{e}b{s}3" for e in ("C", "N") for s in "pn"],
-                      *[f"{e}_mb{s}3" for e in ("Cw", "Cx", "Nc") for s in "pn"]),
+                      *[f"{e}_mb{s}3" for e in ("Cw", "Cx") for s in "pn"]),
     lambda t: t.replace(".subckt dco_stage", ".subckt dco_stage2"),
 ])
 def test_read_bank_fails_on_a_garbled_or_missing_line(garble):
@@ -269,10 +267,10 @@ def test_doubled_wire_widens_the_upper_carries_of_the_previous_bank():
 def test_node_load_of_the_file_bank_known_answer():
     d = sd.file_bank()
     all_on = sum(CB) + 7 * BIG
-    dsm_off = 0.1285 * 0.21 / (0.1285 + 0.21)
-    fine_off = 0.2000 * 0.21 / (0.2000 + 0.21)
+    dsm_off = 0.1255 * 0.21 / (0.1255 + 0.21)
+    fine_off = 0.1950 * 0.21 / (0.1950 + 0.21)
     # band 127 fine 32: every band cell and fine unit on, the dsm unit off, the loop wire
-    assert sd.node_load(d, 127, 32, 1, 1.0) == pytest.approx(0.3 + all_on + 4 * 0.2000 + dsm_off,
+    assert sd.node_load(d, 127, 32, 1, 1.0) == pytest.approx(0.3 + all_on + 4 * 0.1950 + dsm_off,
                                                             rel=1e-6)
     # band 0 fine 0: every cell off, C - C^2 / S' each (the steps: 14.3 + 7 x 14.8 LSB of 0.20
     # fF)
@@ -352,7 +350,7 @@ def test_bank_figures_of_the_file_bank():
     assert spread == pytest.approx(0.5183, abs=2e-3)
     assert fmax == pytest.approx(4.797, rel=2e-3)     # ss 2x band 0 (measured 4.7709)
     assert fmin == pytest.approx(3.3414, rel=2e-3)    # ff 1x band 127 fine 32 (3.3419)
-    assert span == pytest.approx(0.820, rel=2e-3)     # the fine unit's one wire on a small node
+    assert span == pytest.approx(0.8175, rel=2e-3)    # the fine unit's one wire on a small node
     faster = sd.bank_figures(sd.file_bank(), drive=1.1)
     assert faster[1] > fmax and faster[2] > fmin and faster[0] == pytest.approx(spread)
 
@@ -367,18 +365,21 @@ def test_bank_figures_of_the_previous_bank():
     assert span == pytest.approx(0.9508, rel=2e-3)
 
 
-def test_clamps_of_the_file():
-    """Every switch node's clamp: k and the highest point with the lowest at vss (band6's cell
-    k = 3.2597 / 3.5897), the slvt clamp's leakage against the rvt switch's (1373 / (3 x 16.6)
-    at tt from the kit table), within the rails at both wire scales."""
-    rows = {r[0]: r for r in sd.clamps()}
+def test_nodeswing_of_the_file():
+    """Every switch node's swing: k and the highest point above the switch-held lowest point
+    (band6's cell k = 3.2597 / 3.5897), the slvt switch's off current from the kit table at tt
+    (3 x 1373 pA on a large cell, 1373 on a fine unit), within the rails at both wire scales."""
+    from asrota_bench import blocks
+    rows = {r[0]: r for r in sd.nodeswing()}
     assert set(rows) >= {"mbp6a", "mbp0", "mfp0", "mdp"}
-    node, k, top, ratio = rows["mbp6a"]
-    assert k == pytest.approx(3.2597 / 3.5897, rel=1e-3) and top == pytest.approx(0.7 * k)
-    assert ratio == pytest.approx(1373 / (3 * 16.5983), rel=0.02)
-    assert rows["mfp0"][3] == pytest.approx(3 * ratio, rel=1e-3)     # a one-fin switch
+    node, k, top, ioff = rows["mbp6a"]
+    assert k == pytest.approx(3.2597 / 3.5897, rel=1e-3)
+    assert top == pytest.approx(blocks.SWITCH_NODE_LOW_V + 0.7 * k)
+    assert ioff == pytest.approx(3 * 1373e-12, rel=0.02)
+    assert rows["mfp0"][3] == pytest.approx(ioff / 3, rel=1e-3)     # a one-fin switch
     assert all(r[2] < 0.7 for r in rows.values())
-    assert all(r2[1] < r1[1] for r1, r2 in zip(rows.values(), {r[0]: r for r in sd.clamps("2")}.values()))
+    assert all(r2[1] < r1[1] for r1, r2 in zip(rows.values(),
+                                               {r[0]: r for r in sd.nodeswing("2")}.values()))
 
 
 def test_settle_report_known_answer():

@@ -254,40 +254,22 @@ def switch_bit(node: str) -> str | None:
     return f"band{m.group(1)}" if m else None
 
 
-# A band cell's switch node, once its switch turns off, starts at vss and follows its ring node
-# until its clamp has pulled its lowest point back up to vss.  Design runs of 2026-12-23
-# (`python3 sizing/size_dco.py [--wires 2] switchbias clamp CORNER`: band6's four cells turned
-# off at fine 16; schematic): with cut D's cells the period came within 0.03 ps of its settled
-# value 4 ns after the change at tt, ss and ff, 1x and 2x; with cut E's (circuits/dco_stage.sp)
-# 4 ns after it the period lay 0.034 / 0.022 / 0.005 ps from its value 18 to 26 ns later at tt
-# 1x / ss 1x / ss 2x (0.13 ps at ss 1x and 0.12 ps at ss 2x 2 ns after it).  Benches that change
-# a band code wait this long after a change that turns a bit off.
-CLAMP_SETTLE_S = 4e-9
+# A switch node, once its switch turns off, starts at vss and follows its ring node; in the
+# first cycles it dips below vss until its switch, an slvt nmos whose gate is at vss, conducts
+# from vss (its source is then the node), and its lowest point comes back up to the level its
+# switch's own leakage holds (SWITCH_NODE_LOW_V).  Benches that change a band code wait
+# NODE_SETTLE_S after a change that turns a bit off (circuits/dco_stage.sp, the settling runs
+# of `python3 sizing/size_dco.py switchbias file CORNER`).
+NODE_SETTLE_S = 4e-9
 
-
-def switch_clamps(netlist: str) -> dict:
-    """{switch node: its clamp's model} of dco_stage's switched loads, read from the cell's
-    text: every switch node has one clamp `Nc_<node> vdd vss <node> vss nmos_<flavour> ...`,
-    an nmos with its drain at vdd, its gate at vss and its source on the node, which holds the
-    node's lowest point at vss while its switch is off (circuits/dco_stage.sp).  Fails when a
-    switch node has none, two, or one wired otherwise."""
-    body = _stage_body(netlist)
-    found = {}
-    for name, d, g, s_, b, model in re.findall(
-            r"^(Nc\w*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)", body, re.M):
-        if (d, g, b) != ("vdd", "vss", "vss") or not model.startswith("nmos_"):
-            raise MeasureError(f"clamp {name} is not an nmos from vdd with its gate at vss")
-        if s_ in found:
-            raise MeasureError(f"switch node {s_} has two clamps")
-        found[s_] = model
-    nodes = switch_loads(netlist)
-    missing = sorted(set(nodes) - set(found))
-    if missing:
-        raise MeasureError(f"switch nodes without a clamp: {', '.join(missing)}")
-    stray = sorted(set(found) - set(nodes))
-    if stray:
-        raise MeasureError(f"clamp on {', '.join(stray)}, which is not a switch node")
-    return {n: found[n] for n in nodes}
+# The lowest point of an off switch node while the ring runs: its slvt switch (gate at vss)
+# leaks the node down while it lies above vss and conducts it back up, exponentially, where it
+# falls below, so its lowest point settles where the two balance over a cycle.  One cell driven
+# by a ring-like square wave (`python3 sizing/size_dco.py nodelevel CORNER CELL`, 2026-12-23,
+# nominal devices; circuits/dco_stage.sp's header): -29 / -34 / -28 mV on a large band cell and
+# -28 / -32 / -28 mV on a fine unit at tt / ss / ff, reached within 50 to 200 ns; -30 mV is
+# within 4 mV of each.
+SWITCH_NODE_LOW_V = -0.030
 
 
 def switch_wires(netlist: str) -> dict:
@@ -311,18 +293,21 @@ def switch_wires(netlist: str) -> dict:
 def switch_node_ic(band: int, fine: int, dsm: int, netlist: str | None = None,
                    vdd: float | None = None) -> str:
     """.ic of every switched load's switch node at the code: 0 where the switch is on; where it
-    is off, the level it settles at while the ring runs: its clamp (switch_clamps) holds the
-    node's lowest point at vss, so its mean is k vdd / 2 with k = C / (C + C_node), C_node its
-    node capacitor, the switch's off capacitance (60 aF a fin) and the node's wire load; at the
-    parked ring node's level v_ring the node is then k v_ring (0 on an outp side, parked low;
-    k vdd on an outn side, parked high).  Started from 0 V instead (uic), the node of band6 at
-    ss_0p665_100c, band 15, with the earlier 1 MOhm pull-ups rose from 0.33 to 0.58 V in 15 ns
-    and the period fell by 2.1 ps (docs/failures/model-bench-band-node-settling.md).  vdd: the
-    deck's supply when it is not the corner's (the supply pushing runs, asrota_bench.supply)."""
+    is off, the level it settles at while the ring runs: its switch's leakage holds the node's
+    lowest point at SWITCH_NODE_LOW_V, and the node swings k vdd above it, k = C / (C + C_node),
+    C_node its node capacitor, the switch's off capacitance (60 aF a fin) and the node's wire
+    load; at the parked ring node's level v_ring the node is then SWITCH_NODE_LOW_V + k v_ring
+    (on an outp side, parked low, its lowest point; on an outn side, parked high, k vdd above
+    it).  Started from 0 V instead (uic), the node of band6 at ss_0p665_100c, band 15, with the
+    earlier 1 MOhm pull-ups rose from 0.33 to 0.58 V in 15 ns and the period fell by 2.1 ps
+    (docs/failures/model-bench-band-node-settling.md); started with its lowest point at vss
+    rather than at its settled level, a node of the earlier clamped cell crept for microseconds
+    and the transistor loop's preset with it (docs/failures/loop-clamp-creep-preset.md).  vdd:
+    the deck's supply when it is not the corner's (the supply pushing runs,
+    asrota_bench.supply)."""
     c = spice.corner()
     text = netlist if netlist is not None else spice.leaf_netlist_text()
     loads = switch_loads(text)
-    switch_clamps(text)
     wire = switch_wires(text)
     extra = switch_node_caps(text)
     bits = code_bits(band, fine, dsm)
@@ -349,7 +334,7 @@ def switch_node_ic(band: int, fine: int, dsm: int, netlist: str | None = None,
             kc = cc / (cc + extra[node] * c["cscale"] + nfin * C_OFF_FIN + wire[node])
             # m<kind><side><j>: side p loads outp (parked low), side n loads outn (parked high)
             v_ring = 0.0 if node[2] == "p" else vdd
-            ic.append(f"v({pre}.{node})={kc * v_ring:.4f}")
+            ic.append(f"v({pre}.{node})={SWITCH_NODE_LOW_V + kc * v_ring:.4f}")
     return ".ic " + " ".join(ic)
 
 
@@ -626,14 +611,15 @@ def dco_steps(band: int, fine: int, t_band=None, name="blocks_dco_steps"):
     period (about -0.016 ps a ns at ss_0p665_100c, docs/failures/model-bench-band-node-settling.md).
       fine run   base (band, fine), fine + 1, base, fine - 1, base, dsm on, base: each variant
                  between two base windows, whose mean cancels a linear drift
-                 (sandwich_steps); the fine and dsm units' clamps settle a unit switched
-                 off within a period or two; 2 periods skipped after each change, 3 measured
+                 (sandwich_steps); a fine or dsm unit switched off settles through its
+                 switch within a period or two; 2 periods skipped after each change, 3 measured
       band runs  one run for each code (band with line k toggled, fine), k = 0..6, and one
                  for (band, fine), each measured over 3 periods after 8 periods from the
                  start: a band unit switched off inside a run would leave its node below vss
-                 for its first cycles and settle through its clamp in about 4 ns
-                 (circuits/dco_stage.sp), so no run switches one off; the base run has the same timing, so the start's drift cancels in
-                 the differences
+                 for its first cycles and settle through its switch in about 4 ns
+                 (NODE_SETTLE_S, circuits/dco_stage.sp), so no run switches one off; the
+                 base run has the same timing, so the start's drift cancels in the
+                 differences
     Periods from q1..q7 (window_period).  The runs go STEP_WORKERS side by side.
 
     Returns dt_band_s (period step of setting line k, the other lines as in `band`: the
@@ -708,7 +694,8 @@ MAX_BAND_MOVES = 2   # find_codes: band moves at most when the fine code lies to
 # and command (2026-12-23, schematic, 4630 time points): 248.219 ps at 1.8 to 4.0 ns, 248.214 at
 # 4.2 to 6.4, 248.209 at 6.5 to 8.8, 248.205 at 8.9 to 11.2, then falling 0.0017 ps a ns to
 # 248.186 at 20.8 to 23.0 ns (the off nodes' lowest points creeping towards vss); 6 ns of hold
-# leaves about 0.02 ps over the next 10 ns, 0.07 of a fine unit at ss.
+# leaves about 0.02 ps over the next 10 ns, 0.07 of a fine unit at ss.  The present cell has
+# no clamps (its slvt switches hold their nodes); this hold was not measured again with it.
 VERIFY_SETTLE_S = 6e-9
 
 
@@ -1844,11 +1831,12 @@ def noise_deck(bias, band, fine, out_prefix="nz") -> str:
     L = ["* Asrota block measurement: device noise of a DCO stage at the cycle's bias points "
          "(made by benches/asrota_bench/blocks.py)",
          spice.header_text(), spice.merge_parallel(spice.leaf_netlist_text()),
-         # The switch nodes are held by clamps and switches that are both off at DC (pA of
-         # leakage, GOhm): from ngspice's own first guess the operating point at some bias
-         # points came out as garbage with no error (the enable inverter's output at -4.8e25 V
-         # at ss, bias point 20 of 24, 2026-12-23; a 1 TOhm rshunt on every node mended that
-         # point and not point 19 of the next run), and the park device's noise with it.  A
+         # The switch nodes are held by switches that are off at DC (nA of leakage, hundreds
+         # of MOhm; on the earlier cell, clamps and switches both off): from ngspice's own
+         # first guess the operating point at some bias points came out as garbage with no
+         # error (the enable inverter's output at -4.8e25 V at ss, bias point 20 of 24,
+         # 2026-12-23, clamped cell; a 1 TOhm rshunt on every node mended that point and not
+         # point 19 of the next run), and the park device's noise with it.  A
          # nodeset of the nodes that en high fixes (OP_NODES) mended both; every point's
          # operating point is checked (noise_op_check).
          ".option sparse",

@@ -14,12 +14,12 @@ the run that made it; figures are from the schematic, not from a layout.
    p0 ─►inp ┌──────────┐ outn ─► p5        stage k > 0: inp = p(k-1), inn = p(k+3)
    p4 ─►inn │ stage 1  │ outp ─► p1        stage 0:    inp = p7,     inn = p3   (twist)
             └──────────┘   ... stages 2, 3
-   each node p(k):  [Cb*cscale]──┬──┤switch nfin 1..3├── vss  one band cell; band0..band3 one
-                                 ├─ [Cx*cscale] to vss    cell each (1, 1.9, 3.8, 7.6 LSB, with Cx),
-                                 └─ clamp (slvt nmos, gate vss, from vdd)  band4..band6 1, 2, 4
-                                                          cells of 14.8 LSB
-                    [Cf*cscale]───┤switch├── vss, clamp   four fine units
-                    [Cd*cscale]───┤switch├── vss, clamp   the dsm half unit (p0 only)
+   each node p(k):  [Cb*cscale]──┬──┤slvt switch nfin 1..3├── vss  one band cell; band0..band3
+                                 └─ [Cx*cscale] to vss    one cell each (1, 1.9, 3.8, 7.6 LSB,
+                                                          with Cx), band4..band6 1, 2, 4 cells
+                                                          of 14.8 LSB
+                    [Cf*cscale]───┤slvt switch├── vss    four fine units
+                    [Cd*cscale]───┤slvt switch├── vss    the dsm half unit (p0 only)
    p(k) ──►[phbuf]──► q(k)  phase bus, 4x cwire, phmux input on every q, and on q0 also
                             div16's clock and the clk_4g outbuf; q1..q7 carry MOS dummies of those
    q0 ──►[outbuf]──► clk_4g (5 fF clock-tree input + 8x cwire, stated in circuits/outbuf.sp)
@@ -40,10 +40,9 @@ gives the ports, the device groups and the reason for each size.
 | enable inverter | rvt nfin 2 | drives the 18 enable fins |
 | park | rvt nfin 1 (outp to vss by enb, outn to vdd by en) + mirrored off dummies | parked state p0..p3 low, p4..p7 high |
 | band cells | band0..band3 one cell each, Cb 0.4892, 0.6743, 1.3486, 1.9072 fF with node capacitors Cx 0.4974, 0.3122, 0.7745, 0.2159 fF; band4, band5, band6 one, two, four cells of Cb 3.2597 fF (no Cx); all x cscale | every cell the same on-state time constant R_on S': S' (its capacitance in all on its switch-node side at tt and 1x) in proportion to its switch fins, 1.1966, 1.1966, 2.3931, 2.3931 and 3.5897 fF, so every on cell loses the same share of its step at every corner; less off capacitance on band 0 than cut D's equal S' (4.480 against 6.495 fF a ring node by the first-order model), so less drive; weights 1, 1.9, 3.8, 7.6 and 14.8 LSB of 0.20 fF for a lowest carry of 0.9 (bits 1 to 3) and 0.5 (bits 4 to 6) band steps over the corners at 1x and 2x (sizing/size_dco.py partbank 0.20 1,1,2,2,3 0.9,0.9,0.9,0.5; cut D's equal S': docs/dco-band-cells.md) |
-| band switches | rvt nfin 1, 1, 2, 2 on band0..band3, nfin 3 on the large cells | the same R_on S' on every cell (unequal time constants made some cells weak: docs/failures/dco-band-cells-unequal-fins.md, docs/failures/dco-band-cells-partial-node-caps.md) |
-| fine unit | 0.2000 fF (x cscale), switch rvt nfin 1 | sized for the loop's fine step: cut D's 0.2281 fF on cut E's cells stepped the period 17 to 24 % more and the bring-up code's lock claims saw more than 20 ps of detector error; 0.2000 fF gives 0.82 of that step (a fine span of 2.13 to 2.59 band steps at 1x and 1.61 to 2.10 at 2x, measured: circuits/dco_stage.sp's header) |
-| dsm unit | 0.1285 fF (x cscale), switch rvt nfin 1, on p0; a dummy on every outn | half a fine unit's change of effective capacitance (sizing/size_dco.py _solve_unit); see "The dithered half unit" |
-| switch-node clamps | on every switch node (band cells, fine and dsm units): slvt nmos nfin 1, gate at vss, drain at vdd, source on the node in the switch's active strip (no junction of its own) | an off node's minimum held at vss and its maximum at k vdd, under vdd; leaks 28 to 83 times its switch at tt (sizing/size_dco.py clamps); no resistor (the dividers before: docs/failures/dco-switch-node-bias.md) |
+| band switches | slvt nfin 1, 1, 2, 2 on band0..band3, nfin 3 on the large cells | slvt: its leakage holds the off node (below); the same R_on S' on every cell (unequal time constants made some cells weak: docs/failures/dco-band-cells-unequal-fins.md, docs/failures/dco-band-cells-partial-node-caps.md) |
+| fine unit | 0.1950 fF (x cscale), switch slvt nfin 1 | sized for the loop's fine step: cut D's 0.2281 fF on cut E's cells stepped the period 17 to 24 % more and the bring-up code's lock claims saw more than 20 ps of detector error; 0.2000 fF gave 0.82 of that step on cut E, and on cut F's slvt switches 3.8 % more at ss (lock claims at ss over 20.0 to 22.5 ps of error again), so 0.1950 fF (circuits/dco_stage.sp's header) |
+| dsm unit | 0.1255 fF (x cscale), switch slvt nfin 1, on p0; a dummy on every outn | half a fine unit's change of effective capacitance (sizing/size_dco.py _solve_unit); see "The dithered half unit" |
 | phbuf | slvt, 4 one-fin instances a side (nfin 4) | bus edges; instances for mismatch averaging |
 | outbuf | slvt nfin 2 then nfin 6 | taper 3 into 5 fF (clk_4g) or 10 fF (clk_fab) |
 | q1..q7 dummies | inverter pmos nfin 2 / nmos nfin 1 (div16 clock), inverter nfin 2 (outbuf input) | equal bus loads; q0 within 0.1 ps of the others nominally |
@@ -59,7 +58,7 @@ from 1.7 ps to 1.1 ps (docs/failures/dco-phase-spacing-first.md).
 ### Coarse bank and band search
 
 Band cells (circuits/dco_stage.sp; docs/dco-band-cells.md): every band unit is built of
-cells, each with its own capacitor, rvt switch, switch node, wire load and clamp; in cut D
+cells, each with its own capacitor, switch, switch node and wire load; in cut D
 (the description below, history since cut E: the table above and circuits/dco_stage.sp)
 every cell had the same capacitance S' on its switch-node side (the smaller cells a drawn
 node capacitor Cx), so that a cell's step Cb^2 / (S' + dw) keeps its share of the whole at
@@ -81,29 +80,39 @@ bit leaves a residual that the bits below cover up to a carry's excess over one 
 
 ### Band switch nodes
 
-The present design (circuits/dco_stage.sp, "Switch-node clamps"): no resistor.  Every switch
-node, band cell, fine unit and dsm unit alike, has one clamp, an slvt nmos of one fin with its
-gate at vss, drain at vdd and source on the node, drawn in the switch's active strip so that
-the node's diffusion is the switch's.  Below vss the clamp's current grows about ten times
-every 60 mV; above it the clamp is off, and its leakage at VGS = 0 is 28 times a 3-fin rvt
-switch's and 83 times a 1-fin switch's at tt (`python3 sizing/size_dco.py clamps`, from the
-kit table).  So an off node's lowest point sits at vss, its mean at k vdd / 2 and its highest
-at k vdd, under vdd for every k: at tt and 1x 0.636 V on a 14.8-LSB cell (k 0.908), 0.286 V on
-band0's cell (k 0.409), 0.364 V on a fine unit, 0.286 V on the dsm unit (the same command, cut
-E).
-The clamps replaced 216 resistors (197 MOhm, about 1970 um^2 at 1 kOhm a square, 46 uW at tt),
-whose dividers held a band cell's mean at 2/3 vdd and a fine unit's at vdd, so the nodes peaked
-at 0.81 to 0.89 V at tt.  The variants tried, with the runs that chose the clamp, are in
-docs/failures/dco-switch-node-bias.md (`python3 sizing/size_dco.py switchbias VARIANT CORNER`).
+The present design (cut F, circuits/dco_stage.sp, "Switch nodes held by their own
+switches"): no resistor and no clamp.  Every switch is an slvt nmos from its node to vss; while
+it is off (gate at vss) it leaks its node down where the node lies above vss and conducts it
+back up, exponentially, where it falls below, so an off node's lowest point settles where the
+two balance over a cycle: -29 / -34 / -28 mV on a large band cell and -28 / -32 / -28 mV on a
+fine unit at tt / ss / ff, reached within 50 to 200 ns (`python3 sizing/size_dco.py nodelevel
+CORNER CELL`: one cell on a ring-like square wave; asrota_bench.blocks.SWITCH_NODE_LOW_V,
+-30 mV, is where the benches start every off node).  Its highest point is that plus k vdd, under
+vdd for every k (`python3 sizing/size_dco.py nodeswing`): at tt and 1x 0.606 V on a 14.8-LSB
+cell (k 0.908), 0.256 V on band0's cell (k 0.409).  slvt rather than rvt because the level is
+set by the switch's leakage (1373 against 16.6 pA a fin at tt) and must settle well within the
+loop's first microsecond.
+
+Cut E before it had rvt switches and one slvt clamp on each node (drain at vdd, gate at vss):
+the clamp leaked 80 times its switch, so the lowest point crept up for microseconds after the
+ring started (+46 / +71 / +35 mV 1 us after the start at tt / ss / ff on a large cell), and the
+DCO's period at a code with it; the block runs, measured in the first 10 ns, put the transistor
+loop's preset half a fine unit off, and the loop did not lock at tt and ss within its 140
+cycles (docs/failures/loop-clamp-creep-preset.md).  The clamps had replaced 216 resistors
+(197 MOhm, about 1970 um^2 at 1 kOhm a square, 46 uW at tt), whose dividers held a band cell's
+mean at 2/3 vdd and a fine unit's at vdd, so the nodes peaked at 0.81 to 0.89 V at tt.  The
+variants tried are in docs/failures/dco-switch-node-bias.md (`python3 sizing/size_dco.py
+switchbias VARIANT CORNER`).
+
 What no bias removes: a switch that opens leaves its node at vss, so the node's first cycles
-follow its ring node below vss (about -0.35 V, where the switch and the clamp conduct), and an
-on switch's node swings about vss by its on-resistance (+-0.10 V on a 15.6-LSB cell).  After a
-band bit turns off, the DCO bench waits CLAMP_SETTLE_S, 4 ns (asrota_bench/blocks.py): the
-period was within 0.03 ps of its settled value by then at every corner at 1x and 2x with cut
-D's cells, and within 0.034 ps with cut E's at tt 1x, ss 1x and ss 2x (switchbias clamp).  The
-band search does not wait: at ss 1x, after band6 turned off, the period lay 0.61 / 0.29 /
-0.09 ps below its settled value at 0.5 / 1 / 2 ns, against 0.60 ps above at 1 ns and 0.14 ps
-at 4 ns with the dividers (below), so a comparison sees no more of it than it saw of theirs.
+follow its ring node below vss (about -0.35 V on cut E, where the switch conducts), and an on
+switch's node swings about vss by its on-resistance (+-0.10 V on the rvt switch of a 15.6-LSB
+cell).  Only a switch that opens while its ring node is low (the code retimed by the ring's own
+phase, a latch at each of the eight ring nodes' cells) would keep the first cycles above vss:
+not built.  After a band bit turns off, the DCO bench waits NODE_SETTLE_S, 4 ns
+(asrota_bench/blocks.py).  The band search does not wait: at ss 1x, after band6 turned off on
+cut E, the period lay 0.61 / 0.29 / 0.09 ps below its settled value at 0.5 / 1 / 2 ns, against
+0.60 ps above at 1 ns and 0.14 ps at 4 ns with the dividers (below).
 
 The paragraphs below, down to the end of this section, are the dividers' (history).
 

@@ -12,22 +12,36 @@ either (preset_error_units -0.496); at ff it locked at 362 ns with preset_error_
 (det_jitter 1.10 ps, settle_error_pct 9.67).  The model bench at every corner (lock, bandwidth, jitter, wake) met every
 row in the same run.
 
-Cause (analysis, not yet shown by a run of its own): an off switch node is held only by its
-clamp's and switch's leakage, so after the ring starts its level keeps creeping towards its
-equilibrium for microseconds (the design runs: the lowest point of band6's node -0.08 to
--0.01 V 18 to 26 ns after its switch opened; the start-settling run at ss, `sizing/size_dco.py
+Cause (analysis, then shown by cell runs): an off switch node was held only by its clamp's and
+switch's leakage, so after the ring starts its level keeps creeping towards its equilibrium
+for microseconds (the design runs: the lowest point of band6's node -0.08 to -0.01 V 18 to
+26 ns after its switch opened; the start-settling run at ss, `sizing/size_dco.py
 startsettle`, the period falling 0.0017 ps a ns from 10 to 23 ns after the start on cut D).
 The block runs measure the lock code's period 6 to 10 ns after the start; the loop runs for
 hundreds of ns, over which the period keeps falling, so the preset lands below the word the
-loop needs (0.44 unit, about 0.14 ps a DCO period at ss) and the word it needs moves under it.
-At the tracking gains the integral path follows that slowly, the error stays one-sided, and
-the lock claim's windows (LOCKCLAIM, two good windows of 4 cycles with a transition) never
-fill.  The dividers held the same nodes through 400 k with a 2.2 ns time constant and the
-preset error was 0.06 units.
+loop needs and the word it needs moves under it.  At the tracking gains the integral path
+follows that slowly, the error stays one-sided, and the lock claim's windows (LOCKCLAIM, two
+good windows of 4 cycles with a transition) never fill.  The dividers held the same nodes
+through 400 k with a 2.2 ns time constant and the preset error was 0.06 units.
 
-Fix: not made in the stage that found it (the CI run that found it ended the stage's time).
-Next: give the off nodes a restoring path fast enough that the level settles within the block
-runs' hold (a clamp biased to conduct tens of nA at the node's lowest point, or a high-value
-pull to the equilibrium level that adds no area, sized against the 2.2 ns the dividers gave),
-and measure the creep over the loop's span (a 500 ns start-settling run at every corner)
-before the block tables and the loop are run again.
+The cell runs (`python3 sizing/size_dco.py nodelevel CORNER CELL VARIANT`, 2026-12-23: one
+cell alone, its capacitor driven by a ring-like square wave of 250 ps, 1 us, nominal devices)
+show the size of it.  A large band cell of cut E (rvt switch of 3 fins, slvt clamp from vdd
+with its gate at vss), started with its lowest point at vss: the clamp leaks 80 times the
+switch (1373 against 16.6 pA a fin, sizing/tables/devices.csv), so the lowest point rises,
++46 / +71 / +35 mV 1 us after the start at tt / ss / ff and still rising at tt, and the cell's
+effective capacitance C (1 - swing / vdd) falls by 1.0 / 1.8 / 0.7 aF from 10 ns to 500 ns.
+At the tt lock code (band 53: band1, band3 and band6's four cells off on every ring node) and
+about 25 of the 32 fine units off, that is some 40 large-cell equivalents over the eight ring
+nodes, about 40 aF, against a fine unit's step of about 75 aF on one node: half a unit, the
+-0.496 the loop bench found at tt.
+
+Fix (cut F, circuits/dco_stage.sp): no clamps; every switch slvt.  The slvt switch with its
+gate at vss leaks its node down while it lies above vss and conducts it back up where it falls
+below, so the lowest point settles where the two balance: -29 / -34 / -28 mV on a large cell
+and -28 / -32 / -28 mV on a fine unit at tt / ss / ff, within 50 to 200 ns (the same cell
+runs).  The benches start every off node at that level (asrota_bench.blocks.SWITCH_NODE_LOW_V,
+-30 mV, plus k times its ring node's parked level); started there, a large cell's effective
+capacitance moves +0.02 / +0.04 / 0.00 aF from 10 to 500 ns, about a fiftieth of cut E's
+drift.  The 32 clamps of each stage are gone with it (128 devices of the loop's deck).  The
+transistor loop with cut F: see the CI run in the README (not run before it).
