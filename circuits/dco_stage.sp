@@ -217,9 +217,37 @@
 *   bench's deck at the lock code at tt and 1x (`sizing/size_dco.py supply`, 08:08 to 08:10
 *   UTC): 404.2 uW at band 52 fine 16, 4.0085 GHz (cut D: 508.6 uW at its lock code band 54
 *   fine 10, 3.9635 GHz; 104.4 uW less); the smaller fine unit is not measured apart.
-*   Not run with these sizes before the CI run: the loop, divider and power benches; mismatch
-*   at the band carries (the bench's 30 seeds are at one code); the ring's latched state
+*   Not run with cut E before its CI run (on ebc9da7): the loop, divider and power benches;
+*   mismatch at the band carries (the bench's 30 seeds are at one code); the ring's latched state
 *   (docs/failures/dco-ring-latched-start.md, make latched-start) with the weaker keepers.
+* Measured with cut F, this cell (schematic, nominal devices unless the mismatch seeds):
+*   DCO bench (`ASROTA_JOBS=1 signoff sim signoff/asrota.toml [-D wires=2] dco --corner C --out
+*   build/runs/dcoF_w<W>_<corner>`, 2026-12-23 12:31 to 12:56 UTC, the six side by side beside
+*   the block tables' runs and two loop runs, 17 to 24 CPU min each).  Every row of the DCO
+*   bench is met in every run ("end": the gap-free range reaches the end of the bands measured;
+*   b0 / b127 as above):
+*   run    bands   f_min GHz   f_max GHz   overlap  phase error  kband   kfine_unit  lock band, fine
+*   tt 1x  35-71   3.261 end   4.931 end   48.1 %   3.06 ps      -43.90  -2.977      51, 22
+*   tt 2x  28-66   3.272 end   4.894 end   29.2 %   2.96 ps      -40.59  -2.123      45, 20
+*   ss 1x  7-33    3.205 end   5.074 end   51.5 %   3.21 ps      -68.38  -4.795      20, 9
+*   ss 2x  0-24    3.288 end   4.812 b0    33.1 %   2.93 ps      -56.23  -3.341      11, 18
+*   ff 1x  75-127  3.323 b127  4.827 end   45.2 %   2.87 ps      -29.25  -1.775      99, 15
+*   ff 2x  70-127  3.290 b127  4.832 end   25.6 %   2.83 ps      -26.41  -1.311      95, 21
+*   Fine span 2.12 to 2.19 / 1.65 to 1.73 / 2.20 to 2.38 / 1.70 to 1.92 / 1.95 to 2.12 / 1.53
+*   to 1.64 band steps in the same order; dsm_unit_share 0.504 / 0.485 / 0.508 / 0.481 / 0.521
+*   / 0.462.  The phase error is lower than cut E's (2.83 to 3.21 ps against 3.16 to 3.67; the
+*   same 30 seeds): not traced (the switches' offsets now draw from slvt devices, and the
+*   clamps' 32 devices a stage no longer draw any).  node_peak_v 0.7229 / 0.7094 / 0.6843 /
+*   0.6738 / 0.7740 / 0.7610 V, 9 to 39 mV over each corner's vdd (a bus dummy's net or the
+*   enable inverter's output); the highest switch node 0.6105 V (a large band cell at tt 1x).
+*   node_min_v -0.312 / -0.329 / -0.325 / -0.315 / -0.308 / -0.306 V: in every run a band
+*   cell's node 54 to 74 ps after its switch opened; the lowest fine unit's node -0.196 to
+*   -0.222 V and the dsm unit's -0.136 to -0.186 V, each just after its switch opened.  Supply
+*   pushing at the lock code 1.492 / 1.483 / 1.589 / 1.553 / 1.292 / 1.295 per volt.  Block
+*   tables of 2026-12-23 12:31 to 12:43 UTC (`python3 benches/model.py --write-case --wires 1`):
+*   dt_fine 0.1838 / 0.3070 / 0.1107 ps at tt / ss / ff, lock code band 51 / 19 / 99.
+*   Not run on cut F: mismatch at the band carries; the ring's latched start (make
+*   latched-start); the carries command (first order and the DCO bench's band tables only).
 * History (previous sizes).  Cut D (826d6cc, the band cells of the design study with clamps):
 * every cell the same S' = 4.065 fF on rvt nfin 3, Cb0..Cb3 0.9457, 1.3374, 1.8914, 2.6748 fF
 * with Cx0..Cx3 2.7895, 2.3978, 1.8438, 1.0604 fF, the 15.6-LSB cells 3.7352 fF (no Cx), LSB
