@@ -214,126 +214,64 @@ on a loaded machine).
 Printed by `python3 firmware/report.py` (the cases and seeds of tests/test_firmware.py, their
 verdicts from the same checks); source: model and logic twin, no transistor, no RTL
 simulation and no layout figure.  The block tables are the model bench's block runs on the
-schematics (tests/cases/blocks_<corner>.json, written again 2026-12-23 07:05 to 07:16 UTC on
-e2f2ac0, div16 with its delay of 8 fins), loaded as the logic bench loads them: the DCO
+schematics (tests/cases/blocks_<corner>.json, written again 2026-12-23 12:31 to 12:43 UTC:
+the DCO's cut F, slvt switches without clamps, the fine unit of 0.1950 fF), loaded as the logic bench loads them: the DCO
 anchored at the lock code each table records (model.dco.at_lock_code, since d4befa6).
 
-Run 2026-12-23 07:42 UTC, commit 7d15a61, 5.9 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases with the DCO anchored at their recorded lock codes (logic_loop.load_table).
+Run 2026-12-23 12:56 UTC, commit ec965b2, 4.9 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases with the DCO anchored at their recorded lock codes (logic_loop.load_table).
 
 | corner | case | verdict | result (counts in accesses, 4 ns each) |
 |---|---|---|---|
-| tt_0p70_25c | power-up, band search, lock | met | claim 300 after enable (1.20 us), band 53, word 22.39 |
+| tt_0p70_25c | power-up, band search, lock | met | claim 299 after enable (1.20 us), band 51, word 23.15 |
 | tt_0p70_25c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 400 accesses; fabric periods by the divider equation |
 | tt_0p70_25c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
-| tt_0p70_25c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 54 to 56, relock 296 |
-| tt_0p70_25c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 53 to 50, relock 300 |
-| tt_0p70_25c | ring dead at its first start | met | logic retries 1, restarts 0, claim 441 |
-| tt_0p70_25c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 584 |
-| tt_0p70_25c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 336 accesses, no lock |
-| tt_0p70_25c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 585 accesses, no lock |
-| tt_0p70_25c | wake at the stored point, case 9 | met | claim 181 after the wake write, band 53 to 53, fell_back 0, search 0 |
-| tt_0p70_25c | wake at the stored point, case 10 | met | claim 181 after the wake write, band 54 to 54, fell_back 0, search 0 |
-| tt_0p70_25c | wake at the stored point, case 11 | met | claim 181 after the wake write, band 54 to 54, fell_back 0, search 0 |
-| tt_0p70_25c | wake at the stored point, case 12 | met | claim 181 after the wake write, band 53 to 53, fell_back 0, search 0 |
-| tt_0p70_25c | wake after a drift of +8.60 ps in standby | met | fell_back 1, band 53 to 50, claim 368 after the wake write |
-| tt_0p70_25c | wake after a drift of -8.60 ps in standby | met | fell_back 1, band 53 to 56, claim 364 after the wake write |
+| tt_0p70_25c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 51 to 54, relock 298 |
+| tt_0p70_25c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 51 to 49, relock 313 |
+| tt_0p70_25c | ring dead at its first start | met | logic retries 1, restarts 0, claim 440 |
+| tt_0p70_25c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 583 |
+| tt_0p70_25c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 339 accesses, no lock |
+| tt_0p70_25c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 579 accesses, no lock |
+| tt_0p70_25c | wake at the stored point, case 9 | met | claim 181 after the wake write, band 51 to 51, fell_back 0, search 0 |
+| tt_0p70_25c | wake at the stored point, case 10 | met | claim 181 after the wake write, band 51 to 51, fell_back 0, search 0 |
+| tt_0p70_25c | wake at the stored point, case 11 | met | claim 181 after the wake write, band 51 to 51, fell_back 0, search 0 |
+| tt_0p70_25c | wake at the stored point, case 12 | met | claim 181 after the wake write, band 51 to 51, fell_back 0, search 0 |
+| tt_0p70_25c | wake after a drift of +8.82 ps in standby | met | fell_back 1, band 51 to 48, claim 366 after the wake write |
+| tt_0p70_25c | wake after a drift of -8.82 ps in standby | met | fell_back 1, band 51 to 55, claim 365 after the wake write |
 | tt_0p70_25c | RATIO 0x38 written just before standby | met | the divider holds 0x38 after the wake, rc 0 |
-| ss_0p665_100c | power-up, band search, lock | met | claim 294 after enable (1.18 us), band 17, word 23.89 |
+| ss_0p665_100c | power-up, band search, lock | met | claim 294 after enable (1.18 us), band 19, word 22.88 |
 | ss_0p665_100c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 400 accesses; fabric periods by the divider equation |
 | ss_0p665_100c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
-| ss_0p665_100c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 17 to 20, relock 312 |
-| ss_0p665_100c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 18 to 16, relock 326 |
+| ss_0p665_100c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 19 to 21, relock 319 |
+| ss_0p665_100c | frequency step -3 % | listed miss (MISS: claim at access 699: detector error up to 21.1 ps in its window) | lol seen 55 after the step, cleared, band 19 to 17, relock 288 |
 | ss_0p665_100c | ring dead at its first start | met | logic retries 1, restarts 0, claim 435 |
 | ss_0p665_100c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 578 |
-| ss_0p665_100c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 339 accesses, no lock |
-| ss_0p665_100c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 530 accesses, no lock |
-| ss_0p665_100c | wake at the stored point, case 9 | met | claim 181 after the wake write, band 17 to 17, fell_back 0, search 0 |
-| ss_0p665_100c | wake at the stored point, case 10 | met | claim 181 after the wake write, band 18 to 18, fell_back 0, search 0 |
-| ss_0p665_100c | wake at the stored point, case 11 | met | claim 181 after the wake write, band 17 to 17, fell_back 0, search 0 |
-| ss_0p665_100c | wake at the stored point, case 12 | met | claim 181 after the wake write, band 18 to 18, fell_back 0, search 0 |
-| ss_0p665_100c | wake after a drift of +13.08 ps in standby | met | fell_back 1, band 17 to 14, claim 358 after the wake write |
-| ss_0p665_100c | wake after a drift of -13.08 ps in standby | met | fell_back 1, band 18 to 21, claim 363 after the wake write |
+| ss_0p665_100c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 325 accesses, no lock |
+| ss_0p665_100c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 496 accesses, no lock |
+| ss_0p665_100c | wake at the stored point, case 9 | met | claim 181 after the wake write, band 19 to 19, fell_back 0, search 0 |
+| ss_0p665_100c | wake at the stored point, case 10 | met | claim 181 after the wake write, band 19 to 19, fell_back 0, search 0 |
+| ss_0p665_100c | wake at the stored point, case 11 | met | claim 181 after the wake write, band 19 to 19, fell_back 0, search 0 |
+| ss_0p665_100c | wake at the stored point, case 12 | listed miss (MISS: claim at access 585: detector error up to 20.6 ps in its window) | claim 181 after the wake write, band 19 to 19, fell_back 0, search 0 |
+| ss_0p665_100c | wake after a drift of +14.21 ps in standby | met | fell_back 1, band 19 to 16, claim 371 after the wake write |
+| ss_0p665_100c | wake after a drift of -14.21 ps in standby | met | fell_back 1, band 19 to 22, claim 357 after the wake write |
 | ss_0p665_100c | RATIO 0x38 written just before standby | met | the divider holds 0x38 after the wake, rc 0 |
-| ff_0p735_0c | power-up, band search, lock | met | claim 306 after enable (1.22 us), band 104, word 20.69 |
+| ff_0p735_0c | power-up, band search, lock | met | claim 303 after enable (1.21 us), band 99, word 13.59 |
 | ff_0p735_0c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 400 accesses; fabric periods by the divider equation |
 | ff_0p735_0c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
-| ff_0p735_0c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 104 to 108, relock 302 |
-| ff_0p735_0c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 104 to 100, relock 320 |
-| ff_0p735_0c | ring dead at its first start | met | logic retries 1, restarts 0, claim 447 |
-| ff_0p735_0c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 590 |
+| ff_0p735_0c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 99 to 103, relock 306 |
+| ff_0p735_0c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 99 to 94, relock 325 |
+| ff_0p735_0c | ring dead at its first start | met | logic retries 1, restarts 0, claim 444 |
+| ff_0p735_0c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 628 |
 | ff_0p735_0c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 333 accesses, no lock |
-| ff_0p735_0c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 603 accesses, no lock |
-| ff_0p735_0c | wake at the stored point, case 9 | met | claim 181 after the wake write, band 104 to 104, fell_back 0, search 0 |
-| ff_0p735_0c | wake at the stored point, case 10 | met | claim 181 after the wake write, band 104 to 104, fell_back 0, search 0 |
-| ff_0p735_0c | wake at the stored point, case 11 | met | claim 181 after the wake write, band 104 to 104, fell_back 0, search 0 |
-| ff_0p735_0c | wake at the stored point, case 12 | met | claim 181 after the wake write, band 104 to 104, fell_back 0, search 0 |
-| ff_0p735_0c | wake after a drift of +5.53 ps in standby | met | fell_back 1, band 104 to 101, claim 391 after the wake write |
-| ff_0p735_0c | wake after a drift of -5.53 ps in standby | met | fell_back 1, band 104 to 108, claim 372 after the wake write |
+| ff_0p735_0c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 597 accesses, no lock |
+| ff_0p735_0c | wake at the stored point, case 9 | met | claim 181 after the wake write, band 99 to 99, fell_back 0, search 0 |
+| ff_0p735_0c | wake at the stored point, case 10 | met | claim 181 after the wake write, band 99 to 99, fell_back 0, search 0 |
+| ff_0p735_0c | wake at the stored point, case 11 | met | claim 181 after the wake write, band 99 to 99, fell_back 0, search 0 |
+| ff_0p735_0c | wake at the stored point, case 12 | met | claim 181 after the wake write, band 99 to 99, fell_back 0, search 0 |
+| ff_0p735_0c | wake after a drift of +5.41 ps in standby | met | fell_back 1, band 99 to 96, claim 370 after the wake write |
+| ff_0p735_0c | wake after a drift of -5.41 ps in standby | met | fell_back 1, band 99 to 102, claim 375 after the wake write |
 | ff_0p735_0c | RATIO 0x38 written just before standby | met | the divider holds 0x38 after the wake, rc 0 |
 
-Every row met.  Against the run before (the tables of 2026-12-22, below): the two listed
-misses met (ss, wake case 9; and the tt power-up of seed 13, which is not a row here); the
-other rows met as before, with other bands and counts where the start's phase moved the
-search or the relock (bands one apart at most; ss's power-up word 23.89 units in place of
-25.20, its +3 % relock 312 accesses in place of 296 and to band 20 in place of 19; ff's -3 %
-relock 320 in place of 306, its range-below run 603 accesses in place of 639, its +5.53 ps
-drift's claim 391 in place of 375).  The run before:
-
-Run 2026-12-22 22:23 UTC, commit f2a85d0, 8.8 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases with the DCO anchored at their recorded lock codes (logic_loop.load_table).
-
-| corner | case | verdict | result (counts in accesses, 4 ns each) |
-|---|---|---|---|
-| tt_0p70_25c | power-up, band search, lock | met | claim 300 after enable (1.20 us), band 53, word 22.39 |
-| tt_0p70_25c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 400 accesses; fabric periods by the divider equation |
-| tt_0p70_25c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
-| tt_0p70_25c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 53 to 56, relock 296 |
-| tt_0p70_25c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 53 to 50, relock 299 |
-| tt_0p70_25c | ring dead at its first start | met | logic retries 1, restarts 0, claim 441 |
-| tt_0p70_25c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 584 |
-| tt_0p70_25c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 336 accesses, no lock |
-| tt_0p70_25c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 585 accesses, no lock |
-| tt_0p70_25c | wake at the stored point, case 9 | met | claim 181 after the wake write, band 53 to 53, fell_back 0, search 0 |
-| tt_0p70_25c | wake at the stored point, case 10 | met | claim 181 after the wake write, band 53 to 53, fell_back 0, search 0 |
-| tt_0p70_25c | wake at the stored point, case 11 | met | claim 181 after the wake write, band 53 to 53, fell_back 0, search 0 |
-| tt_0p70_25c | wake at the stored point, case 12 | met | claim 181 after the wake write, band 53 to 53, fell_back 0, search 0 |
-| tt_0p70_25c | wake after a drift of +8.60 ps in standby | met | fell_back 1, band 53 to 50, claim 369 after the wake write |
-| tt_0p70_25c | wake after a drift of -8.60 ps in standby | met | fell_back 1, band 53 to 56, claim 364 after the wake write |
-| tt_0p70_25c | RATIO 0x38 written just before standby | met | the divider holds 0x38 after the wake, rc 0 |
-| ss_0p665_100c | power-up, band search, lock | met | claim 294 after enable (1.18 us), band 17, word 25.20 |
-| ss_0p665_100c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 400 accesses; fabric periods by the divider equation |
-| ss_0p665_100c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
-| ss_0p665_100c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 17 to 19, relock 296 |
-| ss_0p665_100c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 18 to 16, relock 328 |
-| ss_0p665_100c | ring dead at its first start | met | logic retries 1, restarts 0, claim 435 |
-| ss_0p665_100c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 578 |
-| ss_0p665_100c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 326 accesses, no lock |
-| ss_0p665_100c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 530 accesses, no lock |
-| ss_0p665_100c | wake at the stored point, case 9 | listed miss (MISS: claim at access 585: detector error up to 20.1 ps in its window) | claim 181 after the wake write, band 17 to 17, fell_back 0, search 0 |
-| ss_0p665_100c | wake at the stored point, case 10 | met | claim 181 after the wake write, band 18 to 18, fell_back 0, search 0 |
-| ss_0p665_100c | wake at the stored point, case 11 | met | claim 181 after the wake write, band 17 to 17, fell_back 0, search 0 |
-| ss_0p665_100c | wake at the stored point, case 12 | met | claim 181 after the wake write, band 18 to 18, fell_back 0, search 0 |
-| ss_0p665_100c | wake after a drift of +13.08 ps in standby | met | fell_back 1, band 17 to 14, claim 358 after the wake write |
-| ss_0p665_100c | wake after a drift of -13.08 ps in standby | met | fell_back 1, band 18 to 21, claim 363 after the wake write |
-| ss_0p665_100c | RATIO 0x38 written just before standby | met | the divider holds 0x38 after the wake, rc 0 |
-| ff_0p735_0c | power-up, band search, lock | met | claim 306 after enable (1.22 us), band 104, word 20.69 |
-| ff_0p735_0c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 400 accesses; fabric periods by the divider equation |
-| ff_0p735_0c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
-| ff_0p735_0c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 104 to 108, relock 302 |
-| ff_0p735_0c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 104 to 99, relock 306 |
-| ff_0p735_0c | ring dead at its first start | met | logic retries 1, restarts 0, claim 447 |
-| ff_0p735_0c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 590 |
-| ff_0p735_0c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 333 accesses, no lock |
-| ff_0p735_0c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 639 accesses, no lock |
-| ff_0p735_0c | wake at the stored point, case 9 | met | claim 181 after the wake write, band 104 to 104, fell_back 0, search 0 |
-| ff_0p735_0c | wake at the stored point, case 10 | met | claim 181 after the wake write, band 104 to 104, fell_back 0, search 0 |
-| ff_0p735_0c | wake at the stored point, case 11 | met | claim 181 after the wake write, band 104 to 104, fell_back 0, search 0 |
-| ff_0p735_0c | wake at the stored point, case 12 | met | claim 181 after the wake write, band 104 to 104, fell_back 0, search 0 |
-| ff_0p735_0c | wake after a drift of +5.53 ps in standby | met | fell_back 1, band 104 to 101, claim 375 after the wake write |
-| ff_0p735_0c | wake after a drift of -5.53 ps in standby | met | fell_back 1, band 104 to 107, claim 372 after the wake write |
-| ff_0p735_0c | RATIO 0x38 written just before standby | met | the divider holds 0x38 after the wake, rc 0 |
-
-The first nine rows of each corner are as in the run before, figure for figure; the standby
-rows are new (above, "Standby"; the ss row of case 10 is the listed miss).  The run before:
+Two listed misses, both at ss and both claims at the first gear stage over a window whose detector error passed the 20 ps that the checks of a lock allow: the relock after the -3 % step (21.1 ps) and the wake of case 12 (20.6 ps); on the tables of 2026-12-23 07:05 UTC, before cut F, every row was met (the run of 07:42 UTC on 7d15a61, whose table this one replaces).  Bands and words moved with the tables (band 51 / 19 / 99 at tt / ss / ff).  An earlier run, before the standby rows:
 
 Run 2026-12-22 15:41 UTC, commit c9182ca, 3.0 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases with the DCO anchored at their recorded lock codes (logic_loop.load_table).
 
