@@ -66,3 +66,34 @@ What the clamps do not do, and why (analysis and the runs above):
 - The lowest point of a node that turned off creeps towards vss for microseconds after the
   first nanoseconds (-0.08 to -0.01 V 18 to 26 ns after the change), and with it the period
   by a few hundredths of a ps (startsettle at ss: -0.0017 ps a ns over 10 to 23 ns).
+
+## The clamps replaced too (cut F), and the node's lowest point against 50 mV below vss
+
+The clamps' creep was a design failure of its own: it moved the DCO's period for microseconds
+after the start and put the transistor loop's preset half a fine unit off
+(docs/failures/loop-clamp-creep-preset.md).  Cut F (circuits/dco_stage.sp) drops the clamps and
+makes every switch slvt: the switch, gate at vss, leaks its node down above vss and conducts it
+back up below, so an off node's lowest point settles at -28 to -34 mV within 50 to 200 ns at
+every corner (`python3 sizing/size_dco.py nodelevel CORNER CELL`, 2026-12-23), within 50 mV
+of vss and with its highest point k vdd above that.
+
+The DCO bench's node_min_v over its code runs, three designs, the same bench (schematic):
+
+| design | node_min_v, tt / ss / ff at 1x | at 2x | where |
+|---|---|---|---|
+| dividers (2/3 vdd, 1 MOhm), f56649a's CI run | -0.467 V at tt (the DCO bench of 2026-12-22) | not recorded | a band cell just after its switch opened |
+| cut E, rvt switches and slvt clamps, CI run on ebc9da7 | -0.391 / -0.370 / -0.375 V | -0.377 / -0.333 / -0.381 V | the same |
+| cut F, slvt switches alone, DCO bench 2026-12-23 12:31 to 12:56 UTC | -0.312 / -0.325 / -0.308 V | -0.329 / -0.315 / -0.306 V | the same, 54 to 74 ps after the switch opened |
+
+So the steady levels are within 50 mV of the rails in every design since the clamps, and what
+stays outside is the first cycle after a switch opens while its ring node is high: the node
+leaves vss and follows its ring node down by up to k v_ring, until the switch, now conducting
+from vss, stops it near -0.3 V.  Its size is set by k (0.41 to 0.91) and by how hard the switch
+conducts there, not by any bias that acts over nanoseconds.  What would keep it within 50 mV:
+the switch opened only while its ring node is low (a latch transparent on that node's low
+phase for every code bit of every ring node's cells: 56 band-bit latches and 33 fine and dsm
+latches, about 900 devices and their clocks on the ring nodes, about 2 fF more on each and
+some 35 uW at 4 GHz, an estimate), or a coupling under about 0.57 with the on node held at
+vdd / 2 (a mid-rail supply and a smaller tuning ratio).  Neither is built: each costs more
+range, power or area than the DCO has to spare.  node_min_v stays printed beside node_peak_v
+with the node and code of each minimum.
