@@ -43,5 +43,12 @@ and -28 / -32 / -28 mV on a fine unit at tt / ss / ff, within 50 to 200 ns (the 
 runs).  The benches start every off node at that level (asrota_bench.blocks.SWITCH_NODE_LOW_V,
 -30 mV, plus k times its ring node's parked level); started there, a large cell's effective
 capacitance moves +0.02 / +0.04 / 0.00 aF from 10 to 500 ns, about a fiftieth of cut E's
-drift.  The 32 clamps of each stage are gone with it (128 devices of the loop's deck).  The
-transistor loop with cut F: see the CI run in the README (not run before it).
+drift.  The 32 clamps of each stage are gone with it (128 devices of the loop's deck).
+
+The loop bench with cut F (design runs, `signoff sim signoff/asrota.toml loop --corner C --out
+build/runs/loopF_<corner>`, 2026-12-23 12:31 to 13:55 UTC, schematic, niced beside the DCO
+benches and the block tables' runs): locked at tt and ss, preset_error_units +0.047 and +0.023
+(-0.496 and -0.437 with cut E), lock flag for good at 357.1 / 405.1 ns, 119 / 131 cycles,
+det_jitter 2.228 / 3.669 ps, model_agreement 19.07 / 2.14 % (settle_model_block_ns, the model
+on the block runs' anchor alone: 125.96 / 134.90 ns against the transistors' 120.87 / 152.30
+ns), 33 CPU s a reference cycle (about 45 with the clamps).  ff not run before the CI run.
