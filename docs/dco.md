@@ -310,6 +310,42 @@ node rises, is not what these runs show.
 
 ## Results
 
+DCO bench on the present cell (cut F: cut E's sizes with slvt switches and no clamps, the fine
+unit 0.1950 fF and the dsm unit 0.1255 fF; schematic, transistors), every corner at both wire
+loads: `ASROTA_JOBS=1 signoff sim signoff/asrota.toml [-D wires=2] dco --corner C --out
+build/runs/dcoF_w<W>_<C>`, 2026-12-23 12:31 to 12:56 UTC, the six side by side beside the block
+tables' runs and two loop runs (load 12 to 20 on 8 cores).  "end" as below; band 0: band 0 at
+fine 0, band 127: band 127 at fine 32.
+
+| figure | tt 1x | tt 2x | ss 1x | ss 2x | ff 1x | ff 2x | limit |
+|---|---|---|---|---|---|---|---|
+| bands measured | 35 to 71 | 28 to 66 | 7 to 33 | 0 to 24 | 75 to 127 | 70 to 127 |  |
+| f_min_ghz | 3.260 (end) | 3.272 (end) | 3.205 (end) | 3.288 (end) | 3.323 (band 127) | 3.290 (band 127) | at most 3.6 |
+| f_max_ghz | 4.931 (end) | 4.894 (end) | 5.074 (end) | 4.812 (band 0) | 4.827 (end) | 4.832 (end) | at least 4.4 |
+| band_overlap_pct, worst adjacent pair | 48.1 | 29.2 | 51.5 | 33.1 | 45.1 | 25.6 | at least 20 |
+| phase_error_ps, 30 seeds, untrimmed | 3.06 | 2.96 | 3.21 | 2.93 | 2.87 | 2.83 | at most 4 |
+| mismatch_seeds | 30 | 30 | 30 | 30 | 30 | 30 | at least 30 |
+| kband_mhz (plain band steps near the lock band) | -43.90 | -40.59 | -68.38 | -56.23 | -29.25 | -26.41 |  |
+| kfine_unit_mhz (16 to 17, twice) | -2.977 | -2.123 | -4.795 | -3.341 | -1.775 | -1.311 |  |
+| kfine_mhz (fit, codes 0 to 32) | -3.008 | -2.141 | -4.814 | -3.360 | -1.796 | -1.315 |  |
+| dsm_unit_share (kdsm / kfine_unit) | 0.504 | 0.485 | 0.508 | 0.481 | 0.521 | 0.462 |  |
+| dsm and fine period steps, ps | 0.093, 0.185 | 0.064, 0.132 | 0.155, 0.305 | 0.100, 0.208 | 0.058, 0.111 | 0.038, 0.082 |  |
+| lock band, lock fine | 51, 22 | 45, 20 | 20, 9 | 11, 18 | 99, 15 | 95, 21 |  |
+| fine span, band steps (the bench's note) | 2.12 to 2.19 | 1.65 to 1.73 | 2.20 to 2.38 | 1.70 to 1.92 | 1.95 to 2.12 | 1.53 to 1.64 |  |
+| supply_pushing_per_v, 1/V | 1.492 | 1.483 | 1.589 | 1.552 | 1.292 | 1.295 |  |
+| node_peak_v, V | 0.7229 | 0.7094 | 0.6843 | 0.6738 | 0.7740 | 0.7610 |  |
+| node_min_v, V | -0.3124 | -0.3287 | -0.3246 | -0.3153 | -0.3081 | -0.3057 |  |
+| time points; core-min of analysis; bench minutes | 56259; 19.6; 19.7 | 57631; 18.9; 19.1 | 48723; 17.7; 17.8 | 46586; 16.7; 16.9 | 68012; 23.9; 24.1 | 71448; 23.2; 23.3 |  |
+
+Every row of the DCO bench is met in all six runs.  The band overlap at ff 2x (25.6 %) is the
+row with the least margin; the phase error is lower than cut E's (2.83 to 3.21 ps against 3.16
+to 3.70; not traced).  node_min_v is a band cell's node 54 to 74 ps after its switch opened in
+every run ("Band switch nodes" above; docs/failures/dco-switch-node-bias.md); node_peak_v a bus
+dummy's net or the enable inverter's output, 9 to 39 mV over each corner's vdd.  The carries
+were not read out of these runs' band tables.
+
+### Cut E (history)
+
 DCO bench on the present cell (cut E: the same R_on S' on every band cell, main inverters
 nfin 9, keepers nfin 1; schematic, transistors), every corner at both wire loads:
 `ASROTA_JOBS=2 signoff sim signoff/asrota.toml [-D wires=2] dco --corner C --out
