@@ -141,7 +141,28 @@ CI run on b4bb965); what was done to shorten it: docs/failures/ci-over-time.md.
 
 ## This stage: the DCO's switch nodes, its area and power, supply pushing, and div16's delay
 
-**Not signed off, CI red.**  The CI run on a clean clone of b4bb965 (2026-12-23 13:55 to 15:23 UTC, empty HOME, alone on the machine: 87.7 min wall, 658.3 CPU core-minutes, user 655.0 + sys 3.4) ended **SIGNOFF FAIL** on one item: model_agreement at ff_0p735_0c, 28.48 % against at most 20 (the transistors took up the start's step in 77.4 ns, the model in 99.4 ns; 19.07 % at tt, 2.14 % at ss; docs/failures/model-agreement-ff-cut-f.md).  Every other item was met: spec 37 of 38 (4816 s), the transistor loop locked and held at every corner (det_jitter 2.228 / 3.669 / 1.248 ps at tt / ss / ff), every DCO row at every corner at 1x and, in the same CI run, at 2x; the divider at every corner (ss's time-step stop of the run before is gone with the clamps); the model's rows (jitter_rms 2.514 ps at ss, lock_time 0.684 / 0.608 / 0.804 us, bandwidth 13.29 / 8.07 / 14.68 MHz, the wake 144 ns at every corner); power 0.5874 mW at tt; the logic and flow rows (setup_slow +0.0641 ns, hold_fast +0.0244 ns, 458.3 um^2); goals open only on the pending divider_first_period (3.7007 ps at ss); faults 3 of 3 (422 s); make test passed (953 tests, 2 listed misses).  The results table above and docs/datasheet.md are still the CI run's on f56649a (the design before this stage): they were not generated from a red run.  With the loop's preset now right (within 0.05 unit), the model's own disagreement with the transistor loop at ff shows: the model was placed, until now, at a word taken from the transistor loop, which carried an offset of the loop's into it; the model's prediction from block runs alone is the next issue's work.
+**Not signed off, CI red.**  The CI run on a clean clone of b4bb965 (2026-12-23 13:55 to 15:23
+UTC, empty HOME, alone on the machine: 87.7 min wall, 658.3 CPU core-minutes, user 655.0 + sys
+3.4) ended **SIGNOFF FAIL** on one item: model_agreement at ff_0p735_0c, 28.48 % against at
+most 20 (the transistors took up the start's step in 77.4 ns, the model in 99.4 ns; 19.07 % at
+tt, 2.14 % at ss; docs/failures/model-agreement-ff-cut-f.md).  Every other item was met: spec
+37 of 38 (4816 s), the transistor loop locked and held at every corner (det_jitter 2.228 /
+3.669 / 1.248 ps at tt / ss / ff), every DCO row at every corner at 1x and, in the same CI run,
+at 2x; the divider at every corner (ss's time-step stop in the run on ebc9da7 did not recur;
+its cause was not traced); the model's rows (jitter_rms 2.514 ps at ss, lock_time 0.684 / 0.608
+/ 0.804 us, bandwidth 13.29 / 8.07 / 14.68 MHz, the wake 144 ns at every corner); power 0.5874
+mW at tt; the logic and flow rows (setup_slow +0.0641 ns, hold_fast +0.0244 ns, 458.3 um^2);
+goals open only on the pending divider_first_period (3.7007 ps at ss); faults 3 of 3 (422 s);
+make test passed (953 tests, 2 listed misses).  The results table above and docs/datasheet.md
+are still the CI run's on f56649a (the design before this stage): they were not generated from
+a red run.  With the loop's preset now right (within 0.05 unit), what the model lacks shows:
+the loop's deck powers up from all nodes at 0 V, so the DCO's off switch nodes settle for 50 to
+200 ns (slowest at ff, 0 C) while the step comes 53 ns after the start, and over its first 20
+to 40 cycles the transistor DCO ran 0.3 to 0.4 ps a reference cycle faster than the model at
+the same codes at tt and ff (the CI run's traces, analysis); until now the model was placed at
+a word taken from the transistor loop, which carried an offset of the loop's into it.  The
+start at the block runs' node levels, or the model's DCO with that start transient from a block
+run, and the model's prediction from block runs alone, are the next issue's work.
 
 - Switch nodes held by their own switches (cut F; circuits/dco_stage.sp, "Switch nodes held by
   their own switches"; docs/dco.md "Band switch nodes"; docs/failures/dco-switch-node-bias.md,
