@@ -273,15 +273,18 @@ project's `[[spec]]` rows on that bench in signoff/asrota.toml: divider_two_hot
 0 and divider_reset_phase (reset_min_phase_pct) at least 40, at every corner, gating like every
 row; divider_first_period (first_period_error_ps: the first period of a new ratio against
 ratio times T_dco, worst over every change) is a stretch row bounded at 2 ps, with a `[[goal]]`
-of at most 2 ps on its worst corner, which stands in signoff/pending with its figure: 3.7163 ps
-at ss in the CI runs on 2551c6d, 90ca9bf and f56649a (0.2037 ps at tt, 0.3058 at ff; schematic; two_hot_cycles and torn_changes 0 and reset_min_phase_pct 49.27 / 48.89 / 49.40 % at tt / ss / ff, the reset on a pending change landing whole at every corner).  benches/divider_goals.py,
+of at most 2 ps on its worst corner, which stands in signoff/pending with its figure: 3.7007 ps
+at ss in the CI run on b4bb965 (0.2613 ps at tt, 0.3380 at ff; schematic; the DCO's cut F),
+3.7163 ps in the CI runs on 2551c6d, 90ca9bf and f56649a (0.2037 ps at tt, 0.3058 at ff;
+two_hot_cycles and torn_changes 0 and reset_min_phase_pct 49.27 / 48.89 / 49.40 % at tt / ss /
+ff, the reset on a pending change landing whole at every corner).  benches/divider_goals.py,
 the script that judged them before, is removed.
 
 ## Open items
 
 signoff/pending holds every row not yet met and every part not yet built, each with its
-reason: the divider bench's first-period goal (3.7163 ps at ss against its 2 ps in the CI run
-on f56649a, above); at 2x, the divider at ss (ratio_period, ratio_count and
+reason: the divider bench's first-period goal (3.7007 ps at ss against its 2 ps in the CI run
+on b4bb965, above); at 2x, the divider at ss (ratio_period, ratio_count and
 ratio_change_phase gave no figure at ss with every wire load doubled, three attempts
 recorded); div16's retiming (its output delay, a gate capacitor of 8 fins a side, is there
 for the loop bench's start aim alone).  Standby and the start
