@@ -155,14 +155,13 @@ mW at tt; the logic and flow rows (setup_slow +0.0641 ns, hold_fast +0.0244 ns, 
 goals open only on the pending divider_first_period (3.7007 ps at ss); faults 3 of 3 (422 s);
 make test passed (953 tests, 2 listed misses).  The results table above and docs/datasheet.md
 are still the CI run's on f56649a (the design before this stage): they were not generated from
-a red run.  With the loop's preset now right (within 0.05 unit), what the model lacks shows:
-the loop's deck powers up from all nodes at 0 V, so the DCO's off switch nodes settle for 50 to
-200 ns (slowest at ff, 0 C) while the step comes 53 ns after the start, and over its first 20
-to 40 cycles the transistor DCO ran 0.3 to 0.4 ps a reference cycle faster than the model at
-the same codes at tt and ff (the CI run's traces, analysis); until now the model was placed at
-a word taken from the transistor loop, which carried an offset of the loop's into it.  The
-start at the block runs' node levels, or the model's DCO with that start transient from a block
-run, and the model's prediction from block runs alone, are the next issue's work.
+a red run.  With the loop's preset now right (within 0.05 unit), the model's own disagreement
+shows: over its first 20 to 40 cycles after the step the transistor DCO ran 0.3 to 0.4 ps a
+reference cycle faster than the model at the same codes at tt and ff (about 0 at ss), then
+agreed (the CI run's traces, analysis); the switch nodes' start from 0 V was tested at ff and
+explains a sixth of it at most, the rest is not traced; until now the model was placed at a
+word taken from the transistor loop, which carried an offset of the loop's into it.  The
+model's prediction from block runs alone is the next issue's work.
 
 - Switch nodes held by their own switches (cut F; circuits/dco_stage.sp, "Switch nodes held by
   their own switches"; docs/dco.md "Band switch nodes"; docs/failures/dco-switch-node-bias.md,

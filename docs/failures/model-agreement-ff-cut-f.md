@@ -19,28 +19,31 @@ the descent the transistor DCO ran about 0.36 ps a reference cycle, 0.022 ps a D
 about 0.2 fine unit, faster than the model's DCO at the same codes, while both agree on where
 4.000 GHz lies once settled (the placed word moved the model by 0.007 unit).
 
-Cause (analysis of the CI run's traces, not yet shown by a run of its own): the per-cycle phase
+What the CI run's traces show (analysis): the per-cycle phase
 step of the transistor loop against the model's DCO period at the code the loop applied in that
 cycle (the placed model_params.json, dco.period_s; loop_trace.csv's applied fine level), as a
 residual in ps a reference cycle over cycles 0 to 10 / 10 to 20 / 20 to 40 / 40 to 60 / the last
 30 after the step: tt -0.30 / -0.20 / -0.03 / -0.02 / -0.03; ss +0.04 / -0.09 / -0.01 / 0.00 /
 +0.04; ff -0.39 / -0.20 / -0.02 / -0.02 / +0.02.  So the transistor DCO runs faster than its
-settled self for the first 20 to 40 cycles after the step, most at ff (0 C), least at ss
-(100 C), and then agrees.  That is the switch nodes settling after power-up: the loop's deck
-starts from all nodes at 0 V with the supply ramp (uic; benches/loop.py deck: a mixed deck has
-no operating point before the logic has run), not at the level the block runs start them at
-(asrota_bench.blocks.switch_node_ic, -30 mV plus k v_ring), and an off node of cut F started
-at 0 V takes 50 to 200 ns to reach it, slowest at 0 C (`sizing/size_dco.py nodelevel`: a large
-cell's effective capacitance rising 0.8 aF from 10 to 500 ns at tt, 0.4 at ss, 0.8 at ff),
-while the step comes 53 ns after the start.  With cut E the nodes crept the other way and for
-longer, and the model's placement at the transistors' settled word carried an offset of the
-loop's into it; with the preset now right that placement moves the model by almost nothing, and
-the start's transient shows as the model's disagreement.  This is the same disagreement the
-model shows on the block runs alone at every corner (20.7 / 41.6 / 16.6 % on 6e062ba).
+settled self for the first 20 to 40 cycles after the step (53 ns after the start), most at ff,
+least at ss, and then agrees.  Why is not traced.  One candidate was tested and does not explain
+it: the loop's deck powers up from all nodes at 0 V (uic with the supply ramp), not at the level
+the block runs start the switch nodes at; the block runs' DCO deck at ff at the lock code (band
+99, fine 15), 120 ns, started once with the switch nodes at their settled level and once at
+0 V (a probe run beside the run with doubled wire loads, 2026-12-23 16:00 UTC, not kept):
+249.982 to 249.984 ps against 249.978 to 249.982 ps over 10 ns windows, at most 0.004 ps a DCO
+period apart, 0.06 ps a reference cycle, a sixth of the 0.39 seen.  Not tested: the fine and
+dsm units' steps while the loop toggles them every cycle (the block runs measure each step
+between two held codes), and the loop deck's other loads as they run (the detector, the phase
+divider at ratio 3 until the ratio write).  With cut E the preset was half a unit off and the
+model was placed at the word the transistors settled on, which put a frequency offset of the
+loop's own into the model; with the preset now right that placement moves the model by almost
+nothing, and this disagreement shows.  It is the same kind of disagreement the model shows on
+the block runs alone at every corner (20.7 / 41.6 / 16.6 % on 6e062ba).
 
-Fix: not made in this stage (found by its CI run, at its end).  Next: either start the loop
-deck's switch nodes at the level the block runs use (an .ic with the supply ramp, checked
-against a run from 0 V), or give the model the DCO's start transient from a block run of its own
-(the DCO deck from power-up at the lock code, the period against time), so that the model is
-compared with the transistors on the same start; then the model's placement at the
-transistors' word can go (the model from block runs alone).  No bound was eased.
+Fix: not made in this stage (found by its CI run, at its end).  Next: a block run of the DCO
+with the fine code stepping and the dsm unit toggling as the loop does (the period against the
+applied code while it toggles), and the loop deck's own DCO period at held codes over its first
+100 ns, to find which of them the transistor loop's faster descent comes from; then the model's
+DCO from that block run, and the model's placement at the transistors' word dropped (the model
+from block runs alone).  No bound was eased.
