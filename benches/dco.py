@@ -175,10 +175,10 @@ UNIT_CODES = [("f0", (0, 0)), ("f8", (8, 0)), ("base", (16, 0)), ("dsm", (16, 1)
               ("f32", (32, 0))]
 # A band bit's switch node, after its switch turns off, starts at vss and follows its ring node
 # until its switch (slvt, gate at vss) has brought its lowest point back up to the level the
-# switch's leakage holds (circuits/dco_stage.sp; asrota_bench.blocks.NODE_SETTLE_S, the settling
-# runs of `python3 sizing/size_dco.py [--wires 2] switchbias file CORNER`: band 48 -> 112 -> 48 at
-# fine 16, so that band6's four cells turn off).  Each cell's node settles through its own
-# switch alike; the bit with the most cells (band6) moves the period most.  NODE_SETTLE is added
+# switch's leakage holds (circuits/dco_stage.sp; asrota_bench.blocks.NODE_SETTLE_S, 4 ns from
+# the clamped cell's settling runs, `python3 sizing/size_dco.py [--wires 2] switchbias clamp
+# CORNER`: band 48 -> 112 -> 48 at fine 16, so that band6's four cells turn off; not run again
+# on the present cell).  Each cell's node settles through its own switch alike; the bit with the most cells (band6) moves the period most.  NODE_SETTLE is added
 # to the guard of the code after a change that turns a band bit off.
 from asrota_bench.blocks import NODE_SETTLE_S as NODE_SETTLE  # noqa: E402
 PH_SKIP, PH_MEAS, PH_STEPS = 3.0, 2.2, 100   # mismatch runs: periods skipped, measured; steps

@@ -54,8 +54,9 @@
 *   0.50 to 1.02 band steps over the corners at 1x and 2x, into bits 1 to 3 from 0.90 to
 *   1.13), where cut D's held; the weights are set for the lowest of them (partbank's LOWS).
 *   Band cells (fF, times cscale): Cb0..Cb3 0.4892, 0.6743, 1.3486, 1.9072 with Cx0..Cx3
-*   0.4974, 0.3122, 0.7745, 0.2159 on rvt nfin 1, 1, 2, 2; the large cell 3.2597 (no Cx) on
-*   rvt nfin 3; weights 1, 1.90, 3.80, 7.60 and 14.80 LSB, LSB 0.20 fF at 1x by the model.
+*   0.4974, 0.3122, 0.7745, 0.2159 on slvt nfin 1, 1, 2, 2; the large cell 3.2597 (no Cx) on
+*   slvt nfin 3 (rvt until cut E); weights 1, 1.90, 3.80, 7.60 and 14.80 LSB, LSB 0.20 fF at
+*   1x by the model.
 *   Bits 1 to 3 a little under binary and the large cells under 16 LSB: every carry falls a
 *   little short of one step (the redundancy the band search uses) at the corner and wire
 *   scale where it is lowest.  LSB 0.20 rather than cut D's 0.22: band 127 at ff and 1x, the

@@ -579,18 +579,14 @@ def nodelevel(corner="tt_0p70_25c", cell="large", variant="file", t_stop="1.01e-
     cb, nf, cx = NODE_CELLS[cell]
     t_stop = float(t_stop)
 
-    def dev(name, d, g, s_, model, n, src=True):
-        a, p = n * 1.458e-15, n * 1.08e-7
-        j = f"asej={a:.5g} psej={p:.4g}" if src else "asej=0 psej=0"
-        return f"{name} {d} {g} {s_} vss {model} l=20n nfin={n} adej={a:.5g} pdej={p:.4g} {j}"
     sw = "nmos_slvt" if variant == "file" else "nmos_rvt"
     lines = [header(corner), "Vdd vdd 0 {vdd}", "Vss vss 0 0",
              "Vdrv drv 0 PULSE(0 {vdd} 0 20p 20p 105p 250p)", f"Cb drv x {cb:.5g}",
-             "Cw x vss 1.5e-16", dev("Ns", "x", "vss", "vss", sw, nf)]
+             "Cw x vss 1.5e-16", _dev("Ns", "x", "vss", "vss", "vss", sw, nf)]
     if cx:
         lines.append(f"Cx x vss {cx:.5g}")
     if variant == "clamp":
-        lines.append(dev("Nc", "vdd", "vss", "x", "nmos_slvt", 1, src=False))
+        lines.append(_dev("Nc", "vdd", "vss", "x", "vss", "nmos_slvt", 1, False))
     elif variant != "file":
         raise ValueError(f"no nodelevel variant {variant!r}: file, clamp")
     lines += [spice.TRAN_OPTIONS, f".ic v(x)={float(start):g}", ".control", f"tran 2p {t_stop:g} uic",

@@ -258,8 +258,11 @@ def switch_bit(node: str) -> str | None:
 # first cycles it dips below vss until its switch, an slvt nmos whose gate is at vss, conducts
 # from vss (its source is then the node), and its lowest point comes back up to the level its
 # switch's own leakage holds (SWITCH_NODE_LOW_V).  Benches that change a band code wait
-# NODE_SETTLE_S after a change that turns a bit off (circuits/dco_stage.sp, the settling runs
-# of `python3 sizing/size_dco.py switchbias file CORNER`).
+# NODE_SETTLE_S after a change that turns a bit off: 4 ns, kept from the clamped cell before
+# (cut E: the period within 0.034 ps of its value 18 to 26 ns later at tt 1x, ss 1x and ss 2x,
+# `python3 sizing/size_dco.py switchbias clamp CORNER`); not measured again on the present
+# cell with switchbias (its DCO bench met every row with it at every corner at 1x and 2x,
+# circuits/dco_stage.sp).
 NODE_SETTLE_S = 4e-9
 
 # The lowest point of an off switch node while the ring runs: its slvt switch (gate at vss)
