@@ -294,8 +294,9 @@ Open beside the list (not rows): CI is red on b4bb965 on model_agreement at ff (
 This stage, above; docs/failures/model-agreement-ff-cut-f.md), and the next step is the
 model's prediction from block runs alone; the whole run with every wire load doubled (`make
 signoff-w2`) was started on a clean clone of this stage's design (dab6efb) after that CI run,
-at 15:25 UTC, and had not ended when the stage closed (its loop runs at cycle 64 to 72 of at most
-140 at 16:10 UTC): no verdict or figure of it is claimed, and docs/wire_loads.md's 2x columns
+at 15:25 UTC, and was stopped at 16:11 UTC unfinished (its loop runs at cycle 64 to 72 of at
+most 140, too late to end within the stage), to write the block tables again: no verdict or
+figure of it is claimed, and docs/wire_loads.md's 2x columns
 are still 8bf03a3's (only the DCO bench ran at 2x, in CI, every row met); the loop
 bench aims its start with START_BIAS, taken from earlier transistor loop runs, and starts and
 places the model from the transistor loop's own first error and settled word
