@@ -71,6 +71,7 @@ import numpy as np
 # root first so that `model` is the model package, not that script
 if str(Path(__file__).resolve().parent) not in sys.path:
     sys.path.append(str(Path(__file__).resolve().parent))
+from asrota_bench import blocks  # noqa: E402
 from asrota_bench import loop_measure as lm  # noqa: E402
 from asrota_bench import measure as m  # noqa: E402
 from asrota_bench import spice  # noqa: E402
@@ -271,7 +272,7 @@ def ref_pwl(t_stop: float, start_shift: float = 0.0, start_cycle: int = START_CY
 
 def deck(header: str, t_stop: float, start_shift: float = 0.0, *,
          start_cycle: int = START_CYCLE, stop_after_lock: int | None = None,
-         latched_start: dict | None = None) -> str:
+         latched_start: dict | None = None, settled_start: tuple[int, int] | None = None) -> str:
     """The loop's deck, run to t_stop.  The defaults are the loop bench's but the stop:
     stop_after_lock (the bench gives STOP_AFTER_LOCK) ends the run that many reference cycles
     after the lock flag rose (a readout node, lock_age, that counts the flag's time high in ns
@@ -286,15 +287,26 @@ def deck(header: str, t_stop: float, start_shift: float = 0.0, *,
                   from the .ic state, and the logic's own start finds it as it is;
       probes      further nodes to save and write after the loop bench's seven.
     The supply is then at vdd from t = 0 (a ramp from 0 would start the ring: the
-    common-mode state is an .ic at full supply, as the failure note reaches it)."""
+    common-mode state is an .ic at full supply, as the failure note reaches it).
+    settled_start (band, fine units: the preset's codes; the loop bench gives it) starts the
+    DCO as the block runs that the model's parameters come from start it
+    (asrota_bench.blocks.dco_deck): the supply at vdd from t = 0, the ring parked by .ic (outp
+    nodes low, outn high, the phase bus likewise) and every switch node at its settled level at
+    those codes (blocks.switch_node_ic).  Powered up from all nodes at 0 instead, with the
+    supply ramp, the ring ran faster than its settled self for the first 100 to 200 ns, at ff
+    249.962 ps at 30 to 50 ns and 249.987 ps at 230 to 250 ns at band 99, fine 15, against
+    249.980 to 249.984 ps from the block runs' start (block-run decks of the CI run's ff loop
+    bench held 250 ns, 2026-12-23), and the transistor loop's descent after its start step ran
+    faster than the model's (docs/failures/model-agreement-ff-cut-f.md)."""
     ls = latched_start
-    supply = "Vdd vdd 0 {vdd}" if ls else "Vdd vdd 0 PWL(0 0 1n {vdd})"
+    supply = "Vdd vdd 0 {vdd}" if (ls or settled_start) else "Vdd vdd 0 PWL(0 0 1n {vdd})"
     L = ["* Asrota closed loop on transistors, logic under d_cosim (made by benches/loop.py)",
          # nominal run: parallel instances merged (exact, benches/asrota_bench/spice.py merge_parallel)
          header, spice.merge_parallel(spice.leaf_netlist_text()), spice.parents_text(),
          spice.TRAN_OPTIONS,
-         # power-up: the supply ramps in 1 ns and the run starts from all nodes at 0 (uic);
-         # an operating point of the mixed deck is not defined before the logic has run
+         # power-up: the supply ramps in 1 ns and the run starts from all nodes at 0 (uic),
+         # or (latched_start, settled_start) the supply at vdd and the .ic state below; an
+         # operating point of the mixed deck is not defined before the logic has run
          supply, "Vss vss 0 0"]
     # reference: a real source impedance and real edges into refbuf; its edges move by the
     # start shift from START_CYCLE on (the start's phase error, the settling figures' step)
@@ -374,6 +386,11 @@ def deck(header: str, t_stop: float, start_shift: float = 0.0, *,
     probes = list(ls["probes"]) if ls else []
     if ls:
         L.extend(ls["ic"])
+    elif settled_start is not None:
+        band, fine = settled_start
+        L.append(".ic " + " ".join(f"v(xcore.p{k})={'0' if k < 4 else '{vdd}'}" for k in range(8)))
+        L.append(".ic " + " ".join(f"v(q{k})={'{vdd}' if k < 4 else '0'}" for k in range(8)))
+        L.append(blocks.switch_node_ic(int(band), int(fine), 0))
     L.append(".control")
     L.append("set wr_singlescale")
     if stop_after_lock is not None:
@@ -407,7 +424,8 @@ def transistor_loop(band: int, fine_word: int, start_shift: float = 0.0) -> dict
     t_max = T_RSTN + (CYCLES_MAX + SYNC_EDGES) * T_REF
     start = time.time()
     try:
-        spice.run(deck(spice.header_text(), t_max, start_shift, stop_after_lock=STOP_AFTER_LOCK),
+        spice.run(deck(spice.header_text(), t_max, start_shift, stop_after_lock=STOP_AFTER_LOCK,
+                       settled_start=(band, fine_word >> 8)),
                   folder, "loop", needs=["loop_wave.txt"])
         w = spice.read_wrdata(folder / "loop_wave.txt",
                               ["ref", "fb", "clk_4g", "clk_fab", "locked", "up", "units"])

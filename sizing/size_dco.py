@@ -23,6 +23,10 @@ name suffixed _w<N>:
                                            # point above its switch-held lowest point (used)
     python3 sizing/size_dco.py nodelevel CORNER CELL [VARIANT]  # one cell's off node from the
                                            # start over 1 us: its settled lowest point (used)
+    python3 sizing/size_dco.py turnoff CORNER CELL FALL_S [PHASE [HOLD_V HOLD_S [FALL2_S
+                                           [EDGE_S]]]]  # one cell's node as its switch's
+                                           # gate falls in FALL_S (ideal drive, a sizing run):
+                                           # lowest and highest point per window
     python3 sizing/size_dco.py bandnode CORNER BAND WITH  # period and switch nodes after a band
                                            # change that turns bits off (WITH to BAND)
     python3 sizing/size_dco.py switchbias VARIANT CORNER  # a switch-node bias variant through a
@@ -560,7 +564,8 @@ def nodeswing(wires="1"):
 
 
 NODE_CELLS = {   # nodelevel's cells: (capacitor F, switch fins, node capacitor F), the file's
-    "large": (3.2597e-15, 3, 0.0), "fine": (0.1950e-15, 1, 0.0), "band0": (0.4892e-15, 1, 0.4974e-15)}
+    "large": (3.2597e-15, 3, 0.0), "fine": (0.1950e-15, 1, 0.0), "band0": (0.4892e-15, 1, 0.4974e-15),
+    "dsm": (0.1255e-15, 1, 0.0)}
 # (the fine unit's runs of circuits/dco_stage.sp's header were made with 0.2000 fF, before it
 # became 0.1950)
 
@@ -609,6 +614,82 @@ def nodelevel(corner="tt_0p70_25c", cell="large", variant="file", t_stop="1.01e-
               flush=True)
     print(spice.run_cost(log.read_text()), flush=True)
     return rows
+
+
+def turnoff(corner="tt_0p70_25c", cell="large", fall_s="20e-12", phase="high", hold_v="",
+            hold_s="0", fall2_s="20e-12", edge_s="20e-12"):
+    """A switch's turn-off with a slow gate fall: one cell of NODE_CELLS (its capacitor to a
+    node driven by nodelevel's ring-like square wave, 0 to vdd, 250 ps, 20 ps edges, an ideal
+    source: a sizing run with an ideal square-wave drive, not a bench), the node started at
+    0 V with the switch on (gate at vdd) for 2 ns, then the gate falling by an ideal PWL from
+    vdd to 0 in fall_s (s, linear), the fall starting at `phase` of the drive ("high": at the
+    start of its high plateau, the worst case for a fast fall; "low": of its low plateau; or a
+    number: ps after a drive rise begins).  With hold_v (V) given the fall has two steps: vdd
+    to hold_v in fall_s, held for hold_s (s), then hold_v to 0 in fall2_s (s); hold_v 0 is the
+    plain ramp.  edge_s: the drive's edges (20 ps unless given; a check of how the figures
+    depend on them, the period and the 50 % duty kept).  Prints the node's lowest and highest
+    point over 250 ps windows from the fall's start (the first 20, then at 5, 20 and 50 ns),
+    and its lowest point from the fall on, with its time after the fall's start and the gate's
+    level there, and its lowest before the fall (the on state's).  Wire load at the run's scale
+    (spice.wires()), node capacitor and switch as nodelevel's.  Folder
+    build/sizing/dco/turnoff_<corner>_<cell>_<fall ps>_<phase>[_h<hold mV>_<hold ps>_<fall2
+    ps>][_e<edge ps>].  Returns (rows [(window start after the fall ns, lowest V, highest V)],
+    lowest V, its time after the fall's start s)."""
+    import numpy as np
+    vdd = VDD[corner[:2]]
+    cb, nf, cx = NODE_CELLS[cell]
+    fall, hold, fall2, edge = float(fall_s), float(hold_s), float(fall2_s), float(edge_s)
+    # the fall's start after a drive rise begins: "high" the start of the drive's high plateau
+    # (the worst case: the switch opens while its ring node is high), "low" of its low plateau
+    starts = {"high": edge, "low": 125e-12 + edge}
+    tf = 2e-9 + (starts[phase] if phase in starts else float(phase) * 1e-12)
+    gate = [(0.0, vdd), (tf, vdd)]
+    if hold_v:
+        hv = float(hold_v)
+        gate += [(tf + fall, hv), (tf + fall + hold, hv), (tf + fall + hold + fall2, 0.0)]
+    else:
+        gate.append((tf + fall, 0.0))
+    t_stop = tf + 50.25e-9 + 50e-12
+    if t_stop > 60e-9:
+        raise ValueError(f"turnoff: t_stop {t_stop:g} s over 60 ns")
+    pwl = " ".join(f"{a:.6g} {v:.6g}" for a, v in gate)
+    lines = [header(corner), "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+             f"Vdrv drv 0 PULSE(0 {{vdd}} 0 {edge:.4g} {edge:.4g} {125e-12 - edge:.4g} 250p)",
+             f"Vg g 0 PWL({pwl})",
+             f"Cb drv x {cb:.5g}", f"Cw x vss {1.5e-16 * spice.wires():.5g}",
+             _dev("Ns", "x", "g", "vss", "vss", "nmos_slvt", nf)]
+    if cx:
+        lines.append(f"Cx x vss {cx:.5g}")
+    lines += [spice.TRAN_OPTIONS, ".ic v(x)=0", ".control", f"tran 2p {t_stop:g} uic",
+              "wrdata wave.txt v(x) v(g)", "quit", ".endc", ".end"]
+    name = f"turnoff_{corner}_{cell}_{fall * 1e12:g}_{phase}"
+    if hold_v:
+        name += f"_h{float(hold_v) * 1e3:g}_{hold * 1e12:g}_{fall2 * 1e12:g}"
+    if edge != 20e-12:
+        name += f"_e{edge * 1e12:g}"
+    folder = OUT / name
+    log = spice.run("\n".join(lines), folder, needs=["wave.txt"], nice=spice.SIDE_NICE)
+    d = np.loadtxt(folder / "wave.txt")
+    t, x, g = d[:, 0], d[:, 1], d[:, 3]
+    step = (f", held at {float(hold_v):g} V for {hold * 1e9:g} ns, then to 0 in "
+            f"{fall2 * 1e9:g} ns" if hold_v else "")
+    print(f"turnoff {corner} {cell}: gate vdd to {'0' if not hold_v else hold_v} in "
+          f"{fall * 1e9:g} ns{step}, fall from {tf * 1e9:.3f} ns (phase {phase}); window start "
+          f"after the fall ns, lowest mV, highest mV", flush=True)
+    rows = []
+    wins = [n * 250e-12 for n in range(20)] + [5e-9, 20e-9, 50e-9]
+    for dt in wins:
+        sel = (t >= tf + dt) & (t < tf + dt + 250e-12)
+        lo, hi = float(x[sel].min()), float(x[sel].max())
+        rows.append((dt * 1e9, lo, hi))
+        print(f"  {dt * 1e9:6.2f}  {lo * 1e3:8.2f}  {hi * 1e3:8.2f}", flush=True)
+    run = t >= tf
+    i = int(np.argmin(np.where(run, x, np.inf)))
+    print(f"lowest from the fall on {x[i] * 1e3:.2f} mV at {(t[i] - tf) * 1e9:.3f} ns after "
+          f"the fall's start, gate {g[i] * 1e3:.1f} mV; highest {x[run].max() * 1e3:.2f} mV; "
+          f"lowest before the fall {x[~run].min() * 1e3:.2f} mV", flush=True)
+    print(spice.run_cost(log.read_text()), flush=True)
+    return rows, float(x[i]), float(t[i] - tf)
 
 
 def _settle_report(per, t0, t1, dts, half):

@@ -177,6 +177,44 @@ def test_latched_deck_and_the_loop_deck(bench):
                               "Vdd", "save", "wrdata")) for ln in extra), extra
 
 
+def test_loop_bench_starts_the_dco_as_the_block_runs(bench, monkeypatch, tmp_path):
+    """settled_start: the supply at vdd from t = 0, the ring and the phase bus parked by .ic as
+    the block runs park them, and every switch node at its settled level at the preset's codes
+    (blocks.switch_node_ic); the rest of the deck is the default one.  The bench's own run
+    passes the preset's band and the fine word's whole units."""
+    from asrota_bench import blocks, spice
+    lb = bench.lb
+    plain = lb.deck("* header", 40e-9, 12e-12)
+    d = lb.deck("* header", 40e-9, 12e-12, settled_start=(51, 15))
+    assert "Vdd vdd 0 PWL(0 0 1n {vdd})" in plain and "Vdd vdd 0 {vdd}\n" in d
+    ics = [ln for ln in d.splitlines() if ln.startswith(".ic ")]
+    assert not [ln for ln in plain.splitlines() if ln.startswith(".ic ")]
+    assert ".ic v(xcore.p0)=0 v(xcore.p1)=0 v(xcore.p2)=0 v(xcore.p3)=0 v(xcore.p4)={vdd}" in ics[0]
+    assert ics[1].startswith(".ic v(q0)={vdd}") and "v(q4)=0" in ics[1]
+    assert ics[2] == blocks.switch_node_ic(51, 15, 0)
+    # another code gives other levels: the deck takes the code it is given
+    other = lb.deck("* header", 40e-9, 12e-12, settled_start=(52, 15))
+    assert [ln for ln in other.splitlines() if ln.startswith(".ic ")][2] != ics[2]
+    extra = set(d.splitlines()) - set(plain.splitlines())
+    assert all(ln.startswith((".ic ", "Vdd")) for ln in extra), extra
+    # the bench's run: the deck it hands to ngspice carries the preset's codes
+    seen = {}
+
+    class Stop(Exception):
+        pass
+
+    def fake_run(deck, folder, name="deck", **kw):
+        seen["deck"] = deck
+        raise Stop
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(lb, "COSIM", tmp_path / "cosim.so")
+    (tmp_path / "cosim.so").write_text("")
+    monkeypatch.setattr(spice, "run", fake_run)
+    with pytest.raises(Stop):
+        lb.transistor_loop(51, (15 << 8) + 0x47, 12e-12)
+    assert blocks.switch_node_ic(51, 15, 0) in seen["deck"].splitlines()
+
+
 def test_reference_shift_from_a_later_cycle(bench):
     lb = bench.lb
     e0 = lb.ref_edges(120e-9, 0.0, 24)

@@ -392,3 +392,40 @@ def test_settle_report_known_answer():
     assert got[0][1] == pytest.approx(250.0415) and got[1][1] == pytest.approx(250.0435)
     later = sd._settle_report(per, 20e-9, 40e-9, (1,), 0.5e-9)[0][1]
     assert later == pytest.approx(250.0835)     # a later change, a later window: not swapped
+
+
+def test_turnoff_reads_the_lowest_point_after_the_fall(monkeypatch, tmp_path):
+    """turnoff's readout on a node wave with a known answer: a dip of -0.2 V 1.3 ns after the
+    fall's start and a deeper one (-0.4 V) before it (the on state's), which must not count;
+    the gate's PWL starts its fall at the drive's high plateau (2.020 ns); a wave without the
+    node's column fails."""
+    import numpy as np
+    monkeypatch.setattr(sd, "OUT", tmp_path)
+    tf = 2e-9 + 20e-12
+
+    def fake_run(deck, folder, name="deck", **kw):
+        assert f"Vg g 0 PWL(0 0.7 {tf:.6g} 0.7 {tf + 1e-9:.6g} 0)" in deck
+        t = np.arange(0, tf + 50.35e-9, 5e-12)
+        x = 0.1 * np.sin(2 * np.pi * t / 250e-12)
+        x[np.argmin(abs(t - 1.0e-9))] = -0.4
+        x[np.argmin(abs(t - (tf + 1.3e-9)))] = -0.2
+        g = np.interp(t, [0, tf, tf + 1e-9], [0.7, 0.7, 0.0])
+        folder.mkdir(parents=True, exist_ok=True)
+        np.savetxt(folder / "wave.txt", np.column_stack([t, x, t, g]))
+        (folder / f"{name}.log").write_text("")
+        return folder / f"{name}.log"
+    monkeypatch.setattr(sd.spice, "run", fake_run)
+    monkeypatch.setattr(sd.spice, "run_cost", lambda text: "cost")
+    rows, low, when = sd.turnoff("tt_0p70_25c", "fine", "1e-9")
+    assert low == pytest.approx(-0.2) and when == pytest.approx(1.3e-9, abs=6e-12)
+    assert rows[5][1] == pytest.approx(-0.2)          # the window 1.25 to 1.5 ns
+    assert rows[0][1] == pytest.approx(-0.1, abs=2e-3)
+
+    def garbled(deck, folder, name="deck", **kw):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "wave.txt").write_text("1e-12\n")
+        (folder / f"{name}.log").write_text("")
+        return folder / f"{name}.log"
+    monkeypatch.setattr(sd.spice, "run", garbled)
+    with pytest.raises(Exception):
+        sd.turnoff("tt_0p70_25c", "fine", "1e-9")

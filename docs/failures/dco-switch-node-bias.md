@@ -97,3 +97,42 @@ some 35 uW at 4 GHz, an estimate), or a coupling under about 0.57 with the on no
 vdd / 2 (a mid-rail supply and a smaller tuning ratio).  Neither is built: each costs more
 range, power or area than the DCO has to spare.  node_min_v stays printed beside node_peak_v
 with the node and code of each minimum.
+
+## A slow turn-off of the switch's gate (a sizing study; not built)
+
+Tried because a switch in weak conduction rectifies: if the gate fell slowly, the node might pass
+through the switch's weak-conduction region while the ring runs and keep its lowest point near
+the settled level.  `python3 sizing/size_dco.py turnoff CORNER CELL FALL_S [PHASE ...]` (new):
+one cell on nodelevel's ideal 250 ps square wave (20 ps edges), the switch on for 2 ns, then its
+gate falling by an ideal linear ramp; a sizing run with an ideal drive, not a bench (2026-12-23,
+17:46 to 17:54 UTC, schematic, nominal devices, 1x wire load).  Lowest point after the fall, mV,
+worst of the start phases run ("high" and "low"):
+
+| corner | cell | 0.02 ns | 0.3 ns | 1 ns | 3 ns | 10 ns | settled low / high |
+|---|---|---|---|---|---|---|---|
+| tt | large (3.26 fF) | -457 | -393 | -314 | -295 | -289 | -30 / 605 |
+| tt | fine | -274 | -258 | -157 | -129 | -120 | -28 / 306 |
+| tt | dsm | -236 | -227 | -137 | -108 | -99 | -28 / 231 |
+| ss | large | -421 | -398 | -334 | -317 | -314 | -34 / 570 |
+| ss | fine | -268 | -181 | -146 | -142 | -134 | -31 / 288 |
+| ss | dsm | -224 | -144 | -113 | -115 | -110 | -32 / 217 |
+| ff | large | -457 | -360 | -273 | -271 | -266 | -30 / 636 |
+| ff | fine | -271 | -157 | -112 | -118 | -112 | -28 / 323 |
+| ff | dsm | -237 | -128 | -117 | -104 | -94 | -28 / 244 |
+
+Why it fails (runs with the gate held at fixed levels): over a band of gate levels, about 125 to
+300 mV (higher for the large cell), the switch pulls the node back to vss during the drive's
+high plateau but cannot follow its 20 ps falling edge, so the node sits below -50 mV even when
+settled there (tt: -285 mV for the large cell at 300 mV, -114 mV for a fine unit at 200 mV,
+-96 mV for the dsm unit at 175 mV).  Every falling gate crosses that band, and a slower fall
+only lets the node settle at the band's worst level.  A two-step fall (held at 75 to 300 mV for
+10 ns) did no better: holds at 75 or 100 mV stay within 50 mV (-26 to -41 mV), but the step
+down to them crosses the band (-88 to -322 mV with a 1 ns step); the closest whole run was
+-73 mV (dsm, ff).  The ideal 20 ps drive edge is harsher than the ring's (the DCO bench's
+-0.312 V at tt against -0.457 V here), but with 40 and 60 ps edges at tt every cell still fails.
+What does stay within 50 mV in the same runs: a fast fall that starts while the ring node is low
+(fine and dsm units -16 to -40 mV at every corner; the large cell -44 mV at tt, -28 mV at ff,
+-71 mV at ss, where it opened before its on-state dip had recovered), the retimed code of the
+section above.  Not run: the DCO bench with a slow driver, 2x wire loads, mismatch, band0 to
+band3's cells, a real driver's fall.  So a slow driver is not built; node_min_v stays outside
+50 mV below vss, and the retimed opening remains the one candidate.

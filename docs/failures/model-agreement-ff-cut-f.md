@@ -41,9 +41,31 @@ loop's own into the model; with the preset now right that placement moves the mo
 nothing, and this disagreement shows.  It is the same kind of disagreement the model shows on
 the block runs alone at every corner (20.7 / 41.6 / 16.6 % on 6e062ba).
 
-Fix: not made in this stage (found by its CI run, at its end).  Next: a block run of the DCO
-with the fine code stepping and the dsm unit toggling as the loop does (the period against the
-applied code while it toggles), and the loop deck's own DCO period at held codes over its first
-100 ns, to find which of them the transistor loop's faster descent comes from; then the model's
-DCO from that block run, and the model's placement at the transistors' word dropped (the model
-from block runs alone).  No bound was eased.
+Cause, found on the next day's runs (2026-12-23, 18:25 to 19:05 UTC; the block-run deck of the
+ff loop bench of that CI run, blocks_verify0, held at band 99 and fine 15 for 250 ns, one
+thread a run, schematic; the mean period over 20 ns windows from 30 ns):
+
+| start of the same deck | 30-50 ns | 70-90 ns | 110-130 ns | 150-170 ns | 230-250 ns |
+|---|---|---|---|---|---|
+| the block runs' start: supply at vdd, ring parked by .ic, switch nodes at their settled levels | 249.980 | 249.983 | 249.982 | 249.984 | 249.984 |
+| the same, switch nodes at 0 V | 249.977 | 249.977 | 249.982 | 249.981 | 249.982 |
+| the loop deck's power-up: all nodes at 0, the supply ramp, the ring enabled at 22 ns | 249.962 | 249.972 | 249.980 | 249.985 | 249.987 |
+| that power-up with the switch nodes' off levels at -30 mV | 249.975 | 249.982 | 249.984 | 249.986 | 249.987 |
+
+The loop's own trace agrees with the third row: the transistor DCO's mean period at level 15.0
+(clk_4g's rising edges in loop_wave.txt, per reference cycle) was 249.949 to 249.964 ps at 52 to
+68 ns, 249.969 to 249.975 at 136 to 176 ns, and 249.981 to 249.986 from 236 ns on, where the
+model's is 249.981.  So the loop deck's power-up from all nodes at 0 leaves the ring 0.02 to
+0.03 ps a period faster than the block runs' start for the first 100 to 200 ns at ff (a sixth of
+that with only the switch nodes at 0 V: the test of the section above), and the step's descent
+falls in that window.  At tt the block runs' start drifts too, by less (249.776 at 30 to 50 ns,
+249.788 from 150 ns; the loop-like power-up 249.752 to 249.787).  Which nodes beside the switch
+nodes settle that slowly is not traced.
+
+Fix (benches/loop.py, deck's settled_start): the loop bench's deck starts its DCO as the block
+runs do: the supply at vdd from t = 0, the ring and phase bus parked by .ic, every switch node
+at its settled level at the preset's codes (blocks.switch_node_ic).  The logic's reset codes
+(BAND 0x40, FINE 16 units) still hold for the first reference cycles, so cells on at reset and
+off at the preset start from 0 V (band6's cells at tt and ss, fine unit 15 at ff).  The result
+is the CI run's (README, this stage).  The model's placement at the transistors' word and
+START_BIAS, figures from the closed loop, are not changed by this fix.  No bound was eased.
