@@ -120,17 +120,21 @@ START_ERROR = 20e-12    # the start's phase error at the detector (feedback late
                         # in (d - T_dco, d].  With START_BIAS and START_MARGIN (below) and the
                         # 24 phases of aim_start, whose top lies up to T_dco/24 = 10.4 ps under
                         # d, the aim needs d of at least START_ERROR - START_BIAS + START_MARGIN
-                        # plus that loss (63.6 / 69.7 / 71.2 ps at ss / tt / ff for the worst
+                        # plus that loss (58.7 / 59.4 / 72.0 ps at ss / tt / ff for the worst
                         # phase) and stays at START_ERROR - START_BIAS while d is at most
-                        # T_dco - T_dco/24 - START_MARGIN + START_ERROR - START_BIAS (172.7 /
-                        # 178.9 / 180.3 ps; above it the aim rises); d is 74 to 164 ps over the
+                        # T_dco - T_dco/24 - START_MARGIN + START_ERROR - START_BIAS (167.9 /
+                        # 168.6 / 181.1 ps; above it the aim rises); d is 74 to 164 ps over the
                         # corners and both wire loads (the divider's design notes, "Delay";
                         # sizing/div16_bounds.py prints the bounds)
-START_BIAS = {"tt": 21.5e-12, "ss": 25.8e-12, "ff": 19.7e-12}
+START_BIAS = {"tt": 31.8e-12, "ss": 32.5e-12, "ff": 19.1e-12}
                         # the transistors' first error less the model's prediction of it, by
-                        # process: +21.6 / +25.9 / +19.8 ps at tt / ss / ff in the CI run on
-                        # ba8b560 and +21.4 / +25.6 / +19.6 in that on 2535326 (both aimed at
-                        # +30 ps: docs/loop.md), +19.7 / +26.9 / +18.9 in the runs on f1518e5;
+                        # process: +31.8 / +32.5 / +19.1 ps at tt / ss / ff in the CI run on
+                        # 493699f (the DCO started as the block runs start it; with 21.5 /
+                        # 25.8 / 19.7 its first errors were 30.3 / 26.7 / 19.4 ps), +27.2 /
+                        # +27.0 / +18.9 in that on b4bb965 (25.7 / 27.0 / 18.9 ps), +21.6 /
+                        # +25.9 / +19.8 in the CI run on ba8b560 and +21.4 / +25.6 / +19.6 in
+                        # that on 2535326 (both aimed at +30 ps: docs/loop.md); a figure of the
+                        # closed loop, used only to aim the bench's reference shift;
                         # the aim is the model's START_ERROR - START_BIAS, and the model then
                         # starts from the transistors' measured start (start_phase_for)
 START_MARGIN = 60e-12   # the aim keeps this far inside the model's reachable range: near its lower

@@ -208,7 +208,7 @@ model's prediction from block runs alone is the next issue's work.
   filter ahead of it, not part of this IP).
 - div16's delay is kept (docs/div16.md "Delay", sizing/div16_bounds.py,
   docs/failures/div16-without-delay-no-start.md): with the loop started at the lock word and
-  aimed at +20 ps less its start bias, d must lie in about 64 to 72 ps up to 173 to 180 ps
+  aimed at +20 ps less its start bias, d must lie in about 59 to 72 ps up to 168 to 181 ps
   (model); the cell without its delay stage gives 59.9 ps at ff 1x, under the bound; with its
   gate capacitor cut from 44 to 8 fins a side d is 74.5 / 96.0 / 130.2 ps at ff / tt / ss.
   div16_retiming stays in signoff/pending with that reason.

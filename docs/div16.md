@@ -32,7 +32,7 @@ start's phase error at the detector can only lie in (d - T, d], T = 250 ps the D
 ### The bounds that the loop bench's start aim sets
 The loop bench (benches/loop.py aim_start) runs the model's start at 24 phases of the ring,
 T/24 = 10.42 ps apart, takes the lowest and the highest first error they give (lo, hi) and
-aims the model at START_ERROR - START_BIAS: +20 ps less 21.5 / 25.8 / 19.7 ps at tt / ss / ff,
+aims the model at START_ERROR - START_BIAS: +20 ps less 31.8 / 32.5 / 19.1 ps at tt / ss / ff,
 the amount by which the transistors' first error has come out later than the model's.  It
 aims at lo + START_MARGIN instead where that is higher, and stops ("no start in reach") where
 the aim lies above hi - START_MARGIN.  START_MARGIN, 60 ps, keeps the release of the divider's
@@ -59,26 +59,28 @@ deck, 1.2 to 2.1 ps above the characterisation's: 76.5 against 74.5 ps at ff in 
   ripple (346 ps: the start 192 ps late, the lock flag at 306 ns; the failure note "div16: its
   delay exceeded one DCO period at ss with doubled wire loads").
 
-c from a sweep of 480 phases (`python3 sizing/div16_bounds.py`, model, 2026-12-23, on the block
-tables of tests/cases written on e2f2ac0 and the model bench's ff case with doubled loads of
-2026-12-21; c is the same at ff at both loads; no table at 2x at tt and ss, whose c is taken
+c from a sweep of 480 phases (`python3 sizing/div16_bounds.py`, model, 2026-12-23 19:50 UTC, on
+the block tables of tests/cases written 2026-12-23 16:11 to 16:20 UTC (the DCO's cut F) and the
+model bench's ff case with doubled loads of 2026-12-21; c is the same at ff at both loads; no table at 2x at tt and ss, whose c is taken
 from 1x), in ps:
 
 | corner | START_BIAS | c | d at least (g = 0 / g = T/24) | d at most, the aim kept (g = 0 / T/24) |
 |---|---|---|---|---|
-| tt | 21.5 | -0.80 | 59.3 / **69.7** | **178.9** / 189.3 |
-| ss | 25.8 | +1.04 | 53.2 / **63.6** | **172.7** / 183.2 |
-| ff | 19.7 | -0.44 | 60.7 / **71.2** | **180.3** / 190.7 |
+| tt | 31.8 | -0.82 | 49.0 / **59.4** | **168.6** / 179.0 |
+| ss | 32.5 | -0.79 | 48.3 / **58.7** | **167.9** / 178.3 |
+| ff | 19.1 | -0.66 | 61.6 / **72.0** | **181.1** / 191.5 |
 
 A design must take the worst phase (bold): ff at the stated loads, the shortest d, against
-71.2 ps, and ss at doubled loads, the longest, against 172.7 ps, a window 2.43 times wide.
+72.0 ps, and ss at doubled loads, the longest, against 167.9 ps, a window 2.33 times wide
+(the start biases of the CI run on 493699f; with the earlier 21.5 / 25.8 / 19.7 ps the worst
+phases' bounds were 69.7 / 63.6 / 71.2 ps and 178.9 / 172.7 / 180.3 ps, on e2f2ac0's tables).
 The ff loop run below met g = 9.5 ps (reachable -173.0 to 66.5 ps with d = 76.5 ps), with the
 same ring start delay as the ff table (42.54 ps) and the fine preset of 4.000 GHz.
 
 The earlier aim (+30 ps at every corner, no start bias, the same margin) needed d of about 91
 to 220 ps, and the cell of 44 fins a side was sized for it (next sections but one).  Against
 the present bounds its d at ss with doubled loads, 203.0 ps (203.5 ps in the loop's block run
-of 2026-12-20), lies 31 ps above 172.7 ps, where the aim rises by 20 to 31 ps (a start of about
+of 2026-12-20), lies 35 ps above 167.9 ps, where the aim rises by about 25 to 35 ps (a start of about
 +40 to +51 ps on transistors).
 
 ### The sweep for the present aim
@@ -114,9 +116,9 @@ path adds 3.2 times more at ss with doubled loads than at ff with the stated one
 69.2 ps, about 71 in the loop's deck and so no margin to 71.2, with 166.5 ps at ss); larger output inverters add it as gate load with a
 smaller spread, but oE's nfin 16 pair draws 10.25 uW at ff against c8's 6.02.  The gate
 capacitor on an slvt inverter adds 14.6 ps at ff 1x and 27.1 ps at ss 2x (c8 less nopad, 1.9
-times): 8 fins put d 5.3 ps above 71.2 ps at ff (76.5 ps in the loop's block run) and 7 ps
-under 172.7 ps at ss with doubled loads (164.2 ps, about 165.4 in the loop's deck); 12 fins
-would leave 3 ps there.  Against the 44-fin cell the divider draws 0.52 uW less at tt.
+times): 8 fins put d 4.5 ps above 72.0 ps at ff (76.5 ps in the loop's block run) and 3.7 ps
+under 167.9 ps at ss with doubled loads (164.2 ps, about 165.4 in the loop's deck); 12 fins
+would leave none there (bounds of the present start biases).  Against the 44-fin cell the divider draws 0.52 uW less at tt.
 
 ### The sweep for the earlier aim
 That window (91 to 220 ps) was 2.4 times wide; an rvt ripple at nfin 1 spread 2.9 times (ff 1x
@@ -169,7 +171,7 @@ than by the ripple, but (1) a flop on q0 adds a clock load on the phase bus, who
 nodes carry dco_core's dummies for div16's present four fins (the phase-spacing row is
 measured with them); (2) sampled on ck's rising edge, d becomes a flop's delay, about 30 to 80
 ps, under the 71 ps the start's aim needs at ff; (3) sampled on a falling edge, d = T/2 plus a
-flop's delay (about 155 to 210 ps) reaches above the 172.7 ps at which the aim rises at ss, and q4
+flop's delay (about 155 to 210 ps) reaches above the 167.9 ps at which the aim rises at ss, and q4
 must then arrive between two falling edges of ck, 125 to 375 ps after its launching edge less
 the flop's setup and hold, at every corner and load: the ripple must still be sized into a
 window of about 2.6 times, so retiming moves the same sizing problem onto q4, adds a flop and
@@ -333,5 +335,5 @@ of the pulse source (the loop bench has it); fb/fbb duty and skew and the highes
 tt and ff; mismatch of the fb/fbb skew (a skew between fb and fbb moves the detector's offset;
 the bbpd mismatch run keeps the drivers nominal) and of the hold nodes; with the cell of 8
 fins, the loop bench at tt and ss and at any corner with doubled wire loads (ss with doubled
-loads is the nearest to the upper bound, 164.2 ps against 172.7), and the DCO bench's phase
+loads is the nearest to the upper bound, 164.2 ps against 167.9), and the DCO bench's phase
 spacing (div16's load on q0 is unchanged).

@@ -28,17 +28,23 @@ noiseless, so every jitter figure here is deterministic, never random jitter.  R
   the first comparison's error with the reference unshifted and over 24 phases of the ring
   (benches/loop.py aim_start); from cycle 6 on the reference is shifted so that the model's
   error is START_ERROR less START_BIAS, the amount by which the transistors' first error has
-  come out later than the model's in every loop run so far (+21.5 / +25.8 / +19.7 ps at tt /
-  ss / ff: the CI runs on ba8b560 and 2535326, aimed at +30 ps, gave +49.6 to +55.9 ps; a
-  cause not found, named in the failure note).  After the preset start's divider restart the
+  come out later than the model's in every loop run so far (+31.8 / +32.5 / +19.1 ps at tt /
+  ss / ff, from the CI run on 493699f, the first with the DCO started as the block runs start
+  it; +21.5 / +25.8 / +19.7 ps before, from the CI runs on ba8b560 and 2535326, aimed at +30
+  ps, which gave +49.6 to +55.9 ps; a cause not found, named in the failure note; a figure of
+  the closed loop, used only to aim the reference shift).  After the preset start's divider restart the
   first feedback edge comes eight DCO edges after the release plus div16's delay d, so the
   start error can only lie in (d - T_dco, d], and +20 ps is in reach at every corner: the aim
   kept START_MARGIN (60 ps) inside the range that aim_start finds over its 24 ring phases needs
-  d of at least 63.6 / 69.7 / 71.2 ps at ss / tt / ff for the worst phase of that grid, and
-  stays at START_ERROR less START_BIAS while d is at most 172.7 / 178.9 / 180.3 ps (model;
+  d of at least 58.7 / 59.4 / 72.0 ps at ss / tt / ff for the worst phase of that grid, and
+  stays at START_ERROR less START_BIAS while d is at most 167.9 / 168.6 / 181.1 ps (model;
   "div16: the TSPC divide-by-16", section "Delay").
-- The supply ramps from 0 to vdd in 1 ns and the transient starts from all nodes at 0 (uic:
-  docs/failures/loop-operating-point.md).  rst_n rises at 2.5 ns plus two reference cycles (10.5 ns); the logic's reset synchroniser holds it in reset for two more falling edges, so its cycle 0 is the third falling edge after that (benches/loop.py, SYNC_EDGES; the reference has PRE = 4 cycles before cycle 0).
+- The supply is at vdd from t = 0 and the transient (uic) starts the DCO as the block runs
+  that the model's parameters come from start it: the ring and phase bus parked by .ic, every
+  switch node at its settled level at the preset's codes (blocks.switch_node_ic), every other
+  node at 0 (docs/failures/loop-operating-point.md).  From all nodes at 0 with a 1 ns supply
+  ramp, as before, the ring ran 0.02 to 0.03 ps a period fast for its first 100 to 200 ns at ff
+  (docs/failures/model-agreement-ff-cut-f.md).  rst_n rises at 2.5 ns plus two reference cycles (10.5 ns); the logic's reset synchroniser holds it in reset for two more falling edges, so its cycle 0 is the third falling edge after that (benches/loop.py, SYNC_EDGES; the reference has PRE = 4 cycles before cycle 0).
 - The reference is a 250 MHz PWL source with 30 ps edges through 1 kOhm (times rscale) into
   refbuf.  Each logic output reaches its analog node through a dac_bridge with 15 ps edges and
   2 kOhm (times rscale); each logic input carries a 0.5 fF pin load.
