@@ -32,59 +32,64 @@ is drawn on this kit.  The transistor loop runs are noiseless: their jitter is d
 never random jitter; the model's integrated jitter is an estimate from simulated noise sources
 (.noise and the impulse sensitivity function).
 
-The table's run.  The 1x columns are the sign-off run of `.ci/run` on a clean clone of f56649a
-with an empty HOME (2026-12-22 23:48 to 2026-12-23 01:16 UTC), every bench at every corner at the stated
-wire loads (the variant asrota-w1).  The DCO rows' 2x columns are that CI run's DCO bench with
-every wire load doubled at every corner.  The other 2x columns are carried over unchanged from
-the whole sign-off with every wire load doubled (`make signoff-w2`) on a clean clone of 8bf03a3
-(2026-12-21 18:20 to 19:48 UTC, the variant asrota-w2), which was not run again
-(`--carry-2x`); the rows whose bench, logic or flow changed since are marked "2x from the
-earlier bench, not comparable": the loop bench's rows (its start since 16806b7), lock_time (the
-claim windows since e7e5dc8; the model bench at 2x on e7e5dc8 gives 0.876 / 0.968 / 0.712 us,
-docs/failures/model-lock-2x.md), jitter_rms (the worst over the lock word since 0c5da5e), the
-divider's rows (the reset on a pending change), the logic's rows (the reset synchroniser and
-the fc hold), the flow's rows (the constraints and the RTL) and the power rows that hold the
-logic's flow.
+The table's run.  The 1x columns are the sign-off run of `.ci/run` on a clean clone of a94fd10
+with an empty HOME, alone on the machine (2026-12-23 19:45 to 21:09 UTC), every bench at every
+corner at the stated wire loads (the variant asrota-w1).  Every 2x column, the DCO rows'
+included, is carried over unchanged from the whole sign-off with every wire load doubled
+(`make signoff-w2`) on a clean clone of 8bf03a3 (2026-12-21 18:20 to 19:48 UTC, the variant
+asrota-w2), which was not run again on this design (`--carry-2x`); the same CI run's DCO bench
+at 2x, on this design, met every DCO row at every corner and its figures stand in
+docs/datasheet.md's figures table (f_min 3.270 / 3.286 / 3.288 GHz, f_max 4.894 / 4.812 / 4.832
+GHz, band overlap 28.94 / 33.26 / 25.27 %, phase spacing 2.960 / 2.926 / 2.832 ps at tt / ss /
+ff; the table's generator takes the rows' 2x columns from the carried wire-load table alone).
+The rows whose bench, logic or flow changed since 8bf03a3 are marked "2x from the earlier
+bench, not comparable": the loop bench's rows (its start since 16806b7 and again in this
+stage), lock_time (the claim windows since e7e5dc8; the model bench at 2x on e7e5dc8 gives
+0.876 / 0.968 / 0.712 us, docs/failures/model-lock-2x.md), jitter_rms (the worst over the lock
+word since 0c5da5e), the divider's rows (the reset on a pending change), the logic's rows (the
+reset synchroniser and the fc hold), the flow's rows (the constraints and the RTL) and the
+power rows that hold the logic's flow; the DCO's circuit changed too (cut F), so no 2x column
+is of this design.
 The whole datasheet (the benches' figures beyond the rows, the power by block, the area
 estimate, FOM_J, the start-up sequence, standby and the wake, the ratio change's latency) is
 docs/datasheet.md,
-generated from the same two runs; the 2x table with each row's change and margin, and why
-each figure moves, is docs/wire_loads.md.
+generated from the same two runs and the CI run's DCO bench at 2x; the 2x table with each
+row's change and margin, and why each figure moves, is docs/wire_loads.md.
 
 <!-- generated: the rows' table of docs/datasheet.md (benches/datasheet.py); do not edit here -->
 | row | source | limit | tt 1x | ss 1x | ff 1x | tt 2x | ss 2x | ff 2x | state 1x | state 2x |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dco_reaches_low | schematic | at most 3.6 GHz | 3.234 | 3.23 | 3.463 | 3.269 | 3.243 | 3.435 | met | met |
-| dco_reaches_high | schematic | at least 4.4 GHz | 4.882 | 4.982 | 4.839 | 4.873 | 4.549 | 4.833 | met | met |
-| band_overlap | schematic | at least 20 % | 54.78 | 59.84 | 53.58 | 41.85 | 48.27 | 39.31 | met | met |
-| phase_spacing | schematic | at most 4 ps | 3.244 | 3.371 | 3.016 | 3.287 | 3.362 | 3.062 | met | met |
+| dco_reaches_low | schematic | at most 3.6 GHz | 3.258 | 3.203 | 3.32 | 3.269 | 3.243 | 3.435 | met | met |
+| dco_reaches_high | schematic | at least 4.4 GHz | 4.931 | 5.074 | 4.827 | 4.873 | 4.549 | 4.833 | met | met |
+| band_overlap | schematic | at least 20 % | 48.12 | 50.75 | 42.72 | 41.85 | 48.27 | 39.31 | met | met |
+| phase_spacing | schematic | at most 4 ps | 3.059 | 3.209 | 2.874 | 3.287 | 3.362 | 3.062 | met | met |
 | mismatch_seeds | schematic | at least 30 | 30 | 30 | 30 | 30 | 30 | 30 | met | met |
-| ratio_period | schematic | at most 0.5 % | 0.04069 | 0.07497 | 0.03758 | 0.04146 | not run | 0.03818 | met | met; not run, pending (P1); 2x from the earlier bench, not comparable |
+| ratio_period | schematic | at most 0.5 % | 0.04365 | 0.07313 | 0.03753 | 0.04146 | not run | 0.03818 | met | met; not run, pending (P1); 2x from the earlier bench, not comparable |
 | ratio_count | schematic | at least 33 | 33 | 33 | 33 | 33 | not run | 33 | met | met; not run, pending (P2); 2x from the earlier bench, not comparable |
-| ratio_change_phase | schematic | at least 40 % | 49.26 | 48.76 | 49.37 | 48.97 | not run | 49.16 | met | met; not run, pending (P3); 2x from the earlier bench, not comparable |
+| ratio_change_phase | schematic | at least 40 % | 49.25 | 48.77 | 49.39 | 48.97 | not run | 49.16 | met | met; not run, pending (P3); 2x from the earlier bench, not comparable |
 | lock_typical | schematic | at least 1 | 1 | - | - | 1 | - | - | met | met; 2x from the earlier bench, not comparable |
 | lock_corners | schematic | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | met | met; 2x from the earlier bench, not comparable |
-| det_jitter | schematic | at most 8 ps | 3.048 | 2.777 | 1.06 | 2.007 | 3.895 | 2.094 | met | met; 2x from the earlier bench, not comparable |
-| model_agreement | model and schematic | at most 20 % | 4.429 | 6.167 | 6.376 | 38.19 (missed) | 77.4 (missed) | 5.177 | met | met; missed; 2x from the earlier bench, not comparable |
-| power | schematic and flow | at most 12 mW | 0.7561 | - | - | 0.9072 | - | - | met | met; 2x from the earlier bench, not comparable |
-| power_stretch | schematic and flow | at most 8 mW (stretch) | 0.7561 | - | - | 0.9072 | - | - | met (stretch) | met (stretch); 2x from the earlier bench, not comparable |
-| power_analog | schematic | no limit (mW) (stretch) | 0.636 | - | - | 0.6651 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
-| power_logic | flow | no limit (mW) (stretch) | 0.12 | - | - | 0.2421 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch); 2x from the earlier bench, not comparable |
-| lock_time | model | at most 2 us | 0.7 | 0.748 | 0.712 | 1.444 | 2.02 (missed) | 1.272 | met | met; missed; 2x from the earlier bench, not comparable |
-| loop_bandwidth | model | at most 25 MHz | 15.79 | 8.364 | 21.43 | 8.341 | 4.819 | 11.5 | met | met |
-| jitter_rms | model | at most 5 ps | - | 2.261 | - | - | 2.855 | - | met | met; 2x from the earlier bench, not comparable |
-| jitter_stretch | model | at most 3.5 ps (stretch) | - | 2.261 | - | - | 2.855 | - | met (stretch) | met (stretch) |
-| logic_lock | logic | at most 2 us | 1.188 | - | - | 1.568 | - | - | met | met; 2x from the earlier bench, not comparable |
+| det_jitter | schematic | at most 8 ps | 2.209 | 2.347 | 2.065 | 2.007 | 3.895 | 2.094 | met | met; 2x from the earlier bench, not comparable |
+| model_agreement | model and schematic | at most 20 % | 13.93 | 1.994 | 9.81 | 38.19 (missed) | 77.4 (missed) | 5.177 | met | met; missed; 2x from the earlier bench, not comparable |
+| power | schematic and flow | at most 12 mW | 0.5874 | - | - | 0.9072 | - | - | met | met; 2x from the earlier bench, not comparable |
+| power_stretch | schematic and flow | at most 8 mW (stretch) | 0.5874 | - | - | 0.9072 | - | - | met (stretch) | met (stretch); 2x from the earlier bench, not comparable |
+| power_analog | schematic | no limit (mW) (stretch) | 0.4691 | - | - | 0.6651 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
+| power_logic | flow | no limit (mW) (stretch) | 0.1183 | - | - | 0.2421 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch); 2x from the earlier bench, not comparable |
+| lock_time | model | at most 2 us | 0.684 | 0.608 | 0.804 | 1.444 | 2.02 (missed) | 1.272 | met | met; missed; 2x from the earlier bench, not comparable |
+| loop_bandwidth | model | at most 25 MHz | 13.29 | 8.065 | 14.68 | 8.341 | 4.819 | 11.5 | met | met |
+| jitter_rms | model | at most 5 ps | - | 2.514 | - | - | 2.855 | - | met | met; 2x from the earlier bench, not comparable |
+| jitter_stretch | model | at most 3.5 ps (stretch) | - | 2.514 | - | - | 2.855 | - | met (stretch) | met (stretch) |
+| logic_lock | logic | at most 2 us | 1.18 | - | - | 1.568 | - | - | met | met; 2x from the earlier bench, not comparable |
 | logic_offrange | logic | at least 1 | 1 | - | - | 1 | - | - | met | met; 2x from the earlier bench, not comparable |
 | logic_unlock | logic | at least 1 | 1 | - | - | 1 | - | - | met | met; 2x from the earlier bench, not comparable |
 | logic_reset | logic | at most 0 | 0 | - | - | 0 | - | - | met | met; 2x from the earlier bench, not comparable |
 | route_clean | flow | at most 0 | 0 | - | - | 0 | - | - | met | met; 2x from the earlier bench, not comparable |
-| setup_slow | flow | at least 0 ns | 0.1146 | - | - | 0.05919 | - | - | met | met; 2x from the earlier bench, not comparable |
-| hold_slow | flow | at least 0 ns | 0.0465 | - | - | 0.0594 | - | - | met | met; 2x from the earlier bench, not comparable |
-| setup_fast | flow | at least 0 ns | 0.6323 | - | - | 0.7153 | - | - | met | met; 2x from the earlier bench, not comparable |
-| hold_fast | flow | at least 0 ns | 0.02151 | - | - | 0.02694 | - | - | met | met; 2x from the earlier bench, not comparable |
+| setup_slow | flow | at least 0 ns | 0.06408 | - | - | 0.05919 | - | - | met | met; 2x from the earlier bench, not comparable |
+| hold_slow | flow | at least 0 ns | 0.05022 | - | - | 0.0594 | - | - | met | met; 2x from the earlier bench, not comparable |
+| setup_fast | flow | at least 0 ns | 0.6427 | - | - | 0.7153 | - | - | met | met; 2x from the earlier bench, not comparable |
+| hold_fast | flow | at least 0 ns | 0.02437 | - | - | 0.02694 | - | - | met | met; 2x from the earlier bench, not comparable |
 | flow_derate | flow | at least 5 % | 5 | - | - | 5 | - | - | met | met; 2x from the earlier bench, not comparable |
-| logic_area | flow | no limit (um2) (stretch) | 451.4 | - | - | 412 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch); 2x from the earlier bench, not comparable |
+| logic_area | flow | no limit (um2) (stretch) | 458.3 | - | - | 412 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch); 2x from the earlier bench, not comparable |
 <!-- end of the generated table -->
 
 ## Commands
@@ -124,45 +129,69 @@ wires=2 dco --corner C`; the whole doubled-wire run, `make signoff-w2`, is not i
 `signoff/pending`, and fails on SIGNOFF FAIL or ERROR, on a DCO row missed at 2x, or on a
 failed `make test`.
 
-CI's time.  The specification's aim for CI is 30 minutes; the last CI run, on b4bb965 (red on
-one row, This stage below), took 87.7 min of wall time on this machine's 8 cores and 658.3 CPU
-core-minutes (user 655.0 + sys 3.4; `/usr/bin/time -v .ci/run` on a clean clone with HOME
-empty, alone on the machine), within the 120 minutes CI allows, not within the aim, and near
-the 90 minutes above which a run is too near that limit (the green run on f56649a: 87.7 min,
-654.0 core-minutes; the red run on ebc9da7 with cut E's clamps: 101.7 min, 745.6).  The
-longest path is the loop bench's transistor runs, one closed transistor loop a corner, each one
-ngspice run on one core: with its block runs the bench took 75.7 / 77.9 / 66.0 CPU minutes at
-tt / ss / ff (33 CPU s a reference cycle; 45 with the clamps).  The divider bench, niced beside
-it, took 70.6 / 66.9 / 78.0 CPU minutes over 78 to 80 min of wall time.  The spec check took
-4816 s and the faults check after it 422 s.  A 2-core machine would need at least about 330
-minutes for it (658.3 core-minutes over two).  Where the time goes, bench by bench and corner by
-corner: docs/ci_cost.md (generated by `python3 benches/ci_cost.py` from the run folders of the
-CI run on b4bb965); what was done to shorten it: docs/failures/ci-over-time.md.
+CI's time.  The specification's aim for CI is 30 minutes; the last CI run, on a94fd10 (green,
+This stage below), took 83.6 min of wall time on this machine's 8 cores and 630.1 CPU
+core-minutes (user 626.7 + sys 3.4; `/usr/bin/time -v .ci/run` on a clean clone with HOME
+empty, alone on the machine), within the 120 minutes CI allows, not within the aim, and 6.4
+min under the 90 minutes above which a run is too near that limit (the green run on 493699f
+before it: 90.1 min, 684.0 core-minutes, its loop runs longer after a 30 ps start at tt; on
+b4bb965 87.7 min, 658.3).  The longest path is the loop bench's transistor runs, one closed
+transistor loop a corner, each one ngspice run on one core: with its block runs the bench
+took 68.4 / 53.8 / 73.2 CPU minutes at tt / ss / ff (103 / 83 / 103 reference cycles; its
+own cost note, which counts more of its Python, 73.7 / 59.1 / 78.7).  The divider bench, niced
+beside it, took 66.5 / 62.6 / 74.5 CPU minutes over 74 to 78 min of wall time.  The spec check took 4651 s and the faults check after it 336 s.  A 2-core machine would need at
+least about 315 minutes for it (630.1 core-minutes over two).  Where the time goes, bench by
+bench and corner by corner: docs/ci_cost.md (generated by `python3 benches/ci_cost.py` from
+the run folders of the CI run on a94fd10); what was done to shorten it:
+docs/failures/ci-over-time.md.
 
 ## This stage: the DCO's switch nodes, its area and power, supply pushing, and div16's delay
 
-**Not signed off, CI red.**  The CI run on a clean clone of b4bb965 (2026-12-23 13:55 to 15:23
-UTC, empty HOME, alone on the machine: 87.7 min wall, 658.3 CPU core-minutes, user 655.0 + sys
-3.4) ended **SIGNOFF FAIL** on one item: model_agreement at ff_0p735_0c, 28.48 % against at
-most 20 (the transistors took up the start's step in 77.4 ns, the model in 99.4 ns; 19.07 % at
-tt, 2.14 % at ss; docs/failures/model-agreement-ff-cut-f.md).  Every other item was met: spec
-37 of 38 (4816 s), the transistor loop locked and held at every corner (det_jitter 2.228 /
-3.669 / 1.248 ps at tt / ss / ff), every DCO row at every corner at 1x and, in the same CI run,
-at 2x; the divider at every corner (ss's time-step stop in the run on ebc9da7 did not recur;
-its cause was not traced); the model's rows (jitter_rms 2.514 ps at ss, lock_time 0.684 / 0.608
-/ 0.804 us, bandwidth 13.29 / 8.07 / 14.68 MHz, the wake 144 ns at every corner); power 0.5874
-mW at tt; the logic and flow rows (setup_slow +0.0641 ns, hold_fast +0.0244 ns, 458.3 um^2);
-goals open only on the pending divider_first_period (3.7007 ps at ss); faults 3 of 3 (422 s);
-make test passed (953 tests, 2 listed misses).  The results table above and docs/datasheet.md
-are still the CI run's on f56649a (the design before this stage): they were not generated from
-a red run.  With the loop's preset now right (within 0.05 unit), the model's own disagreement
-shows: over its first 20 to 40 cycles after the step the transistor DCO ran 0.3 to 0.4 ps a
-reference cycle faster than the model at the same codes at tt and ff (about 0 at ss), then
-agreed (the CI run's traces, analysis); the switch nodes' start from 0 V was tested at ff and
-explains a sixth of it at most, the rest is not traced; until now the model was placed at a
-word taken from the transistor loop, which carried an offset of the loop's into it.  The
-model's prediction from block runs alone is the next issue's work.
+**CI green, SIGNOFF OPEN; issue's switch-node bound not met.**  The CI run on a clean clone of
+a94fd10 (2026-12-23 19:45 to 21:09 UTC, empty HOME, alone on the machine: 83.6 min wall, 630.1
+CPU core-minutes, user 626.7 + sys 3.4) ended green (exit 0) with **SIGNOFF OPEN**: spec 38 of
+38 items met (4651 s), goals open only on the pending divider_first_period (3.7007 ps at ss
+against 2), faults 3 of 3 caught (336 s), make test passed (955 tests, 2 listed misses), and
+its DCO bench at 2x met every DCO row at every corner.  The transistor loop locked and held at
+every corner (lock flag for good at 293.1 / 213.1 / 293.0 ns; det_jitter 2.209 / 2.347 / 2.065
+ps, noiseless, deterministic), model_agreement 13.93 / 1.99 / 9.81 % at tt / ss / ff (28.48 %
+at ff in the CI run on b4bb965), with start errors of +20.59 / +20.31 / +19.86 ps against the
+20 ps step; the model on the block runs' anchor alone, not placed at the transistors' word,
+took 108.40 / 117.66 / 102.56 ns against the transistors' 103.95 / 124.17 / 92.49 ns (4.3 /
+5.2 / 10.9 %; a figure the bench prints, not the row).  The results table above,
+docs/datasheet.md, docs/wire_loads.md's 1x column and docs/ci_cost.md are generated from that
+run.  What the issue asks and is not met: the DCO's lowest node, -0.312 / -0.325 / -0.308 V at
+1x and -0.329 / -0.313 / -0.306 V at 2x, lies more than 50 mV below vss (below); the whole run
+with every wire load doubled was not made on this design.  The CI run on 493699f before it
+(the loop's new start, the earlier START_BIAS; 2026-12-23 18:12 to 19:42 UTC, alone) was green
+too, SIGNOFF OPEN with spec 38 of 38, but took 90.1 min wall (684.0 CPU core-minutes): its
+start errors came out 30.3 / 26.7 / 19.4 ps, the longer take-up at tt delayed the lock claim
+to 389 ns, and that run was too near the time limit to submit.
 
+- The transistor loop's DCO now starts as the block runs start it (benches/loop.py, deck's
+  settled_start; docs/loop.md "What the run does"; docs/failures/model-agreement-ff-cut-f.md):
+  the supply at vdd from t = 0, the ring and phase bus parked by .ic, every switch node at its
+  settled level at the preset's codes.  The loop deck had powered up from all nodes at 0 with a
+  1 ns supply ramp, and that start left the ring 0.02 to 0.03 ps a period faster than the
+  block runs' start for its first 100 to 200 ns: the block runs' own deck of the ff loop bench,
+  held at band 99 and fine 15 for 250 ns (2026-12-23 18:25 to 19:05 UTC, schematic), gave
+  249.962 ps at 30 to 50 ns from the loop's power-up against 249.980 from the block runs'
+  start, and the loop's own trace 249.949 to 249.964 ps at 52 to 68 ns at level 15.0 where the
+  model has 249.981.  The step's descent fell in that window, so the transistors took it up
+  faster than the model: the CI run on b4bb965's miss at ff (28.48 %).  Which nodes besides the
+  switch nodes settle that slowly is not traced (at tt the block runs' start itself drifts by
+  0.012 ps over its first 150 ns).  With the new start the first errors came out 30.3 / 26.7 /
+  19.4 ps at tt / ss / ff against the 20 ps step in the CI run on 493699f, so START_BIAS, the
+  bench's aim of its reference shift (a figure of the closed loop), was set from that run to
+  31.8 / 32.5 / 19.1 ps, and div16's delay bounds rerun for it (sizing/div16_bounds.py: d of
+  at least 59.4 / 58.7 / 72.0 ps and at most 168.6 / 167.9 / 181.1 ps at tt / ss / ff, model).
+- A slow turn-off of the switches' gates was tried against the switch node's first-cycle dip
+  (`python3 sizing/size_dco.py turnoff`, new: one cell on an ideal ring-like square wave, a
+  sizing run; 2026-12-23 17:46 to 17:54 UTC): no fall time from 0.3 to 10 ns, nor a two-step
+  fall, keeps any cell within 50 mV of vss at any corner (-94 to -334 mV with slow ramps,
+  against -224 to -457 mV with a 20 ps fall); over a band of gate levels of about 125 to 300 mV
+  the node sits below -50 mV even when settled there (docs/failures/dco-switch-node-bias.md).
+  Not built.
 - Switch nodes held by their own switches (cut F; circuits/dco_stage.sp, "Switch nodes held by
   their own switches"; docs/dco.md "Band switch nodes"; docs/failures/dco-switch-node-bias.md,
   docs/failures/loop-clamp-creep-preset.md).  Every switch of the band cells, fine units and
@@ -180,7 +209,7 @@ model's prediction from block runs alone is the next issue's work.
   after the start is about a fiftieth of cut E's (the cell runs), and the loop's preset lies
   within 0.05 unit of the word it settles on.  128 devices fewer in every deck with the ring
   (the loop runs 33 CPU s a reference cycle, against 45 with the clamps).
-- Node voltages (DCO bench, the CI run on b4bb965 at 1x and its DCO bench at 2x, schematic): node_peak_v 0.7235 / 0.6843 / 0.7749 V at tt / ss / ff at 1x and 0.7095 / 0.6738 / 0.7622 V at 2x, 9 to 39 mV
+- Node voltages (DCO bench, the CI run on a94fd10 at 1x and its DCO bench at 2x, schematic; the same to the printed digit in the CI runs on b4bb965 and 493699f): node_peak_v 0.7235 / 0.6843 / 0.7749 V at tt / ss / ff at 1x and 0.7095 / 0.6738 / 0.7622 V at 2x, 9 to 39 mV
   over each corner's vdd (a bus dummy's net or the enable inverter's output): within 50 mV of
   vdd at every corner and wire load.  node_min_v -0.312 / -0.325 / -0.308 V at 1x and -0.329 / -0.313 / -0.306 V at 2x: **not within 50 mV of vss**.  In every
   run it is a band cell's node 54 to 74 ps after its switch opened while its ring node was high:
@@ -196,14 +225,14 @@ model's prediction from block runs alone is the next issue's work.
   bring-up code's cases claimed lock over windows with 20.0 to 22.5 ps of detector error; on
   the tables with 0.1950 fF two remain (21.1 and 20.6 ps, both at ss at the first gear stage),
   listed misses of tests/test_firmware.py (docs/firmware.md, "Results").
-- Power and area: the power bench in the CI run gave 0.4691 mW of analog power at tt (the 0.5 mW target met; 0.636 mW before the stage, 0.4733 mW with cut E), the DCO core 0.3703 mW, and 0.5874 mW in all with the logic's 0.1183 mW.  The area estimate, counted from the netlists by the datasheet
-  (docs/datasheet.md, "Area"): 1138 transistors (10.7 um^2 of fins), 239.5 fF of capacitors (119.8 um^2) and no resistor, 130.4 um^2 of analog, about 589 um^2 with the logic's 458.3 um^2 of the CI run: within the 800 um^2 target (2563 um^2 before the stage).
+- Power and area: the power bench in the CI run on a94fd10 gave 0.4691 mW of analog power at tt (the 0.5 mW target met; 0.636 mW before the stage, 0.4733 mW with cut E), the DCO core 0.3703 mW, and 0.5874 mW in all with the logic's 0.1183 mW.  The area estimate, counted from the netlists by the datasheet
+  (docs/datasheet.md, "Area"): 1138 transistors (10.7 um^2 of fins), 239.5 fF of capacitors (119.8 um^2) and no resistor, 130.4 um^2 of analog, about 589 um^2 with the logic's 458.3 um^2 of the CI run on a94fd10: within the 800 um^2 target (2563 um^2 before the stage).
 - Supply pushing (benches/asrota_bench/supply.py): the DCO bench prints supply_pushing_per_v at
   its lock code at every corner from its own runs at vdd -+ 10 mV, 1.49 / 1.59 / 1.29 per volt in the CI
-  run at 1x; the model bench measures the pushing in its own block runs, takes a white supply
+  run on a94fd10 at 1x; the model bench measures the pushing in its own block runs, takes a white supply
   noise of a stated density through it and the loop's high-pass, and prints jitter_supply_ps
   (1 mV rms over 10 kHz to 125 MHz, a stated budget) and supply_noise_max_nv (the density at
-  which jitter_rms, device and supply noise together, reaches 5 ps): jitter_supply_ps 10.84 / 14.45 / 9.40 ps and supply_noise_max_nv 39.4 / 26.8 / 46.0 nV/sqrt(Hz) at tt / ss / ff in the CI run (model; estimates from the simulated pushing and device noise, the kit's default noise parameters); the datasheet's
+  which jitter_rms, device and supply noise together, reaches 5 ps): jitter_supply_ps 10.84 / 14.45 / 9.40 ps and supply_noise_max_nv 39.4 / 26.8 / 46.0 nV/sqrt(Hz) at tt / ss / ff in the CI run on a94fd10 (model; estimates from the simulated pushing and device noise, the kit's default noise parameters); the datasheet's
   "Supply" section states both.  The DCO needs a quieter supply than 1 mV rms (a regulator or
   filter ahead of it, not part of this IP).
 - div16's delay is kept (docs/div16.md "Delay", sizing/div16_bounds.py,
@@ -221,7 +250,18 @@ model's prediction from block runs alone is the next issue's work.
 ## Verdicts of the last runs
 
 Verdicts, 1x.
-- The CI run on b4bb965 (this stage's last; `.ci/run` on a clean clone, empty HOME, alone,
+- The CI run on a94fd10 (this stage's last; `.ci/run` on a clean clone, empty HOME, alone,
+  2026-12-23 19:45 to 21:09 UTC): green (exit 0, 83.6 min wall, 630.1 CPU core-minutes: user
+  626.7 + sys 3.4); **SIGNOFF OPEN**: spec 38 of 38 items met (4651 s), goals open only on the
+  pending divider_first_period (3.7007 ps at ss), faults 3 of 3 caught (336 s), `make test`
+  passed (955 tests, 2 listed misses), the DCO bench at 2x met every row at every corner.  The
+  table above is this run's.  This stage, above.
+- The CI run on 493699f (a clean clone, empty HOME, alone, 2026-12-23 18:12 to 19:42 UTC): green
+  (exit 0, 90.1 min wall, 684.0 CPU core-minutes: user 680.7 + sys 3.3); SIGNOFF OPEN, spec 38
+  of 38 (5043 s; model_agreement 13.08 / 1.59 / 12.22 %), goals as above, faults 3 of 3 (341 s),
+  `make test` passed (955 tests, 2 listed misses).  Over 90 minutes, so START_BIAS was set from
+  it and the run was made again (a94fd10).
+- The CI run on b4bb965 (`.ci/run` on a clean clone, empty HOME, alone,
   2026-12-23 13:55 to 15:23 UTC): red (exit 1, 87.7 min wall, 658.3 CPU core-minutes: user 655.0
   + sys 3.4); **SIGNOFF FAIL**: spec 37 of 38 items (model_agreement 28.48 % at ff against at
   most 20; 4816 s), goals open only on the pending divider_first_period (3.7007 ps at ss), faults
@@ -239,7 +279,7 @@ Verdicts, 1x.
   goal (3.7163 ps at ss, at most 2), faults 3 of 3 caught (422 s), `make test` passed (904
   tests, 2 listed misses), the DCO bench at 2x met every row at every corner.  The wake: 144 ns
   to the lock at every corner in the model (no trial, no fallback), 36 cycles on the logic
-  bench; the logic 0.1152 mW (flow).  The table above is this run's.
+  bench; the logic 0.1152 mW (flow).
 - The CI run on 90ca9bf (the stage before; `.ci/run` on a clean clone, empty HOME, from 17:59 UTC):
   green (exit 0, 87.3 min wall, 645.7 CPU core-minutes); **SIGNOFF OPEN**: spec 29 of 29
   items met (the 26 rows and the divider bench's three gating rows; 4833 s), goals open only on
@@ -273,7 +313,7 @@ project's `[[spec]]` rows on that bench in signoff/asrota.toml: divider_two_hot
 row; divider_first_period (first_period_error_ps: the first period of a new ratio against
 ratio times T_dco, worst over every change) is a stretch row bounded at 2 ps, with a `[[goal]]`
 of at most 2 ps on its worst corner, which stands in signoff/pending with its figure: 3.7007 ps
-at ss in the CI run on b4bb965 (0.2613 ps at tt, 0.3380 at ff; schematic; the DCO's cut F),
+at ss in the CI runs on b4bb965 and a94fd10 (0.2613 ps at tt, 0.3380 at ff; schematic; the DCO's cut F),
 3.7163 ps in the CI runs on 2551c6d, 90ca9bf and f56649a (0.2037 ps at tt, 0.3058 at ff;
 two_hot_cycles and torn_changes 0 and reset_min_phase_pct 49.27 / 48.89 / 49.40 % at tt / ss /
 ff, the reset on a pending change landing whole at every corner).  benches/divider_goals.py,
@@ -283,28 +323,26 @@ the script that judged them before, is removed.
 
 signoff/pending holds every row not yet met and every part not yet built, each with its
 reason: the divider bench's first-period goal (3.7007 ps at ss against its 2 ps in the CI run
-on b4bb965, above); at 2x, the divider at ss (ratio_period, ratio_count and
+on b4bb965 and a94fd10, above); at 2x, the divider at ss (ratio_period, ratio_count and
 ratio_change_phase gave no figure at ss with every wire load doubled, three attempts
 recorded); div16's retiming (its output delay, a gate capacitor of 8 fins a side, is there
 for the loop bench's start aim alone).  Standby and the start
 from stored codes are built (docs/history.md, the stage before) and left the list.  While any stands there, no release is
 cut.
 
-Open beside the list (not rows): CI is red on b4bb965 on model_agreement at ff (28.48 %,
-This stage, above; docs/failures/model-agreement-ff-cut-f.md), and the next step is the
-model's prediction from block runs alone; the whole run with every wire load doubled (`make
-signoff-w2`) was started on a clean clone of this stage's design (dab6efb) after that CI run,
-at 15:25 UTC, and was stopped at 16:11 UTC unfinished (its loop runs at cycle 64 to 72 of at
-most 140, too late to end within the stage), to write the block tables again: no verdict or
-figure of it is claimed, and docs/wire_loads.md's 2x columns
-are still 8bf03a3's (only the DCO bench ran at 2x, in CI, every row met); the loop
-bench aims its start with START_BIAS, taken from earlier transistor loop runs, and starts and
-places the model from the transistor loop's own first error and settled word
-(benches/loop.py), which the model should not take from the loop it is compared with; the
-DCO's lowest node, -0.31 to -0.33 V in the CI run, is more than 50 mV below vss (a band
-cell's node in the first cycle after its switch opens: no bias removes it,
-docs/failures/dco-switch-node-bias.md; a code retimed to each ring node's low phase, or a
-smaller coupling with the on node at vdd / 2, would, not built); the band overlap at 2x
+Open beside the list (not rows): the DCO's lowest node, -0.31 to -0.33 V in the CI run on
+a94fd10, is more than 50 mV below vss (a band cell's node in the first cycle after its switch
+opens: no bias removes it, nor a slow turn-off of the switch's gate, sizing runs of this
+stage; docs/failures/dco-switch-node-bias.md; a code retimed to each ring node's low phase,
+or a smaller coupling with the on node at vdd / 2, would, not built); the whole run with
+every wire load doubled (`make signoff-w2`) was not made on this stage's design: one started
+on dab6efb was stopped unfinished (2026-12-23 15:25 to 16:11 UTC, no verdict claimed), and
+docs/wire_loads.md's 2x columns are still 8bf03a3's (only the DCO bench ran at 2x, in CI,
+every row met); the loop bench aims its start with START_BIAS, a figure of the transistor
+loop (set from the CI run on 493699f), and starts and places the model from the transistor
+loop's own first error and settled word (benches/loop.py), which the model should not take
+from the loop it is compared with (on the block runs' anchor alone it came within 4.3 / 5.2
+/ 10.9 % of the transistors in the CI run on a94fd10, printed beside the row); the band overlap at 2x
 (25.3 % at ff against 20 %) now has the least margin of the DCO rows; the standby power was
 not measured on cut F (the phase divider's current rising after the park,
 docs/failures/power-standby-phdiv-drift.md); two of the bring-up code's claims at ss over
@@ -369,9 +407,9 @@ failure notes and plots.
   reports; docs/wire_loads_notes.md says why the rows move with the wire loads.
 - docs/runs/wake_start.tt_0p70_25c.txt: the printed log of the transistor wake run
   (`make wake-start`, generated, with a header naming its run), which the datasheet reads.
-- Plots, each from the CI run on f56649a and naming it in its title: docs/plots/dco_tuning.png
+- Plots, each from the CI run on a94fd10 and naming it in its title: docs/plots/dco_tuning.png
   (tuning curves by band at the three corners, the DCO bench's band tables, benches/plot_dco.py),
-  docs/plots/lock_transient.png (the transistor loop at tt with the +19.9 ps start, the lock
+  docs/plots/lock_transient.png (the transistor loop at tt with the +20.6 ps start, the lock
   flag's rise and the ratio change marked, benches/plot_loop.py), docs/plots/model_lock.png (the
   model's lock with band search at tt) and docs/plots/phase_noise.png (phase noise by source at
   ss, at the anchored lock word; an estimate from simulated noise), both `python3 -m

@@ -583,8 +583,8 @@ step in frequency falls faster with the band (as the square of the frequency), s
 at the lock points, not over a corner's band table.
 
 Plot: docs/plots/dco_tuning.png (made by benches/plot_dco.py from the three band tables of the
-DCO bench in the sign-off run of .ci/run on 2535326, 2026-12-20 23:52 UTC, with the present band
-cells (commit d7fa5cf); schematic).
+DCO bench in the sign-off run of .ci/run on a clean clone of a94fd10, 2026-12-23 19:45 UTC,
+the DCO's cut F; schematic).
 
 ## The previous cell at twice the wire loads (history)
 

@@ -123,7 +123,42 @@ steps 0.158 ps at ss (DCO bench of 2026-12-20, docs/dco.md), 2.5 ps a reference 
 
 ## Results
 
-The present design: the loop bench in the sign-off run of .ci/run on a clean clone of faa94e0
+The present design: the loop bench in the sign-off run of .ci/run on a clean clone of a94fd10
+(2026-12-23 19:45 to 21:09 UTC, alone on the machine; the DCO's cut F, the DCO started as the
+block runs start it, START_BIAS of the run on 493699f), schematic, noiseless (the jitter is
+deterministic); the model of the same start beside it, placed at the transistors' settled
+word (the model's figures are the model's, never the transistors').  Lock codes (band, fine)
+51, 22 / 19, 22 / 99, 15 at tt / ss / ff and div16's delay 97.7 / 131.4 / 76.6 ps (the
+bench's own block runs); the table below is made from the run's logs:
+
+| figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c |
+|---|---|---|---|
+| locked (lock_typical, lock_corners) | 1 | 1 | 1 |
+| jitter_pp_ps (det_jitter), deterministic | 2.209 | 2.347 | 2.065 |
+| settle_error_pct (model_agreement) | 13.93 | 1.99 | 9.81 |
+| settle_transistor_ns | 103.95 | 124.17 | 92.49 |
+| settle_model_ns (placed at the transistors' word) | 118.44 | 121.69 | 101.57 |
+| settle_model_block_ns (the block runs' anchor alone) | 108.40 | 117.66 | 102.56 |
+| start_error_ps (aimed at +20) | +20.59 | +20.31 | +19.86 |
+| preset_error_units | +0.0313 | +0.0076 | -0.0076 |
+| model_word_offset_units | -0.0318 | -0.0093 | +0.0066 |
+| limit cycle, transistors | 5 | 4 | 4 |
+| limit cycle, model | 6 | 9 | 6 |
+| lock_ns (from the enable write) | 266.0 | 186.1 | 266.0 |
+| loop_cycles | 103 | 83 | 103 |
+| hold_error_pp_ps, last 32 cycles | 1.88 | 2.39 | 1.87 |
+| fab_ratio_before / after | 2.999 / 24.001 | 3.001 / 24.002 | 3.000 / 24.000 |
+| whole bench (cost note) | 20 ngspice runs, 152550 time points, 566412 iterations, 12 rejected, 73.7 CPU min | 22 ngspice runs, 146850 time points, 504305 iterations, 12 rejected, 59.1 CPU min | 20 ngspice runs, 151634 time points, 605408 iterations, 16 rejected, 78.7 CPU min |
+
+model_agreement is met at every corner, and the model on the block runs' anchor alone (not
+placed at the transistors' word) comes within 4.3 / 5.2 / 10.9 % of the transistors.  In the
+CI run on b4bb965, the loop deck powered up from all nodes at 0, the row was 19.07 / 2.14 /
+28.48 % (docs/failures/model-agreement-ff-cut-f.md).  The sections below are earlier designs'
+runs (history).
+
+### Earlier runs
+
+The design of faa94e0: the loop bench in the sign-off run of .ci/run on a clean clone of faa94e0
 (2026-12-22 10:58 to 12:24 UTC; the start at the lock word and the tracking gains with a 20 ps
 phase error, the claim windows of the logic), schematic, noiseless (the jitter is
 deterministic); the model of the same start beside it, placed at the transistors' settled word
@@ -250,8 +285,8 @@ locked 1 / 0 / 1, jitter 5.06 / 8.37 / 2.59 ps, settling error 15.8 / 184223 / 3
 (docs/failures/loop-start-error-wrap.md, loop-time-step-anchor.md); earlier still the logic
 ran without its reset (docs/failures/loop-logic-never-reset.md).
 
-![lock transient](plots/lock_transient.png) (tt, the loop bench in the CI run on faa94e0,
-2026-12-22; schematic, noiseless; the +19.9 ps start, the lock flag's last rise and the ratio
+![lock transient](plots/lock_transient.png) (tt, the loop bench in the CI run on a94fd10,
+2026-12-23; schematic, noiseless; the +20.6 ps start, the lock flag's last rise and the ratio
 change marked; made by benches/plot_loop.py)
 ## Standby and wake on transistors
 

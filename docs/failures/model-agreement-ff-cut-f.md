@@ -66,6 +66,10 @@ Fix (benches/loop.py, deck's settled_start): the loop bench's deck starts its DC
 runs do: the supply at vdd from t = 0, the ring and phase bus parked by .ic, every switch node
 at its settled level at the preset's codes (blocks.switch_node_ic).  The logic's reset codes
 (BAND 0x40, FINE 16 units) still hold for the first reference cycles, so cells on at reset and
-off at the preset start from 0 V (band6's cells at tt and ss, fine unit 15 at ff).  The result
-is the CI run's (README, this stage).  The model's placement at the transistors' word and
+off at the preset start from 0 V (band6's cells at tt and ss, fine unit 15 at ff).  The result:
+in the CI run on 493699f model_agreement 13.08 / 1.59 / 12.22 % at tt / ss / ff, but with first
+errors of 30.3 / 26.7 / 19.4 ps (the start moved the transistors' start bias), so START_BIAS
+was set from that run; in the CI run on a94fd10 (2026-12-23 19:45 to 21:09 UTC, clean clone,
+alone) first errors +20.59 / +20.31 / +19.86 ps and model_agreement 13.93 / 1.99 / 9.81 %, the
+model on the block runs' anchor alone within 4.3 / 5.2 / 10.9 % of the transistors.  The model's placement at the transistors' word and
 START_BIAS, figures from the closed loop, are not changed by this fix.  No bound was eased.
