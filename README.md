@@ -338,7 +338,14 @@ or a smaller coupling with the on node at vdd / 2, would, not built); the whole 
 every wire load doubled (`make signoff-w2`) was not made on this stage's design: one started
 on dab6efb was stopped unfinished (2026-12-23 15:25 to 16:11 UTC, no verdict claimed), and
 docs/wire_loads.md's 2x columns are still 8bf03a3's (only the DCO bench ran at 2x, in CI,
-every row met); the loop bench aims its start with START_BIAS, a figure of the transistor
+every row met).  Beside it, on clean clones of 2e9868a (this design), the model bench at 2x
+(`make model-w2 CORNER=...`, the three corners side by side, 2026-12-23 21:35 to 21:42 UTC,
+6.5 to 6.8 min wall and 12.0 to 12.7 CPU minutes each; model on 2x block runs): lock_time
+0.752 / 0.868 / 0.812 us, loop_bandwidth 7.59 / 4.38 / 10.96 MHz, jitter_rms 3.896 ps at ss
+(an estimate; within 5, over the 3.5 ps stretch), model_wake_lock 144 / **208** / 144 ns (ss
+missed against at most 178, as on 6e062ba), wake trials and fallbacks 0; and the transistor
+loop at 2x at the three corners (`make loop-w2`) was started at 21:15 and stopped at 21:35 at
+cycle 16 of its run, since it could not end within the stage (no figure); the loop bench aims its start with START_BIAS, a figure of the transistor
 loop (set from the CI run on 493699f), and starts and places the model from the transistor
 loop's own first error and settled word (benches/loop.py), which the model should not take
 from the loop it is compared with (on the block runs' anchor alone it came within 4.3 / 5.2
