@@ -63,6 +63,7 @@ from __future__ import annotations
 import csv
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -202,6 +203,23 @@ REL = 0x8000            # a write's cycle field with bit 15 set: timed from the 
                         # (benches/cosim/asrota_cosim.sv)
 FC_RATIO3, FC_RATIO24 = 0x05, 0x38
 
+# The run from the resets (the second transistor run of bench loop; the configuration's row
+# det_jitter_resets): the step run's deck, start (the same reference shift and ring start) and
+# wire loads, but a user's preset start at the IP's resets: the band of this corner's lock code
+# written to BAND, then CTRL (enable, preset), and nothing else before the loop closes, so the
+# filter starts at GAINACQ's acquisition gains and the gear, LOCKCLAIM, LOCKWIN and the FINE
+# preset (16.0 units) are the resets'.  Ratio 24 is written RESETS_RATIO_AFTER_LOCK edges after
+# the flag rose, and the run stops RESETS_STOP_AFTER_LOCK cycles after the rise: its last 16
+# cycles, the jitter window, begin 2 cycles after the rise and hold the change, with 10 cycles
+# (six clk_fab periods at ratio 24) after the write as in the step run.  So the window judges
+# the output from the flag's first cycles on, where a flag raised before the loop's gains came
+# down would show.
+RESETS_RATIO_AFTER_LOCK = 8
+RESETS_STOP_AFTER_LOCK = 18
+RESETS_HOLD = 16        # reset_locked: the flag high, the error within +-20 ps, over these
+                        # last cycles (the run holds the flag 18 cycles)
+RESETS_CYCLES_MAX = 140 # a run whose flag never rises stops here
+
 DOUT = (["en_dco", "div_rstb"] + [f"band{k}" for k in range(6, -1, -1)]
         + [f"fine{i}" for i in range(31, -1, -1)] + ["dsm"] + [f"fc{k}" for k in range(5, -1, -1)]
         + ["fc_req", "locked", "lol", "ovf"])
@@ -230,6 +248,17 @@ def register_writes(band: int, fine_word: int) -> list[tuple[int, int, int]]:
     return writes
 
 
+def register_writes_resets(band: int) -> list[tuple[int, int, int]]:
+    """The writes of the run from the resets (a user's preset start): the BAND preset and
+    CTRL (enable, preset) alone, then ratio 24 timed from the lock flag's rise (cycle REL +
+    RESETS_RATIO_AFTER_LOCK).  No gain, claim-window, lock-window or FINE write: GAIN, GAINACQ,
+    LOCKCLAIM, LOCKWIN and FINE (16.0 units) keep their resets."""
+    if not 0 <= int(band) <= 127:
+        raise ValueError(f"band preset {band} is not a band of 0 to 127")
+    return [(0, A_BAND, int(band)), (ENABLE_CYCLE, A_CTRL, CTRL_ENABLE | CTRL_PRESET),
+            (REL + RESETS_RATIO_AFTER_LOCK, A_RATIO, FC_RATIO24)]
+
+
 def model_writes(writes) -> list[tuple[int, int, int]]:
     """The writes the model runs: those timed by cycle (the model has no phase divider, so the
     ratio write, timed from the lock flag, is left out)."""
@@ -243,9 +272,12 @@ def logic_cycles(t: np.ndarray, ref: np.ndarray, vdd: float) -> np.ndarray:
     return falls[falls > T_RSTN + T_EDGE][SYNC_EDGES:]
 
 
-def regs_hex(band: int, fine_word: int) -> str:
-    """The register writes as benches/cosim/asrota_cosim.sv reads them."""
-    return "".join(f"{c:04X}{a:02X}{d:04X}\n" for c, a, d in register_writes(band, fine_word))
+def regs_hex(band: int, fine_word: int, writes=None) -> str:
+    """The register writes (register_writes(band, fine_word) unless writes are given) as
+    benches/cosim/asrota_cosim.sv reads them."""
+    if writes is None:
+        writes = register_writes(band, fine_word)
+    return "".join(f"{c:04X}{a:02X}{d:04X}\n" for c, a, d in writes)
 
 
 def ref_edges(t_stop: float, start_shift: float = 0.0, start_cycle: int = START_CYCLE) -> np.ndarray:
@@ -413,22 +445,28 @@ def deck(header: str, t_stop: float, start_shift: float = 0.0, *,
     return "\n".join(L) + "\n"
 
 
-def transistor_loop(band: int, fine_word: int, start_shift: float = 0.0) -> dict:
+def transistor_loop(band: int, fine_word: int, start_shift: float = 0.0, *, writes=None,
+                    run_name: str = "loop", stop_after_lock: int = STOP_AFTER_LOCK,
+                    ratio_after_lock: int = RATIO_AFTER_LOCK, cycles_max: int = CYCLES_MAX,
+                    hold: int = HOLD) -> dict:
     """Run the closed loop on transistors from band and the fine preset fine_word (1/256 unit)
-    at this run's corner until STOP_AFTER_LOCK cycles after the lock flag rose (at most
-    CYCLES_MAX) and judge it.  Returns the figures (None where a measure failed) and the
-    per-cycle trace from the first comparison after the loop closed: errors (detector input
-    time error, s), flags, decisions (up) and the loaded fine units."""
+    at this run's corner until stop_after_lock cycles after the lock flag rose (at most
+    cycles_max) and judge it.  The defaults are the step run's (register_writes); the run from
+    the resets gives writes=register_writes_resets(band), fine_word the FINE reset (the DCO's
+    start state) and its own stop, ratio write, cap, hold and run folder (run_name).  Returns
+    the figures (None where a measure failed) and the per-cycle trace from the first
+    comparison after the loop closed: errors (detector input time error, s), flags, decisions
+    (up) and the loaded fine units."""
     corner = spice.corner()
     vdd = corner["vdd"]
     if not COSIM.exists():
         spice.fail(f"{COSIM.relative_to(ROOT)} is missing: run `make cosim` first")
-    folder = spice.run_folder("loop")
-    (folder / "cosim_regs.hex").write_text(regs_hex(band, fine_word))
-    t_max = T_RSTN + (CYCLES_MAX + SYNC_EDGES) * T_REF
+    folder = spice.run_folder(run_name)
+    (folder / "cosim_regs.hex").write_text(regs_hex(band, fine_word, writes))
+    t_max = T_RSTN + (cycles_max + SYNC_EDGES) * T_REF
     start = time.time()
     try:
-        spice.run(deck(spice.header_text(), t_max, start_shift, stop_after_lock=STOP_AFTER_LOCK,
+        spice.run(deck(spice.header_text(), t_max, start_shift, stop_after_lock=stop_after_lock,
                        settled_start=(band, fine_word >> 8)),
                   folder, "loop", needs=["loop_wave.txt"])
         w = spice.read_wrdata(folder / "loop_wave.txt",
@@ -437,12 +475,12 @@ def transistor_loop(band: int, fine_word: int, start_shift: float = 0.0) -> dict
         spice.fail(str(error))
     t = w["time"]
     t_end = float(t[-1])
-    spice.note(f"loop run took {time.time() - start:.0f} s at {corner['name']}; it ended at "
+    spice.note(f"{run_name} run took {time.time() - start:.0f} s at {corner['name']}; it ended at "
                f"{t_end * 1e9:.1f} ns ({'the lock stop' if t_end < t_max - T_REF else 'the cap'})")
     ref_r = m.edges(t, w["ref"], vdd / 2, True)
     fb_r = m.edges(t, w["fb"], vdd / 2, True)
     cyc = logic_cycles(t, w["ref"], vdd)
-    if cyc.size <= ENABLE_CYCLE + RUN_AFTER + HOLD:
+    if cyc.size <= ENABLE_CYCLE + RUN_AFTER + hold:
         spice.fail(f"only {cyc.size} reference cycles after reset")
     # The logic takes the detector's decision on the falling edge after it; the sequencer closes
     # the loop RUN_AFTER falling edges after the one that writes enable: judge every rising
@@ -456,14 +494,14 @@ def transistor_loop(band: int, fine_word: int, start_shift: float = 0.0) -> dict
     ups = lm.levels_at(np.minimum(ref_r + T_REF / 2 - 0.1e-9, t[-1]), t, w["up"], vdd)
     units = np.interp(ref_r - 0.1e-9, t, w["units"])
     fig = {"loop_cycles": int(cyc.size)}
-    fig["locked"], first = lm.lock_verdict(errors, flags, HOLD)
+    fig["locked"], first = lm.lock_verdict(errors, flags, hold)
     t_enable = cyc[ENABLE_CYCLE]
     fig["lock_ns"] = None if first is None else float((ref_r[first] - t_enable) * 1e9)
     finite = np.nonzero(np.isfinite(errors))[0]
     fig["start_error_ps"] = float(errors[finite[0]] * 1e12) if finite.size else None
-    fig["hold_error_pp_ps"] = (float(np.ptp(errors[-HOLD:]) * 1e12)
-                               if np.all(np.isfinite(errors[-HOLD:])) else None)
-    fig["settled_word_units"] = float(np.mean(units[-HOLD:]))
+    fig["hold_error_pp_ps"] = (float(np.ptp(errors[-hold:]) * 1e12)
+                               if np.all(np.isfinite(errors[-hold:])) else None)
+    fig["settled_word_units"] = float(np.mean(units[-hold:]))
     # the fabric ratio either side of the change (written RATIO_AFTER_LOCK edges after the
     # flag's rise): the jitter window must hold the 3 to 24 change
     t1 = ref_r[-1]
@@ -472,8 +510,8 @@ def transistor_loop(band: int, fine_word: int, start_shift: float = 0.0) -> dict
     if first is not None:
         # the falling edge at which the flag rose: the last one before the rise was seen
         lock_edge = int(np.searchsorted(cyc, ref_r[first] - 0.1e-9)) - 1
-    t_change = (cyc[lock_edge + RATIO_AFTER_LOCK] if lock_edge is not None
-                and lock_edge + RATIO_AFTER_LOCK < cyc.size else None)
+    t_change = (cyc[lock_edge + ratio_after_lock] if lock_edge is not None
+                and lock_edge + ratio_after_lock < cyc.size else None)
     fab_r = m.edges(t, w["clk_fab"], vdd / 2, True)
     if t_change is None:
         spice.note("no ratio change: the lock flag did not rise, or rose too late")
@@ -685,13 +723,80 @@ def run_with_model(params, codes: dict) -> int:
                f"{target * 1e12:+.1f} ps (START_ERROR less the start bias of "
                f"{bias * 1e12:.1f} ps): reference shifted by {shift * 1e12:.1f} ps from cycle "
                f"{START_CYCLE} on")
-    res = transistor_loop(band, fine_word, shift)
+    # the step run and the run from the resets side by side, one ngspice run (one thread) each
+    # in a run folder of its own (loop, loop_resets); a failed run stops the bench (spice.fail)
+    # once the other has ended
+    fine_reset = RM.reset_value("FINE", "fine")
+    spice.note(f"run from the resets: BAND {band} and CTRL (enable, preset) written, FINE at "
+               f"its reset {fine_reset / 256:.4f} units, the same reference shift")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        step_run = pool.submit(transistor_loop, band, fine_word, shift)
+        resets_run = pool.submit(transistor_loop, band, fine_reset, shift,
+                                 writes=register_writes_resets(band), run_name="loop_resets",
+                                 stop_after_lock=RESETS_STOP_AFTER_LOCK,
+                                 ratio_after_lock=RESETS_RATIO_AFTER_LOCK,
+                                 cycles_max=RESETS_CYCLES_MAX, hold=RESETS_HOLD)
+        res, res_r = step_run.result(), resets_run.result()
     fig = res["figures"]
     fig.update(model_comparison(params, band, fine_word, res, spice.run_folder("loop")))
-    for name in FIGURES:
+    fig.update(resets_figures(params, band, res_r))
+    for name in FIGURES + RESETS_FIGURES:
         spice.emit(name, fig.get(name))
     spice.cost_note()
     return 0
+
+
+# the run from the resets: its transistor figures (transistor_loop's, named reset_...), the
+# fine word's largest step between two cycles of the jitter window, and the model's run of the
+# same writes
+RESETS_FIGURES = ("reset_locked", "reset_jitter_pp_ps", "reset_lock_ns", "reset_loop_cycles",
+                  "reset_start_error_ps", "reset_hold_error_pp_ps", "reset_fab_ratio_before",
+                  "reset_fab_ratio_after", "reset_word_step_units", "reset_lock_model_ns",
+                  "reset_jitter_model_pp_ps")
+
+
+def word_step_units(units, n: int = JITTER_CYCLES):
+    """The largest change of the loaded fine units between two consecutive cycles of the last
+    n (the proportional kick plus the integral step the filter runs at there, dithered); None
+    for fewer than n + 1 values or a missing one."""
+    u = np.asarray(units, float)
+    if u.size < n + 1 or not np.all(np.isfinite(u[-(n + 1):])):
+        return None
+    return float(np.max(np.abs(np.diff(u[-(n + 1):]))))
+
+
+def resets_figures(params, band: int, res: dict) -> dict:
+    """The figures of the run from the resets: transistor_loop's under the prefix reset_, the
+    word's step in the jitter window (word_step_units), and the model's run of the same writes
+    (the ratio write left out) from a first error of START_ERROR, the step run's aim, with the
+    block runs' parameters (no figure of a transistor loop): the time from the enable write to
+    the model's lock flag (its last rise) and its det_jitter over the 16 cycles that end
+    RESETS_STOP_AFTER_LOCK cycles after that rise (noiseless; None where the flag never rose)."""
+    from model import loop as ml
+    from model.logic_twin import AsrotaLogic
+    t = res["figures"]
+    fig = {f"reset_{k}": t.get(k) for k in ("locked", "jitter_pp_ps", "lock_ns", "loop_cycles",
+                                           "start_error_ps", "hold_error_pp_ps",
+                                           "fab_ratio_before", "fab_ratio_after")}
+    fig["reset_word_step_units"] = word_step_units(res["units"])
+    mw = model_writes(register_writes_resets(band))
+    phase = start_phase_for(params, mw, START_ERROR)
+    tr = ml.simulate(params, AsrotaLogic(), RESETS_CYCLES_MAX + RESETS_STOP_AFTER_LOCK, mw,
+                     np.random.default_rng(1), ref_phase_s=phase, noise=False,
+                     record_edges=True)
+    rise = tr.flag_cycle()
+    fig["reset_lock_model_ns"] = fig["reset_jitter_model_pp_ps"] = None
+    if rise is None or rise == 0 or rise + RESETS_STOP_AFTER_LOCK >= tr.n_cycles:
+        spice.note("model of the run from the resets: its lock flag did not rise in time")
+        return fig
+    fig["reset_lock_model_ns"] = float((rise - ENABLE_CYCLE) * T_REF * 1e9)
+    t1 = float(tr.t_ref_s[rise + RESETS_STOP_AFTER_LOCK])
+    try:
+        fig["reset_jitter_model_pp_ps"] = lm.locked_jitter_pp(
+            tr.edges_s, t1 - JITTER_CYCLES * T_REF, t1, T_DCO) * 1e12
+    except m.MeasureError as why:
+        spice.note(f"model of the run from the resets, jitter window: {why}")
+    return fig
 
 
 def model_comparison(params, band: int, fine_word: int, res: dict, folder: Path) -> dict:

@@ -71,6 +71,41 @@ def test_register_writes_start_at_the_tracking_gains(loop):
         loop.register_writes(48, 0x2001)                     # above 32.0 units
 
 
+def test_register_writes_resets_leave_every_gain_and_window_at_reset(loop):
+    w = loop.register_writes_resets(51)
+    # BAND, then CTRL (enable | preset) on the enable cycle, then ratio 24 at the 8th falling
+    # edge after the flag rose: no GAIN (0x2), GAINACQ (0x9), LOCKCLAIM (0xC), LOCKWIN (0x3)
+    # or FINE (0x5) write
+    assert w == [(0, 0x4, 51), (2, 0x0, 0x5), (0x8008, 0x1, 0x38)]
+    assert not {0x2, 0x3, 0x5, 0x9, 0xC} & {a for _, a, _ in w}
+    assert loop.regs_hex(51, 0, w).splitlines() == ["0000040033", "0002000005", "8008010038"]
+    assert loop.model_writes(w) == w[:2]
+    # the window's 16 cycles begin after the flag's rise and hold the change, 10 cycles
+    # (six clk_fab periods at ratio 24) before the stop, as in the step run
+    assert loop.RESETS_STOP_AFTER_LOCK - loop.JITTER_CYCLES > 0
+    assert loop.RESETS_STOP_AFTER_LOCK - loop.RESETS_RATIO_AFTER_LOCK \
+        == loop.STOP_AFTER_LOCK - loop.RATIO_AFTER_LOCK == 10
+    for bad in (-1, 128):
+        with pytest.raises(ValueError):
+            loop.register_writes_resets(bad)
+
+
+def test_word_step_units_is_the_largest_step_of_the_window(loop):
+    # a word that steps by 0.5 in the window but 3.0 before it: 0.5; the largest either way
+    u = [0.0, 3.0] + [10.0 + 0.5 * (k % 2) for k in range(17)]
+    assert loop.word_step_units(u) == pytest.approx(0.5)
+    u2 = list(u)
+    u2[-5] = 12.0                          # between 10.5 and 10.5: a step of 1.5 each way
+    assert loop.word_step_units(u2) == pytest.approx(1.5)
+    u2[-4] = 9.0                           # then 12.0 to 9.0: 3.0 down, the larger
+    assert loop.word_step_units(u2) == pytest.approx(3.0)
+    assert loop.word_step_units(u2[:-4] + [9.0, 12.0] + u2[-2:]) == pytest.approx(3.0)
+    assert loop.word_step_units(u[-16:]) is None              # 16 values: one step short
+    u3 = list(u)
+    u3[-3] = float("nan")
+    assert loop.word_step_units(u3) is None                   # a missing value
+
+
 def test_loop_deck_stops_after_the_lock(loop):
     d = loop.deck("* header", 500e-9, 12e-12, stop_after_lock=34)
     assert "Block_age 0 lock_age I = v(locked) > {vdd/2} ? 1u : -1m * v(lock_age)" in d
