@@ -541,7 +541,8 @@ def load_sheet(path: Path, corners, rows, rep2) -> dict:
                 stop(f"carried datasheet {label} line {n}: {key} at {c} 2x is {text!r}, not a "
                      "figure")
             extra[(bench, name, c)] = text
-    lost = [f"{b}.{n}" for b, n, *_ in EXTRA if (b, n, corners[0]) not in extra]
+    lost = [f"{b}.{n}" for b, n, *_ in EXTRA
+            if (b, n, corners[0]) not in extra and (b, n) not in EXTRA_AFTER_2X]
     if lost:
         stop(f"carried datasheet {label} has no other figure {', '.join(lost)}: a 2x figure "
              "would be lost")
@@ -703,8 +704,12 @@ def render(corners, rows, rep1, rep2, pending, logs, area, ctx) -> str:
         for load in ("1x", "2x"):
             for c in corners:
                 if load == "2x" and carried(bench, c):
-                    cells.append(NOT_RUN_AGAIN if bench == "dco" and c in sheet["standin"]
-                                 else sheet["extra"][(bench, name, c)])
+                    if bench == "dco" and c in sheet["standin"]:
+                        cells.append(NOT_RUN_AGAIN)
+                    elif (bench, name) in EXTRA_AFTER_2X:
+                        cells.append(sheet["extra"].get((bench, name, c), wlt.NOT_RUN))
+                    else:
+                        cells.append(sheet["extra"][(bench, name, c)])
                     continue
                 fig = logs[load].get((bench, c))
                 cells.append("-" if fig is None else _fmt(fig.get(name)))
@@ -916,7 +921,15 @@ EXTRA = (
     ("model", "dco_l1mhz_dbc", "model (estimate from .noise)", "DCO phase noise at 1 MHz (dBc/Hz)"),
     ("model", "lock_band", "schematic", "lock band"),
     ("loop", "jitter_pp_ps", "schematic, noiseless", "deterministic jitter p-p (ps)"),
+    ("loop", "reset_jitter_pp_ps", "schematic, noiseless",
+     "deterministic jitter p-p, the run from the register resets (ps; det_jitter_resets)"),
+    ("loop", "reset_lock_ns", "schematic", "lock flag after enable, the run from the register "
+     "resets (ns)"),
 )
+# Figures of EXTRA that the benches print since the carried 2x run was made (the loop bench's run
+# from the register resets): a carried sheet may lack them, and their carried 2x cells are then
+# wlt.NOT_RUN; any other figure that a carried sheet lacks stops the script.
+EXTRA_AFTER_2X = {("loop", "reset_jitter_pp_ps"), ("loop", "reset_lock_ns")}
 
 
 def build(report1, report2, run_1x, run_2x, command, limits=wlt.LIMITS, pending=wlt.PENDING,

@@ -12,10 +12,11 @@
 /* Edges from a write of CTRL.enable or CTRL.restart until the start has left its load (the
  * register map's start-up table: load at +1, divider released at +2); a bound, with room. */
 #define START_BOUND 8u
-/* Lock windows over which STATUS.locked must hold before lock is claimed: the flag rises after
- * two good claim windows, and the phase may still settle after it (docs/firmware.md).  The
- * reads of the flag's first claim window (LOCKCLAIM.W) are not counted: the gear's first
- * step at the claim halves the acquisition limit cycle only then. */
+/* Lock windows over which STATUS.locked must hold, read high with ovf low on every read from
+ * its first high read, before lock is claimed.  The flag is the logic's claim (two good claim
+ * windows) with the gear at its end, the filter at the tracking gains (register map, "Lock
+ * detection"); the claim is the firmware's own check that it stands, over two lock windows
+ * (docs/firmware.md, "The lock claim"). */
 #define CLAIM_WINDOWS 2u
 /* CTRL for a restart with the loop enabled (a band search: preset and open loop low) */
 #define CTRL_RESTART ((uint16_t)(ASROTA_CTRL_ENABLE_MASK | ASROTA_CTRL_RESTART_MASK))
@@ -166,13 +167,13 @@ static asrota_status wait_start(asrota_dev *d)
     return ASROTA_ERR_NO_LOCK;
 }
 
-/* Poll STATUS at most `bound` times: ASROTA_OK once `locked` held for a claim window and then
- * for CLAIM_WINDOWS lock windows with ovf low, ASROTA_ERR_CAL at ovf, ASROTA_ERR_NO_LOCK at
- * the bound. */
+/* Poll STATUS at most `bound` times: ASROTA_OK once `locked` read high on CLAIM_WINDOWS lock
+ * windows of reads in a row (counted from its first high read, again from the next one after
+ * a low read), ASROTA_ERR_CAL at ovf, ASROTA_ERR_NO_LOCK at the bound. */
 static asrota_status wait_lock(asrota_dev *d, uint32_t bound, asrota_lock_report *rep,
                                uint32_t *retries)
 {
-    uint32_t i, held = 0u, skip = d->claim_window;
+    uint32_t i, held = 0u;
     *retries = 0u;
     for (i = 0u; i < bound; i++) {
         uint16_t r;
@@ -188,18 +189,13 @@ static asrota_status wait_lock(asrota_dev *d, uint32_t bound, asrota_lock_report
             return ASROTA_ERR_CAL;
         }
         if (st_bit(d, ASROTA_STATUS_LOCKED_MASK)) {
-            if (skip > 0u) {
-                skip--;
-            } else {
-                held++;
-            }
+            held++;
             if (held >= CLAIM_WINDOWS * (uint32_t)d->lock_window) {
                 rep->claim_reads = held;
                 return ASROTA_OK;
             }
         } else {
             held = 0u;
-            skip = d->claim_window;
         }
     }
     return ASROTA_ERR_NO_LOCK;

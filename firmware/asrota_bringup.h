@@ -53,7 +53,8 @@ typedef struct {
     uint32_t accesses;           /* accesses made through this device so far */
     uint16_t status;             /* the last STATUS read */
     uint16_t lock_window;        /* LOCKWIN.W in reference cycles (0 read as 256) */
-    uint16_t claim_window;       /* LOCKCLAIM.W in reference cycles (0 read as 256) */
+    uint16_t claim_window;       /* LOCKCLAIM.W in reference cycles (0 read as 256): the
+                                    wake's bound */
 } asrota_dev;
 
 /* Bounds and choices of a start. */
@@ -67,12 +68,11 @@ typedef struct {
 /* What a start found.  Counts in accesses. */
 typedef struct {
     uint32_t locked;             /* 1: lock claimed: STATUS.locked read high, ovf low, on
-                                    every read of a claim window and then of two lock
-                                    windows (LOCKCLAIM.W + 2 LOCKWIN.W reads) */
+                                    every read of two lock windows (2 LOCKWIN.W reads in a
+                                    row, from the flag's first high read) */
     uint32_t lock_at;            /* access count at the claim (0 without one) */
     uint32_t lock_accesses;      /* accesses from the enable (or restart) write to the claim */
-    uint32_t claim_reads;        /* STATUS reads with locked high the claim rests on (after
-                                    the claim window's, which are not counted) */
+    uint32_t claim_reads;        /* STATUS reads with locked high the claim rests on */
     uint32_t restarts;           /* CTRL.restart writes made */
     uint32_t retries;            /* the logic's retries (STATUS.retries) summed over the starts */
     uint32_t searched;           /* 1: STATUS.state showed the band search in the last start */
@@ -167,14 +167,14 @@ asrota_status asrota_standby(asrota_dev *dev);
 
 /* Wake from standby: STATUS read (ASROTA_ERR_STANDBY, with no write, when STATUS.standby is
  * 0), LOCKWIN.W and LOCKCLAIM.W read, CTRL written with standby clear and its other bits
- * kept; then STATUS polled for the lock claim as after a start (the flag over a claim window,
- * then over CLAIM_WINDOWS lock windows with ovf low), at most 8 + ASROTA_WAKE_CLAIMS
- * LOCKCLAIM.W + cfg->lock_wait reads: the wake's path to the running loop (8, with room), the
- * claim windows the logic gives the stored point, then a fallback's band search and its lock
- * within a start's lock wait.  *fell_back: STATUS.fallback at the end (1: the stored point did
- * not lock and the logic fell back to a band search, which locked when ASROTA_OK).  The report
- * as a start's (rep->searched: the band search seen in STATUS.state; rep->restarts 0: no
- * CTRL.restart is written).  ASROTA_OK with the lock claimed; else ASROTA_ERR_CAL (ovf) or
+ * kept; then STATUS polled for the lock claim as after a start (the flag read high over two
+ * lock windows with ovf low), at most 8 + ASROTA_WAKE_CLAIMS LOCKCLAIM.W + cfg->lock_wait
+ * reads: the wake's path to the running loop (8, with room), the claim windows the logic's
+ * watch gives the stored point to claim, then a fallback's band search and its lock (or the
+ * stored point's gear and lock windows) within a start's lock wait.  *fell_back:
+ * STATUS.fallback at the end (1: the stored point did not lock and the logic fell back to a
+ * band search, which locked when ASROTA_OK).  The report as a start's (rep->searched: the
+ * band search seen in STATUS.state; rep->restarts 0: no CTRL.restart is written).  ASROTA_OK with the lock claimed; else ASROTA_ERR_CAL (ovf) or
  * ASROTA_ERR_NO_LOCK with the DCO stopped (CTRL = 0).  cfg NULL: the defaults; fell_back and
  * rep must not be NULL. */
 asrota_status asrota_wake(asrota_dev *dev, const asrota_config *cfg, asrota_lock_report *rep,

@@ -32,10 +32,8 @@ STEPS = (0.03, -0.03)
 WAKE_CASES = (9, 10, 11, 12)          # tests/test_firmware.py's wake cases
 STANDBY_CALLS = 30                    # asrota_standby calls that keep a standby
 # tests/test_firmware.py's listed misses among these rows (WAKE_MISSES, STEP_MISSES): (corner,
-# case); on the block tables of 2026-12-23 12:41 UTC two claims at ss over windows with more
-# than 20 ps of detector error (the wake at ss with case 9 was one on the tables of 2026-12-22)
-LISTED: set[tuple[str, str]] = {("ss_0p665_100c", "wake at the stored point, case 12"),
-                                ("ss_0p665_100c", "frequency step -3 %")}
+# case); none
+LISTED: set[tuple[str, str]] = set()
 
 
 def seed_of(corner, case):

@@ -234,7 +234,7 @@ class LatchingPlant(loop.Plant):
 
 
 REC = ("kind", "addr", "data", "en_dco", "div_rstb", "band", "word", "fc", "fc_req", "locked",
-       "lol", "ovf", "state", "fallback", "offset_s", "period_s")
+       "lol", "ovf", "state", "fallback", "claimed", "offset_s", "period_s")
 
 
 class Shim:
@@ -246,8 +246,10 @@ class Shim:
     dead_starts   starts of the ring that latch (LatchingPlant)
 
     rec[name] per access (REC): the access (kind "r"/"w", addr, data read or written) and the
-    logic's outputs after its edge (word: the fine word; fallback: STATUS.fallback), the
-    plant's period offset and DCO period in force after it.  Access i (0-based) is the plant's reference cycle i and the C code's access i + 1."""
+    logic's outputs after its edge (word: the fine word; fallback: STATUS.fallback; claimed:
+    the twin's claim, lock_detect's `claimed`, which no register shows: STATUS.locked is the
+    claim with the gear at its end), the plant's period offset and DCO period in force after
+    it.  Access i (0-based) is the plant's reference cycle i and the C code's access i + 1."""
 
     def __init__(self, params, *, seed: int = 1, n_cycles: int = 12000, dead_starts: int = 0,
                  noise=True, lib=None):
@@ -297,7 +299,7 @@ class Shim:
                         ("div_rstb", out.div_rstb), ("band", out.band), ("word", out.word),
                         ("fc", out.fc), ("fc_req", out.fc_req), ("locked", out.locked),
                         ("lol", out.lol), ("ovf", out.ovf), ("state", out.state),
-                        ("fallback", self.logic.fbk),
+                        ("fallback", self.logic.fbk), ("claimed", self.logic.claimed),
                         ("offset_s", self.plant.period_offset_s),
                         ("period_s", self.plant.period)):
             r[name].append(v)
@@ -404,24 +406,25 @@ def reaches_target(p, offset_s: float = 0.0, t=T_TARGET) -> bool:
 
 def check_lock(shim: Shim, rc: int, rep: dict, since: int = 0, search: bool = True) -> None:
     """A lock claimed only where the twin is locked: rc OK and rep locked; the claim resting on
-    CLAIM_WINDOWS lock windows of reads (those after the flag's first claim window, which
-    the C code does not count); the twin's `locked` high (and ovf low) at every STATUS
-    read of that span (before rep lock_at) and to the end of the record; the detector's input
-    error within +-LOCK_ERR_S over that span; the band search seen in the twin's state since access
-    `since`, and reported (search False: neither); the band reported the twin's, and one whose
-    fine range reaches 4.0 GHz with the plant's period offset."""
+    CLAIM_WINDOWS lock windows of reads from the flag's rise (the twin's `locked` low at the
+    read before them, high with ovf low at every read of that span, before rep lock_at, and
+    to the end of the record); the detector's input error within +-LOCK_ERR_S over that
+    span; the band search seen in the twin's state since access `since`, and reported (search
+    False: neither); the band reported the twin's, and one whose fine range reaches 4.0 GHz
+    with the plant's period offset."""
     _expect(rc == OK, f"rc {rc}, not OK")
     _expect(rep["locked"] == 1, "no lock claimed")
     at, w = rep["lock_at"], CLAIM_WINDOWS * int(shim.dev.lock_window)
-    cw = int(shim.dev.claim_window)
     _expect(rep["claim_reads"] == w, f"the claim rests on {rep['claim_reads']} reads, not {w}")
-    _expect(since + cw + w <= at <= shim.n,
-            f"claim at access {at} outside {since + cw + w}..{shim.n}")
+    _expect(since + w + 2 <= at <= shim.n,
+            f"claim at access {at} outside {since + w + 2}..{shim.n}")
     locked, ovf = shim.col("locked"), shim.col("ovf")
     # the read at C access j (1-based) returns the logic after access j - 1's edge
-    win = slice(at - cw - w - 1, at - 1)
+    win = slice(at - w - 1, at - 1)
     _expect(np.all(locked[win] == 1) and np.all(ovf[win] == 0),
-            f"claim at access {at}: the twin was not locked over the {cw} + {w} reads before it")
+            f"claim at access {at}: the twin was not locked over the {w} reads before it")
+    _expect(locked[at - w - 2] == 0,
+            f"claim at access {at}: the flag read high before the {w} reads the claim rests on")
     _expect(np.all(locked[at - 1:] == 1), "the twin lost lock after the claim")
     err = shim.plant.errs[at - w - 1:at - 1]
     _expect(np.all(np.isfinite(err)) and np.max(np.abs(err)) <= LOCK_ERR_S,
@@ -634,9 +637,10 @@ def check_wake(shim: Shim, rc: int, rep: dict, fb: int, since: int, ctrl_before:
     edge after it (STANDBY -> RELEASE, START 2 edges, ALIGN, RUN, the divider restarted with
     the ring running, no LOAD).  fallback False: the lock claimed by the checks of a lock with
     no band search (check_lock, search False), at the stored band, lol 0 and STATUS.fallback 0
-    throughout, fell_back 0, the flag up within WAKE_CLAIMS claim windows of the loop's
-    closing.  fallback True: STATUS.fallback 1 from the fallback edge on and reported, the
-    fallback a LOAD from RUN (no lock flag before it), at most WAKE_CLAIMS claim windows and
+    throughout, fell_back 0, the twin's claim (`claimed`, which ends the logic's watch) up
+    within WAKE_CLAIMS claim windows of the loop's closing and the flag not before it.
+    fallback True: STATUS.fallback 1 from the fallback edge on and reported, the fallback a
+    LOAD from RUN (no claim and no lock flag before it), at most WAKE_CLAIMS claim windows and
     one edge after the loop closed, then a band search and the checks of a lock (check_lock:
     the band reaching 4.0 GHz with the plant's offset).  Returns the wake's edge (row)."""
     _expect(rc == OK, f"rc {rc}, not OK")
@@ -658,16 +662,18 @@ def check_wake(shim: Shim, rc: int, rep: dict, fb: int, since: int, ctrl_before:
     cw = int(shim.dev.claim_window)
     run0 = e + 4                                   # the first RUN row: the loop closed
     locked, fbk, lol = shim.col("locked"), shim.col("fallback"), shim.col("lol")
+    claimed = shim.col("claimed")
     if not fallback:
         _expect(fb == 0, f"fell_back {fb}, not 0")
         check_lock(shim, OK, rep, since=w, search=False)
         _expect(not np.any(st[e:] == logic_twin.S_LOAD), "a LOAD after the wake")
         _expect(np.all(fbk[w:] == 0) and np.all(lol[w:] == 0),
                 "STATUS.fallback or lol high after the wake")
-        rise = int(np.argmax(locked[e:] == 1)) + e
-        _expect(locked[rise] == 1 and rise - run0 <= rm.WAKE_CLAIMS * cw,
-                f"the flag rose {rise - run0} edges after the loop closed, over "
+        claim = int(np.argmax(claimed[e:] == 1)) + e
+        _expect(claimed[claim] == 1 and claim - run0 <= rm.WAKE_CLAIMS * cw,
+                f"the twin claimed {claim - run0} edges after the loop closed, over "
                 f"{rm.WAKE_CLAIMS} claim windows")
+        _expect(not np.any(locked[e:claim] == 1), "the flag up before the twin's claim")
         _expect(rep["band"] == stored[0], f"locked at band {rep['band']}, stored {stored[0]}")
         return e
     _expect(fb == 1, f"fell_back {fb}, not 1")
@@ -675,7 +681,7 @@ def check_wake(shim: Shim, rc: int, rep: dict, fb: int, since: int, ctrl_before:
     _expect(loads.size > 0, "no fallback (no LOAD after the wake)")
     f = int(loads[0]) + e
     _expect(st[f - 1] == logic_twin.S_RUN and np.all(locked[e:f] == 0)
-            and f - run0 <= rm.WAKE_CLAIMS * cw + 1,
+            and np.all(claimed[e:f] == 0) and f - run0 <= rm.WAKE_CLAIMS * cw + 1,
             f"the fallback at row {f}, {f - run0} edges after the loop closed: not from RUN "
             f"unlocked within {rm.WAKE_CLAIMS} claim windows")
     _expect(np.all(fbk[f:] == 1) and np.all(fbk[w:f] == 0),

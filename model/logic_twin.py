@@ -46,7 +46,8 @@ Low-Power Heterogeneous Multiprocessor Systems-on-Chip) they follow:
                thermometer and the half-unit dsm bit (Section 4.1.3.2, Eqs. 4.8 to 4.10)
   lock_detect  lock claimed from detector transitions in claim windows (LOCKCLAIM) and lost
                on poor lock windows (LOCKWIN) (Section 4.2.1.3), sticky loss of lock, the
-               gear flag and its stages (a lock window at a time), and the frequency check
+               gear flag and its stages (one at every second change of the decision), the
+               lock flag (the claim with the gear at its end), and the frequency check
                on fb (fb_count: a slip of a feedback period drops lock; no feedback edge over
                a lock window restarts the ring)
 """
@@ -231,7 +232,8 @@ class AsrotaLogic:
         # lock detect
         self.up_q = self.win_cnt = self.trans_cnt = self.poor_q = 0
         self.cwin_cnt = self.ctrans_cnt = self.good_q = 0
-        self.locked = self.lol = self.trk = 0
+        self.claimed = self.locked = self.lol = self.trk = 0
+        self.gpair = self.pgear = 0
         # frequency check: fb_count (the fb edge count, two synchroniser flops, the last
         # count) and lock_detect's slip count
         self.fb_n = self.s1 = self.s2 = self.fb_last = 0
@@ -272,10 +274,18 @@ class AsrotaLogic:
 
     def gains(self) -> tuple[int, int]:
         """(KP, KI) the filter runs at from the registers now (asrota_ctrl's kp_f, ki_f): the
-        acquisition gains until the first lock, then max(GAIN, GAINACQ >> gstage)."""
+        acquisition gains until the first claim, then max(GAIN, GAINACQ >> gstage), the
+        integral gain GAIN.KI after a wake (pgear)."""
         if self.trk:
-            return (max(self.kp, self.kpa >> self.gstage), max(self.ki, self.kia >> self.gstage))
+            ki = self.ki if self.pgear else max(self.ki, self.kia >> self.gstage)
+            return (max(self.kp, self.kpa >> self.gstage), ki)
         return self.kpa, self.kia
+
+    def at_track(self) -> bool:
+        """asrota_ctrl's at_track: the gear at its end, the filter at the tracking gains (GAIN)
+        or at the gear's last stage (7)."""
+        kp, ki = self.gains()
+        return bool(self.trk) and ((kp == self.kp and ki == self.ki) or self.gstage == 7)
 
     def outputs(self) -> Outputs:
         return Outputs(self.en_dco, self.div_rstb, self.band, self.fine, self.dsm, self.fc,
@@ -297,7 +307,7 @@ class AsrotaLogic:
                        Standby: a RUN edge that sees CTRL.standby (run low there) -> HOLD
                        (div_rstb 0, 2 edges) -> STANDBY (en_dco 0) until an edge sees it 0 ->
                        RELEASE (wk) -> START -> ALIGN -> RUN; while wk, at a closed-loop edge
-                       without `locked`, lol set, ovf, the pin or WAKE_CLAIMS claim windows
+                       without the claim, lol set, ovf, the pin or WAKE_CLAIMS claim windows
                        passed -> LOAD with a band search (fsrch, fbk); a retry while wk
                        (fb_dead only) -> PARK -> RELEASE.
           band_search  SAR over 7 bits, trial t = res | 2^(6-i) at word 16.0; an aligned
@@ -315,11 +325,13 @@ class AsrotaLogic:
                        (thermometer), dsm = L & 1 (Section 4.1.3.2, Eqs. 4.8 to 4.10).
           lock_detect  two windows counting changes of up, each restarting at its own end:
                        claim windows (LOCKCLAIM W, M): two in a row with >= M changes and no
-                       trip set locked (and the tracking gear, one way: Section 4.1.5.1),
-                       ignored while locked; lock windows (LOCKWIN W, M): two in a row with
-                       2 count < M, the first ending while locked, clear it and set the
-                       sticky lol (Section 4.2.1.3), and each lock window's end steps the
-                       gear; ovf inhibits lock.  The frequency check: from run's third edge
+                       trip set the claim (and the tracking gear, one way: Section 4.1.5.1),
+                       ignored while claimed; lock windows (LOCKWIN W, M): two in a row with
+                       2 count < M, the first ending while claimed, clear it and set the
+                       sticky lol (Section 4.2.1.3); every second change of up after the first
+                       claim steps the gear; the lock flag (`locked`, a register) is the claim
+                       after the edge with the gear at its end (at_track before the edge);
+                       ovf inhibits lock.  The frequency check: from run's third edge
                        the slip count D += edges - 1 (edges: fb_count's synchronised count of
                        one cycle); |D| = 2 is a trip: lock lost at once (lol), before lock the
                        claim window spoilt and, where a claim or lock window's count alone
@@ -378,8 +390,8 @@ class AsrotaLogic:
         zero = armed and fb_edges == 0
         fb_dead = zero and self.zcnt == ((self.win - 1) & 0xFF)
         f = sched_factor(self.band, self.b0, self.sched_off)
-        # the gear: acquisition gains until the first lock, then halved at every lock window's
-        # end (gstage 1 .. 7) down to the tracking gains
+        # the gear: acquisition gains until the first claim, then halved at every second
+        # change of up (gstage 1 .. 7) down to the tracking gains
         kp_sel, ki_sel = self.gains()
         kk, ii = kick(kp_sel, f), istep(ki_sel, f)
         e = -1 if up else 1
@@ -516,15 +528,15 @@ class AsrotaLogic:
         if not run:
             lol_set = False
         elif self.ovf:
-            lol_set = bool(self.locked)        # ovf drops a lock: loss of lock
+            lol_set = bool(self.claimed)        # ovf drops a lock: loss of lock
         else:
-            lol_set = ((wlast and ((poor and self.poor_q and self.locked)
-                                   or (lbeat and not self.locked)))
-                       or (clast and not self.locked and cbeat) or (trip and self.locked))
+            lol_set = ((wlast and ((poor and self.poor_q and self.claimed)
+                                   or (lbeat and not self.claimed)))
+                       or (clast and not self.claimed and cbeat) or (trip and self.claimed))
 
         # ---- sequencer combinational: the wake's watch (fall: back to a band search) -------
         wlimit = (self.cwin or 256) * WAKE_CLAIMS
-        fall = (self.wk and run and not self.locked
+        fall = (self.wk and run and not self.claimed
                 and (lol_set or self.ovf or pin_hit or self.wcnt >= wlimit))
 
         # ---- band_search registers ------------------------------------------------------
@@ -579,7 +591,7 @@ class AsrotaLogic:
             n["band"] = bs_band
         # the wake's watch: closed-loop edges since the loop closed (saturating at 11 bits)
         n["wcnt"] = min(self.wcnt + 1, 0x7FF) if (run and self.wk) else 0
-        if self.locked:
+        if self.claimed:
             n["wk"] = 0
         if not self.enable:
             n.update(state=S_IDLE, scnt=0, en_dco=0, div_rstb=0, wk=0, fsrch=0)
@@ -643,13 +655,18 @@ class AsrotaLogic:
         # the wake's edge (the sequencer's `wake`) takes the gear back to its first stage
         # (lock_detect's regear, trk kept) unless SCHED.wake_trk keeps the stored gear
         wake = st == S_STANDBY and not self.standby and self.enable and not self.restart_q
+        # the gear steps at every second change of up after the first claim (gpair: one seen
+        # since the last step), up to stage 7
+        # a wake's gear steps the proportional gain alone (pgear, until a new start)
         if st in (S_IDLE, S_LOAD):
             n["trk"] = 0
-            n["gstage"] = 1
+            n["gstage"], n["gpair"], n["pgear"] = 1, 0, 0
         elif wake and not self.wake_trk:
-            n["gstage"] = 1
-        elif run and not self.ovf and self.trk and self.win_cnt == ((self.win - 1) & 0xFF):
-            n["gstage"] = min(self.gstage + 1, 7)
+            n["gstage"], n["gpair"], n["pgear"] = 1, 0, 1
+        elif run and not self.ovf and self.trk and trans:
+            n["gpair"] = 1 - self.gpair
+            if self.gpair:
+                n["gstage"] = min(self.gstage + 1, 7)
         # (trans, cnt_now, ccnt_now, wlast, clast: lock_detect's combinationals, above)
         if not run or self.ovf:
             n.update(age=0, slip=0, zcnt=0)
@@ -659,14 +676,14 @@ class AsrotaLogic:
             n["zcnt"] = 0 if not zero else min(self.zcnt + 1, 255)
         if not run or self.ovf:
             n.update(win_cnt=0, trans_cnt=0, poor_q=0, cwin_cnt=0, ctrans_cnt=0, good_q=0,
-                     slipw=0, slipl=0, locked=0)     # ovf drops a lock: lol (lol_set)
+                     slipw=0, slipl=0, claimed=0)    # ovf drops a claim: lol (lol_set)
         else:
             # the lock window: two poor windows in a row, the first ending while locked
             if wlast:
                 poor = 2 * cnt_now < self.m_thr
-                n.update(win_cnt=0, trans_cnt=0, slipl=0, poor_q=int(poor and self.locked))
-                if poor and self.poor_q and self.locked:
-                    n["locked"] = 0                # and lol (lol_set)
+                n.update(win_cnt=0, trans_cnt=0, slipl=0, poor_q=int(poor and self.claimed))
+                if poor and self.poor_q and self.claimed:
+                    n["claimed"] = 0                # and lol (lol_set)
             else:
                 n.update(win_cnt=(self.win_cnt + 1) & 0xFF, trans_cnt=cnt_now,
                          slipl=int(self.slipl or trip))
@@ -675,18 +692,21 @@ class AsrotaLogic:
                 count_good = ccnt_now >= self.cm_thr
                 good = count_good and not slipw_now
                 n.update(cwin_cnt=0, ctrans_cnt=0, slipw=0,
-                         good_q=int(good and not self.locked))
-                if not self.locked:
+                         good_q=int(good and not self.claimed))
+                if not self.claimed:
                     if good and self.good_q:   # two good claim windows in a row: lock
-                        n.update(locked=1, trk=1)
+                        n.update(claimed=1, trk=1)
             else:
                 n.update(cwin_cnt=(self.cwin_cnt + 1) & 0xFF, ctrans_cnt=ccnt_now,
                          slipw=int(slipw_now))
                 if trip:
                     n["good_q"] = 0
             if trip:                           # a slip: lock lost at once (lol: lol_set)
-                n["locked"] = 0
+                n["claimed"] = 0
         n["lol"] = lol
+        # the lock flag: the claim after this edge, with the gear at its end (at_track, from
+        # the registers before the edge)
+        n["locked"] = int(bool(n.get("claimed", self.claimed)) and self.at_track())
 
         # ---- regs: fields written at this edge ------------------------------------------
         n["restart_q"] = 1 if (we and addr == A_CTRL

@@ -75,12 +75,12 @@ def _r(addr, name, *fields):
 
 
 # Tracking gains (GAIN, reset): the gains the transistor loop bench signs off (docs/loop.md,
-# "Gains"); acquisition gains (GAINACQ, reset) until the first lock: twice those of the single
+# "Gains"); acquisition gains (GAINACQ, reset) until the first claim: twice those of the single
 # lock window before the claim windows (the transistor loop bench writes those, 96 / 128), the
 # model's fastest lock of the pairs tried (docs/logic.md, "Lock, loss of lock and the gear").
 KP_TRACK, KI_TRACK = 3, 4
 KP_ACQ, KI_ACQ = 192, 255
-# Lock detection (LOCKCLAIM claims lock, LOCKWIN loses it and paces the gear), reset
+# Lock detection (LOCKCLAIM claims lock, LOCKWIN loses it), reset
 CLAIM_W, CLAIM_M = 16, 3
 LOCK_W, LOCK_M = 64, 4
 FC_RESET = 0x05          # ratio 3
@@ -158,15 +158,15 @@ REGISTERS = (
         "once; reaches `fc[5:0]` of the phase divider as one synchronised load with `fc_req` "
         "(below, \"fc to the phase divider\"). Codes: table below", "0x05 (ratio 3)")),
     _r(0x2, "GAIN",
-       ("KP", 0, 8, KP_TRACK, "rw", "tracking proportional gain (reached a window at a time "
-        "after the first lock): kick = (KP F) >> 3 in 1/256 fine unit, F below; 3 is 34/256 "
+       ("KP", 0, 8, KP_TRACK, "rw", "tracking proportional gain (reached by the gear's stages "
+        "after the first claim; the lock flag waits for it): kick = (KP F) >> 3 in 1/256 fine unit, F below; 3 is 34/256 "
         "fine unit at band 54, the tracking gain the transistor loop bench signs off"),
        ("KI", 8, 8, KI_TRACK, "rw", "tracking integral gain: step = (KI F) >> 7 in 1/256 fine "
         "unit; 4 is 2/256 unit at band 54")),
     _r(0x3, "LOCKWIN",
        ("W", 0, 8, LOCK_W, "rw", "lock window in reference cycles (0 means 256): loses lock (two "
-        "poor windows in a row after the lock), paces the gear's stages (one a window's end) "
-        "and is the frequency check's empty window (a ring that stopped)"),
+        "poor windows in a row after the claim) and is the frequency check's empty window (a "
+        "ring that stopped)"),
        ("M", 8, 8, LOCK_M, "rw", "detector transitions of the lock window: fewer than M/2 is a "
         "poor window")),
     _r(0x4, "BAND",
@@ -177,7 +177,8 @@ REGISTERS = (
         "a preset start and in idle, in 1/256 unit; values above 32.0 load 32.0",
         "0x1000 (16.0 units)")),
     _r(0x6, "STATUS",
-       ("locked", 0, 1, 0, "r", "lock flag (lock detection, below)"),
+       ("locked", 0, 1, 0, "r", "lock flag: lock claimed (two good claim windows, LOCKCLAIM) and "
+        "the gear at its end, the filter at the tracking gains (lock detection, below)"),
        ("lol", 1, 1, 0, "w1c", "loss of lock, sticky (lock detection, below: two poor windows in "
         "a row after a lock, a slip of the frequency check while locked, or a beat taken for "
         "lock); writing 1 to this bit clears it"),
@@ -196,9 +197,9 @@ REGISTERS = (
         "counting, or the divider held in reset (div_rstb low, in idle too) or inside the hold "
         "after its release; 0: a RATIO write now reaches fc at its own edge and the last value "
         "written is out. 1 after reset (div_rstb low)"),
-       ("gear", 11, 1, 0, "r", "1: from the first lock until a new start, the gains step down a "
-        "window at a time to the tracking gains (GAIN); 0: acquisition gains (GAINACQ); kept "
-        "through a standby"),
+       ("gear", 11, 1, 0, "r", "1: from the first claim until a new start, the gains step down a "
+        "stage at every second change of the detector's decision to the tracking gains "
+        "(GAIN); 0: acquisition gains (GAINACQ); kept through a standby"),
        ("standby", 12, 1, 0, "r", "1 in standby (states 8 and 9: HOLD and STANDBY)"),
        ("fallback", 13, 1, 0, "r", "1: the last wake from standby fell back to a band search "
         "(its stored point did not lock within WAKE_CLAIMS claim windows, or lol, ovf or the "
@@ -211,7 +212,7 @@ REGISTERS = (
        ("word", 0, 14, 0x1000, "olw", "current fine word (integer [13:8], fraction [7:0]); a "
         "write in open-loop mode sets it (values above 32.0 give 32.0)", "0x1000")),
     _r(0x9, "GAINACQ",
-       ("KP", 0, 8, KP_ACQ, "rw", "acquisition proportional gain (until the first lock; then "
+       ("KP", 0, 8, KP_ACQ, "rw", "acquisition proportional gain (until the first claim; then "
         "the gear's stages, max(GAIN.KP, KP >> stage)), as GAIN.KP; 192 is 8.72 units at band "
         "54. Writing GAINACQ equal to GAIN starts the loop at its tracking gains from the "
         "first cycle (max(tracking, acquisition >> stage) is then the tracking gain)"),
@@ -222,10 +223,10 @@ REGISTERS = (
        ("off", 8, 1, 0, "rw", "1: scheduling off, F = 128 (KP then in 1/16 unit, KI in 1/256 "
         "unit)"),
        ("wake_trk", 9, 1, 0, "rw", "0: a wake from standby re-enters the gear at its first "
-        "stage (max(GAIN, GAINACQ >> 1), as after a first lock) and steps down to the tracking "
-        "gains a lock window at a time, so the restart's phase error (the ring's restart phase "
-        "against the reference) is pulled in within the claim windows; 1: a wake keeps the "
-        "stored gear (the tracking gains at once)")),
+        "stage (max(GAIN, GAINACQ >> 1), as after a first claim) and steps down to the "
+        "tracking gains at every second change of the decision, so the restart's phase error "
+        "(the ring's restart phase against the reference) is pulled in within the claim "
+        "windows; 1: a wake keeps the stored gear (the tracking gains at once)")),
     _r(0xB, "SEARCH",
        ("W", 0, 8, 16, "rw", "band search: decisions a comparison looks at, at most (0 means 1)"),
        ("S", 8, 4, 0, "rw", "band search: settle decisions skipped after each restart of the "
@@ -237,7 +238,7 @@ REGISTERS = (
     _r(0xC, "LOCKCLAIM",
        ("W", 0, 8, CLAIM_W, "rw", "claim window in reference cycles (0 means 256): two good claim "
         "windows in a row claim lock (lock detection, below), 32 cycles after the loop settles "
-        "with 16; ignored while locked"),
+        "with 16; ignored while claimed. The lock flag follows at the gear's end"),
        ("M", 8, 8, CLAIM_M, "rw", "detector transitions a claim window needs to be good (and no "
         "slip of the frequency check in it). 3, not 2: with 2 a beat whose decisions run 8 to 10 "
         "cycles (a period error of 5 to 6 %) can give two good claim windows between its slips "

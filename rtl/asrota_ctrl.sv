@@ -13,9 +13,13 @@
 // register map's GAIN, GAINACQ and SCHED):
 //     (kp, ki) = trk ? (max(GAIN.KP, GAINACQ.KP >> g), max(GAIN.KI, GAINACQ.KI >> g))
 //                    : (GAINACQ.KP, GAINACQ.KI)
-// with g = lock_detect's gstage: 1 at the first lock (claimed by the claim windows, LOCKCLAIM),
-// one more at each lock window's end (LOCKWIN) after it (up to 7), so the gains halve a window
-// at a time down to the tracking gains
+// (after a wake from standby, lock_detect's pgear: ki = GAIN.KI, the proportional gain alone
+// staged)
+// with g = lock_detect's gstage: 1 at the first claim (by the claim windows, LOCKCLAIM), one
+// more at every second change of the detector's decision after it (up to 7), so the gains
+// halve a limit-cycle period at a time down to the tracking gains; at_track (the gains at
+// GAIN, or g = 7) is the gear's end, and the lock flag (STATUS.locked, the `locked` port)
+// rises only with it
 //     f        = SCHED.off ? 128 : band + SCHED.B0
 //     kick     = (kp * f) >> 3, istep = (ki * f) >> 7     (1/256 fine unit; pi_filter)
 // i.e. kp_eff = KP (band + B0) / 2^7 sixteenths of a fine unit and ki_eff = KI (band + B0) /
@@ -23,8 +27,8 @@
 // 1/(B0 + band) over the corners (B0 = 39 fits the DCO bench's fine gains at the lock bands of
 // both DCO cells so far), so the kick's frequency step holds; the tracking defaults KP = 3,
 // KI = 4 (the gains the transistor loop bench signs off) give 34/256 and 2/256 unit at band 54,
-// the acquisition defaults KP = 192, KI = 255 8.72 units and 185/256 unit.  trk (lock_detect) rises with the
-// first lock and only a new start clears it.
+// the acquisition defaults KP = 192, KI = 255 8.72 units and 185/256 unit.  trk (lock_detect)
+// rises with the first claim and only a new start clears it.
 // A start that finds the DCO dead (band search: every trial slow and band 0's fast end still
 // slow; preset start: the fine word pinned at its fast end before any lock) parks the ring and
 // runs again, up to SEARCH.R times (sequencer: `retry`, STATUS.retries); ovf only after that.
@@ -102,13 +106,19 @@ module asrota_ctrl (
     logic [8:0]  f_sched;
 
     logic [2:0]  gstage;
+    logic        claimed;          // lock_detect's claim (the sequencer's wake watch)
+    logic        pgear;            // lock_detect: a wake's gear, the proportional gain alone
     logic [2:0]  fb_edges;         // feedback edges of one reference cycle (fb_count)
     logic        fb_dead;          // no feedback edge over a lock window (lock_detect)
     logic [7:0]  kpa_g, kia_g;     // acquisition gains halved gstage times
     assign kpa_g   = kpa >> gstage;
     assign kia_g   = kia >> gstage;
     assign kp_f    = trk ? ((kpa_g > kp) ? kpa_g : kp) : kpa;
-    assign ki_f    = trk ? ((kia_g > ki) ? kia_g : ki) : kia;
+    assign ki_f    = trk ? ((kia_g > ki && !pgear) ? kia_g : ki) : kia;
+    // the gear's end: the filter runs at the tracking gains (or the gear's last stage, for
+    // tracking gains below GAINACQ >> 7), which the lock flag waits for
+    logic        at_track;
+    assign at_track = trk && ((kp_f == kp && ki_f == ki) || gstage == 3'd7);
     assign f_sched = sched_off ? F_OFF : ({2'b00, band} + {1'b0, b0});
 
     // fine word loads: an open-loop FINEWORD write, the presets (idle, load), a search trial
@@ -134,7 +144,7 @@ module asrota_ctrl (
     sequencer u_seq (
         .clk(clk_ref), .rst_n(rst_sync_n), .enable, .restart, .preset, .open_loop, .standby,
         .band_pre, .wr_band, .wdata_band(reg_wdata[6:0]), .bs_set, .bs_band, .bs_rst, .bs_rel,
-        .bs_done, .bs_corr, .bs_dead, .pin, .pin_top, .trk, .locked, .lol_set, .ovf, .rmax,
+        .bs_done, .bs_corr, .bs_dead, .pin, .pin_top, .trk, .claimed, .lol_set, .ovf, .rmax,
         .cwin, .fb_dead,
         .en_dco, .div_rstb, .rstb_d, .band, .bs_start, .abort, .loading, .pre, .run, .retry,
         .fall, .wake, .stby, .fbk, .tries_o(tries),
@@ -160,7 +170,8 @@ module asrota_ctrl (
 
     lock_detect u_lock (
         .clk(clk_ref), .rst_n(rst_sync_n), .run, .up, .win, .m_thr, .cwin, .cm_thr, .clr_lol, .inhibit(ovf),
-        .clr_gear(loading), .regear(wake && !wake_trk), .fb_edges, .locked, .lol, .trk, .gstage, .fb_dead, .lol_set
+        .clr_gear(loading), .regear(wake && !wake_trk), .at_track, .fb_edges, .claimed, .locked,
+        .lol, .trk, .gstage, .pgear, .fb_dead, .lol_set
     );
 
     fb_count u_fb (

@@ -6,50 +6,69 @@
 // at 255), each restarting at its own end (a length W of 1..255; W = 0 gives 256):
 //   * the claim window (LOCKCLAIM: cwin cycles, cm_thr transitions) claims lock.  At its end
 //     it is good when count >= cm_thr and no slip of the frequency check (below) fell in it;
-//     two good claim windows in a row set `locked`.  Once `locked` is set the claim windows keep running but matter no more (no claim, no
-//     beat, their memory cleared) until the lock is lost.
-//   * the lock window (LOCKWIN: win cycles, m_thr transitions) loses lock and paces the gear.
-//     At its end it is poor when 2 count < m_thr; two poor windows in a row, the first ending
-//     while `locked`, clear `locked` and set `lol` (loss of lock).
+//     two good claim windows in a row set `claimed`.  Once `claimed` is set the claim windows
+//     keep running but matter no more (no claim, no beat, their memory cleared) until the
+//     claim is lost.
+//   * the lock window (LOCKWIN: win cycles, m_thr transitions) loses lock.  At its end it is
+//     poor when 2 count < m_thr; two poor windows in a row, the first ending while `claimed`,
+//     clear `claimed` and set `lol` (loss of lock).
+// The lock flag `locked` is a register: at each edge it takes the claim after the edge and
+// `at_track` (asrota_ctrl: the gear at its end, the filter at the tracking gains, before the
+// edge).  So it rises one edge after the last gear step, or with the claim where the tracking
+// gains are in force already (GAINACQ no larger than GAIN), and falls with the claim.  Raised
+// at the claim itself, while the gear still ran the acquisition gains halved once, the flag
+// stood for a microsecond while the output's deterministic jitter was 12 to 38 ps p-p
+// (docs/failures/lock-flag-at-acquisition-gains.md).
 // A claim window or a lock window whose count is good (at least its M) but that holds a slip,
-// ending while not `locked`, is a beat taken for lock: `lol` rises (a band far off frequency).
-// `lol` is sticky: only clr_lol (a register write) clears it.  Between m_thr/2 and m_thr a
-// lock holds, and so does one poor window between others (hysteresis in count and in time: a
-// locked loop's limit cycle, or the slower loop after the gear's steps, can give one sparse
-// window).  The claim needs a short window only, so lock is claimed two claim windows after
-// the loop settles instead of two lock windows (a window of 16 cycles with 3 transitions
-// claims after 32 cycles where the lock window of 64 took 128), while the long lock window
-// keeps a locked loop's slow limit cycle at the tracking gains from losing the flag
+// ending while not `claimed`, is a beat taken for lock: `lol` rises (a band far off
+// frequency).  `lol` is sticky: only clr_lol (a register write) clears it.  Between m_thr/2
+// and m_thr a claim holds, and so does one poor window between others (hysteresis in count
+// and in time: a locked loop's limit cycle at the tracking gains can give one sparse window).
+// The claim needs a short window only, so lock is claimed two claim windows after the loop
+// settles instead of two lock windows (a window of 16 cycles with 3 transitions claims after
+// 32 cycles where the lock window of 64 took 128), while the long lock window keeps a locked
+// loop's slow limit cycle at the tracking gains from losing the claim
 // (docs/failures/rtl-lock-window-tracking-gains.md).  With cwin = win and cm_thr = m_thr the
-// two windows are one and the logic is edge for edge the single-window logic before it.
+// two windows are one.
 // A frequency error beyond the loop's reach gives a beat at the detector, runs of equal
 // decisions as long as T_ref / (2 |period error x 16|) cycles and more: poor lock windows
 // when the runs are longer than about win / (m_thr/2); a faster beat looks like lock to any
 // transition count, and the frequency check (below) keeps it from being claimed
-// (docs/logic.md).  When `run` is low, both windows restart and `locked` is 0; `lol` keeps
-// its value.  While `inhibit` (ovf: the target lies beyond the DCO's range) is high, lock is
-// never claimed: `locked` is 0, both windows restart, and a lock that was set is lost (`lol`
-// set).
+// (docs/logic.md).  When `run` is low, both windows restart and `claimed` and `locked` are 0;
+// `lol` keeps its value.  While `inhibit` (ovf: the target lies beyond the DCO's range) is
+// high, lock is never claimed: `claimed` is 0, both windows restart, and a claim that was set
+// is lost (`lol` set).
 //
 // Gear (the cited dissertation, Section 4.1.5.1, gear shifting loop filter): `trk` rises with
-// the first `locked` and stays high, whatever `locked` does after, until `clr_gear` (the
-// sequencer loading a new start): acquisition gains until the first lock, tracking gains after,
-// one way only.  Between the two the gains step down a lock window at a time (`gstage`,
-// below).  gstage: 1 from the start; at every lock window's end after the first lock (trk
-// high, not inhibited) it counts up to 7, and asrota_ctrl runs the filter at max(tracking
-// gain, acquisition gain >> gstage): the gains halve at each lock window's end until the
-// tracking gains take over.  A single switch from the acquisition gains to much smaller
-// tracking gains left the integral up to a fine unit off the lock word (the acquisition limit
-// cycle is asymmetric), which the small tracking step took tens of cycles to pull back, with
-// runs of one decision long enough to lose the flag (model runs of 2026-12-19,
-// docs/failures/loop-gear-shift-bias.md); halving the gains a window at a time halves that
-// offset at each stage while each stage's integral step still pulls it in.
+// the first claim and stays high, whatever the claim does after, until `clr_gear` (the
+// sequencer loading a new start): acquisition gains until the first claim, tracking gains
+// after, one way only.  Between the two the gains step down a stage at a time (`gstage`):
+// gstage is 1 from the start, and at every second change of `up` after the first claim (trk
+// high, not inhibited; `gpair` holds the first of the two) it counts up to 7; asrota_ctrl
+// runs the filter at max(tracking gain, acquisition gain >> gstage), so the gains halve at
+// every second change of the decision until the tracking gains take over (five steps from
+// GAINACQ's reset to GAIN's).  Two changes of `up` are one period of the stage's limit cycle:
+// the phase error has crossed zero both ways at this stage's gains, so the integral has come
+// back about the lock word, and the next stage, half the kick, starts from an offset it pulls
+// in.  A single switch from the acquisition gains to much smaller tracking gains left the
+// integral up to a fine unit off the lock word (the acquisition limit cycle is asymmetric),
+// which the small tracking step took tens of cycles to pull back, with runs of one decision
+// long enough to lose the flag (docs/failures/loop-gear-shift-bias.md); the stages halve that
+// offset one at a time.  Stages a lock window long (64 cycles at the reset) took the gear 1.3
+// to 1.5 us past the claim; stepped by the decisions, the gear ends 19 to 56 cycles after it in
+// the model's lock runs and preset starts (docs/failures/lock-flag-at-acquisition-gains.md).
 // `regear` (the sequencer's wake from standby, unless SCHED.wake_trk): gstage back to 1 with
-// trk kept, so a wake runs the gear's stages again from the first (the gains of a first lock,
-// halving a lock window at a time to the tracking gains): the restart leaves a phase error of
-// the ring's restart phase against the reference (23 to 105 ps in the model's wake runs of
-// 2026-12-22), which the tracking gains alone took 464 to 1808 ns to pull in and claim
-// (docs/failures/wake-at-tracking-gains.md), the gear's first stage 144 ns.
+// trk kept, and `pgear` set until the next new start: a wake runs the gear's stages again from
+// the first for the proportional gain alone (max(GAIN.KP, GAINACQ.KP >> gstage), halving at
+// every second change of `up`), while the integral keeps GAIN.KI.  The restart leaves a phase
+// error of the ring's restart phase against the reference (23 to 105 ps in the model's wake
+// runs of 2026-12-22), which the tracking gains alone took 464 to 1808 ns to pull in and claim
+// (docs/failures/wake-at-tracking-gains.md); the stored word still holds the frequency, so the
+// pull-in needs the proportional kick only.  With the integral gain staged too, the integral
+// ran a unit or two off the stored word during the pull-in, and the gear's last stages then
+// waited for the decision to turn: the lock flag came 39 to 48 cycles after the wake in the
+// logic bench's wake case over 16 seeds (100 to 115) at the typical table (the logic's twin
+// around the model, 2026-12-24), against 36 to 44 with the proportional gear alone.
 //
 // Frequency check (besides the transition counts, which take a beat faster than about
 // cm_thr / (2 cwin) of the period for lock and hold a lock through one slower than about
@@ -88,16 +107,20 @@ module lock_detect (
     input  logic       inhibit,    // ovf: never claim lock
     input  logic       clr_gear,   // a new start: back to the acquisition gear
     input  logic       regear,     // a wake: the gear's stages again from the first (trk kept)
+    input  logic       at_track,   // the filter runs at the tracking gains (the gear's end)
     input  logic [2:0] fb_edges,   // fb_count: feedback edges in one reference cycle
-    output logic       locked,
+    output logic       claimed,    // the claim: lock as the windows judge it
+    output logic       locked,     // the lock flag: claimed, and the gear at its end
     output logic       lol,
     output logic       trk,        // tracking gear (one way)
-    output logic [2:0] gstage,     // gain stage after the first lock: 1 .. 7
+    output logic [2:0] gstage,     // gain stage after the first claim: 1 .. 7
+    output logic       pgear,      // a wake's gear: the stages step the proportional gain only
     output logic       fb_dead,    // no feedback edge on W edges in a row: the ring stopped
     output logic       lol_set     // lol is set at this edge
 );
     logic       up_q;
     logic       trans;
+    logic       gpair;             // the gear: a change of up seen since its last step
     assign trans = up ^ up_q;
 
     // lock window (losing lock, the gear's stages)
@@ -131,9 +154,22 @@ module lock_detect (
     assign beat      = (ccnt_now >= cm_thr) && slipw_now;
     assign lbeat     = (cnt_now >= m_thr) && (slipl || trip);     // the lock window's beat
     // every set of lol, as one expression: the register below sets lol from it alone
-    assign lol_set   = run && (inhibit ? locked :
-                               ((last && ((poor && poor_q && locked) || (lbeat && !locked))) ||
-                                (clast && !locked && beat) || (trip && locked)));
+    assign lol_set   = run && (inhibit ? claimed :
+                               ((last && ((poor && poor_q && claimed) || (lbeat && !claimed))) ||
+                                (clast && !claimed && beat) || (trip && claimed)));
+
+    // the claim after this edge (the register below), for the flag
+    logic claimed_d;
+    always_comb begin
+        claimed_d = claimed;
+        if (!run || inhibit) begin
+            claimed_d = 1'b0;
+        end else begin
+            if (last && poor && poor_q && claimed) claimed_d = 1'b0;
+            if (clast && !claimed && good && good_q) claimed_d = 1'b1;
+            if (trip) claimed_d = 1'b0;
+        end
+    end
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -144,10 +180,13 @@ module lock_detect (
             cwin_cnt   <= 8'd0;
             ctrans_cnt <= 8'd0;
             good_q     <= 1'b0;
+            claimed    <= 1'b0;
             locked     <= 1'b0;
             lol        <= 1'b0;
             trk        <= 1'b0;
             gstage     <= 3'd1;
+            gpair      <= 1'b0;
+            pgear      <= 1'b0;
             age        <= 2'd0;
             slip_q     <= 2'sd0;
             slipw      <= 1'b0;
@@ -169,8 +208,17 @@ module lock_detect (
             if (clr_lol) lol <= 1'b0;
             if (lol_set) lol <= 1'b1;          // a set wins over a clear at one edge
             if (clr_gear) trk <= 1'b0;
-            if (clr_gear || regear) gstage <= 3'd1;
-            else if (run && !inhibit && last && trk && gstage != 3'd7) gstage <= gstage + 3'd1;
+            if (clr_gear) pgear <= 1'b0;
+            else if (regear) pgear <= 1'b1;
+            if (clr_gear || regear) begin
+                gstage <= 3'd1;
+                gpair  <= 1'b0;
+            end else if (run && !inhibit && trk && trans) begin
+                gpair <= !gpair;
+                if (gpair && gstage != 3'd7) gstage <= gstage + 3'd1;
+            end
+            claimed <= claimed_d;
+            locked  <= claimed_d && at_track;
             if (!run || inhibit) begin
                 win_cnt    <= 8'd0;
                 trans_cnt  <= 8'd0;
@@ -179,16 +227,14 @@ module lock_detect (
                 ctrans_cnt <= 8'd0;
                 good_q     <= 1'b0;
                 slipw      <= 1'b0;
-                slipl      <= 1'b0;
-                locked     <= 1'b0;               // ovf drops a lock: lol (lol_set)
+                slipl      <= 1'b0;               // ovf drops a claim: lol (lol_set)
             end else begin
                 // the lock window: two poor windows in a row, the first ending while locked
                 if (last) begin
                     win_cnt   <= 8'd0;
                     trans_cnt <= 8'd0;
                     slipl     <= 1'b0;
-                    poor_q    <= poor && locked;
-                    if (poor && poor_q && locked) locked <= 1'b0;     // and lol (lol_set)
+                    poor_q    <= poor && claimed;     // two poor windows drop the claim
                 end else begin
                     win_cnt   <= win_cnt + 8'd1;
                     trans_cnt <= cnt_now;
@@ -199,21 +245,16 @@ module lock_detect (
                     cwin_cnt   <= 8'd0;
                     ctrans_cnt <= 8'd0;
                     slipw      <= 1'b0;
-                    good_q     <= good && !locked;
-                    if (!locked) begin
-                        if (good && good_q) begin
-                            locked <= 1'b1;
-                            trk    <= 1'b1;
-                        end
-                    end
+                    good_q     <= good && !claimed;
+                    if (!claimed && good && good_q) trk <= 1'b1;    // the claim (claimed_d)
                 end else begin
                     cwin_cnt   <= cwin_cnt + 8'd1;
                     ctrans_cnt <= ccnt_now;
                     slipw      <= slipw_now;
                     if (trip) good_q <= 1'b0;
                 end
-                // a slip: never locked while the check fails; a lock is lost at once
-                if (trip) locked <= 1'b0;     // and lol if it was locked (lol_set)
+                // a slip: never claimed while the check fails; a claim is lost at once, and
+                // lol set if it stood (claimed_d, lol_set)
             end
         end
     end

@@ -79,21 +79,22 @@
 //            the preset start's path with no LOAD and no band search (START goes to ALIGN
 //            when the start is a preset one or wk), the loop closed from the stored codes;
 //            at the wake's edge (`wake`) lock_detect's gear goes back to its first stage
-//            (gstage 1, trk kept: max(GAIN, GAINACQ >> 1), halving a lock window at a time to
-//            the tracking gains), unless SCHED.wake_trk keeps the stored gear (the tracking
-//            gains at once): the restart's phase error, the ring's restart phase against the
-//            reference, is 23 to 105 ps in the model (2026-12-22), which the tracking gains
-//            alone took 464 to 1808 ns to claim and the gear's first stage 144 ns
-//            (docs/failures/wake-at-tracking-gains.md).  Counted from the edge that sees standby = 0 (+0):
+//            (gstage 1, trk kept: max(GAIN, GAINACQ >> 1), halving at every second change
+//            of the decision to the tracking gains, the lock flag at the gear's end), unless
+//            SCHED.wake_trk keeps the stored gear (the tracking gains at once): the
+//            restart's phase error, the ring's restart phase against the reference, is 23 to
+//            105 ps in the model (2026-12-22), which the tracking gains alone took 464 to
+//            1808 ns to claim (docs/failures/wake-at-tracking-gains.md).  The watch below
+//            ends at the claim; the flag follows at the gear's end.  Counted from the edge that sees standby = 0 (+0):
 //            RELEASE after +0, START after +1 and +2, ALIGN after +3 (div_rstb low), RUN
 //            after +4 (div_rstb high), the first filter update at +5.
-//   watch  : while wk, at an edge where the loop runs (`run`: RUN, closed loop) and `locked`
+//   watch  : while wk, at an edge where the loop runs (`run`: RUN, closed loop) and `claimed`
 //            is low, a fallback (`fall`) when lock_detect sets lol at this edge (`lol_set`:
 //            the set event, so a lol left high from before the standby does not count), ovf
 //            is high, the filter's `pin` (integrator pinned at either end), or WAKE_CLAIMS x
-//            LOCKCLAIM.W edges of the closed loop have passed without `locked` (`wcnt`: the
+//            LOCKCLAIM.W edges of the closed loop have passed without `claimed` (`wcnt`: the
 //            fallback at the next edge, WAKE_CLAIMS x W + 1, so the last claim window's own
-//            claim counts).  wk clears at an edge that sees `locked`, at a fallback and at any
+//            claim counts).  wk clears at an edge that sees `claimed`, at a fallback and at any
 //            new start, a disable or a restart; wcnt restarts whenever the loop does not run
 //            (open-loop mode, a retry's park), as the claim windows do.  In open-loop mode
 //            the watch waits (nothing can lock there) and runs once the loop is closed.
@@ -135,7 +136,7 @@ module sequencer (
     input  logic       pin,        // pi_filter: the integrator pinned at an end ...
     input  logic       pin_top,    // ... at its slow end (32.0); low: at the fast end (0)
     input  logic       trk,        // lock_detect: locked once since the start
-    input  logic       locked,     // lock_detect: the lock flag
+    input  logic       claimed,    // lock_detect: the claim (the windows' lock)
     input  logic       lol_set,    // lock_detect: lol is set at this edge
     input  logic       ovf,        // band_search: this start already ended in ovf
     input  logic [1:0] rmax,       // SEARCH.R: retries a start may use
@@ -191,7 +192,7 @@ module sequencer (
     assign run      = (state == S_RUN) && !open_loop && enable && !restart && !standby;
     assign state_o  = state;
     assign wlimit   = {2'b00, (cwin == 8'd0) ? 9'd256 : {1'b0, cwin}} * {8'd0, WAKE_CLAIMS};
-    assign watch    = wk && run && !locked;
+    assign watch    = wk && run && !claimed;
     assign wake     = (state == S_STANDBY) && !standby && enable && !restart;
     assign fall     = watch && (lol_set || ovf || pin || (wcnt >= wlimit));
 
@@ -244,7 +245,7 @@ module sequencer (
             // the wake's watch: closed-loop edges since the loop closed
             if (!(run && wk))                         wcnt <= 11'd0;
             else if (wcnt != 11'h7ff)                 wcnt <= wcnt + 11'd1;
-            if (locked)                               wk <= 1'b0;
+            if (claimed)                              wk <= 1'b0;
             if (!enable) begin
                 state    <= S_IDLE;
                 cnt      <= 1'b0;

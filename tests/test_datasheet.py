@@ -241,6 +241,10 @@ def test_carried_2x_columns_equal_the_committed_documents(tmp_path):
     # beside its 1x run, which are not the 2x run's
     old = ds.load_sheet(SHEET, corners, rows, ds.wlt.load_carried(TABLE, rows))
     for bench, name, *_ in ds.EXTRA:
+        if (bench, name) in ds.EXTRA_AFTER_2X and f"{bench}.{name}:" not in committed:
+            # printed since the carried 2x run: not run at 2x
+            assert _cells(text, f"{bench}.{name}:")[5:] == [ds.wlt.NOT_RUN] * 3, (bench, name)
+            continue
         want = [ds.NOT_RUN_AGAIN if bench == "dco" and c in old["standin"] else cell
                 for c, cell in zip(corners, _cells(committed, f"{bench}.{name}:")[5:])]
         assert _cells(text, f"{bench}.{name}:")[5:] == want, (bench, name)
@@ -302,6 +306,26 @@ def test_a_garbled_carried_sheet_fails(tmp_path, damage, says):
         sheet.write_text(text)
     with pytest.raises(ds.SheetError, match=says):
         _carry(w1, table, sheet)
+
+
+def test_a_carried_sheet_without_the_figures_printed_since_its_2x_run(tmp_path):
+    """A carried sheet that lacks the run from the resets' figures (printed since the carried
+    2x run) gives them 'not run' at 2x; their 1x cells are the new run's; a sheet that has them
+    carries its cells; one that lacks an older figure still stops (test above)."""
+    w1, table, sheet = _sheet_pair(tmp_path)
+    full = sheet.read_text()
+    assert "| loop.reset_jitter_pp_ps:" in full
+    sheet.write_text("\n".join(ln for ln in full.splitlines()
+                               if not ln.startswith(("| loop.reset_jitter_pp_ps:",
+                                                     "| loop.reset_lock_ns:"))) + "\n")
+    text = _carry(w1, table, sheet)
+    for key in ("loop.reset_jitter_pp_ps:", "loop.reset_lock_ns:"):
+        assert _cells(text, key)[5:] == [ds.wlt.NOT_RUN] * 3, key
+        assert _cells(text, key)[2:5] == _cells(full, key)[2:5], key      # the 1x run's
+    # a sheet with them: carried as they stand (the 2x test run's cells)
+    sheet.write_text(full)
+    assert _cells(_carry(w1, table, sheet), "loop.reset_jitter_pp_ps:")[5:] \
+        == _cells(full, "loop.reset_jitter_pp_ps:")[5:]
 
 
 def test_a_garbled_carried_table_fails_the_datasheet(tmp_path):

@@ -13,7 +13,8 @@ arguments, a callback's error raised by the shim, wrong expectations that must f
 deliberate bugs patched into a copy of the code that the checks must catch.
 
 Standby (asrota_standby, asrota_wake): a wake at each corner's table at four seeds (the stored
-point kept: no band search, lol and STATUS.fallback 0; no listed miss since the tables of 2026-12-23, below);
+point kept: no band search, lol and STATUS.fallback 0), and one more at ff that falls back (a
+listed miss, WAKE_FALLBACK_MISS below);
 a wake after the DCO's table moved in standby by its fine range and a band step, up and down
 (the fallback's band search and its lock, fell_back 1); RATIO written just before standby (the
 code lands whole through the divider's reset and is fc after the wake) and in standby (held,
@@ -42,10 +43,9 @@ from model.params import BlockParams  # noqa: E402
 CORNERS = ("tt_0p70_25c", "ss_0p665_100c", "ff_0p735_0c")
 FW_FLAGS = ["-std=c99", "-Wall", "-Wextra", "-Werror"]
 STEPS = (0.03, -0.03)        # frequency steps beyond the loop's reach (logic bench's smallest)
-# The frequency step of -3 % at ss: its relock's claim window held 21.1 ps of detector error on
-# the block tables of 2026-12-23 12:41 UTC (the first gear stage's limit cycle, as the wake's
-# listed miss, WAKE_MISSES below), a listed miss; firmware/report.py lists it too (LISTED).
-STEP_MISSES = {("ss_0p665_100c", -0.03)}
+# Listed misses among the frequency steps, (corner, step): none (firmware/report.py's LISTED
+# holds the same rows).
+STEP_MISSES: set[tuple[str, float]] = set()
 
 
 @pytest.fixture(scope="module")
@@ -84,9 +84,7 @@ def started_shim(p, seed):
 
 def test_power_up_claim_tt_seed_13(tables):
     """The power-up at the typical table with seed 13 (the first start of the standby case
-    seed_of(tt, 12)) meets the checks of a lock.  A listed miss on the block tables of
-    2026-12-22 (its claim window's detector error reached 20.8 ps, over the lock rows' 20 ps);
-    met on those of 2026-12-23 (div16's delay 97.8 ps at tt, from 129.5)."""
+    seed_of(tt, 12)) meets the checks of a lock."""
     s = shim.Shim(tables["tt_0p70_25c"], seed=13)
     rc, rep = s.power_up()
     shim.check_lock(s, rc, rep)
@@ -370,6 +368,14 @@ def test_wrong_expectations_fail(tables, table):
     with pytest.raises(shim.ExpectationError):
         shim.check_failed_cal(s, rc, {"locked": 1, "lock_at": 10, "ovf": 0})
 
+    u = shim.Shim(p, seed=58)
+    rc, urep = u.power_up()
+    shim.check_lock(u, rc, urep)
+    with pytest.raises(shim.ExpectationError, match="read high before"):     # a read late
+        shim.check_lock(u, rc, {**urep, "lock_at": urep["lock_at"] + 1})
+    with pytest.raises(shim.ExpectationError, match="not locked over"):      # a read early
+        shim.check_lock(u, rc, {**urep, "lock_at": urep["lock_at"] - 1})
+
     above, _ = logic_loop.offrange_tables(p)
     f = shim.Shim(BlockParams.from_dict(above), seed=47)
     rc, frep = f.power_up()
@@ -412,15 +418,18 @@ BUGS = {
     # the lock claimed at the first read with STATUS.locked, without the lock windows
     "claim_at_once": ("            if (held >= CLAIM_WINDOWS * (uint32_t)d->lock_window) {",
                       "            if (held >= 1u) {"),
-    # the flag's first claim window counted in the claim (no reads skipped): the claim rests
-    # on reads where the acquisition limit cycle's tail may still exceed the 20 ps
-    "claim_window_counted": ("            held = 0u;\n            skip = d->claim_window;\n",
-                             "            held = 0u;\n            skip = 0u;\n"),
+    # the claim's reads counted from the loop's closing (every read of the running state), not
+    # from the flag's first high read: lock claimed at the first read of the flag once two
+    # lock windows of the running loop have passed, on reads from before the flag rose
+    "claim_before_flag": ("        if (st_bit(d, ASROTA_STATUS_LOCKED_MASK)) {\n            held++;\n"
+                          "            if (held >= CLAIM_WINDOWS * (uint32_t)d->lock_window) {\n",
+                          "        if (st_state(d) == ASROTA_STATE_RUN) {\n            held++;\n"
+                          "            if (held >= CLAIM_WINDOWS * (uint32_t)d->lock_window\n"
+                          "                && st_bit(d, ASROTA_STATUS_LOCKED_MASK)) {\n"),
     # the recovery's clear of lol left out before its restart: lol cleared only after the
     # relock (by the clear of a lol raised while it reacquired)
     "late_lol_clear": ("    TRY(clear_lol(dev, rep));\n    /* the loop's reach",
                        "    /* the loop's reach"),
-    # a ratio set without waiting for the fc hold: RATIO writes land inside the hold
     # standby reported once the entry is seen (HOLD), before the ring has parked
     "standby_at_hold": ("        if (st_state(dev) == ASROTA_STATE_STANDBY) {",
                         "        if (st_state(dev) == ASROTA_STATE_HOLD) {"),
@@ -429,6 +438,7 @@ BUGS = {
                             "    *fell_back = (uint32_t)st_bit(dev, ASROTA_STATUS_FALLBACK_MASK);\n",
                             "    *fell_back = (uint32_t)st_bit(dev, ASROTA_STATUS_FALLBACK_MASK);\n"
                             "    rc = wait_lock(dev, bound, rep, &retries);\n    rep->retries = retries;\n"),
+    # a ratio set without waiting for the fc hold: RATIO writes land inside the hold
     "no_hold_wait": ("    TRY(asrota_ratio_settle(dev));\n    TRY(asrota_ratio_write(dev, fc));\n"
                      "    return asrota_ratio_settle(dev);",
                      "    return asrota_ratio_write(dev, fc);"),
@@ -459,13 +469,24 @@ def test_bug_claim_at_once_caught(tables, tmp_path):
         shim.check_lock(s, rc, rep)
 
 
-def test_bug_claim_window_counted_caught(tables, tmp_path):
-    lib = shim.library(build_bug(tmp_path, "claim_window_counted"))
+@pytest.mark.parametrize("case", ("power-up", "wake"))
+def test_bug_claim_before_flag_caught(tables, tmp_path, case):
+    """A claim counted from the loop's closing: at a power-up and at a wake it claims lock
+    (rc OK) on reads from before the flag rose, and check_lock fails it."""
+    lib = shim.library(build_bug(tmp_path, "claim_before_flag"))
     s = shim.Shim(tables["tt_0p70_25c"], seed=51, lib=lib)
     rc, rep = s.power_up()
     assert rc == shim.OK and rep["locked"] == 1
-    with pytest.raises(shim.ExpectationError):
-        shim.check_lock(s, rc, rep)
+    if case == "power-up":
+        with pytest.raises(shim.ExpectationError, match="not locked over"):
+            shim.check_lock(s, rc, rep)
+        return
+    into_standby(s)
+    n1 = s.n
+    rc, rep, fb = s.wake()
+    assert rc == shim.OK and rep["locked"] == 1 and fb == 0
+    with pytest.raises(shim.ExpectationError, match="not locked over"):
+        shim.check_lock(s, rc, rep, since=n1, search=False)
 
 
 def test_bug_no_hold_wait_caught(tables, table, tmp_path):
@@ -548,17 +569,13 @@ def test_report_prints_every_case(capsys):
 
 # ---- standby and wake --------------------------------------------------------------------
 WAKE_CASES = (9, 10, 11, 12)
-# The listed misses (corner, case): the wake at ss with case 12, whose claim's window held a
-# detector error of 20.6 ps on the block tables of 2026-12-23 12:41 UTC (the DCO's cut F, the
-# fine unit of 0.1950 fF), over the 20 ps that the checks of a lock allow (the first gear
-# stage's limit cycle; the gains then halve a lock window at a time).  Since the wake restarts
-# the gear at its first stage (the gains of a first lock, max(GAIN, GAINACQ >> 1) = 96 / 127;
-# docs/failures/wake-at-tracking-gains.md) every wake of these cases had claimed lock without a
-# fallback and within the checks on the tables of 2026-12-23 before cut F.  On the block tables
-# of 2026-12-22 the claim's window at ss with case 9 held 20.1 ps, a listed miss then.  Before
-# the gear's restart, at the tracking gains, case 10 at ss fell back instead (4 of 8 seeds at
-# ss, 2026-12-22).  firmware/report.py lists the same rows (LISTED).
-WAKE_MISSES = {("ss_0p665_100c", 12)}
+# Listed misses among the wake cases, (corner, case): none (firmware/report.py's LISTED holds
+# the same rows).
+WAKE_MISSES: set[tuple[str, int]] = set()
+# A wake at the stored point that falls back to a band search with the loop locked (seed 121 at
+# ff, one of 108 wakes in the sweep of docs/firmware.md, "The lock claim"): a listed miss of
+# the logic, test_wake_keeps_the_stored_point_ff_seed_121.
+WAKE_FALLBACK_MISS = ("ff_0p735_0c", 121)
 
 
 def _wake_params():
@@ -585,6 +602,35 @@ def test_wake_at_the_stored_point(tables, corner, case):
     assert rep["restarts"] == 0 and rep["retries"] == 0 and rep["ovf"] == 0
     assert max(s.rec["lol"]) == 0
     shim.check_fc_whole(s)
+
+
+@pytest.mark.xfail(strict=True, raises=shim.ExpectationError,
+                   reason="listed miss of the logic: the wake's gear reaches the tracking gains "
+                   "before the claim, whose windows then see fewer than LOCKCLAIM.M changes; "
+                   "the watch falls back with the loop locked")
+def test_wake_keeps_the_stored_point_ff_seed_121(tables):
+    """The wake case at ff with seed 121 (WAKE_FALLBACK_MISS): kept at the stored point
+    (check_wake, no fallback).  It falls back to a band search (STATUS.fallback, fell_back 1)
+    although the detector's error stays within the lock rows' 20 ps at every cycle from the
+    loop's closing to the fallback and the twin never claims: the gear, which a wake steps from
+    its first stage without waiting for the claim, reaches the tracking gains within the
+    watch, and at their slow limit cycle the claim windows see fewer than LOCKCLAIM.M changes.
+    The band search then locks (rc OK); check_wake fails on fell_back.  A wake that keeps its
+    point passes check_wake: the strict xfail then fails as XPASS."""
+    corner, seed = WAKE_FALLBACK_MISS
+    s = started_shim(tables[corner], seed)
+    stored = into_standby(s)
+    rc, rep, fb, n1, c1 = wake(s)
+    assert rc == shim.OK and rep["locked"] == 1
+    if fb == 1:                             # the miss: the loop was locked when it fell back
+        run0 = shim.ctrl_writes(s, n1)[0] + 5             # the first RUN row: the loop closed
+        st = s.col("state")
+        f = run0 + int(np.argmax(st[run0:] == rm.STATE["LOAD"]))   # the fallback's LOAD
+        err = s.plant.errs[run0:f]
+        assert st[f] == rm.STATE["LOAD"] and np.all(s.col("claimed")[run0:f] == 0)
+        assert (np.sum(np.isfinite(err)) > f - run0 - 4
+                and np.nanmax(np.abs(err)) <= shim.LOCK_ERR_S)
+    shim.check_wake(s, rc, rep, fb, n1, c1, fallback=False, stored=stored)
 
 
 @pytest.mark.parametrize("corner", CORNERS)

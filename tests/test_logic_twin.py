@@ -20,18 +20,21 @@ fc_req, locked, lol, ovf, the sequencer state and the fine word) and reg_rdata a
 addresses must agree at every edge.  A tool that is missing fails the test.
 
 Known answers (end of the file), written from the RTL's documented equations and run on the
-RTL and the twin: the gear's stages, the thermometer, the fc handshake, the frequency check;
+RTL and the twin: the gear's stages (a step at every second change of up after the claim)
+and the lock flag at their end, the thermometer, the fc handshake, the frequency check;
 the lock claim from acquisition (claim windows with exactly LOCKCLAIM.M transitions, and one
 with M - 1), the lock window at its threshold both ways (M/2 transitions hold the lock, fewer
-lose it); and four of loss of lock and the gear, each also run on copies of the RTL and the twin with a
-deliberate test bug (tests/faults/logic_slips/*.patch), where it must fail: a slow ramp tracked
-until the fine word pins at 32.0 (ovf at the 16th clamped update, lol the edge after), a lock
-dropped by ovf (lol the edge after), a beat whose slips leave a window free now and then (never
-locked, lol at the first window with a slip), and the gear stepping on after a lost lock.
+lose it); and five of loss of lock and the gear, each also run on copies of the RTL and the
+twin with a deliberate test bug (tests/faults/logic_slips/*.patch), where it must fail: a slow
+ramp tracked until the fine word pins at 32.0 (ovf at the 16th clamped update, lol the edge
+after), a lock dropped by ovf (lol the edge after), a beat whose slips leave a window free now
+and then (never locked, lol at the first window with a slip), the gear stepping on after a lost
+claim, and a wake's gear (the integral gain at GAIN.KI at every stage) followed by a restart
+whose claim stages the integral gain again.
 Standby (the end of the file): the entry and the wake with the codes, the gear and the
 modulator kept, fc through it, the fallbacks (claim windows, pin), STATUS.fallback's clears,
 standby outside RUN, disable, restart and open-loop writes in standby, a ring that stops after
-a wake.
+a wake (retried, then the watch's fallback after its claim windows).
 """
 from __future__ import annotations
 
@@ -455,9 +458,9 @@ def _both(stim):
 def _preset_start_locked(n_after=460):
     """A preset start (BAND 47, FINE 16.0) with up toggling every cycle and one feedback edge
     a cycle: CTRL written at cycle 2 (edge +0), the loop runs from edge +7 (cycle 9); claim
-    windows of the reset LOCKCLAIM.W = 16 edges end at cycles 24, 40, 56, ..., lock windows of
-    the reset LOCKWIN.W = 64 at 72, 136, 200, ...; two good claim windows: locked after cycle
-    40."""
+    windows of the reset LOCKCLAIM.W = 16 edges end at cycles 24, 40, 56, ...; two good claim
+    windows: the claim after cycle 40; the gear then steps at every second change of up (one a
+    cycle here) and the lock flag waits for its end."""
     stim = [(0, 1, (0x4, 47)), (1, 1, (0x5, 0x1000)), (0, 1, (0x0, 0x0005))]
     for k in range(3, 3 + n_after):
         stim.append((k & 1, 1, None))
@@ -466,17 +469,21 @@ def _preset_start_locked(n_after=460):
 
 def test_known_gear_stages_and_lock_cycle():
     rows = _both(_preset_start_locked())
-    lock = next(k for k, r in enumerate(rows) if r["locked"])
-    assert lock == 40, lock
-    assert all(r["lol"] == 0 for r in rows)
-    # acquisition gains (GAINACQ reset: KP 192, KI 255) until the lock, then halved at the
-    # lock (stage 1) and at each lock window's end (cycles 72, 136, ...) down to GAIN's reset
-    # (KP 3, KI 4): 192 >> 6 = 3 is GAIN.KP, 255 >> 6 = 3 is under GAIN.KI = 4
+    # acquisition gains (GAINACQ reset: KP 192, KI 255) until the claim at cycle 40, then halved
+    # at the claim (stage 1) and at every second change of up after it (the edges of cycles
+    # 42, 44, 46, 48 and 50, up changing at every edge) down to GAIN's reset (KP 3, KI 4):
+    # 192 >> 6 = 3 is GAIN.KP, 255 >> 6 = 3 is under GAIN.KI = 4
     assert (rows[39]["kp_f"], rows[39]["ki_f"]) == (192, 255)
-    want = {40: (96, 127), 71: (96, 127), 72: (48, 63), 135: (48, 63), 136: (24, 31),
-            200: (12, 15), 264: (6, 7), 327: (6, 7), 328: (3, 4), 392: (3, 4), 462: (3, 4)}
+    want = {40: (96, 127), 41: (96, 127), 42: (48, 63), 43: (48, 63), 44: (24, 31),
+            46: (12, 15), 48: (6, 7), 49: (6, 7), 50: (3, 4), 51: (3, 4), 462: (3, 4)}
     for k, g in want.items():
         assert (rows[k]["kp_f"], rows[k]["ki_f"]) == g, (k, rows[k]["kp_f"], rows[k]["ki_f"])
+    # the lock flag: low through the gear's stages, high from the edge after the one that put
+    # the tracking gains in force (cycle 51), and held
+    lock = next(k for k, r in enumerate(rows) if r["locked"])
+    assert lock == 51, lock
+    assert all(r["locked"] == 1 for r in rows[51:])
+    assert all(r["lol"] == 0 for r in rows)
     # the reset values of every register, read at all 16 addresses before the first write
     reset = {0x0: 0x0000, 0x1: 0x0005, 0x2: 0x0403, 0x3: 0x0440, 0x4: 0x0040, 0x5: 0x1000,
              0x6: 0x0400, 0x7: 0x0040, 0x8: 0x1000, 0x9: 0xFFC0, 0xA: 0x0027, 0xB: 0x1010,
@@ -599,12 +606,13 @@ def test_known_fc_write_during_a_search_trial():
 
 
 def test_known_frequency_check():
-    """After the lock of _preset_start_locked (cycle 40): feedback counts of 0 then 2 (an
-    edge moving across the sampling edge, at cycles 100, 120 and 140) never trip; a missing
-    feedback edge at cycle 150 is a slip count of -1, a second at 160 makes it -2: lock lost
-    and lol set at cycle 162 (two synchroniser edges later).  A ring that stops (no feedback
-    edge from cycle 200) is seen after a window of W = 64 empty edges (cycles 202 to 265) and
-    restarted: PARK at 265."""
+    """After the claim of _preset_start_locked at cycle 40 (the gear's first stage, 96 / 127)
+    and the lock flag at 51 (the gear's end): feedback counts of 0 then 2 (an edge moving
+    across the sampling edge, at cycles 100, 120 and 140) never trip; a missing feedback edge
+    at cycle 150 is a slip count of -1, a second at 160 makes it -2: the claim and the flag
+    lost and lol set at cycle 162 (two synchroniser edges later).  A ring that stops (no
+    feedback edge from cycle 200) is seen after a window of W = 64 empty edges (cycles 202 to
+    265) and restarted: PARK at 265."""
     stim = _preset_start_locked(280)
     for k in (100, 120, 140):
         stim[k] = (stim[k][0], 0, None)
@@ -614,8 +622,11 @@ def test_known_frequency_check():
     for k in range(200, len(stim)):
         stim[k] = (1, 0, None)
     rows = _both(stim)
-    assert all(r["locked"] == 1 and r["lol"] == 0 for r in rows[40:162]), \
-        [(k, r["locked"], r["lol"]) for k, r in enumerate(rows) if 40 <= k < 162 and not r["locked"]][:3]
+    assert (rows[39]["kp_f"], rows[39]["ki_f"]) == (192, 255)
+    assert (rows[40]["kp_f"], rows[40]["ki_f"]) == (96, 127)
+    assert _first(rows, "locked") == 51
+    assert all(r["locked"] == 1 and r["lol"] == 0 for r in rows[51:162]), \
+        [(k, r["locked"], r["lol"]) for k, r in enumerate(rows) if 51 <= k < 162 and not r["locked"]][:3]
     assert rows[162]["locked"] == 0 and rows[162]["lol"] == 1
     assert [r["state"] for r in rows[263:268]] == [4, 4, 6, 1, 2], [r["state"] for r in rows[260:270]]
     assert rows[266]["rdata6"] >> 8 & 3 == 1          # STATUS.retries
@@ -637,39 +648,51 @@ def _toggled(toggles, n, fb=None):
 def test_known_claim_from_acquisition():
     """The claim (lock_detect.sv; LOCKCLAIM reset W 16, M 3), from acquisition: the loop runs
     from cycle 9, claim windows end at cycles 24, 40, 56, 72, 88.  No transition in the first
-    window; exactly M = 3 in the windows ending at 40 and 56: locked, the gear's first stage
-    (96 / 127, from 192 / 255) and STATUS.gear at 56, not before.  With M - 1 = 2 in the
-    window ending at 56 (then 3 in each later one): not good, so neither 56 nor 72 claims
-    (the window before 72's is not good), and lock comes at 88."""
-    exact = _toggled((28, 32, 36, 44, 48, 52), 70)
+    window; exactly M = 3 in the windows ending at 40 and 56: the claim at 56, not before,
+    seen as the gear's first stage (96 / 127, from 192 / 255) and STATUS.gear at 56.  Then
+    ten changes of up (58, 61, 62, 66, 69, 70, 74, 77, 78, 82): the gear steps at every
+    second one, 61 (48 / 63), 66 (24 / 31), 70 (12 / 15), 77 (6 / 7) and 82 (3 / 4: GAIN's
+    reset, the tracking gains), and the lock flag rises at the edge after that, 83.  With
+    M - 1 = 2 in the window ending at 56 (then 3 in each later one): not good, so neither 56
+    nor 72 claims (the window before 72's is not good), and the claim comes at 88 (the first
+    stage's gains and STATUS.gear from 88); no change of up after it, so the gear stays at
+    its first stage and the flag stays low."""
+    exact = _toggled((28, 32, 36, 44, 48, 52) + (58, 61, 62, 66, 69, 70, 74, 77, 78, 82), 100)
     rows = _both(exact)
-    assert [k for k, r in enumerate(rows) if r["locked"]] == list(range(56, 70)), \
+    assert [k for k, r in enumerate(rows) if r["locked"]] == list(range(83, 100)), \
         [k for k, r in enumerate(rows) if r["locked"]][:3]
-    assert (rows[55]["kp_f"], rows[55]["ki_f"]) == (192, 255)
-    assert (rows[56]["kp_f"], rows[56]["ki_f"]) == (96, 127)
+    assert all((r["kp_f"], r["ki_f"]) == (192, 255) for r in rows[:56])
     assert rows[55]["rdata6"] >> 11 & 1 == 0 and rows[56]["rdata6"] >> 11 & 1 == 1
+    stages = [(96, 127)] * 5 + [(48, 63)] * 5 + [(24, 31)] * 4 + [(12, 15)] * 7 \
+        + [(6, 7)] * 5 + [(3, 4)] * 18
+    assert [(r["kp_f"], r["ki_f"]) for r in rows[56:100]] == stages, \
+        [(k, r["kp_f"], r["ki_f"]) for k, r in enumerate(rows) if 56 <= k < 100]
     assert all(r["lol"] == 0 and r["ovf"] == 0 for r in rows)
     short = _toggled((28, 32, 36, 44, 48, 60, 64, 68, 76, 80, 84), 100)
     rows = _both(short)
-    assert [k for k, r in enumerate(rows) if r["locked"]] == list(range(88, 100)), \
-        [k for k, r in enumerate(rows) if r["locked"]][:3]
+    assert not any(r["locked"] for r in rows)
     assert all(r["rdata6"] >> 11 & 1 == 0 for r in rows[:88])
+    assert all(r["rdata6"] >> 11 & 1 == 1 for r in rows[88:])
+    assert all((r["kp_f"], r["ki_f"]) == (192, 255) for r in rows[:88])
+    assert all((r["kp_f"], r["ki_f"]) == (96, 127) for r in rows[88:])
     assert all(r["lol"] == 0 and r["ovf"] == 0 for r in rows)
 
 
 def test_known_lock_window_threshold():
-    """The lock window (LOCKWIN reset W 64, M 4) after a claim: locked at 40 (toggling every
-    cycle to 136, as _preset_start_locked); lock windows end at 136, 200, 264, 328, 392.  The
-    windows ending at 200 and 264 hold exactly M/2 = 2 transitions (150, 180; 210, 240): not
-    poor, the lock holds; those ending at 328 and 392 hold one each (280; 340): poor, and the
-    second of them loses the lock: `locked` falls and lol rises at 392, not before."""
+    """The lock window (LOCKWIN reset W 64, M 4) after a claim: the claim at 40 (toggling every
+    cycle to 136, as _preset_start_locked: the gear's first stage at 40, its end at 50, the
+    lock flag from 51); lock windows end at 136, 200, 264, 328, 392.  The windows ending at 200
+    and 264 hold exactly M/2 = 2 transitions (150, 180; 210, 240): not poor, the claim and the
+    flag hold; those ending at 328 and 392 hold one each (280; 340): poor, and the second of
+    them loses the claim: the flag falls with it and lol rises at 392, not before."""
     stim = _toggled(tuple(range(3, 137)) + (150, 180, 210, 240, 280, 340), 420)
     rows = _both(stim)
-    assert _first(rows, "locked") == 40
-    assert all(r["locked"] == 1 and r["lol"] == 0 for r in rows[40:392]), \
-        [k for k, r in enumerate(rows) if 40 <= k < 392 and (not r["locked"] or r["lol"])][:3]
-    assert rows[392]["locked"] == 0 and rows[392]["lol"] == 1
-    assert all(r["lol"] == 1 and r["ovf"] == 0 for r in rows[392:])
+    assert (rows[39]["kp_f"], rows[39]["ki_f"]) == (192, 255)
+    assert (rows[40]["kp_f"], rows[40]["ki_f"]) == (96, 127)
+    assert _first(rows, "locked") == 51
+    assert all(r["locked"] == 1 and r["lol"] == 0 for r in rows[51:392]), \
+        [k for k, r in enumerate(rows) if 51 <= k < 392 and (not r["locked"] or r["lol"])][:3]
+    assert all(r["locked"] == 0 and r["lol"] == 1 and r["ovf"] == 0 for r in rows[392:])
 
 
 def test_known_beat_of_runs_of_nine_and_the_claim_threshold():
@@ -681,9 +704,13 @@ def test_known_beat_of_runs_of_nine_and_the_claim_threshold():
     73.  With M = 2 the claim windows ending at 57 and 73 hold two changes each and no trip,
     and so do those ending at 201 and 217: the beat is claimed at 73 and at 217, one cycle
     each (the trips at 74 and 218 drop it); lol first at 41 (the window ending there holds the
-    trip at 38 and two changes).  With the reset M = 3 no claim window is good: never
-    locked; the lock window ending at 73 holds seven changes (M = 4) and the trip at 38: a
-    beat taken for lock, lol at 73."""
+    trip at 38 and two changes).  The claim at 73 is the first: the gear's first stage
+    (96 / 127) from 73 and no lock flag (the gear not at its end before 73).  The gear then
+    steps at every second change of up whatever the claim does, at 90, 108, 126, 144 and 162
+    (3 / 4 from 162: GAIN's reset), so the claim at 217 finds it at its end: the flag is high
+    at 217 alone.  With the reset M = 3 no claim window is good: never claimed (the gains
+    stay at GAINACQ's, no flag); the lock window ending at 73 holds seven changes (M = 4) and
+    the trip at 38: a beat taken for lock, lol at 73."""
     def stim(m):
         st = [(0, 1, (0x4, 47)), (0, 1, (0x5, 0x1000)), (0, 1, (0xC, (m << 8) | 16)),
               (0, 1, (0x0, 0x0005))]
@@ -691,10 +718,15 @@ def test_known_beat_of_runs_of_nine_and_the_claim_threshold():
             st.append(((k // 9) & 1, 0 if (k % 18 == 0) else 1, None))
         return st
     rows = _both(stim(2))
-    assert [k for k, r in enumerate(rows) if r["locked"]] == [73, 217]
+    assert [k for k, r in enumerate(rows) if r["locked"]] == [217]
+    gains = {72: (192, 255), 73: (96, 127), 89: (96, 127), 90: (48, 63), 107: (48, 63),
+             108: (24, 31), 126: (12, 15), 144: (6, 7), 161: (6, 7), 162: (3, 4), 299: (3, 4)}
+    got = {k: (rows[k]["kp_f"], rows[k]["ki_f"]) for k in gains}
+    assert got == gains, got
     assert _first(rows, "lol") == 41
     rows = _both(stim(3))
     assert not any(r["locked"] for r in rows)
+    assert all((r["kp_f"], r["ki_f"]) == (192, 255) for r in rows)
     assert _first(rows, "lol") == 73 and all(r["lol"] for r in rows[73:])
 
 
@@ -702,7 +734,8 @@ def test_known_beat_of_runs_of_nine_and_the_claim_threshold():
 # ---- lock_detect.sv and band_search.sv headers), each run on the RTL and the twin, and each
 # ---- shown to fail on copies of both with one deliberate test bug (tests/faults/logic_slips) --
 SLIPS = ROOT / "tests" / "faults" / "logic_slips"
-RAMP_START = 300           # the slow ramp: the drift starts after the lock (cycle 40)
+RAMP_START = 300           # the slow ramp: the drift starts after the lock (the flag high
+                           # before it: check_ramp)
 RAMP_S = 0.25e-15          # the DCO's period shortens by this a cycle: 1/4 of a fine unit
                            # (0.12 ps) in 480 cycles, about a quarter of what the integral
                            # tracks at the tracking gains (KI 4 at band 47, B0 39: 2/256 unit,
@@ -817,10 +850,15 @@ def check_ramp(rows, stim):
 
 
 def ovf_drop_stimulus(logic_cls=AsrotaLogic):
-    """A preset start at fine 31.0 locked by a toggling up (lock at 40, as
-    _preset_start_locked), then up = 0 from cycle 140: the integral (the gear's third stage
-    from cycle 136, KI 255 >> 3 = 31: 20 LSB a cycle) reaches 32.0 within some 13 cycles and
-    pins 16 clamped updates later, before the lock window's end at 200 (no poor window)."""
+    """A preset start at fine 31.0 locked by a toggling up (the claim at 40 and the lock flag
+    at 51, as _preset_start_locked), then up = 0 from cycle 140.  The toggling brings the
+    integral back to the preset, 7936, at every edge with up = 0 (each pair of edges runs one
+    stage's gains, the gear stepping at the second of the pair), the gear at its last stage
+    from 52 (GAIN's reset, KI 4 at band 47, B0 39: 4 x 86 >> 7 = 2 LSB a cycle); from 141 the
+    integral rises 2 LSB a cycle and reaches 32.0 (8192) at 268, clamps from 269 and pins at
+    the 16th clamp, 284: ovf there, before a lock window can drop the claim (the window ending
+    at 200 holds the changes at 137 to 140; the one ending at 264 is poor, the first of two,
+    and the second would end at 328)."""
     stim = _preset_writes(0x1F00)
     for k in range(3, 300):
         stim.append((k & 1 if k < 140 else 0, 1, None))
@@ -828,9 +866,9 @@ def ovf_drop_stimulus(logic_cls=AsrotaLogic):
 
 
 def check_ovf_drop(rows, stim):
-    assert _first(rows, "locked") == 40
-    k = check_pin_drops_lock(rows, stim, 40)
-    assert 150 < k < 200, k
+    assert _first(rows, "locked") == 51
+    k = check_pin_drops_lock(rows, stim, 51)
+    assert k == 284, k
     return k
 
 
@@ -857,25 +895,63 @@ def check_beat(rows, stim):
 
 
 def gear_stimulus(logic_cls=AsrotaLogic):
-    """_preset_start_locked (lock at 40), two feedback edges missing at cycles 150 and 160:
-    lock lost and lol set at 162 (test_known_frequency_check); the toggling goes on."""
-    stim = _preset_start_locked(470)
-    for k in (150, 160):
+    """_preset_start_locked (the claim at 40, the gear's first stage), two feedback edges
+    missing at cycles 41 and 43: a slip count of -1 at 43 and -2 at 45, so the claim is lost
+    and lol set at 45, in the gear's third stage (its steps at 42 and 44) and before the lock
+    flag ever rose; the toggling goes on."""
+    stim = _preset_start_locked(200)
+    for k in (41, 43):
         stim[k] = (stim[k][0], 0, None)
     return stim
 
 
 def check_gear(rows, stim):
-    """The gear steps at every lock window's end from the first lock, whatever `locked` does
-    (lock_detect.sv, gstage): with the lock lost at 162 the gains still halve at 200, 264 and
-    328 as in test_known_gear_stages_and_lock_cycle; the claim window ending at 168 held the
-    trip, the ones ending at 184 and 200 are good: locked again at 200."""
-    assert rows[161]["locked"] == 1 and rows[162]["locked"] == 0 and rows[162]["lol"] == 1
-    want = {162: (24, 31), 199: (24, 31), 200: (12, 15), 264: (6, 7), 328: (3, 4),
-            392: (3, 4), 460: (3, 4)}
+    """The gear steps at every second change of up from the first claim, whatever the claim
+    does after (lock_detect.sv, gstage, trk): with the claim lost at 45 the gains still halve
+    at 46, 48 and 50 as in test_known_gear_stages_and_lock_cycle, down to GAIN's reset.  The
+    claim window ending at 56 held the trip, the ones ending at 72 and 88 are good: claimed
+    again at 88, where the gear is at its end already, so the lock flag rises at 88 with the
+    claim (not 11 edges later) and holds."""
+    assert _first(rows, "lol") == 45 and all(r["lol"] for r in rows[45:])
+    want = {40: (96, 127), 42: (48, 63), 44: (24, 31), 45: (24, 31), 46: (12, 15),
+            47: (12, 15), 48: (6, 7), 49: (6, 7), 50: (3, 4), 87: (3, 4), 202: (3, 4)}
     got = {k: (rows[k]["kp_f"], rows[k]["ki_f"]) for k in want}
     assert got == want, got
-    assert rows[199]["locked"] == 0 and all(r["locked"] for r in rows[200:])
+    assert _first(rows, "locked") == 88 and all(r["locked"] for r in rows[88:]), \
+        [k for k, r in enumerate(rows) if r["locked"]][:3]
+
+
+def wake_gear_stimulus(logic_cls=AsrotaLogic):
+    """A wake, then a new start: the preset start of _standby_stim (up toggling every cycle,
+    the lock flag from 51, the gear at its last stage from 52), CTRL.standby at 100 and the
+    wake at 120 as STANDBY_WAKE (the wake's edge 121, RUN from 125, the claim at 157), then
+    CTRL.restart (0xD) at 170: LOAD at 171, RUN from 176, the loop from 177, claim windows
+    ending at 192 and 208."""
+    return _standby_stim(260, {100: (0x0, 0x0015), 120: (0x0, 0x0005), 170: (0x0, 0x000D)})
+
+
+def check_wake_gear(rows, stim):
+    """The gains row by row (asrota_ctrl's kp_f, ki_f; lock_detect's pgear, set at the wake
+    and cleared by a new start).  From the wake's edge (121) to the restart's (171) the gear's
+    stages step the proportional gain alone, max(GAIN.KP, GAINACQ.KP >> gstage), at every
+    second change of up from the first closed-loop edge (126): 96 to 126, 48 at 127, 24 at
+    129, 12 at 131, 6 at 133, 3 from 135; the integral gain is GAIN.KI = 4 at every stage.
+    The lock flag from the claim at 157 (the gear at its end by then) to the restart (171).
+    The restart's LOAD (171) clears trk and pgear: the acquisition gains (192, 255) from 172
+    until the claim at 208, which runs both gains at the first stage again, (96, 127) with
+    GAINACQ.KI >> 1 = 127, and the gear halves both at 210, 212, 214, 216 and 218 down to
+    GAIN's reset (3, 4); the lock flag from 219, the edge after the gear's end."""
+    assert _st(rows, 170, 178) == [4, 1, 2, 3, 3, 7, 4, 4]
+    want = [(96, 4)] * 6 + [(48, 4)] * 2 + [(24, 4)] * 2 + [(12, 4)] * 2 + [(6, 4)] * 2 \
+        + [(3, 4)] * 37                                              # 121 .. 171
+    want += [(192, 255)] * 36                                        # 172 .. 207
+    want += [(96, 127)] * 2 + [(48, 63)] * 2 + [(24, 31)] * 2 + [(12, 15)] * 2 \
+        + [(6, 7)] * 2 + [(3, 4)] * 42                               # 208 .. 259
+    got = [(r["kp_f"], r["ki_f"]) for r in rows[121:260]]
+    assert got == want, [(121 + k, g, w) for k, (g, w) in enumerate(zip(got, want)) if g != w][:4]
+    assert [k for k, r in enumerate(rows) if r["locked"] and k > 120] \
+        == list(range(157, 171)) + list(range(219, 260))
+    assert all(r["lol"] == 0 and r["ovf"] == 0 for r in rows)
 
 
 KNOWN_SLIPS = {           # scenario: (stimulus, check)
@@ -883,11 +959,12 @@ KNOWN_SLIPS = {           # scenario: (stimulus, check)
     "ovf_drop": (ovf_drop_stimulus, check_ovf_drop),
     "beat": (beat_stimulus, check_beat),
     "gear": (gear_stimulus, check_gear),
+    "wake_gear": (wake_gear_stimulus, check_wake_gear),
 }
 
 
 def test_known_slow_ramp_ovf_drop_beat_and_gear():
-    """The four known answers on the RTL and the twin as they are."""
+    """The five known answers on the RTL and the twin as they are."""
     for name, (stimulus, check) in KNOWN_SLIPS.items():
         stim = stimulus()
         check(_rows(stim, work=WORK / f"known_{name}"), stim)
@@ -896,7 +973,8 @@ def test_known_slow_ramp_ovf_drop_beat_and_gear():
 # each patch and the known answers that must fail on it (RTL and twin patched alike)
 SLIP_CASES = [("pin_raises_no_ovf", "ramp"), ("pin_raises_no_ovf", "ovf_drop"),
               ("ovf_drops_lock_without_lol", "ramp"), ("ovf_drops_lock_without_lol", "ovf_drop"),
-              ("beat_taken_for_lock", "beat"), ("gear_steps_only_while_locked", "gear")]
+              ("beat_taken_for_lock", "beat"), ("gear_steps_only_while_claimed", "gear"),
+              ("pgear_ignored", "wake_gear"), ("pgear_never_cleared", "wake_gear")]
 
 
 def test_known_answers_fail_on_each_slip(tmp_path):
@@ -958,8 +1036,9 @@ def test_known_reset_synchroniser_edges():
 # ---- same timelines on the RTL alone with its internal registers -------------------------
 def _standby_stim(n, writes, up=lambda k: k & 1):
     """A preset start at band 47, fine 16.0 (CTRL = 0x5 at cycle 2, as _preset_start_locked:
-    locked at 40, the gear's second stage (48, 63) from the lock window's end at 72), up(k)
-    at cycle k, one feedback edge a cycle, and the writes {cycle: (addr, data)}."""
+    the claim at 40, the gear at GAIN's reset from 50 and at its last stage from 52, the lock
+    flag from 51, with the default up), up(k) at cycle k, one feedback edge a cycle, and the
+    writes {cycle: (addr, data)}."""
     base = {0: (0x4, 47), 1: (0x5, 0x1000), 2: (0x0, 0x0005)}
     base.update(writes)
     return [(up(k), 1, base.get(k)) for k in range(n)]
@@ -983,23 +1062,29 @@ STANDBY_WAKE = {91: (0x1, 0x10), 95: (0x1, 0x38), 100: (0x0, 0x0015), 110: (0x1,
 
 def test_known_standby_entry_and_wake():
     """Entry at 101: HOLD (8) after 101 and 102, STANDBY (9) from 103; div_rstb falls at 101
-    with en_dco still 1, en_dco falls at 103 (two edges later); `locked` falls at 101, lol
-    stays 0.  Through the standby the band, the fine word, the integrator and the gear
-    (KP, KI = 48, 63 and STATUS.gear) are those of cycle 100, and the thermometer, dsm and the
-    modulator's accumulator those of 101 (dsm holds from the first HOLD edge); STATUS.standby
-    1 from 101 to 120.  The wake: RELEASE (2) at 121 with div_rstb high and the ring parked,
-    START (3) at 122 and 123 (en_dco from 122), ALIGN (7) at 124 (div_rstb low), RUN (4) from
-    125; no LOAD, no band search; the band, word and integrator at 125 as stored; the loop's
-    first update at 126; claim windows end at 141 and 157: locked at 157.  The gear: the
-    stored stage's gains (48, 63) to 120; the wake's edge (121) takes it back to its first
-    stage (SCHED.wake_trk 0: 96, 127, STATUS.gear still 1) until the lock window's end at 189
-    (48, 63).  fc: 0x10 at 91 and
+    with en_dco still 1, en_dco falls at 103 (two edges later); `locked` (high from 51) falls
+    at 101, lol stays 0.  Through the standby the band, the fine word, the integrator and the
+    gear (KP, KI = 3, 4, GAIN's reset, and STATUS.gear) are those of cycle 100, and the
+    thermometer, dsm and the modulator's accumulator those of 101 (dsm holds from the first
+    HOLD edge); STATUS.standby 1 from 101 to 120.  The wake: RELEASE (2) at 121 with div_rstb
+    high and the ring parked, START (3) at 122 and 123 (en_dco from 122), ALIGN (7) at 124
+    (div_rstb low), RUN (4) from 125; no LOAD, no band search; the band, word and integrator
+    at 125 as stored; the loop's first update at 126; claim windows end at 141 and 157.  The
+    gear: the stored gains (3, 4) to 120; the wake's edge (121) takes it back to its first
+    stage for the proportional gain alone (SCHED.wake_trk 0, pgear set: KP = max(GAIN.KP,
+    GAINACQ.KP >> 1) = 96, KI = GAIN.KI = 4; STATUS.gear still 1), and with trk kept it steps
+    at every second change of up from the first closed-loop edge (126, up changing at every
+    edge): KP 48 at 127, 24 at 129, 12 at 131, 6 at 133, 3 at 135, KI 4 at every stage; so the
+    claim at 157 finds it at its end and the lock flag rises at 157 with the claim.  The
+    integrator, 4096 as stored, moves by GAIN.KI's step, 4 x 86 >> 7 = 2 LSB an edge (band 47,
+    B0 39): 4098 after each edge with up = 0 (the even ones) and 4096 after each with up = 1,
+    from 126 on.  fc: 0x10 at 91 and
     fc_req 1 from 92; 0x38 out at 100, fc_req cleared at the entry (101) and never toggled for
     it (a change pending at the entry lands as at any reset); 0x2B, written in standby, out at
     125 + FC_HOLD = 133 (after the wake's last release and its hold), fc_req's one toggle at
     134."""
     rows = _both(_standby_stim(200, STANDBY_WAKE))
-    assert _first(rows, "locked") == 40 and rows[100]["locked"] == 1
+    assert _first(rows, "locked") == 51 and all(r["locked"] == 1 for r in rows[51:101])
     assert _st(rows, 99, 105) == [4, 4, 8, 8, 9, 9] and all(r["state"] == 9 for r in rows[103:121])
     assert [r["div_rstb"] for r in rows[99:104]] == [1, 1, 0, 0, 0]
     assert [r["en_dco"] for r in rows[99:104]] == [1, 1, 1, 1, 0]
@@ -1008,11 +1093,11 @@ def test_known_standby_entry_and_wake():
         for f in ("band", "word", "integ"):
             assert rows[k][f] == rows[100][f], (k, f, rows[k][f], rows[100][f])
         gains = (rows[k]["kp_f"], rows[k]["ki_f"])
-        assert gains == ((48, 63) if k < 121 else (96, 127)), (k, gains)
+        assert gains == ((3, 4) if k < 121 else (96, 4)), (k, gains)
         for f in ("fine", "dsm", "acc"):
             assert rows[k][f] == rows[101][f] if k < 122 else True, (k, f)
         assert _bit(rows[k], 11) == 1                          # STATUS.gear kept
-    assert (rows[100]["kp_f"], rows[100]["ki_f"]) == (48, 63)
+    assert (rows[100]["kp_f"], rows[100]["ki_f"]) == (3, 4)
     assert [_bit(r, 12) for r in rows[99:123]] == [0, 0] + [1] * 20 + [0, 0]   # STATUS.standby
     assert [(r["rdata6"] >> 4) & 15 for r in rows[100:104]] == [4, 8, 8, 9]   # STATUS.state
     assert rows[103]["rdata0"] == 0x15
@@ -1022,9 +1107,14 @@ def test_known_standby_entry_and_wake():
     assert [r["en_dco"] for r in rows[120:127]] == [0, 0, 1, 1, 1, 1, 1]
     assert not any(r["state"] in (1, 5, 6) for r in rows[100:])
     assert rows[126]["word"] != rows[100]["word"]                # the loop runs from 126
-    assert _first(rows[121:], "locked") == 157 - 121
-    assert (rows[188]["kp_f"], rows[188]["ki_f"]) == (96, 127)
-    assert (rows[189]["kp_f"], rows[189]["ki_f"]) == (48, 63)
+    assert _first(rows[121:], "locked") == 157 - 121 and all(r["locked"] for r in rows[157:])
+    stages = [(96, 4)] * 6 + [(48, 4)] * 2 + [(24, 4)] * 2 + [(12, 4)] * 2 \
+        + [(6, 4)] * 2 + [(3, 4)] * 65
+    assert [(r["kp_f"], r["ki_f"]) for r in rows[121:200]] == stages, \
+        [(k, r["kp_f"], r["ki_f"]) for k, r in enumerate(rows) if 121 <= k < 140]
+    assert rows[125]["integ"] == 4096
+    assert [r["integ"] for r in rows[126:200]] == [4098, 4096] * 37, \
+        [(k, r["integ"]) for k, r in enumerate(rows) if 125 <= k < 140]
     assert all(_bit(r, 13) == 0 for r in rows)                  # no fallback
     # fc
     fc = [r["fc"] for r in rows]
@@ -1093,11 +1183,11 @@ def _fallback_stimulus():
 
 
 def test_known_wake_without_lock_falls_back_after_the_claim_windows():
-    """The second wake (RUN from 225, SCHED.wake_trk 1: the stored gear's second stage kept,
-    48, 63) with up = 1 every cycle (the integrator 42 LSB a cycle, far from pinning): no
-    lock, no lol, no ovf; the
-    WAKE_CLAIMS x LOCKCLAIM.W = 4 x 16 = 64 closed-loop edges from 226 to 289 pass without
-    `locked`, the fallback at 290: LOAD, en_dco and div_rstb low, STATUS.fallback 1, then a
+    """The second wake (RUN from 225, SCHED.wake_trk 1: the stored gear kept, at its end after
+    the first wake: 3, 4) with up = 1 every cycle (no change of up, so no step of the gear;
+    the integrator 2 LSB a cycle, far from pinning): no claim, no lock flag, no lol, no ovf;
+    the WAKE_CLAIMS x LOCKCLAIM.W = 4 x 16 = 64 closed-loop edges from 226 to 289 pass without
+    the claim, the fallback at 290: LOAD, en_dco and div_rstb low, STATUS.fallback 1, then a
     band search (state 5 from 294) although CTRL.preset is 1, the gear back to acquisition
     (192, 255).  The next standby entry clears STATUS.fallback at its edge."""
     from model.logic_twin import WAKE_CLAIMS
@@ -1111,8 +1201,7 @@ def test_known_wake_without_lock_falls_back_after_the_claim_windows():
     assert [r["en_dco"] for r in rows[289:291]] == [1, 0]
     assert [r["div_rstb"] for r in rows[289:291]] == [1, 0]
     assert [_bit(r, 13) for r in rows[288:292]] == [0, 0, 1, 1]
-    assert (rows[221]["kp_f"], rows[221]["ki_f"]) == (48, 63)   # wake_trk: the gear kept
-    assert (rows[289]["kp_f"], rows[289]["ki_f"]) == (24, 31)   # the stage after 289's window
+    assert all((r["kp_f"], r["ki_f"]) == (3, 4) for r in rows[200:290])   # wake_trk: kept
     assert (rows[291]["kp_f"], rows[291]["ki_f"]) == (192, 255)
     assert rows[291]["band"] == 64 and rows[291]["word"] == 4096
     assert all(r["lol"] == 0 and r["ovf"] == 0 for r in rows[:295])
@@ -1152,8 +1241,17 @@ def test_known_ring_stopping_after_a_wake_is_retried_from_the_release():
     ends at 143 (fb_dead): a retry while wk: PARK (6) at 143, then RELEASE (2) at 144, START
     at 145 and 146, ALIGN at 147, RUN from 148: no LOAD, the codes as the retry's edge left
     them (143: the loop still runs at that edge, as at any retry) until 148; en_dco
-    low at 143 and 144, div_rstb at 143; STATUS.retries 1.  The retry spent (SEARCH.R = 1),
-    the watch's 64 closed-loop edges pass (149 to 212): the fallback at 213."""
+    low at 143 and 144, div_rstb at 143; STATUS.retries 1.  The gear: back to its first stage
+    at the wake for the proportional gain alone (pgear: KP 96, KI = GAIN.KI = 4, an integral
+    step of 4 x 86 >> 7 = 2 LSB), and with up never changing it never steps.  So the
+    integrator, 4096 as stored, falls 2 a closed-loop edge: 4060 after the 18 updates 126 to
+    143, held to 148, 3932 after the 64 updates 149 to 212, far from a pin.  The retry's
+    frequency check is armed at 151 and its empty window ends at 166 (fb_dead again, with the
+    retry spent, SEARCH.R = 1: no action).  The watch counts the closed-loop edges from the
+    retry's RUN (its count restarts while the loop does not run): WAKE_CLAIMS x LOCKCLAIM.W =
+    4 x 16 = 64 of them, 149 to 212, pass without the claim, so the fallback comes at 213:
+    LOAD (1) with STATUS.fallback 1, then a band search (state 5 from 217), the gear back to
+    acquisition (192, 255) at 214."""
     w = {3: (0x3, 0x0410), 100: (0x0, 0x0015), 120: (0x0, 0x0005)}
     stim = _standby_stim(230, w)
     stim = stim[:121] + [(1, 0, wr) for _, _, wr in stim[121:]]
@@ -1166,6 +1264,18 @@ def test_known_ring_stopping_after_a_wake_is_retried_from_the_release():
                for f in ("band", "word", "integ"))
     assert rows[149]["word"] != rows[143]["word"]
     assert (rows[144]["rdata6"] >> 8) & 3 == 1
+    from model.logic_twin import WAKE_CLAIMS
+    assert WAKE_CLAIMS == 4
+    assert all((r["kp_f"], r["ki_f"]) == (96, 4) for r in rows[121:214])
+    assert (rows[214]["kp_f"], rows[214]["ki_f"]) == (192, 255)
+    integ = [4096 - 2 * (k - 125) for k in range(125, 144)] + [4060] * 5 \
+        + [4060 - 2 * (k - 148) for k in range(149, 213)]
+    assert [r["integ"] for r in rows[125:213]] == integ, \
+        [(k, r["integ"]) for k, r in enumerate(rows) if 125 <= k < 213][::8]
+    assert rows[143]["integ"] == 4060 and rows[212]["integ"] == 3932
+    assert not any(r["state"] in (1, 5, 6) for r in rows[144:213])
     assert not any(r["state"] in (1, 5) for r in rows[100:213])
-    assert all(r["state"] == 4 for r in rows[148:213]) and rows[213]["state"] == 1
+    assert all(r["state"] == 4 for r in rows[148:213])
+    assert _st(rows, 212, 218) == [4, 1, 2, 3, 3, 5]
     assert _bit(rows[212], 13) == 0 and _bit(rows[213], 13) == 1
+    assert all(r["ovf"] == 0 and r["locked"] == 0 and r["lol"] == 0 for r in rows[101:218])

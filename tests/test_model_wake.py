@@ -4,20 +4,21 @@ where the stored point holds and where the DCO's table moved by more than a band
 standby, the targets, the bench's printing, and missing or garbled input.
 
 The stand-in parameter set is tests/cases/blocks_tt_0p70_25c.json with the ring's start delay
-232.50 ps longer (STANDIN_DELAY_S), so that the aligned restart's first feedback edge lands
+233.00 ps longer (STANDIN_DELAY_S), so that the aligned restart's first feedback edge lands
 within about 2 ps of the reference edge, and the model's noise off: a case where the stored
 point holds.  The start delay moves the whole run before the standby too, so the first error
 scatters by about 3 ps about its one-for-one trend and the delta-sigma bit at the restart
-changes with it: the delay is a point of a scan (0.25 ps steps, 0 to 750 ps, on the table of
-2026-12-23 12:41 UTC, the DCO's cut F with the fine unit of 0.1950 fF) at which the wake holds
-the stored point (no trial, no fallback, the first error within 3 ps, the frequency within
-0.1 %, the lock within 178 ns) and a 10 ps move of the start either way moves the first error
-by 10 ps within 0.5 ps; such points are isolated (four in that scan: 230.50, 232.50, 478.25
-and 479.75 ps); at 232.50 (first error +1.73 ps) the delta-sigma bit at the restart is also
-the one held at the standby's entry, which test_wake_of_the_stored_point checks (at the other
-three it is not).  It follows the table: 198 ps
-on the table of 2026-12-22, 481 ps on the first table of 2026-12-23 (div16's 8-fin delay, the
-DCO before its clamps), 230.75 ps on cut E's with the 0.2000 fF unit; the scan:
+changes with it: the delay is a point of a scan (0.25 ps steps, 200 to 260 ps, on the table of
+2026-12-23 12:41 UTC, the DCO's cut F with the fine unit of 0.1950 fF, with the logic whose
+lock flag waits for the gear's end) at which the wake holds the stored point (no trial, no
+fallback, the first error within 3 ps, the frequency within 0.1 %, the lock within 178 ns) and
+a 10 ps move of the start either way moves the first error by 10 ps within 0.5 ps; such points
+are isolated (three in that scan: 226.50, 228.00 and 233.00 ps); at 233.00 (first error
++2.23 ps) the delta-sigma bit at the restart is also the one held at the standby's entry,
+which test_wake_of_the_stored_point checks (at the other two it is not).  It follows the table
+and the logic: 232.50 ps on the same table with the lock flag at the claim, 198 ps on the
+table of 2026-12-22, 481 ps on the first table of 2026-12-23 (div16's 8-fin delay, the DCO
+before its clamps), 230.75 ps on cut E's with the 0.2000 fF unit; the scan:
 tests/cases/model/scan_wake_standin.py.  test_wake_at_tt_meets_its_targets runs the table's
 own parameters, noise on, at the tracking gains (the model bench's run; docs/model.md,
 "Standby and wake")."""
@@ -39,7 +40,7 @@ from test_model_standin import StandinLogic  # noqa: E402
 
 TT = ROOT / "tests" / "cases" / "blocks_tt_0p70_25c.json"
 T = 4e-9
-STANDIN_DELAY_S = 232.50e-12    # added to the tt table's start delay (module docstring)
+STANDIN_DELAY_S = 233.00e-12    # added to the tt table's start delay (module docstring)
 S = rm.STATE
 
 
@@ -284,9 +285,11 @@ def _never_locks():
 
 
 def test_gains_checked_at_the_standby(tt):
-    """The standby is written at the tracking gains; a run whose gear is not there fails."""
+    """The standby is written at the tracking gains; a run whose gear is not there fails.  With
+    GAIN.KP = 0 the gear's last stage (7) runs at max(0, 192 >> 7) = 1: the lock flag rises
+    there (the gear at its end) but the gains are (1, 4), not GAIN's (0, 4)."""
     with pytest.raises(FigureError, match="tracking gains"):
-        figures.wake_run(tt, lock_cycles=100, noise=False)
+        figures.wake_run(tt, lock_cycles=400, noise=False, kp_reg=0)
 
 
 def test_wake_at_tt_meets_its_targets(tt):

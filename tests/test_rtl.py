@@ -881,12 +881,18 @@ endmodule
 # +70, +134, +198, +262, +326, +390.  The decision `up` starts at 0 and changes only at the
 # edges listed for each case; one feedback edge a cycle except where a case leaves one out.
 #   claim_exact_M   no change in the first claim window, exactly M = 3 in the next two
-#                   (+26, +30, +34; +42, +46, +50): locked and the gear's first stage at +54
+#                   (+26, +30, +34; +42, +46, +50): the claim at +54 (trk, the gear's first
+#                   stage, 96 / 127, from GAINACQ's 192 / 255); then ten changes (+56, +59,
+#                   +60, +64, +67, +68, +72, +75, +76, +80): the gear steps at every second
+#                   one, +59 (48 / 63), +64 (24 / 31), +68 (12 / 15), +75 (6 / 7), +80 (3 / 4,
+#                   GAIN's reset), and the lock flag rises at the edge after that, +81
 #   claim_M_minus_1 3, then M - 1 = 2 (+42, +46), then 3 and 3: not at +54, not at +70 (the
-#                   window before is not good), locked at +86
-#   lockwin_M_half  toggling every edge to +134 (locked at +38), then M/2 = 2 changes in each
-#                   of the lock windows ending at +198 and +262 (held), one in each of those
-#                   ending at +326 and +390: lock lost, lol, at +390 and not before
+#                   window before is not good), the claim at +86 (trk, 96 / 127); no change
+#                   after it: the gear stays at its first stage, the flag low
+#   lockwin_M_half  toggling every edge to +134 (the claim at +38, the gear's end at +48, the
+#                   flag from +49), then M/2 = 2 changes in each of the lock windows ending at
+#                   +198 and +262 (held), one in each of those ending at +326 and +390: the
+#                   claim and the flag lost, lol, at +390 and not before
 #   beat            toggling every edge (every claim window's count good), a feedback edge left
 #                   out at +13, +23, +33, ...: a slip every 20 edges (+25, +45, ...), so no two
 #                   claim windows in a row are free of one: never locked; the claim window
@@ -956,6 +962,12 @@ module tb_claim;
         for (int j = a; j <= b; j++) if (ll[j] !== v) c++;
         return c;
     endfunction
+    // edges in a .. b where the gains (kpr, kir) differ from (kp, ki)
+    function automatic int g_not(input int a, input int b, input int kp, input int ki);
+        int c = 0;
+        for (int j = a; j <= b; j++) if (kpr[j] != kp || kir[j] != ki) c++;
+        return c;
+    endfunction
     function automatic int ov_any(input int n);
         int c = 0;
         for (int j = 1; j <= n; j++) if (ov[j] !== 1'b0) c++;
@@ -973,14 +985,19 @@ module tb_claim;
         // ---- claim from acquisition: exactly M in two claim windows ----
         tg = '0; gap = '0;
         tg[26] = 1; tg[30] = 1; tg[34] = 1; tg[42] = 1; tg[46] = 1; tg[50] = 1;
+        tg[56] = 1; tg[59] = 1; tg[60] = 1; tg[64] = 1; tg[67] = 1; tg[68] = 1;
+        tg[72] = 1; tg[75] = 1; tg[76] = 1; tg[80] = 1;
         wr(4'h0, 16'h0005);
-        drive(70);
-        f = first_locked(70);
-        check("claim_exact_M", f == 54 && lk_not(54, 70, 1'b1) == 0 && tk[53] === 1'b0 &&
-              tk[54] === 1'b1 && kpr[53] == 8'd192 && kir[53] == 8'd255 && kpr[54] == 8'd96 &&
-              kir[54] == 8'd127 && ll_not(1, 70, 1'b0) == 0 && ov_any(70) == 0,
-              $sformatf("locked from edge %0d, gains %0d/%0d then %0d/%0d", f, kpr[53], kir[53],
-                        kpr[54], kir[54]));
+        drive(100);
+        f = first_locked(100);
+        check("claim_exact_M", tk[53] === 1'b0 && tk[54] === 1'b1 &&
+              g_not(1, 53, 192, 255) == 0 && g_not(54, 58, 96, 127) == 0 &&
+              g_not(59, 63, 48, 63) == 0 && g_not(64, 67, 24, 31) == 0 &&
+              g_not(68, 74, 12, 15) == 0 && g_not(75, 79, 6, 7) == 0 &&
+              g_not(80, 100, 3, 4) == 0 && f == 81 && lk_not(81, 100, 1'b1) == 0 &&
+              ll_not(1, 100, 1'b0) == 0 && ov_any(100) == 0,
+              $sformatf("trk at 54: %b, gains %0d/%0d then %0d/%0d, %0d/%0d at 80, flag from %0d",
+                        tk[54], kpr[53], kir[53], kpr[54], kir[54], kpr[80], kir[80], f));
         // ---- claim from acquisition: M - 1 in the second claim window ----
         tg = '0;
         tg[26] = 1; tg[30] = 1; tg[34] = 1; tg[42] = 1; tg[46] = 1;
@@ -988,9 +1005,11 @@ module tb_claim;
         wr(4'h0, 16'h000D);                      // restart: the same start from its write
         drive(100);
         f = first_locked(100);
-        check("claim_M_minus_1", f == 86 && lk_not(86, 100, 1'b1) == 0 && tk[85] === 1'b0 &&
-              tk[86] === 1'b1 && ll_not(1, 100, 1'b0) == 0 && ov_any(100) == 0,
-              $sformatf("locked from edge %0d", f));
+        check("claim_M_minus_1", tk[85] === 1'b0 && tk[86] === 1'b1 &&
+              g_not(2, 85, 192, 255) == 0 && g_not(86, 100, 96, 127) == 0 && f == -1 &&
+              ll_not(1, 100, 1'b0) == 0 && ov_any(100) == 0,
+              $sformatf("trk at 86: %b, gains %0d/%0d then %0d/%0d, flag from %0d", tk[86],
+                        kpr[85], kir[85], kpr[86], kir[86], f));
         // ---- the lock window at its threshold: M/2 holds, fewer than M/2 twice loses ----
         tg = '0;
         for (int j = 1; j <= 134; j++) tg[j] = 1;
@@ -998,10 +1017,12 @@ module tb_claim;
         wr(4'h0, 16'h000D);
         drive(400);
         f = first_locked(400);
-        check("lockwin_M_half_holds_fewer_loses", f == 38 && lk_not(38, 389, 1'b1) == 0 &&
-              ll_not(1, 389, 1'b0) == 0 && lk[390] === 1'b0 && ll[390] === 1'b1 &&
+        check("lockwin_M_half_holds_fewer_loses", g_not(2, 37, 192, 255) == 0 &&
+              kpr[38] == 8'd96 && kir[38] == 8'd127 && f == 49 && lk_not(49, 389, 1'b1) == 0 &&
+              ll_not(1, 389, 1'b0) == 0 && lk_not(390, 400, 1'b0) == 0 &&
               ll_not(390, 400, 1'b1) == 0 && ov_any(400) == 0,
-              $sformatf("locked from edge %0d, lol from %0d", f, first_lol(400)));
+              $sformatf("gains %0d/%0d at 38, flag from edge %0d, lol from %0d", kpr[38],
+                        kir[38], f, first_lol(400)));
         // ---- a beat: every claim window's count good, a slip every 20 edges ----
         wr(4'h6, 16'h0002);                      // lol cleared
         tg = '0;
@@ -1256,16 +1277,22 @@ endmodule
 # twin edge for edge), here read on the RTL alone.  Cycle 0 is the logic's first falling edge
 # after the reset synchroniser's two; every value is sampled 1 ps after its edge.
 #   A  a preset start at band 47, fine 16.0 (CTRL 0x5 at 2; up toggling every cycle, one
-#      feedback edge a cycle): locked at 40; RATIO 0x10 at 91 and 0x38 at 95 (waiting in the
-#      hold, out at 100); CTRL.standby at 100: HOLD 101, 102, STANDBY from 103, div_rstb low
-#      from 101, en_dco from 103, codes, integrator, gear and the modulator kept; RATIO 0x2B
-#      at 110 (in standby); the wake (CTRL 0x5 at 120): RELEASE 121, START 122 and 123, ALIGN
-#      124, RUN from 125, no LOAD, no search, the gear back to its first stage at 121 (96, 127
-#      to the lock window's end at 189, then 48, 63); locked at 157; 0x2B out at 133, fc_req
-#      at 134.  SCHED.wake_trk written at 160: the second wake (221) keeps the gear (48, 63).
+#      feedback edge a cycle): the claim at 40, the gear stepping at every second change of
+#      up to GAIN's reset (3, 4) at 50 and its last stage (7) at 52, the lock flag from 51;
+#      RATIO 0x10 at 91 and 0x38 at 95 (waiting in the hold, out at 100); CTRL.standby at
+#      100: HOLD 101, 102, STANDBY from 103, div_rstb low from 101, en_dco from 103, codes,
+#      integrator, gear and the modulator kept; RATIO 0x2B at 110 (in standby); the wake
+#      (CTRL 0x5 at 120): RELEASE 121, START 122 and 123, ALIGN 124, RUN from 125, no LOAD,
+#      no search, the gear back to its first stage at 121 for the proportional gain alone
+#      (lock_detect's pgear set: KP 96, KI = GAIN.KI = 4) and, trk kept, stepping at every
+#      second change of up from the first closed-loop edge (126): stage 2 (KP 48) at 127, one
+#      more every second edge to stage 6 (KP 3) at 135 and 7 at 137, KI 4 at every stage; the
+#      claim at 157 finds the gear at its end: the flag at 157; 0x2B out at 133, fc_req at 134.
+#      SCHED.wake_trk written at 160: the second wake (221) keeps the gear (stage 7: 3, 4).
 #      A second standby at 200 and its wake at 220 with up = 1 from 221: no lock in
-#      WAKE_CLAIMS x 16 = 64 closed-loop edges, the fallback at 290 (LOAD, STATUS.fallback),
-#      a band search from 294; once it has closed the loop, a standby clears STATUS.fallback.
+#      WAKE_CLAIMS x 16 = 64 closed-loop edges, the fallback at 290 (LOAD, STATUS.fallback;
+#      pgear, set since the first wake, cleared at 291 with the gear), a band search from 294;
+#      once it has closed the loop, a standby clears STATUS.fallback.
 #   C  standby written before enable (idle), then with it: the preset start runs to RUN (12)
 #      and the standby waits for it (HOLD at 13); the wake (RUN from 25) with up = 1 every
 #      cycle at the acquisition gains pins the integrator at edge 64: a fallback, not a retry,
@@ -1277,11 +1304,11 @@ STANDBY_TB = r"""
 `timescale 1ps/1ps
 module tb_standby;
 """ + CTRL_HARNESS + r"""    localparam int N = 700;
-    int cyc = 0, up1_from = 1000, up1_to = 1000, kx, ok;
+    int cyc = 0, up1_from = 1000, up1_to = 1000, kx, ok, gx, fl;
     bit counting = 1'b0;
     logic [3:0]  st [N];
     logic        en [N], rb [N], lk [N], lo [N], ov [N], tk [N], ds [N], fq [N], sb [N],
-                 fk [N], bss [N];
+                 fk [N], bss [N], pg [N];
     logic [1:0]  tr [N];
     logic [6:0]  bd [N], ac [N];
     logic [31:0] fn [N];
@@ -1297,7 +1324,7 @@ module tb_standby;
         sb[cyc] = dut.stby; fk[cyc] = dut.fbk; bss[cyc] = dut.bs_start; tr[cyc] = dut.tries;
         bd[cyc] = band; ac[cyc] = dut.u_dsm.acc; fn[cyc] = fine; wd[cyc] = dut.word_q;
         ig[cyc] = dut.u_pi.integ_q; gs[cyc] = dut.gstage; fcv[cyc] = fc; kp[cyc] = dut.kp_f;
-        ki[cyc] = dut.ki_f;
+        ki[cyc] = dut.ki_f; pg[cyc] = dut.pgear;
         cyc++;
     end
     // the decision before edge k: 1 from up1_from to up1_to, else k's parity
@@ -1351,13 +1378,15 @@ module tb_standby;
         for (int k = 101; k < 125; k++) begin
             if (bd[k] != bd[100] || wd[k] != wd[100] || ig[k] != ig[100] || !tk[k]) ok = 0;
             if (k < 121 && (gs[k] != gs[100] || kp[k] != kp[100] || ki[k] != ki[100])) ok = 0;
-            // the wake's edge (121) takes the gear back to its first stage, trk kept
-            if (k >= 121 && (gs[k] != 3'd1 || kp[k] != 8'd96 || ki[k] != 8'd127)) ok = 0;
+            // the wake's edge (121) takes the gear back to its first stage, trk kept, for the
+            // proportional gain alone (pgear): KP 96, KI at GAIN.KI
+            if (k >= 121 && (gs[k] != 3'd1 || kp[k] != 8'd96 || ki[k] != 8'd4 || !pg[k])) ok = 0;
+            if (k < 121 && pg[k]) ok = 0;
             if (k < 122 && (fn[k] != fn[101] || ds[k] != ds[101] || ac[k] != ac[101])) ok = 0;
             if (k < 121 && !sb[k]) ok = 0;
         end
-        check("codes_kept_in_standby", ok == 1 && kp[100] == 8'd48 && ki[100] == 8'd63 &&
-              gs[100] == 3'd2 && sb[121] == 1'b0,
+        check("codes_kept_in_standby", ok == 1 && kp[100] == 8'd3 && ki[100] == 8'd4 &&
+              gs[100] == 3'd7 && sb[121] == 1'b0,
               $sformatf("band %0d word %0d integ %0d acc %0d gstage %0d", bd[100], wd[100],
                         ig[100], ac[101], gs[100]));
         ok = 1;
@@ -1368,13 +1397,30 @@ module tb_standby;
               wd[125] == wd[100] && ig[125] == ig[100] && wd[126] != wd[100],
               $sformatf("states %0d %0d %0d %0d %0d", st[121], st[122], st[123], st[124],
                         st[125]));
-        ok = -1;
-        for (int k = 121; k < 200; k++) if (ok < 0 && lk[k]) ok = k;
-        check("wake_lock_and_gear", ok == 157 && kp[188] == 8'd96 && kp[189] == 8'd48 &&
-              ki[189] == 8'd63, $sformatf("locked at %0d, gains %0d %0d", ok, kp[189], ki[189]));
+        // the wake's gear: stage 1 from 121, a step at every second change of up from the
+        // first closed-loop edge (126, up changing at every edge): stage 2 at 127, 3 at 129,
+        // ... 7 at 137 and held; KP = max(GAIN.KP, GAINACQ.KP >> stage) = max(3, 192 >> gx),
+        // KI = GAIN.KI = 4 at every stage (pgear); the flag from the claim at 157 (the gear
+        // at its end by then)
+        ok = 1;
+        for (int k = 121; k < 200; k++) begin
+            gx = (k < 127) ? 1 : ((k - 125) / 2 + 1);
+            if (gx > 7) gx = 7;
+            if (gs[k] != gx[2:0] || ki[k] != 8'd4 || !pg[k]) ok = 0;
+            if (kp[k] != (((8'd192 >> gx) > 8'd3) ? (8'd192 >> gx) : 8'd3)) ok = 0;
+        end
+        fl = -1;
+        for (int k = 121; k < 200; k++) if (fl < 0 && lk[k]) fl = k;
+        for (int k = 157; k < 200; k++) if (!lk[k]) ok = 0;
+        check("wake_lock_and_gear", ok == 1 && fl == 157 && kp[126] == 8'd96 &&
+              ki[126] == 8'd4 && kp[127] == 8'd48 && ki[127] == 8'd4 && kp[129] == 8'd24 &&
+              ki[129] == 8'd4 && kp[131] == 8'd12 && ki[131] == 8'd4 && kp[133] == 8'd6 &&
+              ki[133] == 8'd4 && kp[134] == 8'd6 && kp[135] == 8'd3 && ki[135] == 8'd4,
+              $sformatf("flag at %0d, gstage %0d %0d %0d, gains %0d %0d at 127", fl, gs[126],
+                        gs[127], gs[137], kp[127], ki[127]));
         // SCHED.wake_trk (written at 160): the second wake (221) keeps the stored gear
-        check("wake_trk_keeps_gear", gs[220] == 3'd2 && gs[221] == 3'd2 && kp[221] == 8'd48 &&
-              ki[221] == 8'd63 && gs[226] == 3'd2,
+        check("wake_trk_keeps_gear", gs[220] == 3'd7 && gs[221] == 3'd7 && kp[221] == 8'd3 &&
+              ki[221] == 8'd4 && gs[226] == 3'd7,
               $sformatf("gstage %0d %0d, gains %0d %0d", gs[220], gs[221], kp[221], ki[221]));
         check("wake_fc", fcv[91] == 6'h10 && !fq[91] && fq[92] && fcv[100] == 6'h38 &&
               fq[100] && !fq[101] && fcv[132] == 6'h38 && fcv[133] == 6'h2B && !fq[133] &&
@@ -1386,6 +1432,7 @@ module tb_standby;
         check("wake_without_lock_falls_back", ok == 1 && states(219, 8, 40'h99233744) &&
               states(289, 6, 40'h412335) && en[289] && !en[290] && rb[289] && !rb[290] &&
               !fk[289] && fk[290] && fk[291] && kp[291] == 8'd192 && bd[291] == 7'd64 &&
+              pg[290] && !pg[291] &&
               wd[291] == 14'd4096, $sformatf("state %0d at 290, fallback %b", st[290], fk[290]));
         check("entry_clears_fallback", st[kx] == 4 && fk[kx] && st[kx + 1] == 8 && !fk[kx + 1],
               $sformatf("at %0d: state %0d fallback %b", kx + 1, st[kx + 1], fk[kx + 1]));

@@ -20,10 +20,13 @@ targets; the measured ones are in the datasheet, each with the run that made it.
   2x (DCO bench runs of 2026-12-20, docs/dco.md).  On the previous DCO cell: 0.17 / 0.27 /
   0.10 ps (2.8 / 4.1 / 1.7 MHz), a span of about two band steps.  The filter's gains are
   scheduled by band (kick and step times band + B0, docs/loop_gains.md) so that the kick's
-  frequency step holds over the corners; acquisition gains until the first lock, then halved
-  at every lock window's end down to the tracking gains (one way).  Register defaults:
-  docs/register_map.md; the transistor loop bench writes no gains and runs at those resets
-  (benches/loop.py).
+  frequency step holds over the corners; acquisition gains until the first claim of lock,
+  then halved at every second change of the detector's decision down to the tracking gains
+  (one way), and the lock flag only at the tracking gains.  Register defaults:
+  docs/register_map.md.  The transistor loop bench (benches/loop.py) makes two runs a corner:
+  the step run writes GAINACQ equal to GAIN (the tracking gains from the first update),
+  LOCKCLAIM 4 / 1 and LOCKWIN 10 / 2; the run from the resets writes BAND and CTRL alone
+  (docs/loop.md, "What the run does").
 
 ## Widths
 - `NB = 7`: coarse band on every ring node (128 bands): bits 0 to 3 binary, bits 4 to 6

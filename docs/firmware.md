@@ -15,7 +15,7 @@ runs here against the model closed around the logic's twin through a ctypes shim
 `gcc -std=c99 -Wall -Wextra -Werror -O2` (no `-march=native`): `build/firmware/asrota_bringup.o`,
 the code alone as a product build takes it, and `build/firmware/libasrota_fw.so` (`-fPIC
 -shared`) for the shim.  The source also compiles clean with `-pedantic -Wshadow
--Wconversion -Wsign-conversion` (checked by hand on 2026-12-21, not part of the build).
+-Wconversion -Wsign-conversion` (gcc run on 2026-12-24 09:03 UTC, not part of the build).
 
 ## Access functions
 
@@ -51,25 +51,36 @@ Result codes: `ASROTA_OK` 0, `ASROTA_ERR_IO` 1, `ASROTA_ERR_ARG` 2, `ASROTA_ERR_
 name).
 
 **The lock claim** rests on STATUS.locked read high, with ovf low, on every read of two lock
-windows (2 LOCKWIN.W reads, 128 with the reset), after the flag has been read high over a claim
-window (LOCKCLAIM.W reads, 16 with the reset), which the claim does not count.  The logic
-raises the flag after two good claim windows of detector transitions (register map, "Lock
-detection"), while the acquisition gains (192 / 255 at their reset) still run: their limit
-cycle reaches some 26 ps at the detector, and the gear's first step at the flag halves it.  In
-the shim's power-ups of tests/test_firmware.py's seeds (case 0 to 9 at each corner, 30 starts,
-2026-12-22, the logic of the lock claim windows) the detector's error exceeded the lock rows'
-20 ps at most 9 reads after the flag rose, never later in the 128 reads after it; a claim
-counted from the flag's first read would have rested on errors up to 32 ps.  With the reset
-windows the code claims lock 1.15 to 1.31 µs after enable (the power-ups of cases 0 to 4 at
-each corner, the same day; 1.47 to 1.53 µs with the single lock window before).  Before the
-claim windows, with one lock window, the reads began at the flag: the logic raised it after
-two good lock windows, and the phase may still settle in the window after: in a design run of 30 seeds (100 to 129) at each corner, of 360
-relocks after a frequency step of ±3 % or ±8 %, a claim after one window came in 5 while the
-detector's input error still reached 20.3 to 22.9 ps, over the 20 ps that the lock rows
-allow; with two windows none did, nor any of the 90 power-ups with their ratio walks and the
-270 starts with a dead ring (1, 2 or 3 dead starts) of that run (2026-12-21; one window: the
-code of commit fbb89d6, two windows: the claim as committed in 92c4d8d; the sweep's script was
-not kept in the project).
+windows (2 LOCKWIN.W reads in a row, 128 with the reset), counted from the flag's first high
+read; a read of the flag low starts the count again.  The flag is the logic's claim (two good
+claim windows of detector transitions) with the gear at its end, the filter at the tracking
+gains (register map, "Lock detection"): it rises one edge after the gear's last step, 19 to 68
+edges after the claim in the starts of the sweep below, or with the claim where the gear has
+ended first (in 88 of the 107 wakes of that sweep that kept their point: a wake's gear steps
+from the wake on).  So no read of the flag falls in the acquisition gains' limit cycle, and the
+code counts every one.  The two lock windows are the code's own check that the flag stands.
+One would also have met the lock rows' 20 ps on every claim of the sweep (at most 15.3 ps); two
+are kept: the second costs 64 reads (256 ns) of a claim that stays within 1.46 µs of the
+enable, and doubles the span over which the code has seen the flag stand before it reports
+lock.
+
+In a sweep of the shim against the model and the logic's twin (2026-12-24 08:58 UTC, 92 s; the
+working tree of commit c53c44a with the logic whose flag waits for the gear's end and this
+code; the block tables of tests/cases at the three corners; a scratch script, not kept in the
+project) of 1086 claims: 141 power-ups (the 17 seeds of tests/test_firmware.py's cases at each
+corner and seeds 100 to 129), 372 relocks after a frequency step of ±3 % or ±8 % (seeds 100 to
+129 and the step cases' seeds), 279 starts with 1, 2 or 3 dead starts, 108 wakes at the stored
+point and 186 wakes after a drift up or down (seeds 100 to 129 and the cases' seeds), the
+detector's error over the 128 reads each claim rests on reached at most 15.0 ps (power-ups 9.4
+/ 12.3 / 7.1 ps at tt / ss / ff; relocks 7.9 / 10.7 / 6.5; dead starts 8.2 / 15.0 / 7.7; wakes
+7.3 / 11.3 / 6.4; wakes after a drift 8.8 / 10.8 / 6.2), and from the flag's rise to 200 cycles
+after it (or to the next start) at most 17.0 ps; the flag never fell between its rise and the
+claim, nor after the claim within those 200 cycles.  The same sweep with one lock window gave
+at most 15.3 ps (64 reads earlier), and with the flag's first claim window skipped (the code of
+c53c44a) at most 17.0 ps (16 reads later).  With the reset windows the code claims lock 298 to
+364 accesses (1.19 to 1.46 µs) after the enable write in the power-ups of that sweep, the flag
+having risen 170 to 236 edges after it, and 165 to 188 accesses (0.66 to 0.75 µs) after the
+wake write in the wakes that kept their stored point.
 
 **The fc handshake**: the logic says in STATUS.fc_busy (register map, "fc to the phase
 divider") whether a handshake or a hold is pending: a RATIO value not yet out, fc_req's toggle
@@ -103,15 +114,16 @@ restart).  When the loop does not run (idle, a start, a band search, a retry) it
 request, so that the sequencer does not take it at a later RUN, and returns
 `ASROTA_ERR_STANDBY`.  `asrota_wake` reads STATUS first and returns `ASROTA_ERR_STANDBY`
 without a write when STATUS.standby is 0; else it clears the bit and waits for the lock claim
-of a start (the flag over a claim window, then over two lock windows, ovf low).  Its bound is
-the wake's path (8 edges, with room), the WAKE_CLAIMS = 4 claim windows the logic gives the
-stored point before it falls back, and a start's lock wait for the fallback's band search and
-lock.  `*fell_back` is STATUS.fallback at the end (1: the stored point did not lock in time and
-the logic searched the band again).  It writes no CTRL.restart: a failed wake ends with the DCO
-stopped, and the caller powers up again.  A RATIO write pending at the entry lands as at any
-divider reset (the divider takes the code at its pins); in standby `asrota_set_ratio` gives
-`ASROTA_ERR_RATIO` without a write (STATUS.fc_busy stays 1), and a raw `asrota_ratio_write` is
-kept in RATIO and goes out after the wake's release hold.
+of a start (the flag read high over two lock windows, ovf low).  Its bound is the wake's path
+(8 edges, with room), the WAKE_CLAIMS = 4 claim windows the logic's watch gives the stored
+point to claim before it falls back, and a start's lock wait for the fallback's band search and
+lock (or the stored point's gear and lock windows).  `*fell_back` is STATUS.fallback at the end
+(1: the stored point did not lock in time and the logic searched the band again).  It writes no
+CTRL.restart: a failed wake ends with the DCO stopped, and the caller powers up again.  A RATIO
+write pending at the entry lands as at any divider reset (the divider takes the code at its
+pins); in standby `asrota_set_ratio` gives `ASROTA_ERR_RATIO` without a write (STATUS.fc_busy
+stays 1), and a raw `asrota_ratio_write` is kept in RATIO and goes out after the wake's release
+hold.
 
 The cases (tests/test_firmware.py, the model and the twin, fixed seeds; the results table
 below, run of the commit named there):
@@ -119,13 +131,15 @@ below, run of the commit named there):
   the other bits kept; HOLD for 2 edges with en_dco 1 and div_rstb 0, then STANDBY with the
   ring parked; band and word kept; locked low; STATUS.fallback cleared) and `check_wake`
   (RELEASE, START 2 edges, ALIGN, RUN from the stored band and word, no LOAD and no SEARCH,
-  the checks of a lock, lol and STATUS.fallback 0 throughout, `fell_back` 0, the flag within 4
-  claim windows of the loop's closing, locked at the stored band);
+  the checks of a lock, lol and STATUS.fallback 0 throughout, `fell_back` 0, the twin's claim
+  (lock_detect's `claimed`, which the shim records) within 4 claim windows of the loop's
+  closing and the flag not before it, locked at the stored band);
 - a wake after the DCO's table moved in standby by the fine range at the stored band plus one
-  band step (8.60 ps at tt, 13.08 ps at ss, 5.53 ps at ff), slower and faster: no word of the
-  stored band reaches 4.0 GHz and the moved table does (both checked); the fallback (a LOAD
-  from RUN within 4 claim windows, STATUS.fallback from there), a band search and the checks
-  of a lock in another band, `fell_back` 1;
+  band step (8.82 ps at tt, 14.21 ps at ss, 5.41 ps at ff, the results table below), slower
+  and faster: no word of the stored band reaches 4.0 GHz and the moved table does (both
+  checked); the fallback (a LOAD from RUN within 4 claim windows with no claim before it,
+  STATUS.fallback from there), a band search and the checks of a lock in another band,
+  `fell_back` 1;
 - RATIO 0x38 written (`asrota_ratio_write`) just before `asrota_standby`, at each corner: fc
   changes once, never with the divider in reset nor within a hold after its release
   (`check_fc_whole`), the divider's code goes from 0x05 to 0x38 only and is 0x38 after the
@@ -133,24 +147,35 @@ below, run of the commit named there):
 - refusals and bounds: a standby of an idle loop (16 polls, the request withdrawn,
   `ASROTA_ERR_STANDBY`), a wake of a running loop (one STATUS read, no write), NULL arguments,
   a wake whose lock wait runs out (`ASROTA_ERR_NO_LOCK` after 8 + 4 LOCKCLAIM.W + 1 reads,
-  the DCO stopped); wrong expectations that must fail; two deliberate bugs (standby reported at
-  HOLD; the fallback read before the wait).
+  the DCO stopped); wrong expectations that must fail; deliberate bugs (standby reported at
+  HOLD; the fallback read before the wait; the claim counted from the loop's closing, at a
+  wake as at a power-up).
 
-**Listed misses**: none since the block tables of 2026-12-23 (written again with div16's
-delay of 8 fins, its d 97.8 / 131.4 / 76.5 ps at tt / ss / ff against 129.5 / 169.6 / 105.0).
-On the tables of 2026-12-22 there were two (strict xfail in tests/test_firmware.py, so that a
-change that meets them shows), both claims over a window whose detector error reached just
-over the lock rows' 20 ps: the wake at ss with case 9 (seed 20), 20.1 ps, since the wake
-restarts the gear at its first stage (max(GAIN, GAINACQ >> 1) = 96 / 127, halving a lock
-window at a time; the logic's choice, docs/failures/wake-at-tracking-gains.md) and the claim
-came in the first stage's limit cycle; and the power-up at tt with seed 13 (the first start of
-wake case 12), 20.8 ps, the claim rule (above) missing at a seed outside the 30 power-ups it
-was set on.  Both meet on the new tables (the start's phase moved with d); nothing in the
-code or the claim rule changed.  Before the gear's restart, at the tracking gains, the wake at
-ss with case 10 fell back to a band search (the first detector error of about 100 ps pulled
-in too slowly for the 4 claim windows; 4 of 8 seeds at ss in a design run of 2026-12-22);
-with it every wake case locks without a fallback.  The standby cases take their start as
-locked from the code's result (rc and the claim), not from `check_lock`.
+**Listed misses**: one, a fault of the logic (strict xfail in tests/test_firmware.py, so that a
+change that meets it shows): the wake at ff with seed 121
+(`test_wake_keeps_the_stored_point_ff_seed_121`) falls back to a band search with the loop
+locked at the stored point.  A wake steps the gear from its first stage without waiting for the
+claim, and in that run it reached the tracking gains (stage 7) 37 cycles after the loop closed;
+at their slow limit cycle the claim windows ending at 16, 32, 48 and 64 cycles held 7, 2, 5 and
+1 changes of the decision (LOCKCLAIM.M 3), never two good ones in a row, so the watch fell back
+at its end (65 cycles after the loop closed) while the detector's error stayed within 11.5 ps
+(within 3.7 ps from the loop's sixth cycle on); the band search then locked, 432 accesses after
+the wake write (the shim's run of 2026-12-24 09:01 UTC, the twin of the working tree on
+c53c44a).  In the sweep above it is the only one of the 108 wakes at the stored point that fell
+back; the wakes of the cases (9 to 12 at each corner) keep their point.  The code reports it as
+it is (`ASROTA_OK`, `fell_back` 1).  No row of the results table is a listed miss.
+
+A relock's checks can also meet the logic's lock-window rule for a beat: the lock window that
+holds the loss's own slip sets lol again at its end when it counted LOCKWIN.M changes or more,
+and when that end falls on the edge of the recovery's lol clear or of its restart write, the
+restart is written with lol high and `check_lol_recovery` fails the case, although the code
+clears that lol after the relock.  No relock of the sweep above met it with this code; with the
+flag's claim window skipped (16 reads later) 14 of its 372 did, the step case of +3 % at ff
+among them (lol cleared at access 496 and set again at 497, the restart write, at a lock
+window's end).
+
+The standby cases take their start as locked from the code's result (rc and the claim), not
+from `check_lock`.
 
 ## The shim
 
@@ -184,169 +209,103 @@ a check of firmware/shim.py that raises when it is not met.
 
 | case | expectation (check) |
 |---|---|
-| power-up, band search, lock | `ASROTA_OK`; the band search seen in STATUS.state and in the twin; over the claim window and the two lock windows before the claim the twin locked with ovf low, and over the two lock windows a feedback edge next to every reference edge and the detector's error within ±20 ps; still locked at the end; the band reported the twin's, and one whose fine range reaches 4.0 GHz (`check_lock`) |
+| power-up, band search, lock | `ASROTA_OK`; the band search seen in STATUS.state and in the twin; the claim resting on two lock windows of reads from the flag's rise: the twin's flag low before them, and over them the twin locked with ovf low, a feedback edge next to every reference edge and the detector's error within ±20 ps; still locked at the end; the band reported the twin's, and one whose fine range reaches 4.0 GHz (`check_lock`) |
 | the 33 ratios | `ASROTA_OK`; when each ratio's handshake is over, the fc that the twin drives is the row's; its fabric period by the divider equation is the ratio times the DCO period in force and within 0.5 % of the ratio times 250 ps; lock held; every fc change at least FC_HOLD + 1 edges after the last, each followed by an fc_req toggle one edge later; back at ratio 3; fc loads FC_HOLD + 4 edges apart (`check_walk`) |
 | a write inside the hold | RATIO 0x38 (24), then 0x2B (16.5) two edges later: fc 0x38 at the first write's edge and through the hold, 0x2B at the hold's end, fc_req toggling an edge after each (`check_hold`) |
 | loss of lock | a DCO frequency step of +3 % and of −3 % 50 cycles into the watch (beyond the loop's reach: 3 % is about 1.2 times the fine range of the typical table of tests/cases, 2.44 % of the period; the stepped table still reaches 4.0 GHz, checked): no lol before the step, lol seen after it while the twin has it, cleared by the recovery's own write (a STATUS write clearing lol between the loss and the restart, and the twin's lol low at the restart write: a clear only after the relock fails), relocked in another band by the checks of a lock, lol low at the end (`check_lol_recovery`) |
 | a ring that does not start | latched at its first start (the logic's retry starts it: 1 retry, no restart) and at its first two (the logic's retry spent, ovf; the code's restart: 1 retry, 1 restart); the checks of a lock, and one start more than dead starts (`check_restart`) |
 | a failed calibration | the corner's table shifted so that its range misses 4.0 GHz by 5 % above and below (the logic bench's off-range tables): `ASROTA_ERR_CAL`, no lock claimed, ovf reported, the twin never locked and its ovf raised, the DCO stopped at the end (`check_failed_cal`) |
 
-Further tests: the standalone object and a fresh compile with the project's flags; the
-compiled ratio table against the register map's and the divider equation; the divider
-equation's known answers (ratios 3, 24, 15.75 and 16.5, invalid codes refused); a watch with
-no step (no loss for its 600 reads); a lock wait of 40 reads (`ASROTA_ERR_NO_LOCK` within its
-count, the DCO stopped); bad arguments (no access made); an exception in the read and in the
-write callback and a plant run past its length (each raised by the shim with its cause, the C
-code returning `ASROTA_ERR_IO` and making no further access); wrong expectations (a swapped
-pair and a wrong code in the ratio table, a claim on a failed calibration, the hold's codes
-swapped or its write shifted by an edge, one dead start too few, a step placed after the
-loss) that must fail; a ratio set with the loop idle (the divider held: 36 STATUS reads, no
-write, `ASROTA_ERR_RATIO`) and then once locked (its write reaches fc at its own edge); and
-four deliberate bugs, each patched into a copy of the source (its first line says so) and
-built with the same flags, that the checks must catch: a lock claimed at the first locked
-read, a claim that counts the flag's first claim window, ratios set without waiting for the
-hold, and a recovery that clears lol only after the relock; and the results table's
-generator (below) run whole.  The file takes about 25 s (with the standby cases, 2026-12-22,
-on a loaded machine).
+Further tests: the standalone object and a fresh compile with the project's flags; the compiled
+ratio table against the register map's and the divider equation; the divider equation's known
+answers (ratios 3, 24, 15.75 and 16.5, invalid codes refused); a watch with no step (no loss
+for its 600 reads); a lock wait of 40 reads (`ASROTA_ERR_NO_LOCK` within its count, the DCO
+stopped); bad arguments (no access made); an exception in the read and in the write callback
+and a plant run past its length (each raised by the shim with its cause, the C code returning
+`ASROTA_ERR_IO` and making no further access); wrong expectations (a swapped pair and a wrong
+code in the ratio table, a claim on a failed calibration, the hold's codes swapped or its write
+shifted by an edge, one dead start too few, a step placed after the loss) that must fail, and a
+claim shifted a read later (the flag high before its reads) or earlier (a read with the flag
+low among them); a ratio set with the loop idle (the divider held: 36 STATUS reads, no write,
+`ASROTA_ERR_RATIO`) and then once locked (its write reaches fc at its own edge); the listed
+miss of the wake at ff with seed 121 (above); and six deliberate bugs, each patched into a copy
+of the source (its first line says so) and built with the same flags, that the checks must
+catch: a lock claimed at the first locked read, a claim counted from the loop's closing instead
+of the flag's first high read (at a power-up and at a wake), ratios set without waiting for the
+hold, a recovery that clears lol only after the relock, a standby reported at HOLD and the
+fallback read before the wake's wait; and the results table's generator (below) run whole.  The
+file takes 15 to 19 s (`timeout 1800 python3 -m pytest -q tests/test_firmware.py`, 2026-12-24
+08:57 and 09:03 UTC, 77 tests).
 
 ## Results
 
 Printed by `python3 firmware/report.py` (the cases and seeds of tests/test_firmware.py, their
 verdicts from the same checks); source: model and logic twin, no transistor, no RTL
 simulation and no layout figure.  The block tables are the model bench's block runs on the
-schematics (tests/cases/blocks_<corner>.json, written again 2026-12-23 12:31 to 12:43 UTC:
-the DCO's cut F, slvt switches without clamps, the fine unit of 0.1950 fF), loaded as the logic bench loads them: the DCO
-anchored at the lock code each table records (model.dco.at_lock_code, since d4befa6).
+schematics (tests/cases/blocks_<corner>.json, their runs dated 2026-12-23 16:15 to 16:16 UTC:
+the DCO's cut F, slvt switches without clamps, the fine unit of 0.1950 fF), loaded as the
+logic bench loads them: the DCO anchored at the lock code each table records
+(model.dco.at_lock_code).
 
-Run 2026-12-23 12:56 UTC, commit ec965b2, 4.9 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases with the DCO anchored at their recorded lock codes (logic_loop.load_table).
+Run 2026-12-24 09:00 UTC, commit c53c44a with the working tree's changes (the logic whose flag waits for the gear's end, in rtl/ and model/logic_twin.py, and this code), 4.9 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases with the DCO anchored at their recorded lock codes (logic_loop.load_table).
 
 | corner | case | verdict | result (counts in accesses, 4 ns each) |
 |---|---|---|---|
-| tt_0p70_25c | power-up, band search, lock | met | claim 299 after enable (1.20 us), band 51, word 23.15 |
+| tt_0p70_25c | power-up, band search, lock | met | claim 316 after enable (1.26 us), band 51, word 22.05 |
 | tt_0p70_25c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 400 accesses; fabric periods by the divider equation |
 | tt_0p70_25c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
-| tt_0p70_25c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 51 to 54, relock 298 |
-| tt_0p70_25c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 51 to 49, relock 313 |
-| tt_0p70_25c | ring dead at its first start | met | logic retries 1, restarts 0, claim 440 |
-| tt_0p70_25c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 583 |
+| tt_0p70_25c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 51 to 54, relock 310 |
+| tt_0p70_25c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 51 to 49, relock 330 |
+| tt_0p70_25c | ring dead at its first start | met | logic retries 1, restarts 0, claim 457 |
+| tt_0p70_25c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 594 |
 | tt_0p70_25c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 339 accesses, no lock |
 | tt_0p70_25c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 579 accesses, no lock |
-| tt_0p70_25c | wake at the stored point, case 9 | met | claim 181 after the wake write, band 51 to 51, fell_back 0, search 0 |
-| tt_0p70_25c | wake at the stored point, case 10 | met | claim 181 after the wake write, band 51 to 51, fell_back 0, search 0 |
-| tt_0p70_25c | wake at the stored point, case 11 | met | claim 181 after the wake write, band 51 to 51, fell_back 0, search 0 |
-| tt_0p70_25c | wake at the stored point, case 12 | met | claim 181 after the wake write, band 51 to 51, fell_back 0, search 0 |
-| tt_0p70_25c | wake after a drift of +8.82 ps in standby | met | fell_back 1, band 51 to 48, claim 366 after the wake write |
-| tt_0p70_25c | wake after a drift of -8.82 ps in standby | met | fell_back 1, band 51 to 55, claim 365 after the wake write |
+| tt_0p70_25c | wake at the stored point, case 9 | met | claim 165 after the wake write, band 51 to 51, fell_back 0, search 0 |
+| tt_0p70_25c | wake at the stored point, case 10 | met | claim 165 after the wake write, band 51 to 51, fell_back 0, search 0 |
+| tt_0p70_25c | wake at the stored point, case 11 | met | claim 165 after the wake write, band 51 to 51, fell_back 0, search 0 |
+| tt_0p70_25c | wake at the stored point, case 12 | met | claim 165 after the wake write, band 51 to 51, fell_back 0, search 0 |
+| tt_0p70_25c | wake after a drift of +8.82 ps in standby | met | fell_back 1, band 51 to 48, claim 385 after the wake write |
+| tt_0p70_25c | wake after a drift of -8.82 ps in standby | met | fell_back 1, band 51 to 55, claim 373 after the wake write |
 | tt_0p70_25c | RATIO 0x38 written just before standby | met | the divider holds 0x38 after the wake, rc 0 |
-| ss_0p665_100c | power-up, band search, lock | met | claim 294 after enable (1.18 us), band 19, word 22.88 |
+| ss_0p665_100c | power-up, band search, lock | met | claim 308 after enable (1.23 us), band 19, word 22.08 |
 | ss_0p665_100c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 400 accesses; fabric periods by the divider equation |
 | ss_0p665_100c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
-| ss_0p665_100c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 19 to 21, relock 319 |
-| ss_0p665_100c | frequency step -3 % | listed miss (MISS: claim at access 699: detector error up to 21.1 ps in its window) | lol seen 55 after the step, cleared, band 19 to 17, relock 288 |
-| ss_0p665_100c | ring dead at its first start | met | logic retries 1, restarts 0, claim 435 |
-| ss_0p665_100c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 578 |
+| ss_0p665_100c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 19 to 21, relock 322 |
+| ss_0p665_100c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 19 to 17, relock 298 |
+| ss_0p665_100c | ring dead at its first start | met | logic retries 1, restarts 0, claim 464 |
+| ss_0p665_100c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 593 |
 | ss_0p665_100c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 325 accesses, no lock |
 | ss_0p665_100c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 496 accesses, no lock |
-| ss_0p665_100c | wake at the stored point, case 9 | met | claim 181 after the wake write, band 19 to 19, fell_back 0, search 0 |
-| ss_0p665_100c | wake at the stored point, case 10 | met | claim 181 after the wake write, band 19 to 19, fell_back 0, search 0 |
-| ss_0p665_100c | wake at the stored point, case 11 | met | claim 181 after the wake write, band 19 to 19, fell_back 0, search 0 |
-| ss_0p665_100c | wake at the stored point, case 12 | listed miss (MISS: claim at access 585: detector error up to 20.6 ps in its window) | claim 181 after the wake write, band 19 to 19, fell_back 0, search 0 |
-| ss_0p665_100c | wake after a drift of +14.21 ps in standby | met | fell_back 1, band 19 to 16, claim 371 after the wake write |
-| ss_0p665_100c | wake after a drift of -14.21 ps in standby | met | fell_back 1, band 19 to 22, claim 357 after the wake write |
+| ss_0p665_100c | wake at the stored point, case 9 | met | claim 167 after the wake write, band 19 to 19, fell_back 0, search 0 |
+| ss_0p665_100c | wake at the stored point, case 10 | met | claim 165 after the wake write, band 19 to 19, fell_back 0, search 0 |
+| ss_0p665_100c | wake at the stored point, case 11 | met | claim 171 after the wake write, band 19 to 19, fell_back 0, search 0 |
+| ss_0p665_100c | wake at the stored point, case 12 | met | claim 168 after the wake write, band 19 to 19, fell_back 0, search 0 |
+| ss_0p665_100c | wake after a drift of +14.21 ps in standby | met | fell_back 1, band 19 to 16, claim 377 after the wake write |
+| ss_0p665_100c | wake after a drift of -14.21 ps in standby | met | fell_back 1, band 19 to 22, claim 377 after the wake write |
 | ss_0p665_100c | RATIO 0x38 written just before standby | met | the divider holds 0x38 after the wake, rc 0 |
-| ff_0p735_0c | power-up, band search, lock | met | claim 303 after enable (1.21 us), band 99, word 13.59 |
+| ff_0p735_0c | power-up, band search, lock | met | claim 313 after enable (1.25 us), band 99, word 15.42 |
 | ff_0p735_0c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 400 accesses; fabric periods by the divider equation |
 | ff_0p735_0c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
-| ff_0p735_0c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 99 to 103, relock 306 |
-| ff_0p735_0c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 99 to 94, relock 325 |
-| ff_0p735_0c | ring dead at its first start | met | logic retries 1, restarts 0, claim 444 |
-| ff_0p735_0c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 628 |
+| ff_0p735_0c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 99 to 103, relock 317 |
+| ff_0p735_0c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 99 to 94, relock 350 |
+| ff_0p735_0c | ring dead at its first start | met | logic retries 1, restarts 0, claim 461 |
+| ff_0p735_0c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 640 |
 | ff_0p735_0c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 333 accesses, no lock |
 | ff_0p735_0c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 597 accesses, no lock |
-| ff_0p735_0c | wake at the stored point, case 9 | met | claim 181 after the wake write, band 99 to 99, fell_back 0, search 0 |
-| ff_0p735_0c | wake at the stored point, case 10 | met | claim 181 after the wake write, band 99 to 99, fell_back 0, search 0 |
-| ff_0p735_0c | wake at the stored point, case 11 | met | claim 181 after the wake write, band 99 to 99, fell_back 0, search 0 |
-| ff_0p735_0c | wake at the stored point, case 12 | met | claim 181 after the wake write, band 99 to 99, fell_back 0, search 0 |
-| ff_0p735_0c | wake after a drift of +5.41 ps in standby | met | fell_back 1, band 99 to 96, claim 370 after the wake write |
-| ff_0p735_0c | wake after a drift of -5.41 ps in standby | met | fell_back 1, band 99 to 102, claim 375 after the wake write |
+| ff_0p735_0c | wake at the stored point, case 9 | met | claim 165 after the wake write, band 99 to 99, fell_back 0, search 0 |
+| ff_0p735_0c | wake at the stored point, case 10 | met | claim 165 after the wake write, band 99 to 99, fell_back 0, search 0 |
+| ff_0p735_0c | wake at the stored point, case 11 | met | claim 165 after the wake write, band 99 to 99, fell_back 0, search 0 |
+| ff_0p735_0c | wake at the stored point, case 12 | met | claim 165 after the wake write, band 99 to 99, fell_back 0, search 0 |
+| ff_0p735_0c | wake after a drift of +5.41 ps in standby | met | fell_back 1, band 99 to 96, claim 377 after the wake write |
+| ff_0p735_0c | wake after a drift of -5.41 ps in standby | met | fell_back 1, band 99 to 102, claim 390 after the wake write |
 | ff_0p735_0c | RATIO 0x38 written just before standby | met | the divider holds 0x38 after the wake, rc 0 |
 
-Two listed misses, both at ss and both claims at the first gear stage over a window whose detector error passed the 20 ps that the checks of a lock allow: the relock after the -3 % step (21.1 ps) and the wake of case 12 (20.6 ps); on the tables of 2026-12-23 07:05 UTC, before cut F, every row was met (the run of 07:42 UTC on 7d15a61, whose table this one replaces).  Bands and words moved with the tables (band 51 / 19 / 99 at tt / ss / ff).  An earlier run, before the standby rows:
-
-Run 2026-12-22 15:41 UTC, commit c9182ca, 3.0 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases with the DCO anchored at their recorded lock codes (logic_loop.load_table).
-
-| corner | case | verdict | result (counts in accesses, 4 ns each) |
-|---|---|---|---|
-| tt_0p70_25c | power-up, band search, lock | met | claim 300 after enable (1.20 us), band 53, word 22.39 |
-| tt_0p70_25c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 400 accesses; fabric periods by the divider equation |
-| tt_0p70_25c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
-| tt_0p70_25c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 53 to 56, relock 296 |
-| tt_0p70_25c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 53 to 50, relock 299 |
-| tt_0p70_25c | ring dead at its first start | met | logic retries 1, restarts 0, claim 441 |
-| tt_0p70_25c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 584 |
-| tt_0p70_25c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 336 accesses, no lock |
-| tt_0p70_25c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 585 accesses, no lock |
-| ss_0p665_100c | power-up, band search, lock | met | claim 294 after enable (1.18 us), band 17, word 25.20 |
-| ss_0p665_100c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 400 accesses; fabric periods by the divider equation |
-| ss_0p665_100c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
-| ss_0p665_100c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 17 to 19, relock 296 |
-| ss_0p665_100c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 18 to 16, relock 328 |
-| ss_0p665_100c | ring dead at its first start | met | logic retries 1, restarts 0, claim 435 |
-| ss_0p665_100c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 578 |
-| ss_0p665_100c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 326 accesses, no lock |
-| ss_0p665_100c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 530 accesses, no lock |
-| ff_0p735_0c | power-up, band search, lock | met | claim 306 after enable (1.22 us), band 104, word 20.69 |
-| ff_0p735_0c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 400 accesses; fabric periods by the divider equation |
-| ff_0p735_0c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
-| ff_0p735_0c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 104 to 108, relock 302 |
-| ff_0p735_0c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 104 to 99, relock 306 |
-| ff_0p735_0c | ring dead at its first start | met | logic retries 1, restarts 0, claim 447 |
-| ff_0p735_0c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 590 |
-| ff_0p735_0c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 333 accesses, no lock |
-| ff_0p735_0c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 639 accesses, no lock |
-
-Every figure as in the run before except the walk's accesses (400, was 339): set_ratio polls
-STATUS.fc_busy instead of counting accesses (above).  The run before that:
-
-Run 2026-12-22 10:03 UTC, the merged tree of a8b80cf (the claim windows of e7e5dc8 with the anchored loader of d4befa6), 1.9 s; source: model and logic twin (model.loop.Plant around model.logic_twin.AsrotaLogic), the block tables of tests/cases with the DCO anchored at their recorded lock codes (logic_loop.load_table).
-
-| corner | case | verdict | result (counts in accesses, 4 ns each) |
-|---|---|---|---|
-| tt_0p70_25c | power-up, band search, lock | met | claim 300 after enable (1.20 us), band 53, word 22.39 |
-| tt_0p70_25c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 339 accesses; fabric periods by the divider equation |
-| tt_0p70_25c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
-| tt_0p70_25c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 53 to 56, relock 296 |
-| tt_0p70_25c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 53 to 50, relock 299 |
-| tt_0p70_25c | ring dead at its first start | met | logic retries 1, restarts 0, claim 441 |
-| tt_0p70_25c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 584 |
-| tt_0p70_25c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 336 accesses, no lock |
-| tt_0p70_25c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 585 accesses, no lock |
-| ss_0p665_100c | power-up, band search, lock | met | claim 294 after enable (1.18 us), band 17, word 25.20 |
-| ss_0p665_100c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 339 accesses; fabric periods by the divider equation |
-| ss_0p665_100c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
-| ss_0p665_100c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 17 to 19, relock 296 |
-| ss_0p665_100c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 18 to 16, relock 328 |
-| ss_0p665_100c | ring dead at its first start | met | logic retries 1, restarts 0, claim 435 |
-| ss_0p665_100c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 578 |
-| ss_0p665_100c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 326 accesses, no lock |
-| ss_0p665_100c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 530 accesses, no lock |
-| ff_0p735_0c | power-up, band search, lock | met | claim 306 after enable (1.22 us), band 104, word 20.69 |
-| ff_0p735_0c | 33 ratios, 3 to 24 and back to 3 | met | 33 set, 339 accesses; fabric periods by the divider equation |
-| ff_0p735_0c | RATIO 0x2B written inside 0x38's hold | met | 0x2B out 9 edges after 0x38 |
-| ff_0p735_0c | frequency step +3 % | met | lol seen 55 after the step, cleared, band 104 to 108, relock 302 |
-| ff_0p735_0c | frequency step -3 % | met | lol seen 55 after the step, cleared, band 104 to 99, relock 306 |
-| ff_0p735_0c | ring dead at its first start | met | logic retries 1, restarts 0, claim 447 |
-| ff_0p735_0c | ring dead at its first 2 starts | met | logic retries 1, restarts 1, claim 590 |
-| ff_0p735_0c | range misses 4.0 GHz (above) | met | code 4 (calibration failed), 2 restarts, 333 accesses, no lock |
-| ff_0p735_0c | range misses 4.0 GHz (below) | met | code 4 (calibration failed), 2 restarts, 639 accesses, no lock |
-
-Every case met.  The claim comes 1.18 to 1.22 µs after the enable write, band search
-included, in the recorded lock band or its neighbour (tt 53, ss 17, ff 104), with the claim
-windows (LOCKCLAIM 16 / 3, LOCKWIN 64 / 4, GAINACQ 192 / 255 at their resets); the lock row of
+Every row met.  The code claims lock 316 / 308 / 313 accesses (1.26 / 1.23 / 1.25 µs) after
+the enable write at tt / ss / ff, band search included, in the recorded lock band (51, 19, 99),
+with the reset windows (LOCKCLAIM 16 / 3, LOCKWIN 64 / 4, GAINACQ 192 / 255); the lock row of
 the specification (2 µs, model) is the logic bench's and the model bench's, not judged here.
-Before, on the same day: with the claim windows and the tables as written (e7e5dc8, 09:58 UTC)
-1.15 to 1.31 µs in bands 50, 15 and 97/98; with the single lock window and the tables anchored
-(18008f7, 09:09 UTC) 1.50 to 1.54 µs; with both as before (f56fcfe, 09:03 UTC) 1.47 to 1.66 µs.
+A wake at the stored point claims 165 to 171 accesses after the wake write, a wake after a
+drift (its fallback's band search included) 373 to 390.
 
 ## Not done here
 

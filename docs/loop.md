@@ -90,6 +90,24 @@ noiseless, so every jitter figure here is deterministic, never random jitter.  R
   prints the range of its take-up (settle_model_min_ns, _max_ns, the half-range as
   settle_model_spread_pct) and of its det_jitter in the same window (jitter_model_*); these
   are the model's, noiseless, never the transistors'.
+- The run from the resets (the configuration's row det_jitter_resets, 8 ps, the limit of
+  det_jitter): beside the step run, in a run folder of its own (loop_resets) and an ngspice run
+  of its own, the same deck, DCO start and reference shift, but the writes of a user's preset
+  start at the IP's resets (benches/loop.py register_writes_resets): BAND (the lock code's
+  band) on cycle 0 and CTRL.enable with CTRL.preset on cycle 2, nothing else before the loop
+  closes, so GAIN (3 / 4), GAINACQ (192 / 255), LOCKCLAIM (16 / 3), LOCKWIN (64 / 4) and FINE
+  (16.0 units) keep their resets: the filter starts at the acquisition gains, claims lock on
+  two claim windows of 16 cycles, and the gear steps the gains down at every second change of
+  the decision; the lock flag rises at the gear's end.  Ratio 24 is written 8 cycles after
+  the flag rose and the run stops 18 cycles after the rise, so its last 16 cycles, over which
+  reset_jitter_pp_ps is det_jitter's figure, begin 2 cycles after the rise and hold the ratio
+  change with 10 cycles after it.  A run whose flag never rises stops at 140 cycles.  Printed
+  with the prefix reset_: locked (the flag and the error within +-20 ps over the last 16
+  cycles), jitter_pp_ps, lock_ns, loop_cycles, start_error_ps, hold_error_pp_ps, the fabric
+  ratios, the fine word's largest step between two cycles of the jitter window
+  (reset_word_step_units: the kick in force there), and the model's run of the same writes
+  from a first error of START_ERROR with the block runs' parameters (reset_lock_model_ns,
+  reset_jitter_model_pp_ps; the model's, noiseless).
 - Also printed: the preset (preset_word_units), the transistors' settled word (the loaded
   units' mean over the last 32 cycles, settled_word_units) and their difference
   (preset_error_units): a preset off the lock word is a frequency error that the proportional

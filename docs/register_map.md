@@ -32,33 +32,33 @@ open-loop mode only, reading the value in use; CTRL.restart is a pulse (write 1,
 | | | | [3] restart | 0 | write 1: the start runs again one edge later (ring parked, presets or search, gear back to acquisition, ovf cleared); reads 0 |
 | | | | [4] standby | 0 | 1 asks for standby, 0 wakes (below, "Standby"); seen one edge after its write; taken in the running state only (closed or open loop), else it waits: the divider held in reset for 2 edges with the ring running, then the ring parked, the codes, integrator, gear and delta-sigma state kept; the wake restarts at the stored codes without a band search and falls back to one (STATUS.fallback) when the stored point no longer locks |
 | 0x1 | RATIO | rw | [5:0] fc | 0x05 (ratio 3) | the fabric ratio's code: reads back what was written at once; reaches `fc[5:0]` of the phase divider as one synchronised load with `fc_req` (below, "fc to the phase divider"). Codes: table below |
-| 0x2 | GAIN | rw | [7:0] KP | 3 | tracking proportional gain (reached a window at a time after the first lock): kick = (KP F) >> 3 in 1/256 fine unit, F below; 3 is 34/256 fine unit at band 54, the tracking gain the transistor loop bench signs off |
+| 0x2 | GAIN | rw | [7:0] KP | 3 | tracking proportional gain (reached by the gear's stages after the first claim; the lock flag waits for it): kick = (KP F) >> 3 in 1/256 fine unit, F below; 3 is 34/256 fine unit at band 54, the tracking gain the transistor loop bench signs off |
 | | | | [15:8] KI | 4 | tracking integral gain: step = (KI F) >> 7 in 1/256 fine unit; 4 is 2/256 unit at band 54 |
-| 0x3 | LOCKWIN | rw | [7:0] W | 64 | lock window in reference cycles (0 means 256): loses lock (two poor windows in a row after the lock), paces the gear's stages (one a window's end) and is the frequency check's empty window (a ring that stopped) |
+| 0x3 | LOCKWIN | rw | [7:0] W | 64 | lock window in reference cycles (0 means 256): loses lock (two poor windows in a row after the claim) and is the frequency check's empty window (a ring that stopped) |
 | | | | [15:8] M | 4 | detector transitions of the lock window: fewer than M/2 is a poor window |
 | 0x4 | BAND | rw | [6:0] band | 64 | band preset: coarse band of a preset start, and the band in idle |
 | 0x5 | FINE | rw | [13:0] fine | 0x1000 (16.0 units) | fine preset (integer [13:8], fraction [7:0]): fine word of a preset start and in idle, in 1/256 unit; values above 32.0 load 32.0 |
-| 0x6 | STATUS | r, w1c | [0] locked | 0 | lock flag (lock detection, below) |
+| 0x6 | STATUS | r, w1c | [0] locked | 0 | lock flag: lock claimed (two good claim windows, LOCKCLAIM) and the gear at its end, the filter at the tracking gains (lock detection, below) |
 | | | | [1] lol | 0 | loss of lock, sticky (lock detection, below: two poor windows in a row after a lock, a slip of the frequency check while locked, or a beat taken for lock); writing 1 to this bit clears it |
 | | | | [2] ovf | 0 | the target lies beyond the DCO's range: the band search ran off band 0 or band 127, or the fine word saturated in its band (off band 0's fast end, and a preset start's word pinned at 0, only once SEARCH.R retries are spent: below); sticky until a new start; while set, lock is never claimed |
 | | | | [3] sat | 0 | the last filter update clamped the word or the integrator at 0 or 32.0 |
 | | | | [7:4] state | 0 | sequencer state: 0 idle, 1 load, 2 divider released (DCO parked), 3 DCO started, 4 loop running, 5 band search, 6 parked for a retry, 7 divider restarted for a preset start, 8 standby: divider held in reset, ring running, 9 standby: ring parked, divider held, codes kept |
 | | | | [9:8] retries | 0 | retries of a dead start, or of a ring that stopped while the loop ran, used by this start (below); cleared by a new start (enable, CTRL.restart) |
 | | | | [10] fc_busy | 1 | 1 while an fc handshake or hold is pending (below, "fc to the phase divider"): a RATIO value not yet out to fc, fc_req's toggle due or its hold counting, or the divider held in reset (div_rstb low, in idle too) or inside the hold after its release; 0: a RATIO write now reaches fc at its own edge and the last value written is out. 1 after reset (div_rstb low) |
-| | | | [11] gear | 0 | 1: from the first lock until a new start, the gains step down a window at a time to the tracking gains (GAIN); 0: acquisition gains (GAINACQ); kept through a standby |
+| | | | [11] gear | 0 | 1: from the first claim until a new start, the gains step down a stage at every second change of the detector's decision to the tracking gains (GAIN); 0: acquisition gains (GAINACQ); kept through a standby |
 | | | | [12] standby | 0 | 1 in standby (states 8 and 9: HOLD and STANDBY) |
 | | | | [13] fallback | 0 | 1: the last wake from standby fell back to a band search (its stored point did not lock within WAKE_CLAIMS claim windows, or lol, ovf or the integrator's pin came first; below); cleared by a new start (enable, CTRL.restart) and at the next standby entry |
 | 0x7 | TUNE | r, w (open loop) | [6:0] band | 64 | coarse band in use (`band[6:0]`); a write in open-loop mode sets it |
 | 0x8 | FINEWORD | r, w (open loop) | [13:0] word | 0x1000 | current fine word (integer [13:8], fraction [7:0]); a write in open-loop mode sets it (values above 32.0 give 32.0) |
-| 0x9 | GAINACQ | rw | [7:0] KP | 192 | acquisition proportional gain (until the first lock; then the gear's stages, max(GAIN.KP, KP >> stage)), as GAIN.KP; 192 is 8.72 units at band 54. Writing GAINACQ equal to GAIN starts the loop at its tracking gains from the first cycle (max(tracking, acquisition >> stage) is then the tracking gain) |
+| 0x9 | GAINACQ | rw | [7:0] KP | 192 | acquisition proportional gain (until the first claim; then the gear's stages, max(GAIN.KP, KP >> stage)), as GAIN.KP; 192 is 8.72 units at band 54. Writing GAINACQ equal to GAIN starts the loop at its tracking gains from the first cycle (max(tracking, acquisition >> stage) is then the tracking gain) |
 | | | | [15:8] KI | 255 | acquisition integral gain, as GAIN.KI; 255 is 185/256 unit at band 54 |
 | 0xA | SCHED | rw | [7:0] B0 | 39 | gain scheduling offset: F = band + B0 |
 | | | | [8] off | 0 | 1: scheduling off, F = 128 (KP then in 1/16 unit, KI in 1/256 unit) |
-| | | | [9] wake_trk | 0 | 0: a wake from standby re-enters the gear at its first stage (max(GAIN, GAINACQ >> 1), as after a first lock) and steps down to the tracking gains a lock window at a time, so the restart's phase error (the ring's restart phase against the reference) is pulled in within the claim windows; 1: a wake keeps the stored gear (the tracking gains at once) |
+| | | | [9] wake_trk | 0 | 0: a wake from standby re-enters the gear at its first stage (max(GAIN, GAINACQ >> 1), as after a first claim) and steps down to the tracking gains at every second change of the decision, so the restart's phase error (the ring's restart phase against the reference) is pulled in within the claim windows; 1: a wake keeps the stored gear (the tracking gains at once) |
 | 0xB | SEARCH | rw | [7:0] W | 16 | band search: decisions a comparison looks at, at most (0 means 1) |
 | | | | [11:8] S | 0 | band search: settle decisions skipped after each restart of the divider (S > 0 shortens the first run that the comparison weighs: keep 0 unless the DCO needs time to settle after a band change) |
 | | | | [13:12] R | 1 | retries of a dead start (0 to 3): a start that finds the DCO dead or off its range parks the ring and runs again up to R times before ovf (below); 0: no retry |
-| 0xC | LOCKCLAIM | rw | [7:0] W | 16 | claim window in reference cycles (0 means 256): two good claim windows in a row claim lock (lock detection, below), 32 cycles after the loop settles with 16; ignored while locked |
+| 0xC | LOCKCLAIM | rw | [7:0] W | 16 | claim window in reference cycles (0 means 256): two good claim windows in a row claim lock (lock detection, below), 32 cycles after the loop settles with 16; ignored while claimed. The lock flag follows at the gear's end |
 | | | | [15:8] M | 3 | detector transitions a claim window needs to be good (and no slip of the frequency check in it). 3, not 2: with 2 a beat whose decisions run 8 to 10 cycles (a period error of 5 to 6 %) can give two good claim windows between its slips and be claimed for a cycle or more, which starts the gear's stages, before its next slip drops it with lol; with 3 none of those beats gives a good claim window, and the model's lock times are within 4 ns of those with 2 (docs/logic.md) |
 
 Reset values of the whole registers (reg_rdata after reset):
@@ -118,14 +118,16 @@ The detector's `up` = 1 says the feedback edge was late (the DCO must speed up),
     word     <= integral + e * kick
     integral <= integral + e * step
 
-(KP, KI) are GAINACQ's until the first lock, then max(GAIN, GAINACQ >> g) with g = 1 at the
-first lock and one more at every lock window's end (LOCKWIN.W; up to 7): the gains halve a
-window at a time down to GAIN's (the gear, one way: a loss of lock does not return to
-acquisition; a new start does).  With the reset values: (192, 255) until the lock, then
-(96, 127) from the lock, (48, 63), (24, 31), (12, 15) and (6, 7) from the next five lock
-windows' ends, and from the sixth (3, 4): 192 >> 6 = 3 is GAIN.KP and 255 >> 6 = 3 falls under
-GAIN.KI = 4.  Writing GAINACQ equal to GAIN runs the loop at its tracking gains from its first
-cycle.
+(KP, KI) are GAINACQ's until the first claim of lock, then max(GAIN, GAINACQ >> g) with g = 1
+at the claim and one more at every second change of the detector's decision `up` after it (up
+to 7): the gains halve once a period of each stage's limit cycle, down to GAIN's (the gear,
+one way: a loss of lock does not return to acquisition; a new start does).  With the reset
+values: (192, 255) until the claim, then (96, 127) from the claim, (48, 63), (24, 31),
+(12, 15) and (6, 7) at the next four second changes, and from the fifth (3, 4): 192 >> 6 = 3
+is GAIN.KP and 255 >> 6 = 3 falls under GAIN.KI = 4.  The gear's end (the tracking gains in
+force, or g = 7) is the lock flag's condition (Lock detection, below).  Writing GAINACQ equal
+to GAIN runs the loop at its tracking gains from its first cycle, and the flag then rises
+with the claim.
 The gain scheduling holds the kick's
 frequency step over the corners: the DCO's fine step in frequency at the lock point scales as
 1/(B0 + band) (docs/loop_gains.md).  With the defaults at band 54 (the typical corner's lock
@@ -197,7 +199,8 @@ ovf is also set by a clamp of 16 updates in a row that is not corrected: a third
 one the same way, one at band 127 or 0, one after the first lock, or one after a preset start
 (the fine word saturates at an end of the band found; a preset start's clamp at 0 before any
 lock is first a retry, below).  Once set, ovf stays until a new start
-and lock is never claimed: `locked` stays 0 (a lock that was set is lost, and lol is set).
+and lock is never claimed: the claim and `locked` stay 0 (a lock that was set is lost, and
+lol is set).
 
 ## Retry of a dead start
 
@@ -249,7 +252,7 @@ The wake: CTRL.standby = 0, counted from the edge that sees it (+0):
 
 | edge | what happens | STATUS.state after it |
 |---|---|---|
-| +0 | `div_rstb` rises with the ring parked; STATUS.retries cleared; the gear back at its first stage (max(GAIN, GAINACQ >> 1), halving a lock window at a time to GAIN's) unless SCHED.wake_trk keeps the stored gear | 2 divider released |
+| +0 | `div_rstb` rises with the ring parked; STATUS.retries cleared; the gear back at its first stage (max(GAIN, GAINACQ >> 1), halving at every second change of the decision to GAIN's) unless SCHED.wake_trk keeps the stored gear | 2 divider released |
 | +1 | `en_dco` rises: the ring starts | 3 DCO started |
 | +3 | `div_rstb` falls with the ring running (the preset start's aligned restart) | 7 divider restarted |
 | +4 | `div_rstb` high again: the loop closes from the stored codes | 4 loop running |
@@ -260,7 +263,7 @@ lock the wake is watched; it falls back to a band search (as CTRL.restart, with 
 whatever CTRL.preset says; STATUS.fallback = 1) at the first closed-loop edge where lol is
 set, ovf is high, the integrator pins at an end of the fine range (16 clamped updates), or
 WAKE_CLAIMS = 4 claim windows (LOCKCLAIM.W edges each) of the closed loop have
-passed without `locked` (at the next edge: with the reset W 16, at +69).  The fallback
+passed without a claim (at the next edge: with the reset W 16, at +69).  The fallback
 sets no ovf; STATUS.fallback stays 1 until a new start (enable, CTRL.restart) or the next
 standby entry.  A ring that stops after the wake (no feedback edge over a lock window) is
 retried as at a start while SEARCH.R allows, but from the divider's release (state 6, then 2)
@@ -276,17 +279,23 @@ each restarting at its own end:
 
 * the **claim window**, LOCKCLAIM.W reference cycles (reset 16), claims lock.  It is good with
   at least LOCKCLAIM.M changes (reset 3) and no slip (below).  Two good claim windows in a row
-  set `locked` (and start the gear).  Once `locked` is set the claim windows matter no more
-  until the lock is lost.
-* the **lock window**, LOCKWIN.W cycles (reset 64), loses lock and paces the gear's stages.
-  It is poor with fewer than LOCKWIN.M / 2 changes (reset M 4: at most one).  Two poor lock
-  windows in a row, the first ending while `locked`, clear it and set the sticky `lol`; a
-  single poor window between others, and a window of M/2 changes or more, hold it.
+  set the claim (and start the gear).  Once the claim is set the claim windows matter no more
+  until it is lost.
+* the **lock window**, LOCKWIN.W cycles (reset 64), loses lock.  It is poor with fewer than
+  LOCKWIN.M / 2 changes (reset M 4: at most one).  Two poor lock windows in a row, the first
+  ending while the claim stands, clear it and set the sticky `lol`; a single poor window
+  between others, and a window of M/2 changes or more, hold it.
 
-So lock is claimed two claim windows (32 cycles) after the loop settles, while the long lock
-window holds a locked loop's slow limit cycle at the tracking gains.  With LOCKCLAIM equal to
-LOCKWIN the two windows are one (the logic as it was with a single window).  Open-loop mode,
-idle and a restart clear `locked` (without lol).
+STATUS.locked, the lock flag, is the claim with the gear at its end: a register that takes, at
+each edge, the claim after the edge and the gear's end before it (the filter at GAIN's gains,
+or the gear's last stage).  It rises one edge after the gear's last step, or with the claim
+where GAINACQ is no larger than GAIN, and falls with the claim.  So the flag never stands while
+the filter still runs gains above GAIN, whose limit cycle steps the output's phase by many
+picoseconds a reference cycle.  With the resets the claim comes two claim windows (32 cycles)
+after the loop settles and the flag 19 to 56 cycles after the claim (the model's lock runs and
+preset starts at the three corners, the gear's five steps); the long lock window holds a locked loop's slow limit cycle at the tracking gains.
+With LOCKCLAIM equal to LOCKWIN the two windows are one.  Open-loop mode, idle and a restart
+clear the claim and the flag (without lol).
 
 A transition count alone takes a beat faster than about M / (2 W) of the period (runs of
 equal decisions shorter than W / M cycles) for lock.  So a frequency check runs beside it, on
@@ -299,8 +308,8 @@ period: D stays 0 (at most 1 while an edge sits at the sampling edge).  |D| = 2 
 phase drift of 1.5 to 2 feedback periods, which a period error e reaches within about
 1.5 / |e| + 2 cycles (3 %: 53 cycles; 8 %: 21; 20 %: 10, logic bench).  A slip
 
-* while `locked`: `locked` falls and `lol` rises at that edge;
-* before lock: its claim window and the good claim window before it do not count, so `locked`
+* while the claim stands: the claim and `locked` fall and `lol` rises at that edge;
+* before the claim: its claim window and the good claim window before it do not count, so lock
   is never claimed while the check fails; a claim window or a lock window that the count
   alone would call good (at least its M changes) with a slip in it is a beat taken for lock
   (a band far off frequency): `lol` rises at that window's end.

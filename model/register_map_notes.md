@@ -58,14 +58,16 @@ The detector's `up` = 1 says the feedback edge was late (the DCO must speed up),
     word     <= integral + e * kick
     integral <= integral + e * step
 
-(KP, KI) are GAINACQ's until the first lock, then max(GAIN, GAINACQ >> g) with g = 1 at the
-first lock and one more at every lock window's end (LOCKWIN.W; up to 7): the gains halve a
-window at a time down to GAIN's (the gear, one way: a loss of lock does not return to
-acquisition; a new start does).  With the reset values: (192, 255) until the lock, then
-(96, 127) from the lock, (48, 63), (24, 31), (12, 15) and (6, 7) from the next five lock
-windows' ends, and from the sixth (3, 4): 192 >> 6 = 3 is GAIN.KP and 255 >> 6 = 3 falls under
-GAIN.KI = 4.  Writing GAINACQ equal to GAIN runs the loop at its tracking gains from its first
-cycle.
+(KP, KI) are GAINACQ's until the first claim of lock, then max(GAIN, GAINACQ >> g) with g = 1
+at the claim and one more at every second change of the detector's decision `up` after it (up
+to 7): the gains halve once a period of each stage's limit cycle, down to GAIN's (the gear,
+one way: a loss of lock does not return to acquisition; a new start does).  With the reset
+values: (192, 255) until the claim, then (96, 127) from the claim, (48, 63), (24, 31),
+(12, 15) and (6, 7) at the next four second changes, and from the fifth (3, 4): 192 >> 6 = 3
+is GAIN.KP and 255 >> 6 = 3 falls under GAIN.KI = 4.  The gear's end (the tracking gains in
+force, or g = 7) is the lock flag's condition (Lock detection, below).  Writing GAINACQ equal
+to GAIN runs the loop at its tracking gains from its first cycle, and the flag then rises
+with the claim.
 The gain scheduling holds the kick's
 frequency step over the corners: the DCO's fine step in frequency at the lock point scales as
 1/(B0 + band) (docs/loop_gains.md).  With the defaults at band 54 (the typical corner's lock
@@ -137,7 +139,8 @@ ovf is also set by a clamp of 16 updates in a row that is not corrected: a third
 one the same way, one at band 127 or 0, one after the first lock, or one after a preset start
 (the fine word saturates at an end of the band found; a preset start's clamp at 0 before any
 lock is first a retry, below).  Once set, ovf stays until a new start
-and lock is never claimed: `locked` stays 0 (a lock that was set is lost, and lol is set).
+and lock is never claimed: the claim and `locked` stay 0 (a lock that was set is lost, and
+lol is set).
 
 ## Retry of a dead start
 
@@ -189,7 +192,7 @@ The wake: CTRL.standby = 0, counted from the edge that sees it (+0):
 
 | edge | what happens | STATUS.state after it |
 |---|---|---|
-| +0 | `div_rstb` rises with the ring parked; STATUS.retries cleared; the gear back at its first stage (max(GAIN, GAINACQ >> 1), halving a lock window at a time to GAIN's) unless SCHED.wake_trk keeps the stored gear | 2 divider released |
+| +0 | `div_rstb` rises with the ring parked; STATUS.retries cleared; the gear back at its first stage (max(GAIN, GAINACQ >> 1), halving at every second change of the decision to GAIN's) unless SCHED.wake_trk keeps the stored gear | 2 divider released |
 | +1 | `en_dco` rises: the ring starts | 3 DCO started |
 | +3 | `div_rstb` falls with the ring running (the preset start's aligned restart) | 7 divider restarted |
 | +4 | `div_rstb` high again: the loop closes from the stored codes | 4 loop running |
@@ -200,7 +203,7 @@ lock the wake is watched; it falls back to a band search (as CTRL.restart, with 
 whatever CTRL.preset says; STATUS.fallback = 1) at the first closed-loop edge where lol is
 set, ovf is high, the integrator pins at an end of the fine range (16 clamped updates), or
 WAKE_CLAIMS = @@WAKE_CLAIMS@@ claim windows (LOCKCLAIM.W edges each) of the closed loop have
-passed without `locked` (at the next edge: with the reset W 16, at +69).  The fallback
+passed without a claim (at the next edge: with the reset W 16, at +69).  The fallback
 sets no ovf; STATUS.fallback stays 1 until a new start (enable, CTRL.restart) or the next
 standby entry.  A ring that stops after the wake (no feedback edge over a lock window) is
 retried as at a start while SEARCH.R allows, but from the divider's release (state 6, then 2)
@@ -216,17 +219,23 @@ each restarting at its own end:
 
 * the **claim window**, LOCKCLAIM.W reference cycles (reset 16), claims lock.  It is good with
   at least LOCKCLAIM.M changes (reset 3) and no slip (below).  Two good claim windows in a row
-  set `locked` (and start the gear).  Once `locked` is set the claim windows matter no more
-  until the lock is lost.
-* the **lock window**, LOCKWIN.W cycles (reset 64), loses lock and paces the gear's stages.
-  It is poor with fewer than LOCKWIN.M / 2 changes (reset M 4: at most one).  Two poor lock
-  windows in a row, the first ending while `locked`, clear it and set the sticky `lol`; a
-  single poor window between others, and a window of M/2 changes or more, hold it.
+  set the claim (and start the gear).  Once the claim is set the claim windows matter no more
+  until it is lost.
+* the **lock window**, LOCKWIN.W cycles (reset 64), loses lock.  It is poor with fewer than
+  LOCKWIN.M / 2 changes (reset M 4: at most one).  Two poor lock windows in a row, the first
+  ending while the claim stands, clear it and set the sticky `lol`; a single poor window
+  between others, and a window of M/2 changes or more, hold it.
 
-So lock is claimed two claim windows (32 cycles) after the loop settles, while the long lock
-window holds a locked loop's slow limit cycle at the tracking gains.  With LOCKCLAIM equal to
-LOCKWIN the two windows are one (the logic as it was with a single window).  Open-loop mode,
-idle and a restart clear `locked` (without lol).
+STATUS.locked, the lock flag, is the claim with the gear at its end: a register that takes, at
+each edge, the claim after the edge and the gear's end before it (the filter at GAIN's gains,
+or the gear's last stage).  It rises one edge after the gear's last step, or with the claim
+where GAINACQ is no larger than GAIN, and falls with the claim.  So the flag never stands while
+the filter still runs gains above GAIN, whose limit cycle steps the output's phase by many
+picoseconds a reference cycle.  With the resets the claim comes two claim windows (32 cycles)
+after the loop settles and the flag 19 to 56 cycles after the claim (the model's lock runs and
+preset starts at the three corners, the gear's five steps); the long lock window holds a locked loop's slow limit cycle at the tracking gains.
+With LOCKCLAIM equal to LOCKWIN the two windows are one.  Open-loop mode, idle and a restart
+clear the claim and the flag (without lol).
 
 A transition count alone takes a beat faster than about M / (2 W) of the period (runs of
 equal decisions shorter than W / M cycles) for lock.  So a frequency check runs beside it, on
@@ -239,8 +248,8 @@ period: D stays 0 (at most 1 while an edge sits at the sampling edge).  |D| = 2 
 phase drift of 1.5 to 2 feedback periods, which a period error e reaches within about
 1.5 / |e| + 2 cycles (3 %: 53 cycles; 8 %: 21; 20 %: 10, logic bench).  A slip
 
-* while `locked`: `locked` falls and `lol` rises at that edge;
-* before lock: its claim window and the good claim window before it do not count, so `locked`
+* while the claim stands: the claim and `locked` fall and `lol` rises at that edge;
+* before the claim: its claim window and the good claim window before it do not count, so lock
   is never claimed while the check fails; a claim window or a lock window that the count
   alone would call good (at least its M changes) with a slip in it is a beat taken for lock
   (a band far off frequency): `lol` rises at that window's end.
