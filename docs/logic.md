@@ -13,8 +13,8 @@ programming interface; the gains and their scheduling are in docs/loop_gains.md.
 | `pi_filter` | rtl/pi_filter.sv | proportional-integral filter on the detector's decision, gains scheduled by band, saturation, the "pinned" flag |
 | `dsm` | rtl/dsm.sv | first-order delta-sigma of the fine word in half units: thermometer L >> 1 and the dithered half unit L & 1; held in standby |
 | `fb_count` | rtl/fb_count.sv | the feedback clock's rising edges: a 3-bit Gray counter on fb, two synchroniser flops on clk_ref, the edges of each reference cycle |
-| `lock_detect` | rtl/lock_detect.sv | lock claimed on claim windows and lost on lock windows of the detector's transitions, sticky loss of lock (and its set event, `lol_set`, for the wake's watch), the frequency check (slip count on fb's edges, a stopped ring), the one-way gear and its stages |
-| `asrota_ctrl` | rtl/asrota_ctrl.sv | the top: the reset synchroniser, gear and scheduling factor, the fine word's load multiplexer |
+| `lock_detect` | rtl/lock_detect.sv | lock claimed on claim windows and lost on lock windows of the detector's transitions (`claimed`), the lock flag `locked` (the claim with the gear at its end), sticky loss of lock (and its set event, `lol_set`, for the wake's watch), the frequency check (slip count on fb's edges, a stopped ring), the one-way gear and its stages (a step at every second change of the decision), a wake's gear of the proportional gain alone (`pgear`) |
+| `asrota_ctrl` | rtl/asrota_ctrl.sv | the top: the reset synchroniser, the gear's gains and their end (`at_track`, the lock flag's condition), the scheduling factor, the fine word's load multiplexer |
 
 Each module's header gives its equations and the section of the cited dissertation (Hoeppner,
 Clock Generator Circuits for Low-Power Heterogeneous Multiprocessor Systems-on-Chip) it
@@ -164,20 +164,28 @@ port: standby is a register field.
   parked; STATUS.retries cleared), START (en_dco high, two edges), ALIGN (the divider
   restarted with the ring running), RUN: the preset start's path without its LOAD and with no
   band search, the loop running from the stored codes.  At the wake's edge the gear goes back
-  to its first stage (lock_detect's `regear`: gstage 1 with trk kept, max(GAIN, GAINACQ >> 1),
-  halving a lock window at a time to the tracking gains, as after a first lock), unless
-  SCHED.wake_trk (bit 9) keeps the stored gear, the tracking gains at once.  The reason: the
-  restart's first error is the ring's restart phase against the reference (+23 to +105 ps in
-  the model), which the tracking gains alone did not claim within the watch at any corner
-  (docs/failures/wake-at-tracking-gains.md).  From the edge that sees standby = 0: the loop closes at +4, its first update
-  at +5; with the reset LOCKCLAIM (16 / 3) the earliest lock is at +36, 144 ns after the edge
-  (+4 and two claim windows).
-* **Watch and fallback.**  Until the wake's lock, at every closed-loop edge with `locked` low,
-  a fallback when lock_detect sets lol at this edge (`lol_set`, its set event: a lol left high
+  to its first stage for the proportional gain alone (lock_detect's `regear`: gstage 1 with
+  trk kept, and `pgear` set until the next new start): KP = max(GAIN.KP, GAINACQ.KP >> g),
+  halving at every second change of the decision from the first closed-loop edge down to
+  GAIN.KP, while KI stays GAIN.KI; unless SCHED.wake_trk (bit 9) keeps the stored gear, the
+  tracking gains at once.  The reason: the restart's first error is the ring's restart phase
+  against the reference (+23 to +105 ps in the model's wake runs of 2026-12-22), which the
+  tracking gains alone did not claim within the watch at any corner
+  (docs/failures/wake-at-tracking-gains.md); the stored word still holds the frequency, so the
+  pull-in needs the proportional kick only, and an integral staged with it ran a unit or two
+  off the stored word and kept the gear's last stages waiting for the decision to turn
+  (docs/failures/lock-flag-at-acquisition-gains.md, "Lock flag raised while the gear still ran
+  the acquisition gains").  From the edge that sees standby = 0: the loop closes at +4, its
+  first update at +5; with the reset LOCKCLAIM (16 / 3) the earliest claim is at +36, 144 ns
+  after the edge (+4 and two claim windows), and the lock flag rises with it when the gear has
+  reached its end by then (else one edge after the gear's last step).
+* **Watch and fallback.**  Until the wake's claim, at every closed-loop edge with the claim
+  low, a fallback when lock_detect sets lol at this edge (`lol_set`, its set event: a lol left high
   from before the standby does not count, a new set does), ovf is high, the integrator pins
   at an end of the fine range, or WAKE_CLAIMS = 4 claim windows (4 x LOCKCLAIM.W edges) of
-  the closed loop have passed without `locked` (at the next edge, so a lock claimed at the
-  fourth window's end still counts).  The fallback is CTRL.restart with a band search
+  the closed loop have passed without the claim (at the next edge, so a lock claimed at the
+  fourth window's end still counts).  The watch ends at the claim; the flag follows at the
+  gear's end.  The fallback is CTRL.restart with a band search
   whatever CTRL.preset says (an internal flag cleared by the next new start, a disable or a
   restart): LOAD, en_dco and div_rstb low, STATUS.fallback 1 (until a new start or the next
   standby entry), and no ovf at that edge (band_search sees it as a retry; the LOAD clears ovf
@@ -195,27 +203,35 @@ port: standby is a register field.
   then follow the presets), CTRL.restart starts again from LOAD; both clear the wake's watch
   and the fallback's search flag.
 
-Tests (pytest with Icarus, 2026-12-22 21:50 UTC on 6a24475, the gear's restart added on
-2026-12-22 22:40 UTC; no bench was run):
-tests/test_rtl.py `test_standby_entry_wake_and_fallback` (tb_standby, 15 checks on the RTL
-with its internal registers) and tests/test_logic_twin.py's standby known answers (the same
-timelines on the RTL and the twin edge for edge, the integrator and the modulator's
-accumulator compared too): the entry (HOLD at +1 and +2 from the write, STANDBY from +3,
-div_rstb low at +1, en_dco at +3), the codes, integrator, gear (48 / 63) and modulator kept,
-the wake (RELEASE, START, START, ALIGN, RUN at +1 to +5 from its write; no LOAD, no search
-trial), the lock again at the wake's +37 from its write, the gear back at its first stage
-(96 / 127) from the wake's edge to the next lock window's end (then 48 / 63), and with
-SCHED.wake_trk set the second wake keeping the stored stage (48 / 63); fc (a change pending at the entry out at the pins, fc_req cleared, a RATIO
-write in standby out at the wake's ALIGN release + 8, one toggle); a second wake with up
-constant at the stored stage: no lock in 64 closed-loop edges, the fallback at the 65th, a
-band search although CTRL.preset is 1; a wake before any lock whose integrator pins at its
-16th clamp (edge 64): a fallback, no retry, no ovf; STATUS.fallback cleared by a restart and
-by the next entry; standby written in idle and during a start waiting for RUN; open-loop
-writes ignored, restart and disable in standby; a ring that stops after a wake retried from
-the release.  The plant stimulus of the RTL-against-twin test has a standby whose wake locks
-in the fourth claim window and one after a 12 ps step in standby whose wake falls back on
-lol (a beat) and locks after the search.  Not run: the model's, the logic bench's and the
-transistor loop's wake (their figures are other work), the flow on the RTL with standby.
+Tests (`make test` on the tree of 74bf4fa, 2026-12-24 09:35 UTC: 961 passed, 1 listed miss;
+pytest with Icarus, the RTL and the twin): tests/test_rtl.py
+`test_standby_entry_wake_and_fallback` (tb_standby, 16 checks on the RTL with its internal
+registers) and tests/test_logic_twin.py's standby known answers (the same timelines on the RTL
+and the twin edge for edge, the integrator and the modulator's accumulator compared too): the
+entry (HOLD at +1 and +2 from the write, STANDBY from +3, div_rstb low at +1, en_dco at +3,
+the flag low from +1), the codes, integrator, gear (its last stage, GAIN's reset 3 / 4) and
+modulator kept, the wake (RELEASE, START, START, ALIGN, RUN at +1 to +5 from its write; no
+LOAD, no search trial); the wake's gear from its edge (cycle 121 of the timeline): the
+proportional gain at its first stage, KP 96, halving at every second change of `up` from the
+first closed-loop edge (126; up changing at every edge): 48 at 127, 24 at 129, 12 at 131, 6 at
+133, 3 from 135, and the integral gain GAIN.KI = 4 at every stage (the integrator stepping by
+2 LSB an edge about the stored 4096); the claim at the wake's +37 from its write (cycle 157)
+finding the gear at its end, so the flag rises with it; with SCHED.wake_trk set the second
+wake keeping the stored gear (3 / 4); fc (a change pending at the entry out at the pins,
+fc_req cleared, a RATIO write in standby out at the wake's ALIGN release + 8, one toggle); a
+second wake with up constant at the stored gear: no claim in 64 closed-loop edges, the
+fallback at the 65th (pgear cleared with the gear at the fallback's load), a band search
+although CTRL.preset is 1; a wake before any lock whose integrator pins at its 16th clamp
+(edge 64): a fallback, no retry, no ovf; STATUS.fallback cleared by a restart and by the next
+entry; standby written in idle and during a start waiting for RUN; open-loop writes ignored,
+restart and disable in standby; a ring that stops after a wake retried from the release (the
+wake's KP 96 and KI 4 held with up never changing, the watch's fallback 64 closed-loop edges
+after the retry's RUN).  The known answer wake_gear (The Python twin, below) follows a wake
+with a new start, whose claim stages both gains again.  The plant stimulus of the
+RTL-against-twin test has a standby whose wake locks again and one after a 12 ps step in
+standby whose wake falls back on lol (a beat) and locks after the search.  The model's wake
+figures are in docs/model.md ("Standby and wake"), the logic bench's below ("The logic bench's
+standby cases"), the transistor wake run in docs/loop.md ("Standby and wake on transistors").
 
 ## Lock, loss of lock and the gear
 
@@ -224,37 +240,64 @@ from the edge the loop closes (model/register_map.py, LOCKCLAIM and LOCKWIN):
 
 * the **claim window**, LOCKCLAIM.W cycles (reset 16) with at least LOCKCLAIM.M changes
   (reset 3) and no slip of the frequency check (below), is good; two good claim windows in a
-  row set `locked` and start the gear.  While `locked` is set the claim windows matter no more.
+  row set the claim (lock_detect's `claimed`) and start the gear.  While the claim is set the
+  claim windows matter no more.
 * the **lock window**, LOCKWIN.W cycles (reset 64): fewer than LOCKWIN.M / 2 changes (reset
-  M 4) is poor; two poor lock windows in a row, the first ending while `locked`, clear it and
-  set the sticky `lol`.  Its ends pace the gear's stages and its length is the frequency
-  check's empty window (fb_dead).
+  M 4) is poor; two poor lock windows in a row, the first ending while the claim stands,
+  clear it and set the sticky `lol`.  Its length is also the frequency check's empty window
+  (fb_dead).
 
-One window (LOCKWIN) used to claim and lose lock and pace the gear, so lock came no sooner
-than two 64-cycle windows (0.51 us) after the loop settled; a window of 16 lost the lock of the
-tracking gains' slower limit cycle (docs/failures/rtl-lock-window-tracking-gains.md), so the
-long window stays for losing lock and the claim has its own short one: lock is claimed 32
-cycles after the loop settles.  With LOCKCLAIM written equal to LOCKWIN the logic is edge for
-edge the single-window logic (the twin so set against the twin of f56fcfe on the twin test's
-stimulus at seeds 1 to 29 and its four slip scenarios, 2026-12-22: every output equal); the
-transistor loop bench writes both 10 / 2 and GAINACQ 96 / 128, the start it was signed off with.
+The **lock flag** (STATUS.locked, the `locked` port) is the claim with the gear at its end: a
+register that takes, at each edge, the claim after the edge and asrota_ctrl's `at_track`
+before it (the filter at GAIN's gains, or the gear's last stage).  It rises one edge after the
+gear's last step, or with the claim where the tracking gains are in force already (GAINACQ no
+larger than GAIN, or a gear that ended before the claim), and falls with the claim.  So the
+flag never stands while the filter runs gains above GAIN: raised at the claim, while the gear
+still ran GAINACQ's gains halved once (96 / 127), the flag stood for a microsecond with the
+output's deterministic jitter at 29.6 / 35.6 / 34.2 ps p-p at tt / ss / ff in the model of the
+loop bench's run from the resets (the twin of c53c44a, the logic before this one), where the
+flag at the gear's end gives 2.14 / 2.59 / 1.19 ps (the twin of 74bf4fa); model, the block
+tables of tests/cases, noiseless, 2026-12-24 (docs/failures/lock-flag-at-acquisition-gains.md,
+"Lock flag raised while the gear still ran the acquisition gains").  With the resets the claim
+comes two claim windows (32 cycles) after the loop settles and the flag 19 to 56 cycles after
+the claim (the model with the twin of 74bf4fa, 2026-12-24: the 24 lock runs and 40 noiseless
+preset starts a corner at the three corners, the runs of that note).
 
-The gear is one way: acquisition gains (GAINACQ, reset KP 192, KI 255) until the first lock;
-from it the gains halve at every lock window's end (max(GAIN, GAINACQ >> g), g = 1 at the lock,
-up to 7) down to the tracking gains (GAIN: from the sixth lock window's end with the resets),
-whatever `locked` does, until a new start (the two-way gear lost lock at tt right after the
-shift: docs/failures/loop-gear-exit-lock-lost.md; a single step from acquisition to tracking
-left the integral up to a unit off: docs/failures/loop-gear-shift-bias.md).  Writing GAINACQ
-equal to GAIN runs the loop at the tracking gains from its first cycle.
+A lock window of 16 loses the lock of the tracking gains' slow limit cycle
+(docs/failures/rtl-lock-window-tracking-gains.md), so the long window loses lock and the claim
+has its own short one: lock is claimed 32 cycles after the loop settles rather than 128.  With
+LOCKCLAIM written equal to LOCKWIN the two windows are one.  The transistor loop bench
+(benches/loop.py; docs/loop.md, "What the run does") makes two runs a corner: the step run
+writes GAINACQ equal to GAIN (3 / 4, so the filter runs the tracking gains from its first
+update and the flag rises with the claim), LOCKCLAIM 4 / 1 and LOCKWIN 10 / 2
+(`register_writes`); the run from the resets writes BAND and CTRL only, every gain, window and
+FINE register at its reset (`register_writes_resets`).
 
-The resets were chosen on the model's lock runs (model.figures.lock_runs: 24 distinct search
-starts a corner, every noise source on, the logic's twin with the registers as given, the 1x
-block tables of tests/cases and the 2x ss block parameters of the model bench's run below;
+The gear is one way: acquisition gains (GAINACQ, reset KP 192, KI 255) until the first claim;
+from it max(GAIN, GAINACQ >> g), g = 1 at the claim and one more at every second change of the
+detector's decision `up` after it (lock_detect's `gstage`, up to 7), whatever the claim does
+after, until a new start.  With the resets: (96, 127) from the claim, then (48, 63), (24, 31),
+(12, 15), (6, 7) and (3, 4) at the next five second changes: 192 >> 6 = 3 is GAIN.KP and
+255 >> 6 = 3 falls under GAIN.KI = 4, so five steps reach GAIN's.  Two changes of `up` are one
+period of a stage's limit cycle: the phase error has crossed zero both ways at that stage's
+gains, so the integral has come back about the lock word, and the next stage, half the kick,
+starts from an offset it pulls in (rtl/lock_detect.sv's header).  The two-way gear lost lock
+at tt right after the shift (docs/failures/loop-gear-exit-lock-lost.md), and a single step
+from acquisition to tracking left the integral up to a unit off
+(docs/failures/loop-gear-shift-bias.md).  A wake from standby re-enters the gear for the
+proportional gain alone (Standby, above).  Writing GAINACQ equal to GAIN runs the loop at the
+tracking gains from its first cycle.
+
+The resets of GAINACQ and LOCKCLAIM were chosen on the model's lock runs of the logic before
+this one (the flag at the claim, the gear stepped at each lock window's end; its claim was
+this one's; model.figures.lock_runs: 24 distinct search starts a corner, every
+noise source on, the logic's twin with the registers as given, the 1x block tables of
+tests/cases as they were then and the 2x ss block parameters of the model bench's run below;
 2026-12-22): worst lock_us over the 24 starts, in us,
 
 | LOCKCLAIM W / M | GAINACQ KP / KI | tt 1x | ss 1x | ff 1x | ss 2x |
 |---|---|---|---|---|---|
-| 64 / 4 (one window, as before) | 96 / 128 | 1.264 | 1.244 | 1.268 | 2.020 |
+| 64 / 4 (one window) | 96 / 128 | 1.264 | 1.244 | 1.268 | 2.020 |
 | 16 / 2 | 96 / 128 | 0.944 | 1.052 | 0.884 | 1.636 |
 | 16 / 3 | 96 / 128 | 0.944 | 1.052 | 0.884 | 1.636 |
 | 16 / 2 | 192 / 255 | 0.700 | 0.744 | 0.712 | 0.968 |
@@ -265,39 +308,43 @@ block tables of tests/cases and the 2x ss block parameters of the model bench's 
 | 16 / 3 | 255 / 192 | 0.748 | 0.740 | 0.788 | 0.996 |
 | 16 / 3 | 255 / 255 | 0.752 | 0.748 | 0.780 | 0.904 |
 
-192 / 255 is the fastest at every 1x corner and under 1 us at ss 2x; no start ended in ovf, and
-with the resets none raised lol or lost its flag after raising it (the 24 starts at each
-corner and at ss 2x).  M = 3 rather than 2: a beat whose decisions run L cycles trips the
-check every 4 L cycles or so (two slips of a period), and two good claim windows in a row hold
-2 M changes in 32 cycles (runs of at most 31 / (2 M - 1) cycles: 10 with M = 2, 6 with M = 3)
-and no trip (4 L more than about 32).  With M = 2 a beat of runs of 8 to 10 cycles (a period error of 5 to 6 %) can leave two claim windows in a row good between
-its slips: in twin runs of a synthetic beat (up toggling every L cycles, one feedback edge
-missing every 2 L, every phase of both, 600 cycles) it was claimed in 16 of 128, 98 of 162 and
-44 of 200 phase pairs at L = 8, 9 and 10, for a cycle or more, which starts the gear's stages,
-before its next slip drops it with lol; with M = 3 at no L from 3 to 16 (2026-12-22).  M = 3
-costs 4 ns at ss 1x in the table.  tests/test_logic_twin.py holds one such beat (runs of 9) as
-a known answer: claimed at cycles 73 and 217 with M = 2, never with the reset.
+192 / 255 was the fastest at every 1x corner and under 1 us at ss 2x; no start ended in ovf,
+and with the resets none raised lol or lost its flag after raising it (the 24 starts at each
+corner and at ss 2x).  The table was not run again on this logic.  M = 3 rather than 2: a beat
+whose decisions run L cycles trips the check every 4 L cycles or so (two slips of a period),
+and two good claim windows in a row hold 2 M changes in 32 cycles (runs of at most
+31 / (2 M - 1) cycles: 10 with M = 2, 6 with M = 3) and no trip (4 L more than about 32).  With
+M = 2 a beat of runs of 8 to 10 cycles (a period error of 5 to 6 %) can leave two claim windows
+in a row good between its slips: in twin runs of a synthetic beat (up toggling every L cycles,
+one feedback edge missing every 2 L, every phase of both, 600 cycles; 2026-12-22, the claim as
+it is now) it was claimed in 16 of 128, 98 of 162 and 44 of 200 phase pairs at L = 8, 9 and 10,
+for a cycle or more, which starts the gear's stages, before its next slip drops it with lol;
+with M = 3 at no L from 3 to 16.  M = 3 cost 4 ns at ss 1x in the table.
+tests/test_logic_twin.py holds one such beat (runs of 9) as a known answer: claimed at cycles
+73 and 217 with M = 2 (the flag at 217 alone, where the gear, stepping on since 73, has
+reached its end), never with the reset.
 
-The flag rises while the acquisition gains (192 / 255) still run: their limit cycle reaches
-some 26 ps at the detector (16 x 8.7 units x 0.19 ps at tt), and the gear's first step at the
-claim halves it.  So the detector's error can exceed the lock rows' 20 ps in the first few
-cycles after the flag: in the bring-up code's power-ups through the shim (30 starts,
-docs/firmware.md) up to 9 cycles after it, up to 32 ps.  lock_us (model and logic bench) counts
-from the cycle both the flag is high and the error within 20 ps, so it includes that; the
-bring-up code does not count the flag's first claim window in its claim (docs/firmware.md).
+lock_us (model and logic bench) counts from the cycle both the flag is high and the detector's
+error within the lock rows' 20 ps.  The bring-up code claims lock on the flag read high, with
+ovf low, over two lock windows from its first high read (docs/firmware.md, "API", the lock
+claim); in its sweep through the shim (1086 claims, 2026-12-24, the twin around the model at
+the three corners) the detector's error over a claim's reads reached at most 15.0 ps.
 
-Lock time at the resets (model, the logic's twin; `python3 -m model.figures
-tests/cases/blocks_<corner>.json` on e7e5dc8, 2026-12-22 09:32 UTC, 49 s; the block tables of
-tests/cases, written from schematic block runs): lock_us **0.700 / 0.748 / 0.712 us** at
-tt / ss / ff at the stated wire loads, against the target of at most 1 us at every corner
-(met at all three; the specification's limit is 2 us); bandwidth_mhz 15.95 / 8.307 / 21.59,
-jitter_rms_ps 1.342 / 2.258 / 1.017 (the single-window logic on the same tables, the same day:
-bandwidth 15.71 / 8.06 / 22.16 MHz; the locked run's start differs, its tracking gains do not).
-With every wire load doubled at ss: the model bench on e7e5dc8 (`signoff sim
+Lock time at the resets (model, the logic's twin of 74bf4fa; `model.figures.lock_us` on the
+block tables of tests/cases, 2026-12-24 09:39 UTC): lock_us **0.816 / 0.772 / 0.908 us** at
+tt / ss / ff at the stated wire loads, against the target of at most 1 us at every corner (met at all
+three; the specification's limit is 2 us); the logic before this one gave 0.684 / 0.608 / 0.804
+on the same tables (the flag at the claim).  In the same lock runs (24 starts a corner, a run
+of 2026-12-24 09:42 UTC on 74bf4fa) the flag rose 172 to 227 cycles after enable, no run
+raised lol or ovf, and no flag fell after its rise.  bandwidth_mhz on the same tables
+(`model.figures.bandwidth_mhz`, 2026-12-24 09:40 UTC on 74bf4fa): 12.80 / 7.98 / 14.61 MHz;
+jitter_rms_ps (`model.figures.jitter_rms_ps`, the worst over eight lock words, 2026-12-24
+09:41 to 09:43 UTC on 74bf4fa, an estimate from simulated noise): 1.486 / 2.535 / 1.266 ps.
+With every wire load doubled the lock time was not run on this logic; on the logic before the
+claim windows and on the tables of then it was 2.020 us at ss (docs/failures/model-lock-2x.md),
+and 0.968 us with the claim windows (the model bench on e7e5dc8, `signoff sim
 signoff/asrota.toml -D wires=2 model --corner ss_0p665_100c`, 2026-12-22 09:32 to 09:39 UTC,
-block runs on the schematic): lock_us 0.968 us (2.020 us on 8bf03a3 with the single window;
-docs/failures/model-lock-2x.md); at tt and ff doubled, the same bench on the same commit
-(09:43 to 09:55 UTC): 0.876 and 0.712 us (1.444 and 1.272 on 8bf03a3).
+the flag at the claim).
 
 Limit of any transition count: a frequency error e beyond the loop's reach makes the detector
 beat, with runs of about 1 / (2 |e|) cycles (e the DCO's relative period error).  Runs longer
@@ -315,39 +362,40 @@ frequency check runs beside the count, on the feedback clock `fb` (div16's outpu
   a period) makes it +-1 for a while.  |D| = 2 is a trip (D starts again from 0): the phase has
   moved by 1.5 to 2 feedback periods, which a locked loop never does.  There is no window: a
   period error e trips within about 1.5 / |e| + 2 cycles, whatever its size.
-* a trip while `locked` drops it and sets lol at that edge; before the lock it spoils its
-  claim window and the good claim window before it (the claim needs two fresh good claim
-  windows), so `locked` is never claimed while the check fails; and where the transition count
-  alone would have called a claim window or a lock window with the trip in it good (at least
-  its M changes: a beat taken for lock, as in a band far off frequency) lol rises at that
-  window's end.
+* a trip while the claim stands drops it (and the flag with it) and sets lol at that edge;
+  before the claim it spoils its claim window and the good claim window before it (the claim
+  needs two fresh good claim windows), so lock is never claimed while the check fails; and
+  where the transition count alone would have called a claim window or a lock window with the
+  trip in it good (at least its M changes: a beat taken for lock, as in a band far off
+  frequency) lol rises at that window's end.
 * no feedback edge on LOCKWIN.W edges in a row: `fb_dead`, a retry of the start (above).
 
 A drift slow enough for the loop to track (temperature or supply moving after lock) trips
 neither check while the fine word follows it: the loop stays locked, as it should, until the
 word reaches an end of its range.  There the integrator clamps, and 16 clamped updates in a
 row (PIN, pi_filter) are a pin; after the first lock a pin is never a band correction, so it
-sets ovf, and ovf drops the lock and sets lol at the next edge (lock_detect's inhibit).  That
-pin -> ovf -> lol path is the only one that catches the drift at the moment the loop can no
-longer follow it: without it lol rises only once the phase has run off and the transition
-count sees poor windows: 126 and 158 cycles after the pin in the bench's ramps up and down
-(below; the twin with that line left out, in the bench's plant, 2026-12-21).
+sets ovf, and ovf drops the claim and the flag and sets lol at the next edge (lock_detect's
+inhibit).  That pin -> ovf -> lol path is the only one that catches the drift at the moment the
+loop can no longer follow it: without it lol rises only once the phase has run off and the
+transition count sees poor windows: 126 and 158 cycles after the pin in the bench's ramps up
+and down (the twin of 2026-12-21, the logic of that day, with that line left out, in the
+bench's plant).
 
-In the logic bench (the run of 2026-12-22 10:03 UTC below: the claim windows, the tables
+In the logic bench (the run of 2026-12-24 on 74bf4fa below: RTL under Icarus, the tables
 anchored at their lock codes) a frequency step after lock raises lol 53 cycles (3 %, up and
 down), 21 (8 %) and 10 (20 %) after the step, a slow ramp through the pin the edge after ovf
-(3443 and 9393 cycles after the ramp's start, faster and slower), and a preset start at band 0
-86 cycles after enable, lock never claimed.  In that last case the anchored typical table's
-band 0 spans 122.8 to 128.9 ps, so the loop can settle on a DCO period of 125 ps, half the
-locked one, with two feedback edges a reference cycle: the frequency check keeps that harmonic
-lock from being claimed, and lol rises (198 cycles after enable with the single lock window on
-d4befa6; on the table as written, band 0 at 132.0 to 138.1 ps, out of reach of 125 ps, 70 cycles
-with the single window and 22 with the claim windows on e7e5dc8).  The model's lock runs
-(model.figures.lock_runs, 24 distinct starts a corner, every noise source on, the tables of
-tests/cases and the 2x ss parameters, twin runs of 2026-12-22) never set lol at any corner.  The model's runs of the transistor loop bench's start and step
-(its register writes, noiseless, 400 cycles, three ring phases a corner, the tables of
-tests/cases, 2026-12-20) give the lock flag and the fine word of the logic before the check
-edge for edge: the check never trips in them.  The lock window's reset is 64 with M 4
+(ovf 3890 and 8915 cycles after the ramp's start, faster and slower), and a preset start at
+band 0 lol 22 cycles after enable, lock never claimed.  A band whose range holds half the
+locked period (125 ps) would let the loop settle on it with two feedback edges a reference
+cycle; the frequency check keeps such a harmonic lock from being claimed.  The anchored
+typical table's band 0 spans 111.5 to 117.4 ps (the block tables of tests/cases, tt of
+2026-12-23 16:15 UTC), out of reach of 125 ps.  The model's lock runs (model.figures.lock_runs,
+24 distinct starts a corner, every noise source on, the 1x tables of tests/cases; the twin of
+74bf4fa, 2026-12-24 09:42 UTC) never set lol at any corner.  The model's runs of the
+transistor loop bench's start and step of 2026-12-20 (its register writes then, noiseless, 400
+cycles, three ring phases a corner, the tables of tests/cases then) gave the lock flag and the
+fine word of the logic before the frequency check edge for edge: the check never tripped in
+them.  The lock window's reset is 64 with M 4
 (model/register_map.py): with the tracking gains' slower limit cycle a window of 16 lost the lock by the transition
 count (docs/failures/rtl-lock-window-tracking-gains.md).
 
@@ -367,42 +415,64 @@ search start and a preset start dead once, then alive and locked after a retry, 
 good) and compares every output (fine[31:0] bit by bit, fc_req, the gains the filter runs at)
 and reg_rdata at all 16 addresses at every edge.  Beside that, known answers written from the
 register map and the RTL's equations, not from the twin, each checked on the RTL's trace and
-the twin's: the reset value of every address; the gear's gains at the lock and each lock
-window's end (192/255 to the lock at cycle 40, then 96/127, and 48/63, 24/31, 12/15, 6/7 and
-3/4 at the lock windows' ends 72 to 328); the claim from acquisition (claim windows with
-exactly M = 3 changes: locked at cycle 56; with M - 1 = 2 in the second: not at 56 nor 72,
-locked at 88); the lock window at its threshold (two changes a window hold the lock, one in
-two windows in a row loses it, lol at 392); a beat of runs of nine cycles (claimed at cycles
-73 and 217 with LOCKCLAIM.M written 2, never at the reset 3); `fine` bit by bit
-against the thermometer (10, 31 and 1 units); the handshake (after an open-loop start, fc at the write's edge, fc_req one
-edge later, both steady through the hold, writes inside it read back at once and the last one
-out at the hold's end, STATUS.fc_busy over it), a write at the divider's release and one during
-a band search (above, "fc and the divider's reset"), the reset synchroniser's two lost edges; the frequency check (counts of 0 then 2 never trip, two missing edges
-ten cycles apart drop the lock two edges after the second, a stopped ring retried after an
-empty window); and four of loss of lock and the gear, each run as well on copies of the RTL
-and the twin with one deliberate test bug (tests/faults/logic_slips/*.patch, applied by the test
-to the copies: the patched RTL must still equal the patched twin, and the known answer must
-fail): a slow ramp (the ideal loop's period shortening by 0.25 fs a cycle from a lock at 28.0
-units) tracked, locked with lol 0, until the word reaches 32.0, ovf at the 16th edge in a row
-with up 0 and the word at 32.0 (cycle 2248), lol and `locked` 0 the edge after; a lock dropped
-by ovf (a toggling lock at fine 31.0, then up 0: ovf at 168, lol at 169; ovf at 161, lol at
-162 with the single window); a beat (every claim window's count good, a slip every 20 cycles:
-never locked, lol at the first claim window with a slip, 40; with the single window the beat
-slipped every 80 cycles and lol rose at 72); and the gear stepping on after a lock lost by two
-slips at 162 (gains 24/31 at 162, 12/15 at 200 down to 3/4 at 328, locked again at 200).  The
-slips and the known answers that fail on them: the pin's ovf left out (band_search), failing
-the ramp and the ovf drop; no lol when ovf drops a lock (lock_detect's inhibit), failing both
-too; a claim window with a slip still good (a beat taken for lock), failing the beat; the
-gear stepping only while `locked`, failing the gear (pytest tests/test_logic_twin.py,
-2026-12-21, and again with the claim windows on e7e5dc8, 2026-12-22; the ramp's pin slip also
-on the cocotb bench's own ramp up: tests/cocotb/test_logic_bench.py).  Before these, the logic bench's cases passed with each
-of the four slips (the twin in the bench's plant, 2026-12-21); its step cases still pass with
-the beat slip, whose false lock after a 3 % step comes 854 to 918 cycles after it, on 8 of 20
-seeds (3 % up and down, 10 seeds each, 1600 cycles after the step, the typical table of
-tests/cases), after the cases' 300.  The same error made in the RTL and the twin alike (run of
-2026-12-20, each undone after): a gear that drops to the tracking gains in one step, a reversed thermometer, a
-hold of 7 cycles and a slip threshold of 3 each fail their known-answer test while the
-RTL-against-twin test still passes.
+the twin's: the reset value of every address; the gear's gains and the lock flag (a preset
+start with up toggling every cycle: 192/255 to the claim at cycle 40, then 96/127, and 48/63,
+24/31, 12/15, 6/7 and 3/4 at the second changes of 42, 44, 46, 48 and 50; the flag from 51,
+the edge after the gear's last step, and held); the claim from acquisition (claim windows with
+exactly M = 3 changes: the claim at cycle 56, seen as the gear's first stage and STATUS.gear,
+then ten changes of `up` stepping the gear at every second one, 61, 66, 70, 77 and 82, the
+flag at 83; with M - 1 = 2 in the second window: no claim at 56 nor 72, the claim at 88 and no
+change after it, so the gear stays at its first stage and the flag stays low); the lock
+window at its threshold (the claim at 40, the flag at 51; two changes a window hold the claim
+and the flag, one in two windows in a row loses both, lol at 392); a beat of runs of nine
+cycles (claimed at cycles 73 and 217 with LOCKCLAIM.M written 2, the flag at 217 alone; never
+claimed at the reset 3, the gains at GAINACQ's throughout); `fine` bit by bit against the
+thermometer (10, 31 and 1 units); the handshake (after an open-loop start, fc at the write's
+edge, fc_req one edge later, both steady through the hold, writes inside it read back at once
+and the last one out at the hold's end, STATUS.fc_busy over it), a write at the divider's
+release and one during a band search (above, "fc and the divider's reset"), the reset
+synchroniser's two lost edges; the frequency check (counts of 0 then 2 never trip, two missing
+edges ten cycles apart drop the claim and the flag two edges after the second, cycle 162, a
+stopped ring retried after an empty window); and five of loss of lock and the gear, each run
+as well on copies of the RTL and the twin with one deliberate test bug
+(tests/faults/logic_slips/*.patch, applied by the test to the copies: the patched RTL must
+still equal the patched twin, and the known answer must fail):
+
+* ramp: a slow ramp (the ideal loop's period shortening by 0.25 fs a cycle from a lock at 28.0
+  units) tracked, locked with lol 0, until the word reaches 32.0, ovf at the 16th edge in a
+  row with up 0 and the word at 32.0 (cycle 2248 in the twin of 74bf4fa, 2026-12-24), lol and
+  the flag 0 the edge after;
+* ovf_drop: a lock dropped by ovf (a toggling lock at fine 31.0, the claim at 40 and the flag
+  at 51, then up 0 from 140: the integral at GAIN.KI's 2 LSB a cycle reaches 32.0 at 268, ovf
+  at the 16th clamp, 284, lol at 285);
+* beat: every claim window's count good, a slip every 20 cycles: never claimed, lol at the
+  first claim window with a slip, 40;
+* gear: the claim at 40, then two missing feedback edges lose it with lol at 45, in the
+  gear's third stage before the flag ever rose; the gains still halve at 46, 48 and 50 down to
+  3/4, and the claim again at 88 finds the gear at its end, so the flag rises with it;
+* wake_gear: a wake (the wake's edge at 121), then a new start (CTRL.restart at 170): from the
+  wake's edge KP at its first stage, 96, halving at 127, 129, 131, 133 and 135 down to 3, KI at
+  GAIN.KI = 4 throughout, the claim and the flag at 157; the restart's load clears trk and
+  pgear, the acquisition gains from 172, and its claim at 208 stages both gains again (96/127,
+  halving at 210 to 218 down to 3/4), the flag from 219.
+
+The six slips and the known answers that fail on them: pin_raises_no_ovf (the pin's ovf left
+out, band_search), failing the ramp and the ovf drop; ovf_drops_lock_without_lol (no lol when
+ovf drops a claim, lock_detect's inhibit), failing both too; beat_taken_for_lock (a claim
+window with a slip still good), failing the beat; gear_steps_only_while_claimed, failing the
+gear; pgear_ignored (a wake staging the integral gain too) and pgear_never_cleared (the
+proportional gear kept after a new start), failing wake_gear (`make test` on the tree of
+74bf4fa, 2026-12-24 09:35 UTC: 961 passed, 1 listed miss; the ramp's pin slip also on the
+cocotb bench's own ramp up: tests/cocotb/test_logic_bench.py).  On the logic of 2026-12-21
+(one lock window, the flag at the lock, the gear at lock windows' ends) the logic bench's
+cases passed with each of the four slips of then (the twin in the bench's plant); its step
+cases passed with the beat slip, whose false lock after a 3 % step came 854 to 918 cycles
+after it, on 8 of 20 seeds (3 % up and down, 10 seeds each, 1600 cycles after the step, the
+typical table of tests/cases then), after the cases' 300; not run again on this logic.  The
+same error made in the RTL and the twin alike (run of 2026-12-20 on the logic of that day,
+each undone after): a gear that drops to the tracking gains in one step, a reversed
+thermometer, a hold of 7 cycles and a slip threshold of 3 each failed their known-answer test
+while the RTL-against-twin test still passed.
 
 ## The logic bench (`logic`)
 
@@ -437,6 +507,23 @@ one of them no longer matches: a table is written again (`python3 benches/model.
 circuit or those scripts change.  The kit's model files are not in the digest.  The RTL's fb input is driven as a clock with the model's feedback
 edge times (each rise at its time against the logic's falling edge, high for eight DCO
 periods); simulator time follows the model's (4 ns a reference cycle).
+
+Run of 2026-12-24 09:36 to 09:37 UTC (`signoff sim signoff/asrota.toml logic` on 74bf4fa, the
+RTL under Icarus; the block tables of tests/cases, anchored; 41 cases, 51309 cycles, 28 s of
+cases; model and logic, no transistor figure; build/signoff/asrota-w1.sim.logic): every row
+met.
+
+| figure | value |
+|---|---|
+| lock_us (worst of 27 starts, 3 corners x 3 BAND presets x 3 reference phases, and the dead start) | 1.284, the dead start (two starts: the latched one and the retry; ovf 0, lol 0); the 27 starts 0.712 to 0.764 us at tt (band 51), 0.704 to 0.768 at ss (band 19), 0.748 to 0.896 at ff (band 99); lol 0 in every lock case |
+| offrange_flag | 1 |
+| unlock_flag (the worst of 9 cases) | 1: lol 53 cycles after a 3 % step up and down, 21 after 8 %, 10 after 20 %; slow ramp faster: from a word of 22.46 units at the ramp's start to 32.00, ovf at cycle 4690, lol the edge after; slower: from 22.14 to 0.00, ovf at cycle 9715; a preset start at band 0: lol 22 cycles after enable, lock never claimed |
+| reset_unknown | 0 |
+| standby cases | wake_lock_cycles 36, wake_trials 0, wake_fallback 0, drift_fallback 1, drift_locked 1, drift_lock_cycles 249 (The logic bench's standby cases, below) |
+
+The runs below were made on the logic before this one (the lock flag at the claim, the gear
+stepped at each lock window's end, a wake staging both gains) or on earlier logic, as each
+says; their lock times count to a flag that rose at the claim.
 
 Run of 2026-12-22 15:41 UTC (`signoff sim signoff/asrota.toml logic` on c9182ca: the reset
 synchroniser, the fc hold at the divider's reset and STATUS.fc_busy; the cases clock the
@@ -560,23 +647,28 @@ exist.
 * Standby (above): the RTL and the twin, the bring-up code's calls (docs/firmware.md), the
   logic bench's cases (below), the model's wake figures (docs/model.md) and the transistor
   wake run (docs/loop.md, "Standby and wake on transistors") are each documented where they
-  are; the flow's figures with standby are those of the CI run (docs/flow.md).
+  are.  The flow on this RTL (`signoff sim signoff/asrota.toml flow` on a copy of the tree with
+  the RTL of 74bf4fa, 2026-12-24 08:59 to 09:30 UTC): route clean, setup_slow +0.104 ns,
+  hold_slow +0.058, setup_fast +0.650, hold_fast +0.029, 454.2 um2, logic power 0.1145 mW.
 * The beat slip (a window with a slip still counted good) is caught by the twin test's known
   answer on the RTL and the twin, not by the logic bench's cases: its false lock after a 3 %
-  step comes after the step cases' end on the seeds that show it (above).
+  step came after the step cases' end on the seeds that showed it (on the logic of
+  2026-12-21, above; not run again on this logic).
 * The block tables' digest covers the project's files only, not the kit's model files.
 * The anchor keeps the band steps measured near the lock band, so far from it the anchored
-  table departs from the block runs: at tt its band 0 (122.8 ps at fine 0) lies 9.2 ps faster
-  than the calibration run measured it (132.0 ps), which puts the wrong-band case's harmonic
-  lock (above) inside band 0's range.  The case still passes (lol, no lock claimed); a
-  table with the measured band 0 beside the anchored t0 is the model bench's next
-  `--write-case` (docs/failures/model-lock-2x.md, Open).
-* With the claim windows the flag can rise a few cycles before the detector's error is within
-  the lock rows' 20 ps (the acquisition limit cycle of GAINACQ 192 / 255, above); lock_us counts
-  from where both hold, and the bring-up code skips the flag's first claim window.
-* The logic's flow (OpenROAD, flow/) and the power bench were not run again on the RTL with the
-  claim windows (two 8-bit registers, a second window's counters and two slip flags more): its
-  slack, area and logic power stand as of the CI run on ba8b560 until the next flow run.
+  table departs from the block runs: at tt its band 0 (111.5 ps at fine 0) lies 7.4 ps faster
+  than the calibration run measured it (119.0 ps; the block tables of tests/cases, tt of
+  2026-12-23 16:15 UTC).  The wrong-band case passes (lol, no lock claimed); a table with the
+  measured band 0 beside the anchored t0 is the model bench's next `--write-case`
+  (docs/failures/model-lock-2x.md, Open).
+* A wake's gear steps from the wake on without waiting for the claim, so it can reach the
+  tracking gains within the watch, and at their slow limit cycle the claim windows can see
+  fewer than LOCKCLAIM.M changes: the watch then falls back to a band search with the loop
+  locked (the bring-up code's wake case at ff, seed 121, tests/test_firmware.py: the one
+  listed miss of `make test`, 2026-12-24 09:35 UTC; docs/firmware.md).
+* The logic bench's wake case over seeds 100 to 131 (the twin in its plant, 2026-12-24): its
+  flag 36 to 44 cycles after the wake at the typical table, within logic_wake_lock's 44, but
+  36 to 54 at the slow table, which the row does not judge (its case runs the typical table).
 
 ## The logic bench's standby cases
 
@@ -597,6 +689,17 @@ HOLD at the edge after it and reach STANDBY, did not go to RELEASE at the wake's
 lol, or ends unlocked), `wake_trials` (band-search trials after that edge: divider restarts in
 SEARCH), `wake_fallback` (STATUS.fallback after it), and `drift_fallback`, `drift_locked` (the
 drift case ends locked with the detector's error within ±20 ps) and `drift_lock_cycles`.
+
+Run 2026-12-24 09:36 to 09:37 UTC, `signoff sim signoff/asrota.toml logic` on 74bf4fa (RTL
+under Icarus, model plant; the run of "The logic bench (`logic`)" above): `wake_lock_cycles =
+36` (144 ns: the wake's 4 edges and two claim windows, the claim finding the wake's gear at its
+end, so the flag with it), `wake_trials = 0`, `wake_fallback = 0`, `drift_fallback = 1`,
+`drift_locked = 1`, `drift_lock_cycles = 249`; every row met.  Over seeds 100 to 131 of the
+wake case (the twin in the bench's plant, 2026-12-24): 36 to 44 cycles at the typical table, 36
+to 54 at the slow one.
+
+The two runs below were made on the logic before this one (a wake staging both gains, the
+flag at the claim) and before that.
 
 Run 2026-12-22 22:03 UTC, `signoff sim signoff/asrota.toml logic` on 9dfa34a with the bench
 files as committed next in 70b2f6f (RTL of efe7107 under Icarus, model plant; 44 s for the whole bench, 41 cases,
@@ -619,6 +722,6 @@ a cycle, without a detector transition, and it was still 15 ps at the fallback, 
 the loop closed, when the WAKE_CLAIMS = 4 claim windows had passed without the lock flag.  In a
 design run of the twin in this plant (2026-12-22, that code), reference phases 0, 1.3 and
 2.6 ns with seeds 102, 110 and 120 at each corner's table, every one of the 27 wakes fell back,
-with first errors of 48 to 103 ps (tt), 49 to 150 ps (ss) and 19 to 131 ps (ff).  The fix is
-the sequencer's: the wake restarts the gear at its first stage
-(docs/failures/wake-at-tracking-gains.md).
+with first errors of 48 to 103 ps (tt), 49 to 150 ps (ss) and 19 to 131 ps (ff).  The wake
+restarts the gear at its first stage, for the proportional gain alone (Standby, above;
+docs/failures/wake-at-tracking-gains.md).

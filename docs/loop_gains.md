@@ -20,11 +20,15 @@ S = 7 with KP = 24 (GAIN's reset before 2026-12-20; then KP 5, KI 4, the trackin
 transistor loop bench; KP 3, KI 4 since the DCO's band cells, next section) gives 24 x 86 / 128 = 16.1 sixteenths, 1.008 fine units, at band
 47 (258 word LSBs), 0.63 units at band 15 and 1.57 units at band 95: 1.9 MHz of DCO frequency a
 kick at all three.  KI = 32 gives 21/256 unit a cycle at band 47.  The acquisition gains
-(GAINACQ, reset KP = 96, KI = 128) are four times those; the gear leaves them at the first lock,
-halving them at every lock window's end down to the tracking gains (max(GAIN, GAINACQ >> g),
-g = 1 at the lock and one more a window), and does not return to them before a new start
-(one-way gear shifting, the cited dissertation, Section 4.1.5.1; the stages:
-docs/failures/loop-gear-shift-bias.md).  These resets were chosen on the logic's twin in the model's loop
+(GAINACQ, reset then KP = 96, KI = 128, four times those; reset now KP 192, KI 255: docs/logic.md,
+"Lock, loss of lock and the gear") run until the first claim of lock; from it the gear halves
+them at every second change of the detector's decision down to the tracking gains
+(max(GAIN, GAINACQ >> g), g = 1 at the claim and one more at every second change, up to 7),
+and does not return to them before a new start (one-way gear shifting, the cited
+dissertation, Section 4.1.5.1; the stages: docs/failures/loop-gear-shift-bias.md); the lock
+flag rises at the gear's end (the register map, "Lock detection").  The resets of then
+(GAIN 24 / 32, GAINACQ 96 / 128) were chosen on the logic's twin of that day (the flag at the
+lock, one lock window) in the model's loop
 (model/loop.py) with block parameters typed in from the DCO bench's figures at the three
 corners (kband -43, -59.4 and -32.6 MHz a band, kfine -1.89, -3.00 and -1.21 MHz a unit at
 bands 47, 15 and 95, binary band weights), twelve fixed seeds each: among tracking/acquisition
@@ -52,15 +56,18 @@ previous cell; model bench runs of 2026-12-20 21:27 to 22:10 on main, `signoff s
 signoff/asrota.toml model --corner C`, block parameters from the schematic; lock 1.008 / 0.964
 / 1.152 us, jitter_rms 1.20 / 1.68 / 0.92 ps).
 
-GAIN now resets to KP 3, KI 4; GAINACQ (KP 96, KI 128) and SCHED (B0 39) keep their resets.
+GAIN resets to KP 3, KI 4; GAINACQ to KP 192, KI 255 (chosen on the model's lock runs:
+docs/logic.md, "Lock, loss of lock and the gear"); SCHED to B0 39.
 KP 3 brings the bandwidth back near its figures with the previous cell and under 25 MHz at
 every corner: at band 54 (F = 93) the kick is (3 x 93) >> 3 = 34/256 unit, 0.41 MHz at -3.06
 MHz a unit, against (5 x 87) >> 3 = 54/256 unit, 0.57 MHz at -2.71 MHz a unit, with the
 previous cell at KP 5 at band 48.  KI
 stays 4: the integral step is (KI F) >> 7 whole LSBs, and at ss (F = 55) a KI below 3 gives a
 step of 0 (KI 1 and 2 read as "not a locking loop" there); KI 4 is 1 LSB at ss, 2 at tt, 4 at
-ff, as before.  The gear's fifth stage, GAINACQ >> 5 = (3, 4), is GAIN itself, so the gear
-still ends on GAIN from the fifth window's end.
+ff, as before.  With GAINACQ's reset the gear's sixth stage, (192 >> 6, 255 >> 6) = (3, 3)
+held at GAIN's (3, 4), is GAIN itself: the gear ends on GAIN at its fifth step after the claim,
+the fifth second change of the decision (19 to 56 cycles after the claim in the model's lock
+runs and preset starts; the twin of 74bf4fa, the block tables of tests/cases, 2026-12-24).
 
 Chosen on the model (model.figures bandwidth_mhz, jitter_rms_ps and lock_us with the block
 parameters those three runs saved, GAIN written as below; build-time sweeps of 2026-12-20
@@ -90,15 +97,18 @@ kick would need a wider scheduling shift in the logic, not made).  jitter_rms at
 1.68 to 2.23 ps (the earlier loop's 20 MHz bandwidth at ss suppressed more of the DCO's noise)
 and stays under the previous cell's 2.82 ps at KP 5 (tests/cases, 2026-12-19).  lock_us, which
 runs the logic's own start at the reset registers (band search, acquisition gains, the gear),
-is unchanged at 1.008 / 0.964 / 1.152 us: the lock is reached in the acquisition stages, which
-did not change.  The model's noiseless runs of the transistor loop bench's start and step
-(fine preset -3 and +3 units off the lock code, start errors 0, 30 and 60 ps, 400 cycles) held
+was unchanged at 1.008 / 0.964 / 1.152 us on the logic of that day (GAINACQ 96 / 128, the flag
+at the lock, which came in the acquisition stages); on this logic, whose flag waits for the
+gear to reach GAIN, it is 0.816 / 0.772 / 0.908 us (the model with the twin of 74bf4fa, the
+block tables of tests/cases, 2026-12-24).  The model's noiseless runs of the transistor loop
+bench's start and step on the logic of 2026-12-20 (fine preset -3 and +3 units off the lock
+code, start errors 0, 30 and 60 ps, 400 cycles) held
 the flag from cycle 100 to 400 at tt and ff from all 12 starts at KP 3 as at KP 5; at ss the
 model bench's lock code is band 16 at fine 32 (its slow end, 4.019 GHz), and those starts did
 not lock at either gain.
 
 The model bench at these resets (`signoff sim signoff/asrota.toml model --corner C` at the
-three corners, 2026-12-20 22:14 to 22:30, on the branch of this change; its own block runs,
+three corners, 2026-12-20 22:14 to 22:30, on the logic of that day; its own block runs,
 parameters from the schematic, the figures the model's): lock_us 1.008 / 0.964 / 1.152 us,
 bandwidth_mhz 14.72 / 8.47 / 21.09 MHz, jitter_rms_ps 1.375 / 2.232 / 1.002 ps at tt / ss / ff,
 every row met (lock_time, loop_bandwidth, jitter_rms and its stretch).  The logic bench
@@ -118,6 +128,12 @@ on 01bb967 the transistor loop locked at every corner with a deterministic jitte
 5.52 / 1.90 ps, noiseless, schematic).
 
 ## The behavioural loop
+
+The table below was generated on 2026-12-19 with the logic of dbca3e3 (one lock window, the
+flag at the lock, the harness's acquisition gains until it, no reset synchroniser): its lock-flag
+column is not this logic's.  `python3 benches/behav/run_behav.py` does not run on the present
+RTL (2026-12-24 09:40 UTC on 74bf4fa: `behav: failed: fewer than two edges: no time-interval
+error`, the harness's DCO giving no edge).
 
 Generated by `python3 benches/behav/run_behav.py --doc docs/loop_gains.md` (make behav-doc);
 do not edit by hand below this line.  These figures come from the behavioural loop: the real

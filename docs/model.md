@@ -164,11 +164,13 @@ The register map's standby (CTRL.standby; rtl/sequencer.sv's header): written 1 
 loop goes to HOLD (divider held, ring running, 2 edges) and STANDBY (ring parked, codes,
 integrator and gear kept); written 0, it wakes by the preset start's path without LOAD or
 band search (RELEASE, START, ALIGN, RUN at +4 from the edge that sees standby = 0) and runs
-from the stored codes, the gear back at its first stage from the wake's edge (max(GAIN,
-GAINACQ >> 1), halving a lock window at a time to the tracking gains; SCHED.wake_trk keeps
-the stored gear instead); a wake that has not claimed lock within
+from the stored codes, the gear back at its first stage from the wake's edge for the
+proportional gain alone (KP = max(GAIN.KP, GAINACQ.KP >> g), halving at every second change
+of the detector's decision to GAIN.KP, KI at GAIN.KI throughout, until the next new start;
+SCHED.wake_trk keeps the stored gear instead); a wake that has not claimed lock within
 WAKE_CLAIMS (4) claim windows of RUN, or meets lol, ovf or the integrator's pin first, falls
-back to a band search (STATUS.fallback).
+back to a band search (STATUS.fallback).  The watch ends at the claim; the lock flag, the claim
+with the gear at its end, follows at the gear's end (the register map, "Lock detection").
 
 `figures.wake_run(p)`: the twin in the loop, at the corner's block parameters, the DCO
 anchored at the recorded lock code; a preset start at the lock code with GAIN at the
@@ -194,24 +196,26 @@ The model bench prints the five after jitter_rms_ps, and the run, the targets an
 figures against them in `note:` lines (`benches/model.py`, `wake_figures`).
 
 Results (model; block parameters from the committed tables, tests/cases/blocks_<corner>.json,
-schematic; `python3 -c` on figures.wake_run, 2026-12-22 22:28 UTC, on 37cab45, the wake's gear
-restart of 8722802, each corner's table):
+schematic, tt of 2026-12-23 16:15 UTC; `python3 -c` on figures.wake_run and wake_figures, seed
+1, 2026-12-24 09:39 UTC, on 74bf4fa, each corner's table):
 
 | corner | first error ps | lock ns | freq err % | trials | fallback |
 |---|---|---|---|---|---|
-| tt_0p70_25c | 51.75 | 144 | −0.0175 | 0 | 0 |
-| ss_0p665_100c | 98.63 | 144 | +0.0145 | 0 | 0 |
-| ff_0p735_0c | 23.44 | 144 | −0.0113 | 0 | 0 |
+| tt_0p70_25c | +20.84 | 144 | −0.0149 | 0 | 0 |
+| ss_0p665_100c | +61.64 | 148 | +0.0236 | 0 | 0 |
+| ff_0p735_0c | −5.54 | 144 | −0.0102 | 0 | 0 |
 
-The model bench at tt (`signoff sim signoff/asrota.toml model --corner tt_0p70_25c`,
-2026-12-22 22:27 to 23:12 UTC, on 37cab45 less its rows' commit, on a machine loaded by a
-sign-off run; model, block parameters from the schematic at tt, equal to the committed
-table's): wake_first_error_ps = 51.7524, wake_lock_ns = 144, wake_freq_err_pct = −0.0174645,
-wake_trials = 0, wake_fallback = 0; its notes: ring restarted at +1, RUN at +4, first decision
-with a feedback edge at +5, lock at +36 (the earliest the claim windows allow: +4 and two
-claim windows of 16), every figure against its target met.  The rows model_wake_lock (at most
-178 ns), model_wake_freq (within 0.1 %), model_wake_trials and model_wake_fallback (at most 0)
-judge them at every corner in the sign-off.  The bench at ss and ff: the CI run's.
+At 144 ns the claim comes at +36 from the edge that sees standby = 0 (the earliest the claim
+windows allow: +4 and two claim windows of 16) and finds the wake's gear at its end, so the
+flag rises with it; at ss the flag came one edge after the gear's last step, at +37.  Over
+seeds 1 to 40 (figures.wake_run on the same tables, the twin of 74bf4fa, 2026-12-24 09:45 UTC)
+wake_lock_ns spans 144 to 148 ns at tt, 144 at ff and 144 to 244 at ss, where 5 of the 40
+exceed model_wake_lock's 178 ns; the model bench's run, and so the row, takes seed 1.  The rows model_wake_lock (at most 178 ns),
+model_wake_freq (within 0.1 %), model_wake_trials and model_wake_fallback (at most 0) judge the
+figures at every corner in the sign-off.  The model bench was not run on this logic; on the
+logic before it (37cab45, the wake staging both gains and the flag at the claim; `signoff sim
+signoff/asrota.toml model --corner tt_0p70_25c`, 2026-12-22 22:27 to 23:12 UTC, on the tables
+of then) it gave wake_lock_ns = 144 at tt with every figure against its target met.
 
 The first design missed (the runs of 2026-12-22 about 22:00 UTC on cf33e50, the wake at the
 stored gear's tracking gains): the wake fell back at every corner (lock 896 / 872 / 920 ns at
@@ -222,8 +226,9 @@ period, plus the divider's delay: the same as a preset start's first errors, 51.
 gains the decisions came in runs of 8 to 16 cycles, so two good claim windows in a row did
 not come within the watch's 64 edges.  Model experiments then (a patched twin, not kept): a
 watch of 200 claim windows locked in 784 / 1872 / 400 ns; the gear restarted at its first
-stage at the wake in 144 ns at every corner and seeds 1 to 3, which is the design now
-(docs/failures/wake-at-tracking-gains.md).
+stage at the wake in 144 ns at every corner and seeds 1 to 3
+(docs/failures/wake-at-tracking-gains.md).  The wake restarts the gear's stages, for the
+proportional gain alone (above).
 
 The transistors against the model at the wake: the transistor wake run at tt
 (docs/loop.md, "Standby and wake on transistors") has its own start (the loop bench's deck and
@@ -238,14 +243,16 @@ Tests (tests/test_model_wake.py): the figures at known cycles of a hand-made rec
 before RUN not taken, the lock flag's last rise, the frequency error of a slow and of a fast
 ring, trials of a fallback's search and of a correction, no lock at the end), garbled records
 and arguments failing; the twin's wake on a stand-in set (the tt table with the ring's start
-delay 481 ps longer, 198 ps on the table before div16's delay of 8 fins, so that the first
-feedback edge lands about 2 ps from the reference edge; noise off; a point of a scan, since
-the first error scatters about 3 ps about its trend with the start delay): no trial, no fallback, lock in 144 ns (within 178), the frequency error that
-of the held codes' period exactly, the sequencer's counts (+1, +4, +5); its first error moving
+delay 233.00 ps longer, so that the first feedback edge lands about 2 ps from the reference
+edge; noise off; a point of a scan with the logic whose flag waits for the gear's end, since
+the first error scatters about 3 ps about its trend with the start delay; the test module's
+docstring): no trial, no fallback, the first error +2.23 ps, lock in 144 ns (within 178; the
+twin of 74bf4fa, 2026-12-24), the frequency error that of the held codes' period exactly, the
+sequencer's counts (+1, +4, +5); its first error moving
 by ±10 ps with the start delay; the DCO's table moved 8 ps either way in standby (more than
 three bands): fallback 1, 8 trials, the frequency error −3.1 / +3.3 % (the moved period's,
 its sign with the move's), a lock after the search; the tt table's own run meeting its
-targets (a listed miss until the gear's restart); the bench's printing.
+targets; the bench's printing.
 
 ## Tests
 
@@ -343,6 +350,17 @@ every change within the spread above.
 
 ## Results so far (model)
 
+On this logic (the twin of 74bf4fa: the lock flag at the gear's end, the gear stepped at every
+second change of the decision, a wake staging the proportional gain alone), the block tables of
+tests/cases (schematic; tt of 2026-12-23 16:15 UTC), `python3 -c` on model.figures, 2026-12-24
+09:39 to 09:43 UTC (every figure the model's; the jitter an estimate from simulated noise):
+lock_us 0.816 / 0.772 / 0.908 us at tt / ss / ff (the logic before this one, the flag at the
+claim: 0.684 / 0.608 / 0.804 on the same tables), bandwidth_mhz 12.80 / 7.98 / 14.61 MHz,
+jitter_rms_ps 1.486 / 2.535 / 1.266 ps (the worst over the eight lock words), wake_lock_ns
+144 / 148 / 144 ns at seed 1 (Standby and wake, above).  The model bench itself (block runs of
+its own) was not run on this logic.  The paragraphs below are earlier runs, on the logic and
+the tables of their dates.
+
 jitter_rms_ps as the worst over the lock word (2026-12-22, commit 0c5da5e; model, with block
 parameters from the schematic; every jitter figure an estimate from simulated noise):
 - ss, the model bench (`signoff sim signoff/asrota.toml model --corner ss_0p665_100c --out
@@ -385,14 +403,13 @@ d01d7a1; docs/failures/model-lock-2x.md): lock_us 1.008 / 0.984 / 1.256 us at 1x
 11.50 MHz, jitter_rms_ps 1.34 / 2.25 / 1.01 and 1.71 / 2.86 / 1.25 ps (an estimate from
 simulated noise).  The sign-off runs' figures below were made before it.
 
-Latest (the model bench in the sign-off run of .ci/run on a clean clone of 01bb967,
-2026-12-21 08:22 to 09:50 UTC: the band-cell DCO, the sized div16, the logic's reset
-registers GAIN KP 3 / KI 4, GAINACQ KP 96 / KI 128; each corner's own block runs; every
+The model bench in the sign-off run of .ci/run on a clean clone of 01bb967 (2026-12-21 08:22
+to 09:50 UTC: the band-cell DCO, the sized div16, the logic's reset registers GAIN KP 3 / KI 4, GAINACQ KP 96 / KI 128; each corner's own block runs; every
 figure the model's, with block parameters from the schematic): lock_us 1.008 / 0.964 /
 1.152 us (worst of 24 starts with band search, 8 of them distinct: the search ignored the
 band preset, so 4 phases x 2 seeds), bandwidth_mhz 14.61 / 7.82 / 20.78 MHz,
 jitter_rms_ps 1.39 / 2.27 / 1.00 ps at tt / ss / ff (an estimate from simulated noise).  The
-bandwidth at ff is 4.2 MHz inside the specification's 25 MHz.  In the CI run on 2535326
+bandwidth at ff was 4.2 MHz inside the specification's 25 MHz.  In the CI run on 2535326
 (2026-12-20, from 23:52 UTC, the same DCO and gains): 1.008 / 0.960 / 1.268 us, 14.73 / 7.82
 / 21.10 MHz, 1.37 / 2.31 / 0.99 ps.  The model of the loop bench's start and step settles
 within 20 % of the transistors at ff only in the run on 01bb967 (56.3 / 253.1 / 18.0 %,
