@@ -14,8 +14,10 @@
 //     clear `claimed` and set `lol` (loss of lock).
 // The lock flag `locked` is a register: at each edge it takes the claim after the edge and
 // `at_track` (asrota_ctrl: the gear at its end, the filter at the tracking gains, before the
-// edge).  So it rises one edge after the last gear step, or with the claim where the tracking
-// gains are in force already (GAINACQ no larger than GAIN), and falls with the claim.  Raised
+// edge).  So it rises one edge after the last gear step, or with the claim where the gear
+// reached its end before the claim's edge (a claim after a lost one, or after a wake, trk
+// high); at a start's first claim, where trk rises with the claim, one edge after it, with
+// GAINACQ no larger than GAIN too.  It falls with the claim.  Raised
 // at the claim itself, while the gear still ran the acquisition gains halved once, the flag
 // stood for a microsecond while the output's deterministic jitter was 12 to 38 ps p-p
 // (docs/failures/lock-flag-at-acquisition-gains.md).

@@ -69,39 +69,39 @@ row's change and margin, and why each figure moves, is docs/wire_loads.md.
 | ratio_change_phase | schematic | at least 40 % | 49.25 | 48.77 | 49.39 | 48.97 | not run | 49.16 | met | met; not run, pending (P3); 2x from the earlier bench, not comparable |
 | lock_typical | schematic | at least 1 | 1 | - | - | 1 | - | - | met | met; 2x from the earlier bench, not comparable |
 | lock_corners | schematic | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | met | met; 2x from the earlier bench, not comparable |
-| det_jitter | schematic | at most 8 ps | 2.209 | 2.347 | 2.065 | 2.007 | 3.895 | 2.094 | met | met; 2x from the earlier bench, not comparable |
-| model_agreement | model and schematic | at most 20 % | 13.93 | 1.994 | 9.81 | 38.19 (missed) | 77.4 (missed) | 5.177 | met | met; missed; 2x from the earlier bench, not comparable |
-| power | schematic and flow | at most 12 mW | 0.5874 | - | - | 0.9072 | - | - | met | met; 2x from the earlier bench, not comparable |
-| power_stretch | schematic and flow | at most 8 mW (stretch) | 0.5874 | - | - | 0.9072 | - | - | met (stretch) | met (stretch); 2x from the earlier bench, not comparable |
+| det_jitter | schematic | at most 8 ps | 2.105 | 2.346 | 2.067 | 2.007 | 3.895 | 2.094 | met | met; 2x from the earlier bench, not comparable |
+| model_agreement | model and schematic | at most 20 % | 13.64 | 3.323 | 9.705 | 38.19 (missed) | 77.4 (missed) | 5.177 | met | met; missed; 2x from the earlier bench, not comparable |
+| power | schematic and flow | at most 12 mW | 0.5886 | - | - | 0.9072 | - | - | met | met; 2x from the earlier bench, not comparable |
+| power_stretch | schematic and flow | at most 8 mW (stretch) | 0.5886 | - | - | 0.9072 | - | - | met (stretch) | met (stretch); 2x from the earlier bench, not comparable |
 | power_analog | schematic | no limit (mW) (stretch) | 0.4691 | - | - | 0.6651 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
-| power_logic | flow | no limit (mW) (stretch) | 0.1183 | - | - | 0.2421 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch); 2x from the earlier bench, not comparable |
-| lock_time | model | at most 2 us | 0.684 | 0.608 | 0.804 | 1.444 | 2.02 (missed) | 1.272 | met | met; missed; 2x from the earlier bench, not comparable |
-| loop_bandwidth | model | at most 25 MHz | 13.29 | 8.065 | 14.68 | 8.341 | 4.819 | 11.5 | met | met |
-| jitter_rms | model | at most 5 ps | - | 2.514 | - | - | 2.855 | - | met | met; 2x from the earlier bench, not comparable |
-| jitter_stretch | model | at most 3.5 ps (stretch) | - | 2.514 | - | - | 2.855 | - | met (stretch) | met (stretch) |
-| logic_lock | logic | at most 2 us | 1.18 | - | - | 1.568 | - | - | met | met; 2x from the earlier bench, not comparable |
+| power_logic | flow | no limit (mW) (stretch) | 0.1194 | - | - | 0.2421 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch); 2x from the earlier bench, not comparable |
+| lock_time | model | at most 2 us | 0.816 | 0.772 | 0.908 | 1.444 | 2.02 (missed) | 1.272 | met | met; missed; 2x from the earlier bench, not comparable |
+| loop_bandwidth | model | at most 25 MHz | 12.83 | 8.296 | 14.88 | 8.341 | 4.819 | 11.5 | met | met |
+| jitter_rms | model | at most 5 ps | - | 2.533 | - | - | 2.855 | - | met | met; 2x from the earlier bench, not comparable |
+| jitter_stretch | model | at most 3.5 ps (stretch) | - | 2.533 | - | - | 2.855 | - | met (stretch) | met (stretch) |
+| logic_lock | logic | at most 2 us | 1.284 | - | - | 1.568 | - | - | met | met; 2x from the earlier bench, not comparable |
 | logic_offrange | logic | at least 1 | 1 | - | - | 1 | - | - | met | met; 2x from the earlier bench, not comparable |
 | logic_unlock | logic | at least 1 | 1 | - | - | 1 | - | - | met | met; 2x from the earlier bench, not comparable |
 | logic_reset | logic | at most 0 | 0 | - | - | 0 | - | - | met | met; 2x from the earlier bench, not comparable |
 | route_clean | flow | at most 0 | 0 | - | - | 0 | - | - | met | met; 2x from the earlier bench, not comparable |
-| setup_slow | flow | at least 0 ns | 0.06408 | - | - | 0.05919 | - | - | met | met; 2x from the earlier bench, not comparable |
-| hold_slow | flow | at least 0 ns | 0.05022 | - | - | 0.0594 | - | - | met | met; 2x from the earlier bench, not comparable |
-| setup_fast | flow | at least 0 ns | 0.6427 | - | - | 0.7153 | - | - | met | met; 2x from the earlier bench, not comparable |
-| hold_fast | flow | at least 0 ns | 0.02437 | - | - | 0.02694 | - | - | met | met; 2x from the earlier bench, not comparable |
+| setup_slow | flow | at least 0 ns | 0.1044 | - | - | 0.05919 | - | - | met | met; 2x from the earlier bench, not comparable |
+| hold_slow | flow | at least 0 ns | 0.05838 | - | - | 0.0594 | - | - | met | met; 2x from the earlier bench, not comparable |
+| setup_fast | flow | at least 0 ns | 0.6498 | - | - | 0.7153 | - | - | met | met; 2x from the earlier bench, not comparable |
+| hold_fast | flow | at least 0 ns | 0.02876 | - | - | 0.02694 | - | - | met | met; 2x from the earlier bench, not comparable |
 | flow_derate | flow | at least 5 % | 5 | - | - | 5 | - | - | met | met; 2x from the earlier bench, not comparable |
-| logic_area | flow | no limit (um2) (stretch) | 458.3 | - | - | 412 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch); 2x from the earlier bench, not comparable |
+| logic_area | flow | no limit (um2) (stretch) | 454.2 | - | - | 412 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch); 2x from the earlier bench, not comparable |
 <!-- end of the generated table -->
 
 ## Commands
 
 Set-up and main job (`.ci/deps` installs the Debian and Python packages the project uses where
-the machine lacks them; then the loop bench at the typical corner: its block runs, then the
-closed transistor loop, about 70 minutes of one core (68 to 72 CPU minutes at tt in the CI
-runs on b4c6185, faa94e0 and 90ca9bf); it prints the co-simulated logic's cycle every minute, then the
-bench's figures, writes the lock-transient plot docs/plots/lock_transient.png, and ends as a
-whole sign-off run does with open items: exit 0 with the open rows named when every row it
-missed stands in signoff/pending, and non-zero when a row is missed that is not pending or the
-run failed):
+the machine lacks them; then the loop bench at the typical corner: its block runs, then its two
+closed transistor loops side by side, the step run and the run from the register resets, one
+ngspice run and one core each, about 60 and 50 CPU minutes (56.7 and 45.6 at tt in the CI run
+on a98b306); it prints the co-simulated logic's cycle every minute, then the bench's figures,
+writes the lock-transient plot docs/plots/lock_transient.png, and ends as a whole sign-off run
+does with open items: exit 0 with the open rows named when every row it missed stands in
+signoff/pending, and non-zero when a row is missed that is not pending or the run failed):
 
     bash .ci/deps && make build && make loop
 
@@ -129,133 +129,85 @@ wires=2 dco --corner C`; the whole doubled-wire run, `make signoff-w2`, is not i
 `signoff/pending`, and fails on SIGNOFF FAIL or ERROR, on a DCO row missed at 2x, or on a
 failed `make test`.
 
-CI's time.  The specification's aim for CI is 30 minutes; the last CI run, on a94fd10 (green,
-This stage below), took 83.6 min of wall time on this machine's 8 cores and 630.1 CPU
-core-minutes (user 626.7 + sys 3.4; `/usr/bin/time -v .ci/run` on a clean clone with HOME
-empty, alone on the machine), within the 120 minutes CI allows, not within the aim, and 6.4
-min under the 90 minutes above which a run is too near that limit (the green run on 493699f
-before it: 90.1 min, 684.0 core-minutes, its loop runs longer after a 30 ps start at tt; on
-b4bb965 87.7 min, 658.3).  The longest path is the loop bench's transistor runs, one closed
-transistor loop a corner, each one ngspice run on one core: with its block runs the bench
-took 68.4 / 53.8 / 73.2 CPU minutes at tt / ss / ff (103 / 83 / 103 reference cycles; its
-own cost note, which counts more of its Python, 73.7 / 59.1 / 78.7).  The divider bench, niced
-beside it, took 66.5 / 62.6 / 74.5 CPU minutes over 74 to 78 min of wall time.  The spec check took 4651 s and the faults check after it 336 s.  A 2-core machine would need at
-least about 315 minutes for it (630.1 core-minutes over two).  Where the time goes, bench by
-bench and corner by corner: docs/ci_cost.md (generated by `python3 benches/ci_cost.py` from
-the run folders of the CI run on a94fd10); what was done to shorten it:
-docs/failures/ci-over-time.md.
+CI's time.  The specification's aim for CI is 30 minutes; the last CI run, on a98b306 (green,
+This stage below), took **93.4 min** of wall time on this machine's 8 cores and 709.1 CPU
+core-minutes (user 705.9 + sys 3.2; `/usr/bin/time -v .ci/run` on a clean clone with HOME
+empty, alone on the machine): within the 120 minutes CI allows, not within the aim, and **3.4
+min over the 90 minutes above which a run is too near that limit**.  The loop bench's run from
+the register resets, new in this stage, added 146.8 CPU minutes (45.6 / 51.7 / 49.5 at tt / ss /
+ff, 83 / 103 / 83 reference cycles); the CI run on a94fd10 before it took 83.6 min and 630.1
+core-minutes.  The spec check took 5252 s and the faults check after it 331 s; the spec check
+is bound by the cores (7.7 of 8 busy on average), and its last benches to end were the divider's,
+niced, 85 to 88 min of wall time for 53 to 62 CPU minutes.  A 2-core machine would need at least
+about 355 minutes for it (709.1 core-minutes over two).  Where the time goes, bench by bench
+and corner by corner: docs/ci_cost.md (generated by `python3 benches/ci_cost.py` from the run
+folders of the CI run on a98b306); what was done to shorten it before:
+docs/failures/ci-over-time.md.  Not cut in this stage; the ways seen to cut the run from the
+resets: its start at the block runs' fine preset instead of FINE's reset (at ss its start error
+of +164 ps took some 20 cycles more), and its window from the flag's rise (2 cycles), about 14
+CPU minutes, under 2 minutes of wall time; the rest needs a cut elsewhere.
 
-## This stage: the DCO's switch nodes, its area and power, supply pushing, and div16's delay
+## This stage: the lock flag at the gear's end
 
-**CI green, SIGNOFF OPEN; issue's switch-node bound not met.**  The CI run on a clean clone of
-a94fd10 (2026-12-23 19:45 to 21:09 UTC, empty HOME, alone on the machine: 83.6 min wall, 630.1
-CPU core-minutes, user 626.7 + sys 3.4) ended green (exit 0) with **SIGNOFF OPEN**: spec 38 of
-38 items met (4651 s), goals open only on the pending divider_first_period (3.7007 ps at ss
-against 2), faults 3 of 3 caught (336 s), make test passed (955 tests, 2 listed misses), and
-its DCO bench at 2x met every DCO row at every corner.  The transistor loop locked and held at
-every corner (lock flag for good at 293.1 / 213.1 / 293.0 ns; det_jitter 2.209 / 2.347 / 2.065
-ps, noiseless, deterministic), model_agreement 13.93 / 1.99 / 9.81 % at tt / ss / ff (28.48 %
-at ff in the CI run on b4bb965), with start errors of +20.59 / +20.31 / +19.86 ps against the
-20 ps step; the model on the block runs' anchor alone, not placed at the transistors' word,
-took 108.40 / 117.66 / 102.56 ns against the transistors' 103.95 / 124.17 / 92.49 ns (4.3 /
-5.2 / 10.9 %; a figure the bench prints, not the row).  The results table above,
-docs/datasheet.md, docs/wire_loads.md's 1x column and docs/ci_cost.md are generated from that
-run.  What the issue asks and is not met: the DCO's lowest node, -0.312 / -0.325 / -0.308 V at
-1x and -0.329 / -0.313 / -0.306 V at 2x, lies more than 50 mV below vss (below); the whole run
-with every wire load doubled was not made on this design.  The CI run on 493699f before it
-(the loop's new start, the earlier START_BIAS; 2026-12-23 18:12 to 19:42 UTC, alone) was green
-too, SIGNOFF OPEN with spec 38 of 38, but took 90.1 min wall (684.0 CPU core-minutes): its
-start errors came out 30.3 / 26.7 / 19.4 ps, the longer take-up at tt delayed the lock claim
-to 389 ns, and that run was too near the time limit to submit.
+**CI green, SIGNOFF OPEN; every row met, the new row det_jitter_resets included; CI 3.4 min
+over its 90-minute line.**  The CI run on a clean clone of a98b306 (2026-12-24 09:52 to 11:25
+UTC, empty HOME, alone on the machine: 93.4 min wall, 709.1 CPU core-minutes) ended green (exit
+0) with **SIGNOFF OPEN**: spec 39 of 39 items met (5252 s), goals open only on the pending
+divider_first_period (3.7007 ps at ss against 2), faults 3 of 3 caught (331 s), `make test`
+passed (961 tests, 1 listed miss), its DCO bench at 2x met every DCO row at every corner.  The
+results table above, docs/datasheet.md, docs/wire_loads.md's 1x column, docs/ci_cost.md and the
+plots are generated from that run.
 
-- The transistor loop's DCO now starts as the block runs start it (benches/loop.py, deck's
-  settled_start; docs/loop.md "What the run does"; docs/failures/model-agreement-ff-cut-f.md):
-  the supply at vdd from t = 0, the ring and phase bus parked by .ic, every switch node at its
-  settled level at the preset's codes.  The loop deck had powered up from all nodes at 0 with a
-  1 ns supply ramp, and that start left the ring 0.02 to 0.03 ps a period faster than the
-  block runs' start for its first 100 to 200 ns: the block runs' own deck of the ff loop bench,
-  held at band 99 and fine 15 for 250 ns (2026-12-23 18:25 to 19:05 UTC, schematic), gave
-  249.962 ps at 30 to 50 ns from the loop's power-up against 249.980 from the block runs'
-  start, and the loop's own trace 249.949 to 249.964 ps at 52 to 68 ns at level 15.0 where the
-  model has 249.981.  The step's descent fell in that window, so the transistors took it up
-  faster than the model: the CI run on b4bb965's miss at ff (28.48 %).  Which nodes besides the
-  switch nodes settle that slowly is not traced (at tt the block runs' start itself drifts by
-  0.012 ps over its first 150 ns).  With the new start the first errors came out 30.3 / 26.7 /
-  19.4 ps at tt / ss / ff against the 20 ps step in the CI run on 493699f, so START_BIAS, the
-  bench's aim of its reference shift (a figure of the closed loop), was set from that run to
-  31.8 / 32.5 / 19.1 ps, and div16's delay bounds rerun for it (sizing/div16_bounds.py: d of
-  at least 59.4 / 58.7 / 72.0 ps and at most 168.6 / 167.9 / 181.1 ps at tt / ss / ff, model).
-- A slow turn-off of the switches' gates was tried against the switch node's first-cycle dip
-  (`python3 sizing/size_dco.py turnoff`, new: one cell on an ideal ring-like square wave, a
-  sizing run; 2026-12-23 17:46 to 17:54 UTC): no fall time from 0.3 to 10 ns, nor a two-step
-  fall, keeps any cell within 50 mV of vss at any corner (-94 to -334 mV with slow ramps,
-  against -224 to -457 mV with a 20 ps fall); over a band of gate levels of about 125 to 300 mV
-  the node sits below -50 mV even when settled there (docs/failures/dco-switch-node-bias.md).
-  Not built.
-- Switch nodes held by their own switches (cut F; circuits/dco_stage.sp, "Switch nodes held by
-  their own switches"; docs/dco.md "Band switch nodes"; docs/failures/dco-switch-node-bias.md,
-  docs/failures/loop-clamp-creep-preset.md).  Every switch of the band cells, fine units and
-  dsm unit is an slvt nmos from its node to vss, and nothing else holds the node: off, with its
-  gate at vss, the switch leaks the node down while it lies above vss and conducts it back up
-  where it falls below, so the node's lowest point settles at -28 to -34 mV within 50 to 200 ns
-  at every corner (`python3 sizing/size_dco.py nodelevel CORNER CELL`: one cell on a ring-like
-  square wave) and its highest point k vdd above that, under vdd.  The 216 resistors of the
-  dividers (197 MOhm, about 1970 um^2, 46 uW at tt) went in the stage's first cut (cut E), which
-  held each node with an slvt clamp from vdd; that clamp leaked 80 times the rvt switch, so an
-  off node's level crept up for microseconds after the ring started, the DCO's period with it,
-  and the transistor loop at tt and ss started half a fine unit from the word it needed and did
-  not lock within its 140 cycles (the CI run on ebc9da7).  With cut F the benches start every
-  off node at its settled level (asrota_bench.blocks.SWITCH_NODE_LOW_V, -30 mV), the drift
-  after the start is about a fiftieth of cut E's (the cell runs), and the loop's preset lies
-  within 0.05 unit of the word it settles on.  128 devices fewer in every deck with the ring
-  (the loop runs 33 CPU s a reference cycle, against 45 with the clamps).
-- Node voltages (DCO bench, the CI run on a94fd10 at 1x and its DCO bench at 2x, schematic; the same to the printed digit in the CI runs on b4bb965 and 493699f): node_peak_v 0.7235 / 0.6843 / 0.7749 V at tt / ss / ff at 1x and 0.7095 / 0.6738 / 0.7622 V at 2x, 9 to 39 mV
-  over each corner's vdd (a bus dummy's net or the enable inverter's output): within 50 mV of
-  vdd at every corner and wire load.  node_min_v -0.312 / -0.325 / -0.308 V at 1x and -0.329 / -0.313 / -0.306 V at 2x: **not within 50 mV of vss**.  In every
-  run it is a band cell's node 54 to 74 ps after its switch opened while its ring node was high:
-  the node leaves vss and follows its ring node down by up to k v_ring until the switch,
-  conducting from vss, stops it near -0.3 V; the steady levels are within the rails.  Three
-  designs measured (dividers -0.47 V, cut E -0.33 to -0.39 V, cut F -0.31 to -0.33 V); only a
-  switch opened during its ring node's low phase (a latch a code bit a ring node, about 900
-  devices, 2 fF on every ring node and some 35 uW, an estimate) or a coupling under 0.57 with
-  the on node held at vdd / 2 would keep the first cycle within 50 mV: neither built
-  (docs/failures/dco-switch-node-bias.md).
-- The fine unit 0.1950 fF and the dsm unit 0.1255 fF: cut F's slvt switch held an on unit's
-  node closer to vss at ss, so 0.2000 fF stepped the period 3.8 % more there and three of the
-  bring-up code's cases claimed lock over windows with 20.0 to 22.5 ps of detector error; on
-  the tables with 0.1950 fF two remain (21.1 and 20.6 ps, both at ss at the first gear stage),
-  listed misses of tests/test_firmware.py (docs/firmware.md, "Results").
-- Power and area: the power bench in the CI run on a94fd10 gave 0.4691 mW of analog power at tt (the 0.5 mW target met; 0.636 mW before the stage, 0.4733 mW with cut E), the DCO core 0.3703 mW, and 0.5874 mW in all with the logic's 0.1183 mW.  The area estimate, counted from the netlists by the datasheet
-  (docs/datasheet.md, "Area"): 1138 transistors (10.7 um^2 of fins), 239.5 fF of capacitors (119.8 um^2) and no resistor, 130.4 um^2 of analog, about 589 um^2 with the logic's 458.3 um^2 of the CI run on a94fd10: within the 800 um^2 target (2563 um^2 before the stage).
-- Supply pushing (benches/asrota_bench/supply.py): the DCO bench prints supply_pushing_per_v at
-  its lock code at every corner from its own runs at vdd -+ 10 mV, 1.49 / 1.59 / 1.29 per volt in the CI
-  run on a94fd10 at 1x; the model bench measures the pushing in its own block runs, takes a white supply
-  noise of a stated density through it and the loop's high-pass, and prints jitter_supply_ps
-  (1 mV rms over 10 kHz to 125 MHz, a stated budget) and supply_noise_max_nv (the density at
-  which jitter_rms, device and supply noise together, reaches 5 ps): jitter_supply_ps 10.84 / 14.45 / 9.40 ps and supply_noise_max_nv 39.4 / 26.8 / 46.0 nV/sqrt(Hz) at tt / ss / ff in the CI run on a94fd10 (model; estimates from the simulated pushing and device noise, the kit's default noise parameters); the datasheet's
-  "Supply" section states both.  The DCO needs a quieter supply than 1 mV rms (a regulator or
-  filter ahead of it, not part of this IP).
-- div16's delay is kept (docs/div16.md "Delay", sizing/div16_bounds.py,
-  docs/failures/div16-without-delay-no-start.md): with the loop started at the lock word and
-  aimed at +20 ps less its start bias, d must lie in about 59 to 72 ps up to 168 to 181 ps
-  (model); the cell without its delay stage gives 59.9 ps at ff 1x, under the bound; with its
-  gate capacitor cut from 44 to 8 fins a side d is 74.5 / 96.0 / 130.2 ps at ff / tt / ss.
-  div16_retiming stays in signoff/pending with that reason.
-- Standby power: not measured on cut F.  The power bench's standby window found the phase
-  divider's supply current rising about twice every 2 ns from 8 ns after the park (0.27 to
-  2.0 uW at tt; a node it holds with nothing driving it drifting towards a gate's threshold),
-  so standby_uw prints failed (docs/failures/power-standby-phdiv-drift.md); the running power
-  rows are not affected.  Not traced.
+- The loop bench makes a second transistor run a corner, the run from the register resets
+  (benches/loop.py register_writes_resets; docs/loop.md, "What the run does"): a user's preset
+  start, BAND and CTRL (enable, preset) written and every gain, claim-window, lock-window and
+  FINE register at its reset, side by side with the step run in a run folder and an ngspice
+  run of its own; ratio 24 written 8 cycles after the lock flag, the run stopped 18 cycles
+  after it, det_jitter's figure over its last 16 cycles.  The project's row det_jitter_resets
+  (signoff/asrota.toml, at most 8 ps at every corner) judges it.  On the logic before this
+  stage (a clean clone of c53c44a, the loop bench at tt, 2026-12-24, schematic, noiseless) it
+  gave 43.64 ps: the lock flag rose at the claim while the gear still ran the acquisition
+  gains, and GAIN's came 1.5 us later; the step run writes GAINACQ equal to GAIN and never
+  showed it (docs/failures/lock-flag-at-acquisition-gains.md).
+- The logic (rtl/lock_detect.sv, rtl/asrota_ctrl.sv, rtl/sequencer.sv; the twin
+  model/logic_twin.py; the register map): the claim is its own register, and STATUS.locked is
+  the claim with the gear at its end (the filter at GAIN's gains, or the gear's last stage);
+  the gear steps at every second change of the detector's decision after the first claim
+  instead of once a lock window (19 to 56 cycles from the claim to the flag in the model); a
+  wake from standby stages the proportional gain alone, the integral at GAIN.KI (with both
+  staged the logic bench's wake case missed logic_wake_lock by a cycle, 45 against 44).  In the
+  CI run: det_jitter_resets 2.124 / 2.878 / 2.008 ps at tt / ss / ff (the flag 250.0 / 330.1 /
+  250.0 ns after enable); the step run as before but its flag one edge later, det_jitter 2.105
+  / 2.346 / 2.067 ps and model_agreement 13.64 / 3.32 / 9.71 %; lock_time 0.816 / 0.772 / 0.908
+  us (model; 0.684 / 0.608 / 0.804 with the flag at the claim); model_wake_lock 144 / 148 / 144
+  ns; the logic bench's rows met (logic_lock 1.284 us, logic_wake_lock 36 cycles); the flow's
+  slack +0.1044 / +0.0584 / +0.6498 / +0.0288 ns (setup and hold, slow and fast), 454.2 um^2.
+- The bring-up code's lock claim (firmware/, docs/firmware.md): the flag now means the claim
+  at the tracking gains, so the skip of its first claim window is gone; the claim rests on
+  the flag read high over two lock windows from its first high read.  The two listed misses at
+  ss (claims over windows of 20.6 and 21.1 ps of detector error) now pass; one new listed miss,
+  a wake at ff (seed 121 of the shim's cases) that falls back to a band search while locked.
+- Tests: the twin's and the RTL benches' known answers of the claim, the flag and the gear; the
+  logic slips re-based, with two of the wake's proportional gear; the model's wake stand-in
+  re-scanned; the datasheet's carried 2x columns take the run from the resets' figures as not
+  run at 2x.
+
 
 ## Verdicts of the last runs
 
 Verdicts, 1x.
-- The CI run on a94fd10 (this stage's last; `.ci/run` on a clean clone, empty HOME, alone,
+- The CI run on a98b306 (this stage's; `.ci/run` on a clean clone, empty HOME, alone,
+  2026-12-24 09:52 to 11:25 UTC): green (exit 0, **93.4 min wall**, 709.1 CPU core-minutes: user
+  705.9 + sys 3.2); **SIGNOFF OPEN**: spec 39 of 39 items met (5252 s), goals open only on the
+  pending divider_first_period (3.7007 ps at ss), faults 3 of 3 caught (331 s), `make test`
+  passed (961 tests, 1 listed miss), the DCO bench at 2x met every row at every corner.  The
+  table above is this run's.  Over the 90 minutes above which a run is too near CI's limit
+  (Commands, "CI's time").
+- The CI run on a94fd10 (the stage before's last; `.ci/run` on a clean clone, empty HOME, alone,
   2026-12-23 19:45 to 21:09 UTC): green (exit 0, 83.6 min wall, 630.1 CPU core-minutes: user
   626.7 + sys 3.4); **SIGNOFF OPEN**: spec 38 of 38 items met (4651 s), goals open only on the
   pending divider_first_period (3.7007 ps at ss), faults 3 of 3 caught (336 s), `make test`
-  passed (955 tests, 2 listed misses), the DCO bench at 2x met every row at every corner.  The
-  table above is this run's.  This stage, above.
+  passed (955 tests, 2 listed misses), the DCO bench at 2x met every row at every corner.
 - The CI run on 493699f (a clean clone, empty HOME, alone, 2026-12-23 18:12 to 19:42 UTC): green
   (exit 0, 90.1 min wall, 684.0 CPU core-minutes: user 680.7 + sys 3.3); SIGNOFF OPEN, spec 38
   of 38 (5043 s; model_agreement 13.08 / 1.59 / 12.22 %), goals as above, faults 3 of 3 (341 s),
@@ -266,8 +218,8 @@ Verdicts, 1x.
   + sys 3.4); **SIGNOFF FAIL**: spec 37 of 38 items (model_agreement 28.48 % at ff against at
   most 20; 4816 s), goals open only on the pending divider_first_period (3.7007 ps at ss), faults
   3 of 3 caught (422 s), `make test` passed (953 tests, 2 listed misses), the DCO bench at 2x met
-  every row at every corner.  This stage, above.
-- The CI run on ebc9da7 (this stage's first; a clean clone, empty HOME, alone, 2026-12-23 09:12
+  every row at every corner.  The stage before (docs/history.md).
+- The CI run on ebc9da7 (the stage before's first; a clean clone, empty HOME, alone, 2026-12-23 09:12
   to 10:54 UTC): red (101.7 min wall, 745.6 CPU core-minutes); SIGNOFF FAIL, spec 28 of 38 items:
   the transistor loop at tt and ss did not lock within 140 cycles (cut E's clamped switch nodes
   crept, docs/failures/loop-clamp-creep-preset.md) and the divider bench at ss stopped on
@@ -352,8 +304,23 @@ from the loop it is compared with (on the block runs' anchor alone it came withi
 / 10.9 % of the transistors in the CI run on a94fd10, printed beside the row); the band overlap at 2x
 (25.3 % at ff against 20 %) now has the least margin of the DCO rows; the standby power was
 not measured on cut F (the phase divider's current rising after the park,
-docs/failures/power-standby-phdiv-drift.md); two of the bring-up code's claims at ss over
-windows of 20.6 and 21.1 ps of detector error are listed misses (tests/test_firmware.py); the
+docs/failures/power-standby-phdiv-drift.md); one of the bring-up code's wakes is a listed miss
+(tests/test_firmware.py: at ff, seed 121, the wake's gear reached the tracking gains before
+its claim, the claim windows at those gains held 2 and 1 changes against M = 3, and the wake
+fell back to a band search while locked; 1 of 108 wakes in the shim's sweep of 2026-12-24);
+the model's wake at ss spans 144 to 244 ns over seeds 1 to 40 (5 over model_wake_lock's 178;
+the row's seed 1 gives 148), and the logic bench's wake case 36 to 54 cycles over seeds 100
+to 131 at the ss table (the row runs the typical table: 36); the model's run of the loop
+bench's run from the resets starts from a first error of +20 ps, not from the transistors'
+(-44 / +164 / +25 ps); CI took 93.4 min, over its 90-minute line (Commands, "CI's time");
+a loss of lock can set lol once more at the next lock window's end, counted as a beat taken
+for lock (the window that held the loss's own slip ends while the claim is low: in the
+shim's sweep on this logic, 14 of 372 relocks with the bring-up code's claim before this
+stage's, none with the present one), and after a
+wake whose fallback lol started `asrota_wake` returns with STATUS.lol still 1 (4 of 6 drift
+cases), not traced or mended; the behavioural loop (`make behav`) was not run on this logic
+(its harness stopped with fewer than two DCO edges; docs/loop_gains.md's table is of
+2026-12-19); the
 supply noise the DCO tolerates (about 27 nV/sqrt(Hz) at ss, model) asks for a regulator ahead
 of it; the ring's latched start with the weaker keepers (make latched-start) and the
 transistor wake were not run on the present cell; the

@@ -361,3 +361,105 @@ figures keep their runs.
   +0.6323 ns, hold +0.0465 / +0.0215 ns at the slow / fast library), the power bench's
   global-route estimate 0.1200 mW, in the CI run on f56649a.  Target, printed by the flow bench: at or below
   0.12 mW.
+
+## the DCO's switch nodes, its area and power, supply pushing, and div16's delay (the README's stage notes at 79ed7c3)
+
+**CI green, SIGNOFF OPEN; issue's switch-node bound not met.**  The CI run on a clean clone of
+a94fd10 (2026-12-23 19:45 to 21:09 UTC, empty HOME, alone on the machine: 83.6 min wall, 630.1
+CPU core-minutes, user 626.7 + sys 3.4) ended green (exit 0) with **SIGNOFF OPEN**: spec 38 of
+38 items met (4651 s), goals open only on the pending divider_first_period (3.7007 ps at ss
+against 2), faults 3 of 3 caught (336 s), make test passed (955 tests, 2 listed misses), and
+its DCO bench at 2x met every DCO row at every corner.  The transistor loop locked and held at
+every corner (lock flag for good at 293.1 / 213.1 / 293.0 ns; det_jitter 2.209 / 2.347 / 2.065
+ps, noiseless, deterministic), model_agreement 13.93 / 1.99 / 9.81 % at tt / ss / ff (28.48 %
+at ff in the CI run on b4bb965), with start errors of +20.59 / +20.31 / +19.86 ps against the
+20 ps step; the model on the block runs' anchor alone, not placed at the transistors' word,
+took 108.40 / 117.66 / 102.56 ns against the transistors' 103.95 / 124.17 / 92.49 ns (4.3 /
+5.2 / 10.9 %; a figure the bench prints, not the row).  The results table above,
+docs/datasheet.md, docs/wire_loads.md's 1x column and docs/ci_cost.md are generated from that
+run.  What the issue asks and is not met: the DCO's lowest node, -0.312 / -0.325 / -0.308 V at
+1x and -0.329 / -0.313 / -0.306 V at 2x, lies more than 50 mV below vss (below); the whole run
+with every wire load doubled was not made on this design.  The CI run on 493699f before it
+(the loop's new start, the earlier START_BIAS; 2026-12-23 18:12 to 19:42 UTC, alone) was green
+too, SIGNOFF OPEN with spec 38 of 38, but took 90.1 min wall (684.0 CPU core-minutes): its
+start errors came out 30.3 / 26.7 / 19.4 ps, the longer take-up at tt delayed the lock claim
+to 389 ns, and that run was too near the time limit to submit.
+
+- The transistor loop's DCO now starts as the block runs start it (benches/loop.py, deck's
+  settled_start; docs/loop.md "What the run does"; docs/failures/model-agreement-ff-cut-f.md):
+  the supply at vdd from t = 0, the ring and phase bus parked by .ic, every switch node at its
+  settled level at the preset's codes.  The loop deck had powered up from all nodes at 0 with a
+  1 ns supply ramp, and that start left the ring 0.02 to 0.03 ps a period faster than the
+  block runs' start for its first 100 to 200 ns: the block runs' own deck of the ff loop bench,
+  held at band 99 and fine 15 for 250 ns (2026-12-23 18:25 to 19:05 UTC, schematic), gave
+  249.962 ps at 30 to 50 ns from the loop's power-up against 249.980 from the block runs'
+  start, and the loop's own trace 249.949 to 249.964 ps at 52 to 68 ns at level 15.0 where the
+  model has 249.981.  The step's descent fell in that window, so the transistors took it up
+  faster than the model: the CI run on b4bb965's miss at ff (28.48 %).  Which nodes besides the
+  switch nodes settle that slowly is not traced (at tt the block runs' start itself drifts by
+  0.012 ps over its first 150 ns).  With the new start the first errors came out 30.3 / 26.7 /
+  19.4 ps at tt / ss / ff against the 20 ps step in the CI run on 493699f, so START_BIAS, the
+  bench's aim of its reference shift (a figure of the closed loop), was set from that run to
+  31.8 / 32.5 / 19.1 ps, and div16's delay bounds rerun for it (sizing/div16_bounds.py: d of
+  at least 59.4 / 58.7 / 72.0 ps and at most 168.6 / 167.9 / 181.1 ps at tt / ss / ff, model).
+- A slow turn-off of the switches' gates was tried against the switch node's first-cycle dip
+  (`python3 sizing/size_dco.py turnoff`, new: one cell on an ideal ring-like square wave, a
+  sizing run; 2026-12-23 17:46 to 17:54 UTC): no fall time from 0.3 to 10 ns, nor a two-step
+  fall, keeps any cell within 50 mV of vss at any corner (-94 to -334 mV with slow ramps,
+  against -224 to -457 mV with a 20 ps fall); over a band of gate levels of about 125 to 300 mV
+  the node sits below -50 mV even when settled there (docs/failures/dco-switch-node-bias.md).
+  Not built.
+- Switch nodes held by their own switches (cut F; circuits/dco_stage.sp, "Switch nodes held by
+  their own switches"; docs/dco.md "Band switch nodes"; docs/failures/dco-switch-node-bias.md,
+  docs/failures/loop-clamp-creep-preset.md).  Every switch of the band cells, fine units and
+  dsm unit is an slvt nmos from its node to vss, and nothing else holds the node: off, with its
+  gate at vss, the switch leaks the node down while it lies above vss and conducts it back up
+  where it falls below, so the node's lowest point settles at -28 to -34 mV within 50 to 200 ns
+  at every corner (`python3 sizing/size_dco.py nodelevel CORNER CELL`: one cell on a ring-like
+  square wave) and its highest point k vdd above that, under vdd.  The 216 resistors of the
+  dividers (197 MOhm, about 1970 um^2, 46 uW at tt) went in the stage's first cut (cut E), which
+  held each node with an slvt clamp from vdd; that clamp leaked 80 times the rvt switch, so an
+  off node's level crept up for microseconds after the ring started, the DCO's period with it,
+  and the transistor loop at tt and ss started half a fine unit from the word it needed and did
+  not lock within its 140 cycles (the CI run on ebc9da7).  With cut F the benches start every
+  off node at its settled level (asrota_bench.blocks.SWITCH_NODE_LOW_V, -30 mV), the drift
+  after the start is about a fiftieth of cut E's (the cell runs), and the loop's preset lies
+  within 0.05 unit of the word it settles on.  128 devices fewer in every deck with the ring
+  (the loop runs 33 CPU s a reference cycle, against 45 with the clamps).
+- Node voltages (DCO bench, the CI run on a94fd10 at 1x and its DCO bench at 2x, schematic; the same to the printed digit in the CI runs on b4bb965 and 493699f): node_peak_v 0.7235 / 0.6843 / 0.7749 V at tt / ss / ff at 1x and 0.7095 / 0.6738 / 0.7622 V at 2x, 9 to 39 mV
+  over each corner's vdd (a bus dummy's net or the enable inverter's output): within 50 mV of
+  vdd at every corner and wire load.  node_min_v -0.312 / -0.325 / -0.308 V at 1x and -0.329 / -0.313 / -0.306 V at 2x: **not within 50 mV of vss**.  In every
+  run it is a band cell's node 54 to 74 ps after its switch opened while its ring node was high:
+  the node leaves vss and follows its ring node down by up to k v_ring until the switch,
+  conducting from vss, stops it near -0.3 V; the steady levels are within the rails.  Three
+  designs measured (dividers -0.47 V, cut E -0.33 to -0.39 V, cut F -0.31 to -0.33 V); only a
+  switch opened during its ring node's low phase (a latch a code bit a ring node, about 900
+  devices, 2 fF on every ring node and some 35 uW, an estimate) or a coupling under 0.57 with
+  the on node held at vdd / 2 would keep the first cycle within 50 mV: neither built
+  (docs/failures/dco-switch-node-bias.md).
+- The fine unit 0.1950 fF and the dsm unit 0.1255 fF: cut F's slvt switch held an on unit's
+  node closer to vss at ss, so 0.2000 fF stepped the period 3.8 % more there and three of the
+  bring-up code's cases claimed lock over windows with 20.0 to 22.5 ps of detector error; on
+  the tables with 0.1950 fF two remain (21.1 and 20.6 ps, both at ss at the first gear stage),
+  listed misses of tests/test_firmware.py (docs/firmware.md, "Results").
+- Power and area: the power bench in the CI run on a94fd10 gave 0.4691 mW of analog power at tt (the 0.5 mW target met; 0.636 mW before the stage, 0.4733 mW with cut E), the DCO core 0.3703 mW, and 0.5874 mW in all with the logic's 0.1183 mW.  The area estimate, counted from the netlists by the datasheet
+  (docs/datasheet.md, "Area"): 1138 transistors (10.7 um^2 of fins), 239.5 fF of capacitors (119.8 um^2) and no resistor, 130.4 um^2 of analog, about 589 um^2 with the logic's 458.3 um^2 of the CI run on a94fd10: within the 800 um^2 target (2563 um^2 before the stage).
+- Supply pushing (benches/asrota_bench/supply.py): the DCO bench prints supply_pushing_per_v at
+  its lock code at every corner from its own runs at vdd -+ 10 mV, 1.49 / 1.59 / 1.29 per volt in the CI
+  run on a94fd10 at 1x; the model bench measures the pushing in its own block runs, takes a white supply
+  noise of a stated density through it and the loop's high-pass, and prints jitter_supply_ps
+  (1 mV rms over 10 kHz to 125 MHz, a stated budget) and supply_noise_max_nv (the density at
+  which jitter_rms, device and supply noise together, reaches 5 ps): jitter_supply_ps 10.84 / 14.45 / 9.40 ps and supply_noise_max_nv 39.4 / 26.8 / 46.0 nV/sqrt(Hz) at tt / ss / ff in the CI run on a94fd10 (model; estimates from the simulated pushing and device noise, the kit's default noise parameters); the datasheet's
+  "Supply" section states both.  The DCO needs a quieter supply than 1 mV rms (a regulator or
+  filter ahead of it, not part of this IP).
+- div16's delay is kept (docs/div16.md "Delay", sizing/div16_bounds.py,
+  docs/failures/div16-without-delay-no-start.md): with the loop started at the lock word and
+  aimed at +20 ps less its start bias, d must lie in about 59 to 72 ps up to 168 to 181 ps
+  (model); the cell without its delay stage gives 59.9 ps at ff 1x, under the bound; with its
+  gate capacitor cut from 44 to 8 fins a side d is 74.5 / 96.0 / 130.2 ps at ff / tt / ss.
+  div16_retiming stays in signoff/pending with that reason.
+- Standby power: not measured on cut F.  The power bench's standby window found the phase
+  divider's supply current rising about twice every 2 ns from 8 ns after the park (0.27 to
+  2.0 uW at tt; a node it holds with nothing driving it drifting towards a gate's threshold),
+  so standby_uw prints failed (docs/failures/power-standby-phdiv-drift.md); the running power
+  rows are not affected.  Not traced.

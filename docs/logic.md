@@ -250,8 +250,9 @@ from the edge the loop closes (model/register_map.py, LOCKCLAIM and LOCKWIN):
 The **lock flag** (STATUS.locked, the `locked` port) is the claim with the gear at its end: a
 register that takes, at each edge, the claim after the edge and asrota_ctrl's `at_track`
 before it (the filter at GAIN's gains, or the gear's last stage).  It rises one edge after the
-gear's last step, or with the claim where the tracking gains are in force already (GAINACQ no
-larger than GAIN, or a gear that ended before the claim), and falls with the claim.  So the
+gear's last step, or with the claim where the gear reached its end before the claim's edge
+(a claim after a lost one, or after a wake), and one edge after a start's first claim where
+GAINACQ is no larger than GAIN (the gear starts at that claim); it falls with the claim.  So the
 flag never stands while the filter runs gains above GAIN: raised at the claim, while the gear
 still ran GAINACQ's gains halved once (96 / 127), the flag stood for a microsecond with the
 output's deterministic jitter at 29.6 / 35.6 / 34.2 ps p-p at tt / ss / ff in the model of the
@@ -269,7 +270,7 @@ has its own short one: lock is claimed 32 cycles after the loop settles rather t
 LOCKCLAIM written equal to LOCKWIN the two windows are one.  The transistor loop bench
 (benches/loop.py; docs/loop.md, "What the run does") makes two runs a corner: the step run
 writes GAINACQ equal to GAIN (3 / 4, so the filter runs the tracking gains from its first
-update and the flag rises with the claim), LOCKCLAIM 4 / 1 and LOCKWIN 10 / 2
+update and the flag rises one edge after the claim), LOCKCLAIM 4 / 1 and LOCKWIN 10 / 2
 (`register_writes`); the run from the resets writes BAND and CTRL only, every gain, window and
 FINE register at its reset (`register_writes_resets`).
 

@@ -141,38 +141,57 @@ steps 0.158 ps at ss (DCO bench of 2026-12-20, docs/dco.md), 2.5 ps a reference 
 
 ## Results
 
-The present design: the loop bench in the sign-off run of .ci/run on a clean clone of a94fd10
-(2026-12-23 19:45 to 21:09 UTC, alone on the machine; the DCO's cut F, the DCO started as the
-block runs start it, START_BIAS of the run on 493699f), schematic, noiseless (the jitter is
-deterministic); the model of the same start beside it, placed at the transistors' settled
-word (the model's figures are the model's, never the transistors').  Lock codes (band, fine)
-51, 22 / 19, 22 / 99, 15 at tt / ss / ff and div16's delay 97.7 / 131.4 / 76.6 ps (the
-bench's own block runs); the table below is made from the run's logs:
+The present design: the loop bench in the sign-off run of .ci/run on a clean clone of a98b306
+(2026-12-24 09:52 to 11:25 UTC, alone on the machine; the DCO's cut F, the DCO started as the
+block runs start it, START_BIAS of the run on 493699f; the logic with the lock flag at the
+gear's end), schematic, noiseless (the jitter is deterministic); the model of the same start
+beside it, placed at the transistors' settled word (the model's figures are the model's, never
+the transistors').  Lock codes (band, fine) 51, 22 / 19, 22 / 99, 15 at tt / ss / ff and
+div16's delay 97.7 / 131.4 / 76.6 ps (the bench's own block runs); the table below is made
+from the run's logs.  The step run's lock flag now rises one edge after its claim (the gear's
+end is read before the edge, and the gear starts at the claim), so its ratio write and stop
+come a cycle later than in the CI run on a94fd10, which gave det_jitter 2.209 / 2.347 / 2.065
+ps and model_agreement 13.93 / 1.99 / 9.81 % on the same start.
 
 | figure | tt_0p70_25c | ss_0p665_100c | ff_0p735_0c |
 |---|---|---|---|
 | locked (lock_typical, lock_corners) | 1 | 1 | 1 |
-| jitter_pp_ps (det_jitter), deterministic | 2.209 | 2.347 | 2.065 |
-| settle_error_pct (model_agreement) | 13.93 | 1.99 | 9.81 |
-| settle_transistor_ns | 103.95 | 124.17 | 92.49 |
-| settle_model_ns (placed at the transistors' word) | 118.44 | 121.69 | 101.57 |
-| settle_model_block_ns (the block runs' anchor alone) | 108.40 | 117.66 | 102.56 |
+| jitter_pp_ps (det_jitter), deterministic | 2.105 | 2.346 | 2.067 |
+| settle_error_pct (model_agreement) | 13.64 | 3.32 | 9.71 |
+| settle_transistor_ns | 104.38 | 124.10 | 92.50 |
+| settle_model_ns (placed at the transistors' word) | 118.62 | 128.22 | 101.48 |
+| settle_model_block_ns (the block runs' anchor alone) | 108.33 | 117.47 | 102.54 |
 | start_error_ps (aimed at +20) | +20.59 | +20.31 | +19.86 |
-| preset_error_units | +0.0313 | +0.0076 | -0.0076 |
-| model_word_offset_units | -0.0318 | -0.0093 | +0.0066 |
-| limit cycle, transistors | 5 | 4 | 4 |
-| limit cycle, model | 6 | 9 | 6 |
-| lock_ns (from the enable write) | 266.0 | 186.1 | 266.0 |
-| loop_cycles | 103 | 83 | 103 |
-| hold_error_pp_ps, last 32 cycles | 1.88 | 2.39 | 1.87 |
-| fab_ratio_before / after | 2.999 / 24.001 | 3.001 / 24.002 | 3.000 / 24.000 |
-| whole bench (cost note) | 20 ngspice runs, 152550 time points, 566412 iterations, 12 rejected, 73.7 CPU min | 22 ngspice runs, 146850 time points, 504305 iterations, 12 rejected, 59.1 CPU min | 20 ngspice runs, 151634 time points, 605408 iterations, 16 rejected, 78.7 CPU min |
+| preset_error_units | +0.0313 | +0.0233 | -0.0076 |
+| model_word_offset_units | -0.0318 | -0.0250 | +0.0066 |
+| limit cycle, transistors | 6 | 4 | 4 |
+| limit cycle, model | 5 | 8 | 6 |
+| lock_ns (from the enable write) | 270.0 | 190.1 | 270.0 |
+| loop_cycles | 104 | 84 | 104 |
+| hold_error_pp_ps, last 32 cycles | 1.74 | 2.39 | 1.87 |
+| fab_ratio_before / after | 3.000 / 23.999 | 2.999 / 24.001 | 3.000 / 24.001 |
+| the run from the resets: reset_jitter_pp_ps (det_jitter_resets, at most 8), deterministic | 2.124 | 2.878 | 2.008 |
+| reset_lock_ns (from the enable write) | 250.0 | 330.1 | 250.0 |
+| reset_loop_cycles | 83 | 103 | 83 |
+| reset_start_error_ps | -44.35 | +164.23 | +25.08 |
+| reset_fab_ratio_before / after | 3.001 / 24.000 | 2.999 / 24.001 | 3.000 / 24.001 |
+| reset_word_step_units (the window's largest step) | 0.50 | 0.50 | 1.00 |
+| reset_lock_model_ns, reset_jitter_model_pp_ps (model, from a first error of +20 ps) | 276, 2.14 | 272, 2.59 | 244, 1.19 |
+| ngspice CPU minutes, step run / run from the resets (rusage) | 56.7 / 45.6 | 42.6 / 51.7 | 60.4 / 49.5 |
+| whole bench (cost note: ngspice's own clock) | 21 ngspice runs, 224028 time points, 857596 iterations, 135.5 min | 23 ngspice runs, 234625 time points, 842428 iterations, 127.2 min | 21 ngspice runs, 223136 time points, 925198 iterations, 144.3 min |
 
 model_agreement is met at every corner, and the model on the block runs' anchor alone (not
-placed at the transistors' word) comes within 4.3 / 5.2 / 10.9 % of the transistors.  In the
-CI run on b4bb965, the loop deck powered up from all nodes at 0, the row was 19.07 / 2.14 /
-28.48 % (docs/failures/model-agreement-ff-cut-f.md).  The sections below are earlier designs'
-runs (history).
+placed at the transistors' word) comes within 3.8 / 5.3 / 10.8 % of the transistors.  The run
+from the resets claims lock and steps its gear at the acquisition gains' resets and raises the
+flag at the tracking gains: its det_jitter over the 16 cycles from 2 cycles after the flag is
+2.0 to 2.9 ps; with the flag at the claim (the logic of c53c44a, the same run at tt) it was
+43.64 ps (docs/failures/lock-flag-at-acquisition-gains.md).  The model's run of the same writes
+starts from a first error of +20 ps, not from the transistors' (-44 / +164 / +25 ps: the FINE
+reset, 16.0 units, runs the ring at another period than the step run's preset from the ring's
+start to the divider's aligned release), so its lock time is a prediction of another start.
+In the CI run on b4bb965, the loop deck powered up from all nodes at 0, model_agreement was
+19.07 / 2.14 / 28.48 % (docs/failures/model-agreement-ff-cut-f.md).  The sections below are
+earlier designs' runs (history).
 
 ### Earlier runs
 

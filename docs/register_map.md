@@ -126,8 +126,9 @@ values: (192, 255) until the claim, then (96, 127) from the claim, (48, 63), (24
 (12, 15) and (6, 7) at the next four second changes, and from the fifth (3, 4): 192 >> 6 = 3
 is GAIN.KP and 255 >> 6 = 3 falls under GAIN.KI = 4.  The gear's end (the tracking gains in
 force, or g = 7) is the lock flag's condition (Lock detection, below).  Writing GAINACQ equal
-to GAIN runs the loop at its tracking gains from its first cycle, and the flag then rises
-with the claim.
+to GAIN runs the loop at its tracking gains from its first cycle, and the flag then rises one
+edge after the claim (the gear's end is read before the edge, and the gear starts at the
+claim).
 The gain scheduling holds the kick's
 frequency step over the corners: the DCO's fine step in frequency at the lock point scales as
 1/(B0 + band) (docs/loop_gains.md).  With the defaults at band 54 (the typical corner's lock
@@ -289,7 +290,9 @@ each restarting at its own end:
 STATUS.locked, the lock flag, is the claim with the gear at its end: a register that takes, at
 each edge, the claim after the edge and the gear's end before it (the filter at GAIN's gains,
 or the gear's last stage).  It rises one edge after the gear's last step, or with the claim
-where GAINACQ is no larger than GAIN, and falls with the claim.  So the flag never stands while
+where the gear reached its end before the claim's edge (a claim after a lost one, or after a
+wake), and one edge after a start's first claim where GAINACQ is no larger than GAIN; it falls
+with the claim.  So the flag never stands while
 the filter still runs gains above GAIN, whose limit cycle steps the output's phase by many
 picoseconds a reference cycle.  With the resets the claim comes two claim windows (32 cycles)
 after the loop settles and the flag 19 to 56 cycles after the claim (the model's lock runs and

@@ -6,7 +6,7 @@ The specification reruns every corner with every wire load doubled and asks how 
 
 The two runs are the sign-off configuration's variants, `signoff run signoff/asrota.toml` (wires = 1) and `signoff run signoff/asrota.toml -D wires=2`:
 
-- 1x (the estimated wire loads): `(outside the project)/signoff/asrota-w1/report.json` and its `spec/values.csv`, configuration name asrota-w1, report format 1.4, signoff's verdict SIGNOFF OPEN; the report holds no date or commit field; the file was written 2026-12-23 21:09 UTC.
+- 1x (the estimated wire loads): `(outside the project)/signoff/asrota-w1/report.json` and its `spec/values.csv`, configuration name asrota-w1, report format 1.6c, signoff's verdict SIGNOFF OPEN; the report holds no date or commit field; the file was written 2026-12-24 11:25 UTC.
 - 2x (every wire load doubled): `build/signoff/asrota-w2/report.json` and its `spec/values.csv`, configuration name asrota-w2, report format 1.4, signoff's verdict SIGNOFF OPEN; the report holds no date or commit field; the file was written 2026-12-21 19:48 UTC.
 
 The 2x column was not run again: every 2x figure and its netlist, and the 2x run's line above, are carried over unchanged from `docs/wire_loads.md` as it read when this file was generated (a table of that run; the run's report was not read).  The 1x run is another run than the 2x one and may be of another commit, so a figure that moves between the columns may move with what changed between the two runs (circuits, model, benches), not only with the wire loads; the two runs' input files are not compared here.  Rows whose bench changed since the 2x run: det_jitter, flow_derate, hold_fast, hold_slow, jitter_rms, lock_corners, lock_time, lock_typical, logic_area, logic_lock, logic_offrange, logic_reset, logic_unlock, model_agreement, power, power_logic, power_stretch, ratio_change_phase, ratio_count, ratio_period, route_clean, setup_fast, setup_slow.  Their 2x figure is the earlier bench's, printed with "2x from the earlier bench, not comparable"; no change or margin is computed for them ("not comparable"), and their 2x state is that figure's against the limit.
@@ -43,35 +43,35 @@ Limits, units and corners are the specification's, from `signoff/asrota.limits.t
 | lock_corners | loop.locked | tt_0p70_25c | at least 1 | 1 | 1 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | schematic |
 | lock_corners | loop.locked | ss_0p665_100c | at least 1 | 1 | 1 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | schematic |
 | lock_corners | loop.locked | ff_0p735_0c | at least 1 | 1 | 1 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | schematic |
-| det_jitter | loop.jitter_pp_ps | tt_0p70_25c | at most 8 ps | 2.20904 | 2.00747 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | schematic |
-| det_jitter | loop.jitter_pp_ps | ss_0p665_100c | at most 8 ps | 2.34745 | 3.89545 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | schematic |
-| det_jitter | loop.jitter_pp_ps | ff_0p735_0c | at most 8 ps | 2.06461 | 2.0941 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | schematic |
-| model_agreement | loop.settle_error_pct | tt_0p70_25c | at most 20 % | 13.9317 | 38.1862 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | missed | schematic |
-| model_agreement | loop.settle_error_pct | ss_0p665_100c | at most 20 % | 1.99435 | 77.4021 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | missed | schematic |
-| model_agreement | loop.settle_error_pct | ff_0p735_0c | at most 20 % | 9.81021 | 5.17747 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | schematic |
-| power | power.total_mw | tt_0p70_25c | at most 12 mW | 0.587378 | 0.907237 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | schematic |
-| power_stretch | power.total_mw | tt_0p70_25c | at most 8 mW (stretch) | 0.587378 | 0.907237 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met (stretch) | met (stretch) | schematic |
+| det_jitter | loop.jitter_pp_ps | tt_0p70_25c | at most 8 ps | 2.10484 | 2.00747 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | schematic |
+| det_jitter | loop.jitter_pp_ps | ss_0p665_100c | at most 8 ps | 2.34591 | 3.89545 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | schematic |
+| det_jitter | loop.jitter_pp_ps | ff_0p735_0c | at most 8 ps | 2.06672 | 2.0941 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | schematic |
+| model_agreement | loop.settle_error_pct | tt_0p70_25c | at most 20 % | 13.6355 | 38.1862 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | missed | schematic |
+| model_agreement | loop.settle_error_pct | ss_0p665_100c | at most 20 % | 3.32337 | 77.4021 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | missed | schematic |
+| model_agreement | loop.settle_error_pct | ff_0p735_0c | at most 20 % | 9.70514 | 5.17747 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | schematic |
+| power | power.total_mw | tt_0p70_25c | at most 12 mW | 0.58855 | 0.907237 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | schematic |
+| power_stretch | power.total_mw | tt_0p70_25c | at most 8 mW (stretch) | 0.58855 | 0.907237 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met (stretch) | met (stretch) | schematic |
 | power_analog | power.analog_mw | tt_0p70_25c | no limit (mW) (stretch) | 0.469112 | 0.66513 | +0.196 | +41.8 % | no limit | no limit | measured (no limit) (stretch) | measured (no limit) (stretch) | schematic |
-| power_logic | power.logic_mw | tt_0p70_25c | no limit (mW) (stretch) | 0.118266 | 0.242107 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | measured (no limit) (stretch) | measured (no limit) (stretch) | schematic |
-| lock_time | model.lock_us | tt_0p70_25c | at most 2 us | 0.684 | 1.444 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | schematic |
-| lock_time | model.lock_us | ss_0p665_100c | at most 2 us | 0.608 | 2.02 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | missed | schematic |
-| lock_time | model.lock_us | ff_0p735_0c | at most 2 us | 0.804 | 1.272 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | schematic |
-| loop_bandwidth | model.bandwidth_mhz | tt_0p70_25c | at most 25 MHz | 13.2873 | 8.3408 | -4.947 | -37.2 % | +16.66 | +66.6 % | met | met | schematic |
-| loop_bandwidth | model.bandwidth_mhz | ss_0p665_100c | at most 25 MHz | 8.06546 | 4.81926 | -3.246 | -40.2 % | +20.18 | +80.7 % | met | met | schematic |
-| loop_bandwidth | model.bandwidth_mhz | ff_0p735_0c | at most 25 MHz | 14.6804 | 11.5013 | -3.179 | -21.7 % | +13.5 | +54 % | met | met | schematic |
-| jitter_rms | model.jitter_rms_ps | ss_0p665_100c | at most 5 ps | 2.51364 | 2.85535 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | schematic |
-| jitter_stretch | model.jitter_rms_ps | ss_0p665_100c | at most 3.5 ps (stretch) | 2.51364 | 2.85535 | +0.3417 | +13.6 % | +0.6446 | +18.4 % | met (stretch) | met (stretch) | schematic |
-| logic_lock | logic.lock_us | tt_0p70_25c | at most 2 us | 1.18 | 1.568 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
+| power_logic | power.logic_mw | tt_0p70_25c | no limit (mW) (stretch) | 0.119438 | 0.242107 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | measured (no limit) (stretch) | measured (no limit) (stretch) | schematic |
+| lock_time | model.lock_us | tt_0p70_25c | at most 2 us | 0.816 | 1.444 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | schematic |
+| lock_time | model.lock_us | ss_0p665_100c | at most 2 us | 0.772 | 2.02 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | missed | schematic |
+| lock_time | model.lock_us | ff_0p735_0c | at most 2 us | 0.908 | 1.272 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | schematic |
+| loop_bandwidth | model.bandwidth_mhz | tt_0p70_25c | at most 25 MHz | 12.831 | 8.3408 | -4.49 | -35 % | +16.66 | +66.6 % | met | met | schematic |
+| loop_bandwidth | model.bandwidth_mhz | ss_0p665_100c | at most 25 MHz | 8.29622 | 4.81926 | -3.477 | -41.9 % | +20.18 | +80.7 % | met | met | schematic |
+| loop_bandwidth | model.bandwidth_mhz | ff_0p735_0c | at most 25 MHz | 14.8751 | 11.5013 | -3.374 | -22.7 % | +13.5 | +54 % | met | met | schematic |
+| jitter_rms | model.jitter_rms_ps | ss_0p665_100c | at most 5 ps | 2.5325 | 2.85535 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | schematic |
+| jitter_stretch | model.jitter_rms_ps | ss_0p665_100c | at most 3.5 ps (stretch) | 2.5325 | 2.85535 | +0.3228 | +12.7 % | +0.6446 | +18.4 % | met (stretch) | met (stretch) | schematic |
+| logic_lock | logic.lock_us | tt_0p70_25c | at most 2 us | 1.284 | 1.568 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
 | logic_offrange | logic.offrange_flag | tt_0p70_25c | at least 1 | 1 | 1 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
 | logic_unlock | logic.unlock_flag | tt_0p70_25c | at least 1 | 1 | 1 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
 | logic_reset | logic.reset_unknown | tt_0p70_25c | at most 0 | 0 | 0 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
 | route_clean | flow.route_violations | tt_0p70_25c | at most 0 | 0 | 0 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
-| setup_slow | flow.setup_slack_ss_ns | tt_0p70_25c | at least 0 ns | 0.064078 | 0.059187 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
-| hold_slow | flow.hold_slack_ss_ns | tt_0p70_25c | at least 0 ns | 0.050216 | 0.059401 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
-| setup_fast | flow.setup_slack_ff_ns | tt_0p70_25c | at least 0 ns | 0.642725 | 0.715268 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
-| hold_fast | flow.hold_slack_ff_ns | tt_0p70_25c | at least 0 ns | 0.024373 | 0.026937 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
+| setup_slow | flow.setup_slack_ss_ns | tt_0p70_25c | at least 0 ns | 0.104394 | 0.059187 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
+| hold_slow | flow.hold_slack_ss_ns | tt_0p70_25c | at least 0 ns | 0.058378 | 0.059401 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
+| setup_fast | flow.setup_slack_ff_ns | tt_0p70_25c | at least 0 ns | 0.649774 | 0.715268 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
+| hold_fast | flow.hold_slack_ff_ns | tt_0p70_25c | at least 0 ns | 0.02876 | 0.026937 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
 | flow_derate | flow.derate_pct | tt_0p70_25c | at least 5 % | 5 | 5 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | met | met | configured |
-| logic_area | flow.cell_area_um2 | tt_0p70_25c | no limit (um2) (stretch) | 458.279 | 411.987 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | measured (no limit) (stretch) | measured (no limit) (stretch) | configured |
+| logic_area | flow.cell_area_um2 | tt_0p70_25c | no limit (um2) (stretch) | 454.167 | 411.987 (2x from the earlier bench, not comparable) | not comparable | not comparable | not comparable | not comparable | measured (no limit) (stretch) | measured (no limit) (stretch) | configured |
 
 - 1x: measured 3, met 54 (rows at corners).
 - 2x: measured 3, met 48, missed 3, not run 3 (rows at corners).

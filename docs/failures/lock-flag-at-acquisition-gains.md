@@ -63,4 +63,22 @@ ff); the logic bench's wake case 36 cycles at its seed, 36 to 44 over seeds 100 
 
 ## Transistor runs
 
-Not yet recorded here.
+Both at tt_0p70_25c, schematic, noiseless (`signoff sim signoff/asrota.toml loop --corner
+tt_0p70_25c`, the loop bench's two ngspice runs side by side, beside other design runs on the
+machine), the run from the resets:
+- the logic before the fix (a clean clone of c53c44a, 2026-12-24 08:40 to 09:41 UTC): the lock
+  flag high for good at 181.1 ns (154.0 ns after the enable write), reset_jitter_pp_ps 43.64
+  ps against 8 (missed), 59 reference cycles, 32.5 CPU minutes; the step run beside it as
+  before (det_jitter 2.209 ps, model_agreement 13.93 %);
+- the fixed logic (a copy of the tree with rtl/, model/ and benches/loop.py as committed in
+  74bf4fa, 2026-12-24 08:59 to 09:52 UTC): the flag high for good at 277.1 ns (250.0 ns after
+  the enable write), reset_jitter_pp_ps 2.124 ps, the fabric ratio 3.0006 before the change
+  and 24.0002 after it, the fine word's largest step in the window 0.50 unit (the dithered half
+  unit), 83 reference cycles, 48.9 CPU minutes; the model of the same writes 2.14 ps.  The
+  step run beside it was stopped at cycle 80 to free the machine for the CI run.  The three
+  corners, and the step run on the fixed logic: the CI run on a98b306 (docs/loop.md,
+  "Results"): det_jitter_resets 2.124 / 2.878 / 2.008 ps at tt / ss / ff, every row met.
+Both runs start with a first error of -44.3 ps where the step run has +20.6 ps: the same
+reference shift, but the FINE reset (16.0 units) runs the ring 6.25 units slower than the step
+run's preset over the some 50 DCO periods from the ring's start to the divider's aligned
+release (the model gives -43.5 against +20.6 ps unshifted).
