@@ -32,8 +32,8 @@ is drawn on this kit.  The transistor loop runs are noiseless: their jitter is d
 never random jitter; the model's integrated jitter is an estimate from simulated noise sources
 (.noise and the impulse sensitivity function).
 
-The table's run.  The 1x columns are the sign-off run of `.ci/run` on a clean clone of a94fd10
-with an empty HOME, alone on the machine (2026-12-23 19:45 to 21:09 UTC), every bench at every
+The table's run.  The 1x columns are the sign-off run of `.ci/run` on a clean clone of a98b306
+with an empty HOME, alone on the machine (2026-12-24 09:52 to 11:25 UTC), every bench at every
 corner at the stated wire loads (the variant asrota-w1).  Every 2x column, the DCO rows'
 included, is carried over unchanged from the whole sign-off with every wire load doubled
 (`make signoff-w2`) on a clean clone of 8bf03a3 (2026-12-21 18:20 to 19:48 UTC, the variant
@@ -43,13 +43,17 @@ docs/datasheet.md's figures table (f_min 3.270 / 3.286 / 3.288 GHz, f_max 4.894 
 GHz, band overlap 28.94 / 33.26 / 25.27 %, phase spacing 2.960 / 2.926 / 2.832 ps at tt / ss /
 ff; the table's generator takes the rows' 2x columns from the carried wire-load table alone).
 The rows whose bench, logic or flow changed since 8bf03a3 are marked "2x from the earlier
-bench, not comparable": the loop bench's rows (its start since 16806b7 and again in this
-stage), lock_time (the claim windows since e7e5dc8; the model bench at 2x on e7e5dc8 gives
+bench, not comparable": the loop bench's rows (its start since 16806b7, and since this
+stage's logic its flag one edge after its claim), lock_time (the claim windows since e7e5dc8,
+the flag at the gear's end since this stage; the model bench at 2x on e7e5dc8 gives
 0.876 / 0.968 / 0.712 us, docs/failures/model-lock-2x.md), jitter_rms (the worst over the lock
 word since 0c5da5e), the divider's rows (the reset on a pending change), the logic's rows (the
-reset synchroniser and the fc hold), the flow's rows (the constraints and the RTL) and the
+reset synchroniser, the fc hold and this stage's lock flag), the flow's rows (the constraints and the RTL) and the
 power rows that hold the logic's flow; the DCO's circuit changed too (cut F), so no 2x column
-is of this design.
+is of this design.  The project's row det_jitter_resets (the loop bench's run from the register
+resets, at most 8 ps) is not in this table of the specification's rows: 2.124 / 2.878 / 2.008
+ps at tt / ss / ff in the same run (schematic, noiseless), not run at 2x; docs/datasheet.md's
+figures table and docs/loop.md, "Results".
 The whole datasheet (the benches' figures beyond the rows, the power by block, the area
 estimate, FOM_J, the start-up sequence, standby and the wake, the ratio change's latency) is
 docs/datasheet.md,
