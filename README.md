@@ -133,11 +133,13 @@ wires=2 dco --corner C`; the whole doubled-wire run, `make signoff-w2`, is not i
 `signoff/pending`, and fails on SIGNOFF FAIL or ERROR, on a DCO row missed at 2x, or on a
 failed `make test`.
 
-CI's time.  The specification's aim for CI is 30 minutes; the last CI run, on a98b306 (green,
-This stage below), took **93.4 min** of wall time on this machine's 8 cores and 709.1 CPU
-core-minutes (user 705.9 + sys 3.2; `/usr/bin/time -v .ci/run` on a clean clone with HOME
-empty, alone on the machine): within the 120 minutes CI allows, not within the aim, and **3.4
-min over the 90 minutes above which a run is too near that limit**.  The loop bench's run from
+CI's time.  The specification's aim for CI is 30 minutes; the last CI run, on 2426ad2 (green,
+This stage below), took **89.6 min** of wall time on this machine's 8 cores and 677.0 CPU
+core-minutes (user 673.8 + sys 3.2; `/usr/bin/time -v .ci/run` on a clean clone with HOME
+empty, alone on the machine): within the 120 minutes CI allows, not within the aim, and 0.4
+min under the 90 minutes above which a run is too near that limit; the run on a98b306 before
+it, the same code but comments, took **93.4 min** and 709.1 core-minutes, over that line.
+The margin is gone either way.  The loop bench's run from
 the register resets, new in this stage, added 146.8 CPU minutes (45.6 / 51.7 / 49.5 at tt / ss /
 ff, 83 / 103 / 83 reference cycles); the CI run on a94fd10 before it took 83.6 min and 630.1
 core-minutes.  The spec check took 5252 s and the faults check after it 331 s; the spec check
@@ -153,8 +155,8 @@ CPU minutes, under 2 minutes of wall time; the rest needs a cut elsewhere.
 
 ## This stage: the lock flag at the gear's end
 
-**CI green, SIGNOFF OPEN; every row met, the new row det_jitter_resets included; CI 3.4 min
-over its 90-minute line.**  The CI run on a clean clone of a98b306 (2026-12-24 09:52 to 11:25
+**CI green, SIGNOFF OPEN; every row met, the new row det_jitter_resets included; CI at its
+90-minute line (89.6 min on the final code, 93.4 on the run before).**  The CI run on a clean clone of a98b306 (2026-12-24 09:52 to 11:25
 UTC, empty HOME, alone on the machine: 93.4 min wall, 709.1 CPU core-minutes) ended green (exit
 0) with **SIGNOFF OPEN**: spec 39 of 39 items met (5252 s), goals open only on the pending
 divider_first_period (3.7007 ps at ss against 2), faults 3 of 3 caught (331 s), `make test`
@@ -200,7 +202,16 @@ plots are generated from that run.
 ## Verdicts of the last runs
 
 Verdicts, 1x.
-- The CI run on a98b306 (this stage's; `.ci/run` on a clean clone, empty HOME, alone,
+- The CI run on 2426ad2 (this stage's final code; the commits after it change the README
+  alone; `.ci/run` on a clean clone, empty HOME, alone, 2026-12-24 11:34 to 13:04 UTC): green
+  (exit 0, 89.6 min wall, 677.0 CPU core-minutes: user 673.8 + sys 3.2); **SIGNOFF OPEN**: spec
+  39 of 39 items met (4984 s), every figure of the loop bench as in the run on a98b306 below
+  (det_jitter_resets 2.124 / 2.878 / 2.008 ps, det_jitter 2.105 / 2.346 / 2.067 ps,
+  model_agreement 13.64 / 3.32 / 9.71 %), goals open only on the pending divider_first_period,
+  faults 3 of 3 caught (370 s), `make test` passed (961 tests, 1 listed miss), the DCO bench at
+  2x met every row at every corner.  Under the 90-minute line by 0.4 min: the same work as the
+  run on a98b306 took 31.1 fewer core-minutes.
+- The CI run on a98b306 (this stage's first; `.ci/run` on a clean clone, empty HOME, alone,
   2026-12-24 09:52 to 11:25 UTC): green (exit 0, **93.4 min wall**, 709.1 CPU core-minutes: user
   705.9 + sys 3.2); **SIGNOFF OPEN**: spec 39 of 39 items met (5252 s), goals open only on the
   pending divider_first_period (3.7007 ps at ss), faults 3 of 3 caught (331 s), `make test`
@@ -316,7 +327,8 @@ the model's wake at ss spans 144 to 244 ns over seeds 1 to 40 (5 over model_wake
 the row's seed 1 gives 148), and the logic bench's wake case 36 to 54 cycles over seeds 100
 to 131 at the ss table (the row runs the typical table: 36); the model's run of the loop
 bench's run from the resets starts from a first error of +20 ps, not from the transistors'
-(-44 / +164 / +25 ps); CI took 93.4 min, over its 90-minute line (Commands, "CI's time");
+(-44 / +164 / +25 ps); CI took 89.6 and 93.4 min in its two runs of this stage, at and over
+its 90-minute line (Commands, "CI's time");
 a loss of lock can set lol once more at the next lock window's end, counted as a beat taken
 for lock (the window that held the loss's own slip ends while the claim is low: in the
 shim's sweep on this logic, 14 of 372 relocks with the bring-up code's claim before this
