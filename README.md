@@ -210,7 +210,7 @@ Verdicts, 1x.
   model_agreement 13.64 / 3.32 / 9.71 %), goals open only on the pending divider_first_period,
   faults 3 of 3 caught (370 s), `make test` passed (961 tests, 1 listed miss), the DCO bench at
   2x met every row at every corner.  Under the 90-minute line by 0.4 min: the same work as the
-  run on a98b306 took 31.1 fewer core-minutes.
+  run on a98b306 took 32.1 fewer core-minutes.
 - The CI run on a98b306 (this stage's first; `.ci/run` on a clean clone, empty HOME, alone,
   2026-12-24 09:52 to 11:25 UTC): green (exit 0, **93.4 min wall**, 709.1 CPU core-minutes: user
   705.9 + sys 3.2); **SIGNOFF OPEN**: spec 39 of 39 items met (5252 s), goals open only on the
