@@ -302,10 +302,15 @@ a94fd10, is more than 50 mV below vss (a band cell's node in the first cycle aft
 opens: no bias removes it, nor a slow turn-off of the switch's gate, sizing runs of this
 stage; docs/failures/dco-switch-node-bias.md; a code retimed to each ring node's low phase,
 or a smaller coupling with the on node at vdd / 2, would, not built); the whole run with
-every wire load doubled (`make signoff-w2`) was not made on this stage's design: one started
-on dab6efb was stopped unfinished (2026-12-23 15:25 to 16:11 UTC, no verdict claimed), and
-docs/wire_loads.md's 2x columns are still 8bf03a3's (only the DCO bench ran at 2x, in CI,
-every row met).  Beside it, on clean clones of 2e9868a (this design), the model bench at 2x
+every wire load doubled (`make signoff-w2`) was not made on this stage's logic nor on the
+stage before's design (a whole run takes about 90 minutes with nothing else on the machine,
+and this stage's second CI run ended 26 minutes before the session's end; one started on
+dab6efb was stopped unfinished, 2026-12-23 15:25 to 16:11 UTC, no verdict claimed), so
+docs/wire_loads.md's 2x columns are still 8bf03a3's, no 2x verdict is claimed, and the new
+row det_jitter_resets has no 2x figure (only the DCO bench ran at 2x, in CI, every row met).
+The loop bench's model start and reference-shift aim still take START_BIAS, a figure of the
+closed transistor loop (benches/loop.py), not mended in this stage.  Beside it, on clean
+clones of 2e9868a (the stage before's design), the model bench at 2x
 (`make model-w2 CORNER=...`, the three corners side by side, 2026-12-23 21:35 to 21:42 UTC,
 6.5 to 6.8 min wall and 12.0 to 12.7 CPU minutes each; model on 2x block runs): lock_time
 0.752 / 0.868 / 0.812 us, loop_bandwidth 7.59 / 4.38 / 10.96 MHz, jitter_rms 3.896 ps at ss
