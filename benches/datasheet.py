@@ -524,7 +524,7 @@ def load_sheet(path: Path, corners, rows, rep2) -> dict:
                 want = "-"
             else:
                 e = wlt.entry(rep2, row.name, c)
-                want = _fmt(e[0] if e else None)
+                want = _fmt(e[0] if e else rep2.fresh_old.get((row.name, c)))
             if got not in (want, f"{want} (missed)"):
                 stop(f"carried datasheet {label} line {n}: {row.name}'s 2x figure at {c} is "
                      f"{got!r}, the carried table {wlt.shown(rep2.path)}'s {want!r}: not the "
@@ -602,7 +602,8 @@ def _fmt(v):
 def carried_note(ctx) -> str:
     """What carried 2x columns are, in the document's words."""
     return ("The 2x columns were not run again: they are carried over unchanged, the rows' 2x "
-            f"figures from `{ctx['carried_table']}` (the wire-load table, of the 2x run above) "
+            f"figures from `{ctx['carried_table']}` (the wire-load table, of the 2x run above; "
+            "but the DCO bench's rows where the section below says so) "
             "and the other figures' 2x columns, the 2x node voltages and the 2x run's line from "
             f"`{ctx['carried_sheet']}`, as both read when this file was generated; the 2x run's "
             "report and bench logs were not read.  The 1x run is another run than the 2x one "
@@ -646,7 +647,9 @@ def render(corners, rows, rep1, rep2, pending, logs, area, ctx) -> str:
         L.append(f"| {c['name']} | {c['process']} | {c['vdd']} | {c['temp']} | "
                  f"x{p.get('rscale', 1)}, x{p.get('cscale', 1)} |")
     L += ["", "Every local net carries 0.15 fF of wire (x cscale); mismatch is a threshold "
-          "offset of 15 mV sigma on every transistor.", "",
+          "offset of 15 mV sigma on every transistor.  The band is found at these conditions "
+          "and then held: how far temperature and supply may move after the band search is "
+          f"under \"{DRIFT_TITLE}\", below the start-up sequence.", "",
           "## Ports", "", "| port | direction | width | function |", "|---|---|---|---|"]
     for name, d, what in ANALOG_PORTS:
         L.append(f"| {name} | {d} | 1 | {what} |")
@@ -658,7 +661,7 @@ def render(corners, rows, rep1, rep2, pending, logs, area, ctx) -> str:
           "open item (signoff/pending) below the table."
           + (f"  Rows whose bench changed since the 2x run ({', '.join(sorted(stale))}) say "
              f"\"{wlt.STALE_NOTE}\" in their 2x state: their 2x figure is the earlier "
-             "bench's." if stale else ""), "",
+             "bench's." if stale else "") + fresh_rows_note(rep2), "",
           *rows_header(short)]
     for row in rows:
         src = source(row.about)
@@ -674,8 +677,15 @@ def render(corners, rows, rep1, rep2, pending, logs, area, ctx) -> str:
                 kind, text = wlt.state(row, v, pend, refs)
                 kinds[load].add(text)
                 vals[load].append(_fmt(v) + (" (missed)" if kind == "missed" else ""))
+        fresh_at = [c for c in corners if (row.name, c) in rep2.fresh]
         state_2x = "; ".join(sorted(kinds["2x"])) + (f"; {wlt.STALE_NOTE}" if row.name in stale
+                                                     and len(fresh_at) < len(row.corners)
                                                      else "")
+        if fresh_at:
+            state_2x += "; " + FRESH_STATE + ("" if len(fresh_at) == len(row.corners) else
+                                              f" at {', '.join(fresh_at)}")
+        if any((row.name, c) in rep2.fresh_old for c in corners):
+            state_2x += f"; {NOT_RUN_AGAIN} beside this 1x run"
         L.append(f"| {row.name} | {src} | {row.limit_text()} | " + " | ".join(vals["1x"])
                  + " | " + " | ".join(vals["2x"]) + " | "
                  + "; ".join(sorted(kinds["1x"])) + " | " + state_2x + " |")
@@ -683,6 +693,7 @@ def render(corners, rows, rep1, rep2, pending, logs, area, ctx) -> str:
         L += ["", "Open items:", ""]
         for (key, reason), ref in sorted(refs.items(), key=lambda t: int(t[1][1:])):
             L.append(f"- {ref}, `{key}`: {wlt.cell(reason)}")
+    L += ["", ctx["loop_writes"]]
     # -- figures beyond the rows
     fresh = ctx.get("fresh_dco", set())
     L += ["", "## Other figures", "",
@@ -807,6 +818,7 @@ def render(corners, rows, rep1, rep2, pending, logs, area, ctx) -> str:
           "Lock from enable, band search included: logic bench "
           f"{_fmt(ctx['logic_lock'])} us (worst case of its corner tables); model "
           + ", ".join(f"{c} {_fmt(v)} us" for c, v in ctx["model_lock"]) + " (1x run).", "",
+          *drift_text(corners, logs["1x"], ctx["fine_units"]), "",
           "## Standby", "",
           "CTRL.standby = 1 parks the ring and holds both dividers with every code kept; 0 wakes "
           "it at the stored codes (the register map's \"Standby\").  As the sequencer's header "
@@ -907,6 +919,178 @@ def supply_text(corners, logs: dict, jitter_corner: str) -> list:
     return lines + ["", model]
 
 
+FRESH_STATE = "2x from the DCO bench beside the 1x run"
+
+
+def fresh_rows_note(rep2) -> str:
+    """The rows' table's words on DCO rows whose 2x figures are the DCO bench's runs at
+    doubled wire loads beside the 1x run (wire_loads_table.apply_dco_2x), not the carried 2x
+    run's."""
+    text = ""
+    if rep2.fresh:
+        rows = list(dict.fromkeys(r for r, _ in rep2.fresh))
+        text += (f"  The DCO bench's rows ({', '.join(rows)}) say \"{FRESH_STATE}\" where their "
+                 "2x figure is not carried: it is the DCO bench's run at doubled wire loads made "
+                 "beside the 1x run, of its commit and DCO cell (the runs are named under "
+                 "\"Other figures\").")
+    if rep2.fresh_old:
+        text += (f"  \"{NOT_RUN_AGAIN} beside this 1x run\": the carried 2x figure was of a DCO "
+                 "bench run at 2x beside an earlier 1x run, which this run did not make again.")
+    return text
+
+
+DRIFT_TITLE = "Drift after the band search"
+SUPPLY_NOMINAL_V, SUPPLY_TOL = 0.7, 0.05     # the supply port: 0.7 V +-5 %
+
+
+def fine_units(ports) -> int:
+    """The fine thermometer's units: the width of the logic's `fine` port."""
+    for name, _, width, _ in ports:
+        if name == "fine":
+            m = re.fullmatch(r"\[(\d+):0\]", width)
+            if m is None:
+                stop(f"the logic's fine port has the width {width!r}, not [N:0]")
+            return int(m.group(1)) + 1
+    stop("the logic has no fine port")
+
+
+def drift_span(units: int, kfine_mhz, kband_mhz, push_per_v):
+    """The fine word's whole span at the lock code: (MHz, % of 4 GHz, band steps, mV of supply
+    through the pushing); None where a figure is missing.  span = units |kfine|; the pushing
+    df/f per volt gives push * f MHz per V, so the span is span / (push f / 1000) mV."""
+    if kfine_mhz is None:
+        return None
+    span = units * abs(kfine_mhz)
+    steps = None if not kband_mhz else span / abs(kband_mhz)
+    mv = None if not push_per_v else span / (abs(push_per_v) * F_OUT_MHZ / 1e3)
+    return span, 100.0 * span / F_OUT_MHZ, steps, mv
+
+
+def drift_text(corners, logs: dict, units: int) -> list:
+    """The paragraph on drift after the band search, from the 1x run's DCO bench logs: the
+    fine word's span in frequency, band steps and supply at each corner (drift_span), and the
+    stated supply range against it."""
+    parts, wider, within = [], [], []
+    tol_mv = SUPPLY_NOMINAL_V * SUPPLY_TOL * 1e3
+    for c in corners:
+        fig = logs.get(("dco", c)) or {}
+        span = drift_span(units, fig.get("kfine_mhz"), fig.get("kband_mhz"),
+                          fig.get("supply_pushing_per_v"))
+        if span is None:
+            parts.append(f"{c} not printed by this run (dco.kfine_mhz)")
+            continue
+        mhz, pct, steps, mv = span
+        text = f"{c} {mhz:.1f} MHz ({pct:.2f} % of 4 GHz"
+        text += "" if steps is None else f", {steps:.2f} band steps"
+        text += ")" if mv is None else f", {mv:.1f} mV of supply)"
+        if mv is not None:
+            (wider if mv < tol_mv else within).append(c)
+        parts.append(text)
+    supply = f"the stated supply range, +-{SUPPLY_TOL * 100:g} % (+-{tol_mv:.0f} mV at " \
+             f"{SUPPLY_NOMINAL_V:g} V), is "
+    if wider and not within:
+        supply += "wider than the span at every corner"
+    elif wider:
+        supply += f"wider than the span at {', '.join(wider)}"
+    else:
+        supply = ""
+    return [f"{DRIFT_TITLE}.  After the band search the band is held while the loop runs, and "
+            f"the fine word follows a drift only within its span of {units} units (the fine "
+            "port's width): at the lock code " + ", ".join(parts) + " (1x run, schematic: "
+            f"{units} times dco.kfine_mhz under \"Other figures\", divided by dco.kband_mhz "
+            "there and by the supply pushing under \"Supply\").  The lock word sits inside the "
+            "span, so the room either way is less.  A change of temperature within the stated "
+            "range can exceed that span at the slow and fast corners"
+            + (f", and {supply}" if supply else "") + ": past the span the word pins, ovf and "
+            "lol rise, and the bring-up code's recovery (asrota_watch_lock, docs/firmware.md) "
+            "searches the band again.  No run here gives the temperature case a figure: the "
+            "sign-off's corners hold each temperature fixed.  The logic bench's slow ramps "
+            "(logic, the RTL around the model; unlock_flag) run that path: a drift tracked to "
+            "the end of the word's range, then ovf, and lol the edge after."]
+
+
+# the registers that the loop's runs depend on, named with their resets where a run leaves
+# them at reset
+LOOP_REGS = ("GAIN", "GAINACQ", "LOCKCLAIM", "LOCKWIN", "FINE", "SCHED")
+
+
+def loop_bench():
+    """benches/loop.py (bench `loop`), for its register writes; a missing file stops."""
+    import importlib
+    if not (ROOT / "benches" / "loop.py").is_file():
+        stop("no loop bench benches/loop.py")
+    return importlib.import_module("loop")
+
+
+def _fields_text(rm, reg, data: int) -> str:
+    """A register write's fields, as the register map names them."""
+    r = rm.BY_NAME[reg]
+    if reg == "FINE":
+        return f"{data / 256:g} units"
+    if reg == "RATIO":
+        return f"fc 0x{data:02X} (ratio {rm.ratio_eighths(data) / 8:g})"
+    if reg == "CTRL":
+        on = [f.name for f in r.fields if f.width == 1 and data & f.mask]
+        return " and ".join(on) if on else "all 0"
+    return ", ".join(f"{f.name} {(data & f.mask) >> f.lsb}" for f in r.fields)
+
+
+def writes_text(rm, lp, writes, meaning: dict) -> str:
+    """One run's writes in order: the register, its fields or its meaning, and when."""
+    out = []
+    for cycle, addr, data in writes:
+        reg = rm.BY_ADDR[addr].name
+        what = meaning.get(reg) or _fields_text(rm, reg, data)
+        if cycle >= lp.REL:
+            out.append(f"{reg} {what} {cycle - lp.REL} falling edges after the flag's rise")
+        else:
+            out.append(f"{reg} {what}")
+    return "; ".join(out)
+
+
+def at_reset_text(rm, writes) -> str:
+    written = {rm.BY_ADDR[a].name for _, a, _ in writes}
+    kept = [r for r in LOOP_REGS if r not in written]
+    return ", ".join(f"{r} ({_fields_text(rm, r, rm.reset_value(r))})" for r in kept)
+
+
+def gear_off(rm, writes) -> bool:
+    """True when the writes leave GAINACQ equal to GAIN (the last write of each, else its
+    reset)."""
+    last = {rm.BY_ADDR[a].name: d for _, a, d in writes}
+    return (last.get("GAINACQ", rm.reset_value("GAINACQ"))
+            == last.get("GAIN", rm.reset_value("GAIN")))
+
+
+def loop_writes_text(rows, root=ROOT) -> str:
+    """What the transistor loop bench's two runs write (benches/loop.py, register_writes and
+    register_writes_resets), and which rows each gives."""
+    import tomllib
+    rm, lp = register_map(), loop_bench()
+    band, word = 54, 4096        # placeholders: the texts below name what the bench writes
+    meaning = {"BAND": "(the corner's lock band, from the block runs)",
+               "FINE": "(the fine preset whose mean period is 4.000 GHz's, from the block runs)"}
+    step, resets = lp.register_writes(band, word), lp.register_writes_resets(band)
+    loop_rows = [r.name for r in rows if r.figure.startswith("loop.")]
+    try:
+        own = tomllib.loads((root / wlt.CONFIG).read_text()).get("spec", [])
+    except (FileNotFoundError, tomllib.TOMLDecodeError) as e:
+        stop(f"configuration {wlt.CONFIG}: {e}")
+    reset_rows = [s["name"] for s in own if str(s.get("figure", "")).startswith("loop.reset_")]
+    return ("What the loop runs write (benches/loop.py, noiseless transistors with the logic "
+            "co-simulated; one write a reference cycle from the logic's cycle 0, every "
+            "register not named at its reset).  The step run, of the rows "
+            f"{', '.join(loop_rows)}: " + writes_text(rm, lp, step, meaning)
+            + ("; GAINACQ equal to GAIN, so the filter runs GAIN's tracking gains from its "
+               "first update (no gear) and the flag rises one edge after the claim"
+               if gear_off(rm, step) else "")
+            + f"; at reset {at_reset_text(rm, step)}.  The run from the register resets, of the "
+            f"project's row{'s' if len(reset_rows) != 1 else ''} {', '.join(reset_rows)} "
+            "(signoff/asrota.toml): " + writes_text(rm, lp, resets, meaning) + "; at reset "
+            + at_reset_text(rm, resets) + ": the filter starts at GAINACQ's acquisition gains "
+            "and the flag waits for the gear's end.")
+
+
 EXTRA = (
     ("dco", "f_min_ghz", "schematic", "lowest frequency of the gap-free range (GHz)"),
     ("dco", "f_max_ghz", "schematic", "highest frequency of the gap-free range (GHz)"),
@@ -970,7 +1154,19 @@ def build(report1, report2, run_1x, run_2x, command, limits=wlt.LIMITS, pending=
                 if path.is_file():
                     logs[load][(bench, c)] = printed(path.read_text(errors="replace"))
     extra_2x, fresh = [], set()
-    for folder in dco_2x:
+    if carry and dco_2x:
+        # the DCO rows' 2x figures and the DCO figures of the runs beside the 1x run, not the
+        # carried 2x run's (wire_loads_table.load_dco_2x, with its checks)
+        try:
+            runs = wlt.load_dco_2x(dco_2x, rows, corners)
+        except wlt.TableError as e:
+            stop(str(e))
+        wlt.apply_dco_2x(rep2, runs, rows)
+        for c, path in runs.paths.items():
+            logs["2x"][("dco", c)] = runs.figures[c]
+            fresh.add(c)
+            extra_2x.append(f"{c}: {path}")
+    for folder in dco_2x if not carry else ():
         found = sorted(Path(folder).glob("spec/dco/*/command.log"))
         if not found:
             stop(f"no DCO bench log under {wlt.shown(Path(folder))}")
@@ -981,13 +1177,6 @@ def build(report1, report2, run_1x, run_2x, command, limits=wlt.LIMITS, pending=
             fig = printed(path.read_text(errors="replace"))
             if "wire loads at 2 times" not in path.read_text(errors="replace"):
                 stop(f"{wlt.shown(path)} is not a run at doubled wire loads")
-            if carry:
-                if c in fresh:
-                    stop(f"{wlt.shown(path)}: a second DCO run at 2x at {c}")
-                logs["2x"][("dco", c)] = fig
-                fresh.add(c)
-                extra_2x.append(f"{c}: {wlt.shown(path)}")
-                continue
             old_fig = logs["2x"].get(("dco", c))
             if old_fig is None or old_fig.get("node_peak_v") is None:
                 logs["2x"][("dco", c)] = {**(old_fig or {}), **fig}
@@ -1009,8 +1198,9 @@ def build(report1, report2, run_1x, run_2x, command, limits=wlt.LIMITS, pending=
         lat, where = latency_ns(bench_log(rep1.path.parent, "divider", c))
         latency.append((c, lat, where))
     rm = register_map()
+    ports = rtl_ports(root / RTL_TOP)
     ctx = {"command": command, "run_1x": run_1x, "run_2x": run_2x, "corner_rows": corner_rows,
-           "ports": rtl_ports(root / RTL_TOP), "extra": EXTRA, "power_corner": power_corner,
+           "ports": ports, "extra": EXTRA, "power_corner": power_corner,
            "jitter_corner": jitter_corner,
            "logic_area_um2": None if flow is None else flow.get("cell_area_um2"),
            "fom": fom, "fom_why": why, "sequence": sequence_text(root / SEQUENCER),
@@ -1024,7 +1214,9 @@ def build(report1, report2, run_1x, run_2x, command, limits=wlt.LIMITS, pending=
            "sheet": sheet, "stale": old, "fresh_dco": fresh,
            "carried_table": wlt.shown(carry_2x) if carry else None,
            "carried_sheet": wlt.shown(carry_sheet) if carry else None,
-           "plots": sorted(p.name for p in (root / PLOTS).glob("*.png"))}
+           "plots": sorted(p.name for p in (root / PLOTS).glob("*.png")),
+           "fine_units": fine_units(ports),
+           "loop_writes": loop_writes_text(rows, root)}
     area = area_estimate(read_subckts(root / circuits))
     return render(corners, rows, rep1, rep2, pend, logs, area, ctx)
 

@@ -4,7 +4,7 @@
 
     python3 benches/wire_loads_table.py [REPORT_1X [REPORT_2X]] [--out docs/wire_loads.md]
     python3 benches/wire_loads_table.py [REPORT_1X] --carry-2x docs/wire_loads.md
-                                        [--stale-2x ROW[,ROW]]
+                                        [--stale-2x ROW[,ROW]] [--dco-2x FOLDER ...]
     python3 benches/wire_loads_table.py ... --readme-column     also prints the 2x column that
                                                                 the README's results table takes
 
@@ -39,6 +39,17 @@ that can't be read, stops the script.  --stale-2x ROW[,ROW] names rows whose ben
 since the 2x run (with a report or with a carried table): their 2x figure is printed with the
 note "2x from the earlier bench, not comparable" and no change or margin is computed for them.
 A row so marked in a carried table stays marked.
+
+--dco-2x FOLDER (with --carry-2x, repeatable) is a run folder of the DCO bench at doubled wire
+loads made beside the 1x run (`signoff sim signoff/asrota.toml -D wires=2 dco --corner C --out
+FOLDER`, as .ci/run makes one a corner): the DCO bench's rows (the rows whose figure is dco.*)
+take their 2x figure at that corner from its command.log, not from the carried table, since the
+carried 2x run may be of another DCO cell.  Their netlist cell names the DCO bench at 2x beside
+the 1x run (FRESH_NOTE), and their change and margin are computed (the two columns are of the
+same commit).  A later carry does not carry such a figure as the 2x run's: at a corner that the
+later run's --dco-2x does not give, the row reads "not run" and the document says why.  A
+folder with no DCO log, a log that is not of doubled wire loads, a second log at a corner, a
+corner the limits do not name, or a log that lacks a row's figure line stops the script.
 
 A row or corner that a run has no value for reads "not run", never a number.  A missing or
 garbled report, values file, limits file, pending file or notes file stops the script with
@@ -194,6 +205,11 @@ class Report:
     logged: dict = field(default_factory=dict)   # (row, corner) -> (value, note), bench logs
     carried: str = ""      # a carried 2x column: the run's line, word for word, of its table
     stale: set = field(default_factory=set)      # rows marked stale in the carried table
+    # (row, corner) -> the DCO bench run at 2x beside the 1x run that gave the 2x figure
+    fresh: dict = field(default_factory=dict)
+    # (row, corner) -> value: a carried table's 2x figures that were of such a DCO run of an
+    # earlier 1x run (FRESH_NOTE), not of the carried 2x run: not carried as its figures
+    fresh_old: dict = field(default_factory=dict)
 
 
 def report_file(arg: Path) -> Path:
@@ -317,6 +333,10 @@ def load_values(path: Path, rows: list, own: set = frozenset()) -> dict:
 
 LOG_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$", re.M)
 LOGGED_NOTE = "schematic, from the bench's log"
+# the netlist cell of a DCO row's 2x figure taken from a DCO bench run at doubled wire loads
+# beside the 1x run (--dco-2x), not from the 2x run
+FRESH_NOTE = "schematic, the DCO bench at 2x beside the 1x run"
+DOUBLED = "wire loads at 2 times"        # the DCO bench's note of a run at doubled wire loads
 
 
 def load_logged(folder: Path, rows: list, values: dict) -> dict:
@@ -416,7 +436,7 @@ def load_carried(path: Path, rows: list) -> Report:
     if start + 1 >= len(lines) or lines[start + 1] != TABLE_RULE:
         stop(f"carried table {label}: the table's header has no rule line under it")
     by_name = {r.name: r for r in rows}
-    values, stale, seen = {}, set(), set()
+    values, stale, seen, fresh_old = {}, set(), set(), {}
     for n, line in enumerate(lines[start + 2:], start=start + 3):
         if not line.strip():
             break
@@ -449,13 +469,85 @@ def load_carried(path: Path, rows: list) -> Report:
         net = netlist_2x(netlist)
         if net is None:
             stop(f"carried table {label} line {n}: netlist cell {netlist!r} names no 2x netlist")
+        if net == FRESH_NOTE:
+            fresh_old[(name, corner)] = v
+            continue
         values[(name, corner)] = (v, net)
     missing = [f"{r.name} at {c}" for r in rows for c in r.corners if (r.name, c) not in seen]
     if missing:
         stop(f"carried table {label} has no line for {', '.join(missing)}: a 2x figure would "
              "be lost")
     return Report(path=Path(path), name=m.group(1), version=m.group(2), verdict=m.group(3),
-                  dated=[], written="", inputs={}, values=values, carried=runs[0], stale=stale)
+                  dated=[], written="", inputs={}, values=values, carried=runs[0], stale=stale,
+                  fresh_old=fresh_old)
+
+
+# ---------------------------------------------------------------- the DCO bench at 2x
+
+@dataclass
+class DcoRuns:
+    """DCO bench runs at doubled wire loads made beside the 1x run (--dco-2x)."""
+    values: dict        # (row, corner) -> (value, FRESH_NOTE); a printed failed/none left out
+    paths: dict         # corner -> the log, as the document names it
+    figures: dict       # corner -> {NAME: float or None}, every `NAME = value` line of the log
+
+
+def dco_rows(rows: list) -> list:
+    """The rows whose figure the DCO bench prints."""
+    return [r for r in rows if r.figure.partition(".")[0] == "dco"]
+
+
+def load_dco_2x(folders, rows: list, corners) -> DcoRuns:
+    runs = DcoRuns(values={}, paths={}, figures={})
+    for folder in folders:
+        found = sorted(Path(folder).glob("spec/dco/*/command.log"))
+        if not found:
+            stop(f"no DCO bench log under {shown(Path(folder))}")
+        for log in found:
+            c = log.parent.name
+            if c not in corners:
+                stop(f"{shown(log)}: {c} is no corner of the limits")
+            if c in runs.paths:
+                stop(f"{shown(log)}: a second DCO run at 2x at {c}")
+            text = log.read_text(errors="replace")
+            if DOUBLED not in text:
+                stop(f"{shown(log)} is not a run at doubled wire loads")
+            figs = {}
+            for k, v in LOG_LINE.findall(text):
+                if v in ("failed", "none"):
+                    figs[k] = None
+                    continue
+                try:
+                    figs[k] = float(v)
+                except ValueError:
+                    stop(f"bench log {shown(log)}: {k} = {v!r} is not a number")
+                if not math.isfinite(figs[k]):
+                    stop(f"bench log {shown(log)}: {k} = {v!r} is not finite")
+            for row in dco_rows(rows):
+                if c not in row.corners:
+                    continue
+                name = row.figure.partition(".")[2]
+                if name not in figs:
+                    stop(f"bench log {shown(log)} prints no {name} (row {row.name})")
+                if figs[name] is not None:
+                    runs.values[(row.name, c)] = (figs[name], FRESH_NOTE)
+            runs.paths[c] = shown(log)
+            runs.figures[c] = figs
+    return runs
+
+
+def apply_dco_2x(rep2: Report, runs: DcoRuns, rows: list):
+    """The DCO rows' 2x figures at the corners of RUNS in place of the carried ones: the run's
+    figure, or none (not run) where it printed failed."""
+    for row in dco_rows(rows):
+        for c in runs.paths:
+            if c not in row.corners:
+                continue
+            rep2.values.pop((row.name, c), None)
+            rep2.fresh_old.pop((row.name, c), None)
+            if (row.name, c) in runs.values:
+                rep2.values[(row.name, c)] = runs.values[(row.name, c)]
+            rep2.fresh[(row.name, c)] = runs.paths[c]
 
 
 def stale_rows(names, rows: list, rep2: Report) -> set:
@@ -625,7 +717,7 @@ def table_rows(corners, rows, rep1, rep2, pending, refs, tally, stale=frozenset(
             k2, s2 = state(row, v2, p2, refs)
             for load, kind in (("1x", k1), ("2x", k2)):
                 tally[load][kind] = tally[load].get(kind, 0) + 1
-            old = row.name in stale
+            old = row.name in stale and (row.name, corner) not in rep2.fresh
             if v1 is not None and v2 is not None:
                 if old:
                     ch = chp = NOT_COMPARABLE
@@ -692,6 +784,28 @@ def carried_note(rep2: Report, stale: set) -> str:
                  f"Their 2x figure is the earlier bench's, printed with \"{STALE_NOTE}\"; no "
                  f"change or margin is computed for them (\"{NOT_COMPARABLE}\"), and their 2x "
                  "state is that figure's against the limit.")
+    return text + fresh_note(rep2)
+
+
+def fresh_note(rep2: Report) -> str:
+    """What the DCO rows' 2x figures are when DCO bench runs at 2x beside the 1x run stand in
+    for the carried ones (and when a carried table's such figures were not made again)."""
+    text = ""
+    if rep2.fresh:
+        rows = list(dict.fromkeys(r for r, _ in rep2.fresh))
+        at = list(dict.fromkeys(rep2.fresh.values()))
+        text += (f"  Not carried: the DCO bench's rows ({', '.join(rows)}) at "
+                 f"{', '.join(dict.fromkeys(c for _, c in rep2.fresh))} take their 2x "
+                 "figures from the DCO bench's runs at doubled wire loads made beside the 1x run "
+                 f"({'; '.join(at)}), so they are of the 1x run's commit and DCO cell, not of the "
+                 f"carried 2x run; their netlist cell says \"{FRESH_NOTE}\", and their change "
+                 "and margin are computed.")
+    if rep2.fresh_old:
+        rows = list(dict.fromkeys(r for r, _ in rep2.fresh_old))
+        text += (f"  The carried table's 2x figures of {', '.join(rows)} at "
+                 f"{', '.join(dict.fromkeys(c for _, c in rep2.fresh_old))} were of a DCO bench run "
+                 "at 2x beside an earlier 1x run, not of the carried 2x run, and that run was "
+                 f"not made again: they read \"{NOT_RUN}\".")
     return text
 
 
@@ -781,15 +895,20 @@ def readme_column(corners, rows, rep2, stale=frozenset()) -> str:
 
 
 def build(report1: Path, report2, limits: Path, pending: Path, notes: Path,
-          command: str, carry_2x=None, stale=()) -> tuple:
+          command: str, carry_2x=None, stale=(), dco_2x=()) -> tuple:
     """The document and the README's column, from the 1x report and either the 2x report
-    (report2) or a carried table (carry_2x, with report2 None)."""
+    (report2) or a carried table (carry_2x, with report2 None); dco_2x: DCO bench runs at 2x
+    beside the 1x run, for the DCO rows' 2x figures (with carry_2x only)."""
     if (report2 is None) == (carry_2x is None):
         stop("give either the 2x report or a table to carry the 2x column from, not both")
+    if dco_2x and carry_2x is None:
+        stop("DCO runs at 2x stand in for a carried 2x column only: the 2x report has its own")
     corners, rows = load_limits(limits)
     rep1 = load_report(report1, rows)
     rep2 = load_carried(carry_2x, rows) if carry_2x is not None else load_report(report2, rows)
     check_loads(rep1, rep2)
+    if dco_2x:
+        apply_dco_2x(rep2, load_dco_2x(dco_2x, rows, corners), rows)
     old = stale_rows(stale, rows, rep2)
     paths = {"limits": shown(limits), "pending": shown(pending), "notes": shown(notes)}
     text = render(corners, rows, rep1, rep2, load_pending(pending), notes_section(notes),
@@ -817,15 +936,22 @@ def main(argv=None) -> int:
                          f"{OUT}) instead of REPORT_2X")
     ap.add_argument("--stale-2x", action="append", default=[], metavar="ROW[,ROW]",
                     help="rows whose bench changed since the 2x run: no change or margin")
+    ap.add_argument("--dco-2x", type=Path, action="append", default=[], metavar="FOLDER",
+                    help="with --carry-2x: a run folder of the DCO bench at 2x beside the 1x "
+                         "run, for the DCO rows' 2x figures (repeatable)")
     a = ap.parse_args(argv)
     if a.carry_2x is not None and a.report_2x is not None:
         ap.error("--carry-2x takes the place of REPORT_2X: give one of them")
+    if a.dco_2x and a.carry_2x is None:
+        ap.error("--dco-2x goes with --carry-2x")
     stale = row_list(a.stale_2x)
     given = [shown(p) for p in (a.report_1x, a.report_2x) if p is not None]
     if a.carry_2x is not None:
         given += ["--carry-2x", shown(a.carry_2x)]
     if stale:
         given += ["--stale-2x", ",".join(stale)]
+    for folder in a.dco_2x:
+        given += ["--dco-2x", shown(folder)]
     command = " ".join(["python3 benches/wire_loads_table.py", *given])
     try:
         text, column = build(a.report_1x or project_path(REPORT_1X),
@@ -833,7 +959,7 @@ def main(argv=None) -> int:
                              a.limits or project_path(LIMITS),
                              a.pending or project_path(PENDING),
                              a.notes or project_path(NOTES), command,
-                             carry_2x=a.carry_2x, stale=stale)
+                             carry_2x=a.carry_2x, stale=stale, dco_2x=a.dco_2x)
     except TableError as e:
         print(f"wire_loads_table: {e}", file=sys.stderr)
         return 1

@@ -235,8 +235,13 @@ def test_carried_2x_columns_equal_the_committed_documents(tmp_path):
     text = _carry(w1)
     committed = SHEET.read_text()
     corners, rows = ds.wlt.load_limits(LIMITS)
+    carried = ds.wlt.load_carried(TABLE, rows)
     for row in rows:                                        # tt ss ff 2x: cells 6 to 8
-        assert _cells(text, f"{row.name} |")[6:9] == _cells(committed, f"{row.name} |")[6:9]
+        # a DCO row's 2x figure from the DCO bench beside the committed sheet's 1x run is not
+        # the carried 2x run's: with no such run given here it reads not run
+        want = [ds.wlt.NOT_RUN if (row.name, c) in carried.fresh_old else cell
+                for c, cell in zip(corners, _cells(committed, f"{row.name} |")[6:9])]
+        assert _cells(text, f"{row.name} |")[6:9] == want, row.name
     # the other figures word for word, but DCO figures the committed sheet took from DCO runs
     # beside its 1x run, which are not the 2x run's
     old = ds.load_sheet(SHEET, corners, rows, ds.wlt.load_carried(TABLE, rows))
@@ -352,10 +357,20 @@ def test_dco_runs_at_2x_stand_in_for_carried_dco_figures(tmp_path):
     d = side / "spec" / "dco" / "ss_0p665_100c"
     d.mkdir(parents=True)
     (d / "command.log").write_text("note: wire loads at 2 times the stated ones\n"
-                                   "f_min_ghz = 3.25\nf_max_ghz = 4.5\nnode_peak_v = 0.87\n")
+                                   "f_min_ghz = 3.25\nf_max_ghz = 4.5\nnode_peak_v = 0.87\n"
+                                   "band_overlap_pct = 27.5\nphase_error_ps = 3.6\n"
+                                   "mismatch_seeds = 30\n")
     text = _carry(w1, table, sheet, dco_2x=[side])
     # test runs: the 2x sheet's DCO figures are 3.3 and 0.95 at every corner
     assert _cells(text, "dco.f_min_ghz:")[5:] == ["3.3", "3.25", "3.3"]
+    # the DCO rows at ss 2x are the run's, not the carried table's (the 2x test run: band
+    # overlap 30 / 33 / 24), and say so; the other rows are carried
+    assert _cells(text, "band_overlap |")[6:9] == ["30", "27.5", "24"]
+    assert _cells(text, "dco_reaches_low |")[6:9] == ["3.3", "3.25", "3.3"]     # logged 3.3
+    assert _cells(text, "band_overlap |")[-1] == f"met; {ds.FRESH_STATE} at ss_0p665_100c"
+    assert ds.FRESH_STATE not in _cells(text, "det_jitter |")[-1]
+    assert "The DCO bench's rows (dco_reaches_low, dco_reaches_high, band_overlap, " \
+           "phase_spacing, mismatch_seeds) say" in text
     assert _cells(text, "dco.node_peak_v:")[5:] == ["0.95", "0.87", "0.95"]
     assert _cells(text, "divider.first_period_error_ps:")[5:] == ["0.5", "0.5", "0.5"]
     assert "ss_0p665_100c 2x: 0.870 V against vdd 0.665 V" in text
@@ -364,8 +379,18 @@ def test_dco_runs_at_2x_stand_in_for_carried_dco_figures(tmp_path):
     # carried once more without them: those corners' DCO figures are not the carried run's
     again = tmp_path / "again.md"
     again.write_text(text)
-    text = _carry(w1, table, again)
+    # (a sheet of those runs and a table without them are not of the same runs)
+    with pytest.raises(ds.SheetError, match="dco_reaches_low's 2x figure at ss_0p665_100c is "
+                                            "'3.25'.*not the same 2x run"):
+        _carry(w1, table, again)
+    again_table = tmp_path / "again_table.md"
+    again_table.write_text(ds.wlt.build(w1, None, LIMITS, CASES / "pending", CASES / "notes.md",
+                                        "cmd", carry_2x=table, dco_2x=[side])[0])
+    text = _carry(w1, again_table, again)
     assert _cells(text, "dco.f_min_ghz:")[5:] == ["3.3", "not run again", "3.3"]
+    # the rows' table has no figure of that run at ss 2x either, and says why
+    assert _cells(text, "band_overlap |")[6:9] == ["30", "not run", "24"]
+    assert _cells(text, "band_overlap |")[-1].endswith(f"; {ds.NOT_RUN_AGAIN} beside this 1x run")
     assert "ss_0p665_100c 2x" not in text and "(ss_0p665_100c) read \"not run again\"" in text
     (d / "command.log").write_text("note: wire loads at 1 times the stated ones\n")
     with pytest.raises(ds.SheetError, match="doubled"):
@@ -534,3 +559,72 @@ def test_the_supply_paragraph_says_what_the_run_did_not_print(tmp_path):
     assert para.count("not printed by this run") == 4      # three corners and the model
     assert "(model.supply_noise_max_nv) was not printed by this run" in para
     assert "ps rms there" not in para
+
+
+# ---------------------------------------------------------------- drift after the band search
+
+def test_drift_span_known_answer():
+    # 32 units of 3.0 MHz: 96 MHz, 2.40 % of 4 GHz, 96 / 45 = 2.13 band steps, and through a
+    # pushing of 1.5 /V (6 MHz/mV at 4 GHz) 16.0 mV; the signs of kfine and kband do not matter
+    mhz, pct, steps, mv = ds.drift_span(32, -3.0, -45.0, 1.5)
+    assert (round(mhz, 6), round(pct, 6), round(steps, 4), round(mv, 6)) == (96.0, 2.4, 2.1333, 16.0)
+    assert ds.drift_span(32, 3.0, 45.0, 1.5)[3] == pytest.approx(16.0)
+    assert ds.drift_span(16, -3.0, -45.0, 1.5)[3] == pytest.approx(8.0)      # the units count
+    assert ds.drift_span(32, None, -45.0, 1.5) is None
+    assert ds.drift_span(32, -3.0, None, None)[2:] == (None, None)
+
+
+def _dco_logs(**by_corner):
+    return {("dco", c): v for c, v in by_corner.items()}
+
+
+def test_drift_paragraph_states_the_span_and_the_supply_range():
+    logs = _dco_logs(tt_0p70_25c={"kfine_mhz": -3.0, "kband_mhz": -45.0, "supply_pushing_per_v": 1.5},
+                     ss_0p665_100c={"kfine_mhz": -12.0, "kband_mhz": -60.0, "supply_pushing_per_v": 1.5},
+                     ff_0p735_0c={"kfine_mhz": -1.5, "kband_mhz": -30.0, "supply_pushing_per_v": 1.5})
+    text = ds.drift_text(CORNERS, logs, 32)[0]
+    assert text.startswith(f"{ds.DRIFT_TITLE}.  After the band search the band is held")
+    assert "tt_0p70_25c 96.0 MHz (2.40 % of 4 GHz, 2.13 band steps, 16.0 mV of supply)" in text
+    # ss: 384 MHz is 64 mV, more than the supply's 35 mV; tt and ff (8 mV) are under it
+    assert "ss_0p665_100c 384.0 MHz (9.60 % of 4 GHz, 6.40 band steps, 64.0 mV of supply)" in text
+    assert "+-35 mV at 0.7 V), is wider than the span at tt_0p70_25c, ff_0p735_0c:" in text
+    assert "the word pins, ovf and lol rise" in text and "searches the band again" in text
+    # every corner under 35 mV: wider at every corner; a corner not printed says so
+    logs[("dco", "ss_0p665_100c")] = {"kfine_mhz": None}
+    text = ds.drift_text(CORNERS, logs, 32)[0]
+    assert "wider than the span at every corner" in text
+    assert "ss_0p665_100c not printed by this run (dco.kfine_mhz)" in text
+
+
+def test_fine_units_from_the_logic_port():
+    assert ds.fine_units(ds.rtl_ports(ROOT / "rtl" / "asrota_ctrl.sv")) == 32
+    assert ds.fine_units([("fine", "output", "[15:0]", "")]) == 16
+    with pytest.raises(ds.SheetError, match="not \\[N:0\\]"):
+        ds.fine_units([("fine", "output", "[31:1]", "")])
+    with pytest.raises(ds.SheetError, match="no fine port"):
+        ds.fine_units([("band", "output", "[6:0]", "")])
+
+
+def test_the_loop_runs_writes_are_the_benchs():
+    _, rows = ds.wlt.load_limits(LIMITS)
+    text = ds.loop_writes_text(rows)
+    lp, rm = ds.loop_bench(), ds.register_map()
+    step, resets = text.split("The run from the register resets")
+    # the step run: GAINACQ at GAIN's tracking gains, the short claim window, the lock window
+    kp, ki = lp.KP, lp.KI
+    assert f"GAINACQ KP {kp}, KI {ki}" in step
+    assert f"LOCKCLAIM W {lp.CLAIM_W}, M {lp.CLAIM_M}" in step
+    assert f"LOCKWIN W {lp.LOSE_W}, M {lp.LOSE_M}" in step
+    assert f"ratio 24) {lp.RATIO_AFTER_LOCK} falling edges after the flag's rise" in step
+    assert "GAINACQ equal to GAIN" in step and "det_jitter" in step
+    # the run from the resets writes no gain: GAINACQ and LOCKCLAIM at their resets
+    acq = rm.reset_value("GAINACQ")
+    assert f"GAINACQ (KP {acq & 0xFF}, KI {acq >> 8})" in resets
+    claim = rm.reset_value("LOCKCLAIM")
+    assert f"LOCKCLAIM (W {claim & 0xFF}, M {claim >> 8})" in resets
+    assert f"{lp.RESETS_RATIO_AFTER_LOCK} falling edges after the flag's rise" in resets
+    assert "det_jitter_resets" in resets and "GAINACQ equal to GAIN" not in resets
+    # GAINACQ equal to GAIN only when the writes leave them equal
+    assert ds.gear_off(rm, step_writes := lp.register_writes(54, 4096))
+    assert not ds.gear_off(rm, lp.register_writes_resets(54))
+    assert not ds.gear_off(rm, [w for w in step_writes if w[1] != rm.A_GAINACQ])

@@ -456,3 +456,101 @@ def test_a_missing_or_garbled_configuration_stops(tmp_path):
     bad.write_text('[[spec]]\nfigure = "divider.torn_changes"\n')
     with pytest.raises(wlt.TableError, match="has no name"):
         wlt.own_rows(bad)
+
+
+# ---------------------------------------------------------------- the DCO bench at 2x beside the 1x run
+
+DCO_FIGURES = {"f_min_ghz": 3.3, "f_max_ghz": 4.7, "band_overlap_pct": 28.0,
+               "phase_error_ps": 3.5, "mismatch_seeds": 30}
+
+
+def _dco_run(folder, corner, note="note: wire loads at 2 times the stated ones", **figures):
+    """A made-up DCO bench log at doubled wire loads (the figures DCO_FIGURES, or as given; a
+    figure given as None is left out of the log)."""
+    d = folder / "spec" / "dco" / corner
+    d.mkdir(parents=True, exist_ok=True)
+    figs = {**DCO_FIGURES, **figures}
+    (d / "command.log").write_text(note + "\n" + "".join(
+        f"{k} = {v}\n" for k, v in figs.items() if v is not None))
+    return folder
+
+
+def _carry_dco(table, *folders, stale=()):
+    return wlt.build(CASES / "w1", None, LIMITS, CASES / "pending", CASES / "notes.md",
+                     "cmd", carry_2x=table, stale=stale, dco_2x=list(folders))
+
+
+def test_dco_runs_at_2x_replace_the_carried_dco_rows(tmp_path):
+    table = _carried_case(tmp_path)
+    side = _dco_run(tmp_path / "side", "tt_0p70_25c")
+    text, column = _carry_dco(table, side, stale=["band_overlap"])
+    rows = _rows_of(text)
+    # band_overlap at tt: 40 at 1x (the test run), 28 from the DCO run at 2x, not the carried 30;
+    # 28 - 40 = -12 (-30 % of 40), 8 above the limit of 20 (+40 %), comparable though named stale
+    r = rows[("band_overlap", "tt_0p70_25c")]
+    assert (r["1x"], r["2x"], r["change"], r["change_pct"]) == ("40", "28", "-12", "-30 %")
+    assert (r["margin"], r["margin_pct"], r["state2"]) == ("+8", "+40 %", "met")
+    assert r["netlist"] == f"schematic (1x) / {wlt.FRESH_NOTE} (2x)"
+    # ss is carried as it was (33), and still stale; the rows of other benches are untouched
+    r = rows[("band_overlap", "ss_0p665_100c")]
+    assert r["2x"] == "33 (2x from the earlier bench, not comparable)"
+    assert rows[("det_jitter", "tt_0p70_25c")]["2x"] == "3"
+    # phase_spacing, carried as not run at tt: the DCO run's 3.5 ps, met, no pending reference
+    r = rows[("phase_spacing", "tt_0p70_25c")]
+    assert (r["2x"], r["state2"]) == ("3.5", "met")
+    assert "Not carried: the DCO bench's rows (dco_reaches_low, dco_reaches_high, band_overlap, " \
+           "phase_spacing, mismatch_seeds) at tt_0p70_25c" in text
+    assert "| band_overlap | 28 / 33 / 24 " in column
+
+
+def test_dco_figures_of_an_earlier_run_beside_its_1x_are_not_carried_again(tmp_path):
+    table = _carried_case(tmp_path)
+    once = tmp_path / "once.md"
+    once.write_text(_carry_dco(table, _dco_run(tmp_path / "a", "tt_0p70_25c"))[0])
+    # carried again without a DCO run at 2x: tt reads not run and says why; ss is the 2x run's
+    text, _ = _carry_dco(once)
+    rows = _rows_of(text)
+    assert rows[("band_overlap", "tt_0p70_25c")]["2x"] == "not run"
+    assert rows[("band_overlap", "ss_0p665_100c")]["2x"] == "33"
+    assert "were of a DCO bench run at 2x beside an earlier 1x run" in text
+    # carried again with a new one: its figure
+    text, _ = _carry_dco(once, _dco_run(tmp_path / "b", "tt_0p70_25c", band_overlap_pct=26.5))
+    assert _rows_of(text)[("band_overlap", "tt_0p70_25c")]["2x"] == "26.5"
+    assert "beside an earlier 1x run" not in text
+    # a figure printed as failed: not run at that corner, never the carried figure
+    text, _ = _carry_dco(table, _dco_run(tmp_path / "c", "ss_0p665_100c", band_overlap_pct="failed"))
+    r = _rows_of(text)[("band_overlap", "ss_0p665_100c")]
+    assert r["2x"] == "not run" and r["state2"] == "not run"
+
+
+@pytest.mark.parametrize("make, says", [
+    (lambda p: p / "empty", "no DCO bench log under"),
+    (lambda p: _dco_run(p / "s", "tt_0p70_25c", note="note: wire loads at 1 times the stated ones"),
+     "not a run at doubled wire loads"),
+    (lambda p: _dco_run(p / "s", "nokit_corner"), "is no corner of the limits"),
+    (lambda p: _dco_run(p / "s", "tt_0p70_25c", phase_error_ps=None), "prints no phase_error_ps"),
+    (lambda p: _dco_run(p / "s", "tt_0p70_25c", f_min_ghz="3x3"), "is not a number"),
+])
+def test_a_missing_or_garbled_dco_run_at_2x_stops(tmp_path, make, says):
+    table = _carried_case(tmp_path)
+    with pytest.raises(wlt.TableError, match=says):
+        _carry_dco(table, make(tmp_path))
+
+
+def test_two_dco_runs_at_one_corner_and_dco_runs_without_a_carried_column_stop(tmp_path, capsys):
+    table = _carried_case(tmp_path)
+    a = _dco_run(tmp_path / "a", "tt_0p70_25c")
+    b = _dco_run(tmp_path / "b", "tt_0p70_25c")
+    with pytest.raises(wlt.TableError, match="a second DCO run at 2x at tt_0p70_25c"):
+        _carry_dco(table, a, b)
+    with pytest.raises(wlt.TableError, match="the 2x report has its own"):
+        wlt.build(CASES / "w1", CASES / "w2", LIMITS, CASES / "pending", CASES / "notes.md",
+                  "cmd", dco_2x=[a])
+    with pytest.raises(SystemExit):
+        wlt.main([str(CASES / "w1"), str(CASES / "w2"), "--dco-2x", str(a)])
+    assert "--dco-2x goes with --carry-2x" in capsys.readouterr().err
+    out = tmp_path / "out.md"
+    assert wlt.main([str(CASES / "w1"), "--carry-2x", str(table), "--dco-2x", str(a),
+                     "--pending", str(CASES / "pending"), "--notes", str(CASES / "notes.md"),
+                     "--out", str(out)]) == 0
+    assert "--dco-2x" in out.read_text().splitlines()[2]
