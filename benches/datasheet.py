@@ -994,7 +994,7 @@ def drift_text(corners, logs: dict, units: int) -> list:
         supply += f"wider than the span at {', '.join(wider)}"
     else:
         supply = ""
-    return [f"{DRIFT_TITLE}.  After the band search the band is held while the loop runs, and "
+    return [f"**{DRIFT_TITLE}.**  After the band search the band is held while the loop runs, and "
             f"the fine word follows a drift only within its span of {units} units (the fine "
             "port's width): at the lock code " + ", ".join(parts) + " (1x run, schematic: "
             f"{units} times dco.kfine_mhz under \"Other figures\", divided by dco.kband_mhz "

@@ -583,7 +583,7 @@ def test_drift_paragraph_states_the_span_and_the_supply_range():
                      ss_0p665_100c={"kfine_mhz": -12.0, "kband_mhz": -60.0, "supply_pushing_per_v": 1.5},
                      ff_0p735_0c={"kfine_mhz": -1.5, "kband_mhz": -30.0, "supply_pushing_per_v": 1.5})
     text = ds.drift_text(CORNERS, logs, 32)[0]
-    assert text.startswith(f"{ds.DRIFT_TITLE}.  After the band search the band is held")
+    assert text.startswith(f"**{ds.DRIFT_TITLE}.**  After the band search the band is held")
     assert "tt_0p70_25c 96.0 MHz (2.40 % of 4 GHz, 2.13 band steps, 16.0 mV of supply)" in text
     # ss: 384 MHz is 64 mV, more than the supply's 35 mV; tt and ff (8 mV) are under it
     assert "ss_0p665_100c 384.0 MHz (9.60 % of 4 GHz, 6.40 band steps, 64.0 mV of supply)" in text

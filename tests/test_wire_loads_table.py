@@ -284,7 +284,15 @@ def test_carried_values_equal_the_committed_tables():
     text, column = _carry(COMMITTED)
     old, new = _rows_of(committed), _rows_of(text)
     assert len(old) >= 50 and old.keys() == new.keys()
+    _, rows = wlt.load_limits(LIMITS)
+    beside = wlt.load_carried(COMMITTED, rows).fresh_old
     for key in old:
+        if key in beside:
+            # a DCO figure of the DCO bench beside the committed table's 1x run, not of the
+            # carried 2x run: not carried again without such a run
+            assert old[key]["netlist"].endswith(f"{wlt.FRESH_NOTE} (2x)"), key
+            assert new[key]["2x"] == "not run", key
+            continue
         assert new[key]["2x"] == old[key]["2x"], key                # word for word
         assert new[key]["limit"] == old[key]["limit"]
     # the 2x run keeps the name the committed table gave it, line for line

@@ -5,6 +5,9 @@ on the ASAP7 predictive FinFET kit: a bang-bang all-digital PLL at 4.0 GHz from 
 reference (feedback by 16), with an open-loop phase-switching divider that gives each router
 its fabric clock at 33 ratios from 3 to 24 (1.33 GHz down to 167 MHz) and changes ratio at
 once, without relocking. Supply 0.7 V +-5 %, 0 to 100 C, typical, slow and fast corners.
+The band is found at start-up and then held: how far temperature and supply may drift after
+the band search before the fine word pins and the bring-up code searches again is
+docs/datasheet.md, "Drift after the band search".
 This is a pre-layout design: every analog block is a hand-written transistor subcircuit,
 simulated with estimated wire loads; nothing analog is drawn on this kit.
 
@@ -32,42 +35,45 @@ is drawn on this kit.  The transistor loop runs are noiseless: their jitter is d
 never random jitter; the model's integrated jitter is an estimate from simulated noise sources
 (.noise and the impulse sensitivity function).
 
-The table's run.  The 1x columns are the sign-off run of `.ci/run` on a clean clone of a98b306
-with an empty HOME, alone on the machine (2026-12-24 09:52 to 11:25 UTC), every bench at every
-corner at the stated wire loads (the variant asrota-w1).  Every 2x column, the DCO rows'
-included, is carried over unchanged from the whole sign-off with every wire load doubled
-(`make signoff-w2`) on a clean clone of 8bf03a3 (2026-12-21 18:20 to 19:48 UTC, the variant
-asrota-w2), which was not run again on this design (`--carry-2x`); the same CI run's DCO bench
-at 2x, on this design, met every DCO row at every corner and its figures stand in
-docs/datasheet.md's figures table (f_min 3.270 / 3.286 / 3.288 GHz, f_max 4.894 / 4.812 / 4.832
-GHz, band overlap 28.94 / 33.26 / 25.27 %, phase spacing 2.960 / 2.926 / 2.832 ps at tt / ss /
-ff; the table's generator takes the rows' 2x columns from the carried wire-load table alone).
-The rows whose bench, logic or flow changed since 8bf03a3 are marked "2x from the earlier
-bench, not comparable": the loop bench's rows (its start since 16806b7, and since this
-stage's logic its flag one edge after its claim), lock_time (the claim windows since e7e5dc8,
-the flag at the gear's end since this stage; the model bench at 2x on e7e5dc8 gives
-0.876 / 0.968 / 0.712 us, docs/failures/model-lock-2x.md), jitter_rms (the worst over the lock
-word since 0c5da5e), the divider's rows (the reset on a pending change), the logic's rows (the
-reset synchroniser, the fc hold and this stage's lock flag), the flow's rows (the constraints and the RTL) and the
-power rows that hold the logic's flow; the DCO's circuit changed too (cut F), so no 2x column
-is of this design.  The project's row det_jitter_resets (the loop bench's run from the register
+The table's run.  The 1x columns are the sign-off run of `.ci/run` on a clean clone of 6218edc
+with an empty HOME, alone on the machine (2026-12-24 17:36 to 19:16 UTC), every bench at every
+corner at the stated wire loads (the variant asrota-w1); every 1x figure is the same to the
+printed digit as in the CI run on a98b306 before it (the same design).  The 2x columns of the
+DCO bench's five rows (dco_reaches_low, dco_reaches_high, band_overlap, phase_spacing,
+mismatch_seeds) are this design's: the same CI run's DCO bench with every wire load doubled,
+run beside the 1x run at every corner (`--dco-2x`), every DCO row met (band overlap 28.94 /
+33.26 / 25.27 %, f_min 3.270 / 3.286 / 3.288 GHz, f_max 4.894 / 4.812 / 4.832 GHz, phase
+spacing 2.960 / 2.926 / 2.832 ps at tt / ss / ff; schematic).  Every other 2x column is carried
+over unchanged from the whole sign-off with every wire load doubled (`make signoff-w2`) on a
+clean clone of 8bf03a3 (2026-12-21 18:20 to 19:48 UTC, the variant asrota-w2), which was not
+run again on this design (`--carry-2x`); that run's DCO was an earlier cell (before cut F), so
+no carried 2x figure is of this design.  The rows whose bench, logic or flow changed since
+8bf03a3 are marked "2x from the earlier bench, not comparable": the loop bench's rows (its start
+since 16806b7, and since the lock flag at the gear's end its flag one edge after its claim),
+lock_time (the claim windows since e7e5dc8, the flag at the gear's end since 74bf4fa; the model
+bench at 2x on e7e5dc8 gives 0.876 / 0.968 / 0.712 us, docs/failures/model-lock-2x.md),
+jitter_rms (the worst over the lock word since 0c5da5e), the divider's rows (the reset on a
+pending change), the logic's rows (the reset synchroniser, the fc hold and the lock flag at the
+gear's end), the flow's rows (the constraints and the RTL) and the power rows that hold the
+logic's flow.  The project's row det_jitter_resets (the loop bench's run from the register
 resets, at most 8 ps) is not in this table of the specification's rows: 2.124 / 2.878 / 2.008
 ps at tt / ss / ff in the same run (schematic, noiseless), not run at 2x; docs/datasheet.md's
-figures table and docs/loop.md, "Results".
+figures table and docs/loop.md, "Results".  What each loop run writes stands once, beside the
+loop rows in docs/datasheet.md.
 The whole datasheet (the benches' figures beyond the rows, the power by block, the area
-estimate, FOM_J, the start-up sequence, standby and the wake, the ratio change's latency) is
-docs/datasheet.md,
-generated from the same two runs and the CI run's DCO bench at 2x; the 2x table with each
-row's change and margin, and why each figure moves, is docs/wire_loads.md.
+estimate, FOM_J, the start-up sequence and the drift after the band search, standby and the
+wake, the ratio change's latency) is docs/datasheet.md, generated from the same two runs and
+the CI run's DCO bench at 2x; the 2x table with each row's change and margin, and why each
+figure moves, is docs/wire_loads.md.
 
 <!-- generated: the rows' table of docs/datasheet.md (benches/datasheet.py); do not edit here -->
 | row | source | limit | tt 1x | ss 1x | ff 1x | tt 2x | ss 2x | ff 2x | state 1x | state 2x |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dco_reaches_low | schematic | at most 3.6 GHz | 3.258 | 3.203 | 3.32 | 3.269 | 3.243 | 3.435 | met | met |
-| dco_reaches_high | schematic | at least 4.4 GHz | 4.931 | 5.074 | 4.827 | 4.873 | 4.549 | 4.833 | met | met |
-| band_overlap | schematic | at least 20 % | 48.12 | 50.75 | 42.72 | 41.85 | 48.27 | 39.31 | met | met |
-| phase_spacing | schematic | at most 4 ps | 3.059 | 3.209 | 2.874 | 3.287 | 3.362 | 3.062 | met | met |
-| mismatch_seeds | schematic | at least 30 | 30 | 30 | 30 | 30 | 30 | 30 | met | met |
+| dco_reaches_low | schematic | at most 3.6 GHz | 3.258 | 3.203 | 3.32 | 3.27 | 3.286 | 3.288 | met | met; 2x from the DCO bench beside the 1x run |
+| dco_reaches_high | schematic | at least 4.4 GHz | 4.931 | 5.074 | 4.827 | 4.894 | 4.812 | 4.832 | met | met; 2x from the DCO bench beside the 1x run |
+| band_overlap | schematic | at least 20 % | 48.12 | 50.75 | 42.72 | 28.94 | 33.26 | 25.27 | met | met; 2x from the DCO bench beside the 1x run |
+| phase_spacing | schematic | at most 4 ps | 3.059 | 3.209 | 2.874 | 2.96 | 2.926 | 2.832 | met | met; 2x from the DCO bench beside the 1x run |
+| mismatch_seeds | schematic | at least 30 | 30 | 30 | 30 | 30 | 30 | 30 | met | met; 2x from the DCO bench beside the 1x run |
 | ratio_period | schematic | at most 0.5 % | 0.04365 | 0.07313 | 0.03753 | 0.04146 | not run | 0.03818 | met | met; not run, pending (P1); 2x from the earlier bench, not comparable |
 | ratio_count | schematic | at least 33 | 33 | 33 | 33 | 33 | not run | 33 | met | met; not run, pending (P2); 2x from the earlier bench, not comparable |
 | ratio_change_phase | schematic | at least 40 % | 49.25 | 48.77 | 49.39 | 48.97 | not run | 49.16 | met | met; not run, pending (P3); 2x from the earlier bench, not comparable |
@@ -102,7 +108,7 @@ Set-up and main job (`.ci/deps` installs the Debian and Python packages the proj
 the machine lacks them; then the loop bench at the typical corner: its block runs, then its two
 closed transistor loops side by side, the step run and the run from the register resets, one
 ngspice run and one core each, about 60 and 50 CPU minutes (56.7 and 45.6 at tt in the CI run
-on a98b306); it prints the co-simulated logic's cycle every minute, then the bench's figures,
+on a98b306, 58.5 and 46.1 for the same runs in the CI run on 6218edc); it prints the co-simulated logic's cycle every minute, then the bench's figures,
 writes the lock-transient plot docs/plots/lock_transient.png, and ends as a whole sign-off run
 does with open items: exit 0 with the open rows named when every row it missed stands in
 signoff/pending, and non-zero when a row is missed that is not pending or the run failed):
@@ -133,77 +139,56 @@ wires=2 dco --corner C`; the whole doubled-wire run, `make signoff-w2`, is not i
 `signoff/pending`, and fails on SIGNOFF FAIL or ERROR, on a DCO row missed at 2x, or on a
 failed `make test`.
 
-CI's time.  The specification's aim for CI is 30 minutes; the last CI run, on 2426ad2 (green,
-This stage below), took **89.6 min** of wall time on this machine's 8 cores and 677.0 CPU
-core-minutes (user 673.8 + sys 3.2; `/usr/bin/time -v .ci/run` on a clean clone with HOME
-empty, alone on the machine): within the 120 minutes CI allows, not within the aim, and 0.4
-min under the 90 minutes above which a run is too near that limit; the run on a98b306 before
-it, the same code but comments, took **93.4 min** and 709.1 core-minutes, over that line.
-The margin is gone either way.  The loop bench's run from
-the register resets, new in this stage, added 146.8 CPU minutes (45.6 / 51.7 / 49.5 at tt / ss /
-ff, 83 / 103 / 83 reference cycles); the CI run on a94fd10 before it took 83.6 min and 630.1
-core-minutes.  The spec check took 5252 s and the faults check after it 331 s; the spec check
-is bound by the cores (7.7 of 8 busy on average), and its last benches to end were the divider's,
-niced, 85 to 88 min of wall time for 53 to 62 CPU minutes.  A 2-core machine would need at least
-about 355 minutes for it (709.1 core-minutes over two).  Where the time goes, bench by bench
-and corner by corner: docs/ci_cost.md (generated by `python3 benches/ci_cost.py` from the run
-folders of the CI run on a98b306); what was done to shorten it before:
-docs/failures/ci-over-time.md.  Not cut in this stage; the ways seen to cut the run from the
-resets: its start at the block runs' fine preset instead of FINE's reset (at ss its start error
-of +164 ps took some 20 cycles more), and its window from the flag's rise (2 cycles), about 14
-CPU minutes, under 2 minutes of wall time; the rest needs a cut elsewhere.
+CI's time.  The specification's aim for CI is 30 minutes; the last CI run, on 6218edc (green,
+2026-12-24 17:36 to 19:16 UTC; `/usr/bin/time -v .ci/run` on a clean clone with HOME empty,
+alone on the machine), took **99.9 min** of wall time on this machine's 8 cores and 760.9 CPU
+core-minutes (user 757.2 + sys 3.8): within the 120 minutes CI allows, not within the aim, and
+**over the 90 minutes** above which a run is too near that limit.  It did the same work as the
+runs on a98b306 (93.4 min, 709.1 core-minutes) and 2426ad2 (89.6 min, 677.0): the same ngspice
+runs, time points and iterations, bench by bench and corner by corner (docs/ci_cost.md), with
+the benches' CPU at 626.0 minutes against 583.8 on a98b306 (7.2 % more for the same runs), so
+the machine's speed moved it, not the design; there is no margin left on any machine seen
+here.  The spec check took 5625 s and the faults check after it 318 s; the spec check is bound
+by the cores, and its last benches to end were the divider's, niced, 92 to 94 min of wall time
+for 60 to 68 CPU minutes.  A 2-core machine would need at least about 380 minutes for it
+(760.9 core-minutes over two).  The loop bench's run from the register resets added 146.8 CPU
+minutes (45.6 / 51.7 / 49.5 at tt / ss / ff in the run on a98b306, 83 / 103 / 83 reference
+cycles); the CI run on a94fd10 before it took 83.6 min and 630.1 core-minutes.  Where the time
+goes: docs/ci_cost.md (generated by `python3 benches/ci_cost.py` from the run folders of the CI
+run on 6218edc, with the run on a98b306 as the one before); what was done to shorten it before:
+docs/failures/ci-over-time.md.  Not cut: the ways seen to cut the run from the resets are its
+start at the block runs' fine preset instead of FINE's reset (at ss its start error of +164 ps
+took some 20 cycles more) and its window from the flag's rise (2 cycles), about 14 CPU minutes,
+under 2 minutes of wall time; the rest needs a cut of the divider or the loop bench.
 
-## This stage: the lock flag at the gear's end
+## This stage: the datasheet's drift, the DCO's 2x rows and the loop runs' writes
 
-**CI green, SIGNOFF OPEN; every row met, the new row det_jitter_resets included; CI at its
-90-minute line (89.6 min on the final code, 93.4 on the run before).**  The CI run on a clean clone of a98b306 (2026-12-24 09:52 to 11:25
-UTC, empty HOME, alone on the machine: 93.4 min wall, 709.1 CPU core-minutes) ended green (exit
-0) with **SIGNOFF OPEN**: spec 39 of 39 items met (5252 s), goals open only on the pending
-divider_first_period (3.7007 ps at ss against 2), faults 3 of 3 caught (331 s), `make test`
-passed (961 tests, 1 listed miss), its DCO bench at 2x met every DCO row at every corner.  The
-results table above, docs/datasheet.md, docs/wire_loads.md's 1x column, docs/ci_cost.md and the
-plots are generated from that run.
-
-- The loop bench makes a second transistor run a corner, the run from the register resets
-  (benches/loop.py register_writes_resets; docs/loop.md, "What the run does"): a user's preset
-  start, BAND and CTRL (enable, preset) written and every gain, claim-window, lock-window and
-  FINE register at its reset, side by side with the step run in a run folder and an ngspice
-  run of its own; ratio 24 written 8 cycles after the lock flag, the run stopped 18 cycles
-  after it, det_jitter's figure over its last 16 cycles.  The project's row det_jitter_resets
-  (signoff/asrota.toml, at most 8 ps at every corner) judges it.  On the logic before this
-  stage (a clean clone of c53c44a, the loop bench at tt, 2026-12-24, schematic, noiseless) it
-  gave 43.64 ps: the lock flag rose at the claim while the gear still ran the acquisition
-  gains, and GAIN's came 1.5 us later; the step run writes GAINACQ equal to GAIN and never
-  showed it (docs/failures/lock-flag-at-acquisition-gains.md).
-- The logic (rtl/lock_detect.sv, rtl/asrota_ctrl.sv, rtl/sequencer.sv; the twin
-  model/logic_twin.py; the register map): the claim is its own register, and STATUS.locked is
-  the claim with the gear at its end (the filter at GAIN's gains, or the gear's last stage);
-  the gear steps at every second change of the detector's decision after the first claim
-  instead of once a lock window (19 to 56 cycles from the claim to the flag in the model); a
-  wake from standby stages the proportional gain alone, the integral at GAIN.KI (with both
-  staged the logic bench's wake case missed logic_wake_lock by a cycle, 45 against 44).  In the
-  CI run: det_jitter_resets 2.124 / 2.878 / 2.008 ps at tt / ss / ff (the flag 250.0 / 330.1 /
-  250.0 ns after enable); the step run as before but its flag one edge later, det_jitter 2.105
-  / 2.346 / 2.067 ps and model_agreement 13.64 / 3.32 / 9.71 %; lock_time 0.816 / 0.772 / 0.908
-  us (model; 0.684 / 0.608 / 0.804 with the flag at the claim); model_wake_lock 144 / 148 / 144
-  ns; the logic bench's rows met (logic_lock 1.284 us, logic_wake_lock 36 cycles); the flow's
-  slack +0.1044 / +0.0584 / +0.6498 / +0.0288 ns (setup and hold, slow and fast), 454.2 um^2.
-- The bring-up code's lock claim (firmware/, docs/firmware.md): the flag now means the claim
-  at the tracking gains, so the skip of its first claim window is gone; the claim rests on
-  the flag read high over two lock windows from its first high read.  The two listed misses at
-  ss (claims over windows of 20.6 and 21.1 ps of detector error) now pass; one new listed miss,
-  a wake at ff (seed 121 of the shim's cases) that falls back to a band search while locked.
-- Tests: the twin's and the RTL benches' known answers of the claim, the flag and the gear; the
-  logic slips re-based, with two of the wake's proportional gear; the model's wake stand-in
-  re-scanned; the datasheet's carried 2x columns take the run from the resets' figures as not
-  run at 2x.
-
+**Documents and their generators alone: no circuit, logic, bench or model changed.**  The
+datasheet states, beside its conditions and its start-up sequence, how far temperature and
+supply may drift after the band search (the fine word's span of 32 units: 96.3 / 154.1 /
+57.5 MHz, 2.18 / 2.25 / 1.93 band steps and 16.1 / 24.2 / 11.1 mV of supply through the pushing
+at tt / ss / ff, from the DCO bench's kfine, kband and supply pushing of the 1x run; the
+temperature case in words, as failing at the slow and fast corners, no run giving it a
+figure); the rows' 2x columns of the DCO bench are this design's (CI's DCO bench at 2x beside
+the 1x run, `--dco-2x` in benches/datasheet.py and benches/wire_loads_table.py) instead of
+8bf03a3's earlier cell; and beside the loop rows it states once what the loop bench's two runs
+write, read from benches/loop.py.  docs/architecture.md and docs/logic.md already gave the
+step run's writes as the bench makes them (GAINACQ equal to GAIN, LOCKCLAIM 4 / 1, LOCKWIN
+10 / 2; the run from the resets BAND and CTRL alone) and were left as they stand.
 
 ## Verdicts of the last runs
 
 Verdicts, 1x.
-- The CI run on 2426ad2 (this stage's final code; the commits after it change the README
-  alone; `.ci/run` on a clean clone, empty HOME, alone, 2026-12-24 11:34 to 13:04 UTC): green
+- The CI run on 6218edc (the stage before's final tree; `.ci/run` on a clean clone, empty HOME,
+  alone, 2026-12-24 17:36 to 19:16 UTC): green (exit 0, **99.9 min wall**, 760.9 CPU
+  core-minutes: user 757.2 + sys 3.8); **SIGNOFF OPEN**: spec 39 of 39 items met (5625 s),
+  every figure of the rows and the benches as in the run on a98b306 (the same design),
+  goals open only on the pending divider_first_period (3.7007 ps at ss), faults 3 of 3 caught
+  (318 s), `make test` passed (961 tests, 1 listed miss), the DCO bench at 2x met every row at
+  every corner.  The table above and the documents are generated from it.  Over the 90-minute
+  line: the same work as the run on a98b306 (Commands, "CI's time").
+- The CI run on 2426ad2 (the lock flag's stage, its final code; the commits after it change the
+  README alone; `.ci/run` on a clean clone, empty HOME, alone, 2026-12-24 11:34 to 13:04 UTC): green
   (exit 0, 89.6 min wall, 677.0 CPU core-minutes: user 673.8 + sys 3.2); **SIGNOFF OPEN**: spec
   39 of 39 items met (4984 s), every figure of the loop bench as in the run on a98b306 below
   (det_jitter_resets 2.124 / 2.878 / 2.008 ps, det_jitter 2.105 / 2.346 / 2.067 ps,
@@ -211,12 +196,12 @@ Verdicts, 1x.
   faults 3 of 3 caught (370 s), `make test` passed (961 tests, 1 listed miss), the DCO bench at
   2x met every row at every corner.  Under the 90-minute line by 0.4 min: the same work as the
   run on a98b306 took 32.1 fewer core-minutes.
-- The CI run on a98b306 (this stage's first; `.ci/run` on a clean clone, empty HOME, alone,
+- The CI run on a98b306 (the lock flag's stage, its first; `.ci/run` on a clean clone, empty HOME, alone,
   2026-12-24 09:52 to 11:25 UTC): green (exit 0, **93.4 min wall**, 709.1 CPU core-minutes: user
   705.9 + sys 3.2); **SIGNOFF OPEN**: spec 39 of 39 items met (5252 s), goals open only on the
   pending divider_first_period (3.7007 ps at ss), faults 3 of 3 caught (331 s), `make test`
   passed (961 tests, 1 listed miss), the DCO bench at 2x met every row at every corner.  The
-  table above is this run's.  Over the 90 minutes above which a run is too near CI's limit
+  table above was this run's until the run on 6218edc.  Over the 90 minutes above which a run is too near CI's limit
   (Commands, "CI's time").
 - The CI run on a94fd10 (the stage before's last; `.ci/run` on a clean clone, empty HOME, alone,
   2026-12-23 19:45 to 21:09 UTC): green (exit 0, 83.6 min wall, 630.1 CPU core-minutes: user
@@ -301,13 +286,18 @@ Open beside the list (not rows): the DCO's lowest node, -0.31 to -0.33 V in the 
 a94fd10, is more than 50 mV below vss (a band cell's node in the first cycle after its switch
 opens: no bias removes it, nor a slow turn-off of the switch's gate, sizing runs of this
 stage; docs/failures/dco-switch-node-bias.md; a code retimed to each ring node's low phase,
-or a smaller coupling with the on node at vdd / 2, would, not built); the whole run with
-every wire load doubled (`make signoff-w2`) was not made on this stage's logic nor on the
-stage before's design (a whole run takes about 90 minutes with nothing else on the machine,
-and this stage's second CI run ended 26 minutes before the session's end; one started on
-dab6efb was stopped unfinished, 2026-12-23 15:25 to 16:11 UTC, no verdict claimed), so
-docs/wire_loads.md's 2x columns are still 8bf03a3's, no 2x verdict is claimed, and the new
-row det_jitter_resets has no 2x figure (only the DCO bench ran at 2x, in CI, every row met).
+or a smaller coupling with the on node at vdd / 2, would, not built); the band is held
+after its search and nothing re-centres it while the loop runs, so a temperature change within
+0 to 100 C can take the DCO past the fine word's span at the slow and fast corners and the
+supply's +-5 % is wider than that span at every corner (docs/datasheet.md, "Drift after the
+band search"): the word pins, lol rises and the bring-up code searches the band again (a band
+step under lock, with the fine word moved by the band's worth, is not built); the whole run
+with every wire load doubled (`make signoff-w2`) was not made on this design nor on the logic
+of the lock flag at the gear's end (a whole run takes about 90 to 100 minutes with nothing
+else on the machine; one started on dab6efb was stopped unfinished, 2026-12-23 15:25 to 16:11
+UTC, no verdict claimed), so every 2x column of docs/wire_loads.md but the DCO rows' is still
+8bf03a3's, no 2x verdict is claimed, and the row det_jitter_resets has no 2x figure (only the
+DCO bench runs at 2x, in CI, every row met).
 The loop bench's model start and reference-shift aim still take START_BIAS, a figure of the
 closed transistor loop (benches/loop.py), not mended in this stage.  Beside it, on clean
 clones of 2e9868a (the stage before's design), the model bench at 2x
@@ -321,8 +311,10 @@ cycle 16 of its run, since it could not end within the stage (no figure); the lo
 loop (set from the CI run on 493699f), and starts and places the model from the transistor
 loop's own first error and settled word (benches/loop.py), which the model should not take
 from the loop it is compared with (on the block runs' anchor alone it came within 4.3 / 5.2
-/ 10.9 % of the transistors in the CI run on a94fd10, printed beside the row); the band overlap at 2x
-(25.3 % at ff against 20 %) now has the least margin of the DCO rows; the standby power was
+/ 10.9 % of the transistors in the CI run on a94fd10, printed beside the row); at 2x the DCO
+rows' least margin as a share of the limit is f_min at ff (3.288 GHz against at most 3.6, 8.7 %),
+and the band overlap at ff keeps 5.27 points (25.27 % against at least 20; docs/wire_loads.md);
+the standby power was
 not measured on cut F (the phase divider's current rising after the park,
 docs/failures/power-standby-phdiv-drift.md); one of the bring-up code's wakes is a listed miss
 (tests/test_firmware.py: at ff, seed 121, the wake's gear reached the tracking gains before
@@ -332,8 +324,8 @@ the model's wake at ss spans 144 to 244 ns over seeds 1 to 40 (5 over model_wake
 the row's seed 1 gives 148), and the logic bench's wake case 36 to 54 cycles over seeds 100
 to 131 at the ss table (the row runs the typical table: 36); the model's run of the loop
 bench's run from the resets starts from a first error of +20 ps, not from the transistors'
-(-44 / +164 / +25 ps); CI took 89.6 and 93.4 min in its two runs of this stage, at and over
-its 90-minute line (Commands, "CI's time");
+(-44 / +164 / +25 ps); CI took 89.6, 93.4 and 99.9 min in its last three runs of the same
+work, at and over its 90-minute line (Commands, "CI's time"), and its work is not cut;
 a loss of lock can set lol once more at the next lock window's end, counted as a beat taken
 for lock (the window that held the loss's own slip ends while the claim is low: in the
 shim's sweep on this logic, 14 of 372 relocks with the bring-up code's claim before this
@@ -434,4 +426,6 @@ not run again, the datasheet and the wire-load table take the 2x columns from th
 documents instead (`--carry-2x docs/wire_loads.md`): every 2x figure and the 2x run's name are
 copied unchanged, and the documents say that the 2x columns were carried over, not run again;
 `--stale-2x ROW` marks a row whose bench changed since the 2x run ("2x from the earlier bench,
-not comparable", no change or margin).
+not comparable", no change or margin).  `--dco-2x FOLDER` (one a corner: CI's runs of the DCO bench at 2x,
+build/signoff/asrota-w2.ci.dco.CORNER) puts the DCO bench's rows at 2x from those runs beside
+the 1x run instead of the carried run, marked as such in both documents.

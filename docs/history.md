@@ -463,3 +463,48 @@ to 389 ns, and that run was too near the time limit to submit.
   2.0 uW at tt; a node it holds with nothing driving it drifting towards a gate's threshold),
   so standby_uw prints failed (docs/failures/power-standby-phdiv-drift.md); the running power
   rows are not affected.  Not traced.
+
+## The lock flag at the gear's end (the README's stage notes at 6218edc)
+
+**CI green, SIGNOFF OPEN; every row met, the new row det_jitter_resets included; CI at its
+90-minute line (89.6 min on the final code, 93.4 on the run before).**  The CI run on a clean clone of a98b306 (2026-12-24 09:52 to 11:25
+UTC, empty HOME, alone on the machine: 93.4 min wall, 709.1 CPU core-minutes) ended green (exit
+0) with **SIGNOFF OPEN**: spec 39 of 39 items met (5252 s), goals open only on the pending
+divider_first_period (3.7007 ps at ss against 2), faults 3 of 3 caught (331 s), `make test`
+passed (961 tests, 1 listed miss), its DCO bench at 2x met every DCO row at every corner.  The
+results table above, docs/datasheet.md, docs/wire_loads.md's 1x column, docs/ci_cost.md and the
+plots are generated from that run.
+
+- The loop bench makes a second transistor run a corner, the run from the register resets
+  (benches/loop.py register_writes_resets; docs/loop.md, "What the run does"): a user's preset
+  start, BAND and CTRL (enable, preset) written and every gain, claim-window, lock-window and
+  FINE register at its reset, side by side with the step run in a run folder and an ngspice
+  run of its own; ratio 24 written 8 cycles after the lock flag, the run stopped 18 cycles
+  after it, det_jitter's figure over its last 16 cycles.  The project's row det_jitter_resets
+  (signoff/asrota.toml, at most 8 ps at every corner) judges it.  On the logic before this
+  stage (a clean clone of c53c44a, the loop bench at tt, 2026-12-24, schematic, noiseless) it
+  gave 43.64 ps: the lock flag rose at the claim while the gear still ran the acquisition
+  gains, and GAIN's came 1.5 us later; the step run writes GAINACQ equal to GAIN and never
+  showed it (docs/failures/lock-flag-at-acquisition-gains.md).
+- The logic (rtl/lock_detect.sv, rtl/asrota_ctrl.sv, rtl/sequencer.sv; the twin
+  model/logic_twin.py; the register map): the claim is its own register, and STATUS.locked is
+  the claim with the gear at its end (the filter at GAIN's gains, or the gear's last stage);
+  the gear steps at every second change of the detector's decision after the first claim
+  instead of once a lock window (19 to 56 cycles from the claim to the flag in the model); a
+  wake from standby stages the proportional gain alone, the integral at GAIN.KI (with both
+  staged the logic bench's wake case missed logic_wake_lock by a cycle, 45 against 44).  In the
+  CI run: det_jitter_resets 2.124 / 2.878 / 2.008 ps at tt / ss / ff (the flag 250.0 / 330.1 /
+  250.0 ns after enable); the step run as before but its flag one edge later, det_jitter 2.105
+  / 2.346 / 2.067 ps and model_agreement 13.64 / 3.32 / 9.71 %; lock_time 0.816 / 0.772 / 0.908
+  us (model; 0.684 / 0.608 / 0.804 with the flag at the claim); model_wake_lock 144 / 148 / 144
+  ns; the logic bench's rows met (logic_lock 1.284 us, logic_wake_lock 36 cycles); the flow's
+  slack +0.1044 / +0.0584 / +0.6498 / +0.0288 ns (setup and hold, slow and fast), 454.2 um^2.
+- The bring-up code's lock claim (firmware/, docs/firmware.md): the flag now means the claim
+  at the tracking gains, so the skip of its first claim window is gone; the claim rests on
+  the flag read high over two lock windows from its first high read.  The two listed misses at
+  ss (claims over windows of 20.6 and 21.1 ps of detector error) now pass; one new listed miss,
+  a wake at ff (seed 121 of the shim's cases) that falls back to a band search while locked.
+- Tests: the twin's and the RTL benches' known answers of the claim, the flag and the gear; the
+  logic slips re-based, with two of the wake's proportional gear; the model's wake stand-in
+  re-scanned; the datasheet's carried 2x columns take the run from the resets' figures as not
+  run at 2x.

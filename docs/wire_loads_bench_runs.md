@@ -37,7 +37,8 @@ phase_error 3.27 / 3.34 / 3.05 ps, 30 seeds, lock codes (48, 23) / (9, 18) / (10
 ss / ff: every row met.  The CI run on 01bb967 (2026-12-21 08:22 to 09:50 UTC, the phase
 divider repaired) did the same: f_min 3.269 / 3.243 / 3.435 GHz, f_max 4.873 / 4.549 / 4.833
 GHz, band_overlap 41.9 / 48.3 / 39.3 %, phase_error 3.29 / 3.36 / 3.06 ps, 30 seeds, lock codes
-(48, 23) / (9, 18) / (101, 24): every row met (the README's 2x column).  On the previous cell
+(48, 23) / (9, 18) / (101, 24): every row met (the README's DCO 2x column until the CI run on
+6218edc, whose DCO bench at 2x on cut F stands there now).  On the previous cell
 the 2x run missed range
 and overlap at every corner (f_max 4.055 / 4.387 / 4.082 GHz, overlap -100.5 / -27.7 /
 -177.2 %).

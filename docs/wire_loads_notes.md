@@ -40,6 +40,17 @@ capacitance.  The band cells keep the range: f_min 3.234 / 3.230 / 3.463 GHz at 
 GHz (at least 4.4); at ss 2x the top is 0.149 GHz above the limit, the least margin of the DCO
 rows.  The DCO bench at 2x in the CI run judges these five rows at every corner too.
 
+The table's 2x figures of these five DCO rows are not the 8bf03a3 run's: they are the present
+DCO cell's (cut F, docs/dco.md), from the DCO bench with every wire load doubled run beside the
+table's 1x run in the CI run on 6218edc (2026-12-24; the table's header names the logs), so
+both columns of those rows are of one commit and their change is the wire loads' alone.  The
+figures of this section and of "DCO gain per code" are of 8bf03a3's cell, before cut F.  On the
+present cell at 2x: f_min 3.270 / 3.286 / 3.288 GHz, f_max 4.894 / 4.812 / 4.832 GHz, band
+overlap 28.94 / 33.26 / 25.27 % (48.12 / 50.75 / 42.72 % at 1x) and phase spacing 2.960 /
+2.926 / 2.832 ps at tt / ss / ff (schematic); as a share of the limit the least margin is
+f_min at ff, 8.7 %, and the band overlap at ff keeps 5.27 points (26 %).  Why the present
+cell's overlap falls by 17 to 19 points at 2x was not traced here.
+
 ## DCO gain per code
 
 Per fine unit -3.09 / -4.91 / -1.93 MHz at 1x, -2.27 / -3.34 / -1.42 MHz at 2x (-27 / -32 /
