@@ -148,7 +148,8 @@ runs on a98b306 (93.4 min, 709.1 core-minutes) and 2426ad2 (89.6 min, 677.0): th
 runs, time points and iterations, bench by bench and corner by corner (docs/ci_cost.md), with
 the benches' CPU at 626.0 minutes against 583.8 on a98b306 (7.2 % more for the same runs), so
 the machine's speed moved it, not the design; there is no margin left on any machine seen
-here.  The spec check took 5625 s and the faults check after it 318 s; the spec check is bound
+here.  The run on dcb638c after it (this stage's final code, the same work) took 102.7 min and
+788.5 core-minutes.  The spec check took 5625 s and the faults check after it 318 s; the spec check is bound
 by the cores, and its last benches to end were the divider's, niced, 92 to 94 min of wall time
 for 60 to 68 CPU minutes.  A 2-core machine would need at least about 380 minutes for it
 (760.9 core-minutes over two).  The loop bench's run from the register resets added 146.8 CPU
@@ -179,6 +180,15 @@ step run's writes as the bench makes them (GAINACQ equal to GAIN, LOCKCLAIM 4 / 
 ## Verdicts of the last runs
 
 Verdicts, 1x.
+- The CI run on dcb638c (this stage's final code and documents; the commit after it changes
+  the README alone; `.ci/run` on a clean clone, empty HOME, alone, 2026-12-24 19:24 to 21:07
+  UTC): green (exit 0, **102.7 min wall**, 788.5 CPU core-minutes: user 784.9 + sys 3.6);
+  **SIGNOFF OPEN**: spec 39 of 39 items met (5828 s), every row's figure at every corner, 1x
+  and the DCO bench's at 2x, the same as the documents' (the wire-load table written again
+  from its run differs from docs/wire_loads.md in the run's name and path alone), goals open
+  only on the pending divider_first_period, faults 3 of 3 caught (309 s), `make test` passed
+  (973 tests, 1 listed miss), the DCO bench at 2x met every row at every corner.  Over the
+  90-minute line, as the run before it.
 - The CI run on 6218edc (the stage before's final tree; `.ci/run` on a clean clone, empty HOME,
   alone, 2026-12-24 17:36 to 19:16 UTC): green (exit 0, **99.9 min wall**, 760.9 CPU
   core-minutes: user 757.2 + sys 3.8); **SIGNOFF OPEN**: spec 39 of 39 items met (5625 s),
