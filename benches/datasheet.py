@@ -101,12 +101,15 @@ IP_BLOCKS = (("refbuf", 1), ("bbpd", 1), ("dco_core", 1), ("div16", 1), ("phdiv"
 DENSITY = {"fin_um2": 0.027 * 0.108 * 2.0, "cap_ff_per_um2": 2.0,
            "res_ohm_per_sq": 1.0e3, "res_um2_per_sq": 0.1 * 0.1}
 
+SUPPLY_NOMINAL_V, SUPPLY_TOL = 0.7, 0.05     # the supply: 0.7 V +-5 % (the specification)
+
 # The analog ports of the IP (the architecture document's block table).
 ANALOG_PORTS = (
     ("ref_in", "in", "250 MHz reference, into refbuf through the source's impedance"),
     ("clk_4g", "out", "4.0 GHz output (outbuf from q0) into its stated 5 fF"),
     ("clk_fab", "out", "fabric clock, 4.0 GHz / ratio (outbuf from phdiv) into its stated 10 fF"),
-    ("vdd", "supply", "0.7 V +-5 %, one supply for every analog block and the logic"),
+    ("vdd", "supply", f"{SUPPLY_NOMINAL_V:g} V +-{SUPPLY_TOL * 100:g} %, one supply for every "
+     "analog block and the logic"),
     ("vss", "ground", "ground"),
 )
 
@@ -273,9 +276,6 @@ def area_estimate(subs: dict, blocks=IP_BLOCKS) -> dict:
 
 # ---------------------------------------------------------------- bench logs
 
-LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$", re.M)
-
-
 def bench_log(folder: Path, bench: str, corner: str) -> str:
     path = Path(folder) / "spec" / bench / corner / "command.log"
     if not path.is_file():
@@ -284,18 +284,13 @@ def bench_log(folder: Path, bench: str, corner: str) -> str:
 
 
 def printed(log: str) -> dict:
-    """{NAME: float or None} of a log's `NAME = value` lines (the last of each; `failed` or
-    `none` is None; anything else that is not a number stops the script)."""
-    out = {}
-    for k, v in LINE.findall(log):
-        if v in ("failed", "none"):
-            out[k] = None
-            continue
-        try:
-            out[k] = float(v)
-        except ValueError:
-            stop(f"bench log line {k} = {v!r} is not a number")
-    return out
+    """{NAME: float or None} of a log's `NAME = value` lines (wire_loads_table.log_figures: the
+    last of each; `failed` or `none` is None; anything else that is not a finite number stops
+    the script)."""
+    try:
+        return wlt.log_figures(log, "line")
+    except wlt.TableError as e:
+        stop(str(e))
 
 
 LATENCY = re.compile(r"latency toggle to the new ratio's first clk_out edge: worst ([0-9.]+) ns "
@@ -940,7 +935,6 @@ def fresh_rows_note(rep2) -> str:
 
 
 DRIFT_TITLE = "Drift after the band search"
-SUPPLY_NOMINAL_V, SUPPLY_TOL = 0.7, 0.05     # the supply port: 0.7 V +-5 %
 
 
 def fine_units(ports) -> int:
@@ -988,7 +982,7 @@ def drift_text(corners, logs: dict, units: int) -> list:
         parts.append(text)
     supply = f"the stated supply range, +-{SUPPLY_TOL * 100:g} % (+-{tol_mv:.0f} mV at " \
              f"{SUPPLY_NOMINAL_V:g} V), is "
-    if wider and not within:
+    if wider and len(wider) == len(corners):
         supply += "wider than the span at every corner"
     elif wider:
         supply += f"wider than the span at {', '.join(wider)}"
@@ -1154,33 +1148,27 @@ def build(report1, report2, run_1x, run_2x, command, limits=wlt.LIMITS, pending=
                 if path.is_file():
                     logs[load][(bench, c)] = printed(path.read_text(errors="replace"))
     extra_2x, fresh = [], set()
-    if carry and dco_2x:
-        # the DCO rows' 2x figures and the DCO figures of the runs beside the 1x run, not the
-        # carried 2x run's (wire_loads_table.load_dco_2x, with its checks)
+    if dco_2x:
+        # the DCO bench's runs at 2x beside the 1x run (wire_loads_table.load_dco_2x, with its
+        # checks): with a carried 2x column, the DCO rows' 2x figures and the DCO figures at
+        # every corner they are given for; with a 2x report, the figures where its own DCO log
+        # printed no node voltage
         try:
-            runs = wlt.load_dco_2x(dco_2x, rows, corners)
+            runs = wlt.load_dco_2x(dco_2x, rows if carry else [], corners)
         except wlt.TableError as e:
             stop(str(e))
-        wlt.apply_dco_2x(rep2, runs, rows)
+        if carry:
+            wlt.apply_dco_2x(rep2, runs, rows)
         for c, path in runs.paths.items():
-            logs["2x"][("dco", c)] = runs.figures[c]
-            fresh.add(c)
-            extra_2x.append(f"{c}: {path}")
-    for folder in dco_2x if not carry else ():
-        found = sorted(Path(folder).glob("spec/dco/*/command.log"))
-        if not found:
-            stop(f"no DCO bench log under {wlt.shown(Path(folder))}")
-        for path in found:
-            c = path.parent.name
-            if c not in corners:
-                stop(f"{wlt.shown(path)}: {c} is no corner of the limits")
-            fig = printed(path.read_text(errors="replace"))
-            if "wire loads at 2 times" not in path.read_text(errors="replace"):
-                stop(f"{wlt.shown(path)} is not a run at doubled wire loads")
             old_fig = logs["2x"].get(("dco", c))
-            if old_fig is None or old_fig.get("node_peak_v") is None:
-                logs["2x"][("dco", c)] = {**(old_fig or {}), **fig}
-                extra_2x.append(f"{c}: {wlt.shown(path)}")
+            if carry:
+                logs["2x"][("dco", c)] = runs.figures[c]
+                fresh.add(c)
+            elif old_fig is None or old_fig.get("node_peak_v") is None:
+                logs["2x"][("dco", c)] = {**(old_fig or {}), **runs.figures[c]}
+            else:
+                continue
+            extra_2x.append(f"{c}: {path}")
     p1 = logs["1x"].get(("power", power_corner))
     m1 = logs["1x"].get(("model", power_corner))
     if p1 is None or m1 is None:

@@ -497,7 +497,26 @@ def dco_rows(rows: list) -> list:
     return [r for r in rows if r.figure.partition(".")[0] == "dco"]
 
 
+def log_figures(text: str, label: str) -> dict:
+    """{NAME: float or None} of a bench log's `NAME = value` lines, the last of each: `failed`
+    or `none` is None; a value that is not a finite number stops the script."""
+    figs = {}
+    for k, v in LOG_LINE.findall(text):
+        if v in ("failed", "none"):
+            figs[k] = None
+            continue
+        try:
+            figs[k] = float(v)
+        except ValueError:
+            stop(f"bench log {label}: {k} = {v!r} is not a number")
+        if not math.isfinite(figs[k]):
+            stop(f"bench log {label}: {k} = {v!r} is not finite")
+    return figs
+
+
 def load_dco_2x(folders, rows: list, corners) -> DcoRuns:
+    """The DCO bench's runs at doubled wire loads in FOLDERS, one a corner: every figure each
+    log prints, and the figures of ROWS (the DCO rows; none for the figures alone)."""
     runs = DcoRuns(values={}, paths={}, figures={})
     for folder in folders:
         found = sorted(Path(folder).glob("spec/dco/*/command.log"))
@@ -512,17 +531,7 @@ def load_dco_2x(folders, rows: list, corners) -> DcoRuns:
             text = log.read_text(errors="replace")
             if DOUBLED not in text:
                 stop(f"{shown(log)} is not a run at doubled wire loads")
-            figs = {}
-            for k, v in LOG_LINE.findall(text):
-                if v in ("failed", "none"):
-                    figs[k] = None
-                    continue
-                try:
-                    figs[k] = float(v)
-                except ValueError:
-                    stop(f"bench log {shown(log)}: {k} = {v!r} is not a number")
-                if not math.isfinite(figs[k]):
-                    stop(f"bench log {shown(log)}: {k} = {v!r} is not finite")
+            figs = log_figures(text, shown(log))
             for row in dco_rows(rows):
                 if c not in row.corners:
                     continue

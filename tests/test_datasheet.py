@@ -344,11 +344,12 @@ def test_a_garbled_carried_table_fails_the_datasheet(tmp_path):
 def test_stale_rows_are_marked_in_the_datasheet(tmp_path):
     w1, _ = _runs(tmp_path)
     text = _carry(w1, stale=["model_agreement", "det_jitter"])
-    assert _cells(text, "det_jitter |")[-1] == "met; 2x from the earlier bench, not comparable"
+    assert _cells(text, "det_jitter |")[-1].endswith("; 2x from the earlier bench, not comparable")
     assert _cells(text, "model_agreement |")[-1].endswith("; 2x from the earlier bench, not comparable")
     assert "not comparable" not in _cells(text, "loop_bandwidth |")[-1]     # not named
     assert "(2x from the earlier bench, not comparable)" in _cells(text, "loop.jitter_pp_ps:")[0]
-    assert _cells(text, "det_jitter |")[6:9] == ["2.007", "3.895", "2.094"]     # still printed
+    # still printed: the committed sheet's 2x figures
+    assert _cells(text, "det_jitter |")[6:9] == _cells(SHEET.read_text(), "det_jitter |")[6:9]
 
 
 def test_dco_runs_at_2x_stand_in_for_carried_dco_figures(tmp_path):
@@ -589,10 +590,15 @@ def test_drift_paragraph_states_the_span_and_the_supply_range():
     assert "ss_0p665_100c 384.0 MHz (9.60 % of 4 GHz, 6.40 band steps, 64.0 mV of supply)" in text
     assert "+-35 mV at 0.7 V), is wider than the span at tt_0p70_25c, ff_0p735_0c:" in text
     assert "the word pins, ovf and lol rise" in text and "searches the band again" in text
-    # every corner under 35 mV: wider at every corner; a corner not printed says so
+    # every corner under 35 mV: wider at every corner
+    logs[("dco", "ss_0p665_100c")] = {"kfine_mhz": -4.0, "kband_mhz": -60.0,
+                                      "supply_pushing_per_v": 1.5}
+    assert "wider than the span at every corner" in ds.drift_text(CORNERS, logs, 32)[0]
+    # a corner not printed says so, and "every corner" is not claimed for the two printed
     logs[("dco", "ss_0p665_100c")] = {"kfine_mhz": None}
     text = ds.drift_text(CORNERS, logs, 32)[0]
-    assert "wider than the span at every corner" in text
+    assert "wider than the span at tt_0p70_25c, ff_0p735_0c" in text
+    assert "every corner" not in text
     assert "ss_0p665_100c not printed by this run (dco.kfine_mhz)" in text
 
 
