@@ -35,71 +35,61 @@ is drawn on this kit.  The transistor loop runs are noiseless: their jitter is d
 never random jitter; the model's integrated jitter is an estimate from simulated noise sources
 (.noise and the impulse sensitivity function).
 
-The table's run.  The 1x columns are the sign-off run of `.ci/run` on a clean clone of 6218edc
-with an empty HOME, alone on the machine (2026-12-24 17:36 to 19:16 UTC), every bench at every
+The table's run.  The 1x columns are the sign-off run of `.ci/run` on a clean clone of dcb638c
+with an empty HOME, alone on the machine (2026-12-24 19:24 to 21:07 UTC), every bench at every
 corner at the stated wire loads (the variant asrota-w1); every 1x figure is the same to the
-printed digit as in the CI run on a98b306 before it (the same design).  The 2x columns of the
-DCO bench's five rows (dco_reaches_low, dco_reaches_high, band_overlap, phase_spacing,
-mismatch_seeds) are this design's: the same CI run's DCO bench with every wire load doubled,
-run beside the 1x run at every corner (`--dco-2x`), every DCO row met (band overlap 28.94 /
-33.26 / 25.27 %, f_min 3.270 / 3.286 / 3.288 GHz, f_max 4.894 / 4.812 / 4.832 GHz, phase
-spacing 2.960 / 2.926 / 2.832 ps at tt / ss / ff; schematic).  Every other 2x column is carried
-over unchanged from the whole sign-off with every wire load doubled (`make signoff-w2`) on a
-clean clone of 8bf03a3 (2026-12-21 18:20 to 19:48 UTC, the variant asrota-w2), which was not
-run again on this design (`--carry-2x`); that run's DCO was an earlier cell (before cut F), so
-no carried 2x figure is of this design.  The rows whose bench, logic or flow changed since
-8bf03a3 are marked "2x from the earlier bench, not comparable": the loop bench's rows (its start
-since 16806b7, and since the lock flag at the gear's end its flag one edge after its claim),
-lock_time (the claim windows since e7e5dc8, the flag at the gear's end since 74bf4fa; the model
-bench at 2x on e7e5dc8 gives 0.876 / 0.968 / 0.712 us, docs/failures/model-lock-2x.md),
-jitter_rms (the worst over the lock word since 0c5da5e), the divider's rows (the reset on a
-pending change), the logic's rows (the reset synchroniser, the fc hold and the lock flag at the
-gear's end), the flow's rows (the constraints and the RTL) and the power rows that hold the
-logic's flow.  The project's row det_jitter_resets (the loop bench's run from the register
-resets, at most 8 ps) is not in this table of the specification's rows: 2.124 / 2.878 / 2.008
-ps at tt / ss / ff in the same run (schematic, noiseless), not run at 2x; docs/datasheet.md's
-figures table and docs/loop.md, "Results".  What each loop run writes stands once, beside the
-loop rows in docs/datasheet.md.
+printed digit as in the CI runs on 6218edc and a98b306 before it (the same design).  The 2x
+columns are the whole sign-off with every wire load doubled (`make signoff-w2`) on a clean
+clone of 53fb0e0, the same circuits, model, logic and benches, alone on the machine
+(2026-12-24 21:12 to 22:53 UTC, the variant asrota-w2): **SIGNOFF FAIL**, spec 30 of 39 items.
+At 2x the loop bench's step run at ff raised its lock flag only at cycle 128 of its 140-cycle
+cap (lock_corners 0 and det_jitter no figure at ff), model_wake_lock missed at tt and ss (224
+ns against 178), and the divider at ss gave no figure (the known cause); each stands in
+signoff/pending with its reason, and docs/wire_loads.md gives every row's change and margin.
+The project's row det_jitter_resets (the loop bench's run from the register resets, at most
+8 ps) is not in this table of the specification's rows: 2.124 / 2.878 / 2.008 ps at tt / ss /
+ff at 1x and 1.52 / 1.96 / 1.32 ps at 2x (schematic, noiseless; docs/datasheet.md's figures table and
+docs/loop.md, "Results").  What each loop run writes stands once, beside the loop rows in
+docs/datasheet.md.
 The whole datasheet (the benches' figures beyond the rows, the power by block, the area
 estimate, FOM_J, the start-up sequence and the drift after the band search, standby and the
-wake, the ratio change's latency) is docs/datasheet.md, generated from the same two runs and
-the CI run's DCO bench at 2x; the 2x table with each row's change and margin, and why each
+wake, the ratio change's latency) is docs/datasheet.md, generated from the same two runs; the 2x table with each row's change and margin, and why each
 figure moves, is docs/wire_loads.md.
 
 <!-- generated: the rows' table of docs/datasheet.md (benches/datasheet.py); do not edit here -->
 | row | source | limit | tt 1x | ss 1x | ff 1x | tt 2x | ss 2x | ff 2x | state 1x | state 2x |
 |---|---|---|---|---|---|---|---|---|---|---|
-| dco_reaches_low | schematic | at most 3.6 GHz | 3.258 | 3.203 | 3.32 | 3.27 | 3.286 | 3.288 | met | met; 2x from the DCO bench beside the 1x run |
-| dco_reaches_high | schematic | at least 4.4 GHz | 4.931 | 5.074 | 4.827 | 4.894 | 4.812 | 4.832 | met | met; 2x from the DCO bench beside the 1x run |
-| band_overlap | schematic | at least 20 % | 48.12 | 50.75 | 42.72 | 28.94 | 33.26 | 25.27 | met | met; 2x from the DCO bench beside the 1x run |
-| phase_spacing | schematic | at most 4 ps | 3.059 | 3.209 | 2.874 | 2.96 | 2.926 | 2.832 | met | met; 2x from the DCO bench beside the 1x run |
-| mismatch_seeds | schematic | at least 30 | 30 | 30 | 30 | 30 | 30 | 30 | met | met; 2x from the DCO bench beside the 1x run |
-| ratio_period | schematic | at most 0.5 % | 0.04365 | 0.07313 | 0.03753 | 0.04146 | not run | 0.03818 | met | met; not run, pending (P1); 2x from the earlier bench, not comparable |
-| ratio_count | schematic | at least 33 | 33 | 33 | 33 | 33 | not run | 33 | met | met; not run, pending (P2); 2x from the earlier bench, not comparable |
-| ratio_change_phase | schematic | at least 40 % | 49.25 | 48.77 | 49.39 | 48.97 | not run | 49.16 | met | met; not run, pending (P3); 2x from the earlier bench, not comparable |
-| lock_typical | schematic | at least 1 | 1 | - | - | 1 | - | - | met | met; 2x from the earlier bench, not comparable |
-| lock_corners | schematic | at least 1 | 1 | 1 | 1 | 1 | 1 | 1 | met | met; 2x from the earlier bench, not comparable |
-| det_jitter | schematic | at most 8 ps | 2.105 | 2.346 | 2.067 | 2.007 | 3.895 | 2.094 | met | met; 2x from the earlier bench, not comparable |
-| model_agreement | model and schematic | at most 20 % | 13.64 | 3.323 | 9.705 | 38.19 (missed) | 77.4 (missed) | 5.177 | met | met; missed; 2x from the earlier bench, not comparable |
-| power | schematic and flow | at most 12 mW | 0.5886 | - | - | 0.9072 | - | - | met | met; 2x from the earlier bench, not comparable |
-| power_stretch | schematic and flow | at most 8 mW (stretch) | 0.5886 | - | - | 0.9072 | - | - | met (stretch) | met (stretch); 2x from the earlier bench, not comparable |
-| power_analog | schematic | no limit (mW) (stretch) | 0.4691 | - | - | 0.6651 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
-| power_logic | flow | no limit (mW) (stretch) | 0.1194 | - | - | 0.2421 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch); 2x from the earlier bench, not comparable |
-| lock_time | model | at most 2 us | 0.816 | 0.772 | 0.908 | 1.444 | 2.02 (missed) | 1.272 | met | met; missed; 2x from the earlier bench, not comparable |
-| loop_bandwidth | model | at most 25 MHz | 12.83 | 8.296 | 14.88 | 8.341 | 4.819 | 11.5 | met | met |
-| jitter_rms | model | at most 5 ps | - | 2.533 | - | - | 2.855 | - | met | met; 2x from the earlier bench, not comparable |
-| jitter_stretch | model | at most 3.5 ps (stretch) | - | 2.533 | - | - | 2.855 | - | met (stretch) | met (stretch) |
-| logic_lock | logic | at most 2 us | 1.284 | - | - | 1.568 | - | - | met | met; 2x from the earlier bench, not comparable |
-| logic_offrange | logic | at least 1 | 1 | - | - | 1 | - | - | met | met; 2x from the earlier bench, not comparable |
-| logic_unlock | logic | at least 1 | 1 | - | - | 1 | - | - | met | met; 2x from the earlier bench, not comparable |
-| logic_reset | logic | at most 0 | 0 | - | - | 0 | - | - | met | met; 2x from the earlier bench, not comparable |
-| route_clean | flow | at most 0 | 0 | - | - | 0 | - | - | met | met; 2x from the earlier bench, not comparable |
-| setup_slow | flow | at least 0 ns | 0.1044 | - | - | 0.05919 | - | - | met | met; 2x from the earlier bench, not comparable |
-| hold_slow | flow | at least 0 ns | 0.05838 | - | - | 0.0594 | - | - | met | met; 2x from the earlier bench, not comparable |
-| setup_fast | flow | at least 0 ns | 0.6498 | - | - | 0.7153 | - | - | met | met; 2x from the earlier bench, not comparable |
-| hold_fast | flow | at least 0 ns | 0.02876 | - | - | 0.02694 | - | - | met | met; 2x from the earlier bench, not comparable |
-| flow_derate | flow | at least 5 % | 5 | - | - | 5 | - | - | met | met; 2x from the earlier bench, not comparable |
-| logic_area | flow | no limit (um2) (stretch) | 454.2 | - | - | 412 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch); 2x from the earlier bench, not comparable |
+| dco_reaches_low | schematic | at most 3.6 GHz | 3.258 | 3.203 | 3.32 | 3.27 | 3.286 | 3.288 | met | met |
+| dco_reaches_high | schematic | at least 4.4 GHz | 4.931 | 5.074 | 4.827 | 4.894 | 4.812 | 4.832 | met | met |
+| band_overlap | schematic | at least 20 % | 48.12 | 50.75 | 42.72 | 28.94 | 33.26 | 25.27 | met | met |
+| phase_spacing | schematic | at most 4 ps | 3.059 | 3.209 | 2.874 | 2.96 | 2.926 | 2.832 | met | met |
+| mismatch_seeds | schematic | at least 30 | 30 | 30 | 30 | 30 | 30 | 30 | met | met |
+| ratio_period | schematic | at most 0.5 % | 0.04365 | 0.07313 | 0.03753 | 0.03897 | not run | 0.03625 | met | met; not run, pending (P1) |
+| ratio_count | schematic | at least 33 | 33 | 33 | 33 | 33 | not run | 33 | met | met; not run, pending (P2) |
+| ratio_change_phase | schematic | at least 40 % | 49.25 | 48.77 | 49.39 | 48.96 | not run | 49.17 | met | met; not run, pending (P3) |
+| lock_typical | schematic | at least 1 | 1 | - | - | 1 | - | - | met | met |
+| lock_corners | schematic | at least 1 | 1 | 1 | 1 | 1 | 1 | 0 (missed) | met | met; missed, pending (P4) |
+| det_jitter | schematic | at most 8 ps | 2.105 | 2.346 | 2.067 | 1.745 | 2.527 | not run | met | met; not run, pending (P5) |
+| model_agreement | model and schematic | at most 20 % | 13.64 | 3.323 | 9.705 | 10.04 | 3.275 | 18.51 | met | met |
+| power | schematic and flow | at most 12 mW | 0.5886 | - | - | 0.6217 | - | - | met | met |
+| power_stretch | schematic and flow | at most 8 mW (stretch) | 0.5886 | - | - | 0.6217 | - | - | met (stretch) | met (stretch) |
+| power_analog | schematic | no limit (mW) (stretch) | 0.4691 | - | - | 0.5022 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
+| power_logic | flow | no limit (mW) (stretch) | 0.1194 | - | - | 0.1194 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
+| lock_time | model | at most 2 us | 0.816 | 0.772 | 0.908 | 0.876 | 0.98 | 0.96 | met | met |
+| loop_bandwidth | model | at most 25 MHz | 12.83 | 8.296 | 14.88 | 7.863 | 4.273 | 10.51 | met | met |
+| jitter_rms | model | at most 5 ps | - | 2.533 | - | - | 3.847 | - | met | met |
+| jitter_stretch | model | at most 3.5 ps (stretch) | - | 2.533 | - | - | 3.847 (missed) | - | met (stretch) | missed (stretch) |
+| logic_lock | logic | at most 2 us | 1.284 | - | - | 1.284 | - | - | met | met |
+| logic_offrange | logic | at least 1 | 1 | - | - | 1 | - | - | met | met |
+| logic_unlock | logic | at least 1 | 1 | - | - | 1 | - | - | met | met |
+| logic_reset | logic | at most 0 | 0 | - | - | 0 | - | - | met | met |
+| route_clean | flow | at most 0 | 0 | - | - | 0 | - | - | met | met |
+| setup_slow | flow | at least 0 ns | 0.1044 | - | - | 0.1044 | - | - | met | met |
+| hold_slow | flow | at least 0 ns | 0.05838 | - | - | 0.05838 | - | - | met | met |
+| setup_fast | flow | at least 0 ns | 0.6498 | - | - | 0.6498 | - | - | met | met |
+| hold_fast | flow | at least 0 ns | 0.02876 | - | - | 0.02876 | - | - | met | met |
+| flow_derate | flow | at least 5 % | 5 | - | - | 5 | - | - | met | met |
+| logic_area | flow | no limit (um2) (stretch) | 454.2 | - | - | 454.2 | - | - | measured (no limit) (stretch) | measured (no limit) (stretch) |
 <!-- end of the generated table -->
 
 ## Commands
@@ -175,7 +165,10 @@ the 1x run, `--dco-2x` in benches/datasheet.py and benches/wire_loads_table.py) 
 8bf03a3's earlier cell; and beside the loop rows it states once what the loop bench's two runs
 write, read from benches/loop.py.  docs/architecture.md and docs/logic.md already gave the
 step run's writes as the bench makes them (GAINACQ equal to GAIN, LOCKCLAIM 4 / 1, LOCKWIN
-10 / 2; the run from the resets BAND and CTRL alone) and were left as they stand.
+10 / 2; the run from the resets BAND and CTRL alone) and were left as they stand.  The whole run with every wire load doubled on this design (`make signoff-w2`
+on 53fb0e0) fails at ff's loop lock, the wake's lock at tt and ss and the divider at ss
+(Verdicts below); the datasheet and the wire-load table are generated from it and the CI run
+on dcb638c, with no column carried.
 
 ## Verdicts of the last runs
 
@@ -263,9 +256,12 @@ Verdicts, 1x.
   before it, faa94e0 (red on setup_slow, -0.0175 ns, repaired in b4c6185) and earlier:
   docs/history.md.
 
-Verdict, 2x (the run on 8bf03a3, carried over): SIGNOFF OPEN, 21 of 26 rows met; the divider
-at ss gave no figure (two first periods 8.9 and 9.4 ps off a whole count of eighths, three
-attempts recorded).  Bold or "missed" in the table: pending in signoff/pending with its
+Verdict, 2x (`make signoff-w2` on a clean clone of 53fb0e0, 2026-12-24 21:12 to 22:53 UTC,
+alone: 100.2 min wall, 758.7 CPU core-minutes): **SIGNOFF FAIL**, spec 30 of 39 items, faults
+3 of 3; missed lock_corners and det_jitter at ff, model_wake_lock at tt and ss, and the
+divider's rows at ss (no figure, as on 8bf03a3: first periods -8.80 and -9.78 ps off a whole
+count of eighths); each now stands in signoff/pending.  The run before, on 8bf03a3: SIGNOFF
+OPEN, 21 of 26 rows.  Bold or "missed" in the table: pending in signoff/pending with its
 reason, or missed.
 
 The divider bench's goals.  signoff judges the divider bench's own figures through the
@@ -302,12 +298,10 @@ after its search and nothing re-centres it while the loop runs, so a temperature
 supply's +-5 % is wider than that span at every corner (docs/datasheet.md, "Drift after the
 band search"): the word pins, lol rises and the bring-up code searches the band again (a band
 step under lock, with the fine word moved by the band's worth, is not built); the whole run
-with every wire load doubled (`make signoff-w2`) was not made on this design nor on the logic
-of the lock flag at the gear's end (a whole run takes about 90 to 100 minutes with nothing
-else on the machine; one started on dab6efb was stopped unfinished, 2026-12-23 15:25 to 16:11
-UTC, no verdict claimed), so every 2x column of docs/wire_loads.md but the DCO rows' is still
-8bf03a3's, no 2x verdict is claimed, and the row det_jitter_resets has no 2x figure (only the
-DCO bench runs at 2x, in CI, every row met).
+with every wire load doubled (`make signoff-w2` on 53fb0e0, above) fails: lock_corners and
+det_jitter at ff (the step run's flag at cycle 128 of its 140-cycle cap), model_wake_lock at
+tt and ss, and the divider at ss, each pending with its reason and not traced (it is not in
+CI, whose DCO bench at 2x met every DCO row).
 The loop bench's model start and reference-shift aim still take START_BIAS, a figure of the
 closed transistor loop (benches/loop.py), not mended in this stage.  Beside it, on clean
 clones of 2e9868a (the stage before's design), the model bench at 2x

@@ -1,5 +1,31 @@
 # Wire loads doubled: why each figure moves (hand-written)
 
+## The runs of the table (2026-12-24)
+
+The table's 1x column is the CI run on dcb638c (2026-12-24 19:24 to 21:07 UTC) and its 2x
+column the whole sign-off with every wire load doubled on a clean clone of 53fb0e0, the same
+circuits, model, logic and benches (`make signoff-w2`, 2026-12-24 21:12 to 22:53 UTC, alone on
+the machine, 100.2 min wall, 758.7 CPU core-minutes; **SIGNOFF FAIL**, spec 30 of 39 items, faults 3 of 3).
+What moved, schematic unless it says model:
+- lock_corners at ff: the loop bench's step run raised its lock flag for good at 521 ns,
+  cycle 128 of its 140-cycle cap, and ended at the cap with locked 0 and no ratio change, so
+  det_jitter at ff has no figure; the model of the same start also claimed late (cycle 121);
+  the run from the resets at ff 2x locked at 266 ns with 1.32 ps p-p.  Not traced
+  (asrota-w2:spec:lock_corners).  tt and ss locked; det_jitter 1.74 / 2.53 ps there,
+  model_agreement 10.04 / 3.28 / 18.51 % (ff's from the run to the cap).
+- model_wake_lock (the project's row, model): 224 / 224 / 144 ns against at most 178, missed
+  at tt and ss (first errors after the wake 44.6 / 100.4 / 10.2 ps); not traced.
+- The divider at ss: no figure, the known cause (two first periods -8.80 and -9.78 ps off a
+  whole count of eighths, 22 -> 3 and 6 -> 7), so its project rows have none either.
+- The model: loop_bandwidth 7.86 / 4.27 / 10.51 MHz (12.83 / 8.30 / 14.88 at 1x), lock_time
+  0.876 / 0.980 / 0.960 us, jitter_rms 3.85 ps at ss (an estimate; within 5, over the 3.5 ps
+  stretch); the DCO rows as the DCO bench at 2x beside the 1x run gave them (below); power
+  0.6217 mW (+0.033 in the analog blocks); the logic's and the flow's rows do not scale.
+Why each moves was not traced in this run beyond the notes below, which are of the earlier
+runs they name.
+
+## The earlier runs (8bf03a3 at 2x, ba8b560 and faa94e0 at 1x)
+
 Hand-written; `python3 benches/wire_loads_table.py` carries this file, below its title, into
 docs/wire_loads.md as the section "Why each figure moves".  2x: the whole sign-off with every
 wire load doubled, `make signoff-w2` on a clean clone of 8bf03a3 (2026-12-21 18:20 to 19:48
